@@ -1,0 +1,394 @@
+//! The specification (spec/eclat.toml): kit, corner, corner-RC pairs, SDC values,
+//! derates, limits, characterization sample, spine path and seed.
+
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// The default specification, embedded in the binary.
+pub const DEFAULT_SPEC: &str = include_str!("../spec/eclat.toml");
+
+/// The whole specification.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Spec {
+    /// Seed for anything drawn at random (ngspice's rndseed among them).
+    pub seed: u64,
+    /// Process kit and library.
+    pub kit: Kit,
+    /// The PVT corner.
+    pub corner: Corner,
+    /// Corner-RC pairs.
+    pub rc_corners: Vec<RcCorner>,
+    /// SDC values.
+    pub sdc: Sdc,
+    /// Timing derates.
+    pub derates: Derates,
+    /// Gate limits.
+    pub limits: Limits,
+    /// Characterization sample.
+    pub sample: Sample,
+    /// The spine path.
+    pub path: PathSpec,
+}
+
+/// Process kit and standard-cell library; paths are relative to `$PDK_ROOT/<pdk>`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Kit {
+    /// Kit name under $PDK_ROOT (sky130A).
+    pub pdk: String,
+    /// Library name (sky130_fd_sc_hd).
+    pub library: String,
+    /// The kit's SPICE netlist of all cells.
+    pub spice_netlist: String,
+    /// Folder of the cells' Magic layouts.
+    pub mag_dir: String,
+    /// The cell LEF (areas).
+    pub cell_lef: String,
+    /// Magic's rc file.
+    pub magicrc: String,
+    /// Netgen's setup file.
+    pub netgen_setup: String,
+    /// ngspice's init file, copied beside each deck as .spiceinit.
+    pub spiceinit: String,
+    /// Model library loaded with `.lib ... <model_section>`.
+    pub models: String,
+}
+
+/// A PVT corner.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Corner {
+    /// Corner name (tt_025C_1v80).
+    pub name: String,
+    /// Section of the model library (tt).
+    pub model_section: String,
+    /// Temperature in degrees C.
+    pub temperature_c: f64,
+    /// Supply in V.
+    pub supply_v: f64,
+    /// The kit's Liberty for this corner, a reference to compare with.
+    pub liberty: String,
+}
+
+/// A corner-RC pair.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RcCorner {
+    /// PVT corner name.
+    pub corner: String,
+    /// RC corner name (nom).
+    pub rc: String,
+    /// Technology LEF giving per-layer R and C.
+    pub tech_lef: String,
+}
+
+/// SDC values.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sdc {
+    /// Clock name.
+    pub clock_name: String,
+    /// Clock port.
+    pub clock_port: String,
+    /// Clock period in ns.
+    pub clock_period_ns: f64,
+    /// Input transition on every input port, ns.
+    pub input_transition_ns: f64,
+    /// Load on every output port, pF.
+    pub output_load_pf: f64,
+}
+
+/// Timing derates.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Derates {
+    /// Early derate.
+    pub early: f64,
+    /// Late derate.
+    pub late: f64,
+}
+
+/// A wider bound for a class of arcs, with its measured reason.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct WiderBound {
+    /// Which limit it widens (a field name of [`Limits`]).
+    pub limit: String,
+    /// The class of arcs it applies to.
+    pub class: String,
+    /// The wider figure (at most twice the limit).
+    pub value: f64,
+    /// The measured reason.
+    pub reason: String,
+}
+
+/// The specification's limits.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Limits {
+    /// Kit median, extracted netlists (fraction).
+    pub kit_median_extracted: f64,
+    /// Kit median, plain netlists (fraction).
+    pub kit_median_plain: f64,
+    /// Unseen points, relative part (fraction).
+    pub unseen_rel: f64,
+    /// Unseen points, absolute floor (ns).
+    pub unseen_abs_ns: f64,
+    /// Timed path (fraction).
+    pub timed_path: f64,
+    /// SDF arrival (ns).
+    pub sdf_arrival_ns: f64,
+    /// Wider bounds in force.
+    pub wider: Vec<WiderBound>,
+}
+
+/// The characterization sample.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sample {
+    /// Netlist kinds, "extracted" and/or "plain"; the first is the default.
+    pub netlist_kinds: Vec<String>,
+    /// Worker count.
+    pub workers: usize,
+    /// Max time step as a fraction of the fastest edge.
+    pub max_step_fraction: f64,
+    /// Lower bound of the max time step, ns.
+    pub min_max_step_ns: f64,
+    /// Cells.
+    pub cells: Vec<CellSpec>,
+}
+
+/// One cell of the sample.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellSpec {
+    /// Cell name.
+    pub name: String,
+    /// Clock pin, for a flip-flop.
+    #[serde(default)]
+    pub clock: Option<String>,
+    /// next_state, for a flip-flop.
+    #[serde(default)]
+    pub next_state: Option<String>,
+    /// Input pins.
+    pub inputs: Vec<String>,
+    /// Output pins.
+    pub outputs: Vec<String>,
+    /// Output functions in Liberty syntax ("IQ" for a flop's state).
+    pub functions: BTreeMap<String, String>,
+    /// index_1: input transitions, ns.
+    pub slews_ns: Vec<f64>,
+    /// index_2: output loads, pF.
+    pub loads_pf: Vec<f64>,
+    /// Unseen points (slew ns, load pF).
+    pub unseen: Vec<[f64; 2]>,
+}
+
+impl CellSpec {
+    /// True for a flip-flop (has a clock pin).
+    pub fn is_flop(&self) -> bool {
+        self.clock.is_some()
+    }
+}
+
+/// The spine path.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PathSpec {
+    /// Pi sections a wire.
+    pub segments: usize,
+    /// Routing layer of every wire.
+    pub layer: String,
+    /// Cell instances.
+    pub instances: Vec<InstanceSpec>,
+    /// Nets.
+    pub nets: Vec<NetSpec>,
+    /// Ports and roles.
+    pub ports: PortsSpec,
+}
+
+/// A cell instance of the path.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct InstanceSpec {
+    /// Instance name.
+    pub name: String,
+    /// Cell name.
+    pub cell: String,
+}
+
+/// A net of the path: a driver and loads with wire lengths.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct NetSpec {
+    /// Net name.
+    pub name: String,
+    /// Driver: a port name or "inst/pin".
+    pub driver: String,
+    /// Loads.
+    pub loads: Vec<LoadSpec>,
+}
+
+/// One load of a net.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LoadSpec {
+    /// A port name or "inst/pin".
+    pub pin: String,
+    /// Wire length from the driver, um.
+    pub length_um: f64,
+}
+
+/// Ports and the roles of the path's flops.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PortsSpec {
+    /// Input ports.
+    pub inputs: Vec<String>,
+    /// Output ports.
+    pub outputs: Vec<String>,
+    /// Case values on input ports (side inputs).
+    pub case: BTreeMap<String, u8>,
+    /// Launch flop instance.
+    pub launch: String,
+    /// Capture flop instance.
+    pub capture: String,
+}
+
+/// An error in the specification or in the kit it names.
+#[derive(Debug)]
+pub struct SpecError(pub String);
+
+impl std::fmt::Display for SpecError {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "spec: {}", self.0)
+    }
+}
+impl std::error::Error for SpecError {}
+
+impl Spec {
+    /// Parses a specification from TOML text and checks it.
+    pub fn parse(text: &str) -> Result<Spec, SpecError> {
+        let spec: Spec = toml::from_str(text).map_err(|e| SpecError(e.to_string()))?;
+        spec.check()?;
+        Ok(spec)
+    }
+
+    /// The embedded default specification.
+    pub fn default_spec() -> Spec {
+        Spec::parse(DEFAULT_SPEC).expect("embedded spec parses")
+    }
+
+    /// Reads a specification file.
+    pub fn load(path: &Path) -> Result<Spec, SpecError> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| SpecError(format!("cannot read {}: {e}", path.display())))?;
+        Spec::parse(&text)
+    }
+
+    fn check(&self) -> Result<(), SpecError> {
+        for w in &self.limits.wider {
+            let base = match w.limit.as_str() {
+                "kit_median_extracted" => self.limits.kit_median_extracted,
+                "kit_median_plain" => self.limits.kit_median_plain,
+                "unseen_rel" => self.limits.unseen_rel,
+                "timed_path" => self.limits.timed_path,
+                other => return Err(SpecError(format!("wider bound on unknown limit {other}"))),
+            };
+            if w.value > 2.0 * base {
+                return Err(SpecError(format!(
+                    "wider bound {} for {} is {} > twice the limit {}",
+                    w.limit, w.class, w.value, base
+                )));
+            }
+            if w.reason.trim().is_empty() {
+                return Err(SpecError(format!("wider bound {} for {} has no measured reason", w.limit, w.class)));
+            }
+        }
+        for c in &self.sample.cells {
+            if c.slews_ns.len() < 2 || c.loads_pf.len() < 2 {
+                return Err(SpecError(format!("{}: a grid needs two points an axis", c.name)));
+            }
+        }
+        for k in &self.sample.netlist_kinds {
+            if k != "extracted" && k != "plain" {
+                return Err(SpecError(format!("unknown netlist kind {k}")));
+            }
+        }
+        if self.sample.workers == 0 {
+            return Err(SpecError("workers must be at least 1".into()));
+        }
+        Ok(())
+    }
+
+    /// `$PDK_ROOT/<pdk>`; fails with a clear error when $PDK_ROOT is unset or
+    /// the kit is not there.
+    pub fn kit_root(&self) -> Result<PathBuf, SpecError> {
+        let root = std::env::var("PDK_ROOT")
+            .map_err(|_| SpecError("PDK_ROOT is not set".into()))?;
+        let dir = Path::new(&root).join(&self.kit.pdk);
+        if !dir.is_dir() {
+            return Err(SpecError(format!(
+                "kit {} not found: no folder {}",
+                self.kit.pdk,
+                dir.display()
+            )));
+        }
+        Ok(dir)
+    }
+
+    /// A kit file named relative to the kit root; fails when it is missing.
+    pub fn kit_file(&self, rel: &str) -> Result<PathBuf, SpecError> {
+        let p = self.kit_root()?.join(rel);
+        if !p.exists() {
+            return Err(SpecError(format!("kit {}: missing file {}", self.kit.pdk, p.display())));
+        }
+        Ok(p)
+    }
+
+    /// The cell spec by name.
+    pub fn cell(&self, name: &str) -> Option<&CellSpec> {
+        self.sample.cells.iter().find(|c| c.name == name)
+    }
+
+    /// The limit in force for a kit-median check of a netlist kind.
+    pub fn kit_median_limit(&self, kind: &str) -> f64 {
+        if kind == "plain" { self.limits.kit_median_plain } else { self.limits.kit_median_extracted }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn embedded_spec_parses() {
+        let s = Spec::default_spec();
+        assert_eq!(s.corner.name, "tt_025C_1v80");
+        assert_eq!(s.sample.cells.len(), 3);
+    }
+
+    #[test]
+    fn wrong_kit_name_fails_clearly() {
+        let text = DEFAULT_SPEC.replace("pdk = \"sky130A\"", "pdk = \"nokit\"");
+        let s = Spec::parse(&text).unwrap();
+        let e = s.kit_root().unwrap_err().to_string();
+        assert!(e.contains("nokit") && e.contains("not found"), "{e}");
+    }
+
+    #[test]
+    fn wider_bound_over_twice_fails() {
+        let text = DEFAULT_SPEC.replace(
+            "wider = []",
+            "wider = [{ limit = \"timed_path\", class = \"x\", value = 0.2001, reason = \"m\" }]",
+        );
+        assert!(Spec::parse(&text).is_err());
+        let text = DEFAULT_SPEC.replace(
+            "wider = []",
+            "wider = [{ limit = \"timed_path\", class = \"x\", value = 0.2, reason = \"m\" }]",
+        );
+        assert!(Spec::parse(&text).is_ok());
+    }
+}
