@@ -6,3 +6,7 @@ pub mod model;
 pub mod spec;
 pub mod template;
 pub mod tools;
+pub mod gate;
+pub mod stats;
+pub mod unmet;
+pub mod correlate;

@@ -1,0 +1,274 @@
+//! The accuracy gates and their verdicts, as pure functions over plain data:
+//! kit median, unseen points, timed path and SDF arrival. The same functions
+//! judge the models in memory (to choose what is written) and the models read
+//! back from the written Liberty (the gate CI runs).
+
+use crate::model::{ArcModel, Edge, PinCap, TableKind, TimingSense};
+use crate::stats::{median, rel_err};
+use serde::{Deserialize, Serialize};
+
+/// The gates.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Gate {
+    /// Per arc, median |error| against the kit's shipped tables.
+    KitMedian,
+    /// Per arc, worst |error| of the written model at points the fit never saw.
+    #[serde(rename = "unseen_points")]
+    Unseen,
+    /// Whole-path arrival, OpenSTA with Eclat's Liberty against ngspice.
+    TimedPath,
+    /// OpenSTA arrival with Eclat's SDF against ngspice.
+    SdfArrival,
+}
+
+impl Gate {
+    /// Short name used in reports and by the fault tests.
+    pub fn name(self) -> &'static str {
+        match self {
+            Gate::KitMedian => "kit_median",
+            Gate::Unseen => "unseen_points",
+            Gate::TimedPath => "timed_path",
+            Gate::SdfArrival => "sdf_arrival",
+        }
+    }
+}
+
+/// One judged item.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct GateRow {
+    /// Which gate.
+    pub gate: Gate,
+    /// Netlist kind ("extracted", "plain") or "path".
+    pub kind: String,
+    /// The item judged (an arc, a pin capacitance, a path edge).
+    pub item: String,
+    /// The figure judged: a fraction for kit median, unseen points and timed
+    /// path; ns for SDF arrival.
+    pub value: f64,
+    /// The limit the figure is held to, in the same measure; for unseen points
+    /// the relative part (the absolute floor is in `detail`).
+    pub limit: f64,
+    /// Verdict.
+    pub pass: bool,
+    /// What else a reader needs: per-table figures, the worst point.
+    pub detail: String,
+}
+
+impl GateRow {
+    /// One line for logs and reports.
+    pub fn line(&self) -> String {
+        format!(
+            "{} {} {} {}: {:.4} (limit {}) {}",
+            if self.pass { "PASS" } else { "MISS" },
+            self.gate.name(),
+            self.kind,
+            self.item,
+            self.value,
+            self.limit,
+            self.detail
+        )
+    }
+}
+
+/// The limits a gate run needs, from the specification.
+#[derive(Debug, Clone, Copy)]
+pub struct UnseenLimit {
+    /// Relative part.
+    pub rel: f64,
+    /// Absolute floor, ns.
+    pub abs_ns: f64,
+}
+
+/// Kit median of one arc: every entry of the four tables at the model's own
+/// grid points against the kit table looked up there (the kit table of the same
+/// output edge). A timing_sense that differs from the kit's fails the arc.
+pub fn kit_median_arc(kind: &str, model: &ArcModel, kit: &ArcModel, limit: f64) -> Result<GateRow, String> {
+    let mut all = Vec::new();
+    let mut per = Vec::new();
+    for k in TableKind::ALL {
+        let m = model
+            .tables
+            .get(&k)
+            .ok_or_else(|| format!("{}: model has no {}", model.arc, k.liberty_name()))?;
+        let r = kit
+            .tables
+            .get(&k)
+            .ok_or_else(|| format!("{}: kit has no {}", model.arc, k.liberty_name()))?;
+        let mut errs = Vec::new();
+        for (i, &s) in m.index_1.iter().enumerate() {
+            for (j, &c) in m.index_2.iter().enumerate() {
+                let e = rel_err(m.values[i][j], r.lookup(s, c));
+                if !e.is_finite() {
+                    return Err(format!("{} {} at ({s}, {c}): error not finite", model.arc, k.liberty_name()));
+                }
+                errs.push(e.abs());
+            }
+        }
+        let med = median(&errs).ok_or_else(|| format!("{} {}: no points", model.arc, k.liberty_name()))?;
+        per.push(format!("{} {:.1}%", k.liberty_name(), 100.0 * med));
+        all.extend(errs);
+    }
+    let med = median(&all).ok_or_else(|| format!("{}: no points", model.arc))?;
+    let sense_ok = model.timing_sense == kit.timing_sense;
+    let mut detail = per.join(", ");
+    if !sense_ok {
+        detail = format!(
+            "timing_sense {} but the kit has {}; {detail}",
+            model.timing_sense.liberty_name(),
+            kit.timing_sense.liberty_name()
+        );
+    }
+    Ok(GateRow {
+        gate: Gate::KitMedian,
+        kind: kind.to_string(),
+        item: model.arc.to_string(),
+        value: med,
+        limit,
+        pass: sense_ok && med <= limit,
+        detail,
+    })
+}
+
+/// Kit median of one pin's capacitance: median of the rise and fall errors.
+pub fn kit_median_pin(kind: &str, model: &PinCap, kit_rise: f64, kit_fall: f64, limit: f64) -> Result<GateRow, String> {
+    let er = rel_err(model.rise, kit_rise);
+    let ef = rel_err(model.fall, kit_fall);
+    if !er.is_finite() || !ef.is_finite() {
+        return Err(format!("{} {} capacitance: error not finite", model.cell, model.pin));
+    }
+    let med = median(&[er.abs(), ef.abs()]).unwrap();
+    Ok(GateRow {
+        gate: Gate::KitMedian,
+        kind: kind.to_string(),
+        item: format!("{} {} capacitance", model.cell, model.pin),
+        value: med,
+        limit,
+        pass: med <= limit,
+        detail: format!("rise_capacitance {:+.1}%, fall_capacitance {:+.1}%", 100.0 * er, 100.0 * ef),
+    })
+}
+
+/// A direct ngspice measurement at an unseen point, already reduced to the
+/// value the model's table of `table` predicts (the worst over side states).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct UnseenValue {
+    /// Input transition, ns.
+    pub slew: f64,
+    /// Output load, pF.
+    pub load: f64,
+    /// The model table that predicts it.
+    pub table: TableKind,
+    /// The measured value, ns.
+    pub measured: f64,
+}
+
+/// Unseen points of one arc: every measured value against the model's table
+/// looked up at its point; the arc passes when each |model - measured| is at most
+/// max(rel * measured, abs). The figure is the worst relative error.
+pub fn unseen_arc(kind: &str, model: &ArcModel, values: &[UnseenValue], lim: UnseenLimit) -> Result<GateRow, String> {
+    if values.is_empty() {
+        return Err(format!("{}: no unseen points", model.arc));
+    }
+    let mut pass = true;
+    let mut worst_rel = 0.0f64;
+    let mut worst_txt = String::new();
+    let mut worst_ratio = -1.0f64;
+    for v in values {
+        let t = model
+            .tables
+            .get(&v.table)
+            .ok_or_else(|| format!("{}: model has no {}", model.arc, v.table.liberty_name()))?;
+        let m = t.lookup(v.slew, v.load);
+        if !m.is_finite() || !v.measured.is_finite() || v.measured <= 0.0 {
+            return Err(format!(
+                "{} {} at ({}, {}): model {m} or measured {} not usable",
+                model.arc,
+                v.table.liberty_name(),
+                v.slew,
+                v.load,
+                v.measured
+            ));
+        }
+        let err = m - v.measured;
+        let allowed = (lim.rel * v.measured).max(lim.abs_ns);
+        if err.abs() > allowed {
+            pass = false;
+        }
+        let rel = (err / v.measured).abs();
+        worst_rel = worst_rel.max(rel);
+        let ratio = err.abs() / allowed;
+        if ratio > worst_ratio {
+            worst_ratio = ratio;
+            worst_txt = format!(
+                "worst {} at ({} ns, {} pF): model {:.5} ns, ngspice {:.5} ns, error {:+.2}% ({:+.2} ps)",
+                v.table.liberty_name(),
+                v.slew,
+                v.load,
+                m,
+                v.measured,
+                100.0 * err / v.measured,
+                1000.0 * err
+            );
+        }
+    }
+    Ok(GateRow {
+        gate: Gate::Unseen,
+        kind: kind.to_string(),
+        item: model.arc.to_string(),
+        value: worst_rel,
+        limit: lim.rel,
+        pass,
+        detail: format!("{worst_txt}; allowed max({}%, {} ps)", 100.0 * lim.rel, 1000.0 * lim.abs_ns),
+    })
+}
+
+/// Timed path: |OpenSTA - ngspice| / ngspice of the whole data-path arrival at
+/// capture D for one edge and one path_delay kind.
+pub fn timed_path(item: &str, sta: f64, spice: f64, limit: f64) -> Result<GateRow, String> {
+    let e = rel_err(sta, spice);
+    if !e.is_finite() || spice <= 0.0 {
+        return Err(format!("timed path {item}: ngspice arrival {spice} not usable"));
+    }
+    Ok(GateRow {
+        gate: Gate::TimedPath,
+        kind: "path".into(),
+        item: item.to_string(),
+        value: e.abs(),
+        limit,
+        pass: e.abs() <= limit,
+        detail: format!("OpenSTA {sta:.4} ns, ngspice {spice:.4} ns, error {:+.2}%", 100.0 * e),
+    })
+}
+
+/// SDF arrival: |OpenSTA with the SDF - ngspice| in ns at capture D for one edge.
+pub fn sdf_arrival(item: &str, sta: f64, spice: f64, limit_ns: f64) -> Result<GateRow, String> {
+    if !sta.is_finite() || !spice.is_finite() {
+        return Err(format!("sdf arrival {item}: value not finite"));
+    }
+    let d = (sta - spice).abs();
+    Ok(GateRow {
+        gate: Gate::SdfArrival,
+        kind: "path".into(),
+        item: item.to_string(),
+        value: d,
+        limit: limit_ns,
+        pass: d <= limit_ns,
+        detail: format!("OpenSTA {sta:.5} ns, ngspice {spice:.5} ns, difference {:.3} ps", 1000.0 * d),
+    })
+}
+
+/// For a unate arc, the output edge the model predicts after an input edge;
+/// for a non-unate (clock) arc the caller gives the output edge.
+pub fn predicted_edge(sense: TimingSense, input: Edge) -> Option<Edge> {
+    sense.output_edge(input)
+}
+
+/// All rows pass; otherwise an error listing the misses.
+pub fn verdict(rows: &[GateRow]) -> Result<(), String> {
+    let misses: Vec<String> = rows.iter().filter(|r| !r.pass).map(|r| r.line()).collect();
+    if misses.is_empty() { Ok(()) } else { Err(misses.join("\n")) }
+}
+
+#[cfg(test)]
+mod tests;

@@ -1,0 +1,193 @@
+//! Planted cases for the gates: just past each limit on each side (must fail),
+//! just inside (must pass), garbled input (must fail), and one item failing
+//! among several that pass.
+
+use super::*;
+use crate::model::{ArcId, Table, TimingType};
+use std::collections::BTreeMap;
+
+fn arc(cell: &str, pin: &str, scale: f64, sense: TimingSense) -> ArcModel {
+    let mut tables = BTreeMap::new();
+    for (n, k) in TableKind::ALL.iter().enumerate() {
+        let b = 0.1 + 0.01 * n as f64;
+        tables.insert(
+            *k,
+            Table {
+                index_1: vec![0.01, 0.1, 1.0],
+                index_2: vec![0.001, 0.01, 0.1],
+                values: vec![
+                    vec![b * scale, 2.0 * b * scale, 5.0 * b * scale],
+                    vec![1.3 * b * scale, 2.4 * b * scale, 5.9 * b * scale],
+                    vec![2.0 * b * scale, 3.1 * b * scale, 7.7 * b * scale],
+                ],
+            },
+        );
+    }
+    ArcModel {
+        arc: ArcId { cell: cell.into(), related_pin: pin.into(), pin: "X".into() },
+        timing_type: TimingType::Combinational,
+        timing_sense: sense,
+        tables,
+    }
+}
+
+const P: TimingSense = TimingSense::PositiveUnate;
+
+#[test]
+fn kit_median_just_past_and_inside_both_sides() {
+    let kit = arc("c", "A", 1.0, P);
+    for (e, pass) in [(0.1001, false), (-0.1001, false), (0.0999, true), (-0.0999, true)] {
+        let m = arc("c", "A", 1.0 + e, P);
+        let r = kit_median_arc("extracted", &m, &kit, 0.10).unwrap();
+        assert_eq!(r.pass, pass, "error {e}: {}", r.line());
+        assert!((r.value - e.abs()).abs() < 1e-9);
+    }
+}
+
+#[test]
+fn kit_median_sense_mismatch_fails() {
+    let kit = arc("c", "A", 1.0, P);
+    let m = arc("c", "A", 1.0, TimingSense::NegativeUnate);
+    assert!(!kit_median_arc("extracted", &m, &kit, 0.10).unwrap().pass);
+}
+
+#[test]
+fn kit_median_garbled_input_fails() {
+    let kit = arc("c", "A", 1.0, P);
+    let mut m = arc("c", "A", 1.0, P);
+    m.tables.remove(&TableKind::CellFall);
+    assert!(kit_median_arc("extracted", &m, &kit, 0.10).is_err());
+    let mut k2 = kit.clone();
+    k2.tables.get_mut(&TableKind::CellRise).unwrap().values[0][0] = 0.0;
+    assert!(kit_median_arc("extracted", &arc("c", "A", 1.0, P), &k2, 0.10).is_err());
+}
+
+#[test]
+fn kit_median_median_not_worst() {
+    // One entry far off among 36 moves the median only a little: the figure is
+    // the median, not the worst; a swap of median for max would fail this test.
+    let kit = arc("c", "A", 1.0, P);
+    let mut m = kit.clone();
+    m.tables.get_mut(&TableKind::CellRise).unwrap().values[2][2] *= 3.0;
+    let r = kit_median_arc("extracted", &m, &kit, 0.10).unwrap();
+    assert!(r.pass && r.value < 1e-9, "{}", r.line());
+}
+
+#[test]
+fn kit_median_one_of_several_arcs_fails_each_side() {
+    for e in [0.1001, -0.1001] {
+        let rows: Vec<GateRow> = ["A", "B", "C"]
+            .iter()
+            .map(|p| {
+                let kit = arc("c", p, 1.0, P);
+                let s = if *p == "B" { 1.0 + e } else { 1.0 };
+                kit_median_arc("extracted", &arc("c", p, s, P), &kit, 0.10).unwrap()
+            })
+            .collect();
+        let v = verdict(&rows).unwrap_err();
+        assert!(v.contains("c B->X") && !v.contains("c A->X") && !v.contains("c C->X"), "{v}");
+    }
+}
+
+#[test]
+fn kit_median_pin_both_sides() {
+    let pc = |r: f64, f: f64| PinCap { cell: "c".into(), pin: "A".into(), rise: r, fall: f };
+    assert!(!kit_median_pin("x", &pc(1.1001, 1.1001), 1.0, 1.0, 0.1).unwrap().pass);
+    assert!(!kit_median_pin("x", &pc(0.8999, 0.8999), 1.0, 1.0, 0.1).unwrap().pass);
+    assert!(kit_median_pin("x", &pc(1.0999, 0.9001), 1.0, 1.0, 0.1).unwrap().pass);
+    assert!(kit_median_pin("x", &pc(1.0, 1.0), 0.0, 1.0, 0.1).is_err());
+}
+
+fn uv(m: &ArcModel, slew: f64, load: f64, k: TableKind, factor: f64, add: f64) -> UnseenValue {
+    let v = m.tables[&k].lookup(slew, load);
+    UnseenValue { slew, load, table: k, measured: (v - add) / factor }
+}
+
+const LIM: UnseenLimit = UnseenLimit { rel: 0.05, abs_ns: 0.002 };
+
+#[test]
+fn unseen_relative_part_both_sides() {
+    let m = arc("c", "A", 1.0, P);
+    // Values near 0.3 ns: 5% is 15 ps, above the 2 ps floor.
+    for (f, pass) in [(1.0501, false), (0.9499, false), (1.0499, true), (0.9501, true)] {
+        let v = vec![uv(&m, 0.5, 0.05, TableKind::CellFall, f, 0.0)];
+        let r = unseen_arc("extracted", &m, &v, LIM).unwrap();
+        assert_eq!(r.pass, pass, "factor {f}: {}", r.line());
+    }
+}
+
+#[test]
+fn unseen_absolute_floor_both_sides() {
+    let mut m = arc("c", "A", 1.0, P);
+    // A small table: values about 10 ps, so the 2 ps floor governs.
+    for t in m.tables.values_mut() {
+        for row in t.values.iter_mut() {
+            for v in row.iter_mut() {
+                *v *= 0.05;
+            }
+        }
+    }
+    for (add, pass) in [(0.00201, false), (-0.00201, false), (0.00199, true), (-0.00199, true)] {
+        let v = vec![uv(&m, 0.02, 0.002, TableKind::CellRise, 1.0, add)];
+        let r = unseen_arc("extracted", &m, &v, LIM).unwrap();
+        assert_eq!(r.pass, pass, "add {add}: {}", r.line());
+    }
+}
+
+#[test]
+fn unseen_one_of_several_points_fails() {
+    let m = arc("c", "A", 1.0, P);
+    for f in [1.06, 0.94] {
+        let mut v: Vec<UnseenValue> = [(0.05, 0.005), (0.5, 0.05), (0.9, 0.09)]
+            .iter()
+            .map(|&(s, l)| uv(&m, s, l, TableKind::RiseTransition, 1.0, 0.0))
+            .collect();
+        v.push(uv(&m, 0.3, 0.03, TableKind::CellFall, f, 0.0));
+        assert!(!unseen_arc("extracted", &m, &v, LIM).unwrap().pass);
+        v.pop();
+        assert!(unseen_arc("extracted", &m, &v, LIM).unwrap().pass);
+    }
+}
+
+#[test]
+fn unseen_garbled_input_fails() {
+    let m = arc("c", "A", 1.0, P);
+    assert!(unseen_arc("extracted", &m, &[], LIM).is_err());
+    let mut v = vec![uv(&m, 0.5, 0.05, TableKind::CellFall, 1.0, 0.0)];
+    v[0].measured = f64::NAN;
+    assert!(unseen_arc("extracted", &m, &v, LIM).is_err());
+    let mut m2 = m.clone();
+    m2.tables.remove(&TableKind::CellFall);
+    let v = vec![uv(&m, 0.5, 0.05, TableKind::CellFall, 1.0, 0.0)];
+    assert!(unseen_arc("extracted", &m2, &v, LIM).is_err());
+}
+
+#[test]
+fn timed_path_both_sides() {
+    for (sta, pass) in [(1.1001, false), (0.8999, false), (1.0999, true), (0.9001, true)] {
+        assert_eq!(timed_path("max rise", sta, 1.0, 0.10).unwrap().pass, pass, "{sta}");
+    }
+    assert!(timed_path("max rise", 1.0, 0.0, 0.10).is_err());
+    assert!(timed_path("max rise", f64::NAN, 1.0, 0.10).is_err());
+}
+
+#[test]
+fn sdf_arrival_both_sides() {
+    for (sta, pass) in [(1.001001, false), (0.998999, false), (1.000999, true), (0.999001, true)] {
+        assert_eq!(sdf_arrival("rise", sta, 1.0, 0.001).unwrap().pass, pass, "{sta}");
+    }
+    assert!(sdf_arrival("rise", f64::NAN, 1.0, 0.001).is_err());
+}
+
+#[test]
+fn timed_path_one_edge_of_several_fails() {
+    for sta in [1.2, 0.8] {
+        let rows = vec![
+            timed_path("max rise", 1.0, 1.0, 0.1).unwrap(),
+            timed_path("max fall", sta, 1.0, 0.1).unwrap(),
+            timed_path("min rise", 1.0, 1.0, 0.1).unwrap(),
+        ];
+        let v = verdict(&rows).unwrap_err();
+        assert!(v.contains("max fall") && !v.contains("max rise"), "{v}");
+    }
+}

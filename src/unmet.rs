@@ -1,0 +1,96 @@
+//! The list of unmet figures: every cell, arc, path rule, report and fault the
+//! issues name that is not built yet, and every arc or cell left out of a written
+//! library with its measured error. It is empty only when all are built and met;
+//! no release while it holds a row.
+
+use serde::{Deserialize, Serialize};
+use std::path::Path;
+
+/// One row of the list.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Unmet {
+    /// What kind of item: cell, arc, path rule, check, report, corner, model, left out.
+    pub what: String,
+    /// The item by name.
+    pub item: String,
+    /// Why it stands here: not built yet, or its measured error.
+    pub why: String,
+}
+
+fn row(what: &str, item: &str, why: &str) -> Unmet {
+    Unmet { what: what.into(), item: item.into(), why: why.into() }
+}
+
+/// The items the issues name that are not built yet.
+pub fn not_built() -> Vec<Unmet> {
+    let nb = "not built yet";
+    vec![
+        row("cell", "sky130_fd_sc_hd__dfrtp_2", "not built yet: CLK->Q, RESET_B->Q clear arc (cell_fall, fall_transition), recovery_rising and removal_rising on RESET_B (rise_constraint), setup/hold on D, min_pulse_width"),
+        row("cell", "sky130_fd_sc_hd__sdfxtp_1", "not built yet: CLK->Q, setup/hold on D, SCD, SCE, min_pulse_width"),
+        row("cell", "sky130_fd_sc_hd__edfxtp_1", "not built yet: CLK->Q, setup/hold on D and DE, min_pulse_width"),
+        row("cell", "sky130_fd_sc_hd__dlxtp_1", "not built yet: latch D->Q and GATE->Q, setup_falling/hold_falling on D, min_pulse_width"),
+        row("cell", "sky130_fd_sc_hd__dlclkp_1", "not built yet: CLK->GCLK, clock-gating checks on GATE (setup_rising/hold_rising), min_pulse_width"),
+        row("arc", "sky130_fd_sc_hd__dfxtp_1 D setup_rising/hold_rising (rise_constraint, fall_constraint)", "not built yet: needs the bisection below"),
+        row("arc", "sky130_fd_sc_hd__dfxtp_1 CLK min_pulse_width", nb),
+        row("check", "setup and hold on each endpoint by bisection, pass-fail and clock-to-Q pushout criteria, compared with the shipped constraint tables", nb),
+        row("path rule", "drawing paths at random with a fixed seed", nb),
+        row("path rule", "dropping loops", nb),
+        row("path rule", "asynchronous endpoints", nb),
+        row("path rule", "paths whose start cell is also the end cell", nb),
+        row("path rule", "paths with a case value on a D pin", nb),
+        row("path rule", "hold-side paths (hold checks correlated against ngspice)", nb),
+        row("path rule", "latch time borrowing", nb),
+        row("report", "one-stage and 1.5-stage reports for paths that miss", nb),
+        row("report", "cells flagged when more than 10% of their table indices fail, with their errors and error histograms", nb),
+        row("corner", "ss_100C_1v60", nb),
+        row("model", "playback in ngspice of any model that neither OpenSTA nor Yosys reads", nb),
+    ]
+}
+
+/// The list: what is not built, then what a run left out (read from the run
+/// folder's unmet.json when a run folder is given). A run folder without that
+/// file is an error: a missing input is never an empty list.
+pub fn list(run_dir: Option<&Path>) -> Result<Vec<Unmet>, String> {
+    let mut rows = not_built();
+    if let Some(dir) = run_dir {
+        let p = dir.join("unmet.json");
+        let text = std::fs::read_to_string(&p).map_err(|e| format!("unmet: cannot read {}: {e}", p.display()))?;
+        let left: Vec<Unmet> = serde_json::from_str(&text).map_err(|e| format!("unmet: {}: {e}", p.display()))?;
+        rows.extend(left);
+    }
+    Ok(rows)
+}
+
+/// Prints the list as a table.
+pub fn print(rows: &[Unmet]) {
+    println!("List of unmet figures: {} rows", rows.len());
+    for (i, r) in rows.iter().enumerate() {
+        println!("U{:02} [{}] {}: {}", i + 1, r.what, r.item, r.why);
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn names_every_item_of_the_issue() {
+        let text: String = not_built().iter().map(|r| format!("{} {}\n", r.item, r.why)).collect();
+        for needle in [
+            "dfrtp_2", "sdfxtp_1", "edfxtp_1", "dlxtp_1", "dlclkp_1", "recovery", "removal", "latch D->Q",
+            "clock-gating", "min_pulse_width", "random", "loops", "asynchronous", "start cell", "case value",
+            "bisection", "pushout", "one-stage", "1.5-stage", "10%", "histogram", "hold-side", "borrowing",
+            "ss_100C_1v60", "playback",
+        ] {
+            assert!(text.contains(needle), "unmet list lacks {needle}");
+        }
+    }
+
+    #[test]
+    fn missing_run_file_is_an_error() {
+        let d = std::env::temp_dir().join("eclat-unmet-test-none");
+        let _ = std::fs::create_dir_all(&d);
+        let _ = std::fs::remove_file(d.join("unmet.json"));
+        assert!(list(Some(&d)).is_err());
+    }
+}

@@ -1,0 +1,143 @@
+//! Planted faults. Each patch in tests/faults/ is a deliberate test bug: the test
+//! applies it to a copy of the source tree, builds the copy, runs it on the
+//! sample, and requires the named gate to miss on the named item through a value
+//! outside its tolerance (a gate row with pass=false and its figure past the
+//! limit), not through a simulator error. The list is fixed; every fault runs
+//! every time.
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// One planted fault and what must catch it.
+struct Fault {
+    /// Patch file under tests/faults/.
+    patch: &'static str,
+    /// Cells the faulty build runs on.
+    cells: &'static str,
+    /// Gate that must miss.
+    gate: &'static str,
+    /// Item of the gate row that must miss.
+    item: &'static str,
+}
+
+const FAULTS: [Fault; 4] = [
+    Fault {
+        patch: "a-clk-q-rise-fall-swapped.patch",
+        cells: "sky130_fd_sc_hd__dfxtp_1",
+        gate: "unseen_points",
+        item: "sky130_fd_sc_hd__dfxtp_1 CLK->Q",
+    },
+    Fault {
+        patch: "b-capacitance-unit-off-by-1000.patch",
+        cells: "sky130_fd_sc_hd__a2bb2o_1",
+        gate: "kit_median",
+        item: "sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance",
+    },
+    Fault {
+        patch: "c-a2bb2o-wrong-timing-sense.patch",
+        cells: "sky130_fd_sc_hd__a2bb2o_1",
+        gate: "unseen_points",
+        item: "sky130_fd_sc_hd__a2bb2o_1 A1_N->X",
+    },
+    Fault {
+        patch: "d-dfxtp-transistor-length-doubled.patch",
+        cells: "sky130_fd_sc_hd__dfxtp_1",
+        gate: "kit_median",
+        item: "sky130_fd_sc_hd__dfxtp_1 CLK->Q",
+    },
+];
+
+fn top() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// Copies the tracked and untracked-but-not-ignored files of the tree to `dst`.
+fn copy_tree(dst: &Path) {
+    let out = Command::new("git")
+        .args(["ls-files", "-co", "--exclude-standard", "-z"])
+        .current_dir(top())
+        .output()
+        .expect("git runs");
+    assert!(out.status.success(), "git ls-files failed: the fault test needs a git checkout");
+    let _ = std::fs::remove_dir_all(dst);
+    for f in out.stdout.split(|b| *b == 0).filter(|f| !f.is_empty()) {
+        let rel = std::str::from_utf8(f).unwrap();
+        let src = top().join(rel);
+        if !src.is_file() {
+            continue; // deleted in the work tree
+        }
+        let d = dst.join(rel);
+        std::fs::create_dir_all(d.parent().unwrap()).unwrap();
+        std::fs::copy(&src, &d).unwrap();
+    }
+}
+
+fn run_fault(f: &Fault, work: &Path) -> Result<(), String> {
+    let tree = work.join(format!("tree-{}", f.patch.trim_end_matches(".patch")));
+    copy_tree(&tree);
+    let patch = top().join("tests/faults").join(f.patch);
+    let text = std::fs::read_to_string(&patch).map_err(|e| format!("{}: {e}", patch.display()))?;
+    if !text.lines().next().unwrap_or("").contains("deliberate test bug") {
+        return Err(format!("{}: first line must say it is a deliberate test bug", f.patch));
+    }
+    let st = Command::new("git")
+        .args(["apply", "--verbose"])
+        .arg(&patch)
+        .current_dir(&tree)
+        .status()
+        .map_err(|e| e.to_string())?;
+    if !st.success() {
+        return Err(format!("{}: patch does not apply", f.patch));
+    }
+    let target = top().join("target/faults");
+    let st = Command::new("cargo")
+        .args(["build", "--release", "--offline", "--quiet"])
+        .env("CARGO_TARGET_DIR", &target)
+        .current_dir(&tree)
+        .status()
+        .map_err(|e| e.to_string())?;
+    if !st.success() {
+        return Err(format!("{}: faulty copy does not build", f.patch));
+    }
+    let run = work.join(format!("run-{}", f.patch.trim_end_matches(".patch")));
+    let _ = std::fs::remove_dir_all(&run);
+    let out = Command::new(target.join("release/eclat"))
+        .args(["run", "--no-path", "--kinds", "extracted", "--cells", f.cells, "--out"])
+        .arg(&run)
+        .env("ECLAT_TEMPLATES", tree.join("templates"))
+        .output()
+        .map_err(|e| e.to_string())?;
+    let code = out.status.code().unwrap_or(-1);
+    let log = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    // 0: all written arcs pass (a missing arc was left out); 3: a gate missed.
+    // Anything else is a run that could not finish: not a catch.
+    if code != 0 && code != 3 {
+        return Err(format!("{}: faulty run ended with code {code}, not a gate verdict:\n{log}", f.patch));
+    }
+    let gates = std::fs::read_to_string(run.join("gates.json")).map_err(|e| format!("{}: no gates.json: {e}\n{log}", f.patch))?;
+    let rows: Vec<serde_json::Value> = serde_json::from_str(&gates).map_err(|e| e.to_string())?;
+    let hit = rows.iter().any(|r| {
+        r["gate"].as_str() == Some(f.gate)
+            && r["item"].as_str() == Some(f.item)
+        && r["pass"] == serde_json::Value::Bool(false)
+            && r["value"].as_f64().unwrap_or(0.0) > r["limit"].as_f64().unwrap_or(f64::INFINITY)
+    });
+    if !hit {
+        return Err(format!("{}: gate {} did not miss on {} through a value past its limit\n{log}", f.patch, f.gate, f.item));
+    }
+    println!("caught: {} by {} on {}", f.patch, f.gate, f.item);
+    Ok(())
+}
+
+#[test]
+fn planted_faults_are_caught() {
+    let work = top().join("target/fault-runs");
+    std::fs::create_dir_all(&work).unwrap();
+    let mut errors = Vec::new();
+    for f in &FAULTS {
+        if let Err(e) = run_fault(f, &work) {
+            errors.push(e);
+        }
+    }
+    assert!(errors.is_empty(), "{} of {} planted faults not caught:\n{}", errors.len(), FAULTS.len(), errors.join("\n\n"));
+}
