@@ -1,0 +1,243 @@
+//! Layout extraction of one standard cell with Magic (C-extracted ngspice
+//! netlist from the kit's .mag) and LVS of that netlist against the kit's
+//! netlist with Netgen. Scripts are templates/magic/extract.tcl and
+//! templates/netgen/setup.tcl.
+//!
+//! Netgen report lines, read from runs of netgen 1.5.321 with the kit setup:
+//! - a clean cell ends with `Final result: Circuits match uniquely.` and the top
+//!   cell's comparison says `Netlists match uniquely.`;
+//! - a W or L outside the kit tolerance (1% of the mean of the two values, so
+//!   w=0.4242 against 0.42 passes and w=0.4243 fails) gives `Netlists match
+//!   uniquely with property errors.`, a line `w circuit1: .. circuit2: ..
+//!   (delta=..%, cutoff=1%)`, and after the final result `Property errors were
+//!   found.`;
+//! - a missing device gives `Number of devices: .. **Mismatch**` and `Final
+//!   result: Top level cell failed pin matching.`;
+//! - swapped nets give `Netlists do not match.` in the final result;
+//! - a missing or empty netlist file leaves no report (netgen exits 0).
+
+use crate::spec::Spec;
+use crate::template;
+use crate::tools;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// Copies the cell's .mag from the kit into `dir`, runs Magic on
+/// templates/magic/extract.tcl there, and returns the extracted netlist
+/// (`dir/CELL_pex.spice`). Magic's output is kept in `dir/magic.log`.
+/// A missing .mag, a Magic failure or no netlist is an error naming the cell.
+pub fn extract_cell(spec: &Spec, cell: &str, dir: &Path) -> Result<PathBuf, String> {
+    let err = |m: String| format!("extract {cell}: {m}");
+    std::fs::create_dir_all(dir).map_err(|e| err(format!("cannot make {}: {e}", dir.display())))?;
+    let mag = spec
+        .kit_file(&format!("{}/{}.mag", spec.kit.mag_dir, cell))
+        .map_err(|e| err(e.to_string()))?;
+    let rcfile = spec.kit_file(&spec.kit.magicrc).map_err(|e| err(e.to_string()))?;
+    let local_mag = dir.join(format!("{cell}.mag"));
+    std::fs::copy(&mag, &local_mag).map_err(|e| err(format!("cannot copy {}: {e}", mag.display())))?;
+    let out_name = format!("{cell}_pex.spice");
+    let out = dir.join(&out_name);
+    for stale in [out.clone(), dir.join(format!("{cell}.ext")), dir.join("magic.log")] {
+        if stale.exists() {
+            std::fs::remove_file(&stale).map_err(|e| err(format!("cannot remove {}: {e}", stale.display())))?;
+        }
+    }
+    let mut f = BTreeMap::new();
+    f.insert("CELL", cell.to_string());
+    f.insert("OUT", out_name.clone());
+    let script = template::render("magic/extract.tcl", &f).map_err(err)?;
+    std::fs::write(dir.join("extract.tcl"), script).map_err(|e| err(format!("cannot write script: {e}")))?;
+    let rc = rcfile.to_string_lossy().into_owned();
+    let res = tools::run("magic", &["-dnull", "-noconsole", "-rcfile", &rc, "extract.tcl"], dir).map_err(err)?;
+    let log = format!("{}{}", res.stdout, res.stderr);
+    std::fs::write(dir.join("magic.log"), &log).map_err(|e| err(format!("cannot write magic.log: {e}")))?;
+    if res.code != 0 {
+        return Err(err(format!("magic exited with code {} (log {})", res.code, dir.join("magic.log").display())));
+    }
+    let text = std::fs::read_to_string(&out)
+        .map_err(|e| err(format!("magic wrote no netlist {}: {e} (log {})", out.display(), dir.join("magic.log").display())))?;
+    let has_subckt = text.lines().any(|l| {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        t.len() >= 2 && t[0].eq_ignore_ascii_case(".subckt") && t[1] == cell
+    });
+    let devices = text.lines().filter(|l| l.starts_with('X') || l.starts_with('x')).count();
+    if !has_subckt || devices == 0 {
+        return Err(err(format!("netlist {} holds no subcircuit {cell} with devices", out.display())));
+    }
+    Ok(out)
+}
+
+/// The outcome of one LVS run.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct LvsResult {
+    /// Cell name.
+    pub cell: String,
+    /// True only when netgen reports the circuits match uniquely: devices, nets,
+    /// pins and properties.
+    pub matched: bool,
+    /// Netgen's result lines, and on a mismatch the lines that give the reason.
+    pub summary: String,
+}
+
+impl LvsResult {
+    /// Pass (`Ok`) only for a unique match; otherwise an error naming the cell
+    /// with netgen's reason.
+    pub fn verdict(&self) -> Result<(), String> {
+        if self.matched {
+            Ok(())
+        } else {
+            Err(format!("LVS {} failed: {}", self.cell, self.summary))
+        }
+    }
+}
+
+/// Runs Netgen LVS of `extracted` (circuit 1) against `reference` (circuit 2),
+/// each holding a subcircuit named `cell`, with the kit setup wrapped by
+/// templates/netgen/setup.tcl, in `dir` (report `dir/CELL_lvs.out`, log
+/// `dir/netgen.log`). A netgen that cannot run, errors in the setup, or a
+/// missing or unreadable report are errors naming the cell; a report read in
+/// full gives an [`LvsResult`].
+pub fn lvs(spec: &Spec, cell: &str, extracted: &Path, reference: &Path, dir: &Path) -> Result<LvsResult, String> {
+    let err = |m: String| format!("LVS {cell}: {m}");
+    std::fs::create_dir_all(dir).map_err(|e| err(format!("cannot make {}: {e}", dir.display())))?;
+    let kit_setup = spec.kit_file(&spec.kit.netgen_setup).map_err(|e| err(e.to_string()))?;
+    let mut f = BTreeMap::new();
+    f.insert("KIT_SETUP", kit_setup.to_string_lossy().into_owned());
+    let setup = template::render("netgen/setup.tcl", &f).map_err(err)?;
+    std::fs::write(dir.join("setup.tcl"), setup).map_err(|e| err(format!("cannot write setup: {e}")))?;
+    let report = dir.join(format!("{cell}_lvs.out"));
+    if report.exists() {
+        std::fs::remove_file(&report).map_err(|e| err(format!("cannot remove {}: {e}", report.display())))?;
+    }
+    let abs = |p: &Path| -> Result<String, String> {
+        let p = if p.is_absolute() {
+            p.to_path_buf()
+        } else {
+            std::env::current_dir().map_err(|e| err(e.to_string()))?.join(p)
+        };
+        Ok(p.to_string_lossy().into_owned())
+    };
+    let c1 = format!("{} {cell}", abs(extracted)?);
+    let c2 = format!("{} {cell}", abs(reference)?);
+    let report_name = report.file_name().unwrap().to_string_lossy().into_owned();
+    let res = tools::run("netgen", &["-batch", "lvs", &c1, &c2, "setup.tcl", &report_name], dir).map_err(err)?;
+    let log = format!("{}{}", res.stdout, res.stderr);
+    let log_path = dir.join("netgen.log");
+    std::fs::write(&log_path, &log).map_err(|e| err(format!("cannot write netgen.log: {e}")))?;
+    let last = |n: usize| -> String {
+        let l: Vec<&str> = log.lines().filter(|l| !l.starts_with("No property")).collect();
+        l[l.len().saturating_sub(n)..].join(" | ")
+    };
+    if res.code != 0 {
+        return Err(err(format!("netgen exited with code {}: {}", res.code, last(3))));
+    }
+    if log.contains("errors reading the setup file") {
+        return Err(err(format!("netgen reported errors in the setup file (log {})", log_path.display())));
+    }
+    let text = std::fs::read_to_string(&report)
+        .map_err(|e| err(format!("no report {} ({e}); netgen said: {}", report.display(), last(3))))?;
+    parse_report(cell, &text)
+}
+
+/// Reads a netgen LVS report. Matched only when the final result is exactly
+/// `Circuits match uniquely.` (nothing else after it, so no property errors)
+/// and the top cell's comparison line is `Netlists match uniquely.`. A report
+/// with no `Final result:` line is an error.
+pub fn parse_report(cell: &str, text: &str) -> Result<LvsResult, String> {
+    let lines: Vec<&str> = text.lines().collect();
+    let pos = lines
+        .iter()
+        .rposition(|l| l.trim_start().starts_with("Final result:"))
+        .ok_or_else(|| format!("LVS {cell}: report has no 'Final result:' line"))?;
+    let mut fin: Vec<String> = Vec::new();
+    let head = lines[pos].trim_start()["Final result:".len()..].trim();
+    if !head.is_empty() {
+        fin.push(head.to_string());
+    }
+    for l in &lines[pos + 1..] {
+        let t = l.trim();
+        if !t.is_empty() && t != "." {
+            fin.push(t.to_string());
+        }
+    }
+    if fin.is_empty() {
+        return Err(format!("LVS {cell}: report has an empty final result"));
+    }
+    // The last comparison verdict before the final result is the top cell's.
+    let top = lines[..pos]
+        .iter()
+        .rev()
+        .map(|l| l.trim())
+        .find(|l| l.starts_with("Netlists match") || l.starts_with("Netlists do not match"))
+        .unwrap_or("");
+    let matched = fin.len() == 1 && fin[0] == "Circuits match uniquely." && top == "Netlists match uniquely.";
+    let counts: Vec<String> = lines[..pos]
+        .iter()
+        .map(|l| l.trim())
+        .filter(|l| l.starts_with("Number of devices:") || l.starts_with("Number of nets:"))
+        .map(|l| l.split_whitespace().collect::<Vec<_>>().join(" "))
+        .collect();
+    let mut parts = vec![format!("final result: {}", fin.join(" "))];
+    if !top.is_empty() {
+        parts.push(format!("top cell: {top}"));
+    }
+    if matched {
+        parts.extend(counts.iter().rev().take(2).rev().cloned());
+    } else {
+        parts.extend(counts.into_iter().filter(|l| l.contains("Mismatch")));
+        for l in &lines[..pos] {
+            let t = l.trim();
+            if (t.contains("circuit1:") && t.contains("circuit2:"))
+                || (t.ends_with("**Mismatch**") && !t.starts_with("Number of"))
+            {
+                parts.push(t.split_whitespace().collect::<Vec<_>>().join(" "));
+            }
+        }
+    }
+    Ok(LvsResult { cell: cell.to_string(), matched, summary: parts.join("; ") })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const GOOD: &str = "Netlists match uniquely.\n\nSubcircuit pins:\nCell pin lists are equivalent.\n\nFinal result: Circuits match uniquely.\n.\n";
+
+    #[test]
+    fn report_unique_match_passes() {
+        let r = parse_report("c", GOOD).unwrap();
+        assert!(r.matched, "{r:?}");
+        assert!(r.verdict().is_ok());
+    }
+
+    #[test]
+    fn report_property_errors_fail() {
+        let t = "Netlists match uniquely with property errors.\nfet:5 vs. fet:5:\n w circuit1: 0.4243   circuit2: 0.42   (delta=1.02%, cutoff=1%)\n\nFinal result: Circuits match uniquely.\nProperty errors were found.\n\nThe following cells had property errors:\n c\n";
+        let r = parse_report("c", t).unwrap();
+        assert!(!r.matched);
+        let e = r.verdict().unwrap_err();
+        assert!(e.contains("Property errors") && e.contains("delta=1.02%") && e.contains("LVS c"), "{e}");
+    }
+
+    #[test]
+    fn report_mismatches_fail() {
+        for t in [
+            "Number of devices: 23 **Mismatch** |Number of devices: 24 **Mismatch**\nNetlists do not match.\nFinal result: Top level cell failed pin matching.\n",
+            "Netlists do not match.\nFinal result: Netlists do not match.\nPort matching may fail to disambiguate symmetries.\n",
+            "Netlists match uniquely.\nFinal result: Circuits match uniquely with port errors.\n",
+            "Netlists match with 2 symmetries.\nFinal result: Circuits match with 2 symmetries.\n",
+        ] {
+            let r = parse_report("c", t).unwrap();
+            assert!(!r.matched, "{t}");
+        }
+    }
+
+    #[test]
+    fn garbled_report_is_an_error() {
+        assert!(parse_report("c", "").is_err());
+        assert!(parse_report("c", "Netlists match uniquely.\n").is_err());
+        assert!(parse_report("c", "Netlists match uniquely.\nFinal result: \n.\n").is_err());
+        // A final result without the top cell's comparison line does not pass.
+        assert!(!parse_report("c", "Final result: Circuits match uniquely.\n").unwrap().matched);
+    }
+}

@@ -1,0 +1,246 @@
+//! The cell netlists Eclat simulates: the kit's schematic subcircuit ("plain")
+//! or Magic's C-extracted layout netlist that passed LVS against it
+//! ("extracted"). Each is written as a file holding exactly one subcircuit named
+//! like the cell, to be `.include`d in an ngspice deck that loads the kit models
+//! with `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.
+//!
+//! Device sizes: the kit netlist writes `w=420000u l=150000u` (0.42 and 0.15 as
+//! numbers) and Magic's ext2spice writes `w=0.42 l=0.15` (and areas in um^2,
+//! perimeters in um). Neither file sets a scale; the combined models set
+//! `.option scale=1.0u`, which multiplies both by 1e-6, so both give 0.42 um by
+//! 0.15 um. This was run in ngspice (templates/spice/netlist_check.sp, one
+//! deck a kind): the transistor instance parameters printed by `show` agree.
+
+use crate::extract;
+use crate::spec::Spec;
+use std::path::{Path, PathBuf};
+
+/// Which netlist of a cell is simulated.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum NetlistKind {
+    /// Magic's C-extracted layout netlist, after LVS against the kit netlist.
+    Extracted,
+    /// The kit's schematic netlist, no parasitics.
+    Plain,
+}
+
+impl NetlistKind {
+    /// Parses "extracted" or "plain".
+    pub fn from_name(name: &str) -> Result<NetlistKind, String> {
+        match name {
+            "extracted" => Ok(NetlistKind::Extracted),
+            "plain" => Ok(NetlistKind::Plain),
+            other => Err(format!("unknown netlist kind {other:?} (extracted or plain)")),
+        }
+    }
+    /// "extracted" or "plain".
+    pub fn name(self) -> &'static str {
+        match self {
+            NetlistKind::Extracted => "extracted",
+            NetlistKind::Plain => "plain",
+        }
+    }
+}
+
+/// A cell netlist written for simulation.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct CellNetlist {
+    /// Cell name, also the subcircuit name.
+    pub cell: String,
+    /// Which netlist it is.
+    pub kind: NetlistKind,
+    /// The file: exactly one `.subckt CELL ... .ends`.
+    pub path: PathBuf,
+    /// The subcircuit's ports in order (the kit netlist's order).
+    pub ports: Vec<String>,
+}
+
+fn is_subckt_line(line: &str) -> Option<Vec<&str>> {
+    let t: Vec<&str> = line.split_whitespace().collect();
+    if !t.is_empty() && t[0].eq_ignore_ascii_case(".subckt") { Some(t) } else { None }
+}
+
+fn is_ends_line(line: &str) -> bool {
+    line.split_whitespace().next().is_some_and(|w| w.eq_ignore_ascii_case(".ends"))
+}
+
+/// The `.subckt CELL ... .ends` text of one cell from the kit's all-cell
+/// netlist, with its `+` continuation lines. An error names the cell when it is
+/// absent or has no `.ends`.
+pub fn kit_subckt(kit_netlist: &Path, cell: &str) -> Result<String, String> {
+    let text = std::fs::read_to_string(kit_netlist)
+        .map_err(|e| format!("{cell}: cannot read kit netlist {}: {e}", kit_netlist.display()))?;
+    let mut out = String::new();
+    let mut inside = false;
+    for line in text.lines() {
+        if !inside {
+            if let Some(t) = is_subckt_line(line) {
+                if t.len() >= 2 && t[1] == cell {
+                    inside = true;
+                }
+            }
+        }
+        if inside {
+            out.push_str(line);
+            out.push('\n');
+            if is_ends_line(line) {
+                return Ok(out);
+            }
+        }
+    }
+    if inside {
+        Err(format!("{cell}: subcircuit in {} has no .ends", kit_netlist.display()))
+    } else {
+        Err(format!("{cell}: no subcircuit {cell} in kit netlist {}", kit_netlist.display()))
+    }
+}
+
+/// The ports of the first `.subckt` line of `text` (with `+` continuations),
+/// leaving out parameters (`name=value`).
+pub fn subckt_ports(text: &str) -> Result<Vec<String>, String> {
+    let mut lines = text.lines().skip_while(|l| is_subckt_line(l).is_none());
+    let first = lines.next().ok_or("no .subckt line")?;
+    let mut toks: Vec<String> = first.split_whitespace().skip(1).map(String::from).collect();
+    for l in lines {
+        let t = l.trim_start();
+        if let Some(rest) = t.strip_prefix('+') {
+            toks.extend(rest.split_whitespace().map(String::from));
+        } else {
+            break;
+        }
+    }
+    if toks.is_empty() {
+        return Err(".subckt line has no name".into());
+    }
+    toks.remove(0);
+    let ports: Vec<String> = toks.into_iter().filter(|t| !t.contains('=')).collect();
+    if ports.is_empty() {
+        return Err(".subckt line has no ports".into());
+    }
+    Ok(ports)
+}
+
+/// Checks that a netlist's ports equal the kit netlist's, in order.
+pub fn check_ports(cell: &str, got: &[String], kit: &[String]) -> Result<(), String> {
+    if got == kit {
+        Ok(())
+    } else {
+        Err(format!("{cell}: port order {} differs from the kit netlist's {}", got.join(" "), kit.join(" ")))
+    }
+}
+
+/// Checks that `text` holds exactly one subcircuit, named `cell`, closed by `.ends`.
+fn check_single_subckt(cell: &str, text: &str) -> Result<(), String> {
+    let names: Vec<String> = text
+        .lines()
+        .filter_map(is_subckt_line)
+        .map(|t| t.get(1).copied().unwrap_or("").to_string())
+        .collect();
+    let ends = text.lines().filter(|l| is_ends_line(l)).count();
+    if names.len() != 1 || names[0] != cell || ends != 1 {
+        return Err(format!(
+            "{cell}: netlist must hold exactly one subcircuit {cell}; found [{}] and {ends} .ends",
+            names.join(", ")
+        ));
+    }
+    Ok(())
+}
+
+/// The one place every netlist text passes before it is written for
+/// simulation: adds a header naming the cell and kind, and otherwise leaves the
+/// text as it is.
+fn finish_netlist(cell: &str, kind: NetlistKind, text: &str) -> String {
+    format!("* Eclat {} netlist of {cell}\n{text}", kind.name())
+}
+
+/// Writes the simulation netlist of each cell under `run_dir/netlists/KIND/CELL.spice`.
+/// Plain: the kit subcircuit. Extracted: Magic extraction and Netgen LVS
+/// against the kit subcircuit in `run_dir/extract/CELL/`; a failed LVS, or ports
+/// not in the kit netlist's order, is an error naming the cell.
+pub fn prepare(spec: &Spec, kind: NetlistKind, cells: &[String], run_dir: &Path) -> Result<Vec<CellNetlist>, String> {
+    let kit_netlist = spec.kit_file(&spec.kit.spice_netlist).map_err(|e| e.to_string())?;
+    let out_dir = run_dir.join("netlists").join(kind.name());
+    std::fs::create_dir_all(&out_dir).map_err(|e| format!("cannot make {}: {e}", out_dir.display()))?;
+    let mut out = Vec::new();
+    for cell in cells {
+        let reference = kit_subckt(&kit_netlist, cell)?;
+        let kit_ports = subckt_ports(&reference).map_err(|e| format!("{cell}: kit netlist: {e}"))?;
+        let text = match kind {
+            NetlistKind::Plain => reference,
+            NetlistKind::Extracted => {
+                let work = run_dir.join("extract").join(cell);
+                std::fs::create_dir_all(&work).map_err(|e| format!("{cell}: cannot make {}: {e}", work.display()))?;
+                let ref_path = work.join(format!("{cell}_kit.spice"));
+                std::fs::write(&ref_path, &reference)
+                    .map_err(|e| format!("{cell}: cannot write {}: {e}", ref_path.display()))?;
+                let ext = extract::extract_cell(spec, cell, &work)?;
+                extract::lvs(spec, cell, &ext, &ref_path, &work)?.verdict()?;
+                std::fs::read_to_string(&ext).map_err(|e| format!("{cell}: cannot read {}: {e}", ext.display()))?
+            }
+        };
+        check_single_subckt(cell, &text)?;
+        let ports = subckt_ports(&text).map_err(|e| format!("{cell}: {e}"))?;
+        check_ports(cell, &ports, &kit_ports)?;
+        let finished = finish_netlist(cell, kind, &text);
+        check_single_subckt(cell, &finished)?;
+        let path = out_dir.join(format!("{cell}.spice"));
+        std::fs::write(&path, finished).map_err(|e| format!("{cell}: cannot write {}: {e}", path.display()))?;
+        out.push(CellNetlist { cell: cell.clone(), kind, path, ports });
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn kinds_round_trip() {
+        for k in [NetlistKind::Extracted, NetlistKind::Plain] {
+            assert_eq!(NetlistKind::from_name(k.name()).unwrap(), k);
+        }
+        assert!(NetlistKind::from_name("rc").is_err());
+    }
+
+    #[test]
+    fn ports_with_continuation_and_params() {
+        let t = "* x\n.subckt c A B\n+ C D p=1\nX0 A B C D n\n.ends\n";
+        assert_eq!(subckt_ports(t).unwrap(), ["A", "B", "C", "D"]);
+        assert!(subckt_ports("X0 a b\n").is_err());
+        assert!(subckt_ports(".subckt c\n.ends\n").is_err());
+    }
+
+    #[test]
+    fn port_order_check() {
+        let a: Vec<String> = ["A", "B"].iter().map(|s| s.to_string()).collect();
+        let b: Vec<String> = ["B", "A"].iter().map(|s| s.to_string()).collect();
+        assert!(check_ports("c", &a, &a).is_ok());
+        let e = check_ports("c", &a, &b).unwrap_err();
+        assert!(e.starts_with("c:"), "{e}");
+        assert!(check_ports("c", &b, &a).is_err());
+        assert!(check_ports("c", &a[..1], &a).is_err());
+    }
+
+    #[test]
+    fn single_subckt_check() {
+        assert!(check_single_subckt("c", ".subckt c A\nX0 A n\n.ends\n").is_ok());
+        assert!(check_single_subckt("c", ".subckt d A\n.ends\n").is_err());
+        assert!(check_single_subckt("c", ".subckt c A\n.ends\n.subckt c A\n.ends\n").is_err());
+        assert!(check_single_subckt("c", ".subckt c A\n").is_err());
+        assert!(check_single_subckt("c", "").is_err());
+    }
+
+    #[test]
+    fn subckt_cut_from_a_file() {
+        let dir = std::env::temp_dir().join(format!("eclat_netlist_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let f = dir.join("all.spice");
+        std::fs::write(&f, ".subckt a X\nX0 X n\n.ends\n.subckt ab P\n+ Q\nX0 P Q n\n.ends\n").unwrap();
+        assert_eq!(kit_subckt(&f, "ab").unwrap(), ".subckt ab P\n+ Q\nX0 P Q n\n.ends\n");
+        let e = kit_subckt(&f, "zz").unwrap_err();
+        assert!(e.contains("zz"), "{e}");
+        std::fs::write(&f, ".subckt a X\nX0 X n\n").unwrap();
+        assert!(kit_subckt(&f, "a").is_err());
+        std::fs::remove_dir_all(&dir).ok();
+    }
+}
