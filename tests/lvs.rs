@@ -1,0 +1,222 @@
+//! Extraction and LVS with the real tools (magic, netgen) and the kit under
+//! $PDK_ROOT. A missing tool or kit fails these tests; none is skipped.
+//! Garbled netlists are derived at run time from the extracted netlist of
+//! sky130_fd_sc_hd__dfxtp_1 and written under target/tmp, never committed.
+
+use eclat::extract::{extract_cell, lvs};
+use eclat::netlist::{kit_subckt, prepare, subckt_ports, NetlistKind};
+use eclat::spec::{Spec, DEFAULT_SPEC};
+use std::path::{Path, PathBuf};
+
+const DFF: &str = "sky130_fd_sc_hd__dfxtp_1";
+const CELLS: [&str; 3] = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__a2bb2o_1", "sky130_fd_sc_hd__clkbuf_4"];
+
+fn work(tag: &str) -> PathBuf {
+    let d = Path::new(env!("CARGO_TARGET_TMPDIR")).join("lvs").join(tag);
+    if d.exists() {
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+/// Extracts `cell` into a fresh folder and writes its kit subcircuit beside it.
+fn extracted(tag: &str, cell: &str) -> (Spec, PathBuf, PathBuf, PathBuf) {
+    let spec = Spec::default_spec();
+    let dir = work(tag);
+    let ext = extract_cell(&spec, cell, &dir).unwrap();
+    let kit = spec.kit_file(&spec.kit.spice_netlist).unwrap();
+    let reference = dir.join(format!("{cell}_kit.spice"));
+    std::fs::write(&reference, kit_subckt(&kit, cell).unwrap()).unwrap();
+    (spec, dir, ext, reference)
+}
+
+/// Runs LVS on `text` written as a garbled copy of the extracted netlist.
+fn lvs_of(spec: &Spec, dir: &Path, reference: &Path, name: &str, text: &str) -> Result<eclat::extract::LvsResult, String> {
+    let p = dir.join(name);
+    std::fs::write(&p, text).unwrap();
+    lvs(spec, DFF, &p, reference, &dir.join(format!("lvs_{name}")))
+}
+
+/// The index of the first transistor line.
+fn first_device(lines: &[String]) -> usize {
+    lines.iter().position(|l| l.starts_with('X')).expect("a device line")
+}
+
+/// Scales parameter `key` of the first transistor by `factor`.
+fn scale_param(text: &str, key: &str, factor: f64) -> (String, f64, f64) {
+    let mut lines: Vec<String> = text.lines().map(String::from).collect();
+    let i = first_device(&lines);
+    let mut old = 0.0;
+    let mut new = 0.0;
+    let toks: Vec<String> = lines[i]
+        .split_whitespace()
+        .map(|t| {
+            if let Some(v) = t.strip_prefix(&format!("{key}=")) {
+                old = v.parse::<f64>().unwrap();
+                new = old * factor;
+                format!("{key}={new:.7}")
+            } else {
+                t.to_string()
+            }
+        })
+        .collect();
+    assert!(old > 0.0, "no {key}= on {}", lines[i]);
+    lines[i] = toks.join(" ");
+    (lines.join("\n") + "\n", old, new)
+}
+
+#[test]
+fn three_cells_extract_and_pass_lvs() {
+    let spec = Spec::default_spec();
+    let dir = work("prepare_extracted");
+    let cells: Vec<String> = CELLS.iter().map(|s| s.to_string()).collect();
+    let nets = prepare(&spec, NetlistKind::Extracted, &cells, &dir).unwrap();
+    let kit = spec.kit_file(&spec.kit.spice_netlist).unwrap();
+    assert_eq!(nets.len(), 3);
+    for n in &nets {
+        let text = std::fs::read_to_string(&n.path).unwrap();
+        assert_eq!(n.path, dir.join("netlists/extracted").join(format!("{}.spice", n.cell)));
+        assert_eq!(text.matches(".subckt").count(), 1);
+        // Parasitic capacitors are kept in the simulated netlist.
+        assert!(text.lines().any(|l| l.starts_with('C')), "{}: no capacitors", n.cell);
+        let kit_ports = subckt_ports(&kit_subckt(&kit, &n.cell).unwrap()).unwrap();
+        assert_eq!(n.ports, kit_ports);
+        let report = std::fs::read_to_string(dir.join("extract").join(&n.cell).join(format!("{}_lvs.out", n.cell))).unwrap();
+        assert!(report.contains("Final result: Circuits match uniquely."), "{}", n.cell);
+        assert!(dir.join("extract").join(&n.cell).join("magic.log").is_file());
+    }
+}
+
+#[test]
+fn three_cells_plain() {
+    let spec = Spec::default_spec();
+    let dir = work("prepare_plain");
+    let cells: Vec<String> = CELLS.iter().map(|s| s.to_string()).collect();
+    let nets = prepare(&spec, NetlistKind::Plain, &cells, &dir).unwrap();
+    for n in &nets {
+        let text = std::fs::read_to_string(&n.path).unwrap();
+        assert_eq!(n.path, dir.join("netlists/plain").join(format!("{}.spice", n.cell)));
+        assert_eq!(text.matches(".subckt").count(), 1);
+        assert!(text.contains(&format!(".subckt {} ", n.cell)));
+        assert!(n.ports.contains(&"VPWR".to_string()));
+    }
+}
+
+#[test]
+fn clean_extraction_passes() {
+    let (spec, dir, ext, reference) = extracted("clean", DFF);
+    let r = lvs(&spec, DFF, &ext, &reference, &dir.join("lvs")).unwrap();
+    assert!(r.matched, "{}", r.summary);
+    r.verdict().unwrap();
+}
+
+#[test]
+fn removed_transistor_fails() {
+    let (spec, dir, ext, reference) = extracted("removed", DFF);
+    let text = std::fs::read_to_string(&ext).unwrap();
+    let mut lines: Vec<String> = text.lines().map(String::from).collect();
+    let i = first_device(&lines);
+    lines.remove(i);
+    let r = lvs_of(&spec, &dir, &reference, "removed.spice", &(lines.join("\n") + "\n")).unwrap();
+    assert!(!r.matched);
+    let e = r.verdict().unwrap_err();
+    assert!(e.contains(DFF) && e.contains("Mismatch"), "{e}");
+}
+
+#[test]
+fn swapped_nets_fail() {
+    let (spec, dir, ext, reference) = extracted("swapped", DFF);
+    let text = std::fs::read_to_string(&ext).unwrap();
+    let mut lines: Vec<String> = text.lines().map(String::from).collect();
+    // Swap drain and gate of the first transistor whose drain and gate differ
+    // (drain and source are permutable, so that swap would be no fault).
+    let i = lines
+        .iter()
+        .position(|l| {
+            let t: Vec<&str> = l.split_whitespace().collect();
+            l.starts_with('X') && t[1] != t[2]
+        })
+        .unwrap();
+    let mut t: Vec<String> = lines[i].split_whitespace().map(String::from).collect();
+    t.swap(1, 2);
+    lines[i] = t.join(" ");
+    let r = lvs_of(&spec, &dir, &reference, "swapped.spice", &(lines.join("\n") + "\n")).unwrap();
+    assert!(!r.matched, "{}", r.summary);
+    assert!(r.verdict().unwrap_err().contains("do not match"), "{}", r.summary);
+}
+
+/// Netgen's kit tolerance on W and L is 1% of the mean of the two values
+/// (measured: w=0.4242 against 0.42 matches, 0.4243 does not; 0.41585 matches,
+/// 0.41582 does not). Factors 1.0095/0.9905 lie just inside (0.95% of the
+/// mean), 1.0105/0.9895 just past (1.04% and 1.06%).
+#[test]
+fn width_change_against_tolerance() {
+    let (spec, dir, ext, reference) = extracted("width", DFF);
+    let text = std::fs::read_to_string(&ext).unwrap();
+    for (name, factor, pass) in [
+        ("w_up_inside", 1.0095, true),
+        ("w_up_past", 1.0105, false),
+        ("w_down_inside", 0.9905, true),
+        ("w_down_past", 0.9895, false),
+    ] {
+        let (g, old, new) = scale_param(&text, "w", factor);
+        let r = lvs_of(&spec, &dir, &reference, &format!("{name}.spice"), &g).unwrap();
+        assert_eq!(r.matched, pass, "{name}: w {old} -> {new}: {}", r.summary);
+        if !pass {
+            let e = r.verdict().unwrap_err();
+            assert!(e.contains("Property errors were found") && e.contains("cutoff=1%"), "{name}: {e}");
+        }
+    }
+}
+
+#[test]
+fn length_change_against_tolerance() {
+    let (spec, dir, ext, reference) = extracted("length", DFF);
+    let text = std::fs::read_to_string(&ext).unwrap();
+    for (name, factor, pass) in [("l_inside", 1.0095, true), ("l_past", 1.0105, false), ("l_double", 2.0, false)] {
+        let (g, old, new) = scale_param(&text, "l", factor);
+        let r = lvs_of(&spec, &dir, &reference, &format!("{name}.spice"), &g).unwrap();
+        assert_eq!(r.matched, pass, "{name}: l {old} -> {new}: {}", r.summary);
+    }
+}
+
+#[test]
+fn missing_or_empty_netlist_fails() {
+    let (spec, dir, _ext, reference) = extracted("missing", DFF);
+    let e = lvs(&spec, DFF, &dir.join("no_such.spice"), &reference, &dir.join("lvs_missing")).unwrap_err();
+    assert!(e.contains(DFF) && e.contains("no report"), "{e}");
+    let empty = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/lvs/empty.spice");
+    assert_eq!(std::fs::read_to_string(&empty).unwrap().trim(), "");
+    let e = lvs(&spec, DFF, &empty, &reference, &dir.join("lvs_empty")).unwrap_err();
+    assert!(e.contains(DFF) && e.contains("no report"), "{e}");
+    // An empty reference fails too.
+    let e = lvs(&spec, DFF, &_ext, &empty, &dir.join("lvs_empty_ref")).unwrap_err();
+    assert!(e.contains(DFF), "{e}");
+}
+
+#[test]
+fn missing_layout_fails_naming_the_cell() {
+    let spec = Spec::default_spec();
+    let dir = work("nomag");
+    let e = extract_cell(&spec, "sky130_fd_sc_hd__nocell_1", &dir).unwrap_err();
+    assert!(e.contains("sky130_fd_sc_hd__nocell_1"), "{e}");
+    let cells = vec!["sky130_fd_sc_hd__nocell_1".to_string()];
+    let e = prepare(&spec, NetlistKind::Plain, &cells, &dir).unwrap_err();
+    assert!(e.contains("sky130_fd_sc_hd__nocell_1"), "{e}");
+}
+
+#[test]
+fn wrong_kit_name_fails_clearly() {
+    let spec = Spec::parse(&DEFAULT_SPEC.replace("pdk = \"sky130A\"", "pdk = \"nokit\"")).unwrap();
+    let dir = work("nokit");
+    let e = extract_cell(&spec, DFF, &dir).unwrap_err();
+    assert!(e.contains("nokit") && e.contains(DFF), "{e}");
+    let cells = vec![DFF.to_string()];
+    for kind in [NetlistKind::Extracted, NetlistKind::Plain] {
+        let e = prepare(&spec, kind, &cells, &dir).unwrap_err();
+        assert!(e.contains("nokit"), "{e}");
+    }
+    let e = lvs(&spec, DFF, &dir.join("a.spice"), &dir.join("b.spice"), &dir).unwrap_err();
+    assert!(e.contains("nokit"), "{e}");
+}
