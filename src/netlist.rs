@@ -8,8 +8,10 @@
 //! numbers) and Magic's ext2spice writes `w=0.42 l=0.15` (and areas in um^2,
 //! perimeters in um). Neither file sets a scale; the combined models set
 //! `.option scale=1.0u`, which multiplies both by 1e-6, so both give 0.42 um by
-//! 0.15 um. This was run in ngspice (templates/spice/netlist_check.sp, one
-//! deck a kind): the transistor instance parameters printed by `show` agree.
+//! 0.15 um; areas and perimeters scale by 1e-12 and 1e-6. This was run in
+//! ngspice (tests/netlist_sim.rs with templates/spice/netlist_check.sp, one
+//! session a kind): both kinds give w=4.2e-7 and l=1.5e-7 on the first
+//! transistor of a2bb2o_1, and the extracted one ad=1.113e-13 from ad=0.1113.
 
 use crate::extract;
 use crate::spec::Spec;
@@ -73,12 +75,8 @@ pub fn kit_subckt(kit_netlist: &Path, cell: &str) -> Result<String, String> {
     let mut out = String::new();
     let mut inside = false;
     for line in text.lines() {
-        if !inside {
-            if let Some(t) = is_subckt_line(line) {
-                if t.len() >= 2 && t[1] == cell {
-                    inside = true;
-                }
-            }
+        if !inside && is_subckt_line(line).is_some_and(|t| t.get(1) == Some(&cell)) {
+            inside = true;
         }
         if inside {
             out.push_str(line);
@@ -147,9 +145,9 @@ fn check_single_subckt(cell: &str, text: &str) -> Result<(), String> {
 }
 
 /// The one place every netlist text passes before it is written for
-/// simulation: adds a header naming the cell and kind, and otherwise leaves the
-/// text as it is.
-fn finish_netlist(cell: &str, kind: NetlistKind, text: &str) -> String {
+/// simulation (both kinds, every cell): adds a header naming the cell and kind,
+/// and otherwise leaves the text as it is.
+pub fn finish_netlist(cell: &str, kind: NetlistKind, text: &str) -> String {
     format!("* Eclat {} netlist of {cell}\n{text}", kind.name())
 }
 
@@ -193,6 +191,14 @@ pub fn prepare(spec: &Spec, kind: NetlistKind, cells: &[String], run_dir: &Path)
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn finish_adds_only_a_header() {
+        let t = ".subckt c A\nX0 A n w=1 l=2\n.ends\n";
+        let f = finish_netlist("c", NetlistKind::Plain, t);
+        assert_eq!(f, format!("* Eclat plain netlist of c\n{t}"));
+        assert!(finish_netlist("c", NetlistKind::Extracted, t).ends_with(t));
+    }
 
     #[test]
     fn kinds_round_trip() {
