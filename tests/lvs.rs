@@ -220,3 +220,35 @@ fn wrong_kit_name_fails_clearly() {
     let e = lvs(&spec, DFF, &dir.join("a.spice"), &dir.join("b.spice"), &dir).unwrap_err();
     assert!(e.contains("nokit"), "{e}");
 }
+
+/// The kit's abstract views (maglef) hold pins and no transistors: extraction
+/// from them gives a netlist with no devices, which is an error naming the cell.
+#[test]
+fn extraction_without_devices_fails() {
+    let cell = "sky130_fd_sc_hd__clkbuf_4";
+    let spec = Spec::parse(&DEFAULT_SPEC.replace(
+        "mag_dir = \"libs.ref/sky130_fd_sc_hd/mag\"",
+        "mag_dir = \"libs.ref/sky130_fd_sc_hd/maglef\"",
+    ))
+    .unwrap();
+    assert!(spec.kit.mag_dir.ends_with("maglef"));
+    let dir = work("maglef");
+    let e = extract_cell(&spec, cell, &dir).unwrap_err();
+    assert!(e.contains(cell) && e.contains("no subcircuit"), "{e}");
+    assert!(dir.join("magic.log").is_file());
+}
+
+/// A setup file netgen cannot read in full (here Magic's rc file) is an error,
+/// not a result.
+#[test]
+fn broken_netgen_setup_fails() {
+    let (_, dir, ext, reference) = extracted("badsetup", DFF);
+    let spec = Spec::parse(&DEFAULT_SPEC.replace(
+        "netgen_setup = \"libs.tech/netgen/sky130A_setup.tcl\"",
+        "netgen_setup = \"libs.tech/magic/sky130A.magicrc\"",
+    ))
+    .unwrap();
+    assert!(spec.kit.netgen_setup.ends_with("magicrc"));
+    let e = lvs(&spec, DFF, &ext, &reference, &dir.join("lvs")).unwrap_err();
+    assert!(e.contains(DFF) && e.contains("setup"), "{e}");
+}
