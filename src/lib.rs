@@ -2,11 +2,13 @@
 //! simulates them in ngspice and reports where the two agree; characterizes
 //! cells with its own ngspice runs into Liberty, SPEF and SDF.
 
+pub mod correlate;
+pub mod extract;
+pub mod gate;
 pub mod model;
+pub mod netlist;
 pub mod spec;
+pub mod stats;
 pub mod template;
 pub mod tools;
-pub mod gate;
-pub mod stats;
 pub mod unmet;
-pub mod correlate;
