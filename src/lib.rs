@@ -6,3 +6,5 @@ pub mod model;
 pub mod spec;
 pub mod template;
 pub mod tools;
+pub mod sta;
+pub mod yosys;

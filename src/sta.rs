@@ -1,0 +1,133 @@
+//! OpenSTA runs: the read check, path timing with clock paths expanded, the
+//! CRPR common-pin check and the arrival at the capture D pin with an SDF.
+//! Every line OpenSTA prints is classified (src/sta/messages.rs); a warning, an
+//! error or a line of no known kind fails the run.
+//!
+//! The Tcl is kept as templates under templates/tcl/ and filled by
+//! src/template.rs. Reports are read in OpenSTA's text format
+//! (`-format full_clock_expanded`), not `-format json`: in OpenSTA 3.1.0 the
+//! JSON report gives four significant digits whatever `-digits` says, gives no
+//! edge (rise/fall) for a point, and is in seconds and farads; the text report
+//! gives the edge of each point and the digits asked for, in library units.
+
+pub mod crpr;
+pub mod messages;
+pub mod report;
+pub mod runner;
+
+pub use crpr::{check_crpr_common, common_clock_pin};
+pub use messages::check_messages;
+pub use report::{PathDelay, StaPath, StaPoint, StaTiming, parse_report};
+
+use crate::model::Edge;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// Decimal digits asked of report_checks (ns: 1e-6 ns = 1 fs).
+pub const DIGITS: usize = 6;
+
+/// OpenSTA reads every Liberty file in `libs`, the Verilog (linked with `top`),
+/// the SDC, the SPEF and, when given, the SDF, with no error and no warning.
+/// The run folder `dir` receives read_check.tcl and read_check.log.
+pub fn read_check(
+    libs: &[PathBuf],
+    verilog: &Path,
+    top: &str,
+    spef: &Path,
+    sdc: &Path,
+    sdf: Option<&Path>,
+    dir: &Path,
+) -> Result<(), String> {
+    if libs.is_empty() {
+        return Err("read_check: no Liberty file given".into());
+    }
+    let mut list = Vec::new();
+    for l in libs {
+        list.push(runner::tcl_path(l)?);
+    }
+    let mut f = BTreeMap::new();
+    f.insert("LIBERTY_LIST", list.join(" "));
+    f.insert("VERILOG", runner::tcl_path(verilog)?);
+    f.insert("TOP", runner::tcl_word(top)?);
+    f.insert("SDC", runner::tcl_path(sdc)?);
+    f.insert("SPEF", runner::tcl_path(spef)?);
+    f.insert("SDF", opt_path(sdf)?);
+    let script = crate::template::render("tcl/read_check.tcl", &f)?;
+    runner::run_script(dir, "read_check", &script)?;
+    Ok(())
+}
+
+/// Times the path to `capture_d_pin` (inst/pin) in OpenSTA with one Liberty:
+/// report_checks -path_delay max and min, each for -rise_to and -fall_to the pin,
+/// clock paths expanded, with slew, capacitance and input pins, DIGITS digits.
+/// Returns the four parsed paths. The run folder `dir` receives time_path.tcl
+/// and time_path.log.
+#[allow(clippy::too_many_arguments)]
+pub fn time_path(
+    liberty: &Path,
+    verilog: &Path,
+    top: &str,
+    sdc: &Path,
+    spef: &Path,
+    sdf: Option<&Path>,
+    capture_d_pin: &str,
+    dir: &Path,
+) -> Result<StaTiming, String> {
+    let mut f = BTreeMap::new();
+    f.insert("LIBERTY", runner::tcl_path(liberty)?);
+    f.insert("VERILOG", runner::tcl_path(verilog)?);
+    f.insert("TOP", runner::tcl_word(top)?);
+    f.insert("SDC", runner::tcl_path(sdc)?);
+    f.insert("SPEF", runner::tcl_path(spef)?);
+    f.insert("SDF", opt_path(sdf)?);
+    f.insert("CAPTURE_D", runner::tcl_word(capture_d_pin)?);
+    f.insert("DIGITS", DIGITS.to_string());
+    let script = crate::template::render("tcl/time_path.tcl", &f)?;
+    let out = runner::run_script(dir, "time_path", &script)?;
+    let want = [
+        (PathDelay::Max, Edge::Rise),
+        (PathDelay::Max, Edge::Fall),
+        (PathDelay::Min, Edge::Rise),
+        (PathDelay::Min, Edge::Fall),
+    ];
+    let paths = report::parse_reports(&out, &want, capture_d_pin)?;
+    Ok(StaTiming { paths })
+}
+
+/// OpenSTA's arrival time (ns) at `capture_d_pin` for each edge of the max path,
+/// with the SDF read (read_sdf) and, when given, the SPEF. The run folder `dir`
+/// receives sdf_arrival.tcl and sdf_arrival.log.
+#[allow(clippy::too_many_arguments)]
+pub fn sdf_arrival(
+    liberty: &Path,
+    verilog: &Path,
+    top: &str,
+    sdc: &Path,
+    spef: Option<&Path>,
+    sdf: &Path,
+    capture_d_pin: &str,
+    dir: &Path,
+) -> Result<BTreeMap<Edge, f64>, String> {
+    let mut f = BTreeMap::new();
+    f.insert("LIBERTY", runner::tcl_path(liberty)?);
+    f.insert("VERILOG", runner::tcl_path(verilog)?);
+    f.insert("TOP", runner::tcl_word(top)?);
+    f.insert("SDC", runner::tcl_path(sdc)?);
+    f.insert("SPEF", opt_path(spef)?);
+    f.insert("SDF", runner::tcl_path(sdf)?);
+    f.insert("CAPTURE_D", runner::tcl_word(capture_d_pin)?);
+    f.insert("DIGITS", DIGITS.to_string());
+    let script = crate::template::render("tcl/sdf_arrival.tcl", &f)?;
+    let out = runner::run_script(dir, "sdf_arrival", &script)?;
+    let want = [(PathDelay::Max, Edge::Rise), (PathDelay::Max, Edge::Fall)];
+    let paths = report::parse_reports(&out, &want, capture_d_pin)?;
+    Ok(paths.iter().map(|p| (p.end_edge, p.data_arrival)).collect())
+}
+
+/// A Tcl word for an optional file: `{}` when absent.
+fn opt_path(p: Option<&Path>) -> Result<String, String> {
+    match p {
+        Some(p) => runner::tcl_path(p),
+        None => Ok("{}".to_string()),
+    }
+}

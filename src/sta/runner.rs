@@ -1,0 +1,83 @@
+//! Running OpenSTA on a filled Tcl script in a run folder, and quoting words for
+//! the Tcl templates.
+
+use std::path::Path;
+
+/// A Tcl word in braces. Braces, backslashes, quotes, newlines and empty words
+/// are refused (an error names the word) rather than escaped.
+pub fn tcl_word(s: &str) -> Result<String, String> {
+    if s.is_empty() {
+        return Err("Tcl word is empty".into());
+    }
+    if s.chars().any(|c| matches!(c, '{' | '}' | '\\' | '"' | '\n' | '\r' | '[' | ']' | '$')) {
+        return Err(format!("Tcl word {s:?} holds a character Eclat does not quote"));
+    }
+    Ok(format!("{{{s}}}"))
+}
+
+/// A file as an absolute path in a Tcl word. A missing file is an error naming it.
+pub fn tcl_path(p: &Path) -> Result<String, String> {
+    let abs = p
+        .canonicalize()
+        .map_err(|e| format!("file {}: {e}", p.display()))?;
+    if !abs.is_file() {
+        return Err(format!("{} is not a file", abs.display()));
+    }
+    let s = abs
+        .to_str()
+        .ok_or_else(|| format!("path {} is not UTF-8", abs.display()))?;
+    tcl_word(s)
+}
+
+/// Writes `script` to `dir/<name>.tcl`, runs `sta -no_init -no_splash -exit
+/// <name>.tcl` in `dir` and writes what it printed to `dir/<name>.log`.
+/// Fails when sta cannot start, exits with a non-zero code, prints any line that
+/// check_messages does not accept (standard output or standard error), or does
+/// not reach the script's last marker `ECLAT done`. Returns standard output.
+pub fn run_script(dir: &Path, name: &str, script: &str) -> Result<String, String> {
+    std::fs::create_dir_all(dir).map_err(|e| format!("run folder {}: {e}", dir.display()))?;
+    let tcl = format!("{name}.tcl");
+    std::fs::write(dir.join(&tcl), script)
+        .map_err(|e| format!("writing {}: {e}", dir.join(&tcl).display()))?;
+    let out = crate::tools::run("sta", &["-no_init", "-no_splash", "-exit", &tcl], dir)?;
+    let log = dir.join(format!("{name}.log"));
+    std::fs::write(
+        &log,
+        format!("{}\n--- stderr ---\n{}", out.stdout, out.stderr),
+    )
+    .map_err(|e| format!("writing {}: {e}", log.display()))?;
+    let ctx = |e: String| format!("sta {name} ({}): {e}", log.display());
+    if out.code != 0 {
+        let tail: Vec<&str> = out.stdout.lines().rev().take(5).collect();
+        let tail: Vec<&str> = tail.into_iter().rev().collect();
+        return Err(ctx(format!(
+            "exit code {}; last lines: {} {}",
+            out.code,
+            tail.join(" | "),
+            out.stderr.trim()
+        )));
+    }
+    super::check_messages(&out.stderr).map_err(|e| ctx(format!("stderr: {e}")))?;
+    super::check_messages(&out.stdout).map_err(ctx)?;
+    let last = out.stdout.lines().rev().find(|l| !l.trim().is_empty());
+    if last != Some("ECLAT done") {
+        return Err(ctx(format!(
+            "the script did not reach its end marker (last line {last:?})"
+        )));
+    }
+    Ok(out.stdout)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn words() {
+        assert_eq!(tcl_word("ff_capture/D").unwrap(), "{ff_capture/D}");
+        assert!(tcl_word("").is_err());
+        assert!(tcl_word("a}b").is_err());
+        assert!(tcl_word("a[b]").is_err());
+        assert!(tcl_path(Path::new("/nonexistent/file.lib")).is_err());
+    }
+}

@@ -1,0 +1,27 @@
+# Eclat path timing (src/sta.rs time_path): report_checks for the max and min
+# path to each edge at the capture D pin, clock paths expanded. src/sta/report.rs
+# parses each report between its ECLAT markers; src/sta/messages.rs checks that
+# every printed line is a marker, a blank or a line of this report format.
+puts "ECLAT read_liberty"
+read_liberty {{LIBERTY}}
+puts "ECLAT read_verilog"
+read_verilog {{VERILOG}}
+puts "ECLAT link_design"
+link_design {{TOP}}
+puts "ECLAT read_sdc"
+read_sdc {{SDC}}
+puts "ECLAT read_spef"
+read_spef {{SPEF}}
+set eclat_sdf {{SDF}}
+if {$eclat_sdf ne ""} {
+    puts "ECLAT read_sdf"
+    read_sdf $eclat_sdf
+}
+foreach eclat_delay {max min} {
+    foreach eclat_edge {rise fall} {
+        puts "ECLAT report $eclat_delay $eclat_edge"
+        report_checks -path_delay $eclat_delay -${eclat_edge}_to [get_pins {{CAPTURE_D}}] -format full_clock_expanded -fields {slew capacitance input_pin} -digits {{DIGITS}}
+        puts "ECLAT end report"
+    }
+}
+puts "ECLAT done"
