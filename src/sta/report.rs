@@ -639,3 +639,117 @@ pub fn parse_reports(
     }
     Ok(paths)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case(name: &str) -> String {
+        let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sta").join(name);
+        std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+    }
+
+    const ALL: [(PathDelay, Edge); 4] = [
+        (PathDelay::Max, Edge::Rise),
+        (PathDelay::Max, Edge::Fall),
+        (PathDelay::Min, Edge::Rise),
+        (PathDelay::Min, Edge::Fall),
+    ];
+
+    #[test]
+    fn clean_report_parses() {
+        let paths = parse_reports(&case("time_path_test_lib.out"), &ALL, "ff_capture/D").unwrap();
+        assert_eq!(paths.len(), 4);
+        let p = &paths[0];
+        assert_eq!((p.path_delay, p.end_edge), (PathDelay::Max, Edge::Rise));
+        let pins = |v: &[StaPoint]| v.iter().map(|x| x.pin.clone()).collect::<Vec<_>>();
+        assert_eq!(
+            pins(&p.launch_clock),
+            ["clk", "clk_root/A", "clk_root/X", "clk_br_launch/A", "clk_br_launch/X", "ff_launch/CLK"]
+        );
+        assert_eq!(pins(&p.data), ["ff_launch/Q", "u_logic/A1_N", "u_logic/X", "ff_capture/D"]);
+        assert_eq!(
+            pins(&p.capture_clock),
+            ["clk", "clk_root/A", "clk_root/X", "clk_br_capture/A", "clk_br_capture/X", "ff_capture/CLK"]
+        );
+        assert_eq!(p.data[0].edge, Edge::Fall);
+        assert_eq!(p.data[2].edge, Edge::Rise);
+        assert_eq!(p.data[2].cap, Some(0.0017));
+        assert_eq!(p.data[3].cap, None);
+        assert_eq!(p.launch_clock[2].slew, 0.06979);
+        assert_eq!(p.data_arrival, 0.785197);
+        assert_eq!(p.required, 5.190748);
+        assert_eq!(p.slack, 4.40555);
+        assert_eq!(p.check, -0.052467);
+        assert_eq!(p.crpr, 0.0);
+        assert_eq!(p.capture_edge_time, 5.0);
+        assert_eq!(p.launch_edge_time, 0.0);
+        for q in &paths {
+            assert_eq!(q.data.last().unwrap().edge, q.end_edge);
+        }
+        // Min paths: hold slack is arrival minus required.
+        let m = &paths[2];
+        assert_eq!(m.path_delay, PathDelay::Min);
+        assert!((m.slack - (m.data_arrival - m.required)).abs() < 2e-6);
+    }
+
+    #[test]
+    fn violated_report_with_net_and_fanout_parses() {
+        let paths = parse_reports(
+            &case("time_path_violated_net_fanout.out"),
+            &[(PathDelay::Max, Edge::Rise)],
+            "ff_capture/D",
+        )
+        .unwrap();
+        let p = &paths[0];
+        assert_eq!(p.slack, -0.094449);
+        assert_eq!(p.data.len(), 4);
+        assert_eq!(p.launch_clock.len(), 6);
+        assert_eq!(p.capture_clock.len(), 6);
+    }
+
+    #[test]
+    fn broken_reports_fail() {
+        for f in [
+            "garbled_digit.out",
+            "garbled_chars.out",
+            "truncated.out",
+            "no_data_arrival.out",
+            "no_launch_clock.out",
+            "no_capture_clock.out",
+        ] {
+            let r = parse_reports(&case(f), &ALL, "ff_capture/D");
+            eprintln!("{f}: {r:?}");
+            assert!(r.is_err(), "{f} parsed");
+        }
+    }
+
+    #[test]
+    fn wrong_expectations_fail() {
+        let t = case("time_path_test_lib.out");
+        assert!(parse_reports(&t, &ALL, "ff_capture/Q").is_err());
+        let swapped = [ALL[1], ALL[0], ALL[2], ALL[3]];
+        assert!(parse_reports(&t, &swapped, "ff_capture/D").is_err());
+        assert!(parse_reports(&t, &ALL[..3], "ff_capture/D").is_err());
+        assert!(parse_reports("", &ALL, "ff_capture/D").is_err());
+    }
+
+    /// Rounding: a sum off by one unit of the last digit is accepted, by two is not.
+    #[test]
+    fn sum_tolerance_limits() {
+        let t = case("time_path_test_lib.out");
+        let one = t.replacen("0.785197 ^ u_logic/X", "0.785198 ^ u_logic/X", 1);
+        assert_ne!(one, t);
+        assert!(parse_reports(&one, &ALL, "ff_capture/D").is_ok());
+        let two = t.replacen("0.785197 ^ u_logic/X", "0.785199 ^ u_logic/X", 1);
+        assert!(parse_reports(&two, &ALL, "ff_capture/D").is_err());
+    }
+
+    #[test]
+    fn slack_sign_must_match() {
+        let t = case("time_path_test_lib.out");
+        let bad = t.replacen("4.405550   slack (MET)", "4.405550   slack (VIOLATED)", 1);
+        assert_ne!(bad, t);
+        assert!(parse_reports(&bad, &ALL, "ff_capture/D").is_err());
+    }
+}

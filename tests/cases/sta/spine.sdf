@@ -47,7 +47,7 @@
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__a2bb2o_1")
     (INSTANCE u_logic)
-    (DELAY (ABSOLUTE (IOPATH A1_N X (0.2014:0.2014:0.2014) (0.2035:0.2035:0.2035))))
+    (DELAY (ABSOLUTE (IOPATH A1_N X (0.2014:0.2014:0.2014) (0.2135:0.2135:0.2135))))
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__dfxtp_1")

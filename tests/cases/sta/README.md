@@ -1,0 +1,18 @@
+# OpenSTA test cases
+
+Written by the project for its OpenSTA tests; no file here is copied from a kit.
+
+- spine.v, spine.sdc, spine.spef, spine.sdf: a small spine path (module `spine`)
+  with made-up parasitics and made-up SDF delays (each delay distinct, so that the
+  expected arrival at ff_capture/D is a sum written in tests/sta.rs).
+- time_path_test_lib.out: standard output of templates/tcl/time_path.tcl run by
+  OpenSTA 3.1.0 on spine.* with tests/cases/yosys/eclat_test.lib (made-up tables).
+- time_path_violated_net_fanout.out: one max report of the same design with a
+  0.5 ns clock (slack VIOLATED) and the net and fanout fields added.
+- garbled_digit.out, garbled_chars.out, truncated.out, no_data_arrival.out,
+  no_launch_clock.out, no_capture_clock.out: time_path_test_lib.out with one
+  number changed, a letter in a number, the output cut inside the first report,
+  and a section of the first report removed; each must fail to parse.
+- messages_warning.log, messages_unknown.log: time_path_test_lib.out with a
+  Warning line, and with an unknown line ("No paths found."); each must fail the
+  message check.

@@ -1,0 +1,15 @@
+# Yosys test cases
+
+Written by the project for its Yosys and OpenSTA tests.
+
+- eclat_test.lib: TEST DATA ONLY. A Liberty with three cells named as
+  sky130_fd_sc_hd's dfxtp_1, a2bb2o_1 and clkbuf_4, with area, pin directions,
+  functions, an ff group and 2x2 tables of made-up round numbers (not copied from
+  any library, not simulated). Also used by tests/sta.rs so that the saved
+  OpenSTA reports hold no kit values.
+- small.v: registers and the a2bb2o-shaped logic written as an expression.
+  Yosys 0.69's ABC cannot map it onto eclat_test.lib (ABC refuses a library with
+  fewer than three combinational cell classes); it maps onto the kit library.
+- small_cells.v: the same with the a2bb2o and clkbuf_4 cells instantiated; maps
+  onto eclat_test.lib (flops by dfflibmap, ABC has nothing to map).
+- small_xor.v: a registered XOR that eclat_test.lib cannot hold.
