@@ -26,18 +26,28 @@ pub struct MapResult {
 /// A word for a Yosys script: paths and names with white space, quotes or
 /// semicolons are refused.
 fn ys_word(s: &str) -> Result<String, String> {
-    if s.is_empty() || s.chars().any(|c| c.is_whitespace() || matches!(c, '"' | ';' | '#' | '\\')) {
-        return Err(format!("Yosys word {s:?} is empty or holds a character Eclat does not quote"));
+    if s.is_empty()
+        || s.chars()
+            .any(|c| c.is_whitespace() || matches!(c, '"' | ';' | '#' | '\\'))
+    {
+        return Err(format!(
+            "Yosys word {s:?} is empty or holds a character Eclat does not quote"
+        ));
     }
     Ok(s.to_string())
 }
 
 fn ys_path(p: &Path) -> Result<String, String> {
-    let abs = p.canonicalize().map_err(|e| format!("file {}: {e}", p.display()))?;
+    let abs = p
+        .canonicalize()
+        .map_err(|e| format!("file {}: {e}", p.display()))?;
     if !abs.is_file() {
         return Err(format!("{} is not a file", abs.display()));
     }
-    ys_word(abs.to_str().ok_or_else(|| format!("path {} is not UTF-8", abs.display()))?)
+    ys_word(
+        abs.to_str()
+            .ok_or_else(|| format!("path {} is not UTF-8", abs.display()))?,
+    )
 }
 
 /// Cell names of a Liberty file (`cell (NAME)` or `cell ("NAME")` groups). Braces
@@ -52,7 +62,9 @@ pub fn liberty_cells(text: &str) -> Result<BTreeSet<String>, String> {
     while i < b.len() {
         let c = b[i];
         if c == b'/' && b.get(i + 1) == Some(&b'*') {
-            let end = text[i + 2..].find("*/").ok_or("Liberty: unclosed comment")?;
+            let end = text[i + 2..]
+                .find("*/")
+                .ok_or("Liberty: unclosed comment")?;
             i += end + 4;
             continue;
         }
@@ -98,7 +110,9 @@ pub fn liberty_cells(text: &str) -> Result<BTreeSet<String>, String> {
         i += 1;
     }
     if depth != 0 {
-        return Err(format!("Liberty: {depth} group(s) not closed (truncated file?)"));
+        return Err(format!(
+            "Liberty: {depth} group(s) not closed (truncated file?)"
+        ));
     }
     if cells.is_empty() {
         return Err("Liberty: no cell".into());
@@ -140,14 +154,17 @@ pub fn netlist_instances(text: &str, top: &str) -> Result<Vec<(String, String)>,
         match words[0] {
             "module" => {
                 let name = words.get(1).ok_or("netlist: module with no name")?;
-                let name = name.split('(').next().unwrap_or("").to_string();
-                modules.push(name);
+                let name = name.split('(').next().unwrap_or("");
+                modules.push(name.trim_start_matches('\\').to_string());
                 in_module = true;
             }
             "input" | "output" | "inout" | "wire" | "reg" | "assign" => {}
             _ => {
                 if !in_module {
-                    return Err(format!("netlist: statement outside a module: {}", words.join(" ")));
+                    return Err(format!(
+                        "netlist: statement outside a module: {}",
+                        words.join(" ")
+                    ));
                 }
                 let ty = words[0].to_string();
                 let name = words
@@ -186,6 +203,10 @@ pub fn check_yosys_log(log: &str) -> Result<Vec<String>, String> {
             notes.push(l.trim().to_string());
             continue;
         }
+        if l.starts_with("Warnings: ") && l.contains("unique messages") {
+            // Yosys's count of the warnings above, each checked on its own line.
+            continue;
+        }
         if l.trim_start().starts_with("Warning") {
             let fallback = ABC_SCL_FALLBACK.iter().any(|p| l.starts_with(p));
             let nothing_mapped = lines[n + 1..]
@@ -208,7 +229,12 @@ pub fn check_yosys_log(log: &str) -> Result<Vec<String>, String> {
 /// TMPDIR=/tmp. Fails on a Yosys error or warning (see check_yosys_log), on any
 /// `$`-cell or cell not in the Liberty in the mapped netlist, or on a netlist
 /// with no cells.
-pub fn map_check(liberty: &Path, design: &Path, top: &str, dir: &Path) -> Result<MapResult, String> {
+pub fn map_check(
+    liberty: &Path,
+    design: &Path,
+    top: &str,
+    dir: &Path,
+) -> Result<MapResult, String> {
     let lib_text = std::fs::read_to_string(liberty)
         .map_err(|e| format!("Liberty {}: {e}", liberty.display()))?;
     let lib_cells = liberty_cells(&lib_text).map_err(|e| format!("{}: {e}", liberty.display()))?;
@@ -227,7 +253,13 @@ pub fn map_check(liberty: &Path, design: &Path, top: &str, dir: &Path) -> Result
     let log = format!("{}\n--- stderr ---\n{}", out.stdout, out.stderr);
     let log_path = dir.join("map.log");
     std::fs::write(&log_path, &log).map_err(|e| format!("writing {}: {e}", log_path.display()))?;
-    let ctx = |e: String| format!("yosys map {} ({}): {e}", design.display(), log_path.display());
+    let ctx = |e: String| {
+        format!(
+            "yosys map {} ({}): {e}",
+            design.display(),
+            log_path.display()
+        )
+    };
     let notes = check_yosys_log(&log).map_err(ctx)?;
     if out.code != 0 {
         return Err(ctx(format!("exit code {}", out.code)));
@@ -245,9 +277,82 @@ pub fn map_check(liberty: &Path, design: &Path, top: &str, dir: &Path) -> Result
             return Err(ctx(format!("unmapped Yosys cell {t} ({name})")));
         }
         if !lib_cells.contains(t) {
-            return Err(ctx(format!("cell {t} ({name}) is not in {}", liberty.display())));
+            return Err(ctx(format!(
+                "cell {t} ({name}) is not in {}",
+                liberty.display()
+            )));
         }
         *cells.entry(t.to_string()).or_insert(0) += 1;
     }
-    Ok(MapResult { cells, mapped, abc_notes: notes })
+    Ok(MapResult {
+        cells,
+        mapped,
+        abc_notes: notes,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn liberty_cells_read() {
+        let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/yosys/eclat_test.lib");
+        let t = std::fs::read_to_string(p).unwrap();
+        let c = liberty_cells(&t).unwrap();
+        let want: BTreeSet<String> = [
+            "sky130_fd_sc_hd__a2bb2o_1",
+            "sky130_fd_sc_hd__clkbuf_4",
+            "sky130_fd_sc_hd__dfxtp_1",
+        ]
+        .iter()
+        .map(|s| s.to_string())
+        .collect();
+        assert_eq!(c, want);
+        assert!(liberty_cells(&t[..t.trim_end().len() - 1]).is_err());
+        assert!(liberty_cells(&t[..t.len() / 2]).is_err());
+        assert!(liberty_cells("library (x) { }").is_err());
+    }
+
+    const NET: &str = "/* Generated */\nmodule top(a, q);\n  input a;\n  wire a;\n  output q;\n  \\$_NOT_ _1_ (\n    .A(a),\n    .Y(q)\n  );\n  cellx u1 (\n    .A(a)\n  );\n  assign q = a;\nendmodule\n";
+
+    #[test]
+    fn netlist_instances_read() {
+        let i = netlist_instances(NET, "top").unwrap();
+        assert_eq!(
+            i,
+            vec![
+                ("\\$_NOT_".to_string(), "_1_".to_string()),
+                ("cellx".to_string(), "u1".to_string())
+            ]
+        );
+        assert!(netlist_instances(NET, "other").is_err());
+        let two = format!("{NET}module b(); endmodule\n");
+        assert!(netlist_instances(&two, "top").is_err());
+        assert!(netlist_instances("/* cut", "top").is_err());
+        assert!(
+            netlist_instances("module top(a);\ninput a;\nendmodule\n", "top")
+                .unwrap()
+                .is_empty()
+        );
+    }
+
+    #[test]
+    fn yosys_log_checked() {
+        let ok = "1. Executing ABC pass\nABC: Warning: The network is combinational.\nEnd of script. Logfile hash\n";
+        assert_eq!(check_yosys_log(ok).unwrap().len(), 1);
+        assert!(check_yosys_log("Warning: Replacing memory\nEnd of script.\n").is_err());
+        assert!(check_yosys_log("ERROR: ABC script did not complete successfully\n").is_err());
+        assert!(check_yosys_log("1. Executing X\n").is_err());
+        // The ABC cache fallback warning passes only when ABC then maps nothing.
+        let fb = "5. Executing ABC pass\nWarning: ABC: Merged scl conversion failed, using liberty format\n";
+        let nothing = format!(
+            "{fb}Don't call ABC as there is nothing to map.\n6. Executing OPT_CLEAN\nEnd of script.\n"
+        );
+        assert!(check_yosys_log(&nothing).is_ok());
+        let mapped = format!(
+            "{fb}ABC: + read_lib\n6. Executing OPT_CLEAN\nDon't call ABC as there is nothing to map.\nEnd of script.\n"
+        );
+        assert!(check_yosys_log(&mapped).is_err());
+    }
 }

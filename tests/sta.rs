@@ -7,11 +7,15 @@ use eclat::sta::{self, PathDelay};
 use std::path::{Path, PathBuf};
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases")
+        .join(name)
 }
 
 fn run_dir(name: &str) -> PathBuf {
-    let d = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test").join(name);
+    let d = Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("runs/test")
+        .join(name);
     let _ = std::fs::remove_dir_all(&d);
     d
 }
@@ -115,7 +119,11 @@ fn read_check_passes_and_fails() {
     // A SPEF naming a net the design does not have: OpenSTA warns.
     let spef = std::fs::read_to_string(case("sta/spine.spef")).unwrap();
     let bad_spef = d.join("bad.spef");
-    std::fs::write(&bad_spef, spef.replace("*D_NET clk_trunk ", "*D_NET clk_trunkX ")).unwrap();
+    std::fs::write(
+        &bad_spef,
+        spef.replace("*D_NET clk_trunk ", "*D_NET clk_trunkX "),
+    )
+    .unwrap();
     let e = sta::read_check(
         &[test_lib()],
         &case("sta/spine.v"),
@@ -130,7 +138,11 @@ fn read_check_passes_and_fails() {
     // An SDF naming an instance the design does not have.
     let sdf = std::fs::read_to_string(case("sta/spine.sdf")).unwrap();
     let bad_sdf = d.join("bad.sdf");
-    std::fs::write(&bad_sdf, sdf.replace("(INSTANCE u_logic)", "(INSTANCE u_nologic)")).unwrap();
+    std::fs::write(
+        &bad_sdf,
+        sdf.replace("(INSTANCE u_logic)", "(INSTANCE u_nologic)"),
+    )
+    .unwrap();
     assert!(
         sta::read_check(
             &[test_lib()],
@@ -195,7 +207,10 @@ fn sdf_arrival_is_the_sum_of_sdf_delays() {
     let rise = 0.1013 + 0.0011 + 0.1117 + 0.0031 + 0.3029 + 0.0057 + 0.2014 + 0.0063;
     // D falls: Q rises, X falls.
     let fall = 0.1013 + 0.0011 + 0.1117 + 0.0031 + 0.3016 + 0.0051 + 0.2135 + 0.0068;
-    for (name, spef) in [("sdf_no_spef", None), ("sdf_with_spef", Some(case("sta/spine.spef")))] {
+    for (name, spef) in [
+        ("sdf_no_spef", None),
+        ("sdf_with_spef", Some(case("sta/spine.spef"))),
+    ] {
         let a = sta::sdf_arrival(
             &test_lib(),
             &case("sta/spine.v"),
@@ -209,8 +224,16 @@ fn sdf_arrival_is_the_sum_of_sdf_delays() {
         .unwrap();
         assert_eq!(a.len(), 2);
         // The two sums differ by more than 1 ps, so swapped edges fail.
-        assert!((a[&Edge::Rise] - rise).abs() < 0.001, "{name} rise {} vs {rise}", a[&Edge::Rise]);
-        assert!((a[&Edge::Fall] - fall).abs() < 0.001, "{name} fall {} vs {fall}", a[&Edge::Fall]);
+        assert!(
+            (a[&Edge::Rise] - rise).abs() < 0.001,
+            "{name} rise {} vs {rise}",
+            a[&Edge::Rise]
+        );
+        assert!(
+            (a[&Edge::Fall] - fall).abs() < 0.001,
+            "{name} fall {} vs {fall}",
+            a[&Edge::Fall]
+        );
     }
     // time_path with the SDF gives the same arrivals for the max paths.
     let t = sta::time_path(
@@ -234,7 +257,11 @@ fn sdf_arrival_bad_sdf_fails() {
     std::fs::create_dir_all(&d).unwrap();
     let sdf = std::fs::read_to_string(case("sta/spine.sdf")).unwrap();
     let bad = d.join("bad.sdf");
-    std::fs::write(&bad, sdf.replace("(INSTANCE ff_launch)", "(INSTANCE ff_nolaunch)")).unwrap();
+    std::fs::write(
+        &bad,
+        sdf.replace("(INSTANCE ff_launch)", "(INSTANCE ff_nolaunch)"),
+    )
+    .unwrap();
     assert!(
         sta::sdf_arrival(
             &test_lib(),

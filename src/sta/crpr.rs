@@ -26,10 +26,17 @@ pub fn check_crpr_common(timing: &StaTiming, expected_common_pin: &str) -> Resul
         return Err("CRPR check: no paths".into());
     }
     for p in &timing.paths {
-        let what = format!("{} {} path to {}", p.path_delay.word(), p.end_edge.word(), p.endpoint);
+        let what = format!(
+            "{} {} path to {}",
+            p.path_delay.word(),
+            p.end_edge.word(),
+            p.endpoint
+        );
         match common_clock_pin(p) {
             None => {
-                return Err(format!("CRPR check, {what}: launch and capture clock paths share no pin"));
+                return Err(format!(
+                    "CRPR check, {what}: launch and capture clock paths share no pin"
+                ));
             }
             Some(c) if c != expected_common_pin => {
                 return Err(format!(
@@ -49,7 +56,8 @@ mod tests {
     use crate::sta::report::{PathDelay, parse_reports};
 
     fn timing() -> StaTiming {
-        let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sta/time_path_test_lib.out");
+        let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/sta/time_path_test_lib.out");
         let t = std::fs::read_to_string(p).unwrap();
         let want = [
             (PathDelay::Max, Edge::Rise),
@@ -57,7 +65,9 @@ mod tests {
             (PathDelay::Min, Edge::Rise),
             (PathDelay::Min, Edge::Fall),
         ];
-        StaTiming { paths: parse_reports(&t, &want, "ff_capture/D").unwrap() }
+        StaTiming {
+            paths: parse_reports(&t, &want, "ff_capture/D").unwrap(),
+        }
     }
 
     #[test]

@@ -3,7 +3,9 @@
 //! report_checks text report format Eclat reads (src/sta/report.rs). Any other
 //! line, a Warning or Error line among them, fails and is named.
 
-use super::report::{COLUMN_NAMES, Desc, classify_desc, is_column_header, is_separator, split_edge};
+use super::report::{
+    COLUMN_NAMES, Desc, classify_desc, is_column_header, is_separator, split_edge,
+};
 
 /// The kind of an accepted line.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -44,7 +46,9 @@ pub fn classify_line(line: &str) -> Option<LineKind> {
             Some((a, b)) => (a, b),
             None => (rest, ""),
         };
-        if tok.parse::<f64>().is_ok_and(|v| v.is_finite()) && tok.chars().any(|c| c.is_ascii_digit()) {
+        if tok.parse::<f64>().is_ok_and(|v| v.is_finite())
+            && tok.chars().any(|c| c.is_ascii_digit())
+        {
             numbers += 1;
             rest = after.trim_start();
         } else {
@@ -87,7 +91,9 @@ mod tests {
     use super::*;
 
     fn case(name: &str) -> String {
-        let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sta").join(name);
+        let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/sta")
+            .join(name);
         std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
     }
 

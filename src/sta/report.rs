@@ -136,7 +136,11 @@ pub(crate) fn classify_desc(edge: Option<Edge>, d: &str) -> Option<Desc> {
             "slack (VIOLATED)" => Some(Desc::Slack { met: false }),
             _ => {
                 let w: Vec<&str> = d.split_whitespace().collect();
-                if w.len() == 4 && w[0] == "clock" && (w[2] == "(rise" || w[2] == "(fall") && w[3] == "edge)" {
+                if w.len() == 4
+                    && w[0] == "clock"
+                    && (w[2] == "(rise" || w[2] == "(fall")
+                    && w[3] == "edge)"
+                {
                     Some(Desc::ClockEdge)
                 } else if w.len() == 2 && w[1] == "(net)" {
                     Some(Desc::Net)
@@ -154,7 +158,10 @@ pub(crate) fn classify_desc(edge: Option<Edge>, d: &str) -> Option<Desc> {
     if cell == "net" || cell.contains(['(', ')']) || w[0].contains(['(', ')']) {
         return None;
     }
-    Some(Desc::Point { pin: w[0].to_string(), cell: cell.to_string() })
+    Some(Desc::Point {
+        pin: w[0].to_string(),
+        cell: cell.to_string(),
+    })
 }
 
 /// Splits an edge mark ("^ " rise, "v " fall) off a description.
@@ -252,11 +259,17 @@ impl Columns {
                 .parse()
                 .map_err(|_| format!("column {name} value {cell:?} is not a number in {line:?}"))?;
             if !v.is_finite() {
-                return Err(format!("column {name} value {cell:?} is not finite in {line:?}"));
+                return Err(format!(
+                    "column {name} value {cell:?} is not finite in {line:?}"
+                ));
             }
             vals.push(Some(v));
         }
-        let rest = if line.len() > self.desc_from { &line[self.desc_from..] } else { "" };
+        let rest = if line.len() > self.desc_from {
+            &line[self.desc_from..]
+        } else {
+            ""
+        };
         if !rest.is_empty() && !rest.starts_with(' ') {
             return Err(format!("description runs into the Time column in {line:?}"));
         }
@@ -264,7 +277,10 @@ impl Columns {
     }
 
     fn get(&self, vals: &[Option<f64>], name: &str) -> Option<f64> {
-        self.cols.iter().position(|c| c.0 == name).and_then(|i| vals[i])
+        self.cols
+            .iter()
+            .position(|c| c.0 == name)
+            .and_then(|i| vals[i])
     }
 }
 
@@ -306,7 +322,9 @@ pub fn parse_report(
     };
     let take_prefixed = |i: &mut usize, prefix: &str| -> Result<String, String> {
         skip_blank(i);
-        let l = lines.get(*i).ok_or_else(|| err(format!("report ends before {prefix:?}")))?;
+        let l = lines
+            .get(*i)
+            .ok_or_else(|| err(format!("report ends before {prefix:?}")))?;
         let v = l
             .strip_prefix(prefix)
             .ok_or_else(|| err(format!("expected {prefix:?}, found {l:?}")))?;
@@ -353,7 +371,8 @@ pub fn parse_report(
         }
         let (vals, rest) = cols.row(l).map_err(&err)?;
         let (edge, d) = split_edge(rest);
-        let desc = classify_desc(edge, d).ok_or_else(|| err(format!("unknown report line {l:?}")))?;
+        let desc =
+            classify_desc(edge, d).ok_or_else(|| err(format!("unknown report line {l:?}")))?;
         if matches!(desc, Desc::Slack { .. }) {
             saw_slack = true;
         }
@@ -392,7 +411,8 @@ pub fn parse_report(
         )));
     }
     let time_of = |r: &Row| -> Result<f64, String> {
-        r.time.ok_or_else(|| err(format!("no time in {:?}", r.line)))
+        r.time
+            .ok_or_else(|| err(format!("no time in {:?}", r.line)))
     };
     let near = |a: f64, b: f64| (a - b).abs() <= tol;
 
@@ -400,10 +420,15 @@ pub fn parse_report(
     let (launch_edge_time, points1, arrival_row) = clock_section(&blocks[0], &err)?;
     let last1 = arrival_row.ok_or_else(|| err("no data arrival time line".into()))?;
     if !matches!(last1.desc, Desc::DataArrival) {
-        return Err(err(format!("launch section ends with {:?}, not data arrival time", last1.line)));
+        return Err(err(format!(
+            "launch section ends with {:?}, not data arrival time",
+            last1.line
+        )));
     }
     if !std::ptr::eq(last1, blocks[0].last().unwrap()) {
-        return Err(err("lines follow the data arrival time in the launch section".into()));
+        return Err(err(
+            "lines follow the data arrival time in the launch section".into(),
+        ));
     }
     let data_arrival = time_of(last1)?;
     let inst = startpoint
@@ -414,11 +439,17 @@ pub fn parse_report(
     let split = points1
         .iter()
         .position(|p| p.pin.split_once('/').is_some_and(|(a, _)| a == inst))
-        .ok_or_else(|| err(format!("no clock pin of startpoint {inst} in the launch section")))?;
+        .ok_or_else(|| {
+            err(format!(
+                "no clock pin of startpoint {inst} in the launch section"
+            ))
+        })?;
     let launch_clock = points1[..=split].to_vec();
     let data = points1[split + 1..].to_vec();
     if launch_clock.len() < 2 {
-        return Err(err("launch clock path has fewer than two points (no clock lines)".into()));
+        return Err(err(
+            "launch clock path has fewer than two points (no clock lines)".into(),
+        ));
     }
     if data.is_empty() {
         return Err(err("no data path points".into()));
@@ -444,28 +475,47 @@ pub fn parse_report(
     let (capture_edge_time, capture_clock, tail) = capture_section(&blocks[1], &err)?;
     let _ = tail;
     if capture_clock.len() < 2 {
-        return Err(err("capture clock path has fewer than two points (no clock lines)".into()));
+        return Err(err(
+            "capture clock path has fewer than two points (no clock lines)".into(),
+        ));
     }
     check_sums(&capture_clock, capture_edge_time, &err, tol)?;
     let rows2 = &blocks[1];
     let n2 = rows2.len();
     let (crpr_r, check_r, req_r) = (&rows2[n2 - 3], &rows2[n2 - 2], &rows2[n2 - 1]);
     if !matches!(crpr_r.desc, Desc::Crpr) {
-        return Err(err(format!("expected clock reconvergence pessimism, found {:?}", crpr_r.line)));
+        return Err(err(format!(
+            "expected clock reconvergence pessimism, found {:?}",
+            crpr_r.line
+        )));
     }
     let want_check = match delay {
         PathDelay::Max => Desc::SetupTime,
         PathDelay::Min => Desc::HoldTime,
     };
     if check_r.desc != want_check {
-        return Err(err(format!("expected the library {} time, found {:?}",
-            if delay == PathDelay::Max { "setup" } else { "hold" }, check_r.line)));
+        return Err(err(format!(
+            "expected the library {} time, found {:?}",
+            if delay == PathDelay::Max {
+                "setup"
+            } else {
+                "hold"
+            },
+            check_r.line
+        )));
     }
     if !matches!(req_r.desc, Desc::DataRequired) {
-        return Err(err(format!("expected data required time, found {:?}", req_r.line)));
+        return Err(err(format!(
+            "expected data required time, found {:?}",
+            req_r.line
+        )));
     }
-    let crpr = crpr_r.incr.ok_or_else(|| err(format!("no value in {:?}", crpr_r.line)))?;
-    let check = check_r.incr.ok_or_else(|| err(format!("no value in {:?}", check_r.line)))?;
+    let crpr = crpr_r
+        .incr
+        .ok_or_else(|| err(format!("no value in {:?}", crpr_r.line)))?;
+    let check = check_r
+        .incr
+        .ok_or_else(|| err(format!("no value in {:?}", check_r.line)))?;
     let required = time_of(req_r)?;
     let clk_end = capture_clock.last().unwrap().arrival;
     if !near(clk_end + crpr, time_of(crpr_r)?) || !near(time_of(crpr_r)? + check, required) {
@@ -478,7 +528,9 @@ pub fn parse_report(
         || !matches!(b3[0].desc, Desc::DataRequired)
         || !matches!(b3[1].desc, Desc::DataArrival)
     {
-        return Err(err("summary section is not data required time, data arrival time".into()));
+        return Err(err(
+            "summary section is not data required time, data arrival time".into(),
+        ));
     }
     if !near(time_of(&b3[0])?, required) || !near(time_of(&b3[1])?, -data_arrival) {
         return Err(err("summary times differ from the sections above".into()));
@@ -498,7 +550,9 @@ pub fn parse_report(
         PathDelay::Min => data_arrival - required,
     };
     if !near(slack, expect) {
-        return Err(err(format!("slack {slack} differs from {expect} (required and arrival)")));
+        return Err(err(format!(
+            "slack {slack} differs from {expect} (required and arrival)"
+        )));
     }
     if met != (slack >= 0.0) {
         return Err(err(format!("slack {slack} with MET={met}")));
@@ -532,9 +586,14 @@ fn clock_section<'r>(
 ) -> Result<(f64, Vec<StaPoint>, Option<&'r Row>), String> {
     let first = rows.first().ok_or_else(|| err("empty section".into()))?;
     if first.desc != Desc::ClockEdge {
-        return Err(err(format!("section starts with {:?}, not a clock edge (no clock lines)", first.line)));
+        return Err(err(format!(
+            "section starts with {:?}, not a clock edge (no clock lines)",
+            first.line
+        )));
     }
-    let edge_time = first.time.ok_or_else(|| err(format!("no time in {:?}", first.line)))?;
+    let edge_time = first
+        .time
+        .ok_or_else(|| err(format!("no time in {:?}", first.line)))?;
     let mut k = 1;
     if rows.get(k).is_some_and(|r| r.desc == Desc::SourceLatency) {
         k += 1;
@@ -551,7 +610,9 @@ fn clock_section<'r>(
                 pts.push(StaPoint {
                     pin: pin.clone(),
                     cell: cell.clone(),
-                    edge: r.edge.ok_or_else(|| err(format!("no edge in {:?}", r.line)))?,
+                    edge: r
+                        .edge
+                        .ok_or_else(|| err(format!("no edge in {:?}", r.line)))?,
                     incr: need(r.incr, "delay")?,
                     arrival: need(r.time, "time")?,
                     slew: need(r.slew, "slew")?,
@@ -573,10 +634,17 @@ fn capture_section<'r>(
     let (t, pts, next) = clock_section(rows, err)?;
     let n_points_rows = rows
         .iter()
-        .filter(|r| matches!(r.desc, Desc::Point { .. } | Desc::Net | Desc::ClockEdge | Desc::SourceLatency))
+        .filter(|r| {
+            matches!(
+                r.desc,
+                Desc::Point { .. } | Desc::Net | Desc::ClockEdge | Desc::SourceLatency
+            )
+        })
         .count();
     if rows.len() != n_points_rows + 3 {
-        return Err(err("capture section is not clock path, crpr, check, required".into()));
+        return Err(err(
+            "capture section is not clock path, crpr, check, required".into(),
+        ));
     }
     Ok((t, pts, next))
 }
@@ -627,7 +695,11 @@ pub fn parse_reports(
         return Err("the last report has no end marker".into());
     }
     if found.len() != want.len() {
-        return Err(format!("{} reports found, {} expected", found.len(), want.len()));
+        return Err(format!(
+            "{} reports found, {} expected",
+            found.len(),
+            want.len()
+        ));
     }
     let mut paths = Vec::new();
     for ((label, body), (d, e)) in found.iter().zip(want) {
@@ -645,7 +717,9 @@ mod tests {
     use super::*;
 
     fn case(name: &str) -> String {
-        let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sta").join(name);
+        let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/sta")
+            .join(name);
         std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
     }
 
@@ -665,12 +739,29 @@ mod tests {
         let pins = |v: &[StaPoint]| v.iter().map(|x| x.pin.clone()).collect::<Vec<_>>();
         assert_eq!(
             pins(&p.launch_clock),
-            ["clk", "clk_root/A", "clk_root/X", "clk_br_launch/A", "clk_br_launch/X", "ff_launch/CLK"]
+            [
+                "clk",
+                "clk_root/A",
+                "clk_root/X",
+                "clk_br_launch/A",
+                "clk_br_launch/X",
+                "ff_launch/CLK"
+            ]
         );
-        assert_eq!(pins(&p.data), ["ff_launch/Q", "u_logic/A1_N", "u_logic/X", "ff_capture/D"]);
+        assert_eq!(
+            pins(&p.data),
+            ["ff_launch/Q", "u_logic/A1_N", "u_logic/X", "ff_capture/D"]
+        );
         assert_eq!(
             pins(&p.capture_clock),
-            ["clk", "clk_root/A", "clk_root/X", "clk_br_capture/A", "clk_br_capture/X", "ff_capture/CLK"]
+            [
+                "clk",
+                "clk_root/A",
+                "clk_root/X",
+                "clk_br_capture/A",
+                "clk_br_capture/X",
+                "ff_capture/CLK"
+            ]
         );
         assert_eq!(p.data[0].edge, Edge::Fall);
         assert_eq!(p.data[2].edge, Edge::Rise);

@@ -9,8 +9,12 @@ pub fn tcl_word(s: &str) -> Result<String, String> {
     if s.is_empty() {
         return Err("Tcl word is empty".into());
     }
-    if s.chars().any(|c| matches!(c, '{' | '}' | '\\' | '"' | '\n' | '\r' | '[' | ']' | '$')) {
-        return Err(format!("Tcl word {s:?} holds a character Eclat does not quote"));
+    if s.chars()
+        .any(|c| matches!(c, '{' | '}' | '\\' | '"' | '\n' | '\r' | '[' | ']' | '$'))
+    {
+        return Err(format!(
+            "Tcl word {s:?} holds a character Eclat does not quote"
+        ));
     }
     Ok(format!("{{{s}}}"))
 }

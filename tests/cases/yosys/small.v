@@ -1,6 +1,6 @@
 // Test design for Eclat's Yosys mapping check: registered inputs, logic of the
 // shape of a2bb2o, x = (b1 & b2) | (~a1_n & ~a2_n), and a registered output.
-module small (clk, a1_n, a2_n, b1, b2, q);
+module small_logic (clk, a1_n, a2_n, b1, b2, q);
   input clk, a1_n, a2_n, b1, b2;
   output reg q;
   reg ra1_n, ra2_n, rb1, rb2;
