@@ -472,8 +472,7 @@ pub fn parse_report(
     }
 
     // Section 2: capture clock edge, points, crpr, setup/hold, data required time.
-    let (capture_edge_time, capture_clock, tail) = capture_section(&blocks[1], &err)?;
-    let _ = tail;
+    let (capture_edge_time, capture_clock) = capture_section(&blocks[1], &err)?;
     if capture_clock.len() < 2 {
         return Err(err(
             "capture clock path has fewer than two points (no clock lines)".into(),
@@ -627,11 +626,8 @@ fn clock_section<'r>(
 }
 
 /// The capture section: clock edge, points, then exactly crpr, check and required.
-fn capture_section<'r>(
-    rows: &'r [Row],
-    err: ErrFn,
-) -> Result<(f64, Vec<StaPoint>, Option<&'r Row>), String> {
-    let (t, pts, next) = clock_section(rows, err)?;
+fn capture_section(rows: &[Row], err: ErrFn) -> Result<(f64, Vec<StaPoint>), String> {
+    let (t, pts, _) = clock_section(rows, err)?;
     let n_points_rows = rows
         .iter()
         .filter(|r| {
@@ -646,7 +642,7 @@ fn capture_section<'r>(
             "capture section is not clock path, crpr, check, required".into(),
         ));
     }
-    Ok((t, pts, next))
+    Ok((t, pts))
 }
 
 /// Each point's arrival is the previous arrival plus its delay, within rounding.
@@ -810,7 +806,6 @@ mod tests {
             "no_capture_clock.out",
         ] {
             let r = parse_reports(&case(f), &ALL, "ff_capture/D");
-            eprintln!("{f}: {r:?}");
             assert!(r.is_err(), "{f} parsed");
         }
     }
