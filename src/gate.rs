@@ -4,7 +4,7 @@
 //! back from the written Liberty (the gate CI runs).
 
 use crate::model::{ArcModel, Edge, PinCap, TableKind, TimingSense};
-use crate::stats::{median, rel_err};
+use crate::stats::{greatest, median, rel_err};
 use serde::{Deserialize, Serialize};
 
 /// The gates.
@@ -82,9 +82,11 @@ pub struct UnseenLimit {
 
 /// Kit median of one arc: every entry of the four tables at the model's own
 /// grid points against the kit table looked up there (the kit table of the same
-/// output edge). A timing_sense that differs from the kit's fails the arc.
+/// output edge); the median |error| of each table, and the arc's figure is the
+/// greatest of the four medians, so that an arc passes only when each of its
+/// tables does. A timing_sense that differs from the kit's fails the arc.
 pub fn kit_median_arc(kind: &str, model: &ArcModel, kit: &ArcModel, limit: f64) -> Result<GateRow, String> {
-    let mut all = Vec::new();
+    let mut meds = Vec::new();
     let mut per = Vec::new();
     for k in TableKind::ALL {
         let m = model
@@ -107,9 +109,9 @@ pub fn kit_median_arc(kind: &str, model: &ArcModel, kit: &ArcModel, limit: f64) 
         }
         let med = median(&errs).ok_or_else(|| format!("{} {}: no points", model.arc, k.liberty_name()))?;
         per.push(format!("{} {:.1}%", k.liberty_name(), 100.0 * med));
-        all.extend(errs);
+        meds.push(med);
     }
-    let med = median(&all).ok_or_else(|| format!("{}: no points", model.arc))?;
+    let (_, med) = greatest(&meds).ok_or_else(|| format!("{}: no tables", model.arc))?;
     let sense_ok = model.timing_sense == kit.timing_sense;
     let mut detail = per.join(", ");
     if !sense_ok {

@@ -74,6 +74,26 @@ fn kit_median_median_not_worst() {
 }
 
 #[test]
+fn kit_median_figure_is_the_greatest_table_median_both_orders() {
+    let kit = arc("c", "A", 1.0, P);
+    for (bad, good) in [(TableKind::CellRise, TableKind::FallTransition), (TableKind::FallTransition, TableKind::CellRise)] {
+        let mut m = kit.clone();
+        for row in m.tables.get_mut(&bad).unwrap().values.iter_mut() {
+            for v in row.iter_mut() {
+                *v *= 1.2;
+            }
+        }
+        for row in m.tables.get_mut(&good).unwrap().values.iter_mut() {
+            for v in row.iter_mut() {
+                *v *= 1.01;
+            }
+        }
+        let r = kit_median_arc("extracted", &m, &kit, 0.10).unwrap();
+        assert!(!r.pass && (r.value - 0.2).abs() < 1e-9, "{}", r.line());
+    }
+}
+
+#[test]
 fn kit_median_one_of_several_arcs_fails_each_side() {
     for e in [0.1001, -0.1001] {
         let rows: Vec<GateRow> = ["A", "B", "C"]
