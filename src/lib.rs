@@ -2,6 +2,7 @@
 //! simulates them in ngspice and reports where the two agree; characterizes
 //! cells with its own ngspice runs into Liberty, SPEF and SDF.
 
+pub mod liberty;
 pub mod model;
 pub mod spec;
 pub mod template;

@@ -1,0 +1,102 @@
+//! Liberty unit strings ("1ns", "1kohm", capacitive_load_unit (1, pf)) read
+//! into SI values and written back from them.
+
+const PREFIXES: [(&str, f64); 9] = [
+    ("", 1.0),
+    ("m", 1e-3),
+    ("u", 1e-6),
+    ("n", 1e-9),
+    ("p", 1e-12),
+    ("f", 1e-15),
+    ("k", 1e3),
+    ("M", 1e6),
+    ("G", 1e9),
+];
+
+/// Reads a unit string such as "1ns", "10ps", "1V", "1mA", "1kohm", "1nW"
+/// whose base unit is `base` ("s", "V", "A", "ohm", "W"; matched without
+/// regard to case). Returns the value in the base unit.
+pub fn parse_unit(text: &str, base: &str) -> Result<f64, String> {
+    let t = text.trim();
+    let split = t
+        .find(|c: char| !(c.is_ascii_digit() || matches!(c, '.' | '+' | '-' | 'e' | 'E')))
+        .ok_or_else(|| format!("unit '{text}' has no unit name"))?;
+    // The longest numeric prefix that parses is the number.
+    let mut cut = split;
+    let mut num = None;
+    while cut > 0 {
+        if let Ok(v) = t[..cut].parse::<f64>() {
+            num = Some(v);
+            break;
+        }
+        cut -= 1;
+    }
+    let num = num.ok_or_else(|| format!("unit '{text}' has no number"))?;
+    let rest = t[cut..].trim();
+    scale_of(rest, base)
+        .map(|s| num * s)
+        .ok_or_else(|| format!("unit '{text}': '{rest}' is not a {base} unit"))
+}
+
+/// The scale of a prefixed unit name ("ns" with base "s" is 1e-9).
+pub fn scale_of(name: &str, base: &str) -> Option<f64> {
+    let lower = name.to_ascii_lowercase();
+    let base_l = base.to_ascii_lowercase();
+    let prefix_len = lower.strip_suffix(&base_l).map(|p| p.len())?;
+    let prefix = &name[..prefix_len];
+    // "M" (mega) and "m" (milli) differ only by case; Liberty writes "mA",
+    // "mV", "Mohm". Upper-case M is mega, anything else by its lower case.
+    if prefix == "M" {
+        return Some(1e6);
+    }
+    let p = prefix.to_ascii_lowercase();
+    PREFIXES.iter().find(|(n, _)| *n == p).map(|(_, s)| *s)
+}
+
+/// Writes an SI value as "<1|10|100><prefix><base>" (e.g. 1e-9, "s" gives
+/// "1ns"), or None when it cannot be written so.
+pub fn format_unit(value: f64, base: &str) -> Option<String> {
+    for (p, s) in PREFIXES {
+        for m in [1.0, 10.0, 100.0] {
+            if ((value / s) - m).abs() <= 1e-9 * m {
+                return Some(format!("{}{}{}", m as u32, p, base));
+            }
+        }
+    }
+    None
+}
+
+/// capacitive_load_unit arguments (number, "ff" or "pf") for a unit in
+/// farads: pf when the unit is 1 pF or more, ff below.
+pub fn format_cap_unit(farads: f64) -> Option<(String, &'static str)> {
+    if !(farads.is_finite() && farads > 0.0) {
+        return None;
+    }
+    let (name, s) = if farads >= 1e-12 * (1.0 - 1e-9) { ("pf", 1e-12) } else { ("ff", 1e-15) };
+    Some((format!("{}", farads / s), name))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_and_writes_units() {
+        assert_eq!(parse_unit("1ns", "s").unwrap(), 1e-9);
+        assert_eq!(parse_unit("10ps", "s").unwrap(), 10.0 * 1e-12);
+        assert_eq!(parse_unit("1kohm", "ohm").unwrap(), 1e3);
+        assert_eq!(parse_unit("1Mohm", "ohm").unwrap(), 1e6);
+        assert_eq!(parse_unit("1mA", "A").unwrap(), 1e-3);
+        assert_eq!(parse_unit("1nW", "W").unwrap(), 1e-9);
+        assert_eq!(parse_unit("1V", "V").unwrap(), 1.0);
+        assert!(parse_unit("1nx", "s").is_err());
+        assert!(parse_unit("ns", "s").is_err());
+        assert_eq!(format_unit(1e-9, "s").unwrap(), "1ns");
+        assert_eq!(format_unit(1e-11, "s").unwrap(), "10ps");
+        assert_eq!(format_unit(1e3, "ohm").unwrap(), "1kohm");
+        assert_eq!(format_unit(1e-3, "A").unwrap(), "1mA");
+        assert!(format_unit(3e-9, "s").is_none());
+        assert_eq!(format_cap_unit(1e-12).unwrap(), ("1".to_string(), "pf"));
+        assert_eq!(format_cap_unit(1e-15).unwrap(), ("1".to_string(), "ff"));
+    }
+}

@@ -1,0 +1,286 @@
+//! Liberty writer: Eclat's own library from a [`LibraryModel`]. Values in the
+//! model are ns and pF; they are written in the header's units through
+//! [`time_out`] (times) and [`cap_out`] (capacitances) only. Numbers are
+//! written in Rust's shortest form that reads back to the same f64.
+
+use super::units::{format_cap_unit, format_unit};
+use super::LibertyError;
+use crate::model::{LibHeader, LibraryModel, Table, TimingSense, TimingType};
+use std::collections::BTreeSet;
+use std::fmt::Write as _;
+use std::path::Path;
+
+/// A time in ns written in the header's time_unit: the one time conversion
+/// of the writer.
+pub fn time_out(ns: f64, h: &LibHeader) -> f64 {
+    ns * (1e-9 / h.time_unit_s)
+}
+
+/// A capacitance in pF written in the header's capacitive_load_unit: the one
+/// capacitance conversion of the writer (pin capacitances and load indices).
+pub fn cap_out(pf: f64, h: &LibHeader) -> f64 {
+    pf * (1e-12 / h.cap_unit_f)
+}
+
+fn num(x: f64) -> String {
+    format!("{x}")
+}
+
+fn list(xs: impl IntoIterator<Item = f64>) -> String {
+    xs.into_iter().map(num).collect::<Vec<_>>().join(", ")
+}
+
+/// Name of the lu_table_template for a grid of n1 x n2 points (n2 = 0 for a
+/// one-axis table).
+fn template_name(n1: usize, n2: usize) -> String {
+    if n2 == 0 { format!("eclat_delay_{n1}") } else { format!("eclat_delay_{n1}x{n2}") }
+}
+
+fn err(lib: &LibraryModel, msg: impl Into<String>) -> LibertyError {
+    LibertyError::file(&format!("library model {}", lib.name), msg)
+}
+
+/// Checks that a model can be written as a Liberty that reads back the same:
+/// units expressible in Liberty, finite numbers, tables whose values match
+/// their indices and whose indices increase, a flop's clock pin among its
+/// inputs with a next_state, and every arc on a cell's own input and output.
+pub fn check_model(lib: &LibraryModel) -> Result<(), LibertyError> {
+    let h = &lib.header;
+    if lib.name.trim().is_empty() {
+        return Err(err(lib, "library has no name"));
+    }
+    for (what, v, base) in [
+        ("time_unit", h.time_unit_s, "s"),
+        ("voltage_unit", h.voltage_unit_v, "V"),
+        ("current_unit", h.current_unit_a, "A"),
+        ("pulling_resistance_unit", h.resistance_unit_ohm, "ohm"),
+        ("leakage_power_unit", h.leakage_power_unit_w, "W"),
+    ] {
+        if format_unit(v, base).is_none() {
+            return Err(err(lib, format!("{what} {v} {base} cannot be written as 1, 10 or 100 of a prefixed unit")));
+        }
+    }
+    if format_cap_unit(h.cap_unit_f).is_none() {
+        return Err(err(lib, format!("capacitive_load_unit {} F is not a positive number", h.cap_unit_f)));
+    }
+    let mut cell_names = BTreeSet::new();
+    for c in &lib.cells {
+        if !cell_names.insert(&c.name) {
+            return Err(err(lib, format!("cell {} appears twice", c.name)));
+        }
+        let bad = |m: String| err(lib, format!("cell {}: {m}", c.name));
+        if !(c.area.is_finite() && c.area >= 0.0) {
+            return Err(bad(format!("area {} is not a number >= 0", c.area)));
+        }
+        let mut inputs = BTreeSet::new();
+        for p in &c.inputs {
+            if p.cell != c.name {
+                return Err(bad(format!("input pin {} belongs to cell {}", p.pin, p.cell)));
+            }
+            if !inputs.insert(p.pin.as_str()) {
+                return Err(bad(format!("input pin {} appears twice", p.pin)));
+            }
+            if !(p.rise.is_finite() && p.fall.is_finite() && p.rise >= 0.0 && p.fall >= 0.0) {
+                return Err(bad(format!("pin {} capacitance rise {} fall {} is not a number >= 0", p.pin, p.rise, p.fall)));
+            }
+        }
+        match (&c.clock, &c.next_state) {
+            (Some(ck), Some(_)) => {
+                if !inputs.contains(ck.as_str()) {
+                    return Err(bad(format!("clock pin {ck} is not among the input pins")));
+                }
+            }
+            (None, None) => {}
+            (Some(_), None) => return Err(bad("has a clock pin but no next_state".into())),
+            (None, Some(_)) => return Err(bad("has a next_state but no clock pin".into())),
+        }
+        for o in c.outputs.keys() {
+            if inputs.contains(o.as_str()) {
+                return Err(bad(format!("pin {o} is both input and output")));
+            }
+        }
+        let mut seen = BTreeSet::new();
+        for a in &c.arcs {
+            let id = &a.arc;
+            if id.cell != c.name {
+                return Err(bad(format!("arc {id} belongs to another cell")));
+            }
+            if !inputs.contains(id.related_pin.as_str()) {
+                return Err(bad(format!("arc {id}: related_pin {} is not an input pin", id.related_pin)));
+            }
+            if !c.outputs.contains_key(&id.pin) {
+                return Err(bad(format!("arc {id}: {} is not an output pin", id.pin)));
+            }
+            if !seen.insert((&id.related_pin, &id.pin)) {
+                return Err(bad(format!("arc {id} appears twice")));
+            }
+            if a.timing_type == TimingType::RisingEdge && a.timing_sense != TimingSense::NonUnate {
+                return Err(bad(format!("arc {id}: a rising_edge arc is non_unate, not {}", a.timing_sense.liberty_name())));
+            }
+            if a.timing_type == TimingType::RisingEdge && c.clock.as_deref() != Some(id.related_pin.as_str()) {
+                return Err(bad(format!("arc {id}: rising_edge arc from a pin that is not the clock")));
+            }
+            if a.tables.is_empty() {
+                return Err(bad(format!("arc {id} has no table")));
+            }
+            for (k, t) in &a.tables {
+                check_table(t).map_err(|m| bad(format!("arc {id} {}: {m}", k.liberty_name())))?;
+            }
+        }
+    }
+    Ok(())
+}
+
+fn check_table(t: &Table) -> Result<(), String> {
+    if t.index_1.is_empty() {
+        return Err("index_1 is empty".into());
+    }
+    let shape_ok = if t.index_2.is_empty() {
+        t.values.len() == 1 && t.values[0].len() == t.index_1.len()
+    } else {
+        t.values.len() == t.index_1.len() && t.values.iter().all(|r| r.len() == t.index_2.len())
+    };
+    if !shape_ok {
+        return Err(format!(
+            "values of {} rows do not match index_1 of {} and index_2 of {} points",
+            t.values.len(),
+            t.index_1.len(),
+            t.index_2.len()
+        ));
+    }
+    for (n, idx) in [("index_1", &t.index_1), ("index_2", &t.index_2)] {
+        if idx.iter().any(|x| !x.is_finite()) {
+            return Err(format!("{n} holds a value that is not a number"));
+        }
+        if idx.windows(2).any(|w| w[1] <= w[0]) {
+            return Err(format!("{n} does not increase"));
+        }
+    }
+    if t.values.iter().flatten().any(|x| !x.is_finite()) {
+        return Err("values hold a value that is not a number".into());
+    }
+    Ok(())
+}
+
+/// Writes the library model as Liberty text. The model should pass
+/// [`check_model`] ([`write_file`] checks it first).
+pub fn write(lib: &LibraryModel) -> String {
+    let h = &lib.header;
+    let mut s = String::new();
+    let unit = |v: f64, base: &str| format_unit(v, base).unwrap_or_else(|| format!("{v}{base}"));
+    let _ = writeln!(s, "/* Written by Eclat from its own ngspice characterization. */");
+    let _ = writeln!(s, "library (\"{}\") {{", lib.name);
+    let _ = writeln!(s, "  delay_model : table_lookup;");
+    let _ = writeln!(s, "  time_unit : \"{}\";", unit(h.time_unit_s, "s"));
+    let _ = writeln!(s, "  voltage_unit : \"{}\";", unit(h.voltage_unit_v, "V"));
+    let _ = writeln!(s, "  current_unit : \"{}\";", unit(h.current_unit_a, "A"));
+    let _ = writeln!(s, "  pulling_resistance_unit : \"{}\";", unit(h.resistance_unit_ohm, "ohm"));
+    let _ = writeln!(s, "  leakage_power_unit : \"{}\";", unit(h.leakage_power_unit_w, "W"));
+    let (cn, cu) = format_cap_unit(h.cap_unit_f).unwrap_or_else(|| (format!("{}", h.cap_unit_f / 1e-12), "pf"));
+    let _ = writeln!(s, "  capacitive_load_unit ({cn}, \"{cu}\");");
+    for (n, v) in [
+        ("input_threshold_pct_rise", h.input_threshold_pct_rise),
+        ("input_threshold_pct_fall", h.input_threshold_pct_fall),
+        ("output_threshold_pct_rise", h.output_threshold_pct_rise),
+        ("output_threshold_pct_fall", h.output_threshold_pct_fall),
+        ("slew_lower_threshold_pct_rise", h.slew_lower_threshold_pct_rise),
+        ("slew_lower_threshold_pct_fall", h.slew_lower_threshold_pct_fall),
+        ("slew_upper_threshold_pct_rise", h.slew_upper_threshold_pct_rise),
+        ("slew_upper_threshold_pct_fall", h.slew_upper_threshold_pct_fall),
+        ("slew_derate_from_library", h.slew_derate_from_library),
+        ("nom_process", h.nom_process),
+        ("nom_temperature", h.nom_temperature),
+        ("nom_voltage", h.nom_voltage),
+    ] {
+        let _ = writeln!(s, "  {n} : {};", num(v));
+    }
+    let _ = writeln!(s, "  operating_conditions (\"{}\") {{", h.operating_conditions);
+    let _ = writeln!(s, "    process : {};", num(h.nom_process));
+    let _ = writeln!(s, "    temperature : {};", num(h.nom_temperature));
+    let _ = writeln!(s, "    voltage : {};", num(h.nom_voltage));
+    let _ = writeln!(s, "  }}");
+    let _ = writeln!(s, "  default_operating_conditions : \"{}\";", h.operating_conditions);
+
+    // One template per grid size; its indices are placeholders 1..n, as every
+    // table writes its own.
+    let sizes: BTreeSet<(usize, usize)> = lib
+        .cells
+        .iter()
+        .flat_map(|c| &c.arcs)
+        .flat_map(|a| a.tables.values())
+        .map(|t| (t.index_1.len(), t.index_2.len()))
+        .collect();
+    for (n1, n2) in &sizes {
+        let _ = writeln!(s, "  lu_table_template (\"{}\") {{", template_name(*n1, *n2));
+        let _ = writeln!(s, "    variable_1 : input_net_transition;");
+        if *n2 > 0 {
+            let _ = writeln!(s, "    variable_2 : total_output_net_capacitance;");
+        }
+        let _ = writeln!(s, "    index_1 (\"{}\");", list((1..=*n1).map(|i| i as f64)));
+        if *n2 > 0 {
+            let _ = writeln!(s, "    index_2 (\"{}\");", list((1..=*n2).map(|i| i as f64)));
+        }
+        let _ = writeln!(s, "  }}");
+    }
+
+    for c in &lib.cells {
+        let _ = writeln!(s, "  cell (\"{}\") {{", c.name);
+        let _ = writeln!(s, "    area : {};", num(c.area));
+        if let (Some(ck), Some(ns)) = (&c.clock, &c.next_state) {
+            let _ = writeln!(s, "    ff (\"IQ\", \"IQ_N\") {{");
+            let _ = writeln!(s, "      clocked_on : \"{ck}\";");
+            let _ = writeln!(s, "      next_state : \"{ns}\";");
+            let _ = writeln!(s, "    }}");
+        }
+        for p in &c.inputs {
+            let _ = writeln!(s, "    pin (\"{}\") {{", p.pin);
+            let _ = writeln!(s, "      direction : input;");
+            if c.clock.as_deref() == Some(p.pin.as_str()) {
+                let _ = writeln!(s, "      clock : true;");
+            }
+            let _ = writeln!(s, "      capacitance : {};", num(cap_out(p.capacitance(), h)));
+            let _ = writeln!(s, "      rise_capacitance : {};", num(cap_out(p.rise, h)));
+            let _ = writeln!(s, "      fall_capacitance : {};", num(cap_out(p.fall, h)));
+            let _ = writeln!(s, "    }}");
+        }
+        for (o, func) in &c.outputs {
+            let _ = writeln!(s, "    pin (\"{o}\") {{");
+            let _ = writeln!(s, "      direction : output;");
+            let _ = writeln!(s, "      function : \"{func}\";");
+            for a in c.arcs.iter().filter(|a| &a.arc.pin == o) {
+                let _ = writeln!(s, "      timing () {{");
+                let _ = writeln!(s, "        related_pin : \"{}\";", a.arc.related_pin);
+                let _ = writeln!(s, "        timing_type : {};", a.timing_type.liberty_name());
+                let _ = writeln!(s, "        timing_sense : {};", a.timing_sense.liberty_name());
+                for (k, t) in &a.tables {
+                    write_table(&mut s, k.liberty_name(), t, h);
+                }
+                let _ = writeln!(s, "      }}");
+            }
+            let _ = writeln!(s, "    }}");
+        }
+        let _ = writeln!(s, "  }}");
+    }
+    let _ = writeln!(s, "}}");
+    s
+}
+
+fn write_table(s: &mut String, kind: &str, t: &Table, h: &LibHeader) {
+    let ind = "        ";
+    let _ = writeln!(s, "{ind}{kind} (\"{}\") {{", template_name(t.index_1.len(), t.index_2.len()));
+    let _ = writeln!(s, "{ind}  index_1 (\"{}\");", list(t.index_1.iter().map(|&x| time_out(x, h))));
+    if !t.index_2.is_empty() {
+        let _ = writeln!(s, "{ind}  index_2 (\"{}\");", list(t.index_2.iter().map(|&x| cap_out(x, h))));
+    }
+    let rows: Vec<String> =
+        t.values.iter().map(|r| format!("\"{}\"", list(r.iter().map(|&x| time_out(x, h))))).collect();
+    let _ = writeln!(s, "{ind}  values ({});", rows.join(", \\\n{ind}    "));
+    let _ = writeln!(s, "{ind}}}");
+}
+
+/// Checks the model ([`check_model`]) and writes it to `path`.
+pub fn write_file(lib: &LibraryModel, path: &Path) -> Result<(), LibertyError> {
+    check_model(lib)?;
+    let name = path.display().to_string();
+    std::fs::write(path, write(lib)).map_err(|e| LibertyError::file(&name, format!("cannot write: {e}")))
+}
