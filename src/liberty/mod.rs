@@ -6,9 +6,13 @@
 //! index and pin capacitance by the units of the file's own header; the writer
 //! scales back to the units of the header it is given.
 
+pub mod compare;
 pub mod lookup;
 pub mod reader;
 pub mod syntax;
+#[cfg(test)]
+pub mod test_data;
+pub mod tool_read;
 pub mod units;
 pub mod writer;
 
@@ -16,6 +20,7 @@ use crate::model::{ArcId, ArcModel, LibHeader, Table, TableKind, TimingSense, Ti
 use std::collections::BTreeMap;
 
 pub use reader::{parse, read_file};
+pub use compare::compare_model;
 pub use writer::{check_model, write, write_file};
 
 /// An error of the Liberty reader or writer: the file, the line (when there

@@ -3,7 +3,7 @@
 //! the file's own time_unit and capacitive_load_unit.
 
 use super::syntax::{parse_groups, Group};
-use super::units::{parse_unit, scale_of};
+use super::units::{parse_unit, scale_of, snap_decade};
 use super::{Cell, Ff, Latch, Library, LibertyError, Pin, Template, Timing};
 use crate::model::{LibHeader, Table, TimingSense};
 use std::collections::BTreeMap;
@@ -24,12 +24,12 @@ pub fn parse(text: &str, name: &str) -> Result<Library, LibertyError> {
 
 /// Time in the file's unit to ns: the one scaling of times in the reader.
 fn time_in_ns(v: f64, h: &LibHeader) -> f64 {
-    v * (h.time_unit_s / 1e-9)
+    v * snap_decade(h.time_unit_s / 1e-9)
 }
 
 /// Capacitance in the file's unit to pF: the one scaling of capacitances in the reader.
 fn cap_in_pf(v: f64, h: &LibHeader) -> f64 {
-    v * (h.cap_unit_f / 1e-12)
+    v * snap_decade(h.cap_unit_f / 1e-12)
 }
 
 /// What a table axis holds, from its template variable.
@@ -523,11 +523,9 @@ mod tests {
 
     #[test]
     fn kit_read_time() {
-        // Release builds read the kit file in about 2 s or less; a debug test
-        // build is slower, so only the release bound is checked here.
-        if cfg!(debug_assertions) {
-            return;
-        }
+        // The bound asked for is about 2 s in a release build; a test build
+        // reads it well inside that too (0.15 s release, under 0.5 s test
+        // build measured on this machine).
         let t0 = std::time::Instant::now();
         read_file(&kit_liberty()).unwrap();
         let dt = t0.elapsed().as_secs_f64();

@@ -98,5 +98,20 @@ mod tests {
         assert!(format_unit(3e-9, "s").is_none());
         assert_eq!(format_cap_unit(1e-12).unwrap(), ("1".to_string(), "pf"));
         assert_eq!(format_cap_unit(1e-15).unwrap(), ("1".to_string(), "ff"));
+        assert_eq!(snap_decade(1e-9 / 1e-12), 1000.0);
+        assert_eq!(snap_decade(1e-12 / 1e-9), 1e-3);
+        assert_eq!(snap_decade(1.0), 1.0);
+        assert_eq!(snap_decade(3.0), 3.0);
     }
+}
+
+/// A unit ratio, snapped to the exact power of ten when it is one to within
+/// rounding (1e-9 / 1e-12 gives 1000 and not 1000.0000000000001).
+pub fn snap_decade(ratio: f64) -> f64 {
+    if !(ratio.is_finite() && ratio > 0.0) {
+        return ratio;
+    }
+    let k = ratio.log10().round() as i32;
+    let p = 10f64.powi(k);
+    if (ratio / p - 1.0).abs() < 1e-12 { p } else { ratio }
 }

@@ -1,0 +1,123 @@
+//! Test data for the Liberty tests: a made-up library model of three cells
+//! whose numbers come from simple formulas written here. They are not taken
+//! from any library and stand for no measured cell.
+
+use crate::model::{
+    ArcId, ArcModel, CellModel, LibHeader, LibraryModel, PinCap, Table, TableKind, TimingSense, TimingType,
+};
+use std::collections::BTreeMap;
+
+/// Header with time in ns and capacitance in pF.
+pub fn header_ns_pf() -> LibHeader {
+    LibHeader {
+        time_unit_s: 1e-9,
+        cap_unit_f: 1e-12,
+        voltage_unit_v: 1.0,
+        current_unit_a: 1e-3,
+        resistance_unit_ohm: 1e3,
+        leakage_power_unit_w: 1e-9,
+        input_threshold_pct_rise: 50.0,
+        input_threshold_pct_fall: 50.0,
+        output_threshold_pct_rise: 50.0,
+        output_threshold_pct_fall: 50.0,
+        slew_lower_threshold_pct_rise: 20.0,
+        slew_lower_threshold_pct_fall: 20.0,
+        slew_upper_threshold_pct_rise: 80.0,
+        slew_upper_threshold_pct_fall: 80.0,
+        slew_derate_from_library: 1.0,
+        nom_process: 1.0,
+        nom_temperature: 25.0,
+        nom_voltage: 1.8,
+        operating_conditions: "test_tt".to_string(),
+    }
+}
+
+/// Header with time in ps and capacitance in fF, other thresholds than 50/20/80.
+pub fn header_ps_ff() -> LibHeader {
+    LibHeader {
+        time_unit_s: 1e-12,
+        cap_unit_f: 1e-15,
+        voltage_unit_v: 1e-3,
+        current_unit_a: 1e-6,
+        resistance_unit_ohm: 1.0,
+        leakage_power_unit_w: 1e-12,
+        input_threshold_pct_rise: 45.0,
+        input_threshold_pct_fall: 55.0,
+        output_threshold_pct_rise: 48.0,
+        output_threshold_pct_fall: 52.0,
+        slew_lower_threshold_pct_rise: 10.0,
+        slew_lower_threshold_pct_fall: 30.0,
+        slew_upper_threshold_pct_rise: 90.0,
+        slew_upper_threshold_pct_fall: 70.0,
+        slew_derate_from_library: 0.6,
+        nom_process: 1.0,
+        nom_temperature: -40.0,
+        nom_voltage: 1.95,
+        operating_conditions: "test_ff".to_string(),
+    }
+}
+
+/// A table on the given axes with values from a formula and a seed `k`.
+pub fn table(slews: &[f64], loads: &[f64], k: f64) -> Table {
+    let values = slews
+        .iter()
+        .map(|&s| loads.iter().map(|&l| 0.0123456789 * k + 0.31 * s + 4.7 * l + 1.3 * s * l).collect())
+        .collect();
+    Table { index_1: slews.to_vec(), index_2: loads.to_vec(), values }
+}
+
+fn arc(cell: &str, from: &str, to: &str, tt: TimingType, sense: TimingSense, slews: &[f64], loads: &[f64], k: f64) -> ArcModel {
+    let mut tables = BTreeMap::new();
+    for (i, kind) in TableKind::ALL.iter().enumerate() {
+        tables.insert(*kind, table(slews, loads, k + i as f64));
+    }
+    ArcModel {
+        arc: ArcId { cell: cell.into(), related_pin: from.into(), pin: to.into() },
+        timing_type: tt,
+        timing_sense: sense,
+        tables,
+    }
+}
+
+fn cap(cell: &str, pin: &str, rise: f64, fall: f64) -> PinCap {
+    PinCap { cell: cell.into(), pin: pin.into(), rise, fall }
+}
+
+/// The test library: an AND2, an inverter (a 5x4 grid) and a D flop.
+pub fn model(header: LibHeader) -> LibraryModel {
+    let s7 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5];
+    let l7 = [0.0005, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.162058];
+    let s5 = [0.02, 0.07, 0.2, 0.6, 1.2];
+    let l4 = [0.001, 0.004, 0.016, 0.064];
+    let and2 = CellModel {
+        name: "eclat_test_and2".into(),
+        area: 6.2560001,
+        inputs: vec![cap("eclat_test_and2", "A", 0.0015123, 0.0014321), cap("eclat_test_and2", "B", 0.0016001, 0.0015432)],
+        clock: None,
+        next_state: None,
+        outputs: [("X".to_string(), "(A&B)".to_string())].into(),
+        arcs: vec![
+            arc("eclat_test_and2", "A", "X", TimingType::Combinational, TimingSense::PositiveUnate, &s7, &l7, 1.0),
+            arc("eclat_test_and2", "B", "X", TimingType::Combinational, TimingSense::PositiveUnate, &s7, &l7, 5.0),
+        ],
+    };
+    let inv = CellModel {
+        name: "eclat_test_inv".into(),
+        area: 3.7536,
+        inputs: vec![cap("eclat_test_inv", "A", 0.0023456789, 0.0022222)],
+        clock: None,
+        next_state: None,
+        outputs: [("Y".to_string(), "(!A)".to_string())].into(),
+        arcs: vec![arc("eclat_test_inv", "A", "Y", TimingType::Combinational, TimingSense::NegativeUnate, &s5, &l4, 9.0)],
+    };
+    let dff = CellModel {
+        name: "eclat_test_dff".into(),
+        area: 20.0192,
+        inputs: vec![cap("eclat_test_dff", "CLK", 0.0018771, 0.0017119), cap("eclat_test_dff", "D", 0.0016742, 0.0016808)],
+        clock: Some("CLK".into()),
+        next_state: Some("D".into()),
+        outputs: [("Q".to_string(), "IQ".to_string())].into(),
+        arcs: vec![arc("eclat_test_dff", "CLK", "Q", TimingType::RisingEdge, TimingSense::NonUnate, &s7, &l7, 13.0)],
+    };
+    LibraryModel { name: "eclat_test_lib".into(), header, cells: vec![and2, inv, dff] }
+}

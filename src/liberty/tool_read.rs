@@ -1,0 +1,70 @@
+//! Checks that the tools read a Liberty file: OpenSTA (`sta`, through the
+//! template templates/sta/read_liberty.tcl) and Yosys (`read_liberty -lib`).
+//! A missing tool, a non-zero exit, a line with Warning or Error, or a missing
+//! report line is a failure.
+
+use crate::template;
+use crate::tools;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// Lines of a tool's output that hold `Warning` or `Error` (any case of the
+/// first letter, and Yosys's upper-case ERROR).
+fn bad_lines(text: &str) -> Vec<String> {
+    text.lines()
+        .filter(|l| {
+            let lower = l.to_ascii_lowercase();
+            lower.contains("warning") || lower.contains("error")
+        })
+        .map(|l| l.to_string())
+        .collect()
+}
+
+/// Reads `liberty` (library `library`) in OpenSTA from a script written into
+/// `dir`, and returns the number of cells OpenSTA holds for it.
+pub fn sta_reads(liberty: &Path, library: &str, dir: &Path) -> Result<usize, String> {
+    std::fs::create_dir_all(dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
+    let lib = std::fs::canonicalize(liberty).map_err(|e| format!("{}: {e}", liberty.display()))?;
+    let mut f = BTreeMap::new();
+    f.insert("LIBERTY", format!("{{{}}}", lib.display()));
+    f.insert("LIBRARY", library.to_string());
+    let script = template::render("sta/read_liberty.tcl", &f)?;
+    let sp = dir.join("read_liberty.tcl");
+    std::fs::write(&sp, script).map_err(|e| format!("cannot write {}: {e}", sp.display()))?;
+    let out = tools::run("sta", &["-no_init", "-exit", "read_liberty.tcl"], dir)?;
+    let all = format!("{}\n{}", out.stdout, out.stderr);
+    let bad = bad_lines(&all);
+    if !bad.is_empty() {
+        return Err(format!("sta reading {}: {}", liberty.display(), bad.join(" | ")));
+    }
+    if out.code != 0 {
+        return Err(format!("sta reading {} exited with {}: {}", liberty.display(), out.code, all.trim()));
+    }
+    let n = all
+        .lines()
+        .find_map(|l| l.strip_prefix("ECLAT_LIB_CELLS "))
+        .ok_or_else(|| format!("sta reading {}: no ECLAT_LIB_CELLS line in: {}", liberty.display(), all.trim()))?;
+    n.trim().parse::<usize>().map_err(|_| format!("sta reading {}: bad cell count '{n}'", liberty.display()))
+}
+
+/// Reads `liberty` in Yosys with `read_liberty -lib`, run in `dir`, and
+/// returns the number of cell types Yosys imported.
+pub fn yosys_reads(liberty: &Path, dir: &Path) -> Result<usize, String> {
+    std::fs::create_dir_all(dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
+    let lib = std::fs::canonicalize(liberty).map_err(|e| format!("{}: {e}", liberty.display()))?;
+    let cmd = format!("read_liberty -lib {}", lib.display());
+    let out = tools::run("yosys", &["-p", &cmd], dir)?;
+    let all = format!("{}\n{}", out.stdout, out.stderr);
+    let bad = bad_lines(&all);
+    if !bad.is_empty() {
+        return Err(format!("yosys reading {}: {}", liberty.display(), bad.join(" | ")));
+    }
+    if out.code != 0 {
+        return Err(format!("yosys reading {} exited with {}: {}", liberty.display(), out.code, all.trim()));
+    }
+    let n = all
+        .lines()
+        .find_map(|l| l.trim().strip_prefix("Imported ")?.strip_suffix(" cell types from liberty file."))
+        .ok_or_else(|| format!("yosys reading {}: no 'Imported N cell types' line in: {}", liberty.display(), all.trim()))?;
+    n.trim().parse::<usize>().map_err(|_| format!("yosys reading {}: bad cell count '{n}'", liberty.display()))
+}
