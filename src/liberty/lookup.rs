@@ -62,8 +62,18 @@ mod tests {
         }
         let i1 = vec![0.1, 0.5, 1.5];
         let i2 = vec![0.001, 0.01, 0.1];
-        let values = i1.iter().map(|&a| i2.iter().map(|&b| f(a, b)).collect()).collect();
-        (Table { index_1: i1, index_2: i2, values }, f)
+        let values = i1
+            .iter()
+            .map(|&a| i2.iter().map(|&b| f(a, b)).collect())
+            .collect();
+        (
+            Table {
+                index_1: i1,
+                index_2: i2,
+                values,
+            },
+            f,
+        )
     }
 
     fn close(a: f64, b: f64) {
@@ -124,7 +134,11 @@ mod tests {
 
     #[test]
     fn one_axis_table() {
-        let t = Table { index_1: vec![0.01, 0.5, 1.5], index_2: vec![], values: vec![vec![0.2, 0.8, 2.5]] };
+        let t = Table {
+            index_1: vec![0.01, 0.5, 1.5],
+            index_2: vec![],
+            values: vec![vec![0.2, 0.8, 2.5]],
+        };
         close(t.lookup(0.01, 123.0), 0.2);
         close(t.lookup(1.0, 0.0), 0.8 + 0.5 * 1.7);
         close(t.lookup(2.0, 0.0), 2.5 + 0.5 * 1.7);
@@ -135,7 +149,11 @@ mod tests {
     #[test]
     fn edge_interval_slope_is_used_outside() {
         // Unequal slopes in the first and last intervals of index_1.
-        let t = Table { index_1: vec![0.0, 1.0, 2.0], index_2: vec![], values: vec![vec![0.0, 1.0, 5.0]] };
+        let t = Table {
+            index_1: vec![0.0, 1.0, 2.0],
+            index_2: vec![],
+            values: vec![vec![0.0, 1.0, 5.0]],
+        };
         close(t.lookup(3.0, 0.0), 9.0);
         close(t.lookup(-1.0, 0.0), -1.0);
         close(t.lookup(1.5, 0.0), 3.0);

@@ -19,8 +19,8 @@ pub mod writer;
 use crate::model::{ArcId, ArcModel, LibHeader, Table, TableKind, TimingSense, TimingType};
 use std::collections::BTreeMap;
 
-pub use reader::{parse, read_file};
 pub use compare::compare_model;
+pub use reader::{parse, read_file};
 pub use writer::{check_model, write, write_file};
 
 /// An error of the Liberty reader or writer: the file, the line (when there
@@ -38,11 +38,19 @@ pub struct LibertyError {
 impl LibertyError {
     /// An error at a line of a file.
     pub fn at(file: &str, line: usize, message: impl Into<String>) -> LibertyError {
-        LibertyError { file: file.to_string(), line: Some(line), message: message.into() }
+        LibertyError {
+            file: file.to_string(),
+            line: Some(line),
+            message: message.into(),
+        }
     }
     /// An error of a whole file.
     pub fn file(file: &str, message: impl Into<String>) -> LibertyError {
-        LibertyError { file: file.to_string(), line: None, message: message.into() }
+        LibertyError {
+            file: file.to_string(),
+            line: None,
+            message: message.into(),
+        }
     }
 }
 
@@ -206,7 +214,12 @@ impl Library {
         if tables.is_empty() {
             return None;
         }
-        Some(ArcModel { arc: arc.clone(), timing_type: tt, timing_sense: sense, tables })
+        Some(ArcModel {
+            arc: arc.clone(),
+            timing_type: tt,
+            timing_sense: sense,
+            tables,
+        })
     }
 }
 

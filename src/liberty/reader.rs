@@ -2,9 +2,9 @@
 //! view of [`super::Library`]. Times are scaled to ns and capacitances to pF by
 //! the file's own time_unit and capacitive_load_unit.
 
-use super::syntax::{parse_groups, Group};
+use super::syntax::{Group, parse_groups};
 use super::units::{parse_unit, scale_of, snap_decade};
-use super::{Cell, Ff, Latch, Library, LibertyError, Pin, Template, Timing};
+use super::{Cell, Ff, Latch, LibertyError, Library, Pin, Template, Timing};
 use crate::model::{LibHeader, Table, TimingSense};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -12,7 +12,8 @@ use std::path::Path;
 /// Reads a Liberty file in place.
 pub fn read_file(path: &Path) -> Result<Library, LibertyError> {
     let name = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|e| LibertyError::file(&name, format!("cannot read: {e}")))?;
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| LibertyError::file(&name, format!("cannot read: {e}")))?;
     parse(&text, &name)
 }
 
@@ -46,7 +47,9 @@ fn axis_of(variable: &str) -> Option<Axis> {
         | "related_pin_transition"
         | "constrained_pin_transition"
         | "related_out_pin_transition" => Some(Axis::Time),
-        "total_output_net_capacitance" | "related_out_total_output_net_capacitance" => Some(Axis::Cap),
+        "total_output_net_capacitance" | "related_out_total_output_net_capacitance" => {
+            Some(Axis::Cap)
+        }
         _ => None,
     }
 }
@@ -75,7 +78,12 @@ impl<'a> Reader<'a> {
 
     /// All numbers of a complex attribute's arguments, each argument a
     /// comma-separated list; an error names the argument's line.
-    fn arg_list(&self, args: &[String], lines: &[usize], what: &str) -> Result<Vec<f64>, LibertyError> {
+    fn arg_list(
+        &self,
+        args: &[String],
+        lines: &[usize],
+        what: &str,
+    ) -> Result<Vec<f64>, LibertyError> {
         let mut out = Vec::new();
         for (a, l) in args.iter().zip(lines) {
             out.extend(self.list(a, *l, what)?);
@@ -84,33 +92,54 @@ impl<'a> Reader<'a> {
     }
 
     fn header_num(&self, g: &Group, name: &str) -> Result<f64, LibertyError> {
-        let (v, line) = g
-            .simple(name)
-            .ok_or_else(|| LibertyError::at(self.file, g.line, format!("library header has no {name}")))?;
+        let (v, line) = g.simple(name).ok_or_else(|| {
+            LibertyError::at(self.file, g.line, format!("library header has no {name}"))
+        })?;
         self.num(v, line, name)
     }
 
     fn header_unit(&self, g: &Group, name: &str, base: &str) -> Result<f64, LibertyError> {
-        let (v, line) = g
-            .simple(name)
-            .ok_or_else(|| LibertyError::at(self.file, g.line, format!("library header has no {name}")))?;
+        let (v, line) = g.simple(name).ok_or_else(|| {
+            LibertyError::at(self.file, g.line, format!("library header has no {name}"))
+        })?;
         parse_unit(v, base).map_err(|e| self.err(line, format!("{name}: {e}")))
     }
 
     fn header(&self, g: &Group) -> Result<LibHeader, LibertyError> {
         let (cap_args, cap_line) = g.complex("capacitive_load_unit").ok_or_else(|| {
-            LibertyError::at(self.file, g.line, "library header has no capacitive_load_unit")
+            LibertyError::at(
+                self.file,
+                g.line,
+                "library header has no capacitive_load_unit",
+            )
         })?;
         if cap_args.len() != 2 {
-            return Err(self.err(cap_line, "capacitive_load_unit needs two arguments (number, unit)"));
+            return Err(self.err(
+                cap_line,
+                "capacitive_load_unit needs two arguments (number, unit)",
+            ));
         }
         let cap_num = self.num(&cap_args[0], cap_line, "capacitive_load_unit")?;
-        let cap_scale = scale_of(cap_args[1].trim(), "f")
-            .ok_or_else(|| self.err(cap_line, format!("capacitive_load_unit: '{}' is not a farad unit", cap_args[1])))?;
-        let (oc_name, oc_line) = g.simple("default_operating_conditions").ok_or_else(|| {
-            LibertyError::at(self.file, g.line, "library header has no default_operating_conditions")
+        let cap_scale = scale_of(cap_args[1].trim(), "f").ok_or_else(|| {
+            self.err(
+                cap_line,
+                format!(
+                    "capacitive_load_unit: '{}' is not a farad unit",
+                    cap_args[1]
+                ),
+            )
         })?;
-        if !g.groups_of("operating_conditions").any(|o| o.args.first().map(|a| a.as_str()) == Some(oc_name)) {
+        let (oc_name, oc_line) = g.simple("default_operating_conditions").ok_or_else(|| {
+            LibertyError::at(
+                self.file,
+                g.line,
+                "library header has no default_operating_conditions",
+            )
+        })?;
+        if !g
+            .groups_of("operating_conditions")
+            .any(|o| o.args.first().map(|a| a.as_str()) == Some(oc_name))
+        {
             return Err(self.err(
                 oc_line,
                 format!("default_operating_conditions names '{oc_name}', which no operating_conditions group defines"),
@@ -138,7 +167,11 @@ impl<'a> Reader<'a> {
             operating_conditions: oc_name.to_string(),
         };
         if !(h.cap_unit_f > 0.0 && h.time_unit_s > 0.0) {
-            return Err(LibertyError::at(self.file, g.line, "time_unit and capacitive_load_unit must be positive"));
+            return Err(LibertyError::at(
+                self.file,
+                g.line,
+                "time_unit and capacitive_load_unit must be positive",
+            ));
         }
         Ok(h)
     }
@@ -151,7 +184,11 @@ impl<'a> Reader<'a> {
             .ok_or_else(|| self.err(g.line, "library group has no name"))?;
         let header = self.header(g)?;
         let mut templates = BTreeMap::new();
-        for t in g.groups.iter().filter(|t| t.kind == "lu_table_template" || t.kind == "power_lut_template") {
+        for t in g
+            .groups
+            .iter()
+            .filter(|t| t.kind == "lu_table_template" || t.kind == "power_lut_template")
+        {
             let tname = t
                 .args
                 .first()
@@ -179,7 +216,12 @@ impl<'a> Reader<'a> {
         for c in g.groups_of("cell") {
             cells.push(self.cell(c, &header, &templates)?);
         }
-        Ok(Library { name, header, templates, cells })
+        Ok(Library {
+            name,
+            header,
+            templates,
+            cells,
+        })
     }
 
     fn opt_simple(&self, g: &Group, name: &str) -> Option<String> {
@@ -192,9 +234,20 @@ impl<'a> Reader<'a> {
             .ok_or_else(|| self.err(g.line, format!("{what} has no {name}")))
     }
 
-    fn cell(&self, c: &Group, h: &LibHeader, templates: &BTreeMap<String, Template>) -> Result<Cell, LibertyError> {
-        let name = c.args.first().cloned().ok_or_else(|| self.err(c.line, "cell group has no name"))?;
-        let (a, al) = c.simple("area").ok_or_else(|| self.err(c.line, format!("cell {name} has no area")))?;
+    fn cell(
+        &self,
+        c: &Group,
+        h: &LibHeader,
+        templates: &BTreeMap<String, Template>,
+    ) -> Result<Cell, LibertyError> {
+        let name = c
+            .args
+            .first()
+            .cloned()
+            .ok_or_else(|| self.err(c.line, "cell group has no name"))?;
+        let (a, al) = c
+            .simple("area")
+            .ok_or_else(|| self.err(c.line, format!("cell {name} has no area")))?;
         let area = self.num(a, al, "area")?;
         let mut ff = None;
         for f in c.groups_of("ff") {
@@ -233,7 +286,13 @@ impl<'a> Reader<'a> {
                 pins.push(self.pin(p, pname, &name, h, templates)?);
             }
         }
-        Ok(Cell { name, area, pins, ff, latch })
+        Ok(Cell {
+            name,
+            area,
+            pins,
+            ff,
+            latch,
+        })
     }
 
     fn pin(
@@ -255,7 +314,9 @@ impl<'a> Reader<'a> {
             None => false,
             Some(("true", _)) => true,
             Some(("false", _)) => false,
-            Some((v, l)) => return Err(self.err(l, format!("{what}: clock is '{v}', not true or false"))),
+            Some((v, l)) => {
+                return Err(self.err(l, format!("{what}: clock is '{v}', not true or false")));
+            }
         };
         let mut timings = Vec::new();
         for t in p.groups_of("timing") {
@@ -282,7 +343,9 @@ impl<'a> Reader<'a> {
     ) -> Result<Timing, LibertyError> {
         let what = format!("timing group of {pin_what}");
         let related_pin = self.req_simple(t, "related_pin", &what)?;
-        let timing_type = self.opt_simple(t, "timing_type").unwrap_or_else(|| "combinational".to_string());
+        let timing_type = self
+            .opt_simple(t, "timing_type")
+            .unwrap_or_else(|| "combinational".to_string());
         let timing_sense = match t.simple("timing_sense") {
             None => None,
             Some(("positive_unate", _)) => Some(TimingSense::PositiveUnate),
@@ -297,10 +360,21 @@ impl<'a> Reader<'a> {
             }
             let tb = self.table(g, &what, h, templates)?;
             if tables.insert(g.kind.clone(), tb).is_some() {
-                return Err(self.err(g.line, format!("{what} (related_pin {related_pin}) has two {} tables", g.kind)));
+                return Err(self.err(
+                    g.line,
+                    format!(
+                        "{what} (related_pin {related_pin}) has two {} tables",
+                        g.kind
+                    ),
+                ));
             }
         }
-        Ok(Timing { related_pin, timing_type, timing_sense, tables })
+        Ok(Timing {
+            related_pin,
+            timing_type,
+            timing_sense,
+            tables,
+        })
     }
 
     fn table(
@@ -315,11 +389,9 @@ impl<'a> Reader<'a> {
         let tp = if tname == "scalar" {
             None
         } else {
-            Some(
-                templates
-                    .get(tname)
-                    .ok_or_else(|| self.err(g.line, format!("{what}: template {tname} is not defined")))?,
-            )
+            Some(templates.get(tname).ok_or_else(|| {
+                self.err(g.line, format!("{what}: template {tname} is not defined"))
+            })?)
         };
         let own = |n: &str| -> Result<Option<Vec<f64>>, LibertyError> {
             match g.complex_lines(n) {
@@ -352,8 +424,17 @@ impl<'a> Reader<'a> {
         };
         if !shape_ok {
             // A row of the wrong length is named by its own line.
-            let want = if index_2.is_empty() { index_1.len().max(1) } else { index_2.len() };
-            let at = values.iter().zip(vlines).find(|(r, _)| r.len() != want).map(|(_, l)| *l).unwrap_or(vline);
+            let want = if index_2.is_empty() {
+                index_1.len().max(1)
+            } else {
+                index_2.len()
+            };
+            let at = values
+                .iter()
+                .zip(vlines)
+                .find(|(r, _)| r.len() != want)
+                .map(|(_, l)| *l)
+                .unwrap_or(vline);
             return Err(self.err(
                 at,
                 format!(
@@ -371,28 +452,51 @@ impl<'a> Reader<'a> {
             }
         }
         // Scale to ns and pF by the template's variables.
-        let scale_axis = |v: &mut Vec<f64>, var: Option<&String>, n: &str| -> Result<(), LibertyError> {
-            if v.is_empty() {
-                return Ok(());
-            }
-            let var = var.ok_or_else(|| self.err(g.line, format!("{what}: template {tname} gives no variable for {n}")))?;
-            match axis_of(var) {
-                Some(Axis::Time) => v.iter_mut().for_each(|x| *x = time_in_ns(*x, h)),
-                Some(Axis::Cap) => v.iter_mut().for_each(|x| *x = cap_in_pf(*x, h)),
-                None => return Err(self.err(g.line, format!("{what}: template {tname} has variable {var}, not read"))),
-            }
-            Ok(())
-        };
+        let scale_axis =
+            |v: &mut Vec<f64>, var: Option<&String>, n: &str| -> Result<(), LibertyError> {
+                if v.is_empty() {
+                    return Ok(());
+                }
+                let var = var.ok_or_else(|| {
+                    self.err(
+                        g.line,
+                        format!("{what}: template {tname} gives no variable for {n}"),
+                    )
+                })?;
+                match axis_of(var) {
+                    Some(Axis::Time) => v.iter_mut().for_each(|x| *x = time_in_ns(*x, h)),
+                    Some(Axis::Cap) => v.iter_mut().for_each(|x| *x = cap_in_pf(*x, h)),
+                    None => {
+                        return Err(self.err(
+                            g.line,
+                            format!("{what}: template {tname} has variable {var}, not read"),
+                        ));
+                    }
+                }
+                Ok(())
+            };
         let mut index_1 = index_1;
         let mut index_2 = index_2;
-        scale_axis(&mut index_1, tp.and_then(|t| t.variable_1.as_ref()), "index_1")?;
-        scale_axis(&mut index_2, tp.and_then(|t| t.variable_2.as_ref()), "index_2")?;
+        scale_axis(
+            &mut index_1,
+            tp.and_then(|t| t.variable_1.as_ref()),
+            "index_1",
+        )?;
+        scale_axis(
+            &mut index_2,
+            tp.and_then(|t| t.variable_2.as_ref()),
+            "index_2",
+        )?;
         for r in values.iter_mut() {
             for x in r.iter_mut() {
                 *x = time_in_ns(*x, h);
             }
         }
-        Ok(Table { index_1, index_2, values })
+        Ok(Table {
+            index_1,
+            index_2,
+            values,
+        })
     }
 }
 
@@ -405,7 +509,9 @@ mod tests {
         let spec = crate::spec::Spec::default_spec();
         match spec.kit_file(&spec.corner.liberty) {
             Ok(p) => p,
-            Err(e) => panic!("the kit Liberty is needed for this test and was not found: {e:?} (set PDK_ROOT)"),
+            Err(e) => panic!(
+                "the kit Liberty is needed for this test and was not found: {e:?} (set PDK_ROOT)"
+            ),
         }
     }
 
@@ -425,7 +531,12 @@ mod tests {
         assert_eq!(h.current_unit_a, 1e-3);
         assert_eq!(h.resistance_unit_ohm, 1e3);
         assert_eq!(h.leakage_power_unit_w, 1e-9);
-        for v in [h.input_threshold_pct_rise, h.input_threshold_pct_fall, h.output_threshold_pct_rise, h.output_threshold_pct_fall] {
+        for v in [
+            h.input_threshold_pct_rise,
+            h.input_threshold_pct_fall,
+            h.output_threshold_pct_rise,
+            h.output_threshold_pct_fall,
+        ] {
             assert_eq!(v, 50.0);
         }
         assert_eq!(h.slew_lower_threshold_pct_rise, 20.0);
@@ -443,7 +554,12 @@ mod tests {
     fn kit_whole_library() {
         let lib = kit();
         assert_eq!(lib.cells.len(), 428);
-        let n_timing: usize = lib.cells.iter().flat_map(|c| &c.pins).map(|p| p.timings.len()).sum();
+        let n_timing: usize = lib
+            .cells
+            .iter()
+            .flat_map(|c| &c.pins)
+            .map(|p| p.timings.len())
+            .sum();
         assert_eq!(n_timing, 1842);
         assert_eq!(lib.cells.iter().filter(|c| c.ff.is_some()).count(), 69 - 24);
         assert!(lib.templates.contains_key("del_1_7_7"));
@@ -477,7 +593,10 @@ mod tests {
         assert_eq!(cr.index_1[0], 0.01);
         assert_eq!(cr.index_2[6], 0.162058);
         assert_ne!(cr.index_1, kit().templates["del_1_7_7"].index_1);
-        assert_eq!(kit().templates["del_1_7_7"].index_1, vec![1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]);
+        assert_eq!(
+            kit().templates["del_1_7_7"].index_1,
+            vec![1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+        );
         assert_eq!(cr.values[0][0], 0.2692208);
         assert_eq!(cr.values[6][6], 1.5599231);
         assert_eq!(cr.values[1][0], 0.2739075, "rows follow index_1");
@@ -489,7 +608,11 @@ mod tests {
         assert!(rc.index_2.is_empty());
         assert_eq!(rc.values, vec![vec![0.1686861, 0.8333333, 2.5]]);
         let m = kit()
-            .arc_model(&ArcId { cell: c.name.clone(), related_pin: "CLK".into(), pin: "Q".into() })
+            .arc_model(&ArcId {
+                cell: c.name.clone(),
+                related_pin: "CLK".into(),
+                pin: "Q".into(),
+            })
             .unwrap();
         assert_eq!(m.timing_type, crate::model::TimingType::RisingEdge);
         assert_eq!(m.timing_sense, TimingSense::NonUnate);
@@ -502,13 +625,26 @@ mod tests {
         let lib = kit();
         let c = lib.cell("sky130_fd_sc_hd__a2bb2o_1").unwrap();
         let x = c.pin("X").unwrap();
-        assert_eq!(x.timing("A1_N", "combinational").unwrap().timing_sense, Some(TimingSense::NegativeUnate));
-        assert_eq!(x.timing("B1", "combinational").unwrap().timing_sense, Some(TimingSense::PositiveUnate));
-        let id = |r: &str| ArcId { cell: c.name.clone(), related_pin: r.into(), pin: "X".into() };
+        assert_eq!(
+            x.timing("A1_N", "combinational").unwrap().timing_sense,
+            Some(TimingSense::NegativeUnate)
+        );
+        assert_eq!(
+            x.timing("B1", "combinational").unwrap().timing_sense,
+            Some(TimingSense::PositiveUnate)
+        );
+        let id = |r: &str| ArcId {
+            cell: c.name.clone(),
+            related_pin: r.into(),
+            pin: "X".into(),
+        };
         let a = lib.arc_model(&id("A1_N")).unwrap();
         assert_eq!(a.timing_type, crate::model::TimingType::Combinational);
         assert_eq!(a.timing_sense, TimingSense::NegativeUnate);
-        assert_eq!(lib.arc_model(&id("B1")).unwrap().timing_sense, TimingSense::PositiveUnate);
+        assert_eq!(
+            lib.arc_model(&id("B1")).unwrap().timing_sense,
+            TimingSense::PositiveUnate
+        );
         assert!(lib.arc_model(&id("nopin")).is_none());
     }
 
@@ -625,7 +761,12 @@ mod tests {
 
     #[test]
     fn missing_header_item_is_named() {
-        for item in ["time_unit", "nom_voltage", "slew_upper_threshold_pct_fall", "default_operating_conditions"] {
+        for item in [
+            "time_unit",
+            "nom_voltage",
+            "slew_upper_threshold_pct_fall",
+            "default_operating_conditions",
+        ] {
             let text: String = SMALL
                 .lines()
                 .filter(|l| !l.trim_start().starts_with(&format!("{item} ")))
@@ -635,14 +776,22 @@ mod tests {
             assert!(e.message.contains(item), "{item}: {e}");
         }
         let text = SMALL.replace("capacitive_load_unit (1, pf);", "");
-        assert!(parse(&text, "h.lib").unwrap_err().message.contains("capacitive_load_unit"));
+        assert!(
+            parse(&text, "h.lib")
+                .unwrap_err()
+                .message
+                .contains("capacitive_load_unit")
+        );
     }
 
     #[test]
     fn units_scale_to_ns_and_pf() {
         let text = SMALL
             .replace("time_unit : \"1ns\"", "time_unit : \"1ps\"")
-            .replace("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, ff)");
+            .replace(
+                "capacitive_load_unit (1, pf)",
+                "capacitive_load_unit (1, ff)",
+            );
         let lib = parse(&text, "u.lib").unwrap();
         let c = lib.cell("c").unwrap();
         assert!((c.pin("A").unwrap().capacitance.unwrap() - 1e-6).abs() < 1e-18);

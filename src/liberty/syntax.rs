@@ -126,7 +126,21 @@ struct Lexer<'a> {
 }
 
 fn is_word_byte(c: u8) -> bool {
-    !matches!(c, b' ' | b'\t' | b'\r' | b'\n' | b'(' | b')' | b'{' | b'}' | b':' | b';' | b',' | b'"' | b'\\')
+    !matches!(
+        c,
+        b' ' | b'\t'
+            | b'\r'
+            | b'\n'
+            | b'('
+            | b')'
+            | b'{'
+            | b'}'
+            | b':'
+            | b';'
+            | b','
+            | b'"'
+            | b'\\'
+    )
 }
 
 impl<'a> Lexer<'a> {
@@ -244,7 +258,9 @@ impl<'a> Lexer<'a> {
                             // An escaped character: keep it as it is.
                             let next = b.get(self.pos + 1).copied();
                             match next {
-                                Some(b'\n') | None => return Err(self.err(line, "string is not closed")),
+                                Some(b'\n') | None => {
+                                    return Err(self.err(line, "string is not closed"));
+                                }
                                 Some(ch) => {
                                     s.push(ch);
                                     self.pos += 2;
@@ -267,7 +283,8 @@ impl<'a> Lexer<'a> {
             }
             self.pos += 1;
         }
-        let w = std::str::from_utf8(&b[start..self.pos]).map_err(|_| self.err(line, "text is not UTF-8"))?;
+        let w = std::str::from_utf8(&b[start..self.pos])
+            .map_err(|_| self.err(line, "text is not UTF-8"))?;
         Ok((Tok::Word(w.to_string()), line))
     }
 }
@@ -275,30 +292,59 @@ impl<'a> Lexer<'a> {
 /// Parses Liberty text into its top `library` group. `name` (usually the file
 /// path) goes into error messages.
 pub fn parse_groups(text: &str, name: &str) -> Result<Group, LibertyError> {
-    let mut lx = Lexer { b: text.as_bytes(), pos: 0, line: 1, file: name, peeked: None };
+    let mut lx = Lexer {
+        b: text.as_bytes(),
+        pos: 0,
+        line: 1,
+        file: name,
+        peeked: None,
+    };
     let (t, line) = lx.next()?;
     let kind = match t {
         Tok::Word(w) => w,
         Tok::Eof => return Err(LibertyError::at(name, line, "empty file: no library group")),
-        other => return Err(lx.err(line, format!("expected 'library', found {}", other.describe()))),
+        other => {
+            return Err(lx.err(
+                line,
+                format!("expected 'library', found {}", other.describe()),
+            ));
+        }
     };
     if kind != "library" {
         return Err(lx.err(line, format!("expected a library group, found '{kind}'")));
     }
     let (t, l2) = lx.next()?;
     if t != Tok::LParen {
-        return Err(lx.err(l2, format!("expected '(' after library, found {}", t.describe())));
+        return Err(lx.err(
+            l2,
+            format!("expected '(' after library, found {}", t.describe()),
+        ));
     }
     let (args, _) = parse_args(&mut lx)?;
     let (t, l3) = lx.next()?;
     if t != Tok::LBrace {
-        return Err(lx.err(l3, format!("expected '{{' to open the library group, found {}", t.describe())));
+        return Err(lx.err(
+            l3,
+            format!(
+                "expected '{{' to open the library group, found {}",
+                t.describe()
+            ),
+        ));
     }
-    let mut g = Group { kind, args, line, attrs: Vec::new(), groups: Vec::new() };
+    let mut g = Group {
+        kind,
+        args,
+        line,
+        attrs: Vec::new(),
+        groups: Vec::new(),
+    };
     parse_body(&mut lx, &mut g)?;
     let (t, l4) = lx.next()?;
     if t != Tok::Eof {
-        return Err(lx.err(l4, format!("{} after the end of the library group", t.describe())));
+        return Err(lx.err(
+            l4,
+            format!("{} after the end of the library group", t.describe()),
+        ));
     }
     Ok(g)
 }
@@ -314,14 +360,24 @@ fn parse_args(lx: &mut Lexer) -> Result<(Vec<String>, Vec<usize>), LibertyError>
             args.push(w);
             lines.push(line);
         }
-        other => return Err(lx.err(line, format!("expected an argument or ')', found {}", other.describe()))),
+        other => {
+            return Err(lx.err(
+                line,
+                format!("expected an argument or ')', found {}", other.describe()),
+            ));
+        }
     }
     loop {
         let (t, line) = lx.next()?;
         match t {
             Tok::RParen => return Ok((args, lines)),
             Tok::Comma => {}
-            other => return Err(lx.err(line, format!("expected ',' or ')', found {}", other.describe()))),
+            other => {
+                return Err(lx.err(
+                    line,
+                    format!("expected ',' or ')', found {}", other.describe()),
+                ));
+            }
         }
         let (t, line) = lx.next()?;
         match t {
@@ -329,7 +385,12 @@ fn parse_args(lx: &mut Lexer) -> Result<(Vec<String>, Vec<usize>), LibertyError>
                 args.push(w);
                 lines.push(line);
             }
-            other => return Err(lx.err(line, format!("expected an argument after ',', found {}", other.describe()))),
+            other => {
+                return Err(lx.err(
+                    line,
+                    format!("expected an argument after ',', found {}", other.describe()),
+                ));
+            }
         }
     }
 }
@@ -343,11 +404,23 @@ fn parse_body(lx: &mut Lexer, g: &mut Group) -> Result<(), LibertyError> {
             Tok::Eof => {
                 return Err(lx.err(
                     line,
-                    format!("file ends inside group {} opened at line {}: missing '}}'", describe_group(g), g.line),
+                    format!(
+                        "file ends inside group {} opened at line {}: missing '}}'",
+                        describe_group(g),
+                        g.line
+                    ),
                 ));
             }
             Tok::Word(w) => w,
-            other => return Err(lx.err(line, format!("expected an attribute or group name, found {}", other.describe()))),
+            other => {
+                return Err(lx.err(
+                    line,
+                    format!(
+                        "expected an attribute or group name, found {}",
+                        other.describe()
+                    ),
+                ));
+            }
         };
         let (t, l2) = lx.next()?;
         match t {
@@ -356,28 +429,39 @@ fn parse_body(lx: &mut Lexer, g: &mut Group) -> Result<(), LibertyError> {
                 let value = match t {
                     Tok::Word(w) | Tok::Str(w) => w,
                     other => {
-                        return Err(lx.err(last, format!("attribute {name}: expected a value, found {}", other.describe())));
+                        return Err(lx.err(
+                            last,
+                            format!(
+                                "attribute {name}: expected a value, found {}",
+                                other.describe()
+                            ),
+                        ));
                     }
                 };
-                loop {
-                    let (t, l3) = lx.peek()?.clone();
-                    match t {
-                        Tok::Semi => {
-                            lx.next()?;
-                            break;
-                        }
-                        // No ';' at the end of the line: the value ends there.
-                        _ if l3 > last => break,
-                        Tok::RBrace => break,
-                        other => {
-                            return Err(lx.err(
-                                l3,
-                                format!("attribute {name}: expected ';' after one value, found {}", other.describe()),
-                            ));
-                        }
+                let (t, l3) = lx.peek()?.clone();
+                match t {
+                    Tok::Semi => {
+                        lx.next()?;
+                    }
+                    // No ';' at the end of the line, or before '}': the value ends there.
+                    _ if l3 > last => {}
+                    Tok::RBrace => {}
+                    other => {
+                        return Err(lx.err(
+                            l3,
+                            format!(
+                                "attribute {name}: expected ';' after one value, found {}",
+                                other.describe()
+                            ),
+                        ));
                     }
                 }
-                g.attrs.push(Attr { name, value: Value::Simple(value), line, arg_lines: Vec::new() });
+                g.attrs.push(Attr {
+                    name,
+                    value: Value::Simple(value),
+                    line,
+                    arg_lines: Vec::new(),
+                });
             }
             Tok::LParen => {
                 let (args, arg_lines) = parse_args(lx)?;
@@ -385,27 +469,60 @@ fn parse_body(lx: &mut Lexer, g: &mut Group) -> Result<(), LibertyError> {
                 match t {
                     Tok::LBrace => {
                         lx.next()?;
-                        let mut sub = Group { kind: name, args, line, attrs: Vec::new(), groups: Vec::new() };
+                        let mut sub = Group {
+                            kind: name,
+                            args,
+                            line,
+                            attrs: Vec::new(),
+                            groups: Vec::new(),
+                        };
                         parse_body(lx, &mut sub)?;
                         g.groups.push(sub);
                     }
                     Tok::Semi => {
                         lx.next()?;
-                        g.attrs.push(Attr { name, value: Value::Complex(args), line, arg_lines });
+                        g.attrs.push(Attr {
+                            name,
+                            value: Value::Complex(args),
+                            line,
+                            arg_lines,
+                        });
                     }
                     _ if l3 > line => {
-                        g.attrs.push(Attr { name, value: Value::Complex(args), line, arg_lines });
+                        g.attrs.push(Attr {
+                            name,
+                            value: Value::Complex(args),
+                            line,
+                            arg_lines,
+                        });
                     }
                     Tok::RBrace => {
-                        g.attrs.push(Attr { name, value: Value::Complex(args), line, arg_lines });
+                        g.attrs.push(Attr {
+                            name,
+                            value: Value::Complex(args),
+                            line,
+                            arg_lines,
+                        });
                     }
                     other => {
-                        return Err(lx.err(l3, format!("{name}(...): expected ';' or '{{', found {}", other.describe())));
+                        return Err(lx.err(
+                            l3,
+                            format!(
+                                "{name}(...): expected ';' or '{{', found {}",
+                                other.describe()
+                            ),
+                        ));
                     }
                 }
             }
             other => {
-                return Err(lx.err(l2, format!("after '{name}': expected ':' or '(', found {}", other.describe())));
+                return Err(lx.err(
+                    l2,
+                    format!(
+                        "after '{name}': expected ':' or '(', found {}",
+                        other.describe()
+                    ),
+                ));
             }
         }
     }
@@ -429,7 +546,10 @@ mod tests {
         assert_eq!(g.args, vec!["x"]);
         assert_eq!(g.complex("define").unwrap().0, &["a", "cell", "string"]);
         assert_eq!(g.simple("time_unit"), Some(("1ns", 3)));
-        assert_eq!(g.complex("cap"), Some((&["1.0".to_string(), "pf".to_string()][..], 5)));
+        assert_eq!(
+            g.complex("cap"),
+            Some((&["1.0".to_string(), "pf".to_string()][..], 5))
+        );
         let sub = g.groups_of("g").next().unwrap();
         assert_eq!(sub.line, 6);
         assert_eq!(sub.complex("values").unwrap().0, &["1, 2", "3, 4"]);

@@ -3,7 +3,8 @@
 //! from any library and stand for no measured cell.
 
 use crate::model::{
-    ArcId, ArcModel, CellModel, LibHeader, LibraryModel, PinCap, Table, TableKind, TimingSense, TimingType,
+    ArcId, ArcModel, CellModel, LibHeader, LibraryModel, PinCap, Table, TableKind, TimingSense,
+    TimingType,
 };
 use std::collections::BTreeMap;
 
@@ -61,18 +62,41 @@ pub fn header_ps_ff() -> LibHeader {
 pub fn table(slews: &[f64], loads: &[f64], k: f64) -> Table {
     let values = slews
         .iter()
-        .map(|&s| loads.iter().map(|&l| 0.0123456789 * k + 0.31 * s + 4.7 * l + 1.3 * s * l).collect())
+        .map(|&s| {
+            loads
+                .iter()
+                .map(|&l| 0.0123456789 * k + 0.31 * s + 4.7 * l + 1.3 * s * l)
+                .collect()
+        })
         .collect();
-    Table { index_1: slews.to_vec(), index_2: loads.to_vec(), values }
+    Table {
+        index_1: slews.to_vec(),
+        index_2: loads.to_vec(),
+        values,
+    }
 }
 
-fn arc(cell: &str, from: &str, to: &str, tt: TimingType, sense: TimingSense, slews: &[f64], loads: &[f64], k: f64) -> ArcModel {
+#[allow(clippy::too_many_arguments)]
+fn arc(
+    cell: &str,
+    from: &str,
+    to: &str,
+    tt: TimingType,
+    sense: TimingSense,
+    slews: &[f64],
+    loads: &[f64],
+    k: f64,
+) -> ArcModel {
     let mut tables = BTreeMap::new();
     for (i, kind) in TableKind::ALL.iter().enumerate() {
         tables.insert(*kind, table(slews, loads, k + i as f64));
     }
     ArcModel {
-        arc: ArcId { cell: cell.into(), related_pin: from.into(), pin: to.into() },
+        arc: ArcId {
+            cell: cell.into(),
+            related_pin: from.into(),
+            pin: to.into(),
+        },
         timing_type: tt,
         timing_sense: sense,
         tables,
@@ -80,25 +104,55 @@ fn arc(cell: &str, from: &str, to: &str, tt: TimingType, sense: TimingSense, sle
 }
 
 fn cap(cell: &str, pin: &str, rise: f64, fall: f64) -> PinCap {
-    PinCap { cell: cell.into(), pin: pin.into(), rise, fall }
+    PinCap {
+        cell: cell.into(),
+        pin: pin.into(),
+        rise,
+        fall,
+    }
 }
 
 /// The test library: an AND2, an inverter (a 5x4 grid) and a D flop.
 pub fn model(header: LibHeader) -> LibraryModel {
-    let s7 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5];
-    let l7 = [0.0005, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.162058];
+    let s7 = [
+        0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5,
+    ];
+    let l7 = [
+        0.0005, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.162058,
+    ];
     let s5 = [0.02, 0.07, 0.2, 0.6, 1.2];
     let l4 = [0.001, 0.004, 0.016, 0.064];
     let and2 = CellModel {
         name: "eclat_test_and2".into(),
         area: 6.2560001,
-        inputs: vec![cap("eclat_test_and2", "A", 0.0015123, 0.0014321), cap("eclat_test_and2", "B", 0.0016001, 0.0015432)],
+        inputs: vec![
+            cap("eclat_test_and2", "A", 0.0015123, 0.0014321),
+            cap("eclat_test_and2", "B", 0.0016001, 0.0015432),
+        ],
         clock: None,
         next_state: None,
         outputs: [("X".to_string(), "(A&B)".to_string())].into(),
         arcs: vec![
-            arc("eclat_test_and2", "A", "X", TimingType::Combinational, TimingSense::PositiveUnate, &s7, &l7, 1.0),
-            arc("eclat_test_and2", "B", "X", TimingType::Combinational, TimingSense::PositiveUnate, &s7, &l7, 5.0),
+            arc(
+                "eclat_test_and2",
+                "A",
+                "X",
+                TimingType::Combinational,
+                TimingSense::PositiveUnate,
+                &s7,
+                &l7,
+                1.0,
+            ),
+            arc(
+                "eclat_test_and2",
+                "B",
+                "X",
+                TimingType::Combinational,
+                TimingSense::PositiveUnate,
+                &s7,
+                &l7,
+                5.0,
+            ),
         ],
     };
     let inv = CellModel {
@@ -108,16 +162,41 @@ pub fn model(header: LibHeader) -> LibraryModel {
         clock: None,
         next_state: None,
         outputs: [("Y".to_string(), "(!A)".to_string())].into(),
-        arcs: vec![arc("eclat_test_inv", "A", "Y", TimingType::Combinational, TimingSense::NegativeUnate, &s5, &l4, 9.0)],
+        arcs: vec![arc(
+            "eclat_test_inv",
+            "A",
+            "Y",
+            TimingType::Combinational,
+            TimingSense::NegativeUnate,
+            &s5,
+            &l4,
+            9.0,
+        )],
     };
     let dff = CellModel {
         name: "eclat_test_dff".into(),
         area: 20.0192,
-        inputs: vec![cap("eclat_test_dff", "CLK", 0.0018771, 0.0017119), cap("eclat_test_dff", "D", 0.0016742, 0.0016808)],
+        inputs: vec![
+            cap("eclat_test_dff", "CLK", 0.0018771, 0.0017119),
+            cap("eclat_test_dff", "D", 0.0016742, 0.0016808),
+        ],
         clock: Some("CLK".into()),
         next_state: Some("D".into()),
         outputs: [("Q".to_string(), "IQ".to_string())].into(),
-        arcs: vec![arc("eclat_test_dff", "CLK", "Q", TimingType::RisingEdge, TimingSense::NonUnate, &s7, &l7, 13.0)],
+        arcs: vec![arc(
+            "eclat_test_dff",
+            "CLK",
+            "Q",
+            TimingType::RisingEdge,
+            TimingSense::NonUnate,
+            &s7,
+            &l7,
+            13.0,
+        )],
     };
-    LibraryModel { name: "eclat_test_lib".into(), header, cells: vec![and2, inv, dff] }
+    LibraryModel {
+        name: "eclat_test_lib".into(),
+        header,
+        cells: vec![and2, inv, dff],
+    }
 }

@@ -35,16 +35,33 @@ pub fn sta_reads(liberty: &Path, library: &str, dir: &Path) -> Result<usize, Str
     let all = format!("{}\n{}", out.stdout, out.stderr);
     let bad = bad_lines(&all);
     if !bad.is_empty() {
-        return Err(format!("sta reading {}: {}", liberty.display(), bad.join(" | ")));
+        return Err(format!(
+            "sta reading {}: {}",
+            liberty.display(),
+            bad.join(" | ")
+        ));
     }
     if out.code != 0 {
-        return Err(format!("sta reading {} exited with {}: {}", liberty.display(), out.code, all.trim()));
+        return Err(format!(
+            "sta reading {} exited with {}: {}",
+            liberty.display(),
+            out.code,
+            all.trim()
+        ));
     }
     let n = all
         .lines()
         .find_map(|l| l.strip_prefix("ECLAT_LIB_CELLS "))
-        .ok_or_else(|| format!("sta reading {}: no ECLAT_LIB_CELLS line in: {}", liberty.display(), all.trim()))?;
-    n.trim().parse::<usize>().map_err(|_| format!("sta reading {}: bad cell count '{n}'", liberty.display()))
+        .ok_or_else(|| {
+            format!(
+                "sta reading {}: no ECLAT_LIB_CELLS line in: {}",
+                liberty.display(),
+                all.trim()
+            )
+        })?;
+    n.trim()
+        .parse::<usize>()
+        .map_err(|_| format!("sta reading {}: bad cell count '{n}'", liberty.display()))
 }
 
 /// Reads `liberty` in Yosys with `read_liberty -lib`, run in `dir`, and
@@ -57,14 +74,35 @@ pub fn yosys_reads(liberty: &Path, dir: &Path) -> Result<usize, String> {
     let all = format!("{}\n{}", out.stdout, out.stderr);
     let bad = bad_lines(&all);
     if !bad.is_empty() {
-        return Err(format!("yosys reading {}: {}", liberty.display(), bad.join(" | ")));
+        return Err(format!(
+            "yosys reading {}: {}",
+            liberty.display(),
+            bad.join(" | ")
+        ));
     }
     if out.code != 0 {
-        return Err(format!("yosys reading {} exited with {}: {}", liberty.display(), out.code, all.trim()));
+        return Err(format!(
+            "yosys reading {} exited with {}: {}",
+            liberty.display(),
+            out.code,
+            all.trim()
+        ));
     }
     let n = all
         .lines()
-        .find_map(|l| l.trim().strip_prefix("Imported ")?.strip_suffix(" cell types from liberty file."))
-        .ok_or_else(|| format!("yosys reading {}: no 'Imported N cell types' line in: {}", liberty.display(), all.trim()))?;
-    n.trim().parse::<usize>().map_err(|_| format!("yosys reading {}: bad cell count '{n}'", liberty.display()))
+        .find_map(|l| {
+            l.trim()
+                .strip_prefix("Imported ")?
+                .strip_suffix(" cell types from liberty file.")
+        })
+        .ok_or_else(|| {
+            format!(
+                "yosys reading {}: no 'Imported N cell types' line in: {}",
+                liberty.display(),
+                all.trim()
+            )
+        })?;
+    n.trim()
+        .parse::<usize>()
+        .map_err(|_| format!("yosys reading {}: bad cell count '{n}'", liberty.display()))
 }

@@ -72,8 +72,27 @@ pub fn format_cap_unit(farads: f64) -> Option<(String, &'static str)> {
     if !(farads.is_finite() && farads > 0.0) {
         return None;
     }
-    let (name, s) = if farads >= 1e-12 * (1.0 - 1e-9) { ("pf", 1e-12) } else { ("ff", 1e-15) };
+    let (name, s) = if farads >= 1e-12 * (1.0 - 1e-9) {
+        ("pf", 1e-12)
+    } else {
+        ("ff", 1e-15)
+    };
     Some((format!("{}", farads / s), name))
+}
+
+/// A unit ratio, snapped to the exact power of ten when it is one to within
+/// rounding (1e-9 / 1e-12 gives 1000 and not 1000.0000000000001).
+pub fn snap_decade(ratio: f64) -> f64 {
+    if !(ratio.is_finite() && ratio > 0.0) {
+        return ratio;
+    }
+    let k = ratio.log10().round() as i32;
+    let p = 10f64.powi(k);
+    if (ratio / p - 1.0).abs() < 1e-12 {
+        p
+    } else {
+        ratio
+    }
 }
 
 #[cfg(test)]
@@ -103,15 +122,4 @@ mod tests {
         assert_eq!(snap_decade(1.0), 1.0);
         assert_eq!(snap_decade(3.0), 3.0);
     }
-}
-
-/// A unit ratio, snapped to the exact power of ten when it is one to within
-/// rounding (1e-9 / 1e-12 gives 1000 and not 1000.0000000000001).
-pub fn snap_decade(ratio: f64) -> f64 {
-    if !(ratio.is_finite() && ratio > 0.0) {
-        return ratio;
-    }
-    let k = ratio.log10().round() as i32;
-    let p = 10f64.powi(k);
-    if (ratio / p - 1.0).abs() < 1e-12 { p } else { ratio }
 }

@@ -3,8 +3,8 @@
 //! [`time_out`] (times) and [`cap_out`] (capacitances) only. Numbers are
 //! written in Rust's shortest form that reads back to the same f64.
 
-use super::units::{format_cap_unit, format_unit, snap_decade};
 use super::LibertyError;
+use super::units::{format_cap_unit, format_unit, snap_decade};
 use crate::model::{LibHeader, LibraryModel, Table, TimingSense, TimingType};
 use std::collections::BTreeSet;
 use std::fmt::Write as _;
@@ -33,7 +33,11 @@ fn list(xs: impl IntoIterator<Item = f64>) -> String {
 /// Name of the lu_table_template for a grid of n1 x n2 points (n2 = 0 for a
 /// one-axis table).
 fn template_name(n1: usize, n2: usize) -> String {
-    if n2 == 0 { format!("eclat_delay_{n1}") } else { format!("eclat_delay_{n1}x{n2}") }
+    if n2 == 0 {
+        format!("eclat_delay_{n1}")
+    } else {
+        format!("eclat_delay_{n1}x{n2}")
+    }
 }
 
 fn err(lib: &LibraryModel, msg: impl Into<String>) -> LibertyError {
@@ -57,11 +61,20 @@ pub fn check_model(lib: &LibraryModel) -> Result<(), LibertyError> {
         ("leakage_power_unit", h.leakage_power_unit_w, "W"),
     ] {
         if format_unit(v, base).is_none() {
-            return Err(err(lib, format!("{what} {v} {base} cannot be written as 1, 10 or 100 of a prefixed unit")));
+            return Err(err(
+                lib,
+                format!("{what} {v} {base} cannot be written as 1, 10 or 100 of a prefixed unit"),
+            ));
         }
     }
     if format_cap_unit(h.cap_unit_f).is_none() {
-        return Err(err(lib, format!("capacitive_load_unit {} F is not a positive number", h.cap_unit_f)));
+        return Err(err(
+            lib,
+            format!(
+                "capacitive_load_unit {} F is not a positive number",
+                h.cap_unit_f
+            ),
+        ));
     }
     let mut cell_names = BTreeSet::new();
     for c in &lib.cells {
@@ -75,13 +88,19 @@ pub fn check_model(lib: &LibraryModel) -> Result<(), LibertyError> {
         let mut inputs = BTreeSet::new();
         for p in &c.inputs {
             if p.cell != c.name {
-                return Err(bad(format!("input pin {} belongs to cell {}", p.pin, p.cell)));
+                return Err(bad(format!(
+                    "input pin {} belongs to cell {}",
+                    p.pin, p.cell
+                )));
             }
             if !inputs.insert(p.pin.as_str()) {
                 return Err(bad(format!("input pin {} appears twice", p.pin)));
             }
             if !(p.rise.is_finite() && p.fall.is_finite() && p.rise >= 0.0 && p.fall >= 0.0) {
-                return Err(bad(format!("pin {} capacitance rise {} fall {} is not a number >= 0", p.pin, p.rise, p.fall)));
+                return Err(bad(format!(
+                    "pin {} capacitance rise {} fall {} is not a number >= 0",
+                    p.pin, p.rise, p.fall
+                )));
             }
         }
         match (&c.clock, &c.next_state) {
@@ -106,7 +125,10 @@ pub fn check_model(lib: &LibraryModel) -> Result<(), LibertyError> {
                 return Err(bad(format!("arc {id} belongs to another cell")));
             }
             if !inputs.contains(id.related_pin.as_str()) {
-                return Err(bad(format!("arc {id}: related_pin {} is not an input pin", id.related_pin)));
+                return Err(bad(format!(
+                    "arc {id}: related_pin {} is not an input pin",
+                    id.related_pin
+                )));
             }
             if !c.outputs.contains_key(&id.pin) {
                 return Err(bad(format!("arc {id}: {} is not an output pin", id.pin)));
@@ -115,10 +137,17 @@ pub fn check_model(lib: &LibraryModel) -> Result<(), LibertyError> {
                 return Err(bad(format!("arc {id} appears twice")));
             }
             if a.timing_type == TimingType::RisingEdge && a.timing_sense != TimingSense::NonUnate {
-                return Err(bad(format!("arc {id}: a rising_edge arc is non_unate, not {}", a.timing_sense.liberty_name())));
+                return Err(bad(format!(
+                    "arc {id}: a rising_edge arc is non_unate, not {}",
+                    a.timing_sense.liberty_name()
+                )));
             }
-            if a.timing_type == TimingType::RisingEdge && c.clock.as_deref() != Some(id.related_pin.as_str()) {
-                return Err(bad(format!("arc {id}: rising_edge arc from a pin that is not the clock")));
+            if a.timing_type == TimingType::RisingEdge
+                && c.clock.as_deref() != Some(id.related_pin.as_str())
+            {
+                return Err(bad(format!(
+                    "arc {id}: rising_edge arc from a pin that is not the clock"
+                )));
             }
             if a.tables.is_empty() {
                 return Err(bad(format!("arc {id} has no table")));
@@ -168,25 +197,49 @@ pub fn write(lib: &LibraryModel) -> String {
     let h = &lib.header;
     let mut s = String::new();
     let unit = |v: f64, base: &str| format_unit(v, base).unwrap_or_else(|| format!("{v}{base}"));
-    let _ = writeln!(s, "/* Written by Eclat from its own ngspice characterization. */");
+    let _ = writeln!(
+        s,
+        "/* Written by Eclat from its own ngspice characterization. */"
+    );
     let _ = writeln!(s, "library (\"{}\") {{", lib.name);
     let _ = writeln!(s, "  delay_model : table_lookup;");
     let _ = writeln!(s, "  time_unit : \"{}\";", unit(h.time_unit_s, "s"));
     let _ = writeln!(s, "  voltage_unit : \"{}\";", unit(h.voltage_unit_v, "V"));
     let _ = writeln!(s, "  current_unit : \"{}\";", unit(h.current_unit_a, "A"));
-    let _ = writeln!(s, "  pulling_resistance_unit : \"{}\";", unit(h.resistance_unit_ohm, "ohm"));
-    let _ = writeln!(s, "  leakage_power_unit : \"{}\";", unit(h.leakage_power_unit_w, "W"));
-    let (cn, cu) = format_cap_unit(h.cap_unit_f).unwrap_or_else(|| (format!("{}", h.cap_unit_f / 1e-12), "pf"));
+    let _ = writeln!(
+        s,
+        "  pulling_resistance_unit : \"{}\";",
+        unit(h.resistance_unit_ohm, "ohm")
+    );
+    let _ = writeln!(
+        s,
+        "  leakage_power_unit : \"{}\";",
+        unit(h.leakage_power_unit_w, "W")
+    );
+    let (cn, cu) = format_cap_unit(h.cap_unit_f)
+        .unwrap_or_else(|| (format!("{}", h.cap_unit_f / 1e-12), "pf"));
     let _ = writeln!(s, "  capacitive_load_unit ({cn}, \"{cu}\");");
     for (n, v) in [
         ("input_threshold_pct_rise", h.input_threshold_pct_rise),
         ("input_threshold_pct_fall", h.input_threshold_pct_fall),
         ("output_threshold_pct_rise", h.output_threshold_pct_rise),
         ("output_threshold_pct_fall", h.output_threshold_pct_fall),
-        ("slew_lower_threshold_pct_rise", h.slew_lower_threshold_pct_rise),
-        ("slew_lower_threshold_pct_fall", h.slew_lower_threshold_pct_fall),
-        ("slew_upper_threshold_pct_rise", h.slew_upper_threshold_pct_rise),
-        ("slew_upper_threshold_pct_fall", h.slew_upper_threshold_pct_fall),
+        (
+            "slew_lower_threshold_pct_rise",
+            h.slew_lower_threshold_pct_rise,
+        ),
+        (
+            "slew_lower_threshold_pct_fall",
+            h.slew_lower_threshold_pct_fall,
+        ),
+        (
+            "slew_upper_threshold_pct_rise",
+            h.slew_upper_threshold_pct_rise,
+        ),
+        (
+            "slew_upper_threshold_pct_fall",
+            h.slew_upper_threshold_pct_fall,
+        ),
         ("slew_derate_from_library", h.slew_derate_from_library),
         ("nom_process", h.nom_process),
         ("nom_temperature", h.nom_temperature),
@@ -194,12 +247,20 @@ pub fn write(lib: &LibraryModel) -> String {
     ] {
         let _ = writeln!(s, "  {n} : {};", num(v));
     }
-    let _ = writeln!(s, "  operating_conditions (\"{}\") {{", h.operating_conditions);
+    let _ = writeln!(
+        s,
+        "  operating_conditions (\"{}\") {{",
+        h.operating_conditions
+    );
     let _ = writeln!(s, "    process : {};", num(h.nom_process));
     let _ = writeln!(s, "    temperature : {};", num(h.nom_temperature));
     let _ = writeln!(s, "    voltage : {};", num(h.nom_voltage));
     let _ = writeln!(s, "  }}");
-    let _ = writeln!(s, "  default_operating_conditions : \"{}\";", h.operating_conditions);
+    let _ = writeln!(
+        s,
+        "  default_operating_conditions : \"{}\";",
+        h.operating_conditions
+    );
 
     // One template per grid size; its indices are placeholders 1..n, as every
     // table writes its own.
@@ -211,14 +272,26 @@ pub fn write(lib: &LibraryModel) -> String {
         .map(|t| (t.index_1.len(), t.index_2.len()))
         .collect();
     for (n1, n2) in &sizes {
-        let _ = writeln!(s, "  lu_table_template (\"{}\") {{", template_name(*n1, *n2));
+        let _ = writeln!(
+            s,
+            "  lu_table_template (\"{}\") {{",
+            template_name(*n1, *n2)
+        );
         let _ = writeln!(s, "    variable_1 : input_net_transition;");
         if *n2 > 0 {
             let _ = writeln!(s, "    variable_2 : total_output_net_capacitance;");
         }
-        let _ = writeln!(s, "    index_1 (\"{}\");", list((1..=*n1).map(|i| i as f64)));
+        let _ = writeln!(
+            s,
+            "    index_1 (\"{}\");",
+            list((1..=*n1).map(|i| i as f64))
+        );
         if *n2 > 0 {
-            let _ = writeln!(s, "    index_2 (\"{}\");", list((1..=*n2).map(|i| i as f64)));
+            let _ = writeln!(
+                s,
+                "    index_2 (\"{}\");",
+                list((1..=*n2).map(|i| i as f64))
+            );
         }
         let _ = writeln!(s, "  }}");
     }
@@ -238,7 +311,11 @@ pub fn write(lib: &LibraryModel) -> String {
             if c.clock.as_deref() == Some(p.pin.as_str()) {
                 let _ = writeln!(s, "      clock : true;");
             }
-            let _ = writeln!(s, "      capacitance : {};", num(cap_out(p.capacitance(), h)));
+            let _ = writeln!(
+                s,
+                "      capacitance : {};",
+                num(cap_out(p.capacitance(), h))
+            );
             let _ = writeln!(s, "      rise_capacitance : {};", num(cap_out(p.rise, h)));
             let _ = writeln!(s, "      fall_capacitance : {};", num(cap_out(p.fall, h)));
             let _ = writeln!(s, "    }}");
@@ -251,7 +328,11 @@ pub fn write(lib: &LibraryModel) -> String {
                 let _ = writeln!(s, "      timing () {{");
                 let _ = writeln!(s, "        related_pin : \"{}\";", a.arc.related_pin);
                 let _ = writeln!(s, "        timing_type : {};", a.timing_type.liberty_name());
-                let _ = writeln!(s, "        timing_sense : {};", a.timing_sense.liberty_name());
+                let _ = writeln!(
+                    s,
+                    "        timing_sense : {};",
+                    a.timing_sense.liberty_name()
+                );
                 for (k, t) in &a.tables {
                     write_table(&mut s, k.liberty_name(), t, h);
                 }
@@ -267,14 +348,33 @@ pub fn write(lib: &LibraryModel) -> String {
 
 fn write_table(s: &mut String, kind: &str, t: &Table, h: &LibHeader) {
     let ind = "        ";
-    let _ = writeln!(s, "{ind}{kind} (\"{}\") {{", template_name(t.index_1.len(), t.index_2.len()));
-    let _ = writeln!(s, "{ind}  index_1 (\"{}\");", list(t.index_1.iter().map(|&x| time_out(x, h))));
+    let _ = writeln!(
+        s,
+        "{ind}{kind} (\"{}\") {{",
+        template_name(t.index_1.len(), t.index_2.len())
+    );
+    let _ = writeln!(
+        s,
+        "{ind}  index_1 (\"{}\");",
+        list(t.index_1.iter().map(|&x| time_out(x, h)))
+    );
     if !t.index_2.is_empty() {
-        let _ = writeln!(s, "{ind}  index_2 (\"{}\");", list(t.index_2.iter().map(|&x| cap_out(x, h))));
+        let _ = writeln!(
+            s,
+            "{ind}  index_2 (\"{}\");",
+            list(t.index_2.iter().map(|&x| cap_out(x, h)))
+        );
     }
-    let rows: Vec<String> =
-        t.values.iter().map(|r| format!("\"{}\"", list(r.iter().map(|&x| time_out(x, h))))).collect();
-    let _ = writeln!(s, "{ind}  values ({});", rows.join(&format!(", \\\n{ind}    ")));
+    let rows: Vec<String> = t
+        .values
+        .iter()
+        .map(|r| format!("\"{}\"", list(r.iter().map(|&x| time_out(x, h)))))
+        .collect();
+    let _ = writeln!(
+        s,
+        "{ind}  values ({});",
+        rows.join(&format!(", \\\n{ind}    "))
+    );
     let _ = writeln!(s, "{ind}}}");
 }
 
@@ -282,7 +382,8 @@ fn write_table(s: &mut String, kind: &str, t: &Table, h: &LibHeader) {
 pub fn write_file(lib: &LibraryModel, path: &Path) -> Result<(), LibertyError> {
     check_model(lib)?;
     let name = path.display().to_string();
-    std::fs::write(path, write(lib)).map_err(|e| LibertyError::file(&name, format!("cannot write: {e}")))
+    std::fs::write(path, write(lib))
+        .map_err(|e| LibertyError::file(&name, format!("cannot write: {e}")))
 }
 
 #[cfg(test)]
@@ -294,7 +395,10 @@ mod tests {
     use std::path::PathBuf;
 
     fn run_dir(name: &str) -> PathBuf {
-        let d = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs").join("liberty_tests").join(name);
+        let d = Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("runs")
+            .join("liberty_tests")
+            .join(name);
         std::fs::create_dir_all(&d).unwrap();
         d
     }
@@ -356,7 +460,10 @@ mod tests {
         let inv = lib.cell("eclat_test_inv").unwrap();
         let t = &inv.pin("Y").unwrap().timings[0].tables["cell_fall"];
         assert_eq!(t.index_2, vec![0.001, 0.004, 0.016, 0.064]);
-        assert_eq!(lib.templates["eclat_delay_5x4"].index_2, vec![1.0, 2.0, 3.0, 4.0]);
+        assert_eq!(
+            lib.templates["eclat_delay_5x4"].index_2,
+            vec![1.0, 2.0, 3.0, 4.0]
+        );
     }
 
     /// The writer's capacitance conversion reaches pin capacitances and the
@@ -364,7 +471,10 @@ mod tests {
     #[test]
     fn round_trip_catches_a_wrong_cap_unit() {
         let m = model(header_ns_pf());
-        let text = write(&m).replace("capacitive_load_unit (1, \"pf\")", "capacitive_load_unit (1, \"ff\")");
+        let text = write(&m).replace(
+            "capacitive_load_unit (1, \"pf\")",
+            "capacitive_load_unit (1, \"ff\")",
+        );
         let lib = parse(&text, "w.lib").unwrap();
         let e = compare_model(&lib, &m, 1e-6).unwrap_err();
         assert!(e.contains("capacitive_load_unit"), "{e}");
@@ -372,7 +482,10 @@ mod tests {
 
     fn scaled_copy(f: f64) -> LibraryModel {
         let mut m = model(header_ns_pf());
-        let t = m.cells[2].arcs[0].tables.get_mut(&TableKind::CellRise).unwrap();
+        let t = m.cells[2].arcs[0]
+            .tables
+            .get_mut(&TableKind::CellRise)
+            .unwrap();
         t.values[3][4] *= f;
         m
     }
@@ -391,7 +504,11 @@ mod tests {
         assert!(compare_model(&lib, &m, 1e-6).unwrap_err().contains("pin B"));
         let mut m = model(header_ns_pf());
         m.cells[1].arcs[0].timing_sense = TimingSense::PositiveUnate;
-        assert!(compare_model(&lib, &m, 1e-6).unwrap_err().contains("timing_sense"));
+        assert!(
+            compare_model(&lib, &m, 1e-6)
+                .unwrap_err()
+                .contains("timing_sense")
+        );
         let mut m = model(header_ns_pf());
         m.cells[0].arcs[0].timing_type = TimingType::RisingEdge;
         assert!(compare_model(&lib, &m, 1e-6).is_err());
@@ -408,9 +525,15 @@ mod tests {
         assert!(compare_model(&lib, &less, 1e-6).is_err());
         // A table removed from the written text.
         let mut fewer = m.clone();
-        fewer.cells[1].arcs[0].tables.remove(&TableKind::FallTransition);
+        fewer.cells[1].arcs[0]
+            .tables
+            .remove(&TableKind::FallTransition);
         let lib2 = parse(&write(&fewer), "w.lib").unwrap();
-        assert!(compare_model(&lib2, &m, 1e-6).unwrap_err().contains("tables"));
+        assert!(
+            compare_model(&lib2, &m, 1e-6)
+                .unwrap_err()
+                .contains("tables")
+        );
         // A cell removed.
         let mut no_inv = m.clone();
         no_inv.cells.remove(1);
@@ -429,23 +552,76 @@ mod tests {
         };
         // index_1 must increase: equal points fail, a hair apart pass.
         let e = bad(&|m| {
-            let t = m.cells[0].arcs[0].tables.get_mut(&TableKind::CellRise).unwrap();
+            let t = m.cells[0].arcs[0]
+                .tables
+                .get_mut(&TableKind::CellRise)
+                .unwrap();
             t.index_1[1] = t.index_1[0];
         });
         assert!(e.message.contains("index_1 does not increase"), "{e}");
         let mut m = ok.clone();
-        let t = m.cells[0].arcs[0].tables.get_mut(&TableKind::CellRise).unwrap();
+        let t = m.cells[0].arcs[0]
+            .tables
+            .get_mut(&TableKind::CellRise)
+            .unwrap();
         t.index_1[1] = t.index_1[0] * (1.0 + 1e-12);
         check_model(&m).unwrap();
         // Shape, NaN, rising_edge sense, clock pin, unknown related_pin, units.
-        assert!(bad(&|m| { m.cells[1].arcs[0].tables.get_mut(&TableKind::CellRise).unwrap().values.pop(); }).message.contains("rows"));
-        assert!(bad(&|m| { m.cells[1].arcs[0].tables.get_mut(&TableKind::CellRise).unwrap().values[0][0] = f64::NAN; }).message.contains("not a number"));
-        assert!(bad(&|m| m.cells[2].arcs[0].timing_sense = TimingSense::PositiveUnate).message.contains("non_unate"));
-        assert!(bad(&|m| { m.cells[2].inputs.remove(0); }).message.contains("CLK"));
-        assert!(bad(&|m| m.cells[2].next_state = None).message.contains("next_state"));
-        assert!(bad(&|m| m.cells[0].arcs[0].arc.related_pin = "Z".into()).message.contains("related_pin Z"));
-        assert!(bad(&|m| m.header.time_unit_s = 3e-9).message.contains("time_unit"));
-        assert!(bad(&|m| m.header.cap_unit_f = 0.0).message.contains("capacitive_load_unit"));
+        assert!(
+            bad(&|m| {
+                m.cells[1].arcs[0]
+                    .tables
+                    .get_mut(&TableKind::CellRise)
+                    .unwrap()
+                    .values
+                    .pop();
+            })
+            .message
+            .contains("rows")
+        );
+        assert!(
+            bad(&|m| {
+                m.cells[1].arcs[0]
+                    .tables
+                    .get_mut(&TableKind::CellRise)
+                    .unwrap()
+                    .values[0][0] = f64::NAN;
+            })
+            .message
+            .contains("not a number")
+        );
+        assert!(
+            bad(&|m| m.cells[2].arcs[0].timing_sense = TimingSense::PositiveUnate)
+                .message
+                .contains("non_unate")
+        );
+        assert!(
+            bad(&|m| {
+                m.cells[2].inputs.remove(0);
+            })
+            .message
+            .contains("CLK")
+        );
+        assert!(
+            bad(&|m| m.cells[2].next_state = None)
+                .message
+                .contains("next_state")
+        );
+        assert!(
+            bad(&|m| m.cells[0].arcs[0].arc.related_pin = "Z".into())
+                .message
+                .contains("related_pin Z")
+        );
+        assert!(
+            bad(&|m| m.header.time_unit_s = 3e-9)
+                .message
+                .contains("time_unit")
+        );
+        assert!(
+            bad(&|m| m.header.cap_unit_f = 0.0)
+                .message
+                .contains("capacitive_load_unit")
+        );
         // write_file refuses a bad model and writes nothing.
         let mut m = ok.clone();
         m.cells[2].arcs[0].timing_sense = TimingSense::NegativeUnate;
@@ -467,7 +643,10 @@ mod tests {
         let m2 = model(header_ps_ff());
         let p2 = dir.join("eclat_test_lib_ps.lib");
         write_file(&m2, &p2).unwrap();
-        assert_eq!(tool_read::sta_reads(&p2, &m2.name, &dir).unwrap_or_else(|e| panic!("{e}")), 3);
+        assert_eq!(
+            tool_read::sta_reads(&p2, &m2.name, &dir).unwrap_or_else(|e| panic!("{e}")),
+            3
+        );
     }
 
     #[test]
@@ -483,7 +662,21 @@ mod tests {
         let good = dir.join("good.lib");
         write_file(&m, &good).unwrap();
         assert_eq!(tool_read::sta_reads(&good, &m.name, &dir).unwrap(), 3);
-        assert!(tool_read::sta_reads(&good, "nolib", &dir).map(|n| n == 3).unwrap_or(false) == false);
+        let e = tool_read::sta_reads(&good, "nolib", &dir).unwrap_err();
+        assert!(e.contains("library 'nolib' not found"), "{e}");
+        // A line OpenSTA only warns about (exit code 0, all cells read) fails the check.
+        let w = dir.join("warned.lib");
+        std::fs::write(
+            &w,
+            write(&m).replacen(
+                "timing_sense : negative_unate;",
+                "timing_sense : sideways;",
+                1,
+            ),
+        )
+        .unwrap();
+        let e = tool_read::sta_reads(&w, &m.name, &dir).unwrap_err();
+        assert!(e.contains("Warning"), "{e}");
     }
 
     #[test]
@@ -492,7 +685,10 @@ mod tests {
         let dir = run_dir("yosys_reads");
         let p = dir.join("eclat_test_lib.lib");
         write_file(&m, &p).unwrap();
-        assert_eq!(tool_read::yosys_reads(&p, &dir).unwrap_or_else(|e| panic!("{e}")), 3);
+        assert_eq!(
+            tool_read::yosys_reads(&p, &dir).unwrap_or_else(|e| panic!("{e}")),
+            3
+        );
         // Yosys's reader passes over some garbled lines; a cut-off file it refuses.
         let g = dir.join("cut.lib");
         let text = write(&m);
