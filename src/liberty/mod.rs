@@ -103,7 +103,8 @@ pub struct Cell {
     pub name: String,
     /// area.
     pub area: f64,
-    /// pin groups in file order (pg_pin and test_cell pins are not kept).
+    /// pin groups in file order, one Pin for each name of a group (pg_pin,
+    /// test_cell pins and pins inside bus or bundle groups are not kept).
     pub pins: Vec<Pin>,
     /// The ff group, for a flop.
     pub ff: Option<Ff>,

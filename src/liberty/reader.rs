@@ -760,6 +760,12 @@ mod tests {
     }
 
     #[test]
+    fn missing_file_is_named() {
+        let e = read_file(Path::new("/nonexistent/absent.lib")).unwrap_err();
+        assert!(e.to_string().starts_with("/nonexistent/absent.lib: cannot read"), "{e}");
+    }
+
+    #[test]
     fn missing_header_item_is_named() {
         for item in [
             "time_unit",
