@@ -563,6 +563,21 @@ mod tests {
         assert_eq!(n_timing, 1842);
         assert_eq!(lib.cells.iter().filter(|c| c.ff.is_some()).count(), 69 - 24);
         assert!(lib.templates.contains_key("del_1_7_7"));
+        // Table groups counted in the file with grep: every one is read.
+        let count = |k: &str| {
+            lib.cells
+                .iter()
+                .flat_map(|c| &c.pins)
+                .flat_map(|p| &p.timings)
+                .filter(|t| t.tables.contains_key(k))
+                .count()
+        };
+        assert_eq!(count("cell_rise"), 1341);
+        assert_eq!(count("cell_fall"), 1343);
+        assert_eq!(count("rise_transition"), 1341);
+        assert_eq!(count("fall_transition"), 1343);
+        assert_eq!(count("rise_constraint"), 419);
+        assert_eq!(count("fall_constraint"), 359);
     }
 
     #[test]

@@ -114,20 +114,16 @@ fn cap(cell: &str, pin: &str, rise: f64, fall: f64) -> PinCap {
 
 /// The test library: an AND2, an inverter (a 5x4 grid) and a D flop.
 pub fn model(header: LibHeader) -> LibraryModel {
-    let s7 = [
-        0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5,
-    ];
-    let l7 = [
-        0.0005, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.162058,
-    ];
+    let s7 = [0.01, 0.03, 0.08, 0.2, 0.45, 0.9, 1.6];
+    let l7 = [0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.1537];
     let s5 = [0.02, 0.07, 0.2, 0.6, 1.2];
     let l4 = [0.001, 0.004, 0.016, 0.064];
     let and2 = CellModel {
         name: "eclat_test_and2".into(),
-        area: 6.2560001,
+        area: 6.5000001,
         inputs: vec![
-            cap("eclat_test_and2", "A", 0.0015123, 0.0014321),
-            cap("eclat_test_and2", "B", 0.0016001, 0.0015432),
+            cap("eclat_test_and2", "A", 0.0011111, 0.0012222),
+            cap("eclat_test_and2", "B", 0.0013333, 0.0014444),
         ],
         clock: None,
         next_state: None,
@@ -157,8 +153,8 @@ pub fn model(header: LibHeader) -> LibraryModel {
     };
     let inv = CellModel {
         name: "eclat_test_inv".into(),
-        area: 3.7536,
-        inputs: vec![cap("eclat_test_inv", "A", 0.0023456789, 0.0022222)],
+        area: 4.25,
+        inputs: vec![cap("eclat_test_inv", "A", 0.0023456789, 0.0027182818)],
         clock: None,
         next_state: None,
         outputs: [("Y".to_string(), "(!A)".to_string())].into(),
@@ -175,10 +171,10 @@ pub fn model(header: LibHeader) -> LibraryModel {
     };
     let dff = CellModel {
         name: "eclat_test_dff".into(),
-        area: 20.0192,
+        area: 19.5,
         inputs: vec![
-            cap("eclat_test_dff", "CLK", 0.0018771, 0.0017119),
-            cap("eclat_test_dff", "D", 0.0016742, 0.0016808),
+            cap("eclat_test_dff", "CLK", 0.0021, 0.0019),
+            cap("eclat_test_dff", "D", 0.0012345, 0.0013579),
         ],
         clock: Some("CLK".into()),
         next_state: Some("D".into()),

@@ -199,7 +199,7 @@ pub fn write(lib: &LibraryModel) -> String {
     let unit = |v: f64, base: &str| format_unit(v, base).unwrap_or_else(|| format!("{v}{base}"));
     let _ = writeln!(
         s,
-        "/* Written by Eclat from its own ngspice characterization. */"
+        "/* Written by Eclat's Liberty writer (src/liberty/writer.rs). */"
     );
     let _ = writeln!(s, "library (\"{}\") {{", lib.name);
     let _ = writeln!(s, "  delay_model : table_lookup;");
@@ -423,9 +423,9 @@ mod tests {
         let text = std::fs::read_to_string(&p).unwrap();
         assert!(text.contains("time_unit : \"1ps\";"), "{text}");
         assert!(text.contains("capacitive_load_unit (1, \"ff\");"));
-        // 1.5 ns is written as 1500 ps; 0.162058 pF as 162.058 fF.
-        assert!(text.contains("1500\");"));
-        assert!(text.contains("162.058"));
+        // 1.6 ns is written as 1600 ps; 0.1537 pF as 153.7 fF.
+        assert!(text.contains(", 1600\");"), "{text}");
+        assert!(text.contains(", 153.7"), "{text}");
         let lib = read_file(&p).unwrap();
         compare_model(&lib, &m, 1e-6).unwrap();
     }
@@ -654,7 +654,7 @@ mod tests {
         let m = model(header_ns_pf());
         let dir = run_dir("sta_garbled");
         let p = dir.join("garbled.lib");
-        let text = write(&m).replacen("area : 6.2560001;", "area : 6.2560001 {", 1);
+        let text = write(&m).replacen("area : 6.5000001;", "area : 6.5000001 {", 1);
         std::fs::write(&p, text).unwrap();
         assert!(tool_read::sta_reads(&p, &m.name, &dir).is_err());
         assert!(tool_read::sta_reads(&dir.join("absent.lib"), &m.name, &dir).is_err());
