@@ -5,6 +5,7 @@
 pub mod correlate;
 pub mod extract;
 pub mod gate;
+pub mod liberty;
 pub mod model;
 pub mod netlist;
 pub mod spec;
