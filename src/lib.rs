@@ -6,3 +6,4 @@ pub mod model;
 pub mod spec;
 pub mod template;
 pub mod tools;
+pub mod lef;
