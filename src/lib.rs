@@ -7,3 +7,4 @@ pub mod spec;
 pub mod template;
 pub mod tools;
 pub mod lef;
+pub mod path;
