@@ -8,3 +8,4 @@ pub mod template;
 pub mod tools;
 pub mod lef;
 pub mod path;
+pub mod verilog;

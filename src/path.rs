@@ -421,6 +421,17 @@ pub(crate) mod tests {
         (s, p)
     }
 
+    /// Compares written text with the committed case tests/cases/path/<name>;
+    /// with ECLAT_WRITE_CASES=1 in the environment it writes the case instead.
+    pub(crate) fn check_case(name: &str, text: &str) {
+        let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/path").join(name);
+        if std::env::var("ECLAT_WRITE_CASES").is_ok_and(|v| v == "1") {
+            std::fs::write(&p, text).unwrap();
+        }
+        let case = std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("case {}: {e}", p.display()));
+        assert_eq!(text, case, "written text differs from case {name}");
+    }
+
     #[test]
     fn met1_wire_of_100um() {
         let s = Spec::default_spec();
