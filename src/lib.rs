@@ -9,3 +9,5 @@ pub mod tools;
 pub mod lef;
 pub mod path;
 pub mod verilog;
+pub mod spef;
+pub mod sdc;
