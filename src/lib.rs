@@ -11,3 +11,4 @@ pub mod path;
 pub mod verilog;
 pub mod spef;
 pub mod sdc;
+pub mod pathsim;
