@@ -12,3 +12,4 @@ pub mod verilog;
 pub mod spef;
 pub mod sdc;
 pub mod pathsim;
+pub mod sdf;
