@@ -649,4 +649,95 @@ pub(crate) mod tests {
             }
         }
     }
+
+    /// Result lines for every probe as ngspice would echo them, with every
+    /// transition `slew_ns` long (20-80) and edges as planned.
+    fn synthetic_results(inp: &PathSimInput, slew_ns: f64, fast: Option<usize>) -> (String, Vec<(Edge, Option<Edge>)>, Vec<Probe>) {
+        let pl = plan(inp).unwrap();
+        let (events, probes, _) = probes(inp.path, &pl).unwrap();
+        let vdd = inp.spec.corner.supply_v;
+        let mut out = String::new();
+        for (k, pb) in probes.iter().enumerate() {
+            let (ce, qe) = events[pb.event];
+            let edge = match pb.pin.as_str() {
+                "ff_launch/Q" | "u_logic/A1_N" | "din" | "ff_launch/D" => qe.unwrap(),
+                "u_logic/X" | "ff_capture/D" => qe.unwrap().flip(),
+                "ff_capture/Q" | "dout" => if qe.is_some() { Edge::Fall } else { Edge::Rise },
+                _ => ce,
+            };
+            let base = pb.from + 0.1 + k as f64 * 1e-3;
+            let (va, vb) = if edge == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) };
+            out.push_str(&format!("RES p{k}_va {va}\nRES p{k}_vb {vb}\n"));
+            for (j, l) in [0.2, 0.5, 0.8].iter().enumerate() {
+                let f = if edge == Edge::Rise { (l - 0.2) / 0.6 } else { (0.8 - l) / 0.6 };
+                let sl = if fast == Some(k) { slew_ns / 2.0 } else { slew_ns };
+                let t = (base + f * sl) * 1e-9;
+                out.push_str(&format!("RES p{k}_l{j} {t:e}\nRES p{k}_z{j} {t:e}\n"));
+            }
+        }
+        (out, events, probes)
+    }
+
+    #[test]
+    fn results_read_and_checked() {
+        let (s, p) = crate::path::tests::spine();
+        let h = kit_header(&s);
+        let nl = BTreeMap::new();
+        let frac = s.sample.max_step_fraction;
+        let slew = 0.01;
+        let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, max_step_ns: 0.001 };
+        let (res, ev, pr) = synthetic_results(&inp, slew, None);
+        let run = parse_results(&res, &inp, &ev, &pr).unwrap();
+        assert_eq!(run.events.len(), 4);
+        let d = run.launch_event(Edge::Rise).unwrap().point("ff_capture/D").unwrap();
+        assert_eq!(d.edge, Edge::Fall);
+        assert!((d.slew_ns - slew).abs() < 1e-9, "{}", d.slew_ns);
+        // The step limit: just inside passes, just past fails.
+        let inside = PathSimInput { max_step_ns: frac * slew * 0.999, ..inp };
+        assert!(parse_results(&res, &inside, &ev, &pr).is_ok());
+        let past = PathSimInput { max_step_ns: frac * slew * 1.001, ..inp };
+        let e = parse_results(&res, &past, &ev, &pr).unwrap_err();
+        assert!(e.contains("max step"), "{e}");
+        // The step limit follows the fastest transition, first or last probe alike.
+        for fast in [0, pr.len() - 1] {
+            let (r2, _, _) = synthetic_results(&inp, slew, Some(fast));
+            assert!(parse_results(&r2, &inside, &ev, &pr).is_err(), "fast probe {fast}");
+            let half = PathSimInput { max_step_ns: frac * slew * 0.499, ..inp };
+            assert!(parse_results(&r2, &half, &ev, &pr).is_ok(), "fast probe {fast}");
+        }
+        // A missing measurement names the pin.
+        let k = pr.iter().position(|x| x.pin == "ff_capture/D").unwrap();
+        let cut: String = res.lines().filter(|l| !l.starts_with(&format!("RES p{k}_l1 "))).map(|l| format!("{l}\n")).collect();
+        let e = parse_results(&cut, &inp, &ev, &pr).unwrap_err();
+        assert!(e.contains("ff_capture/D"), "{e}");
+        // A garbled value is missing too.
+        let garbled = res.replacen(&format!("RES p{k}_va "), &format!("RES p{k}_va x"), 1);
+        assert!(parse_results(&garbled, &inp, &ev, &pr).unwrap_err().contains("ff_capture/D"));
+        // Two crossings, or a pin that does not switch fully, fail naming it.
+        let line = res.lines().find(|l| l.starts_with(&format!("RES p{k}_z1 "))).unwrap().to_string();
+        let twice = res.replace(&line, &format!("RES p{k}_z1 1e-6"));
+        assert!(parse_results(&twice, &inp, &ev, &pr).unwrap_err().contains("more than once"));
+        let l1: f64 = res.lines().find(|l| l.starts_with(&format!("RES p{k}_l1 "))).unwrap().split_whitespace().nth(2).unwrap().parse().unwrap();
+        let near = res.replace(&line, &format!("RES p{k}_z1 {:e}", l1 + 0.9e-12));
+        assert!(parse_results(&near, &inp, &ev, &pr).is_ok());
+        let apart = res.replace(&line, &format!("RES p{k}_z1 {:e}", l1 + 1.1e-12));
+        assert!(parse_results(&apart, &inp, &ev, &pr).is_err());
+        let va = res.lines().find(|l| l.starts_with(&format!("RES p{k}_va "))).unwrap().to_string();
+        // ff_capture/D falls in this event: a start just over the 80% level passes, just under fails.
+        assert!(va.ends_with(" 1.8"), "{va}");
+        let over = res.replace(&va, &format!("RES p{k}_va {}", 0.8 * 1.8 * 1.001));
+        assert!(parse_results(&over, &inp, &ev, &pr).is_ok());
+        let under = res.replace(&va, &format!("RES p{k}_va {}", 0.8 * 1.8 * 0.999));
+        assert!(parse_results(&under, &inp, &ev, &pr).is_err());
+        let half = res.replace(&va, &format!("RES p{k}_va 0.9"));
+        let e = parse_results(&half, &inp, &ev, &pr).unwrap_err();
+        assert!(e.contains("ff_capture/D") && e.contains("does not switch"), "{e}");
+        // Q moving against the plan fails.
+        let kq = pr.iter().position(|x| x.pin == "ff_launch/Q").unwrap();
+        let qa = res.lines().find(|l| l.starts_with(&format!("RES p{kq}_va "))).unwrap().to_string();
+        let qb = res.lines().find(|l| l.starts_with(&format!("RES p{kq}_vb "))).unwrap().to_string();
+        let swapped = res.replace(&qa, &format!("RES p{kq}_va 1.8")).replace(&qb, &format!("RES p{kq}_vb 0"));
+        assert!(parse_results(&swapped, &inp, &ev, &pr).is_err());
+        assert!(parse_results("", &inp, &ev, &pr).is_err());
+    }
 }
