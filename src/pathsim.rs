@@ -248,8 +248,11 @@ fn plan(inp: &PathSimInput) -> Result<Plan, String> {
     if !(slew > 0.0) {
         return Err(format!("path sim: input transition {slew} ns"));
     }
-    // Rise and fall take the same ramp: the slew over the wider of the two spans.
-    let span = (lv.hi_r - lv.lo_r).min(lv.hi_f - lv.lo_f);
+    // Rise and fall take the same ramp: the header's slew spans must agree.
+    let span = lv.hi_r - lv.lo_r;
+    if (span - (lv.hi_f - lv.lo_f)).abs() > 1e-12 {
+        return Err("path sim: rise and fall slew threshold spans differ in the Liberty header".into());
+    }
     let ramp = slew / span;
     let period = inp.spec.sdc.clock_period_ns;
     if !(period > 4.0 * ramp) {
