@@ -22,3 +22,5 @@ pub mod tools;
 pub mod unmet;
 pub mod verilog;
 pub mod yosys;
+pub mod report;
+pub mod run;

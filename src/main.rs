@@ -1,6 +1,93 @@
-//! The `eclat` command.
+//! The `eclat` command: `eclat run` runs the main job on the embedded default
+//! spec (or `--spec FILE`); `eclat unmet` prints the list of unmet figures.
+//! Exit codes: 0 all gates met, 1 a stage could not run, 3 a gate missed.
+
+use eclat::run::{self, RunOptions};
+use eclat::spec::Spec;
+use std::path::PathBuf;
+
+fn usage() -> ! {
+    eprintln!(
+        "usage:\n  eclat run [--spec FILE] [--out DIR] [--cells A,B] [--kinds extracted,plain] [--workers N] [--no-path] [--publish]\n  eclat unmet [--run DIR]"
+    );
+    std::process::exit(1);
+}
+
+fn list(v: &str) -> Vec<String> {
+    v.split(',').map(|s| s.trim().to_string()).filter(|s| !s.is_empty()).collect()
+}
 
 fn main() {
-    eprintln!("eclat: not built yet");
-    std::process::exit(2);
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let Some(cmd) = args.first() else { usage() };
+    let mut spec_path: Option<PathBuf> = None;
+    let mut out = PathBuf::from("runs/latest");
+    let (mut cells, mut kinds, mut workers, mut no_path, mut publish, mut run_dir) = (None, None, None, false, false, None);
+    let mut i = 1;
+    while i < args.len() {
+        let val = |i: usize| args.get(i + 1).cloned().unwrap_or_else(|| usage());
+        match args[i].as_str() {
+            "--spec" => { spec_path = Some(PathBuf::from(val(i))); i += 1; }
+            "--out" => { out = PathBuf::from(val(i)); i += 1; }
+            "--cells" => { cells = Some(list(&val(i))); i += 1; }
+            "--kinds" => { kinds = Some(list(&val(i))); i += 1; }
+            "--workers" => { workers = Some(val(i).parse::<usize>().unwrap_or_else(|_| usage())); i += 1; }
+            "--run" => { run_dir = Some(PathBuf::from(val(i))); i += 1; }
+            "--no-path" => no_path = true,
+            "--publish" => publish = true,
+            _ => usage(),
+        }
+        i += 1;
+    }
+    match cmd.as_str() {
+        "unmet" => match eclat::unmet::list(run_dir.as_deref()) {
+            Ok(rows) => eclat::unmet::print(&rows),
+            Err(e) => {
+                eprintln!("eclat unmet: {e}");
+                std::process::exit(1);
+            }
+        },
+        "run" => {
+            let spec = match &spec_path {
+                Some(p) => Spec::load(p),
+                None => Spec::parse(eclat::spec::DEFAULT_SPEC),
+            };
+            let spec = spec.unwrap_or_else(|e| {
+                eprintln!("eclat run: {e}");
+                std::process::exit(1);
+            });
+            let opts = RunOptions { spec, out: out.clone(), cells, kinds, workers, no_path };
+            match run::run(&opts) {
+                Err(e) => {
+                    eprintln!("eclat run: ERROR: {e}");
+                    std::process::exit(1);
+                }
+                Ok(res) => {
+                    for g in &res.gates {
+                        println!("{:?} {}", g.judged, g.row.line());
+                    }
+                    for l in &res.left_out {
+                        println!("left out: {} ({})", l.item, l.why);
+                    }
+                    if publish {
+                        if let Err(e) = run::publish::publish(&out, &res) {
+                            eprintln!("eclat run: publish: {e}");
+                            std::process::exit(1);
+                        }
+                    }
+                    let m = run::misses(&res);
+                    if m.is_empty() {
+                        println!("eclat run: every gate on the written files met; report {}", out.join("report.md").display());
+                    } else {
+                        eprintln!("eclat run: {} gate rows missed on the written files:", m.len());
+                        for r in m {
+                            eprintln!("  {}", r.line());
+                        }
+                        std::process::exit(3);
+                    }
+                }
+            }
+        }
+        _ => usage(),
+    }
 }

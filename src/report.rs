@@ -1,0 +1,118 @@
+//! The markdown report of a run: per arc and netlist kind the kit median and the
+//! worst unseen-point error, the independent checks, the path errors stage by
+//! stage, what was left out, and the command and commit that made it.
+
+use crate::run::{Judged, RunResult};
+use crate::spec::Spec;
+use std::fmt::Write as _;
+
+fn pct(x: f64) -> String {
+    format!("{:+.1}%", 100.0 * x)
+}
+
+/// The report as markdown.
+pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "# Eclat run report: {} at {}\n", spec.kit.library, spec.corner.name);
+    let _ = writeln!(s, "Made by {provenance}. Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty ({}) is the reference compared with.\n", spec.corner.liberty.rsplit('/').next().unwrap_or(""));
+    let misses = crate::run::misses(res);
+    let _ = writeln!(
+        s,
+        "Verdict: {} gate rows judged on the written files, {} missed. {} items left out of the written libraries (on the list of unmet figures).\n",
+        res.gates.iter().filter(|g| g.judged == Judged::Written).count(),
+        misses.len(),
+        res.left_out.len()
+    );
+    let _ = writeln!(s, "Limits (spec/eclat.toml): kit median {:.0}% extracted, {:.0}% plain; unseen points max({:.0}%, {} ps); timed path {:.0}%; SDF arrival {} ps.\n",
+        100.0 * spec.limits.kit_median_extracted, 100.0 * spec.limits.kit_median_plain,
+        100.0 * spec.limits.unseen_rel, 1000.0 * spec.limits.unseen_abs_ns, 100.0 * spec.limits.timed_path, 1000.0 * spec.limits.sdf_arrival_ns);
+
+    for lib in &res.libraries {
+        let _ = writeln!(s, "## {} netlists: library {}\n", lib.kind, lib.library);
+        let _ = writeln!(s, "Kit median: per table, the median |error| over the grid against the kit table; the arc's figure is the greatest of its tables. Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.\n");
+        let _ = writeln!(s, "| arc | kit median | per table | unseen worst | at | written |");
+        let _ = writeln!(s, "|---|---|---|---|---|---|");
+        let sel: Vec<_> = res.gates.iter().filter(|g| g.judged == Judged::Select && g.row.kind == lib.kind).collect();
+        let mut items: Vec<String> = sel.iter().map(|g| g.row.item.clone()).collect();
+        items.dedup();
+        for item in items.iter().filter(|i| !i.ends_with("capacitance")) {
+            let km = sel.iter().find(|g| &g.row.item == item && g.row.gate == crate::gate::Gate::KitMedian);
+            let un = sel.iter().find(|g| &g.row.item == item && g.row.gate == crate::gate::Gate::Unseen);
+            let written = lib.arcs_written.contains(item);
+            let _ = writeln!(
+                s,
+                "| {} | {} | {} | {} | {} | {} |",
+                item,
+                km.map(|g| format!("{:.1}% {}", 100.0 * g.row.value, if g.row.pass { "pass" } else { "MISS" })).unwrap_or("-".into()),
+                km.map(|g| g.row.detail.clone()).unwrap_or_default(),
+                un.map(|g| format!("{:.2}% {}", 100.0 * g.row.value, if g.row.pass { "pass" } else { "MISS" })).unwrap_or("-".into()),
+                un.map(|g| g.row.detail.split(';').next().unwrap_or("").to_string()).unwrap_or_default(),
+                if written { "yes" } else { "left out" }
+            );
+        }
+        let _ = writeln!(s, "\n| pin capacitance | kit median | rise, fall error |");
+        let _ = writeln!(s, "|---|---|---|");
+        for g in sel.iter().filter(|g| g.row.item.ends_with("capacitance")) {
+            let _ = writeln!(s, "| {} | {:.1}% {} | {} |", g.row.item, 100.0 * g.row.value, if g.row.pass { "pass" } else { "MISS" }, g.row.detail);
+        }
+        let _ = writeln!(s, "\nIndependent capacitance runs (a series resistor and a step: another deck and method than characterization) against the written entries:\n");
+        let _ = writeln!(s, "| entry | written pF | independent pF | error |");
+        let _ = writeln!(s, "|---|---|---|---|");
+        for (n, w, m, e) in &lib.cap_checks {
+            let _ = writeln!(s, "| {n} | {w:.6} | {m:.6} | {} |", pct(*e));
+        }
+        let _ = writeln!(s, "\nTightness of the unseen-points comparison: the written model of each arc changed as a planted fault would change it, and the worst error the comparison then finds (caught = past the limit).\n");
+        let _ = writeln!(s, "| arc | change | worst error | caught |");
+        let _ = writeln!(s, "|---|---|---|---|");
+        for (a, m, w, c) in &lib.power {
+            let _ = writeln!(s, "| {a} | {m} | {:.1}% | {} |", 100.0 * w, if *c { "yes" } else { "NO" });
+        }
+        if !lib.left_out.is_empty() {
+            let _ = writeln!(s, "\nLeft out of {}:\n", lib.library);
+            for l in &lib.left_out {
+                let _ = writeln!(s, "- {l}");
+            }
+        }
+        let _ = writeln!(s);
+    }
+
+    if let Some(p) = &res.path {
+        let _ = writeln!(s, "## Spine path\n");
+        let _ = writeln!(s, "ngspice simulates the path with the {} netlists and the same R and C elements as the SPEF; OpenSTA times it with the kit Liberty and with Eclat's, clock paths expanded. CRPR common point: {}.\n", spec.sample.netlist_kinds[0], p.crpr_common_point);
+        let _ = writeln!(s, "| library | path_delay | edge at D | OpenSTA arrival ns | ngspice ns | error |");
+        let _ = writeln!(s, "|---|---|---|---|---|---|");
+        for c in &p.compares {
+            let _ = writeln!(s, "| {} | {} | {} | {:.4} | {:.4} | {} |", c.library, c.path_delay, c.end_edge.word(), c.sta_arrival, c.spice_arrival, pct((c.sta_arrival - c.spice_arrival) / c.spice_arrival));
+        }
+        for (e, a) in &p.sdf_arrival {
+            let sp = p.spice_arrival.iter().find(|x| x.0 == *e).map(|x| x.1).unwrap_or(f64::NAN);
+            let _ = writeln!(s, "| Eclat SDF | max | {} | {:.5} | {:.5} | {:.3} ps |", e.word(), a, sp, 1000.0 * (a - sp));
+        }
+        for c in p.compares.iter().filter(|c| c.path_delay == "max") {
+            let _ = writeln!(s, "\n### {} Liberty, max path, {} at D: stage by stage\n", c.library, c.end_edge.word());
+            let _ = writeln!(s, "| from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |");
+            let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|");
+            for r in c.stages.iter().chain(c.capture_clock.iter().map(|r| r)) {
+                let _ = writeln!(s, "| {} | {} {} | {} | {:.4} | {:.4} | {:+.1} | {:.4} | {:.4} | {} |", r.from, r.to, r.edge.word(), r.stage, r.sta_delay, r.spice_delay, 1000.0 * r.delay_err(), r.sta_slew, r.spice_slew, pct(r.slew_rel()));
+            }
+            let _ = writeln!(s, "\nCapture clock from the common point: OpenSTA {:.4} ns, ngspice {:.4} ns.",
+                c.capture_clock.last().map(|r| r.sta_arrival).unwrap_or(f64::NAN),
+                c.capture_clock.last().map(|r| r.spice_arrival).unwrap_or(f64::NAN));
+        }
+        let _ = writeln!(s);
+    }
+
+    let _ = writeln!(s, "## Gate rows on the written files\n");
+    for g in res.gates.iter().filter(|g| g.judged == Judged::Written) {
+        let _ = writeln!(s, "- {}", g.row.line());
+    }
+    let _ = writeln!(s, "\n## Other checks that ran and passed\n");
+    for c in &res.checks {
+        let _ = writeln!(s, "- {c}");
+    }
+    let _ = writeln!(s, "\n## Stage wall times\n");
+    for (n, t) in &res.stage_seconds {
+        let _ = writeln!(s, "- {n}: {t:.1} s");
+    }
+    s
+}

@@ -1,0 +1,210 @@
+//! The main job: extract, characterize, write models, gate, build and time the
+//! spine path, correlate and report. Stages pass plain data; each prints its
+//! wall time. Errors (a stage that could not run) and gate misses are kept
+//! apart: an error ends the run with exit code 1, a miss with exit code 3.
+
+pub mod library;
+pub mod publish;
+pub mod path_stage;
+pub mod unseen;
+
+use crate::gate::GateRow;
+use crate::spec::Spec;
+use crate::unmet::Unmet;
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+/// What to run.
+#[derive(Debug, Clone)]
+pub struct RunOptions {
+    /// The specification.
+    pub spec: Spec,
+    /// Run folder (created; its old content is left where it is not rewritten).
+    pub out: PathBuf,
+    /// Only these cells (default: the sample's).
+    pub cells: Option<Vec<String>>,
+    /// Only these netlist kinds (default: the spec's).
+    pub kinds: Option<Vec<String>>,
+    /// Worker count (default: the spec's).
+    pub workers: Option<usize>,
+    /// Leave out the path stages (the planted-fault runs use this).
+    pub no_path: bool,
+}
+
+/// Where a gate row was judged: on the models in memory (to choose what is
+/// written) or on the models read back from the written files.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Judged {
+    /// Models in memory, before writing.
+    Select,
+    /// Models read back from the written Liberty, and the path.
+    Written,
+}
+
+/// A gate row with where it was judged.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct JudgedRow {
+    /// Where.
+    pub judged: Judged,
+    /// The row.
+    #[serde(flatten)]
+    pub row: GateRow,
+}
+
+/// Everything a run found, for the report.
+#[derive(Debug, Default, Clone, Serialize, Deserialize)]
+pub struct RunResult {
+    /// Gate rows.
+    pub gates: Vec<JudgedRow>,
+    /// Rows for the list of unmet figures (left out of a written library).
+    pub left_out: Vec<Unmet>,
+    /// Other checks that passed, one line each (OpenSTA reads, Yosys, LVS, ...).
+    pub checks: Vec<String>,
+    /// Per-kind library results.
+    pub libraries: Vec<library::LibraryResult>,
+    /// Path results, when the path ran.
+    pub path: Option<path_stage::PathResult>,
+    /// Stage wall times (name, seconds).
+    pub stage_seconds: Vec<(String, f64)>,
+}
+
+/// Times one stage and prints its wall time.
+pub struct StageTimer {
+    name: String,
+    t0: Instant,
+}
+
+impl StageTimer {
+    /// Starts a stage.
+    pub fn start(name: &str) -> StageTimer {
+        println!("stage {name}: start");
+        StageTimer { name: name.into(), t0: Instant::now() }
+    }
+    /// Ends it, printing and recording the wall time.
+    pub fn end(self, res: &mut RunResult) {
+        let s = self.t0.elapsed().as_secs_f64();
+        println!("stage {}: {:.1} s wall", self.name, s);
+        res.stage_seconds.push((self.name, s));
+    }
+}
+
+/// Writes a JSON file.
+pub fn write_json<T: Serialize>(path: &Path, v: &T) -> Result<(), String> {
+    let text = serde_json::to_string_pretty(v).map_err(|e| e.to_string())?;
+    std::fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
+}
+
+/// Runs the main job. Ok(result) when every stage ran (gates may still have
+/// missed: see [`misses`]); Err when a stage could not run.
+pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
+    let spec = &opts.spec;
+    std::fs::create_dir_all(&opts.out).map_err(|e| format!("cannot make {}: {e}", opts.out.display()))?;
+    let out = std::fs::canonicalize(&opts.out).map_err(|e| e.to_string())?;
+    let mut res = RunResult::default();
+
+    let t = StageTimer::start("tools");
+    for tool in crate::tools::TOOLS {
+        let p = crate::tools::find(tool)?;
+        res.checks.push(format!("tool {tool}: {}", p.display()));
+    }
+    spec.kit_root().map_err(|e| e.to_string())?;
+    t.end(&mut res);
+
+    let cells: Vec<String> = match &opts.cells {
+        Some(c) => {
+            for n in c {
+                if spec.cell(n).is_none() {
+                    return Err(format!("cell {n} is not in the sample"));
+                }
+            }
+            c.clone()
+        }
+        None => spec.sample.cells.iter().map(|c| c.name.clone()).collect(),
+    };
+    let kinds = opts.kinds.clone().unwrap_or_else(|| spec.sample.netlist_kinds.clone());
+    let workers = opts.workers.unwrap_or(spec.sample.workers);
+
+    let t = StageTimer::start("read kit Liberty");
+    let kit_path = spec.kit_file(&spec.corner.liberty).map_err(|e| e.to_string())?;
+    let kit = crate::liberty::read_file(&kit_path).map_err(|e| e.to_string())?;
+    t.end(&mut res);
+
+    for kind in &kinds {
+        let lr = library::run_kind(spec, &kit, kind, &cells, workers, &out, &mut res)?;
+        res.libraries.push(lr);
+    }
+
+    if !opts.no_path {
+        let t = StageTimer::start("Yosys maps a small design with Eclat's Liberty");
+        let default_kind = &spec.sample.netlist_kinds[0];
+        let lib = res
+            .libraries
+            .iter()
+            .find(|l| &l.kind == default_kind)
+            .ok_or_else(|| format!("yosys: the default netlist kind {default_kind} was not characterized"))?;
+        let design = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/yosys/small_cells.v");
+        let m = crate::yosys::map_check(&lib.liberty, &design, "small_cells", &out.join("yosys_map"))?;
+        res.checks.push(format!(
+            "Yosys maps tests/cases/yosys/small_cells.v with {} to library cells only: {:?}",
+            lib.library, m.cells
+        ));
+        t.end(&mut res);
+
+        let default_kind = spec.sample.netlist_kinds[0].clone();
+        let lib = res
+            .libraries
+            .iter()
+            .find(|l| l.kind == default_kind)
+            .ok_or_else(|| format!("path: the default netlist kind {default_kind} was not characterized"))?
+            .clone();
+        let all_libs: Vec<PathBuf> = res.libraries.iter().map(|l| l.liberty.clone()).collect();
+        let pr = path_stage::run_path_stages(spec, &kit_path, &lib, &all_libs, &out, &mut res)?;
+        res.path = Some(pr);
+    }
+
+    write_json(&out.join("gates.json"), &res.gates.iter().map(|g| {
+        let mut v = serde_json::to_value(&g.row).unwrap();
+        v["judged"] = serde_json::to_value(g.judged).unwrap();
+        v
+    }).collect::<Vec<_>>())?;
+    write_json(&out.join("unmet.json"), &res.left_out)?;
+    write_json(&out.join("result.json"), &res)?;
+    let report = crate::report::markdown(spec, &res, &report_provenance());
+    std::fs::write(out.join("report.md"), &report).map_err(|e| e.to_string())?;
+    Ok(res)
+}
+
+/// The rows that fail CI: every written-stage miss (a written arc, pin or the
+/// path missing its gate). Select-stage misses leave the item out of the
+/// written library and put it on the list of unmet figures instead.
+pub fn misses(res: &RunResult) -> Vec<&GateRow> {
+    res.gates.iter().filter(|g| g.judged == Judged::Written && !g.row.pass).map(|g| &g.row).collect()
+}
+
+/// The command and commit that made a report.
+pub fn report_provenance() -> String {
+    let args: Vec<String> = std::env::args().collect();
+    let commit = std::process::Command::new("git")
+        .args(["rev-parse", "--short=12", "HEAD"])
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .ok()
+        .filter(|o| o.status.success())
+        .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
+        .unwrap_or_else(|| "unknown".into());
+    let dirty = std::process::Command::new("git")
+        .args(["status", "--porcelain", "--untracked-files=no"])
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .ok()
+        .map(|o| !o.stdout.is_empty())
+        .unwrap_or(true);
+    format!(
+        "`{}` at commit {}{}",
+        args.iter().map(|a| a.rsplit('/').next().unwrap_or(a).to_string()).collect::<Vec<_>>().join(" "),
+        commit,
+        if dirty { " (with uncommitted changes)" } else { "" }
+    )
+}

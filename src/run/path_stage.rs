@@ -1,0 +1,236 @@
+//! The spine path stages: build, extract RC and write (Verilog, SPEF, SDC),
+//! simulate in ngspice, write the SDF, time in OpenSTA with the kit Liberty and
+//! with Eclat's, check the CRPR common point, correlate and gate.
+
+use super::library::LibraryResult;
+use super::{JudgedRow, Judged, RunResult, StageTimer};
+use crate::correlate::{self, PathPoint, StageRow};
+use crate::gate;
+use crate::model::Edge;
+use crate::path::Path as SpinePath;
+use crate::pathsim::{self, PathRun, PathSimInput};
+use crate::spec::Spec;
+use crate::sta::{self, PathDelay, StaPath, StaTiming};
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+
+/// One timed path compared with ngspice.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct PathCompare {
+    /// "kit" or "eclat".
+    pub library: String,
+    /// max or min.
+    pub path_delay: String,
+    /// Edge at capture D.
+    pub end_edge: Edge,
+    /// OpenSTA data arrival at capture D, ns.
+    pub sta_arrival: f64,
+    /// ngspice arrival at capture D, ns.
+    pub spice_arrival: f64,
+    /// Launch clock and data path, stage by stage.
+    pub stages: Vec<StageRow>,
+    /// Capture clock path from the CRPR common point to capture CLK.
+    pub capture_clock: Vec<StageRow>,
+}
+
+/// What the path stages found.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct PathResult {
+    /// CRPR common point found from the built clock paths.
+    pub crpr_common_point: String,
+    /// ngspice arrivals at capture D by edge (ns).
+    pub spice_arrival: Vec<(Edge, f64)>,
+    /// OpenSTA arrivals with Eclat's SDF by edge (ns).
+    pub sdf_arrival: Vec<(Edge, f64)>,
+    /// Comparisons.
+    pub compares: Vec<PathCompare>,
+    /// Files written.
+    pub files: Vec<PathBuf>,
+}
+
+fn points(p: &[crate::sta::StaPoint]) -> Vec<PathPoint> {
+    p.iter().map(|s| PathPoint { pin: s.pin.clone(), edge: s.edge, arrival: s.arrival, slew: s.slew }).collect()
+}
+
+fn spice_points(ev: &pathsim::PathEvent) -> Vec<PathPoint> {
+    ev.points.iter().map(|p| PathPoint { pin: p.pin.clone(), edge: p.edge, arrival: p.t50_ns, slew: p.slew_ns }).collect()
+}
+
+/// The launch event of the path run whose capture D edge is `d_edge`.
+fn event_for_d<'a>(run: &'a PathRun, d_pin: &str, d_edge: Edge) -> Result<&'a pathsim::PathEvent, String> {
+    run.events
+        .iter()
+        .filter(|e| e.q_edge.is_some())
+        .find(|e| e.points.iter().any(|p| p.pin == d_pin && p.edge == d_edge))
+        .ok_or_else(|| format!("path run: no launch event with {d_pin} {}", d_edge.word()))
+}
+
+fn compare_one(
+    lib: &str,
+    p: &StaPath,
+    run: &PathRun,
+    d_pin: &str,
+    common: &str,
+) -> Result<PathCompare, String> {
+    let ev = event_for_d(run, d_pin, p.end_edge)?;
+    let sp = spice_points(ev);
+    let mut launch = points(&p.launch_clock);
+    launch.extend(points(&p.data).into_iter().filter(|x| !launch.iter().any(|l| l.pin == x.pin)));
+    let stages = correlate::compare(&launch, &sp)?;
+    let spice_arrival = ev.point(d_pin)?.t50_ns;
+    let cap = correlate::from_pin(&points(&p.capture_clock), common)?;
+    let capture_clock = correlate::compare(&cap, &sp)?;
+    Ok(PathCompare {
+        library: lib.into(),
+        path_delay: match p.path_delay {
+            PathDelay::Max => "max".into(),
+            PathDelay::Min => "min".into(),
+        },
+        end_edge: p.end_edge,
+        sta_arrival: p.data_arrival,
+        spice_arrival,
+        stages,
+        capture_clock,
+    })
+}
+
+/// Runs the path stages with the default kind's netlists and Liberty.
+pub fn run_path_stages(
+    spec: &Spec,
+    kit_liberty: &Path,
+    lib: &LibraryResult,
+    all_libs: &[PathBuf],
+    out: &Path,
+    res: &mut RunResult,
+) -> Result<PathResult, String> {
+    let dir = out.join("path");
+    std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
+
+    let t = StageTimer::start("path: build, RC, write Verilog/SPEF/SDC");
+    let idx = spec
+        .rc_corners
+        .iter()
+        .position(|r| r.corner == spec.corner.name)
+        .ok_or_else(|| format!("no corner-RC pair for corner {}", spec.corner.name))?;
+    let lef_path = spec.kit_file(&spec.rc_corners[idx].tech_lef).map_err(|e| e.to_string())?;
+    let tech = crate::lef::read_tech_lef(&std::fs::read_to_string(&lef_path).map_err(|e| e.to_string())?)?;
+    let path = SpinePath::from_spec(spec, &tech, idx)?;
+    let v = dir.join("spine.v");
+    let spef = dir.join("spine.spef");
+    let sdc = dir.join("spine.sdc");
+    std::fs::write(&v, crate::verilog::write_verilog(&path)?).map_err(|e| e.to_string())?;
+    std::fs::write(&spef, crate::spef::write_spef(&path)).map_err(|e| e.to_string())?;
+    std::fs::write(&sdc, crate::sdc::write_sdc(&path, &spec.sdc, &spec.derates)).map_err(|e| e.to_string())?;
+    check_written_against_spec(spec, idx, &sdc, &spef)?;
+    res.checks.push("SDC, derates, case values and corner-RC pair written equal the spec's (read back)".into());
+    t.end(res);
+
+    let t = StageTimer::start("path: ngspice");
+    let inp = PathSimInput {
+        spec,
+        path: &path,
+        header: &crate::liberty::read_file(kit_liberty).map_err(|e| e.to_string())?.header,
+        netlists: &lib.netlists,
+        max_step_ns: spec.sample.min_max_step_ns,
+    };
+    let run = pathsim::run_path(&inp, &dir.join("sim"))?;
+    let sdf = dir.join("spine.sdf");
+    std::fs::write(&sdf, crate::sdf::write_sdf(spec, &path, &run)?).map_err(|e| e.to_string())?;
+    t.end(res);
+
+    let t = StageTimer::start("path: OpenSTA");
+    let top = path.module.clone();
+    let d_pin = path.data_pins()?.last().cloned().ok_or("path has no data pins")?;
+    for (i, l) in all_libs.iter().enumerate() {
+        sta::read_check(std::slice::from_ref(l), &v, &top, &spef, &sdc, Some(&sdf), &dir.join(format!("sta_read_{i}")))?;
+        res.checks.push(format!(
+            "OpenSTA reads {} with the path's Verilog, SPEF, SDC and SDF, no warning",
+            l.file_name().unwrap().to_string_lossy()
+        ));
+    }
+    let kit_t: StaTiming = sta::time_path(kit_liberty, &v, &top, &sdc, &spef, None, &d_pin, &dir.join("sta_kit"))?;
+    let ecl_t: StaTiming = sta::time_path(&lib.liberty, &v, &top, &sdc, &spef, None, &d_pin, &dir.join("sta_eclat"))?;
+    let sdf_arr = sta::sdf_arrival(&lib.liberty, &v, &top, &sdc, Some(&spef), &sdf, &d_pin, &dir.join("sta_sdf"))?;
+    let common = path.crpr_common_point()?;
+    sta::check_crpr_common(&kit_t, &common)?;
+    sta::check_crpr_common(&ecl_t, &common)?;
+    res.checks.push(format!("CRPR common point {common}: found from the built clock paths, equal to the last pin the launch and capture clock paths OpenSTA reports share"));
+    t.end(res);
+
+    let t = StageTimer::start("path: correlate and gate");
+    let mut compares = Vec::new();
+    for (name, timing) in [("kit", &kit_t), ("eclat", &ecl_t)] {
+        for p in &timing.paths {
+            compares.push(compare_one(name, p, &run, &d_pin, &common)?);
+        }
+    }
+    for c in compares.iter().filter(|c| c.library == "eclat") {
+        let item = format!("{} {} at {d_pin}", c.path_delay, c.end_edge.word());
+        let row = gate::timed_path(&item, c.sta_arrival, c.spice_arrival, spec.limits.timed_path)?;
+        res.gates.push(JudgedRow { judged: Judged::Written, row });
+    }
+    let mut spice_arrival = Vec::new();
+    let mut sdf_list = Vec::new();
+    for e in [Edge::Rise, Edge::Fall] {
+        let sp = event_for_d(&run, &d_pin, e)?.point(&d_pin)?.t50_ns;
+        let st = *sdf_arr.get(&e).ok_or_else(|| format!("SDF arrival: no {} at {d_pin}", e.word()))?;
+        let row = gate::sdf_arrival(&format!("{} at {d_pin}", e.word()), st, sp, spec.limits.sdf_arrival_ns)?;
+        res.gates.push(JudgedRow { judged: Judged::Written, row });
+        spice_arrival.push((e, sp));
+        sdf_list.push((e, st));
+    }
+    t.end(res);
+    Ok(PathResult {
+        crpr_common_point: common,
+        spice_arrival,
+        sdf_arrival: sdf_list,
+        compares,
+        files: vec![v, spef, sdc, sdf],
+    })
+}
+
+/// Reads the written SDC and SPEF back and compares the SDC values, derates,
+/// case values and corner-RC pair with the spec's.
+pub fn check_written_against_spec(spec: &Spec, rc_index: usize, sdc: &Path, spef: &Path) -> Result<(), String> {
+    let s = crate::sdc::read_sdc(&std::fs::read_to_string(sdc).map_err(|e| e.to_string())?)?;
+    let want = &spec.sdc;
+    let mut errs = Vec::new();
+    if s.clock_name != want.clock_name || s.clock_port != want.clock_port {
+        errs.push(format!("clock {} on {}, spec {} on {}", s.clock_name, s.clock_port, want.clock_name, want.clock_port));
+    }
+    if s.period_ns != want.clock_period_ns {
+        errs.push(format!("period {} ns, spec {}", s.period_ns, want.clock_period_ns));
+    }
+    for p in &spec.path.ports.inputs {
+        match s.input_transition.get(p) {
+            Some(&v) if v == want.input_transition_ns => {}
+            other => errs.push(format!("input transition on {p}: {other:?}, spec {}", want.input_transition_ns)),
+        }
+    }
+    for p in &spec.path.ports.outputs {
+        match s.load.get(p) {
+            Some(&v) if v == want.output_load_pf => {}
+            other => errs.push(format!("load on {p}: {other:?}, spec {}", want.output_load_pf)),
+        }
+    }
+    for ((el, _), v) in &s.derates {
+        let w = if el == "early" { spec.derates.early } else { spec.derates.late };
+        if *v != w {
+            errs.push(format!("derate {el}: {v}, spec {w}"));
+        }
+    }
+    for el in ["early", "late"] {
+        if !s.derates.keys().any(|(e, _)| e == el) {
+            errs.push(format!("no {el} derate written"));
+        }
+    }
+    if s.case != spec.path.ports.case {
+        errs.push(format!("case values {:?}, spec {:?}", s.case, spec.path.ports.case));
+    }
+    let sp = crate::spef::read_spef(&std::fs::read_to_string(spef).map_err(|e| e.to_string())?)?;
+    let rc = &spec.rc_corners[rc_index];
+    if sp.corner.as_deref() != Some(rc.corner.as_str()) || sp.rc.as_deref() != Some(rc.rc.as_str()) {
+        errs.push(format!("SPEF corner-RC pair {:?}/{:?}, spec {}/{}", sp.corner, sp.rc, rc.corner, rc.rc));
+    }
+    if errs.is_empty() { Ok(()) } else { Err(format!("written SDC/SPEF differ from the spec: {}", errs.join("; "))) }
+}
