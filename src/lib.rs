@@ -6,3 +6,8 @@ pub mod model;
 pub mod spec;
 pub mod template;
 pub mod tools;
+pub mod characterize;
+pub mod logic;
+pub mod ngspice;
+pub mod pool;
+pub mod verify;
