@@ -1,0 +1,830 @@
+//! Cell characterization with ngspice: delay and transition tables of every arc
+//! at every sensitizing side state, and input pin capacitances.
+//!
+//! Deck templates: templates/spice/char_comb.sp (combinational arcs),
+//! char_flop.sp (a flop's clock arc), char_cap.sp (input capacitance). Every
+//! deck is one ngspice session that loops over its points; the jobs run on the
+//! local pool, one run folder a worker.
+//!
+//! Conventions (from the Liberty header, see [`Thresholds`]): an index_1 slew
+//! `s` is an input ramp whose time between the slew thresholds is
+//! `s * slew_derate`, so its full 0-100% swing lasts `s * derate / ((upper -
+//! lower) / 100)` (s/0.6 for the kit's 20/80 and 1.0); delays run from the input
+//! crossing at input_threshold_pct to the output crossing at
+//! output_threshold_pct; a transition is the time between the slew thresholds
+//! divided by slew_derate.
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use crate::model::{ArcId, ArcModel, ArcPoint, ArcRun, Edge, LibHeader, PinCap, SideState, Table, TableKind, TimingSense, TimingType};
+use crate::ngspice::{self, Record};
+use crate::spec::{CellSpec, Spec};
+use crate::template;
+
+/// What characterization produced.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Characterized {
+    /// One run per (arc, side state), all grid points in grid order.
+    pub runs: Vec<ArcRun>,
+    /// Input capacitance of every input pin of every cell.
+    pub caps: Vec<PinCap>,
+}
+
+/// Threshold voltages and ramp conversions from the Liberty header.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Thresholds {
+    /// Supply (V).
+    pub vdd: f64,
+    /// Input delay threshold on a rising / falling input (V).
+    pub in_rise: f64,
+    /// See `in_rise`.
+    pub in_fall: f64,
+    /// Output delay threshold on a rising / falling output (V).
+    pub out_rise: f64,
+    /// See `out_rise`.
+    pub out_fall: f64,
+    /// Slew thresholds of a rising edge (lower, upper) (V).
+    pub rise_lo: f64,
+    /// See `rise_lo`.
+    pub rise_hi: f64,
+    /// Slew thresholds of a falling edge (lower, upper) (V).
+    pub fall_lo: f64,
+    /// See `fall_lo`.
+    pub fall_hi: f64,
+    /// slew_derate_from_library.
+    pub derate: f64,
+    /// (upper - lower) / 100 for rising and falling edges.
+    pub span_rise: f64,
+    /// See `span_rise`.
+    pub span_fall: f64,
+}
+
+impl Thresholds {
+    /// From the header (percent values) and the supply.
+    pub fn new(h: &LibHeader, vdd: f64) -> Result<Thresholds, String> {
+        let span_rise = (h.slew_upper_threshold_pct_rise - h.slew_lower_threshold_pct_rise) / 100.0;
+        let span_fall = (h.slew_upper_threshold_pct_fall - h.slew_lower_threshold_pct_fall) / 100.0;
+        if !(span_rise > 0.0 && span_rise <= 1.0 && span_fall > 0.0 && span_fall <= 1.0) {
+            return Err(format!("slew thresholds give spans {span_rise}, {span_fall}: not in (0, 1]"));
+        }
+        if !(h.slew_derate_from_library > 0.0) {
+            return Err(format!("slew_derate_from_library {} is not positive", h.slew_derate_from_library));
+        }
+        let p = |x: f64| x / 100.0 * vdd;
+        Ok(Thresholds {
+            vdd,
+            in_rise: p(h.input_threshold_pct_rise),
+            in_fall: p(h.input_threshold_pct_fall),
+            out_rise: p(h.output_threshold_pct_rise),
+            out_fall: p(h.output_threshold_pct_fall),
+            rise_lo: p(h.slew_lower_threshold_pct_rise),
+            rise_hi: p(h.slew_upper_threshold_pct_rise),
+            fall_lo: p(h.slew_lower_threshold_pct_fall),
+            fall_hi: p(h.slew_upper_threshold_pct_fall),
+            derate: h.slew_derate_from_library,
+            span_rise,
+            span_fall,
+        })
+    }
+    /// Full 0-100% ramp (ns) of a rising input of table slew `s` (ns).
+    pub fn ramp_rise(&self, s: f64) -> f64 {
+        s * self.derate / self.span_rise
+    }
+    /// Full ramp (ns) of a falling input of table slew `s` (ns).
+    pub fn ramp_fall(&self, s: f64) -> f64 {
+        s * self.derate / self.span_fall
+    }
+    /// Table transition (ns) from a measured time between slew thresholds (ns).
+    pub fn transition(&self, measured: f64) -> f64 {
+        measured / self.derate
+    }
+}
+
+/// A time (ns) long enough for an output to settle after an input ramp of
+/// `ramp` ns into `load` pF: 1 ns + 2 ramps + 30 ns/pF. The decks check the
+/// output sits at a rail at the end of each window, so a short window is an
+/// error, not a wrong number.
+pub fn settle_ns(ramp: f64, load: f64) -> f64 {
+    1.0 + 2.0 * ramp + 30.0 * load
+}
+
+/// First maximum step (ns) of a point: `frac` of the fastest edge expected
+/// (the input ramps, or 0.02 ns + 5 ns/pF for the output), floored at
+/// `min_step`. The decks shrink it while the edges simulated prove faster.
+pub fn first_step_ns(frac: f64, min_step: f64, ramps: &[f64], load: f64) -> f64 {
+    let mut f = 0.02 + 5.0 * load;
+    for r in ramps {
+        f = f.min(*r);
+    }
+    (frac * f).max(min_step)
+}
+
+/// Cell-level facts shared by the deck builders.
+pub(crate) struct CellDeck {
+    /// The subcircuit's name.
+    pub name: String,
+    /// Its ports in order.
+    pub ports: Vec<String>,
+    /// Netlist file.
+    pub netlist: PathBuf,
+}
+
+impl CellDeck {
+    pub(crate) fn new(cell: &CellSpec, netlist: &Path) -> Result<CellDeck, String> {
+        let (name, ports) = ngspice::subckt_ports(netlist)?;
+        if name != cell.name {
+            return Err(format!("{}: netlist {} holds subckt {name}", cell.name, netlist.display()));
+        }
+        let rails: Vec<String> = ["VGND", "VNB", "VPB", "VPWR"].iter().map(|s| s.to_string()).collect();
+        for p in cell.inputs.iter().chain(cell.outputs.iter()).chain(rails.iter()) {
+            if !ports.contains(p) {
+                return Err(format!("{}: netlist {} has no port {p} (ports {ports:?})", cell.name, netlist.display()));
+            }
+        }
+        Ok(CellDeck { name, ports, netlist: netlist.to_path_buf() })
+    }
+
+    /// The X line's node list: supplies and bodies tied to the rails, `node`
+    /// naming every other port.
+    pub(crate) fn port_nodes(&self, node: impl Fn(&str) -> String) -> String {
+        self.ports
+            .iter()
+            .map(|p| match p.as_str() {
+                "VGND" | "VNB" => "vgnd".to_string(),
+                "VPWR" | "VPB" => "vpwr".to_string(),
+                other => node(other),
+            })
+            .collect::<Vec<_>>()
+            .join(" ")
+    }
+}
+
+/// Node name of a pin that is neither the arc's input nor its output.
+pub(crate) fn side_node(pin: &str) -> String {
+    format!("n_{}", pin.to_lowercase())
+}
+
+/// Fields every deck takes: models, section, temperature, supply, netlist, cell.
+pub(crate) fn base_fields(spec: &Spec, deck: &CellDeck, results: &str) -> Result<BTreeMap<&'static str, String>, String> {
+    let models = spec.kit_file(&spec.kit.models).map_err(|e| e.to_string())?;
+    let mut f = BTreeMap::new();
+    f.insert("MODELS", models.display().to_string());
+    f.insert("SECTION", spec.corner.model_section.clone());
+    f.insert("TEMP", format!("{}", spec.corner.temperature_c));
+    f.insert("SUPPLY", format!("{}", spec.corner.supply_v));
+    f.insert("NETLIST", deck.netlist.canonicalize().unwrap_or(deck.netlist.clone()).display().to_string());
+    f.insert("CELL", deck.name.clone());
+    f.insert("RESULTS", results.to_string());
+    Ok(f)
+}
+
+fn side_text(side: &SideState) -> String {
+    let v: Vec<String> = side.iter().map(|(k, v)| format!("{k}={v}")).collect();
+    format!("{{{}}}", v.join(","))
+}
+
+fn v(x: f64) -> String {
+    format!("{x:.6}")
+}
+
+/// What one job measures.
+#[derive(Debug, Clone)]
+enum Kind {
+    Comb { input: String, output: String, side: SideState, expect: TimingSense },
+    Flop { clock: String, output: String },
+    Caps,
+}
+
+#[derive(Debug, Clone)]
+struct Job<'a> {
+    cell: &'a CellSpec,
+    netlist: PathBuf,
+    kind: Kind,
+    /// (slew ns, load pF).
+    points: Vec<(f64, f64)>,
+}
+
+enum JobOut {
+    Run(ArcRun),
+    Caps(Vec<PinCap>),
+}
+
+fn grid(cell: &CellSpec) -> Vec<(f64, f64)> {
+    let mut g = Vec::new();
+    for s in &cell.slews_ns {
+        for l in &cell.loads_pf {
+            g.push((*s, *l));
+        }
+    }
+    g
+}
+
+/// The pins a cell's function names as inputs, in the cell spec's order.
+fn function_of<'a>(cell: &'a CellSpec, out: &str) -> Result<&'a String, String> {
+    cell.functions.get(out).ok_or_else(|| format!("{}: no function for output {out}", cell.name))
+}
+
+/// Arc jobs of a cell (before chunking), each with all grid points.
+fn arc_jobs<'a>(cell: &'a CellSpec, netlist: &Path, points: &[(f64, f64)]) -> Result<Vec<Job<'a>>, String> {
+    let mut jobs = Vec::new();
+    if let Some(clock) = &cell.clock {
+        for out in &cell.outputs {
+            jobs.push(Job { cell, netlist: netlist.into(), kind: Kind::Flop { clock: clock.clone(), output: out.clone() }, points: points.to_vec() });
+        }
+        return Ok(jobs);
+    }
+    for out in &cell.outputs {
+        let f = function_of(cell, out)?;
+        for input in &cell.inputs {
+            let expect = crate::logic::sense(f, &cell.inputs, input).map_err(|e| format!("{}: {e}", cell.name))?;
+            for side in crate::logic::sensitizing_states(f, &cell.inputs, input)? {
+                jobs.push(Job {
+                    cell,
+                    netlist: netlist.into(),
+                    kind: Kind::Comb { input: input.clone(), output: out.clone(), side, expect },
+                    points: points.to_vec(),
+                });
+            }
+        }
+    }
+    Ok(jobs)
+}
+
+/// Splits jobs' points into chunks so that there are at least `workers` jobs
+/// when there are fewer (a chunk keeps at least two points).
+fn chunk(jobs: Vec<Job<'_>>, workers: usize) -> Vec<Job<'_>> {
+    let arcs = jobs.iter().filter(|j| !matches!(j.kind, Kind::Caps)).count().max(1);
+    if arcs >= workers {
+        return jobs;
+    }
+    let parts = workers.div_ceil(arcs);
+    let mut out = Vec::new();
+    for j in jobs {
+        if matches!(j.kind, Kind::Caps) {
+            out.push(j);
+            continue;
+        }
+        let size = j.points.len().div_ceil(parts).max(2);
+        for c in j.points.chunks(size) {
+            out.push(Job { points: c.to_vec(), ..j.clone() });
+        }
+    }
+    out
+}
+
+/// Characterizes cells: every arc at every sensitizing side state over the
+/// cell's grid (slews_ns x loads_pf), and every input pin's capacitance.
+/// `cells` pairs each cell spec with its netlist file (one `.subckt` named as
+/// the cell, ports named as in the kit). Jobs run on spec.sample.workers
+/// workers under `run_dir`.
+pub fn characterize(spec: &Spec, header: &LibHeader, cells: &[(&CellSpec, PathBuf)], run_dir: &Path) -> Result<Characterized, String> {
+    let mut jobs = Vec::new();
+    for (cell, netlist) in cells {
+        jobs.extend(arc_jobs(cell, netlist, &grid(cell))?);
+    }
+    for (cell, netlist) in cells {
+        jobs.push(Job { cell, netlist: netlist.clone(), kind: Kind::Caps, points: vec![] });
+    }
+    run(spec, header, chunk(jobs, spec.sample.workers), run_dir)
+}
+
+/// Characterizes only the given arcs' points: `points` (slew ns, load pF) for
+/// every arc of the cell whose related pin is in `inputs` (all inputs when
+/// empty) at every sensitizing side state; no capacitances. For tests and
+/// partial runs.
+pub fn characterize_points(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: &Path, inputs: &[&str], points: &[(f64, f64)], run_dir: &Path) -> Result<Vec<ArcRun>, String> {
+    let jobs: Vec<Job> = arc_jobs(cell, netlist, points)?
+        .into_iter()
+        .filter(|j| match &j.kind {
+            Kind::Comb { input, .. } => inputs.is_empty() || inputs.contains(&input.as_str()),
+            _ => true,
+        })
+        .collect();
+    Ok(run(spec, header, chunk(jobs, spec.sample.workers), run_dir)?.runs)
+}
+
+/// Measures the input capacitances of one cell (see [`cap_deck`] for the method).
+pub fn characterize_caps(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: &Path, run_dir: &Path) -> Result<Vec<PinCap>, String> {
+    let jobs = vec![Job { cell, netlist: netlist.into(), kind: Kind::Caps, points: vec![] }];
+    Ok(run(spec, header, jobs, run_dir)?.caps)
+}
+
+fn run(spec: &Spec, header: &LibHeader, jobs: Vec<Job<'_>>, run_dir: &Path) -> Result<Characterized, String> {
+    let th = Thresholds::new(header, spec.corner.supply_v)?;
+    let outs = crate::pool::run_jobs(spec.sample.workers, run_dir, jobs, |job, dir| {
+        let t0 = Instant::now();
+        ngspice::prepare_dir(spec, dir)?;
+        let r = match &job.kind {
+            Kind::Comb { .. } => comb_job(spec, &th, job, dir).map(JobOut::Run),
+            Kind::Flop { .. } => flop_job(spec, &th, job, dir).map(JobOut::Run),
+            Kind::Caps => cap_job(spec, &th, job, dir).map(JobOut::Caps),
+        };
+        eprintln!("eclat: {} {}: {} points, {:.1} s", job.cell.name, kind_name(&job.kind), job.points.len(), t0.elapsed().as_secs_f64());
+        r
+    })?;
+    let mut runs: Vec<ArcRun> = Vec::new();
+    let mut caps = Vec::new();
+    for o in outs {
+        match o {
+            JobOut::Caps(c) => caps.extend(c),
+            JobOut::Run(r) => {
+                if let Some(last) = runs.last_mut().filter(|l| l.arc == r.arc && l.side == r.side) {
+                    if last.sense != r.sense {
+                        return Err(format!("{} side {}: chunks measured different senses", r.arc, side_text(&r.side)));
+                    }
+                    last.points.extend(r.points);
+                } else {
+                    runs.push(r);
+                }
+            }
+        }
+    }
+    Ok(Characterized { runs, caps })
+}
+
+fn kind_name(k: &Kind) -> String {
+    match k {
+        Kind::Comb { input, output, side, .. } => format!("{input}->{output} {}", side_text(side)),
+        Kind::Flop { clock, output } => format!("{clock}->{output}"),
+        Kind::Caps => "caps".into(),
+    }
+}
+
+/// Per-point timing vectors of a two-edge stimulus (all in seconds, for the deck).
+fn point_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], flop: bool) -> (Vec<String>, Vec<Vec<f64>>) {
+    let frac = spec.sample.max_step_fraction;
+    let min_step = spec.sample.min_max_step_ns;
+    let names: Vec<&str> = if flop {
+        vec!["slew", "load", "rr", "rf", "pw", "per", "dper", "td", "e2", "e3", "tend", "tstop", "step0"]
+    } else {
+        vec!["slew", "load", "rr", "rf", "pw", "tfall", "tend", "tstop", "step0"]
+    };
+    let mut cols: Vec<Vec<f64>> = vec![Vec::new(); names.len()];
+    for &(s, l) in points {
+        let (r1, r2) = (th.ramp_rise(s), th.ramp_fall(s));
+        let set = settle_ns(r1.max(r2), l);
+        let step = first_step_ns(frac, min_step, &[r1, r2], l);
+        let row: Vec<f64> = if flop {
+            let set = set.max(4.0);
+            let per = r1 + set + r2 + set;
+            let td = 0.2 + r1 + set + r2 + 0.2;
+            let e2 = 0.2 + per;
+            let e3 = 0.2 + 2.0 * per;
+            let tend = e3 + r1 + set;
+            vec![s, l, r1, r2, set, per, 2.0 * per, td, e2, e3, tend, tend + 0.05, step]
+        } else {
+            let tfall = 0.2 + r1 + set;
+            let tend = tfall + r2 + set;
+            vec![s, l, r1, r2, set, tfall, tend, tend + 0.05, step]
+        };
+        for (c, x) in cols.iter_mut().zip(row) {
+            c.push(x);
+        }
+    }
+    // Seconds and farads for the deck.
+    let scaled: Vec<Vec<f64>> = names
+        .iter()
+        .zip(cols.iter())
+        .map(|(n, c)| c.iter().map(|x| if *n == "load" { x * 1e-12 } else { x * 1e-9 }).collect())
+        .collect();
+    let lines = names.iter().zip(scaled.iter()).map(|(n, c)| ngspice::compose(n, c)).collect();
+    (lines, cols)
+}
+
+fn indices(n: usize) -> String {
+    (0..n).map(|i| i.to_string()).collect::<Vec<_>>().join(" ")
+}
+
+/// The last record of every point (later attempts ran with smaller steps);
+/// checks every point has one and that its step met the rule.
+fn last_records<'r>(recs: &'r [Record], n: usize, spec: &Spec, th: &Thresholds, what: &str) -> Result<Vec<&'r Record>, String> {
+    let mut last: Vec<Option<&Record>> = vec![None; n];
+    for r in recs {
+        let k = r.get("pt", what)? as usize;
+        if k >= n {
+            return Err(format!("{what}: results name point {k} of {n}"));
+        }
+        last[k] = Some(r);
+    }
+    let mut out = Vec::new();
+    for (k, r) in last.into_iter().enumerate() {
+        let r = r.ok_or_else(|| format!("{what}: no results for point {k}"))?;
+        check_step(r, spec, th, what)?;
+        out.push(r);
+    }
+    Ok(out)
+}
+
+/// Checks the maximum step of a point's final run against the rule: at most
+/// max_step_fraction of the fastest edge simulated (input ramps, output
+/// transitions ta = |ta2-ta1|, tb = |tb2-tb1|), or the floor min_max_step_ns.
+pub(crate) fn check_step(r: &Record, spec: &Spec, _th: &Thresholds, what: &str) -> Result<(), String> {
+    let step = r.get("step", what)? * 1e9;
+    let mut fast = r.get("rr", what)?.min(r.get("rf", what)?) * 1e9;
+    fast = fast.min((r.get("ta2", what)? - r.get("ta1", what)?).abs() * 1e9);
+    fast = fast.min((r.get("tb2", what)? - r.get("tb1", what)?).abs() * 1e9);
+    let allowed = (spec.sample.max_step_fraction * fast).max(spec.sample.min_max_step_ns);
+    if step > allowed * 1.0101 {
+        return Err(format!("{what}, {}: max step {step} ns exceeds {allowed} ns after the last attempt", r.point()));
+    }
+    Ok(())
+}
+
+/// Checks a level is within 5% of the supply from the rail `high`.
+pub(crate) fn at_rail(v: f64, high: bool, vdd: f64) -> bool {
+    if high { v > 0.95 * vdd } else { v < 0.05 * vdd }
+}
+
+fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRun, String> {
+    let Kind::Comb { input, output, side, expect } = &job.kind else { unreachable!() };
+    let cell = job.cell;
+    let deck = CellDeck::new(cell, &job.netlist)?;
+    let what = format!("{} {input}->{output} side {}", cell.name, side_text(side));
+    let a = expect.output_edge(Edge::Rise).ok_or_else(|| format!("{what}: non_unate combinational arcs are not built"))?;
+    let b = a.flip();
+    let name = "char";
+    let mut f = base_fields(spec, &deck, &format!("{name}.res"))?;
+    f.insert("INPUT", input.clone());
+    f.insert("OUTPUT", output.clone());
+    f.insert("SIDE", side_text(side));
+    f.insert("FRAC", format!("{}", spec.sample.max_step_fraction));
+    f.insert("MIN_STEP", format!("{:e}", spec.sample.min_max_step_ns * 1e-9));
+    let sources: Vec<String> = side
+        .iter()
+        .map(|(p, lv)| format!("v_{} {} 0 {}", p.to_lowercase(), side_node(p), if *lv != 0 { spec.corner.supply_v } else { 0.0 }))
+        .collect();
+    f.insert("SIDE_SOURCES", sources.join("\n"));
+    f.insert("PORTS", deck.port_nodes(|p| if p == input { "in".into() } else if p == output { "out".into() } else { side_node(p) }));
+    let (vecs, _) = point_vectors(spec, th, &job.points, false);
+    f.insert("VECTORS", vecs.join("\n"));
+    f.insert("INDICES", indices(job.points.len()));
+    f.insert("IN_RISE", v(th.in_rise));
+    f.insert("IN_FALL", v(th.in_fall));
+    // LO/HI are the first and second slew-threshold crossings of the edge.
+    let edge_th = |e: Edge| match e {
+        Edge::Rise => (th.out_rise, th.rise_lo, th.rise_hi),
+        Edge::Fall => (th.out_fall, th.fall_hi, th.fall_lo),
+    };
+    let (oa, la, ha) = edge_th(a);
+    let (ob, lb, hb) = edge_th(b);
+    f.insert("OUT_A", v(oa));
+    f.insert("LO_A", v(la));
+    f.insert("HI_A", v(ha));
+    f.insert("DIR_A", a.word().into());
+    f.insert("OUT_B", v(ob));
+    f.insert("LO_B", v(lb));
+    f.insert("HI_B", v(hb));
+    f.insert("DIR_B", b.word().into());
+    let text = template::render("spice/char_comb.sp", &f)?;
+    let recs = ngspice::run_deck(dir, name, &text, &what)?;
+    let recs = last_records(&recs, job.points.len(), spec, th, &what)?;
+    let mut points = Vec::new();
+    let mut sense = None;
+    for (k, r) in recs.iter().enumerate() {
+        let (v0, vh, vl) = (r.get("v0", &what)?, r.get("vh", &what)?, r.get("vl", &what)?);
+        let high_after_rise = if at_rail(vh, true, th.vdd) {
+            true
+        } else if at_rail(vh, false, th.vdd) {
+            false
+        } else {
+            return Err(format!("{what}, {}: output at {vh} V before the input falls: not settled", r.point()));
+        };
+        if !at_rail(v0, !high_after_rise, th.vdd) || !at_rail(vl, !high_after_rise, th.vdd) {
+            return Err(format!("{what}, {}: output did not start/end at the other rail ({v0} V, {vl} V)", r.point()));
+        }
+        let measured = if high_after_rise { TimingSense::PositiveUnate } else { TimingSense::NegativeUnate };
+        if measured != *expect {
+            return Err(format!(
+                "{what}, {}: simulated sense {} disagrees with the function's {}",
+                r.point(),
+                measured.liberty_name(),
+                expect.liberty_name()
+            ));
+        }
+        sense = Some(measured);
+        let (s, l) = job.points[k];
+        let tinr = r.get("tinr", &what)?;
+        let tinf = r.get("tinf", &what)?;
+        let da = (r.get("toa", &what)? - tinr) * 1e9;
+        let db = (r.get("tob", &what)? - tinf) * 1e9;
+        let ta = th.transition((r.get("ta2", &what)? - r.get("ta1", &what)?) * 1e9);
+        let tb = th.transition((r.get("tb2", &what)? - r.get("tb1", &what)?) * 1e9);
+        if !(ta > 0.0 && tb > 0.0) {
+            return Err(format!("{what}, {}: non-positive transition ({ta}, {tb})", r.point()));
+        }
+        let (cr, cf, rt, ft) = if a == Edge::Rise { (da, db, ta, tb) } else { (db, da, tb, ta) };
+        points.push(ArcPoint { slew: s, load: l, cell_rise: cr, cell_fall: cf, rise_transition: rt, fall_transition: ft });
+    }
+    Ok(ArcRun {
+        arc: ArcId { cell: cell.name.clone(), related_pin: input.clone(), pin: output.clone() },
+        side: side.clone(),
+        sense: sense.ok_or_else(|| format!("{what}: no points"))?,
+        points,
+    })
+}
+
+/// The fixed data ramp (full swing, ns) of the flop decks.
+pub const DATA_RAMP_NS: f64 = 0.05;
+
+fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRun, String> {
+    let Kind::Flop { clock, output } = &job.kind else { unreachable!() };
+    let cell = job.cell;
+    let data = cell.next_state.clone().ok_or_else(|| format!("{}: flop without next_state", cell.name))?;
+    if !cell.inputs.contains(&data) {
+        return Err(format!("{}: next_state {data} is not an input pin", cell.name));
+    }
+    let deck = CellDeck::new(cell, &job.netlist)?;
+    let what = format!("{} {clock}->{output} (rising_edge)", cell.name);
+    let name = "char";
+    let mut f = base_fields(spec, &deck, &format!("{name}.res"))?;
+    f.insert("CLOCK", clock.clone());
+    f.insert("OUTPUT", output.clone());
+    f.insert("FRAC", format!("{}", spec.sample.max_step_fraction));
+    f.insert("MIN_STEP", format!("{:e}", spec.sample.min_max_step_ns * 1e-9));
+    f.insert("DATA_RAMP", format!("{:e}", DATA_RAMP_NS * 1e-9));
+    f.insert("PORTS", deck.port_nodes(|p| if p == clock { "clk".into() } else if p == output { "out".into() } else if p == data { "d".into() } else { side_node(p) }));
+    let (vecs, _) = point_vectors(spec, th, &job.points, true);
+    f.insert("VECTORS", vecs.join("\n"));
+    f.insert("INDICES", indices(job.points.len()));
+    f.insert("IN_RISE", v(th.in_rise));
+    f.insert("OUT_RISE", v(th.out_rise));
+    f.insert("OUT_FALL", v(th.out_fall));
+    f.insert("LO_RISE", v(th.rise_lo));
+    f.insert("HI_RISE", v(th.rise_hi));
+    f.insert("LO_FALL", v(th.fall_lo));
+    f.insert("HI_FALL", v(th.fall_hi));
+    let text = template::render("spice/char_flop.sp", &f)?;
+    let recs = ngspice::run_deck(dir, name, &text, &what)?;
+    let recs = last_records(&recs, job.points.len(), spec, th, &what)?;
+    let mut points = Vec::new();
+    for (k, r) in recs.iter().enumerate() {
+        let (v2, v3, vl) = (r.get("v2", &what)?, r.get("v3", &what)?, r.get("vl", &what)?);
+        if !at_rail(v2, false, th.vdd) || !at_rail(v3, true, th.vdd) || !at_rail(vl, false, th.vdd) {
+            return Err(format!("{what}, {}: Q not at the expected rails (low {v2} V, high {v3} V, low {vl} V)", r.point()));
+        }
+        let (s, l) = job.points[k];
+        let cr = (r.get("toa", &what)? - r.get("tc2", &what)?) * 1e9;
+        let cf = (r.get("tob", &what)? - r.get("tc3", &what)?) * 1e9;
+        let rt = th.transition((r.get("ta2", &what)? - r.get("ta1", &what)?) * 1e9);
+        let ft = th.transition((r.get("tb2", &what)? - r.get("tb1", &what)?) * 1e9);
+        if !(rt > 0.0 && ft > 0.0) {
+            return Err(format!("{what}, {}: non-positive transition ({rt}, {ft})", r.point()));
+        }
+        points.push(ArcPoint { slew: s, load: l, cell_rise: cr, cell_fall: cf, rise_transition: rt, fall_transition: ft });
+    }
+    Ok(ArcRun {
+        arc: ArcId { cell: cell.name.clone(), related_pin: clock.clone(), pin: output.clone() },
+        side: SideState::new(),
+        sense: TimingSense::NonUnate,
+        points,
+    })
+}
+
+/// Side levels of the other inputs while `pin`'s capacitance is measured: for a
+/// flop, CLK low while D is measured and D low while CLK is measured; for a
+/// combinational pin, its first sensitizing state to the first output.
+pub(crate) fn cap_side(cell: &CellSpec, pin: &str) -> Result<SideState, String> {
+    if cell.clock.is_some() {
+        return Ok(cell.inputs.iter().filter(|p| *p != pin).map(|p| (p.clone(), 0u8)).collect());
+    }
+    let out = cell.outputs.first().ok_or_else(|| format!("{}: no output", cell.name))?;
+    let f = function_of(cell, out)?;
+    crate::logic::sensitizing_states(f, &cell.inputs, pin)?
+        .into_iter()
+        .next()
+        .ok_or_else(|| format!("{}: output never follows {pin}", cell.name))
+}
+
+/// The slew (ns) of the capacitance runs: the cell's second-smallest index_1 point.
+pub fn cap_slew(cell: &CellSpec) -> f64 {
+    let mut s = cell.slews_ns.clone();
+    s.sort_by(|a, b| a.total_cmp(b));
+    s[1.min(s.len() - 1)]
+}
+
+/// The load (pF) of the capacitance runs: the cell's second-smallest index_2 point.
+pub fn cap_load(cell: &CellSpec) -> f64 {
+    let mut s = cell.loads_pf.clone();
+    s.sort_by(|a, b| a.total_cmp(b));
+    s[1.min(s.len() - 1)]
+}
+
+/// Input capacitance by charge: the pin's source ramps 0 -> supply and back
+/// with the slew of [`cap_slew`] while the output drives the load of
+/// [`cap_load`] and the other inputs sit at [`cap_side`]; rise_capacitance is
+/// the charge the source delivers over the rising ramp divided by the supply,
+/// fall_capacitance the charge it takes back over the falling ramp divided by
+/// the supply. One session loops over the cell's input pins.
+fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<Vec<PinCap>, String> {
+    let cell = job.cell;
+    let deck = CellDeck::new(cell, &job.netlist)?;
+    let what = format!("{} input capacitance", cell.name);
+    let name = "cap";
+    let vdd = spec.corner.supply_v;
+    let s = cap_slew(cell);
+    let l = cap_load(cell);
+    let (r1, r2) = (th.ramp_rise(s), th.ramp_fall(s));
+    let set = settle_ns(r1.max(r2), l);
+    let t1 = 0.2;
+    let t2 = t1 + r1 + set;
+    let tstop = t2 + r2 + set + 0.05;
+    let step = (spec.sample.max_step_fraction * r1.min(r2)).max(spec.sample.min_max_step_ns);
+    let pins = &cell.inputs;
+    let out = cell.outputs.first().ok_or_else(|| format!("{}: no output", cell.name))?;
+    // a_j[k], b_j[k]: levels of source j before/after its ramps in row k.
+    let mut vecs = Vec::new();
+    let mut alters = Vec::new();
+    let mut meas = Vec::new();
+    let mut echo = Vec::new();
+    let mut sources = Vec::new();
+    for (j, pj) in pins.iter().enumerate() {
+        let mut a = Vec::new();
+        let mut b = Vec::new();
+        for pk in pins {
+            if pk == pj {
+                a.push(0.0);
+                b.push(vdd);
+            } else {
+                let side = cap_side(cell, pk)?;
+                let lv = if side.get(pj).copied().unwrap_or(0) != 0 { vdd } else { 0.0 };
+                a.push(lv);
+                b.push(lv);
+            }
+        }
+        vecs.push(ngspice::compose(&format!("a{j}"), &a));
+        vecs.push(ngspice::compose(&format!("b{j}"), &b));
+        sources.push(format!("vp{j} {} 0 0", side_node(pj)));
+        alters.push(format!("  let x = a{j}[$k]\n  set a{j} = \"$&x\"\n  let x = b{j}[$k]\n  set b{j} = \"$&x\""));
+        alters.push(format!(
+            "  alter @vp{j}[pwl] = [ 0 $a{j} {} $a{j} {} $b{j} {} $b{j} {} $a{j} ]",
+            ngspice::num(t1 * 1e-9),
+            ngspice::num((t1 + r1) * 1e-9),
+            ngspice::num(t2 * 1e-9),
+            ngspice::num((t2 + r2) * 1e-9)
+        ));
+        meas.push(format!("  meas tran qr{j} integ i(vp{j}) from={} to={}", ngspice::num(t1 * 1e-9), ngspice::num((t1 + r1) * 1e-9)));
+        meas.push(format!("  meas tran qf{j} integ i(vp{j}) from={} to={}", ngspice::num(t2 * 1e-9), ngspice::num((t2 + r2) * 1e-9)));
+        echo.push(format!("qr{j}=$&qr{j} qf{j}=$&qf{j}"));
+    }
+    let mut f = base_fields(spec, &deck, &format!("{name}.res"))?;
+    f.insert("SOURCES", sources.join("\n"));
+    f.insert("PORTS", deck.port_nodes(|p| if p == out { "out".into() } else { side_node(p) }));
+    f.insert("LOAD", format!("{:e}", l * 1e-12));
+    f.insert("VECTORS", vecs.join("\n"));
+    f.insert("INDICES", indices(pins.len()));
+    f.insert("ALTERS", alters.join("\n"));
+    f.insert("STEP", format!("{:e}", step * 1e-9));
+    f.insert("TSTOP", format!("{:e}", tstop * 1e-9));
+    f.insert("MEASURES", meas.join("\n"));
+    f.insert("ECHO", echo.join(" "));
+    let text = template::render("spice/char_cap.sp", &f)?;
+    let recs = ngspice::run_deck(dir, name, &text, &what)?;
+    let mut caps = Vec::new();
+    for (k, pin) in pins.iter().enumerate() {
+        let r = recs
+            .iter()
+            .rev()
+            .find(|r| r.get("pt", &what).ok() == Some(k as f64))
+            .ok_or_else(|| format!("{what}: no results for pin {pin}"))?;
+        let w = format!("{what}, pin {pin}");
+        let rise = -r.get(&format!("qr{k}"), &w)? / vdd * 1e12;
+        let fall = r.get(&format!("qf{k}"), &w)? / vdd * 1e12;
+        if !(rise > 0.0 && fall > 0.0) {
+            return Err(format!("{w}: non-positive capacitance (rise {rise} pF, fall {fall} pF)"));
+        }
+        caps.push(PinCap { cell: cell.name.clone(), pin: pin.clone(), rise, fall });
+    }
+    Ok(caps)
+}
+
+/// The written model of an arc: per table entry the greatest value across the
+/// side-state runs, over the grid the runs share (every run must hold the same
+/// points in the same order and the same sense).
+pub fn worst(runs: &[ArcRun], timing_type: TimingType) -> Result<ArcModel, String> {
+    let first = runs.first().ok_or("worst: no runs")?;
+    for r in runs {
+        if r.arc != first.arc {
+            return Err(format!("worst: runs of different arcs ({} and {})", first.arc, r.arc));
+        }
+        if r.sense != first.sense {
+            return Err(format!("{}: side states measured different senses ({} and {})", first.arc, first.sense.liberty_name(), r.sense.liberty_name()));
+        }
+        if r.points.len() != first.points.len() || r.points.iter().zip(&first.points).any(|(a, b)| a.slew != b.slew || a.load != b.load) {
+            return Err(format!("{}: side states ran different points", first.arc));
+        }
+    }
+    let mut slews: Vec<f64> = Vec::new();
+    let mut loads: Vec<f64> = Vec::new();
+    for p in &first.points {
+        if !slews.contains(&p.slew) {
+            slews.push(p.slew);
+        }
+        if !loads.contains(&p.load) {
+            loads.push(p.load);
+        }
+    }
+    slews.sort_by(|a, b| a.total_cmp(b));
+    loads.sort_by(|a, b| a.total_cmp(b));
+    if slews.len() * loads.len() != first.points.len() {
+        return Err(format!("{}: {} points do not form a {}x{} grid", first.arc, first.points.len(), slews.len(), loads.len()));
+    }
+    let mut tables = BTreeMap::new();
+    for kind in TableKind::ALL {
+        let mut values = vec![vec![f64::NAN; loads.len()]; slews.len()];
+        for (i, s) in slews.iter().enumerate() {
+            for (j, l) in loads.iter().enumerate() {
+                let mut best: Option<f64> = None;
+                for r in runs {
+                    let p = r.points.iter().find(|p| p.slew == *s && p.load == *l).ok_or_else(|| format!("{}: no point ({s}, {l})", first.arc))?;
+                    let x = p.get(kind);
+                    best = Some(match best {
+                        None => x,
+                        Some(b) => b.max(x),
+                    });
+                }
+                values[i][j] = best.unwrap();
+            }
+        }
+        tables.insert(kind, Table { index_1: slews.clone(), index_2: loads.clone(), values });
+    }
+    Ok(ArcModel { arc: first.arc.clone(), timing_type, timing_sense: first.sense, tables })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn run(side: u8, vals: [f64; 4], sense: TimingSense) -> ArcRun {
+        let mut s = SideState::new();
+        s.insert("B".into(), side);
+        let mut points = Vec::new();
+        for (i, (sl, ld)) in [(0.1, 0.01), (0.1, 0.02), (0.2, 0.01), (0.2, 0.02)].iter().enumerate() {
+            let x = vals[i];
+            points.push(ArcPoint { slew: *sl, load: *ld, cell_rise: x, cell_fall: x + 1.0, rise_transition: x + 2.0, fall_transition: x + 3.0 });
+        }
+        ArcRun { arc: ArcId { cell: "c".into(), related_pin: "A".into(), pin: "X".into() }, side: s, sense, points }
+    }
+
+    #[test]
+    fn worst_takes_the_greatest_in_both_orders() {
+        let a = run(0, [1.0, 5.0, 3.0, 2.0], TimingSense::PositiveUnate);
+        let b = run(1, [2.0, 4.0, 3.5, 1.0], TimingSense::PositiveUnate);
+        for runs in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+            let m = worst(&runs, TimingType::Combinational).unwrap();
+            assert_eq!(m.tables[&TableKind::CellRise].values, vec![vec![2.0, 5.0], vec![3.5, 2.0]]);
+            assert_eq!(m.tables[&TableKind::FallTransition].values, vec![vec![5.0, 8.0], vec![6.5, 5.0]]);
+            assert_eq!(m.tables[&TableKind::CellRise].index_1, vec![0.1, 0.2]);
+            assert_eq!(m.tables[&TableKind::CellRise].index_2, vec![0.01, 0.02]);
+            assert_eq!(m.timing_sense, TimingSense::PositiveUnate);
+        }
+    }
+
+    #[test]
+    fn worst_rejects_disagreeing_or_missing_runs() {
+        let a = run(0, [1.0, 5.0, 3.0, 2.0], TimingSense::PositiveUnate);
+        let b = run(1, [2.0, 4.0, 3.5, 1.0], TimingSense::NegativeUnate);
+        assert!(worst(&[a.clone(), b], TimingType::Combinational).is_err());
+        assert!(worst(&[], TimingType::Combinational).is_err());
+        let mut c = run(1, [2.0, 4.0, 3.5, 1.0], TimingSense::PositiveUnate);
+        c.points.pop();
+        assert!(worst(&[a.clone(), c], TimingType::Combinational).is_err());
+    }
+
+    #[test]
+    fn thresholds_and_ramps() {
+        let h = kit_header();
+        let t = Thresholds::new(&h, 1.8).unwrap();
+        assert!((t.ramp_rise(0.06) - 0.1).abs() < 1e-12);
+        assert!((t.in_rise - 0.9).abs() < 1e-12 && (t.rise_lo - 0.36).abs() < 1e-12 && (t.fall_hi - 1.44).abs() < 1e-12);
+        let mut bad = h.clone();
+        bad.slew_upper_threshold_pct_rise = 10.0;
+        assert!(Thresholds::new(&bad, 1.8).is_err());
+    }
+
+    /// A header with the kit's values (50% delay, 20/80 slew, derate 1.0, ns/pF).
+    pub(crate) fn kit_header() -> LibHeader {
+        LibHeader {
+            time_unit_s: 1e-9,
+            cap_unit_f: 1e-12,
+            voltage_unit_v: 1.0,
+            current_unit_a: 1e-3,
+            resistance_unit_ohm: 1e3,
+            leakage_power_unit_w: 1e-9,
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+            nom_process: 1.0,
+            nom_temperature: 25.0,
+            nom_voltage: 1.8,
+            operating_conditions: "tt_025C_1v80".into(),
+        }
+    }
+}

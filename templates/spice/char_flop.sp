@@ -1,0 +1,96 @@
+* Eclat characterization: flip-flop clock arc {{CELL}} {{CLOCK}} -> {{OUTPUT}} (rising_edge)
+* One session loops over the points. A point: three clock rises (full ramp RR,
+* fall ramp RF, period PER). The first, with D low, sets Q low (known state);
+* D then rises SETUP before the second rise (Q rises) and falls SETUP before the
+* third (Q falls). D's full ramp is {{DATA_RAMP}} s. The load capacitor is
+* altered a point. The run of a point is repeated with a smaller maximum step
+* while that step exceeds {{FRAC}} of the fastest edge simulated, a bounded
+* count of times. Times printed are absolute (s).
+.lib "{{MODELS}}" {{SECTION}}
+.include "{{NETLIST}}"
+.temp {{TEMP}}
+vpwr vpwr 0 {{SUPPLY}}
+vgnd vgnd 0 0
+vclk clk 0 pulse(0 {{SUPPLY}} 0.2n 10p 10p 1n 3n)
+vd d 0 pulse(0 {{SUPPLY}} 1n 10p 10p 1n 3n)
+xdut {{PORTS}} {{CELL}}
+cl out 0 1f
+.control
+set num_threads=1
+setplot const
+{{VECTORS}}
+foreach k {{INDICES}}
+  setplot const
+  let x = slew[$k]
+  set pslew = "$&x"
+  let x = load[$k]
+  set pload = "$&x"
+  let x = rr[$k]
+  set r1 = "$&x"
+  let x = rf[$k]
+  set r2 = "$&x"
+  let x = pw[$k]
+  set ppw = "$&x"
+  let x = per[$k]
+  set pper = "$&x"
+  let x = dper[$k]
+  set dpper = "$&x"
+  let x = td[$k]
+  set dtd = "$&x"
+  let x = e2[$k]
+  set te2 = "$&x"
+  let x = e3[$k]
+  set te3 = "$&x"
+  let x = tend[$k]
+  set tnd = "$&x"
+  let x = tstop[$k]
+  set tst = "$&x"
+  let x = step0[$k]
+  set st = "$&x"
+  set done = 0
+  foreach att 1 2 3 4
+    if $done = 0
+      alter @vclk[pulse] = [ 0 {{SUPPLY}} 0.2n $r1 $r2 $ppw $pper ]
+      alter @vd[pulse] = [ 0 {{SUPPLY}} $dtd {{DATA_RAMP}} {{DATA_RAMP}} $pper $dpper ]
+      alter cl = $pload
+      tran $st $tst 0 $st
+      meas tran tc2 when v(clk)={{IN_RISE}} rise=2
+      meas tran tc3 when v(clk)={{IN_RISE}} rise=3
+      meas tran v2 find v(out) at=$te2
+      meas tran v3 find v(out) at=$te3
+      meas tran vl find v(out) at=$tnd
+      meas tran toa when v(out)={{OUT_RISE}} rise=1 td=$te2
+      meas tran ta1 when v(out)={{LO_RISE}} rise=1 td=$te2
+      meas tran ta2 when v(out)={{HI_RISE}} rise=1 td=$te2
+      meas tran tob when v(out)={{OUT_FALL}} fall=1 td=$te3
+      meas tran tb1 when v(out)={{HI_FALL}} fall=1 td=$te3
+      meas tran tb2 when v(out)={{LO_FALL}} fall=1 td=$te3
+      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 tc2=$&tc2 tc3=$&tc3 v2=$&v2 v3=$&v3 vl=$&vl toa=$&toa ta1=$&ta1 ta2=$&ta2 tob=$&tob tb1=$&tb1 tb2=$&tb2" >> {{RESULTS}}
+      let fast = $r1
+      if $r2 < fast
+        let fast = $r2
+      end
+      let ta = abs(ta2 - ta1)
+      let tb = abs(tb2 - tb1)
+      if ta < fast
+        let fast = ta
+      end
+      if tb < fast
+        let fast = tb
+      end
+      let want = {{FRAC}} * fast
+      if want < {{MIN_STEP}}
+        let want = {{MIN_STEP}}
+      end
+      if want < 0.99 * $st
+        set st = "$&want"
+      else
+        set done = 1
+      end
+      destroy all
+    end
+  end
+end
+quit
+.endc
+.end

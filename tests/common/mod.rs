@@ -1,0 +1,93 @@
+//! Helpers for the tests that run ngspice and Magic: netlists are cut or
+//! extracted into runs/ (ignored by git) at test time from the kit under
+//! $PDK_ROOT; a missing kit or tool fails the test.
+#![allow(dead_code)]
+
+use eclat::model::LibHeader;
+use eclat::spec::Spec;
+use std::path::{Path, PathBuf};
+
+/// A header with the kit's values: 50% delay thresholds, 20/80 slew
+/// thresholds, derate 1.0, 1ns/1pF units (percent values).
+pub fn kit_header() -> LibHeader {
+    LibHeader {
+        time_unit_s: 1e-9,
+        cap_unit_f: 1e-12,
+        voltage_unit_v: 1.0,
+        current_unit_a: 1e-3,
+        resistance_unit_ohm: 1e3,
+        leakage_power_unit_w: 1e-9,
+        input_threshold_pct_rise: 50.0,
+        input_threshold_pct_fall: 50.0,
+        output_threshold_pct_rise: 50.0,
+        output_threshold_pct_fall: 50.0,
+        slew_lower_threshold_pct_rise: 20.0,
+        slew_lower_threshold_pct_fall: 20.0,
+        slew_upper_threshold_pct_rise: 80.0,
+        slew_upper_threshold_pct_fall: 80.0,
+        slew_derate_from_library: 1.0,
+        nom_process: 1.0,
+        nom_temperature: 25.0,
+        nom_voltage: 1.8,
+        operating_conditions: "tt_025C_1v80".into(),
+    }
+}
+
+/// The default spec with `workers` workers (at most 2 while developing).
+pub fn spec(workers: usize) -> Spec {
+    let mut s = Spec::default_spec();
+    s.sample.workers = workers;
+    s
+}
+
+/// A run folder under runs/tests/<tag> (emptied first).
+pub fn run_dir(tag: &str) -> PathBuf {
+    let d = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/tests").join(tag);
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+/// Cuts the cell's `.subckt` from the kit netlist into `dir/<cell>.spice`.
+pub fn plain_netlist(spec: &Spec, cell: &str, dir: &Path) -> PathBuf {
+    let kit = spec.kit_file(&spec.kit.spice_netlist).expect("kit netlist");
+    let text = std::fs::read_to_string(kit).unwrap();
+    let mut out = String::new();
+    let mut inside = false;
+    for l in text.lines() {
+        let mut t = l.split_whitespace();
+        let a = t.next().unwrap_or("");
+        if a.eq_ignore_ascii_case(".subckt") && t.next() == Some(cell) {
+            inside = true;
+        }
+        if inside {
+            out.push_str(l);
+            out.push('\n');
+            if a.eq_ignore_ascii_case(".ends") {
+                break;
+            }
+        }
+    }
+    assert!(out.contains(".ends"), "{cell} not found in the kit netlist");
+    std::fs::create_dir_all(dir).unwrap();
+    let p = dir.join(format!("{cell}.spice"));
+    std::fs::write(&p, out).unwrap();
+    p
+}
+
+/// Extracts the cell's layout with Magic (C only) into `dir/<cell>_pex.spice`.
+pub fn magic_netlist(spec: &Spec, cell: &str, dir: &Path) -> PathBuf {
+    std::fs::create_dir_all(dir).unwrap();
+    let mag = spec.kit_file(&format!("{}/{cell}.mag", spec.kit.mag_dir)).expect("cell layout");
+    std::fs::copy(&mag, dir.join(format!("{cell}.mag"))).unwrap();
+    let rc = spec.kit_file(&spec.kit.magicrc).expect("magicrc");
+    let script = format!(
+        "drc off\nload {cell} -dereference\nselect top cell\nextract do local\nextract all\next2spice lvs\next2spice format ngspice\next2spice cthresh 0\next2spice -o {cell}_pex.spice\nquit -noprompt\n"
+    );
+    std::fs::write(dir.join("extract.tcl"), script).unwrap();
+    let rcs = rc.display().to_string();
+    let out = eclat::tools::run("magic", &["-dnull", "-noconsole", "-rcfile", &rcs, "extract.tcl"], dir).expect("magic runs");
+    let p = dir.join(format!("{cell}_pex.spice"));
+    assert!(p.is_file(), "magic wrote no netlist: {} {}", out.stdout, out.stderr);
+    p
+}
