@@ -398,8 +398,8 @@ fn indices(n: usize) -> String {
 }
 
 /// The last record of every point (later attempts ran with smaller steps);
-/// checks every point has one and that its step met the rule.
-fn last_records<'r>(recs: &'r [Record], n: usize, spec: &Spec, th: &Thresholds, what: &str) -> Result<Vec<&'r Record>, String> {
+/// checks every point has one (the step rule is checked by [`check_step`]).
+fn last_records<'r>(recs: &'r [Record], n: usize, what: &str) -> Result<Vec<&'r Record>, String> {
     let mut last: Vec<Option<&Record>> = vec![None; n];
     for r in recs {
         let k = r.get("pt", what)? as usize;
@@ -411,7 +411,6 @@ fn last_records<'r>(recs: &'r [Record], n: usize, spec: &Spec, th: &Thresholds, 
     let mut out = Vec::new();
     for (k, r) in last.into_iter().enumerate() {
         let r = r.ok_or_else(|| format!("{what}: no results for point {k}"))?;
-        check_step(r, spec, th, what)?;
         out.push(r);
     }
     Ok(out)
@@ -479,7 +478,7 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
     f.insert("DIR_B", b.word().into());
     let text = template::render("spice/char_comb.sp", &f)?;
     let recs = ngspice::run_deck(dir, name, &text, &what)?;
-    let recs = last_records(&recs, job.points.len(), spec, th, &what)?;
+    let recs = last_records(&recs, job.points.len(), &what)?;
     let mut points = Vec::new();
     let mut sense = None;
     for (k, r) in recs.iter().enumerate() {
@@ -504,6 +503,7 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
             ));
         }
         sense = Some(measured);
+        check_step(r, spec, th, &what)?;
         let (s, l) = job.points[k];
         let tinr = r.get("tinr", &what)?;
         let tinf = r.get("tinf", &what)?;
@@ -557,13 +557,14 @@ fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
     f.insert("HI_FALL", v(th.fall_hi));
     let text = template::render("spice/char_flop.sp", &f)?;
     let recs = ngspice::run_deck(dir, name, &text, &what)?;
-    let recs = last_records(&recs, job.points.len(), spec, th, &what)?;
+    let recs = last_records(&recs, job.points.len(), &what)?;
     let mut points = Vec::new();
     for (k, r) in recs.iter().enumerate() {
         let (v2, v3, vl) = (r.get("v2", &what)?, r.get("v3", &what)?, r.get("vl", &what)?);
         if !at_rail(v2, false, th.vdd) || !at_rail(v3, true, th.vdd) || !at_rail(vl, false, th.vdd) {
             return Err(format!("{what}, {}: Q not at the expected rails (low {v2} V, high {v3} V, low {vl} V)", r.point()));
         }
+        check_step(r, spec, th, &what)?;
         let (s, l) = job.points[k];
         let cr = (r.get("toa", &what)? - r.get("tc2", &what)?) * 1e9;
         let cf = (r.get("tob", &what)? - r.get("tc3", &what)?) * 1e9;

@@ -155,9 +155,14 @@ pub fn num(x: f64) -> String {
     format!("{x:.6e}")
 }
 
-/// A SPICE `compose NAME values ...` line from values.
+/// A SPICE `compose NAME values ...` line from values. ngspice makes a
+/// one-value vector a scalar that cannot be indexed, so a single value is
+/// written twice (index 0 reads it).
 pub fn compose(name: &str, vals: &[f64]) -> String {
-    let v: Vec<String> = vals.iter().map(|x| num(*x)).collect();
+    let mut v: Vec<String> = vals.iter().map(|x| num(*x)).collect();
+    if v.len() == 1 {
+        v.push(v[0].clone());
+    }
     format!("compose {name} values {}", v.join(" "))
 }
 

@@ -1,0 +1,28 @@
+* Eclat verification: input capacitance of the pins of {{CELL}} by RC time
+* Independent of the characterization deck: each input is driven from an ideal
+* step through a series resistor of {{RES}} ohm; for pin k the step rises at
+* T1 and falls at T2 while the other inputs sit at the side levels of row k.
+* C = (t50 - t_step) / (R ln 2). One session loops over the pins.
+.lib "{{MODELS}}" {{SECTION}}
+.include "{{NETLIST}}"
+.temp {{TEMP}}
+vpwr vpwr 0 {{SUPPLY}}
+vgnd vgnd 0 0
+{{SOURCES}}
+xdut {{PORTS}} {{CELL}}
+cl out 0 {{LOAD}}
+.control
+set num_threads=1
+setplot const
+{{VECTORS}}
+foreach k {{INDICES}}
+  setplot const
+{{ALTERS}}
+  tran {{STEP}} {{TSTOP}} 0 {{STEP}}
+{{MEASURES}}
+  echo "RES pt=$k {{ECHO}}" >> {{RESULTS}}
+  destroy all
+end
+quit
+.endc
+.end

@@ -1,0 +1,64 @@
+//! Real ngspice runs of the verification decks (need $PDK_ROOT and ngspice).
+
+mod common;
+use eclat::model::Edge;
+use eclat::verify::{verify_caps, verify_points};
+
+#[test]
+fn a2bb2o_verify_one_unseen_point() {
+    let spec = common::spec(2);
+    let h = common::kit_header();
+    let cell = spec.cell("sky130_fd_sc_hd__a2bb2o_1").unwrap().clone();
+    let dir = common::run_dir("verify_a2bb2o");
+    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
+    let pt = cell.unseen[1];
+    let t0 = std::time::Instant::now();
+    let v = verify_points(&spec, &h, &cell, &net, &[pt], &dir).unwrap();
+    eprintln!("verify a2bb2o_1: {} records in {:.1} s", v.len(), t0.elapsed().as_secs_f64());
+    // 4 inputs x 3 side states x 2 edges.
+    assert_eq!(v.len(), 24);
+    for p in &v {
+        if p.arc.related_pin == "A1_N" && p.input_edge == Edge::Rise {
+            // Negative unate: the fall follows closely, the rise only after the input returns.
+            let (df, _) = p.out[&Edge::Fall].unwrap();
+            let (dr, _) = p.out[&Edge::Rise].unwrap();
+            assert!(df > 0.0 && df < 1.0 && dr > 1.0, "{p:?}");
+            assert_eq!(p.out_before, 1);
+        }
+    }
+}
+
+#[test]
+fn dfxtp_verify_one_point() {
+    let spec = common::spec(1);
+    let h = common::kit_header();
+    let cell = spec.cell("sky130_fd_sc_hd__dfxtp_1").unwrap().clone();
+    let dir = common::run_dir("verify_dfxtp");
+    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
+    let v = verify_points(&spec, &h, &cell, &net, &[cell.unseen[0]], &dir).unwrap();
+    assert_eq!(v.len(), 2);
+    assert_eq!(v[0].out_before, 0);
+    assert_eq!(v[1].out_before, 1);
+    let (d, _) = v[0].out[&Edge::Rise].unwrap();
+    assert!(d > 0.1 && d < 1.0, "{:?}", v[0]);
+    let (d, _) = v[1].out[&Edge::Fall].unwrap();
+    assert!(d > 0.1 && d < 1.0, "{:?}", v[1]);
+    // The far crossing: after the rise-launching edge, Q falls only at the next edge.
+    assert!(v[0].out[&Edge::Fall].unwrap().0 > 4.0);
+    eprintln!("{v:?}");
+}
+
+#[test]
+fn a2bb2o_verify_caps() {
+    let spec = common::spec(1);
+    let h = common::kit_header();
+    let cell = spec.cell("sky130_fd_sc_hd__a2bb2o_1").unwrap().clone();
+    let dir = common::run_dir("verify_caps");
+    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
+    let c = verify_caps(&spec, &h, &cell, &net, &dir).unwrap();
+    assert_eq!(c.len(), 4);
+    for x in &c {
+        eprintln!("{x:?}");
+        assert!(x.rise > 0.0005 && x.rise < 0.01 && x.fall > 0.0005 && x.fall < 0.01, "{x:?}");
+    }
+}
