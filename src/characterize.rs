@@ -422,8 +422,8 @@ fn last_records<'r>(recs: &'r [Record], n: usize, what: &str) -> Result<Vec<&'r 
 pub(crate) fn check_step(r: &Record, spec: &Spec, _th: &Thresholds, what: &str) -> Result<(), String> {
     let step = r.get("step", what)? * 1e9;
     let mut fast = r.get("rr", what)?.min(r.get("rf", what)?) * 1e9;
-    fast = fast.min((r.get("ta2", what)? - r.get("ta1", what)?).abs() * 1e9);
-    fast = fast.min((r.get("tb2", what)? - r.get("tb1", what)?).abs() * 1e9);
+    fast = fast.min(r.get("sa", what)?.abs() * 1e9);
+    fast = fast.min(r.get("sb", what)?.abs() * 1e9);
     let allowed = (spec.sample.max_step_fraction * fast).max(spec.sample.min_max_step_ns);
     if step > allowed * 1.0101 {
         return Err(format!("{what}, {}: max step {step} ns exceeds {allowed} ns after the last attempt", r.point()));
@@ -507,10 +507,11 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
         let (s, l) = job.points[k];
         let tinr = r.get("tinr", &what)?;
         let tinf = r.get("tinf", &what)?;
-        let da = (r.get("toa", &what)? - tinr) * 1e9;
-        let db = (r.get("tob", &what)? - tinf) * 1e9;
-        let ta = th.transition((r.get("ta2", &what)? - r.get("ta1", &what)?) * 1e9);
-        let tb = th.transition((r.get("tb2", &what)? - r.get("tb1", &what)?) * 1e9);
+        let _ = (tinr, tinf);
+        let da = r.get("da", &what)? * 1e9;
+        let db = r.get("db", &what)? * 1e9;
+        let ta = th.transition(r.get("sa", &what)? * 1e9);
+        let tb = th.transition(r.get("sb", &what)? * 1e9);
         if !(ta > 0.0 && tb > 0.0) {
             return Err(format!("{what}, {}: non-positive transition ({ta}, {tb})", r.point()));
         }
@@ -566,10 +567,10 @@ fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
         }
         check_step(r, spec, th, &what)?;
         let (s, l) = job.points[k];
-        let cr = (r.get("toa", &what)? - r.get("tc2", &what)?) * 1e9;
-        let cf = (r.get("tob", &what)? - r.get("tc3", &what)?) * 1e9;
-        let rt = th.transition((r.get("ta2", &what)? - r.get("ta1", &what)?) * 1e9);
-        let ft = th.transition((r.get("tb2", &what)? - r.get("tb1", &what)?) * 1e9);
+        let cr = r.get("da", &what)? * 1e9;
+        let cf = r.get("db", &what)? * 1e9;
+        let rt = th.transition(r.get("sa", &what)? * 1e9);
+        let ft = th.transition(r.get("sb", &what)? * 1e9);
         if !(rt > 0.0 && ft > 0.0) {
             return Err(format!("{what}, {}: non-positive transition ({rt}, {ft})", r.point()));
         }
@@ -802,6 +803,45 @@ mod tests {
         let mut bad = h.clone();
         bad.slew_upper_threshold_pct_rise = 10.0;
         assert!(Thresholds::new(&bad, 1.8).is_err());
+    }
+
+    fn rec(step: f64, sa: f64) -> Record {
+        let line = format!("RES pt=0 step={step} rr=1e-10 rf=1e-10 sa={sa} sb=5e-11");
+        crate::ngspice::parse_results(&line, "t").unwrap().remove(0)
+    }
+
+    #[test]
+    fn step_rule_limits() {
+        let spec = Spec::default_spec();
+        let th = Thresholds::new(&kit_header(), 1.8).unwrap();
+        // fastest edge 20 ps, fraction 0.3: 6 ps allowed.
+        assert!(check_step(&rec(6.0e-12, 2e-11), &spec, &th, "t").is_ok());
+        assert!(check_step(&rec(6.05e-12, 2e-11), &spec, &th, "t").is_ok());
+        assert!(check_step(&rec(6.1e-12, 2e-11), &spec, &th, "t").is_err());
+        // Floor at min_max_step_ns (1 ps) when edges are faster.
+        assert!(check_step(&rec(1.0e-12, 1e-13), &spec, &th, "t").is_ok());
+        assert!(check_step(&rec(1.02e-12, 1e-13), &spec, &th, "t").is_err());
+        // A failed transition measurement is an error.
+        let r = crate::ngspice::parse_results("RES pt=0 step=1e-12 rr=1e-10 rf=1e-10 sa= sb=5e-11", "t").unwrap().remove(0);
+        assert!(check_step(&r, &spec, &th, "t").is_err());
+    }
+
+    #[test]
+    fn rail_limits() {
+        assert!(at_rail(1.711, true, 1.8) && !at_rail(1.709, true, 1.8));
+        assert!(at_rail(0.089, false, 1.8) && !at_rail(0.091, false, 1.8));
+    }
+
+    #[test]
+    fn chunking_keeps_order_and_points() {
+        let spec = Spec::default_spec();
+        let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap();
+        let jobs = arc_jobs(cell, Path::new("x"), &grid(cell)).unwrap();
+        assert_eq!(jobs.len(), 1);
+        let c = chunk(jobs, 8);
+        assert_eq!(c.len(), 7);
+        let all: Vec<(f64, f64)> = c.iter().flat_map(|j| j.points.clone()).collect();
+        assert_eq!(all, grid(cell));
     }
 
     /// A header with the kit's values (50% delay, 20/80 slew, derate 1.0, ns/pF).

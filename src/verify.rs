@@ -79,7 +79,10 @@ fn crossing_measures(th: &Thresholds, starts: [&str; 2]) -> (String, String) {
             m.push(format!("  meas tran o{n}{c} when v(out)={} {w}=1 td={st}", v(o)));
             m.push(format!("  meas tran a{n}{c} when v(out)={} {w}=1 td={st}", v(a)));
             m.push(format!("  meas tran b{n}{c} when v(out)={} {w}=1 td={st}", v(b)));
-            e.push(format!("o{n}{c}=$&o{n}{c} a{n}{c}=$&a{n}{c} b{n}{c}=$&b{n}{c}"));
+            // Differences at full precision inside ngspice (echo prints 6 digits).
+            m.push(format!("  let d{n}{c} = o{n}{c} - tin{n}"));
+            m.push(format!("  let s{n}{c} = b{n}{c} - a{n}{c}"));
+            e.push(format!("o{n}{c}=$&o{n}{c} d{n}{c}=$&d{n}{c} s{n}{c}=$&s{n}{c}"));
         }
     }
     (m.join("\n"), e.join(" "))
@@ -129,23 +132,23 @@ fn row_points(
         let n = i + 1;
         let t_in = r.get(&format!("tin{n}"), what)? * 1e9;
         let mut m = BTreeMap::new();
-        for d in [Edge::Rise, Edge::Fall] {
-            let c = &d.word()[..1];
+        for dir in [Edge::Rise, Edge::Fall] {
+            let c = &dir.word()[..1];
             let o = r.opt(&format!("o{n}{c}"), what)?;
             let val = match o {
                 None => None,
-                Some(o) => {
-                    let a = r.get(&format!("a{n}{c}"), what)?;
-                    let b = r.get(&format!("b{n}{c}"), what)?;
-                    let tr = th.transition((b - a) * 1e9);
+                Some(_) => {
+                    let d = r.get(&format!("d{n}{c}"), what)? * 1e9;
+                    let sab = r.get(&format!("s{n}{c}"), what)? * 1e9;
+                    let tr = th.transition(sab);
                     if tr <= 0.0 {
-                        return Err(format!("{what}, {}: non-positive {} transition after edge {n}", r.point(), d.word()));
+                        return Err(format!("{what}, {}: non-positive {} transition after edge {n}", r.point(), dir.word()));
                     }
-                    fastest = fastest.min((b - a) * 1e9);
-                    Some((o * 1e9 - t_in, tr))
+                    fastest = fastest.min(sab);
+                    Some((d, tr))
                 }
             };
-            m.insert(d, val);
+            m.insert(dir, val);
         }
         out.push(VerifyPoint {
             arc: arc.clone(),

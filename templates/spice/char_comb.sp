@@ -4,7 +4,8 @@
 * until it has settled again; the load capacitor is altered a point. The run
 * of a point is repeated with a smaller maximum step while that step exceeds
 * {{FRAC}} of the fastest edge simulated (input ramp or output transition), a
-* bounded count of times. Times printed are absolute (s).
+* bounded count of times. Times printed are absolute (s); da, db (delays) and sa, sb (times between the
+* slew thresholds) are differences taken inside ngspice at full precision.
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
@@ -39,7 +40,7 @@ foreach k {{INDICES}}
   let x = step0[$k]
   set st = "$&x"
   set done = 0
-  foreach att 1 2 3 4
+  foreach att 1 2 3 4 5 6
     if $done = 0
       alter @vin[pulse] = [ 0 {{SUPPLY}} 0.2n $r1 $r2 $ppw 1 ]
       alter cl = $pload
@@ -55,13 +56,17 @@ foreach k {{INDICES}}
       meas tran tob when v(out)={{OUT_B}} {{DIR_B}}=1 td=$tf0
       meas tran tb1 when v(out)={{LO_B}} {{DIR_B}}=1 td=$tf0
       meas tran tb2 when v(out)={{HI_B}} {{DIR_B}}=1 td=$tf0
-      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 tinr=$&tinr tinf=$&tinf v0=$&v0 vh=$&vh vl=$&vl toa=$&toa ta1=$&ta1 ta2=$&ta2 tob=$&tob tb1=$&tb1 tb2=$&tb2" >> {{RESULTS}}
+      let da = toa - tinr
+      let db = tob - tinf
+      let sa = ta2 - ta1
+      let sb = tb2 - tb1
+      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 tinr=$&tinr tinf=$&tinf v0=$&v0 vh=$&vh vl=$&vl toa=$&toa ta1=$&ta1 ta2=$&ta2 tob=$&tob tb1=$&tb1 tb2=$&tb2 da=$&da db=$&db sa=$&sa sb=$&sb" >> {{RESULTS}}
       let fast = $r1
       if $r2 < fast
         let fast = $r2
       end
-      let ta = abs(ta2 - ta1)
-      let tb = abs(tb2 - tb1)
+      let ta = abs(sa)
+      let tb = abs(sb)
       if ta < fast
         let fast = ta
       end
@@ -73,6 +78,7 @@ foreach k {{INDICES}}
         let want = {{MIN_STEP}}
       end
       if want < 0.99 * $st
+        let want = 0.9 * want
         set st = "$&want"
       else
         set done = 1

@@ -4,8 +4,10 @@
 * D then rises SETUP before the second rise (Q rises) and falls SETUP before the
 * third (Q falls). D's full ramp is {{DATA_RAMP}} s. The load capacitor is
 * altered a point. The run of a point is repeated with a smaller maximum step
-* while that step exceeds {{FRAC}} of the fastest edge simulated, a bounded
-* count of times. Times printed are absolute (s).
+* while that step exceeds {{FRAC}} of the fastest edge simulated (the next
+* attempt takes 0.9 of that), a bounded
+* count of times. Times printed are absolute (s); da, db (delays) and sa, sb (times between the
+* slew thresholds) are differences taken inside ngspice at full precision.
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
@@ -48,7 +50,7 @@ foreach k {{INDICES}}
   let x = step0[$k]
   set st = "$&x"
   set done = 0
-  foreach att 1 2 3 4
+  foreach att 1 2 3 4 5 6
     if $done = 0
       alter @vclk[pulse] = [ 0 {{SUPPLY}} 0.2n $r1 $r2 $ppw $pper ]
       alter @vd[pulse] = [ 0 {{SUPPLY}} $dtd {{DATA_RAMP}} {{DATA_RAMP}} $pper $dpper ]
@@ -65,13 +67,17 @@ foreach k {{INDICES}}
       meas tran tob when v(out)={{OUT_FALL}} fall=1 td=$te3
       meas tran tb1 when v(out)={{HI_FALL}} fall=1 td=$te3
       meas tran tb2 when v(out)={{LO_FALL}} fall=1 td=$te3
-      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 tc2=$&tc2 tc3=$&tc3 v2=$&v2 v3=$&v3 vl=$&vl toa=$&toa ta1=$&ta1 ta2=$&ta2 tob=$&tob tb1=$&tb1 tb2=$&tb2" >> {{RESULTS}}
+      let da = toa - tc2
+      let db = tob - tc3
+      let sa = ta2 - ta1
+      let sb = tb2 - tb1
+      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 tc2=$&tc2 tc3=$&tc3 v2=$&v2 v3=$&v3 vl=$&vl toa=$&toa ta1=$&ta1 ta2=$&ta2 tob=$&tob tb1=$&tb1 tb2=$&tb2 da=$&da db=$&db sa=$&sa sb=$&sb" >> {{RESULTS}}
       let fast = $r1
       if $r2 < fast
         let fast = $r2
       end
-      let ta = abs(ta2 - ta1)
-      let tb = abs(tb2 - tb1)
+      let ta = abs(sa)
+      let tb = abs(sb)
       if ta < fast
         let fast = ta
       end
@@ -83,6 +89,7 @@ foreach k {{INDICES}}
         let want = {{MIN_STEP}}
       end
       if want < 0.99 * $st
+        let want = 0.9 * want
         set st = "$&want"
       else
         set done = 1
