@@ -2,15 +2,21 @@
 //! simulates them in ngspice and reports where the two agree; characterizes
 //! cells with its own ngspice runs into Liberty, SPEF and SDF.
 
+pub mod characterize;
 pub mod correlate;
 pub mod extract;
 pub mod gate;
 pub mod lef;
 pub mod liberty;
+pub mod logic;
 pub mod model;
 pub mod netlist;
+pub mod ngspice;
 pub mod path;
 pub mod pathsim;
+pub mod pool;
+pub mod report;
+pub mod run;
 pub mod sdc;
 pub mod sdf;
 pub mod spec;
@@ -20,7 +26,6 @@ pub mod stats;
 pub mod template;
 pub mod tools;
 pub mod unmet;
+pub mod verify;
 pub mod verilog;
 pub mod yosys;
-pub mod report;
-pub mod run;
