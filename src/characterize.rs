@@ -24,7 +24,7 @@ use crate::spec::{CellSpec, Spec};
 use crate::template;
 
 /// What characterization produced.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Characterized {
     /// One run per (arc, side state), all grid points in grid order.
     pub runs: Vec<ArcRun>,
@@ -252,9 +252,23 @@ fn arc_jobs<'a>(cell: &'a CellSpec, netlist: &Path, points: &[(f64, f64)]) -> Re
     Ok(jobs)
 }
 
+/// Points a flop session runs at the most.
+pub const FLOP_CHUNK: usize = 13;
+
 /// Splits jobs' points into chunks so that there are at least `workers` jobs
 /// when there are fewer (a chunk keeps at least two points).
 fn chunk(jobs: Vec<Job<'_>>, workers: usize) -> Vec<Job<'_>> {
+    // A flop point costs about ten times a combinational one (its windows are
+    // long): flop jobs are cut into chunks of at most FLOP_CHUNK points and go
+    // first, so that no single session is the long pole.
+    let (flops, rest): (Vec<Job>, Vec<Job>) = jobs.into_iter().partition(|j| matches!(j.kind, Kind::Flop { .. }));
+    let mut jobs = Vec::new();
+    for j in flops {
+        for c in j.points.chunks(FLOP_CHUNK.max(2)) {
+            jobs.push(Job { points: c.to_vec(), ..j.clone() });
+        }
+    }
+    jobs.extend(rest);
     let arcs = jobs.iter().filter(|j| !matches!(j.kind, Kind::Caps)).count().max(1);
     if arcs >= workers {
         return jobs;
@@ -705,6 +719,17 @@ fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<Vec<Pi
 /// side-state runs, over the grid the runs share (every run must hold the same
 /// points in the same order and the same sense).
 pub fn worst(runs: &[ArcRun], timing_type: TimingType) -> Result<ArcModel, String> {
+    combine(runs, timing_type, f64::max)
+}
+
+/// Per table entry the least value across the side-state runs: not written to
+/// any library; the report uses it to show how far a min-for-max writer would
+/// be from the direct runs.
+pub fn least(runs: &[ArcRun], timing_type: TimingType) -> Result<ArcModel, String> {
+    combine(runs, timing_type, f64::min)
+}
+
+fn combine(runs: &[ArcRun], timing_type: TimingType, pick: fn(f64, f64) -> f64) -> Result<ArcModel, String> {
     let first = runs.first().ok_or("worst: no runs")?;
     for r in runs {
         if r.arc != first.arc {
@@ -743,7 +768,7 @@ pub fn worst(runs: &[ArcRun], timing_type: TimingType) -> Result<ArcModel, Strin
                     let x = p.get(kind);
                     best = Some(match best {
                         None => x,
-                        Some(b) => b.max(x),
+                        Some(b) => pick(b, x),
                     });
                 }
                 values[i][j] = best.unwrap();
@@ -780,6 +805,18 @@ mod tests {
             assert_eq!(m.tables[&TableKind::CellRise].index_1, vec![0.1, 0.2]);
             assert_eq!(m.tables[&TableKind::CellRise].index_2, vec![0.01, 0.02]);
             assert_eq!(m.timing_sense, TimingSense::PositiveUnate);
+        }
+    }
+
+    #[test]
+    fn least_takes_the_least_in_both_orders() {
+        let a = run(0, [1.0, 5.0, 3.0, 2.0], TimingSense::PositiveUnate);
+        let b = run(1, [2.0, 4.0, 3.5, 1.0], TimingSense::PositiveUnate);
+        for runs in [vec![a.clone(), b.clone()], vec![b, a]] {
+            let m = least(&runs, TimingType::Combinational).unwrap();
+            assert_eq!(m.tables[&TableKind::CellRise].values, vec![vec![1.0, 4.0], vec![3.0, 1.0]]);
+            let w = worst(&runs, TimingType::Combinational).unwrap();
+            assert_eq!(w.tables[&TableKind::CellRise].values, vec![vec![2.0, 5.0], vec![3.5, 2.0]]);
         }
     }
 

@@ -20,6 +20,9 @@ pub enum Gate {
     TimedPath,
     /// OpenSTA arrival with Eclat's SDF against ngspice.
     SdfArrival,
+    /// A pin's written capacitance against an independent ngspice run.
+    #[serde(rename = "independent_capacitance")]
+    IndependentCap,
 }
 
 impl Gate {
@@ -30,6 +33,7 @@ impl Gate {
             Gate::Unseen => "unseen_points",
             Gate::TimedPath => "timed_path",
             Gate::SdfArrival => "sdf_arrival",
+            Gate::IndependentCap => "independent_capacitance",
         }
     }
 }
@@ -80,13 +84,14 @@ pub struct UnseenLimit {
     pub abs_ns: f64,
 }
 
-/// Kit median of one arc: every entry of the four tables at the model's own
-/// grid points against the kit table looked up there (the kit table of the same
-/// output edge); the median |error| of each table, and the arc's figure is the
-/// greatest of the four medians, so that an arc passes only when each of its
-/// tables does. A timing_sense that differs from the kit's fails the arc.
+/// Kit median of one arc, as the specification words it ("per arc, median
+/// |error| against the kit's shipped timing tables"): every entry of the four
+/// tables at the model's own grid points against the kit table of the same kind
+/// looked up there; the figure is the median |error| over all of them. Each
+/// table's own median is given in the detail. A timing_sense that differs from
+/// the kit's fails the arc.
 pub fn kit_median_arc(kind: &str, model: &ArcModel, kit: &ArcModel, limit: f64) -> Result<GateRow, String> {
-    let mut meds = Vec::new();
+    let mut all = Vec::new();
     let mut per = Vec::new();
     for k in TableKind::ALL {
         let m = model
@@ -109,9 +114,9 @@ pub fn kit_median_arc(kind: &str, model: &ArcModel, kit: &ArcModel, limit: f64) 
         }
         let med = median(&errs).ok_or_else(|| format!("{} {}: no points", model.arc, k.liberty_name()))?;
         per.push(format!("{} {:.1}%", k.liberty_name(), 100.0 * med));
-        meds.push(med);
+        all.extend(errs);
     }
-    let (_, med) = greatest(&meds).ok_or_else(|| format!("{}: no tables", model.arc))?;
+    let med = median(&all).ok_or_else(|| format!("{}: no points", model.arc))?;
     let sense_ok = model.timing_sense == kit.timing_sense;
     let mut detail = per.join(", ");
     if !sense_ok {
@@ -148,6 +153,30 @@ pub fn kit_median_pin(kind: &str, model: &PinCap, kit_rise: f64, kit_fall: f64, 
         limit,
         pass: med <= limit,
         detail: format!("rise_capacitance {:+.1}%, fall_capacitance {:+.1}%", 100.0 * er, 100.0 * ef),
+    })
+}
+
+/// A pin's capacitance against an independent ngspice run (another deck and
+/// method than characterization): the figure is the greater of the rise and fall
+/// |relative error|.
+pub fn independent_cap(kind: &str, model: &PinCap, measured: &PinCap, limit: f64) -> Result<GateRow, String> {
+    let er = rel_err(model.rise, measured.rise);
+    let ef = rel_err(model.fall, measured.fall);
+    if !er.is_finite() || !ef.is_finite() || measured.rise <= 0.0 || measured.fall <= 0.0 {
+        return Err(format!("{} {} capacitance: independent run not usable", model.cell, model.pin));
+    }
+    let (_, worst) = greatest(&[er.abs(), ef.abs()]).unwrap();
+    Ok(GateRow {
+        gate: Gate::IndependentCap,
+        kind: kind.to_string(),
+        item: format!("{} {} capacitance", model.cell, model.pin),
+        value: worst,
+        limit,
+        pass: worst <= limit,
+        detail: format!(
+            "rise_capacitance {:.6} pF vs {:.6} ({:+.1}%), fall_capacitance {:.6} vs {:.6} ({:+.1}%)",
+            model.rise, measured.rise, 100.0 * er, model.fall, measured.fall, 100.0 * ef
+        ),
     })
 }
 

@@ -476,7 +476,7 @@ pub(crate) mod tests {
         );
         assert_eq!(
             p.data_pins().unwrap(),
-            ["ff_launch/CLK", "ff_launch/Q", "u_logic/A1_N", "u_logic/X", "ff_capture/D"]
+            ["ff_launch/CLK", "ff_launch/Q", "u_logic/B1", "u_logic/X", "ff_capture/D"]
         );
         assert_eq!(p.crpr_common_point().unwrap(), "clk_root/X");
         assert!(p.clock_pins_to("u_logic").is_err());

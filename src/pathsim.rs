@@ -663,9 +663,8 @@ pub(crate) mod tests {
         for (k, pb) in probes.iter().enumerate() {
             let (ce, qe) = events[pb.event];
             let edge = match pb.pin.as_str() {
-                "ff_launch/Q" | "u_logic/A1_N" | "din" | "ff_launch/D" => qe.unwrap(),
-                "u_logic/X" | "ff_capture/D" => qe.unwrap().flip(),
-                "ff_capture/Q" | "dout" => if qe.is_some() { Edge::Fall } else { Edge::Rise },
+                "ff_launch/Q" | "u_logic/B1" | "din" | "ff_launch/D" | "u_logic/X" | "ff_capture/D" => qe.unwrap(),
+                "ff_capture/Q" | "dout" => if qe.is_some() { Edge::Rise } else { Edge::Fall },
                 _ => ce,
             };
             let base = pb.from + 0.1 + k as f64 * 1e-3;
@@ -693,7 +692,7 @@ pub(crate) mod tests {
         let run = parse_results(&res, &inp, &ev, &pr).unwrap();
         assert_eq!(run.events.len(), 4);
         let d = run.launch_event(Edge::Rise).unwrap().point("ff_capture/D").unwrap();
-        assert_eq!(d.edge, Edge::Fall);
+        assert_eq!(d.edge, Edge::Rise);
         assert!((d.slew_ns - slew).abs() < 1e-9, "{}", d.slew_ns);
         // The step limit: just inside passes, just past fails.
         let inside = PathSimInput { max_step_ns: frac * slew * 0.999, ..inp };
@@ -708,8 +707,9 @@ pub(crate) mod tests {
             let half = PathSimInput { max_step_ns: frac * slew * 0.499, ..inp };
             assert!(parse_results(&r2, &half, &ev, &pr).is_ok(), "fast probe {fast}");
         }
-        // A missing measurement names the pin.
-        let k = pr.iter().position(|x| x.pin == "ff_capture/D").unwrap();
+        // A missing measurement names the pin (the probe of ff_capture/D in the
+        // event where the launch Q falls, so D falls).
+        let k = pr.iter().position(|x| x.pin == "ff_capture/D" && ev[x.event].1 == Some(Edge::Fall)).unwrap();
         let cut: String = res.lines().filter(|l| !l.starts_with(&format!("RES p{k}_l1 "))).map(|l| format!("{l}\n")).collect();
         let e = parse_results(&cut, &inp, &ev, &pr).unwrap_err();
         assert!(e.contains("ff_capture/D"), "{e}");

@@ -50,16 +50,21 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
                 if written { "yes" } else { "left out" }
             );
         }
-        let _ = writeln!(s, "\n| pin capacitance | kit median | rise, fall error |");
-        let _ = writeln!(s, "|---|---|---|");
-        for g in sel.iter().filter(|g| g.row.item.ends_with("capacitance")) {
-            let _ = writeln!(s, "| {} | {:.1}% {} | {} |", g.row.item, 100.0 * g.row.value, if g.row.pass { "pass" } else { "MISS" }, g.row.detail);
-        }
-        let _ = writeln!(s, "\nIndependent capacitance runs (a series resistor and a step: another deck and method than characterization) against the written entries:\n");
-        let _ = writeln!(s, "| entry | written pF | independent pF | error |");
-        let _ = writeln!(s, "|---|---|---|---|");
-        for (n, w, m, e) in &lib.cap_checks {
-            let _ = writeln!(s, "| {n} | {w:.6} | {m:.6} | {} |", pct(*e));
+        let _ = writeln!(s, "\nPin capacitance: the written entries against an independent ngspice run (another deck and method than characterization; gated), and against the kit's (reported, not gated: no timing table).\n");
+        let _ = writeln!(s, "| pin | independent run | detail | rise vs kit | fall vs kit |");
+        let _ = writeln!(s, "|---|---|---|---|---|");
+        for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.kind == lib.kind && g.row.gate == crate::gate::Gate::IndependentCap) {
+            let kc = lib.kit_caps.iter().find(|k| format!("{} capacitance", k.0) == g.row.item);
+            let _ = writeln!(
+                s,
+                "| {} | {:.1}% {} | {} | {} | {} |",
+                g.row.item,
+                100.0 * g.row.value,
+                if g.row.pass { "pass" } else { "MISS" },
+                g.row.detail,
+                kc.map(|k| pct((k.1 - k.2) / k.2)).unwrap_or("-".into()),
+                kc.map(|k| pct((k.3 - k.4) / k.4)).unwrap_or("-".into())
+            );
         }
         let _ = writeln!(s, "\nTightness of the unseen-points comparison: the written model of each arc changed as a planted fault would change it, and the worst error the comparison then finds (caught = past the limit).\n");
         let _ = writeln!(s, "| arc | change | worst error | caught |");

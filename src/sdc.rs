@@ -271,7 +271,7 @@ mod tests {
         assert!(read_sdc(&text.replace("create_clock", "create_clok")).is_err());
         assert!(read_sdc(&text.replace("-period 5", "-period x")).is_err());
         assert!(read_sdc(&text.replace("[get_ports {a2_n}]", "[get_ports {a2_n}")).is_err());
-        assert!(read_sdc(&text.replace("set_case_analysis 0", "set_case_analysis 2")).is_err());
+        assert!(read_sdc(&text.replace("set_case_analysis 1", "set_case_analysis 2")).is_err());
         assert!(read_sdc(&text.replace("-early -cell_delay", "-early -cell_check")).is_err());
         let no_clock: String = text.lines().filter(|l| !l.starts_with("create_clock")).map(|l| format!("{l}\n")).collect();
         assert!(read_sdc(&no_clock).is_err());

@@ -384,13 +384,13 @@ mod tests {
             if let Some(q) = qe {
                 pins.push((data[1].as_str(), q));
                 pins.push((data[2].as_str(), q));
-                pins.push((data[3].as_str(), q.flip()));
-                pins.push((data[4].as_str(), q.flip()));
+                pins.push((data[3].as_str(), q));
+                pins.push((data[4].as_str(), q));
                 pts.push(PinPoint { pin: "din".into(), edge: q, t50_ns: -2.0, slew_ns: 0.1 });
                 pts.push(PinPoint { pin: "ff_launch/D".into(), edge: q, t50_ns: -1.9999, slew_ns: 0.1 });
             }
             if k >= 2.0 {
-                let e = if qe.is_some() { Edge::Fall } else { Edge::Rise };
+                let e = if qe.is_some() { Edge::Rise } else { Edge::Fall };
                 pins.push(("ff_capture/Q", e));
                 pins.push(("dout", e));
             }
@@ -440,14 +440,16 @@ mod tests {
         let ff = d.cells.iter().find(|c| c.instance == "ff_launch").unwrap();
         assert_eq!(ff.iopaths[0].from, "posedge CLK");
         let u = d.cells.iter().find(|c| c.instance == "u_logic").unwrap();
-        assert_eq!(u.iopaths[0].from, "A1_N");
-        // u_logic X rises when Q falls: the rise value comes from the Q-fall event.
-        let e2 = &run.events[2];
-        let want = e2.point("u_logic/X").unwrap().t50_ns - e2.point("u_logic/A1_N").unwrap().t50_ns;
+        assert_eq!(u.iopaths[0].from, "B1");
+        // u_logic X rises when Q rises (B1->X is positive unate): the rise value
+        // comes from the Q-rise event.
+        let e1 = &run.events[0];
+        assert_eq!(e1.q_edge, Some(crate::model::Edge::Rise));
+        let want = e1.point("u_logic/X").unwrap().t50_ns - e1.point("u_logic/B1").unwrap().t50_ns;
         assert!((u.iopaths[0].delay.rise - want).abs() < 5e-7);
         // Case nets get no INTERCONNECT; the 8 switching nets' 9 loads do.
         assert_eq!(d.interconnects.len(), 9);
-        assert!(!d.interconnects.iter().any(|i| i.from == "a2_n"));
+        assert!(!d.interconnects.iter().any(|i| i.from == "a2_n" || i.from == "b2"));
         crate::path::tests::check_case("spine_synthetic.sdf", &text);
     }
 

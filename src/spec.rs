@@ -140,6 +140,8 @@ pub struct Limits {
     pub timed_path: f64,
     /// SDF arrival (ns).
     pub sdf_arrival_ns: f64,
+    /// Written pin capacitance against an independent run (fraction).
+    pub independent_cap: f64,
     /// Wider bounds in force.
     pub wider: Vec<WiderBound>,
 }

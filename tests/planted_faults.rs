@@ -30,14 +30,14 @@ const FAULTS: [Fault; 4] = [
     Fault {
         patch: "b-capacitance-unit-off-by-1000.patch",
         cells: "sky130_fd_sc_hd__a2bb2o_1",
-        gate: "kit_median",
-        item: "sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance",
+        gate: "unseen_points",
+        item: "sky130_fd_sc_hd__a2bb2o_1 B1->X",
     },
     Fault {
         patch: "c-a2bb2o-wrong-timing-sense.patch",
         cells: "sky130_fd_sc_hd__a2bb2o_1",
         gate: "unseen_points",
-        item: "sky130_fd_sc_hd__a2bb2o_1 A1_N->X",
+        item: "sky130_fd_sc_hd__a2bb2o_1 B1->X",
     },
     Fault {
         patch: "d-dfxtp-transistor-length-doubled.patch",

@@ -74,22 +74,25 @@ fn kit_median_median_not_worst() {
 }
 
 #[test]
-fn kit_median_figure_is_the_greatest_table_median_both_orders() {
+fn kit_median_pools_the_four_tables() {
+    // Two tables 20% off and two 1% off: 36 entries whose median is the mean of
+    // the 18th and 19th, 1% and 20%. A per-table greatest would give 20%, a
+    // least 1%.
     let kit = arc("c", "A", 1.0, P);
-    for (bad, good) in [(TableKind::CellRise, TableKind::FallTransition), (TableKind::FallTransition, TableKind::CellRise)] {
+    for (bad, good) in [([TableKind::CellRise, TableKind::RiseTransition], [TableKind::CellFall, TableKind::FallTransition]),
+                        ([TableKind::CellFall, TableKind::FallTransition], [TableKind::CellRise, TableKind::RiseTransition])] {
         let mut m = kit.clone();
-        for row in m.tables.get_mut(&bad).unwrap().values.iter_mut() {
-            for v in row.iter_mut() {
-                *v *= 1.2;
-            }
-        }
-        for row in m.tables.get_mut(&good).unwrap().values.iter_mut() {
-            for v in row.iter_mut() {
-                *v *= 1.01;
+        for (ks, f) in [(bad, 1.2), (good, 1.01)] {
+            for k in ks {
+                for row in m.tables.get_mut(&k).unwrap().values.iter_mut() {
+                    for v in row.iter_mut() {
+                        *v *= f;
+                    }
+                }
             }
         }
         let r = kit_median_arc("extracted", &m, &kit, 0.10).unwrap();
-        assert!(!r.pass && (r.value - 0.2).abs() < 1e-9, "{}", r.line());
+        assert!(!r.pass && (r.value - 0.105).abs() < 1e-9, "{}", r.line());
     }
 }
 
@@ -116,6 +119,21 @@ fn kit_median_pin_both_sides() {
     assert!(!kit_median_pin("x", &pc(0.8999, 0.8999), 1.0, 1.0, 0.1).unwrap().pass);
     assert!(kit_median_pin("x", &pc(1.0999, 0.9001), 1.0, 1.0, 0.1).unwrap().pass);
     assert!(kit_median_pin("x", &pc(1.0, 1.0), 0.0, 1.0, 0.1).is_err());
+}
+
+#[test]
+fn independent_cap_both_sides_and_both_orders() {
+    let pc = |r: f64, f: f64| PinCap { cell: "c".into(), pin: "A".into(), rise: r, fall: f };
+    let m = pc(1.0, 1.0);
+    for (r, f, pass) in [(1.0 / 1.1001, 1.0, false), (1.0, 1.0 / 0.8999, false), (1.0 / 1.0999, 1.0 / 0.9001, true)] {
+        let row = independent_cap("x", &m, &pc(r, f), 0.10).unwrap();
+        assert_eq!(row.pass, pass, "{}", row.line());
+    }
+    // The figure is the greater error, whichever edge holds it.
+    let a = independent_cap("x", &pc(1.2, 1.05), &pc(1.0, 1.0), 0.10).unwrap();
+    let b = independent_cap("x", &pc(1.05, 1.2), &pc(1.0, 1.0), 0.10).unwrap();
+    assert!((a.value - 0.2).abs() < 1e-9 && (b.value - 0.2).abs() < 1e-9);
+    assert!(independent_cap("x", &m, &pc(0.0, 1.0), 0.10).is_err());
 }
 
 fn uv(m: &ArcModel, slew: f64, load: f64, k: TableKind, factor: f64, add: f64) -> UnseenValue {

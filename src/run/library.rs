@@ -32,8 +32,8 @@ pub struct LibraryResult {
     pub arcs_written: Vec<String>,
     /// Items left out, with their measured error.
     pub left_out: Vec<String>,
-    /// Independent capacitance checks: (cell pin, written pF, independent pF, error).
-    pub cap_checks: Vec<(String, f64, f64, f64)>,
+    /// Pin capacitance against the kit's: (cell pin, rise, kit rise, fall, kit fall), pF.
+    pub kit_caps: Vec<(String, f64, f64, f64, f64)>,
     /// Whether the unseen-points comparison would catch each planted mutation of
     /// each written arc: (arc, mutation, worst relative error, caught).
     pub power: Vec<(String, String, f64, bool)>,
@@ -72,7 +72,8 @@ fn kit_pin_caps(kit: &Library, cell: &str, pin: &str) -> Result<(f64, f64), Stri
     }
 }
 
-/// Judges arcs and pins of a set of models (in memory or read back).
+/// Judges arcs and pins of a set of models (in memory or read back): kit median
+/// and unseen points per arc, the independent capacitance run per pin.
 fn judge(
     spec: &Spec,
     kit: &Library,
@@ -80,6 +81,7 @@ fn judge(
     arcs: &[ArcModel],
     caps: &[PinCap],
     verify: &BTreeMap<ArcId, Vec<verify::VerifyPoint>>,
+    vcaps: &[PinCap],
 ) -> Result<Vec<GateRow>, String> {
     let lim = UnseenLimit { rel: spec.limits.unseen_rel, abs_ns: spec.limits.unseen_abs_ns };
     let med_lim = spec.kit_median_limit(kind);
@@ -92,8 +94,11 @@ fn judge(
         rows.push(gate::unseen_arc(kind, a, &values, lim)?);
     }
     for p in caps {
-        let (r, f) = kit_pin_caps(kit, &p.cell, &p.pin)?;
-        rows.push(gate::kit_median_pin(kind, p, r, f, med_lim)?);
+        let v = vcaps
+            .iter()
+            .find(|v| v.cell == p.cell && v.pin == p.pin)
+            .ok_or_else(|| format!("{} {}: no independent capacitance run", p.cell, p.pin))?;
+        rows.push(gate::independent_cap(kind, p, v, spec.limits.independent_cap)?);
     }
     Ok(rows)
 }
@@ -139,18 +144,38 @@ pub fn run_kind(
     let t = StageTimer::start(&format!("{kind_name}: direct runs at unseen points"));
     let mut vmap: BTreeMap<ArcId, Vec<verify::VerifyPoint>> = BTreeMap::new();
     let mut vcaps = Vec::new();
-    for (cs, nl) in &pairs {
-        let vps = verify::verify_points(&spec_w, &kit.header, cs, nl, &cs.unseen, &dir.join("verify"))?;
+    // One thread a cell, each with its own run folders; the cells' pools share
+    // the worker count.
+    let mut spec_v = spec_w.clone();
+    spec_v.sample.workers = workers.div_ceil(pairs.len().max(1)).max(1);
+    let results: Vec<Result<(Vec<verify::VerifyPoint>, Vec<PinCap>), String>> = std::thread::scope(|sc| {
+        let hs: Vec<_> = pairs
+            .iter()
+            .map(|(cs, nl)| {
+                let (spec_v, dir) = (&spec_v, &dir);
+                let header = &kit.header;
+                sc.spawn(move || {
+                    let d = dir.join("verify").join(&cs.name);
+                    let vps = verify::verify_points(spec_v, header, cs, nl, &cs.unseen, &d)?;
+                    let caps = verify::verify_caps(spec_v, header, cs, nl, &d.join("caps"))?;
+                    Ok((vps, caps))
+                })
+            })
+            .collect();
+        hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("verify thread panicked".into()))).collect()
+    });
+    for r in results {
+        let (vps, caps) = r?;
         for v in vps {
             vmap.entry(v.arc.clone()).or_default().push(v);
         }
-        vcaps.extend(verify::verify_caps(&spec_w, &kit.header, cs, nl, &dir.join("verify"))?);
+        vcaps.extend(caps);
     }
     t.end(res);
 
     // Select: judge in memory; what misses is left out.
     let t = StageTimer::start(&format!("{kind_name}: select, write, gate"));
-    let rows = judge(spec, kit, kind_name, &arcs, &ch.caps, &vmap)?;
+    let rows = judge(spec, kit, kind_name, &arcs, &ch.caps, &vmap, &vcaps)?;
     let mut left_arcs = BTreeMap::new();
     let mut left_cells = BTreeMap::new();
     for r in rows.iter().filter(|r| !r.pass) {
@@ -167,13 +192,13 @@ pub fn run_kind(
         netlists: netlists.clone(),
         arcs_written: vec![],
         left_out: vec![],
-        cap_checks: vec![],
+        kit_caps: vec![],
         power: vec![],
     };
     for (cell, rs) in &left_cells {
         let why = rs.iter().map(|r| format!("{} {:.1}% > {:.0}%", r.item, 100.0 * r.value, 100.0 * r.limit)).collect::<Vec<_>>().join("; ");
         lr.left_out.push(format!("{cell} (whole cell): {why}"));
-        res.left_out.push(Unmet { what: "left out".into(), item: format!("{cell} ({kind_name} netlist)"), why: format!("pin capacitance misses the kit median gate: {why}") });
+        res.left_out.push(Unmet { what: "left out".into(), item: format!("{cell} ({kind_name} netlist)"), why: format!("pin capacitance misses the independent run: {why}") });
     }
     for (id, rs) in &left_arcs {
         if left_cells.contains_key(&id.cell) {
@@ -243,21 +268,15 @@ pub fn run_kind(
             });
         }
     }
-    let rows = judge(spec, kit, kind_name, &back_arcs, &back_caps, &vmap)?;
+    let rows = judge(spec, kit, kind_name, &back_arcs, &back_caps, &vmap, &vcaps)?;
     for r in rows {
         res.gates.push(JudgedRow { judged: Judged::Written, row: r });
     }
 
-    // Independent capacitance check of the written entries.
+    // The kit's pin capacitances, compared (no gate: they are no timing table).
     for p in &back_caps {
-        let v = vcaps
-            .iter()
-            .find(|v: &&PinCap| v.cell == p.cell && v.pin == p.pin)
-            .ok_or_else(|| format!("{} {}: no independent capacitance run", p.cell, p.pin))?;
-        for (edge, w, m) in [("rise", p.rise, v.rise), ("fall", p.fall, v.fall)] {
-            let e = (w - m) / m;
-            lr.cap_checks.push((format!("{} {} {edge}_capacitance", p.cell, p.pin), w, m, e));
-        }
+        let (r, f) = kit_pin_caps(kit, &p.cell, &p.pin)?;
+        lr.kit_caps.push((format!("{} {}", p.cell, p.pin), p.rise, r, p.fall, f));
     }
     // How tight the unseen comparison is: planted mutations of each written arc.
     let min_models = characterize_min(spec, &ch.runs, &lr.arcs_written)?;

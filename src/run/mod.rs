@@ -97,20 +97,39 @@ pub fn write_json<T: Serialize>(path: &Path, v: &T) -> Result<(), String> {
 }
 
 /// Runs the main job. Ok(result) when every stage ran (gates may still have
-/// missed: see [`misses`]); Err when a stage could not run.
+/// missed: see [`misses`]); Err when a stage could not run. The run folder
+/// gets gates.json, unmet.json, result.json and report.md either way (an
+/// error report says where the run stopped).
 pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
-    let spec = &opts.spec;
     std::fs::create_dir_all(&opts.out).map_err(|e| format!("cannot make {}: {e}", opts.out.display()))?;
     let out = std::fs::canonicalize(&opts.out).map_err(|e| e.to_string())?;
     let mut res = RunResult::default();
+    let outcome = run_stages(opts, &out, &mut res);
+    write_json(&out.join("gates.json"), &res.gates.iter().map(|g| {
+        let mut v = serde_json::to_value(&g.row).unwrap();
+        v["judged"] = serde_json::to_value(g.judged).unwrap();
+        v
+    }).collect::<Vec<_>>())?;
+    write_json(&out.join("unmet.json"), &res.left_out)?;
+    write_json(&out.join("result.json"), &res)?;
+    let mut report = crate::report::markdown(&opts.spec, &res, &report_provenance());
+    if let Err(e) = &outcome {
+        report = format!("# RUN STOPPED WITH AN ERROR\n\n{e}\n\nWhat ran before it:\n\n{report}");
+    }
+    std::fs::write(out.join("report.md"), &report).map_err(|e| e.to_string())?;
+    outcome.map(|_| res)
+}
 
+fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), String> {
+    let spec = &opts.spec;
+    let out = out.to_path_buf();
     let t = StageTimer::start("tools");
     for tool in crate::tools::TOOLS {
         let p = crate::tools::find(tool)?;
         res.checks.push(format!("tool {tool}: {}", p.display()));
     }
     spec.kit_root().map_err(|e| e.to_string())?;
-    t.end(&mut res);
+    t.end(res);
 
     let cells: Vec<String> = match &opts.cells {
         Some(c) => {
@@ -129,10 +148,10 @@ pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
     let t = StageTimer::start("read kit Liberty");
     let kit_path = spec.kit_file(&spec.corner.liberty).map_err(|e| e.to_string())?;
     let kit = crate::liberty::read_file(&kit_path).map_err(|e| e.to_string())?;
-    t.end(&mut res);
+    t.end(res);
 
     for kind in &kinds {
-        let lr = library::run_kind(spec, &kit, kind, &cells, workers, &out, &mut res)?;
+        let lr = library::run_kind(spec, &kit, kind, &cells, workers, &out, res)?;
         res.libraries.push(lr);
     }
 
@@ -150,7 +169,7 @@ pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
             "Yosys maps tests/cases/yosys/small_cells.v with {} to library cells only: {:?}",
             lib.library, m.cells
         ));
-        t.end(&mut res);
+        t.end(res);
 
         let default_kind = spec.sample.netlist_kinds[0].clone();
         let lib = res
@@ -159,21 +178,11 @@ pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
             .find(|l| l.kind == default_kind)
             .ok_or_else(|| format!("path: the default netlist kind {default_kind} was not characterized"))?
             .clone();
-        let all_libs: Vec<PathBuf> = res.libraries.iter().map(|l| l.liberty.clone()).collect();
-        let pr = path_stage::run_path_stages(spec, &kit_path, &lib, &all_libs, &out, &mut res)?;
+        let pr = path_stage::run_path_stages(spec, &kit_path, &lib, &out, res)?;
         res.path = Some(pr);
     }
 
-    write_json(&out.join("gates.json"), &res.gates.iter().map(|g| {
-        let mut v = serde_json::to_value(&g.row).unwrap();
-        v["judged"] = serde_json::to_value(g.judged).unwrap();
-        v
-    }).collect::<Vec<_>>())?;
-    write_json(&out.join("unmet.json"), &res.left_out)?;
-    write_json(&out.join("result.json"), &res)?;
-    let report = crate::report::markdown(spec, &res, &report_provenance());
-    std::fs::write(out.join("report.md"), &report).map_err(|e| e.to_string())?;
-    Ok(res)
+    Ok(())
 }
 
 /// The rows that fail CI: every written-stage miss (a written arc, pin or the

@@ -75,7 +75,11 @@ fn compare_one(
     let ev = event_for_d(run, d_pin, p.end_edge)?;
     let sp = spice_points(ev);
     let mut launch = points(&p.launch_clock);
-    launch.extend(points(&p.data).into_iter().filter(|x| !launch.iter().any(|l| l.pin == x.pin)));
+    for x in points(&p.data) {
+        if !launch.iter().any(|l| l.pin == x.pin) {
+            launch.push(x);
+        }
+    }
     let stages = correlate::compare(&launch, &sp)?;
     let spice_arrival = ev.point(d_pin)?.t50_ns;
     let cap = correlate::from_pin(&points(&p.capture_clock), common)?;
@@ -99,7 +103,6 @@ pub fn run_path_stages(
     spec: &Spec,
     kit_liberty: &Path,
     lib: &LibraryResult,
-    all_libs: &[PathBuf],
     out: &Path,
     res: &mut RunResult,
 ) -> Result<PathResult, String> {
@@ -141,13 +144,13 @@ pub fn run_path_stages(
     let t = StageTimer::start("path: OpenSTA");
     let top = path.module.clone();
     let d_pin = path.data_pins()?.last().cloned().ok_or("path has no data pins")?;
-    for (i, l) in all_libs.iter().enumerate() {
-        sta::read_check(std::slice::from_ref(l), &v, &top, &spef, &sdc, Some(&sdf), &dir.join(format!("sta_read_{i}")))?;
-        res.checks.push(format!(
-            "OpenSTA reads {} with the path's Verilog, SPEF, SDC and SDF, no warning",
-            l.file_name().unwrap().to_string_lossy()
-        ));
-    }
+    // The path is linked with the default kind's library; every written
+    // library was read on its own in its library stage.
+    sta::read_check(std::slice::from_ref(&lib.liberty), &v, &top, &spef, &sdc, Some(&sdf), &dir.join("sta_read"))?;
+    res.checks.push(format!(
+        "OpenSTA reads {} with the path's Verilog, SPEF, SDC and SDF, no warning",
+        lib.library
+    ));
     let kit_t: StaTiming = sta::time_path(kit_liberty, &v, &top, &sdc, &spef, None, &d_pin, &dir.join("sta_kit"))?;
     let ecl_t: StaTiming = sta::time_path(&lib.liberty, &v, &top, &sdc, &spef, None, &d_pin, &dir.join("sta_eclat"))?;
     let sdf_arr = sta::sdf_arrival(&lib.liberty, &v, &top, &sdc, Some(&spef), &sdf, &d_pin, &dir.join("sta_sdf"))?;

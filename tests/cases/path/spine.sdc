@@ -1,14 +1,14 @@
 # SDC of spine written by Eclat (corner tt_025C_1v80).
 create_clock -name clk -period 5 [get_ports {clk}]
 set_propagated_clock [get_clocks {clk}]
-set_input_transition 0.1 [get_ports {clk din a2_n b1 b2}]
+set_input_transition 0.1 [get_ports {clk din a1_n a2_n b2}]
 set_load 0.005 [get_ports {dout}]
-set_input_delay 0 -clock [get_clocks {clk}] [get_ports {din a2_n b1 b2}]
+set_input_delay 0 -clock [get_clocks {clk}] [get_ports {din a1_n a2_n b2}]
 set_output_delay 0 -clock [get_clocks {clk}] [get_ports {dout}]
 set_timing_derate -early -cell_delay 1
 set_timing_derate -late -cell_delay 1
 set_timing_derate -early -net_delay 1
 set_timing_derate -late -net_delay 1
-set_case_analysis 0 [get_ports {a2_n}]
-set_case_analysis 0 [get_ports {b1}]
-set_case_analysis 0 [get_ports {b2}]
+set_case_analysis 1 [get_ports {a1_n}]
+set_case_analysis 1 [get_ports {a2_n}]
+set_case_analysis 1 [get_ports {b2}]

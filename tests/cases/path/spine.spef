@@ -16,8 +16,8 @@
 *PORTS
 clk I
 din I
+a1_n I
 a2_n I
-b1 I
 b2 I
 dout O
 
@@ -118,18 +118,35 @@ dout O
 *D_NET q_launch 0.006779438079999999
 *CONN
 *I ff_launch:Q O
-*I u_logic:A1_N I
+*I u_logic:B1 I
 *CAP
 1 ff_launch:Q 0.00084742976
 2 q_launch:1 0.00169485952
 3 q_launch:2 0.00169485952
 4 q_launch:3 0.00169485952
-5 u_logic:A1_N 0.00084742976
+5 u_logic:B1 0.00084742976
 *RES
 1 ff_launch:Q q_launch:1 17.857142857142854
 2 q_launch:1 q_launch:2 17.857142857142854
 3 q_launch:2 q_launch:3 17.857142857142854
-4 q_launch:3 u_logic:A1_N 17.857142857142854
+4 q_launch:3 u_logic:B1 17.857142857142854
+*END
+
+*D_NET a1_n 0.00042371487999999996
+*CONN
+*P a1_n I
+*I u_logic:A1_N I
+*CAP
+1 a1_n 0.00005296436
+2 a1_n:1 0.00010592872
+3 a1_n:2 0.00010592872
+4 a1_n:3 0.00010592872
+5 u_logic:A1_N 0.00005296436
+*RES
+1 a1_n a1_n:1 1.1160714285714284
+2 a1_n:1 a1_n:2 1.1160714285714284
+3 a1_n:2 a1_n:3 1.1160714285714284
+4 a1_n:3 u_logic:A1_N 1.1160714285714284
 *END
 
 *D_NET a2_n 0.00042371487999999996
@@ -147,23 +164,6 @@ dout O
 2 a2_n:1 a2_n:2 1.1160714285714284
 3 a2_n:2 a2_n:3 1.1160714285714284
 4 a2_n:3 u_logic:A2_N 1.1160714285714284
-*END
-
-*D_NET b1 0.00042371487999999996
-*CONN
-*P b1 I
-*I u_logic:B1 I
-*CAP
-1 b1 0.00005296436
-2 b1:1 0.00010592872
-3 b1:2 0.00010592872
-4 b1:3 0.00010592872
-5 u_logic:B1 0.00005296436
-*RES
-1 b1 b1:1 1.1160714285714284
-2 b1:1 b1:2 1.1160714285714284
-3 b1:2 b1:3 1.1160714285714284
-4 b1:3 u_logic:B1 1.1160714285714284
 *END
 
 *D_NET b2 0.00042371487999999996

@@ -1,9 +1,9 @@
 // Spine path written by Eclat (corner tt_025C_1v80, RC nom).
-module spine (clk, din, a2_n, b1, b2, dout);
+module spine (clk, din, a1_n, a2_n, b2, dout);
   input clk;
   input din;
+  input a1_n;
   input a2_n;
-  input b1;
   input b2;
   output dout;
   wire clk_trunk;
@@ -15,6 +15,6 @@ module spine (clk, din, a2_n, b1, b2, dout);
   sky130_fd_sc_hd__clkbuf_4 clk_br_launch (.A(clk_trunk), .X(clk_launch));
   sky130_fd_sc_hd__clkbuf_4 clk_br_capture (.A(clk_trunk), .X(clk_capture));
   sky130_fd_sc_hd__dfxtp_1 ff_launch (.CLK(clk_launch), .D(din), .Q(q_launch));
-  sky130_fd_sc_hd__a2bb2o_1 u_logic (.A1_N(q_launch), .A2_N(a2_n), .B1(b1), .B2(b2), .X(x_logic));
+  sky130_fd_sc_hd__a2bb2o_1 u_logic (.B1(q_launch), .A1_N(a1_n), .A2_N(a2_n), .B2(b2), .X(x_logic));
   sky130_fd_sc_hd__dfxtp_1 ff_capture (.CLK(clk_capture), .D(x_logic), .Q(dout));
 endmodule

@@ -20,9 +20,9 @@
         (INTERCONNECT clk_br_launch/X ff_launch/CLK (0.109000:0.109000:0.109000) (0.113500:0.113500:0.113500))
         (INTERCONNECT clk_br_capture/X ff_capture/CLK (0.117000:0.117000:0.117000) (0.125500:0.125500:0.125500))
         (INTERCONNECT din ff_launch/D (0.000100:0.000100:0.000100) (0.000100:0.000100:0.000100))
-        (INTERCONNECT ff_launch/Q u_logic/A1_N (0.121000:0.121000:0.121000) (0.142000:0.142000:0.142000))
-        (INTERCONNECT u_logic/X ff_capture/D (0.150000:0.150000:0.150000) (0.125000:0.125000:0.125000))
-        (INTERCONNECT ff_capture/Q dout (0.163000:0.163000:0.163000) (0.158000:0.158000:0.158000))
+        (INTERCONNECT ff_launch/Q u_logic/B1 (0.121000:0.121000:0.121000) (0.142000:0.142000:0.142000))
+        (INTERCONNECT u_logic/X ff_capture/D (0.125000:0.125000:0.125000) (0.150000:0.150000:0.150000))
+        (INTERCONNECT ff_capture/Q dout (0.158000:0.158000:0.158000) (0.163000:0.163000:0.163000))
       )
     )
   )
@@ -67,7 +67,7 @@
     (INSTANCE u_logic)
     (DELAY
       (ABSOLUTE
-        (IOPATH A1_N X (0.146000:0.146000:0.146000) (0.123000:0.123000:0.123000))
+        (IOPATH B1 X (0.123000:0.123000:0.123000) (0.146000:0.146000:0.146000))
       )
     )
   )
@@ -76,7 +76,7 @@
     (INSTANCE ff_capture)
     (DELAY
       (ABSOLUTE
-        (IOPATH (posedge CLK) Q (0.157000:0.157000:0.157000) (0.730000:0.730000:0.730000))
+        (IOPATH (posedge CLK) Q (0.730000:0.730000:0.730000) (0.157000:0.157000:0.157000))
       )
     )
   )
