@@ -1,5 +1,9 @@
 //! SDC of the spine path (clock, propagated clock, input transitions, output
-//! load, I/O delays, derates, case values) and a reader of the same commands.
+//! load, input delays, derates, case values) and a reader of the same commands.
+//! No output delay is written: the path from the capture flop to its output port
+//! stays unconstrained, and OpenSTA's report of it (report_checks
+//! -unconstrained) gives the capture clock path with either Liberty, also one
+//! with no setup/hold arc on the capture flop (src/sta.rs time_path).
 
 use crate::path::Path;
 use crate::spec::{Derates, Sdc};
@@ -11,9 +15,9 @@ fn ports(list: &[String]) -> String {
 
 /// Writes the SDC: create_clock on the clock port, set_propagated_clock,
 /// set_input_transition on every input (the clock port among them), set_load on
-/// the outputs, set_input_delay 0 on the other inputs and set_output_delay 0 on
-/// the outputs relative to the clock, set_timing_derate -early/-late for cell
-/// and net delays, set_case_analysis for the case values.
+/// the outputs, set_input_delay 0 on the other inputs relative to the clock (no
+/// set_output_delay), set_timing_derate -early/-late for cell and net delays,
+/// set_case_analysis for the case values.
 pub fn write_sdc(path: &Path, sdc: &Sdc, derates: &Derates) -> String {
     let clk = &sdc.clock_name;
     let others: Vec<String> = path.ports.inputs.iter().filter(|p| **p != path.clock_port).cloned().collect();
@@ -30,7 +34,6 @@ pub fn write_sdc(path: &Path, sdc: &Sdc, derates: &Derates) -> String {
     if !others.is_empty() {
         s.push_str(&format!("set_input_delay 0 -clock [get_clocks {{{clk}}}] {}\n", ports(&others)));
     }
-    s.push_str(&format!("set_output_delay 0 -clock [get_clocks {{{clk}}}] {}\n", ports(&path.ports.outputs)));
     for kind in ["cell_delay", "net_delay"] {
         s.push_str(&format!("set_timing_derate -early -{kind} {}\n", derates.early));
         s.push_str(&format!("set_timing_derate -late -{kind} {}\n", derates.late));
@@ -58,8 +61,6 @@ pub struct SdcData {
     pub load: BTreeMap<String, f64>,
     /// set_input_delay per port: (clock, ns).
     pub input_delay: BTreeMap<String, (String, f64)>,
-    /// set_output_delay per port: (clock, ns).
-    pub output_delay: BTreeMap<String, (String, f64)>,
     /// set_timing_derate: ("early"/"late", "cell_delay"/"net_delay") -> value.
     pub derates: BTreeMap<(String, String), f64>,
     /// set_case_analysis per port.
@@ -124,8 +125,9 @@ fn number(w: &str, line: &str) -> Result<f64, String> {
     w.parse::<f64>().map_err(|_| format!("SDC: cannot read number '{w}' in '{line}'"))
 }
 
-/// Reads an SDC of the commands [`write_sdc`] writes; any other command, or a
-/// command with options it does not know, is an error naming the line.
+/// Reads an SDC of the commands [`write_sdc`] writes; any other command (a
+/// set_output_delay among them), or a command with options it does not know, is
+/// an error naming the line.
 pub fn read_sdc(text: &str) -> Result<SdcData, String> {
     let mut d = SdcData::default();
     let mut saw_clock = false;
@@ -166,7 +168,7 @@ pub fn read_sdc(text: &str) -> Result<SdcData, String> {
                     map.insert(p, v);
                 }
             }
-            "set_input_delay" | "set_output_delay" => {
+            "set_input_delay" => {
                 if w.len() != 5 || w[2] != "-clock" {
                     return Err(bad());
                 }
@@ -175,9 +177,8 @@ pub fn read_sdc(text: &str) -> Result<SdcData, String> {
                 if c.len() != 1 {
                     return Err(bad());
                 }
-                let map = if w[0] == "set_input_delay" { &mut d.input_delay } else { &mut d.output_delay };
                 for p in object_names(&w[4], "get_ports")? {
-                    map.insert(p, (c[0].clone(), v));
+                    d.input_delay.insert(p, (c[0].clone(), v));
                 }
             }
             "set_timing_derate" => {
@@ -241,7 +242,6 @@ mod tests {
         assert!(!d.input_delay.contains_key(&s.sdc.clock_port));
         for p in &s.path.ports.outputs {
             assert_eq!(d.load[p], s.sdc.output_load_pf);
-            assert_eq!(d.output_delay[p], (s.sdc.clock_name.clone(), 0.0));
         }
         for k in ["cell_delay", "net_delay"] {
             assert_eq!(d.derates[&("early".to_string(), k.to_string())], s.derates.early);
@@ -276,5 +276,10 @@ mod tests {
         let no_clock: String = text.lines().filter(|l| !l.starts_with("create_clock")).map(|l| format!("{l}\n")).collect();
         assert!(read_sdc(&no_clock).is_err());
         assert!(read_sdc("").is_err());
+        // An output delay is not a command Eclat writes: it would constrain the
+        // capture flop's output path.
+        let out_delay = format!("{text}set_output_delay 0 -clock [get_clocks {{clk}}] [get_ports {{dout}}]\n");
+        let e = read_sdc(&out_delay).unwrap_err();
+        assert!(e.contains("set_output_delay"), "{e}");
     }
 }

@@ -17,7 +17,10 @@ pub mod runner;
 
 pub use crpr::{check_crpr_common, common_clock_pin};
 pub use messages::check_messages;
-pub use report::{PathDelay, StaPath, StaPoint, StaTiming, parse_report};
+pub use report::{
+    PathDelay, StaPath, StaPoint, StaTiming, UNCONSTRAINED_LINE, WantReport, parse_labeled,
+    parse_report,
+};
 
 use crate::model::Edge;
 use std::collections::BTreeMap;
@@ -58,9 +61,16 @@ pub fn read_check(
 }
 
 /// Times the path to `capture_d_pin` (inst/pin) in OpenSTA with one Liberty:
-/// report_checks -path_delay max and min, each for -rise_to and -fall_to the pin,
-/// clock paths expanded, with slew, capacitance and input pins, DIGITS digits.
-/// Returns the four parsed paths. The run folder `dir` receives time_path.tcl
+/// report_checks -unconstrained -path_delay max and min, each for -rise_to and
+/// -fall_to the pin, clock paths expanded, with slew, capacitance and input pins,
+/// DIGITS digits. With `-unconstrained` a Liberty with setup/hold arcs on the
+/// capture flop gives constrained reports and one without them (Eclat's own
+/// Liberty has none yet) gives unconstrained ones; both are parsed
+/// (StaPath::constrained tells which). A fifth report, report_checks
+/// -unconstrained -path_delay max -rise_to the port `capture_out_port` (the port
+/// the capture flop's output drives; the SDC sets no output delay on it), gives
+/// the capture clock path as its launch clock section; its startpoint must be
+/// the instance of `capture_d_pin`. The run folder `dir` receives time_path.tcl
 /// and time_path.log.
 #[allow(clippy::too_many_arguments)]
 pub fn time_path(
@@ -71,8 +81,13 @@ pub fn time_path(
     spef: &Path,
     sdf: Option<&Path>,
     capture_d_pin: &str,
+    capture_out_port: &str,
     dir: &Path,
 ) -> Result<StaTiming, String> {
+    let capture_inst = capture_d_pin
+        .split_once('/')
+        .map(|(a, _)| a)
+        .ok_or_else(|| format!("time_path: capture D pin {capture_d_pin} is not inst/pin"))?;
     let mut f = BTreeMap::new();
     f.insert("LIBERTY", runner::tcl_path(liberty)?);
     f.insert("VERILOG", runner::tcl_path(verilog)?);
@@ -81,21 +96,50 @@ pub fn time_path(
     f.insert("SPEF", runner::tcl_path(spef)?);
     f.insert("SDF", opt_path(sdf)?);
     f.insert("CAPTURE_D", runner::tcl_word(capture_d_pin)?);
+    f.insert("CAPTURE_OUT", runner::tcl_word(capture_out_port)?);
     f.insert("DIGITS", DIGITS.to_string());
     let script = crate::template::render("tcl/time_path.tcl", &f)?;
     let out = runner::run_script(dir, "time_path", &script)?;
-    let want = [
+    let mut want: Vec<WantReport> = [
         (PathDelay::Max, Edge::Rise),
         (PathDelay::Max, Edge::Fall),
         (PathDelay::Min, Edge::Rise),
         (PathDelay::Min, Edge::Fall),
-    ];
-    let paths = report::parse_reports(&out, &want, capture_d_pin)?;
-    Ok(StaTiming { paths })
+    ]
+    .iter()
+    .map(|(d, e)| WantReport::to_pin(*d, *e, capture_d_pin))
+    .collect();
+    want.push(WantReport {
+        label: CAPTURE_CLOCK_LABEL.to_string(),
+        delay: PathDelay::Max,
+        edge: Edge::Rise,
+        end_pin: capture_out_port.to_string(),
+    });
+    let mut paths = report::parse_labeled(&out, &want)?;
+    let capture_clock_path = paths.pop().ok_or("time_path: no capture-clock report")?;
+    let clk_pin = &capture_clock_path
+        .launch_clock
+        .last()
+        .ok_or("time_path: capture-clock report has no clock path")?
+        .pin;
+    if clk_pin.split_once('/').map(|(a, _)| a) != Some(capture_inst) {
+        return Err(format!(
+            "time_path: the capture-clock report to {capture_out_port} starts at {clk_pin}, not at a pin of {capture_inst}"
+        ));
+    }
+    Ok(StaTiming {
+        paths,
+        capture_clock_path,
+    })
 }
 
+/// Marker label of the capture-clock report in time_path.tcl.
+pub const CAPTURE_CLOCK_LABEL: &str = "capture_clock max rise";
+
 /// OpenSTA's arrival time (ns) at `capture_d_pin` for each edge of the max path,
-/// with the SDF read (read_sdf) and, when given, the SPEF. The run folder `dir`
+/// with the SDF read (read_sdf) and, when given, the SPEF. The reports are asked
+/// with `-unconstrained`, so a Liberty with no setup/hold arcs on the capture flop
+/// gives them too (either report form is read). The run folder `dir`
 /// receives sdf_arrival.tcl and sdf_arrival.log.
 #[allow(clippy::too_many_arguments)]
 pub fn sdf_arrival(

@@ -68,6 +68,7 @@ fn event_for_d<'a>(run: &'a PathRun, d_pin: &str, d_edge: Edge) -> Result<&'a pa
 fn compare_one(
     lib: &str,
     p: &StaPath,
+    capture: &[crate::sta::StaPoint],
     run: &PathRun,
     d_pin: &str,
     common: &str,
@@ -82,7 +83,7 @@ fn compare_one(
     }
     let stages = correlate::compare(&launch, &sp)?;
     let spice_arrival = ev.point(d_pin)?.t50_ns;
-    let cap = correlate::from_pin(&points(&p.capture_clock), common)?;
+    let cap = correlate::from_pin(&points(capture), common)?;
     let capture_clock = correlate::compare(&cap, &sp)?;
     Ok(PathCompare {
         library: lib.into(),
@@ -151,8 +152,16 @@ pub fn run_path_stages(
         "OpenSTA reads {} with the path's Verilog, SPEF, SDC and SDF, no warning",
         lib.library
     ));
-    let kit_t: StaTiming = sta::time_path(kit_liberty, &v, &top, &sdc, &spef, None, &d_pin, &dir.join("sta_kit"))?;
-    let ecl_t: StaTiming = sta::time_path(&lib.liberty, &v, &top, &sdc, &spef, None, &d_pin, &dir.join("sta_eclat"))?;
+    // The output port the capture flop drives: its report gives the capture clock path.
+    let cap_out = path
+        .output_pins(&path.capture)
+        .iter()
+        .filter_map(|q| path.net_driven_by(q))
+        .flat_map(|n| n.loads.iter().map(|l| l.pin.clone()))
+        .find(|p| path.ports.outputs.contains(p))
+        .ok_or_else(|| format!("path: capture flop {} drives no output port", path.capture))?;
+    let kit_t: StaTiming = sta::time_path(kit_liberty, &v, &top, &sdc, &spef, None, &d_pin, &cap_out, &dir.join("sta_kit"))?;
+    let ecl_t: StaTiming = sta::time_path(&lib.liberty, &v, &top, &sdc, &spef, None, &d_pin, &cap_out, &dir.join("sta_eclat"))?;
     let sdf_arr = sta::sdf_arrival(&lib.liberty, &v, &top, &sdc, Some(&spef), &sdf, &d_pin, &dir.join("sta_sdf"))?;
     let common = path.crpr_common_point()?;
     sta::check_crpr_common(&kit_t, &common)?;
@@ -164,7 +173,7 @@ pub fn run_path_stages(
     let mut compares = Vec::new();
     for (name, timing) in [("kit", &kit_t), ("eclat", &ecl_t)] {
         for p in &timing.paths {
-            compares.push(compare_one(name, p, &run, &d_pin, &common)?);
+            compares.push(compare_one(name, p, timing.capture_clock(), &run, &d_pin, &common)?);
         }
     }
     for c in compares.iter().filter(|c| c.library == "eclat") {

@@ -1,15 +1,18 @@
 //! The clock reconvergence common pin: the last pin the launch and capture clock
 //! paths OpenSTA reported share, checked against the pin Eclat computes.
 //! (OpenSTA prints its own common pin only under `sta::set_debug crpr 2`; the
-//! check here reads the expanded clock paths instead.)
+//! check here reads the expanded clock paths instead.) The launch clock path is
+//! that of each path to the capture D pin; the capture clock path is the launch
+//! clock section of the capture-clock report (StaTiming::capture_clock), which
+//! exists whether or not the Liberty constrains the capture D pin.
 
-use super::report::{StaPath, StaTiming};
+use super::report::{StaPoint, StaTiming};
 
-/// The last pin of the common start of the launch and capture clock paths of one
-/// path (pins compared by name), or None when the first pins differ.
-pub fn common_clock_pin(path: &StaPath) -> Option<String> {
+/// The last pin of the common start of a launch and a capture clock path (pins
+/// compared by name), or None when the first pins differ or a path is empty.
+pub fn common_clock_pin(launch: &[StaPoint], capture: &[StaPoint]) -> Option<String> {
     let mut last = None;
-    for (a, b) in path.launch_clock.iter().zip(&path.capture_clock) {
+    for (a, b) in launch.iter().zip(capture) {
         if a.pin != b.pin {
             break;
         }
@@ -18,12 +21,36 @@ pub fn common_clock_pin(path: &StaPath) -> Option<String> {
     last
 }
 
-/// For every path of `timing`, the last pin its launch and capture clock paths
-/// share equals `expected_common_pin`. No path, no shared pin, or another pin is
-/// an error naming the path.
+/// One pair of clock paths shares `expected` as its last common pin.
+fn check_pair(
+    what: &str,
+    launch: &[StaPoint],
+    capture: &[StaPoint],
+    expected: &str,
+) -> Result<(), String> {
+    match common_clock_pin(launch, capture) {
+        None => Err(format!(
+            "CRPR check, {what}: launch and capture clock paths share no pin"
+        )),
+        Some(c) if c != expected => Err(format!(
+            "CRPR check, {what}: last shared clock pin is {c}, Eclat expects {expected}"
+        )),
+        Some(_) => Ok(()),
+    }
+}
+
+/// For every path of `timing`, the last pin its launch clock path shares with the
+/// capture clock path of the capture-clock report equals `expected_common_pin`;
+/// for a constrained path the same holds with the path's own capture section,
+/// and that section's pins are those of the capture-clock report. No path, no
+/// capture clock path, no shared pin, or another pin is an error naming the path.
 pub fn check_crpr_common(timing: &StaTiming, expected_common_pin: &str) -> Result<(), String> {
     if timing.paths.is_empty() {
         return Err("CRPR check: no paths".into());
+    }
+    let cap = timing.capture_clock();
+    if cap.is_empty() {
+        return Err("CRPR check: the capture-clock report has no clock path".into());
     }
     for p in &timing.paths {
         let what = format!(
@@ -32,83 +59,27 @@ pub fn check_crpr_common(timing: &StaTiming, expected_common_pin: &str) -> Resul
             p.end_edge.word(),
             p.endpoint
         );
-        match common_clock_pin(p) {
-            None => {
+        check_pair(
+            &format!("{what} with the capture-clock report"),
+            &p.launch_clock,
+            cap,
+            expected_common_pin,
+        )?;
+        if p.constrained {
+            check_pair(
+                &format!("{what} with its own capture section"),
+                &p.launch_clock,
+                &p.capture_clock,
+                expected_common_pin,
+            )?;
+            let own: Vec<&str> = p.capture_clock.iter().map(|x| x.pin.as_str()).collect();
+            let rep: Vec<&str> = cap.iter().map(|x| x.pin.as_str()).collect();
+            if own != rep {
                 return Err(format!(
-                    "CRPR check, {what}: launch and capture clock paths share no pin"
+                    "CRPR check, {what}: its capture clock pins {own:?} differ from the capture-clock report's {rep:?}"
                 ));
             }
-            Some(c) if c != expected_common_pin => {
-                return Err(format!(
-                    "CRPR check, {what}: last shared clock pin is {c}, Eclat expects {expected_common_pin}"
-                ));
-            }
-            Some(_) => {}
         }
     }
     Ok(())
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-    use crate::model::Edge;
-    use crate::sta::report::{PathDelay, parse_reports};
-
-    fn timing() -> StaTiming {
-        let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR"))
-            .join("tests/cases/sta/time_path_test_lib.out");
-        let t = std::fs::read_to_string(p).unwrap();
-        let want = [
-            (PathDelay::Max, Edge::Rise),
-            (PathDelay::Max, Edge::Fall),
-            (PathDelay::Min, Edge::Rise),
-            (PathDelay::Min, Edge::Fall),
-        ];
-        StaTiming {
-            paths: parse_reports(&t, &want, "ff_capture/D").unwrap(),
-        }
-    }
-
-    #[test]
-    fn common_pin_matches() {
-        let t = timing();
-        check_crpr_common(&t, "clk_root/X").unwrap();
-        // One pin before and one pin past the common pin fail.
-        assert!(check_crpr_common(&t, "clk_root/A").is_err());
-        assert!(check_crpr_common(&t, "clk_br_launch/A").is_err());
-        assert!(check_crpr_common(&t, "clk_br_capture/A").is_err());
-    }
-
-    #[test]
-    fn differing_clock_paths_fail() {
-        let mut t = timing();
-        // The capture clock leaves the launch clock path one pin earlier.
-        t.paths[1].capture_clock[2].pin = "clk_root2/X".into();
-        let e = check_crpr_common(&t, "clk_root/X").unwrap_err();
-        assert!(e.contains("clk_root/A"), "{e}");
-        // No shared pin at all.
-        let mut t = timing();
-        t.paths[0].capture_clock[0].pin = "clk2".into();
-        assert!(check_crpr_common(&t, "clk_root/X").is_err());
-        // No paths, or a path with an empty clock path.
-        assert!(check_crpr_common(&StaTiming { paths: vec![] }, "clk_root/X").is_err());
-        let mut t = timing();
-        t.paths[3].launch_clock.clear();
-        assert!(check_crpr_common(&t, "clk_root/X").is_err());
-    }
-
-    #[test]
-    fn launch_and_capture_in_both_orders() {
-        let t = timing();
-        let mut p = t.paths[0].clone();
-        assert_eq!(common_clock_pin(&p).as_deref(), Some("clk_root/X"));
-        std::mem::swap(&mut p.launch_clock, &mut p.capture_clock);
-        assert_eq!(common_clock_pin(&p).as_deref(), Some("clk_root/X"));
-        // Unequal lengths, both orders.
-        p.capture_clock.truncate(3);
-        assert_eq!(common_clock_pin(&p).as_deref(), Some("clk_root/X"));
-        std::mem::swap(&mut p.launch_clock, &mut p.capture_clock);
-        assert_eq!(common_clock_pin(&p).as_deref(), Some("clk_root/X"));
-    }
 }

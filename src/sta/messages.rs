@@ -1,10 +1,13 @@
 //! Classifies every line OpenSTA prints. A line is accepted only when it is
 //! blank, a marker the Eclat script printed itself (`ECLAT ...`), or a line of the
 //! report_checks text report format Eclat reads (src/sta/report.rs). Any other
-//! line, a Warning or Error line among them, fails and is named.
+//! line, a Warning or Error line among them, fails and is named. The line
+//! `(Path is unconstrained)` that ends an unconstrained report is accepted as
+//! printed (no leading space, nothing else on the line).
 
 use super::report::{
-    COLUMN_NAMES, Desc, classify_desc, is_column_header, is_separator, split_edge,
+    COLUMN_NAMES, Desc, UNCONSTRAINED_LINE, classify_desc, is_column_header, is_separator,
+    split_edge,
 };
 
 /// The kind of an accepted line.
@@ -35,7 +38,7 @@ pub fn classify_line(line: &str) -> Option<LineKind> {
     if let Some(rest) = t.strip_prefix("Path Type: ") {
         return matches!(rest, "max" | "min").then_some(LineKind::Report);
     }
-    if is_column_header(t) || is_separator(t) {
+    if is_column_header(t) || is_separator(t) || t == UNCONSTRAINED_LINE {
         return Some(LineKind::Report);
     }
     // A row: up to one number a column, an optional edge mark, a description.

@@ -4,6 +4,14 @@
 //! header line; each report is split into launch clock, data path and capture
 //! clock, and its sums are checked: a missing section, a line out of place, an
 //! unknown line or numbers that do not add up are errors.
+//!
+//! Two forms are read. The constrained form (a setup or hold check at the
+//! endpoint) has a launch section led by `clock NAME (rise edge)`, a capture
+//! section, a required/arrival summary and a slack line. The unconstrained form
+//! (`report_checks -unconstrained` to a pin that no check constrains; `Path
+//! Group: unconstrained`) has one section from the clock port's point to the
+//! data arrival time, a separator and the line `(Path is unconstrained)`, and
+//! nothing after it.
 
 use crate::model::Edge;
 use serde::{Deserialize, Serialize};
@@ -57,37 +65,59 @@ pub struct StaPath {
     pub startpoint: String,
     /// Endpoint line (text after "Endpoint: ").
     pub endpoint: String,
-    /// Time of the launching clock edge (ns).
+    /// True for the constrained form (capture section, check and slack); false
+    /// for the unconstrained form ("(Path is unconstrained)").
+    pub constrained: bool,
+    /// Time of the launching clock edge (ns). In the unconstrained form OpenSTA
+    /// prints no clock edge line: 0, the time the clock port's arrival starts from.
     pub launch_edge_time: f64,
     /// Launch clock path, from the clock port to the launching flop's clock pin.
     pub launch_clock: Vec<StaPoint>,
     /// Data path, from the launching flop's output to the endpoint pin.
     pub data: Vec<StaPoint>,
-    /// Time of the capturing clock edge (ns).
+    /// Time of the capturing clock edge (ns); NaN in the unconstrained form.
     pub capture_edge_time: f64,
-    /// Capture clock path, from the clock port to the capturing flop's clock pin.
+    /// Capture clock path, from the clock port to the capturing flop's clock pin;
+    /// empty in the unconstrained form.
     pub capture_clock: Vec<StaPoint>,
-    /// Clock reconvergence pessimism removal (ns), as printed.
+    /// Clock reconvergence pessimism removal (ns), as printed; NaN in the
+    /// unconstrained form.
     pub crpr: f64,
-    /// Library setup (max) or hold (min) time line (ns), as printed.
+    /// Library setup (max) or hold (min) time line (ns), as printed; NaN in the
+    /// unconstrained form.
     pub check: f64,
     /// Data arrival time (ns).
     pub data_arrival: f64,
-    /// Data required time (ns).
+    /// Data required time (ns); NaN in the unconstrained form.
     pub required: f64,
-    /// Slack (ns); negative when VIOLATED.
+    /// Slack (ns); negative when VIOLATED; NaN in the unconstrained form.
     pub slack: f64,
 }
 
+/// The line that ends an unconstrained report.
+pub const UNCONSTRAINED_LINE: &str = "(Path is unconstrained)";
+
 /// The paths of one time_path run: max and min, each to the rise and the fall
-/// at the capture D pin.
+/// at the capture D pin, and the capture flop's clock path.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct StaTiming {
-    /// The parsed paths, in the order run.
+    /// The parsed paths to the capture D pin, in the order run (constrained with
+    /// a Liberty that has setup/hold arcs on the capture flop, unconstrained
+    /// without them).
     pub paths: Vec<StaPath>,
+    /// The max path from the clock port through the capture flop to its output
+    /// port (rising there): its launch_clock is the capture clock path, from the
+    /// clock port to the capture flop's clock pin.
+    pub capture_clock_path: StaPath,
 }
 
 impl StaTiming {
+    /// The capture clock path (clock port to the capture flop's clock pin), from
+    /// the capture-clock report.
+    pub fn capture_clock(&self) -> &[StaPoint] {
+        &self.capture_clock_path.launch_clock
+    }
+
     /// The path of one delay kind ending with one edge.
     pub fn get(&self, delay: PathDelay, edge: Edge) -> Option<&StaPath> {
         self.paths
@@ -336,7 +366,7 @@ pub fn parse_report(
     };
     let startpoint = take_prefixed(&mut i, "Startpoint: ")?;
     let endpoint = take_prefixed(&mut i, "Endpoint: ")?;
-    let _group = take_prefixed(&mut i, "Path Group: ")?;
+    let group = take_prefixed(&mut i, "Path Group: ")?;
     let ptype = take_prefixed(&mut i, "Path Type: ")?;
     if ptype != delay.word() {
         return Err(err(format!("path type {ptype}, expected {}", delay.word())));
@@ -351,6 +381,82 @@ pub fn parse_report(
     i += 1;
     let res = 10f64.powi(-(decimals(text) as i32));
     let tol = 1.5 * res + 1e-12;
+    let near = |a: f64, b: f64| (a - b).abs() <= tol;
+
+    if group == "unconstrained" {
+        // One section: clock port point .. endpoint, data arrival time; then a
+        // separator, "(Path is unconstrained)" and nothing else.
+        let mut rows = Vec::new();
+        loop {
+            let l = lines.get(i).ok_or_else(|| {
+                err("report ends before the separator under the data arrival time".into())
+            })?;
+            i += 1;
+            if is_separator(l) {
+                break;
+            }
+            if l.trim().is_empty() {
+                return Err(err(format!(
+                    "blank line inside the unconstrained report (line {i})"
+                )));
+            }
+            rows.push(read_row(&cols, l, &err)?);
+        }
+        let l = lines
+            .get(i)
+            .ok_or_else(|| err(format!("no {UNCONSTRAINED_LINE:?} line")))?;
+        if l.trim_end() != UNCONSTRAINED_LINE {
+            return Err(err(format!("expected {UNCONSTRAINED_LINE:?}, found {l:?}")));
+        }
+        i += 1;
+        if let Some(l) = lines[i..].iter().find(|l| !l.trim().is_empty()) {
+            return Err(err(format!("line after {UNCONSTRAINED_LINE:?}: {l:?}")));
+        }
+        let first = rows
+            .first()
+            .ok_or_else(|| err("unconstrained report has no rows".into()))?;
+        if !matches!(first.desc, Desc::Point { .. }) {
+            return Err(err(format!(
+                "unconstrained report starts with {:?}, not the clock port",
+                first.line
+            )));
+        }
+        let (pts, after) = read_points(&rows, 0, &err)?;
+        if pts[0].cell != "in" {
+            return Err(err(format!(
+                "unconstrained report starts at {} ({}), not an input port",
+                pts[0].pin, pts[0].cell
+            )));
+        }
+        let launch_edge_time = 0.0;
+        let (launch_clock, data, data_arrival) = launch_and_data(
+            &rows,
+            launch_edge_time,
+            &pts,
+            after,
+            &startpoint,
+            (end_pin, end_edge),
+            &err,
+            tol,
+        )?;
+        return Ok(StaPath {
+            path_delay: delay,
+            end_edge,
+            startpoint,
+            endpoint,
+            constrained: false,
+            launch_edge_time,
+            launch_clock,
+            data,
+            capture_edge_time: f64::NAN,
+            capture_clock: Vec::new(),
+            crpr: f64::NAN,
+            check: f64::NAN,
+            data_arrival,
+            required: f64::NAN,
+            slack: f64::NAN,
+        });
+    }
 
     // Read rows up to the slack line, noting blank lines and separators as breaks.
     enum Item {
@@ -369,22 +475,11 @@ pub fn parse_report(
         if saw_slack {
             return Err(err(format!("line after the slack line: {l:?}")));
         }
-        let (vals, rest) = cols.row(l).map_err(&err)?;
-        let (edge, d) = split_edge(rest);
-        let desc =
-            classify_desc(edge, d).ok_or_else(|| err(format!("unknown report line {l:?}")))?;
-        if matches!(desc, Desc::Slack { .. }) {
+        let row = read_row(&cols, l, &err)?;
+        if matches!(row.desc, Desc::Slack { .. }) {
             saw_slack = true;
         }
-        items.push(Item::Row(Row {
-            desc,
-            edge,
-            cap: cols.get(&vals, "Cap"),
-            slew: cols.get(&vals, "Slew"),
-            incr: cols.get(&vals, "Delay"),
-            time: cols.get(&vals, "Time"),
-            line: l.to_string(),
-        }));
+        items.push(Item::Row(row));
     }
     if !saw_slack {
         return Err(err("no slack line".into()));
@@ -414,62 +509,19 @@ pub fn parse_report(
         r.time
             .ok_or_else(|| err(format!("no time in {:?}", r.line)))
     };
-    let near = |a: f64, b: f64| (a - b).abs() <= tol;
 
     // Section 1: launch clock edge, points, data arrival time.
     let (launch_edge_time, points1, arrival_row) = clock_section(&blocks[0], &err)?;
-    let last1 = arrival_row.ok_or_else(|| err("no data arrival time line".into()))?;
-    if !matches!(last1.desc, Desc::DataArrival) {
-        return Err(err(format!(
-            "launch section ends with {:?}, not data arrival time",
-            last1.line
-        )));
-    }
-    if !std::ptr::eq(last1, blocks[0].last().unwrap()) {
-        return Err(err(
-            "lines follow the data arrival time in the launch section".into(),
-        ));
-    }
-    let data_arrival = time_of(last1)?;
-    let inst = startpoint
-        .split_whitespace()
-        .next()
-        .ok_or_else(|| err("empty startpoint".into()))?
-        .to_string();
-    let split = points1
-        .iter()
-        .position(|p| p.pin.split_once('/').is_some_and(|(a, _)| a == inst))
-        .ok_or_else(|| {
-            err(format!(
-                "no clock pin of startpoint {inst} in the launch section"
-            ))
-        })?;
-    let launch_clock = points1[..=split].to_vec();
-    let data = points1[split + 1..].to_vec();
-    if launch_clock.len() < 2 {
-        return Err(err(
-            "launch clock path has fewer than two points (no clock lines)".into(),
-        ));
-    }
-    if data.is_empty() {
-        return Err(err("no data path points".into()));
-    }
-    check_sums(&points1, launch_edge_time, &err, tol)?;
-    let end = data.last().unwrap();
-    if end.pin != end_pin || end.edge != end_edge {
-        return Err(err(format!(
-            "path ends at {} {}, expected {end_pin} {}",
-            end.pin,
-            end.edge.word(),
-            end_edge.word()
-        )));
-    }
-    if !near(end.arrival, data_arrival) {
-        return Err(err(format!(
-            "data arrival time {data_arrival} differs from the endpoint arrival {}",
-            end.arrival
-        )));
-    }
+    let (launch_clock, data, data_arrival) = launch_and_data(
+        &blocks[0],
+        launch_edge_time,
+        &points1,
+        arrival_row,
+        &startpoint,
+        (end_pin, end_edge),
+        &err,
+        tol,
+    )?;
 
     // Section 2: capture clock edge, points, crpr, setup/hold, data required time.
     let (capture_edge_time, capture_clock) = capture_section(&blocks[1], &err)?;
@@ -561,6 +613,7 @@ pub fn parse_report(
         end_edge,
         startpoint,
         endpoint,
+        constrained: true,
         launch_edge_time,
         launch_clock,
         data,
@@ -575,6 +628,96 @@ pub fn parse_report(
 }
 
 type ErrFn<'a> = &'a dyn Fn(String) -> String;
+
+/// Reads one report row: column values, edge mark and description kind.
+fn read_row(cols: &Columns, l: &str, err: ErrFn) -> Result<Row, String> {
+    let (vals, rest) = cols.row(l).map_err(err)?;
+    let (edge, d) = split_edge(rest);
+    let desc = classify_desc(edge, d).ok_or_else(|| err(format!("unknown report line {l:?}")))?;
+    Ok(Row {
+        desc,
+        edge,
+        cap: cols.get(&vals, "Cap"),
+        slew: cols.get(&vals, "Slew"),
+        incr: cols.get(&vals, "Delay"),
+        time: cols.get(&vals, "Time"),
+        line: l.to_string(),
+    })
+}
+
+/// The launch section after its clock lines: `points` (clock port to endpoint)
+/// must be followed by the data arrival time as the last row of `rows`; they are
+/// split at the startpoint instance's first pin (its clock pin) into the launch
+/// clock path and the data path; arrivals must add up from `launch_edge_time`;
+/// the path must end at `end` (pin, edge) at the data arrival time.
+#[allow(clippy::too_many_arguments)]
+fn launch_and_data(
+    rows: &[Row],
+    launch_edge_time: f64,
+    points: &[StaPoint],
+    arrival_row: Option<&Row>,
+    startpoint: &str,
+    end: (&str, Edge),
+    err: ErrFn,
+    tol: f64,
+) -> Result<(Vec<StaPoint>, Vec<StaPoint>, f64), String> {
+    let (end_pin, end_edge) = end;
+    let last1 = arrival_row.ok_or_else(|| err("no data arrival time line".into()))?;
+    if !matches!(last1.desc, Desc::DataArrival) {
+        return Err(err(format!(
+            "launch section ends with {:?}, not data arrival time",
+            last1.line
+        )));
+    }
+    if !rows.last().is_some_and(|r| std::ptr::eq(last1, r)) {
+        return Err(err(
+            "lines follow the data arrival time in the launch section".into(),
+        ));
+    }
+    let data_arrival = last1
+        .time
+        .ok_or_else(|| err(format!("no time in {:?}", last1.line)))?;
+    let inst = startpoint
+        .split_whitespace()
+        .next()
+        .ok_or_else(|| err("empty startpoint".into()))?
+        .to_string();
+    let split = points
+        .iter()
+        .position(|p| p.pin.split_once('/').is_some_and(|(a, _)| a == inst))
+        .ok_or_else(|| {
+            err(format!(
+                "no clock pin of startpoint {inst} in the launch section"
+            ))
+        })?;
+    let launch_clock = points[..=split].to_vec();
+    let data = points[split + 1..].to_vec();
+    if launch_clock.len() < 2 {
+        return Err(err(
+            "launch clock path has fewer than two points (no clock lines)".into(),
+        ));
+    }
+    if data.is_empty() {
+        return Err(err("no data path points".into()));
+    }
+    check_sums(points, launch_edge_time, err, tol)?;
+    let end = data.last().unwrap();
+    if end.pin != end_pin || end.edge != end_edge {
+        return Err(err(format!(
+            "path ends at {} {}, expected {end_pin} {}",
+            end.pin,
+            end.edge.word(),
+            end_edge.word()
+        )));
+    }
+    if (end.arrival - data_arrival).abs() > tol {
+        return Err(err(format!(
+            "data arrival time {data_arrival} differs from the endpoint arrival {}",
+            end.arrival
+        )));
+    }
+    Ok((launch_clock, data, data_arrival))
+}
 
 /// Reads a clock-led section: the clock edge line, an optional source latency,
 /// then points (net lines dropped) up to the first line that is neither.
@@ -597,6 +740,17 @@ fn clock_section<'r>(
     if rows.get(k).is_some_and(|r| r.desc == Desc::SourceLatency) {
         k += 1;
     }
+    let (pts, after) = read_points(rows, k, err)?;
+    Ok((edge_time, pts, after))
+}
+
+/// Reads points (net lines dropped) from row `k` up to the first row that is
+/// neither; returns them and that row.
+fn read_points<'r>(
+    rows: &'r [Row],
+    mut k: usize,
+    err: ErrFn,
+) -> Result<(Vec<StaPoint>, Option<&'r Row>), String> {
     let mut pts = Vec::new();
     while k < rows.len() {
         let r = &rows[k];
@@ -618,11 +772,11 @@ fn clock_section<'r>(
                     cap: r.cap,
                 });
             }
-            _ => return Ok((edge_time, pts, Some(r))),
+            _ => return Ok((pts, Some(r))),
         }
         k += 1;
     }
-    Ok((edge_time, pts, None))
+    Ok((pts, None))
 }
 
 /// The capture section: clock edge, points, then exactly crpr, check and required.
@@ -663,14 +817,34 @@ fn check_sums(pts: &[StaPoint], start: f64, err: ErrFn, tol: f64) -> Result<(), 
     Ok(())
 }
 
-/// Splits a run's standard output into the reports between the markers
-/// `ECLAT report <max|min> <rise|fall>` and `ECLAT end report`, and parses each;
-/// the reports must be exactly those in `want`, in that order.
-pub fn parse_reports(
-    out: &str,
-    want: &[(PathDelay, Edge)],
-    end_pin: &str,
-) -> Result<Vec<StaPath>, String> {
+/// One report expected in a run's standard output.
+#[derive(Debug, Clone, PartialEq)]
+pub struct WantReport {
+    /// Marker label: the text after `ECLAT report `.
+    pub label: String,
+    /// max or min.
+    pub delay: PathDelay,
+    /// Edge at the endpoint pin.
+    pub edge: Edge,
+    /// Endpoint pin (inst/pin) or port.
+    pub end_pin: String,
+}
+
+impl WantReport {
+    /// A report labelled `<max|min> <rise|fall>` to `end_pin`.
+    pub fn to_pin(delay: PathDelay, edge: Edge, end_pin: &str) -> WantReport {
+        WantReport {
+            label: format!("{} {}", delay.word(), edge.word()),
+            delay,
+            edge,
+            end_pin: end_pin.to_string(),
+        }
+    }
+}
+
+/// Splits a run's standard output into (label, body) pairs between the markers
+/// `ECLAT report <label>` and `ECLAT end report`.
+fn split_reports(out: &str) -> Result<Vec<(String, String)>, String> {
     let mut found: Vec<(String, String)> = Vec::new();
     let mut cur: Option<(String, String)> = None;
     for l in out.lines() {
@@ -690,6 +864,13 @@ pub fn parse_reports(
     if cur.is_some() {
         return Err("the last report has no end marker".into());
     }
+    Ok(found)
+}
+
+/// Splits a run's standard output into its marked reports and parses each
+/// (either form); the reports must be exactly those in `want`, in that order.
+pub fn parse_labeled(out: &str, want: &[WantReport]) -> Result<Vec<StaPath>, String> {
+    let found = split_reports(out)?;
     if found.len() != want.len() {
         return Err(format!(
             "{} reports found, {} expected",
@@ -698,14 +879,28 @@ pub fn parse_reports(
         ));
     }
     let mut paths = Vec::new();
-    for ((label, body), (d, e)) in found.iter().zip(want) {
-        let exp = format!("{} {}", d.word(), e.word());
-        if *label != exp {
-            return Err(format!("report {label:?} where {exp:?} was expected"));
+    for ((label, body), w) in found.iter().zip(want) {
+        if *label != w.label {
+            return Err(format!("report {label:?} where {:?} was expected", w.label));
         }
-        paths.push(parse_report(body, *d, *e, end_pin)?);
+        paths.push(parse_report(body, w.delay, w.edge, &w.end_pin)?);
     }
     Ok(paths)
+}
+
+/// Splits a run's standard output into the reports between the markers
+/// `ECLAT report <max|min> <rise|fall>` and `ECLAT end report`, and parses each;
+/// the reports must be exactly those in `want`, in that order, all to `end_pin`.
+pub fn parse_reports(
+    out: &str,
+    want: &[(PathDelay, Edge)],
+    end_pin: &str,
+) -> Result<Vec<StaPath>, String> {
+    let w: Vec<WantReport> = want
+        .iter()
+        .map(|(d, e)| WantReport::to_pin(*d, *e, end_pin))
+        .collect();
+    parse_labeled(out, &w)
 }
 
 #[cfg(test)]
@@ -837,5 +1032,180 @@ mod tests {
         let bad = t.replacen("4.405550   slack (MET)", "4.405550   slack (VIOLATED)", 1);
         assert_ne!(bad, t);
         assert!(parse_reports(&bad, &ALL, "ff_capture/D").is_err());
+    }
+
+    /// The five reports of time_path.tcl: four to capture D, then the capture clock.
+    fn want5() -> Vec<WantReport> {
+        let mut w: Vec<WantReport> = ALL
+            .iter()
+            .map(|(d, e)| WantReport::to_pin(*d, *e, "ff_capture/D"))
+            .collect();
+        w.push(WantReport {
+            label: "capture_clock max rise".into(),
+            delay: PathDelay::Max,
+            edge: Edge::Rise,
+            end_pin: "dout".into(),
+        });
+        w
+    }
+
+    const ECLAT: &str = "time_path_eclat_unconstrained.out";
+
+    fn pins(v: &[StaPoint]) -> Vec<String> {
+        v.iter().map(|x| x.pin.clone()).collect()
+    }
+
+    #[test]
+    fn unconstrained_report_parses() {
+        let paths = parse_labeled(&case(ECLAT), &want5()).unwrap();
+        assert_eq!(paths.len(), 5);
+        for p in &paths {
+            assert!(!p.constrained);
+            assert_eq!(p.launch_edge_time, 0.0);
+            assert!(p.capture_clock.is_empty());
+            for v in [p.required, p.slack, p.check, p.crpr, p.capture_edge_time] {
+                assert!(v.is_nan());
+            }
+        }
+        let p = &paths[0];
+        assert_eq!((p.path_delay, p.end_edge), (PathDelay::Max, Edge::Rise));
+        assert_eq!(
+            pins(&p.launch_clock),
+            ["clk", "clk_root/A", "clk_root/X", "clk_br_launch/A", "clk_br_launch/X", "ff_launch/CLK"]
+        );
+        assert_eq!(
+            pins(&p.data),
+            ["ff_launch/Q", "u_logic/B1", "u_logic/X", "ff_capture/D"]
+        );
+        assert_eq!(p.data_arrival, 0.786575);
+        assert_eq!(p.launch_clock[0].cap, Some(0.003586));
+        assert_eq!(p.data[2].slew, 0.079749);
+        assert_eq!(paths[3].path_delay, PathDelay::Min);
+        assert_eq!(paths[3].data.last().unwrap().edge, Edge::Fall);
+        let c = &paths[4];
+        assert_eq!(
+            pins(&c.launch_clock),
+            ["clk", "clk_root/A", "clk_root/X", "clk_br_capture/A", "clk_br_capture/X", "ff_capture/CLK"]
+        );
+        assert_eq!(pins(&c.data), ["ff_capture/Q", "dout"]);
+        assert_eq!(c.data[1].cell, "out");
+    }
+
+    /// Constrained paths to D (a Liberty with setup/hold arcs) beside the
+    /// unconstrained capture-clock report, in one run.
+    #[test]
+    fn constrained_and_unconstrained_in_one_run() {
+        let paths = parse_labeled(&case("time_path_test_lib_capture.out"), &want5()).unwrap();
+        for p in &paths[..4] {
+            assert!(p.constrained);
+            assert!(p.slack.is_finite() && p.required.is_finite());
+            assert_eq!(p.capture_clock.len(), 6);
+        }
+        assert!(!paths[4].constrained);
+        assert_eq!(pins(&paths[4].launch_clock), pins(&paths[0].capture_clock));
+        // The capture edge is 5 ns later; the clock delays are the same.
+        let a = paths[4].launch_clock.last().unwrap().arrival;
+        let b = paths[0].capture_clock.last().unwrap().arrival;
+        assert!((b - 5.0 - a).abs() < 2e-6, "{a} {b}");
+    }
+
+    /// The first report of the Eclat run, with `f` applied to its text.
+    fn first_eclat(f: impl Fn(&str) -> String) -> Result<StaPath, String> {
+        let t = case(ECLAT);
+        let body = t
+            .split("ECLAT report max rise\n")
+            .nth(1)
+            .unwrap()
+            .split("ECLAT end report")
+            .next()
+            .unwrap();
+        let changed = f(body);
+        parse_report(&changed, PathDelay::Max, Edge::Rise, "ff_capture/D")
+    }
+
+    #[test]
+    fn unconstrained_good_and_broken() {
+        first_eclat(|b| b.to_string()).unwrap();
+        // A garbled number.
+        let e = first_eclat(|b| b.replacen("0.159835", "0.15g835", 1)).unwrap_err();
+        assert!(e.contains("not a number"), "{e}");
+        let e = first_eclat(|b| b.replacen("0.159835", "0.159845", 1)).unwrap_err();
+        assert!(e.contains("garbled"), "{e}");
+        // No "(Path is unconstrained)".
+        let e = first_eclat(|b| b.replacen("(Path is unconstrained)\n", "", 1)).unwrap_err();
+        assert!(e.contains("Path is unconstrained"), "{e}");
+        let e = first_eclat(|b| b.replacen("(Path is unconstrained)", "(Path is unconstrained", 1))
+            .unwrap_err();
+        assert!(e.contains("Path is unconstrained"), "{e}");
+        // A line after it.
+        let e = first_eclat(|b| {
+            b.replacen("(Path is unconstrained)\n", "(Path is unconstrained)\n\nslack\n", 1)
+        })
+        .unwrap_err();
+        assert!(e.contains("line after"), "{e}");
+        // No data arrival time line.
+        let e = first_eclat(|b| {
+            b.lines()
+                .filter(|l| !l.ends_with("data arrival time"))
+                .map(|l| format!("{l}\n"))
+                .collect()
+        })
+        .unwrap_err();
+        assert!(e.contains("data arrival"), "{e}");
+        // No separator: the report ends before it.
+        let e = first_eclat(|b| {
+            let mut seen = 0;
+            b.lines()
+                .filter(|l| {
+                    if is_separator(l) {
+                        seen += 1;
+                        return seen == 1;
+                    }
+                    true
+                })
+                .map(|l| format!("{l}\n"))
+                .collect()
+        })
+        .unwrap_err();
+        assert!(!e.is_empty());
+        // The first row is not the clock port.
+        let e = first_eclat(|b| {
+            b.lines()
+                .filter(|l| !l.ends_with("clk (in)"))
+                .map(|l| format!("{l}\n"))
+                .collect()
+        })
+        .unwrap_err();
+        assert!(e.contains("input port") || e.contains("garbled"), "{e}");
+        // Wrong end pin or edge.
+        let t = case(ECLAT);
+        let mut w = want5();
+        w[0].end_pin = "ff_capture/Q".into();
+        let e = parse_labeled(&t, &w).unwrap_err();
+        assert!(e.contains("expected ff_capture/Q"), "{e}");
+        let mut w = want5();
+        w[4].end_pin = "ff_capture/Q".into();
+        assert!(parse_labeled(&t, &w).is_err());
+        let swapped = [ALL[1], ALL[0], ALL[2], ALL[3]];
+        assert!(parse_reports(&t.replace("ECLAT report capture_clock", "ECLAT report x"), &swapped, "ff_capture/D").is_err());
+        let mut w = want5();
+        w.swap(0, 1);
+        assert!(parse_labeled(&t, &w).is_err());
+        // The constrained group name with the unconstrained body, and the reverse.
+        assert!(first_eclat(|b| b.replacen("Path Group: unconstrained", "Path Group: clk", 1)).is_err());
+        let c = case("time_path_test_lib.out");
+        assert!(parse_reports(&c.replacen("Path Group: clk", "Path Group: unconstrained", 1), &ALL, "ff_capture/D").is_err());
+    }
+
+    /// Rounding in the unconstrained form: one unit of the last digit is accepted,
+    /// two are not.
+    #[test]
+    fn unconstrained_sum_tolerance_limits() {
+        // ff_launch/Q: 0.276649 + 0.340888 = 0.617537 as printed.
+        first_eclat(|b| b.replacen("0.340888", "0.340889", 1)).unwrap();
+        assert!(first_eclat(|b| b.replacen("0.340888", "0.340890", 1)).is_err());
+        assert!(first_eclat(|b| b.replacen("0.340888", "0.340886", 1)).is_err());
+        // The clock port's arrival starts at 0.
+        assert!(first_eclat(|b| b.replacen("0.000000    0.000000 ^ clk (in)", "0.000000    0.000002 ^ clk (in)", 1)).is_err());
     }
 }

@@ -1,5 +1,9 @@
 # Eclat path timing (src/sta.rs time_path): report_checks for the max and min
-# path to each edge at the capture D pin, clock paths expanded. src/sta/report.rs
+# path to each edge at the capture D pin, clock paths expanded, with
+# -unconstrained so that a Liberty with no setup/hold arc on the capture flop
+# still reports the path; then the max path through the capture flop to its
+# output port, whose launch clock section is the capture clock path (the SDC
+# sets no output delay, so that path is unconstrained). src/sta/report.rs
 # parses each report between its ECLAT markers; src/sta/messages.rs checks that
 # every printed line is a marker, a blank or a line of this report format.
 puts "ECLAT read_liberty"
@@ -20,8 +24,11 @@ if {$eclat_sdf ne ""} {
 foreach eclat_delay {max min} {
     foreach eclat_edge {rise fall} {
         puts "ECLAT report $eclat_delay $eclat_edge"
-        report_checks -path_delay $eclat_delay -${eclat_edge}_to [get_pins {{CAPTURE_D}}] -format full_clock_expanded -fields {slew capacitance input_pin} -digits {{DIGITS}}
+        report_checks -unconstrained -path_delay $eclat_delay -${eclat_edge}_to [get_pins {{CAPTURE_D}}] -format full_clock_expanded -fields {slew capacitance input_pin} -digits {{DIGITS}}
         puts "ECLAT end report"
     }
 }
+puts "ECLAT report capture_clock max rise"
+report_checks -unconstrained -path_delay max -rise_to [get_ports {{CAPTURE_OUT}}] -format full_clock_expanded -fields {slew capacitance input_pin} -digits {{DIGITS}}
+puts "ECLAT end report"
 puts "ECLAT done"
