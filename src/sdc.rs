@@ -228,6 +228,7 @@ mod tests {
         let (s, p) = crate::path::tests::spine();
         let text = write_sdc(&p, &s.sdc, &s.derates);
         let d = read_sdc(&text).unwrap();
+        assert!(!text.contains("set_output_delay"));
         assert_eq!(d.clock_name, s.sdc.clock_name);
         assert_eq!(d.clock_port, s.sdc.clock_port);
         assert_eq!(d.period_ns, s.sdc.clock_period_ns);

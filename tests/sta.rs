@@ -1,6 +1,10 @@
 //! OpenSTA runs on the test cases in tests/cases/sta with the test Liberty
 //! tests/cases/yosys/eclat_test.lib (made-up tables) and with the kit Liberty
-//! read in place under $PDK_ROOT. These tests run sta; a missing sta or kit fails.
+//! read in place under $PDK_ROOT, and with a test Liberty that has no setup/hold
+//! arc on the flop (eclat_test.lib with those groups removed, written into the run
+//! folder), as Eclat's own Liberty has none yet. These tests run sta; a missing
+//! sta or kit fails. One test, ignored by default, runs Eclat's own Liberty named
+//! by ECLAT_LIBERTY.
 
 use eclat::model::Edge;
 use eclat::sta::{self, PathDelay};
@@ -39,6 +43,7 @@ fn time_path_test_lib() {
         &case("sta/spine.spef"),
         None,
         "ff_capture/D",
+        "dout",
         &run_dir("time_path_test_lib"),
     )
     .unwrap();
@@ -48,7 +53,10 @@ fn time_path_test_lib() {
         assert_eq!(p.launch_clock.last().unwrap().pin, "ff_launch/CLK");
         assert_eq!(p.capture_clock.last().unwrap().pin, "ff_capture/CLK");
         assert_eq!(p.data.first().unwrap().pin, "ff_launch/Q");
+        assert!(p.constrained);
     }
+    assert_eq!(t.capture_clock().last().unwrap().pin, "ff_capture/CLK");
+    assert!(!t.capture_clock_path.constrained);
     sta::check_crpr_common(&t, "clk_root/X").unwrap();
     assert!(sta::check_crpr_common(&t, "clk_root/A").is_err());
     let max_r = t.get(PathDelay::Max, Edge::Rise).unwrap();
@@ -65,6 +73,7 @@ fn time_path_kit_lib() {
         &case("sta/spine.spef"),
         None,
         "ff_capture/D",
+        "dout",
         &run_dir("time_path_kit_lib"),
     )
     .unwrap();
@@ -77,7 +86,7 @@ fn time_path_kit_lib() {
 
 #[test]
 fn time_path_wrong_pin_fails() {
-    // ff_capture/Q ends no checked path: OpenSTA prints "No paths found.".
+    // No path ends at the input port din: OpenSTA prints "No paths found.".
     let e = sta::time_path(
         &test_lib(),
         &case("sta/spine.v"),
@@ -85,7 +94,8 @@ fn time_path_wrong_pin_fails() {
         &case("sta/spine.sdc"),
         &case("sta/spine.spef"),
         None,
-        "ff_capture/Q",
+        "ff_capture/D",
+        "din",
         &run_dir("time_path_wrong_pin"),
     )
     .unwrap_err();
@@ -244,6 +254,7 @@ fn sdf_arrival_is_the_sum_of_sdf_delays() {
         &case("sta/spine.spef"),
         Some(&case("sta/spine.sdf")),
         "ff_capture/D",
+        "dout",
         &run_dir("time_path_sdf"),
     )
     .unwrap();
@@ -275,4 +286,172 @@ fn sdf_arrival_bad_sdf_fails() {
         )
         .is_err()
     );
+}
+
+/// eclat_test.lib with every setup_rising/hold_rising timing group removed (as
+/// Eclat's own Liberty has none yet), written into `dir`.
+fn no_check_lib(dir: &Path) -> PathBuf {
+    let lib = std::fs::read_to_string(test_lib()).unwrap();
+    let lines: Vec<&str> = lib.lines().collect();
+    let mut out = Vec::new();
+    let mut i = 0;
+    let mut removed = 0;
+    while i < lines.len() {
+        let l = lines[i];
+        if l.trim() == "timing () {"
+            && lines[i + 1..]
+                .iter()
+                .take(3)
+                .any(|x| x.contains("setup_rising") || x.contains("hold_rising"))
+        {
+            let indent = &l[..l.len() - l.trim_start().len()];
+            let close = format!("{indent}}}");
+            let end = i + lines[i..].iter().position(|x| *x == close).unwrap();
+            i = end + 1;
+            removed += 1;
+            continue;
+        }
+        out.push(l);
+        i += 1;
+    }
+    assert_eq!(removed, 2, "eclat_test.lib: setup and hold groups not found");
+    let text = out.join("\n") + "\n";
+    assert!(!text.contains("rise_constraint") && !text.contains("fall_constraint"));
+    std::fs::create_dir_all(dir).unwrap();
+    let p = dir.join("no_check.lib");
+    std::fs::write(&p, text).unwrap();
+    p
+}
+
+/// Times spine_b1.* with a Liberty that has no setup/hold arc on the flop, and
+/// runs the CRPR check and sdf_arrival (spine_b1.sdf, made-up delays) with it.
+fn run_unconstrained(lib: &Path, d: &Path) -> sta::StaTiming {
+    // The written-SDC form (no output delay) reads with no warning.
+    sta::read_check(
+        &[lib.to_path_buf()],
+        &case("sta/spine_b1.v"),
+        "spine",
+        &case("sta/spine_b1.spef"),
+        &case("sta/spine_b1.sdc"),
+        Some(&case("sta/spine_b1.sdf")),
+        &d.join("read"),
+    )
+    .unwrap();
+    let t = sta::time_path(
+        lib,
+        &case("sta/spine_b1.v"),
+        "spine",
+        &case("sta/spine_b1.sdc"),
+        &case("sta/spine_b1.spef"),
+        None,
+        "ff_capture/D",
+        "dout",
+        &d.join("time_path"),
+    )
+    .unwrap();
+    assert_eq!(t.paths.len(), 4);
+    for p in &t.paths {
+        assert!(!p.constrained, "{} {}", p.path_delay.word(), p.end_edge.word());
+        assert!(p.slack.is_nan() && p.required.is_nan());
+        assert_eq!(p.launch_clock.last().unwrap().pin, "ff_launch/CLK");
+        assert_eq!(p.data[1].pin, "u_logic/B1");
+        assert!(p.data_arrival > 0.0 && p.data_arrival < 5.0);
+    }
+    let pins: Vec<&str> = t.capture_clock().iter().map(|p| p.pin.as_str()).collect();
+    assert_eq!(
+        pins,
+        ["clk", "clk_root/A", "clk_root/X", "clk_br_capture/A", "clk_br_capture/X", "ff_capture/CLK"]
+    );
+    sta::check_crpr_common(&t, "clk_root/X").unwrap();
+    assert!(sta::check_crpr_common(&t, "clk_root/A").is_err());
+    assert!(sta::check_crpr_common(&t, "clk_br_capture/A").is_err());
+    // SDF arrival: the sum of spine_b1.sdf's delays (B1 -> X positive unate).
+    let rise = 0.1013 + 0.0011 + 0.1117 + 0.0031 + 0.3016 + 0.0051 + 0.2014 + 0.0063;
+    let fall = 0.1013 + 0.0011 + 0.1117 + 0.0031 + 0.3029 + 0.0057 + 0.2135 + 0.0068;
+    let a = sta::sdf_arrival(
+        lib,
+        &case("sta/spine_b1.v"),
+        "spine",
+        &case("sta/spine_b1.sdc"),
+        Some(&case("sta/spine_b1.spef")),
+        &case("sta/spine_b1.sdf"),
+        "ff_capture/D",
+        &d.join("sdf"),
+    )
+    .unwrap();
+    assert_eq!(a.len(), 2);
+    assert!((a[&Edge::Rise] - rise).abs() < 0.001, "rise {} vs {rise}", a[&Edge::Rise]);
+    assert!((a[&Edge::Fall] - fall).abs() < 0.001, "fall {} vs {fall}", a[&Edge::Fall]);
+    t
+}
+
+#[test]
+fn time_path_no_check_lib_unconstrained() {
+    let d = run_dir("no_check_lib");
+    let lib = no_check_lib(&d);
+    run_unconstrained(&lib, &d);
+    // Without -unconstrained's fallback there is no path: a wrong capture port.
+    let e = sta::time_path(
+        &lib,
+        &case("sta/spine_b1.v"),
+        "spine",
+        &case("sta/spine_b1.sdc"),
+        &case("sta/spine_b1.spef"),
+        None,
+        "ff_capture/D",
+        "din",
+        &d.join("wrong_port"),
+    )
+    .unwrap_err();
+    assert!(e.contains("No paths found."), "{e}");
+}
+
+/// The same design with the kit Liberty: constrained paths to D, and the capture
+/// clock report's pins equal to each path's capture section.
+#[test]
+fn time_path_kit_lib_b1() {
+    let d = run_dir("kit_lib_b1");
+    sta::read_check(
+        &[kit_lib()],
+        &case("sta/spine_b1.v"),
+        "spine",
+        &case("sta/spine_b1.spef"),
+        &case("sta/spine_b1.sdc"),
+        None,
+        &d.join("read"),
+    )
+    .unwrap();
+    let t = sta::time_path(
+        &kit_lib(),
+        &case("sta/spine_b1.v"),
+        "spine",
+        &case("sta/spine_b1.sdc"),
+        &case("sta/spine_b1.spef"),
+        None,
+        "ff_capture/D",
+        "dout",
+        &d.join("time_path"),
+    )
+    .unwrap();
+    for p in &t.paths {
+        assert!(p.constrained);
+        assert!(p.slack.is_finite());
+    }
+    assert!(!t.capture_clock_path.constrained);
+    sta::check_crpr_common(&t, "clk_root/X").unwrap();
+}
+
+/// Eclat's own Liberty (no setup/hold arcs on dfxtp_1) through time_path, the
+/// CRPR check and sdf_arrival. Run with ECLAT_LIBERTY=<path to the .lib>
+/// `cargo test --test sta -- --ignored`; without it the test fails.
+#[test]
+#[ignore = "needs ECLAT_LIBERTY, a Liberty written by an Eclat run"]
+fn time_path_eclat_liberty() {
+    let lib = std::env::var("ECLAT_LIBERTY")
+        .expect("ECLAT_LIBERTY is not set: this test needs Eclat's Liberty");
+    let d = run_dir("eclat_liberty");
+    let t = run_unconstrained(Path::new(&lib), &d);
+    for p in &t.paths {
+        eprintln!("{} {} arrival {}", p.path_delay.word(), p.end_edge.word(), p.data_arrival);
+    }
 }

@@ -38,7 +38,7 @@ pub fn classify_line(line: &str) -> Option<LineKind> {
     if let Some(rest) = t.strip_prefix("Path Type: ") {
         return matches!(rest, "max" | "min").then_some(LineKind::Report);
     }
-    if is_column_header(t) || is_separator(t) || t == UNCONSTRAINED_LINE {
+    if is_column_header(t) || is_separator(t) || line == UNCONSTRAINED_LINE {
         return Some(LineKind::Report);
     }
     // A row: up to one number a column, an optional edge mark, a description.
@@ -104,6 +104,8 @@ mod tests {
     fn clean_logs_pass() {
         check_messages(&case("time_path_test_lib.out")).unwrap();
         check_messages(&case("time_path_violated_net_fanout.out")).unwrap();
+        check_messages(&case("time_path_eclat_unconstrained.out")).unwrap();
+        check_messages(&case("time_path_test_lib_capture.out")).unwrap();
         check_messages("ECLAT read_liberty /x.lib\n\nECLAT done\n").unwrap();
         check_messages("").unwrap();
     }
@@ -123,6 +125,13 @@ mod tests {
             "OpenSTA 3.1.0 GITDIR-NOT Copyright (c) 2026, Parallax Software, Inc.",
             "                 0.1000    0.1000   clock network delay (propagated)",
             "Path Type: unconstrained",
+            "(Path is unconstrained) ",
+            " (Path is unconstrained)",
+            "(Path is unconstrained).",
+            "(Path is unconstrained",
+            "Path is unconstrained",
+            "(path is unconstrained)",
+            "(Path is constrained)",
             "   0.1  0.2  0.3  0.4  0.5  0.6 ^ a/B (cell)",
             "   0.1000 ^ a/B (cell) extra",
             "0.1000 ^",
@@ -146,6 +155,8 @@ mod tests {
             "                       5.0000    5.0000   clock clk (fall edge)",
             "                                                         clk_trunk (net)",
             "Fanout         Cap        Slew       Delay        Time   Description",
+            "(Path is unconstrained)",
+            "Path Group: unconstrained",
         ] {
             assert_eq!(classify_line(good), Some(LineKind::Report), "{good:?}");
         }

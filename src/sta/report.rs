@@ -114,6 +114,7 @@ pub struct StaTiming {
 impl StaTiming {
     /// The capture clock path (clock port to the capture flop's clock pin), from
     /// the capture-clock report.
+    #[allow(clippy::misnamed_getters)]
     pub fn capture_clock(&self) -> &[StaPoint] {
         &self.capture_clock_path.launch_clock
     }
@@ -405,7 +406,7 @@ pub fn parse_report(
         let l = lines
             .get(i)
             .ok_or_else(|| err(format!("no {UNCONSTRAINED_LINE:?} line")))?;
-        if l.trim_end() != UNCONSTRAINED_LINE {
+        if *l != UNCONSTRAINED_LINE {
             return Err(err(format!("expected {UNCONSTRAINED_LINE:?}, found {l:?}")));
         }
         i += 1;

@@ -16,3 +16,17 @@ Written by the project for its OpenSTA tests; no file here is copied from a kit.
 - messages_warning.log, messages_unknown.log: time_path_test_lib.out with a
   Warning line, and with an unknown line ("No paths found."); each must fail the
   message check.
+- spine_b1.v, spine_b1.spef, spine_b1.sdf, spine_b1.sdc: spine.* with the launch
+  flop's Q on u_logic/B1 (the pin of Eclat's spine path; A1_N on a new port a1_n),
+  the SDF with no timing checks, and an SDC of the commands src/sdc.rs writes (no
+  output delay). Used with a Liberty that has no setup/hold arc on the flop.
+- time_path_eclat_unconstrained.out: standard output of templates/tcl/time_path.tcl
+  (four reports to ff_capture/D and the capture-clock report to dout, all with
+  `-unconstrained`) run by OpenSTA 3.1.0 on the spine path of an Eclat run
+  (runs/dev2/path: spine.v, spine.spef, and its SDC without set_output_delay) with
+  the Liberty that run wrote (eclat_hd_extracted_tt_025C_1v80.lib, no setup/hold
+  arcs): every report is of the unconstrained form. The numbers are Eclat's.
+  The run's files are not committed.
+- time_path_test_lib_capture.out: the same template run on spine.* with
+  tests/cases/yosys/eclat_test.lib: constrained reports to ff_capture/D and the
+  unconstrained capture-clock report.
