@@ -314,7 +314,10 @@ fn no_check_lib(dir: &Path) -> PathBuf {
         out.push(l);
         i += 1;
     }
-    assert_eq!(removed, 2, "eclat_test.lib: setup and hold groups not found");
+    assert_eq!(
+        removed, 2,
+        "eclat_test.lib: setup and hold groups not found"
+    );
     let text = out.join("\n") + "\n";
     assert!(!text.contains("rise_constraint") && !text.contains("fall_constraint"));
     std::fs::create_dir_all(dir).unwrap();
@@ -351,7 +354,12 @@ fn run_unconstrained(lib: &Path, d: &Path) -> sta::StaTiming {
     .unwrap();
     assert_eq!(t.paths.len(), 4);
     for p in &t.paths {
-        assert!(!p.constrained, "{} {}", p.path_delay.word(), p.end_edge.word());
+        assert!(
+            !p.constrained,
+            "{} {}",
+            p.path_delay.word(),
+            p.end_edge.word()
+        );
         assert!(p.slack.is_nan() && p.required.is_nan());
         assert_eq!(p.launch_clock.last().unwrap().pin, "ff_launch/CLK");
         assert_eq!(p.data[1].pin, "u_logic/B1");
@@ -360,7 +368,14 @@ fn run_unconstrained(lib: &Path, d: &Path) -> sta::StaTiming {
     let pins: Vec<&str> = t.capture_clock().iter().map(|p| p.pin.as_str()).collect();
     assert_eq!(
         pins,
-        ["clk", "clk_root/A", "clk_root/X", "clk_br_capture/A", "clk_br_capture/X", "ff_capture/CLK"]
+        [
+            "clk",
+            "clk_root/A",
+            "clk_root/X",
+            "clk_br_capture/A",
+            "clk_br_capture/X",
+            "ff_capture/CLK"
+        ]
     );
     sta::check_crpr_common(&t, "clk_root/X").unwrap();
     assert!(sta::check_crpr_common(&t, "clk_root/A").is_err());
@@ -380,8 +395,16 @@ fn run_unconstrained(lib: &Path, d: &Path) -> sta::StaTiming {
     )
     .unwrap();
     assert_eq!(a.len(), 2);
-    assert!((a[&Edge::Rise] - rise).abs() < 0.001, "rise {} vs {rise}", a[&Edge::Rise]);
-    assert!((a[&Edge::Fall] - fall).abs() < 0.001, "fall {} vs {fall}", a[&Edge::Fall]);
+    assert!(
+        (a[&Edge::Rise] - rise).abs() < 0.001,
+        "rise {} vs {rise}",
+        a[&Edge::Rise]
+    );
+    assert!(
+        (a[&Edge::Fall] - fall).abs() < 0.001,
+        "fall {} vs {fall}",
+        a[&Edge::Fall]
+    );
     t
 }
 
@@ -452,6 +475,11 @@ fn time_path_eclat_liberty() {
     let d = run_dir("eclat_liberty");
     let t = run_unconstrained(Path::new(&lib), &d);
     for p in &t.paths {
-        eprintln!("{} {} arrival {}", p.path_delay.word(), p.end_edge.word(), p.data_arrival);
+        eprintln!(
+            "{} {} arrival {}",
+            p.path_delay.word(),
+            p.end_edge.word(),
+            p.data_arrival
+        );
     }
 }

@@ -1072,7 +1072,14 @@ mod tests {
         assert_eq!((p.path_delay, p.end_edge), (PathDelay::Max, Edge::Rise));
         assert_eq!(
             pins(&p.launch_clock),
-            ["clk", "clk_root/A", "clk_root/X", "clk_br_launch/A", "clk_br_launch/X", "ff_launch/CLK"]
+            [
+                "clk",
+                "clk_root/A",
+                "clk_root/X",
+                "clk_br_launch/A",
+                "clk_br_launch/X",
+                "ff_launch/CLK"
+            ]
         );
         assert_eq!(
             pins(&p.data),
@@ -1086,7 +1093,14 @@ mod tests {
         let c = &paths[4];
         assert_eq!(
             pins(&c.launch_clock),
-            ["clk", "clk_root/A", "clk_root/X", "clk_br_capture/A", "clk_br_capture/X", "ff_capture/CLK"]
+            [
+                "clk",
+                "clk_root/A",
+                "clk_root/X",
+                "clk_br_capture/A",
+                "clk_br_capture/X",
+                "ff_capture/CLK"
+            ]
         );
         assert_eq!(pins(&c.data), ["ff_capture/Q", "dout"]);
         assert_eq!(c.data[1].cell, "out");
@@ -1140,7 +1154,11 @@ mod tests {
         assert!(e.contains("Path is unconstrained"), "{e}");
         // A line after it.
         let e = first_eclat(|b| {
-            b.replacen("(Path is unconstrained)\n", "(Path is unconstrained)\n\nslack\n", 1)
+            b.replacen(
+                "(Path is unconstrained)\n",
+                "(Path is unconstrained)\n\nslack\n",
+                1,
+            )
         })
         .unwrap_err();
         assert!(e.contains("line after"), "{e}");
@@ -1188,14 +1206,30 @@ mod tests {
         w[4].end_pin = "ff_capture/Q".into();
         assert!(parse_labeled(&t, &w).is_err());
         let swapped = [ALL[1], ALL[0], ALL[2], ALL[3]];
-        assert!(parse_reports(&t.replace("ECLAT report capture_clock", "ECLAT report x"), &swapped, "ff_capture/D").is_err());
+        assert!(
+            parse_reports(
+                &t.replace("ECLAT report capture_clock", "ECLAT report x"),
+                &swapped,
+                "ff_capture/D"
+            )
+            .is_err()
+        );
         let mut w = want5();
         w.swap(0, 1);
         assert!(parse_labeled(&t, &w).is_err());
         // The constrained group name with the unconstrained body, and the reverse.
-        assert!(first_eclat(|b| b.replacen("Path Group: unconstrained", "Path Group: clk", 1)).is_err());
+        assert!(
+            first_eclat(|b| b.replacen("Path Group: unconstrained", "Path Group: clk", 1)).is_err()
+        );
         let c = case("time_path_test_lib.out");
-        assert!(parse_reports(&c.replacen("Path Group: clk", "Path Group: unconstrained", 1), &ALL, "ff_capture/D").is_err());
+        assert!(
+            parse_reports(
+                &c.replacen("Path Group: clk", "Path Group: unconstrained", 1),
+                &ALL,
+                "ff_capture/D"
+            )
+            .is_err()
+        );
     }
 
     /// Rounding in the unconstrained form: one unit of the last digit is accepted,
@@ -1207,6 +1241,13 @@ mod tests {
         assert!(first_eclat(|b| b.replacen("0.340888", "0.340890", 1)).is_err());
         assert!(first_eclat(|b| b.replacen("0.340888", "0.340886", 1)).is_err());
         // The clock port's arrival starts at 0.
-        assert!(first_eclat(|b| b.replacen("0.000000    0.000000 ^ clk (in)", "0.000000    0.000002 ^ clk (in)", 1)).is_err());
+        assert!(
+            first_eclat(|b| b.replacen(
+                "0.000000    0.000000 ^ clk (in)",
+                "0.000000    0.000002 ^ clk (in)",
+                1
+            ))
+            .is_err()
+        );
     }
 }
