@@ -29,7 +29,7 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
 
     for lib in &res.libraries {
         let _ = writeln!(s, "## {} netlists: library {}\n", lib.kind, lib.library);
-        let _ = writeln!(s, "Kit median: per table, the median |error| over the grid against the kit table; the arc's figure is the greatest of its tables. Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.\n");
+        let _ = writeln!(s, "Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median in the next column). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.\n");
         let _ = writeln!(s, "| arc | kit median | per table | unseen worst | at | written |");
         let _ = writeln!(s, "|---|---|---|---|---|---|");
         let sel: Vec<_> = res.gates.iter().filter(|g| g.judged == Judged::Select && g.row.kind == lib.kind).collect();
@@ -66,7 +66,7 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
                 kc.map(|k| pct((k.3 - k.4) / k.4)).unwrap_or("-".into())
             );
         }
-        let _ = writeln!(s, "\nTightness of the unseen-points comparison: the written model of each arc changed as a planted fault would change it, and the worst error the comparison then finds (caught = past the limit).\n");
+        let _ = writeln!(s, "\nTightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the figure the comparison then finds (caught = past the limit).\n");
         let _ = writeln!(s, "| arc | change | worst error | caught |");
         let _ = writeln!(s, "|---|---|---|---|");
         for (a, m, w, c) in &lib.power {

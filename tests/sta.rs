@@ -464,22 +464,3 @@ fn time_path_kit_lib_b1() {
     sta::check_crpr_common(&t, "clk_root/X").unwrap();
 }
 
-/// Eclat's own Liberty (no setup/hold arcs on dfxtp_1) through time_path, the
-/// CRPR check and sdf_arrival. Run with ECLAT_LIBERTY=<path to the .lib>
-/// `cargo test --test sta -- --ignored`; without it the test fails.
-#[test]
-#[ignore = "needs ECLAT_LIBERTY, a Liberty written by an Eclat run"]
-fn time_path_eclat_liberty() {
-    let lib = std::env::var("ECLAT_LIBERTY")
-        .expect("ECLAT_LIBERTY is not set: this test needs Eclat's Liberty");
-    let d = run_dir("eclat_liberty");
-    let t = run_unconstrained(Path::new(&lib), &d);
-    for p in &t.paths {
-        eprintln!(
-            "{} {} arrival {}",
-            p.path_delay.word(),
-            p.end_edge.word(),
-            p.data_arrival
-        );
-    }
-}

@@ -148,7 +148,8 @@ pub fn run_kind(
     // the worker count.
     let mut spec_v = spec_w.clone();
     spec_v.sample.workers = workers.div_ceil(pairs.len().max(1)).max(1);
-    let results: Vec<Result<(Vec<verify::VerifyPoint>, Vec<PinCap>), String>> = std::thread::scope(|sc| {
+    type Verified = (Vec<verify::VerifyPoint>, Vec<PinCap>);
+    let results: Vec<Result<Verified, String>> = std::thread::scope(|sc| {
         let hs: Vec<_> = pairs
             .iter()
             .map(|(cs, nl)| {
@@ -283,7 +284,9 @@ pub fn run_kind(
     for a in &back_arcs {
         let vps = &vmap[&a.arc];
         let lim = UnseenLimit { rel: spec.limits.unseen_rel, abs_ns: spec.limits.unseen_abs_ns };
-        for (name, worst, caught) in entry_power(kind_name, a, min_models.get(&a.arc), vps, lim)? {
+        for (name, worst, caught) in
+            entry_power(kind_name, a, min_models.get(&a.arc), vps, lim)?
+        {
             lr.power.push((a.arc.to_string(), name, worst, caught));
         }
     }

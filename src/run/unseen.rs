@@ -120,10 +120,46 @@ fn swapped(m: &ArcModel) -> ArcModel {
     m
 }
 
+/// The greatest spread between side states among the direct runs at the
+/// unseen points, relative to the greatest: (max - min) / max over the entries
+/// the model predicts. 0 for an arc with one side state.
+pub fn side_spread(model: &ArcModel, vps: &[VerifyPoint]) -> f64 {
+    let mut worst = 0.0f64;
+    if model.timing_type != TimingType::Combinational {
+        return worst;
+    }
+    let mut keys: Vec<(f64, f64, Edge)> = Vec::new();
+    for v in vps {
+        if !keys.contains(&(v.slew, v.load, v.input_edge)) {
+            keys.push((v.slew, v.load, v.input_edge));
+        }
+    }
+    for (s, l, input) in keys {
+        let Some(o) = model.timing_sense.output_edge(input) else { continue };
+        for pick in [0usize, 1] {
+            let vals: Vec<f64> = vps
+                .iter()
+                .filter(|v| v.slew == s && v.load == l && v.input_edge == input)
+                .filter_map(|v| v.out.get(&o).copied().flatten())
+                .map(|x| if pick == 0 { x.0 } else { x.1 })
+                .collect();
+            if vals.len() >= 2 {
+                let hi = vals.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+                let lo = vals.iter().cloned().fold(f64::INFINITY, f64::min);
+                worst = worst.max((hi - lo) / hi);
+            }
+        }
+    }
+    worst
+}
+
 /// The tightness table of one written arc: for each planted mutation (factor of
-/// 2, half, swapped edges, flipped sense for a unate arc, min for max where the
-/// arc has several side states) the worst relative error the unseen comparison
-/// finds and whether it misses the gate (caught).
+/// 2, half, swapped edges, flipped sense for a unate arc, and, where the arc has
+/// several side states, the least over side states written for the worst) the
+/// worst relative error the unseen-points comparison finds and whether it misses
+/// that gate (caught). For min for max the row also gives how far apart the side
+/// states' direct runs are: where they lie closer than the gate's tolerance, no
+/// comparison of values can tell the two apart, and neither can it matter by more.
 pub fn entry_power(
     kind: &str,
     model: &ArcModel,
@@ -145,14 +181,18 @@ pub fn entry_power(
         muts.push(("timing_sense flipped".into(), f));
     }
     if let Some(mm) = min_model {
-        muts.push(("min over side states for max".into(), mm.clone()));
+        muts.push((
+            format!(
+                "least side state written for the worst (side states' direct runs differ by up to {:.1}%)",
+                100.0 * side_spread(model, vps)
+            ),
+            mm.clone(),
+        ));
     }
     let mut out = Vec::new();
     for (name, m) in muts {
-        let row = match unseen_values(&m, vps) {
-            Ok(values) => gate::unseen_arc(kind, &m, &values, lim)?,
-            Err(e) => return Err(format!("tightness {name}: {e}")),
-        };
+        let values = unseen_values(&m, vps).map_err(|e| format!("tightness {name}: {e}"))?;
+        let row = gate::unseen_arc(kind, &m, &values, lim)?;
         out.push((name, row.value, !row.pass));
     }
     Ok(out)
