@@ -222,6 +222,31 @@ fn grid(cell: &CellSpec) -> Vec<(f64, f64)> {
 }
 
 /// The pins a cell's function names as inputs, in the cell spec's order.
+/// Levels of every input source before and after its ramp, for the
+/// capacitance decks (characterization and verification alike): entry j holds
+/// source j's level in each row k, where row k ramps pin k from 0 to the supply
+/// and every other pin sits at the side state cap_side gives pin k.
+pub(crate) fn cap_levels(cell: &CellSpec, vdd: f64) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
+    let pins = &cell.inputs;
+    let mut out = Vec::new();
+    for pj in pins {
+        let (mut a, mut b) = (Vec::new(), Vec::new());
+        for pk in pins {
+            if pk == pj {
+                a.push(0.0);
+                b.push(vdd);
+            } else {
+                let side = cap_side(cell, pk)?;
+                let lv = if side.get(pj).copied().unwrap_or(0) != 0 { vdd } else { 0.0 };
+                a.push(lv);
+                b.push(lv);
+            }
+        }
+        out.push((a, b));
+    }
+    Ok(out)
+}
+
 fn function_of<'a>(cell: &'a CellSpec, out: &str) -> Result<&'a String, String> {
     cell.functions.get(out).ok_or_else(|| format!("{}: no function for output {out}", cell.name))
 }
@@ -655,22 +680,11 @@ fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<Vec<Pi
     let mut meas = Vec::new();
     let mut echo = Vec::new();
     let mut sources = Vec::new();
+    let levels = cap_levels(cell, vdd)?;
     for (j, pj) in pins.iter().enumerate() {
-        let mut a = Vec::new();
-        let mut b = Vec::new();
-        for pk in pins {
-            if pk == pj {
-                a.push(0.0);
-                b.push(vdd);
-            } else {
-                let side = cap_side(cell, pk)?;
-                let lv = if side.get(pj).copied().unwrap_or(0) != 0 { vdd } else { 0.0 };
-                a.push(lv);
-                b.push(lv);
-            }
-        }
-        vecs.push(ngspice::compose(&format!("a{j}"), &a));
-        vecs.push(ngspice::compose(&format!("b{j}"), &b));
+        let (a, b) = &levels[j];
+        vecs.push(ngspice::compose(&format!("a{j}"), a));
+        vecs.push(ngspice::compose(&format!("b{j}"), b));
         sources.push(format!("vp{j} {} 0 0", side_node(pj)));
         alters.push(format!("  let x = a{j}[$k]\n  set a{j} = \"$&x\"\n  let x = b{j}[$k]\n  set b{j} = \"$&x\""));
         alters.push(format!(
@@ -883,26 +897,6 @@ mod tests {
 
     /// A header with the kit's values (50% delay, 20/80 slew, derate 1.0, ns/pF).
     pub(crate) fn kit_header() -> LibHeader {
-        LibHeader {
-            time_unit_s: 1e-9,
-            cap_unit_f: 1e-12,
-            voltage_unit_v: 1.0,
-            current_unit_a: 1e-3,
-            resistance_unit_ohm: 1e3,
-            leakage_power_unit_w: 1e-9,
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_threshold_pct_rise: 20.0,
-            slew_lower_threshold_pct_fall: 20.0,
-            slew_upper_threshold_pct_rise: 80.0,
-            slew_upper_threshold_pct_fall: 80.0,
-            slew_derate_from_library: 1.0,
-            nom_process: 1.0,
-            nom_temperature: 25.0,
-            nom_voltage: 1.8,
-            operating_conditions: "tt_025C_1v80".into(),
-        }
+        crate::liberty::test_data::header_ns_pf()
     }
 }

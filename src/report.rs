@@ -23,9 +23,10 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
         misses.len(),
         res.left_out.len()
     );
-    let _ = writeln!(s, "Limits (spec/eclat.toml): kit median {:.0}% extracted, {:.0}% plain; unseen points max({:.0}%, {} ps); timed path {:.0}%; SDF arrival {} ps.\n",
+    let _ = writeln!(s, "Limits (spec/eclat.toml): kit median {}% extracted, {}% plain; unseen points max({}%, {} ps); timed path {}%; SDF arrival {} ps; written pin capacitance against an independent run {}%.\n",
         100.0 * spec.limits.kit_median_extracted, 100.0 * spec.limits.kit_median_plain,
-        100.0 * spec.limits.unseen_rel, 1000.0 * spec.limits.unseen_abs_ns, 100.0 * spec.limits.timed_path, 1000.0 * spec.limits.sdf_arrival_ns);
+        100.0 * spec.limits.unseen_rel, 1000.0 * spec.limits.unseen_abs_ns, 100.0 * spec.limits.timed_path, 1000.0 * spec.limits.sdf_arrival_ns,
+        100.0 * spec.limits.independent_cap);
 
     for lib in &res.libraries {
         let _ = writeln!(s, "## {} netlists: library {}\n", lib.kind, lib.library);
@@ -66,7 +67,7 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
                 kc.map(|k| pct((k.3 - k.4) / k.4)).unwrap_or("-".into())
             );
         }
-        let _ = writeln!(s, "\nTightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the figure the comparison then finds (caught = past the limit).\n");
+        let _ = writeln!(s, "\nTightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the worst error the unseen-points comparison then finds (caught = past its limit). The run stops with an error when a change is not caught, except min for max where the side states' direct runs differ by less than the gate's relative tolerance: then no comparison of values can tell them apart, and the choice cannot matter by more than that.\n");
         let _ = writeln!(s, "| arc | change | worst error | caught |");
         let _ = writeln!(s, "|---|---|---|---|");
         for (a, m, w, c) in &lib.power {
@@ -120,4 +121,36 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
         let _ = writeln!(s, "- {n}: {t:.1} s");
     }
     s
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn limits_written_equal_the_spec() {
+        let spec = Spec::default_spec();
+        let text = markdown(&spec, &RunResult::default(), "test");
+        let line = text.lines().find(|l| l.starts_with("Limits (spec/eclat.toml):")).expect("limits line");
+        // Read the figures back from the line and compare with the spec's values.
+        let nums: Vec<f64> = line
+            .split(|c: char| !(c.is_ascii_digit() || c == '.'))
+            .filter(|t| !t.is_empty() && t.chars().any(|c| c.is_ascii_digit()))
+            .map(|t| t.trim_matches('.').parse().unwrap())
+            .collect();
+        let l = &spec.limits;
+        let want = [
+            100.0 * l.kit_median_extracted,
+            100.0 * l.kit_median_plain,
+            100.0 * l.unseen_rel,
+            1000.0 * l.unseen_abs_ns,
+            100.0 * l.timed_path,
+            1000.0 * l.sdf_arrival_ns,
+            100.0 * l.independent_cap,
+        ];
+        assert_eq!(nums.len(), want.len(), "{line}");
+        for (a, b) in nums.iter().zip(want) {
+            assert!((a - b).abs() < 1e-9, "{line}: {a} vs {b}");
+        }
+    }
 }

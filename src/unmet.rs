@@ -30,7 +30,7 @@ pub fn not_built() -> Vec<Unmet> {
         row("cell", "sky130_fd_sc_hd__edfxtp_1", "not built yet: CLK->Q, setup/hold on D and DE, min_pulse_width"),
         row("cell", "sky130_fd_sc_hd__dlxtp_1", "not built yet: latch D->Q and GATE->Q, setup_falling/hold_falling on D, min_pulse_width"),
         row("cell", "sky130_fd_sc_hd__dlclkp_1", "not built yet: CLK->GCLK, clock-gating checks on GATE (setup_rising/hold_rising), min_pulse_width"),
-        row("arc", "sky130_fd_sc_hd__dfxtp_1 D setup_rising/hold_rising (rise_constraint, fall_constraint)", "not built yet: needs the bisection below"),
+        row("arc", "sky130_fd_sc_hd__dfxtp_1 D setup_rising/hold_rising (rise_constraint, fall_constraint)", "not built yet: needs the bisection below; until then OpenSTA times capture D with Eclat's Liberty as an unconstrained endpoint (arrival only; required time and slack come from the kit Liberty's timing alone)"),
         row("arc", "sky130_fd_sc_hd__dfxtp_1 CLK min_pulse_width", nb),
         row("check", "setup and hold on each endpoint by bisection, pass-fail and clock-to-Q pushout criteria, compared with the shipped constraint tables", nb),
         row("path rule", "drawing paths at random with a fixed seed", nb),
@@ -44,6 +44,7 @@ pub fn not_built() -> Vec<Unmet> {
         row("report", "cells flagged when more than 10% of their table indices fail, with their errors and error histograms", nb),
         row("corner", "ss_100C_1v60", nb),
         row("model", "playback in ngspice of any model that neither OpenSTA nor Yosys reads", nb),
+        row("check", "Yosys (ABC) mapping of logic written as expressions onto Eclat's library", "not built: ABC refuses a library with fewer than three combinational cell classes and the sample has two (a2bb2o_1, clkbuf_4); the Yosys check maps the registers of tests/cases/yosys/small_cells.v with dfflibmap and a design that instantiates a2bb2o_1 and clkbuf_4"),
     ]
 }
 

@@ -8,7 +8,7 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use crate::characterize::{at_rail, base_fields, cap_load, cap_side, side_node, CellDeck, Thresholds, DATA_RAMP_NS};
+use crate::characterize::{at_rail, base_fields, cap_load, side_node, CellDeck, Thresholds, DATA_RAMP_NS};
 use crate::model::{ArcId, Edge, LibHeader, PinCap, SideState};
 use crate::ngspice::{self, Record};
 use crate::spec::{CellSpec, Spec};
@@ -362,22 +362,11 @@ pub fn verify_caps(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: &P
     let out = cell.outputs.first().ok_or_else(|| format!("{}: no output", cell.name))?;
     let pins = &cell.inputs;
     let (mut vecs, mut alters, mut meas, mut echo, mut sources) = (Vec::new(), Vec::new(), Vec::new(), Vec::new(), Vec::new());
+    let levels = crate::characterize::cap_levels(cell, vdd)?;
     for (j, pj) in pins.iter().enumerate() {
-        let mut a = Vec::new();
-        let mut b = Vec::new();
-        for pk in pins {
-            if pk == pj {
-                a.push(0.0);
-                b.push(vdd);
-            } else {
-                let side = cap_side(cell, pk)?;
-                let lv = if side.get(pj).copied().unwrap_or(0) != 0 { vdd } else { 0.0 };
-                a.push(lv);
-                b.push(lv);
-            }
-        }
-        vecs.push(ngspice::compose(&format!("a{j}"), &a));
-        vecs.push(ngspice::compose(&format!("b{j}"), &b));
+        let (a, b) = &levels[j];
+        vecs.push(ngspice::compose(&format!("a{j}"), a));
+        vecs.push(ngspice::compose(&format!("b{j}"), b));
         sources.push(format!("vs{j} m{j} 0 0\nrs{j} m{j} {} {CAP_R_OHM}", side_node(pj)));
         alters.push(format!("  let x = a{j}[$k]\n  set a{j} = \"$&x\"\n  let x = b{j}[$k]\n  set b{j} = \"$&x\""));
         alters.push(format!(

@@ -118,7 +118,7 @@ mod tests {
     }
 
     /// The kit's own Liberty, which OpenSTA and Yosys read cleanly (see
-    /// /work/shared/notes/tool-facts.md), passes both checks with its 428 cells.
+    /// the tool-facts note), passes both checks with its 428 cells.
     #[test]
     fn kit_liberty_passes_both_checks() {
         let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs").join("liberty_tests").join("kit_tools");

@@ -148,8 +148,8 @@ pub fn run_kind(
     // the worker count.
     let mut spec_v = spec_w.clone();
     spec_v.sample.workers = workers.div_ceil(pairs.len().max(1)).max(1);
-    type Verified = (Vec<verify::VerifyPoint>, Vec<PinCap>);
-    let results: Vec<Result<Verified, String>> = std::thread::scope(|sc| {
+    type DirectRuns = (Vec<verify::VerifyPoint>, Vec<PinCap>);
+    let results: Vec<Result<DirectRuns, String>> = std::thread::scope(|sc| {
         let hs: Vec<_> = pairs
             .iter()
             .map(|(cs, nl)| {
@@ -284,9 +284,21 @@ pub fn run_kind(
     for a in &back_arcs {
         let vps = &vmap[&a.arc];
         let lim = UnseenLimit { rel: spec.limits.unseen_rel, abs_ns: spec.limits.unseen_abs_ns };
+        let spread = super::unseen::side_spread(a, vps);
         for (name, worst, caught) in
             entry_power(kind_name, a, min_models.get(&a.arc), vps, lim)?
         {
+            // Every change must be caught, but for min for max where the side
+            // states' direct runs differ by less than the gate's tolerance (no
+            // comparison of values can tell them apart, nor can it matter more).
+            let excused = name.starts_with("least side state") && spread < lim.rel;
+            if !caught && !excused {
+                return Err(format!(
+                    "{kind_name} {}: the comparison with direct runs would not catch \"{name}\" (worst error {:.1}%): not tight enough",
+                    a.arc,
+                    100.0 * worst
+                ));
+            }
             lr.power.push((a.arc.to_string(), name, worst, caught));
         }
     }

@@ -7,30 +7,12 @@ use eclat::model::LibHeader;
 use eclat::spec::Spec;
 use std::path::{Path, PathBuf};
 
-/// A header with the kit's values: 50% delay thresholds, 20/80 slew
-/// thresholds, derate 1.0, 1ns/1pF units (percent values).
+/// The kit Liberty's header, read in place from $PDK_ROOT (its thresholds and
+/// units are what characterization uses).
 pub fn kit_header() -> LibHeader {
-    LibHeader {
-        time_unit_s: 1e-9,
-        cap_unit_f: 1e-12,
-        voltage_unit_v: 1.0,
-        current_unit_a: 1e-3,
-        resistance_unit_ohm: 1e3,
-        leakage_power_unit_w: 1e-9,
-        input_threshold_pct_rise: 50.0,
-        input_threshold_pct_fall: 50.0,
-        output_threshold_pct_rise: 50.0,
-        output_threshold_pct_fall: 50.0,
-        slew_lower_threshold_pct_rise: 20.0,
-        slew_lower_threshold_pct_fall: 20.0,
-        slew_upper_threshold_pct_rise: 80.0,
-        slew_upper_threshold_pct_fall: 80.0,
-        slew_derate_from_library: 1.0,
-        nom_process: 1.0,
-        nom_temperature: 25.0,
-        nom_voltage: 1.8,
-        operating_conditions: "tt_025C_1v80".into(),
-    }
+    let spec = Spec::default_spec();
+    let lib = spec.kit_file(&spec.corner.liberty).expect("PDK_ROOT and the kit Liberty");
+    eclat::liberty::read_file(&lib).expect("kit Liberty reads").header
 }
 
 /// The default spec with `workers` workers (at most 2 while developing).
