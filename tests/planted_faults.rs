@@ -116,16 +116,25 @@ fn run_fault(f: &Fault, work: &Path) -> Result<(), String> {
     }
     let gates = std::fs::read_to_string(run.join("gates.json")).map_err(|e| format!("{}: no gates.json: {e}\n{log}", f.patch))?;
     let rows: Vec<serde_json::Value> = serde_json::from_str(&gates).map_err(|e| e.to_string())?;
-    let hit = rows.iter().any(|r| {
+    let hit = rows.iter().find(|r| {
         r["gate"].as_str() == Some(f.gate)
             && r["item"].as_str() == Some(f.item)
-        && r["pass"] == serde_json::Value::Bool(false)
+            && r["pass"] == serde_json::Value::Bool(false)
             && r["value"].as_f64().unwrap_or(0.0) > r["limit"].as_f64().unwrap_or(f64::INFINITY)
     });
-    if !hit {
+    let Some(hit) = hit else {
         return Err(format!("{}: gate {} did not miss on {} through a value past its limit\n{log}", f.patch, f.gate, f.item));
-    }
-    println!("caught: {} by {} on {}", f.patch, f.gate, f.item);
+    };
+    println!(
+        "caught: {} by {} ({}) on {}: {:.4} > limit {} ({})",
+        f.patch,
+        f.gate,
+        hit["judged"].as_str().unwrap_or("?"),
+        f.item,
+        hit["value"].as_f64().unwrap_or(f64::NAN),
+        hit["limit"],
+        hit["detail"].as_str().unwrap_or("")
+    );
     Ok(())
 }
 

@@ -105,11 +105,7 @@ pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
     let out = std::fs::canonicalize(&opts.out).map_err(|e| e.to_string())?;
     let mut res = RunResult::default();
     let outcome = run_stages(opts, &out, &mut res);
-    write_json(&out.join("gates.json"), &res.gates.iter().map(|g| {
-        let mut v = serde_json::to_value(&g.row).unwrap();
-        v["judged"] = serde_json::to_value(g.judged).unwrap();
-        v
-    }).collect::<Vec<_>>())?;
+    write_json(&out.join("gates.json"), &res.gates)?;
     write_json(&out.join("unmet.json"), &res.left_out)?;
     write_json(&out.join("result.json"), &res)?;
     let mut report = crate::report::markdown(&opts.spec, &res, &report_provenance());
@@ -125,8 +121,8 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
     let out = out.to_path_buf();
     let t = StageTimer::start("tools");
     for tool in crate::tools::TOOLS {
-        let p = crate::tools::find(tool)?;
-        res.checks.push(format!("tool {tool}: {}", p.display()));
+        crate::tools::find(tool)?;
+        res.checks.push(format!("tool {tool}: found on PATH"));
     }
     spec.kit_root().map_err(|e| e.to_string())?;
     t.end(res);
@@ -211,8 +207,8 @@ pub fn report_provenance() -> String {
         .map(|o| !o.stdout.is_empty())
         .unwrap_or(true);
     format!(
-        "`{}` at commit {}{}",
-        args.iter().map(|a| a.rsplit('/').next().unwrap_or(a).to_string()).collect::<Vec<_>>().join(" "),
+        "`cargo run --release -- {}` at commit {}{}",
+        args.iter().skip(1).cloned().collect::<Vec<_>>().join(" "),
         commit,
         if dirty { " (with uncommitted changes)" } else { "" }
     )
