@@ -1,6 +1,6 @@
 # Eclat run report: sky130_fd_sc_hd at tt_025C_1v80
 
-Made by `cargo run --release -- run --publish` at commit 313f99c1b6ed (with uncommitted changes). Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
+Made by `cargo run --release -- run --publish` at commit 6b6e69448dd9. Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
 
 Verdict: 35 gate rows judged on the written files, 0 missed. 4 items left out of the written libraries (on the list of unmet figures).
 
@@ -269,18 +269,18 @@ Capture clock from the common point: OpenSTA 0.1205 ns, ngspice 0.1286 ns.
 
 - tools: 0.0 s
 - read kit Liberty: 0.2 s
-- extracted: netlists (extract, LVS): 1.7 s
-- extracted: characterize: 27.2 s
-- extracted: direct runs at unseen points: 31.3 s
+- extracted: netlists (extract, LVS): 1.8 s
+- extracted: characterize: 32.9 s
+- extracted: direct runs at unseen points: 38.7 s
 - extracted: select, write, gate: 0.0 s
 - extracted: OpenSTA and Yosys read the Liberty: 0.1 s
 - plain: netlists (extract, LVS): 0.0 s
-- plain: characterize: 29.6 s
-- plain: direct runs at unseen points: 33.2 s
+- plain: characterize: 31.5 s
+- plain: direct runs at unseen points: 33.7 s
 - plain: select, write, gate: 0.0 s
 - plain: OpenSTA and Yosys read the Liberty: 0.1 s
 - Yosys maps a small design with Eclat's Liberty: 0.1 s
 - path: build, RC, write Verilog/SPEF/SDC: 0.0 s
-- path: ngspice: 23.1 s
-- path: OpenSTA: 0.9 s
+- path: ngspice: 21.7 s
+- path: OpenSTA: 0.7 s
 - path: correlate and gate: 0.0 s
