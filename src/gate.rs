@@ -23,6 +23,8 @@ pub enum Gate {
     /// A pin's written capacitance against an independent ngspice run.
     #[serde(rename = "independent_capacitance")]
     IndependentCap,
+    /// The unseen-points comparison catches a planted change of a written arc.
+    Tightness,
 }
 
 impl Gate {
@@ -34,6 +36,7 @@ impl Gate {
             Gate::TimedPath => "timed_path",
             Gate::SdfArrival => "sdf_arrival",
             Gate::IndependentCap => "independent_capacitance",
+            Gate::Tightness => "tightness",
         }
     }
 }
@@ -178,6 +181,29 @@ pub fn independent_cap(kind: &str, model: &PinCap, measured: &PinCap, limit: f64
             model.rise, measured.rise, 100.0 * er, model.fall, measured.fall, 100.0 * ef
         ),
     })
+}
+
+/// Tightness: a written arc changed as a planted fault would change it must
+/// miss the unseen-points gate (its worst relative error past `limit`), unless
+/// `excused` (min for max where the side states differ by less than the
+/// tolerance). The figure is the changed model's worst relative error.
+pub fn tightness(kind: &str, arc: &str, change: &str, worst: f64, limit: f64, excused: bool) -> GateRow {
+    let caught = worst > limit;
+    GateRow {
+        gate: Gate::Tightness,
+        kind: kind.to_string(),
+        item: format!("{arc}: {change}"),
+        value: worst,
+        limit,
+        pass: caught || excused,
+        detail: if caught {
+            "caught by the unseen-points comparison".into()
+        } else if excused {
+            "not caught; the side states differ by less than the tolerance".into()
+        } else {
+            "NOT caught: the comparison with direct runs is not tight enough for this change".into()
+        },
+    }
 }
 
 /// A direct ngspice measurement at an unseen point, already reduced to the

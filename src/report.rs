@@ -67,7 +67,7 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
                 kc.map(|k| pct((k.3 - k.4) / k.4)).unwrap_or("-".into())
             );
         }
-        let _ = writeln!(s, "\nTightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the worst error the unseen-points comparison then finds (caught = past its limit). The run stops with an error when a change is not caught, except min for max where the side states' direct runs differ by less than the gate's relative tolerance: then no comparison of values can tell them apart, and the choice cannot matter by more than that.\n");
+        let _ = writeln!(s, "\nTightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the worst error the unseen-points comparison then finds (caught = past its limit). A change that is not caught is a miss of the tightness gate, except min for max where the side states' direct runs differ by less than the gate's relative tolerance: then no comparison of values can tell them apart, and the choice cannot matter by more than that.\n");
         let _ = writeln!(s, "| arc | change | worst error | caught |");
         let _ = writeln!(s, "|---|---|---|---|");
         for (a, m, w, c) in &lib.power {
@@ -108,8 +108,8 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
         let _ = writeln!(s);
     }
 
-    let _ = writeln!(s, "## Gate rows on the written files\n");
-    for g in res.gates.iter().filter(|g| g.judged == Judged::Written) {
+    let _ = writeln!(s, "## Gate rows on the written files (tightness rows are in the tables above)\n");
+    for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.gate != crate::gate::Gate::Tightness) {
         let _ = writeln!(s, "- {}", g.row.line());
     }
     let _ = writeln!(s, "\n## Other checks that ran and passed\n");

@@ -229,3 +229,10 @@ fn timed_path_one_edge_of_several_fails() {
         assert!(v.contains("max fall") && !v.contains("max rise"), "{v}");
     }
 }
+
+#[test]
+fn tightness_caught_just_past_the_limit() {
+    assert!(tightness("x", "a", "factor 2", 0.0501, 0.05, false).pass);
+    assert!(!tightness("x", "a", "factor 2", 0.0499, 0.05, false).pass);
+    assert!(tightness("x", "a", "min for max", 0.0499, 0.05, true).pass);
+}

@@ -292,13 +292,9 @@ pub fn run_kind(
             // states' direct runs differ by less than the gate's tolerance (no
             // comparison of values can tell them apart, nor can it matter more).
             let excused = name.starts_with("least side state") && spread < lim.rel;
-            if !caught && !excused {
-                return Err(format!(
-                    "{kind_name} {}: the comparison with direct runs would not catch \"{name}\" (worst error {:.1}%): not tight enough",
-                    a.arc,
-                    100.0 * worst
-                ));
-            }
+            let row = gate::tightness(kind_name, &a.arc.to_string(), &name, worst, lim.rel, excused);
+            debug_assert_eq!(row.value > row.limit, caught);
+            res.gates.push(JudgedRow { judged: Judged::Written, row });
             lr.power.push((a.arc.to_string(), name, worst, caught));
         }
     }
