@@ -1,8 +1,8 @@
 # Eclat run report: sky130_fd_sc_hd at tt_025C_1v80
 
-Made by `cargo run --release -- run --publish` at commit 6b6e69448dd9. Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
+Made by `cargo run --release -- run --publish` at commit fe3ca526da1d. Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
 
-Verdict: 35 gate rows judged on the written files, 0 missed. 4 items left out of the written libraries (on the list of unmet figures).
+Verdict: 72 gate rows judged on the written files, 0 missed. 4 items left out of the written libraries (on the list of unmet figures).
 
 Limits (spec/eclat.toml): kit median 10% extracted, 25% plain; unseen points max(5%, 2 ps); timed path 10%; SDF arrival 1 ps; written pin capacitance against an independent run 10%.
 
@@ -31,7 +31,7 @@ Pin capacitance: the written entries against an independent ngspice run (another
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 5.1% pass | rise_capacitance 0.001420 pF vs 0.001496 (-5.1%), fall_capacitance 0.001460 vs 0.001469 (-0.6%) | -11.1% | -4.8% |
 | sky130_fd_sc_hd__clkbuf_4 A capacitance | 9.7% pass | rise_capacitance 0.001891 pF vs 0.002095 (-9.7%), fall_capacitance 0.001807 vs 0.001729 (+4.5%) | -15.1% | -8.9% |
 
-Tightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the worst error the unseen-points comparison then finds (caught = past its limit). The run stops with an error when a change is not caught, except min for max where the side states' direct runs differ by less than the gate's relative tolerance: then no comparison of values can tell them apart, and the choice cannot matter by more than that.
+Tightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the worst error the unseen-points comparison then finds (caught = past its limit). A change that is not caught is a miss of the tightness gate, except min for max where the side states' direct runs differ by less than the gate's relative tolerance: then no comparison of values can tell them apart, and the choice cannot matter by more than that.
 
 | arc | change | worst error | caught |
 |---|---|---|---|
@@ -82,7 +82,7 @@ Pin capacitance: the written entries against an independent ngspice run (another
 | sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 2.2% pass | rise_capacitance 0.000969 pF vs 0.000955 (+1.5%), fall_capacitance 0.000890 vs 0.000909 (-2.2%) | -36.8% | -38.6% |
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 8.2% pass | rise_capacitance 0.000846 pF vs 0.000921 (-8.2%), fall_capacitance 0.000886 vs 0.000900 (-1.5%) | -47.0% | -42.2% |
 
-Tightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the worst error the unseen-points comparison then finds (caught = past its limit). The run stops with an error when a change is not caught, except min for max where the side states' direct runs differ by less than the gate's relative tolerance: then no comparison of values can tell them apart, and the choice cannot matter by more than that.
+Tightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the worst error the unseen-points comparison then finds (caught = past its limit). A change that is not caught is a miss of the tightness gate, except min for max where the side states' direct runs differ by less than the gate's relative tolerance: then no comparison of values can tell them apart, and the choice cannot matter by more than that.
 
 | arc | change | worst error | caught |
 |---|---|---|---|
@@ -205,7 +205,7 @@ Capture clock from the common point: OpenSTA 0.1205 ns, ngspice 0.1286 ns.
 
 Capture clock from the common point: OpenSTA 0.1205 ns, ngspice 0.1286 ns.
 
-## Gate rows on the written files
+## Gate rows on the written files (tightness rows are in the tables above)
 
 - PASS kit_median extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0564 (limit 0.1) cell_rise 3.2%, cell_fall 4.7%, rise_transition 14.6%, fall_transition 3.7%
 - PASS unseen_points extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0306 (limit 0.05) worst cell_fall at (1.1 ns, 0.12 pF): model 0.90001 ns, ngspice 0.87328 ns, error +3.06% (+26.73 ps); allowed max(5%, 2 ps)
@@ -269,18 +269,18 @@ Capture clock from the common point: OpenSTA 0.1205 ns, ngspice 0.1286 ns.
 
 - tools: 0.0 s
 - read kit Liberty: 0.2 s
-- extracted: netlists (extract, LVS): 1.8 s
-- extracted: characterize: 32.9 s
-- extracted: direct runs at unseen points: 38.7 s
+- extracted: netlists (extract, LVS): 1.9 s
+- extracted: characterize: 30.4 s
+- extracted: direct runs at unseen points: 34.1 s
 - extracted: select, write, gate: 0.0 s
 - extracted: OpenSTA and Yosys read the Liberty: 0.1 s
 - plain: netlists (extract, LVS): 0.0 s
-- plain: characterize: 31.5 s
-- plain: direct runs at unseen points: 33.7 s
+- plain: characterize: 31.3 s
+- plain: direct runs at unseen points: 34.9 s
 - plain: select, write, gate: 0.0 s
 - plain: OpenSTA and Yosys read the Liberty: 0.1 s
 - Yosys maps a small design with Eclat's Liberty: 0.1 s
 - path: build, RC, write Verilog/SPEF/SDC: 0.0 s
-- path: ngspice: 21.7 s
+- path: ngspice: 20.6 s
 - path: OpenSTA: 0.7 s
 - path: correlate and gate: 0.0 s
