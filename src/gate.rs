@@ -106,6 +106,7 @@ pub fn kit_median_arc(kind: &str, model: &ArcModel, kit: &ArcModel, limit: f64) 
             .get(&k)
             .ok_or_else(|| format!("{}: kit has no {}", model.arc, k.liberty_name()))?;
         let mut errs = Vec::new();
+        let mut signed = Vec::new();
         for (i, &s) in m.index_1.iter().enumerate() {
             for (j, &c) in m.index_2.iter().enumerate() {
                 let e = rel_err(m.values[i][j], r.lookup(s, c));
@@ -113,10 +114,12 @@ pub fn kit_median_arc(kind: &str, model: &ArcModel, kit: &ArcModel, limit: f64) 
                     return Err(format!("{} {} at ({s}, {c}): error not finite", model.arc, k.liberty_name()));
                 }
                 errs.push(e.abs());
+                signed.push(e);
             }
         }
         let med = median(&errs).ok_or_else(|| format!("{} {}: no points", model.arc, k.liberty_name()))?;
-        per.push(format!("{} {:.1}%", k.liberty_name(), 100.0 * med));
+        let sm = median(&signed).unwrap_or(f64::NAN);
+        per.push(format!("{} {:.1}% (signed {:+.1}%)", k.liberty_name(), 100.0 * med, 100.0 * sm));
         all.extend(errs);
     }
     let med = median(&all).ok_or_else(|| format!("{}: no points", model.arc))?;

@@ -30,7 +30,7 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
 
     for lib in &res.libraries {
         let _ = writeln!(s, "## {} netlists: library {}\n", lib.kind, lib.library);
-        let _ = writeln!(s, "Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median in the next column). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.\n");
+        let _ = writeln!(s, "Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median of |error| in the next column, with the median of the signed error: + where Eclat's model is slower or larger than the kit's). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.\n");
         let _ = writeln!(s, "| arc | kit median | per table | unseen worst | at | written |");
         let _ = writeln!(s, "|---|---|---|---|---|---|");
         let sel: Vec<_> = res.gates.iter().filter(|g| g.judged == Judged::Select && g.row.kind == lib.kind).collect();
