@@ -1,6 +1,6 @@
 # Eclat run report: sky130_fd_sc_hd at tt_025C_1v80
 
-Made by `cargo run --release -- run --publish` at commit fe3ca526da1d. Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
+Made by `cargo run --release -- run --publish` at commit a94fe0d8df42. Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
 
 Verdict: 72 gate rows judged on the written files, 0 missed. 4 items left out of the written libraries (on the list of unmet figures).
 
@@ -8,16 +8,16 @@ Limits (spec/eclat.toml): kit median 10% extracted, 25% plain; unseen points max
 
 ## extracted netlists: library eclat_hd_extracted_tt_025C_1v80
 
-Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median in the next column). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.
+Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median of |error| in the next column, with the median of the signed error: + where Eclat's model is slower or larger than the kit's). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.
 
 | arc | kit median | per table | unseen worst | at | written |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 10.7% MISS | cell_rise 10.9%, cell_fall 9.6%, rise_transition 12.2%, fall_transition 6.7% | 1.84% pass | worst fall_transition at (0.19 ns, 0.015 pF): model 0.11251 ns, ngspice 0.11047 ns, error +1.84% (+2.04 ps) | left out |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 12.1% MISS | cell_rise 13.1%, cell_fall 11.1%, rise_transition 12.2%, fall_transition 6.9% | 1.84% pass | worst rise_transition at (0.035 ns, 0.0021 pF): model 0.04365 ns, ngspice 0.04286 ns, error +1.84% (+0.79 ps) | left out |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | 7.9% pass | cell_rise 6.4%, cell_fall 7.3%, rise_transition 12.3%, fall_transition 5.9% | 2.59% pass | worst cell_rise at (0.9 ns, 0.0052 pF): model 0.27522 ns, ngspice 0.28254 ns, error -2.59% (-7.33 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | 8.6% pass | cell_rise 8.3%, cell_fall 6.1%, rise_transition 12.3%, fall_transition 6.7% | 2.63% pass | worst cell_rise at (0.9 ns, 0.0052 pF): model 0.28242 ns, ngspice 0.29004 ns, error -2.63% (-7.62 ps) | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | 5.4% pass | cell_rise 5.7%, cell_fall 4.5%, rise_transition 5.4%, fall_transition 5.8% | 3.18% pass | worst cell_rise at (0.9 ns, 0.009 pF): model 0.29150 ns, ngspice 0.30108 ns, error -3.18% (-9.58 ps) | yes |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 5.6% pass | cell_rise 3.2%, cell_fall 4.7%, rise_transition 14.6%, fall_transition 3.7% | 3.06% pass | worst cell_fall at (1.1 ns, 0.12 pF): model 0.90001 ns, ngspice 0.87328 ns, error +3.06% (+26.73 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 10.7% MISS | cell_rise 10.9% (signed +10.9%), cell_fall 9.6% (signed +9.6%), rise_transition 12.2% (signed +12.2%), fall_transition 6.7% (signed +6.7%) | 1.84% pass | worst fall_transition at (0.19 ns, 0.015 pF): model 0.11251 ns, ngspice 0.11047 ns, error +1.84% (+2.04 ps) | left out |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 12.1% MISS | cell_rise 13.1% (signed +13.1%), cell_fall 11.1% (signed +11.1%), rise_transition 12.2% (signed +12.2%), fall_transition 6.9% (signed +6.9%) | 1.84% pass | worst rise_transition at (0.035 ns, 0.0021 pF): model 0.04365 ns, ngspice 0.04286 ns, error +1.84% (+0.79 ps) | left out |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | 7.9% pass | cell_rise 6.4% (signed +6.4%), cell_fall 7.3% (signed +7.3%), rise_transition 12.3% (signed +12.3%), fall_transition 5.9% (signed +5.9%) | 2.59% pass | worst cell_rise at (0.9 ns, 0.0052 pF): model 0.27522 ns, ngspice 0.28254 ns, error -2.59% (-7.33 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | 8.6% pass | cell_rise 8.3% (signed +8.3%), cell_fall 6.1% (signed +6.1%), rise_transition 12.3% (signed +12.3%), fall_transition 6.7% (signed +6.7%) | 2.63% pass | worst cell_rise at (0.9 ns, 0.0052 pF): model 0.28242 ns, ngspice 0.29004 ns, error -2.63% (-7.62 ps) | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | 5.4% pass | cell_rise 5.7% (signed -5.7%), cell_fall 4.5% (signed +4.5%), rise_transition 5.4% (signed -5.4%), fall_transition 5.8% (signed +1.5%) | 3.18% pass | worst cell_rise at (0.9 ns, 0.009 pF): model 0.29150 ns, ngspice 0.30108 ns, error -3.18% (-9.58 ps) | yes |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 5.6% pass | cell_rise 3.2% (signed +2.0%), cell_fall 4.7% (signed +4.7%), rise_transition 14.6% (signed +14.6%), fall_transition 3.7% (signed +0.5%) | 3.06% pass | worst cell_fall at (1.1 ns, 0.12 pF): model 0.90001 ns, ngspice 0.87328 ns, error +3.06% (+26.73 ps) | yes |
 
 Pin capacitance: the written entries against an independent ngspice run (another deck and method than characterization; gated), and against the kit's (reported, not gated: no timing table).
 
@@ -55,21 +55,21 @@ Tightness of the comparisons with direct runs: the written model of each arc cha
 
 Left out of eclat_hd_extracted_tt_025C_1v80:
 
-- sky130_fd_sc_hd__a2bb2o_1 A1_N->X: kit_median 10.7% > 10% (cell_rise 10.9%, cell_fall 9.6%, rise_transition 12.2%, fall_transition 6.7%)
-- sky130_fd_sc_hd__a2bb2o_1 A2_N->X: kit_median 12.1% > 10% (cell_rise 13.1%, cell_fall 11.1%, rise_transition 12.2%, fall_transition 6.9%)
+- sky130_fd_sc_hd__a2bb2o_1 A1_N->X: kit_median 10.7% > 10% (cell_rise 10.9% (signed +10.9%), cell_fall 9.6% (signed +9.6%), rise_transition 12.2% (signed +12.2%), fall_transition 6.7% (signed +6.7%))
+- sky130_fd_sc_hd__a2bb2o_1 A2_N->X: kit_median 12.1% > 10% (cell_rise 13.1% (signed +13.1%), cell_fall 11.1% (signed +11.1%), rise_transition 12.2% (signed +12.2%), fall_transition 6.9% (signed +6.9%))
 
 ## plain netlists: library eclat_hd_plain_tt_025C_1v80
 
-Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median in the next column). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.
+Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median of |error| in the next column, with the median of the signed error: + where Eclat's model is slower or larger than the kit's). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.
 
 | arc | kit median | per table | unseen worst | at | written |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 17.1% pass | cell_rise 16.6%, cell_fall 20.8%, rise_transition 10.6%, fall_transition 15.9% | 3.72% pass | worst cell_fall at (1.1 ns, 0.12 pF): model 0.69297 ns, ngspice 0.66809 ns, error +3.72% (+24.88 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 15.6% pass | cell_rise 13.7%, cell_fall 20.9%, rise_transition 10.6%, fall_transition 16.4% | 2.62% pass | worst fall_transition at (0.19 ns, 0.015 pF): model 0.09267 ns, ngspice 0.09069 ns, error +2.19% (+1.98 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | 13.2% pass | cell_rise 14.5%, cell_fall 15.2%, rise_transition 10.5%, fall_transition 14.9% | 2.93% pass | worst cell_rise at (0.9 ns, 0.0052 pF): model 0.21021 ns, ngspice 0.21655 ns, error -2.93% (-6.34 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | 14.1% pass | cell_rise 13.4%, cell_fall 17.6%, rise_transition 10.5%, fall_transition 14.0% | 3.00% pass | worst rise_transition at (0.9 ns, 0.0052 pF): model 0.07365 ns, ngspice 0.07150 ns, error +3.00% (+2.15 ps) | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | 12.9% pass | cell_rise 19.1%, cell_fall 7.9%, rise_transition 14.0%, fall_transition 12.1% | 3.74% pass | worst fall_transition at (0.19 ns, 0.03 pF): model 0.06615 ns, ngspice 0.06376 ns, error +3.74% (+2.39 ps) | left out |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 24.0% pass | cell_rise 28.4%, cell_fall 37.7%, rise_transition 13.7%, fall_transition 13.3% | 5.76% MISS | worst cell_fall at (1.1 ns, 0.12 pF): model 0.61064 ns, ngspice 0.64799 ns, error -5.76% (-37.35 ps) | left out |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 17.1% pass | cell_rise 16.6% (signed -16.6%), cell_fall 20.8% (signed -20.8%), rise_transition 10.6% (signed +2.3%), fall_transition 15.9% (signed -15.9%) | 3.72% pass | worst cell_fall at (1.1 ns, 0.12 pF): model 0.69297 ns, ngspice 0.66809 ns, error +3.72% (+24.88 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 15.6% pass | cell_rise 13.7% (signed -13.7%), cell_fall 20.9% (signed -20.9%), rise_transition 10.6% (signed +2.4%), fall_transition 16.4% (signed -16.4%) | 2.62% pass | worst fall_transition at (0.19 ns, 0.015 pF): model 0.09267 ns, ngspice 0.09069 ns, error +2.19% (+1.98 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | 13.2% pass | cell_rise 14.5% (signed -14.5%), cell_fall 15.2% (signed -15.2%), rise_transition 10.5% (signed +2.2%), fall_transition 14.9% (signed -14.9%) | 2.93% pass | worst cell_rise at (0.9 ns, 0.0052 pF): model 0.21021 ns, ngspice 0.21655 ns, error -2.93% (-6.34 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | 14.1% pass | cell_rise 13.4% (signed -13.4%), cell_fall 17.6% (signed -17.6%), rise_transition 10.5% (signed +2.3%), fall_transition 14.0% (signed -14.0%) | 3.00% pass | worst rise_transition at (0.9 ns, 0.0052 pF): model 0.07365 ns, ngspice 0.07150 ns, error +3.00% (+2.15 ps) | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | 12.9% pass | cell_rise 19.1% (signed -19.1%), cell_fall 7.9% (signed -7.9%), rise_transition 14.0% (signed -14.0%), fall_transition 12.1% (signed -12.1%) | 3.74% pass | worst fall_transition at (0.19 ns, 0.03 pF): model 0.06615 ns, ngspice 0.06376 ns, error +3.74% (+2.39 ps) | left out |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 24.0% pass | cell_rise 28.4% (signed -28.4%), cell_fall 37.7% (signed -37.7%), rise_transition 13.7% (signed +5.4%), fall_transition 13.3% (signed -13.3%) | 5.76% MISS | worst cell_fall at (1.1 ns, 0.12 pF): model 0.61064 ns, ngspice 0.64799 ns, error -5.76% (-37.35 ps) | left out |
 
 Pin capacitance: the written entries against an independent ngspice run (another deck and method than characterization; gated), and against the kit's (reported, not gated: no timing table).
 
@@ -207,13 +207,13 @@ Capture clock from the common point: OpenSTA 0.1205 ns, ngspice 0.1286 ns.
 
 ## Gate rows on the written files (tightness rows are in the tables above)
 
-- PASS kit_median extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0564 (limit 0.1) cell_rise 3.2%, cell_fall 4.7%, rise_transition 14.6%, fall_transition 3.7%
+- PASS kit_median extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0564 (limit 0.1) cell_rise 3.2% (signed +2.0%), cell_fall 4.7% (signed +4.7%), rise_transition 14.6% (signed +14.6%), fall_transition 3.7% (signed +0.5%)
 - PASS unseen_points extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0306 (limit 0.05) worst cell_fall at (1.1 ns, 0.12 pF): model 0.90001 ns, ngspice 0.87328 ns, error +3.06% (+26.73 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0787 (limit 0.1) cell_rise 6.4%, cell_fall 7.3%, rise_transition 12.3%, fall_transition 5.9%
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0787 (limit 0.1) cell_rise 6.4% (signed +6.4%), cell_fall 7.3% (signed +7.3%), rise_transition 12.3% (signed +12.3%), fall_transition 5.9% (signed +5.9%)
 - PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0259 (limit 0.05) worst cell_rise at (0.9 ns, 0.0052 pF): model 0.27522 ns, ngspice 0.28254 ns, error -2.59% (-7.33 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0855 (limit 0.1) cell_rise 8.3%, cell_fall 6.1%, rise_transition 12.3%, fall_transition 6.7%
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0855 (limit 0.1) cell_rise 8.3% (signed +8.3%), cell_fall 6.1% (signed +6.1%), rise_transition 12.3% (signed +12.3%), fall_transition 6.7% (signed +6.7%)
 - PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0263 (limit 0.05) worst cell_rise at (0.9 ns, 0.0052 pF): model 0.28242 ns, ngspice 0.29004 ns, error -2.63% (-7.62 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0539 (limit 0.1) cell_rise 5.7%, cell_fall 4.5%, rise_transition 5.4%, fall_transition 5.8%
+- PASS kit_median extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0539 (limit 0.1) cell_rise 5.7% (signed -5.7%), cell_fall 4.5% (signed +4.5%), rise_transition 5.4% (signed -5.4%), fall_transition 5.8% (signed +1.5%)
 - PASS unseen_points extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0318 (limit 0.05) worst cell_rise at (0.9 ns, 0.009 pF): model 0.29150 ns, ngspice 0.30108 ns, error -3.18% (-9.58 ps); allowed max(5%, 2 ps)
 - PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 CLK capacitance: 0.0462 (limit 0.1) rise_capacitance 0.001632 pF vs 0.001711 (-4.6%), fall_capacitance 0.001562 vs 0.001559 (+0.2%)
 - PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 D capacitance: 0.0242 (limit 0.1) rise_capacitance 0.001609 pF vs 0.001601 (+0.5%), fall_capacitance 0.001503 vs 0.001540 (-2.4%)
@@ -222,13 +222,13 @@ Capture clock from the common point: OpenSTA 0.1205 ns, ngspice 0.1286 ns.
 - PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B1 capacitance: 0.0084 (limit 0.1) rise_capacitance 0.001497 pF vs 0.001496 (+0.1%), fall_capacitance 0.001423 vs 0.001435 (-0.8%)
 - PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B2 capacitance: 0.0509 (limit 0.1) rise_capacitance 0.001420 pF vs 0.001496 (-5.1%), fall_capacitance 0.001460 vs 0.001469 (-0.6%)
 - PASS independent_capacitance extracted sky130_fd_sc_hd__clkbuf_4 A capacitance: 0.0975 (limit 0.1) rise_capacitance 0.001891 pF vs 0.002095 (-9.7%), fall_capacitance 0.001807 vs 0.001729 (+4.5%)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.1706 (limit 0.25) cell_rise 16.6%, cell_fall 20.8%, rise_transition 10.6%, fall_transition 15.9%
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.1706 (limit 0.25) cell_rise 16.6% (signed -16.6%), cell_fall 20.8% (signed -20.8%), rise_transition 10.6% (signed +2.3%), fall_transition 15.9% (signed -15.9%)
 - PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0372 (limit 0.05) worst cell_fall at (1.1 ns, 0.12 pF): model 0.69297 ns, ngspice 0.66809 ns, error +3.72% (+24.88 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.1559 (limit 0.25) cell_rise 13.7%, cell_fall 20.9%, rise_transition 10.6%, fall_transition 16.4%
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.1559 (limit 0.25) cell_rise 13.7% (signed -13.7%), cell_fall 20.9% (signed -20.9%), rise_transition 10.6% (signed +2.4%), fall_transition 16.4% (signed -16.4%)
 - PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0262 (limit 0.05) worst fall_transition at (0.19 ns, 0.015 pF): model 0.09267 ns, ngspice 0.09069 ns, error +2.19% (+1.98 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.1324 (limit 0.25) cell_rise 14.5%, cell_fall 15.2%, rise_transition 10.5%, fall_transition 14.9%
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.1324 (limit 0.25) cell_rise 14.5% (signed -14.5%), cell_fall 15.2% (signed -15.2%), rise_transition 10.5% (signed +2.2%), fall_transition 14.9% (signed -14.9%)
 - PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0293 (limit 0.05) worst cell_rise at (0.9 ns, 0.0052 pF): model 0.21021 ns, ngspice 0.21655 ns, error -2.93% (-6.34 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.1414 (limit 0.25) cell_rise 13.4%, cell_fall 17.6%, rise_transition 10.5%, fall_transition 14.0%
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.1414 (limit 0.25) cell_rise 13.4% (signed -13.4%), cell_fall 17.6% (signed -17.6%), rise_transition 10.5% (signed +2.3%), fall_transition 14.0% (signed -14.0%)
 - PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0300 (limit 0.05) worst rise_transition at (0.9 ns, 0.0052 pF): model 0.07365 ns, ngspice 0.07150 ns, error +3.00% (+2.15 ps); allowed max(5%, 2 ps)
 - PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 CLK capacitance: 0.0556 (limit 0.1) rise_capacitance 0.001159 pF vs 0.001227 (-5.6%), fall_capacitance 0.001090 vs 0.001073 (+1.5%)
 - PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 D capacitance: 0.0242 (limit 0.1) rise_capacitance 0.000983 pF vs 0.000970 (+1.4%), fall_capacitance 0.000892 vs 0.000914 (-2.4%)
@@ -269,18 +269,18 @@ Capture clock from the common point: OpenSTA 0.1205 ns, ngspice 0.1286 ns.
 
 - tools: 0.0 s
 - read kit Liberty: 0.2 s
-- extracted: netlists (extract, LVS): 1.9 s
-- extracted: characterize: 30.4 s
-- extracted: direct runs at unseen points: 34.1 s
+- extracted: netlists (extract, LVS): 1.7 s
+- extracted: characterize: 25.4 s
+- extracted: direct runs at unseen points: 27.1 s
 - extracted: select, write, gate: 0.0 s
 - extracted: OpenSTA and Yosys read the Liberty: 0.1 s
 - plain: netlists (extract, LVS): 0.0 s
-- plain: characterize: 31.3 s
-- plain: direct runs at unseen points: 34.9 s
+- plain: characterize: 24.9 s
+- plain: direct runs at unseen points: 28.0 s
 - plain: select, write, gate: 0.0 s
 - plain: OpenSTA and Yosys read the Liberty: 0.1 s
-- Yosys maps a small design with Eclat's Liberty: 0.1 s
+- Yosys maps a small design with Eclat's Liberty: 0.2 s
 - path: build, RC, write Verilog/SPEF/SDC: 0.0 s
-- path: ngspice: 20.6 s
-- path: OpenSTA: 0.7 s
+- path: ngspice: 20.1 s
+- path: OpenSTA: 0.6 s
 - path: correlate and gate: 0.0 s
