@@ -133,17 +133,14 @@ pub(crate) struct CellDeck {
 
 impl CellDeck {
     pub(crate) fn new(cell: &CellSpec, netlist: &Path) -> Result<CellDeck, String> {
-        let (name, ports) = ngspice::subckt_ports(netlist)?;
-        if name != cell.name {
-            return Err(format!("{}: netlist {} holds subckt {name}", cell.name, netlist.display()));
-        }
+        let ports = crate::netlist::file_ports(netlist, &cell.name)?;
         let rails: Vec<String> = ["VGND", "VNB", "VPB", "VPWR"].iter().map(|s| s.to_string()).collect();
         for p in cell.inputs.iter().chain(cell.outputs.iter()).chain(rails.iter()) {
             if !ports.contains(p) {
                 return Err(format!("{}: netlist {} has no port {p} (ports {ports:?})", cell.name, netlist.display()));
             }
         }
-        Ok(CellDeck { name, ports, netlist: netlist.to_path_buf() })
+        Ok(CellDeck { name: cell.name.clone(), ports, netlist: netlist.to_path_buf() })
     }
 
     /// The X line's node list: supplies and bodies tied to the rails, `node`

@@ -93,9 +93,9 @@ pub fn kit_subckt(kit_netlist: &Path, cell: &str) -> Result<String, String> {
     }
 }
 
-/// The ports of the first `.subckt` line of `text` (with `+` continuations),
-/// leaving out parameters (`name=value`).
-pub fn subckt_ports(text: &str) -> Result<Vec<String>, String> {
+/// The name and ports of the first `.subckt` line of `text` (with `+`
+/// continuations), leaving out parameters (`name=value`).
+pub fn subckt_name_ports(text: &str) -> Result<(String, Vec<String>), String> {
     let mut lines = text.lines().skip_while(|l| is_subckt_line(l).is_none());
     let first = lines.next().ok_or("no .subckt line")?;
     let mut toks: Vec<String> = first.split_whitespace().skip(1).map(String::from).collect();
@@ -110,10 +110,25 @@ pub fn subckt_ports(text: &str) -> Result<Vec<String>, String> {
     if toks.is_empty() {
         return Err(".subckt line has no name".into());
     }
-    toks.remove(0);
+    let name = toks.remove(0);
     let ports: Vec<String> = toks.into_iter().filter(|t| !t.contains('=')).collect();
     if ports.is_empty() {
         return Err(".subckt line has no ports".into());
+    }
+    Ok((name, ports))
+}
+
+/// The ports of the first `.subckt` line of `text`; see [`subckt_name_ports`].
+pub fn subckt_ports(text: &str) -> Result<Vec<String>, String> {
+    Ok(subckt_name_ports(text)?.1)
+}
+
+/// The ports of the subcircuit in a netlist file, which must be named `cell`.
+pub fn file_ports(netlist: &Path, cell: &str) -> Result<Vec<String>, String> {
+    let text = std::fs::read_to_string(netlist).map_err(|e| format!("{cell}: cannot read netlist {}: {e}", netlist.display()))?;
+    let (name, ports) = subckt_name_ports(&text).map_err(|e| format!("{cell}: {}: {e}", netlist.display()))?;
+    if name != cell {
+        return Err(format!("{cell}: netlist {} holds subckt {name}", netlist.display()));
     }
     Ok(ports)
 }
@@ -214,6 +229,7 @@ mod tests {
         assert_eq!(subckt_ports(t).unwrap(), ["A", "B", "C", "D"]);
         assert!(subckt_ports("X0 a b\n").is_err());
         assert!(subckt_ports(".subckt c\n.ends\n").is_err());
+        assert_eq!(subckt_name_ports(".subckt c A\n+ B x=1\n").unwrap(), ("c".to_string(), vec!["A".to_string(), "B".to_string()]));
     }
 
     #[test]

@@ -166,33 +166,6 @@ pub fn compose(name: &str, vals: &[f64]) -> String {
     format!("compose {name} values {}", v.join(" "))
 }
 
-/// Ports of the first `.subckt` line in a netlist file, with its cell name.
-pub fn subckt_ports(netlist: &Path) -> Result<(String, Vec<String>), String> {
-    let text = std::fs::read_to_string(netlist)
-        .map_err(|e| format!("cannot read netlist {}: {e}", netlist.display()))?;
-    // Join continuation lines.
-    let mut joined = String::new();
-    for l in text.lines() {
-        if let Some(rest) = l.strip_prefix('+') {
-            joined.push(' ');
-            joined.push_str(rest);
-        } else {
-            joined.push('\n');
-            joined.push_str(l);
-        }
-    }
-    for l in joined.lines() {
-        let mut t = l.split_whitespace();
-        if let Some(first) = t.next() {
-            if first.eq_ignore_ascii_case(".subckt") {
-                let name = t.next().ok_or_else(|| format!("{}: .subckt without a name", netlist.display()))?;
-                let ports: Vec<String> = t.take_while(|p| !p.contains('=')).map(|s| s.to_string()).collect();
-                return Ok((name.to_string(), ports));
-            }
-        }
-    }
-    Err(format!("{}: no .subckt line", netlist.display()))
-}
 
 #[cfg(test)]
 mod tests {
@@ -238,16 +211,4 @@ mod tests {
         assert!(parse_results("RES a=1e-9 b=", "t").is_ok());
     }
 
-    #[test]
-    fn subckt_ports_read() {
-        let d = std::env::temp_dir().join(format!("eclat_ports_{}", std::process::id()));
-        std::fs::create_dir_all(&d).unwrap();
-        let f = d.join("c.spice");
-        std::fs::write(&f, "* x\n.subckt C A B\n+ VGND X\nM1 a b c d n w=1\n.ends\n").unwrap();
-        let (n, p) = subckt_ports(&f).unwrap();
-        assert_eq!(n, "C");
-        assert_eq!(p, vec!["A", "B", "VGND", "X"]);
-        std::fs::write(&f, "* nothing\n").unwrap();
-        assert!(subckt_ports(&f).is_err());
-    }
 }

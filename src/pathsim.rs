@@ -131,49 +131,6 @@ pub fn spice_node(node: &str) -> String {
     node.replacen('/', "__", 1).replacen(':', "_n", 1)
 }
 
-/// Cuts the `.subckt` ... `.ends` blocks of `cells` out of a SPICE library file
-/// into `<dir>/<cell>.spice` (a run folder) and returns cell -> file.
-pub fn cut_subckts(lib_file: &std::path::Path, cells: &[String], dir: &std::path::Path) -> Result<BTreeMap<String, PathBuf>, String> {
-    let text = std::fs::read_to_string(lib_file).map_err(|e| format!("cannot read {}: {e}", lib_file.display()))?;
-    std::fs::create_dir_all(dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
-    let mut out = BTreeMap::new();
-    for c in cells {
-        let head = format!(".subckt {c} ");
-        let start = text
-            .find(&head)
-            .ok_or_else(|| format!("{}: no subckt {c}", lib_file.display()))?;
-        let end = text[start..]
-            .find(".ends")
-            .ok_or_else(|| format!("{}: subckt {c} has no .ends", lib_file.display()))?;
-        let p = dir.join(format!("{c}.spice"));
-        std::fs::write(&p, format!("{}.ends\n", &text[start..start + end]))
-            .map_err(|e| format!("cannot write {}: {e}", p.display()))?;
-        out.insert(c.clone(), p);
-    }
-    Ok(out)
-}
-
-/// The port order of a cell's `.subckt` line (continuation lines `+` joined).
-pub fn subckt_ports(netlist: &std::path::Path, cell: &str) -> Result<Vec<String>, String> {
-    let text = std::fs::read_to_string(netlist).map_err(|e| format!("cannot read {}: {e}", netlist.display()))?;
-    let lines: Vec<&str> = text.lines().collect();
-    for (i, l) in lines.iter().enumerate() {
-        let w: Vec<&str> = l.split_whitespace().collect();
-        if w.len() >= 2 && w[0].eq_ignore_ascii_case(".subckt") && w[1] == cell {
-            let mut ports: Vec<String> = w[2..].iter().map(|s| s.to_string()).collect();
-            for c in &lines[i + 1..] {
-                match c.trim_start().strip_prefix('+') {
-                    Some(rest) => ports.extend(rest.split_whitespace().map(String::from)),
-                    None => break,
-                }
-            }
-            ports.retain(|p| !p.contains('='));
-            return Ok(ports);
-        }
-    }
-    Err(format!("{}: no .subckt {cell}", netlist.display()))
-}
-
 /// One measurement asked of ngspice: a pin in a time window of one event.
 #[derive(Debug, Clone)]
 struct Probe {
@@ -351,7 +308,7 @@ fn deck(inp: &PathSimInput, res_file: &str) -> Result<(String, Vec<(Edge, Option
     }
     let mut insts = String::new();
     for i in &path.instances {
-        let ports = subckt_ports(&inp.netlists[&i.cell], &i.cell)?;
+        let ports = crate::netlist::file_ports(&inp.netlists[&i.cell], &i.cell)?;
         let mut line = format!("X{}", i.name);
         for p in &ports {
             let n = match p.as_str() {
@@ -560,36 +517,19 @@ fn parse_results(res: &str, inp: &PathSimInput, events: &[(Edge, Option<Edge>)],
 pub(crate) mod tests {
     use super::*;
 
-    /// The kit Liberty header's thresholds and units, read from its text (the
-    /// few attributes the path run uses; the full header reader is the Liberty module's).
+    /// The kit Liberty's header, read in place.
     pub(crate) fn kit_header(spec: &Spec) -> LibHeader {
-        let t = std::fs::read_to_string(spec.kit_file(&spec.corner.liberty).unwrap()).unwrap();
-        let head = &t[..t.find("cell (").unwrap()];
-        let get = |k: &str| -> f64 {
-            let l = head.lines().find(|l| l.trim_start().starts_with(&format!("{k} "))).unwrap_or_else(|| panic!("{k}"));
-            l.split(':').nth(1).unwrap().trim().trim_end_matches(';').trim().parse().unwrap()
-        };
-        LibHeader {
-            time_unit_s: 1e-9,
-            cap_unit_f: 1e-12,
-            voltage_unit_v: 1.0,
-            current_unit_a: 1e-3,
-            resistance_unit_ohm: 1e3,
-            leakage_power_unit_w: 1e-9,
-            input_threshold_pct_rise: get("input_threshold_pct_rise"),
-            input_threshold_pct_fall: get("input_threshold_pct_fall"),
-            output_threshold_pct_rise: get("output_threshold_pct_rise"),
-            output_threshold_pct_fall: get("output_threshold_pct_fall"),
-            slew_lower_threshold_pct_rise: get("slew_lower_threshold_pct_rise"),
-            slew_lower_threshold_pct_fall: get("slew_lower_threshold_pct_fall"),
-            slew_upper_threshold_pct_rise: get("slew_upper_threshold_pct_rise"),
-            slew_upper_threshold_pct_fall: get("slew_upper_threshold_pct_fall"),
-            slew_derate_from_library: get("slew_derate_from_library"),
-            nom_process: get("nom_process"),
-            nom_temperature: get("nom_temperature"),
-            nom_voltage: get("nom_voltage"),
-            operating_conditions: String::new(),
-        }
+        crate::liberty::read_file(&spec.kit_file(&spec.corner.liberty).unwrap()).unwrap().header
+    }
+
+    /// The kit's plain netlists of the sample's cells, written into `dir`.
+    pub(crate) fn kit_netlists(spec: &Spec, dir: &std::path::Path) -> BTreeMap<String, PathBuf> {
+        let cells: Vec<String> = spec.sample.cells.iter().map(|c| c.name.clone()).collect();
+        crate::netlist::prepare(spec, crate::netlist::NetlistKind::Plain, &cells, dir)
+            .unwrap()
+            .into_iter()
+            .map(|n| (n.cell, n.path))
+            .collect()
     }
 
     #[test]
@@ -597,8 +537,7 @@ pub(crate) mod tests {
         let (s, p) = crate::path::tests::spine();
         let h = kit_header(&s);
         let dir = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test_path_deck");
-        let cells: Vec<String> = s.sample.cells.iter().map(|c| c.name.clone()).collect();
-        let nl = cut_subckts(&s.kit_file(&s.kit.spice_netlist).unwrap(), &cells, &dir).unwrap();
+        let nl = kit_netlists(&s, &dir);
         let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, max_step_ns: 0.001 };
         let (text, events, probes) = deck(&inp, "r.txt").unwrap();
         assert_eq!(events.len(), 4);
@@ -617,14 +556,13 @@ pub(crate) mod tests {
         assert!(e.contains("a2bb2o_1"), "{e}");
     }
 
-    /// Runs the spine path with the kit's netlists (cut from the kit's SPICE
-    /// library into the run folder) and returns it.
+    /// Runs the spine path with the kit's plain netlists (written into the run
+    /// folder) and returns it.
     pub(crate) fn run_spine(dir_name: &str) -> (Spec, Path, PathRun) {
         let (s, p) = crate::path::tests::spine();
         let h = kit_header(&s);
         let dir = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("runs").join(dir_name);
-        let cells: Vec<String> = s.sample.cells.iter().map(|c| c.name.clone()).collect();
-        let nl = cut_subckts(&s.kit_file(&s.kit.spice_netlist).unwrap(), &cells, &dir).unwrap();
+        let nl = kit_netlists(&s, &dir);
         let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, max_step_ns: s.sample.min_max_step_ns };
         let run = run_path(&inp, &dir).unwrap();
         (s.clone(), p.clone(), run)

@@ -496,39 +496,21 @@ mod tests {
         for (n, t) in &files {
             std::fs::write(dir.join(n), t).unwrap();
         }
-        let arrival = |tag: &str, read_sdf: &str| -> f64 {
-            let mut f = std::collections::BTreeMap::new();
-            f.insert("LIBERTY", lib.display().to_string());
-            f.insert("VERILOG", "spine.v".to_string());
-            f.insert("MODULE", p.module.clone());
-            f.insert("SDC", "spine.sdc".to_string());
-            f.insert("SPEF", "spine.spef".to_string());
-            f.insert("READ_SDF", read_sdf.to_string());
-            let tcl = crate::template::render("tcl/path_check.tcl", &f).unwrap();
-            let name = format!("check_{tag}.tcl");
-            std::fs::write(dir.join(&name), tcl).unwrap();
-            let out = crate::tools::run("sta", &["-no_init", "-exit", &name], &dir).unwrap();
-            let all = format!("{}{}", out.stdout, out.stderr);
-            std::fs::write(dir.join(format!("sta_{tag}.txt")), &all).unwrap();
-            assert_eq!(out.code, 0, "{all}");
-            assert!(!all.to_lowercase().contains("warning") && !all.contains("Error"), "{all}");
-            // The max report's data arrival time at ff_capture/D.
-            let line = all
-                .lines()
-                .find(|l| l.trim_end().ends_with("data arrival time"))
-                .unwrap_or_else(|| panic!("no data arrival time in the report: {all}"));
-            let v: f64 = line.split_whitespace().next().unwrap().parse().unwrap();
-            let d_line = all.lines().find(|l| l.contains("ff_capture/D")).unwrap();
-            eprintln!("OpenSTA ({tag}): {d_line}");
-            v
-        };
-        let a_lib = arrival("kit_liberty", "");
-        let a_sdf = arrival("sdf", "read_sdf spine.sdf");
-        let r = run.arrival(&p, Edge::Rise).unwrap();
-        let f = run.arrival(&p, Edge::Fall).unwrap();
-        eprintln!("ngspice arrival at ff_capture/D: Q rise {r:.4} ns, Q fall {f:.4} ns");
-        eprintln!("OpenSTA max arrival: kit Liberty + SPEF {a_lib:.4} ns; with Eclat SDF {a_sdf:.4} ns");
-        // With the SDF, OpenSTA's max arrival is the later of the two ngspice arrivals.
-        assert!((a_sdf - r.max(f)).abs() <= s.limits.sdf_arrival_ns, "{a_sdf} vs {}", r.max(f));
+        let (v, sdc, spef, sdf) = (dir.join("spine.v"), dir.join("spine.sdc"), dir.join("spine.spef"), dir.join("spine.sdf"));
+        crate::sta::read_check(&[lib.clone()], &v, &p.module, &spef, &sdc, Some(&sdf), &dir.join("sta_read")).unwrap();
+        let arr = crate::sta::sdf_arrival(&lib, &v, &p.module, &sdc, Some(&spef), &sdf, "ff_capture/D", &dir.join("sta_sdf")).unwrap();
+        // With the SDF, OpenSTA's arrival at D for each edge is ngspice's for the
+        // launch event that moves D that way.
+        for e in [Edge::Rise, Edge::Fall] {
+            let ev = run
+                .events
+                .iter()
+                .filter(|x| x.q_edge.is_some())
+                .find(|x| x.point("ff_capture/D").is_ok_and(|d| d.edge == e))
+                .unwrap();
+            let sp = ev.point("ff_capture/D").unwrap().t50_ns;
+            eprintln!("D {}: OpenSTA with the SDF {:.5} ns, ngspice {sp:.5} ns", e.word(), arr[&e]);
+            assert!((arr[&e] - sp).abs() <= s.limits.sdf_arrival_ns, "{} vs {sp}", arr[&e]);
+        }
     }
 }

@@ -29,6 +29,34 @@ use std::path::{Path, PathBuf};
 /// Decimal digits asked of report_checks (ns: 1e-6 ns = 1 fs).
 pub const DIGITS: usize = 6;
 
+/// The start of every OpenSTA script here: templates/tcl/read_design.tcl
+/// filled with the Liberty files, the Verilog linked as `top`, the SDC, and the
+/// SPEF and SDF when given.
+fn read_design(
+    libs: &[PathBuf],
+    verilog: &Path,
+    top: &str,
+    sdc: &Path,
+    spef: Option<&Path>,
+    sdf: Option<&Path>,
+) -> Result<String, String> {
+    if libs.is_empty() {
+        return Err("no Liberty file given".into());
+    }
+    let mut list = Vec::new();
+    for l in libs {
+        list.push(runner::tcl_path(l)?);
+    }
+    let mut f = BTreeMap::new();
+    f.insert("LIBERTY_LIST", list.join(" "));
+    f.insert("VERILOG", runner::tcl_path(verilog)?);
+    f.insert("TOP", runner::tcl_word(top)?);
+    f.insert("SDC", runner::tcl_path(sdc)?);
+    f.insert("SPEF", opt_path(spef)?);
+    f.insert("SDF", opt_path(sdf)?);
+    crate::template::render("tcl/read_design.tcl", &f)
+}
+
 /// OpenSTA reads every Liberty file in `libs`, the Verilog (linked with `top`),
 /// the SDC, the SPEF and, when given, the SDF, with no error and no warning.
 /// The run folder `dir` receives read_check.tcl and read_check.log.
@@ -41,21 +69,8 @@ pub fn read_check(
     sdf: Option<&Path>,
     dir: &Path,
 ) -> Result<(), String> {
-    if libs.is_empty() {
-        return Err("read_check: no Liberty file given".into());
-    }
-    let mut list = Vec::new();
-    for l in libs {
-        list.push(runner::tcl_path(l)?);
-    }
-    let mut f = BTreeMap::new();
-    f.insert("LIBERTY_LIST", list.join(" "));
-    f.insert("VERILOG", runner::tcl_path(verilog)?);
-    f.insert("TOP", runner::tcl_word(top)?);
-    f.insert("SDC", runner::tcl_path(sdc)?);
-    f.insert("SPEF", runner::tcl_path(spef)?);
-    f.insert("SDF", opt_path(sdf)?);
-    let script = crate::template::render("tcl/read_check.tcl", &f)?;
+    let head = read_design(libs, verilog, top, sdc, Some(spef), sdf).map_err(|e| format!("read_check: {e}"))?;
+    let script = head + &crate::template::render("tcl/read_check.tcl", &BTreeMap::new())?;
     runner::run_script(dir, "read_check", &script)?;
     Ok(())
 }
@@ -88,17 +103,12 @@ pub fn time_path(
         .split_once('/')
         .map(|(a, _)| a)
         .ok_or_else(|| format!("time_path: capture D pin {capture_d_pin} is not inst/pin"))?;
+    let head = read_design(&[liberty.to_path_buf()], verilog, top, sdc, Some(spef), sdf)?;
     let mut f = BTreeMap::new();
-    f.insert("LIBERTY", runner::tcl_path(liberty)?);
-    f.insert("VERILOG", runner::tcl_path(verilog)?);
-    f.insert("TOP", runner::tcl_word(top)?);
-    f.insert("SDC", runner::tcl_path(sdc)?);
-    f.insert("SPEF", runner::tcl_path(spef)?);
-    f.insert("SDF", opt_path(sdf)?);
     f.insert("CAPTURE_D", runner::tcl_word(capture_d_pin)?);
     f.insert("CAPTURE_OUT", runner::tcl_word(capture_out_port)?);
     f.insert("DIGITS", DIGITS.to_string());
-    let script = crate::template::render("tcl/time_path.tcl", &f)?;
+    let script = head + &crate::template::render("tcl/time_path.tcl", &f)?;
     let out = runner::run_script(dir, "time_path", &script)?;
     let mut want: Vec<WantReport> = [
         (PathDelay::Max, Edge::Rise),
@@ -152,16 +162,11 @@ pub fn sdf_arrival(
     capture_d_pin: &str,
     dir: &Path,
 ) -> Result<BTreeMap<Edge, f64>, String> {
+    let head = read_design(&[liberty.to_path_buf()], verilog, top, sdc, spef, Some(sdf))?;
     let mut f = BTreeMap::new();
-    f.insert("LIBERTY", runner::tcl_path(liberty)?);
-    f.insert("VERILOG", runner::tcl_path(verilog)?);
-    f.insert("TOP", runner::tcl_word(top)?);
-    f.insert("SDC", runner::tcl_path(sdc)?);
-    f.insert("SPEF", opt_path(spef)?);
-    f.insert("SDF", runner::tcl_path(sdf)?);
     f.insert("CAPTURE_D", runner::tcl_word(capture_d_pin)?);
     f.insert("DIGITS", DIGITS.to_string());
-    let script = crate::template::render("tcl/sdf_arrival.tcl", &f)?;
+    let script = head + &crate::template::render("tcl/sdf_arrival.tcl", &f)?;
     let out = runner::run_script(dir, "sdf_arrival", &script)?;
     let want = [(PathDelay::Max, Edge::Rise), (PathDelay::Max, Edge::Fall)];
     let paths = report::parse_reports(&out, &want, capture_d_pin)?;

@@ -28,7 +28,7 @@ pub fn sta_reads(liberty: &Path, library: &str, dir: &Path) -> Result<usize, Str
     let mut f = BTreeMap::new();
     f.insert("LIBERTY", format!("{{{}}}", lib.display()));
     f.insert("LIBRARY", library.to_string());
-    let script = template::render("sta/read_liberty.tcl", &f)?;
+    let script = template::render("tcl/read_liberty.tcl", &f)?;
     let sp = dir.join("read_liberty.tcl");
     std::fs::write(&sp, script).map_err(|e| format!("cannot write {}: {e}", sp.display()))?;
     let out = tools::run("sta", &["-no_init", "-exit", "read_liberty.tcl"], dir)?;

@@ -1,4 +1,4 @@
-# Eclat path timing (src/sta.rs time_path): report_checks for the max and min
+# Eclat path timing (src/sta.rs time_path), after tcl/read_design.tcl: report_checks for the max and min
 # path to each edge at the capture D pin, clock paths expanded, with
 # -unconstrained so that a Liberty with no setup/hold arc on the capture flop
 # still reports the path; then the max path through the capture flop to its
@@ -6,21 +6,6 @@
 # sets no output delay, so that path is unconstrained). src/sta/report.rs
 # parses each report between its ECLAT markers; src/sta/messages.rs checks that
 # every printed line is a marker, a blank or a line of this report format.
-puts "ECLAT read_liberty"
-read_liberty {{LIBERTY}}
-puts "ECLAT read_verilog"
-read_verilog {{VERILOG}}
-puts "ECLAT link_design"
-link_design {{TOP}}
-puts "ECLAT read_sdc"
-read_sdc {{SDC}}
-puts "ECLAT read_spef"
-read_spef {{SPEF}}
-set eclat_sdf {{SDF}}
-if {$eclat_sdf ne ""} {
-    puts "ECLAT read_sdf"
-    read_sdf $eclat_sdf
-}
 foreach eclat_delay {max min} {
     foreach eclat_edge {rise fall} {
         puts "ECLAT report $eclat_delay $eclat_edge"
