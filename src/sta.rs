@@ -75,6 +75,28 @@ pub fn read_check(
     Ok(())
 }
 
+/// The reports templates/tcl/time_path.tcl prints, in order: max and min to
+/// each edge at `capture_d_pin`, then the capture-clock report to
+/// `capture_out_port`.
+pub fn time_path_reports(capture_d_pin: &str, capture_out_port: &str) -> Vec<WantReport> {
+    let mut want: Vec<WantReport> = [
+        (PathDelay::Max, Edge::Rise),
+        (PathDelay::Max, Edge::Fall),
+        (PathDelay::Min, Edge::Rise),
+        (PathDelay::Min, Edge::Fall),
+    ]
+    .iter()
+    .map(|(d, e)| WantReport::to_pin(*d, *e, capture_d_pin))
+    .collect();
+    want.push(WantReport {
+        label: CAPTURE_CLOCK_LABEL.to_string(),
+        delay: PathDelay::Max,
+        edge: Edge::Rise,
+        end_pin: capture_out_port.to_string(),
+    });
+    want
+}
+
 /// Times the path to `capture_d_pin` (inst/pin) in OpenSTA with one Liberty:
 /// report_checks -unconstrained -path_delay max and min, each for -rise_to and
 /// -fall_to the pin, clock paths expanded, with slew, capacitance and input pins,
@@ -110,22 +132,7 @@ pub fn time_path(
     f.insert("DIGITS", DIGITS.to_string());
     let script = head + &crate::template::render("tcl/time_path.tcl", &f)?;
     let out = runner::run_script(dir, "time_path", &script)?;
-    let mut want: Vec<WantReport> = [
-        (PathDelay::Max, Edge::Rise),
-        (PathDelay::Max, Edge::Fall),
-        (PathDelay::Min, Edge::Rise),
-        (PathDelay::Min, Edge::Fall),
-    ]
-    .iter()
-    .map(|(d, e)| WantReport::to_pin(*d, *e, capture_d_pin))
-    .collect();
-    want.push(WantReport {
-        label: CAPTURE_CLOCK_LABEL.to_string(),
-        delay: PathDelay::Max,
-        edge: Edge::Rise,
-        end_pin: capture_out_port.to_string(),
-    });
-    let mut paths = report::parse_labeled(&out, &want)?;
+    let mut paths = report::parse_labeled(&out, &time_path_reports(capture_d_pin, capture_out_port))?;
     let capture_clock_path = paths.pop().ok_or("time_path: no capture-clock report")?;
     let clk_pin = &capture_clock_path
         .launch_clock

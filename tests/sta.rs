@@ -10,6 +10,14 @@ use eclat::model::Edge;
 use eclat::sta::{self, PathDelay};
 use std::path::{Path, PathBuf};
 
+/// OpenSTA's arrivals at D for both edges equal the SDF sums within 1 ps.
+fn assert_arrivals(a: &std::collections::BTreeMap<Edge, f64>, rise: f64, fall: f64, what: &str) {
+    assert_eq!(a.len(), 2, "{what}");
+    for (e, want) in [(Edge::Rise, rise), (Edge::Fall, fall)] {
+        assert!((a[&e] - want).abs() < 0.001, "{what} {} {} vs {want}", e.word(), a[&e]);
+    }
+}
+
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
         .join("tests/cases")
@@ -232,18 +240,8 @@ fn sdf_arrival_is_the_sum_of_sdf_delays() {
             &run_dir(name),
         )
         .unwrap();
-        assert_eq!(a.len(), 2);
         // The two sums differ by more than 1 ps, so swapped edges fail.
-        assert!(
-            (a[&Edge::Rise] - rise).abs() < 0.001,
-            "{name} rise {} vs {rise}",
-            a[&Edge::Rise]
-        );
-        assert!(
-            (a[&Edge::Fall] - fall).abs() < 0.001,
-            "{name} fall {} vs {fall}",
-            a[&Edge::Fall]
-        );
+        assert_arrivals(&a, rise, fall, name);
     }
     // time_path with the SDF gives the same arrivals for the max paths.
     let t = sta::time_path(
@@ -394,17 +392,7 @@ fn run_unconstrained(lib: &Path, d: &Path) -> sta::StaTiming {
         &d.join("sdf"),
     )
     .unwrap();
-    assert_eq!(a.len(), 2);
-    assert!(
-        (a[&Edge::Rise] - rise).abs() < 0.001,
-        "rise {} vs {rise}",
-        a[&Edge::Rise]
-    );
-    assert!(
-        (a[&Edge::Fall] - fall).abs() < 0.001,
-        "fall {} vs {fall}",
-        a[&Edge::Fall]
-    );
+    assert_arrivals(&a, rise, fall, "spine_b1");
     t
 }
 

@@ -87,8 +87,7 @@ pub fn check_crpr_common(timing: &StaTiming, expected_common_pin: &str) -> Resul
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::Edge;
-    use crate::sta::report::{PathDelay, WantReport, parse_labeled};
+    use crate::sta::report::parse_labeled;
 
     /// A saved time_path run: four paths to ff_capture/D, then the capture clock.
     fn timing(name: &str) -> StaTiming {
@@ -96,21 +95,7 @@ mod tests {
             .join("tests/cases/sta")
             .join(name);
         let t = std::fs::read_to_string(p).unwrap();
-        let mut want: Vec<WantReport> = [
-            (PathDelay::Max, Edge::Rise),
-            (PathDelay::Max, Edge::Fall),
-            (PathDelay::Min, Edge::Rise),
-            (PathDelay::Min, Edge::Fall),
-        ]
-        .iter()
-        .map(|(d, e)| WantReport::to_pin(*d, *e, "ff_capture/D"))
-        .collect();
-        want.push(WantReport {
-            label: "capture_clock max rise".into(),
-            delay: PathDelay::Max,
-            edge: Edge::Rise,
-            end_pin: "dout".into(),
-        });
+        let want = crate::sta::time_path_reports("ff_capture/D", "dout");
         let mut paths = parse_labeled(&t, &want).unwrap();
         let capture_clock_path = paths.pop().unwrap();
         StaTiming {

@@ -922,6 +922,10 @@ mod tests {
         (PathDelay::Min, Edge::Fall),
     ];
 
+    /// The spine's launch clock path, as every saved report gives it.
+    const LAUNCH_CLOCK_PINS: [&str; 6] =
+        ["clk", "clk_root/A", "clk_root/X", "clk_br_launch/A", "clk_br_launch/X", "ff_launch/CLK"];
+
     #[test]
     fn clean_report_parses() {
         let paths = parse_reports(&case("time_path_test_lib.out"), &ALL, "ff_capture/D").unwrap();
@@ -931,14 +935,7 @@ mod tests {
         let pins = |v: &[StaPoint]| v.iter().map(|x| x.pin.clone()).collect::<Vec<_>>();
         assert_eq!(
             pins(&p.launch_clock),
-            [
-                "clk",
-                "clk_root/A",
-                "clk_root/X",
-                "clk_br_launch/A",
-                "clk_br_launch/X",
-                "ff_launch/CLK"
-            ]
+            LAUNCH_CLOCK_PINS
         );
         assert_eq!(
             pins(&p.data),
@@ -1072,14 +1069,7 @@ mod tests {
         assert_eq!((p.path_delay, p.end_edge), (PathDelay::Max, Edge::Rise));
         assert_eq!(
             pins(&p.launch_clock),
-            [
-                "clk",
-                "clk_root/A",
-                "clk_root/X",
-                "clk_br_launch/A",
-                "clk_br_launch/X",
-                "ff_launch/CLK"
-            ]
+            LAUNCH_CLOCK_PINS
         );
         assert_eq!(
             pins(&p.data),
