@@ -1,6 +1,6 @@
 # Eclat run report: sky130_fd_sc_hd at tt_025C_1v80
 
-Made by `cargo run --release -- run --publish` at commit a94fe0d8df42. Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
+Made by `cargo run --release -- run --publish` at commit 09cb5e91f2d2. Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
 
 Verdict: 72 gate rows judged on the written files, 0 missed. 4 items left out of the written libraries (on the list of unmet figures).
 
@@ -270,17 +270,17 @@ Capture clock from the common point: OpenSTA 0.1205 ns, ngspice 0.1286 ns.
 - tools: 0.0 s
 - read kit Liberty: 0.2 s
 - extracted: netlists (extract, LVS): 1.7 s
-- extracted: characterize: 25.4 s
-- extracted: direct runs at unseen points: 27.1 s
+- extracted: characterize: 26.9 s
+- extracted: direct runs at unseen points: 33.5 s
 - extracted: select, write, gate: 0.0 s
 - extracted: OpenSTA and Yosys read the Liberty: 0.1 s
 - plain: netlists (extract, LVS): 0.0 s
-- plain: characterize: 24.9 s
-- plain: direct runs at unseen points: 28.0 s
+- plain: characterize: 30.6 s
+- plain: direct runs at unseen points: 33.8 s
 - plain: select, write, gate: 0.0 s
 - plain: OpenSTA and Yosys read the Liberty: 0.1 s
-- Yosys maps a small design with Eclat's Liberty: 0.2 s
+- Yosys maps a small design with Eclat's Liberty: 0.1 s
 - path: build, RC, write Verilog/SPEF/SDC: 0.0 s
-- path: ngspice: 20.1 s
-- path: OpenSTA: 0.6 s
+- path: ngspice: 23.6 s
+- path: OpenSTA: 0.9 s
 - path: correlate and gate: 0.0 s
