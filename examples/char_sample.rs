@@ -1,7 +1,7 @@
 //! Characterizes the spec's sample cells (full grids and caps) from netlists in
 //! a folder (`<dir>/<cell>.spice` or `<dir>/<cell>_pex.spice`) and writes the
 //! runs and caps as JSON. Usage: char_sample NETLIST_DIR RUN_DIR OUT.json [workers]
-use eclat::characterize::characterize;
+use eclat::sim::characterize::characterize;
 use eclat::model::LibHeader;
 use std::path::PathBuf;
 

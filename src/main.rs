@@ -40,8 +40,8 @@ fn main() {
         i += 1;
     }
     match cmd.as_str() {
-        "unmet" => match eclat::unmet::list(run_dir.as_deref()) {
-            Ok(rows) => eclat::unmet::print(&rows),
+        "unmet" => match eclat::judge::unmet::list(run_dir.as_deref()) {
+            Ok(rows) => eclat::judge::unmet::print(&rows),
             Err(e) => {
                 eprintln!("eclat unmet: {e}");
                 std::process::exit(1);

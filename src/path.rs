@@ -7,7 +7,7 @@
 //! Node names: a port by its name, an instance pin as `inst/pin`, a wire's
 //! inner node as `net:k` (k = 1, 2, ... over the whole net).
 
-use crate::lef::TechLef;
+use crate::formats::lef::TechLef;
 use crate::spec::Spec;
 use std::collections::BTreeMap;
 
@@ -116,7 +116,7 @@ pub struct Path {
 }
 
 /// R (ohm) and C (pF) of a wire of `length_um` on a layer at its minimum width.
-pub fn wire_rc(layer: &crate::lef::RoutingLayer, length_um: f64) -> (f64, f64) {
+pub fn wire_rc(layer: &crate::formats::lef::RoutingLayer, length_um: f64) -> (f64, f64) {
     let w = layer.width_um;
     let r = layer.rpersq_ohm * length_um / w;
     let c = layer.cpersqdist_pf_um2 * length_um * w + 2.0 * layer.edgecap_pf_um * length_um;
@@ -410,7 +410,7 @@ impl Path {
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
-    use crate::lef::read_tech_lef;
+    use crate::formats::lef::read_tech_lef;
 
     /// The default spec's path with its tech LEF (kit files under $PDK_ROOT).
     pub(crate) fn spine() -> (Spec, Path) {

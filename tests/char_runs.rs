@@ -2,7 +2,7 @@
 //! a missing one fails).
 
 mod common;
-use eclat::characterize::{characterize_caps, characterize_points};
+use eclat::sim::characterize::{characterize_caps, characterize_points};
 use eclat::model::TimingSense;
 
 #[test]

@@ -7,7 +7,7 @@
 //! by ECLAT_LIBERTY.
 
 use eclat::model::Edge;
-use eclat::sta::{self, PathDelay};
+use eclat::tools::sta::{self, PathDelay};
 use std::path::{Path, PathBuf};
 
 /// OpenSTA's arrivals at D for both edges equal the SDF sums within 1 ps.

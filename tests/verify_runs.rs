@@ -2,7 +2,7 @@
 
 mod common;
 use eclat::model::Edge;
-use eclat::verify::{verify_caps, verify_points};
+use eclat::sim::verify::{verify_caps, verify_points};
 
 #[test]
 fn a2bb2o_verify_one_unseen_point() {

@@ -2,7 +2,7 @@
 //! (eclat_test.lib, three cells, made-up tables) and with the kit Liberty read in
 //! place under $PDK_ROOT. These tests run yosys; a missing yosys or kit fails.
 
-use eclat::yosys;
+use eclat::tools::yosys;
 use std::path::{Path, PathBuf};
 
 fn case(name: &str) -> PathBuf {

@@ -3,16 +3,16 @@
 //! points, the select stage (what misses is left out), the written Liberty, and
 //! the gates run again on the models read back from it.
 
-use super::unseen::{entry_power, unseen_values};
+use crate::judge::unseen::{entry_power, unseen_values};
 use super::{JudgedRow, Judged, RunResult, StageTimer};
-use crate::characterize;
-use crate::gate::{self, GateRow, UnseenLimit};
-use crate::liberty::Library;
+use crate::sim::characterize;
+use crate::judge::gate::{self, GateRow, UnseenLimit};
+use crate::formats::liberty::Library;
 use crate::model::{ArcId, ArcModel, CellModel, LibraryModel, PinCap, TimingType};
-use crate::netlist::{self, NetlistKind};
+use crate::formats::netlist::{self, NetlistKind};
 use crate::spec::Spec;
-use crate::unmet::Unmet;
-use crate::verify;
+use crate::judge::unmet::Unmet;
+use crate::sim::verify;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -215,7 +215,7 @@ pub fn run_kind(
 
     // Write what passed.
     let mut model_cells = Vec::new();
-    let areas = crate::lef::read_cell_areas(
+    let areas = crate::formats::lef::read_cell_areas(
         &std::fs::read_to_string(spec.kit_file(&spec.kit.cell_lef).map_err(|e| e.to_string())?).map_err(|e| e.to_string())?,
     )?;
     for c in cells {
@@ -234,7 +234,7 @@ pub fn run_kind(
         lr.arcs_written.extend(cell_arcs.iter().map(|a| a.arc.to_string()));
         model_cells.push(CellModel {
             name: c.clone(),
-            area: crate::lef::cell_area(&areas, c)?,
+            area: crate::formats::lef::cell_area(&areas, c)?,
             inputs,
             clock: cs.clock.clone(),
             next_state: cs.next_state.clone(),
@@ -243,10 +243,10 @@ pub fn run_kind(
         });
     }
     let lib_model = LibraryModel { name: lr.library.clone(), header: kit.header.clone(), cells: model_cells };
-    crate::liberty::write_file(&lib_model, &lr.liberty).map_err(|e| e.to_string())?;
+    crate::formats::liberty::write_file(&lib_model, &lr.liberty).map_err(|e| e.to_string())?;
 
     // Gates on what was written, read back.
-    let back = crate::liberty::read_file(&lr.liberty).map_err(|e| e.to_string())?;
+    let back = crate::formats::liberty::read_file(&lr.liberty).map_err(|e| e.to_string())?;
     let mut back_arcs = Vec::new();
     for c in &lib_model.cells {
         for a in &c.arcs {
@@ -284,7 +284,7 @@ pub fn run_kind(
     for a in &back_arcs {
         let vps = &vmap[&a.arc];
         let lim = UnseenLimit { rel: spec.limits.unseen_rel, abs_ns: spec.limits.unseen_abs_ns };
-        let spread = super::unseen::side_spread(a, vps);
+        let spread = crate::judge::unseen::side_spread(a, vps);
         for (name, worst, caught) in
             entry_power(kind_name, a, min_models.get(&a.arc), vps, lim)?
         {
@@ -301,9 +301,9 @@ pub fn run_kind(
     t.end(res);
 
     let t = StageTimer::start(&format!("{kind_name}: OpenSTA and Yosys read the Liberty"));
-    let n = crate::liberty::tool_read::sta_reads(&lr.liberty, &lr.library, &dir.join("sta_read"))?;
+    let n = crate::tools::liberty_read::sta_reads(&lr.liberty, &lr.library, &dir.join("sta_read"))?;
     res.checks.push(format!("OpenSTA reads {} ({n} cells) with no warning", lr.library));
-    let n = crate::liberty::tool_read::yosys_reads(&lr.liberty, &dir.join("yosys_read"))?;
+    let n = crate::tools::liberty_read::yosys_reads(&lr.liberty, &dir.join("yosys_read"))?;
     res.checks.push(format!("Yosys reads {} ({n} cells) with no warning", lr.library));
     t.end(res);
     Ok(lr)

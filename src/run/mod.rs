@@ -5,12 +5,12 @@
 
 pub mod library;
 pub mod publish;
+pub mod report;
 pub mod path_stage;
-pub mod unseen;
 
-use crate::gate::GateRow;
+use crate::judge::gate::GateRow;
 use crate::spec::Spec;
-use crate::unmet::Unmet;
+use crate::judge::unmet::Unmet;
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -108,7 +108,7 @@ pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
     write_json(&out.join("gates.json"), &res.gates)?;
     write_json(&out.join("unmet.json"), &res.left_out)?;
     write_json(&out.join("result.json"), &res)?;
-    let mut report = crate::report::markdown(&opts.spec, &res, &report_provenance());
+    let mut report = crate::run::report::markdown(&opts.spec, &res, &report_provenance());
     if let Err(e) = &outcome {
         report = format!("# RUN STOPPED WITH AN ERROR\n\n{e}\n\nWhat ran before it:\n\n{report}");
     }
@@ -143,7 +143,7 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
 
     let t = StageTimer::start("read kit Liberty");
     let kit_path = spec.kit_file(&spec.corner.liberty).map_err(|e| e.to_string())?;
-    let kit = crate::liberty::read_file(&kit_path).map_err(|e| e.to_string())?;
+    let kit = crate::formats::liberty::read_file(&kit_path).map_err(|e| e.to_string())?;
     t.end(res);
 
     for kind in &kinds {
@@ -160,7 +160,7 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
             .find(|l| &l.kind == default_kind)
             .ok_or_else(|| format!("yosys: the default netlist kind {default_kind} was not characterized"))?;
         let design = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/yosys/small_cells.v");
-        let m = crate::yosys::map_check(&lib.liberty, &design, "small_cells", &out.join("yosys_map"))?;
+        let m = crate::tools::yosys::map_check(&lib.liberty, &design, "small_cells", &out.join("yosys_map"))?;
         res.checks.push(format!(
             "Yosys maps tests/cases/yosys/small_cells.v with {} to library cells only: {:?}",
             lib.library, m.cells

@@ -4,13 +4,13 @@
 
 use super::library::LibraryResult;
 use super::{JudgedRow, Judged, RunResult, StageTimer};
-use crate::correlate::{self, PathPoint, StageRow};
-use crate::gate;
+use crate::judge::correlate::{self, PathPoint, StageRow};
+use crate::judge::gate;
 use crate::model::Edge;
 use crate::path::Path as SpinePath;
-use crate::pathsim::{self, PathRun, PathSimInput};
+use crate::sim::pathsim::{self, PathRun, PathSimInput};
 use crate::spec::Spec;
-use crate::sta::{self, PathDelay, StaPath, StaTiming};
+use crate::tools::sta::{self, PathDelay, StaPath, StaTiming};
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
@@ -48,7 +48,7 @@ pub struct PathResult {
     pub files: Vec<PathBuf>,
 }
 
-fn points(p: &[crate::sta::StaPoint]) -> Vec<PathPoint> {
+fn points(p: &[crate::tools::sta::StaPoint]) -> Vec<PathPoint> {
     p.iter().map(|s| PathPoint { pin: s.pin.clone(), edge: s.edge, arrival: s.arrival, slew: s.slew }).collect()
 }
 
@@ -68,7 +68,7 @@ fn event_for_d<'a>(run: &'a PathRun, d_pin: &str, d_edge: Edge) -> Result<&'a pa
 fn compare_one(
     lib: &str,
     p: &StaPath,
-    capture: &[crate::sta::StaPoint],
+    capture: &[crate::tools::sta::StaPoint],
     run: &PathRun,
     d_pin: &str,
     common: &str,
@@ -117,14 +117,14 @@ pub fn run_path_stages(
         .position(|r| r.corner == spec.corner.name)
         .ok_or_else(|| format!("no corner-RC pair for corner {}", spec.corner.name))?;
     let lef_path = spec.kit_file(&spec.rc_corners[idx].tech_lef).map_err(|e| e.to_string())?;
-    let tech = crate::lef::read_tech_lef(&std::fs::read_to_string(&lef_path).map_err(|e| e.to_string())?)?;
+    let tech = crate::formats::lef::read_tech_lef(&std::fs::read_to_string(&lef_path).map_err(|e| e.to_string())?)?;
     let path = SpinePath::from_spec(spec, &tech, idx)?;
     let v = dir.join("spine.v");
     let spef = dir.join("spine.spef");
     let sdc = dir.join("spine.sdc");
-    std::fs::write(&v, crate::verilog::write_verilog(&path)?).map_err(|e| e.to_string())?;
-    std::fs::write(&spef, crate::spef::write_spef(&path)).map_err(|e| e.to_string())?;
-    std::fs::write(&sdc, crate::sdc::write_sdc(&path, &spec.sdc, &spec.derates)).map_err(|e| e.to_string())?;
+    std::fs::write(&v, crate::formats::verilog::write_verilog(&path)?).map_err(|e| e.to_string())?;
+    std::fs::write(&spef, crate::formats::spef::write_spef(&path)).map_err(|e| e.to_string())?;
+    std::fs::write(&sdc, crate::formats::sdc::write_sdc(&path, &spec.sdc, &spec.derates)).map_err(|e| e.to_string())?;
     check_written_against_spec(spec, idx, &sdc, &spef)?;
     res.checks.push("SDC, derates, case values and corner-RC pair written equal the spec's (read back)".into());
     t.end(res);
@@ -133,13 +133,13 @@ pub fn run_path_stages(
     let inp = PathSimInput {
         spec,
         path: &path,
-        header: &crate::liberty::read_file(kit_liberty).map_err(|e| e.to_string())?.header,
+        header: &crate::formats::liberty::read_file(kit_liberty).map_err(|e| e.to_string())?.header,
         netlists: &lib.netlists,
         max_step_ns: spec.sample.min_max_step_ns,
     };
     let run = pathsim::run_path(&inp, &dir.join("sim"))?;
     let sdf = dir.join("spine.sdf");
-    std::fs::write(&sdf, crate::sdf::write_sdf(spec, &path, &run)?).map_err(|e| e.to_string())?;
+    std::fs::write(&sdf, crate::formats::sdf::write_sdf(spec, &path, &run)?).map_err(|e| e.to_string())?;
     t.end(res);
 
     let t = StageTimer::start("path: OpenSTA");
@@ -204,7 +204,7 @@ pub fn run_path_stages(
 /// Reads the written SDC and SPEF back and compares the SDC values, derates,
 /// case values and corner-RC pair with the spec's.
 pub fn check_written_against_spec(spec: &Spec, rc_index: usize, sdc: &Path, spef: &Path) -> Result<(), String> {
-    let s = crate::sdc::read_sdc(&std::fs::read_to_string(sdc).map_err(|e| e.to_string())?)?;
+    let s = crate::formats::sdc::read_sdc(&std::fs::read_to_string(sdc).map_err(|e| e.to_string())?)?;
     let want = &spec.sdc;
     let mut errs = Vec::new();
     if s.clock_name != want.clock_name || s.clock_port != want.clock_port {
@@ -239,7 +239,7 @@ pub fn check_written_against_spec(spec: &Spec, rc_index: usize, sdc: &Path, spef
     if s.case != spec.path.ports.case {
         errs.push(format!("case values {:?}, spec {:?}", s.case, spec.path.ports.case));
     }
-    let sp = crate::spef::read_spef(&std::fs::read_to_string(spef).map_err(|e| e.to_string())?)?;
+    let sp = crate::formats::spef::read_spef(&std::fs::read_to_string(spef).map_err(|e| e.to_string())?)?;
     let rc = &spec.rc_corners[rc_index];
     if sp.corner.as_deref() != Some(rc.corner.as_str()) || sp.rc.as_deref() != Some(rc.rc.as_str()) {
         errs.push(format!("SPEF corner-RC pair {:?}/{:?}, spec {}/{}", sp.corner, sp.rc, rc.corner, rc.rc));
@@ -255,13 +255,13 @@ mod tests {
     fn written() -> (Spec, PathBuf, PathBuf) {
         let spec = Spec::default_spec();
         let lef = spec.kit_file(&spec.rc_corners[0].tech_lef).expect("PDK_ROOT and the kit's technology LEF");
-        let tech = crate::lef::read_tech_lef(&std::fs::read_to_string(lef).unwrap()).unwrap();
+        let tech = crate::formats::lef::read_tech_lef(&std::fs::read_to_string(lef).unwrap()).unwrap();
         let path = SpinePath::from_spec(&spec, &tech, 0).unwrap();
         let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test_written_spec");
         std::fs::create_dir_all(&dir).unwrap();
         let (sdc, spef) = (dir.join("spine.sdc"), dir.join("spine.spef"));
-        std::fs::write(&sdc, crate::sdc::write_sdc(&path, &spec.sdc, &spec.derates)).unwrap();
-        std::fs::write(&spef, crate::spef::write_spef(&path)).unwrap();
+        std::fs::write(&sdc, crate::formats::sdc::write_sdc(&path, &spec.sdc, &spec.derates)).unwrap();
+        std::fs::write(&spef, crate::formats::spef::write_spef(&path)).unwrap();
         (spec, sdc, spef)
     }
 

@@ -1,6 +1,6 @@
 # Magic script: extract one standard cell from its .mag layout into an ngspice
 # netlist with parasitic capacitances (C-extracted, no resistances).
-# Filled by src/extract.rs; run as
+# Filled by src/tools/magic.rs; run as
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract.tcl
 # in the folder that holds the copied .mag (Magic writes the .ext there).
 drc off

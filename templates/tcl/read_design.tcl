@@ -1,7 +1,7 @@
-# Eclat design read (src/sta.rs read_design): each Liberty file, the Verilog
+# Eclat design read (src/tools/sta.rs read_design): each Liberty file, the Verilog
 # (linked), the SDC, and the SPEF and SDF when given ({} when not). The read
 # check, the path timing and the SDF arrival scripts start with it.
-# src/sta/messages.rs checks every line OpenSTA prints: only ECLAT marker lines
+# src/tools/sta/messages.rs checks every line OpenSTA prints: only ECLAT marker lines
 # and report lines may appear.
 foreach eclat_lib [list {{LIBERTY_LIST}}] {
     puts "ECLAT read_liberty $eclat_lib"

@@ -1,10 +1,10 @@
-# Eclat path timing (src/sta.rs time_path), after tcl/read_design.tcl: report_checks for the max and min
+# Eclat path timing (src/tools/sta.rs time_path), after tcl/read_design.tcl: report_checks for the max and min
 # path to each edge at the capture D pin, clock paths expanded, with
 # -unconstrained so that a Liberty with no setup/hold arc on the capture flop
 # still reports the path; then the max path through the capture flop to its
 # output port, whose launch clock section is the capture clock path (the SDC
-# sets no output delay, so that path is unconstrained). src/sta/report.rs
-# parses each report between its ECLAT markers; src/sta/messages.rs checks that
+# sets no output delay, so that path is unconstrained). src/tools/sta/path_report.rs
+# parses each report between its ECLAT markers; src/tools/sta/messages.rs checks that
 # every printed line is a marker, a blank or a line of this report format.
 foreach eclat_delay {max min} {
     foreach eclat_edge {rise fall} {

@@ -12,7 +12,7 @@ use std::path::{Path, PathBuf};
 pub fn kit_header() -> LibHeader {
     let spec = Spec::default_spec();
     let lib = spec.kit_file(&spec.corner.liberty).expect("PDK_ROOT and the kit Liberty");
-    eclat::liberty::read_file(&lib).expect("kit Liberty reads").header
+    eclat::formats::liberty::read_file(&lib).expect("kit Liberty reads").header
 }
 
 /// The default spec with `workers` workers (at most 2 while developing).

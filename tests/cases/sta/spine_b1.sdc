@@ -1,5 +1,5 @@
 # Test constraints for Eclat's OpenSTA tests on spine_b1.v: the commands
-# src/sdc.rs writes (no output delay), case values that let u_logic/B1 through.
+# src/formats/sdc.rs writes (no output delay), case values that let u_logic/B1 through.
 create_clock -name clk -period 5 [get_ports {clk}]
 set_propagated_clock [get_clocks {clk}]
 set_input_transition 0.1 [get_ports {clk din a1_n a2_n b2}]

@@ -37,8 +37,8 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
         let mut items: Vec<String> = sel.iter().map(|g| g.row.item.clone()).collect();
         items.dedup();
         for item in items.iter().filter(|i| !i.ends_with("capacitance")) {
-            let km = sel.iter().find(|g| &g.row.item == item && g.row.gate == crate::gate::Gate::KitMedian);
-            let un = sel.iter().find(|g| &g.row.item == item && g.row.gate == crate::gate::Gate::Unseen);
+            let km = sel.iter().find(|g| &g.row.item == item && g.row.gate == crate::judge::gate::Gate::KitMedian);
+            let un = sel.iter().find(|g| &g.row.item == item && g.row.gate == crate::judge::gate::Gate::Unseen);
             let written = lib.arcs_written.contains(item);
             let _ = writeln!(
                 s,
@@ -54,7 +54,7 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
         let _ = writeln!(s, "\nPin capacitance: the written entries against an independent ngspice run (another deck and method than characterization; gated), and against the kit's (reported, not gated: no timing table).\n");
         let _ = writeln!(s, "| pin | independent run | detail | rise vs kit | fall vs kit |");
         let _ = writeln!(s, "|---|---|---|---|---|");
-        for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.kind == lib.kind && g.row.gate == crate::gate::Gate::IndependentCap) {
+        for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.kind == lib.kind && g.row.gate == crate::judge::gate::Gate::IndependentCap) {
             let kc = lib.kit_caps.iter().find(|k| format!("{} capacitance", k.0) == g.row.item);
             let _ = writeln!(
                 s,
@@ -109,7 +109,7 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
     }
 
     let _ = writeln!(s, "## Gate rows on the written files (tightness rows are in the tables above)\n");
-    for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.gate != crate::gate::Gate::Tightness) {
+    for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.gate != crate::judge::gate::Gate::Tightness) {
         let _ = writeln!(s, "- {}", g.row.line());
     }
     let _ = writeln!(s, "\n## Other checks that ran and passed\n");

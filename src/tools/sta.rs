@@ -1,6 +1,6 @@
 //! OpenSTA runs: the read check, path timing with clock paths expanded, the
 //! CRPR common-pin check and the arrival at the capture D pin with an SDF.
-//! Every line OpenSTA prints is classified (src/sta/messages.rs); a warning, an
+//! Every line OpenSTA prints is classified (src/tools/sta/messages.rs); a warning, an
 //! error or a line of no known kind fails the run.
 //!
 //! The Tcl is kept as templates under templates/tcl/ and filled by
@@ -12,12 +12,12 @@
 
 pub mod crpr;
 pub mod messages;
-pub mod report;
+pub mod path_report;
 pub mod runner;
 
 pub use crpr::{check_crpr_common, common_clock_pin};
 pub use messages::check_messages;
-pub use report::{
+pub use path_report::{
     PathDelay, StaPath, StaPoint, StaTiming, UNCONSTRAINED_LINE, WantReport, parse_labeled,
     parse_report,
 };
@@ -132,7 +132,7 @@ pub fn time_path(
     f.insert("DIGITS", DIGITS.to_string());
     let script = head + &crate::template::render("tcl/time_path.tcl", &f)?;
     let out = runner::run_script(dir, "time_path", &script)?;
-    let mut paths = report::parse_labeled(&out, &time_path_reports(capture_d_pin, capture_out_port))?;
+    let mut paths = path_report::parse_labeled(&out, &time_path_reports(capture_d_pin, capture_out_port))?;
     let capture_clock_path = paths.pop().ok_or("time_path: no capture-clock report")?;
     let clk_pin = &capture_clock_path
         .launch_clock
@@ -176,7 +176,7 @@ pub fn sdf_arrival(
     let script = head + &crate::template::render("tcl/sdf_arrival.tcl", &f)?;
     let out = runner::run_script(dir, "sdf_arrival", &script)?;
     let want = [(PathDelay::Max, Edge::Rise), (PathDelay::Max, Edge::Fall)];
-    let paths = report::parse_reports(&out, &want, capture_d_pin)?;
+    let paths = path_report::parse_reports(&out, &want, capture_d_pin)?;
     Ok(paths.iter().map(|p| (p.end_edge, p.data_arrival)).collect())
 }
 

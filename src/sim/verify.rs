@@ -8,9 +8,9 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use crate::characterize::{at_rail, base_fields, cap_load, side_node, CellDeck, Thresholds, DATA_RAMP_NS};
+use crate::sim::characterize::{at_rail, base_fields, cap_load, side_node, CellDeck, Thresholds, DATA_RAMP_NS};
 use crate::model::{ArcId, Edge, LibHeader, PinCap, SideState};
-use crate::ngspice::{self, Record};
+use crate::sim::ngspice::{self, Record};
 use crate::spec::{CellSpec, Spec};
 use crate::template;
 
@@ -190,10 +190,10 @@ pub fn verify_points(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: 
         }
         let f = cell.functions.get(out).ok_or_else(|| format!("{}: no function for {out}", cell.name))?;
         for input in &cell.inputs {
-            jobs.push(VJob { input: input.clone(), output: out.clone(), sides: crate::logic::sensitizing_states(f, &cell.inputs, input)? });
+            jobs.push(VJob { input: input.clone(), output: out.clone(), sides: crate::formats::liberty::function::sensitizing_states(f, &cell.inputs, input)? });
         }
     }
-    let res = crate::pool::run_jobs(spec.sample.workers, run_dir, jobs, |job, dir| {
+    let res = crate::sim::pool::run_jobs(spec.sample.workers, run_dir, jobs, |job, dir| {
         let t0 = std::time::Instant::now();
         ngspice::prepare_dir(spec, dir)?;
         let r = if cell.clock.is_some() { flop_rows(spec, &th, cell, netlist, job, points, dir) } else { comb_rows(spec, &th, cell, netlist, job, points, dir) };
@@ -212,7 +212,7 @@ fn comb_rows(spec: &Spec, th: &Thresholds, cell: &CellSpec, netlist: &Path, job:
         for (si, side) in job.sides.iter().enumerate() {
             let (s, l) = (p[0], p[1]);
             let (r1, r2) = (th.ramp_rise(s), th.ramp_fall(s));
-            let set = crate::characterize::settle_ns(r1.max(r2), l);
+            let set = crate::sim::characterize::settle_ns(r1.max(r2), l);
             let t1 = 0.3;
             let t2 = t1 + r1 + set;
             let t3 = t2 + r2 + set;
@@ -286,7 +286,7 @@ fn flop_rows(spec: &Spec, th: &Thresholds, cell: &CellSpec, netlist: &Path, job:
     for p in points {
         let (s, l) = (p[0], p[1]);
         let (r1, r2) = (th.ramp_rise(s), th.ramp_fall(s));
-        let set = crate::characterize::settle_ns(r1.max(r2), l).max(4.0);
+        let set = crate::sim::characterize::settle_ns(r1.max(r2), l).max(4.0);
         let per = r1 + set + r2 + set;
         let e1 = 0.3;
         let mut put = |k: &str, x: f64| cols.entry(k.to_string()).or_default().push(x * 1e-9);
@@ -353,7 +353,7 @@ pub const CAP_R_OHM: f64 = 50e3;
 /// characterization (cap_side, cap_load). One session loops over the pins.
 pub fn verify_caps(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: &Path, run_dir: &Path) -> Result<Vec<PinCap>, String> {
     let _th = Thresholds::new(header, spec.corner.supply_v)?;
-    let dir = crate::pool::worker_dir(run_dir, 0);
+    let dir = crate::sim::pool::worker_dir(run_dir, 0);
     ngspice::prepare_dir(spec, &dir)?;
     let deck = CellDeck::new(cell, netlist)?;
     let vdd = spec.corner.supply_v;
@@ -362,7 +362,7 @@ pub fn verify_caps(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: &P
     let out = cell.outputs.first().ok_or_else(|| format!("{}: no output", cell.name))?;
     let pins = &cell.inputs;
     let (mut vecs, mut alters, mut meas, mut echo, mut sources) = (Vec::new(), Vec::new(), Vec::new(), Vec::new(), Vec::new());
-    let levels = crate::characterize::cap_levels(cell, vdd)?;
+    let levels = crate::sim::characterize::cap_levels(cell, vdd)?;
     for (j, pj) in pins.iter().enumerate() {
         let (a, b) = &levels[j];
         vecs.push(ngspice::compose(&format!("a{j}"), a));

@@ -308,7 +308,7 @@ fn deck(inp: &PathSimInput, res_file: &str) -> Result<(String, Vec<(Edge, Option
     }
     let mut insts = String::new();
     for i in &path.instances {
-        let ports = crate::netlist::file_ports(&inp.netlists[&i.cell], &i.cell)?;
+        let ports = crate::formats::netlist::file_ports(&inp.netlists[&i.cell], &i.cell)?;
         let mut line = format!("X{}", i.name);
         for p in &ports {
             let n = match p.as_str() {
@@ -519,13 +519,13 @@ pub(crate) mod tests {
 
     /// The kit Liberty's header, read in place.
     pub(crate) fn kit_header(spec: &Spec) -> LibHeader {
-        crate::liberty::read_file(&spec.kit_file(&spec.corner.liberty).unwrap()).unwrap().header
+        crate::formats::liberty::read_file(&spec.kit_file(&spec.corner.liberty).unwrap()).unwrap().header
     }
 
     /// The kit's plain netlists of the sample's cells, written into `dir`.
     pub(crate) fn kit_netlists(spec: &Spec, dir: &std::path::Path) -> BTreeMap<String, PathBuf> {
         let cells: Vec<String> = spec.sample.cells.iter().map(|c| c.name.clone()).collect();
-        crate::netlist::prepare(spec, crate::netlist::NetlistKind::Plain, &cells, dir)
+        crate::formats::netlist::prepare(spec, crate::formats::netlist::NetlistKind::Plain, &cells, dir)
             .unwrap()
             .into_iter()
             .map(|n| (n.cell, n.path))

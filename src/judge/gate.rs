@@ -4,7 +4,7 @@
 //! back from the written Liberty (the gate CI runs).
 
 use crate::model::{ArcModel, Edge, PinCap, TableKind, TimingSense};
-use crate::stats::{greatest, median, rel_err};
+use crate::judge::stats::{greatest, median, rel_err};
 use serde::{Deserialize, Serialize};
 
 /// The gates.

@@ -13,7 +13,7 @@
 //! session a kind): both kinds give w=4.2e-7 and l=1.5e-7 on the first
 //! transistor of a2bb2o_1, and the extracted one ad=1.113e-13 from ad=0.1113.
 
-use crate::extract;
+use crate::tools::magic;
 use crate::spec::Spec;
 use std::path::{Path, PathBuf};
 
@@ -186,8 +186,8 @@ pub fn prepare(spec: &Spec, kind: NetlistKind, cells: &[String], run_dir: &Path)
                 let ref_path = work.join(format!("{cell}_kit.spice"));
                 std::fs::write(&ref_path, &reference)
                     .map_err(|e| format!("{cell}: cannot write {}: {e}", ref_path.display()))?;
-                let ext = extract::extract_cell(spec, cell, &work)?;
-                extract::lvs(spec, cell, &ext, &ref_path, &work)?.verdict()?;
+                let ext = magic::extract_cell(spec, cell, &work)?;
+                magic::lvs(spec, cell, &ext, &ref_path, &work)?.verdict()?;
                 std::fs::read_to_string(&ext).map_err(|e| format!("{cell}: cannot read {}: {e}", ext.display()))?
             }
         };

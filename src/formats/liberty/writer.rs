@@ -199,7 +199,7 @@ pub fn write(lib: &LibraryModel) -> String {
     let unit = |v: f64, base: &str| format_unit(v, base).unwrap_or_else(|| format!("{v}{base}"));
     let _ = writeln!(
         s,
-        "/* Written by Eclat's Liberty writer (src/liberty/writer.rs). */"
+        "/* Written by Eclat's Liberty writer (src/formats/liberty/writer.rs). */"
     );
     let _ = writeln!(s, "library (\"{}\") {{", lib.name);
     let _ = writeln!(s, "  delay_model : table_lookup;");
@@ -389,8 +389,9 @@ pub fn write_file(lib: &LibraryModel, path: &Path) -> Result<(), LibertyError> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::test_data::{header_ns_pf, header_ps_ff, model};
-    use crate::liberty::{compare_model, parse, read_file, tool_read};
+    use crate::formats::liberty::test_data::{header_ns_pf, header_ps_ff, model};
+    use crate::formats::liberty::{compare_model, parse, read_file};
+    use crate::tools::liberty_read as tool_read;
     use crate::model::TableKind;
     use std::path::PathBuf;
 

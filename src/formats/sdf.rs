@@ -7,7 +7,7 @@
 
 use crate::model::Edge;
 use crate::path::{split_pin, Path};
-use crate::pathsim::PathRun;
+use crate::sim::pathsim::PathRun;
 use crate::spec::Spec;
 
 /// A rise/fall delay pair, ns.
@@ -363,7 +363,7 @@ pub fn read_sdf(text: &str) -> Result<SdfData, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::pathsim::{PathEvent, PinPoint};
+    use crate::sim::pathsim::{PathEvent, PinPoint};
 
     /// A run with made-up times on every pin the real run measures (no ngspice).
     fn synthetic_run(p: &Path) -> PathRun {
@@ -483,22 +483,22 @@ mod tests {
 
     #[test]
     fn round_trip_of_the_spine_run_and_opensta() {
-        let (s, p, run) = crate::pathsim::tests::run_spine("test_path_sdf");
+        let (s, p, run) = crate::sim::pathsim::tests::run_spine("test_path_sdf");
         let sdf = check_round_trip(&s, &p, &run);
         let dir = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test_path_sdf");
         let lib = s.kit_file(&s.corner.liberty).unwrap();
         let files = [
-            ("spine.v", crate::verilog::write_verilog(&p).unwrap()),
-            ("spine.sdc", crate::sdc::write_sdc(&p, &s.sdc, &s.derates)),
-            ("spine.spef", crate::spef::write_spef(&p)),
+            ("spine.v", crate::formats::verilog::write_verilog(&p).unwrap()),
+            ("spine.sdc", crate::formats::sdc::write_sdc(&p, &s.sdc, &s.derates)),
+            ("spine.spef", crate::formats::spef::write_spef(&p)),
             ("spine.sdf", sdf),
         ];
         for (n, t) in &files {
             std::fs::write(dir.join(n), t).unwrap();
         }
         let (v, sdc, spef, sdf) = (dir.join("spine.v"), dir.join("spine.sdc"), dir.join("spine.spef"), dir.join("spine.sdf"));
-        crate::sta::read_check(&[lib.clone()], &v, &p.module, &spef, &sdc, Some(&sdf), &dir.join("sta_read")).unwrap();
-        let arr = crate::sta::sdf_arrival(&lib, &v, &p.module, &sdc, Some(&spef), &sdf, "ff_capture/D", &dir.join("sta_sdf")).unwrap();
+        crate::tools::sta::read_check(&[lib.clone()], &v, &p.module, &spef, &sdc, Some(&sdf), &dir.join("sta_read")).unwrap();
+        let arr = crate::tools::sta::sdf_arrival(&lib, &v, &p.module, &sdc, Some(&spef), &sdf, "ff_capture/D", &dir.join("sta_sdf")).unwrap();
         // With the SDF, OpenSTA's arrival at D for each edge is ngspice's for the
         // launch event that moves D that way.
         for e in [Edge::Rise, Edge::Fall] {

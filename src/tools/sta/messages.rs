@@ -1,11 +1,11 @@
 //! Classifies every line OpenSTA prints. A line is accepted only when it is
 //! blank, a marker the Eclat script printed itself (`ECLAT ...`), or a line of the
-//! report_checks text report format Eclat reads (src/sta/report.rs). Any other
+//! report_checks text report format Eclat reads (src/tools/sta/path_report.rs). Any other
 //! line, a Warning or Error line among them, fails and is named. The line
 //! `(Path is unconstrained)` that ends an unconstrained report is accepted as
 //! printed (no leading space, nothing else on the line).
 
-use super::report::{
+use super::path_report::{
     COLUMN_NAMES, Desc, UNCONSTRAINED_LINE, classify_desc, is_column_header, is_separator,
     split_edge,
 };

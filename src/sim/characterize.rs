@@ -19,7 +19,7 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use crate::model::{ArcId, ArcModel, ArcPoint, ArcRun, Edge, LibHeader, PinCap, SideState, Table, TableKind, TimingSense, TimingType};
-use crate::ngspice::{self, Record};
+use crate::sim::ngspice::{self, Record};
 use crate::spec::{CellSpec, Spec};
 use crate::template;
 
@@ -133,7 +133,7 @@ pub(crate) struct CellDeck {
 
 impl CellDeck {
     pub(crate) fn new(cell: &CellSpec, netlist: &Path) -> Result<CellDeck, String> {
-        let ports = crate::netlist::file_ports(netlist, &cell.name)?;
+        let ports = crate::formats::netlist::file_ports(netlist, &cell.name)?;
         let rails: Vec<String> = ["VGND", "VNB", "VPB", "VPWR"].iter().map(|s| s.to_string()).collect();
         for p in cell.inputs.iter().chain(cell.outputs.iter()).chain(rails.iter()) {
             if !ports.contains(p) {
@@ -260,8 +260,8 @@ fn arc_jobs<'a>(cell: &'a CellSpec, netlist: &Path, points: &[(f64, f64)]) -> Re
     for out in &cell.outputs {
         let f = function_of(cell, out)?;
         for input in &cell.inputs {
-            let expect = crate::logic::sense(f, &cell.inputs, input).map_err(|e| format!("{}: {e}", cell.name))?;
-            for side in crate::logic::sensitizing_states(f, &cell.inputs, input)? {
+            let expect = crate::formats::liberty::function::sense(f, &cell.inputs, input).map_err(|e| format!("{}: {e}", cell.name))?;
+            for side in crate::formats::liberty::function::sensitizing_states(f, &cell.inputs, input)? {
                 jobs.push(Job {
                     cell,
                     netlist: netlist.into(),
@@ -349,7 +349,7 @@ pub fn characterize_caps(spec: &Spec, header: &LibHeader, cell: &CellSpec, netli
 
 fn run(spec: &Spec, header: &LibHeader, jobs: Vec<Job<'_>>, run_dir: &Path) -> Result<Characterized, String> {
     let th = Thresholds::new(header, spec.corner.supply_v)?;
-    let outs = crate::pool::run_jobs(spec.sample.workers, run_dir, jobs, |job, dir| {
+    let outs = crate::sim::pool::run_jobs(spec.sample.workers, run_dir, jobs, |job, dir| {
         let t0 = Instant::now();
         ngspice::prepare_dir(spec, dir)?;
         let r = match &job.kind {
@@ -629,7 +629,7 @@ pub(crate) fn cap_side(cell: &CellSpec, pin: &str) -> Result<SideState, String> 
     }
     let out = cell.outputs.first().ok_or_else(|| format!("{}: no output", cell.name))?;
     let f = function_of(cell, out)?;
-    crate::logic::sensitizing_states(f, &cell.inputs, pin)?
+    crate::formats::liberty::function::sensitizing_states(f, &cell.inputs, pin)?
         .into_iter()
         .next()
         .ok_or_else(|| format!("{}: output never follows {pin}", cell.name))
@@ -855,7 +855,7 @@ mod tests {
 
     fn rec(step: f64, sa: f64) -> Record {
         let line = format!("RES pt=0 step={step} rr=1e-10 rf=1e-10 sa={sa} sb=5e-11");
-        crate::ngspice::parse_results(&line, "t").unwrap().remove(0)
+        crate::sim::ngspice::parse_results(&line, "t").unwrap().remove(0)
     }
 
     #[test]
@@ -870,7 +870,7 @@ mod tests {
         assert!(check_step(&rec(1.0e-12, 1e-13), &spec, &th, "t").is_ok());
         assert!(check_step(&rec(1.02e-12, 1e-13), &spec, &th, "t").is_err());
         // A failed transition measurement is an error.
-        let r = crate::ngspice::parse_results("RES pt=0 step=1e-12 rr=1e-10 rf=1e-10 sa= sb=5e-11", "t").unwrap().remove(0);
+        let r = crate::sim::ngspice::parse_results("RES pt=0 step=1e-12 rr=1e-10 rf=1e-10 sa= sb=5e-11", "t").unwrap().remove(0);
         assert!(check_step(&r, &spec, &th, "t").is_err());
     }
 
@@ -894,6 +894,6 @@ mod tests {
 
     /// A header with the kit's values (50% delay, 20/80 slew, derate 1.0, ns/pF).
     pub(crate) fn kit_header() -> LibHeader {
-        crate::liberty::test_data::header_ns_pf()
+        crate::formats::liberty::test_data::header_ns_pf()
     }
 }

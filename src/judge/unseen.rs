@@ -2,9 +2,9 @@
 //! predict, and the tightness table: whether the unseen-points comparison would
 //! catch a factor of 2, a swapped edge, a wrong timing sense and min for max.
 
-use crate::gate::{self, UnseenLimit, UnseenValue};
+use crate::judge::gate::{self, UnseenLimit, UnseenValue};
 use crate::model::{ArcModel, Edge, TableKind, TimingSense, TimingType};
-use crate::verify::VerifyPoint;
+use crate::sim::verify::VerifyPoint;
 use std::collections::BTreeMap;
 
 fn delay_kind(e: Edge) -> TableKind {

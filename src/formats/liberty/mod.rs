@@ -7,12 +7,12 @@
 //! scales back to the units of the header it is given.
 
 pub mod compare;
+pub mod function;
 pub mod lookup;
 pub mod reader;
 pub mod syntax;
 #[cfg(test)]
 pub mod test_data;
-pub mod tool_read;
 pub mod units;
 pub mod writer;
 

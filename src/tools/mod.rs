@@ -1,5 +1,11 @@
-//! Finding and running the external tools (ngspice, sta, yosys, magic, netgen).
-//! A missing tool is an error, never a skip.
+//! The external tools: finding and running them (ngspice, sta, yosys, magic,
+//! netgen), and what Eclat does with each but ngspice (whose decks live in
+//! [`crate::sim`]). A missing tool is an error, never a skip.
+
+pub mod liberty_read;
+pub mod magic;
+pub mod sta;
+pub mod yosys;
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};

@@ -6,7 +6,7 @@
 //! clock section of the capture-clock report (StaTiming::capture_clock), which
 //! exists whether or not the Liberty constrains the capture D pin.
 
-use super::report::{StaPoint, StaTiming};
+use super::path_report::{StaPoint, StaTiming};
 
 /// The last pin of the common start of a launch and a capture clock path (pins
 /// compared by name), or None when the first pins differ or a path is empty.
@@ -87,7 +87,7 @@ pub fn check_crpr_common(timing: &StaTiming, expected_common_pin: &str) -> Resul
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::sta::report::parse_labeled;
+    use crate::tools::sta::path_report::parse_labeled;
 
     /// A saved time_path run: four paths to ff_capture/D, then the capture clock.
     fn timing(name: &str) -> StaTiming {
@@ -95,7 +95,7 @@ mod tests {
             .join("tests/cases/sta")
             .join(name);
         let t = std::fs::read_to_string(p).unwrap();
-        let want = crate::sta::time_path_reports("ff_capture/D", "dout");
+        let want = crate::tools::sta::time_path_reports("ff_capture/D", "dout");
         let mut paths = parse_labeled(&t, &want).unwrap();
         let capture_clock_path = paths.pop().unwrap();
         StaTiming {

@@ -3,7 +3,7 @@
 //! No output delay is written: the path from the capture flop to its output port
 //! stays unconstrained, and OpenSTA's report of it (report_checks
 //! -unconstrained) gives the capture clock path with either Liberty, also one
-//! with no setup/hold arc on the capture flop (src/sta.rs time_path).
+//! with no setup/hold arc on the capture flop (src/tools/sta.rs time_path).
 
 use crate::path::Path;
 use crate::spec::{Derates, Sdc};

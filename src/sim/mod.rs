@@ -1,0 +1,9 @@
+//! Everything that writes or runs an ngspice deck: the runner and its result
+//! reader, the worker pool, characterization, the independent direct runs and
+//! the path simulation.
+
+pub mod characterize;
+pub mod ngspice;
+pub mod pathsim;
+pub mod pool;
+pub mod verify;
