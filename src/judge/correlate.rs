@@ -106,41 +106,4 @@ pub fn from_pin(points: &[PathPoint], common: &str) -> Result<Vec<PathPoint>, St
 }
 
 #[cfg(test)]
-mod tests {
-    use super::*;
-
-    fn pp(pin: &str, edge: Edge, arrival: f64, slew: f64) -> PathPoint {
-        PathPoint { pin: pin.into(), edge, arrival, slew }
-    }
-
-    #[test]
-    fn stages_telescope_and_classify() {
-        let sta = vec![
-            pp("clk", Edge::Rise, 0.0, 0.1),
-            pp("u/A", Edge::Rise, 0.01, 0.11),
-            pp("u/X", Edge::Fall, 0.21, 0.05),
-        ];
-        let spice = vec![
-            pp("u/X", Edge::Fall, 1.25, 0.06),
-            pp("clk", Edge::Rise, 1.0, 0.1),
-            pp("u/A", Edge::Rise, 1.02, 0.1),
-        ];
-        let r = compare(&sta, &spice).unwrap();
-        assert_eq!(r.len(), 2);
-        assert_eq!(r[0].stage, "net");
-        assert_eq!(r[1].stage, "cell");
-        assert!((r[1].spice_delay - 0.23).abs() < 1e-12);
-        assert!((r[1].spice_arrival - 0.25).abs() < 1e-12);
-        assert!((r[1].sta_arrival - 0.21).abs() < 1e-12);
-    }
-
-    #[test]
-    fn wrong_edge_or_missing_pin_fails() {
-        let sta = vec![pp("clk", Edge::Rise, 0.0, 0.1), pp("u/X", Edge::Rise, 0.2, 0.1)];
-        let spice = vec![pp("clk", Edge::Rise, 0.0, 0.1), pp("u/X", Edge::Fall, 0.2, 0.1)];
-        assert!(compare(&sta, &spice).is_err());
-        assert!(compare(&sta[..1], &spice).is_err());
-        assert!(from_pin(&sta, "nope").is_err());
-        assert_eq!(from_pin(&sta, "u/X").unwrap().len(), 1);
-    }
-}
+mod tests;

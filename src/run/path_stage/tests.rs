@@ -1,0 +1,71 @@
+//! Unit tests of src/run/path_stage.rs.
+
+use super::*;
+
+/// Writes the spine's SDC and SPEF from the default spec into a test folder.
+fn written() -> (Spec, PathBuf, PathBuf) {
+    let spec = Spec::default_spec();
+    let lef = spec.kit_file(&spec.rc_corners[0].tech_lef).expect("PDK_ROOT and the kit's technology LEF");
+    let tech = crate::formats::lef::read_tech_lef(&std::fs::read_to_string(lef).unwrap()).unwrap();
+    let path = SpinePath::from_spec(&spec, &tech, 0).unwrap();
+    let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test_written_spec");
+    std::fs::create_dir_all(&dir).unwrap();
+    let (sdc, spef) = (dir.join("spine.sdc"), dir.join("spine.spef"));
+    std::fs::write(&sdc, crate::formats::sdc::write_sdc(&path, &spec.sdc, &spec.derates)).unwrap();
+    std::fs::write(&spef, crate::formats::spef::write_spef(&path)).unwrap();
+    (spec, sdc, spef)
+}
+
+#[test]
+fn written_sdc_spef_equal_the_spec() {
+    let (spec, sdc, spef) = written();
+    check_written_against_spec(&spec, 0, &sdc, &spef).unwrap();
+}
+
+#[test]
+fn a_spec_value_changed_fails_each_kind() {
+    let (spec, sdc, spef) = written();
+    let base = spec.clone();
+    let mut cases: Vec<(&str, Spec)> = Vec::new();
+    let mut s = base.clone();
+    s.sdc.clock_period_ns *= 1.0001;
+    cases.push(("period", s));
+    let mut s = base.clone();
+    s.sdc.input_transition_ns *= 0.9999;
+    cases.push(("input transition", s));
+    let mut s = base.clone();
+    s.sdc.output_load_pf *= 1.0001;
+    cases.push(("load", s));
+    let mut s = base.clone();
+    s.derates.early = 0.99;
+    cases.push(("early derate", s));
+    let mut s = base.clone();
+    s.derates.late = 1.01;
+    cases.push(("late derate", s));
+    let mut s = base.clone();
+    s.path.ports.case.insert("b2".into(), 0);
+    cases.push(("case value", s));
+    let mut s = base.clone();
+    s.rc_corners[0].rc = "max".into();
+    cases.push(("rc corner", s));
+    let mut s = base.clone();
+    s.rc_corners[0].corner = "nokit_corner".into();
+    cases.push(("pvt corner of the pair", s));
+    for (what, s) in cases {
+        assert!(check_written_against_spec(&s, 0, &sdc, &spef).is_err(), "{what} changed but passed");
+    }
+}
+
+#[test]
+fn missing_or_garbled_written_file_fails() {
+    let (spec, sdc, spef) = written();
+    let dir = sdc.parent().unwrap();
+    assert!(check_written_against_spec(&spec, 0, &dir.join("none.sdc"), &spef).is_err());
+    let text = std::fs::read_to_string(&sdc).unwrap();
+    let cut = dir.join("cut.sdc");
+    std::fs::write(&cut, text.lines().filter(|l| !l.contains("-late")).collect::<Vec<_>>().join("\n")).unwrap();
+    assert!(check_written_against_spec(&spec, 0, &cut, &spef).is_err());
+    let g = dir.join("garbled.spef");
+    std::fs::write(&g, std::fs::read_to_string(&spef).unwrap().replace("*DESIGN_FLOW", "*DESIGN_FLOX")).unwrap();
+    assert!(check_written_against_spec(&spec, 0, &sdc, &g).is_err());
+}

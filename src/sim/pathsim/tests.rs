@@ -1,0 +1,168 @@
+//! Unit tests of src/sim/pathsim.rs.
+
+use super::*;
+
+/// The kit Liberty's header, read in place.
+pub(crate) fn kit_header(spec: &Spec) -> LibHeader {
+    crate::formats::liberty::read_file(&spec.kit_file(&spec.corner.liberty).unwrap()).unwrap().header
+}
+
+/// The kit's plain netlists of the sample's cells, written into `dir`.
+pub(crate) fn kit_netlists(spec: &Spec, dir: &std::path::Path) -> BTreeMap<String, PathBuf> {
+    let cells: Vec<String> = spec.sample.cells.iter().map(|c| c.name.clone()).collect();
+    crate::formats::netlist::prepare(spec, crate::formats::netlist::NetlistKind::Plain, &cells, dir)
+        .unwrap()
+        .into_iter()
+        .map(|n| (n.cell, n.path))
+        .collect()
+}
+
+#[test]
+fn deck_has_every_instance_and_element() {
+    let (s, p) = crate::path::tests::spine();
+    let h = kit_header(&s);
+    let dir = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test_path_deck");
+    let nl = kit_netlists(&s, &dir);
+    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, max_step_ns: 0.001 };
+    let (text, events, probes) = deck(&inp, "r.txt").unwrap();
+    assert_eq!(events.len(), 4);
+    assert!(text.contains("Xclk_root clk_root__A 0 0 vpwr vpwr clk_root__X sky130_fd_sc_hd__clkbuf_4"), "{text}");
+    let n_res: usize = p.nets.iter().map(|n| n.res.len()).sum();
+    let n_cap: usize = p.nets.iter().map(|n| n.caps.len()).sum();
+    assert_eq!(text.lines().filter(|l| l.starts_with('R')).count(), n_res);
+    assert_eq!(text.lines().filter(|l| l.starts_with('C') && !l.starts_with("Cload")).count(), n_cap);
+    assert!(text.contains("PULSE(0 1.8 0.5n 0.1666666666666666"), "full ramp = 0.1/0.6");
+    assert!(probes.iter().any(|x| x.pin == "ff_capture/D"));
+    // A cell without a netlist fails naming it.
+    let mut nl2 = nl.clone();
+    nl2.remove("sky130_fd_sc_hd__a2bb2o_1");
+    let inp2 = PathSimInput { netlists: &nl2, ..inp };
+    let e = deck(&inp2, "r.txt").unwrap_err();
+    assert!(e.contains("a2bb2o_1"), "{e}");
+}
+
+/// Runs the spine path with the kit's plain netlists (written into the run
+/// folder) and returns it.
+pub(crate) fn run_spine(dir_name: &str) -> (Spec, Path, PathRun) {
+    let (s, p) = crate::path::tests::spine();
+    let h = kit_header(&s);
+    let dir = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("runs").join(dir_name);
+    let nl = kit_netlists(&s, &dir);
+    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, max_step_ns: s.sample.min_max_step_ns };
+    let run = run_path(&inp, &dir).unwrap();
+    (s.clone(), p.clone(), run)
+}
+
+#[test]
+fn spine_simulation_arrivals_and_stages() {
+    let (_, p, run) = run_spine("test_path_sim");
+    for q in [Edge::Rise, Edge::Fall] {
+        let arr = run.arrival(&p, q).unwrap();
+        let st = run.stages(&p, q).unwrap();
+        let sum: f64 = st.iter().map(|x| x.delay_ns).sum();
+        for x in &st {
+            eprintln!("{:>5} {:?} {} -> {} {:.4} ns", q.word(), x.kind, x.from, x.to, x.delay_ns);
+            assert!(x.delay_ns > 0.0, "{x:?}");
+        }
+        eprintln!("Q {}: arrival at ff_capture/D {:.4} ns, stage sum {:.4} ns", q.word(), arr, sum);
+        assert!((sum - arr).abs() < 1e-9);
+        assert!(arr > 0.3 && arr < 3.0, "{arr}");
+        assert_eq!(st.len(), 9);
+    }
+    for e in &run.events {
+        for pt in &e.points {
+            eprintln!("{:?} {:?} {:<16} {:?} t50 {:.4} slew {:.4}", e.clock_edge, e.q_edge, pt.pin, pt.edge, pt.t50_ns, pt.slew_ns);
+        }
+    }
+}
+
+/// Result lines for every probe as ngspice would echo them, with every
+/// transition `slew_ns` long (20-80) and edges as planned.
+fn synthetic_results(inp: &PathSimInput, slew_ns: f64, fast: Option<usize>) -> (String, Vec<(Edge, Option<Edge>)>, Vec<Probe>) {
+    let pl = plan(inp).unwrap();
+    let (events, probes, _) = probes(inp.path, &pl).unwrap();
+    let vdd = inp.spec.corner.supply_v;
+    let mut out = String::new();
+    for (k, pb) in probes.iter().enumerate() {
+        let (ce, qe) = events[pb.event];
+        let edge = match pb.pin.as_str() {
+            "ff_launch/Q" | "u_logic/B1" | "din" | "ff_launch/D" | "u_logic/X" | "ff_capture/D" => qe.unwrap(),
+            "ff_capture/Q" | "dout" => if qe.is_some() { Edge::Rise } else { Edge::Fall },
+            _ => ce,
+        };
+        let base = pb.from + 0.1 + k as f64 * 1e-3;
+        let (va, vb) = if edge == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) };
+        out.push_str(&format!("RES p{k}_va {va}\nRES p{k}_vb {vb}\n"));
+        for (j, l) in [0.2, 0.5, 0.8].iter().enumerate() {
+            let f = if edge == Edge::Rise { (l - 0.2) / 0.6 } else { (0.8 - l) / 0.6 };
+            let sl = if fast == Some(k) { slew_ns / 2.0 } else { slew_ns };
+            let t = (base + f * sl) * 1e-9;
+            out.push_str(&format!("RES p{k}_l{j} {t:e}\nRES p{k}_z{j} {t:e}\n"));
+        }
+    }
+    (out, events, probes)
+}
+
+#[test]
+fn results_read_and_checked() {
+    let (s, p) = crate::path::tests::spine();
+    let h = kit_header(&s);
+    let nl = BTreeMap::new();
+    let frac = s.sample.max_step_fraction;
+    let slew = 0.01;
+    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, max_step_ns: 0.001 };
+    let (res, ev, pr) = synthetic_results(&inp, slew, None);
+    let run = parse_results(&res, &inp, &ev, &pr).unwrap();
+    assert_eq!(run.events.len(), 4);
+    let d = run.launch_event(Edge::Rise).unwrap().point("ff_capture/D").unwrap();
+    assert_eq!(d.edge, Edge::Rise);
+    assert!((d.slew_ns - slew).abs() < 1e-9, "{}", d.slew_ns);
+    // The step limit: just inside passes, just past fails.
+    let inside = PathSimInput { max_step_ns: frac * slew * 0.999, ..inp };
+    assert!(parse_results(&res, &inside, &ev, &pr).is_ok());
+    let past = PathSimInput { max_step_ns: frac * slew * 1.001, ..inp };
+    let e = parse_results(&res, &past, &ev, &pr).unwrap_err();
+    assert!(e.contains("max step"), "{e}");
+    // The step limit follows the fastest transition, first or last probe alike.
+    for fast in [0, pr.len() - 1] {
+        let (r2, _, _) = synthetic_results(&inp, slew, Some(fast));
+        assert!(parse_results(&r2, &inside, &ev, &pr).is_err(), "fast probe {fast}");
+        let half = PathSimInput { max_step_ns: frac * slew * 0.499, ..inp };
+        assert!(parse_results(&r2, &half, &ev, &pr).is_ok(), "fast probe {fast}");
+    }
+    // A missing measurement names the pin (the probe of ff_capture/D in the
+    // event where the launch Q falls, so D falls).
+    let k = pr.iter().position(|x| x.pin == "ff_capture/D" && ev[x.event].1 == Some(Edge::Fall)).unwrap();
+    let cut: String = res.lines().filter(|l| !l.starts_with(&format!("RES p{k}_l1 "))).map(|l| format!("{l}\n")).collect();
+    let e = parse_results(&cut, &inp, &ev, &pr).unwrap_err();
+    assert!(e.contains("ff_capture/D"), "{e}");
+    // A garbled value is missing too.
+    let garbled = res.replacen(&format!("RES p{k}_va "), &format!("RES p{k}_va x"), 1);
+    assert!(parse_results(&garbled, &inp, &ev, &pr).unwrap_err().contains("ff_capture/D"));
+    // Two crossings, or a pin that does not switch fully, fail naming it.
+    let line = res.lines().find(|l| l.starts_with(&format!("RES p{k}_z1 "))).unwrap().to_string();
+    let twice = res.replace(&line, &format!("RES p{k}_z1 1e-6"));
+    assert!(parse_results(&twice, &inp, &ev, &pr).unwrap_err().contains("more than once"));
+    let l1: f64 = res.lines().find(|l| l.starts_with(&format!("RES p{k}_l1 "))).unwrap().split_whitespace().nth(2).unwrap().parse().unwrap();
+    let near = res.replace(&line, &format!("RES p{k}_z1 {:e}", l1 + 0.9e-12));
+    assert!(parse_results(&near, &inp, &ev, &pr).is_ok());
+    let apart = res.replace(&line, &format!("RES p{k}_z1 {:e}", l1 + 1.1e-12));
+    assert!(parse_results(&apart, &inp, &ev, &pr).is_err());
+    let va = res.lines().find(|l| l.starts_with(&format!("RES p{k}_va "))).unwrap().to_string();
+    // ff_capture/D falls in this event: a start just over the 80% level passes, just under fails.
+    assert!(va.ends_with(" 1.8"), "{va}");
+    let over = res.replace(&va, &format!("RES p{k}_va {}", 0.8 * 1.8 * 1.001));
+    assert!(parse_results(&over, &inp, &ev, &pr).is_ok());
+    let under = res.replace(&va, &format!("RES p{k}_va {}", 0.8 * 1.8 * 0.999));
+    assert!(parse_results(&under, &inp, &ev, &pr).is_err());
+    let half = res.replace(&va, &format!("RES p{k}_va 0.9"));
+    let e = parse_results(&half, &inp, &ev, &pr).unwrap_err();
+    assert!(e.contains("ff_capture/D") && e.contains("does not switch"), "{e}");
+    // Q moving against the plan fails.
+    let kq = pr.iter().position(|x| x.pin == "ff_launch/Q").unwrap();
+    let qa = res.lines().find(|l| l.starts_with(&format!("RES p{kq}_va "))).unwrap().to_string();
+    let qb = res.lines().find(|l| l.starts_with(&format!("RES p{kq}_vb "))).unwrap().to_string();
+    let swapped = res.replace(&qa, &format!("RES p{kq}_va 1.8")).replace(&qb, &format!("RES p{kq}_vb 0"));
+    assert!(parse_results(&swapped, &inp, &ev, &pr).is_err());
+    assert!(parse_results("", &inp, &ev, &pr).is_err());
+}
