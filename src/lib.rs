@@ -12,6 +12,7 @@ pub mod formats;
 pub mod judge;
 pub mod model;
 pub mod path;
+pub mod results;
 pub mod run;
 pub mod sim;
 pub mod spec;

@@ -75,7 +75,7 @@ fn main() {
                             std::process::exit(1);
                         }
                     }
-                    let m = run::misses(&res);
+                    let m = eclat::results::misses(&res);
                     if m.is_empty() {
                         println!("eclat run: every gate on the written files met; report {}", out.join("report.md").display());
                     } else {

@@ -160,7 +160,7 @@ pub fn side_spread(model: &ArcModel, vps: &[VerifyPoint]) -> f64 {
 /// that gate (caught). For min for max the row also gives how far apart the side
 /// states' direct runs are: where they lie closer than the gate's tolerance, no
 /// comparison of values can tell the two apart, and neither can it matter by more.
-pub fn entry_power(
+pub fn tightness_table(
     kind: &str,
     model: &ArcModel,
     min_model: Option<&ArcModel>,

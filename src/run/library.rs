@@ -3,8 +3,9 @@
 //! points, the select stage (what misses is left out), the written Liberty, and
 //! the gates run again on the models read back from it.
 
-use crate::judge::unseen::{entry_power, unseen_values};
-use super::{JudgedRow, Judged, RunResult, StageTimer};
+use crate::judge::unseen::{tightness_table, unseen_values};
+use super::StageTimer;
+use crate::results::{Judged, JudgedRow, LibraryResult, RunResult};
 use crate::sim::characterize;
 use crate::judge::gate::{self, GateRow, UnseenLimit};
 use crate::formats::liberty::Library;
@@ -13,31 +14,9 @@ use crate::formats::netlist::{self, NetlistKind};
 use crate::spec::Spec;
 use crate::judge::unmet::Unmet;
 use crate::sim::verify;
-use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-/// What one netlist kind produced.
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct LibraryResult {
-    /// Netlist kind.
-    pub kind: String,
-    /// Library name written.
-    pub library: String,
-    /// The written Liberty.
-    pub liberty: PathBuf,
-    /// Simulation netlists by cell.
-    pub netlists: BTreeMap<String, PathBuf>,
-    /// Arcs written.
-    pub arcs_written: Vec<String>,
-    /// Items left out, with their measured error.
-    pub left_out: Vec<String>,
-    /// Pin capacitance against the kit's: (cell pin, rise, kit rise, fall, kit fall), pF.
-    pub kit_caps: Vec<(String, f64, f64, f64, f64)>,
-    /// Whether the unseen-points comparison would catch each planted mutation of
-    /// each written arc: (arc, mutation, worst relative error, caught).
-    pub power: Vec<(String, String, f64, bool)>,
-}
 
 /// The library name Eclat writes for a kind.
 pub fn library_name(spec: &Spec, kind: &str) -> String {
@@ -194,7 +173,7 @@ pub fn run_kind(
         arcs_written: vec![],
         left_out: vec![],
         kit_caps: vec![],
-        power: vec![],
+        tightness: vec![],
     };
     for (cell, rs) in &left_cells {
         let why = rs.iter().map(|r| format!("{} {:.1}% > {:.0}%", r.item, 100.0 * r.value, 100.0 * r.limit)).collect::<Vec<_>>().join("; ");
@@ -286,7 +265,7 @@ pub fn run_kind(
         let lim = UnseenLimit { rel: spec.limits.unseen_rel, abs_ns: spec.limits.unseen_abs_ns };
         let spread = crate::judge::unseen::side_spread(a, vps);
         for (name, worst, caught) in
-            entry_power(kind_name, a, min_models.get(&a.arc), vps, lim)?
+            tightness_table(kind_name, a, min_models.get(&a.arc), vps, lim)?
         {
             // Every change must be caught, but for min for max where the side
             // states' direct runs differ by less than the gate's tolerance (no
@@ -295,7 +274,7 @@ pub fn run_kind(
             let row = gate::tightness(kind_name, &a.arc.to_string(), &name, worst, lim.rel, excused);
             debug_assert_eq!(row.value > row.limit, caught);
             res.gates.push(JudgedRow { judged: Judged::Written, row });
-            lr.power.push((a.arc.to_string(), name, worst, caught));
+            lr.tightness.push((a.arc.to_string(), name, worst, caught));
         }
     }
     t.end(res);

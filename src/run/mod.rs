@@ -8,10 +8,9 @@ pub mod publish;
 pub mod report;
 pub mod path_stage;
 
-use crate::judge::gate::GateRow;
+use crate::results::RunResult;
 use crate::spec::Spec;
-use crate::judge::unmet::Unmet;
-use serde::{Deserialize, Serialize};
+use serde::Serialize;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
@@ -32,43 +31,8 @@ pub struct RunOptions {
     pub no_path: bool,
 }
 
-/// Where a gate row was judged: on the models in memory (to choose what is
-/// written) or on the models read back from the written files.
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
-#[serde(rename_all = "snake_case")]
-pub enum Judged {
-    /// Models in memory, before writing.
-    Select,
-    /// Models read back from the written Liberty, and the path.
-    Written,
-}
 
-/// A gate row with where it was judged.
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-pub struct JudgedRow {
-    /// Where.
-    pub judged: Judged,
-    /// The row.
-    #[serde(flatten)]
-    pub row: GateRow,
-}
 
-/// Everything a run found, for the report.
-#[derive(Debug, Default, Clone, Serialize, Deserialize)]
-pub struct RunResult {
-    /// Gate rows.
-    pub gates: Vec<JudgedRow>,
-    /// Rows for the list of unmet figures (left out of a written library).
-    pub left_out: Vec<Unmet>,
-    /// Other checks that passed, one line each (OpenSTA reads, Yosys, LVS, ...).
-    pub checks: Vec<String>,
-    /// Per-kind library results.
-    pub libraries: Vec<library::LibraryResult>,
-    /// Path results, when the path ran.
-    pub path: Option<path_stage::PathResult>,
-    /// Stage wall times (name, seconds).
-    pub stage_seconds: Vec<(String, f64)>,
-}
 
 /// Times one stage and prints its wall time.
 pub struct StageTimer {
@@ -181,12 +145,6 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
     Ok(())
 }
 
-/// The rows that fail CI: every written-stage miss (a written arc, pin or the
-/// path missing its gate). Select-stage misses leave the item out of the
-/// written library and put it on the list of unmet figures instead.
-pub fn misses(res: &RunResult) -> Vec<&GateRow> {
-    res.gates.iter().filter(|g| g.judged == Judged::Written && !g.row.pass).map(|g| &g.row).collect()
-}
 
 /// The command and commit that made a report.
 pub fn report_provenance() -> String {

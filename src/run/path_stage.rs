@@ -2,51 +2,18 @@
 //! simulate in ngspice, write the SDF, time in OpenSTA with the kit Liberty and
 //! with Eclat's, check the CRPR common point, correlate and gate.
 
-use super::library::LibraryResult;
-use super::{JudgedRow, Judged, RunResult, StageTimer};
-use crate::judge::correlate::{self, PathPoint, StageRow};
+use super::StageTimer;
+use crate::results::{Judged, JudgedRow, LibraryResult, PathCompare, PathResult, RunResult};
+use crate::judge::correlate::{self, PathPoint};
 use crate::judge::gate;
 use crate::model::Edge;
 use crate::path::Path as SpinePath;
 use crate::sim::pathsim::{self, PathRun, PathSimInput};
 use crate::spec::Spec;
 use crate::tools::sta::{self, PathDelay, StaPath, StaTiming};
-use serde::{Deserialize, Serialize};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
-/// One timed path compared with ngspice.
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct PathCompare {
-    /// "kit" or "eclat".
-    pub library: String,
-    /// max or min.
-    pub path_delay: String,
-    /// Edge at capture D.
-    pub end_edge: Edge,
-    /// OpenSTA data arrival at capture D, ns.
-    pub sta_arrival: f64,
-    /// ngspice arrival at capture D, ns.
-    pub spice_arrival: f64,
-    /// Launch clock and data path, stage by stage.
-    pub stages: Vec<StageRow>,
-    /// Capture clock path from the CRPR common point to capture CLK.
-    pub capture_clock: Vec<StageRow>,
-}
 
-/// What the path stages found.
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct PathResult {
-    /// CRPR common point found from the built clock paths.
-    pub crpr_common_point: String,
-    /// ngspice arrivals at capture D by edge (ns).
-    pub spice_arrival: Vec<(Edge, f64)>,
-    /// OpenSTA arrivals with Eclat's SDF by edge (ns).
-    pub sdf_arrival: Vec<(Edge, f64)>,
-    /// Comparisons.
-    pub compares: Vec<PathCompare>,
-    /// Files written.
-    pub files: Vec<PathBuf>,
-}
 
 fn points(p: &[crate::tools::sta::StaPoint]) -> Vec<PathPoint> {
     p.iter().map(|s| PathPoint { pin: s.pin.clone(), edge: s.edge, arrival: s.arrival, slew: s.slew }).collect()

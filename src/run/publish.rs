@@ -1,7 +1,7 @@
 //! Publishing a run: the short report and the Liberty samples are copied into
 //! the repository (reports/, samples/) to be committed.
 
-use super::RunResult;
+use crate::results::RunResult;
 use std::path::Path;
 
 /// Copies the run's report.md to reports/spine-report.md and each written

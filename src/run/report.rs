@@ -2,7 +2,7 @@
 //! worst unseen-point error, the independent checks, the path errors stage by
 //! stage, what was left out, and the command and commit that made it.
 
-use crate::run::{Judged, RunResult};
+use crate::results::{Judged, RunResult};
 use crate::spec::Spec;
 use std::fmt::Write as _;
 
@@ -15,7 +15,7 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "# Eclat run report: {} at {}\n", spec.kit.library, spec.corner.name);
     let _ = writeln!(s, "Made by {provenance}. Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty ({}) is the reference compared with.\n", spec.corner.liberty.rsplit('/').next().unwrap_or(""));
-    let misses = crate::run::misses(res);
+    let misses = crate::results::misses(res);
     let _ = writeln!(
         s,
         "Verdict: {} gate rows judged on the written files, {} missed. {} items left out of the written libraries (on the list of unmet figures).\n",
@@ -70,7 +70,7 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
         let _ = writeln!(s, "\nTightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the worst error the unseen-points comparison then finds (caught = past its limit). A change that is not caught is a miss of the tightness gate, except min for max where the side states' direct runs differ by less than the gate's relative tolerance: then no comparison of values can tell them apart, and the choice cannot matter by more than that.\n");
         let _ = writeln!(s, "| arc | change | worst error | caught |");
         let _ = writeln!(s, "|---|---|---|---|");
-        for (a, m, w, c) in &lib.power {
+        for (a, m, w, c) in &lib.tightness {
             let _ = writeln!(s, "| {a} | {m} | {:.1}% | {} |", 100.0 * w, if *c { "yes" } else { "NO" });
         }
         if !lib.left_out.is_empty() {

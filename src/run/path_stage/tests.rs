@@ -1,6 +1,7 @@
 //! Unit tests of src/run/path_stage.rs.
 
 use super::*;
+use std::path::PathBuf;
 
 /// Writes the spine's SDC and SPEF from the default spec into a test folder.
 fn written() -> (Spec, PathBuf, PathBuf) {
