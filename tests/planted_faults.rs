@@ -5,7 +5,10 @@
 //! limit), not through a simulator error. The list is fixed; every fault runs
 //! every time.
 
-use std::path::{Path, PathBuf};
+mod common;
+
+use common::{copy_tree, top};
+use std::path::Path;
 use std::process::Command;
 
 /// One planted fault and what must catch it.
@@ -46,31 +49,6 @@ const FAULTS: [Fault; 4] = [
         item: "sky130_fd_sc_hd__dfxtp_1 CLK->Q",
     },
 ];
-
-fn top() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// Copies the tracked and untracked-but-not-ignored files of the tree to `dst`.
-fn copy_tree(dst: &Path) {
-    let out = Command::new("git")
-        .args(["ls-files", "-co", "--exclude-standard", "-z"])
-        .current_dir(top())
-        .output()
-        .expect("git runs");
-    assert!(out.status.success(), "git ls-files failed: the fault test needs a git checkout");
-    let _ = std::fs::remove_dir_all(dst);
-    for f in out.stdout.split(|b| *b == 0).filter(|f| !f.is_empty()) {
-        let rel = std::str::from_utf8(f).unwrap();
-        let src = top().join(rel);
-        if !src.is_file() {
-            continue; // deleted in the work tree
-        }
-        let d = dst.join(rel);
-        std::fs::create_dir_all(d.parent().unwrap()).unwrap();
-        std::fs::copy(&src, &d).unwrap();
-    }
-}
 
 fn run_fault(f: &Fault, work: &Path) -> Result<(), String> {
     let tree = work.join(format!("tree-{}", f.patch.trim_end_matches(".patch")));

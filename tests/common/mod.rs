@@ -73,3 +73,30 @@ pub fn magic_netlist(spec: &Spec, cell: &str, dir: &Path) -> PathBuf {
     assert!(p.is_file(), "magic wrote no netlist: {} {}", out.stdout, out.stderr);
     p
 }
+
+/// The repository's top folder.
+pub fn top() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// Copies the tracked and untracked-but-not-ignored files of the tree to `dst`.
+pub fn copy_tree(dst: &Path) {
+    let out = std::process::Command::new("git")
+        .args(["ls-files", "-co", "--exclude-standard", "-z"])
+        .current_dir(top())
+        .output()
+        .expect("git runs");
+    assert!(out.status.success(), "git ls-files failed: the fault test needs a git checkout");
+    let _ = std::fs::remove_dir_all(dst);
+    for f in out.stdout.split(|b| *b == 0).filter(|f| !f.is_empty()) {
+        let rel = std::str::from_utf8(f).unwrap();
+        let src = top().join(rel);
+        if !src.is_file() {
+            continue; // deleted in the work tree
+        }
+        let d = dst.join(rel);
+        std::fs::create_dir_all(d.parent().unwrap()).unwrap();
+        std::fs::copy(&src, &d).unwrap();
+    }
+}
+

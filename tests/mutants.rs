@@ -1,0 +1,106 @@
+//! The review's surviving mutants, each killed by a named unit test. Every patch
+//! in tests/mutants/ is a deliberate test bug: one changed line in a copy of the
+//! source tree. Its first line says so and names the mutant; a line
+//! `# killed-by: <test path>` names the unit test that must fail on it. This
+//! test applies each patch to a copy of the tree, builds the copy's unit tests
+//! and runs the named test alone: the mutant is killed only when that test
+//! runs and fails (a copy that does not build, or a test that is not found,
+//! is an error, never a kill). The list of mutants is fixed below; every
+//! mutant runs every time.
+
+mod common;
+
+use common::{copy_tree, top};
+use std::path::Path;
+use std::process::Command;
+
+/// The mutants of the review's draw that survived the unit tests (issue 5,
+/// section 3), by id. Each must have exactly one patch tests/mutants/<id>-*.patch.
+const MUTANTS: [&str; 7] = ["M1", "M2", "M3", "M5", "M7", "M8", "M9"];
+
+/// One mutant: its patch and the unit test that must fail on it.
+struct Mutant {
+    id: String,
+    patch: std::path::PathBuf,
+    killed_by: String,
+}
+
+fn read_mutants() -> Result<Vec<Mutant>, String> {
+    let dir = top().join("tests/mutants");
+    let mut out = Vec::new();
+    for id in MUTANTS {
+        let prefix = format!("{id}-");
+        let mut found: Vec<_> = std::fs::read_dir(&dir)
+            .map_err(|e| format!("{}: {e}", dir.display()))?
+            .filter_map(|e| e.ok().map(|e| e.path()))
+            .filter(|p| {
+                let n = p.file_name().and_then(|n| n.to_str()).unwrap_or("");
+                n.starts_with(&prefix) && n.ends_with(".patch")
+            })
+            .collect();
+        if found.len() != 1 {
+            return Err(format!("mutant {id}: {} patches tests/mutants/{id}-*.patch, want exactly 1", found.len()));
+        }
+        let patch = found.remove(0);
+        let text = std::fs::read_to_string(&patch).map_err(|e| format!("{}: {e}", patch.display()))?;
+        let first = text.lines().next().unwrap_or("");
+        if !first.contains("deliberate test bug") || !first.contains(id) {
+            return Err(format!("{}: first line must say it is a deliberate test bug and name {id}", patch.display()));
+        }
+        let killed_by = text
+            .lines()
+            .find_map(|l| l.strip_prefix("# killed-by: "))
+            .map(|s| s.trim().to_string())
+            .ok_or_else(|| format!("{}: no '# killed-by: <test>' line", patch.display()))?;
+        out.push(Mutant { id: id.to_string(), patch, killed_by });
+    }
+    Ok(out)
+}
+
+fn run_mutant(m: &Mutant, work: &Path) -> Result<String, String> {
+    let tree = work.join(format!("tree-{}", m.id));
+    copy_tree(&tree);
+    let st = Command::new("git")
+        .args(["apply"])
+        .arg(&m.patch)
+        .current_dir(&tree)
+        .status()
+        .map_err(|e| e.to_string())?;
+    if !st.success() {
+        return Err(format!("{}: patch does not apply", m.patch.display()));
+    }
+    // One target folder for every mutant copy: only the crate itself is
+    // rebuilt from one mutant to the next.
+    let target = top().join("target/mutants");
+    let out = Command::new("cargo")
+        .args(["test", "--offline", "--lib", "--", "--exact", &m.killed_by])
+        .env("CARGO_TARGET_DIR", &target)
+        .current_dir(&tree)
+        .output()
+        .map_err(|e| e.to_string())?;
+    let log = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    let ran_and_failed = log.contains(&format!("test {} ... FAILED", m.killed_by));
+    let one_test = log.contains("running 1 test");
+    if !one_test {
+        return Err(format!("{}: the copy did not build or {} was not found:\n{log}", m.id, m.killed_by));
+    }
+    if !ran_and_failed || out.status.success() {
+        return Err(format!("{} survived: {} passed on the mutant\n{log}", m.id, m.killed_by));
+    }
+    Ok(format!("killed: {} ({}) by {}", m.id, m.patch.file_name().unwrap().to_string_lossy(), m.killed_by))
+}
+
+#[test]
+fn mutants_are_killed() {
+    let mutants = read_mutants().unwrap_or_else(|e| panic!("{e}"));
+    let work = top().join("target/mutant-runs");
+    std::fs::create_dir_all(&work).unwrap();
+    let mut errors = Vec::new();
+    for m in &mutants {
+        match run_mutant(m, &work) {
+            Ok(line) => println!("{line}"),
+            Err(e) => errors.push(e),
+        }
+    }
+    assert!(errors.is_empty(), "{} of {} mutants not killed:\n{}", errors.len(), mutants.len(), errors.join("\n\n"));
+}

@@ -1,0 +1,7 @@
+# Mutants of the review's draw
+
+Each `<id>-<name>.patch` is a deliberate test bug: one changed line in a copy of
+the source tree, from the review's mutation draw (issue 5, section 3). Its first
+line says so and names the mutant; `# killed-by: <test path>` names the unit
+test (as `cargo test --lib -- --exact` takes it) that must fail on it.
+tests/mutants.rs applies each patch to a copy of the tree and runs that test.
