@@ -108,3 +108,49 @@ fn edge_interval_slope_is_used_outside() {
     close(t.lookup(-1.0, 0.0), -1.0);
     close(t.lookup(1.5, 0.0), 3.0);
 }
+
+/// Test data: a 3x3 table whose values are not bilinear over the whole grid
+/// (each interval has its own slopes; along index_2 the first interval's
+/// slope differs from the last one's), all four corners different. Made-up
+/// numbers, from no library.
+fn uneven_3x3() -> Table {
+    Table {
+        index_1: vec![0.1, 0.4, 1.2],
+        index_2: vec![0.002, 0.01, 0.05],
+        values: vec![
+            vec![1.0, 2.0, 6.0],
+            vec![1.5, 3.0, 8.0],
+            vec![3.0, 5.5, 13.0],
+        ],
+    }
+}
+
+/// Off the grid in both axes, in the last interval of each axis, in the first
+/// interval of one axis and the last of the other, and past the last point of
+/// both. Each expected value is worked out here from the four surrounding
+/// entries with the weights written out: t along index_1, u along index_2,
+/// value = (1-t)(1-u) v00 + (1-t) u v01 + t (1-u) v10 + t u v11.
+#[test]
+fn off_grid_last_interval() {
+    let t = uneven_3x3();
+    // x1 = 0.6 in [0.4, 1.2]: t = 0.25; x2 = 0.04 in [0.01, 0.05]: u = 0.75.
+    // Entries v[1][1] = 3, v[1][2] = 8, v[2][1] = 5.5, v[2][2] = 13:
+    // 0.75*0.25*3 + 0.75*0.75*8 + 0.25*0.25*5.5 + 0.25*0.75*13
+    // = 0.5625 + 4.5 + 0.34375 + 2.4375
+    close(t.lookup(0.6, 0.04), 7.84375);
+    // x1 = 0.175 in [0.1, 0.4]: t = 0.25; x2 = 0.02 in [0.01, 0.05]: u = 0.25.
+    // Entries v[0][1] = 2, v[0][2] = 6, v[1][1] = 3, v[1][2] = 8:
+    // 0.75*0.75*2 + 0.75*0.25*6 + 0.25*0.75*3 + 0.25*0.25*8
+    // = 1.125 + 1.125 + 0.5625 + 0.5
+    close(t.lookup(0.175, 0.02), 3.3125);
+    // x1 = 1.0 in [0.4, 1.2]: t = 0.75; x2 = 0.004 in [0.002, 0.01]: u = 0.25.
+    // Entries v[1][0] = 1.5, v[1][1] = 3, v[2][0] = 3, v[2][1] = 5.5:
+    // 0.25*0.75*1.5 + 0.25*0.25*3 + 0.75*0.75*3 + 0.75*0.25*5.5
+    // = 0.28125 + 0.1875 + 1.6875 + 1.03125
+    close(t.lookup(1.0, 0.004), 3.1875);
+    // Past the last point of both axes, from the last intervals: x1 = 1.6:
+    // t = (1.6-0.4)/0.8 = 1.5; x2 = 0.07: u = (0.07-0.01)/0.04 = 1.5.
+    // (-0.5)(-0.5)*3 + (-0.5)(1.5)*8 + (1.5)(-0.5)*5.5 + (1.5)(1.5)*13
+    // = 0.75 - 6 - 4.125 + 29.25
+    close(t.lookup(1.6, 0.07), 19.875);
+}
