@@ -35,18 +35,22 @@ impl TechLef {
     }
 }
 
-/// Splits LEF text into tokens: `#` comments dropped, quoted strings kept whole,
-/// `;` a token of its own.
-fn tokens(text: &str) -> Vec<String> {
+/// Splits LEF text into tokens: `#` comments dropped, quoted strings kept
+/// whole as one token with their quotes (a quoted string may run over several
+/// lines, as LEF58 properties do; its line breaks are kept in the token), `;` a
+/// token of its own. A quoted string still open at the end of the text is an
+/// error naming the line it began on.
+fn tokens(text: &str) -> Result<Vec<String>, String> {
     let mut out = Vec::new();
-    for line in text.lines() {
-        let mut cur = String::new();
-        let mut in_q = false;
+    let mut cur = String::new();
+    // The line (1-based) where the open quoted string began.
+    let mut quote_from: Option<usize> = None;
+    for (n, line) in text.lines().enumerate() {
         for ch in line.chars() {
-            if in_q {
+            if quote_from.is_some() {
                 cur.push(ch);
                 if ch == '"' {
-                    in_q = false;
+                    quote_from = None;
                     out.push(std::mem::take(&mut cur));
                 }
                 continue;
@@ -57,7 +61,7 @@ fn tokens(text: &str) -> Vec<String> {
                     if !cur.is_empty() {
                         out.push(std::mem::take(&mut cur));
                     }
-                    in_q = true;
+                    quote_from = Some(n + 1);
                     cur.push(ch);
                 }
                 ';' => {
@@ -74,11 +78,16 @@ fn tokens(text: &str) -> Vec<String> {
                 c => cur.push(c),
             }
         }
-        if !cur.is_empty() {
-            out.push(cur);
+        if quote_from.is_some() {
+            cur.push('\n');
+        } else if !cur.is_empty() {
+            out.push(std::mem::take(&mut cur));
         }
     }
-    out
+    if let Some(n) = quote_from {
+        return Err(format!("LEF: the quoted string that begins on line {n} is not closed"));
+    }
+    Ok(out)
 }
 
 /// A block `KEYWORD name ... END name` found at the top level, as its own
@@ -92,7 +101,7 @@ struct Block {
 /// Reads the top-level blocks of a LEF that open with one of `kinds`
 /// (`KIND name` followed by more than `;`: `LAYER met1 ;` inside a VIA is no block).
 fn blocks(text: &str, kinds: &[&str]) -> Result<Vec<Block>, String> {
-    let toks = tokens(text);
+    let toks = tokens(text)?;
     let mut out = Vec::new();
     let mut i = 0;
     while i < toks.len() {
@@ -190,7 +199,7 @@ fn num(tok: Option<&String>, what: &str) -> Result<f64, String> {
 /// statements are then pF and ohm); a routing layer without WIDTH, RPERSQ,
 /// CPERSQDIST or EDGECAPACITANCE is an error naming the layer.
 pub fn read_tech_lef(text: &str) -> Result<TechLef, String> {
-    let toks = tokens(text);
+    let toks = tokens(text)?;
     let upos = toks
         .iter()
         .position(|t| t == "UNITS")

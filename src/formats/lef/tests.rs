@@ -62,3 +62,51 @@ fn cell_lef_areas() {
     let e = read_cell_areas("MACRO m\n SIZE 1 X 2 ;\nEND m\n").unwrap_err();
     assert!(e.contains("macro m"), "{e}");
 }
+
+/// A made-up technology LEF: routing layer mq holds a quoted string with `;`
+/// and `END mq` inside (QUOTE below) before its WIDTH, RESISTANCE,
+/// CAPACITANCE and EDGECAPACITANCE statements; routing layer my follows.
+fn quoted_lef(quote: &str) -> String {
+    format!(
+        "UNITS\n  CAPACITANCE PICOFARADS 1 ;\n  RESISTANCE OHMS 1 ;\nEND UNITS\n\
+LAYER mq\n  TYPE ROUTING ;\n  PROPERTY LEF58_NOTE {quote} ;\n  WIDTH 0.3 ;\n\
+  RESISTANCE RPERSQ 0.7 ;\n  CAPACITANCE CPERSQDIST 3E-6 ;\n  EDGECAPACITANCE 4E-6 ;\nEND mq\n\
+LAYER my\n  TYPE ROUTING ;\n  WIDTH 0.5 ;\n  RESISTANCE RPERSQ 0.25 ;\n\
+  CAPACITANCE CPERSQDIST 5E-6 ;\n  EDGECAPACITANCE 6E-6 ;\nEND my\n"
+    )
+}
+
+/// The values of layers mq and my of [`quoted_lef`], as written there.
+fn assert_quoted_lef_values(t: &TechLef) {
+    let q = t.layer("mq").unwrap();
+    assert_eq!((q.width_um, q.rpersq_ohm, q.cpersqdist_pf_um2, q.edgecap_pf_um), (0.3, 0.7, 3e-6, 4e-6));
+    let y = t.layer("my").unwrap();
+    assert_eq!((y.width_um, y.rpersq_ohm, y.cpersqdist_pf_um2, y.edgecap_pf_um), (0.5, 0.25, 5e-6, 6e-6));
+    assert_eq!(t.layers.len(), 2, "{:?}", t.layers.keys());
+}
+
+/// A quoted string on one line holding `;`, `END mq` and a WIDTH statement
+/// is one token: the layer does not end inside it and its statements are
+/// not read.
+#[test]
+fn quoted_string_inside_routing_layer() {
+    let t = read_tech_lef(&quoted_lef("\"WIDTH 9 ; END mq\"")).unwrap_or_else(|e| panic!("{e}"));
+    assert_quoted_lef_values(&t);
+}
+
+/// A quoted string over several lines (as LEF58 properties are written), with
+/// `WIDTH 9 ;` and `END mq` on lines of their own, is one token too.
+#[test]
+fn multi_line_quoted_string_inside_routing_layer() {
+    let t = read_tech_lef(&quoted_lef("\"\n    WIDTH 9 ;\n  END mq\n  \"")).unwrap_or_else(|e| panic!("{e}"));
+    assert_quoted_lef_values(&t);
+}
+
+/// A quoted string that is never closed is an error naming its first line.
+#[test]
+fn unclosed_quoted_string_fails() {
+    let e = read_tech_lef(&quoted_lef("\"WIDTH 9 ; END mq")).unwrap_err();
+    assert!(e.contains("quoted string") && e.contains("line 7"), "{e}");
+    let e = read_cell_areas("MACRO m\n SIZE 1 BY 2 ;\n PROPERTY p \"x ;\nEND m\n").unwrap_err();
+    assert!(e.contains("line 3"), "{e}");
+}
