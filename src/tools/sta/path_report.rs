@@ -326,12 +326,133 @@ struct Row {
     line: String,
 }
 
-/// Decimal places of the Time column values, for rounding tolerances.
+/// Decimal places of the finest number in a report's text: the most digits
+/// after a '.' in any of its whitespace-separated tokens (a name holding a
+/// '.' counts too, which can only make the tolerance tighter).
 fn decimals(s: &str) -> usize {
     s.split_whitespace()
         .filter_map(|t| t.split_once('.').map(|(_, f)| f.len()))
         .max()
         .unwrap_or(0)
+}
+
+/// The rounding tolerance of a report's sums and slack (ns): one and a half
+/// units of the finest printed digit, from [`decimals`].
+fn sum_tolerance(text: &str) -> f64 {
+    let res = 10f64.powi(-(decimals(text) as i32));
+    1.5 * res + 1e-12
+}
+
+/// The report a caller asks for: its delay kind and the pin and edge its
+/// path must end at.
+struct Expect<'a> {
+    delay: PathDelay,
+    end_edge: Edge,
+    end_pin: &'a str,
+}
+
+/// What one report's errors are prefixed with, and its rounding tolerance.
+struct Ctx {
+    what: String,
+    tol: f64,
+}
+
+impl Ctx {
+    /// An error message of this report.
+    fn err(&self, m: String) -> String {
+        format!("{}: {m}", self.what)
+    }
+
+    /// True when two printed times agree within the rounding tolerance.
+    fn near(&self, a: f64, b: f64) -> bool {
+        (a - b).abs() <= self.tol
+    }
+}
+
+/// The report's lines and the index of the next one to read.
+struct Cursor<'t> {
+    lines: Vec<&'t str>,
+    i: usize,
+}
+
+impl<'t> Cursor<'t> {
+    fn new(text: &'t str) -> Cursor<'t> {
+        Cursor {
+            lines: text.lines().collect(),
+            i: 0,
+        }
+    }
+
+    /// The next line, and the cursor moved past it.
+    fn next_line(&mut self) -> Option<&'t str> {
+        let l = self.lines.get(self.i).copied();
+        if l.is_some() {
+            self.i += 1;
+        }
+        l
+    }
+
+    fn skip_blank(&mut self) {
+        while self.i < self.lines.len() && self.lines[self.i].trim().is_empty() {
+            self.i += 1;
+        }
+    }
+
+    /// After blank lines, a line starting with `prefix`: the rest of it, trimmed
+    /// and not empty.
+    fn take_prefixed(&mut self, prefix: &str, ctx: &Ctx) -> Result<String, String> {
+        self.skip_blank();
+        let l = self
+            .lines
+            .get(self.i)
+            .ok_or_else(|| ctx.err(format!("report ends before {prefix:?}")))?;
+        let v = l
+            .strip_prefix(prefix)
+            .ok_or_else(|| ctx.err(format!("expected {prefix:?}, found {l:?}")))?;
+        self.i += 1;
+        if v.trim().is_empty() {
+            return Err(ctx.err(format!("empty {prefix:?} line")));
+        }
+        Ok(v.trim().to_string())
+    }
+}
+
+/// The lines above the column header.
+struct Head {
+    startpoint: String,
+    endpoint: String,
+    group: String,
+}
+
+/// Reads the Startpoint, Endpoint, Path Group and Path Type lines; the path
+/// type must be `delay`.
+fn read_head(cur: &mut Cursor, delay: PathDelay, ctx: &Ctx) -> Result<Head, String> {
+    let startpoint = cur.take_prefixed("Startpoint: ", ctx)?;
+    let endpoint = cur.take_prefixed("Endpoint: ", ctx)?;
+    let group = cur.take_prefixed("Path Group: ", ctx)?;
+    let ptype = cur.take_prefixed("Path Type: ", ctx)?;
+    if ptype != delay.word() {
+        return Err(ctx.err(format!("path type {ptype}, expected {}", delay.word())));
+    }
+    Ok(Head {
+        startpoint,
+        endpoint,
+        group,
+    })
+}
+
+/// Finds the column header after blank lines and reads its columns; a
+/// separator line must follow it.
+fn read_column_header(cur: &mut Cursor, ctx: &Ctx) -> Result<Columns, String> {
+    cur.skip_blank();
+    let header = cur
+        .next_line()
+        .ok_or_else(|| ctx.err("no column header".into()))?;
+    let cols = Columns::parse(header).map_err(|m| ctx.err(m))?;
+    if !cur.next_line().is_some_and(is_separator) {
+        return Err(ctx.err("no separator under the column header".into()));
+    }
+    Ok(cols)
 }
 
 /// Parses one report_checks report (the text between its markers) of the
@@ -342,278 +463,145 @@ pub fn parse_report(
     end_edge: Edge,
     end_pin: &str,
 ) -> Result<StaPath, String> {
-    let what = format!("{} {} report to {end_pin}", delay.word(), end_edge.word());
-    let err = |m: String| format!("{what}: {m}");
-    let lines: Vec<&str> = text.lines().collect();
-    let mut i = 0;
-    let skip_blank = |i: &mut usize| {
-        while *i < lines.len() && lines[*i].trim().is_empty() {
-            *i += 1;
-        }
+    let ctx = Ctx {
+        what: format!("{} {} report to {end_pin}", delay.word(), end_edge.word()),
+        tol: sum_tolerance(text),
     };
-    let take_prefixed = |i: &mut usize, prefix: &str| -> Result<String, String> {
-        skip_blank(i);
-        let l = lines
-            .get(*i)
-            .ok_or_else(|| err(format!("report ends before {prefix:?}")))?;
-        let v = l
-            .strip_prefix(prefix)
-            .ok_or_else(|| err(format!("expected {prefix:?}, found {l:?}")))?;
-        *i += 1;
-        if v.trim().is_empty() {
-            return Err(err(format!("empty {prefix:?} line")));
-        }
-        Ok(v.trim().to_string())
+    let want = Expect {
+        delay,
+        end_edge,
+        end_pin,
     };
-    let startpoint = take_prefixed(&mut i, "Startpoint: ")?;
-    let endpoint = take_prefixed(&mut i, "Endpoint: ")?;
-    let group = take_prefixed(&mut i, "Path Group: ")?;
-    let ptype = take_prefixed(&mut i, "Path Type: ")?;
-    if ptype != delay.word() {
-        return Err(err(format!("path type {ptype}, expected {}", delay.word())));
+    let mut cur = Cursor::new(text);
+    let head = read_head(&mut cur, delay, &ctx)?;
+    let cols = read_column_header(&mut cur, &ctx)?;
+    if head.group == "unconstrained" {
+        parse_unconstrained(&mut cur, &cols, head, &want, &ctx)
+    } else {
+        parse_constrained(&mut cur, &cols, head, &want, &ctx)
     }
-    skip_blank(&mut i);
-    let header = lines.get(i).ok_or_else(|| err("no column header".into()))?;
-    let cols = Columns::parse(header).map_err(&err)?;
-    i += 1;
-    if !lines.get(i).is_some_and(|l| is_separator(l)) {
-        return Err(err("no separator under the column header".into()));
-    }
-    i += 1;
-    let res = 10f64.powi(-(decimals(text) as i32));
-    let tol = 1.5 * res + 1e-12;
-    let near = |a: f64, b: f64| (a - b).abs() <= tol;
+}
 
-    if group == "unconstrained" {
-        // One section: clock port point .. endpoint, data arrival time; then a
-        // separator, "(Path is unconstrained)" and nothing else.
-        let mut rows = Vec::new();
-        loop {
-            let l = lines.get(i).ok_or_else(|| {
-                err("report ends before the separator under the data arrival time".into())
-            })?;
-            i += 1;
-            if is_separator(l) {
-                break;
-            }
-            if l.trim().is_empty() {
-                return Err(err(format!(
-                    "blank line inside the unconstrained report (line {i})"
-                )));
-            }
-            rows.push(read_row(&cols, l, &err)?);
+/// The rows of the unconstrained form, up to the separator under the data
+/// arrival time (a blank line before it is an error); the separator must be
+/// followed by the line `(Path is unconstrained)` and nothing else.
+fn unconstrained_rows(cur: &mut Cursor, cols: &Columns, ctx: &Ctx) -> Result<Vec<Row>, String> {
+    let mut rows = Vec::new();
+    loop {
+        let l = cur.next_line().ok_or_else(|| {
+            ctx.err("report ends before the separator under the data arrival time".into())
+        })?;
+        if is_separator(l) {
+            break;
         }
-        let l = lines
-            .get(i)
-            .ok_or_else(|| err(format!("no {UNCONSTRAINED_LINE:?} line")))?;
-        if *l != UNCONSTRAINED_LINE {
-            return Err(err(format!("expected {UNCONSTRAINED_LINE:?}, found {l:?}")));
-        }
-        i += 1;
-        if let Some(l) = lines[i..].iter().find(|l| !l.trim().is_empty()) {
-            return Err(err(format!("line after {UNCONSTRAINED_LINE:?}: {l:?}")));
-        }
-        let first = rows
-            .first()
-            .ok_or_else(|| err("unconstrained report has no rows".into()))?;
-        if !matches!(first.desc, Desc::Point { .. }) {
-            return Err(err(format!(
-                "unconstrained report starts with {:?}, not the clock port",
-                first.line
+        if l.trim().is_empty() {
+            return Err(ctx.err(format!(
+                "blank line inside the unconstrained report (line {})",
+                cur.i
             )));
         }
-        let (pts, after) = read_points(&rows, 0, &err)?;
-        if pts[0].cell != "in" {
-            return Err(err(format!(
-                "unconstrained report starts at {} ({}), not an input port",
-                pts[0].pin, pts[0].cell
-            )));
-        }
-        let launch_edge_time = 0.0;
-        let (launch_clock, data, data_arrival) = launch_and_data(
-            &rows,
-            launch_edge_time,
-            &pts,
-            after,
-            &startpoint,
-            (end_pin, end_edge),
-            &err,
-            tol,
-        )?;
-        return Ok(StaPath {
-            path_delay: delay,
-            end_edge,
-            startpoint,
-            endpoint,
-            constrained: false,
-            launch_edge_time,
-            launch_clock,
-            data,
-            capture_edge_time: f64::NAN,
-            capture_clock: Vec::new(),
-            crpr: f64::NAN,
-            check: f64::NAN,
-            data_arrival,
-            required: f64::NAN,
-            slack: f64::NAN,
-        });
+        rows.push(read_row(cols, l, ctx)?);
     }
+    let l = cur
+        .next_line()
+        .ok_or_else(|| ctx.err(format!("no {UNCONSTRAINED_LINE:?} line")))?;
+    if l != UNCONSTRAINED_LINE {
+        return Err(ctx.err(format!("expected {UNCONSTRAINED_LINE:?}, found {l:?}")));
+    }
+    if let Some(l) = cur.lines[cur.i..].iter().find(|l| !l.trim().is_empty()) {
+        return Err(ctx.err(format!("line after {UNCONSTRAINED_LINE:?}: {l:?}")));
+    }
+    Ok(rows)
+}
 
-    // Read rows up to the slack line, noting blank lines and separators as breaks.
-    enum Item {
-        Row(Row),
-        Break,
-    }
-    let mut items = Vec::new();
-    let mut saw_slack = false;
-    while i < lines.len() {
-        let l = lines[i];
-        i += 1;
-        if l.trim().is_empty() || is_separator(l) {
-            items.push(Item::Break);
-            continue;
-        }
-        if saw_slack {
-            return Err(err(format!("line after the slack line: {l:?}")));
-        }
-        let row = read_row(&cols, l, &err)?;
-        if matches!(row.desc, Desc::Slack { .. }) {
-            saw_slack = true;
-        }
-        items.push(Item::Row(row));
-    }
-    if !saw_slack {
-        return Err(err("no slack line".into()));
-    }
-    // Group rows into blocks separated by breaks.
-    let mut blocks: Vec<Vec<Row>> = vec![Vec::new()];
-    for it in items {
-        match it {
-            Item::Break => {
-                if !blocks.last().unwrap().is_empty() {
-                    blocks.push(Vec::new());
-                }
-            }
-            Item::Row(r) => blocks.last_mut().unwrap().push(r),
-        }
-    }
-    if blocks.last().is_some_and(|b| b.is_empty()) {
-        blocks.pop();
-    }
-    if blocks.len() != 4 {
-        return Err(err(format!(
-            "expected 4 sections (launch and data, capture, required-arrival, slack), found {}",
-            blocks.len()
+/// The unconstrained form: one section from the clock port (an input port)
+/// to the endpoint and the data arrival time; the launch edge is at 0.
+fn parse_unconstrained(
+    cur: &mut Cursor,
+    cols: &Columns,
+    head: Head,
+    want: &Expect,
+    ctx: &Ctx,
+) -> Result<StaPath, String> {
+    let rows = unconstrained_rows(cur, cols, ctx)?;
+    let first = rows
+        .first()
+        .ok_or_else(|| ctx.err("unconstrained report has no rows".into()))?;
+    if !matches!(first.desc, Desc::Point { .. }) {
+        return Err(ctx.err(format!(
+            "unconstrained report starts with {:?}, not the clock port",
+            first.line
         )));
     }
-    let time_of = |r: &Row| -> Result<f64, String> {
-        r.time
-            .ok_or_else(|| err(format!("no time in {:?}", r.line)))
-    };
+    let (pts, after) = read_points(&rows, 0, ctx)?;
+    if pts[0].cell != "in" {
+        return Err(ctx.err(format!(
+            "unconstrained report starts at {} ({}), not an input port",
+            pts[0].pin, pts[0].cell
+        )));
+    }
+    let launch_edge_time = 0.0;
+    let (launch_clock, data, data_arrival) =
+        launch_and_data(&rows, launch_edge_time, &pts, after, &head.startpoint, want, ctx)?;
+    Ok(StaPath {
+        path_delay: want.delay,
+        end_edge: want.end_edge,
+        startpoint: head.startpoint,
+        endpoint: head.endpoint,
+        constrained: false,
+        launch_edge_time,
+        launch_clock,
+        data,
+        capture_edge_time: f64::NAN,
+        capture_clock: Vec::new(),
+        crpr: f64::NAN,
+        check: f64::NAN,
+        data_arrival,
+        required: f64::NAN,
+        slack: f64::NAN,
+    })
+}
 
+/// The constrained form: launch clock and data path, capture clock and
+/// check, the required/arrival summary and the slack, each checked.
+fn parse_constrained(
+    cur: &mut Cursor,
+    cols: &Columns,
+    head: Head,
+    want: &Expect,
+    ctx: &Ctx,
+) -> Result<StaPath, String> {
+    let sections = constrained_sections(cur, cols, ctx)?;
     // Section 1: launch clock edge, points, data arrival time.
-    let (launch_edge_time, points1, arrival_row) = clock_section(&blocks[0], &err)?;
+    let (launch_edge_time, points1, arrival_row) = clock_section(&sections[0], ctx)?;
     let (launch_clock, data, data_arrival) = launch_and_data(
-        &blocks[0],
+        &sections[0],
         launch_edge_time,
         &points1,
         arrival_row,
-        &startpoint,
-        (end_pin, end_edge),
-        &err,
-        tol,
+        &head.startpoint,
+        want,
+        ctx,
     )?;
-
     // Section 2: capture clock edge, points, crpr, setup/hold, data required time.
-    let (capture_edge_time, capture_clock) = capture_section(&blocks[1], &err)?;
+    let (capture_edge_time, capture_clock) = capture_section(&sections[1], ctx)?;
     if capture_clock.len() < 2 {
-        return Err(err(
+        return Err(ctx.err(
             "capture clock path has fewer than two points (no clock lines)".into(),
         ));
     }
-    check_sums(&capture_clock, capture_edge_time, &err, tol)?;
-    let rows2 = &blocks[1];
-    let n2 = rows2.len();
-    let (crpr_r, check_r, req_r) = (&rows2[n2 - 3], &rows2[n2 - 2], &rows2[n2 - 1]);
-    if !matches!(crpr_r.desc, Desc::Crpr) {
-        return Err(err(format!(
-            "expected clock reconvergence pessimism, found {:?}",
-            crpr_r.line
-        )));
-    }
-    let want_check = match delay {
-        PathDelay::Max => Desc::SetupTime,
-        PathDelay::Min => Desc::HoldTime,
-    };
-    if check_r.desc != want_check {
-        return Err(err(format!(
-            "expected the library {} time, found {:?}",
-            if delay == PathDelay::Max {
-                "setup"
-            } else {
-                "hold"
-            },
-            check_r.line
-        )));
-    }
-    if !matches!(req_r.desc, Desc::DataRequired) {
-        return Err(err(format!(
-            "expected data required time, found {:?}",
-            req_r.line
-        )));
-    }
-    let crpr = crpr_r
-        .incr
-        .ok_or_else(|| err(format!("no value in {:?}", crpr_r.line)))?;
-    let check = check_r
-        .incr
-        .ok_or_else(|| err(format!("no value in {:?}", check_r.line)))?;
-    let required = time_of(req_r)?;
+    check_sums(&capture_clock, capture_edge_time, ctx)?;
     let clk_end = capture_clock.last().unwrap().arrival;
-    if !near(clk_end + crpr, time_of(crpr_r)?) || !near(time_of(crpr_r)? + check, required) {
-        return Err(err("capture section times do not add up".into()));
-    }
-
+    let (crpr, check, required) = capture_check(&sections[1], want.delay, clk_end, ctx)?;
     // Section 3: data required time, data arrival time (negated).
-    let b3 = &blocks[2];
-    if b3.len() != 2
-        || !matches!(b3[0].desc, Desc::DataRequired)
-        || !matches!(b3[1].desc, Desc::DataArrival)
-    {
-        return Err(err(
-            "summary section is not data required time, data arrival time".into(),
-        ));
-    }
-    if !near(time_of(&b3[0])?, required) || !near(time_of(&b3[1])?, -data_arrival) {
-        return Err(err("summary times differ from the sections above".into()));
-    }
+    check_summary(&sections[2], required, data_arrival, ctx)?;
     // Section 4: slack.
-    let b4 = &blocks[3];
-    if b4.len() != 1 {
-        return Err(err("slack section has more than one line".into()));
-    }
-    let met = match b4[0].desc {
-        Desc::Slack { met } => met,
-        _ => return Err(err(format!("expected slack, found {:?}", b4[0].line))),
-    };
-    let slack = time_of(&b4[0])?;
-    let expect = match delay {
-        PathDelay::Max => required - data_arrival,
-        PathDelay::Min => data_arrival - required,
-    };
-    if !near(slack, expect) {
-        return Err(err(format!(
-            "slack {slack} differs from {expect} (required and arrival)"
-        )));
-    }
-    if met != (slack >= 0.0) {
-        return Err(err(format!("slack {slack} with MET={met}")));
-    }
+    let slack = read_slack(&sections[3], want.delay, required, data_arrival, ctx)?;
     Ok(StaPath {
-        path_delay: delay,
-        end_edge,
-        startpoint,
-        endpoint,
+        path_delay: want.delay,
+        end_edge: want.end_edge,
+        startpoint: head.startpoint,
+        endpoint: head.endpoint,
         constrained: true,
         launch_edge_time,
         launch_clock,
@@ -628,13 +616,189 @@ pub fn parse_report(
     })
 }
 
-type ErrFn<'a> = &'a dyn Fn(String) -> String;
+/// A report row, or a blank or separator line between sections.
+enum Item {
+    Row(Row),
+    Break,
+}
+
+/// The rows of the constrained form up to the slack line, with blank lines
+/// and separators noted as breaks; after the slack line only breaks may come.
+fn rows_to_slack(cur: &mut Cursor, cols: &Columns, ctx: &Ctx) -> Result<Vec<Item>, String> {
+    let mut items = Vec::new();
+    let mut saw_slack = false;
+    while let Some(l) = cur.next_line() {
+        if l.trim().is_empty() || is_separator(l) {
+            items.push(Item::Break);
+            continue;
+        }
+        if saw_slack {
+            return Err(ctx.err(format!("line after the slack line: {l:?}")));
+        }
+        let row = read_row(cols, l, ctx)?;
+        if matches!(row.desc, Desc::Slack { .. }) {
+            saw_slack = true;
+        }
+        items.push(Item::Row(row));
+    }
+    if !saw_slack {
+        return Err(ctx.err("no slack line".into()));
+    }
+    Ok(items)
+}
+
+/// Groups rows into sections at the breaks (several breaks in a row make one).
+fn group_sections(items: Vec<Item>) -> Vec<Vec<Row>> {
+    let mut sections: Vec<Vec<Row>> = vec![Vec::new()];
+    for it in items {
+        match it {
+            Item::Break => {
+                if !sections.last().unwrap().is_empty() {
+                    sections.push(Vec::new());
+                }
+            }
+            Item::Row(r) => sections.last_mut().unwrap().push(r),
+        }
+    }
+    if sections.last().is_some_and(|b| b.is_empty()) {
+        sections.pop();
+    }
+    sections
+}
+
+/// The four sections of the constrained form: launch and data, capture,
+/// required-arrival summary, slack.
+fn constrained_sections(
+    cur: &mut Cursor,
+    cols: &Columns,
+    ctx: &Ctx,
+) -> Result<Vec<Vec<Row>>, String> {
+    let sections = group_sections(rows_to_slack(cur, cols, ctx)?);
+    if sections.len() != 4 {
+        return Err(ctx.err(format!(
+            "expected 4 sections (launch and data, capture, required-arrival, slack), found {}",
+            sections.len()
+        )));
+    }
+    Ok(sections)
+}
+
+/// The Time column of a row, which must be printed.
+fn time_of(r: &Row, ctx: &Ctx) -> Result<f64, String> {
+    r.time
+        .ok_or_else(|| ctx.err(format!("no time in {:?}", r.line)))
+}
+
+/// The last three rows of the capture section: clock reconvergence
+/// pessimism, the library setup (max) or hold (min) time and the data
+/// required time. Each time must be the one before plus its delay, from the
+/// capture clock path's end `clk_end`. Returns (crpr, check, required).
+fn capture_check(
+    rows: &[Row],
+    delay: PathDelay,
+    clk_end: f64,
+    ctx: &Ctx,
+) -> Result<(f64, f64, f64), String> {
+    let n = rows.len();
+    let (crpr_r, check_r, req_r) = (&rows[n - 3], &rows[n - 2], &rows[n - 1]);
+    if !matches!(crpr_r.desc, Desc::Crpr) {
+        return Err(ctx.err(format!(
+            "expected clock reconvergence pessimism, found {:?}",
+            crpr_r.line
+        )));
+    }
+    let want_check = match delay {
+        PathDelay::Max => Desc::SetupTime,
+        PathDelay::Min => Desc::HoldTime,
+    };
+    if check_r.desc != want_check {
+        return Err(ctx.err(format!(
+            "expected the library {} time, found {:?}",
+            if delay == PathDelay::Max {
+                "setup"
+            } else {
+                "hold"
+            },
+            check_r.line
+        )));
+    }
+    if !matches!(req_r.desc, Desc::DataRequired) {
+        return Err(ctx.err(format!(
+            "expected data required time, found {:?}",
+            req_r.line
+        )));
+    }
+    let crpr = crpr_r
+        .incr
+        .ok_or_else(|| ctx.err(format!("no value in {:?}", crpr_r.line)))?;
+    let check = check_r
+        .incr
+        .ok_or_else(|| ctx.err(format!("no value in {:?}", check_r.line)))?;
+    let required = time_of(req_r, ctx)?;
+    let crpr_time = time_of(crpr_r, ctx)?;
+    if !ctx.near(clk_end + crpr, crpr_time) || !ctx.near(crpr_time + check, required) {
+        return Err(ctx.err("capture section times do not add up".into()));
+    }
+    Ok((crpr, check, required))
+}
+
+/// The summary section: data required time and data arrival time (negated),
+/// equal to those of the sections above.
+fn check_summary(rows: &[Row], required: f64, data_arrival: f64, ctx: &Ctx) -> Result<(), String> {
+    if rows.len() != 2
+        || !matches!(rows[0].desc, Desc::DataRequired)
+        || !matches!(rows[1].desc, Desc::DataArrival)
+    {
+        return Err(ctx.err(
+            "summary section is not data required time, data arrival time".into(),
+        ));
+    }
+    if !ctx.near(time_of(&rows[0], ctx)?, required)
+        || !ctx.near(time_of(&rows[1], ctx)?, -data_arrival)
+    {
+        return Err(ctx.err("summary times differ from the sections above".into()));
+    }
+    Ok(())
+}
+
+/// The slack section: one slack line whose time is required minus arrival
+/// (max) or arrival minus required (min), MET exactly when it is not negative.
+fn read_slack(
+    rows: &[Row],
+    delay: PathDelay,
+    required: f64,
+    data_arrival: f64,
+    ctx: &Ctx,
+) -> Result<f64, String> {
+    if rows.len() != 1 {
+        return Err(ctx.err("slack section has more than one line".into()));
+    }
+    let met = match rows[0].desc {
+        Desc::Slack { met } => met,
+        _ => return Err(ctx.err(format!("expected slack, found {:?}", rows[0].line))),
+    };
+    let slack = time_of(&rows[0], ctx)?;
+    let expect = match delay {
+        PathDelay::Max => required - data_arrival,
+        PathDelay::Min => data_arrival - required,
+    };
+    if !ctx.near(slack, expect) {
+        return Err(ctx.err(format!(
+            "slack {slack} differs from {expect} (required and arrival)"
+        )));
+    }
+    if met != (slack >= 0.0) {
+        return Err(ctx.err(format!("slack {slack} with MET={met}")));
+    }
+    Ok(slack)
+}
 
 /// Reads one report row: column values, edge mark and description kind.
-fn read_row(cols: &Columns, l: &str, err: ErrFn) -> Result<Row, String> {
-    let (vals, rest) = cols.row(l).map_err(err)?;
+fn read_row(cols: &Columns, l: &str, ctx: &Ctx) -> Result<Row, String> {
+    let (vals, rest) = cols.row(l).map_err(|m| ctx.err(m))?;
     let (edge, d) = split_edge(rest);
-    let desc = classify_desc(edge, d).ok_or_else(|| err(format!("unknown report line {l:?}")))?;
+    let desc =
+        classify_desc(edge, d).ok_or_else(|| ctx.err(format!("unknown report line {l:?}")))?;
     Ok(Row {
         desc,
         edge,
@@ -646,77 +810,103 @@ fn read_row(cols: &Columns, l: &str, err: ErrFn) -> Result<Row, String> {
     })
 }
 
-/// The launch section after its clock lines: `points` (clock port to endpoint)
-/// must be followed by the data arrival time as the last row of `rows`; they are
-/// split at the startpoint instance's first pin (its clock pin) into the launch
-/// clock path and the data path; arrivals must add up from `launch_edge_time`;
-/// the path must end at `end` (pin, edge) at the data arrival time.
-#[allow(clippy::too_many_arguments)]
-fn launch_and_data(
-    rows: &[Row],
-    launch_edge_time: f64,
-    points: &[StaPoint],
-    arrival_row: Option<&Row>,
-    startpoint: &str,
-    end: (&str, Edge),
-    err: ErrFn,
-    tol: f64,
-) -> Result<(Vec<StaPoint>, Vec<StaPoint>, f64), String> {
-    let (end_pin, end_edge) = end;
-    let last1 = arrival_row.ok_or_else(|| err("no data arrival time line".into()))?;
+/// The data arrival time of the launch section: `arrival_row`, the row after
+/// its points, must be the data arrival time line and the last of `rows`.
+fn launch_arrival(rows: &[Row], arrival_row: Option<&Row>, ctx: &Ctx) -> Result<f64, String> {
+    let last1 = arrival_row.ok_or_else(|| ctx.err("no data arrival time line".into()))?;
     if !matches!(last1.desc, Desc::DataArrival) {
-        return Err(err(format!(
+        return Err(ctx.err(format!(
             "launch section ends with {:?}, not data arrival time",
             last1.line
         )));
     }
     if !rows.last().is_some_and(|r| std::ptr::eq(last1, r)) {
-        return Err(err(
+        return Err(ctx.err(
             "lines follow the data arrival time in the launch section".into(),
         ));
     }
-    let data_arrival = last1
-        .time
-        .ok_or_else(|| err(format!("no time in {:?}", last1.line)))?;
+    time_of(last1, ctx)
+}
+
+/// Splits the launch section's points at the startpoint instance's first pin
+/// (its clock pin): the launch clock path up to it (at least two points) and
+/// the data path after it (at least one).
+fn split_at_startpoint(
+    points: &[StaPoint],
+    startpoint: &str,
+    ctx: &Ctx,
+) -> Result<(Vec<StaPoint>, Vec<StaPoint>), String> {
     let inst = startpoint
         .split_whitespace()
         .next()
-        .ok_or_else(|| err("empty startpoint".into()))?
+        .ok_or_else(|| ctx.err("empty startpoint".into()))?
         .to_string();
     let split = points
         .iter()
         .position(|p| p.pin.split_once('/').is_some_and(|(a, _)| a == inst))
         .ok_or_else(|| {
-            err(format!(
+            ctx.err(format!(
                 "no clock pin of startpoint {inst} in the launch section"
             ))
         })?;
     let launch_clock = points[..=split].to_vec();
     let data = points[split + 1..].to_vec();
     if launch_clock.len() < 2 {
-        return Err(err(
+        return Err(ctx.err(
             "launch clock path has fewer than two points (no clock lines)".into(),
         ));
     }
     if data.is_empty() {
-        return Err(err("no data path points".into()));
+        return Err(ctx.err("no data path points".into()));
     }
-    check_sums(points, launch_edge_time, err, tol)?;
-    let end = data.last().unwrap();
-    if end.pin != end_pin || end.edge != end_edge {
-        return Err(err(format!(
-            "path ends at {} {}, expected {end_pin} {}",
+    Ok((launch_clock, data))
+}
+
+/// The data path's last point must be the expected pin and edge, at the data
+/// arrival time.
+fn check_endpoint(
+    data: &[StaPoint],
+    data_arrival: f64,
+    want: &Expect,
+    ctx: &Ctx,
+) -> Result<(), String> {
+    let end = data.last().ok_or_else(|| ctx.err("no data path points".into()))?;
+    if end.pin != want.end_pin || end.edge != want.end_edge {
+        return Err(ctx.err(format!(
+            "path ends at {} {}, expected {} {}",
             end.pin,
             end.edge.word(),
-            end_edge.word()
+            want.end_pin,
+            want.end_edge.word()
         )));
     }
-    if (end.arrival - data_arrival).abs() > tol {
-        return Err(err(format!(
+    if (end.arrival - data_arrival).abs() > ctx.tol {
+        return Err(ctx.err(format!(
             "data arrival time {data_arrival} differs from the endpoint arrival {}",
             end.arrival
         )));
     }
+    Ok(())
+}
+
+/// The launch section after its clock lines: `points` (clock port to endpoint)
+/// must be followed by the data arrival time as the last row of `rows`; they are
+/// split at the startpoint instance's first pin into the launch clock path and
+/// the data path; arrivals must add up from `launch_edge_time`; the path must
+/// end at the expected pin and edge at the data arrival time.
+fn launch_and_data(
+    rows: &[Row],
+    launch_edge_time: f64,
+    points: &[StaPoint],
+    arrival_row: Option<&Row>,
+    startpoint: &str,
+    want: &Expect,
+    ctx: &Ctx,
+) -> Result<(Vec<StaPoint>, Vec<StaPoint>, f64), String> {
+    let data_arrival = launch_arrival(rows, arrival_row, ctx)?;
+    let (launch_clock, data) = split_at_startpoint(points, startpoint, ctx)?;
+    check_sums(points, launch_edge_time, ctx)?;
+    check_endpoint(&data, data_arrival, want, ctx)?;
     Ok((launch_clock, data, data_arrival))
 }
 
@@ -725,64 +915,61 @@ fn launch_and_data(
 /// Returns the edge time, the points and the first row after them.
 fn clock_section<'r>(
     rows: &'r [Row],
-    err: ErrFn,
+    ctx: &Ctx,
 ) -> Result<(f64, Vec<StaPoint>, Option<&'r Row>), String> {
-    let first = rows.first().ok_or_else(|| err("empty section".into()))?;
+    let first = rows.first().ok_or_else(|| ctx.err("empty section".into()))?;
     if first.desc != Desc::ClockEdge {
-        return Err(err(format!(
+        return Err(ctx.err(format!(
             "section starts with {:?}, not a clock edge (no clock lines)",
             first.line
         )));
     }
-    let edge_time = first
-        .time
-        .ok_or_else(|| err(format!("no time in {:?}", first.line)))?;
+    let edge_time = time_of(first, ctx)?;
     let mut k = 1;
     if rows.get(k).is_some_and(|r| r.desc == Desc::SourceLatency) {
         k += 1;
     }
-    let (pts, after) = read_points(rows, k, err)?;
+    let (pts, after) = read_points(rows, k, ctx)?;
     Ok((edge_time, pts, after))
+}
+
+/// One pin row as a point: its edge, delay, time and slew must be printed.
+fn point_of(r: &Row, pin: &str, cell: &str, ctx: &Ctx) -> Result<StaPoint, String> {
+    let need = |v: Option<f64>, n: &str| v.ok_or_else(|| ctx.err(format!("no {n} in {:?}", r.line)));
+    Ok(StaPoint {
+        pin: pin.to_string(),
+        cell: cell.to_string(),
+        edge: r
+            .edge
+            .ok_or_else(|| ctx.err(format!("no edge in {:?}", r.line)))?,
+        incr: need(r.incr, "delay")?,
+        arrival: need(r.time, "time")?,
+        slew: need(r.slew, "slew")?,
+        cap: r.cap,
+    })
 }
 
 /// Reads points (net lines dropped) from row `k` up to the first row that is
 /// neither; returns them and that row.
 fn read_points<'r>(
     rows: &'r [Row],
-    mut k: usize,
-    err: ErrFn,
+    k: usize,
+    ctx: &Ctx,
 ) -> Result<(Vec<StaPoint>, Option<&'r Row>), String> {
     let mut pts = Vec::new();
-    while k < rows.len() {
-        let r = &rows[k];
+    for r in &rows[k.min(rows.len())..] {
         match &r.desc {
             Desc::Net => {}
-            Desc::Point { pin, cell } => {
-                let need = |v: Option<f64>, n: &str| {
-                    v.ok_or_else(|| err(format!("no {n} in {:?}", r.line)))
-                };
-                pts.push(StaPoint {
-                    pin: pin.clone(),
-                    cell: cell.clone(),
-                    edge: r
-                        .edge
-                        .ok_or_else(|| err(format!("no edge in {:?}", r.line)))?,
-                    incr: need(r.incr, "delay")?,
-                    arrival: need(r.time, "time")?,
-                    slew: need(r.slew, "slew")?,
-                    cap: r.cap,
-                });
-            }
+            Desc::Point { pin, cell } => pts.push(point_of(r, pin, cell, ctx)?),
             _ => return Ok((pts, Some(r))),
         }
-        k += 1;
     }
     Ok((pts, None))
 }
 
 /// The capture section: clock edge, points, then exactly crpr, check and required.
-fn capture_section(rows: &[Row], err: ErrFn) -> Result<(f64, Vec<StaPoint>), String> {
-    let (t, pts, _) = clock_section(rows, err)?;
+fn capture_section(rows: &[Row], ctx: &Ctx) -> Result<(f64, Vec<StaPoint>), String> {
+    let (t, pts, _) = clock_section(rows, ctx)?;
     let n_points_rows = rows
         .iter()
         .filter(|r| {
@@ -793,25 +980,26 @@ fn capture_section(rows: &[Row], err: ErrFn) -> Result<(f64, Vec<StaPoint>), Str
         })
         .count();
     if rows.len() != n_points_rows + 3 {
-        return Err(err(
+        return Err(ctx.err(
             "capture section is not clock path, crpr, check, required".into(),
         ));
     }
     Ok((t, pts))
 }
 
-/// Each point's arrival is the previous arrival plus its delay, within rounding.
-fn check_sums(pts: &[StaPoint], start: f64, err: ErrFn, tol: f64) -> Result<(), String> {
+/// Each point's arrival is the previous arrival plus its delay, within
+/// rounding; no slew or capacitance is negative.
+fn check_sums(pts: &[StaPoint], start: f64, ctx: &Ctx) -> Result<(), String> {
     let mut prev = start;
     for p in pts {
-        if (prev + p.incr - p.arrival).abs() > tol {
-            return Err(err(format!(
+        if (prev + p.incr - p.arrival).abs() > ctx.tol {
+            return Err(ctx.err(format!(
                 "at {}: {} + {} is not {} (report garbled?)",
                 p.pin, prev, p.incr, p.arrival
             )));
         }
         if p.slew < 0.0 || p.cap.is_some_and(|c| c < 0.0) {
-            return Err(err(format!("negative slew or capacitance at {}", p.pin)));
+            return Err(ctx.err(format!("negative slew or capacitance at {}", p.pin)));
         }
         prev = p.arrival;
     }
