@@ -334,3 +334,86 @@ fn unconstrained_sum_tolerance_limits() {
         .is_err()
     );
 }
+
+/// One row of a made-up report in OpenSTA 3.1.0's column layout (Cap, Slew,
+/// Delay, Time right-aligned under the header of [`made_up_report`], then the
+/// description).
+fn made_up_row(cap: &str, slew: &str, delay: &str, time: &str, desc: &str) -> String {
+    format!("{cap:>11}{slew:>12}{delay:>12}{time:>12} {desc}\n")
+}
+
+/// A made-up constrained max report (numbers chosen here, from no run): clock
+/// clk at 0 and 2 ns, flop ffa launching, ffb/D rising at 0.3 ns, setup time
+/// 0.1 ns, slack 1.6 ns. `slew_clk` is the Slew printed on the first clk (in)
+/// row, `q_time` the Time printed on ffa/Q and `slack` the slack printed.
+fn made_up_report(slew_clk: &str, q_time: &str, slack: &str) -> String {
+    let sep = format!("{}\n", "-".repeat(87));
+    let mut s = String::from(
+        "Startpoint: ffa (rising edge-triggered flip-flop clocked by clk)\n\
+         Endpoint: ffb (rising edge-triggered flip-flop clocked by clk)\n\
+         Path Group: clk\nPath Type: max\n\n\
+         \x20       Cap        Slew       Delay        Time   Description\n",
+    );
+    s += &sep;
+    s += &made_up_row("", "", "0.000000", "0.000000", "  clock clk (rise edge)");
+    s += &made_up_row("", "", "0.000000", "0.000000", "  clock source latency");
+    s += &made_up_row("0.002000", slew_clk, "0.000000", "0.000000", "^ clk (in)");
+    s += &made_up_row("", "0.100000", "0.000000", "0.000000", "^ ffa/CLK (cellf)");
+    s += &made_up_row("0.001000", "0.050000", "0.300000", q_time, "^ ffa/Q (cellf)");
+    s += &made_up_row("", "0.050000", "0.000000", "0.300000", "^ ffb/D (cellf)");
+    s += &made_up_row("", "", "", "0.300000", "  data arrival time");
+    s += "\n";
+    s += &made_up_row("", "", "2.000000", "2.000000", "  clock clk (rise edge)");
+    s += &made_up_row("", "", "0.000000", "2.000000", "  clock source latency");
+    s += &made_up_row("0.002000", "0.100000", "0.000000", "2.000000", "^ clk (in)");
+    s += &made_up_row("", "0.100000", "0.000000", "2.000000", "^ ffb/CLK (cellf)");
+    s += &made_up_row("", "", "0.000000", "2.000000", "  clock reconvergence pessimism");
+    s += &made_up_row("", "", "-0.100000", "1.900000", "  library setup time");
+    s += &made_up_row("", "", "", "1.900000", "  data required time");
+    s += &sep;
+    s += &made_up_row("", "", "", "1.900000", "  data required time");
+    s += &made_up_row("", "", "", "-0.300000", "  data arrival time");
+    s += &sep;
+    s += &made_up_row("", "", "", slack, "  slack (MET)");
+    s
+}
+
+fn parse_made_up(text: &str) -> Result<StaPath, String> {
+    parse_report(text, PathDelay::Max, Edge::Rise, "ffb/D")
+}
+
+/// The tolerance of sums and slack follows the finest number printed (6
+/// decimals: 1.5e-6 ns), not the coarsest: with one token of 2 decimals in
+/// the report (0.10, a slew, which no sum uses), a sum or a slack off by
+/// 1e-3 ns (more than 1.5e-6, less than 1.5e-2) still fails.
+#[test]
+fn coarse_token_keeps_fine_tolerance() {
+    let good = made_up_report("0.100000", "0.300000", "1.600000");
+    let p = parse_made_up(&good).unwrap_or_else(|e| panic!("{e}\n{good}"));
+    assert_eq!((p.data_arrival, p.required, p.slack), (0.3, 1.9, 1.6));
+    // The coarse token alone: still read.
+    let coarse = made_up_report("0.10", "0.300000", "1.600000");
+    assert!(coarse.contains("        0.10    0.000000"), "{coarse}");
+    parse_made_up(&coarse).unwrap_or_else(|e| panic!("{e}\n{coarse}"));
+    // One unit of the sixth decimal off, with the coarse token: accepted.
+    parse_made_up(&made_up_report("0.10", "0.300001", "1.600000")).unwrap();
+    parse_made_up(&made_up_report("0.10", "0.300000", "1.600001")).unwrap();
+    // 1e-3 off: a sum (ffa/Q's time) and the slack, each alone, with and
+    // without the coarse token.
+    for slew in ["0.100000", "0.10"] {
+        let e = parse_made_up(&made_up_report(slew, "0.301000", "1.600000")).unwrap_err();
+        assert!(e.contains("ffa/Q") && e.contains("garbled"), "{e}");
+        let e = parse_made_up(&made_up_report(slew, "0.300000", "1.601000")).unwrap_err();
+        assert!(e.contains("slack"), "{e}");
+    }
+}
+
+/// decimals takes the finest number (the most decimals) whichever comes first.
+#[test]
+fn decimals_is_the_finest_in_both_orders() {
+    assert_eq!(decimals("0.10 0.123456"), 6);
+    assert_eq!(decimals("0.123456 0.10"), 6);
+    assert_eq!(decimals("5 7"), 0);
+    assert!((sum_tolerance("0.10 0.123456") - 1.5e-6).abs() < 2e-12);
+    assert!((sum_tolerance("0.123456 0.10") - 1.5e-6).abs() < 2e-12);
+}
