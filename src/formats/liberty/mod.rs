@@ -5,6 +5,15 @@
 //! Values in the typed view are in ns and pF: the reader scales every table,
 //! index and pin capacitance by the units of the file's own header; the writer
 //! scales back to the units of the header it is given.
+//!
+//! Table axes in the typed view are in Eclat's model order, whatever order the
+//! file's template gives: for cell_rise, cell_fall, rise_transition and
+//! fall_transition index_1 is input_net_transition and index_2
+//! total_output_net_capacitance; for rise_constraint and fall_constraint
+//! index_1 is related_pin_transition and index_2 constrained_pin_transition.
+//! The reader maps each axis by its template's variable_1/variable_2 and
+//! transposes a table written the other way round; any other variable is an
+//! error.
 
 pub mod compare;
 pub mod function;
@@ -165,7 +174,8 @@ pub struct Pin {
 
 /// A timing group. Tables are keyed by their group name (cell_rise,
 /// cell_fall, rise_transition, fall_transition, rise_constraint,
-/// fall_constraint, ...); values and indices are in ns and pF.
+/// fall_constraint, ...); values and indices are in ns and pF, axes in the
+/// model's order (see the module doc).
 #[derive(Debug, Clone, PartialEq)]
 pub struct Timing {
     /// related_pin.

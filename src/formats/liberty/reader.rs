@@ -1,6 +1,11 @@
 //! Liberty reader: the syntax tree of [`super::syntax`] turned into the typed
 //! view of [`super::Library`]. Times are scaled to ns and capacitances to pF by
-//! the file's own time_unit and capacitive_load_unit.
+//! the file's own time_unit and capacitive_load_unit. Table axes are mapped by
+//! the template's variable_1/variable_2 (input_net_transition,
+//! total_output_net_capacitance, related_pin_transition,
+//! constrained_pin_transition) into the model's order, a table written the
+//! other way round transposed; another variable, a missing one, or variables
+//! of another kind of table than the group's are errors naming the template.
 
 use super::syntax::{Group, parse_groups};
 use super::units::{parse_unit, scale_of, snap_decade};
@@ -33,25 +38,102 @@ fn cap_in_pf(v: f64, h: &LibHeader) -> f64 {
     v * snap_decade(h.cap_unit_f / 1e-12)
 }
 
-/// What a table axis holds, from its template variable.
-#[derive(Clone, Copy, PartialEq, Debug)]
-enum Axis {
-    Time,
-    Cap,
+/// A table axis variable Eclat's model takes, by its Liberty name.
+#[derive(Clone, Copy, PartialEq, Eq, Debug)]
+enum Variable {
+    InputNetTransition,
+    TotalOutputNetCapacitance,
+    RelatedPinTransition,
+    ConstrainedPinTransition,
 }
 
-fn axis_of(variable: &str) -> Option<Axis> {
-    match variable {
-        "input_net_transition"
-        | "input_transition_time"
-        | "related_pin_transition"
-        | "constrained_pin_transition"
-        | "related_out_pin_transition" => Some(Axis::Time),
-        "total_output_net_capacitance" | "related_out_total_output_net_capacitance" => {
-            Some(Axis::Cap)
+/// The two kinds of table by their axes: delay and transition tables
+/// (input_net_transition, total_output_net_capacitance) and constraint tables
+/// (related_pin_transition, constrained_pin_transition).
+#[derive(Clone, Copy, PartialEq, Eq, Debug)]
+enum Family {
+    Delay,
+    Constraint,
+}
+
+impl Family {
+    /// The family's two variables in Eclat's model order (index_1, index_2).
+    fn order(self) -> [Variable; 2] {
+        match self {
+            Family::Delay => [Variable::InputNetTransition, Variable::TotalOutputNetCapacitance],
+            Family::Constraint => [Variable::RelatedPinTransition, Variable::ConstrainedPinTransition],
         }
-        _ => None,
     }
+
+    /// The family's variables as a list for messages.
+    fn names(self) -> String {
+        let [a, b] = self.order();
+        format!("{}, {}", a.name(), b.name())
+    }
+
+    /// The family a table group of this name belongs to; None for a group
+    /// name outside the six timing tables (its variables alone decide).
+    fn of_table(kind: &str) -> Option<Family> {
+        match kind {
+            "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition" => Some(Family::Delay),
+            "rise_constraint" | "fall_constraint" => Some(Family::Constraint),
+            _ => None,
+        }
+    }
+}
+
+impl Variable {
+    const ALL: [Variable; 4] = [
+        Variable::InputNetTransition,
+        Variable::TotalOutputNetCapacitance,
+        Variable::RelatedPinTransition,
+        Variable::ConstrainedPinTransition,
+    ];
+
+    /// The variable of a Liberty name; None for any other name.
+    fn of(name: &str) -> Option<Variable> {
+        Variable::ALL.into_iter().find(|v| v.name() == name)
+    }
+
+    /// Liberty's name of the variable.
+    fn name(self) -> &'static str {
+        match self {
+            Variable::InputNetTransition => "input_net_transition",
+            Variable::TotalOutputNetCapacitance => "total_output_net_capacitance",
+            Variable::RelatedPinTransition => "related_pin_transition",
+            Variable::ConstrainedPinTransition => "constrained_pin_transition",
+        }
+    }
+
+    fn family(self) -> Family {
+        match self {
+            Variable::InputNetTransition | Variable::TotalOutputNetCapacitance => Family::Delay,
+            Variable::RelatedPinTransition | Variable::ConstrainedPinTransition => {
+                Family::Constraint
+            }
+        }
+    }
+
+    /// The axis the variable takes in Eclat's model: 0 for index_1, 1 for index_2.
+    fn model_axis(self) -> usize {
+        if self.family().order()[0] == self { 0 } else { 1 }
+    }
+
+    /// True for a capacitance (scaled to pF), false for a time (scaled to ns).
+    fn is_cap(self) -> bool {
+        self == Variable::TotalOutputNetCapacitance
+    }
+}
+
+/// Every variable the reader takes, for messages.
+fn variable_names() -> String {
+    Variable::ALL.map(|v| v.name()).join(", ")
+}
+
+/// The values with rows and columns exchanged.
+fn transpose(values: &[Vec<f64>]) -> Vec<Vec<f64>> {
+    let n2 = values.first().map_or(0, |r| r.len());
+    (0..n2).map(|j| values.iter().map(|r| r[j]).collect()).collect()
 }
 
 struct Reader<'a> {
@@ -377,6 +459,102 @@ impl<'a> Reader<'a> {
         })
     }
 
+    /// The variable of each non-empty index of a table, from its template:
+    /// an index with no variable, or a variable the reader does not take, is
+    /// an error naming the template and the variable.
+    fn axis_variables(
+        &self,
+        g: &Group,
+        what: &str,
+        tname: &str,
+        tp: Option<&Template>,
+        indices: [&Vec<f64>; 2],
+    ) -> Result<[Option<Variable>; 2], LibertyError> {
+        let mut out = [None, None];
+        for (k, idx) in indices.iter().enumerate() {
+            if idx.is_empty() {
+                continue;
+            }
+            let n = if k == 0 { "index_1" } else { "index_2" };
+            let var = tp
+                .and_then(|t| if k == 0 { t.variable_1.as_ref() } else { t.variable_2.as_ref() })
+                .ok_or_else(|| {
+                    self.err(g.line, format!("{what}: template {tname} gives no variable for {n}"))
+                })?;
+            out[k] = Some(Variable::of(var).ok_or_else(|| {
+                self.err(
+                    g.line,
+                    format!(
+                        "{what}: template {tname} has variable {var}, which the reader does not take (it takes {})",
+                        variable_names()
+                    ),
+                )
+            })?);
+        }
+        Ok(out)
+    }
+
+    /// Checks a table's variables against Eclat's model order and says whether
+    /// its axes must be exchanged: index_1 = input_net_transition and index_2 =
+    /// total_output_net_capacitance for a delay or transition table,
+    /// index_1 = related_pin_transition and index_2 = constrained_pin_transition
+    /// for a constraint table. The two variables must be of one family, that
+    /// of the table's group; a one-axis table must run along the family's first
+    /// variable (the model has no one-axis table along the second).
+    fn model_order(
+        &self,
+        g: &Group,
+        what: &str,
+        tname: &str,
+        vars: [Option<Variable>; 2],
+    ) -> Result<bool, LibertyError> {
+        let fail = |m: String| Err(self.err(g.line, format!("{what}: template {tname} {m}")));
+        let Some(v1) = vars[0] else {
+            return Ok(false);
+        };
+        let family = v1.family();
+        if let Some(want) = Family::of_table(&g.kind) {
+            if family != want {
+                return fail(format!(
+                    "has variable {}, not one of a {} table ({})",
+                    v1.name(),
+                    g.kind,
+                    want.names()
+                ));
+            }
+        }
+        let Some(v2) = vars[1] else {
+            if v1.model_axis() != 0 {
+                return fail(format!(
+                    "gives a one-axis table along {}; Eclat's one-axis tables run along {}",
+                    v1.name(),
+                    family.order()[0].name()
+                ));
+            }
+            return Ok(false);
+        };
+        if v2 == v1 {
+            return fail(format!(
+                "gives {} for both index_1 and index_2 (no {})",
+                v1.name(),
+                family.order()[1 - v1.model_axis()].name()
+            ));
+        }
+        if v2.family() != family {
+            return fail(format!(
+                "has variables {} and {}, not the two of one table kind ({} or {})",
+                v1.name(),
+                v2.name(),
+                Family::Delay.names(),
+                Family::Constraint.names()
+            ));
+        }
+        Ok(v1.model_axis() == 1)
+    }
+
+    /// A table group as a [`Table`] in ns and pF, its axes in the model's
+    /// order (see `model_order`); the indices are the table's own,
+    /// else its template's.
     fn table(
         &self,
         g: &Group,
@@ -386,35 +564,66 @@ impl<'a> Reader<'a> {
     ) -> Result<Table, LibertyError> {
         let what = format!("{} of {what}", g.kind);
         let tname = g.args.first().map(|s| s.as_str()).unwrap_or("scalar");
-        let tp = if tname == "scalar" {
-            None
-        } else {
-            Some(templates.get(tname).ok_or_else(|| {
-                self.err(g.line, format!("{what}: template {tname} is not defined"))
-            })?)
-        };
-        let own = |n: &str| -> Result<Option<Vec<f64>>, LibertyError> {
-            match g.complex_lines(n) {
-                Some((a, l)) => Ok(Some(self.arg_list(a, l, n)?)),
-                None => Ok(None),
-            }
-        };
-        let index_1 = match own("index_1")? {
-            Some(v) => v,
-            None => tp.map(|t| t.index_1.clone()).unwrap_or_default(),
-        };
-        let index_2 = match own("index_2")? {
-            Some(v) => v,
-            None => tp.map(|t| t.index_2.clone()).unwrap_or_default(),
-        };
-        let (vargs, vlines) = g.complex_lines("values").unwrap();
-        let vline = g.complex("values").unwrap().1;
-        let mut values = Vec::with_capacity(vargs.len());
-        for (a, l) in vargs.iter().zip(vlines) {
-            values.push(self.list(a, *l, "values")?);
+        let tp = self.template_of(g, &what, tname, templates)?;
+        let index_1 = self.index_of(g, tp, "index_1")?;
+        let index_2 = self.index_of(g, tp, "index_2")?;
+        let values = self.values_of(g)?;
+        self.check_shape(g, &what, [&index_1, &index_2], &values)?;
+        let vars = self.axis_variables(g, &what, tname, tp, [&index_1, &index_2])?;
+        let swap = self.model_order(g, &what, tname, vars)?;
+        Ok(in_model_order(index_1, index_2, values, vars, swap, h))
+    }
+
+    /// The template a table names; None for `scalar` (or no name).
+    fn template_of<'t>(
+        &self,
+        g: &Group,
+        what: &str,
+        tname: &str,
+        templates: &'t BTreeMap<String, Template>,
+    ) -> Result<Option<&'t Template>, LibertyError> {
+        if tname == "scalar" {
+            return Ok(None);
         }
-        // Shape: 2-D rows follow index_1, each row index_2 long; 1-D one row
-        // along index_1; scalar one value.
+        templates
+            .get(tname)
+            .map(Some)
+            .ok_or_else(|| self.err(g.line, format!("{what}: template {tname} is not defined")))
+    }
+
+    /// A table's index `n` (index_1 or index_2) as written: its own, else its
+    /// template's, else empty.
+    fn index_of(&self, g: &Group, tp: Option<&Template>, n: &str) -> Result<Vec<f64>, LibertyError> {
+        match g.complex_lines(n) {
+            Some((a, l)) => self.arg_list(a, l, n),
+            None => Ok(tp
+                .map(|t| if n == "index_1" { t.index_1.clone() } else { t.index_2.clone() })
+                .unwrap_or_default()),
+        }
+    }
+
+    /// A table's values as written: one row for each argument of `values`.
+    fn values_of(&self, g: &Group) -> Result<Vec<Vec<f64>>, LibertyError> {
+        let (vargs, vlines) = g
+            .complex_lines("values")
+            .ok_or_else(|| self.err(g.line, format!("{} has no values", g.kind)))?;
+        vargs
+            .iter()
+            .zip(vlines)
+            .map(|(a, l)| self.list(a, *l, "values"))
+            .collect()
+    }
+
+    /// Shape of the values against the indices (2-D: rows follow index_1, each
+    /// row index_2 long; 1-D: one row along index_1; scalar: one value), and
+    /// each index increasing. A row of the wrong length is named by its own line.
+    fn check_shape(
+        &self,
+        g: &Group,
+        what: &str,
+        [index_1, index_2]: [&Vec<f64>; 2],
+        values: &[Vec<f64>],
+    ) -> Result<(), LibertyError> {
         let shape_ok = if index_1.is_empty() {
             values.len() == 1 && values[0].len() == 1
         } else if index_2.is_empty() {
@@ -423,12 +632,13 @@ impl<'a> Reader<'a> {
             values.len() == index_1.len() && values.iter().all(|r| r.len() == index_2.len())
         };
         if !shape_ok {
-            // A row of the wrong length is named by its own line.
             let want = if index_2.is_empty() {
                 index_1.len().max(1)
             } else {
                 index_2.len()
             };
+            let (_, vlines) = g.complex_lines("values").unwrap_or((&[], &[]));
+            let vline = g.complex("values").map_or(g.line, |(_, l)| l);
             let at = values
                 .iter()
                 .zip(vlines)
@@ -446,57 +656,50 @@ impl<'a> Reader<'a> {
                 ),
             ));
         }
-        for (n, idx) in [("index_1", &index_1), ("index_2", &index_2)] {
+        for (n, idx) in [("index_1", index_1), ("index_2", index_2)] {
             if idx.windows(2).any(|w| w[1] <= w[0]) {
                 return Err(self.err(g.line, format!("{what}: {n} does not increase")));
             }
         }
-        // Scale to ns and pF by the template's variables.
-        let scale_axis =
-            |v: &mut Vec<f64>, var: Option<&String>, n: &str| -> Result<(), LibertyError> {
-                if v.is_empty() {
-                    return Ok(());
-                }
-                let var = var.ok_or_else(|| {
-                    self.err(
-                        g.line,
-                        format!("{what}: template {tname} gives no variable for {n}"),
-                    )
-                })?;
-                match axis_of(var) {
-                    Some(Axis::Time) => v.iter_mut().for_each(|x| *x = time_in_ns(*x, h)),
-                    Some(Axis::Cap) => v.iter_mut().for_each(|x| *x = cap_in_pf(*x, h)),
-                    None => {
-                        return Err(self.err(
-                            g.line,
-                            format!("{what}: template {tname} has variable {var}, not read"),
-                        ));
-                    }
-                }
-                Ok(())
-            };
-        let mut index_1 = index_1;
-        let mut index_2 = index_2;
-        scale_axis(
-            &mut index_1,
-            tp.and_then(|t| t.variable_1.as_ref()),
-            "index_1",
-        )?;
-        scale_axis(
-            &mut index_2,
-            tp.and_then(|t| t.variable_2.as_ref()),
-            "index_2",
-        )?;
-        for r in values.iter_mut() {
-            for x in r.iter_mut() {
-                *x = time_in_ns(*x, h);
-            }
+        Ok(())
+    }
+}
+
+/// A table's indices and values as written, scaled to ns and pF by each
+/// axis's variable (values are times), with its axes exchanged and its values
+/// transposed when `swap` says the file gives them the other way round.
+fn in_model_order(
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
+    values: Vec<Vec<f64>>,
+    vars: [Option<Variable>; 2],
+    swap: bool,
+    h: &LibHeader,
+) -> Table {
+    let scale = |v: Vec<f64>, var: Option<Variable>| -> Vec<f64> {
+        match var {
+            Some(x) if x.is_cap() => v.into_iter().map(|x| cap_in_pf(x, h)).collect(),
+            _ => v.into_iter().map(|x| time_in_ns(x, h)).collect(),
         }
-        Ok(Table {
+    };
+    let index_1 = scale(index_1, vars[0]);
+    let index_2 = scale(index_2, vars[1]);
+    let values: Vec<Vec<f64>> = values
+        .into_iter()
+        .map(|r| r.into_iter().map(|x| time_in_ns(x, h)).collect())
+        .collect();
+    if swap {
+        Table {
+            index_1: index_2,
+            index_2: index_1,
+            values: transpose(&values),
+        }
+    } else {
+        Table {
             index_1,
             index_2,
             values,
-        })
+        }
     }
 }
 

@@ -319,3 +319,240 @@ fn units_scale_to_ns_and_pf() {
     assert!((tb.index_1[1] - 2e-3).abs() < 1e-15);
     assert!((tb.index_2[1] - 1e-5).abs() < 1e-18);
 }
+
+/// Input transitions (ns), loads (pF), related and constrained pin
+/// transitions (ns) of the made-up library of [`formula_lib`].
+const TRANS: [f64; 3] = [0.01, 0.1, 0.5];
+const LOADS: [f64; 2] = [0.002, 0.02];
+const RELATED: [f64; 2] = [0.05, 0.4];
+const CONSTRAINED: [f64; 3] = [0.02, 0.2, 0.8];
+
+/// Delay of the made-up library (ns) at input transition s and load c: a
+/// simple formula, from no library.
+fn delay_of(s: f64, c: f64) -> f64 {
+    0.1 + 2.0 * s + 30.0 * c
+}
+
+/// Setup constraint of the made-up library (ns) at related pin transition r
+/// and constrained pin transition k: a simple formula, from no library.
+fn setup_of(r: f64, k: f64) -> f64 {
+    0.05 + 0.3 * r - 0.7 * k
+}
+
+/// A Liberty index or values argument: the numbers, comma-separated, quoted.
+fn quoted(v: &[f64]) -> String {
+    format!("\"{}\"", v.iter().map(|x| x.to_string()).collect::<Vec<_>>().join(", "))
+}
+
+/// One table group of the made-up library: `kind (template)` with index_1
+/// `a`, index_2 `b` and values[i][j] = f(a[i], b[j]).
+fn table_text(kind: &str, template: &str, a: &[f64], b: &[f64], f: impl Fn(f64, f64) -> f64) -> String {
+    let rows: Vec<String> = a.iter().map(|&x| quoted(&b.iter().map(|&y| f(x, y)).collect::<Vec<_>>())).collect();
+    format!(
+        "        {kind} ({template}) {{\n          index_1 ({});\n          index_2 ({});\n          values ({});\n        }}\n",
+        quoted(a),
+        quoted(b),
+        rows.join(", \\\n                  ")
+    )
+}
+
+/// A made-up library (header of SMALL, capacitance unit `cap_unit`, pf or ff)
+/// with one cell: a setup_rising arc CK -> A (rise_constraint) and a
+/// combinational arc A -> Y (cell_rise), numbers from [`setup_of`] and
+/// [`delay_of`]. With `swapped`, both templates give their variables the
+/// other way round (variable_1 = total_output_net_capacitance, variable_2 =
+/// input_net_transition; variable_1 = constrained_pin_transition, variable_2 =
+/// related_pin_transition) and each table is written in that order (indices
+/// exchanged, values transposed).
+fn formula_lib(swapped: bool, cap_unit: &str) -> String {
+    let head = SMALL
+        .split("  lu_table_template (t2)")
+        .next()
+        .unwrap()
+        .replace("capacitive_load_unit (1, pf)", &format!("capacitive_load_unit (1, {cap_unit})"));
+    let per_pf = if cap_unit == "ff" { 1000.0 } else { 1.0 };
+    let loads: Vec<f64> = LOADS.iter().map(|c| c * per_pf).collect();
+    let delay = |s: f64, c: f64| delay_of(s, c / per_pf);
+    let (dv, cv, cell_rise, constraint) = if swapped {
+        (
+            ("total_output_net_capacitance", "input_net_transition"),
+            ("constrained_pin_transition", "related_pin_transition"),
+            table_text("cell_rise", "del_x", &loads, &TRANS, |c, s| delay(s, c)),
+            table_text("rise_constraint", "con_x", &CONSTRAINED, &RELATED, |k, r| setup_of(r, k)),
+        )
+    } else {
+        (
+            ("input_net_transition", "total_output_net_capacitance"),
+            ("related_pin_transition", "constrained_pin_transition"),
+            table_text("cell_rise", "del_x", &TRANS, &loads, delay),
+            table_text("rise_constraint", "con_x", &RELATED, &CONSTRAINED, setup_of),
+        )
+    };
+    format!(
+        "{head}  lu_table_template (del_x) {{\n    variable_1 : {};\n    variable_2 : {};\n  }}\n\
+  lu_table_template (con_x) {{\n    variable_1 : {};\n    variable_2 : {};\n  }}\n\
+  cell (c) {{\n    area : 1;\n\
+    pin (CK) {{ direction : input; clock : true; capacitance : 0.001; }}\n\
+    pin (A) {{\n      direction : input;\n      capacitance : 0.001;\n\
+      timing () {{\n        related_pin : CK;\n        timing_type : setup_rising;\n{constraint}      }}\n    }}\n\
+    pin (Y) {{\n      direction : output;\n      function : \"A\";\n\
+      timing () {{\n        related_pin : A;\n        timing_sense : positive_unate;\n{cell_rise}      }}\n    }}\n  }}\n}}\n",
+        dv.0, dv.1, cv.0, cv.1
+    )
+}
+
+/// The cell_rise (A -> Y) and rise_constraint (CK -> A) tables of a library
+/// of [`formula_lib`].
+fn formula_tables(text: &str) -> (Table, Table) {
+    let lib = parse(text, "formula.lib").unwrap_or_else(|e| panic!("{e}\n{text}"));
+    let c = lib.cell("c").unwrap();
+    let d = c.pin("Y").unwrap().timing("A", "combinational").unwrap().tables["cell_rise"].clone();
+    let s = c.pin("A").unwrap().timing("CK", "setup_rising").unwrap().tables["rise_constraint"].clone();
+    (d, s)
+}
+
+/// A table whose template gives its axes the other way round is read into
+/// the model's order: equal to the table written the usual way, with index_1
+/// the input (or related pin) transition in ns and index_2 the load in pF (or
+/// the constrained pin transition), values[i][j] from the formulas.
+#[test]
+fn swapped_axes_read_equal_to_unswapped() {
+    for cap_unit in ["pf", "ff"] {
+        let (d, s) = formula_tables(&formula_lib(false, cap_unit));
+        let (dx, sx) = formula_tables(&formula_lib(true, cap_unit));
+        assert_eq!(dx, d, "cell_rise, {cap_unit}");
+        assert_eq!(sx, s, "rise_constraint, {cap_unit}");
+        assert_eq!(dx.index_1, TRANS.to_vec());
+        for (got, want) in dx.index_2.iter().zip(LOADS) {
+            assert!((got - want).abs() < 1e-15, "{cap_unit}: load {got}, want {want}");
+        }
+        assert_eq!(dx.values.len(), TRANS.len());
+        for (i, s_i) in TRANS.iter().enumerate() {
+            assert_eq!(dx.values[i].len(), LOADS.len());
+            for (j, c_j) in LOADS.iter().enumerate() {
+                let want = delay_of(*s_i, *c_j);
+                assert!((dx.values[i][j] - want).abs() < 1e-12, "{cap_unit} [{i}][{j}]");
+            }
+        }
+        assert_eq!(sx.index_1, RELATED.to_vec());
+        assert_eq!(sx.index_2, CONSTRAINED.to_vec());
+        for (i, r) in RELATED.iter().enumerate() {
+            for (j, k) in CONSTRAINED.iter().enumerate() {
+                assert!((sx.values[i][j] - setup_of(*r, *k)).abs() < 1e-12, "[{i}][{j}]");
+            }
+        }
+        // Looked up off the grid, the two read the same and the formula's
+        // value (the formulas are bilinear, so interpolation is exact).
+        assert!((dx.lookup(0.3, 0.01) - delay_of(0.3, 0.01)).abs() < 1e-12);
+        assert!((sx.lookup(0.2, 0.5) - setup_of(0.2, 0.5)).abs() < 1e-12);
+    }
+}
+
+/// The made-up library with `from` replaced by `to` once in its text (which
+/// must change); its read must fail, naming the template and `names`.
+fn formula_lib_fails(from: &str, to: &str, template: &str, names: &[&str]) {
+    let good = formula_lib(false, "pf");
+    let bad = good.replacen(from, to, 1);
+    assert_ne!(bad, good, "{from} not found");
+    let e = parse(&bad, "f.lib").unwrap_err();
+    assert!(e.message.contains(&format!("template {template}")), "{e}");
+    for n in names {
+        assert!(e.message.contains(n), "{n}: {e}");
+    }
+}
+
+/// A template variable the model does not take is an error naming the
+/// template and the variable: related_out_total_output_net_capacitance (the
+/// load of another output pin), input_transition_time (a power-table
+/// variable) and a name Liberty has for wires.
+#[test]
+fn unknown_variable_fails() {
+    for v in [
+        "related_out_total_output_net_capacitance",
+        "input_transition_time",
+        "output_net_length",
+    ] {
+        formula_lib_fails(
+            "variable_2 : total_output_net_capacitance;",
+            &format!("variable_2 : {v};"),
+            "del_x",
+            &[v],
+        );
+        formula_lib_fails(
+            "variable_1 : related_pin_transition;",
+            &format!("variable_1 : {v};"),
+            "con_x",
+            &[v],
+        );
+    }
+}
+
+/// A table axis whose variable the template does not give is an error naming
+/// the template: variable_2 left out, variable_1 left out, and the same
+/// variable given for both axes (the other one missing).
+#[test]
+fn missing_variable_fails() {
+    formula_lib_fails("    variable_2 : total_output_net_capacitance;\n", "", "del_x", &["index_2"]);
+    formula_lib_fails("    variable_1 : related_pin_transition;\n", "", "con_x", &["index_1"]);
+    formula_lib_fails(
+        "variable_2 : total_output_net_capacitance;",
+        "variable_2 : input_net_transition;",
+        "del_x",
+        &["input_net_transition", "total_output_net_capacitance"],
+    );
+    formula_lib_fails(
+        "variable_1 : related_pin_transition;",
+        "variable_1 : constrained_pin_transition;",
+        "con_x",
+        &["constrained_pin_transition", "related_pin_transition"],
+    );
+}
+
+/// A one-axis table along the load alone cannot be held by the model (its
+/// one-axis tables run along index_1, the input transition): an error naming
+/// the template and the variable. Along the input transition it is read.
+#[test]
+fn one_axis_table_along_load_fails() {
+    let one_axis = |var: &str| {
+        SMALL
+            .replace(
+                "variable_1 : input_net_transition;\nvariable_2 : total_output_net_capacitance;\n",
+                &format!("variable_1 : {var};\n"),
+            )
+            .replace("index_2 (\"1, 2\");\n", "")
+            .replace("      index_2 (\"0.001, 0.01\");\n", "")
+            .replace("values (\"0.1, 0.2\", \\\n              \"0.3, 0.4\");", "values (\"0.1, 0.2\");")
+    };
+    let ok = one_axis("input_net_transition");
+    assert_ne!(ok, SMALL);
+    let lib = parse(&ok, "one.lib").unwrap_or_else(|e| panic!("{e}\n{ok}"));
+    let tb = &lib.cell("c").unwrap().pin("Y").unwrap().timings[0].tables["cell_rise"];
+    assert_eq!((tb.index_1.clone(), tb.index_2.len(), tb.values.clone()), (vec![1.0, 2.0], 0, vec![vec![0.1, 0.2]]));
+    let e = parse(&one_axis("total_output_net_capacitance"), "one.lib").unwrap_err();
+    assert!(e.message.contains("template t2") && e.message.contains("total_output_net_capacitance"), "{e}");
+}
+
+/// The variables must be those of the table's kind, both of one kind: a delay
+/// table with constraint variables, a constraint table with delay variables
+/// and a template mixing the two kinds each fail, naming the template.
+#[test]
+fn variables_of_another_table_kind_fail() {
+    formula_lib_fails(
+        "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
+        "    variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;",
+        "del_x",
+        &["cell_rise", "related_pin_transition"],
+    );
+    formula_lib_fails(
+        "    variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;",
+        "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
+        "con_x",
+        &["rise_constraint", "input_net_transition"],
+    );
+    formula_lib_fails(
+        "variable_2 : total_output_net_capacitance;",
+        "variable_2 : constrained_pin_transition;",
+        "del_x",
+        &["input_net_transition", "constrained_pin_transition"],
+    );
+}
