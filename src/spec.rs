@@ -110,20 +110,6 @@ pub struct Derates {
     pub late: f64,
 }
 
-/// A wider bound for a class of arcs, with its measured reason.
-#[derive(Debug, Clone, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct WiderBound {
-    /// Which limit it widens (a field name of [`Limits`]).
-    pub limit: String,
-    /// The class of arcs it applies to.
-    pub class: String,
-    /// The wider figure (at most twice the limit).
-    pub value: f64,
-    /// The measured reason.
-    pub reason: String,
-}
-
 /// The specification's limits.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -142,8 +128,9 @@ pub struct Limits {
     pub sdf_arrival_ns: f64,
     /// Written pin capacitance against an independent run (fraction).
     pub independent_cap: f64,
-    /// Wider bounds in force.
-    pub wider: Vec<WiderBound>,
+    /// Wider bounds. None is implemented: the list must be empty, and its
+    /// members are not parsed (a non-empty list is an error).
+    pub wider: Vec<serde::de::IgnoredAny>,
 }
 
 /// The characterization sample.
@@ -291,38 +278,16 @@ impl Spec {
     }
 
     fn check(&self) -> Result<(), SpecError> {
-        for w in &self.limits.wider {
-            let base = match w.limit.as_str() {
-                "kit_median_extracted" => self.limits.kit_median_extracted,
-                "kit_median_plain" => self.limits.kit_median_plain,
-                "unseen_rel" => self.limits.unseen_rel,
-                "timed_path" => self.limits.timed_path,
-                other => return Err(SpecError(format!("wider bound on unknown limit {other}"))),
-            };
-            if w.value > 2.0 * base {
-                return Err(SpecError(format!(
-                    "wider bound {} for {} is {} > twice the limit {}",
-                    w.limit, w.class, w.value, base
-                )));
-            }
-            if w.reason.trim().is_empty() {
-                return Err(SpecError(format!("wider bound {} for {} has no measured reason", w.limit, w.class)));
-            }
-        }
-        for c in &self.sample.cells {
-            if c.slews_ns.len() < 2 || c.loads_pf.len() < 2 {
-                return Err(SpecError(format!("{}: a grid needs two points an axis", c.name)));
-            }
+        check_wider(&self.limits)?;
+        for (i, c) in self.sample.cells.iter().enumerate() {
+            check_cell(i, c)?;
         }
         for k in &self.sample.netlist_kinds {
             if k != "extracted" && k != "plain" {
-                return Err(SpecError(format!("unknown netlist kind {k}")));
+                return Err(SpecError(format!("sample.netlist_kinds: unknown netlist kind {k}")));
             }
         }
-        if self.sample.workers == 0 {
-            return Err(SpecError("workers must be at least 1".into()));
-        }
-        Ok(())
+        check_workers("sample.workers", self.sample.workers)
     }
 
     /// `$PDK_ROOT/<pdk>`; fails with a clear error when $PDK_ROOT is unset or
@@ -359,6 +324,94 @@ impl Spec {
     pub fn kit_median_limit(&self, kind: &str) -> f64 {
         if kind == "plain" { self.limits.kit_median_plain } else { self.limits.kit_median_extracted }
     }
+}
+
+/// Fails unless `workers` (the value of `field`, a spec key or a command-line
+/// option) is at least 1.
+pub fn check_workers(field: &str, workers: usize) -> Result<(), SpecError> {
+    if workers == 0 {
+        return Err(SpecError(format!("{field} = 0: at least one worker is needed")));
+    }
+    Ok(())
+}
+
+/// Fails on a non-empty `wider` list: no wider bound is implemented.
+fn check_wider(limits: &Limits) -> Result<(), SpecError> {
+    if limits.wider.is_empty() {
+        return Ok(());
+    }
+    Err(SpecError(format!(
+        "limits.wider holds {} entr{}: no wider bound is implemented, the list must be empty",
+        limits.wider.len(),
+        if limits.wider.len() == 1 { "y" } else { "ies" }
+    )))
+}
+
+/// Checks one cell's grid and unseen points; `i` is its index in sample.cells.
+fn check_cell(i: usize, c: &CellSpec) -> Result<(), SpecError> {
+    let at = format!("sample.cells[{i}] ({})", c.name);
+    check_axis(&at, "slews_ns", "ns", &c.slews_ns)?;
+    check_axis(&at, "loads_pf", "pF", &c.loads_pf)?;
+    for (k, p) in c.unseen.iter().enumerate() {
+        check_unseen_point(&format!("{at} unseen[{k}]"), c, p)?;
+    }
+    check_last_interval(&at, "slew", "slews_ns", "ns", &c.slews_ns, c.unseen.iter().map(|p| p[0]))?;
+    check_last_interval(&at, "load", "loads_pf", "pF", &c.loads_pf, c.unseen.iter().map(|p| p[1]))
+}
+
+/// A positive finite number, or an error naming `what`.
+fn check_positive(what: &str, x: f64, unit: &str) -> Result<(), SpecError> {
+    if x.is_finite() && x > 0.0 {
+        Ok(())
+    } else {
+        Err(SpecError(format!("{what} {x} {unit} is not a positive number")))
+    }
+}
+
+/// One grid axis: at least two points, each positive, strictly increasing.
+fn check_axis(at: &str, key: &str, unit: &str, v: &[f64]) -> Result<(), SpecError> {
+    if v.len() < 2 {
+        return Err(SpecError(format!("{at} {key}: a grid needs at least two points an axis, it has {}", v.len())));
+    }
+    for (j, x) in v.iter().enumerate() {
+        check_positive(&format!("{at} {key}[{j}]:"), *x, unit)?;
+    }
+    for j in 1..v.len() {
+        if !(v[j] > v[j - 1]) {
+            return Err(SpecError(format!(
+                "{at} {key}[{j}]: {} {unit} is not greater than {key}[{}] = {} {unit}: the grid must be strictly increasing",
+                v[j],
+                j - 1,
+                v[j - 1]
+            )));
+        }
+    }
+    Ok(())
+}
+
+/// One unseen point: positive in both axes and on neither axis's grid.
+fn check_unseen_point(at: &str, c: &CellSpec, p: &[f64; 2]) -> Result<(), SpecError> {
+    check_positive(&format!("{at}: slew"), p[0], "ns")?;
+    check_positive(&format!("{at}: load"), p[1], "pF")?;
+    if let Some(j) = c.slews_ns.iter().position(|s| *s == p[0]) {
+        return Err(SpecError(format!("{at}: slew {} ns is on the grid (slews_ns[{j}])", p[0])));
+    }
+    if let Some(j) = c.loads_pf.iter().position(|l| *l == p[1]) {
+        return Err(SpecError(format!("{at}: load {} pF is on the grid (loads_pf[{j}])", p[1])));
+    }
+    Ok(())
+}
+
+/// At least one of `xs` lies strictly inside the last interval of the axis
+/// `v` (at least two points).
+fn check_last_interval(at: &str, what: &str, key: &str, unit: &str, v: &[f64], mut xs: impl Iterator<Item = f64>) -> Result<(), SpecError> {
+    let (lo, hi) = (v[v.len() - 2], v[v.len() - 1]);
+    if xs.any(|x| x > lo && x < hi) {
+        return Ok(());
+    }
+    Err(SpecError(format!(
+        "{at} unseen: no point has a {what} in the last interval of {key} ({lo} {unit} .. {hi} {unit}); the unseen points must include one"
+    )))
 }
 
 #[cfg(test)]

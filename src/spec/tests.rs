@@ -17,16 +17,213 @@ fn wrong_kit_name_fails_clearly() {
     assert!(e.contains("nokit") && e.contains("not found"), "{e}");
 }
 
+/// The embedded spec, parsed but not checked, to be changed by a test.
+fn base() -> Spec {
+    toml::from_str(DEFAULT_SPEC).unwrap()
+}
+
+/// The check's error on a changed spec; panics when the check passes.
+fn rejected(s: &Spec) -> String {
+    match s.check() {
+        Ok(()) => panic!("the check passed"),
+        Err(e) => e.to_string(),
+    }
+}
+
+fn a2bb2o(s: &mut Spec) -> &mut CellSpec {
+    let c = &mut s.sample.cells[1];
+    assert_eq!(c.name, "sky130_fd_sc_hd__a2bb2o_1");
+    c
+}
+
 #[test]
-fn wider_bound_over_twice_fails() {
-    let text = DEFAULT_SPEC.replace(
-        "wider = []",
-        "wider = [{ limit = \"timed_path\", class = \"x\", value = 0.2001, reason = \"m\" }]",
-    );
-    assert!(Spec::parse(&text).is_err());
+fn good_spec_passes_the_check() {
+    base().check().unwrap();
+}
+
+#[test]
+fn wider_non_empty_is_rejected_naming_the_key() {
+    // A well-formed member of the old bound format, at the old limit (twice
+    // the figure): it used to be accepted and never applied.
     let text = DEFAULT_SPEC.replace(
         "wider = []",
         "wider = [{ limit = \"timed_path\", class = \"x\", value = 0.2, reason = \"m\" }]",
     );
-    assert!(Spec::parse(&text).is_ok());
+    let e = Spec::parse(&text).unwrap_err().to_string();
+    assert!(e.contains("limits.wider") && e.contains("no wider bound is implemented"), "{e}");
+}
+
+#[test]
+fn wider_members_are_not_parsed() {
+    // Members of any form get the same error: none is read.
+    let text = DEFAULT_SPEC.replace("wider = []", "wider = [{ anything = 1 }, 2]");
+    let e = Spec::parse(&text).unwrap_err().to_string();
+    assert!(e.contains("limits.wider holds 2 entries") && e.contains("no wider bound is implemented"), "{e}");
+}
+
+#[test]
+fn wider_empty_is_accepted() {
+    assert!(DEFAULT_SPEC.contains("wider = []"));
+    Spec::parse(DEFAULT_SPEC).unwrap();
+}
+
+#[test]
+fn grid_slew_zero_or_negative_is_rejected() {
+    for x in [0.0, -0.01, f64::NAN, f64::INFINITY] {
+        let mut s = base();
+        a2bb2o(&mut s).slews_ns[0] = x;
+        let e = rejected(&s);
+        assert!(e.contains("sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) slews_ns[0]:") && e.contains("not a positive number"), "{e}");
+    }
+    let mut s = base();
+    a2bb2o(&mut s).slews_ns[0] = 1e-6;
+    s.check().unwrap();
+}
+
+#[test]
+fn grid_load_zero_or_negative_is_rejected() {
+    for x in [0.0, -0.0005] {
+        let mut s = base();
+        a2bb2o(&mut s).loads_pf[0] = x;
+        let e = rejected(&s);
+        assert!(e.contains("sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) loads_pf[0]:") && e.contains("not a positive number"), "{e}");
+    }
+    let mut s = base();
+    a2bb2o(&mut s).loads_pf[0] = 1e-9;
+    s.check().unwrap();
+}
+
+#[test]
+fn grid_not_strictly_increasing_is_rejected() {
+    // Equal neighbours (just past the limit) and a step down, on each axis.
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.slews_ns[3] = c.slews_ns[2];
+    let e = rejected(&s);
+    assert!(e.contains("slews_ns[3]: 0.0531329 ns is not greater than slews_ns[2] = 0.0531329 ns"), "{e}");
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.slews_ns.swap(5, 6);
+    let e = rejected(&s);
+    assert!(e.contains("slews_ns[6]") && e.contains("strictly increasing"), "{e}");
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.loads_pf[6] = c.loads_pf[5];
+    let e = rejected(&s);
+    assert!(e.contains("loads_pf[6]") && e.contains("strictly increasing"), "{e}");
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.loads_pf.swap(0, 1);
+    let e = rejected(&s);
+    assert!(e.contains("loads_pf[1]") && e.contains("strictly increasing"), "{e}");
+}
+
+#[test]
+fn grid_of_one_point_is_rejected() {
+    let mut s = base();
+    a2bb2o(&mut s).loads_pf.truncate(1);
+    let e = rejected(&s);
+    assert!(e.contains("sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) loads_pf") && e.contains("two points"), "{e}");
+}
+
+#[test]
+fn unseen_slew_or_load_zero_or_negative_is_rejected() {
+    for (axis, x, word) in [(0, 0.0, "slew"), (0, -0.035, "slew"), (1, 0.0, "load"), (1, -0.0021, "load")] {
+        let mut s = base();
+        a2bb2o(&mut s).unseen[0][axis] = x;
+        let e = rejected(&s);
+        assert!(e.contains(&format!("sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen[0]: {word} ")) && e.contains("not a positive number"), "{e}");
+    }
+}
+
+#[test]
+fn unseen_slew_on_the_grid_is_rejected() {
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.unseen[2][0] = c.slews_ns[2];
+    assert_eq!(
+        rejected(&s),
+        "spec: sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen[2]: slew 0.0531329 ns is on the grid (slews_ns[2])"
+    );
+    // Just off the grid passes.
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.unseen[2][0] = c.slews_ns[2] * (1.0 + 1e-9);
+    s.check().unwrap();
+}
+
+#[test]
+fn unseen_load_on_the_grid_is_rejected() {
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.unseen[4][1] = c.loads_pf[6];
+    assert_eq!(
+        rejected(&s),
+        "spec: sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen[4]: load 0.158396 pF is on the grid (loads_pf[6])"
+    );
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.unseen[4][1] = c.loads_pf[6] * (1.0 - 1e-9);
+    s.check().unwrap();
+}
+
+#[test]
+fn unseen_without_a_point_in_the_last_slew_interval_is_rejected() {
+    // a2bb2o_1's points in the last slew interval (0.650743 .. 1.5) are
+    // unseen[2] (0.9) and unseen[4] (1.1); move both to the interval below.
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.unseen[2][0] = 0.6;
+    c.unseen[4][0] = 0.5;
+    let e = rejected(&s);
+    assert!(e.contains("sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen: no point has a slew in the last interval of slews_ns"), "{e}");
+    // One point left there, just inside the interval, passes.
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.unseen[2][0] = 0.6;
+    c.unseen[4][0] = 1.5 * (1.0 - 1e-9);
+    s.check().unwrap();
+    // A point past the last grid value is not in the last interval.
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.unseen[2][0] = 0.6;
+    c.unseen[4][0] = 1.6;
+    assert!(rejected(&s).contains("last interval of slews_ns"));
+}
+
+#[test]
+fn unseen_without_a_point_in_the_last_load_interval_is_rejected() {
+    // a2bb2o_1's points in the last load interval (0.0606665 .. 0.158396) are
+    // unseen[3] (0.11) and unseen[4] (0.12).
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.unseen[3][1] = 0.05;
+    c.unseen[4][1] = 0.0606665 * (1.0 - 1e-9);
+    let e = rejected(&s);
+    assert!(e.contains("sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen: no point has a load in the last interval of loads_pf"), "{e}");
+    let mut s = base();
+    let c = a2bb2o(&mut s);
+    c.unseen[3][1] = 0.05;
+    c.unseen[4][1] = 0.0606665 * (1.0 + 1e-9);
+    s.check().unwrap();
+}
+
+#[test]
+fn no_unseen_points_is_rejected() {
+    let mut s = base();
+    a2bb2o(&mut s).unseen.clear();
+    assert!(rejected(&s).contains("unseen: no point has a slew in the last interval"));
+}
+
+#[test]
+fn workers_zero_is_rejected_naming_the_field() {
+    let mut s = base();
+    s.sample.workers = 0;
+    assert_eq!(rejected(&s), "spec: sample.workers = 0: at least one worker is needed");
+    let mut s = base();
+    s.sample.workers = 1;
+    s.check().unwrap();
+    let e = check_workers("--workers", 0).unwrap_err().to_string();
+    assert!(e.contains("--workers = 0"), "{e}");
+    check_workers("--workers", 1).unwrap();
 }
