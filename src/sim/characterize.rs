@@ -16,7 +16,6 @@
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::time::Instant;
 
 use crate::model::{ArcId, ArcModel, ArcPoint, ArcRun, Edge, LibHeader, PinCap, SideState, Table, TableKind, TimingSense, TimingType};
 use crate::sim::ngspice::{self, Record};
@@ -349,16 +348,13 @@ pub fn characterize_caps(spec: &Spec, header: &LibHeader, cell: &CellSpec, netli
 
 fn run(spec: &Spec, header: &LibHeader, jobs: Vec<Job<'_>>, run_dir: &Path) -> Result<Characterized, String> {
     let th = Thresholds::new(header, spec.corner.supply_v)?;
-    let outs = crate::sim::pool::run_jobs(spec.sample.workers, run_dir, jobs, |job, dir| {
-        let t0 = Instant::now();
+    let outs = crate::sim::pool::run_jobs("characterize", spec.sample.workers, run_dir, label_jobs(jobs), |job, dir| {
         ngspice::prepare_dir(spec, dir)?;
-        let r = match &job.kind {
+        match &job.kind {
             Kind::Comb { .. } => comb_job(spec, &th, job, dir).map(JobOut::Run),
             Kind::Flop { .. } => flop_job(spec, &th, job, dir).map(JobOut::Run),
             Kind::Caps => cap_job(spec, &th, job, dir).map(JobOut::Caps),
-        };
-        eprintln!("eclat: {} {}: {} points, {:.1} s", job.cell.name, kind_name(&job.kind), job.points.len(), t0.elapsed().as_secs_f64());
-        r
+        }
     })?;
     let mut runs: Vec<ArcRun> = Vec::new();
     let mut caps = Vec::new();
@@ -378,6 +374,21 @@ fn run(spec: &Spec, header: &LibHeader, jobs: Vec<Job<'_>>, run_dir: &Path) -> R
         }
     }
     Ok(Characterized { runs, caps })
+}
+
+/// Labels jobs for the pool's progress lines: cell and arc (with its side
+/// state) or "caps", the chunk when an arc's points are cut into several jobs,
+/// and the point count.
+fn label_jobs(jobs: Vec<Job<'_>>) -> Vec<crate::sim::pool::Labeled<Job<'_>>> {
+    let keys: Vec<String> = jobs.iter().map(|j| format!("{} {}", j.cell.name, kind_name(&j.kind))).collect();
+    let names = crate::sim::pool::number_chunks(&keys);
+    jobs.into_iter()
+        .zip(names)
+        .map(|(job, name)| {
+            let label = if matches!(job.kind, Kind::Caps) { name } else { format!("{name}, {} points", job.points.len()) };
+            crate::sim::pool::Labeled { label, job }
+        })
+        .collect()
 }
 
 fn kind_name(k: &Kind) -> String {

@@ -193,12 +193,16 @@ pub fn verify_points(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: 
             jobs.push(VJob { input: input.clone(), output: out.clone(), sides: crate::formats::liberty::function::sensitizing_states(f, &cell.inputs, input)? });
         }
     }
-    let res = crate::sim::pool::run_jobs(spec.sample.workers, run_dir, jobs, |job, dir| {
-        let t0 = std::time::Instant::now();
+    let jobs: Vec<_> = jobs
+        .into_iter()
+        .map(|job| crate::sim::pool::Labeled {
+            label: format!("{} {}->{}, {} points x {} side states", cell.name, job.input, job.output, points.len(), job.sides.len()),
+            job,
+        })
+        .collect();
+    let res = crate::sim::pool::run_jobs(&format!("verify {}", cell.name), spec.sample.workers, run_dir, jobs, |job, dir| {
         ngspice::prepare_dir(spec, dir)?;
-        let r = if cell.clock.is_some() { flop_rows(spec, &th, cell, netlist, job, points, dir) } else { comb_rows(spec, &th, cell, netlist, job, points, dir) };
-        eprintln!("eclat: verify {} {}->{}: {} rows, {:.1} s", cell.name, job.input, job.output, points.len() * job.sides.len(), t0.elapsed().as_secs_f64());
-        r
+        if cell.clock.is_some() { flop_rows(spec, &th, cell, netlist, job, points, dir) } else { comb_rows(spec, &th, cell, netlist, job, points, dir) }
     })?;
     Ok(res.into_iter().flatten().collect())
 }
