@@ -1,93 +1,308 @@
 //! The `eclat` command: `eclat run` runs the main job on the embedded default
-//! spec (or `--spec FILE`); `eclat unmet` prints the list of unmet figures.
-//! Exit codes: 0 all gates met, 1 a stage could not run, 3 a gate missed.
+//! spec (or `--spec FILE`); `eclat unmet` prints the list of unmet figures;
+//! `eclat --help`, `eclat run --help`, `eclat unmet --help` print the options;
+//! `eclat --version` prints the version and the commit it was built from.
+//! Exit codes: 0 all gates met (or help, version, the list printed), 1 a stage
+//! could not run, 2 a wrong command line, 3 a gate missed.
 
 use eclat::run::{self, RunOptions};
 use eclat::spec::Spec;
+use std::collections::{BTreeMap, BTreeSet};
+use std::io::Write;
 use std::path::PathBuf;
 
-fn usage() -> ! {
-    eprintln!(
-        "usage:\n  eclat run [--spec FILE] [--out DIR] [--cells A,B] [--kinds extracted,plain] [--workers N] [--no-path] [--publish]\n  eclat unmet [--run DIR]"
-    );
-    std::process::exit(1);
+/// One option of a command: its flag, the name of its value (None for a
+/// switch) and its one help line.
+struct Opt {
+    flag: &'static str,
+    value: Option<&'static str>,
+    help: &'static str,
+}
+
+const HELP: Opt = Opt { flag: "-h, --help", value: None, help: "print this help and exit" };
+
+const TOP_OPTS: &[Opt] = &[
+    HELP,
+    Opt { flag: "-V, --version", value: None, help: "print the version and the commit it was built from, and exit" },
+];
+
+const RUN_OPTS: &[Opt] = &[
+    Opt { flag: "--spec", value: Some("FILE"), help: "read the specification from FILE (default: the embedded spec/eclat.toml)" },
+    Opt { flag: "--out", value: Some("DIR"), help: "run folder for every file the run writes (default: runs/latest)" },
+    Opt { flag: "--cells", value: Some("A,B"), help: "only these cells of the sample (default: every cell)" },
+    Opt { flag: "--kinds", value: Some("K,L"), help: "only these netlist kinds, extracted and/or plain (default: the spec's)" },
+    Opt { flag: "--workers", value: Some("N"), help: "run N ngspice sessions at a time, N >= 1 (default: sample.workers)" },
+    Opt { flag: "--no-path", value: None, help: "leave out the path stages (Yosys, spine path, OpenSTA, SDF)" },
+    Opt { flag: "--publish", value: None, help: "copy report.md to reports/ and each written Liberty to samples/" },
+    HELP,
+];
+
+const UNMET_OPTS: &[Opt] = &[
+    Opt { flag: "--run", value: Some("DIR"), help: "add what the run in DIR left out (DIR/unmet.json)" },
+    HELP,
+];
+
+const TOP_USAGE: &str = "usage: eclat run [OPTIONS] | eclat unmet [--run DIR] | eclat --help | eclat --version";
+const RUN_USAGE: &str = "usage: eclat run [--spec FILE] [--out DIR] [--cells A,B] [--kinds K,L] [--workers N] [--no-path] [--publish]";
+const UNMET_USAGE: &str = "usage: eclat unmet [--run DIR]";
+
+/// A command line that cannot be obeyed: the message and the usage to print.
+struct UsageError {
+    msg: String,
+    usage: &'static str,
+}
+
+/// What the command line asks for.
+enum Command {
+    /// Print this text to stdout and exit 0.
+    Print(String),
+    /// Run the main job.
+    Run(RunArgs),
+    /// Print the list of unmet figures, with a run's rows when a folder is given.
+    Unmet(Option<PathBuf>),
+}
+
+/// The options of `eclat run`.
+struct RunArgs {
+    spec: Option<PathBuf>,
+    out: PathBuf,
+    cells: Option<Vec<String>>,
+    kinds: Option<Vec<String>>,
+    workers: Option<usize>,
+    no_path: bool,
+    publish: bool,
+}
+
+/// The options given to a command: values by flag, switches, and whether help
+/// was asked for.
+#[derive(Default)]
+struct Given {
+    values: BTreeMap<&'static str, String>,
+    switches: BTreeSet<&'static str>,
+    help: bool,
+}
+
+/// A help text: a title, the usage line, then each option on one line.
+fn help_text(title: &str, usage: &str, opts: &[Opt], tail: &str) -> String {
+    let left = |o: &Opt| match o.value {
+        Some(v) => format!("{} {v}", o.flag),
+        None => o.flag.to_string(),
+    };
+    let width = opts.iter().map(|o| left(o).len()).max().unwrap_or(0);
+    let mut s = format!("{title}\n\n{usage}\n\noptions:\n");
+    for o in opts {
+        s.push_str(&format!("  {:width$}  {}\n", left(o), o.help));
+    }
+    s.push_str(tail);
+    s
+}
+
+fn top_help() -> String {
+    help_text(
+        "eclat: characterizes sky130_fd_sc_hd cells with ngspice into Liberty, times a register path in OpenSTA and gates the figures",
+        TOP_USAGE,
+        TOP_OPTS,
+        "\ncommands:\n  run    run the main job (eclat run --help for its options)\n  unmet  print the list of unmet figures (eclat unmet --help)\n\nexit codes: 0 every gate met, 1 a stage could not run, 2 a wrong command line, 3 a gate missed\n",
+    )
+}
+
+fn run_help() -> String {
+    help_text(
+        "eclat run: extract, characterize, write Liberty, SPEF and SDF, time the spine path and gate every figure",
+        RUN_USAGE,
+        RUN_OPTS,
+        "\nexit codes: 0 every gate met, 1 a stage could not run, 2 a wrong command line, 3 a gate missed\n",
+    )
+}
+
+fn unmet_help() -> String {
+    help_text(
+        "eclat unmet: print the list of unmet figures (what is not built yet, and what a run left out)",
+        UNMET_USAGE,
+        UNMET_OPTS,
+        "\nexit codes: 0 the list printed, 1 the run folder's list cannot be read\n",
+    )
+}
+
+fn version_text() -> String {
+    format!("eclat {} (commit {})\n", env!("CARGO_PKG_VERSION"), env!("ECLAT_COMMIT"))
 }
 
 fn list(v: &str) -> Vec<String> {
     v.split(',').map(|s| s.trim().to_string()).filter(|s| !s.is_empty()).collect()
 }
 
-fn main() {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let Some(cmd) = args.first() else { usage() };
-    let mut spec_path: Option<PathBuf> = None;
-    let mut out = PathBuf::from("runs/latest");
-    let (mut cells, mut kinds, mut workers, mut no_path, mut publish, mut run_dir) = (None, None, None, false, false, None);
-    let mut i = 1;
+/// The option of `opts` that `arg` names, if any.
+fn find_opt<'a>(opts: &'a [Opt], arg: &str) -> Option<&'a Opt> {
+    opts.iter().find(|o| o.flag.split(", ").any(|f| f == arg))
+}
+
+/// Reads the options of a command; `--help` ends the reading.
+fn read_opts(cmd: &str, opts: &[Opt], args: &[String], usage: &'static str) -> Result<Given, UsageError> {
+    let err = |msg: String| UsageError { msg: format!("eclat {cmd}: {msg}"), usage };
+    let mut g = Given::default();
+    let mut i = 0;
     while i < args.len() {
-        let val = |i: usize| args.get(i + 1).cloned().unwrap_or_else(|| usage());
-        match args[i].as_str() {
-            "--spec" => { spec_path = Some(PathBuf::from(val(i))); i += 1; }
-            "--out" => { out = PathBuf::from(val(i)); i += 1; }
-            "--cells" => { cells = Some(list(&val(i))); i += 1; }
-            "--kinds" => { kinds = Some(list(&val(i))); i += 1; }
-            "--workers" => { workers = Some(val(i).parse::<usize>().unwrap_or_else(|_| usage())); i += 1; }
-            "--run" => { run_dir = Some(PathBuf::from(val(i))); i += 1; }
-            "--no-path" => no_path = true,
-            "--publish" => publish = true,
-            _ => usage(),
+        let a = args[i].as_str();
+        let o = find_opt(opts, a).ok_or_else(|| err(format!("unknown option {a}")))?;
+        if o.flag == HELP.flag {
+            g.help = true;
+            return Ok(g);
+        }
+        match o.value {
+            Some(v) => {
+                let val = args.get(i + 1).filter(|x| !x.starts_with("--")).ok_or_else(|| err(format!("{a} takes a value {v}")))?;
+                if g.values.insert(o.flag, val.clone()).is_some() {
+                    return Err(err(format!("{a} given twice")));
+                }
+                i += 1;
+            }
+            None => {
+                if !g.switches.insert(o.flag) {
+                    return Err(err(format!("{a} given twice")));
+                }
+            }
         }
         i += 1;
     }
-    match cmd.as_str() {
-        "unmet" => match eclat::judge::unmet::list(run_dir.as_deref()) {
-            Ok(rows) => eclat::judge::unmet::print(&rows),
-            Err(e) => {
-                eprintln!("eclat unmet: {e}");
-                std::process::exit(1);
-            }
+    Ok(g)
+}
+
+/// The worker count of `--workers`: a whole number, at least 1.
+fn workers_arg(v: &str) -> Result<usize, UsageError> {
+    let err = |msg: String| UsageError { msg: format!("eclat run: {msg}"), usage: RUN_USAGE };
+    let n = v.parse::<usize>().map_err(|_| err(format!("--workers takes a whole number of workers, not {v:?}")))?;
+    eclat::spec::check_workers("--workers", n).map_err(|e| err(e.0))?;
+    Ok(n)
+}
+
+fn parse_run(args: &[String]) -> Result<Command, UsageError> {
+    let mut g = read_opts("run", RUN_OPTS, args, RUN_USAGE)?;
+    if g.help {
+        return Ok(Command::Print(run_help()));
+    }
+    let workers = match g.values.get("--workers") {
+        Some(v) => Some(workers_arg(v)?),
+        None => None,
+    };
+    Ok(Command::Run(RunArgs {
+        spec: g.values.remove("--spec").map(PathBuf::from),
+        out: g.values.remove("--out").map(PathBuf::from).unwrap_or_else(|| PathBuf::from("runs/latest")),
+        cells: g.values.remove("--cells").map(|v| list(&v)),
+        kinds: g.values.remove("--kinds").map(|v| list(&v)),
+        workers,
+        no_path: g.switches.contains("--no-path"),
+        publish: g.switches.contains("--publish"),
+    }))
+}
+
+fn parse_unmet(args: &[String]) -> Result<Command, UsageError> {
+    let mut g = read_opts("unmet", UNMET_OPTS, args, UNMET_USAGE)?;
+    if g.help {
+        return Ok(Command::Print(unmet_help()));
+    }
+    Ok(Command::Unmet(g.values.remove("--run").map(PathBuf::from)))
+}
+
+/// Reads the whole command line (program name left out).
+fn parse(args: &[String]) -> Result<Command, UsageError> {
+    let err = |msg: String| UsageError { msg: format!("eclat: {msg}"), usage: TOP_USAGE };
+    let Some(first) = args.first() else { return Err(err("no command given".into())) };
+    match first.as_str() {
+        "run" => parse_run(&args[1..]),
+        "unmet" => parse_unmet(&args[1..]),
+        a => match find_opt(TOP_OPTS, a) {
+            Some(o) if o.flag == HELP.flag => Ok(Command::Print(top_help())),
+            Some(_) => Ok(Command::Print(version_text())),
+            None if a.starts_with('-') => Err(err(format!("unknown option {a}"))),
+            None => Err(err(format!("unknown command {a}"))),
         },
-        "run" => {
-            let spec = match &spec_path {
-                Some(p) => Spec::load(p),
-                None => Spec::parse(eclat::spec::DEFAULT_SPEC),
-            };
-            let spec = spec.unwrap_or_else(|e| {
-                eprintln!("eclat run: {e}");
-                std::process::exit(1);
-            });
-            let opts = RunOptions { spec, out: out.clone(), cells, kinds, workers, no_path };
-            match run::run(&opts) {
-                Err(e) => {
-                    eprintln!("eclat run: ERROR: {e}");
-                    std::process::exit(1);
+    }
+}
+
+/// Writes `text` through a locked stdout. A closed pipe (a reader such as
+/// `head` that stopped reading) ends the output quietly with exit code 0; any
+/// other write error gives 1.
+fn emit(what: &str, text: impl FnOnce(&mut std::io::StdoutLock) -> std::io::Result<()>) -> i32 {
+    let stdout = std::io::stdout();
+    let mut out = stdout.lock();
+    match text(&mut out).and_then(|_| out.flush()) {
+        Ok(()) => 0,
+        Err(e) if e.kind() == std::io::ErrorKind::BrokenPipe => 0,
+        Err(e) => {
+            eprintln!("{what}: cannot write to stdout: {e}");
+            1
+        }
+    }
+}
+
+fn unmet_main(run_dir: Option<PathBuf>) -> i32 {
+    match eclat::judge::unmet::list(run_dir.as_deref()) {
+        Ok(rows) => emit("eclat unmet", |out| eclat::judge::unmet::write(&rows, out)),
+        Err(e) => {
+            eprintln!("eclat unmet: {e}");
+            1
+        }
+    }
+}
+
+fn run_main(a: RunArgs) -> i32 {
+    let spec = match &a.spec {
+        Some(p) => Spec::load(p),
+        None => Spec::parse(eclat::spec::DEFAULT_SPEC),
+    };
+    let spec = match spec {
+        Ok(s) => s,
+        Err(e) => {
+            eprintln!("eclat run: {e}");
+            return 1;
+        }
+    };
+    let out = a.out;
+    let opts = RunOptions { spec, out: out.clone(), cells: a.cells, kinds: a.kinds, workers: a.workers, no_path: a.no_path };
+    match run::run(&opts) {
+        Err(e) => {
+            eprintln!("eclat run: ERROR: {e}");
+            1
+        }
+        Ok(res) => {
+            for g in &res.gates {
+                println!("{:?} {}", g.judged, g.row.line());
+            }
+            for l in &res.left_out {
+                println!("left out: {} ({})", l.item, l.why);
+            }
+            if a.publish {
+                if let Err(e) = run::publish::publish(&out, &res) {
+                    eprintln!("eclat run: publish: {e}");
+                    return 1;
                 }
-                Ok(res) => {
-                    for g in &res.gates {
-                        println!("{:?} {}", g.judged, g.row.line());
-                    }
-                    for l in &res.left_out {
-                        println!("left out: {} ({})", l.item, l.why);
-                    }
-                    if publish {
-                        if let Err(e) = run::publish::publish(&out, &res) {
-                            eprintln!("eclat run: publish: {e}");
-                            std::process::exit(1);
-                        }
-                    }
-                    let m = eclat::results::misses(&res);
-                    if m.is_empty() {
-                        println!("eclat run: every gate on the written files met; report {}", out.join("report.md").display());
-                    } else {
-                        eprintln!("eclat run: {} gate rows missed on the written files:", m.len());
-                        for r in m {
-                            eprintln!("  {}", r.line());
-                        }
-                        std::process::exit(3);
-                    }
+            }
+            let m = eclat::results::misses(&res);
+            if m.is_empty() {
+                println!("eclat run: every gate on the written files met; report {}", out.join("report.md").display());
+                0
+            } else {
+                eprintln!("eclat run: {} gate rows missed on the written files:", m.len());
+                for r in m {
+                    eprintln!("  {}", r.line());
                 }
+                3
             }
         }
-        _ => usage(),
     }
+}
+
+fn main() {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let code = match parse(&args) {
+        Err(e) => {
+            eprintln!("{}\n{}\n(eclat --help, eclat run --help and eclat unmet --help list the options)", e.msg, e.usage);
+            2
+        }
+        Ok(Command::Print(text)) => emit("eclat", |out| out.write_all(text.as_bytes())),
+        Ok(Command::Unmet(dir)) => unmet_main(dir),
+        Ok(Command::Run(a)) => run_main(a),
+    };
+    std::process::exit(code);
 }

@@ -62,12 +62,14 @@ pub fn list(run_dir: Option<&Path>) -> Result<Vec<Unmet>, String> {
     Ok(rows)
 }
 
-/// Prints the list as a table.
-pub fn print(rows: &[Unmet]) {
-    println!("List of unmet figures: {} rows", rows.len());
+/// Writes the list as a table to `out`; a write error (a closed pipe among
+/// them) is returned, not a panic.
+pub fn write(rows: &[Unmet], out: &mut impl std::io::Write) -> std::io::Result<()> {
+    writeln!(out, "List of unmet figures: {} rows", rows.len())?;
     for (i, r) in rows.iter().enumerate() {
-        println!("U{:02} [{}] {}: {}", i + 1, r.what, r.item, r.why);
+        writeln!(out, "U{:02} [{}] {}: {}", i + 1, r.what, r.item, r.why)?;
     }
+    Ok(())
 }
 
 #[cfg(test)]
