@@ -98,6 +98,12 @@ pub struct Sdc {
     pub input_transition_ns: f64,
     /// Load on every output port, pF.
     pub output_load_pf: f64,
+    /// set_input_delay -max on the data inputs (neither the clock port nor a
+    /// case-analysis input), ns after the edge of the clock `clock_name`.
+    pub input_delay_max_ns: f64,
+    /// set_input_delay -min on the data inputs, ns after the edge of the clock
+    /// `clock_name`.
+    pub input_delay_min_ns: f64,
 }
 
 /// Timing derates.

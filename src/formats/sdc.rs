@@ -1,26 +1,36 @@
 //! SDC of the spine path (clock, propagated clock, input transitions, output
-//! load, input delays, derates, case values) and a reader of the same commands.
-//! No output delay is written: the path from the capture flop to its output port
-//! stays unconstrained, and OpenSTA's report of it (report_checks
-//! -unconstrained) gives the capture clock path with either Liberty, also one
-//! with no setup/hold arc on the capture flop (src/tools/sta.rs time_path).
+//! load, input delays of the data inputs, derates, case values) and a reader of
+//! the same commands. No output delay is written: the path from the capture flop
+//! to its output port stays unconstrained, and OpenSTA's report of it
+//! (report_checks -unconstrained) gives the capture clock path with either
+//! Liberty, also one with no setup/hold arc on the capture flop
+//! (src/tools/sta.rs time_path).
 
 use crate::path::Path;
-use crate::spec::{Derates, Sdc};
+use crate::spec::{Derates, Sdc, Spec};
 use std::collections::BTreeMap;
 
 fn ports(list: &[String]) -> String {
     format!("[get_ports {{{}}}]", list.join(" "))
 }
 
+/// The input ports that carry data, in `inputs` order: every input other than
+/// the clock port and the case-analysis inputs. A case-analysis input is held
+/// constant, launches no path and so takes no input delay, as a timing engineer
+/// treats a constant pin.
+pub fn data_inputs(inputs: &[String], clock_port: &str, case: &BTreeMap<String, u8>) -> Vec<String> {
+    inputs.iter().filter(|p| *p != clock_port && !case.contains_key(*p)).cloned().collect()
+}
+
 /// Writes the SDC: create_clock on the clock port, set_propagated_clock,
 /// set_input_transition on every input (the clock port among them), set_load on
-/// the outputs, set_input_delay 0 on the other inputs relative to the clock (no
-/// set_output_delay), set_timing_derate -early/-late for cell and net delays,
+/// the outputs, set_input_delay -max and -min relative to the clock on the data
+/// inputs ([`data_inputs`]; none on the clock port or the case-analysis inputs),
+/// no set_output_delay, set_timing_derate -early/-late for cell and net delays,
 /// set_case_analysis for the case values.
 pub fn write_sdc(path: &Path, sdc: &Sdc, derates: &Derates) -> String {
     let clk = &sdc.clock_name;
-    let others: Vec<String> = path.ports.inputs.iter().filter(|p| **p != path.clock_port).cloned().collect();
+    let data = data_inputs(&path.ports.inputs, &path.clock_port, &path.case);
     let mut s = String::new();
     s.push_str(&format!("# SDC of {} written by Eclat (corner {}).\n", path.module, path.corner));
     s.push_str(&format!(
@@ -31,8 +41,10 @@ pub fn write_sdc(path: &Path, sdc: &Sdc, derates: &Derates) -> String {
     s.push_str(&format!("set_propagated_clock [get_clocks {{{clk}}}]\n"));
     s.push_str(&format!("set_input_transition {} {}\n", sdc.input_transition_ns, ports(&path.ports.inputs)));
     s.push_str(&format!("set_load {} {}\n", sdc.output_load_pf, ports(&path.ports.outputs)));
-    if !others.is_empty() {
-        s.push_str(&format!("set_input_delay 0 -clock [get_clocks {{{clk}}}] {}\n", ports(&others)));
+    if !data.is_empty() {
+        for (flag, v) in [("-max", sdc.input_delay_max_ns), ("-min", sdc.input_delay_min_ns)] {
+            s.push_str(&format!("set_input_delay -clock [get_clocks {{{clk}}}] {flag} {v} {}\n", ports(&data)));
+        }
     }
     for kind in ["cell_delay", "net_delay"] {
         s.push_str(&format!("set_timing_derate -early -{kind} {}\n", derates.early));
@@ -42,6 +54,30 @@ pub fn write_sdc(path: &Path, sdc: &Sdc, derates: &Derates) -> String {
         s.push_str(&format!("set_case_analysis {v} {}\n", ports(std::slice::from_ref(p))));
     }
     s
+}
+
+/// Differences between the input delays of an SDC read back and the spec's:
+/// every data input ([`data_inputs`] of the spec's path ports) must carry
+/// input_delay_max_ns as its -max and input_delay_min_ns as its -min delay, both
+/// relative to the spec's clock, and no other port may carry an input delay.
+/// Empty when they agree.
+pub fn input_delay_errors(d: &SdcData, spec: &Spec) -> Vec<String> {
+    let ps = &spec.path.ports;
+    let data = data_inputs(&ps.inputs, &spec.sdc.clock_port, &ps.case);
+    let clk = &spec.sdc.clock_name;
+    let mut errs = Vec::new();
+    for (what, got, want) in [("max", &d.input_delay_max, spec.sdc.input_delay_max_ns), ("min", &d.input_delay_min, spec.sdc.input_delay_min_ns)] {
+        for p in &data {
+            match got.get(p) {
+                Some((c, v)) if c == clk && *v == want => {}
+                other => errs.push(format!("input delay -{what} on {p}: {other:?}, spec {want} ns relative to {clk}")),
+            }
+        }
+        for p in got.keys().filter(|p| !data.contains(p)) {
+            errs.push(format!("input delay -{what} on {p}, which is not a data input"));
+        }
+    }
+    errs
 }
 
 /// The SDC read back.
@@ -59,8 +95,11 @@ pub struct SdcData {
     pub input_transition: BTreeMap<String, f64>,
     /// set_load per port, pF.
     pub load: BTreeMap<String, f64>,
-    /// set_input_delay per port: (clock, ns).
-    pub input_delay: BTreeMap<String, (String, f64)>,
+    /// set_input_delay -max per port: (clock, ns). A set_input_delay with
+    /// neither -max nor -min sets both.
+    pub input_delay_max: BTreeMap<String, (String, f64)>,
+    /// set_input_delay -min per port: (clock, ns).
+    pub input_delay_min: BTreeMap<String, (String, f64)>,
     /// set_timing_derate: ("early"/"late", "cell_delay"/"net_delay") -> value.
     pub derates: BTreeMap<(String, String), f64>,
     /// set_case_analysis per port.
@@ -125,6 +164,66 @@ fn number(w: &str, line: &str) -> Result<f64, String> {
     w.parse::<f64>().map_err(|_| format!("SDC: cannot read number '{w}' in '{line}'"))
 }
 
+/// Reads one `set_input_delay -clock [get_clocks {c}] [-max] [-min] VALUE
+/// [get_ports {...}]` (options in any order) into `d`. An unknown option, a
+/// missing clock, value or port list, a word given twice, and a second delay of
+/// the same kind on one port are errors naming the line.
+fn read_input_delay(w: &[String], line: &str, d: &mut SdcData) -> Result<(), String> {
+    let bad = |why: &str| format!("SDC: {why} in '{line}'");
+    let (mut clock, mut value, mut list) = (None, None, None);
+    let (mut max, mut min) = (false, false);
+    let mut i = 1;
+    while i < w.len() {
+        let x = w[i].as_str();
+        match x {
+            "-clock" => {
+                let c = object_names(w.get(i + 1).ok_or_else(|| bad("-clock without a clock"))?, "get_clocks")?;
+                if c.len() != 1 || clock.is_some() {
+                    return Err(bad("not one clock"));
+                }
+                clock = Some(c[0].clone());
+                i += 1;
+            }
+            "-max" | "-min" => {
+                let flag = if x == "-max" { &mut max } else { &mut min };
+                if *flag {
+                    return Err(bad(&format!("{x} twice")));
+                }
+                *flag = true;
+            }
+            _ if x.starts_with('[') => {
+                if list.is_some() {
+                    return Err(bad("two port lists"));
+                }
+                list = Some(object_names(x, "get_ports")?);
+            }
+            _ if x.starts_with('-') && x.parse::<f64>().is_err() => return Err(bad(&format!("unknown option {x}"))),
+            _ => {
+                if value.is_some() {
+                    return Err(bad("two values"));
+                }
+                value = Some(number(x, line)?);
+            }
+        }
+        i += 1;
+    }
+    let clock = clock.ok_or_else(|| bad("no -clock"))?;
+    let value = value.ok_or_else(|| bad("no delay value"))?;
+    let list = list.ok_or_else(|| bad("no port list"))?;
+    let (max, min) = if max || min { (max, min) } else { (true, true) };
+    for (on, map, what) in [(max, &mut d.input_delay_max, "-max"), (min, &mut d.input_delay_min, "-min")] {
+        if !on {
+            continue;
+        }
+        for p in &list {
+            if map.insert(p.clone(), (clock.clone(), value)).is_some() {
+                return Err(bad(&format!("a second {what} input delay on {p}")));
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Reads an SDC of the commands [`write_sdc`] writes; any other command (a
 /// set_output_delay among them), or a command with options it does not know, is
 /// an error naming the line.
@@ -168,19 +267,7 @@ pub fn read_sdc(text: &str) -> Result<SdcData, String> {
                     map.insert(p, v);
                 }
             }
-            "set_input_delay" => {
-                if w.len() != 5 || w[2] != "-clock" {
-                    return Err(bad());
-                }
-                let v = number(&w[1], line)?;
-                let c = object_names(&w[3], "get_clocks")?;
-                if c.len() != 1 {
-                    return Err(bad());
-                }
-                for p in object_names(&w[4], "get_ports")? {
-                    d.input_delay.insert(p, (c[0].clone(), v));
-                }
-            }
+            "set_input_delay" => read_input_delay(&w, line, &mut d)?,
             "set_timing_derate" => {
                 if w.len() != 4 {
                     return Err(bad());

@@ -206,6 +206,7 @@ pub fn check_written_against_spec(spec: &Spec, rc_index: usize, sdc: &Path, spef
     if s.case != spec.path.ports.case {
         errs.push(format!("case values {:?}, spec {:?}", s.case, spec.path.ports.case));
     }
+    errs.extend(crate::formats::sdc::input_delay_errors(&s, spec));
     let sp = crate::formats::spef::read_spef(&std::fs::read_to_string(spef).map_err(|e| e.to_string())?)?;
     let rc = &spec.rc_corners[rc_index];
     if sp.corner.as_deref() != Some(rc.corner.as_str()) || sp.rc.as_deref() != Some(rc.rc.as_str()) {

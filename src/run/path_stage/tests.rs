@@ -47,6 +47,12 @@ fn a_spec_value_changed_fails_each_kind() {
     s.path.ports.case.insert("b2".into(), 0);
     cases.push(("case value", s));
     let mut s = base.clone();
+    s.sdc.input_delay_max_ns *= 1.0001;
+    cases.push(("max input delay", s));
+    let mut s = base.clone();
+    s.sdc.input_delay_min_ns *= 0.9999;
+    cases.push(("min input delay", s));
+    let mut s = base.clone();
     s.rc_corners[0].rc = "max".into();
     cases.push(("rc corner", s));
     let mut s = base.clone();

@@ -4,7 +4,8 @@ create_clock -name clk -period 5 [get_ports {clk}]
 set_propagated_clock [get_clocks {clk}]
 set_input_transition 0.1 [get_ports {clk din a1_n a2_n b2}]
 set_load 0.005 [get_ports {dout}]
-set_input_delay 0 -clock [get_clocks {clk}] [get_ports {din a1_n a2_n b2}]
+set_input_delay -clock [get_clocks {clk}] -max 1 [get_ports {din}]
+set_input_delay -clock [get_clocks {clk}] -min 0.5 [get_ports {din}]
 set_timing_derate -early -cell_delay 1
 set_timing_derate -late -cell_delay 1
 set_timing_derate -early -net_delay 1
