@@ -19,7 +19,10 @@ Written by the project for its OpenSTA tests; no file here is copied from a kit.
 - spine_b1.v, spine_b1.spef, spine_b1.sdf, spine_b1.sdc: spine.* with the launch
   flop's Q on u_logic/B1 (the pin of Eclat's spine path; A1_N on a new port a1_n),
   the SDF with no timing checks, and an SDC of the commands src/formats/sdc.rs writes (no
-  output delay). Used with a Liberty that has no setup/hold arc on the flop.
+  output delay; its commands are those of tests/cases/path/spine.sdc, which the code
+  writes from spec/eclat.toml, and tests/sta.rs checks that they are equal). Used with a
+  Liberty that has no setup/hold arc on the flop, and with the kit Liberty for the
+  din -> ff_launch/D hold and setup checks.
 - time_path_eclat_unconstrained.out: standard output of templates/tcl/time_path.tcl
   (four reports to ff_capture/D and the capture-clock report to dout, all with
   `-unconstrained`) run by OpenSTA 3.1.0 on the spine path of an Eclat run
