@@ -285,6 +285,7 @@ impl Spec {
 
     fn check(&self) -> Result<(), SpecError> {
         check_wider(&self.limits)?;
+        check_sdc(&self.sdc)?;
         for (i, c) in self.sample.cells.iter().enumerate() {
             check_cell(i, c)?;
         }
@@ -337,6 +338,28 @@ impl Spec {
 pub fn check_workers(field: &str, workers: usize) -> Result<(), SpecError> {
     if workers == 0 {
         return Err(SpecError(format!("{field} = 0: at least one worker is needed")));
+    }
+    Ok(())
+}
+
+/// Checks the SDC values: a positive period, input transition and output load,
+/// and input delays with 0 <= min <= max < period.
+fn check_sdc(sdc: &Sdc) -> Result<(), SpecError> {
+    check_positive("sdc.clock_period_ns", sdc.clock_period_ns, "ns")?;
+    check_positive("sdc.input_transition_ns", sdc.input_transition_ns, "ns")?;
+    check_positive("sdc.output_load_pf", sdc.output_load_pf, "pF")?;
+    let (lo, hi) = (sdc.input_delay_min_ns, sdc.input_delay_max_ns);
+    if !(lo >= 0.0) {
+        return Err(SpecError(format!("sdc.input_delay_min_ns = {lo}: must be 0 or more")));
+    }
+    if !(lo <= hi) {
+        return Err(SpecError(format!("sdc.input_delay_min_ns = {lo} is above sdc.input_delay_max_ns = {hi}")));
+    }
+    if !(hi < sdc.clock_period_ns) {
+        return Err(SpecError(format!(
+            "sdc.input_delay_max_ns = {hi}: must be below sdc.clock_period_ns = {}",
+            sdc.clock_period_ns
+        )));
     }
     Ok(())
 }

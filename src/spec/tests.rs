@@ -227,3 +227,35 @@ fn workers_zero_is_rejected_naming_the_field() {
     assert!(e.contains("--workers = 0"), "{e}");
     check_workers("--workers", 1).unwrap();
 }
+
+#[test]
+fn sdc_input_delays_out_of_order_or_range_are_rejected() {
+    let mut s = base();
+    s.sdc.input_delay_min_ns = -1e-6;
+    assert!(rejected(&s).contains("sdc.input_delay_min_ns"));
+    let mut s = base();
+    s.sdc.input_delay_min_ns = s.sdc.input_delay_max_ns + 1e-6;
+    assert!(rejected(&s).contains("sdc.input_delay_min_ns"));
+    let mut s = base();
+    s.sdc.input_delay_max_ns = s.sdc.clock_period_ns;
+    assert!(rejected(&s).contains("sdc.input_delay_max_ns"));
+    let mut s = base();
+    s.sdc.input_delay_min_ns = s.sdc.input_delay_max_ns;
+    s.check().unwrap();
+    let mut s = base();
+    s.sdc.input_delay_min_ns = 0.0;
+    s.check().unwrap();
+}
+
+#[test]
+fn sdc_period_transition_and_load_must_be_positive() {
+    for f in [
+        |s: &mut Spec| s.sdc.clock_period_ns = 0.0,
+        |s: &mut Spec| s.sdc.input_transition_ns = -0.1,
+        |s: &mut Spec| s.sdc.output_load_pf = 0.0,
+    ] {
+        let mut s = base();
+        f(&mut s);
+        assert!(rejected(&s).contains("sdc."));
+    }
+}
