@@ -3,7 +3,7 @@
 //! judge the models in memory (to choose what is written) and the models read
 //! back from the written Liberty (the gate CI runs).
 
-use crate::model::{ArcModel, Edge, PinCap, TableKind, TimingSense};
+use crate::model::{ArcModel, Edge, PinCap, TableKind};
 use crate::judge::stats::{greatest, median, rel_err};
 use serde::{Deserialize, Serialize};
 
@@ -140,25 +140,6 @@ pub fn kit_median_arc(kind: &str, model: &ArcModel, kit: &ArcModel, limit: f64) 
         limit,
         pass: sense_ok && med <= limit,
         detail,
-    })
-}
-
-/// Kit median of one pin's capacitance: median of the rise and fall errors.
-pub fn kit_median_pin(kind: &str, model: &PinCap, kit_rise: f64, kit_fall: f64, limit: f64) -> Result<GateRow, String> {
-    let er = rel_err(model.rise, kit_rise);
-    let ef = rel_err(model.fall, kit_fall);
-    if !er.is_finite() || !ef.is_finite() {
-        return Err(format!("{} {} capacitance: error not finite", model.cell, model.pin));
-    }
-    let med = median(&[er.abs(), ef.abs()]).unwrap();
-    Ok(GateRow {
-        gate: Gate::KitMedian,
-        kind: kind.to_string(),
-        item: format!("{} {} capacitance", model.cell, model.pin),
-        value: med,
-        limit,
-        pass: med <= limit,
-        detail: format!("rise_capacitance {:+.1}%, fall_capacitance {:+.1}%", 100.0 * er, 100.0 * ef),
     })
 }
 
@@ -318,10 +299,31 @@ pub fn sdf_arrival(item: &str, sta: f64, spice: f64, limit_ns: f64) -> Result<Ga
     })
 }
 
-/// For a unate arc, the output edge the model predicts after an input edge;
-/// for a non-unate (clock) arc the caller gives the output edge.
-pub fn predicted_edge(sense: TimingSense, input: Edge) -> Option<Edge> {
-    sense.output_edge(input)
+/// SDF arrival at capture D `at` over its two edges: one row per edge, rise
+/// then fall, each from [`sdf_arrival`] on the OpenSTA arrival in `sta` and
+/// the ngspice arrival in `spice` of that edge (ns). Each list must hold each
+/// edge exactly once; an edge missing or given twice in either is an error.
+pub fn sdf_arrival_edges(at: &str, sta: &[(Edge, f64)], spice: &[(Edge, f64)], limit_ns: f64) -> Result<Vec<GateRow>, String> {
+    let mut rows = Vec::new();
+    for e in [Edge::Rise, Edge::Fall] {
+        let st = one_edge("OpenSTA", at, sta, e)?;
+        let sp = one_edge("ngspice", at, spice, e)?;
+        rows.push(sdf_arrival(&format!("{} at {at}", e.word()), st, sp, limit_ns)?);
+    }
+    if sta.len() != 2 || spice.len() != 2 {
+        return Err(format!("sdf arrival at {at}: {} OpenSTA and {} ngspice arrivals, want one per edge", sta.len(), spice.len()));
+    }
+    Ok(rows)
+}
+
+/// The value of edge `e` in `list`: an error when it is missing or given twice.
+fn one_edge(source: &str, at: &str, list: &[(Edge, f64)], e: Edge) -> Result<f64, String> {
+    let found: Vec<f64> = list.iter().filter(|x| x.0 == e).map(|x| x.1).collect();
+    match found[..] {
+        [v] => Ok(v),
+        [] => Err(format!("sdf arrival at {at}: no {source} arrival for {}", e.word())),
+        _ => Err(format!("sdf arrival at {at}: {} {source} arrivals for {}", found.len(), e.word())),
+    }
 }
 
 /// All rows pass; otherwise an error listing the misses.

@@ -3,9 +3,8 @@
 //! catch a factor of 2, a swapped edge, a wrong timing sense and min for max.
 
 use crate::judge::gate::{self, UnseenLimit, UnseenValue};
-use crate::model::{ArcModel, Edge, TableKind, TimingSense, TimingType};
+use crate::model::{ArcModel, Edge, SideState, TableKind, TimingSense, TimingType};
 use crate::sim::verify::VerifyPoint;
-use std::collections::BTreeMap;
 
 fn delay_kind(e: Edge) -> TableKind {
     match e {
@@ -33,55 +32,28 @@ fn transition_kind(e: Edge) -> TableKind {
 /// nearest crossing in that direction after any of the point's clock rises (one
 /// clock rise moves Q up, another moves it down).
 pub fn unseen_values(model: &ArcModel, vps: &[VerifyPoint]) -> Result<Vec<UnseenValue>, String> {
-    // (slew, load) in the order met.
-    let mut points: Vec<(f64, f64)> = Vec::new();
-    for v in vps {
-        if !points.iter().any(|&(s, l)| s == v.slew && l == v.load) {
-            points.push((v.slew, v.load));
-        }
-    }
+    let points = points_met(vps);
     if points.is_empty() {
         return Err(format!("{}: no direct runs at unseen points", model.arc));
     }
+    let sides = side_states(vps);
     let mut out = Vec::new();
     for (s, l) in points {
         let here: Vec<&VerifyPoint> = vps.iter().filter(|v| v.slew == s && v.load == l).collect();
         match model.timing_type {
             TimingType::Combinational => {
                 for input in [Edge::Rise, Edge::Fall] {
-                    let o = model
-                        .timing_sense
-                        .output_edge(input)
-                        .ok_or_else(|| format!("{}: combinational arc is not unate", model.arc))?;
-                    // side state -> (delay, transition)
-                    let mut per_side: BTreeMap<String, (f64, f64)> = BTreeMap::new();
-                    for v in here.iter().filter(|v| v.input_edge == input) {
-                        let (d, t) = v.out.get(&o).copied().flatten().ok_or_else(|| {
-                            format!(
-                                "{} at ({s} ns, {l} pF), side {:?}: no output {} after input {}",
-                                model.arc,
-                                v.side,
-                                o.word(),
-                                input.word()
-                            )
-                        })?;
-                        per_side.insert(format!("{:?}", v.side), (d, t));
-                    }
-                    if per_side.is_empty() {
-                        return Err(format!("{} at ({s}, {l}): no run with input {}", model.arc, input.word()));
-                    }
-                    let d = per_side.values().map(|x| x.0).fold(f64::NEG_INFINITY, f64::max);
-                    let t = per_side.values().map(|x| x.1).fold(f64::NEG_INFINITY, f64::max);
+                    let (o, runs) = side_runs(model, s, l, input, &here, &sides)?;
+                    let d = runs.iter().map(|x| x.0).fold(f64::NEG_INFINITY, f64::max);
+                    let t = runs.iter().map(|x| x.1).fold(f64::NEG_INFINITY, f64::max);
                     out.push(UnseenValue { slew: s, load: l, table: delay_kind(o), measured: d });
                     out.push(UnseenValue { slew: s, load: l, table: transition_kind(o), measured: t });
                 }
             }
             TimingType::RisingEdge => {
                 for o in [Edge::Rise, Edge::Fall] {
-                    let best = here
-                        .iter()
-                        .filter(|v| v.input_edge == Edge::Rise)
-                        .filter_map(|v| v.out.get(&o).copied().flatten())
+                    let best = clock_crossings(model, s, l, o, &here)?
+                        .into_iter()
                         .fold(None::<(f64, f64)>, |acc, x| match acc {
                             Some(a) if a.0 <= x.0 => Some(a),
                             _ => Some(x),
@@ -91,6 +63,89 @@ pub fn unseen_values(model: &ArcModel, vps: &[VerifyPoint]) -> Result<Vec<Unseen
                     out.push(UnseenValue { slew: s, load: l, table: transition_kind(o), measured: best.1 });
                 }
             }
+        }
+    }
+    Ok(out)
+}
+
+/// The (slew, load) points of the runs, each once, in the order met.
+fn points_met(vps: &[VerifyPoint]) -> Vec<(f64, f64)> {
+    let mut points: Vec<(f64, f64)> = Vec::new();
+    for v in vps {
+        if !points.iter().any(|&(s, l)| s == v.slew && l == v.load) {
+            points.push((v.slew, v.load));
+        }
+    }
+    points
+}
+
+/// The side states of the runs, each once, in the order met.
+fn side_states(vps: &[VerifyPoint]) -> Vec<&SideState> {
+    let mut sides: Vec<&SideState> = Vec::new();
+    for v in vps {
+        if !sides.contains(&&v.side) {
+            sides.push(&v.side);
+        }
+    }
+    sides
+}
+
+/// For a unate arc at one point and input edge: the output edge the model's
+/// timing_sense predicts and its crossing (delay, transition) at each side
+/// state, in the order of `sides`. Every side state of the arc must have
+/// exactly one run there, holding that crossing with finite values; anything
+/// else is an error naming the point and side state.
+fn side_runs(
+    model: &ArcModel,
+    s: f64,
+    l: f64,
+    input: Edge,
+    here: &[&VerifyPoint],
+    sides: &[&SideState],
+) -> Result<(Edge, Vec<(f64, f64)>), String> {
+    let o = model
+        .timing_sense
+        .output_edge(input)
+        .ok_or_else(|| format!("{}: combinational arc is not unate", model.arc))?;
+    let mut out = Vec::new();
+    for side in sides {
+        let runs: Vec<&&VerifyPoint> = here.iter().filter(|v| v.input_edge == input && v.side == **side).collect();
+        let at = format!("{} at ({s} ns, {l} pF), side {side:?}", model.arc);
+        let [v] = runs[..] else {
+            return Err(format!("{at}: {} runs with input {}, want 1", runs.len(), input.word()));
+        };
+        let (d, t) = v
+            .out
+            .get(&o)
+            .copied()
+            .flatten()
+            .ok_or_else(|| format!("{at}: no output {} after input {}", o.word(), input.word()))?;
+        if !d.is_finite() || !t.is_finite() {
+            return Err(format!("{at}: output {} after input {}: delay {d}, transition {t}", o.word(), input.word()));
+        }
+        out.push((d, t));
+    }
+    Ok((o, out))
+}
+
+/// For a clock arc at one point: every crossing of output edge `o` after a
+/// clock rise, as (delay, transition). A run that does not cross in that
+/// direction is passed over (one clock rise moves Q up, another down); a run
+/// whose input edge is not a rise, or that does not say whether Q crossed, or
+/// a crossing not finite, is an error.
+fn clock_crossings(model: &ArcModel, s: f64, l: f64, o: Edge, here: &[&VerifyPoint]) -> Result<Vec<(f64, f64)>, String> {
+    let mut out = Vec::new();
+    for v in here {
+        let at = format!("{} at ({s} ns, {l} pF)", model.arc);
+        if v.input_edge != Edge::Rise {
+            return Err(format!("{at}: a clock arc's run with input {}", v.input_edge.word()));
+        }
+        let x = v.out.get(&o).ok_or_else(|| format!("{at}: a run without Q {}", o.word()))?;
+        if let Some((d, t)) = *x {
+            if !d.is_finite() || !t.is_finite() {
+                return Err(format!("{at}: Q {} after a clock rise: delay {d}, transition {t}", o.word()));
+            }
+            out.push((d, t));
         }
     }
     Ok(out)
@@ -121,36 +176,41 @@ fn swapped(m: &ArcModel) -> ArcModel {
 }
 
 /// The greatest spread between side states among the direct runs at the
-/// unseen points, relative to the greatest: (max - min) / max over the entries
-/// the model predicts. 0 for an arc with one side state.
-pub fn side_spread(model: &ArcModel, vps: &[VerifyPoint]) -> f64 {
+/// unseen points, relative to the greatest: (max - min) / max over the side
+/// states of each (point, input edge, delay or transition), the greatest over
+/// all of them. 0 for an arc with one side state and for a clock arc (no side
+/// states). Every side state must have its run at every point and input edge,
+/// holding the output crossing the model's timing_sense predicts, above 0: a
+/// missing run or crossing is an error, never a smaller spread.
+pub fn side_spread(model: &ArcModel, vps: &[VerifyPoint]) -> Result<f64, String> {
     let mut worst = 0.0f64;
     if model.timing_type != TimingType::Combinational {
-        return worst;
+        return Ok(worst);
     }
-    let mut keys: Vec<(f64, f64, Edge)> = Vec::new();
-    for v in vps {
-        if !keys.contains(&(v.slew, v.load, v.input_edge)) {
-            keys.push((v.slew, v.load, v.input_edge));
-        }
-    }
-    for (s, l, input) in keys {
-        let Some(o) = model.timing_sense.output_edge(input) else { continue };
-        for pick in [0usize, 1] {
-            let vals: Vec<f64> = vps
-                .iter()
-                .filter(|v| v.slew == s && v.load == l && v.input_edge == input)
-                .filter_map(|v| v.out.get(&o).copied().flatten())
-                .map(|x| if pick == 0 { x.0 } else { x.1 })
-                .collect();
-            if vals.len() >= 2 {
-                let hi = vals.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-                let lo = vals.iter().cloned().fold(f64::INFINITY, f64::min);
-                worst = worst.max((hi - lo) / hi);
+    let sides = side_states(vps);
+    for (s, l) in points_met(vps) {
+        let here: Vec<&VerifyPoint> = vps.iter().filter(|v| v.slew == s && v.load == l).collect();
+        for input in [Edge::Rise, Edge::Fall] {
+            let (o, runs) = side_runs(model, s, l, input, &here, &sides)?;
+            if runs.iter().any(|x| x.0 <= 0.0 || x.1 <= 0.0) {
+                return Err(format!("{} at ({s} ns, {l} pF): output {} after input {}: a delay or transition not above 0", model.arc, o.word(), input.word()));
+            }
+            for vals in [runs.iter().map(|x| x.0).collect::<Vec<f64>>(), runs.iter().map(|x| x.1).collect()] {
+                worst = worst.max(relative_spread(&vals));
             }
         }
     }
-    worst
+    Ok(worst)
+}
+
+/// (greatest - least) / greatest of values above 0; 0 for fewer than two.
+fn relative_spread(vals: &[f64]) -> f64 {
+    if vals.len() < 2 {
+        return 0.0;
+    }
+    let hi = vals.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+    let lo = vals.iter().cloned().fold(f64::INFINITY, f64::min);
+    (hi - lo) / hi
 }
 
 /// The tightness table of one written arc: for each planted mutation (factor of
@@ -184,7 +244,7 @@ pub fn tightness_table(
         muts.push((
             format!(
                 "least side state written for the worst (side states' direct runs differ by up to {:.1}%)",
-                100.0 * side_spread(model, vps)
+                100.0 * side_spread(model, vps)?
             ),
             mm.clone(),
         ));
@@ -197,3 +257,6 @@ pub fn tightness_table(
     }
     Ok(out)
 }
+
+#[cfg(test)]
+mod tests;

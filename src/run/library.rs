@@ -263,7 +263,7 @@ pub fn run_kind(
     for a in &back_arcs {
         let vps = &vmap[&a.arc];
         let lim = UnseenLimit { rel: spec.limits.unseen_rel, abs_ns: spec.limits.unseen_abs_ns };
-        let spread = crate::judge::unseen::side_spread(a, vps);
+        let spread = crate::judge::unseen::side_spread(a, vps)?;
         for (name, worst, caught) in
             tightness_table(kind_name, a, min_models.get(&a.arc), vps, lim)?
         {

@@ -153,11 +153,10 @@ pub fn run_path_stages(
     for e in [Edge::Rise, Edge::Fall] {
         let sp = event_for_d(&run, &d_pin, e)?.point(&d_pin)?.t50_ns;
         let st = *sdf_arr.get(&e).ok_or_else(|| format!("SDF arrival: no {} at {d_pin}", e.word()))?;
-        let row = gate::sdf_arrival(&format!("{} at {d_pin}", e.word()), st, sp, spec.limits.sdf_arrival_ns)?;
-        res.gates.push(JudgedRow { judged: Judged::Written, row });
         spice_arrival.push((e, sp));
         sdf_list.push((e, st));
     }
+    res.gates.extend(gate::sdf_arrival_edges(&d_pin, &sdf_list, &spice_arrival, spec.limits.sdf_arrival_ns)?.into_iter().map(|row| JudgedRow { judged: Judged::Written, row }));
     t.end(res);
     Ok(PathResult {
         crpr_common_point: common,

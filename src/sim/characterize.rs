@@ -224,17 +224,28 @@ fn grid(cell: &CellSpec) -> Vec<(f64, f64)> {
 /// source j's level in each row k, where row k ramps pin k from 0 to the supply
 /// and every other pin sits at the side state cap_side gives pin k.
 pub(crate) fn cap_levels(cell: &CellSpec, vdd: f64) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
+    let sides = cell.inputs.iter().map(|pk| cap_side(cell, pk)).collect::<Result<Vec<_>, _>>()?;
+    levels_at_sides(cell, &sides, vdd)
+}
+
+/// The levels of [`cap_levels`] from the side state of each row: `sides[k]`
+/// holds the levels of the other pins while pin k ramps. A pin missing from
+/// a row's side state is an error naming the cell, the arc and the pin.
+fn levels_at_sides(cell: &CellSpec, sides: &[SideState], vdd: f64) -> Result<Vec<(Vec<f64>, Vec<f64>)>, String> {
     let pins = &cell.inputs;
+    if sides.len() != pins.len() {
+        return Err(format!("{}: {} side states for {} input pins", cell.name, sides.len(), pins.len()));
+    }
     let mut out = Vec::new();
     for pj in pins {
         let (mut a, mut b) = (Vec::new(), Vec::new());
-        for pk in pins {
+        for (pk, side) in pins.iter().zip(sides) {
             if pk == pj {
                 a.push(0.0);
                 b.push(vdd);
             } else {
-                let side = cap_side(cell, pk)?;
-                let lv = if side.get(pj).copied().unwrap_or(0) != 0 { vdd } else { 0.0 };
+                let lv = side_level(cell, pk, side, pj)?;
+                let lv = if lv != 0 { vdd } else { 0.0 };
                 a.push(lv);
                 b.push(lv);
             }
@@ -242,6 +253,19 @@ pub(crate) fn cap_levels(cell: &CellSpec, vdd: f64) -> Result<Vec<(Vec<f64>, Vec
         out.push((a, b));
     }
     Ok(out)
+}
+
+/// The level side state `side` gives pin `pj` while pin `pk`'s capacitance is
+/// measured: an error naming the cell, the arc (pk to the cell's outputs) and
+/// the pin when it gives none.
+fn side_level(cell: &CellSpec, pk: &str, side: &SideState, pj: &str) -> Result<u8, String> {
+    side.get(pj).copied().ok_or_else(|| {
+        format!(
+            "{} arc {pk}->{} (capacitance of {pk}): the side state gives no level for pin {pj}",
+            cell.name,
+            cell.outputs.join(",")
+        )
+    })
 }
 
 fn function_of<'a>(cell: &'a CellSpec, out: &str) -> Result<&'a String, String> {

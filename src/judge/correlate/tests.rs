@@ -36,3 +36,13 @@ fn wrong_edge_or_missing_pin_fails() {
     assert!(from_pin(&sta, "nope").is_err());
     assert_eq!(from_pin(&sta, "u/X").unwrap().len(), 1);
 }
+
+#[test]
+fn delay_error_is_signed_and_slew_error_relative_to_ngspice() {
+    let sta = vec![pp("clk", Edge::Rise, 0.0, 0.1), pp("u/X", Edge::Rise, 0.25, 0.125)];
+    let spice = vec![pp("clk", Edge::Rise, 0.0, 0.1), pp("u/X", Edge::Rise, 0.20, 0.1)];
+    let r = &compare(&sta, &spice).unwrap()[0];
+    assert!((r.delay_err() - 0.05).abs() < 1e-12 && (r.slew_rel() - 0.25).abs() < 1e-12);
+    let r = &compare(&spice, &sta).unwrap()[0];
+    assert!((r.delay_err() + 0.05).abs() < 1e-12 && (r.slew_rel() + 0.2).abs() < 1e-12);
+}

@@ -3,7 +3,7 @@
 //! among several that pass.
 
 use super::*;
-use crate::model::{ArcId, Table, TimingType};
+use crate::model::{ArcId, Table, TimingSense, TimingType};
 use std::collections::BTreeMap;
 
 fn arc(cell: &str, pin: &str, scale: f64, sense: TimingSense) -> ArcModel {
@@ -110,15 +110,6 @@ fn kit_median_one_of_several_arcs_fails_each_side() {
         let v = verdict(&rows).unwrap_err();
         assert!(v.contains("c B->X") && !v.contains("c A->X") && !v.contains("c C->X"), "{v}");
     }
-}
-
-#[test]
-fn kit_median_pin_both_sides() {
-    let pc = |r: f64, f: f64| PinCap { cell: "c".into(), pin: "A".into(), rise: r, fall: f };
-    assert!(!kit_median_pin("x", &pc(1.1001, 1.1001), 1.0, 1.0, 0.1).unwrap().pass);
-    assert!(!kit_median_pin("x", &pc(0.8999, 0.8999), 1.0, 1.0, 0.1).unwrap().pass);
-    assert!(kit_median_pin("x", &pc(1.0999, 0.9001), 1.0, 1.0, 0.1).unwrap().pass);
-    assert!(kit_median_pin("x", &pc(1.0, 1.0), 0.0, 1.0, 0.1).is_err());
 }
 
 #[test]
@@ -235,4 +226,153 @@ fn tightness_caught_just_past_the_limit() {
     assert!(tightness("x", "a", "factor 2", 0.0501, 0.05, false).pass);
     assert!(!tightness("x", "a", "factor 2", 0.0499, 0.05, false).pass);
     assert!(tightness("x", "a", "min for max", 0.0499, 0.05, true).pass);
+}
+
+#[test]
+fn kit_median_error_is_signed_and_relative_to_the_kit() {
+    // The model 25% above the kit and 20% below: (model - kit) / kit, with its
+    // sign in the detail. Relative to the model the figures would be 20% and 25%.
+    let kit = arc("c", "A", 1.0, P);
+    for (f, want, sign) in [(1.25, 0.25, "signed +25.0%"), (0.8, 0.2, "signed -20.0%")] {
+        let r = kit_median_arc("extracted", &arc("c", "A", f, P), &kit, 0.10).unwrap();
+        assert!((r.value - want).abs() < 1e-9 && !r.pass, "{}", r.line());
+        assert_eq!(r.detail.matches(sign).count(), 4, "{}", r.detail);
+    }
+}
+
+#[test]
+fn independent_cap_one_pin_of_several_fails_each_side_and_edge() {
+    // Pins A, B, C: B's rise or fall term just past the limit, too large or too
+    // small; every other term just inside. Only B misses.
+    let pc = |p: &str, r: f64, f: f64| PinCap { cell: "c".into(), pin: p.into(), rise: r, fall: f };
+    let measured = |p: &str| pc(p, 1.0, 1.0);
+    for (r, f) in [(1.1001, 1.0999), (0.8999, 0.9001), (1.0999, 1.1001), (0.9001, 0.8999)] {
+        let rows: Vec<GateRow> = ["A", "B", "C"]
+            .iter()
+            .map(|p| {
+                let m = if *p == "B" { pc(p, r, f) } else { pc(p, 1.0999, 0.9001) };
+                independent_cap("extracted", &m, &measured(p), 0.10).unwrap()
+            })
+            .collect();
+        let v = verdict(&rows).unwrap_err();
+        assert!(v.contains("c B capacitance") && !v.contains("c A ") && !v.contains("c C "), "{v}");
+        assert!((rows[1].value - 0.1001).abs() < 1e-9, "{}", rows[1].line());
+        assert!(rows[0].pass && rows[2].pass);
+    }
+}
+
+#[test]
+fn independent_cap_error_is_relative_to_the_independent_run() {
+    // Written 1.25 against measured 1.0: 25% (relative to the written value it
+    // would be 20%, inside a 0.21 limit).
+    let pc = |r: f64, f: f64| PinCap { cell: "c".into(), pin: "A".into(), rise: r, fall: f };
+    for (m, meas) in [(pc(1.25, 1.0), pc(1.0, 1.0)), (pc(1.0, 1.25), pc(1.0, 1.0))] {
+        let row = independent_cap("x", &m, &meas, 0.21).unwrap();
+        assert!(!row.pass && (row.value - 0.25).abs() < 1e-9, "{}", row.line());
+    }
+    let row = independent_cap("x", &pc(0.8, 1.0), &pc(1.0, 1.0), 0.21).unwrap();
+    assert!(row.detail.contains("(-20.0%)"), "{}", row.detail);
+}
+
+#[test]
+fn unseen_figure_is_the_worst_relative_error() {
+    // Two points 1% and 3% off, in both orders, and the 3% one above or below
+    // the direct run: the figure is 3%, the greatest |error|.
+    let m = arc("c", "A", 1.0, P);
+    for f in [1.03, 1.0 / 1.03] {
+        let a = uv(&m, 0.05, 0.005, TableKind::CellRise, 1.01, 0.0);
+        let b = uv(&m, 0.5, 0.05, TableKind::CellFall, f, 0.0);
+        for v in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+            let r = unseen_arc("extracted", &m, &v, LIM).unwrap();
+            let want = (f - 1.0f64).abs();
+            assert!((r.value - want).abs() < 1e-9 && r.pass, "{}", r.line());
+        }
+    }
+}
+
+#[test]
+fn unseen_detail_names_the_worst_point_in_both_orders() {
+    // The worst point is the one farthest past its allowance: 4% at 0.5 ns
+    // against 1% at 0.05 ns, whichever comes first.
+    let m = arc("c", "A", 1.0, P);
+    let a = uv(&m, 0.05, 0.005, TableKind::CellRise, 1.01, 0.0);
+    let b = uv(&m, 0.5, 0.05, TableKind::CellFall, 1.04, 0.0);
+    for v in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+        let r = unseen_arc("extracted", &m, &v, LIM).unwrap();
+        assert!(r.detail.starts_with("worst cell_fall at (0.5 ns, 0.05 pF)"), "{}", r.detail);
+        assert!(r.detail.contains("error +4.00%"), "{}", r.detail);
+    }
+    // A model below the direct run gives a negative error.
+    let c = uv(&m, 0.5, 0.05, TableKind::CellFall, 0.96, 0.0);
+    let r = unseen_arc("extracted", &m, &[c], LIM).unwrap();
+    assert!(r.detail.contains("error -4.00%"), "{}", r.detail);
+}
+
+#[test]
+fn unseen_allowance_is_the_greater_of_relative_and_floor() {
+    // At 30 ps the relative part (1.5 ps) is below the 2 ps floor: 1.9 ps off
+    // passes. At 300 ps the relative part (15 ps) is above it: 14 ps off
+    // passes, 16 ps misses. A least of the two, or a floor alone, fails one.
+    let mut m = arc("c", "A", 1.0, P);
+    m.tables.get_mut(&TableKind::CellRise).unwrap().values = vec![vec![0.03; 3]; 3];
+    m.tables.get_mut(&TableKind::CellFall).unwrap().values = vec![vec![0.3; 3]; 3];
+    let at = |k: TableKind, measured: f64| UnseenValue { slew: 0.5, load: 0.05, table: k, measured };
+    for (v, pass) in [
+        (at(TableKind::CellRise, 0.03 - 0.0019), true),
+        (at(TableKind::CellRise, 0.03 + 0.0021), false),
+        (at(TableKind::CellFall, 0.3 - 0.014), true),
+        (at(TableKind::CellFall, 0.3 + 0.014), true),
+        (at(TableKind::CellFall, 0.3 - 0.016), false),
+    ] {
+        let r = unseen_arc("extracted", &m, &[v.clone()], LIM).unwrap();
+        assert_eq!(r.pass, pass, "{v:?}: {}", r.line());
+    }
+}
+
+#[test]
+fn timed_path_error_is_signed_and_relative_to_ngspice() {
+    // OpenSTA 1.25 against ngspice 1.0: +25% (relative to OpenSTA, 20%).
+    let r = timed_path("max rise", 1.25, 1.0, 0.21).unwrap();
+    assert!(!r.pass && (r.value - 0.25).abs() < 1e-9 && r.detail.contains("+25.00%"), "{}", r.line());
+    let r = timed_path("max rise", 0.8, 1.0, 0.21).unwrap();
+    assert!(r.pass && (r.value - 0.2).abs() < 1e-9 && r.detail.contains("-20.00%"), "{}", r.line());
+}
+
+#[test]
+fn sdf_edges_one_edge_fails_each_side() {
+    // One edge just past 1 ps, too late or too early, the other just inside:
+    // only that edge misses, whichever edge and in either order of the lists.
+    let spice = [(Edge::Rise, 1.0), (Edge::Fall, 2.0)];
+    for bad in [Edge::Rise, Edge::Fall] {
+        for d in [0.001001f64, -0.001001] {
+            let sta: Vec<(Edge, f64)> =
+                spice.iter().map(|&(e, v)| (e, if e == bad { v + d } else { v - d.signum() * 0.000999 })).collect();
+            let rev: Vec<(Edge, f64)> = sta.iter().rev().cloned().collect();
+            for list in [sta.clone(), rev] {
+                let rows = sdf_arrival_edges("ff/D", &list, &spice, 0.001).unwrap();
+                assert_eq!(rows.len(), 2);
+                assert_eq!(rows[0].item, "rise at ff/D");
+                assert_eq!(rows[1].item, "fall at ff/D");
+                let v = verdict(&rows).unwrap_err();
+                let good = bad.flip();
+                assert!(v.contains(&format!("{} at ff/D", bad.word())) && !v.contains(&format!("{} at ff/D", good.word())), "{v}");
+            }
+        }
+    }
+    let ok = sdf_arrival_edges("ff/D", &[(Edge::Fall, 2.0), (Edge::Rise, 1.0)], &spice, 0.001).unwrap();
+    assert!(verdict(&ok).is_ok());
+}
+
+#[test]
+fn sdf_edges_missing_doubled_or_garbled_fail() {
+    let spice = [(Edge::Rise, 1.0), (Edge::Fall, 2.0)];
+    let one = [(Edge::Rise, 1.0)];
+    assert!(sdf_arrival_edges("ff/D", &one, &spice, 0.001).is_err());
+    assert!(sdf_arrival_edges("ff/D", &spice, &one, 0.001).is_err());
+    assert!(sdf_arrival_edges("ff/D", &[], &[], 0.001).is_err());
+    let twice = [(Edge::Rise, 1.0), (Edge::Fall, 2.0), (Edge::Rise, 1.0)];
+    assert!(sdf_arrival_edges("ff/D", &twice, &spice, 0.001).is_err());
+    assert!(sdf_arrival_edges("ff/D", &spice, &twice, 0.001).is_err());
+    let nan = [(Edge::Rise, 1.0), (Edge::Fall, f64::NAN)];
+    assert!(sdf_arrival_edges("ff/D", &nan, &spice, 0.001).is_err());
 }

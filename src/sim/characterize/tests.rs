@@ -104,3 +104,38 @@ fn chunking_keeps_order_and_points() {
 pub(crate) fn kit_header() -> LibHeader {
     crate::formats::liberty::test_data::header_ns_pf()
 }
+
+fn and3() -> CellSpec {
+    CellSpec {
+        name: "and3_t".into(),
+        clock: None,
+        next_state: None,
+        inputs: vec!["A".into(), "B".into(), "C".into()],
+        outputs: vec!["X".into()],
+        functions: [("X".to_string(), "(A&B&C)".to_string())].into_iter().collect(),
+        slews_ns: vec![0.01, 0.1, 1.0],
+        loads_pf: vec![0.001, 0.01, 0.1],
+        unseen: vec![],
+    }
+}
+
+#[test]
+fn cap_levels_hold_each_rows_side_state() {
+    // The only sensitizing state of an AND input holds the other two high.
+    let levels = cap_levels(&and3(), 1.8).unwrap();
+    assert_eq!(levels[0], (vec![0.0, 1.8, 1.8], vec![1.8, 1.8, 1.8]));
+    assert_eq!(levels[2], (vec![1.8, 1.8, 0.0], vec![1.8, 1.8, 1.8]));
+}
+
+#[test]
+fn missing_side_level_is_an_error_naming_cell_arc_and_pin() {
+    // Row B's side state lacks pin C: that is an error, never a level of 0.
+    let cell = and3();
+    let full = |pin: &str| cap_side(&cell, pin).unwrap();
+    let mut b = full("B");
+    b.remove("C");
+    let e = levels_at_sides(&cell, &[full("A"), b, full("C")], 1.8).unwrap_err();
+    assert!(e.contains("and3_t") && e.contains("B->X") && e.contains("pin C"), "{e}");
+    // One side state short of the pins is an error too.
+    assert!(levels_at_sides(&cell, &[full("A"), full("B")], 1.8).is_err());
+}
