@@ -63,6 +63,9 @@ fn run_mutant(m: &Mutant, work: &Path) -> Result<String, String> {
     let st = Command::new("git")
         .args(["apply"])
         .arg(&m.patch)
+        // The copy sits inside this checkout's target/: without a ceiling, git
+        // finds the checkout and skips every path outside the copy (exit 0).
+        .env("GIT_CEILING_DIRECTORIES", work)
         .current_dir(&tree)
         .status()
         .map_err(|e| e.to_string())?;
