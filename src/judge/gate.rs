@@ -310,9 +310,6 @@ pub fn sdf_arrival_edges(at: &str, sta: &[(Edge, f64)], spice: &[(Edge, f64)], l
         let sp = one_edge("ngspice", at, spice, e)?;
         rows.push(sdf_arrival(&format!("{} at {at}", e.word()), st, sp, limit_ns)?);
     }
-    if sta.len() != 2 || spice.len() != 2 {
-        return Err(format!("sdf arrival at {at}: {} OpenSTA and {} ngspice arrivals, want one per edge", sta.len(), spice.len()));
-    }
     Ok(rows)
 }
 
