@@ -60,6 +60,7 @@ fn run_fault(f: &Fault, work: &Path) -> Result<(), String> {
     }
     let st = Command::new("git")
         .args(["apply", "--verbose"])
+        .env("GIT_CEILING_DIRECTORIES", work)
         .arg(&patch)
         .current_dir(&tree)
         .status()
