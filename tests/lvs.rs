@@ -3,8 +3,10 @@
 //! Garbled netlists are derived at run time from the extracted netlist of
 //! sky130_fd_sc_hd__dfxtp_1 and written under target/tmp, never committed.
 
-use eclat::tools::magic::{extract_cell, lvs};
-use eclat::formats::netlist::{kit_subckt, prepare, subckt_ports, NetlistKind};
+use eclat::tools::magic::extract_cell;
+use eclat::tools::netgen::lvs;
+use eclat::formats::netlist::{kit_subckt, subckt_ports, NetlistKind};
+use eclat::sim::netlists::prepare;
 use eclat::spec::{Spec, DEFAULT_SPEC};
 use std::path::{Path, PathBuf};
 
@@ -32,7 +34,7 @@ fn extracted(tag: &str, cell: &str) -> (Spec, PathBuf, PathBuf, PathBuf) {
 }
 
 /// Runs LVS on `text` written as a garbled copy of the extracted netlist.
-fn lvs_of(spec: &Spec, dir: &Path, reference: &Path, name: &str, text: &str) -> Result<eclat::tools::magic::LvsResult, String> {
+fn lvs_of(spec: &Spec, dir: &Path, reference: &Path, name: &str, text: &str) -> Result<eclat::tools::netgen::LvsResult, String> {
     let p = dir.join(name);
     std::fs::write(&p, text).unwrap();
     lvs(spec, DFF, &p, reference, &dir.join(format!("lvs_{name}")))

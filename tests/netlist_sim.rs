@@ -2,7 +2,8 @@
 //! combined models (templates/spice/netlist_check.sp, one session a kind, run
 //! one after the other). A missing tool, kit file or measurement fails.
 
-use eclat::formats::netlist::{prepare, CellNetlist, NetlistKind};
+use eclat::formats::netlist::{CellNetlist, NetlistKind};
+use eclat::sim::netlists::prepare;
 use eclat::spec::Spec;
 use eclat::{template, tools};
 use std::collections::BTreeMap;

@@ -1,8 +1,11 @@
-//! The cell netlists Eclat simulates: the kit's schematic subcircuit ("plain")
-//! or Magic's C-extracted layout netlist that passed LVS against it
-//! ("extracted"). Each is written as a file holding exactly one subcircuit named
-//! like the cell, to be `.include`d in an ngspice deck that loads the kit models
-//! with `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.
+//! Reading and writing the cell netlists Eclat simulates: the kit's schematic
+//! subcircuit ("plain") or Magic's C-extracted layout netlist that passed LVS
+//! against it ("extracted"), cut, checked and written as a file holding exactly
+//! one subcircuit named like the cell, to be `.include`d in an ngspice deck that
+//! loads the kit models with
+//! `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`. The stage
+//! that makes a kind's netlists (extraction and LVS, or the kit subcircuit) is
+//! [`crate::sim::netlists`].
 //!
 //! Device sizes: the kit netlist writes `w=420000u l=150000u` (0.42 and 0.15 as
 //! numbers) and Magic's ext2spice writes `w=0.42 l=0.15` (and areas in um^2,
@@ -13,8 +16,6 @@
 //! session a kind): both kinds give w=4.2e-7 and l=1.5e-7 on the first
 //! transistor of a2bb2o_1, and the extracted one ad=1.113e-13 from ad=0.1113.
 
-use crate::tools::magic;
-use crate::spec::Spec;
 use std::path::{Path, PathBuf};
 
 /// Which netlist of a cell is simulated.
@@ -143,7 +144,7 @@ pub fn check_ports(cell: &str, got: &[String], kit: &[String]) -> Result<(), Str
 }
 
 /// Checks that `text` holds exactly one subcircuit, named `cell`, closed by `.ends`.
-fn check_single_subckt(cell: &str, text: &str) -> Result<(), String> {
+pub fn check_single_subckt(cell: &str, text: &str) -> Result<(), String> {
     let names: Vec<String> = text
         .lines()
         .filter_map(is_subckt_line)
@@ -164,43 +165,6 @@ fn check_single_subckt(cell: &str, text: &str) -> Result<(), String> {
 /// and otherwise leaves the text as it is.
 pub fn finish_netlist(cell: &str, kind: NetlistKind, text: &str) -> String {
     format!("* Eclat {} netlist of {cell}\n{text}", kind.name())
-}
-
-/// Writes the simulation netlist of each cell under `run_dir/netlists/KIND/CELL.spice`.
-/// Plain: the kit subcircuit. Extracted: Magic extraction and Netgen LVS
-/// against the kit subcircuit in `run_dir/extract/CELL/`; a failed LVS, or ports
-/// not in the kit netlist's order, is an error naming the cell.
-pub fn prepare(spec: &Spec, kind: NetlistKind, cells: &[String], run_dir: &Path) -> Result<Vec<CellNetlist>, String> {
-    let kit_netlist = spec.kit_file(&spec.kit.spice_netlist).map_err(|e| e.to_string())?;
-    let out_dir = run_dir.join("netlists").join(kind.name());
-    std::fs::create_dir_all(&out_dir).map_err(|e| format!("cannot make {}: {e}", out_dir.display()))?;
-    let mut out = Vec::new();
-    for cell in cells {
-        let reference = kit_subckt(&kit_netlist, cell)?;
-        let kit_ports = subckt_ports(&reference).map_err(|e| format!("{cell}: kit netlist: {e}"))?;
-        let text = match kind {
-            NetlistKind::Plain => reference,
-            NetlistKind::Extracted => {
-                let work = run_dir.join("extract").join(cell);
-                std::fs::create_dir_all(&work).map_err(|e| format!("{cell}: cannot make {}: {e}", work.display()))?;
-                let ref_path = work.join(format!("{cell}_kit.spice"));
-                std::fs::write(&ref_path, &reference)
-                    .map_err(|e| format!("{cell}: cannot write {}: {e}", ref_path.display()))?;
-                let ext = magic::extract_cell(spec, cell, &work)?;
-                magic::lvs(spec, cell, &ext, &ref_path, &work)?.verdict()?;
-                std::fs::read_to_string(&ext).map_err(|e| format!("{cell}: cannot read {}: {e}", ext.display()))?
-            }
-        };
-        check_single_subckt(cell, &text)?;
-        let ports = subckt_ports(&text).map_err(|e| format!("{cell}: {e}"))?;
-        check_ports(cell, &ports, &kit_ports)?;
-        let finished = finish_netlist(cell, kind, &text);
-        check_single_subckt(cell, &finished)?;
-        let path = out_dir.join(format!("{cell}.spice"));
-        std::fs::write(&path, finished).map_err(|e| format!("{cell}: cannot write {}: {e}", path.display()))?;
-        out.push(CellNetlist { cell: cell.clone(), kind, path, ports });
-    }
-    Ok(out)
 }
 
 #[cfg(test)]

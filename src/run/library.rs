@@ -10,7 +10,7 @@ use crate::sim::characterize;
 use crate::judge::gate::{self, GateRow, UnseenLimit};
 use crate::formats::liberty::Library;
 use crate::model::{ArcId, ArcModel, CellModel, LibraryModel, PinCap, TimingType};
-use crate::formats::netlist::{self, NetlistKind};
+use crate::formats::netlist::NetlistKind;
 use crate::spec::Spec;
 use crate::judge::unmet::Unmet;
 use crate::sim::verify;
@@ -98,7 +98,7 @@ pub fn run_kind(
     std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
 
     let t = StageTimer::start(&format!("{kind_name}: netlists (extract, LVS)"));
-    let nets = netlist::prepare(spec, kind, cells, &dir)?;
+    let nets = crate::sim::netlists::prepare(spec, kind, cells, &dir)?;
     for n in &nets {
         res.checks.push(match kind {
             NetlistKind::Extracted => format!("LVS {}: extracted netlist matches the kit netlist (netgen)", n.cell),

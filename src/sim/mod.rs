@@ -1,8 +1,10 @@
-//! Everything that writes or runs an ngspice deck: the runner and its result
-//! reader, the worker pool, characterization, the independent direct runs and
-//! the path simulation.
+//! Everything that writes or runs an ngspice deck: the cell netlists it
+//! includes (kit subcircuit, or Magic extraction with Netgen LVS), the runner
+//! and its result reader, the worker pool, characterization, the independent
+//! direct runs and the path simulation.
 
 pub mod characterize;
+pub mod netlists;
 pub mod ngspice;
 pub mod pathsim;
 pub mod pool;

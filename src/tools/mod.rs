@@ -4,6 +4,7 @@
 
 pub mod liberty_read;
 pub mod magic;
+pub mod netgen;
 pub mod sta;
 pub mod yosys;
 

@@ -10,7 +10,7 @@ pub(crate) fn kit_header(spec: &Spec) -> LibHeader {
 /// The kit's plain netlists of the sample's cells, written into `dir`.
 pub(crate) fn kit_netlists(spec: &Spec, dir: &std::path::Path) -> BTreeMap<String, PathBuf> {
     let cells: Vec<String> = spec.sample.cells.iter().map(|c| c.name.clone()).collect();
-    crate::formats::netlist::prepare(spec, crate::formats::netlist::NetlistKind::Plain, &cells, dir)
+    crate::sim::netlists::prepare(spec, crate::formats::netlist::NetlistKind::Plain, &cells, dir)
         .unwrap()
         .into_iter()
         .map(|n| (n.cell, n.path))

@@ -1,4 +1,4 @@
-//! Unit tests of src/tools/magic.rs.
+//! Unit tests of src/tools/netgen.rs.
 
 use super::*;
 
