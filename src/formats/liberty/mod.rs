@@ -11,7 +11,6 @@ pub mod function;
 pub mod lookup;
 pub mod reader;
 pub mod syntax;
-#[cfg(test)]
 pub mod test_data;
 pub mod units;
 pub mod writer;

@@ -1,6 +1,9 @@
 //! Test data for the Liberty tests: a made-up library model of three cells
 //! whose numbers come from simple formulas written here. They are not taken
 //! from any library and stand for no measured cell.
+//! Built into the library (not only under `cfg(test)`) so that the tool tests
+//! under tests/ (tests/liberty_read.rs) can write it too; no production code
+//! uses it.
 
 use crate::model::{
     ArcId, ArcModel, CellModel, LibHeader, LibraryModel, PinCap, Table, TableKind, TimingSense,

@@ -118,36 +118,3 @@ fn garbled_sdf_fails() {
     let (x, y) = (a.cells[0].iopaths[0].delay.rise, b.cells[0].iopaths[0].delay.rise);
     assert!((y - x * 1e-3).abs() < 1e-12);
 }
-
-#[test]
-fn round_trip_of_the_spine_run_and_opensta() {
-    let (s, p, run) = crate::sim::pathsim::tests::run_spine("test_path_sdf");
-    let sdf = check_round_trip(&s, &p, &run);
-    let dir = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test_path_sdf");
-    let lib = s.kit_file(&s.corner.liberty).unwrap();
-    let files = [
-        ("spine.v", crate::formats::verilog::write_verilog(&p).unwrap()),
-        ("spine.sdc", crate::formats::sdc::write_sdc(&p, &s.sdc, &s.derates)),
-        ("spine.spef", crate::formats::spef::write_spef(&p)),
-        ("spine.sdf", sdf),
-    ];
-    for (n, t) in &files {
-        std::fs::write(dir.join(n), t).unwrap();
-    }
-    let (v, sdc, spef, sdf) = (dir.join("spine.v"), dir.join("spine.sdc"), dir.join("spine.spef"), dir.join("spine.sdf"));
-    crate::tools::sta::read_check(&[lib.clone()], &v, &p.module, &spef, &sdc, Some(&sdf), &dir.join("sta_read")).unwrap();
-    let arr = crate::tools::sta::sdf_arrival(&lib, &v, &p.module, &sdc, Some(&spef), &sdf, "ff_capture/D", &dir.join("sta_sdf")).unwrap();
-    // With the SDF, OpenSTA's arrival at D for each edge is ngspice's for the
-    // launch event that moves D that way.
-    for e in [Edge::Rise, Edge::Fall] {
-        let ev = run
-            .events
-            .iter()
-            .filter(|x| x.q_edge.is_some())
-            .find(|x| x.point("ff_capture/D").is_ok_and(|d| d.edge == e))
-            .unwrap();
-        let sp = ev.point("ff_capture/D").unwrap().t50_ns;
-        eprintln!("D {}: OpenSTA with the SDF {:.5} ns, ngspice {sp:.5} ns", e.word(), arr[&e]);
-        assert!((arr[&e] - sp).abs() <= s.limits.sdf_arrival_ns, "{} vs {sp}", arr[&e]);
-    }
-}

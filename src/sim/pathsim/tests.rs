@@ -41,41 +41,6 @@ fn deck_has_every_instance_and_element() {
     assert!(e.contains("a2bb2o_1"), "{e}");
 }
 
-/// Runs the spine path with the kit's plain netlists (written into the run
-/// folder) and returns it.
-pub(crate) fn run_spine(dir_name: &str) -> (Spec, Path, PathRun) {
-    let (s, p) = crate::path::tests::spine();
-    let h = kit_header(&s);
-    let dir = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("runs").join(dir_name);
-    let nl = kit_netlists(&s, &dir);
-    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, max_step_ns: s.sample.min_max_step_ns };
-    let run = run_path(&inp, &dir).unwrap();
-    (s.clone(), p.clone(), run)
-}
-
-#[test]
-fn spine_simulation_arrivals_and_stages() {
-    let (_, p, run) = run_spine("test_path_sim");
-    for q in [Edge::Rise, Edge::Fall] {
-        let arr = run.arrival(&p, q).unwrap();
-        let st = run.stages(&p, q).unwrap();
-        let sum: f64 = st.iter().map(|x| x.delay_ns).sum();
-        for x in &st {
-            eprintln!("{:>5} {:?} {} -> {} {:.4} ns", q.word(), x.kind, x.from, x.to, x.delay_ns);
-            assert!(x.delay_ns > 0.0, "{x:?}");
-        }
-        eprintln!("Q {}: arrival at ff_capture/D {:.4} ns, stage sum {:.4} ns", q.word(), arr, sum);
-        assert!((sum - arr).abs() < 1e-9);
-        assert!(arr > 0.3 && arr < 3.0, "{arr}");
-        assert_eq!(st.len(), 9);
-    }
-    for e in &run.events {
-        for pt in &e.points {
-            eprintln!("{:?} {:?} {:<16} {:?} t50 {:.4} slew {:.4}", e.clock_edge, e.q_edge, pt.pin, pt.edge, pt.t50_ns, pt.slew_ns);
-        }
-    }
-}
-
 /// Result lines for every probe as ngspice would echo them, with every
 /// transition `slew_ns` long (20-80) and edges as planned.
 fn synthetic_results(inp: &PathSimInput, slew_ns: f64, fast: Option<usize>) -> (String, Vec<(Edge, Option<Edge>)>, Vec<Probe>) {

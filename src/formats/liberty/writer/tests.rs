@@ -3,7 +3,6 @@
 use super::*;
 use crate::formats::liberty::test_data::{header_ns_pf, header_ps_ff, model};
 use crate::formats::liberty::{compare_model, parse, read_file};
-use crate::tools::liberty_read as tool_read;
 use crate::model::TableKind;
 use std::path::PathBuf;
 
@@ -242,70 +241,4 @@ fn check_model_rejects_bad_models() {
     let _ = std::fs::remove_file(&p);
     assert!(write_file(&m, &p).is_err());
     assert!(!p.exists());
-}
-
-#[test]
-fn sta_reads_written_library_without_warning() {
-    let m = model(header_ns_pf());
-    let dir = run_dir("sta_reads");
-    let p = dir.join("eclat_test_lib.lib");
-    write_file(&m, &p).unwrap();
-    let n = tool_read::sta_reads(&p, &m.name, &dir).unwrap_or_else(|e| panic!("{e}"));
-    assert_eq!(n, m.cells.len());
-    // Other units too.
-    let m2 = model(header_ps_ff());
-    let p2 = dir.join("eclat_test_lib_ps.lib");
-    write_file(&m2, &p2).unwrap();
-    assert_eq!(
-        tool_read::sta_reads(&p2, &m2.name, &dir).unwrap_or_else(|e| panic!("{e}")),
-        3
-    );
-}
-
-#[test]
-fn sta_check_fails_on_garbled_or_missing_library() {
-    let m = model(header_ns_pf());
-    let dir = run_dir("sta_garbled");
-    let p = dir.join("garbled.lib");
-    let text = write(&m).replacen("area : 6.5000001;", "area : 6.5000001 {", 1);
-    std::fs::write(&p, text).unwrap();
-    assert!(tool_read::sta_reads(&p, &m.name, &dir).is_err());
-    assert!(tool_read::sta_reads(&dir.join("absent.lib"), &m.name, &dir).is_err());
-    // The right file under another library name holds no cells: fails on the count.
-    let good = dir.join("good.lib");
-    write_file(&m, &good).unwrap();
-    assert_eq!(tool_read::sta_reads(&good, &m.name, &dir).unwrap(), 3);
-    let e = tool_read::sta_reads(&good, "nolib", &dir).unwrap_err();
-    assert!(e.contains("library 'nolib' not found"), "{e}");
-    // A line OpenSTA only warns about (exit code 0, all cells read) fails the check.
-    let w = dir.join("warned.lib");
-    std::fs::write(
-        &w,
-        write(&m).replacen(
-            "timing_sense : negative_unate;",
-            "timing_sense : sideways;",
-            1,
-        ),
-    )
-    .unwrap();
-    let e = tool_read::sta_reads(&w, &m.name, &dir).unwrap_err();
-    assert!(e.contains("Warning"), "{e}");
-}
-
-#[test]
-fn yosys_reads_written_library() {
-    let m = model(header_ns_pf());
-    let dir = run_dir("yosys_reads");
-    let p = dir.join("eclat_test_lib.lib");
-    write_file(&m, &p).unwrap();
-    assert_eq!(
-        tool_read::yosys_reads(&p, &dir).unwrap_or_else(|e| panic!("{e}")),
-        3
-    );
-    // Yosys's reader passes over some garbled lines; a cut-off file it refuses.
-    let g = dir.join("cut.lib");
-    let text = write(&m);
-    std::fs::write(&g, &text[..text.len() - 3]).unwrap();
-    assert!(tool_read::yosys_reads(&g, &dir).is_err());
-    assert!(tool_read::yosys_reads(&dir.join("absent.lib"), &dir).is_err());
 }

@@ -1,0 +1,100 @@
+//! Runs of OpenSTA (`sta`) and Yosys reading Liberty files: the made-up test
+//! library of src/formats/liberty/test_data.rs as Eclat writes it (moved here
+//! from src/formats/liberty/writer/tests.rs) and the kit's own Liberty read in
+//! place under $PDK_ROOT (moved here from src/tools/liberty_read/tests.rs).
+//! Files are written under runs/tests/liberty_read/. A missing tool or kit
+//! file fails.
+
+mod common;
+
+use eclat::formats::liberty::test_data::{header_ns_pf, header_ps_ff, model};
+use eclat::formats::liberty::{write, write_file};
+use eclat::tools::liberty_read::{sta_reads, yosys_reads};
+use std::path::PathBuf;
+
+/// runs/tests/liberty_read/`name`, emptied first.
+fn run_dir(name: &str) -> PathBuf {
+    common::run_dir(&format!("liberty_read/{name}"))
+}
+
+fn kit_liberty() -> std::path::PathBuf {
+    let spec = eclat::spec::Spec::default_spec();
+    spec.kit_file(&spec.corner.liberty)
+        .unwrap_or_else(|e| panic!("the kit Liberty is needed for this test and was not found: {e:?} (set PDK_ROOT)"))
+}
+
+/// The kit's own Liberty, which OpenSTA and Yosys read cleanly (see
+/// the tool-facts note), passes both checks with its 428 cells.
+#[test]
+fn kit_liberty_passes_both_checks() {
+    let dir = run_dir("kit_tools");
+    let kit = kit_liberty();
+    assert_eq!(sta_reads(&kit, "sky130_fd_sc_hd__tt_025C_1v80", &dir).unwrap_or_else(|e| panic!("{e}")), 428);
+    assert_eq!(yosys_reads(&kit, &dir).unwrap_or_else(|e| panic!("{e}")), 428);
+}
+
+#[test]
+fn sta_reads_written_library_without_warning() {
+    let m = model(header_ns_pf());
+    let dir = run_dir("sta_reads");
+    let p = dir.join("eclat_test_lib.lib");
+    write_file(&m, &p).unwrap();
+    let n = sta_reads(&p, &m.name, &dir).unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!(n, m.cells.len());
+    // Other units too.
+    let m2 = model(header_ps_ff());
+    let p2 = dir.join("eclat_test_lib_ps.lib");
+    write_file(&m2, &p2).unwrap();
+    assert_eq!(
+        sta_reads(&p2, &m2.name, &dir).unwrap_or_else(|e| panic!("{e}")),
+        3
+    );
+}
+
+#[test]
+fn sta_check_fails_on_garbled_or_missing_library() {
+    let m = model(header_ns_pf());
+    let dir = run_dir("sta_garbled");
+    let p = dir.join("garbled.lib");
+    let text = write(&m).replacen("area : 6.5000001;", "area : 6.5000001 {", 1);
+    std::fs::write(&p, text).unwrap();
+    assert!(sta_reads(&p, &m.name, &dir).is_err());
+    assert!(sta_reads(&dir.join("absent.lib"), &m.name, &dir).is_err());
+    // The right file under another library name holds no cells: fails on the count.
+    let good = dir.join("good.lib");
+    write_file(&m, &good).unwrap();
+    assert_eq!(sta_reads(&good, &m.name, &dir).unwrap(), 3);
+    let e = sta_reads(&good, "nolib", &dir).unwrap_err();
+    assert!(e.contains("library 'nolib' not found"), "{e}");
+    // A line OpenSTA only warns about (exit code 0, all cells read) fails the check.
+    let w = dir.join("warned.lib");
+    std::fs::write(
+        &w,
+        write(&m).replacen(
+            "timing_sense : negative_unate;",
+            "timing_sense : sideways;",
+            1,
+        ),
+    )
+    .unwrap();
+    let e = sta_reads(&w, &m.name, &dir).unwrap_err();
+    assert!(e.contains("Warning"), "{e}");
+}
+
+#[test]
+fn yosys_reads_written_library() {
+    let m = model(header_ns_pf());
+    let dir = run_dir("yosys_reads");
+    let p = dir.join("eclat_test_lib.lib");
+    write_file(&m, &p).unwrap();
+    assert_eq!(
+        yosys_reads(&p, &dir).unwrap_or_else(|e| panic!("{e}")),
+        3
+    );
+    // Yosys's reader passes over some garbled lines; a cut-off file it refuses.
+    let g = dir.join("cut.lib");
+    let text = write(&m);
+    std::fs::write(&g, &text[..text.len() - 3]).unwrap();
+    assert!(yosys_reads(&g, &dir).is_err());
+    assert!(yosys_reads(&dir.join("absent.lib"), &dir).is_err());
+}

@@ -1,0 +1,45 @@
+//! The spine path of the default spec and its ngspice run with the kit's plain
+//! netlists, shared by the tool tests that need a real path run
+//! (tests/pathsim.rs, tests/sdf.rs). Files are written under runs/tests/ (ignored
+//! by git); a missing kit or ngspice fails the test. Include `mod common;`
+//! beside `mod spine_run;`.
+#![allow(dead_code)]
+
+use crate::common;
+use eclat::formats::lef::read_tech_lef;
+use eclat::path::Path;
+use eclat::sim::pathsim::{run_path, PathRun, PathSimInput};
+use eclat::spec::Spec;
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+
+/// The default spec's path with its tech LEF (kit files under $PDK_ROOT).
+pub fn spine() -> (Spec, Path) {
+    let s = Spec::default_spec();
+    let t = std::fs::read_to_string(s.kit_file(&s.rc_corners[0].tech_lef).unwrap()).unwrap();
+    let tech = read_tech_lef(&t).unwrap();
+    let p = Path::from_spec(&s, &tech, 0).unwrap();
+    (s, p)
+}
+
+/// The kit's plain netlists of the sample's cells, written into `dir`.
+pub fn kit_netlists(spec: &Spec, dir: &std::path::Path) -> BTreeMap<String, PathBuf> {
+    let cells: Vec<String> = spec.sample.cells.iter().map(|c| c.name.clone()).collect();
+    eclat::sim::netlists::prepare(spec, eclat::formats::netlist::NetlistKind::Plain, &cells, dir)
+        .unwrap()
+        .into_iter()
+        .map(|n| (n.cell, n.path))
+        .collect()
+}
+
+/// Runs the spine path with the kit's plain netlists (written into the run
+/// folder runs/tests/`dir_name`, emptied first) and returns it with that folder.
+pub fn run_spine(dir_name: &str) -> (Spec, Path, PathRun, PathBuf) {
+    let (s, p) = spine();
+    let h = common::kit_header();
+    let dir = common::run_dir(dir_name);
+    let nl = kit_netlists(&s, &dir);
+    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, max_step_ns: s.sample.min_max_step_ns };
+    let run = run_path(&inp, &dir).unwrap();
+    (s.clone(), p.clone(), run, dir)
+}
