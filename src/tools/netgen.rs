@@ -18,9 +18,9 @@
 //! - a device removed from (or added to) the extracted netlist of dfxtp_1 gives
 //!   `Number of devices: 23 **Mismatch**` (or 25) against 24, `Netlists do not
 //!   match.` and `Final result: Top level cell failed pin matching.`;
-//! - two internal nets merged into one (or one split in two) give `Number of
-//!   nets: 17 **Mismatch**` (or 19) against 18 and `Final result: Netlists do
-//!   not match.`;
+//! - two internal nets merged into one (or one transistor's source moved to a
+//!   net of its own) give `Number of nets: 17 **Mismatch**` (or 19) against 18
+//!   and `Final result: Netlists do not match.`;
 //! - swapped nets give `Netlists do not match.` in the final result;
 //! - a missing or empty netlist file leaves no report (netgen exits 0).
 //!
