@@ -57,36 +57,14 @@ fn main() {
                 std::process::exit(1);
             });
             let opts = RunOptions { spec, out: out.clone(), cells, kinds, workers, no_path };
-            match run::run(&opts) {
-                Err(e) => {
-                    eprintln!("eclat run: ERROR: {e}");
-                    std::process::exit(1);
-                }
-                Ok(res) => {
-                    for g in &res.gates {
-                        println!("{:?} {}", g.judged, g.row.line());
-                    }
-                    for l in &res.left_out {
-                        println!("left out: {} ({})", l.item, l.why);
-                    }
-                    if publish {
-                        if let Err(e) = run::publish::publish(&out, &res) {
-                            eprintln!("eclat run: publish: {e}");
-                            std::process::exit(1);
-                        }
-                    }
-                    let m = eclat::results::misses(&res);
-                    if m.is_empty() {
-                        println!("eclat run: every gate on the written files met; report {}", out.join("report.md").display());
-                    } else {
-                        eprintln!("eclat run: {} gate rows missed on the written files:", m.len());
-                        for r in m {
-                            eprintln!("  {}", r.line());
-                        }
-                        std::process::exit(3);
-                    }
-                }
+            let v = run::finish(&run::run(&opts), &out, publish);
+            for l in &v.stdout {
+                println!("{l}");
             }
+            for l in &v.stderr {
+                eprintln!("{l}");
+            }
+            std::process::exit(v.code);
         }
         _ => usage(),
     }

@@ -1,7 +1,9 @@
 //! What a run found, as plain data: the gate rows with where each was judged,
-//! the per-kind library results, the path results, the checks that ran and
-//! the stage times. The run writes it (result.json) and the report reads it;
-//! neither imports the other.
+//! the per-kind library results, the path results, the checks that ran, what
+//! the run did not run, the command that made it and the stage times. The run
+//! writes it (result.json) and the report reads it; neither imports the other.
+//! Also the mark a run folder holds while its run has not finished, which the
+//! run writes and `eclat unmet` and publishing read.
 
 use crate::judge::correlate::StageRow;
 use crate::judge::gate::GateRow;
@@ -9,7 +11,63 @@ use crate::judge::unmet::Unmet;
 use crate::model::Edge;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
+
+/// The file a run folder holds from the start of a run until every stage it
+/// was asked to run has run: it names the command, commit and start time. A
+/// folder that holds it is the trace of a run that failed or was interrupted,
+/// and its other files are not a result.
+pub const RUN_INCOMPLETE: &str = "RUN-INCOMPLETE";
+
+/// Ok when `dir` is a folder without the [`RUN_INCOMPLETE`] mark; an error
+/// naming the mark's content when the run in it did not finish, or when the
+/// folder is missing or cannot be read.
+pub fn check_run_finished(dir: &Path) -> Result<(), String> {
+    if !dir.is_dir() {
+        return Err(format!("run folder {} does not exist", dir.display()));
+    }
+    let mark = dir.join(RUN_INCOMPLETE);
+    match std::fs::read_to_string(&mark) {
+        Ok(text) => Err(format!(
+            "the run in {} did not finish (it failed or was interrupted; {} says: {}): its files are not a result",
+            dir.display(),
+            RUN_INCOMPLETE,
+            text.trim().replace('\n', "; ")
+        )),
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => Ok(()),
+        Err(e) => Err(format!("cannot read {}: {e}", mark.display())),
+    }
+}
+
+/// The command and commit that made a run, and the environment overrides in
+/// force.
+#[derive(Debug, Default, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Provenance {
+    /// The command as run: the binary's path and its arguments.
+    pub command: String,
+    /// The source tree's commit (`git rev-parse --short=12 HEAD`), or "unknown".
+    pub commit: String,
+    /// True when the source tree had uncommitted changes to tracked files
+    /// (or git could not say).
+    pub uncommitted: bool,
+    /// ECLAT_<TOOL> and ECLAT_TEMPLATES settings in force, as NAME=VALUE.
+    pub overrides: Vec<String>,
+    /// Start time, UTC (YYYY-MM-DD hh:mm:ss).
+    pub started: String,
+}
+
+impl Provenance {
+    /// One line: the command in backquotes, the commit and whether the tree
+    /// had uncommitted changes.
+    pub fn line(&self) -> String {
+        format!(
+            "`{}` at commit {}{}",
+            self.command,
+            self.commit,
+            if self.uncommitted { " (with uncommitted changes)" } else { "" }
+        )
+    }
+}
 
 /// Where a gate row was judged: on the models in memory (to choose what is
 /// written) or on the models read back from the written files.
@@ -47,6 +105,21 @@ pub struct RunResult {
     pub path: Option<PathResult>,
     /// Stage wall times (name, seconds).
     pub stage_seconds: Vec<(String, f64)>,
+    /// The command and commit that made the run.
+    pub provenance: Provenance,
+    /// Stages and gates the run was not asked to run (`--no-path`, `--cells`,
+    /// `--kinds`), one line each; a run with any is partial.
+    pub not_run: Vec<String>,
+    /// ABC's warnings in the Yosys mapping check, as Yosys printed them;
+    /// None when the check did not run.
+    pub abc_warnings: Option<Vec<String>>,
+}
+
+impl RunResult {
+    /// True when the run left out stages or gates (see `not_run`).
+    pub fn is_partial(&self) -> bool {
+        !self.not_run.is_empty()
+    }
 }
 
 /// What one netlist kind produced.
@@ -69,6 +142,40 @@ pub struct LibraryResult {
     /// Whether the unseen-points comparison would catch each planted mutation of
     /// each written arc: (arc, mutation, worst relative error, caught).
     pub tightness: Vec<(String, String, f64, bool)>,
+    /// Which paths of the spine the written library can time in OpenSTA, from
+    /// the arcs it holds (read back).
+    pub timing: Vec<PathTiming>,
+}
+
+impl LibraryResult {
+    /// True when the library can time every path of the spine (clock paths and
+    /// data path); false when one lacks an arc, or when no path was judged.
+    pub fn times_spine(&self) -> bool {
+        self.timing.iter().any(|p| p.spine) && self.timing.iter().filter(|p| p.spine).all(|p| p.can_time())
+    }
+}
+
+/// Whether a written library holds every arc one path of the spine needs.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PathTiming {
+    /// The path (launch clock path, data path, capture clock path, setup or
+    /// hold check at the capture flop's D).
+    pub path: String,
+    /// True for the paths a library must time to time the spine (clock paths
+    /// and data path); false for the checks no library of this sample holds
+    /// arcs for yet.
+    pub spine: bool,
+    /// The arcs the path needs: `cell related_pin->pin (timing_type)`.
+    pub needs: Vec<String>,
+    /// The needed arcs the library lacks (empty: it can time the path).
+    pub missing: Vec<String>,
+}
+
+impl PathTiming {
+    /// True when the library holds every arc the path needs.
+    pub fn can_time(&self) -> bool {
+        self.missing.is_empty()
+    }
 }
 
 /// One timed path compared with ngspice.

@@ -1,4 +1,5 @@
-//! Yosys mapping-check runs on tests/cases/yosys with the test Liberty
+//! Yosys mapping-check runs on tests/cases/yosys and templates/yosys/small_cells.v
+//! with the test Liberty
 //! (eclat_test.lib, three cells, made-up tables) and with the kit Liberty read in
 //! place under $PDK_ROOT. These tests run yosys; a missing yosys or kit fails.
 
@@ -20,6 +21,11 @@ fn run_dir(name: &str) -> PathBuf {
     d
 }
 
+/// The mapping design the run uses, in the template folder.
+fn small_cells() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("templates").join(yosys::MAP_DESIGN)
+}
+
 fn kit_lib() -> PathBuf {
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set: the kit test cannot run");
     Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
@@ -29,7 +35,7 @@ fn kit_lib() -> PathBuf {
 fn small_cells_maps_to_test_library() {
     let r = yosys::map_check(
         &case("eclat_test.lib"),
-        &case("small_cells.v"),
+        &small_cells(),
         "small_cells",
         &run_dir("cells_ok"),
     )
@@ -86,7 +92,7 @@ fn library_without_a2bb2o_fails() {
     let cut = format!("{}{}", &lib[..a], &lib[b..]);
     let p = d.join("no_a2bb2o.lib");
     std::fs::write(&p, cut).unwrap();
-    assert!(yosys::map_check(&p, &case("small_cells.v"), "small_cells", &d.join("run")).is_err());
+    assert!(yosys::map_check(&p, &small_cells(), "small_cells", &d.join("run")).is_err());
 }
 
 #[test]
@@ -95,15 +101,15 @@ fn truncated_library_fails() {
     let lib = std::fs::read_to_string(case("eclat_test.lib")).unwrap();
     let p = d.join("cut.lib");
     std::fs::write(&p, &lib[..lib.len() * 2 / 3]).unwrap();
-    assert!(yosys::map_check(&p, &case("small_cells.v"), "small_cells", &d.join("run")).is_err());
+    assert!(yosys::map_check(&p, &small_cells(), "small_cells", &d.join("run")).is_err());
     // Cut just before the last closing brace: still fails.
     let p2 = d.join("cut2.lib");
     std::fs::write(&p2, &lib[..lib.trim_end().len() - 1]).unwrap();
-    assert!(yosys::map_check(&p2, &case("small_cells.v"), "small_cells", &d.join("run2")).is_err());
+    assert!(yosys::map_check(&p2, &small_cells(), "small_cells", &d.join("run2")).is_err());
     assert!(
         yosys::map_check(
             &d.join("missing.lib"),
-            &case("small_cells.v"),
+            &small_cells(),
             "small_cells",
             &d.join("run3")
         )

@@ -1,9 +1,12 @@
 //! Every comparison and verdict: the statistics, the gates, the reduction of
-//! direct runs to model predictions, path correlation and the list of unmet
-//! figures.
+//! direct runs to model predictions, path correlation, the select step (what a
+//! written library leaves out), which paths a written library can time, and
+//! the list of unmet figures.
 
 pub mod correlate;
+pub mod coverage;
 pub mod gate;
+pub mod select;
 pub mod stats;
 pub mod unmet;
 pub mod unseen;

@@ -44,16 +44,19 @@ pub fn not_built() -> Vec<Unmet> {
         row("report", "cells flagged when more than 10% of their table indices fail, with their errors and error histograms", nb),
         row("corner", "ss_100C_1v60", nb),
         row("model", "playback in ngspice of any model that neither OpenSTA nor Yosys reads", nb),
-        row("check", "Yosys (ABC) mapping of logic written as expressions onto Eclat's library", "not built: ABC refuses a library with fewer than three combinational cell classes and the sample has two (a2bb2o_1, clkbuf_4); the Yosys check maps the registers of tests/cases/yosys/small_cells.v with dfflibmap and a design that instantiates a2bb2o_1 and clkbuf_4"),
+        row("check", "Yosys (ABC) mapping of logic written as expressions onto Eclat's library", "not built: ABC refuses a library with fewer than three combinational cell classes and the sample has two (a2bb2o_1, clkbuf_4); the Yosys check maps the registers of templates/yosys/small_cells.v with dfflibmap and a design that instantiates a2bb2o_1 and clkbuf_4"),
     ]
 }
 
-/// The list: what is not built, then what a run left out (read from the run
-/// folder's unmet.json when a run folder is given). A run folder without that
-/// file is an error: a missing input is never an empty list.
+/// The list: what is not built, then what a run left out and did not run
+/// (read from the run folder's unmet.json when a run folder is given). A run
+/// folder whose run did not finish (it holds the RUN-INCOMPLETE mark: the run
+/// failed or was interrupted) is an error, and so is one without unmet.json: a
+/// missing input is never an empty list.
 pub fn list(run_dir: Option<&Path>) -> Result<Vec<Unmet>, String> {
     let mut rows = not_built();
     if let Some(dir) = run_dir {
+        crate::results::check_run_finished(dir).map_err(|e| format!("unmet: {e}"))?;
         let p = dir.join("unmet.json");
         let text = std::fs::read_to_string(&p).map_err(|e| format!("unmet: cannot read {}: {e}", p.display()))?;
         let left: Vec<Unmet> = serde_json::from_str(&text).map_err(|e| format!("unmet: {}: {e}", p.display()))?;

@@ -1,139 +1,166 @@
-//! One netlist kind: netlists (extraction and LVS for the extracted kind),
-//! characterization, models (worst over side states), direct runs at unseen
-//! points, the select stage (what misses is left out), the written Liberty, and
-//! the gates run again on the models read back from it.
+//! One netlist kind, stage by stage: netlists (extraction and LVS for the
+//! extracted kind), characterization, models (worst over side states), direct
+//! runs at unseen points, the gates on the models in memory and the select step
+//! (what misses is left out), the written Liberty, the gates run again on the
+//! models read back from it, the kit's pin capacitances, the tightness table,
+//! which paths of the spine the written library can time, and the tools' reads.
+//! Each stage is a function of one job that passes plain data to the next;
+//! [`run_kind`] calls them in order.
 
-use crate::judge::unseen::{tightness_table, unseen_values};
 use super::StageTimer;
-use crate::results::{Judged, JudgedRow, LibraryResult, RunResult};
-use crate::sim::characterize;
-use crate::judge::gate::{self, GateRow, UnseenLimit};
 use crate::formats::liberty::Library;
-use crate::model::{ArcId, ArcModel, CellModel, LibraryModel, PinCap, TimingType};
 use crate::formats::netlist::{self, NetlistKind};
-use crate::spec::Spec;
+use crate::judge::coverage::PathNeeds;
+use crate::judge::gate::{self, GateRow, UnseenLimit};
+use crate::judge::select::{self, Selection};
 use crate::judge::unmet::Unmet;
-use crate::sim::verify;
+use crate::judge::unseen::{tightness_table, unseen_values};
+use crate::model::{ArcId, ArcModel, ArcRun, CellModel, LibraryModel, PinCap, TimingType};
+use crate::results::{Judged, JudgedRow, LibraryResult, RunResult};
+use crate::sim::characterize::{self, Characterized};
+use crate::sim::verify::{self, VerifyPoint};
+use crate::spec::Spec;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-
 
 /// The library name Eclat writes for a kind.
 pub fn library_name(spec: &Spec, kind: &str) -> String {
     format!("eclat_{}_{}_{}", spec.kit.library.trim_start_matches("sky130_fd_sc_"), kind, spec.corner.name)
 }
 
-fn arc_models(spec: &Spec, runs: &[crate::model::ArcRun], cells: &[String]) -> Result<Vec<ArcModel>, String> {
-    let mut by_arc: BTreeMap<ArcId, Vec<crate::model::ArcRun>> = BTreeMap::new();
-    for r in runs {
-        by_arc.entry(r.arc.clone()).or_default().push(r.clone());
-    }
-    let mut out = Vec::new();
-    for (id, rs) in by_arc {
-        if !cells.contains(&id.cell) {
-            continue;
-        }
-        let cs = spec.cell(&id.cell).ok_or_else(|| format!("{id}: cell not in the sample"))?;
-        let tt = if cs.is_flop() { TimingType::RisingEdge } else { TimingType::Combinational };
-        out.push(characterize::worst(&rs, tt)?);
-    }
-    Ok(out)
+/// What one kind's stages share: the spec, the kit Liberty (header values and
+/// the reference tables), the cells, the worker count, the arcs each path of
+/// the spine needs, and the run folder.
+pub struct KindInputs<'a> {
+    /// The specification.
+    pub spec: &'a Spec,
+    /// The kit Liberty, read.
+    pub kit: &'a Library,
+    /// The cells to run.
+    pub cells: &'a [String],
+    /// Worker count.
+    pub workers: usize,
+    /// The arcs each path of the spine needs (for the timing coverage).
+    pub needs: &'a [PathNeeds],
+    /// The run folder (the kind's files go to `out/<kind>/`).
+    pub out: &'a Path,
 }
 
-fn kit_pin_caps(kit: &Library, cell: &str, pin: &str) -> Result<(f64, f64), String> {
-    let p = kit
-        .cell(cell)
-        .and_then(|c| c.pin(pin))
-        .ok_or_else(|| format!("kit Liberty has no pin {cell} {pin}"))?;
-    match (p.rise_capacitance, p.fall_capacitance) {
-        (Some(r), Some(f)) => Ok((r, f)),
-        _ => Err(format!("kit Liberty: {cell} {pin} has no rise/fall capacitance")),
+/// A kind's simulation netlists by cell.
+pub type Netlists = BTreeMap<String, PathBuf>;
+
+/// The direct ngspice runs behind the unseen-points and independent
+/// capacitance gates.
+#[derive(Debug, Clone, Default)]
+pub struct DirectRuns {
+    /// Direct runs at the unseen points, by arc.
+    pub points: BTreeMap<ArcId, Vec<VerifyPoint>>,
+    /// The independent capacitance run of every input pin.
+    pub caps: Vec<PinCap>,
+}
+
+/// A written input pin's capacitances: rise_capacitance and fall_capacitance,
+/// and the `capacitance` attribute (pF).
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinWritten {
+    /// Cell, pin, rise_capacitance and fall_capacitance.
+    pub cap: PinCap,
+    /// The `capacitance` attribute.
+    pub capacitance: f64,
+}
+
+impl PinWritten {
+    /// A model's pin as the writer writes it (`capacitance` is the mean of rise
+    /// and fall, [`PinCap::capacitance`]).
+    pub fn from_model(p: &PinCap) -> PinWritten {
+        PinWritten { cap: p.clone(), capacitance: p.capacitance() }
     }
 }
 
-/// Judges arcs and pins of a set of models (in memory or read back): kit median
-/// and unseen points per arc, the independent capacitance run per pin.
-fn judge(
-    spec: &Spec,
-    kit: &Library,
-    kind: &str,
-    arcs: &[ArcModel],
-    caps: &[PinCap],
-    verify: &BTreeMap<ArcId, Vec<verify::VerifyPoint>>,
-    vcaps: &[PinCap],
-) -> Result<Vec<GateRow>, String> {
-    let lim = UnseenLimit { rel: spec.limits.unseen_rel, abs_ns: spec.limits.unseen_abs_ns };
-    let med_lim = spec.kit_median_limit(kind);
-    let mut rows = Vec::new();
-    for a in arcs {
-        let k = kit.arc_model(&a.arc).ok_or_else(|| format!("kit Liberty has no arc {}", a.arc))?;
-        rows.push(gate::kit_median_arc(kind, a, &k, med_lim)?);
-        let vps = verify.get(&a.arc).ok_or_else(|| format!("{}: no direct runs at unseen points", a.arc))?;
-        let values = unseen_values(a, vps)?;
-        rows.push(gate::unseen_arc(kind, a, &values, lim)?);
-    }
-    for p in caps {
-        let v = vcaps
-            .iter()
-            .find(|v| v.cell == p.cell && v.pin == p.pin)
-            .ok_or_else(|| format!("{} {}: no independent capacitance run", p.cell, p.pin))?;
-        rows.push(gate::independent_cap(kind, p, v, spec.limits.independent_cap)?);
-    }
-    Ok(rows)
-}
-
-/// Runs one netlist kind through characterization, selection, writing and the
-/// gates on the written Liberty.
-pub fn run_kind(
-    spec: &Spec,
-    kit: &Library,
-    kind_name: &str,
-    cells: &[String],
-    workers: usize,
-    out: &Path,
-    res: &mut RunResult,
-) -> Result<LibraryResult, String> {
-    let kind = NetlistKind::from_name(kind_name)?;
-    let dir = out.join(kind_name);
-    std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
-
-    let t = StageTimer::start(&format!("{kind_name}: netlists (extract, LVS)"));
-    let nets = netlist::prepare(spec, kind, cells, &dir)?;
+/// Netlists stage: the kind's simulation netlists (extraction and LVS for the
+/// extracted kind, the kit subcircuit for the plain kind); one check line each.
+fn netlists_stage(inp: &KindInputs, kind: NetlistKind, dir: &Path, res: &mut RunResult) -> Result<Netlists, String> {
+    let nets = netlist::prepare(inp.spec, kind, inp.cells, dir)?;
     for n in &nets {
         res.checks.push(match kind {
             NetlistKind::Extracted => format!("LVS {}: extracted netlist matches the kit netlist (netgen)", n.cell),
             NetlistKind::Plain => format!("plain netlist {}: kit subcircuit, ports in kit order", n.cell),
         });
     }
-    let netlists: BTreeMap<String, PathBuf> = nets.iter().map(|n| (n.cell.clone(), n.path.clone())).collect();
-    t.end(res);
+    let by_cell: Netlists = nets.iter().map(|n| (n.cell.clone(), n.path.clone())).collect();
+    for c in inp.cells {
+        if !by_cell.contains_key(c) {
+            return Err(format!("netlists: no netlist for {c}"));
+        }
+    }
+    Ok(by_cell)
+}
 
-    let t = StageTimer::start(&format!("{kind_name}: characterize"));
-    let mut spec_w = spec.clone();
-    spec_w.sample.workers = workers;
-    let pairs: Vec<(&crate::spec::CellSpec, PathBuf)> = cells
+/// The spec with `workers` workers.
+fn with_workers(spec: &Spec, workers: usize) -> Spec {
+    let mut s = spec.clone();
+    s.sample.workers = workers;
+    s
+}
+
+/// The cells' specs paired with their netlists.
+fn cell_netlists<'a>(spec: &'a Spec, cells: &[String], nets: &Netlists) -> Result<Vec<(&'a crate::spec::CellSpec, PathBuf)>, String> {
+    cells
         .iter()
-        .map(|c| (spec.cell(c).unwrap(), netlists[c].clone()))
-        .collect();
-    let ch = characterize::characterize(&spec_w, &kit.header, &pairs, &dir.join("char"))?;
-    super::write_json(&dir.join("characterized.json"), &ch)?;
-    let arcs = arc_models(spec, &ch.runs, cells)?;
-    t.end(res);
+        .map(|c| {
+            let cs = spec.cell(c).ok_or_else(|| format!("cell {c} is not in the sample"))?;
+            let nl = nets.get(c).ok_or_else(|| format!("no netlist for {c}"))?;
+            Ok((cs, nl.clone()))
+        })
+        .collect()
+}
 
-    let t = StageTimer::start(&format!("{kind_name}: direct runs at unseen points"));
-    let mut vmap: BTreeMap<ArcId, Vec<verify::VerifyPoint>> = BTreeMap::new();
-    let mut vcaps = Vec::new();
-    // One thread a cell, each with its own run folders; the cells' pools share
-    // the worker count.
-    let mut spec_v = spec_w.clone();
-    spec_v.sample.workers = workers.div_ceil(pairs.len().max(1)).max(1);
-    type DirectRuns = (Vec<verify::VerifyPoint>, Vec<PinCap>);
-    let results: Vec<Result<DirectRuns, String>> = std::thread::scope(|sc| {
+/// The timing type of a cell's delay arcs.
+fn timing_type_of(spec: &Spec, id: &ArcId) -> Result<TimingType, String> {
+    let cs = spec.cell(&id.cell).ok_or_else(|| format!("{id}: cell not in the sample"))?;
+    Ok(if cs.is_flop() { TimingType::RisingEdge } else { TimingType::Combinational })
+}
+
+/// Runs grouped by arc, for the arcs `keep` keeps.
+fn runs_by_arc(runs: &[ArcRun], keep: impl Fn(&ArcId) -> bool) -> BTreeMap<ArcId, Vec<ArcRun>> {
+    let mut by_arc: BTreeMap<ArcId, Vec<ArcRun>> = BTreeMap::new();
+    for r in runs.iter().filter(|r| keep(&r.arc)) {
+        by_arc.entry(r.arc.clone()).or_default().push(r.clone());
+    }
+    by_arc
+}
+
+/// The model of each arc: the worst over its side states.
+fn arc_models(spec: &Spec, runs: &[ArcRun], cells: &[String]) -> Result<Vec<ArcModel>, String> {
+    runs_by_arc(runs, |id| cells.contains(&id.cell))
+        .into_iter()
+        .map(|(id, rs)| characterize::worst(&rs, timing_type_of(spec, &id)?))
+        .collect()
+}
+
+/// Characterization stage: every arc and pin of the cells on their grids
+/// (characterized.json in `dir`), and the arc models.
+fn characterize_stage(inp: &KindInputs, nets: &Netlists, dir: &Path) -> Result<(Characterized, Vec<ArcModel>), String> {
+    let spec_w = with_workers(inp.spec, inp.workers);
+    let pairs = cell_netlists(inp.spec, inp.cells, nets)?;
+    let ch = characterize::characterize(&spec_w, &inp.kit.header, &pairs, &dir.join("char"))?;
+    super::write_json(&dir.join("characterized.json"), &ch)?;
+    let arcs = arc_models(inp.spec, &ch.runs, inp.cells)?;
+    Ok((ch, arcs))
+}
+
+/// Direct runs stage: the unseen points and the independent capacitance runs
+/// of each cell, one thread a cell, each with its own run folders; the cells'
+/// pools share the worker count.
+fn direct_runs(inp: &KindInputs, nets: &Netlists, dir: &Path) -> Result<DirectRuns, String> {
+    let pairs = cell_netlists(inp.spec, inp.cells, nets)?;
+    let spec_v = with_workers(inp.spec, inp.workers.div_ceil(pairs.len().max(1)).max(1));
+    type CellRuns = (Vec<VerifyPoint>, Vec<PinCap>);
+    let results: Vec<Result<CellRuns, String>> = std::thread::scope(|sc| {
         let hs: Vec<_> = pairs
             .iter()
             .map(|(cs, nl)| {
-                let (spec_v, dir) = (&spec_v, &dir);
-                let header = &kit.header;
+                let (spec_v, header) = (&spec_v, &inp.kit.header);
                 sc.spawn(move || {
                     let d = dir.join("verify").join(&cs.name);
                     let vps = verify::verify_points(spec_v, header, cs, nl, &cs.unseen, &d)?;
@@ -144,169 +171,310 @@ pub fn run_kind(
             .collect();
         hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("verify thread panicked".into()))).collect()
     });
+    let mut out = DirectRuns::default();
     for r in results {
         let (vps, caps) = r?;
         for v in vps {
-            vmap.entry(v.arc.clone()).or_default().push(v);
+            out.points.entry(v.arc.clone()).or_default().push(v);
         }
-        vcaps.extend(caps);
+        out.caps.extend(caps);
     }
-    t.end(res);
+    Ok(out)
+}
 
-    // Select: judge in memory; what misses is left out.
-    let t = StageTimer::start(&format!("{kind_name}: select, write, gate"));
-    let rows = judge(spec, kit, kind_name, &arcs, &ch.caps, &vmap, &vcaps)?;
-    let mut left_arcs = BTreeMap::new();
-    let mut left_cells = BTreeMap::new();
-    for r in rows.iter().filter(|r| !r.pass) {
-        if let Some(a) = arcs.iter().find(|a| a.arc.to_string() == r.item) {
-            left_arcs.entry(a.arc.clone()).or_insert_with(Vec::new).push(r.clone());
-        } else if let Some(p) = ch.caps.iter().find(|p| format!("{} {} capacitance", p.cell, p.pin) == r.item) {
-            left_cells.entry(p.cell.clone()).or_insert_with(Vec::new).push(r.clone());
-        }
+/// Kit median and unseen points of each arc.
+fn arc_rows(spec: &Spec, kit: &Library, kind: &str, arcs: &[ArcModel], points: &BTreeMap<ArcId, Vec<VerifyPoint>>) -> Result<Vec<GateRow>, String> {
+    let lim = UnseenLimit { rel: spec.limits.unseen_rel, abs_ns: spec.limits.unseen_abs_ns };
+    let med_lim = spec.kit_median_limit(kind);
+    let mut rows = Vec::new();
+    for a in arcs {
+        let k = kit.arc_model(&a.arc).ok_or_else(|| format!("kit Liberty has no arc {}", a.arc))?;
+        rows.push(gate::kit_median_arc(kind, a, &k, med_lim)?);
+        let vps = points.get(&a.arc).ok_or_else(|| format!("{}: no direct runs at unseen points", a.arc))?;
+        let values = unseen_values(a, vps)?;
+        rows.push(gate::unseen_arc(kind, a, &values, lim)?);
     }
-    let mut lr = LibraryResult {
-        kind: kind_name.into(),
-        library: library_name(spec, kind_name),
-        liberty: dir.join(format!("{}.lib", library_name(spec, kind_name))),
-        netlists: netlists.clone(),
-        arcs_written: vec![],
-        left_out: vec![],
-        kit_caps: vec![],
-        tightness: vec![],
-    };
-    for (cell, rs) in &left_cells {
-        let why = rs.iter().map(|r| format!("{} {:.1}% > {:.0}%", r.item, 100.0 * r.value, 100.0 * r.limit)).collect::<Vec<_>>().join("; ");
-        lr.left_out.push(format!("{cell} (whole cell): {why}"));
-        res.left_out.push(Unmet { what: "left out".into(), item: format!("{cell} ({kind_name} netlist)"), why: format!("pin capacitance misses the independent run: {why}") });
-    }
-    for (id, rs) in &left_arcs {
-        if left_cells.contains_key(&id.cell) {
-            continue;
-        }
-        let why = rs.iter().map(|r| format!("{} {:.1}% > {:.0}% ({})", r.gate.name(), 100.0 * r.value, 100.0 * r.limit, r.detail)).collect::<Vec<_>>().join("; ");
-        lr.left_out.push(format!("{id}: {why}"));
-        res.left_out.push(Unmet { what: "left out".into(), item: format!("{id} ({kind_name} netlist)"), why });
-    }
-    for r in rows {
-        res.gates.push(JudgedRow { judged: Judged::Select, row: r });
-    }
+    Ok(rows)
+}
 
-    // Write what passed.
-    let mut model_cells = Vec::new();
-    let areas = crate::formats::lef::read_cell_areas(
-        &std::fs::read_to_string(spec.kit_file(&spec.kit.cell_lef).map_err(|e| e.to_string())?).map_err(|e| e.to_string())?,
-    )?;
-    for c in cells {
-        if left_cells.contains_key(c) {
-            continue;
-        }
-        let cs = spec.cell(c).unwrap();
+/// Each written pin against its independent capacitance run: one row for
+/// rise_capacitance and fall_capacitance, one for the `capacitance`
+/// attribute against the mean of the run's rise and fall.
+pub fn pin_rows(kind: &str, pins: &[PinWritten], measured: &[PinCap], limit: f64) -> Result<Vec<GateRow>, String> {
+    let mut rows = Vec::new();
+    for p in pins {
+        let (c, pin) = (&p.cap.cell, &p.cap.pin);
+        let m = measured
+            .iter()
+            .find(|v| &v.cell == c && &v.pin == pin)
+            .ok_or_else(|| format!("{c} {pin}: no independent capacitance run"))?;
+        rows.push(gate::independent_cap(kind, &p.cap, m, limit)?);
+        let mean = m.capacitance();
+        let as_pair = |x: f64| PinCap { cell: c.clone(), pin: pin.clone(), rise: x, fall: x };
+        let mut r = gate::independent_cap(kind, &as_pair(p.capacitance), &as_pair(mean), limit)?;
+        r.item = select::pin_attribute_item(c, pin);
+        r.detail = format!(
+            "capacitance {:.6} pF vs {:.6} (mean of the run's rise and fall), {:+.1}%",
+            p.capacitance,
+            mean,
+            100.0 * crate::judge::stats::rel_err(p.capacitance, mean)
+        );
+        rows.push(r);
+    }
+    Ok(rows)
+}
+
+/// The gate rows of a set of models (in memory or read back): arcs, then pins.
+fn judge_rows(inp: &KindInputs, kind: &str, arcs: &[ArcModel], pins: &[PinWritten], direct: &DirectRuns) -> Result<Vec<GateRow>, String> {
+    let mut rows = arc_rows(inp.spec, inp.kit, kind, arcs, &direct.points)?;
+    rows.extend(pin_rows(kind, pins, &direct.caps, inp.spec.limits.independent_cap)?);
+    Ok(rows)
+}
+
+/// Pushes rows to the run's gate rows, judged where `judged` says.
+fn record_rows(res: &mut RunResult, judged: Judged, rows: Vec<GateRow>) {
+    res.gates.extend(rows.into_iter().map(|row| JudgedRow { judged, row }));
+}
+
+/// The select step on the run's rows so far (see [`select::select`]).
+fn select_stage(kind: &str, cells: &[String], arcs: &[ArcModel], caps: &[PinCap], res: &RunResult) -> Result<Selection, String> {
+    let ids: Vec<ArcId> = arcs.iter().map(|a| a.arc.clone()).collect();
+    let pins: Vec<(String, String)> = caps.iter().map(|p| (p.cell.clone(), p.pin.clone())).collect();
+    select::select(kind, cells, &ids, &pins, &res.gates)
+}
+
+/// Records what the select step left out: the library's list, and the list of
+/// unmet figures (a whole cell once; an arc of a cell that is written).
+fn record_left_out(kind: &str, sel: &Selection, lr: &mut LibraryResult, res: &mut RunResult) {
+    for c in &sel.cells_left_out {
+        lr.left_out.push(format!("{} (whole cell): {}", c.cell, c.why));
+        res.left_out.push(Unmet {
+            what: "left out".into(),
+            item: format!("{} ({kind} netlist)", c.cell),
+            why: format!("pin capacitance misses the independent run: {}", c.why),
+        });
+    }
+    for a in sel.arcs_left_out.iter().filter(|a| !a.with_cell) {
+        lr.left_out.push(format!("{}: {}", a.arc, a.why));
+        res.left_out.push(Unmet { what: "left out".into(), item: format!("{} ({kind} netlist)", a.arc), why: a.why.clone() });
+    }
+}
+
+/// The library model of what the select step writes: the written cells with
+/// their measured pins and written arcs, areas from the cell LEF.
+fn library_model(inp: &KindInputs, name: &str, ch: &Characterized, arcs: &[ArcModel], sel: &Selection) -> Result<LibraryModel, String> {
+    let spec = inp.spec;
+    let lef = spec.kit_file(&spec.kit.cell_lef).map_err(|e| e.to_string())?;
+    let areas = crate::formats::lef::read_cell_areas(&std::fs::read_to_string(&lef).map_err(|e| format!("{}: {e}", lef.display()))?)?;
+    let mut cells = Vec::new();
+    for c in inp.cells.iter().filter(|c| sel.writes_cell(c)) {
+        let cs = spec.cell(c).ok_or_else(|| format!("cell {c} is not in the sample"))?;
         let inputs: Vec<PinCap> = cs
             .inputs
             .iter()
-            .map(|p| {
-                ch.caps.iter().find(|x| &x.cell == c && &x.pin == p).cloned().ok_or_else(|| format!("{c} {p}: no capacitance measured"))
-            })
+            .map(|p| ch.caps.iter().find(|x| &x.cell == c && &x.pin == p).cloned().ok_or_else(|| format!("{c} {p}: no capacitance measured")))
             .collect::<Result<_, _>>()?;
-        let cell_arcs: Vec<ArcModel> = arcs.iter().filter(|a| &a.arc.cell == c && !left_arcs.contains_key(&a.arc)).cloned().collect();
-        lr.arcs_written.extend(cell_arcs.iter().map(|a| a.arc.to_string()));
-        model_cells.push(CellModel {
+        cells.push(CellModel {
             name: c.clone(),
             area: crate::formats::lef::cell_area(&areas, c)?,
             inputs,
             clock: cs.clock.clone(),
             next_state: cs.next_state.clone(),
             outputs: cs.functions.clone(),
-            arcs: cell_arcs,
+            arcs: arcs.iter().filter(|a| &a.arc.cell == c && sel.writes_arc(&a.arc)).cloned().collect(),
         });
     }
-    let lib_model = LibraryModel { name: lr.library.clone(), header: kit.header.clone(), cells: model_cells };
-    crate::formats::liberty::write_file(&lib_model, &lr.liberty).map_err(|e| e.to_string())?;
+    Ok(LibraryModel { name: name.into(), header: inp.kit.header.clone(), cells })
+}
 
-    // Gates on what was written, read back.
-    let back = crate::formats::liberty::read_file(&lr.liberty).map_err(|e| e.to_string())?;
-    let mut back_arcs = Vec::new();
-    for c in &lib_model.cells {
+/// Writes the Liberty (checked first) under a temporary name and renames it.
+fn write_liberty(model: &LibraryModel, path: &Path) -> Result<(), String> {
+    crate::formats::liberty::check_model(model).map_err(|e| e.to_string())?;
+    super::folder::write_atomic(path, crate::formats::liberty::write(model))
+}
+
+/// The written arcs as read back; an arc the model holds that the file lacks
+/// is an error.
+pub fn back_arcs(back: &Library, model: &LibraryModel) -> Result<Vec<ArcModel>, String> {
+    let mut out = Vec::new();
+    for c in &model.cells {
         for a in &c.arcs {
-            back_arcs.push(back.arc_model(&a.arc).ok_or_else(|| format!("written Liberty lost arc {}", a.arc))?);
+            out.push(back.arc_model(&a.arc).ok_or_else(|| format!("written Liberty lost arc {}", a.arc))?);
         }
     }
-    let mut back_caps = Vec::new();
-    for c in &lib_model.cells {
+    Ok(out)
+}
+
+/// The written input pins as read back: rise_capacitance, fall_capacitance and
+/// `capacitance`, each required.
+pub fn back_pins(back: &Library, model: &LibraryModel) -> Result<Vec<PinWritten>, String> {
+    let mut out = Vec::new();
+    for c in &model.cells {
         for p in &c.inputs {
-            let bp = back
-                .cell(&c.name)
-                .and_then(|x| x.pin(&p.pin))
-                .ok_or_else(|| format!("written Liberty lost pin {} {}", c.name, p.pin))?;
-            let (r, f) = (bp.rise_capacitance, bp.fall_capacitance);
-            back_caps.push(PinCap {
-                cell: c.name.clone(),
-                pin: p.pin.clone(),
-                rise: r.ok_or_else(|| format!("written {} {}: no rise_capacitance", c.name, p.pin))?,
-                fall: f.ok_or_else(|| format!("written {} {}: no fall_capacitance", c.name, p.pin))?,
+            let bp = back.cell(&c.name).and_then(|x| x.pin(&p.pin)).ok_or_else(|| format!("written Liberty lost pin {} {}", c.name, p.pin))?;
+            let need = |v: Option<f64>, attr: &str| v.ok_or_else(|| format!("written {} {}: no {attr}", c.name, p.pin));
+            out.push(PinWritten {
+                cap: PinCap {
+                    cell: c.name.clone(),
+                    pin: p.pin.clone(),
+                    rise: need(bp.rise_capacitance, "rise_capacitance")?,
+                    fall: need(bp.fall_capacitance, "fall_capacitance")?,
+                },
+                capacitance: need(bp.capacitance, "capacitance")?,
             });
         }
     }
-    let rows = judge(spec, kit, kind_name, &back_arcs, &back_caps, &vmap, &vcaps)?;
-    for r in rows {
-        res.gates.push(JudgedRow { judged: Judged::Written, row: r });
-    }
+    Ok(out)
+}
 
-    // The kit's pin capacitances, compared (no gate: they are no timing table).
-    for p in &back_caps {
-        let (r, f) = kit_pin_caps(kit, &p.cell, &p.pin)?;
-        lr.kit_caps.push((format!("{} {}", p.cell, p.pin), p.rise, r, p.fall, f));
+/// The kit's rise and fall capacitance of a pin.
+fn kit_pin_caps(kit: &Library, cell: &str, pin: &str) -> Result<(f64, f64), String> {
+    let p = kit.cell(cell).and_then(|c| c.pin(pin)).ok_or_else(|| format!("kit Liberty has no pin {cell} {pin}"))?;
+    match (p.rise_capacitance, p.fall_capacitance) {
+        (Some(r), Some(f)) => Ok((r, f)),
+        _ => Err(format!("kit Liberty: {cell} {pin} has no rise/fall capacitance")),
     }
-    // How tight the unseen comparison is: planted mutations of each written arc.
-    let min_models = characterize_min(spec, &ch.runs, &lr.arcs_written)?;
-    for a in &back_arcs {
-        let vps = &vmap[&a.arc];
-        let lim = UnseenLimit { rel: spec.limits.unseen_rel, abs_ns: spec.limits.unseen_abs_ns };
+}
+
+/// The written pins' capacitances beside the kit's (reported, not gated: no
+/// timing table): (cell pin, rise, kit rise, fall, kit fall).
+fn kit_caps(kit: &Library, pins: &[PinWritten]) -> Result<Vec<(String, f64, f64, f64, f64)>, String> {
+    pins.iter()
+        .map(|p| {
+            let (r, f) = kit_pin_caps(kit, &p.cap.cell, &p.cap.pin)?;
+            Ok((format!("{} {}", p.cap.cell, p.cap.pin), p.cap.rise, r, p.cap.fall, f))
+        })
+        .collect()
+}
+
+/// The least-over-side-states model of each written arc with more than one
+/// side state (what a min-for-max writer would write), for the tightness table.
+fn characterize_min(spec: &Spec, runs: &[ArcRun], written: &[String]) -> Result<BTreeMap<ArcId, ArcModel>, String> {
+    let mut out = BTreeMap::new();
+    for (id, rs) in runs_by_arc(runs, |id| written.contains(&id.to_string())) {
+        if rs.len() < 2 {
+            continue;
+        }
+        out.insert(id.clone(), characterize::least(&rs, timing_type_of(spec, &id)?)?);
+    }
+    Ok(out)
+}
+
+/// One tightness row: the change of `arc` named `change`, whose worst error is
+/// `worst` and which the tightness table judged `caught`. The gate row's own
+/// verdict (its figure past its limit) must agree with the table's; a
+/// disagreement is an error, never a row.
+pub fn tightness_row(kind: &str, arc: &str, change: &str, worst: f64, caught: bool, limit: f64, excused: bool) -> Result<GateRow, String> {
+    let row = gate::tightness(kind, arc, change, worst, limit, excused);
+    if (row.value > row.limit) != caught {
+        return Err(format!(
+            "tightness {arc}, {change}: the table says {} but the gate row's figure {} against its limit {} says {}",
+            if caught { "caught" } else { "not caught" },
+            row.value,
+            row.limit,
+            if row.value > row.limit { "caught" } else { "not caught" }
+        ));
+    }
+    Ok(row)
+}
+
+/// Tightness stage: each written arc (read back) changed as a planted fault
+/// would change it, judged by the unseen-points comparison. Returns the gate
+/// rows and the table rows (arc, change, worst error, caught).
+#[allow(clippy::type_complexity)]
+fn tightness_stage(
+    inp: &KindInputs,
+    kind: &str,
+    runs: &[ArcRun],
+    written: &[ArcModel],
+    points: &BTreeMap<ArcId, Vec<VerifyPoint>>,
+) -> Result<(Vec<GateRow>, Vec<(String, String, f64, bool)>), String> {
+    let names: Vec<String> = written.iter().map(|a| a.arc.to_string()).collect();
+    let min_models = characterize_min(inp.spec, runs, &names)?;
+    let lim = UnseenLimit { rel: inp.spec.limits.unseen_rel, abs_ns: inp.spec.limits.unseen_abs_ns };
+    let (mut rows, mut table) = (Vec::new(), Vec::new());
+    for a in written {
+        let vps = points.get(&a.arc).ok_or_else(|| format!("{}: no direct runs at unseen points", a.arc))?;
         let spread = crate::judge::unseen::side_spread(a, vps);
-        for (name, worst, caught) in
-            tightness_table(kind_name, a, min_models.get(&a.arc), vps, lim)?
-        {
+        for (name, worst, caught) in tightness_table(kind, a, min_models.get(&a.arc), vps, lim)? {
             // Every change must be caught, but for min for max where the side
             // states' direct runs differ by less than the gate's tolerance (no
             // comparison of values can tell them apart, nor can it matter more).
             let excused = name.starts_with("least side state") && spread < lim.rel;
-            let row = gate::tightness(kind_name, &a.arc.to_string(), &name, worst, lim.rel, excused);
-            debug_assert_eq!(row.value > row.limit, caught);
-            res.gates.push(JudgedRow { judged: Judged::Written, row });
-            lr.tightness.push((a.arc.to_string(), name, worst, caught));
+            rows.push(tightness_row(kind, &a.arc.to_string(), &name, worst, caught, lim.rel, excused)?);
+            table.push((a.arc.to_string(), name, worst, caught));
         }
     }
-    t.end(res);
+    Ok((rows, table))
+}
 
-    let t = StageTimer::start(&format!("{kind_name}: OpenSTA and Yosys read the Liberty"));
+/// OpenSTA and Yosys read the written Liberty with no warning.
+fn tool_reads(lr: &LibraryResult, dir: &Path, res: &mut RunResult) -> Result<(), String> {
     let n = crate::tools::liberty_read::sta_reads(&lr.liberty, &lr.library, &dir.join("sta_read"))?;
     res.checks.push(format!("OpenSTA reads {} ({n} cells) with no warning", lr.library));
     let n = crate::tools::liberty_read::yosys_reads(&lr.liberty, &dir.join("yosys_read"))?;
     res.checks.push(format!("Yosys reads {} ({n} cells) with no warning", lr.library));
+    Ok(())
+}
+
+/// Runs one netlist kind through netlists, characterization, direct runs,
+/// select, writing, the gates on the written Liberty, the tightness table, the
+/// timing coverage and the tools' reads.
+pub fn run_kind(inp: &KindInputs, kind_name: &str, res: &mut RunResult) -> Result<LibraryResult, String> {
+    let kind = NetlistKind::from_name(kind_name)?;
+    let dir = inp.out.join(kind_name);
+    std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
+
+    let t = StageTimer::start(&format!("{kind_name}: netlists (extract, LVS)"));
+    let nets = netlists_stage(inp, kind, &dir, res)?;
+    t.end(res);
+
+    let t = StageTimer::start(&format!("{kind_name}: characterize"));
+    let (ch, arcs) = characterize_stage(inp, &nets, &dir)?;
+    t.end(res);
+
+    let t = StageTimer::start(&format!("{kind_name}: direct runs at unseen points"));
+    let direct = direct_runs(inp, &nets, &dir)?;
+    t.end(res);
+
+    let t = StageTimer::start(&format!("{kind_name}: select, write, gate"));
+    let mem_pins: Vec<PinWritten> = ch.caps.iter().map(PinWritten::from_model).collect();
+    let rows = judge_rows(inp, kind_name, &arcs, &mem_pins, &direct)?;
+    record_rows(res, Judged::Select, rows);
+    let sel = select_stage(kind_name, inp.cells, &arcs, &ch.caps, res)?;
+    let name = library_name(inp.spec, kind_name);
+    let mut lr = LibraryResult {
+        kind: kind_name.into(),
+        library: name.clone(),
+        liberty: dir.join(format!("{name}.lib")),
+        netlists: nets,
+        arcs_written: sel.written.iter().map(|a| a.to_string()).collect(),
+        left_out: vec![],
+        kit_caps: vec![],
+        tightness: vec![],
+        timing: vec![],
+    };
+    record_left_out(kind_name, &sel, &mut lr, res);
+    let model = library_model(inp, &name, &ch, &arcs, &sel)?;
+    write_liberty(&model, &lr.liberty)?;
+
+    let back = crate::formats::liberty::read_file(&lr.liberty).map_err(|e| e.to_string())?;
+    let written_arcs = back_arcs(&back, &model)?;
+    let written_pins = back_pins(&back, &model)?;
+    let rows = judge_rows(inp, kind_name, &written_arcs, &written_pins, &direct)?;
+    record_rows(res, Judged::Written, rows);
+    lr.kit_caps = kit_caps(inp.kit, &written_pins)?;
+    let (rows, table) = tightness_stage(inp, kind_name, &ch.runs, &written_arcs, &direct.points)?;
+    record_rows(res, Judged::Written, rows);
+    lr.tightness = table;
+    lr.timing = crate::judge::coverage::coverage(inp.needs, &crate::judge::coverage::library_arcs(&back));
+    t.end(res);
+
+    let t = StageTimer::start(&format!("{kind_name}: OpenSTA and Yosys read the Liberty"));
+    tool_reads(&lr, &dir, res)?;
     t.end(res);
     Ok(lr)
 }
 
-/// The least-over-side-states model of each arc with more than one side state
-/// (what a min-for-max writer would write), for the tightness table.
-fn characterize_min(
-    spec: &Spec,
-    runs: &[crate::model::ArcRun],
-    written: &[String],
-) -> Result<BTreeMap<ArcId, ArcModel>, String> {
-    let mut by_arc: BTreeMap<ArcId, Vec<crate::model::ArcRun>> = BTreeMap::new();
-    for r in runs {
-        by_arc.entry(r.arc.clone()).or_default().push(r.clone());
-    }
-    let mut out = BTreeMap::new();
-    for (id, rs) in by_arc {
-        if rs.len() < 2 || !written.contains(&id.to_string()) {
-            continue;
-        }
-        let cs = spec.cell(&id.cell).ok_or_else(|| format!("{id}: not in the sample"))?;
-        let tt = if cs.is_flop() { TimingType::RisingEdge } else { TimingType::Combinational };
-        out.insert(id, characterize::least(&rs, tt)?);
-    }
-    Ok(out)
-}
+#[cfg(test)]
+mod tests;

@@ -1,13 +1,20 @@
 //! The main job: extract, characterize, write models, gate, build and time the
 //! spine path, correlate and report. Stages pass plain data; each prints its
 //! wall time. Errors (a stage that could not run) and gate misses are kept
-//! apart: an error ends the run with exit code 1, a miss with exit code 3.
+//! apart: an error ends the run with exit code 1, a miss with exit code 3. A
+//! run asked to leave out stages or gates (`--no-path`, `--cells`, `--kinds`)
+//! is partial and says so. The run folder is marked until every stage asked
+//! has run (see [`folder`]).
 
+pub mod folder;
 pub mod library;
+pub mod path_stage;
+pub mod provenance;
 pub mod publish;
 pub mod report;
-pub mod path_stage;
 
+use crate::judge::coverage::PathNeeds;
+use crate::judge::unmet::Unmet;
 use crate::results::RunResult;
 use crate::spec::Spec;
 use serde::Serialize;
@@ -19,7 +26,8 @@ use std::time::Instant;
 pub struct RunOptions {
     /// The specification.
     pub spec: Spec,
-    /// Run folder (created; its old content is left where it is not rewritten).
+    /// Run folder (created; the previous run's outputs in it are removed at
+    /// the start, other files are left where they are).
     pub out: PathBuf,
     /// Only these cells (default: the sample's).
     pub cells: Option<Vec<String>>,
@@ -27,12 +35,10 @@ pub struct RunOptions {
     pub kinds: Option<Vec<String>>,
     /// Worker count (default: the spec's).
     pub workers: Option<usize>,
-    /// Leave out the path stages (the planted-fault runs use this).
+    /// Leave out the Yosys mapping check and the path stages (the planted-fault
+    /// runs use this).
     pub no_path: bool,
 }
-
-
-
 
 /// Times one stage and prints its wall time.
 pub struct StageTimer {
@@ -54,120 +60,285 @@ impl StageTimer {
     }
 }
 
-/// Writes a JSON file.
+/// Writes a JSON file (under a temporary name, renamed when whole).
 pub fn write_json<T: Serialize>(path: &Path, v: &T) -> Result<(), String> {
     let text = serde_json::to_string_pretty(v).map_err(|e| e.to_string())?;
-    std::fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
+    folder::write_atomic(path, text)
 }
 
-/// Runs the main job. Ok(result) when every stage ran (gates may still have
-/// missed: see [`misses`]); Err when a stage could not run. The run folder
-/// gets gates.json, unmet.json, result.json and report.md either way (an
-/// error report says where the run stopped).
-pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
-    std::fs::create_dir_all(&opts.out).map_err(|e| format!("cannot make {}: {e}", opts.out.display()))?;
-    let out = std::fs::canonicalize(&opts.out).map_err(|e| e.to_string())?;
-    let mut res = RunResult::default();
-    let outcome = run_stages(opts, &out, &mut res);
-    write_json(&out.join("gates.json"), &res.gates)?;
-    write_json(&out.join("unmet.json"), &res.left_out)?;
-    write_json(&out.join("result.json"), &res)?;
-    let mut report = crate::run::report::markdown(&opts.spec, &res, &report_provenance());
-    if let Err(e) = &outcome {
-        report = format!("# RUN STOPPED WITH AN ERROR\n\n{e}\n\nWhat ran before it:\n\n{report}");
+/// The cells a run characterizes: the ones asked for, or the sample's.
+pub fn run_cells(opts: &RunOptions) -> Vec<String> {
+    match &opts.cells {
+        Some(c) => c.clone(),
+        None => opts.spec.sample.cells.iter().map(|c| c.name.clone()).collect(),
     }
-    std::fs::write(out.join("report.md"), &report).map_err(|e| e.to_string())?;
-    outcome.map(|_| res)
+}
+
+/// The netlist kinds a run characterizes: the ones asked for, or the spec's.
+pub fn run_kinds(opts: &RunOptions) -> Vec<String> {
+    opts.kinds.clone().unwrap_or_else(|| opts.spec.sample.netlist_kinds.clone())
+}
+
+/// The cells the spine path instantiates.
+fn path_cells(spec: &Spec) -> Vec<String> {
+    let mut v: Vec<String> = Vec::new();
+    for i in &spec.path.instances {
+        if !v.contains(&i.cell) {
+            v.push(i.cell.clone());
+        }
+    }
+    v
+}
+
+/// Checks the options before anything runs: cells of the sample, known
+/// netlist kinds, none of the lists empty, and, unless `--no-path`, the cells
+/// the path instantiates and the default netlist kind (the path stages and the
+/// Yosys check use them).
+pub fn check_options(opts: &RunOptions) -> Result<(), String> {
+    let spec = &opts.spec;
+    let (cells, kinds) = (run_cells(opts), run_kinds(opts));
+    if cells.is_empty() || kinds.is_empty() {
+        return Err("--cells and --kinds need at least one name each".into());
+    }
+    for n in &cells {
+        if spec.cell(n).is_none() {
+            return Err(format!("cell {n} is not in the sample"));
+        }
+    }
+    for k in &kinds {
+        crate::formats::netlist::NetlistKind::from_name(k)?;
+    }
+    if !opts.no_path {
+        let missing: Vec<String> = path_cells(spec).into_iter().filter(|c| !cells.contains(c)).collect();
+        if !missing.is_empty() {
+            return Err(format!("the path stages need the cells {} (give them in --cells, or give --no-path)", missing.join(", ")));
+        }
+        let default_kind = spec.sample.netlist_kinds.first().ok_or("the spec names no netlist kind")?;
+        if !kinds.contains(default_kind) {
+            return Err(format!("the path stages need the default netlist kind {default_kind} (give it in --kinds, or give --no-path)"));
+        }
+    }
+    Ok(())
+}
+
+/// What a run with these options leaves out of a whole run (every cell of the
+/// sample, every netlist kind of the spec, the path stages), one line each.
+/// Empty for a whole run.
+pub fn not_run(opts: &RunOptions) -> Vec<String> {
+    let spec = &opts.spec;
+    let (cells, kinds) = (run_cells(opts), run_kinds(opts));
+    let mut v = Vec::new();
+    let skipped: Vec<String> = spec.sample.cells.iter().map(|c| c.name.clone()).filter(|c| !cells.contains(c)).collect();
+    if !skipped.is_empty() {
+        v.push(format!(
+            "cells {} (--cells): not characterized; their arcs and pins not judged by any gate (kit_median, unseen_points, independent_capacitance, tightness) nor written",
+            skipped.join(", ")
+        ));
+    }
+    for k in spec.sample.netlist_kinds.iter().filter(|k| !kinds.contains(k)) {
+        v.push(format!("netlist kind {k} (--kinds): no netlists, characterization, gates or written library"));
+    }
+    if opts.no_path {
+        v.push("Yosys mapping check (--no-path)".into());
+        v.push(
+            "path stages (--no-path): spine build, ngspice path run, OpenSTA timing with the kit and Eclat's Liberty, CRPR check, SDF; gates timed_path and sdf_arrival"
+                .into(),
+        );
+    }
+    v
+}
+
+/// The rows of unmet.json: what the run left out of its libraries, then what
+/// it did not run.
+pub fn unmet_rows(res: &RunResult) -> Vec<Unmet> {
+    let mut v = res.left_out.clone();
+    v.extend(res.not_run.iter().map(|n| Unmet {
+        what: "not run".into(),
+        item: n.clone(),
+        why: "left out of this run by its options (a partial run)".into(),
+    }));
+    v
+}
+
+/// Runs the main job. The options are checked first (nothing is touched when
+/// they are wrong). The run folder is then marked and emptied of the previous
+/// run's outputs; gates.json, unmet.json, result.json and report.md are written
+/// either way (an error report says where the run stopped). Ok(result) when
+/// every stage asked ran, and then the mark is removed (gates may still have
+/// missed: see [`crate::results::misses`]); Err when a stage could not run,
+/// and then the mark stays with the error.
+pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
+    check_options(opts)?;
+    let prov = provenance::current();
+    let mut all_kinds = opts.spec.sample.netlist_kinds.clone();
+    all_kinds.extend(run_kinds(opts));
+    let out = folder::start(&opts.out, &prov, &all_kinds)?;
+    let mut res = RunResult { provenance: prov, not_run: not_run(opts), ..RunResult::default() };
+    let outcome = run_stages(opts, &out, &mut res);
+    let written = write_outputs(&opts.spec, &out, &res, outcome.as_ref().err());
+    match outcome.and(written) {
+        Ok(()) => {
+            folder::finish(&out)?;
+            Ok(res)
+        }
+        Err(e) => {
+            folder::note_error(&out, &e)?;
+            Err(e)
+        }
+    }
+}
+
+/// Writes gates.json, unmet.json, result.json and report.md (the report of a
+/// run that stopped says so at its top).
+fn write_outputs(spec: &Spec, out: &Path, res: &RunResult, error: Option<&String>) -> Result<(), String> {
+    write_json(&out.join("gates.json"), &res.gates)?;
+    write_json(&out.join("unmet.json"), &unmet_rows(res))?;
+    write_json(&out.join("result.json"), res)?;
+    let mut text = report::markdown(spec, res);
+    if let Some(e) = error {
+        text = format!("# RUN STOPPED WITH AN ERROR\n\n{e}\n\nWhat ran before it:\n\n{text}");
+    }
+    folder::write_atomic(&out.join("report.md"), text)
+}
+
+/// The arcs each path of the spine needs, from the path built from the spec.
+fn spine_needs(spec: &Spec) -> Result<Vec<PathNeeds>, String> {
+    let (path, _) = path_stage::build_spine(spec)?;
+    crate::judge::coverage::spine_needs(&path)
 }
 
 fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), String> {
     let spec = &opts.spec;
-    let out = out.to_path_buf();
     let t = StageTimer::start("tools");
     for tool in crate::tools::TOOLS {
-        crate::tools::find(tool)?;
-        res.checks.push(format!("tool {tool}: found on PATH"));
+        let p = crate::tools::find(tool)?;
+        res.checks.push(format!("tool {tool}: found ({})", p.display()));
     }
     spec.kit_root().map_err(|e| e.to_string())?;
     t.end(res);
 
-    let cells: Vec<String> = match &opts.cells {
-        Some(c) => {
-            for n in c {
-                if spec.cell(n).is_none() {
-                    return Err(format!("cell {n} is not in the sample"));
-                }
-            }
-            c.clone()
-        }
-        None => spec.sample.cells.iter().map(|c| c.name.clone()).collect(),
-    };
-    let kinds = opts.kinds.clone().unwrap_or_else(|| spec.sample.netlist_kinds.clone());
+    let (cells, kinds) = (run_cells(opts), run_kinds(opts));
     let workers = opts.workers.unwrap_or(spec.sample.workers);
 
     let t = StageTimer::start("read kit Liberty");
     let kit_path = spec.kit_file(&spec.corner.liberty).map_err(|e| e.to_string())?;
     let kit = crate::formats::liberty::read_file(&kit_path).map_err(|e| e.to_string())?;
+    let needs = spine_needs(spec)?;
     t.end(res);
 
+    let inp = library::KindInputs { spec, kit: &kit, cells: &cells, workers, needs: &needs, out };
     for kind in &kinds {
-        let lr = library::run_kind(spec, &kit, kind, &cells, workers, &out, res)?;
+        let lr = library::run_kind(&inp, kind, res)?;
         res.libraries.push(lr);
     }
 
     if !opts.no_path {
-        let t = StageTimer::start("Yosys maps a small design with Eclat's Liberty");
-        let default_kind = &spec.sample.netlist_kinds[0];
-        let lib = res
-            .libraries
-            .iter()
-            .find(|l| &l.kind == default_kind)
-            .ok_or_else(|| format!("yosys: the default netlist kind {default_kind} was not characterized"))?;
-        let design = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/yosys/small_cells.v");
-        let m = crate::tools::yosys::map_check(&lib.liberty, &design, "small_cells", &out.join("yosys_map"))?;
-        res.checks.push(format!(
-            "Yosys maps tests/cases/yosys/small_cells.v with {} to library cells only: {:?}",
-            lib.library, m.cells
-        ));
-        t.end(res);
-
-        let default_kind = spec.sample.netlist_kinds[0].clone();
-        let lib = res
-            .libraries
-            .iter()
-            .find(|l| l.kind == default_kind)
-            .ok_or_else(|| format!("path: the default netlist kind {default_kind} was not characterized"))?
-            .clone();
-        let pr = path_stage::run_path_stages(spec, &kit_path, &lib, &out, res)?;
+        let lib = default_library(spec, res)?;
+        yosys_stage(&lib, out, res)?;
+        let pr = path_stage::run_path_stages(spec, &kit_path, &lib, out, res)?;
         res.path = Some(pr);
     }
-
     Ok(())
 }
 
-
-/// The command and commit that made a report.
-pub fn report_provenance() -> String {
-    let args: Vec<String> = std::env::args().collect();
-    let commit = std::process::Command::new("git")
-        .args(["rev-parse", "--short=12", "HEAD"])
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .output()
-        .ok()
-        .filter(|o| o.status.success())
-        .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
-        .unwrap_or_else(|| "unknown".into());
-    let dirty = std::process::Command::new("git")
-        .args(["status", "--porcelain", "--untracked-files=no"])
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .output()
-        .ok()
-        .map(|o| !o.stdout.is_empty())
-        .unwrap_or(true);
-    format!(
-        "`cargo run --release -- {}` at commit {}{}",
-        args.iter().skip(1).cloned().collect::<Vec<_>>().join(" "),
-        commit,
-        if dirty { " (with uncommitted changes)" } else { "" }
-    )
+/// The library of the spec's default netlist kind.
+fn default_library(spec: &Spec, res: &RunResult) -> Result<crate::results::LibraryResult, String> {
+    let default_kind = spec.sample.netlist_kinds.first().ok_or("the spec names no netlist kind")?;
+    res.libraries
+        .iter()
+        .find(|l| &l.kind == default_kind)
+        .cloned()
+        .ok_or_else(|| format!("the default netlist kind {default_kind} was not characterized"))
 }
+
+/// Yosys maps the mapping design (templates/yosys/) onto the default kind's
+/// library; ABC's warnings are kept for the report.
+fn yosys_stage(lib: &crate::results::LibraryResult, out: &Path, res: &mut RunResult) -> Result<(), String> {
+    let t = StageTimer::start("Yosys maps a small design with Eclat's Liberty");
+    let design = crate::tools::yosys::map_design()?;
+    let top = crate::tools::yosys::MAP_DESIGN_TOP;
+    let m = crate::tools::yosys::map_check(&lib.liberty, &design, top, &out.join("yosys_map"))?;
+    res.checks.push(format!(
+        "Yosys maps {} (templates/{}) with {} to library cells only: {:?}",
+        top,
+        crate::tools::yosys::MAP_DESIGN,
+        lib.library,
+        m.cells
+    ));
+    res.abc_warnings = Some(m.abc_notes);
+    t.end(res);
+    Ok(())
+}
+
+/// What `eclat run` prints and the exit code it ends with.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Verdict {
+    /// Lines for standard output.
+    pub stdout: Vec<String>,
+    /// Lines for standard error.
+    pub stderr: Vec<String>,
+    /// Exit code: 0 every gate that ran met (a partial run says PARTIAL), 1 a
+    /// stage could not run or publishing failed, 3 a gate on the written
+    /// files missed.
+    pub code: i32,
+}
+
+/// The verdict of a run that ended with `outcome` in `out`, publishing it into
+/// this source tree when `publish` is set (see [`finish_to`]).
+pub fn finish(outcome: &Result<RunResult, String>, out: &Path, publish: bool) -> Verdict {
+    finish_to(outcome, out, publish.then_some(Path::new(env!("CARGO_MANIFEST_DIR"))))
+}
+
+/// The verdict of a run that ended with `outcome` in `out`, publishing it into
+/// the repository at `publish_top` when given (refused for a partial run or an
+/// unfinished folder: exit 1).
+pub fn finish_to(outcome: &Result<RunResult, String>, out: &Path, publish_top: Option<&Path>) -> Verdict {
+    let res = match outcome {
+        Err(e) => {
+            return Verdict {
+                stdout: vec![],
+                stderr: vec![format!("eclat run: ERROR: {e}"), format!("eclat run: the run folder {} is marked {}", out.display(), crate::results::RUN_INCOMPLETE)],
+                code: 1,
+            }
+        }
+        Ok(r) => r,
+    };
+    let mut v = Verdict { stdout: vec![], stderr: vec![], code: 0 };
+    for g in &res.gates {
+        v.stdout.push(format!("{:?} {}", g.judged, g.row.line()));
+    }
+    for l in &res.left_out {
+        v.stdout.push(format!("left out: {} ({})", l.item, l.why));
+    }
+    if let Some(top) = publish_top {
+        match publish::publish_to(out, res, top) {
+            Ok(lines) => v.stdout.extend(lines.into_iter().map(|l| format!("eclat run: publish: {l}"))),
+            Err(e) => {
+                v.stderr.push(format!("eclat run: publish: {e}"));
+                v.code = 1;
+            }
+        }
+    }
+    let report = out.join("report.md");
+    if res.is_partial() {
+        v.stdout.push(format!("eclat run: PARTIAL run: these stages and gates did not run: {}", res.not_run.join("; ")));
+    }
+    let m = crate::results::misses(res);
+    if m.is_empty() {
+        v.stdout.push(if res.is_partial() {
+            format!("eclat run: every gate that ran met on the written files (a PARTIAL run); report {}", report.display())
+        } else {
+            format!("eclat run: every gate on the written files met; report {}", report.display())
+        });
+    } else {
+        v.stderr.push(format!("eclat run: {} gate rows missed on the written files:", m.len()));
+        v.stderr.extend(m.iter().map(|r| format!("  {}", r.line())));
+        if v.code == 0 {
+            v.code = 3;
+        }
+    }
+    v
+}
+
+#[cfg(test)]
+mod tests;

@@ -1,7 +1,9 @@
 //! The spine path stages: build, extract RC and write (Verilog, SPEF, SDC),
 //! simulate in ngspice, write the SDF, time in OpenSTA with the kit Liberty and
-//! with Eclat's, check the CRPR common point, correlate and gate.
+//! with Eclat's, check the CRPR common point, correlate and gate. The written
+//! files go under temporary names and are renamed when whole.
 
+use super::folder::write_atomic;
 use super::StageTimer;
 use crate::results::{Judged, JudgedRow, LibraryResult, PathCompare, PathResult, RunResult};
 use crate::judge::correlate::{self, PathPoint};
@@ -66,6 +68,21 @@ fn compare_one(
     })
 }
 
+/// The spine path built from the spec with the RC of the corner-RC pair of
+/// the spec's corner (the pair's technology LEF read from the kit), and that
+/// pair's index.
+pub fn build_spine(spec: &Spec) -> Result<(SpinePath, usize), String> {
+    let idx = spec
+        .rc_corners
+        .iter()
+        .position(|r| r.corner == spec.corner.name)
+        .ok_or_else(|| format!("no corner-RC pair for corner {}", spec.corner.name))?;
+    let lef_path = spec.kit_file(&spec.rc_corners[idx].tech_lef).map_err(|e| e.to_string())?;
+    let text = std::fs::read_to_string(&lef_path).map_err(|e| format!("{}: {e}", lef_path.display()))?;
+    let tech = crate::formats::lef::read_tech_lef(&text)?;
+    Ok((SpinePath::from_spec(spec, &tech, idx)?, idx))
+}
+
 /// Runs the path stages with the default kind's netlists and Liberty.
 pub fn run_path_stages(
     spec: &Spec,
@@ -78,20 +95,13 @@ pub fn run_path_stages(
     std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
 
     let t = StageTimer::start("path: build, RC, write Verilog/SPEF/SDC");
-    let idx = spec
-        .rc_corners
-        .iter()
-        .position(|r| r.corner == spec.corner.name)
-        .ok_or_else(|| format!("no corner-RC pair for corner {}", spec.corner.name))?;
-    let lef_path = spec.kit_file(&spec.rc_corners[idx].tech_lef).map_err(|e| e.to_string())?;
-    let tech = crate::formats::lef::read_tech_lef(&std::fs::read_to_string(&lef_path).map_err(|e| e.to_string())?)?;
-    let path = SpinePath::from_spec(spec, &tech, idx)?;
+    let (path, idx) = build_spine(spec)?;
     let v = dir.join("spine.v");
     let spef = dir.join("spine.spef");
     let sdc = dir.join("spine.sdc");
-    std::fs::write(&v, crate::formats::verilog::write_verilog(&path)?).map_err(|e| e.to_string())?;
-    std::fs::write(&spef, crate::formats::spef::write_spef(&path)).map_err(|e| e.to_string())?;
-    std::fs::write(&sdc, crate::formats::sdc::write_sdc(&path, &spec.sdc, &spec.derates)).map_err(|e| e.to_string())?;
+    write_atomic(&v, crate::formats::verilog::write_verilog(&path)?)?;
+    write_atomic(&spef, crate::formats::spef::write_spef(&path))?;
+    write_atomic(&sdc, crate::formats::sdc::write_sdc(&path, &spec.sdc, &spec.derates))?;
     check_written_against_spec(spec, idx, &sdc, &spef)?;
     res.checks.push("SDC, derates, case values and corner-RC pair written equal the spec's (read back)".into());
     t.end(res);
@@ -106,7 +116,7 @@ pub fn run_path_stages(
     };
     let run = pathsim::run_path(&inp, &dir.join("sim"))?;
     let sdf = dir.join("spine.sdf");
-    std::fs::write(&sdf, crate::formats::sdf::write_sdf(spec, &path, &run)?).map_err(|e| e.to_string())?;
+    write_atomic(&sdf, crate::formats::sdf::write_sdf(spec, &path, &run)?)?;
     t.end(res);
 
     let t = StageTimer::start("path: OpenSTA");

@@ -1,8 +1,11 @@
-//! The markdown report of a run: per arc and netlist kind the kit median and the
-//! worst unseen-point error, the independent checks, the path errors stage by
-//! stage, what was left out, and the command and commit that made it.
+//! The markdown report of a run: what the run did not run (a partial run), the
+//! command, commit and overrides that made it, per arc and netlist kind the kit
+//! median and the worst unseen-point error, the independent checks, which
+//! paths each written library can time, the path errors stage by stage, ABC's
+//! warnings, what was left out, and the stage times.
 
-use crate::results::{Judged, RunResult};
+use crate::judge::gate::Gate;
+use crate::results::{Judged, LibraryResult, RunResult};
 use crate::spec::Spec;
 use std::fmt::Write as _;
 
@@ -10,17 +13,89 @@ fn pct(x: f64) -> String {
     format!("{:+.1}%", 100.0 * x)
 }
 
+/// The partial-run notice: what the run did not run (empty for a whole run).
+fn partial_notice(res: &RunResult) -> String {
+    let mut s = String::new();
+    if res.is_partial() {
+        let _ = writeln!(s, "**PARTIAL RUN.** This run did not run these stages and gates; its verdict covers only what ran, and it cannot be published:
+");
+        for n in &res.not_run {
+            let _ = writeln!(s, "- {n}");
+        }
+        let _ = writeln!(s);
+    }
+    s
+}
+
+/// Where the run came from: command, commit, start time, overrides.
+fn provenance(res: &RunResult) -> String {
+    let p = &res.provenance;
+    let overrides = if p.overrides.is_empty() {
+        "none (tools found on PATH, templates from the source tree's templates/)".to_string()
+    } else {
+        p.overrides.iter().map(|o| format!("`{o}`")).collect::<Vec<_>>().join(", ")
+    };
+    format!("Made by {}, started {} UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): {overrides}.\n\n", p.line(), p.started)
+}
+
+/// Which paths of the spine a library can time, and what it lacks.
+fn timing_coverage(lib: &LibraryResult) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "\nPaths {} can time in OpenSTA, from the arcs it holds (read back): OpenSTA drops a path through a missing arc without a warning (\"No paths found\").\n", lib.library);
+    let _ = writeln!(s, "| path | can time | needs | lacks |");
+    let _ = writeln!(s, "|---|---|---|---|");
+    for p in &lib.timing {
+        let _ = writeln!(s, "| {} | {} | {} | {} |", p.path, if p.can_time() { "yes" } else { "NO" }, p.needs.join(", "), if p.missing.is_empty() { "-".to_string() } else { p.missing.join(", ") });
+    }
+    if lib.timing.is_empty() {
+        let _ = writeln!(s, "| (no path judged) | NO | | |");
+    }
+    let _ = writeln!(
+        s,
+        "\n{}",
+        if lib.times_spine() {
+            format!("{} can time the spine's clock paths and data path; publishing copies it to samples/.", lib.library)
+        } else {
+            format!("{} CANNOT time the spine: publishing leaves it out of samples/ (and removes a stale copy) and says why in samples/README.md.", lib.library)
+        }
+    );
+    s
+}
+
+/// What the SDF arrival check checks.
+pub const SDF_ROUND_TRIP: &str = "The SDF arrival check (gate sdf_arrival) compares OpenSTA, reading an SDF written from this same ngspice run, with that run: it checks the SDF's writing and reading (a round trip), not the models.";
+
+/// ABC's warnings in the Yosys mapping check, or why there are none.
+fn abc_warnings(res: &RunResult) -> String {
+    let mut s = String::from("## Yosys mapping check: ABC's warnings\n\n");
+    match &res.abc_warnings {
+        None => s.push_str("The Yosys mapping check did not run in this run.\n\n"),
+        Some(w) if w.is_empty() => s.push_str("ABC printed no warning.\n\n"),
+        Some(w) => {
+            s.push_str("Kept from the mapping log (map.log), as ABC printed them; they do not fail the check:\n\n");
+            for l in w {
+                let _ = writeln!(s, "- {l}");
+            }
+            s.push('\n');
+        }
+    }
+    s
+}
+
 /// The report as markdown.
-pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
+pub fn markdown(spec: &Spec, res: &RunResult) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "# Eclat run report: {} at {}\n", spec.kit.library, spec.corner.name);
-    let _ = writeln!(s, "Made by {provenance}. Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty ({}) is the reference compared with.\n", spec.corner.liberty.rsplit('/').next().unwrap_or(""));
+    s.push_str(&partial_notice(res));
+    s.push_str(&provenance(res));
+    let _ = writeln!(s, "Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty ({}) is the reference compared with.\n", spec.corner.liberty.rsplit('/').next().unwrap_or(""));
     let misses = crate::results::misses(res);
     let _ = writeln!(
         s,
-        "Verdict: {} gate rows judged on the written files, {} missed. {} items left out of the written libraries (on the list of unmet figures).\n",
+        "Verdict: {} gate rows judged on the written files, {} missed{}. {} items left out of the written libraries (on the list of unmet figures).\n",
         res.gates.iter().filter(|g| g.judged == Judged::Written).count(),
         misses.len(),
+        if res.is_partial() { " (a PARTIAL run: see above)" } else { "" },
         res.left_out.len()
     );
     let _ = writeln!(s, "Limits (spec/eclat.toml): kit median {}% extracted, {}% plain; unseen points max({}%, {} ps); timed path {}%; SDF arrival {} ps; written pin capacitance against an independent run {}%.\n",
@@ -33,12 +108,21 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
         let _ = writeln!(s, "Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median of |error| in the next column, with the median of the signed error: + where Eclat's model is slower or larger than the kit's). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.\n");
         let _ = writeln!(s, "| arc | kit median | per table | unseen worst | at | written |");
         let _ = writeln!(s, "|---|---|---|---|---|---|");
-        let sel: Vec<_> = res.gates.iter().filter(|g| g.judged == Judged::Select && g.row.kind == lib.kind).collect();
-        let mut items: Vec<String> = sel.iter().map(|g| g.row.item.clone()).collect();
-        items.dedup();
-        for item in items.iter().filter(|i| !i.ends_with("capacitance")) {
-            let km = sel.iter().find(|g| &g.row.item == item && g.row.gate == crate::judge::gate::Gate::KitMedian);
-            let un = sel.iter().find(|g| &g.row.item == item && g.row.gate == crate::judge::gate::Gate::Unseen);
+        let sel: Vec<_> = res
+            .gates
+            .iter()
+            .filter(|g| g.judged == Judged::Select && g.row.kind == lib.kind)
+            .filter(|g| matches!(g.row.gate, Gate::KitMedian | Gate::Unseen))
+            .collect();
+        let mut items: Vec<String> = Vec::new();
+        for g in &sel {
+            if !items.contains(&g.row.item) {
+                items.push(g.row.item.clone());
+            }
+        }
+        for item in &items {
+            let km = sel.iter().find(|g| &g.row.item == item && g.row.gate == Gate::KitMedian);
+            let un = sel.iter().find(|g| &g.row.item == item && g.row.gate == Gate::Unseen);
             let written = lib.arcs_written.contains(item);
             let _ = writeln!(
                 s,
@@ -51,10 +135,10 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
                 if written { "yes" } else { "left out" }
             );
         }
-        let _ = writeln!(s, "\nPin capacitance: the written entries against an independent ngspice run (another deck and method than characterization; gated), and against the kit's (reported, not gated: no timing table).\n");
+        let _ = writeln!(s, "\nPin capacitance: the written entries read back against an independent ngspice run (another deck and method than characterization; gated): rise_capacitance and fall_capacitance (the `capacitance` rows), and the `capacitance` attribute against the mean of the run's rise and fall (the `capacitance attribute` rows); and against the kit's (reported, not gated: no timing table).\n");
         let _ = writeln!(s, "| pin | independent run | detail | rise vs kit | fall vs kit |");
         let _ = writeln!(s, "|---|---|---|---|---|");
-        for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.kind == lib.kind && g.row.gate == crate::judge::gate::Gate::IndependentCap) {
+        for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.kind == lib.kind && g.row.gate == Gate::IndependentCap) {
             let kc = lib.kit_caps.iter().find(|k| format!("{} capacitance", k.0) == g.row.item);
             let _ = writeln!(
                 s,
@@ -79,6 +163,7 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
                 let _ = writeln!(s, "- {l}");
             }
         }
+        s.push_str(&timing_coverage(lib));
         let _ = writeln!(s);
     }
 
@@ -90,6 +175,9 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
         for c in &p.compares {
             let _ = writeln!(s, "| {} | {} | {} | {:.4} | {:.4} | {} |", c.library, c.path_delay, c.end_edge.word(), c.sta_arrival, c.spice_arrival, pct((c.sta_arrival - c.spice_arrival) / c.spice_arrival));
         }
+        let _ = writeln!(s, "\n{SDF_ROUND_TRIP}\n");
+        let _ = writeln!(s, "| SDF | path_delay | edge at D | OpenSTA arrival ns | ngspice ns | difference |");
+        let _ = writeln!(s, "|---|---|---|---|---|---|");
         for (e, a) in &p.sdf_arrival {
             let sp = p.spice_arrival.iter().find(|x| x.0 == *e).map(|x| x.1).unwrap_or(f64::NAN);
             let _ = writeln!(s, "| Eclat SDF | max | {} | {:.5} | {:.5} | {:.3} ps |", e.word(), a, sp, 1000.0 * (a - sp));
@@ -108,8 +196,9 @@ pub fn markdown(spec: &Spec, res: &RunResult, provenance: &str) -> String {
         let _ = writeln!(s);
     }
 
+    s.push_str(&abc_warnings(res));
     let _ = writeln!(s, "## Gate rows on the written files (tightness rows are in the tables above)\n");
-    for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.gate != crate::judge::gate::Gate::Tightness) {
+    for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.gate != Gate::Tightness) {
         let _ = writeln!(s, "- {}", g.row.line());
     }
     let _ = writeln!(s, "\n## Other checks that ran and passed\n");

@@ -23,6 +23,29 @@ pub struct MapResult {
     pub abc_notes: Vec<String>,
 }
 
+/// The design `eclat run` maps onto the default kind's library, under the
+/// template folder: a2bb2o_1 and clkbuf_4 instantiated, registers for dfflibmap.
+pub const MAP_DESIGN: &str = "yosys/small_cells.v";
+
+/// The top module of [`MAP_DESIGN`].
+pub const MAP_DESIGN_TOP: &str = "small_cells";
+
+/// [`MAP_DESIGN`] under the template folder `templates`; a missing file is an
+/// error.
+pub fn map_design_in(templates: &Path) -> Result<PathBuf, String> {
+    let p = templates.join(MAP_DESIGN);
+    if !p.is_file() {
+        return Err(format!("Yosys mapping design {} is missing", p.display()));
+    }
+    Ok(p)
+}
+
+/// [`MAP_DESIGN`] under the template folder in force
+/// ([`crate::template::templates_dir`]: ECLAT_TEMPLATES or templates/).
+pub fn map_design() -> Result<PathBuf, String> {
+    map_design_in(&crate::template::templates_dir())
+}
+
 /// A word for a Yosys script: paths and names with white space, quotes or
 /// semicolons are refused.
 fn ys_word(s: &str) -> Result<String, String> {

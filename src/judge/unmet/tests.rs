@@ -22,3 +22,32 @@ fn missing_run_file_is_an_error() {
     let _ = std::fs::remove_file(d.join("unmet.json"));
     assert!(list(Some(&d)).is_err());
 }
+
+/// A folder with an unmet.json of one row, and the mark when `unfinished`.
+fn run_folder(tag: &str, unfinished: bool) -> std::path::PathBuf {
+    let d = std::env::temp_dir().join(format!("eclat-unmet-test-{}-{tag}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    let left = vec![row("left out", "cell_x A->X (extracted netlist)", "kit_median 12.0% > 10%")];
+    std::fs::write(d.join("unmet.json"), serde_json::to_string(&left).unwrap()).unwrap();
+    if unfinished {
+        std::fs::write(d.join(crate::results::RUN_INCOMPLETE), "command: eclat run\n").unwrap();
+    }
+    d
+}
+
+#[test]
+fn a_finished_run_folder_adds_its_rows() {
+    let d = run_folder("finished", false);
+    let rows = list(Some(&d)).unwrap();
+    assert_eq!(rows.len(), not_built().len() + 1);
+    assert_eq!(rows.last().unwrap().item, "cell_x A->X (extracted netlist)");
+}
+
+#[test]
+fn a_run_folder_whose_run_did_not_finish_is_an_error() {
+    let d = run_folder("unfinished", true);
+    let e = list(Some(&d)).unwrap_err();
+    assert!(e.contains("did not finish"), "{e}");
+    assert!(list(Some(&d.join("no_such_folder"))).is_err());
+}

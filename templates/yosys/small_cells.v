@@ -1,4 +1,6 @@
-// Test design for Eclat's Yosys mapping check with a library of three cells
+// The design Eclat's Yosys mapping check maps (src/tools/yosys.rs map_check:
+// `eclat run` maps it onto the library of the spec's default netlist kind, and
+// tests/yosys.rs onto the test Liberty), for a library of three cells
 // (dfxtp_1, a2bb2o_1, clkbuf_4): the logic x = (b1 & b2) | (~a1_n & ~a2_n) is the
 // a2bb2o cell instantiated, the clock goes through clkbuf_4, and the registers are
 // `always` blocks for dfflibmap to map. (ABC cannot map written logic onto this

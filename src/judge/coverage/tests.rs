@@ -1,0 +1,134 @@
+//! Unit tests of src/judge/coverage.rs.
+
+use super::*;
+use crate::spec::Spec;
+
+fn arc(cell: &str, from: &str, to: &str, tt: &str) -> LibArc {
+    LibArc { cell: cell.into(), related_pin: from.into(), pin: to.into(), timing_type: tt.into() }
+}
+
+const BUF: &str = "sky130_fd_sc_hd__clkbuf_4";
+const FF: &str = "sky130_fd_sc_hd__dfxtp_1";
+const AO: &str = "sky130_fd_sc_hd__a2bb2o_1";
+
+/// The spine's needs written out by hand (what spine_needs must find).
+fn spine_by_hand() -> Vec<PathNeeds> {
+    vec![
+        PathNeeds { path: "launch clock path".into(), spine: true, arcs: vec![arc(BUF, "A", "X", "combinational")] },
+        PathNeeds {
+            path: "data path".into(),
+            spine: true,
+            arcs: vec![arc(FF, "CLK", "Q", "rising_edge"), arc(AO, "B1", "X", "combinational")],
+        },
+        PathNeeds { path: "capture clock path".into(), spine: true, arcs: vec![arc(BUF, "A", "X", "combinational")] },
+        PathNeeds { path: "setup check".into(), spine: false, arcs: vec![arc(FF, "CLK", "D", "setup_rising")] },
+        PathNeeds { path: "hold check".into(), spine: false, arcs: vec![arc(FF, "CLK", "D", "hold_rising")] },
+    ]
+}
+
+/// The delay arcs of a library that holds every arc the spine's paths need
+/// (no setup or hold arcs), with another arc of a2bb2o_1 beside them.
+fn full_delay_arcs() -> Vec<LibArc> {
+    vec![
+        arc(BUF, "A", "X", "combinational"),
+        arc(FF, "CLK", "Q", "rising_edge"),
+        arc(AO, "B1", "X", "combinational"),
+        arc(AO, "B2", "X", "combinational"),
+    ]
+}
+
+fn result(timing: Vec<PathTiming>) -> crate::results::LibraryResult {
+    crate::results::LibraryResult {
+        kind: "extracted".into(),
+        library: "l".into(),
+        liberty: "l.lib".into(),
+        netlists: Default::default(),
+        arcs_written: vec![],
+        left_out: vec![],
+        kit_caps: vec![],
+        tightness: vec![],
+        timing,
+    }
+}
+
+#[test]
+fn every_needed_arc_present_times_the_spine_but_no_check() {
+    let cov = coverage(&spine_by_hand(), &full_delay_arcs());
+    for p in &cov {
+        assert_eq!(p.can_time(), p.spine, "{p:?}");
+    }
+    // No setup or hold arc: the checks cannot be timed, and they name the arc.
+    assert_eq!(cov[3].missing, vec![format!("{FF} CLK->D (setup_rising)")]);
+    assert_eq!(cov[4].missing, vec![format!("{FF} CLK->D (hold_rising)")]);
+    assert!(result(cov).times_spine());
+}
+
+#[test]
+fn one_needed_arc_missing_cannot_time_its_path_only() {
+    for (i, gone) in full_delay_arcs().iter().take(3).enumerate() {
+        let have: Vec<LibArc> = full_delay_arcs().into_iter().filter(|a| a != gone).collect();
+        let cov = coverage(&spine_by_hand(), &have);
+        for p in cov.iter().filter(|p| p.spine) {
+            let needs_it = p.needs.contains(&gone.to_string());
+            assert_eq!(p.can_time(), !needs_it, "arc {i} gone: {p:?}");
+            if needs_it {
+                assert_eq!(p.missing, vec![gone.to_string()], "the missing arc is named");
+            }
+        }
+        assert!(!result(cov).times_spine(), "{gone} missing but the spine counts as timed");
+    }
+}
+
+#[test]
+fn an_arc_of_another_timing_type_or_pin_does_not_count() {
+    let mut have = full_delay_arcs();
+    have[1].timing_type = "combinational".into();
+    let cov = coverage(&spine_by_hand(), &have);
+    assert_eq!(cov[1].missing, vec![format!("{FF} CLK->Q (rising_edge)")]);
+    let mut have = full_delay_arcs();
+    have[2].related_pin = "B2".into();
+    have.pop();
+    let cov = coverage(&spine_by_hand(), &have);
+    assert_eq!(cov[1].missing, vec![format!("{AO} B1->X (combinational)")]);
+}
+
+#[test]
+fn only_a_check_missing_still_times_the_spine_and_nothing_judged_does_not() {
+    let mut have = full_delay_arcs();
+    have.push(arc(FF, "CLK", "D", "setup_rising"));
+    let cov = coverage(&spine_by_hand(), &have);
+    assert!(cov[3].can_time() && !cov[4].can_time());
+    assert!(result(cov).times_spine());
+    assert!(!result(vec![]).times_spine(), "no path judged is no spine timed");
+}
+
+#[test]
+fn library_arcs_are_read_from_the_timing_groups() {
+    let m = crate::formats::liberty::test_data::model(crate::formats::liberty::test_data::header_ns_pf());
+    let lib = crate::formats::liberty::parse(&crate::formats::liberty::write(&m), "test").unwrap();
+    let have = library_arcs(&lib);
+    assert!(have.contains(&arc("eclat_test_dff", "CLK", "Q", "rising_edge")));
+    assert!(have.contains(&arc("eclat_test_and2", "B", "X", "combinational")));
+    assert_eq!(have.len(), 4, "{have:?}");
+    // A cell cut out of the library takes its arcs with it.
+    let mut cut = lib.clone();
+    cut.cells.retain(|c| c.name != "eclat_test_inv");
+    let needs = vec![PathNeeds { path: "p".into(), spine: true, arcs: vec![arc("eclat_test_inv", "A", "Y", "combinational")] }];
+    assert!(coverage(&needs, &library_arcs(&lib))[0].can_time());
+    assert!(!coverage(&needs, &library_arcs(&cut))[0].can_time());
+}
+
+#[test]
+fn spine_needs_found_from_the_built_path() {
+    let spec = Spec::default_spec();
+    let lef = spec.kit_file(&spec.rc_corners[0].tech_lef).expect("PDK_ROOT and the kit's technology LEF");
+    let tech = crate::formats::lef::read_tech_lef(&std::fs::read_to_string(lef).unwrap()).unwrap();
+    let path = crate::path::Path::from_spec(&spec, &tech, 0).unwrap();
+    let got = spine_needs(&path).unwrap();
+    let want = spine_by_hand();
+    assert_eq!(got.len(), want.len());
+    for (g, w) in got.iter().zip(&want) {
+        assert_eq!((&g.arcs, g.spine), (&w.arcs, w.spine), "{}", g.path);
+    }
+    assert!(got[1].path.contains("ff_capture/D") && got[3].path.starts_with("setup") && got[4].path.starts_with("hold"));
+}

@@ -1,0 +1,92 @@
+//! The run folder: marked at the start of a run (RUN-INCOMPLETE, naming the
+//! command, commit and start time), emptied of the previous run's outputs,
+//! written file by file under temporary names that are renamed when each file
+//! is whole, and unmarked only when every stage the run was asked to run has
+//! run. A run that fails or is interrupted leaves the mark, so its folder never
+//! looks like a finished run's.
+
+use crate::results::{Provenance, RUN_INCOMPLETE};
+use std::path::{Path, PathBuf};
+
+/// The top-level files a run writes.
+pub const OUTPUT_FILES: [&str; 4] = ["gates.json", "unmet.json", "result.json", "report.md"];
+
+/// The folders a run writes besides one per netlist kind.
+pub const OUTPUT_DIRS: [&str; 2] = ["yosys_map", "path"];
+
+/// Suffix of a file being written.
+const PART: &str = ".part";
+
+/// Writes `contents` to `path` under a temporary name beside it and renames
+/// it, so that `path` holds either its old content or the whole new one.
+pub fn write_atomic(path: &Path, contents: impl AsRef<[u8]>) -> Result<(), String> {
+    let name = path.file_name().ok_or_else(|| format!("{}: no file name", path.display()))?;
+    let tmp = path.with_file_name(format!("{}{PART}", name.to_string_lossy()));
+    std::fs::write(&tmp, contents).map_err(|e| format!("cannot write {}: {e}", tmp.display()))?;
+    std::fs::rename(&tmp, path).map_err(|e| format!("cannot rename {} to {}: {e}", tmp.display(), path.display()))
+}
+
+/// The mark's text: command, commit, start time.
+pub fn mark_text(p: &Provenance) -> String {
+    format!(
+        "A run started here and has not finished: its files are not a result.\ncommand: {}\ncommit: {}{}\nstarted: {} UTC\n",
+        p.command,
+        p.commit,
+        if p.uncommitted { " (with uncommitted changes)" } else { "" },
+        p.started
+    )
+}
+
+/// What a previous run left in `dir` that a run writes again: the top-level
+/// outputs, one folder per netlist kind in `kinds`, the Yosys and path
+/// folders, and any file left half-written. Only those that exist.
+pub fn previous_outputs(dir: &Path, kinds: &[String]) -> Vec<PathBuf> {
+    let mut v: Vec<PathBuf> = OUTPUT_FILES.iter().map(|f| dir.join(f)).collect();
+    v.extend(kinds.iter().map(|k| dir.join(k)));
+    v.extend(OUTPUT_DIRS.iter().map(|d| dir.join(d)));
+    if let Ok(rd) = std::fs::read_dir(dir) {
+        v.extend(rd.filter_map(|e| e.ok()).map(|e| e.path()).filter(|p| p.to_string_lossy().ends_with(PART)));
+    }
+    let mut out: Vec<PathBuf> = Vec::new();
+    for p in v.into_iter().filter(|p| p.symlink_metadata().is_ok()) {
+        if !out.contains(&p) {
+            out.push(p);
+        }
+    }
+    out
+}
+
+/// Removes a file or a folder with its content.
+fn remove(p: &Path) -> Result<(), String> {
+    let r = if p.is_dir() && !p.is_symlink() { std::fs::remove_dir_all(p) } else { std::fs::remove_file(p) };
+    r.map_err(|e| format!("cannot remove the previous run's {}: {e}", p.display()))
+}
+
+/// Starts a run in `out`: makes the folder, writes the mark, then removes the
+/// previous run's outputs (see [`previous_outputs`]). Returns the folder's
+/// absolute path.
+pub fn start(out: &Path, prov: &Provenance, kinds: &[String]) -> Result<PathBuf, String> {
+    std::fs::create_dir_all(out).map_err(|e| format!("cannot make {}: {e}", out.display()))?;
+    let dir = std::fs::canonicalize(out).map_err(|e| format!("{}: {e}", out.display()))?;
+    write_atomic(&dir.join(RUN_INCOMPLETE), mark_text(prov))?;
+    for p in previous_outputs(&dir, kinds) {
+        remove(&p)?;
+    }
+    Ok(dir)
+}
+
+/// Adds to the mark why the run stopped.
+pub fn note_error(dir: &Path, error: &str) -> Result<(), String> {
+    let mark = dir.join(RUN_INCOMPLETE);
+    let old = std::fs::read_to_string(&mark).map_err(|e| format!("{}: {e}", mark.display()))?;
+    write_atomic(&mark, format!("{old}stopped with an error: {}\n", error.lines().next().unwrap_or("")))
+}
+
+/// Removes the mark: every stage the run was asked to run has run.
+pub fn finish(dir: &Path) -> Result<(), String> {
+    let mark = dir.join(RUN_INCOMPLETE);
+    std::fs::remove_file(&mark).map_err(|e| format!("cannot remove {}: {e}", mark.display()))
+}
+
+#[cfg(test)]
+mod tests;

@@ -1,0 +1,82 @@
+//! Unit tests of src/run/folder.rs, in folders under the system's temporary
+//! folder.
+
+use super::*;
+use crate::results::check_run_finished;
+
+fn temp(tag: &str) -> PathBuf {
+    let d = std::env::temp_dir().join(format!("eclat-folder-test-{}-{tag}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+fn prov() -> Provenance {
+    Provenance {
+        command: "/x/eclat run --out d".into(),
+        commit: "0123456789ab".into(),
+        uncommitted: false,
+        overrides: vec![],
+        started: "2026-01-02 03:04:05".into(),
+    }
+}
+
+/// A folder as a previous finished run left it, with a file of the user's.
+fn previous_run(d: &Path) {
+    for f in OUTPUT_FILES {
+        std::fs::write(d.join(f), "old").unwrap();
+    }
+    for sub in ["extracted", "plain", "path", "yosys_map"] {
+        std::fs::create_dir_all(d.join(sub)).unwrap();
+        std::fs::write(d.join(sub).join("old.lib"), "old").unwrap();
+    }
+    std::fs::write(d.join("report.md.part"), "half").unwrap();
+    std::fs::write(d.join("notes.txt"), "the user's").unwrap();
+}
+
+#[test]
+fn start_marks_the_folder_and_removes_the_previous_outputs() {
+    let d = temp("start");
+    previous_run(&d);
+    assert!(check_run_finished(&d).is_ok(), "a finished run's folder passes");
+    let kinds = vec!["extracted".to_string(), "plain".to_string(), "extracted".to_string()];
+    let dir = start(&d, &prov(), &kinds).unwrap();
+    let mark = std::fs::read_to_string(dir.join(RUN_INCOMPLETE)).unwrap();
+    for want in ["/x/eclat run --out d", "0123456789ab", "2026-01-02 03:04:05"] {
+        assert!(mark.contains(want), "mark lacks {want}: {mark}");
+    }
+    for f in OUTPUT_FILES {
+        assert!(!dir.join(f).exists(), "previous {f} left in place");
+    }
+    for sub in ["extracted", "plain", "path", "yosys_map", "report.md.part"] {
+        assert!(!dir.join(sub).exists(), "previous {sub} left in place");
+    }
+    assert!(dir.join("notes.txt").exists(), "a file no run writes is kept");
+    let e = check_run_finished(&dir).unwrap_err();
+    assert!(e.contains("did not finish") && e.contains("0123456789ab"), "{e}");
+    // A run that stops says why in the mark, and the mark stays.
+    note_error(&dir, "tool sta not found on PATH\nsecond line").unwrap();
+    let e = check_run_finished(&dir).unwrap_err();
+    assert!(e.contains("tool sta not found"), "{e}");
+    finish(&dir).unwrap();
+    assert!(check_run_finished(&dir).is_ok());
+    assert!(finish(&dir).is_err(), "finishing twice: the mark is already gone");
+}
+
+#[test]
+fn write_atomic_leaves_no_temporary_file() {
+    let d = temp("atomic");
+    let p = d.join("report.md");
+    write_atomic(&p, "one").unwrap();
+    write_atomic(&p, "two").unwrap();
+    assert_eq!(std::fs::read_to_string(&p).unwrap(), "two");
+    let names: Vec<_> = std::fs::read_dir(&d).unwrap().map(|e| e.unwrap().file_name()).collect();
+    assert_eq!(names.len(), 1, "{names:?}");
+    assert!(write_atomic(&d.join("no_such_folder/x"), "x").is_err());
+}
+
+#[test]
+fn a_missing_folder_is_not_a_finished_run() {
+    let d = temp("missing");
+    assert!(check_run_finished(&d.join("none")).is_err());
+}

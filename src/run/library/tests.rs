@@ -1,0 +1,111 @@
+//! Unit tests of src/run/library.rs: the read-back of written pins with their
+//! gate rows, and the tightness row check. The library is the made-up test
+//! library of src/formats/liberty/test_data.rs, written and read back.
+
+use super::*;
+use crate::formats::liberty::test_data;
+use crate::judge::gate::Gate;
+
+fn model() -> LibraryModel {
+    test_data::model(test_data::header_ns_pf())
+}
+
+/// The independent runs equal to the model's pins (every row passes).
+fn measured(m: &LibraryModel) -> Vec<PinCap> {
+    m.cells.iter().flat_map(|c| c.inputs.clone()).collect()
+}
+
+/// The written text with one pin attribute of one cell's pin multiplied.
+fn with_attribute_scaled(m: &LibraryModel, cell: &str, pin: &str, attr: &str, f: f64) -> String {
+    let text = crate::formats::liberty::write(m);
+    let c0 = text.find(&format!("cell (\"{cell}\")")).unwrap();
+    let p0 = c0 + text[c0..].find(&format!("pin (\"{pin}\")")).unwrap();
+    let key = format!("\n      {attr} : ");
+    let a0 = p0 + text[p0..].find(&key).unwrap() + key.len();
+    let a1 = a0 + text[a0..].find(';').unwrap();
+    let v: f64 = text[a0..a1].parse().unwrap();
+    format!("{}{}{}", &text[..a0], v * f, &text[a1..])
+}
+
+fn rows_of(text: &str, m: &LibraryModel) -> Vec<GateRow> {
+    let back = crate::formats::liberty::parse(text, "test").unwrap();
+    let pins = back_pins(&back, m).unwrap();
+    pin_rows("extracted", &pins, &measured(m), 0.1).unwrap()
+}
+
+fn failing(rows: &[GateRow]) -> Vec<String> {
+    rows.iter().filter(|r| !r.pass).map(|r| r.item.clone()).collect()
+}
+
+#[test]
+fn written_pins_read_back_all_pass() {
+    let m = model();
+    let rows = rows_of(&crate::formats::liberty::write(&m), &m);
+    assert_eq!(rows.len(), 2 * measured(&m).len());
+    assert!(rows.iter().all(|r| r.pass && r.gate == Gate::IndependentCap), "{rows:?}");
+}
+
+#[test]
+fn only_the_capacitance_attribute_off_fails_its_row() {
+    let m = model();
+    for f in [1.2, 1.0 / 1.2] {
+        let rows = rows_of(&with_attribute_scaled(&m, "eclat_test_inv", "A", "capacitance", f), &m);
+        assert_eq!(failing(&rows), vec!["eclat_test_inv A capacitance attribute".to_string()], "factor {f}");
+    }
+    // Just inside the limit: passes.
+    let rows = rows_of(&with_attribute_scaled(&m, "eclat_test_inv", "A", "capacitance", 1.099), &m);
+    assert!(failing(&rows).is_empty(), "{:?}", failing(&rows));
+}
+
+#[test]
+fn rise_or_fall_off_fails_the_rise_fall_row() {
+    let m = model();
+    for attr in ["rise_capacitance", "fall_capacitance"] {
+        let rows = rows_of(&with_attribute_scaled(&m, "eclat_test_dff", "D", attr, 1.2), &m);
+        assert_eq!(failing(&rows), vec!["eclat_test_dff D capacitance".to_string()], "{attr}");
+    }
+}
+
+#[test]
+fn a_missing_pin_attribute_or_run_is_an_error() {
+    let m = model();
+    let text = crate::formats::liberty::write(&m);
+    for attr in ["capacitance", "rise_capacitance", "fall_capacitance"] {
+        let key = format!("\n      {attr} : ");
+        let a0 = text.find(&key).unwrap();
+        let a1 = a0 + 1 + text[a0 + 1..].find('\n').unwrap();
+        let cut = format!("{}{}", &text[..a0], &text[a1..]);
+        let back = crate::formats::liberty::parse(&cut, "test").unwrap();
+        assert!(back_pins(&back, &m).is_err(), "{attr} removed but read back");
+    }
+    let back = crate::formats::liberty::parse(&text, "test").unwrap();
+    let pins = back_pins(&back, &m).unwrap();
+    let mut runs = measured(&m);
+    runs.pop();
+    assert!(pin_rows("extracted", &pins, &runs, 0.1).is_err(), "a pin without its independent run passed");
+}
+
+#[test]
+fn a_written_arc_lost_is_an_error() {
+    let m = model();
+    let mut back = crate::formats::liberty::parse(&crate::formats::liberty::write(&m), "test").unwrap();
+    assert_eq!(back_arcs(&back, &m).unwrap().len(), 4);
+    back.cells[1].pins.iter_mut().for_each(|p| p.timings.clear());
+    assert!(back_arcs(&back, &m).is_err());
+}
+
+#[test]
+fn tightness_row_agrees_with_the_table_or_is_an_error() {
+    // Caught (past the limit) and the table says caught: a passing row.
+    let r = tightness_row("extracted", "c A->X", "factor 2", 0.5, true, 0.05, false).unwrap();
+    assert!(r.pass);
+    // Not caught, not excused: a missing row.
+    let r = tightness_row("extracted", "c A->X", "factor 2", 0.01, false, 0.05, false).unwrap();
+    assert!(!r.pass);
+    // The table and the gate disagree, either way: an error, not a row.
+    assert!(tightness_row("extracted", "c A->X", "factor 2", 0.01, true, 0.05, false).is_err());
+    assert!(tightness_row("extracted", "c A->X", "factor 2", 0.5, false, 0.05, false).is_err());
+    // Exactly at the limit counts as not caught.
+    assert!(tightness_row("extracted", "c A->X", "factor 2", 0.05, false, 0.05, true).unwrap().pass);
+    assert!(tightness_row("extracted", "c A->X", "factor 2", 0.05, true, 0.05, true).is_err());
+}

@@ -1,0 +1,175 @@
+//! Unit tests of src/run/mod.rs: the options check, what a partial run did not
+//! run, the verdict and exit code, a run that stops, and the rule that no
+//! production code reads a file under tests/.
+
+use super::*;
+use crate::judge::gate::{Gate, GateRow};
+use crate::results::{Judged, JudgedRow, RUN_INCOMPLETE};
+
+const AO: &str = "sky130_fd_sc_hd__a2bb2o_1";
+
+fn opts() -> RunOptions {
+    RunOptions { spec: Spec::default_spec(), out: "runs/none".into(), cells: None, kinds: None, workers: None, no_path: false }
+}
+
+fn temp(tag: &str) -> PathBuf {
+    let d = std::env::temp_dir().join(format!("eclat-run-test-{}-{tag}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+#[test]
+fn options_checked_before_anything_runs() {
+    assert!(check_options(&opts()).is_ok());
+    let o = RunOptions { cells: Some(vec![AO.into()]), no_path: true, ..opts() };
+    assert!(check_options(&o).is_ok());
+    // A cell subset without --no-path cannot run the path stages.
+    let o = RunOptions { cells: Some(vec![AO.into()]), ..opts() };
+    let e = check_options(&o).unwrap_err();
+    assert!(e.contains("sky130_fd_sc_hd__dfxtp_1") && e.contains("--no-path"), "{e}");
+    // Nor without the default netlist kind.
+    let o = RunOptions { kinds: Some(vec!["plain".into()]), ..opts() };
+    assert!(check_options(&o).unwrap_err().contains("extracted"));
+    let o = RunOptions { kinds: Some(vec!["plain".into()]), no_path: true, ..opts() };
+    assert!(check_options(&o).is_ok());
+    for bad in [
+        RunOptions { cells: Some(vec!["sky130_fd_sc_hd__inv_1".into()]), no_path: true, ..opts() },
+        RunOptions { cells: Some(vec![]), no_path: true, ..opts() },
+        RunOptions { kinds: Some(vec![]), no_path: true, ..opts() },
+        RunOptions { kinds: Some(vec!["gds".into()]), no_path: true, ..opts() },
+    ] {
+        assert!(check_options(&bad).is_err(), "{:?} {:?}", bad.cells, bad.kinds);
+    }
+}
+
+#[test]
+fn a_whole_run_leaves_nothing_out_and_each_option_says_what_it_leaves_out() {
+    assert!(not_run(&opts()).is_empty());
+    let n = not_run(&RunOptions { no_path: true, ..opts() });
+    assert_eq!(n.len(), 2);
+    assert!(n[0].starts_with("Yosys mapping check") && n[1].contains("timed_path") && n[1].contains("sdf_arrival"), "{n:?}");
+    let n = not_run(&RunOptions { cells: Some(vec![AO.into()]), no_path: true, ..opts() });
+    assert!(n[0].contains("sky130_fd_sc_hd__dfxtp_1") && n[0].contains("sky130_fd_sc_hd__clkbuf_4") && !n[0].contains(AO), "{n:?}");
+    let n = not_run(&RunOptions { kinds: Some(vec!["extracted".into()]), no_path: true, ..opts() });
+    assert!(n[0].starts_with("netlist kind plain"), "{n:?}");
+    // Every cell and kind named again is a whole run.
+    let all: Vec<String> = opts().spec.sample.cells.iter().map(|c| c.name.clone()).collect();
+    assert!(not_run(&RunOptions { cells: Some(all), kinds: Some(vec!["plain".into(), "extracted".into()]), ..opts() }).is_empty());
+}
+
+#[test]
+fn unmet_rows_list_what_was_not_run() {
+    let res = RunResult { not_run: not_run(&RunOptions { no_path: true, ..opts() }), ..RunResult::default() };
+    let rows = unmet_rows(&res);
+    assert_eq!(rows.len(), 2);
+    assert!(rows.iter().all(|r| r.what == "not run"));
+}
+
+fn row(pass: bool) -> JudgedRow {
+    JudgedRow {
+        judged: Judged::Written,
+        row: GateRow { gate: Gate::Unseen, kind: "extracted".into(), item: format!("{AO} B1->X"), value: if pass { 0.01 } else { 0.06 }, limit: 0.05, pass, detail: String::new() },
+    }
+}
+
+fn met(partial: bool, pass: bool) -> Result<RunResult, String> {
+    let mut r = RunResult::default();
+    r.gates.push(row(true));
+    r.gates.push(row(pass));
+    if partial {
+        r.not_run.push("path stages (--no-path)".into());
+    }
+    Ok(r)
+}
+
+#[test]
+fn verdict_lines_and_exit_codes() {
+    let out = Path::new("runs/x");
+    let whole = finish_to(&met(false, true), out, None);
+    assert_eq!(whole.code, 0);
+    assert!(whole.stdout.last().unwrap().contains("every gate on the written files met"));
+    assert!(!whole.stdout.iter().any(|l| l.contains("PARTIAL")));
+
+    let partial = finish_to(&met(true, true), out, None);
+    assert_eq!(partial.code, 0);
+    assert!(partial.stdout.iter().any(|l| l.contains("PARTIAL run") && l.contains("--no-path")), "{:?}", partial.stdout);
+    assert!(!partial.stdout.iter().any(|l| l.contains("every gate on the written files met")), "a partial run claims every gate");
+
+    for p in [false, true] {
+        let missed = finish_to(&met(p, false), out, None);
+        assert_eq!(missed.code, 3, "partial {p}");
+        assert!(missed.stderr.iter().any(|l| l.contains("MISS")), "{:?}", missed.stderr);
+    }
+    let err = finish_to(&Err("tool sta not found on PATH".into()), out, None);
+    assert_eq!(err.code, 1);
+    assert!(err.stderr[0].contains("ERROR: tool sta not found"));
+}
+
+#[test]
+fn publish_of_a_partial_run_is_refused_with_exit_1() {
+    let d = temp("publish-partial");
+    let top = d.join("top");
+    let v = finish_to(&met(true, true), &d, Some(&top));
+    assert_eq!(v.code, 1);
+    assert!(v.stderr.iter().any(|l| l.contains("refuses a partial run")), "{:?}", v.stderr);
+    assert!(!top.exists());
+}
+
+#[test]
+fn a_run_that_stops_leaves_its_folder_marked_and_no_previous_output() {
+    let d = temp("stopped");
+    for f in folder::OUTPUT_FILES {
+        std::fs::write(d.join(f), "[]").unwrap();
+    }
+    std::fs::create_dir_all(d.join("extracted")).unwrap();
+    std::fs::write(d.join("extracted/old.lib"), "old").unwrap();
+    assert!(crate::judge::unmet::list(Some(&d)).is_ok(), "the previous run's folder reads as finished");
+    let mut spec = Spec::default_spec();
+    spec.kit.pdk = "no_such_kit_for_this_test".into();
+    let o = RunOptions { spec, out: d.clone(), ..opts() };
+    let e = run(&o).unwrap_err();
+    assert!(d.join(RUN_INCOMPLETE).exists(), "no mark after an error: {e}");
+    assert!(!d.join("extracted/old.lib").exists(), "the previous run's Liberty is left looking current");
+    let report = std::fs::read_to_string(d.join("report.md")).unwrap_or_else(|x| panic!("{x}: run error {e}"));
+    assert!(report.starts_with("# RUN STOPPED WITH AN ERROR"), "{report}");
+    let mark = std::fs::read_to_string(d.join(RUN_INCOMPLETE)).unwrap();
+    assert!(mark.contains("stopped with an error"), "{mark}");
+    assert!(crate::judge::unmet::list(Some(&d)).is_err(), "eclat unmet passes a run that did not finish");
+    // Publishing it is refused too.
+    let res = RunResult::default();
+    assert!(publish::publish_to(&d, &res, &d.join("top")).is_err());
+}
+
+/// Production source files: every .rs under src/ but the unit tests
+/// (tests.rs, files under a tests/ folder) and the Liberty test data.
+fn production_files(dir: &Path, out: &mut Vec<PathBuf>) {
+    for e in std::fs::read_dir(dir).unwrap() {
+        let p = e.unwrap().path();
+        let name = p.file_name().unwrap().to_string_lossy().to_string();
+        if p.is_dir() {
+            if name != "tests" {
+                production_files(&p, out);
+            }
+        } else if name.ends_with(".rs") && name != "tests.rs" && name != "test_data.rs" {
+            out.push(p);
+        }
+    }
+}
+
+#[test]
+fn no_production_code_reads_a_file_under_tests() {
+    let mut files = Vec::new();
+    production_files(&Path::new(env!("CARGO_MANIFEST_DIR")).join("src"), &mut files);
+    assert!(files.len() > 20, "{files:?}");
+    let mut hits = Vec::new();
+    for f in &files {
+        for (n, l) in std::fs::read_to_string(f).unwrap().lines().enumerate() {
+            let code = l.split("//").next().unwrap_or("");
+            if code.contains("tests/") {
+                hits.push(format!("{}:{}: {}", f.display(), n + 1, l.trim()));
+            }
+        }
+    }
+    assert!(hits.is_empty(), "production code names a path under tests/:\n{}", hits.join("\n"));
+}

@@ -10,6 +10,8 @@ Written by the project for its Yosys and OpenSTA tests.
 - small.v: registers and the a2bb2o-shaped logic written as an expression.
   Yosys 0.69's ABC cannot map it onto eclat_test.lib (ABC refuses a library with
   fewer than three combinational cell classes); it maps onto the kit library.
-- small_cells.v: the same with the a2bb2o and clkbuf_4 cells instantiated; maps
-  onto eclat_test.lib (flops by dfflibmap, ABC has nothing to map).
+- The same design with the a2bb2o and clkbuf_4 cells instantiated is the one
+  the run maps: templates/yosys/small_cells.v (production code reads no file
+  under tests/). It maps onto eclat_test.lib (flops by dfflibmap, ABC has
+  nothing to map).
 - small_xor.v: a registered XOR that eclat_test.lib cannot hold.
