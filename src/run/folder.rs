@@ -26,15 +26,41 @@ pub fn write_atomic(path: &Path, contents: impl AsRef<[u8]>) -> Result<(), Strin
     std::fs::rename(&tmp, path).map_err(|e| format!("cannot rename {} to {}: {e}", tmp.display(), path.display()))
 }
 
-/// The mark's text: command, commit, start time.
+/// The mark's text: command, commit, start time and the process id of the run.
 pub fn mark_text(p: &Provenance) -> String {
     format!(
-        "A run started here and has not finished: its files are not a result.\ncommand: {}\ncommit: {}{}\nstarted: {} UTC\n",
+        "A run started here and has not finished: its files are not a result.\ncommand: {}\ncommit: {}{}\nstarted: {} UTC\npid: {}\n",
         p.command,
         p.commit,
         if p.uncommitted { " (with uncommitted changes)" } else { "" },
-        p.started
+        p.started,
+        std::process::id()
     )
+}
+
+/// The process id a mark names, when it names one.
+pub fn mark_pid(mark: &str) -> Option<u32> {
+    mark.lines().find_map(|l| l.strip_prefix("pid: ")).and_then(|v| v.trim().parse().ok())
+}
+
+/// True when process `pid` is running and its command line names eclat (read
+/// from /proc; false where /proc cannot say).
+fn eclat_running(pid: u32) -> bool {
+    std::fs::read(format!("/proc/{pid}/cmdline")).map(|c| String::from_utf8_lossy(&c).contains("eclat")).unwrap_or(false)
+}
+
+/// An error when `dir` holds the mark of a run whose process is still
+/// running: two runs in one folder would remove each other's files. A mark
+/// left by a run that failed or was interrupted is no obstacle.
+pub fn check_not_in_use(dir: &Path) -> Result<(), String> {
+    let Ok(mark) = std::fs::read_to_string(dir.join(RUN_INCOMPLETE)) else { return Ok(()) };
+    match mark_pid(&mark) {
+        Some(pid) if eclat_running(pid) => Err(format!(
+            "run folder {} is in use by a run still going (process {pid}); give another --out or wait for it",
+            dir.display()
+        )),
+        _ => Ok(()),
+    }
 }
 
 /// What a previous run left in `dir` that a run writes again: the top-level
@@ -62,12 +88,14 @@ fn remove(p: &Path) -> Result<(), String> {
     r.map_err(|e| format!("cannot remove the previous run's {}: {e}", p.display()))
 }
 
-/// Starts a run in `out`: makes the folder, writes the mark, then removes the
+/// Starts a run in `out`: makes the folder, refuses it while another run is
+/// going in it ([`check_not_in_use`]), writes the mark, then removes the
 /// previous run's outputs (see [`previous_outputs`]). Returns the folder's
 /// absolute path.
 pub fn start(out: &Path, prov: &Provenance, kinds: &[String]) -> Result<PathBuf, String> {
     std::fs::create_dir_all(out).map_err(|e| format!("cannot make {}: {e}", out.display()))?;
     let dir = std::fs::canonicalize(out).map_err(|e| format!("{}: {e}", out.display()))?;
+    check_not_in_use(&dir)?;
     write_atomic(&dir.join(RUN_INCOMPLETE), mark_text(prov))?;
     for p in previous_outputs(&dir, kinds) {
         remove(&p)?;

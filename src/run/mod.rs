@@ -295,11 +295,11 @@ pub fn finish(outcome: &Result<RunResult, String>, out: &Path, publish: bool) ->
 pub fn finish_to(outcome: &Result<RunResult, String>, out: &Path, publish_top: Option<&Path>) -> Verdict {
     let res = match outcome {
         Err(e) => {
-            return Verdict {
-                stdout: vec![],
-                stderr: vec![format!("eclat run: ERROR: {e}"), format!("eclat run: the run folder {} is marked {}", out.display(), crate::results::RUN_INCOMPLETE)],
-                code: 1,
+            let mut stderr = vec![format!("eclat run: ERROR: {e}")];
+            if out.join(crate::results::RUN_INCOMPLETE).exists() {
+                stderr.push(format!("eclat run: the run folder {} is marked {}: the run did not finish", out.display(), crate::results::RUN_INCOMPLETE));
             }
+            return Verdict { stdout: vec![], stderr, code: 1 };
         }
         Ok(r) => r,
     };

@@ -104,6 +104,12 @@ fn verdict_lines_and_exit_codes() {
     let err = finish_to(&Err("tool sta not found on PATH".into()), out, None);
     assert_eq!(err.code, 1);
     assert!(err.stderr[0].contains("ERROR: tool sta not found"));
+    // The folder's mark is named only when it is there (a wrong option touches nothing).
+    assert_eq!(err.stderr.len(), 1, "{:?}", err.stderr);
+    let d = temp("verdict-marked");
+    std::fs::write(d.join(RUN_INCOMPLETE), "x").unwrap();
+    let err = finish_to(&Err("stopped".into()), &d, None);
+    assert!(err.stderr.iter().any(|l| l.contains("did not finish")), "{:?}", err.stderr);
 }
 
 #[test]

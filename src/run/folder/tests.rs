@@ -80,3 +80,24 @@ fn a_missing_folder_is_not_a_finished_run() {
     let d = temp("missing");
     assert!(check_run_finished(&d.join("none")).is_err());
 }
+
+#[test]
+fn a_folder_in_use_by_a_running_run_is_refused() {
+    let d = temp("in-use");
+    std::fs::write(d.join("report.md"), "another run's").unwrap();
+    // This test process is a running eclat (its binary is eclat-<hash>).
+    std::fs::write(d.join(RUN_INCOMPLETE), format!("command: x\npid: {}\n", std::process::id())).unwrap();
+    let e = start(&d, &prov(), &[]).unwrap_err();
+    assert!(e.contains("in use"), "{e}");
+    assert!(d.join("report.md").exists(), "a refused start removed another run's file");
+    // A mark whose process has ended (or that names none) is a stopped run's.
+    let mut child = std::process::Command::new("true").spawn().unwrap();
+    let gone = child.id();
+    child.wait().unwrap();
+    for mark in [format!("pid: {gone}\n"), "command: x\n".to_string()] {
+        std::fs::write(d.join(RUN_INCOMPLETE), mark).unwrap();
+        start(&d, &prov(), &[]).unwrap();
+        let now = std::fs::read_to_string(d.join(RUN_INCOMPLETE)).unwrap();
+        assert_eq!(mark_pid(&now), Some(std::process::id()));
+    }
+}
