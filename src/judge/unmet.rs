@@ -56,7 +56,7 @@ pub fn not_built() -> Vec<Unmet> {
 pub fn list(run_dir: Option<&Path>) -> Result<Vec<Unmet>, String> {
     let mut rows = not_built();
     if let Some(dir) = run_dir {
-        crate::results::check_run_finished(dir).map_err(|e| format!("unmet: {e}"))?;
+        crate::results::check_run_finished(dir)?;
         let p = dir.join("unmet.json");
         let text = std::fs::read_to_string(&p).map_err(|e| format!("unmet: cannot read {}: {e}", p.display()))?;
         let left: Vec<Unmet> = serde_json::from_str(&text).map_err(|e| format!("unmet: {}: {e}", p.display()))?;

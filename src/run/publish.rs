@@ -40,7 +40,7 @@ pub fn samples_readme(res: &RunResult) -> String {
             Some(why) => s.push_str(&format!("- {file}: NOT PUBLISHED ({} netlists): {why}.\n", l.kind)),
         }
         for p in l.timing.iter().filter(|p| !p.spine && !p.can_time()) {
-            s.push_str(&format!("  It cannot time the {} either: no {}.\n", p.path, p.missing.join(", ")));
+            s.push_str(&format!("  It cannot time the {}: it holds no {}.\n", p.path, p.missing.join(", ")));
         }
     }
     s

@@ -70,9 +70,9 @@ fn abc_warnings(res: &RunResult) -> String {
     let mut s = String::from("## Yosys mapping check: ABC's warnings\n\n");
     match &res.abc_warnings {
         None => s.push_str("The Yosys mapping check did not run in this run.\n\n"),
-        Some(w) if w.is_empty() => s.push_str("ABC printed no warning.\n\n"),
+        Some(w) if w.is_empty() => s.push_str("The mapping log (yosys_map/map.log) holds no ABC warning.\n\n"),
         Some(w) => {
-            s.push_str("Kept from the mapping log (map.log), as ABC printed them; they do not fail the check:\n\n");
+            s.push_str("Kept from the mapping log (yosys_map/map.log) as printed; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):\n\n");
             for l in w {
                 let _ = writeln!(s, "- {l}");
             }

@@ -18,8 +18,10 @@ pub struct MapResult {
     pub cells: BTreeMap<String, usize>,
     /// The mapped netlist (run folder).
     pub mapped: PathBuf,
-    /// ABC's own notes ("ABC: Warning: ..." lines, such as "The network is
-    /// combinational"), kept for the record; they do not fail the check.
+    /// ABC's warnings as the log holds them, kept for the report: ABC's own
+    /// ("ABC: Warning: ..." lines, such as "The network is combinational") and
+    /// Yosys's about ABC ("Warning: ABC: ..." cache fallback lines, accepted
+    /// only in an ABC pass that maps nothing); they do not fail the check.
     pub abc_notes: Vec<String>,
 }
 
@@ -211,7 +213,8 @@ const ABC_SCL_FALLBACK: [&str; 2] = [
 ];
 
 /// Checks a Yosys log: no ERROR line, and no Warning line except the ABC cache
-/// fallback warnings inside an ABC pass that maps nothing. Returns ABC's notes.
+/// fallback warnings inside an ABC pass that maps nothing. Returns the ABC
+/// warnings it accepted (see [`MapResult::abc_notes`]), in log order.
 pub fn check_yosys_log(log: &str) -> Result<Vec<String>, String> {
     let lines: Vec<&str> = log.lines().collect();
     let mut notes = Vec::new();
@@ -239,6 +242,7 @@ pub fn check_yosys_log(log: &str) -> Result<Vec<String>, String> {
             if !(fallback && nothing_mapped) {
                 return Err(format!("Yosys line {}: {}", n + 1, l.trim()));
             }
+            notes.push(l.trim().to_string());
         }
     }
     if !lines.iter().any(|l| l.starts_with("End of script.")) {

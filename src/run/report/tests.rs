@@ -76,7 +76,7 @@ fn abc_warnings_are_printed() {
     let text = markdown(&spec, &res);
     assert!(text.contains("- ABC: Warning: The network is combinational."), "{text}");
     res.abc_warnings = Some(vec![]);
-    assert!(markdown(&spec, &res).contains("ABC printed no warning."));
+    assert!(markdown(&spec, &res).contains("holds no ABC warning."));
     res.abc_warnings = None;
     assert!(markdown(&spec, &res).contains("The Yosys mapping check did not run in this run."));
 }

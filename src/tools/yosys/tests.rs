@@ -56,7 +56,9 @@ fn yosys_log_checked() {
     let nothing = format!(
         "{fb}Don't call ABC as there is nothing to map.\n6. Executing OPT_CLEAN\nEnd of script.\n"
     );
-    assert!(check_yosys_log(&nothing).is_ok());
+    // It is kept with ABC's own warnings, for the report.
+    let kept = check_yosys_log(&nothing).unwrap();
+    assert_eq!(kept, vec!["Warning: ABC: Merged scl conversion failed, using liberty format".to_string()]);
     let mapped = format!(
         "{fb}ABC: + read_lib\n6. Executing OPT_CLEAN\nDon't call ABC as there is nothing to map.\nEnd of script.\n"
     );
