@@ -260,37 +260,12 @@ fn run_main(a: RunArgs) -> i32 {
     };
     let out = a.out;
     let opts = RunOptions { spec, out: out.clone(), cells: a.cells, kinds: a.kinds, workers: a.workers, no_path: a.no_path };
-    match run::run(&opts) {
-        Err(e) => {
-            eprintln!("eclat run: ERROR: {e}");
-            1
-        }
-        Ok(res) => {
-            for g in &res.gates {
-                println!("{:?} {}", g.judged, g.row.line());
-            }
-            for l in &res.left_out {
-                println!("left out: {} ({})", l.item, l.why);
-            }
-            if a.publish {
-                if let Err(e) = run::publish::publish(&out, &res) {
-                    eprintln!("eclat run: publish: {e}");
-                    return 1;
-                }
-            }
-            let m = eclat::results::misses(&res);
-            if m.is_empty() {
-                println!("eclat run: every gate on the written files met; report {}", out.join("report.md").display());
-                0
-            } else {
-                eprintln!("eclat run: {} gate rows missed on the written files:", m.len());
-                for r in m {
-                    eprintln!("  {}", r.line());
-                }
-                3
-            }
-        }
+    let v = run::finish(&run::run(&opts), &out, a.publish);
+    let shown = emit("eclat run", |o| v.stdout.iter().try_for_each(|l| writeln!(o, "{l}")));
+    for l in &v.stderr {
+        eprintln!("{l}");
     }
+    if shown != 0 && v.code == 0 { shown } else { v.code }
 }
 
 fn main() {

@@ -56,9 +56,23 @@ fn yosys_log_checked() {
     let nothing = format!(
         "{fb}Don't call ABC as there is nothing to map.\n6. Executing OPT_CLEAN\nEnd of script.\n"
     );
-    assert!(check_yosys_log(&nothing).is_ok());
+    // It is kept with ABC's own warnings, for the report.
+    let kept = check_yosys_log(&nothing).unwrap();
+    assert_eq!(kept, vec!["Warning: ABC: Merged scl conversion failed, using liberty format".to_string()]);
     let mapped = format!(
         "{fb}ABC: + read_lib\n6. Executing OPT_CLEAN\nDon't call ABC as there is nothing to map.\nEnd of script.\n"
     );
     assert!(check_yosys_log(&mapped).is_err());
+}
+
+#[test]
+fn map_design_is_found_in_the_template_folder() {
+    let t = Path::new(env!("CARGO_MANIFEST_DIR")).join("templates");
+    let p = map_design_in(&t).unwrap();
+    assert_eq!(p, t.join("yosys/small_cells.v"));
+    let text = std::fs::read_to_string(&p).unwrap();
+    assert!(text.contains(&format!("module {MAP_DESIGN_TOP} ")), "top module {MAP_DESIGN_TOP} not in {}", p.display());
+    let empty = std::env::temp_dir().join(format!("eclat-yosys-test-{}", std::process::id()));
+    std::fs::create_dir_all(&empty).unwrap();
+    assert!(map_design_in(&empty).is_err(), "a template folder without the design passed");
 }
