@@ -5,7 +5,7 @@
 //! warnings, what was left out, and the stage times.
 
 use crate::judge::gate::Gate;
-use crate::results::{Judged, LibraryResult, RunResult};
+use crate::results::{Judged, LibraryResult, PathResult, RunResult};
 use crate::spec::Spec;
 use std::fmt::Write as _;
 
@@ -82,6 +82,133 @@ fn abc_warnings(res: &RunResult) -> String {
     s
 }
 
+/// One kind's arc table: kit median and the worst unseen-point error of each arc judged before writing, and whether it was written.
+fn arc_table(res: &RunResult, lib: &LibraryResult) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "## {} netlists: library {}\n", lib.kind, lib.library);
+    let _ = writeln!(s, "Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median of |error| in the next column, with the median of the signed error: + where Eclat's model is slower or larger than the kit's). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.\n");
+    let _ = writeln!(s, "| arc | kit median | per table | unseen worst | at | written |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|");
+    let sel: Vec<_> = res
+        .gates
+        .iter()
+        .filter(|g| g.judged == Judged::Select && g.row.kind == lib.kind)
+        .filter(|g| matches!(g.row.gate, Gate::KitMedian | Gate::Unseen))
+        .collect();
+    let mut items: Vec<String> = Vec::new();
+    for g in &sel {
+        if !items.contains(&g.row.item) {
+            items.push(g.row.item.clone());
+        }
+    }
+    for item in &items {
+        let km = sel.iter().find(|g| &g.row.item == item && g.row.gate == Gate::KitMedian);
+        let un = sel.iter().find(|g| &g.row.item == item && g.row.gate == Gate::Unseen);
+        let written = lib.arcs_written.contains(item);
+        let _ = writeln!(
+            s,
+            "| {} | {} | {} | {} | {} | {} |",
+            item,
+            km.map(|g| format!("{:.1}% {}", 100.0 * g.row.value, if g.row.pass { "pass" } else { "MISS" })).unwrap_or("-".into()),
+            km.map(|g| g.row.detail.clone()).unwrap_or_default(),
+            un.map(|g| format!("{:.2}% {}", 100.0 * g.row.value, if g.row.pass { "pass" } else { "MISS" })).unwrap_or("-".into()),
+            un.map(|g| g.row.detail.split(';').next().unwrap_or("").to_string()).unwrap_or_default(),
+            if written { "yes" } else { "left out" }
+        );
+    }
+    s
+}
+
+/// One kind's pin capacitance table: the written entries read back against the independent run (gated) and against the kit's (reported).
+fn pin_table(res: &RunResult, lib: &LibraryResult) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "\nPin capacitance: the written entries read back against an independent ngspice run (another deck and method than characterization; gated): rise_capacitance and fall_capacitance (the `capacitance` rows), and the `capacitance` attribute against the mean of the run's rise and fall (the `capacitance attribute` rows); and against the kit's (reported, not gated: no timing table).\n");
+    let _ = writeln!(s, "| pin | independent run | detail | rise vs kit | fall vs kit |");
+    let _ = writeln!(s, "|---|---|---|---|---|");
+    for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.kind == lib.kind && g.row.gate == Gate::IndependentCap) {
+        let kc = lib.kit_caps.iter().find(|k| format!("{} capacitance", k.0) == g.row.item);
+        let _ = writeln!(
+            s,
+            "| {} | {:.1}% {} | {} | {} | {} |",
+            g.row.item,
+            100.0 * g.row.value,
+            if g.row.pass { "pass" } else { "MISS" },
+            g.row.detail,
+            kc.map(|k| pct((k.1 - k.2) / k.2)).unwrap_or("-".into()),
+            kc.map(|k| pct((k.3 - k.4) / k.4)).unwrap_or("-".into())
+        );
+    }
+    s
+}
+
+/// One kind's tightness table: each planted change of each written arc and whether the unseen-points comparison catches it.
+fn tightness_table(lib: &LibraryResult) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "\nTightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the worst error the unseen-points comparison then finds (caught = past its limit). A change that is not caught is a miss of the tightness gate, except min for max where the side states' direct runs differ by less than the gate's relative tolerance: then no comparison of values can tell them apart, and the choice cannot matter by more than that.\n");
+    let _ = writeln!(s, "| arc | change | worst error | caught |");
+    let _ = writeln!(s, "|---|---|---|---|");
+    for (a, m, w, c) in &lib.tightness {
+        let _ = writeln!(s, "| {a} | {m} | {:.1}% | {} |", 100.0 * w, if *c { "yes" } else { "NO" });
+    }
+    s
+}
+
+/// One kind's section: its arc, pin and tightness tables, what was left out and which paths the library can time.
+fn library_section(res: &RunResult, lib: &LibraryResult) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "## {} netlists: library {}\n", lib.kind, lib.library);
+    s.push_str(&arc_table(res, lib));
+    s.push_str(&pin_table(res, lib));
+    s.push_str(&tightness_table(lib));
+    if !lib.left_out.is_empty() {
+        let _ = writeln!(s, "\nLeft out of {}:\n", lib.library);
+        for l in &lib.left_out {
+            let _ = writeln!(s, "- {l}");
+        }
+    }
+    s.push_str(&timing_coverage(lib));
+    let _ = writeln!(s);
+    s
+}
+
+/// The spine path's summary: whole-path arrivals against ngspice per library, path_delay and edge, and the SDF round trip.
+fn path_summary(spec: &Spec, p: &PathResult) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "## Spine path\n");
+    let _ = writeln!(s, "ngspice simulates the path with the {} netlists and the same R and C elements as the SPEF; OpenSTA times it with the kit Liberty and with Eclat's, clock paths expanded. CRPR common point: {}.\n", spec.sample.netlist_kinds[0], p.crpr_common_point);
+    let _ = writeln!(s, "| library | path_delay | edge at D | OpenSTA arrival ns | ngspice ns | error |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|");
+    for c in &p.compares {
+        let _ = writeln!(s, "| {} | {} | {} | {:.4} | {:.4} | {} |", c.library, c.path_delay, c.end_edge.word(), c.sta_arrival, c.spice_arrival, pct((c.sta_arrival - c.spice_arrival) / c.spice_arrival));
+    }
+    let _ = writeln!(s, "\n{SDF_ROUND_TRIP}\n");
+    let _ = writeln!(s, "| SDF | path_delay | edge at D | OpenSTA arrival ns | ngspice ns | difference |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|");
+    for (e, a) in &p.sdf_arrival {
+        let sp = p.spice_arrival.iter().find(|x| x.0 == *e).map(|x| x.1).unwrap_or(f64::NAN);
+        let _ = writeln!(s, "| Eclat SDF | max | {} | {:.5} | {:.5} | {:.3} ps |", e.word(), a, sp, 1000.0 * (a - sp));
+    }
+    s
+}
+
+/// The spine path stage by stage for each max path: delay and slew of each stage, OpenSTA against ngspice, and the capture clock from the common point.
+fn path_stages(p: &PathResult) -> String {
+    let mut s = String::new();
+    for c in p.compares.iter().filter(|c| c.path_delay == "max") {
+        let _ = writeln!(s, "\n### {} Liberty, max path, {} at D: stage by stage\n", c.library, c.end_edge.word());
+        let _ = writeln!(s, "| from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |");
+        let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|");
+        for r in c.stages.iter().chain(c.capture_clock.iter().map(|r| r)) {
+            let _ = writeln!(s, "| {} | {} {} | {} | {:.4} | {:.4} | {:+.1} | {:.4} | {:.4} | {} |", r.from, r.to, r.edge.word(), r.stage, r.sta_delay, r.spice_delay, 1000.0 * r.delay_err(), r.sta_slew, r.spice_slew, pct(r.slew_rel()));
+        }
+        let _ = writeln!(s, "\nCapture clock from the common point: OpenSTA {:.4} ns, ngspice {:.4} ns.",
+            c.capture_clock.last().map(|r| r.sta_arrival).unwrap_or(f64::NAN),
+            c.capture_clock.last().map(|r| r.spice_arrival).unwrap_or(f64::NAN));
+    }
+    let _ = writeln!(s);
+    s
+}
+
 /// The report as markdown.
 pub fn markdown(spec: &Spec, res: &RunResult) -> String {
     let mut s = String::new();
@@ -104,98 +231,12 @@ pub fn markdown(spec: &Spec, res: &RunResult) -> String {
         100.0 * spec.limits.independent_cap);
 
     for lib in &res.libraries {
-        let _ = writeln!(s, "## {} netlists: library {}\n", lib.kind, lib.library);
-        let _ = writeln!(s, "Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median of |error| in the next column, with the median of the signed error: + where Eclat's model is slower or larger than the kit's). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.\n");
-        let _ = writeln!(s, "| arc | kit median | per table | unseen worst | at | written |");
-        let _ = writeln!(s, "|---|---|---|---|---|---|");
-        let sel: Vec<_> = res
-            .gates
-            .iter()
-            .filter(|g| g.judged == Judged::Select && g.row.kind == lib.kind)
-            .filter(|g| matches!(g.row.gate, Gate::KitMedian | Gate::Unseen))
-            .collect();
-        let mut items: Vec<String> = Vec::new();
-        for g in &sel {
-            if !items.contains(&g.row.item) {
-                items.push(g.row.item.clone());
-            }
-        }
-        for item in &items {
-            let km = sel.iter().find(|g| &g.row.item == item && g.row.gate == Gate::KitMedian);
-            let un = sel.iter().find(|g| &g.row.item == item && g.row.gate == Gate::Unseen);
-            let written = lib.arcs_written.contains(item);
-            let _ = writeln!(
-                s,
-                "| {} | {} | {} | {} | {} | {} |",
-                item,
-                km.map(|g| format!("{:.1}% {}", 100.0 * g.row.value, if g.row.pass { "pass" } else { "MISS" })).unwrap_or("-".into()),
-                km.map(|g| g.row.detail.clone()).unwrap_or_default(),
-                un.map(|g| format!("{:.2}% {}", 100.0 * g.row.value, if g.row.pass { "pass" } else { "MISS" })).unwrap_or("-".into()),
-                un.map(|g| g.row.detail.split(';').next().unwrap_or("").to_string()).unwrap_or_default(),
-                if written { "yes" } else { "left out" }
-            );
-        }
-        let _ = writeln!(s, "\nPin capacitance: the written entries read back against an independent ngspice run (another deck and method than characterization; gated): rise_capacitance and fall_capacitance (the `capacitance` rows), and the `capacitance` attribute against the mean of the run's rise and fall (the `capacitance attribute` rows); and against the kit's (reported, not gated: no timing table).\n");
-        let _ = writeln!(s, "| pin | independent run | detail | rise vs kit | fall vs kit |");
-        let _ = writeln!(s, "|---|---|---|---|---|");
-        for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.kind == lib.kind && g.row.gate == Gate::IndependentCap) {
-            let kc = lib.kit_caps.iter().find(|k| format!("{} capacitance", k.0) == g.row.item);
-            let _ = writeln!(
-                s,
-                "| {} | {:.1}% {} | {} | {} | {} |",
-                g.row.item,
-                100.0 * g.row.value,
-                if g.row.pass { "pass" } else { "MISS" },
-                g.row.detail,
-                kc.map(|k| pct((k.1 - k.2) / k.2)).unwrap_or("-".into()),
-                kc.map(|k| pct((k.3 - k.4) / k.4)).unwrap_or("-".into())
-            );
-        }
-        let _ = writeln!(s, "\nTightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the worst error the unseen-points comparison then finds (caught = past its limit). A change that is not caught is a miss of the tightness gate, except min for max where the side states' direct runs differ by less than the gate's relative tolerance: then no comparison of values can tell them apart, and the choice cannot matter by more than that.\n");
-        let _ = writeln!(s, "| arc | change | worst error | caught |");
-        let _ = writeln!(s, "|---|---|---|---|");
-        for (a, m, w, c) in &lib.tightness {
-            let _ = writeln!(s, "| {a} | {m} | {:.1}% | {} |", 100.0 * w, if *c { "yes" } else { "NO" });
-        }
-        if !lib.left_out.is_empty() {
-            let _ = writeln!(s, "\nLeft out of {}:\n", lib.library);
-            for l in &lib.left_out {
-                let _ = writeln!(s, "- {l}");
-            }
-        }
-        s.push_str(&timing_coverage(lib));
-        let _ = writeln!(s);
+        s.push_str(&library_section(res, lib));
     }
-
     if let Some(p) = &res.path {
-        let _ = writeln!(s, "## Spine path\n");
-        let _ = writeln!(s, "ngspice simulates the path with the {} netlists and the same R and C elements as the SPEF; OpenSTA times it with the kit Liberty and with Eclat's, clock paths expanded. CRPR common point: {}.\n", spec.sample.netlist_kinds[0], p.crpr_common_point);
-        let _ = writeln!(s, "| library | path_delay | edge at D | OpenSTA arrival ns | ngspice ns | error |");
-        let _ = writeln!(s, "|---|---|---|---|---|---|");
-        for c in &p.compares {
-            let _ = writeln!(s, "| {} | {} | {} | {:.4} | {:.4} | {} |", c.library, c.path_delay, c.end_edge.word(), c.sta_arrival, c.spice_arrival, pct((c.sta_arrival - c.spice_arrival) / c.spice_arrival));
-        }
-        let _ = writeln!(s, "\n{SDF_ROUND_TRIP}\n");
-        let _ = writeln!(s, "| SDF | path_delay | edge at D | OpenSTA arrival ns | ngspice ns | difference |");
-        let _ = writeln!(s, "|---|---|---|---|---|---|");
-        for (e, a) in &p.sdf_arrival {
-            let sp = p.spice_arrival.iter().find(|x| x.0 == *e).map(|x| x.1).unwrap_or(f64::NAN);
-            let _ = writeln!(s, "| Eclat SDF | max | {} | {:.5} | {:.5} | {:.3} ps |", e.word(), a, sp, 1000.0 * (a - sp));
-        }
-        for c in p.compares.iter().filter(|c| c.path_delay == "max") {
-            let _ = writeln!(s, "\n### {} Liberty, max path, {} at D: stage by stage\n", c.library, c.end_edge.word());
-            let _ = writeln!(s, "| from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |");
-            let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|");
-            for r in c.stages.iter().chain(c.capture_clock.iter().map(|r| r)) {
-                let _ = writeln!(s, "| {} | {} {} | {} | {:.4} | {:.4} | {:+.1} | {:.4} | {:.4} | {} |", r.from, r.to, r.edge.word(), r.stage, r.sta_delay, r.spice_delay, 1000.0 * r.delay_err(), r.sta_slew, r.spice_slew, pct(r.slew_rel()));
-            }
-            let _ = writeln!(s, "\nCapture clock from the common point: OpenSTA {:.4} ns, ngspice {:.4} ns.",
-                c.capture_clock.last().map(|r| r.sta_arrival).unwrap_or(f64::NAN),
-                c.capture_clock.last().map(|r| r.spice_arrival).unwrap_or(f64::NAN));
-        }
-        let _ = writeln!(s);
+        s.push_str(&path_summary(spec, p));
+        s.push_str(&path_stages(p));
     }
-
     s.push_str(&abc_warnings(res));
     let _ = writeln!(s, "## Gate rows on the written files (tightness rows are in the tables above)\n");
     for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.gate != Gate::Tightness) {
