@@ -156,7 +156,6 @@ fn tightness_table(lib: &LibraryResult) -> String {
 /// One kind's section: its arc, pin and tightness tables, what was left out and which paths the library can time.
 fn library_section(res: &RunResult, lib: &LibraryResult) -> String {
     let mut s = String::new();
-    let _ = writeln!(s, "## {} netlists: library {}\n", lib.kind, lib.library);
     s.push_str(&arc_table(res, lib));
     s.push_str(&pin_table(res, lib));
     s.push_str(&tightness_table(lib));
