@@ -1,4 +1,4 @@
-/* Written by Eclat's Liberty writer (src/liberty/writer.rs). */
+/* Written by Eclat's Liberty writer (src/formats/liberty/writer.rs). */
 library ("eclat_hd_extracted_tt_025C_1v80") {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -21,34 +21,54 @@ Run the tests (what CI runs):
 
     bash .ci/run
 
-`eclat run --out DIR` picks the run folder (default runs/latest, ignored by git);
-`--publish` copies the report to reports/spine-report.md and the written
-Liberty files to samples/. `eclat unmet --run DIR` prints the list of unmet
-figures with what that run left out. Exit codes: 0 every gate met, 1 a stage
-could not run, 3 a gate missed.
+`eclat --help`, `eclat run --help` and `eclat unmet --help` list the options,
+one line each; `eclat --version` prints the version and the commit it was built
+from. `eclat run --out DIR` picks the run folder (default runs/latest, ignored
+by git); `--publish` copies the report to reports/spine-report.md and each
+written Liberty that can time the spine to samples/ (a library that cannot is
+left out, and samples/README.md says why). `eclat unmet --run DIR` prints the
+list of unmet figures with what that run left out or did not run.
+
+Exit codes: 0 every gate that ran met, 1 a stage could not run (or publishing
+was refused), 2 a wrong command line, 3 a gate on the written files missed.
+
+Partial runs: `--cells`, `--kinds` and `--no-path` leave stages and gates out.
+Such a run says which in its console verdict (a PARTIAL line), at the top of its
+report and in unmet.json, and `--publish` refuses it. A `--cells` or `--kinds`
+choice that drops what the path stages need is refused unless `--no-path` is
+given.
+
+The run folder: a run first writes RUN-INCOMPLETE (command, commit, start time,
+process) into its folder and removes the previous run's outputs; each output is
+written under a temporary name and renamed when done; the mark is removed only
+when every stage asked for ran. A run that stops with an error leaves the mark
+with the error; `eclat unmet --run` and `--publish` refuse a folder that holds
+it. A folder in use by a running run is refused.
+
+Long stages print a line as each ngspice job ends: job k of n, the cell and arc
+(or pin), the elapsed time and an estimate of the time left.
 
 ## What it needs
 
 ngspice 45, OpenSTA (`sta`), Yosys, Magic and Netgen on PATH, the sky130A kit
 under `$PDK_ROOT`, and Rust (cargo). .ci/run checks each and fails when one is
-missing; it installs the Debian packages it uses (git) when they are absent.
+missing; it installs the Debian packages it uses (git, bc) when they are absent.
 Kit files are used where they lie; none is copied into the repository.
+`ECLAT_<TOOL>` (for example ECLAT_NGSPICE) names another executable for a tool
+and `ECLAT_TEMPLATES` another template folder; the report's provenance line
+lists every such override in force and the command as it was run.
 
-## Stages (each passes plain data to the next)
+## Layout (each stage passes plain data to the next)
 
-| stage | code | templates |
+| folder | what | stages and files |
 |---|---|---|
-| specification | src/spec.rs | spec/eclat.toml |
-| kit Liberty reader, Liberty writer, lookup | src/liberty/ | |
-| layout extraction (Magic) and LVS (Netgen) | src/extract.rs, src/netlist.rs | templates/magic/, templates/netgen/ |
-| characterization (ngspice, worker pool) | src/characterize.rs, src/ngspice.rs, src/pool.rs, src/logic.rs | templates/spice/char_*.sp |
-| direct runs at unseen points, independent capacitance | src/verify.rs | templates/spice/verify_*.sp |
-| spine path: build, RC from the technology LEF | src/path.rs, src/lef.rs | |
-| formats | src/verilog.rs, src/spef.rs, src/sdc.rs, src/sdf.rs | |
-| path simulation | src/pathsim.rs | templates/spice/path.sp |
-| OpenSTA and Yosys | src/sta/, src/yosys.rs | templates/tcl/, templates/yosys/ |
-| correlate, gate, report, unmet | src/correlate.rs, src/gate.rs, src/report.rs, src/unmet.rs | |
-| the main job | src/run/ | |
+| src/spec.rs | the specification, checked on reading (each error names its field) | spec/eclat.toml |
+| src/formats/ | readers and writers side by side | liberty/ (syntax, reader, writer, lookup, units, function strings, round-trip compare), lef, netlist, spef, sdf, sdc, verilog |
+| src/sim/ | everything that writes or runs an ngspice deck | ngspice (runner, result reader), pool (worker pool, progress), netlists (a kind's simulation netlists: extraction and LVS, or the kit subcircuit), characterize (templates/spice/char_*.sp), verify (the independent direct runs, templates/spice/verify_*.sp; it shares no code with characterize), pathsim (templates/spice/path.sp) |
+| src/tools/ | the other tools | magic (extraction, templates/magic/), netgen (LVS and its verdict over cells, templates/netgen/), sta/ (OpenSTA runs, report_checks reader, message check, CRPR, templates/tcl/), yosys (mapping check, templates/yosys/), liberty_read (OpenSTA and Yosys read a Liberty), tool lookup |
+| src/judge/ | every comparison and verdict | stats, gate, unseen (direct runs to model predictions, tightness table), select (what is left out), coverage (which paths a library can time), correlate, unmet |
+| src/run/ | the main job | mod (stages in order, verdict), library (one netlist kind, a function a stage), path_stage (the spine), folder (the run folder's mark and atomic writes), provenance, report, publish |
+| src/model.rs, src/path.rs, src/results.rs, src/template.rs | plain data shared by the stages: models, the spine path, what a run found, templates | |
 
 ## Gates and limits
 
@@ -65,9 +85,12 @@ The limits are the specification's (spec/eclat.toml, `[limits]`):
   predicts, so a wrong sense meets a crossing far away;
 - timed path: whole-path arrival at capture D in OpenSTA with Eclat's Liberty
   against ngspice, at most 10%, for max and min and both edges;
-- SDF arrival: OpenSTA with Eclat's SDF against ngspice, within 1 ps;
+- SDF arrival: OpenSTA with Eclat's SDF against ngspice, within 1 ps. The SDF
+  is written from the same ngspice path run it is compared with, so this checks
+  the SDF's writing and reading (a round trip), not the models;
 - pin capacitance: each written rise_capacitance and fall_capacitance against
   an independent ngspice run (a series resistor and a step, C = t50 / (R ln 2)),
+  and the `capacitance` attribute against the mean of that run's rise and fall,
   at most 10%. Pin capacitance is no timing table: the kit's values are
   compared in the report, not gated.
 
@@ -75,14 +98,20 @@ Each gate is judged twice: on the models in memory, where an arc that misses
 (or a cell, for a pin capacitance) is left out of the written library and goes
 on the list of unmet figures with its measured error; and on the models read
 back from the written Liberty, where a miss fails the run (exit 3) and CI.
-No wider bound is in force (`wider = []`).
+No wider bound is implemented: the spec reader rejects a non-empty `wider`
+list.
 
 Every run also prints a tightness table: each written arc's model changed as a
 planted fault would change it (times 2, times 1/2, rise and fall swapped,
 timing_sense flipped, the least side state written for the worst), judged by
-the unseen-points comparison. A change that is not caught stops the run, but
-for min for max where the side states' direct runs differ by less than the 5%
-tolerance.
+the unseen-points comparison. A change that is not caught is a miss of the
+tightness gate, but for min for max where the side states' direct runs differ
+by less than the 5% tolerance; a failed crossing in those runs is an error,
+never a smaller spread.
+
+The report also says, for each written library, which of the spine's paths it
+can time in OpenSTA from the arcs it holds (OpenSTA drops a path through a
+missing arc without a warning), and which checks it cannot time.
 
 The kit's Liberty is a reference only. Where Eclat's extracted-netlist models
 and the kit's differ, the report says by how much; for example the
@@ -102,6 +131,11 @@ and the run that made them).
   of the length the spec gives on met1 at its minimum width, with R and C from
   the kit's nominal technology LEF, cut into pi sections; the same R and C
   elements are written to the SPEF and to the ngspice deck.
+- SDC: the clock on the clock port with the spec's period, propagated; input
+  transition and output load; `set_input_delay -clock clk -max 1.0 -min 0.5` on
+  the data input din (spec [sdc]: the min covers the clock insertion delay to
+  ff_launch/CLK plus the flop's hold requirement with margin), none on the
+  clock port or on the set_case_analysis inputs; derates 1.0.
 - The CRPR common point (clk_root/X) is found from the built clock paths and
   checked against the last pin the launch and capture clock paths OpenSTA
   reports share.
@@ -112,18 +146,35 @@ and the run that made them).
 
 ## Tests
 
-`cargo test` holds the unit tests (gates just past and inside each limit on each
-side, garbled inputs, one failing item among several, interpolation, parsers),
-the tool tests (Magic, Netgen, ngspice, OpenSTA and Yosys runs) and the planted
-faults (tests/planted_faults.rs applies each patch in tests/faults/ to a copy of
-the tree, builds it and runs it on the sample; the named gate must miss on the
-named arc).
+- Unit tests sit beside their code, in a sibling tests.rs of each module (gates
+  just past and inside each limit on each side, garbled inputs, one failing
+  item among several, each reduction and error formula on unequal inputs in
+  both orders, interpolation, parsers, spec checks). No unit test runs a tool.
+- Tool tests (Magic, Netgen, ngspice, OpenSTA, Yosys runs) and the command-line
+  tests are under tests/.
+- The review's mutants (tests/mutants.rs): each patch in tests/mutants/ is one
+  changed line from the review's mutation draw; the test applies it to a copy
+  of the tree and requires the unit test its header names to run and fail.
+  M1 -> judge::unseen::tests::worst_side_state_is_the_greatest,
+  M2 -> judge::gate::tests::unseen_figure_is_the_worst_relative_error,
+  M3 -> formats::liberty::lookup::tests::off_grid_last_interval,
+  M5 -> judge::unseen::tests::side_spread_is_the_greatest_over_points,
+  M7 -> judge::unseen::tests::flop_crossing_is_the_nearest_to_the_clock_edge,
+  M8 -> formats::lef::tests::quoted_string_inside_routing_layer,
+  M9 -> tools::sta::path_report::tests::coarse_token_keeps_fine_tolerance.
+- The planted faults (tests/planted_faults.rs) apply each patch in tests/faults/
+  to a copy of the tree, build it and run it on the sample; the named gate must
+  miss on the named arc.
+
+CI runs them as stages of their own (tests, mutants, planted faults, main job,
+list of unmet figures) and prints each stage's wall time.
 
 ## Results
 
 reports/spine-report.md is the report of a full run (`cargo run --release --
 run --publish`); its first lines name the command and commit that made it.
-samples/ holds the Liberty files that run wrote (one per netlist kind).
+samples/ holds the Liberty files that run wrote that can time the spine, and
+samples/README.md names each library the run wrote, with why one was left out.
 
 ## Packages
 
