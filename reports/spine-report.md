@@ -1,6 +1,6 @@
 # Eclat run report: sky130_fd_sc_hd at tt_025C_1v80
 
-Made by `/work/main/target/release/eclat run --workers 6 --publish` at commit 96b45f1e2a7d, started 2026-12-17 12:58:01 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
+Made by `/work/main/target/release/eclat run --workers 6 --publish` at commit fe21a218437b, started 2026-12-17 13:23:51 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
 
 Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
 
@@ -253,7 +253,7 @@ Capture clock from the common point: OpenSTA 0.1205 ns, ngspice 0.1286 ns.
 
 Kept from the mapping log (yosys_map/map.log) as printed; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):
 
-- Warning: ABC: failed to rename /tmp/yosys-liberty-scl-cache-0/yosys_merged_eff58cfd.scl.1150.tmp to /tmp/yosys-liberty-scl-cache-0/yosys_merged_eff58cfd.scl, falling back to liberty format
+- Warning: ABC: failed to rename /tmp/yosys-liberty-scl-cache-0/yosys_merged_eff58cfd.scl.5861.tmp to /tmp/yosys-liberty-scl-cache-0/yosys_merged_eff58cfd.scl, falling back to liberty format
 - Warning: ABC: Merged scl conversion failed, using liberty format
 
 ## Gate rows on the written files (tightness rows are in the tables above)
@@ -332,19 +332,19 @@ Kept from the mapping log (yosys_map/map.log) as printed; they do not fail the c
 ## Stage wall times
 
 - tools: 0.0 s
-- read kit Liberty: 0.4 s
-- extracted: netlists (extract, LVS): 2.0 s
-- extracted: characterize: 60.1 s
-- extracted: direct runs at unseen points: 60.0 s
-- extracted: select, write, gate: 0.1 s
-- extracted: OpenSTA and Yosys read the Liberty: 0.2 s
+- read kit Liberty: 0.3 s
+- extracted: netlists (extract, LVS): 2.3 s
+- extracted: characterize: 48.0 s
+- extracted: direct runs at unseen points: 43.2 s
+- extracted: select, write, gate: 0.0 s
+- extracted: OpenSTA and Yosys read the Liberty: 0.1 s
 - plain: netlists (extract, LVS): 0.0 s
-- plain: characterize: 55.2 s
-- plain: direct runs at unseen points: 44.6 s
+- plain: characterize: 50.7 s
+- plain: direct runs at unseen points: 38.0 s
 - plain: select, write, gate: 0.0 s
 - plain: OpenSTA and Yosys read the Liberty: 0.1 s
 - Yosys maps a small design with Eclat's Liberty: 0.2 s
 - path: build, RC, write Verilog/SPEF/SDC: 0.0 s
-- path: ngspice: 24.3 s
-- path: OpenSTA: 1.1 s
+- path: ngspice: 21.5 s
+- path: OpenSTA: 0.8 s
 - path: correlate and gate: 0.0 s
