@@ -125,7 +125,7 @@ fn unmet_help() -> String {
 }
 
 fn version_text() -> String {
-    format!("eclat {} (commit {})\n", env!("CARGO_PKG_VERSION"), env!("ECLAT_COMMIT"))
+    format!("eclat {} (commit {})\n", env!("CARGO_PKG_VERSION"), eclat::run::provenance::BUILT_FROM)
 }
 
 fn list(v: &str) -> Vec<String> {

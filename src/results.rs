@@ -45,7 +45,8 @@ pub fn check_run_finished(dir: &Path) -> Result<(), String> {
 pub struct Provenance {
     /// The command as run: the binary's path and its arguments.
     pub command: String,
-    /// The source tree's commit (`git rev-parse --short=12 HEAD`), or "unknown".
+    /// The commit the binary was built from (`git rev-parse --short=12 HEAD`
+    /// at build time), or "unknown".
     pub commit: String,
     /// True when the source tree had uncommitted changes to tracked files
     /// (or git could not say).

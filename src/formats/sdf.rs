@@ -360,5 +360,62 @@ pub fn read_sdf(text: &str) -> Result<SdfData, String> {
     Ok(d)
 }
 
+
+/// How far a value read back from a written SDF may lie from the run's, ns
+/// (the writer's six decimals, half a unit of the last).
+pub const ROUND_TRIP_NS: f64 = 5e-7;
+
+/// Every difference between an SDF as read back (`got`) and the data it was
+/// written from (`want`): design, timescale, each CELL's type, instance and
+/// IOPATH, each INTERCONNECT's pins, and each delay within [`ROUND_TRIP_NS`].
+/// Empty when they agree.
+pub fn round_trip_errors(want: &SdfData, got: &SdfData) -> Vec<String> {
+    let mut errs = Vec::new();
+    if got.design != want.design {
+        errs.push(format!("DESIGN {:?}, written {:?}", got.design, want.design));
+    }
+    if got.timescale_ns != want.timescale_ns {
+        errs.push(format!("TIMESCALE {} ns, written {} ns", got.timescale_ns, want.timescale_ns));
+    }
+    if got.cells.len() != want.cells.len() || got.interconnects.len() != want.interconnects.len() {
+        errs.push(format!(
+            "{} CELLs and {} INTERCONNECTs read back, {} and {} written",
+            got.cells.len(),
+            got.interconnects.len(),
+            want.cells.len(),
+            want.interconnects.len()
+        ));
+    }
+    let close = |a: RiseFall, b: RiseFall| (a.rise - b.rise).abs() <= ROUND_TRIP_NS && (a.fall - b.fall).abs() <= ROUND_TRIP_NS;
+    for (a, b) in got.cells.iter().zip(&want.cells) {
+        let same = (&a.celltype, &a.instance) == (&b.celltype, &b.instance)
+            && a.iopaths.len() == b.iopaths.len()
+            && a.iopaths.iter().zip(&b.iopaths).all(|(x, y)| (&x.from, &x.to) == (&y.from, &y.to) && close(x.delay, y.delay));
+        if !same {
+            errs.push(format!("CELL read back as {a:?}, written {b:?}"));
+        }
+    }
+    for (a, b) in got.interconnects.iter().zip(&want.interconnects) {
+        if (&a.from, &a.to) != (&b.from, &b.to) || !close(a.delay, b.delay) {
+            errs.push(format!("INTERCONNECT read back as {a:?}, written {b:?}"));
+        }
+    }
+    errs
+}
+
+/// The SDF of `run`, written and read back: its text once the values read
+/// back equal the run's ([`round_trip_errors`]); an error naming every
+/// difference otherwise.
+pub fn write_checked(spec: &Spec, path: &Path, run: &PathRun) -> Result<String, String> {
+    let want = sdf_from_run(path, run)?;
+    let text = write_sdf(spec, path, run)?;
+    let got = read_sdf(&text).map_err(|e| format!("SDF read back: {e}"))?;
+    let errs = round_trip_errors(&want, &got);
+    if !errs.is_empty() {
+        return Err(format!("SDF read back differs from the run: {}", errs.join("; ")));
+    }
+    Ok(text)
+}
+
 #[cfg(test)]
 mod tests;

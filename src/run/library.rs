@@ -87,7 +87,7 @@ fn netlists_stage(inp: &KindInputs, kind: NetlistKind, dir: &Path, res: &mut Run
             NetlistKind::Plain => format!("plain netlist {}: kit subcircuit, ports in kit order", n.cell),
         });
     }
-    let by_cell: Netlists = nets.iter().map(|n| (n.cell.clone(), n.path.clone())).collect();
+    let by_cell: Netlists = crate::sim::netlists::paths_by_cell(&nets);
     for c in inp.cells {
         if !by_cell.contains_key(c) {
             return Err(format!("netlists: no netlist for {c}"));

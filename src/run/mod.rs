@@ -265,7 +265,7 @@ fn yosys_stage(lib: &crate::results::LibraryResult, out: &Path, res: &mut RunRes
         lib.library,
         m.cells
     ));
-    res.abc_warnings = Some(m.abc_notes);
+    res.abc_warnings = Some(m.abc_notes.iter().map(|w| provenance::portable(w)).collect());
     t.end(res);
     Ok(())
 }

@@ -116,7 +116,7 @@ pub fn run_path_stages(
     };
     let run = pathsim::run_path(&inp, &dir.join("sim"))?;
     let sdf = dir.join("spine.sdf");
-    write_atomic(&sdf, crate::formats::sdf::write_sdf(spec, &path, &run)?)?;
+    write_atomic(&sdf, crate::formats::sdf::write_checked(spec, &path, &run)?)?;
     t.end(res);
 
     let t = StageTimer::start("path: OpenSTA");

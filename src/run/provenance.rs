@@ -1,5 +1,8 @@
-//! Where a run came from: the command actually run (the binary's path and its
-//! arguments), the source tree's commit, the ECLAT_<TOOL> and ECLAT_TEMPLATES
+//! Where a run came from (with the machine's folders written portably: paths
+//! relative to the repository, `$PDK_ROOT`, `$TMPDIR`): the command actually run (the binary's path and its
+//! arguments), the commit the binary was built from (recorded by build.rs, the
+//! same as `eclat --version` prints), whether the source tree, whose templates
+//! the run reads, has uncommitted changes, the ECLAT_<TOOL> and ECLAT_TEMPLATES
 //! overrides in force, and the start time.
 
 use crate::results::Provenance;
@@ -52,24 +55,55 @@ pub fn utc(secs: u64) -> String {
     format!("{y:04}-{m:02}-{d:02} {:02}:{:02}:{:02}", rem / 3600, rem % 3600 / 60, rem % 60)
 }
 
+/// `text` with the machine's own folders written portably: a path under the
+/// repository (`top`) relative to it, the kit root as `$PDK_ROOT` and the
+/// temporary folder as `$TMPDIR`. Each folder is given as (folder, name); an
+/// empty folder is left alone.
+pub fn portable_with(text: &str, top: &str, folders: &[(&str, &str)]) -> String {
+    let mut t = text.to_string();
+    let top = top.trim_end_matches('/');
+    if !top.is_empty() {
+        t = t.replace(&format!("{top}/"), "");
+    }
+    for (dir, name) in folders {
+        let dir = dir.trim_end_matches('/');
+        if !dir.is_empty() {
+            t = t.replace(&format!("{dir}/"), &format!("{name}/"));
+        }
+    }
+    t
+}
+
+/// [`portable_with`] for this machine: the source tree, $PDK_ROOT and /tmp
+/// (the TMPDIR every tool run is given, src/tools/mod.rs).
+pub fn portable(text: &str) -> String {
+    let pdk = std::env::var("PDK_ROOT").unwrap_or_default();
+    portable_with(text, env!("CARGO_MANIFEST_DIR"), &[(&pdk, "$PDK_ROOT"), ("/tmp", "$TMPDIR")])
+}
+
 /// Output of `git args` in `dir`, when git ran and succeeded.
 fn git(dir: &Path, args: &[&str]) -> Option<String> {
     let o = std::process::Command::new("git").args(args).current_dir(dir).output().ok()?;
     o.status.success().then(|| String::from_utf8_lossy(&o.stdout).trim().to_string())
 }
 
+/// The commit the binary was built from (`git rev-parse --short=12 HEAD` at
+/// build time), or "unknown" for a tree without .git.
+pub const BUILT_FROM: &str = env!("ECLAT_COMMIT");
+
 /// The provenance of the running process: its binary and arguments, the
-/// source tree's commit and state, the overrides in force, the time now.
+/// commit it was built from, the source tree's state, the overrides in force,
+/// the time now.
 pub fn current() -> Provenance {
     let exe = std::env::current_exe().map(|p| p.display().to_string()).unwrap_or_else(|_| "eclat (binary path unknown)".into());
     let args: Vec<String> = std::env::args().skip(1).collect();
     let top = Path::new(env!("CARGO_MANIFEST_DIR"));
     let now = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).map(|d| d.as_secs()).unwrap_or(0);
     Provenance {
-        command: command_line(&exe, &args),
-        commit: git(top, &["rev-parse", "--short=12", "HEAD"]).unwrap_or_else(|| "unknown".into()),
+        command: portable(&command_line(&exe, &args)),
+        commit: BUILT_FROM.to_string(),
         uncommitted: git(top, &["status", "--porcelain", "--untracked-files=no"]).is_none_or(|s| !s.is_empty()),
-        overrides: overrides(std::env::vars()),
+        overrides: overrides(std::env::vars()).iter().map(|o| portable(o)).collect(),
         started: utc(now),
     }
 }

@@ -72,7 +72,7 @@ fn abc_warnings(res: &RunResult) -> String {
         None => s.push_str("The Yosys mapping check did not run in this run.\n\n"),
         Some(w) if w.is_empty() => s.push_str("The mapping log (yosys_map/map.log) holds no ABC warning.\n\n"),
         Some(w) => {
-            s.push_str("Kept from the mapping log (yosys_map/map.log) as printed; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):\n\n");
+            s.push_str("Kept from the mapping log (yosys_map/map.log) as printed, with the machine's folders written as $TMPDIR, $PDK_ROOT or relative to the repository; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):\n\n");
             for l in w {
                 let _ = writeln!(s, "- {l}");
             }

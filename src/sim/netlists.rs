@@ -9,6 +9,7 @@ use crate::formats::netlist::{
 use crate::spec::Spec;
 use crate::tools::netgen::{self, LvsReport};
 use crate::tools::magic;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// Writes the simulation netlist of each cell under `run_dir/netlists/KIND/CELL.spice`.
@@ -81,4 +82,9 @@ fn write_netlist(cell: &str, kind: NetlistKind, reference: &str, text: &str, out
     let path = out_dir.join(format!("{cell}.spice"));
     std::fs::write(&path, finished).map_err(|e| format!("{cell}: cannot write {}: {e}", path.display()))?;
     Ok(CellNetlist { cell: cell.to_string(), kind, path, ports })
+}
+
+/// The netlist files of `nets` by cell name (what the decks include).
+pub fn paths_by_cell(nets: &[CellNetlist]) -> BTreeMap<String, PathBuf> {
+    nets.iter().map(|n| (n.cell.clone(), n.path.clone())).collect()
 }

@@ -25,11 +25,8 @@ pub fn spine() -> (Spec, Path) {
 /// The kit's plain netlists of the sample's cells, written into `dir`.
 pub fn kit_netlists(spec: &Spec, dir: &std::path::Path) -> BTreeMap<String, PathBuf> {
     let cells: Vec<String> = spec.sample.cells.iter().map(|c| c.name.clone()).collect();
-    eclat::sim::netlists::prepare(spec, eclat::formats::netlist::NetlistKind::Plain, &cells, dir)
-        .unwrap()
-        .into_iter()
-        .map(|n| (n.cell, n.path))
-        .collect()
+    let nets = eclat::sim::netlists::prepare(spec, eclat::formats::netlist::NetlistKind::Plain, &cells, dir).unwrap();
+    eclat::sim::netlists::paths_by_cell(&nets)
 }
 
 /// Runs the spine path with the kit's plain netlists (written into the run

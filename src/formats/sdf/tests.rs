@@ -47,25 +47,14 @@ fn synthetic_run(p: &Path) -> PathRun {
     }
 }
 
+/// Writes the SDF of `run` through the checked writer and checks what the
+/// tests rely on besides: one CELL per instance, each with one IOPATH.
 fn check_round_trip(s: &Spec, p: &Path, run: &PathRun) -> String {
-    let want = sdf_from_run(p, run).unwrap();
-    let text = write_sdf(s, p, run).unwrap();
+    let text = write_checked(s, p, run).unwrap_or_else(|e| panic!("{e}"));
     let got = read_sdf(&text).unwrap();
-    assert_eq!(got.design, "spine");
-    assert_eq!(got.timescale_ns, 1.0);
+    assert_eq!((got.design.as_str(), got.timescale_ns), ("spine", 1.0));
     assert_eq!(got.cells.len(), p.instances.len());
-    assert_eq!(got.interconnects.len(), want.interconnects.len());
-    let close = |a: RiseFall, b: RiseFall| (a.rise - b.rise).abs() <= 5e-7 && (a.fall - b.fall).abs() <= 5e-7;
-    for (a, b) in got.cells.iter().zip(want.cells.iter()) {
-        assert_eq!((&a.celltype, &a.instance), (&b.celltype, &b.instance));
-        assert_eq!(a.iopaths.len(), 1);
-        assert_eq!((&a.iopaths[0].from, &a.iopaths[0].to), (&b.iopaths[0].from, &b.iopaths[0].to));
-        assert!(close(a.iopaths[0].delay, b.iopaths[0].delay), "{a:?} {b:?}");
-    }
-    for (a, b) in got.interconnects.iter().zip(want.interconnects.iter()) {
-        assert_eq!((&a.from, &a.to), (&b.from, &b.to));
-        assert!(close(a.delay, b.delay), "{a:?} {b:?}");
-    }
+    assert!(got.cells.iter().all(|c| c.iopaths.len() == 1), "{got:?}");
     text
 }
 
@@ -117,4 +106,34 @@ fn garbled_sdf_fails() {
     let b = read_sdf(&text.replace("(TIMESCALE 1ns)", "(TIMESCALE 1ps)")).unwrap();
     let (x, y) = (a.cells[0].iopaths[0].delay.rise, b.cells[0].iopaths[0].delay.rise);
     assert!((y - x * 1e-3).abs() < 1e-12);
+}
+
+#[test]
+fn round_trip_errors_name_each_difference() {
+    let (s, p) = crate::path::tests::spine();
+    let run = synthetic_run(&p);
+    let want = sdf_from_run(&p, &run).unwrap();
+    let got = read_sdf(&write_sdf(&s, &p, &run).unwrap()).unwrap();
+    assert!(round_trip_errors(&want, &got).is_empty());
+    // A delay just past the tolerance, each side; one just inside passes.
+    for (d, bad) in [(1.01 * ROUND_TRIP_NS, true), (-1.01 * ROUND_TRIP_NS, true), (0.5 * ROUND_TRIP_NS, false)] {
+        let mut g = got.clone();
+        g.cells[2].iopaths[0].delay.fall = want.cells[2].iopaths[0].delay.fall + d;
+        assert_eq!(round_trip_errors(&want, &g).len(), bad as usize, "{d}");
+        let mut g = got.clone();
+        g.interconnects[3].delay.rise = want.interconnects[3].delay.rise + d;
+        assert_eq!(round_trip_errors(&want, &g).len(), bad as usize, "{d}");
+    }
+    let mut g = got.clone();
+    g.interconnects.pop();
+    assert!(!round_trip_errors(&want, &g).is_empty());
+    let mut g = got.clone();
+    g.cells[0].iopaths[0].from = "negedge CLK".into();
+    assert!(!round_trip_errors(&want, &g).is_empty());
+    let mut g = got.clone();
+    g.design = "other".into();
+    assert!(!round_trip_errors(&want, &g).is_empty());
+    let mut g = got;
+    g.timescale_ns = 1e-3;
+    assert!(!round_trip_errors(&want, &g).is_empty());
 }

@@ -11,8 +11,8 @@ const BUF: &str = "sky130_fd_sc_hd__clkbuf_4";
 const FF: &str = "sky130_fd_sc_hd__dfxtp_1";
 const AO: &str = "sky130_fd_sc_hd__a2bb2o_1";
 
-/// The spine's needs written out by hand (what spine_needs must find).
-fn spine_by_hand() -> Vec<PathNeeds> {
+/// The spine's needs written as literals in this test, from the spec's path (what spine_needs must find).
+fn spine_literal() -> Vec<PathNeeds> {
     vec![
         PathNeeds { path: "launch clock path".into(), spine: true, arcs: vec![arc(BUF, "A", "X", "combinational")] },
         PathNeeds {
@@ -53,7 +53,7 @@ fn result(timing: Vec<PathTiming>) -> crate::results::LibraryResult {
 
 #[test]
 fn every_needed_arc_present_times_the_spine_but_no_check() {
-    let cov = coverage(&spine_by_hand(), &full_delay_arcs());
+    let cov = coverage(&spine_literal(), &full_delay_arcs());
     for p in &cov {
         assert_eq!(p.can_time(), p.spine, "{p:?}");
     }
@@ -67,7 +67,7 @@ fn every_needed_arc_present_times_the_spine_but_no_check() {
 fn one_needed_arc_missing_cannot_time_its_path_only() {
     for (i, gone) in full_delay_arcs().iter().take(3).enumerate() {
         let have: Vec<LibArc> = full_delay_arcs().into_iter().filter(|a| a != gone).collect();
-        let cov = coverage(&spine_by_hand(), &have);
+        let cov = coverage(&spine_literal(), &have);
         for p in cov.iter().filter(|p| p.spine) {
             let needs_it = p.needs.contains(&gone.to_string());
             assert_eq!(p.can_time(), !needs_it, "arc {i} gone: {p:?}");
@@ -83,12 +83,12 @@ fn one_needed_arc_missing_cannot_time_its_path_only() {
 fn an_arc_of_another_timing_type_or_pin_does_not_count() {
     let mut have = full_delay_arcs();
     have[1].timing_type = "combinational".into();
-    let cov = coverage(&spine_by_hand(), &have);
+    let cov = coverage(&spine_literal(), &have);
     assert_eq!(cov[1].missing, vec![format!("{FF} CLK->Q (rising_edge)")]);
     let mut have = full_delay_arcs();
     have[2].related_pin = "B2".into();
     have.pop();
-    let cov = coverage(&spine_by_hand(), &have);
+    let cov = coverage(&spine_literal(), &have);
     assert_eq!(cov[1].missing, vec![format!("{AO} B1->X (combinational)")]);
 }
 
@@ -96,7 +96,7 @@ fn an_arc_of_another_timing_type_or_pin_does_not_count() {
 fn only_a_check_missing_still_times_the_spine_and_nothing_judged_does_not() {
     let mut have = full_delay_arcs();
     have.push(arc(FF, "CLK", "D", "setup_rising"));
-    let cov = coverage(&spine_by_hand(), &have);
+    let cov = coverage(&spine_literal(), &have);
     assert!(cov[3].can_time() && !cov[4].can_time());
     assert!(result(cov).times_spine());
     assert!(!result(vec![]).times_spine(), "no path judged is no spine timed");
@@ -125,7 +125,7 @@ fn spine_needs_found_from_the_built_path() {
     let tech = crate::formats::lef::read_tech_lef(&std::fs::read_to_string(lef).unwrap()).unwrap();
     let path = crate::path::Path::from_spec(&spec, &tech, 0).unwrap();
     let got = spine_needs(&path).unwrap();
-    let want = spine_by_hand();
+    let want = spine_literal();
     assert_eq!(got.len(), want.len());
     for (g, w) in got.iter().zip(&want) {
         assert_eq!((&g.arcs, g.spine), (&w.arcs, w.spine), "{}", g.path);

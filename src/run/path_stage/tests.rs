@@ -3,13 +3,15 @@
 use super::*;
 use std::path::PathBuf;
 
-/// Writes the spine's SDC and SPEF from the default spec into a test folder.
-fn written() -> (Spec, PathBuf, PathBuf) {
+/// Writes the spine's SDC and SPEF from the default spec into the test's own
+/// folder runs/test_written_spec/`tag` (tests run in parallel: a shared folder
+/// would let one test read a file another is writing).
+fn written(tag: &str) -> (Spec, PathBuf, PathBuf) {
     let spec = Spec::default_spec();
     let lef = spec.kit_file(&spec.rc_corners[0].tech_lef).expect("PDK_ROOT and the kit's technology LEF");
     let tech = crate::formats::lef::read_tech_lef(&std::fs::read_to_string(lef).unwrap()).unwrap();
     let path = SpinePath::from_spec(&spec, &tech, 0).unwrap();
-    let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test_written_spec");
+    let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test_written_spec").join(tag);
     std::fs::create_dir_all(&dir).unwrap();
     let (sdc, spef) = (dir.join("spine.sdc"), dir.join("spine.spef"));
     std::fs::write(&sdc, crate::formats::sdc::write_sdc(&path, &spec.sdc, &spec.derates)).unwrap();
@@ -19,13 +21,13 @@ fn written() -> (Spec, PathBuf, PathBuf) {
 
 #[test]
 fn written_sdc_spef_equal_the_spec() {
-    let (spec, sdc, spef) = written();
+    let (spec, sdc, spef) = written("written_sdc_spef_equal_the_spec");
     check_written_against_spec(&spec, 0, &sdc, &spef).unwrap();
 }
 
 #[test]
 fn a_spec_value_changed_fails_each_kind() {
-    let (spec, sdc, spef) = written();
+    let (spec, sdc, spef) = written("a_spec_value_changed_fails_each_kind");
     let base = spec.clone();
     let mut cases: Vec<(&str, Spec)> = Vec::new();
     let mut s = base.clone();
@@ -65,7 +67,7 @@ fn a_spec_value_changed_fails_each_kind() {
 
 #[test]
 fn missing_or_garbled_written_file_fails() {
-    let (spec, sdc, spef) = written();
+    let (spec, sdc, spef) = written("missing_or_garbled_written_file_fails");
     let dir = sdc.parent().unwrap();
     assert!(check_written_against_spec(&spec, 0, &dir.join("none.sdc"), &spef).is_err());
     let text = std::fs::read_to_string(&sdc).unwrap();

@@ -3,18 +3,15 @@
 use super::*;
 
 /// The kit Liberty's header, read in place.
-pub(crate) fn kit_header(spec: &Spec) -> LibHeader {
+fn kit_header(spec: &Spec) -> LibHeader {
     crate::formats::liberty::read_file(&spec.kit_file(&spec.corner.liberty).unwrap()).unwrap().header
 }
 
 /// The kit's plain netlists of the sample's cells, written into `dir`.
-pub(crate) fn kit_netlists(spec: &Spec, dir: &std::path::Path) -> BTreeMap<String, PathBuf> {
+fn kit_netlists(spec: &Spec, dir: &std::path::Path) -> BTreeMap<String, PathBuf> {
     let cells: Vec<String> = spec.sample.cells.iter().map(|c| c.name.clone()).collect();
-    crate::sim::netlists::prepare(spec, crate::formats::netlist::NetlistKind::Plain, &cells, dir)
-        .unwrap()
-        .into_iter()
-        .map(|n| (n.cell, n.path))
-        .collect()
+    let nets = crate::sim::netlists::prepare(spec, crate::formats::netlist::NetlistKind::Plain, &cells, dir).unwrap();
+    crate::sim::netlists::paths_by_cell(&nets)
 }
 
 #[test]

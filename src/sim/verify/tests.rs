@@ -81,7 +81,8 @@ fn st(v: &[(&str, u8)]) -> SideState {
 
 const A2BB2O_X: &str = "(B1&B2) | (!A1_N&!A2_N)";
 
-/// a2bb2o_1 X = (B1&B2) | (!A1_N&!A2_N), worked out by hand from the truth table.
+/// a2bb2o_1 X = (B1&B2) | (!A1_N&!A2_N): the side states written as literals from
+/// the truth table (labelled by reading each row), not computed by the code under test.
 fn a2bb2o_expected(input: &str) -> Vec<SideState> {
     match input {
         // A1_N moves X when A2_N = 0 and B1&B2 = 0.

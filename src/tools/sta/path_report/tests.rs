@@ -19,6 +19,9 @@ const ALL: [(PathDelay, Edge); 4] = [
 /// The spine's launch clock path, as every saved report gives it.
 const LAUNCH_CLOCK_PINS: [&str; 6] =
     ["clk", "clk_root/A", "clk_root/X", "clk_br_launch/A", "clk_br_launch/X", "ff_launch/CLK"];
+/// The capture clock path of the spine, as OpenSTA lists it.
+const CAPTURE_CLOCK_PINS: [&str; 6] =
+    ["clk", "clk_root/A", "clk_root/X", "clk_br_capture/A", "clk_br_capture/X", "ff_capture/CLK"];
 
 #[test]
 fn clean_report_parses() {
@@ -27,25 +30,12 @@ fn clean_report_parses() {
     let p = &paths[0];
     assert_eq!((p.path_delay, p.end_edge), (PathDelay::Max, Edge::Rise));
     let pins = |v: &[StaPoint]| v.iter().map(|x| x.pin.clone()).collect::<Vec<_>>();
-    assert_eq!(
-        pins(&p.launch_clock),
-        LAUNCH_CLOCK_PINS
-    );
+    assert_eq!(pins(&p.launch_clock), LAUNCH_CLOCK_PINS);
     assert_eq!(
         pins(&p.data),
         ["ff_launch/Q", "u_logic/A1_N", "u_logic/X", "ff_capture/D"]
     );
-    assert_eq!(
-        pins(&p.capture_clock),
-        [
-            "clk",
-            "clk_root/A",
-            "clk_root/X",
-            "clk_br_capture/A",
-            "clk_br_capture/X",
-            "ff_capture/CLK"
-        ]
-    );
+    assert_eq!(pins(&p.capture_clock), CAPTURE_CLOCK_PINS);
     assert_eq!(p.data[0].edge, Edge::Fall);
     assert_eq!(p.data[2].edge, Edge::Rise);
     assert_eq!(p.data[2].cap, Some(0.0017));
@@ -161,10 +151,7 @@ fn unconstrained_report_parses() {
     }
     let p = &paths[0];
     assert_eq!((p.path_delay, p.end_edge), (PathDelay::Max, Edge::Rise));
-    assert_eq!(
-        pins(&p.launch_clock),
-        LAUNCH_CLOCK_PINS
-    );
+    assert_eq!(pins(&p.launch_clock), LAUNCH_CLOCK_PINS);
     assert_eq!(
         pins(&p.data),
         ["ff_launch/Q", "u_logic/B1", "u_logic/X", "ff_capture/D"]
@@ -175,17 +162,7 @@ fn unconstrained_report_parses() {
     assert_eq!(paths[3].path_delay, PathDelay::Min);
     assert_eq!(paths[3].data.last().unwrap().edge, Edge::Fall);
     let c = &paths[4];
-    assert_eq!(
-        pins(&c.launch_clock),
-        [
-            "clk",
-            "clk_root/A",
-            "clk_root/X",
-            "clk_br_capture/A",
-            "clk_br_capture/X",
-            "ff_capture/CLK"
-        ]
-    );
+    assert_eq!(pins(&c.launch_clock), CAPTURE_CLOCK_PINS);
     assert_eq!(pins(&c.data), ["ff_capture/Q", "dout"]);
     assert_eq!(c.data[1].cell, "out");
 }

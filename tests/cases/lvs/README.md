@@ -6,7 +6,7 @@ kit or tool file.
 - `empty.spice`: an empty netlist file; LVS of it must fail (netgen writes no
   report).
 - `*.out`: netgen LVS reports of a made-up cell `eclat_lvs_cell` (6 devices: 3
-  nfet and 3 pfet; 5 nets), typed in the layout of the reports that netgen
+  nfet and 3 pfet; 5 nets), written in the layout of the reports that netgen
   1.5.321 wrote with the kit setup in this project's runs (tests/lvs.rs): black
   boxes for the device classes, the top cell's `Subcircuit summary:` with the
   device and net counts side by side, its comparison line, its pins, and the
