@@ -1,6 +1,6 @@
 # Eclat run report: sky130_fd_sc_hd at tt_025C_1v80
 
-Made by `/work/main/target/release/eclat run --workers 6 --publish` at commit fe21a218437b, started 2026-12-17 13:23:51 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
+Made by `target/release/eclat run --publish` at commit a4753c597ab2, started 2026-12-17 13:58:47 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
 
 Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
 
@@ -251,9 +251,9 @@ Capture clock from the common point: OpenSTA 0.1205 ns, ngspice 0.1286 ns.
 
 ## Yosys mapping check: ABC's warnings
 
-Kept from the mapping log (yosys_map/map.log) as printed; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):
+Kept from the mapping log (yosys_map/map.log) as printed, with the machine's folders written as $TMPDIR, $PDK_ROOT or relative to the repository; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):
 
-- Warning: ABC: failed to rename /tmp/yosys-liberty-scl-cache-0/yosys_merged_eff58cfd.scl.5861.tmp to /tmp/yosys-liberty-scl-cache-0/yosys_merged_eff58cfd.scl, falling back to liberty format
+- Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_eff58cfd.scl.17079.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_eff58cfd.scl, falling back to liberty format
 - Warning: ABC: Merged scl conversion failed, using liberty format
 
 ## Gate rows on the written files (tightness rows are in the tables above)
@@ -333,18 +333,18 @@ Kept from the mapping log (yosys_map/map.log) as printed; they do not fail the c
 
 - tools: 0.0 s
 - read kit Liberty: 0.3 s
-- extracted: netlists (extract, LVS): 2.3 s
-- extracted: characterize: 48.0 s
-- extracted: direct runs at unseen points: 43.2 s
+- extracted: netlists (extract, LVS): 2.0 s
+- extracted: characterize: 39.9 s
+- extracted: direct runs at unseen points: 45.4 s
 - extracted: select, write, gate: 0.0 s
-- extracted: OpenSTA and Yosys read the Liberty: 0.1 s
+- extracted: OpenSTA and Yosys read the Liberty: 0.2 s
 - plain: netlists (extract, LVS): 0.0 s
-- plain: characterize: 50.7 s
-- plain: direct runs at unseen points: 38.0 s
-- plain: select, write, gate: 0.0 s
+- plain: characterize: 32.4 s
+- plain: direct runs at unseen points: 38.1 s
+- plain: select, write, gate: 0.1 s
 - plain: OpenSTA and Yosys read the Liberty: 0.1 s
 - Yosys maps a small design with Eclat's Liberty: 0.2 s
 - path: build, RC, write Verilog/SPEF/SDC: 0.0 s
-- path: ngspice: 21.5 s
-- path: OpenSTA: 0.8 s
+- path: ngspice: 27.7 s
+- path: OpenSTA: 0.9 s
 - path: correlate and gate: 0.0 s
