@@ -27,7 +27,8 @@ fn main() {
         (c, p)
     }).collect();
     let t0 = std::time::Instant::now();
-    let r = characterize(&spec, &h, &cells, &rd).unwrap_or_else(|e| { eprintln!("{e}"); std::process::exit(1) });
+    let models = spec.kit_file(&spec.kit.models).unwrap_or_else(|e| { eprintln!("{e}"); std::process::exit(1) });
+    let r = characterize(&spec, &h, &models, &cells, &rd).unwrap_or_else(|e| { eprintln!("{e}"); std::process::exit(1) });
     let n: usize = r.runs.iter().map(|x| x.points.len()).sum();
     eprintln!("total {n} points in {:.1} s wall", t0.elapsed().as_secs_f64());
     std::fs::write(out, serde_json::to_string(&(r.runs, r.caps)).unwrap()).unwrap();

@@ -14,7 +14,7 @@ fn a2bb2o_a1n_2x2_all_side_states() {
     let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
     let pts = [(0.0230506, 0.00130547), (0.0230506, 0.0232356), (0.282311, 0.00130547), (0.282311, 0.0232356)];
     let t0 = std::time::Instant::now();
-    let runs = characterize_points(&spec, &h, &cell, &net, &["A1_N"], &pts, &dir).unwrap();
+    let runs = characterize_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &["A1_N"], &pts, &dir).unwrap();
     eprintln!("a2bb2o_1 A1_N: {} runs x {} points in {:.1} s", runs.len(), pts.len(), t0.elapsed().as_secs_f64());
     assert_eq!(runs.len(), 3);
     for r in &runs {
@@ -34,7 +34,7 @@ fn a2bb2o_caps() {
     let cell = spec.cell("sky130_fd_sc_hd__a2bb2o_1").unwrap().clone();
     let dir = common::run_dir("a2bb2o_caps");
     let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
-    let caps = characterize_caps(&spec, &h, &cell, &net, &dir).unwrap();
+    let caps = characterize_caps(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &dir).unwrap();
     assert_eq!(caps.len(), 4);
     for c in &caps {
         eprintln!("{c:?}");
@@ -51,7 +51,7 @@ fn dfxtp_clk_q_two_points() {
     let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
     let pts = [(0.0531329, 0.00343455), (0.650743, 0.0235923)];
     let t0 = std::time::Instant::now();
-    let runs = characterize_points(&spec, &h, &cell, &net, &[], &pts, &dir).unwrap();
+    let runs = characterize_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &[], &pts, &dir).unwrap();
     eprintln!("dfxtp_1: {:.1} s", t0.elapsed().as_secs_f64());
     assert_eq!(runs.len(), 1);
     assert_eq!(runs[0].sense, TimingSense::NonUnate);
@@ -70,7 +70,7 @@ fn clkbuf4_two_points() {
     let dir = common::run_dir("clkbuf4");
     let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
     let pts = [(0.0230506, 0.00174681), (1.5, 0.909128)];
-    let runs = characterize_points(&spec, &h, &cell, &net, &[], &pts, &dir).unwrap();
+    let runs = characterize_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &[], &pts, &dir).unwrap();
     assert_eq!(runs.len(), 1);
     assert_eq!(runs[0].sense, TimingSense::PositiveUnate);
     for p in &runs[0].points {
@@ -88,6 +88,6 @@ fn a_wrong_function_is_a_sense_error() {
     cell.functions.insert("X".into(), "!A".into());
     let dir = common::run_dir("clkbuf4_wrong");
     let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
-    let e = characterize_points(&spec, &h, &cell, &net, &[], &[(0.05, 0.005)], &dir).unwrap_err();
+    let e = characterize_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &[], &[(0.05, 0.005)], &dir).unwrap_err();
     assert!(e.contains("sense") && e.contains("clkbuf_4"), "{e}");
 }

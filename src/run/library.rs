@@ -1,11 +1,13 @@
 //! One netlist kind, stage by stage: netlists (extraction and LVS for the
-//! extracted kind), characterization, models (worst over side states), direct
-//! runs at unseen points, the gates on the models in memory and the select step
-//! (what misses is left out), the written Liberty, the gates run again on the
-//! models read back from it, the kit's pin capacitances, the tightness table,
-//! which paths of the spine the written library can time, and the tools' reads.
-//! Each stage is a function of one job that passes plain data to the next;
-//! [`run_kind`] calls them in order.
+//! extracted kind, [`netlists`]); the kind's ngspice sessions as pool tasks
+//! ([`sim_tasks`]: characterization, and the direct runs at unseen points and
+//! of pin capacitance; the main job runs every session of a run in one pool);
+//! then [`finish_kind`]: models (worst over side states), the gates on the
+//! models in memory and the select step (what misses is left out), the written
+//! Liberty, the gates run again on the models read back from it, the kit's pin
+//! capacitances, the tightness table, which paths of the spine the written
+//! library can time, and the tools' reads. Each stage is a function of one job
+//! that passes plain data to the next.
 
 use super::StageTimer;
 use crate::formats::liberty::Library;
@@ -18,6 +20,7 @@ use crate::judge::unseen::{tightness_table, unseen_values};
 use crate::model::{ArcId, ArcModel, ArcRun, CellModel, LibraryModel, PinCap, TimingType};
 use crate::results::{Judged, JudgedRow, LibraryResult, RunResult};
 use crate::sim::characterize::{self, Characterized};
+use crate::sim::pool::Task;
 use crate::sim::verify::{self, VerifyPoint};
 use crate::spec::Spec;
 use std::collections::BTreeMap;
@@ -28,9 +31,9 @@ pub fn library_name(spec: &Spec, kind: &str) -> String {
     format!("eclat_{}_{}_{}", spec.kit.library.trim_start_matches("sky130_fd_sc_"), kind, spec.corner.name)
 }
 
-/// What one kind's stages share: the spec, the kit Liberty (header values and
-/// the reference tables), the cells, the worker count, the arcs each path of
-/// the spine needs, and the run folder.
+/// What one kind's stages share: the spec (its worker count is the run's), the
+/// kit Liberty (header values and the reference tables), the cells, the arcs
+/// each path of the spine needs, and the run folder.
 pub struct KindInputs<'a> {
     /// The specification.
     pub spec: &'a Spec,
@@ -38,8 +41,6 @@ pub struct KindInputs<'a> {
     pub kit: &'a Library,
     /// The cells to run.
     pub cells: &'a [String],
-    /// Worker count.
-    pub workers: usize,
     /// The arcs each path of the spine needs (for the timing coverage).
     pub needs: &'a [PathNeeds],
     /// The run folder (the kind's files go to `out/<kind>/`).
@@ -77,8 +78,20 @@ impl PinWritten {
     }
 }
 
-/// Netlists stage: the kind's simulation netlists (extraction and LVS for the
-/// extracted kind, the kit subcircuit for the plain kind); one check line each.
+/// Netlists stage of a kind: its simulation netlists under `out/<kind>/`
+/// (extraction and LVS for the extracted kind, the kit subcircuit for the
+/// plain kind); one check line each.
+pub fn netlists(inp: &KindInputs, kind_name: &str, res: &mut RunResult) -> Result<Netlists, String> {
+    let kind = NetlistKind::from_name(kind_name)?;
+    let dir = inp.out.join(kind_name);
+    std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
+    let t = StageTimer::start(&format!("{kind_name}: netlists (extract, LVS)"));
+    let nets = netlists_stage(inp, kind, &dir, res)?;
+    t.end(res);
+    Ok(nets)
+}
+
+/// The netlists of [`netlists`] in `dir`.
 fn netlists_stage(inp: &KindInputs, kind: NetlistKind, dir: &Path, res: &mut RunResult) -> Result<Netlists, String> {
     let nets = crate::sim::netlists::prepare(inp.spec, kind, inp.cells, dir)?;
     for n in &nets {
@@ -94,13 +107,6 @@ fn netlists_stage(inp: &KindInputs, kind: NetlistKind, dir: &Path, res: &mut Run
         }
     }
     Ok(by_cell)
-}
-
-/// The spec with `workers` workers.
-fn with_workers(spec: &Spec, workers: usize) -> Spec {
-    let mut s = spec.clone();
-    s.sample.workers = workers;
-    s
 }
 
 /// The cells' specs paired with their netlists.
@@ -138,48 +144,52 @@ fn arc_models(spec: &Spec, runs: &[ArcRun], cells: &[String]) -> Result<Vec<ArcM
         .collect()
 }
 
-/// Characterization stage: every arc and pin of the cells on their grids
-/// (characterized.json in `dir`), and the arc models.
-fn characterize_stage(inp: &KindInputs, nets: &Netlists, dir: &Path) -> Result<(Characterized, Vec<ArcModel>), String> {
-    let spec_w = with_workers(inp.spec, inp.workers);
-    let pairs = cell_netlists(inp.spec, inp.cells, nets)?;
-    let ch = characterize::characterize(&spec_w, &inp.kit.header, &pairs, &dir.join("char"))?;
-    super::write_json(&dir.join("characterized.json"), &ch)?;
-    let arcs = arc_models(inp.spec, &ch.runs, inp.cells)?;
-    Ok((ch, arcs))
+/// What one of a kind's ngspice sessions gives.
+#[derive(Debug, Clone)]
+pub enum SimOut {
+    /// A characterization session (an arc's points, or a cell's pins).
+    Char(characterize::JobOut),
+    /// Direct runs of one arc at the unseen points.
+    Points(Vec<VerifyPoint>),
+    /// The independent capacitance run of a cell's input pins.
+    Caps(Vec<PinCap>),
 }
 
-/// Direct runs stage: the unseen points and the independent capacitance runs
-/// of each cell, one thread a cell, each with its own run folders; the cells'
-/// pools share the worker count.
-fn direct_runs(inp: &KindInputs, nets: &Netlists, dir: &Path) -> Result<DirectRuns, String> {
+/// Every ngspice session of a kind as pool tasks: characterization of every
+/// arc and pin of the cells on their grids, and, by their own decks, the
+/// direct runs at each cell's unseen points and the independent capacitance
+/// runs. Every deck reads the model include `models`. The direct runs need
+/// nothing from characterization, so they share the pool with it.
+pub fn sim_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> Result<Vec<Task<'a, SimOut>>, String> {
     let pairs = cell_netlists(inp.spec, inp.cells, nets)?;
-    let spec_v = with_workers(inp.spec, inp.workers.div_ceil(pairs.len().max(1)).max(1));
-    type CellRuns = (Vec<VerifyPoint>, Vec<PinCap>);
-    let results: Vec<Result<CellRuns, String>> = std::thread::scope(|sc| {
-        let hs: Vec<_> = pairs
-            .iter()
-            .map(|(cs, nl)| {
-                let (spec_v, header) = (&spec_v, &inp.kit.header);
-                sc.spawn(move || {
-                    let d = dir.join("verify").join(&cs.name);
-                    let vps = verify::verify_points(spec_v, header, cs, nl, &cs.unseen, &d)?;
-                    let caps = verify::verify_caps(spec_v, header, cs, nl, &d.join("caps"))?;
-                    Ok((vps, caps))
-                })
-            })
-            .collect();
-        hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("verify thread panicked".into()))).collect()
-    });
-    let mut out = DirectRuns::default();
-    for r in results {
-        let (vps, caps) = r?;
-        for v in vps {
-            out.points.entry(v.arc.clone()).or_default().push(v);
+    let mut tasks: Vec<Task<'a, SimOut>> =
+        characterize::tasks(inp.spec, &inp.kit.header, models, &pairs)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
+    for (cs, nl) in &pairs {
+        for t in verify::point_tasks(inp.spec, &inp.kit.header, models, cs, nl, &cs.unseen)? {
+            tasks.push(t.map(SimOut::Points));
         }
-        out.caps.extend(caps);
+        tasks.push(verify::cap_task(inp.spec, &inp.kit.header, models, cs, nl)?.map(SimOut::Caps));
     }
-    Ok(out)
+    Ok(tasks)
+}
+
+/// A kind's session results put together: characterization, and the direct
+/// runs by arc with the independent capacitances. `outs` in task order.
+pub fn gather(outs: Vec<SimOut>) -> Result<(Characterized, DirectRuns), String> {
+    let mut char_outs = Vec::new();
+    let mut direct = DirectRuns::default();
+    for o in outs {
+        match o {
+            SimOut::Char(c) => char_outs.push(c),
+            SimOut::Points(vps) => {
+                for v in vps {
+                    direct.points.entry(v.arc.clone()).or_default().push(v);
+                }
+            }
+            SimOut::Caps(c) => direct.caps.extend(c),
+        }
+    }
+    Ok((characterize::assemble(char_outs)?, direct))
 }
 
 /// Kit median and unseen points of each arc.
@@ -417,27 +427,16 @@ fn tool_reads(lr: &LibraryResult, dir: &Path, res: &mut RunResult) -> Result<(),
     Ok(())
 }
 
-/// Runs one netlist kind through netlists, characterization, direct runs,
-/// select, writing, the gates on the written Liberty, the tightness table, the
-/// timing coverage and the tools' reads.
-pub fn run_kind(inp: &KindInputs, kind_name: &str, res: &mut RunResult) -> Result<LibraryResult, String> {
-    let kind = NetlistKind::from_name(kind_name)?;
+/// Finishes one netlist kind from its sessions' results (`ch`, `direct`):
+/// characterized.json, the arc models, select, writing, the gates on the
+/// written Liberty, the tightness table, the timing coverage and the tools'
+/// reads.
+pub fn finish_kind(inp: &KindInputs, kind_name: &str, nets: Netlists, ch: Characterized, direct: DirectRuns, res: &mut RunResult) -> Result<LibraryResult, String> {
     let dir = inp.out.join(kind_name);
     std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
-
-    let t = StageTimer::start(&format!("{kind_name}: netlists (extract, LVS)"));
-    let nets = netlists_stage(inp, kind, &dir, res)?;
-    t.end(res);
-
-    let t = StageTimer::start(&format!("{kind_name}: characterize"));
-    let (ch, arcs) = characterize_stage(inp, &nets, &dir)?;
-    t.end(res);
-
-    let t = StageTimer::start(&format!("{kind_name}: direct runs at unseen points"));
-    let direct = direct_runs(inp, &nets, &dir)?;
-    t.end(res);
-
     let t = StageTimer::start(&format!("{kind_name}: select, write, gate"));
+    super::write_json(&dir.join("characterized.json"), &ch)?;
+    let arcs = arc_models(inp.spec, &ch.runs, inp.cells)?;
     let mem_pins: Vec<PinWritten> = ch.caps.iter().map(PinWritten::from_model).collect();
     let rows = judge_rows(inp, kind_name, &arcs, &mem_pins, &direct)?;
     record_rows(res, Judged::Select, rows);

@@ -226,19 +226,79 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
     let needs = spine_needs(spec)?;
     t.end(res);
 
-    let inp = library::KindInputs { spec, kit: &kit, cells: &cells, workers, needs: &needs, out };
+    let spec_w = with_workers(spec, workers);
+    let inp = library::KindInputs { spec: &spec_w, kit: &kit, cells: &cells, needs: &needs, out };
+    let mut nets = Vec::new();
     for kind in &kinds {
-        let lr = library::run_kind(&inp, kind, res)?;
+        nets.push(library::netlists(&inp, kind, res)?);
+    }
+    let spine = if opts.no_path { None } else { Some(path_stage::write_spine(spec, out, res)?) };
+
+    let t = StageTimer::start("models: cut the model library to the netlists' devices");
+    let files: Vec<PathBuf> = nets.iter().flat_map(|n| n.values().cloned()).collect();
+    let models = crate::sim::models::cut(spec, &files, &out.join("models"))?;
+    res.checks.push(format!(
+        "model include {} (section {}): {} device subcircuits, every device the netlists name: {}",
+        provenance::portable(&models.path.display().to_string()),
+        models.section,
+        models.devices.len(),
+        models.devices.join(", ")
+    ));
+    t.end(res);
+
+    let t = StageTimer::start("ngspice: every session of the run in one pool");
+    let mut tasks: Vec<crate::sim::pool::Task<SimResult>> = Vec::new();
+    for (k, n) in nets.iter().enumerate() {
+        tasks.extend(library::sim_tasks(&inp, n, &models.path)?.into_iter().map(|t| t.map(move |o| SimResult::Kind(k, o))));
+    }
+    let default_nets = default_netlists(spec, &kinds, &nets);
+    if let (Some(sp), Some(dn)) = (&spine, default_nets) {
+        tasks.push(path_stage::sim_task(&spec_w, sp, &kit.header, dn, &models.path)?.map(SimResult::Path));
+    }
+    let outs = crate::sim::pool::run_tasks("ngspice", workers, &out.join("sim"), tasks)?;
+    t.end(res);
+
+    let (mut by_kind, mut path_run): (Vec<Vec<library::SimOut>>, Option<crate::sim::pathsim::PathRun>) = (kinds.iter().map(|_| Vec::new()).collect(), None);
+    for o in outs {
+        match o {
+            SimResult::Kind(k, x) => by_kind[k].push(x),
+            SimResult::Path(r) => path_run = Some(r),
+        }
+    }
+    for ((kind, n), outs) in kinds.iter().zip(nets).zip(by_kind) {
+        let (ch, direct) = library::gather(outs)?;
+        let lr = library::finish_kind(&inp, kind, n, ch, direct, res)?;
         res.libraries.push(lr);
     }
 
-    if !opts.no_path {
+    if let Some(sp) = spine {
         let lib = default_library(spec, res)?;
         yosys_stage(&lib, out, res)?;
-        let pr = path_stage::run_path_stages(spec, &kit_path, &lib, out, res)?;
+        let run = path_run.ok_or("the path run did not run")?;
+        let pr = path_stage::time_spine(spec, &kit_path, &lib, sp, &run, res)?;
         res.path = Some(pr);
     }
     Ok(())
+}
+
+/// What a task of the run's one pool gives: a kind's session (by the kind's
+/// place in the run's kinds), or the spine's path run.
+enum SimResult {
+    Kind(usize, library::SimOut),
+    Path(crate::sim::pathsim::PathRun),
+}
+
+/// The spec with `workers` workers.
+fn with_workers(spec: &Spec, workers: usize) -> Spec {
+    let mut s = spec.clone();
+    s.sample.workers = workers;
+    s
+}
+
+/// The netlists of the spec's default kind among the run's kinds, if it runs.
+fn default_netlists<'n>(spec: &Spec, kinds: &[String], nets: &'n [library::Netlists]) -> Option<&'n library::Netlists> {
+    let d = spec.sample.netlist_kinds.first()?;
+    kinds.iter().position(|k| k == d).map(|i| &nets[i])
 }
 
 /// The library of the spec's default netlist kind.

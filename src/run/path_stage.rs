@@ -83,17 +83,26 @@ pub fn build_spine(spec: &Spec) -> Result<(SpinePath, usize), String> {
     Ok((SpinePath::from_spec(spec, &tech, idx)?, idx))
 }
 
-/// Runs the path stages with the default kind's netlists and Liberty.
-pub fn run_path_stages(
-    spec: &Spec,
-    kit_liberty: &Path,
-    lib: &LibraryResult,
-    out: &Path,
-    res: &mut RunResult,
-) -> Result<PathResult, String> {
+/// The spine as built and written: the path, the index of its corner-RC
+/// pair, and its Verilog, SPEF and SDC files in the run's path folder.
+pub struct Spine {
+    /// The path.
+    pub path: SpinePath,
+    /// The path folder (`out/path`).
+    pub dir: std::path::PathBuf,
+    /// Written Verilog.
+    pub verilog: std::path::PathBuf,
+    /// Written SPEF.
+    pub spef: std::path::PathBuf,
+    /// Written SDC.
+    pub sdc: std::path::PathBuf,
+}
+
+/// Path stage "build, RC, write": the spine built from the spec, its Verilog,
+/// SPEF and SDC written into `out/path/` and read back against the spec.
+pub fn write_spine(spec: &Spec, out: &Path, res: &mut RunResult) -> Result<Spine, String> {
     let dir = out.join("path");
     std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
-
     let t = StageTimer::start("path: build, RC, write Verilog/SPEF/SDC");
     let (path, idx) = build_spine(spec)?;
     let v = dir.join("spine.v");
@@ -105,18 +114,32 @@ pub fn run_path_stages(
     check_written_against_spec(spec, idx, &sdc, &spef)?;
     res.checks.push("SDC, derates, case values and corner-RC pair written equal the spec's (read back)".into());
     t.end(res);
+    Ok(Spine { path, dir, verilog: v, spef, sdc })
+}
 
-    let t = StageTimer::start("path: ngspice");
-    let inp = PathSimInput {
-        spec,
-        path: &path,
-        header: &crate::formats::liberty::read_file(kit_liberty).map_err(|e| e.to_string())?.header,
-        netlists: &lib.netlists,
-        max_step_ns: spec.sample.min_max_step_ns,
-    };
-    let run = pathsim::run_path(&inp, &dir.join("sim"))?;
+/// The path run of the spine as a pool task (the run's one pool runs it beside
+/// the cells' sessions), with the default kind's netlists, the kit Liberty's
+/// header and the model include `models`.
+pub fn sim_task<'a>(
+    spec: &'a Spec,
+    spine: &'a Spine,
+    header: &'a crate::model::LibHeader,
+    netlists: &'a crate::run::library::Netlists,
+    models: &'a Path,
+) -> Result<crate::sim::pool::Task<'a, PathRun>, String> {
+    let inp = PathSimInput { spec, path: &spine.path, header, netlists, models, max_step_ns: spec.sample.min_max_step_ns };
+    let cost = pathsim::expected_length(&inp)?;
+    Ok(crate::sim::pool::Task::new(format!("path {} (ngspice)", spine.path.module), cost, move |dir: &Path| pathsim::run_path(&inp, dir)))
+}
+
+/// The path stages after the path run: the SDF written from `run`, OpenSTA with
+/// the kit Liberty and with the default kind's, the CRPR check, correlation
+/// and the gates.
+pub fn time_spine(spec: &Spec, kit_liberty: &Path, lib: &LibraryResult, spine: Spine, run: &PathRun, res: &mut RunResult) -> Result<PathResult, String> {
+    let Spine { path, dir, verilog: v, spef, sdc } = spine;
+    let t = StageTimer::start("path: SDF");
     let sdf = dir.join("spine.sdf");
-    write_atomic(&sdf, crate::formats::sdf::write_checked(spec, &path, &run)?)?;
+    write_atomic(&sdf, crate::formats::sdf::write_checked(spec, &path, run)?)?;
     t.end(res);
 
     let t = StageTimer::start("path: OpenSTA");
@@ -150,7 +173,7 @@ pub fn run_path_stages(
     let mut compares = Vec::new();
     for (name, timing) in [("kit", &kit_t), ("eclat", &ecl_t)] {
         for p in &timing.paths {
-            compares.push(compare_one(name, p, timing.capture_clock(), &run, &d_pin, &common)?);
+            compares.push(compare_one(name, p, timing.capture_clock(), run, &d_pin, &common)?);
         }
     }
     for c in compares.iter().filter(|c| c.library == "eclat") {
@@ -161,7 +184,7 @@ pub fn run_path_stages(
     let mut spice_arrival = Vec::new();
     let mut sdf_list = Vec::new();
     for e in [Edge::Rise, Edge::Fall] {
-        let sp = event_for_d(&run, &d_pin, e)?.point(&d_pin)?.t50_ns;
+        let sp = event_for_d(run, &d_pin, e)?.point(&d_pin)?.t50_ns;
         let st = *sdf_arr.get(&e).ok_or_else(|| format!("SDF arrival: no {} at {d_pin}", e.word()))?;
         spice_arrival.push((e, sp));
         sdf_list.push((e, st));

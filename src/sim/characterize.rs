@@ -19,6 +19,7 @@ use std::path::{Path, PathBuf};
 
 use crate::model::{ArcId, ArcModel, ArcPoint, ArcRun, Edge, LibHeader, PinCap, SideState, Table, TableKind, TimingSense, TimingType};
 use crate::sim::ngspice::{self, Record};
+use crate::sim::pool::Task;
 use crate::spec::{CellSpec, Spec};
 use crate::template;
 
@@ -162,9 +163,9 @@ pub(crate) fn side_node(pin: &str) -> String {
     format!("n_{}", pin.to_lowercase())
 }
 
-/// Fields every deck takes: models, section, temperature, supply, netlist, cell.
-pub(crate) fn base_fields(spec: &Spec, deck: &CellDeck, results: &str) -> Result<BTreeMap<&'static str, String>, String> {
-    let models = spec.kit_file(&spec.kit.models).map_err(|e| e.to_string())?;
+/// Fields every deck takes: models (the include `models`, section of the
+/// spec's corner), temperature, supply, netlist, cell.
+pub(crate) fn base_fields(spec: &Spec, deck: &CellDeck, models: &Path, results: &str) -> Result<BTreeMap<&'static str, String>, String> {
     let mut f = BTreeMap::new();
     f.insert("MODELS", models.display().to_string());
     f.insert("SECTION", spec.corner.model_section.clone());
@@ -197,13 +198,20 @@ enum Kind {
 struct Job<'a> {
     cell: &'a CellSpec,
     netlist: PathBuf,
+    /// The model include the deck reads.
+    models: PathBuf,
     kind: Kind,
     /// (slew ns, load pF).
     points: Vec<(f64, f64)>,
 }
 
-enum JobOut {
+/// What one characterization session gives: an arc's run over its points (or
+/// a chunk of them), or a cell's input capacitances.
+#[derive(Debug, Clone)]
+pub enum JobOut {
+    /// An arc at one side state, over the session's points.
     Run(ArcRun),
+    /// A cell's input pins.
     Caps(Vec<PinCap>),
 }
 
@@ -272,11 +280,17 @@ fn function_of<'a>(cell: &'a CellSpec, out: &str) -> Result<&'a String, String> 
 }
 
 /// Arc jobs of a cell (before chunking), each with all grid points.
-fn arc_jobs<'a>(cell: &'a CellSpec, netlist: &Path, points: &[(f64, f64)]) -> Result<Vec<Job<'a>>, String> {
+fn arc_jobs<'a>(cell: &'a CellSpec, netlist: &Path, models: &Path, points: &[(f64, f64)]) -> Result<Vec<Job<'a>>, String> {
     let mut jobs = Vec::new();
     if let Some(clock) = &cell.clock {
         for out in &cell.outputs {
-            jobs.push(Job { cell, netlist: netlist.into(), kind: Kind::Flop { clock: clock.clone(), output: out.clone() }, points: points.to_vec() });
+            jobs.push(Job {
+                cell,
+                netlist: netlist.into(),
+                models: models.into(),
+                kind: Kind::Flop { clock: clock.clone(), output: out.clone() },
+                points: points.to_vec(),
+            });
         }
         return Ok(jobs);
     }
@@ -288,6 +302,7 @@ fn arc_jobs<'a>(cell: &'a CellSpec, netlist: &Path, points: &[(f64, f64)]) -> Re
                 jobs.push(Job {
                     cell,
                     netlist: netlist.into(),
+                    models: models.into(),
                     kind: Kind::Comb { input: input.clone(), output: out.clone(), side, expect },
                     points: points.to_vec(),
                 });
@@ -336,50 +351,112 @@ fn chunk(jobs: Vec<Job<'_>>, workers: usize) -> Vec<Job<'_>> {
 /// Characterizes cells: every arc at every sensitizing side state over the
 /// cell's grid (slews_ns x loads_pf), and every input pin's capacitance.
 /// `cells` pairs each cell spec with its netlist file (one `.subckt` named as
-/// the cell, ports named as in the kit). Jobs run on spec.sample.workers
-/// workers under `run_dir`.
-pub fn characterize(spec: &Spec, header: &LibHeader, cells: &[(&CellSpec, PathBuf)], run_dir: &Path) -> Result<Characterized, String> {
+/// the cell, ports named as in the kit); every deck reads the model include
+/// `models`. Jobs run on spec.sample.workers workers under `run_dir`.
+pub fn characterize(spec: &Spec, header: &LibHeader, models: &Path, cells: &[(&CellSpec, PathBuf)], run_dir: &Path) -> Result<Characterized, String> {
+    let tasks = tasks(spec, header, models, cells)?;
+    assemble(crate::sim::pool::run_tasks("characterize", spec.sample.workers, run_dir, tasks)?)
+}
+
+/// The characterization sessions of [`characterize`] as pool tasks, each with
+/// its expected length, for a pool the caller runs (the main job runs every
+/// ngspice session of a run in one pool). [`assemble`] puts their results
+/// together, given in task order.
+pub fn tasks<'a>(spec: &'a Spec, header: &LibHeader, models: &Path, cells: &[(&'a CellSpec, PathBuf)]) -> Result<Vec<Task<'a, JobOut>>, String> {
     let mut jobs = Vec::new();
     for (cell, netlist) in cells {
-        jobs.extend(arc_jobs(cell, netlist, &grid(cell))?);
+        jobs.extend(arc_jobs(cell, netlist, models, &grid(cell))?);
     }
     for (cell, netlist) in cells {
-        jobs.push(Job { cell, netlist: netlist.clone(), kind: Kind::Caps, points: vec![] });
+        jobs.push(Job { cell, netlist: netlist.clone(), models: models.into(), kind: Kind::Caps, points: vec![] });
     }
-    run(spec, header, chunk(jobs, spec.sample.workers), run_dir)
+    to_tasks(spec, header, chunk(jobs, spec.sample.workers))
 }
 
 /// Characterizes only the given arcs' points: `points` (slew ns, load pF) for
 /// every arc of the cell whose related pin is in `inputs` (all inputs when
 /// empty) at every sensitizing side state; no capacitances. For tests and
 /// partial runs.
-pub fn characterize_points(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: &Path, inputs: &[&str], points: &[(f64, f64)], run_dir: &Path) -> Result<Vec<ArcRun>, String> {
-    let jobs: Vec<Job> = arc_jobs(cell, netlist, points)?
+#[allow(clippy::too_many_arguments)]
+pub fn characterize_points(
+    spec: &Spec,
+    header: &LibHeader,
+    models: &Path,
+    cell: &CellSpec,
+    netlist: &Path,
+    inputs: &[&str],
+    points: &[(f64, f64)],
+    run_dir: &Path,
+) -> Result<Vec<ArcRun>, String> {
+    let jobs: Vec<Job> = arc_jobs(cell, netlist, models, points)?
         .into_iter()
         .filter(|j| match &j.kind {
             Kind::Comb { input, .. } => inputs.is_empty() || inputs.contains(&input.as_str()),
             _ => true,
         })
         .collect();
-    Ok(run(spec, header, chunk(jobs, spec.sample.workers), run_dir)?.runs)
+    let tasks = to_tasks(spec, header, chunk(jobs, spec.sample.workers))?;
+    Ok(assemble(crate::sim::pool::run_tasks("characterize", spec.sample.workers, run_dir, tasks)?)?.runs)
 }
 
 /// Measures the input capacitances of one cell (see [`cap_deck`] for the method).
-pub fn characterize_caps(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: &Path, run_dir: &Path) -> Result<Vec<PinCap>, String> {
-    let jobs = vec![Job { cell, netlist: netlist.into(), kind: Kind::Caps, points: vec![] }];
-    Ok(run(spec, header, jobs, run_dir)?.caps)
+pub fn characterize_caps(spec: &Spec, header: &LibHeader, models: &Path, cell: &CellSpec, netlist: &Path, run_dir: &Path) -> Result<Vec<PinCap>, String> {
+    let jobs = vec![Job { cell, netlist: netlist.into(), models: models.into(), kind: Kind::Caps, points: vec![] }];
+    let tasks = to_tasks(spec, header, jobs)?;
+    Ok(assemble(crate::sim::pool::run_tasks("characterize", spec.sample.workers, run_dir, tasks)?)?.caps)
 }
 
-fn run(spec: &Spec, header: &LibHeader, jobs: Vec<Job<'_>>, run_dir: &Path) -> Result<Characterized, String> {
+/// Jobs as pool tasks: label, expected length and the session to run.
+fn to_tasks<'a>(spec: &'a Spec, header: &LibHeader, jobs: Vec<Job<'a>>) -> Result<Vec<Task<'a, JobOut>>, String> {
     let th = Thresholds::new(header, spec.corner.supply_v)?;
-    let outs = crate::sim::pool::run_jobs("characterize", spec.sample.workers, run_dir, label_jobs(jobs), |job, dir| {
-        ngspice::prepare_dir(spec, dir)?;
-        match &job.kind {
-            Kind::Comb { .. } => comb_job(spec, &th, job, dir).map(JobOut::Run),
-            Kind::Flop { .. } => flop_job(spec, &th, job, dir).map(JobOut::Run),
-            Kind::Caps => cap_job(spec, &th, job, dir).map(JobOut::Caps),
+    let mut devices = BTreeMap::new();
+    let mut out = Vec::new();
+    for lj in label_jobs(jobs) {
+        let n = match devices.get(&lj.job.netlist) {
+            Some(n) => *n,
+            None => {
+                let n = crate::sim::cost::netlist_devices(&lj.job.netlist)?;
+                devices.insert(lj.job.netlist.clone(), n);
+                n
+            }
+        };
+        let cost = job_cost(spec, &th, &lj.job, n);
+        let job = lj.job;
+        out.push(Task::new(lj.label, cost, move |dir: &Path| {
+            ngspice::prepare_dir(spec, dir)?;
+            match &job.kind {
+                Kind::Comb { .. } => comb_job(spec, &th, &job, dir).map(JobOut::Run),
+                Kind::Flop { .. } => flop_job(spec, &th, &job, dir).map(JobOut::Run),
+                Kind::Caps => cap_job(spec, &th, &job, dir).map(JobOut::Caps),
+            }
+        }));
+    }
+    Ok(out)
+}
+
+/// Expected length of a job: the netlist's devices times the time points of
+/// its first attempts (stop time over first maximum step, summed over its
+/// points; a capacitance session counts one point per input pin).
+fn job_cost(spec: &Spec, th: &Thresholds, job: &Job, devices: usize) -> f64 {
+    match &job.kind {
+        Kind::Caps => {
+            let w = cap_window(spec, th, job.cell);
+            crate::sim::cost::session(devices, &vec![(w.tstop, w.step); job.cell.inputs.len()])
         }
-    })?;
+        k => {
+            let (_, cols) = point_vectors(spec, th, &job.points, matches!(k, Kind::Flop { .. }));
+            let n = cols.len();
+            // The last two columns are tstop and step0 (see point_vectors).
+            let runs: Vec<(f64, f64)> = cols[n - 2].iter().zip(&cols[n - 1]).map(|(t, s)| (*t, *s)).collect();
+            crate::sim::cost::session(devices, &runs)
+        }
+    }
+}
+
+/// Puts the sessions' results together (given in task order): an arc's chunks
+/// joined in order into one run per (arc, side state), capacitances in cell
+/// order. Chunks of one arc that measured different senses are an error.
+pub fn assemble(outs: Vec<JobOut>) -> Result<Characterized, String> {
     let mut runs: Vec<ArcRun> = Vec::new();
     let mut caps = Vec::new();
     for o in outs {
@@ -515,7 +592,7 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
     let a = expect.output_edge(Edge::Rise).ok_or_else(|| format!("{what}: non_unate combinational arcs are not built"))?;
     let b = a.flip();
     let name = "char";
-    let mut f = base_fields(spec, &deck, &format!("{name}.res"))?;
+    let mut f = base_fields(spec, &deck, &job.models, &format!("{name}.res"))?;
     f.insert("INPUT", input.clone());
     f.insert("OUTPUT", output.clone());
     f.insert("SIDE", side_text(side));
@@ -610,7 +687,7 @@ fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
     let deck = CellDeck::new(cell, &job.netlist)?;
     let what = format!("{} {clock}->{output} (rising_edge)", cell.name);
     let name = "char";
-    let mut f = base_fields(spec, &deck, &format!("{name}.res"))?;
+    let mut f = base_fields(spec, &deck, &job.models, &format!("{name}.res"))?;
     f.insert("CLOCK", clock.clone());
     f.insert("OUTPUT", output.clone());
     f.insert("FRAC", format!("{}", spec.sample.max_step_fraction));
@@ -684,6 +761,28 @@ pub fn cap_load(cell: &CellSpec) -> f64 {
     s[1.min(s.len() - 1)]
 }
 
+/// The times (ns) of a capacitance run: the rising ramp starts at t1, the
+/// falling one at t2, the run stops at tstop, with maximum step `step`.
+struct CapWindow {
+    t1: f64,
+    t2: f64,
+    tstop: f64,
+    step: f64,
+}
+
+/// The capacitance run's window for `cell` (see [`cap_slew`], [`cap_load`]).
+fn cap_window(spec: &Spec, th: &Thresholds, cell: &CellSpec) -> CapWindow {
+    let s = cap_slew(cell);
+    let l = cap_load(cell);
+    let (r1, r2) = (th.ramp_rise(s), th.ramp_fall(s));
+    let set = settle_ns(r1.max(r2), l);
+    let t1 = 0.2;
+    let t2 = t1 + r1 + set;
+    let tstop = t2 + r2 + set + 0.05;
+    let step = (spec.sample.max_step_fraction * r1.min(r2)).max(spec.sample.min_max_step_ns);
+    CapWindow { t1, t2, tstop, step }
+}
+
 /// Input capacitance by charge: the pin's source ramps 0 -> supply and back
 /// with the slew of [`cap_slew`] while the output drives the load of
 /// [`cap_load`] and the other inputs sit at [`cap_side`]; rise_capacitance is
@@ -697,13 +796,9 @@ fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<Vec<Pi
     let name = "cap";
     let vdd = spec.corner.supply_v;
     let s = cap_slew(cell);
-    let l = cap_load(cell);
     let (r1, r2) = (th.ramp_rise(s), th.ramp_fall(s));
-    let set = settle_ns(r1.max(r2), l);
-    let t1 = 0.2;
-    let t2 = t1 + r1 + set;
-    let tstop = t2 + r2 + set + 0.05;
-    let step = (spec.sample.max_step_fraction * r1.min(r2)).max(spec.sample.min_max_step_ns);
+    let l = cap_load(cell);
+    let CapWindow { t1, t2, tstop, step } = cap_window(spec, th, cell);
     let pins = &cell.inputs;
     let out = cell.outputs.first().ok_or_else(|| format!("{}: no output", cell.name))?;
     // a_j[k], b_j[k]: levels of source j before/after its ramps in row k.
@@ -730,7 +825,7 @@ fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<Vec<Pi
         meas.push(format!("  meas tran qf{j} integ i(vp{j}) from={} to={}", ngspice::num(t2 * 1e-9), ngspice::num((t2 + r2) * 1e-9)));
         echo.push(format!("qr{j}=$&qr{j} qf{j}=$&qf{j}"));
     }
-    let mut f = base_fields(spec, &deck, &format!("{name}.res"))?;
+    let mut f = base_fields(spec, &deck, &job.models, &format!("{name}.res"))?;
     f.insert("SOURCES", sources.join("\n"));
     f.insert("PORTS", deck.port_nodes(|p| if p == out { "out".into() } else { side_node(p) }));
     f.insert("LOAD", format!("{:e}", l * 1e-12));

@@ -7,5 +7,7 @@ pub mod characterize;
 pub mod netlists;
 pub mod ngspice;
 pub mod pathsim;
+pub mod cost;
+pub mod models;
 pub mod pool;
 pub mod verify;

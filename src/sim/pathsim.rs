@@ -186,6 +186,8 @@ pub struct PathSimInput<'a> {
     pub header: &'a LibHeader,
     /// Each cell's netlist file.
     pub netlists: &'a BTreeMap<String, PathBuf>,
+    /// The model include the deck reads (section of the spec's corner).
+    pub models: &'a std::path::Path,
     /// Maximum time step, ns.
     pub max_step_ns: f64,
 }
@@ -387,7 +389,7 @@ fn deck(inp: &PathSimInput, res_file: &str) -> Result<(String, Vec<(Edge, Option
     f.insert("TITLE", format!("{} launch {} capture {}", path.module, path.launch, path.capture));
     f.insert("CORNER", spec.corner.name.clone());
     f.insert("RC_CORNER", path.rc.clone());
-    f.insert("MODELS", spec.kit_file(&spec.kit.models).map_err(|e| e.to_string())?.display().to_string());
+    f.insert("MODELS", inp.models.display().to_string());
     f.insert("SECTION", spec.corner.model_section.clone());
     f.insert("TEMP", format!("{}", spec.corner.temperature_c));
     f.insert("INCLUDES", includes);
@@ -402,6 +404,18 @@ fn deck(inp: &PathSimInput, res_file: &str) -> Result<(String, Vec<(Edge, Option
     f.insert("MEASURES", meas);
     let text = crate::template::render("spice/path.sp", &f)?;
     Ok((text, events, probes))
+}
+
+/// Expected length of the path run: the devices of every instance's netlist
+/// times the run's time points (stop time over maximum step).
+pub fn expected_length(inp: &PathSimInput) -> Result<f64, String> {
+    let pl = plan(inp)?;
+    let mut devices = 0;
+    for i in &inp.path.instances {
+        let nl = inp.netlists.get(&i.cell).ok_or_else(|| format!("path sim: no netlist for {}", i.cell))?;
+        devices += crate::sim::cost::netlist_devices(nl)?;
+    }
+    Ok(crate::sim::cost::session(devices, &[(pl.stop, inp.max_step_ns)]))
 }
 
 /// Writes the deck into `run_dir` (with .spiceinit: the kit's spinit and one

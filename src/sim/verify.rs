@@ -26,6 +26,7 @@ use std::path::{Path, PathBuf};
 use crate::formats::liberty::function::parse as parse_function;
 use crate::model::{ArcId, Edge, LibHeader, PinCap, SideState};
 use crate::sim::ngspice::{self, Record};
+use crate::sim::pool::Task;
 use crate::spec::{CellSpec, Spec};
 use crate::template;
 
@@ -296,10 +297,10 @@ impl Bench {
             .join(" ")
     }
 
-    /// Fields every verification deck takes: models, section, temperature,
-    /// supply, netlist, cell and the results file.
-    fn fields(&self, spec: &Spec, results: &str) -> Result<BTreeMap<&'static str, String>, String> {
-        let models = spec.kit_file(&spec.kit.models).map_err(|e| e.to_string())?;
+    /// Fields every verification deck takes: models (the include `models`,
+    /// section of the spec's corner), temperature, supply, netlist, cell and
+    /// the results file.
+    fn fields(&self, spec: &Spec, models: &Path, results: &str) -> Result<BTreeMap<&'static str, String>, String> {
         let mut f = BTreeMap::new();
         f.insert("MODELS", models.display().to_string());
         f.insert("SECTION", spec.corner.model_section.clone());
@@ -480,10 +481,34 @@ struct VJob {
 /// Direct runs of every arc of `cell` at every sensitizing side state at the
 /// given (slew ns, load pF) points: one ngspice session per (cell, arc) that
 /// loops over points and side states, jobs on spec.sample.workers workers
-/// under `run_dir`. A combinational arc gives, per row, a record for the input
-/// rise and one for the input fall; a flop's clock arc gives a record for a
-/// clock rise after which Q rises and one after which Q falls.
-pub fn verify_points(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: &Path, points: &[[f64; 2]], run_dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+/// under `run_dir`, every deck reading the model include `models`. A
+/// combinational arc gives, per row, a record for the input rise and one for
+/// the input fall; a flop's clock arc gives a record for a clock rise after
+/// which Q rises and one after which Q falls.
+pub fn verify_points(
+    spec: &Spec,
+    header: &LibHeader,
+    models: &Path,
+    cell: &CellSpec,
+    netlist: &Path,
+    points: &[[f64; 2]],
+    run_dir: &Path,
+) -> Result<Vec<VerifyPoint>, String> {
+    let tasks = point_tasks(spec, header, models, cell, netlist, points)?;
+    let res = crate::sim::pool::run_tasks(&format!("verify {}", cell.name), spec.sample.workers, run_dir, tasks)?;
+    Ok(res.into_iter().flatten().collect())
+}
+
+/// The sessions of [`verify_points`] as pool tasks, each with its expected
+/// length (devices times time points), for a pool the caller runs.
+pub fn point_tasks<'a>(
+    spec: &'a Spec,
+    header: &LibHeader,
+    models: &Path,
+    cell: &'a CellSpec,
+    netlist: &Path,
+    points: &'a [[f64; 2]],
+) -> Result<Vec<Task<'a, Vec<VerifyPoint>>>, String> {
     let lv = Levels::from_header(header, spec.corner.supply_v)?;
     if points.is_empty() {
         return Err(format!("{}: no points to verify", cell.name));
@@ -499,22 +524,37 @@ pub fn verify_points(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: 
             jobs.push(VJob { input: input.clone(), output: out.clone(), sides: side_states(f, &cell.inputs, input)? });
         }
     }
-    let jobs: Vec<_> = jobs
-        .into_iter()
-        .map(|job| crate::sim::pool::Labeled {
-            label: format!("{} {}->{}, {} points x {} side states", cell.name, job.input, job.output, points.len(), job.sides.len()),
-            job,
-        })
-        .collect();
-    let res = crate::sim::pool::run_jobs(&format!("verify {}", cell.name), spec.sample.workers, run_dir, jobs, |job, dir| {
-        ngspice::prepare_dir(spec, dir)?;
-        if cell.clock.is_some() { flop_rows(spec, &lv, cell, netlist, job, points, dir) } else { comb_rows(spec, &lv, cell, netlist, job, points, dir) }
-    })?;
-    Ok(res.into_iter().flatten().collect())
+    let devices = crate::sim::cost::netlist_devices(netlist)?;
+    let mut tasks = Vec::new();
+    for job in jobs {
+        let label = format!("{} {}->{} (verify), {} points x {} side states", cell.name, job.input, job.output, points.len(), job.sides.len());
+        let cols = if cell.clock.is_some() { flop_columns(spec, &lv, points) } else { comb_columns(spec, &lv, cell, &job, points)?.0 };
+        let cost = columns_cost(&cols, devices);
+        let (lv, netlist, models) = (lv.clone(), netlist.to_path_buf(), models.to_path_buf());
+        tasks.push(Task::new(label, cost, move |dir: &Path| {
+            ngspice::prepare_dir(spec, dir)?;
+            if cell.clock.is_some() {
+                flop_rows(spec, &lv, cell, &netlist, &models, &job, points, dir)
+            } else {
+                comb_rows(spec, &lv, cell, &netlist, &models, &job, points, dir)
+            }
+        }));
+    }
+    Ok(tasks)
 }
 
-fn comb_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
-    let bench = Bench::new(cell, netlist)?;
+/// Expected length of a session from its columns: devices times the sum of
+/// its runs' stop time over maximum step (columns `tst` and `st`).
+fn columns_cost(cols: &BTreeMap<String, Vec<f64>>, devices: usize) -> f64 {
+    let (Some(t), Some(st)) = (cols.get("tst"), cols.get("st")) else { return 0.0 };
+    let runs: Vec<(f64, f64)> = t.iter().zip(st).map(|(a, b)| (*a, *b)).collect();
+    crate::sim::cost::session(devices, &runs)
+}
+
+/// The per-row vectors of a combinational session (seconds, farads, volts) and
+/// each row's (slew, load, side state index).
+#[allow(clippy::type_complexity)]
+fn comb_columns(spec: &Spec, lv: &Levels, cell: &CellSpec, job: &VJob, points: &[[f64; 2]]) -> Result<(BTreeMap<String, Vec<f64>>, Vec<(f64, f64, usize)>), String> {
     let others: Vec<&String> = cell.inputs.iter().filter(|p| **p != job.input).collect();
     let mut cols: BTreeMap<String, Vec<f64>> = BTreeMap::new();
     let mut rows = Vec::new();
@@ -546,11 +586,19 @@ fn comb_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, job: &VJ
             rows.push((s, l, si));
         }
     }
+    Ok((cols, rows))
+}
+
+#[allow(clippy::too_many_arguments)]
+fn comb_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+    let bench = Bench::new(cell, netlist)?;
+    let others: Vec<&String> = cell.inputs.iter().filter(|p| **p != job.input).collect();
+    let (cols, rows) = comb_columns(spec, lv, cell, job, points)?;
     let names: Vec<String> = cols.keys().cloned().collect();
     let vecs: Vec<String> = cols.iter().map(|(k, c)| ngspice::compose(k, c)).collect();
     let name = "verify";
     let what = format!("{} {}->{} (verify)", cell.name, job.input, job.output);
-    let mut f = bench.fields(spec, &format!("{name}.res"))?;
+    let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
     f.insert("INPUT", job.input.clone());
     f.insert("OUTPUT", job.output.clone());
     f.insert("SIDE_SOURCES", others.iter().map(|o| format!("v_{} {} 0 0", o.to_lowercase(), pin_node(o))).collect::<Vec<_>>().join("\n"));
@@ -589,9 +637,8 @@ fn comb_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, job: &VJ
     Ok(out)
 }
 
-fn flop_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
-    let bench = Bench::new(cell, netlist)?;
-    let data = cell.next_state.clone().ok_or_else(|| format!("{}: flop without next_state", cell.name))?;
+/// The per-point vectors of a flop session (seconds, farads).
+fn flop_columns(spec: &Spec, lv: &Levels, points: &[[f64; 2]]) -> BTreeMap<String, Vec<f64>> {
     let mut cols: BTreeMap<String, Vec<f64>> = BTreeMap::new();
     for p in points {
         let (s, l) = (p[0], p[1]);
@@ -622,11 +669,19 @@ fn flop_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, job: &VJ
         put("st", fixed_step(spec, r1, r2));
         cols.entry("cload".into()).or_default().push(farads(l));
     }
+    cols
+}
+
+#[allow(clippy::too_many_arguments)]
+fn flop_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+    let bench = Bench::new(cell, netlist)?;
+    let data = cell.next_state.clone().ok_or_else(|| format!("{}: flop without next_state", cell.name))?;
+    let cols = flop_columns(spec, lv, points);
     let names: Vec<String> = cols.keys().cloned().collect();
     let vecs: Vec<String> = cols.iter().map(|(k, c)| ngspice::compose(k, c)).collect();
     let name = "verify";
     let what = format!("{} {}->{} (verify)", cell.name, job.input, job.output);
-    let mut f = bench.fields(spec, &format!("{name}.res"))?;
+    let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
     f.insert("CLOCK", job.input.clone());
     f.insert("OUTPUT", job.output.clone());
     f.insert("PORTS", bench.port_nodes(|p| if p == job.input { "clk".into() } else if p == job.output { "out".into() } else if p == data { "d".into() } else { pin_node(p) }));
@@ -663,16 +718,38 @@ pub const CAP_R_OHM: f64 = 50e3;
 /// [`cap_side`] and the first output drives [`cap_load_pf`]: the same condition
 /// as characterization's capacitance runs, chosen by this module's own code, so
 /// that the two methods measure one thing. One session loops over the pins.
-pub fn verify_caps(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: &Path, run_dir: &Path) -> Result<Vec<PinCap>, String> {
+pub fn verify_caps(spec: &Spec, header: &LibHeader, models: &Path, cell: &CellSpec, netlist: &Path, run_dir: &Path) -> Result<Vec<PinCap>, String> {
+    let task = cap_task(spec, header, models, cell, netlist)?;
+    Ok(crate::sim::pool::run_tasks(&format!("verify caps {}", cell.name), 1, run_dir, vec![task])?.remove(0))
+}
+
+/// The session of [`verify_caps`] as a pool task, with its expected length
+/// (devices times the time points of one run a pin), for a pool the caller
+/// runs.
+pub fn cap_task<'a>(spec: &'a Spec, header: &LibHeader, models: &Path, cell: &'a CellSpec, netlist: &Path) -> Result<Task<'a, Vec<PinCap>>, String> {
     // The half-supply crossing is the RC method's own, not a header threshold;
     // a header the point runs could not use is still refused here.
     Levels::from_header(header, spec.corner.supply_v)?;
-    let dir = crate::sim::pool::worker_dir(run_dir, 0);
-    ngspice::prepare_dir(spec, &dir)?;
+    let devices = crate::sim::cost::netlist_devices(netlist)?;
+    let cost = crate::sim::cost::session(devices, &vec![(CAP_TEND_S, CAP_STEP_S); cell.inputs.len()]);
+    let (netlist, models) = (netlist.to_path_buf(), models.to_path_buf());
+    Ok(Task::new(format!("{} input capacitance (verify)", cell.name), cost, move |dir: &Path| {
+        ngspice::prepare_dir(spec, dir)?;
+        cap_rows(spec, cell, &netlist, &models, dir)
+    }))
+}
+
+/// Stop time (s) of the capacitance run.
+const CAP_TEND_S: f64 = 4.2e-9;
+/// Maximum step (s) of the capacitance run.
+const CAP_STEP_S: f64 = 0.5e-12;
+
+/// Runs the capacitance session in `dir` (made by [`ngspice::prepare_dir`]).
+fn cap_rows(spec: &Spec, cell: &CellSpec, netlist: &Path, models: &Path, dir: &Path) -> Result<Vec<PinCap>, String> {
     let bench = Bench::new(cell, netlist)?;
     let vdd = spec.corner.supply_v;
     let what = format!("{} input capacitance (verify)", cell.name);
-    let (t1, t2, tend, edge, step) = (0.2e-9, 2.2e-9, 4.2e-9, 1e-12, 0.5e-12);
+    let (t1, t2, tend, edge, step) = (0.2e-9, 2.2e-9, CAP_TEND_S, 1e-12, CAP_STEP_S);
     let out = cell.outputs.first().ok_or_else(|| format!("{}: no output", cell.name))?;
     let pins = &cell.inputs;
     let (mut vecs, mut alters, mut meas, mut echo, mut sources) = (Vec::new(), Vec::new(), Vec::new(), Vec::new(), Vec::new());
@@ -695,7 +772,7 @@ pub fn verify_caps(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: &P
         echo.push(format!("c{j}r=$&c{j}r c{j}f=$&c{j}f"));
     }
     let name = "vcap";
-    let mut f = bench.fields(spec, &format!("{name}.res"))?;
+    let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
     f.insert("RES", format!("{CAP_R_OHM}"));
     f.insert("SOURCES", sources.join("\n"));
     f.insert("PORTS", bench.port_nodes(|p| if p == out { "out".into() } else { pin_node(p) }));
@@ -708,7 +785,7 @@ pub fn verify_caps(spec: &Spec, header: &LibHeader, cell: &CellSpec, netlist: &P
     f.insert("MEASURES", meas.join("\n"));
     f.insert("ECHO", echo.join(" "));
     let text = template::render("spice/verify_cap.sp", &f)?;
-    let recs = ngspice::run_deck(&dir, name, &text, &what)?;
+    let recs = ngspice::run_deck(dir, name, &text, &what)?;
     if recs.len() != pins.len() {
         return Err(format!("{what}: {} result lines for {} pins", recs.len(), pins.len()));
     }

@@ -100,3 +100,9 @@ pub fn copy_tree(dst: &Path) {
     }
 }
 
+
+/// The model include a run would use for `netlists`: the product's cut of the
+/// spec's model library, written into `dir/models`.
+pub fn models(spec: &Spec, netlists: &[PathBuf], dir: &Path) -> PathBuf {
+    eclat::sim::models::cut(spec, netlists, &dir.join("models")).expect("model include").path
+}

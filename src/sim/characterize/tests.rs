@@ -92,7 +92,7 @@ fn rail_limits() {
 fn chunking_keeps_order_and_points() {
     let spec = Spec::default_spec();
     let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap();
-    let jobs = arc_jobs(cell, Path::new("x"), &grid(cell)).unwrap();
+    let jobs = arc_jobs(cell, Path::new("x"), Path::new("m"), &grid(cell)).unwrap();
     assert_eq!(jobs.len(), 1);
     let c = chunk(jobs, 8);
     assert_eq!(c.len(), 7);

@@ -20,7 +20,7 @@ fn deck_has_every_instance_and_element() {
     let h = kit_header(&s);
     let dir = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test_path_deck");
     let nl = kit_netlists(&s, &dir);
-    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, max_step_ns: 0.001 };
+    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, models: std::path::Path::new("models.spice"), max_step_ns: 0.001 };
     let (text, events, probes) = deck(&inp, "r.txt").unwrap();
     assert_eq!(events.len(), 4);
     assert!(text.contains("Xclk_root clk_root__A 0 0 vpwr vpwr clk_root__X sky130_fd_sc_hd__clkbuf_4"), "{text}");
@@ -72,7 +72,7 @@ fn results_read_and_checked() {
     let nl = BTreeMap::new();
     let frac = s.sample.max_step_fraction;
     let slew = 0.01;
-    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, max_step_ns: 0.001 };
+    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, models: std::path::Path::new("models.spice"), max_step_ns: 0.001 };
     let (res, ev, pr) = synthetic_results(&inp, slew, None);
     let run = parse_results(&res, &inp, &ev, &pr).unwrap();
     assert_eq!(run.events.len(), 4);

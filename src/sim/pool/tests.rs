@@ -48,19 +48,20 @@ fn a_panic_is_an_error() {
 }
 
 #[test]
-fn eta_is_mean_times_jobs_left_over_workers() {
-    // Mean 2 s, 6 jobs left, 3 workers: two rounds of 2 s.
-    assert_eq!(eta_seconds(2.0, 6, 3), 4.0);
+fn eta_is_time_per_unit_times_units_left_over_workers() {
+    // 2 s a unit, 6 units left, 3 workers: two rounds of 2 s.
+    assert_eq!(eta_seconds(2.0, 6.0, 3), 4.0);
     // Unequal counts in both roles: 10 left on 4 workers, 4 left on 10.
-    assert_eq!(eta_seconds(1.5, 10, 4), 3.75);
-    assert_eq!(eta_seconds(1.5, 4, 10), 0.6);
-    assert_eq!(eta_seconds(3.0, 1, 1), 3.0);
+    assert_eq!(eta_seconds(1.5, 10.0, 4), 3.75);
+    assert_eq!(eta_seconds(1.5, 4.0, 10), 0.6);
+    assert_eq!(eta_seconds(3.0, 1.0, 1), 3.0);
 }
 
 #[test]
-fn eta_is_zero_with_no_job_left_and_counts_zero_workers_as_one() {
-    assert_eq!(eta_seconds(5.0, 0, 4), 0.0);
-    assert_eq!(eta_seconds(5.0, 2, 0), 10.0);
+fn eta_is_zero_with_nothing_left_and_counts_zero_workers_as_one() {
+    assert_eq!(eta_seconds(5.0, 0.0, 4), 0.0);
+    assert_eq!(eta_seconds(5.0, -1.0, 4), 0.0);
+    assert_eq!(eta_seconds(5.0, 2.0, 0), 10.0);
 }
 
 #[test]
@@ -68,13 +69,66 @@ fn tally_mean_is_over_ended_jobs_in_either_order() {
     for order in [[1.0, 3.0, 8.0], [3.0, 1.0, 8.0]] {
         let mut t = Tally::default();
         assert_eq!(t.mean_s(), 0.0);
-        assert_eq!(t.add(order[0]), 1);
+        assert_eq!(t.add(order[0], 1.0), 1);
         assert_eq!(t.mean_s(), order[0]);
-        assert_eq!(t.add(order[1]), 2);
+        assert_eq!(t.add(order[1], 1.0), 2);
         assert_eq!(t.mean_s(), 2.0);
-        assert_eq!(t.add(order[2]), 3);
+        assert_eq!(t.add(order[2], 1.0), 3);
         assert_eq!(t.mean_s(), 4.0);
     }
+}
+
+#[test]
+fn time_per_unit_is_over_the_lengths_ended() {
+    let mut t = Tally::default();
+    assert_eq!(t.s_per_unit(), 0.0);
+    // A task of length 4 took 2 s, one of length 1 took 3 s: 5 s over 5 units.
+    t.add(2.0, 4.0);
+    assert_eq!(t.s_per_unit(), 0.5);
+    t.add(3.0, 1.0);
+    assert_eq!(t.s_per_unit(), 1.0);
+}
+
+#[test]
+fn start_order_is_longest_first_ties_in_task_order() {
+    assert_eq!(start_order(&[1.0, 5.0, 3.0, 5.0, 0.5]), vec![1, 3, 2, 0, 4]);
+    // The same lengths given in the other order start in the other order.
+    assert_eq!(start_order(&[0.5, 5.0, 3.0, 5.0, 1.0]), vec![1, 3, 2, 4, 0]);
+    assert_eq!(start_order(&[2.0, 2.0, 2.0]), vec![0, 1, 2]);
+    // A length that is not a number counts as 0 (last), never first.
+    assert_eq!(start_order(&[f64::NAN, 1.0]), vec![1, 0]);
+    assert!(start_order(&[]).is_empty());
+}
+
+#[test]
+fn tasks_start_longest_first_and_results_come_back_in_task_order() {
+    let r = root("longest");
+    let started = Mutex::new(Vec::new());
+    let costs = [2.0, 9.0, 1.0, 5.0];
+    let tasks: Vec<Task<usize>> = costs
+        .iter()
+        .enumerate()
+        .map(|(i, c)| {
+            let started = &started;
+            Task::new(format!("t{i}"), *c, move |_d: &Path| {
+                started.lock().unwrap().push(i);
+                Ok(i * 10)
+            })
+        })
+        .collect();
+    let out = run_tasks("test", 1, &r, tasks).unwrap();
+    assert_eq!(out, vec![0, 10, 20, 30]);
+    assert_eq!(*started.lock().unwrap(), vec![1, 3, 0, 2]);
+}
+
+#[test]
+fn a_mapped_task_keeps_label_and_length() {
+    let t: Task<u32> = Task::new("x".into(), 3.5, |_d: &Path| Ok(4));
+    let m = t.map(|v| format!("v{v}"));
+    assert_eq!((m.label.as_str(), m.cost), ("x", 3.5));
+    assert_eq!((m.run)(Path::new(".")).unwrap(), "v4");
+    let e: Task<u32> = Task::new("y".into(), 1.0, |_d: &Path| Err("bad".into()));
+    assert_eq!((e.map(|v| v + 1).run)(Path::new(".")).unwrap_err(), "bad");
 }
 
 #[test]
@@ -101,12 +155,21 @@ fn chunks_numbered_per_key_in_order() {
 
 #[test]
 fn each_ended_job_gives_its_line_with_the_jobs_left() {
-    let p = Progress { stage: "characterize", n: 4, workers: 2, t0: Instant::now(), tally: Mutex::new(Tally::default()) };
+    let p = Progress { stage: "characterize", n: 4, total_cost: 4.0, workers: 2, t0: Instant::now(), tally: Mutex::new(Tally::default()) };
     let mut t = Tally::default();
     // 2 s: mean 2 s, 3 jobs left on 2 workers.
-    assert_eq!(p.count(&mut t, "a", true, 2.0, 2.0), "[characterize] job 1/4 done: a; 2.0 s elapsed, about 3 s left");
+    assert_eq!(p.count(&mut t, "a", true, 2.0, 1.0, 2.0), "[characterize] job 1/4 done: a; 2.0 s elapsed, about 3 s left");
     // 6 s: mean 4 s, 2 left on 2 workers.
-    assert_eq!(p.count(&mut t, "b", false, 6.0, 6.5), "[characterize] job 2/4 failed: b; 6.5 s elapsed, about 4 s left");
-    assert_eq!(p.count(&mut t, "c", true, 1.0, 7.0), "[characterize] job 3/4 done: c; 7.0 s elapsed, about 2 s left");
-    assert_eq!(p.count(&mut t, "d", true, 1.0, 8.0), "[characterize] job 4/4 done: d; 8.0 s elapsed, about 0 s left");
+    assert_eq!(p.count(&mut t, "b", false, 6.0, 1.0, 6.5), "[characterize] job 2/4 failed: b; 6.5 s elapsed, about 4 s left");
+    assert_eq!(p.count(&mut t, "c", true, 1.0, 1.0, 7.0), "[characterize] job 3/4 done: c; 7.0 s elapsed, about 2 s left");
+    assert_eq!(p.count(&mut t, "d", true, 1.0, 1.0, 8.0), "[characterize] job 4/4 done: d; 8.0 s elapsed, about 0 s left");
+}
+
+#[test]
+fn the_estimate_left_weighs_the_lengths_left() {
+    // Lengths 6, 1, 1 (total 8): the long task ends first in 6 s (1 s a unit),
+    // 2 units are left on 1 worker: about 2 s.
+    let p = Progress { stage: "s", n: 3, total_cost: 8.0, workers: 1, t0: Instant::now(), tally: Mutex::new(Tally::default()) };
+    let mut t = Tally::default();
+    assert_eq!(p.count(&mut t, "long", true, 6.0, 6.0, 6.0), "[s] job 1/3 done: long; 6.0 s elapsed, about 2 s left");
 }
