@@ -106,6 +106,10 @@ pub struct RunResult {
     pub path: Option<PathResult>,
     /// Stage wall times (name, seconds).
     pub stage_seconds: Vec<(String, f64)>,
+    /// Stage CPU times (name, seconds of this process and the tools it ran;
+    /// None where /proc could not be read).
+    #[serde(default)]
+    pub stage_cpu_seconds: Vec<(String, Option<f64>)>,
     /// The command and commit that made the run.
     pub provenance: Provenance,
     /// Stages and gates the run was not asked to run (`--no-path`, `--cells`,

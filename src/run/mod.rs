@@ -6,6 +6,7 @@
 //! is partial and says so. The run folder is marked until every stage asked
 //! has run (see [`folder`]).
 
+pub mod cpu;
 pub mod folder;
 pub mod library;
 pub mod path_stage;
@@ -40,22 +41,33 @@ pub struct RunOptions {
     pub no_path: bool,
 }
 
-/// Times one stage and prints its wall time.
+/// Times one stage and prints its wall time and CPU time (this process and
+/// the tools it ran, see [`cpu`]).
 pub struct StageTimer {
     name: String,
     t0: Instant,
+    cpu0: Option<f64>,
 }
 
 impl StageTimer {
     /// Starts a stage.
     pub fn start(name: &str) -> StageTimer {
         println!("stage {name}: start");
-        StageTimer { name: name.into(), t0: Instant::now() }
+        StageTimer { name: name.into(), t0: Instant::now(), cpu0: cpu::cpu_seconds() }
     }
-    /// Ends it, printing and recording the wall time.
+    /// Ends it, printing and recording the wall time and the CPU time (not
+    /// recorded where /proc could not be read: the report then says so).
     pub fn end(self, res: &mut RunResult) {
         let s = self.t0.elapsed().as_secs_f64();
-        println!("stage {}: {:.1} s wall", self.name, s);
+        let cpu = match (self.cpu0, cpu::cpu_seconds()) {
+            (Some(a), Some(b)) => Some(b - a),
+            _ => None,
+        };
+        match cpu {
+            Some(c) => println!("stage {}: {:.1} s wall, {:.1} s CPU", self.name, s, c),
+            None => println!("stage {}: {:.1} s wall, CPU not read", self.name, s),
+        }
+        res.stage_cpu_seconds.push((self.name.clone(), cpu));
         res.stage_seconds.push((self.name, s));
     }
 }

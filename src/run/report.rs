@@ -245,9 +245,14 @@ pub fn markdown(spec: &Spec, res: &RunResult) -> String {
     for c in &res.checks {
         let _ = writeln!(s, "- {c}");
     }
-    let _ = writeln!(s, "\n## Stage wall times\n");
-    for (n, t) in &res.stage_seconds {
-        let _ = writeln!(s, "- {n}: {t:.1} s");
+    let _ = writeln!(s, "\n## Stage wall and CPU times\n");
+    let _ = writeln!(s, "CPU: this process and the tools it ran (ngspice, OpenSTA, Magic, Netgen, Yosys), from /proc/self/stat.\n");
+    for (i, (n, t)) in res.stage_seconds.iter().enumerate() {
+        let cpu = match res.stage_cpu_seconds.get(i) {
+            Some((m, Some(c))) if m == n => format!("{c:.1} s CPU"),
+            _ => "CPU not read".to_string(),
+        };
+        let _ = writeln!(s, "- {n}: {t:.1} s wall, {cpu}");
     }
     s
 }
