@@ -43,6 +43,8 @@ pub fn not_built() -> Vec<Unmet> {
         row("report", "one-stage and 1.5-stage reports for paths that miss", nb),
         row("report", "cells flagged when more than 10% of their table indices fail, with their errors and error histograms", nb),
         row("corner", "ss_100C_1v60", nb),
+        row("model", "layout stress parameters (sa, sb, sd) measured from each extracted cell's layout and written on its devices", "not built yet: extracted netlists carry no stress parameters (the accuracy-method issue)"),
+        row("model", "gate-shaped input waveforms: every delay and transition table characterized with a pre-driver tuned to each index_1 slew", "not built yet: tables are characterized with linear ramps (the accuracy-method issue)"),
         row("model", "playback in ngspice of any model that neither OpenSTA nor Yosys reads", nb),
         row("check", "Yosys (ABC) mapping of logic written as expressions onto Eclat's library", "not built: ABC refuses a library with fewer than three combinational cell classes and the sample has two (a2bb2o_1, clkbuf_4); the Yosys check maps the registers of templates/yosys/small_cells.v with dfflibmap and a design that instantiates a2bb2o_1 and clkbuf_4"),
     ]
