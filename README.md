@@ -45,8 +45,18 @@ when every stage asked for ran. A run that stops with an error leaves the mark
 with the error; `eclat unmet --run` and `--publish` refuse a folder that holds
 it. A folder in use by a running run is refused.
 
-Long stages print a line as each ngspice job ends: job k of n, the cell and arc
-(or pin), the elapsed time and an estimate of the time left.
+Every ngspice session of a run goes through one local worker pool with the
+run's worker count (`--workers`, default the spec's): characterization of every
+kind, the direct runs behind the unseen-points and pin-capacitance gates (which
+need nothing from characterization) and the spine's path run. The pool starts
+the longest sessions first, by an expected length counted from the decks' own
+numbers (devices of the netlist times stop time over maximum step, summed over
+the session's runs), and prints a line as each session ends: job k of n, the
+cell and arc (or pin), the elapsed time and an estimate of the time left. Every
+deck reads a model include written into the run folder (`models/`) that holds
+only the device subcircuits the run's netlists name, cut from the kit's model
+library where it lies; a device the library lacks is an error that names it.
+Each stage prints its wall time and CPU time (this process and the tools it ran).
 
 ## What it needs
 
@@ -64,10 +74,10 @@ lists every such override in force and the command as it was run.
 |---|---|---|
 | src/spec.rs | the specification, checked on reading (each error names its field) | spec/eclat.toml |
 | src/formats/ | readers and writers side by side | liberty/ (syntax, reader, writer, lookup, units, function strings, round-trip compare), lef, netlist, spef, sdf, sdc, verilog |
-| src/sim/ | everything that writes or runs an ngspice deck | ngspice (runner, result reader), pool (worker pool, progress), netlists (a kind's simulation netlists: extraction and LVS, or the kit subcircuit), characterize (templates/spice/char_*.sp), verify (the independent direct runs, templates/spice/verify_*.sp; it shares no code with characterize), pathsim (templates/spice/path.sp) |
+| src/sim/ | everything that writes or runs an ngspice deck | ngspice (runner, result reader), pool (worker pool, longest first, progress), cost (expected session lengths), models (the run's cut-down model include), netlists (a kind's simulation netlists: extraction and LVS, or the kit subcircuit), characterize (templates/spice/char_*.sp), verify (the independent direct runs, templates/spice/verify_*.sp; it shares no code with characterize), pathsim (templates/spice/path.sp) |
 | src/tools/ | the other tools | magic (extraction, templates/magic/), netgen (LVS and its verdict over cells, templates/netgen/), sta/ (OpenSTA runs, report_checks reader, message check, CRPR, templates/tcl/), yosys (mapping check, templates/yosys/), liberty_read (OpenSTA and Yosys read a Liberty), tool lookup |
 | src/judge/ | every comparison and verdict | stats, gate, unseen (direct runs to model predictions, tightness table), select (what is left out), coverage (which paths a library can time), correlate, unmet |
-| src/run/ | the main job | mod (stages in order, verdict), library (one netlist kind, a function a stage), path_stage (the spine), folder (the run folder's mark and atomic writes), provenance, report, publish |
+| src/run/ | the main job | mod (stages in order, the one pool, verdict), cpu (CPU time from /proc), library (one netlist kind, a function a stage), path_stage (the spine), folder (the run folder's mark and atomic writes), provenance, report, publish |
 | src/model.rs, src/path.rs, src/results.rs, src/template.rs | plain data shared by the stages: models, the spine path, what a run found, templates | |
 
 ## Gates and limits
