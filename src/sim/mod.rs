@@ -4,6 +4,7 @@
 //! direct runs and the path simulation.
 
 pub mod characterize;
+pub mod models;
 pub mod netlists;
 pub mod ngspice;
 pub mod pathsim;
