@@ -1,13 +1,14 @@
 //! Everything that writes or runs an ngspice deck: the cell netlists it
 //! includes (kit subcircuit, or Magic extraction with Netgen LVS), the runner
-//! and its result reader, the worker pool, characterization, the independent
+//! and its result reader, the run's cut-down model include, the worker pool
+//! and the sessions' expected lengths, characterization, the independent
 //! direct runs and the path simulation.
 
 pub mod characterize;
+pub mod cost;
+pub mod models;
 pub mod netlists;
 pub mod ngspice;
 pub mod pathsim;
-pub mod cost;
-pub mod models;
 pub mod pool;
 pub mod verify;
