@@ -241,3 +241,34 @@ fn a_device_the_library_lacks_fails_the_cut() {
     let e = cut(&nosec, &paths[..1], &out).unwrap_err();
     assert!(e.contains("no section nokit"), "{e}");
 }
+
+/// The product's own characterization decks give the same tables with the
+/// cut file as with the full library: every number of two points of each
+/// cell's arcs (plain netlists), and the pin capacitances, compared exactly.
+#[test]
+fn characterization_equals_with_the_cut_file() {
+    let mut spec = Spec::default_spec();
+    spec.sample.workers = 2;
+    let h = {
+        let lib = spec.kit_file(&spec.corner.liberty).expect("kit Liberty");
+        eclat::formats::liberty::read_file(&lib).expect("kit Liberty reads").header
+    };
+    let dir = fresh(&["char_equal"]);
+    let nets = netlists(&spec, NetlistKind::Plain, &dir.join("net"));
+    let files: Vec<PathBuf> = nets.iter().map(|n| n.path.clone()).collect();
+    let cut_file = cut(&spec, &files, &dir.join("models")).expect("cut");
+    let full = spec.kit_file(&spec.kit.models).expect("kit models");
+    let pts = [(0.0531329, 0.00343455), (0.650743, 0.0618331)];
+    for n in &nets {
+        let cell = spec.cell(&n.cell).expect("cell in the sample").clone();
+        let run = |models: &Path, tag: &str| {
+            let d = dir.join(format!("{}_{tag}", n.cell));
+            let runs = eclat::sim::characterize::characterize_points(&spec, &h, models, &cell, &n.path, &[], &pts, &d).expect("characterize");
+            let caps = eclat::sim::characterize::characterize_caps(&spec, &h, models, &cell, &n.path, &d.join("caps")).expect("caps");
+            (runs, caps)
+        };
+        let (a, b) = (run(&full, "full"), run(&cut_file.path, "cut"));
+        assert!(!a.0.is_empty() && !a.1.is_empty(), "{}: nothing characterized", n.cell);
+        assert_eq!(a, b, "{}: characterization differs between the full library and the cut file", n.cell);
+    }
+}
