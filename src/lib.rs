@@ -8,6 +8,7 @@
 //! stages, the report and publishing); [`spec`], [`model`], [`path`] and
 //! [`template`] are the plain data and templates they share.
 
+pub mod bench;
 pub mod formats;
 pub mod judge;
 pub mod model;
