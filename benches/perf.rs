@@ -87,7 +87,7 @@ fn parse_cli(args: &[String]) -> Result<Cli, Failure> {
         if !allowed.contains(&k.as_str()) {
             return Err(Failure::Usage(format!("{name}: unknown option {k:?}")));
         }
-        let v = it.next().ok_or_else(|| Failure::Usage(format!("{name}: {k} needs a value")))?;
+        let v = it.next().filter(|v| !v.starts_with("--")).ok_or_else(|| Failure::Usage(format!("{name}: {k} needs a value")))?;
         if vals.insert(k.clone(), v.clone()).is_some() {
             return Err(Failure::Usage(format!("{name}: {k} given twice")));
         }
@@ -264,21 +264,18 @@ fn stages(cli: &Cli) -> Result<String, Failure> {
     let r = run_main_job(&exe, cli.spec_file().as_deref(), &dir, workers)?;
     let mut rows: Vec<Vec<String>> = Vec::new();
     for s in &r.rows {
-        rows.push(vec![s.name.clone(), format!("{:.1}", s.wall_s), format!("{:.1}", s.cpu_s), ratio_cell(s.cpu_s, s.wall_s)]);
+        rows.push(vec![s.name.clone(), format!("{:.1}", s.wall_s), format!("{:.1}", s.cpu_s), bench::ratio_text(s.cpu_s, s.wall_s)]);
     }
     let (w, c) = bench::stage_totals(&r.rows);
-    rows.push(vec!["**sum of the stages**".into(), format!("{w:.1}"), format!("{c:.1}"), ratio_cell(c, w)]);
-    rows.push(vec!["**the process (read by the bench)**".into(), format!("{:.1}", r.wall_s), format!("{:.1}", r.cpu_s), ratio_cell(r.cpu_s, r.wall_s)]);
+    rows.push(vec!["**sum of the stages**".into(), format!("{w:.1}"), format!("{c:.1}"), bench::ratio_text(c, w)]);
+    rows.push(vec!["**the process (read by the bench)**".into(), format!("{:.1}", r.wall_s), format!("{:.1}", r.cpu_s), bench::ratio_text(r.cpu_s, r.wall_s)]);
     let mut s = bench::header("stages", &m);
     s.push_str(&format!("Main job: `{}` ({}); stage times from {}/result.json (stage_seconds, stage_cpu_seconds: the run's process and the tools it ran).\n\n", r.command, exit_note(r.code), dir.display()));
     s.push_str(&bench::markdown_table(&["stage", "wall s", "CPU s", "CPU/wall"], &rows)?);
+    s.push_str(&format!("\nCPU/wall is given for stages of at least {} s (CPU is counted in 10 ms ticks).\n", bench::MIN_WALL_FOR_RATIO_S));
     Ok(s)
 }
 
-/// CPU/wall to two places, or "-" for a stage too short to time.
-fn ratio_cell(cpu: f64, wall: f64) -> String {
-    bench::cpu_per_wall(cpu, wall).map(|r| format!("{r:.2}")).unwrap_or_else(|_| "-".into())
-}
 
 /// The worker counts of `--workers-list` (default 1,2,4,8); 1 must be among
 /// them (every efficiency is taken against it).
@@ -326,7 +323,7 @@ fn scaling(cli: &Cli) -> Result<String, Failure> {
         if n == bench::EFFICIENCY_GOAL_WORKERS {
             goal_line = bench::EFFICIENCY_GOAL.line(e);
         }
-        rows.push(vec![n.to_string(), format!("{tn:.1}"), format!("{:.2}", bench::speedup(t1, tn)?), format!("{e:.2}"), format!("{cn:.1}"), ratio_cell(cn, tn)]);
+        rows.push(vec![n.to_string(), format!("{tn:.1}"), format!("{:.2}", bench::speedup(t1, tn)?), format!("{e:.2}"), format!("{cn:.1}"), bench::ratio_text(cn, tn)]);
     }
     let mut s = bench::header("scaling", &m);
     s.push_str(&format!(
@@ -377,6 +374,23 @@ fn cell_points(cell: &CellSpec, stride: Option<usize>) -> Result<Vec<(f64, f64)>
     Ok(pts)
 }
 
+/// The sessions the product runs a cell's arcs in over a few points: one per
+/// output for a flop, one per (output, input, sensitizing side state) for a
+/// combinational cell.
+fn arc_sessions(cell: &CellSpec) -> Result<usize, String> {
+    if cell.is_flop() {
+        return Ok(cell.outputs.len());
+    }
+    let mut n = 0;
+    for out in &cell.outputs {
+        let f = cell.functions.get(out).ok_or_else(|| format!("{}: no function for output {out}", cell.name))?;
+        for input in &cell.inputs {
+            n += eclat::formats::liberty::function::sensitizing_states(f, &cell.inputs, input).map_err(|e| format!("{}: {e}", cell.name))?.len();
+        }
+    }
+    Ok(n)
+}
+
 /// Reads the spec and kit header, picks the cells and their points, makes the
 /// netlists of the kind asked and the model include, under `root`.
 fn sessions(cli: &Cli, root: &Path) -> Result<Sessions, Failure> {
@@ -395,6 +409,10 @@ fn sessions(cli: &Cli, root: &Path) -> Result<Sessions, Failure> {
     let mut picked = Vec::new();
     for n in &names {
         let c = find_cell(&spec, n)?.clone();
+        let k = arc_sessions(&c)?;
+        if k != 1 {
+            return Err(format!("{}: its arcs run in {k} sessions (one an arc and side state); these benches need a cell whose arcs run in one", c.name).into());
+        }
         let pts = cell_points(&c, stride)?;
         picked.push((c, pts));
     }
@@ -525,11 +543,21 @@ fn per_point(cli: &Cli) -> Result<String, Failure> {
     let s = sessions(cli, &root)?;
     let m = made("1", None)?;
     let mut rows = Vec::new();
+    let mut each = Vec::new();
     let mut goals = Vec::new();
     for (cell, net, points) in &s.cells {
         let mut rs = Vec::new();
         for rep in 0..reps {
-            rs.push(per_point_rep(&s, cell, net, points, &root.join(&cell.name).join(format!("r{}", rep + 1)))?);
+            let r = per_point_rep(&s, cell, net, points, &root.join(&cell.name).join(format!("r{}", rep + 1)))?;
+            each.push(vec![
+                cell.name.clone(),
+                (rep + 1).to_string(),
+                format!("{:.2}", r.fig.clock.start_s),
+                format!("{:.2}", r.fig.zero_wall_s),
+                format!("{:+.1}", bench::overhead_pct(r.fig.cost_s(), r.fig.bare_s())?),
+                format!("{:+.1}", bench::overhead_pct(r.fig.product_cost_s(), r.fig.bare_s())?),
+            ]);
+            rs.push(r);
         }
         let cost = med(&rs, |r| r.fig.cost_s())?;
         let bare = med(&rs, |r| r.fig.bare_s())?;
@@ -583,7 +611,8 @@ fn per_point(cli: &Cli) -> Result<String, Failure> {
     )?);
     s_out.push_str("\nIn-session cost a point: ngspice's elapsed time from the start of .control to quit, over the points. Bare transient a point: ngspice's transient analysis time summed over every run of the session (every step attempt), over the points. Product cost a point: the product session's wall time less the zero-point session's, over the points; it is the difference of two processes, each with its own load time, so the load's spread from run to run (compare the two load columns) falls on it: it is shown beside the in-session figure, and the goals are judged on the in-session figure, whose start and end are read by ngspice's clock in the one session.\n\n");
     s_out.push_str(&goals.join("\n"));
-    s_out.push('\n');
+    s_out.push_str("\n\nEach repetition:\n\n");
+    s_out.push_str(&bench::markdown_table(&["cell", "repetition", "load s", "zero-point session wall s", "in-session over bare %", "product over bare %"], &each)?);
     Ok(s_out)
 }
 

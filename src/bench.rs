@@ -377,12 +377,17 @@ pub fn stage_totals(rows: &[StageRow]) -> (f64, f64) {
     rows.iter().fold((0.0, 0.0), |(w, c), r| (w + r.wall_s, c + r.cpu_s))
 }
 
-/// CPU over wall; a wall time that is not positive is an error.
-pub fn cpu_per_wall(cpu_s: f64, wall_s: f64) -> Result<f64, String> {
-    if wall_s.is_nan() || wall_s <= 0.0 {
-        return Err(format!("CPU/wall with a wall time of {wall_s} s"));
+/// The shortest wall time (s) whose CPU/wall a table gives: CPU is counted in
+/// ticks of 10 ms, so a shorter stage's ratio says little.
+pub const MIN_WALL_FOR_RATIO_S: f64 = 0.1;
+
+/// CPU/wall to two places for a table, or `-` for a wall time under
+/// [`MIN_WALL_FOR_RATIO_S`].
+pub fn ratio_text(cpu_s: f64, wall_s: f64) -> String {
+    if wall_s.is_nan() || wall_s < MIN_WALL_FOR_RATIO_S {
+        return "-".into();
     }
-    Ok(cpu_s / wall_s)
+    format!("{:.2}", cpu_s / wall_s)
 }
 
 /// A markdown table; a row whose cell count is not the header's is an error.

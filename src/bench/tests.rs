@@ -219,8 +219,6 @@ fn stage_rows_of_result_json() {
     assert_eq!(r.len(), 2);
     assert_eq!(r[1], StageRow { name: "ngspice".into(), wall_s: 100.0, cpu_s: 190.0 });
     assert_eq!(stage_totals(&r), (100.5, 190.25));
-    assert_eq!(cpu_per_wall(190.25, 100.5).unwrap(), 190.25 / 100.5);
-    assert!(cpu_per_wall(1.0, 0.0).is_err());
 }
 
 #[test]
@@ -240,6 +238,14 @@ fn stage_rows_refuse_a_missing_or_garbled_list() {
     let text = RESULT.replace("100.0", "\"100 s\"");
     assert!(stage_rows(&text).is_err());
     assert!(stage_rows(&RESULT[..40]).is_err());
+}
+
+#[test]
+fn ratios_of_stages_too_short_to_time_are_not_given() {
+    assert_eq!(ratio_text(0.2, 0.1), "2.00");
+    assert_eq!(ratio_text(0.02, 0.0999), "-");
+    assert_eq!(ratio_text(560.8, 282.6), "1.98");
+    assert_eq!(ratio_text(1.0, f64::NAN), "-");
 }
 
 #[test]

@@ -25,7 +25,7 @@ unit tests in `src/bench/tests.rs`.
 
 | name | what it runs | figures |
 |---|---|---|
-| `stages` | the main job binary once: `eclat run --out <out>/stages/wN --workers N` (`--workers N`, default 2; `--exe PATH`, default the binary cargo built beside the bench, target/release/eclat) | each stage's wall and CPU seconds from the run's result.json (`stage_seconds`, `stage_cpu_seconds`: the run's process and the tools it ran), their sums, CPU/wall; the process's own wall and CPU as the bench read them |
+| `stages` | the main job binary once: `eclat run --out <out>/stages/wN --workers N` (`--workers N`, default 2; `--exe PATH`, default the binary cargo built beside the bench, target/release/eclat) | each stage's wall and CPU seconds from the run's result.json (`stage_seconds`, `stage_cpu_seconds`: the run's process and the tools it ran), their sums, CPU/wall (given for stages of at least 0.1 s: CPU is counted in 10 ms ticks); the process's own wall and CPU as the bench read them |
 | `scaling` | the main job at each worker count of `--workers-list` (default 1,2,4,8; it must hold 1), each in its own folder `<out>/scaling/wN-rR`; `--reps R` repetitions (default 1), the order reversed on every other repetition | per worker count (medians over the repetitions): wall, speedup T(1)/T(N), parallel efficiency E(N) = T(1)/(N T(N)), CPU and CPU/wall; every run in the order it ran |
 | `per-point` | per cell: (1) the product's session: `characterize_points` over the cell's points with one worker; (2) the deck that session wrote, re-run with `rusage totalcputime` at the start of `.control` and before `quit` and `rusage trantime` after each `tran` line, nothing else changed; (3) the same deck quitting at the start of `.control` (a session of zero points) | points, transient runs (every step attempt), RES records; load time (ngspice's elapsed time at the start of `.control`) and the zero-point session's wall; in-session cost a point (ngspice's elapsed time from the start of `.control` to `quit`, over the points) against the bare transient time a point (ngspice's transient analysis time summed over every run of the session, over the points) and the overhead in %; the product session's wall and its cost a point (its wall less the zero-point session's, over the points) |
 | `session-vs-process` | per cell, the same points (a) in one session (`characterize_points` over them all, one worker) and (b) in one ngspice process a point (`characterize_points` over each point alone, one after another on one thread); `--reps R` repetitions, the order reversed on every other one | wall and CPU of each, process over session (wall ratio) |
@@ -38,9 +38,10 @@ and 4 for a flop, 13 points, the most one flop session holds), `--kind
 extracted|plain` (default: the spec's first netlist kind) and `--reps R`. They
 make the netlists (`eclat::sim::netlists::prepare`) and the model include
 (`eclat::sim::models::cut`) under `<out>/<name>/` first, as the main job does.
-A cell whose points the product runs in more than one session (a2bb2o_1, whose
-arcs each have three side states, or a flop with more than 13 points) is
-refused with an error naming it.
+A cell whose arcs the product runs in more than one session (a2bb2o_1: four
+inputs with three sensitizing side states each, twelve sessions) or a flop with
+more than 13 points is refused with an error naming it before anything runs; a
+product session that still gives more than one arc run is an error after it.
 
 What ngspice 45 prints, measured before these benches were written (`ngspice -b
 DECK -o LOG`, the lines go to the log): `rusage trantime` prints `Transient
@@ -78,3 +79,18 @@ machine with nothing else running:
 `scaling` at 1 worker runs the whole main job on one thread (several minutes a
 run); `session-vs-process` starts one ngspice process for each of the 49 + 13
 points.
+
+## Figures on this machine (before the cut-down model include)
+
+Made at commit 03082c311b39 (the bench's first commit, on main e418ae2: the
+model include is still the full library, about 5 s a session load), on the
+8-core machine shared with other jobs (other ngspice runs were going on), one
+run each but `per-point` (3 repetitions):
+
+| bench | command | figures |
+|---|---|---|
+| per-point | `cargo bench --bench perf -- per-point --reps 3` | clkbuf_4, 49 points, 72 transient runs: 49.1 ms a point in the session against 45.4 ms bare transient, +7.9 % (goal 25 %: met; aim 5 %: not met); dfxtp_1, 13 points, 22 runs: 552.3 ms against 545.5 ms, +1.2 % (met; aim met); load (ngspice's elapsed time at .control, median of 3) 5.21 s in clkbuf_4's sessions, 6.04 s in dfxtp_1's |
+| session-vs-process | `cargo bench --bench perf -- session-vs-process` | clkbuf_4, 49 points: 7.31 s one session, 257.33 s one process a point, ratio 35.18 (goal 10: met); dfxtp_1, 13 points: 11.96 s, 71.15 s, ratio 5.95 (not met) |
+| stages | `cargo bench --bench perf -- stages --workers 2` | whole run 285.6 s wall, 563.8 s CPU, CPU/wall 1.97; the ngspice pool 282.6 s wall, 560.8 s CPU (1.98); every other stage under 2 s |
+
+`scaling` was not run there (the machine was shared).
