@@ -7,6 +7,7 @@
 
 use crate::judge::correlate::StageRow;
 use crate::judge::gate::GateRow;
+use crate::judge::step::GroupChange;
 use crate::judge::unmet::Unmet;
 use crate::model::Edge;
 use serde::{Deserialize, Serialize};
@@ -118,6 +119,65 @@ pub struct RunResult {
     /// ABC's warnings in the Yosys mapping check, as Yosys printed them;
     /// None when the check did not run.
     pub abc_warnings: Option<Vec<String>>,
+    /// The step check of each netlist kind run.
+    #[serde(default)]
+    pub step_checks: Vec<StepCheck>,
+    /// Busy time of the run's one ngspice pool, the run's own sessions and the
+    /// step check's apart; None when the pool did not run.
+    #[serde(default)]
+    pub pool_busy: Option<PoolBusy>,
+}
+
+/// Points and transient runs of one session kind of a netlist kind's
+/// characterization: a point runs once, and again (a repeat) while its step
+/// breaks the rule.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct RunCount {
+    /// Session kind ("combinational", "flop", "capacitance").
+    pub session: String,
+    /// Points (pins, for capacitance sessions).
+    pub points: usize,
+    /// Transient runs at the rule's step.
+    pub runs: usize,
+    /// Transient runs of the step check's sessions (the same points).
+    pub check_runs: usize,
+}
+
+impl RunCount {
+    /// Repeats at the rule's step.
+    pub fn repeats(&self) -> usize {
+        self.runs.saturating_sub(self.points)
+    }
+    /// Repeats of the step check's sessions.
+    pub fn check_repeats(&self) -> usize {
+        self.check_runs.saturating_sub(self.points)
+    }
+}
+
+/// The step check of one netlist kind: its characterization's run counts and
+/// every group of values compared (tables, pin capacitances, direct runs).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct StepCheck {
+    /// Netlist kind.
+    pub kind: String,
+    /// Run counts by session kind.
+    pub counts: Vec<RunCount>,
+    /// Every group compared.
+    pub groups: Vec<GroupChange>,
+}
+
+/// Busy time of a pool: the sum of its sessions' wall times, the run's own
+/// sessions and the step check's apart.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Serialize, Deserialize)]
+pub struct PoolBusy {
+    /// The run's own sessions.
+    pub sessions: usize,
+    /// Their wall times summed, s.
+    pub seconds: f64,
+    /// The step check's sessions.
+    pub check_sessions: usize,
+    /// Their wall times summed, s.
+    pub check_seconds: f64,
 }
 
 impl RunResult {

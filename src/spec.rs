@@ -147,12 +147,39 @@ pub struct Sample {
     pub netlist_kinds: Vec<String>,
     /// Worker count.
     pub workers: usize,
-    /// Max time step as a fraction of the fastest edge.
+    /// Characterization: the max time step of a point as a fraction of the
+    /// fastest edge simulated there (input ramps, output transitions).
     pub max_step_fraction: f64,
-    /// Lower bound of the max time step, ns.
+    /// Lower bound of the max time step (characterization and direct runs), ns.
     pub min_max_step_ns: f64,
+    /// Direct runs at unseen points: the fixed max step of a row as a fraction
+    /// of the faster of its input ramps and 10 ps (floored at
+    /// `min_max_step_ns`).
+    pub direct_step_fraction: f64,
+    /// The spine path run's fixed max step, ns.
+    pub path_max_step_ns: f64,
+    /// The step check's divisor and bounds.
+    pub step_check: StepCheckSpec,
     /// Cells.
     pub cells: Vec<CellSpec>,
+}
+
+/// The step check: every characterization and direct-run session run again
+/// with its step rule's fraction and floor divided by `divide`, each value
+/// held to a bound.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StepCheckSpec {
+    /// The divisor of the step rule's fraction and floor (at least 2).
+    pub divide: u32,
+    /// Tables and pin capacitances: relative part of the bound.
+    pub table_rel: f64,
+    /// Tables: absolute part of the bound, ns.
+    pub table_abs_ns: f64,
+    /// Direct runs at unseen points: relative part of the bound.
+    pub direct_rel: f64,
+    /// Direct runs at unseen points: absolute part of the bound, ns.
+    pub direct_abs_ns: f64,
 }
 
 /// One cell of the sample.
@@ -294,7 +321,21 @@ impl Spec {
                 return Err(SpecError(format!("sample.netlist_kinds: unknown netlist kind {k}")));
             }
         }
+        check_steps(&self.sample)?;
+        check_step_check(&self.sample.step_check, &self.limits)?;
         check_workers("sample.workers", self.sample.workers)
+    }
+
+    /// The spec of the step check's runs: the characterization rule's fraction
+    /// and floor and the direct runs' fraction divided by
+    /// `sample.step_check.divide`; everything else as it is.
+    pub fn divided_steps(&self) -> Spec {
+        let mut s = self.clone();
+        let d = self.sample.step_check.divide.max(1) as f64;
+        s.sample.max_step_fraction /= d;
+        s.sample.min_max_step_ns /= d;
+        s.sample.direct_step_fraction /= d;
+        s
     }
 
     /// `$PDK_ROOT/<pdk>`; fails with a clear error when $PDK_ROOT is unset or
@@ -359,6 +400,50 @@ fn check_sdc(sdc: &Sdc) -> Result<(), SpecError> {
         return Err(SpecError(format!(
             "sdc.input_delay_max_ns = {hi}: must be below sdc.clock_period_ns = {}",
             sdc.clock_period_ns
+        )));
+    }
+    Ok(())
+}
+
+/// A fraction in (0, 1], or an error naming `what`.
+fn check_fraction(what: &str, x: f64) -> Result<(), SpecError> {
+    if x.is_finite() && x > 0.0 && x <= 1.0 {
+        Ok(())
+    } else {
+        Err(SpecError(format!("{what} = {x}: must be a fraction above 0 and at most 1")))
+    }
+}
+
+/// The step rules: fractions in (0, 1], a positive floor and path step.
+fn check_steps(s: &Sample) -> Result<(), SpecError> {
+    check_fraction("sample.max_step_fraction", s.max_step_fraction)?;
+    check_fraction("sample.direct_step_fraction", s.direct_step_fraction)?;
+    check_positive("sample.min_max_step_ns", s.min_max_step_ns, "ns")?;
+    check_positive("sample.path_max_step_ns", s.path_max_step_ns, "ns")
+}
+
+/// The step check: a divisor of at least 2, relative parts in (0, 1],
+/// positive absolute parts, and a direct-run bound below the unseen-points
+/// tolerance in both parts (a looser one could hide a step error as large as
+/// the gate's own tolerance).
+fn check_step_check(c: &StepCheckSpec, limits: &Limits) -> Result<(), SpecError> {
+    if c.divide < 2 {
+        return Err(SpecError(format!("sample.step_check.divide = {}: must be at least 2 (the check runs a finer step)", c.divide)));
+    }
+    check_fraction("sample.step_check.table_rel", c.table_rel)?;
+    check_fraction("sample.step_check.direct_rel", c.direct_rel)?;
+    check_positive("sample.step_check.table_abs_ns", c.table_abs_ns, "ns")?;
+    check_positive("sample.step_check.direct_abs_ns", c.direct_abs_ns, "ns")?;
+    if !(c.direct_rel < limits.unseen_rel) {
+        return Err(SpecError(format!(
+            "sample.step_check.direct_rel = {}: must be below limits.unseen_rel = {}",
+            c.direct_rel, limits.unseen_rel
+        )));
+    }
+    if !(c.direct_abs_ns < limits.unseen_abs_ns) {
+        return Err(SpecError(format!(
+            "sample.step_check.direct_abs_ns = {}: must be below limits.unseen_abs_ns = {}",
+            c.direct_abs_ns, limits.unseen_abs_ns
         )));
     }
     Ok(())

@@ -25,6 +25,12 @@ pub enum Gate {
     IndependentCap,
     /// The unseen-points comparison catches a planted change of a written arc.
     Tightness,
+    /// Characterization tables and pin capacitances move by no more than their
+    /// bound when the step rule is made finer.
+    StepConvergence,
+    /// The direct runs at unseen points move by no more than their bound when
+    /// their step is made finer.
+    StepConvergenceDirect,
 }
 
 impl Gate {
@@ -37,6 +43,8 @@ impl Gate {
             Gate::SdfArrival => "sdf_arrival",
             Gate::IndependentCap => "independent_capacitance",
             Gate::Tightness => "tightness",
+            Gate::StepConvergence => "step_convergence",
+            Gate::StepConvergenceDirect => "step_convergence_direct",
         }
     }
 }

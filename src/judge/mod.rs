@@ -8,5 +8,6 @@ pub mod coverage;
 pub mod gate;
 pub mod select;
 pub mod stats;
+pub mod step;
 pub mod unmet;
 pub mod unseen;

@@ -73,7 +73,7 @@ fn judges_arcs(g: Gate) -> Option<bool> {
     match g {
         Gate::KitMedian | Gate::Unseen => Some(true),
         Gate::IndependentCap => Some(false),
-        Gate::TimedPath | Gate::SdfArrival | Gate::Tightness => None,
+        Gate::TimedPath | Gate::SdfArrival | Gate::Tightness | Gate::StepConvergence | Gate::StepConvergenceDirect => None,
     }
 }
 

@@ -173,6 +173,68 @@ pub fn sim_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> Re
     Ok(tasks)
 }
 
+/// The step check's sessions of a kind: every characterization session and
+/// every direct-run session at unseen points of [`sim_tasks`] again, built by
+/// the same code from `fine` (the spec with its step rules' fractions and
+/// floor divided, [`Spec::divided_steps`]); their labels start "step check".
+/// The independent capacitance runs take a fixed step of their own (no rule)
+/// and are not run again.
+pub fn check_tasks<'a>(inp: &KindInputs<'a>, fine: &'a Spec, nets: &Netlists, models: &Path) -> Result<Vec<Task<'a, SimOut>>, String> {
+    let pairs = cell_netlists(fine, inp.cells, nets)?;
+    let mut tasks: Vec<Task<'a, SimOut>> = characterize::tasks(fine, &inp.kit.header, models, &pairs)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
+    for (cs, nl) in &pairs {
+        for t in verify::point_tasks(fine, &inp.kit.header, models, cs, nl, &cs.unseen)? {
+            tasks.push(t.map(SimOut::Points));
+        }
+    }
+    for t in tasks.iter_mut() {
+        t.label = format!("step check: {}", t.label);
+    }
+    Ok(tasks)
+}
+
+/// The run counts of the step check: by session kind, the points and runs at
+/// the rule's step (`ch`) and the runs at the finer step (`fine`); a session
+/// kind on one side only, or other points, is an error.
+pub fn run_counts(kind: &str, ch: &Characterized, fine: &Characterized) -> Result<Vec<crate::results::RunCount>, String> {
+    if ch.attempts.keys().ne(fine.attempts.keys()) {
+        return Err(format!("{kind}: step check: session kinds {:?} at the rule's step, {:?} at the finer step", ch.attempts.keys().collect::<Vec<_>>(), fine.attempts.keys().collect::<Vec<_>>()));
+    }
+    let mut out = Vec::new();
+    for (session, a) in &ch.attempts {
+        let f = fine.attempts[session];
+        if f.points != a.points {
+            return Err(format!("{kind}: step check: {session} sessions ran {} points at the rule's step, {} at the finer step", a.points, f.points));
+        }
+        out.push(crate::results::RunCount { session: session.clone(), points: a.points, runs: a.runs, check_runs: f.runs });
+    }
+    Ok(out)
+}
+
+/// Step check stage of a kind (see [`crate::judge::step`]): the
+/// characterization tables and pin capacitances (`ch`) and the direct runs at
+/// unseen points (`direct`) at the rule's step, against the same sessions at
+/// the finer step (`ch_fine`, `direct_fine`). Gate rows step_convergence
+/// (tables, pin capacitances) and step_convergence_direct, judged with the
+/// written files' rows (a miss fails the run), for every run compared, written
+/// or left out; the groups and run counts go to the report.
+pub fn step_check(inp: &KindInputs, kind: &str, ch: &Characterized, direct: &DirectRuns, ch_fine: &Characterized, direct_fine: &DirectRuns, res: &mut RunResult) -> Result<(), String> {
+    use crate::judge::step::{self, Bound};
+    let t = StageTimer::start(&format!("{kind}: step check (compare)"));
+    let sc = &inp.spec.sample.step_check;
+    let mut groups = step::compare_runs(kind, &ch.runs, &ch_fine.runs, Bound { rel: sc.table_rel, abs: sc.table_abs_ns })?;
+    groups.extend(step::compare_caps(kind, &ch.caps, &ch_fine.caps, sc.table_rel)?);
+    let direct_groups = step::compare_direct(kind, &direct.points, &direct_fine.points, Bound { rel: sc.direct_rel, abs: sc.direct_abs_ns })?;
+    let mut rows: Vec<GateRow> = groups.iter().map(|g| step::gate_row(gate::Gate::StepConvergence, g)).collect();
+    rows.extend(direct_groups.iter().map(|g| step::gate_row(gate::Gate::StepConvergenceDirect, g)));
+    record_rows(res, Judged::Written, rows);
+    groups.extend(direct_groups);
+    let counts = run_counts(kind, ch, ch_fine)?;
+    res.step_checks.push(crate::results::StepCheck { kind: kind.to_string(), counts, groups });
+    t.end(res);
+    Ok(())
+}
+
 /// A kind's session results put together: characterization, and the direct
 /// runs by arc with the independent capacitances. `outs` in task order.
 pub fn gather(outs: Vec<SimOut>) -> Result<(Characterized, DirectRuns), String> {

@@ -258,27 +258,43 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
     ));
     t.end(res);
 
-    let t = StageTimer::start("ngspice: every session of the run in one pool");
-    let mut tasks: Vec<crate::sim::pool::Task<SimResult>> = Vec::new();
+    let t = StageTimer::start("ngspice: every session of the run in one pool (with the step check's)");
+    let fine = spec_w.divided_steps();
+    let mut tasks: Vec<crate::sim::pool::Task<(SimResult, f64)>> = Vec::new();
     for (k, n) in nets.iter().enumerate() {
-        tasks.extend(library::sim_tasks(&inp, n, &models.path)?.into_iter().map(|t| t.map(move |o| SimResult::Kind(k, o))));
+        tasks.extend(library::sim_tasks(&inp, n, &models.path)?.into_iter().map(|t| timed(t.map(move |o| SimResult::Kind(k, o)))));
+        tasks.extend(library::check_tasks(&inp, &fine, n, &models.path)?.into_iter().map(|t| timed(t.map(move |o| SimResult::Check(k, o)))));
     }
     let default_nets = default_netlists(spec, &kinds, &nets);
     if let (Some(sp), Some(dn)) = (&spine, default_nets) {
-        tasks.push(path_stage::sim_task(&spec_w, sp, &kit.header, dn, &models.path)?.map(SimResult::Path));
+        tasks.push(timed(path_stage::sim_task(&spec_w, sp, &kit.header, dn, &models.path)?.map(SimResult::Path)));
     }
     let outs = crate::sim::pool::run_tasks("ngspice", workers, &out.join("sim"), tasks)?;
     t.end(res);
 
-    let (mut by_kind, mut path_run): (Vec<Vec<library::SimOut>>, Option<crate::sim::pathsim::PathRun>) = (kinds.iter().map(|_| Vec::new()).collect(), None);
-    for o in outs {
+    let mut busy = crate::results::PoolBusy::default();
+    let mut by_kind: Vec<Vec<library::SimOut>> = kinds.iter().map(|_| Vec::new()).collect();
+    let mut check_by_kind: Vec<Vec<library::SimOut>> = kinds.iter().map(|_| Vec::new()).collect();
+    let mut path_run: Option<crate::sim::pathsim::PathRun> = None;
+    for (o, secs) in outs {
+        if matches!(o, SimResult::Check(..)) {
+            busy.check_sessions += 1;
+            busy.check_seconds += secs;
+        } else {
+            busy.sessions += 1;
+            busy.seconds += secs;
+        }
         match o {
             SimResult::Kind(k, x) => by_kind[k].push(x),
+            SimResult::Check(k, x) => check_by_kind[k].push(x),
             SimResult::Path(r) => path_run = Some(r),
         }
     }
-    for ((kind, n), outs) in kinds.iter().zip(nets).zip(by_kind) {
+    res.pool_busy = Some(busy);
+    for (((kind, n), outs), check_outs) in kinds.iter().zip(nets).zip(by_kind).zip(check_by_kind) {
         let (ch, direct) = library::gather(outs)?;
+        let (ch_fine, direct_fine) = library::gather(check_outs)?;
+        library::step_check(&inp, kind, &ch, &direct, &ch_fine, &direct_fine, res)?;
         let lr = library::finish_kind(&inp, kind, n, ch, direct, res)?;
         res.libraries.push(lr);
     }
@@ -293,11 +309,27 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
     Ok(())
 }
 
-/// What a task of the run's one pool gives: a kind's session (by the kind's
-/// place in the run's kinds), or the spine's path run.
+/// What a task of the run's one pool gives: a kind's session or its step
+/// check's twin (by the kind's place in the run's kinds), or the spine's path
+/// run.
 enum SimResult {
     Kind(usize, library::SimOut),
+    Check(usize, library::SimOut),
     Path(crate::sim::pathsim::PathRun),
+}
+
+/// The task with its session's wall time (s) beside its result, for the
+/// pool's busy time (reported, never a limit).
+fn timed<'a, T: 'a>(t: crate::sim::pool::Task<'a, T>) -> crate::sim::pool::Task<'a, (T, f64)> {
+    let run = t.run;
+    crate::sim::pool::Task {
+        label: t.label,
+        cost: t.cost,
+        run: Box::new(move |d: &Path| {
+            let t0 = Instant::now();
+            run(d).map(|x| (x, t0.elapsed().as_secs_f64()))
+        }),
+    }
 }
 
 /// The spec with `workers` workers.

@@ -127,7 +127,7 @@ pub fn sim_task<'a>(
     netlists: &'a crate::run::library::Netlists,
     models: &'a Path,
 ) -> Result<crate::sim::pool::Task<'a, PathRun>, String> {
-    let inp = PathSimInput { spec, path: &spine.path, header, netlists, models, max_step_ns: spec.sample.min_max_step_ns };
+    let inp = PathSimInput { spec, path: &spine.path, header, netlists, models, max_step_ns: spec.sample.path_max_step_ns };
     let cost = pathsim::expected_length(&inp)?;
     Ok(crate::sim::pool::Task::new(format!("path {} (ngspice)", spine.path.module), cost, move |dir: &Path| pathsim::run_path(&inp, dir)))
 }

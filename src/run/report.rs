@@ -5,7 +5,8 @@
 //! warnings, what was left out, and the stage times.
 
 use crate::judge::gate::Gate;
-use crate::results::{Judged, LibraryResult, PathResult, RunResult};
+use crate::judge::step::{self, EntryChange, GroupChange};
+use crate::results::{Judged, LibraryResult, PathResult, RunResult, StepCheck};
 use crate::spec::Spec;
 use std::fmt::Write as _;
 
@@ -208,6 +209,149 @@ fn path_stages(p: &PathResult) -> String {
     s
 }
 
+/// A change in the unit a reader expects: fF for a capacitance (pF values),
+/// ps for a time (ns values), with its relative size.
+fn change_text(table: &str, e: &EntryChange) -> String {
+    if table == step::CAPACITANCE {
+        format!("{:+.4} fF ({:+.3}%)", 1000.0 * e.change(), 100.0 * e.rel())
+    } else {
+        format!("{:+.3} ps ({:+.3}%)", 1000.0 * e.change(), 100.0 * e.rel())
+    }
+}
+
+/// The step rule and the check's bounds, from the spec.
+fn step_rule(spec: &Spec) -> String {
+    let sm = &spec.sample;
+    let sc = &sm.step_check;
+    format!(
+        "The step rule (spec [sample]): characterization's maximum step is at most {} of the fastest edge simulated at a point (its input ramps and the output transitions measured there), never below {} ps; each point's first step is chosen up front, {} of the rule's step from the output transition measured at the point before it (the decks run a session's points by load, then slew), and a point is run again with a smaller step only while its step breaks the rule. The direct runs at unseen points take a fixed step of {} of the faster of their input ramps and 10 ps. The step check runs every characterization session and every direct-run session again with those fractions and the floor divided by {}, and holds each value to max({}%, {} ps) (tables), {}% (pin capacitances: an absolute part in ns does not apply to pF) and max({}%, {} ps) (direct runs: every delay and transition of every output crossing). Every run is compared, written to a library or left out; a value past its bound misses gate step_convergence (tables, pin capacitances) or step_convergence_direct, judged with the written files' rows. The independent capacitance runs take a fixed step of their own (no rule) and are not run again.\n\n",
+        sm.max_step_fraction,
+        1000.0 * sm.min_max_step_ns,
+        crate::sim::characterize::AHEAD_SHARE,
+        sm.direct_step_fraction,
+        sc.divide,
+        100.0 * sc.table_rel,
+        1000.0 * sc.table_abs_ns,
+        100.0 * sc.table_rel,
+        100.0 * sc.direct_rel,
+        1000.0 * sc.direct_abs_ns
+    )
+}
+
+/// The largest figures of a set of groups, one line (or a note that there
+/// are none).
+fn largest_line(what: &str, groups: &[&GroupChange]) -> String {
+    let Some(sm) = step::summary(groups.iter().copied()) else {
+        return format!("- {what}: nothing compared.\n");
+    };
+    let table_of = |item: &str| groups.iter().find(|g| g.item == item).map(|g| g.table.clone()).unwrap_or_default();
+    format!(
+        "- {what}: {} of {} values past the bound; largest change {} at {} {}; largest relative change {} at {} {}; nearest the bound {:.2} of it at {} {}.\n",
+        sm.past,
+        sm.entries,
+        change_text(&table_of(&sm.largest.0), &sm.largest.1),
+        sm.largest.0,
+        sm.largest.1.at,
+        change_text(&table_of(&sm.largest_rel.0), &sm.largest_rel.1),
+        sm.largest_rel.0,
+        sm.largest_rel.1.at,
+        sm.worst.1.ratio(),
+        sm.worst.0,
+        sm.worst.1.at
+    )
+}
+
+/// One kind's step check: run counts, the largest change per table kind, and
+/// every group.
+fn step_kind(sc: &StepCheck) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "\n### {} netlists\n", sc.kind);
+    let _ = writeln!(s, "Transient runs of the characterization sessions (a repeat is a run of a point past its first):\n");
+    let _ = writeln!(s, "| sessions | points | runs | repeats | runs, step check | repeats, step check |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|");
+    for c in &sc.counts {
+        let _ = writeln!(s, "| {} | {} | {} | {} | {} | {} |", c.session, c.points, c.runs, c.repeats(), c.check_runs, c.check_repeats());
+    }
+    let _ = writeln!(s, "\nLargest change per table kind (over every arc and side state), when the step is made finer:\n");
+    let _ = writeln!(s, "| table | groups | values | past the bound | largest change | at | largest relative change | at | nearest the bound |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|");
+    let mut tables: Vec<&str> = Vec::new();
+    for g in &sc.groups {
+        if !tables.contains(&g.table.as_str()) {
+            tables.push(&g.table);
+        }
+    }
+    for t in tables {
+        let Some(sm) = step::summary(sc.groups.iter().filter(|g| g.table == t)) else { continue };
+        let _ = writeln!(
+            s,
+            "| {t} | {} | {} | {} | {} | {} {} | {} | {} {} | {:.2} |",
+            sm.groups,
+            sm.entries,
+            sm.past,
+            change_text(t, &sm.largest.1),
+            sm.largest.0,
+            sm.largest.1.at,
+            change_text(t, &sm.largest_rel.1),
+            sm.largest_rel.0,
+            sm.largest_rel.1.at,
+            sm.worst.1.ratio()
+        );
+    }
+    let _ = writeln!(s, "\nEvery group (nearest the bound: the value's |change| over its bound, past above 1):\n");
+    let _ = writeln!(s, "| group | values | past | largest change | at | nearest the bound | at |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|");
+    for g in &sc.groups {
+        let _ = writeln!(
+            s,
+            "| {} | {} | {} | {} | {} | {:.2} | {} |",
+            g.item,
+            g.entries,
+            g.past,
+            change_text(&g.table, &g.largest),
+            g.largest.at,
+            g.worst.ratio(),
+            g.worst.at
+        );
+    }
+    s
+}
+
+/// The step check section: the rule, the largest figures over the run, the
+/// cost, and each kind's tables.
+fn step_section(spec: &Spec, res: &RunResult) -> String {
+    let mut s = String::from("## Step check\n\n");
+    if res.step_checks.is_empty() {
+        s.push_str("The step check did not run in this run.\n\n");
+        return s;
+    }
+    s.push_str(&step_rule(spec));
+    let all: Vec<&GroupChange> = res.step_checks.iter().flat_map(|c| c.groups.iter()).collect();
+    let tables: Vec<&GroupChange> = all.iter().copied().filter(|g| g.table != step::CAPACITANCE && g.table != step::DIRECT).collect();
+    let caps: Vec<&GroupChange> = all.iter().copied().filter(|g| g.table == step::CAPACITANCE).collect();
+    let direct: Vec<&GroupChange> = all.iter().copied().filter(|g| g.table == step::DIRECT).collect();
+    s.push_str("Step-convergence figures of this run (every netlist kind):\n\n");
+    s.push_str(&largest_line("tables", &tables));
+    s.push_str(&largest_line("pin capacitances", &caps));
+    s.push_str(&largest_line("direct runs at unseen points", &direct));
+    if let Some(b) = &res.pool_busy {
+        let _ = writeln!(
+            s,
+            "\nCost: the run's own ngspice sessions ({}) took {:.1} s of session time, the step check's ({}) {:.1} s, {:.2} times as much (session wall times summed over the pool's workers).",
+            b.sessions,
+            b.seconds,
+            b.check_sessions,
+            b.check_seconds,
+            if b.seconds > 0.0 { b.check_seconds / b.seconds } else { f64::NAN }
+        );
+    }
+    for sc in &res.step_checks {
+        s.push_str(&step_kind(sc));
+    }
+    s.push('\n');
+    s
+}
+
 /// The report as markdown.
 pub fn markdown(spec: &Spec, res: &RunResult) -> String {
     let mut s = String::new();
@@ -236,9 +380,15 @@ pub fn markdown(spec: &Spec, res: &RunResult) -> String {
         s.push_str(&path_summary(spec, p));
         s.push_str(&path_stages(p));
     }
+    s.push_str(&step_section(spec, res));
     s.push_str(&abc_warnings(res));
-    let _ = writeln!(s, "## Gate rows on the written files (tightness rows are in the tables above)\n");
-    for g in res.gates.iter().filter(|g| g.judged == Judged::Written && g.row.gate != Gate::Tightness) {
+    let _ = writeln!(s, "## Gate rows on the written files (tightness rows are in the tables above; step_convergence rows that pass are in the step check's tables)\n");
+    let listed = |g: &Gate, pass: bool| match g {
+        Gate::Tightness => false,
+        Gate::StepConvergence | Gate::StepConvergenceDirect => !pass,
+        _ => true,
+    };
+    for g in res.gates.iter().filter(|g| g.judged == Judged::Written && listed(&g.row.gate, g.row.pass)) {
         let _ = writeln!(s, "- {}", g.row.line());
     }
     let _ = writeln!(s, "\n## Other checks that ran and passed\n");

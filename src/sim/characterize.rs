@@ -30,7 +30,36 @@ pub struct Characterized {
     pub runs: Vec<ArcRun>,
     /// Input capacitance of every input pin of every cell.
     pub caps: Vec<PinCap>,
+    /// Points and transient runs by session kind ("combinational", "flop",
+    /// "capacitance"; see [`Attempts`]).
+    #[serde(default)]
+    pub attempts: BTreeMap<String, Attempts>,
 }
+
+/// Points a set of sessions ran and the transient runs they took: every point
+/// runs once, and again (a repeat) while its step breaks the rule.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq, serde::Serialize, serde::Deserialize)]
+pub struct Attempts {
+    /// Points run.
+    pub points: usize,
+    /// Transient runs (first runs and repeats).
+    pub runs: usize,
+}
+
+impl Attempts {
+    /// Runs past the first of each point.
+    pub fn repeats(&self) -> usize {
+        self.runs.saturating_sub(self.points)
+    }
+
+    /// The sum of two counts.
+    pub fn add(self, o: Attempts) -> Attempts {
+        Attempts { points: self.points + o.points, runs: self.runs + o.runs }
+    }
+}
+
+/// Session kind names of [`Characterized::attempts`].
+pub const SESSION_KINDS: [&str; 3] = ["combinational", "flop", "capacitance"];
 
 /// Threshold voltages and ramp conversions from the Liberty header.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -110,15 +139,70 @@ pub fn settle_ns(ramp: f64, load: f64) -> f64 {
     1.0 + 2.0 * ramp + 30.0 * load
 }
 
-/// First maximum step (ns) of a point: `frac` of the fastest edge expected
-/// (the input ramps, or 0.02 ns + 5 ns/pF for the output), floored at
-/// `min_step`. The decks shrink it while the edges simulated prove faster.
+/// First maximum step (ns) of the first point of a session: `frac` of the
+/// fastest edge expected (the input ramps, or 0.02 ns + 5 ns/pF for the
+/// output), floored at `min_step`. The decks choose every later point's first
+/// step from the output transition measured before it (see [`ahead_step_ns`])
+/// and shrink a step while the edges simulated prove faster.
 pub fn first_step_ns(frac: f64, min_step: f64, ramps: &[f64], load: f64) -> f64 {
     let mut f = 0.02 + 5.0 * load;
     for r in ramps {
         f = f.min(*r);
     }
     (frac * f).max(min_step)
+}
+
+/// The share of the rule's step a point's first step takes when it is chosen
+/// from an earlier point's output transition: a margin for an output a little
+/// faster than the one measured before it.
+pub const AHEAD_SHARE: f64 = 0.9;
+
+/// First maximum step (ns) of a point after the first of its session, as the
+/// decks compute it: AHEAD_SHARE x `frac` of the fastest of the input ramps and
+/// `estimate` (the fastest output transition measured at the point before it,
+/// or at the first point of the previous load column for the first point of a
+/// column), floored at `min_step`.
+pub fn ahead_step_ns(frac: f64, min_step: f64, ramps: &[f64], estimate: f64) -> f64 {
+    let mut f = estimate;
+    for r in ramps {
+        f = f.min(*r);
+    }
+    (AHEAD_SHARE * frac * f).max(min_step)
+}
+
+/// The order a session runs its points in, as indices into `points`: by load
+/// ascending, then by slew ascending within a load (ties keep their order).
+/// The output transition then grows from one point to the next, so the one
+/// measured at a point is a safe first guess for the next.
+pub fn load_major(points: &[(f64, f64)]) -> Vec<usize> {
+    let mut idx: Vec<usize> = (0..points.len()).collect();
+    idx.sort_by(|&a, &b| points[a].1.total_cmp(&points[b].1).then(points[a].0.total_cmp(&points[b].0)).then(a.cmp(&b)));
+    idx
+}
+
+/// 1 where a point (in the order run) starts a load column (the first point,
+/// and every point whose load differs from the one before), else 0.
+pub fn new_columns(points: &[(f64, f64)]) -> Vec<f64> {
+    points.iter().enumerate().map(|(k, p)| if k == 0 || p.1 != points[k - 1].1 { 1.0 } else { 0.0 }).collect()
+}
+
+/// Puts values made in the order run (`order`, from [`load_major`]) back in
+/// the job's order: entry `order[d]` of the result is `vals[d]`. A length
+/// mismatch or an index given twice or out of range is an error.
+pub fn unorder<T>(order: &[usize], vals: Vec<T>) -> Result<Vec<T>, String> {
+    if order.len() != vals.len() {
+        return Err(format!("{} values for {} points", vals.len(), order.len()));
+    }
+    let mut out: Vec<Option<T>> = (0..vals.len()).map(|_| None).collect();
+    for (d, v) in vals.into_iter().enumerate() {
+        let i = order[d];
+        let slot = out.get_mut(i).ok_or_else(|| format!("point index {i} out of range"))?;
+        if slot.is_some() {
+            return Err(format!("point index {i} given twice"));
+        }
+        *slot = Some(v);
+    }
+    out.into_iter().enumerate().map(|(i, v)| v.ok_or_else(|| format!("no value for point {i}"))).collect()
 }
 
 /// Cell-level facts shared by the deck builders.
@@ -209,10 +293,11 @@ struct Job<'a> {
 /// a chunk of them), or a cell's input capacitances.
 #[derive(Debug, Clone)]
 pub enum JobOut {
-    /// An arc at one side state, over the session's points.
-    Run(ArcRun),
-    /// A cell's input pins.
-    Caps(Vec<PinCap>),
+    /// An arc at one side state, over the session's points (in the job's
+    /// order), with the session's kind and its points and runs.
+    Run(ArcRun, &'static str, Attempts),
+    /// A cell's input pins, with the session's pins and runs.
+    Caps(Vec<PinCap>, Attempts),
 }
 
 fn grid(cell: &CellSpec) -> Vec<(f64, f64)> {
@@ -425,9 +510,9 @@ fn to_tasks<'a>(spec: &'a Spec, header: &LibHeader, jobs: Vec<Job<'a>>) -> Resul
         out.push(Task::new(lj.label, cost, move |dir: &Path| {
             ngspice::prepare_dir(spec, dir)?;
             match &job.kind {
-                Kind::Comb { .. } => comb_job(spec, &th, &job, dir).map(JobOut::Run),
-                Kind::Flop { .. } => flop_job(spec, &th, &job, dir).map(JobOut::Run),
-                Kind::Caps => cap_job(spec, &th, &job, dir).map(JobOut::Caps),
+                Kind::Comb { .. } => comb_job(spec, &th, &job, dir).map(|(r, a)| JobOut::Run(r, SESSION_KINDS[0], a)),
+                Kind::Flop { .. } => flop_job(spec, &th, &job, dir).map(|(r, a)| JobOut::Run(r, SESSION_KINDS[1], a)),
+                Kind::Caps => cap_job(spec, &th, &job, dir).map(|(c, a)| JobOut::Caps(c, a)),
             }
         }));
     }
@@ -455,14 +540,22 @@ fn job_cost(spec: &Spec, th: &Thresholds, job: &Job, devices: usize) -> f64 {
 
 /// Puts the sessions' results together (given in task order): an arc's chunks
 /// joined in order into one run per (arc, side state), capacitances in cell
-/// order. Chunks of one arc that measured different senses are an error.
+/// order, points and runs summed by session kind. Chunks of one arc that
+/// measured different senses are an error.
 pub fn assemble(outs: Vec<JobOut>) -> Result<Characterized, String> {
     let mut runs: Vec<ArcRun> = Vec::new();
     let mut caps = Vec::new();
+    let mut attempts: BTreeMap<String, Attempts> = BTreeMap::new();
     for o in outs {
         match o {
-            JobOut::Caps(c) => caps.extend(c),
-            JobOut::Run(r) => {
+            JobOut::Caps(c, a) => {
+                let e = attempts.entry(SESSION_KINDS[2].to_string()).or_default();
+                *e = e.add(a);
+                caps.extend(c)
+            }
+            JobOut::Run(r, kind, a) => {
+                let e = attempts.entry(kind.to_string()).or_default();
+                *e = e.add(a);
                 if let Some(last) = runs.last_mut().filter(|l| l.arc == r.arc && l.side == r.side) {
                     if last.sense != r.sense {
                         return Err(format!("{} side {}: chunks measured different senses", r.arc, side_text(&r.side)));
@@ -474,7 +567,7 @@ pub fn assemble(outs: Vec<JobOut>) -> Result<Characterized, String> {
             }
         }
     }
-    Ok(Characterized { runs, caps })
+    Ok(Characterized { runs, caps, attempts })
 }
 
 /// Labels jobs for the pool's progress lines: cell and arc (with its side
@@ -500,17 +593,21 @@ fn kind_name(k: &Kind) -> String {
     }
 }
 
-/// Per-point timing vectors of a two-edge stimulus (all in seconds, for the deck).
+/// Per-point timing vectors of a two-edge stimulus (all in seconds, for the
+/// deck), with the points in the order run: `newcol` marks the first point of
+/// each load column (see [`new_columns`]), `step0` is the formula's first step
+/// (the deck uses it for the session's first point only).
 fn point_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], flop: bool) -> (Vec<String>, Vec<Vec<f64>>) {
     let frac = spec.sample.max_step_fraction;
     let min_step = spec.sample.min_max_step_ns;
     let names: Vec<&str> = if flop {
-        vec!["slew", "load", "rr", "rf", "pw", "per", "dper", "td", "e2", "e3", "tend", "tstop", "step0"]
+        vec!["slew", "load", "newcol", "rr", "rf", "pw", "per", "dper", "td", "e2", "e3", "tend", "tstop", "step0"]
     } else {
-        vec!["slew", "load", "rr", "rf", "pw", "tfall", "tend", "tstop", "step0"]
+        vec!["slew", "load", "newcol", "rr", "rf", "pw", "tfall", "tend", "tstop", "step0"]
     };
+    let newcol = new_columns(points);
     let mut cols: Vec<Vec<f64>> = vec![Vec::new(); names.len()];
-    for &(s, l) in points {
+    for (&(s, l), nc) in points.iter().zip(newcol) {
         let (r1, r2) = (th.ramp_rise(s), th.ramp_fall(s));
         let set = settle_ns(r1.max(r2), l);
         let step = first_step_ns(frac, min_step, &[r1, r2], l);
@@ -521,11 +618,11 @@ fn point_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], flop: bool
             let e2 = 0.2 + per;
             let e3 = 0.2 + 2.0 * per;
             let tend = e3 + r1 + set;
-            vec![s, l, r1, r2, set, per, 2.0 * per, td, e2, e3, tend, tend + 0.05, step]
+            vec![s, l, nc, r1, r2, set, per, 2.0 * per, td, e2, e3, tend, tend + 0.05, step]
         } else {
             let tfall = 0.2 + r1 + set;
             let tend = tfall + r2 + set;
-            vec![s, l, r1, r2, set, tfall, tend, tend + 0.05, step]
+            vec![s, l, nc, r1, r2, set, tfall, tend, tend + 0.05, step]
         };
         for (c, x) in cols.iter_mut().zip(row) {
             c.push(x);
@@ -535,7 +632,15 @@ fn point_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], flop: bool
     let scaled: Vec<Vec<f64>> = names
         .iter()
         .zip(cols.iter())
-        .map(|(n, c)| c.iter().map(|x| if *n == "load" { x * 1e-12 } else { x * 1e-9 }).collect())
+        .map(|(n, c)| {
+            c.iter()
+                .map(|x| match *n {
+                    "load" => x * 1e-12,
+                    "newcol" => *x,
+                    _ => x * 1e-9,
+                })
+                .collect()
+        })
         .collect();
     let lines = names.iter().zip(scaled.iter()).map(|(n, c)| ngspice::compose(n, c)).collect();
     (lines, cols)
@@ -564,6 +669,29 @@ fn last_records<'r>(recs: &'r [Record], n: usize, what: &str) -> Result<Vec<&'r 
     Ok(out)
 }
 
+/// The session's points in the order run (see [`load_major`]) and that order.
+fn run_order(points: &[(f64, f64)]) -> (Vec<usize>, Vec<(f64, f64)>) {
+    let order = load_major(points);
+    let pts = order.iter().map(|&i| points[i]).collect();
+    (order, pts)
+}
+
+/// Checks a record names the point it is read for: its `slew` (s) and `load`
+/// (F) within the 6 digits the deck prints of `point` (ns, pF).
+fn check_record_point(r: &Record, point: (f64, f64), what: &str) -> Result<(), String> {
+    let (s, l) = (r.get("slew", what)? * 1e9, r.get("load", what)? * 1e12);
+    let near = |a: f64, b: f64| (a - b).abs() <= 1e-5 * b.abs();
+    if !near(s, point.0) || !near(l, point.1) {
+        return Err(format!("{what}, {}: the record is for ({s} ns, {l} pF), the point run there is ({} ns, {} pF)", r.point(), point.0, point.1));
+    }
+    Ok(())
+}
+
+/// The session's points and runs from its records (one record a run).
+fn attempts_of(points: usize, recs: &[Record]) -> Attempts {
+    Attempts { points, runs: recs.len() }
+}
+
 /// Checks the maximum step of a point's final run against the rule: at most
 /// max_step_fraction of the fastest edge simulated (input ramps, output
 /// transitions ta = |ta2-ta1|, tb = |tb2-tb1|), or the floor min_max_step_ns.
@@ -584,7 +712,7 @@ pub(crate) fn at_rail(v: f64, high: bool, vdd: f64) -> bool {
     if high { v > 0.95 * vdd } else { v < 0.05 * vdd }
 }
 
-fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRun, String> {
+fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcRun, Attempts), String> {
     let Kind::Comb { input, output, side, expect } = &job.kind else { unreachable!() };
     let cell = job.cell;
     let deck = CellDeck::new(cell, &job.netlist)?;
@@ -604,8 +732,10 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
         .collect();
     f.insert("SIDE_SOURCES", sources.join("\n"));
     f.insert("PORTS", deck.port_nodes(|p| if p == input { "in".into() } else if p == output { "out".into() } else { side_node(p) }));
-    let (vecs, _) = point_vectors(spec, th, &job.points, false);
+    let (order, run_points) = run_order(&job.points);
+    let (vecs, _) = point_vectors(spec, th, &run_points, false);
     f.insert("VECTORS", vecs.join("\n"));
+    f.insert("AHEAD", format!("{AHEAD_SHARE}"));
     f.insert("INDICES", indices(job.points.len()));
     f.insert("IN_RISE", v(th.in_rise));
     f.insert("IN_FALL", v(th.in_fall));
@@ -625,8 +755,8 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
     f.insert("HI_B", v(hb));
     f.insert("DIR_B", b.word().into());
     let text = template::render("spice/char_comb.sp", &f)?;
-    let recs = ngspice::run_deck(dir, name, &text, &what)?;
-    let recs = last_records(&recs, job.points.len(), &what)?;
+    let all = ngspice::run_deck(dir, name, &text, &what)?;
+    let recs = last_records(&all, job.points.len(), &what)?;
     let mut points = Vec::new();
     let mut sense = None;
     for (k, r) in recs.iter().enumerate() {
@@ -652,7 +782,8 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
         }
         sense = Some(measured);
         check_step(r, spec, th, &what)?;
-        let (s, l) = job.points[k];
+        let (s, l) = run_points[k];
+        check_record_point(r, (s, l), &what)?;
         let tinr = r.get("tinr", &what)?;
         let tinf = r.get("tinf", &what)?;
         let _ = (tinr, tinf);
@@ -666,18 +797,19 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
         let (cr, cf, rt, ft) = if a == Edge::Rise { (da, db, ta, tb) } else { (db, da, tb, ta) };
         points.push(ArcPoint { slew: s, load: l, cell_rise: cr, cell_fall: cf, rise_transition: rt, fall_transition: ft });
     }
-    Ok(ArcRun {
+    let run = ArcRun {
         arc: ArcId { cell: cell.name.clone(), related_pin: input.clone(), pin: output.clone() },
         side: side.clone(),
         sense: sense.ok_or_else(|| format!("{what}: no points"))?,
-        points,
-    })
+        points: unorder(&order, points).map_err(|e| format!("{what}: {e}"))?,
+    };
+    Ok((run, attempts_of(job.points.len(), &all)))
 }
 
 /// The fixed data ramp (full swing, ns) of the flop decks.
 pub const DATA_RAMP_NS: f64 = 0.05;
 
-fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRun, String> {
+fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcRun, Attempts), String> {
     let Kind::Flop { clock, output } = &job.kind else { unreachable!() };
     let cell = job.cell;
     let data = cell.next_state.clone().ok_or_else(|| format!("{}: flop without next_state", cell.name))?;
@@ -694,8 +826,10 @@ fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
     f.insert("MIN_STEP", format!("{:e}", spec.sample.min_max_step_ns * 1e-9));
     f.insert("DATA_RAMP", format!("{:e}", DATA_RAMP_NS * 1e-9));
     f.insert("PORTS", deck.port_nodes(|p| if p == clock { "clk".into() } else if p == output { "out".into() } else if p == data { "d".into() } else { side_node(p) }));
-    let (vecs, _) = point_vectors(spec, th, &job.points, true);
+    let (order, run_points) = run_order(&job.points);
+    let (vecs, _) = point_vectors(spec, th, &run_points, true);
     f.insert("VECTORS", vecs.join("\n"));
+    f.insert("AHEAD", format!("{AHEAD_SHARE}"));
     f.insert("INDICES", indices(job.points.len()));
     f.insert("IN_RISE", v(th.in_rise));
     f.insert("OUT_RISE", v(th.out_rise));
@@ -705,8 +839,8 @@ fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
     f.insert("LO_FALL", v(th.fall_lo));
     f.insert("HI_FALL", v(th.fall_hi));
     let text = template::render("spice/char_flop.sp", &f)?;
-    let recs = ngspice::run_deck(dir, name, &text, &what)?;
-    let recs = last_records(&recs, job.points.len(), &what)?;
+    let all = ngspice::run_deck(dir, name, &text, &what)?;
+    let recs = last_records(&all, job.points.len(), &what)?;
     let mut points = Vec::new();
     for (k, r) in recs.iter().enumerate() {
         let (v2, v3, vl) = (r.get("v2", &what)?, r.get("v3", &what)?, r.get("vl", &what)?);
@@ -714,7 +848,8 @@ fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
             return Err(format!("{what}, {}: Q not at the expected rails (low {v2} V, high {v3} V, low {vl} V)", r.point()));
         }
         check_step(r, spec, th, &what)?;
-        let (s, l) = job.points[k];
+        let (s, l) = run_points[k];
+        check_record_point(r, (s, l), &what)?;
         let cr = r.get("da", &what)? * 1e9;
         let cf = r.get("db", &what)? * 1e9;
         let rt = th.transition(r.get("sa", &what)? * 1e9);
@@ -724,12 +859,13 @@ fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<ArcRu
         }
         points.push(ArcPoint { slew: s, load: l, cell_rise: cr, cell_fall: cf, rise_transition: rt, fall_transition: ft });
     }
-    Ok(ArcRun {
+    let run = ArcRun {
         arc: ArcId { cell: cell.name.clone(), related_pin: clock.clone(), pin: output.clone() },
         side: SideState::new(),
         sense: TimingSense::NonUnate,
-        points,
-    })
+        points: unorder(&order, points).map_err(|e| format!("{what}: {e}"))?,
+    };
+    Ok((run, attempts_of(job.points.len(), &all)))
 }
 
 /// Side levels of the other inputs while `pin`'s capacitance is measured: for a
@@ -789,7 +925,7 @@ fn cap_window(spec: &Spec, th: &Thresholds, cell: &CellSpec) -> CapWindow {
 /// the charge the source delivers over the rising ramp divided by the supply,
 /// fall_capacitance the charge it takes back over the falling ramp divided by
 /// the supply. One session loops over the cell's input pins.
-fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<Vec<PinCap>, String> {
+fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(Vec<PinCap>, Attempts), String> {
     let cell = job.cell;
     let deck = CellDeck::new(cell, &job.netlist)?;
     let what = format!("{} input capacitance", cell.name);
@@ -853,7 +989,7 @@ fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<Vec<Pi
         }
         caps.push(PinCap { cell: cell.name.clone(), pin: pin.clone(), rise, fall });
     }
-    Ok(caps)
+    Ok((caps, attempts_of(pins.len(), &recs)))
 }
 
 /// The written model of an arc: per table entry the greatest value across the

@@ -392,11 +392,22 @@ fn crossing_measures(lv: &Levels, starts: [&str; 2]) -> (String, String) {
     (m.join("\n"), e.join(" "))
 }
 
-/// The fixed maximum step (ns) of a verification row: max_step_fraction of the
-/// faster of the input ramps and 10 ps, floored at min_max_step_ns. Checked
-/// against the output transitions measured.
+/// The fixed maximum step (ns) of a verification row: direct_step_fraction of
+/// the faster of the input ramps and 10 ps, floored at min_max_step_ns.
+/// Checked against the output transitions measured (see [`check_fixed_step`]).
 fn fixed_step(spec: &Spec, r1: f64, r2: f64) -> f64 {
-    (spec.sample.max_step_fraction * r1.min(r2).min(0.01)).max(spec.sample.min_max_step_ns)
+    (spec.sample.direct_step_fraction * r1.min(r2).min(0.01)).max(spec.sample.min_max_step_ns)
+}
+
+/// Checks a row's fixed step `step` (ns) against the fastest output
+/// transition it measured (`fastest`, ns, between the slew thresholds): at
+/// most direct_step_fraction of it, or the floor min_max_step_ns.
+fn check_fixed_step(spec: &Spec, step: f64, fastest: f64, what: &str, point: &str) -> Result<(), String> {
+    let allowed = (spec.sample.direct_step_fraction * fastest).max(spec.sample.min_max_step_ns);
+    if !(step <= allowed * 1.0101) {
+        return Err(format!("{what}, {point}: fixed step {step} ns exceeds {allowed} ns for the output edges simulated"));
+    }
+    Ok(())
 }
 
 /// Reads the two edges of one row into records.
@@ -465,10 +476,7 @@ fn row_points(
             out: m,
         });
     }
-    let allowed = (spec.sample.max_step_fraction * fastest).max(spec.sample.min_max_step_ns);
-    if step > allowed * 1.0101 {
-        return Err(format!("{what}, {}: fixed step {step} ns exceeds {allowed} ns for the output edges simulated", r.point()));
-    }
+    check_fixed_step(spec, step, fastest, what, &r.point())?;
     Ok(out)
 }
 

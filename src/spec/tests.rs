@@ -259,3 +259,119 @@ fn sdc_period_transition_and_load_must_be_positive() {
         assert!(rejected(&s).contains("sdc."));
     }
 }
+
+#[test]
+fn step_fractions_must_lie_in_zero_to_one() {
+    type Set = fn(&mut Spec, f64);
+    let fields: [(&str, Set); 4] = [
+        ("sample.max_step_fraction", |s, x| s.sample.max_step_fraction = x),
+        ("sample.direct_step_fraction", |s, x| s.sample.direct_step_fraction = x),
+        ("sample.step_check.table_rel", |s, x| s.sample.step_check.table_rel = x),
+        ("sample.step_check.direct_rel", |s, x| s.sample.step_check.direct_rel = x),
+    ];
+    for (name, set) in fields {
+        // Just past each end, and garbled values: rejected naming the field.
+        for x in [0.0, -1e-9, 1.0 + 1e-9, f64::NAN, f64::INFINITY] {
+            let mut s = base();
+            set(&mut s, x);
+            let e = rejected(&s);
+            assert!(e.contains(name) && e.contains("fraction"), "{name} = {x}: {e}");
+        }
+        // Just inside the low end.
+        let mut s = base();
+        set(&mut s, 1e-9);
+        s.check().unwrap();
+    }
+    // Just inside the high end (the direct bound must also stay below the
+    // unseen tolerance, so only the step fractions go up to 1).
+    for set in [|s: &mut Spec| s.sample.max_step_fraction = 1.0, |s: &mut Spec| s.sample.direct_step_fraction = 1.0] {
+        let mut s = base();
+        set(&mut s);
+        s.check().unwrap();
+    }
+}
+
+#[test]
+fn step_floor_path_step_and_absolute_bounds_must_be_positive() {
+    type Set = fn(&mut Spec, f64);
+    let fields: [(&str, Set); 4] = [
+        ("sample.min_max_step_ns", |s, x| s.sample.min_max_step_ns = x),
+        ("sample.path_max_step_ns", |s, x| s.sample.path_max_step_ns = x),
+        ("sample.step_check.table_abs_ns", |s, x| s.sample.step_check.table_abs_ns = x),
+        ("sample.step_check.direct_abs_ns", |s, x| s.sample.step_check.direct_abs_ns = x),
+    ];
+    for (name, set) in fields {
+        for x in [0.0, -1e-9, f64::NAN] {
+            let mut s = base();
+            set(&mut s, x);
+            let e = rejected(&s);
+            assert!(e.contains(name) && e.contains("not a positive number"), "{name} = {x}: {e}");
+        }
+        let mut s = base();
+        set(&mut s, 1e-9);
+        s.check().unwrap();
+    }
+}
+
+#[test]
+fn step_check_divide_must_be_two_or_more() {
+    for d in [0, 1] {
+        let mut s = base();
+        s.sample.step_check.divide = d;
+        let e = rejected(&s);
+        assert!(e.contains("sample.step_check.divide") && e.contains("at least 2"), "{e}");
+    }
+    let mut s = base();
+    s.sample.step_check.divide = 2;
+    s.check().unwrap();
+}
+
+#[test]
+fn direct_bound_must_stay_below_the_unseen_tolerance() {
+    let mut s = base();
+    s.sample.step_check.direct_rel = s.limits.unseen_rel;
+    let e = rejected(&s);
+    assert!(e.contains("sample.step_check.direct_rel") && e.contains("limits.unseen_rel"), "{e}");
+    let mut s = base();
+    s.sample.step_check.direct_rel = s.limits.unseen_rel * 0.999;
+    s.check().unwrap();
+    let mut s = base();
+    s.sample.step_check.direct_abs_ns = s.limits.unseen_abs_ns;
+    let e = rejected(&s);
+    assert!(e.contains("sample.step_check.direct_abs_ns") && e.contains("limits.unseen_abs_ns"), "{e}");
+    let mut s = base();
+    s.sample.step_check.direct_abs_ns = s.limits.unseen_abs_ns * 0.999;
+    s.check().unwrap();
+}
+
+#[test]
+fn step_fields_missing_or_unknown_are_rejected() {
+    for key in ["max_step_fraction", "min_max_step_ns", "direct_step_fraction", "path_max_step_ns"] {
+        let text: String = DEFAULT_SPEC.lines().filter(|l| !l.starts_with(&format!("{key} ="))).collect::<Vec<_>>().join("\n");
+        let e = Spec::parse(&text).unwrap_err().to_string();
+        assert!(e.contains(key), "{key}: {e}");
+    }
+    for key in ["divide", "table_rel", "table_abs_ns", "direct_rel", "direct_abs_ns"] {
+        let text: String = DEFAULT_SPEC.lines().filter(|l| !l.starts_with(&format!("{key} ="))).collect::<Vec<_>>().join("\n");
+        let e = Spec::parse(&text).unwrap_err().to_string();
+        assert!(e.contains(key), "{key}: {e}");
+    }
+    let text = DEFAULT_SPEC.replace("divide = 4", "divide = 4\nslack = 1");
+    let e = Spec::parse(&text).unwrap_err().to_string();
+    assert!(e.contains("slack"), "{e}");
+    let text = DEFAULT_SPEC.replace("divide = 4", "divide = 2.5");
+    assert!(Spec::parse(&text).is_err());
+}
+
+#[test]
+fn divided_steps_divide_fractions_and_floor_only() {
+    let s = Spec::default_spec();
+    let d = s.divided_steps();
+    let k = s.sample.step_check.divide as f64;
+    assert_eq!(d.sample.max_step_fraction, s.sample.max_step_fraction / k);
+    assert_eq!(d.sample.min_max_step_ns, s.sample.min_max_step_ns / k);
+    assert_eq!(d.sample.direct_step_fraction, s.sample.direct_step_fraction / k);
+    assert_eq!(d.sample.path_max_step_ns, s.sample.path_max_step_ns);
+    assert_eq!(d.sample.workers, s.sample.workers);
+    assert_eq!(d.limits.unseen_rel, s.limits.unseen_rel);
+}

@@ -3,11 +3,16 @@
 * fall ramp RF, period PER). The first, with D low, sets Q low (known state);
 * D then rises SETUP before the second rise (Q rises) and falls SETUP before the
 * third (Q falls). D's full ramp is {{DATA_RAMP}} s. The load capacitor is
-* altered a point. The run of a point is repeated with a smaller maximum step
-* while that step exceeds {{FRAC}} of the fastest edge simulated (the next
-* attempt takes 0.9 of that), a bounded
-* count of times. Times printed are absolute (s); da, db (delays) and sa, sb (times between the
-* slew thresholds) are differences taken inside ngspice at full precision.
+* altered a point. The points come in load columns (loads ascending, slews
+* ascending within a load). A point's first maximum step is {{AHEAD}} x
+* {{FRAC}} of the fastest of its clock ramps and the fastest Q transition
+* measured at the point before it (at the first point of the previous column,
+* for the first point of a column; the session's first point takes STEP0),
+* floored at {{MIN_STEP}} s. The run of a point is repeated with a smaller
+* maximum step while that step exceeds {{FRAC}} of the fastest edge simulated
+* (the next attempt takes 0.9 of that), a bounded count of times. Times
+* printed are absolute (s); da, db (delays) and sa, sb (times between the slew
+* thresholds) are differences taken inside ngspice at full precision.
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
@@ -21,6 +26,8 @@ cl out 0 1f
 set num_threads=1
 setplot const
 {{VECTORS}}
+set prevfast = 0
+set colfast = 0
 foreach k {{INDICES}}
   setplot const
   let x = slew[$k]
@@ -49,6 +56,27 @@ foreach k {{INDICES}}
   set tst = "$&x"
   let x = step0[$k]
   set st = "$&x"
+  let x = newcol[$k]
+  set nc = "$&x"
+  if $k > 0
+    if $nc > 0
+      let est = $colfast
+    else
+      let est = $prevfast
+    end
+    let want = $r1
+    if $r2 < want
+      let want = $r2
+    end
+    if est < want
+      let want = est
+    end
+    let want = {{AHEAD}} * {{FRAC}} * want
+    if want < {{MIN_STEP}}
+      let want = {{MIN_STEP}}
+    end
+    set st = "$&want"
+  end
   set done = 0
   foreach att 1 2 3 4 5 6
     if $done = 0
@@ -78,11 +106,13 @@ foreach k {{INDICES}}
       end
       let ta = abs(sa)
       let tb = abs(sb)
-      if ta < fast
-        let fast = ta
+      let ofast = ta
+      if tb < ofast
+        let ofast = tb
       end
-      if tb < fast
-        let fast = tb
+      set lastfast = "$&ofast"
+      if ofast < fast
+        let fast = ofast
       end
       let want = {{FRAC}} * fast
       if want < {{MIN_STEP}}
@@ -96,6 +126,10 @@ foreach k {{INDICES}}
       end
       destroy all
     end
+  end
+  set prevfast = $lastfast
+  if $nc > 0
+    set colfast = $lastfast
   end
 end
 quit

@@ -38,7 +38,7 @@ pub fn run_spine(dir_name: &str) -> (Spec, Path, PathRun, PathBuf) {
     let nl = kit_netlists(&s, &dir);
     let files: Vec<PathBuf> = nl.values().cloned().collect();
     let models = common::models(&s, &files, &dir);
-    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, models: &models, max_step_ns: s.sample.min_max_step_ns };
+    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, models: &models, max_step_ns: s.sample.path_max_step_ns };
     let run = run_path(&inp, &dir).unwrap();
     (s.clone(), p.clone(), run, dir)
 }

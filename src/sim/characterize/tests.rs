@@ -62,6 +62,7 @@ fn thresholds_and_ramps() {
 }
 
 fn rec(step: f64, sa: f64) -> Record {
+    // Times in s, as the decks print them.
     let line = format!("RES pt=0 step={step} rr=1e-10 rf=1e-10 sa={sa} sb=5e-11");
     crate::sim::ngspice::parse_results(&line, "t").unwrap().remove(0)
 }
@@ -70,16 +71,110 @@ fn rec(step: f64, sa: f64) -> Record {
 fn step_rule_limits() {
     let spec = Spec::default_spec();
     let th = Thresholds::new(&kit_header(), 1.8).unwrap();
-    // fastest edge 20 ps, fraction 0.3: 6 ps allowed.
-    assert!(check_step(&rec(6.0e-12, 2e-11), &spec, &th, "t").is_ok());
-    assert!(check_step(&rec(6.05e-12, 2e-11), &spec, &th, "t").is_ok());
-    assert!(check_step(&rec(6.1e-12, 2e-11), &spec, &th, "t").is_err());
-    // Floor at min_max_step_ns (1 ps) when edges are faster.
-    assert!(check_step(&rec(1.0e-12, 1e-13), &spec, &th, "t").is_ok());
-    assert!(check_step(&rec(1.02e-12, 1e-13), &spec, &th, "t").is_err());
+    let (f, floor) = (spec.sample.max_step_fraction, spec.sample.min_max_step_ns);
+    // Fastest edge 20 ps: f x 20 ps allowed, with 1% for the printed step.
+    let at = |x: f64| format!("{:e}", x * 1e-9);
+    let ok = |step: f64, sa: f64| check_step(&rec(step, sa), &spec, &th, "t").is_ok();
+    assert!(ok(f * 20e-12, 2e-11));
+    assert!(ok(f * 20e-12 * 1.01, 2e-11));
+    assert!(!ok(f * 20e-12 * 1.0102, 2e-11));
+    // Floor at min_max_step_ns when edges are faster.
+    assert!(f * 1e-13 < floor * 1e-9);
+    assert!(ok(floor * 1e-9, 1e-13));
+    assert!(!ok(floor * 1e-9 * 1.0102, 1e-13));
     // A failed transition measurement is an error.
-    let r = crate::sim::ngspice::parse_results("RES pt=0 step=1e-12 rr=1e-10 rf=1e-10 sa= sb=5e-11", "t").unwrap().remove(0);
+    let r = crate::sim::ngspice::parse_results(&format!("RES pt=0 step={} rr=1e-10 rf=1e-10 sa= sb=5e-11", at(floor)), "t").unwrap().remove(0);
     assert!(check_step(&r, &spec, &th, "t").is_err());
+}
+
+#[test]
+fn load_major_orders_by_load_then_slew() {
+    let g = vec![(0.1, 0.01), (0.1, 0.02), (0.2, 0.01), (0.2, 0.02), (0.3, 0.01)];
+    let o = load_major(&g);
+    assert_eq!(o, vec![0, 2, 4, 1, 3]);
+    let run: Vec<(f64, f64)> = o.iter().map(|&i| g[i]).collect();
+    assert_eq!(new_columns(&run), vec![1.0, 0.0, 0.0, 1.0, 0.0]);
+    // Given in another order, the same points run in the same order.
+    let rev: Vec<(f64, f64)> = g.iter().rev().cloned().collect();
+    let run2: Vec<(f64, f64)> = load_major(&rev).iter().map(|&i| rev[i]).collect();
+    assert_eq!(run, run2);
+    // One point, one column; no points, none.
+    assert_eq!(new_columns(&[(0.1, 0.01)]), vec![1.0]);
+    assert!(load_major(&[]).is_empty() && new_columns(&[]).is_empty());
+}
+
+#[test]
+fn unorder_puts_values_back_in_the_jobs_order() {
+    let g = vec![(0.1, 0.01), (0.1, 0.02), (0.2, 0.01), (0.2, 0.02)];
+    let o = load_major(&g);
+    let run: Vec<(f64, f64)> = o.iter().map(|&i| g[i]).collect();
+    assert_eq!(unorder(&o, run).unwrap(), g);
+    // A value short, an index twice, an index out of range: errors.
+    assert!(unorder(&o, vec![1, 2, 3]).is_err());
+    assert!(unorder(&[0, 0], vec![1, 2]).unwrap_err().contains("twice"));
+    assert!(unorder(&[0, 2], vec![1, 2]).unwrap_err().contains("out of range"));
+}
+
+#[test]
+fn ahead_step_takes_the_faster_of_ramps_and_estimate() {
+    let (f, floor) = (0.1, 0.00025);
+    // Estimate slower than the ramps: the faster ramp sets it, in both orders.
+    assert!((ahead_step_ns(f, floor, &[0.05, 0.04], 0.2) - AHEAD_SHARE * f * 0.04).abs() < 1e-15);
+    assert!((ahead_step_ns(f, floor, &[0.04, 0.05], 0.2) - AHEAD_SHARE * f * 0.04).abs() < 1e-15);
+    // Estimate faster: it sets the step.
+    assert!((ahead_step_ns(f, floor, &[0.05, 0.04], 0.03) - AHEAD_SHARE * f * 0.03).abs() < 1e-15);
+    // Below the floor: the floor.
+    assert_eq!(ahead_step_ns(f, floor, &[0.05, 0.04], 0.001), floor);
+    // The formula's guess for a session's first point.
+    assert!((first_step_ns(f, floor, &[0.05, 0.04], 0.001) - f * 0.025).abs() < 1e-15);
+}
+
+#[test]
+fn point_vectors_mark_columns_in_the_order_given() {
+    let spec = Spec::default_spec();
+    let th = Thresholds::new(&kit_header(), 1.8).unwrap();
+    let pts = [(0.1, 0.01), (0.2, 0.01), (0.1, 0.02)];
+    for flop in [false, true] {
+        let (lines, cols) = point_vectors(&spec, &th, &pts, flop);
+        assert_eq!(cols[2], vec![1.0, 0.0, 1.0]);
+        let nc = lines.iter().find(|l| l.starts_with("compose newcol ")).unwrap();
+        assert_eq!(nc, &crate::sim::ngspice::compose("newcol", &[1.0, 0.0, 1.0]));
+        let ld = lines.iter().find(|l| l.starts_with("compose load ")).unwrap();
+        assert_eq!(ld, &crate::sim::ngspice::compose("load", &[0.01e-12, 0.01e-12, 0.02e-12]));
+        // The last column is the formula's first step, the one before it the stop time.
+        let n = cols.len();
+        assert_eq!(cols[n - 1][0], first_step_ns(spec.sample.max_step_fraction, spec.sample.min_max_step_ns, &[th.ramp_rise(0.1), th.ramp_fall(0.1)], 0.01));
+        assert!(cols[n - 2][0] > 1.0);
+    }
+}
+
+#[test]
+fn record_must_name_the_point_run_there() {
+    let r = crate::sim::ngspice::parse_results("RES pt=0 slew=2.30506e-11 load=1.30547e-15", "t").unwrap().remove(0);
+    assert!(check_record_point(&r, (0.0230506, 0.00130547), "t").is_ok());
+    // Another point of the grid (the mapping gone wrong), either axis.
+    assert!(check_record_point(&r, (0.0531329, 0.00130547), "t").unwrap_err().contains("the point run there"));
+    assert!(check_record_point(&r, (0.0230506, 0.00340849), "t").is_err());
+    // A record without the keys.
+    let r = crate::sim::ngspice::parse_results("RES pt=0 load=1.30547e-15", "t").unwrap().remove(0);
+    assert!(check_record_point(&r, (0.0230506, 0.00130547), "t").is_err());
+}
+
+#[test]
+fn assemble_sums_points_and_runs_by_session_kind() {
+    let a = run(0, [1.0, 5.0, 3.0, 2.0], TimingSense::PositiveUnate);
+    let b = run(1, [2.0, 4.0, 3.5, 1.0], TimingSense::PositiveUnate);
+    let outs = vec![
+        JobOut::Run(a, SESSION_KINDS[0], Attempts { points: 4, runs: 5 }),
+        JobOut::Run(b, SESSION_KINDS[0], Attempts { points: 4, runs: 4 }),
+        JobOut::Caps(vec![], Attempts { points: 3, runs: 3 }),
+    ];
+    let c = assemble(outs).unwrap();
+    let comb = c.attempts[SESSION_KINDS[0]];
+    assert_eq!((comb.points, comb.runs, comb.repeats()), (8, 9, 1));
+    assert_eq!(c.attempts[SESSION_KINDS[2]].repeats(), 0);
+    assert!(!c.attempts.contains_key(SESSION_KINDS[1]));
+    assert_eq!(c.runs.len(), 2);
 }
 
 #[test]

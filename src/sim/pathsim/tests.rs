@@ -72,7 +72,7 @@ fn results_read_and_checked() {
     let nl = BTreeMap::new();
     let frac = s.sample.max_step_fraction;
     let slew = 0.01;
-    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, models: std::path::Path::new("models.spice"), max_step_ns: 0.001 };
+    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, models: std::path::Path::new("models.spice"), max_step_ns: frac * slew * 0.5 };
     let (res, ev, pr) = synthetic_results(&inp, slew, None);
     let run = parse_results(&res, &inp, &ev, &pr).unwrap();
     assert_eq!(run.events.len(), 4);

@@ -305,13 +305,36 @@ fn units_settle_and_rails() {
 #[test]
 fn fixed_step_takes_the_faster_ramp_both_orders() {
     let spec = Spec::default_spec();
-    let (f, floor) = (spec.sample.max_step_fraction, spec.sample.min_max_step_ns);
+    let (f, floor) = (spec.sample.direct_step_fraction, spec.sample.min_max_step_ns);
     assert!(close(fixed_step(&spec, 0.008, 0.005), f * 0.005));
     assert!(close(fixed_step(&spec, 0.005, 0.008), f * 0.005));
     // Ramps slower than 10 ps: the step is set by 10 ps.
     assert!(close(fixed_step(&spec, 1.0, 2.0), f * 0.01));
     // Faster than the floor allows.
-    assert!(close(fixed_step(&spec, 0.001, 0.002), floor));
+    assert!(floor > f * 0.0005);
+    assert!(close(fixed_step(&spec, 0.0005, 0.0008), floor));
+    // The direct runs' own fraction, not characterization's.
+    let mut other = spec.clone();
+    other.sample.max_step_fraction = 0.5 * spec.sample.max_step_fraction;
+    assert!(close(fixed_step(&other, 1.0, 2.0), f * 0.01));
+    other.sample.direct_step_fraction = 0.5 * f;
+    assert!(close(fixed_step(&other, 1.0, 2.0), 0.5 * f * 0.01));
+}
+
+#[test]
+fn fixed_step_check_limits() {
+    let spec = Spec::default_spec();
+    let (f, floor) = (spec.sample.direct_step_fraction, spec.sample.min_max_step_ns);
+    // Fastest output 20 ps: f x 20 ps allowed, with the 1% the printed step may lose.
+    assert!(check_fixed_step(&spec, f * 0.02, 0.02, "t", "p").is_ok());
+    assert!(check_fixed_step(&spec, f * 0.02 * 1.01, 0.02, "t", "p").is_ok());
+    let e = check_fixed_step(&spec, f * 0.02 * 1.0102, 0.02, "t", "p").unwrap_err();
+    assert!(e.contains("fixed step") && e.contains("t, p"), "{e}");
+    // Below the floor's reach the floor is allowed, and no more.
+    assert!(check_fixed_step(&spec, floor, 1e-5, "t", "p").is_ok());
+    assert!(check_fixed_step(&spec, floor * 1.0102, 1e-5, "t", "p").is_err());
+    // A step that is not a number fails.
+    assert!(check_fixed_step(&spec, f64::NAN, 0.02, "t", "p").is_err());
 }
 
 /// A netlist file of one subcircuit, written into a test folder.

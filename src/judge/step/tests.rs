@@ -1,0 +1,245 @@
+//! Unit tests of src/judge/step.rs: values just inside and just past the
+//! bound on each side of it and in each of its parts (relative and absolute),
+//! one table of several past the bound while the rest pass, and missing or
+//! garbled inputs (a value that is not a number, a point, run, pin or crossing
+//! on one side only), which must be errors.
+
+use super::*;
+use crate::model::{ArcPoint, TimingSense};
+
+const B: Bound = Bound { rel: 0.002, abs: 0.0005 };
+
+fn arc(pin: &str) -> ArcId {
+    ArcId { cell: "c".into(), related_pin: pin.into(), pin: "X".into() }
+}
+
+fn side(b: u8) -> SideState {
+    [("B".to_string(), b)].into_iter().collect()
+}
+
+/// A run of four points whose tables hold `v`, `v`+0.1, `v`+0.2, `v`+0.3 at
+/// every point.
+fn run(pin: &str, b: u8, v: f64) -> ArcRun {
+    let points = [(0.1, 0.01), (0.1, 0.02), (0.2, 0.01), (0.2, 0.02)]
+        .iter()
+        .map(|&(slew, load)| ArcPoint { slew, load, cell_rise: v, cell_fall: v + 0.1, rise_transition: v + 0.2, fall_transition: v + 0.3 })
+        .collect();
+    ArcRun { arc: arc(pin), side: side(b), sense: TimingSense::PositiveUnate, points }
+}
+
+fn one(groups: &[GroupChange], item_end: &str) -> GroupChange {
+    let g: Vec<&GroupChange> = groups.iter().filter(|g| g.item.ends_with(item_end)).collect();
+    assert_eq!(g.len(), 1, "{item_end}: {groups:?}");
+    g[0].clone()
+}
+
+#[test]
+fn bound_takes_the_greater_part() {
+    // 1 ns: 0.2% = 2 ps over 0.5 ps; 0.1 ns: 0.2 ps under 0.5 ps.
+    assert!((B.allowed(1.0) - 0.002).abs() < 1e-15);
+    assert_eq!(B.allowed(0.1), 0.0005);
+    // A negative value (a delay can be) takes its magnitude.
+    assert!((B.allowed(-1.0) - 0.002).abs() < 1e-15);
+}
+
+#[test]
+fn relative_part_just_inside_and_past_on_each_side() {
+    // 1 ns: allowed 2 ps. Up and down, just inside and just past.
+    for sign in [1.0, -1.0] {
+        let inside = EntryChange::new("p".into(), 1.0, 1.0 + sign * 0.002 * 0.999, B).unwrap();
+        assert!(!inside.past() && inside.ratio() < 1.0);
+        let past = EntryChange::new("p".into(), 1.0, 1.0 + sign * 0.002 * 1.001, B).unwrap();
+        assert!(past.past() && past.ratio() > 1.0);
+        assert!((past.rel() - sign * 0.002 * 1.001).abs() < 1e-9);
+    }
+}
+
+#[test]
+fn absolute_part_just_inside_and_past_on_each_side() {
+    // 0.1 ns: allowed 0.5 ps (0.5%, well past the relative part's 0.2%).
+    for sign in [1.0, -1.0] {
+        assert!(!EntryChange::new("p".into(), 0.1, 0.1 + sign * 0.0005 * 0.999, B).unwrap().past());
+        assert!(EntryChange::new("p".into(), 0.1, 0.1 + sign * 0.0005 * 1.001, B).unwrap().past());
+    }
+}
+
+#[test]
+fn garbled_values_are_errors() {
+    for (a, b) in [(f64::NAN, 1.0), (1.0, f64::NAN), (f64::INFINITY, 1.0), (1.0, f64::NEG_INFINITY)] {
+        let e = EntryChange::new("here".into(), a, b, B).unwrap_err();
+        assert!(e.contains("here") && e.contains("not a number"), "{e}");
+    }
+    // A bound that allows nothing (a capacitance of 0 with no absolute part).
+    assert!(EntryChange::new("here".into(), 0.0, 0.0, Bound { rel: 0.002, abs: 0.0 }).is_err());
+    assert!(group("k", "t", "item", vec![]).unwrap_err().contains("item"));
+}
+
+#[test]
+fn one_table_of_several_fails_while_the_rest_pass() {
+    let base = vec![run("A", 0, 1.0), run("A", 1, 1.0), run("B", 0, 0.1)];
+    let mut fine = base.clone();
+    // A->X side {B=1} cell_fall at one point: 1.1 ns moves 3 ps (past 2.2 ps).
+    fine[1].points[2].cell_fall += 0.003;
+    // Every other value moves by less than its bound.
+    for r in fine.iter_mut() {
+        for p in r.points.iter_mut() {
+            p.cell_rise += 0.0004;
+        }
+    }
+    let groups = compare_runs("plain", &base, &fine, B).unwrap();
+    assert_eq!(groups.len(), 12);
+    let bad = one(&groups, "side {B=1} cell_fall");
+    assert_eq!((bad.past, bad.entries), (1, 4));
+    assert_eq!(bad.worst.at, "(0.2 ns, 0.01 pF)");
+    assert!((bad.worst.change() - 0.003).abs() < 1e-12);
+    let rows: Vec<GateRow> = groups.iter().map(|g| gate_row(Gate::StepConvergence, g)).collect();
+    let misses: Vec<&GateRow> = rows.iter().filter(|r| !r.pass).collect();
+    assert_eq!(misses.len(), 1, "{rows:?}");
+    assert!(misses[0].item.contains("c A->X side {B=1} cell_fall") && misses[0].value > misses[0].limit);
+    // Every passing row's figure is within its limit.
+    assert!(rows.iter().filter(|r| r.pass).all(|r| r.value <= r.limit));
+    // B->X cell_rise: 0.4 ps of 0.1 ns is inside the 0.5 ps part (0.4%).
+    let b = one(&groups, "c B->X side {B=0} cell_rise");
+    assert!(b.past == 0 && (b.largest_rel.rel() - 0.004).abs() < 1e-9);
+}
+
+#[test]
+fn runs_in_another_order_give_the_same_groups() {
+    let base = vec![run("A", 0, 1.0), run("B", 0, 0.5)];
+    let mut fine = vec![run("B", 0, 0.5), run("A", 0, 1.0)];
+    fine[1].points.reverse();
+    fine[1].points[0].rise_transition += 0.01;
+    let groups = compare_runs("plain", &base, &fine, B).unwrap();
+    let g = one(&groups, "c A->X side {B=0} rise_transition");
+    // The reversed list's first point is (0.2, 0.02).
+    assert_eq!((g.past, g.worst.at.as_str()), (1, "(0.2 ns, 0.02 pF)"));
+}
+
+#[test]
+fn missing_or_garbled_runs_are_errors() {
+    let base = vec![run("A", 0, 1.0), run("A", 1, 1.0)];
+    // A run missing at the finer step.
+    let e = compare_runs("plain", &base, &base[..1], B).unwrap_err();
+    assert!(e.contains("2 characterization runs") && e.contains("1 at the finer step"), "{e}");
+    // The same count, another side state in place of one; or one given twice.
+    let e = compare_runs("plain", &base, &[run("A", 0, 1.0), run("A", 2, 1.0)], B).unwrap_err();
+    assert!(e.contains("side {B=1}") && e.contains("none at the finer step"), "{e}");
+    let e = compare_runs("plain", &base, &[run("A", 0, 1.0), run("A", 0, 1.0)], B).unwrap_err();
+    assert!(e.contains("side {B=0}") && e.contains("more than one"), "{e}");
+    // A point missing.
+    let mut fine = base.clone();
+    fine[0].points.pop();
+    assert!(compare_runs("plain", &base, &fine, B).unwrap_err().contains("points"));
+    // A point moved off the grid (same count).
+    let mut fine = base.clone();
+    fine[0].points[3].load = 0.03;
+    let e = compare_runs("plain", &base, &fine, B).unwrap_err();
+    assert!(e.contains("(0.2 ns, 0.02 pF)"), "{e}");
+    // A value that is not a number.
+    let mut fine = base.clone();
+    fine[1].points[0].fall_transition = f64::NAN;
+    let e = compare_runs("plain", &base, &fine, B).unwrap_err();
+    assert!(e.contains("fall_transition") && e.contains("not a number"), "{e}");
+}
+
+fn cap(pin: &str, rise: f64, fall: f64) -> PinCap {
+    PinCap { cell: "c".into(), pin: pin.into(), rise, fall }
+}
+
+#[test]
+fn capacitances_relative_bound_on_each_side() {
+    let base = vec![cap("A", 0.002, 0.0021), cap("B", 0.003, 0.003)];
+    // A rise just inside 0.2% down; B fall just past 0.2% up.
+    let fine = vec![cap("A", 0.002 * (1.0 - 0.002 * 0.999), 0.0021), cap("B", 0.003, 0.003 * (1.0 + 0.002 * 1.001))];
+    let g = compare_caps("plain", &base, &fine, 0.002).unwrap();
+    assert_eq!(g.len(), 2);
+    assert_eq!((g[0].past, g[1].past), (0, 1));
+    assert_eq!(g[1].worst.at, "fall_capacitance");
+    assert_eq!(g[0].table, CAPACITANCE);
+    // A pin missing, another pin in its place, a capacitance that is not a number.
+    assert!(compare_caps("plain", &base, &fine[..1], 0.002).is_err());
+    assert!(compare_caps("plain", &base, &[cap("A", 0.002, 0.0021), cap("C", 0.003, 0.003)], 0.002).unwrap_err().contains("c B capacitance"));
+    assert!(compare_caps("plain", &base, &[cap("A", f64::NAN, 0.0021), cap("B", 0.003, 0.003)], 0.002).is_err());
+}
+
+const D: Bound = Bound { rel: 0.005, abs: 0.001 };
+
+fn vp(b: u8, input_edge: Edge, out_before: u8, rise: Option<(f64, f64)>, fall: Option<(f64, f64)>) -> VerifyPoint {
+    let out = [(Edge::Rise, rise), (Edge::Fall, fall)].into_iter().collect();
+    VerifyPoint { arc: arc("A"), side: side(b), slew: 0.19, load: 0.015, input_edge, out_before, t_in: 1.0, out }
+}
+
+fn direct(records: Vec<VerifyPoint>) -> BTreeMap<ArcId, Vec<VerifyPoint>> {
+    [(arc("A"), records)].into_iter().collect()
+}
+
+#[test]
+fn direct_runs_each_delay_and_transition_on_each_side_of_the_bound() {
+    let base = direct(vec![vp(0, Edge::Rise, 0, Some((0.2, 0.1)), None), vp(0, Edge::Fall, 1, None, Some((0.4, 0.15)))]);
+    // 0.4 ns: allowed 2 ps (0.5%); 0.1 ns: 1 ps (the absolute part).
+    let fine = direct(vec![vp(0, Edge::Rise, 0, Some((0.2, 0.1 + 0.001 * 0.999)), None), vp(0, Edge::Fall, 1, None, Some((0.4 - 0.002 * 0.999, 0.15)))]);
+    let g = compare_direct("plain", &base, &fine, D).unwrap();
+    assert_eq!((g.len(), g[0].entries, g[0].past), (1, 4, 0));
+    assert_eq!(g[0].table, DIRECT);
+    assert!(gate_row(Gate::StepConvergenceDirect, &g[0]).pass);
+    let fine = direct(vec![vp(0, Edge::Rise, 0, Some((0.2, 0.1 + 0.001 * 1.001)), None), vp(0, Edge::Fall, 1, None, Some((0.4 - 0.002 * 1.001, 0.15)))]);
+    let g = compare_direct("plain", &base, &fine, D).unwrap();
+    assert_eq!(g[0].past, 2);
+    let r = gate_row(Gate::StepConvergenceDirect, &g[0]);
+    assert!(!r.pass && r.value > r.limit && r.gate.name() == "step_convergence_direct", "{r:?}");
+}
+
+#[test]
+fn direct_records_are_matched_by_side_edge_and_level() {
+    // A flop's two records share the input edge; the output level tells them apart.
+    let base = direct(vec![vp(0, Edge::Rise, 0, Some((0.3, 0.1)), None), vp(0, Edge::Rise, 1, None, Some((0.35, 0.08)))]);
+    let fine = direct(vec![vp(0, Edge::Rise, 1, None, Some((0.35, 0.08))), vp(0, Edge::Rise, 0, Some((0.3, 0.1)), None)]);
+    let g = compare_direct("plain", &base, &fine, D).unwrap();
+    assert_eq!((g[0].entries, g[0].past), (4, 0));
+    assert_eq!(g[0].largest.change(), 0.0);
+}
+
+#[test]
+fn direct_missing_or_garbled_records_are_errors() {
+    let base = direct(vec![vp(0, Edge::Rise, 0, Some((0.2, 0.1)), None), vp(1, Edge::Rise, 0, Some((0.2, 0.1)), None)]);
+    // A crossing found at one step only.
+    let fine = direct(vec![vp(0, Edge::Rise, 0, Some((0.2, 0.1)), Some((5.0, 0.1))), vp(1, Edge::Rise, 0, Some((0.2, 0.1)), None)]);
+    let e = compare_direct("plain", &base, &fine, D).unwrap_err();
+    assert!(e.contains("output fall crossed at the finer step only"), "{e}");
+    // A record missing; a record of another side state in its place.
+    assert!(compare_direct("plain", &base, &direct(vec![vp(0, Edge::Rise, 0, Some((0.2, 0.1)), None)]), D).is_err());
+    let e = compare_direct("plain", &base, &direct(vec![vp(0, Edge::Rise, 0, Some((0.2, 0.1)), None), vp(2, Edge::Rise, 0, Some((0.2, 0.1)), None)]), D).unwrap_err();
+    assert!(e.contains("side {B=1}") && e.contains("none at the finer step"), "{e}");
+    let e = compare_direct("plain", &base, &direct(vec![vp(0, Edge::Rise, 0, Some((0.2, 0.1)), None), vp(0, Edge::Rise, 0, Some((0.2, 0.1)), None)]), D).unwrap_err();
+    assert!(e.contains("more than one"), "{e}");
+    // An arc missing, an arc at the finer step only.
+    assert!(compare_direct("plain", &base, &BTreeMap::new(), D).is_err());
+    let mut extra = base.clone();
+    extra.insert(arc("Z"), vec![]);
+    assert!(compare_direct("plain", &base, &extra, D).unwrap_err().contains("finer step only"));
+    // A value that is not a number.
+    let fine = direct(vec![vp(0, Edge::Rise, 0, Some((f64::NAN, 0.1)), None), vp(1, Edge::Rise, 0, Some((0.2, 0.1)), None)]);
+    assert!(compare_direct("plain", &base, &fine, D).unwrap_err().contains("not a number"));
+    // An arc whose records cross nothing: no values, an error.
+    let none = direct(vec![vp(0, Edge::Rise, 0, None, None)]);
+    assert!(compare_direct("plain", &none, &none, D).unwrap_err().contains("no values"));
+}
+
+#[test]
+fn summary_picks_the_largest_over_groups_in_any_order() {
+    let base = vec![run("A", 0, 1.0), run("B", 0, 0.1)];
+    let mut fine = base.clone();
+    // A: +1.5 ps on 1 ns (0.15%, ratio 0.75); B: +0.45 ps on 0.1 ns (0.45%, ratio 0.9).
+    fine[0].points[0].cell_rise += 0.0015;
+    fine[1].points[1].cell_rise += 0.00045;
+    let groups = compare_runs("plain", &base, &fine, B).unwrap();
+    let rise: Vec<&GroupChange> = groups.iter().filter(|g| g.table == "cell_rise").collect();
+    for gs in [rise.clone(), rise.iter().rev().cloned().collect()] {
+        let s = summary(gs).unwrap();
+        assert_eq!((s.groups, s.entries, s.past), (2, 8, 0));
+        assert!(s.largest.0.contains("A->X") && (s.largest.1.change() - 0.0015).abs() < 1e-12);
+        assert!(s.largest_rel.0.contains("B->X") && (s.largest_rel.1.rel() - 0.0045).abs() < 1e-9);
+        assert!(s.worst.0.contains("B->X") && (s.worst.1.ratio() - 0.9).abs() < 1e-9);
+    }
+    assert!(summary(Vec::<&GroupChange>::new()).is_none());
+}
