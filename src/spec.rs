@@ -150,8 +150,17 @@ pub struct Sample {
     /// Characterization: the max time step of a point as a fraction of the
     /// fastest edge simulated there (input ramps, output transitions).
     pub max_step_fraction: f64,
+    /// Characterization: the longest edge the rule counts, ns: a stand-in for
+    /// the cells' internal edges, which the decks do not measure (the max
+    /// step is at most max_step_fraction of the fastest of the input ramps,
+    /// the output transitions and this).
+    pub internal_edge_ns: f64,
     /// Lower bound of the max time step (characterization and direct runs), ns.
     pub min_max_step_ns: f64,
+    /// Pin capacitance runs of characterization: the fixed max step as a
+    /// fraction of the faster of the input ramps (floored at
+    /// `min_max_step_ns`).
+    pub cap_step_fraction: f64,
     /// Direct runs at unseen points: the fixed max step of a row as a fraction
     /// of the faster of its input ramps and 10 ps (floored at
     /// `min_max_step_ns`).
@@ -327,14 +336,16 @@ impl Spec {
     }
 
     /// The spec of the step check's runs: the characterization rule's fraction
-    /// and floor and the direct runs' fraction divided by
-    /// `sample.step_check.divide`; everything else as it is.
+    /// and floor, the pin capacitance runs' fraction and the direct runs'
+    /// fraction divided by `sample.step_check.divide`; everything else as it
+    /// is.
     pub fn divided_steps(&self) -> Spec {
         let mut s = self.clone();
         let d = self.sample.step_check.divide.max(1) as f64;
         s.sample.max_step_fraction /= d;
         s.sample.min_max_step_ns /= d;
         s.sample.direct_step_fraction /= d;
+        s.sample.cap_step_fraction /= d;
         s
     }
 
@@ -418,6 +429,8 @@ fn check_fraction(what: &str, x: f64) -> Result<(), SpecError> {
 fn check_steps(s: &Sample) -> Result<(), SpecError> {
     check_fraction("sample.max_step_fraction", s.max_step_fraction)?;
     check_fraction("sample.direct_step_fraction", s.direct_step_fraction)?;
+    check_fraction("sample.cap_step_fraction", s.cap_step_fraction)?;
+    check_positive("sample.internal_edge_ns", s.internal_edge_ns, "ns")?;
     check_positive("sample.min_max_step_ns", s.min_max_step_ns, "ns")?;
     check_positive("sample.path_max_step_ns", s.path_max_step_ns, "ns")
 }

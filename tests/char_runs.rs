@@ -91,3 +91,52 @@ fn a_wrong_function_is_a_sense_error() {
     let e = characterize_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &[], &[(0.05, 0.005)], &dir).unwrap_err();
     assert!(e.contains("sense") && e.contains("clkbuf_4"), "{e}");
 }
+
+#[test]
+fn first_steps_follow_the_point_before() {
+    // One session of four clkbuf_4 points given slew-major: the deck runs them
+    // load-major, and each point after the first starts at AHEAD_SHARE of the
+    // rule's step from the output transition measured before it (the first
+    // point of the previous column, for a column's first point), its input
+    // ramps and the spec's internal edge.
+    let spec = common::spec(1);
+    let h = common::kit_header();
+    let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap().clone();
+    let dir = common::run_dir("clkbuf4_ahead");
+    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
+    let pts = [(0.0230506, 0.00159012), (0.0230506, 0.0160823), (0.282311, 0.00159012), (0.282311, 0.0160823)];
+    let runs = characterize_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &[], &pts, &dir).unwrap();
+    // Results come back in the order given.
+    let back: Vec<(f64, f64)> = runs[0].points.iter().map(|p| (p.slew, p.load)).collect();
+    assert_eq!(back, pts.to_vec());
+    let text = std::fs::read_to_string(dir.join("w0/char.res")).unwrap();
+    let recs = eclat::sim::ngspice::parse_results(&text, "clkbuf_4").unwrap();
+    let get = |r: &eclat::sim::ngspice::Record, k: &str| r.get(k, "clkbuf_4").unwrap();
+    // The last record of each point, and the first.
+    let mut first = Vec::new();
+    let mut last = Vec::new();
+    for k in 0..pts.len() {
+        let of: Vec<&eclat::sim::ngspice::Record> = recs.iter().filter(|r| get(r, "pt") as usize == k).collect();
+        assert!(!of.is_empty(), "no record of point {k}");
+        first.push(of[0]);
+        last.push(*of.last().unwrap());
+    }
+    // Run order: load ascending, then slew.
+    let order: Vec<(f64, f64)> = first.iter().map(|r| (get(r, "slew") * 1e9, get(r, "load") * 1e12)).collect();
+    for (a, b) in order.iter().zip([pts[0], pts[2], pts[1], pts[3]]) {
+        assert!((a.0 - b.0).abs() < 1e-6 && (a.1 - b.1).abs() < 1e-9, "{order:?}");
+    }
+    let fast = |r: &eclat::sim::ngspice::Record| get(r, "sa").abs().min(get(r, "sb").abs()) * 1e9;
+    let (frac, floor) = (spec.sample.max_step_fraction, spec.sample.min_max_step_ns);
+    // Point 1 follows point 0 (same load); point 2 starts a column: point 0's
+    // estimate; point 3 follows point 2.
+    for (k, from) in [(1, 0), (2, 0), (3, 2)] {
+        let edges = [get(first[k], "rr") * 1e9, get(first[k], "rf") * 1e9, spec.sample.internal_edge_ns];
+        let want = eclat::sim::characterize::ahead_step_ns(frac, floor, &edges, fast(last[from]));
+        let step = get(first[k], "step") * 1e9;
+        assert!((step - want).abs() <= 1e-5 * want, "point {k}: first step {step} ns, want {want} ns");
+    }
+    let repeats = recs.len() - pts.len();
+    eprintln!("clkbuf_4: {} runs of {} points", recs.len(), pts.len());
+    assert!(repeats <= 1, "{repeats} repeats");
+}

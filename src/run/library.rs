@@ -214,13 +214,17 @@ pub fn run_counts(kind: &str, ch: &Characterized, fine: &Characterized) -> Resul
 /// Step check stage of a kind (see [`crate::judge::step`]): the
 /// characterization tables and pin capacitances (`ch`) and the direct runs at
 /// unseen points (`direct`) at the rule's step, against the same sessions at
-/// the finer step (`ch_fine`, `direct_fine`). Gate rows step_convergence
+/// the finer step (`ch_fine`, `direct_fine`, written to
+/// characterized_step_check.json beside characterized.json). Gate rows step_convergence
 /// (tables, pin capacitances) and step_convergence_direct, judged with the
 /// written files' rows (a miss fails the run), for every run compared, written
 /// or left out; the groups and run counts go to the report.
 pub fn step_check(inp: &KindInputs, kind: &str, ch: &Characterized, direct: &DirectRuns, ch_fine: &Characterized, direct_fine: &DirectRuns, res: &mut RunResult) -> Result<(), String> {
     use crate::judge::step::{self, Bound};
     let t = StageTimer::start(&format!("{kind}: step check (compare)"));
+    let dir = inp.out.join(kind);
+    std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
+    super::write_json(&dir.join("characterized_step_check.json"), ch_fine)?;
     let sc = &inp.spec.sample.step_check;
     let mut groups = step::compare_runs(kind, &ch.runs, &ch_fine.runs, Bound { rel: sc.table_rel, abs: sc.table_abs_ns })?;
     groups.extend(step::compare_caps(kind, &ch.caps, &ch_fine.caps, sc.table_rel)?);

@@ -140,13 +140,13 @@ pub fn settle_ns(ramp: f64, load: f64) -> f64 {
 }
 
 /// First maximum step (ns) of the first point of a session: `frac` of the
-/// fastest edge expected (the input ramps, or 0.02 ns + 5 ns/pF for the
-/// output), floored at `min_step`. The decks choose every later point's first
+/// fastest edge expected (`edges`: the input ramps and internal_edge_ns; or
+/// 0.02 ns + 5 ns/pF for the output), floored at `min_step`. The decks choose every later point's first
 /// step from the output transition measured before it (see [`ahead_step_ns`])
 /// and shrink a step while the edges simulated prove faster.
-pub fn first_step_ns(frac: f64, min_step: f64, ramps: &[f64], load: f64) -> f64 {
+pub fn first_step_ns(frac: f64, min_step: f64, edges: &[f64], load: f64) -> f64 {
     let mut f = 0.02 + 5.0 * load;
-    for r in ramps {
+    for r in edges {
         f = f.min(*r);
     }
     (frac * f).max(min_step)
@@ -158,13 +158,13 @@ pub fn first_step_ns(frac: f64, min_step: f64, ramps: &[f64], load: f64) -> f64 
 pub const AHEAD_SHARE: f64 = 0.9;
 
 /// First maximum step (ns) of a point after the first of its session, as the
-/// decks compute it: AHEAD_SHARE x `frac` of the fastest of the input ramps and
-/// `estimate` (the fastest output transition measured at the point before it,
-/// or at the first point of the previous load column for the first point of a
-/// column), floored at `min_step`.
-pub fn ahead_step_ns(frac: f64, min_step: f64, ramps: &[f64], estimate: f64) -> f64 {
+/// decks compute it: AHEAD_SHARE x `frac` of the fastest of `edges` (the input
+/// ramps and internal_edge_ns) and `estimate` (the fastest output transition
+/// measured at the point before it, or at the first point of the previous
+/// load column for the first point of a column), floored at `min_step`.
+pub fn ahead_step_ns(frac: f64, min_step: f64, edges: &[f64], estimate: f64) -> f64 {
     let mut f = estimate;
-    for r in ramps {
+    for r in edges {
         f = f.min(*r);
     }
     (AHEAD_SHARE * frac * f).max(min_step)
@@ -610,7 +610,7 @@ fn point_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], flop: bool
     for (&(s, l), nc) in points.iter().zip(newcol) {
         let (r1, r2) = (th.ramp_rise(s), th.ramp_fall(s));
         let set = settle_ns(r1.max(r2), l);
-        let step = first_step_ns(frac, min_step, &[r1, r2], l);
+        let step = first_step_ns(frac, min_step, &[r1, r2, spec.sample.internal_edge_ns], l);
         let row: Vec<f64> = if flop {
             let set = set.max(4.0);
             let per = r1 + set + r2 + set;
@@ -693,11 +693,12 @@ fn attempts_of(points: usize, recs: &[Record]) -> Attempts {
 }
 
 /// Checks the maximum step of a point's final run against the rule: at most
-/// max_step_fraction of the fastest edge simulated (input ramps, output
-/// transitions ta = |ta2-ta1|, tb = |tb2-tb1|), or the floor min_max_step_ns.
+/// max_step_fraction of the fastest edge counted (input ramps, output
+/// transitions ta = |ta2-ta1|, tb = |tb2-tb1|, and internal_edge_ns), or the
+/// floor min_max_step_ns.
 pub(crate) fn check_step(r: &Record, spec: &Spec, _th: &Thresholds, what: &str) -> Result<(), String> {
     let step = r.get("step", what)? * 1e9;
-    let mut fast = r.get("rr", what)?.min(r.get("rf", what)?) * 1e9;
+    let mut fast = (r.get("rr", what)?.min(r.get("rf", what)?) * 1e9).min(spec.sample.internal_edge_ns);
     fast = fast.min(r.get("sa", what)?.abs() * 1e9);
     fast = fast.min(r.get("sb", what)?.abs() * 1e9);
     let allowed = (spec.sample.max_step_fraction * fast).max(spec.sample.min_max_step_ns);
@@ -726,6 +727,7 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
     f.insert("SIDE", side_text(side));
     f.insert("FRAC", format!("{}", spec.sample.max_step_fraction));
     f.insert("MIN_STEP", format!("{:e}", spec.sample.min_max_step_ns * 1e-9));
+    f.insert("EDGE", format!("{:e}", spec.sample.internal_edge_ns * 1e-9));
     let sources: Vec<String> = side
         .iter()
         .map(|(p, lv)| format!("v_{} {} 0 {}", p.to_lowercase(), side_node(p), if *lv != 0 { spec.corner.supply_v } else { 0.0 }))
@@ -824,6 +826,7 @@ fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
     f.insert("OUTPUT", output.clone());
     f.insert("FRAC", format!("{}", spec.sample.max_step_fraction));
     f.insert("MIN_STEP", format!("{:e}", spec.sample.min_max_step_ns * 1e-9));
+    f.insert("EDGE", format!("{:e}", spec.sample.internal_edge_ns * 1e-9));
     f.insert("DATA_RAMP", format!("{:e}", DATA_RAMP_NS * 1e-9));
     f.insert("PORTS", deck.port_nodes(|p| if p == clock { "clk".into() } else if p == output { "out".into() } else if p == data { "d".into() } else { side_node(p) }));
     let (order, run_points) = run_order(&job.points);
@@ -915,7 +918,7 @@ fn cap_window(spec: &Spec, th: &Thresholds, cell: &CellSpec) -> CapWindow {
     let t1 = 0.2;
     let t2 = t1 + r1 + set;
     let tstop = t2 + r2 + set + 0.05;
-    let step = (spec.sample.max_step_fraction * r1.min(r2)).max(spec.sample.min_max_step_ns);
+    let step = (spec.sample.cap_step_fraction * r1.min(r2)).max(spec.sample.min_max_step_ns);
     CapWindow { t1, t2, tstop, step }
 }
 

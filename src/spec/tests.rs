@@ -263,9 +263,10 @@ fn sdc_period_transition_and_load_must_be_positive() {
 #[test]
 fn step_fractions_must_lie_in_zero_to_one() {
     type Set = fn(&mut Spec, f64);
-    let fields: [(&str, Set); 4] = [
+    let fields: [(&str, Set); 5] = [
         ("sample.max_step_fraction", |s, x| s.sample.max_step_fraction = x),
         ("sample.direct_step_fraction", |s, x| s.sample.direct_step_fraction = x),
+        ("sample.cap_step_fraction", |s, x| s.sample.cap_step_fraction = x),
         ("sample.step_check.table_rel", |s, x| s.sample.step_check.table_rel = x),
         ("sample.step_check.direct_rel", |s, x| s.sample.step_check.direct_rel = x),
     ];
@@ -284,7 +285,7 @@ fn step_fractions_must_lie_in_zero_to_one() {
     }
     // Just inside the high end (the direct bound must also stay below the
     // unseen tolerance, so only the step fractions go up to 1).
-    for set in [|s: &mut Spec| s.sample.max_step_fraction = 1.0, |s: &mut Spec| s.sample.direct_step_fraction = 1.0] {
+    for set in [|s: &mut Spec| s.sample.max_step_fraction = 1.0, |s: &mut Spec| s.sample.direct_step_fraction = 1.0, |s: &mut Spec| s.sample.cap_step_fraction = 1.0] {
         let mut s = base();
         set(&mut s);
         s.check().unwrap();
@@ -294,8 +295,9 @@ fn step_fractions_must_lie_in_zero_to_one() {
 #[test]
 fn step_floor_path_step_and_absolute_bounds_must_be_positive() {
     type Set = fn(&mut Spec, f64);
-    let fields: [(&str, Set); 4] = [
+    let fields: [(&str, Set); 5] = [
         ("sample.min_max_step_ns", |s, x| s.sample.min_max_step_ns = x),
+        ("sample.internal_edge_ns", |s, x| s.sample.internal_edge_ns = x),
         ("sample.path_max_step_ns", |s, x| s.sample.path_max_step_ns = x),
         ("sample.step_check.table_abs_ns", |s, x| s.sample.step_check.table_abs_ns = x),
         ("sample.step_check.direct_abs_ns", |s, x| s.sample.step_check.direct_abs_ns = x),
@@ -346,7 +348,7 @@ fn direct_bound_must_stay_below_the_unseen_tolerance() {
 
 #[test]
 fn step_fields_missing_or_unknown_are_rejected() {
-    for key in ["max_step_fraction", "min_max_step_ns", "direct_step_fraction", "path_max_step_ns"] {
+    for key in ["max_step_fraction", "internal_edge_ns", "min_max_step_ns", "cap_step_fraction", "direct_step_fraction", "path_max_step_ns"] {
         let text: String = DEFAULT_SPEC.lines().filter(|l| !l.starts_with(&format!("{key} ="))).collect::<Vec<_>>().join("\n");
         let e = Spec::parse(&text).unwrap_err().to_string();
         assert!(e.contains(key), "{key}: {e}");
@@ -371,6 +373,8 @@ fn divided_steps_divide_fractions_and_floor_only() {
     assert_eq!(d.sample.max_step_fraction, s.sample.max_step_fraction / k);
     assert_eq!(d.sample.min_max_step_ns, s.sample.min_max_step_ns / k);
     assert_eq!(d.sample.direct_step_fraction, s.sample.direct_step_fraction / k);
+    assert_eq!(d.sample.cap_step_fraction, s.sample.cap_step_fraction / k);
+    assert_eq!(d.sample.internal_edge_ns, s.sample.internal_edge_ns);
     assert_eq!(d.sample.path_max_step_ns, s.sample.path_max_step_ns);
     assert_eq!(d.sample.workers, s.sample.workers);
     assert_eq!(d.limits.unseen_rel, s.limits.unseen_rel);

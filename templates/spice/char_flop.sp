@@ -5,12 +5,13 @@
 * third (Q falls). D's full ramp is {{DATA_RAMP}} s. The load capacitor is
 * altered a point. The points come in load columns (loads ascending, slews
 * ascending within a load). A point's first maximum step is {{AHEAD}} x
-* {{FRAC}} of the fastest of its clock ramps and the fastest Q transition
-* measured at the point before it (at the first point of the previous column,
-* for the first point of a column; the session's first point takes STEP0),
-* floored at {{MIN_STEP}} s. The run of a point is repeated with a smaller
-* maximum step while that step exceeds {{FRAC}} of the fastest edge simulated
-* (the next attempt takes 0.9 of that), a bounded count of times. Times
+* {{FRAC}} of the fastest of its clock ramps, {{EDGE}} s (a stand-in for the
+* cell's internal edges) and the fastest Q transition measured at the point
+* before it (at the first point of the previous column, for the first point of
+* a column; the session's first point takes STEP0), floored at {{MIN_STEP}} s.
+* The run of a point is repeated with a smaller maximum step while that step
+* exceeds {{FRAC}} of the fastest edge counted (clock ramp, Q transition or
+* {{EDGE}} s; the next attempt takes 0.9 of that), a bounded count of times. Times
 * printed are absolute (s); da, db (delays) and sa, sb (times between the slew
 * thresholds) are differences taken inside ngspice at full precision.
 .lib "{{MODELS}}" {{SECTION}}
@@ -64,7 +65,10 @@ foreach k {{INDICES}}
     else
       let est = $prevfast
     end
-    let want = $r1
+    let want = {{EDGE}}
+    if $r1 < want
+      let want = $r1
+    end
     if $r2 < want
       let want = $r2
     end
@@ -100,7 +104,10 @@ foreach k {{INDICES}}
       let sa = ta2 - ta1
       let sb = tb2 - tb1
       echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 tc2=$&tc2 tc3=$&tc3 v2=$&v2 v3=$&v3 vl=$&vl toa=$&toa ta1=$&ta1 ta2=$&ta2 tob=$&tob tb1=$&tb1 tb2=$&tb2 da=$&da db=$&db sa=$&sa sb=$&sb" >> {{RESULTS}}
-      let fast = $r1
+      let fast = {{EDGE}}
+      if $r1 < fast
+        let fast = $r1
+      end
       if $r2 < fast
         let fast = $r2
       end

@@ -109,3 +109,31 @@ fn tightness_row_agrees_with_the_table_or_is_an_error() {
     assert!(tightness_row("extracted", "c A->X", "factor 2", 0.05, false, 0.05, true).unwrap().pass);
     assert!(tightness_row("extracted", "c A->X", "factor 2", 0.05, true, 0.05, true).is_err());
 }
+
+fn characterized(attempts: &[(&str, usize, usize)]) -> Characterized {
+    Characterized {
+        runs: vec![],
+        caps: vec![],
+        attempts: attempts.iter().map(|(k, p, r)| (k.to_string(), characterize::Attempts { points: *p, runs: *r })).collect(),
+    }
+}
+
+#[test]
+fn run_counts_pair_each_session_kind() {
+    let ch = characterized(&[("combinational", 637, 640), ("flop", 49, 55)]);
+    let fine = characterized(&[("combinational", 637, 637), ("flop", 49, 50)]);
+    let c = run_counts("plain", &ch, &fine).unwrap();
+    assert_eq!(c.len(), 2);
+    assert_eq!((c[0].session.as_str(), c[0].points, c[0].runs, c[0].check_runs, c[0].repeats(), c[0].check_repeats()), ("combinational", 637, 640, 637, 3, 0));
+    assert_eq!((c[1].repeats(), c[1].check_repeats()), (6, 1));
+}
+
+#[test]
+fn run_counts_on_other_points_or_kinds_are_errors() {
+    let ch = characterized(&[("combinational", 637, 640), ("flop", 49, 55)]);
+    // A session kind missing from the check, and one point short.
+    let e = run_counts("plain", &ch, &characterized(&[("combinational", 637, 637)])).unwrap_err();
+    assert!(e.contains("session kinds"), "{e}");
+    let e = run_counts("plain", &ch, &characterized(&[("combinational", 636, 637), ("flop", 49, 50)])).unwrap_err();
+    assert!(e.contains("combinational sessions ran 637 points") && e.contains("636"), "{e}");
+}

@@ -150,3 +150,67 @@ fn attribute_rows_are_pin_rows_not_arc_rows() {
     assert!(!text.lines().any(|l| l.starts_with("| c A capacitance")  && l.contains("left out")), "{text}");
     assert!(text.lines().any(|l| l.starts_with("| c A capacitance attribute | 1.0% pass |")), "{text}");
 }
+
+/// A step check of one kind: a table group moved `change` ns on 1 ns (bound
+/// 2 ps), a capacitance group and a direct-run group inside their bounds.
+fn step_check(change: f64) -> crate::results::StepCheck {
+    use crate::judge::step::{group, Bound, EntryChange, CAPACITANCE, DIRECT};
+    let b = Bound { rel: 0.002, abs: 0.0005 };
+    let e = |at: &str, base: f64, fine: f64, b: Bound| EntryChange::new(at.into(), base, fine, b).unwrap();
+    crate::results::StepCheck {
+        kind: "plain".into(),
+        counts: vec![crate::results::RunCount { session: "combinational".into(), points: 49, runs: 52, check_runs: 50 }],
+        groups: vec![
+            group("plain", "cell_rise", "c A->X side {} cell_rise", vec![e("(0.1 ns, 0.01 pF)", 1.0, 1.0 + change, b), e("(0.2 ns, 0.01 pF)", 1.0, 1.0, b)]).unwrap(),
+            group("plain", CAPACITANCE, "c A capacitance", vec![e("rise_capacitance", 0.002, 0.002002, Bound { rel: 0.002, abs: 0.0 })]).unwrap(),
+            group("plain", DIRECT, "c A->X direct runs", vec![e("side {} (0.19 ns, 0.015 pF) input rise from output 0: output rise delay", 0.3, 0.3001, Bound { rel: 0.005, abs: 0.001 })]).unwrap(),
+        ],
+    }
+}
+
+#[test]
+fn step_check_section_gives_counts_largest_changes_and_cost() {
+    let spec = Spec::default_spec();
+    let sc = step_check(0.0015);
+    let mut res = RunResult { step_checks: vec![sc], ..RunResult::default() };
+    res.pool_busy = Some(crate::results::PoolBusy { sessions: 10, seconds: 100.0, check_sessions: 9, check_seconds: 150.0 });
+    let text = markdown(&spec, &res);
+    let sec = &text[text.find("## Step check").unwrap()..text.find("## Yosys mapping check").unwrap()];
+    // Run counts: 52 runs of 49 points, 3 repeats; 50 in the check, 1 repeat.
+    assert!(sec.contains("| combinational | 49 | 52 | 3 | 50 | 1 |"), "{sec}");
+    // The largest table change in ps and %, and the cost.
+    assert!(sec.contains("- tables: 0 of 2 values past the bound; largest change +1.500 ps (+0.150%)"), "{sec}");
+    assert!(sec.contains("| cell_rise | 1 | 2 | 0 | +1.500 ps (+0.150%) |"), "{sec}");
+    assert!(sec.contains("+0.0020 fF (+0.100%)"), "{sec}");
+    assert!(sec.contains("+0.100 ps (+0.033%)"), "{sec}");
+    assert!(sec.contains("1.50 times as much"), "{sec}");
+    // The rule's figures come from the spec.
+    assert!(sec.contains(&format!("at most {} of the fastest edge", spec.sample.max_step_fraction)), "{sec}");
+    assert!(sec.contains(&format!("divided by {}", spec.sample.step_check.divide)), "{sec}");
+}
+
+#[test]
+fn step_check_past_the_bound_is_counted_and_listed() {
+    let spec = Spec::default_spec();
+    let sc = step_check(0.0021);
+    let rows: Vec<JudgedRow> = sc
+        .groups
+        .iter()
+        .map(|g| JudgedRow { judged: Judged::Written, row: crate::judge::step::gate_row(Gate::StepConvergence, g) })
+        .collect();
+    let res = RunResult { step_checks: vec![sc], gates: rows, ..RunResult::default() };
+    let text = markdown(&spec, &res);
+    assert!(text.contains("- tables: 1 of 2 values past the bound"), "{text}");
+    // The miss is listed with the written files' rows; the passing step rows are not.
+    let list = &text[text.find("## Gate rows on the written files").unwrap()..];
+    assert!(list.contains("MISS step_convergence plain c A->X side {} cell_rise"), "{list}");
+    assert!(!list.contains("c A capacitance"), "{list}");
+    assert!(text.starts_with("# Eclat run report") && text.contains("Verdict: 3 gate rows judged on the written files, 1 missed"), "{text}");
+}
+
+#[test]
+fn step_check_not_run_says_so() {
+    let spec = Spec::default_spec();
+    let text = markdown(&spec, &RunResult::default());
+    assert!(text.contains("## Step check\n\nThe step check did not run in this run."), "{text}");
+}

@@ -82,9 +82,36 @@ fn step_rule_limits() {
     assert!(f * 1e-13 < floor * 1e-9);
     assert!(ok(floor * 1e-9, 1e-13));
     assert!(!ok(floor * 1e-9 * 1.0102, 1e-13));
+    // The internal edge counts as an edge: with every edge simulated slower
+    // (1 ns), f x internal_edge_ns is allowed, and no more.
+    let edge = spec.sample.internal_edge_ns;
+    assert!(edge < 1.0);
+    let slow = |step: f64| {
+        let line = format!("RES pt=0 step={step:e} rr=1e-9 rf=1e-9 sa=1e-9 sb=1e-9");
+        check_step(&crate::sim::ngspice::parse_results(&line, "t").unwrap().remove(0), &spec, &th, "t").is_ok()
+    };
+    assert!(slow(f * edge * 1e-9 * 1.01));
+    assert!(!slow(f * edge * 1e-9 * 1.0102));
     // A failed transition measurement is an error.
     let r = crate::sim::ngspice::parse_results(&format!("RES pt=0 step={} rr=1e-10 rf=1e-10 sa= sb=5e-11", at(floor)), "t").unwrap().remove(0);
     assert!(check_step(&r, &spec, &th, "t").is_err());
+}
+
+#[test]
+fn cap_runs_take_their_own_fraction_of_the_faster_ramp() {
+    let spec = Spec::default_spec();
+    let th = Thresholds::new(&kit_header(), 1.8).unwrap();
+    let cell = spec.cell("sky130_fd_sc_hd__a2bb2o_1").unwrap();
+    let r = th.ramp_rise(cap_slew(cell)).min(th.ramp_fall(cap_slew(cell)));
+    let w = cap_window(&spec, &th, cell);
+    assert!((w.step - (spec.sample.cap_step_fraction * r).max(spec.sample.min_max_step_ns)).abs() < 1e-15);
+    // Not characterization's fraction: halving that leaves it; halving its own halves it.
+    let mut other = spec.clone();
+    other.sample.max_step_fraction *= 0.5;
+    assert_eq!(cap_window(&other, &th, cell).step, w.step);
+    other.sample.cap_step_fraction *= 0.5;
+    let half = cap_window(&other, &th, cell).step;
+    assert!(half < w.step && (half - (0.5 * spec.sample.cap_step_fraction * r).max(spec.sample.min_max_step_ns)).abs() < 1e-15);
 }
 
 #[test]
@@ -143,7 +170,8 @@ fn point_vectors_mark_columns_in_the_order_given() {
         assert_eq!(ld, &crate::sim::ngspice::compose("load", &[0.01e-12, 0.01e-12, 0.02e-12]));
         // The last column is the formula's first step, the one before it the stop time.
         let n = cols.len();
-        assert_eq!(cols[n - 1][0], first_step_ns(spec.sample.max_step_fraction, spec.sample.min_max_step_ns, &[th.ramp_rise(0.1), th.ramp_fall(0.1)], 0.01));
+        let edges = [th.ramp_rise(0.1), th.ramp_fall(0.1), spec.sample.internal_edge_ns];
+        assert_eq!(cols[n - 1][0], first_step_ns(spec.sample.max_step_fraction, spec.sample.min_max_step_ns, &edges, 0.01));
         assert!(cols[n - 2][0] > 1.0);
     }
 }

@@ -92,7 +92,17 @@ The limits are the specification's (spec/eclat.toml, `[limits]`):
   an independent ngspice run (a series resistor and a step, C = t50 / (R ln 2)),
   and the `capacitance` attribute against the mean of that run's rise and fall,
   at most 10%. Pin capacitance is no timing table: the kit's values are
-  compared in the report, not gated.
+  compared in the report, not gated;
+- step convergence (`step_convergence`, `step_convergence_direct`): every
+  characterization session and every direct-run session at unseen points runs
+  again in the same pool with its step rule's fraction and floor divided by 4
+  (spec `[sample.step_check]`); each table entry of each arc and side state,
+  and each pin capacitance, may move by at most max(0.2%, 0.5 ps) (0.2% for a
+  capacitance), each delay and transition of the direct runs by at most
+  max(0.5%, 1 ps). Every run is compared, written or left out, and judged
+  once, with the written files' rows (a miss fails the run); the report
+  gives per kind and table the largest change, the entries past the bound,
+  the run counts (repeats) and what the check costs.
 
 Each gate is judged twice: on the models in memory, where an arc that misses
 (or a cell, for a pin capacitance) is left out of the written library and goes
