@@ -33,6 +33,7 @@ const RUN_OPTS: &[Opt] = &[
     Opt { flag: "--kinds", value: Some("K,L"), help: "only these netlist kinds, extracted and/or plain (default: the spec's)" },
     Opt { flag: "--workers", value: Some("N"), help: "run N ngspice sessions at a time, N >= 1 (default: sample.workers)" },
     Opt { flag: "--no-path", value: None, help: "leave out the path stages (Yosys, spine path, OpenSTA, SDF)" },
+    Opt { flag: "--no-step-check", value: None, help: "leave out the step check (every session again at the divided step)" },
     Opt { flag: "--publish", value: None, help: "copy report.md to reports/ and each written Liberty to samples/" },
     HELP,
 ];
@@ -43,7 +44,7 @@ const UNMET_OPTS: &[Opt] = &[
 ];
 
 const TOP_USAGE: &str = "usage: eclat run [OPTIONS] | eclat unmet [--run DIR] | eclat --help | eclat --version";
-const RUN_USAGE: &str = "usage: eclat run [--spec FILE] [--out DIR] [--cells A,B] [--kinds K,L] [--workers N] [--no-path] [--publish]";
+const RUN_USAGE: &str = "usage: eclat run [--spec FILE] [--out DIR] [--cells A,B] [--kinds K,L] [--workers N] [--no-path] [--no-step-check] [--publish]";
 const UNMET_USAGE: &str = "usage: eclat unmet [--run DIR]";
 
 /// A command line that cannot be obeyed: the message and the usage to print.
@@ -70,6 +71,7 @@ struct RunArgs {
     kinds: Option<Vec<String>>,
     workers: Option<usize>,
     no_path: bool,
+    no_step_check: bool,
     publish: bool,
 }
 
@@ -192,6 +194,7 @@ fn parse_run(args: &[String]) -> Result<Command, UsageError> {
         kinds: g.values.remove("--kinds").map(|v| list(&v)),
         workers,
         no_path: g.switches.contains("--no-path"),
+        no_step_check: g.switches.contains("--no-step-check"),
         publish: g.switches.contains("--publish"),
     }))
 }
@@ -259,7 +262,7 @@ fn run_main(a: RunArgs) -> i32 {
         }
     };
     let out = a.out;
-    let opts = RunOptions { spec, out: out.clone(), cells: a.cells, kinds: a.kinds, workers: a.workers, no_path: a.no_path };
+    let opts = RunOptions { spec, out: out.clone(), cells: a.cells, kinds: a.kinds, workers: a.workers, no_path: a.no_path, no_step_check: a.no_step_check };
     let v = run::finish(&run::run(&opts), &out, a.publish);
     let shown = emit("eclat run", |o| v.stdout.iter().try_for_each(|l| writeln!(o, "{l}")));
     for l in &v.stderr {

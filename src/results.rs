@@ -139,7 +139,10 @@ pub struct RunCount {
     pub points: usize,
     /// Transient runs at the rule's step.
     pub runs: usize,
-    /// Transient runs of the step check's sessions (the same points).
+    /// Points of the step check's sessions (a fixed subset of the points).
+    #[serde(default)]
+    pub check_points: usize,
+    /// Transient runs of the step check's sessions.
     pub check_runs: usize,
 }
 
@@ -150,7 +153,7 @@ impl RunCount {
     }
     /// Repeats of the step check's sessions.
     pub fn check_repeats(&self) -> usize {
-        self.check_runs.saturating_sub(self.points)
+        self.check_runs.saturating_sub(self.check_points)
     }
 }
 

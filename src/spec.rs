@@ -189,6 +189,12 @@ pub struct StepCheckSpec {
     pub direct_rel: f64,
     /// Direct runs at unseen points: absolute part of the bound, ns.
     pub direct_abs_ns: f64,
+    /// The grid slews (indices into each cell's slews_ns) the check runs each
+    /// arc at, crossed with `load_indices`.
+    pub slew_indices: Vec<usize>,
+    /// The grid loads (indices into each cell's loads_pf) the check runs each
+    /// arc at.
+    pub load_indices: Vec<usize>,
 }
 
 /// One cell of the sample.
@@ -332,6 +338,7 @@ impl Spec {
         }
         check_steps(&self.sample)?;
         check_step_check(&self.sample.step_check, &self.limits)?;
+        check_step_check_points(&self.sample.step_check, &self.sample.cells)?;
         check_workers("sample.workers", self.sample.workers)
     }
 
@@ -433,6 +440,26 @@ fn check_steps(s: &Sample) -> Result<(), SpecError> {
     check_positive("sample.internal_edge_ns", s.internal_edge_ns, "ns")?;
     check_positive("sample.min_max_step_ns", s.min_max_step_ns, "ns")?;
     check_positive("sample.path_max_step_ns", s.path_max_step_ns, "ns")
+}
+
+/// The step check's grid indices: each list non-empty and strictly
+/// increasing, every index within every cell's axis.
+fn check_step_check_points(c: &StepCheckSpec, cells: &[CellSpec]) -> Result<(), SpecError> {
+    for (field, idx, axis) in [("slew_indices", &c.slew_indices, "slews_ns"), ("load_indices", &c.load_indices, "loads_pf")] {
+        if idx.is_empty() {
+            return Err(SpecError(format!("sample.step_check.{field}: empty (the check needs at least one point)")));
+        }
+        if idx.windows(2).any(|w| w[1] <= w[0]) {
+            return Err(SpecError(format!("sample.step_check.{field} = {idx:?}: must be strictly increasing")));
+        }
+        for cell in cells {
+            let n = if axis == "slews_ns" { cell.slews_ns.len() } else { cell.loads_pf.len() };
+            if let Some(i) = idx.iter().find(|i| **i >= n) {
+                return Err(SpecError(format!("sample.step_check.{field}: index {i} past {}'s {n} {axis}", cell.name)));
+            }
+        }
+    }
+    Ok(())
 }
 
 /// The step check: a divisor of at least 2, relative parts in (0, 1],

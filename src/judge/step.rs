@@ -132,18 +132,26 @@ fn side_text(side: &SideState) -> String {
 /// The one element of `items` that `is` picks: an error naming `what` when
 /// there is none or more than one.
 fn only<'a, T>(items: &'a [T], is: impl Fn(&T) -> bool, what: &str) -> Result<&'a T, String> {
+    only_at(items, is, what, "at the finer step")
+}
+
+/// The one item of `items` that `is` picks, looked for `side` ("at the finer
+/// step", "at the rule's step"); none or more than one is an error naming
+/// `what` and the side.
+fn only_at<'a, T>(items: &'a [T], is: impl Fn(&T) -> bool, what: &str, side: &str) -> Result<&'a T, String> {
     let mut found = items.iter().filter(|x| is(x));
-    let one = found.next().ok_or_else(|| format!("{what}: none at the finer step"))?;
+    let one = found.next().ok_or_else(|| format!("{what}: none {side}"))?;
     if found.next().is_some() {
-        return Err(format!("{what}: more than one at the finer step"));
+        return Err(format!("{what}: more than one {side}"));
     }
     Ok(one)
 }
 
 /// Characterization tables: every run (arc, side state) at the rule's step
-/// against the run of the same arc and side state at the finer step; per
-/// table kind one group of every grid point. Runs, points or values on one
-/// side only are errors.
+/// against the run of the same arc and side state at the finer step, at the
+/// points the finer run holds (the check runs a fixed subset of the grid);
+/// per table kind one group of those points. A run on one side only, a finer
+/// run with no point, or a point the rule's run lacks is an error.
 pub fn compare_runs(kind: &str, base: &[ArcRun], fine: &[ArcRun], b: Bound) -> Result<Vec<GroupChange>, String> {
     if base.len() != fine.len() {
         return Err(format!("{kind}: {} characterization runs at the rule's step, {} at the finer step", base.len(), fine.len()));
@@ -152,14 +160,14 @@ pub fn compare_runs(kind: &str, base: &[ArcRun], fine: &[ArcRun], b: Bound) -> R
     for r in base {
         let name = format!("{} side {}", r.arc, side_text(&r.side));
         let f = only(fine, |x| x.arc == r.arc && x.side == r.side, &name)?;
-        if f.points.len() != r.points.len() {
-            return Err(format!("{name}: {} points at the rule's step, {} at the finer step", r.points.len(), f.points.len()));
+        if f.points.is_empty() {
+            return Err(format!("{name}: no point at the finer step"));
         }
         for t in TableKind::ALL {
             let mut entries = Vec::new();
-            for p in &r.points {
-                let at = format!("({} ns, {} pF)", p.slew, p.load);
-                let q = only(&f.points, |q| q.slew == p.slew && q.load == p.load, &format!("{name} point {at}"))?;
+            for q in &f.points {
+                let at = format!("({} ns, {} pF)", q.slew, q.load);
+                let p = only_at(&r.points, |p| p.slew == q.slew && p.load == q.load, &format!("{name} point {at} of the finer step"), "at the rule's step")?;
                 entries.push(EntryChange::new(at, p.get(t), q.get(t), b).map_err(|e| format!("{name} {}: {e}", t.liberty_name()))?);
             }
             out.push(group(kind, t.liberty_name(), &format!("{name} {}", t.liberty_name()), entries)?);

@@ -181,7 +181,10 @@ pub fn sim_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> Re
 /// and are not run again.
 pub fn check_tasks<'a>(inp: &KindInputs<'a>, fine: &'a Spec, nets: &Netlists, models: &Path) -> Result<Vec<Task<'a, SimOut>>, String> {
     let pairs = cell_netlists(fine, inp.cells, nets)?;
-    let mut tasks: Vec<Task<'a, SimOut>> = characterize::tasks(fine, &inp.kit.header, models, &pairs)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
+    let sc = &fine.sample.step_check;
+    let at = |c: &crate::spec::CellSpec| check_points(c, &sc.slew_indices, &sc.load_indices);
+    let mut tasks: Vec<Task<'a, SimOut>> =
+        characterize::tasks_at(fine, &inp.kit.header, models, &pairs, at)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
     for (cs, nl) in &pairs {
         for t in verify::point_tasks(fine, &inp.kit.header, models, cs, nl, &cs.unseen)? {
             tasks.push(t.map(SimOut::Points));
@@ -193,9 +196,26 @@ pub fn check_tasks<'a>(inp: &KindInputs<'a>, fine: &'a Spec, nets: &Netlists, mo
     Ok(tasks)
 }
 
+/// The grid points the step check runs a cell's arcs at: the slews at
+/// `slew_idx` crossed with the loads at `load_idx` (indices into the cell's
+/// grid axes, in the spec's order); an index past an axis is an error naming
+/// the cell.
+pub fn check_points(cell: &crate::spec::CellSpec, slew_idx: &[usize], load_idx: &[usize]) -> Result<Vec<(f64, f64)>, String> {
+    let mut out = Vec::new();
+    for &i in slew_idx {
+        let s = *cell.slews_ns.get(i).ok_or_else(|| format!("{}: step check slew index {i} past its {} slews", cell.name, cell.slews_ns.len()))?;
+        for &j in load_idx {
+            let l = *cell.loads_pf.get(j).ok_or_else(|| format!("{}: step check load index {j} past its {} loads", cell.name, cell.loads_pf.len()))?;
+            out.push((s, l));
+        }
+    }
+    Ok(out)
+}
+
 /// The run counts of the step check: by session kind, the points and runs at
-/// the rule's step (`ch`) and the runs at the finer step (`fine`); a session
-/// kind on one side only, or other points, is an error.
+/// the rule's step (`ch`) and the points and runs at the finer step (`fine`,
+/// a fixed subset of the points); a session kind on one side only is an
+/// error.
 pub fn run_counts(kind: &str, ch: &Characterized, fine: &Characterized) -> Result<Vec<crate::results::RunCount>, String> {
     if ch.attempts.keys().ne(fine.attempts.keys()) {
         return Err(format!("{kind}: step check: session kinds {:?} at the rule's step, {:?} at the finer step", ch.attempts.keys().collect::<Vec<_>>(), fine.attempts.keys().collect::<Vec<_>>()));
@@ -203,10 +223,10 @@ pub fn run_counts(kind: &str, ch: &Characterized, fine: &Characterized) -> Resul
     let mut out = Vec::new();
     for (session, a) in &ch.attempts {
         let f = fine.attempts[session];
-        if f.points != a.points {
+        if f.points > a.points {
             return Err(format!("{kind}: step check: {session} sessions ran {} points at the rule's step, {} at the finer step", a.points, f.points));
         }
-        out.push(crate::results::RunCount { session: session.clone(), points: a.points, runs: a.runs, check_runs: f.runs });
+        out.push(crate::results::RunCount { session: session.clone(), points: a.points, runs: a.runs, check_points: f.points, check_runs: f.runs });
     }
     Ok(out)
 }

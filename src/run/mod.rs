@@ -39,6 +39,9 @@ pub struct RunOptions {
     /// Leave out the Yosys mapping check and the path stages (the planted-fault
     /// runs use this).
     pub no_path: bool,
+    /// Leave out the step check (every session again at the divided step) and
+    /// its gates (the planted-fault runs use this).
+    pub no_step_check: bool,
 }
 
 /// Times one stage and prints its wall time and CPU time (this process and
@@ -149,6 +152,9 @@ pub fn not_run(opts: &RunOptions) -> Vec<String> {
     }
     for k in spec.sample.netlist_kinds.iter().filter(|k| !kinds.contains(k)) {
         v.push(format!("netlist kind {k} (--kinds): no netlists, characterization, gates or written library"));
+    }
+    if opts.no_step_check {
+        v.push("step check (--no-step-check): no session run again at the divided step; gates step_convergence and step_convergence_direct".into());
     }
     if opts.no_path {
         v.push("Yosys mapping check (--no-path)".into());
@@ -263,7 +269,9 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
     let mut tasks: Vec<crate::sim::pool::Task<(SimResult, f64)>> = Vec::new();
     for (k, n) in nets.iter().enumerate() {
         tasks.extend(library::sim_tasks(&inp, n, &models.path)?.into_iter().map(|t| timed(t.map(move |o| SimResult::Kind(k, o)))));
-        tasks.extend(library::check_tasks(&inp, &fine, n, &models.path)?.into_iter().map(|t| timed(t.map(move |o| SimResult::Check(k, o)))));
+        if !opts.no_step_check {
+            tasks.extend(library::check_tasks(&inp, &fine, n, &models.path)?.into_iter().map(|t| timed(t.map(move |o| SimResult::Check(k, o)))));
+        }
     }
     let default_nets = default_netlists(spec, &kinds, &nets);
     if let (Some(sp), Some(dn)) = (&spine, default_nets) {
@@ -293,8 +301,10 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
     res.pool_busy = Some(busy);
     for (((kind, n), outs), check_outs) in kinds.iter().zip(nets).zip(by_kind).zip(check_by_kind) {
         let (ch, direct) = library::gather(outs)?;
-        let (ch_fine, direct_fine) = library::gather(check_outs)?;
-        library::step_check(&inp, kind, &ch, &direct, &ch_fine, &direct_fine, res)?;
+        if !opts.no_step_check {
+            let (ch_fine, direct_fine) = library::gather(check_outs)?;
+            library::step_check(&inp, kind, &ch, &direct, &ch_fine, &direct_fine, res)?;
+        }
         let lr = library::finish_kind(&inp, kind, n, ch, direct, res)?;
         res.libraries.push(lr);
     }

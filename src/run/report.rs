@@ -270,10 +270,10 @@ fn step_kind(sc: &StepCheck) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "\n### {} netlists\n", sc.kind);
     let _ = writeln!(s, "Transient runs of the characterization sessions (a repeat is a run of a point past its first):\n");
-    let _ = writeln!(s, "| sessions | points | runs | repeats | runs, step check | repeats, step check |");
-    let _ = writeln!(s, "|---|---|---|---|---|---|");
+    let _ = writeln!(s, "| sessions | points | runs | repeats | points, step check | runs, step check | repeats, step check |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|");
     for c in &sc.counts {
-        let _ = writeln!(s, "| {} | {} | {} | {} | {} | {} |", c.session, c.points, c.runs, c.repeats(), c.check_runs, c.check_repeats());
+        let _ = writeln!(s, "| {} | {} | {} | {} | {} | {} | {} |", c.session, c.points, c.runs, c.repeats(), c.check_points, c.check_runs, c.check_repeats());
     }
     let _ = writeln!(s, "\nLargest change per table kind (over every arc and side state), when the step is made finer:\n");
     let _ = writeln!(s, "| table | groups | values | past the bound | largest change | at | largest relative change | at | nearest the bound |");

@@ -9,7 +9,7 @@ use crate::results::{Judged, JudgedRow, RUN_INCOMPLETE};
 const AO: &str = "sky130_fd_sc_hd__a2bb2o_1";
 
 fn opts() -> RunOptions {
-    RunOptions { spec: Spec::default_spec(), out: "runs/none".into(), cells: None, kinds: None, workers: None, no_path: false }
+    RunOptions { spec: Spec::default_spec(), out: "runs/none".into(), cells: None, kinds: None, workers: None, no_path: false, no_step_check: false }
 }
 
 fn temp(tag: &str) -> PathBuf {
@@ -178,4 +178,13 @@ fn no_production_code_reads_a_file_under_tests() {
         }
     }
     assert!(hits.is_empty(), "production code names a path under tests/:\n{}", hits.join("\n"));
+}
+
+#[test]
+fn leaving_out_the_step_check_is_a_partial_run_that_names_its_gates() {
+    let o = RunOptions { no_step_check: true, ..opts() };
+    let n = not_run(&o);
+    assert_eq!(n.len(), 1, "{n:?}");
+    assert!(n[0].contains("--no-step-check") && n[0].contains("step_convergence") && n[0].contains("step_convergence_direct"), "{n:?}");
+    assert!(not_run(&opts()).is_empty());
 }

@@ -448,9 +448,23 @@ pub fn characterize(spec: &Spec, header: &LibHeader, models: &Path, cells: &[(&C
 /// ngspice session of a run in one pool). [`assemble`] puts their results
 /// together, given in task order.
 pub fn tasks<'a>(spec: &'a Spec, header: &LibHeader, models: &Path, cells: &[(&'a CellSpec, PathBuf)]) -> Result<Vec<Task<'a, JobOut>>, String> {
+    tasks_at(spec, header, models, cells, |c: &CellSpec| Ok(grid(c)))
+}
+
+/// The sessions of [`tasks`] with each cell's arcs run at the points
+/// `points(cell)` gives (slew ns, load pF) in place of its whole grid; the
+/// capacitance sessions as in [`tasks`]. The step check runs a fixed subset of
+/// the grid this way.
+pub fn tasks_at<'a>(
+    spec: &'a Spec,
+    header: &LibHeader,
+    models: &Path,
+    cells: &[(&'a CellSpec, PathBuf)],
+    points: impl Fn(&CellSpec) -> Result<Vec<(f64, f64)>, String>,
+) -> Result<Vec<Task<'a, JobOut>>, String> {
     let mut jobs = Vec::new();
     for (cell, netlist) in cells {
-        jobs.extend(arc_jobs(cell, netlist, models, &grid(cell))?);
+        jobs.extend(arc_jobs(cell, netlist, models, &points(cell)?)?);
     }
     for (cell, netlist) in cells {
         jobs.push(Job { cell, netlist: netlist.clone(), models: models.into(), kind: Kind::Caps, points: vec![] });

@@ -379,3 +379,26 @@ fn divided_steps_divide_fractions_and_floor_only() {
     assert_eq!(d.sample.workers, s.sample.workers);
     assert_eq!(d.limits.unseen_rel, s.limits.unseen_rel);
 }
+
+#[test]
+fn step_check_points_are_checked() {
+    assert!(Spec::parse(DEFAULT_SPEC).is_ok());
+    let cases = [
+        ("slew_indices = [0, 3, 5, 6]", "slew_indices = []", "slew_indices: empty"),
+        ("load_indices = [0, 3, 5, 6]", "load_indices = []", "load_indices: empty"),
+        ("slew_indices = [0, 3, 5, 6]", "slew_indices = [0, 5, 3]", "strictly increasing"),
+        ("load_indices = [0, 3, 5, 6]", "load_indices = [0, 3, 3]", "strictly increasing"),
+        // Just past the last index of a 7-point axis, and the last index itself.
+        ("slew_indices = [0, 3, 5, 6]", "slew_indices = [0, 7]", "index 7 past"),
+        ("load_indices = [0, 3, 5, 6]", "load_indices = [7]", "index 7 past"),
+    ];
+    for (from, to, want) in cases {
+        let text = DEFAULT_SPEC.replace(from, to);
+        assert_ne!(text, DEFAULT_SPEC, "{from}");
+        let e = Spec::parse(&text).unwrap_err().to_string();
+        assert!(e.contains(want), "{to}: {e}");
+    }
+    assert!(Spec::parse(&DEFAULT_SPEC.replace("slew_indices = [0, 3, 5, 6]", "slew_indices = [6]")).is_ok());
+    // A missing list is an error, not an empty list.
+    assert!(Spec::parse(&DEFAULT_SPEC.replace("slew_indices = [0, 3, 5, 6]\n", "")).is_err());
+}

@@ -126,15 +126,20 @@ fn missing_or_garbled_runs_are_errors() {
     assert!(e.contains("side {B=1}") && e.contains("none at the finer step"), "{e}");
     let e = compare_runs("plain", &base, &[run("A", 0, 1.0), run("A", 0, 1.0)], B).unwrap_err();
     assert!(e.contains("side {B=0}") && e.contains("more than one"), "{e}");
-    // A point missing.
+    // A finer run with no point.
     let mut fine = base.clone();
-    fine[0].points.pop();
-    assert!(compare_runs("plain", &base, &fine, B).unwrap_err().contains("points"));
+    fine[0].points.clear();
+    assert!(compare_runs("plain", &base, &fine, B).unwrap_err().contains("no point at the finer step"));
+    // A subset of the points is compared at those points only.
+    let mut fine = base.clone();
+    fine[0].points.truncate(2);
+    let g = compare_runs("plain", &base, &fine, B).unwrap();
+    assert_eq!(g[0].entries, 2, "{g:?}");
     // A point moved off the grid (same count).
     let mut fine = base.clone();
     fine[0].points[3].load = 0.03;
     let e = compare_runs("plain", &base, &fine, B).unwrap_err();
-    assert!(e.contains("(0.2 ns, 0.02 pF)"), "{e}");
+    assert!(e.contains("(0.2 ns, 0.03 pF) of the finer step: none at the rule's step"), "{e}");
     // A value that is not a number.
     let mut fine = base.clone();
     fine[1].points[0].fall_transition = f64::NAN;

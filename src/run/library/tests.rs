@@ -121,19 +121,32 @@ fn characterized(attempts: &[(&str, usize, usize)]) -> Characterized {
 #[test]
 fn run_counts_pair_each_session_kind() {
     let ch = characterized(&[("combinational", 637, 640), ("flop", 49, 55)]);
-    let fine = characterized(&[("combinational", 637, 637), ("flop", 49, 50)]);
+    let fine = characterized(&[("combinational", 208, 208), ("flop", 16, 17)]);
     let c = run_counts("plain", &ch, &fine).unwrap();
     assert_eq!(c.len(), 2);
-    assert_eq!((c[0].session.as_str(), c[0].points, c[0].runs, c[0].check_runs, c[0].repeats(), c[0].check_repeats()), ("combinational", 637, 640, 637, 3, 0));
+    assert_eq!((c[0].session.as_str(), c[0].points, c[0].runs, c[0].check_points, c[0].check_runs, c[0].repeats(), c[0].check_repeats()), ("combinational", 637, 640, 208, 208, 3, 0));
     assert_eq!((c[1].repeats(), c[1].check_repeats()), (6, 1));
+    // More points at the finer step than at the rule's is an error.
+    let more = characterized(&[("combinational", 638, 638), ("flop", 16, 17)]);
+    assert!(run_counts("plain", &ch, &more).unwrap_err().contains("638"));
+}
+
+#[test]
+fn check_points_cross_the_given_indices_and_refuse_one_past_an_axis() {
+    let spec = crate::spec::Spec::default_spec();
+    let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap();
+    let p = check_points(cell, &[0, 6], &[1]).unwrap();
+    assert_eq!(p, vec![(cell.slews_ns[0], cell.loads_pf[1]), (cell.slews_ns[6], cell.loads_pf[1])]);
+    assert!(check_points(cell, &[7], &[0]).unwrap_err().contains("slew index 7"));
+    assert!(check_points(cell, &[0], &[7]).unwrap_err().contains("load index 7"));
 }
 
 #[test]
 fn run_counts_on_other_points_or_kinds_are_errors() {
     let ch = characterized(&[("combinational", 637, 640), ("flop", 49, 55)]);
-    // A session kind missing from the check, and one point short.
+    // A session kind missing from the check, and one point more at the finer step.
     let e = run_counts("plain", &ch, &characterized(&[("combinational", 637, 637)])).unwrap_err();
     assert!(e.contains("session kinds"), "{e}");
-    let e = run_counts("plain", &ch, &characterized(&[("combinational", 636, 637), ("flop", 49, 50)])).unwrap_err();
-    assert!(e.contains("combinational sessions ran 637 points") && e.contains("636"), "{e}");
+    let e = run_counts("plain", &ch, &characterized(&[("combinational", 638, 638), ("flop", 49, 50)])).unwrap_err();
+    assert!(e.contains("combinational sessions ran 637 points") && e.contains("638"), "{e}");
 }

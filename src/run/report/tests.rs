@@ -159,7 +159,7 @@ fn step_check(change: f64) -> crate::results::StepCheck {
     let e = |at: &str, base: f64, fine: f64, b: Bound| EntryChange::new(at.into(), base, fine, b).unwrap();
     crate::results::StepCheck {
         kind: "plain".into(),
-        counts: vec![crate::results::RunCount { session: "combinational".into(), points: 49, runs: 52, check_runs: 50 }],
+        counts: vec![crate::results::RunCount { session: "combinational".into(), points: 49, runs: 52, check_points: 49, check_runs: 50 }],
         groups: vec![
             group("plain", "cell_rise", "c A->X side {} cell_rise", vec![e("(0.1 ns, 0.01 pF)", 1.0, 1.0 + change, b), e("(0.2 ns, 0.01 pF)", 1.0, 1.0, b)]).unwrap(),
             group("plain", CAPACITANCE, "c A capacitance", vec![e("rise_capacitance", 0.002, 0.002002, Bound { rel: 0.002, abs: 0.0 })]).unwrap(),
@@ -177,7 +177,7 @@ fn step_check_section_gives_counts_largest_changes_and_cost() {
     let text = markdown(&spec, &res);
     let sec = &text[text.find("## Step check").unwrap()..text.find("## Yosys mapping check").unwrap()];
     // Run counts: 52 runs of 49 points, 3 repeats; 50 in the check, 1 repeat.
-    assert!(sec.contains("| combinational | 49 | 52 | 3 | 50 | 1 |"), "{sec}");
+    assert!(sec.contains("| combinational | 49 | 52 | 3 | 49 | 50 | 1 |"), "{sec}");
     // The largest table change in ps and %, and the cost.
     assert!(sec.contains("- tables: 0 of 2 values past the bound; largest change +1.500 ps (+0.150%)"), "{sec}");
     assert!(sec.contains("| cell_rise | 1 | 2 | 0 | +1.500 ps (+0.150%) |"), "{sec}");

@@ -32,7 +32,8 @@ list of unmet figures with what that run left out or did not run.
 Exit codes: 0 every gate that ran met, 1 a stage could not run (or publishing
 was refused), 2 a wrong command line, 3 a gate on the written files missed.
 
-Partial runs: `--cells`, `--kinds` and `--no-path` leave stages and gates out.
+Partial runs: `--cells`, `--kinds`, `--no-path` and `--no-step-check` leave stages
+and gates out.
 Such a run says which in its console verdict (a PARTIAL line), at the top of its
 report and in unmet.json, and `--publish` refuses it. A `--cells` or `--kinds`
 choice that drops what the path stages need is refused unless `--no-path` is
