@@ -371,10 +371,12 @@ pub fn markdown(spec: &Spec, res: &RunResult) -> String {
         if res.is_partial() { " (a PARTIAL run: see above)" } else { "" },
         res.left_out.len()
     );
-    let _ = writeln!(s, "Limits (spec/eclat.toml): kit median {}% extracted, {}% plain; unseen points max({}%, {} ps); timed path {}%; SDF arrival {} ps; written pin capacitance against an independent run {}%.\n",
+    let _ = writeln!(s, "Limits (spec/eclat.toml): kit median {}% extracted, {}% plain; unseen points max({}%, {} ps); timed path {}%; SDF arrival {} ps; written pin capacitance against an independent run {}%; step convergence (step divided by {}) max({}%, {} ps) for tables ({}% for pin capacitances), max({}%, {} ps) for the direct runs.\n",
         100.0 * spec.limits.kit_median_extracted, 100.0 * spec.limits.kit_median_plain,
         100.0 * spec.limits.unseen_rel, 1000.0 * spec.limits.unseen_abs_ns, 100.0 * spec.limits.timed_path, 1000.0 * spec.limits.sdf_arrival_ns,
-        100.0 * spec.limits.independent_cap);
+        100.0 * spec.limits.independent_cap,
+        spec.sample.step_check.divide, 100.0 * spec.sample.step_check.table_rel, 1000.0 * spec.sample.step_check.table_abs_ns,
+        100.0 * spec.sample.step_check.table_rel, 100.0 * spec.sample.step_check.direct_rel, 1000.0 * spec.sample.step_check.direct_abs_ns);
 
     for lib in &res.libraries {
         s.push_str(&library_section(res, lib));

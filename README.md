@@ -105,12 +105,16 @@ The limits are the specification's (spec/eclat.toml, `[limits]`):
   at most 10%. Pin capacitance is no timing table: the kit's values are
   compared in the report, not gated;
 - step convergence (`step_convergence`, `step_convergence_direct`): every
-  characterization session and every direct-run session at unseen points runs
-  again in the same pool with its step rule's fraction and floor divided by 4
-  (spec `[sample.step_check]`); each table entry of each arc and side state,
-  and each pin capacitance, may move by at most max(0.2%, 0.5 ps) (0.2% for a
-  capacitance), each delay and transition of the direct runs by at most
-  max(0.5%, 1 ps). Every run is compared, written or left out, and judged
+  characterization session (its arcs at a fixed subset of the grid, the spec's
+  `slew_indices` x `load_indices`, 16 of the 49 points: both ends, the middle
+  and both ends of the last interval of each axis; its pin capacitances whole)
+  and every direct-run session at unseen points runs again in the same pool
+  with its step rule's fraction and floor divided by 4 (spec
+  `[sample.step_check]`); each table entry checked, of each arc and side
+  state, and each pin capacitance, may move by at most max(0.2%, 0.5 ps) (0.2%
+  for a capacitance), each delay and transition of the direct runs by at most
+  max(0.5%, 1 ps). A check of every grid point is a spec setting (all seven
+  indices on each axis); it was run once (see Performance below). Every run is compared, written or left out, and judged
   once, with the written files' rows (a miss fails the run); the report
   gives per kind and table the largest change, the entries past the bound,
   the run counts (repeats) and what the check costs.
