@@ -24,6 +24,12 @@ fn limits_written_equal_the_spec() {
         100.0 * l.timed_path,
         1000.0 * l.sdf_arrival_ns,
         100.0 * l.independent_cap,
+        spec.sample.step_check.divide as f64,
+        100.0 * spec.sample.step_check.table_rel,
+        1000.0 * spec.sample.step_check.table_abs_ns,
+        100.0 * spec.sample.step_check.table_rel,
+        100.0 * spec.sample.step_check.direct_rel,
+        1000.0 * spec.sample.step_check.direct_abs_ns,
     ];
     assert_eq!(nums.len(), want.len(), "{line}");
     for (a, b) in nums.iter().zip(want) {
