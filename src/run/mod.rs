@@ -143,7 +143,7 @@ pub fn not_run(opts: &RunOptions) -> Vec<String> {
     let skipped: Vec<String> = spec.sample.cells.iter().map(|c| c.name.clone()).filter(|c| !cells.contains(c)).collect();
     if !skipped.is_empty() {
         v.push(format!(
-            "cells {} (--cells): not characterized; their arcs and pins not judged by any gate (kit_median, unseen_points, independent_capacitance, tightness) nor written",
+            "cells {} (--cells): not characterized; their arcs and pins not judged by any gate (kit_median, unseen_points, independent_capacitance, tightness, step_convergence, step_convergence_direct) nor written",
             skipped.join(", ")
         ));
     }
