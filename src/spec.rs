@@ -436,9 +436,9 @@ fn check_steps(s: &Sample) -> Result<(), SpecError> {
 }
 
 /// The step check: a divisor of at least 2, relative parts in (0, 1],
-/// positive absolute parts, and a direct-run bound below the unseen-points
-/// tolerance in both parts (a looser one could hide a step error as large as
-/// the gate's own tolerance).
+/// positive absolute parts (checked first: finite numbers), and a direct-run
+/// bound below the unseen-points tolerance in both parts (a looser one could
+/// hide a step error as large as the gate's own tolerance).
 fn check_step_check(c: &StepCheckSpec, limits: &Limits) -> Result<(), SpecError> {
     if c.divide < 2 {
         return Err(SpecError(format!("sample.step_check.divide = {}: must be at least 2 (the check runs a finer step)", c.divide)));
@@ -447,13 +447,13 @@ fn check_step_check(c: &StepCheckSpec, limits: &Limits) -> Result<(), SpecError>
     check_fraction("sample.step_check.direct_rel", c.direct_rel)?;
     check_positive("sample.step_check.table_abs_ns", c.table_abs_ns, "ns")?;
     check_positive("sample.step_check.direct_abs_ns", c.direct_abs_ns, "ns")?;
-    if !(c.direct_rel < limits.unseen_rel) {
+    if c.direct_rel >= limits.unseen_rel {
         return Err(SpecError(format!(
             "sample.step_check.direct_rel = {}: must be below limits.unseen_rel = {}",
             c.direct_rel, limits.unseen_rel
         )));
     }
-    if !(c.direct_abs_ns < limits.unseen_abs_ns) {
+    if c.direct_abs_ns >= limits.unseen_abs_ns {
         return Err(SpecError(format!(
             "sample.step_check.direct_abs_ns = {}: must be below limits.unseen_abs_ns = {}",
             c.direct_abs_ns, limits.unseen_abs_ns

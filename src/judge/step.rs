@@ -50,7 +50,7 @@ impl EntryChange {
             return Err(format!("{at}: value {base} at the rule's step, {fine} at the finer step: not a number"));
         }
         let allowed = b.allowed(base);
-        if !(allowed > 0.0) {
+        if allowed.is_nan() || allowed <= 0.0 {
             return Err(format!("{at}: the bound allows no change of {base} (rel {}, abs {})", b.rel, b.abs));
         }
         Ok(EntryChange { at, base, fine, allowed })

@@ -53,7 +53,7 @@ impl Attempts {
     }
 
     /// The sum of two counts.
-    pub fn add(self, o: Attempts) -> Attempts {
+    pub fn plus(self, o: Attempts) -> Attempts {
         Attempts { points: self.points + o.points, runs: self.runs + o.runs }
     }
 }
@@ -550,12 +550,12 @@ pub fn assemble(outs: Vec<JobOut>) -> Result<Characterized, String> {
         match o {
             JobOut::Caps(c, a) => {
                 let e = attempts.entry(SESSION_KINDS[2].to_string()).or_default();
-                *e = e.add(a);
+                *e = e.plus(a);
                 caps.extend(c)
             }
             JobOut::Run(r, kind, a) => {
                 let e = attempts.entry(kind.to_string()).or_default();
-                *e = e.add(a);
+                *e = e.plus(a);
                 if let Some(last) = runs.last_mut().filter(|l| l.arc == r.arc && l.side == r.side) {
                     if last.sense != r.sense {
                         return Err(format!("{} side {}: chunks measured different senses", r.arc, side_text(&r.side)));

@@ -404,7 +404,7 @@ fn fixed_step(spec: &Spec, r1: f64, r2: f64) -> f64 {
 /// most direct_step_fraction of it, or the floor min_max_step_ns.
 fn check_fixed_step(spec: &Spec, step: f64, fastest: f64, what: &str, point: &str) -> Result<(), String> {
     let allowed = (spec.sample.direct_step_fraction * fastest).max(spec.sample.min_max_step_ns);
-    if !(step <= allowed * 1.0101) {
+    if step.is_nan() || step > allowed * 1.0101 {
         return Err(format!("{what}, {point}: fixed step {step} ns exceeds {allowed} ns for the output edges simulated"));
     }
     Ok(())
