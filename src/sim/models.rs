@@ -44,7 +44,8 @@ pub fn netlist_devices(text: &str) -> Vec<String> {
 }
 
 /// Cuts the spec's model library (spec.kit_file(&spec.kit.models), section spec.corner.model_section) to the devices
-/// the netlist files name, writes it as `dir/models_<section>.spice` (under a temporary name, renamed when whole) and returns it.
+/// the netlist files name, writes it as `dir/models_<section>.spice` (under a temporary name, renamed when whole) and returns it
+/// with its absolute path (a relative `dir` is resolved against the current folder).
 ///
 /// Errors name what failed: an empty netlist list, a netlist that cannot be
 /// read or names no device, a missing library file, section or included file,
@@ -63,6 +64,9 @@ fn cut_library(lib: &Path, section: &str, netlists: &[PathBuf], dir: &Path) -> R
     let (text, devices) = cut_expanded(&expanded, &needs, section, &what)?;
     let path = dir.join(format!("models_{section}.spice"));
     write_whole(&path, &text)?;
+    // Decks run in other folders (the pool's worker folders): the path they
+    // read must not depend on the folder they run in.
+    let path = path.canonicalize().map_err(|e| format!("model cut: cannot resolve {}: {e}", path.display()))?;
     Ok(ModelFile { path, section: section.to_string(), devices })
 }
 

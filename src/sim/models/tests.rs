@@ -369,13 +369,44 @@ fn garbled_netlists_fail_the_checked_reader() {
 }
 
 #[test]
+fn a_relative_folder_gives_an_absolute_path() {
+    // Decks run in the pool's worker folders: a relative path would point
+    // elsewhere there.
+    let dir = temp("cut_rel");
+    let lib = write_lib(&dir);
+    let net = put(&dir, "cells/cell.spice", ".subckt cell a b\nX0 a b a b NFET w=1\n.ends\n");
+    let here = std::env::current_dir().unwrap();
+    let rel = dir.join("run_rel").strip_prefix(&here).map(|p| p.to_path_buf()).unwrap_or_else(|_| pathdiff(&here, &dir.join("run_rel")));
+    assert!(rel.is_relative(), "{}", rel.display());
+    let m = cut_library(&lib, "tt", std::slice::from_ref(&net), &rel).unwrap();
+    assert!(m.path.is_absolute(), "{}", m.path.display());
+    assert!(m.path.is_file());
+}
+
+/// A relative path from `from` to `to` (both absolute) through their common
+/// ancestor.
+fn pathdiff(from: &Path, to: &Path) -> PathBuf {
+    let (f, t): (Vec<_>, Vec<_>) = (from.components().collect(), to.components().collect());
+    let common = f.iter().zip(&t).take_while(|(a, b)| a == b).count();
+    let mut p = PathBuf::new();
+    for _ in common..f.len() {
+        p.push("..");
+    }
+    for c in &t[common..] {
+        p.push(c.as_os_str());
+    }
+    p
+}
+
+#[test]
 fn cut_library_writes_the_file_whole() {
     let dir = temp("cut");
     let lib = write_lib(&dir);
     let net = put(&dir, "cells/cell.spice", ".subckt cell a b\nX0 a b a b NFET w=1\n.ends\n");
     let out = dir.join("run");
     let m = cut_library(&lib, "tt", std::slice::from_ref(&net), &out).unwrap();
-    assert_eq!(m.path, out.join("models_tt.spice"));
+    assert_eq!(m.path, out.join("models_tt.spice").canonicalize().unwrap());
+    assert!(m.path.is_absolute());
     assert_eq!(m.section, "tt");
     assert_eq!(m.devices, vec!["diode", "nfet"]);
     let text = std::fs::read_to_string(&m.path).unwrap();
