@@ -201,6 +201,46 @@ run --publish`); its first lines name the command and commit that made it.
 samples/ holds the Liberty files that run wrote that can time the spine, and
 samples/README.md names each library the run wrote, with why one was left out.
 
+## Performance
+
+Benchmarks are a program of their own (`cargo bench --bench perf -- NAME`,
+benches/README.md), never timed tests. Figures on this 8-core machine; each
+names the command and commit that made it. Machine load at the time is said
+where other jobs ran beside.
+
+| figure | before this work | now | goal |
+|---|---|---|---|
+| model load a session (`per-point`: ngspice's elapsed time at the start of `.control`, median of 3) | 5.21 s (clkbuf_4), 6.04 s (dfxtp_1): full library, at 03082c3 | 0.14 s, 0.15 s: the cut include, at 30f80dc | a fraction of a second |
+| per-point cost over the bare transient time (`per-point --reps 3`, in-session) | +7.9 % (clkbuf_4), +1.2 % (dfxtp_1) at 03082c3 | +1.5 %, +0.4 % at 30f80dc | at most 25 % (aim 5 %): met |
+| one process a point over one session (`session-vs-process`) | 35.2 (clkbuf_4), 5.95 (dfxtp_1) at 03082c3 | 1.66, 1.42 at 30f80dc | at least 10: not met (see below) |
+| transient runs that are repeats (main job, both kinds) | 420 of 1792 (23 %) at e418ae2 | 12 of 1384 (0.9 %) at c95ec88 | the exception |
+| main job on 8 workers, wall / CPU (`time target/release/eclat run`) | 108 s / 465 s at 96dbaa3 | SCALING8 | |
+| parallel efficiency at 8 workers (`scaling`) | 0.52 (the issue's measurement) | EFF8 | at least 0.8 |
+| CI (`.ci/run` on a fresh clone, env -i, empty HOME) | 892 s at 96dbaa3 (8 cores) | CI8 (8 cores); 1755 s at fe812ec (pinned to 2 cores with taskset -c 0,1) | at most 15 min here; 60 min on 2 cores |
+
+Steps of the change, each a whole main job on 8 workers (`time target/release/eclat
+run --out DIR`; other helpers' runs shared the machine for the last three):
+96dbaa3 108 s wall, 465 s CPU; 2c0a2ab (one pool, longest first) 57 s, 402 s,
+byte-identical characterization; 0db762e (the cut model include) 48 s, 196 s,
+byte-identical again; fe28245 (the converged step rule and the step check)
+328 s, 1892 s (`eclat run --publish`, the run behind reports/spine-report.md).
+The converged step costs: the run's own sessions took 1001 s of session time
+against about 200 s with the old rule, and the step check's sessions (16 of 49
+points a table, pin capacitances and direct runs whole) 1833 s more. A step
+check of every grid point (spec: all seven indices on each axis) took 3050 s of
+session time in a run at b2e6669 (`eclat run --workers 6`, 11 min 21 s wall)
+and found no entry of the 5488 past its bound (largest change 0.11 ps, nearest
+the bound 0.18 of it); reports/step-rule-change.md gives how each table moved
+from the old rule to the new one.
+
+One session against one process a point: the goal is not met, and it stands on
+the list of unmet figures. The cut model include loads in about 0.15 s, so a
+process a point now costs that much more a point than the session, against
+transients of 0.2 s (clkbuf_4) to 1.6 s (dfxtp_1) a point with the converged
+step: the ratio cannot reach 10 while a point's transient is longer than
+about 0.02 s. Before the cut, the 5 s load of every process made the ratio 35
+for clkbuf_4's short transients.
+
 ## Packages
 
 Every tool and package the work needs is on this machine or served by the

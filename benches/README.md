@@ -94,3 +94,15 @@ run each but `per-point` (3 repetitions):
 | stages | `cargo bench --bench perf -- stages --workers 2` | whole run 285.6 s wall, 563.8 s CPU, CPU/wall 1.97; the ngspice pool 282.6 s wall, 560.8 s CPU (1.98); every other stage under 2 s |
 
 `scaling` was not run there (the machine was shared).
+
+## Figures on this machine (the cut model include, the converged step)
+
+Made at commit 30f80dc, each bench pinned to two cores (`taskset -c 6,7`) while
+other runs used the other cores (the 2-core CI and `scaling` at 1 to 4
+workers), so `nproc` printed 2:
+
+| bench | command | figures |
+|---|---|---|
+| per-point | `perf per-point --reps 3 --out runs/bench` | clkbuf_4, 49 points, 49 transient runs (no repeat): 214.0 ms a point in the session against 210.9 ms bare transient, +1.5 % (goal 25 %: met; aim 5 %: met); dfxtp_1, 13 points, 13 runs: 1577.2 ms against 1571.5 ms, +0.4 % (met; aim met); load 0.14 s and 0.15 s; the product session's own cost a point +17.0 % and +2.4 % (medians; the difference of two processes, from -30.8 % to +36.9 % over the three clkbuf_4 repetitions) |
+| session-vs-process | `perf session-vs-process --out runs/bench` | clkbuf_4, 49 points: 11.86 s one session, 19.71 s one process a point, ratio 1.66 (goal 10: not met); dfxtp_1, 13 points: 22.21 s, 31.54 s, ratio 1.42 (not met) |
+
