@@ -1,12 +1,12 @@
 # Eclat run report: sky130_fd_sc_hd at tt_025C_1v80
 
-Made by `target/release/eclat run --out runs/pub --publish` at commit fe282453863f, started 2026-12-17 16:18:20 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
+Made by `target/release/eclat run --out runs/pub --publish` at commit fe27ca334401, started 2026-12-17 17:15:48 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
 
 Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
 
 Verdict: 228 gate rows judged on the written files, 0 missed. 3 items left out of the written libraries (on the list of unmet figures).
 
-Limits (spec/eclat.toml): kit median 10% extracted, 25% plain; unseen points max(5%, 2 ps); timed path 10%; SDF arrival 1 ps; written pin capacitance against an independent run 10%.
+Limits (spec/eclat.toml): kit median 10% extracted, 25% plain; unseen points max(5%, 2 ps); timed path 10%; SDF arrival 1 ps; written pin capacitance against an independent run 10%; step convergence (step divided by 4) max(0.2%, 0.5 ps) for tables (0.2% for pin capacitances), max(0.5%, 1 ps) for the direct runs.
 
 ## extracted netlists: library eclat_hd_extracted_tt_025C_1v80
 
@@ -261,7 +261,7 @@ Step-convergence figures of this run (every netlist kind):
 - pin capacitances: 0 of 28 values past the bound; largest change +0.0007 fF (+0.036%) at sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance; largest relative change +0.0005 fF (+0.045%) at sky130_fd_sc_hd__dfxtp_1 CLK capacitance rise_capacitance; nearest the bound 0.23 of it at sky130_fd_sc_hd__dfxtp_1 CLK capacitance rise_capacitance.
 - direct runs at unseen points: 0 of 1120 values past the bound; largest change -0.123 ps (-0.432%) at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition; largest relative change -0.120 ps (-0.472%) at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition; nearest the bound 0.12 of it at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition.
 
-Cost: the run's own ngspice sessions (59) took 827.9 s of session time, the step check's (48) 1768.4 s, 2.14 times as much (session wall times summed over the pool's workers).
+Cost: the run's own ngspice sessions (59) took 550.1 s of session time, the step check's (48) 998.8 s, 1.82 times as much (session wall times summed over the pool's workers).
 
 ### extracted netlists
 
@@ -457,7 +457,7 @@ Every group (nearest the bound: the value's |change| over its bound, past above 
 
 Kept from the mapping log (yosys_map/map.log) as printed, with the machine's folders written as $TMPDIR, $PDK_ROOT or relative to the repository; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):
 
-- Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_dc6067d7.scl.4509.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_dc6067d7.scl, falling back to liberty format
+- Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_dc6067d7.scl.15566.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_dc6067d7.scl, falling back to liberty format
 - Warning: ABC: Merged scl conversion failed, using liberty format
 
 ## Gate rows on the written files (tightness rows are in the tables above; step_convergence rows that pass are in the step check's tables)
@@ -542,11 +542,11 @@ CPU: this process and the tools it ran (ngspice, OpenSTA, Magic, Netgen, Yosys),
 
 - tools: 0.0 s wall, 0.0 s CPU
 - read kit Liberty: 0.2 s wall, 0.2 s CPU
-- extracted: netlists (extract, LVS): 1.9 s wall, 1.9 s CPU
+- extracted: netlists (extract, LVS): 1.6 s wall, 1.6 s CPU
 - plain: netlists (extract, LVS): 0.0 s wall, 0.0 s CPU
 - path: build, RC, write Verilog/SPEF/SDC: 0.0 s wall, 0.0 s CPU
 - models: cut the model library to the netlists' devices: 0.1 s wall, 0.1 s CPU
-- ngspice: every session of the run in one pool (with the step check's): 325.0 s wall, 1925.7 s CPU
+- ngspice: every session of the run in one pool (with the step check's): 193.8 s wall, 1544.6 s CPU
 - extracted: step check (compare): 0.0 s wall, 0.0 s CPU
 - extracted: select, write, gate: 0.0 s wall, 0.0 s CPU
 - extracted: OpenSTA and Yosys read the Liberty: 0.1 s wall, 0.1 s CPU
@@ -555,5 +555,5 @@ CPU: this process and the tools it ran (ngspice, OpenSTA, Magic, Netgen, Yosys),
 - plain: OpenSTA and Yosys read the Liberty: 0.1 s wall, 0.1 s CPU
 - Yosys maps a small design with Eclat's Liberty: 0.1 s wall, 0.1 s CPU
 - path: SDF: 0.0 s wall, 0.0 s CPU
-- path: OpenSTA: 0.7 s wall, 0.7 s CPU
+- path: OpenSTA: 0.6 s wall, 0.5 s CPU
 - path: correlate and gate: 0.0 s wall, 0.0 s CPU
