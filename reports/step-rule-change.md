@@ -2,8 +2,8 @@
 
 Made by `python3 scripts/compare-characterized.py OLD NEW` on the characterized.json of two whole main-job runs (`eclat run`, every cell and kind of the default spec):
 
-- OLD: `eclat run` at 96dbaa3 (step rule: maximum step 0.3 of the fastest edge, floor 1 ps; the full model library). A run at the next code commits with the cut model include and the one pool (e418ae2 plus the merged model cut) gave byte-identical characterized.json files for both kinds, so this is also the table set of the cut model include and the one pool.
-- NEW: `eclat run --publish` at fe28245 (step rule: 0.075 of the fastest edge, an internal edge of 0.05 ns counted among the edges, floor 0.25 ps; first steps chosen up front; pin capacitance runs at 0.01 of their ramp), the run behind reports/spine-report.md.
+- OLD: `eclat run` at 96dbaa3 (step rule: maximum step 0.3 of the fastest edge, floor 1 ps; the full model library). Runs at 2c0a2ab (the one pool) and at 0db762e (the cut model include) gave byte-identical characterized.json files for both kinds, so this is also the table set of the cut model include and the one pool.
+- NEW: `eclat run --publish` at fe28245 (step rule: 0.075 of the fastest edge, an internal edge of 0.05 ns counted among the edges, floor 0.25 ps; first steps chosen up front; pin capacitance runs at 0.01 of their ramp), a run published then. The runs at b2e6669 (`eclat run --workers 6`) and at fe27ca3 (`eclat run --publish`, the run behind reports/spine-report.md) wrote byte-identical characterized.json files for both kinds.
 
 Each row: the largest |NEW - OLD| of the table over the 49 grid points, in ps and in % of OLD, and where. Pin capacitances: the change of each in %. The step check of the NEW run (every entry of every table at step/4 in a run at b2e6669 with every grid point checked; 16 points a table in the published run) moved no entry past max(0.2%, 0.5 ps): see the report.
 
