@@ -105,4 +105,4 @@ workers), so `nproc` printed 2:
 |---|---|---|
 | per-point | `perf per-point --reps 3 --out runs/bench` | clkbuf_4, 49 points, 49 transient runs (no repeat): 214.0 ms a point in the session against 210.9 ms bare transient, +1.5 % (goal 25 %: met; aim 5 %: met); dfxtp_1, 13 points, 13 runs: 1577.2 ms against 1571.5 ms, +0.4 % (met; aim met); load 0.14 s and 0.15 s; the product session's own cost a point +17.0 % and +2.4 % (medians; the difference of two processes, from -30.8 % to +36.9 % over the three clkbuf_4 repetitions) |
 | session-vs-process | `perf session-vs-process --out runs/bench` | clkbuf_4, 49 points: 11.86 s one session, 19.71 s one process a point, ratio 1.66 (goal 10: not met); dfxtp_1, 13 points: 22.21 s, 31.54 s, ratio 1.42 (not met) |
-
+| scaling | `cargo bench --bench perf -- scaling --workers-list 1,2,4,8 --reps 1` at a850bdd, nothing else running (nproc 8) | wall 1369.0 s (1 worker), 740.3 s (2), 364.4 s (4), 191.2 s (8); efficiency 0.92, 0.94, 0.90 (goal at 8 workers 0.8: met); CPU 1368.5, 1477.0, 1448.2, 1504.8 s |
