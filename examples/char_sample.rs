@@ -2,7 +2,6 @@
 //! a folder (`<dir>/<cell>.spice` or `<dir>/<cell>_pex.spice`) and writes the
 //! runs and caps as JSON. Usage: char_sample NETLIST_DIR RUN_DIR OUT.json [workers]
 use eclat::sim::characterize::characterize;
-use eclat::model::LibHeader;
 use std::path::PathBuf;
 
 fn main() {
@@ -12,23 +11,23 @@ fn main() {
     if let Some(w) = a.get(4) {
         spec.sample.workers = w.parse().unwrap();
     }
-    // The kit's header values (percent); the Liberty reader is another stage.
-    let h = LibHeader {
-        time_unit_s: 1e-9, cap_unit_f: 1e-12, voltage_unit_v: 1.0, current_unit_a: 1e-3, resistance_unit_ohm: 1e3,
-        leakage_power_unit_w: 1e-9, input_threshold_pct_rise: 50.0, input_threshold_pct_fall: 50.0,
-        output_threshold_pct_rise: 50.0, output_threshold_pct_fall: 50.0, slew_lower_threshold_pct_rise: 20.0,
-        slew_lower_threshold_pct_fall: 20.0, slew_upper_threshold_pct_rise: 80.0, slew_upper_threshold_pct_fall: 80.0,
-        slew_derate_from_library: 1.0, nom_process: 1.0, nom_temperature: 25.0, nom_voltage: 1.8,
-        operating_conditions: "tt_025C_1v80".into(),
+    let fail = |e: String| -> ! {
+        eprintln!("{e}");
+        std::process::exit(1)
     };
+    // Thresholds and units from the kit Liberty's header, read where it lies.
+    let lib = spec.kit_file(&spec.corner.liberty).unwrap_or_else(|e| fail(e.to_string()));
+    let h = eclat::formats::liberty::read_file(&lib).unwrap_or_else(|e| fail(e.to_string())).header;
     let cells: Vec<_> = spec.sample.cells.iter().map(|c| {
         let p = nd.join(format!("{}.spice", c.name));
         let p = if p.is_file() { p } else { nd.join(format!("{}_pex.spice", c.name)) };
         (c, p)
     }).collect();
     let t0 = std::time::Instant::now();
-    let models = spec.kit_file(&spec.kit.models).unwrap_or_else(|e| { eprintln!("{e}"); std::process::exit(1) });
-    let r = characterize(&spec, &h, &models, &cells, &rd).unwrap_or_else(|e| { eprintln!("{e}"); std::process::exit(1) });
+    // The run's model include, cut to the devices the netlists name, as the main job writes it.
+    let files: Vec<PathBuf> = cells.iter().map(|(_, p)| p.clone()).collect();
+    let models = eclat::sim::models::cut(&spec, &files, &rd.join("models")).unwrap_or_else(|e| fail(e));
+    let r = characterize(&spec, &h, &models.path, &cells, &rd).unwrap_or_else(|e| fail(e));
     let n: usize = r.runs.iter().map(|x| x.points.len()).sum();
     eprintln!("total {n} points in {:.1} s wall", t0.elapsed().as_secs_f64());
     std::fs::write(out, serde_json::to_string(&(r.runs, r.caps)).unwrap()).unwrap();

@@ -7,14 +7,10 @@ use eclat::model::TimingSense;
 
 #[test]
 fn a2bb2o_a1n_2x2_all_side_states() {
-    let spec = common::spec(2);
-    let h = common::kit_header();
-    let cell = spec.cell("sky130_fd_sc_hd__a2bb2o_1").unwrap().clone();
-    let dir = common::run_dir("a2bb2o_a1n");
-    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
+    let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__a2bb2o_1", "a2bb2o_a1n");
     let pts = [(0.0230506, 0.00130547), (0.0230506, 0.0232356), (0.282311, 0.00130547), (0.282311, 0.0232356)];
     let t0 = std::time::Instant::now();
-    let runs = characterize_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &["A1_N"], &pts, &dir).unwrap();
+    let runs = characterize_points(&spec, &h, &models, &cell, &net, &["A1_N"], &pts, &dir).unwrap();
     eprintln!("a2bb2o_1 A1_N: {} runs x {} points in {:.1} s", runs.len(), pts.len(), t0.elapsed().as_secs_f64());
     assert_eq!(runs.len(), 3);
     for r in &runs {
@@ -29,12 +25,8 @@ fn a2bb2o_a1n_2x2_all_side_states() {
 
 #[test]
 fn a2bb2o_caps() {
-    let spec = common::spec(1);
-    let h = common::kit_header();
-    let cell = spec.cell("sky130_fd_sc_hd__a2bb2o_1").unwrap().clone();
-    let dir = common::run_dir("a2bb2o_caps");
-    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
-    let caps = characterize_caps(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &dir).unwrap();
+    let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__a2bb2o_1", "a2bb2o_caps");
+    let caps = characterize_caps(&spec, &h, &models, &cell, &net, &dir).unwrap();
     assert_eq!(caps.len(), 4);
     for c in &caps {
         eprintln!("{c:?}");
@@ -44,14 +36,10 @@ fn a2bb2o_caps() {
 
 #[test]
 fn dfxtp_clk_q_two_points() {
-    let spec = common::spec(2);
-    let h = common::kit_header();
-    let cell = spec.cell("sky130_fd_sc_hd__dfxtp_1").unwrap().clone();
-    let dir = common::run_dir("dfxtp");
-    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
+    let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__dfxtp_1", "dfxtp");
     let pts = [(0.0531329, 0.00343455), (0.650743, 0.0235923)];
     let t0 = std::time::Instant::now();
-    let runs = characterize_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &[], &pts, &dir).unwrap();
+    let runs = characterize_points(&spec, &h, &models, &cell, &net, &[], &pts, &dir).unwrap();
     eprintln!("dfxtp_1: {:.1} s", t0.elapsed().as_secs_f64());
     assert_eq!(runs.len(), 1);
     assert_eq!(runs[0].sense, TimingSense::NonUnate);
@@ -64,13 +52,9 @@ fn dfxtp_clk_q_two_points() {
 
 #[test]
 fn clkbuf4_two_points() {
-    let spec = common::spec(2);
-    let h = common::kit_header();
-    let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap().clone();
-    let dir = common::run_dir("clkbuf4");
-    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
+    let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__clkbuf_4", "clkbuf4");
     let pts = [(0.0230506, 0.00174681), (1.5, 0.909128)];
-    let runs = characterize_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &[], &pts, &dir).unwrap();
+    let runs = characterize_points(&spec, &h, &models, &cell, &net, &[], &pts, &dir).unwrap();
     assert_eq!(runs.len(), 1);
     assert_eq!(runs[0].sense, TimingSense::PositiveUnate);
     for p in &runs[0].points {
@@ -82,13 +66,9 @@ fn clkbuf4_two_points() {
 #[test]
 fn a_wrong_function_is_a_sense_error() {
     // clkbuf_4 told it inverts: the simulated sense must disagree, an error.
-    let spec = common::spec(1);
-    let h = common::kit_header();
-    let mut cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap().clone();
+    let common::PlainCell { spec, h, mut cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__clkbuf_4", "clkbuf4_wrong");
     cell.functions.insert("X".into(), "!A".into());
-    let dir = common::run_dir("clkbuf4_wrong");
-    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
-    let e = characterize_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &[], &[(0.05, 0.005)], &dir).unwrap_err();
+    let e = characterize_points(&spec, &h, &models, &cell, &net, &[], &[(0.05, 0.005)], &dir).unwrap_err();
     assert!(e.contains("sense") && e.contains("clkbuf_4"), "{e}");
 }
 
@@ -99,13 +79,9 @@ fn first_steps_follow_the_point_before() {
     // rule's step from the output transition measured before it (the first
     // point of the previous column, for a column's first point), its input
     // ramps and the spec's internal edge.
-    let spec = common::spec(1);
-    let h = common::kit_header();
-    let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap().clone();
-    let dir = common::run_dir("clkbuf4_ahead");
-    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
+    let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__clkbuf_4", "clkbuf4_ahead");
     let pts = [(0.0230506, 0.00159012), (0.0230506, 0.0160823), (0.282311, 0.00159012), (0.282311, 0.0160823)];
-    let runs = characterize_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &[], &pts, &dir).unwrap();
+    let runs = characterize_points(&spec, &h, &models, &cell, &net, &[], &pts, &dir).unwrap();
     // Results come back in the order given.
     let back: Vec<(f64, f64)> = runs[0].points.iter().map(|p| (p.slew, p.load)).collect();
     assert_eq!(back, pts.to_vec());

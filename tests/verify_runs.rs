@@ -6,14 +6,10 @@ use eclat::sim::verify::{verify_caps, verify_points};
 
 #[test]
 fn a2bb2o_verify_one_unseen_point() {
-    let spec = common::spec(2);
-    let h = common::kit_header();
-    let cell = spec.cell("sky130_fd_sc_hd__a2bb2o_1").unwrap().clone();
-    let dir = common::run_dir("verify_a2bb2o");
-    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
+    let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__a2bb2o_1", "verify_a2bb2o");
     let pt = cell.unseen[1];
     let t0 = std::time::Instant::now();
-    let v = verify_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &[pt], &dir).unwrap();
+    let v = verify_points(&spec, &h, &models, &cell, &net, &[pt], &dir).unwrap();
     eprintln!("verify a2bb2o_1: {} records in {:.1} s", v.len(), t0.elapsed().as_secs_f64());
     // 4 inputs x 3 side states x 2 edges.
     assert_eq!(v.len(), 24);
@@ -30,12 +26,8 @@ fn a2bb2o_verify_one_unseen_point() {
 
 #[test]
 fn dfxtp_verify_one_point() {
-    let spec = common::spec(1);
-    let h = common::kit_header();
-    let cell = spec.cell("sky130_fd_sc_hd__dfxtp_1").unwrap().clone();
-    let dir = common::run_dir("verify_dfxtp");
-    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
-    let v = verify_points(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &[cell.unseen[0]], &dir).unwrap();
+    let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__dfxtp_1", "verify_dfxtp");
+    let v = verify_points(&spec, &h, &models, &cell, &net, &[cell.unseen[0]], &dir).unwrap();
     assert_eq!(v.len(), 2);
     assert_eq!(v[0].out_before, 0);
     assert_eq!(v[1].out_before, 1);
@@ -50,12 +42,8 @@ fn dfxtp_verify_one_point() {
 
 #[test]
 fn a2bb2o_verify_caps() {
-    let spec = common::spec(1);
-    let h = common::kit_header();
-    let cell = spec.cell("sky130_fd_sc_hd__a2bb2o_1").unwrap().clone();
-    let dir = common::run_dir("verify_caps");
-    let net = common::plain_netlist(&spec, &cell.name, &dir.join("net"));
-    let c = verify_caps(&spec, &h, &common::models(&spec, &[net.clone()], &dir), &cell, &net, &dir).unwrap();
+    let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__a2bb2o_1", "verify_caps");
+    let c = verify_caps(&spec, &h, &models, &cell, &net, &dir).unwrap();
     assert_eq!(c.len(), 4);
     for x in &c {
         eprintln!("{x:?}");

@@ -266,18 +266,18 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
 
     let t = StageTimer::start("ngspice: every session of the run in one pool (with the step check's)");
     let fine = spec_w.divided_steps();
-    let mut tasks: Vec<crate::sim::pool::Task<(SimResult, f64)>> = Vec::new();
+    let mut tasks: Vec<crate::sim::pool::Task<SimResult>> = Vec::new();
     for (k, n) in nets.iter().enumerate() {
-        tasks.extend(library::sim_tasks(&inp, n, &models.path)?.into_iter().map(|t| timed(t.map(move |o| SimResult::Kind(k, o)))));
+        tasks.extend(library::sim_tasks(&inp, n, &models.path)?.into_iter().map(|t| t.map(move |o| SimResult::Kind(k, o))));
         if !opts.no_step_check {
-            tasks.extend(library::check_tasks(&inp, &fine, n, &models.path)?.into_iter().map(|t| timed(t.map(move |o| SimResult::Check(k, o)))));
+            tasks.extend(library::check_tasks(&inp, &fine, n, &models.path)?.into_iter().map(|t| t.map(move |o| SimResult::Check(k, o))));
         }
     }
     let default_nets = default_netlists(spec, &kinds, &nets);
     if let (Some(sp), Some(dn)) = (&spine, default_nets) {
-        tasks.push(timed(path_stage::sim_task(&spec_w, sp, &kit.header, dn, &models.path)?.map(SimResult::Path)));
+        tasks.push(path_stage::sim_task(&spec_w, sp, &kit.header, dn, &models.path)?.map(SimResult::Path));
     }
-    let outs = crate::sim::pool::run_tasks("ngspice", workers, &out.join("sim"), tasks)?;
+    let outs = crate::sim::pool::run_tasks_timed("ngspice", workers, &out.join("sim"), tasks)?;
     t.end(res);
 
     let mut busy = crate::results::PoolBusy::default();
@@ -326,20 +326,6 @@ enum SimResult {
     Kind(usize, library::SimOut),
     Check(usize, library::SimOut),
     Path(crate::sim::pathsim::PathRun),
-}
-
-/// The task with its session's wall time (s) beside its result, for the
-/// pool's busy time (reported, never a limit).
-fn timed<'a, T: 'a>(t: crate::sim::pool::Task<'a, T>) -> crate::sim::pool::Task<'a, (T, f64)> {
-    let run = t.run;
-    crate::sim::pool::Task {
-        label: t.label,
-        cost: t.cost,
-        run: Box::new(move |d: &Path| {
-            let t0 = Instant::now();
-            run(d).map(|x| (x, t0.elapsed().as_secs_f64()))
-        }),
-    }
 }
 
 /// The spec with `workers` workers.

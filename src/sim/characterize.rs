@@ -145,11 +145,12 @@ pub fn settle_ns(ramp: f64, load: f64) -> f64 {
 /// step from the output transition measured before it (see [`ahead_step_ns`])
 /// and shrink a step while the edges simulated prove faster.
 pub fn first_step_ns(frac: f64, min_step: f64, edges: &[f64], load: f64) -> f64 {
-    let mut f = 0.02 + 5.0 * load;
-    for r in edges {
-        f = f.min(*r);
-    }
-    (frac * f).max(min_step)
+    (frac * fastest(edges, 0.02 + 5.0 * load)).max(min_step)
+}
+
+/// The fastest of `edges` and `other` (ns).
+fn fastest(edges: &[f64], other: f64) -> f64 {
+    edges.iter().fold(other, |f, e| f.min(*e))
 }
 
 /// The share of the rule's step a point's first step takes when it is chosen
@@ -163,11 +164,7 @@ pub const AHEAD_SHARE: f64 = 0.9;
 /// measured at the point before it, or at the first point of the previous
 /// load column for the first point of a column), floored at `min_step`.
 pub fn ahead_step_ns(frac: f64, min_step: f64, edges: &[f64], estimate: f64) -> f64 {
-    let mut f = estimate;
-    for r in edges {
-        f = f.min(*r);
-    }
-    (AHEAD_SHARE * frac * f).max(min_step)
+    (AHEAD_SHARE * frac * fastest(edges, estimate)).max(min_step)
 }
 
 /// The order a session runs its points in, as indices into `points`: by load

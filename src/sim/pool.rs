@@ -200,6 +200,12 @@ where
 /// `stage` as each ends. Returns the results in task order, or one error
 /// listing every task that failed (by task index, label and message).
 pub fn run_tasks<T: Send>(stage: &str, workers: usize, root: &Path, tasks: Vec<Task<T>>) -> Result<Vec<T>, String> {
+    Ok(run_tasks_timed(stage, workers, root, tasks)?.into_iter().map(|(r, _)| r).collect())
+}
+
+/// [`run_tasks`], each result with the wall time (s) its task took, the one
+/// its progress line counted.
+pub fn run_tasks_timed<T: Send>(stage: &str, workers: usize, root: &Path, tasks: Vec<Task<T>>) -> Result<Vec<(T, f64)>, String> {
     let n = tasks.len();
     if n == 0 {
         return Ok(Vec::new());
@@ -208,7 +214,7 @@ pub fn run_tasks<T: Send>(stage: &str, workers: usize, root: &Path, tasks: Vec<T
     let costs: Vec<f64> = tasks.iter().map(|t| t.cost).collect();
     let order = start_order(&costs);
     let next = AtomicUsize::new(0);
-    let slots: Vec<Mutex<Option<Result<T, String>>>> = (0..n).map(|_| Mutex::new(None)).collect();
+    let slots: Vec<Mutex<Option<(Result<T, String>, f64)>>> = (0..n).map(|_| Mutex::new(None)).collect();
     let mut setup_errors = Vec::new();
     for k in 0..workers {
         let d = worker_dir(root, k);
@@ -235,8 +241,9 @@ pub fn run_tasks<T: Send>(stage: &str, workers: usize, root: &Path, tasks: Vec<T
                     let t = Instant::now();
                     let r = std::panic::catch_unwind(std::panic::AssertUnwindSafe(|| (tasks[i].run)(&d)))
                         .unwrap_or_else(|_| Err(format!("job {i} panicked")));
-                    progress.ended(&tasks[i].label, r.is_ok(), t.elapsed().as_secs_f64(), tasks[i].cost);
-                    *slots[i].lock().unwrap() = Some(r);
+                    let secs = t.elapsed().as_secs_f64();
+                    progress.ended(&tasks[i].label, r.is_ok(), secs, tasks[i].cost);
+                    *slots[i].lock().unwrap() = Some((r, secs));
                 }
             });
         }
@@ -246,8 +253,8 @@ pub fn run_tasks<T: Send>(stage: &str, workers: usize, root: &Path, tasks: Vec<T
     for (i, slot) in slots.into_iter().enumerate() {
         let label = &tasks[i].label;
         match slot.into_inner().unwrap() {
-            Some(Ok(r)) => out.push(r),
-            Some(Err(e)) => errors.push(format!("job {i} ({label}): {e}")),
+            Some((Ok(r), secs)) => out.push((r, secs)),
+            Some((Err(e), _)) => errors.push(format!("job {i} ({label}): {e}")),
             None => errors.push(format!("job {i} ({label}): never ran")),
         }
     }

@@ -106,3 +106,26 @@ pub fn copy_tree(dst: &Path) {
 pub fn models(spec: &Spec, netlists: &[PathBuf], dir: &Path) -> PathBuf {
     eclat::sim::models::cut(spec, netlists, &dir.join("models")).expect("model include").path
 }
+
+/// A cell of the default spec set up for a tool test on its plain netlist:
+/// the spec with the given workers, the kit Liberty's header, the cell, a run
+/// folder, the netlist and the model include for it.
+pub struct PlainCell {
+    pub spec: Spec,
+    pub h: LibHeader,
+    pub cell: eclat::spec::CellSpec,
+    pub dir: PathBuf,
+    pub net: PathBuf,
+    pub models: PathBuf,
+}
+
+/// [`PlainCell`] for `cell` with `workers` workers in runs/tests/`tag`.
+pub fn plain_cell(workers: usize, cell: &str, tag: &str) -> PlainCell {
+    let spec = spec(workers);
+    let h = kit_header();
+    let cell = spec.cell(cell).unwrap_or_else(|| panic!("{cell} is not in the sample")).clone();
+    let dir = run_dir(tag);
+    let net = plain_netlist(&spec, &cell.name, &dir.join("net"));
+    let models = models(&spec, std::slice::from_ref(&net), &dir);
+    PlainCell { spec, h, cell, dir, net, models }
+}

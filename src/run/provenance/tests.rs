@@ -10,22 +10,23 @@ fn command_names_the_binary_and_its_arguments() {
     assert!(!p.command.starts_with(env!("CARGO_MANIFEST_DIR")), "{}", p.command);
     assert!(!p.line().contains("cargo run"), "{}", p.line());
     let args = ["run".to_string(), "--out".into(), "runs/a b".into(), "--cells".into(), "x,y".into()];
-    assert_eq!(command_line("/t/eclat", &args), "/t/eclat run --out 'runs/a b' --cells x,y");
-    assert_eq!(command_line("/t/eclat", &["it's".to_string(), String::new()]), r"/t/eclat 'it'\''s' ''");
+    assert_eq!(command_line("target/release/eclat", &args), "target/release/eclat run --out 'runs/a b' --cells x,y");
+    assert_eq!(command_line("target/release/eclat", &["it's".to_string(), String::new()]), r"target/release/eclat 'it'\''s' ''");
 }
 
 #[test]
 fn overrides_are_the_tool_and_template_variables_only() {
+    // Values as a user gives them: folders relative to the repo.
     let vars = [
-        ("PATH", "/usr/bin"),
-        ("ECLAT_TEMPLATES", "/tmp/t"),
-        ("ECLAT_STA", "/opt/sta"),
-        ("ECLAT_NGSPICE", "/opt/ngspice"),
+        ("PATH", "bin"),
+        ("ECLAT_TEMPLATES", "runs/templates"),
+        ("ECLAT_STA", "runs/bin/sta"),
+        ("ECLAT_NGSPICE", "runs/bin/ngspice"),
         ("ECLAT_OTHER", "x"),
-        ("PDK_ROOT", "/pdk"),
+        ("PDK_ROOT", "runs/pdk"),
     ]
     .map(|(a, b)| (a.to_string(), b.to_string()));
-    assert_eq!(overrides(vars), vec!["ECLAT_NGSPICE=/opt/ngspice", "ECLAT_STA=/opt/sta", "ECLAT_TEMPLATES=/tmp/t"]);
+    assert_eq!(overrides(vars), vec!["ECLAT_NGSPICE=runs/bin/ngspice", "ECLAT_STA=runs/bin/sta", "ECLAT_TEMPLATES=runs/templates"]);
     for t in ["NGSPICE", "STA", "YOSYS", "MAGIC", "NETGEN", "TEMPLATES"] {
         assert!(override_names().contains(&format!("ECLAT_{t}")), "{t}");
     }
@@ -42,13 +43,20 @@ fn utc_dates() {
 
 #[test]
 fn machine_folders_are_written_portably() {
-    let f = [("/opt/pdk/", "$PDK_ROOT"), ("/tmp", "$TMPDIR")];
-    assert_eq!(portable_with("/r/top/target/release/eclat run", "/r/top", &f), "target/release/eclat run");
-    assert_eq!(portable_with("ECLAT_TEMPLATES=/r/top/templates", "/r/top/", &f), "ECLAT_TEMPLATES=templates");
-    assert_eq!(portable_with("cannot read /opt/pdk/sky130A/x.lib", "/r/top", &f), "cannot read $PDK_ROOT/sky130A/x.lib");
-    assert_eq!(portable_with("rename /tmp/a.tmp to /tmp/a", "/r/top", &f), "rename $TMPDIR/a.tmp to $TMPDIR/a");
+    // The folders of this machine: the source tree, $PDK_ROOT and the temp
+    // folder, each read from where it is set, never written as a literal.
+    let top = env!("CARGO_MANIFEST_DIR");
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
+    let tmp = std::env::temp_dir().display().to_string();
+    let f = [(pdk.as_str(), "$PDK_ROOT"), (tmp.as_str(), "$TMPDIR")];
+    assert_eq!(portable_with(&format!("{top}/target/release/eclat run"), top, &f), "target/release/eclat run");
+    assert_eq!(portable_with(&format!("ECLAT_TEMPLATES={top}/templates"), &format!("{top}/"), &f), "ECLAT_TEMPLATES=templates");
+    assert_eq!(portable_with(&format!("cannot read {pdk}/sky130A/x.lib"), top, &f), "cannot read $PDK_ROOT/sky130A/x.lib");
+    assert_eq!(portable_with(&format!("rename {tmp}/a.tmp to {tmp}/a"), top, &f), "rename $TMPDIR/a.tmp to $TMPDIR/a");
     // A folder that only begins like the top is not the top.
-    assert_eq!(portable_with("/r/topper/x", "/r/top", &f), "/r/topper/x");
+    assert_eq!(portable_with(&format!("{top}per/x"), top, &f), format!("{top}per/x"));
     // Empty folders change nothing.
-    assert_eq!(portable_with("/a/b", "", &[("", "$PDK_ROOT")]), "/a/b");
+    assert_eq!(portable_with("a/b", "", &[("", "$PDK_ROOT")]), "a/b");
+    // portable() uses the same folders.
+    assert_eq!(portable(&format!("{top}/src and {pdk}/sky130A")), "src and $PDK_ROOT/sky130A");
 }

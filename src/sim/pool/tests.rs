@@ -173,3 +173,14 @@ fn the_estimate_left_weighs_the_lengths_left() {
     let mut t = Tally::default();
     assert_eq!(p.count(&mut t, "long", true, 6.0, 6.0, 6.0), "[s] job 1/3 done: long; 6.0 s elapsed, about 2 s left");
 }
+
+#[test]
+fn timed_results_come_back_in_task_order_with_a_time_each() {
+    let r = root("timed");
+    let tasks: Vec<Task<usize>> = [1.0, 4.0, 2.0].iter().enumerate().map(|(i, c)| Task::new(format!("t{i}"), *c, move |_d: &Path| Ok(i))).collect();
+    let out = run_tasks_timed("test", 2, &r, tasks).unwrap();
+    assert_eq!(out.iter().map(|(v, _)| *v).collect::<Vec<_>>(), vec![0, 1, 2]);
+    assert!(out.iter().all(|(_, s)| s.is_finite() && *s >= 0.0));
+    let bad: Vec<Task<usize>> = vec![Task::new("b".into(), 1.0, |_d: &Path| Err("no".into()))];
+    assert!(run_tasks_timed("test", 1, &r, bad).unwrap_err().contains("job 0 (b): no"));
+}
