@@ -53,8 +53,9 @@ fn machine_folders_are_written_portably() {
     assert_eq!(portable_with(&format!("ECLAT_TEMPLATES={top}/templates"), &format!("{top}/"), &f), "ECLAT_TEMPLATES=templates");
     assert_eq!(portable_with(&format!("cannot read {pdk}/sky130A/x.lib"), top, &f), "cannot read $PDK_ROOT/sky130A/x.lib");
     assert_eq!(portable_with(&format!("rename {tmp}/a.tmp to {tmp}/a"), top, &f), "rename $TMPDIR/a.tmp to $TMPDIR/a");
-    // A folder that only begins like the top is not the top.
-    assert_eq!(portable_with(&format!("{top}per/x"), top, &f), format!("{top}per/x"));
+    // A folder that only begins like the top is not the top (no other
+    // folder given: the tree may itself lie in the temp folder).
+    assert_eq!(portable_with(&format!("{top}per/x"), top, &[]), format!("{top}per/x"));
     // Empty folders change nothing.
     assert_eq!(portable_with("a/b", "", &[("", "$PDK_ROOT")]), "a/b");
     // portable() uses the same folders.
