@@ -54,6 +54,10 @@ pub struct Kit {
     pub spiceinit: String,
     /// Model library loaded with `.lib ... <model_section>`.
     pub models: String,
+    /// The kit's CDL netlist of all cells (its devices' stress parameters
+    /// sa, sb, sd are what the "extracted_cdl" kind writes on the extracted
+    /// devices).
+    pub cdl_netlist: String,
 }
 
 /// A PVT corner.
@@ -169,8 +173,72 @@ pub struct Sample {
     pub path_max_step_ns: f64,
     /// The step check's divisor and bounds.
     pub step_check: StepCheckSpec,
+    /// How the related input of each delay and transition table is driven.
+    pub input: InputSpec,
+    /// Comparison characterizations: a netlist kind and input mode each,
+    /// characterized at the grid and compared with the kit's tables in the
+    /// report; neither gated nor written.
+    pub comparisons: Vec<ComparisonSpec>,
     /// Cells.
     pub cells: Vec<CellSpec>,
+}
+
+/// How a table's related input pin is driven.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize, serde::Serialize)]
+#[serde(rename_all = "lowercase")]
+pub enum InputMode {
+    /// By the pre-driver chain of `InputSpec`, its output slew at the cell's
+    /// input pin tuned to each index_1 value.
+    Gate,
+    /// By a linear ramp whose 0-100% length is the slew over the width of
+    /// the slew thresholds.
+    Ramp,
+}
+
+impl InputMode {
+    /// The spec's word for the mode.
+    pub fn name(self) -> &'static str {
+        match self {
+            InputMode::Gate => "gate",
+            InputMode::Ramp => "ramp",
+        }
+    }
+}
+
+/// The input drive of characterization and of the direct runs.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct InputSpec {
+    /// "gate" or "ramp".
+    pub mode: InputMode,
+    /// The pre-driver: kit cells of one input and one output, in order from
+    /// the source; the last drives the cell's input pin. Their netlists are
+    /// of the run's netlist kind.
+    pub predriver: Vec<String>,
+    /// The 0-100% length of the ramp into the first pre-driver cell, ns.
+    pub source_ramp_ns: f64,
+    /// The tuned capacitor on the cell's input net: lower end of the
+    /// bisection's bracket, pF (positive; the bisection halves the bracket
+    /// in log scale).
+    pub tune_cap_min_pf: f64,
+    /// Upper end of the bracket, pF.
+    pub tune_cap_max_pf: f64,
+    /// Halvings of the bracket (a count).
+    pub tune_halvings: u32,
+    /// The measured 20-80% slew at the cell's input pin may differ from the
+    /// table's index_1 value by at most this fraction of it.
+    pub slew_tolerance: f64,
+}
+
+/// One comparison characterization.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ComparisonSpec {
+    /// Netlist kind: "extracted", "extracted_cdl", "extracted_nostress" or
+    /// "plain".
+    pub kind: String,
+    /// Input mode.
+    pub input: InputMode,
 }
 
 /// The step check: every characterization and direct-run session run again
@@ -336,6 +404,8 @@ impl Spec {
                 return Err(SpecError(format!("sample.netlist_kinds: unknown netlist kind {k}")));
             }
         }
+        check_input(&self.sample.input)?;
+        check_comparisons(&self.sample)?;
         check_steps(&self.sample)?;
         check_step_check(&self.sample.step_check, &self.limits)?;
         check_step_check_points(&self.sample.step_check, &self.sample.cells)?;
@@ -485,6 +555,51 @@ fn check_step_check(c: &StepCheckSpec, limits: &Limits) -> Result<(), SpecError>
             "sample.step_check.direct_abs_ns = {}: must be below limits.unseen_abs_ns = {}",
             c.direct_abs_ns, limits.unseen_abs_ns
         )));
+    }
+    Ok(())
+}
+
+/// The netlist kinds a comparison may name.
+pub const COMPARISON_KINDS: [&str; 4] = ["extracted", "extracted_cdl", "extracted_nostress", "plain"];
+
+/// The input drive: a non-empty pre-driver, a positive source ramp, a
+/// bracket 0 < min < max, at least one halving and a tolerance in (0, 1].
+fn check_input(i: &InputSpec) -> Result<(), SpecError> {
+    if i.predriver.is_empty() {
+        return Err(SpecError("sample.input.predriver: empty (the gate mode needs at least one kit cell)".into()));
+    }
+    check_positive("sample.input.source_ramp_ns", i.source_ramp_ns, "ns")?;
+    check_positive("sample.input.tune_cap_min_pf", i.tune_cap_min_pf, "pF")?;
+    check_positive("sample.input.tune_cap_max_pf", i.tune_cap_max_pf, "pF")?;
+    if !(i.tune_cap_min_pf < i.tune_cap_max_pf) {
+        return Err(SpecError(format!(
+            "sample.input.tune_cap_min_pf = {} is not below tune_cap_max_pf = {}",
+            i.tune_cap_min_pf, i.tune_cap_max_pf
+        )));
+    }
+    if i.tune_halvings == 0 {
+        return Err(SpecError("sample.input.tune_halvings = 0: the tuning needs at least one halving".into()));
+    }
+    check_fraction("sample.input.slew_tolerance", i.slew_tolerance)
+}
+
+/// The comparisons: known kinds, no pair twice, none equal to a gated
+/// characterization (a netlist kind of the run in the spec's input mode).
+fn check_comparisons(s: &Sample) -> Result<(), SpecError> {
+    for (n, c) in s.comparisons.iter().enumerate() {
+        if !COMPARISON_KINDS.contains(&c.kind.as_str()) {
+            return Err(SpecError(format!("sample.comparisons[{n}]: unknown netlist kind {}", c.kind)));
+        }
+        if c.input == s.input.mode && s.netlist_kinds.contains(&c.kind) {
+            return Err(SpecError(format!(
+                "sample.comparisons[{n}]: {} with {} input is a gated characterization of the run already",
+                c.kind,
+                c.input.name()
+            )));
+        }
+        if s.comparisons[..n].iter().any(|d| d.kind == c.kind && d.input == c.input) {
+            return Err(SpecError(format!("sample.comparisons[{n}]: {} with {} input is listed twice", c.kind, c.input.name())));
+        }
     }
     Ok(())
 }

@@ -98,14 +98,14 @@ fn grid_not_strictly_increasing_is_rejected() {
     // Equal neighbours (just past the limit) and a step down, on each axis.
     let mut s = base();
     let c = a2bb2o(&mut s);
-    c.slews_ns[3] = c.slews_ns[2];
+    c.slews_ns[2] = c.slews_ns[1];
     let e = rejected(&s);
-    assert!(e.contains("slews_ns[3]: 0.0531329 ns is not greater than slews_ns[2] = 0.0531329 ns"), "{e}");
+    assert!(e.contains("slews_ns[2]: 0.0531329 ns is not greater than slews_ns[1] = 0.0531329 ns"), "{e}");
     let mut s = base();
     let c = a2bb2o(&mut s);
-    c.slews_ns.swap(5, 6);
+    c.slews_ns.swap(4, 5);
     let e = rejected(&s);
-    assert!(e.contains("slews_ns[6]") && e.contains("strictly increasing"), "{e}");
+    assert!(e.contains("slews_ns[5]") && e.contains("strictly increasing"), "{e}");
     let mut s = base();
     let c = a2bb2o(&mut s);
     c.loads_pf[6] = c.loads_pf[5];
@@ -140,10 +140,10 @@ fn unseen_slew_or_load_zero_or_negative_is_rejected() {
 fn unseen_slew_on_the_grid_is_rejected() {
     let mut s = base();
     let c = a2bb2o(&mut s);
-    c.unseen[2][0] = c.slews_ns[2];
+    c.unseen[2][0] = c.slews_ns[1];
     assert_eq!(
         rejected(&s),
-        "spec: sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen[2]: slew 0.0531329 ns is on the grid (slews_ns[2])"
+        "spec: sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen[2]: slew 0.0531329 ns is on the grid (slews_ns[1])"
     );
     // Just off the grid passes.
     let mut s = base();
@@ -384,12 +384,13 @@ fn divided_steps_divide_fractions_and_floor_only() {
 fn step_check_points_are_checked() {
     assert!(Spec::parse(DEFAULT_SPEC).is_ok());
     let cases = [
-        ("slew_indices = [0, 3, 5, 6]", "slew_indices = []", "slew_indices: empty"),
+        ("slew_indices = [0, 2, 4, 5]", "slew_indices = []", "slew_indices: empty"),
         ("load_indices = [0, 3, 5, 6]", "load_indices = []", "load_indices: empty"),
-        ("slew_indices = [0, 3, 5, 6]", "slew_indices = [0, 5, 3]", "strictly increasing"),
+        ("slew_indices = [0, 2, 4, 5]", "slew_indices = [0, 5, 3]", "strictly increasing"),
         ("load_indices = [0, 3, 5, 6]", "load_indices = [0, 3, 3]", "strictly increasing"),
-        // Just past the last index of a 7-point axis, and the last index itself.
-        ("slew_indices = [0, 3, 5, 6]", "slew_indices = [0, 7]", "index 7 past"),
+        // Just past the last index of the 6-point slew axis and of the
+        // 7-point load axis.
+        ("slew_indices = [0, 2, 4, 5]", "slew_indices = [0, 6]", "index 6 past"),
         ("load_indices = [0, 3, 5, 6]", "load_indices = [7]", "index 7 past"),
     ];
     for (from, to, want) in cases {
@@ -398,7 +399,53 @@ fn step_check_points_are_checked() {
         let e = Spec::parse(&text).unwrap_err().to_string();
         assert!(e.contains(want), "{to}: {e}");
     }
-    assert!(Spec::parse(&DEFAULT_SPEC.replace("slew_indices = [0, 3, 5, 6]", "slew_indices = [6]")).is_ok());
+    assert!(Spec::parse(&DEFAULT_SPEC.replace("slew_indices = [0, 2, 4, 5]", "slew_indices = [5]")).is_ok());
     // A missing list is an error, not an empty list.
-    assert!(Spec::parse(&DEFAULT_SPEC.replace("slew_indices = [0, 3, 5, 6]\n", "")).is_err());
+    assert!(Spec::parse(&DEFAULT_SPEC.replace("slew_indices = [0, 2, 4, 5]\n", "")).is_err());
+}
+
+#[test]
+fn input_drive_is_checked() {
+    assert!(Spec::parse(DEFAULT_SPEC).is_ok());
+    let cases = [
+        (r#"predriver = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_16"]"#, "predriver = []", "predriver: empty"),
+        ("source_ramp_ns = 0.05", "source_ramp_ns = 0.0", "source_ramp_ns 0 ns is not a positive number"),
+        ("tune_cap_min_pf = 0.0001", "tune_cap_min_pf = 0.0", "tune_cap_min_pf 0 pF"),
+        // Equal ends (just past the limit) and ends the wrong way round.
+        ("tune_cap_min_pf = 0.0001", "tune_cap_min_pf = 10.0", "is not below tune_cap_max_pf"),
+        ("tune_cap_min_pf = 0.0001", "tune_cap_min_pf = 11.0", "is not below tune_cap_max_pf"),
+        ("tune_halvings = 14", "tune_halvings = 0", "tune_halvings = 0"),
+        ("slew_tolerance = 0.01", "slew_tolerance = 0.0", "slew_tolerance = 0"),
+        ("slew_tolerance = 0.01", "slew_tolerance = 1.5", "slew_tolerance = 1.5"),
+        (r#"mode = "gate""#, r#"mode = "pwl""#, "unknown variant"),
+    ];
+    for (from, to, want) in cases {
+        let text = DEFAULT_SPEC.replace(from, to);
+        assert_ne!(text, DEFAULT_SPEC, "{from}");
+        let e = Spec::parse(&text).unwrap_err().to_string();
+        assert!(e.contains(want), "{to}: {e}");
+    }
+    // The ramp mode, with the comparisons then in the other mode.
+    let text = DEFAULT_SPEC.replace(r#"mode = "gate""#, r#"mode = "ramp""#).replace(r#"input = "ramp" }"#, r#"input = "gate" }"#);
+    let s = Spec::parse(&text).unwrap();
+    assert_eq!(s.sample.input.mode, InputMode::Ramp);
+}
+
+#[test]
+fn comparisons_are_checked() {
+    let from = r#"{ kind = "extracted_cdl", input = "ramp" },"#;
+    let cases = [
+        (r#"{ kind = "nokit_extracted", input = "ramp" },"#, "unknown netlist kind nokit_extracted"),
+        (r#"{ kind = "extracted", input = "gate" },"#, "is a gated characterization of the run already"),
+        (r#"{ kind = "plain", input = "ramp" },"#, "listed twice"),
+    ];
+    for (to, want) in cases {
+        let text = DEFAULT_SPEC.replace(from, to);
+        assert_ne!(text, DEFAULT_SPEC);
+        let e = Spec::parse(&text).unwrap_err().to_string();
+        assert!(e.contains(want), "{to}: {e}");
+    }
+    let s = Spec::default_spec();
+    assert_eq!(s.sample.comparisons.len(), 4);
+    assert!(s.sample.comparisons.iter().all(|c| c.input == InputMode::Ramp));
 }

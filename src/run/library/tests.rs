@@ -135,9 +135,9 @@ fn run_counts_pair_each_session_kind() {
 fn check_points_cross_the_given_indices_and_refuse_one_past_an_axis() {
     let spec = crate::spec::Spec::default_spec();
     let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap();
-    let p = check_points(cell, &[0, 6], &[1]).unwrap();
-    assert_eq!(p, vec![(cell.slews_ns[0], cell.loads_pf[1]), (cell.slews_ns[6], cell.loads_pf[1])]);
-    assert!(check_points(cell, &[7], &[0]).unwrap_err().contains("slew index 7"));
+    let p = check_points(cell, &[0, 5], &[1]).unwrap();
+    assert_eq!(p, vec![(cell.slews_ns[0], cell.loads_pf[1]), (cell.slews_ns[5], cell.loads_pf[1])]);
+    assert!(check_points(cell, &[6], &[0]).unwrap_err().contains("slew index 6"));
     assert!(check_points(cell, &[0], &[7]).unwrap_err().contains("load index 7"));
 }
 
