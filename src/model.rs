@@ -301,4 +301,31 @@ pub struct LibraryModel {
     pub header: LibHeader,
     /// Cells.
     pub cells: Vec<CellModel>,
+    /// The measured input waveforms of a gate-driven characterization, one a
+    /// cell, input pin and edge (empty for a ramp-driven one).
+    #[serde(default)]
+    pub driver_waveforms: Vec<DriverWaveform>,
+}
+
+/// The waveform the pre-driver gave at one input pin of a cell, for one edge
+/// at the pin, at each index_1 slew: the times (ns, from the crossing of the
+/// first level) at which the pin's voltage, normalized to the supply (for a
+/// fall, 1 minus it), crossed each level. What Liberty's
+/// normalized_driver_waveform group holds (index_1 the slews, index_2 the
+/// levels, values the times).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct DriverWaveform {
+    /// Cell name.
+    pub cell: String,
+    /// Input pin.
+    pub pin: String,
+    /// The edge at the pin.
+    pub edge: Edge,
+    /// index_1: the measured 20-80% slews, ns (the table's index_1 values
+    /// within the tuning tolerance).
+    pub slews_ns: Vec<f64>,
+    /// index_2: normalized voltage levels, increasing, in [0, 1].
+    pub levels: Vec<f64>,
+    /// values: one row a slew, one time a level, ns, increasing in a row.
+    pub times_ns: Vec<Vec<f64>>,
 }

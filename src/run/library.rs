@@ -380,7 +380,7 @@ fn library_model(inp: &KindInputs, name: &str, ch: &Characterized, arcs: &[ArcMo
             arcs: arcs.iter().filter(|a| &a.arc.cell == c && sel.writes_arc(&a.arc)).cloned().collect(),
         });
     }
-    Ok(LibraryModel { name: name.into(), header: inp.kit.header.clone(), cells })
+    Ok(LibraryModel { name: name.into(), header: inp.kit.header.clone(), cells, driver_waveforms: Vec::new() })
 }
 
 /// Writes the Liberty (checked first) under a temporary name and renames it.

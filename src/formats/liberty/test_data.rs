@@ -197,5 +197,6 @@ pub fn model(header: LibHeader) -> LibraryModel {
         name: "eclat_test_lib".into(),
         header,
         cells: vec![and2, inv, dff],
+        driver_waveforms: Vec::new(),
     }
 }
