@@ -11,4 +11,5 @@ pub mod netlists;
 pub mod ngspice;
 pub mod pathsim;
 pub mod pool;
+pub mod predriver;
 pub mod verify;
