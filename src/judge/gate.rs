@@ -4,7 +4,7 @@
 //! back from the written Liberty (the gate CI runs).
 
 use crate::model::{ArcModel, Edge, PinCap, TableKind};
-use crate::judge::stats::{greatest, median, rel_err};
+use crate::judge::stats::{greatest, rel_err};
 use serde::{Deserialize, Serialize};
 
 /// The gates.
@@ -102,35 +102,13 @@ pub struct UnseenLimit {
 /// table's own median is given in the detail. A timing_sense that differs from
 /// the kit's fails the arc.
 pub fn kit_median_arc(kind: &str, model: &ArcModel, kit: &ArcModel, limit: f64) -> Result<GateRow, String> {
-    let mut all = Vec::new();
-    let mut per = Vec::new();
-    for k in TableKind::ALL {
-        let m = model
-            .tables
-            .get(&k)
-            .ok_or_else(|| format!("{}: model has no {}", model.arc, k.liberty_name()))?;
-        let r = kit
-            .tables
-            .get(&k)
-            .ok_or_else(|| format!("{}: kit has no {}", model.arc, k.liberty_name()))?;
-        let mut errs = Vec::new();
-        let mut signed = Vec::new();
-        for (i, &s) in m.index_1.iter().enumerate() {
-            for (j, &c) in m.index_2.iter().enumerate() {
-                let e = rel_err(m.values[i][j], r.lookup(s, c));
-                if !e.is_finite() {
-                    return Err(format!("{} {} at ({s}, {c}): error not finite", model.arc, k.liberty_name()));
-                }
-                errs.push(e.abs());
-                signed.push(e);
-            }
-        }
-        let med = median(&errs).ok_or_else(|| format!("{} {}: no points", model.arc, k.liberty_name()))?;
-        let sm = median(&signed).unwrap_or(f64::NAN);
-        per.push(format!("{} {:.1}% (signed {:+.1}%)", k.liberty_name(), 100.0 * med, 100.0 * sm));
-        all.extend(errs);
-    }
-    let med = median(&all).ok_or_else(|| format!("{}: no points", model.arc))?;
+    let c = crate::judge::kit_compare::arc_kit_compare(model, kit)?;
+    let per: Vec<String> = c
+        .tables
+        .iter()
+        .map(|t| format!("{} {:.1}% (signed {:+.1}%)", t.table.liberty_name(), 100.0 * t.unsigned, 100.0 * t.signed))
+        .collect();
+    let med = c.unsigned;
     let sense_ok = model.timing_sense == kit.timing_sense;
     let mut detail = per.join(", ");
     if !sense_ok {
