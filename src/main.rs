@@ -34,6 +34,7 @@ const RUN_OPTS: &[Opt] = &[
     Opt { flag: "--workers", value: Some("N"), help: "run N ngspice sessions at a time, N >= 1 (default: sample.workers)" },
     Opt { flag: "--no-path", value: None, help: "leave out the path stages (Yosys, spine path, OpenSTA, SDF)" },
     Opt { flag: "--no-step-check", value: None, help: "leave out the step check (every session again at the divided step)" },
+    Opt { flag: "--no-comparisons", value: None, help: "leave out the comparison characterizations (other netlist kinds and input modes, reported against the kit)" },
     Opt { flag: "--publish", value: None, help: "copy report.md to reports/ and each written Liberty to samples/" },
     HELP,
 ];
@@ -44,7 +45,7 @@ const UNMET_OPTS: &[Opt] = &[
 ];
 
 const TOP_USAGE: &str = "usage: eclat run [OPTIONS] | eclat unmet [--run DIR] | eclat --help | eclat --version";
-const RUN_USAGE: &str = "usage: eclat run [--spec FILE] [--out DIR] [--cells A,B] [--kinds K,L] [--workers N] [--no-path] [--no-step-check] [--publish]";
+const RUN_USAGE: &str = "usage: eclat run [--spec FILE] [--out DIR] [--cells A,B] [--kinds K,L] [--workers N] [--no-path] [--no-step-check] [--no-comparisons] [--publish]";
 const UNMET_USAGE: &str = "usage: eclat unmet [--run DIR]";
 
 /// A command line that cannot be obeyed: the message and the usage to print.
@@ -72,6 +73,7 @@ struct RunArgs {
     workers: Option<usize>,
     no_path: bool,
     no_step_check: bool,
+    no_comparisons: bool,
     publish: bool,
 }
 
@@ -195,6 +197,7 @@ fn parse_run(args: &[String]) -> Result<Command, UsageError> {
         workers,
         no_path: g.switches.contains("--no-path"),
         no_step_check: g.switches.contains("--no-step-check"),
+        no_comparisons: g.switches.contains("--no-comparisons"),
         publish: g.switches.contains("--publish"),
     }))
 }
@@ -262,7 +265,7 @@ fn run_main(a: RunArgs) -> i32 {
         }
     };
     let out = a.out;
-    let opts = RunOptions { spec, out: out.clone(), cells: a.cells, kinds: a.kinds, workers: a.workers, no_path: a.no_path, no_step_check: a.no_step_check };
+    let opts = RunOptions { spec, out: out.clone(), cells: a.cells, kinds: a.kinds, workers: a.workers, no_path: a.no_path, no_step_check: a.no_step_check, no_comparisons: a.no_comparisons };
     let v = run::finish(&run::run(&opts), &out, a.publish);
     let shown = emit("eclat run", |o| v.stdout.iter().try_for_each(|l| writeln!(o, "{l}")));
     for l in &v.stderr {

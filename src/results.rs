@@ -126,6 +126,14 @@ pub struct RunResult {
     /// step check's apart; None when the pool did not run.
     #[serde(default)]
     pub pool_busy: Option<PoolBusy>,
+    /// Every characterization's tables against the kit's (gated kinds and
+    /// comparisons), per arc and table.
+    #[serde(default)]
+    pub kit_compare: Vec<KitCompare>,
+    /// Figures past the project's goals (spec `[goals]`): rows of the list of
+    /// unmet figures; no gate.
+    #[serde(default)]
+    pub goals_missed: Vec<Unmet>,
 }
 
 /// Points and transient runs of one session kind of a netlist kind's
@@ -285,4 +293,19 @@ pub struct PathResult {
 /// written library and put it on the list of unmet figures instead.
 pub fn misses(res: &RunResult) -> Vec<&GateRow> {
     res.gates.iter().filter(|g| g.judged == Judged::Written && !g.row.pass).map(|g| &g.row).collect()
+}
+
+/// One characterization's tables against the kit's: a netlist kind in an input
+/// mode, every arc characterized (written or not).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct KitCompare {
+    /// Netlist kind.
+    pub kind: String,
+    /// Input mode ("gate" or "ramp").
+    pub input: String,
+    /// True for a characterization whose library the run writes and gates;
+    /// false for a comparison (reported only).
+    pub gated: bool,
+    /// Per arc.
+    pub arcs: Vec<crate::judge::kit_compare::ArcKitCompare>,
 }

@@ -26,6 +26,9 @@ pub struct Spec {
     pub derates: Derates,
     /// Gate limits.
     pub limits: Limits,
+    /// The project's goals: tighter than the limits, never gating; a figure
+    /// that misses one stands on the list of unmet figures.
+    pub goals: Goals,
     /// Characterization sample.
     pub sample: Sample,
     /// The spine path.
@@ -141,6 +144,22 @@ pub struct Limits {
     /// Wider bounds. None is implemented: the list must be empty, and its
     /// members are not parsed (a non-empty list is an error).
     pub wider: Vec<serde::de::IgnoredAny>,
+}
+
+/// The project's goals (fractions). A run's figure past a goal is a row of the
+/// list of unmet figures with its value; it fails no gate.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Goals {
+    /// Kit median (unsigned, over the four tables) of every written arc of an
+    /// extracted library.
+    pub kit_median_extracted: f64,
+    /// The spine's whole-path arrival at capture D with Eclat's Liberty
+    /// against ngspice, each path_delay and edge.
+    pub path_edge: f64,
+    /// The capture clock's arrival from the CRPR common point with Eclat's
+    /// Liberty against ngspice.
+    pub capture_clock: f64,
 }
 
 /// The characterization sample.
@@ -395,6 +414,9 @@ impl Spec {
 
     fn check(&self) -> Result<(), SpecError> {
         check_wider(&self.limits)?;
+        check_fraction("goals.kit_median_extracted", self.goals.kit_median_extracted)?;
+        check_fraction("goals.path_edge", self.goals.path_edge)?;
+        check_fraction("goals.capture_clock", self.goals.capture_clock)?;
         check_sdc(&self.sdc)?;
         for (i, c) in self.sample.cells.iter().enumerate() {
             check_cell(i, c)?;

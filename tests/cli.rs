@@ -63,7 +63,7 @@ fn top_help_lists_its_options_and_exits_0() {
 
 #[test]
 fn run_help_lists_each_option_on_one_line_and_exits_0() {
-    let flags = ["--spec", "--out", "--cells", "--kinds", "--workers", "--no-path", "--no-step-check", "--publish", "--help"];
+    let flags = ["--spec", "--out", "--cells", "--kinds", "--workers", "--no-path", "--no-step-check", "--no-comparisons", "--publish", "--help"];
     let out = assert_help(&["run", "--help"], &flags);
     // --help wins over the options around it and runs nothing.
     assert_eq!(eclat(&["run", "--no-path", "-h", "--bogus"]).stdout, out.as_bytes());

@@ -81,7 +81,7 @@ fn run_fault(f: &Fault, work: &Path) -> Result<(), String> {
     let run = work.join(format!("run-{}", f.patch.trim_end_matches(".patch")));
     let _ = std::fs::remove_dir_all(&run);
     let out = Command::new(target.join("release/eclat"))
-        .args(["run", "--no-path", "--no-step-check", "--kinds", "extracted", "--cells", f.cells, "--out"])
+        .args(["run", "--no-path", "--no-step-check", "--no-comparisons", "--kinds", "extracted", "--cells", f.cells, "--out"])
         .arg(&run)
         .env("ECLAT_TEMPLATES", tree.join("templates"))
         .output()

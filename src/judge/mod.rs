@@ -6,6 +6,7 @@
 pub mod correlate;
 pub mod coverage;
 pub mod gate;
+pub mod goals;
 pub mod kit_compare;
 pub mod select;
 pub mod stats;

@@ -12,7 +12,7 @@ use std::path::{Path, PathBuf};
 pub const OUTPUT_FILES: [&str; 4] = ["gates.json", "unmet.json", "result.json", "report.md"];
 
 /// The folders a run writes besides one per netlist kind.
-pub const OUTPUT_DIRS: [&str; 2] = ["yosys_map", "path"];
+pub const OUTPUT_DIRS: [&str; 3] = ["yosys_map", "path", "comparison"];
 
 /// Suffix of a file being written.
 const PART: &str = ".part";

@@ -110,7 +110,7 @@ fn netlists_stage(inp: &KindInputs, kind: NetlistKind, dir: &Path, res: &mut Run
 }
 
 /// The cells' specs paired with their netlists.
-fn cell_netlists<'a>(spec: &'a Spec, cells: &[String], nets: &Netlists) -> Result<Vec<(&'a crate::spec::CellSpec, PathBuf)>, String> {
+pub fn cell_netlists<'a>(spec: &'a Spec, cells: &[String], nets: &Netlists) -> Result<Vec<(&'a crate::spec::CellSpec, PathBuf)>, String> {
     cells
         .iter()
         .map(|c| {
@@ -137,7 +137,7 @@ fn runs_by_arc(runs: &[ArcRun], keep: impl Fn(&ArcId) -> bool) -> BTreeMap<ArcId
 }
 
 /// The model of each arc: the worst over its side states.
-fn arc_models(spec: &Spec, runs: &[ArcRun], cells: &[String]) -> Result<Vec<ArcModel>, String> {
+pub fn arc_models(spec: &Spec, runs: &[ArcRun], cells: &[String]) -> Result<Vec<ArcModel>, String> {
     runs_by_arc(runs, |id| cells.contains(&id.cell))
         .into_iter()
         .map(|(id, rs)| characterize::worst(&rs, timing_type_of(spec, &id)?))
@@ -171,6 +171,13 @@ pub fn sim_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> Re
         tasks.push(verify::cap_task(inp.spec, &inp.kit.header, models, cs, nl)?.map(SimOut::Caps));
     }
     Ok(tasks)
+}
+
+/// The characterization sessions alone (every arc and pin of the cells on
+/// their grids), as a comparison runs them: no direct runs.
+pub fn char_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> Result<Vec<Task<'a, characterize::JobOut>>, String> {
+    let pairs = cell_netlists(inp.spec, inp.cells, nets)?;
+    characterize::tasks(inp.spec, &inp.kit.header, models, &pairs)
 }
 
 /// The step check's sessions of a kind: every characterization session and
@@ -381,6 +388,25 @@ fn library_model(inp: &KindInputs, name: &str, ch: &Characterized, arcs: &[ArcMo
         });
     }
     Ok(LibraryModel { name: name.into(), header: inp.kit.header.clone(), cells, driver_waveforms: Vec::new() })
+}
+
+/// Writes a library of every characterized arc and pin of `inp.cells`, with no
+/// gate and no selection (a comparison's library, for timing beside the gated
+/// one), checked on writing and read back whole.
+pub fn write_unjudged(inp: &KindInputs, name: &str, ch: &Characterized, path: &Path) -> Result<(), String> {
+    let arcs = arc_models(inp.spec, &ch.runs, inp.cells)?;
+    let sel = Selection {
+        written: arcs.iter().map(|a| a.arc.clone()).collect(),
+        cells_written: inp.cells.to_vec(),
+        cells_left_out: Vec::new(),
+        arcs_left_out: Vec::new(),
+    };
+    let model = library_model(inp, name, ch, &arcs, &sel)?;
+    write_liberty(&model, path)?;
+    let back = crate::formats::liberty::read_file(path).map_err(|e| e.to_string())?;
+    back_arcs(&back, &model)?;
+    back_pins(&back, &model)?;
+    Ok(())
 }
 
 /// Writes the Liberty (checked first) under a temporary name and renames it.

@@ -6,6 +6,7 @@
 //! is partial and says so. The run folder is marked until every stage asked
 //! has run (see [`folder`]).
 
+pub mod compare;
 pub mod cpu;
 pub mod folder;
 pub mod library;
@@ -42,6 +43,10 @@ pub struct RunOptions {
     /// Leave out the step check (every session again at the divided step) and
     /// its gates (the planted-fault runs use this).
     pub no_step_check: bool,
+    /// Leave out the comparison characterizations (spec
+    /// `sample.comparisons`) and the spine's timing with the ramp-driven
+    /// library (the planted-fault runs use this).
+    pub no_comparisons: bool,
 }
 
 /// Times one stage and prints its wall time and CPU time (this process and
@@ -156,6 +161,9 @@ pub fn not_run(opts: &RunOptions) -> Vec<String> {
     if opts.no_step_check {
         v.push("step check (--no-step-check): no session run again at the divided step; gates step_convergence and step_convergence_direct".into());
     }
+    if opts.no_comparisons && !spec.sample.comparisons.is_empty() {
+        v.push("comparison characterizations (--no-comparisons): no kit medians of the other netlist kinds and input modes, no spine timing with the comparison library".into());
+    }
     if opts.no_path {
         v.push("Yosys mapping check (--no-path)".into());
         v.push(
@@ -166,10 +174,11 @@ pub fn not_run(opts: &RunOptions) -> Vec<String> {
     v
 }
 
-/// The rows of unmet.json: what the run left out of its libraries, then what
-/// it did not run.
+/// The rows of unmet.json: what the run left out of its libraries, the
+/// figures past the project's goals, then what it did not run.
 pub fn unmet_rows(res: &RunResult) -> Vec<Unmet> {
     let mut v = res.left_out.clone();
+    v.extend(res.goals_missed.iter().cloned());
     v.extend(res.not_run.iter().map(|n| Unmet {
         what: "not run".into(),
         item: n.clone(),
@@ -190,6 +199,7 @@ pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
     let prov = provenance::current();
     let mut all_kinds = opts.spec.sample.netlist_kinds.clone();
     all_kinds.extend(run_kinds(opts));
+    all_kinds.extend(opts.spec.sample.comparisons.iter().map(|c| c.kind.clone()));
     let out = folder::start(&opts.out, &prov, &all_kinds)?;
     let mut res = RunResult { provenance: prov, not_run: not_run(opts), ..RunResult::default() };
     let outcome = run_stages(opts, &out, &mut res);
@@ -246,14 +256,28 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
 
     let spec_w = with_workers(spec, workers);
     let inp = library::KindInputs { spec: &spec_w, kit: &kit, cells: &cells, needs: &needs, out };
+    let comps = if opts.no_comparisons { Vec::new() } else { compare::comparisons(&spec_w) };
+    let extra = compare::extra_kinds(&comps, &kinds);
     let mut nets = Vec::new();
     for kind in &kinds {
         nets.push(library::netlists(&inp, kind, res)?);
     }
+    let mut extra_nets = Vec::new();
+    for kind in &extra {
+        extra_nets.push(library::netlists(&inp, kind, res)?);
+    }
+    let nets_of = |kind: &str| -> Result<&library::Netlists, String> {
+        kinds
+            .iter()
+            .position(|k| k == kind)
+            .map(|i| &nets[i])
+            .or_else(|| extra.iter().position(|k| k == kind).map(|i| &extra_nets[i]))
+            .ok_or_else(|| format!("no netlists of kind {kind}"))
+    };
     let spine = if opts.no_path { None } else { Some(path_stage::write_spine(spec, out, res)?) };
 
     let t = StageTimer::start("models: cut the model library to the netlists' devices");
-    let files: Vec<PathBuf> = nets.iter().flat_map(|n| n.values().cloned()).collect();
+    let files: Vec<PathBuf> = nets.iter().chain(extra_nets.iter()).flat_map(|n| n.values().cloned()).collect();
     let models = crate::sim::models::cut(spec, &files, &out.join("models"))?;
     res.checks.push(format!(
         "model include {} (section {}): {} device subcircuits, every device the netlists name: {}",
@@ -264,13 +288,22 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
     ));
     t.end(res);
 
-    let t = StageTimer::start("ngspice: every session of the run in one pool (with the step check's)");
+    let t = StageTimer::start("ngspice: every session of the run in one pool (with the step check's and the comparisons')");
     let fine = spec_w.divided_steps();
+    let comp_inputs: Vec<library::KindInputs> =
+        comps.iter().map(|c| library::KindInputs { spec: &c.spec, kit: &kit, cells: &cells, needs: &needs, out }).collect();
     let mut tasks: Vec<crate::sim::pool::Task<SimResult>> = Vec::new();
     for (k, n) in nets.iter().enumerate() {
         tasks.extend(library::sim_tasks(&inp, n, &models.path)?.into_iter().map(|t| t.map(move |o| SimResult::Kind(k, o))));
         if !opts.no_step_check {
             tasks.extend(library::check_tasks(&inp, &fine, n, &models.path)?.into_iter().map(|t| t.map(move |o| SimResult::Check(k, o))));
+        }
+    }
+    for (i, (c, ci)) in comps.iter().zip(&comp_inputs).enumerate() {
+        let n = nets_of(&c.kind)?;
+        for mut t in library::char_tasks(ci, n, &models.path)? {
+            t.label = format!("comparison {}: {}", c.label(), t.label);
+            tasks.push(t.map(move |o| SimResult::Comparison(i, o)));
         }
     }
     let default_nets = default_netlists(spec, &kinds, &nets);
@@ -283,6 +316,7 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
     let mut busy = crate::results::PoolBusy::default();
     let mut by_kind: Vec<Vec<library::SimOut>> = kinds.iter().map(|_| Vec::new()).collect();
     let mut check_by_kind: Vec<Vec<library::SimOut>> = kinds.iter().map(|_| Vec::new()).collect();
+    let mut by_comp: Vec<Vec<crate::sim::characterize::JobOut>> = comps.iter().map(|_| Vec::new()).collect();
     let mut path_run: Option<crate::sim::pathsim::PathRun> = None;
     for (o, secs) in outs {
         if matches!(o, SimResult::Check(..)) {
@@ -295,6 +329,7 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
         match o {
             SimResult::Kind(k, x) => by_kind[k].push(x),
             SimResult::Check(k, x) => check_by_kind[k].push(x),
+            SimResult::Comparison(i, x) => by_comp[i].push(x),
             SimResult::Path(r) => path_run = Some(r),
         }
     }
@@ -305,26 +340,38 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
             let (ch_fine, direct_fine) = library::gather(check_outs)?;
             library::step_check(&inp, kind, &ch, &direct, &ch_fine, &direct_fine, res)?;
         }
+        res.kit_compare.push(compare::kit_compare(&inp, kind, spec.sample.input.mode, true, &ch)?);
         let lr = library::finish_kind(&inp, kind, n, ch, direct, res)?;
         res.libraries.push(lr);
+    }
+    let mut ramp_lib: Vec<(String, PathBuf)> = Vec::new();
+    for ((c, ci), outs) in comps.iter().zip(&comp_inputs).zip(by_comp) {
+        let ch = crate::sim::characterize::assemble(outs)?;
+        if let Some(p) = compare::finish(ci, c, &ch, compare::times_spine(spec, c), res)? {
+            ramp_lib.push((format!("eclat {}", c.label()), p));
+        }
     }
 
     if let Some(sp) = spine {
         let lib = default_library(spec, res)?;
         yosys_stage(&lib, out, res)?;
         let run = path_run.ok_or("the path run did not run")?;
-        let pr = path_stage::time_spine(spec, &kit_path, &lib, sp, &run, res)?;
+        let pr = path_stage::time_spine(spec, &kit_path, &lib, &ramp_lib, sp, &run, res)?;
         res.path = Some(pr);
     }
+    let compares = res.path.as_ref().map(|p| p.compares.clone()).unwrap_or_default();
+    res.goals_missed = crate::judge::goals::goal_rows(&spec.goals, &res.kit_compare, &res.libraries, &compares)?;
     Ok(())
 }
 
 /// What a task of the run's one pool gives: a kind's session or its step
-/// check's twin (by the kind's place in the run's kinds), or the spine's path
+/// check's twin (by the kind's place in the run's kinds), a comparison's
+/// characterization session (by the comparison's place), or the spine's path
 /// run.
 enum SimResult {
     Kind(usize, library::SimOut),
     Check(usize, library::SimOut),
+    Comparison(usize, crate::sim::characterize::JobOut),
     Path(crate::sim::pathsim::PathRun),
 }
 

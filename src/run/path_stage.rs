@@ -133,9 +133,18 @@ pub fn sim_task<'a>(
 }
 
 /// The path stages after the path run: the SDF written from `run`, OpenSTA with
-/// the kit Liberty and with the default kind's, the CRPR check, correlation
-/// and the gates.
-pub fn time_spine(spec: &Spec, kit_liberty: &Path, lib: &LibraryResult, spine: Spine, run: &PathRun, res: &mut RunResult) -> Result<PathResult, String> {
+/// the kit Liberty, with the default kind's and with each of `others` (name,
+/// Liberty: comparison libraries, timed and correlated stage by stage beside
+/// it, not gated), the CRPR check, correlation and the gates.
+pub fn time_spine(
+    spec: &Spec,
+    kit_liberty: &Path,
+    lib: &LibraryResult,
+    others: &[(String, std::path::PathBuf)],
+    spine: Spine,
+    run: &PathRun,
+    res: &mut RunResult,
+) -> Result<PathResult, String> {
     let Spine { path, dir, verilog: v, spef, sdc } = spine;
     let t = StageTimer::start("path: SDF");
     let sdf = dir.join("spine.sdf");
@@ -162,16 +171,26 @@ pub fn time_spine(spec: &Spec, kit_liberty: &Path, lib: &LibraryResult, spine: S
         .ok_or_else(|| format!("path: capture flop {} drives no output port", path.capture))?;
     let kit_t: StaTiming = sta::time_path(kit_liberty, &v, &top, &sdc, &spef, None, &d_pin, &cap_out, &dir.join("sta_kit"))?;
     let ecl_t: StaTiming = sta::time_path(&lib.liberty, &v, &top, &sdc, &spef, None, &d_pin, &cap_out, &dir.join("sta_eclat"))?;
+    let mut other_t: Vec<(&str, StaTiming)> = Vec::new();
+    for (k, (name, liberty)) in others.iter().enumerate() {
+        let t = sta::time_path(liberty, &v, &top, &sdc, &spef, None, &d_pin, &cap_out, &dir.join(format!("sta_other_{k}")))?;
+        other_t.push((name.as_str(), t));
+    }
     let sdf_arr = sta::sdf_arrival(&lib.liberty, &v, &top, &sdc, Some(&spef), &sdf, &d_pin, &dir.join("sta_sdf"))?;
     let common = path.crpr_common_point()?;
     sta::check_crpr_common(&kit_t, &common)?;
     sta::check_crpr_common(&ecl_t, &common)?;
+    for (_, t) in &other_t {
+        sta::check_crpr_common(t, &common)?;
+    }
     res.checks.push(format!("CRPR common point {common}: found from the built clock paths, equal to the last pin the launch and capture clock paths OpenSTA reports share"));
     t.end(res);
 
     let t = StageTimer::start("path: correlate and gate");
     let mut compares = Vec::new();
-    for (name, timing) in [("kit", &kit_t), ("eclat", &ecl_t)] {
+    let mut timed: Vec<(&str, &StaTiming)> = vec![("kit", &kit_t), ("eclat", &ecl_t)];
+    timed.extend(other_t.iter().map(|(n, t)| (*n, t)));
+    for (name, timing) in timed {
         for p in &timing.paths {
             compares.push(compare_one(name, p, timing.capture_clock(), run, &d_pin, &common)?);
         }

@@ -5,6 +5,8 @@
 //! step check (run counts, the largest changes per kind and table, its cost),
 //! ABC's warnings, what was left out, and the stage times.
 
+mod accuracy;
+
 use crate::judge::gate::Gate;
 use crate::judge::step::{self, EntryChange, GroupChange};
 use crate::results::{Judged, LibraryResult, PathResult, RunResult, StepCheck};
@@ -378,11 +380,14 @@ pub fn markdown(spec: &Spec, res: &RunResult) -> String {
         spec.sample.step_check.divide, 100.0 * spec.sample.step_check.table_rel, 1000.0 * spec.sample.step_check.table_abs_ns,
         100.0 * spec.sample.step_check.table_rel, 100.0 * spec.sample.step_check.direct_rel, 1000.0 * spec.sample.step_check.direct_abs_ns);
 
+    s.push_str(&accuracy::goals_section(spec, res));
     for lib in &res.libraries {
         s.push_str(&library_section(res, lib));
     }
+    s.push_str(&accuracy::kit_medians(spec, res));
     if let Some(p) = &res.path {
         s.push_str(&path_summary(spec, p));
+        s.push_str(&accuracy::path_side_by_side(p));
         s.push_str(&path_stages(p));
     }
     s.push_str(&step_section(spec, res));

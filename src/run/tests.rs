@@ -9,7 +9,7 @@ use crate::results::{Judged, JudgedRow, RUN_INCOMPLETE};
 const AO: &str = "sky130_fd_sc_hd__a2bb2o_1";
 
 fn opts() -> RunOptions {
-    RunOptions { spec: Spec::default_spec(), out: "runs/none".into(), cells: None, kinds: None, workers: None, no_path: false, no_step_check: false }
+    RunOptions { spec: Spec::default_spec(), out: "runs/none".into(), cells: None, kinds: None, workers: None, no_path: false, no_step_check: false, no_comparisons: false }
 }
 
 fn temp(tag: &str) -> PathBuf {
@@ -187,4 +187,15 @@ fn leaving_out_the_step_check_is_a_partial_run_that_names_its_gates() {
     assert_eq!(n.len(), 1, "{n:?}");
     assert!(n[0].contains("--no-step-check") && n[0].contains("step_convergence") && n[0].contains("step_convergence_direct"), "{n:?}");
     assert!(not_run(&opts()).is_empty());
+}
+
+#[test]
+fn leaving_out_the_comparisons_is_a_partial_run_that_says_so() {
+    let n = not_run(&RunOptions { no_comparisons: true, ..opts() });
+    assert_eq!(n.len(), 1, "{n:?}");
+    assert!(n[0].contains("--no-comparisons") && n[0].contains("kit medians"), "{n:?}");
+    // With no comparison in the spec there is nothing to leave out.
+    let mut spec = Spec::default_spec();
+    spec.sample.comparisons.clear();
+    assert!(not_run(&RunOptions { spec, no_comparisons: true, ..opts() }).is_empty());
 }
