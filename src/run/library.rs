@@ -91,9 +91,18 @@ pub fn netlists(inp: &KindInputs, kind_name: &str, res: &mut RunResult) -> Resul
     Ok(nets)
 }
 
-/// The netlists of [`netlists`] in `dir`.
+/// The netlists of [`netlists`] in `dir`: the cells' and the pre-driver's
+/// (spec `sample.input.predriver`, which any characterization in the gate
+/// mode instantiates; made for every kind, so that a comparison in the other
+/// mode finds them too).
 fn netlists_stage(inp: &KindInputs, kind: NetlistKind, dir: &Path, res: &mut RunResult) -> Result<Netlists, String> {
-    let nets = crate::sim::netlists::prepare(inp.spec, kind, inp.cells, dir)?;
+    let mut cells: Vec<String> = inp.cells.to_vec();
+    for c in &inp.spec.sample.input.predriver {
+        if !cells.contains(c) {
+            cells.push(c.clone());
+        }
+    }
+    let nets = crate::sim::netlists::prepare(inp.spec, kind, &cells, dir)?;
     for n in &nets {
         res.checks.push(match kind {
             NetlistKind::Extracted => format!("LVS {}: extracted netlist matches the kit netlist (netgen)", n.cell),
@@ -107,6 +116,19 @@ fn netlists_stage(inp: &KindInputs, kind: NetlistKind, dir: &Path, res: &mut Run
         }
     }
     Ok(by_cell)
+}
+
+/// The pre-driver chain of the spec's `sample.input.predriver` with the kind's
+/// netlists `nets` (ports read from each netlist) and the kit Liberty's pins
+/// and functions.
+pub fn predriver(inp: &KindInputs, nets: &Netlists) -> Result<crate::sim::predriver::Predriver, String> {
+    let cells = &inp.spec.sample.input.predriver;
+    let mut ports = BTreeMap::new();
+    for c in cells {
+        let f = nets.get(c).ok_or_else(|| format!("pre-driver cell {c}: no netlist"))?;
+        ports.insert(c.clone(), crate::formats::netlist::file_ports(f, c)?);
+    }
+    crate::sim::predriver::build(cells, inp.kit, nets, &ports)
 }
 
 /// The cells' specs paired with their netlists.

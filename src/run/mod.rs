@@ -127,6 +127,12 @@ pub fn check_options(opts: &RunOptions) -> Result<(), String> {
     }
     for k in &kinds {
         crate::formats::netlist::NetlistKind::from_name(k)?;
+        if !spec.sample.netlist_kinds.contains(k) {
+            return Err(format!(
+                "netlist kind {k} is not one of the spec's gated kinds ({}); the others run as comparisons (spec sample.comparisons)",
+                spec.sample.netlist_kinds.join(", ")
+            ));
+        }
     }
     if !opts.no_path {
         let missing: Vec<String> = path_cells(spec).into_iter().filter(|c| !cells.contains(c)).collect();

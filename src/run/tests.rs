@@ -199,3 +199,14 @@ fn leaving_out_the_comparisons_is_a_partial_run_that_says_so() {
     spec.sample.comparisons.clear();
     assert!(not_run(&RunOptions { spec, no_comparisons: true, ..opts() }).is_empty());
 }
+
+#[test]
+fn kinds_outside_the_spec_gated_list_are_refused() {
+    // A known netlist kind that the spec runs only as a comparison.
+    let o = RunOptions { kinds: Some(vec!["plain".into(), "nokit_extracted".into()]), no_path: true, ..opts() };
+    assert!(check_options(&o).is_err());
+    let mut spec = Spec::default_spec();
+    spec.sample.netlist_kinds = vec!["plain".into()];
+    let o = RunOptions { spec, kinds: Some(vec!["extracted".into()]), no_path: true, ..opts() };
+    assert!(check_options(&o).unwrap_err().contains("not one of the spec's gated kinds"), "{:?}", check_options(&o));
+}
