@@ -1,13 +1,15 @@
 //! Runs of OpenSTA (`sta`) and Yosys reading Liberty files: the made-up test
 //! library of src/formats/liberty/test_data.rs as Eclat writes it (moved here
 //! from src/formats/liberty/writer/tests.rs) and the kit's own Liberty read in
-//! place under $PDK_ROOT (moved here from src/tools/liberty_read/tests.rs).
+//! place under $PDK_ROOT (moved here from src/tools/liberty_read/tests.rs),
+//! and the test library with driver waveforms (normalized_driver_waveform
+//! groups and the pins' driver_waveform_rise / driver_waveform_fall).
 //! Files are written under runs/tests/liberty_read/. A missing tool or kit
 //! file fails.
 
 mod common;
 
-use eclat::formats::liberty::test_data::{header_ns_pf, header_ps_ff, model};
+use eclat::formats::liberty::test_data::{header_ns_pf, header_ps_ff, model, model_with_waveforms};
 use eclat::formats::liberty::{write, write_file};
 use eclat::tools::liberty_read::{sta_reads, yosys_reads};
 use std::path::PathBuf;
@@ -97,4 +99,52 @@ fn yosys_reads_written_library() {
     std::fs::write(&g, &text[..text.len() - 3]).unwrap();
     assert!(yosys_reads(&g, &dir).is_err());
     assert!(yosys_reads(&dir.join("absent.lib"), &dir).is_err());
+}
+
+/// A written library holding driver waveforms (two grid sizes, ns/pF and
+/// ps/fF headers) is read by OpenSTA and Yosys with no warning and no error.
+#[test]
+fn tools_read_written_driver_waveforms_without_warning() {
+    let dir = run_dir("driver_waveforms");
+    for (tag, h) in [("ns", header_ns_pf()), ("ps", header_ps_ff())] {
+        let m = model_with_waveforms(h);
+        let p = dir.join(format!("eclat_test_lib_waves_{tag}.lib"));
+        write_file(&m, &p).unwrap();
+        let text = std::fs::read_to_string(&p).unwrap();
+        assert_eq!(text.matches("normalized_driver_waveform (").count(), 3);
+        assert_eq!(sta_reads(&p, &m.name, &dir).unwrap_or_else(|e| panic!("{e}")), 3);
+        assert_eq!(yosys_reads(&p, &dir).unwrap_or_else(|e| panic!("{e}")), 3);
+    }
+}
+
+/// OpenSTA reads the groups (it is not passing over them): a group with a
+/// row of times too few, or a template with its variables the other way
+/// round, fails the check on OpenSTA's warning.
+#[test]
+fn sta_check_fails_on_garbled_driver_waveform() {
+    let m = model_with_waveforms(header_ns_pf());
+    let dir = run_dir("driver_waveforms_garbled");
+    let text = write(&m);
+    let first = m.driver_waveforms[0].times_ns.last().unwrap();
+    let last_row = first
+        .iter()
+        .map(|x| format!("{x}"))
+        .collect::<Vec<_>>()
+        .join(", ");
+    assert!(text.contains(&last_row), "{last_row}");
+    let rows = dir.join("rows.lib");
+    std::fs::write(&rows, text.replacen(&format!(", \\\n      \"{last_row}\""), "", 1)).unwrap();
+    let e = sta_reads(&rows, &m.name, &dir).unwrap_err();
+    assert!(e.contains("normalized_driver_waveform has 3 rows but axis has 4"), "{e}");
+    let swapped = dir.join("swapped.lib");
+    std::fs::write(
+        &swapped,
+        text.replace(
+            "    variable_1 : input_net_transition;\n    variable_2 : normalized_voltage;",
+            "    variable_1 : normalized_voltage;\n    variable_2 : input_net_transition;",
+        ),
+    )
+    .unwrap();
+    let e = sta_reads(&swapped, &m.name, &dir).unwrap_err();
+    assert!(e.contains("variable_1 must be input_net_transition"), "{e}");
 }

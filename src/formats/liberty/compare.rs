@@ -3,7 +3,8 @@
 //! `rel_tol` of the larger magnitude.
 
 use super::Library;
-use crate::model::{LibraryModel, Table, TimingType};
+use super::writer::driver_waveform_name;
+use crate::model::{Edge, LibraryModel, Table, TimingType};
 
 fn close(a: f64, b: f64, rel_tol: f64) -> bool {
     (a - b).abs() <= rel_tol * a.abs().max(b.abs())
@@ -56,7 +57,8 @@ fn table(what: &str, read: &Table, model: &Table, rel_tol: f64) -> Result<(), St
 /// Checks that `lib` (read back) holds what `model` holds: library name,
 /// header, and for every cell its area, input pin capacitances (capacitance,
 /// rise, fall), clock pin and ff group, output functions, and every arc's
-/// timing_type, timing_sense and tables. The first difference is the error.
+/// timing_type, timing_sense and tables, and the driver waveforms (see
+/// [`compare_driver_waveforms`]). The first difference is the error.
 pub fn compare_model(lib: &Library, model: &LibraryModel, rel_tol: f64) -> Result<(), String> {
     if lib.name != model.name {
         return Err(format!(
@@ -261,6 +263,79 @@ pub fn compare_model(lib: &Library, model: &LibraryModel, rel_tol: f64) -> Resul
                     t,
                     rel_tol,
                 )?;
+            }
+        }
+    }
+    compare_driver_waveforms(lib, model, rel_tol)
+}
+
+/// Checks the normalized_driver_waveform groups read against the model's
+/// driver waveforms: as many groups as waveforms; each waveform's group,
+/// found by its name, with the model's slews, levels and times; each input
+/// pin naming, for each edge, the group of its waveform and no group when
+/// the model has none (a name of a group that does not exist included).
+pub fn compare_driver_waveforms(
+    lib: &Library,
+    model: &LibraryModel,
+    rel_tol: f64,
+) -> Result<(), String> {
+    if lib.driver_waveforms.len() != model.driver_waveforms.len() {
+        return Err(format!(
+            "{} normalized_driver_waveform groups read, {} driver waveforms in the model",
+            lib.driver_waveforms.len(),
+            model.driver_waveforms.len()
+        ));
+    }
+    for w in &model.driver_waveforms {
+        let name = driver_waveform_name(w);
+        let what = format!(
+            "driver waveform {name} (cell {} pin {} {})",
+            w.cell,
+            w.pin,
+            w.edge.word()
+        );
+        let g = lib
+            .driver_waveform(&name)
+            .ok_or_else(|| format!("{what}: no normalized_driver_waveform group of that name"))?;
+        let as_table = |slews: &[f64], levels: &[f64], times: &[Vec<f64>]| Table {
+            index_1: slews.to_vec(),
+            index_2: levels.to_vec(),
+            values: times.to_vec(),
+        };
+        table(
+            &what,
+            &as_table(&g.slews_ns, &g.levels, &g.times_ns),
+            &as_table(&w.slews_ns, &w.levels, &w.times_ns),
+            rel_tol,
+        )?;
+    }
+    for c in &lib.cells {
+        for p in &c.pins {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let read = p.driver_waveform(edge);
+                let want = model
+                    .driver_waveforms
+                    .iter()
+                    .find(|w| w.cell == c.name && w.pin == p.name && w.edge == edge)
+                    .map(driver_waveform_name);
+                if let Some(n) = read.filter(|n| lib.driver_waveform(n).is_none()) {
+                    return Err(format!(
+                        "cell {} pin {}: driver_waveform_{} names {n}, which no normalized_driver_waveform group defines",
+                        c.name,
+                        p.name,
+                        edge.word()
+                    ));
+                }
+                if read != want.as_deref() {
+                    return Err(format!(
+                        "cell {} pin {}: driver_waveform_{} {:?} read, {:?} in the model",
+                        c.name,
+                        p.name,
+                        edge.word(),
+                        read,
+                        want
+                    ));
+                }
             }
         }
     }

@@ -14,6 +14,13 @@
 //! The reader maps each axis by its template's variable_1/variable_2 and
 //! transposes a table written the other way round; any other variable is an
 //! error.
+//!
+//! Library-level normalized_driver_waveform groups (the input waveform the
+//! tables assume: for each input slew, the times at which the input crosses
+//! each normalized voltage) are read into [`Library::driver_waveforms`] and a
+//! pin's driver_waveform_rise / driver_waveform_fall into its [`Pin`]; the
+//! writer writes a model's measured [`crate::model::DriverWaveform`]s the same
+//! way, and nothing of them for a model without any.
 
 pub mod compare;
 pub mod function;
@@ -24,12 +31,12 @@ pub mod test_data;
 pub mod units;
 pub mod writer;
 
-use crate::model::{ArcId, ArcModel, LibHeader, Table, TableKind, TimingSense, TimingType};
+use crate::model::{ArcId, ArcModel, Edge, LibHeader, Table, TableKind, TimingSense, TimingType};
 use std::collections::BTreeMap;
 
 pub use compare::compare_model;
 pub use reader::{parse, read_file};
-pub use writer::{check_model, write, write_file};
+pub use writer::{check_model, driver_waveform_name, write, write_file};
 
 /// An error of the Liberty reader or writer: the file, the line (when there
 /// is one) and what went wrong.
@@ -84,6 +91,28 @@ pub struct Library {
     pub templates: BTreeMap<String, Template>,
     /// Cells in file order.
     pub cells: Vec<Cell>,
+    /// normalized_driver_waveform groups in file order.
+    pub driver_waveforms: Vec<DriverWaveformTable>,
+}
+
+/// A library-level normalized_driver_waveform group: the input waveform a
+/// library's tables assume, as the times at which the input crosses each
+/// normalized voltage, for each input slew. Times and slews are in ns; the
+/// axes are in this order (index_1 slews, index_2 levels) whatever order the
+/// group's template gives.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DriverWaveformTable {
+    /// driver_waveform_name; None for a group without one (Liberty's default
+    /// waveform of the library).
+    pub name: Option<String>,
+    /// The template the group names.
+    pub template: String,
+    /// The input slews (input_net_transition), ns.
+    pub slews_ns: Vec<f64>,
+    /// The normalized voltages (normalized_voltage), as written.
+    pub levels: Vec<f64>,
+    /// The times, ns: one row a slew, one time a level.
+    pub times_ns: Vec<Vec<f64>>,
 }
 
 /// A table template (lu_table_template or power_lut_template). Its indices are
@@ -169,6 +198,13 @@ pub struct Pin {
     pub clock: bool,
     /// timing groups in file order.
     pub timings: Vec<Timing>,
+    /// driver_waveform_rise: the normalized_driver_waveform named for a
+    /// rising input, if the pin group gives it (a name given on the cell
+    /// group, as the kit's Liberty does, is not kept).
+    pub driver_waveform_rise: Option<String>,
+    /// driver_waveform_fall: the normalized_driver_waveform named for a
+    /// falling input, if given.
+    pub driver_waveform_fall: Option<String>,
 }
 
 /// A timing group. Tables are keyed by their group name (cell_rise,
@@ -191,6 +227,13 @@ impl Library {
     /// The cell of that name.
     pub fn cell(&self, name: &str) -> Option<&Cell> {
         self.cells.iter().find(|c| c.name == name)
+    }
+
+    /// The normalized_driver_waveform group of that driver_waveform_name.
+    pub fn driver_waveform(&self, name: &str) -> Option<&DriverWaveformTable> {
+        self.driver_waveforms
+            .iter()
+            .find(|w| w.name.as_deref() == Some(name))
     }
 
     /// The delay arc `arc` as a [`model::ArcModel`](crate::model::ArcModel):
@@ -241,6 +284,15 @@ impl Cell {
 }
 
 impl Pin {
+    /// The name the pin gives for the waveform of an input edge
+    /// (driver_waveform_rise or driver_waveform_fall).
+    pub fn driver_waveform(&self, edge: Edge) -> Option<&str> {
+        match edge {
+            Edge::Rise => self.driver_waveform_rise.as_deref(),
+            Edge::Fall => self.driver_waveform_fall.as_deref(),
+        }
+    }
+
     /// The first timing group with that related_pin and timing_type.
     pub fn timing(&self, related_pin: &str, timing_type: &str) -> Option<&Timing> {
         self.timings

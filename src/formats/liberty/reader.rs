@@ -6,10 +6,14 @@
 //! constrained_pin_transition) into the model's order, a table written the
 //! other way round transposed; another variable, a missing one, or variables
 //! of another kind of table than the group's are errors naming the template.
+//! Library-level normalized_driver_waveform groups are read with their
+//! template's input_net_transition and normalized_voltage axes (slews and
+//! times scaled to ns, levels as written), and a pin's driver_waveform_rise or
+//! driver_waveform_fall naming no such group is an error naming the pin.
 
 use super::syntax::{Group, parse_groups};
 use super::units::{parse_unit, scale_of, snap_decade};
-use super::{Cell, Ff, Latch, LibertyError, Library, Pin, Template, Timing};
+use super::{Cell, DriverWaveformTable, Ff, Latch, LibertyError, Library, Pin, Template, Timing};
 use crate::model::{LibHeader, Table, TimingSense};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -294,15 +298,114 @@ impl<'a> Reader<'a> {
                 return Err(self.err(t.line, format!("template {tname} defined twice")));
             }
         }
+        let driver_waveforms = self.driver_waveforms(g, &header, &templates)?;
         let mut cells = Vec::new();
         for c in g.groups_of("cell") {
-            cells.push(self.cell(c, &header, &templates)?);
+            cells.push(self.cell(c, &header, &templates, &driver_waveforms)?);
         }
         Ok(Library {
             name,
             header,
             templates,
             cells,
+            driver_waveforms,
+        })
+    }
+
+    /// The library's normalized_driver_waveform groups in file order; two
+    /// groups of one driver_waveform_name (or two without one) are an error.
+    fn driver_waveforms(
+        &self,
+        g: &Group,
+        h: &LibHeader,
+        templates: &BTreeMap<String, Template>,
+    ) -> Result<Vec<DriverWaveformTable>, LibertyError> {
+        let mut out: Vec<DriverWaveformTable> = Vec::new();
+        for w in g.groups_of("normalized_driver_waveform") {
+            let t = self.driver_waveform(w, h, templates)?;
+            if out.iter().any(|o| o.name == t.name) {
+                let n = t.name.as_deref().unwrap_or("(no driver_waveform_name)");
+                return Err(self.err(
+                    w.line,
+                    format!("normalized_driver_waveform {n} appears twice"),
+                ));
+            }
+            out.push(t);
+        }
+        Ok(out)
+    }
+
+    /// One normalized_driver_waveform group: its template must define
+    /// input_net_transition and normalized_voltage as its two variables (in
+    /// either order; the other order is transposed), the values one row a
+    /// slew and one time a level, the levels within [0, 1] and the times
+    /// increasing along each row.
+    fn driver_waveform(
+        &self,
+        g: &Group,
+        h: &LibHeader,
+        templates: &BTreeMap<String, Template>,
+    ) -> Result<DriverWaveformTable, LibertyError> {
+        let name = self.opt_simple(g, "driver_waveform_name");
+        let what = format!(
+            "normalized_driver_waveform {}",
+            name.as_deref().unwrap_or("(no driver_waveform_name)")
+        );
+        let tname = g
+            .args
+            .first()
+            .cloned()
+            .ok_or_else(|| self.err(g.line, format!("{what} names no template")))?;
+        let tp = templates
+            .get(&tname)
+            .ok_or_else(|| self.err(g.line, format!("{what}: template {tname} is not defined")))?;
+        let vars = (tp.variable_1.as_deref(), tp.variable_2.as_deref());
+        let swap = match vars {
+            (Some("input_net_transition"), Some("normalized_voltage")) => false,
+            (Some("normalized_voltage"), Some("input_net_transition")) => true,
+            _ => {
+                return Err(self.err(
+                    g.line,
+                    format!(
+                        "{what}: template {tname} has variables {:?} and {:?}, not input_net_transition and normalized_voltage",
+                        vars.0, vars.1
+                    ),
+                ));
+            }
+        };
+        let index_1 = self.index_of(g, Some(tp), "index_1")?;
+        let index_2 = self.index_of(g, Some(tp), "index_2")?;
+        if index_1.is_empty() || index_2.is_empty() {
+            return Err(self.err(g.line, format!("{what}: index_1 or index_2 is empty")));
+        }
+        let values = self.values_of(g)?;
+        self.check_shape(g, &what, [&index_1, &index_2], &values)?;
+        let (slews, levels, times) = if swap {
+            (index_2, index_1, transpose(&values))
+        } else {
+            (index_1, index_2, values)
+        };
+        if levels.iter().any(|x| !(0.0..=1.0).contains(x)) {
+            return Err(self.err(
+                g.line,
+                format!("{what}: normalized voltages {levels:?} are not all within [0, 1]"),
+            ));
+        }
+        if let Some(r) = times.iter().find(|r| r.windows(2).any(|p| p[1] <= p[0])) {
+            return Err(self.err(
+                g.line,
+                format!("{what}: times {r:?} do not increase along the normalized voltages"),
+            ));
+        }
+        Ok(DriverWaveformTable {
+            name,
+            template: tname,
+            slews_ns: slews.into_iter().map(|x| time_in_ns(x, h)).collect(),
+            levels,
+            times_ns: times
+                .into_iter()
+                .map(|r| r.into_iter().map(|x| time_in_ns(x, h)).collect())
+                .collect(),
         })
     }
 
@@ -321,6 +424,7 @@ impl<'a> Reader<'a> {
         c: &Group,
         h: &LibHeader,
         templates: &BTreeMap<String, Template>,
+        waveforms: &[DriverWaveformTable],
     ) -> Result<Cell, LibertyError> {
         let name = c
             .args
@@ -365,7 +469,7 @@ impl<'a> Reader<'a> {
                 return Err(self.err(p.line, format!("pin group of cell {name} has no name")));
             }
             for pname in &p.args {
-                pins.push(self.pin(p, pname, &name, h, templates)?);
+                pins.push(self.pin(p, pname, &name, h, templates, waveforms)?);
             }
         }
         Ok(Cell {
@@ -384,8 +488,21 @@ impl<'a> Reader<'a> {
         cell: &str,
         h: &LibHeader,
         templates: &BTreeMap<String, Template>,
+        waveforms: &[DriverWaveformTable],
     ) -> Result<Pin, LibertyError> {
         let what = format!("pin {pname} of cell {cell}");
+        let waveform = |n: &str| -> Result<Option<String>, LibertyError> {
+            let Some((v, l)) = p.simple(n) else {
+                return Ok(None);
+            };
+            if !waveforms.iter().any(|w| w.name.as_deref() == Some(v)) {
+                return Err(self.err(
+                    l,
+                    format!("{what}: {n} names {v}, which no normalized_driver_waveform group defines"),
+                ));
+            }
+            Ok(Some(v.to_string()))
+        };
         let cap = |n: &str| -> Result<Option<f64>, LibertyError> {
             match p.simple(n) {
                 Some((v, l)) => Ok(Some(cap_in_pf(self.num(v, l, n)?, h))),
@@ -413,6 +530,8 @@ impl<'a> Reader<'a> {
             function: self.opt_simple(p, "function"),
             clock,
             timings,
+            driver_waveform_rise: waveform("driver_waveform_rise")?,
+            driver_waveform_fall: waveform("driver_waveform_fall")?,
         })
     }
 

@@ -6,8 +6,8 @@
 //! uses it.
 
 use crate::model::{
-    ArcId, ArcModel, CellModel, LibHeader, LibraryModel, PinCap, Table, TableKind, TimingSense,
-    TimingType,
+    ArcId, ArcModel, CellModel, DriverWaveform, Edge, LibHeader, LibraryModel, PinCap, Table,
+    TableKind, TimingSense, TimingType,
 };
 use std::collections::BTreeMap;
 
@@ -199,4 +199,46 @@ pub fn model(header: LibHeader) -> LibraryModel {
         cells: vec![and2, inv, dff],
         driver_waveforms: Vec::new(),
     }
+}
+
+/// A made-up driver waveform of a cell's input pin: times from a formula
+/// with a seed `k`, increasing along each row (0 at the first level).
+pub fn driver_waveform(cell: &str, pin: &str, edge: Edge, slews: &[f64], levels: &[f64], k: f64) -> DriverWaveform {
+    let times_ns = slews
+        .iter()
+        .map(|&s| {
+            levels
+                .iter()
+                .map(|&l| {
+                    let x = l - levels[0];
+                    s * (1.25 * x + 0.9 * x.powi(4)) + 0.0012345 * k * x
+                })
+                .collect()
+        })
+        .collect();
+    DriverWaveform {
+        cell: cell.into(),
+        pin: pin.into(),
+        edge,
+        slews_ns: slews.to_vec(),
+        levels: levels.to_vec(),
+        times_ns,
+    }
+}
+
+/// The test library ([`model`]) with driver waveforms on three input edges
+/// of two grid sizes: the inverter's A rise and fall (4 slews by 7 levels) and
+/// the AND2's B fall (3 slews by 5 levels).
+pub fn model_with_waveforms(header: LibHeader) -> LibraryModel {
+    let s4 = [0.03, 0.1, 0.35, 1.2];
+    let v7 = [0.0, 0.1, 0.3, 0.5, 0.7, 0.9, 1.0];
+    let s3 = [0.05, 0.25, 0.8];
+    let v5 = [0.01, 0.2, 0.5, 0.8, 0.99];
+    let mut m = model(header);
+    m.driver_waveforms = vec![
+        driver_waveform("eclat_test_inv", "A", Edge::Rise, &s4, &v7, 1.0),
+        driver_waveform("eclat_test_inv", "A", Edge::Fall, &s4, &v7, 2.0),
+        driver_waveform("eclat_test_and2", "B", Edge::Fall, &s3, &v5, 3.0),
+    ];
+    m
 }

@@ -2,10 +2,16 @@
 //! model are ns and pF; they are written in the header's units through
 //! [`time_out`] (times) and [`cap_out`] (capacitances) only. Numbers are
 //! written in Rust's shortest form that reads back to the same f64.
+//!
+//! A model's measured driver waveforms (gate-driven characterization) are
+//! written as library-level normalized_driver_waveform groups, one a (cell,
+//! input pin, edge), named by [`driver_waveform_name`] and given on the pin by
+//! driver_waveform_rise / driver_waveform_fall. A model without any (ramp-driven
+//! characterization) is written without them.
 
 use super::LibertyError;
 use super::units::{format_cap_unit, format_unit, snap_decade};
-use crate::model::{LibHeader, LibraryModel, Table, TimingSense, TimingType};
+use crate::model::{DriverWaveform, Edge, LibHeader, LibraryModel, Table, TimingSense, TimingType};
 use std::collections::BTreeSet;
 use std::fmt::Write as _;
 use std::path::Path;
@@ -38,6 +44,18 @@ fn template_name(n1: usize, n2: usize) -> String {
     } else {
         format!("eclat_delay_{n1}x{n2}")
     }
+}
+
+/// Name of the lu_table_template of a driver waveform grid of n1 slews by
+/// n2 levels.
+fn waveform_template_name(n1: usize, n2: usize) -> String {
+    format!("eclat_driver_waveform_{n1}x{n2}")
+}
+
+/// The driver_waveform_name of a measured waveform:
+/// `eclat_<cell>_<pin>_<rise|fall>`.
+pub fn driver_waveform_name(w: &DriverWaveform) -> String {
+    format!("eclat_{}_{}_{}", w.cell, w.pin, w.edge.word())
 }
 
 fn err(lib: &LibraryModel, msg: impl Into<String>) -> LibertyError {
@@ -155,6 +173,85 @@ pub fn check_model(lib: &LibraryModel) -> Result<(), LibertyError> {
             for (k, t) in &a.tables {
                 check_table(t).map_err(|m| bad(format!("arc {id} {}: {m}", k.liberty_name())))?;
             }
+        }
+    }
+    check_driver_waveforms(lib)
+}
+
+/// Checks the model's driver waveforms: each on an input pin of a cell of
+/// the library, one a (cell, pin, edge) and one a name; slews finite,
+/// positive and increasing; levels increasing within [0, 1]; one row of times
+/// a slew, one time a level, finite and increasing in each row. An error
+/// names the cell, pin and edge.
+fn check_driver_waveforms(lib: &LibraryModel) -> Result<(), LibertyError> {
+    let mut names = BTreeSet::new();
+    for w in &lib.driver_waveforms {
+        let bad = |m: String| {
+            err(
+                lib,
+                format!("driver waveform of cell {} pin {} {}: {m}", w.cell, w.pin, w.edge.word()),
+            )
+        };
+        let cell = lib
+            .cells
+            .iter()
+            .find(|c| c.name == w.cell)
+            .ok_or_else(|| bad("no such cell in the library".into()))?;
+        if !cell.inputs.iter().any(|p| p.pin == w.pin) {
+            return Err(bad("no such input pin on the cell".into()));
+        }
+        if !names.insert(driver_waveform_name(w)) {
+            return Err(bad(format!(
+                "name {} is given twice (the same cell, pin and edge twice, or names that run together)",
+                driver_waveform_name(w)
+            )));
+        }
+        check_waveform_table(w).map_err(bad)?;
+    }
+    Ok(())
+}
+
+/// The table checks of one driver waveform (see [`check_driver_waveforms`]).
+fn check_waveform_table(w: &DriverWaveform) -> Result<(), String> {
+    if w.slews_ns.is_empty() || w.levels.is_empty() {
+        return Err("no slew or no level".into());
+    }
+    if w.slews_ns.iter().any(|x| !(x.is_finite() && *x > 0.0)) {
+        return Err(format!("slews {:?} are not all numbers > 0", w.slews_ns));
+    }
+    if w.slews_ns.windows(2).any(|p| p[1] <= p[0]) {
+        return Err(format!("slews {:?} do not increase", w.slews_ns));
+    }
+    if w.levels.iter().any(|x| !(0.0..=1.0).contains(x)) {
+        return Err(format!("levels {:?} are not all within [0, 1]", w.levels));
+    }
+    if w.levels.windows(2).any(|p| p[1] <= p[0]) {
+        return Err(format!("levels {:?} do not increase", w.levels));
+    }
+    if w.times_ns.len() != w.slews_ns.len() {
+        return Err(format!(
+            "{} rows of times for {} slews",
+            w.times_ns.len(),
+            w.slews_ns.len()
+        ));
+    }
+    for (i, r) in w.times_ns.iter().enumerate() {
+        if r.len() != w.levels.len() {
+            return Err(format!(
+                "row {i} (slew {} ns) has {} times for {} levels",
+                w.slews_ns[i],
+                r.len(),
+                w.levels.len()
+            ));
+        }
+        if r.iter().any(|x| !x.is_finite()) {
+            return Err(format!("row {i} (slew {} ns) holds a time that is not a number", w.slews_ns[i]));
+        }
+        if r.windows(2).any(|p| p[1] <= p[0]) {
+            return Err(format!(
+                "row {i} (slew {} ns): times {r:?} do not increase",
+                w.slews_ns[i]
+            ));
         }
     }
     Ok(())
@@ -295,6 +392,7 @@ pub fn write(lib: &LibraryModel) -> String {
         }
         let _ = writeln!(s, "  }}");
     }
+    write_driver_waveforms(&mut s, lib);
 
     for c in &lib.cells {
         let _ = writeln!(s, "  cell (\"{}\") {{", c.name);
@@ -318,6 +416,7 @@ pub fn write(lib: &LibraryModel) -> String {
             );
             let _ = writeln!(s, "      rise_capacitance : {};", num(cap_out(p.rise, h)));
             let _ = writeln!(s, "      fall_capacitance : {};", num(cap_out(p.fall, h)));
+            write_pin_waveform_names(&mut s, lib, &c.name, &p.pin);
             let _ = writeln!(s, "    }}");
         }
         for (o, func) in &c.outputs {
@@ -344,6 +443,67 @@ pub fn write(lib: &LibraryModel) -> String {
     }
     let _ = writeln!(s, "}}");
     s
+}
+
+/// The driver waveforms' templates (one a grid size, placeholder indices
+/// 1..n as every group writes its own) and one normalized_driver_waveform
+/// group a waveform, slews and times in the header's time unit. Nothing for
+/// a model without driver waveforms.
+fn write_driver_waveforms(s: &mut String, lib: &LibraryModel) {
+    let h = &lib.header;
+    let sizes: BTreeSet<(usize, usize)> = lib
+        .driver_waveforms
+        .iter()
+        .map(|w| (w.slews_ns.len(), w.levels.len()))
+        .collect();
+    for (n1, n2) in &sizes {
+        let _ = writeln!(s, "  lu_table_template (\"{}\") {{", waveform_template_name(*n1, *n2));
+        let _ = writeln!(s, "    variable_1 : input_net_transition;");
+        let _ = writeln!(s, "    variable_2 : normalized_voltage;");
+        let _ = writeln!(s, "    index_1 (\"{}\");", list((1..=*n1).map(|i| i as f64)));
+        let _ = writeln!(s, "    index_2 (\"{}\");", list((1..=*n2).map(|i| i as f64)));
+        let _ = writeln!(s, "  }}");
+    }
+    for w in &lib.driver_waveforms {
+        let _ = writeln!(
+            s,
+            "  normalized_driver_waveform (\"{}\") {{",
+            waveform_template_name(w.slews_ns.len(), w.levels.len())
+        );
+        let _ = writeln!(s, "    driver_waveform_name : \"{}\";", driver_waveform_name(w));
+        let _ = writeln!(
+            s,
+            "    index_1 (\"{}\");",
+            list(w.slews_ns.iter().map(|&x| time_out(x, h)))
+        );
+        let _ = writeln!(s, "    index_2 (\"{}\");", list(w.levels.iter().copied()));
+        let rows: Vec<String> = w
+            .times_ns
+            .iter()
+            .map(|r| format!("\"{}\"", list(r.iter().map(|&x| time_out(x, h)))))
+            .collect();
+        let _ = writeln!(s, "    values ({});", rows.join(", \\\n      "));
+        let _ = writeln!(s, "  }}");
+    }
+}
+
+/// The driver_waveform_rise / driver_waveform_fall attributes of an input
+/// pin that has measured waveforms.
+fn write_pin_waveform_names(s: &mut String, lib: &LibraryModel, cell: &str, pin: &str) {
+    for edge in [Edge::Rise, Edge::Fall] {
+        if let Some(w) = lib
+            .driver_waveforms
+            .iter()
+            .find(|w| w.cell == cell && w.pin == pin && w.edge == edge)
+        {
+            let _ = writeln!(
+                s,
+                "      driver_waveform_{} : \"{}\";",
+                edge.word(),
+                driver_waveform_name(w)
+            );
+        }
+    }
 }
 
 fn write_table(s: &mut String, kind: &str, t: &Table, h: &LibHeader) {

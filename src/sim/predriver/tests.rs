@@ -13,6 +13,8 @@ fn pin(name: &str, direction: &str, function: Option<&str>) -> Pin {
         function: function.map(String::from),
         clock: false,
         timings: Vec::new(),
+        driver_waveform_rise: None,
+        driver_waveform_fall: None,
     }
 }
 
@@ -32,6 +34,7 @@ fn kit() -> Library {
             cell("nand", vec![pin("A", "input", None), pin("B", "input", None), pin("Y", "output", Some("!(A&B)"))]),
             cell("odd", vec![pin("A", "input", None), pin("Y", "output", Some("A&A"))]),
         ],
+        driver_waveforms: Vec::new(),
     }
 }
 

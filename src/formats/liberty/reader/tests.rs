@@ -556,3 +556,90 @@ fn variables_of_another_table_kind_fail() {
         &["input_net_transition", "constrained_pin_transition"],
     );
 }
+
+/// The kit's one normalized_driver_waveform ("ramp", 8 slews by 3 levels)
+/// is read, a row's times as written, in ns. The kit names it on each cell,
+/// not on pins; the reader keeps pin-level names only.
+#[test]
+fn kit_driver_waveform_ramp() {
+    let lib = kit();
+    assert_eq!(lib.driver_waveforms.len(), 1);
+    let w = lib.driver_waveform("ramp").unwrap();
+    assert_eq!(w.template, "driver_waveform_template");
+    assert_eq!(w.slews_ns.len(), 8);
+    assert_eq!(w.levels, vec![0.0, 0.5, 1.0]);
+    assert_eq!(w.times_ns[0], vec![0.0, 0.0083333333, 0.016666667]);
+    assert_eq!(w.times_ns[7], vec![0.0, 1.25, 2.5]);
+    let a = lib.cell("sky130_fd_sc_hd__inv_1").unwrap().pin("A").unwrap();
+    assert_eq!(a.driver_waveform(crate::model::Edge::Rise), None);
+    assert_eq!(a.driver_waveform(crate::model::Edge::Fall), None);
+}
+
+/// SMALL with a driver waveform template whose variables are `v1`, `v2`, one
+/// normalized_driver_waveform group `body` and pin A naming `pin_name` for
+/// both edges.
+fn waveform_lib(v1: &str, v2: &str, body: &str, pin_name: &str) -> String {
+    SMALL
+        .replace(
+            "  cell (c) {",
+            &format!(
+                "  lu_table_template (w) {{\n    variable_1 : {v1};\n    variable_2 : {v2};\n    index_1 (\"1, 2\");\n    index_2 (\"1, 2, 3\");\n  }}\n\
+  normalized_driver_waveform (w) {{\n{body}  }}\n  cell (c) {{"
+            ),
+        )
+        .replace(
+            "pin (A) { direction : input; capacitance : 0.001; }",
+            &format!("pin (A) {{ direction : input; capacitance : 0.001; driver_waveform_rise : {pin_name}; driver_waveform_fall : {pin_name}; }}"),
+        )
+}
+
+const WAVE: &str = "    driver_waveform_name : g;\n    index_1 (\"0.1, 0.4\");\n    index_2 (\"0, 0.5, 1\");\n    values (\"0, 0.1, 0.3\", \"0, 0.35, 0.9\");\n";
+
+#[test]
+fn driver_waveform_read_in_ns_and_transposed() {
+    let lib = parse(&waveform_lib("input_net_transition", "normalized_voltage", WAVE, "g"), "w.lib")
+        .unwrap_or_else(|e| panic!("{e}"));
+    let w = lib.driver_waveform("g").unwrap();
+    assert_eq!(w.slews_ns, vec![0.1, 0.4]);
+    assert_eq!(w.levels, vec![0.0, 0.5, 1.0]);
+    assert_eq!(w.times_ns, vec![vec![0.0, 0.1, 0.3], vec![0.0, 0.35, 0.9]]);
+    assert_eq!(lib.cell("c").unwrap().pin("A").unwrap().driver_waveform_rise.as_deref(), Some("g"));
+    // The same group written the other way round reads equal.
+    let swapped = "    driver_waveform_name : g;\n    index_1 (\"0, 0.5, 1\");\n    index_2 (\"0.1, 0.4\");\n    values (\"0, 0\", \"0.1, 0.35\", \"0.3, 0.9\");\n";
+    let lib2 = parse(&waveform_lib("normalized_voltage", "input_net_transition", swapped, "g"), "w.lib")
+        .unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!(lib2.driver_waveforms, lib.driver_waveforms);
+    // ps: slews and times scaled to ns, levels as written.
+    let ps = waveform_lib("input_net_transition", "normalized_voltage", WAVE, "g")
+        .replace("time_unit : \"1ns\"", "time_unit : \"1ps\"");
+    let w3 = parse(&ps, "ps.lib").unwrap().driver_waveforms[0].clone();
+    assert!((w3.slews_ns[1] - 0.4e-3).abs() < 1e-15);
+    assert!((w3.times_ns[1][2] - 0.9e-3).abs() < 1e-15);
+    assert_eq!(w3.levels, vec![0.0, 0.5, 1.0]);
+}
+
+/// Each garble of a driver waveform is an error naming what failed.
+#[test]
+fn driver_waveform_garbles_fail() {
+    let fails = |text: String, want: &str| {
+        let e = parse(&text, "w.lib").unwrap_err();
+        assert!(e.message.contains(want), "want {want}: {e}");
+    };
+    let ok = |v1: &str, v2: &str, body: &str, pin: &str| waveform_lib(v1, v2, body, pin);
+    let (i, n) = ("input_net_transition", "normalized_voltage");
+    // A pin naming no group; the group's name removed.
+    fails(ok(i, n, WAVE, "nosuch"), "driver_waveform_rise names nosuch");
+    fails(ok(i, n, &WAVE.replace("    driver_waveform_name : g;\n", ""), "g"), "names g, which no");
+    // Times not increasing along a row: equal fails, a hair more passes.
+    fails(ok(i, n, &WAVE.replace("0, 0.35, 0.9", "0, 0.35, 0.35"), "g"), "do not increase");
+    parse(&ok(i, n, &WAVE.replace("0, 0.35, 0.9", "0, 0.35, 0.35000001"), "g"), "w.lib").unwrap();
+    // A level outside [0, 1] on either side; the ends themselves pass (above).
+    fails(ok(i, n, &WAVE.replace("\"0, 0.5, 1\"", "\"-0.000001, 0.5, 1\""), "g"), "within [0, 1]");
+    fails(ok(i, n, &WAVE.replace("\"0, 0.5, 1\"", "\"0, 0.5, 1.000001\""), "g"), "within [0, 1]");
+    // Shape, template variables, template, a second group of one name.
+    fails(ok(i, n, &WAVE.replace("\"0, 0.35, 0.9\"", "\"0, 0.35\""), "g"), "values are 2 rows");
+    fails(ok(i, "total_output_net_capacitance", WAVE, "g"), "not input_net_transition and normalized_voltage");
+    fails(ok(i, n, WAVE, "g").replace("normalized_driver_waveform (w)", "normalized_driver_waveform (nowave)"), "template nowave is not defined");
+    let twice = ok(i, n, WAVE, "g").replace("  cell (c) {", &format!("  normalized_driver_waveform (w) {{\n{WAVE}  }}\n  cell (c) {{"));
+    fails(twice, "normalized_driver_waveform g appears twice");
+}

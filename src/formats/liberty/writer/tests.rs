@@ -1,7 +1,7 @@
 //! Unit tests of src/formats/liberty/writer.rs.
 
 use super::*;
-use crate::formats::liberty::test_data::{header_ns_pf, header_ps_ff, model};
+use crate::formats::liberty::test_data::{header_ns_pf, header_ps_ff, model, model_with_waveforms};
 use crate::formats::liberty::{compare_model, parse, read_file};
 use crate::model::TableKind;
 use std::path::PathBuf;
@@ -241,4 +241,183 @@ fn check_model_rejects_bad_models() {
     let _ = std::fs::remove_file(&p);
     assert!(write_file(&m, &p).is_err());
     assert!(!p.exists());
+}
+
+/// A library with driver waveforms reads back equal, in ns/pF exactly and in
+/// ps/fF within 1e-6; the groups, their templates and the pins' names are
+/// written as Liberty gives them.
+#[test]
+fn driver_waveforms_round_trip() {
+    let m = model_with_waveforms(header_ns_pf());
+    check_model(&m).unwrap();
+    let text = write(&m);
+    let lib = parse(&text, "w.lib").unwrap_or_else(|e| panic!("{e}"));
+    compare_model(&lib, &m, 0.0).unwrap();
+    for line in [
+        "lu_table_template (\"eclat_driver_waveform_4x7\") {",
+        "lu_table_template (\"eclat_driver_waveform_3x5\") {",
+        "variable_2 : normalized_voltage;",
+        "normalized_driver_waveform (\"eclat_driver_waveform_4x7\") {",
+        "driver_waveform_name : \"eclat_eclat_test_inv_A_rise\";",
+        "driver_waveform_name : \"eclat_eclat_test_inv_A_fall\";",
+        "driver_waveform_name : \"eclat_eclat_test_and2_B_fall\";",
+        "index_2 (\"0, 0.1, 0.3, 0.5, 0.7, 0.9, 1\");",
+        "driver_waveform_rise : \"eclat_eclat_test_inv_A_rise\";",
+        "driver_waveform_fall : \"eclat_eclat_test_and2_B_fall\";",
+    ] {
+        assert!(text.contains(line), "missing {line}\n{text}");
+    }
+    assert_eq!(text.matches("normalized_driver_waveform (").count(), 3);
+    assert_eq!(text.matches("driver_waveform_rise").count(), 1);
+    assert_eq!(text.matches("driver_waveform_fall").count(), 2);
+    let m2 = model_with_waveforms(header_ps_ff());
+    let text2 = write(&m2);
+    // 1.2 ns is written as 1200 ps.
+    assert!(text2.contains("index_1 (\"30, 100, 350, 1200\");"), "{text2}");
+    compare_model(&parse(&text2, "ps.lib").unwrap(), &m2, 1e-6).unwrap();
+}
+
+/// Without driver waveforms nothing of them is written: the text with them,
+/// less their lines, is the text without them.
+#[test]
+fn no_driver_waveforms_writes_none() {
+    let plain = write(&model(header_ns_pf()));
+    assert!(!plain.contains("driver_waveform"), "{plain}");
+    assert!(!plain.contains("normalized_voltage"));
+    let with = write(&model_with_waveforms(header_ns_pf()));
+    let mut kept = Vec::new();
+    let mut skip = false;
+    for l in with.lines() {
+        if l.starts_with("  lu_table_template (\"eclat_driver_waveform_")
+            || l.starts_with("  normalized_driver_waveform (")
+        {
+            skip = true;
+        }
+        if !skip && !l.trim_start().starts_with("driver_waveform_") {
+            kept.push(l);
+        }
+        if skip && l == "  }" {
+            skip = false;
+        }
+    }
+    assert_eq!(kept.join("\n") + "\n", plain);
+}
+
+/// check_model refuses each garbled driver waveform with an error naming the
+/// cell, pin and edge, and passes the case just inside each limit.
+#[test]
+fn check_model_rejects_bad_driver_waveforms() {
+    let ok = model_with_waveforms(header_ns_pf());
+    let bad = |f: &dyn Fn(&mut LibraryModel)| {
+        let mut m = ok.clone();
+        f(&mut m);
+        let e = check_model(&m).unwrap_err();
+        e.message
+    };
+    let good = |f: &dyn Fn(&mut LibraryModel)| {
+        let mut m = ok.clone();
+        f(&mut m);
+        check_model(&m).unwrap_or_else(|e| panic!("{e}"));
+    };
+    let names = "cell eclat_test_inv pin A fall";
+    // Times in a row: equal fails, a hair more passes.
+    let e = bad(&|m| m.driver_waveforms[1].times_ns[2][3] = m.driver_waveforms[1].times_ns[2][2]);
+    assert!(e.contains(names) && e.contains("do not increase"), "{e}");
+    good(&|m| {
+        let r = &mut m.driver_waveforms[1].times_ns[2];
+        r[3] = r[2] * (1.0 + 1e-12);
+    });
+    // Levels: below 0 and above 1 fail, 0 and 1 pass (the test data holds both).
+    let e = bad(&|m| m.driver_waveforms[1].levels[0] = -1e-12);
+    assert!(e.contains(names) && e.contains("within [0, 1]"), "{e}");
+    let e = bad(&|m| m.driver_waveforms[1].levels[6] = 1.0 + 1e-12);
+    assert!(e.contains(names) && e.contains("within [0, 1]"), "{e}");
+    assert_eq!(ok.driver_waveforms[1].levels[0], 0.0);
+    assert_eq!(ok.driver_waveforms[1].levels[6], 1.0);
+    let e = bad(&|m| m.driver_waveforms[1].levels[3] = m.driver_waveforms[1].levels[2]);
+    assert!(e.contains("levels") && e.contains("do not increase"), "{e}");
+    // Slews: equal fails, 0 fails.
+    let e = bad(&|m| m.driver_waveforms[1].slews_ns[1] = m.driver_waveforms[1].slews_ns[0]);
+    assert!(e.contains(names) && e.contains("slews"), "{e}");
+    assert!(bad(&|m| m.driver_waveforms[1].slews_ns[0] = 0.0).contains("> 0"));
+    // Shape: a row missing, a time missing, a NaN.
+    assert!(bad(&|m| { m.driver_waveforms[1].times_ns.pop(); }).contains("3 rows of times for 4 slews"));
+    assert!(bad(&|m| { m.driver_waveforms[1].times_ns[0].pop(); }).contains("6 times for 7 levels"));
+    assert!(bad(&|m| m.driver_waveforms[1].times_ns[0][1] = f64::NAN).contains("not a number"));
+    // Unknown cell, an output pin, the same edge twice.
+    assert!(bad(&|m| m.driver_waveforms[2].cell = "nocell".into()).contains("no such cell"));
+    assert!(bad(&|m| m.driver_waveforms[2].pin = "X".into()).contains("no such input pin"));
+    let e = bad(&|m| m.driver_waveforms[1].edge = Edge::Rise);
+    assert!(e.contains("given twice"), "{e}");
+    // write_file refuses it and writes nothing.
+    let mut m = ok.clone();
+    m.driver_waveforms[0].levels[0] = 1.5;
+    let p = run_dir("check_model_rejects_waveform").join("bad.lib");
+    let _ = std::fs::remove_file(&p);
+    assert!(write_file(&m, &p).is_err());
+    assert!(!p.exists());
+}
+
+/// The round-trip compare catches a changed time just past its tolerance on
+/// either side (and passes just inside), a missing group, a group of another
+/// name, and a pin naming a group that does not exist or none.
+#[test]
+fn compare_catches_driver_waveform_differences() {
+    let m = model_with_waveforms(header_ns_pf());
+    let lib = parse(&write(&m), "w.lib").unwrap();
+    let scaled = |f: f64| {
+        let mut m2 = m.clone();
+        m2.driver_waveforms[2].times_ns[1][3] *= f;
+        m2
+    };
+    compare_model(&lib, &scaled(1.0 + 0.9e-6), 1e-6).unwrap();
+    compare_model(&lib, &scaled(1.0 - 0.9e-6), 1e-6).unwrap();
+    let e = compare_model(&lib, &scaled(1.0 + 1.1e-6), 1e-6).unwrap_err();
+    assert!(e.contains("eclat_eclat_test_and2_B_fall") && e.contains("values[1][3]"), "{e}");
+    assert!(compare_model(&lib, &scaled(1.0 - 1.1e-6), 1e-6).is_err());
+    // A level changed.
+    let mut m2 = m.clone();
+    m2.driver_waveforms[0].levels[2] = 0.31;
+    assert!(compare_model(&lib, &m2, 1e-6).unwrap_err().contains("index_2[2]"));
+    // A group missing: written without one, compared with the model holding it.
+    let mut fewer = m.clone();
+    fewer.driver_waveforms.remove(2);
+    let lib2 = parse(&write(&fewer), "w.lib").unwrap();
+    let e = compare_model(&lib2, &m, 1e-6).unwrap_err();
+    assert!(e.contains("2 normalized_driver_waveform groups read, 3"), "{e}");
+    // The same count, one group under another name.
+    let mut renamed = lib.clone();
+    renamed.driver_waveforms[0].name = Some("eclat_other".into());
+    let e = compare_model(&renamed, &m, 1e-6).unwrap_err();
+    assert!(e.contains("eclat_eclat_test_inv_A_rise") && e.contains("no normalized_driver_waveform group"), "{e}");
+    // The group's name line removed and the pins' names with it: the group
+    // is read without a name and the compare misses it.
+    let text = write(&m);
+    let cut: String = text
+        .lines()
+        .filter(|l| !l.contains("eclat_eclat_test_inv_A_rise"))
+        .map(|l| format!("{l}\n"))
+        .collect();
+    let lib3 = parse(&cut, "cut.lib").unwrap();
+    assert_eq!(lib3.driver_waveforms[0].name, None);
+    assert!(compare_model(&lib3, &m, 1e-6).unwrap_err().contains("eclat_eclat_test_inv_A_rise"));
+    // A pin naming a group that does not exist, or none.
+    let mut dangling = lib.clone();
+    pin_a(&mut dangling).driver_waveform_fall = Some("nosuch".into());
+    let e = compare_model(&dangling, &m, 1e-6).unwrap_err();
+    assert!(e.contains("driver_waveform_fall names nosuch, which no"), "{e}");
+    let mut unnamed = lib.clone();
+    pin_a(&mut unnamed).driver_waveform_rise = None;
+    let e = compare_model(&unnamed, &m, 1e-6).unwrap_err();
+    assert!(e.contains("pin A: driver_waveform_rise None read"), "{e}");
+    // A pin naming an existing group of another edge.
+    let mut crossed = lib.clone();
+    pin_a(&mut crossed).driver_waveform_rise = Some("eclat_eclat_test_inv_A_fall".into());
+    assert!(compare_model(&crossed, &m, 1e-6).is_err());
+}
+
+/// Pin A of the inverter of a library read.
+fn pin_a(l: &mut crate::formats::liberty::Library) -> &mut crate::formats::liberty::Pin {
+    let c = l.cells.iter_mut().find(|c| c.name == "eclat_test_inv").unwrap();
+    c.pins.iter_mut().find(|p| p.name == "A").unwrap()
 }
