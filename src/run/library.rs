@@ -428,8 +428,13 @@ pub fn write_unjudged(inp: &KindInputs, name: &str, ch: &Characterized, path: &P
     let back = crate::formats::liberty::read_file(path).map_err(|e| e.to_string())?;
     back_arcs(&back, &model)?;
     back_pins(&back, &model)?;
+    crate::formats::liberty::compare::compare_driver_waveforms(&back, &model, WAVEFORM_TOL)?;
     Ok(())
 }
+
+/// Relative tolerance of the written driver waveforms read back against the
+/// model (the writer's digits).
+const WAVEFORM_TOL: f64 = 1e-6;
 
 /// Writes the Liberty (checked first) under a temporary name and renames it.
 fn write_liberty(model: &LibraryModel, path: &Path) -> Result<(), String> {
@@ -592,6 +597,9 @@ pub fn finish_kind(inp: &KindInputs, kind_name: &str, nets: Netlists, ch: Charac
     write_liberty(&model, &lr.liberty)?;
 
     let back = crate::formats::liberty::read_file(&lr.liberty).map_err(|e| e.to_string())?;
+    // The driver waveforms are checked on the written file here; arcs and pins
+    // go through the gates below (a wrong table is a gate's to catch).
+    crate::formats::liberty::compare::compare_driver_waveforms(&back, &model, WAVEFORM_TOL)?;
     let written_arcs = back_arcs(&back, &model)?;
     let written_pins = back_pins(&back, &model)?;
     let rows = judge_rows(inp, kind_name, &written_arcs, &written_pins, &direct)?;
