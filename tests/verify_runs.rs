@@ -1,18 +1,24 @@
-//! Real ngspice runs of the verification decks (need $PDK_ROOT and ngspice).
+//! Real ngspice runs of the verification decks with ramp inputs (need
+//! $PDK_ROOT and ngspice); the gate-shaped input's runs are in
+//! tests/verify_gate.rs.
 
 mod common;
 use eclat::model::Edge;
 use eclat::sim::verify::{verify_caps, verify_points};
+use eclat::spec::InputMode;
 
 #[test]
 fn a2bb2o_verify_one_unseen_point() {
-    let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__a2bb2o_1", "verify_a2bb2o");
+    let common::PlainCell { mut spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__a2bb2o_1", "verify_a2bb2o");
+    spec.sample.input.mode = InputMode::Ramp;
     let pt = cell.unseen[1];
     let t0 = std::time::Instant::now();
-    let v = verify_points(&spec, &h, &models, &cell, &net, &[pt], &dir).unwrap();
+    let v = verify_points(&spec, &h, &models, &cell, &net, None, &[pt], &dir).unwrap();
     eprintln!("verify a2bb2o_1: {} records in {:.1} s", v.len(), t0.elapsed().as_secs_f64());
     // 4 inputs x 3 side states x 2 edges.
     assert_eq!(v.len(), 24);
+    // A ramp is built to the point's slew: the record's pin slew is that slew.
+    assert!(v.iter().all(|p| p.pin_slew == pt[0] && p.tuned_cap.is_none()));
     for p in &v {
         if p.arc.related_pin == "A1_N" && p.input_edge == Edge::Rise {
             // Negative unate: the fall follows closely, the rise only after the input returns.
@@ -26,8 +32,9 @@ fn a2bb2o_verify_one_unseen_point() {
 
 #[test]
 fn dfxtp_verify_one_point() {
-    let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__dfxtp_1", "verify_dfxtp");
-    let v = verify_points(&spec, &h, &models, &cell, &net, &[cell.unseen[0]], &dir).unwrap();
+    let common::PlainCell { mut spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__dfxtp_1", "verify_dfxtp");
+    spec.sample.input.mode = InputMode::Ramp;
+    let v = verify_points(&spec, &h, &models, &cell, &net, None, &[cell.unseen[0]], &dir).unwrap();
     assert_eq!(v.len(), 2);
     assert_eq!(v[0].out_before, 0);
     assert_eq!(v[1].out_before, 1);

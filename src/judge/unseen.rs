@@ -31,6 +31,11 @@ fn transition_kind(e: Edge) -> TableKind {
 /// A rising_edge (clock) arc: for each output direction the measured value is the
 /// nearest crossing in that direction after any of the point's clock rises (one
 /// clock rise moves Q up, another moves it down).
+///
+/// Each value is looked up at the pin slew of the run it comes from
+/// ([`VerifyPoint::pin_slew`]: measured at the pin with a gate-shaped input,
+/// the point's slew with a ramp), not at the point's slew: for the greatest
+/// over side states, the run that gives the greatest.
 pub fn unseen_values(model: &ArcModel, vps: &[VerifyPoint]) -> Result<Vec<UnseenValue>, String> {
     let points = points_met(vps);
     if points.is_empty() {
@@ -46,26 +51,32 @@ pub fn unseen_values(model: &ArcModel, vps: &[VerifyPoint]) -> Result<Vec<Unseen
                     let (o, runs) = side_runs(model, s, l, input, &here, &sides)?;
                     let d = runs.iter().map(|x| x.0).fold(f64::NEG_INFINITY, f64::max);
                     let t = runs.iter().map(|x| x.1).fold(f64::NEG_INFINITY, f64::max);
-                    out.push(UnseenValue { slew: s, load: l, table: delay_kind(o), measured: d });
-                    out.push(UnseenValue { slew: s, load: l, table: transition_kind(o), measured: t });
+                    out.push(UnseenValue { slew: slew_of(&runs, |x| x.0, d), load: l, table: delay_kind(o), measured: d });
+                    out.push(UnseenValue { slew: slew_of(&runs, |x| x.1, t), load: l, table: transition_kind(o), measured: t });
                 }
             }
             TimingType::RisingEdge => {
                 for o in [Edge::Rise, Edge::Fall] {
                     let best = clock_crossings(model, s, l, o, &here)?
                         .into_iter()
-                        .fold(None::<(f64, f64)>, |acc, x| match acc {
+                        .fold(None::<(f64, f64, f64)>, |acc, x| match acc {
                             Some(a) if a.0 <= x.0 => Some(a),
                             _ => Some(x),
                         })
                         .ok_or_else(|| format!("{} at ({s}, {l}): no Q {} after a clock rise", model.arc, o.word()))?;
-                    out.push(UnseenValue { slew: s, load: l, table: delay_kind(o), measured: best.0 });
-                    out.push(UnseenValue { slew: s, load: l, table: transition_kind(o), measured: best.1 });
+                    out.push(UnseenValue { slew: best.2, load: l, table: delay_kind(o), measured: best.0 });
+                    out.push(UnseenValue { slew: best.2, load: l, table: transition_kind(o), measured: best.1 });
                 }
             }
         }
     }
     Ok(out)
+}
+
+/// The pin slew of the first run whose value (`key`) is `value`: the run a
+/// greatest (or least) over side states came from.
+fn slew_of(runs: &[(f64, f64, f64)], key: impl Fn(&(f64, f64, f64)) -> f64, value: f64) -> f64 {
+    runs.iter().find(|x| key(x) == value).map(|x| x.2).unwrap_or(f64::NAN)
 }
 
 /// The (slew, load) points of the runs, each once, in the order met.
@@ -91,8 +102,8 @@ fn side_states(vps: &[VerifyPoint]) -> Vec<&SideState> {
 }
 
 /// For a unate arc at one point and input edge: the output edge the model's
-/// timing_sense predicts and its crossing (delay, transition) at each side
-/// state, in the order of `sides`. Every side state of the arc must have
+/// timing_sense predicts and its crossing (delay, transition, the run's pin
+/// slew) at each side state, in the order of `sides`. Every side state of the arc must have
 /// exactly one run there, holding that crossing with finite values; anything
 /// else is an error naming the point and side state.
 fn side_runs(
@@ -102,7 +113,7 @@ fn side_runs(
     input: Edge,
     here: &[&VerifyPoint],
     sides: &[&SideState],
-) -> Result<(Edge, Vec<(f64, f64)>), String> {
+) -> Result<(Edge, Vec<(f64, f64, f64)>), String> {
     let o = model
         .timing_sense
         .output_edge(input)
@@ -123,17 +134,20 @@ fn side_runs(
         if !d.is_finite() || !t.is_finite() {
             return Err(format!("{at}: output {} after input {}: delay {d}, transition {t}", o.word(), input.word()));
         }
-        out.push((d, t));
+        if !v.pin_slew.is_finite() || v.pin_slew <= 0.0 {
+            return Err(format!("{at}: input {} pin slew {} not usable", input.word(), v.pin_slew));
+        }
+        out.push((d, t, v.pin_slew));
     }
     Ok((o, out))
 }
 
 /// For a clock arc at one point: every crossing of output edge `o` after a
-/// clock rise, as (delay, transition). A run that does not cross in that
+/// clock rise, as (delay, transition, the run's pin slew). A run that does not cross in that
 /// direction is passed over (one clock rise moves Q up, another down); a run
 /// whose input edge is not a rise, or that does not say whether Q crossed, or
-/// a crossing not finite, is an error.
-fn clock_crossings(model: &ArcModel, s: f64, l: f64, o: Edge, here: &[&VerifyPoint]) -> Result<Vec<(f64, f64)>, String> {
+/// a crossing or pin slew not finite, is an error.
+fn clock_crossings(model: &ArcModel, s: f64, l: f64, o: Edge, here: &[&VerifyPoint]) -> Result<Vec<(f64, f64, f64)>, String> {
     let mut out = Vec::new();
     for v in here {
         let at = format!("{} at ({s} ns, {l} pF)", model.arc);
@@ -142,10 +156,10 @@ fn clock_crossings(model: &ArcModel, s: f64, l: f64, o: Edge, here: &[&VerifyPoi
         }
         let x = v.out.get(&o).ok_or_else(|| format!("{at}: a run without Q {}", o.word()))?;
         if let Some((d, t)) = *x {
-            if !d.is_finite() || !t.is_finite() {
-                return Err(format!("{at}: Q {} after a clock rise: delay {d}, transition {t}", o.word()));
+            if !d.is_finite() || !t.is_finite() || !v.pin_slew.is_finite() || v.pin_slew <= 0.0 {
+                return Err(format!("{at}: Q {} after a clock rise: delay {d}, transition {t}, pin slew {}", o.word(), v.pin_slew));
             }
-            out.push((d, t));
+            out.push((d, t, v.pin_slew));
         }
     }
     Ok(out)

@@ -165,7 +165,7 @@ pub fn sim_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> Re
     let mut tasks: Vec<Task<'a, SimOut>> =
         characterize::tasks(inp.spec, &inp.kit.header, models, &pairs)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
     for (cs, nl) in &pairs {
-        for t in verify::point_tasks(inp.spec, &inp.kit.header, models, cs, nl, &cs.unseen)? {
+        for t in verify::point_tasks(inp.spec, &inp.kit.header, models, cs, nl, None, &cs.unseen)? {
             tasks.push(t.map(SimOut::Points));
         }
         tasks.push(verify::cap_task(inp.spec, &inp.kit.header, models, cs, nl)?.map(SimOut::Caps));
@@ -186,7 +186,7 @@ pub fn check_tasks<'a>(inp: &KindInputs<'a>, fine: &'a Spec, nets: &Netlists, mo
     let mut tasks: Vec<Task<'a, SimOut>> =
         characterize::tasks_at(fine, &inp.kit.header, models, &pairs, at)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
     for (cs, nl) in &pairs {
-        for t in verify::point_tasks(fine, &inp.kit.header, models, cs, nl, &cs.unseen)? {
+        for t in verify::point_tasks(fine, &inp.kit.header, models, cs, nl, None, &cs.unseen)? {
             tasks.push(t.map(SimOut::Points));
         }
     }

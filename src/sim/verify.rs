@@ -27,7 +27,8 @@ use crate::formats::liberty::function::parse as parse_function;
 use crate::model::{ArcId, Edge, LibHeader, PinCap, SideState};
 use crate::sim::ngspice::{self, Record};
 use crate::sim::pool::Task;
-use crate::spec::{CellSpec, Spec};
+use crate::sim::predriver::Predriver;
+use crate::spec::{CellSpec, InputMode, Spec};
 use crate::template;
 
 /// Threshold voltages and ramp conversions of the direct runs, from the Liberty
@@ -325,8 +326,18 @@ pub struct VerifyPoint {
     pub arc: ArcId,
     /// Side inputs (empty for a flop's clock arc).
     pub side: SideState,
-    /// Input (clock) transition, ns, as index_1 counts it.
+    /// The point's input (clock) transition, ns, as index_1 counts it: the
+    /// target of the run (the key that groups a point's records).
     pub slew: f64,
+    /// The transition of this record's input edge at the pin, ns, as index_1
+    /// counts it (time between the slew thresholds over slew_derate), the
+    /// value a model is looked up at. With a gate-shaped input it is measured
+    /// at the pin in the run itself (within slew_tolerance of `slew`); with a
+    /// ramp it is `slew`, the ramp being built to it.
+    pub pin_slew: f64,
+    /// With a gate-shaped input, the capacitor (pF) tuned on the pin's net for
+    /// this record's input edge; `None` with a ramp.
+    pub tuned_cap: Option<f64>,
     /// Output load, pF.
     pub load: f64,
     /// The input edge (a flop's records are both clock rises).
@@ -372,24 +383,35 @@ fn crossing_measures(lv: &Levels, starts: [&str; 2]) -> (String, String) {
     let mut m = Vec::new();
     let mut e = Vec::new();
     for (i, st) in starts.iter().enumerate() {
-        let n = i + 1;
-        for d in [Edge::Rise, Edge::Fall] {
-            let c = &d.word()[..1];
-            let (o, a, b) = match d {
-                Edge::Rise => (lv.out_rise, lv.rise_lo, lv.rise_hi),
-                Edge::Fall => (lv.out_fall, lv.fall_hi, lv.fall_lo),
-            };
-            let w = d.word();
-            m.push(format!("  meas tran o{n}{c} when v(out)={} {w}=1 td={st}", v(o)));
-            m.push(format!("  meas tran a{n}{c} when v(out)={} {w}=1 td={st}", v(a)));
-            m.push(format!("  meas tran b{n}{c} when v(out)={} {w}=1 td={st}", v(b)));
-            // Differences at full precision inside ngspice (echo prints 6 digits).
-            m.push(format!("  let d{n}{c} = o{n}{c} - tin{n}"));
-            m.push(format!("  let s{n}{c} = b{n}{c} - a{n}{c}"));
-            e.push(format!("o{n}{c}=$&o{n}{c} d{n}{c}=$&d{n}{c} s{n}{c}=$&s{n}{c}"));
-        }
+        let (mi, ei) = edge_measures(lv, i + 1, st);
+        m.extend(mi);
+        e.extend(ei);
     }
     (m.join("\n"), e.join(" "))
+}
+
+/// Measurement lines and echo tokens of window `n` (1 or 2) starting at the
+/// set variable `st`: the first output crossing in each direction after it,
+/// its delay from `tin{n}` and its time between the slew thresholds.
+fn edge_measures(lv: &Levels, n: usize, st: &str) -> (Vec<String>, Vec<String>) {
+    let mut m = Vec::new();
+    let mut e = Vec::new();
+    for d in [Edge::Rise, Edge::Fall] {
+        let c = &d.word()[..1];
+        let (o, a, b) = match d {
+            Edge::Rise => (lv.out_rise, lv.rise_lo, lv.rise_hi),
+            Edge::Fall => (lv.out_fall, lv.fall_hi, lv.fall_lo),
+        };
+        let w = d.word();
+        m.push(format!("  meas tran o{n}{c} when v(out)={} {w}=1 td={st}", v(o)));
+        m.push(format!("  meas tran a{n}{c} when v(out)={} {w}=1 td={st}", v(a)));
+        m.push(format!("  meas tran b{n}{c} when v(out)={} {w}=1 td={st}", v(b)));
+        // Differences at full precision inside ngspice (echo prints 6 digits).
+        m.push(format!("  let d{n}{c} = o{n}{c} - tin{n}"));
+        m.push(format!("  let s{n}{c} = b{n}{c} - a{n}{c}"));
+        e.push(format!("o{n}{c}=$&o{n}{c} d{n}{c}=$&d{n}{c} s{n}{c}=$&s{n}{c}"));
+    }
+    (m, e)
 }
 
 /// The fixed maximum step (ns) of a verification row: direct_step_fraction of
@@ -422,6 +444,7 @@ fn row_points(
     slew: f64,
     load: f64,
     edges: [Edge; 2],
+    pins: [(f64, Option<f64>); 2],
     levels_expected: Option<[bool; 4]>,
 ) -> Result<Vec<VerifyPoint>, String> {
     let ends: Vec<f64> = ["v1", "v2", "v3", "v4"].iter().map(|k| r.get(k, what)).collect::<Result<_, _>>()?;
@@ -469,6 +492,8 @@ fn row_points(
             arc: arc.clone(),
             side: side.clone(),
             slew,
+            pin_slew: pins[i].0,
+            tuned_cap: pins[i].1,
             load,
             input_edge: *edge,
             out_before: bits[i] as u8,
@@ -492,32 +517,42 @@ struct VJob {
 /// under `run_dir`, every deck reading the model include `models`. A
 /// combinational arc gives, per row, a record for the input rise and one for
 /// the input fall; a flop's clock arc gives a record for a clock rise after
-/// which Q rises and one after which Q falls.
+/// which Q rises and one after which Q falls. `drive` is the pre-driver chain
+/// of a gate-shaped input (spec input mode "gate"; `None` in mode "ramp"; a
+/// mismatch is an error): the related pin is then driven by the chain with a
+/// capacitor on its net tuned to each point's slew and edge, and each record
+/// gives the pin slew measured (see [`VerifyPoint::pin_slew`]).
+#[allow(clippy::too_many_arguments)]
 pub fn verify_points(
     spec: &Spec,
     header: &LibHeader,
     models: &Path,
     cell: &CellSpec,
     netlist: &Path,
+    drive: Option<&Predriver>,
     points: &[[f64; 2]],
     run_dir: &Path,
 ) -> Result<Vec<VerifyPoint>, String> {
-    let tasks = point_tasks(spec, header, models, cell, netlist, points)?;
+    let tasks = point_tasks(spec, header, models, cell, netlist, drive, points)?;
     let res = crate::sim::pool::run_tasks(&format!("verify {}", cell.name), spec.sample.workers, run_dir, tasks)?;
     Ok(res.into_iter().flatten().collect())
 }
 
 /// The sessions of [`verify_points`] as pool tasks, each with its expected
-/// length (devices times time points), for a pool the caller runs.
+/// length (devices times time points; with a gate-shaped input the chain's
+/// devices and every tuning run the count allows are counted), for a pool the
+/// caller runs.
 pub fn point_tasks<'a>(
     spec: &'a Spec,
     header: &LibHeader,
     models: &Path,
     cell: &'a CellSpec,
     netlist: &Path,
+    drive: Option<&Predriver>,
     points: &'a [[f64; 2]],
 ) -> Result<Vec<Task<'a, Vec<VerifyPoint>>>, String> {
     let lv = Levels::from_header(header, spec.corner.supply_v)?;
+    let gate = gate_drive(spec, drive)?;
     if points.is_empty() {
         return Err(format!("{}: no points to verify", cell.name));
     }
@@ -532,19 +567,32 @@ pub fn point_tasks<'a>(
             jobs.push(VJob { input: input.clone(), output: out.clone(), sides: side_states(f, &cell.inputs, input)? });
         }
     }
-    let devices = crate::sim::cost::netlist_devices(netlist)?;
+    let mut devices = crate::sim::cost::netlist_devices(netlist)?;
+    if let Some(g) = &gate {
+        for s in &g.chain.stages {
+            devices += crate::sim::cost::netlist_devices(&s.netlist).map_err(|e| format!("pre-driver cell {}: {e}", s.cell))?;
+        }
+    }
     let mut tasks = Vec::new();
     for job in jobs {
         let label = format!("{} {}->{} (verify), {} points x {} side states", cell.name, job.input, job.output, points.len(), job.sides.len());
-        let cols = if cell.clock.is_some() { flop_columns(spec, &lv, points) } else { comb_columns(spec, &lv, cell, &job, points)?.0 };
-        let cost = columns_cost(&cols, devices);
-        let (lv, netlist, models) = (lv.clone(), netlist.to_path_buf(), models.to_path_buf());
+        let flop = cell.clock.is_some();
+        let cost = match &gate {
+            None => {
+                let cols = if flop { flop_columns(spec, &lv, points) } else { comb_columns(spec, &lv, cell, &job, points)?.0 };
+                columns_cost(&cols, devices)
+            }
+            Some(g) if flop => gate_columns_cost(&gate_flop_columns(spec, &lv, g, points), devices, 1, &[1], g.count),
+            Some(g) => gate_columns_cost(&gate_comb_columns(spec, &lv, g, cell, &job, points)?.0, devices, 2, &[1, 2], g.count),
+        };
+        let (lv, netlist, models, gate) = (lv, netlist.to_path_buf(), models.to_path_buf(), gate.clone());
         tasks.push(Task::new(label, cost, move |dir: &Path| {
             ngspice::prepare_dir(spec, dir)?;
-            if cell.clock.is_some() {
-                flop_rows(spec, &lv, cell, &netlist, &models, &job, points, dir)
-            } else {
-                comb_rows(spec, &lv, cell, &netlist, &models, &job, points, dir)
+            match (&gate, flop) {
+                (None, true) => flop_rows(spec, &lv, cell, &netlist, &models, &job, points, dir),
+                (None, false) => comb_rows(spec, &lv, cell, &netlist, &models, &job, points, dir),
+                (Some(g), true) => gate_flop_rows(spec, &lv, g, cell, &netlist, &models, &job, points, dir),
+                (Some(g), false) => gate_comb_rows(spec, &lv, g, cell, &netlist, &models, &job, points, dir),
             }
         }));
     }
@@ -634,7 +682,7 @@ fn comb_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
         let (s, l, si) = rows[k];
         let side = &job.sides[si];
         let w = format!("{what} side {} slew {s} load {l}", side_text(side));
-        let pts = row_points(spec, lv, r, &w, &arc, side, s, l, [Edge::Rise, Edge::Fall], None)?;
+        let pts = row_points(spec, lv, r, &w, &arc, side, s, l, [Edge::Rise, Edge::Fall], [(s, None), (s, None)], None)?;
         // The input pulse returns: levels alternate and end as after the first rise.
         let before: Vec<u8> = pts.iter().map(|p| p.out_before).collect();
         if before[0] == before[1] {
@@ -710,7 +758,632 @@ fn flop_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
     for (k, r) in recs.iter().enumerate() {
         let (s, l) = (points[k][0], points[k][1]);
         let w = format!("{what} slew {s} load {l}");
-        out.extend(row_points(spec, lv, r, &w, &arc, &SideState::new(), s, l, [Edge::Rise, Edge::Rise], Some([false, true, false, true]))?);
+        out.extend(row_points(spec, lv, r, &w, &arc, &SideState::new(), s, l, [Edge::Rise, Edge::Rise], [(s, None), (s, None)], Some([false, true, false, true]))?);
+    }
+    Ok(out)
+}
+
+/// Start (ns) of the source edge of a tuning run: the pin sits at its level
+/// before the edge from the run's operating point on.
+const TUNE_EDGE_NS: f64 = 0.3;
+
+/// The tuning of Cx stops once the pin's time between the slew thresholds
+/// lies within this part of the spec's slew_tolerance of its target, so that
+/// the row's own run, which is what the tolerance is checked on, has room.
+const TUNE_AIM: f64 = 0.25;
+
+/// The gate-shaped drive of the direct runs (spec `[sample.input]` with mode
+/// "gate" and the pre-driver chain): the source levels that put the pin low
+/// and high (from the chain's polarity), the source ramp, the tuning bracket
+/// of Cx, the count of tuning runs after the bracket's two ends, and the
+/// tolerance of the pin slew.
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) struct GateDrive {
+    /// The chain, first stage first.
+    pub chain: Predriver,
+    /// Source level (V) that puts the pin low.
+    pub src_low: f64,
+    /// Source level (V) that puts the pin high.
+    pub src_high: f64,
+    /// 0-100% length of the source ramp, ns.
+    pub src_ramp_ns: f64,
+    /// Lower end of the Cx bracket, pF.
+    pub cmin_pf: f64,
+    /// Upper end of the Cx bracket, pF.
+    pub cmax_pf: f64,
+    /// Tuning runs after the bracket's ends, at most (tune_halvings).
+    pub count: u32,
+    /// slew_tolerance: the pin slew may differ from the point's by this
+    /// fraction of it.
+    pub tol: f64,
+}
+
+/// The drive of the direct runs from the spec's input mode and the chain the
+/// caller gives: `None` (a ramp) in mode "ramp" without a chain, the gate drive
+/// in mode "gate" with one. A chain in mode "ramp", none (or an empty one) in
+/// mode "gate", or a supply that is not positive is an error.
+pub(crate) fn gate_drive(spec: &Spec, drive: Option<&Predriver>) -> Result<Option<GateDrive>, String> {
+    let i = &spec.sample.input;
+    let pd = match (i.mode, drive) {
+        (InputMode::Ramp, None) => return Ok(None),
+        (InputMode::Ramp, Some(_)) => {
+            return Err("direct runs: the spec's sample.input.mode is \"ramp\" but a pre-driver chain was given".into())
+        }
+        (InputMode::Gate, None) => {
+            return Err("direct runs: the spec's sample.input.mode is \"gate\" but no pre-driver chain was given".into())
+        }
+        (InputMode::Gate, Some(pd)) => pd,
+    };
+    if pd.stages.is_empty() {
+        return Err("direct runs: the pre-driver chain has no stage".into());
+    }
+    let vdd = spec.corner.supply_v;
+    if !(vdd > 0.0) {
+        return Err(format!("supply {vdd} V is not positive"));
+    }
+    let (src_low, src_high) = if pd.inverting() { (vdd, 0.0) } else { (0.0, vdd) };
+    Ok(Some(GateDrive {
+        chain: pd.clone(),
+        src_low,
+        src_high,
+        src_ramp_ns: i.source_ramp_ns,
+        cmin_pf: i.tune_cap_min_pf,
+        cmax_pf: i.tune_cap_max_pf,
+        count: i.tune_halvings,
+        tol: i.slew_tolerance,
+    }))
+}
+
+/// The deck lines of the chain: one `.include` for each stage's netlist
+/// (each file once, none for `cell_netlist`, which the deck includes already)
+/// and one X line a stage, the first fed from node `src`, stage k driving node
+/// `pd_k`, the last driving node `pin`; ground and p-well to vgnd, supply and
+/// n-well to vpwr. Each netlist must hold the stage's subcircuit with the
+/// stage's ports in order; a port other than the stage's input, output and
+/// the four rails, a netlist that cannot be read or holds another subcircuit,
+/// and a stage named like the cell under test but with another netlist are
+/// errors naming the stage's cell.
+pub(crate) fn chain_lines(pd: &Predriver, cell: &str, cell_netlist: &Path, src: &str, pin: &str) -> Result<(String, String), String> {
+    let mut includes: Vec<PathBuf> = Vec::new();
+    let mut xs = Vec::new();
+    let n = pd.stages.len();
+    for (k, s) in pd.stages.iter().enumerate() {
+        let ports = crate::formats::netlist::file_ports(&s.netlist, &s.cell).map_err(|e| format!("pre-driver stage {}: {e}", k + 1))?;
+        if ports != s.ports {
+            return Err(format!(
+                "pre-driver cell {}: netlist {} has ports {ports:?}, the chain expects {:?}",
+                s.cell,
+                s.netlist.display(),
+                s.ports
+            ));
+        }
+        if s.cell == cell && s.netlist != cell_netlist {
+            return Err(format!(
+                "pre-driver cell {}: is the cell under test, with another netlist ({} against {})",
+                s.cell,
+                s.netlist.display(),
+                cell_netlist.display()
+            ));
+        }
+        if s.netlist != cell_netlist && !includes.contains(&s.netlist) {
+            includes.push(s.netlist.clone());
+        }
+        let from = if k == 0 { src.to_string() } else { format!("pd_{k}") };
+        let to = if k + 1 == n { pin.to_string() } else { format!("pd_{}", k + 1) };
+        let mut nodes = Vec::new();
+        for p in &s.ports {
+            nodes.push(match p.as_str() {
+                "VGND" | "VNB" => "vgnd".to_string(),
+                "VPWR" | "VPB" => "vpwr".to_string(),
+                x if x == s.input => from.clone(),
+                x if x == s.output => to.clone(),
+                other => return Err(format!("pre-driver cell {}: port {other} is neither its input {}, its output {} nor a rail", s.cell, s.input, s.output)),
+            });
+        }
+        xs.push(format!("xpd{} {} {}", k + 1, nodes.join(" "), s.cell));
+    }
+    let inc = includes
+        .iter()
+        .map(|p| format!(".include \"{}\"", p.canonicalize().unwrap_or(p.clone()).display()))
+        .collect::<Vec<_>>()
+        .join("\n");
+    Ok((inc, xs.join("\n")))
+}
+
+/// The thresholds (V) a pin edge in direction `edge` crosses first and last
+/// between the slew thresholds.
+fn slew_levels(lv: &Levels, edge: Edge) -> (f64, f64) {
+    match edge {
+        Edge::Rise => (lv.rise_lo, lv.rise_hi),
+        Edge::Fall => (lv.fall_hi, lv.fall_lo),
+    }
+}
+
+/// Control lines of one tuning run's pin slew: the run's pin level at the
+/// window's end (set variable `qw{n}`); when the edge has passed its last slew
+/// threshold by then, the time between the thresholds, otherwise the window's
+/// length, which is longer than any target the window is made for (the edge
+/// is slower than the target). Leaves the value in the set variable `q`.
+fn tune_measure(lv: &Levels, n: usize, edge: Edge, node: &str) -> String {
+    let (a, b) = slew_levels(lv, edge);
+    let w = edge.word();
+    let past = match edge {
+        Edge::Rise => format!("qend gt {}", v(b)),
+        Edge::Fall => format!("qend lt {}", v(b)),
+    };
+    [
+        format!("  tran $st $qe{n} 0 $st"),
+        format!("  meas tran qend find v({node}) at=$qw{n}"),
+        format!("  if {past}"),
+        format!("    meas tran qa when v({node})={} {w}=1", v(a)),
+        format!("    meas tran qb when v({node})={} {w}=1", v(b)),
+        "    let qs = qb - qa".to_string(),
+        "  else".to_string(),
+        format!("    let qs = $qw{n}"),
+        "  end".to_string(),
+        "  set q = \"$&qs\"".to_string(),
+        "  destroy all".to_string(),
+        "  setplot const".to_string(),
+    ]
+    .join("\n")
+}
+
+/// Control lines that tune Cx (instance `cx`) for tuning `n` (1 or 2) of row
+/// `$k`: the pin (node `node`) makes edge `edge` alone, the source stepping at
+/// [`TUNE_EDGE_NS`]; the target time between the slew thresholds is the set
+/// variable `g{n}` (s). Both ends of the bracket run first; when the target
+/// lies between their pin slews, regula falsi (Illinois) on Cx in linear scale
+/// runs at most `count` more runs, stopping once within [`TUNE_AIM`] of the
+/// tolerance. Leaves set variables `cx{n}` (the last Cx run; the lower end when
+/// the target is out of reach), `lo{n}` and `hi{n}` (the pin slews at the
+/// ends, s) and `nt{n}` (runs after the ends).
+pub(crate) fn tune_lines(lv: &Levels, g: &GateDrive, n: usize, edge: Edge, node: &str) -> String {
+    let (before, after) = match edge {
+        Edge::Rise => (g.src_low, g.src_high),
+        Edge::Fall => (g.src_high, g.src_low),
+    };
+    let pwl = format!(
+        "[ 0 {b} {t0} {b} {t1} {a} ]",
+        b = v(before),
+        a = v(after),
+        t0 = ngspice::num(seconds(TUNE_EDGE_NS)),
+        t1 = ngspice::num(seconds(TUNE_EDGE_NS + g.src_ramp_ns))
+    );
+    let meas = tune_measure(lv, n, edge, node);
+    let aim = TUNE_AIM * g.tol;
+    let l = vec![
+        format!("* tuning {n}: pin {} to $g{n} s between the slew thresholds", edge.word()),
+        format!("  alter @vsrc[pwl] = {pwl}"),
+        format!("  let tcl = {}", ngspice::num(farads(g.cmin_pf))),
+        format!("  let tch = {}", ngspice::num(farads(g.cmax_pf))),
+        format!("  let taim = {} * $g{n}", ngspice::num(aim)),
+        "  alter cx = $&tcl".to_string(),
+        meas.clone(),
+        format!("  let tfl = $q - $g{n}"),
+        format!("  set lo{n} = \"$q\""),
+        "  alter cx = $&tch".to_string(),
+        meas.clone(),
+        format!("  let tfh = $q - $g{n}"),
+        format!("  set hi{n} = \"$q\""),
+        "  let tc = tcl".to_string(),
+        "  let tside = 0".to_string(),
+        "  let tn = 0".to_string(),
+        "  if (tfl le 0) and (tfh ge 0)".to_string(),
+        format!("  repeat {}", g.count),
+        "  let tc = tch - tfh * (tch - tcl) / (tfh - tfl)".to_string(),
+        "  alter cx = $&tc".to_string(),
+        meas,
+        format!("  let tf = $q - $g{n}"),
+        "  let tn = tn + 1".to_string(),
+        "  if abs(tf) le taim".to_string(),
+        "  break".to_string(),
+        "  end".to_string(),
+        "  if tf gt 0".to_string(),
+        "  let tch = tc".to_string(),
+        "  let tfh = tf".to_string(),
+        "  if tside eq 1".to_string(),
+        "  let tfl = tfl / 2".to_string(),
+        "  end".to_string(),
+        "  let tside = 1".to_string(),
+        "  else".to_string(),
+        "  let tcl = tc".to_string(),
+        "  let tfl = tf".to_string(),
+        "  if tside eq -1".to_string(),
+        "  let tfh = tfh / 2".to_string(),
+        "  end".to_string(),
+        "  let tside = -1".to_string(),
+        "  end".to_string(),
+        "  end".to_string(),
+        "  end".to_string(),
+        format!("  set cx{n} = \"$&tc\""),
+        format!("  set nt{n} = \"$&tn\""),
+    ];
+    l.join("\n")
+}
+
+/// Control lines that measure the pin's (node `node`) time between the slew
+/// thresholds at its `occurrence`-th edge in direction `edge` into `ps{n}`,
+/// and the echo token.
+fn pin_slew_lines(lv: &Levels, n: usize, edge: Edge, node: &str, occurrence: usize) -> (String, String) {
+    let (a, b) = slew_levels(lv, edge);
+    let w = edge.word();
+    let m = [
+        format!("  meas tran pa{n} when v({node})={} {w}={occurrence}", v(a)),
+        format!("  meas tran pb{n} when v({node})={} {w}={occurrence}", v(b)),
+        format!("  let ps{n} = pb{n} - pa{n}"),
+    ]
+    .join("\n");
+    (m, format!("ps{n}=$&ps{n}"))
+}
+
+/// The source's PWL over `edges` (set variables naming each source edge's
+/// start and end, and whether the pin is high after it), the pin low first.
+fn source_pwl(g: &GateDrive, edges: &[(&str, &str, bool)]) -> String {
+    let level = |high: bool| v(if high { g.src_high } else { g.src_low });
+    let mut s = format!("[ 0 {}", level(false));
+    let mut high = false;
+    for (a, b, after) in edges {
+        s.push_str(&format!(" ${a} {} ${b} {}", level(high), level(*after)));
+        high = *after;
+    }
+    s.push_str(" ]");
+    s
+}
+
+/// The fixed maximum step (ns) of a gate-driven row: direct_step_fraction of
+/// the fastest of its input edges and 10 ps, floored at min_max_step_ns. The
+/// input edges are the pin's tuned edges, each counted as the ramp of its
+/// target slew (`r1`, `r2`, ns, 0-100%), and the source ramp.
+fn gate_step(spec: &Spec, r1: f64, r2: f64, src: f64) -> f64 {
+    (spec.sample.direct_step_fraction * r1.min(r2).min(src).min(0.01)).max(spec.sample.min_max_step_ns)
+}
+
+/// Time (ns) a gate-driven pin edge is given, from the source's start: the
+/// source ramp and twice the ramp of the edge's target slew (a gate's edge has
+/// a longer tail than a ramp of the same slew). The window ends are read and
+/// must sit at a rail, so a window too short is an error.
+fn gate_edge_ns(g: &GateDrive, ramp: f64) -> f64 {
+    g.src_ramp_ns + 2.0 * ramp
+}
+
+/// Stop time (ns) of the slew readings of a tuning run for a pin edge whose
+/// target ramp is `ramp` ns, and the run's stop time: a window that an edge
+/// at or faster than the target passes through.
+fn tune_window_ns(g: &GateDrive, ramp: f64) -> (f64, f64) {
+    let w = TUNE_EDGE_NS + g.src_ramp_ns + 1.0 + 3.0 * ramp;
+    (w, w + 0.01)
+}
+
+/// Puts the tuning columns of tuning `n` for a pin edge of slew `s` ns in
+/// direction `edge`: target between the thresholds `g{n}` (s), window `qw{n}`
+/// and run stop `qe{n}` (s).
+fn put_tuning(cols: &mut BTreeMap<String, Vec<f64>>, lv: &Levels, g: &GateDrive, n: usize, s: f64, edge: Edge) {
+    let (qw, qe) = tune_window_ns(g, lv.ramp_ns(s, edge));
+    let mut put = |k: String, x: f64| cols.entry(k).or_default().push(x);
+    put(format!("g{n}"), seconds(s * lv.derate));
+    put(format!("qw{n}"), seconds(qw));
+    put(format!("qe{n}"), seconds(qe));
+}
+
+/// The per-row vectors of a gate-driven combinational session (seconds,
+/// farads, volts) and each row's (slew, load, side state index).
+#[allow(clippy::type_complexity)]
+fn gate_comb_columns(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, job: &VJob, points: &[[f64; 2]]) -> Result<(BTreeMap<String, Vec<f64>>, Vec<(f64, f64, usize)>), String> {
+    let others: Vec<&String> = cell.inputs.iter().filter(|p| **p != job.input).collect();
+    let mut cols: BTreeMap<String, Vec<f64>> = BTreeMap::new();
+    let mut rows = Vec::new();
+    for p in points {
+        for (si, side) in job.sides.iter().enumerate() {
+            let (s, l) = (p[0], p[1]);
+            let (r1, r2) = (lv.ramp_ns(s, Edge::Rise), lv.ramp_ns(s, Edge::Fall));
+            let (e1, e2) = (gate_edge_ns(g, r1), gate_edge_ns(g, r2));
+            let set = settle_ns(2.0 * r1.max(r2), l);
+            let t1 = 0.3;
+            let t2 = t1 + e1 + set;
+            let t3 = t2 + e2 + set;
+            let tnd = t3 + e1 + set;
+            let st = gate_step(spec, r1, r2, g.src_ramp_ns);
+            let src = g.src_ramp_ns;
+            {
+                let mut put = |k: &str, x: f64| cols.entry(k.to_string()).or_default().push(x);
+                put("t1", seconds(t1));
+                put("t1s", seconds(t1 + src));
+                put("t2", seconds(t2));
+                put("t2s", seconds(t2 + src));
+                put("t3", seconds(t3));
+                put("t3s", seconds(t3 + src));
+                put("tnd", seconds(tnd));
+                put("tst", seconds(tnd + 0.05));
+                put("st", seconds(st));
+                put("cload", farads(l));
+                for o in &others {
+                    let level = side.get(*o).copied().ok_or_else(|| format!("{}: side state lacks {o}", cell.name))?;
+                    put(&format!("s_{}", o.to_lowercase()), if level != 0 { spec.corner.supply_v } else { 0.0 });
+                }
+            }
+            put_tuning(&mut cols, lv, g, 1, s, Edge::Rise);
+            put_tuning(&mut cols, lv, g, 2, s, Edge::Fall);
+            rows.push((s, l, si));
+        }
+    }
+    Ok((cols, rows))
+}
+
+/// The per-point vectors of a gate-driven flop session (seconds, farads).
+fn gate_flop_columns(spec: &Spec, lv: &Levels, g: &GateDrive, points: &[[f64; 2]]) -> BTreeMap<String, Vec<f64>> {
+    let mut cols: BTreeMap<String, Vec<f64>> = BTreeMap::new();
+    for p in points {
+        let (s, l) = (p[0], p[1]);
+        let (r1, r2) = (lv.ramp_ns(s, Edge::Rise), lv.ramp_ns(s, Edge::Fall));
+        let (g1, g2) = (gate_edge_ns(g, r1), gate_edge_ns(g, r2));
+        let set = settle_ns(2.0 * r1.max(r2), l).max(FLOP_MIN_SETTLE_NS);
+        let per = g1 + set + g2 + set;
+        let e1 = 0.3;
+        let src = g.src_ramp_ns;
+        {
+            let mut put = |k: &str, x: f64| cols.entry(k.to_string()).or_default().push(seconds(x));
+            for n in 1..=4 {
+                let e = e1 + (n - 1) as f64 * per;
+                put(&format!("e{n}"), e);
+                put(&format!("e{n}s"), e + src);
+                if n < 4 {
+                    put(&format!("e{n}h"), e + g1 + set);
+                    put(&format!("e{n}hs"), e + g1 + set + src);
+                }
+            }
+            let d1 = e1 + g1 + set + g2 + 0.3;
+            put("d1", d1);
+            put("d1r", d1 + DATA_RAMP_NS);
+            put("d2", d1 + per);
+            put("d2f", d1 + per + DATA_RAMP_NS);
+            put("d3", d1 + 2.0 * per);
+            put("d3r", d1 + 2.0 * per + DATA_RAMP_NS);
+            let tnd = e1 + 3.0 * per + g1 + set;
+            put("tnd", tnd);
+            put("tst", tnd + 0.05);
+            put("st", gate_step(spec, r1, r2, src));
+        }
+        cols.entry("cload".into()).or_default().push(farads(l));
+        put_tuning(&mut cols, lv, g, 1, s, Edge::Rise);
+    }
+    cols
+}
+
+/// Expected length of a gate-driven session from its columns: devices
+/// (the cell's and the chain's) times the time points of its runs: `halves`
+/// runs of (`tst`, `st`) a row, and for each tuning n in `tunings` the two
+/// bracket ends and every run the count allows of (`qe{n}`, `st`), an upper
+/// bound (the tuning stops early once within its aim).
+fn gate_columns_cost(cols: &BTreeMap<String, Vec<f64>>, devices: usize, halves: usize, tunings: &[usize], count: u32) -> f64 {
+    let (Some(t), Some(st)) = (cols.get("tst"), cols.get("st")) else { return 0.0 };
+    let mut runs: Vec<(f64, f64)> = Vec::new();
+    for (i, (a, b)) in t.iter().zip(st).enumerate() {
+        for _ in 0..halves {
+            runs.push((*a, *b));
+        }
+        for n in tunings {
+            if let Some(q) = cols.get(&format!("qe{n}")).and_then(|q| q.get(i)) {
+                for _ in 0..(2 + count) {
+                    runs.push((*q, *b));
+                }
+            }
+        }
+    }
+    crate::sim::cost::session(devices, &runs)
+}
+
+/// Fields of the chain every gate deck takes: the includes, the X lines (from
+/// node `src` to node `pin`), the source's level with the pin low, its ramp,
+/// the bracket, the count, the aim and the chain's cell names.
+fn gate_fields(f: &mut BTreeMap<&'static str, String>, g: &GateDrive, cell: &str, netlist: &Path, pin: &str) -> Result<(), String> {
+    let (inc, xs) = chain_lines(&g.chain, cell, netlist, "src", pin)?;
+    f.insert("PD_INCLUDES", inc);
+    f.insert("PREDRIVER", xs);
+    f.insert("SRC_LOW", v(g.src_low));
+    f.insert("SRC_RAMP", format!("{}", g.src_ramp_ns));
+    f.insert("CMIN", ngspice::num(farads(g.cmin_pf)));
+    f.insert("CMAX", ngspice::num(farads(g.cmax_pf)));
+    f.insert("COUNT", g.count.to_string());
+    f.insert("AIM", format!("{}% of the target", 100.0 * TUNE_AIM * g.tol));
+    f.insert("CHAIN", g.chain.stages.iter().map(|s| s.cell.as_str()).collect::<Vec<_>>().join(" -> "));
+    Ok(())
+}
+
+/// Joins the two lines (half=1, half=2) of one gate-driven combinational row
+/// into one record: both must carry the row's `pt` and the same `step`; no
+/// other key may be on both.
+pub(crate) fn merge_halves(a: &Record, b: &Record, what: &str) -> Result<Record, String> {
+    if a.get("half", what)? != 1.0 || b.get("half", what)? != 2.0 {
+        return Err(format!("{what}: results lines {} and {} are not halves 1 and 2 of a row", a.line, b.line));
+    }
+    if a.get("pt", what)? != b.get("pt", what)? {
+        return Err(format!("{what}: results lines {} and {} are for rows {:?} and {:?}", a.line, b.line, a.values.get("pt"), b.values.get("pt")));
+    }
+    if a.get("step", what)? != b.get("step", what)? {
+        return Err(format!("{what}: results lines {} and {} give two steps", a.line, b.line));
+    }
+    let mut values = a.values.clone();
+    values.remove("half");
+    for (k, x) in &b.values {
+        if k == "pt" || k == "step" || k == "half" {
+            continue;
+        }
+        if values.insert(k.clone(), *x).is_some() {
+            return Err(format!("{what}: key {k} on both results lines {} and {}", a.line, b.line));
+        }
+    }
+    Ok(Record { line: a.line, values })
+}
+
+/// Checks that a target slew `target` (ns) lies between the pin slews the
+/// chain gave at the bracket's ends (`lo` at the lower end, `hi` at the upper,
+/// ns); `what` names the cell, pin, edge and point.
+pub(crate) fn check_reach(lo: f64, hi: f64, target: f64, g: &GateDrive, what: &str) -> Result<(), String> {
+    if !(lo > 0.0 && hi > 0.0) {
+        return Err(format!("{what}: pin slews {lo} ns and {hi} ns at the bracket's ends are not both above 0"));
+    }
+    if target < lo {
+        return Err(format!(
+            "{what}: target slew {target} ns is out of the pre-driver's reach: the pin's slew is {lo} ns with Cx at the bracket's lower end {} pF",
+            g.cmin_pf
+        ));
+    }
+    if target > hi {
+        return Err(format!(
+            "{what}: target slew {target} ns is out of the pre-driver's reach: the pin's slew is {hi} ns with Cx at the bracket's upper end {} pF",
+            g.cmax_pf
+        ));
+    }
+    Ok(())
+}
+
+/// Checks a pin slew `measured` (ns) against the point's `target` (ns): within
+/// `tol` of it, |measured - target| <= tol * target.
+pub(crate) fn check_pin_slew(measured: f64, target: f64, tol: f64, what: &str) -> Result<(), String> {
+    let miss = (measured - target) / target;
+    if !miss.is_finite() || miss.abs() > tol {
+        return Err(format!(
+            "{what}: pin slew {measured} ns misses the target {target} ns by {:+.3}% (tolerance {}%)",
+            100.0 * miss,
+            100.0 * tol
+        ));
+    }
+    Ok(())
+}
+
+/// The pin slew (ns, as index_1 counts it) and tuned Cx (pF) of each of a
+/// gate-driven record's two input edges: edge i was tuned by tuning
+/// `tuned[i]` (keys `cx`, `lo`, `hi` of that number) and measured as `ps{i+1}`.
+/// The target must lie within the reach of the bracket's ends and the measured
+/// slew within the tolerance; errors name `what` (cell, arc), the pin, the
+/// edge and the point.
+#[allow(clippy::too_many_arguments)]
+pub(crate) fn gate_pin_slews(r: &Record, lv: &Levels, g: &GateDrive, pin: &str, slew: f64, load: f64, edges: [Edge; 2], tuned: [usize; 2], what: &str) -> Result<[(f64, Option<f64>); 2], String> {
+    let mut out = [(0.0, None); 2];
+    for i in 0..2 {
+        let (n, t) = (i + 1, tuned[i]);
+        let w = format!("{what}, pin {pin} {} edge at ({slew} ns, {load} pF)", edges[i].word());
+        let lo = lv.transition_ns(r.get(&format!("lo{t}"), &w)? * 1e9);
+        let hi = lv.transition_ns(r.get(&format!("hi{t}"), &w)? * 1e9);
+        check_reach(lo, hi, slew, g, &w)?;
+        let cx = r.get(&format!("cx{t}"), &w)? / farads(1.0);
+        let ps = lv.transition_ns(r.get(&format!("ps{n}"), &w)? * 1e9);
+        check_pin_slew(ps, slew, g.tol, &format!("{w} (Cx {cx} pF after {} tuning runs)", r.get(&format!("nt{t}"), &w)?))?;
+        out[i] = (ps, Some(cx));
+    }
+    Ok(out)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn gate_comb_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+    let bench = Bench::new(cell, netlist)?;
+    let others: Vec<&String> = cell.inputs.iter().filter(|p| **p != job.input).collect();
+    let (cols, rows) = gate_comb_columns(spec, lv, g, cell, job, points)?;
+    let names: Vec<String> = cols.keys().cloned().collect();
+    let vecs: Vec<String> = cols.iter().map(|(k, c)| ngspice::compose(k, c)).collect();
+    let name = "verify";
+    let what = format!("{} {}->{} (verify, gate input)", cell.name, job.input, job.output);
+    let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
+    gate_fields(&mut f, g, &cell.name, netlist, "in")?;
+    f.insert("INPUT", job.input.clone());
+    f.insert("OUTPUT", job.output.clone());
+    f.insert("SIDE_SOURCES", others.iter().map(|o| format!("v_{} {} 0 0", o.to_lowercase(), pin_node(o))).collect::<Vec<_>>().join("\n"));
+    f.insert("SIDE_ALTERS", others.iter().map(|o| format!("  alter @v_{0}[dc] = $s_{0}", o.to_lowercase())).collect::<Vec<_>>().join("\n"));
+    f.insert("PORTS", bench.port_nodes(|p| if p == job.input { "in".into() } else if p == job.output { "out".into() } else { pin_node(p) }));
+    f.insert("VECTORS", vecs.join("\n"));
+    f.insert("LOADS", load_lines(&names));
+    f.insert("INDICES", (0..rows.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "));
+    f.insert("IN_RISE", v(lv.in_rise));
+    f.insert("IN_FALL", v(lv.in_fall));
+    f.insert("TUNE_1", tune_lines(lv, g, 1, Edge::Rise, "in"));
+    f.insert("TUNE_2", tune_lines(lv, g, 2, Edge::Fall, "in"));
+    f.insert("SRC_PWL", source_pwl(g, &[("t1", "t1s", true), ("t2", "t2s", false), ("t3", "t3s", true)]));
+    let (p1, e1) = pin_slew_lines(lv, 1, Edge::Rise, "in", 1);
+    let (p2, e2) = pin_slew_lines(lv, 2, Edge::Fall, "in", 1);
+    f.insert("PIN_1", p1);
+    f.insert("PIN_2", p2);
+    let (m1, x1) = edge_measures(lv, 1, "$t1");
+    let (m2, x2) = edge_measures(lv, 2, "$t2");
+    f.insert("MEASURES_1", m1.join("\n"));
+    f.insert("MEASURES_2", m2.join("\n"));
+    f.insert("ECHO_1", format!("{e1} {}", x1.join(" ")));
+    f.insert("ECHO_2", format!("{e2} {}", x2.join(" ")));
+    let text = template::render("spice/verify_arc_gate.sp", &f)?;
+    let recs = ngspice::run_deck(dir, name, &text, &what)?;
+    if recs.len() != 2 * rows.len() {
+        return Err(format!("{what}: {} result lines for {} rows (two a row)", recs.len(), rows.len()));
+    }
+    let arc = ArcId { cell: cell.name.clone(), related_pin: job.input.clone(), pin: job.output.clone() };
+    let mut out = Vec::new();
+    for (k, pair) in recs.chunks(2).enumerate() {
+        let r = merge_halves(&pair[0], &pair[1], &what)?;
+        if r.get("pt", &what)? as usize != k {
+            return Err(format!("{what}: result line {} is for row {:?}, expected {k}", r.line, r.values.get("pt")));
+        }
+        let (s, l, si) = rows[k];
+        let side = &job.sides[si];
+        let w = format!("{what} side {} slew {s} load {l}", side_text(side));
+        let pins = gate_pin_slews(&r, lv, g, &job.input, s, l, [Edge::Rise, Edge::Fall], [1, 2], &w)?;
+        let pts = row_points(spec, lv, &r, &w, &arc, side, s, l, [Edge::Rise, Edge::Fall], pins, None)?;
+        let before: Vec<u8> = pts.iter().map(|p| p.out_before).collect();
+        if before[0] == before[1] {
+            return Err(format!("{w}: output did not follow the input (level {} before both edges)", before[0]));
+        }
+        out.extend(pts);
+    }
+    Ok(out)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn gate_flop_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+    let bench = Bench::new(cell, netlist)?;
+    let data = cell.next_state.clone().ok_or_else(|| format!("{}: flop without next_state", cell.name))?;
+    let cols = gate_flop_columns(spec, lv, g, points);
+    let names: Vec<String> = cols.keys().cloned().collect();
+    let vecs: Vec<String> = cols.iter().map(|(k, c)| ngspice::compose(k, c)).collect();
+    let name = "verify";
+    let what = format!("{} {}->{} (verify, gate input)", cell.name, job.input, job.output);
+    let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
+    gate_fields(&mut f, g, &cell.name, netlist, "clk")?;
+    f.insert("CLOCK", job.input.clone());
+    f.insert("OUTPUT", job.output.clone());
+    f.insert("PORTS", bench.port_nodes(|p| if p == job.input { "clk".into() } else if p == job.output { "out".into() } else if p == data { "d".into() } else { pin_node(p) }));
+    f.insert("VECTORS", vecs.join("\n"));
+    f.insert("LOADS", load_lines(&names));
+    f.insert("INDICES", (0..points.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "));
+    f.insert("IN_RISE", v(lv.in_rise));
+    f.insert("TUNE_1", tune_lines(lv, g, 1, Edge::Rise, "clk"));
+    let mut edges = Vec::new();
+    let names_e: Vec<[String; 4]> = (1..=4).map(|n| [format!("e{n}"), format!("e{n}s"), format!("e{n}h"), format!("e{n}hs")]).collect();
+    for (n, e) in names_e.iter().enumerate() {
+        edges.push((e[0].as_str(), e[1].as_str(), true));
+        if n < 3 {
+            edges.push((e[2].as_str(), e[3].as_str(), false));
+        }
+    }
+    f.insert("SRC_PWL", source_pwl(g, &edges));
+    let (p1, e1) = pin_slew_lines(lv, 1, Edge::Rise, "clk", 2);
+    let (p2, e2) = pin_slew_lines(lv, 2, Edge::Rise, "clk", 3);
+    f.insert("PIN_1", p1);
+    f.insert("PIN_2", p2);
+    let (m, e) = crossing_measures(lv, ["$e2", "$e3"]);
+    f.insert("MEASURES", m);
+    f.insert("ECHO", format!("{e1} {e2} {e}"));
+    let text = template::render("spice/verify_flop_gate.sp", &f)?;
+    let recs = ngspice::run_deck(dir, name, &text, &what)?;
+    if recs.len() != points.len() {
+        return Err(format!("{what}: {} result lines for {} points", recs.len(), points.len()));
+    }
+    let arc = ArcId { cell: cell.name.clone(), related_pin: job.input.clone(), pin: job.output.clone() };
+    let mut out = Vec::new();
+    for (k, r) in recs.iter().enumerate() {
+        if r.get("pt", &what)? as usize != k {
+            return Err(format!("{what}: result line {} is for point {:?}, expected {k}", r.line, r.values.get("pt")));
+        }
+        let (s, l) = (points[k][0], points[k][1]);
+        let w = format!("{what} slew {s} load {l}");
+        let pins = gate_pin_slews(r, lv, g, &job.input, s, l, [Edge::Rise, Edge::Rise], [1, 1], &w)?;
+        out.extend(row_points(spec, lv, r, &w, &arc, &SideState::new(), s, l, [Edge::Rise, Edge::Rise], pins, Some([false, true, false, true]))?);
     }
     Ok(out)
 }

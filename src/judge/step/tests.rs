@@ -171,7 +171,7 @@ const D: Bound = Bound { rel: 0.005, abs: 0.001 };
 
 fn vp(b: u8, input_edge: Edge, out_before: u8, rise: Option<(f64, f64)>, fall: Option<(f64, f64)>) -> VerifyPoint {
     let out = [(Edge::Rise, rise), (Edge::Fall, fall)].into_iter().collect();
-    VerifyPoint { arc: arc("A"), side: side(b), slew: 0.19, load: 0.015, input_edge, out_before, t_in: 1.0, out }
+    VerifyPoint { arc: arc("A"), side: side(b), slew: 0.19, pin_slew: 0.19, tuned_cap: None, load: 0.015, input_edge, out_before, t_in: 1.0, out }
 }
 
 fn direct(records: Vec<VerifyPoint>) -> BTreeMap<ArcId, Vec<VerifyPoint>> {

@@ -380,7 +380,7 @@ fn row_points_reads_and_checks() {
     let spec = Spec::default_spec();
     let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
     let arc = ArcId { cell: "c".into(), related_pin: "A".into(), pin: "X".into() };
-    let read = |r: &Record, want: Option<[bool; 4]>| row_points(&spec, &lv, r, "t", &arc, &SideState::new(), 0.1, 0.01, [Edge::Rise, Edge::Fall], want);
+    let read = |r: &Record, want: Option<[bool; 4]>| row_points(&spec, &lv, r, "t", &arc, &SideState::new(), 0.1, 0.01, [Edge::Rise, Edge::Fall], [(0.1, None), (0.1, None)], want);
     let good = rec(&row([0.0, 1.8, 0.0, 1.8], 1e-12));
     let p = read(&good, Some([false, true, false, true])).unwrap();
     assert_eq!(p.len(), 2);
