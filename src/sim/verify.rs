@@ -1274,15 +1274,16 @@ pub(crate) fn gate_pin_slews(r: &Record, lv: &Levels, g: &GateDrive, pin: &str, 
     Ok(out)
 }
 
-#[allow(clippy::too_many_arguments)]
-fn gate_comb_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+/// The deck of a gate-driven combinational session (results file `verify.res`)
+/// and each row's (slew, load, side state index).
+#[allow(clippy::type_complexity, clippy::too_many_arguments)]
+fn gate_comb_deck(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]]) -> Result<(String, Vec<(f64, f64, usize)>), String> {
     let bench = Bench::new(cell, netlist)?;
     let others: Vec<&String> = cell.inputs.iter().filter(|p| **p != job.input).collect();
     let (cols, rows) = gate_comb_columns(spec, lv, g, cell, job, points)?;
     let names: Vec<String> = cols.keys().cloned().collect();
     let vecs: Vec<String> = cols.iter().map(|(k, c)| ngspice::compose(k, c)).collect();
     let name = "verify";
-    let what = format!("{} {}->{} (verify, gate input)", cell.name, job.input, job.output);
     let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
     gate_fields(&mut f, g, &cell.name, netlist, "in")?;
     f.insert("INPUT", job.input.clone());
@@ -1308,7 +1309,14 @@ fn gate_comb_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
     f.insert("MEASURES_2", m2.join("\n"));
     f.insert("ECHO_1", format!("{e1} {}", x1.join(" ")));
     f.insert("ECHO_2", format!("{e2} {}", x2.join(" ")));
-    let text = template::render("spice/verify_arc_gate.sp", &f)?;
+    Ok((template::render("spice/verify_arc_gate.sp", &f)?, rows))
+}
+
+#[allow(clippy::too_many_arguments)]
+fn gate_comb_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+    let name = "verify";
+    let what = format!("{} {}->{} (verify, gate input)", cell.name, job.input, job.output);
+    let (text, rows) = gate_comb_deck(spec, lv, g, cell, netlist, models, job, points)?;
     let recs = ngspice::run_deck(dir, name, &text, &what)?;
     if recs.len() != 2 * rows.len() {
         return Err(format!("{what}: {} result lines for {} rows (two a row)", recs.len(), rows.len()));
@@ -1334,15 +1342,15 @@ fn gate_comb_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
     Ok(out)
 }
 
+/// The deck of a gate-driven flop session (results file `verify.res`).
 #[allow(clippy::too_many_arguments)]
-fn gate_flop_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+fn gate_flop_deck(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]]) -> Result<String, String> {
     let bench = Bench::new(cell, netlist)?;
     let data = cell.next_state.clone().ok_or_else(|| format!("{}: flop without next_state", cell.name))?;
     let cols = gate_flop_columns(spec, lv, g, points);
     let names: Vec<String> = cols.keys().cloned().collect();
     let vecs: Vec<String> = cols.iter().map(|(k, c)| ngspice::compose(k, c)).collect();
     let name = "verify";
-    let what = format!("{} {}->{} (verify, gate input)", cell.name, job.input, job.output);
     let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
     gate_fields(&mut f, g, &cell.name, netlist, "clk")?;
     f.insert("CLOCK", job.input.clone());
@@ -1369,7 +1377,14 @@ fn gate_flop_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
     let (m, e) = crossing_measures(lv, ["$e2", "$e3"]);
     f.insert("MEASURES", m);
     f.insert("ECHO", format!("{e1} {e2} {e}"));
-    let text = template::render("spice/verify_flop_gate.sp", &f)?;
+    template::render("spice/verify_flop_gate.sp", &f)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn gate_flop_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+    let name = "verify";
+    let what = format!("{} {}->{} (verify, gate input)", cell.name, job.input, job.output);
+    let text = gate_flop_deck(spec, lv, g, cell, netlist, models, job, points)?;
     let recs = ngspice::run_deck(dir, name, &text, &what)?;
     if recs.len() != points.len() {
         return Err(format!("{what}: {} result lines for {} points", recs.len(), points.len()));

@@ -82,6 +82,46 @@ fn worst_side_state_is_the_greatest() {
 }
 
 #[test]
+fn values_are_looked_up_at_the_measured_pin_slew() {
+    // Gate-driven runs: each run's pin slew differs from the point's 0.5 ns.
+    // A combinational value carries the pin slew of the side state that gives
+    // the greatest (delay and transition from different side states here); a
+    // clock value that of the nearest crossing's run.
+    let mut runs = Vec::new();
+    for input in [Edge::Rise, Edge::Fall] {
+        let mut a = unate(0, 0.5, 0.05, input, 0.12, 0.04);
+        a.pin_slew = 0.503;
+        let mut b = unate(1, 0.5, 0.05, input, 0.10, 0.05);
+        b.pin_slew = 0.497;
+        runs.push(a);
+        runs.push(b);
+    }
+    let m = model(TimingType::Combinational, P);
+    for order in [runs.clone(), runs.iter().rev().cloned().collect()] {
+        let v = unseen_values(&m, &order).unwrap();
+        for x in &v {
+            let want = if matches!(x.table, TableKind::CellRise | TableKind::CellFall) { 0.503 } else { 0.497 };
+            assert_eq!((x.slew, x.load), (want, 0.05), "{x:?}");
+        }
+    }
+    let mut near = vp(SideState::new(), 0.5, 0.05, Edge::Rise, Some((0.3, 0.05)), None);
+    near.pin_slew = 0.502;
+    let mut far = vp(SideState::new(), 0.5, 0.05, Edge::Rise, Some((5.3, 0.05)), Some((0.31, 0.04)));
+    far.pin_slew = 0.499;
+    let v = unseen_values(&model(TimingType::RisingEdge, TimingSense::NonUnate), &[near, far]).unwrap();
+    for x in &v {
+        let want = if matches!(x.table, TableKind::CellRise | TableKind::RiseTransition) { 0.502 } else { 0.499 };
+        assert_eq!(x.slew, want, "{x:?}");
+    }
+    // A pin slew that is not usable is an error, never a lookup.
+    let mut bad = runs.clone();
+    bad[1].pin_slew = f64::NAN;
+    assert!(unseen_values(&m, &bad).is_err());
+    bad[1].pin_slew = 0.0;
+    assert!(unseen_values(&m, &bad).is_err());
+}
+
+#[test]
 fn negative_unate_takes_the_opposite_output_edge() {
     // Input rise is followed by an output fall: its crossing feeds cell_fall.
     let m = model(TimingType::Combinational, TimingSense::NegativeUnate);

@@ -413,3 +413,369 @@ fn crossing_measures_use_each_edges_thresholds() {
     assert!(m.contains("meas tran b2f when v(out)=0.540000 fall=1 td=$t2"), "{m}");
     assert!(e.contains("d2f=$&d2f") && e.contains("s1r=$&s1r"), "{e}");
 }
+
+// ---- Gate-shaped input ----
+
+use crate::sim::predriver::Stage;
+
+const INV_PORTS: [&str; 6] = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"];
+
+/// A stage whose netlist is written into the test folder under `file`.
+fn stage(cell: &str, file: &str, inverting: bool) -> Stage {
+    let ports: Vec<String> = INV_PORTS.iter().map(|p| p.to_string()).collect();
+    let p = netlist(file, &format!(".subckt {cell} {}\n.ends\n", ports.join(" ")));
+    Stage { cell: cell.into(), netlist: p, ports, input: "A".into(), output: "Y".into(), inverting }
+}
+
+/// inv_8 into inv_16: two inverting stages, a non-inverting chain; its files
+/// named with `tag` (tests run at once write files of their own).
+fn chain2(tag: &str) -> Predriver {
+    Predriver {
+        stages: vec![
+            stage("sky130_fd_sc_hd__inv_8", &format!("inv_8_{tag}.spice"), true),
+            stage("sky130_fd_sc_hd__inv_16", &format!("inv_16_{tag}.spice"), true),
+        ],
+    }
+}
+
+fn gdrive(tag: &str) -> GateDrive {
+    gate_drive(&Spec::default_spec(), Some(&chain2(tag))).unwrap().unwrap()
+}
+
+#[test]
+fn gate_drive_follows_the_spec_mode_and_the_chain_polarity() {
+    let spec = Spec::default_spec();
+    assert_eq!(spec.sample.input.mode, InputMode::Gate);
+    let g = gdrive("gate_drive_f");
+    // Two inverters: the source moves as the pin does.
+    assert_eq!((g.src_low, g.src_high), (0.0, 1.8));
+    assert_eq!((g.src_ramp_ns, g.cmin_pf, g.cmax_pf, g.count, g.tol), (0.05, 0.0001, 10.0, 14, 0.01));
+    // One inverter: the source moves against the pin.
+    let one = Predriver { stages: vec![stage("sky130_fd_sc_hd__inv_8", "inv_8_gate_drive_f.spice", true)] };
+    let g1 = gate_drive(&spec, Some(&one)).unwrap().unwrap();
+    assert_eq!((g1.src_low, g1.src_high), (1.8, 0.0));
+    // Gate mode without a chain, or with an empty one; ramp mode with one.
+    let e = gate_drive(&spec, None).unwrap_err();
+    assert!(e.contains("\"gate\"") && e.contains("no pre-driver"), "{e}");
+    assert!(gate_drive(&spec, Some(&Predriver { stages: vec![] })).unwrap_err().contains("no stage"));
+    let mut ramp = spec.clone();
+    ramp.sample.input.mode = InputMode::Ramp;
+    assert_eq!(gate_drive(&ramp, None).unwrap(), None);
+    let e = gate_drive(&ramp, Some(&chain2("gate_drive_f"))).unwrap_err();
+    assert!(e.contains("\"ramp\"") && e.contains("was given"), "{e}");
+}
+
+#[test]
+fn chain_lines_instantiate_each_stage_from_source_to_pin() {
+    let pd = chain2("chain_lines_");
+    let cell_net = netlist("ok_chain_lines_.spice", ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X\n.ends\n");
+    let (inc, xs) = chain_lines(&pd, "sky130_fd_sc_hd__clkbuf_4", &cell_net, "src", "in").unwrap();
+    assert_eq!(inc.lines().count(), 2, "{inc}");
+    assert!(inc.lines().next().unwrap().starts_with(".include \"") && inc.contains("inv_8_chain_lines_.spice") && inc.contains("inv_16_chain_lines_.spice"), "{inc}");
+    assert_eq!(
+        xs,
+        "xpd1 src vgnd vgnd vpwr vpwr pd_1 sky130_fd_sc_hd__inv_8\nxpd2 pd_1 vgnd vgnd vpwr vpwr in sky130_fd_sc_hd__inv_16"
+    );
+    // One file for two stages is included once; the cell's own file not at all.
+    let twice = Predriver { stages: vec![pd.stages[1].clone(), pd.stages[1].clone()] };
+    let (inc, xs) = chain_lines(&twice, "c", &cell_net, "src", "clk").unwrap();
+    assert_eq!(inc.lines().count(), 1, "{inc}");
+    assert!(xs.ends_with("xpd2 pd_1 vgnd vgnd vpwr vpwr clk sky130_fd_sc_hd__inv_16"), "{xs}");
+    let own = Predriver { stages: vec![stage("sky130_fd_sc_hd__clkbuf_4", "ok_chain_lines_.spice", false)] };
+    let own_net = own.stages[0].netlist.clone();
+    let (inc, _) = chain_lines(&own, "sky130_fd_sc_hd__clkbuf_4", &own_net, "src", "in").unwrap();
+    assert!(inc.is_empty(), "{inc}");
+}
+
+#[test]
+fn chain_lines_errors_name_the_stage() {
+    let cell_net = netlist("ok_chain_errors.spice", ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X\n.ends\n");
+    let run = |pd: &Predriver| chain_lines(pd, "sky130_fd_sc_hd__clkbuf_4", &cell_net, "src", "in").unwrap_err();
+    // A missing file.
+    let mut pd = chain2("chain_errors");
+    pd.stages[1].netlist = pd.stages[1].netlist.with_file_name("no_such.spice");
+    let e = run(&pd);
+    assert!(e.contains("sky130_fd_sc_hd__inv_16") && e.contains("no_such.spice"), "{e}");
+    // A garbled file: no subcircuit line.
+    let mut pd = chain2("chain_errors");
+    pd.stages[0].netlist = netlist("garbled_chain_errors.spice", "* nothing here\nM1 a b c d nfet\n");
+    let e = run(&pd);
+    assert!(e.contains("sky130_fd_sc_hd__inv_8") && e.contains("garbled_chain_errors.spice"), "{e}");
+    // Another subcircuit in the file.
+    let mut pd = chain2("chain_errors");
+    pd.stages[0].netlist = pd.stages[1].netlist.clone();
+    assert!(run(&pd).contains("sky130_fd_sc_hd__inv_8"));
+    // Ports in another order than the chain's.
+    let mut pd = chain2("chain_errors");
+    pd.stages[0].netlist = netlist("swapped_chain_errors.spice", ".subckt sky130_fd_sc_hd__inv_8 Y VGND VNB VPB VPWR A\n.ends\n");
+    let e = run(&pd);
+    assert!(e.contains("sky130_fd_sc_hd__inv_8") && e.contains("ports"), "{e}");
+    // A port that is neither input, output nor rail.
+    let mut pd = chain2("chain_errors");
+    pd.stages[0].netlist = netlist("extra_chain_errors.spice", ".subckt sky130_fd_sc_hd__inv_8 A B VGND VNB VPB VPWR Y\n.ends\n");
+    pd.stages[0].ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|p| p.to_string()).collect();
+    let e = run(&pd);
+    assert!(e.contains("sky130_fd_sc_hd__inv_8") && e.contains("port B"), "{e}");
+    // The cell under test as a stage with another netlist.
+    let pd = Predriver { stages: vec![stage("sky130_fd_sc_hd__clkbuf_4", "clkbuf_other_chain_errors.spice", false)] };
+    let pd = Predriver {
+        stages: vec![Stage {
+            netlist: netlist("clkbuf_other_chain_errors.spice", ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR Y\n.ends\n"),
+            ..pd.stages[0].clone()
+        }],
+    };
+    let e = run(&pd);
+    assert!(e.contains("cell under test"), "{e}");
+}
+
+#[test]
+fn tune_lines_use_the_edges_thresholds_bracket_count_and_polarity() {
+    let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
+    let g = gdrive("tune_lines_u");
+    let r = tune_lines(&lv, &g, 1, Edge::Rise, "in");
+    for want in [
+        "alter @vsrc[pwl] = [ 0 0.000000 3.000000e-10 0.000000 3.500000e-10 1.800000 ]",
+        "let tcl = 1.000000e-16",
+        "let tch = 1.000000e-11",
+        "let taim = 2.500000e-3 * $g1",
+        "tran $st $qe1 0 $st",
+        "meas tran qend find v(in) at=$qw1",
+        "if qend gt 1.440000",
+        "meas tran qa when v(in)=0.360000 rise=1",
+        "meas tran qb when v(in)=1.440000 rise=1",
+        "let qs = $qw1",
+        "if (tfl le 0) and (tfh ge 0)",
+        "repeat 14",
+        "let tc = tch - tfh * (tch - tcl) / (tfh - tfl)",
+        "set lo1 = \"$q\"",
+        "set hi1 = \"$q\"",
+        "set cx1 = \"$&tc\"",
+        "set nt1 = \"$&tn\"",
+    ] {
+        assert!(r.contains(want), "{want:?} not in:\n{r}");
+    }
+    // The two bracket ends and the loop's run: three slew readings.
+    assert_eq!(r.matches("meas tran qend").count(), 3);
+    let f = tune_lines(&lv, &g, 2, Edge::Fall, "clk");
+    for want in [
+        "alter @vsrc[pwl] = [ 0 1.800000 3.000000e-10 1.800000 3.500000e-10 0.000000 ]",
+        "if qend lt 0.360000",
+        "meas tran qa when v(clk)=1.440000 fall=1",
+        "meas tran qb when v(clk)=0.360000 fall=1",
+        "set cx2 = \"$&tc\"",
+    ] {
+        assert!(f.contains(want), "{want:?} not in:\n{f}");
+    }
+    // An inverting chain: the pin's rise needs a falling source.
+    let one = Predriver { stages: vec![stage("sky130_fd_sc_hd__inv_8", "inv_8_tune_lines_u.spice", true)] };
+    let g1 = gate_drive(&Spec::default_spec(), Some(&one)).unwrap().unwrap();
+    assert!(tune_lines(&lv, &g1, 1, Edge::Rise, "in").contains("[ 0 1.800000 3.000000e-10 1.800000 3.500000e-10 0.000000 ]"));
+}
+
+#[test]
+fn source_pwl_and_pin_slew_lines() {
+    let g = gdrive("source_pwl_a");
+    assert_eq!(
+        source_pwl(&g, &[("t1", "t1s", true), ("t2", "t2s", false)]),
+        "[ 0 0.000000 $t1 0.000000 $t1s 1.800000 $t2 1.800000 $t2s 0.000000 ]"
+    );
+    let lv = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
+    let (m, e) = pin_slew_lines(&lv, 2, Edge::Fall, "in", 1);
+    // Fall: 70% then 30% of the supply.
+    assert!(m.contains("meas tran pa2 when v(in)=1.260000 fall=1") && m.contains("meas tran pb2 when v(in)=0.540000 fall=1"), "{m}");
+    assert!(m.contains("let ps2 = pb2 - pa2") && e == "ps2=$&ps2", "{m} {e}");
+    let (m, _) = pin_slew_lines(&lv, 1, Edge::Rise, "clk", 3);
+    assert!(m.contains("meas tran pa1 when v(clk)=0.180000 rise=3"), "{m}");
+}
+
+#[test]
+fn gate_step_takes_the_fastest_input_edge() {
+    let spec = Spec::default_spec();
+    let (f, floor) = (spec.sample.direct_step_fraction, spec.sample.min_max_step_ns);
+    // The pin edges, the source ramp, 10 ps: the least counts, in any place.
+    assert!(close(gate_step(&spec, 0.008, 0.009, 0.05), f * 0.008));
+    assert!(close(gate_step(&spec, 0.009, 0.007, 0.05), f * 0.007));
+    assert!(close(gate_step(&spec, 0.5, 0.5, 0.006), f * 0.006));
+    assert!(close(gate_step(&spec, 0.5, 0.5, 0.05), f * 0.01));
+    assert!(close(gate_step(&spec, 0.0005, 0.5, 0.05), floor));
+}
+
+#[test]
+fn gate_columns_windows_targets_and_cost() {
+    let spec = Spec::default_spec();
+    let lv = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
+    let g = gdrive("gate_columns");
+    let cell = spec.cell("sky130_fd_sc_hd__a2bb2o_1").unwrap();
+    let job = VJob { input: "B1".into(), output: "X".into(), sides: side_states(A2BB2O_X, &cell.inputs, "B1").unwrap() };
+    let (cols, rows) = gate_comb_columns(&spec, &lv, &g, cell, &job, &[[0.19, 0.015]]).unwrap();
+    assert_eq!(rows.len(), 3);
+    // Targets: the slew times the derate (0.6), in seconds.
+    assert!(close(cols["g1"][0], 0.19 * 0.6e-9) && close(cols["g2"][2], 0.19 * 0.6e-9));
+    // Tuning window: edge at 0.3 ns, source ramp, 1 ns and three ramps of the target.
+    let qw = 0.3 + 0.05 + 1.0 + 3.0 * lv.ramp_ns(0.19, Edge::Fall);
+    assert!(close(cols["qw2"][0], qw * 1e-9) && close(cols["qe2"][0], (qw + 0.01) * 1e-9));
+    // Windows in order, each edge given the source ramp and two target ramps.
+    let t: Vec<f64> = ["t1", "t1s", "t2", "t2s", "t3", "t3s", "tnd", "tst"].iter().map(|k| cols[*k][0]).collect();
+    assert!(t.windows(2).all(|w| w[0] < w[1]), "{t:?}");
+    let (r1, r2) = (lv.ramp_ns(0.19, Edge::Rise), lv.ramp_ns(0.19, Edge::Fall));
+    let set = settle_ns(2.0 * r1.max(r2), 0.015);
+    assert!(close(cols["t2"][0], (0.3 + 0.05 + 2.0 * r1 + set) * 1e-9));
+    assert!(close(cols["st"][0], gate_step(&spec, r1, r2, 0.05) * 1e-9));
+    // Side levels for each row's side state.
+    assert_eq!(cols["s_b2"], vec![1.8, 1.8, 1.8]);
+    // Cost: per row two runs of tst and, per tuning, 2 + count runs of qe.
+    let runs_pts = |tst: f64, qe: f64, st: f64| 2.0 * tst / st + 2.0 * (2.0 + 14.0) * qe / st;
+    let want: f64 = (0..3).map(|i| runs_pts(cols["tst"][i], cols["qe1"][i], cols["st"][i])).sum::<f64>() * 10.0;
+    // qe1 and qe2 are equal here (20/80 thresholds are not: the fall's span differs).
+    let got = gate_columns_cost(&cols, 10, 2, &[1, 2], 14);
+    let want_exact: f64 = (0..3)
+        .map(|i| 2.0 * cols["tst"][i] / cols["st"][i] + 16.0 * (cols["qe1"][i] + cols["qe2"][i]) / cols["st"][i])
+        .sum::<f64>()
+        * 10.0;
+    assert!((got - want_exact).abs() < 1e-6 * want_exact, "{got} {want_exact}");
+    assert!(want > 0.0);
+    // Flop: one tuning, of the rise.
+    let fc = gate_flop_columns(&spec, &lv, &g, &[[0.19, 0.015], [0.9, 0.005]]);
+    assert!(fc.contains_key("g1") && !fc.contains_key("g2") && fc["e2"].len() == 2);
+    assert!(fc["e1"][0] < fc["e1s"][0] && fc["e1s"][0] < fc["e1h"][0] && fc["e3hs"][0] < fc["e4"][0]);
+}
+
+#[test]
+fn merge_halves_joins_a_rows_two_lines() {
+    let a = rec("RES pt=3 half=1 step=3e-12 cx1=4e-14 tin1=1e-9 v1=0");
+    let b = rec("RES pt=3 half=2 step=3e-12 cx2=9e-14 tin2=3e-9 v2=1.8");
+    let m = merge_halves(&a, &b, "t").unwrap();
+    assert_eq!(m.get("pt", "t").unwrap(), 3.0);
+    assert_eq!(m.get("cx2", "t").unwrap(), 9e-14);
+    assert_eq!(m.get("tin1", "t").unwrap(), 1e-9);
+    assert!(!m.values.contains_key("half"));
+    // Halves out of order, another row, two steps, a key on both lines.
+    assert!(merge_halves(&b, &a, "t").is_err());
+    assert!(merge_halves(&a, &rec("RES pt=4 half=2 step=3e-12 cx2=9e-14"), "t").unwrap_err().contains("rows"));
+    assert!(merge_halves(&a, &rec("RES pt=3 half=2 step=2e-12 cx2=9e-14"), "t").unwrap_err().contains("steps"));
+    assert!(merge_halves(&a, &rec("RES pt=3 half=2 step=3e-12 tin1=9e-14"), "t").unwrap_err().contains("tin1"));
+    // A line without its half.
+    assert!(merge_halves(&rec("RES pt=3 step=3e-12"), &b, "t").is_err());
+}
+
+#[test]
+fn reach_is_checked_at_both_bracket_ends() {
+    let g = gdrive("reach_is_che");
+    assert!(check_reach(0.01, 2.0, 0.035, &g, "w").is_ok());
+    assert!(check_reach(0.035, 2.0, 0.035, &g, "w").is_ok());
+    assert!(check_reach(0.01, 0.035, 0.035, &g, "w").is_ok());
+    let e = check_reach(0.0350001, 2.0, 0.035, &g, "c A rise (0.035 ns, 0.01 pF)").unwrap_err();
+    assert!(e.contains("c A rise (0.035 ns, 0.01 pF)") && e.contains("lower end 0.0001 pF") && e.contains("out of the pre-driver's reach"), "{e}");
+    let e = check_reach(0.01, 0.0349999, 0.035, &g, "w").unwrap_err();
+    assert!(e.contains("upper end 10 pF"), "{e}");
+    assert!(check_reach(0.0, 2.0, 0.035, &g, "w").is_err());
+    assert!(check_reach(0.01, f64::NAN, 0.035, &g, "w").is_err());
+}
+
+#[test]
+fn pin_slew_tolerance_just_inside_and_just_past_each_side() {
+    let t = 0.2;
+    assert!(check_pin_slew(t, t, 0.01, "w").is_ok());
+    assert!(check_pin_slew(t * (1.0 + 0.0099999), t, 0.01, "w").is_ok());
+    assert!(check_pin_slew(t * (1.0 - 0.0099999), t, 0.01, "w").is_ok());
+    let e = check_pin_slew(t * (1.0 + 0.0100001), t, 0.01, "c A fall").unwrap_err();
+    assert!(e.contains("c A fall") && e.contains("misses the target 0.2 ns"), "{e}");
+    assert!(check_pin_slew(t * (1.0 - 0.0100001), t, 0.01, "w").is_err());
+    assert!(check_pin_slew(f64::NAN, t, 0.01, "w").is_err());
+}
+
+/// A gate-driven record: tuning n's ends, Cx and count, and pin slews ps1, ps2
+/// (seconds, farads).
+fn gate_rec(ps1: f64, ps2: f64) -> Record {
+    rec(&format!(
+        "RES pt=0 cx1=4e-14 lo1=1e-11 hi1=1.5e-9 nt1=3 cx2=9e-14 lo2=1.1e-11 hi2=1.5e-9 nt2=4 ps1={ps1} ps2={ps2}"
+    ))
+}
+
+#[test]
+fn gate_pin_slews_read_units_derate_and_checks() {
+    let g = gdrive("gate_pin_sle");
+    // Derate 1: the pin slew is the measured time; derate 0.6: the time over 0.6.
+    let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
+    let p = gate_pin_slews(&gate_rec(35e-12, 35.2e-12), &lv, &g, "A", 0.035, 0.01, [Edge::Rise, Edge::Fall], [1, 2], "c").unwrap();
+    assert!(close(p[0].0, 0.035) && close(p[1].0, 0.0352), "{p:?}");
+    assert!(close(p[0].1.unwrap(), 0.04) && close(p[1].1.unwrap(), 0.09), "{p:?}");
+    let lv6 = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
+    let p = gate_pin_slews(&gate_rec(60e-12, 60e-12), &lv6, &g, "A", 0.1, 0.01, [Edge::Rise, Edge::Fall], [1, 2], "c").unwrap();
+    assert!(close(p[0].0, 0.1), "{p:?}");
+    // A flop: both clock rises from tuning 1.
+    let p = gate_pin_slews(&gate_rec(35e-12, 35.1e-12), &lv, &g, "CLK", 0.035, 0.01, [Edge::Rise, Edge::Rise], [1, 1], "c").unwrap();
+    assert!(close(p[1].1.unwrap(), 0.04), "{p:?}");
+    // The fall's pin slew 1.2% off: an error naming the pin, edge and point.
+    let e = gate_pin_slews(&gate_rec(35e-12, 35.42e-12), &lv, &g, "A", 0.035, 0.01, [Edge::Rise, Edge::Fall], [1, 2], "c").unwrap_err();
+    assert!(e.contains("pin A fall edge at (0.035 ns, 0.01 pF)") && e.contains("Cx 0.09 pF after 4 tuning runs"), "{e}");
+    // Out of reach: a target below the lower end's slew.
+    let e = gate_pin_slews(&gate_rec(35e-12, 35e-12), &lv, &g, "A", 0.009, 0.01, [Edge::Rise, Edge::Fall], [1, 2], "c").unwrap_err();
+    assert!(e.contains("pin A rise edge at (0.009 ns, 0.01 pF)") && e.contains("reach"), "{e}");
+    // A missing or failed key.
+    let r = rec("RES pt=0 cx1=4e-14 lo1=1e-11 hi1=1.5e-9 nt1=3 ps1=35e-12 ps2=35e-12");
+    assert!(gate_pin_slews(&r, &lv, &g, "A", 0.035, 0.01, [Edge::Rise, Edge::Fall], [1, 2], "c").unwrap_err().contains("lo2"));
+    let r = rec("RES pt=0 cx1=4e-14 lo1=1e-11 hi1=1.5e-9 nt1=3 cx2=9e-14 lo2=1.1e-11 hi2=1.5e-9 nt2=4 ps1=35e-12 ps2=");
+    assert!(gate_pin_slews(&r, &lv, &g, "A", 0.035, 0.01, [Edge::Rise, Edge::Fall], [1, 2], "c").unwrap_err().contains("ps2 failed"));
+}
+
+#[test]
+fn gate_decks_fill_every_field() {
+    let spec = Spec::default_spec();
+    let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
+    let g = gdrive("gate_decks_f");
+    let models = std::path::Path::new("/models.spice");
+    let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap();
+    let net = netlist("ok_gate_decks_f.spice", ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X\n.ends\n");
+    let job = VJob { input: "A".into(), output: "X".into(), sides: vec![SideState::new()] };
+    let (d, rows) = gate_comb_deck(&spec, &lv, &g, cell, &net, models, &job, &[[0.035, 0.0031], [0.08, 0.3]]).unwrap();
+    assert_eq!(rows.len(), 2);
+    assert!(!d.contains("{{"), "{d}");
+    for want in [
+        "xpd1 src vgnd vgnd vpwr vpwr pd_1 sky130_fd_sc_hd__inv_8",
+        "xpd2 pd_1 vgnd vgnd vpwr vpwr in sky130_fd_sc_hd__inv_16",
+        "cx in 0 1f",
+        "xdut in vgnd vgnd vpwr vpwr out sky130_fd_sc_hd__clkbuf_4",
+        "vsrc src 0 pwl(0 0.000000 1n 0.000000)",
+        "* tuning 1: pin rise",
+        "* tuning 2: pin fall",
+        "alter @vsrc[pwl] = [ 0 0.000000 $t1 0.000000 $t1s 1.800000 $t2 1.800000 $t2s 0.000000 $t3 0.000000 $t3s 1.800000 ]",
+        "alter cx = $cx1",
+        "alter cx = $cx2",
+        "meas tran tin1 when v(in)=0.900000 rise=1",
+        "meas tran tin2 when v(in)=0.900000 fall=1",
+        "meas tran pa1 when v(in)=0.360000 rise=1",
+        "meas tran pa2 when v(in)=1.440000 fall=1",
+        "meas tran o1r when v(out)=0.900000 rise=1 td=$t1",
+        "meas tran o2f when v(out)=0.900000 fall=1 td=$t2",
+        "half=1",
+        "half=2",
+        "ps1=$&ps1",
+        "ps2=$&ps2",
+        "inv_8 -> sky130_fd_sc_hd__inv_16",
+        "compose g1 values 3.500000e-11 8.000000e-11",
+    ] {
+        assert!(d.contains(want), "{want:?} not in the deck:\n{d}");
+    }
+    // Only the edge-1 values in the first half, the edge-2 values in the second.
+    let (h1, h2) = d.split_at(d.find("alter cx = $cx2").unwrap());
+    assert!(h1.contains("o1r=$&o1r") && !h1.contains("meas tran o2r") && h2.contains("o2f=$&o2f") && !h2.contains("meas tran o1r"));
+    let dff = spec.cell("sky130_fd_sc_hd__dfxtp_1").unwrap();
+    let fnet = netlist("dff_gate_decks_f.spice", ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\n.ends\n");
+    let job = VJob { input: "CLK".into(), output: "Q".into(), sides: vec![SideState::new()] };
+    let d = gate_flop_deck(&spec, &lv, &g, dff, &fnet, models, &job, &[[0.19, 0.015]]).unwrap();
+    assert!(!d.contains("{{"), "{d}");
+    for want in [
+        "xpd2 pd_1 vgnd vgnd vpwr vpwr clk sky130_fd_sc_hd__inv_16",
+        "cx clk 0 1f",
+        "xdut clk d vgnd vgnd vpwr vpwr out sky130_fd_sc_hd__dfxtp_1",
+        "* tuning 1: pin rise",
+        "$e1 0.000000 $e1s 1.800000 $e1h 1.800000 $e1hs 0.000000 $e2 0.000000",
+        "$e4 0.000000 $e4s 1.800000 ]",
+        "meas tran pa1 when v(clk)=0.360000 rise=2",
+        "meas tran pa2 when v(clk)=0.360000 rise=3",
+    ] {
+        assert!(d.contains(want), "{want:?} not in the deck:\n{d}");
+    }
+    assert!(!d.contains("tuning 2"));
+}
