@@ -54,7 +54,7 @@ fn gate_cell(workers: usize, cell: &str, tag: &str) -> GateCell {
     GateCell { spec, h, cell, dir, net, models, pd }
 }
 
-fn rec<'a>(v: &'a [VerifyPoint], slew: f64, edge: Edge) -> &'a VerifyPoint {
+fn rec(v: &[VerifyPoint], slew: f64, edge: Edge) -> &VerifyPoint {
     v.iter().find(|p| p.slew == slew && p.input_edge == edge).unwrap()
 }
 
@@ -219,7 +219,15 @@ fn planted_fault_effects_miss_against_gate_driven_values() {
         assert_eq!(tasks.len(), 1);
         let (v, t) = eclat::sim::pool::run_tasks_timed("faults", 1, &dir.join(c), tasks).unwrap().remove(0);
         let worst = v.iter().map(|p| ((p.pin_slew - p.slew) / p.slew).abs()).fold(0.0, f64::max);
-        eprintln!("{c} {pin}->{out}: {} records in {t:.1} s, largest pin slew miss {:.3}%", v.len(), 100.0 * worst);
+        let cx: Vec<f64> = v.iter().map(|p| p.tuned_cap.unwrap()).collect();
+        eprintln!(
+            "{c} {pin}->{out}: {} records in {t:.1} s, largest pin slew miss {:.3}%, Cx {:.4}..{:.4} pF",
+            v.len(),
+            100.0 * worst,
+            cx.iter().cloned().fold(f64::INFINITY, f64::min),
+            cx.iter().cloned().fold(0.0, f64::max)
+        );
+        ramp_against_gate(&spec, &h, &models, &cell, net, pin, out, &v, t, &dir.join(format!("{c}-ramp")));
         let id = ArcId { cell: c.to_string(), related_pin: pin.to_string(), pin: out.to_string() };
         let model = lib.arc_model(&id).unwrap_or_else(|| panic!("{id} not in the sample library"));
         found.push((model, v));
@@ -257,4 +265,37 @@ fn planted_fault_effects_miss_against_gate_driven_values() {
         let row = judge(name, m, v);
         assert!(!row.pass && row.value > row.limit, "{name} not caught: {row:?}");
     }
+}
+
+/// The same arc's direct runs with ramps: the session's time against the
+/// gate-driven one's and, for each record's followed output crossing, how far
+/// the gate-driven delay lies from the ramp-driven one (printed).
+#[allow(clippy::too_many_arguments)]
+fn ramp_against_gate(spec: &Spec, h: &eclat::model::LibHeader, models: &Path, cell: &eclat::spec::CellSpec, net: &Path, pin: &str, out: &str, gate: &[VerifyPoint], t_gate: f64, dir: &Path) {
+    let mut ramp_spec = spec.clone();
+    ramp_spec.sample.input.mode = InputMode::Ramp;
+    let tasks: Vec<_> = point_tasks(&ramp_spec, h, models, cell, net, None, &cell.unseen)
+        .unwrap()
+        .into_iter()
+        .filter(|t| t.label.contains(&format!(" {pin}->{out} ")))
+        .collect();
+    let (ramp, t) = eclat::sim::pool::run_tasks_timed("ramp", 1, dir, tasks).unwrap().remove(0);
+    let mut moves = Vec::new();
+    for g in gate {
+        let r = ramp.iter().find(|r| r.slew == g.slew && r.load == g.load && r.side == g.side && r.input_edge == g.input_edge && r.out_before == g.out_before).unwrap();
+        // The crossing nearest the edge: the one the output follows with.
+        let near = |p: &VerifyPoint| p.out.values().flatten().cloned().fold(None::<(f64, f64)>, |a, x| match a { Some(a) if a.0 <= x.0 => Some(a), _ => Some(x) }).unwrap();
+        let (dg, dr) = (near(g).0, near(r).0);
+        moves.push((1000.0 * (dg - dr), 100.0 * (dg - dr) / dr));
+    }
+    let ps: Vec<f64> = moves.iter().map(|m| m.0).collect();
+    let rel: Vec<f64> = moves.iter().map(|m| m.1).collect();
+    let mm = |v: &[f64]| (v.iter().cloned().fold(f64::INFINITY, f64::min), v.iter().cloned().fold(f64::NEG_INFINITY, f64::max), v.iter().sum::<f64>() / v.len() as f64);
+    let (a, b, c) = mm(&ps);
+    let (x, y, z) = mm(&rel);
+    eprintln!(
+        "  ramp session {t:.1} s (gate {t_gate:.1} s, ratio {:.1}); delay gate - ramp over {} records: {a:+.2}..{b:+.2} ps (mean {c:+.2}), {x:+.2}..{y:+.2}% (mean {z:+.2}%)",
+        t_gate / t,
+        moves.len()
+    );
 }

@@ -106,6 +106,7 @@ fn side_states(vps: &[VerifyPoint]) -> Vec<&SideState> {
 /// slew) at each side state, in the order of `sides`. Every side state of the arc must have
 /// exactly one run there, holding that crossing with finite values; anything
 /// else is an error naming the point and side state.
+#[allow(clippy::type_complexity)]
 fn side_runs(
     model: &ArcModel,
     s: f64,
