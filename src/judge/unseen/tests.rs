@@ -37,7 +37,7 @@ fn side(b: u8) -> SideState {
 fn vp(side: SideState, slew: f64, load: f64, input_edge: Edge, rise: Option<(f64, f64)>, fall: Option<(f64, f64)>) -> VerifyPoint {
     let arc = ArcId { cell: "c".into(), related_pin: "A".into(), pin: "X".into() };
     let out = [(Edge::Rise, rise), (Edge::Fall, fall)].into_iter().collect();
-    VerifyPoint { arc, side, slew, load, input_edge, out_before: 0, t_in: 1.0, out }
+    VerifyPoint { arc, side, slew, pin_slew: slew, tuned_cap: None, load, input_edge, out_before: 0, t_in: 1.0, out }
 }
 
 /// A positive-unate run at one side state: the followed crossing (delay d,
@@ -79,6 +79,46 @@ fn worst_side_state_is_the_greatest() {
             }
         }
     }
+}
+
+#[test]
+fn values_are_looked_up_at_the_measured_pin_slew() {
+    // Gate-driven runs: each run's pin slew differs from the point's 0.5 ns.
+    // A combinational value carries the pin slew of the side state that gives
+    // the greatest (delay and transition from different side states here); a
+    // clock value that of the nearest crossing's run.
+    let mut runs = Vec::new();
+    for input in [Edge::Rise, Edge::Fall] {
+        let mut a = unate(0, 0.5, 0.05, input, 0.12, 0.04);
+        a.pin_slew = 0.503;
+        let mut b = unate(1, 0.5, 0.05, input, 0.10, 0.05);
+        b.pin_slew = 0.497;
+        runs.push(a);
+        runs.push(b);
+    }
+    let m = model(TimingType::Combinational, P);
+    for order in [runs.clone(), runs.iter().rev().cloned().collect()] {
+        let v = unseen_values(&m, &order).unwrap();
+        for x in &v {
+            let want = if matches!(x.table, TableKind::CellRise | TableKind::CellFall) { 0.503 } else { 0.497 };
+            assert_eq!((x.slew, x.load), (want, 0.05), "{x:?}");
+        }
+    }
+    let mut near = vp(SideState::new(), 0.5, 0.05, Edge::Rise, Some((0.3, 0.05)), None);
+    near.pin_slew = 0.502;
+    let mut far = vp(SideState::new(), 0.5, 0.05, Edge::Rise, Some((5.3, 0.05)), Some((0.31, 0.04)));
+    far.pin_slew = 0.499;
+    let v = unseen_values(&model(TimingType::RisingEdge, TimingSense::NonUnate), &[near, far]).unwrap();
+    for x in &v {
+        let want = if matches!(x.table, TableKind::CellRise | TableKind::RiseTransition) { 0.502 } else { 0.499 };
+        assert_eq!(x.slew, want, "{x:?}");
+    }
+    // A pin slew that is not usable is an error, never a lookup.
+    let mut bad = runs.clone();
+    bad[1].pin_slew = f64::NAN;
+    assert!(unseen_values(&m, &bad).is_err());
+    bad[1].pin_slew = 0.0;
+    assert!(unseen_values(&m, &bad).is_err());
 }
 
 #[test]
