@@ -131,6 +131,14 @@ pub fn predriver(inp: &KindInputs, nets: &Netlists) -> Result<crate::sim::predri
     crate::sim::predriver::build(cells, inp.kit, nets, &ports)
 }
 
+/// The pre-driver chain when the spec's input mode is gate, None for ramp.
+pub fn drive(inp: &KindInputs, nets: &Netlists) -> Result<Option<crate::sim::predriver::Predriver>, String> {
+    match inp.spec.sample.input.mode {
+        crate::spec::InputMode::Gate => Ok(Some(predriver(inp, nets)?)),
+        crate::spec::InputMode::Ramp => Ok(None),
+    }
+}
+
 /// The cells' specs paired with their netlists.
 pub fn cell_netlists<'a>(spec: &'a Spec, cells: &[String], nets: &Netlists) -> Result<Vec<(&'a crate::spec::CellSpec, PathBuf)>, String> {
     cells
@@ -184,10 +192,11 @@ pub enum SimOut {
 /// nothing from characterization, so they share the pool with it.
 pub fn sim_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> Result<Vec<Task<'a, SimOut>>, String> {
     let pairs = cell_netlists(inp.spec, inp.cells, nets)?;
+    let pd = drive(inp, nets)?;
     let mut tasks: Vec<Task<'a, SimOut>> =
         characterize::tasks(inp.spec, &inp.kit.header, models, &pairs)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
     for (cs, nl) in &pairs {
-        for t in verify::point_tasks(inp.spec, &inp.kit.header, models, cs, nl, None, &cs.unseen)? {
+        for t in verify::point_tasks(inp.spec, &inp.kit.header, models, cs, nl, pd.as_ref(), &cs.unseen)? {
             tasks.push(t.map(SimOut::Points));
         }
         tasks.push(verify::cap_task(inp.spec, &inp.kit.header, models, cs, nl)?.map(SimOut::Caps));
@@ -210,12 +219,13 @@ pub fn char_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> R
 /// and are not run again.
 pub fn check_tasks<'a>(inp: &KindInputs<'a>, fine: &'a Spec, nets: &Netlists, models: &Path) -> Result<Vec<Task<'a, SimOut>>, String> {
     let pairs = cell_netlists(fine, inp.cells, nets)?;
+    let pd = drive(inp, nets)?;
     let sc = &fine.sample.step_check;
     let at = |c: &crate::spec::CellSpec| check_points(c, &sc.slew_indices, &sc.load_indices);
     let mut tasks: Vec<Task<'a, SimOut>> =
         characterize::tasks_at(fine, &inp.kit.header, models, &pairs, at)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
     for (cs, nl) in &pairs {
-        for t in verify::point_tasks(fine, &inp.kit.header, models, cs, nl, None, &cs.unseen)? {
+        for t in verify::point_tasks(fine, &inp.kit.header, models, cs, nl, pd.as_ref(), &cs.unseen)? {
             tasks.push(t.map(SimOut::Points));
         }
     }
