@@ -1,8 +1,9 @@
 //! Reading and writing the cell netlists Eclat simulates: the kit's schematic
 //! subcircuit ("plain") or Magic's C-extracted layout netlist that passed LVS
-//! against it ("extracted"), cut, checked and written as a file holding exactly
-//! one subcircuit named like the cell, to be `.include`d in an ngspice deck that
-//! loads the kit models with
+//! against it (three "extracted" kinds that differ only in the stress
+//! parameters on their devices, see [`NetlistKind`]), cut, checked and written
+//! as a file holding exactly one subcircuit named like the cell, to be
+//! `.include`d in an ngspice deck that loads the kit models with
 //! `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`. The stage
 //! that makes a kind's netlists (extraction and LVS, or the kit subcircuit) is
 //! [`crate::sim::netlists`].
@@ -18,30 +19,45 @@
 
 use std::path::{Path, PathBuf};
 
-/// Which netlist of a cell is simulated.
+/// Which netlist of a cell is simulated. The three extracted kinds run the
+/// same Magic extraction and Netgen LVS and differ only in the stress
+/// parameters written on the devices ([`crate::sim::stress`]).
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum NetlistKind {
-    /// Magic's C-extracted layout netlist, after LVS against the kit netlist.
+    /// Magic's C-extracted layout netlist, after LVS against the kit netlist,
+    /// with sa and sb measured from the layout on every device.
     Extracted,
+    /// The same extraction with the kit CDL netlist's sa, sb and sd on every
+    /// device.
+    ExtractedCdl,
+    /// The same extraction as Magic writes it, no stress parameters.
+    ExtractedNostress,
     /// The kit's schematic netlist, no parasitics.
     Plain,
 }
 
 impl NetlistKind {
-    /// Parses "extracted" or "plain".
+    /// Every kind, in the order of [`NetlistKind::name`]'s list.
+    pub const ALL: [NetlistKind; 4] =
+        [NetlistKind::Extracted, NetlistKind::ExtractedCdl, NetlistKind::ExtractedNostress, NetlistKind::Plain];
+    /// Parses "extracted", "extracted_cdl", "extracted_nostress" or "plain".
     pub fn from_name(name: &str) -> Result<NetlistKind, String> {
-        match name {
-            "extracted" => Ok(NetlistKind::Extracted),
-            "plain" => Ok(NetlistKind::Plain),
-            other => Err(format!("unknown netlist kind {other:?} (extracted or plain)")),
-        }
+        NetlistKind::ALL.into_iter().find(|k| k.name() == name).ok_or_else(|| {
+            format!("unknown netlist kind {name:?} (extracted, extracted_cdl, extracted_nostress or plain)")
+        })
     }
-    /// "extracted" or "plain".
+    /// "extracted", "extracted_cdl", "extracted_nostress" or "plain".
     pub fn name(self) -> &'static str {
         match self {
             NetlistKind::Extracted => "extracted",
+            NetlistKind::ExtractedCdl => "extracted_cdl",
+            NetlistKind::ExtractedNostress => "extracted_nostress",
             NetlistKind::Plain => "plain",
         }
+    }
+    /// True for the three kinds made by Magic extraction and LVS.
+    pub fn is_extracted(self) -> bool {
+        self != NetlistKind::Plain
     }
 }
 
@@ -161,7 +177,7 @@ pub fn check_single_subckt(cell: &str, text: &str) -> Result<(), String> {
 }
 
 /// The one place every netlist text passes before it is written for
-/// simulation (both kinds, every cell): adds a header naming the cell and kind,
+/// simulation (every kind, every cell): adds a header naming the cell and kind,
 /// and otherwise leaves the text as it is.
 pub fn finish_netlist(cell: &str, kind: NetlistKind, text: &str) -> String {
     format!("* Eclat {} netlist of {cell}\n{text}", kind.name())

@@ -96,7 +96,9 @@ fn netlists_stage(inp: &KindInputs, kind: NetlistKind, dir: &Path, res: &mut Run
     let nets = crate::sim::netlists::prepare(inp.spec, kind, inp.cells, dir)?;
     for n in &nets {
         res.checks.push(match kind {
-            NetlistKind::Extracted => format!("LVS {}: extracted netlist matches the kit netlist (netgen)", n.cell),
+            NetlistKind::Extracted => format!("LVS {}: extracted netlist matches the kit netlist (netgen); sa, sb measured from the layout on every device", n.cell),
+            NetlistKind::ExtractedCdl => format!("LVS {}: extracted netlist matches the kit netlist (netgen); the kit CDL's sa, sb, sd on every device", n.cell),
+            NetlistKind::ExtractedNostress => format!("LVS {}: extracted netlist matches the kit netlist (netgen); no stress parameters", n.cell),
             NetlistKind::Plain => format!("plain netlist {}: kit subcircuit, ports in kit order", n.cell),
         });
     }

@@ -1,5 +1,6 @@
 //! Everything that writes or runs an ngspice deck: the cell netlists it
-//! includes (kit subcircuit, or Magic extraction with Netgen LVS), the runner
+//! includes (kit subcircuit, or Magic extraction with Netgen LVS and the
+//! layout stress parameters), the runner
 //! and its result reader, the run's cut-down model include, the worker pool
 //! and the sessions' expected lengths, characterization, the independent
 //! direct runs and the path simulation.
@@ -12,4 +13,5 @@ pub mod ngspice;
 pub mod pathsim;
 pub mod pool;
 pub mod predriver;
+pub mod stress;
 pub mod verify;

@@ -1,11 +1,15 @@
 //! The stage that makes a netlist kind's simulation netlists: for "plain" the
-//! kit's subcircuit of each cell, for "extracted" Magic's layout extraction that
-//! passed Netgen LVS against it. The netlist reader and writer it uses are in
+//! kit's subcircuit of each cell, for the extracted kinds Magic's layout
+//! extraction that passed Netgen LVS against it, with the stress parameters of
+//! the kind written on every device ([`crate::sim::stress`]: measured from the
+//! layout for "extracted", the kit CDL's for "extracted_cdl", none for
+//! "extracted_nostress"). The netlist reader and writer it uses are in
 //! [`crate::formats::netlist`].
 
 use crate::formats::netlist::{
     check_ports, check_single_subckt, finish_netlist, kit_subckt, subckt_ports, CellNetlist, NetlistKind,
 };
+use crate::sim::stress::{self, Annotation, CellFiles, CellStress};
 use crate::spec::Spec;
 use crate::tools::netgen::{self, LvsReport};
 use crate::tools::magic;
@@ -13,24 +17,78 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// Writes the simulation netlist of each cell under `run_dir/netlists/KIND/CELL.spice`.
-/// Plain: the kit subcircuit. Extracted: Magic extraction and Netgen LVS
+/// Plain: the kit subcircuit. Extracted kinds: Magic extraction and Netgen LVS
 /// against the kit subcircuit in `run_dir/extract/CELL/` for every cell, then
 /// the verdict over all of them ([`netgen::cells_verdict`]): an error names
-/// every cell that fails LVS or could not be checked. A cell missing from the
-/// kit netlist, or ports not in the kit netlist's order, is an error naming the
-/// cell.
+/// every cell that fails LVS or could not be checked; then the kind's stress
+/// parameters ([`prepare_with_stress`]). A cell missing from the kit netlist,
+/// or ports not in the kit netlist's order, is an error naming the cell.
 pub fn prepare(spec: &Spec, kind: NetlistKind, cells: &[String], run_dir: &Path) -> Result<Vec<CellNetlist>, String> {
+    Ok(prepare_with_stress(spec, kind, cells, run_dir)?.0)
+}
+
+/// [`prepare`], also giving the stress table of every cell for the kinds that
+/// write stress parameters ("extracted" and "extracted_cdl": each measures
+/// the layout and reads the kit CDL, so both give the same table); empty for
+/// "extracted_nostress" and "plain". A cell whose layout cannot be measured,
+/// whose CDL devices do not carry one (sa, sb, sd), or a device left without
+/// its values is an error naming the cell and device.
+pub fn prepare_with_stress(
+    spec: &Spec,
+    kind: NetlistKind,
+    cells: &[String],
+    run_dir: &Path,
+) -> Result<(Vec<CellNetlist>, Vec<CellStress>), String> {
     let kit_netlist = spec.kit_file(&spec.kit.spice_netlist).map_err(|e| e.to_string())?;
     let out_dir = run_dir.join("netlists").join(kind.name());
     std::fs::create_dir_all(&out_dir).map_err(|e| format!("cannot make {}: {e}", out_dir.display()))?;
     let references: Vec<String> = cells.iter().map(|c| kit_subckt(&kit_netlist, c)).collect::<Result<_, _>>()?;
-    let texts = match kind {
-        NetlistKind::Plain => references.clone(),
-        NetlistKind::Extracted => extracted_texts(spec, cells, &references, run_dir)?,
+    let (texts, tables) = if kind.is_extracted() {
+        let texts = extracted_texts(spec, cells, &references, run_dir)?;
+        match annotation(kind) {
+            Some(how) => with_stress(spec, cells, &texts, run_dir, how)?,
+            None => (texts, Vec::new()),
+        }
+    } else {
+        (references.clone(), Vec::new())
     };
     let mut out = Vec::new();
     for ((cell, reference), text) in cells.iter().zip(&references).zip(&texts) {
         out.push(write_netlist(cell, kind, reference, text, &out_dir)?);
+    }
+    Ok((out, tables))
+}
+
+/// The stress parameters a kind writes (None for "extracted_nostress" and "plain").
+fn annotation(kind: NetlistKind) -> Option<Annotation> {
+    match kind {
+        NetlistKind::Extracted => Some(Annotation::Measured),
+        NetlistKind::ExtractedCdl => Some(Annotation::Cdl),
+        NetlistKind::ExtractedNostress | NetlistKind::Plain => None,
+    }
+}
+
+/// Writes `how`'s stress parameters on every device of each cell's extracted
+/// netlist (`texts`, in the order of `cells`), from the .mag and .ext Magic
+/// left in `run_dir/extract/CELL/` and the kit CDL subcircuit of the cell.
+/// Gives the annotated texts and the cells' stress tables.
+fn with_stress(
+    spec: &Spec,
+    cells: &[String],
+    texts: &[String],
+    run_dir: &Path,
+    how: Annotation,
+) -> Result<(Vec<String>, Vec<CellStress>), String> {
+    let cdl = spec.kit_file(&spec.kit.cdl_netlist).map_err(|e| e.to_string())?;
+    let mut out = (Vec::new(), Vec::new());
+    for (cell, text) in cells.iter().zip(texts) {
+        let work = run_dir.join("extract").join(cell);
+        let cdl_subckt = kit_subckt(&cdl, cell).map_err(|e| format!("{cell}: CDL: {e}"))?;
+        let (mag, ext) = (work.join(format!("{cell}.mag")), work.join(format!("{cell}.ext")));
+        let files = CellFiles { mag: &mag, ext: &ext, cdl_subckt: &cdl_subckt };
+        let (annotated, table) = stress::annotate_cell(cell, text, files, how)?;
+        out.0.push(annotated);
+        out.1.push(table);
     }
     Ok(out)
 }

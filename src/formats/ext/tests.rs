@@ -1,0 +1,2 @@
+//! Unit tests of src/formats/ext.rs.
+use super::*;

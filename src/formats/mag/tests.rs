@@ -1,0 +1,2 @@
+//! Unit tests of src/formats/mag.rs.
+use super::*;

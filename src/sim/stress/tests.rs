@@ -1,0 +1,2 @@
+//! Unit tests of src/sim/stress.rs.
+use super::*;

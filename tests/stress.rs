@@ -1,0 +1,233 @@
+//! Layout stress parameters with the real tools (magic, netgen, ngspice) and
+//! the kit under $PDK_ROOT: the three sample cells extracted, measured and
+//! annotated for each extracted kind, the measured table printed, the values
+//! read back by ngspice from one annotated cell, and cells whose layout cannot
+//! be found or measured failing with errors that name them. A missing tool or
+//! kit file fails these tests; none is skipped.
+
+mod common;
+
+use eclat::formats::netlist::{kit_subckt, NetlistKind};
+use eclat::sim::netlists::prepare_with_stress;
+use eclat::sim::stress::{self, Annotation, CellFiles, CellStress};
+use eclat::spec::{Spec, DEFAULT_SPEC};
+use eclat::template;
+use eclat::tools::magic::extract_cell;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+const CELLS: [&str; 3] = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__a2bb2o_1", "sky130_fd_sc_hd__clkbuf_4"];
+const CLKBUF: &str = "sky130_fd_sc_hd__clkbuf_4";
+
+fn cells() -> Vec<String> {
+    CELLS.iter().map(|s| s.to_string()).collect()
+}
+
+/// The device lines of a written netlist.
+fn device_lines(path: &Path) -> Vec<String> {
+    let text = std::fs::read_to_string(path).unwrap();
+    text.lines().filter(|l| l.starts_with('X')).map(String::from).collect()
+}
+
+/// The value of `key=` on a device line.
+fn param<'a>(line: &'a str, key: &str) -> Option<&'a str> {
+    line.split_whitespace().find_map(|t| t.strip_prefix(key).and_then(|r| r.strip_prefix('=')))
+}
+
+/// The three sample cells measured and annotated: every device of the
+/// "extracted" kind carries its own sa and sb and no sd; the table lists every
+/// device; clkbuf_4's outer fingers sit 0.265 um from the diffusion's end on
+/// their outer side (53 units of 0.005 um) and its inner fingers farther.
+#[test]
+fn measured_kind_writes_sa_sb_on_every_device() {
+    let spec = Spec::default_spec();
+    let dir = common::run_dir("stress/measured");
+    let (nets, tables) = prepare_with_stress(&spec, NetlistKind::Extracted, &cells(), &dir).unwrap();
+    println!("{}", stress::markdown_table(&tables));
+    assert_eq!(tables.len(), 3);
+    for (n, t) in nets.iter().zip(&tables) {
+        assert_eq!(n.cell, t.cell);
+        let lines = device_lines(&n.path);
+        assert_eq!(lines.len(), t.devices.len(), "{}", n.cell);
+        for (line, d) in lines.iter().zip(&t.devices) {
+            assert!(line.starts_with(&format!("{} ", d.name)), "{line}");
+            assert_eq!(param(line, "sa"), Some(stress::fmt_um(d.sa_um).as_str()), "{line}");
+            assert_eq!(param(line, "sb"), Some(stress::fmt_um(d.sb_um).as_str()), "{line}");
+            assert_eq!(param(line, "sd"), None, "{line}");
+            assert!(d.sa_um > 0.0 && d.sb_um > 0.0, "{line}");
+            assert_eq!((d.cdl.sa, d.cdl.sb, d.cdl.sd), (0.265, 0.265, 0.28), "{}", n.cell);
+        }
+    }
+    let clkbuf = tables.iter().find(|t| t.cell == CLKBUF).unwrap();
+    // Five n fingers (gates at x=80, 177, 263, 349, 435, each 30 long) share
+    // one diffusion from x=27 to x=523, in units of 0.005 um: the first has
+    // 53 units (0.265 um) on its outer side, the middle one 236 and 230.
+    let mut n_pairs: Vec<(String, String)> = clkbuf
+        .devices
+        .iter()
+        .filter(|d| d.model.contains("nfet"))
+        .map(|d| (stress::fmt_um(d.sa_um), stress::fmt_um(d.sb_um)))
+        .collect();
+    n_pairs.sort();
+    let want: Vec<(String, String)> =
+        [("0.265", "2.065"), ("0.75", "1.58"), ("1.18", "1.15"), ("1.61", "0.72"), ("2.04", "0.29")]
+            .iter()
+            .map(|(a, b)| (a.to_string(), b.to_string()))
+            .collect();
+    assert_eq!(n_pairs, want);
+}
+
+/// The CDL kind writes the CDL's triple on every device; the no-stress kind
+/// writes none and gives no table.
+#[test]
+fn cdl_and_nostress_kinds() {
+    let spec = Spec::default_spec();
+    let dir = common::run_dir("stress/cdl");
+    let (nets, tables) = prepare_with_stress(&spec, NetlistKind::ExtractedCdl, &cells(), &dir).unwrap();
+    assert_eq!(tables.len(), 3);
+    for n in &nets {
+        for line in device_lines(&n.path) {
+            assert_eq!((param(&line, "sa"), param(&line, "sb"), param(&line, "sd")), (Some("0.265"), Some("0.265"), Some("0.28")), "{line}");
+        }
+    }
+    let dir = common::run_dir("stress/nostress");
+    let (nets, tables) = prepare_with_stress(&spec, NetlistKind::ExtractedNostress, &cells(), &dir).unwrap();
+    assert!(tables.is_empty());
+    for n in &nets {
+        let lines = device_lines(&n.path);
+        assert!(!lines.is_empty());
+        for line in lines {
+            assert!(param(&line, "sa").is_none() && param(&line, "sb").is_none() && param(&line, "sd").is_none(), "{line}");
+        }
+    }
+}
+
+/// Runs the read-back deck on one annotated clkbuf_4 and gives the values
+/// ngspice printed for `keys` (sa and sb of each named device).
+fn read_back(spec: &Spec, netlist: &Path, devices: &[(String, String)], dir: &Path) -> BTreeMap<String, f64> {
+    eclat::sim::ngspice::prepare_dir(spec, dir).unwrap();
+    let mut lets = String::new();
+    let mut echo = Vec::new();
+    for (name, model) in devices {
+        for p in ["sa", "sb", "sd", "l"] {
+            let key = format!("{p}_{}", name.to_lowercase());
+            lets.push_str(&format!("let {key} = @m.x1.{}.m{model}[{p}]\n", name.to_lowercase()));
+            echo.push(format!("{key}=$&{key}"));
+        }
+    }
+    let mut f = BTreeMap::new();
+    f.insert("MODELS", spec.kit_file(&spec.kit.models).unwrap().to_string_lossy().into_owned());
+    f.insert("SECTION", spec.corner.model_section.clone());
+    f.insert("NETLIST", netlist.to_string_lossy().into_owned());
+    f.insert("TEMP", spec.corner.temperature_c.to_string());
+    f.insert("VDD", spec.corner.supply_v.to_string());
+    f.insert("PORTS", "in vgnd vgnd vpwr vpwr out".to_string());
+    f.insert("CELL", CLKBUF.to_string());
+    f.insert("LETS", lets);
+    f.insert("ECHO", echo.join(" "));
+    f.insert("RESULTS", "check.res".to_string());
+    let tpl = std::fs::read_to_string(common::top().join("tests/cases/stress/param_check.sp")).unwrap();
+    let deck = template::fill("param_check.sp", &tpl, &f).unwrap();
+    let recs = eclat::sim::ngspice::run_deck(dir, "check", &deck, "clkbuf_4 stress read-back").unwrap();
+    assert_eq!(recs.len(), 1);
+    recs[0].values.iter().map(|(k, v)| (k.clone(), v.unwrap_or_else(|| panic!("{k} failed")))).collect()
+}
+
+/// ngspice reads the written values as micrometres under the models'
+/// `.option scale=1.0u`: each device's sa and sb print back as the written
+/// number times 1e-6 m (0.265 -> 2.65e-07), l as 0.15 um; the measured kind
+/// writes no sd, so the model's sd is its default, not a written value.
+#[test]
+fn ngspice_reads_back_the_written_values() {
+    let spec = Spec::default_spec();
+    let dir = common::run_dir("stress/readback");
+    let cells = vec![CLKBUF.to_string()];
+    let (nets, tables) = prepare_with_stress(&spec, NetlistKind::Extracted, &cells, &dir).unwrap();
+    let t: &CellStress = &tables[0];
+    let devices: Vec<(String, String)> = t.devices.iter().map(|d| (d.name.clone(), d.model.clone())).collect();
+    let got = read_back(&spec, &nets[0].path, &devices, &dir.join("ngspice"));
+    let lines = device_lines(&nets[0].path);
+    for (line, d) in lines.iter().zip(&t.devices) {
+        let n = d.name.to_lowercase();
+        for p in ["sa", "sb"] {
+            let written: f64 = param(line, p).unwrap().parse().unwrap();
+            let printed = got[&format!("{p}_{n}")];
+            println!("{} {} {p} written {written} um, ngspice {printed:e} m", d.name, d.model);
+            assert!((printed - written * 1e-6).abs() <= 1e-6 * written * 1e-6, "{}: {p} {printed} vs {written}", d.name);
+        }
+        assert!((got[&format!("l_{n}")] - 0.15e-6).abs() < 1e-12, "{}", d.name);
+        println!("{} sd (not written) ngspice {:e} m", d.name, got[&format!("sd_{n}")]);
+    }
+    // One value is the CDL's own number: the outer finger's 0.265 um.
+    assert!(got.iter().any(|(k, v)| k.starts_with("sa_") && (v - 2.65e-7).abs() < 1e-13), "{got:?}");
+}
+
+/// Extracts `cell` with Magic into a fresh folder; gives the folder, the
+/// extracted netlist's text and the kit CDL subcircuit.
+fn extracted(tag: &str, cell: &str) -> (PathBuf, String, String) {
+    let spec = Spec::default_spec();
+    let dir = common::run_dir(&format!("stress/{tag}"));
+    let net = extract_cell(&spec, cell, &dir).unwrap();
+    let cdl = kit_subckt(&spec.kit_file(&spec.kit.cdl_netlist).unwrap(), cell).unwrap();
+    (dir.clone(), std::fs::read_to_string(net).unwrap(), cdl)
+}
+
+/// Annotates `text` with the .mag at `mag` and the .ext Magic wrote in `dir`.
+fn annotate_with(cell: &str, dir: &Path, mag: &Path, text: &str, cdl: &str) -> Result<(String, CellStress), String> {
+    let ext = dir.join(format!("{cell}.ext"));
+    stress::annotate_cell(cell, text, CellFiles { mag, ext: &ext, cdl_subckt: cdl }, Annotation::Measured)
+}
+
+/// A cell whose layout cannot be found or measured is an error naming it:
+/// a kit layout folder that does not exist; a .mag missing after extraction;
+/// a .mag with its n gates moved to a layer not measured; a .mag whose p
+/// gates are gone; a .mag garbled.
+#[test]
+fn unmeasurable_layout_fails_naming_the_cell() {
+    let spec = Spec::parse(&DEFAULT_SPEC.replace(
+        "mag_dir = \"libs.ref/sky130_fd_sc_hd/mag\"",
+        "mag_dir = \"libs.ref/sky130_fd_sc_hd/nomag\"",
+    ))
+    .unwrap();
+    let dir = common::run_dir("stress/nomag");
+    let e = prepare_with_stress(&spec, NetlistKind::Extracted, &[CLKBUF.to_string()], &dir).unwrap_err();
+    assert!(e.contains(CLKBUF), "{e}");
+
+    let (dir, text, cdl) = extracted("unmeasurable", CLKBUF);
+    let mag = dir.join(format!("{CLKBUF}.mag"));
+    let good = std::fs::read_to_string(&mag).unwrap();
+    annotate_with(CLKBUF, &dir, &mag, &text, &cdl).unwrap();
+
+    let e = annotate_with(CLKBUF, &dir, &dir.join("absent.mag"), &text, &cdl).unwrap_err();
+    assert!(e.contains(CLKBUF) && e.contains("absent.mag"), "{e}");
+
+    let planted = dir.join("npass.mag");
+    std::fs::write(&planted, good.replace("<< scnmos >>", "<< npass >>")).unwrap();
+    let e = annotate_with(CLKBUF, &dir, &planted, &text, &cdl).unwrap_err();
+    assert!(e.contains(CLKBUF) && e.contains("npass"), "{e}");
+
+    let planted = dir.join("nop.mag");
+    std::fs::write(&planted, good.replace("<< scpmoshvt >>", "<< nwell >>")).unwrap();
+    let e = annotate_with(CLKBUF, &dir, &planted, &text, &cdl).unwrap_err();
+    assert!(e.contains(CLKBUF) && e.contains("pfet"), "{e}");
+
+    let planted = dir.join("garbled.mag");
+    std::fs::write(&planted, good.replacen("rect 80 47 110 131", "rect 80 47 110", 1)).unwrap();
+    let e = annotate_with(CLKBUF, &dir, &planted, &text, &cdl).unwrap_err();
+    assert!(e.contains(CLKBUF) && e.contains("rect"), "{e}");
+}
+
+/// A device of the extracted netlist that matches no layout device (its
+/// width changed) is an error naming the cell and the device.
+#[test]
+fn netlist_device_without_layout_fails_naming_it() {
+    let (dir, text, cdl) = extracted("nomatch", CLKBUF);
+    let mag = dir.join(format!("{CLKBUF}.mag"));
+    let first = text.lines().find(|l| l.starts_with('X')).unwrap();
+    let name = first.split_whitespace().next().unwrap();
+    let w = param(first, "w").unwrap();
+    let planted = text.replacen(first, &first.replace(&format!("w={w} "), "w=0.5 ").replace(&format!("w={w}"), "w=0.5"), 1);
+    assert_ne!(planted, text);
+    let e = annotate_with(CLKBUF, &dir, &mag, &planted, &cdl).unwrap_err();
+    assert!(e.contains(CLKBUF) && e.contains(&format!("device {name} ")), "{e}");
+}
