@@ -54,7 +54,7 @@ pub struct ExtFile {
 }
 
 /// Splits a line into tokens at white space, keeping a double-quoted token
-/// whole (without its quotes).
+/// whole (without its quotes); a closing quote must end its token.
 fn tokens(line: &str) -> Result<Vec<String>, String> {
     let mut out = Vec::new();
     let mut rest = line.trim_start();
@@ -62,7 +62,11 @@ fn tokens(line: &str) -> Result<Vec<String>, String> {
         if let Some(q) = rest.strip_prefix('"') {
             let end = q.find('"').ok_or("unclosed quote")?;
             out.push(q[..end].to_string());
-            rest = q[end + 1..].trim_start();
+            let after = &q[end + 1..];
+            if after.starts_with(|c: char| !c.is_whitespace()) {
+                return Err(format!("quoted token {:?} runs into {after:?}", &q[..end]));
+            }
+            rest = after.trim_start();
         } else {
             let end = rest.find(char::is_whitespace).unwrap_or(rest.len());
             out.push(rest[..end].to_string());

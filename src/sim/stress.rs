@@ -373,12 +373,17 @@ fn run_through(spans: &[(i64, i64)], u0: i64, u1: i64) -> (i64, i64) {
 /// Effective (sa, sb) of a gate of length `l` over its slices, by BSIM4's
 /// rule for an irregular LOD (BSIM4 manual, "Effective SA and SB for
 /// Irregular LOD"): 1/(SAeff + L/2) = sum_i (sw_i/W) / (sa_i + L/2), and the
-/// same for SB, with W the sum of the slice widths sw_i. One slice gives its
-/// own values.
+/// same for SB, with W the sum of the slice widths sw_i. A value equal over
+/// every slice is given as is.
 pub fn effective(slices: &[Slice], l: i64) -> (f64, f64) {
     let w: i64 = slices.iter().map(|s| s.width).sum();
     let half = l as f64 / 2.0;
     let eff = |d: &dyn Fn(&Slice) -> i64| {
+        if slices.iter().all(|s| d(s) == d(&slices[0])) {
+            // One value over the whole width: the rule gives it back; taken
+            // as is so that no rounding enters.
+            return d(&slices[0]) as f64;
+        }
         let inv: f64 = slices.iter().map(|s| s.width as f64 / w as f64 / (d(s) as f64 + half)).sum();
         1.0 / inv - half
     };

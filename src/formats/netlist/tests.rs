@@ -12,10 +12,15 @@ fn finish_adds_only_a_header() {
 
 #[test]
 fn kinds_round_trip() {
-    for k in [NetlistKind::Extracted, NetlistKind::Plain] {
+    for k in NetlistKind::ALL {
         assert_eq!(NetlistKind::from_name(k.name()).unwrap(), k);
+        assert_eq!(k.is_extracted(), k.name().starts_with("extracted"));
     }
+    let names: Vec<&str> = NetlistKind::ALL.iter().map(|k| k.name()).collect();
+    assert_eq!(names, ["extracted", "extracted_cdl", "extracted_nostress", "plain"]);
     assert!(NetlistKind::from_name("rc").is_err());
+    assert!(NetlistKind::from_name("extracted_").is_err());
+    assert!(NetlistKind::from_name("Extracted").is_err());
 }
 
 #[test]
