@@ -231,3 +231,95 @@ fn netlist_device_without_layout_fails_naming_it() {
     let e = annotate_with(CLKBUF, &dir, &mag, &planted, &cdl).unwrap_err();
     assert!(e.contains(CLKBUF) && e.contains(&format!("device {name} ")), "{e}");
 }
+
+/// Every .mag of the kit's hd library read and every gate measured: the only
+/// transistor layers are scnmos and scpmoshvt (no unknown layer touches poly
+/// and diffusion), every gate is a rectangle, and every gate measures, with
+/// its channel direction taken from the sides that touch diffusion (there is
+/// no .ext here to give l). The cells without gates are the fill, tap, tie,
+/// diode and spare-cell layouts.
+#[test]
+fn every_kit_layout_measures() {
+    let spec = Spec::default_spec();
+    let dir = spec.kit_file(&spec.kit.mag_dir).unwrap();
+    let mut files: Vec<PathBuf> = std::fs::read_dir(&dir)
+        .unwrap()
+        .map(|e| e.unwrap().path())
+        .filter(|p| p.extension().is_some_and(|e| e == "mag"))
+        .collect();
+    files.sort();
+    assert!(files.len() > 400, "{} .mag files in {}", files.len(), dir.display());
+    let mut layers = std::collections::BTreeSet::new();
+    let (mut gates, mut slices, mut multi) = (0, 0, 0);
+    let mut without = Vec::new();
+    for f in &files {
+        let cell = f.file_stem().unwrap().to_string_lossy().into_owned();
+        let m = eclat::formats::mag::read(f).unwrap();
+        assert_eq!((m.tech.as_str(), m.magscale), ("sky130A", (1, 2)), "{cell}");
+        let gs = stress::gates(&cell, &m).unwrap_or_else(|e| panic!("{e}"));
+        if gs.is_empty() {
+            without.push(cell);
+            continue;
+        }
+        for g in gs {
+            layers.insert(g.layer.clone());
+            let od = stress::od_rects(&m, g.polarity);
+            let s = stress::measure_gate(&od, &g.rect, 0).unwrap_or_else(|e| panic!("{cell}: gate at ({}, {}): {e}", g.rect.x0, g.rect.y0));
+            assert!(s.sa > 0.0 && s.sb > 0.0, "{cell}");
+            gates += 1;
+            slices += s.slices.len();
+            multi += usize::from(s.slices.len() > 1);
+        }
+    }
+    println!("{} layouts, {gates} gates ({multi} with more than one slice, {slices} slices), layers {layers:?}", files.len());
+    println!("without gates: {}", without.join(" "));
+    assert_eq!(layers.into_iter().collect::<Vec<_>>(), ["scnmos", "scpmoshvt"]);
+    for c in &without {
+        assert!(["fill", "tap", "conb", "diode", "sparecell"].iter().any(|k| c.contains(k)), "{c} has no gates");
+    }
+}
+
+/// clkbuf_4 A->X at six of the kit table's grid points with each extracted
+/// kind (no stress parameters, the CDL's, measured), printed beside the
+/// kit's value at the same point; the stress parameters move every value.
+#[test]
+fn clkbuf4_delays_by_stress_kind() {
+    let spec = common::spec(2);
+    let h = common::kit_header();
+    let cell = spec.cell(CLKBUF).unwrap().clone();
+    let kit = eclat::formats::liberty::read_file(&spec.kit_file(&spec.corner.liberty).unwrap()).unwrap();
+    let arc = eclat::model::ArcId { cell: CLKBUF.into(), related_pin: "A".into(), pin: "X".into() };
+    let kit_arc = kit.arc_model(&arc).unwrap();
+    let t = &kit_arc.tables[&eclat::model::TableKind::CellRise];
+    let pts: Vec<(f64, f64)> = [1, 4].iter().flat_map(|&i| [1, 3, 5].map(|j| (t.index_1[i], t.index_2[j]))).collect();
+    let mut by_kind = Vec::new();
+    for kind in [NetlistKind::ExtractedNostress, NetlistKind::ExtractedCdl, NetlistKind::Extracted] {
+        let dir = common::run_dir(&format!("stress/delay_{}", kind.name()));
+        let (nets, _) = prepare_with_stress(&spec, kind, &[CLKBUF.to_string()], &dir).unwrap();
+        let models = common::models(&spec, std::slice::from_ref(&nets[0].path), &dir);
+        let runs = eclat::sim::characterize::characterize_points(&spec, &h, &models, &cell, &nets[0].path, &[], &pts, &dir.join("char")).unwrap();
+        assert_eq!(runs.len(), 1);
+        by_kind.push((kind, runs[0].points.clone()));
+    }
+    println!("clkbuf_4 A->X (ns; % against the kit's table value at the same grid point)");
+    for (n, &(slew, load)) in pts.iter().enumerate() {
+        for k in eclat::model::TableKind::ALL {
+            let kv = kit_arc.tables[&k].lookup(slew, load);
+            let cols: Vec<String> = by_kind
+                .iter()
+                .map(|(kind, p)| {
+                    let v = p[n].get(k);
+                    format!("{} {v:.5} ({:+.1}%)", kind.name(), 100.0 * (v - kv) / kv)
+                })
+                .collect();
+            println!("slew {slew} load {load} {}: kit {kv:.5} | {}", k.liberty_name(), cols.join(" | "));
+        }
+    }
+    for (n, _) in pts.iter().enumerate() {
+        for k in eclat::model::TableKind::ALL {
+            let v: Vec<f64> = by_kind.iter().map(|(_, p)| p[n].get(k)).collect();
+            assert!(v.iter().all(|x| *x > 0.0), "{v:?}");
+            assert!(v[0] != v[1] && v[0] != v[2] && v[1] != v[2], "{}: {v:?}", k.liberty_name());
+        }
+    }
+}

@@ -102,6 +102,12 @@ fn gate_touching_no_diffusion_fails() {
     let m = layout(&[("scnmos", &[[80, 47, 110, 131]]), ("ndiff", &[[27, 47, 80, 131]])]);
     let e = measure(&m, [80, 47, 110, 131], 30).unwrap_err();
     assert!(e.contains("high"), "{e}");
+    // Just past the limit on each side: one unit of diffusion beyond the
+    // high edge measures as 1; a gap of one unit before it fails.
+    let m = layout(&[("scnmos", &[[80, 47, 110, 131]]), ("ndiff", &[[27, 47, 80, 131], [110, 47, 111, 131]])]);
+    assert_eq!(measure(&m, [80, 47, 110, 131], 30).unwrap().slices, [Slice { width: 84, sa: 53, sb: 1 }]);
+    let m = layout(&[("scnmos", &[[80, 47, 110, 131]]), ("ndiff", &[[27, 47, 80, 131], [111, 47, 160, 131]])]);
+    assert!(measure(&m, [80, 47, 110, 131], 30).unwrap_err().contains("high"));
     // Diffusion of the other type does not count.
     let m = layout(&[("scnmos", &[[80, 47, 110, 131]]), ("pdiff", &[[27, 47, 80, 131], [110, 47, 160, 131]])]);
     assert!(measure(&m, [80, 47, 110, 131], 30).is_err());
