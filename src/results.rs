@@ -134,6 +134,11 @@ pub struct RunResult {
     /// unmet figures; no gate.
     #[serde(default)]
     pub goals_missed: Vec<Unmet>,
+    /// The stress parameters of every extracted device of each cell: measured
+    /// from the layout beside the kit CDL's (empty when no extracted kind with
+    /// stress parameters ran).
+    #[serde(default)]
+    pub stress: Vec<crate::sim::stress::CellStress>,
 }
 
 /// Points and transient runs of one session kind of a netlist kind's

@@ -102,7 +102,10 @@ fn netlists_stage(inp: &KindInputs, kind: NetlistKind, dir: &Path, res: &mut Run
             cells.push(c.clone());
         }
     }
-    let nets = crate::sim::netlists::prepare(inp.spec, kind, &cells, dir)?;
+    let (nets, stress) = crate::sim::netlists::prepare_with_stress(inp.spec, kind, &cells, dir)?;
+    if res.stress.is_empty() {
+        res.stress = stress.into_iter().filter(|c| inp.cells.contains(&c.cell)).collect();
+    }
     for n in &nets {
         res.checks.push(match kind {
             NetlistKind::Extracted => format!("LVS {}: extracted netlist matches the kit netlist (netgen); sa, sb measured from the layout on every device", n.cell),

@@ -132,7 +132,7 @@ pub struct StressValues {
 }
 
 /// The CDL netlist's stress triple of one cell, in micrometres.
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct CdlStress {
     /// sa.
     pub sa: f64,
@@ -152,7 +152,7 @@ pub enum Annotation {
 }
 
 /// One extracted device in the report's table.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct DeviceStress {
     /// Instance name in the extracted netlist.
     pub name: String,
@@ -175,7 +175,7 @@ pub struct DeviceStress {
 }
 
 /// The stress table of one cell: every extracted device, in netlist order.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct CellStress {
     /// Cell name.
     pub cell: String,

@@ -162,6 +162,26 @@ fn pairs(names: &[String], vals: &[String]) -> String {
     names.iter().zip(vals).map(|(n, v)| format!("{n} {v}")).collect::<Vec<_>>().join(", ")
 }
 
+/// The stress-parameter section: every extracted device's sa and sb measured
+/// from the layout beside the kit CDL's values, for each cell of the
+/// run's sample (the pre-driver's cells carry theirs too; not listed).
+pub fn stress_section(res: &RunResult) -> String {
+    let mut s = String::from("## Stress parameters of the extracted devices
+
+");
+    if res.stress.is_empty() {
+        let _ = writeln!(s, "No extracted kind with stress parameters ran in this run.\n");
+        return s;
+    }
+    let _ = writeln!(
+        s,
+        "The default \"extracted\" kind writes on every extracted device its sa and sb measured from the cell's layout (Magic's .mag, each gate walked to the ends of its diffusion on either side through neighbouring fingers; a gate whose diffusion is not a rectangle is cut into slices and combined by BSIM4's rule for irregular diffusion); no sd, since every Magic-extracted device is a single finger and BSIM4 reads sd only for several. The \"extracted_cdl\" comparison writes the kit CDL netlist's values instead, the same on every device; \"extracted_nostress\" writes none. Values in um.\n"
+    );
+    s.push_str(&crate::sim::stress::markdown_table(&res.stress));
+    let _ = writeln!(s);
+    s
+}
+
 /// The figures against the project's goals: the goals, and each figure that
 /// misses one (also on the list of unmet figures).
 pub fn goals_section(spec: &Spec, res: &RunResult) -> String {
