@@ -21,32 +21,52 @@ struct Fault {
     gate: &'static str,
     /// Item of the gate row that must miss.
     item: &'static str,
+    /// For a fault the gates no longer catch: why. It still runs every time;
+    /// not being caught is printed as a listed miss and does not fail the
+    /// test (a catch is printed too).
+    listed_miss: Option<&'static str>,
 }
 
-const FAULTS: [Fault; 4] = [
+const FAULTS: [Fault; 5] = [
     Fault {
         patch: "a-clk-q-rise-fall-swapped.patch",
         cells: "sky130_fd_sc_hd__dfxtp_1",
         gate: "unseen_points",
         item: "sky130_fd_sc_hd__dfxtp_1 CLK->Q",
+        listed_miss: None,
     },
     Fault {
         patch: "b-capacitance-unit-off-by-1000.patch",
         cells: "sky130_fd_sc_hd__a2bb2o_1",
         gate: "unseen_points",
         item: "sky130_fd_sc_hd__a2bb2o_1 B1->X",
+        listed_miss: None,
     },
     Fault {
         patch: "c-a2bb2o-wrong-timing-sense.patch",
         cells: "sky130_fd_sc_hd__a2bb2o_1",
         gate: "unseen_points",
         item: "sky130_fd_sc_hd__a2bb2o_1 B1->X",
+        listed_miss: None,
     },
     Fault {
         patch: "d-dfxtp-transistor-length-doubled.patch",
         cells: "sky130_fd_sc_hd__dfxtp_1",
         gate: "kit_median",
         item: "sky130_fd_sc_hd__dfxtp_1 CLK->Q",
+        listed_miss: Some(
+            "with stress parameters measured from the layout, doubling the Q pull-down alone moves only the fall tables; \
+             in the run that found it (planted_faults at 59878dc, ramp input) the kit median over all four tables was 5.9% \
+             against the 10% limit (13.3% without stress parameters), so the kit-median gate no longer catches it; \
+             fault e doubles both Q drivers",
+        ),
+    },
+    Fault {
+        patch: "e-dfxtp-both-q-drivers-length-doubled.patch",
+        cells: "sky130_fd_sc_hd__dfxtp_1",
+        gate: "kit_median",
+        item: "sky130_fd_sc_hd__dfxtp_1 CLK->Q",
+        listed_miss: None,
     },
 ];
 
@@ -123,8 +143,11 @@ fn planted_faults_are_caught() {
     std::fs::create_dir_all(&work).unwrap();
     let mut errors = Vec::new();
     for f in &FAULTS {
-        if let Err(e) = run_fault(f, &work) {
-            errors.push(e);
+        match (run_fault(f, &work), f.listed_miss) {
+            (Err(e), None) => errors.push(e),
+            (Err(e), Some(why)) => println!("listed miss (does not fail the test): {}: {why}\n  this run: {}", f.patch, e.lines().next().unwrap_or("")),
+            (Ok(()), Some(_)) => println!("{}: caught though listed as a miss", f.patch),
+            (Ok(()), None) => {}
         }
     }
     assert!(errors.is_empty(), "{} of {} planted faults not caught:\n{}", errors.len(), FAULTS.len(), errors.join("\n\n"));
