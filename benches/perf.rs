@@ -395,6 +395,8 @@ fn arc_sessions(cell: &CellSpec) -> Result<usize, String> {
 /// netlists of the kind asked and the model include, under `root`.
 fn sessions(cli: &Cli, root: &Path) -> Result<Sessions, Failure> {
     let mut spec = cli.spec()?;
+    // The sessions measured are ramp-driven (no pre-driver chain is passed).
+    spec.sample.input.mode = eclat::spec::InputMode::Ramp;
     spec.sample.workers = 1;
     let stride = match cli.vals.get("--stride") {
         Some(_) => Some(cli.count("--stride", 1)?),
@@ -439,7 +441,7 @@ fn product_session(s: &Sessions, cell: &CellSpec, net: &Path, points: &[(f64, f6
     fresh_dir(dir)?;
     let cpu0 = cpu_now()?;
     let t0 = Instant::now();
-    let runs = eclat::sim::characterize::characterize_points(&s.spec, &s.header, &s.models, cell, net, &[], points, dir)?;
+    let runs = eclat::sim::characterize::characterize_points(&s.spec, &s.header, &s.models, cell, net, &[], points, None, dir)?;
     let wall = t0.elapsed().as_secs_f64();
     let cpu = cpu_now()? - cpu0;
     if runs.len() != 1 || runs[0].points.len() != points.len() {

@@ -8,6 +8,8 @@ fn main() {
     let a: Vec<String> = std::env::args().collect();
     let (nd, rd, out) = (PathBuf::from(&a[1]), PathBuf::from(&a[2]), PathBuf::from(&a[3]));
     let mut spec = eclat::spec::Spec::default_spec();
+    // Ramp-driven (this example passes no pre-driver chain).
+    spec.sample.input.mode = eclat::spec::InputMode::Ramp;
     if let Some(w) = a.get(4) {
         spec.sample.workers = w.parse().unwrap();
     }
@@ -27,7 +29,7 @@ fn main() {
     // The run's model include, cut to the devices the netlists name, as the main job writes it.
     let files: Vec<PathBuf> = cells.iter().map(|(_, p)| p.clone()).collect();
     let models = eclat::sim::models::cut(&spec, &files, &rd.join("models")).unwrap_or_else(|e| fail(e));
-    let r = characterize(&spec, &h, &models.path, &cells, &rd).unwrap_or_else(|e| fail(e));
+    let r = characterize(&spec, &h, &models.path, &cells, None, &rd).unwrap_or_else(|e| fail(e));
     let n: usize = r.runs.iter().map(|x| x.points.len()).sum();
     eprintln!("total {n} points in {:.1} s wall", t0.elapsed().as_secs_f64());
     std::fs::write(out, serde_json::to_string(&(r.runs, r.caps)).unwrap()).unwrap();

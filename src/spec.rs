@@ -228,6 +228,12 @@ pub struct InputSpec {
     /// The measured 20-80% slew at the cell's input pin may differ from the
     /// table's index_1 value by at most this fraction of it.
     pub slew_tolerance: f64,
+    /// The normalized voltage levels (fractions of the supply; for a
+    /// falling edge, 1 minus the voltage over the supply) at which the pin's
+    /// measured waveform is recorded for each tuned slew and edge (the
+    /// driver waveforms' index_2): strictly increasing, inside (0, 1), at
+    /// least two.
+    pub waveform_levels: Vec<f64>,
 }
 
 /// One comparison characterization.
@@ -563,7 +569,8 @@ fn check_step_check(c: &StepCheckSpec, limits: &Limits) -> Result<(), SpecError>
 pub const COMPARISON_KINDS: [&str; 4] = ["extracted", "extracted_cdl", "extracted_nostress", "plain"];
 
 /// The input drive: a non-empty pre-driver, a positive source ramp, a
-/// bracket 0 < min < max, at least one halving and a tolerance in (0, 1].
+/// bracket 0 < min < max, at least one halving, a tolerance in (0, 1] and
+/// waveform levels (see [`check_levels`]).
 fn check_input(i: &InputSpec) -> Result<(), SpecError> {
     if i.predriver.is_empty() {
         return Err(SpecError("sample.input.predriver: empty (the gate mode needs at least one kit cell)".into()));
@@ -580,7 +587,25 @@ fn check_input(i: &InputSpec) -> Result<(), SpecError> {
     if i.tune_halvings == 0 {
         return Err(SpecError("sample.input.tune_halvings = 0: the tuning needs at least one halving".into()));
     }
-    check_fraction("sample.input.slew_tolerance", i.slew_tolerance)
+    check_fraction("sample.input.slew_tolerance", i.slew_tolerance)?;
+    check_levels("sample.input.waveform_levels", &i.waveform_levels)
+}
+
+/// Waveform levels: at least two, each strictly inside (0, 1), strictly
+/// increasing.
+fn check_levels(what: &str, v: &[f64]) -> Result<(), SpecError> {
+    if v.len() < 2 {
+        return Err(SpecError(format!("{what}: {} level(s), at least two are needed", v.len())));
+    }
+    for (k, x) in v.iter().enumerate() {
+        if !(x.is_finite() && *x > 0.0 && *x < 1.0) {
+            return Err(SpecError(format!("{what}[{k}] = {x}: must lie strictly between 0 and 1")));
+        }
+        if k > 0 && !(*x > v[k - 1]) {
+            return Err(SpecError(format!("{what}[{k}] = {x}: not above the level before it ({})", v[k - 1])));
+        }
+    }
+    Ok(())
 }
 
 /// The comparisons: known kinds, no pair twice, none equal to a gated

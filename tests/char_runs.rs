@@ -8,9 +8,10 @@ use eclat::model::TimingSense;
 #[test]
 fn a2bb2o_a1n_2x2_all_side_states() {
     let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__a2bb2o_1", "a2bb2o_a1n");
+    let spec = common::ramp(spec);
     let pts = [(0.0230506, 0.00130547), (0.0230506, 0.0232356), (0.282311, 0.00130547), (0.282311, 0.0232356)];
     let t0 = std::time::Instant::now();
-    let runs = characterize_points(&spec, &h, &models, &cell, &net, &["A1_N"], &pts, &dir).unwrap();
+    let runs = characterize_points(&spec, &h, &models, &cell, &net, &["A1_N"], &pts, None, &dir).unwrap();
     eprintln!("a2bb2o_1 A1_N: {} runs x {} points in {:.1} s", runs.len(), pts.len(), t0.elapsed().as_secs_f64());
     assert_eq!(runs.len(), 3);
     for r in &runs {
@@ -26,6 +27,7 @@ fn a2bb2o_a1n_2x2_all_side_states() {
 #[test]
 fn a2bb2o_caps() {
     let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__a2bb2o_1", "a2bb2o_caps");
+    let spec = common::ramp(spec);
     let caps = characterize_caps(&spec, &h, &models, &cell, &net, &dir).unwrap();
     assert_eq!(caps.len(), 4);
     for c in &caps {
@@ -37,9 +39,10 @@ fn a2bb2o_caps() {
 #[test]
 fn dfxtp_clk_q_two_points() {
     let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__dfxtp_1", "dfxtp");
+    let spec = common::ramp(spec);
     let pts = [(0.0531329, 0.00343455), (0.650743, 0.0235923)];
     let t0 = std::time::Instant::now();
-    let runs = characterize_points(&spec, &h, &models, &cell, &net, &[], &pts, &dir).unwrap();
+    let runs = characterize_points(&spec, &h, &models, &cell, &net, &[], &pts, None, &dir).unwrap();
     eprintln!("dfxtp_1: {:.1} s", t0.elapsed().as_secs_f64());
     assert_eq!(runs.len(), 1);
     assert_eq!(runs[0].sense, TimingSense::NonUnate);
@@ -53,8 +56,9 @@ fn dfxtp_clk_q_two_points() {
 #[test]
 fn clkbuf4_two_points() {
     let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__clkbuf_4", "clkbuf4");
+    let spec = common::ramp(spec);
     let pts = [(0.0230506, 0.00174681), (1.5, 0.909128)];
-    let runs = characterize_points(&spec, &h, &models, &cell, &net, &[], &pts, &dir).unwrap();
+    let runs = characterize_points(&spec, &h, &models, &cell, &net, &[], &pts, None, &dir).unwrap();
     assert_eq!(runs.len(), 1);
     assert_eq!(runs[0].sense, TimingSense::PositiveUnate);
     for p in &runs[0].points {
@@ -67,8 +71,9 @@ fn clkbuf4_two_points() {
 fn a_wrong_function_is_a_sense_error() {
     // clkbuf_4 told it inverts: the simulated sense must disagree, an error.
     let common::PlainCell { spec, h, mut cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__clkbuf_4", "clkbuf4_wrong");
+    let spec = common::ramp(spec);
     cell.functions.insert("X".into(), "!A".into());
-    let e = characterize_points(&spec, &h, &models, &cell, &net, &[], &[(0.05, 0.005)], &dir).unwrap_err();
+    let e = characterize_points(&spec, &h, &models, &cell, &net, &[], &[(0.05, 0.005)], None, &dir).unwrap_err();
     assert!(e.contains("sense") && e.contains("clkbuf_4"), "{e}");
 }
 
@@ -80,8 +85,9 @@ fn first_steps_follow_the_point_before() {
     // point of the previous column, for a column's first point), its input
     // ramps and the spec's internal edge.
     let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__clkbuf_4", "clkbuf4_ahead");
+    let spec = common::ramp(spec);
     let pts = [(0.0230506, 0.00159012), (0.0230506, 0.0160823), (0.282311, 0.00159012), (0.282311, 0.0160823)];
-    let runs = characterize_points(&spec, &h, &models, &cell, &net, &[], &pts, &dir).unwrap();
+    let runs = characterize_points(&spec, &h, &models, &cell, &net, &[], &pts, None, &dir).unwrap();
     // Results come back in the order given.
     let back: Vec<(f64, f64)> = runs[0].points.iter().map(|p| (p.slew, p.load)).collect();
     assert_eq!(back, pts.to_vec());

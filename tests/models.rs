@@ -249,6 +249,7 @@ fn a_device_the_library_lacks_fails_the_cut() {
 fn characterization_equals_with_the_cut_file() {
     let mut spec = Spec::default_spec();
     spec.sample.workers = 2;
+    spec.sample.input.mode = eclat::spec::InputMode::Ramp;
     let h = {
         let lib = spec.kit_file(&spec.corner.liberty).expect("kit Liberty");
         eclat::formats::liberty::read_file(&lib).expect("kit Liberty reads").header
@@ -263,7 +264,7 @@ fn characterization_equals_with_the_cut_file() {
         let cell = spec.cell(&n.cell).expect("cell in the sample").clone();
         let run = |models: &Path, tag: &str| {
             let d = dir.join(format!("{}_{tag}", n.cell));
-            let runs = eclat::sim::characterize::characterize_points(&spec, &h, models, &cell, &n.path, &[], &pts, &d).expect("characterize");
+            let runs = eclat::sim::characterize::characterize_points(&spec, &h, models, &cell, &n.path, &[], &pts, None, &d).expect("characterize");
             let caps = eclat::sim::characterize::characterize_caps(&spec, &h, models, &cell, &n.path, &d.join("caps")).expect("caps");
             (runs, caps)
         };

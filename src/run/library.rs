@@ -162,8 +162,9 @@ pub enum SimOut {
 /// nothing from characterization, so they share the pool with it.
 pub fn sim_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> Result<Vec<Task<'a, SimOut>>, String> {
     let pairs = cell_netlists(inp.spec, inp.cells, nets)?;
+    let drive = input_drive(inp, nets)?;
     let mut tasks: Vec<Task<'a, SimOut>> =
-        characterize::tasks(inp.spec, &inp.kit.header, models, &pairs)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
+        characterize::tasks(inp.spec, &inp.kit.header, models, &pairs, drive.as_ref())?.into_iter().map(|t| t.map(SimOut::Char)).collect();
     for (cs, nl) in &pairs {
         for t in verify::point_tasks(inp.spec, &inp.kit.header, models, cs, nl, &cs.unseen)? {
             tasks.push(t.map(SimOut::Points));
@@ -171,6 +172,22 @@ pub fn sim_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> Re
         tasks.push(verify::cap_task(inp.spec, &inp.kit.header, models, cs, nl)?.map(SimOut::Caps));
     }
     Ok(tasks)
+}
+
+/// The pre-driver chain of the spec's gate input mode, built from the kit
+/// Liberty and the kind's netlists (None in the ramp mode). The netlists must
+/// hold the chain's cells: a missing one is an error naming it.
+fn input_drive(inp: &KindInputs, nets: &Netlists) -> Result<Option<crate::sim::predriver::Predriver>, String> {
+    if inp.spec.sample.input.mode == crate::spec::InputMode::Ramp {
+        return Ok(None);
+    }
+    let mut ports = BTreeMap::new();
+    for c in &inp.spec.sample.input.predriver {
+        if let Some(p) = nets.get(c) {
+            ports.insert(c.clone(), crate::formats::netlist::file_ports(p, c)?);
+        }
+    }
+    crate::sim::predriver::build(&inp.spec.sample.input.predriver, inp.kit, nets, &ports).map(Some)
 }
 
 /// The step check's sessions of a kind: every characterization session and
@@ -183,8 +200,9 @@ pub fn check_tasks<'a>(inp: &KindInputs<'a>, fine: &'a Spec, nets: &Netlists, mo
     let pairs = cell_netlists(fine, inp.cells, nets)?;
     let sc = &fine.sample.step_check;
     let at = |c: &crate::spec::CellSpec| check_points(c, &sc.slew_indices, &sc.load_indices);
+    let drive = input_drive(inp, nets)?;
     let mut tasks: Vec<Task<'a, SimOut>> =
-        characterize::tasks_at(fine, &inp.kit.header, models, &pairs, at)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
+        characterize::tasks_at(fine, &inp.kit.header, models, &pairs, drive.as_ref(), at)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
     for (cs, nl) in &pairs {
         for t in verify::point_tasks(fine, &inp.kit.header, models, cs, nl, &cs.unseen)? {
             tasks.push(t.map(SimOut::Points));

@@ -2,7 +2,11 @@
 //! at every sensitizing side state, and input pin capacitances.
 //!
 //! Deck templates: templates/spice/char_comb.sp (combinational arcs),
-//! char_flop.sp (a flop's clock arc), char_cap.sp (input capacitance). Every
+//! char_flop.sp (a flop's clock arc), char_cap.sp (input capacitance); in
+//! the gate input mode (spec `[sample.input]`), char_comb_gate.sp and
+//! char_flop_gate.sp in place of the first two (see [`gate`]). The pin
+//! capacitance runs keep their ramp in both modes: a pin's capacitance is the
+//! load a driver sees, whatever drives it. Every
 //! deck is one ngspice session that loops over its points; the jobs run on the
 //! local pool, one run folder a worker.
 //!
@@ -17,11 +21,15 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use crate::model::{ArcId, ArcModel, ArcPoint, ArcRun, Edge, LibHeader, PinCap, SideState, Table, TableKind, TimingSense, TimingType};
+use crate::model::{ArcId, ArcModel, ArcPoint, ArcRun, DriverWaveform, Edge, LibHeader, PinCap, SideState, Table, TableKind, TimingSense, TimingType};
 use crate::sim::ngspice::{self, Record};
 use crate::sim::pool::Task;
+use crate::sim::predriver::Predriver;
 use crate::spec::{CellSpec, Spec};
 use crate::template;
+
+pub mod gate;
+pub use gate::{GateOut, Tuning};
 
 /// What characterization produced.
 #[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
@@ -34,6 +42,14 @@ pub struct Characterized {
     /// "capacitance"; see [`Attempts`]).
     #[serde(default)]
     pub attempts: BTreeMap<String, Attempts>,
+    /// Gate input mode: every tuning of the pre-driver's capacitor, in
+    /// session order (empty in the ramp mode).
+    #[serde(default)]
+    pub tunings: Vec<Tuning>,
+    /// Gate input mode: the pins' measured waveforms, one per cell, pin and
+    /// edge (empty in the ramp mode).
+    #[serde(default)]
+    pub driver_waveforms: Vec<DriverWaveform>,
 }
 
 /// Points a set of sessions ran and the transient runs they took: every point
@@ -284,6 +300,8 @@ struct Job<'a> {
     kind: Kind,
     /// (slew ns, load pF).
     points: Vec<(f64, f64)>,
+    /// The pre-driver of the related pin (gate input mode), None for ramps.
+    drive: Option<Predriver>,
 }
 
 /// What one characterization session gives: an arc's run over its points (or
@@ -291,8 +309,9 @@ struct Job<'a> {
 #[derive(Debug, Clone)]
 pub enum JobOut {
     /// An arc at one side state, over the session's points (in the job's
-    /// order), with the session's kind and its points and runs.
-    Run(ArcRun, &'static str, Attempts),
+    /// order), with the session's kind, its points and runs, and (gate input
+    /// mode) its tunings and the pin's waveforms.
+    Run(ArcRun, &'static str, Attempts, GateOut),
     /// A cell's input pins, with the session's pins and runs.
     Caps(Vec<PinCap>, Attempts),
 }
@@ -362,7 +381,7 @@ fn function_of<'a>(cell: &'a CellSpec, out: &str) -> Result<&'a String, String> 
 }
 
 /// Arc jobs of a cell (before chunking), each with all grid points.
-fn arc_jobs<'a>(cell: &'a CellSpec, netlist: &Path, models: &Path, points: &[(f64, f64)]) -> Result<Vec<Job<'a>>, String> {
+fn arc_jobs<'a>(cell: &'a CellSpec, netlist: &Path, models: &Path, points: &[(f64, f64)], drive: Option<&Predriver>) -> Result<Vec<Job<'a>>, String> {
     let mut jobs = Vec::new();
     if let Some(clock) = &cell.clock {
         for out in &cell.outputs {
@@ -372,6 +391,7 @@ fn arc_jobs<'a>(cell: &'a CellSpec, netlist: &Path, models: &Path, points: &[(f6
                 models: models.into(),
                 kind: Kind::Flop { clock: clock.clone(), output: out.clone() },
                 points: points.to_vec(),
+                drive: drive.cloned(),
             });
         }
         return Ok(jobs);
@@ -387,6 +407,7 @@ fn arc_jobs<'a>(cell: &'a CellSpec, netlist: &Path, models: &Path, points: &[(f6
                     models: models.into(),
                     kind: Kind::Comb { input: input.clone(), output: out.clone(), side, expect },
                     points: points.to_vec(),
+                    drive: drive.cloned(),
                 });
             }
         }
@@ -434,37 +455,42 @@ fn chunk(jobs: Vec<Job<'_>>, workers: usize) -> Vec<Job<'_>> {
 /// cell's grid (slews_ns x loads_pf), and every input pin's capacitance.
 /// `cells` pairs each cell spec with its netlist file (one `.subckt` named as
 /// the cell, ports named as in the kit); every deck reads the model include
-/// `models`. Jobs run on spec.sample.workers workers under `run_dir`.
-pub fn characterize(spec: &Spec, header: &LibHeader, models: &Path, cells: &[(&CellSpec, PathBuf)], run_dir: &Path) -> Result<Characterized, String> {
-    let tasks = tasks(spec, header, models, cells)?;
+/// `models`. `drive` is the pre-driver chain of the gate input mode (its
+/// cells' netlists of the same kind), None in the ramp mode; a drive that
+/// disagrees with spec.sample.input.mode is an error. Jobs run on
+/// spec.sample.workers workers under `run_dir`.
+pub fn characterize(spec: &Spec, header: &LibHeader, models: &Path, cells: &[(&CellSpec, PathBuf)], drive: Option<&Predriver>, run_dir: &Path) -> Result<Characterized, String> {
+    let tasks = tasks(spec, header, models, cells, drive)?;
     assemble(crate::sim::pool::run_tasks("characterize", spec.sample.workers, run_dir, tasks)?)
 }
 
 /// The characterization sessions of [`characterize`] as pool tasks, each with
 /// its expected length, for a pool the caller runs (the main job runs every
 /// ngspice session of a run in one pool). [`assemble`] puts their results
-/// together, given in task order.
-pub fn tasks<'a>(spec: &'a Spec, header: &LibHeader, models: &Path, cells: &[(&'a CellSpec, PathBuf)]) -> Result<Vec<Task<'a, JobOut>>, String> {
-    tasks_at(spec, header, models, cells, |c: &CellSpec| Ok(grid(c)))
+/// together, given in task order. `drive` as in [`characterize`].
+pub fn tasks<'a>(spec: &'a Spec, header: &LibHeader, models: &Path, cells: &[(&'a CellSpec, PathBuf)], drive: Option<&Predriver>) -> Result<Vec<Task<'a, JobOut>>, String> {
+    tasks_at(spec, header, models, cells, drive, |c: &CellSpec| Ok(grid(c)))
 }
 
 /// The sessions of [`tasks`] with each cell's arcs run at the points
 /// `points(cell)` gives (slew ns, load pF) in place of its whole grid; the
 /// capacitance sessions as in [`tasks`]. The step check runs a fixed subset of
-/// the grid this way.
+/// the grid this way (a gate-driven session tunes again at its own step).
 pub fn tasks_at<'a>(
     spec: &'a Spec,
     header: &LibHeader,
     models: &Path,
     cells: &[(&'a CellSpec, PathBuf)],
+    drive: Option<&Predriver>,
     points: impl Fn(&CellSpec) -> Result<Vec<(f64, f64)>, String>,
 ) -> Result<Vec<Task<'a, JobOut>>, String> {
+    gate::check_drive(spec.sample.input.mode, drive)?;
     let mut jobs = Vec::new();
     for (cell, netlist) in cells {
-        jobs.extend(arc_jobs(cell, netlist, models, &points(cell)?)?);
+        jobs.extend(arc_jobs(cell, netlist, models, &points(cell)?, drive)?);
     }
     for (cell, netlist) in cells {
-        jobs.push(Job { cell, netlist: netlist.clone(), models: models.into(), kind: Kind::Caps, points: vec![] });
+        jobs.push(Job { cell, netlist: netlist.clone(), models: models.into(), kind: Kind::Caps, points: vec![], drive: None });
     }
     to_tasks(spec, header, chunk(jobs, spec.sample.workers))
 }
@@ -472,7 +498,8 @@ pub fn tasks_at<'a>(
 /// Characterizes only the given arcs' points: `points` (slew ns, load pF) for
 /// every arc of the cell whose related pin is in `inputs` (all inputs when
 /// empty) at every sensitizing side state; no capacitances. For tests and
-/// partial runs.
+/// partial runs; `drive` as in [`characterize`]. See
+/// [`characterize_points_full`] for the tunings and waveforms too.
 #[allow(clippy::too_many_arguments)]
 pub fn characterize_points(
     spec: &Spec,
@@ -482,9 +509,28 @@ pub fn characterize_points(
     netlist: &Path,
     inputs: &[&str],
     points: &[(f64, f64)],
+    drive: Option<&Predriver>,
     run_dir: &Path,
 ) -> Result<Vec<ArcRun>, String> {
-    let jobs: Vec<Job> = arc_jobs(cell, netlist, models, points)?
+    Ok(characterize_points_full(spec, header, models, cell, netlist, inputs, points, drive, run_dir)?.runs)
+}
+
+/// [`characterize_points`] giving the whole [`Characterized`] (runs,
+/// attempts, and in the gate mode the tunings and driver waveforms).
+#[allow(clippy::too_many_arguments)]
+pub fn characterize_points_full(
+    spec: &Spec,
+    header: &LibHeader,
+    models: &Path,
+    cell: &CellSpec,
+    netlist: &Path,
+    inputs: &[&str],
+    points: &[(f64, f64)],
+    drive: Option<&Predriver>,
+    run_dir: &Path,
+) -> Result<Characterized, String> {
+    gate::check_drive(spec.sample.input.mode, drive)?;
+    let jobs: Vec<Job> = arc_jobs(cell, netlist, models, points, drive)?
         .into_iter()
         .filter(|j| match &j.kind {
             Kind::Comb { input, .. } => inputs.is_empty() || inputs.contains(&input.as_str()),
@@ -492,12 +538,12 @@ pub fn characterize_points(
         })
         .collect();
     let tasks = to_tasks(spec, header, chunk(jobs, spec.sample.workers))?;
-    Ok(assemble(crate::sim::pool::run_tasks("characterize", spec.sample.workers, run_dir, tasks)?)?.runs)
+    assemble(crate::sim::pool::run_tasks("characterize", spec.sample.workers, run_dir, tasks)?)
 }
 
 /// Measures the input capacitances of one cell (see [`cap_deck`] for the method).
 pub fn characterize_caps(spec: &Spec, header: &LibHeader, models: &Path, cell: &CellSpec, netlist: &Path, run_dir: &Path) -> Result<Vec<PinCap>, String> {
-    let jobs = vec![Job { cell, netlist: netlist.into(), models: models.into(), kind: Kind::Caps, points: vec![] }];
+    let jobs = vec![Job { cell, netlist: netlist.into(), models: models.into(), kind: Kind::Caps, points: vec![], drive: None }];
     let tasks = to_tasks(spec, header, jobs)?;
     Ok(assemble(crate::sim::pool::run_tasks("characterize", spec.sample.workers, run_dir, tasks)?)?.caps)
 }
@@ -508,37 +554,50 @@ fn to_tasks<'a>(spec: &'a Spec, header: &LibHeader, jobs: Vec<Job<'a>>) -> Resul
     let mut devices = BTreeMap::new();
     let mut out = Vec::new();
     for lj in label_jobs(jobs) {
-        let n = match devices.get(&lj.job.netlist) {
-            Some(n) => *n,
-            None => {
-                let n = crate::sim::cost::netlist_devices(&lj.job.netlist)?;
-                devices.insert(lj.job.netlist.clone(), n);
-                n
+        let mut n = devices_of(&mut devices, &lj.job.netlist)?;
+        if let (Some(d), false) = (&lj.job.drive, matches!(lj.job.kind, Kind::Caps)) {
+            for s in &d.stages {
+                n += devices_of(&mut devices, &s.netlist)?;
             }
-        };
-        let cost = job_cost(spec, &th, &lj.job, n);
+        }
+        let cost = job_cost(spec, &th, &lj.job, n)?;
         let job = lj.job;
         out.push(Task::new(lj.label, cost, move |dir: &Path| {
             ngspice::prepare_dir(spec, dir)?;
-            match &job.kind {
-                Kind::Comb { .. } => comb_job(spec, &th, &job, dir).map(|(r, a)| JobOut::Run(r, SESSION_KINDS[0], a)),
-                Kind::Flop { .. } => flop_job(spec, &th, &job, dir).map(|(r, a)| JobOut::Run(r, SESSION_KINDS[1], a)),
-                Kind::Caps => cap_job(spec, &th, &job, dir).map(|(c, a)| JobOut::Caps(c, a)),
+            match (&job.kind, job.drive.as_ref()) {
+                (Kind::Comb { .. }, None) => comb_job(spec, &th, &job, dir).map(|(r, a)| JobOut::Run(r, SESSION_KINDS[0], a, GateOut::default())),
+                (Kind::Flop { .. }, None) => flop_job(spec, &th, &job, dir).map(|(r, a)| JobOut::Run(r, SESSION_KINDS[1], a, GateOut::default())),
+                (Kind::Comb { .. }, Some(d)) => gate::comb_job(spec, &th, &job, d, dir).map(|(r, a, g)| JobOut::Run(r, SESSION_KINDS[0], a, g)),
+                (Kind::Flop { .. }, Some(d)) => gate::flop_job(spec, &th, &job, d, dir).map(|(r, a, g)| JobOut::Run(r, SESSION_KINDS[1], a, g)),
+                (Kind::Caps, _) => cap_job(spec, &th, &job, dir).map(|(c, a)| JobOut::Caps(c, a)),
             }
         }));
     }
     Ok(out)
 }
 
-/// Expected length of a job: the netlist's devices times the time points of
-/// its first attempts (stop time over first maximum step, summed over its
-/// points; a capacitance session counts one point per input pin).
-fn job_cost(spec: &Spec, th: &Thresholds, job: &Job, devices: usize) -> f64 {
-    match &job.kind {
+/// A netlist's device count, read once (`seen` keeps the counts read).
+fn devices_of(seen: &mut BTreeMap<PathBuf, usize>, netlist: &Path) -> Result<usize, String> {
+    if let Some(n) = seen.get(netlist) {
+        return Ok(*n);
+    }
+    let n = crate::sim::cost::netlist_devices(netlist)?;
+    seen.insert(netlist.to_path_buf(), n);
+    Ok(n)
+}
+
+/// Expected length of a job: the devices simulated (the cell's netlist, and
+/// the pre-driver's in the gate mode) times the time points of its first
+/// attempts (stop time over first maximum step, summed over its points; a
+/// capacitance session counts one point per input pin; a gate session adds
+/// its tuning runs and its points' second transients).
+fn job_cost(spec: &Spec, th: &Thresholds, job: &Job, devices: usize) -> Result<f64, String> {
+    Ok(match &job.kind {
         Kind::Caps => {
             let w = cap_window(spec, th, job.cell);
             crate::sim::cost::session(devices, &vec![(w.tstop, w.step); job.cell.inputs.len()])
         }
+        k if job.drive.is_some() => crate::sim::cost::session(devices, &gate::session_runs(spec, th, &job.points, matches!(k, Kind::Flop { .. }))?),
         k => {
             let (_, cols) = point_vectors(spec, th, &job.points, matches!(k, Kind::Flop { .. }));
             let n = cols.len();
@@ -546,17 +605,20 @@ fn job_cost(spec: &Spec, th: &Thresholds, job: &Job, devices: usize) -> f64 {
             let runs: Vec<(f64, f64)> = cols[n - 2].iter().zip(&cols[n - 1]).map(|(t, s)| (*t, *s)).collect();
             crate::sim::cost::session(devices, &runs)
         }
-    }
+    })
 }
 
 /// Puts the sessions' results together (given in task order): an arc's chunks
 /// joined in order into one run per (arc, side state), capacitances in cell
-/// order, points and runs summed by session kind. Chunks of one arc that
-/// measured different senses are an error.
+/// order, points and runs summed by session kind, the gate sessions' tunings
+/// in order and their pins' waveforms (see [`gate::driver_waveforms`]).
+/// Chunks of one arc that measured different senses are an error.
 pub fn assemble(outs: Vec<JobOut>) -> Result<Characterized, String> {
     let mut runs: Vec<ArcRun> = Vec::new();
     let mut caps = Vec::new();
     let mut attempts: BTreeMap<String, Attempts> = BTreeMap::new();
+    let mut tunings = Vec::new();
+    let mut waves = Vec::new();
     for o in outs {
         match o {
             JobOut::Caps(c, a) => {
@@ -564,9 +626,11 @@ pub fn assemble(outs: Vec<JobOut>) -> Result<Characterized, String> {
                 *e = e.plus(a);
                 caps.extend(c)
             }
-            JobOut::Run(r, kind, a) => {
+            JobOut::Run(r, kind, a, g) => {
                 let e = attempts.entry(kind.to_string()).or_default();
                 *e = e.plus(a);
+                tunings.extend(g.tunings);
+                waves.extend(g.waves);
                 if let Some(last) = runs.last_mut().filter(|l| l.arc == r.arc && l.side == r.side) {
                     if last.sense != r.sense {
                         return Err(format!("{} side {}: chunks measured different senses", r.arc, side_text(&r.side)));
@@ -578,7 +642,8 @@ pub fn assemble(outs: Vec<JobOut>) -> Result<Characterized, String> {
             }
         }
     }
-    Ok(Characterized { runs, caps, attempts })
+    let driver_waveforms = gate::driver_waveforms(&waves)?;
+    Ok(Characterized { runs, caps, attempts, tunings, driver_waveforms })
 }
 
 /// Labels jobs for the pool's progress lines: cell and arc (with its side
@@ -708,8 +773,14 @@ fn attempts_of(points: usize, recs: &[Record]) -> Attempts {
 /// transitions ta = |ta2-ta1|, tb = |tb2-tb1|, and internal_edge_ns), or the
 /// floor min_max_step_ns.
 pub(crate) fn check_step(r: &Record, spec: &Spec, _th: &Thresholds, what: &str) -> Result<(), String> {
+    check_step_edge(r, spec, spec.sample.internal_edge_ns, what)
+}
+
+/// [`check_step`] with `edge` (ns) as the internal edge counted (the gate
+/// decks count the faster of internal_edge_ns and the source ramp).
+pub(crate) fn check_step_edge(r: &Record, spec: &Spec, edge: f64, what: &str) -> Result<(), String> {
     let step = r.get("step", what)? * 1e9;
-    let mut fast = (r.get("rr", what)?.min(r.get("rf", what)?) * 1e9).min(spec.sample.internal_edge_ns);
+    let mut fast = (r.get("rr", what)?.min(r.get("rf", what)?) * 1e9).min(edge);
     fast = fast.min(r.get("sa", what)?.abs() * 1e9);
     fast = fast.min(r.get("sb", what)?.abs() * 1e9);
     let allowed = (spec.sample.max_step_fraction * fast).max(spec.sample.min_max_step_ns);

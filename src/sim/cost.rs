@@ -2,7 +2,9 @@
 //! estimate of the time left. A session's length is counted as the devices of
 //! its netlist times the time points its transients take at their maximum
 //! step (stop time over step, summed over the session's runs): a count, read
-//! from the decks' own numbers before they run, never a clock.
+//! from the decks' own numbers before they run, never a clock. A gate-driven
+//! characterization session counts the pre-driver's devices with the cell's
+//! and its tuning runs ([`tuning_runs`]) with its points'.
 
 use std::path::Path;
 
@@ -16,6 +18,16 @@ pub fn time_points(tstop: f64, step: f64) -> f64 {
 /// `devices` devices (at least one counted).
 pub fn session(devices: usize, runs: &[(f64, f64)]) -> f64 {
     devices.max(1) as f64 * runs.iter().map(|(t, s)| time_points(*t, *s)).sum::<f64>()
+}
+
+/// The runs of one tuning of a gate-driven session (see
+/// src/sim/characterize/gate.rs): the two bracket ends and `halvings`
+/// halvings, each stopping at `window`, and the final run stopping at
+/// `final_window`, all at maximum step `step`.
+pub fn tuning_runs(halvings: u32, window: f64, final_window: f64, step: f64) -> Vec<(f64, f64)> {
+    let mut runs = vec![(window, step); 2 + halvings as usize];
+    runs.push((final_window, step));
+    runs
 }
 
 /// The device count of a netlist text: its instance lines (X and M), the

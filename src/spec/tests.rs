@@ -404,6 +404,9 @@ fn step_check_points_are_checked() {
     assert!(Spec::parse(&DEFAULT_SPEC.replace("slew_indices = [0, 2, 4, 5]\n", "")).is_err());
 }
 
+/// The embedded spec's waveform levels line.
+const LEVELS: &str = "waveform_levels = [0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98]";
+
 #[test]
 fn input_drive_is_checked() {
     assert!(Spec::parse(DEFAULT_SPEC).is_ok());
@@ -418,6 +421,14 @@ fn input_drive_is_checked() {
         ("slew_tolerance = 0.01", "slew_tolerance = 0.0", "slew_tolerance = 0"),
         ("slew_tolerance = 0.01", "slew_tolerance = 1.5", "slew_tolerance = 1.5"),
         (r#"mode = "gate""#, r#"mode = "pwl""#, "unknown variant"),
+        // Levels: one only, an end at 0 or 1 (just past each side), out of
+        // order, repeated, or the key removed.
+        (LEVELS, "waveform_levels = [0.5]", "1 level(s), at least two"),
+        (LEVELS, "waveform_levels = [0.0, 0.5]", "waveform_levels[0] = 0: must lie strictly between 0 and 1"),
+        (LEVELS, "waveform_levels = [0.5, 1.0]", "waveform_levels[1] = 1: must lie strictly between 0 and 1"),
+        (LEVELS, "waveform_levels = [0.5, 0.2]", "waveform_levels[1] = 0.2: not above"),
+        (LEVELS, "waveform_levels = [0.5, 0.5]", "waveform_levels[1] = 0.5: not above"),
+        (LEVELS, "", "missing field `waveform_levels`"),
     ];
     for (from, to, want) in cases {
         let text = DEFAULT_SPEC.replace(from, to);
@@ -429,6 +440,8 @@ fn input_drive_is_checked() {
     let text = DEFAULT_SPEC.replace(r#"mode = "gate""#, r#"mode = "ramp""#).replace(r#"input = "ramp" }"#, r#"input = "gate" }"#);
     let s = Spec::parse(&text).unwrap();
     assert_eq!(s.sample.input.mode, InputMode::Ramp);
+    // Levels just inside each end pass.
+    assert!(Spec::parse(&DEFAULT_SPEC.replace(LEVELS, "waveform_levels = [0.001, 0.999]")).is_ok());
 }
 
 #[test]

@@ -129,3 +129,25 @@ pub fn plain_cell(workers: usize, cell: &str, tag: &str) -> PlainCell {
     let models = models(&spec, std::slice::from_ref(&net), &dir);
     PlainCell { spec, h, cell, dir, net, models }
 }
+
+/// `spec` in the ramp input mode (the mode of the characterization tests
+/// written before the gate mode, which pass no pre-driver).
+pub fn ramp(mut spec: Spec) -> Spec {
+    spec.sample.input.mode = eclat::spec::InputMode::Ramp;
+    spec
+}
+
+/// The spec's pre-driver chain on the kit's plain netlists (cut into
+/// `dir`), built by the product from the kit Liberty.
+pub fn plain_drive(spec: &Spec, dir: &Path) -> eclat::sim::predriver::Predriver {
+    let lib = spec.kit_file(&spec.corner.liberty).expect("kit Liberty");
+    let kit = eclat::formats::liberty::read_file(&lib).expect("kit Liberty reads");
+    let mut nets = std::collections::BTreeMap::new();
+    let mut ports = std::collections::BTreeMap::new();
+    for c in &spec.sample.input.predriver {
+        let p = plain_netlist(spec, c, dir);
+        ports.insert(c.clone(), eclat::formats::netlist::file_ports(&p, c).expect("ports"));
+        nets.insert(c.clone(), p);
+    }
+    eclat::sim::predriver::build(&spec.sample.input.predriver, &kit, &nets, &ports).expect("pre-driver")
+}

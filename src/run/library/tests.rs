@@ -115,6 +115,8 @@ fn characterized(attempts: &[(&str, usize, usize)]) -> Characterized {
         runs: vec![],
         caps: vec![],
         attempts: attempts.iter().map(|(k, p, r)| (k.to_string(), characterize::Attempts { points: *p, runs: *r })).collect(),
+        tunings: vec![],
+        driver_waveforms: vec![],
     }
 }
 

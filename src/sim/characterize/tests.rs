@@ -193,8 +193,8 @@ fn assemble_sums_points_and_runs_by_session_kind() {
     let a = run(0, [1.0, 5.0, 3.0, 2.0], TimingSense::PositiveUnate);
     let b = run(1, [2.0, 4.0, 3.5, 1.0], TimingSense::PositiveUnate);
     let outs = vec![
-        JobOut::Run(a, SESSION_KINDS[0], Attempts { points: 4, runs: 5 }),
-        JobOut::Run(b, SESSION_KINDS[0], Attempts { points: 4, runs: 4 }),
+        JobOut::Run(a, SESSION_KINDS[0], Attempts { points: 4, runs: 5 }, GateOut::default()),
+        JobOut::Run(b, SESSION_KINDS[0], Attempts { points: 4, runs: 4 }, GateOut::default()),
         JobOut::Caps(vec![], Attempts { points: 3, runs: 3 }),
     ];
     let c = assemble(outs).unwrap();
@@ -215,7 +215,7 @@ fn rail_limits() {
 fn chunking_keeps_order_and_points() {
     let spec = Spec::default_spec();
     let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap();
-    let jobs = arc_jobs(cell, Path::new("x"), Path::new("m"), &grid(cell)).unwrap();
+    let jobs = arc_jobs(cell, Path::new("x"), Path::new("m"), &grid(cell), None).unwrap();
     assert_eq!(jobs.len(), 1);
     let c = chunk(jobs, 8);
     assert_eq!(c.len(), 7);

@@ -1,0 +1,3 @@
+//! Unit tests of src/sim/characterize/gate.rs.
+
+use super::*;
