@@ -1,27 +1,260 @@
 //! Real ngspice runs of the gate-driven characterization decks (need
-//! $PDK_ROOT and ngspice; a missing one fails).
+//! $PDK_ROOT and ngspice; a missing one fails): pin slews held at every
+//! point, targets out of the chain's reach, a garbled or missing pre-driver,
+//! the ramp mode's numbers, and one table entry against a deck written here.
 
 mod common;
-use eclat::sim::characterize::characterize_points_full;
+use eclat::model::{Edge, TimingSense};
+use eclat::sim::characterize::{characterize_points, characterize_points_full, Characterized, Thresholds};
+use eclat::sim::predriver::Predriver;
+use eclat::spec::{InputMode, Spec};
+use std::path::{Path, PathBuf};
+
+/// A cell of the sample on plain netlists with the spec's pre-driver chain
+/// (plain netlists too) and the model include for all of them.
+struct GateCell {
+    c: common::PlainCell,
+    drive: Predriver,
+}
+
+fn gate_cell(workers: usize, cell: &str, tag: &str) -> GateCell {
+    let mut c = common::plain_cell(workers, cell, tag);
+    assert_eq!(c.spec.sample.input.mode, InputMode::Gate, "the embedded spec's mode");
+    let drive = common::plain_drive(&c.spec, &c.dir.join("net"));
+    let mut nets = vec![c.net.clone()];
+    nets.extend(drive.stages.iter().map(|s| s.netlist.clone()));
+    c.models = common::models(&c.spec, &nets, &c.dir);
+    GateCell { c, drive }
+}
+
+fn run(g: &GateCell, inputs: &[&str], pts: &[(f64, f64)]) -> Result<Characterized, String> {
+    characterize_points_full(&g.c.spec, &g.c.h, &g.c.models, &g.c.cell, &g.c.net, inputs, pts, Some(&g.drive), &g.c.dir)
+}
+
+/// The pin slews (table ns) every point's last record measured, from the
+/// sessions' results files under `dir` (w0, w1, ...), with the point's slew.
+fn pin_slews(dir: &Path, keys: &[&str], th: &Thresholds) -> Vec<(f64, f64)> {
+    let mut out = Vec::new();
+    for w in std::fs::read_dir(dir).unwrap().map(|e| e.unwrap().path()).filter(|p| p.join("char.res").is_file()) {
+        let text = std::fs::read_to_string(w.join("char.res")).unwrap();
+        let recs = eclat::sim::ngspice::parse_results(&text, "gate").unwrap();
+        let mut last: std::collections::BTreeMap<i64, &eclat::sim::ngspice::Record> = Default::default();
+        for r in &recs {
+            last.insert(r.get("pt", "gate").unwrap() as i64, r);
+        }
+        for r in last.values() {
+            for k in keys {
+                out.push((r.get("slew", "gate").unwrap() * 1e9, th.transition(r.get(k, "gate").unwrap() * 1e9)));
+            }
+        }
+    }
+    out
+}
 
 #[test]
 fn clkbuf4_points_hold_their_pin_slews() {
-    let common::PlainCell { spec, h, cell, dir, net, .. } = common::plain_cell(2, "sky130_fd_sc_hd__clkbuf_4", "gate_clkbuf4");
-    let drive = common::plain_drive(&spec, &dir.join("net"));
-    let mut nets = vec![net.clone()];
-    nets.extend(drive.stages.iter().map(|s| s.netlist.clone()));
-    let models = common::models(&spec, &nets, &dir);
-    let pts = [(0.0531329, 0.00159012), (0.0531329, 0.0160823), (0.282311, 0.00159012), (0.282311, 0.0160823)];
+    let g = gate_cell(2, "sky130_fd_sc_hd__clkbuf_4", "gate_clkbuf4");
+    let pts = [(0.0531329, 0.00159012), (0.0531329, 0.0160823), (0.282311, 0.00159012), (0.282311, 0.0160823), (0.650743, 0.00159012), (0.650743, 0.0160823)];
     let t0 = std::time::Instant::now();
-    let ch = characterize_points_full(&spec, &h, &models, &cell, &net, &[], &pts, Some(&drive), &dir).unwrap();
-    eprintln!("{:.1} s", t0.elapsed().as_secs_f64());
+    let ch = run(&g, &[], &pts).unwrap();
+    eprintln!("clkbuf_4 gate-driven: {} points in {:.1} s", pts.len(), t0.elapsed().as_secs_f64());
+    assert_eq!(ch.runs.len(), 1);
+    assert_eq!(ch.runs[0].sense, TimingSense::PositiveUnate);
+    assert_eq!(ch.runs[0].points.iter().map(|p| (p.slew, p.load)).collect::<Vec<_>>(), pts.to_vec());
+    let tol = g.c.spec.sample.input.slew_tolerance;
+    // Every point's pin slew, read from the results files, within tolerance.
+    let th = Thresholds::new(&g.c.h, g.c.spec.corner.supply_v).unwrap();
+    let slews = pin_slews(&g.c.dir, &["pr", "pf"], &th);
+    assert_eq!(slews.len(), 2 * pts.len());
+    let worst = slews.iter().map(|(s, m)| (m / s - 1.0).abs()).fold(0.0, f64::max);
+    eprintln!("largest pin slew miss over the points: {:.4}% (tolerance {:.1}%)", 100.0 * worst, 100.0 * tol);
+    assert!(worst <= tol, "{slews:?}");
+    // One tuning a chunk, slew and edge; each within tolerance of its target.
     for t in &ch.tunings {
-        eprintln!("{t:?}");
+        eprintln!("tuning {} {:?} {} ns: Cx {:.6} pF, slew {:.6} ns, largest point miss {:.4}%", t.pin, t.edge, t.target_ns, t.cx_pf, t.slew_ns, 100.0 * t.max_miss);
+        assert!((t.slew_ns / t.target_ns - 1.0).abs() <= tol && t.max_miss <= tol && t.max_miss > 0.0, "{t:?}");
+        assert!(t.cx_pf > g.c.spec.sample.input.tune_cap_min_pf && t.cx_pf < g.c.spec.sample.input.tune_cap_max_pf);
     }
+    for s in [0.0531329, 0.282311, 0.650743] {
+        for e in [Edge::Rise, Edge::Fall] {
+            assert!(ch.tunings.iter().any(|t| t.target_ns == s && t.edge == e), "no tuning at {s} {e:?}");
+        }
+    }
+    // A slower target takes a larger Cx.
+    let cx = |s: f64| ch.tunings.iter().find(|t| t.target_ns == s && t.edge == Edge::Rise).unwrap().cx_pf;
+    assert!(cx(0.0531329) < cx(0.282311) && cx(0.282311) < cx(0.650743));
+    // Waveforms: one a pin and edge, a row a slew, times from 0 increasing.
+    assert_eq!(ch.driver_waveforms.len(), 2);
+    for w in &ch.driver_waveforms {
+        assert_eq!(w.levels, g.c.spec.sample.input.waveform_levels);
+        assert_eq!(w.slews_ns.len(), 3);
+        for row in &w.times_ns {
+            assert_eq!(row[0], 0.0);
+            assert!(row.windows(2).all(|p| p[1] > p[0]), "{row:?}");
+        }
+        // The 20-80% time of a row is its slew (times in ns, levels 0.2 and 0.8).
+        let (i2, i8) = (w.levels.iter().position(|x| *x == 0.2).unwrap(), w.levels.iter().position(|x| *x == 0.8).unwrap());
+        for (s, row) in w.slews_ns.iter().zip(&w.times_ns) {
+            assert!(((row[i8] - row[i2]) / s - 1.0).abs() < 1e-3, "{s} {row:?}");
+        }
+    }
+    // Delays grow with the load, in both directions.
+    let p = &ch.runs[0].points;
+    assert!(p[1].cell_rise > p[0].cell_rise && p[1].cell_fall > p[0].cell_fall);
+}
+
+#[test]
+fn dfxtp_clock_points_hold_their_pin_slews() {
+    let g = gate_cell(2, "sky130_fd_sc_hd__dfxtp_1", "gate_dfxtp");
+    let pts = [(0.0531329, 0.00343455), (0.650743, 0.0235923)];
+    let t0 = std::time::Instant::now();
+    let ch = run(&g, &[], &pts).unwrap();
+    eprintln!("dfxtp_1 gate-driven: {:.1} s", t0.elapsed().as_secs_f64());
+    assert_eq!(ch.runs.len(), 1);
+    assert_eq!(ch.runs[0].sense, TimingSense::NonUnate);
     for p in &ch.runs[0].points {
         eprintln!("{p:?}");
+        assert!(p.cell_rise > 0.1 && p.cell_fall > 0.1, "{p:?}");
     }
-    for w in &ch.driver_waveforms {
-        eprintln!("{w:?}");
+    // Only the clock's rising edge is tuned.
+    assert!(!ch.tunings.is_empty() && ch.tunings.iter().all(|t| t.edge == Edge::Rise && t.pin == "CLK"));
+    let th = Thresholds::new(&g.c.h, g.c.spec.corner.supply_v).unwrap();
+    let slews = pin_slews(&g.c.dir, &["pr2", "pr3"], &th);
+    let worst = slews.iter().map(|(s, m)| (m / s - 1.0).abs()).fold(0.0, f64::max);
+    eprintln!("dfxtp_1 largest pin slew miss: {:.4}%", 100.0 * worst);
+    assert!(worst <= g.c.spec.sample.input.slew_tolerance);
+    assert_eq!(ch.driver_waveforms.len(), 1);
+}
+
+#[test]
+fn a_target_below_the_chains_reach_is_an_error_naming_it() {
+    let g = gate_cell(1, "sky130_fd_sc_hd__clkbuf_4", "gate_below");
+    let e = run(&g, &[], &[(0.005, 0.00159012)]).unwrap_err();
+    eprintln!("{e}");
+    for want in ["sky130_fd_sc_hd__clkbuf_4 pin A", "rise edge to 0.005 ns", "below its reach"] {
+        assert!(e.contains(want), "{want}: {e}");
     }
+}
+
+#[test]
+fn a_target_above_the_bracket_is_an_error_naming_it() {
+    let mut g = gate_cell(1, "sky130_fd_sc_hd__clkbuf_4", "gate_above");
+    g.c.spec.sample.input.tune_cap_max_pf = 0.001;
+    let e = run(&g, &[], &[(0.282311, 0.00159012)]).unwrap_err();
+    eprintln!("{e}");
+    for want in ["sky130_fd_sc_hd__clkbuf_4 pin A", "rise edge to 0.282311 ns", "tune_cap_max_pf = 0.001 pF", "above the bracket"] {
+        assert!(e.contains(want), "{want}: {e}");
+    }
+}
+
+#[test]
+fn a_garbled_predriver_netlist_fails_naming_the_chain() {
+    let mut g = gate_cell(1, "sky130_fd_sc_hd__clkbuf_4", "gate_garbled");
+    // inv_8's subcircuit with its body cut: the header stays, the devices
+    // and the .ends go.
+    let bad = g.c.dir.join("bad");
+    std::fs::create_dir_all(&bad).unwrap();
+    let p = bad.join("sky130_fd_sc_hd__inv_8.spice");
+    let text = std::fs::read_to_string(&g.drive.stages[0].netlist).unwrap();
+    std::fs::write(&p, format!("{}\nX0 VGND A\n", text.lines().next().unwrap())).unwrap();
+    g.drive.stages[0].netlist = p;
+    let e = run(&g, &[], &[(0.0531329, 0.00159012)]).unwrap_err();
+    eprintln!("{e}");
+    assert!(e.contains("gate-driven by sky130_fd_sc_hd__inv_8 -> sky130_fd_sc_hd__inv_16"), "{e}");
+    assert!(e.contains("ngspice exited") && e.contains("subckt sky130_fd_sc_hd__inv_8"), "{e}");
+}
+
+#[test]
+fn a_missing_predriver_cell_fails_naming_it() {
+    let mut spec = common::spec(1);
+    let dir = common::run_dir("gate_missing");
+    // No such kit cell.
+    spec.sample.input.predriver = vec!["sky130_fd_sc_hd__nokit_inv".into()];
+    let lib = spec.kit_file(&spec.corner.liberty).unwrap();
+    let kit = eclat::formats::liberty::read_file(&lib).unwrap();
+    let e = eclat::sim::predriver::build(&spec.sample.input.predriver, &kit, &Default::default(), &Default::default()).unwrap_err();
+    assert!(e.contains("pre-driver cell sky130_fd_sc_hd__nokit_inv: not in the kit Liberty"), "{e}");
+    // A chain whose netlist file is not there: the session is not started.
+    let mut g = gate_cell(1, "sky130_fd_sc_hd__clkbuf_4", "gate_missing_file");
+    g.drive.stages[1].netlist = dir.join("sky130_fd_sc_hd__inv_16.spice");
+    let e = run(&g, &[], &[(0.0531329, 0.00159012)]).unwrap_err();
+    eprintln!("{e}");
+    assert!(e.contains("sky130_fd_sc_hd__inv_16.spice"), "{e}");
+}
+
+#[test]
+fn the_drive_must_match_the_spec_mode() {
+    let g = gate_cell(1, "sky130_fd_sc_hd__clkbuf_4", "gate_mode");
+    let e = characterize_points(&g.c.spec, &g.c.h, &g.c.models, &g.c.cell, &g.c.net, &[], &[(0.05, 0.005)], None, &g.c.dir).unwrap_err();
+    assert!(e.contains("mode is \"gate\" but no pre-driver"), "{e}");
+    let ramp = common::ramp(g.c.spec.clone());
+    let e = characterize_points(&ramp, &g.c.h, &g.c.models, &g.c.cell, &g.c.net, &[], &[(0.05, 0.005)], Some(&g.drive), &g.c.dir).unwrap_err();
+    assert!(e.contains("mode is \"ramp\" but a pre-driver"), "{e}");
+}
+
+/// The ramp mode gives the numbers the ramp path gave before the gate mode
+/// was added: clkbuf_4 at two points, values written as literals from a run
+/// of tests/char_runs.rs (clkbuf4_two_points) at commit bc582ae on this
+/// machine's ngspice, compared to their printed digits.
+#[test]
+fn the_ramp_mode_gives_the_numbers_of_before() {
+    let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__clkbuf_4", "gate_ramp_same");
+    let spec = common::ramp(spec);
+    let pts = [(0.0230506, 0.00174681), (1.5, 0.909128)];
+    let ch = characterize_points_full(&spec, &h, &models, &cell, &net, &[], &pts, None, &dir).unwrap();
+    assert!(ch.tunings.is_empty() && ch.driver_waveforms.is_empty());
+    let before = RAMP_BEFORE;
+    for (p, b) in ch.runs[0].points.iter().zip(before) {
+        let got = [p.cell_rise, p.cell_fall, p.rise_transition, p.fall_transition];
+        eprintln!("{got:?}");
+        for (g, w) in got.iter().zip(b) {
+            assert!((g - w).abs() <= 1e-9 + 1e-6 * w.abs(), "{got:?} against {b:?}");
+        }
+    }
+}
+
+/// cell_rise, cell_fall, rise_transition, fall_transition (ns) of clkbuf_4
+/// at (0.0230506 ns, 0.00174681 pF) and (1.5 ns, 0.909128 pF), ramp-driven,
+/// from the run named at [`the_ramp_mode_gives_the_numbers_of_before`].
+const RAMP_BEFORE: [[f64; 4]; 2] = [[0.0741125, 0.095186, 0.0179337, 0.018182], [1.96302, 1.73892, 2.39199, 1.54512]];
+
+/// One gate-mode table entry against a deck written here (not the
+/// product's template): the same chain and cell on the same netlists, the
+/// Cx the run tuned for the pin's rise, a fixed 1 ps step, the delay from
+/// the pin's 50% crossing to the output's. Within 1%: a factor of 2, or the
+/// falling edge's delay in place of the rising one (about 15% apart here),
+/// is caught.
+#[test]
+fn one_entry_against_a_deck_written_here() {
+    let g = gate_cell(1, "sky130_fd_sc_hd__clkbuf_4", "gate_independent");
+    let (s, l) = (0.282311, 0.0160823);
+    let ch = run(&g, &[], &[(s, l)]).unwrap();
+    let p = &ch.runs[0].points[0];
+    let cx = |e: Edge| ch.tunings.iter().find(|t| t.edge == e).unwrap().cx_pf;
+    let own = |e: Edge| independent_delay(&g.c.spec, &g.drive, &g.c.net, &g.c.models, cx(e), l, e, &g.c.dir.join(format!("own_{}", e.word())));
+    let (rise, fall) = (own(Edge::Rise), own(Edge::Fall));
+    eprintln!("product cell_rise {} ns, cell_fall {} ns; deck written here {rise} ns, {fall} ns", p.cell_rise, p.cell_fall);
+    assert!((p.cell_rise / rise - 1.0).abs() < 0.01, "cell_rise {} against {rise}", p.cell_rise);
+    assert!((p.cell_fall / fall - 1.0).abs() < 0.01, "cell_fall {} against {fall}", p.cell_fall);
+    assert!((rise / fall - 1.0).abs() > 0.05, "the two edges are too close to tell apart: {rise} {fall}");
+}
+
+/// The delay (ns) from the pin's 50% crossing to the output's, clkbuf_4
+/// driven by inv_8 -> inv_16 with `cx_pf` on the pin and `load_pf` on X, for
+/// a pin edge `e`, from a literal deck.
+#[allow(clippy::too_many_arguments)]
+fn independent_delay(spec: &Spec, drive: &Predriver, net: &Path, models: &Path, cx_pf: f64, load_pf: f64, e: Edge, dir: &PathBuf) -> f64 {
+    assert_eq!(drive.stages.len(), 2);
+    let (a, b) = if e == Edge::Rise { (0.0, 1.8) } else { (1.8, 0.0) };
+    let word = e.word();
+    let deck = format!(
+        "* independent gate-driven delay\n.lib \"{}\" tt\n.include \"{}\"\n.include \"{}\"\n.include \"{}\"\n.temp 25\nvpwr vpwr 0 1.8\nvgnd vgnd 0 0\nvs s 0 pwl(0 {a} 0.2n {a} 0.25n {b})\nx1 s vgnd vgnd vpwr vpwr m sky130_fd_sc_hd__inv_8\nx2 m vgnd vgnd vpwr vpwr p sky130_fd_sc_hd__inv_16\ncx p 0 {cx_pf}p\nx3 p vgnd vgnd vpwr vpwr o sky130_fd_sc_hd__clkbuf_4\ncl o 0 {load_pf}p\n.control\nset num_threads=1\ntran 1p 4n 0 1p\nmeas tran tp when v(p)=0.9 {word}=1\nmeas tran to when v(o)=0.9 {word}=1\nlet d = to - tp\necho \"RES d=$&d\" >> own.res\nquit\n.endc\n.end\n",
+        models.display(),
+        net.display(),
+        drive.stages[0].netlist.display(),
+        drive.stages[1].netlist.display()
+    );
+    eclat::sim::ngspice::prepare_dir(spec, dir).unwrap();
+    let recs = eclat::sim::ngspice::run_deck(dir, "own", &deck, "independent deck").unwrap();
+    recs[0].get("d", "independent deck").unwrap() * 1e9
 }

@@ -450,7 +450,7 @@ fn run_gate_deck(
     arc: (&str, &str, &str, &SideState),
 ) -> Result<(Vec<Record>, Vec<Tuning>, Vec<WaveRow>), String> {
     let _ = std::fs::remove_file(dir.join(TUNE_RESULTS));
-    let all = ngspice::run_deck(dir, name, text, what);
+    let all = ngspice::run_deck(dir, name, text, what).map_err(|e| with_log_errors(e, dir, name));
     let tunes = match tune_records(dir, what) {
         Ok(t) => t,
         Err(e) => return Err(all.err().unwrap_or(e)),
@@ -458,6 +458,23 @@ fn run_gate_deck(
     let (cell, pin, output, side) = arc;
     let (tunings, waves) = read_tunings(&tunes, rows, spec, th, cell, pin, output, side)?;
     Ok((all?, tunings, waves))
+}
+
+/// An ngspice failure with the error lines of the run's log (up to five
+/// lines that name an error or the line it checked: a garbled netlist names
+/// its subcircuit there).
+fn with_log_errors(e: String, dir: &Path, name: &str) -> String {
+    let log = std::fs::read_to_string(dir.join(format!("{name}.log"))).unwrap_or_default();
+    let picked: Vec<&str> = log
+        .lines()
+        .map(str::trim)
+        .filter(|l| {
+            let l = l.to_lowercase();
+            l.contains("error") || l.starts_with("check line")
+        })
+        .take(5)
+        .collect();
+    if picked.is_empty() { e } else { format!("{e}; log errors: {}", picked.join(" | ")) }
 }
 
 /// Records each point's pin-slew miss against the tuning it used.
@@ -558,17 +575,39 @@ pub fn edges_needed(flop: bool) -> Vec<Edge> {
     if flop { vec![Edge::Rise] } else { vec![Edge::Rise, Edge::Fall] }
 }
 
-/// A combinational arc driven by the pre-driver (see the module's text).
-pub(super) fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predriver, dir: &Path) -> Result<(ArcRun, Attempts, GateOut), String> {
-    let Kind::Comb { input, output, side, expect } = &job.kind else { unreachable!() };
+/// What a gate job's deck builder gives its runner: the deck, the tuning
+/// rows, the points in the order run and that order.
+pub(super) struct GateDeck {
+    /// The filled template.
+    pub text: String,
+    /// The session's tunings.
+    pub rows: Vec<TuneRow>,
+    /// The points in the order run.
+    pub run_points: Vec<(f64, f64)>,
+    /// Indices into the job's points, in the order run.
+    pub order: Vec<usize>,
+}
+
+/// The name errors give a gate job: its arc and the chain.
+fn gate_what(job: &Job, drive: &Predriver) -> String {
+    let chain = drive.stages.iter().map(|s| s.cell.as_str()).collect::<Vec<_>>().join(" -> ");
+    match &job.kind {
+        Kind::Comb { input, output, side, .. } => format!("{} {input}->{output} side {} (gate-driven by {chain})", job.cell.name, side_text(side)),
+        Kind::Flop { clock, output } => format!("{} {clock}->{output} (rising_edge, gate-driven by {chain})", job.cell.name),
+        Kind::Caps => format!("{} input capacitance", job.cell.name),
+    }
+}
+
+/// The filled char_comb_gate.sp of a combinational job (see [`comb_job`]).
+pub(super) fn comb_deck(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predriver, results: &str) -> Result<GateDeck, String> {
+    let Kind::Comb { input, output, side, expect } = &job.kind else { return Err(format!("{}: not a combinational arc", job.cell.name)) };
     let cell = job.cell;
     let deck = CellDeck::new(cell, &job.netlist)?;
-    let what = format!("{} {input}->{output} side {} (gate-driven)", cell.name, side_text(side));
+    let what = gate_what(job, drive);
     let a = expect.output_edge(Edge::Rise).ok_or_else(|| format!("{what}: non_unate combinational arcs are not built"))?;
     let b = a.flip();
-    let name = "char";
     let vdd = spec.corner.supply_v;
-    let mut f = base_fields(spec, &deck, &job.models, &format!("{name}.res"))?;
+    let mut f = base_fields(spec, &deck, &job.models, results)?;
     f.remove("NETLIST");
     f.insert("INCLUDES", include_lines(&cell.name, &deck.netlist.canonicalize().unwrap_or(deck.netlist.clone()), drive));
     f.insert("CHAIN", chain_lines(drive, "in")?);
@@ -615,6 +654,18 @@ pub(super) fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predrive
     f.insert("HI_B", v(hb));
     f.insert("DIR_B", b.word().into());
     let text = template::render("spice/char_comb_gate.sp", &f)?;
+    Ok(GateDeck { text, rows, run_points, order })
+}
+
+/// A combinational arc driven by the pre-driver (see the module's text).
+pub(super) fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predriver, dir: &Path) -> Result<(ArcRun, Attempts, GateOut), String> {
+    let Kind::Comb { input, output, side, expect } = &job.kind else { unreachable!() };
+    let cell = job.cell;
+    let what = gate_what(job, drive);
+    let name = "char";
+    let vdd = spec.corner.supply_v;
+    let GateDeck { text, rows, run_points, order } = comb_deck(spec, th, job, drive, &format!("{name}.res"))?;
+    let a = expect.output_edge(Edge::Rise).ok_or_else(|| format!("{what}: non_unate combinational arcs are not built"))?;
     let (all, mut tunings, waves) = run_gate_deck(dir, name, &text, &what, &rows, spec, th, (&cell.name, input, output, side))?;
     let recs = last_records(&all, job.points.len(), &what)?;
     let tol = spec.sample.input.slew_tolerance;
@@ -664,20 +715,17 @@ pub(super) fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predrive
     Ok((run, attempts_of(job.points.len(), &all), GateOut { tunings, waves }))
 }
 
-/// A flop's clock arc with the clock driven by the pre-driver (see the
-/// module's text).
-pub(super) fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predriver, dir: &Path) -> Result<(ArcRun, Attempts, GateOut), String> {
-    let Kind::Flop { clock, output } = &job.kind else { unreachable!() };
+/// The filled char_flop_gate.sp of a flop's clock job (see [`flop_job`]).
+pub(super) fn flop_deck(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predriver, results: &str) -> Result<GateDeck, String> {
+    let Kind::Flop { clock, output } = &job.kind else { return Err(format!("{}: not a flop's clock arc", job.cell.name)) };
     let cell = job.cell;
     let data = cell.next_state.clone().ok_or_else(|| format!("{}: flop without next_state", cell.name))?;
     if !cell.inputs.contains(&data) {
         return Err(format!("{}: next_state {data} is not an input pin", cell.name));
     }
     let deck = CellDeck::new(cell, &job.netlist)?;
-    let what = format!("{} {clock}->{output} (rising_edge, gate-driven)", cell.name);
-    let name = "char";
     let vdd = spec.corner.supply_v;
-    let mut f = base_fields(spec, &deck, &job.models, &format!("{name}.res"))?;
+    let mut f = base_fields(spec, &deck, &job.models, results)?;
     f.remove("NETLIST");
     f.insert("INCLUDES", include_lines(&cell.name, &deck.netlist.canonicalize().unwrap_or(deck.netlist.clone()), drive));
     f.insert("CHAIN", chain_lines(drive, "clk")?);
@@ -704,6 +752,18 @@ pub(super) fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predrive
     let (r0, r1) = source_levels(drive.inverting(), Edge::Rise, vdd);
     f.insert("SRC_CLOCK", format!("{} {}", v(r0), v(r1)));
     let text = template::render("spice/char_flop_gate.sp", &f)?;
+    Ok(GateDeck { text, rows, run_points, order })
+}
+
+/// A flop's clock arc with the clock driven by the pre-driver (see the
+/// module's text).
+pub(super) fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predriver, dir: &Path) -> Result<(ArcRun, Attempts, GateOut), String> {
+    let Kind::Flop { clock, output } = &job.kind else { unreachable!() };
+    let cell = job.cell;
+    let what = gate_what(job, drive);
+    let name = "char";
+    let vdd = spec.corner.supply_v;
+    let GateDeck { text, rows, run_points, order } = flop_deck(spec, th, job, drive, &format!("{name}.res"))?;
     let (all, mut tunings, waves) = run_gate_deck(dir, name, &text, &what, &rows, spec, th, (&cell.name, clock, output, &SideState::new()))?;
     let recs = last_records(&all, job.points.len(), &what)?;
     let tol = spec.sample.input.slew_tolerance;
