@@ -8,7 +8,7 @@ use eclat::model::{Edge, TimingSense};
 use eclat::sim::characterize::{characterize_points, characterize_points_full, Characterized, Thresholds};
 use eclat::sim::predriver::Predriver;
 use eclat::spec::{InputMode, Spec};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 /// A cell of the sample on plain netlists with the spec's pre-driver chain
 /// (plain netlists too) and the model include for all of them.
@@ -243,7 +243,7 @@ fn one_entry_against_a_deck_written_here() {
 /// driven by inv_8 -> inv_16 with `cx_pf` on the pin and `load_pf` on X, for
 /// a pin edge `e`, from a literal deck.
 #[allow(clippy::too_many_arguments)]
-fn independent_delay(spec: &Spec, drive: &Predriver, net: &Path, models: &Path, cx_pf: f64, load_pf: f64, e: Edge, dir: &PathBuf) -> f64 {
+fn independent_delay(spec: &Spec, drive: &Predriver, net: &Path, models: &Path, cx_pf: f64, load_pf: f64, e: Edge, dir: &Path) -> f64 {
     assert_eq!(drive.stages.len(), 2);
     let (a, b) = if e == Edge::Rise { (0.0, 1.8) } else { (1.8, 0.0) };
     let word = e.word();

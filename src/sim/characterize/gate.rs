@@ -357,6 +357,7 @@ pub fn check_slew(measured: f64, target: f64, tol: f64, what: &str) -> Result<f6
 /// then each row's final record (stage 1): its Cx (F), measured time (s) and
 /// level crossings `w0..` (s). A missing record, or level times that do not
 /// increase, is an error naming the row.
+#[allow(clippy::too_many_arguments)]
 pub fn read_tunings(recs: &[Record], rows: &[TuneRow], spec: &Spec, th: &Thresholds, cell: &str, pin: &str, output: &str, side: &SideState) -> Result<(Vec<Tuning>, Vec<WaveRow>), String> {
     let who = format!("{cell} pin {pin} (arc {pin}->{output} side {})", side_text(side));
     let find = |j: usize, stage: f64| {
@@ -435,6 +436,12 @@ fn tune_records(dir: &Path, what: &str) -> Result<Vec<Record>, String> {
     ngspice::parse_results(&text, what)
 }
 
+/// A gate session's point records, tunings and waveform rows.
+type GateRecords = (Vec<Record>, Vec<Tuning>, Vec<WaveRow>);
+
+/// A deck's per-point vector lines and each point's (tstop, step0) in ns.
+type PointVectors = (Vec<String>, Vec<(f64, f64)>);
+
 /// Runs a gate deck and reads its records: the tunings first (a bracket
 /// miss is reported before the points' results are asked for, as the deck
 /// stops there), then the points' records.
@@ -448,7 +455,7 @@ fn run_gate_deck(
     spec: &Spec,
     th: &Thresholds,
     arc: (&str, &str, &str, &SideState),
-) -> Result<(Vec<Record>, Vec<Tuning>, Vec<WaveRow>), String> {
+) -> Result<GateRecords, String> {
     let _ = std::fs::remove_file(dir.join(TUNE_RESULTS));
     let all = ngspice::run_deck(dir, name, text, what).map_err(|e| with_log_errors(e, dir, name));
     let tunes = match tune_records(dir, what) {
@@ -489,7 +496,7 @@ fn note_miss(tunings: &mut [Tuning], j: usize, miss: f64) {
 /// of the slew, for the step rule), tend, tstop, step0, and jr/jf, the tuning
 /// rows of the pin's rise and fall. Returns the lines and the (tstop, step0)
 /// of each point in ns.
-pub fn comb_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], rows: &[TuneRow]) -> Result<(Vec<String>, Vec<(f64, f64)>), String> {
+pub fn comb_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], rows: &[TuneRow]) -> Result<PointVectors, String> {
     let frac = spec.sample.max_step_fraction;
     let min_step = spec.sample.min_max_step_ns;
     let src = spec.sample.input.source_ramp_ns;
@@ -520,7 +527,7 @@ pub fn comb_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], rows: &
 /// source ramp + 2 rf + the settle time (at least 4 ns each); D rises 0.2 ns
 /// after the low part's pin tail and falls a period later. Returns the lines
 /// and the (tstop, step0) of each point in ns.
-pub fn flop_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], rows: &[TuneRow]) -> Result<(Vec<String>, Vec<(f64, f64)>), String> {
+pub fn flop_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], rows: &[TuneRow]) -> Result<PointVectors, String> {
     let frac = spec.sample.max_step_fraction;
     let min_step = spec.sample.min_max_step_ns;
     let src = spec.sample.input.source_ramp_ns;
@@ -577,6 +584,7 @@ pub fn edges_needed(flop: bool) -> Vec<Edge> {
 
 /// What a gate job's deck builder gives its runner: the deck, the tuning
 /// rows, the points in the order run and that order.
+#[derive(Debug)]
 pub(super) struct GateDeck {
     /// The filled template.
     pub text: String,

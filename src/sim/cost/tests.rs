@@ -32,3 +32,13 @@ fn a_missing_netlist_is_an_error_naming_it() {
     let e = netlist_devices(Path::new("/nonexistent/eclat_cost_x.spice")).unwrap_err();
     assert!(e.contains("eclat_cost_x.spice"), "{e}");
 }
+
+#[test]
+fn a_tuning_counts_its_bracket_halvings_and_final_run() {
+    let runs = tuning_runs(3, 2.0, 5.0, 0.5);
+    assert_eq!(runs, vec![(2.0, 0.5), (2.0, 0.5), (2.0, 0.5), (2.0, 0.5), (2.0, 0.5), (5.0, 0.5)]);
+    assert_eq!(session(10, &runs), 10.0 * (5.0 * 4.0 + 10.0));
+    // More halvings cost more; the pre-driver's devices count with the cell's.
+    assert!(session(10, &tuning_runs(14, 2.0, 5.0, 0.5)) > session(10, &runs));
+    assert!(session(10 + 8, &runs) > session(10, &runs));
+}

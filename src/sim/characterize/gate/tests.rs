@@ -1,3 +1,326 @@
-//! Unit tests of src/sim/characterize/gate.rs.
+//! Unit tests of src/sim/characterize/gate.rs (no tool runs).
 
 use super::*;
+use crate::sim::predriver::Stage;
+use std::path::PathBuf;
+
+fn th() -> Thresholds {
+    Thresholds::new(&crate::formats::liberty::test_data::header_ns_pf(), 1.8).unwrap()
+}
+
+fn stage(cell: &str, inverting: bool, ports: &[&str]) -> Stage {
+    Stage {
+        cell: cell.into(),
+        netlist: PathBuf::from(format!("/nonexistent/{cell}.spice")),
+        ports: ports.iter().map(|p| p.to_string()).collect(),
+        input: "A".into(),
+        output: "Y".into(),
+        inverting,
+    }
+}
+
+const PORTS: [&str; 6] = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"];
+
+fn chain2() -> Predriver {
+    Predriver { stages: vec![stage("inv_a", true, &PORTS), stage("inv_b", true, &PORTS)] }
+}
+
+fn rec(line: &str) -> Record {
+    ngspice::parse_results(line, "t").unwrap().remove(0)
+}
+
+#[test]
+fn the_drive_must_agree_with_the_mode() {
+    let d = chain2();
+    assert!(check_drive(InputMode::Gate, Some(&d)).is_ok());
+    assert!(check_drive(InputMode::Ramp, None).is_ok());
+    assert!(check_drive(InputMode::Gate, None).unwrap_err().contains("\"gate\" but no pre-driver"));
+    assert!(check_drive(InputMode::Ramp, Some(&d)).unwrap_err().contains("\"ramp\" but a pre-driver"));
+}
+
+#[test]
+fn source_levels_follow_the_chain_polarity() {
+    assert_eq!(source_levels(false, Edge::Rise, 1.8), (0.0, 1.8));
+    assert_eq!(source_levels(false, Edge::Fall, 1.8), (1.8, 0.0));
+    assert_eq!(source_levels(true, Edge::Rise, 1.8), (1.8, 0.0));
+    assert_eq!(source_levels(true, Edge::Fall, 1.8), (0.0, 1.8));
+}
+
+#[test]
+fn includes_name_each_netlist_once() {
+    let mut d = chain2();
+    d.stages.push(stage("inv_a", true, &PORTS));
+    d.stages.push(stage("dut", false, &PORTS));
+    let text = include_lines("dut", Path::new("/x/dut.spice"), &d);
+    assert_eq!(text, ".include \"/x/dut.spice\"\n.include \"/nonexistent/inv_a.spice\"\n.include \"/nonexistent/inv_b.spice\"");
+}
+
+#[test]
+fn chain_lines_link_the_stages_to_the_pin() {
+    let text = chain_lines(&chain2(), "in").unwrap();
+    assert_eq!(text, "xpd0 src vgnd vgnd vpwr vpwr pd1 inv_a\nxpd1 pd1 vgnd vgnd vpwr vpwr in inv_b");
+    let one = Predriver { stages: vec![stage("buf", false, &["VPWR", "Y", "A", "VGND", "VNB", "VPB"])] };
+    assert_eq!(chain_lines(&one, "clk").unwrap(), "xpd0 vpwr clk src vgnd vgnd vpwr buf");
+    // A port the chain cannot tie, and an empty chain, are errors.
+    let odd = Predriver { stages: vec![stage("inv_a", true, &["A", "VGND", "VPWR", "Y", "SLEEP"])] };
+    assert!(chain_lines(&odd, "in").unwrap_err().contains("pre-driver cell inv_a: port SLEEP"));
+    assert!(chain_lines(&Predriver { stages: vec![] }, "in").is_err());
+}
+
+#[test]
+fn tune_rows_take_each_slew_once_with_its_least_load() {
+    let pts = [(0.2, 0.01), (0.1, 0.02), (0.2, 0.005), (0.1, 0.01)];
+    let rows = tune_rows(&pts, &[Edge::Rise, Edge::Fall]);
+    let got: Vec<(f64, Edge, f64)> = rows.iter().map(|r| (r.slew, r.edge, r.load)).collect();
+    assert_eq!(got, vec![(0.1, Edge::Rise, 0.01), (0.1, Edge::Fall, 0.01), (0.2, Edge::Rise, 0.005), (0.2, Edge::Fall, 0.005)]);
+    assert_eq!(row_of(&rows, 0.2, Edge::Fall).unwrap(), 3);
+    assert!(row_of(&rows, 0.3, Edge::Rise).unwrap_err().contains("no tuning for slew 0.3 ns, rise edge"));
+    assert_eq!(tune_rows(&pts, &edges_needed(true)).len(), 2);
+    assert_eq!(edges_needed(false), vec![Edge::Rise, Edge::Fall]);
+}
+
+#[test]
+fn tune_windows_cover_the_edge_and_its_tail() {
+    let spec = Spec::default_spec();
+    let t = th();
+    let row = TuneRow { slew: 0.3, edge: Edge::Rise, load: 0.01 };
+    let w = tune_window(&spec, &t, &row);
+    let ramp = t.ramp_rise(0.3);
+    let src = spec.sample.input.source_ramp_ns;
+    assert!((w.window - (0.4 + src + 2.0 * ramp)).abs() < 1e-12);
+    assert!((w.final_window - (w.window + 3.0 * ramp + 0.2)).abs() < 1e-12);
+    let want = first_step_ns(spec.sample.max_step_fraction, spec.sample.min_max_step_ns, &[ramp, src, spec.sample.internal_edge_ns], 0.01);
+    assert_eq!(w.step, want);
+    // A slower target waits longer.
+    assert!(tune_window(&spec, &t, &TuneRow { slew: 1.5, ..row }).window > w.window);
+}
+
+#[test]
+fn levels_map_to_volts_by_edge() {
+    assert!((level_volts(Edge::Rise, 0.2, 1.8) - 0.36).abs() < 1e-12);
+    assert!((level_volts(Edge::Fall, 0.2, 1.8) - 1.44).abs() < 1e-12);
+    let (m, e) = wave_lines(Edge::Fall, &[0.1, 0.9], 1.8, "in");
+    assert_eq!(m, "    meas tran w0 when v(in)=1.620000 fall=1\n    meas tran w1 when v(in)=0.180000 fall=1");
+    assert_eq!(e, "w0=$&w0 w1=$&w1");
+}
+
+#[test]
+fn the_gate_edge_is_the_faster_of_internal_and_source() {
+    let mut spec = Spec::default_spec();
+    spec.sample.internal_edge_ns = 0.05;
+    spec.sample.input.source_ramp_ns = 0.03;
+    assert_eq!(gate_edge_ns(&spec), 0.03);
+    spec.sample.input.source_ramp_ns = 0.08;
+    assert_eq!(gate_edge_ns(&spec), 0.05);
+}
+
+fn row() -> TuneRow {
+    TuneRow { slew: 0.1, edge: Edge::Rise, load: 0.01 }
+}
+
+#[test]
+fn bracket_ends_must_lie_either_side_of_the_target() {
+    let spec = Spec::default_spec();
+    let at = |slo: f64, shi: f64| check_bracket(&rec(&format!("RES tune=0 stage=0 tgt=1e-10 slo={slo:e} shi={shi:e}")), &row(), &spec, "c pin A");
+    assert!(at(0.999999e-10, 1.000001e-10).is_ok());
+    // The low end at the target (just past) or slower: the target is below reach.
+    for slo in [1e-10, 1.2e-10] {
+        let e = at(slo, 5e-10).unwrap_err();
+        assert!(e.contains("c pin A: tuning the rise edge to 0.1 ns") && e.contains("below its reach") && e.contains("tune_cap_min_pf"), "{e}");
+    }
+    // The high end at the target (just past) or faster: above the bracket.
+    for shi in [1e-10, 0.8e-10] {
+        let e = at(0.5e-10, shi).unwrap_err();
+        assert!(e.contains("above the bracket") && e.contains("tune_cap_max_pf"), "{e}");
+    }
+    // The decks' 1 s stand-in (no edge in the window) reads as such.
+    assert!(at(1.0, 1.0).unwrap_err().contains("no edge within the window"));
+    // A failed or missing value is an error, not a pass.
+    assert!(check_bracket(&rec("RES tune=0 stage=0 tgt=1e-10 slo= shi=2e-10"), &row(), &spec, "c").is_err());
+    assert!(check_bracket(&rec("RES tune=0 stage=0 tgt=1e-10 shi=2e-10"), &row(), &spec, "c").is_err());
+}
+
+#[test]
+fn point_slews_must_lie_within_the_tolerance() {
+    let (t, tol) = (0.1, 0.01);
+    assert!(check_slew(t * 1.0099, t, tol, "w").is_ok());
+    assert!(check_slew(t * 0.9901, t, tol, "w").is_ok());
+    let hi = check_slew(t * 1.0101, t, tol, "c pin A rise edge, point (0.1 ns, 0.01 pF)").unwrap_err();
+    assert!(hi.contains("c pin A rise edge, point (0.1 ns, 0.01 pF)") && hi.contains("0.101010 ns") && hi.contains("index_1 value 0.1 ns"), "{hi}");
+    assert!(check_slew(t * 0.9899, t, tol, "w").is_err());
+    assert!(check_slew(f64::NAN, t, tol, "w").is_err());
+    let m = check_slew(t * 1.005, t, tol, "w").unwrap();
+    assert!((m - 0.005).abs() < 1e-12);
+}
+
+/// Tuning records of two rows (0.1 ns rise and fall), levels 0.2/0.5/0.8.
+fn tune_text(fall_times: &str) -> String {
+    format!(
+        "RES tune=0 stage=0 tgt=1e-10 slo=2e-11 shi=1\nRES tune=0 stage=1 cx=1e-13 ts=1.001e-10 w0=1e-9 w1=1.05e-9 w2=1.1001e-9\n\
+         RES tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=4e-10\nRES tune=1 stage=1 cx=2e-13 ts=0.999e-10 {fall_times}\n"
+    )
+}
+
+fn levels_spec() -> Spec {
+    let mut spec = Spec::default_spec();
+    spec.sample.input.waveform_levels = vec![0.2, 0.5, 0.8];
+    spec
+}
+
+#[test]
+fn tunings_read_back_with_their_waveforms() {
+    let spec = levels_spec();
+    let rows = tune_rows(&[(0.1, 0.01)], &[Edge::Rise, Edge::Fall]);
+    let recs = ngspice::parse_results(&tune_text("w0=2e-9 w1=2.04e-9 w2=2.0999e-9"), "t").unwrap();
+    let side: SideState = [("B".to_string(), 1u8)].into_iter().collect();
+    let (t, w) = read_tunings(&recs, &rows, &spec, &th(), "c", "A", "X", &side).unwrap();
+    assert_eq!(t.len(), 2);
+    assert_eq!((t[0].edge, t[0].target_ns, t[0].output.as_str()), (Edge::Rise, 0.1, "X"));
+    assert!((t[0].cx_pf - 0.1).abs() < 1e-12 && (t[1].cx_pf - 0.2).abs() < 1e-12);
+    assert!((t[0].slew_ns - 0.1001).abs() < 1e-12);
+    assert_eq!(t[0].side, side);
+    assert!((w[1].times_ns[1] - 0.04).abs() < 1e-9 && w[1].times_ns[0] == 0.0);
+    assert_eq!(w[0].levels, vec![0.2, 0.5, 0.8]);
+}
+
+#[test]
+fn tuning_records_missing_or_garbled_are_errors() {
+    let spec = levels_spec();
+    let rows = tune_rows(&[(0.1, 0.01)], &[Edge::Rise, Edge::Fall]);
+    let read = |text: &str| {
+        let recs = ngspice::parse_results(text, "t").unwrap();
+        read_tunings(&recs, &rows, &spec, &th(), "c", "A", "X", &SideState::new())
+    };
+    let good = tune_text("w0=2e-9 w1=2.04e-9 w2=2.0999e-9");
+    // No final record of row 1, no bracket record of row 1.
+    let e = read(&good.lines().take(3).collect::<Vec<_>>().join("\n")).unwrap_err();
+    assert!(e.contains("fall edge to 0.1 ns: no final record"), "{e}");
+    let e = read(&good.lines().take(2).collect::<Vec<_>>().join("\n")).unwrap_err();
+    assert!(e.contains("no bracket record of the tuning of the fall edge"), "{e}");
+    // Level crossings that do not increase, a failed crossing, a level missing.
+    assert!(read(&tune_text("w0=2e-9 w1=2.04e-9 w2=2.04e-9")).unwrap_err().contains("do not increase"));
+    assert!(read(&tune_text("w0=2e-9 w1= w2=2.0999e-9")).unwrap_err().contains("measurement w1 failed"));
+    assert!(read(&tune_text("w0=2e-9 w1=2.04e-9")).unwrap_err().contains("w2 missing"));
+    // A bracket miss of a later row is reported before any final record is read.
+    let bad = good.replace("tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=4e-10", "tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=0.9e-10");
+    let bad: String = bad.lines().take(3).collect::<Vec<_>>().join("\n");
+    assert!(read(&bad).unwrap_err().contains("above the bracket"));
+}
+
+fn wave(pin: &str, edge: Edge, target: f64, levels: &[f64]) -> WaveRow {
+    WaveRow {
+        cell: "c".into(),
+        pin: pin.into(),
+        edge,
+        target_ns: target,
+        slew_ns: target * 1.001,
+        levels: levels.to_vec(),
+        times_ns: (0..levels.len()).map(|i| i as f64 * target).collect(),
+    }
+}
+
+#[test]
+fn waveforms_gather_by_pin_and_edge() {
+    let l = [0.2, 0.8];
+    let mut second = wave("A", Edge::Rise, 0.3, &l);
+    second.slew_ns = 9.0; // a later session's row of a target already given: not taken
+    let rows = vec![wave("A", Edge::Rise, 0.3, &l), wave("A", Edge::Fall, 0.1, &l), wave("A", Edge::Rise, 0.1, &l), second, wave("B", Edge::Rise, 0.1, &l)];
+    let w = driver_waveforms(&rows).unwrap();
+    assert_eq!(w.len(), 3);
+    let a = w.iter().find(|x| x.pin == "A" && x.edge == Edge::Rise).unwrap();
+    assert_eq!(a.slews_ns, vec![0.1 * 1.001, 0.3 * 1.001]);
+    assert_eq!(a.times_ns.len(), 2);
+    assert_eq!(a.levels, l.to_vec());
+    // Rows of one waveform at different levels are an error.
+    let e = driver_waveforms(&[wave("A", Edge::Rise, 0.1, &l), wave("A", Edge::Rise, 0.3, &[0.1, 0.9])]).unwrap_err();
+    assert!(e.contains("c pin A rise edge"), "{e}");
+    assert!(driver_waveforms(&[]).unwrap().is_empty());
+}
+
+#[test]
+fn point_vectors_name_each_points_tunings() {
+    let spec = Spec::default_spec();
+    let t = th();
+    let pts = [(0.1, 0.01), (0.3, 0.01), (0.1, 0.02)];
+    let rows = tune_rows(&pts, &edges_needed(false));
+    let (lines, runs) = comb_vectors(&spec, &t, &pts, &rows).unwrap();
+    assert_eq!(runs.len(), 3);
+    let jr = lines.iter().find(|l| l.starts_with("compose jr ")).unwrap();
+    let jf = lines.iter().find(|l| l.starts_with("compose jf ")).unwrap();
+    assert_eq!(jr, &ngspice::compose("jr", &[0.0, 2.0, 0.0]));
+    assert_eq!(jf, &ngspice::compose("jf", &[1.0, 3.0, 1.0]));
+    // The window holds the pin's edge and the settle time.
+    let r = t.ramp_rise(0.3);
+    assert!((runs[1].0 - (0.2 + spec.sample.input.source_ramp_ns + 2.0 * r + settle_ns(r, 0.01) + 0.05)).abs() < 1e-12);
+    // A point with no tuning row is an error.
+    assert!(comb_vectors(&spec, &t, &[(0.5, 0.01)], &rows).is_err());
+    let frows = tune_rows(&pts, &edges_needed(true));
+    let (flines, fruns) = flop_vectors(&spec, &t, &pts, &frows).unwrap();
+    assert_eq!(flines.iter().find(|l| l.starts_with("compose jr ")).unwrap(), &ngspice::compose("jr", &[0.0, 1.0, 0.0]));
+    assert!(fruns.iter().all(|(tstop, _)| *tstop > 3.0 * 4.0));
+}
+
+#[test]
+fn a_gate_session_counts_its_tunings_and_both_transients() {
+    let spec = Spec::default_spec();
+    let t = th();
+    let pts = [(0.1, 0.01), (0.3, 0.01), (0.1, 0.02)];
+    let h = spec.sample.input.tune_halvings as usize;
+    // Two slews x two edges of tunings, each 2 + h + 1 runs; two runs a point.
+    assert_eq!(session_runs(&spec, &t, &pts, false).unwrap().len(), 4 * (h + 3) + 2 * 3);
+    // A flop: the rise only, one run a point.
+    assert_eq!(session_runs(&spec, &t, &pts, true).unwrap().len(), 2 * (h + 3) + 3);
+}
+
+/// A one-cell netlist file for the deck builders (they read its ports).
+fn netlist(dir: &str, cell: &str, ports: &str) -> PathBuf {
+    let d = std::env::temp_dir().join(format!("eclat_gate_unit_{dir}_{}", std::process::id()));
+    std::fs::create_dir_all(&d).unwrap();
+    let p = d.join(format!("{cell}.spice"));
+    std::fs::write(&p, format!(".subckt {cell} {ports}\n.ends\n")).unwrap();
+    p
+}
+
+#[test]
+fn comb_and_flop_decks_fill_their_templates() {
+    let spec = Spec::default_spec();
+    let t = th();
+    let d = chain2();
+    let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap();
+    let net = netlist("comb", &cell.name, "A VGND VNB VPB VPWR X");
+    let side = SideState::new();
+    let job = Job {
+        cell,
+        netlist: net.clone(),
+        models: PathBuf::from("/m/models.spice"),
+        kind: Kind::Comb { input: "A".into(), output: "X".into(), side, expect: TimingSense::PositiveUnate },
+        points: vec![(0.3, 0.01), (0.1, 0.01)],
+        drive: Some(d.clone()),
+    };
+    let g = comb_deck(&spec, &t, &job, &d, "char.res").unwrap();
+    assert_eq!(g.run_points, vec![(0.1, 0.01), (0.3, 0.01)]);
+    assert_eq!(g.order, vec![1, 0]);
+    assert_eq!(g.rows.len(), 4);
+    for want in ["xpd0 src vgnd vgnd vpwr vpwr pd1 inv_a", "xpd1 pd1 vgnd vgnd vpwr vpwr in inv_b", "cx in 0 1f", "foreach j 0 2\n", "foreach j 1 3\n", "foreach h 1 2 3", "tune.res", "let x = cxt[jr[$k]]"] {
+        assert!(g.text.contains(want), "{want}");
+    }
+    // The chain of two inverters does not invert: the source rises with the pin.
+    assert!(g.text.contains("vsrc src 0 pulse(0.000000 1.800000 0.2n"));
+    assert!(!g.text.contains("{{"));
+    let flop = spec.cell("sky130_fd_sc_hd__dfxtp_1").unwrap();
+    let fnet = netlist("flop", &flop.name, "CLK D VGND VNB VPB VPWR Q");
+    let one = Predriver { stages: vec![stage("inv_a", true, &PORTS)] };
+    let fjob = Job { cell: flop, netlist: fnet, models: PathBuf::from("/m"), kind: Kind::Flop { clock: "CLK".into(), output: "Q".into() }, points: vec![(0.1, 0.01)], drive: Some(one.clone()) };
+    let g = flop_deck(&spec, &t, &fjob, &one, "char.res").unwrap();
+    assert_eq!(g.rows.len(), 1);
+    // One inverter: a rising clock pin needs a falling source.
+    assert!(g.text.contains("vsrc src 0 pulse(1.800000 0.000000 0.2n"));
+    assert!(g.text.contains("xpd0 src vgnd vgnd vpwr vpwr clk inv_a") && g.text.contains("cx clk 0 1f"));
+    assert!(!g.text.contains("{{") && !g.text.contains("TUNE_FALL"));
+    // A flop job given to the comb builder (and the other way) is an error.
+    assert!(comb_deck(&spec, &t, &fjob, &one, "r").is_err());
+    assert!(flop_deck(&spec, &t, &job, &d, "r").is_err());
+    // A netlist without the cell's pin is an error naming it.
+    let bad = Job { netlist: netlist("bad", &cell.name, "B VGND VNB VPB VPWR X"), ..job };
+    assert!(comb_deck(&spec, &t, &bad, &d, "r").unwrap_err().contains("no port A"));
+}
