@@ -205,16 +205,25 @@ pub struct TuneWindow {
 }
 
 /// The windows of a tuning row: with `ramp` the full ramp of a linear edge of
-/// the target slew, the bisection's runs stop 0.4 ns + the source ramp + 2
-/// ramps after 0; the final run 3 ramps + 0.2 ns later. The step follows the
-/// characterization rule's first step over the ramp, the source ramp, the
-/// internal edge and the output estimate at the row's load.
+/// the target slew (slew / 0.6 for the kit's thresholds), the bisection's
+/// runs stop 0.4 ns + the source ramp + 1.25 ramps after 0 (the source starts
+/// at 0.2 ns; the pin passes its lower slew threshold within 0.2 ns + the
+/// chain's delay and its upper one a slew, 0.6 ramps, later; an edge not past
+/// its upper threshold by the window's end counts as slower than the target,
+/// which holds while its lower crossing came more than one slew before the
+/// end); the final run 3 ramps + 0.2 ns later
+/// (the pin near its rail, for the last waveform level). The maximum step is
+/// max_step_fraction of the fastest edge that shapes the pin's waveform (the
+/// ramp, the source ramp and internal_edge_ns, the stand-in for the chain's
+/// internal edges), floored at min_max_step_ns: the tuning measures the pin
+/// only, and every point measures it again under the full rule (its output
+/// edges counted too), where a miss is an error.
 pub fn tune_window(spec: &Spec, th: &Thresholds, row: &TuneRow) -> TuneWindow {
     let ramp = ramp_of(th, row.edge, row.slew);
     let src = spec.sample.input.source_ramp_ns;
-    let window = 0.4 + src + 2.0 * ramp;
+    let window = 0.4 + src + 1.25 * ramp;
     let final_window = window + 3.0 * ramp + 0.2;
-    let step = first_step_ns(spec.sample.max_step_fraction, spec.sample.min_max_step_ns, &[ramp, src, spec.sample.internal_edge_ns], row.load);
+    let step = (spec.sample.max_step_fraction * ramp.min(src).min(spec.sample.internal_edge_ns)).max(spec.sample.min_max_step_ns);
     TuneWindow { window, final_window, step }
 }
 
