@@ -199,7 +199,7 @@ pub fn sim_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> Re
     let pairs = cell_netlists(inp.spec, inp.cells, nets)?;
     let pd = drive(inp, nets)?;
     let mut tasks: Vec<Task<'a, SimOut>> =
-        characterize::tasks(inp.spec, &inp.kit.header, models, &pairs)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
+        characterize::tasks(inp.spec, &inp.kit.header, models, &pairs, pd.as_ref())?.into_iter().map(|t| t.map(SimOut::Char)).collect();
     for (cs, nl) in &pairs {
         for t in verify::point_tasks(inp.spec, &inp.kit.header, models, cs, nl, pd.as_ref(), &cs.unseen)? {
             tasks.push(t.map(SimOut::Points));
@@ -213,7 +213,8 @@ pub fn sim_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> Re
 /// their grids), as a comparison runs them: no direct runs.
 pub fn char_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> Result<Vec<Task<'a, characterize::JobOut>>, String> {
     let pairs = cell_netlists(inp.spec, inp.cells, nets)?;
-    characterize::tasks(inp.spec, &inp.kit.header, models, &pairs)
+    let pd = drive(inp, nets)?;
+    characterize::tasks(inp.spec, &inp.kit.header, models, &pairs, pd.as_ref())
 }
 
 /// The step check's sessions of a kind: every characterization session and
@@ -228,7 +229,7 @@ pub fn check_tasks<'a>(inp: &KindInputs<'a>, fine: &'a Spec, nets: &Netlists, mo
     let sc = &fine.sample.step_check;
     let at = |c: &crate::spec::CellSpec| check_points(c, &sc.slew_indices, &sc.load_indices);
     let mut tasks: Vec<Task<'a, SimOut>> =
-        characterize::tasks_at(fine, &inp.kit.header, models, &pairs, at)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
+        characterize::tasks_at(fine, &inp.kit.header, models, &pairs, pd.as_ref(), at)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
     for (cs, nl) in &pairs {
         for t in verify::point_tasks(fine, &inp.kit.header, models, cs, nl, pd.as_ref(), &cs.unseen)? {
             tasks.push(t.map(SimOut::Points));
@@ -424,7 +425,8 @@ fn library_model(inp: &KindInputs, name: &str, ch: &Characterized, arcs: &[ArcMo
             arcs: arcs.iter().filter(|a| &a.arc.cell == c && sel.writes_arc(&a.arc)).cloned().collect(),
         });
     }
-    Ok(LibraryModel { name: name.into(), header: inp.kit.header.clone(), cells, driver_waveforms: Vec::new() })
+    let driver_waveforms = ch.driver_waveforms.iter().filter(|w| sel.writes_cell(&w.cell)).cloned().collect();
+    Ok(LibraryModel { name: name.into(), header: inp.kit.header.clone(), cells, driver_waveforms })
 }
 
 /// Writes a library of every characterized arc and pin of `inp.cells`, with no
