@@ -244,6 +244,12 @@ pub struct InputSpec {
     pub tune_cap_max_pf: f64,
     /// Halvings of the bracket (a count).
     pub tune_halvings: u32,
+    /// Characterization's tuning runs: the maximum step as a fraction of the
+    /// fastest edge shaping the pin (not divided by the step check, so that
+    /// its sessions tune the same capacitor and drive the pin alike).
+    pub tune_step_fraction: f64,
+    /// The direct runs' tuning runs: the same for their own tuning.
+    pub direct_tune_step_fraction: f64,
     /// The measured 20-80% slew at the cell's input pin may differ from the
     /// table's index_1 value by at most this fraction of it.
     pub slew_tolerance: f64,
@@ -606,6 +612,8 @@ fn check_input(i: &InputSpec) -> Result<(), SpecError> {
             i.tune_cap_min_pf, i.tune_cap_max_pf
         )));
     }
+    check_fraction("sample.input.tune_step_fraction", i.tune_step_fraction)?;
+    check_fraction("sample.input.direct_tune_step_fraction", i.direct_tune_step_fraction)?;
     if i.tune_halvings == 0 {
         return Err(SpecError("sample.input.tune_halvings = 0: the tuning needs at least one halving".into()));
     }

@@ -43,8 +43,6 @@ pub fn not_built() -> Vec<Unmet> {
         row("report", "one-stage and 1.5-stage reports for paths that miss", nb),
         row("report", "cells flagged when more than 10% of their table indices fail, with their errors and error histograms", nb),
         row("corner", "ss_100C_1v60", nb),
-        row("model", "layout stress parameters (sa, sb, sd) measured from each extracted cell's layout and written on its devices", "not built yet: extracted netlists carry no stress parameters (the accuracy-method issue)"),
-        row("model", "gate-shaped input waveforms: every delay and transition table characterized with a pre-driver tuned to each index_1 slew", "not built yet: tables are characterized with linear ramps (the accuracy-method issue)"),
         row("figure", "one ngspice session at least 10 times faster than one process a point (the performance issue's goal)", "not met: 1.66 (clkbuf_4, 49 points) and 1.42 (dfxtp_1, 13 points), by `cargo bench --bench perf -- session-vs-process` at 30f80dc; the cut model include loads in about 0.15 s, so a process costs that much more a point than the session against 0.2 to 1.6 s of transient a point"),
         row("model", "playback in ngspice of any model that neither OpenSTA nor Yosys reads", nb),
         row("check", "Yosys (ABC) mapping of logic written as expressions onto Eclat's library", "not built: ABC refuses a library with fewer than three combinational cell classes and the sample has two (a2bb2o_1, clkbuf_4); the Yosys check maps the registers of templates/yosys/small_cells.v with dfflibmap and a design that instantiates a2bb2o_1 and clkbuf_4"),

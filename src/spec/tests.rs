@@ -411,13 +411,15 @@ const LEVELS: &str = "waveform_levels = [0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.
 fn input_drive_is_checked() {
     assert!(Spec::parse(DEFAULT_SPEC).is_ok());
     let cases = [
-        (r#"predriver = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_16"]"#, "predriver = []", "predriver: empty"),
-        ("source_ramp_ns = 0.05", "source_ramp_ns = 0.0", "source_ramp_ns 0 ns is not a positive number"),
+        (r#"predriver = ["sky130_fd_sc_hd__inv_6"]"#, "predriver = []", "predriver: empty"),
+        ("source_ramp_ns = 0.02", "source_ramp_ns = 0.0", "source_ramp_ns 0 ns is not a positive number"),
         ("tune_cap_min_pf = 0.0001", "tune_cap_min_pf = 0.0", "tune_cap_min_pf 0 pF"),
         // Equal ends (just past the limit) and ends the wrong way round.
-        ("tune_cap_min_pf = 0.0001", "tune_cap_min_pf = 10.0", "is not below tune_cap_max_pf"),
-        ("tune_cap_min_pf = 0.0001", "tune_cap_min_pf = 11.0", "is not below tune_cap_max_pf"),
-        ("tune_halvings = 14", "tune_halvings = 0", "tune_halvings = 0"),
+        ("tune_cap_min_pf = 0.0001", "tune_cap_min_pf = 4.0", "is not below tune_cap_max_pf"),
+        ("tune_cap_min_pf = 0.0001", "tune_cap_min_pf = 4.5", "is not below tune_cap_max_pf"),
+        ("tune_halvings = 12", "tune_halvings = 0", "tune_halvings = 0"),
+        ("tune_step_fraction = 0.075", "tune_step_fraction = 0.0", "tune_step_fraction = 0"),
+        ("direct_tune_step_fraction = 0.3", "direct_tune_step_fraction = 1.2", "direct_tune_step_fraction = 1.2"),
         ("slew_tolerance = 0.01", "slew_tolerance = 0.0", "slew_tolerance = 0"),
         ("slew_tolerance = 0.01", "slew_tolerance = 1.5", "slew_tolerance = 1.5"),
         (r#"mode = "gate""#, r#"mode = "pwl""#, "unknown variant"),

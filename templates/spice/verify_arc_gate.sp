@@ -17,7 +17,8 @@
 * Step: one fixed maximum step a row, direct_step_fraction of the fastest of
 * the input edges and 10 ps: the input edges are the pin's two tuned edges
 * (each counted as the ramp of its target slew) and the source ramp; the
-* tuning runs take the row's step.
+* tuning runs take their own fixed step (sq: direct_tune_step_fraction of the
+* same edges), which the step check does not divide.
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
 {{PD_INCLUDES}}

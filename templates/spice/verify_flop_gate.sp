@@ -16,7 +16,8 @@
 * Step: one fixed maximum step a point, direct_step_fraction of the fastest of
 * the input edges and 10 ps: the input edges are the clock pin's tuned rise
 * (counted as the ramp of its target slew) and the source ramp; the tuning
-* runs take the point's step.
+* runs take their own fixed step (sq: direct_tune_step_fraction of the same
+* edges), which the step check does not divide.
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
 {{PD_INCLUDES}}

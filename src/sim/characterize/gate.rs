@@ -213,17 +213,18 @@ pub struct TuneWindow {
 /// which holds while its lower crossing came more than one slew before the
 /// end); the final run 3 ramps + 0.2 ns later
 /// (the pin near its rail, for the last waveform level). The maximum step is
-/// max_step_fraction of the fastest edge that shapes the pin's waveform (the
-/// ramp, the source ramp and internal_edge_ns, the stand-in for the chain's
-/// internal edges), floored at min_max_step_ns: the tuning measures the pin
-/// only, and every point measures it again under the full rule (its output
-/// edges counted too), where a miss is an error.
+/// sample.input.tune_step_fraction of the fastest edge that shapes the pin's
+/// waveform (the ramp, the source ramp and internal_edge_ns, the stand-in for
+/// the chain's internal edges); the step check does not divide it, so its
+/// sessions tune the same capacitor: the tuning measures the pin only, and
+/// every point measures it again under the full rule (its output edges
+/// counted too), where a miss is an error.
 pub fn tune_window(spec: &Spec, th: &Thresholds, row: &TuneRow) -> TuneWindow {
     let ramp = ramp_of(th, row.edge, row.slew);
     let src = spec.sample.input.source_ramp_ns;
     let window = 0.4 + src + 1.25 * ramp;
     let final_window = window + 3.0 * ramp + 0.2;
-    let step = (spec.sample.max_step_fraction * ramp.min(src).min(spec.sample.internal_edge_ns)).max(spec.sample.min_max_step_ns);
+    let step = spec.sample.input.tune_step_fraction * ramp.min(src).min(spec.sample.internal_edge_ns);
     TuneWindow { window, final_window, step }
 }
 

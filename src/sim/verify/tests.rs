@@ -449,7 +449,8 @@ fn gate_drive_follows_the_spec_mode_and_the_chain_polarity() {
     let g = gdrive("gate_drive_f");
     // Two inverters: the source moves as the pin does.
     assert_eq!((g.src_low, g.src_high), (0.0, 1.8));
-    assert_eq!((g.src_ramp_ns, g.cmin_pf, g.cmax_pf, g.count, g.tol), (0.05, 0.0001, 10.0, 14, 0.01));
+    let i = &spec.sample.input;
+    assert_eq!((g.src_ramp_ns, g.cmin_pf, g.cmax_pf, g.count, g.tol), (i.source_ramp_ns, i.tune_cap_min_pf, i.tune_cap_max_pf, i.tune_halvings, i.slew_tolerance));
     // One inverter: the source moves against the pin.
     let one = Predriver { stages: vec![stage("sky130_fd_sc_hd__inv_8", "inv_8_gate_drive_f.spice", true)] };
     let g1 = gate_drive(&spec, Some(&one)).unwrap().unwrap();
@@ -534,18 +535,18 @@ fn tune_lines_use_the_edges_thresholds_bracket_count_and_polarity() {
     let g = gdrive("tune_lines_u");
     let r = tune_lines(&lv, &g, 1, Edge::Rise, "in");
     for want in [
-        "alter @vsrc[pwl] = [ 0 0.000000 3.000000e-10 0.000000 3.500000e-10 1.800000 ]",
+        "alter @vsrc[pwl] = [ 0 0.000000 3.000000e-10 0.000000 3.200000e-10 1.800000 ]",
         "let tcl = 1.000000e-16",
-        "let tch = 1.000000e-11",
+        "let tch = 4.000000e-12",
         "let taim = 2.500000e-3 * $g1",
-        "tran $st $qe1 0 $st",
+        "tran $sq $qe1 0 $sq",
         "meas tran qend find v(in) at=$qw1",
         "if qend gt 1.440000",
         "meas tran qa when v(in)=0.360000 rise=1",
         "meas tran qb when v(in)=1.440000 rise=1",
         "let qs = $qw1",
         "if (tfl le 0) and (tfh ge 0)",
-        "repeat 14",
+        "repeat 12",
         "let tc = tch - tfh * (tch - tcl) / (tfh - tfl)",
         "set lo1 = \"$q\"",
         "set hi1 = \"$q\"",
@@ -558,7 +559,7 @@ fn tune_lines_use_the_edges_thresholds_bracket_count_and_polarity() {
     assert_eq!(r.matches("meas tran qend").count(), 3);
     let f = tune_lines(&lv, &g, 2, Edge::Fall, "clk");
     for want in [
-        "alter @vsrc[pwl] = [ 0 1.800000 3.000000e-10 1.800000 3.500000e-10 0.000000 ]",
+        "alter @vsrc[pwl] = [ 0 1.800000 3.000000e-10 1.800000 3.200000e-10 0.000000 ]",
         "if qend lt 0.360000",
         "meas tran qa when v(clk)=1.440000 fall=1",
         "meas tran qb when v(clk)=0.360000 fall=1",
@@ -569,7 +570,7 @@ fn tune_lines_use_the_edges_thresholds_bracket_count_and_polarity() {
     // An inverting chain: the pin's rise needs a falling source.
     let one = Predriver { stages: vec![stage("sky130_fd_sc_hd__inv_8", "inv_8_tune_lines_u.spice", true)] };
     let g1 = gate_drive(&Spec::default_spec(), Some(&one)).unwrap().unwrap();
-    assert!(tune_lines(&lv, &g1, 1, Edge::Rise, "in").contains("[ 0 1.800000 3.000000e-10 1.800000 3.500000e-10 0.000000 ]"));
+    assert!(tune_lines(&lv, &g1, 1, Edge::Rise, "in").contains("[ 0 1.800000 3.000000e-10 1.800000 3.200000e-10 0.000000 ]"));
 }
 
 #[test]
@@ -612,14 +613,14 @@ fn gate_columns_windows_targets_and_cost() {
     // Targets: the slew times the derate (0.6), in seconds.
     assert!(close(cols["g1"][0], 0.19 * 0.6e-9) && close(cols["g2"][2], 0.19 * 0.6e-9));
     // Tuning window: edge at 0.3 ns, source ramp, 1 ns and three ramps of the target.
-    let qw = 0.3 + 0.05 + 1.0 + 3.0 * lv.ramp_ns(0.19, Edge::Fall);
+    let qw = 0.3 + spec.sample.input.source_ramp_ns + 1.0 + 3.0 * lv.ramp_ns(0.19, Edge::Fall);
     assert!(close(cols["qw2"][0], qw * 1e-9) && close(cols["qe2"][0], (qw + 0.01) * 1e-9));
     // Windows in order, each edge given the source ramp and two target ramps.
     let t: Vec<f64> = ["t1", "t1s", "t2", "t2s", "t3", "t3s", "tnd", "tst"].iter().map(|k| cols[*k][0]).collect();
     assert!(t.windows(2).all(|w| w[0] < w[1]), "{t:?}");
     let (r1, r2) = (lv.ramp_ns(0.19, Edge::Rise), lv.ramp_ns(0.19, Edge::Fall));
     let set = settle_ns(2.0 * r1.max(r2), 0.015);
-    assert!(close(cols["t2"][0], (0.3 + 0.05 + 2.0 * r1 + set) * 1e-9));
+    assert!(close(cols["t2"][0], (0.3 + spec.sample.input.source_ramp_ns + 2.0 * r1 + set) * 1e-9));
     assert!(close(cols["st"][0], gate_step(&spec, r1, r2, 0.05) * 1e-9));
     // Side levels for each row's side state.
     assert_eq!(cols["s_b2"], vec![1.8, 1.8, 1.8]);
@@ -667,7 +668,7 @@ fn reach_is_checked_at_both_bracket_ends() {
     let e = check_reach(0.0350001, 2.0, 0.035, &g, "c A rise (0.035 ns, 0.01 pF)").unwrap_err();
     assert!(e.contains("c A rise (0.035 ns, 0.01 pF)") && e.contains("lower end 0.0001 pF") && e.contains("out of the pre-driver's reach"), "{e}");
     let e = check_reach(0.01, 0.0349999, 0.035, &g, "w").unwrap_err();
-    assert!(e.contains("upper end 10 pF"), "{e}");
+    assert!(e.contains(&format!("upper end {} pF", g.cmax_pf)), "{e}");
     assert!(check_reach(0.0, 2.0, 0.035, &g, "w").is_err());
     assert!(check_reach(0.01, f64::NAN, 0.035, &g, "w").is_err());
 }
