@@ -7,7 +7,7 @@ mod common;
 use eclat::model::{Edge, TimingSense};
 use eclat::sim::characterize::{characterize_points, characterize_points_full, Characterized, Thresholds};
 use eclat::sim::predriver::Predriver;
-use eclat::spec::{InputMode, Spec};
+use eclat::spec::InputMode;
 use std::path::Path;
 
 /// A cell of the sample on plain netlists with the spec's pre-driver chain
@@ -218,12 +218,12 @@ fn the_ramp_mode_gives_the_numbers_of_before() {
 /// from the run named at [`the_ramp_mode_gives_the_numbers_of_before`].
 const RAMP_BEFORE: [[f64; 4]; 2] = [[0.0741125, 0.095186, 0.0179337, 0.018182], [1.96302, 1.73892, 2.39199, 1.54512]];
 
-/// One gate-mode table entry against a deck written here (not the
-/// product's template): the same chain and cell on the same netlists, the
-/// Cx the run tuned for the pin's rise, a fixed 1 ps step, the delay from
-/// the pin's 50% crossing to the output's. Within 1%: a factor of 2, or the
-/// falling edge's delay in place of the rising one (about 15% apart here),
-/// is caught.
+/// One gate-driven table entry and the driver waveform recorded at its slew
+/// against a deck written here (the spec's chain with the tuned capacitors,
+/// a 1 ps step): cell_rise and cell_fall within 1%, each waveform level's
+/// time within max(3%, 1 ps). A factor of 2, or one edge's values in place of
+/// the other's (the two delays are more than 5% apart here, the two
+/// waveforms more than 6% at some level), is caught.
 #[test]
 fn one_entry_against_a_deck_written_here() {
     let g = gate_cell(1, "sky130_fd_sc_hd__clkbuf_4", "gate_independent");
@@ -231,30 +231,76 @@ fn one_entry_against_a_deck_written_here() {
     let ch = run(&g, &[], &[(s, l)]).unwrap();
     let p = &ch.runs[0].points[0];
     let cx = |e: Edge| ch.tunings.iter().find(|t| t.edge == e).unwrap().cx_pf;
-    let own = |e: Edge| independent_delay(&g.c.spec, &g.drive, &g.c.net, &g.c.models, cx(e), l, e, &g.c.dir.join(format!("own_{}", e.word())));
+    let levels = g.c.spec.sample.input.waveform_levels.clone();
+    let own = |e: Edge| independent_run(&g, cx(e), l, e, &levels, &g.c.dir.join(format!("own_{}", e.word())));
     let (rise, fall) = (own(Edge::Rise), own(Edge::Fall));
-    eprintln!("product cell_rise {} ns, cell_fall {} ns; deck written here {rise} ns, {fall} ns", p.cell_rise, p.cell_fall);
-    assert!((p.cell_rise / rise - 1.0).abs() < 0.01, "cell_rise {} against {rise}", p.cell_rise);
-    assert!((p.cell_fall / fall - 1.0).abs() < 0.01, "cell_fall {} against {fall}", p.cell_fall);
-    assert!((rise / fall - 1.0).abs() > 0.05, "the two edges are too close to tell apart: {rise} {fall}");
+    eprintln!("product cell_rise {} ns, cell_fall {} ns; deck written here {} ns, {} ns", p.cell_rise, p.cell_fall, rise.0, fall.0);
+    assert!((p.cell_rise / rise.0 - 1.0).abs() < 0.01, "cell_rise {} against {}", p.cell_rise, rise.0);
+    assert!((p.cell_fall / fall.0 - 1.0).abs() < 0.01, "cell_fall {} against {}", p.cell_fall, fall.0);
+    assert!((rise.0 / fall.0 - 1.0).abs() > 0.05, "the two edges are too close to tell apart: {} {}", rise.0, fall.0);
+    for (e, (_, times)) in [(Edge::Rise, &rise), (Edge::Fall, &fall)] {
+        let w = ch.driver_waveforms.iter().find(|w| w.edge == e).unwrap();
+        let row = &w.times_ns[0];
+        eprintln!("waveform {}: product {row:?}; deck written here {times:?}", e.word());
+        for (k, (a, b)) in row.iter().zip(times).enumerate() {
+            assert!((a - b).abs() <= (0.03 * b.abs()).max(0.001), "{} level {}: product {a} ns, deck {b} ns", e.word(), levels[k]);
+        }
+    }
+    // The two edges' waveforms differ by more than the tolerance at some level,
+    // so one edge's row in place of the other's is caught.
+    let apart = rise.1.iter().zip(&fall.1).skip(1).map(|(r, f)| (r / f - 1.0).abs()).fold(0.0, f64::max);
+    assert!(apart > 0.06, "rise and fall waveforms too close: {apart}");
 }
 
-/// The delay (ns) from the pin's 50% crossing to the output's, clkbuf_4
-/// driven by inv_8 -> inv_16 with `cx_pf` on the pin and `load_pf` on X, for
-/// a pin edge `e`, from a literal deck.
-#[allow(clippy::too_many_arguments)]
-fn independent_delay(spec: &Spec, drive: &Predriver, net: &Path, models: &Path, cx_pf: f64, load_pf: f64, e: Edge, dir: &Path) -> f64 {
-    assert_eq!(drive.stages.len(), 2);
-    let (a, b) = if e == Edge::Rise { (0.0, 1.8) } else { (1.8, 0.0) };
+/// From a literal deck: clkbuf_4 driven by the spec's pre-driver chain (its
+/// source ramp and polarity) with `cx_pf` on the pin and `load_pf` on X, for
+/// a pin edge `e`: the delay (ns) from the pin's 50% crossing to the
+/// output's, and the pin's crossing times (ns) of each normalized level (1
+/// minus it on a fall) from the first level's.
+fn independent_run(g: &GateCell, cx_pf: f64, load_pf: f64, e: Edge, levels: &[f64], dir: &Path) -> (f64, Vec<f64>) {
+    let spec = &g.c.spec;
+    let src = spec.sample.input.source_ramp_ns;
+    let pin_high = e == Edge::Rise;
+    let src_high_end = pin_high != g.drive.inverting();
+    let (a, b) = if src_high_end { (0.0, 1.8) } else { (1.8, 0.0) };
+    let mut lines = Vec::new();
+    let mut node = "s".to_string();
+    for (k, st) in g.drive.stages.iter().enumerate() {
+        let out = if k + 1 == g.drive.stages.len() { "p".to_string() } else { format!("m{k}") };
+        let nodes: Vec<String> = st
+            .ports
+            .iter()
+            .map(|q| match q.as_str() {
+                x if x == st.input => node.clone(),
+                x if x == st.output => out.clone(),
+                "VGND" | "VNB" => "vgnd".into(),
+                "VPWR" | "VPB" => "vpwr".into(),
+                other => panic!("port {other}"),
+            })
+            .collect();
+        lines.push(format!("x{k} {} {}", nodes.join(" "), st.cell));
+        node = out;
+    }
+    let includes: Vec<String> = g.drive.stages.iter().map(|st| format!(".include \"{}\"", st.netlist.display())).collect();
     let word = e.word();
+    let meas: Vec<String> = levels
+        .iter()
+        .enumerate()
+        .map(|(k, x)| format!("meas tran w{k} when v(p)={} {word}=1", 1.8 * if pin_high { *x } else { 1.0 - *x }))
+        .collect();
+    let echo: Vec<String> = (0..levels.len()).map(|k| format!("w{k}=$&w{k}")).collect();
     let deck = format!(
-        "* independent gate-driven delay\n.lib \"{}\" tt\n.include \"{}\"\n.include \"{}\"\n.include \"{}\"\n.temp 25\nvpwr vpwr 0 1.8\nvgnd vgnd 0 0\nvs s 0 pwl(0 {a} 0.2n {a} 0.25n {b})\nx1 s vgnd vgnd vpwr vpwr m sky130_fd_sc_hd__inv_8\nx2 m vgnd vgnd vpwr vpwr p sky130_fd_sc_hd__inv_16\ncx p 0 {cx_pf}p\nx3 p vgnd vgnd vpwr vpwr o sky130_fd_sc_hd__clkbuf_4\ncl o 0 {load_pf}p\n.control\nset num_threads=1\ntran 1p 4n 0 1p\nmeas tran tp when v(p)=0.9 {word}=1\nmeas tran to when v(o)=0.9 {word}=1\nlet d = to - tp\necho \"RES d=$&d\" >> own.res\nquit\n.endc\n.end\n",
-        models.display(),
-        net.display(),
-        drive.stages[0].netlist.display(),
-        drive.stages[1].netlist.display()
+        "* independent gate-driven run\n.lib \"{}\" tt\n.include \"{}\"\n{}\n.temp 25\nvpwr vpwr 0 1.8\nvgnd vgnd 0 0\nvs s 0 pwl(0 {a} 0.2n {a} {}n {b})\n{}\ncx p 0 {cx_pf}p\nx9 p vgnd vgnd vpwr vpwr o sky130_fd_sc_hd__clkbuf_4\ncl o 0 {load_pf}p\n.control\nset num_threads=1\ntran 1p 6n 0 1p\nmeas tran tp when v(p)=0.9 {word}=1\nmeas tran to when v(o)=0.9 {word}=1\nlet d = to - tp\n{}\necho \"RES d=$&d {}\" >> own.res\nquit\n.endc\n.end\n",
+        g.c.models.display(),
+        g.c.net.display(),
+        includes.join("\n"),
+        0.2 + src,
+        lines.join("\n"),
+        meas.join("\n"),
+        echo.join(" ")
     );
     eclat::sim::ngspice::prepare_dir(spec, dir).unwrap();
     let recs = eclat::sim::ngspice::run_deck(dir, "own", &deck, "independent deck").unwrap();
-    recs[0].get("d", "independent deck").unwrap() * 1e9
+    let w: Vec<f64> = (0..levels.len()).map(|k| recs[0].get(&format!("w{k}"), "independent deck").unwrap() * 1e9).collect();
+    (recs[0].get("d", "independent deck").unwrap() * 1e9, w.iter().map(|t| t - w[0]).collect())
 }
