@@ -150,18 +150,20 @@ fn a_target_above_the_bracket_is_an_error_naming_it() {
 #[test]
 fn a_garbled_predriver_netlist_fails_naming_the_chain() {
     let mut g = gate_cell(1, "sky130_fd_sc_hd__clkbuf_4", "gate_garbled");
-    // inv_8's subcircuit with its body cut: the header stays, the devices
-    // and the .ends go.
+    // The first stage's subcircuit with its body cut: the header stays, the
+    // devices and the .ends go.
+    let first = g.drive.stages[0].cell.clone();
+    let chain: Vec<String> = g.drive.stages.iter().map(|s| s.cell.clone()).collect();
     let bad = g.c.dir.join("bad");
     std::fs::create_dir_all(&bad).unwrap();
-    let p = bad.join("sky130_fd_sc_hd__inv_8.spice");
+    let p = bad.join(format!("{first}.spice"));
     let text = std::fs::read_to_string(&g.drive.stages[0].netlist).unwrap();
     std::fs::write(&p, format!("{}\nX0 VGND A\n", text.lines().next().unwrap())).unwrap();
     g.drive.stages[0].netlist = p;
     let e = run(&g, &[], &[(0.0531329, 0.00159012)]).unwrap_err();
     eprintln!("{e}");
-    assert!(e.contains("gate-driven by sky130_fd_sc_hd__inv_8 -> sky130_fd_sc_hd__inv_16"), "{e}");
-    assert!(e.contains("ngspice exited") && e.contains("subckt sky130_fd_sc_hd__inv_8"), "{e}");
+    assert!(e.contains(&format!("gate-driven by {}", chain.join(" -> "))), "{e}");
+    assert!(e.contains("ngspice exited") && e.contains(&format!("subckt {first}")), "{e}");
 }
 
 #[test]
@@ -176,10 +178,12 @@ fn a_missing_predriver_cell_fails_naming_it() {
     assert!(e.contains("pre-driver cell sky130_fd_sc_hd__nokit_inv: not in the kit Liberty"), "{e}");
     // A chain whose netlist file is not there: the session is not started.
     let mut g = gate_cell(1, "sky130_fd_sc_hd__clkbuf_4", "gate_missing_file");
-    g.drive.stages[1].netlist = dir.join("sky130_fd_sc_hd__inv_16.spice");
+    let last = g.drive.stages.len() - 1;
+    let name = format!("{}.spice", g.drive.stages[last].cell);
+    g.drive.stages[last].netlist = dir.join(&name);
     let e = run(&g, &[], &[(0.0531329, 0.00159012)]).unwrap_err();
     eprintln!("{e}");
-    assert!(e.contains("sky130_fd_sc_hd__inv_16.spice"), "{e}");
+    assert!(e.contains(&name), "{e}");
 }
 
 #[test]

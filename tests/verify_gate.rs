@@ -104,21 +104,23 @@ fn clkbuf4_gate_two_points_against_ramp_and_a_literal_deck() {
 }
 
 /// One record (clkbuf_4, input rise) against a deck written here as a literal:
-/// the chain with the record's tuned Cx, a 50 ps source ramp, the cell and
+/// the spec's one-inverter chain with the record's tuned Cx, its source ramp, the cell and
 /// its load; the pin's 20-80% time, the delay from the pin's 50% crossing to
 /// the output's, and the output's 20-80% time, rising. A factor of 2 in a unit,
 /// or the fall's values in the rise's place, would miss by far more than the
 /// 1% and 0.3 ps allowed here.
 fn literal_deck_check(spec: &Spec, dir: &Path, net: &Path, models: &Path, pd: &Predriver, p: &VerifyPoint) {
-    assert_eq!(spec.sample.input.predriver, ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_16"]);
-    assert!(!pd.inverting());
+    assert_eq!(spec.sample.input.predriver, ["sky130_fd_sc_hd__inv_6"]);
+    assert!(pd.inverting());
     let d = dir.join("literal");
     eclat::sim::ngspice::prepare_dir(spec, &d).unwrap();
     let inc = |p: &Path| p.canonicalize().unwrap().display().to_string();
+    // One inverter: the source falls for a rising pin, over the spec's source ramp.
+    let src_end = 0.3 + spec.sample.input.source_ramp_ns;
     let deck = format!(
-        "* literal check\n.lib \"{m}\" {sec}\n.include \"{c}\"\n.include \"{i8}\"\n.include \"{i16}\"\n.temp 25\n\
-vpwr vpwr 0 1.8\nvgnd vgnd 0 0\nvsrc src 0 pwl(0 0 0.3n 0 0.35n 1.8)\n\
-x1 src vgnd vgnd vpwr vpwr p1 sky130_fd_sc_hd__inv_8\nx2 p1 vgnd vgnd vpwr vpwr a sky130_fd_sc_hd__inv_16\n\
+        "* literal check\n.lib \"{m}\" {sec}\n.include \"{c}\"\n.include \"{i6}\"\n.temp 25\n\
+vpwr vpwr 0 1.8\nvgnd vgnd 0 0\nvsrc src 0 pwl(0 1.8 0.3n 1.8 {src_end}n 0)\n\
+x1 src vgnd vgnd vpwr vpwr a sky130_fd_sc_hd__inv_6\n\
 cx a 0 {cx}p\nxdut a vgnd vgnd vpwr vpwr x sky130_fd_sc_hd__clkbuf_4\ncl x 0 {cl}p\n\
 .control\nset num_threads=1\ntran 0.5p 3n 0 0.5p\n\
 meas tran a20 when v(a)=0.36 rise=1\nmeas tran a80 when v(a)=1.44 rise=1\nmeas tran a50 when v(a)=0.9 rise=1\n\
@@ -127,8 +129,7 @@ let ps = a80 - a20\nlet dl = x50 - a50\nlet tr = x80 - x20\necho \"RES ps=$&ps d
         m = inc(models),
         sec = spec.corner.model_section,
         c = inc(net),
-        i8 = inc(&pd.stages[0].netlist),
-        i16 = inc(&pd.stages[1].netlist),
+        i6 = inc(&pd.stages[0].netlist),
         cx = p.tuned_cap.unwrap(),
         cl = p.load,
     );
@@ -168,16 +169,17 @@ fn unreachable_target_is_an_error_naming_it() {
 fn missing_or_garbled_predriver_netlist_fails_clearly() {
     let GateCell { spec, h, cell, dir, net, models, pd } = gate_cell(1, "sky130_fd_sc_hd__clkbuf_4", "verify_gate_garbled");
     let pts = [cell.unseen[0]];
+    let first = pd.stages[0].cell.clone();
     let mut missing = pd.clone();
-    missing.stages[1].netlist = dir.join("net/no_such_inv_16.spice");
+    missing.stages[0].netlist = dir.join("net/no_such_predriver.spice");
     let e = verify_points(&spec, &h, &models, &cell, &net, Some(&missing), &pts, &dir).unwrap_err();
-    assert!(e.contains("sky130_fd_sc_hd__inv_16") && e.contains("no_such_inv_16.spice"), "{e}");
-    let garbled = dir.join("net/garbled_inv_8.spice");
+    assert!(e.contains(&first) && e.contains("no_such_predriver.spice"), "{e}");
+    let garbled = dir.join("net/garbled_predriver.spice");
     std::fs::write(&garbled, "* not a netlist\nM1 a b c d nfet\n").unwrap();
     let mut bad = pd.clone();
     bad.stages[0].netlist = garbled;
     let e = verify_points(&spec, &h, &models, &cell, &net, Some(&bad), &pts, &dir).unwrap_err();
-    assert!(e.contains("sky130_fd_sc_hd__inv_8") && e.contains("garbled_inv_8.spice"), "{e}");
+    assert!(e.contains(&first) && e.contains("garbled_predriver.spice"), "{e}");
     let e = verify_points(&spec, &h, &models, &cell, &net, None, &pts, &dir).unwrap_err();
     assert!(e.contains("\"gate\"") && e.contains("no pre-driver"), "{e}");
     let mut ramp = spec.clone();
