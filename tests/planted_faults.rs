@@ -1,6 +1,6 @@
 //! Planted faults. Each patch in tests/faults/ is a deliberate test bug: the test
 //! applies it to a copy of the source tree, builds the copy, runs it on the
-//! sample, and requires the named gate to miss on the named item through a value
+//! CI spec's sample (spec/ci.toml), and requires the named gate to miss on the named item through a value
 //! outside its tolerance (a gate row with pass=false and its figure past the
 //! limit), not through a simulator error. The list is fixed; every fault runs
 //! every time.
@@ -101,7 +101,9 @@ fn run_fault(f: &Fault, work: &Path) -> Result<(), String> {
     let run = work.join(format!("run-{}", f.patch.trim_end_matches(".patch")));
     let _ = std::fs::remove_dir_all(&run);
     let out = Command::new(target.join("release/eclat"))
-        .args(["run", "--no-path", "--no-step-check", "--no-comparisons", "--kinds", "extracted", "--cells", f.cells, "--out"])
+        .args(["run", "--no-path", "--no-step-check", "--no-comparisons", "--kinds", "extracted", "--cells", f.cells, "--spec"])
+        .arg(tree.join("spec/ci.toml"))
+        .arg("--out")
         .arg(&run)
         .env("ECLAT_TEMPLATES", tree.join("templates"))
         .output()

@@ -464,3 +464,33 @@ fn comparisons_are_checked() {
     assert_eq!(s.sample.comparisons.len(), 4);
     assert!(s.sample.comparisons.iter().all(|c| c.input == InputMode::Ramp));
 }
+
+/// The CI spec with the fields it may change taken out of both specs: what
+/// is left must be equal.
+#[test]
+fn ci_spec_differs_only_in_the_sample_grids() {
+    let ci_text = include_str!("../../spec/ci.toml");
+    assert!(Spec::parse(ci_text).is_ok());
+    let strip = |text: &str| -> toml::Value {
+        let mut v: toml::Value = toml::from_str(text).unwrap();
+        let sample = v.get_mut("sample").unwrap().as_table_mut().unwrap();
+        for c in sample.get_mut("cells").unwrap().as_array_mut().unwrap() {
+            let t = c.as_table_mut().unwrap();
+            for k in ["slews_ns", "loads_pf", "unseen"] {
+                assert!(t.remove(k).is_some(), "{k}");
+            }
+        }
+        let sc = sample.get_mut("step_check").unwrap().as_table_mut().unwrap();
+        for k in ["slew_indices", "load_indices"] {
+            assert!(sc.remove(k).is_some(), "{k}");
+        }
+        v
+    };
+    assert_eq!(strip(ci_text), strip(DEFAULT_SPEC));
+    // And it is smaller: fewer grid points and unseen points a cell.
+    let (ci, full) = (Spec::parse(ci_text).unwrap(), Spec::default_spec());
+    for (a, b) in ci.sample.cells.iter().zip(&full.sample.cells) {
+        assert!(a.slews_ns.len() * a.loads_pf.len() < b.slews_ns.len() * b.loads_pf.len());
+        assert!(a.unseen.len() < b.unseen.len());
+    }
+}
