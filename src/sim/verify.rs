@@ -1038,11 +1038,13 @@ fn gate_step(spec: &Spec, r1: f64, r2: f64, src: f64) -> f64 {
     (spec.sample.direct_step_fraction * r1.min(r2).min(src).min(0.01)).max(spec.sample.min_max_step_ns)
 }
 
-/// The fixed maximum step (ns) of a gate-driven row's tuning runs: the rule of
-/// [`gate_step`] with sample.input.direct_tune_step_fraction, which the step
-/// check does not divide (its rows tune the same capacitor).
-fn tune_step(spec: &Spec, r1: f64, r2: f64, src: f64) -> f64 {
-    spec.sample.input.direct_tune_step_fraction * r1.min(r2).min(src).min(0.01)
+/// The fixed maximum step (ns) of a gate-driven row's tuning runs:
+/// sample.input.direct_tune_step_fraction of the faster of the pin's two edges
+/// (as ramps of their targets) and 10 ps, which the step check does not
+/// divide (its rows tune the same capacitor); the source ramp's corners are
+/// breakpoints ngspice steps to.
+fn tune_step(spec: &Spec, r1: f64, r2: f64) -> f64 {
+    spec.sample.input.direct_tune_step_fraction * r1.min(r2).min(0.01)
 }
 
 /// Time (ns) a gate-driven pin edge is given, from the source's start: the
@@ -1102,7 +1104,7 @@ fn gate_comb_columns(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, j
                 put("tnd", seconds(tnd));
                 put("tst", seconds(tnd + 0.05));
                 put("st", seconds(st));
-                put("sq", seconds(tune_step(spec, r1, r2, src)));
+                put("sq", seconds(tune_step(spec, r1, r2)));
                 put("cload", farads(l));
                 for o in &others {
                     let level = side.get(*o).copied().ok_or_else(|| format!("{}: side state lacks {o}", cell.name))?;
@@ -1150,7 +1152,7 @@ fn gate_flop_columns(spec: &Spec, lv: &Levels, g: &GateDrive, points: &[[f64; 2]
             put("tnd", tnd);
             put("tst", tnd + 0.05);
             put("st", gate_step(spec, r1, r2, src));
-            put("sq", tune_step(spec, r1, r2, src));
+            put("sq", tune_step(spec, r1, r2));
         }
         cols.entry("cload".into()).or_default().push(farads(l));
         put_tuning(&mut cols, lv, g, 1, s, Edge::Rise);

@@ -214,8 +214,9 @@ pub struct TuneWindow {
 /// end); the final run 3 ramps + 0.2 ns later
 /// (the pin near its rail, for the last waveform level). The maximum step is
 /// sample.input.tune_step_fraction of the fastest edge that shapes the pin's
-/// waveform (the ramp, the source ramp and internal_edge_ns, the stand-in for
-/// the chain's internal edges); the step check does not divide it, so its
+/// waveform (the ramp and internal_edge_ns, the stand-in for the chain's
+/// internal edges; the source ramp's corners are breakpoints, see
+/// [`gate_edge_ns`]); the step check does not divide it, so its
 /// sessions tune the same capacitor: the tuning measures the pin only, and
 /// every point measures it again under the full rule (its output edges
 /// counted too), where a miss is an error.
@@ -224,7 +225,7 @@ pub fn tune_window(spec: &Spec, th: &Thresholds, row: &TuneRow) -> TuneWindow {
     let src = spec.sample.input.source_ramp_ns;
     let window = 0.4 + src + 1.25 * ramp;
     let final_window = window + 3.0 * ramp + 0.2;
-    let step = spec.sample.input.tune_step_fraction * ramp.min(src).min(spec.sample.internal_edge_ns);
+    let step = spec.sample.input.tune_step_fraction * ramp.min(spec.sample.internal_edge_ns);
     TuneWindow { window, final_window, step }
 }
 
@@ -246,10 +247,14 @@ pub fn level_volts(e: Edge, x: f64, vdd: f64) -> f64 {
 }
 
 /// The edge that counts as the internal edge in the gate decks' step rule:
-/// the faster of internal_edge_ns and the source ramp (the chain's first
-/// stage sees the source ramp).
+/// internal_edge_ns, as in the ramp decks. The source ramp is not counted: it
+/// is the chain's own input, whose corners ngspice steps to as breakpoints and
+/// whose edge its truncation-error control resolves; the pin's edges and the
+/// output's are counted, and the step check (step/4) judges the tables. (Counted,
+/// the 20 ps source ramp held every gate point to a 1.5 ps step, 2.5 times the
+/// ramp decks' count of steps.)
 pub fn gate_edge_ns(spec: &Spec) -> f64 {
-    spec.sample.internal_edge_ns.min(spec.sample.input.source_ramp_ns)
+    spec.sample.internal_edge_ns
 }
 
 /// The tuning vectors of a session (seconds, farads, volts): `tgt` the

@@ -89,15 +89,15 @@ fn tune_windows_cover_the_edge_and_its_tail() {
     let src = spec.sample.input.source_ramp_ns;
     assert!((w.window - (0.4 + src + 1.25 * ramp)).abs() < 1e-12);
     assert!((w.final_window - (w.window + 3.0 * ramp + 0.2)).abs() < 1e-12);
-    let want = spec.sample.input.tune_step_fraction * ramp.min(src).min(spec.sample.internal_edge_ns);
+    let want = spec.sample.input.tune_step_fraction * ramp.min(spec.sample.internal_edge_ns);
     assert_eq!(w.step, want);
     // The step check's spec (fractions and floor divided) tunes with the same step.
     assert_eq!(tune_window(&spec.divided_steps(), &t, &row).step, w.step);
     // The output load does not set the tuning's step (the points' rule counts it).
     assert_eq!(tune_window(&spec, &t, &TuneRow { load: 0.0001, ..row.clone() }).step, w.step);
-    // A fast target's own ramp does, where it is faster than the source ramp.
+    // A fast target's own ramp does (the source ramp does not).
     let mut fast_src = spec.clone();
-    fast_src.sample.input.source_ramp_ns = 1.0;
+    fast_src.sample.input.source_ramp_ns = 0.001;
     let fast = tune_window(&fast_src, &t, &TuneRow { slew: 0.0230506, ..row.clone() });
     assert!((fast.step - spec.sample.input.tune_step_fraction * t.ramp_rise(0.0230506)).abs() < 1e-15);
     // A slower target waits longer.
@@ -114,11 +114,11 @@ fn levels_map_to_volts_by_edge() {
 }
 
 #[test]
-fn the_gate_edge_is_the_faster_of_internal_and_source() {
+fn the_gate_edge_is_the_internal_edge_whatever_the_source_ramp() {
     let mut spec = Spec::default_spec();
     spec.sample.internal_edge_ns = 0.05;
     spec.sample.input.source_ramp_ns = 0.03;
-    assert_eq!(gate_edge_ns(&spec), 0.03);
+    assert_eq!(gate_edge_ns(&spec), 0.05);
     spec.sample.input.source_ramp_ns = 0.08;
     assert_eq!(gate_edge_ns(&spec), 0.05);
 }
