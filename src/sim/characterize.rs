@@ -795,6 +795,24 @@ pub(crate) fn at_rail(v: f64, high: bool, vdd: f64) -> bool {
     if high { v > 0.95 * vdd } else { v < 0.05 * vdd }
 }
 
+/// The output-edge fields of a combinational deck: for the output edges `a`
+/// (after the input's rise) and `b` (after its fall), the delay threshold
+/// (OUT_), the first and second slew-threshold crossings (LO_, HI_) and the
+/// direction word (DIR_).
+pub(crate) fn output_edge_fields(f: &mut BTreeMap<&'static str, String>, th: &Thresholds, a: Edge, b: Edge) {
+    let edge_th = |e: Edge| match e {
+        Edge::Rise => (th.out_rise, th.rise_lo, th.rise_hi),
+        Edge::Fall => (th.out_fall, th.fall_hi, th.fall_lo),
+    };
+    for (e, out, lo, hi, dir) in [(a, "OUT_A", "LO_A", "HI_A", "DIR_A"), (b, "OUT_B", "LO_B", "HI_B", "DIR_B")] {
+        let (o, l, h) = edge_th(e);
+        f.insert(out, v(o));
+        f.insert(lo, v(l));
+        f.insert(hi, v(h));
+        f.insert(dir, e.word().into());
+    }
+}
+
 fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcRun, Attempts), String> {
     let Kind::Comb { input, output, side, expect } = &job.kind else { unreachable!() };
     let cell = job.cell;
@@ -823,21 +841,7 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
     f.insert("INDICES", indices(job.points.len()));
     f.insert("IN_RISE", v(th.in_rise));
     f.insert("IN_FALL", v(th.in_fall));
-    // LO/HI are the first and second slew-threshold crossings of the edge.
-    let edge_th = |e: Edge| match e {
-        Edge::Rise => (th.out_rise, th.rise_lo, th.rise_hi),
-        Edge::Fall => (th.out_fall, th.fall_hi, th.fall_lo),
-    };
-    let (oa, la, ha) = edge_th(a);
-    let (ob, lb, hb) = edge_th(b);
-    f.insert("OUT_A", v(oa));
-    f.insert("LO_A", v(la));
-    f.insert("HI_A", v(ha));
-    f.insert("DIR_A", a.word().into());
-    f.insert("OUT_B", v(ob));
-    f.insert("LO_B", v(lb));
-    f.insert("HI_B", v(hb));
-    f.insert("DIR_B", b.word().into());
+    output_edge_fields(&mut f, th, a, b);
     let text = template::render("spice/char_comb.sp", &f)?;
     let all = ngspice::run_deck(dir, name, &text, &what)?;
     let recs = last_records(&all, job.points.len(), &what)?;

@@ -693,6 +693,17 @@ fn comb_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
     Ok(out)
 }
 
+/// The flop's data edges (ns), one a clock period `per` apart from `d1`: D
+/// rises at d1 (ramp to d1r), falls at d2 (to d2f), rises at d3 (to d3r).
+fn data_edges(put: &mut impl FnMut(&str, f64), d1: f64, per: f64) {
+    put("d1", d1);
+    put("d1r", d1 + DATA_RAMP_NS);
+    put("d2", d1 + per);
+    put("d2f", d1 + per + DATA_RAMP_NS);
+    put("d3", d1 + 2.0 * per);
+    put("d3r", d1 + 2.0 * per + DATA_RAMP_NS);
+}
+
 /// The per-point vectors of a flop session (seconds, farads).
 fn flop_columns(spec: &Spec, lv: &Levels, points: &[[f64; 2]]) -> BTreeMap<String, Vec<f64>> {
     let mut cols: BTreeMap<String, Vec<f64>> = BTreeMap::new();
@@ -712,13 +723,7 @@ fn flop_columns(spec: &Spec, lv: &Levels, points: &[[f64; 2]]) -> BTreeMap<Strin
                 put(&format!("e{n}f"), e + r1 + set + r2);
             }
         }
-        let d1 = e1 + r1 + set + r2 + 0.3;
-        put("d1", d1);
-        put("d1r", d1 + DATA_RAMP_NS);
-        put("d2", d1 + per);
-        put("d2f", d1 + per + DATA_RAMP_NS);
-        put("d3", d1 + 2.0 * per);
-        put("d3r", d1 + 2.0 * per + DATA_RAMP_NS);
+        data_edges(&mut put, e1 + r1 + set + r2 + 0.3, per);
         let tnd = e1 + 3.0 * per + r1 + set;
         put("tnd", tnd);
         put("tst", tnd + 0.05);
@@ -1141,13 +1146,7 @@ fn gate_flop_columns(spec: &Spec, lv: &Levels, g: &GateDrive, points: &[[f64; 2]
                     put(&format!("e{n}hs"), e + g1 + set + src);
                 }
             }
-            let d1 = e1 + g1 + set + g2 + 0.3;
-            put("d1", d1);
-            put("d1r", d1 + DATA_RAMP_NS);
-            put("d2", d1 + per);
-            put("d2f", d1 + per + DATA_RAMP_NS);
-            put("d3", d1 + 2.0 * per);
-            put("d3r", d1 + 2.0 * per + DATA_RAMP_NS);
+            data_edges(&mut put, e1 + g1 + set + g2 + 0.3, per);
             let tnd = e1 + 3.0 * per + g1 + set;
             put("tnd", tnd);
             put("tst", tnd + 0.05);

@@ -662,20 +662,7 @@ pub(super) fn comb_deck(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predriv
     let (r0, r1) = source_levels(drive.inverting(), Edge::Rise, vdd);
     f.insert("SRC_RISE", format!("{} {}", v(r0), v(r1)));
     f.insert("SRC_FALL", format!("{} {}", v(r1), v(r0)));
-    let edge_th = |e: Edge| match e {
-        Edge::Rise => (th.out_rise, th.rise_lo, th.rise_hi),
-        Edge::Fall => (th.out_fall, th.fall_hi, th.fall_lo),
-    };
-    let (oa, la, ha) = edge_th(a);
-    let (ob, lb, hb) = edge_th(b);
-    f.insert("OUT_A", v(oa));
-    f.insert("LO_A", v(la));
-    f.insert("HI_A", v(ha));
-    f.insert("DIR_A", a.word().into());
-    f.insert("OUT_B", v(ob));
-    f.insert("LO_B", v(lb));
-    f.insert("HI_B", v(hb));
-    f.insert("DIR_B", b.word().into());
+    super::output_edge_fields(&mut f, th, a, b);
     let text = template::render("spice/char_comb_gate.sp", &f)?;
     Ok(GateDeck { text, rows, run_points, order })
 }
