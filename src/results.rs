@@ -134,6 +134,10 @@ pub struct RunResult {
     /// unmet figures; no gate.
     #[serde(default)]
     pub goals_missed: Vec<Unmet>,
+    /// The gate-shaped input of each gated kind: its tunings and how near the
+    /// pins' measured slews came to their targets (empty in the ramp mode).
+    #[serde(default)]
+    pub drive: Vec<DriveSummary>,
     /// The stress parameters of every extracted device of each cell: measured
     /// from the layout beside the kit CDL's (empty when no extracted kind with
     /// stress parameters ran).
@@ -313,4 +317,25 @@ pub struct KitCompare {
     pub gated: bool,
     /// Per arc.
     pub arcs: Vec<crate::judge::kit_compare::ArcKitCompare>,
+}
+
+/// The gate-shaped input of one netlist kind: the tunings of characterization
+/// and of the direct runs, and the largest misses of the pins' measured 20-80%
+/// slews against their targets.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct DriveSummary {
+    /// Netlist kind.
+    pub kind: String,
+    /// Characterization's tunings (a session, slew and edge each).
+    pub tunings: usize,
+    /// Smallest and largest tuned capacitor, pF.
+    pub cx_pf: (f64, f64),
+    /// Largest |measured / target - 1| of the tunings' final runs.
+    pub tuning_miss: f64,
+    /// Largest |measured / index_1 - 1| over every characterization point.
+    pub point_miss: f64,
+    /// Direct runs at unseen points (rows times edges measured).
+    pub direct_rows: usize,
+    /// Largest |measured / point slew - 1| of the direct runs.
+    pub direct_miss: f64,
 }

@@ -5,6 +5,7 @@
 
 pub mod correlate;
 pub mod coverage;
+pub mod drive;
 pub mod gate;
 pub mod goals;
 pub mod kit_compare;

@@ -347,6 +347,10 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
             library::step_check(&inp, kind, &ch, &direct, &ch_fine, &direct_fine, res)?;
         }
         res.kit_compare.push(compare::kit_compare(&inp, kind, spec.sample.input.mode, true, &ch)?);
+        let direct_points: Vec<&crate::sim::verify::VerifyPoint> = direct.points.values().flatten().collect();
+        if let Some(d) = crate::judge::drive::drive_summary(kind, &ch.tunings, &direct_points)? {
+            res.drive.push(d);
+        }
         let lr = library::finish_kind(&inp, kind, n, ch, direct, res)?;
         res.libraries.push(lr);
     }

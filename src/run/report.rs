@@ -385,6 +385,7 @@ pub fn markdown(spec: &Spec, res: &RunResult) -> String {
         s.push_str(&library_section(res, lib));
     }
     s.push_str(&accuracy::stress_section(res));
+    s.push_str(&accuracy::drive_section(spec, res));
     s.push_str(&accuracy::kit_medians(spec, res));
     if let Some(p) = &res.path {
         s.push_str(&path_summary(spec, p));

@@ -182,6 +182,50 @@ pub fn stress_section(res: &RunResult) -> String {
     s
 }
 
+/// The input-drive section: the mode, the pre-driver, and per gated kind the
+/// tunings and the largest misses of the pins' measured slews.
+pub fn drive_section(spec: &Spec, res: &RunResult) -> String {
+    let i = &spec.sample.input;
+    let mut s = String::from("## Input drive
+
+");
+    match i.mode {
+        crate::spec::InputMode::Ramp => {
+            let _ = writeln!(s, "Mode ramp: every table's related pin is driven by a linear ramp whose 0-100% length is the slew over the width of the slew thresholds.\n");
+            return s;
+        }
+        crate::spec::InputMode::Gate => {}
+    }
+    let _ = writeln!(
+        s,
+        "Mode gate: every delay and transition table's related pin, and every direct run's at unseen points, is driven by the pre-driver {} (of the kind's netlists), fed by a {} ns source ramp, with a capacitor on the pin's net tuned inside each session: characterization by bisection ({} halvings in log scale of [{}, {}] pF, both ends checked first), the direct runs by their own regula falsi within the same bracket and count. Each point's measured 20-80% slew at the pin must lie within {:.1}% of its index_1 value. The tables and the driver waveforms written (normalized_driver_waveform, one a cell, pin and edge) assume that gate-shaped input; pin capacitances are measured with ramps. The kit's index_1 point 0.01 ns is out of any kit gate's reach and not on the grids.\n",
+        i.predriver.join(" -> "),
+        i.source_ramp_ns,
+        i.tune_halvings,
+        i.tune_cap_min_pf,
+        i.tune_cap_max_pf,
+        100.0 * i.slew_tolerance
+    );
+    let _ = writeln!(s, "| kind | tunings | Cx pF (least .. greatest) | largest tuning-run miss | largest point miss | direct runs | largest direct-run miss |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|");
+    for d in &res.drive {
+        let _ = writeln!(
+            s,
+            "| {} | {} | {:.5} .. {:.4} | {:.3}% | {:.3}% | {} | {:.3}% |",
+            d.kind,
+            d.tunings,
+            d.cx_pf.0,
+            d.cx_pf.1,
+            100.0 * d.tuning_miss,
+            100.0 * d.point_miss,
+            d.direct_rows,
+            100.0 * d.direct_miss
+        );
+    }
+    let _ = writeln!(s);
+    s
+}
+
 /// The figures against the project's goals: the goals, and each figure that
 /// misses one (also on the list of unmet figures).
 pub fn goals_section(spec: &Spec, res: &RunResult) -> String {

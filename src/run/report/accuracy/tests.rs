@@ -86,3 +86,24 @@ fn path_side_by_side_gives_each_librarys_own_errors() {
     assert!(text.contains("eclat (gated) +1.00%, eclat extracted, ramp input -3.00%"), "{text}");
     assert!(!text.contains("+50.0"), "{text}");
 }
+
+#[test]
+fn drive_section_gives_each_kinds_tunings_and_the_ramp_mode_says_so() {
+    let mut res = RunResult::default();
+    res.drive.push(crate::results::DriveSummary {
+        kind: "extracted".into(),
+        tunings: 84,
+        cx_pf: (0.0213, 2.5),
+        tuning_miss: 0.0004,
+        point_miss: 0.0047,
+        direct_rows: 30,
+        direct_miss: 0.002,
+    });
+    let spec = Spec::default_spec();
+    let text = drive_section(&spec, &res);
+    assert!(text.contains("pre-driver sky130_fd_sc_hd__inv_6"), "{text}");
+    assert!(text.contains("| extracted | 84 | 0.02130 .. 2.5000 | 0.040% | 0.470% | 30 | 0.200% |"), "{text}");
+    let mut ramp = spec.clone();
+    ramp.sample.input.mode = crate::spec::InputMode::Ramp;
+    assert!(drive_section(&ramp, &res).contains("Mode ramp"));
+}
