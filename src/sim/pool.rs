@@ -106,9 +106,9 @@ pub fn eta_seconds(s_per_unit: f64, units_left: f64, workers: usize) -> f64 {
 /// `[<stage>] job k/n done: <label>; <elapsed> s elapsed, about <eta> s left`
 /// ("failed" in place of "done" for a job that failed). Elapsed is given to a
 /// tenth of a second, the estimate to the second.
-pub fn progress_line(stage: &str, k: usize, n: usize, label: &str, ok: bool, elapsed_s: f64, eta_s: f64) -> String {
+pub fn progress_line(stage: &str, k: usize, n: usize, label: &str, ok: bool, job_s: f64, elapsed_s: f64, eta_s: f64) -> String {
     let how = if ok { "done" } else { "failed" };
-    format!("[{stage}] job {k}/{n} {how}: {label}; {elapsed_s:.1} s elapsed, about {eta_s:.0} s left")
+    format!("[{stage}] job {k}/{n} {how} in {job_s:.1} s: {label}; {elapsed_s:.1} s elapsed, about {eta_s:.0} s left")
 }
 
 /// Tasks ended so far, the sum of their wall times and of their expected
@@ -170,7 +170,7 @@ impl Progress<'_> {
         let k = t.add(job_s, cost);
         let left = if k >= self.n { 0.0 } else { (self.total_cost - t.cost_done).max(0.0) };
         let eta = eta_seconds(t.s_per_unit(), left, self.workers);
-        progress_line(self.stage, k, self.n, label, ok, elapsed_s, eta)
+        progress_line(self.stage, k, self.n, label, ok, job_s, elapsed_s, eta)
     }
 }
 

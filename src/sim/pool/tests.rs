@@ -134,12 +134,12 @@ fn a_mapped_task_keeps_label_and_length() {
 #[test]
 fn progress_line_format() {
     assert_eq!(
-        progress_line("characterize", 3, 40, "sky130_fd_sc_hd__dfxtp_1 CLK->Q, chunk 2/4, 13 points", true, 12.345, 149.6),
-        "[characterize] job 3/40 done: sky130_fd_sc_hd__dfxtp_1 CLK->Q, chunk 2/4, 13 points; 12.3 s elapsed, about 150 s left"
+        progress_line("characterize", 3, 40, "sky130_fd_sc_hd__dfxtp_1 CLK->Q, chunk 2/4, 13 points", true, 4.56, 12.345, 149.6),
+        "[characterize] job 3/40 done in 4.6 s: sky130_fd_sc_hd__dfxtp_1 CLK->Q, chunk 2/4, 13 points; 12.3 s elapsed, about 150 s left"
     );
     assert_eq!(
-        progress_line("verify", 1, 2, "a B1->X", false, 0.04, 0.0),
-        "[verify] job 1/2 failed: a B1->X; 0.0 s elapsed, about 0 s left"
+        progress_line("verify", 1, 2, "a B1->X", false, 0.04, 0.04, 0.0),
+        "[verify] job 1/2 failed in 0.0 s: a B1->X; 0.0 s elapsed, about 0 s left"
     );
 }
 
@@ -158,11 +158,11 @@ fn each_ended_job_gives_its_line_with_the_jobs_left() {
     let p = Progress { stage: "characterize", n: 4, total_cost: 4.0, workers: 2, t0: Instant::now(), tally: Mutex::new(Tally::default()) };
     let mut t = Tally::default();
     // 2 s: mean 2 s, 3 jobs left on 2 workers.
-    assert_eq!(p.count(&mut t, "a", true, 2.0, 1.0, 2.0), "[characterize] job 1/4 done: a; 2.0 s elapsed, about 3 s left");
+    assert_eq!(p.count(&mut t, "a", true, 2.0, 1.0, 2.0), "[characterize] job 1/4 done in 2.0 s: a; 2.0 s elapsed, about 3 s left");
     // 6 s: mean 4 s, 2 left on 2 workers.
-    assert_eq!(p.count(&mut t, "b", false, 6.0, 1.0, 6.5), "[characterize] job 2/4 failed: b; 6.5 s elapsed, about 4 s left");
-    assert_eq!(p.count(&mut t, "c", true, 1.0, 1.0, 7.0), "[characterize] job 3/4 done: c; 7.0 s elapsed, about 2 s left");
-    assert_eq!(p.count(&mut t, "d", true, 1.0, 1.0, 8.0), "[characterize] job 4/4 done: d; 8.0 s elapsed, about 0 s left");
+    assert_eq!(p.count(&mut t, "b", false, 6.0, 1.0, 6.5), "[characterize] job 2/4 failed in 6.0 s: b; 6.5 s elapsed, about 4 s left");
+    assert_eq!(p.count(&mut t, "c", true, 1.0, 1.0, 7.0), "[characterize] job 3/4 done in 1.0 s: c; 7.0 s elapsed, about 2 s left");
+    assert_eq!(p.count(&mut t, "d", true, 1.0, 1.0, 8.0), "[characterize] job 4/4 done in 1.0 s: d; 8.0 s elapsed, about 0 s left");
 }
 
 #[test]
@@ -171,7 +171,7 @@ fn the_estimate_left_weighs_the_lengths_left() {
     // 2 units are left on 1 worker: about 2 s.
     let p = Progress { stage: "s", n: 3, total_cost: 8.0, workers: 1, t0: Instant::now(), tally: Mutex::new(Tally::default()) };
     let mut t = Tally::default();
-    assert_eq!(p.count(&mut t, "long", true, 6.0, 6.0, 6.0), "[s] job 1/3 done: long; 6.0 s elapsed, about 2 s left");
+    assert_eq!(p.count(&mut t, "long", true, 6.0, 6.0, 6.0), "[s] job 1/3 done in 6.0 s: long; 6.0 s elapsed, about 2 s left");
 }
 
 #[test]
