@@ -22,7 +22,7 @@ Run the tests (what CI runs):
     bash .ci/run
 
 CI runs the main job on spec/ci.toml: the embedded spec with a smaller fixed
-sample (4 x 4 grids, 3 unseen points a cell, 9 step-check points), the same
+sample (4 x 4 grids, 3 unseen points a cell, 6 step-check points), the same
 gates and limits; a unit test fails on any other difference between the two.
 The planted faults run on it too. The published report is a full run of the
 embedded spec.
