@@ -77,7 +77,7 @@ pub fn kit_medians(spec: &Spec, res: &RunResult) -> String {
     let cols = ordered(&res.kit_compare);
     let _ = writeln!(
         s,
-        "Each entry is the median |error| against the kit's tables at the grid points, with the signed median in brackets (model over kit, minus 1). \"gated\" marks the libraries this run writes and gates (input mode {}); the others are comparison characterizations (spec `sample.comparisons`), reported only. extracted: sa and sb measured from each cell's layout on every extracted device; extracted_cdl: the kit CDL netlist's sa, sb and sd on every device; extracted_nostress: as Magic writes it. The effect columns give the change of the signed median over the four tables: stress = extracted ramp minus extracted_nostress ramp; input = extracted gate minus extracted ramp.\n",
+        "Each entry is the median |error| against the kit's tables at the grid points, with the signed median in brackets (model over kit, minus 1). \"gated\" marks the libraries this run writes and gates (input mode {}); the others are comparison characterizations (spec `sample.comparisons`), reported only: neither gated nor run again by the step check. extracted: sa and sb measured from each cell's layout on every extracted device; extracted_cdl: the kit CDL netlist's sa, sb and sd on every device; extracted_nostress: as Magic writes it. The effect columns give the change of the signed median over the four tables: stress = extracted ramp minus extracted_nostress ramp; input = extracted gate minus extracted ramp.\n",
         spec.sample.input.mode.name()
     );
     let stress = (pick(&res.kit_compare, "extracted_nostress", "ramp"), pick(&res.kit_compare, "extracted", "ramp"));
