@@ -282,9 +282,11 @@ fn every_kit_layout_measures() {
 /// clkbuf_4 A->X at six of the kit table's grid points with each extracted
 /// kind (no stress parameters, the CDL's, measured), printed beside the
 /// kit's value at the same point; the stress parameters move every value.
+/// Ramp input, so that only the stress parameters differ.
 #[test]
 fn clkbuf4_delays_by_stress_kind() {
-    let spec = common::spec(2);
+    let mut spec = common::spec(2);
+    spec.sample.input.mode = eclat::spec::InputMode::Ramp;
     let h = common::kit_header();
     let cell = spec.cell(CLKBUF).unwrap().clone();
     let kit = eclat::formats::liberty::read_file(&spec.kit_file(&spec.corner.liberty).unwrap()).unwrap();
@@ -297,7 +299,7 @@ fn clkbuf4_delays_by_stress_kind() {
         let dir = common::run_dir(&format!("stress/delay_{}", kind.name()));
         let (nets, _) = prepare_with_stress(&spec, kind, &[CLKBUF.to_string()], &dir).unwrap();
         let models = common::models(&spec, std::slice::from_ref(&nets[0].path), &dir);
-        let runs = eclat::sim::characterize::characterize_points(&spec, &h, &models, &cell, &nets[0].path, &[], &pts, &dir.join("char")).unwrap();
+        let runs = eclat::sim::characterize::characterize_points(&spec, &h, &models, &cell, &nets[0].path, &[], &pts, None, &dir.join("char")).unwrap();
         assert_eq!(runs.len(), 1);
         by_kind.push((kind, runs[0].points.clone()));
     }
