@@ -125,7 +125,18 @@ fn run_fault(f: &Fault, work: &Path) -> Result<(), String> {
             && r["value"].as_f64().unwrap_or(0.0) > r["limit"].as_f64().unwrap_or(f64::INFINITY)
     });
     let Some(hit) = hit else {
-        return Err(format!("{}: gate {} did not miss on {} through a value past its limit\n{log}", f.patch, f.gate, f.item));
+        let figures: Vec<String> = rows
+            .iter()
+            .filter(|r| r["gate"].as_str() == Some(f.gate) && r["item"].as_str() == Some(f.item))
+            .map(|r| format!("{} {:.4} (limit {})", r["judged"].as_str().unwrap_or("?"), r["value"].as_f64().unwrap_or(f64::NAN), r["limit"]))
+            .collect();
+        return Err(format!(
+            "{}: gate {} did not miss on {} through a value past its limit (its rows: {})\n{log}",
+            f.patch,
+            f.gate,
+            f.item,
+            figures.join(", ")
+        ));
     };
     println!(
         "caught: {} by {} ({}) on {}: {:.4} > limit {} ({})",
