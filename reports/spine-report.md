@@ -1,12 +1,26 @@
 # Eclat run report: sky130_fd_sc_hd at tt_025C_1v80
 
-Made by `target/release/eclat run --out runs/pub --publish` at commit fe27ca334401, started 2026-12-17 17:15:48 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
+Made by `target/release/eclat run --publish` at commit b1f864a55c7c, started 2026-12-17 21:49:57 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
 
 Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
 
-Verdict: 228 gate rows judged on the written files, 0 missed. 3 items left out of the written libraries (on the list of unmet figures).
+Verdict: 242 gate rows judged on the written files, 0 missed. 1 items left out of the written libraries (on the list of unmet figures).
 
 Limits (spec/eclat.toml): kit median 10% extracted, 25% plain; unseen points max(5%, 2 ps); timed path 10%; SDF arrival 1 ps; written pin capacitance against an independent run 10%; step convergence (step divided by 4) max(0.2%, 0.5 ps) for tables (0.2% for pin capacitances), max(0.5%, 1 ps) for the direct runs.
+
+## Figures against the project's goals
+
+Goals (spec `[goals]`, tighter than the limits; they gate nothing): kit median at most 5% on every written arc of an extracted library; the spine path with Eclat's Liberty within 1% of ngspice for each path_delay and edge; the capture clock from the common point within 2%.
+
+Not met in this run (each also on the list of unmet figures):
+
+- kit median of extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X (gate input), goal 5%: not met: 5.5% (signed +5.5%) in this run
+- kit median of extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X (gate input), goal 5%: not met: 6.9% (signed +6.9%) in this run
+- kit median of extracted sky130_fd_sc_hd__a2bb2o_1 B2->X (gate input), goal 5%: not met: 5.2% (signed +5.2%) in this run
+- spine path with Eclat's Liberty, max rise at D, goal 1%: not met: +1.34% (OpenSTA 0.8090 ns, ngspice 0.7983 ns) in this run
+- spine path with Eclat's Liberty, max fall at D, goal 1%: not met: +1.70% (OpenSTA 0.9412 ns, ngspice 0.9255 ns) in this run
+- spine path with Eclat's Liberty, min rise at D, goal 1%: not met: +1.34% (OpenSTA 0.8090 ns, ngspice 0.7983 ns) in this run
+- spine path with Eclat's Liberty, min fall at D, goal 1%: not met: +1.70% (OpenSTA 0.9412 ns, ngspice 0.9255 ns) in this run
 
 ## extracted netlists: library eclat_hd_extracted_tt_025C_1v80
 
@@ -14,58 +28,63 @@ Kit median: the median |error| over every entry of the arc's four tables at the 
 
 | arc | kit median | per table | unseen worst | at | written |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 10.5% MISS | cell_rise 11.0% (signed +11.0%), cell_fall 9.4% (signed +9.4%), rise_transition 11.7% (signed +11.7%), fall_transition 4.8% (signed +4.8%) | 1.63% pass | worst cell_fall at (0.9 ns, 0.0052 pF): model 0.39671 ns, ngspice 0.40327 ns, error -1.63% (-6.56 ps) | left out |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 11.8% MISS | cell_rise 13.1% (signed +13.1%), cell_fall 11.1% (signed +11.1%), rise_transition 11.7% (signed +11.7%), fall_transition 5.7% (signed +5.7%) | 1.53% pass | worst cell_fall at (0.9 ns, 0.0052 pF): model 0.38171 ns, ngspice 0.38765 ns, error -1.53% (-5.94 ps) | left out |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | 7.8% pass | cell_rise 6.2% (signed +6.2%), cell_fall 7.4% (signed +7.4%), rise_transition 12.0% (signed +12.0%), fall_transition 5.3% (signed +5.3%) | 2.66% pass | worst cell_rise at (0.9 ns, 0.0052 pF): model 0.27504 ns, ngspice 0.28254 ns, error -2.66% (-7.51 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | 8.4% pass | cell_rise 8.3% (signed +8.3%), cell_fall 6.1% (signed +6.1%), rise_transition 12.0% (signed +12.0%), fall_transition 6.0% (signed +6.0%) | 2.68% pass | worst cell_rise at (0.9 ns, 0.0052 pF): model 0.28226 ns, ngspice 0.29004 ns, error -2.68% (-7.79 ps) | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | 5.6% pass | cell_rise 5.9% (signed -5.9%), cell_fall 4.6% (signed +4.6%), rise_transition 7.2% (signed -7.2%), fall_transition 5.7% (signed -0.5%) | 3.15% pass | worst cell_rise at (0.9 ns, 0.009 pF): model 0.29158 ns, ngspice 0.30108 ns, error -3.15% (-9.50 ps) | yes |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 5.1% pass | cell_rise 3.2% (signed +1.8%), cell_fall 3.8% (signed +3.8%), rise_transition 14.6% (signed +14.6%), fall_transition 4.4% (signed -1.6%) | 1.49% pass | worst cell_fall at (0.9 ns, 0.0052 pF): model 0.47499 ns, ngspice 0.48220 ns, error -1.49% (-7.21 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 5.5% pass | cell_rise 5.7% (signed +5.7%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%) | 1.54% pass | worst cell_fall at (0.90001 ns, 0.0052 pF): model 0.39015 ns, ngspice 0.39625 ns, error -1.54% (-6.10 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 6.9% pass | cell_rise 8.1% (signed +8.1%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%) | 1.44% pass | worst cell_fall at (0.90011 ns, 0.0052 pF): model 0.37427 ns, ngspice 0.37976 ns, error -1.44% (-5.49 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | 4.2% pass | cell_rise 0.9% (signed +0.9%), cell_fall 7.6% (signed +7.6%), rise_transition 1.6% (signed +1.6%), fall_transition 5.5% (signed +5.5%) | 2.52% pass | worst cell_rise at (0.900039 ns, 0.0052 pF): model 0.27712 ns, ngspice 0.28428 ns, error -2.52% (-7.15 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | 5.2% pass | cell_rise 4.6% (signed +4.6%), cell_fall 8.4% (signed +8.4%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%) | 2.63% pass | worst cell_rise at (0.9001250000000001 ns, 0.0052 pF): model 0.27604 ns, ngspice 0.28351 ns, error -2.63% (-7.47 ps) | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | 4.7% pass | cell_rise 3.4% (signed -2.6%), cell_fall 2.6% (signed +2.4%), rise_transition 7.7% (signed -5.6%), fall_transition 5.9% (signed +0.8%) | 2.86% pass | worst cell_rise at (0.9002129999999999 ns, 0.009 pF): model 0.30245 ns, ngspice 0.31137 ns, error -2.86% (-8.92 ps) | yes |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 4.6% pass | cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.8% (signed +0.2%) | 1.40% pass | worst cell_fall at (0.9001899999999999 ns, 0.0052 pF): model 0.48045 ns, ngspice 0.48726 ns, error -1.40% (-6.81 ps) | yes |
 
 Pin capacitance: the written entries read back against an independent ngspice run (another deck and method than characterization; gated): rise_capacitance and fall_capacitance (the `capacitance` rows), and the `capacitance` attribute against the mean of the run's rise and fall (the `capacitance attribute` rows); and against the kit's (reported, not gated: no timing table).
 
 | pin | independent run | detail | rise vs kit | fall vs kit |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 CLK capacitance | 3.4% pass | rise_capacitance 0.001652 pF vs 0.001711 (-3.4%), fall_capacitance 0.001581 vs 0.001559 (+1.4%) | -12.0% | -7.7% |
-| sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute | 1.1% pass | capacitance 0.001616 pF vs 0.001635 (mean of the run's rise and fall), -1.1% | - | - |
-| sky130_fd_sc_hd__dfxtp_1 D capacitance | 1.6% pass | rise_capacitance 0.001627 pF vs 0.001601 (+1.6%), fall_capacitance 0.001521 vs 0.001540 (-1.2%) | -2.8% | -9.5% |
-| sky130_fd_sc_hd__dfxtp_1 D capacitance attribute | 0.2% pass | capacitance 0.001574 pF vs 0.001570 (mean of the run's rise and fall), +0.2% | - | - |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance | 0.4% pass | rise_capacitance 0.001342 pF vs 0.001342 (-0.1%), fall_capacitance 0.001296 vs 0.001301 (-0.4%) | -5.4% | -3.9% |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance attribute | 0.2% pass | capacitance 0.001319 pF vs 0.001322 (mean of the run's rise and fall), -0.2% | - | - |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance | 5.2% pass | rise_capacitance 0.001359 pF vs 0.001295 (+5.0%), fall_capacitance 0.001212 vs 0.001279 (-5.2%) | -11.2% | -9.9% |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance attribute | 0.1% pass | capacitance 0.001286 pF vs 0.001287 (mean of the run's rise and fall), -0.1% | - | - |
-| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 1.2% pass | rise_capacitance 0.001514 pF vs 0.001496 (+1.2%), fall_capacitance 0.001442 vs 0.001435 (+0.4%) | -1.2% | -0.6% |
-| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute | 0.8% pass | capacitance 0.001478 pF vs 0.001466 (mean of the run's rise and fall), +0.8% | - | - |
-| sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 3.8% pass | rise_capacitance 0.001439 pF vs 0.001496 (-3.8%), fall_capacitance 0.001478 vs 0.001469 (+0.6%) | -9.9% | -3.7% |
-| sky130_fd_sc_hd__a2bb2o_1 B2 capacitance attribute | 1.6% pass | capacitance 0.001458 pF vs 0.001483 (mean of the run's rise and fall), -1.6% | - | - |
-| sky130_fd_sc_hd__clkbuf_4 A capacitance | 8.5% pass | rise_capacitance 0.001917 pF vs 0.002095 (-8.5%), fall_capacitance 0.001828 vs 0.001729 (+5.7%) | -14.0% | -7.9% |
-| sky130_fd_sc_hd__clkbuf_4 A capacitance attribute | 2.1% pass | capacitance 0.001873 pF vs 0.001912 (mean of the run's rise and fall), -2.1% | - | - |
+| sky130_fd_sc_hd__dfxtp_1 CLK capacitance | 3.1% pass | rise_capacitance 0.001659 pF vs 0.001711 (-3.1%), fall_capacitance 0.001590 vs 0.001576 (+0.9%) | -11.6% | -7.2% |
+| sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute | 1.2% pass | capacitance 0.001624 pF vs 0.001643 (mean of the run's rise and fall), -1.2% | - | - |
+| sky130_fd_sc_hd__dfxtp_1 D capacitance | 1.8% pass | rise_capacitance 0.001625 pF vs 0.001596 (+1.8%), fall_capacitance 0.001523 vs 0.001545 (-1.4%) | -2.9% | -9.4% |
+| sky130_fd_sc_hd__dfxtp_1 D capacitance attribute | 0.3% pass | capacitance 0.001574 pF vs 0.001570 (mean of the run's rise and fall), +0.3% | - | - |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance | 0.5% pass | rise_capacitance 0.001344 pF vs 0.001345 (-0.0%), fall_capacitance 0.001298 vs 0.001304 (-0.5%) | -5.2% | -3.7% |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance attribute | 0.3% pass | capacitance 0.001321 pF vs 0.001325 (mean of the run's rise and fall), -0.3% | - | - |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance | 5.5% pass | rise_capacitance 0.001366 pF vs 0.001299 (+5.1%), fall_capacitance 0.001215 vs 0.001286 (-5.5%) | -10.7% | -9.7% |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance attribute | 0.2% pass | capacitance 0.001290 pF vs 0.001292 (mean of the run's rise and fall), -0.2% | - | - |
+| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 1.9% pass | rise_capacitance 0.001518 pF vs 0.001490 (+1.9%), fall_capacitance 0.001445 vs 0.001443 (+0.2%) | -0.9% | -0.3% |
+| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute | 1.0% pass | capacitance 0.001482 pF vs 0.001466 (mean of the run's rise and fall), +1.0% | - | - |
+| sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 3.8% pass | rise_capacitance 0.001441 pF vs 0.001498 (-3.8%), fall_capacitance 0.001480 vs 0.001473 (+0.5%) | -9.8% | -3.5% |
+| sky130_fd_sc_hd__a2bb2o_1 B2 capacitance attribute | 1.6% pass | capacitance 0.001461 pF vs 0.001485 (mean of the run's rise and fall), -1.6% | - | - |
+| sky130_fd_sc_hd__clkbuf_4 A capacitance | 8.2% pass | rise_capacitance 0.001929 pF vs 0.002100 (-8.2%), fall_capacitance 0.001838 vs 0.001748 (+5.2%) | -13.4% | -7.3% |
+| sky130_fd_sc_hd__clkbuf_4 A capacitance attribute | 2.1% pass | capacitance 0.001884 pF vs 0.001924 (mean of the run's rise and fall), -2.1% | - | - |
 
 Tightness of the comparisons with direct runs: the written model of each arc changed as a planted fault would change it, and the worst error the unseen-points comparison then finds (caught = past its limit). A change that is not caught is a miss of the tightness gate, except min for max where the side states' direct runs differ by less than the gate's relative tolerance: then no comparison of values can tell them apart, and the choice cannot matter by more than that.
 
 | arc | change | worst error | caught |
 |---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 2 | 100.9% | yes |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 2 | 101.0% | yes |
 | sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 1/2 | 50.7% | yes |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | rise and fall swapped | 147.7% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 2 | 101.7% | yes |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | rise and fall swapped | 118.2% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 2 | 102.3% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 1/2 | 50.8% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | rise and fall swapped | 108.3% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | timing_sense flipped | 96.6% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | least side state written for the worst (side states' direct runs differ by up to 27.1%) | 27.4% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 2 | 101.9% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 1/2 | 50.7% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | rise and fall swapped | 108.1% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | timing_sense flipped | 96.7% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | least side state written for the worst (side states' direct runs differ by up to 27.5%) | 27.8% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 2 | 103.7% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 1/2 | 51.3% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | rise and fall swapped | 140.2% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | timing_sense flipped | 95.4% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.7% | NO |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 2 | 102.3% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | rise and fall swapped | 139.8% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | timing_sense flipped | 97.6% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.5% | NO |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 2 | 104.3% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 1/2 | 51.3% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | rise and fall swapped | 140.7% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | timing_sense flipped | 95.3% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.7% | NO |
-| sky130_fd_sc_hd__clkbuf_4 A->X | factor 2 | 102.7% | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | factor 1/2 | 51.6% | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | rise and fall swapped | 54.3% | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | timing_sense flipped | 95.2% | yes |
-
-Left out of eclat_hd_extracted_tt_025C_1v80:
-
-- sky130_fd_sc_hd__a2bb2o_1 A1_N->X: kit_median 10.5% > 10% (cell_rise 11.0% (signed +11.0%), cell_fall 9.4% (signed +9.4%), rise_transition 11.7% (signed +11.7%), fall_transition 4.8% (signed +4.8%))
-- sky130_fd_sc_hd__a2bb2o_1 A2_N->X: kit_median 11.8% > 10% (cell_rise 13.1% (signed +13.1%), cell_fall 11.1% (signed +11.1%), rise_transition 11.7% (signed +11.7%), fall_transition 5.7% (signed +5.7%))
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | rise and fall swapped | 120.3% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | timing_sense flipped | 97.6% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.6% | NO |
+| sky130_fd_sc_hd__clkbuf_4 A->X | factor 2 | 102.1% | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | factor 1/2 | 51.4% | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | rise and fall swapped | 51.4% | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | timing_sense flipped | 97.4% | yes |
 
 Paths eclat_hd_extracted_tt_025C_1v80 can time in OpenSTA, from the arcs it holds (read back): OpenSTA drops a path through a missing arc without a warning ("No paths found").
 
@@ -85,12 +104,12 @@ Kit median: the median |error| over every entry of the arc's four tables at the 
 
 | arc | kit median | per table | unseen worst | at | written |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 17.9% pass | cell_rise 16.6% (signed -16.6%), cell_fall 20.7% (signed -20.7%), rise_transition 10.6% (signed +2.0%), fall_transition 18.0% (signed -18.0%) | 1.91% pass | worst cell_fall at (0.9 ns, 0.0052 pF): model 0.26987 ns, ngspice 0.27514 ns, error -1.91% (-5.26 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 17.2% pass | cell_rise 13.8% (signed -13.8%), cell_fall 20.8% (signed -20.8%), rise_transition 10.5% (signed +2.0%), fall_transition 17.6% (signed -17.6%) | 1.88% pass | worst cell_fall at (0.9 ns, 0.0052 pF): model 0.24802 ns, ngspice 0.25278 ns, error -1.88% (-4.76 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | 13.3% pass | cell_rise 14.7% (signed -14.7%), cell_fall 15.1% (signed -15.1%), rise_transition 10.5% (signed +2.0%), fall_transition 15.5% (signed -15.5%) | 3.04% pass | worst cell_rise at (0.9 ns, 0.0052 pF): model 0.20998 ns, ngspice 0.21655 ns, error -3.04% (-6.58 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | 14.7% pass | cell_rise 13.4% (signed -13.4%), cell_fall 17.6% (signed -17.6%), rise_transition 10.3% (signed +2.0%), fall_transition 14.8% (signed -14.8%) | 3.01% pass | worst cell_rise at (0.9 ns, 0.0052 pF): model 0.20881 ns, ngspice 0.21529 ns, error -3.01% (-6.48 ps) | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | 13.6% pass | cell_rise 19.1% (signed -19.1%), cell_fall 7.7% (signed -7.7%), rise_transition 16.0% (signed -16.0%), fall_transition 14.6% (signed -14.6%) | 3.55% pass | worst cell_rise at (0.9 ns, 0.009 pF): model 0.24373 ns, ngspice 0.25271 ns, error -3.55% (-8.98 ps) | left out |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 24.8% pass | cell_rise 28.4% (signed -28.4%), cell_fall 37.9% (signed -37.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%) | 2.00% pass | worst cell_fall at (0.9 ns, 0.0052 pF): model 0.26711 ns, ngspice 0.27256 ns, error -2.00% (-5.45 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 17.4% pass | cell_rise 15.5% (signed -15.5%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%) | 1.82% pass | worst cell_fall at (0.900046 ns, 0.0052 pF): model 0.27159 ns, ngspice 0.27663 ns, error -1.82% (-5.04 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 15.9% pass | cell_rise 13.3% (signed -13.3%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%) | 1.79% pass | worst cell_fall at (0.9000429999999999 ns, 0.0052 pF): model 0.25036 ns, ngspice 0.25493 ns, error -1.79% (-4.56 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | 12.1% pass | cell_rise 15.7% (signed -15.7%), cell_fall 12.4% (signed -12.4%), rise_transition 10.5% (signed +2.1%), fall_transition 13.8% (signed -13.8%) | 2.87% pass | worst cell_rise at (0.900023 ns, 0.0052 pF): model 0.21026 ns, ngspice 0.21649 ns, error -2.87% (-6.22 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | 13.5% pass | cell_rise 13.5% (signed -13.5%), cell_fall 15.0% (signed -15.0%), rise_transition 10.6% (signed +2.0%), fall_transition 13.3% (signed -13.3%) | 2.83% pass | worst cell_rise at (0.900066 ns, 0.0052 pF): model 0.20950 ns, ngspice 0.21561 ns, error -2.83% (-6.11 ps) | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | 11.5% pass | cell_rise 16.7% (signed -16.7%), cell_fall 4.6% (signed -4.6%), rise_transition 15.2% (signed -15.2%), fall_transition 11.0% (signed -11.0%) | 3.40% pass | worst cell_rise at (0.900086 ns, 0.009 pF): model 0.24361 ns, ngspice 0.25219 ns, error -3.40% (-8.58 ps) | left out |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 24.7% pass | cell_rise 29.5% (signed -29.5%), cell_fall 36.9% (signed -36.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%) | 1.90% pass | worst cell_fall at (0.9000900000000001 ns, 0.0052 pF): model 0.26739 ns, ngspice 0.27258 ns, error -1.90% (-5.19 ps) | yes |
 
 Pin capacitance: the written entries read back against an independent ngspice run (another deck and method than characterization; gated): rise_capacitance and fall_capacitance (the `capacitance` rows), and the `capacitance` attribute against the mean of the run's rise and fall (the `capacitance attribute` rows); and against the kit's (reported, not gated: no timing table).
 
@@ -116,26 +135,26 @@ Tightness of the comparisons with direct runs: the written model of each arc cha
 | sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 2 | 101.0% | yes |
 | sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 1/2 | 51.0% | yes |
 | sky130_fd_sc_hd__dfxtp_1 CLK->Q | rise and fall swapped | 147.8% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 2 | 101.3% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 1/2 | 51.0% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 2 | 102.1% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 1/2 | 50.9% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | rise and fall swapped | 144.5% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | timing_sense flipped | 95.4% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | least side state written for the worst (side states' direct runs differ by up to 30.3%) | 30.7% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | timing_sense flipped | 97.6% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | least side state written for the worst (side states' direct runs differ by up to 29.9%) | 30.4% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 2 | 101.3% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 1/2 | 50.9% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X | rise and fall swapped | 144.5% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | timing_sense flipped | 95.8% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | least side state written for the worst (side states' direct runs differ by up to 30.9%) | 31.3% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 2 | 102.6% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 1/2 | 51.5% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | timing_sense flipped | 97.8% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | least side state written for the worst (side states' direct runs differ by up to 30.6%) | 31.0% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 2 | 102.5% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 1/2 | 51.4% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B1->X | rise and fall swapped | 144.2% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | timing_sense flipped | 96.4% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 3.0% | NO |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 2 | 103.3% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 1/2 | 51.5% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | timing_sense flipped | 98.1% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.9% | NO |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 2 | 103.2% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 1/2 | 51.4% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | rise and fall swapped | 144.6% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | timing_sense flipped | 96.4% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 3.0% | NO |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | timing_sense flipped | 98.1% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.8% | NO |
 
 Left out of eclat_hd_plain_tt_025C_1v80:
 
@@ -153,103 +172,291 @@ Paths eclat_hd_plain_tt_025C_1v80 can time in OpenSTA, from the arcs it holds (r
 
 eclat_hd_plain_tt_025C_1v80 CANNOT time the spine: publishing leaves it out of samples/ (and removes a stale copy) and says why in samples/README.md.
 
+## Stress parameters of the extracted devices
+
+The default "extracted" kind writes on every extracted device its sa and sb measured from the cell's layout (Magic's .mag, each gate walked to the ends of its diffusion on either side through neighbouring fingers; a gate whose diffusion is not a rectangle is cut into slices and combined by BSIM4's rule for irregular diffusion); no sd, since every Magic-extracted device is a single finger and BSIM4 reads sd only for several. The "extracted_cdl" comparison writes the kit CDL netlist's values instead, the same on every device; "extracted_nostress" writes none. Values in um.
+
+| cell | device | model | w (um) | l (um) | gate net | sa measured (um) | sb measured (um) | slices | sa CDL | sb CDL | sd CDL |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | X0 | nfet_01v8 | 0.65 | 0.15 | a_1059_315# | 0.68 | 0.26 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X1 | special_nfet_01v8 | 0.36 | 0.15 | a_193_47# | 2.91 | 1.265 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X2 | pfet_01v8_hvt | 0.42 | 0.15 | a_27_47# | 1.16 | 2.905 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X3 | pfet_01v8_hvt | 0.64 | 0.15 | CLK | 0.26 | 0.68 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X4 | pfet_01v8_hvt | 1 | 0.15 | a_1059_315# | 0.69 | 0.26 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X5 | pfet_01v8_hvt | 0.42 | 0.15 | D | 0.26 | 3.805 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X6 | nfet_01v8 | 0.42 | 0.15 | a_634_159# | 1.04322 | 1.89907 | 2 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X7 | pfet_01v8_hvt | 1 | 0.15 | a_891_413# | 0.27 | 0.68 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X8 | pfet_01v8_hvt | 0.42 | 0.15 | a_193_47# | 0.685 | 3.38 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X9 | pfet_01v8_hvt | 0.42 | 0.15 | a_634_159# | 1.675 | 2.39 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X10 | nfet_01v8 | 0.64 | 0.15 | a_466_413# | 0.646288 | 0.530682 | 3 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X11 | pfet_01v8_hvt | 0.75 | 0.15 | a_466_413# | 0.83815 | 0.525927 | 2 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X12 | pfet_01v8_hvt | 0.42 | 0.15 | a_193_47# | 3.23 | 0.835 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X13 | nfet_01v8 | 0.42 | 0.15 | a_1059_315# | 1.453157 | 0.26 | 2 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X14 | nfet_01v8 | 0.42 | 0.15 | a_27_47# | 0.68 | 0.26 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X15 | pfet_01v8_hvt | 0.42 | 0.15 | a_27_47# | 2.81 | 1.255 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X16 | special_nfet_01v8 | 0.36 | 0.15 | a_193_47# | 1.315 | 2.86 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X17 | pfet_01v8_hvt | 0.42 | 0.15 | a_1059_315# | 3.8 | 0.265 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X18 | special_nfet_01v8 | 0.36 | 0.15 | a_27_47# | 3.44 | 0.735 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X19 | pfet_01v8_hvt | 0.64 | 0.15 | a_27_47# | 0.68 | 0.26 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X20 | special_nfet_01v8 | 0.36 | 0.15 | a_27_47# | 0.82 | 3.355 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X21 | nfet_01v8 | 0.65 | 0.15 | a_891_413# | 0.26 | 0.68 | 1 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X22 | nfet_01v8 | 0.42 | 0.15 | D | 0.26 | 1.453157 | 2 | 0.265 | 0.265 | 0.28 |
+| dfxtp_1 | X23 | nfet_01v8 | 0.42 | 0.15 | CLK | 0.26 | 0.68 | 1 | 0.265 | 0.265 | 0.28 |
+| a2bb2o_1 | X0 | pfet_01v8_hvt | 0.42 | 0.15 | A2_N | 1.205 | 0.265 | 1 | 0.265 | 0.265 | 0.28 |
+| a2bb2o_1 | X1 | pfet_01v8_hvt | 0.42 | 0.15 | B1 | 1.1 | 0.26 | 1 | 0.265 | 0.265 | 0.28 |
+| a2bb2o_1 | X2 | pfet_01v8_hvt | 0.42 | 0.15 | A1_N | 0.845 | 0.625 | 1 | 0.265 | 0.265 | 0.28 |
+| a2bb2o_1 | X3 | pfet_01v8_hvt | 0.42 | 0.15 | B2 | 0.68 | 0.68 | 1 | 0.265 | 0.265 | 0.28 |
+| a2bb2o_1 | X4 | pfet_01v8_hvt | 0.42 | 0.15 | a_226_47# | 0.26 | 1.1 | 1 | 0.265 | 0.265 | 0.28 |
+| a2bb2o_1 | X5 | nfet_01v8 | 0.42 | 0.15 | a_226_47# | 2.075 | 1.1 | 1 | 0.265 | 0.265 | 0.28 |
+| a2bb2o_1 | X6 | nfet_01v8 | 0.42 | 0.15 | B1 | 2.915 | 0.26 | 1 | 0.265 | 0.265 | 0.28 |
+| a2bb2o_1 | X7 | nfet_01v8 | 0.42 | 0.15 | B2 | 2.495 | 0.68 | 1 | 0.265 | 0.265 | 0.28 |
+| a2bb2o_1 | X8 | nfet_01v8 | 0.42 | 0.15 | A2_N | 1.265 | 1.91 | 1 | 0.265 | 0.265 | 0.28 |
+| a2bb2o_1 | X9 | nfet_01v8 | 0.42 | 0.15 | A1_N | 0.845 | 2.33 | 1 | 0.265 | 0.265 | 0.28 |
+| a2bb2o_1 | X10 | pfet_01v8_hvt | 1 | 0.15 | a_76_199# | 0.26 | 0.410863 | 2 | 0.265 | 0.265 | 0.28 |
+| a2bb2o_1 | X11 | nfet_01v8 | 0.65 | 0.15 | a_76_199# | 0.26 | 0.691364 | 2 | 0.265 | 0.265 | 0.28 |
+| clkbuf_4 | X0 | pfet_01v8_hvt | 1 | 0.15 | A | 0.265 | 2.07 | 1 | 0.265 | 0.265 | 0.28 |
+| clkbuf_4 | X1 | nfet_01v8 | 0.42 | 0.15 | a_27_47# | 2.04 | 0.29 | 1 | 0.265 | 0.265 | 0.28 |
+| clkbuf_4 | X2 | nfet_01v8 | 0.42 | 0.15 | a_27_47# | 1.61 | 0.72 | 1 | 0.265 | 0.265 | 0.28 |
+| clkbuf_4 | X3 | pfet_01v8_hvt | 1 | 0.15 | a_27_47# | 1.605 | 0.73 | 1 | 0.265 | 0.265 | 0.28 |
+| clkbuf_4 | X4 | nfet_01v8 | 0.42 | 0.15 | a_27_47# | 1.18 | 1.15 | 1 | 0.265 | 0.265 | 0.28 |
+| clkbuf_4 | X5 | nfet_01v8 | 0.42 | 0.15 | A | 0.265 | 2.065 | 1 | 0.265 | 0.265 | 0.28 |
+| clkbuf_4 | X6 | pfet_01v8_hvt | 1 | 0.15 | a_27_47# | 2.035 | 0.3 | 1 | 0.265 | 0.265 | 0.28 |
+| clkbuf_4 | X7 | nfet_01v8 | 0.42 | 0.15 | a_27_47# | 0.75 | 1.58 | 1 | 0.265 | 0.265 | 0.28 |
+| clkbuf_4 | X8 | pfet_01v8_hvt | 1 | 0.15 | a_27_47# | 0.745 | 1.59 | 1 | 0.265 | 0.265 | 0.28 |
+| clkbuf_4 | X9 | pfet_01v8_hvt | 1 | 0.15 | a_27_47# | 1.175 | 1.16 | 1 | 0.265 | 0.265 | 0.28 |
+
+## Input drive
+
+Mode gate: every delay and transition table's related pin, and every direct run's at unseen points, is driven by the pre-driver sky130_fd_sc_hd__inv_6 (of the kind's netlists), fed by a 0.02 ns source ramp, with a capacitor on the pin's net tuned inside each session: characterization by bisection (12 halvings in log scale of [0.0001, 4] pF, both ends checked first), the direct runs by their own regula falsi within the same bracket and count. Each point's measured 20-80% slew at the pin must lie within 1.0% of its index_1 value. The tables and the driver waveforms written (normalized_driver_waveform, one a cell, pin and edge) assume that gate-shaped input; pin capacitances are measured with ramps. The kit's index_1 point 0.01 ns is out of any kit gate's reach and not on the grids.
+
+| kind | tunings | Cx pF (least .. greatest) | largest tuning-run miss | largest point miss | direct runs | largest direct-run miss |
+|---|---|---|---|---|---|---|
+| extracted | 165 | 0.00516 .. 2.0977 | 0.127% | 0.418% | 140 | 0.249% |
+| plain | 165 | 0.00816 .. 2.1250 | 0.124% | 0.407% | 140 | 0.205% |
+
+## Kit medians by netlist kind and input drive
+
+Each entry is the median |error| against the kit's tables at the grid points, with the signed median in brackets (model over kit, minus 1). "gated" marks the libraries this run writes and gates (input mode gate); the others are comparison characterizations (spec `sample.comparisons`), reported only: neither gated nor run again by the step check. extracted: sa and sb measured from each cell's layout on every extracted device; extracted_cdl: the kit CDL netlist's sa, sb and sd on every device; extracted_nostress: as Magic writes it. The effect columns give the change of the signed median over the four tables: stress = extracted ramp minus extracted_nostress ramp; input = extracted gate minus extracted ramp.
+
+| arc | extracted_nostress ramp | extracted_cdl ramp | extracted ramp | extracted gate (gated) | plain ramp | plain gate (gated) | stress effect | input effect |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 10.2% (+10.2%) | 4.0% (+3.6%) | 4.6% (+4.6%) | 5.5% (+5.5%) | 17.8% (-17.8%) | 17.4% (-17.4%) | -5.6 pp | +1.0 pp |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 11.8% (+11.8%) | 4.4% (+4.4%) | 6.1% (+6.1%) | 6.9% (+6.9%) | 16.8% (-16.8%) | 15.9% (-15.9%) | -5.7 pp | +0.8 pp |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | 7.5% (+7.5%) | 2.4% (+2.3%) | 2.7% (+2.7%) | 4.2% (+4.2%) | 13.3% (-13.3%) | 12.1% (-12.1%) | -4.9 pp | +1.5 pp |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | 8.3% (+8.3%) | 3.5% (+3.3%) | 3.4% (+3.4%) | 5.2% (+5.2%) | 14.5% (-14.5%) | 13.5% (-13.5%) | -4.8 pp | +1.7 pp |
+| sky130_fd_sc_hd__clkbuf_4 A->X | 5.5% (-3.7%) | 2.9% (-2.2%) | 3.5% (-2.7%) | 4.7% (-0.7%) | 13.1% (-13.1%) | 11.5% (-11.5%) | +1.0 pp | +2.0 pp |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 5.0% (+4.8%) | 1.5% (+1.2%) | 3.3% (+3.3%) | 4.6% (+4.6%) | 24.8% (-24.8%) | 24.7% (-24.7%) | -1.4 pp | +1.3 pp |
+
+Table by table:
+
+| arc | table | extracted_nostress ramp | extracted_cdl ramp | extracted ramp | extracted gate (gated) | plain ramp | plain gate (gated) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | cell_rise | 10.6% (+10.6%) | 2.4% (-0.2%) | 3.8% (+3.8%) | 5.7% (+5.7%) | 16.5% (-16.5%) | 15.5% (-15.5%) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | cell_fall | 9.4% (+9.4%) | 6.0% (+6.0%) | 7.2% (+7.2%) | 7.6% (+7.6%) | 20.9% (-20.9%) | 20.5% (-20.5%) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | rise_transition | 11.7% (+11.7%) | 2.3% (-1.5%) | 0.8% (+0.8%) | 0.8% (+0.8%) | 10.6% (+2.0%) | 10.6% (+2.0%) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | fall_transition | 5.0% (+5.0%) | 4.2% (+4.2%) | 5.2% (+5.2%) | 5.2% (+5.2%) | 18.0% (-18.0%) | 17.9% (-17.9%) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | cell_rise | 12.8% (+12.8%) | 3.2% (+3.2%) | 7.0% (+7.0%) | 8.1% (+8.1%) | 13.8% (-13.8%) | 13.3% (-13.3%) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | cell_fall | 11.1% (+11.1%) | 7.3% (+7.3%) | 8.8% (+8.8%) | 9.2% (+9.2%) | 21.5% (-21.5%) | 21.2% (-21.2%) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | rise_transition | 11.8% (+11.8%) | 2.3% (-1.3%) | 0.9% (+0.9%) | 1.0% (+1.0%) | 10.5% (+2.1%) | 10.5% (+2.1%) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | fall_transition | 5.7% (+5.7%) | 4.8% (+4.8%) | 5.9% (+5.9%) | 5.9% (+5.9%) | 17.6% (-17.6%) | 17.6% (-17.6%) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | cell_rise | 5.4% (+5.4%) | 3.0% (+3.0%) | 0.5% (+0.5%) | 0.9% (+0.9%) | 16.5% (-16.5%) | 15.7% (-15.7%) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | cell_fall | 7.3% (+7.3%) | 1.5% (+1.4%) | 4.2% (+4.2%) | 7.6% (+7.6%) | 14.8% (-14.8%) | 12.4% (-12.4%) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | rise_transition | 12.0% (+12.0%) | 2.3% (-0.3%) | 1.3% (+1.3%) | 1.6% (+1.6%) | 10.5% (+2.0%) | 10.5% (+2.1%) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | fall_transition | 5.3% (+5.3%) | 4.4% (+4.4%) | 5.4% (+5.4%) | 5.5% (+5.5%) | 15.4% (-15.4%) | 13.8% (-13.8%) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | cell_rise | 8.1% (+8.1%) | 5.6% (+5.6%) | 2.8% (+2.8%) | 4.6% (+4.6%) | 13.9% (-13.9%) | 13.5% (-13.5%) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | cell_fall | 5.6% (+5.6%) | 3.3% (+2.2%) | 4.8% (+4.8%) | 8.4% (+8.4%) | 16.8% (-16.8%) | 15.0% (-15.0%) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | rise_transition | 11.9% (+11.9%) | 2.4% (-0.3%) | 1.7% (+1.7%) | 1.8% (+1.8%) | 10.5% (+2.0%) | 10.6% (+2.0%) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | fall_transition | 5.6% (+5.6%) | 5.8% (+5.8%) | 6.7% (+6.7%) | 7.5% (+7.5%) | 14.6% (-14.6%) | 13.3% (-13.3%) |
+| sky130_fd_sc_hd__clkbuf_4 A->X | cell_rise | 5.9% (-5.9%) | 5.0% (-5.0%) | 4.1% (-4.1%) | 3.4% (-2.6%) | 19.1% (-19.1%) | 16.7% (-16.7%) |
+| sky130_fd_sc_hd__clkbuf_4 A->X | cell_fall | 4.6% (+4.6%) | 1.6% (-1.6%) | 1.5% (+0.8%) | 2.6% (+2.4%) | 7.2% (-7.2%) | 4.6% (-4.6%) |
+| sky130_fd_sc_hd__clkbuf_4 A->X | rise_transition | 6.8% (-6.8%) | 14.0% (-14.0%) | 7.5% (-7.5%) | 7.7% (-5.6%) | 15.9% (-15.9%) | 15.2% (-15.2%) |
+| sky130_fd_sc_hd__clkbuf_4 A->X | fall_transition | 5.6% (-0.3%) | 2.0% (-0.9%) | 4.9% (-1.9%) | 5.9% (+0.8%) | 14.4% (-14.4%) | 11.0% (-11.0%) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | cell_rise | 3.2% (+1.8%) | 1.0% (-1.0%) | 3.1% (+3.1%) | 4.7% (+4.7%) | 29.9% (-29.9%) | 29.5% (-29.5%) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | cell_fall | 3.2% (+3.2%) | 3.3% (+3.3%) | 2.8% (+2.8%) | 4.0% (+4.0%) | 37.8% (-37.8%) | 36.9% (-36.9%) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | rise_transition | 14.6% (+14.6%) | 0.9% (+0.9%) | 5.7% (+5.7%) | 5.7% (+5.7%) | 13.6% (+5.1%) | 13.6% (+5.1%) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | fall_transition | 4.3% (-1.5%) | 1.4% (+1.4%) | 0.9% (+0.1%) | 0.8% (+0.2%) | 15.3% (-15.3%) | 15.3% (-15.3%) |
+
 ## Spine path
 
 ngspice simulates the path with the extracted netlists and the same R and C elements as the SPEF; OpenSTA times it with the kit Liberty and with Eclat's, clock paths expanded. CRPR common point: clk_root/X.
 
 | library | path_delay | edge at D | OpenSTA arrival ns | ngspice ns | error |
 |---|---|---|---|---|---|
-| kit | max | rise | 0.7841 | 0.8033 | -2.4% |
-| kit | max | fall | 0.8962 | 0.9393 | -4.6% |
-| kit | min | rise | 0.7841 | 0.8033 | -2.4% |
-| kit | min | fall | 0.8962 | 0.9393 | -4.6% |
-| eclat | max | rise | 0.7859 | 0.8033 | -2.2% |
-| eclat | max | fall | 0.9208 | 0.9393 | -2.0% |
-| eclat | min | rise | 0.7859 | 0.8033 | -2.2% |
-| eclat | min | fall | 0.9208 | 0.9393 | -2.0% |
+| kit | max | rise | 0.7841 | 0.7983 | -1.8% |
+| kit | max | fall | 0.8962 | 0.9255 | -3.2% |
+| kit | min | rise | 0.7841 | 0.7983 | -1.8% |
+| kit | min | fall | 0.8962 | 0.9255 | -3.2% |
+| eclat | max | rise | 0.8090 | 0.7983 | +1.3% |
+| eclat | max | fall | 0.9412 | 0.9255 | +1.7% |
+| eclat | min | rise | 0.8090 | 0.7983 | +1.3% |
+| eclat | min | fall | 0.9412 | 0.9255 | +1.7% |
+| eclat extracted, ramp input | max | rise | 0.7808 | 0.7983 | -2.2% |
+| eclat extracted, ramp input | max | fall | 0.9068 | 0.9255 | -2.0% |
+| eclat extracted, ramp input | min | rise | 0.7808 | 0.7983 | -2.2% |
+| eclat extracted, ramp input | min | fall | 0.9068 | 0.9255 | -2.0% |
 
 The SDF arrival check (gate sdf_arrival) compares OpenSTA, reading an SDF written from this same ngspice run, with that run: it checks the SDF's writing and reading (a round trip), not the models.
 
 | SDF | path_delay | edge at D | OpenSTA arrival ns | ngspice ns | difference |
 |---|---|---|---|---|---|
-| Eclat SDF | max | rise | 0.80328 | 0.80328 | 0.000 ps |
-| Eclat SDF | max | fall | 0.93927 | 0.93930 | -0.030 ps |
+| Eclat SDF | max | rise | 0.79829 | 0.79829 | 0.000 ps |
+| Eclat SDF | max | fall | 0.92548 | 0.92550 | -0.020 ps |
+## Spine path: Eclat's libraries side by side
+
+### max path, rise at D
+
+| from | to | stage | ngspice delay ns | eclat (gated) error ps | eclat extracted, ramp input error ps |
+|---|---|---|---|---|---|
+| clk | clk_root/A rise | net | 0.0001 | -0.0 | -0.0 |
+| clk_root/A | clk_root/X rise | cell | 0.1615 | +9.4 | -0.5 |
+| clk_root/X | clk_br_launch/A rise | net | 0.0003 | -0.0 | -0.0 |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1258 | +0.2 | -8.4 |
+| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | -0.0 | -0.0 |
+| ff_launch/CLK | ff_launch/Q rise | cell | 0.3454 | +1.8 | -3.8 |
+| ff_launch/Q | u_logic/B1 rise | net | 0.0004 | -0.0 | -0.0 |
+| u_logic/B1 | u_logic/X rise | cell | 0.1646 | -0.7 | -4.7 |
+| u_logic/X | ff_capture/D rise | net | 0.0002 | -0.0 | -0.0 |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | -0.0 | -0.0 |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1291 | +0.3 | -8.4 |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0002 | -0.0 | -0.0 |
+
+Whole path at D against ngspice (0.7983 ns): eclat (gated) +1.34%, eclat extracted, ramp input -2.19%.
+Capture clock from the common point against ngspice: eclat (gated) +0.21%, eclat extracted, ramp input -6.48%.
+
+### max path, fall at D
+
+| from | to | stage | ngspice delay ns | eclat (gated) error ps | eclat extracted, ramp input error ps |
+|---|---|---|---|---|---|
+| clk | clk_root/A rise | net | 0.0001 | -0.1 | -0.1 |
+| clk_root/A | clk_root/X rise | cell | 0.1615 | +9.4 | -0.5 |
+| clk_root/X | clk_br_launch/A rise | net | 0.0002 | +0.0 | +0.0 |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1258 | +0.2 | -8.4 |
+| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | -0.0 | -0.0 |
+| ff_launch/CLK | ff_launch/Q fall | cell | 0.3256 | +1.0 | -4.5 |
+| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | +0.0 | +0.0 |
+| u_logic/B1 | u_logic/X fall | cell | 0.3117 | +5.1 | -5.2 |
+| u_logic/X | ff_capture/D fall | net | 0.0002 | -0.0 | -0.0 |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | -0.0 | -0.0 |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1291 | +0.3 | -8.3 |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | +0.0 | +0.0 |
+
+Whole path at D against ngspice (0.9255 ns): eclat (gated) +1.70%, eclat extracted, ramp input -2.02%.
+Capture clock from the common point against ngspice: eclat (gated) +0.26%, eclat extracted, ramp input -6.43%.
+
 
 ### kit Liberty, max path, rise at D: stage by stage
 
 | from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |
 |---|---|---|---|---|---|---|---|---|
 | clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.0 | 0.1001 | 0.1000 | +0.1% |
-| clk_root/A | clk_root/X rise | cell | 0.1699 | 0.1603 | +9.6 | 0.0653 | 0.0617 | +5.8% |
-| clk_root/X | clk_br_launch/A rise | net | 0.0003 | 0.0003 | +0.0 | 0.0653 | 0.0617 | +5.8% |
-| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1251 | 0.1246 | +0.5 | 0.0326 | 0.0320 | +2.1% |
-| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | +0.0 | 0.0326 | 0.0320 | +2.1% |
-| ff_launch/CLK | ff_launch/Q rise | cell | 0.3315 | 0.3446 | -13.1 | 0.0880 | 0.1044 | -15.7% |
-| ff_launch/Q | u_logic/B1 rise | net | 0.0004 | 0.0004 | -0.0 | 0.0880 | 0.1044 | -15.7% |
-| u_logic/B1 | u_logic/X rise | cell | 0.1567 | 0.1729 | -16.2 | 0.0710 | 0.0875 | -18.8% |
-| u_logic/X | ff_capture/D rise | net | 0.0002 | 0.0002 | -0.0 | 0.0710 | 0.0876 | -18.9% |
-| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | +0.0 | 0.0654 | 0.0617 | +5.8% |
-| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1287 | 0.1279 | +0.8 | 0.0361 | 0.0351 | +2.8% |
-| clk_br_capture/X | ff_capture/CLK rise | net | 0.0002 | 0.0001 | +0.0 | 0.0361 | 0.0351 | +2.8% |
+| clk_root/A | clk_root/X rise | cell | 0.1699 | 0.1615 | +8.4 | 0.0653 | 0.0614 | +6.5% |
+| clk_root/X | clk_br_launch/A rise | net | 0.0003 | 0.0003 | +0.0 | 0.0653 | 0.0614 | +6.5% |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1251 | 0.1258 | -0.7 | 0.0326 | 0.0320 | +1.9% |
+| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | +0.0 | 0.0326 | 0.0320 | +1.9% |
+| ff_launch/CLK | ff_launch/Q rise | cell | 0.3315 | 0.3454 | -13.9 | 0.0880 | 0.0962 | -8.5% |
+| ff_launch/Q | u_logic/B1 rise | net | 0.0004 | 0.0004 | -0.0 | 0.0880 | 0.0963 | -8.6% |
+| u_logic/B1 | u_logic/X rise | cell | 0.1567 | 0.1646 | -7.9 | 0.0710 | 0.0795 | -10.7% |
+| u_logic/X | ff_capture/D rise | net | 0.0002 | 0.0002 | -0.0 | 0.0710 | 0.0796 | -10.7% |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | +0.0 | 0.0654 | 0.0614 | +6.5% |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1287 | 0.1291 | -0.4 | 0.0361 | 0.0351 | +2.7% |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0002 | 0.0002 | +0.0 | 0.0361 | 0.0351 | +2.7% |
 
-Capture clock from the common point: OpenSTA 0.1294 ns, ngspice 0.1286 ns.
+Capture clock from the common point: OpenSTA 0.1294 ns, ngspice 0.1298 ns.
 
 ### kit Liberty, max path, fall at D: stage by stage
 
 | from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |
 |---|---|---|---|---|---|---|---|---|
 | clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.1 | 0.1001 | 0.1000 | +0.1% |
-| clk_root/A | clk_root/X rise | cell | 0.1699 | 0.1603 | +9.6 | 0.0653 | 0.0618 | +5.7% |
-| clk_root/X | clk_br_launch/A rise | net | 0.0003 | 0.0002 | +0.1 | 0.0653 | 0.0617 | +5.9% |
-| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1251 | 0.1246 | +0.5 | 0.0326 | 0.0321 | +1.7% |
-| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0326 | 0.0320 | +2.0% |
-| ff_launch/CLK | ff_launch/Q fall | cell | 0.3090 | 0.3343 | -25.3 | 0.0493 | 0.0497 | -0.9% |
-| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | 0.0004 | -0.1 | 0.0493 | 0.0496 | -0.6% |
-| u_logic/B1 | u_logic/X fall | cell | 0.2914 | 0.3192 | -27.8 | 0.0651 | 0.0719 | -9.4% |
-| u_logic/X | ff_capture/D fall | net | 0.0002 | 0.0001 | +0.1 | 0.0651 | 0.0720 | -9.5% |
-| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0004 | +0.1 | 0.0654 | 0.0617 | +5.9% |
-| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1287 | 0.1280 | +0.7 | 0.0361 | 0.0350 | +3.0% |
-| clk_br_capture/X | ff_capture/CLK rise | net | 0.0002 | 0.0002 | -0.0 | 0.0361 | 0.0351 | +2.8% |
+| clk_root/A | clk_root/X rise | cell | 0.1699 | 0.1615 | +8.4 | 0.0653 | 0.0614 | +6.4% |
+| clk_root/X | clk_br_launch/A rise | net | 0.0003 | 0.0002 | +0.1 | 0.0653 | 0.0614 | +6.4% |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1251 | 0.1258 | -0.7 | 0.0326 | 0.0321 | +1.7% |
+| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0326 | 0.0321 | +1.7% |
+| ff_launch/CLK | ff_launch/Q fall | cell | 0.3090 | 0.3256 | -16.6 | 0.0493 | 0.0505 | -2.4% |
+| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | 0.0003 | +0.0 | 0.0493 | 0.0504 | -2.2% |
+| u_logic/B1 | u_logic/X fall | cell | 0.2914 | 0.3117 | -20.3 | 0.0651 | 0.0717 | -9.1% |
+| u_logic/X | ff_capture/D fall | net | 0.0002 | 0.0002 | -0.0 | 0.0651 | 0.0716 | -9.0% |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0654 | 0.0613 | +6.6% |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1287 | 0.1291 | -0.4 | 0.0361 | 0.0351 | +2.8% |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0002 | 0.0001 | +0.1 | 0.0361 | 0.0351 | +2.8% |
 
-Capture clock from the common point: OpenSTA 0.1294 ns, ngspice 0.1286 ns.
+Capture clock from the common point: OpenSTA 0.1294 ns, ngspice 0.1297 ns.
 
 ### eclat Liberty, max path, rise at D: stage by stage
 
 | from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |
 |---|---|---|---|---|---|---|---|---|
 | clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.0 | 0.1001 | 0.1000 | +0.1% |
-| clk_root/A | clk_root/X rise | cell | 0.1598 | 0.1603 | -0.5 | 0.0590 | 0.0617 | -4.4% |
-| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0003 | -0.0 | 0.0590 | 0.0617 | -4.4% |
-| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1163 | 0.1246 | -8.3 | 0.0305 | 0.0320 | -4.8% |
-| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0305 | 0.0320 | -4.8% |
-| ff_launch/CLK | ff_launch/Q rise | cell | 0.3406 | 0.3446 | -4.0 | 0.1009 | 0.1044 | -3.4% |
-| ff_launch/Q | u_logic/B1 rise | net | 0.0003 | 0.0004 | -0.0 | 0.1009 | 0.1044 | -3.4% |
-| u_logic/B1 | u_logic/X rise | cell | 0.1684 | 0.1729 | -4.5 | 0.0794 | 0.0875 | -9.2% |
-| u_logic/X | ff_capture/D rise | net | 0.0002 | 0.0002 | -0.0 | 0.0794 | 0.0876 | -9.3% |
-| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0590 | 0.0617 | -4.4% |
-| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1197 | 0.1279 | -8.3 | 0.0336 | 0.0351 | -4.4% |
-| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0336 | 0.0351 | -4.4% |
+| clk_root/A | clk_root/X rise | cell | 0.1709 | 0.1615 | +9.4 | 0.0595 | 0.0614 | -3.0% |
+| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0003 | -0.0 | 0.0595 | 0.0614 | -3.0% |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1260 | 0.1258 | +0.2 | 0.0311 | 0.0320 | -3.0% |
+| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0311 | 0.0320 | -3.0% |
+| ff_launch/CLK | ff_launch/Q rise | cell | 0.3473 | 0.3454 | +1.8 | 0.0929 | 0.0962 | -3.4% |
+| ff_launch/Q | u_logic/B1 rise | net | 0.0004 | 0.0004 | -0.0 | 0.0929 | 0.0963 | -3.5% |
+| u_logic/B1 | u_logic/X rise | cell | 0.1640 | 0.1646 | -0.7 | 0.0727 | 0.0795 | -8.5% |
+| u_logic/X | ff_capture/D rise | net | 0.0002 | 0.0002 | -0.0 | 0.0727 | 0.0796 | -8.6% |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0595 | 0.0614 | -3.0% |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1294 | 0.1291 | +0.3 | 0.0341 | 0.0351 | -2.8% |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0002 | -0.0 | 0.0341 | 0.0351 | -2.8% |
 
-Capture clock from the common point: OpenSTA 0.1203 ns, ngspice 0.1286 ns.
+Capture clock from the common point: OpenSTA 0.1300 ns, ngspice 0.1298 ns.
 
 ### eclat Liberty, max path, fall at D: stage by stage
 
 | from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |
 |---|---|---|---|---|---|---|---|---|
 | clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.1 | 0.1001 | 0.1000 | +0.1% |
-| clk_root/A | clk_root/X rise | cell | 0.1598 | 0.1603 | -0.5 | 0.0590 | 0.0618 | -4.5% |
-| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0002 | +0.0 | 0.0590 | 0.0617 | -4.4% |
-| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1163 | 0.1246 | -8.3 | 0.0305 | 0.0321 | -5.1% |
-| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0305 | 0.0320 | -4.8% |
-| ff_launch/CLK | ff_launch/Q fall | cell | 0.3300 | 0.3343 | -4.3 | 0.0486 | 0.0497 | -2.1% |
-| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | 0.0004 | -0.1 | 0.0487 | 0.0496 | -1.8% |
-| u_logic/B1 | u_logic/X fall | cell | 0.3139 | 0.3192 | -5.3 | 0.0685 | 0.0719 | -4.7% |
-| u_logic/X | ff_capture/D fall | net | 0.0002 | 0.0001 | +0.1 | 0.0685 | 0.0720 | -4.9% |
-| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0004 | +0.1 | 0.0590 | 0.0617 | -4.4% |
-| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1197 | 0.1280 | -8.3 | 0.0336 | 0.0350 | -4.1% |
-| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0002 | -0.1 | 0.0336 | 0.0351 | -4.4% |
+| clk_root/A | clk_root/X rise | cell | 0.1709 | 0.1615 | +9.4 | 0.0595 | 0.0614 | -3.0% |
+| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0002 | +0.0 | 0.0595 | 0.0614 | -3.0% |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1260 | 0.1258 | +0.2 | 0.0311 | 0.0321 | -3.2% |
+| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0311 | 0.0321 | -3.2% |
+| ff_launch/CLK | ff_launch/Q fall | cell | 0.3266 | 0.3256 | +1.0 | 0.0494 | 0.0505 | -2.2% |
+| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | 0.0003 | +0.0 | 0.0495 | 0.0504 | -1.8% |
+| u_logic/B1 | u_logic/X fall | cell | 0.3168 | 0.3117 | +5.1 | 0.0681 | 0.0717 | -5.0% |
+| u_logic/X | ff_capture/D fall | net | 0.0002 | 0.0002 | -0.0 | 0.0681 | 0.0716 | -4.8% |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0595 | 0.0613 | -2.9% |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1294 | 0.1291 | +0.3 | 0.0341 | 0.0351 | -2.8% |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0001 | +0.0 | 0.0341 | 0.0351 | -2.8% |
 
-Capture clock from the common point: OpenSTA 0.1203 ns, ngspice 0.1286 ns.
+Capture clock from the common point: OpenSTA 0.1300 ns, ngspice 0.1297 ns.
+
+### eclat extracted, ramp input Liberty, max path, rise at D: stage by stage
+
+| from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |
+|---|---|---|---|---|---|---|---|---|
+| clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.0 | 0.1001 | 0.1000 | +0.1% |
+| clk_root/A | clk_root/X rise | cell | 0.1610 | 0.1615 | -0.5 | 0.0586 | 0.0614 | -4.5% |
+| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0003 | -0.0 | 0.0586 | 0.0614 | -4.5% |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1174 | 0.1258 | -8.4 | 0.0305 | 0.0320 | -4.8% |
+| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0305 | 0.0320 | -4.8% |
+| ff_launch/CLK | ff_launch/Q rise | cell | 0.3417 | 0.3454 | -3.8 | 0.0929 | 0.0962 | -3.4% |
+| ff_launch/Q | u_logic/B1 rise | net | 0.0003 | 0.0004 | -0.0 | 0.0929 | 0.0963 | -3.5% |
+| u_logic/B1 | u_logic/X rise | cell | 0.1599 | 0.1646 | -4.7 | 0.0722 | 0.0795 | -9.1% |
+| u_logic/X | ff_capture/D rise | net | 0.0002 | 0.0002 | -0.0 | 0.0722 | 0.0796 | -9.2% |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0586 | 0.0614 | -4.5% |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1208 | 0.1291 | -8.4 | 0.0336 | 0.0351 | -4.4% |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0002 | -0.0 | 0.0336 | 0.0351 | -4.4% |
+
+Capture clock from the common point: OpenSTA 0.1214 ns, ngspice 0.1298 ns.
+
+### eclat extracted, ramp input Liberty, max path, fall at D: stage by stage
+
+| from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |
+|---|---|---|---|---|---|---|---|---|
+| clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.1 | 0.1001 | 0.1000 | +0.1% |
+| clk_root/A | clk_root/X rise | cell | 0.1610 | 0.1615 | -0.5 | 0.0586 | 0.0614 | -4.6% |
+| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0002 | +0.0 | 0.0586 | 0.0614 | -4.6% |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1174 | 0.1258 | -8.4 | 0.0305 | 0.0321 | -5.0% |
+| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0305 | 0.0321 | -5.0% |
+| ff_launch/CLK | ff_launch/Q fall | cell | 0.3211 | 0.3256 | -4.5 | 0.0495 | 0.0505 | -2.1% |
+| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | 0.0003 | +0.0 | 0.0495 | 0.0504 | -1.9% |
+| u_logic/B1 | u_logic/X fall | cell | 0.3065 | 0.3117 | -5.2 | 0.0681 | 0.0717 | -5.0% |
+| u_logic/X | ff_capture/D fall | net | 0.0002 | 0.0002 | -0.0 | 0.0681 | 0.0716 | -4.8% |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0586 | 0.0613 | -4.4% |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1208 | 0.1291 | -8.3 | 0.0336 | 0.0351 | -4.4% |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0001 | +0.0 | 0.0336 | 0.0351 | -4.4% |
+
+Capture clock from the common point: OpenSTA 0.1214 ns, ngspice 0.1297 ns.
 
 ## Step check
 
@@ -257,11 +464,11 @@ The step rule (spec [sample]): characterization's maximum step is at most 0.075 
 
 Step-convergence figures of this run (every netlist kind):
 
-- tables: 0 of 1792 values past the bound; largest change -0.110 ps (-0.009%) at sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.517283 pF); largest relative change -0.042 ps (-0.254%) at sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition (0.01 ns, 0.0005 pF); nearest the bound 0.17 of it at sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} fall_transition (1.5 ns, 0.00889933 pF).
-- pin capacitances: 0 of 28 values past the bound; largest change +0.0007 fF (+0.036%) at sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance; largest relative change +0.0005 fF (+0.045%) at sky130_fd_sc_hd__dfxtp_1 CLK capacitance rise_capacitance; nearest the bound 0.23 of it at sky130_fd_sc_hd__dfxtp_1 CLK capacitance rise_capacitance.
-- direct runs at unseen points: 0 of 1120 values past the bound; largest change -0.123 ps (-0.432%) at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition; largest relative change -0.120 ps (-0.472%) at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition; nearest the bound 0.12 of it at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition.
+- tables: 0 of 1792 values past the bound; largest change +0.188 ps (+0.036%) at sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (1.5 ns, 0.0005 pF); largest relative change -0.049 ps (-0.283%) at sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0005 pF); nearest the bound 0.28 of it at sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.122474 ns, 0.0005 pF).
+- pin capacitances: 0 of 28 values past the bound; largest change +0.0006 fF (+0.029%) at sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance; largest relative change +0.0005 fF (+0.045%) at sky130_fd_sc_hd__dfxtp_1 CLK capacitance rise_capacitance; nearest the bound 0.23 of it at sky130_fd_sc_hd__dfxtp_1 CLK capacitance rise_capacitance.
+- direct runs at unseen points: 0 of 1120 values past the bound; largest change -0.184 ps (-0.845%) at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition; largest relative change -0.170 ps (-0.945%) at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition; nearest the bound 0.18 of it at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition.
 
-Cost: the run's own ngspice sessions (59) took 550.1 s of session time, the step check's (48) 998.8 s, 1.82 times as much (session wall times summed over the pool's workers).
+Cost: the run's own ngspice sessions (139) took 2634.5 s of session time, the step check's (48) 2952.1 s, 1.12 times as much (session wall times summed over the pool's workers).
 
 ### extracted netlists
 
@@ -270,93 +477,93 @@ Transient runs of the characterization sessions (a repeat is a run of a point pa
 | sessions | points | runs | repeats | points, step check | runs, step check | repeats, step check |
 |---|---|---|---|---|---|---|
 | capacitance | 7 | 7 | 0 | 7 | 7 | 0 |
-| combinational | 637 | 637 | 0 | 208 | 208 | 0 |
-| flop | 49 | 52 | 3 | 16 | 16 | 0 |
+| combinational | 546 | 547 | 1 | 208 | 209 | 1 |
+| flop | 42 | 45 | 3 | 16 | 17 | 1 |
 
 Largest change per table kind (over every arc and side state), when the step is made finer:
 
 | table | groups | values | past the bound | largest change | at | largest relative change | at | nearest the bound |
 |---|---|---|---|---|---|---|---|---|
-| cell_rise | 14 | 224 | 0 | -0.072 ps (-0.011%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.162655 pF) | -0.070 ps (-0.019%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.0160823 pF) | 0.09 |
-| cell_fall | 14 | 224 | 0 | -0.080 ps (-0.011%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_fall (1.5 ns, 0.0618331 pF) | +0.035 ps (+0.032%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.01 ns, 0.0005 pF) | 0.09 |
-| rise_transition | 14 | 224 | 0 | -0.083 ps (-0.113%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.650743 ns, 0.0160823 pF) | -0.066 ps (-0.234%) | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} rise_transition (0.122474 ns, 0.0005 pF) | 0.17 |
-| fall_transition | 14 | 224 | 0 | -0.080 ps (-0.152%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition (0.122474 ns, 0.00900162 pF) | -0.030 ps (-0.164%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition (0.01 ns, 0.0005 pF) | 0.16 |
-| capacitance | 7 | 14 | 0 | +0.0007 fF (+0.036%) | sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance | +0.0005 fF (+0.038%) | sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance fall_capacitance | 0.19 |
-| direct runs | 6 | 560 | 0 | -0.123 ps (-0.432%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition | -0.120 ps (-0.472%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.12 |
+| cell_rise | 14 | 224 | 0 | -0.140 ps (-0.011%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.517283 pF) | -0.077 ps (-0.024%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.0005 pF) | 0.12 |
+| cell_fall | 14 | 224 | 0 | +0.188 ps (+0.036%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (1.5 ns, 0.0005 pF) | +0.139 ps (+0.083%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.122474 ns, 0.0005 pF) | 0.28 |
+| rise_transition | 14 | 224 | 0 | -0.081 ps (-0.132%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0160823 pF) | -0.067 ps (-0.247%) | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} rise_transition (0.122474 ns, 0.0005 pF) | 0.16 |
+| fall_transition | 14 | 224 | 0 | -0.063 ps (-0.126%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition (0.122474 ns, 0.0160823 pF) | -0.030 ps (-0.168%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition (0.0230506 ns, 0.0005 pF) | 0.13 |
+| capacitance | 7 | 14 | 0 | +0.0006 fF (+0.029%) | sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance | +0.0005 fF (+0.037%) | sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance fall_capacitance | 0.19 |
+| direct runs | 6 | 560 | 0 | -0.153 ps (-0.512%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | -0.153 ps (-0.512%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | 0.15 |
 
 Every group (nearest the bound: the value's |change| over its bound, past above 1):
 
 | group | values | past | largest change | at | nearest the bound | at |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_rise | 16 | 0 | +0.050 ps (+0.010%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_fall | 16 | 0 | -0.080 ps (-0.011%) | (1.5 ns, 0.0618331 pF) | 0.06 | (1.5 ns, 0.0618331 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} rise_transition | 16 | 0 | -0.030 ps (-0.117%) | (1.5 ns, 0.0005 pF) | 0.06 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition | 16 | 0 | -0.080 ps (-0.152%) | (0.122474 ns, 0.00900162 pF) | 0.16 | (0.122474 ns, 0.00900162 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_rise | 16 | 0 | +0.020 ps (+0.001%) | (0.01 ns, 0.158396 pF) | 0.04 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_fall | 16 | 0 | +0.015 ps (+0.005%) | (1.5 ns, 0.0005 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.050 ps (-0.170%) | (1.5 ns, 0.0005 pF) | 0.10 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.066 ps (-0.092%) | (0.650743 ns, 0.00889933 pF) | 0.13 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.020 ps (-0.003%) | (1.5 ns, 0.00889933 pF) | 0.03 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_fall | 16 | 0 | +0.026 ps (+0.010%) | (0.01 ns, 0.0005 pF) | 0.05 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.066 ps (-0.234%) | (0.122474 ns, 0.0005 pF) | 0.13 | (0.122474 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} fall_transition | 16 | 0 | -0.055 ps (-0.065%) | (0.650743 ns, 0.00889933 pF) | 0.11 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.016 ps (-0.005%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_fall | 16 | 0 | +0.015 ps (+0.005%) | (1.5 ns, 0.0005 pF) | 0.02 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.060 ps (-0.205%) | (1.5 ns, 0.0005 pF) | 0.12 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.052 ps (-0.062%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_rise | 16 | 0 | +0.016 ps (+0.007%) | (0.01 ns, 0.0005 pF) | 0.03 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_fall | 16 | 0 | +0.032 ps (+0.012%) | (1.5 ns, 0.0005 pF) | 0.06 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.046 ps (-0.169%) | (0.650743 ns, 0.0005 pF) | 0.09 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.061 ps (-0.084%) | (1.5 ns, 0.00889933 pF) | 0.12 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_rise | 16 | 0 | +0.016 ps (+0.007%) | (0.01 ns, 0.0005 pF) | 0.03 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_fall | 16 | 0 | +0.031 ps (+0.009%) | (1.5 ns, 0.0005 pF) | 0.05 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.057 ps (-0.193%) | (0.650743 ns, 0.0005 pF) | 0.11 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} fall_transition | 16 | 0 | -0.052 ps (-0.061%) | (0.122474 ns, 0.00889933 pF) | 0.10 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.015 ps (-0.003%) | (0.650743 ns, 0.00889933 pF) | 0.02 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_fall | 16 | 0 | +0.032 ps (+0.010%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.050 ps (-0.163%) | (1.5 ns, 0.0005 pF) | 0.10 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.049 ps (-0.059%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_rise | 16 | 0 | +0.010 ps (+0.001%) | (0.01 ns, 0.158396 pF) | 0.02 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.025 ps (+0.010%) | (0.01 ns, 0.0005 pF) | 0.05 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.061 ps (-0.123%) | (1.5 ns, 0.0005 pF) | 0.12 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.046 ps (-0.054%) | (0.122474 ns, 0.00889933 pF) | 0.09 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_rise | 16 | 0 | +0.015 ps (+0.006%) | (1.5 ns, 0.0005 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_fall | 16 | 0 | +0.028 ps (+0.003%) | (0.01 ns, 0.158396 pF) | 0.05 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} rise_transition | 16 | 0 | -0.062 ps (-0.125%) | (1.5 ns, 0.0005 pF) | 0.12 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} fall_transition | 16 | 0 | -0.046 ps (-0.054%) | (0.122474 ns, 0.00889933 pF) | 0.09 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_rise | 16 | 0 | +0.010 ps (+0.001%) | (0.01 ns, 0.158396 pF) | 0.02 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.028 ps (+0.003%) | (0.01 ns, 0.158396 pF) | 0.05 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.053 ps (-0.144%) | (0.650743 ns, 0.0005 pF) | 0.11 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.054 ps (-0.063%) | (0.122474 ns, 0.00889933 pF) | 0.11 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_rise | 16 | 0 | +0.013 ps (+0.005%) | (1.5 ns, 0.0005 pF) | 0.02 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_fall | 16 | 0 | +0.010 ps (+0.001%) | (1.5 ns, 0.0005 pF) | 0.01 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.062 ps (-0.160%) | (0.650743 ns, 0.0005 pF) | 0.12 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.048 ps (-0.054%) | (0.650743 ns, 0.00889933 pF) | 0.10 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_rise | 16 | 0 | +0.015 ps (+0.006%) | (1.5 ns, 0.0005 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_fall | 16 | 0 | +0.020 ps (+0.003%) | (1.5 ns, 0.0005 pF) | 0.02 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} rise_transition | 16 | 0 | -0.063 ps (-0.161%) | (0.650743 ns, 0.0005 pF) | 0.13 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} fall_transition | 16 | 0 | -0.050 ps (-0.048%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_rise | 16 | 0 | +0.014 ps (+0.005%) | (1.5 ns, 0.0005 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_fall | 16 | 0 | +0.020 ps (+0.003%) | (1.5 ns, 0.0005 pF) | 0.02 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.060 ps (-0.155%) | (0.650743 ns, 0.0005 pF) | 0.12 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.051 ps (-0.058%) | (0.650743 ns, 0.00889933 pF) | 0.10 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise | 16 | 0 | -0.072 ps (-0.011%) | (1.5 ns, 0.162655 pF) | 0.09 | (1.5 ns, 0.0160823 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall | 16 | 0 | +0.080 ps (+0.014%) | (1.5 ns, 0.0005 pF) | 0.09 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition | 16 | 0 | -0.083 ps (-0.113%) | (0.650743 ns, 0.0160823 pF) | 0.17 | (0.650743 ns, 0.0160823 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition | 16 | 0 | -0.078 ps (-0.124%) | (0.650743 ns, 0.0160823 pF) | 0.16 | (0.650743 ns, 0.0160823 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK capacitance | 2 | 0 | +0.0005 fF (+0.030%) | rise_capacitance | 0.15 | fall_capacitance |
-| sky130_fd_sc_hd__dfxtp_1 D capacitance | 2 | 0 | +0.0005 fF (+0.032%) | fall_capacitance | 0.16 | fall_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance | 2 | 0 | +0.0005 fF (+0.035%) | rise_capacitance | 0.17 | rise_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance | 2 | 0 | +0.0005 fF (+0.038%) | fall_capacitance | 0.19 | fall_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 2 | 0 | +0.0004 fF (+0.031%) | fall_capacitance | 0.15 | fall_capacitance |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_rise | 16 | 0 | +0.051 ps (+0.013%) | (0.122474 ns, 0.00900162 pF) | 0.07 | (0.122474 ns, 0.00900162 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_fall | 16 | 0 | -0.040 ps (-0.004%) | (0.650743 ns, 0.162058 pF) | 0.04 | (1.5 ns, 0.00900162 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} rise_transition | 16 | 0 | -0.022 ps (-0.089%) | (0.122474 ns, 0.0005 pF) | 0.04 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition | 16 | 0 | -0.040 ps (-0.075%) | (0.0230506 ns, 0.00900162 pF) | 0.08 | (0.0230506 ns, 0.00900162 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_rise | 16 | 0 | -0.025 ps (-0.007%) | (0.122474 ns, 0.00889933 pF) | 0.04 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_fall | 16 | 0 | -0.016 ps (-0.003%) | (0.122474 ns, 0.0606665 pF) | 0.02 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.052 ps (-0.181%) | (1.5 ns, 0.0005 pF) | 0.10 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.054 ps (-0.075%) | (0.650743 ns, 0.00889933 pF) | 0.11 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.023 ps (-0.007%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_fall | 16 | 0 | +0.020 ps (+0.006%) | (1.5 ns, 0.0005 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.067 ps (-0.247%) | (0.122474 ns, 0.0005 pF) | 0.13 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} fall_transition | 16 | 0 | -0.041 ps (-0.048%) | (0.122474 ns, 0.00889933 pF) | 0.08 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.025 ps (-0.007%) | (0.122474 ns, 0.00889933 pF) | 0.04 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_fall | 16 | 0 | -0.016 ps (-0.004%) | (1.5 ns, 0.00889933 pF) | 0.02 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.050 ps (-0.193%) | (0.650743 ns, 0.0005 pF) | 0.10 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.042 ps (-0.050%) | (0.650743 ns, 0.00889933 pF) | 0.08 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_rise | 16 | 0 | -0.024 ps (-0.007%) | (0.122474 ns, 0.00889933 pF) | 0.04 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_fall | 16 | 0 | +0.029 ps (+0.011%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.053 ps (-0.176%) | (1.5 ns, 0.0005 pF) | 0.11 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.054 ps (-0.075%) | (0.122474 ns, 0.00889933 pF) | 0.11 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.020 ps (-0.002%) | (0.122474 ns, 0.158396 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_fall | 16 | 0 | +0.031 ps (+0.009%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.069 ps (-0.204%) | (1.5 ns, 0.0005 pF) | 0.14 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} fall_transition | 16 | 0 | -0.046 ps (-0.054%) | (0.650743 ns, 0.00889933 pF) | 0.09 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.023 ps (-0.007%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_fall | 16 | 0 | +0.032 ps (+0.011%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.042 ps (-0.159%) | (0.650743 ns, 0.0005 pF) | 0.08 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.052 ps (-0.062%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.016 ps (-0.008%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.022 ps (+0.003%) | (1.5 ns, 0.0005 pF) | 0.02 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.062 ps (-0.172%) | (0.650743 ns, 0.0005 pF) | 0.12 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.039 ps (-0.046%) | (0.122474 ns, 0.00889933 pF) | 0.08 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_rise | 16 | 0 | -0.015 ps (-0.008%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_fall | 16 | 0 | +0.026 ps (+0.004%) | (1.5 ns, 0.0005 pF) | 0.02 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} rise_transition | 16 | 0 | -0.062 ps (-0.171%) | (0.650743 ns, 0.0005 pF) | 0.12 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} fall_transition | 16 | 0 | -0.039 ps (-0.046%) | (0.122474 ns, 0.00889933 pF) | 0.08 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.015 ps (-0.008%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.026 ps (+0.004%) | (1.5 ns, 0.0005 pF) | 0.02 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.062 ps (-0.128%) | (1.5 ns, 0.0005 pF) | 0.12 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.040 ps (-0.038%) | (1.5 ns, 0.00889933 pF) | 0.08 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_rise | 16 | 0 | +0.020 ps (+0.002%) | (0.0230506 ns, 0.158396 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_fall | 16 | 0 | -0.010 ps (-0.001%) | (1.5 ns, 0.158396 pF) | 0.01 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.052 ps (-0.134%) | (0.650743 ns, 0.0005 pF) | 0.10 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.046 ps (-0.050%) | (0.650743 ns, 0.00889933 pF) | 0.09 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_rise | 16 | 0 | +0.020 ps (+0.002%) | (0.0230506 ns, 0.158396 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_fall | 16 | 0 | +0.014 ps (+0.002%) | (1.5 ns, 0.0005 pF) | 0.01 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} rise_transition | 16 | 0 | -0.052 ps (-0.134%) | (0.650743 ns, 0.0005 pF) | 0.10 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} fall_transition | 16 | 0 | -0.045 ps (-0.049%) | (0.650743 ns, 0.00889933 pF) | 0.09 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_rise | 16 | 0 | +0.020 ps (+0.002%) | (0.0230506 ns, 0.158396 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_fall | 16 | 0 | -0.010 ps (-0.001%) | (1.5 ns, 0.158396 pF) | 0.01 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.055 ps (-0.193%) | (0.122474 ns, 0.0005 pF) | 0.11 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.048 ps (-0.052%) | (0.650743 ns, 0.00889933 pF) | 0.10 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise | 16 | 0 | -0.140 ps (-0.011%) | (1.5 ns, 0.517283 pF) | 0.12 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall | 16 | 0 | +0.188 ps (+0.036%) | (1.5 ns, 0.0005 pF) | 0.28 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition | 16 | 0 | -0.081 ps (-0.132%) | (0.122474 ns, 0.0160823 pF) | 0.16 | (0.122474 ns, 0.0160823 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition | 16 | 0 | -0.063 ps (-0.126%) | (0.122474 ns, 0.0160823 pF) | 0.13 | (0.122474 ns, 0.0160823 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK capacitance | 2 | 0 | +0.0005 fF (+0.029%) | fall_capacitance | 0.14 | fall_capacitance |
+| sky130_fd_sc_hd__dfxtp_1 D capacitance | 2 | 0 | +0.0005 fF (+0.034%) | rise_capacitance | 0.17 | rise_capacitance |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance | 2 | 0 | +0.0004 fF (+0.031%) | fall_capacitance | 0.16 | fall_capacitance |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance | 2 | 0 | +0.0005 fF (+0.035%) | rise_capacitance | 0.19 | fall_capacitance |
+| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 2 | 0 | +0.0004 fF (+0.030%) | fall_capacitance | 0.15 | fall_capacitance |
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 2 | 0 | +0.0005 fF (+0.032%) | rise_capacitance | 0.16 | rise_capacitance |
-| sky130_fd_sc_hd__clkbuf_4 A capacitance | 2 | 0 | +0.0007 fF (+0.036%) | rise_capacitance | 0.18 | rise_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 120 | 0 | -0.100 ps (-0.001%) | side {A2_N=0,B1=1,B2=0} (1.1 ns, 0.12 pF) input rise from output 1: output rise delay | 0.09 | side {A2_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 120 | 0 | -0.071 ps (-0.171%) | side {A1_N=0,B1=0,B2=0} (0.035 ns, 0.0021 pF) input fall from output 0: output fall transition | 0.07 | side {A1_N=0,B1=0,B2=0} (0.035 ns, 0.0021 pF) input fall from output 0: output fall transition |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 120 | 0 | -0.066 ps (-0.149%) | side {A1_N=0,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input rise from output 0: output rise transition | 0.07 | side {A1_N=0,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input rise from output 0: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 120 | 0 | -0.077 ps (-0.173%) | side {A1_N=1,A2_N=1,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition | 0.08 | side {A1_N=1,A2_N=1,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 40 | 0 | -0.123 ps (-0.432%) | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition | 0.12 | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 40 | 0 | -0.120 ps (-0.472%) | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.12 | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition |
+| sky130_fd_sc_hd__clkbuf_4 A capacitance | 2 | 0 | +0.0006 fF (+0.029%) | rise_capacitance | 0.14 | rise_capacitance |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 120 | 0 | -0.102 ps (-0.256%) | side {A2_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition | 0.10 | side {A2_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 120 | 0 | -0.100 ps (-0.001%) | side {A1_N=0,B1=0,B2=1} (1.1 ns, 0.12 pF) input rise from output 1: output rise delay | 0.10 | side {A1_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 120 | 0 | +0.100 ps (+0.001%) | side {A1_N=0,A2_N=1,B2=1} (0.9 ns, 0.0052 pF) input fall from output 1: output rise delay | 0.09 | side {A1_N=0,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 120 | 0 | +0.100 ps (+0.001%) | side {A1_N=0,A2_N=1,B1=1} (0.9 ns, 0.0052 pF) input fall from output 1: output rise delay | 0.06 | side {A1_N=1,A2_N=1,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 40 | 0 | -0.153 ps (-0.512%) | side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | 0.15 | side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 40 | 0 | -0.120 ps (-0.477%) | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.12 | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition |
 
 ### plain netlists
 
@@ -365,80 +572,80 @@ Transient runs of the characterization sessions (a repeat is a run of a point pa
 | sessions | points | runs | repeats | points, step check | runs, step check | repeats, step check |
 |---|---|---|---|---|---|---|
 | capacitance | 7 | 7 | 0 | 7 | 7 | 0 |
-| combinational | 637 | 642 | 5 | 208 | 215 | 7 |
-| flop | 49 | 53 | 4 | 16 | 18 | 2 |
+| combinational | 546 | 559 | 13 | 208 | 221 | 13 |
+| flop | 42 | 45 | 3 | 16 | 18 | 2 |
 
 Largest change per table kind (over every arc and side state), when the step is made finer:
 
 | table | groups | values | past the bound | largest change | at | largest relative change | at | nearest the bound |
 |---|---|---|---|---|---|---|---|---|
-| cell_rise | 14 | 224 | 0 | -0.110 ps (-0.009%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.517283 pF) | -0.103 ps (-0.033%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.0160823 pF) | 0.17 |
-| cell_fall | 14 | 224 | 0 | +0.100 ps (+0.020%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (1.5 ns, 0.0005 pF) | +0.025 ps (+0.030%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.01 ns, 0.0005 pF) | 0.12 |
-| rise_transition | 14 | 224 | 0 | -0.074 ps (-0.113%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.650743 ns, 0.0160823 pF) | -0.042 ps (-0.254%) | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition (0.01 ns, 0.0005 pF) | 0.15 |
-| fall_transition | 14 | 224 | 0 | -0.084 ps (-0.146%) | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} fall_transition (1.5 ns, 0.00889933 pF) | -0.020 ps (-0.185%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition (0.650743 ns, 0.0005 pF) | 0.17 |
+| cell_rise | 14 | 224 | 0 | -0.160 ps (-0.013%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.517283 pF) | -0.110 ps (-0.036%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.0160823 pF) | 0.18 |
+| cell_fall | 14 | 224 | 0 | +0.120 ps (+0.010%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (1.5 ns, 0.517283 pF) | +0.071 ps (+0.049%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.122474 ns, 0.0005 pF) | 0.14 |
+| rise_transition | 14 | 224 | 0 | -0.077 ps (-0.141%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0160823 pF) | -0.049 ps (-0.283%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0005 pF) | 0.15 |
+| fall_transition | 14 | 224 | 0 | -0.085 ps (-0.149%) | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} fall_transition (0.122474 ns, 0.00889933 pF) | -0.020 ps (-0.185%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition (0.122474 ns, 0.0005 pF) | 0.17 |
 | capacitance | 7 | 14 | 0 | +0.0005 fF (+0.036%) | sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance | +0.0005 fF (+0.045%) | sky130_fd_sc_hd__dfxtp_1 CLK capacitance rise_capacitance | 0.23 |
-| direct runs | 6 | 560 | 0 | -0.110 ps (-0.363%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.9 ns, 0.0052 pF) input rise from output 0: output fall transition | -0.080 ps (-0.447%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.11 |
+| direct runs | 6 | 560 | 0 | -0.184 ps (-0.845%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition | -0.170 ps (-0.945%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.18 |
 
 Every group (nearest the bound: the value's |change| over its bound, past above 1):
 
 | group | values | past | largest change | at | nearest the bound | at |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_rise | 16 | 0 | -0.040 ps (-0.003%) | (0.122474 ns, 0.162058 pF) | 0.07 | (0.122474 ns, 0.00900162 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_fall | 16 | 0 | -0.060 ps (-0.008%) | (0.650743 ns, 0.162058 pF) | 0.12 | (0.122474 ns, 0.00900162 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} rise_transition | 16 | 0 | -0.020 ps (-0.020%) | (0.650743 ns, 0.00900162 pF) | 0.04 | (0.650743 ns, 0.00900162 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition | 16 | 0 | -0.070 ps (-0.155%) | (0.122474 ns, 0.00900162 pF) | 0.14 | (0.122474 ns, 0.00900162 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_rise | 16 | 0 | -0.024 ps (-0.009%) | (0.122474 ns, 0.00889933 pF) | 0.05 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_fall | 16 | 0 | +0.026 ps (+0.016%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.040 ps (-0.222%) | (1.5 ns, 0.0005 pF) | 0.08 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.083 ps (-0.144%) | (0.650743 ns, 0.00889933 pF) | 0.17 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.030 ps (-0.002%) | (0.650743 ns, 0.158396 pF) | 0.04 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_fall | 16 | 0 | +0.036 ps (+0.015%) | (0.650743 ns, 0.0005 pF) | 0.07 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.040 ps (-0.194%) | (1.5 ns, 0.0005 pF) | 0.08 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} fall_transition | 16 | 0 | -0.045 ps (-0.068%) | (0.650743 ns, 0.00889933 pF) | 0.09 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.024 ps (-0.009%) | (0.122474 ns, 0.00889933 pF) | 0.05 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_fall | 16 | 0 | +0.025 ps (+0.013%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.030 ps (-0.167%) | (1.5 ns, 0.0005 pF) | 0.06 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.058 ps (-0.089%) | (0.650743 ns, 0.00889933 pF) | 0.12 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_rise | 16 | 0 | -0.025 ps (-0.010%) | (0.122474 ns, 0.00889933 pF) | 0.05 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_fall | 16 | 0 | -0.020 ps (-0.005%) | (0.122474 ns, 0.0606665 pF) | 0.04 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.033 ps (-0.205%) | (0.650743 ns, 0.0005 pF) | 0.07 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.084 ps (-0.146%) | (1.5 ns, 0.00889933 pF) | 0.17 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.020 ps (-0.001%) | (0.122474 ns, 0.158396 pF) | 0.04 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_fall | 16 | 0 | +0.019 ps (+0.010%) | (0.01 ns, 0.0005 pF) | 0.04 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.042 ps (-0.254%) | (0.01 ns, 0.0005 pF) | 0.08 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} fall_transition | 16 | 0 | -0.066 ps (-0.099%) | (0.650743 ns, 0.00889933 pF) | 0.13 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.027 ps (-0.011%) | (0.122474 ns, 0.00889933 pF) | 0.05 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_fall | 16 | 0 | -0.016 ps (-0.004%) | (0.122474 ns, 0.0606665 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.030 ps (-0.161%) | (1.5 ns, 0.0005 pF) | 0.06 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.067 ps (-0.103%) | (1.5 ns, 0.00889933 pF) | 0.13 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.013 ps (-0.008%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.023 ps (+0.013%) | (0.01 ns, 0.0005 pF) | 0.05 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.036 ps (-0.097%) | (1.5 ns, 0.0005 pF) | 0.07 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.067 ps (-0.093%) | (0.650743 ns, 0.00889933 pF) | 0.13 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_rise | 16 | 0 | -0.013 ps (-0.008%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_fall | 16 | 0 | +0.023 ps (+0.013%) | (0.01 ns, 0.0005 pF) | 0.05 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} rise_transition | 16 | 0 | -0.035 ps (-0.095%) | (1.5 ns, 0.0005 pF) | 0.07 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} fall_transition | 16 | 0 | -0.067 ps (-0.093%) | (0.650743 ns, 0.00889933 pF) | 0.13 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.012 ps (-0.007%) | (0.122474 ns, 0.00889933 pF) | 0.02 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.023 ps (+0.013%) | (0.01 ns, 0.0005 pF) | 0.05 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.030 ps (-0.170%) | (0.122474 ns, 0.0005 pF) | 0.06 | (0.122474 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.068 ps (-0.095%) | (0.650743 ns, 0.00889933 pF) | 0.14 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_rise | 16 | 0 | -0.017 ps (-0.010%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_fall | 16 | 0 | +0.009 ps (+0.006%) | (0.01 ns, 0.0005 pF) | 0.02 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.039 ps (-0.035%) | (1.5 ns, 0.00889933 pF) | 0.08 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.058 ps (-0.089%) | (0.122474 ns, 0.00889933 pF) | 0.12 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_rise | 16 | 0 | -0.017 ps (-0.010%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_fall | 16 | 0 | +0.010 ps (+0.007%) | (0.01 ns, 0.0005 pF) | 0.02 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} rise_transition | 16 | 0 | -0.039 ps (-0.035%) | (1.5 ns, 0.00889933 pF) | 0.08 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} fall_transition | 16 | 0 | -0.058 ps (-0.089%) | (0.122474 ns, 0.00889933 pF) | 0.12 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_rise | 16 | 0 | -0.018 ps (-0.011%) | (0.122474 ns, 0.00889933 pF) | 0.04 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_fall | 16 | 0 | +0.012 ps (+0.008%) | (0.01 ns, 0.0005 pF) | 0.02 | (0.01 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.038 ps (-0.034%) | (1.5 ns, 0.00889933 pF) | 0.08 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.053 ps (-0.073%) | (0.650743 ns, 0.00889933 pF) | 0.11 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise | 16 | 0 | -0.110 ps (-0.009%) | (1.5 ns, 0.517283 pF) | 0.17 | (1.5 ns, 0.0160823 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall | 16 | 0 | +0.100 ps (+0.020%) | (1.5 ns, 0.0005 pF) | 0.12 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition | 16 | 0 | -0.074 ps (-0.113%) | (0.650743 ns, 0.0160823 pF) | 0.15 | (0.650743 ns, 0.0160823 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition | 16 | 0 | -0.066 ps (-0.157%) | (0.122474 ns, 0.0160823 pF) | 0.13 | (0.122474 ns, 0.0160823 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_rise | 16 | 0 | -0.050 ps (-0.004%) | (0.122474 ns, 0.162058 pF) | 0.04 | (1.5 ns, 0.00900162 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_fall | 16 | 0 | -0.060 ps (-0.008%) | (0.122474 ns, 0.162058 pF) | 0.08 | (0.122474 ns, 0.0618331 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} rise_transition | 16 | 0 | -0.016 ps (-0.109%) | (0.122474 ns, 0.0005 pF) | 0.03 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition | 16 | 0 | -0.080 ps (-0.177%) | (1.5 ns, 0.00900162 pF) | 0.16 | (1.5 ns, 0.00900162 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_rise | 16 | 0 | -0.033 ps (-0.013%) | (0.122474 ns, 0.00889933 pF) | 0.06 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_fall | 16 | 0 | +0.024 ps (+0.014%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.032 ps (-0.177%) | (1.5 ns, 0.0005 pF) | 0.06 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.085 ps (-0.149%) | (0.122474 ns, 0.00889933 pF) | 0.17 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.028 ps (-0.010%) | (0.122474 ns, 0.00889933 pF) | 0.05 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_fall | 16 | 0 | +0.033 ps (+0.014%) | (0.650743 ns, 0.0005 pF) | 0.07 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.045 ps (-0.216%) | (1.5 ns, 0.0005 pF) | 0.09 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} fall_transition | 16 | 0 | -0.074 ps (-0.111%) | (1.5 ns, 0.00889933 pF) | 0.15 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.031 ps (-0.012%) | (0.122474 ns, 0.00889933 pF) | 0.06 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_fall | 16 | 0 | +0.023 ps (+0.012%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.030 ps (-0.188%) | (0.650743 ns, 0.0005 pF) | 0.06 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.064 ps (-0.098%) | (1.5 ns, 0.00889933 pF) | 0.13 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_rise | 16 | 0 | -0.033 ps (-0.013%) | (0.122474 ns, 0.00889933 pF) | 0.06 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_fall | 16 | 0 | -0.017 ps (-0.009%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.033 ps (-0.203%) | (0.650743 ns, 0.0005 pF) | 0.07 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.084 ps (-0.147%) | (0.122474 ns, 0.00889933 pF) | 0.17 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.028 ps (-0.011%) | (0.122474 ns, 0.00889933 pF) | 0.05 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_fall | 16 | 0 | -0.014 ps (-0.003%) | (0.0230506 ns, 0.0606665 pF) | 0.02 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.041 ps (-0.190%) | (1.5 ns, 0.0005 pF) | 0.08 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} fall_transition | 16 | 0 | -0.067 ps (-0.101%) | (0.650743 ns, 0.00889933 pF) | 0.13 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.033 ps (-0.013%) | (0.122474 ns, 0.00889933 pF) | 0.06 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_fall | 16 | 0 | -0.012 ps (-0.006%) | (0.0230506 ns, 0.00889933 pF) | 0.02 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.030 ps (-0.201%) | (0.122474 ns, 0.0005 pF) | 0.06 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.061 ps (-0.093%) | (0.650743 ns, 0.00889933 pF) | 0.12 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.019 ps (-0.014%) | (0.0230506 ns, 0.00889933 pF) | 0.04 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.009 ps (+0.002%) | (0.650743 ns, 0.0005 pF) | 0.01 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.049 ps (-0.044%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.047 ps (-0.054%) | (1.5 ns, 0.00889933 pF) | 0.09 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_rise | 16 | 0 | -0.019 ps (-0.014%) | (0.0230506 ns, 0.00889933 pF) | 0.04 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_fall | 16 | 0 | +0.009 ps (+0.002%) | (0.650743 ns, 0.0005 pF) | 0.01 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} rise_transition | 16 | 0 | -0.049 ps (-0.044%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} fall_transition | 16 | 0 | -0.047 ps (-0.054%) | (1.5 ns, 0.00889933 pF) | 0.09 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.019 ps (-0.014%) | (0.0230506 ns, 0.00889933 pF) | 0.04 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.007 ps (+0.002%) | (0.650743 ns, 0.0005 pF) | 0.01 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.048 ps (-0.043%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.048 ps (-0.055%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_rise | 16 | 0 | -0.015 ps (-0.006%) | (0.650743 ns, 0.00889933 pF) | 0.03 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_fall | 16 | 0 | -0.010 ps (-0.001%) | (1.5 ns, 0.158396 pF) | 0.02 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.038 ps (-0.097%) | (1.5 ns, 0.0005 pF) | 0.08 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.068 ps (-0.104%) | (0.122474 ns, 0.00889933 pF) | 0.14 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_rise | 16 | 0 | -0.015 ps (-0.006%) | (0.650743 ns, 0.00889933 pF) | 0.03 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_fall | 16 | 0 | -0.010 ps (-0.001%) | (1.5 ns, 0.158396 pF) | 0.02 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} rise_transition | 16 | 0 | -0.038 ps (-0.097%) | (1.5 ns, 0.0005 pF) | 0.08 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} fall_transition | 16 | 0 | -0.068 ps (-0.104%) | (0.122474 ns, 0.00889933 pF) | 0.14 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_rise | 16 | 0 | -0.015 ps (-0.006%) | (0.650743 ns, 0.00889933 pF) | 0.03 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_fall | 16 | 0 | -0.010 ps (-0.005%) | (0.0230506 ns, 0.00889933 pF) | 0.02 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.037 ps (-0.095%) | (1.5 ns, 0.0005 pF) | 0.07 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.065 ps (-0.088%) | (0.650743 ns, 0.00889933 pF) | 0.13 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise | 16 | 0 | -0.160 ps (-0.013%) | (1.5 ns, 0.517283 pF) | 0.18 | (1.5 ns, 0.0160823 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall | 16 | 0 | +0.120 ps (+0.010%) | (1.5 ns, 0.517283 pF) | 0.14 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition | 16 | 0 | -0.077 ps (-0.141%) | (0.122474 ns, 0.0160823 pF) | 0.15 | (0.122474 ns, 0.0160823 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition | 16 | 0 | -0.078 ps (-0.180%) | (0.122474 ns, 0.0160823 pF) | 0.16 | (0.122474 ns, 0.0160823 pF) |
 | sky130_fd_sc_hd__dfxtp_1 CLK capacitance | 2 | 0 | +0.0005 fF (+0.045%) | rise_capacitance | 0.23 | rise_capacitance |
 | sky130_fd_sc_hd__dfxtp_1 D capacitance | 2 | 0 | +0.0004 fF (+0.041%) | rise_capacitance | 0.20 | rise_capacitance |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance | 2 | 0 | +0.0002 fF (+0.025%) | fall_capacitance | 0.12 | fall_capacitance |
@@ -446,54 +653,58 @@ Every group (nearest the bound: the value's |change| over its bound, past above 
 | sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 2 | 0 | +0.0002 fF (+0.025%) | fall_capacitance | 0.12 | fall_capacitance |
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 2 | 0 | +0.0002 fF (+0.027%) | fall_capacitance | 0.14 | fall_capacitance |
 | sky130_fd_sc_hd__clkbuf_4 A capacitance | 2 | 0 | +0.0005 fF (+0.036%) | rise_capacitance | 0.18 | rise_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 120 | 0 | -0.090 ps (-0.296%) | side {A2_N=0,B1=1,B2=0} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition | 0.09 | side {A2_N=0,B1=1,B2=0} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 120 | 0 | -0.092 ps (-0.324%) | side {A1_N=0,B1=0,B2=0} (0.035 ns, 0.0021 pF) input fall from output 0: output fall transition | 0.09 | side {A1_N=0,B1=0,B2=0} (0.035 ns, 0.0021 pF) input fall from output 0: output fall transition |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 120 | 0 | -0.093 ps (-0.282%) | side {A1_N=0,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition | 0.09 | side {A1_N=0,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 120 | 0 | -0.070 ps (-0.203%) | side {A1_N=1,A2_N=1,B1=1} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.07 | side {A1_N=1,A2_N=1,B1=1} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition |
-| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 40 | 0 | -0.100 ps (-0.010%) | side {} (1.1 ns, 0.4 pF) input rise from output 0: output rise delay | 0.07 | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 40 | 0 | -0.110 ps (-0.363%) | side {} (0.9 ns, 0.0052 pF) input rise from output 0: output fall transition | 0.11 | side {} (0.9 ns, 0.0052 pF) input rise from output 0: output fall transition |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 120 | 0 | -0.100 ps (-0.001%) | side {A2_N=0,B1=0,B2=0} (1.1 ns, 0.12 pF) input rise from output 1: output rise delay | 0.09 | side {A2_N=0,B1=1,B2=0} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 120 | 0 | -0.100 ps (-0.001%) | side {A1_N=0,B1=1,B2=0} (1.1 ns, 0.12 pF) input rise from output 1: output rise delay | 0.09 | side {A1_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 120 | 0 | -0.093 ps (-0.277%) | side {A1_N=0,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition | 0.09 | side {A1_N=0,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 120 | 0 | -0.100 ps (-0.001%) | side {A1_N=1,A2_N=1,B1=1} (0.9 ns, 0.0052 pF) input rise from output 0: output fall delay | 0.09 | side {A1_N=0,A2_N=1,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 40 | 0 | -0.184 ps (-0.845%) | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition | 0.18 | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 40 | 0 | -0.170 ps (-0.945%) | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.17 | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition |
 
 ## Yosys mapping check: ABC's warnings
 
 Kept from the mapping log (yosys_map/map.log) as printed, with the machine's folders written as $TMPDIR, $PDK_ROOT or relative to the repository; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):
 
-- Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_dc6067d7.scl.15566.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_dc6067d7.scl, falling back to liberty format
+- Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_eff58cfd.scl.8214.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_eff58cfd.scl, falling back to liberty format
 - Warning: ABC: Merged scl conversion failed, using liberty format
 
 ## Gate rows on the written files (tightness rows are in the tables above; step_convergence rows that pass are in the step check's tables)
 
-- PASS kit_median extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0508 (limit 0.1) cell_rise 3.2% (signed +1.8%), cell_fall 3.8% (signed +3.8%), rise_transition 14.6% (signed +14.6%), fall_transition 4.4% (signed -1.6%)
-- PASS unseen_points extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0149 (limit 0.05) worst cell_fall at (0.9 ns, 0.0052 pF): model 0.47499 ns, ngspice 0.48220 ns, error -1.49% (-7.21 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0780 (limit 0.1) cell_rise 6.2% (signed +6.2%), cell_fall 7.4% (signed +7.4%), rise_transition 12.0% (signed +12.0%), fall_transition 5.3% (signed +5.3%)
-- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0266 (limit 0.05) worst cell_rise at (0.9 ns, 0.0052 pF): model 0.27504 ns, ngspice 0.28254 ns, error -2.66% (-7.51 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0843 (limit 0.1) cell_rise 8.3% (signed +8.3%), cell_fall 6.1% (signed +6.1%), rise_transition 12.0% (signed +12.0%), fall_transition 6.0% (signed +6.0%)
-- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0268 (limit 0.05) worst cell_rise at (0.9 ns, 0.0052 pF): model 0.28226 ns, ngspice 0.29004 ns, error -2.68% (-7.79 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0560 (limit 0.1) cell_rise 5.9% (signed -5.9%), cell_fall 4.6% (signed +4.6%), rise_transition 7.2% (signed -7.2%), fall_transition 5.7% (signed -0.5%)
-- PASS unseen_points extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0315 (limit 0.05) worst cell_rise at (0.9 ns, 0.009 pF): model 0.29158 ns, ngspice 0.30108 ns, error -3.15% (-9.50 ps); allowed max(5%, 2 ps)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 CLK capacitance: 0.0343 (limit 0.1) rise_capacitance 0.001652 pF vs 0.001711 (-3.4%), fall_capacitance 0.001581 vs 0.001559 (+1.4%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute: 0.0113 (limit 0.1) capacitance 0.001616 pF vs 0.001635 (mean of the run's rise and fall), -1.1%
-- PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 D capacitance: 0.0161 (limit 0.1) rise_capacitance 0.001627 pF vs 0.001601 (+1.6%), fall_capacitance 0.001521 vs 0.001540 (-1.2%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 D capacitance attribute: 0.0023 (limit 0.1) capacitance 0.001574 pF vs 0.001570 (mean of the run's rise and fall), +0.2%
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance: 0.0041 (limit 0.1) rise_capacitance 0.001342 pF vs 0.001342 (-0.1%), fall_capacitance 0.001296 vs 0.001301 (-0.4%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance attribute: 0.0023 (limit 0.1) capacitance 0.001319 pF vs 0.001322 (mean of the run's rise and fall), -0.2%
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance: 0.0524 (limit 0.1) rise_capacitance 0.001359 pF vs 0.001295 (+5.0%), fall_capacitance 0.001212 vs 0.001279 (-5.2%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance attribute: 0.0009 (limit 0.1) capacitance 0.001286 pF vs 0.001287 (mean of the run's rise and fall), -0.1%
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B1 capacitance: 0.0124 (limit 0.1) rise_capacitance 0.001514 pF vs 0.001496 (+1.2%), fall_capacitance 0.001442 vs 0.001435 (+0.4%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute: 0.0084 (limit 0.1) capacitance 0.001478 pF vs 0.001466 (mean of the run's rise and fall), +0.8%
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B2 capacitance: 0.0381 (limit 0.1) rise_capacitance 0.001439 pF vs 0.001496 (-3.8%), fall_capacitance 0.001478 vs 0.001469 (+0.6%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B2 capacitance attribute: 0.0163 (limit 0.1) capacitance 0.001458 pF vs 0.001483 (mean of the run's rise and fall), -1.6%
-- PASS independent_capacitance extracted sky130_fd_sc_hd__clkbuf_4 A capacitance: 0.0851 (limit 0.1) rise_capacitance 0.001917 pF vs 0.002095 (-8.5%), fall_capacitance 0.001828 vs 0.001729 (+5.7%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__clkbuf_4 A capacitance attribute: 0.0208 (limit 0.1) capacitance 0.001873 pF vs 0.001912 (mean of the run's rise and fall), -2.1%
-- PASS kit_median plain sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.2480 (limit 0.25) cell_rise 28.4% (signed -28.4%), cell_fall 37.9% (signed -37.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%)
-- PASS unseen_points plain sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0200 (limit 0.05) worst cell_fall at (0.9 ns, 0.0052 pF): model 0.26711 ns, ngspice 0.27256 ns, error -2.00% (-5.45 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.1791 (limit 0.25) cell_rise 16.6% (signed -16.6%), cell_fall 20.7% (signed -20.7%), rise_transition 10.6% (signed +2.0%), fall_transition 18.0% (signed -18.0%)
-- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0191 (limit 0.05) worst cell_fall at (0.9 ns, 0.0052 pF): model 0.26987 ns, ngspice 0.27514 ns, error -1.91% (-5.26 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.1721 (limit 0.25) cell_rise 13.8% (signed -13.8%), cell_fall 20.8% (signed -20.8%), rise_transition 10.5% (signed +2.0%), fall_transition 17.6% (signed -17.6%)
-- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0188 (limit 0.05) worst cell_fall at (0.9 ns, 0.0052 pF): model 0.24802 ns, ngspice 0.25278 ns, error -1.88% (-4.76 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.1332 (limit 0.25) cell_rise 14.7% (signed -14.7%), cell_fall 15.1% (signed -15.1%), rise_transition 10.5% (signed +2.0%), fall_transition 15.5% (signed -15.5%)
-- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0304 (limit 0.05) worst cell_rise at (0.9 ns, 0.0052 pF): model 0.20998 ns, ngspice 0.21655 ns, error -3.04% (-6.58 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.1468 (limit 0.25) cell_rise 13.4% (signed -13.4%), cell_fall 17.6% (signed -17.6%), rise_transition 10.3% (signed +2.0%), fall_transition 14.8% (signed -14.8%)
-- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0301 (limit 0.05) worst cell_rise at (0.9 ns, 0.0052 pF): model 0.20881 ns, ngspice 0.21529 ns, error -3.01% (-6.48 ps); allowed max(5%, 2 ps)
+- PASS kit_median extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0462 (limit 0.1) cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.8% (signed +0.2%)
+- PASS unseen_points extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0140 (limit 0.05) worst cell_fall at (0.9001899999999999 ns, 0.0052 pF): model 0.48045 ns, ngspice 0.48726 ns, error -1.40% (-6.81 ps); allowed max(5%, 2 ps)
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0551 (limit 0.1) cell_rise 5.7% (signed +5.7%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%)
+- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0154 (limit 0.05) worst cell_fall at (0.90001 ns, 0.0052 pF): model 0.39015 ns, ngspice 0.39625 ns, error -1.54% (-6.10 ps); allowed max(5%, 2 ps)
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0688 (limit 0.1) cell_rise 8.1% (signed +8.1%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%)
+- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0144 (limit 0.05) worst cell_fall at (0.90011 ns, 0.0052 pF): model 0.37427 ns, ngspice 0.37976 ns, error -1.44% (-5.49 ps); allowed max(5%, 2 ps)
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0420 (limit 0.1) cell_rise 0.9% (signed +0.9%), cell_fall 7.6% (signed +7.6%), rise_transition 1.6% (signed +1.6%), fall_transition 5.5% (signed +5.5%)
+- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0252 (limit 0.05) worst cell_rise at (0.900039 ns, 0.0052 pF): model 0.27712 ns, ngspice 0.28428 ns, error -2.52% (-7.15 ps); allowed max(5%, 2 ps)
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0519 (limit 0.1) cell_rise 4.6% (signed +4.6%), cell_fall 8.4% (signed +8.4%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%)
+- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0263 (limit 0.05) worst cell_rise at (0.9001250000000001 ns, 0.0052 pF): model 0.27604 ns, ngspice 0.28351 ns, error -2.63% (-7.47 ps); allowed max(5%, 2 ps)
+- PASS kit_median extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0469 (limit 0.1) cell_rise 3.4% (signed -2.6%), cell_fall 2.6% (signed +2.4%), rise_transition 7.7% (signed -5.6%), fall_transition 5.9% (signed +0.8%)
+- PASS unseen_points extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0286 (limit 0.05) worst cell_rise at (0.9002129999999999 ns, 0.009 pF): model 0.30245 ns, ngspice 0.31137 ns, error -2.86% (-8.92 ps); allowed max(5%, 2 ps)
+- PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 CLK capacitance: 0.0305 (limit 0.1) rise_capacitance 0.001659 pF vs 0.001711 (-3.1%), fall_capacitance 0.001590 vs 0.001576 (+0.9%)
+- PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute: 0.0117 (limit 0.1) capacitance 0.001624 pF vs 0.001643 (mean of the run's rise and fall), -1.2%
+- PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 D capacitance: 0.0184 (limit 0.1) rise_capacitance 0.001625 pF vs 0.001596 (+1.8%), fall_capacitance 0.001523 vs 0.001545 (-1.4%)
+- PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 D capacitance attribute: 0.0025 (limit 0.1) capacitance 0.001574 pF vs 0.001570 (mean of the run's rise and fall), +0.3%
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance: 0.0049 (limit 0.1) rise_capacitance 0.001344 pF vs 0.001345 (-0.0%), fall_capacitance 0.001298 vs 0.001304 (-0.5%)
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance attribute: 0.0026 (limit 0.1) capacitance 0.001321 pF vs 0.001325 (mean of the run's rise and fall), -0.3%
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance: 0.0551 (limit 0.1) rise_capacitance 0.001366 pF vs 0.001299 (+5.1%), fall_capacitance 0.001215 vs 0.001286 (-5.5%)
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance attribute: 0.0016 (limit 0.1) capacitance 0.001290 pF vs 0.001292 (mean of the run's rise and fall), -0.2%
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B1 capacitance: 0.0186 (limit 0.1) rise_capacitance 0.001518 pF vs 0.001490 (+1.9%), fall_capacitance 0.001445 vs 0.001443 (+0.2%)
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute: 0.0104 (limit 0.1) capacitance 0.001482 pF vs 0.001466 (mean of the run's rise and fall), +1.0%
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B2 capacitance: 0.0377 (limit 0.1) rise_capacitance 0.001441 pF vs 0.001498 (-3.8%), fall_capacitance 0.001480 vs 0.001473 (+0.5%)
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B2 capacitance attribute: 0.0165 (limit 0.1) capacitance 0.001461 pF vs 0.001485 (mean of the run's rise and fall), -1.6%
+- PASS independent_capacitance extracted sky130_fd_sc_hd__clkbuf_4 A capacitance: 0.0816 (limit 0.1) rise_capacitance 0.001929 pF vs 0.002100 (-8.2%), fall_capacitance 0.001838 vs 0.001748 (+5.2%)
+- PASS independent_capacitance extracted sky130_fd_sc_hd__clkbuf_4 A capacitance attribute: 0.0211 (limit 0.1) capacitance 0.001884 pF vs 0.001924 (mean of the run's rise and fall), -2.1%
+- PASS kit_median plain sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.2472 (limit 0.25) cell_rise 29.5% (signed -29.5%), cell_fall 36.9% (signed -36.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%)
+- PASS unseen_points plain sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0190 (limit 0.05) worst cell_fall at (0.9000900000000001 ns, 0.0052 pF): model 0.26739 ns, ngspice 0.27258 ns, error -1.90% (-5.19 ps); allowed max(5%, 2 ps)
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.1741 (limit 0.25) cell_rise 15.5% (signed -15.5%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%)
+- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0182 (limit 0.05) worst cell_fall at (0.900046 ns, 0.0052 pF): model 0.27159 ns, ngspice 0.27663 ns, error -1.82% (-5.04 ps); allowed max(5%, 2 ps)
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.1588 (limit 0.25) cell_rise 13.3% (signed -13.3%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%)
+- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0179 (limit 0.05) worst cell_fall at (0.9000429999999999 ns, 0.0052 pF): model 0.25036 ns, ngspice 0.25493 ns, error -1.79% (-4.56 ps); allowed max(5%, 2 ps)
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.1214 (limit 0.25) cell_rise 15.7% (signed -15.7%), cell_fall 12.4% (signed -12.4%), rise_transition 10.5% (signed +2.1%), fall_transition 13.8% (signed -13.8%)
+- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0287 (limit 0.05) worst cell_rise at (0.900023 ns, 0.0052 pF): model 0.21026 ns, ngspice 0.21649 ns, error -2.87% (-6.22 ps); allowed max(5%, 2 ps)
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.1354 (limit 0.25) cell_rise 13.5% (signed -13.5%), cell_fall 15.0% (signed -15.0%), rise_transition 10.6% (signed +2.0%), fall_transition 13.3% (signed -13.3%)
+- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0283 (limit 0.05) worst cell_rise at (0.900066 ns, 0.0052 pF): model 0.20950 ns, ngspice 0.21561 ns, error -2.83% (-6.11 ps); allowed max(5%, 2 ps)
 - PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 CLK capacitance: 0.0446 (limit 0.1) rise_capacitance 0.001172 pF vs 0.001227 (-4.5%), fall_capacitance 0.001101 vs 0.001073 (+2.6%)
 - PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute: 0.0116 (limit 0.1) capacitance 0.001137 pF vs 0.001150 (mean of the run's rise and fall), -1.2%
 - PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 D capacitance: 0.0291 (limit 0.1) rise_capacitance 0.000998 pF vs 0.000970 (+2.9%), fall_capacitance 0.000902 vs 0.000914 (-1.3%)
@@ -506,12 +717,12 @@ Kept from the mapping log (yosys_map/map.log) as printed, with the machine's fol
 - PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute: 0.0068 (limit 0.1) capacitance 0.000938 pF vs 0.000932 (mean of the run's rise and fall), +0.7%
 - PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 B2 capacitance: 0.0708 (limit 0.1) rise_capacitance 0.000856 pF vs 0.000921 (-7.1%), fall_capacitance 0.000896 vs 0.000900 (-0.4%)
 - PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 B2 capacitance attribute: 0.0376 (limit 0.1) capacitance 0.000876 pF vs 0.000911 (mean of the run's rise and fall), -3.8%
-- PASS timed_path path max rise at ff_capture/D: 0.0216 (limit 0.1) OpenSTA 0.7859 ns, ngspice 0.8033 ns, error -2.16%
-- PASS timed_path path max fall at ff_capture/D: 0.0197 (limit 0.1) OpenSTA 0.9208 ns, ngspice 0.9393 ns, error -1.97%
-- PASS timed_path path min rise at ff_capture/D: 0.0216 (limit 0.1) OpenSTA 0.7859 ns, ngspice 0.8033 ns, error -2.16%
-- PASS timed_path path min fall at ff_capture/D: 0.0197 (limit 0.1) OpenSTA 0.9208 ns, ngspice 0.9393 ns, error -1.97%
-- PASS sdf_arrival path rise at ff_capture/D: 0.0000 (limit 0.001) OpenSTA 0.80328 ns, ngspice 0.80328 ns, difference 0.000 ps
-- PASS sdf_arrival path fall at ff_capture/D: 0.0000 (limit 0.001) OpenSTA 0.93927 ns, ngspice 0.93930 ns, difference 0.030 ps
+- PASS timed_path path max rise at ff_capture/D: 0.0134 (limit 0.1) OpenSTA 0.8090 ns, ngspice 0.7983 ns, error +1.34%
+- PASS timed_path path max fall at ff_capture/D: 0.0170 (limit 0.1) OpenSTA 0.9412 ns, ngspice 0.9255 ns, error +1.70%
+- PASS timed_path path min rise at ff_capture/D: 0.0134 (limit 0.1) OpenSTA 0.8090 ns, ngspice 0.7983 ns, error +1.34%
+- PASS timed_path path min fall at ff_capture/D: 0.0170 (limit 0.1) OpenSTA 0.9412 ns, ngspice 0.9255 ns, error +1.70%
+- PASS sdf_arrival path rise at ff_capture/D: 0.0000 (limit 0.001) OpenSTA 0.79829 ns, ngspice 0.79829 ns, difference 0.000 ps
+- PASS sdf_arrival path fall at ff_capture/D: 0.0000 (limit 0.001) OpenSTA 0.92548 ns, ngspice 0.92550 ns, difference 0.020 ps
 
 ## Other checks that ran and passed
 
@@ -520,18 +731,29 @@ Kept from the mapping log (yosys_map/map.log) as printed, with the machine's fol
 - tool yosys: found (/usr/local/bin/yosys)
 - tool magic: found (/usr/local/bin/magic)
 - tool netgen: found (/usr/local/bin/netgen)
-- LVS sky130_fd_sc_hd__dfxtp_1: extracted netlist matches the kit netlist (netgen)
-- LVS sky130_fd_sc_hd__a2bb2o_1: extracted netlist matches the kit netlist (netgen)
-- LVS sky130_fd_sc_hd__clkbuf_4: extracted netlist matches the kit netlist (netgen)
+- LVS sky130_fd_sc_hd__dfxtp_1: extracted netlist matches the kit netlist (netgen); sa, sb measured from the layout on every device
+- LVS sky130_fd_sc_hd__a2bb2o_1: extracted netlist matches the kit netlist (netgen); sa, sb measured from the layout on every device
+- LVS sky130_fd_sc_hd__clkbuf_4: extracted netlist matches the kit netlist (netgen); sa, sb measured from the layout on every device
+- LVS sky130_fd_sc_hd__inv_6: extracted netlist matches the kit netlist (netgen); sa, sb measured from the layout on every device
 - plain netlist sky130_fd_sc_hd__dfxtp_1: kit subcircuit, ports in kit order
 - plain netlist sky130_fd_sc_hd__a2bb2o_1: kit subcircuit, ports in kit order
 - plain netlist sky130_fd_sc_hd__clkbuf_4: kit subcircuit, ports in kit order
+- plain netlist sky130_fd_sc_hd__inv_6: kit subcircuit, ports in kit order
+- LVS sky130_fd_sc_hd__dfxtp_1: extracted netlist matches the kit netlist (netgen); no stress parameters
+- LVS sky130_fd_sc_hd__a2bb2o_1: extracted netlist matches the kit netlist (netgen); no stress parameters
+- LVS sky130_fd_sc_hd__clkbuf_4: extracted netlist matches the kit netlist (netgen); no stress parameters
+- LVS sky130_fd_sc_hd__inv_6: extracted netlist matches the kit netlist (netgen); no stress parameters
+- LVS sky130_fd_sc_hd__dfxtp_1: extracted netlist matches the kit netlist (netgen); the kit CDL's sa, sb, sd on every device
+- LVS sky130_fd_sc_hd__a2bb2o_1: extracted netlist matches the kit netlist (netgen); the kit CDL's sa, sb, sd on every device
+- LVS sky130_fd_sc_hd__clkbuf_4: extracted netlist matches the kit netlist (netgen); the kit CDL's sa, sb, sd on every device
+- LVS sky130_fd_sc_hd__inv_6: extracted netlist matches the kit netlist (netgen); the kit CDL's sa, sb, sd on every device
 - SDC, derates, case values and corner-RC pair written equal the spec's (read back)
-- model include runs/pub/models/models_tt.spice (section tt): 3 device subcircuits, every device the netlists name: sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt, sky130_fd_pr__special_nfet_01v8
+- model include runs/latest/models/models_tt.spice (section tt): 3 device subcircuits, every device the netlists name: sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt, sky130_fd_pr__special_nfet_01v8
 - OpenSTA reads eclat_hd_extracted_tt_025C_1v80 (3 cells) with no warning
 - Yosys reads eclat_hd_extracted_tt_025C_1v80 (3 cells) with no warning
 - OpenSTA reads eclat_hd_plain_tt_025C_1v80 (2 cells) with no warning
 - Yosys reads eclat_hd_plain_tt_025C_1v80 (2 cells) with no warning
+- comparison library eclat_hd_extracted_ramp_tt_025C_1v80 (extracted, ramp input): written with every arc, not gated, for the spine's timing beside the gated library
 - Yosys maps small_cells (templates/yosys/small_cells.v) with eclat_hd_extracted_tt_025C_1v80 to library cells only: {"sky130_fd_sc_hd__a2bb2o_1": 1, "sky130_fd_sc_hd__clkbuf_4": 1, "sky130_fd_sc_hd__dfxtp_1": 5}
 - OpenSTA reads eclat_hd_extracted_tt_025C_1v80 with the path's Verilog, SPEF, SDC and SDF, no warning
 - CRPR common point clk_root/X: found from the built clock paths, equal to the last pin the launch and capture clock paths OpenSTA reports share
@@ -542,18 +764,24 @@ CPU: this process and the tools it ran (ngspice, OpenSTA, Magic, Netgen, Yosys),
 
 - tools: 0.0 s wall, 0.0 s CPU
 - read kit Liberty: 0.2 s wall, 0.2 s CPU
-- extracted: netlists (extract, LVS): 1.6 s wall, 1.6 s CPU
+- extracted: netlists (extract, LVS): 2.0 s wall, 2.1 s CPU
 - plain: netlists (extract, LVS): 0.0 s wall, 0.0 s CPU
+- extracted_nostress: netlists (extract, LVS): 2.0 s wall, 2.0 s CPU
+- extracted_cdl: netlists (extract, LVS): 2.2 s wall, 2.2 s CPU
 - path: build, RC, write Verilog/SPEF/SDC: 0.0 s wall, 0.0 s CPU
-- models: cut the model library to the netlists' devices: 0.1 s wall, 0.1 s CPU
-- ngspice: every session of the run in one pool (with the step check's): 193.8 s wall, 1544.6 s CPU
+- models: cut the model library to the netlists' devices: 0.1 s wall, 0.0 s CPU
+- ngspice: every session of the run in one pool (with the step check's and the comparisons'): 698.6 s wall, 5543.5 s CPU
 - extracted: step check (compare): 0.0 s wall, 0.0 s CPU
 - extracted: select, write, gate: 0.0 s wall, 0.0 s CPU
-- extracted: OpenSTA and Yosys read the Liberty: 0.1 s wall, 0.1 s CPU
+- extracted: OpenSTA and Yosys read the Liberty: 0.2 s wall, 0.1 s CPU
 - plain: step check (compare): 0.0 s wall, 0.0 s CPU
 - plain: select, write, gate: 0.0 s wall, 0.0 s CPU
 - plain: OpenSTA and Yosys read the Liberty: 0.1 s wall, 0.1 s CPU
+- comparison extracted_nostress, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
+- comparison extracted_cdl, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
+- comparison extracted, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
+- comparison plain, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
 - Yosys maps a small design with Eclat's Liberty: 0.1 s wall, 0.1 s CPU
 - path: SDF: 0.0 s wall, 0.0 s CPU
-- path: OpenSTA: 0.6 s wall, 0.5 s CPU
+- path: OpenSTA: 0.6 s wall, 0.6 s CPU
 - path: correlate and gate: 0.0 s wall, 0.0 s CPU
