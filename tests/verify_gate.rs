@@ -7,7 +7,7 @@ mod common;
 
 use eclat::judge::gate::{unseen_arc, UnseenLimit};
 use eclat::judge::unseen::unseen_values;
-use eclat::model::{ArcId, ArcModel, Edge, TableKind, TimingSense};
+use eclat::model::{ArcId, ArcModel, Edge, TimingSense};
 use eclat::sim::predriver::{self, Predriver};
 use eclat::sim::verify::{point_tasks, verify_points, VerifyPoint};
 use eclat::spec::{InputMode, Spec};
@@ -244,14 +244,7 @@ fn planted_fault_effects_miss_against_gate_driven_values() {
     judge("as written", dff, dff_v);
     judge("as written", a2, a2_v);
     // (a) rise and fall swapped on the clock arc.
-    let mut a = dff.clone();
-    let t = &mut a.tables;
-    let (cr, cf) = (t[&TableKind::CellRise].clone(), t[&TableKind::CellFall].clone());
-    let (rt, ft) = (t[&TableKind::RiseTransition].clone(), t[&TableKind::FallTransition].clone());
-    t.insert(TableKind::CellRise, cf);
-    t.insert(TableKind::CellFall, cr);
-    t.insert(TableKind::RiseTransition, ft);
-    t.insert(TableKind::FallTransition, rt);
+    let a = eclat::judge::unseen::swapped(dff);
     // (b) load indices written in fF under a pF header: read back 1000 times larger.
     let mut b = a2.clone();
     for tb in b.tables.values_mut() {

@@ -178,7 +178,10 @@ fn scaled(m: &ArcModel, f: f64) -> ArcModel {
     m
 }
 
-fn swapped(m: &ArcModel) -> ArcModel {
+/// `m` with its rise and fall tables swapped (cell_rise with cell_fall,
+/// rise_transition with fall_transition): the tightness table's "rise and fall
+/// swapped" change.
+pub fn swapped(m: &ArcModel) -> ArcModel {
     let mut m = m.clone();
     let t = &mut m.tables;
     let (cr, cf) = (t[&TableKind::CellRise].clone(), t[&TableKind::CellFall].clone());

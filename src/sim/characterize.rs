@@ -795,6 +795,23 @@ pub(crate) fn at_rail(v: f64, high: bool, vdd: f64) -> bool {
     if high { v > 0.95 * vdd } else { v < 0.05 * vdd }
 }
 
+/// A combinational point from its record: the delays da and db and the times
+/// between the slew thresholds sa and sb of the output edges that followed
+/// the input's rise (`a`) and fall, put into cell_rise/cell_fall and
+/// rise/fall_transition by the output edge; a transition that is not
+/// positive is an error naming the point.
+pub(crate) fn comb_point(r: &Record, th: &Thresholds, (s, l): (f64, f64), a: Edge, what: &str) -> Result<ArcPoint, String> {
+    let da = r.get("da", what)? * 1e9;
+    let db = r.get("db", what)? * 1e9;
+    let ta = th.transition(r.get("sa", what)? * 1e9);
+    let tb = th.transition(r.get("sb", what)? * 1e9);
+    if !(ta > 0.0 && tb > 0.0) {
+        return Err(format!("{what}, {}: non-positive transition ({ta}, {tb})", r.point()));
+    }
+    let (cr, cf, rt, ft) = if a == Edge::Rise { (da, db, ta, tb) } else { (db, da, tb, ta) };
+    Ok(ArcPoint { slew: s, load: l, cell_rise: cr, cell_fall: cf, rise_transition: rt, fall_transition: ft })
+}
+
 /// The output-edge fields of a combinational deck: for the output edges `a`
 /// (after the input's rise) and `b` (after its fall), the delay threshold
 /// (OUT_), the first and second slew-threshold crossings (LO_, HI_) and the
@@ -872,18 +889,10 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
         check_step(r, spec, th, &what)?;
         let (s, l) = run_points[k];
         check_record_point(r, (s, l), &what)?;
-        let tinr = r.get("tinr", &what)?;
-        let tinf = r.get("tinf", &what)?;
-        let _ = (tinr, tinf);
-        let da = r.get("da", &what)? * 1e9;
-        let db = r.get("db", &what)? * 1e9;
-        let ta = th.transition(r.get("sa", &what)? * 1e9);
-        let tb = th.transition(r.get("sb", &what)? * 1e9);
-        if !(ta > 0.0 && tb > 0.0) {
-            return Err(format!("{what}, {}: non-positive transition ({ta}, {tb})", r.point()));
-        }
-        let (cr, cf, rt, ft) = if a == Edge::Rise { (da, db, ta, tb) } else { (db, da, tb, ta) };
-        points.push(ArcPoint { slew: s, load: l, cell_rise: cr, cell_fall: cf, rise_transition: rt, fall_transition: ft });
+        // The input's crossings must be in the record (a deck that lost them is an error).
+        r.get("tinr", &what)?;
+        r.get("tinf", &what)?;
+        points.push(comb_point(r, th, (s, l), a, &what)?);
     }
     let run = ArcRun {
         arc: ArcId { cell: cell.name.clone(), related_pin: input.clone(), pin: output.clone() },

@@ -706,15 +706,7 @@ pub(super) fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predrive
             let m = check_slew(th.transition(r.get(key, &what)? * 1e9), s, tol, &at)?;
             note_miss(&mut tunings, row_of(&rows, s, e)?, m);
         }
-        let da = r.get("da", &what)? * 1e9;
-        let db = r.get("db", &what)? * 1e9;
-        let ta = th.transition(r.get("sa", &what)? * 1e9);
-        let tb = th.transition(r.get("sb", &what)? * 1e9);
-        if !(ta > 0.0 && tb > 0.0) {
-            return Err(format!("{what}, {}: non-positive transition ({ta}, {tb})", r.point()));
-        }
-        let (cr, cf, rt, ft) = if a == Edge::Rise { (da, db, ta, tb) } else { (db, da, tb, ta) };
-        points.push(ArcPoint { slew: s, load: l, cell_rise: cr, cell_fall: cf, rise_transition: rt, fall_transition: ft });
+        points.push(super::comb_point(r, th, (s, l), a, &what)?);
     }
     let run = ArcRun {
         arc: ArcId { cell: cell.name.clone(), related_pin: input.clone(), pin: output.clone() },
