@@ -3,7 +3,8 @@
 //! `eclat --help`, `eclat run --help`, `eclat unmet --help` print the options;
 //! `eclat --version` prints the version and the commit it was built from.
 //! Exit codes: 0 all gates met (or help, version, the list printed), 1 a stage
-//! could not run, 2 a wrong command line, 3 a gate missed.
+//! could not run, 2 a wrong command line, 3 a gate missed (on the written
+//! files, or a select-stage miss against the file of known misses).
 
 use eclat::run::{self, RunOptions};
 use eclat::spec::Spec;
@@ -36,17 +37,19 @@ const RUN_OPTS: &[Opt] = &[
     Opt { flag: "--no-step-check", value: None, help: "leave out the step check (every session again at the divided step)" },
     Opt { flag: "--no-comparisons", value: None, help: "leave out the comparison characterizations (other netlist kinds and input modes, reported against the kit)" },
     Opt { flag: "--publish", value: None, help: "copy report.md to reports/ and each written Liberty to samples/" },
+    Opt { flag: "--known-misses", value: Some("FILE"), help: "read the file of known misses from FILE (default: the embedded spec/known-misses.toml)" },
     HELP,
 ];
 
 const UNMET_OPTS: &[Opt] = &[
-    Opt { flag: "--run", value: Some("DIR"), help: "add what the run in DIR left out (DIR/unmet.json)" },
+    Opt { flag: "--run", value: Some("DIR"), help: "add what the run in DIR left out, with its figures (DIR/unmet.json)" },
+    Opt { flag: "--known-misses", value: Some("FILE"), help: "without --run: list the known misses of FILE (default: the embedded spec/known-misses.toml)" },
     HELP,
 ];
 
 const TOP_USAGE: &str = "usage: eclat run [OPTIONS] | eclat unmet [--run DIR] | eclat --help | eclat --version";
-const RUN_USAGE: &str = "usage: eclat run [--spec FILE] [--out DIR] [--cells A,B] [--kinds K,L] [--workers N] [--no-path] [--no-step-check] [--no-comparisons] [--publish]";
-const UNMET_USAGE: &str = "usage: eclat unmet [--run DIR]";
+const RUN_USAGE: &str = "usage: eclat run [--spec FILE] [--out DIR] [--cells A,B] [--kinds K,L] [--workers N] [--no-path] [--no-step-check] [--no-comparisons] [--publish] [--known-misses FILE]";
+const UNMET_USAGE: &str = "usage: eclat unmet [--run DIR] [--known-misses FILE]";
 
 /// A command line that cannot be obeyed: the message and the usage to print.
 struct UsageError {
@@ -60,8 +63,9 @@ enum Command {
     Print(String),
     /// Run the main job.
     Run(RunArgs),
-    /// Print the list of unmet figures, with a run's rows when a folder is given.
-    Unmet(Option<PathBuf>),
+    /// Print the list of unmet figures, with a run's rows when a folder is
+    /// given; the file of known misses when another is named.
+    Unmet(Option<PathBuf>, Option<PathBuf>),
 }
 
 /// The options of `eclat run`.
@@ -75,6 +79,7 @@ struct RunArgs {
     no_step_check: bool,
     no_comparisons: bool,
     publish: bool,
+    known: Option<PathBuf>,
 }
 
 /// The options given to a command: values by flag, switches, and whether help
@@ -199,6 +204,7 @@ fn parse_run(args: &[String]) -> Result<Command, UsageError> {
         no_step_check: g.switches.contains("--no-step-check"),
         no_comparisons: g.switches.contains("--no-comparisons"),
         publish: g.switches.contains("--publish"),
+        known: g.values.remove("--known-misses").map(PathBuf::from),
     }))
 }
 
@@ -207,7 +213,7 @@ fn parse_unmet(args: &[String]) -> Result<Command, UsageError> {
     if g.help {
         return Ok(Command::Print(unmet_help()));
     }
-    Ok(Command::Unmet(g.values.remove("--run").map(PathBuf::from)))
+    Ok(Command::Unmet(g.values.remove("--run").map(PathBuf::from), g.values.remove("--known-misses").map(PathBuf::from)))
 }
 
 /// Reads the whole command line (program name left out).
@@ -242,8 +248,26 @@ fn emit(what: &str, text: impl FnOnce(&mut std::io::StdoutLock) -> std::io::Resu
     }
 }
 
-fn unmet_main(run_dir: Option<PathBuf>) -> i32 {
-    match eclat::judge::unmet::list(run_dir.as_deref()) {
+/// The file of known misses: FILE when given, else the embedded one.
+fn known_file(path: Option<&std::path::Path>) -> Result<eclat::judge::known::KnownFile, String> {
+    match path {
+        Some(p) => {
+            let text = std::fs::read_to_string(p).map_err(|e| format!("known misses: cannot read {}: {e}", p.display()))?;
+            eclat::judge::known::KnownFile::parse(&text).map_err(|e| format!("{}: {e}", p.display()))
+        }
+        None => eclat::judge::known::KnownFile::embedded(),
+    }
+}
+
+fn unmet_main(run_dir: Option<PathBuf>, known: Option<PathBuf>) -> i32 {
+    let known = match known_file(known.as_deref()) {
+        Ok(k) => k,
+        Err(e) => {
+            eprintln!("eclat unmet: {e}");
+            return 1;
+        }
+    };
+    match eclat::judge::unmet::list(run_dir.as_deref(), &known) {
         Ok(rows) => emit("eclat unmet", |out| eclat::judge::unmet::write(&rows, out)),
         Err(e) => {
             eprintln!("eclat unmet: {e}");
@@ -264,8 +288,25 @@ fn run_main(a: RunArgs) -> i32 {
             return 1;
         }
     };
+    let known = match known_file(a.known.as_deref()) {
+        Ok(k) => k,
+        Err(e) => {
+            eprintln!("eclat run: {e}");
+            return 1;
+        }
+    };
     let out = a.out;
-    let opts = RunOptions { spec, out: out.clone(), cells: a.cells, kinds: a.kinds, workers: a.workers, no_path: a.no_path, no_step_check: a.no_step_check, no_comparisons: a.no_comparisons };
+    let opts = RunOptions {
+        spec,
+        out: out.clone(),
+        cells: a.cells,
+        kinds: a.kinds,
+        workers: a.workers,
+        no_path: a.no_path,
+        no_step_check: a.no_step_check,
+        no_comparisons: a.no_comparisons,
+        known,
+    };
     let v = run::finish(&run::run(&opts), &out, a.publish);
     let shown = emit("eclat run", |o| v.stdout.iter().try_for_each(|l| writeln!(o, "{l}")));
     for l in &v.stderr {
@@ -282,7 +323,7 @@ fn main() {
             2
         }
         Ok(Command::Print(text)) => emit("eclat", |out| out.write_all(text.as_bytes())),
-        Ok(Command::Unmet(dir)) => unmet_main(dir),
+        Ok(Command::Unmet(dir, known)) => unmet_main(dir, known),
         Ok(Command::Run(a)) => run_main(a),
     };
     std::process::exit(code);

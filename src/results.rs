@@ -143,6 +143,10 @@ pub struct RunResult {
     /// stress parameters ran).
     #[serde(default)]
     pub stress: Vec<crate::sim::stress::CellStress>,
+    /// The file of known misses judged on the run's select-step rows; None
+    /// when the run stopped before its gates.
+    #[serde(default)]
+    pub known: Option<crate::judge::known::KnownVerdict>,
 }
 
 /// Points and transient runs of one session kind of a netlist kind's
@@ -297,11 +301,26 @@ pub struct PathResult {
     pub files: Vec<PathBuf>,
 }
 
-/// The rows that fail CI: every written-stage miss (a written arc, pin or the
-/// path missing its gate). Select-stage misses leave the item out of the
-/// written library and put it on the list of unmet figures instead.
+/// The written-stage misses (a written arc, pin or the path missing its
+/// gate): each fails the run. Select-stage misses leave the item out of the
+/// written library and put it on the list of unmet figures; they fail the run
+/// through the file of known misses when they are not on it
+/// ([`failures`]).
 pub fn misses(res: &RunResult) -> Vec<&GateRow> {
     res.gates.iter().filter(|g| g.judged == Judged::Written && !g.row.pass).map(|g| &g.row).collect()
+}
+
+/// Every reason the run fails on its gates, one line each: each written-stage
+/// miss, then the file of known misses' failures (a select-stage miss not on
+/// it, a known miss that now passes, a row a whole run did not judge). A run
+/// that reached its gates without a verdict of the file is a failure too.
+pub fn failures(res: &RunResult) -> Vec<String> {
+    let mut v: Vec<String> = misses(res).iter().map(|r| r.line()).collect();
+    match &res.known {
+        Some(k) => v.extend(k.failures()),
+        None => v.push("the file of known misses was not judged on this run".into()),
+    }
+    v
 }
 
 /// One characterization's tables against the kit's: a netlist kind in an input

@@ -12,6 +12,9 @@ pub const DEFAULT_SPEC: &str = include_str!("../spec/eclat.toml");
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Spec {
+    /// The spec's name: the file of known misses (spec/known-misses.toml)
+    /// names the spec each miss was found with by it.
+    pub name: String,
     /// Seed for anything drawn at random (ngspice's rndseed among them).
     pub seed: u64,
     /// Process kit and library.
@@ -425,6 +428,9 @@ impl Spec {
     }
 
     fn check(&self) -> Result<(), SpecError> {
+        if self.name.trim().is_empty() || self.name.chars().any(|c| c.is_whitespace()) {
+            return Err(SpecError(format!("name = {:?}: give the spec a name of one word", self.name)));
+        }
         check_wider(&self.limits)?;
         check_fraction("goals.kit_median_extracted", self.goals.kit_median_extracted)?;
         check_fraction("goals.path_edge", self.goals.path_edge)?;

@@ -63,7 +63,7 @@ fn top_help_lists_its_options_and_exits_0() {
 
 #[test]
 fn run_help_lists_each_option_on_one_line_and_exits_0() {
-    let flags = ["--spec", "--out", "--cells", "--kinds", "--workers", "--no-path", "--no-step-check", "--no-comparisons", "--publish", "--help"];
+    let flags = ["--spec", "--out", "--cells", "--kinds", "--workers", "--no-path", "--no-step-check", "--no-comparisons", "--publish", "--known-misses", "--help"];
     let out = assert_help(&["run", "--help"], &flags);
     // --help wins over the options around it and runs nothing.
     assert_eq!(eclat(&["run", "--no-path", "-h", "--bogus"]).stdout, out.as_bytes());
@@ -71,7 +71,7 @@ fn run_help_lists_each_option_on_one_line_and_exits_0() {
 
 #[test]
 fn unmet_help_lists_each_option_on_one_line_and_exits_0() {
-    assert_help(&["unmet", "--help"], &["--run", "--help"]);
+    assert_help(&["unmet", "--help"], &["--run", "--known-misses", "--help"]);
 }
 
 #[test]
@@ -167,6 +167,35 @@ fn unmet_prints_the_list_and_exits_0() {
     let out = text(&o.stdout);
     assert!(out.starts_with("List of unmet figures: "), "{out}");
     assert!(out.lines().nth(1).is_some_and(|l| l.starts_with("U01 [")), "{out}");
+}
+
+/// `eclat unmet --known-misses FILE` lists FILE's rows; a file that does not
+/// parse, or is missing, is an error (exit 1), never an empty list; so is one
+/// given to `eclat run`, before any stage runs.
+#[test]
+fn a_garbled_or_missing_file_of_known_misses_is_an_error() {
+    let d = scratch("known");
+    let good = d.join("good.toml");
+    std::fs::write(
+        &good,
+        "[[miss]]\nspec = \"ci\"\nkind = \"plain\"\nitem = \"cell_q A->X\"\ngate = \"kit_median\"\nerror = 0.3\nrun = \"r\"\nreason = \"x\"\n",
+    )
+    .unwrap();
+    let o = eclat(&["unmet", "--known-misses", good.to_str().unwrap()]);
+    assert_eq!(o.status.code(), Some(0), "{}", text(&o.stderr));
+    assert!(text(&o.stdout).contains("cell_q A->X (plain netlist, spec ci): kit_median"), "{}", text(&o.stdout));
+    let bad = d.join("bad.toml");
+    std::fs::write(&bad, "[[miss]]\nspec = \"ci\"\n").unwrap();
+    for f in [bad.clone(), d.join("none.toml")] {
+        let o = eclat(&["unmet", "--known-misses", f.to_str().unwrap()]);
+        assert_eq!(o.status.code(), Some(1), "{}", text(&o.stdout));
+        assert!(text(&o.stderr).contains("known misses"), "{}", text(&o.stderr));
+        let out = d.join("run");
+        let o = eclat(&["run", "--known-misses", f.to_str().unwrap(), "--out", out.to_str().unwrap()]);
+        assert_eq!(o.status.code(), Some(1), "{}", text(&o.stdout));
+        assert!(text(&o.stderr).contains("known misses"), "{}", text(&o.stderr));
+        assert!(!out.exists(), "a run with a bad file of known misses touched its folder");
+    }
 }
 
 #[test]

@@ -3,8 +3,12 @@
 //! CI spec's sample (spec/ci.toml), and requires the named gate to miss on the
 //! named item through a value outside its tolerance (a gate row with
 //! pass=false and its figure past the limit), not through a simulator error.
-//! The list is fixed; every fault runs every time; a fault listed as a miss
-//! prints its outcome and does not fail the test.
+//! The list is fixed; every fault runs every time. A fault listed as a miss
+//! (and on spec/known-misses.toml, so that CI's list of unmet figures shows
+//! it) prints its figures and does not fail the test when it is not caught;
+//! it still fails the test when its patch does not apply or build, when its
+//! run ends without a gate verdict or without the gate rows it names, and
+//! when it is caught (it must then leave the list).
 
 mod common;
 
@@ -55,12 +59,7 @@ const FAULTS: [Fault; 5] = [
         cells: "sky130_fd_sc_hd__dfxtp_1",
         gate: "kit_median",
         item: "sky130_fd_sc_hd__dfxtp_1 CLK->Q",
-        listed_miss: Some(
-            "with stress parameters measured from the layout, doubling the Q pull-down alone moves only the fall tables; \
-             in the run that found it (planted_faults at 59878dc, ramp input) the kit median over all four tables was 5.9% \
-             against the 10% limit (13.3% without stress parameters), so the kit-median gate no longer catches it; \
-             fault e doubles both Q drivers",
-        ),
+        listed_miss: None,
     },
     Fault {
         patch: "e-dfxtp-both-q-drivers-length-doubled.patch",
@@ -71,7 +70,17 @@ const FAULTS: [Fault; 5] = [
     },
 ];
 
-fn run_fault(f: &Fault, work: &Path) -> Result<(), String> {
+/// How a fault's run ended: caught (the line printed), or not caught with
+/// the named gate's figures on the named item. A run that cannot judge the
+/// fault (the patch does not apply, the copy does not build, the run ends
+/// without a gate verdict or without a row of the named gate on the named
+/// item) is an error, listed miss or not.
+enum Outcome {
+    Caught(String),
+    NotCaught(String),
+}
+
+fn run_fault(f: &Fault, work: &Path) -> Result<Outcome, String> {
     let tree = work.join(format!("tree-{}", f.patch.trim_end_matches(".patch")));
     copy_tree(&tree);
     let patch = top().join("tests/faults").join(f.patch);
@@ -111,44 +120,101 @@ fn run_fault(f: &Fault, work: &Path) -> Result<(), String> {
         .map_err(|e| e.to_string())?;
     let code = out.status.code().unwrap_or(-1);
     let log = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
-    // 0: all written arcs pass (a missing arc was left out); 3: a gate missed.
-    // Anything else is a run that could not finish: not a catch.
+    judge_fault(f, code, std::fs::read_to_string(run.join("gates.json")).ok().as_deref(), &log)
+}
+
+/// The verdict on a faulty run from its exit code and gates.json: caught
+/// when the named gate missed on the named item through a value past its
+/// limit; not caught when that gate's rows on the item are there and none
+/// missed so; an error when the run gave no gate verdict (a code other than
+/// 0 or 3), no gates.json, or no row of the gate on the item.
+fn judge_fault(f: &Fault, code: i32, gates: Option<&str>, log: &str) -> Result<Outcome, String> {
+    // 0: all written arcs pass (a missing arc was left out and is known); 3: a
+    // gate missed. Anything else is a run that could not finish: not a catch.
     if code != 0 && code != 3 {
         return Err(format!("{}: faulty run ended with code {code}, not a gate verdict:\n{log}", f.patch));
     }
-    let gates = std::fs::read_to_string(run.join("gates.json")).map_err(|e| format!("{}: no gates.json: {e}\n{log}", f.patch))?;
-    let rows: Vec<serde_json::Value> = serde_json::from_str(&gates).map_err(|e| e.to_string())?;
-    let hit = rows.iter().find(|r| {
-        r["gate"].as_str() == Some(f.gate)
-            && r["item"].as_str() == Some(f.item)
-            && r["pass"] == serde_json::Value::Bool(false)
-            && r["value"].as_f64().unwrap_or(0.0) > r["limit"].as_f64().unwrap_or(f64::INFINITY)
-    });
-    let Some(hit) = hit else {
-        let figures: Vec<String> = rows
-            .iter()
-            .filter(|r| r["gate"].as_str() == Some(f.gate) && r["item"].as_str() == Some(f.item))
-            .map(|r| format!("{} {:.4} (limit {})", r["judged"].as_str().unwrap_or("?"), r["value"].as_f64().unwrap_or(f64::NAN), r["limit"]))
-            .collect();
-        return Err(format!(
-            "{}: gate {} did not miss on {} through a value past its limit (its rows: {})\n{log}",
-            f.patch,
-            f.gate,
-            f.item,
-            figures.join(", ")
-        ));
+    let gates = gates.ok_or_else(|| format!("{}: the run left no gates.json\n{log}", f.patch))?;
+    let rows: Vec<serde_json::Value> = serde_json::from_str(gates).map_err(|e| format!("{}: gates.json: {e}", f.patch))?;
+    let mine: Vec<&serde_json::Value> = rows.iter().filter(|r| r["gate"].as_str() == Some(f.gate) && r["item"].as_str() == Some(f.item)).collect();
+    if mine.is_empty() {
+        return Err(format!("{}: the run judged no {} row on {}: it cannot say whether the fault is caught\n{log}", f.patch, f.gate, f.item));
+    }
+    let figure = |r: &serde_json::Value| -> Result<(f64, f64), String> {
+        match (r["value"].as_f64(), r["limit"].as_f64()) {
+            (Some(v), Some(l)) if v.is_finite() && l.is_finite() => Ok((v, l)),
+            _ => Err(format!("{}: a {} row on {} has no finite value and limit: {r}", f.patch, f.gate, f.item)),
+        }
     };
-    println!(
-        "caught: {} by {} ({}) on {}: {:.4} > limit {} ({})",
-        f.patch,
-        f.gate,
-        hit["judged"].as_str().unwrap_or("?"),
-        f.item,
-        hit["value"].as_f64().unwrap_or(f64::NAN),
-        hit["limit"],
-        hit["detail"].as_str().unwrap_or("")
-    );
-    Ok(())
+    let mut caught = None;
+    for r in &mine {
+        let (v, l) = figure(r)?;
+        if r["pass"] == serde_json::Value::Bool(false) && v > l && caught.is_none() {
+            caught = Some(format!(
+                "caught: {} by {} ({}) on {}: {v:.4} > limit {l} ({})",
+                f.patch,
+                f.gate,
+                r["judged"].as_str().unwrap_or("?"),
+                f.item,
+                r["detail"].as_str().unwrap_or("")
+            ));
+        }
+    }
+    Ok(match caught {
+        Some(line) => Outcome::Caught(line),
+        None => Outcome::NotCaught(
+            mine.iter()
+                .map(|r| format!("{} {:.4} (limit {}): {}", r["judged"].as_str().unwrap_or("?"), r["value"].as_f64().unwrap_or(f64::NAN), r["limit"], r["detail"].as_str().unwrap_or("")))
+                .collect::<Vec<_>>()
+                .join("; "),
+        ),
+    })
+}
+
+/// The planted faults listed as misses in spec/known-misses.toml (its
+/// test_miss rows for this test), by patch.
+fn listed_in_file() -> Vec<String> {
+    let text = std::fs::read_to_string(top().join("spec/known-misses.toml")).expect("spec/known-misses.toml");
+    let file = eclat::judge::known::KnownFile::parse(&text).unwrap_or_else(|e| panic!("{e}"));
+    file.test_miss
+        .iter()
+        .filter_map(|t| t.test.strip_prefix("tests/planted_faults.rs ").map(|p| p.trim().to_string()))
+        .collect()
+}
+
+/// Every fault listed as a miss here is on the list of unmet figures CI
+/// prints (a test_miss row of spec/known-misses.toml naming its patch), and
+/// the file lists no other fault of this test.
+#[test]
+fn listed_misses_stand_on_the_list_of_unmet_figures() {
+    let mut here: Vec<String> = FAULTS.iter().filter(|f| f.listed_miss.is_some()).map(|f| f.patch.to_string()).collect();
+    let mut file = listed_in_file();
+    here.sort();
+    file.sort();
+    assert_eq!(here, file, "faults listed as misses here and test_miss rows of spec/known-misses.toml for tests/planted_faults.rs differ");
+}
+
+/// A listed miss still fails on a run that cannot judge it: no gate verdict,
+/// no gates.json, no row of the named gate on the named item, a garbled row.
+#[test]
+fn a_run_without_the_gates_it_names_is_an_error_listed_miss_or_not() {
+    let f = &FAULTS[3];
+    let row = |pass: bool, value: f64| format!(r#"[{{"judged":"select","gate":"{}","kind":"extracted","item":"{}","value":{value},"limit":0.1,"pass":{pass},"detail":""}}]"#, f.gate, f.item);
+    assert!(matches!(judge_fault(f, 3, Some(&row(false, 0.2)), ""), Ok(Outcome::Caught(_))));
+    assert!(matches!(judge_fault(f, 0, Some(&row(true, 0.05)), ""), Ok(Outcome::NotCaught(_))));
+    // A row that fails without a value past its limit is not a catch.
+    assert!(matches!(judge_fault(f, 3, Some(&row(false, 0.05)), ""), Ok(Outcome::NotCaught(_))));
+    for (code, gates) in [
+        (1, Some(row(false, 0.2))),
+        (101, Some(row(false, 0.2))),
+        (3, None),
+        (0, Some("[]".to_string())),
+        (0, Some(row(true, 0.05).replace(f.item, "another arc"))),
+        (0, Some("[{".to_string())),
+        (3, Some(row(false, 0.2).replace("\"value\":0.2", "\"value\":null"))),
+    ] {
+        assert!(judge_fault(f, code, gates.as_deref(), "").is_err(), "code {code}, gates {gates:?}");
+    }
 }
 
 #[test]
@@ -158,11 +224,19 @@ fn planted_faults_are_caught() {
     let mut errors = Vec::new();
     for f in &FAULTS {
         match (run_fault(f, &work), f.listed_miss) {
-            (Err(e), None) => errors.push(e),
-            (Err(e), Some(why)) => println!("listed miss (does not fail the test): {}: {why}\n  this run: {}", f.patch, e.lines().next().unwrap_or("")),
-            (Ok(()), Some(_)) => println!("{}: caught though listed as a miss", f.patch),
-            (Ok(()), None) => {}
+            (Err(e), _) => errors.push(e),
+            (Ok(Outcome::Caught(line)), None) => println!("{line}"),
+            (Ok(Outcome::Caught(line)), Some(_)) => {
+                println!("{line}");
+                errors.push(format!("{}: caught though listed as a miss: take it off the list (here and in spec/known-misses.toml)", f.patch));
+            }
+            (Ok(Outcome::NotCaught(figures)), Some(why)) => {
+                println!("listed miss (does not fail the test): {}: {why}\n  this run: {} on {}: {figures}", f.patch, f.gate, f.item)
+            }
+            (Ok(Outcome::NotCaught(figures)), None) => {
+                errors.push(format!("{}: gate {} did not miss on {} through a value past its limit (its rows: {figures})", f.patch, f.gate, f.item))
+            }
         }
     }
-    assert!(errors.is_empty(), "{} of {} planted faults not caught:\n{}", errors.len(), FAULTS.len(), errors.join("\n\n"));
+    assert!(errors.is_empty(), "{} of {} planted faults failed:\n{}", errors.len(), FAULTS.len(), errors.join("\n\n"));
 }

@@ -49,19 +49,25 @@ pub fn not_built() -> Vec<Unmet> {
     ]
 }
 
-/// The list: what is not built, then what a run left out and did not run
-/// (read from the run folder's unmet.json when a run folder is given). A run
-/// folder whose run did not finish (it holds the RUN-INCOMPLETE mark: the run
-/// failed or was interrupted) is an error, and so is one without unmet.json: a
-/// missing input is never an empty list.
-pub fn list(run_dir: Option<&Path>) -> Result<Vec<Unmet>, String> {
+/// The list: what is not built, then, with a run folder, the rows of its
+/// unmet.json (the known misses of its spec with the run's figures, its new
+/// misses, the tests' listed misses, the figures past the goals and what it
+/// did not run); without one, every row of the file of known misses `known`
+/// with the figures it records. A run folder whose run did not finish (it
+/// holds the RUN-INCOMPLETE mark: the run failed or was interrupted) is an
+/// error, and so is one without unmet.json: a missing input is never an empty
+/// list.
+pub fn list(run_dir: Option<&Path>, known: &crate::judge::known::KnownFile) -> Result<Vec<Unmet>, String> {
     let mut rows = not_built();
-    if let Some(dir) = run_dir {
-        crate::results::check_run_finished(dir)?;
-        let p = dir.join("unmet.json");
-        let text = std::fs::read_to_string(&p).map_err(|e| format!("unmet: cannot read {}: {e}", p.display()))?;
-        let left: Vec<Unmet> = serde_json::from_str(&text).map_err(|e| format!("unmet: {}: {e}", p.display()))?;
-        rows.extend(left);
+    match run_dir {
+        Some(dir) => {
+            crate::results::check_run_finished(dir)?;
+            let p = dir.join("unmet.json");
+            let text = std::fs::read_to_string(&p).map_err(|e| format!("unmet: cannot read {}: {e}", p.display()))?;
+            let left: Vec<Unmet> = serde_json::from_str(&text).map_err(|e| format!("unmet: {}: {e}", p.display()))?;
+            rows.extend(left);
+        }
+        None => rows.extend(crate::judge::known::file_rows(known)),
     }
     Ok(rows)
 }

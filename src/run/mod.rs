@@ -47,6 +47,9 @@ pub struct RunOptions {
     /// `sample.comparisons`) and the spine's timing with the ramp-driven
     /// library (the planted-fault runs use this).
     pub no_comparisons: bool,
+    /// The file of known misses (default: the embedded
+    /// spec/known-misses.toml).
+    pub known: crate::judge::known::KnownFile,
 }
 
 /// Times one stage and prints its wall time and CPU time (this process and
@@ -180,10 +183,15 @@ pub fn not_run(opts: &RunOptions) -> Vec<String> {
     v
 }
 
-/// The rows of unmet.json: what the run left out of its libraries, the
-/// figures past the project's goals, then what it did not run.
-pub fn unmet_rows(res: &RunResult) -> Vec<Unmet> {
-    let mut v = res.left_out.clone();
+/// The rows of unmet.json: the file of known misses' rows with this run's
+/// figures (each known miss of the run's spec, each new miss, the tests'
+/// listed misses; a run that stopped before its gates gives what it left out
+/// instead), the figures past the project's goals, then what it did not run.
+pub fn unmet_rows(res: &RunResult, known: &crate::judge::known::KnownFile) -> Vec<Unmet> {
+    let mut v = match &res.known {
+        Some(k) => crate::judge::known::unmet_rows(k, known),
+        None => res.left_out.clone(),
+    };
     v.extend(res.goals_missed.iter().cloned());
     v.extend(res.not_run.iter().map(|n| Unmet {
         what: "not run".into(),
@@ -209,7 +217,10 @@ pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
     let out = folder::start(&opts.out, &prov, &all_kinds)?;
     let mut res = RunResult { provenance: prov, not_run: not_run(opts), ..RunResult::default() };
     let outcome = run_stages(opts, &out, &mut res);
-    let written = write_outputs(&opts.spec, &out, &res, outcome.as_ref().err());
+    if outcome.is_ok() {
+        res.known = Some(crate::judge::known::judge(&opts.known, &opts.spec.name, &res.gates, res.is_partial()));
+    }
+    let written = write_outputs(opts, &out, &res, outcome.as_ref().err());
     match outcome.and(written) {
         Ok(()) => {
             folder::finish(&out)?;
@@ -224,11 +235,11 @@ pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
 
 /// Writes gates.json, unmet.json, result.json and report.md (the report of a
 /// run that stopped says so at its top).
-fn write_outputs(spec: &Spec, out: &Path, res: &RunResult, error: Option<&String>) -> Result<(), String> {
+fn write_outputs(opts: &RunOptions, out: &Path, res: &RunResult, error: Option<&String>) -> Result<(), String> {
     write_json(&out.join("gates.json"), &res.gates)?;
-    write_json(&out.join("unmet.json"), &unmet_rows(res))?;
+    write_json(&out.join("unmet.json"), &unmet_rows(res, &opts.known))?;
     write_json(&out.join("result.json"), res)?;
-    let mut text = report::markdown(spec, res);
+    let mut text = report::markdown(&opts.spec, res);
     if let Some(e) = error {
         text = format!("# RUN STOPPED WITH AN ERROR\n\n{e}\n\nWhat ran before it:\n\n{text}");
     }
@@ -434,9 +445,11 @@ pub struct Verdict {
     pub stdout: Vec<String>,
     /// Lines for standard error.
     pub stderr: Vec<String>,
-    /// Exit code: 0 every gate that ran met (a partial run says PARTIAL), 1 a
-    /// stage could not run or publishing failed, 3 a gate on the written
-    /// files missed.
+    /// Exit code: 0 every gate that ran met on the written files and the file
+    /// of known misses agrees with the run (a partial run says PARTIAL), 1 a
+    /// stage could not run or publishing failed, 3 a gate on the written files
+    /// missed, a select-stage miss is not a known miss, or a known miss now
+    /// passes.
     pub code: i32,
 }
 
@@ -480,16 +493,19 @@ pub fn finish_to(outcome: &Result<RunResult, String>, out: &Path, publish_top: O
     if res.is_partial() {
         v.stdout.push(format!("eclat run: PARTIAL run: these stages and gates did not run: {}", res.not_run.join("; ")));
     }
-    let m = crate::results::misses(res);
+    let m = crate::results::failures(res);
     if m.is_empty() {
         v.stdout.push(if res.is_partial() {
-            format!("eclat run: every gate that ran met on the written files (a PARTIAL run); report {}", report.display())
+            format!("eclat run: every gate that ran met on the written files, and every select-stage miss is a known miss (a PARTIAL run); report {}", report.display())
         } else {
-            format!("eclat run: every gate on the written files met; report {}", report.display())
+            format!("eclat run: every gate on the written files met, and every select-stage miss is a known miss; report {}", report.display())
         });
     } else {
-        v.stderr.push(format!("eclat run: {} gate rows missed on the written files:", m.len()));
-        v.stderr.extend(m.iter().map(|r| format!("  {}", r.line())));
+        v.stderr.push(format!(
+            "eclat run: {} gate failures (rows missed on the written files, and select-stage misses against spec/known-misses.toml):",
+            m.len()
+        ));
+        v.stderr.extend(m.iter().map(|r| format!("  {r}")));
         if v.code == 0 {
             v.code = 3;
         }

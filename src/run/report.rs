@@ -357,6 +357,43 @@ fn step_section(spec: &Spec, res: &RunResult) -> String {
     s
 }
 
+/// The file of known misses against this run: each known miss of the run's
+/// spec with this run's figure beside the recorded one, each new miss, and
+/// each known miss that now passes (both fail the run).
+fn known_section(res: &RunResult) -> String {
+    use crate::judge::known::Outcome;
+    let mut s = String::from("## Known misses (spec/known-misses.toml)\n\n");
+    let Some(k) = &res.known else {
+        s.push_str("Not judged: the run stopped before its gates.\n\n");
+        return s;
+    };
+    let _ = writeln!(
+        s,
+        "Every select-stage miss must be on the file for spec `{}`, and every row of the file for that spec must miss again; a new miss or a known miss that passes fails the run (exit 3). {} rows of the file for this spec, {} new misses.\n",
+        k.spec,
+        k.listed.len(),
+        k.new_misses.len()
+    );
+    if k.listed.is_empty() && k.new_misses.is_empty() {
+        return s;
+    }
+    let _ = writeln!(s, "| item | kind | gate | this run | limit | recorded | verdict |\n|---|---|---|---|---|---|---|");
+    for l in &k.listed {
+        let m = &l.known;
+        let (this, limit, verdict) = match &l.outcome {
+            Outcome::Missed { value, limit, .. } => (format!("{value:.4}"), format!("{limit}"), "known miss".to_string()),
+            Outcome::NowPasses { value, limit } => (format!("{value:.4}"), format!("{limit}"), "NOW PASSES: remove it from the file (fails the run)".to_string()),
+            Outcome::NotJudged => ("not judged".into(), "".into(), if k.partial { "not judged (partial run)".into() } else { "NOT JUDGED by a whole run (fails the run)".into() }),
+        };
+        let _ = writeln!(s, "| {} | {} | {} | {this} | {limit} | {:.4} ({}) | {verdict} |", m.item, m.kind, m.gate.name(), m.error, m.run);
+    }
+    for r in &k.new_misses {
+        let _ = writeln!(s, "| {} | {} | {} | {:.4} | {} | | NEW MISS (fails the run) |", r.item, r.kind, r.gate.name(), r.value, r.limit);
+    }
+    s.push('\n');
+    s
+}
+
 /// The report as markdown.
 pub fn markdown(spec: &Spec, res: &RunResult) -> String {
     let mut s = String::new();
@@ -365,21 +402,28 @@ pub fn markdown(spec: &Spec, res: &RunResult) -> String {
     s.push_str(&provenance(res));
     let _ = writeln!(s, "Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty ({}) is the reference compared with.\n", spec.corner.liberty.rsplit('/').next().unwrap_or(""));
     let misses = crate::results::misses(res);
+    let known_fail = res.known.as_ref().map(|k| k.failures().len());
     let _ = writeln!(
         s,
-        "Verdict: {} gate rows judged on the written files, {} missed{}. {} items left out of the written libraries (on the list of unmet figures).\n",
+        "Verdict: {} gate rows judged on the written files, {} missed{}. {} items left out of the written libraries (on the list of unmet figures); against the file of known misses: {}.\n",
         res.gates.iter().filter(|g| g.judged == Judged::Written).count(),
         misses.len(),
         if res.is_partial() { " (a PARTIAL run: see above)" } else { "" },
-        res.left_out.len()
+        res.left_out.len(),
+        match known_fail {
+            None => "not judged".to_string(),
+            Some(0) => "every select-stage miss is known and every known miss missed again".to_string(),
+            Some(n) => format!("{n} failures (see Known misses)"),
+        }
     );
-    let _ = writeln!(s, "Limits (spec/eclat.toml): kit median {}% extracted, {}% plain; unseen points max({}%, {} ps); timed path {}%; SDF arrival {} ps; written pin capacitance against an independent run {}%; step convergence (step divided by {}) max({}%, {} ps) for tables ({}% for pin capacitances), max({}%, {} ps) for the direct runs.\n",
-        100.0 * spec.limits.kit_median_extracted, 100.0 * spec.limits.kit_median_plain,
+    let _ = writeln!(s, "Limits (spec `{}`): kit median {}% extracted, {}% plain; unseen points max({}%, {} ps); timed path {}%; SDF arrival {} ps; written pin capacitance against an independent run {}%; step convergence (step divided by {}) max({}%, {} ps) for tables ({}% for pin capacitances), max({}%, {} ps) for the direct runs.\n",
+        spec.name, 100.0 * spec.limits.kit_median_extracted, 100.0 * spec.limits.kit_median_plain,
         100.0 * spec.limits.unseen_rel, 1000.0 * spec.limits.unseen_abs_ns, 100.0 * spec.limits.timed_path, 1000.0 * spec.limits.sdf_arrival_ns,
         100.0 * spec.limits.independent_cap,
         spec.sample.step_check.divide, 100.0 * spec.sample.step_check.table_rel, 1000.0 * spec.sample.step_check.table_abs_ns,
         100.0 * spec.sample.step_check.table_rel, 100.0 * spec.sample.step_check.direct_rel, 1000.0 * spec.sample.step_check.direct_abs_ns);
 
+    s.push_str(&known_section(res));
     s.push_str(&accuracy::goals_section(spec, res));
     for lib in &res.libraries {
         s.push_str(&library_section(res, lib));

@@ -9,7 +9,7 @@ use crate::results::{Judged, JudgedRow, RUN_INCOMPLETE};
 const AO: &str = "sky130_fd_sc_hd__a2bb2o_1";
 
 fn opts() -> RunOptions {
-    RunOptions { spec: Spec::default_spec(), out: "runs/none".into(), cells: None, kinds: None, workers: None, no_path: false, no_step_check: false, no_comparisons: false }
+    RunOptions { spec: Spec::default_spec(), out: "runs/none".into(), cells: None, kinds: None, workers: None, no_path: false, no_step_check: false, no_comparisons: false, known: crate::judge::known::KnownFile::default() }
 }
 
 fn temp(tag: &str) -> PathBuf {
@@ -61,7 +61,7 @@ fn a_whole_run_leaves_nothing_out_and_each_option_says_what_it_leaves_out() {
 #[test]
 fn unmet_rows_list_what_was_not_run() {
     let res = RunResult { not_run: not_run(&RunOptions { no_path: true, ..opts() }), ..RunResult::default() };
-    let rows = unmet_rows(&res);
+    let rows = unmet_rows(&res, &crate::judge::known::KnownFile::default());
     assert_eq!(rows.len(), 2);
     assert!(rows.iter().all(|r| r.what == "not run"));
 }
@@ -80,7 +80,53 @@ fn met(partial: bool, pass: bool) -> Result<RunResult, String> {
     if partial {
         r.not_run.push("path stages (--no-path)".into());
     }
+    r.known = Some(crate::judge::known::judge(&crate::judge::known::KnownFile::default(), "eclat", &r.gates, partial));
     Ok(r)
+}
+
+/// A run whose written rows pass, with one select-stage row of `item` that
+/// passes or misses, judged against a file that lists `listed` items.
+fn with_select(partial: bool, pass: bool, listed: &[&str]) -> Result<RunResult, String> {
+    use crate::judge::known::{judge, KnownFile, KnownMiss};
+    let mut r = met(partial, true).unwrap();
+    let mut sel = row(pass);
+    sel.judged = Judged::Select;
+    r.gates.push(sel);
+    let file = KnownFile {
+        miss: listed
+            .iter()
+            .map(|i| KnownMiss { spec: "eclat".into(), kind: "extracted".into(), item: i.to_string(), gate: Gate::Unseen, error: 0.06, run: "r".into(), reason: "x".into() })
+            .collect(),
+        test_miss: vec![],
+    };
+    r.known = Some(judge(&file, "eclat", &r.gates, partial));
+    Ok(r)
+}
+
+#[test]
+fn select_stage_misses_are_judged_against_the_known_misses() {
+    let out = Path::new("runs/x");
+    let item = format!("{AO} B1->X");
+    for p in [false, true] {
+        // A new miss fails, whole or partial.
+        let v = finish_to(&with_select(p, false, &[]), out, None);
+        assert_eq!(v.code, 3, "partial {p}");
+        assert!(v.stderr.iter().any(|l| l.contains("NEW MISS") && l.contains(&item)), "{:?}", v.stderr);
+        // A listed miss does not.
+        let v = finish_to(&with_select(p, false, &[&item]), out, None);
+        assert_eq!(v.code, 0, "partial {p}: {:?}", v.stderr);
+        // A listed item that passes fails until it is removed.
+        let v = finish_to(&with_select(p, true, &[&item]), out, None);
+        assert_eq!(v.code, 3, "partial {p}");
+        assert!(v.stderr.iter().any(|l| l.contains("NOW PASSES") && l.contains(&item)), "{:?}", v.stderr);
+        assert_eq!(finish_to(&with_select(p, true, &[]), out, None).code, 0);
+    }
+    // A run that reached its gates but was never judged against the file fails.
+    let mut r = met(false, true).unwrap();
+    r.known = None;
+    let v = finish_to(&Ok(r), out, None);
+    assert_eq!(v.code, 3);
+    assert!(v.stderr.iter().any(|l| l.contains("known misses was not judged")), "{:?}", v.stderr);
 }
 
 #[test]
@@ -130,7 +176,7 @@ fn a_run_that_stops_leaves_its_folder_marked_and_no_previous_output() {
     }
     std::fs::create_dir_all(d.join("extracted")).unwrap();
     std::fs::write(d.join("extracted/old.lib"), "old").unwrap();
-    assert!(crate::judge::unmet::list(Some(&d)).is_ok(), "the previous run's folder reads as finished");
+    assert!(crate::judge::unmet::list(Some(&d), &crate::judge::known::KnownFile::default()).is_ok(), "the previous run's folder reads as finished");
     let mut spec = Spec::default_spec();
     spec.kit.pdk = "no_such_kit_for_this_test".into();
     let o = RunOptions { spec, out: d.clone(), ..opts() };
@@ -141,7 +187,7 @@ fn a_run_that_stops_leaves_its_folder_marked_and_no_previous_output() {
     assert!(report.starts_with("# RUN STOPPED WITH AN ERROR"), "{report}");
     let mark = std::fs::read_to_string(d.join(RUN_INCOMPLETE)).unwrap();
     assert!(mark.contains("stopped with an error"), "{mark}");
-    assert!(crate::judge::unmet::list(Some(&d)).is_err(), "eclat unmet passes a run that did not finish");
+    assert!(crate::judge::unmet::list(Some(&d), &crate::judge::known::KnownFile::default()).is_err(), "eclat unmet passes a run that did not finish");
     // Publishing it is refused too.
     let res = RunResult::default();
     assert!(publish::publish_to(&d, &res, &d.join("top")).is_err());

@@ -473,6 +473,7 @@ fn ci_spec_differs_only_in_the_sample_grids() {
     assert!(Spec::parse(ci_text).is_ok());
     let strip = |text: &str| -> toml::Value {
         let mut v: toml::Value = toml::from_str(text).unwrap();
+        assert!(v.as_table_mut().unwrap().remove("name").is_some(), "name");
         let sample = v.get_mut("sample").unwrap().as_table_mut().unwrap();
         for c in sample.get_mut("cells").unwrap().as_array_mut().unwrap() {
             let t = c.as_table_mut().unwrap();
@@ -489,6 +490,8 @@ fn ci_spec_differs_only_in_the_sample_grids() {
     assert_eq!(strip(ci_text), strip(DEFAULT_SPEC));
     // And it is smaller: fewer grid points and unseen points a cell.
     let (ci, full) = (Spec::parse(ci_text).unwrap(), Spec::default_spec());
+    // Their names differ: the file of known misses tells their misses apart.
+    assert_eq!((ci.name.as_str(), full.name.as_str()), ("ci", "eclat"));
     for (a, b) in ci.sample.cells.iter().zip(&full.sample.cells) {
         assert!(a.slews_ns.len() * a.loads_pf.len() < b.slews_ns.len() * b.loads_pf.len());
         assert!(a.unseen.len() < b.unseen.len());

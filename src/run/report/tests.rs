@@ -8,7 +8,7 @@ use crate::results::{JudgedRow, PathResult, PathTiming, Provenance};
 fn limits_written_equal_the_spec() {
     let spec = Spec::default_spec();
     let text = markdown(&spec, &RunResult::default());
-    let line = text.lines().find(|l| l.starts_with("Limits (spec/eclat.toml):")).expect("limits line");
+    let line = text.lines().find(|l| l.starts_with("Limits (spec `eclat`):")).expect("limits line");
     // Read the figures back from the line and compare with the spec's values.
     let nums: Vec<f64> = line
         .split(|c: char| !(c.is_ascii_digit() || c == '.'))
@@ -219,4 +219,28 @@ fn step_check_not_run_says_so() {
     let spec = Spec::default_spec();
     let text = markdown(&spec, &RunResult::default());
     assert!(text.contains("## Step check\n\nThe step check did not run in this run."), "{text}");
+}
+
+/// The known-misses section gives each known miss with this run's figure
+/// beside the recorded one, marks a known miss that passes and a new miss,
+/// and says when the file was not judged.
+#[test]
+fn known_misses_section_gives_each_row_with_its_verdict() {
+    use crate::judge::gate::Gate;
+    use crate::judge::known::{judge, KnownFile, KnownMiss};
+    let r = |item: &str, value: f64| JudgedRow {
+        judged: crate::results::Judged::Select,
+        row: GateRow { gate: Gate::KitMedian, kind: "extracted".into(), item: item.into(), value, limit: 0.1, pass: value <= 0.1, detail: String::new() },
+    };
+    let k = |item: &str| KnownMiss { spec: "eclat".into(), kind: "extracted".into(), item: item.into(), gate: Gate::KitMedian, error: 0.125, run: "eclat run at abc".into(), reason: "x".into() };
+    let mut res = RunResult { gates: vec![r("cell_a A->X", 0.13), r("cell_b B->X", 0.05), r("cell_c C->X", 0.11)], ..RunResult::default() };
+    res.known = Some(judge(&KnownFile { miss: vec![k("cell_a A->X"), k("cell_b B->X")], test_miss: vec![] }, "eclat", &res.gates, false));
+    let text = markdown(&Spec::default_spec(), &res);
+    let line = |item: &str| text.lines().find(|l| l.starts_with(&format!("| {item} |"))).unwrap_or_else(|| panic!("{item}: {text}")).to_string();
+    assert!(line("cell_a A->X").contains("| 0.1300 |") && line("cell_a A->X").contains("0.1250 (eclat run at abc)") && line("cell_a A->X").ends_with("| known miss |"));
+    assert!(line("cell_b B->X").contains("| 0.0500 |") && line("cell_b B->X").contains("NOW PASSES"));
+    assert!(line("cell_c C->X").contains("| 0.1100 |") && line("cell_c C->X").contains("NEW MISS"));
+    assert!(text.contains("against the file of known misses: 2 failures"), "{text}");
+    let none = markdown(&Spec::default_spec(), &RunResult::default());
+    assert!(none.contains("## Known misses") && none.contains("Not judged: the run stopped before its gates"));
 }
