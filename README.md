@@ -39,7 +39,9 @@ left out, and samples/README.md says why). `eclat unmet --run DIR` prints the
 list of unmet figures with what that run left out or did not run.
 
 Exit codes: 0 every gate that ran met, 1 a stage could not run (or publishing
-was refused), 2 a wrong command line, 3 a gate on the written files missed.
+was refused), 2 a wrong command line, 3 a gate on the written files missed, or
+a select-stage miss is not on the file of known misses, or a known miss now
+passes (see Known misses below).
 
 Partial runs: `--cells`, `--kinds`, `--no-path`, `--no-step-check` and
 `--no-comparisons` leave stages and gates out.
@@ -134,6 +136,23 @@ on the list of unmet figures with its measured error; and on the models read
 back from the written Liberty, where a miss fails the run (exit 3) and CI.
 No wider bound is implemented: the spec reader rejects a non-empty `wider`
 list.
+
+Known misses: a miss on the models in memory leaves the item out, and it
+also fails the run (exit 3) and CI unless it stands in spec/known-misses.toml,
+the one committed file of known misses. Each row names the item (an arc, or a
+pin's capacitance row), the netlist kind, the gate, the spec it was found with
+(each spec has a `name`: `eclat` for spec/eclat.toml, `ci` for spec/ci.toml),
+the figure, the run that measured it (command and commit) and the reason. A
+row of the run's spec whose item now passes fails the run until it is
+removed; a whole run also fails on a row of its spec that names no item it
+judged. The binary embeds the file (`--known-misses FILE` reads another). The
+report's Known misses section and `eclat unmet --run DIR` give every row with
+the run's figure beside the recorded one; `eclat unmet` alone gives the file's
+rows. The file also holds the tests' listed misses (a planted fault that no
+gate catches, a test case that fails), which do not fail CI and stand on the
+list of unmet figures with their figures and runs; tests/known_misses.rs runs
+the three cases (new miss, listed miss, listed item that passes) on
+clkbuf_4.
 
 Every run also prints a tightness table: each written arc's model changed as a
 planted fault would change it (times 2, times 1/2, rise and fall swapped,
@@ -261,12 +280,16 @@ judges it.
 - The planted faults (tests/planted_faults.rs) apply each patch in tests/faults/
   to a copy of the tree, build it and run it on the CI spec's sample (gate
   input, measured stress parameters); the named gate must miss on the named
-  arc. Fault d (dfxtp_1's Q pull-down alone at twice its length) is a listed
-  miss: with the measured stress parameters it moves only the fall tables and
-  the kit median over the four tables stays under its limit (5.9% in the run
-  that found it, ramp input, at 59878dc); it runs every time and its outcome
-  is printed, but it does not fail the test. Fault e doubles both of Q's
-  drivers and must be caught.
+  arc through a value past its limit. Fault d, the specification's fault
+  (one transistor's length doubled: dfxtp_1's Q pull-down), moves only the
+  fall tables; the kit median judged table by table catches it on CLK->Q
+  (fall_transition 35.2% and cell_fall 13.9% against 10% in a run of the
+  patched tree at 09c953f on the CI spec, where the median over all
+  four tables was 7.4%). Fault e doubles both of Q's drivers. Every fault must
+  be caught. A fault listed as a miss (none now) would stand in
+  spec/known-misses.toml and print its figures; its test still fails when the
+  patch does not apply or build, or its run ends without the gate rows it
+  names.
 
 CI runs them as stages of their own (tests, mutants, planted faults, main job,
 list of unmet figures) and prints each stage's wall time.
