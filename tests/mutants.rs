@@ -2,11 +2,12 @@
 //! in tests/mutants/ is a deliberate test bug: one changed line in a copy of the
 //! source tree. Its first line says so and names the mutant; a line
 //! `# killed-by: <test path>` names the unit test that must fail on it. This
-//! test applies each patch to a copy of the tree, builds the copy's unit tests
-//! and runs the named test alone: the mutant is killed only when that test
-//! runs and fails (a copy that does not build, or a test that is not found,
-//! is an error, never a kill). The list of mutants is fixed below; every
-//! mutant runs every time.
+//! test makes one copy of the tree and, for each mutant in turn, applies its
+//! patch to the copy, builds the copy's unit tests (one target folder, so only
+//! the crate is rebuilt) and runs the named test alone, then takes the patch
+//! off again: the mutant is killed only when that test runs and fails (a copy
+//! that does not build, or a test that is not found, is an error, never a
+//! kill). The list of mutants is fixed below; every mutant runs every time.
 
 mod common;
 
@@ -57,30 +58,44 @@ fn read_mutants() -> Result<Vec<Mutant>, String> {
     Ok(out)
 }
 
-fn run_mutant(m: &Mutant, work: &Path) -> Result<String, String> {
-    let tree = work.join(format!("tree-{}", m.id));
-    copy_tree(&tree);
-    let st = Command::new("git")
-        .args(["apply"])
-        .arg(&m.patch)
+/// Applies (`reverse` false) or takes back (`reverse` true) a patch in the
+/// copy `tree`.
+fn apply(patch: &Path, tree: &Path, work: &Path, reverse: bool) -> Result<(), String> {
+    let mut cmd = Command::new("git");
+    cmd.arg("apply");
+    if reverse {
+        cmd.arg("-R");
+    }
+    let st = cmd
+        .arg(patch)
         // The copy sits inside this checkout's target/: without a ceiling, git
         // finds the checkout and skips every path outside the copy (exit 0).
         .env("GIT_CEILING_DIRECTORIES", work)
-        .current_dir(&tree)
+        .current_dir(tree)
         .status()
         .map_err(|e| e.to_string())?;
     if !st.success() {
-        return Err(format!("{}: patch does not apply", m.patch.display()));
+        return Err(format!("{}: patch does not {}", patch.display(), if reverse { "come off again" } else { "apply" }));
     }
-    // One target folder for every mutant copy: only the crate itself is
-    // rebuilt from one mutant to the next.
+    Ok(())
+}
+
+/// Runs one mutant in the shared copy `tree`: applies its patch, runs the
+/// named unit test alone, and takes the patch back off (an error when it
+/// does not come off: the copy is then no longer the tree).
+fn run_mutant(m: &Mutant, tree: &Path, work: &Path) -> Result<String, String> {
+    apply(&m.patch, tree, work, false)?;
+    // One copy and one target folder for every mutant: only the crate itself
+    // is rebuilt from one mutant to the next.
     let target = top().join("target/mutants");
     let out = Command::new("cargo")
         .args(["test", "--offline", "--lib", "--", "--exact", &m.killed_by])
         .env("CARGO_TARGET_DIR", &target)
-        .current_dir(&tree)
+        .current_dir(tree)
         .output()
-        .map_err(|e| e.to_string())?;
+        .map_err(|e| e.to_string());
+    apply(&m.patch, tree, work, true)?;
+    let out = out?;
     let log = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
     let ran_and_failed = log.contains(&format!("test {} ... FAILED", m.killed_by));
     let one_test = log.contains("running 1 test");
@@ -98,10 +113,16 @@ fn mutants_are_killed() {
     let mutants = read_mutants().unwrap_or_else(|e| panic!("{e}"));
     let work = top().join("target/mutant-runs");
     std::fs::create_dir_all(&work).unwrap();
+    let tree = work.join("tree");
+    copy_tree(&tree);
     let mut errors = Vec::new();
     for m in &mutants {
-        match run_mutant(m, &work) {
+        match run_mutant(m, &tree, &work) {
             Ok(line) => println!("{line}"),
+            Err(e) if e.contains("does not come off") => {
+                errors.push(e);
+                break;
+            }
             Err(e) => errors.push(e),
         }
     }
