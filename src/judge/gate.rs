@@ -11,7 +11,7 @@ use serde::{Deserialize, Serialize};
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
 #[serde(rename_all = "snake_case")]
 pub enum Gate {
-    /// Per arc, median |error| against the kit's shipped tables.
+    /// Per arc and table, median |error| against the kit's shipped tables.
     KitMedian,
     /// Per arc, worst |error| of the written model at points the fit never saw.
     #[serde(rename = "unseen_points")]
@@ -58,8 +58,8 @@ pub struct GateRow {
     pub kind: String,
     /// The item judged (an arc, a pin capacitance, a path edge).
     pub item: String,
-    /// The figure judged: a fraction for kit median, unseen points and timed
-    /// path; ns for SDF arrival.
+    /// The figure judged: a fraction for kit median (the worst table's
+    /// median), unseen points and timed path; ns for SDF arrival.
     pub value: f64,
     /// The limit the figure is held to, in the same measure; for unseen points
     /// the relative part (the absolute floor is in `detail`).
@@ -96,21 +96,32 @@ pub struct UnseenLimit {
 }
 
 /// Kit median of one arc, as the specification words it ("per arc, median
-/// |error| against the kit's shipped timing tables"): every entry of the four
-/// tables at the model's own grid points against the kit table of the same kind
-/// looked up there; the figure is the median |error| over all of them. Each
-/// table's own median is given in the detail. A timing_sense that differs from
-/// the kit's fails the arc.
+/// |error| against the kit's shipped timing tables"), held table by table:
+/// every entry of each of the arc's tables (cell_rise, cell_fall,
+/// rise_transition, fall_transition: the tables
+/// [`crate::judge::kit_compare::arc_kit_compare`] compares) at the model's own
+/// grid points against the kit table of the same kind looked up there. Each
+/// table's median |error| must be within `limit`, and the arc's timing_sense
+/// must equal the kit's; the arc passes only when every table does and the
+/// sense agrees. The figure is the greatest of the tables' medians, so a table
+/// that misses gives a figure past its limit. The detail names the tables past
+/// the limit, gives each table's median (unsigned and signed) and the median
+/// over all entries of the tables together (reported beside them, not judged).
 pub fn kit_median_arc(kind: &str, model: &ArcModel, kit: &ArcModel, limit: f64) -> Result<GateRow, String> {
     let c = crate::judge::kit_compare::arc_kit_compare(model, kit)?;
+    let medians: Vec<f64> = c.tables.iter().map(|t| t.unsigned).collect();
+    let (_, worst) = greatest(&medians).ok_or_else(|| format!("{}: no table median against the kit", model.arc))?;
+    let past: Vec<&str> = c.tables.iter().filter(|t| t.unsigned > limit).map(|t| t.table.liberty_name()).collect();
     let per: Vec<String> = c
         .tables
         .iter()
         .map(|t| format!("{} {:.1}% (signed {:+.1}%)", t.table.liberty_name(), 100.0 * t.unsigned, 100.0 * t.signed))
         .collect();
-    let med = c.unsigned;
     let sense_ok = model.timing_sense == kit.timing_sense;
-    let mut detail = per.join(", ");
+    let mut detail = format!("{}; all entries {:.1}% (signed {:+.1}%)", per.join(", "), 100.0 * c.unsigned, 100.0 * c.signed);
+    if !past.is_empty() {
+        detail = format!("past the limit: {}; {detail}", past.join(", "));
+    }
     if !sense_ok {
         detail = format!(
             "timing_sense {} but the kit has {}; {detail}",
@@ -122,9 +133,9 @@ pub fn kit_median_arc(kind: &str, model: &ArcModel, kit: &ArcModel, limit: f64) 
         gate: Gate::KitMedian,
         kind: kind.to_string(),
         item: model.arc.to_string(),
-        value: med,
+        value: worst,
         limit,
-        pass: sense_ok && med <= limit,
+        pass: sense_ok && worst <= limit,
         detail,
     })
 }

@@ -1,7 +1,8 @@
 //! The project's goals (spec `[goals]`), tighter than the limits: a run's
 //! figure past one is a row of the list of unmet figures with its value. A
-//! goal gates nothing. Judged: the kit median of every written arc of each
-//! gated extracted library; the spine's whole-path arrival with Eclat's
+//! goal gates nothing. Judged: the kit median over all entries of the four
+//! tables of every written arc of each gated extracted library (the figure
+//! the report gives beside the per-table medians the kit-median gate judges); the spine's whole-path arrival with Eclat's
 //! Liberty, each path_delay and edge; the capture clock's arrival from the
 //! CRPR common point with Eclat's Liberty.
 

@@ -2,8 +2,10 @@
 //! the signed and of the unsigned relative errors over every entry at the
 //! model's own grid points (the kit table looked up there), and the same over
 //! all four tables. The kit-median gate ([`crate::judge::gate::kit_median_arc`])
-//! judges the unsigned median over all four; the report shows every figure for
-//! each characterization (gated or comparison) side by side.
+//! judges each table's unsigned median on its own; the unsigned median over all
+//! four is reported beside them and is what the goals judge
+//! ([`crate::judge::goals`]). The report shows every figure for each
+//! characterization (gated or comparison) side by side.
 
 use crate::judge::stats::{median, rel_err};
 use crate::model::{ArcModel, TableKind};
@@ -30,8 +32,8 @@ pub struct ArcKitCompare {
     pub tables: Vec<TableMedian>,
     /// Over all entries of the four tables: signed median.
     pub signed: f64,
-    /// Over all entries of the four tables: unsigned median (the kit-median
-    /// gate's figure).
+    /// Over all entries of the four tables: unsigned median (reported beside
+    /// the per-table medians the kit-median gate judges; the goals' figure).
     pub unsigned: f64,
 }
 

@@ -77,8 +77,12 @@ fn judges_arcs(g: Gate) -> Option<bool> {
     }
 }
 
+/// Why an arc's row missed: its figure against its limit, and its detail. A
+/// kit-median row can miss with its figure inside the limit (a timing_sense
+/// other than the kit's, named in the detail); it is then not written as past.
 fn arc_reason(r: &GateRow) -> String {
-    format!("{} {:.1}% > {:.0}% ({})", r.gate.name(), 100.0 * r.value, 100.0 * r.limit, r.detail)
+    let cmp = if r.value > r.limit { ">" } else { "<=" };
+    format!("{} {:.1}% {cmp} {:.0}% ({})", r.gate.name(), 100.0 * r.value, 100.0 * r.limit, r.detail)
 }
 
 fn pin_reason(r: &GateRow) -> String {

@@ -86,12 +86,12 @@ fn abc_warnings(res: &RunResult) -> String {
     s
 }
 
-/// One kind's arc table: kit median and the worst unseen-point error of each arc judged before writing, and whether it was written.
+/// One kind's arc table: kit median (the worst table's, with every table's and the median over all entries beside it) and the worst unseen-point error of each arc judged before writing, and whether it was written.
 fn arc_table(res: &RunResult, lib: &LibraryResult) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "## {} netlists: library {}\n", lib.kind, lib.library);
-    let _ = writeln!(s, "Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median of |error| in the next column, with the median of the signed error: + where Eclat's model is slower or larger than the kit's). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.\n");
-    let _ = writeln!(s, "| arc | kit median | per table | unseen worst | at | written |");
+    let _ = writeln!(s, "Kit median: each of the arc's tables (cell_rise, cell_fall, rise_transition, fall_transition) against the kit's table of the same kind at the grid points; each table's median |error| is held to the limit, and the arc's timing_sense must be the kit's. The kit median column gives the worst table's median; the next column names the tables past the limit and gives each table's median |error| with the median of the signed error (+ where Eclat's model is slower or larger than the kit's), and the median |error| over all entries of the four tables together (reported, not gated). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.\n");
+    let _ = writeln!(s, "| arc | kit median (worst table) | per table, all entries | unseen worst | at | written |");
     let _ = writeln!(s, "|---|---|---|---|---|---|");
     let sel: Vec<_> = res
         .gates
@@ -373,7 +373,7 @@ pub fn markdown(spec: &Spec, res: &RunResult) -> String {
         if res.is_partial() { " (a PARTIAL run: see above)" } else { "" },
         res.left_out.len()
     );
-    let _ = writeln!(s, "Limits (spec/eclat.toml): kit median {}% extracted, {}% plain; unseen points max({}%, {} ps); timed path {}%; SDF arrival {} ps; written pin capacitance against an independent run {}%; step convergence (step divided by {}) max({}%, {} ps) for tables ({}% for pin capacitances), max({}%, {} ps) for the direct runs.\n",
+    let _ = writeln!(s, "Limits (spec/eclat.toml): kit median of each table {}% extracted, {}% plain; unseen points max({}%, {} ps); timed path {}%; SDF arrival {} ps; written pin capacitance against an independent run {}%; step convergence (step divided by {}) max({}%, {} ps) for tables ({}% for pin capacitances), max({}%, {} ps) for the direct runs.\n",
         100.0 * spec.limits.kit_median_extracted, 100.0 * spec.limits.kit_median_plain,
         100.0 * spec.limits.unseen_rel, 1000.0 * spec.limits.unseen_abs_ns, 100.0 * spec.limits.timed_path, 1000.0 * spec.limits.sdf_arrival_ns,
         100.0 * spec.limits.independent_cap,

@@ -73,26 +73,130 @@ fn kit_median_median_not_worst() {
     assert!(r.pass && r.value < 1e-9, "{}", r.line());
 }
 
+/// `m` with every entry of its table `k` multiplied by `f`.
+fn scale_table(m: &mut ArcModel, k: TableKind, f: f64) {
+    for row in m.tables.get_mut(&k).unwrap().values.iter_mut() {
+        for v in row.iter_mut() {
+            *v *= f;
+        }
+    }
+}
+
+/// The kit-median limit of each netlist kind, from the specification.
+fn kit_limits() -> [(&'static str, f64); 2] {
+    let spec = crate::spec::Spec::default_spec();
+    ["extracted", "plain"].map(|k| (k, spec.kit_median_limit(k)))
+}
+
 #[test]
-fn kit_median_pools_the_four_tables() {
-    // Two tables 20% off and two 1% off: 36 entries whose median is the mean of
-    // the 18th and 19th, 1% and 20%. A per-table greatest would give 20%, a
-    // least 1%.
+fn kit_median_limits_are_the_specs() {
+    // The limits the per-table cases run on: extracted 10%, plain 25%.
+    let l = kit_limits();
+    assert_eq!((l[0].0, l[1].0), ("extracted", "plain"));
+    assert!((l[0].1 - 0.10).abs() < 1e-12 && (l[1].1 - 0.25).abs() < 1e-12, "{l:?}");
+}
+
+#[test]
+fn kit_median_one_table_just_past_its_limit_misses() {
+    // For each netlist kind's limit, each table kind and each side: one table
+    // just past the limit (0.1% of it) while the other three sit just inside
+    // on the other side (99% of it). The median over all 36 entries is then
+    // inside the limit; the arc must still miss, with the figure that table's
+    // median, and the detail must name that table alone. The same table just
+    // inside (99.9%) passes.
+    let kit = arc("c", "A", 1.0, P);
+    for (kind, lim) in kit_limits() {
+        for bad in TableKind::ALL {
+            for side in [1.0, -1.0] {
+                for (at, pass) in [(1.001, false), (0.999, true)] {
+                    let mut m = kit.clone();
+                    for k in TableKind::ALL {
+                        let e = if k == bad { side * at * lim } else { -side * 0.99 * lim };
+                        scale_table(&mut m, k, 1.0 + e);
+                    }
+                    let r = kit_median_arc(kind, &m, &kit, lim).unwrap();
+                    let what = format!("{kind} {} {side} {at}: {}", bad.liberty_name(), r.line());
+                    assert_eq!(r.pass, pass, "{what}");
+                    assert!((r.value - at * lim).abs() < 1e-9, "{what}");
+                    assert_eq!(r.limit, lim);
+                    if pass {
+                        assert!(!r.detail.contains("past the limit"), "{what}");
+                    } else {
+                        assert!(r.detail.starts_with(&format!("past the limit: {}; ", bad.liberty_name())), "{what}");
+                    }
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn kit_median_figure_is_the_worst_table_in_both_orders() {
+    // Table medians 2%, 8%, 4%, 6%, and the same set with the greatest first
+    // and with it last: the figure is the greatest, 8%, wherever it sits; a
+    // least would give 2%. Judged against 10% all pass; against 7% only the
+    // 8% table misses and is named.
+    let kit = arc("c", "A", 1.0, P);
+    for errs in [[0.02, 0.08, 0.04, 0.06], [0.08, 0.06, 0.04, 0.02], [0.02, 0.04, 0.06, 0.08]] {
+        for sign in [1.0, -1.0] {
+            let mut m = kit.clone();
+            for (k, e) in TableKind::ALL.iter().zip(errs) {
+                scale_table(&mut m, *k, 1.0 + sign * e);
+            }
+            let worst = TableKind::ALL[errs.iter().position(|&e| e == 0.08).unwrap()].liberty_name();
+            let r = kit_median_arc("extracted", &m, &kit, 0.10).unwrap();
+            assert!(r.pass && (r.value - 0.08).abs() < 1e-9, "{errs:?}: {}", r.line());
+            let r = kit_median_arc("extracted", &m, &kit, 0.07).unwrap();
+            assert!(!r.pass && (r.value - 0.08).abs() < 1e-9, "{errs:?}: {}", r.line());
+            assert!(r.detail.starts_with(&format!("past the limit: {worst}; ")), "{errs:?}: {}", r.detail);
+        }
+    }
+}
+
+#[test]
+fn kit_median_timing_sense_alone_fails_the_arc() {
+    // Every table just inside the limit of each kind; the timing_sense term is
+    // the one that fails. With the kit's sense the same tables pass.
+    for (kind, lim) in kit_limits() {
+        let kit = arc("c", "A", 1.0, P);
+        for sense in [TimingSense::NegativeUnate, TimingSense::NonUnate, P] {
+            let mut m = arc("c", "A", 1.0, sense);
+            for k in TableKind::ALL {
+                scale_table(&mut m, k, 1.0 + 0.999 * lim);
+            }
+            let r = kit_median_arc(kind, &m, &kit, lim).unwrap();
+            assert!(r.value <= r.limit && !r.detail.contains("past the limit"), "{}", r.line());
+            assert_eq!(r.pass, sense == P, "{sense:?}: {}", r.line());
+            assert_eq!(r.detail.starts_with("timing_sense "), sense != P, "{}", r.detail);
+        }
+    }
+}
+
+#[test]
+fn kit_median_detail_keeps_the_median_over_all_entries() {
+    // Two tables 20% off and two 1% off: each table's median is its own
+    // figure; the median over all 36 entries, the mean of the 18th and 19th
+    // (1% and 20%), is 10.5% and stands in the detail beside them. The arc
+    // misses on the 20% tables, which are named.
     let kit = arc("c", "A", 1.0, P);
     for (bad, good) in [([TableKind::CellRise, TableKind::RiseTransition], [TableKind::CellFall, TableKind::FallTransition]),
                         ([TableKind::CellFall, TableKind::FallTransition], [TableKind::CellRise, TableKind::RiseTransition])] {
         let mut m = kit.clone();
         for (ks, f) in [(bad, 1.2), (good, 1.01)] {
             for k in ks {
-                for row in m.tables.get_mut(&k).unwrap().values.iter_mut() {
-                    for v in row.iter_mut() {
-                        *v *= f;
-                    }
-                }
+                scale_table(&mut m, k, f);
             }
         }
         let r = kit_median_arc("extracted", &m, &kit, 0.10).unwrap();
-        assert!(!r.pass && (r.value - 0.105).abs() < 1e-9, "{}", r.line());
+        assert!(!r.pass && (r.value - 0.2).abs() < 1e-9, "{}", r.line());
+        assert!(r.detail.contains("all entries 10.5% (signed +10.5%)"), "{}", r.detail);
+        let mut named = [bad[0].liberty_name(), bad[1].liberty_name()];
+        named.sort_by_key(|n| TableKind::ALL.iter().position(|k| k.liberty_name() == *n));
+        assert!(r.detail.starts_with(&format!("past the limit: {}, {}; ", named[0], named[1])), "{}", r.detail);
+        for k in TableKind::ALL {
+            let want = if bad.contains(&k) { "20.0%" } else { "1.0%" };
+            assert!(r.detail.contains(&format!("{} {want} (signed +{want})", k.liberty_name())), "{}", r.detail);
+        }
     }
 }
 
@@ -236,7 +340,8 @@ fn kit_median_error_is_signed_and_relative_to_the_kit() {
     for (f, want, sign) in [(1.25, 0.25, "signed +25.0%"), (0.8, 0.2, "signed -20.0%")] {
         let r = kit_median_arc("extracted", &arc("c", "A", f, P), &kit, 0.10).unwrap();
         assert!((r.value - want).abs() < 1e-9 && !r.pass, "{}", r.line());
-        assert_eq!(r.detail.matches(sign).count(), 4, "{}", r.detail);
+        // Each of the four tables and the median over all entries.
+        assert_eq!(r.detail.matches(sign).count(), 5, "{}", r.detail);
     }
 }
 

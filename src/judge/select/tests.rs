@@ -164,3 +164,21 @@ fn a_missing_row_or_an_unknown_item_is_an_error() {
     assert!(select("extracted", &[AO.to_string()], &arcs(), &pins()[..2], &passing()).is_err());
     assert!(select("extracted", &[AO.to_string()], &arcs()[..3], &pins(), &passing()).is_err());
 }
+
+#[test]
+fn a_miss_inside_the_limit_is_not_written_as_past_it() {
+    // A kit-median row that misses on its timing_sense alone (figure 1%,
+    // limit 10%): the reason gives the figure as inside the limit and keeps
+    // the detail naming the sense; a figure past the limit reads ">".
+    let a = arc(AO, "B").to_string();
+    let mut rows = passing();
+    let r = rows.iter_mut().find(|r| r.row.gate == Gate::KitMedian && r.row.item == a).unwrap();
+    r.row.pass = false;
+    r.row.detail = "timing_sense negative_unate but the kit has positive_unate".into();
+    let s = run(&rows);
+    assert_eq!(s.arcs_left_out.len(), 1);
+    assert_eq!(s.arcs_left_out[0].why, "kit_median 1.0% <= 10% (timing_sense negative_unate but the kit has positive_unate)");
+    let mut rows = passing();
+    set(&mut rows, Gate::KitMedian, &a, true);
+    assert!(run(&rows).arcs_left_out[0].why.starts_with("kit_median 10.0% > 10% (d)"), "{:?}", run(&rows).arcs_left_out);
+}

@@ -77,7 +77,7 @@ pub fn kit_medians(spec: &Spec, res: &RunResult) -> String {
     let cols = ordered(&res.kit_compare);
     let _ = writeln!(
         s,
-        "Each entry is the median |error| against the kit's tables at the grid points, with the signed median in brackets (model over kit, minus 1). \"gated\" marks the libraries this run writes and gates (input mode {}); the others are comparison characterizations (spec `sample.comparisons`), reported only: neither gated nor run again by the step check. extracted: sa and sb measured from each cell's layout on every extracted device; extracted_cdl: the kit CDL netlist's sa, sb and sd on every device; extracted_nostress: as Magic writes it. The effect columns give the change of the signed median over the four tables: stress = extracted ramp minus extracted_nostress ramp; input = extracted gate minus extracted ramp.\n",
+        "Each entry is the median |error| against the kit's tables at the grid points, with the signed median in brackets (model over kit, minus 1): first over all entries of an arc's four tables, then table by table. The kit-median gate holds each table's median to its limit (the table-by-table figures); the median over all entries is reported beside them and is the figure the goals judge. \"gated\" marks the libraries this run writes and gates (input mode {}); the others are comparison characterizations (spec `sample.comparisons`), reported only: neither gated nor run again by the step check. extracted: sa and sb measured from each cell's layout on every extracted device; extracted_cdl: the kit CDL netlist's sa, sb and sd on every device; extracted_nostress: as Magic writes it. The effect columns give the change of the signed median over the four tables: stress = extracted ramp minus extracted_nostress ramp; input = extracted gate minus extracted ramp.\n",
         spec.sample.input.mode.name()
     );
     let stress = (pick(&res.kit_compare, "extracted_nostress", "ramp"), pick(&res.kit_compare, "extracted", "ramp"));
@@ -233,7 +233,7 @@ pub fn goals_section(spec: &Spec, res: &RunResult) -> String {
     let mut s = String::from("## Figures against the project's goals\n\n");
     let _ = writeln!(
         s,
-        "Goals (spec `[goals]`, tighter than the limits; they gate nothing): kit median at most {:.0}% on every written arc of an extracted library; the spine path with Eclat's Liberty within {:.0}% of ngspice for each path_delay and edge; the capture clock from the common point within {:.0}%.\n",
+        "Goals (spec `[goals]`, tighter than the limits; they gate nothing): kit median over all entries of the four tables at most {:.0}% on every written arc of an extracted library; the spine path with Eclat's Liberty within {:.0}% of ngspice for each path_delay and edge; the capture clock from the common point within {:.0}%.\n",
         100.0 * g.kit_median_extracted,
         100.0 * g.path_edge,
         100.0 * g.capture_clock

@@ -220,3 +220,31 @@ fn step_check_not_run_says_so() {
     let text = markdown(&spec, &RunResult::default());
     assert!(text.contains("## Step check\n\nThe step check did not run in this run."), "{text}");
 }
+
+#[test]
+fn arc_table_gives_the_worst_table_and_the_median_over_all_entries() {
+    // An arc with cell_fall 20% off the kit and the other tables 1% off: the
+    // kit median column gives the worst table (20.0%, a miss), the next column
+    // names cell_fall as past the limit and keeps the median over all 36
+    // entries (1.0%) beside each table's.
+    use crate::judge::gate::kit_median_arc;
+    use crate::model::{ArcId, ArcModel, Table, TableKind, TimingSense, TimingType};
+    let t = Table { index_1: vec![0.01, 0.1], index_2: vec![0.001, 0.01], values: vec![vec![0.1, 0.2], vec![0.15, 0.3]] };
+    let arc = |f: [f64; 4]| ArcModel {
+        arc: ArcId { cell: "c".into(), related_pin: "A".into(), pin: "X".into() },
+        timing_type: TimingType::Combinational,
+        timing_sense: TimingSense::PositiveUnate,
+        tables: TableKind::ALL
+            .iter()
+            .zip(f)
+            .map(|(k, f)| (*k, Table { values: t.values.iter().map(|r| r.iter().map(|v| v * f).collect()).collect(), ..t.clone() }))
+            .collect(),
+    };
+    let spec = Spec::default_spec();
+    let row = kit_median_arc("plain", &arc([1.01, 1.2, 1.01, 1.01]), &arc([1.0; 4]), 0.1).unwrap();
+    let res = RunResult { libraries: vec![library(&[])], gates: vec![JudgedRow { judged: Judged::Select, row }], ..RunResult::default() };
+    let text = markdown(&spec, &res);
+    let line = text.lines().find(|l| l.starts_with("| c A->X |")).expect("arc row");
+    assert!(line.starts_with("| c A->X | 20.0% MISS | past the limit: cell_fall; cell_rise 1.0% (signed +1.0%), cell_fall 20.0% (signed +20.0%)"), "{line}");
+    assert!(line.contains("; all entries 1.0% (signed +1.0%) |"), "{line}");
+}

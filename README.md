@@ -94,10 +94,14 @@ lists every such override in force and the command as it was run.
 
 The limits are the specification's (spec/eclat.toml, `[limits]`):
 
-- kit median: per arc, the median |error| over every entry of its four tables
-  (cell_rise, cell_fall, rise_transition, fall_transition) at the grid points
-  against the kit's shipped tables, at most 10% for extracted netlists and 25%
-  for plain ones; the report gives each table's own median beside it;
+- kit median: per arc and table, the median |error| over every entry of each
+  of the arc's tables (cell_rise, cell_fall, rise_transition, fall_transition)
+  at the grid points against the kit's shipped table of the same kind, at most
+  10% for extracted netlists and 25% for plain ones in every table; an arc
+  passes only when every table does and its timing_sense is the kit's. The
+  row's figure is the worst table's median; the report gives each table's
+  median and, beside them, the median over all entries of the four tables
+  (not gated; it is the figure the goals judge);
 - unseen points: per arc, worst |error| of the written model against direct
   ngspice runs (their own decks, templates/spice/verify_*.sp) at points the fit
   never saw, off the grid on both axes and in the last interval of each, at most
@@ -207,7 +211,8 @@ drive (extracted gate against extracted ramp) each on its own. The ramp-driven
 not gated) and times the spine beside the gated library, stage by stage.
 
 Goals (spec `[goals]`, tighter than the limits, which stay as they are): kit
-median at most 5% on every written extracted arc, the spine within 1% of
+median over all entries of the four tables at most 5% on every written
+extracted arc, the spine within 1% of
 ngspice per edge, the capture clock from the common point within 2%. A figure
 past its goal stands on the list of unmet figures with its value; no gate
 judges it.
