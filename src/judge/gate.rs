@@ -167,18 +167,23 @@ pub fn independent_cap(kind: &str, model: &PinCap, measured: &PinCap, limit: f64
 /// Tightness: a written arc changed as a planted fault would change it must
 /// miss the unseen-points gate (its worst relative error past `limit`), unless
 /// `excused` (min for max where the side states differ by less than the
-/// tolerance). The figure is the changed model's worst relative error.
+/// tolerance). The figure is the changed model's worst relative error. A worst
+/// error that is not a number is never caught, and one that is not finite is
+/// never excused: such a row fails.
 pub fn tightness(kind: &str, arc: &str, change: &str, worst: f64, limit: f64, excused: bool) -> GateRow {
     let caught = worst > limit;
+    let garbled = !worst.is_finite();
     GateRow {
         gate: Gate::Tightness,
         kind: kind.to_string(),
         item: format!("{arc}: {change}"),
         value: worst,
         limit,
-        pass: caught || excused,
+        pass: caught || (excused && !garbled),
         detail: if caught {
             "caught by the unseen-points comparison".into()
+        } else if garbled {
+            "NOT caught: the changed model's worst error is not a finite number".into()
         } else if excused {
             "not caught; the side states differ by less than the tolerance".into()
         } else {

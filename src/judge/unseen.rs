@@ -231,6 +231,21 @@ fn relative_spread(vals: &[f64]) -> f64 {
     (hi - lo) / hi
 }
 
+/// The start of the name of the tightness table's min-for-max change (the
+/// least over side states written for the worst).
+pub const LEAST_SIDE: &str = "least side state written for the worst";
+
+/// Whether a tightness change the unseen-points comparison does not catch is
+/// excused: only the least side state written for the worst (a change named
+/// from [`LEAST_SIDE`]), and only where the side states' direct runs differ by
+/// less than the gate's relative tolerance (`spread` from [`side_spread`]
+/// below `lim.rel`): then no comparison of values can tell the two apart, nor
+/// can the choice matter by more. A spread that is not a number excuses
+/// nothing.
+pub fn tightness_excused(change: &str, spread: f64, lim: UnseenLimit) -> bool {
+    change.starts_with(LEAST_SIDE) && spread < lim.rel
+}
+
 /// The tightness table of one written arc: for each planted mutation (factor of
 /// 2, half, swapped edges, flipped sense for a unate arc, and, where the arc has
 /// several side states, the least over side states written for the worst) the
@@ -260,10 +275,7 @@ pub fn tightness_table(
     }
     if let Some(mm) = min_model {
         muts.push((
-            format!(
-                "least side state written for the worst (side states' direct runs differ by up to {:.1}%)",
-                100.0 * side_spread(model, vps)?
-            ),
+            format!("{LEAST_SIDE} (side states' direct runs differ by up to {:.1}%)", 100.0 * side_spread(model, vps)?),
             mm.clone(),
         ));
     }

@@ -566,7 +566,7 @@ fn tightness_stage(
             // Every change must be caught, but for min for max where the side
             // states' direct runs differ by less than the gate's tolerance (no
             // comparison of values can tell them apart, nor can it matter more).
-            let excused = name.starts_with("least side state") && spread < lim.rel;
+            let excused = crate::judge::unseen::tightness_excused(&name, spread, lim);
             rows.push(tightness_row(kind, &a.arc.to_string(), &name, worst, caught, lim.rel, excused)?);
             table.push((a.arc.to_string(), name, worst, caught));
         }

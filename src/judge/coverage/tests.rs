@@ -104,18 +104,89 @@ fn only_a_check_missing_still_times_the_spine_and_nothing_judged_does_not() {
 
 #[test]
 fn library_arcs_are_read_from_the_timing_groups() {
-    let m = crate::formats::liberty::test_data::model(crate::formats::liberty::test_data::header_ns_pf());
-    let lib = crate::formats::liberty::parse(&crate::formats::liberty::write(&m), "test").unwrap();
-    let have = library_arcs(&lib);
-    assert!(have.contains(&arc("eclat_test_dff", "CLK", "Q", "rising_edge")));
-    assert!(have.contains(&arc("eclat_test_and2", "B", "X", "combinational")));
-    assert_eq!(have.len(), 4, "{have:?}");
-    // A cell cut out of the library takes its arcs with it.
-    let mut cut = lib.clone();
-    cut.cells.retain(|c| c.name != "eclat_test_inv");
-    let needs = vec![PathNeeds { path: "p".into(), spine: true, arcs: vec![arc("eclat_test_inv", "A", "Y", "combinational")] }];
-    assert!(coverage(&needs, &library_arcs(&lib))[0].can_time());
-    assert!(!coverage(&needs, &library_arcs(&cut))[0].can_time());
+    // On the kit-like header (50%, 20-80% on both edges) and on one whose rise
+    // and fall thresholds differ, in other units.
+    use crate::formats::liberty::test_data;
+    for h in [test_data::header_ns_pf(), test_data::header_ps_ff()] {
+        let m = test_data::model(h);
+        let lib = crate::formats::liberty::parse(&crate::formats::liberty::write(&m), "test").unwrap();
+        let have = library_arcs(&lib);
+        assert!(have.contains(&arc("eclat_test_dff", "CLK", "Q", "rising_edge")));
+        assert!(have.contains(&arc("eclat_test_and2", "B", "X", "combinational")));
+        assert_eq!(have.len(), 4, "{have:?}");
+        // A cell cut out of the library takes its arcs with it.
+        let mut cut = lib.clone();
+        cut.cells.retain(|c| c.name != "eclat_test_inv");
+        let needs = vec![PathNeeds { path: "p".into(), spine: true, arcs: vec![arc("eclat_test_inv", "A", "Y", "combinational")] }];
+        assert!(coverage(&needs, &library_arcs(&lib))[0].can_time());
+        assert!(!coverage(&needs, &library_arcs(&cut))[0].can_time());
+    }
+}
+
+/// The strings of `v` as &str.
+fn refs(v: &[String]) -> Vec<&str> {
+    v.iter().map(|s| s.as_str()).collect()
+}
+
+/// A net from `driver` to `loads` (the RC does not matter here).
+fn net(driver: &str, loads: &[&str]) -> crate::path::RcNet {
+    crate::path::RcNet {
+        name: driver.replace('/', "_"),
+        driver: driver.into(),
+        loads: loads.iter().map(|p| crate::path::RcLoad { pin: p.to_string(), length_um: 1.0, r_ohm: 1.0, c_pf: 0.001 }).collect(),
+        caps: vec![],
+        res: vec![],
+    }
+}
+
+/// The spine written out by hand: clock port clk through clk_root (clkbuf_4)
+/// to both flops' CLK, ff_launch/Q through u_ao (a2bb2o_1, pin B1) to
+/// ff_capture/D. `direct` names the flops whose CLK the port drives without
+/// the buffer.
+fn hand_path(direct: &[&str]) -> crate::path::Path {
+    use crate::path::Instance;
+    let inst = |name: &str, cell: &str, clock: Option<&str>| Instance { name: name.into(), cell: cell.into(), clock: clock.map(|c| c.into()) };
+    let clk = |f: &str| format!("{f}/CLK");
+    let (by_port, by_buf): (Vec<&str>, Vec<&str>) = ["ff_launch", "ff_capture"].into_iter().partition(|f| direct.contains(f));
+    let by_port: Vec<String> = std::iter::once("clk_root/A".to_string()).chain(by_port.iter().map(|f| clk(f))).collect();
+    let by_buf: Vec<String> = by_buf.iter().map(|f| clk(f)).collect();
+    crate::path::Path {
+        module: "spine".into(),
+        instances: vec![inst("clk_root", BUF, None), inst("ff_launch", FF, Some("CLK")), inst("u_ao", AO, None), inst("ff_capture", FF, Some("CLK"))],
+        nets: vec![
+            net("clk", &refs(&by_port)),
+            net("clk_root/X", &refs(&by_buf)),
+            net("ff_launch/Q", &["u_ao/B1"]),
+            net("u_ao/X", &["ff_capture/D"]),
+        ],
+        ports: crate::path::Ports { inputs: vec!["clk".into()], outputs: vec![] },
+        clock_port: "clk".into(),
+        launch: "ff_launch".into(),
+        capture: "ff_capture".into(),
+        case: Default::default(),
+        corner: "tt".into(),
+        rc: "nom".into(),
+    }
+}
+
+#[test]
+fn a_clock_path_that_passes_no_cell_arc_is_an_error() {
+    // The path written by hand gives the spine's needs; with the clock port
+    // wired straight to one flop's CLK (the launch or the capture one, the
+    // other clock path still buffered), that clock path passes no cell arc:
+    // an error naming it, never a path that needs nothing.
+    let got = spine_needs(&hand_path(&[])).unwrap();
+    let want = spine_literal();
+    assert_eq!(got.len(), want.len());
+    for (g, w) in got.iter().zip(&want) {
+        assert_eq!((&g.arcs, g.spine), (&w.arcs, w.spine), "{}", g.path);
+    }
+    for (flop, which) in [("ff_launch", "launch clock path"), ("ff_capture", "capture clock path")] {
+        let e = spine_needs(&hand_path(&[flop])).unwrap_err();
+        assert!(e.contains(&format!("the {which} clk -> {flop}/CLK passes no cell arc")), "{e}");
+    }
+    let e = spine_needs(&hand_path(&["ff_launch", "ff_capture"])).unwrap_err();
+    assert!(e.contains("launch clock path") && e.contains("passes no cell arc"), "{e}");
 }
 
 #[test]

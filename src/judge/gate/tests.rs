@@ -481,3 +481,95 @@ fn sdf_edges_missing_doubled_or_garbled_fail() {
     let nan = [(Edge::Rise, 1.0), (Edge::Fall, f64::NAN)];
     assert!(sdf_arrival_edges("ff/D", &nan, &spice, 0.001).is_err());
 }
+
+#[test]
+fn unseen_detail_gives_the_error_in_picoseconds() {
+    // Model 0.3 ns against 0.29 ns and 0.31 ns: +10.00 ps and -10.00 ps
+    // (3.45% and 3.23%, inside 5%); the allowance max(5%, 2 ps).
+    let mut m = arc("c", "A", 1.0, P);
+    m.tables.get_mut(&TableKind::CellFall).unwrap().values = vec![vec![0.3; 3]; 3];
+    for (measured, ps) in [(0.29, "(+10.00 ps)"), (0.31, "(-10.00 ps)")] {
+        let v = UnseenValue { slew: 0.5, load: 0.05, table: TableKind::CellFall, measured };
+        let r = unseen_arc("extracted", &m, &[v], LIM).unwrap();
+        assert!(r.pass && r.detail.contains(&format!("ngspice {measured:.5} ns, error")), "{}", r.detail);
+        assert!(r.detail.contains(ps), "{ps}: {}", r.detail);
+        assert!(r.detail.ends_with("; allowed max(5%, 2 ps)"), "{}", r.detail);
+    }
+}
+
+#[test]
+fn unseen_absolute_floor_alone_fails_one_point_of_several() {
+    // cell_rise about 10 ps, where 5% is 0.5 ps and the 2 ps floor governs;
+    // cell_fall about 0.3 ns, where 5% (15 ps) governs. Passing points: 4% off
+    // at 0.3 ns, and 1.9 ps (19%) off at 10 ps, inside only by the floor. The
+    // one failing point is 2.01 ps off at 10 ps, above or below: past the
+    // floor, which is the term that decides it.
+    let mut m = arc("c", "A", 1.0, P);
+    m.tables.get_mut(&TableKind::CellRise).unwrap().values = vec![vec![0.01; 3]; 3];
+    m.tables.get_mut(&TableKind::CellFall).unwrap().values = vec![vec![0.3; 3]; 3];
+    let at = |slew: f64, k: TableKind, measured: f64| UnseenValue { slew, load: 0.05, table: k, measured };
+    for sign in [1.0, -1.0] {
+        let passing = vec![
+            at(0.05, TableKind::CellFall, 0.3 / (1.0 + sign * 0.04)),
+            at(0.5, TableKind::CellRise, 0.01 - sign * 0.0019),
+            at(0.9, TableKind::CellFall, 0.3),
+        ];
+        let r = unseen_arc("extracted", &m, &passing, LIM).unwrap();
+        assert!(r.pass, "{}", r.line());
+        for i in 0..=passing.len() {
+            let mut v = passing.clone();
+            v.insert(i, at(0.3, TableKind::CellRise, 0.01 - sign * 0.00201));
+            let r = unseen_arc("extracted", &m, &v, LIM).unwrap();
+            assert!(!r.pass, "sign {sign}, at {i}: {}", r.line());
+            assert!(r.detail.starts_with("worst cell_rise at (0.3 ns, 0.05 pF)"), "{}", r.detail);
+        }
+    }
+}
+
+#[test]
+fn tightness_garbled_worst_is_never_caught_nor_excused() {
+    // A worst error that is not a number: not caught, and the min-for-max
+    // excuse does not cover it; the row fails either way.
+    for worst in [f64::NAN, f64::NEG_INFINITY] {
+        for excused in [false, true] {
+            let r = tightness("extracted", "c A->X", "factor 2", worst, 0.05, excused);
+            assert!(!r.pass, "{worst} excused {excused}: {}", r.line());
+            assert!(r.detail.contains("not a finite number"), "{}", r.detail);
+        }
+    }
+}
+
+#[test]
+fn tightness_one_change_of_several_not_caught_fails_alone() {
+    // An arc's five changes: four caught (just past the 5% limit) and the
+    // min-for-max change just inside it, its side states' spread just inside
+    // the excuse's limit (passes) or at and just past it (misses alone). Then
+    // a caught-or-not change other than min for max, just inside: it misses
+    // alone, whatever the spread.
+    use crate::judge::unseen::{tightness_excused, LEAST_SIDE};
+    let lim = LIM;
+    let least = format!("{LEAST_SIDE} (side states' direct runs differ by up to 5.0%)");
+    let changes = ["factor 2", "factor 1/2", "rise and fall swapped", "timing_sense flipped", least.as_str()];
+    let rows_of = |not_caught: &str, spread: f64| -> Vec<GateRow> {
+        changes
+            .iter()
+            .map(|c| {
+                let worst = if *c == not_caught { 0.0499 } else { 0.0501 };
+                tightness("extracted", "c A->X", c, worst, lim.rel, tightness_excused(c, spread, lim))
+            })
+            .collect()
+    };
+    assert!(verdict(&rows_of(&least, 0.0499)).is_ok());
+    for spread in [0.05, 0.0501] {
+        let rows = rows_of(&least, spread);
+        let v = verdict(&rows).unwrap_err();
+        assert_eq!(v.lines().count(), 1, "{v}");
+        assert!(v.contains(LEAST_SIDE), "{v}");
+    }
+    for c in &changes[..4] {
+        let rows = rows_of(c, 0.0);
+        let v = verdict(&rows).unwrap_err();
+        assert_eq!(v.lines().count(), 1, "{v}");
+        assert!(v.contains(&format!("c A->X: {c}: ")), "{v}");
+    }
+}

@@ -117,3 +117,53 @@ fn capture_clock_goal_both_sides_once_an_edge() {
     p.capture_clock.clear();
     assert!(goal_rows(&goals(), &[], &[], &[p]).unwrap_err().contains("no capture clock rows"));
 }
+
+#[test]
+fn a_garbled_kit_figure_is_an_error_never_met() {
+    // A kit median that is not a number (or infinite) on a written arc of a
+    // gated extracted library, beside an arc that meets the goal: an error
+    // naming the arc, never a met goal nor a silent skip.
+    let libs = [lib("extracted", &["c A->X", "c B->X"])];
+    for bad in [f64::NAN, f64::INFINITY] {
+        for (first, second) in [(arc("c A->X", bad, 0.01), arc("c B->X", 0.01, 0.01)), (arc("c B->X", 0.01, 0.01), arc("c A->X", bad, 0.01))] {
+            let k = [kc("extracted", true, vec![first, second])];
+            let e = goal_rows(&goals(), &k, &libs, &[]).unwrap_err();
+            assert!(e.contains("extracted c A->X: kit median not finite"), "{bad}: {e}");
+        }
+    }
+}
+
+#[test]
+fn capture_clock_goal_one_path_of_several_past_it() {
+    // Two max paths whose capture clocks differ: one just past the 2% goal,
+    // the other inside; first or second in the list. The one past it is a
+    // row with its own figure; the min path (no capture clock judged) and
+    // the kit's library do not count.
+    let ok = (1.0, 1.0);
+    for (sta, want) in [(1.0201, "+2.01%"), (0.9799, "-2.01%")] {
+        let past = pc("eclat", "max", Edge::Fall, 1.0, 1.0, (sta, 1.0));
+        let inside = pc("eclat", "max", Edge::Rise, 1.0, 1.0, (1.0199, 1.0));
+        let others = [pc("eclat", "min", Edge::Rise, 1.0, 1.0, ok), pc("kit", "max", Edge::Rise, 1.0, 1.0, (2.0, 1.0))];
+        for mut p in [vec![past.clone(), inside.clone()], vec![inside.clone(), past.clone()]] {
+            p.extend(others.iter().cloned());
+            let rows = goal_rows(&goals(), &[], &[], &p).unwrap();
+            assert_eq!(rows.len(), 1, "{sta}: {rows:?}");
+            assert!(rows[0].item.starts_with("capture clock") && rows[0].why.contains(want), "{rows:?}");
+        }
+    }
+    // A capture clock figure that is not usable is an error.
+    let p = [pc("eclat", "max", Edge::Rise, 1.0, 1.0, ok), pc("eclat", "max", Edge::Fall, 1.0, 1.0, (1.0, 0.0))];
+    assert!(goal_rows(&goals(), &[], &[], &p).unwrap_err().contains("capture clock"));
+}
+
+#[test]
+fn path_goal_one_edge_of_several_past_it() {
+    // The path past its goal second in the list as well as first.
+    let ok = (1.0, 1.0);
+    for (sta, want) in [(1.0101, "max fall"), (0.9899, "max fall")] {
+        let p = [pc("eclat", "max", Edge::Rise, 1.0099, 1.0, ok), pc("eclat", "min", Edge::Rise, 0.9901, 1.0, ok), pc("eclat", "max", Edge::Fall, sta, 1.0, ok)];
+        let rows = goal_rows(&goals(), &[], &[], &p).unwrap();
+        assert_eq!(rows.len(), 1, "{sta}: {rows:?}");
+        assert!(rows[0].item.contains(want), "{rows:?}");
+    }
+}

@@ -248,3 +248,86 @@ fn summary_picks_the_largest_over_groups_in_any_order() {
     }
     assert!(summary(Vec::<&GroupChange>::new()).is_none());
 }
+
+#[test]
+fn a_change_exactly_at_the_bound_is_not_past() {
+    // The bound is "at most": a change equal to it (values exact in binary:
+    // 0.25 of 1 ns by the relative part, 0.125 ns by the absolute part) is
+    // not past; the least step beyond it is.
+    let rel = Bound { rel: 0.25, abs: 0.0 };
+    let abs = Bound { rel: 0.0, abs: 0.125 };
+    for (b, base, fine) in [(rel, 1.0, 1.25), (rel, 1.0, 0.75), (abs, 0.5, 0.625), (abs, 0.5, 0.375)] {
+        let e = EntryChange::new("p".into(), base, fine, b).unwrap();
+        assert_eq!(e.ratio(), 1.0, "{e:?}");
+        assert!(!e.past(), "{e:?}");
+        let beyond = if fine > base { f64::from_bits(fine.to_bits() + 1) } else { f64::from_bits(fine.to_bits() - 1) };
+        assert!(EntryChange::new("p".into(), base, beyond, b).unwrap().past(), "{beyond}");
+    }
+    let g = group("k", CAPACITANCE, "c A capacitance", vec![EntryChange::new("rise_capacitance".into(), 1.0, 1.25, rel).unwrap()]).unwrap();
+    assert!(gate_row(Gate::StepConvergence, &g).pass);
+}
+
+#[test]
+fn capacitances_just_past_the_low_side_fail() {
+    // Each of a pin's rise and fall capacitance just past 0.2% down fails its
+    // pin alone; just inside, both down, passes. Pins A and B, each in turn.
+    let base = vec![cap("A", 0.002, 0.0021), cap("B", 0.003, 0.0031)];
+    let down = |v: f64, k: f64| v * (1.0 - 0.002 * k);
+    for bad in ["A", "B"] {
+        for edge in ["rise_capacitance", "fall_capacitance"] {
+            let fine: Vec<PinCap> = base
+                .iter()
+                .map(|p| {
+                    let kr = if p.pin == bad && edge == "rise_capacitance" { 1.001 } else { 0.999 };
+                    let kf = if p.pin == bad && edge == "fall_capacitance" { 1.001 } else { 0.999 };
+                    cap(&p.pin, down(p.rise, kr), down(p.fall, kf))
+                })
+                .collect();
+            let g = compare_caps("plain", &base, &fine, 0.002).unwrap();
+            let rows: Vec<GateRow> = g.iter().map(|g| gate_row(Gate::StepConvergence, g)).collect();
+            let misses: Vec<&GateRow> = rows.iter().filter(|r| !r.pass).collect();
+            assert_eq!(misses.len(), 1, "{bad} {edge}: {rows:?}");
+            assert_eq!(misses[0].item, format!("c {bad} capacitance"));
+            let gb = one(&g, &format!("c {bad} capacitance"));
+            assert_eq!((gb.past, gb.worst.at.as_str()), (1, edge));
+            assert!(gb.worst.change() < 0.0);
+        }
+    }
+    let inside: Vec<PinCap> = base.iter().map(|p| cap(&p.pin, down(p.rise, 0.999), down(p.fall, 0.999))).collect();
+    assert!(compare_caps("plain", &base, &inside, 0.002).unwrap().iter().all(|g| g.past == 0));
+}
+
+#[test]
+fn direct_runs_one_arc_of_several_fails_alone() {
+    // Arcs A, B and C, each with two records inside their bound; the records
+    // of one arc in turn (first, middle or last in order) move one delay just
+    // past the bound, up or down. Only that arc's row misses.
+    let recs = |pin: &str, d: f64| -> Vec<VerifyPoint> {
+        [vp(0, Edge::Rise, 0, Some((0.4, 0.1)), None), vp(0, Edge::Fall, 1, None, Some((0.3, 0.1)))]
+            .into_iter()
+            .map(|mut v| {
+                v.arc = arc(pin);
+                if let Some(Some(x)) = v.out.get_mut(&Edge::Rise) {
+                    x.0 += d;
+                }
+                v
+            })
+            .collect()
+    };
+    let pins = ["A", "B", "C"];
+    let base: BTreeMap<ArcId, Vec<VerifyPoint>> = pins.iter().map(|p| (arc(p), recs(p, 0.0))).collect();
+    for bad in pins {
+        for sign in [1.0, -1.0] {
+            // 0.4 ns: allowed 2 ps; the others move 1.99 ps.
+            let fine: BTreeMap<ArcId, Vec<VerifyPoint>> = pins
+                .iter()
+                .map(|p| (arc(p), recs(p, sign * if *p == bad { 0.002 * 1.001 } else { 0.002 * 0.995 })))
+                .collect();
+            let g = compare_direct("plain", &base, &fine, D).unwrap();
+            assert_eq!(g.len(), 3, "{g:?}");
+            let rows: Vec<GateRow> = g.iter().map(|g| gate_row(Gate::StepConvergenceDirect, g)).collect();
+            let misses: Vec<&str> = rows.iter().filter(|r| !r.pass).map(|r| r.item.as_str()).collect();
+            assert_eq!(misses, vec![format!("c {bad}->X direct runs").as_str()], "{bad} {sign}");
+        }
+    }
+}

@@ -324,3 +324,71 @@ fn tightness_table_catches_the_planted_changes() {
     assert!(rows[4].0.contains("up to 1.0%"), "{}", rows[4].0);
     assert!((rows[0].1 - 1.0).abs() < 1e-9 && (rows[1].1 - 0.5).abs() < 1e-9, "{rows:?}");
 }
+
+#[test]
+fn swapped_puts_each_rise_table_in_place_of_its_fall_table() {
+    // The four tables of the model all differ: after the swap cell_rise holds
+    // what cell_fall held and the other way round, and the same for the
+    // transitions. A table left in place, or two put in one place, fails.
+    let m = model(TimingType::Combinational, P);
+    for k in TableKind::ALL {
+        for j in TableKind::ALL.iter().filter(|j| **j != k) {
+            assert_ne!(m.tables[&k], m.tables[j], "{k:?} and {j:?} must differ for this test");
+        }
+    }
+    let s = swapped(&m);
+    assert_eq!(s.tables.len(), 4);
+    for (a, b) in [(TableKind::CellRise, TableKind::CellFall), (TableKind::RiseTransition, TableKind::FallTransition)] {
+        assert_eq!(s.tables[&a], m.tables[&b], "{a:?}");
+        assert_eq!(s.tables[&b], m.tables[&a], "{b:?}");
+    }
+    assert_eq!((&s.arc, s.timing_type, s.timing_sense), (&m.arc, m.timing_type, m.timing_sense));
+}
+
+#[test]
+fn side_spread_counts_each_input_edge() {
+    // The side states differ (by 25% of the greater delay) after one input
+    // edge only, the rise or the fall, with the runs in both orders: the
+    // spread is 25% whichever edge holds it.
+    let m = model(TimingType::Combinational, P);
+    for spread_on in [Edge::Rise, Edge::Fall] {
+        let mut runs = Vec::new();
+        for input in [Edge::Rise, Edge::Fall] {
+            let d1 = if input == spread_on { 0.075 } else { 0.1 };
+            runs.push(unate(0, 0.5, 0.05, input, 0.1, 0.05));
+            runs.push(unate(1, 0.5, 0.05, input, d1, 0.05));
+        }
+        for order in [runs.clone(), runs.iter().rev().cloned().collect()] {
+            let s = side_spread(&m, &order).unwrap();
+            assert!((s - 0.25).abs() < 1e-12, "{spread_on:?}: {s}");
+        }
+    }
+}
+
+#[test]
+fn tightness_excuse_only_below_the_relative_tolerance() {
+    // The min-for-max change is excused while the side states' spread is
+    // below the unseen-points gate's relative part, and not at it or just
+    // past it; a spread that is not a number excuses nothing, and no other
+    // change is ever excused.
+    let lim = UnseenLimit { rel: 0.05, abs_ns: 0.002 };
+    let name = format!("{LEAST_SIDE} (side states' direct runs differ by up to 5.0%)");
+    for (spread, want) in [(0.0, true), (0.0499, true), (0.05, false), (0.0501, false), (0.5, false), (f64::NAN, false)] {
+        assert_eq!(tightness_excused(&name, spread, lim), want, "spread {spread}");
+    }
+    for other in ["factor 2", "factor 1/2", "rise and fall swapped", "timing_sense flipped"] {
+        assert!(!tightness_excused(other, 0.0, lim), "{other}");
+    }
+    // The name the tightness table gives the change is the one excused.
+    let m = model(TimingType::Combinational, P);
+    let mut runs = Vec::new();
+    for input in [Edge::Rise, Edge::Fall] {
+        let (dk, tk) = (delay_kind(input), transition_kind(input));
+        let (d, t) = (m.tables[&dk].lookup(0.5, 0.05), m.tables[&tk].lookup(0.5, 0.05));
+        runs.push(unate(0, 0.5, 0.05, input, d, t));
+        runs.push(unate(1, 0.5, 0.05, input, 0.99 * d, 0.99 * t));
+    }
+    let rows = tightness_table("extracted", &m, Some(&scaled(&m, 0.99)), &runs, lim).unwrap();
+    let excused: Vec<&str> = rows.iter().filter(|r| tightness_excused(&r.0, 0.01, lim)).map(|r| r.0.as_str()).collect();
+    assert_eq!(excused, vec![rows[4].0.as_str()], "{rows:?}");
+}

@@ -152,3 +152,32 @@ fn run_counts_on_other_points_or_kinds_are_errors() {
     let e = run_counts("plain", &ch, &characterized(&[("combinational", 638, 638), ("flop", 49, 50)])).unwrap_err();
     assert!(e.contains("combinational sessions ran 637 points") && e.contains("638"), "{e}");
 }
+
+#[test]
+fn capacitance_attribute_just_past_the_limit_on_either_side_fails_alone() {
+    // Pins A, B and C with the independent run's rise 2.0 fF and fall 2.2 fF
+    // (mean 2.1 fF). The `capacitance` attribute of one pin in turn just past
+    // the spec's limit above or below that mean, the others just inside on
+    // the other side, every rise/fall pair equal to the run: only that pin's
+    // attribute row misses. Just inside on both sides, all pass.
+    let lim = crate::spec::Spec::default_spec().limits.independent_cap;
+    let run = |p: &str| PinCap { cell: "c".into(), pin: p.into(), rise: 0.002, fall: 0.0022 };
+    let pins = ["A", "B", "C"];
+    let measured: Vec<PinCap> = pins.iter().map(|p| run(p)).collect();
+    let written = |p: &str, k: f64| PinWritten { cap: run(p), capacitance: run(p).capacitance() * (1.0 + k * lim) };
+    for bad in pins {
+        for side in [1.0, -1.0] {
+            let w: Vec<PinWritten> = pins.iter().map(|p| written(p, if *p == bad { side * 1.001 } else { -side * 0.999 })).collect();
+            let rows = pin_rows("extracted", &w, &measured, lim).unwrap();
+            assert_eq!(failing(&rows), vec![format!("c {bad} capacitance attribute")], "{bad} {side}");
+            let r = rows.iter().find(|r| !r.pass).unwrap();
+            assert!((r.value - 1.001 * lim).abs() < 1e-9 && r.limit == lim, "{r:?}");
+            let sign = if side > 0.0 { "+" } else { "-" };
+            assert!(r.detail.contains(&format!("{sign}{:.1}%", 100.0 * 1.001 * lim)), "{}", r.detail);
+        }
+    }
+    for side in [1.0, -1.0] {
+        let w: Vec<PinWritten> = pins.iter().map(|p| written(p, side * 0.999)).collect();
+        assert!(failing(&pin_rows("extracted", &w, &measured, lim).unwrap()).is_empty());
+    }
+}

@@ -643,3 +643,20 @@ fn driver_waveform_garbles_fail() {
     let twice = ok(i, n, WAVE, "g").replace("  cell (c) {", &format!("  normalized_driver_waveform (w) {{\n{WAVE}  }}\n  cell (c) {{"));
     fails(twice, "normalized_driver_waveform g appears twice");
 }
+
+#[test]
+fn a_capacitive_load_unit_of_zero_or_below_fails() {
+    // capacitive_load_unit (0, pf) would scale every capacitance to 0; a
+    // negative one would flip them. Both are errors naming the unit; (1, pf)
+    // and (1, ff) read.
+    for unit in ["(0, pf)", "(0, ff)", "(-1, pf)", "(0.0, pf)"] {
+        let text = SMALL.replace("capacitive_load_unit (1, pf)", &format!("capacitive_load_unit {unit}"));
+        assert!(text.contains(unit));
+        let e = parse(&text, "z.lib").unwrap_err();
+        assert!(e.message.contains("capacitive_load_unit must be positive"), "{unit}: {e}");
+    }
+    for unit in ["(1, pf)", "(1, ff)"] {
+        let text = SMALL.replace("capacitive_load_unit (1, pf)", &format!("capacitive_load_unit {unit}"));
+        assert!(parse(&text, "z.lib").is_ok(), "{unit}");
+    }
+}
