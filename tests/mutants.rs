@@ -1,6 +1,6 @@
-//! The review's surviving mutants, each killed by a named unit test. Every patch
-//! in tests/mutants/ is a deliberate test bug: one changed line in a copy of the
-//! source tree. Its first line says so and names the mutant; a line
+//! The surviving mutants (the review's draw and issue 19), each killed by a
+//! named unit test. Every patch in tests/mutants/ is a deliberate test bug: one
+//! changed line in a copy of the source tree. Its first line says so and names the mutant; a line
 //! `# killed-by: <test path>` names the unit test that must fail on it. This
 //! test applies each patch to a copy of the tree, builds the copy's unit tests
 //! and runs the named test alone: the mutant is killed only when that test
@@ -14,9 +14,13 @@ use common::{copy_tree, top};
 use std::path::Path;
 use std::process::Command;
 
-/// The mutants of the review's draw that survived the unit tests (issue 5,
-/// section 3), by id. Each must have exactly one patch tests/mutants/<id>-*.patch.
-const MUTANTS: [&str; 7] = ["M1", "M2", "M3", "M5", "M7", "M8", "M9"];
+/// The mutants that survived the unit tests, by id: the review's draw (issue
+/// 5, section 3: M1 to M9), issue 19's draws over the judging code (M10 to
+/// M15) and the six issue 19 found by reading (M24 to M29). Each must have
+/// exactly one patch tests/mutants/<id>-*.patch.
+const MUTANTS: [&str; 19] = [
+    "M1", "M2", "M3", "M5", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14", "M15", "M24", "M25", "M26", "M27", "M28", "M29",
+];
 
 /// One mutant: its patch and the unit test that must fail on it.
 struct Mutant {

@@ -253,16 +253,30 @@ judges it.
   both orders, interpolation, parsers, spec checks). No unit test runs a tool.
 - Tool tests (Magic, Netgen, ngspice, OpenSTA, Yosys runs) and the command-line
   tests are under tests/.
-- The review's mutants (tests/mutants.rs): each patch in tests/mutants/ is one
-  changed line from the review's mutation draw; the test applies it to a copy
-  of the tree and requires the unit test its header names to run and fail.
+- The mutants (tests/mutants.rs): each patch in tests/mutants/ is one changed
+  line, a mutant that survived the unit tests (the review's mutation draw,
+  M1 to M9; issue 19's draws, M10 to M15; found by reading in issue 19, M24
+  to M29); the test applies it to a copy of the tree and requires the unit
+  test its header names to run and fail.
   M1 -> judge::unseen::tests::worst_side_state_is_the_greatest,
   M2 -> judge::gate::tests::unseen_figure_is_the_worst_relative_error,
   M3 -> formats::liberty::lookup::tests::off_grid_last_interval,
   M5 -> judge::unseen::tests::side_spread_is_the_greatest_over_points,
   M7 -> judge::unseen::tests::flop_crossing_is_the_nearest_to_the_clock_edge,
   M8 -> formats::lef::tests::quoted_string_inside_routing_layer,
-  M9 -> tools::sta::path_report::tests::coarse_token_keeps_fine_tolerance.
+  M9 -> tools::sta::path_report::tests::coarse_token_keeps_fine_tolerance,
+  M10 -> judge::unseen::tests::swapped_puts_each_rise_table_in_place_of_its_fall_table,
+  M11 -> judge::unseen::tests::swapped_puts_each_rise_table_in_place_of_its_fall_table,
+  M12 -> judge::unseen::tests::side_spread_counts_each_input_edge,
+  M13 -> judge::gate::tests::unseen_detail_gives_the_error_in_picoseconds,
+  M14 -> formats::liberty::reader::tests::a_capacitive_load_unit_of_zero_or_below_fails,
+  M15 -> judge::step::tests::a_change_exactly_at_the_bound_is_not_past,
+  M24 -> judge::unseen::tests::tightness_excuse_only_below_the_relative_tolerance,
+  M25 -> judge::gate::tests::tightness_garbled_worst_is_never_caught_nor_excused,
+  M26 -> judge::step::tests::direct_runs_one_arc_of_several_fails_alone,
+  M27 -> judge::goals::tests::a_garbled_kit_figure_is_an_error_never_met,
+  M28 -> judge::goals::tests::capture_clock_goal_one_path_of_several_past_it,
+  M29 -> judge::coverage::tests::a_clock_path_that_passes_no_cell_arc_is_an_error.
 - The planted faults (tests/planted_faults.rs) apply each patch in tests/faults/
   to a copy of the tree, build it and run it on the CI spec's sample (gate
   input, measured stress parameters); the named gate must miss on the named
