@@ -1,7 +1,8 @@
 //! The surviving mutants (the review's draw and issue 19), each killed by a
 //! named unit test. Every patch in tests/mutants/ is a deliberate test bug: one
-//! changed line in a copy of the source tree. Its first line says so and names the mutant; a line
-//! `# killed-by: <test path>` names the unit test that must fail on it. This
+//! changed line in a copy of the source tree. Its first line says so and
+//! names the mutant; a line `# killed-by: <test path>` names the unit test
+//! that must fail on it. This
 //! test applies each patch to a copy of the tree, builds the copy's unit tests
 //! and runs the named test alone: the mutant is killed only when that test
 //! runs and fails (a copy that does not build, or a test that is not found,
