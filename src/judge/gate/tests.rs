@@ -73,26 +73,130 @@ fn kit_median_median_not_worst() {
     assert!(r.pass && r.value < 1e-9, "{}", r.line());
 }
 
+/// `m` with every entry of its table `k` multiplied by `f`.
+fn scale_table(m: &mut ArcModel, k: TableKind, f: f64) {
+    for row in m.tables.get_mut(&k).unwrap().values.iter_mut() {
+        for v in row.iter_mut() {
+            *v *= f;
+        }
+    }
+}
+
+/// The kit-median limit of each netlist kind, from the specification.
+fn kit_limits() -> [(&'static str, f64); 2] {
+    let spec = crate::spec::Spec::default_spec();
+    ["extracted", "plain"].map(|k| (k, spec.kit_median_limit(k)))
+}
+
 #[test]
-fn kit_median_pools_the_four_tables() {
-    // Two tables 20% off and two 1% off: 36 entries whose median is the mean of
-    // the 18th and 19th, 1% and 20%. A per-table greatest would give 20%, a
-    // least 1%.
+fn kit_median_limits_are_the_specs() {
+    // The limits the per-table cases run on: extracted 10%, plain 25%.
+    let l = kit_limits();
+    assert_eq!((l[0].0, l[1].0), ("extracted", "plain"));
+    assert!((l[0].1 - 0.10).abs() < 1e-12 && (l[1].1 - 0.25).abs() < 1e-12, "{l:?}");
+}
+
+#[test]
+fn kit_median_one_table_just_past_its_limit_misses() {
+    // For each netlist kind's limit, each table kind and each side: one table
+    // just past the limit (0.1% of it) while the other three sit just inside
+    // on the other side (99% of it). The median over all 36 entries is then
+    // inside the limit; the arc must still miss, with the figure that table's
+    // median, and the detail must name that table alone. The same table just
+    // inside (99.9%) passes.
+    let kit = arc("c", "A", 1.0, P);
+    for (kind, lim) in kit_limits() {
+        for bad in TableKind::ALL {
+            for side in [1.0, -1.0] {
+                for (at, pass) in [(1.001, false), (0.999, true)] {
+                    let mut m = kit.clone();
+                    for k in TableKind::ALL {
+                        let e = if k == bad { side * at * lim } else { -side * 0.99 * lim };
+                        scale_table(&mut m, k, 1.0 + e);
+                    }
+                    let r = kit_median_arc(kind, &m, &kit, lim).unwrap();
+                    let what = format!("{kind} {} {side} {at}: {}", bad.liberty_name(), r.line());
+                    assert_eq!(r.pass, pass, "{what}");
+                    assert!((r.value - at * lim).abs() < 1e-9, "{what}");
+                    assert_eq!(r.limit, lim);
+                    if pass {
+                        assert!(!r.detail.contains("past the limit"), "{what}");
+                    } else {
+                        assert!(r.detail.starts_with(&format!("past the limit: {}; ", bad.liberty_name())), "{what}");
+                    }
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn kit_median_figure_is_the_worst_table_in_both_orders() {
+    // Table medians 2%, 8%, 4%, 6%, and the same set with the greatest first
+    // and with it last: the figure is the greatest, 8%, wherever it sits; a
+    // least would give 2%. Judged against 10% all pass; against 7% only the
+    // 8% table misses and is named.
+    let kit = arc("c", "A", 1.0, P);
+    for errs in [[0.02, 0.08, 0.04, 0.06], [0.08, 0.06, 0.04, 0.02], [0.02, 0.04, 0.06, 0.08]] {
+        for sign in [1.0, -1.0] {
+            let mut m = kit.clone();
+            for (k, e) in TableKind::ALL.iter().zip(errs) {
+                scale_table(&mut m, *k, 1.0 + sign * e);
+            }
+            let worst = TableKind::ALL[errs.iter().position(|&e| e == 0.08).unwrap()].liberty_name();
+            let r = kit_median_arc("extracted", &m, &kit, 0.10).unwrap();
+            assert!(r.pass && (r.value - 0.08).abs() < 1e-9, "{errs:?}: {}", r.line());
+            let r = kit_median_arc("extracted", &m, &kit, 0.07).unwrap();
+            assert!(!r.pass && (r.value - 0.08).abs() < 1e-9, "{errs:?}: {}", r.line());
+            assert!(r.detail.starts_with(&format!("past the limit: {worst}; ")), "{errs:?}: {}", r.detail);
+        }
+    }
+}
+
+#[test]
+fn kit_median_timing_sense_alone_fails_the_arc() {
+    // Every table just inside the limit of each kind; the timing_sense term is
+    // the one that fails. With the kit's sense the same tables pass.
+    for (kind, lim) in kit_limits() {
+        let kit = arc("c", "A", 1.0, P);
+        for sense in [TimingSense::NegativeUnate, TimingSense::NonUnate, P] {
+            let mut m = arc("c", "A", 1.0, sense);
+            for k in TableKind::ALL {
+                scale_table(&mut m, k, 1.0 + 0.999 * lim);
+            }
+            let r = kit_median_arc(kind, &m, &kit, lim).unwrap();
+            assert!(r.value <= r.limit && !r.detail.contains("past the limit"), "{}", r.line());
+            assert_eq!(r.pass, sense == P, "{sense:?}: {}", r.line());
+            assert_eq!(r.detail.starts_with("timing_sense "), sense != P, "{}", r.detail);
+        }
+    }
+}
+
+#[test]
+fn kit_median_detail_keeps_the_median_over_all_entries() {
+    // Two tables 20% off and two 1% off: each table's median is its own
+    // figure; the median over all 36 entries, the mean of the 18th and 19th
+    // (1% and 20%), is 10.5% and stands in the detail beside them. The arc
+    // misses on the 20% tables, which are named.
     let kit = arc("c", "A", 1.0, P);
     for (bad, good) in [([TableKind::CellRise, TableKind::RiseTransition], [TableKind::CellFall, TableKind::FallTransition]),
                         ([TableKind::CellFall, TableKind::FallTransition], [TableKind::CellRise, TableKind::RiseTransition])] {
         let mut m = kit.clone();
         for (ks, f) in [(bad, 1.2), (good, 1.01)] {
             for k in ks {
-                for row in m.tables.get_mut(&k).unwrap().values.iter_mut() {
-                    for v in row.iter_mut() {
-                        *v *= f;
-                    }
-                }
+                scale_table(&mut m, k, f);
             }
         }
         let r = kit_median_arc("extracted", &m, &kit, 0.10).unwrap();
-        assert!(!r.pass && (r.value - 0.105).abs() < 1e-9, "{}", r.line());
+        assert!(!r.pass && (r.value - 0.2).abs() < 1e-9, "{}", r.line());
+        assert!(r.detail.contains("all entries 10.5% (signed +10.5%)"), "{}", r.detail);
+        let mut named = [bad[0].liberty_name(), bad[1].liberty_name()];
+        named.sort_by_key(|n| TableKind::ALL.iter().position(|k| k.liberty_name() == *n));
+        assert!(r.detail.starts_with(&format!("past the limit: {}, {}; ", named[0], named[1])), "{}", r.detail);
+        for k in TableKind::ALL {
+            let want = if bad.contains(&k) { "20.0%" } else { "1.0%" };
+            assert!(r.detail.contains(&format!("{} {want} (signed +{want})", k.liberty_name())), "{}", r.detail);
+        }
     }
 }
 
@@ -236,7 +340,8 @@ fn kit_median_error_is_signed_and_relative_to_the_kit() {
     for (f, want, sign) in [(1.25, 0.25, "signed +25.0%"), (0.8, 0.2, "signed -20.0%")] {
         let r = kit_median_arc("extracted", &arc("c", "A", f, P), &kit, 0.10).unwrap();
         assert!((r.value - want).abs() < 1e-9 && !r.pass, "{}", r.line());
-        assert_eq!(r.detail.matches(sign).count(), 4, "{}", r.detail);
+        // Each of the four tables and the median over all entries.
+        assert_eq!(r.detail.matches(sign).count(), 5, "{}", r.detail);
     }
 }
 
@@ -375,4 +480,96 @@ fn sdf_edges_missing_doubled_or_garbled_fail() {
     assert!(sdf_arrival_edges("ff/D", &spice, &twice, 0.001).is_err());
     let nan = [(Edge::Rise, 1.0), (Edge::Fall, f64::NAN)];
     assert!(sdf_arrival_edges("ff/D", &nan, &spice, 0.001).is_err());
+}
+
+#[test]
+fn unseen_detail_gives_the_error_in_picoseconds() {
+    // Model 0.3 ns against 0.29 ns and 0.31 ns: +10.00 ps and -10.00 ps
+    // (3.45% and 3.23%, inside 5%); the allowance max(5%, 2 ps).
+    let mut m = arc("c", "A", 1.0, P);
+    m.tables.get_mut(&TableKind::CellFall).unwrap().values = vec![vec![0.3; 3]; 3];
+    for (measured, ps) in [(0.29, "(+10.00 ps)"), (0.31, "(-10.00 ps)")] {
+        let v = UnseenValue { slew: 0.5, load: 0.05, table: TableKind::CellFall, measured };
+        let r = unseen_arc("extracted", &m, &[v], LIM).unwrap();
+        assert!(r.pass && r.detail.contains(&format!("ngspice {measured:.5} ns, error")), "{}", r.detail);
+        assert!(r.detail.contains(ps), "{ps}: {}", r.detail);
+        assert!(r.detail.ends_with("; allowed max(5%, 2 ps)"), "{}", r.detail);
+    }
+}
+
+#[test]
+fn unseen_absolute_floor_alone_fails_one_point_of_several() {
+    // cell_rise about 10 ps, where 5% is 0.5 ps and the 2 ps floor governs;
+    // cell_fall about 0.3 ns, where 5% (15 ps) governs. Passing points: 4% off
+    // at 0.3 ns, and 1.9 ps (19%) off at 10 ps, inside only by the floor. The
+    // one failing point is 2.01 ps off at 10 ps, above or below: past the
+    // floor, which is the term that decides it.
+    let mut m = arc("c", "A", 1.0, P);
+    m.tables.get_mut(&TableKind::CellRise).unwrap().values = vec![vec![0.01; 3]; 3];
+    m.tables.get_mut(&TableKind::CellFall).unwrap().values = vec![vec![0.3; 3]; 3];
+    let at = |slew: f64, k: TableKind, measured: f64| UnseenValue { slew, load: 0.05, table: k, measured };
+    for sign in [1.0, -1.0] {
+        let passing = vec![
+            at(0.05, TableKind::CellFall, 0.3 / (1.0 + sign * 0.04)),
+            at(0.5, TableKind::CellRise, 0.01 - sign * 0.0019),
+            at(0.9, TableKind::CellFall, 0.3),
+        ];
+        let r = unseen_arc("extracted", &m, &passing, LIM).unwrap();
+        assert!(r.pass, "{}", r.line());
+        for i in 0..=passing.len() {
+            let mut v = passing.clone();
+            v.insert(i, at(0.3, TableKind::CellRise, 0.01 - sign * 0.00201));
+            let r = unseen_arc("extracted", &m, &v, LIM).unwrap();
+            assert!(!r.pass, "sign {sign}, at {i}: {}", r.line());
+            assert!(r.detail.starts_with("worst cell_rise at (0.3 ns, 0.05 pF)"), "{}", r.detail);
+        }
+    }
+}
+
+#[test]
+fn tightness_garbled_worst_is_never_caught_nor_excused() {
+    // A worst error that is not a number: not caught, and the min-for-max
+    // excuse does not cover it; the row fails either way.
+    for worst in [f64::NAN, f64::NEG_INFINITY] {
+        for excused in [false, true] {
+            let r = tightness("extracted", "c A->X", "factor 2", worst, 0.05, excused);
+            assert!(!r.pass, "{worst} excused {excused}: {}", r.line());
+            assert!(r.detail.contains("not a finite number"), "{}", r.detail);
+        }
+    }
+}
+
+#[test]
+fn tightness_one_change_of_several_not_caught_fails_alone() {
+    // An arc's five changes: four caught (just past the 5% limit) and the
+    // min-for-max change just inside it, its side states' spread just inside
+    // the excuse's limit (passes) or at and just past it (misses alone). Then
+    // a caught-or-not change other than min for max, just inside: it misses
+    // alone, whatever the spread.
+    use crate::judge::unseen::{tightness_excused, LEAST_SIDE};
+    let lim = LIM;
+    let least = format!("{LEAST_SIDE} (side states' direct runs differ by up to 5.0%)");
+    let changes = ["factor 2", "factor 1/2", "rise and fall swapped", "timing_sense flipped", least.as_str()];
+    let rows_of = |not_caught: &str, spread: f64| -> Vec<GateRow> {
+        changes
+            .iter()
+            .map(|c| {
+                let worst = if *c == not_caught { 0.0499 } else { 0.0501 };
+                tightness("extracted", "c A->X", c, worst, lim.rel, tightness_excused(c, spread, lim))
+            })
+            .collect()
+    };
+    assert!(verdict(&rows_of(&least, 0.0499)).is_ok());
+    for spread in [0.05, 0.0501] {
+        let rows = rows_of(&least, spread);
+        let v = verdict(&rows).unwrap_err();
+        assert_eq!(v.lines().count(), 1, "{v}");
+        assert!(v.contains(LEAST_SIDE), "{v}");
+    }
+    for c in &changes[..4] {
+        let rows = rows_of(c, 0.0);
+        let v = verdict(&rows).unwrap_err();
+        assert_eq!(v.lines().count(), 1, "{v}");
+        assert!(v.contains(&format!("c A->X: {c}: ")), "{v}");
+    }
 }
