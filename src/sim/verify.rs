@@ -645,15 +645,16 @@ fn comb_columns(spec: &Spec, lv: &Levels, cell: &CellSpec, job: &VJob, points: &
     Ok((cols, rows))
 }
 
-#[allow(clippy::too_many_arguments)]
-fn comb_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+/// The deck of a ramp-driven combinational session (results file
+/// `verify.res`) and each row's (slew, load, side state index).
+#[allow(clippy::type_complexity, clippy::too_many_arguments)]
+fn comb_deck(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]]) -> Result<(String, Vec<(f64, f64, usize)>), String> {
     let bench = Bench::new(cell, netlist)?;
     let others: Vec<&String> = cell.inputs.iter().filter(|p| **p != job.input).collect();
     let (cols, rows) = comb_columns(spec, lv, cell, job, points)?;
     let names: Vec<String> = cols.keys().cloned().collect();
     let vecs: Vec<String> = cols.iter().map(|(k, c)| ngspice::compose(k, c)).collect();
     let name = "verify";
-    let what = format!("{} {}->{} (verify)", cell.name, job.input, job.output);
     let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
     f.insert("INPUT", job.input.clone());
     f.insert("OUTPUT", job.output.clone());
@@ -668,7 +669,14 @@ fn comb_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
     let (m, e) = crossing_measures(lv, ["$t1", "$t2"]);
     f.insert("MEASURES", m);
     f.insert("ECHO", e);
-    let text = template::render("spice/verify_arc.sp", &f)?;
+    Ok((template::render("spice/verify_arc.sp", &f)?, rows))
+}
+
+#[allow(clippy::too_many_arguments)]
+fn comb_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+    let name = "verify";
+    let what = format!("{} {}->{} (verify)", cell.name, job.input, job.output);
+    let (text, rows) = comb_deck(spec, lv, cell, netlist, models, job, points)?;
     let recs = ngspice::run_deck(dir, name, &text, &what)?;
     if recs.len() != rows.len() {
         return Err(format!("{what}: {} result lines for {} rows", recs.len(), rows.len()));
@@ -733,15 +741,15 @@ fn flop_columns(spec: &Spec, lv: &Levels, points: &[[f64; 2]]) -> BTreeMap<Strin
     cols
 }
 
+/// The deck of a ramp-driven flop session (results file `verify.res`).
 #[allow(clippy::too_many_arguments)]
-fn flop_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+fn flop_deck(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]]) -> Result<String, String> {
     let bench = Bench::new(cell, netlist)?;
     let data = cell.next_state.clone().ok_or_else(|| format!("{}: flop without next_state", cell.name))?;
     let cols = flop_columns(spec, lv, points);
     let names: Vec<String> = cols.keys().cloned().collect();
     let vecs: Vec<String> = cols.iter().map(|(k, c)| ngspice::compose(k, c)).collect();
     let name = "verify";
-    let what = format!("{} {}->{} (verify)", cell.name, job.input, job.output);
     let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
     f.insert("CLOCK", job.input.clone());
     f.insert("OUTPUT", job.output.clone());
@@ -753,7 +761,14 @@ fn flop_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
     let (m, e) = crossing_measures(lv, ["$e2", "$e3"]);
     f.insert("MEASURES", m);
     f.insert("ECHO", e);
-    let text = template::render("spice/verify_flop.sp", &f)?;
+    template::render("spice/verify_flop.sp", &f)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn flop_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]], dir: &Path) -> Result<Vec<VerifyPoint>, String> {
+    let name = "verify";
+    let what = format!("{} {}->{} (verify)", cell.name, job.input, job.output);
+    let text = flop_deck(spec, lv, cell, netlist, models, job, points)?;
     let recs = ngspice::run_deck(dir, name, &text, &what)?;
     if recs.len() != points.len() {
         return Err(format!("{what}: {} result lines for {} points", recs.len(), points.len()));

@@ -398,6 +398,18 @@ fn row_points_reads_and_checks() {
     assert!(read(&rec(&row([0.0, 1.8, 0.0, 1.8], 1e-11)), None).is_err());
     // A key missing from the line.
     assert!(read(&rec(&row([0.0, 1.8, 0.0, 1.8], 1e-12).replace(" tin2=3e-9", "")), None).is_err());
+    // Derate 0.6 (header_ps_ff): a transition is the measured time over 0.6
+    // (30 ps -> 50 ps, 40 ps -> 66.67 ps); the delays are as measured; the step
+    // is still held to 0.3 of the fastest measured time (30 ps): 9 ps.
+    let o = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
+    let read6 = |r: &Record| row_points(&spec, &o, r, "t", &arc, &SideState::new(), 0.1, 0.01, [Edge::Rise, Edge::Fall], [(0.1, None), (0.1, None)], None);
+    let p = read6(&good).unwrap();
+    let (d, t) = p[0].out[&Edge::Rise].unwrap();
+    assert!(close(d, 0.1) && close(t, 0.05), "{d} {t}");
+    let (d, t) = p[1].out[&Edge::Fall].unwrap();
+    assert!(close(d, 0.2) && close(t, 0.04 / 0.6), "{d} {t}");
+    assert!(read6(&rec(&row([0.0, 1.8, 0.0, 1.8], 9e-12))).is_ok());
+    assert!(read6(&rec(&row([0.0, 1.8, 0.0, 1.8], 1e-11))).is_err());
 }
 
 #[test]
@@ -565,6 +577,16 @@ fn tune_lines_use_the_edges_thresholds_bracket_count_and_polarity() {
         "meas tran qb when v(clk)=0.360000 fall=1",
         "set cx2 = \"$&tc\"",
     ] {
+        assert!(f.contains(want), "{want:?} not in:\n{f}");
+    }
+    // Rise and fall thresholds that differ (header_ps_ff: rise 10/90, fall 30/70).
+    let o = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
+    let r = tune_lines(&o, &g, 1, Edge::Rise, "in");
+    for want in ["if qend gt 1.620000", "meas tran qa when v(in)=0.180000 rise=1", "meas tran qb when v(in)=1.620000 rise=1"] {
+        assert!(r.contains(want), "{want:?} not in:\n{r}");
+    }
+    let f = tune_lines(&o, &g, 2, Edge::Fall, "clk");
+    for want in ["if qend lt 0.540000", "meas tran qa when v(clk)=1.260000 fall=1", "meas tran qb when v(clk)=0.540000 fall=1"] {
         assert!(f.contains(want), "{want:?} not in:\n{f}");
     }
     // An inverting chain: the pin's rise needs a falling source.
@@ -779,4 +801,202 @@ fn gate_decks_fill_every_field() {
         assert!(d.contains(want), "{want:?} not in the deck:\n{d}");
     }
     assert!(!d.contains("tuning 2"));
+    // Rise and fall thresholds that differ (header_ps_ff: input 45/55%, output
+    // 48/52%, rise 10/90, fall 30/70, derate 0.6): each edge's own levels,
+    // targets of slew x 0.6.
+    let o = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
+    let job = VJob { input: "A".into(), output: "X".into(), sides: vec![SideState::new()] };
+    let (d, _) = gate_comb_deck(&spec, &o, &g, cell, &net, models, &job, &[[0.035, 0.0031], [0.08, 0.3]]).unwrap();
+    for want in [
+        "meas tran tin1 when v(in)=0.810000 rise=1",
+        "meas tran tin2 when v(in)=0.990000 fall=1",
+        "meas tran pa1 when v(in)=0.180000 rise=1",
+        "meas tran pb1 when v(in)=1.620000 rise=1",
+        "meas tran pa2 when v(in)=1.260000 fall=1",
+        "meas tran pb2 when v(in)=0.540000 fall=1",
+        "meas tran o1r when v(out)=0.864000 rise=1 td=$t1",
+        "meas tran o2f when v(out)=0.936000 fall=1 td=$t2",
+        "compose g1 values 2.100000e-11 4.800000e-11",
+        "compose g2 values 2.100000e-11 4.800000e-11",
+    ] {
+        assert!(d.contains(want), "{want:?} not in the deck:\n{d}");
+    }
+    let job = VJob { input: "CLK".into(), output: "Q".into(), sides: vec![SideState::new()] };
+    let d = gate_flop_deck(&spec, &o, &g, dff, &fnet, models, &job, &[[0.19, 0.015]]).unwrap();
+    for want in ["meas tran pa1 when v(clk)=0.180000 rise=2", "meas tran pb2 when v(clk)=1.620000 rise=3", "meas tran tin1 when v(clk)=0.810000 rise=2"] {
+        assert!(d.contains(want), "{want:?} not in the deck:\n{d}");
+    }
+}
+
+// ---- Ramp decks on a header whose rise and fall values differ ----
+
+/// A value read back from a deck's `compose` line (seven significant digits
+/// are written) against one worked out by hand: within one part in a million.
+fn near(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-6 * b.abs()
+}
+
+/// The vectors of a deck's `compose NAME values ...` lines.
+fn deck_vectors(deck: &str) -> BTreeMap<String, Vec<f64>> {
+    let mut out = BTreeMap::new();
+    for l in deck.lines() {
+        if let Some(rest) = l.trim().strip_prefix("compose ") {
+            let mut w = rest.split_whitespace();
+            let name = w.next().unwrap().to_string();
+            assert_eq!(w.next(), Some("values"), "{l}");
+            out.insert(name, w.map(|x| x.parse::<f64>().unwrap_or_else(|_| panic!("{l}"))).collect());
+        }
+    }
+    out
+}
+
+/// The points (s, V) of source `src`'s `alter @src[pwl] = [ ... ]` line in
+/// `deck` for row `k` of the session: each `$name` is read from the deck's own
+/// `compose name values ...` line, which the row loop loads into the set
+/// variable of that name.
+fn deck_pwl(deck: &str, src: &str, k: usize) -> Vec<(f64, f64)> {
+    let vecs = deck_vectors(deck);
+    let head = format!("alter @{src}[pwl] = [");
+    let line = deck.lines().find(|l| l.trim().starts_with(&head)).unwrap_or_else(|| panic!("no PWL of {src} in:\n{deck}"));
+    let inner = line.split_once("= [").unwrap().1.trim().strip_suffix(']').unwrap();
+    let val = |t: &str| match t.strip_prefix('$') {
+        Some(n) => vecs.get(n).unwrap_or_else(|| panic!("no compose line for {n}"))[k],
+        None => t.parse::<f64>().unwrap_or_else(|_| panic!("{t} in {line}")),
+    };
+    let toks: Vec<f64> = inner.split_whitespace().map(val).collect();
+    assert_eq!(toks.len() % 2, 0, "{line}");
+    toks.chunks(2).map(|c| (c[0], c[1])).collect()
+}
+
+/// Checks a PWL's time points increase strictly (ngspice turns a PWL whose
+/// time goes back into a step, with only a warning).
+fn assert_increasing(pwl: &[(f64, f64)], what: &str) {
+    for w in pwl.windows(2) {
+        assert!(w[1].0 > w[0].0, "{what}: PWL time {} s after {} s: not increasing in {pwl:?}", w[1].0, w[0].0);
+    }
+}
+
+/// Checks a PWL against (ns, V) points worked out by hand.
+fn assert_pwl(pwl: &[(f64, f64)], want: &[(f64, f64)], what: &str) {
+    assert_eq!(pwl.len(), want.len(), "{what}: {pwl:?}");
+    for (g, w) in pwl.iter().zip(want) {
+        assert!(near(g.0, w.0 * 1e-9) && g.1 == w.1, "{what}: {g:?} where ({} s, {}) was worked out, in {pwl:?}", w.0 * 1e-9, w.1);
+    }
+}
+
+#[test]
+fn ramp_comb_deck_times_each_edge_by_its_own_ramp() {
+    let mut spec = Spec::default_spec();
+    spec.sample.direct_step_fraction = 0.3;
+    spec.sample.min_max_step_ns = 0.00025;
+    let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap().clone();
+    let net = netlist("ok_ramp_comb_deck.spice", ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X\n.ends\n");
+    let job = VJob { input: "A".into(), output: "X".into(), sides: vec![SideState::new()] };
+    let models = std::path::Path::new("/models.spice");
+    // header_ps_ff: rise slew 10/90 (span 0.8), fall 30/70 (span 0.4), derate
+    // 0.6. At 0.2 ns the rising ramp lasts 0.2 * 0.6 / 0.8 = 0.15 ns, the
+    // falling one 0.2 * 0.6 / 0.4 = 0.3 ns; at 0.01 pF each window settles for
+    // 1 + 2 * 0.3 (the slower ramp) + 30 * 0.01 = 1.9 ns. Rise at 0.3, fall at
+    // 0.3 + 0.15 + 1.9 = 2.35, rise again at 2.65 + 1.9 = 4.55 ns.
+    let lv = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
+    let (d, rows) = comb_deck(&spec, &lv, &cell, &net, models, &job, &[[0.2, 0.01]]).unwrap();
+    assert_eq!(rows, vec![(0.2, 0.01, 0)]);
+    let p = deck_pwl(&d, "vin", 0);
+    assert_increasing(&p, "vin, asymmetric header");
+    assert_pwl(&p, &[(0.0, 0.0), (0.3, 0.0), (0.45, 1.8), (2.35, 1.8), (2.65, 0.0), (4.55, 0.0), (4.7, 1.8)], "vin, asymmetric header");
+    let vecs = deck_vectors(&d);
+    assert!(near(vecs["tnd"][0], 6.6e-9) && near(vecs["tst"][0], 6.65e-9), "{:?} {:?}", vecs["tnd"], vecs["tst"]);
+    // The fixed step: 0.3 of the faster ramp (0.15 ns) and 10 ps: 3 ps.
+    assert!(near(vecs["st"][0], 3e-12), "{:?}", vecs["st"]);
+    // Delay and slew thresholds of each edge: input 45% rising, 55% falling.
+    assert!(d.contains("meas tran tin1 when v(in)=0.810000 rise=1") && d.contains("meas tran tin2 when v(in)=0.990000 fall=1"), "{d}");
+    // The kit's header (20/80, derate 1): both ramps 0.2 / 0.6 ns, settle 1 + 2 * 0.2 / 0.6 + 0.3.
+    let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
+    let (d, _) = comb_deck(&spec, &lv, &cell, &net, models, &job, &[[0.2, 0.01]]).unwrap();
+    let (r, set) = (0.2 / 0.6, 1.3 + 0.4 / 0.6);
+    let p = deck_pwl(&d, "vin", 0);
+    assert_increasing(&p, "vin, kit header");
+    let (t2, t3) = (0.3 + r + set, 0.3 + 2.0 * (r + set));
+    assert_pwl(&p, &[(0.0, 0.0), (0.3, 0.0), (0.3 + r, 1.8), (t2, 1.8), (t2 + r, 0.0), (t3, 0.0), (t3 + r, 1.8)], "vin, kit header");
+}
+
+#[test]
+fn ramp_flop_deck_data_moves_forward_between_clock_edges() {
+    let spec = Spec::default_spec();
+    let dff = spec.cell("sky130_fd_sc_hd__dfxtp_1").unwrap().clone();
+    let net = netlist("dff_ramp_flop_deck.spice", ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\n.ends\n");
+    let job = VJob { input: "CLK".into(), output: "Q".into(), sides: vec![SideState::new()] };
+    let models = std::path::Path::new("/models.spice");
+    let lv = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
+    let d = flop_deck(&spec, &lv, &dff, &net, models, &job, &[[0.2, 0.01], [1.0, 0.05]]).unwrap();
+    assert!(d.contains("xdut clk d vgnd vgnd vpwr vpwr out sky130_fd_sc_hd__dfxtp_1"), "{d}");
+    // Row 0, header_ps_ff at (0.2 ns, 0.01 pF): clock rise 0.15 ns, fall 0.3 ns;
+    // settle max(1 + 2 * 0.3 + 0.3, 4) = 4 ns; period 0.15 + 4 + 0.3 + 4 = 8.45 ns.
+    // D rises 0.3 ns after the first clock fall ends (0.3 + 0.15 + 4 + 0.3), over
+    // 0.05 ns, and moves again one period later each time.
+    // Row 1 at (1.0 ns, 0.05 pF): rise 0.75 ns, fall 1.5 ns; settle 1 + 2 * 1.5
+    // + 30 * 0.05 = 5.5 ns; period 0.75 + 5.5 + 1.5 + 5.5 = 13.25 ns.
+    let want_clk: [&[(f64, f64)]; 2] = [
+        &[
+            (0.0, 0.0), (0.3, 0.0), (0.45, 1.8), (4.45, 1.8), (4.75, 0.0), (8.75, 0.0), (8.9, 1.8), (12.9, 1.8), (13.2, 0.0),
+            (17.2, 0.0), (17.35, 1.8), (21.35, 1.8), (21.65, 0.0), (25.65, 0.0), (25.8, 1.8),
+        ],
+        &[
+            (0.0, 0.0), (0.3, 0.0), (1.05, 1.8), (6.55, 1.8), (8.05, 0.0), (13.55, 0.0), (14.3, 1.8), (19.8, 1.8), (21.3, 0.0),
+            (26.8, 0.0), (27.55, 1.8), (33.05, 1.8), (34.55, 0.0), (40.05, 0.0), (40.8, 1.8),
+        ],
+    ];
+    let want_d: [&[(f64, f64)]; 2] = [
+        &[(0.0, 0.0), (5.05, 0.0), (5.1, 1.8), (13.5, 1.8), (13.55, 0.0), (21.95, 0.0), (22.0, 1.8)],
+        &[(0.0, 0.0), (8.35, 0.0), (8.4, 1.8), (21.6, 1.8), (21.65, 0.0), (34.85, 0.0), (34.9, 1.8)],
+    ];
+    let vecs = deck_vectors(&d);
+    for k in 0..2 {
+        let clk = deck_pwl(&d, "vclk", k);
+        let dat = deck_pwl(&d, "vd", k);
+        assert_increasing(&clk, &format!("vclk row {k}"));
+        assert_increasing(&dat, &format!("vd row {k}"));
+        assert_pwl(&clk, want_clk[k], &format!("vclk row {k}"));
+        assert_pwl(&dat, want_d[k], &format!("vd row {k}"));
+        // Each D edge starts and ends while the clock is low, before the next rise.
+        for (j, n) in [(1usize, 5usize), (3, 9), (5, 13)] {
+            assert!(dat[j].0 > clk[n - 1].0 && dat[j + 1].0 < clk[n].0, "vd row {k}: edge {j} not between clock points {} and {n}", n - 1);
+        }
+    }
+    assert!(near(vecs["tnd"][0], 29.8e-9) && near(vecs["tnd"][1], 46.3e-9), "{:?}", vecs["tnd"]);
+    // The kit's header: ramps 0.2 / 0.6 ns, settle 4 ns, D at 0.3 + 2 ramps + 4 + 0.3.
+    let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
+    let d = flop_deck(&spec, &lv, &dff, &net, models, &job, &[[0.2, 0.01]]).unwrap();
+    let r = 0.2 / 0.6;
+    let (d1, per) = (4.6 + 2.0 * r, 8.0 + 2.0 * r);
+    let dat = deck_pwl(&d, "vd", 0);
+    assert_increasing(&dat, "vd, kit header");
+    assert_pwl(&dat, &[(0.0, 0.0), (d1, 0.0), (d1 + 0.05, 1.8), (d1 + per, 1.8), (d1 + per + 0.05, 0.0), (d1 + 2.0 * per, 0.0), (d1 + 2.0 * per + 0.05, 1.8)], "vd, kit header");
+    assert_increasing(&deck_pwl(&d, "vclk", 0), "vclk, kit header");
+}
+
+#[test]
+fn gate_tunings_wait_for_their_own_edges_ramp() {
+    let spec = Spec::default_spec();
+    let g = gdrive("gate_tunings_w");
+    assert_eq!(g.src_ramp_ns, 0.02);
+    let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap();
+    let job = VJob { input: "A".into(), output: "X".into(), sides: vec![SideState::new()] };
+    // header_ps_ff at 0.19 ns: the rise's ramp 0.19 * 0.6 / 0.8 = 0.1425 ns, the
+    // fall's 0.19 * 0.6 / 0.4 = 0.285 ns. Window: edge at 0.3 ns, the 0.02 ns
+    // source ramp, 1 ns and three target ramps: 1.7475 ns (rise), 2.175 ns (fall).
+    // Target: 0.19 * 0.6 = 0.114 ns between the thresholds, both edges.
+    let lv = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
+    let (c, _) = gate_comb_columns(&spec, &lv, &g, cell, &job, &[[0.19, 0.015]]).unwrap();
+    let want = [("qw1", 1.7475), ("qe1", 1.7575), ("qw2", 2.175), ("qe2", 2.185), ("g1", 0.114), ("g2", 0.114)];
+    for (k, ns) in want {
+        assert!(near(c[k][0], ns * 1e-9), "{k}: {} s, worked out {ns} ns", c[k][0]);
+    }
+    // The flop's one tuning is of the clock's rise: 0.9 ns gives a 0.675 ns ramp.
+    let fc = gate_flop_columns(&spec, &lv, &g, &[[0.19, 0.015], [0.9, 0.005]]);
+    assert!(near(fc["qw1"][0], 1.7475e-9) && near(fc["qw1"][1], 3.345e-9), "{:?}", fc["qw1"]);
+    // The kit's header: one ramp 0.19 / 0.6 for both edges, 1.32 + 0.95 = 2.27 ns.
+    let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
+    let (c, _) = gate_comb_columns(&spec, &lv, &g, cell, &job, &[[0.19, 0.015]]).unwrap();
+    assert!(near(c["qw1"][0], 2.27e-9) && near(c["qw2"][0], 2.27e-9) && near(c["g1"][0], 0.19e-9), "{:?} {:?}", c["qw1"], c["qw2"]);
 }
