@@ -59,6 +59,54 @@ fn thresholds_and_ramps() {
     let mut bad = h.clone();
     bad.slew_upper_threshold_pct_rise = 10.0;
     assert!(Thresholds::new(&bad, 1.8).is_err());
+    // Rise and fall values that differ (header_ps_ff): input 45/55%, output
+    // 48/52%, rise slew 10/90, fall 30/70, derate 0.6, worked out at 1.8 V.
+    let t = Thresholds::new(&asym_header(), 1.8).unwrap();
+    let near = |a: f64, b: f64| (a - b).abs() < 1e-12;
+    assert!(near(t.in_rise, 0.81) && near(t.in_fall, 0.99), "{t:?}");
+    assert!(near(t.out_rise, 0.864) && near(t.out_fall, 0.936), "{t:?}");
+    assert!(near(t.rise_lo, 0.18) && near(t.rise_hi, 1.62) && near(t.fall_lo, 0.54) && near(t.fall_hi, 1.26), "{t:?}");
+    // A 1 ns slew: 0.6 ns between the thresholds, a 0.75 ns rising ramp (span
+    // 0.8) and a 1.5 ns falling one (span 0.4); 0.3 ns measured is 0.5 ns.
+    assert!(near(t.ramp_rise(1.0), 0.75) && near(t.ramp_fall(1.0), 1.5) && near(t.transition(0.3), 0.5), "{t:?}");
+}
+
+#[test]
+fn comb_point_takes_each_edge_and_the_derate() {
+    // da, db: delays after the input's rise and fall; sa, sb: times between the
+    // slew thresholds (s).
+    let r = crate::sim::ngspice::parse_results("RES pt=0 da=1e-10 db=2e-10 sa=3e-11 sb=6e-11", "t").unwrap().remove(0);
+    let near = |a: f64, b: f64| (a - b).abs() < 1e-12;
+    for (h, d) in [(kit_header(), 1.0), (asym_header(), 0.6)] {
+        let th = Thresholds::new(&h, 1.8).unwrap();
+        // A positive-unate arc: the input's rise gives the output's rise.
+        let p = comb_point(&r, &th, (0.1, 0.01), Edge::Rise, "t").unwrap();
+        assert!(near(p.cell_rise, 0.1) && near(p.cell_fall, 0.2), "{p:?}");
+        assert!(near(p.rise_transition, 0.03 / d) && near(p.fall_transition, 0.06 / d), "{p:?}");
+        // A negative-unate arc: the input's rise gives the output's fall.
+        let p = comb_point(&r, &th, (0.1, 0.01), Edge::Fall, "t").unwrap();
+        assert!(near(p.cell_rise, 0.2) && near(p.cell_fall, 0.1), "{p:?}");
+        assert!(near(p.rise_transition, 0.06 / d) && near(p.fall_transition, 0.03 / d), "{p:?}");
+    }
+}
+
+#[test]
+fn output_edge_fields_take_each_edges_thresholds() {
+    let th = Thresholds::new(&asym_header(), 1.8).unwrap();
+    let mut f = BTreeMap::new();
+    output_edge_fields(&mut f, &th, Edge::Rise, Edge::Fall);
+    let got: Vec<(&str, &str)> = f.iter().map(|(k, v)| (*k, v.as_str())).collect();
+    // Rise: 48%, then 10% and 90%; fall: 52%, then 70% and 30%.
+    assert_eq!(
+        got,
+        vec![
+            ("DIR_A", "rise"), ("DIR_B", "fall"), ("HI_A", "1.620000"), ("HI_B", "0.540000"),
+            ("LO_A", "0.180000"), ("LO_B", "1.260000"), ("OUT_A", "0.864000"), ("OUT_B", "0.936000"),
+        ]
+    );
+    output_edge_fields(&mut f, &th, Edge::Fall, Edge::Rise);
+    assert_eq!((f["OUT_A"].as_str(), f["LO_A"].as_str(), f["HI_A"].as_str()), ("0.936000", "1.260000", "0.540000"));
+    assert_eq!((f["OUT_B"].as_str(), f["LO_B"].as_str(), f["HI_B"].as_str()), ("0.864000", "0.180000", "1.620000"));
 }
 
 fn rec(step: f64, sa: f64) -> Record {
@@ -98,6 +146,30 @@ fn step_rule_limits() {
 }
 
 #[test]
+fn step_rule_counts_the_faster_input_ramp() {
+    let mut spec = Spec::default_spec();
+    spec.sample.max_step_fraction = 0.075;
+    spec.sample.internal_edge_ns = 0.05;
+    spec.sample.min_max_step_ns = 0.00025;
+    // header_ps_ff at 0.04 ns: the rising ramp lasts 0.04 * 0.6 / 0.8 = 0.03 ns,
+    // the falling one 0.04 * 0.6 / 0.4 = 0.06 ns (the deck's rr and rf).
+    let th = Thresholds::new(&asym_header(), 1.8).unwrap();
+    let (_, cols) = point_vectors(&spec, &th, &[(0.04, 0.01)], false);
+    assert!((cols[3][0] - 0.03).abs() < 1e-12 && (cols[4][0] - 0.06).abs() < 1e-12, "rr {:?} rf {:?}", cols[3], cols[4]);
+    // Outputs slow (1 ns): the faster ramp, 0.03 ns, sets the rule: 0.075 x
+    // 0.03 = 2.25 ps, with 1% for the printed step; the slower one (0.06 ns)
+    // or the internal edge (0.05 ns) would allow 4.5 or 3.75 ps.
+    for (rr, rf) in [(cols[3][0], cols[4][0]), (cols[4][0], cols[3][0])] {
+        let ok = |step: f64| {
+            let line = format!("RES pt=0 step={step:e} rr={:e} rf={:e} sa=1e-9 sb=1e-9", rr * 1e-9, rf * 1e-9);
+            check_step(&crate::sim::ngspice::parse_results(&line, "t").unwrap().remove(0), &spec, &th, "t").is_ok()
+        };
+        assert!(ok(2.25e-12 * 1.01), "rr {rr} rf {rf}");
+        assert!(!ok(2.25e-12 * 1.0102), "rr {rr} rf {rf}");
+    }
+}
+
+#[test]
 fn cap_runs_take_their_own_fraction_of_the_faster_ramp() {
     let spec = Spec::default_spec();
     let th = Thresholds::new(&kit_header(), 1.8).unwrap();
@@ -112,6 +184,20 @@ fn cap_runs_take_their_own_fraction_of_the_faster_ramp() {
     other.sample.cap_step_fraction *= 0.5;
     let half = cap_window(&other, &th, cell).step;
     assert!(half < w.step && (half - (0.5 * spec.sample.cap_step_fraction * r).max(spec.sample.min_max_step_ns)).abs() < 1e-15);
+    // Rise and fall ramps that differ (header_ps_ff), on a cell whose least
+    // slew is 0.04 ns and second-least load 0.005 pF: ramps 0.03 ns (rise) and
+    // 0.06 ns (fall); settle 1 + 2 * 0.06 + 30 * 0.005 = 1.27 ns; the fall
+    // starts at 0.2 + 0.03 + 1.27 = 1.5 ns, the run stops at 1.5 + 0.06 + 1.27
+    // + 0.05 = 2.88 ns; the step is 0.01 of the faster ramp, 0.3 ps.
+    let mut s = spec.clone();
+    s.sample.cap_step_fraction = 0.01;
+    s.sample.min_max_step_ns = 0.00025;
+    let mut c = cell.clone();
+    c.slews_ns = vec![0.1, 0.04, 0.5];
+    c.loads_pf = vec![0.01, 0.001, 0.005];
+    let w = cap_window(&s, &Thresholds::new(&asym_header(), 1.8).unwrap(), &c);
+    let near = |a: f64, b: f64| (a - b).abs() < 1e-12;
+    assert!(near(w.t1, 0.2) && near(w.t2, 1.5) && near(w.tstop, 2.88) && near(w.step, 0.0003), "{} {} {} {}", w.t1, w.t2, w.tstop, w.step);
 }
 
 #[test]
@@ -177,6 +263,31 @@ fn point_vectors_mark_columns_in_the_order_given() {
 }
 
 #[test]
+fn point_vectors_time_each_edge_by_its_own_ramp() {
+    let mut spec = Spec::default_spec();
+    spec.sample.max_step_fraction = 0.075;
+    spec.sample.internal_edge_ns = 0.05;
+    spec.sample.min_max_step_ns = 0.00025;
+    let th = Thresholds::new(&asym_header(), 1.8).unwrap();
+    let near = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() < 1e-12);
+    // header_ps_ff, (0.2 ns, 0.01 pF): rise ramp 0.15 ns, fall 0.3 ns; settle 1
+    // + 2 * 0.3 + 0.3 = 1.9 ns; the fall at 0.2 + 0.15 + 1.9 = 2.25 ns, the end
+    // at 2.25 + 0.3 + 1.9 = 4.45 ns; first step 0.075 x the internal edge
+    // 0.05 ns (faster than the ramps and 0.02 + 5 x 0.01 ns).
+    let (_, c) = point_vectors(&spec, &th, &[(0.2, 0.01)], false);
+    let want = [0.2, 0.01, 1.0, 0.15, 0.3, 1.9, 2.25, 4.45, 4.5, 0.00375];
+    assert!(near(&c.iter().map(|x| x[0]).collect::<Vec<_>>(), &want), "{c:?}");
+    // A flop at (0.2 ns, 0.01 pF): settle max(1.9, 4) = 4 ns, period 0.15 + 4
+    // + 0.3 + 4 = 8.45 ns, data at 0.2 + 0.15 + 4 + 0.3 + 0.2 = 4.85 ns; at
+    // (1.0 ns, 0.05 pF): ramps 0.75 and 1.5 ns, settle 1 + 3 + 1.5 = 5.5 ns,
+    // period 13.25 ns, data at 8.15 ns, end 0.2 + 2 x 13.25 + 0.75 + 5.5.
+    let (_, c) = point_vectors(&spec, &th, &[(0.2, 0.01), (1.0, 0.05)], true);
+    let row = |k: usize| c.iter().map(|x| x[k]).collect::<Vec<_>>();
+    assert!(near(&row(0), &[0.2, 0.01, 1.0, 0.15, 0.3, 4.0, 8.45, 16.9, 4.85, 8.65, 17.1, 21.25, 21.3, 0.00375]), "{:?}", row(0));
+    assert!(near(&row(1), &[1.0, 0.05, 1.0, 0.75, 1.5, 5.5, 13.25, 26.5, 8.15, 13.45, 26.7, 32.95, 33.0, 0.00375]), "{:?}", row(1));
+}
+
+#[test]
 fn record_must_name_the_point_run_there() {
     let r = crate::sim::ngspice::parse_results("RES pt=0 slew=2.30506e-11 load=1.30547e-15", "t").unwrap().remove(0);
     assert!(check_record_point(&r, (0.0230506, 0.00130547), "t").is_ok());
@@ -226,6 +337,12 @@ fn chunking_keeps_order_and_points() {
 /// A header with the kit's values (50% delay, 20/80 slew, derate 1.0, ns/pF).
 pub(crate) fn kit_header() -> LibHeader {
     crate::formats::liberty::test_data::header_ns_pf()
+}
+
+/// A header whose rise and fall values differ (input 45/55%, output 48/52%,
+/// rise slew 10/90, fall slew 30/70, derate 0.6).
+pub(crate) fn asym_header() -> LibHeader {
+    crate::formats::liberty::test_data::header_ps_ff()
 }
 
 fn and3() -> CellSpec {

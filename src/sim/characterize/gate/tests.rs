@@ -8,6 +8,28 @@ fn th() -> Thresholds {
     Thresholds::new(&crate::formats::liberty::test_data::header_ns_pf(), 1.8).unwrap()
 }
 
+/// Thresholds whose rise and fall values differ (header_ps_ff: input 45/55%,
+/// output 48/52%, rise slew 10/90, fall 30/70, derate 0.6).
+fn th_asym() -> Thresholds {
+    Thresholds::new(&crate::formats::liberty::test_data::header_ps_ff(), 1.8).unwrap()
+}
+
+/// The default spec with the step and source figures the hand-worked values
+/// of the asymmetric tests use.
+fn asym_spec() -> Spec {
+    let mut spec = Spec::default_spec();
+    spec.sample.input.source_ramp_ns = 0.02;
+    spec.sample.input.tune_step_fraction = 0.075;
+    spec.sample.internal_edge_ns = 0.05;
+    spec.sample.max_step_fraction = 0.075;
+    spec.sample.min_max_step_ns = 0.00025;
+    spec
+}
+
+fn near(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * b.abs().max(1e-12)
+}
+
 fn stage(cell: &str, inverting: bool, ports: &[&str]) -> Stage {
     Stage {
         cell: cell.into(),
@@ -102,6 +124,35 @@ fn tune_windows_cover_the_edge_and_its_tail() {
     assert!((fast.step - spec.sample.input.tune_step_fraction * t.ramp_rise(0.0230506)).abs() < 1e-15);
     // A slower target waits longer.
     assert!(tune_window(&spec, &t, &TuneRow { slew: 1.5, ..row }).window > w.window);
+    // Each edge's own ramp (header_ps_ff): at 0.3 ns the rise's ramp is 0.3 x
+    // 0.6 / 0.8 = 0.225 ns, the fall's 0.3 x 0.6 / 0.4 = 0.45 ns. Window 0.4 +
+    // 0.02 + 1.25 ramps: 0.70125 and 0.9825 ns; final run 3 ramps + 0.2 ns
+    // later: 1.57625 and 2.5325 ns; step 0.075 x min(ramp, 0.05 ns).
+    let (spec, t) = (asym_spec(), th_asym());
+    let w = tune_window(&spec, &t, &TuneRow { slew: 0.3, edge: Edge::Rise, load: 0.01 });
+    assert!(near(w.window, 0.70125) && near(w.final_window, 1.57625) && near(w.step, 0.00375), "{w:?}");
+    let w = tune_window(&spec, &t, &TuneRow { slew: 0.3, edge: Edge::Fall, load: 0.01 });
+    assert!(near(w.window, 0.9825) && near(w.final_window, 2.5325) && near(w.step, 0.00375), "{w:?}");
+    // At 0.04 ns the rise's 0.03 ns ramp sets its step (2.25 ps); the fall's
+    // 0.06 ns ramp is slower than the internal edge (3.75 ps).
+    assert!(near(tune_window(&spec, &t, &TuneRow { slew: 0.04, edge: Edge::Rise, load: 0.01 }).step, 0.00225));
+    assert!(near(tune_window(&spec, &t, &TuneRow { slew: 0.04, edge: Edge::Fall, load: 0.01 }).step, 0.00375));
+}
+
+#[test]
+fn tune_vectors_take_the_derate_and_each_edges_window() {
+    let (spec, t) = (asym_spec(), th_asym());
+    let rows = tune_rows(&[(0.3, 0.01)], &[Edge::Rise, Edge::Fall]);
+    let lines = tune_vectors(&spec, &t, &chain2(), &rows);
+    let find = |n: &str| lines.iter().find(|l| l.starts_with(&format!("compose {n} "))).unwrap_or_else(|| panic!("no {n}")).clone();
+    // Target: 0.3 ns x 0.6 between the thresholds, both edges.
+    assert_eq!(find("tgt"), ngspice::compose("tgt", &[0.18e-9, 0.18e-9]));
+    assert_eq!(find("tw"), ngspice::compose("tw", &[0.70125e-9, 0.9825e-9]));
+    assert_eq!(find("twf"), ngspice::compose("twf", &[1.57625e-9, 2.5325e-9]));
+    // The kit's header: derate 1, one ramp 0.5 ns for both edges.
+    let lines = tune_vectors(&spec, &th(), &chain2(), &rows);
+    assert!(lines.contains(&ngspice::compose("tgt", &[0.3e-9, 0.3e-9])), "{lines:?}");
+    assert!(lines.contains(&ngspice::compose("tw", &[1.045e-9, 1.045e-9])), "{lines:?}");
 }
 
 #[test]
@@ -190,6 +241,11 @@ fn tunings_read_back_with_their_waveforms() {
     assert_eq!(t[0].side, side);
     assert!((w[1].times_ns[1] - 0.04).abs() < 1e-9 && w[1].times_ns[0] == 0.0);
     assert_eq!(w[0].levels, vec![0.2, 0.5, 0.8]);
+    // Derate 0.6 (header_ps_ff): the measured 60.06 ps is a slew of 100.1 ps.
+    let recs = ngspice::parse_results(&tune_text("w0=2e-9 w1=2.04e-9 w2=2.0999e-9").replace("ts=1.001e-10", "ts=6.006e-11"), "t").unwrap();
+    let (t, w) = read_tunings(&recs, &rows, &spec, &th_asym(), "c", "A", "X", &side).unwrap();
+    assert!(near(t[0].slew_ns, 0.1001) && near(w[0].slew_ns, 0.1001), "{} {}", t[0].slew_ns, w[0].slew_ns);
+    assert!(near(t[1].slew_ns, 0.0999 / 0.6), "{}", t[1].slew_ns);
 }
 
 #[test]
@@ -270,6 +326,37 @@ fn point_vectors_name_each_points_tunings() {
 }
 
 #[test]
+fn point_vectors_time_each_edge_by_its_own_ramp() {
+    let (spec, t) = (asym_spec(), th_asym());
+    let pts = [(0.3, 0.01), (1.0, 0.05)];
+    let rows = tune_rows(&pts, &edges_needed(false));
+    // header_ps_ff at (0.3 ns, 0.01 pF): ramps 0.225 ns (rise) and 0.45 ns
+    // (fall); the window 0.2 + 0.02 + 2 x 0.45 + (1 + 2 x 0.45 + 0.3) = 3.32 ns;
+    // first step 0.075 x 0.05 ns. At (1.0 ns, 0.05 pF): ramps 0.75 and 1.5 ns,
+    // 0.22 + 3 + (1 + 3 + 1.5) = 8.72 ns.
+    let (lines, runs) = comb_vectors(&spec, &t, &pts, &rows).unwrap();
+    assert!(lines.contains(&ngspice::compose("rr", &[0.225e-9, 0.75e-9])) && lines.contains(&ngspice::compose("rf", &[0.45e-9, 1.5e-9])), "{lines:?}");
+    assert!(near(runs[0].0, 3.37) && near(runs[0].1, 0.00375) && near(runs[1].0, 8.77), "{runs:?}");
+    // A flop at (0.3 ns, 0.01 pF): settle max(2.2, 4) = 4 ns; clock high 0.02 +
+    // 0.225 + 4 = 4.245 ns, low 0.02 + 0.9 + 4 = 4.92 ns, period 9.165 ns; D at
+    // 0.2 + 4.245 + 0.02 + 0.9 + 0.2 = 5.565 ns; end 0.2 + 2 x 9.165 + 4.245. At
+    // (1.0 ns, 0.05 pF): settle 5.5 ns, high 6.27 ns, low 8.52 ns, period
+    // 14.79 ns, D at 9.69 ns, end 0.2 + 29.58 + 6.27 = 36.05 ns.
+    let frows = tune_rows(&pts, &edges_needed(true));
+    let (flines, fruns) = flop_vectors(&spec, &t, &pts, &frows).unwrap();
+    for want in [
+        ngspice::compose("pwc", &[4.225e-9, 6.25e-9]),
+        ngspice::compose("per", &[9.165e-9, 14.79e-9]),
+        ngspice::compose("td", &[5.565e-9, 9.69e-9]),
+        ngspice::compose("e2", &[9.365e-9, 14.99e-9]),
+        ngspice::compose("tend", &[22.775e-9, 36.05e-9]),
+    ] {
+        assert!(flines.contains(&want), "{want} not in {flines:?}");
+    }
+    assert!(near(fruns[0].0, 22.825) && near(fruns[1].0, 36.1), "{fruns:?}");
+}
+
+#[test]
 fn a_gate_session_counts_its_tunings_and_both_transients() {
     let spec = Spec::default_spec();
     let t = th();
@@ -329,6 +416,39 @@ fn comb_and_flop_decks_fill_their_templates() {
     // A flop job given to the comb builder (and the other way) is an error.
     assert!(comb_deck(&spec, &t, &fjob, &one, "r").is_err());
     assert!(flop_deck(&spec, &t, &job, &d, "r").is_err());
+    // Rise and fall thresholds that differ (header_ps_ff): each edge's own
+    // levels in the tuning, pin and output measurements.
+    let ta = th_asym();
+    let g = comb_deck(&spec, &ta, &job, &d, "char.res").unwrap();
+    for want in [
+        "let pass = vend - 1.620000",
+        "meas tran t1 when v(in)=0.180000 rise=1",
+        "meas tran t2 when v(in)=1.620000 rise=1",
+        "let pass = 0.540000 - vend",
+        "meas tran t1 when v(in)=1.260000 fall=1",
+        "meas tran t2 when v(in)=0.540000 fall=1",
+        "meas tran tinr when v(in)=0.810000 rise=1",
+        "meas tran tinf when v(in)=0.990000 fall=1",
+        // clkbuf_4 is positive unate: the output rises after the input's rise.
+        "meas tran toa when v(out)=0.864000 rise=1",
+        "meas tran ta1 when v(out)=0.180000 rise=1",
+        "meas tran tob when v(out)=0.936000 fall=1",
+        "meas tran tb1 when v(out)=1.260000 fall=1",
+    ] {
+        assert!(g.text.contains(want), "{want:?} not in the deck");
+    }
+    let g = flop_deck(&spec, &ta, &fjob, &one, "char.res").unwrap();
+    for want in [
+        "meas tran tc2 when v(clk)=0.810000 rise=2",
+        "meas tran p21 when v(clk)=0.180000 rise=2",
+        "meas tran p22 when v(clk)=1.620000 rise=2",
+        "meas tran toa when v(out)=0.864000 rise=1",
+        "meas tran tob when v(out)=0.936000 fall=1",
+        "meas tran tb1 when v(out)=1.260000 fall=1",
+        "meas tran tb2 when v(out)=0.540000 fall=1",
+    ] {
+        assert!(g.text.contains(want), "{want:?} not in the deck");
+    }
     // A netlist without the cell's pin is an error naming it.
     let bad = Job { netlist: netlist("bad", &cell.name, "B VGND VNB VPB VPWR X"), ..job };
     assert!(comb_deck(&spec, &t, &bad, &d, "r").unwrap_err().contains("no port A"));
