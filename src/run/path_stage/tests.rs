@@ -19,6 +19,35 @@ fn written(tag: &str) -> (Spec, PathBuf, PathBuf) {
     (spec, sdc, spef)
 }
 
+/// [`written`] with the spec's derates set to `early` and `late`.
+fn written_with_derates(tag: &str, early: f64, late: f64) -> (Spec, PathBuf, PathBuf) {
+    let (mut spec, sdc, spef) = written(tag);
+    spec.derates.early = early;
+    spec.derates.late = late;
+    let lef = spec.kit_file(&spec.rc_corners[0].tech_lef).unwrap();
+    let tech = crate::formats::lef::read_tech_lef(&std::fs::read_to_string(lef).unwrap()).unwrap();
+    let path = SpinePath::from_spec(&spec, &tech, 0).unwrap();
+    std::fs::write(&sdc, crate::formats::sdc::write_sdc(&path, &spec.sdc, &spec.derates)).unwrap();
+    (spec, sdc, spef)
+}
+
+#[test]
+fn unequal_derates_are_checked_on_their_own_side() {
+    // Early 0.95 and late 1.05 written and read back: they equal the spec.
+    let (spec, sdc, spef) = written_with_derates("unequal_derates_a", 0.95, 1.05);
+    let text = std::fs::read_to_string(&sdc).unwrap();
+    assert!(text.contains("set_timing_derate -early -cell_delay 0.95") && text.contains("set_timing_derate -late -net_delay 1.05"), "{text}");
+    check_written_against_spec(&spec, 0, &sdc, &spef).unwrap();
+    // The same file against a spec with the two swapped: both sides differ.
+    let mut swapped = spec.clone();
+    (swapped.derates.early, swapped.derates.late) = (1.05, 0.95);
+    let e = check_written_against_spec(&swapped, 0, &sdc, &spef).unwrap_err();
+    assert!(e.contains("derate early: 0.95, spec 1.05") && e.contains("derate late: 1.05, spec 0.95"), "{e}");
+    // The other way round (early above late) passes against its own spec.
+    let (spec, sdc, spef) = written_with_derates("unequal_derates_b", 1.05, 0.95);
+    check_written_against_spec(&spec, 0, &sdc, &spef).unwrap();
+}
+
 #[test]
 fn written_sdc_spef_equal_the_spec() {
     let (spec, sdc, spef) = written("written_sdc_spef_equal_the_spec");

@@ -37,6 +37,18 @@ fn limits_written_equal_the_spec() {
     }
 }
 
+#[test]
+fn step_rule_figures_equal_the_spec() {
+    // Figures that differ from each other and from the default spec, so that
+    // each one is found in its own place.
+    let mut spec = Spec::default_spec();
+    let sc = &mut spec.sample.step_check;
+    (sc.divide, sc.table_rel, sc.table_abs_ns, sc.direct_rel, sc.direct_abs_ns) = (4, 0.003, 0.0007, 0.006, 0.0011);
+    let text = step_rule(&spec);
+    let want = "divided by 4, and holds each value to max(0.3%, 0.7 ps) (tables), 0.3% (pin capacitances: an absolute part in ns does not apply to pF) and max(0.6%, 1.1 ps) (direct runs:";
+    assert!(text.contains(want), "{want:?} not in:\n{text}");
+}
+
 /// The report's text before its first section.
 fn top_of(text: &str) -> &str {
     &text[..text.find("\n## ").unwrap_or(text.len())]

@@ -39,6 +39,22 @@ fn garbled_lines_name_their_line() {
 }
 
 #[test]
+fn a_second_token_after_a_simple_value_is_an_error_on_its_line() {
+    // A value without its ';' may end its line; a second token on the same
+    // line is an error there (line 2), not at the next line's token.
+    let e = parse_groups("library (x) {\n a : b c\n d : e;\n}\n", "bad.lib").unwrap_err();
+    assert_eq!(e.line, Some(2), "{e}");
+    assert!(e.message.contains("attribute a: expected ';' after one value, found"), "{e}");
+    // Two attributes on one line without the ';' between them.
+    let e = parse_groups("library (x) {\n a : b c : d;\n}\n", "bad.lib").unwrap_err();
+    assert_eq!(e.line, Some(2), "{e}");
+    assert!(e.message.contains("attribute a: expected ';'"), "{e}");
+    // The value ending its line is read, and the next line's attribute too.
+    let g = parse_groups("library (x) {\n a : b\n d : e;\n}\n", "ok.lib").unwrap();
+    assert_eq!((g.simple("a"), g.simple("d")), (Some(("b", 2)), Some(("e", 3))));
+}
+
+#[test]
 fn truncated_file_names_open_group() {
     let e = parse_groups("library (x) {\n cell (a) {\n  area : 1;\n", "cut.lib").unwrap_err();
     assert_eq!(e.line, Some(4));
