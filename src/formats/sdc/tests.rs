@@ -41,8 +41,11 @@ fn unequal_derates_keep_their_sides() {
         s.derates.early = e;
         s.derates.late = l;
         let d = read_sdc(&write_sdc(&p, &s.sdc, &s.derates)).unwrap();
-        assert_eq!(d.derates[&("early".to_string(), "cell_delay".to_string())], e);
-        assert_eq!(d.derates[&("late".to_string(), "net_delay".to_string())], l);
+        for k in ["cell_delay", "net_delay"] {
+            assert_eq!(d.derates[&("early".to_string(), k.to_string())], e, "early {k}");
+            assert_eq!(d.derates[&("late".to_string(), k.to_string())], l, "late {k}");
+        }
+        assert_eq!(d.derates.len(), 4);
     }
 }
 

@@ -74,6 +74,12 @@ fn round_trip_of_a_synthetic_run() {
     assert_eq!(e1.q_edge, Some(crate::model::Edge::Rise));
     let want = e1.point("u_logic/X").unwrap().t50_ns - e1.point("u_logic/B1").unwrap().t50_ns;
     assert!((u.iopaths[0].delay.rise - want).abs() < 5e-7);
+    // The fall value from the Q-fall event, which differs from the rise's.
+    let e3 = &run.events[2];
+    assert_eq!(e3.q_edge, Some(crate::model::Edge::Fall));
+    let want_f = e3.point("u_logic/X").unwrap().t50_ns - e3.point("u_logic/B1").unwrap().t50_ns;
+    assert!((want_f - want).abs() > 1e-3, "rise {want} and fall {want_f} of the synthetic run must differ");
+    assert!((u.iopaths[0].delay.fall - want_f).abs() < 5e-7);
     // Case nets get no INTERCONNECT; the 8 switching nets' 9 loads do.
     assert_eq!(d.interconnects.len(), 9);
     assert!(!d.interconnects.iter().any(|i| i.from == "a2_n" || i.from == "b2"));

@@ -273,6 +273,27 @@ fn garbled_line_fails_naming_line() {
 }
 
 #[test]
+fn header_thresholds_that_differ_read_each_to_its_own_field() {
+    let text = SMALL
+        .replace("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 45;")
+        .replace("input_threshold_pct_fall : 50;", "input_threshold_pct_fall : 55;")
+        .replace("output_threshold_pct_rise : 50;", "output_threshold_pct_rise : 48;")
+        .replace("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 52;")
+        .replace("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : 10;")
+        .replace("slew_lower_threshold_pct_fall : 20;", "slew_lower_threshold_pct_fall : 30;")
+        .replace("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 90;")
+        .replace("slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_fall : 70;")
+        .replace("slew_derate_from_library : 1;", "slew_derate_from_library : 0.6;");
+    assert_ne!(text, SMALL);
+    let h = parse(&text, "asym.lib").unwrap().header;
+    assert_eq!((h.input_threshold_pct_rise, h.input_threshold_pct_fall), (45.0, 55.0));
+    assert_eq!((h.output_threshold_pct_rise, h.output_threshold_pct_fall), (48.0, 52.0));
+    assert_eq!((h.slew_lower_threshold_pct_rise, h.slew_upper_threshold_pct_rise), (10.0, 90.0));
+    assert_eq!((h.slew_lower_threshold_pct_fall, h.slew_upper_threshold_pct_fall), (30.0, 70.0));
+    assert_eq!(h.slew_derate_from_library, 0.6);
+}
+
+#[test]
 fn missing_file_is_named() {
     let e = read_file(Path::new("/nonexistent/absent.lib")).unwrap_err();
     assert!(e.to_string().starts_with("/nonexistent/absent.lib: cannot read"), "{e}");

@@ -38,6 +38,20 @@ fn round_trip_ps_ff() {
     // 1.6 ns is written as 1600 ps; 0.1537 pF as 153.7 fF.
     assert!(text.contains(", 1600\");"), "{text}");
     assert!(text.contains(", 153.7"), "{text}");
+    // Each threshold of the header, whose rise and fall values differ, on its own line.
+    for line in [
+        "input_threshold_pct_rise : 45;",
+        "input_threshold_pct_fall : 55;",
+        "output_threshold_pct_rise : 48;",
+        "output_threshold_pct_fall : 52;",
+        "slew_lower_threshold_pct_rise : 10;",
+        "slew_lower_threshold_pct_fall : 30;",
+        "slew_upper_threshold_pct_rise : 90;",
+        "slew_upper_threshold_pct_fall : 70;",
+        "slew_derate_from_library : 0.6;",
+    ] {
+        assert!(text.contains(line), "missing {line}");
+    }
     let lib = read_file(&p).unwrap();
     compare_model(&lib, &m, 1e-6).unwrap();
 }
