@@ -3,7 +3,9 @@
 //! A deck is written into a run folder beside a copy of the kit's spinit (as
 //! `.spiceinit`), run with `ngspice -b DECK -o LOG`, and its `.control` block
 //! appends lines `RES key=value ...` to a results file. This module writes the
-//! deck, runs it and reads the results back; a non-zero exit, a missing results
+//! deck, runs it and reads the results back; a non-zero exit, a log that
+//! cannot be read, is cut short or reports a warning or an error (see
+//! [`check_log`], which the path run's runner calls too), a missing results
 //! file, a garbled line, a missing key or a failed measurement (an empty value:
 //! ngspice leaves no vector after a failed `meas`) is an error naming what ran.
 
@@ -124,20 +126,167 @@ pub fn run_deck(dir: &Path, name: &str, deck: &str, what: &str) -> Result<Vec<Re
     if res.exists() {
         std::fs::remove_file(&res).map_err(|e| format!("{what}: cannot remove old results: {e}"))?;
     }
+    let log_path = dir.join(&log_file);
+    if log_path.exists() {
+        std::fs::remove_file(&log_path).map_err(|e| format!("{what}: cannot remove old log: {e}"))?;
+    }
     let out = crate::tools::run("ngspice", &["-b", &deck_file, "-o", &log_file], dir)?;
-    let log = std::fs::read_to_string(dir.join(&log_file)).unwrap_or_default();
     if out.code != 0 {
+        // The log's tail for the message only; the exit status is the error.
+        let text = std::fs::read_to_string(dir.join(&log_file)).unwrap_or_else(|e| format!("(no log: {e})"));
         return Err(format!(
             "{what}: ngspice exited with {} in {} (log tail: {})",
             out.code,
             dir.display(),
-            tail(&format!("{log}{}{}", out.stdout, out.stderr), 8)
+            tail(&format!("{text}{}{}", out.stdout, out.stderr), 8)
         ));
     }
+    let deck_path = dir.join(&deck_file).display().to_string();
+    let log = read_log(&dir.join(&log_file), &deck_path).map_err(|e| format!("{what}: {e}"))?;
+    check_log(&log, &deck_path).map_err(|e| format!("{what}: {e}"))?;
     let text = std::fs::read_to_string(&res).map_err(|_| {
         format!("{what}: no results file {} (log tail: {})", res.display(), tail(&log, 8))
     })?;
     parse_results(&text, what)
+}
+
+/// Lines of a session's log that changed what the deck simulates, or that
+/// stopped it: [`check_log`] fails on each of them. What ngspice-45 prints
+/// (measured with small decks and on the logs of a full run):
+/// - a PWL source whose time points do not increase (in the netlist or set
+///   by `alter`, times going back or two equal times):
+///   `Warning : voltage source vd has non-increasing PWL time points.`,
+///   and the run goes on with the source turned into a step;
+/// - a `.model` parameter it does not know: `Warning: Model issue on line 4 :`
+///   and `unrecognized parameter (xyz) - ignored`, the run goes on;
+/// - an `alter` of a device that does not exist, or of a parameter a device
+///   does not have: `Error: no such device or model name cx`,
+///   `Error: no such parameter nosuch.`, the run goes on without the change;
+/// - a vector used where it is not one (a `let` in the loop that overwrote a
+///   const vector of the same name): `Error: indexing a scalar (d1r)`,
+///   `Error: Can't evaluate "d1r[1]"`, the set variable keeps its old value;
+/// - a node without a DC path: `Warning: singular matrix:  check node c`;
+/// - a time step that fails: `Warning: Dynamic gmin stepping failed`,
+///   `Error: Transient op failed, timestep too small` (at the operating
+///   point), or mid-run only `doAnalyses: TRAN:  Timestep too small; time =
+///   ..., timestep = ...: trouble with node "b"` and `tran simulation(s)
+///   aborted`, with exit status 0 and the measurements before the abort left
+///   in place.
+///
+/// Not in the log at all (so no log check can see them): a PULSE whose times
+/// are inconsistent (a pulse width and edges longer than its period, a
+/// negative edge time) and an unknown parameter on a subcircuit instance (the
+/// kit's `sky130_fd_pr__nfet_01v8 ... bogus=3`). An unknown parameter on a
+/// device line, a missing model or subcircuit and a missing include stop
+/// ngspice with a non-zero exit (`unknown parameter (bogus)`, `could not find
+/// a valid modelname`, `unknown subckt`), which [`run_deck`] reports before
+/// the log is read.
+pub const FATAL_WORDS: [&str; 5] = ["timestep too small", "aborted", "interrupted", "solution failed", "fatal"];
+
+/// Warning lines seen in the logs of normal sessions that do not change what
+/// a deck simulates, as lower-case prefixes. Empty: the logs of a full run
+/// (characterization, direct runs, capacitance and path sessions, both input
+/// modes) printed no warning line but the non-increasing PWL warnings of the
+/// flop direct runs, which were a fault of those decks. An entry needs the
+/// line seen in a real log and the reason it is harmless.
+pub const HARMLESS_WARNINGS: [&str; 0] = [];
+
+/// Checks the log of an ngspice session run from deck `deck` (its path, for
+/// the error): every line that names a warning (`warning` anywhere in it,
+/// any case), every line that starts with `Error`, and every line holding
+/// one of [`FATAL_WORDS`] fails the session, with the line, its number and
+/// the source or node it names. The one kind of error line let through is a
+/// failed measurement (`Error: measure  NAME  ...` and then `Error: &NAME: no
+/// such variable.` from the echo of its value): the results file then
+/// carries `NAME=` with no value, which the caller reads as a failed
+/// measurement. Warnings are failed by default rather than picked from a
+/// list of bad ones because ngspice words them in many ways (`Warning :`,
+/// `Warning:`, `warning,`, `Warning from checkvalid`) and a run goes on after
+/// each; only the lines of [`HARMLESS_WARNINGS`] pass. The circuit's title
+/// line (`Circuit: ...`, the deck's own first line) is not read. An empty log,
+/// or one that does not end with ngspice's `ngspice-NN done` line, is an
+/// error: the session did not run to its end.
+pub fn check_log(log: &str, deck: &str) -> Result<(), String> {
+    if log.trim().is_empty() {
+        return Err(format!("deck {deck}: the ngspice log is empty"));
+    }
+    let mut failed_meas: Vec<String> = Vec::new();
+    let mut bad: Vec<String> = Vec::new();
+    let mut done = false;
+    for (i, raw) in log.lines().enumerate() {
+        let line = raw.trim();
+        let low = line.to_lowercase();
+        if low.starts_with("circuit:") {
+            continue;
+        }
+        if low.starts_with("ngspice-") && low.ends_with(" done") {
+            done = true;
+            continue;
+        }
+        if let Some(rest) = low.strip_prefix("error: measure ") {
+            if let Some(name) = rest.split_whitespace().next() {
+                failed_meas.push(name.to_string());
+                continue;
+            }
+        }
+        if let Some(name) = low.strip_prefix("error: &").and_then(|r| r.strip_suffix(": no such variable.")) {
+            if failed_meas.iter().any(|m| m == name) {
+                continue;
+            }
+        }
+        let warning = low.contains("warning") && !HARMLESS_WARNINGS.iter().any(|h| low.starts_with(h));
+        let error = low.starts_with("error");
+        let fatal = FATAL_WORDS.iter().any(|w| low.contains(w));
+        if warning || error || fatal {
+            let named = named_in(line).map(|n| format!(" [{n}]")).unwrap_or_default();
+            bad.push(format!("line {}: {line}{named}", i + 1));
+        }
+    }
+    if !bad.is_empty() {
+        let n = bad.len();
+        bad.truncate(6);
+        return Err(format!(
+            "deck {deck}: ngspice reported {n} warning or error line(s), so the deck did not simulate what it was written to: {}",
+            bad.join(" | ")
+        ));
+    }
+    if !done {
+        return Err(format!("deck {deck}: the ngspice log ends before the session's end (no 'ngspice-NN done' line): {}", tail(log, 4)));
+    }
+    Ok(())
+}
+
+/// Reads the log of the session run from deck `deck`: a log that cannot be
+/// read is an error naming both files, never an empty log that passes.
+pub fn read_log(log: &Path, deck: &str) -> Result<String, String> {
+    std::fs::read_to_string(log).map_err(|e| format!("deck {deck}: cannot read the ngspice log {}: {e}", log.display()))
+}
+
+/// The source, device or node an ngspice message names: `voltage source vd`,
+/// `current source ...`, `device or model name cx`, `check node c`, `trouble
+/// with node "b"`, `indexing a scalar (d1r)`.
+fn named_in(line: &str) -> Option<String> {
+    let low = line.to_lowercase();
+    for (key, what) in [
+        ("voltage source ", "source"),
+        ("current source ", "source"),
+        ("device or model name ", "device"),
+        ("check node ", "node"),
+        ("trouble with node ", "node"),
+        ("indexing a scalar (", "vector"),
+    ] {
+        if let Some(at) = low.find(key) {
+            let name: String = line[at + key.len()..]
+                .trim_start_matches('"')
+                .chars()
+                .take_while(|c| !c.is_whitespace() && !matches!(c, '"' | ')' | ':' | ','))
+                .collect();
+            if !name.is_empty() {
+                return Some(format!("{what} {name}"));
+            }
+        }
+    }
+    None
 }
 
 /// The results file a deck named `name` writes into `dir`.

@@ -407,9 +407,12 @@ fn edge_measures(lv: &Levels, n: usize, st: &str) -> (Vec<String>, Vec<String>) 
         m.push(format!("  meas tran a{n}{c} when v(out)={} {w}=1 td={st}", v(a)));
         m.push(format!("  meas tran b{n}{c} when v(out)={} {w}=1 td={st}", v(b)));
         // Differences at full precision inside ngspice (echo prints 6 digits).
-        m.push(format!("  let d{n}{c} = o{n}{c} - tin{n}"));
-        m.push(format!("  let s{n}{c} = b{n}{c} - a{n}{c}"));
-        e.push(format!("o{n}{c}=$&o{n}{c} d{n}{c}=$&d{n}{c} s{n}{c}=$&s{n}{c}"));
+        // Vectors named dl/sl, not d/s: a `let` of a name the session's
+        // const plot holds (the flop decks' data edge d1r, d2f) overwrites
+        // that vector, and the next row's PWL then reads a stale time.
+        m.push(format!("  let dl{n}{c} = o{n}{c} - tin{n}"));
+        m.push(format!("  let sl{n}{c} = b{n}{c} - a{n}{c}"));
+        e.push(format!("o{n}{c}=$&o{n}{c} d{n}{c}=$&dl{n}{c} s{n}{c}=$&sl{n}{c}"));
     }
     (m, e)
 }

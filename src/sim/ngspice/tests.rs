@@ -41,3 +41,109 @@ fn bad_tokens_fail() {
     assert!(parse_results("RES a=nan", "t").is_err());
     assert!(parse_results("RES a=1e-9 b=", "t").is_ok());
 }
+
+// ---- The log check, on literal excerpts of ngspice-45 logs ----
+
+/// The head of a normal session's log (a direct run's, as the full run wrote it).
+const HEAD: &str = "\
+Note: Compatibility modes selected: hs a
+
+
+Circuit: * eclat verification, gate-shaped input: flip-flop clock arc sky130_fd_sc_hd__dfxtp_1 clk -> q
+
+option SCALE: Scale is set to 1e-06 for instance and model parameters
+option SCALE: Scale is set to 1e-06 for instance and model parameters
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vpwr                                       1.8
+vgnd                                         0
+d                                            0
+vd#branch                                    0
+
+
+No. of Data Rows : 516
+qend                =  1.800000e+00
+qa                  =  3.312376e-10
+";
+
+/// The last line of a session that ran to its end.
+const DONE: &str = "ngspice-45 done\n";
+
+fn log(middle: &str) -> String {
+    format!("{HEAD}{middle}{DONE}")
+}
+
+const DECK: &str = "/runs/sim/w0/verify.sp";
+
+#[test]
+fn a_normal_log_passes() {
+    check_log(&log(""), DECK).unwrap();
+    // A title that happens to say "warning" is the deck's own line.
+    check_log(&log("").replace("Circuit: * eclat", "Circuit: * warning: eclat"), DECK).unwrap();
+}
+
+#[test]
+fn non_increasing_pwl_fails_naming_the_deck_and_the_source() {
+    let l = log("Warning : voltage source vd has non-increasing PWL time points.\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000\n");
+    let e = check_log(&l, DECK).unwrap_err();
+    assert!(e.contains("deck /runs/sim/w0/verify.sp") && e.contains("[source vd]") && e.contains("non-increasing PWL"), "{e}");
+    let n = HEAD.lines().count() + 1;
+    assert!(e.contains(&format!("line {n}:")), "{e}");
+}
+
+#[test]
+fn each_kind_of_warning_or_error_fails_with_what_it_names() {
+    let cases: [(&str, &str); 12] = [
+        ("Warning: Model issue on line 4 :\n  .model nm nmos level=1 vto=0.5 xyz=1 ...\nunrecognized parameter (xyz) - ignored\n", "Model issue"),
+        ("Error: no such device or model name cx\n", "[device cx]"),
+        ("Error: no such parameter nosuch.\n", "no such parameter"),
+        ("Error: indexing a scalar (d1r)\n  in term: d1r[1]\n\nError: Can't evaluate \"d1r[1]\"\n", "[vector d1r]"),
+        ("Warning: singular matrix:  check node c\n", "[node c]"),
+        ("doAnalyses: TRAN:  Timestep too small; time = 1.00035e-09, timestep = 1.25e-24: trouble with node \"b\"\ntran simulation(s) aborted\n", "[node b]"),
+        ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n", "gmin stepping failed"),
+        ("Error: Transient op failed, timestep too small\n", "timestep too small"),
+        ("Warning from checkvalid: vector nosuchvec is not available or has zero length.\nError: RHS \"nosuchvec + 1\" invalid\n", "checkvalid"),
+        ("warning, can't find model 'nomodel' from line\n", "can't find model"),
+        ("WARNING: something else\n", "WARNING: something else"),
+        ("Error: &y: no such variable.\n", "&y"),
+    ];
+    for (middle, want) in cases {
+        let e = check_log(&log(middle), DECK).unwrap_err();
+        assert!(e.contains(DECK) && e.contains(want), "{middle:?}: {e}");
+    }
+}
+
+#[test]
+fn one_bad_line_among_good_ones_fails() {
+    let good = "tin1                =  8.619562e-09\ntin2                =  1.689292e-08\n".repeat(50);
+    let l = log(&format!("{good}Warning : voltage source vclk has non-increasing PWL time points.\n{good}"));
+    let e = check_log(&l, DECK).unwrap_err();
+    assert!(e.contains("[source vclk]") && e.contains("1 warning or error line"), "{e}");
+}
+
+#[test]
+fn a_failed_measurement_passes_to_the_results_reader() {
+    let l = log("Error: measure  o1f  when(WHEN) : out of interval\n meas tran o1f when v(out)=0.9 fall=1 td=1e-9 failed!\nError: &o1f: no such variable.\n");
+    check_log(&l, DECK).unwrap();
+    // Its echo names only the measurement that failed: another variable's is an error.
+    let l = log("Error: measure  o1f  when(WHEN) : out of interval\nError: &o2f: no such variable.\n");
+    assert!(check_log(&l, DECK).unwrap_err().contains("&o2f"));
+}
+
+#[test]
+fn an_empty_cut_or_missing_log_is_an_error() {
+    assert!(check_log("", DECK).unwrap_err().contains("empty"));
+    assert!(check_log("\n  \n", DECK).unwrap_err().contains("empty"));
+    // The session stopped before its end: no 'done' line.
+    let e = check_log(HEAD, DECK).unwrap_err();
+    assert!(e.contains(DECK) && e.contains("ends before"), "{e}");
+    let e = read_log(Path::new("/nonexistent/verify.log"), DECK).unwrap_err();
+    assert!(e.contains("/nonexistent/verify.log") && e.contains(DECK), "{e}");
+}

@@ -423,7 +423,8 @@ fn crossing_measures_use_each_edges_thresholds() {
     assert!(m.contains("meas tran o2f when v(out)=0.936000 fall=1 td=$t2"), "{m}");
     assert!(m.contains("meas tran a2f when v(out)=1.260000 fall=1 td=$t2"), "{m}");
     assert!(m.contains("meas tran b2f when v(out)=0.540000 fall=1 td=$t2"), "{m}");
-    assert!(e.contains("d2f=$&d2f") && e.contains("s1r=$&s1r"), "{e}");
+    assert!(e.contains("d2f=$&dl2f") && e.contains("s1r=$&sl1r"), "{e}");
+    assert!(m.contains("let dl2f = o2f - tin2") && m.contains("let sl1r = b1r - a1r"), "{m}");
 }
 
 // ---- Gate-shaped input ----
@@ -999,4 +1000,54 @@ fn gate_tunings_wait_for_their_own_edges_ramp() {
     let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
     let (c, _) = gate_comb_columns(&spec, &lv, &g, cell, &job, &[[0.19, 0.015]]).unwrap();
     assert!(near(c["qw1"][0], 2.27e-9) && near(c["qw2"][0], 2.27e-9) && near(c["g1"][0], 0.19e-9), "{:?} {:?}", c["qw1"], c["qw2"]);
+}
+
+/// Names a deck's control block makes with `let NAME =` or `meas tran NAME`
+/// that are also the names of its `compose` vectors (the loader's `x`
+/// aside). ngspice's `let` of such a name overwrites the const plot's vector,
+/// so the next row loads a stale value from it.
+fn let_names_on_compose_vectors(deck: &str) -> Vec<String> {
+    let cols = deck_vectors(deck);
+    let mut out = Vec::new();
+    for l in deck.lines() {
+        let t = l.trim();
+        let name = t.strip_prefix("let ").or_else(|| t.strip_prefix("meas tran ")).and_then(|r| r.split_whitespace().next());
+        if let Some(n) = name {
+            let n = n.split('[').next().unwrap();
+            if n != "x" && cols.contains_key(n) && !out.iter().any(|o| o == n) {
+                out.push(n.to_string());
+            }
+        }
+    }
+    out
+}
+
+#[test]
+fn no_deck_makes_a_vector_named_like_its_columns() {
+    let spec = Spec::default_spec();
+    let models = std::path::Path::new("/models.spice");
+    let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap().clone();
+    let net = netlist("ok_no_deck_vec.spice", ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X\n.ends\n");
+    let dff = spec.cell("sky130_fd_sc_hd__dfxtp_1").unwrap().clone();
+    let fnet = netlist("dff_no_deck_vec.spice", ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\n.ends\n");
+    let comb = VJob { input: "A".into(), output: "X".into(), sides: vec![SideState::new()] };
+    let flop = VJob { input: "CLK".into(), output: "Q".into(), sides: vec![SideState::new()] };
+    let g = gdrive("no_deck_vec");
+    let pts = [[0.2, 0.01], [1.0, 0.05]];
+    for h in [header_ns_pf(), header_ps_ff()] {
+        let lv = Levels::from_header(&h, 1.8).unwrap();
+        let decks = [
+            ("ramp comb", comb_deck(&spec, &lv, &cell, &net, models, &comb, &pts).unwrap().0),
+            ("ramp flop", flop_deck(&spec, &lv, &dff, &fnet, models, &flop, &pts).unwrap()),
+            ("gate comb", gate_comb_deck(&spec, &lv, &g, &cell, &net, models, &comb, &pts).unwrap().0),
+            ("gate flop", gate_flop_deck(&spec, &lv, &g, &dff, &fnet, models, &flop, &pts).unwrap()),
+        ];
+        for (what, d) in decks {
+            assert!(d.contains("compose "), "{what}: no compose line");
+            assert_eq!(let_names_on_compose_vectors(&d), Vec::<String>::new(), "{what}");
+        }
+    }
+    // The check finds such a name: the flop deck's measured delay once was `d1r`.
+    let planted = "compose d1r values 1e-9 2e-9\nforeach k 0 1\n  let x = d1r[$k]\n  meas tran o1r when v(out)=0.9 rise=1\n  let d1r = o1r - tin1\nend\n";
+    assert_eq!(let_names_on_compose_vectors(planted), vec!["d1r".to_string()]);
 }
