@@ -143,7 +143,7 @@ pub fn run_deck(dir: &Path, name: &str, deck: &str, what: &str) -> Result<Vec<Re
     }
     let deck_path = dir.join(&deck_file).display().to_string();
     let log = read_log(&dir.join(&log_file), &deck_path).map_err(|e| format!("{what}: {e}"))?;
-    check_log(&log, &deck_path).map_err(|e| format!("{what}: {e}"))?;
+    check_log(&log, deck, &deck_path).map_err(|e| format!("{what}: {e}"))?;
     let text = std::fs::read_to_string(&res).map_err(|_| {
         format!("{what}: no results file {} (log tail: {})", res.display(), tail(&log, 8))
     })?;
@@ -191,31 +191,59 @@ pub const FATAL_WORDS: [&str; 5] = ["timestep too small", "aborted", "interrupte
 /// line seen in a real log and the reason it is harmless.
 pub const HARMLESS_WARNINGS: [&str; 0] = [];
 
-/// Checks the log of an ngspice session run from deck `deck` (its path, for
-/// the error): every line that names a warning (`warning` anywhere in it,
-/// any case), every line that starts with `Error`, and every line holding
-/// one of [`FATAL_WORDS`] fails the session, with the line, its number and
-/// the source or node it names. The one kind of error line let through is a
-/// failed measurement (`Error: measure  NAME  ...` and then `Error: &NAME: no
-/// such variable.` from the echo of its value): the results file then
-/// carries `NAME=` with no value, which the caller reads as a failed
-/// measurement. Warnings are failed by default rather than picked from a
+/// Checks the log of an ngspice session (`log`) run from the deck whose text
+/// is `deck` and whose path is `deck_path` (for the error): every line that
+/// names a warning (`warning` anywhere in it, any case), every line that
+/// starts with `Error`, and every line holding one of [`FATAL_WORDS`] fails
+/// the session, with the line, its number and the source, device, node or
+/// vector it names. Warnings are failed by default rather than picked from a
 /// list of bad ones because ngspice words them in many ways (`Warning :`,
 /// `Warning:`, `warning,`, `Warning from checkvalid`) and a run goes on after
-/// each; only the lines of [`HARMLESS_WARNINGS`] pass. The circuit's title
-/// line (`Circuit: ...`, the deck's own first line) is not read. An empty log,
-/// or one that does not end with ngspice's `ngspice-NN done` line, is an
-/// error: the session did not run to its end.
-pub fn check_log(log: &str, deck: &str) -> Result<(), String> {
+/// each; only the lines of [`HARMLESS_WARNINGS`] pass.
+///
+/// The one family let through is a failed measurement and what follows from
+/// it, which the caller reads from the results file (a key with no value,
+/// an error or an expected miss): `Error: measure  NAME  ...`; then, for
+/// NAME and every vector the deck's `let` lines compute from it (found from
+/// the deck's text, transitively), `Warning from checkvalid: vector V is not
+/// available or has zero length.`, `Error: RHS "EXPR" invalid` where EXPR
+/// names such a vector, and `Error: &V: no such variable.` from the echo of
+/// its value. The circuit's title line (`Circuit: ...`, the deck's own first
+/// line) is not read. An empty log, or one that does not end with ngspice's
+/// `ngspice-NN done` line, is an error: the session did not run to its end.
+pub fn check_log(log: &str, deck: &str, deck_path: &str) -> Result<(), String> {
     if log.trim().is_empty() {
-        return Err(format!("deck {deck}: the ngspice log is empty"));
+        return Err(format!("deck {deck_path}: the ngspice log is empty"));
     }
-    let mut failed_meas: Vec<String> = Vec::new();
+    let lows: Vec<String> = log.lines().map(|l| l.trim().to_lowercase()).collect();
+    // Vectors a failed measurement left unset, and those the deck computes from them.
+    let mut unset: Vec<String> = lows
+        .iter()
+        .filter_map(|l| l.strip_prefix("error: measure ").and_then(|r| r.split_whitespace().next()).map(String::from))
+        .collect();
+    let lets: Vec<(String, Vec<String>)> = deck
+        .lines()
+        .filter_map(|l| {
+            let (lhs, rhs) = l.trim().strip_prefix("let ")?.split_once('=')?;
+            let target = identifiers(lhs).into_iter().next()?;
+            Some((target, identifiers(rhs)))
+        })
+        .collect();
+    loop {
+        let more: Vec<String> = lets
+            .iter()
+            .filter(|(t, rhs)| !unset.contains(t) && rhs.iter().any(|v| unset.contains(v)))
+            .map(|(t, _)| t.clone())
+            .collect();
+        if more.is_empty() {
+            break;
+        }
+        unset.extend(more);
+    }
+    let is_unset = |v: &str| unset.iter().any(|u| u == v);
     let mut bad: Vec<String> = Vec::new();
     let mut done = false;
-    for (i, raw) in log.lines().enumerate() {
-        let line = raw.trim();
-        let low = line.to_lowercase();
+    for (i, (raw, low)) in log.lines().zip(&lows).enumerate() {
         if low.starts_with("circuit:") {
             continue;
         }
@@ -223,21 +251,24 @@ pub fn check_log(log: &str, deck: &str) -> Result<(), String> {
             done = true;
             continue;
         }
-        if let Some(rest) = low.strip_prefix("error: measure ") {
-            if let Some(name) = rest.split_whitespace().next() {
-                failed_meas.push(name.to_string());
-                continue;
-            }
-        }
-        if let Some(name) = low.strip_prefix("error: &").and_then(|r| r.strip_suffix(": no such variable.")) {
-            if failed_meas.iter().any(|m| m == name) {
-                continue;
-            }
+        let from_failed_meas = low.starts_with("error: measure ")
+            || low
+                .strip_prefix("warning from checkvalid: vector ")
+                .and_then(|r| r.strip_suffix(" is not available or has zero length."))
+                .is_some_and(|v| is_unset(v))
+            || low
+                .strip_prefix("error: rhs \"")
+                .and_then(|r| r.strip_suffix("\" invalid"))
+                .is_some_and(|e| identifiers(e).iter().any(|v| is_unset(v)))
+            || low.strip_prefix("error: &").and_then(|r| r.strip_suffix(": no such variable.")).is_some_and(|v| is_unset(v));
+        if from_failed_meas {
+            continue;
         }
         let warning = low.contains("warning") && !HARMLESS_WARNINGS.iter().any(|h| low.starts_with(h));
         let error = low.starts_with("error");
         let fatal = FATAL_WORDS.iter().any(|w| low.contains(w));
         if warning || error || fatal {
+            let line = raw.trim();
             let named = named_in(line).map(|n| format!(" [{n}]")).unwrap_or_default();
             bad.push(format!("line {}: {line}{named}", i + 1));
         }
@@ -246,14 +277,25 @@ pub fn check_log(log: &str, deck: &str) -> Result<(), String> {
         let n = bad.len();
         bad.truncate(6);
         return Err(format!(
-            "deck {deck}: ngspice reported {n} warning or error line(s), so the deck did not simulate what it was written to: {}",
+            "deck {deck_path}: ngspice reported {n} warning or error line(s), so the deck did not simulate what it was written to: {}",
             bad.join(" | ")
         ));
     }
     if !done {
-        return Err(format!("deck {deck}: the ngspice log ends before the session's end (no 'ngspice-NN done' line): {}", tail(log, 4)));
+        return Err(format!("deck {deck_path}: the ngspice log ends before the session's end (no 'ngspice-NN done' line): {}", tail(log, 4)));
     }
     Ok(())
+}
+
+/// The names in an ngspice expression or `let` target, lower case: runs of
+/// letters, digits and `_` that start with a letter (`abs(sb)` gives `abs`
+/// and `sb`; `cxt[$j]` gives `cxt` and `j`).
+fn identifiers(text: &str) -> Vec<String> {
+    text.to_lowercase()
+        .split(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
+        .filter(|t| t.chars().next().is_some_and(|c| c.is_ascii_alphabetic()))
+        .map(String::from)
+        .collect()
 }
 
 /// Reads the log of the session run from deck `deck`: a log that cannot be

@@ -442,7 +442,7 @@ pub fn run_path(inp: &PathSimInput, run_dir: &std::path::Path) -> Result<PathRun
     let log_path = run_dir.join("path.log");
     let deck_path = run_dir.join("path.sp").display().to_string();
     let log = crate::sim::ngspice::read_log(&log_path, &deck_path).map_err(|e| format!("path sim: {e}"))?;
-    crate::sim::ngspice::check_log(&log, &deck_path).map_err(|e| format!("path sim: {e}"))?;
+    crate::sim::ngspice::check_log(&log, &text, &deck_path).map_err(|e| format!("path sim: {e}"))?;
     let res = std::fs::read_to_string(&res_path)
         .map_err(|e| format!("path sim: no results {} ({e}); see {}/path.log", res_path.display(), run_dir.display()))?;
     parse_results(&res, inp, &events, &probes)

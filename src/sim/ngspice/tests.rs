@@ -82,17 +82,33 @@ fn log(middle: &str) -> String {
 
 const DECK: &str = "/runs/sim/w0/verify.sp";
 
+/// The control lines of a deck that computes vectors from its measurements
+/// (as the characterization and direct-run decks do).
+const TEXT: &str = "\
+.control
+  meas tran tob when v(out)=0.900000 rise=1 td=$tf0
+  meas tran tb1 when v(out)=0.360000 rise=1 td=$tf0
+  meas tran tb2 when v(out)=1.440000 rise=1 td=$tf0
+  meas tran o1f when v(out)=0.9 fall=1 td=1e-9
+  let db = tob - tinf
+  let sb = tb2 - tb1
+  let tb = abs(sb)
+  let dl1f = o1f - tin1
+  let x = d1r[$k]
+.endc
+";
+
 #[test]
 fn a_normal_log_passes() {
-    check_log(&log(""), DECK).unwrap();
+    check_log(&log(""), TEXT, DECK).unwrap();
     // A title that happens to say "warning" is the deck's own line.
-    check_log(&log("").replace("Circuit: * eclat", "Circuit: * warning: eclat"), DECK).unwrap();
+    check_log(&log("").replace("Circuit: * eclat", "Circuit: * warning: eclat"), TEXT, DECK).unwrap();
 }
 
 #[test]
 fn non_increasing_pwl_fails_naming_the_deck_and_the_source() {
     let l = log("Warning : voltage source vd has non-increasing PWL time points.\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000\n");
-    let e = check_log(&l, DECK).unwrap_err();
+    let e = check_log(&l, TEXT, DECK).unwrap_err();
     assert!(e.contains("deck /runs/sim/w0/verify.sp") && e.contains("[source vd]") && e.contains("non-increasing PWL"), "{e}");
     let n = HEAD.lines().count() + 1;
     assert!(e.contains(&format!("line {n}:")), "{e}");
@@ -115,7 +131,7 @@ fn each_kind_of_warning_or_error_fails_with_what_it_names() {
         ("Error: &y: no such variable.\n", "&y"),
     ];
     for (middle, want) in cases {
-        let e = check_log(&log(middle), DECK).unwrap_err();
+        let e = check_log(&log(middle), TEXT, DECK).unwrap_err();
         assert!(e.contains(DECK) && e.contains(want), "{middle:?}: {e}");
     }
 }
@@ -124,25 +140,61 @@ fn each_kind_of_warning_or_error_fails_with_what_it_names() {
 fn one_bad_line_among_good_ones_fails() {
     let good = "tin1                =  8.619562e-09\ntin2                =  1.689292e-08\n".repeat(50);
     let l = log(&format!("{good}Warning : voltage source vclk has non-increasing PWL time points.\n{good}"));
-    let e = check_log(&l, DECK).unwrap_err();
+    let e = check_log(&l, TEXT, DECK).unwrap_err();
     assert!(e.contains("[source vclk]") && e.contains("1 warning or error line"), "{e}");
 }
 
 #[test]
 fn a_failed_measurement_passes_to_the_results_reader() {
     let l = log("Error: measure  o1f  when(WHEN) : out of interval\n meas tran o1f when v(out)=0.9 fall=1 td=1e-9 failed!\nError: &o1f: no such variable.\n");
-    check_log(&l, DECK).unwrap();
+    check_log(&l, TEXT, DECK).unwrap();
     // Its echo names only the measurement that failed: another variable's is an error.
     let l = log("Error: measure  o1f  when(WHEN) : out of interval\nError: &o2f: no such variable.\n");
-    assert!(check_log(&l, DECK).unwrap_err().contains("&o2f"));
+    assert!(check_log(&l, TEXT, DECK).unwrap_err().contains("&o2f"));
+    // What follows from failed measurements in a characterization deck (a
+    // wrong sense: the output does not rise after the input's fall), as the
+    // log of that run printed it: the vectors computed from them are unset
+    // too, through two lets (sb from tb1 and tb2, tb from sb).
+    let cascade = "\
+Error: measure  tob  when(WHEN) : out of interval
+ meas tran tob when v(out)=0.900000 rise=1 td=1.6E-09 failed!
+Error: measure  tb1  when(WHEN) : out of interval
+ meas tran tb1 when v(out)=0.360000 rise=1 td=1.6E-09 failed!
+Error: measure  tb2  when(WHEN) : out of interval
+ meas tran tb2 when v(out)=1.440000 rise=1 td=1.6E-09 failed!
+Warning from checkvalid: vector tob is not available or has zero length.
+Error: RHS \"tob - tinf\" invalid
+Warning from checkvalid: vector tb2 is not available or has zero length.
+Error: RHS \"tb2 - tb1\" invalid
+Error: &tob: no such variable.
+Error: &db: no such variable.
+Error: &sb: no such variable.
+Warning from checkvalid: vector sb is not available or has zero length.
+Error: RHS \"abs(sb)\" invalid
+Warning from checkvalid: vector tb is not available or has zero length.
+";
+    check_log(&log(cascade), TEXT, DECK).unwrap();
+    // The same lines for vectors no failed measurement left unset fail.
+    for other in [
+        "Warning from checkvalid: vector tin1 is not available or has zero length.\n",
+        "Error: RHS \"tin1 + 1\" invalid\n",
+        "Error: &dl1f: no such variable.\n",
+    ] {
+        let e = check_log(&log(&format!("{cascade}{other}")), TEXT, DECK).unwrap_err();
+        assert!(e.contains("1 warning or error line"), "{other:?}: {e}");
+    }
+    // dl1f is computed from o1f: unset once o1f's measurement failed.
+    check_log(&log("Error: measure  o1f  when(WHEN) : out of interval\nError: &dl1f: no such variable.\n"), TEXT, DECK).unwrap();
+    // Without the deck's text, a computed vector's lines are errors.
+    assert!(check_log(&log(cascade), "", DECK).is_err());
 }
 
 #[test]
 fn an_empty_cut_or_missing_log_is_an_error() {
-    assert!(check_log("", DECK).unwrap_err().contains("empty"));
-    assert!(check_log("\n  \n", DECK).unwrap_err().contains("empty"));
+    assert!(check_log("", TEXT, DECK).unwrap_err().contains("empty"));
+    assert!(check_log("\n  \n", TEXT, DECK).unwrap_err().contains("empty"));
     // The session stopped before its end: no 'done' line.
-    let e = check_log(HEAD, DECK).unwrap_err();
+    let e = check_log(HEAD, TEXT, DECK).unwrap_err();
     assert!(e.contains(DECK) && e.contains("ends before"), "{e}");
     let e = read_log(Path::new("/nonexistent/verify.log"), DECK).unwrap_err();
     assert!(e.contains("/nonexistent/verify.log") && e.contains(DECK), "{e}");
