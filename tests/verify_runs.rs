@@ -48,6 +48,28 @@ fn dfxtp_verify_one_point() {
 }
 
 #[test]
+fn dfxtp_verify_two_points_in_one_session() {
+    // Two points in one session: the second row loads its own data edges
+    // (a deck whose delay vectors were named like the data edge's columns
+    // d1r and d2f ran its second row with a PWL going back in time, which
+    // ngspice only warns of; the session's log check fails on that warning).
+    let common::PlainCell { mut spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__dfxtp_1", "verify_dfxtp_two");
+    spec.sample.input.mode = InputMode::Ramp;
+    let pts = [cell.unseen[0], cell.unseen[1]];
+    assert_ne!(pts[0], pts[1]);
+    let v = verify_points(&spec, &h, &models, &cell, &net, None, &pts, &dir).unwrap();
+    assert_eq!(v.len(), 4);
+    let log = std::fs::read_to_string(dir.join("w0/verify.log")).expect("the session's log");
+    assert!(!log.to_lowercase().contains("warning"), "{log}");
+    for (k, p) in v.iter().enumerate() {
+        assert_eq!(p.slew, pts[k / 2][0]);
+        let e = if k % 2 == 0 { Edge::Rise } else { Edge::Fall };
+        let (d, _) = p.out[&e].unwrap();
+        assert!(d > 0.1 && d < 1.0, "{p:?}");
+    }
+}
+
+#[test]
 fn a2bb2o_verify_caps() {
     let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__a2bb2o_1", "verify_caps");
     let c = verify_caps(&spec, &h, &models, &cell, &net, &dir).unwrap();
