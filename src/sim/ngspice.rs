@@ -156,7 +156,8 @@ pub fn run_deck(dir: &Path, name: &str, deck: &str, what: &str) -> Result<Vec<Re
 /// - a PWL source whose time points do not increase (in the netlist or set
 ///   by `alter`, times going back or two equal times):
 ///   `Warning : voltage source vd has non-increasing PWL time points.`,
-///   and the run goes on with the source turned into a step;
+///   and the run goes on (exit status 0, measurements written) with a
+///   source that is not the PWL written;
 /// - a `.model` parameter it does not know: `Warning: Model issue on line 4 :`
 ///   and `unrecognized parameter (xyz) - ignored`, the run goes on;
 /// - an `alter` of a device that does not exist, or of a parameter a device
@@ -184,11 +185,14 @@ pub fn run_deck(dir: &Path, name: &str, deck: &str, what: &str) -> Result<Vec<Re
 pub const FATAL_WORDS: [&str; 5] = ["timestep too small", "aborted", "interrupted", "solution failed", "fatal"];
 
 /// Warning lines seen in the logs of normal sessions that do not change what
-/// a deck simulates, as lower-case prefixes. Empty: the logs of a full run
-/// (characterization, direct runs, capacitance and path sessions, both input
-/// modes) printed no warning line but the non-increasing PWL warnings of the
-/// flop direct runs, which were a fault of those decks. An entry needs the
-/// line seen in a real log and the reason it is harmless.
+/// a deck simulates, as lower-case prefixes. Empty: the session logs of a
+/// CI-spec main job at 09c953f (gate- and ramp-driven characterization,
+/// gate-driven direct runs, the capacitance runs of both methods, the path
+/// run) held no warning line but the non-increasing PWL warnings of the
+/// flop direct runs, which were a fault of those decks (their delay vectors
+/// overwrote the data edge's columns), and no error line but that fault's
+/// and failed measurements. An entry needs the line seen in a real log and
+/// the reason it is harmless.
 pub const HARMLESS_WARNINGS: [&str; 0] = [];
 
 /// Checks the log of an ngspice session (`log`) run from the deck whose text
