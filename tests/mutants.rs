@@ -1,4 +1,4 @@
-//! The review's surviving mutants, each killed by a named unit test. Every patch
+//! The surviving mutants of the mutation draws, each killed by a named unit test. Every patch
 //! in tests/mutants/ is a deliberate test bug: one changed line in a copy of the
 //! source tree. Its first line says so and names the mutant; a line
 //! `# killed-by: <test path>` names the unit test that must fail on it. This
@@ -14,9 +14,10 @@ use common::{copy_tree, top};
 use std::path::Path;
 use std::process::Command;
 
-/// The mutants of the review's draw that survived the unit tests (issue 5,
-/// section 3), by id. Each must have exactly one patch tests/mutants/<id>-*.patch.
-const MUTANTS: [&str; 7] = ["M1", "M2", "M3", "M5", "M7", "M8", "M9"];
+/// The mutants that survived the unit tests, by id: those of the review's
+/// draw (issue 5, section 3) and M16 to M23 of issue 19's second draw (seed
+/// 20261219). Each must have exactly one patch tests/mutants/<id>-*.patch.
+const MUTANTS: [&str; 15] = ["M1", "M2", "M3", "M5", "M7", "M8", "M9", "M16", "M17", "M18", "M19", "M20", "M21", "M22", "M23"];
 
 /// One mutant: its patch and the unit test that must fail on it.
 struct Mutant {

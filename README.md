@@ -84,7 +84,7 @@ lists every such override in force and the command as it was run.
 |---|---|---|
 | src/spec.rs | the specification, checked on reading (each error names its field) | spec/eclat.toml |
 | src/formats/ | readers and writers side by side | liberty/ (syntax, reader, writer, lookup, units, function strings, round-trip compare), lef, netlist, spef, sdf, sdc, verilog |
-| src/sim/ | everything that writes or runs an ngspice deck | ngspice (runner, result reader), pool (worker pool, longest first, progress), cost (expected session lengths), models (the run's cut-down model include), netlists (a kind's simulation netlists: extraction and LVS, or the kit subcircuit), characterize (templates/spice/char_*.sp), verify (the independent direct runs, templates/spice/verify_*.sp; it shares no code with characterize), pathsim (templates/spice/path.sp) |
+| src/sim/ | everything that writes or runs an ngspice deck | ngspice (runner, result reader, log check: every session's log is read and a warning or error line in it, a timestep failure, an empty or cut log fails the session, naming the deck and the source; a failed measurement goes to the result reader), pool (worker pool, longest first, progress), cost (expected session lengths), models (the run's cut-down model include), netlists (a kind's simulation netlists: extraction and LVS, or the kit subcircuit), characterize (templates/spice/char_*.sp), verify (the independent direct runs, templates/spice/verify_*.sp; it shares no code with characterize), pathsim (templates/spice/path.sp) |
 | src/tools/ | the other tools | magic (extraction, templates/magic/), netgen (LVS and its verdict over cells, templates/netgen/), sta/ (OpenSTA runs, report_checks reader, message check, CRPR, templates/tcl/), yosys (mapping check, templates/yosys/), liberty_read (OpenSTA and Yosys read a Liberty), tool lookup |
 | src/judge/ | every comparison and verdict | stats, gate, unseen (direct runs to model predictions, tightness table), select (what is left out), coverage (which paths a library can time), correlate, unmet |
 | src/run/ | the main job | mod (stages in order, the one pool, verdict), cpu (CPU time from /proc), library (one netlist kind, a function a stage), path_stage (the spine), folder (the run folder's mark and atomic writes), provenance, report, publish |
@@ -248,16 +248,25 @@ judges it.
   both orders, interpolation, parsers, spec checks). No unit test runs a tool.
 - Tool tests (Magic, Netgen, ngspice, OpenSTA, Yosys runs) and the command-line
   tests are under tests/.
-- The review's mutants (tests/mutants.rs): each patch in tests/mutants/ is one
-  changed line from the review's mutation draw; the test applies it to a copy
-  of the tree and requires the unit test its header names to run and fail.
+- The mutants (tests/mutants.rs): each patch in tests/mutants/ is one changed
+  line from a mutation draw (the review's; M16 to M23 from issue 19's second
+  draw); the test applies it to a copy of the tree and requires the unit test
+  its header names to run and fail.
   M1 -> judge::unseen::tests::worst_side_state_is_the_greatest,
   M2 -> judge::gate::tests::unseen_figure_is_the_worst_relative_error,
   M3 -> formats::liberty::lookup::tests::off_grid_last_interval,
   M5 -> judge::unseen::tests::side_spread_is_the_greatest_over_points,
   M7 -> judge::unseen::tests::flop_crossing_is_the_nearest_to_the_clock_edge,
   M8 -> formats::lef::tests::quoted_string_inside_routing_layer,
-  M9 -> tools::sta::path_report::tests::coarse_token_keeps_fine_tolerance.
+  M9 -> tools::sta::path_report::tests::coarse_token_keeps_fine_tolerance,
+  M16 -> sim::verify::tests::ramp_comb_deck_times_each_edge_by_its_own_ramp,
+  M17 -> sim::verify::tests::ramp_flop_deck_data_moves_forward_between_clock_edges,
+  M18 -> run::path_stage::tests::unequal_derates_are_checked_on_their_own_side,
+  M19 -> formats::liberty::syntax::tests::a_second_token_after_a_simple_value_is_an_error_on_its_line,
+  M20 -> sim::characterize::tests::thresholds_and_ramps,
+  M21 -> sim::verify::tests::gate_tunings_wait_for_their_own_edges_ramp,
+  M22 -> run::report::tests::step_rule_figures_equal_the_spec,
+  M23 -> sim::characterize::tests::step_rule_counts_the_faster_input_ramp.
 - The planted faults (tests/planted_faults.rs) apply each patch in tests/faults/
   to a copy of the tree, build it and run it on the CI spec's sample (gate
   input, measured stress parameters); the named gate must miss on the named
