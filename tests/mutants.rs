@@ -18,10 +18,12 @@ use std::process::Command;
 
 /// The mutants that survived the unit tests, by id: the review's draw (issue
 /// 5, section 3: M1 to M9), issue 19's draws over the judging code (M10 to
-/// M15) and the six issue 19 found by reading (M24 to M29). Each must have
-/// exactly one patch tests/mutants/<id>-*.patch.
-const MUTANTS: [&str; 19] = [
-    "M1", "M2", "M3", "M5", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14", "M15", "M24", "M25", "M26", "M27", "M28", "M29",
+/// M15) and over sim, formats and run (M16 to M23, seed 20261219), and the six
+/// issue 19 found by reading (M24 to M29). Each must have exactly one patch
+/// tests/mutants/<id>-*.patch.
+const MUTANTS: [&str; 27] = [
+    "M1", "M2", "M3", "M5", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14", "M15", "M16", "M17", "M18", "M19", "M20", "M21", "M22",
+    "M23", "M24", "M25", "M26", "M27", "M28", "M29",
 ];
 
 /// One mutant: its patch and the unit test that must fail on it.

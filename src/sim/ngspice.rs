@@ -3,7 +3,9 @@
 //! A deck is written into a run folder beside a copy of the kit's spinit (as
 //! `.spiceinit`), run with `ngspice -b DECK -o LOG`, and its `.control` block
 //! appends lines `RES key=value ...` to a results file. This module writes the
-//! deck, runs it and reads the results back; a non-zero exit, a missing results
+//! deck, runs it and reads the results back; a non-zero exit, a log that
+//! cannot be read, is cut short or reports a warning or an error (see
+//! [`check_log`], which the path run's runner calls too), a missing results
 //! file, a garbled line, a missing key or a failed measurement (an empty value:
 //! ngspice leaves no vector after a failed `meas`) is an error naming what ran.
 
@@ -124,20 +126,213 @@ pub fn run_deck(dir: &Path, name: &str, deck: &str, what: &str) -> Result<Vec<Re
     if res.exists() {
         std::fs::remove_file(&res).map_err(|e| format!("{what}: cannot remove old results: {e}"))?;
     }
+    let log_path = dir.join(&log_file);
+    if log_path.exists() {
+        std::fs::remove_file(&log_path).map_err(|e| format!("{what}: cannot remove old log: {e}"))?;
+    }
     let out = crate::tools::run("ngspice", &["-b", &deck_file, "-o", &log_file], dir)?;
-    let log = std::fs::read_to_string(dir.join(&log_file)).unwrap_or_default();
     if out.code != 0 {
+        // The log's tail for the message only; the exit status is the error.
+        let text = std::fs::read_to_string(dir.join(&log_file)).unwrap_or_else(|e| format!("(no log: {e})"));
         return Err(format!(
             "{what}: ngspice exited with {} in {} (log tail: {})",
             out.code,
             dir.display(),
-            tail(&format!("{log}{}{}", out.stdout, out.stderr), 8)
+            tail(&format!("{text}{}{}", out.stdout, out.stderr), 8)
         ));
     }
+    let deck_path = dir.join(&deck_file).display().to_string();
+    let log = read_log(&dir.join(&log_file), &deck_path).map_err(|e| format!("{what}: {e}"))?;
+    check_log(&log, deck, &deck_path).map_err(|e| format!("{what}: {e}"))?;
     let text = std::fs::read_to_string(&res).map_err(|_| {
         format!("{what}: no results file {} (log tail: {})", res.display(), tail(&log, 8))
     })?;
     parse_results(&text, what)
+}
+
+/// Lines of a session's log that changed what the deck simulates, or that
+/// stopped it: [`check_log`] fails on each of them. What ngspice-45 prints
+/// (measured with small decks and on the logs of a full run):
+/// - a PWL source whose time points do not increase (in the netlist or set
+///   by `alter`, times going back or two equal times):
+///   `Warning : voltage source vd has non-increasing PWL time points.`,
+///   and the run goes on (exit status 0, measurements written) with a
+///   source that is not the PWL written;
+/// - a `.model` parameter it does not know: `Warning: Model issue on line 4 :`
+///   and `unrecognized parameter (xyz) - ignored`, the run goes on;
+/// - an `alter` of a device that does not exist, or of a parameter a device
+///   does not have: `Error: no such device or model name cx`,
+///   `Error: no such parameter nosuch.`, the run goes on without the change;
+/// - a vector used where it is not one (a `let` in the loop that overwrote a
+///   const vector of the same name): `Error: indexing a scalar (d1r)`,
+///   `Error: Can't evaluate "d1r[1]"`, the set variable keeps its old value;
+/// - a node without a DC path: `Warning: singular matrix:  check node c`;
+/// - a time step that fails: `Warning: Dynamic gmin stepping failed`,
+///   `Error: Transient op failed, timestep too small` (at the operating
+///   point), or mid-run only `doAnalyses: TRAN:  Timestep too small; time =
+///   ..., timestep = ...: trouble with node "b"` and `tran simulation(s)
+///   aborted`, with exit status 0 and the measurements before the abort left
+///   in place.
+///
+/// Not in the log at all (so no log check can see them): a PULSE whose times
+/// are inconsistent (a pulse width and edges longer than its period, a
+/// negative edge time) and an unknown parameter on a subcircuit instance (the
+/// kit's `sky130_fd_pr__nfet_01v8 ... bogus=3`). An unknown parameter on a
+/// device line, a missing model or subcircuit and a missing include stop
+/// ngspice with a non-zero exit (`unknown parameter (bogus)`, `could not find
+/// a valid modelname`, `unknown subckt`), which [`run_deck`] reports before
+/// the log is read.
+pub const FATAL_WORDS: [&str; 5] = ["timestep too small", "aborted", "interrupted", "solution failed", "fatal"];
+
+/// Warning lines seen in the logs of normal sessions that do not change what
+/// a deck simulates, as lower-case prefixes. Empty: the session logs of a
+/// CI-spec main job at 09c953f (gate- and ramp-driven characterization,
+/// gate-driven direct runs, the capacitance runs of both methods, the path
+/// run) held no warning line but the non-increasing PWL warnings of the
+/// flop direct runs, which were a fault of those decks (their delay vectors
+/// overwrote the data edge's columns), and no error line but that fault's
+/// and failed measurements. An entry needs the line seen in a real log and
+/// the reason it is harmless.
+pub const HARMLESS_WARNINGS: [&str; 0] = [];
+
+/// Checks the log of an ngspice session (`log`) run from the deck whose text
+/// is `deck` and whose path is `deck_path` (for the error): every line that
+/// names a warning (`warning` anywhere in it, any case), every line that
+/// starts with `Error`, and every line holding one of [`FATAL_WORDS`] fails
+/// the session, with the line, its number and the source, device, node or
+/// vector it names. Warnings are failed by default rather than picked from a
+/// list of bad ones because ngspice words them in many ways (`Warning :`,
+/// `Warning:`, `warning,`, `Warning from checkvalid`) and a run goes on after
+/// each; only the lines of [`HARMLESS_WARNINGS`] pass.
+///
+/// The one family let through is a failed measurement and what follows from
+/// it, which the caller reads from the results file (a key with no value,
+/// an error or an expected miss): `Error: measure  NAME  ...`; then, for
+/// NAME and every vector the deck's `let` lines compute from it (found from
+/// the deck's text, transitively), `Warning from checkvalid: vector V is not
+/// available or has zero length.`, `Error: RHS "EXPR" invalid` where EXPR
+/// names such a vector, and `Error: &V: no such variable.` from the echo of
+/// its value. The circuit's title line (`Circuit: ...`, the deck's own first
+/// line) is not read. An empty log, or one that does not end with ngspice's
+/// `ngspice-NN done` line, is an error: the session did not run to its end.
+pub fn check_log(log: &str, deck: &str, deck_path: &str) -> Result<(), String> {
+    if log.trim().is_empty() {
+        return Err(format!("deck {deck_path}: the ngspice log is empty"));
+    }
+    let lows: Vec<String> = log.lines().map(|l| l.trim().to_lowercase()).collect();
+    // Vectors a failed measurement left unset, and those the deck computes from them.
+    let mut unset: Vec<String> = lows
+        .iter()
+        .filter_map(|l| l.strip_prefix("error: measure ").and_then(|r| r.split_whitespace().next()).map(String::from))
+        .collect();
+    let lets: Vec<(String, Vec<String>)> = deck
+        .lines()
+        .filter_map(|l| {
+            let (lhs, rhs) = l.trim().strip_prefix("let ")?.split_once('=')?;
+            let target = identifiers(lhs).into_iter().next()?;
+            Some((target, identifiers(rhs)))
+        })
+        .collect();
+    loop {
+        let more: Vec<String> = lets
+            .iter()
+            .filter(|(t, rhs)| !unset.contains(t) && rhs.iter().any(|v| unset.contains(v)))
+            .map(|(t, _)| t.clone())
+            .collect();
+        if more.is_empty() {
+            break;
+        }
+        unset.extend(more);
+    }
+    let is_unset = |v: &str| unset.iter().any(|u| u == v);
+    let mut bad: Vec<String> = Vec::new();
+    let mut done = false;
+    for (i, (raw, low)) in log.lines().zip(&lows).enumerate() {
+        if low.starts_with("circuit:") {
+            continue;
+        }
+        if low.starts_with("ngspice-") && low.ends_with(" done") {
+            done = true;
+            continue;
+        }
+        let from_failed_meas = low.starts_with("error: measure ")
+            || low
+                .strip_prefix("warning from checkvalid: vector ")
+                .and_then(|r| r.strip_suffix(" is not available or has zero length."))
+                .is_some_and(|v| is_unset(v))
+            || low
+                .strip_prefix("error: rhs \"")
+                .and_then(|r| r.strip_suffix("\" invalid"))
+                .is_some_and(|e| identifiers(e).iter().any(|v| is_unset(v)))
+            || low.strip_prefix("error: &").and_then(|r| r.strip_suffix(": no such variable.")).is_some_and(|v| is_unset(v));
+        if from_failed_meas {
+            continue;
+        }
+        let warning = low.contains("warning") && !HARMLESS_WARNINGS.iter().any(|h| low.starts_with(h));
+        let error = low.starts_with("error");
+        let fatal = FATAL_WORDS.iter().any(|w| low.contains(w));
+        if warning || error || fatal {
+            let line = raw.trim();
+            let named = named_in(line).map(|n| format!(" [{n}]")).unwrap_or_default();
+            bad.push(format!("line {}: {line}{named}", i + 1));
+        }
+    }
+    if !bad.is_empty() {
+        let n = bad.len();
+        bad.truncate(6);
+        return Err(format!(
+            "deck {deck_path}: ngspice reported {n} warning or error line(s), so the deck did not simulate what it was written to: {}",
+            bad.join(" | ")
+        ));
+    }
+    if !done {
+        return Err(format!("deck {deck_path}: the ngspice log ends before the session's end (no 'ngspice-NN done' line): {}", tail(log, 4)));
+    }
+    Ok(())
+}
+
+/// The names in an ngspice expression or `let` target, lower case: runs of
+/// letters, digits and `_` that start with a letter (`abs(sb)` gives `abs`
+/// and `sb`; `cxt[$j]` gives `cxt` and `j`).
+fn identifiers(text: &str) -> Vec<String> {
+    text.to_lowercase()
+        .split(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
+        .filter(|t| t.chars().next().is_some_and(|c| c.is_ascii_alphabetic()))
+        .map(String::from)
+        .collect()
+}
+
+/// Reads the log of the session run from deck `deck`: a log that cannot be
+/// read is an error naming both files, never an empty log that passes.
+pub fn read_log(log: &Path, deck: &str) -> Result<String, String> {
+    std::fs::read_to_string(log).map_err(|e| format!("deck {deck}: cannot read the ngspice log {}: {e}", log.display()))
+}
+
+/// The source, device or node an ngspice message names: `voltage source vd`,
+/// `current source ...`, `device or model name cx`, `check node c`, `trouble
+/// with node "b"`, `indexing a scalar (d1r)`.
+fn named_in(line: &str) -> Option<String> {
+    let low = line.to_lowercase();
+    for (key, what) in [
+        ("voltage source ", "source"),
+        ("current source ", "source"),
+        ("device or model name ", "device"),
+        ("check node ", "node"),
+        ("trouble with node ", "node"),
+        ("indexing a scalar (", "vector"),
+    ] {
+        if let Some(at) = low.find(key) {
+            let name: String = line[at + key.len()..]
+                .trim_start_matches('"')
+                .chars()
+                .take_while(|c| !c.is_whitespace() && !matches!(c, '"' | ')' | ':' | ','))
+                .collect();
+            if !name.is_empty() {
+                return Some(format!("{what} {name}"));
+            }
+        }
+    }
+    None
 }
 
 /// The results file a deck named `name` writes into `dir`.
