@@ -5,6 +5,7 @@
 
 mod common;
 
+use eclat::formats::netlist::NetlistKind;
 use eclat::judge::gate::{unseen_arc, UnseenLimit};
 use eclat::judge::unseen::unseen_values;
 use eclat::model::{ArcId, ArcModel, Edge, TimingSense};
@@ -192,9 +193,12 @@ fn missing_or_garbled_predriver_netlist_fails_clearly() {
 /// dfxtp_1 CLK->Q, capacitance written in fF under a pF header, a2bb2o_1 B1->X
 /// written negative_unate) on the models of the published sample library
 /// (samples/, Eclat's own extracted characterization), against gate-driven
-/// direct values at every unseen point of those arcs on Magic-extracted
-/// netlists (the chain extracted too): each faulted model misses the
-/// unseen-points gate through a value past its limit.
+/// direct values at every unseen point of those arcs on the netlists of the
+/// sample's kind (Magic-extracted with sa and sb measured from the layout, the
+/// chain too): first each model as written passes the unseen-points gate (the
+/// baseline; on extracted netlists without sa and sb, dfxtp_1's
+/// rise_transition missed it by 8.3%), then each faulted model misses it
+/// through a value past its limit.
 #[test]
 fn planted_fault_effects_miss_against_gate_driven_values() {
     let spec = common::spec(2);
@@ -202,9 +206,16 @@ fn planted_fault_effects_miss_against_gate_driven_values() {
     let dir = common::run_dir("verify_gate_faults");
     let lib = eclat::formats::liberty::read_file(&common::top().join("samples/eclat_hd_extracted_tt_025C_1v80.lib")).unwrap();
     let lim = UnseenLimit { rel: spec.limits.unseen_rel, abs_ns: spec.limits.unseen_abs_ns };
-    let ext = |c: &str| common::magic_netlist(&spec, c, &dir.join("net").join(c));
-    let pd = chain(&spec, ext);
+    // The sample library's netlist kind: "extracted", with sa and sb measured
+    // from the layout on every device (Magic, Netgen LVS, the product's
+    // netlist stage), for the cells and the pre-driver chain alike.
     let cells = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__a2bb2o_1"];
+    let mut all_cells: Vec<String> = cells.iter().map(|c| c.to_string()).collect();
+    all_cells.extend(spec.sample.input.predriver.iter().cloned());
+    let (prepared, _) = eclat::sim::netlists::prepare_with_stress(&spec, NetlistKind::Extracted, &all_cells, &dir.join("net")).unwrap();
+    let by_cell = eclat::sim::netlists::paths_by_cell(&prepared);
+    let ext = |c: &str| by_cell[c].clone();
+    let pd = chain(&spec, ext);
     let nets: Vec<PathBuf> = cells.iter().map(|c| ext(c)).collect();
     let mut all = nets.clone();
     all.extend(pd.stages.iter().map(|s| s.netlist.clone()));
@@ -241,8 +252,13 @@ fn planted_fault_effects_miss_against_gate_driven_values() {
     };
     let (dff, dff_v) = &found[0];
     let (a2, a2_v) = &found[1];
-    judge("as written", dff, dff_v);
-    judge("as written", a2, a2_v);
+    // The baseline: each model as written passes the gate against the same
+    // direct values, so that each fault's miss below is the fault's and not a
+    // miss the unfaulted model already had.
+    for (m, v) in [(dff, dff_v), (a2, a2_v)] {
+        let row = judge("as written", m, v);
+        assert!(row.pass, "baseline {} misses the unseen-points gate before any fault: {row:?}", m.arc);
+    }
     // (a) rise and fall swapped on the clock arc.
     let a = eclat::judge::unseen::swapped(dff);
     // (b) load indices written in fF under a pF header: read back 1000 times larger.
