@@ -109,7 +109,8 @@ struct Ran {
 }
 
 /// Runs `deck` in `dir` (beside a copy of the kit's spinit); a non-zero exit,
-/// an error in the log or a missing output file fails, naming `what`.
+/// a missing log, an error in the log or a missing output file fails, naming
+/// `what` and the folder.
 fn run(spec: &Spec, dir: &Path, deck: &str, what: &str) -> Ran {
     std::fs::create_dir_all(dir).unwrap();
     std::fs::copy(spec.kit_file(&spec.kit.spiceinit).expect("kit spinit"), dir.join(".spiceinit")).unwrap();
@@ -117,7 +118,10 @@ fn run(spec: &Spec, dir: &Path, deck: &str, what: &str) -> Ran {
     let t = Instant::now();
     let out = eclat::tools::run("ngspice", &["-b", "deck.sp", "-o", "deck.log"], dir).expect("ngspice runs");
     let seconds = t.elapsed().as_secs_f64();
-    let log = std::fs::read_to_string(dir.join("deck.log")).unwrap_or_default();
+    // The log is required: a run that left none cannot show it has no error.
+    let log = std::fs::read_to_string(dir.join("deck.log")).unwrap_or_else(|e| {
+        panic!("{what}: no deck.log in {} ({e}); ngspice exited with {}: {} {}", dir.display(), out.code, out.stdout, out.stderr)
+    });
     assert_eq!(out.code, 0, "{what}: ngspice exited with {} in {}: {log}", out.code, dir.display());
     assert!(!log.to_ascii_lowercase().contains("error"), "{what}: the log names an error: {log}");
     let res = std::fs::read_to_string(dir.join("res.txt")).unwrap_or_else(|e| panic!("{what}: no res.txt: {e}"));
