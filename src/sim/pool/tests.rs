@@ -174,13 +174,38 @@ fn the_estimate_left_weighs_the_lengths_left() {
     assert_eq!(p.count(&mut t, "long", true, 6.0, 6.0, 6.0), "[s] job 1/3 done in 6.0 s: long; 6.0 s elapsed, about 2 s left");
 }
 
+/// Each task sleeps a known time and measures its own wall time inside the
+/// task; the pool's time for it wraps the task's own run, so it is at least the
+/// task's own measure, which is at least the sleep. The tasks' lengths put the
+/// start order (1, 2, 0) apart from the task order, and their sleeps (90, 0 and
+/// 30 ms) differ, so times given back in start order, or all the same, or
+/// zero, fail: the bounds are lower bounds only (a sleep never ends early), so
+/// a slow machine cannot fail it, and no time is compared with an upper bound.
 #[test]
 fn timed_results_come_back_in_task_order_with_a_time_each() {
     let r = root("timed");
-    let tasks: Vec<Task<usize>> = [1.0, 4.0, 2.0].iter().enumerate().map(|(i, c)| Task::new(format!("t{i}"), *c, move |_d: &Path| Ok(i))).collect();
+    let sleeps_ms = [90u64, 0, 30];
+    let costs = [1.0, 4.0, 2.0];
+    assert_eq!(start_order(&costs), vec![1, 2, 0]);
+    let tasks: Vec<Task<(usize, f64)>> = costs
+        .iter()
+        .zip(sleeps_ms)
+        .enumerate()
+        .map(|(i, (c, ms))| {
+            Task::new(format!("t{i}"), *c, move |_d: &Path| {
+                let t = Instant::now();
+                std::thread::sleep(std::time::Duration::from_millis(ms));
+                Ok((i, t.elapsed().as_secs_f64()))
+            })
+        })
+        .collect();
     let out = run_tasks_timed("test", 2, &r, tasks).unwrap();
-    assert_eq!(out.iter().map(|(v, _)| *v).collect::<Vec<_>>(), vec![0, 1, 2]);
-    assert!(out.iter().all(|(_, s)| s.is_finite() && *s >= 0.0));
+    assert_eq!(out.iter().map(|((i, _), _)| *i).collect::<Vec<_>>(), vec![0, 1, 2]);
+    for (k, ((i, own), pool)) in out.iter().enumerate() {
+        let slept = sleeps_ms[k] as f64 / 1000.0;
+        assert!(*own >= slept, "task {i}: own time {own} s, slept {slept} s");
+        assert!(pool.is_finite() && *pool >= *own, "task {i}: pool time {pool} s, less than its own time {own} s");
+    }
     let bad: Vec<Task<usize>> = vec![Task::new("b".into(), 1.0, |_d: &Path| Err("no".into()))];
     assert!(run_tasks_timed("test", 1, &r, bad).unwrap_err().contains("job 0 (b): no"));
 }
