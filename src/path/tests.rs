@@ -12,15 +12,23 @@ pub(crate) fn spine() -> (Spec, Path) {
     (s, p)
 }
 
-/// Compares written text with the committed case tests/cases/path/<name>;
-/// with ECLAT_WRITE_CASES=1 in the environment it writes the case instead.
-pub(crate) fn check_case(name: &str, text: &str) {
+/// A regression check, not a check of correctness: compares written text with
+/// the committed case tests/cases/path/<name>, a file the product itself wrote
+/// (with ECLAT_WRITE_CASES=1 in the environment it writes the case instead), so
+/// it shows only that the output did not change since the case was written.
+/// It is not a check of the text's content: that rests on each caller's own
+/// asserts. A check by another tool exists for three of the files and is not
+/// part of this one: tests/sta.rs (din_hold_and_setup_met_with_kit_lib) has
+/// OpenSTA read the committed spine.v, spine.spef and spine.sdc and fails on a
+/// line that starts with Warning or Error; no tool test reads
+/// spine_synthetic.sdf.
+pub(crate) fn regression_check_case(name: &str, text: &str) {
     let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/path").join(name);
     if std::env::var("ECLAT_WRITE_CASES").is_ok_and(|v| v == "1") {
         std::fs::write(&p, text).unwrap();
     }
     let case = std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("case {}: {e}", p.display()));
-    assert_eq!(text, case, "written text differs from case {name}");
+    assert_eq!(text, case, "regression check: written text differs from the committed case {name} (written by an earlier version)");
 }
 
 #[test]

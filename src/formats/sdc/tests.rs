@@ -31,7 +31,7 @@ fn round_trip_equals_the_spec() {
     }
     assert_eq!(d.derates.len(), 4);
     assert_eq!(d.case, s.path.ports.case);
-    crate::path::tests::check_case("spine.sdc", &text);
+    crate::path::tests::regression_check_case("spine.sdc", &text);
 }
 
 #[test]

@@ -77,7 +77,7 @@ fn round_trip_of_a_synthetic_run() {
     // Case nets get no INTERCONNECT; the 8 switching nets' 9 loads do.
     assert_eq!(d.interconnects.len(), 9);
     assert!(!d.interconnects.iter().any(|i| i.from == "a2_n" || i.from == "b2"));
-    crate::path::tests::check_case("spine_synthetic.sdf", &text);
+    crate::path::tests::regression_check_case("spine_synthetic.sdf", &text);
 }
 
 #[test]

@@ -26,7 +26,7 @@ fn round_trip_totals_per_net() {
     assert_eq!(d.rc.as_deref(), Some(s.rc_corners[0].rc.as_str()));
     assert_eq!(d.corner.as_deref(), Some(s.corner.name.as_str()));
     assert_eq!(d.ports.len(), 6);
-    crate::path::tests::check_case("spine.spef", &text);
+    crate::path::tests::regression_check_case("spine.spef", &text);
 }
 
 #[test]

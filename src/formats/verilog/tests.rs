@@ -23,8 +23,9 @@ fn round_trip_of_the_spine() {
     let u = insts.iter().find(|x| x.name == "u_logic").unwrap();
     assert_eq!(u.conns.len(), 5);
     assert!(!v.contains("VPWR") && !v.contains("VGND"));
-    // The written file equals the committed case.
-    crate::path::tests::check_case("spine.v", &v);
+    // Regression check: the written file equals the committed case, which
+    // an earlier version of this code wrote.
+    crate::path::tests::regression_check_case("spine.v", &v);
 }
 
 #[test]
