@@ -265,14 +265,29 @@ fn width_change_against_tolerance() {
     }
 }
 
+/// The same tolerance on L (1% of the mean of the two values), on each side:
+/// factors 1.0095/0.9905 lie just inside, 1.0105/0.9895 just past, and 2.0 and
+/// 0.5 far past. A change past the tolerance fails with Netgen's property
+/// error at its 1% cutoff.
 #[test]
 fn length_change_against_tolerance() {
     let (spec, dir, ext, reference) = extracted("length", DFF);
     let text = std::fs::read_to_string(&ext).unwrap();
-    for (name, factor, pass) in [("l_inside", 1.0095, true), ("l_past", 1.0105, false), ("l_double", 2.0, false)] {
+    for (name, factor, pass) in [
+        ("l_up_inside", 1.0095, true),
+        ("l_up_past", 1.0105, false),
+        ("l_double", 2.0, false),
+        ("l_down_inside", 0.9905, true),
+        ("l_down_past", 0.9895, false),
+        ("l_half", 0.5, false),
+    ] {
         let (g, old, new) = scale_param(&text, "l", factor);
         let r = lvs_of(&spec, &dir, &reference, &format!("{name}.spice"), &g).unwrap();
         assert_eq!(r.matched(), pass, "{name}: l {old} -> {new}: {}", r.summary());
+        if !pass {
+            let e = r.verdict().unwrap_err();
+            assert!(e.contains("Property errors were found") && e.contains("cutoff=1%"), "{name}: l {old} -> {new}: {e}");
+        }
     }
 }
 
