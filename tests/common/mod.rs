@@ -3,6 +3,8 @@
 //! $PDK_ROOT; a missing kit or tool fails the test.
 #![allow(dead_code)]
 
+pub mod literal;
+
 use eclat::model::LibHeader;
 use eclat::spec::Spec;
 use std::path::{Path, PathBuf};
@@ -150,4 +152,9 @@ pub fn plain_drive(spec: &Spec, dir: &Path) -> eclat::sim::predriver::Predriver 
         nets.insert(c.clone(), p);
     }
     eclat::sim::predriver::build(&spec.sample.input.predriver, &kit, &nets, &ports).expect("pre-driver")
+}
+
+/// The kit's spinit (copied beside each literal deck as .spiceinit).
+pub fn spinit(spec: &Spec) -> PathBuf {
+    spec.kit_file(&spec.kit.spiceinit).expect("kit spinit")
 }
