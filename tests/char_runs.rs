@@ -4,7 +4,27 @@
 mod common;
 use eclat::sim::characterize::{characterize_caps, characterize_points};
 use eclat::model::TimingSense;
+use common::literal;
 
+/// A characterized point's four values.
+fn edges(p: &eclat::model::ArcPoint) -> literal::Edges {
+    literal::Edges { cell_rise: p.cell_rise, cell_fall: p.cell_fall, rise_transition: p.rise_transition, fall_transition: p.fall_transition }
+}
+
+/// Allowed difference from a literal deck's value: 0.5% of it or 0.3 ps,
+/// whichever is larger (the literal decks step at most 0.5 ps, the
+/// characterization decks at most 0.075 of the fastest edge).
+const REL: f64 = 0.005;
+/// See [`REL`], ns.
+const ABS_NS: f64 = 0.0003;
+
+/// a2bb2o_1 A1_N->X at four points and its three side states (A2_N low, B1
+/// and B2 not both high), each against a literal deck of the same cell, side
+/// levels and ramps (tests/common/literal.rs): every delay and transition
+/// within 0.5% or 0.3 ps of the literal deck's (measured: within 0.3 ps). A
+/// value off by a factor of 2 fails; for each side state some point's literal
+/// rise and fall values lie more than twice the allowance apart (asserted), so
+/// rise and fall swapped fail too.
 #[test]
 fn a2bb2o_a1n_2x2_all_side_states() {
     let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__a2bb2o_1", "a2bb2o_a1n");
@@ -13,29 +33,73 @@ fn a2bb2o_a1n_2x2_all_side_states() {
     let t0 = std::time::Instant::now();
     let runs = characterize_points(&spec, &h, &models, &cell, &net, &["A1_N"], &pts, None, &dir).unwrap();
     eprintln!("a2bb2o_1 A1_N: {} runs x {} points in {:.1} s", runs.len(), pts.len(), t0.elapsed().as_secs_f64());
-    assert_eq!(runs.len(), 3);
+    // The side states as literals: (A2_N, B1, B2).
+    let states = [(0u8, 0u8, 0u8), (0, 0, 1), (0, 1, 0)];
+    let mut seen: Vec<(u8, u8, u8)> = runs.iter().map(|r| (r.side["A2_N"], r.side["B1"], r.side["B2"])).collect();
+    seen.sort();
+    assert_eq!(seen, states, "side states of A1_N");
     for r in &runs {
         assert_eq!(r.sense, TimingSense::NegativeUnate);
         assert_eq!(r.points.len(), 4);
-        for p in &r.points {
-            eprintln!("{:?} {:?}", r.side, p);
-            assert!(p.cell_rise > 0.0 && p.cell_fall > 0.0);
+        let (a2n, b1, b2) = (r.side["A2_N"], r.side["B1"], r.side["B2"]);
+        let lv = |b: u8| if b == 1 { 1.8 } else { 0.0 };
+        let lit = literal::comb(
+            &common::spinit(&spec),
+            &models,
+            &net,
+            "sky130_fd_sc_hd__a2bb2o_1",
+            "in a2n b1 b2 vgnd vgnd vpwr vpwr out",
+            &[("a2n", lv(a2n)), ("b1", lv(b1)), ("b2", lv(b2))],
+            true,
+            &pts,
+            &dir.join(format!("literal_{a2n}{b1}{b2}")),
+        );
+        for (p, l) in r.points.iter().zip(&lit) {
+            eprintln!("{:?} {:?}\n  literal {:?}", r.side, p, l);
+            let what = format!("A1_N side {:?} ({} ns, {} pF)", r.side, p.slew, p.load);
+            literal::assert_edges(&edges(p), l, REL, ABS_NS, &what);
         }
+        literal::assert_swaps_caught(&lit, REL, ABS_NS, &format!("A1_N side {:?}", r.side));
     }
 }
 
+/// a2bb2o_1's four pin capacitances against a literal deck of the same method
+/// (the charge a ramp of the grid's fastest slew, 0.0230506 ns, gives the pin
+/// over its rise and takes back over its fall, the output on the second load,
+/// 0.00130547 pF; the other pins at literal side levels): each within 0.5% of
+/// the literal deck's (measured: within 0.02%). Each pin's literal rise and
+/// fall values lie more than 1% apart (asserted), so rise and fall swapped
+/// fail, as does a factor of 2.
 #[test]
 fn a2bb2o_caps() {
     let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__a2bb2o_1", "a2bb2o_caps");
     let spec = common::ramp(spec);
     let caps = characterize_caps(&spec, &h, &models, &cell, &net, &dir).unwrap();
-    assert_eq!(caps.len(), 4);
-    for c in &caps {
-        eprintln!("{c:?}");
-        assert!(c.rise > 0.0005 && c.rise < 0.01 && c.fall > 0.0005 && c.fall < 0.01, "{c:?}");
+    let pins: Vec<&str> = caps.iter().map(|c| c.pin.as_str()).collect();
+    assert_eq!(pins, ["A1_N", "A2_N", "B1", "B2"]);
+    let lit = literal::cap_by_charge(
+        &common::spinit(&spec),
+        &models,
+        &net,
+        "sky130_fd_sc_hd__a2bb2o_1",
+        literal::A2BB2O_CAP_NODES,
+        &literal::a2bb2o_cap_rows(),
+        0.0230506,
+        0.00130547,
+        &dir.join("literal"),
+    );
+    for (c, l) in caps.iter().zip(&lit) {
+        eprintln!("{c:?}\n  literal {l:?}");
     }
+    let got: Vec<(String, f64, f64)> = caps.iter().map(|c| (c.pin.clone(), c.rise, c.fall)).collect();
+    literal::assert_caps(&got, &lit, 0.005, "a2bb2o_1 characterized capacitance");
 }
 
+/// dfxtp_1 CLK->Q at two points against a literal deck of the flop (three
+/// clock rises, D settled long before each): every delay and transition within
+/// 0.5% or 0.3 ps of the literal deck's (measured: within 0.03 ps); a factor of
+/// 2 fails, and so do rise and fall swapped (the literal rise and fall values
+/// lie more than twice the allowance apart, asserted).
 #[test]
 fn dfxtp_clk_q_two_points() {
     let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__dfxtp_1", "dfxtp");
@@ -47,12 +111,21 @@ fn dfxtp_clk_q_two_points() {
     assert_eq!(runs.len(), 1);
     assert_eq!(runs[0].sense, TimingSense::NonUnate);
     assert_eq!(runs[0].points.len(), 2);
-    for p in &runs[0].points {
-        eprintln!("{p:?}");
-        assert!(p.cell_rise > 0.1 && p.cell_fall > 0.1, "{p:?}");
+    let lit = literal::flop(&common::spinit(&spec), &models, &net, &pts, &dir.join("literal"));
+    for (p, l) in runs[0].points.iter().zip(&lit) {
+        eprintln!("{p:?}\n  literal {l:?}");
+        let what = format!("dfxtp_1 CLK->Q ({} ns, {} pF)", p.slew, p.load);
+        literal::assert_edges(&edges(p), l, REL, ABS_NS, &what);
     }
+    literal::assert_swaps_caught(&lit, REL, ABS_NS, "dfxtp_1 CLK->Q");
 }
 
+/// clkbuf_4 A->X at the grid's corners (fastest slew and a light load, slowest
+/// slew and the heaviest load) against a literal deck of the buffer: every
+/// delay and transition within 0.5% or 0.3 ps of the literal deck's; a factor
+/// of 2 fails, and so do rise and fall swapped (some point's literal rise and
+/// fall delays, and some point's transitions, lie more than twice the
+/// allowance apart, asserted).
 #[test]
 fn clkbuf4_two_points() {
     let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__clkbuf_4", "clkbuf4");
@@ -61,10 +134,13 @@ fn clkbuf4_two_points() {
     let runs = characterize_points(&spec, &h, &models, &cell, &net, &[], &pts, None, &dir).unwrap();
     assert_eq!(runs.len(), 1);
     assert_eq!(runs[0].sense, TimingSense::PositiveUnate);
-    for p in &runs[0].points {
-        eprintln!("{p:?}");
-        assert!(p.cell_rise > 0.0 && p.cell_fall > 0.0);
+    let lit = literal::comb(&common::spinit(&spec), &models, &net, "sky130_fd_sc_hd__clkbuf_4", "in vgnd vgnd vpwr vpwr out", &[], false, &pts, &dir.join("literal"));
+    for (p, l) in runs[0].points.iter().zip(&lit) {
+        eprintln!("{p:?}\n  literal {l:?}");
+        let what = format!("clkbuf_4 A->X ({} ns, {} pF)", p.slew, p.load);
+        literal::assert_edges(&edges(p), l, REL, ABS_NS, &what);
     }
+    literal::assert_swaps_caught(&lit, REL, ABS_NS, "clkbuf_4 A->X");
 }
 
 #[test]

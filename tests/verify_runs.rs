@@ -4,14 +4,33 @@
 
 mod common;
 use eclat::model::Edge;
-use eclat::sim::verify::{verify_caps, verify_points};
+use common::literal;
+use eclat::sim::verify::{verify_caps, verify_points, VerifyPoint};
 use eclat::spec::InputMode;
 
+/// Allowed difference from a literal deck's value: 0.5% of it or 0.3 ps,
+/// whichever is larger (the direct runs step at most 3 ps here, the literal
+/// decks 0.5 ps; measured: within 0.25 ps).
+const REL: f64 = 0.005;
+/// See [`REL`], ns.
+const ABS_NS: f64 = 0.0003;
+
+/// a2bb2o_1 at one unseen point (0.19 ns, 0.015 pF), every input and side
+/// state; the A1_N records (three side states, each edge) against a literal
+/// deck of the same cell, side levels and ramps: the crossing that follows each
+/// input edge (the output falls after A1_N rises, rises after it falls),
+/// delay and transition, within 0.5% or 0.3 ps of the literal deck's. A factor
+/// of 2 fails, and so do rise and fall swapped (for each side state the
+/// literal rise and fall values lie more than twice the allowance apart,
+/// asserted). The far crossing of each record (the other direction, met only
+/// after the input's next edge) is that next edge's record's near crossing,
+/// shifted by the time between the two input edges (within 0.1 fs).
 #[test]
 fn a2bb2o_verify_one_unseen_point() {
     let common::PlainCell { mut spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__a2bb2o_1", "verify_a2bb2o");
     spec.sample.input.mode = InputMode::Ramp;
     let pt = cell.unseen[1];
+    assert_eq!(pt, [0.19, 0.015]);
     let t0 = std::time::Instant::now();
     let v = verify_points(&spec, &h, &models, &cell, &net, None, &[pt], &dir).unwrap();
     eprintln!("verify a2bb2o_1: {} records in {:.1} s", v.len(), t0.elapsed().as_secs_f64());
@@ -19,41 +38,102 @@ fn a2bb2o_verify_one_unseen_point() {
     assert_eq!(v.len(), 24);
     // A ramp is built to the point's slew: the record's pin slew is that slew.
     assert!(v.iter().all(|p| p.pin_slew == pt[0] && p.tuned_cap.is_none()));
-    for p in &v {
-        if p.arc.related_pin == "A1_N" && p.input_edge == Edge::Rise {
-            // Negative unate: the fall follows closely, the rise only after the input returns.
-            let (df, _) = p.out[&Edge::Fall].unwrap();
-            let (dr, _) = p.out[&Edge::Rise].unwrap();
-            assert!(df > 0.0 && df < 1.0 && dr > 1.0, "{p:?}");
-            assert_eq!(p.out_before, 1);
-        }
+    let a1n: Vec<&VerifyPoint> = v.iter().filter(|p| p.arc.related_pin == "A1_N").collect();
+    assert_eq!(a1n.len(), 6);
+    let lv = |b: u8| if b == 1 { 1.8 } else { 0.0 };
+    let mut states = Vec::new();
+    for r in a1n.iter().filter(|p| p.input_edge == Edge::Rise) {
+        let (a2n, b1, b2) = (r.side["A2_N"], r.side["B1"], r.side["B2"]);
+        states.push((a2n, b1, b2));
+        let f = a1n.iter().find(|p| p.input_edge == Edge::Fall && p.side == r.side).unwrap();
+        // Negative unate: low after the rise, high after the fall.
+        assert_eq!((r.out_before, f.out_before), (1, 0), "{r:?} {f:?}");
+        let lit = literal::comb(
+            &common::spinit(&spec),
+            &models,
+            &net,
+            "sky130_fd_sc_hd__a2bb2o_1",
+            "in a2n b1 b2 vgnd vgnd vpwr vpwr out",
+            &[("a2n", lv(a2n)), ("b1", lv(b1)), ("b2", lv(b2))],
+            true,
+            &[(pt[0], pt[1])],
+            &dir.join(format!("literal_{a2n}{b1}{b2}")),
+        );
+        let (df, tf) = r.out[&Edge::Fall].unwrap();
+        let (dr, tr) = f.out[&Edge::Rise].unwrap();
+        let got = literal::Edges { cell_rise: dr, cell_fall: df, rise_transition: tr, fall_transition: tf };
+        eprintln!("A1_N side {:?}: {got:?}\n  literal {:?}", r.side, lit[0]);
+        let what = format!("a2bb2o_1 A1_N side {:?} (verify)", r.side);
+        literal::assert_edges(&got, &lit[0], REL, ABS_NS, &what);
+        literal::assert_swaps_caught(&lit, REL, ABS_NS, &what);
+        // The far crossings: the rise after the input's rise is the one after
+        // its fall; the fall after the input's fall is the one after its next rise.
+        let gap = f.t_in - r.t_in;
+        let (far_r, _) = r.out[&Edge::Rise].unwrap();
+        assert!((far_r - (gap + dr)).abs() < 1e-4, "{what}: far rise {far_r} ns, next edge's rise {dr} ns + {gap} ns");
+        let (far_f, _) = f.out[&Edge::Fall].unwrap();
+        assert!(far_f > dr, "{what}: far fall {far_f} ns before the input's next rise");
     }
+    states.sort();
+    assert_eq!(states, [(0, 0, 0), (0, 0, 1), (0, 1, 0)], "side states of A1_N");
 }
 
+/// dfxtp_1 CLK->Q at one unseen point: the clock rise after which Q rises and
+/// the one after which it falls, each against a literal deck of the flop (its
+/// own clock and data sequence): delay and transition within 0.5% or 0.3 ps of
+/// the literal deck's; a factor of 2 fails, and so do rise and fall swapped
+/// (the literal rise and fall values lie more than twice the allowance apart,
+/// asserted). The first record's far crossing (Q falls only at the next clock
+/// rise) is the second record's near crossing shifted by the clock period
+/// (within 0.1 fs).
 #[test]
 fn dfxtp_verify_one_point() {
     let common::PlainCell { mut spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__dfxtp_1", "verify_dfxtp");
     spec.sample.input.mode = InputMode::Ramp;
-    let v = verify_points(&spec, &h, &models, &cell, &net, None, &[cell.unseen[0]], &dir).unwrap();
+    let pt = cell.unseen[0];
+    let v = verify_points(&spec, &h, &models, &cell, &net, None, &[pt], &dir).unwrap();
+    eprintln!("{v:?}");
     assert_eq!(v.len(), 2);
     assert_eq!(v[0].out_before, 0);
     assert_eq!(v[1].out_before, 1);
-    let (d, _) = v[0].out[&Edge::Rise].unwrap();
-    assert!(d > 0.1 && d < 1.0, "{:?}", v[0]);
-    let (d, _) = v[1].out[&Edge::Fall].unwrap();
-    assert!(d > 0.1 && d < 1.0, "{:?}", v[1]);
-    // The far crossing: after the rise-launching edge, Q falls only at the next edge.
-    assert!(v[0].out[&Edge::Fall].unwrap().0 > 4.0);
-    eprintln!("{v:?}");
+    let lit = literal::flop(&common::spinit(&spec), &models, &net, &[(pt[0], pt[1])], &dir.join("literal"));
+    let (dr, tr) = v[0].out[&Edge::Rise].unwrap();
+    let (df, tf) = v[1].out[&Edge::Fall].unwrap();
+    let got = literal::Edges { cell_rise: dr, cell_fall: df, rise_transition: tr, fall_transition: tf };
+    eprintln!("dfxtp_1 {pt:?}: {got:?}\n  literal {:?}", lit[0]);
+    literal::assert_edges(&got, &lit[0], REL, ABS_NS, "dfxtp_1 CLK->Q (verify)");
+    literal::assert_swaps_caught(&lit, REL, ABS_NS, "dfxtp_1 CLK->Q (verify)");
+    let gap = v[1].t_in - v[0].t_in;
+    let (far, _) = v[0].out[&Edge::Fall].unwrap();
+    assert!((far - (gap + df)).abs() < 1e-4, "far fall {far} ns, next edge's fall {df} ns + {gap} ns");
 }
 
+/// a2bb2o_1's four pin capacitances by the direct runs' RC method against a
+/// literal deck of the same method (a 1 ps step through 50 kohm, the time to
+/// the pin's 0.9 V crossing over R ln 2; the output on the second load,
+/// 0.00130547 pF; the other pins at literal side levels): each within 0.5% of
+/// the literal deck's (measured: within 0.04%); each pin's literal rise and
+/// fall values lie more than 1% apart (asserted), so rise and fall swapped
+/// fail, as does a factor of 2.
 #[test]
 fn a2bb2o_verify_caps() {
     let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__a2bb2o_1", "verify_caps");
     let c = verify_caps(&spec, &h, &models, &cell, &net, &dir).unwrap();
-    assert_eq!(c.len(), 4);
-    for x in &c {
-        eprintln!("{x:?}");
-        assert!(x.rise > 0.0005 && x.rise < 0.01 && x.fall > 0.0005 && x.fall < 0.01, "{x:?}");
+    let pins: Vec<&str> = c.iter().map(|x| x.pin.as_str()).collect();
+    assert_eq!(pins, ["A1_N", "A2_N", "B1", "B2"]);
+    let lit = literal::cap_by_rc(
+        &common::spinit(&spec),
+        &models,
+        &net,
+        "sky130_fd_sc_hd__a2bb2o_1",
+        literal::A2BB2O_CAP_NODES,
+        &literal::a2bb2o_cap_rows(),
+        0.00130547,
+        &dir.join("literal"),
+    );
+    for (x, l) in c.iter().zip(&lit) {
+        eprintln!("{x:?}\n  literal {l:?}");
     }
+    let got: Vec<(String, f64, f64)> = c.iter().map(|x| (x.pin.clone(), x.rise, x.fall)).collect();
+    literal::assert_caps(&got, &lit, 0.005, "a2bb2o_1 direct-run capacitance");
 }
