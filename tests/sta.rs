@@ -48,6 +48,61 @@ fn kit_lib() -> PathBuf {
     Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 }
 
+/// OpenSTA's own arrival (ns) at `pin` for each (path_delay, edge), read by a
+/// script written here rather than from a report the product parses: the
+/// design read as time_path reads it (Liberty, Verilog, SDC, SPEF), timing
+/// updated (`sta::find_timing_cmd 1`; without it the query finds no path),
+/// then `sta::vertex_worst_arrival_path_rf` at the pin's vertex, printed at full
+/// precision (seconds). A non-zero exit, an Error line or a missing value
+/// fails.
+fn own_arrivals(lib: &Path, verilog: &Path, sdc: &Path, spef: &Path, pin: &str, dir: &Path) -> std::collections::BTreeMap<(PathDelay, Edge), f64> {
+    use eclat::tools::sta::runner::tcl_path;
+    let t = |p: &Path| tcl_path(p).unwrap();
+    let s = format!(
+        "read_liberty {}\nread_verilog {}\nlink_design spine\nread_sdc {}\nread_spef {}\n\
+sta::find_timing_cmd 1\nset v [lindex [[get_pins {pin}] vertices] 0]\n\
+foreach mm {{max min}} {{ foreach rf {{rise fall}} {{ puts \"ARR $mm $rf [[sta::vertex_worst_arrival_path_rf $v $rf $mm] arrival]\" }} }}\n",
+        t(lib),
+        t(verilog),
+        t(sdc),
+        t(spef)
+    );
+    std::fs::create_dir_all(dir).unwrap();
+    std::fs::write(dir.join("own.tcl"), &s).unwrap();
+    let out = eclat::tools::run("sta", &["-no_init", "-no_splash", "-exit", "own.tcl"], dir).unwrap();
+    assert_eq!(out.code, 0, "sta: {} {}", out.stdout, out.stderr);
+    assert!(!out.stdout.contains("Error") && !out.stderr.contains("Error"), "sta: {} {}", out.stdout, out.stderr);
+    let mut a = std::collections::BTreeMap::new();
+    for l in out.stdout.lines() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.len() == 4 && w[0] == "ARR" {
+            let d = if w[1] == "max" { PathDelay::Max } else { PathDelay::Min };
+            let e = if w[2] == "rise" { Edge::Rise } else { Edge::Fall };
+            a.insert((d, e), w[3].parse::<f64>().unwrap_or_else(|_| panic!("sta: {l}")) * 1e9);
+        }
+    }
+    assert_eq!(a.len(), 4, "sta: {}", out.stdout);
+    a
+}
+
+/// Each report's data arrival, as the product reads it from report_checks
+/// (6 digits), equals OpenSTA's own arrival at the same pin, path_delay and
+/// edge from [`own_arrivals`] within 1e-6 ns (the reports' last digit). The
+/// rise and fall arrivals are asserted more than 1 ps apart, so the product's
+/// edges swapped fail, as does a factor of 2.
+fn assert_own_arrivals(paths: &[eclat::tools::sta::StaPath], own: &std::collections::BTreeMap<(PathDelay, Edge), f64>, what: &str) {
+    assert_eq!(paths.len(), 4, "{what}");
+    for p in paths {
+        let want = own[&(p.path_delay, p.end_edge)];
+        eprintln!("{what}: {} {}: report {} ns, OpenSTA's own {want} ns", p.path_delay.word(), p.end_edge.word(), p.data_arrival);
+        assert!((p.data_arrival - want).abs() <= 1e-6, "{what}: {} {} arrival {} ns, OpenSTA's own {want} ns", p.path_delay.word(), p.end_edge.word(), p.data_arrival);
+    }
+    for d in [PathDelay::Max, PathDelay::Min] {
+        let (r, f) = (own[&(d, Edge::Rise)], own[&(d, Edge::Fall)]);
+        assert!((r - f).abs() > 0.001, "{what}: {} rise {r} ns and fall {f} ns too close to tell apart", d.word());
+    }
+}
+
 #[test]
 fn time_path_test_lib() {
     let t = sta::time_path(
@@ -78,6 +133,10 @@ fn time_path_test_lib() {
     assert_eq!(max_r.data.last().unwrap().edge, Edge::Rise);
 }
 
+/// The spine with the kit Liberty: four constrained paths to ff_capture/D,
+/// the CRPR common point, and each path's data arrival as the product reads it
+/// against OpenSTA's own arrival from a script of this file (within 1e-6 ns;
+/// rise and fall arrivals asserted more than 1 ps apart).
 #[test]
 fn time_path_kit_lib() {
     let t = sta::time_path(
@@ -94,9 +153,8 @@ fn time_path_kit_lib() {
     .unwrap();
     assert_eq!(t.paths.len(), 4);
     sta::check_crpr_common(&t, "clk_root/X").unwrap();
-    for p in &t.paths {
-        assert!(p.data_arrival > 0.0 && p.data_arrival < 5.0);
-    }
+    let own = own_arrivals(&kit_lib(), &case("sta/spine.v"), &case("sta/spine.sdc"), &case("sta/spine.spef"), "ff_capture/D", &run_dir("time_path_kit_lib_own"));
+    assert_own_arrivals(&t.paths, &own, "kit Liberty, spine");
 }
 
 #[test]
@@ -331,8 +389,10 @@ fn no_check_lib(dir: &Path) -> PathBuf {
     p
 }
 
-/// Times spine_b1.* with a Liberty that has no setup/hold arc on the flop, and
-/// runs the CRPR check and sdf_arrival (spine_b1.sdf, made-up delays) with it.
+/// Times spine_b1.* with a Liberty that has no setup/hold arc on the flop
+/// (each path's data arrival against OpenSTA's own, within 1e-6 ns, rise and
+/// fall asserted more than 1 ps apart), and runs the CRPR check and
+/// sdf_arrival (spine_b1.sdf, made-up delays) with it.
 fn run_unconstrained(lib: &Path, d: &Path) -> sta::StaTiming {
     // The written-SDC form (no output delay) reads with no warning.
     sta::read_check(
@@ -368,8 +428,9 @@ fn run_unconstrained(lib: &Path, d: &Path) -> sta::StaTiming {
         assert!(p.slack.is_nan() && p.required.is_nan());
         assert_eq!(p.launch_clock.last().unwrap().pin, "ff_launch/CLK");
         assert_eq!(p.data[1].pin, "u_logic/B1");
-        assert!(p.data_arrival > 0.0 && p.data_arrival < 5.0);
     }
+    let own = own_arrivals(lib, &case("sta/spine_b1.v"), &case("sta/spine_b1.sdc"), &case("sta/spine_b1.spef"), "ff_capture/D", &d.join("own"));
+    assert_own_arrivals(&t.paths, &own, "no-check Liberty, spine_b1");
     let pins: Vec<&str> = t.capture_clock().iter().map(|p| p.pin.as_str()).collect();
     assert_eq!(
         pins,
