@@ -6,6 +6,7 @@
 //! kit file fails these tests; none is skipped.
 
 mod common;
+use common::literal;
 
 use eclat::formats::netlist::{kit_subckt, NetlistKind};
 use eclat::sim::netlists::prepare_with_stress;
@@ -34,10 +35,19 @@ fn param<'a>(line: &'a str, key: &str) -> Option<&'a str> {
     line.split_whitespace().find_map(|t| t.strip_prefix(key).and_then(|r| r.strip_prefix('=')))
 }
 
+/// The kit's least extension of diffusion past a gate (sky130 design rule
+/// poly.7: 0.25 um), in um and in .mag units of 0.005 um: no sa or sb can be
+/// smaller. The least measured on the sample cells is 0.26 um, so a value
+/// halved falls below it.
+const DIFF_PAST_GATE_UM: f64 = 0.25;
+
 /// The three sample cells measured and annotated: every device of the
 /// "extracted" kind carries its own sa and sb and no sd; the table lists every
-/// device; clkbuf_4's outer fingers sit 0.265 um from the diffusion's end on
-/// their outer side (53 units of 0.005 um) and its inner fingers farther.
+/// device; every sa and sb is at least the design rule's 0.25 um; and 18 of the
+/// 46 devices, whose diffusion is one straight strip, have the (sa, sb) pairs
+/// read by hand from the kit's .mag coordinates (below, in units of 0.005 um):
+/// a factor of 2 on any of them, or sa and sb swapped on any but the one
+/// symmetric pair, fails.
 #[test]
 fn measured_kind_writes_sa_sb_on_every_device() {
     let spec = Spec::default_spec();
@@ -54,27 +64,54 @@ fn measured_kind_writes_sa_sb_on_every_device() {
             assert_eq!(param(line, "sa"), Some(stress::fmt_um(d.sa_um).as_str()), "{line}");
             assert_eq!(param(line, "sb"), Some(stress::fmt_um(d.sb_um).as_str()), "{line}");
             assert_eq!(param(line, "sd"), None, "{line}");
-            assert!(d.sa_um > 0.0 && d.sb_um > 0.0, "{line}");
+            assert!(d.sa_um >= DIFF_PAST_GATE_UM && d.sb_um >= DIFF_PAST_GATE_UM, "{}: sa {} um, sb {} um, below the rule's {DIFF_PAST_GATE_UM} um: {line}", n.cell, d.sa_um, d.sb_um);
             assert_eq!((d.cdl.sa, d.cdl.sb, d.cdl.sd), (0.265, 0.265, 0.28), "{}", n.cell);
         }
     }
-    let clkbuf = tables.iter().find(|t| t.cell == CLKBUF).unwrap();
-    // Five n fingers (gates at x=80, 177, 263, 349, 435, each 30 long) share
-    // one diffusion from x=27 to x=523, in units of 0.005 um: the first has
-    // 53 units (0.265 um) on its outer side, the middle one 236 and 230.
-    let mut n_pairs: Vec<(String, String)> = clkbuf
-        .devices
-        .iter()
-        .filter(|d| d.model.contains("nfet"))
-        .map(|d| (stress::fmt_um(d.sa_um), stress::fmt_um(d.sb_um)))
-        .collect();
-    n_pairs.sort();
-    let want: Vec<(String, String)> =
-        [("0.265", "2.065"), ("0.75", "1.58"), ("1.18", "1.15"), ("1.61", "0.72"), ("2.04", "0.29")]
+    // (sa, sb) of a cell's devices of one model kind ("nfet" or "pfet"), as
+    // written, sorted.
+    let pairs = |cell: &str, kind: &str, w: f64| -> Vec<(String, String)> {
+        let t = tables.iter().find(|t| t.cell == cell).unwrap();
+        let mut v: Vec<(String, String)> = t
+            .devices
             .iter()
-            .map(|(a, b)| (a.to_string(), b.to_string()))
+            .filter(|d| d.model.contains(kind) && d.w_um == w)
+            .map(|d| (stress::fmt_um(d.sa_um), stress::fmt_um(d.sb_um)))
             .collect();
-    assert_eq!(n_pairs, want);
+        v.sort();
+        v
+    };
+    let want = |p: &[(&str, &str)]| -> Vec<(String, String)> { p.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect() };
+    // clkbuf_4: five n fingers (gates at x=80, 177, 263, 349, 435, each 30
+    // long) share one diffusion from x=27 to x=523: the first has 53 units
+    // (0.265 um) on its outer side, the middle one 236 and 230.
+    assert_eq!(pairs(CLKBUF, "nfet", 0.42), want(&[("0.265", "2.065"), ("0.75", "1.58"), ("1.18", "1.15"), ("1.61", "0.72"), ("2.04", "0.29")]));
+    // Its five p fingers (gates at x=80, 176, 262, 348, 434) share one from
+    // x=27 to x=524: 53 and 414 units for the first, 235 and 232 the middle.
+    assert_eq!(pairs(CLKBUF, "pfet", 1.0), want(&[("0.265", "2.07"), ("0.745", "1.59"), ("1.175", "1.16"), ("1.605", "0.73"), ("2.035", "0.3")]));
+    // a2bb2o_1: five 0.42 um n gates (x=196, 280, 442, 526, 610) on one
+    // diffusion from x=27 to x=692 (y 47..131; it runs on through the wider
+    // device at x=79, whose own diffusion is not one strip): 169 and 466 units
+    // for the first, 583 and 52 for the last.
+    let a2 = "sky130_fd_sc_hd__a2bb2o_1";
+    assert_eq!(pairs(a2, "nfet", 0.42), want(&[("0.845", "2.33"), ("1.265", "1.91"), ("2.075", "1.1"), ("2.495", "0.68"), ("2.915", "0.26")]));
+    // Its three 0.42 um p gates at the top (x=459, 543, 627; y 413..497) on a
+    // diffusion from x=407 to x=709: 52 and 220, 136 and 136, 220 and 52 units
+    // (by their gate nets, as Magic names them; its other 0.42 um p devices,
+    // gates A1_N and A2_N at x=196 and 268, y 297..381, sit on another
+    // diffusion).
+    let top_p: Vec<(String, String)> = {
+        let t = tables.iter().find(|t| t.cell == a2).unwrap();
+        let mut v: Vec<(String, String)> = t
+            .devices
+            .iter()
+            .filter(|d| d.model.contains("pfet") && ["B1", "B2", "a_226_47#"].contains(&d.gate.as_str()))
+            .map(|d| (stress::fmt_um(d.sa_um), stress::fmt_um(d.sb_um)))
+            .collect();
+        v.sort();
+        v
+    };
+    assert_eq!(top_p, want(&[("0.26", "1.1"), ("0.68", "0.68"), ("1.1", "0.26")]));
 }
 
 /// The CDL kind writes the CDL's triple on every device; the no-stress kind
@@ -265,7 +302,11 @@ fn every_kit_layout_measures() {
             layers.insert(g.layer.clone());
             let od = stress::od_rects(&m, g.polarity);
             let s = stress::measure_gate(&od, &g.rect, 0).unwrap_or_else(|e| panic!("{cell}: gate at ({}, {}): {e}", g.rect.x0, g.rect.y0));
-            assert!(s.sa > 0.0 && s.sb > 0.0, "{cell}");
+            // The design rule's least extension of diffusion past a gate, in
+            // .mag units of 0.005 um (a value halved falls below it where the
+            // layout sits at the rule).
+            let least = DIFF_PAST_GATE_UM / 0.005;
+            assert!(s.sa >= least - 1e-9 && s.sb >= least - 1e-9, "{cell}: gate at ({}, {}): sa {} sb {} units, below {least}", g.rect.x0, g.rect.y0, s.sa, s.sb);
             gates += 1;
             slices += s.slices.len();
             multi += usize::from(s.slices.len() > 1);
@@ -282,7 +323,11 @@ fn every_kit_layout_measures() {
 /// clkbuf_4 A->X at six of the kit table's grid points with each extracted
 /// kind (no stress parameters, the CDL's, measured), printed beside the
 /// kit's value at the same point; the stress parameters move every value.
-/// Ramp input, so that only the stress parameters differ.
+/// Ramp input, so that only the stress parameters differ. Each kind's values
+/// are held against a literal deck of the buffer on the same netlist
+/// (tests/common/literal.rs): within 0.5% or 0.3 ps, so a factor of 2 fails;
+/// some point's literal rise and fall delays, and some point's transitions, lie
+/// more than twice that apart (asserted), so rise and fall swapped fail too.
 #[test]
 fn clkbuf4_delays_by_stress_kind() {
     let mut spec = common::spec(2);
@@ -301,6 +346,14 @@ fn clkbuf4_delays_by_stress_kind() {
         let models = common::models(&spec, std::slice::from_ref(&nets[0].path), &dir);
         let runs = eclat::sim::characterize::characterize_points(&spec, &h, &models, &cell, &nets[0].path, &[], &pts, None, &dir.join("char")).unwrap();
         assert_eq!(runs.len(), 1);
+        let text = std::fs::read_to_string(&nets[0].path).unwrap();
+        assert!(text.lines().any(|l| l.split_whitespace().collect::<Vec<_>>() == [".subckt", CLKBUF, "A", "VGND", "VNB", "VPB", "VPWR", "X"]), "{}: ports not in the literal deck's order", kind.name());
+        let lit = literal::comb(&common::spinit(&spec), &models, &nets[0].path, CLKBUF, "in vgnd vgnd vpwr vpwr out", &[], false, &pts, &dir.join("literal"));
+        for (p, l) in runs[0].points.iter().zip(&lit) {
+            let got = literal::Edges { cell_rise: p.cell_rise, cell_fall: p.cell_fall, rise_transition: p.rise_transition, fall_transition: p.fall_transition };
+            literal::assert_edges(&got, l, 0.005, 0.0003, &format!("{} ({} ns, {} pF)", kind.name(), p.slew, p.load));
+        }
+        literal::assert_swaps_caught(&lit, 0.005, 0.0003, kind.name());
         by_kind.push((kind, runs[0].points.clone()));
     }
     println!("clkbuf_4 A->X (ns; % against the kit's table value at the same grid point)");
@@ -320,7 +373,6 @@ fn clkbuf4_delays_by_stress_kind() {
     for (n, _) in pts.iter().enumerate() {
         for k in eclat::model::TableKind::ALL {
             let v: Vec<f64> = by_kind.iter().map(|(_, p)| p[n].get(k)).collect();
-            assert!(v.iter().all(|x| *x > 0.0), "{v:?}");
             assert!(v[0] != v[1] && v[0] != v[2] && v[1] != v[2], "{}: {v:?}", k.liberty_name());
         }
     }
