@@ -85,16 +85,16 @@ fn measured_kind_writes_sa_sb_on_every_device() {
     // clkbuf_4: five n fingers (gates at x=80, 177, 263, 349, 435, each 30
     // long) share one diffusion from x=27 to x=523: the first has 53 units
     // (0.265 um) on its outer side, the middle one 236 and 230.
-    assert_eq!(pairs(CLKBUF, "nfet", 0.42), want(&[("0.265", "2.065"), ("0.75", "1.58"), ("1.18", "1.15"), ("1.61", "0.72"), ("2.04", "0.29")]));
+    assert_eq!(pairs(CLKBUF, "nfet", 0.42), want(&[("0.265", "2.065"), ("0.75", "1.58"), ("1.18", "1.15"), ("1.61", "0.72"), ("2.04", "0.29")]), "clkbuf_4 n fingers (sa, sb)");
     // Its five p fingers (gates at x=80, 176, 262, 348, 434) share one from
     // x=27 to x=524: 53 and 414 units for the first, 235 and 232 the middle.
-    assert_eq!(pairs(CLKBUF, "pfet", 1.0), want(&[("0.265", "2.07"), ("0.745", "1.59"), ("1.175", "1.16"), ("1.605", "0.73"), ("2.035", "0.3")]));
+    assert_eq!(pairs(CLKBUF, "pfet", 1.0), want(&[("0.265", "2.07"), ("0.745", "1.59"), ("1.175", "1.16"), ("1.605", "0.73"), ("2.035", "0.3")]), "clkbuf_4 p fingers (sa, sb)");
     // a2bb2o_1: five 0.42 um n gates (x=196, 280, 442, 526, 610) on one
     // diffusion from x=27 to x=692 (y 47..131; it runs on through the wider
     // device at x=79, whose own diffusion is not one strip): 169 and 466 units
     // for the first, 583 and 52 for the last.
     let a2 = "sky130_fd_sc_hd__a2bb2o_1";
-    assert_eq!(pairs(a2, "nfet", 0.42), want(&[("0.845", "2.33"), ("1.265", "1.91"), ("2.075", "1.1"), ("2.495", "0.68"), ("2.915", "0.26")]));
+    assert_eq!(pairs(a2, "nfet", 0.42), want(&[("0.845", "2.33"), ("1.265", "1.91"), ("2.075", "1.1"), ("2.495", "0.68"), ("2.915", "0.26")]), "a2bb2o_1 n gates on one strip (sa, sb)");
     // Its three 0.42 um p gates at the top (x=459, 543, 627; y 413..497) on a
     // diffusion from x=407 to x=709: 52 and 220, 136 and 136, 220 and 52 units
     // (by their gate nets, as Magic names them; its other 0.42 um p devices,
@@ -111,7 +111,7 @@ fn measured_kind_writes_sa_sb_on_every_device() {
         v.sort();
         v
     };
-    assert_eq!(top_p, want(&[("0.26", "1.1"), ("0.68", "0.68"), ("1.1", "0.26")]));
+    assert_eq!(top_p, want(&[("0.26", "1.1"), ("0.68", "0.68"), ("1.1", "0.26")]), "a2bb2o_1 top p gates (sa, sb)");
 }
 
 /// The CDL kind writes the CDL's triple on every device; the no-stress kind
