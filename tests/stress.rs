@@ -45,7 +45,8 @@ const DIFF_PAST_GATE_UM: f64 = 0.25;
 /// "extracted" kind carries its own sa and sb and no sd; the table lists every
 /// device; every sa and sb is at least the design rule's 0.25 um; and 18 of the
 /// 46 devices, whose diffusion is one straight strip, have the (sa, sb) pairs
-/// read by hand from the kit's .mag coordinates (below, in units of 0.005 um):
+/// labelled by reading each gate's record in the kit's .mag (below, in units
+/// of 0.005 um):
 /// a factor of 2 on any of them, or sa and sb swapped on any but the one
 /// symmetric pair, fails.
 #[test]

@@ -139,11 +139,11 @@ fn net(driver: &str, loads: &[&str]) -> crate::path::RcNet {
     }
 }
 
-/// The spine written out by hand: clock port clk through clk_root (clkbuf_4)
+/// The spine written out as a literal path: clock port clk through clk_root (clkbuf_4)
 /// to both flops' CLK, ff_launch/Q through u_ao (a2bb2o_1, pin B1) to
 /// ff_capture/D. `direct` names the flops whose CLK the port drives without
 /// the buffer.
-fn hand_path(direct: &[&str]) -> crate::path::Path {
+fn literal_path(direct: &[&str]) -> crate::path::Path {
     use crate::path::Instance;
     let inst = |name: &str, cell: &str, clock: Option<&str>| Instance { name: name.into(), cell: cell.into(), clock: clock.map(|c| c.into()) };
     let clk = |f: &str| format!("{f}/CLK");
@@ -171,21 +171,21 @@ fn hand_path(direct: &[&str]) -> crate::path::Path {
 
 #[test]
 fn a_clock_path_that_passes_no_cell_arc_is_an_error() {
-    // The path written by hand gives the spine's needs; with the clock port
+    // The literal path gives the spine's needs; with the clock port
     // wired straight to one flop's CLK (the launch or the capture one, the
     // other clock path still buffered), that clock path passes no cell arc:
     // an error naming it, never a path that needs nothing.
-    let got = spine_needs(&hand_path(&[])).unwrap();
+    let got = spine_needs(&literal_path(&[])).unwrap();
     let want = spine_literal();
     assert_eq!(got.len(), want.len());
     for (g, w) in got.iter().zip(&want) {
         assert_eq!((&g.arcs, g.spine), (&w.arcs, w.spine), "{}", g.path);
     }
     for (flop, which) in [("ff_launch", "launch clock path"), ("ff_capture", "capture clock path")] {
-        let e = spine_needs(&hand_path(&[flop])).unwrap_err();
+        let e = spine_needs(&literal_path(&[flop])).unwrap_err();
         assert!(e.contains(&format!("the {which} clk -> {flop}/CLK passes no cell arc")), "{e}");
     }
-    let e = spine_needs(&hand_path(&["ff_launch", "ff_capture"])).unwrap_err();
+    let e = spine_needs(&literal_path(&["ff_launch", "ff_capture"])).unwrap_err();
     assert!(e.contains("launch clock path") && e.contains("passes no cell arc"), "{e}");
 }
 

@@ -832,7 +832,8 @@ fn gate_decks_fill_every_field() {
 // ---- Ramp decks on a header whose rise and fall values differ ----
 
 /// A value read back from a deck's `compose` line (seven significant digits
-/// are written) against one worked out by hand: within one part in a million.
+/// are written) against a literal expected value derived in the test's comments
+/// from the header: within one part in a million.
 fn near(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-6 * b.abs()
 }
@@ -877,7 +878,7 @@ fn assert_increasing(pwl: &[(f64, f64)], what: &str) {
     }
 }
 
-/// Checks a PWL against (ns, V) points worked out by hand.
+/// Checks a PWL against literal (ns, V) points.
 fn assert_pwl(pwl: &[(f64, f64)], want: &[(f64, f64)], what: &str) {
     assert_eq!(pwl.len(), want.len(), "{what}: {pwl:?}");
     for (g, w) in pwl.iter().zip(want) {

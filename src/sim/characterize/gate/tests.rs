@@ -14,7 +14,7 @@ fn th_asym() -> Thresholds {
     Thresholds::new(&crate::formats::liberty::test_data::header_ps_ff(), 1.8).unwrap()
 }
 
-/// The default spec with the step and source figures the hand-worked values
+/// The default spec with the step and source figures the literal expected values
 /// of the asymmetric tests use.
 fn asym_spec() -> Spec {
     let mut spec = Spec::default_spec();
