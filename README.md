@@ -269,9 +269,21 @@ judges it.
 - Unit tests sit beside their code, in a sibling tests.rs of each module (gates
   just past and inside each limit on each side, garbled inputs, one failing
   item among several, each reduction and error formula on unequal inputs in
-  both orders, interpolation, parsers, spec checks). No unit test runs a tool.
+  both orders, interpolation, parsers, spec checks). Every unit test of
+  threshold, slew or derate arithmetic also runs on a header or spec whose
+  rise and fall values differ (the kit's header is symmetric and would hide a
+  rise figure taken for a fall one). No unit test runs a tool.
 - Tool tests (Magic, Netgen, ngspice, OpenSTA, Yosys runs) and the command-line
-  tests are under tests/.
+  tests are under tests/. The characterization, direct-run and path tests
+  compare the product's figures with literal ngspice decks written in the test
+  code (tests/common/literal.rs: a combinational cell, a flop, pin capacitance
+  by charge and by RC time; the whole spine's deck in tests/pathsim.rs),
+  tightly enough that a factor of
+  2 or rise and fall swapped fail (each test says its tolerance); the OpenSTA
+  tests compare the parsed report with OpenSTA's own arrival query. The
+  golden-file checks of the written Verilog, SPEF, SDC and SDF
+  (`regression_check_case`) compare with files an earlier version wrote: they
+  are regression checks, not checks of correctness.
 - The mutants (tests/mutants.rs): each patch in tests/mutants/ is one changed
   line, a mutant that survived the unit tests (the review's mutation draw,
   M1 to M9; issue 19's draws, M10 to M15 over the judging code and M16 to M23
