@@ -278,8 +278,10 @@ judges it.
   compare the product's figures with literal ngspice decks written in the test
   code (tests/common/literal.rs: a combinational cell, a flop, pin capacitance
   by charge and by RC time; the whole spine's deck in tests/pathsim.rs),
-  tightly enough that a factor of
-  2 or rise and fall swapped fail (each test says its tolerance); the OpenSTA
+  tightly enough that a factor of 2 or rise and fall swapped fail (each test
+  says its tolerance), but for the spine's wire stages after Q falls (0.05 to
+  0.31 ps), which the path deck's crossing times, printed to six significant
+  digits near 10.5 ns (0.1 ps), cannot resolve; the OpenSTA
   tests compare the parsed report with OpenSTA's own arrival query. The
   golden-file checks of the written Verilog, SPEF, SDC and SDF
   (`regression_check_case`) compare with files an earlier version wrote: they
