@@ -23,12 +23,13 @@ Run the tests (what CI runs):
 
 CI runs the main job on spec/ci.toml: the embedded spec with a smaller fixed
 sample (4 x 4 grids, 3 unseen points a cell, 6 step-check points), the same
-gates and limits; a unit test fails on any other difference between the two.
-The planted faults run on it too. The published report is a full run of the
-embedded spec. Its coarser grids interpolate less closely: in the CI run at
-a68fc04 the plain a2bb2o_1 arcs missed the unseen points at 0.035 ns (6.1 to
-6.7% against 5%) and were left out there (on that run's list of unmet
-figures), where the full run writes them.
+gates and limits, and its own name (`ci`); a unit test fails on any other
+difference between the two. The planted faults run on it too. The published
+report is a full run of the embedded spec (`eclat`). The CI spec's coarser
+grids interpolate less closely: the plain a2bb2o_1 arcs miss the unseen points
+at 0.035 ns (6.1 to 6.7% against 5%) and plain clkbuf_4 A->X at 0.9 ns (7.2%),
+where the full run meets them; spec/known-misses.toml lists these misses for
+the `ci` spec, so CI fails on any other.
 
 `eclat --help`, `eclat run --help` and `eclat unmet --help` list the options,
 one line each; `eclat --version` prints the version and the commit it was built
@@ -325,9 +326,9 @@ judges it.
   arc through a value past its limit. Fault d, the specification's fault
   (one transistor's length doubled: dfxtp_1's Q pull-down), moves only the
   fall tables; the kit median judged table by table catches it on CLK->Q
-  (fall_transition 35.2% and cell_fall 13.9% against 10% in a run of the
-  patched tree at 09c953f on the CI spec, where the median over all
-  four tables was 7.4%). Fault e doubles both of Q's drivers. Every fault must
+  (fall_transition 35.1% and cell_fall 13.9% against 10% in CI's
+  planted-fault stage, `.ci/run` on a fresh clone at efbd869; the median over
+  all four tables, which the gate judged before, was 7.4%). Fault e doubles both of Q's drivers. Every fault must
   be caught. A fault listed as a miss (none now) would stand in
   spec/known-misses.toml and print its figures; its test still fails when the
   patch does not apply or build, or its run ends without the gate rows it
