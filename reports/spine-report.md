@@ -1,16 +1,25 @@
 # Eclat run report: sky130_fd_sc_hd at tt_025C_1v80
 
-Made by `target/release/eclat run --publish` at commit b1f864a55c7c, started 2026-12-17 21:49:57 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
+Made by `target/release/eclat run --publish --workers 6 --out runs/publish` at commit 528a41d03c70, started 2026-12-18 04:20:59 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
 
 Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
 
-Verdict: 242 gate rows judged on the written files, 0 missed. 1 items left out of the written libraries (on the list of unmet figures).
+Verdict: 237 gate rows judged on the written files, 0 missed. 2 items left out of the written libraries (on the list of unmet figures); against the file of known misses: every select-stage miss is known and every known miss missed again.
 
-Limits (spec/eclat.toml): kit median 10% extracted, 25% plain; unseen points max(5%, 2 ps); timed path 10%; SDF arrival 1 ps; written pin capacitance against an independent run 10%; step convergence (step divided by 4) max(0.2%, 0.5 ps) for tables (0.2% for pin capacitances), max(0.5%, 1 ps) for the direct runs.
+Limits (spec `eclat`): kit median of each table 10% extracted, 25% plain; unseen points max(5%, 2 ps); timed path 10%; SDF arrival 1 ps; written pin capacitance against an independent run 10%; step convergence (step divided by 4) max(0.2%, 0.5 ps) for tables (0.2% for pin capacitances), max(0.5%, 1 ps) for the direct runs.
+
+## Known misses (spec/known-misses.toml)
+
+Every select-stage miss must be on the file for spec `eclat`, and every row of the file for that spec must miss again; a new miss or a known miss that passes fails the run (exit 3). 2 rows of the file for this spec, 0 new misses.
+
+| item | kind | gate | this run | limit | recorded | verdict |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__clkbuf_4 A capacitance | plain | independent_capacitance | 0.1106 | 0.1 | 0.1106 (eclat run --workers 6 at ee49ebf) | known miss |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | plain | kit_median | 0.3694 | 0.25 | 0.3694 (eclat run --workers 6 at ee49ebf) | known miss |
 
 ## Figures against the project's goals
 
-Goals (spec `[goals]`, tighter than the limits; they gate nothing): kit median at most 5% on every written arc of an extracted library; the spine path with Eclat's Liberty within 1% of ngspice for each path_delay and edge; the capture clock from the common point within 2%.
+Goals (spec `[goals]`, tighter than the limits; they gate nothing): kit median over all entries of the four tables at most 5% on every written arc of an extracted library; the spine path with Eclat's Liberty within 1% of ngspice for each path_delay and edge; the capture clock from the common point within 2%.
 
 Not met in this run (each also on the list of unmet figures):
 
@@ -24,16 +33,16 @@ Not met in this run (each also on the list of unmet figures):
 
 ## extracted netlists: library eclat_hd_extracted_tt_025C_1v80
 
-Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median of |error| in the next column, with the median of the signed error: + where Eclat's model is slower or larger than the kit's). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.
+Kit median: each of the arc's tables (cell_rise, cell_fall, rise_transition, fall_transition) against the kit's table of the same kind at the grid points; each table's median |error| is held to the limit, and the arc's timing_sense must be the kit's. The kit median column gives the worst table's median; the next column names the tables past the limit and gives each table's median |error| with the median of the signed error (+ where Eclat's model is slower or larger than the kit's), and the median |error| over all entries of the four tables together (reported, not gated). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.
 
-| arc | kit median | per table | unseen worst | at | written |
+| arc | kit median (worst table) | per table, all entries | unseen worst | at | written |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 5.5% pass | cell_rise 5.7% (signed +5.7%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%) | 1.54% pass | worst cell_fall at (0.90001 ns, 0.0052 pF): model 0.39015 ns, ngspice 0.39625 ns, error -1.54% (-6.10 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 6.9% pass | cell_rise 8.1% (signed +8.1%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%) | 1.44% pass | worst cell_fall at (0.90011 ns, 0.0052 pF): model 0.37427 ns, ngspice 0.37976 ns, error -1.44% (-5.49 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | 4.2% pass | cell_rise 0.9% (signed +0.9%), cell_fall 7.6% (signed +7.6%), rise_transition 1.6% (signed +1.6%), fall_transition 5.5% (signed +5.5%) | 2.52% pass | worst cell_rise at (0.900039 ns, 0.0052 pF): model 0.27712 ns, ngspice 0.28428 ns, error -2.52% (-7.15 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | 5.2% pass | cell_rise 4.6% (signed +4.6%), cell_fall 8.4% (signed +8.4%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%) | 2.63% pass | worst cell_rise at (0.9001250000000001 ns, 0.0052 pF): model 0.27604 ns, ngspice 0.28351 ns, error -2.63% (-7.47 ps) | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | 4.7% pass | cell_rise 3.4% (signed -2.6%), cell_fall 2.6% (signed +2.4%), rise_transition 7.7% (signed -5.6%), fall_transition 5.9% (signed +0.8%) | 2.86% pass | worst cell_rise at (0.9002129999999999 ns, 0.009 pF): model 0.30245 ns, ngspice 0.31137 ns, error -2.86% (-8.92 ps) | yes |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 4.6% pass | cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.8% (signed +0.2%) | 1.40% pass | worst cell_fall at (0.9001899999999999 ns, 0.0052 pF): model 0.48045 ns, ngspice 0.48726 ns, error -1.40% (-6.81 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 7.6% pass | cell_rise 5.7% (signed +5.7%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%); all entries 5.5% (signed +5.5%) | 1.54% pass | worst cell_fall at (0.90001 ns, 0.0052 pF): model 0.39015 ns, ngspice 0.39625 ns, error -1.54% (-6.10 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 9.2% pass | cell_rise 8.1% (signed +8.1%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%); all entries 6.9% (signed +6.9%) | 1.44% pass | worst cell_fall at (0.90011 ns, 0.0052 pF): model 0.37427 ns, ngspice 0.37976 ns, error -1.44% (-5.49 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | 7.6% pass | cell_rise 0.9% (signed +0.9%), cell_fall 7.6% (signed +7.6%), rise_transition 1.6% (signed +1.6%), fall_transition 5.5% (signed +5.5%); all entries 4.2% (signed +4.2%) | 2.52% pass | worst cell_rise at (0.900039 ns, 0.0052 pF): model 0.27712 ns, ngspice 0.28428 ns, error -2.52% (-7.15 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | 8.4% pass | cell_rise 4.6% (signed +4.6%), cell_fall 8.4% (signed +8.4%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%); all entries 5.2% (signed +5.2%) | 2.63% pass | worst cell_rise at (0.9001250000000001 ns, 0.0052 pF): model 0.27604 ns, ngspice 0.28351 ns, error -2.63% (-7.47 ps) | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | 7.7% pass | cell_rise 3.4% (signed -2.6%), cell_fall 2.6% (signed +2.4%), rise_transition 7.7% (signed -5.6%), fall_transition 5.9% (signed +0.8%); all entries 4.7% (signed -0.7%) | 2.86% pass | worst cell_rise at (0.9002129999999999 ns, 0.009 pF): model 0.30245 ns, ngspice 0.31137 ns, error -2.86% (-8.92 ps) | yes |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 5.7% pass | cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.8% (signed +0.2%); all entries 4.6% (signed +4.6%) | 1.40% pass | worst cell_fall at (0.9001899999999999 ns, 0.0052 pF): model 0.48045 ns, ngspice 0.48726 ns, error -1.40% (-6.81 ps) | yes |
 
 Pin capacitance: the written entries read back against an independent ngspice run (another deck and method than characterization; gated): rise_capacitance and fall_capacitance (the `capacitance` rows), and the `capacitance` attribute against the mean of the run's rise and fall (the `capacitance attribute` rows); and against the kit's (reported, not gated: no timing table).
 
@@ -100,16 +109,16 @@ eclat_hd_extracted_tt_025C_1v80 can time the spine's clock paths and data path; 
 
 ## plain netlists: library eclat_hd_plain_tt_025C_1v80
 
-Kit median: the median |error| over every entry of the arc's four tables at the grid points against the kit's tables (each table's own median of |error| in the next column, with the median of the signed error: + where Eclat's model is slower or larger than the kit's). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.
+Kit median: each of the arc's tables (cell_rise, cell_fall, rise_transition, fall_transition) against the kit's table of the same kind at the grid points; each table's median |error| is held to the limit, and the arc's timing_sense must be the kit's. The kit median column gives the worst table's median; the next column names the tables past the limit and gives each table's median |error| with the median of the signed error (+ where Eclat's model is slower or larger than the kit's), and the median |error| over all entries of the four tables together (reported, not gated). Unseen: worst |error| of the model against direct ngspice runs at the spec's unseen points. Judged on the models before writing (select); an arc that misses is left out.
 
-| arc | kit median | per table | unseen worst | at | written |
+| arc | kit median (worst table) | per table, all entries | unseen worst | at | written |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 17.4% pass | cell_rise 15.5% (signed -15.5%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%) | 1.82% pass | worst cell_fall at (0.900046 ns, 0.0052 pF): model 0.27159 ns, ngspice 0.27663 ns, error -1.82% (-5.04 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 15.9% pass | cell_rise 13.3% (signed -13.3%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%) | 1.79% pass | worst cell_fall at (0.9000429999999999 ns, 0.0052 pF): model 0.25036 ns, ngspice 0.25493 ns, error -1.79% (-4.56 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | 12.1% pass | cell_rise 15.7% (signed -15.7%), cell_fall 12.4% (signed -12.4%), rise_transition 10.5% (signed +2.1%), fall_transition 13.8% (signed -13.8%) | 2.87% pass | worst cell_rise at (0.900023 ns, 0.0052 pF): model 0.21026 ns, ngspice 0.21649 ns, error -2.87% (-6.22 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | 13.5% pass | cell_rise 13.5% (signed -13.5%), cell_fall 15.0% (signed -15.0%), rise_transition 10.6% (signed +2.0%), fall_transition 13.3% (signed -13.3%) | 2.83% pass | worst cell_rise at (0.900066 ns, 0.0052 pF): model 0.20950 ns, ngspice 0.21561 ns, error -2.83% (-6.11 ps) | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | 11.5% pass | cell_rise 16.7% (signed -16.7%), cell_fall 4.6% (signed -4.6%), rise_transition 15.2% (signed -15.2%), fall_transition 11.0% (signed -11.0%) | 3.40% pass | worst cell_rise at (0.900086 ns, 0.009 pF): model 0.24361 ns, ngspice 0.25219 ns, error -3.40% (-8.58 ps) | left out |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 24.7% pass | cell_rise 29.5% (signed -29.5%), cell_fall 36.9% (signed -36.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%) | 1.90% pass | worst cell_fall at (0.9000900000000001 ns, 0.0052 pF): model 0.26739 ns, ngspice 0.27258 ns, error -1.90% (-5.19 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 20.5% pass | cell_rise 15.5% (signed -15.5%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%); all entries 17.4% (signed -17.4%) | 1.82% pass | worst cell_fall at (0.900046 ns, 0.0052 pF): model 0.27159 ns, ngspice 0.27663 ns, error -1.82% (-5.04 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 21.2% pass | cell_rise 13.3% (signed -13.3%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%); all entries 15.9% (signed -15.9%) | 1.79% pass | worst cell_fall at (0.9000429999999999 ns, 0.0052 pF): model 0.25036 ns, ngspice 0.25493 ns, error -1.79% (-4.56 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | 15.7% pass | cell_rise 15.7% (signed -15.7%), cell_fall 12.4% (signed -12.4%), rise_transition 10.5% (signed +2.1%), fall_transition 13.8% (signed -13.8%); all entries 12.1% (signed -12.1%) | 2.87% pass | worst cell_rise at (0.900023 ns, 0.0052 pF): model 0.21026 ns, ngspice 0.21649 ns, error -2.87% (-6.22 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | 15.0% pass | cell_rise 13.5% (signed -13.5%), cell_fall 15.0% (signed -15.0%), rise_transition 10.6% (signed +2.0%), fall_transition 13.3% (signed -13.3%); all entries 13.5% (signed -13.5%) | 2.83% pass | worst cell_rise at (0.900066 ns, 0.0052 pF): model 0.20950 ns, ngspice 0.21561 ns, error -2.83% (-6.11 ps) | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | 16.7% pass | cell_rise 16.7% (signed -16.7%), cell_fall 4.6% (signed -4.6%), rise_transition 15.2% (signed -15.2%), fall_transition 11.0% (signed -11.0%); all entries 11.5% (signed -11.5%) | 3.40% pass | worst cell_rise at (0.900086 ns, 0.009 pF): model 0.24361 ns, ngspice 0.25219 ns, error -3.40% (-8.58 ps) | left out |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 36.9% MISS | past the limit: cell_rise, cell_fall; cell_rise 29.5% (signed -29.5%), cell_fall 36.9% (signed -36.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%); all entries 24.7% (signed -24.7%) | 1.90% pass | worst cell_fall at (0.9000900000000001 ns, 0.0052 pF): model 0.26739 ns, ngspice 0.27257 ns, error -1.90% (-5.18 ps) | left out |
 
 Pin capacitance: the written entries read back against an independent ngspice run (another deck and method than characterization; gated): rise_capacitance and fall_capacitance (the `capacitance` rows), and the `capacitance` attribute against the mean of the run's rise and fall (the `capacitance attribute` rows); and against the kit's (reported, not gated: no timing table).
 
@@ -132,9 +141,6 @@ Tightness of the comparisons with direct runs: the written model of each arc cha
 
 | arc | change | worst error | caught |
 |---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 2 | 101.0% | yes |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 1/2 | 51.0% | yes |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | rise and fall swapped | 147.8% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 2 | 102.1% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 1/2 | 50.9% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | rise and fall swapped | 144.5% | yes |
@@ -159,13 +165,14 @@ Tightness of the comparisons with direct runs: the written model of each arc cha
 Left out of eclat_hd_plain_tt_025C_1v80:
 
 - sky130_fd_sc_hd__clkbuf_4 (whole cell): sky130_fd_sc_hd__clkbuf_4 A capacitance 11.1% > 10%
+- sky130_fd_sc_hd__dfxtp_1 CLK->Q: kit_median 36.9% > 25% (past the limit: cell_rise, cell_fall; cell_rise 29.5% (signed -29.5%), cell_fall 36.9% (signed -36.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%); all entries 24.7% (signed -24.7%))
 
 Paths eclat_hd_plain_tt_025C_1v80 can time in OpenSTA, from the arcs it holds (read back): OpenSTA drops a path through a missing arc without a warning ("No paths found").
 
 | path | can time | needs | lacks |
 |---|---|---|---|
 | launch clock path clk -> ff_launch/CLK | NO | sky130_fd_sc_hd__clkbuf_4 A->X (combinational) | sky130_fd_sc_hd__clkbuf_4 A->X (combinational) |
-| data path ff_launch/CLK -> ff_capture/D | yes | sky130_fd_sc_hd__dfxtp_1 CLK->Q (rising_edge), sky130_fd_sc_hd__a2bb2o_1 B1->X (combinational) | - |
+| data path ff_launch/CLK -> ff_capture/D | NO | sky130_fd_sc_hd__dfxtp_1 CLK->Q (rising_edge), sky130_fd_sc_hd__a2bb2o_1 B1->X (combinational) | sky130_fd_sc_hd__dfxtp_1 CLK->Q (rising_edge) |
 | capture clock path clk -> ff_capture/CLK | NO | sky130_fd_sc_hd__clkbuf_4 A->X (combinational) | sky130_fd_sc_hd__clkbuf_4 A->X (combinational) |
 | setup check at ff_capture/D | NO | sky130_fd_sc_hd__dfxtp_1 CLK->D (setup_rising) | sky130_fd_sc_hd__dfxtp_1 CLK->D (setup_rising) |
 | hold check at ff_capture/D | NO | sky130_fd_sc_hd__dfxtp_1 CLK->D (hold_rising) | sky130_fd_sc_hd__dfxtp_1 CLK->D (hold_rising) |
@@ -236,7 +243,7 @@ Mode gate: every delay and transition table's related pin, and every direct run'
 
 ## Kit medians by netlist kind and input drive
 
-Each entry is the median |error| against the kit's tables at the grid points, with the signed median in brackets (model over kit, minus 1). "gated" marks the libraries this run writes and gates (input mode gate); the others are comparison characterizations (spec `sample.comparisons`), reported only: neither gated nor run again by the step check. extracted: sa and sb measured from each cell's layout on every extracted device; extracted_cdl: the kit CDL netlist's sa, sb and sd on every device; extracted_nostress: as Magic writes it. The effect columns give the change of the signed median over the four tables: stress = extracted ramp minus extracted_nostress ramp; input = extracted gate minus extracted ramp.
+Each entry is the median |error| against the kit's tables at the grid points, with the signed median in brackets (model over kit, minus 1): first over all entries of an arc's four tables, then table by table. The kit-median gate holds each table's median to its limit (the table-by-table figures); the median over all entries is reported beside them and is the figure the goals judge. "gated" marks the libraries this run writes and gates (input mode gate); the others are comparison characterizations (spec `sample.comparisons`), reported only: neither gated nor run again by the step check. extracted: sa and sb measured from each cell's layout on every extracted device; extracted_cdl: the kit CDL netlist's sa, sb and sd on every device; extracted_nostress: as Magic writes it. The effect columns give the change of the signed median over the four tables: stress = extracted ramp minus extracted_nostress ramp; input = extracted gate minus extracted ramp.
 
 | arc | extracted_nostress ramp | extracted_cdl ramp | extracted ramp | extracted gate (gated) | plain ramp | plain gate (gated) | stress effect | input effect |
 |---|---|---|---|---|---|---|---|---|
@@ -468,7 +475,7 @@ Step-convergence figures of this run (every netlist kind):
 - pin capacitances: 0 of 28 values past the bound; largest change +0.0006 fF (+0.029%) at sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance; largest relative change +0.0005 fF (+0.045%) at sky130_fd_sc_hd__dfxtp_1 CLK capacitance rise_capacitance; nearest the bound 0.23 of it at sky130_fd_sc_hd__dfxtp_1 CLK capacitance rise_capacitance.
 - direct runs at unseen points: 0 of 1120 values past the bound; largest change -0.184 ps (-0.845%) at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition; largest relative change -0.170 ps (-0.945%) at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition; nearest the bound 0.18 of it at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition.
 
-Cost: the run's own ngspice sessions (139) took 2634.5 s of session time, the step check's (48) 2952.1 s, 1.12 times as much (session wall times summed over the pool's workers).
+Cost: the run's own ngspice sessions (139) took 3281.0 s of session time, the step check's (48) 3913.0 s, 1.19 times as much (session wall times summed over the pool's workers).
 
 ### extracted netlists
 
@@ -664,22 +671,22 @@ Every group (nearest the bound: the value's |change| over its bound, past above 
 
 Kept from the mapping log (yosys_map/map.log) as printed, with the machine's folders written as $TMPDIR, $PDK_ROOT or relative to the repository; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):
 
-- Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_eff58cfd.scl.8214.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_eff58cfd.scl, falling back to liberty format
+- Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_7cfa7885.scl.2636.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_7cfa7885.scl, falling back to liberty format
 - Warning: ABC: Merged scl conversion failed, using liberty format
 
 ## Gate rows on the written files (tightness rows are in the tables above; step_convergence rows that pass are in the step check's tables)
 
-- PASS kit_median extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0462 (limit 0.1) cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.8% (signed +0.2%)
+- PASS kit_median extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0573 (limit 0.1) cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.8% (signed +0.2%); all entries 4.6% (signed +4.6%)
 - PASS unseen_points extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0140 (limit 0.05) worst cell_fall at (0.9001899999999999 ns, 0.0052 pF): model 0.48045 ns, ngspice 0.48726 ns, error -1.40% (-6.81 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0551 (limit 0.1) cell_rise 5.7% (signed +5.7%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%)
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0759 (limit 0.1) cell_rise 5.7% (signed +5.7%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%); all entries 5.5% (signed +5.5%)
 - PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0154 (limit 0.05) worst cell_fall at (0.90001 ns, 0.0052 pF): model 0.39015 ns, ngspice 0.39625 ns, error -1.54% (-6.10 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0688 (limit 0.1) cell_rise 8.1% (signed +8.1%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%)
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0918 (limit 0.1) cell_rise 8.1% (signed +8.1%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%); all entries 6.9% (signed +6.9%)
 - PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0144 (limit 0.05) worst cell_fall at (0.90011 ns, 0.0052 pF): model 0.37427 ns, ngspice 0.37976 ns, error -1.44% (-5.49 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0420 (limit 0.1) cell_rise 0.9% (signed +0.9%), cell_fall 7.6% (signed +7.6%), rise_transition 1.6% (signed +1.6%), fall_transition 5.5% (signed +5.5%)
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0760 (limit 0.1) cell_rise 0.9% (signed +0.9%), cell_fall 7.6% (signed +7.6%), rise_transition 1.6% (signed +1.6%), fall_transition 5.5% (signed +5.5%); all entries 4.2% (signed +4.2%)
 - PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0252 (limit 0.05) worst cell_rise at (0.900039 ns, 0.0052 pF): model 0.27712 ns, ngspice 0.28428 ns, error -2.52% (-7.15 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0519 (limit 0.1) cell_rise 4.6% (signed +4.6%), cell_fall 8.4% (signed +8.4%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%)
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0844 (limit 0.1) cell_rise 4.6% (signed +4.6%), cell_fall 8.4% (signed +8.4%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%); all entries 5.2% (signed +5.2%)
 - PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0263 (limit 0.05) worst cell_rise at (0.9001250000000001 ns, 0.0052 pF): model 0.27604 ns, ngspice 0.28351 ns, error -2.63% (-7.47 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0469 (limit 0.1) cell_rise 3.4% (signed -2.6%), cell_fall 2.6% (signed +2.4%), rise_transition 7.7% (signed -5.6%), fall_transition 5.9% (signed +0.8%)
+- PASS kit_median extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0768 (limit 0.1) cell_rise 3.4% (signed -2.6%), cell_fall 2.6% (signed +2.4%), rise_transition 7.7% (signed -5.6%), fall_transition 5.9% (signed +0.8%); all entries 4.7% (signed -0.7%)
 - PASS unseen_points extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0286 (limit 0.05) worst cell_rise at (0.9002129999999999 ns, 0.009 pF): model 0.30245 ns, ngspice 0.31137 ns, error -2.86% (-8.92 ps); allowed max(5%, 2 ps)
 - PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 CLK capacitance: 0.0305 (limit 0.1) rise_capacitance 0.001659 pF vs 0.001711 (-3.1%), fall_capacitance 0.001590 vs 0.001576 (+0.9%)
 - PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute: 0.0117 (limit 0.1) capacitance 0.001624 pF vs 0.001643 (mean of the run's rise and fall), -1.2%
@@ -695,15 +702,13 @@ Kept from the mapping log (yosys_map/map.log) as printed, with the machine's fol
 - PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B2 capacitance attribute: 0.0165 (limit 0.1) capacitance 0.001461 pF vs 0.001485 (mean of the run's rise and fall), -1.6%
 - PASS independent_capacitance extracted sky130_fd_sc_hd__clkbuf_4 A capacitance: 0.0816 (limit 0.1) rise_capacitance 0.001929 pF vs 0.002100 (-8.2%), fall_capacitance 0.001838 vs 0.001748 (+5.2%)
 - PASS independent_capacitance extracted sky130_fd_sc_hd__clkbuf_4 A capacitance attribute: 0.0211 (limit 0.1) capacitance 0.001884 pF vs 0.001924 (mean of the run's rise and fall), -2.1%
-- PASS kit_median plain sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.2472 (limit 0.25) cell_rise 29.5% (signed -29.5%), cell_fall 36.9% (signed -36.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%)
-- PASS unseen_points plain sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0190 (limit 0.05) worst cell_fall at (0.9000900000000001 ns, 0.0052 pF): model 0.26739 ns, ngspice 0.27258 ns, error -1.90% (-5.19 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.1741 (limit 0.25) cell_rise 15.5% (signed -15.5%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%)
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.2047 (limit 0.25) cell_rise 15.5% (signed -15.5%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%); all entries 17.4% (signed -17.4%)
 - PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0182 (limit 0.05) worst cell_fall at (0.900046 ns, 0.0052 pF): model 0.27159 ns, ngspice 0.27663 ns, error -1.82% (-5.04 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.1588 (limit 0.25) cell_rise 13.3% (signed -13.3%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%)
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.2123 (limit 0.25) cell_rise 13.3% (signed -13.3%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%); all entries 15.9% (signed -15.9%)
 - PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0179 (limit 0.05) worst cell_fall at (0.9000429999999999 ns, 0.0052 pF): model 0.25036 ns, ngspice 0.25493 ns, error -1.79% (-4.56 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.1214 (limit 0.25) cell_rise 15.7% (signed -15.7%), cell_fall 12.4% (signed -12.4%), rise_transition 10.5% (signed +2.1%), fall_transition 13.8% (signed -13.8%)
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.1569 (limit 0.25) cell_rise 15.7% (signed -15.7%), cell_fall 12.4% (signed -12.4%), rise_transition 10.5% (signed +2.1%), fall_transition 13.8% (signed -13.8%); all entries 12.1% (signed -12.1%)
 - PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0287 (limit 0.05) worst cell_rise at (0.900023 ns, 0.0052 pF): model 0.21026 ns, ngspice 0.21649 ns, error -2.87% (-6.22 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.1354 (limit 0.25) cell_rise 13.5% (signed -13.5%), cell_fall 15.0% (signed -15.0%), rise_transition 10.6% (signed +2.0%), fall_transition 13.3% (signed -13.3%)
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.1503 (limit 0.25) cell_rise 13.5% (signed -13.5%), cell_fall 15.0% (signed -15.0%), rise_transition 10.6% (signed +2.0%), fall_transition 13.3% (signed -13.3%); all entries 13.5% (signed -13.5%)
 - PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0283 (limit 0.05) worst cell_rise at (0.900066 ns, 0.0052 pF): model 0.20950 ns, ngspice 0.21561 ns, error -2.83% (-6.11 ps); allowed max(5%, 2 ps)
 - PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 CLK capacitance: 0.0446 (limit 0.1) rise_capacitance 0.001172 pF vs 0.001227 (-4.5%), fall_capacitance 0.001101 vs 0.001073 (+2.6%)
 - PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute: 0.0116 (limit 0.1) capacitance 0.001137 pF vs 0.001150 (mean of the run's rise and fall), -1.2%
@@ -748,7 +753,7 @@ Kept from the mapping log (yosys_map/map.log) as printed, with the machine's fol
 - LVS sky130_fd_sc_hd__clkbuf_4: extracted netlist matches the kit netlist (netgen); the kit CDL's sa, sb, sd on every device
 - LVS sky130_fd_sc_hd__inv_6: extracted netlist matches the kit netlist (netgen); the kit CDL's sa, sb, sd on every device
 - SDC, derates, case values and corner-RC pair written equal the spec's (read back)
-- model include runs/latest/models/models_tt.spice (section tt): 3 device subcircuits, every device the netlists name: sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt, sky130_fd_pr__special_nfet_01v8
+- model include runs/publish/models/models_tt.spice (section tt): 3 device subcircuits, every device the netlists name: sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt, sky130_fd_pr__special_nfet_01v8
 - OpenSTA reads eclat_hd_extracted_tt_025C_1v80 (3 cells) with no warning
 - Yosys reads eclat_hd_extracted_tt_025C_1v80 (3 cells) with no warning
 - OpenSTA reads eclat_hd_plain_tt_025C_1v80 (2 cells) with no warning
@@ -764,16 +769,16 @@ CPU: this process and the tools it ran (ngspice, OpenSTA, Magic, Netgen, Yosys),
 
 - tools: 0.0 s wall, 0.0 s CPU
 - read kit Liberty: 0.2 s wall, 0.2 s CPU
-- extracted: netlists (extract, LVS): 2.0 s wall, 2.1 s CPU
+- extracted: netlists (extract, LVS): 1.8 s wall, 1.7 s CPU
 - plain: netlists (extract, LVS): 0.0 s wall, 0.0 s CPU
-- extracted_nostress: netlists (extract, LVS): 2.0 s wall, 2.0 s CPU
-- extracted_cdl: netlists (extract, LVS): 2.2 s wall, 2.2 s CPU
+- extracted_nostress: netlists (extract, LVS): 1.8 s wall, 1.8 s CPU
+- extracted_cdl: netlists (extract, LVS): 1.8 s wall, 1.8 s CPU
 - path: build, RC, write Verilog/SPEF/SDC: 0.0 s wall, 0.0 s CPU
-- models: cut the model library to the netlists' devices: 0.1 s wall, 0.0 s CPU
-- ngspice: every session of the run in one pool (with the step check's and the comparisons'): 698.6 s wall, 5543.5 s CPU
+- models: cut the model library to the netlists' devices: 0.1 s wall, 0.1 s CPU
+- ngspice: every session of the run in one pool (with the step check's and the comparisons'): 1199.5 s wall, 7186.2 s CPU
 - extracted: step check (compare): 0.0 s wall, 0.0 s CPU
-- extracted: select, write, gate: 0.0 s wall, 0.0 s CPU
-- extracted: OpenSTA and Yosys read the Liberty: 0.2 s wall, 0.1 s CPU
+- extracted: select, write, gate: 0.1 s wall, 0.1 s CPU
+- extracted: OpenSTA and Yosys read the Liberty: 0.1 s wall, 0.1 s CPU
 - plain: step check (compare): 0.0 s wall, 0.0 s CPU
 - plain: select, write, gate: 0.0 s wall, 0.0 s CPU
 - plain: OpenSTA and Yosys read the Liberty: 0.1 s wall, 0.1 s CPU
@@ -783,5 +788,5 @@ CPU: this process and the tools it ran (ngspice, OpenSTA, Magic, Netgen, Yosys),
 - comparison plain, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
 - Yosys maps a small design with Eclat's Liberty: 0.1 s wall, 0.1 s CPU
 - path: SDF: 0.0 s wall, 0.0 s CPU
-- path: OpenSTA: 0.6 s wall, 0.6 s CPU
+- path: OpenSTA: 0.8 s wall, 0.8 s CPU
 - path: correlate and gate: 0.0 s wall, 0.0 s CPU
