@@ -44,6 +44,11 @@ pub fn not_built() -> Vec<Unmet> {
         row("report", "cells flagged when more than 10% of their table indices fail, with their errors and error histograms", nb),
         row("corner", "ss_100C_1v60", nb),
         row("figure", "one ngspice session at least 10 times faster than one process a point (the performance issue's goal)", "not met: 1.66 (clkbuf_4, 49 points) and 1.42 (dfxtp_1, 13 points), by `cargo bench --bench perf -- session-vs-process` at 30f80dc; the cut model include loads in about 0.15 s, so a process costs that much more a point than the session against 0.2 to 1.6 s of transient a point"),
+        row(
+            "figure",
+            "CI (`.ci/run` on a fresh clone) within 15 minutes on this 8-core machine (the performance issue's goal)",
+            "not met: 1181 s (19.7 min) at ec5ef78, tests 349 s, mutants 110 s, planted faults 277 s, main job 414 s (13.3 min before issue 19's tool tests against literal decks, 20 more mutants and the tests of the file of known misses); 2746 s on 2 pinned cores at e00322a, within the mission's 60 minutes",
+        ),
         row("model", "playback in ngspice of any model that neither OpenSTA nor Yosys reads", nb),
         row("check", "Yosys (ABC) mapping of logic written as expressions onto Eclat's library", "not built: ABC refuses a library with fewer than three combinational cell classes and the sample has two (a2bb2o_1, clkbuf_4); the Yosys check maps the registers of templates/yosys/small_cells.v with dfflibmap and a design that instantiates a2bb2o_1 and clkbuf_4"),
     ]
