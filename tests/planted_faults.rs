@@ -172,10 +172,9 @@ fn judge_fault(f: &Fault, code: i32, gates: Option<&str>, log: &str) -> Result<O
 }
 
 /// The planted faults listed as misses in spec/known-misses.toml (its
-/// test_miss rows for this test), by patch.
+/// test_miss rows for this test, as the binary embeds the file), by patch.
 fn listed_in_file() -> Vec<String> {
-    let text = std::fs::read_to_string(top().join("spec/known-misses.toml")).expect("spec/known-misses.toml");
-    let file = eclat::judge::known::KnownFile::parse(&text).unwrap_or_else(|e| panic!("{e}"));
+    let file = eclat::judge::known::KnownFile::embedded().unwrap_or_else(|e| panic!("{e}"));
     file.test_miss
         .iter()
         .filter_map(|t| t.test.strip_prefix("tests/planted_faults.rs ").map(|p| p.trim().to_string()))

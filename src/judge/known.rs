@@ -224,6 +224,17 @@ pub fn judge(file: &KnownFile, spec: &str, rows: &[JudgedRow], partial: bool) ->
     KnownVerdict { spec: spec.to_string(), partial, listed, new_misses }
 }
 
+/// How the list of unmet figures names a row's item: the item, its netlist
+/// kind and spec, and the gate.
+fn item_name(item: &str, kind: &str, spec: &str, gate: Gate) -> String {
+    format!("{item} ({kind} netlist, spec {spec}): {}", gate.name())
+}
+
+/// What the file records of a known miss: its figure, run and reason.
+fn recorded(k: &KnownMiss) -> String {
+    format!("recorded {:.4} by {}; {}", k.error, k.run, k.reason)
+}
+
 /// Rows for the list of unmet figures: each known miss of the run's spec with
 /// this run's figure beside the file's, each new miss, and each of the tests'
 /// listed misses.
@@ -231,24 +242,24 @@ pub fn unmet_rows(v: &KnownVerdict, file: &KnownFile) -> Vec<Unmet> {
     let mut out = Vec::new();
     for l in &v.listed {
         let k = &l.known;
-        let item = format!("{} ({} netlist, spec {}): {}", k.item, k.kind, k.spec, k.gate.name());
-        let recorded = format!("recorded {:.4} by {}; {}", k.error, k.run, k.reason);
+        let item = item_name(&k.item, &k.kind, &k.spec, k.gate);
+        let rec = recorded(k);
         let (what, why) = match &l.outcome {
             Outcome::Missed { value, limit, detail } => {
-                ("known miss", format!("this run {value:.4} > limit {limit} ({detail}); {recorded}"))
+                ("known miss", format!("this run {value:.4} > limit {limit} ({detail}); {rec}"))
             }
             Outcome::NowPasses { value, limit } => (
                 "known miss now passes",
-                format!("this run {value:.4} <= limit {limit}: remove it from spec/known-misses.toml (the run fails until then); {recorded}"),
+                format!("this run {value:.4} <= limit {limit}: remove it from spec/known-misses.toml (the run fails until then); {rec}"),
             ),
-            Outcome::NotJudged => ("known miss not judged", format!("this run judged no such row; {recorded}")),
+            Outcome::NotJudged => ("known miss not judged", format!("this run judged no such row; {rec}")),
         };
         out.push(Unmet { what: what.into(), item, why });
     }
     for r in &v.new_misses {
         out.push(Unmet {
             what: "new miss".into(),
-            item: format!("{} ({} netlist, spec {}): {}", r.item, r.kind, v.spec, r.gate.name()),
+            item: item_name(&r.item, &r.kind, &v.spec, r.gate),
             why: format!("this run {:.4} > limit {} ({}); not on spec/known-misses.toml: the run fails", r.value, r.limit, r.detail),
         });
     }
@@ -276,8 +287,8 @@ pub fn file_rows(file: &KnownFile) -> Vec<Unmet> {
         .iter()
         .map(|k| Unmet {
             what: "known miss".into(),
-            item: format!("{} ({} netlist, spec {}): {}", k.item, k.kind, k.spec, k.gate.name()),
-            why: format!("recorded {:.4} by {}; {}", k.error, k.run, k.reason),
+            item: item_name(&k.item, &k.kind, &k.spec, k.gate),
+            why: recorded(k),
         })
         .collect();
     out.extend(test_rows(file));

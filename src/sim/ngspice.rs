@@ -126,24 +126,7 @@ pub fn run_deck(dir: &Path, name: &str, deck: &str, what: &str) -> Result<Vec<Re
     if res.exists() {
         std::fs::remove_file(&res).map_err(|e| format!("{what}: cannot remove old results: {e}"))?;
     }
-    let log_path = dir.join(&log_file);
-    if log_path.exists() {
-        std::fs::remove_file(&log_path).map_err(|e| format!("{what}: cannot remove old log: {e}"))?;
-    }
-    let out = crate::tools::run("ngspice", &["-b", &deck_file, "-o", &log_file], dir)?;
-    if out.code != 0 {
-        // The log's tail for the message only; the exit status is the error.
-        let text = std::fs::read_to_string(dir.join(&log_file)).unwrap_or_else(|e| format!("(no log: {e})"));
-        return Err(format!(
-            "{what}: ngspice exited with {} in {} (log tail: {})",
-            out.code,
-            dir.display(),
-            tail(&format!("{text}{}{}", out.stdout, out.stderr), 8)
-        ));
-    }
-    let deck_path = dir.join(&deck_file).display().to_string();
-    let log = read_log(&dir.join(&log_file), &deck_path).map_err(|e| format!("{what}: {e}"))?;
-    check_log(&log, deck, &deck_path).map_err(|e| format!("{what}: {e}"))?;
+    let log = run_session(dir, &deck_file, &log_file, deck).map_err(|e| format!("{what}: {e}"))?;
     let text = std::fs::read_to_string(&res).map_err(|_| {
         format!("{what}: no results file {} (log tail: {})", res.display(), tail(&log, 8))
     })?;
@@ -333,6 +316,35 @@ fn named_in(line: &str) -> Option<String> {
         }
     }
     None
+}
+
+/// Runs `ngspice -b DECK -o LOG` in `dir` on the deck file `deck_file`
+/// (already written; its text is `deck`) and returns the log: a log left by
+/// an earlier run is removed first, so it is never read as this run's; a
+/// non-zero exit (with the log's tail), a log that cannot be read and one
+/// that [`check_log`] fails are errors. Every session of a run, the
+/// characterization and direct-run decks ([`run_deck`]) and the path run,
+/// goes through it.
+pub fn run_session(dir: &Path, deck_file: &str, log_file: &str, deck: &str) -> Result<String, String> {
+    let log_path = dir.join(log_file);
+    if log_path.exists() {
+        std::fs::remove_file(&log_path).map_err(|e| format!("cannot remove old log {}: {e}", log_path.display()))?;
+    }
+    let out = crate::tools::run("ngspice", &["-b", deck_file, "-o", log_file], dir)?;
+    if out.code != 0 {
+        // The log's tail for the message only; the exit status is the error.
+        let text = std::fs::read_to_string(&log_path).unwrap_or_else(|e| format!("(no log: {e})"));
+        return Err(format!(
+            "ngspice exited with {} in {} (log tail: {})",
+            out.code,
+            dir.display(),
+            tail(&format!("{text}{}{}", out.stdout, out.stderr), 8)
+        ));
+    }
+    let deck_path = dir.join(deck_file).display().to_string();
+    let log = read_log(&log_path, &deck_path)?;
+    check_log(&log, deck, &deck_path)?;
+    Ok(log)
 }
 
 /// The results file a deck named `name` writes into `dir`.

@@ -431,18 +431,9 @@ pub fn run_path(inp: &PathSimInput, run_dir: &std::path::Path) -> Result<PathRun
     let res_file = "path_res.txt";
     let res_path = run_dir.join(res_file);
     let _ = std::fs::remove_file(&res_path);
-    // A log left by an earlier run must not be read as this run's.
-    let _ = std::fs::remove_file(run_dir.join("path.log"));
     let (text, events, probes) = deck(inp, res_file)?;
     std::fs::write(run_dir.join("path.sp"), &text).map_err(|e| format!("cannot write deck: {e}"))?;
-    let out = crate::tools::run("ngspice", &["-b", "-o", "path.log", "path.sp"], run_dir)?;
-    if out.code != 0 {
-        return Err(format!("path sim: ngspice exit {} in {}: {}", out.code, run_dir.display(), out.stderr.lines().take(5).collect::<Vec<_>>().join(" | ")));
-    }
-    let log_path = run_dir.join("path.log");
-    let deck_path = run_dir.join("path.sp").display().to_string();
-    let log = crate::sim::ngspice::read_log(&log_path, &deck_path).map_err(|e| format!("path sim: {e}"))?;
-    crate::sim::ngspice::check_log(&log, &text, &deck_path).map_err(|e| format!("path sim: {e}"))?;
+    crate::sim::ngspice::run_session(run_dir, "path.sp", "path.log", &text).map_err(|e| format!("path sim: {e}"))?;
     let res = std::fs::read_to_string(&res_path)
         .map_err(|e| format!("path sim: no results {} ({e}); see {}/path.log", res_path.display(), run_dir.display()))?;
     parse_results(&res, inp, &events, &probes)
