@@ -9,6 +9,7 @@
 //! [`template`] are the plain data and templates they share.
 
 pub mod bench;
+pub mod console;
 pub mod formats;
 pub mod judge;
 pub mod model;

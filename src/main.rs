@@ -242,7 +242,7 @@ fn emit(what: &str, text: impl FnOnce(&mut std::io::StdoutLock) -> std::io::Resu
         Ok(()) => 0,
         Err(e) if e.kind() == std::io::ErrorKind::BrokenPipe => 0,
         Err(e) => {
-            eprintln!("{what}: cannot write to stdout: {e}");
+            eclat::console::err(&format!("{what}: cannot write to stdout: {e}"));
             1
         }
     }
@@ -263,14 +263,14 @@ fn unmet_main(run_dir: Option<PathBuf>, known: Option<PathBuf>) -> i32 {
     let known = match known_file(known.as_deref()) {
         Ok(k) => k,
         Err(e) => {
-            eprintln!("eclat unmet: {e}");
+            eclat::console::err(&format!("eclat unmet: {e}"));
             return 1;
         }
     };
     match eclat::judge::unmet::list(run_dir.as_deref(), &known) {
         Ok(rows) => emit("eclat unmet", |out| eclat::judge::unmet::write(&rows, out)),
         Err(e) => {
-            eprintln!("eclat unmet: {e}");
+            eclat::console::err(&format!("eclat unmet: {e}"));
             1
         }
     }
@@ -284,14 +284,14 @@ fn run_main(a: RunArgs) -> i32 {
     let spec = match spec {
         Ok(s) => s,
         Err(e) => {
-            eprintln!("eclat run: {e}");
+            eclat::console::err(&format!("eclat run: {e}"));
             return 1;
         }
     };
     let known = match known_file(a.known.as_deref()) {
         Ok(k) => k,
         Err(e) => {
-            eprintln!("eclat run: {e}");
+            eclat::console::err(&format!("eclat run: {e}"));
             return 1;
         }
     };
@@ -310,7 +310,7 @@ fn run_main(a: RunArgs) -> i32 {
     let v = run::finish(&run::run(&opts), &out, a.publish);
     let shown = emit("eclat run", |o| v.stdout.iter().try_for_each(|l| writeln!(o, "{l}")));
     for l in &v.stderr {
-        eprintln!("{l}");
+        eclat::console::err(&format!("{l}"));
     }
     if shown != 0 && v.code == 0 { shown } else { v.code }
 }
@@ -319,7 +319,7 @@ fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let code = match parse(&args) {
         Err(e) => {
-            eprintln!("{}\n{}\n(eclat --help, eclat run --help and eclat unmet --help list the options)", e.msg, e.usage);
+            eclat::console::err(&format!("{}\n{}\n(eclat --help, eclat run --help and eclat unmet --help list the options)", e.msg, e.usage));
             2
         }
         Ok(Command::Print(text)) => emit("eclat", |out| out.write_all(text.as_bytes())),

@@ -63,7 +63,7 @@ pub struct StageTimer {
 impl StageTimer {
     /// Starts a stage.
     pub fn start(name: &str) -> StageTimer {
-        println!("stage {name}: start");
+        crate::console::out(&format!("stage {name}: start"));
         StageTimer { name: name.into(), t0: Instant::now(), cpu0: cpu::cpu_seconds() }
     }
     /// Ends it, printing and recording the wall time and the CPU time (not
@@ -75,8 +75,8 @@ impl StageTimer {
             _ => None,
         };
         match cpu {
-            Some(c) => println!("stage {}: {:.1} s wall, {:.1} s CPU", self.name, s, c),
-            None => println!("stage {}: {:.1} s wall, CPU not read", self.name, s),
+            Some(c) => crate::console::out(&format!("stage {}: {:.1} s wall, {:.1} s CPU", self.name, s, c)),
+            None => crate::console::out(&format!("stage {}: {:.1} s wall, CPU not read", self.name, s)),
         }
         res.stage_cpu_seconds.push((self.name.clone(), cpu));
         res.stage_seconds.push((self.name, s));

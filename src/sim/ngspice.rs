@@ -44,6 +44,27 @@ impl Record {
         }
     }
 
+    /// A time or delay printed at fine resolution, in seconds: the deck
+    /// echoes it as two fields, `{key}_wps`, the whole picoseconds
+    /// (`floor(x*1e12)`, an integer below 10^6 in magnitude, which ngspice's
+    /// six-digit `echo` prints exactly), and `{key}_fps`, the fraction of a
+    /// picosecond left (in [0, 1), printed to six digits: 1e-18 s). ngspice's
+    /// `echo` gives six significant digits only, so an absolute crossing time
+    /// near 10 ns echoed whole would be quantized at 10 fs. A whole part that
+    /// is not an integer or too large, or a fraction outside [0, 1], is an
+    /// error naming `what`; a failed measurement as in [`Record::get`].
+    pub fn fine(&self, key: &str, what: &str) -> Result<f64, String> {
+        let w = self.get(&format!("{key}_wps"), what)?;
+        let f = self.get(&format!("{key}_fps"), what)?;
+        if w.fract() != 0.0 || w.abs() >= 1e6 {
+            return Err(format!("{what}, {}: {key}_wps = {w} is not a whole count of picoseconds below 10^6", self.point()));
+        }
+        if !(0.0..=1.0).contains(&f) {
+            return Err(format!("{what}, {}: {key}_fps = {f} is not a fraction of a picosecond in [0, 1]", self.point()));
+        }
+        Ok((w + f) * 1e-12)
+    }
+
     /// Names the point of this record from its `pt`, `slew` and `load` keys
     /// (whichever are present).
     pub fn point(&self) -> String {

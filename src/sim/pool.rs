@@ -161,7 +161,7 @@ impl Progress<'_> {
     /// come out in the order of k).
     fn ended(&self, label: &str, ok: bool, job_s: f64, cost: f64) {
         let mut t = self.tally.lock().unwrap_or_else(|e| e.into_inner());
-        eprintln!("{}", self.count(&mut t, label, ok, job_s, cost, self.t0.elapsed().as_secs_f64()));
+        crate::console::err(&self.count(&mut t, label, ok, job_s, cost, self.t0.elapsed().as_secs_f64()));
     }
 
     /// Counts an ended task of `job_s` seconds and expected length `cost` in

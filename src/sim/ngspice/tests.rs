@@ -199,3 +199,28 @@ fn an_empty_cut_or_missing_log_is_an_error() {
     let e = read_log(Path::new("/nonexistent/verify.log"), DECK).unwrap_err();
     assert!(e.contains("/nonexistent/verify.log") && e.contains(DECK), "{e}");
 }
+
+#[test]
+fn fine_time_joins_whole_and_fraction_of_a_picosecond() {
+    // As ngspice-45 echoes x = 10.123456789e-9: floor(x*1e12) = 10123, the rest 0.456789.
+    let r = parse_results("RES pt=0 t_wps=10123 t_fps=0.456789 n_wps=-5 n_fps=0.25", "t").unwrap();
+    assert!((r[0].fine("t", "t").unwrap() - 10.123456789e-9).abs() < 1e-18);
+    // Negative times: floor goes down, the fraction stays in [0, 1).
+    assert!((r[0].fine("n", "t").unwrap() - (-4.75e-12)).abs() < 1e-24);
+}
+
+#[test]
+fn fine_time_garbled_parts_fail() {
+    let bad = [
+        "RES pt=0 t_wps=10123.5 t_fps=0.4",   // whole part not whole
+        "RES pt=0 t_wps=1.23457E+06 t_fps=0.4", // whole part past what echo prints exactly
+        "RES pt=0 t_wps=10123 t_fps=1.5",     // fraction past 1
+        "RES pt=0 t_wps=10123 t_fps=-0.1",    // fraction below 0
+        "RES pt=0 t_wps=10123",               // fraction missing
+        "RES pt=0 t_wps= t_fps=0.2",          // failed measurement
+    ];
+    for b in bad {
+        let r = parse_results(b, "t").unwrap();
+        assert!(r[0].fine("t", "cellX").is_err(), "{b}");
+    }
+}
