@@ -5,12 +5,14 @@ usage: compare-characterized.py OLD_RUN NEW_RUN [KIND ...]
 
 For each netlist kind (default: extracted plain), each arc and side state and
 each table (cell_rise, cell_fall, rise_transition, fall_transition), prints the
-largest |change| NEW - OLD over the grid points in ps and % (of OLD) with the
-point, and for each input pin the change of rise_capacitance and
+median change NEW - OLD over the grid points (signed, in ps and in % of OLD,
+each the median of its own column) and the largest |change| in ps and % with
+the point, and for each input pin the change of rise_capacitance and
 fall_capacitance in %. A run, arc, side state, point or pin on one side only is
 an error (exit 1): the two runs must hold the same grid.
 """
 import json
+import statistics
 import sys
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
@@ -39,8 +41,8 @@ def main():
         if o.keys() != n.keys():
             sys.exit(f"{kind}: runs differ: {sorted(o.keys() ^ n.keys())}")
         print(f"\n### {kind} netlists\n")
-        print("| arc and side state | table | largest change | at (slew ns, load pF) |")
-        print("|---|---|---|---|")
+        print("| arc and side state | table | median change | largest change | at (slew ns, load pF) |")
+        print("|---|---|---|---|---|")
         for k in o:
             po = {(p["slew"], p["load"]): p for p in o[k]["points"]}
             pn = {(p["slew"], p["load"]): p for p in n[k]["points"]}
@@ -49,7 +51,9 @@ def main():
             for t in TABLES:
                 worst = max(po, key=lambda at: abs(pn[at][t] - po[at][t]))
                 d = pn[worst][t] - po[worst][t]
-                print(f"| {k} | {t} | {d * 1000:+.2f} ps ({100 * d / po[worst][t]:+.2f}%) | ({worst[0]}, {worst[1]}) |")
+                med_ps = statistics.median((pn[at][t] - po[at][t]) * 1000 for at in po)
+                med_pc = statistics.median(100 * (pn[at][t] - po[at][t]) / po[at][t] for at in po)
+                print(f"| {k} | {t} | {med_ps:+.2f} ps ({med_pc:+.2f}%) | {d * 1000:+.2f} ps ({100 * d / po[worst][t]:+.2f}%) | ({worst[0]}, {worst[1]}) |")
         co = {(c["cell"], c["pin"]): c for c in old["caps"]}
         cn = {(c["cell"], c["pin"]): c for c in new["caps"]}
         if co.keys() != cn.keys():
