@@ -18,5 +18,6 @@ pub mod results;
 pub mod run;
 pub mod sim;
 pub mod spec;
+pub mod stop;
 pub mod template;
 pub mod tools;

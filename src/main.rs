@@ -277,6 +277,8 @@ fn unmet_main(run_dir: Option<PathBuf>, known: Option<PathBuf>) -> i32 {
 }
 
 fn run_main(a: RunArgs) -> i32 {
+    // SIGINT and SIGTERM end the run's tools and mark its folder (eclat::stop).
+    eclat::stop::install();
     let spec = match &a.spec {
         Some(p) => Spec::load(p),
         None => Spec::parse(eclat::spec::DEFAULT_SPEC),

@@ -9,12 +9,23 @@
 mod common;
 
 use common::{run_dir, top};
+use std::collections::BTreeMap;
+use std::io::Read;
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, Stdio};
+use std::sync::Mutex;
+use std::time::Duration;
 
 const EXE: &str = env!("CARGO_BIN_EXE_eclat");
 const CELL: &str = "sky130_fd_sc_hd__clkbuf_4";
 const RUN_INCOMPLETE: &str = eclat::results::RUN_INCOMPLETE;
+
+/// One run of this file at a time (each runs up to 2 ngspice sessions at once).
+static ONE_RUN: Mutex<()> = Mutex::new(());
+
+fn one_run() -> std::sync::MutexGuard<'static, ()> {
+    ONE_RUN.lock().unwrap_or_else(|e| e.into_inner())
+}
 
 /// spec/ci.toml named `run-control-test`, with clkbuf_4's grid cut to its
 /// corner points and one unseen point.
@@ -71,6 +82,7 @@ fn start_run(dir: &Path, tag: &str, workers: usize) -> (Child, PathBuf) {
 
 #[test]
 fn a_run_into_closed_pipes_writes_every_output_and_ends_with_the_gates_code() {
+    let _one = one_run();
     let dir = run_dir("run_control_pipe");
     let (mut child, out) = start_run(&dir, "pipe", 2);
     // Both reading ends close at once: every console line the run writes
@@ -98,4 +110,162 @@ fn a_run_into_closed_pipes_writes_every_output_and_ends_with_the_gates_code() {
     assert!(serde_json::from_str::<serde_json::Value>(&unmet).is_ok(), "unmet.json does not parse: {unmet}");
     let report = std::fs::read_to_string(out.join("report.md")).unwrap();
     assert!(!report.contains("RUN STOPPED"), "{report}");
+}
+
+unsafe extern "C" {
+    fn kill(pid: i32, sig: i32) -> i32;
+}
+
+const SIGINT: i32 = 2;
+const SIGKILL: i32 = 9;
+const SIGTERM: i32 = 15;
+/// Time between two looks at /proc.
+const POLL: Duration = Duration::from_millis(50);
+/// Looks for an ngspice child of the run before the test gives up (20 s).
+const START_POLLS: u32 = 400;
+/// Looks after the signal for the run and every child of it to have ended
+/// (5 s; the run's own grace before SIGKILL is 1 s).
+const END_POLLS: u32 = 100;
+
+/// A process as /proc/PID/stat gives it.
+#[derive(Debug, Clone, PartialEq)]
+struct Proc {
+    comm: String,
+    state: char,
+    ppid: u32,
+    start: u64,
+}
+
+fn stat(pid: u32) -> Option<Proc> {
+    let s = std::fs::read_to_string(format!("/proc/{pid}/stat")).ok()?;
+    let (open, close) = (s.find('(')?, s.rfind(')')?);
+    let f: Vec<&str> = s[close + 2..].split_whitespace().collect();
+    Some(Proc { comm: s[open + 1..close].to_string(), state: f.first()?.chars().next()?, ppid: f.get(1)?.parse().ok()?, start: f.get(19)?.parse().ok()? })
+}
+
+/// Every process on the machine, by pid.
+fn processes() -> BTreeMap<u32, Proc> {
+    std::fs::read_dir("/proc")
+        .unwrap()
+        .filter_map(|e| e.ok()?.file_name().to_str()?.parse::<u32>().ok())
+        .filter_map(|pid| Some((pid, stat(pid)?)))
+        .collect()
+}
+
+/// The processes whose parent chain leads to `root`.
+fn descendants(all: &BTreeMap<u32, Proc>, root: u32) -> BTreeMap<u32, Proc> {
+    all.iter()
+        .filter(|(pid, _)| {
+            let mut p = **pid;
+            for _ in 0..64 {
+                match all.get(&p) {
+                    Some(x) if x.ppid == root => return true,
+                    Some(x) if x.ppid > 1 => p = x.ppid,
+                    _ => return false,
+                }
+            }
+            false
+        })
+        .map(|(pid, p)| (*pid, p.clone()))
+        .collect()
+}
+
+/// True when process `pid`'s working folder is inside `dir`.
+fn works_in(pid: u32, dir: &Path) -> bool {
+    std::fs::read_link(format!("/proc/{pid}/cwd")).is_ok_and(|c| c.starts_with(dir))
+}
+
+/// The processes still running (not zombies) that belong to the run: those
+/// seen as its children before the signal (the same process: same start
+/// time), those whose parent chain leads to it now, and any ngspice working
+/// in its folder.
+fn left_over(seen: &BTreeMap<u32, Proc>, eclat: u32, dir: &Path) -> BTreeMap<u32, Proc> {
+    let all = processes();
+    let mut v = descendants(&all, eclat);
+    v.extend(all.iter().filter(|(pid, p)| seen.get(pid).is_some_and(|s| s.start == p.start)).map(|(pid, p)| (*pid, p.clone())));
+    v.extend(all.iter().filter(|(pid, p)| p.comm.contains("ngspice") && works_in(**pid, dir)).map(|(pid, p)| (*pid, p.clone())));
+    v.retain(|_, p| p.state != 'Z');
+    v
+}
+
+/// Reads a pipe to its end on a thread of its own.
+fn drain(p: Option<impl Read + Send + 'static>) -> std::thread::JoinHandle<String> {
+    std::thread::spawn(move || {
+        let mut s = String::new();
+        if let Some(mut p) = p {
+            let _ = p.read_to_string(&mut s);
+        }
+        s
+    })
+}
+
+/// Starts a run, waits until an ngspice session of it runs (a process whose
+/// parent chain leads to eclat), sends `sig` to eclat's process id and looks
+/// until eclat and every process of the run have ended. Whatever is left is
+/// killed before the test fails on it.
+fn signal_a_running_run(sig: i32, tag: &str) {
+    let _one = one_run();
+    let dir = run_dir(&format!("run_control_{tag}"));
+    let (mut child, out) = start_run(&dir, tag, 2);
+    let (so, se) = (drain(child.stdout.take()), drain(child.stderr.take()));
+    let pid = child.id();
+    let mut seen = BTreeMap::new();
+    for _ in 0..START_POLLS {
+        seen = descendants(&processes(), pid);
+        if seen.values().any(|p| p.comm.contains("ngspice")) || child.try_wait().unwrap().is_some() {
+            break;
+        }
+        std::thread::sleep(POLL);
+    }
+    assert!(seen.values().any(|p| p.comm.contains("ngspice")), "no ngspice session of the run seen running: {seen:?}");
+    assert_eq!(unsafe { kill(pid as i32, sig) }, 0, "kill failed");
+    let mut status = None;
+    let mut left = BTreeMap::new();
+    for _ in 0..END_POLLS {
+        if status.is_none() {
+            status = child.try_wait().unwrap();
+        }
+        left = left_over(&seen, pid, &out);
+        if status.is_some() && left.is_empty() {
+            break;
+        }
+        std::thread::sleep(POLL);
+    }
+    // Clean up before judging: nothing of a failed test keeps running.
+    for p in left.keys() {
+        unsafe { kill(*p as i32, SIGKILL) };
+    }
+    if status.is_none() {
+        let _ = child.kill();
+        let _ = child.wait();
+    }
+    let (so, se) = (so.join().unwrap(), se.join().unwrap());
+    assert!(left.is_empty(), "{tag}: processes of the run left {} polls after the signal: {left:?}\nstderr: {se}", END_POLLS);
+    let status = status.unwrap_or_else(|| panic!("{tag}: eclat still ran {END_POLLS} polls after the signal\nstdout: {so}\nstderr: {se}"));
+    let mark = std::fs::read_to_string(out.join(RUN_INCOMPLETE)).unwrap_or_else(|e| panic!("{tag}: no mark left in {}: {e}", out.display()));
+    assert!(!out.join("report.md").exists(), "{tag}: a report.md was left beside the mark");
+    use std::os::unix::process::ExitStatusExt;
+    if sig == SIGKILL {
+        assert_eq!(status.signal(), Some(SIGKILL), "{status:?}");
+    } else {
+        let name = if sig == SIGINT { "SIGINT" } else { "SIGTERM" };
+        assert_eq!(status.code(), Some(128 + sig), "{tag}: {status:?}\nstderr: {se}");
+        assert!(mark.contains(&format!("stopped by {name}")), "{tag}: the mark does not name {name}: {mark}");
+        assert!(se.contains(&format!("stopped by {name}")), "{tag}: no console line names {name}: {se}");
+    }
+}
+
+#[test]
+fn sigint_to_a_running_run_ends_its_children_and_marks_its_folder() {
+    signal_a_running_run(SIGINT, "sigint");
+}
+
+#[test]
+fn sigterm_to_a_running_run_ends_its_children_and_marks_its_folder() {
+    signal_a_running_run(SIGTERM, "sigterm");
+}
+
+#[test]
+fn sigkill_to_a_running_run_leaves_no_child() {
+    signal_a_running_run(SIGKILL, "sigkill");
 }

@@ -110,6 +110,14 @@ pub fn note_error(dir: &Path, error: &str) -> Result<(), String> {
     write_atomic(&mark, format!("{old}stopped with an error: {}\n", error.lines().next().unwrap_or("")))
 }
 
+/// Adds to the mark that the run was stopped by `why` (a signal's name, as
+/// "stopped by SIGTERM"), and that the children it had started were ended.
+pub fn note_stop(dir: &Path, why: &str) -> Result<(), String> {
+    let mark = dir.join(RUN_INCOMPLETE);
+    let old = std::fs::read_to_string(&mark).map_err(|e| format!("{}: {e}", mark.display()))?;
+    write_atomic(&mark, format!("{old}stopped by {why}: the tools it had started were ended\n"))
+}
+
 /// Removes the mark: every stage the run was asked to run has run.
 pub fn finish(dir: &Path) -> Result<(), String> {
     let mark = dir.join(RUN_INCOMPLETE);

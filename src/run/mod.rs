@@ -215,19 +215,22 @@ pub fn run(opts: &RunOptions) -> Result<RunResult, String> {
     all_kinds.extend(run_kinds(opts));
     all_kinds.extend(opts.spec.sample.comparisons.iter().map(|c| c.kind.clone()));
     let out = folder::start(&opts.out, &prov, &all_kinds)?;
+    crate::stop::watch_folder(&out);
     let mut res = RunResult { provenance: prov, not_run: not_run(opts), ..RunResult::default() };
     let outcome = run_stages(opts, &out, &mut res);
     if outcome.is_ok() {
         res.known = Some(crate::judge::known::judge(&opts.known, &opts.spec.name, &res.gates, res.is_partial()));
     }
     let written = write_outputs(opts, &out, &res, outcome.as_ref().err());
+    // The mark's last change is made where a stop (crate::stop) cannot come
+    // between: a stop that began first keeps the folder marked with its signal.
     match outcome.and(written) {
         Ok(()) => {
-            folder::finish(&out)?;
+            crate::stop::release_folder(&out, || folder::finish(&out))?;
             Ok(res)
         }
         Err(e) => {
-            folder::note_error(&out, &e)?;
+            crate::stop::release_folder(&out, || folder::note_error(&out, &e))?;
             Err(e)
         }
     }

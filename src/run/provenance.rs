@@ -81,9 +81,10 @@ pub fn portable(text: &str) -> String {
     portable_with(text, env!("CARGO_MANIFEST_DIR"), &[(&pdk, "$PDK_ROOT"), ("/tmp", "$TMPDIR")])
 }
 
-/// Output of `git args` in `dir`, when git ran and succeeded.
+/// Output of `git args` in `dir`, when git ran and succeeded (registered with
+/// [`crate::stop`] like every tool a run starts).
 fn git(dir: &Path, args: &[&str]) -> Option<String> {
-    let o = std::process::Command::new("git").args(args).current_dir(dir).output().ok()?;
+    let o = crate::stop::output(std::process::Command::new("git").args(args).current_dir(dir).stdin(std::process::Stdio::null())).ok()?;
     o.status.success().then(|| String::from_utf8_lossy(&o.stdout).trim().to_string())
 }
 

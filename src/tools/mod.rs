@@ -45,17 +45,15 @@ pub struct Output {
 }
 
 /// Runs `tool args...` in `dir` with one thread (OMP_NUM_THREADS=1) and no
-/// standard input, and returns what it printed. A tool that cannot start is an error.
+/// standard input, and returns what it printed. A tool that cannot start is an
+/// error. The tool runs registered with [`crate::stop`]: it dies with eclat,
+/// and a SIGINT or SIGTERM to eclat ends it and its process group.
 pub fn run(tool: &str, args: &[&str], dir: &Path) -> Result<Output, String> {
     let exe = find(tool)?;
-    let out = Command::new(&exe)
-        .args(args)
-        .current_dir(dir)
-        .env("OMP_NUM_THREADS", "1")
-        .env("TMPDIR", "/tmp")
-        .stdin(Stdio::null())
-        .output()
-        .map_err(|e| format!("cannot start {}: {e}", exe.display()))?;
+    let out = crate::stop::output(
+        Command::new(&exe).args(args).current_dir(dir).env("OMP_NUM_THREADS", "1").env("TMPDIR", "/tmp").stdin(Stdio::null()),
+    )
+    .map_err(|e| format!("cannot start {}: {e}", exe.display()))?;
     Ok(Output {
         code: out.status.code().unwrap_or(-1),
         stdout: String::from_utf8_lossy(&out.stdout).into_owned(),

@@ -64,6 +64,22 @@ fn start_marks_the_folder_and_removes_the_previous_outputs() {
 }
 
 #[test]
+fn a_stop_by_a_signal_is_added_to_the_mark_and_the_mark_stays() {
+    let d = temp("stop");
+    let dir = start(&d, &prov(), &[]).unwrap();
+    note_stop(&dir, "SIGTERM").unwrap();
+    let mark = std::fs::read_to_string(dir.join(RUN_INCOMPLETE)).unwrap();
+    assert!(mark.starts_with(&mark_text(&prov())), "the mark lost its start: {mark}");
+    assert!(mark.ends_with("stopped by SIGTERM: the tools it had started were ended\n"), "{mark}");
+    let e = check_run_finished(&dir).unwrap_err();
+    assert!(e.contains("stopped by SIGTERM"), "{e}");
+    // A folder with no mark cannot be marked stopped: an error, not a new mark.
+    finish(&dir).unwrap();
+    assert!(note_stop(&dir, "SIGINT").is_err());
+    assert!(!dir.join(RUN_INCOMPLETE).exists());
+}
+
+#[test]
 fn write_atomic_leaves_no_temporary_file() {
     let d = temp("atomic");
     let p = d.join("report.md");

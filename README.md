@@ -58,6 +58,23 @@ when every stage asked for ran. A run that stops with an error leaves the mark
 with the error; `eclat unmet --run` and `--publish` refuse a folder that holds
 it. A folder in use by a running run is refused.
 
+Signals and children: every tool a run starts (ngspice, OpenSTA, Yosys,
+Magic, Netgen, and git for the provenance) is entered by process id in a
+registry while it runs, leads a process group of its own, and has SIGKILL set
+as its parent-death signal (Linux), so it dies with eclat even when eclat is
+killed with SIGKILL. On SIGINT or SIGTERM the run starts no more tools, sends
+SIGTERM to each running tool's process group and SIGKILL after a grace of
+about one second, adds `stopped by SIGINT` (or SIGTERM) to its RUN-INCOMPLETE
+mark, prints one line and exits with 128 + the signal's number (130, 143). A
+stop mid-stage leaves the mark and the stage's working files (netlists, decks
+and logs under the kind's folder and sim/wN, which may be half written), and
+possibly a `.part` file; each output (report.md, the JSON files, a Liberty) is
+either absent or whole, since it is renamed into place only when whole, and
+the mark says the folder is not a result. A closed stdout or stderr (`| head`, a
+closed terminal) does not stop a run: console lines are dropped, the outputs
+are written and the exit code is the gates'. tests/run_control.rs sends each
+signal to a running job and runs one into closed pipes.
+
 Every ngspice session of a run goes through one local worker pool with the
 run's worker count (`--workers`, default the spec's): characterization of every
 kind, the direct runs behind the unseen-points and pin-capacitance gates (which
