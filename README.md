@@ -42,7 +42,8 @@ list of unmet figures with what that run left out or did not run.
 Exit codes: 0 every gate that ran met, 1 a stage could not run (or publishing
 was refused), 2 a wrong command line, 3 a gate on the written files missed, or
 a select-stage miss is not on the file of known misses, or a known miss now
-passes (see Known misses below).
+passes (see Known misses below); 130 or 143 (128 + the signal's number) a run
+stopped by SIGINT or SIGTERM (see Signals and children below).
 
 Partial runs: `--cells`, `--kinds`, `--no-path`, `--no-step-check` and
 `--no-comparisons` leave stages and gates out.
