@@ -77,7 +77,7 @@ pub fn format_cap_unit(farads: f64) -> Option<(String, &'static str)> {
     } else {
         ("ff", 1e-15)
     };
-    Some((format!("{}", farads / s), name))
+    Some((super::writer::num(farads / s), name))
 }
 
 /// A unit ratio, snapped to the exact power of ten when it is one to within

@@ -1,7 +1,10 @@
 //! Liberty writer: Eclat's own library from a [`LibraryModel`]. Values in the
 //! model are ns and pF; they are written in the header's units through
-//! [`time_out`] (times) and [`cap_out`] (capacitances) only. Numbers are
-//! written in Rust's shortest form that reads back to the same f64.
+//! [`time_out`] (times) and [`cap_out`] (capacitances) only. Every number
+//! (table values and indices, capacitances, waveform values, the header's
+//! attributes, areas) is written by [`num`] with [`SIGNIFICANT_DIGITS`]
+//! significant digits, trailing zeros dropped, so that it reads back within
+//! half a unit of its last digit.
 //!
 //! A model's measured driver waveforms (gate-driven characterization) are
 //! written as library-level normalized_driver_waveform groups, one a (cell,
@@ -28,8 +31,59 @@ pub fn cap_out(pf: f64, h: &LibHeader) -> f64 {
     pf * snap_decade(1e-12 / h.cap_unit_f)
 }
 
-fn num(x: f64) -> String {
-    format!("{x}")
+/// Significant digits of every number the writer writes. Seven: the kit's
+/// tables give seven digits after the point, which for the delays and
+/// transitions of 0.1 to 1 ns is seven significant digits (0.1 fs); fewer would
+/// lose what the decks now measure (below 1 fs), more would write the noise of
+/// the unit conversions and of the averages (0.28707000000000005).
+pub const SIGNIFICANT_DIGITS: usize = 7;
+
+/// A number as the writer writes it: rounded to [`SIGNIFICANT_DIGITS`]
+/// significant digits (to nearest), trailing zeros and a trailing point
+/// dropped; plain decimals for magnitudes from 1e-6 up to below 1e10,
+/// exponent form (`1.234567e-7`) outside; zero (either sign) is `0`. A value
+/// that is not finite is written as Rust prints it (the model check rejects
+/// such values before writing).
+pub fn num(x: f64) -> String {
+    with_digits(x, SIGNIFICANT_DIGITS)
+}
+
+/// A number rounded to `digits` significant digits (at least 1, at most 17)
+/// as [`num`] writes it: trailing zeros and a trailing point dropped, plain
+/// decimals for magnitudes from 1e-6 up to below 1e10, exponent form outside,
+/// zero as `0`.
+pub fn with_digits(x: f64, digits: usize) -> String {
+    let digits = digits.clamp(1, 17);
+    if !x.is_finite() {
+        return format!("{x}");
+    }
+    if x == 0.0 {
+        return "0".into();
+    }
+    let sci = format!("{:.*e}", digits - 1, x.abs());
+    let (mant, exp) = sci.split_once('e').unwrap_or((&sci, "0"));
+    let exp: i32 = exp.parse().unwrap_or(0);
+    let digits: String = mant.chars().filter(|c| c.is_ascii_digit()).collect();
+    let digits = digits.trim_end_matches('0');
+    let digits = if digits.is_empty() { "0" } else { digits };
+    let sign = if x < 0.0 { "-" } else { "" };
+    let body = if (-6..10).contains(&exp) {
+        if exp >= 0 {
+            let int_len = exp as usize + 1;
+            if digits.len() <= int_len {
+                format!("{digits}{}", "0".repeat(int_len - digits.len()))
+            } else {
+                format!("{}.{}", &digits[..int_len], &digits[int_len..])
+            }
+        } else {
+            format!("0.{}{digits}", "0".repeat((-exp - 1) as usize))
+        }
+    } else if digits.len() > 1 {
+        format!("{}.{}e{exp}", &digits[..1], &digits[1..])
+    } else {
+        format!("{digits}e{exp}")
+    };
+    format!("{sign}{body}")
 }
 
 fn list(xs: impl IntoIterator<Item = f64>) -> String {
@@ -314,7 +368,7 @@ pub fn write(lib: &LibraryModel) -> String {
         unit(h.leakage_power_unit_w, "W")
     );
     let (cn, cu) = format_cap_unit(h.cap_unit_f)
-        .unwrap_or_else(|| (format!("{}", h.cap_unit_f / 1e-12), "pf"));
+        .unwrap_or_else(|| (num(h.cap_unit_f / 1e-12), "pf"));
     let _ = writeln!(s, "  capacitive_load_unit ({cn}, \"{cu}\");");
     for (n, v) in [
         ("input_threshold_pct_rise", h.input_threshold_pct_rise),

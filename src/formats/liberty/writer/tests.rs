@@ -22,8 +22,158 @@ fn round_trip_ns_pf() {
     let text = write(&m);
     let lib = parse(&text, "written.lib").unwrap_or_else(|e| panic!("{e}"));
     compare_model(&lib, &m, 1e-6).unwrap();
-    // The shortest f64 form reads back exactly when no unit scaling is needed.
-    compare_model(&lib, &m, 0.0).unwrap();
+}
+
+/// Half a unit of the last of [`SIGNIFICANT_DIGITS`] significant digits of
+/// `x` (0 for 0): the most a written value may lie from the model's.
+fn half_unit(x: f64) -> f64 {
+    if x == 0.0 {
+        return 0.0;
+    }
+    0.5 * 10f64.powi(x.abs().log10().floor() as i32 - (SIGNIFICANT_DIGITS as i32 - 1))
+}
+
+/// Checks |read - value| <= half a unit of the last digit of `value` (with one
+/// part in 1e12 for the float arithmetic of the check itself), never wider.
+fn within_half_unit(read: f64, value: f64, what: &str) {
+    let d = (read - value).abs();
+    assert!(d <= half_unit(value) * (1.0 + 1e-9) + 1e-12 * value.abs(), "{what}: read {read}, written from {value}: off by {d:e}, half a unit is {:e}", half_unit(value));
+}
+
+#[test]
+fn numbers_are_written_with_seven_significant_digits() {
+    assert_eq!(SIGNIFICANT_DIGITS, 7);
+    for (x, want) in [
+        (0.28707000000000005, "0.28707"),
+        (0.9001250000000001, "0.900125"),
+        (0.1234567, "0.1234567"),
+        (0.12345674999, "0.1234567"),
+        (0.12345675001, "0.1234568"),
+        (1.377, "1.377"),
+        (1600.0, "1600"),
+        (1.5, "1.5"),
+        (25.0, "25"),
+        (-40.0, "-40"),
+        (0.0, "0"),
+        (-0.0, "0"),
+        (-0.0230506, "-0.0230506"),
+        (9.9999996e-3, "0.01"),
+        (-9.9999996e-3, "-0.01"),
+        (0.99999996, "1"),
+        (999999.96, "1000000"),
+        (0.0016241083333333331, "0.001624108"),
+        (1e-6, "0.000001"),
+        (1.23456789e-6, "0.000001234568"),
+        (9.9999996e-7, "0.000001"),
+        (1.2345678e-7, "1.234568e-7"),
+        (-2.5e-300, "-2.5e-300"),
+        (123456789.0, "123456800"),
+        (9999999999.0, "1e10"),
+        (1.2345678e12, "1.234568e12"),
+    ] {
+        assert_eq!(num(x), want, "{x:e}");
+    }
+}
+
+/// Values that need every digit, that round up across a decade, negatives,
+/// zero, tiny and large, written in a table (values and indices), as pin
+/// capacitances and as a driver waveform, read back: each within half a unit
+/// of its last significant digit, and each written with at most seven.
+#[test]
+fn values_read_back_within_half_a_unit_of_the_last_digit() {
+    let hard = [
+        0.1234567890123,
+        0.28707000000000005,
+        9.9999995e-3,
+        9.99999951e-3,
+        0.99999996,
+        -0.0230506123,
+        -1.9999999,
+        0.0,
+        3.14159265358979e-9,
+        7.0000004e-12,
+        123456.789012,
+        98765432.1,
+        4.2e15,
+        1.00000049,
+    ];
+    let mut m = model(header_ns_pf());
+    let t = m.cells[0].arcs[0].tables.get_mut(&TableKind::CellRise).unwrap();
+    for (i, row) in t.values.iter_mut().enumerate() {
+        for (j, x) in row.iter_mut().enumerate() {
+            *x = hard[(i * 7 + j) % hard.len()];
+        }
+    }
+    t.index_1 = vec![0.0100000049, 0.0299999996, 0.0812345678, 0.2, 0.45678912, 0.99999996, 1.6000004];
+    t.index_2 = vec![0.00050000004, 0.0015, 0.0040000049, 0.0100000012, 0.025, 0.061234567, 0.1537];
+    m.cells[1].inputs[0].rise = 0.0023456789012;
+    m.cells[1].inputs[0].fall = 0.0027182818285;
+    m.cells[0].area = 6.500000049;
+    check_model(&m).unwrap();
+    let text = write(&m);
+    // No number in the file carries more than seven significant digits.
+    for tok in text.split(|c: char| !(c.is_ascii_digit() || c == '.' || c == '-' || c == 'e')) {
+        if tok.parse::<f64>().is_ok() && tok.contains('.') {
+            let mant = tok.split('e').next().unwrap();
+            let digits = mant.trim_start_matches('-').replace('.', "");
+            let sig = digits.trim_start_matches('0');
+            assert!(sig.len() <= SIGNIFICANT_DIGITS, "{tok} has {} significant digits", sig.len());
+        }
+    }
+    let lib = parse(&text, "w.lib").unwrap();
+    let cell = lib.cell("eclat_test_and2").unwrap();
+    let got = &cell.pin("X").unwrap().timings[0].tables["cell_rise"];
+    let want = &m.cells[0].arcs[0].tables[&TableKind::CellRise];
+    for (i, (r, w)) in got.values.iter().zip(&want.values).enumerate() {
+        for (j, (a, b)) in r.iter().zip(w).enumerate() {
+            within_half_unit(*a, *b, &format!("values[{i}][{j}]"));
+        }
+    }
+    for (a, b) in got.index_1.iter().zip(&want.index_1).chain(got.index_2.iter().zip(&want.index_2)) {
+        within_half_unit(*a, *b, "index");
+    }
+    let inv = lib.cell("eclat_test_inv").unwrap().pin("A").unwrap();
+    within_half_unit(inv.rise_capacitance.unwrap(), 0.0023456789012, "rise_capacitance");
+    within_half_unit(inv.fall_capacitance.unwrap(), 0.0027182818285, "fall_capacitance");
+    within_half_unit(inv.capacitance.unwrap(), m.cells[1].inputs[0].capacitance(), "capacitance");
+    within_half_unit(cell.area, 6.500000049, "area");
+    // The values that need every digit are not written whole (the check is no wider than half a unit).
+    let first = got.values[0][0];
+    assert!(first != hard[0] && (first - 0.1234568).abs() < 1e-16, "{first}");
+}
+
+/// A driver waveform's slews and times, and a table under a ps and fF
+/// header (each value scaled on writing and back on reading), read back
+/// within half a unit of the last digit written.
+#[test]
+fn scaled_values_and_waveforms_read_back_within_half_a_unit() {
+    let mut m = model_with_waveforms(header_ps_ff());
+    m.driver_waveforms[0].times_ns[1] = vec![0.0, 0.0123456789, 0.0456789012, 0.09999999951, 0.11, 0.1234567891, 0.2];
+    let text = write(&m);
+    let lib = parse(&text, "w.lib").unwrap();
+    for w in &m.driver_waveforms {
+        let name = driver_waveform_name(w);
+        let got = lib.driver_waveform(&name).unwrap();
+        for (a, b) in got.slews_ns.iter().zip(&w.slews_ns) {
+            // Written in ps: half a unit of the ps value's last digit, in ns.
+            within_half_unit(*a * 1e3, *b * 1e3, &format!("{name} slew"));
+        }
+        for (ra, rb) in got.times_ns.iter().zip(&w.times_ns) {
+            for (a, b) in ra.iter().zip(rb) {
+                within_half_unit(*a * 1e3, *b * 1e3, &format!("{name} time"));
+            }
+        }
+    }
+    let got = &lib.cell("eclat_test_dff").unwrap().pin("Q").unwrap().timings[0].tables["fall_transition"];
+    let want = &m.cells[2].arcs[0].tables[&TableKind::FallTransition];
+    for (r, w) in got.values.iter().zip(&want.values) {
+        for (a, b) in r.iter().zip(w) {
+            within_half_unit(*a * 1e3, *b * 1e3, "dff fall_transition (ps)");
+        }
+    }
+    for (a, b) in got.index_2.iter().zip(&want.index_2) {
+        within_half_unit(*a * 1e3, *b * 1e3, "dff index_2 (fF)");
+    }
 }
 
 #[test]
@@ -106,8 +256,25 @@ fn round_trip_catches_a_wrong_cap_unit() {
     assert!(e.contains("capacitive_load_unit"), "{e}");
 }
 
-fn scaled_copy(f: f64) -> LibraryModel {
+/// The test model with every table value rounded as the writer writes it, so
+/// that the written file reads back exactly (the limit tests below hold
+/// compare_model's own tolerance, not the writer's rounding).
+fn written_model() -> LibraryModel {
     let mut m = model(header_ns_pf());
+    for c in &mut m.cells {
+        for a in &mut c.arcs {
+            for t in a.tables.values_mut() {
+                for x in t.values.iter_mut().flatten() {
+                    *x = num(*x).parse().unwrap();
+                }
+            }
+        }
+    }
+    m
+}
+
+fn scaled_copy(f: f64) -> LibraryModel {
+    let mut m = written_model();
     let t = m.cells[2].arcs[0]
         .tables
         .get_mut(&TableKind::CellRise)
@@ -118,7 +285,7 @@ fn scaled_copy(f: f64) -> LibraryModel {
 
 #[test]
 fn compare_limit_just_inside_passes_and_just_past_fails() {
-    let lib = parse(&write(&model(header_ns_pf())), "w.lib").unwrap();
+    let lib = parse(&write(&written_model()), "w.lib").unwrap();
     compare_model(&lib, &scaled_copy(1.0 + 0.9e-6), 1e-6).unwrap();
     compare_model(&lib, &scaled_copy(1.0 - 0.9e-6), 1e-6).unwrap();
     let e = compare_model(&lib, &scaled_copy(1.0 + 1.1e-6), 1e-6).unwrap_err();
@@ -257,7 +424,8 @@ fn check_model_rejects_bad_models() {
     assert!(!p.exists());
 }
 
-/// A library with driver waveforms reads back equal, in ns/pF exactly and in
+/// A library with driver waveforms reads back equal, in ns/pF within half a
+/// unit of the seventh significant digit (5e-7 of a value at most) and in
 /// ps/fF within 1e-6; the groups, their templates and the pins' names are
 /// written as Liberty gives them.
 #[test]
@@ -266,7 +434,7 @@ fn driver_waveforms_round_trip() {
     check_model(&m).unwrap();
     let text = write(&m);
     let lib = parse(&text, "w.lib").unwrap_or_else(|e| panic!("{e}"));
-    compare_model(&lib, &m, 0.0).unwrap();
+    compare_model(&lib, &m, 5e-7 * (1.0 + 1e-9)).unwrap();
     for line in [
         "lu_table_template (\"eclat_driver_waveform_4x7\") {",
         "lu_table_template (\"eclat_driver_waveform_3x5\") {",
@@ -377,7 +545,14 @@ fn check_model_rejects_bad_driver_waveforms() {
 /// name, and a pin naming a group that does not exist or none.
 #[test]
 fn compare_catches_driver_waveform_differences() {
-    let m = model_with_waveforms(header_ns_pf());
+    // Times rounded as the writer writes them, so that the file reads back
+    // exactly and the limits below are compare_model's own.
+    let mut m = model_with_waveforms(header_ns_pf());
+    for w in &mut m.driver_waveforms {
+        for x in w.times_ns.iter_mut().flatten() {
+            *x = num(*x).parse().unwrap();
+        }
+    }
     let lib = parse(&write(&m), "w.lib").unwrap();
     let scaled = |f: f64| {
         let mut m2 = m.clone();
