@@ -4,6 +4,7 @@
 //! back from the written Liberty (the gate CI runs).
 
 use crate::model::{ArcModel, Edge, PinCap, TableKind};
+use crate::judge::axis::point_text;
 use crate::judge::stats::{greatest, rel_err};
 use serde::{Deserialize, Serialize};
 
@@ -225,11 +226,10 @@ pub fn unseen_arc(kind: &str, model: &ArcModel, values: &[UnseenValue], lim: Uns
         let m = t.lookup(v.slew, v.load);
         if !m.is_finite() || !v.measured.is_finite() || v.measured <= 0.0 {
             return Err(format!(
-                "{} {} at ({}, {}): model {m} or measured {} not usable",
+                "{} {} at {}: model {m} or measured {} not usable",
                 model.arc,
                 v.table.liberty_name(),
-                v.slew,
-                v.load,
+                point_text(v.slew, v.load, &t.index_1, &t.index_2),
                 v.measured
             ));
         }
@@ -244,10 +244,9 @@ pub fn unseen_arc(kind: &str, model: &ArcModel, values: &[UnseenValue], lim: Uns
         if ratio > worst_ratio {
             worst_ratio = ratio;
             worst_txt = format!(
-                "worst {} at ({} ns, {} pF): model {:.5} ns, ngspice {:.5} ns, error {:+.2}% ({:+.2} ps)",
+                "worst {} at {}: model {:.5} ns, ngspice {:.5} ns, error {:+.2}% ({:+.2} ps)",
                 v.table.liberty_name(),
-                v.slew,
-                v.load,
+                point_text(v.slew, v.load, &t.index_1, &t.index_2),
                 m,
                 v.measured,
                 100.0 * err / v.measured,

@@ -4,6 +4,7 @@
 //! run, which paths a written library can time, and
 //! the list of unmet figures.
 
+pub mod axis;
 pub mod correlate;
 pub mod coverage;
 pub mod drive;

@@ -413,6 +413,25 @@ fn unseen_detail_names_the_worst_point_in_both_orders() {
     assert!(r.detail.contains("error -4.00%"), "{}", r.detail);
 }
 
+/// The worst point prints at the precision of the table's axes: a pin slew
+/// measured at 0.900125 ns (held with float noise) and a load of 0.0052 pF
+/// on the sample's grids of six digits, not 0.9001250000000001.
+#[test]
+fn unseen_detail_prints_the_point_at_its_axis_precision() {
+    let mut m = arc("c", "A", 1.0, P);
+    for t in m.tables.values_mut() {
+        t.index_1 = vec![0.0230506, 0.282311, 1.5];
+        t.index_2 = vec![0.0005, 0.00900162, 0.162058];
+    }
+    let v = uv(&m, 0.9001250000000001, 0.0052000000000000006, TableKind::CellFall, 1.04, 0.0);
+    let r = unseen_arc("extracted", &m, &[v.clone()], LIM).unwrap();
+    assert!(r.detail.starts_with("worst cell_fall at (0.900125 ns, 0.0052 pF): "), "{}", r.detail);
+    // A point that is not usable is named the same way.
+    let bad = UnseenValue { measured: f64::NAN, ..v };
+    let e = unseen_arc("extracted", &m, &[bad], LIM).unwrap_err();
+    assert!(e.contains("at (0.900125 ns, 0.0052 pF)"), "{e}");
+}
+
 #[test]
 fn unseen_allowance_is_the_greater_of_relative_and_floor() {
     // At 30 ps the relative part (1.5 ps) is below the 2 ps floor: 1.9 ps off
