@@ -32,8 +32,10 @@ fn run(g: &GateCell, inputs: &[&str], pts: &[(f64, f64)]) -> Result<Characterize
 }
 
 /// The pin slews (table ns) every point's last record measured, from the
-/// sessions' results files under `dir` (w0, w1, ...), with the point's slew.
-fn pin_slews(dir: &Path, keys: &[&str], th: &Thresholds) -> Vec<(f64, f64)> {
+/// sessions' results files under `dir` (w0, w1, ...), with the point's slew;
+/// `fine`: the keys are echoed as whole picoseconds and the fraction (the
+/// flop deck), else whole.
+fn pin_slews(dir: &Path, keys: &[&str], th: &Thresholds, fine: bool) -> Vec<(f64, f64)> {
     let mut out = Vec::new();
     for w in std::fs::read_dir(dir).unwrap().map(|e| e.unwrap().path()).filter(|p| p.join("char.res").is_file()) {
         let text = std::fs::read_to_string(w.join("char.res")).unwrap();
@@ -44,7 +46,8 @@ fn pin_slews(dir: &Path, keys: &[&str], th: &Thresholds) -> Vec<(f64, f64)> {
         }
         for r in last.values() {
             for k in keys {
-                out.push((r.get("slew", "gate").unwrap() * 1e9, th.transition(r.get(k, "gate").unwrap() * 1e9)));
+                let x = if fine { r.fine(k, "gate") } else { r.get(k, "gate") };
+                out.push((r.get("slew", "gate").unwrap() * 1e9, th.transition(x.unwrap() * 1e9)));
             }
         }
     }
@@ -64,7 +67,7 @@ fn clkbuf4_points_hold_their_pin_slews() {
     let tol = g.c.spec.sample.input.slew_tolerance;
     // Every point's pin slew, read from the results files, within tolerance.
     let th = Thresholds::new(&g.c.h, g.c.spec.corner.supply_v).unwrap();
-    let slews = pin_slews(&g.c.dir, &["pr", "pf"], &th);
+    let slews = pin_slews(&g.c.dir, &["pr", "pf"], &th, false);
     assert_eq!(slews.len(), 2 * pts.len());
     let worst = slews.iter().map(|(s, m)| (m / s - 1.0).abs()).fold(0.0, f64::max);
     eprintln!("largest pin slew miss over the points: {:.4}% (tolerance {:.1}%)", 100.0 * worst, 100.0 * tol);
@@ -119,11 +122,27 @@ fn dfxtp_clock_points_hold_their_pin_slews() {
     // Only the clock's rising edge is tuned.
     assert!(!ch.tunings.is_empty() && ch.tunings.iter().all(|t| t.edge == Edge::Rise && t.pin == "CLK"));
     let th = Thresholds::new(&g.c.h, g.c.spec.corner.supply_v).unwrap();
-    let slews = pin_slews(&g.c.dir, &["pr2", "pr3"], &th);
+    let slews = pin_slews(&g.c.dir, &["pr2", "pr3"], &th, true);
     let worst = slews.iter().map(|(s, m)| (m / s - 1.0).abs()).fold(0.0, f64::max);
     eprintln!("dfxtp_1 largest pin slew miss: {:.4}%", 100.0 * worst);
     assert!(worst <= g.c.spec.sample.input.slew_tolerance);
     assert_eq!(ch.driver_waveforms.len(), 1);
+    // Printed at fine resolution: no delay or transition, and no time of the
+    // clock pin's driver waveform past its first level, lies on the 1 fs grid
+    // (by more than 0.1 fs; a chance of 2 in 10000 each for a value measured
+    // to the attosecond). Echoed whole, the waveform's times were differences
+    // of crossings printed to six digits (1 fs below 1 ns, 10 fs above).
+    let off = |x: f64| (x * 1e6 - (x * 1e6).round()).abs() * 1e-6 > 1e-10;
+    for p in &ch.runs[0].points {
+        for (name, x) in [("cell_rise", p.cell_rise), ("cell_fall", p.cell_fall), ("rise_transition", p.rise_transition), ("fall_transition", p.fall_transition)] {
+            assert!(off(x), "dfxtp_1 CLK->Q (gate) {name} at ({} ns, {} pF) = {x} ns lies on the 1 fs grid", p.slew, p.load);
+        }
+    }
+    for (s, row) in ch.driver_waveforms[0].slews_ns.iter().zip(&ch.driver_waveforms[0].times_ns) {
+        for x in &row[1..] {
+            assert!(off(*x), "dfxtp_1 CLK driver waveform at slew {s} ns: time {x} ns lies on the 1 fs grid ({row:?})");
+        }
+    }
 }
 
 #[test]

@@ -4,6 +4,7 @@
 
 use eclat::formats::netlist::{CellNetlist, NetlistKind};
 use eclat::sim::netlists::prepare;
+use eclat::sim::ngspice;
 use eclat::spec::Spec;
 use eclat::{template, tools};
 use std::collections::BTreeMap;
@@ -56,15 +57,13 @@ fn simulate(spec: &Spec, nets: &[CellNetlist], dir: &Path) -> BTreeMap<String, f
     std::fs::write(dir.join("ngspice.log"), format!("{}{}", out.stdout, out.stderr)).unwrap();
     assert_eq!(out.code, 0, "ngspice failed in {}", dir.display());
     let res = std::fs::read_to_string(dir.join("res.txt")).unwrap();
-    let line = res.lines().find(|l| l.starts_with("RES ")).expect("RES line");
+    let recs = ngspice::parse_results(&res, "netlist check").unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!(recs.len(), 1, "one RES line in {res}");
+    // The delays are echoed at fine resolution, the device sizes whole.
     let mut vals = BTreeMap::new();
-    for kv in line[4..].split_whitespace() {
-        let (k, v) = kv.split_once('=').unwrap();
-        let v: f64 = v.parse().unwrap_or_else(|_| panic!("{k}: unparsed value {v}"));
-        vals.insert(k.to_string(), v);
-    }
-    for k in KEYS {
-        assert!(vals.contains_key(k), "{k} missing in {line}");
+    for (i, k) in KEYS.iter().enumerate() {
+        let v = if i < 4 { recs[0].fine(k, "netlist check") } else { recs[0].get(k, "netlist check") };
+        vals.insert(k.to_string(), v.unwrap_or_else(|e| panic!("{e}")));
     }
     vals
 }

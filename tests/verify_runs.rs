@@ -106,6 +106,16 @@ fn dfxtp_verify_one_point() {
     let gap = v[1].t_in - v[0].t_in;
     let (far, _) = v[0].out[&Edge::Fall].unwrap();
     assert!((far - (gap + df)).abs() < 1e-4, "far fall {far} ns, next edge's fall {df} ns + {gap} ns");
+    // Printed at fine resolution: the same crossing from both clock rises
+    // agrees to 0.01 fs, and no delay or transition lies on the 1 fs grid (by more than 0.1 fs; a chance
+    // of 2 in 10000 for a value measured to the attosecond). The clock's own
+    // crossings are not among them: the PWL clock crosses its threshold at
+    // times of a few digits by construction.
+    assert!((far - (gap + df)).abs() < 1e-8, "far fall {far} ns, next edge's fall {df} ns + {gap} ns: not to 0.01 fs");
+    for (name, x) in [("cell_rise", dr), ("cell_fall", df), ("rise_transition", tr), ("fall_transition", tf)] {
+        let off = (x * 1e6 - (x * 1e6).round()).abs() * 1e-6;
+        assert!(off > 1e-10, "dfxtp_1 CLK->Q (verify) {name} = {x} ns lies on the 1 fs grid: printed with too few digits");
+    }
 }
 
 /// a2bb2o_1's four pin capacitances by the direct runs' RC method against a

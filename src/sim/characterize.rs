@@ -779,10 +779,24 @@ pub(crate) fn check_step(r: &Record, spec: &Spec, _th: &Thresholds, what: &str) 
 /// [`check_step`] with `edge` (ns) as the internal edge counted (the gate
 /// decks count the faster of internal_edge_ns and the source ramp).
 pub(crate) fn check_step_edge(r: &Record, spec: &Spec, edge: f64, what: &str) -> Result<(), String> {
+    check_step_outputs(r, spec, edge, [r.get("sa", what)?, r.get("sb", what)?], what)
+}
+
+/// [`check_step_edge`] on a flop deck's record, whose output transitions sa
+/// and sb are echoed at fine resolution ([`Record::fine`]).
+pub(crate) fn check_step_fine(r: &Record, spec: &Spec, edge: f64, what: &str) -> Result<(), String> {
+    check_step_outputs(r, spec, edge, [r.fine("sa", what)?, r.fine("sb", what)?], what)
+}
+
+/// The step rule on a record's step, input ramps (rr, rf) and the output
+/// transitions `outs` (s, between the slew thresholds, as the record gives
+/// them), with `edge` (ns) as the internal edge.
+fn check_step_outputs(r: &Record, spec: &Spec, edge: f64, outs: [f64; 2], what: &str) -> Result<(), String> {
     let step = r.get("step", what)? * 1e9;
     let mut fast = (r.get("rr", what)?.min(r.get("rf", what)?) * 1e9).min(edge);
-    fast = fast.min(r.get("sa", what)?.abs() * 1e9);
-    fast = fast.min(r.get("sb", what)?.abs() * 1e9);
+    for o in outs {
+        fast = fast.min(o.abs() * 1e9);
+    }
     let allowed = (spec.sample.max_step_fraction * fast).max(spec.sample.min_max_step_ns);
     if step > allowed * 1.0101 {
         return Err(format!("{what}, {}: max step {step} ns exceeds {allowed} ns after the last attempt", r.point()));
@@ -906,6 +920,72 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
 /// The fixed data ramp (full swing, ns) of the flop decks.
 pub const DATA_RAMP_NS: f64 = 0.05;
 
+/// The crossings the flop decks measure in each run, each at full precision
+/// ([`ngspice::fine_crossing`]): the clock's second and third rises at its
+/// delay threshold (tc2, tc3); Q's rise after the second clock rise at its
+/// delay threshold (toa) and at the lower and upper slew thresholds (ta1,
+/// ta2); Q's fall after the third at its delay threshold (tob) and at the
+/// upper and lower slew thresholds (tb1, tb2); with `gate`, also the clock
+/// pin's lower and upper slew-threshold crossings of its second (p21, p22)
+/// and third (p31, p32) rises.
+pub(crate) fn flop_crossings(th: &Thresholds, gate: bool) -> String {
+    let ind = "      ";
+    let mut c: Vec<(&str, &str, f64, &str, usize, Option<&str>)> = vec![
+        ("tc2", "v(clk)", th.in_rise, "rise", 2, None),
+        ("tc3", "v(clk)", th.in_rise, "rise", 3, None),
+    ];
+    if gate {
+        c.extend([
+            ("p21", "v(clk)", th.rise_lo, "rise", 2, None),
+            ("p22", "v(clk)", th.rise_hi, "rise", 2, None),
+            ("p31", "v(clk)", th.rise_lo, "rise", 3, None),
+            ("p32", "v(clk)", th.rise_hi, "rise", 3, None),
+        ]);
+    }
+    c.extend([
+        ("toa", "v(out)", th.out_rise, "rise", 1, Some("$te2")),
+        ("ta1", "v(out)", th.rise_lo, "rise", 1, Some("$te2")),
+        ("ta2", "v(out)", th.rise_hi, "rise", 1, Some("$te2")),
+        ("tob", "v(out)", th.out_fall, "fall", 1, Some("$te3")),
+        ("tb1", "v(out)", th.fall_hi, "fall", 1, Some("$te3")),
+        ("tb2", "v(out)", th.fall_lo, "fall", 1, Some("$te3")),
+    ]);
+    c.iter()
+        .map(|(name, node, level, dir, n, td)| ngspice::fine_crossing(name, node, &v(*level), dir, *n, *td, ind))
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+/// The values a flop deck's point record gives at fine resolution (each
+/// echoed as whole picoseconds and the fraction, read with
+/// [`ngspice::Record::fine`]): the clock's delay-threshold crossings (tc2,
+/// tc3) and Q's (toa, tob), the delays da, db and the times between the slew
+/// thresholds sa, sb; with `gate`, also the clock pin's 20-80% times pr2,
+/// pr3. Returns the deck's split lines and its echo tokens.
+pub(crate) fn flop_fine_echo(gate: bool) -> (String, String) {
+    let mut names = vec!["tc2", "tc3", "toa", "tob", "da", "db", "sa", "sb"];
+    if gate {
+        names.extend(["pr2", "pr3"]);
+    }
+    let (lets, echo): (Vec<String>, Vec<String>) = names.iter().map(|n| ngspice::fine_echo(n, n, "      ")).unzip();
+    (lets.join("\n"), echo.join(" "))
+}
+
+/// A flop point from its record: cell_rise and cell_fall from the delays
+/// da, db, rise_transition and fall_transition from the times between the
+/// slew thresholds sa, sb, each read at fine resolution; a transition that
+/// is not positive is an error naming the point.
+pub(crate) fn flop_point(r: &Record, th: &Thresholds, (s, l): (f64, f64), what: &str) -> Result<ArcPoint, String> {
+    let cr = r.fine("da", what)? * 1e9;
+    let cf = r.fine("db", what)? * 1e9;
+    let rt = th.transition(r.fine("sa", what)? * 1e9);
+    let ft = th.transition(r.fine("sb", what)? * 1e9);
+    if !(rt > 0.0 && ft > 0.0) {
+        return Err(format!("{what}, {}: non-positive transition ({rt}, {ft})", r.point()));
+    }
+    Ok(ArcPoint { slew: s, load: l, cell_rise: cr, cell_fall: cf, rise_transition: rt, fall_transition: ft })
+}
+
 fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcRun, Attempts), String> {
     let Kind::Flop { clock, output } = &job.kind else { unreachable!() };
     let cell = job.cell;
@@ -929,13 +1009,10 @@ fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
     f.insert("VECTORS", vecs.join("\n"));
     f.insert("AHEAD", format!("{AHEAD_SHARE}"));
     f.insert("INDICES", indices(job.points.len()));
-    f.insert("IN_RISE", v(th.in_rise));
-    f.insert("OUT_RISE", v(th.out_rise));
-    f.insert("OUT_FALL", v(th.out_fall));
-    f.insert("LO_RISE", v(th.rise_lo));
-    f.insert("HI_RISE", v(th.rise_hi));
-    f.insert("LO_FALL", v(th.fall_lo));
-    f.insert("HI_FALL", v(th.fall_hi));
+    f.insert("CROSSINGS", flop_crossings(th, false));
+    let (lets, echo) = flop_fine_echo(false);
+    f.insert("FINE_LETS", lets);
+    f.insert("FINE_ECHO", echo);
     let text = template::render("spice/char_flop.sp", &f)?;
     let all = ngspice::run_deck(dir, name, &text, &what)?;
     let recs = last_records(&all, job.points.len(), &what)?;
@@ -945,17 +1022,10 @@ fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
         if !at_rail(v2, false, th.vdd) || !at_rail(v3, true, th.vdd) || !at_rail(vl, false, th.vdd) {
             return Err(format!("{what}, {}: Q not at the expected rails (low {v2} V, high {v3} V, low {vl} V)", r.point()));
         }
-        check_step(r, spec, th, &what)?;
+        check_step_fine(r, spec, spec.sample.internal_edge_ns, &what)?;
         let (s, l) = run_points[k];
         check_record_point(r, (s, l), &what)?;
-        let cr = r.get("da", &what)? * 1e9;
-        let cf = r.get("db", &what)? * 1e9;
-        let rt = th.transition(r.get("sa", &what)? * 1e9);
-        let ft = th.transition(r.get("sb", &what)? * 1e9);
-        if !(rt > 0.0 && ft > 0.0) {
-            return Err(format!("{what}, {}: non-positive transition ({rt}, {ft})", r.point()));
-        }
-        points.push(ArcPoint { slew: s, load: l, cell_rise: cr, cell_fall: cf, rise_transition: rt, fall_transition: ft });
+        points.push(flop_point(r, th, (s, l), &what)?);
     }
     let run = ArcRun {
         arc: ArcId { cell: cell.name.clone(), related_pin: clock.clone(), pin: output.clone() },

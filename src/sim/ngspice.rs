@@ -65,6 +65,18 @@ impl Record {
         Ok((w + f) * 1e-12)
     }
 
+    /// A time printed at fine resolution (see [`Record::fine`]) that may have
+    /// failed: `Ok(None)` when the whole picoseconds (`{key}_wps`) are an
+    /// empty value (the measurement failed), the time otherwise; a key that
+    /// is not on the line at all, or a fraction missing beside a whole part,
+    /// is an error as in [`Record::fine`].
+    pub fn fine_opt(&self, key: &str, what: &str) -> Result<Option<f64>, String> {
+        match self.opt(&format!("{key}_wps"), what)? {
+            None => Ok(None),
+            Some(_) => self.fine(key, what).map(Some),
+        }
+    }
+
     /// Names the point of this record from its `pt`, `slew` and `load` keys
     /// (whichever are present).
     pub fn point(&self) -> String {
@@ -394,6 +406,42 @@ pub fn compose(name: &str, vals: &[f64]) -> String {
     format!("compose {name} values {}", v.join(" "))
 }
 
+
+/// Deck lines that measure the time of one crossing, `name` (s), at full
+/// precision. ngspice keeps a `meas` result as its `%e` text (seven
+/// significant digits: 10 fs at 10 ns), so a crossing measured with `when`
+/// alone is quantized; here the `when` result (`{name}_c`) is echoed to a set
+/// variable (`{name}_r`, six digits, a number both later lines read from the
+/// same text), the crossing is measured again as a `trig at=` that time /
+/// `targ` the same crossing (`{name}_o`, a few tens of fs at most, kept to
+/// seven digits of itself), and `{name}` is the sum. `node` is the expression
+/// (`v(out)`), `level` the crossing's voltage, `dir` `rise` or `fall`,
+/// `count` which crossing, `td` an optional start of the search (a set
+/// variable or a number); every line starts with `indent`. A crossing that
+/// does not happen fails `{name}_c` and `{name}_o` (`Error: measure ...`) and
+/// leaves `{name}` unset, which [`check_log`] lets through and the results
+/// reader reports as a failed measurement.
+pub fn fine_crossing(name: &str, node: &str, level: &str, dir: &str, count: usize, td: Option<&str>, indent: &str) -> String {
+    let td = td.map(|t| format!(" td={t}")).unwrap_or_default();
+    [
+        format!("{indent}meas tran {name}_c when {node}={level} {dir}={count}{td}"),
+        format!("{indent}set {name}_r = \"$&{name}_c\""),
+        format!("{indent}meas tran {name}_o trig at=${name}_r targ {node} val={level} {dir}={count}{td}"),
+        format!("{indent}let {name} = ${name}_r + {name}_o"),
+    ]
+    .join("\n")
+}
+
+/// Deck lines that split the vector `vector` (s) for a fine echo under the
+/// key `key`, and the echo's tokens, as [`Record::fine`] reads them:
+/// `{vector}_w = floor(vector*1e12)`, the whole picoseconds, and
+/// `{vector}_f`, the fraction left, echoed as `{key}_wps` and `{key}_fps`.
+/// Every line starts with `indent`.
+pub fn fine_echo(vector: &str, key: &str, indent: &str) -> (String, String) {
+    let lets = format!("{indent}let {vector}_w = floor({vector}*1e12)\n{indent}let {vector}_f = {vector}*1e12 - {vector}_w");
+    let echo = format!("{key}_wps=$&{vector}_w {key}_fps=$&{vector}_f");
+    (lets, echo)
+}
 
 #[cfg(test)]
 mod tests;

@@ -417,6 +417,78 @@ fn edge_measures(lv: &Levels, n: usize, st: &str) -> (Vec<String>, Vec<String>) 
     (m, e)
 }
 
+/// The measurement lines and echo tokens of the flop decks, every time at
+/// fine resolution ([`ngspice::fine_crossing`], [`ngspice::fine_echo`]): the
+/// clock's second and third rises at its delay threshold (`tin1`, `tin2`),
+/// then for each window `n` starting at the set variable `starts[n-1]` the
+/// first output crossing in each direction after it (`o{n}{c}`), its delay
+/// from `tin{n}` (`d{n}{c}`) and its time between the slew thresholds
+/// (`s{n}{c}`), as [`edge_measures`] names them.
+fn flop_measures(lv: &Levels, starts: [&str; 2]) -> (String, String) {
+    let ind = "  ";
+    let mut m = Vec::new();
+    let mut e = Vec::new();
+    let mut echo = |m: &mut Vec<String>, vector: &str, key: &str| {
+        let (l, t) = ngspice::fine_echo(vector, key, ind);
+        m.push(l);
+        e.push(t);
+    };
+    for (n, count) in [(1, 2), (2, 3)] {
+        let t = format!("tin{n}");
+        m.push(ngspice::fine_crossing(&t, "v(clk)", &v(lv.in_rise), "rise", count, None, ind));
+        echo(&mut m, &t, &t);
+    }
+    for (i, st) in starts.iter().enumerate() {
+        let n = i + 1;
+        for d in [Edge::Rise, Edge::Fall] {
+            let c = &d.word()[..1];
+            let (o, a, b) = match d {
+                Edge::Rise => (lv.out_rise, lv.rise_lo, lv.rise_hi),
+                Edge::Fall => (lv.out_fall, lv.fall_hi, lv.fall_lo),
+            };
+            let w = d.word();
+            for (x, level) in [("o", o), ("a", a), ("b", b)] {
+                m.push(ngspice::fine_crossing(&format!("{x}{n}{c}"), "v(out)", &v(level), w, 1, Some(st), ind));
+            }
+            // Vectors named dl/sl, not d/s (see edge_measures).
+            m.push(format!("{ind}let dl{n}{c} = o{n}{c} - tin{n}"));
+            m.push(format!("{ind}let sl{n}{c} = b{n}{c} - a{n}{c}"));
+            echo(&mut m, &format!("o{n}{c}"), &format!("o{n}{c}"));
+            echo(&mut m, &format!("dl{n}{c}"), &format!("d{n}{c}"));
+            echo(&mut m, &format!("sl{n}{c}"), &format!("s{n}{c}"));
+        }
+    }
+    (m.join("\n"), e.join(" "))
+}
+
+/// How a deck's record gives its crossing times, delays and transitions.
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Times {
+    /// Each echoed whole (six significant digits).
+    Whole,
+    /// Each echoed as whole picoseconds and the fraction left
+    /// ([`Record::fine`]): the flop decks.
+    Fine,
+}
+
+impl Times {
+    /// A time (s) that must be there.
+    fn get(self, r: &Record, key: &str, what: &str) -> Result<f64, String> {
+        match self {
+            Times::Whole => r.get(key, what),
+            Times::Fine => r.fine(key, what),
+        }
+    }
+
+    /// A time (s) that may have failed (`None`).
+    fn opt(self, r: &Record, key: &str, what: &str) -> Result<Option<f64>, String> {
+        match self {
+            Times::Whole => r.opt(key, what),
+            Times::Fine => r.fine_opt(key, what),
+        }
+    }
+}
+
 /// The fixed maximum step (ns) of a verification row: direct_step_fraction of
 /// the faster of the input ramps and 10 ps, floored at min_max_step_ns.
 /// Checked against the output transitions measured (see [`check_fixed_step`]).
@@ -449,6 +521,7 @@ fn row_points(
     edges: [Edge; 2],
     pins: [(f64, Option<f64>); 2],
     levels_expected: Option<[bool; 4]>,
+    times: Times,
 ) -> Result<Vec<VerifyPoint>, String> {
     let ends: Vec<f64> = ["v1", "v2", "v3", "v4"].iter().map(|k| r.get(k, what)).collect::<Result<_, _>>()?;
     let mut bits = [false; 4];
@@ -471,16 +544,16 @@ fn row_points(
     let mut fastest = f64::INFINITY;
     for (i, edge) in edges.iter().enumerate() {
         let n = i + 1;
-        let t_in = r.get(&format!("tin{n}"), what)? * 1e9;
+        let t_in = times.get(r, &format!("tin{n}"), what)? * 1e9;
         let mut m = BTreeMap::new();
         for dir in [Edge::Rise, Edge::Fall] {
             let c = &dir.word()[..1];
-            let o = r.opt(&format!("o{n}{c}"), what)?;
+            let o = times.opt(r, &format!("o{n}{c}"), what)?;
             let val = match o {
                 None => None,
                 Some(_) => {
-                    let d = r.get(&format!("d{n}{c}"), what)? * 1e9;
-                    let sab = r.get(&format!("s{n}{c}"), what)? * 1e9;
+                    let d = times.get(r, &format!("d{n}{c}"), what)? * 1e9;
+                    let sab = times.get(r, &format!("s{n}{c}"), what)? * 1e9;
                     let tr = lv.transition_ns(sab);
                     if tr <= 0.0 {
                         return Err(format!("{what}, {}: non-positive {} transition after edge {n}", r.point(), dir.word()));
@@ -693,7 +766,7 @@ fn comb_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
         let (s, l, si) = rows[k];
         let side = &job.sides[si];
         let w = format!("{what} side {} slew {s} load {l}", side_text(side));
-        let pts = row_points(spec, lv, r, &w, &arc, side, s, l, [Edge::Rise, Edge::Fall], [(s, None), (s, None)], None)?;
+        let pts = row_points(spec, lv, r, &w, &arc, side, s, l, [Edge::Rise, Edge::Fall], [(s, None), (s, None)], None, Times::Whole)?;
         // The input pulse returns: levels alternate and end as after the first rise.
         let before: Vec<u8> = pts.iter().map(|p| p.out_before).collect();
         if before[0] == before[1] {
@@ -760,8 +833,7 @@ fn flop_deck(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
     f.insert("VECTORS", vecs.join("\n"));
     f.insert("LOADS", load_lines(&names));
     f.insert("INDICES", (0..points.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "));
-    f.insert("IN_RISE", v(lv.in_rise));
-    let (m, e) = crossing_measures(lv, ["$e2", "$e3"]);
+    let (m, e) = flop_measures(lv, ["$e2", "$e3"]);
     f.insert("MEASURES", m);
     f.insert("ECHO", e);
     template::render("spice/verify_flop.sp", &f)
@@ -781,7 +853,7 @@ fn flop_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
     for (k, r) in recs.iter().enumerate() {
         let (s, l) = (points[k][0], points[k][1]);
         let w = format!("{what} slew {s} load {l}");
-        out.extend(row_points(spec, lv, r, &w, &arc, &SideState::new(), s, l, [Edge::Rise, Edge::Rise], [(s, None), (s, None)], Some([false, true, false, true]))?);
+        out.extend(row_points(spec, lv, r, &w, &arc, &SideState::new(), s, l, [Edge::Rise, Edge::Rise], [(s, None), (s, None)], Some([false, true, false, true]), Times::Fine)?);
     }
     Ok(out)
 }
@@ -1360,7 +1432,7 @@ fn gate_comb_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
         let side = &job.sides[si];
         let w = format!("{what} side {} slew {s} load {l}", side_text(side));
         let pins = gate_pin_slews(&r, lv, g, &job.input, s, l, [Edge::Rise, Edge::Fall], [1, 2], &w)?;
-        let pts = row_points(spec, lv, &r, &w, &arc, side, s, l, [Edge::Rise, Edge::Fall], pins, None)?;
+        let pts = row_points(spec, lv, &r, &w, &arc, side, s, l, [Edge::Rise, Edge::Fall], pins, None, Times::Whole)?;
         let before: Vec<u8> = pts.iter().map(|p| p.out_before).collect();
         if before[0] == before[1] {
             return Err(format!("{w}: output did not follow the input (level {} before both edges)", before[0]));
@@ -1387,7 +1459,6 @@ fn gate_flop_deck(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
     f.insert("VECTORS", vecs.join("\n"));
     f.insert("LOADS", load_lines(&names));
     f.insert("INDICES", (0..points.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "));
-    f.insert("IN_RISE", v(lv.in_rise));
     f.insert("TUNE_1", tune_lines(lv, g, 1, Edge::Rise, "clk"));
     let mut edges = Vec::new();
     let names_e: Vec<[String; 4]> = (1..=4).map(|n| [format!("e{n}"), format!("e{n}s"), format!("e{n}h"), format!("e{n}hs")]).collect();
@@ -1402,7 +1473,7 @@ fn gate_flop_deck(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
     let (p2, e2) = pin_slew_lines(lv, 2, Edge::Rise, "clk", 3);
     f.insert("PIN_1", p1);
     f.insert("PIN_2", p2);
-    let (m, e) = crossing_measures(lv, ["$e2", "$e3"]);
+    let (m, e) = flop_measures(lv, ["$e2", "$e3"]);
     f.insert("MEASURES", m);
     f.insert("ECHO", format!("{e1} {e2} {e}"));
     template::render("spice/verify_flop_gate.sp", &f)
@@ -1426,7 +1497,7 @@ fn gate_flop_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
         let (s, l) = (points[k][0], points[k][1]);
         let w = format!("{what} slew {s} load {l}");
         let pins = gate_pin_slews(r, lv, g, &job.input, s, l, [Edge::Rise, Edge::Rise], [1, 1], &w)?;
-        out.extend(row_points(spec, lv, r, &w, &arc, &SideState::new(), s, l, [Edge::Rise, Edge::Rise], pins, Some([false, true, false, true]))?);
+        out.extend(row_points(spec, lv, r, &w, &arc, &SideState::new(), s, l, [Edge::Rise, Edge::Rise], pins, Some([false, true, false, true]), Times::Fine)?);
     }
     Ok(out)
 }

@@ -11,9 +11,15 @@
 * a column; the session's first point takes STEP0), floored at {{MIN_STEP}} s.
 * The run of a point is repeated with a smaller maximum step while that step
 * exceeds {{FRAC}} of the fastest edge counted (clock ramp, Q transition or
-* {{EDGE}} s; the next attempt takes 0.9 of that), a bounded count of times. Times
-* printed are absolute (s); da, db (delays) and sa, sb (times between the slew
-* thresholds) are differences taken inside ngspice at full precision.
+* {{EDGE}} s; the next attempt takes 0.9 of that), a bounded count of times.
+* Crossings (CROSSINGS): each measured with `when`, then again as the offset
+* from that time echoed to six digits (trig at= / targ), so that it holds every
+* digit (a meas result keeps seven significant digits only: 10 fs at 10 ns).
+* Times (s): tc2, tc3 are the clock's second and third rises at its delay
+* threshold, toa, tob Q's crossings of its delay thresholds; da, db (delays)
+* and sa, sb (times between the slew thresholds) are differences taken inside
+* ngspice; each is echoed as whole picoseconds and the fraction left
+* (NAME_wps, NAME_fps), as echo prints six digits.
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
@@ -88,22 +94,16 @@ foreach k {{INDICES}}
       alter @vd[pulse] = [ 0 {{SUPPLY}} $dtd {{DATA_RAMP}} {{DATA_RAMP}} $pper $dpper ]
       alter cl = $pload
       tran $st $tst 0 $st
-      meas tran tc2 when v(clk)={{IN_RISE}} rise=2
-      meas tran tc3 when v(clk)={{IN_RISE}} rise=3
+{{CROSSINGS}}
       meas tran v2 find v(out) at=$te2
       meas tran v3 find v(out) at=$te3
       meas tran vl find v(out) at=$tnd
-      meas tran toa when v(out)={{OUT_RISE}} rise=1 td=$te2
-      meas tran ta1 when v(out)={{LO_RISE}} rise=1 td=$te2
-      meas tran ta2 when v(out)={{HI_RISE}} rise=1 td=$te2
-      meas tran tob when v(out)={{OUT_FALL}} fall=1 td=$te3
-      meas tran tb1 when v(out)={{HI_FALL}} fall=1 td=$te3
-      meas tran tb2 when v(out)={{LO_FALL}} fall=1 td=$te3
       let da = toa - tc2
       let db = tob - tc3
       let sa = ta2 - ta1
       let sb = tb2 - tb1
-      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 tc2=$&tc2 tc3=$&tc3 v2=$&v2 v3=$&v3 vl=$&vl toa=$&toa ta1=$&ta1 ta2=$&ta2 tob=$&tob tb1=$&tb1 tb2=$&tb2 da=$&da db=$&db sa=$&sa sb=$&sb" >> {{RESULTS}}
+{{FINE_LETS}}
+      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 v2=$&v2 v3=$&v3 vl=$&vl {{FINE_ECHO}}" >> {{RESULTS}}
       let fast = {{EDGE}}
       if $r1 < fast
         let fast = $r1

@@ -27,6 +27,12 @@
 * takes STEP0), floored at {{MIN_STEP}} s. The run of a point is repeated with
 * a smaller maximum step while that step exceeds {{FRAC}} of the fastest edge
 * counted (the next attempt takes 0.9 of that), a bounded count of times.
+* Crossings (CROSSINGS) are measured with `when`, then again as the offset
+* from that time echoed to six digits (trig at= / targ), so that they hold
+* every digit (a meas result keeps seven significant digits only: 10 fs at
+* 10 ns); the times and differences of the point's record (tc2, tc3, toa,
+* tob, da, db, sa, sb, pr2, pr3) are each echoed as whole picoseconds and the
+* fraction left (NAME_wps, NAME_fps), as echo prints six digits.
 .lib "{{MODELS}}" {{SECTION}}
 {{INCLUDES}}
 .temp {{TEMP}}
@@ -197,28 +203,18 @@ foreach k {{INDICES}}
       alter cl = $pload
       alter cx = $cr
       tran $st $tst 0 $st
-      meas tran tc2 when v(clk)={{IN_RISE}} rise=2
-      meas tran tc3 when v(clk)={{IN_RISE}} rise=3
-      meas tran p21 when v(clk)={{LO_RISE}} rise=2
-      meas tran p22 when v(clk)={{HI_RISE}} rise=2
-      meas tran p31 when v(clk)={{LO_RISE}} rise=3
-      meas tran p32 when v(clk)={{HI_RISE}} rise=3
+{{CROSSINGS}}
       meas tran v2 find v(out) at=$te2
       meas tran v3 find v(out) at=$te3
       meas tran vl find v(out) at=$tnd
-      meas tran toa when v(out)={{OUT_RISE}} rise=1 td=$te2
-      meas tran ta1 when v(out)={{LO_RISE}} rise=1 td=$te2
-      meas tran ta2 when v(out)={{HI_RISE}} rise=1 td=$te2
-      meas tran tob when v(out)={{OUT_FALL}} fall=1 td=$te3
-      meas tran tb1 when v(out)={{HI_FALL}} fall=1 td=$te3
-      meas tran tb2 when v(out)={{LO_FALL}} fall=1 td=$te3
       let da = toa - tc2
       let db = tob - tc3
       let sa = ta2 - ta1
       let sb = tb2 - tb1
       let pr2 = p22 - p21
       let pr3 = p32 - p31
-      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 cxr=$cr tc2=$&tc2 tc3=$&tc3 v2=$&v2 v3=$&v3 vl=$&vl toa=$&toa tob=$&tob da=$&da db=$&db sa=$&sa sb=$&sb pr2=$&pr2 pr3=$&pr3" >> {{RESULTS}}
+{{FINE_LETS}}
+      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 cxr=$cr v2=$&v2 v3=$&v3 vl=$&vl {{FINE_ECHO}}" >> {{RESULTS}}
       let fast = {{EDGE}}
       if $r1 < fast
         let fast = $r1

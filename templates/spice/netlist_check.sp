@@ -38,7 +38,18 @@ meas tran dfxtp_clk_q_rise trig v(clk) val={{HALF}} rise=2 targ v(xf_q) val={{HA
 let w_a_x0 = @m.xa.x0.msky130_fd_pr__{{FET0}}[w]
 let l_a_x0 = @m.xa.x0.msky130_fd_pr__{{FET0}}[l]
 let ad_a_x0 = @m.xa.x0.msky130_fd_pr__{{FET0}}[ad]
-echo "RES a2bb2o_a1n_x_fall=$&a2bb2o_a1n_x_fall a2bb2o_a1n_x_rise=$&a2bb2o_a1n_x_rise clkbuf4_a_x_rise=$&clkbuf4_a_x_rise dfxtp_clk_q_rise=$&dfxtp_clk_q_rise w_a_x0=$&w_a_x0 l_a_x0=$&l_a_x0 ad_a_x0=$&ad_a_x0" > {{OUT}}
+* Each delay (trig/targ: seven significant digits of the delay itself) is
+* echoed as whole picoseconds and the fraction left (NAME_wps, NAME_fps), as
+* echo prints six digits.
+let a2bb2o_a1n_x_fall_w = floor(a2bb2o_a1n_x_fall*1e12)
+let a2bb2o_a1n_x_fall_f = a2bb2o_a1n_x_fall*1e12 - a2bb2o_a1n_x_fall_w
+let a2bb2o_a1n_x_rise_w = floor(a2bb2o_a1n_x_rise*1e12)
+let a2bb2o_a1n_x_rise_f = a2bb2o_a1n_x_rise*1e12 - a2bb2o_a1n_x_rise_w
+let clkbuf4_a_x_rise_w = floor(clkbuf4_a_x_rise*1e12)
+let clkbuf4_a_x_rise_f = clkbuf4_a_x_rise*1e12 - clkbuf4_a_x_rise_w
+let dfxtp_clk_q_rise_w = floor(dfxtp_clk_q_rise*1e12)
+let dfxtp_clk_q_rise_f = dfxtp_clk_q_rise*1e12 - dfxtp_clk_q_rise_w
+echo "RES a2bb2o_a1n_x_fall_wps=$&a2bb2o_a1n_x_fall_w a2bb2o_a1n_x_fall_fps=$&a2bb2o_a1n_x_fall_f a2bb2o_a1n_x_rise_wps=$&a2bb2o_a1n_x_rise_w a2bb2o_a1n_x_rise_fps=$&a2bb2o_a1n_x_rise_f clkbuf4_a_x_rise_wps=$&clkbuf4_a_x_rise_w clkbuf4_a_x_rise_fps=$&clkbuf4_a_x_rise_f dfxtp_clk_q_rise_wps=$&dfxtp_clk_q_rise_w dfxtp_clk_q_rise_fps=$&dfxtp_clk_q_rise_f w_a_x0=$&w_a_x0 l_a_x0=$&l_a_x0 ad_a_x0=$&ad_a_x0" > {{OUT}}
 quit
 .endc
 .end

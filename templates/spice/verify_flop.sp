@@ -3,6 +3,11 @@
 * and PWL data (low at E1, high at E2, low at E3, high at E4), a fixed maximum
 * step, and every Q crossing measured as an absolute time after the start of
 * each clock rise E2 and E3, in both directions. One session loops over the points.
+* MEASURES: the clock's second and third rises (tin1, tin2) and each Q
+* crossing, measured with `when` and again as the offset from that time echoed
+* to six digits (a meas result keeps seven significant digits only: 10 fs at
+* 10 ns); every time, delay and transition is echoed as whole picoseconds and
+* the fraction left (NAME_wps, NAME_fps), as echo prints six digits.
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
@@ -23,14 +28,12 @@ foreach k {{INDICES}}
   alter @vd[pwl] = [ 0 0 $d1 0 $d1r {{SUPPLY}} $d2 {{SUPPLY}} $d2f 0 $d3 0 $d3r {{SUPPLY}} ]
   alter cl = $cload
   tran $st $tst 0 $st
-  meas tran tin1 when v(clk)={{IN_RISE}} rise=2
-  meas tran tin2 when v(clk)={{IN_RISE}} rise=3
   meas tran v1 find v(out) at=$e2
   meas tran v2 find v(out) at=$e3
   meas tran v3 find v(out) at=$e4
   meas tran v4 find v(out) at=$tnd
 {{MEASURES}}
-  echo "RES pt=$k step=$st tin1=$&tin1 tin2=$&tin2 v1=$&v1 v2=$&v2 v3=$&v3 v4=$&v4 {{ECHO}}" >> {{RESULTS}}
+  echo "RES pt=$k step=$st v1=$&v1 v2=$&v2 v3=$&v3 v4=$&v4 {{ECHO}}" >> {{RESULTS}}
   destroy all
 end
 quit

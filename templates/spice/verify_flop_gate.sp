@@ -12,7 +12,12 @@
 * The point's run: four clock rises (E1..E4) and PWL data (low at E1, high at
 * E2, low at E3, high at E4); every Q crossing is measured in both directions
 * after the start of clock rises E2 and E3, delays from the pin's crossing of
-* its delay threshold.
+* its delay threshold. MEASURES: the clock's second and third rises at the pin
+* (tin1, tin2) and each Q crossing, measured with `when` and again as the
+* offset from that time echoed to six digits (a meas result keeps seven
+* significant digits only: 10 fs at 10 ns); every time, delay and transition
+* of them is echoed as whole picoseconds and the fraction left (NAME_wps,
+* NAME_fps), as echo prints six digits.
 * Step: one fixed maximum step a point, direct_step_fraction of the fastest of
 * the input edges and 10 ps: the input edges are the clock pin's tuned rise
 * (counted as the ramp of its target slew) and the source ramp; the tuning
@@ -43,8 +48,6 @@ foreach k {{INDICES}}
   alter @vsrc[pwl] = {{SRC_PWL}}
   alter cx = $cx1
   tran $st $tst 0 $st
-  meas tran tin1 when v(clk)={{IN_RISE}} rise=2
-  meas tran tin2 when v(clk)={{IN_RISE}} rise=3
   meas tran v1 find v(out) at=$e2
   meas tran v2 find v(out) at=$e3
   meas tran v3 find v(out) at=$e4
@@ -52,7 +55,7 @@ foreach k {{INDICES}}
 {{PIN_1}}
 {{PIN_2}}
 {{MEASURES}}
-  echo "RES pt=$k step=$st cx1=$cx1 lo1=$lo1 hi1=$hi1 nt1=$nt1 tin1=$&tin1 tin2=$&tin2 v1=$&v1 v2=$&v2 v3=$&v3 v4=$&v4 {{ECHO}}" >> {{RESULTS}}
+  echo "RES pt=$k step=$st cx1=$cx1 lo1=$lo1 hi1=$hi1 nt1=$nt1 v1=$&v1 v2=$&v2 v3=$&v3 v4=$&v4 {{ECHO}}" >> {{RESULTS}}
   destroy all
 end
 quit

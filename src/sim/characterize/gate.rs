@@ -28,7 +28,7 @@ use super::{
     at_rail, attempts_of, base_fields, check_record_point, first_step_ns, indices, last_records, run_order, settle_ns,
     side_node, side_text, unorder, v, Attempts, CellDeck, Job, Kind, Thresholds, AHEAD_SHARE, DATA_RAMP_NS,
 };
-use crate::model::{ArcId, ArcPoint, ArcRun, DriverWaveform, Edge, SideState, TimingSense};
+use crate::model::{ArcId, ArcRun, DriverWaveform, Edge, SideState, TimingSense};
 use crate::sim::ngspice::{self, Record};
 use crate::sim::predriver::Predriver;
 use crate::spec::{InputMode, Spec};
@@ -287,15 +287,23 @@ fn rows_of_edge(rows: &[TuneRow], e: Edge) -> String {
 }
 
 /// The final tuning run's level measurements (`w0`, `w1`, ... at the pin
-/// node `pin`) for an edge and their echo fields.
+/// node `pin`) for an edge and their echo fields: each crossing measured at
+/// full precision ([`ngspice::fine_crossing`]) and echoed as whole
+/// picoseconds and the fraction ([`ngspice::fine_echo`]; the driver
+/// waveform's times are differences of these absolute times).
 pub fn wave_lines(e: Edge, levels: &[f64], vdd: f64, pin: &str) -> (String, String) {
+    let ind = "    ";
     let meas = levels
         .iter()
         .enumerate()
-        .map(|(i, x)| format!("    meas tran w{i} when v({pin})={} {}=1", v(level_volts(e, *x, vdd)), e.word()))
+        .map(|(i, x)| {
+            let w = format!("w{i}");
+            let m = ngspice::fine_crossing(&w, &format!("v({pin})"), &v(level_volts(e, *x, vdd)), e.word(), 1, None, ind);
+            format!("{m}\n{}", ngspice::fine_echo(&w, &w, ind).0)
+        })
         .collect::<Vec<_>>()
         .join("\n");
-    let echo = (0..levels.len()).map(|i| format!("w{i}=$&w{i}")).collect::<Vec<_>>().join(" ");
+    let echo = (0..levels.len()).map(|i| ngspice::fine_echo(&format!("w{i}"), &format!("w{i}"), "").1).collect::<Vec<_>>().join(" ");
     (meas, echo)
 }
 
@@ -390,7 +398,7 @@ pub fn read_tunings(recs: &[Record], rows: &[TuneRow], spec: &Spec, th: &Thresho
         let r = find(j, 1.0).ok_or_else(|| format!("{what}: no final record"))?;
         let cx = r.get("cx", &what)? * 1e12;
         let slew = th.transition(r.get("ts", &what)? * 1e9);
-        let w: Vec<f64> = (0..levels.len()).map(|i| r.get(&format!("w{i}"), &what).map(|t| t * 1e9)).collect::<Result<_, _>>()?;
+        let w: Vec<f64> = (0..levels.len()).map(|i| r.fine(&format!("w{i}"), &what).map(|t| t * 1e9)).collect::<Result<_, _>>()?;
         if w.windows(2).any(|p| !(p[1] > p[0])) {
             return Err(format!("{what}: the level crossings {w:?} ns do not increase"));
         }
@@ -746,11 +754,10 @@ pub(super) fn flop_deck(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predriv
     f.insert("VECTORS", vecs.join("\n"));
     f.insert("AHEAD", format!("{AHEAD_SHARE}"));
     f.insert("INDICES", indices(job.points.len()));
-    f.insert("IN_RISE", v(th.in_rise));
-    f.insert("OUT_RISE", v(th.out_rise));
-    f.insert("OUT_FALL", v(th.out_fall));
-    f.insert("LO_FALL", v(th.fall_lo));
-    f.insert("HI_FALL", v(th.fall_hi));
+    f.insert("CROSSINGS", super::flop_crossings(th, true));
+    let (lets, echo) = super::flop_fine_echo(true);
+    f.insert("FINE_LETS", lets);
+    f.insert("FINE_ECHO", echo);
     let (r0, r1) = source_levels(drive.inverting(), Edge::Rise, vdd);
     f.insert("SRC_CLOCK", format!("{} {}", v(r0), v(r1)));
     let text = template::render("spice/char_flop_gate.sp", &f)?;
@@ -775,22 +782,15 @@ pub(super) fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predrive
         if !at_rail(v2, false, vdd) || !at_rail(v3, true, vdd) || !at_rail(vl, false, vdd) {
             return Err(format!("{what}, {}: Q not at the expected rails (low {v2} V, high {v3} V, low {vl} V)", r.point()));
         }
-        super::check_step_edge(r, spec, gate_edge_ns(spec), &what)?;
+        super::check_step_fine(r, spec, gate_edge_ns(spec), &what)?;
         let (s, l) = run_points[k];
         check_record_point(r, (s, l), &what)?;
         for (key, nth) in [("pr2", "second"), ("pr3", "third")] {
             let at = format!("{what}, pin {clock} rise edge ({nth} clock rise), point ({s} ns, {l} pF)");
-            let m = check_slew(th.transition(r.get(key, &what)? * 1e9), s, tol, &at)?;
+            let m = check_slew(th.transition(r.fine(key, &what)? * 1e9), s, tol, &at)?;
             note_miss(&mut tunings, row_of(&rows, s, Edge::Rise)?, m);
         }
-        let cr = r.get("da", &what)? * 1e9;
-        let cf = r.get("db", &what)? * 1e9;
-        let rt = th.transition(r.get("sa", &what)? * 1e9);
-        let ft = th.transition(r.get("sb", &what)? * 1e9);
-        if !(rt > 0.0 && ft > 0.0) {
-            return Err(format!("{what}, {}: non-positive transition ({rt}, {ft})", r.point()));
-        }
-        points.push(ArcPoint { slew: s, load: l, cell_rise: cr, cell_fall: cf, rise_transition: rt, fall_transition: ft });
+        points.push(super::flop_point(r, th, (s, l), &what)?);
     }
     let run = ArcRun {
         arc: ArcId { cell: cell.name.clone(), related_pin: clock.clone(), pin: output.clone() },

@@ -90,6 +90,87 @@ fn comb_point_takes_each_edge_and_the_derate() {
     }
 }
 
+/// A flop deck's point record, its times at fine resolution (whole
+/// picoseconds and the fraction, s), as the decks print them.
+const FLOP_LINE: &str = "RES pt=0 att=2 step=1.57403E-12 rr=8.85548E-11 rf=8.85548E-11 v2=5.02762E-09 v3=1.8 vl=-1.505E-07 \
+tc2_wps=8421 tc2_fps=0.3874 tc3_wps=16598 tc3_fps=0.4974 toa_wps=8629 toa_fps=0.262013 tob_wps=16780 tob_fps=0.0302641 \
+da_wps=207 da_fps=0.874613 db_wps=181 db_fps=0.532864 sa_wps=43 sa_fps=0.675528 sb_wps=23 sb_fps=0.234209";
+
+#[test]
+fn flop_point_reads_each_time_at_fine_resolution() {
+    let r = crate::sim::ngspice::parse_results(FLOP_LINE, "t").unwrap().remove(0);
+    let near = |a: f64, b: f64| (a - b).abs() < 1e-12;
+    for (h, d) in [(kit_header(), 1.0), (asym_header(), 0.6)] {
+        let th = Thresholds::new(&h, 1.8).unwrap();
+        let p = flop_point(&r, &th, (0.0531329, 0.00343455), "t").unwrap();
+        // To the attosecond: the whole values of six digits would have been
+        // 0.207875, 0.18153, 0.0436755 and 0.0232342 ns.
+        assert!(near(p.cell_rise, 0.207874613) && near(p.cell_fall, 0.181532864), "{p:?}");
+        assert!(near(p.rise_transition, 0.043675528 / d) && near(p.fall_transition, 0.023234209 / d), "{p:?}");
+        assert_eq!((p.slew, p.load), (0.0531329, 0.00343455));
+    }
+    let th = Thresholds::new(&kit_header(), 1.8).unwrap();
+    // A record with the whole values only is an error naming the key it lacks.
+    let whole = crate::sim::ngspice::parse_results("RES pt=0 da=2.07875e-10 db=1.8153e-10 sa=4.36755e-11 sb=2.32342e-11", "t").unwrap().remove(0);
+    assert!(flop_point(&whole, &th, (0.05, 0.003), "t").unwrap_err().contains("da_wps"));
+    // A failed measurement is an error naming it.
+    let failed = crate::sim::ngspice::parse_results(&FLOP_LINE.replace("db_wps=181 db_fps=0.532864", "db_wps= db_fps="), "t").unwrap().remove(0);
+    let e = flop_point(&failed, &th, (0.05, 0.003), "cellX").unwrap_err();
+    assert!(e.contains("cellX") && e.contains("db_wps") && e.contains("failed"), "{e}");
+    // A transition that is not positive is an error.
+    let neg = crate::sim::ngspice::parse_results(&FLOP_LINE.replace("sb_wps=23 sb_fps=0.234209", "sb_wps=-24 sb_fps=0.765791"), "t").unwrap().remove(0);
+    assert!(flop_point(&neg, &th, (0.05, 0.003), "t").unwrap_err().contains("non-positive"));
+}
+
+/// The step rule on a flop record reads its transitions at fine resolution:
+/// fastest 23.234209 ps at fraction f, with the 1% margin for the printed step.
+#[test]
+fn step_rule_of_a_flop_record_reads_fine_transitions() {
+    let spec = Spec::default_spec();
+    let f = spec.sample.max_step_fraction;
+    let fast = 23.234209e-12_f64.min(spec.sample.internal_edge_ns * 1e-9);
+    let allowed = (f * fast).max(spec.sample.min_max_step_ns * 1e-9);
+    let with_step = |step: f64| {
+        let line = FLOP_LINE.replace("step=1.57403E-12", &format!("step={step:e}"));
+        crate::sim::ngspice::parse_results(&line, "t").unwrap().remove(0)
+    };
+    let edge = spec.sample.internal_edge_ns;
+    assert!(check_step_fine(&with_step(allowed * 1.01), &spec, edge, "t").is_ok());
+    assert!(check_step_fine(&with_step(allowed * 1.0102), &spec, edge, "t").is_err());
+    // The whole keys are not read: a record without the fine ones fails.
+    let whole = crate::sim::ngspice::parse_results("RES pt=0 step=1e-12 rr=1e-10 rf=1e-10 sa=4e-11 sb=2e-11", "t").unwrap().remove(0);
+    assert!(check_step_fine(&whole, &spec, edge, "t").unwrap_err().contains("sa_wps"));
+}
+
+#[test]
+fn flop_crossings_measure_each_crossing_twice() {
+    let th = Thresholds::new(&asym_header(), 1.8).unwrap();
+    let ramp = flop_crossings(&th, false);
+    let gate = flop_crossings(&th, true);
+    // Clock 45%, Q rise 48% (10%, 90%), Q fall 52% (70%, 30%).
+    for want in [
+        "      meas tran tc2_c when v(clk)=0.810000 rise=2",
+        "      set tc2_r = \"$&tc2_c\"",
+        "      meas tran tc2_o trig at=$tc2_r targ v(clk) val=0.810000 rise=2",
+        "      let tc2 = $tc2_r + tc2_o",
+        "      meas tran tc3_c when v(clk)=0.810000 rise=3",
+        "      meas tran toa_c when v(out)=0.864000 rise=1 td=$te2",
+        "      meas tran ta1_o trig at=$ta1_r targ v(out) val=0.180000 rise=1 td=$te2",
+        "      meas tran ta2_c when v(out)=1.620000 rise=1 td=$te2",
+        "      meas tran tob_c when v(out)=0.936000 fall=1 td=$te3",
+        "      meas tran tb1_c when v(out)=1.260000 fall=1 td=$te3",
+        "      let tb2 = $tb2_r + tb2_o",
+    ] {
+        assert!(ramp.lines().any(|l| l == want), "{want:?} not in:\n{ramp}");
+        assert!(gate.lines().any(|l| l == want), "{want:?} not in:\n{gate}");
+    }
+    assert!(!ramp.contains("p21") && gate.contains("      meas tran p32_c when v(clk)=1.620000 rise=3"), "{gate}");
+    let (lets, echo) = flop_fine_echo(false);
+    assert!(lets.lines().any(|l| l == "      let db_f = db*1e12 - db_w"), "{lets}");
+    assert!(echo.contains("da_wps=$&da_w da_fps=$&da_f") && echo.contains("tob_wps=$&tob_w") && !echo.contains("pr2"), "{echo}");
+    assert!(flop_fine_echo(true).1.contains("pr3_wps=$&pr3_w pr3_fps=$&pr3_f"));
+}
+
 #[test]
 fn output_edge_fields_take_each_edges_thresholds() {
     let th = Thresholds::new(&asym_header(), 1.8).unwrap();

@@ -224,3 +224,62 @@ fn fine_time_garbled_parts_fail() {
         assert!(r[0].fine("t", "cellX").is_err(), "{b}");
     }
 }
+
+#[test]
+fn fine_time_that_may_have_failed() {
+    let r = parse_results("RES a_wps=12 a_fps=0.5 b_wps= b_fps= c_wps=3", "t").unwrap();
+    assert!((r[0].fine_opt("a", "t").unwrap().unwrap() - 12.5e-12).abs() < 1e-24);
+    assert_eq!(r[0].fine_opt("b", "t").unwrap(), None);
+    // A fraction missing beside a whole part, or a key not on the line, is an error.
+    assert!(r[0].fine_opt("c", "t").is_err());
+    assert!(r[0].fine_opt("d", "t").is_err());
+}
+
+#[test]
+fn fine_crossing_and_echo_lines() {
+    let m = fine_crossing("toa", "v(out)", "0.900000", "rise", 1, Some("$te2"), "  ");
+    assert_eq!(
+        m,
+        "  meas tran toa_c when v(out)=0.900000 rise=1 td=$te2\n  set toa_r = \"$&toa_c\"\n  meas tran toa_o trig at=$toa_r targ v(out) val=0.900000 rise=1 td=$te2\n  let toa = $toa_r + toa_o"
+    );
+    assert!(!fine_crossing("tc2", "v(clk)", "0.9", "rise", 2, None, "").contains("td="));
+    let (l, e) = fine_echo("dl1r", "d1r", "");
+    assert_eq!(l, "let dl1r_w = floor(dl1r*1e12)\nlet dl1r_f = dl1r*1e12 - dl1r_w");
+    assert_eq!(e, "d1r_wps=$&dl1r_w d1r_fps=$&dl1r_f");
+}
+
+/// A crossing that did not happen: the log lines of the failed `when`, the
+/// echo of its missing value, the failed `trig at=` and the `let`s after it
+/// (as ngspice-45 printed them for a small deck of these lines whose output
+/// never fell) are let through by the log check (the results reader then
+/// reports the empty value), and a real error beside them is not.
+#[test]
+fn a_failed_fine_crossing_passes_to_the_results_reader() {
+    let mut deck = String::from("* t\n.control\n");
+    deck.push_str(&fine_crossing("tob", "v(out)", "0.9", "fall", 1, Some("$te3"), ""));
+    let (l, _) = fine_echo("tob", "tob", "");
+    deck.push_str(&format!("\n{l}\n.endc\n"));
+    let middle = "Error: measure  tob_c  when(WHEN) : out of interval
+ meas tran tob_c when v(out)=0.9 fall=1 td=1.6E-09 failed!
+
+Error: &tob_c: no such variable.
+
+Error: measure  tob_o  trig(TRIG) : bad syntax. equal sign missing ?
+ meas tran tob_o trig at= targ v(out) val=0.9 fall=1 td=1.6E-09 failed!
+
+PPerror: syntax error in line segment
+    + tob_o
+near
+      tob_o
+Error: RHS \" + tob_o\" invalid
+Warning from checkvalid: vector tob is not available or has zero length.
+Error: RHS \"floor(tob*1e12)\" invalid
+Warning from checkvalid: vector tob is not available or has zero length.
+Error: RHS \"tob*1e12 - tob_w\" invalid
+Error: &tob_w: no such variable.
+Error: &tob_f: no such variable.
+";
+    check_log(&log(middle), &deck, "d.sp").unwrap();
+    let e = check_log(&log(&format!("{middle}Error: no such device or model name cx\n")), &deck, "d.sp").unwrap_err();
+    assert!(e.contains("device cx"), "{e}");
+}

@@ -380,7 +380,7 @@ fn row_points_reads_and_checks() {
     let spec = Spec::default_spec();
     let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
     let arc = ArcId { cell: "c".into(), related_pin: "A".into(), pin: "X".into() };
-    let read = |r: &Record, want: Option<[bool; 4]>| row_points(&spec, &lv, r, "t", &arc, &SideState::new(), 0.1, 0.01, [Edge::Rise, Edge::Fall], [(0.1, None), (0.1, None)], want);
+    let read = |r: &Record, want: Option<[bool; 4]>| row_points(&spec, &lv, r, "t", &arc, &SideState::new(), 0.1, 0.01, [Edge::Rise, Edge::Fall], [(0.1, None), (0.1, None)], want, Times::Whole);
     let good = rec(&row([0.0, 1.8, 0.0, 1.8], 1e-12));
     let p = read(&good, Some([false, true, false, true])).unwrap();
     assert_eq!(p.len(), 2);
@@ -402,7 +402,7 @@ fn row_points_reads_and_checks() {
     // (30 ps -> 50 ps, 40 ps -> 66.67 ps); the delays are as measured; the step
     // is still held to 0.3 of the fastest measured time (30 ps): 9 ps.
     let o = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
-    let read6 = |r: &Record| row_points(&spec, &o, r, "t", &arc, &SideState::new(), 0.1, 0.01, [Edge::Rise, Edge::Fall], [(0.1, None), (0.1, None)], None);
+    let read6 = |r: &Record| row_points(&spec, &o, r, "t", &arc, &SideState::new(), 0.1, 0.01, [Edge::Rise, Edge::Fall], [(0.1, None), (0.1, None)], None, Times::Whole);
     let p = read6(&good).unwrap();
     let (d, t) = p[0].out[&Edge::Rise].unwrap();
     assert!(close(d, 0.1) && close(t, 0.05), "{d} {t}");
@@ -410,6 +410,102 @@ fn row_points_reads_and_checks() {
     assert!(close(d, 0.2) && close(t, 0.04 / 0.6), "{d} {t}");
     assert!(read6(&rec(&row([0.0, 1.8, 0.0, 1.8], 9e-12))).is_ok());
     assert!(read6(&rec(&row([0.0, 1.8, 0.0, 1.8], 1e-11))).is_err());
+}
+
+/// A flop row as the flop decks print it: every time, delay and transition
+/// as whole picoseconds and the fraction (the fall after the first window and
+/// the rise after the second failed: empty values).
+fn fine_row(step: f64) -> String {
+    let t = |k: &str, ps: f64| {
+        let w = ps.floor();
+        format!("{k}_wps={w} {k}_fps={}", ps - w)
+    };
+    let none = |k: &str| format!("{k}_wps= {k}_fps=");
+    format!(
+        "RES pt=0 step={step} v1=0 v2=1.8 v3=0 v4=1.8 {} {} {} {} {} {} {} {} {} {} {} {}",
+        t("tin1", 10234.5678901),
+        t("tin2", 20234.5678901),
+        t("o1r", 10425.5079911),
+        t("d1r", 190.941101),
+        t("s1r", 18.15293401),
+        none("o1f"),
+        none("d1f"),
+        none("s1f"),
+        none("o2r"),
+        none("d2r"),
+        none("s2r"),
+        [t("o2f", 20403.4451201), t("d2f", 168.8772300), t("s2f", 10.745316)].join(" ")
+    )
+}
+
+/// The flop decks' records read at fine resolution: each delay and transition
+/// to the attosecond (a whole echo would have kept 1 fs of the delay and
+/// 10 fs of the absolute times), a failed crossing as none, the step checked
+/// against the fine transitions, and the whole keys refused.
+#[test]
+fn row_points_read_fine_times() {
+    let spec = Spec::default_spec();
+    let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
+    let arc = ArcId { cell: "c".into(), related_pin: "CLK".into(), pin: "Q".into() };
+    let read = |r: &Record, times: Times| row_points(&spec, &lv, r, "t", &arc, &SideState::new(), 0.1, 0.01, [Edge::Rise, Edge::Rise], [(0.1, None), (0.1, None)], Some([false, true, false, true]), times);
+    let r = rec(&fine_row(1e-12));
+    let p = read(&r, Times::Fine).unwrap();
+    let exact = |a: f64, b: f64| (a - b).abs() < 1e-12;
+    assert!(exact(p[0].t_in, 10.2345678901) && exact(p[1].t_in, 20.2345678901), "{p:?}");
+    let (d, t) = p[0].out[&Edge::Rise].unwrap();
+    assert!(exact(d, 0.190941101) && exact(t, 0.01815293401), "{d} {t}");
+    assert!(p[0].out[&Edge::Fall].is_none() && p[1].out[&Edge::Rise].is_none());
+    let (d, t) = p[1].out[&Edge::Fall].unwrap();
+    assert!(exact(d, 0.16887723) && exact(t, 0.010745316), "{d} {t}");
+    // The step rule on the fine transitions: fastest 10.745316 ps, fraction
+    // 0.3: 3.2235948 ps allowed (with the check's 1% margin), 3.3 ps is not.
+    assert!(read(&rec(&fine_row(3.2e-12)), Times::Fine).is_ok());
+    assert!(read(&rec(&fine_row(3.3e-12)), Times::Fine).is_err());
+    // A fine record read as a whole one misses its keys, and a whole one read
+    // as fine; a fraction lost beside its whole part is an error.
+    assert!(read(&r, Times::Whole).is_err());
+    assert!(read(&rec(&row([0.0, 1.8, 0.0, 1.8], 1e-12)), Times::Fine).is_err());
+    let line = fine_row(1e-12);
+    let at = line.find(" d1r_fps=").unwrap();
+    let end = line[at + 1..].find(' ').map(|e| at + 1 + e).unwrap();
+    assert!(read(&rec(&format!("{}{}", &line[..at], &line[end..])), Times::Fine).is_err());
+}
+
+#[test]
+fn flop_measures_measure_every_crossing_fine() {
+    let lv = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
+    let (m, e) = flop_measures(&lv, ["$e2", "$e3"]);
+    // The clock's rises at its threshold (45%), then each output crossing
+    // (rise 48%, 10%, 90%; fall 52%, 70%, 30%), each measured with `when`
+    // and again from that time.
+    for want in [
+        "  meas tran tin1_c when v(clk)=0.810000 rise=2",
+        "  set tin1_r = \"$&tin1_c\"",
+        "  meas tran tin1_o trig at=$tin1_r targ v(clk) val=0.810000 rise=2",
+        "  let tin1 = $tin1_r + tin1_o",
+        "  meas tran tin2_c when v(clk)=0.810000 rise=3",
+        "  meas tran o1r_c when v(out)=0.864000 rise=1 td=$e2",
+        "  meas tran o1r_o trig at=$o1r_r targ v(out) val=0.864000 rise=1 td=$e2",
+        "  meas tran a1r_c when v(out)=0.180000 rise=1 td=$e2",
+        "  meas tran b1r_c when v(out)=1.620000 rise=1 td=$e2",
+        "  meas tran o2f_c when v(out)=0.936000 fall=1 td=$e3",
+        "  meas tran a2f_c when v(out)=1.260000 fall=1 td=$e3",
+        "  meas tran b2f_c when v(out)=0.540000 fall=1 td=$e3",
+        "  let dl2f = o2f - tin2",
+        "  let sl1r = b1r - a1r",
+        "  let dl2f_w = floor(dl2f*1e12)",
+        "  let dl2f_f = dl2f*1e12 - dl2f_w",
+    ] {
+        assert!(m.lines().any(|l| l == want), "{want:?} not in:\n{m}");
+    }
+    // The crossings come before the differences taken from them.
+    assert!(m.find("let tin2 =").unwrap() < m.find("let dl2f =").unwrap());
+    assert!(m.find("let b1r =").unwrap() < m.find("let sl1r =").unwrap());
+    for want in ["tin1_wps=$&tin1_w tin1_fps=$&tin1_f", "o1r_wps=$&o1r_w", "d2f_wps=$&dl2f_w d2f_fps=$&dl2f_f", "s1r_wps=$&sl1r_w s1r_fps=$&sl1r_f"] {
+        assert!(e.contains(want), "{want:?} not in {e}");
+    }
+    // Whole values are not echoed.
+    assert!(!e.contains("d2f=") && !e.contains("tin1=") && !e.contains("o1r="), "{e}");
 }
 
 #[test]
@@ -824,7 +920,7 @@ fn gate_decks_fill_every_field() {
     }
     let job = VJob { input: "CLK".into(), output: "Q".into(), sides: vec![SideState::new()] };
     let d = gate_flop_deck(&spec, &o, &g, dff, &fnet, models, &job, &[[0.19, 0.015]]).unwrap();
-    for want in ["meas tran pa1 when v(clk)=0.180000 rise=2", "meas tran pb2 when v(clk)=1.620000 rise=3", "meas tran tin1 when v(clk)=0.810000 rise=2"] {
+    for want in ["meas tran pa1 when v(clk)=0.180000 rise=2", "meas tran pb2 when v(clk)=1.620000 rise=3", "meas tran tin1_c when v(clk)=0.810000 rise=2"] {
         assert!(d.contains(want), "{want:?} not in the deck:\n{d}");
     }
 }

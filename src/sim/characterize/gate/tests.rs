@@ -160,8 +160,43 @@ fn levels_map_to_volts_by_edge() {
     assert!((level_volts(Edge::Rise, 0.2, 1.8) - 0.36).abs() < 1e-12);
     assert!((level_volts(Edge::Fall, 0.2, 1.8) - 1.44).abs() < 1e-12);
     let (m, e) = wave_lines(Edge::Fall, &[0.1, 0.9], 1.8, "in");
-    assert_eq!(m, "    meas tran w0 when v(in)=1.620000 fall=1\n    meas tran w1 when v(in)=0.180000 fall=1");
-    assert_eq!(e, "w0=$&w0 w1=$&w1");
+    let want = [
+        "    meas tran w0_c when v(in)=1.620000 fall=1",
+        "    set w0_r = \"$&w0_c\"",
+        "    meas tran w0_o trig at=$w0_r targ v(in) val=1.620000 fall=1",
+        "    let w0 = $w0_r + w0_o",
+        "    let w0_w = floor(w0*1e12)",
+        "    let w0_f = w0*1e12 - w0_w",
+        "    meas tran w1_c when v(in)=0.180000 fall=1",
+        "    set w1_r = \"$&w1_c\"",
+        "    meas tran w1_o trig at=$w1_r targ v(in) val=0.180000 fall=1",
+        "    let w1 = $w1_r + w1_o",
+        "    let w1_w = floor(w1*1e12)",
+        "    let w1_f = w1*1e12 - w1_w",
+    ];
+    assert_eq!(m, want.join("\n"));
+    assert_eq!(e, "w0_wps=$&w0_w w0_fps=$&w0_f w1_wps=$&w1_w w1_fps=$&w1_f");
+}
+
+/// Level crossings (s, `None` for a failed one) as the tuning records give
+/// them: whole picoseconds and the fraction.
+fn wf(times: &[Option<f64>]) -> String {
+    times
+        .iter()
+        .enumerate()
+        .map(|(i, t)| match t {
+            Some(t) => {
+                let ps = t * 1e12;
+                format!("w{i}_wps={} w{i}_fps={}", ps.floor(), ps - ps.floor())
+            }
+            None => format!("w{i}_wps= w{i}_fps="),
+        })
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+fn wf3() -> String {
+    wf(&[Some(2e-9), Some(2.04e-9), Some(2.0999e-9)])
 }
 
 #[test]
@@ -216,8 +251,9 @@ fn point_slews_must_lie_within_the_tolerance() {
 /// Tuning records of two rows (0.1 ns rise and fall), levels 0.2/0.5/0.8.
 fn tune_text(fall_times: &str) -> String {
     format!(
-        "RES tune=0 stage=0 tgt=1e-10 slo=2e-11 shi=1\nRES tune=0 stage=1 cx=1e-13 ts=1.001e-10 w0=1e-9 w1=1.05e-9 w2=1.1001e-9\n\
-         RES tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=4e-10\nRES tune=1 stage=1 cx=2e-13 ts=0.999e-10 {fall_times}\n"
+        "RES tune=0 stage=0 tgt=1e-10 slo=2e-11 shi=1\nRES tune=0 stage=1 cx=1e-13 ts=1.001e-10 {}\n\
+         RES tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=4e-10\nRES tune=1 stage=1 cx=2e-13 ts=0.999e-10 {fall_times}\n",
+        wf(&[Some(1e-9), Some(1.05e-9), Some(1.1001e-9)])
     )
 }
 
@@ -231,7 +267,7 @@ fn levels_spec() -> Spec {
 fn tunings_read_back_with_their_waveforms() {
     let spec = levels_spec();
     let rows = tune_rows(&[(0.1, 0.01)], &[Edge::Rise, Edge::Fall]);
-    let recs = ngspice::parse_results(&tune_text("w0=2e-9 w1=2.04e-9 w2=2.0999e-9"), "t").unwrap();
+    let recs = ngspice::parse_results(&tune_text(&wf3()), "t").unwrap();
     let side: SideState = [("B".to_string(), 1u8)].into_iter().collect();
     let (t, w) = read_tunings(&recs, &rows, &spec, &th(), "c", "A", "X", &side).unwrap();
     assert_eq!(t.len(), 2);
@@ -242,7 +278,7 @@ fn tunings_read_back_with_their_waveforms() {
     assert!((w[1].times_ns[1] - 0.04).abs() < 1e-9 && w[1].times_ns[0] == 0.0);
     assert_eq!(w[0].levels, vec![0.2, 0.5, 0.8]);
     // Derate 0.6 (header_ps_ff): the measured 60.06 ps is a slew of 100.1 ps.
-    let recs = ngspice::parse_results(&tune_text("w0=2e-9 w1=2.04e-9 w2=2.0999e-9").replace("ts=1.001e-10", "ts=6.006e-11"), "t").unwrap();
+    let recs = ngspice::parse_results(&tune_text(&wf3()).replace("ts=1.001e-10", "ts=6.006e-11"), "t").unwrap();
     let (t, w) = read_tunings(&recs, &rows, &spec, &th_asym(), "c", "A", "X", &side).unwrap();
     assert!(near(t[0].slew_ns, 0.1001) && near(w[0].slew_ns, 0.1001), "{} {}", t[0].slew_ns, w[0].slew_ns);
     assert!(near(t[1].slew_ns, 0.0999 / 0.6), "{}", t[1].slew_ns);
@@ -256,16 +292,18 @@ fn tuning_records_missing_or_garbled_are_errors() {
         let recs = ngspice::parse_results(text, "t").unwrap();
         read_tunings(&recs, &rows, &spec, &th(), "c", "A", "X", &SideState::new())
     };
-    let good = tune_text("w0=2e-9 w1=2.04e-9 w2=2.0999e-9");
+    let good = tune_text(&wf3());
     // No final record of row 1, no bracket record of row 1.
     let e = read(&good.lines().take(3).collect::<Vec<_>>().join("\n")).unwrap_err();
     assert!(e.contains("fall edge to 0.1 ns: no final record"), "{e}");
     let e = read(&good.lines().take(2).collect::<Vec<_>>().join("\n")).unwrap_err();
     assert!(e.contains("no bracket record of the tuning of the fall edge"), "{e}");
     // Level crossings that do not increase, a failed crossing, a level missing.
-    assert!(read(&tune_text("w0=2e-9 w1=2.04e-9 w2=2.04e-9")).unwrap_err().contains("do not increase"));
-    assert!(read(&tune_text("w0=2e-9 w1= w2=2.0999e-9")).unwrap_err().contains("measurement w1 failed"));
-    assert!(read(&tune_text("w0=2e-9 w1=2.04e-9")).unwrap_err().contains("w2 missing"));
+    assert!(read(&tune_text(&wf(&[Some(2e-9), Some(2.04e-9), Some(2.04e-9)]))).unwrap_err().contains("do not increase"));
+    assert!(read(&tune_text(&wf(&[Some(2e-9), None, Some(2.0999e-9)]))).unwrap_err().contains("measurement w1_wps failed"));
+    assert!(read(&tune_text(&wf(&[Some(2e-9), Some(2.04e-9)]))).unwrap_err().contains("w2_wps missing"));
+    // A level crossing echoed whole (six digits) is not read.
+    assert!(read(&tune_text("w0=2e-9 w1=2.04e-9 w2=2.0999e-9")).unwrap_err().contains("w0_wps missing"));
     // A bracket miss of a later row is reported before any final record is read.
     let bad = good.replace("tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=4e-10", "tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=0.9e-10");
     let bad: String = bad.lines().take(3).collect::<Vec<_>>().join("\n");
@@ -439,13 +477,25 @@ fn comb_and_flop_decks_fill_their_templates() {
     }
     let g = flop_deck(&spec, &ta, &fjob, &one, "char.res").unwrap();
     for want in [
-        "meas tran tc2 when v(clk)=0.810000 rise=2",
-        "meas tran p21 when v(clk)=0.180000 rise=2",
-        "meas tran p22 when v(clk)=1.620000 rise=2",
-        "meas tran toa when v(out)=0.864000 rise=1",
-        "meas tran tob when v(out)=0.936000 fall=1",
-        "meas tran tb1 when v(out)=1.260000 fall=1",
-        "meas tran tb2 when v(out)=0.540000 fall=1",
+        "meas tran tc2_c when v(clk)=0.810000 rise=2",
+        "meas tran tc2_o trig at=$tc2_r targ v(clk) val=0.810000 rise=2",
+        "let tc2 = $tc2_r + tc2_o",
+        "meas tran p21_c when v(clk)=0.180000 rise=2",
+        "meas tran p22_c when v(clk)=1.620000 rise=2",
+        "meas tran p31_c when v(clk)=0.180000 rise=3",
+        "meas tran p32_c when v(clk)=1.620000 rise=3",
+        "meas tran toa_c when v(out)=0.864000 rise=1 td=$te2",
+        "meas tran ta1_c when v(out)=0.180000 rise=1 td=$te2",
+        "meas tran ta2_c when v(out)=1.620000 rise=1 td=$te2",
+        "meas tran tob_c when v(out)=0.936000 fall=1 td=$te3",
+        "meas tran tob_o trig at=$tob_r targ v(out) val=0.936000 fall=1 td=$te3",
+        "meas tran tb1_c when v(out)=1.260000 fall=1 td=$te3",
+        "meas tran tb2_c when v(out)=0.540000 fall=1 td=$te3",
+        "let da_w = floor(da*1e12)",
+        "let pr3_f = pr3*1e12 - pr3_w",
+        "da_wps=$&da_w da_fps=$&da_f",
+        "sb_wps=$&sb_w sb_fps=$&sb_f",
+        "pr2_wps=$&pr2_w pr2_fps=$&pr2_f",
     ] {
         assert!(g.text.contains(want), "{want:?} not in the deck");
     }
