@@ -265,6 +265,40 @@ judges it.
   endpoint (arrival only), and the capture clock path from the path that starts
   at the capture flop.
 
+## Written numbers
+
+- Liberty: every number the writer writes (table values and indices, pin
+  capacitances, driver waveform slews and times, the header's attributes,
+  areas) carries 7 significant digits, trailing zeros dropped
+  (src/formats/liberty/writer.rs, `SIGNIFICANT_DIGITS`), and reads back
+  within half a unit of its last digit. Seven because the kit's tables give
+  seven digits after the point, which for the delays and transitions of 0.1
+  to 1 ns is seven significant digits (0.1 fs), and the flop decks now
+  measure below 1 fs; the shortest form that reads back the same f64, written
+  before, carried the noise of averages and unit conversions
+  (0.28707000000000005).
+- Decks: ngspice's `echo` prints six significant digits, and a `meas` result
+  itself keeps seven (its `%e` text: 10 fs for a crossing after 10 ns). The
+  flip-flop decks (templates/spice/char_flop*.sp, verify_flop*.sp) therefore
+  measure each crossing twice: with `when`, then as the offset from that time
+  echoed to six digits (`trig at=` it, `targ` the same crossing), and sum the
+  two; every crossing time, delay and transition of a point's record, and
+  the gate decks' driver waveform crossings, is echoed as whole picoseconds
+  and the fraction left (`NAME_wps`, `NAME_fps`, read by `Record::fine`).
+  Before, every dfxtp_1 CLK->Q cell_fall and fall_transition entry was a
+  multiple of 10 fs (the third clock rise comes after 10 ns); now the dfxtp_1
+  tables of the tool tests moved by at most 10 fs. Still echoed whole (six
+  digits): the tuned pin slew of a gate deck's tuning record (`ts`, shared
+  with the combinational gate deck) and the direct runs' pin slews (`ps1`,
+  `ps2`, shared with the combinational direct runs), which are checked against
+  a tolerance and looked up at, not written as delays.
+  templates/spice/netlist_check.sp measures its delays with trig/targ (seven
+  digits of the delay: 0.1 fs below 1 ns) and echoes them the same way.
+- Report: a point (slew, load) is printed at the precision of its table's
+  axes (src/judge/axis.rs): with the sample's grids of six significant
+  digits, a pin slew measured at 0.900125 ns prints as 0.900125, not
+  0.9001250000000001, and an axis value as it is given (0.0230506, 0.9).
+
 ## Tests
 
 - Unit tests sit beside their code, in a sibling tests.rs of each module (gates
