@@ -10,6 +10,7 @@
 mod common;
 
 use eclat::formats::liberty::test_data::{header_ns_pf, header_ps_ff, model, model_with_waveforms};
+use eclat::formats::liberty::writer::num;
 use eclat::formats::liberty::{write, write_file};
 use eclat::tools::liberty_read::{sta_reads, yosys_reads};
 use std::path::PathBuf;
@@ -58,7 +59,10 @@ fn sta_check_fails_on_garbled_or_missing_library() {
     let m = model(header_ns_pf());
     let dir = run_dir("sta_garbled");
     let p = dir.join("garbled.lib");
-    let text = write(&m).replacen("area : 6.5000001;", "area : 6.5000001 {", 1);
+    // The first cell's area line, as the writer writes it, left open.
+    let area = format!("area : {};", num(m.cells[0].area));
+    assert!(write(&m).contains(&area), "{area}");
+    let text = write(&m).replacen(&area, &area.replace(';', " {"), 1);
     std::fs::write(&p, text).unwrap();
     assert!(sta_reads(&p, &m.name, &dir).is_err());
     assert!(sta_reads(&dir.join("absent.lib"), &m.name, &dir).is_err());
@@ -128,7 +132,7 @@ fn sta_check_fails_on_garbled_driver_waveform() {
     let first = m.driver_waveforms[0].times_ns.last().unwrap();
     let last_row = first
         .iter()
-        .map(|x| format!("{x}"))
+        .map(|x| num(*x))
         .collect::<Vec<_>>()
         .join(", ");
     assert!(text.contains(&last_row), "{last_row}");
