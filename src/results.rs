@@ -232,16 +232,49 @@ pub struct LibraryResult {
     /// each written arc: (arc, mutation, worst relative error, caught).
     pub tightness: Vec<(String, String, f64, bool)>,
     /// Which paths of the spine the written library can time in OpenSTA, from
-    /// the arcs it holds (read back).
+    /// the arcs it holds (read back; every path lacks every arc it needs when
+    /// no library was written).
     pub timing: Vec<PathTiming>,
+    /// Why no Liberty was written for this kind (the select step left out
+    /// every cell the run characterized); None when the file was written.
+    #[serde(default)]
+    pub not_written: Option<String>,
 }
 
 impl LibraryResult {
     /// True when the library can time every path of the spine (clock paths and
     /// data path); false when one lacks an arc, or when no path was judged.
     pub fn times_spine(&self) -> bool {
-        self.timing.iter().any(|p| p.spine) && self.timing.iter().filter(|p| p.spine).all(|p| p.can_time())
+        self.not_written.is_none() && self.timing.iter().any(|p| p.spine) && self.timing.iter().filter(|p| p.spine).all(|p| p.can_time())
     }
+
+    /// Why the library cannot time the spine, one clause: each path of the
+    /// spine it cannot time with the arcs that path lacks ("the data path ...
+    /// needs ..."), or that no path was judged; None when it can time the
+    /// spine or when no library was written (see `not_written`).
+    pub fn spine_gap(&self) -> Option<String> {
+        if self.not_written.is_some() || self.times_spine() {
+            return None;
+        }
+        let lacks: Vec<String> =
+            self.timing.iter().filter(|p| p.spine && !p.can_time()).map(|p| format!("the {} needs {}", p.path, p.missing.join(", "))).collect();
+        Some(if lacks.is_empty() { "no path of the spine was judged against it".to_string() } else { lacks.join("; ") })
+    }
+
+    /// The line the report's top and the console verdict give a library that
+    /// was not written or cannot time the spine; None for one that can.
+    pub fn notice(&self) -> Option<String> {
+        if let Some(why) = &self.not_written {
+            return Some(format!("{} netlists: NO LIBRARY WRITTEN ({} not written): {why}", self.kind, self.library));
+        }
+        self.spine_gap().map(|g| format!("{} library {}: cannot time the spine: {g}", self.kind, self.library))
+    }
+}
+
+/// The notices of a run's libraries ([`LibraryResult::notice`]), in the order
+/// the run made them.
+pub fn library_notices(res: &RunResult) -> Vec<String> {
+    res.libraries.iter().filter_map(LibraryResult::notice).collect()
 }
 
 /// Whether a written library holds every arc one path of the spine needs.

@@ -583,10 +583,22 @@ fn tool_reads(lr: &LibraryResult, dir: &Path, res: &mut RunResult) -> Result<(),
     Ok(())
 }
 
+/// Why a kind's library is not written: every cell the run characterized
+/// was left out by the select step (each with its reason); None when the
+/// selection writes a cell.
+pub fn nothing_written(sel: &Selection) -> Option<String> {
+    if !sel.cells_written.is_empty() {
+        return None;
+    }
+    let whys: Vec<String> = sel.cells_left_out.iter().map(|c| format!("{} ({})", c.cell, c.why)).collect();
+    Some(format!("the select step left out every cell the run characterized: {}", if whys.is_empty() { "no cell was characterized".to_string() } else { whys.join("; ") }))
+}
+
 /// Finishes one netlist kind from its sessions' results (`ch`, `direct`):
 /// characterized.json, the arc models, select, writing, the gates on the
 /// written Liberty, the tightness table, the timing coverage and the tools'
-/// reads.
+/// reads. A kind whose every cell is left out writes no Liberty and says
+/// why (`not_written`): not an error.
 pub fn finish_kind(inp: &KindInputs, kind_name: &str, nets: Netlists, ch: Characterized, direct: DirectRuns, res: &mut RunResult) -> Result<LibraryResult, String> {
     let dir = inp.out.join(kind_name);
     std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
@@ -608,8 +620,18 @@ pub fn finish_kind(inp: &KindInputs, kind_name: &str, nets: Netlists, ch: Charac
         kit_caps: vec![],
         tightness: vec![],
         timing: vec![],
+        not_written: None,
     };
     record_left_out(kind_name, &sel, &mut lr, res);
+    if let Some(why) = nothing_written(&sel) {
+        // No cell to write: no Liberty, no gates on the written files and no
+        // tools' reads (OpenSTA refuses a library without a cell); the
+        // library times no path of the spine.
+        lr.timing = crate::judge::coverage::coverage(inp.needs, &[]);
+        lr.not_written = Some(why);
+        t.end(res);
+        return Ok(lr);
+    }
     let model = library_model(inp, &name, &ch, &arcs, &sel)?;
     write_liberty(&model, &lr.liberty)?;
 

@@ -186,12 +186,20 @@ pub fn not_run(opts: &RunOptions) -> Vec<String> {
 /// The rows of unmet.json: the file of known misses' rows with this run's
 /// figures (each known miss of the run's spec, each new miss, the tests'
 /// listed misses; a run that stopped before its gates gives what it left out
-/// instead), the figures past the project's goals, then what it did not run.
+/// instead), each library not written, the figures past the project's goals,
+/// then what it did not run.
 pub fn unmet_rows(res: &RunResult, known: &crate::judge::known::KnownFile) -> Vec<Unmet> {
     let mut v = match &res.known {
         Some(k) => crate::judge::known::unmet_rows(k, known),
         None => res.left_out.clone(),
     };
+    v.extend(res.libraries.iter().filter_map(|l| {
+        l.not_written.as_ref().map(|why| Unmet {
+            what: "no library".into(),
+            item: format!("{} library {} ({} netlists)", l.kind, l.library, l.kind),
+            why: format!("not written: {why}"),
+        })
+    }));
     v.extend(res.goals_missed.iter().cloned());
     v.extend(res.not_run.iter().map(|n| Unmet {
         what: "not run".into(),
@@ -417,6 +425,10 @@ fn default_library(spec: &Spec, res: &RunResult) -> Result<crate::results::Libra
         .find(|l| &l.kind == default_kind)
         .cloned()
         .ok_or_else(|| format!("the default netlist kind {default_kind} was not characterized"))
+        .and_then(|l| match &l.not_written {
+            Some(why) => Err(format!("the path stages need the default netlist kind's library {}, which was not written: {why}", l.library)),
+            None => Ok(l),
+        })
 }
 
 /// Yosys maps the mapping design (templates/yosys/) onto the default kind's
@@ -493,6 +505,7 @@ pub fn finish_to(outcome: &Result<RunResult, String>, out: &Path, publish_top: O
     if res.is_partial() {
         v.stdout.push(format!("eclat run: PARTIAL run: these stages and gates did not run: {}", res.not_run.join("; ")));
     }
+    v.stdout.extend(crate::results::library_notices(res).into_iter().map(|n| format!("eclat run: {n}")));
     let m = crate::results::failures(res);
     if m.is_empty() {
         v.stdout.push(if res.is_partial() {

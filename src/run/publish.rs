@@ -10,20 +10,10 @@ use std::path::Path;
 
 /// Why a library is not published, or None when it can time the spine.
 pub fn unusable_reason(l: &LibraryResult) -> Option<String> {
-    if l.times_spine() {
-        return None;
+    if let Some(why) = &l.not_written {
+        return Some(format!("no library was written: {why}"));
     }
-    let lacks: Vec<String> = l
-        .timing
-        .iter()
-        .filter(|p| p.spine && !p.can_time())
-        .map(|p| format!("the {} needs {}", p.path, p.missing.join(", ")))
-        .collect();
-    Some(if lacks.is_empty() {
-        "no path of the spine was judged against it".to_string()
-    } else {
-        format!("it cannot time the spine: {}", lacks.join("; "))
-    })
+    l.spine_gap().map(|g| if l.timing.iter().any(|p| p.spine) { format!("it cannot time the spine: {g}") } else { g })
 }
 
 /// samples/README.md for a run's libraries.

@@ -31,6 +31,16 @@ fn partial_notice(res: &RunResult) -> String {
     s
 }
 
+/// The libraries' notices: each kind that wrote no library, and each written
+/// library that cannot time the spine (empty when every library can).
+fn library_notice(res: &RunResult) -> String {
+    let mut s = String::new();
+    for n in crate::results::library_notices(res) {
+        let _ = writeln!(s, "**{n}.**\n");
+    }
+    s
+}
+
 /// Where the run came from: command, commit, start time, overrides.
 fn provenance(res: &RunResult) -> String {
     let p = &res.provenance;
@@ -161,6 +171,9 @@ fn tightness_table(lib: &LibraryResult) -> String {
 fn library_section(res: &RunResult, lib: &LibraryResult) -> String {
     let mut s = String::new();
     s.push_str(&arc_table(res, lib));
+    if let Some(why) = &lib.not_written {
+        let _ = writeln!(s, "\nNO LIBRARY WRITTEN: {} was not written ({why}); no gate ran on written files of this kind, and no tool read it.", lib.library);
+    }
     s.push_str(&pin_table(res, lib));
     s.push_str(&tightness_table(lib));
     if !lib.left_out.is_empty() {
@@ -399,6 +412,7 @@ pub fn markdown(spec: &Spec, res: &RunResult) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "# Eclat run report: {} at {}\n", spec.kit.library, spec.corner.name);
     s.push_str(&partial_notice(res));
+    s.push_str(&library_notice(res));
     s.push_str(&provenance(res));
     let _ = writeln!(s, "Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty ({}) is the reference compared with.\n", spec.corner.liberty.rsplit('/').next().unwrap_or(""));
     let misses = crate::results::misses(res);

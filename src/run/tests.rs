@@ -256,3 +256,95 @@ fn kinds_outside_the_spec_gated_list_are_refused() {
     let o = RunOptions { spec, kinds: Some(vec!["extracted".into()]), no_path: true, ..opts() };
     assert!(check_options(&o).unwrap_err().contains("not one of the spec's gated kinds"), "{:?}", check_options(&o));
 }
+
+/// A library of `kind` whose data path lacks the arcs `missing`, written
+/// unless `not_written` gives why not.
+fn library(kind: &str, missing: &[&str], not_written: Option<&str>) -> crate::results::LibraryResult {
+    use crate::results::PathTiming;
+    crate::results::LibraryResult {
+        kind: kind.into(),
+        library: format!("eclat_hd_{kind}_tt"),
+        liberty: format!("runs/x/{kind}/eclat_hd_{kind}_tt.lib").into(),
+        netlists: Default::default(),
+        arcs_written: vec![],
+        left_out: vec![],
+        kit_caps: vec![],
+        tightness: vec![],
+        timing: vec![
+            PathTiming { path: "launch clock path clk -> ff/CLK".into(), spine: true, needs: vec!["buf A->X (combinational)".into()], missing: vec![] },
+            PathTiming {
+                path: "data path ff/CLK -> ff2/D".into(),
+                spine: true,
+                needs: vec!["ff CLK->Q (rising_edge)".into()],
+                missing: missing.iter().map(|s| s.to_string()).collect(),
+            },
+            PathTiming { path: "setup check at ff2/D".into(), spine: false, needs: vec!["ff CLK->D (setup_rising)".into()], missing: vec!["ff CLK->D (setup_rising)".into()] },
+        ],
+        not_written: not_written.map(String::from),
+    }
+}
+
+/// A met partial run with the given libraries.
+fn met_with(libraries: Vec<crate::results::LibraryResult>) -> Result<RunResult, String> {
+    let mut r = met(true, true).unwrap();
+    r.libraries = libraries;
+    Ok(r)
+}
+
+#[test]
+fn a_kind_with_no_library_written_says_so_in_the_verdict_and_keeps_the_gates_exit_code() {
+    let out = Path::new("runs/x");
+    let why = "the select step left out every cell the run characterized: buf (buf A capacitance 11.1% > 10%)";
+    let v = finish_to(&met_with(vec![library("extracted", &[], None), library("plain", &[], Some(why))]), out, None);
+    assert_eq!(v.code, 0, "{:?}", v.stderr);
+    let lines: Vec<&String> = v.stdout.iter().filter(|l| l.contains("NO LIBRARY WRITTEN")).collect();
+    assert_eq!(lines.len(), 1, "{:?}", v.stdout);
+    assert!(lines[0].starts_with("eclat run: plain netlists: NO LIBRARY WRITTEN (eclat_hd_plain_tt not written)") && lines[0].contains(why), "{}", lines[0]);
+    // Not the extracted one, which was written and can time the spine.
+    assert!(!v.stdout.iter().any(|l| l.contains("extracted library") || l.contains("extracted netlists")), "{:?}", v.stdout);
+    // The same with a gate miss still ends 3.
+    let mut r = met_with(vec![library("plain", &[], Some(why))]).unwrap();
+    r.gates.push(row(false));
+    assert_eq!(finish_to(&Ok(r), out, None).code, 3);
+}
+
+#[test]
+fn a_library_that_cannot_time_the_spine_says_so_in_the_verdict() {
+    let out = Path::new("runs/x");
+    let v = finish_to(&met_with(vec![library("extracted", &[], None), library("plain", &["ff CLK->Q (rising_edge)"], None)]), out, None);
+    assert_eq!(v.code, 0);
+    let lines: Vec<&String> = v.stdout.iter().filter(|l| l.contains("cannot time the spine")).collect();
+    assert_eq!(lines.len(), 1, "{:?}", v.stdout);
+    assert_eq!(lines[0], "eclat run: plain library eclat_hd_plain_tt: cannot time the spine: the data path ff/CLK -> ff2/D needs ff CLK->Q (rising_edge)");
+    // The setup check, which no library holds, does not count; nor does a library that times the spine.
+    let v = finish_to(&met_with(vec![library("extracted", &[], None)]), out, None);
+    assert!(!v.stdout.iter().any(|l| l.contains("cannot time") || l.contains("NO LIBRARY")), "{:?}", v.stdout);
+    // The notices come before the last line, the verdict.
+    let v = finish_to(&met_with(vec![library("plain", &["ff CLK->Q (rising_edge)"], None)]), out, None);
+    let at = v.stdout.iter().position(|l| l.contains("cannot time the spine")).unwrap();
+    assert_eq!(at + 2, v.stdout.len(), "{:?}", v.stdout);
+}
+
+#[test]
+fn a_library_not_written_is_a_row_of_the_unmet_list() {
+    let why = "the select step left out every cell the run characterized: buf (buf A capacitance 11.1% > 10%)";
+    let res = met_with(vec![library("extracted", &["ff CLK->Q (rising_edge)"], None), library("plain", &[], Some(why))]).unwrap();
+    let rows: Vec<Unmet> = unmet_rows(&res, &crate::judge::known::KnownFile::default()).into_iter().filter(|r| r.what == "no library").collect();
+    assert_eq!(rows.len(), 1, "{rows:?}");
+    assert_eq!(rows[0].item, "plain library eclat_hd_plain_tt (plain netlists)");
+    assert_eq!(rows[0].why, format!("not written: {why}"));
+    // Written libraries give no such row, whether they time the spine or not.
+    let res = met_with(vec![library("extracted", &["ff CLK->Q (rising_edge)"], None)]).unwrap();
+    assert!(!unmet_rows(&res, &crate::judge::known::KnownFile::default()).iter().any(|r| r.what == "no library"));
+}
+
+#[test]
+fn the_path_stages_refuse_a_default_library_not_written() {
+    let spec = Spec::default_spec();
+    let mut res = RunResult::default();
+    res.libraries.push(library("extracted", &[], Some("every cell left out")));
+    let e = default_library(&spec, &res).unwrap_err();
+    assert!(e.contains("eclat_hd_extracted_tt") && e.contains("not written: every cell left out"), "{e}");
+    res.libraries[0].not_written = None;
+    assert!(default_library(&spec, &res).is_ok());
+}

@@ -48,6 +48,7 @@ fn result(timing: Vec<PathTiming>) -> crate::results::LibraryResult {
         kit_caps: vec![],
         tightness: vec![],
         timing,
+        not_written: None,
     }
 }
 

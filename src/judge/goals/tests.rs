@@ -30,6 +30,7 @@ fn lib(kind: &str, written: &[&str]) -> LibraryResult {
         kit_caps: vec![],
         tightness: vec![],
         timing: vec![],
+        not_written: None,
     }
 }
 

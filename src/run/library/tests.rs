@@ -181,3 +181,21 @@ fn capacitance_attribute_just_past_the_limit_on_either_side_fails_alone() {
         assert!(failing(&pin_rows("extracted", &w, &measured, lim).unwrap()).is_empty());
     }
 }
+
+fn selection(written: &[&str], left_out: &[(&str, &str)]) -> Selection {
+    Selection {
+        written: vec![],
+        cells_written: written.iter().map(|c| c.to_string()).collect(),
+        cells_left_out: left_out.iter().map(|(c, w)| select::CellLeftOut { cell: c.to_string(), why: w.to_string() }).collect(),
+        arcs_left_out: vec![],
+    }
+}
+
+#[test]
+fn a_kind_whose_every_cell_is_left_out_writes_nothing_and_says_why() {
+    let why = nothing_written(&selection(&[], &[("buf", "buf A capacitance 11.1% > 10%"), ("ff", "ff D capacitance 12.0% > 10%")])).expect("nothing to write");
+    assert_eq!(why, "the select step left out every cell the run characterized: buf (buf A capacitance 11.1% > 10%); ff (ff D capacitance 12.0% > 10%)");
+    // One cell written among cells left out: the library is written.
+    assert_eq!(nothing_written(&selection(&["ff"], &[("buf", "buf A capacitance 11.1% > 10%")])), None);
+    assert_eq!(nothing_written(&selection(&["ff", "buf"], &[])), None);
+}

@@ -38,6 +38,7 @@ fn library(dir: &Path, kind: &str, spine_missing: &[&str]) -> LibraryResult {
         kit_caps: vec![],
         tightness: vec![],
         timing: timing(spine_missing),
+        not_written: None,
     }
 }
 
@@ -103,4 +104,15 @@ fn no_path_judged_is_no_spine_timed() {
     let mut l = library(&d, "extracted", &[]);
     l.timing.clear();
     assert!(unusable_reason(&l).is_some());
+}
+
+#[test]
+fn a_library_not_written_is_not_published_and_says_why() {
+    let (run, mut res, top) = finished_run("unwritten");
+    res.libraries[1].not_written = Some("the select step left out every cell".into());
+    std::fs::remove_file(&res.libraries[1].liberty).unwrap();
+    let done = publish_to(&run, &res, &top).unwrap();
+    assert!(done.iter().any(|l| l.contains("lib_plain left out of samples/: no library was written: the select step left out every cell")), "{done:?}");
+    let readme = std::fs::read_to_string(top.join("samples/README.md")).unwrap();
+    assert!(readme.contains("lib_plain.lib: NOT PUBLISHED (plain netlists): no library was written"), "{readme}");
 }

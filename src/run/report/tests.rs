@@ -129,6 +129,7 @@ fn library(missing: &[&str]) -> LibraryResult {
             },
             PathTiming { path: "setup check at ff_capture/D".into(), spine: false, needs: vec!["ff CLK->D (setup_rising)".into()], missing: vec!["ff CLK->D (setup_rising)".into()] },
         ],
+        not_written: None,
     }
 }
 
@@ -283,4 +284,26 @@ fn arc_table_gives_the_worst_table_and_the_median_over_all_entries() {
     let line = text.lines().find(|l| l.starts_with("| c A->X |")).expect("arc row");
     assert!(line.starts_with("| c A->X | 20.0% MISS | past the limit: cell_fall; cell_rise 1.0% (signed +1.0%), cell_fall 20.0% (signed +20.0%)"), "{line}");
     assert!(line.contains("; all entries 1.0% (signed +1.0%) |"), "{line}");
+}
+
+#[test]
+fn a_library_not_written_or_that_cannot_time_the_spine_says_so_at_the_top() {
+    let spec = Spec::default_spec();
+    let mut unwritten = library(&[]);
+    unwritten.not_written = Some("the select step left out every cell the run characterized: buf (buf A capacitance 11.1% > 10%)".into());
+    let text = markdown(&spec, &RunResult { libraries: vec![unwritten], ..RunResult::default() });
+    let top = top_of(&text);
+    assert!(
+        top.contains("**plain netlists: NO LIBRARY WRITTEN (eclat_hd_plain_tt not written): the select step left out every cell the run characterized: buf (buf A capacitance 11.1% > 10%).**"),
+        "{top}"
+    );
+    assert!(text.contains("NO LIBRARY WRITTEN: eclat_hd_plain_tt was not written"), "{text}");
+    let text = markdown(&spec, &RunResult { libraries: vec![library(&["ff CLK->Q (rising_edge)"])], ..RunResult::default() });
+    let top = top_of(&text);
+    assert!(top.contains("**plain library eclat_hd_plain_tt: cannot time the spine: the data path ff_launch/CLK -> ff_capture/D needs ff CLK->Q (rising_edge).**"), "{top}");
+    assert!(!top.contains("NO LIBRARY WRITTEN"), "{top}");
+    // A library that times the spine gives no line (the setup check it cannot time does not count).
+    let text = markdown(&spec, &RunResult { libraries: vec![library(&[])], ..RunResult::default() });
+    let top = top_of(&text);
+    assert!(!top.contains("cannot time") && !top.contains("NO LIBRARY"), "{top}");
 }
