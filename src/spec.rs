@@ -410,7 +410,7 @@ impl std::error::Error for SpecError {}
 impl Spec {
     /// Parses a specification from TOML text and checks it.
     pub fn parse(text: &str) -> Result<Spec, SpecError> {
-        let spec: Spec = toml::from_str(text).map_err(|e| SpecError(e.to_string()))?;
+        let spec: Spec = toml::from_str(text).map_err(|e| toml_error(text, &e))?;
         spec.check()?;
         Ok(spec)
     }
@@ -439,6 +439,7 @@ impl Spec {
         for (i, c) in self.sample.cells.iter().enumerate() {
             check_cell(i, c)?;
         }
+        check_wires(&self.path)?;
         for k in &self.sample.netlist_kinds {
             if k != "extracted" && k != "plain" {
                 return Err(SpecError(format!("sample.netlist_kinds: unknown netlist kind {k}")));
@@ -500,6 +501,98 @@ impl Spec {
     pub fn kit_median_limit(&self, kind: &str) -> f64 {
         if kind == "plain" { self.limits.kit_median_plain } else { self.limits.kit_median_extracted }
     }
+}
+
+/// A TOML error as a spec error that begins with the field it is about, its
+/// path written with the array indices (`sample.cells[1].slews_ns[2]: invalid
+/// type: ...`): the field whose key or value holds the error's place in the
+/// text, found in the text parsed with places; for a missing field, the
+/// table's path and the field's name (`sample.workers: missing field`); for
+/// an unknown one, its own path. A text that is not TOML names no field: its
+/// error begins with the line and column (`line 3, column 10: ...`).
+fn toml_error(text: &str, e: &toml::de::Error) -> SpecError {
+    let msg = e.message().trim().replace('\n', " ");
+    let span = e.span();
+    let at = span.as_ref().map(|s| s.start);
+    let doc = toml::de::DeTable::parse(text).ok();
+    let Some(doc) = doc else {
+        return SpecError(match at {
+            Some(a) => {
+                let (line, col) = line_column(text, a);
+                let word: String = text[a..].chars().take_while(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '-' | '.')).collect();
+                let word = if word.is_empty() { String::new() } else { format!(" (at `{word}`)") };
+                format!("line {line}, column {col}{word}: {msg}: the file is not TOML")
+            }
+            None => format!("{msg}: the file is not TOML"),
+        });
+    };
+    // The document itself (a missing top-level field) comes with an empty range.
+    let path = span.filter(|s| !s.is_empty()).and_then(|s| field_at(doc.get_ref(), &s, "")).unwrap_or_default();
+    let join = |p: &str, k: &str| if p.is_empty() { k.to_string() } else { format!("{p}.{k}") };
+    let quoted = |rest: &str| rest.strip_prefix('`').and_then(|r| r.split_once('`')).map(|(name, tail)| (name.to_string(), tail.trim_start_matches(',').trim().to_string()));
+    if let Some((name, _)) = msg.strip_prefix("missing field ").and_then(quoted) {
+        return SpecError(format!("{}: missing field (the spec needs it)", join(&path, &name)));
+    }
+    if let Some((name, tail)) = msg.strip_prefix("unknown field ").and_then(quoted) {
+        let field = if path.rsplit('.').next() == Some(name.as_str()) { path } else { join(&path, &name) };
+        return SpecError(format!("{field}: unknown field{}", if tail.is_empty() { String::new() } else { format!(", {tail}") }));
+    }
+    if path.is_empty() {
+        return SpecError(format!("(the whole file): {msg}"));
+    }
+    SpecError(format!("{path}: {msg}"))
+}
+
+/// The 1-based line and column of byte `at` of `text`.
+fn line_column(text: &str, at: usize) -> (usize, usize) {
+    let at = at.min(text.len());
+    let before = text.get(..at).unwrap_or(text);
+    let line = before.matches('\n').count() + 1;
+    let col = before.rsplit('\n').next().map(|l| l.chars().count()).unwrap_or(0) + 1;
+    (line, col)
+}
+
+/// True when the text range `outer` holds the whole range `r`.
+fn holds(outer: &std::ops::Range<usize>, r: &std::ops::Range<usize>) -> bool {
+    outer.start <= r.start && r.end <= outer.end
+}
+
+/// The path of the deepest field of `t` (under `prefix`) whose key or value
+/// holds the whole range `r` of the text (the error's place: a value, a key,
+/// or the table a field is missing from): keys joined by dots, array members
+/// by index. None when no field holds it (the document itself).
+fn field_at(t: &toml::de::DeTable, r: &std::ops::Range<usize>, prefix: &str) -> Option<String> {
+    for (k, v) in t.iter() {
+        let p = if prefix.is_empty() { k.get_ref().to_string() } else { format!("{prefix}.{}", k.get_ref()) };
+        if let Some(f) = value_field_at(v, r, &p) {
+            return Some(f);
+        }
+        if holds(&k.span(), r) {
+            return Some(p);
+        }
+    }
+    None
+}
+
+/// [`field_at`] inside one value named `path`: its deepest member holding
+/// `r`, or the value itself.
+fn value_field_at(v: &toml::Spanned<toml::de::DeValue>, r: &std::ops::Range<usize>, path: &str) -> Option<String> {
+    match v.get_ref() {
+        toml::de::DeValue::Table(t) => {
+            if let Some(f) = field_at(t, r, path) {
+                return Some(f);
+            }
+        }
+        toml::de::DeValue::Array(a) => {
+            for (i, x) in a.iter().enumerate() {
+                if let Some(f) = value_field_at(x, r, &format!("{path}[{i}]")) {
+                    return Some(f);
+                }
+            }
+        }
+        _ => {}
+    }
+    holds(&v.span(), r).then(|| path.to_string())
 }
 
 /// Fails unless `workers` (the value of `field`, a spec key or a command-line
@@ -679,14 +772,33 @@ fn check_wider(limits: &Limits) -> Result<(), SpecError> {
 
 /// Checks one cell's grid and unseen points; `i` is its index in sample.cells.
 fn check_cell(i: usize, c: &CellSpec) -> Result<(), SpecError> {
-    let at = format!("sample.cells[{i}] ({})", c.name);
-    check_axis(&at, "slews_ns", "ns", &c.slews_ns)?;
-    check_axis(&at, "loads_pf", "pF", &c.loads_pf)?;
+    let at = format!("sample.cells[{i}]");
+    let who = format!(" ({})", c.name);
+    check_axis(&at, &who, "slews_ns", "ns", &c.slews_ns)?;
+    check_axis(&at, &who, "loads_pf", "pF", &c.loads_pf)?;
     for (k, p) in c.unseen.iter().enumerate() {
-        check_unseen_point(&format!("{at} unseen[{k}]"), c, p)?;
+        check_unseen_point(&format!("{at}.unseen[{k}]{who}"), c, p)?;
     }
-    check_last_interval(&at, "slew", "slews_ns", "ns", &c.slews_ns, c.unseen.iter().map(|p| p[0]))?;
-    check_last_interval(&at, "load", "loads_pf", "pF", &c.loads_pf, c.unseen.iter().map(|p| p[1]))
+    check_last_interval(&format!("{at}.unseen{who}"), "slew", "slews_ns", "ns", &c.slews_ns, c.unseen.iter().map(|p| p[0]))?;
+    check_last_interval(&format!("{at}.unseen{who}"), "load", "loads_pf", "pF", &c.loads_pf, c.unseen.iter().map(|p| p[1]))
+}
+
+/// The spine's wires: every load's length a positive finite number of um
+/// (zero, negative, NaN and infinite lengths are refused here, before any
+/// stage runs).
+fn check_wires(p: &PathSpec) -> Result<(), SpecError> {
+    for (i, n) in p.nets.iter().enumerate() {
+        for (j, l) in n.loads.iter().enumerate() {
+            let x = l.length_um;
+            if !(x.is_finite() && x > 0.0) {
+                return Err(SpecError(format!(
+                    "path.nets[{i}].loads[{j}].length_um = {x} (net {}, load {}): a wire length must be a positive finite number of um",
+                    n.name, l.pin
+                )));
+            }
+        }
+    }
+    Ok(())
 }
 
 /// A positive finite number, or an error naming `what`.
@@ -698,18 +810,19 @@ fn check_positive(what: &str, x: f64, unit: &str) -> Result<(), SpecError> {
     }
 }
 
-/// One grid axis: at least two points, each positive, strictly increasing.
-fn check_axis(at: &str, key: &str, unit: &str, v: &[f64]) -> Result<(), SpecError> {
+/// One grid axis `at.key` of the cell `who`: at least two points, each
+/// positive, strictly increasing.
+fn check_axis(at: &str, who: &str, key: &str, unit: &str, v: &[f64]) -> Result<(), SpecError> {
     if v.len() < 2 {
-        return Err(SpecError(format!("{at} {key}: a grid needs at least two points an axis, it has {}", v.len())));
+        return Err(SpecError(format!("{at}.{key}{who}: a grid needs at least two points an axis, it has {}", v.len())));
     }
     for (j, x) in v.iter().enumerate() {
-        check_positive(&format!("{at} {key}[{j}]:"), *x, unit)?;
+        check_positive(&format!("{at}.{key}[{j}]{who}:"), *x, unit)?;
     }
     for j in 1..v.len() {
         if !(v[j] > v[j - 1]) {
             return Err(SpecError(format!(
-                "{at} {key}[{j}]: {} {unit} is not greater than {key}[{}] = {} {unit}: the grid must be strictly increasing",
+                "{at}.{key}[{j}]{who}: {} {unit} is not greater than {key}[{}] = {} {unit}: the grid must be strictly increasing",
                 v[j],
                 j - 1,
                 v[j - 1]
@@ -740,7 +853,7 @@ fn check_last_interval(at: &str, what: &str, key: &str, unit: &str, v: &[f64], m
         return Ok(());
     }
     Err(SpecError(format!(
-        "{at} unseen: no point has a {what} in the last interval of {key} ({lo} {unit} .. {hi} {unit}); the unseen points must include one"
+        "{at}: no point has a {what} in the last interval of {key} ({lo} {unit} .. {hi} {unit}); the unseen points must include one"
     )))
 }
 

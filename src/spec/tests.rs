@@ -73,7 +73,7 @@ fn grid_slew_zero_or_negative_is_rejected() {
         let mut s = base();
         a2bb2o(&mut s).slews_ns[0] = x;
         let e = rejected(&s);
-        assert!(e.contains("sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) slews_ns[0]:") && e.contains("not a positive number"), "{e}");
+        assert!(e.contains("sample.cells[1].slews_ns[0] (sky130_fd_sc_hd__a2bb2o_1):") && e.contains("not a positive number"), "{e}");
     }
     let mut s = base();
     a2bb2o(&mut s).slews_ns[0] = 1e-6;
@@ -86,7 +86,7 @@ fn grid_load_zero_or_negative_is_rejected() {
         let mut s = base();
         a2bb2o(&mut s).loads_pf[0] = x;
         let e = rejected(&s);
-        assert!(e.contains("sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) loads_pf[0]:") && e.contains("not a positive number"), "{e}");
+        assert!(e.contains("sample.cells[1].loads_pf[0] (sky130_fd_sc_hd__a2bb2o_1):") && e.contains("not a positive number"), "{e}");
     }
     let mut s = base();
     a2bb2o(&mut s).loads_pf[0] = 1e-9;
@@ -100,7 +100,7 @@ fn grid_not_strictly_increasing_is_rejected() {
     let c = a2bb2o(&mut s);
     c.slews_ns[2] = c.slews_ns[1];
     let e = rejected(&s);
-    assert!(e.contains("slews_ns[2]: 0.0531329 ns is not greater than slews_ns[1] = 0.0531329 ns"), "{e}");
+    assert!(e.contains("slews_ns[2] (sky130_fd_sc_hd__a2bb2o_1): 0.0531329 ns is not greater than slews_ns[1] = 0.0531329 ns"), "{e}");
     let mut s = base();
     let c = a2bb2o(&mut s);
     c.slews_ns.swap(4, 5);
@@ -123,7 +123,7 @@ fn grid_of_one_point_is_rejected() {
     let mut s = base();
     a2bb2o(&mut s).loads_pf.truncate(1);
     let e = rejected(&s);
-    assert!(e.contains("sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) loads_pf") && e.contains("two points"), "{e}");
+    assert!(e.contains("sample.cells[1].loads_pf (sky130_fd_sc_hd__a2bb2o_1):") && e.contains("two points"), "{e}");
 }
 
 #[test]
@@ -132,7 +132,7 @@ fn unseen_slew_or_load_zero_or_negative_is_rejected() {
         let mut s = base();
         a2bb2o(&mut s).unseen[0][axis] = x;
         let e = rejected(&s);
-        assert!(e.contains(&format!("sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen[0]: {word} ")) && e.contains("not a positive number"), "{e}");
+        assert!(e.contains(&format!("sample.cells[1].unseen[0] (sky130_fd_sc_hd__a2bb2o_1): {word} ")) && e.contains("not a positive number"), "{e}");
     }
 }
 
@@ -143,7 +143,7 @@ fn unseen_slew_on_the_grid_is_rejected() {
     c.unseen[2][0] = c.slews_ns[1];
     assert_eq!(
         rejected(&s),
-        "spec: sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen[2]: slew 0.0531329 ns is on the grid (slews_ns[1])"
+        "spec: sample.cells[1].unseen[2] (sky130_fd_sc_hd__a2bb2o_1): slew 0.0531329 ns is on the grid (slews_ns[1])"
     );
     // Just off the grid passes.
     let mut s = base();
@@ -159,7 +159,7 @@ fn unseen_load_on_the_grid_is_rejected() {
     c.unseen[4][1] = c.loads_pf[6];
     assert_eq!(
         rejected(&s),
-        "spec: sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen[4]: load 0.158396 pF is on the grid (loads_pf[6])"
+        "spec: sample.cells[1].unseen[4] (sky130_fd_sc_hd__a2bb2o_1): load 0.158396 pF is on the grid (loads_pf[6])"
     );
     let mut s = base();
     let c = a2bb2o(&mut s);
@@ -176,7 +176,7 @@ fn unseen_without_a_point_in_the_last_slew_interval_is_rejected() {
     c.unseen[2][0] = 0.6;
     c.unseen[4][0] = 0.5;
     let e = rejected(&s);
-    assert!(e.contains("sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen: no point has a slew in the last interval of slews_ns"), "{e}");
+    assert!(e.contains("sample.cells[1].unseen (sky130_fd_sc_hd__a2bb2o_1): no point has a slew in the last interval of slews_ns"), "{e}");
     // One point left there, just inside the interval, passes.
     let mut s = base();
     let c = a2bb2o(&mut s);
@@ -200,7 +200,7 @@ fn unseen_without_a_point_in_the_last_load_interval_is_rejected() {
     c.unseen[3][1] = 0.05;
     c.unseen[4][1] = 0.0606665 * (1.0 - 1e-9);
     let e = rejected(&s);
-    assert!(e.contains("sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen: no point has a load in the last interval of loads_pf"), "{e}");
+    assert!(e.contains("sample.cells[1].unseen (sky130_fd_sc_hd__a2bb2o_1): no point has a load in the last interval of loads_pf"), "{e}");
     let mut s = base();
     let c = a2bb2o(&mut s);
     c.unseen[3][1] = 0.05;
@@ -212,7 +212,7 @@ fn unseen_without_a_point_in_the_last_load_interval_is_rejected() {
 fn no_unseen_points_is_rejected() {
     let mut s = base();
     a2bb2o(&mut s).unseen.clear();
-    assert!(rejected(&s).contains("unseen: no point has a slew in the last interval"));
+    assert!(rejected(&s).contains("unseen (sky130_fd_sc_hd__a2bb2o_1): no point has a slew in the last interval"));
 }
 
 #[test]
@@ -430,7 +430,7 @@ fn input_drive_is_checked() {
         (LEVELS, "waveform_levels = [0.5, 1.0]", "waveform_levels[1] = 1: must lie strictly between 0 and 1"),
         (LEVELS, "waveform_levels = [0.5, 0.2]", "waveform_levels[1] = 0.2: not above"),
         (LEVELS, "waveform_levels = [0.5, 0.5]", "waveform_levels[1] = 0.5: not above"),
-        (LEVELS, "", "missing field `waveform_levels`"),
+        (LEVELS, "", "sample.input.waveform_levels: missing field"),
     ];
     for (from, to, want) in cases {
         let text = DEFAULT_SPEC.replace(from, to);
@@ -495,5 +495,105 @@ fn ci_spec_differs_only_in_the_sample_grids() {
     for (a, b) in ci.sample.cells.iter().zip(&full.sample.cells) {
         assert!(a.slews_ns.len() * a.loads_pf.len() < b.slews_ns.len() * b.loads_pf.len());
         assert!(a.unseen.len() < b.unseen.len());
+    }
+}
+
+/// The message of the spec error for `text` (without the "spec: " the error
+/// prints before it); panics when the text is a valid spec.
+fn message(text: &str) -> String {
+    match Spec::parse(text) {
+        Ok(_) => panic!("the spec passed"),
+        Err(e) => e.0,
+    }
+}
+
+#[test]
+fn a_wrong_type_begins_with_the_field() {
+    // A string for a count, a negative count, a string in a float array, a
+    // string for a table's float, an integer for a string.
+    let cases = [
+        ("workers = 8", "workers = \"eight\"", "sample.workers: invalid type: string \"eight\", expected usize"),
+        ("workers = 8", "workers = -8", "sample.workers: invalid value: integer `-8`, expected usize"),
+        (
+            "slews_ns = [0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]\nloads_pf = [0.0005, 0.00130547",
+            "slews_ns = [0.0230506, \"fast\", 0.122474, 0.282311, 0.650743, 1.5]\nloads_pf = [0.0005, 0.00130547",
+            "sample.cells[1].slews_ns[1]: invalid type: string \"fast\", expected f64",
+        ),
+        ("length_um = 60.0", "length_um = \"60\"", "path.nets[1].loads[0].length_um: invalid type: string \"60\", expected f64"),
+        ("name = \"eclat\"", "name = 3", "name: invalid type: integer `3`, expected a string"),
+    ];
+    for (from, to, want) in cases {
+        assert!(DEFAULT_SPEC.contains(from), "{from}");
+        let e = message(&DEFAULT_SPEC.replacen(from, to, 1));
+        assert_eq!(e, want, "{to}");
+    }
+}
+
+#[test]
+fn a_missing_field_begins_with_the_field() {
+    let e = message(&DEFAULT_SPEC.replacen("workers = 8\n", "", 1));
+    assert_eq!(e, "sample.workers: missing field (the spec needs it)");
+    // A field of an inline table in an array.
+    let e = message(&DEFAULT_SPEC.replacen("{ pin = \"clk_br_launch/A\", length_um = 60.0 }", "{ pin = \"clk_br_launch/A\" }", 1));
+    assert_eq!(e, "path.nets[1].loads[0].length_um: missing field (the spec needs it)");
+    // A top-level field.
+    let e = message(&DEFAULT_SPEC.replacen("name = \"eclat\"\n", "", 1));
+    assert_eq!(e, "name: missing field (the spec needs it)");
+    // A top-level field of a short file whose first key is another field.
+    assert_eq!(message("name = \"x\"\n"), "seed: missing field (the spec needs it)");
+    // A field of a table of an array of tables (the second cell).
+    let e = message(&DEFAULT_SPEC.replacen("name = \"sky130_fd_sc_hd__a2bb2o_1\"\n", "", 1));
+    assert_eq!(e, "sample.cells[1].name: missing field (the spec needs it)");
+}
+
+#[test]
+fn an_unknown_field_begins_with_the_field() {
+    let e = message(&DEFAULT_SPEC.replacen("workers = 8", "workers = 8\nworker_count = 8", 1));
+    assert!(e.starts_with("sample.worker_count: unknown field, expected "), "{e}");
+    let e = message(&DEFAULT_SPEC.replacen("length_um = 60.0", "lenght_um = 60.0", 1));
+    assert_eq!(e, "path.nets[1].loads[0].lenght_um: unknown field, expected `pin` or `length_um`");
+    let e = message(&format!("colour = \"red\"\n{DEFAULT_SPEC}"));
+    assert!(e.starts_with("colour: unknown field, expected "), "{e}");
+}
+
+#[test]
+fn a_file_that_is_not_toml_names_the_line() {
+    let e = message(&DEFAULT_SPEC.replacen("name = \"eclat\"", "name = \"eclat", 1));
+    assert!(e.starts_with("line ") && e.contains("the file is not TOML"), "{e}");
+    assert!(!e.contains("TOML parse error") && !e.contains('\n'), "{e}");
+}
+
+/// The embedded spec with the length of the second net's first load
+/// (clk_trunk to clk_br_launch/A, 60 um) set to `x`, parsed but not checked.
+fn with_length(x: f64) -> Spec {
+    let mut s = base();
+    assert_eq!(s.path.nets[1].loads[0].length_um, 60.0);
+    s.path.nets[1].loads[0].length_um = x;
+    s
+}
+
+#[test]
+fn wire_lengths_zero_negative_or_not_finite_are_rejected() {
+    for x in [0.0, -0.0, -f64::from_bits(1), -1e-9, -60.0, f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
+        let e = rejected(&with_length(x));
+        assert!(
+            e.starts_with("spec: path.nets[1].loads[0].length_um = ") && e.contains("(net clk_trunk, load clk_br_launch/A): a wire length must be a positive finite number of um"),
+            "{x}: {e}"
+        );
+    }
+    // The smallest positive numbers and the largest finite one pass the check.
+    for x in [f64::from_bits(1), f64::MIN_POSITIVE, 1e-9, f64::MAX] {
+        with_length(x).check().unwrap_or_else(|e| panic!("{x}: {e}"));
+    }
+    // One load past the limit among loads that pass: the last load of the last net.
+    let mut s = base();
+    let n = s.path.nets.len() - 1;
+    let l = s.path.nets[n].loads.len() - 1;
+    s.path.nets[n].loads[l].length_um = 0.0;
+    assert!(rejected(&s).starts_with(&format!("spec: path.nets[{n}].loads[{l}].length_um = 0 ")), "{}", rejected(&s));
+    // From the text too: TOML's nan and inf.
+    for v in ["nan", "inf", "-inf", "-5.0", "0.0"] {
+        let e = message(&DEFAULT_SPEC.replacen("length_um = 60.0", &format!("length_um = {v}"), 1));
+        assert!(e.starts_with("path.nets[1].loads[0].length_um = "), "{v}: {e}");
     }
 }
