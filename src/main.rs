@@ -3,8 +3,12 @@
 //! `eclat --help`, `eclat run --help`, `eclat unmet --help` print the options;
 //! `eclat --version` prints the version and the commit it was built from.
 //! Exit codes: 0 all gates met (or help, version, the list printed), 1 a stage
-//! could not run, 2 a wrong command line, 3 a gate missed (on the written
-//! files, or a select-stage miss against the file of known misses).
+//! could not run (or the spec or the file of known misses could not be read or
+//! is wrong, or publishing was refused), 2 a wrong command line (an unknown
+//! option, a bad value, or a `--cells` or `--kinds` choice the spec cannot run,
+//! checked once the spec is read and before anything runs), 3 a gate missed
+//! (on the written files, or a select-stage miss against the file of known
+//! misses).
 
 use eclat::run::{self, RunOptions};
 use eclat::spec::Spec;
@@ -46,6 +50,9 @@ const UNMET_OPTS: &[Opt] = &[
     Opt { flag: "--known-misses", value: Some("FILE"), help: "without --run: list the known misses of FILE (default: the embedded spec/known-misses.toml)" },
     HELP,
 ];
+
+/// The exit codes of `eclat run`, as its help and the top help give them.
+const RUN_EXIT_CODES: &str = "exit codes: 0 every gate met, 1 a stage could not run (or the spec or the file of known misses could not be read or is wrong, or publishing was refused), 2 a wrong command line (an option or its value, or a --cells or --kinds choice the spec cannot run), 3 a gate missed\n";
 
 const TOP_USAGE: &str = "usage: eclat run [OPTIONS] | eclat unmet [--run DIR] | eclat --help | eclat --version";
 const RUN_USAGE: &str = "usage: eclat run [--spec FILE] [--out DIR] [--cells A,B] [--kinds K,L] [--workers N] [--no-path] [--no-step-check] [--no-comparisons] [--publish] [--known-misses FILE]";
@@ -111,7 +118,7 @@ fn top_help() -> String {
         "eclat: characterizes sky130_fd_sc_hd cells with ngspice into Liberty, times a register path in OpenSTA and gates the figures",
         TOP_USAGE,
         TOP_OPTS,
-        "\ncommands:\n  run    run the main job (eclat run --help for its options)\n  unmet  print the list of unmet figures (eclat unmet --help)\n\nexit codes: 0 every gate met, 1 a stage could not run, 2 a wrong command line, 3 a gate missed\n",
+        &format!("\ncommands:\n  run    run the main job (eclat run --help for its options)\n  unmet  print the list of unmet figures (eclat unmet --help)\n\n{RUN_EXIT_CODES}"),
     )
 }
 
@@ -120,7 +127,7 @@ fn run_help() -> String {
         "eclat run: extract, characterize, write Liberty, SPEF and SDF, time the spine path and gate every figure",
         RUN_USAGE,
         RUN_OPTS,
-        "\nexit codes: 0 every gate met, 1 a stage could not run, 2 a wrong command line, 3 a gate missed\n",
+        &format!("\n{RUN_EXIT_CODES}"),
     )
 }
 
@@ -307,6 +314,11 @@ fn run_main(a: RunArgs) -> i32 {
         no_comparisons: a.no_comparisons,
         known,
     };
+    // --cells and --kinds are checked against the spec before anything runs:
+    // a choice the spec cannot run is a wrong command line.
+    if let Err(e) = run::check_options(&opts) {
+        return usage_error(&UsageError { msg: format!("eclat run: {e}"), usage: RUN_USAGE });
+    }
     let v = run::finish(&run::run(&opts), &out, a.publish);
     let shown = emit("eclat run", |o| v.stdout.iter().try_for_each(|l| writeln!(o, "{l}")));
     for l in &v.stderr {
@@ -315,13 +327,16 @@ fn run_main(a: RunArgs) -> i32 {
     if shown != 0 && v.code == 0 { shown } else { v.code }
 }
 
+/// Prints a wrong command line's message and usage to stderr; the exit code 2.
+fn usage_error(e: &UsageError) -> i32 {
+    eclat::console::err(&format!("{}\n{}\n(eclat --help, eclat run --help and eclat unmet --help list the options)", e.msg, e.usage));
+    2
+}
+
 fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let code = match parse(&args) {
-        Err(e) => {
-            eclat::console::err(&format!("{}\n{}\n(eclat --help, eclat run --help and eclat unmet --help list the options)", e.msg, e.usage));
-            2
-        }
+        Err(e) => usage_error(&e),
         Ok(Command::Print(text)) => emit("eclat", |out| out.write_all(text.as_bytes())),
         Ok(Command::Unmet(dir, known)) => unmet_main(dir, known),
         Ok(Command::Run(a)) => run_main(a),

@@ -118,6 +118,44 @@ fn a_wrong_command_line_prints_the_usage_to_stderr_and_exits_2() {
 }
 
 #[test]
+fn cells_and_kinds_mistakes_exit_2_with_the_usage_before_anything_runs() {
+    const AO: &str = "sky130_fd_sc_hd__a2bb2o_1";
+    let cases: &[(&[&str], &str)] = &[
+        (&["--cells", "sky130_fd_sc_hd__inv_1", "--no-path"], "cell sky130_fd_sc_hd__inv_1 is not in the sample"),
+        (&["--kinds", "gds", "--no-path"], "gds"),
+        (&["--kinds", "extracted_cdl", "--no-path"], "not one of the spec's gated kinds"),
+        (&["--cells", ",", "--no-path"], "--cells and --kinds need at least one name each"),
+        (&["--kinds", " , ", "--no-path"], "--cells and --kinds need at least one name each"),
+        // Choices that drop what the path stages need, without --no-path.
+        (&["--cells", AO], "the path stages need the cells"),
+        (&["--kinds", "plain"], "the path stages need the default netlist kind extracted"),
+    ];
+    for (i, (args, msg)) in cases.iter().enumerate() {
+        let d = scratch(&format!("choice{i}"));
+        let out = d.join("run");
+        let mut all = vec!["run", "--out", out.to_str().unwrap()];
+        all.extend_from_slice(args);
+        let o = eclat(&all);
+        let err = text(&o.stderr);
+        assert_eq!(o.status.code(), Some(2), "{args:?}: {err}");
+        assert!(err.contains(msg) && err.contains("usage: eclat run"), "{args:?}: {err}");
+        assert!(!err.contains("ERROR"), "{args:?}: reported as a stage error: {err}");
+        assert!(!out.exists(), "{args:?}: the run folder was made: a stage ran");
+    }
+}
+
+#[test]
+fn the_help_and_the_readme_give_the_same_exit_codes() {
+    let readme = std::fs::read_to_string(top().join("README.md")).unwrap();
+    assert!(readme.contains("2 a wrong command line (an unknown option, a bad value, or a\n`--cells` or `--kinds` choice the spec cannot run"), "README");
+    for args in [&["--help"][..], &["run", "--help"][..]] {
+        let out = text(&eclat(args).stdout);
+        assert!(out.contains("2 a wrong command line (an option or its value, or a --cells or --kinds choice the spec cannot run)"), "{args:?}: {out}");
+        assert!(out.contains("1 a stage could not run (or the spec or the file of known misses could not be read or is wrong"), "{args:?}: {out}");
+    }
+}
+
+#[test]
 fn workers_zero_is_refused_before_anything_runs() {
     let d = scratch("workers0");
     let out = d.join("run");
@@ -144,9 +182,12 @@ fn a_spec_error_names_the_field_before_anything_runs() {
         (
             "unseen = [[0.035, 0.0021], [0.19, 0.015], [0.9, 0.0052], [0.08, 0.11], [1.1, 0.12]]\n\n[[sample.cells]]\nname = \"sky130_fd_sc_hd__clkbuf_4\"",
             "unseen = [[0.035, 0.0021], [0.19, 0.015], [0.0531329, 0.0052], [0.08, 0.11], [1.1, 0.12]]\n\n[[sample.cells]]\nname = \"sky130_fd_sc_hd__clkbuf_4\"",
-            "sample.cells[1] (sky130_fd_sc_hd__a2bb2o_1) unseen[2]: slew 0.0531329 ns is on the grid (slews_ns[1])",
+            "sample.cells[1].unseen[2] (sky130_fd_sc_hd__a2bb2o_1): slew 0.0531329 ns is on the grid (slews_ns[1])",
         ),
         ("wider = []", "wider = [{ limit = \"timed_path\" }]", "limits.wider holds 1 entry: no wider bound is implemented"),
+        // A TOML type error and a wire length: each message begins with the field.
+        ("workers = 8", "workers = \"8\"", "eclat run: spec: sample.workers: invalid type: string \"8\", expected usize"),
+        ("length_um = 60.0", "length_um = -60.0", "eclat run: spec: path.nets[1].loads[0].length_um = -60 (net clk_trunk, load clk_br_launch/A)"),
     ];
     for (i, (from, to, msg)) in cases.iter().enumerate() {
         let d = scratch(&format!("spec{i}"));

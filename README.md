@@ -39,10 +39,17 @@ written Liberty that can time the spine to samples/ (a library that cannot is
 left out, and samples/README.md says why). `eclat unmet --run DIR` prints the
 list of unmet figures with what that run left out or did not run.
 
-Exit codes: 0 every gate that ran met, 1 a stage could not run (or publishing
-was refused), 2 a wrong command line, 3 a gate on the written files missed, or
-a select-stage miss is not on the file of known misses, or a known miss now
-passes (see Known misses below).
+Exit codes: 0 every gate that ran met, 1 a stage could not run (or the spec or
+the file of known misses could not be read or is wrong, or publishing was
+refused), 2 a wrong command line (an unknown option, a bad value, or a
+`--cells` or `--kinds` choice the spec cannot run: an unknown cell or kind, an
+empty list, or one that drops what the path stages need without `--no-path`;
+these are checked once the spec is read, before anything runs), 3 a gate on the
+written files missed, or a select-stage miss is not on the file of known
+misses, or a known miss now passes (see Known misses below). A spec error
+begins with the field it is about (`sample.workers: invalid type: ...`,
+`path.nets[1].loads[0].length_um = -60 ...`); a spec file that is not TOML
+names the line and column instead.
 
 Partial runs: `--cells`, `--kinds`, `--no-path`, `--no-step-check` and
 `--no-comparisons` leave stages and gates out.
