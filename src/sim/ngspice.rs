@@ -278,7 +278,7 @@ pub fn check_log(log: &str, deck: &str, deck_path: &str) -> Result<(), String> {
         if warning || error || fatal {
             let line = raw.trim();
             let named = named_in(line).map(|n| format!(" [{n}]")).unwrap_or_default();
-            bad.push(format!("line {}: {line}{named}", i + 1));
+            bad.push(format!("line {}: {}{named}", i + 1, crate::tools::hint::cap(line, crate::tools::hint::LINE_CHARS)));
         }
     }
     if !bad.is_empty() {
@@ -343,29 +343,65 @@ fn named_in(line: &str) -> Option<String> {
 /// (already written; its text is `deck`) and returns the log: a log left by
 /// an earlier run is removed first, so it is never read as this run's; a
 /// non-zero exit (with the log's tail), a log that cannot be read and one
-/// that [`check_log`] fails are errors. Every session of a run, the
-/// characterization and direct-run decks ([`run_deck`]) and the path run,
-/// goes through it.
+/// that [`check_log`] fails are errors. An executable that exits 0 but
+/// writes no log, or a log with no line of ngspice's own ([`is_ngspice_log`]),
+/// is named with its path and a hint ("is it ngspice?") and the first lines
+/// of what it wrote. Every message is cut to [`crate::tools::hint::MAX_LINE`].
+/// Every session of a run, the characterization and direct-run decks
+/// ([`run_deck`]) and the path run, goes through it.
 pub fn run_session(dir: &Path, deck_file: &str, log_file: &str, deck: &str) -> Result<String, String> {
     let log_path = dir.join(log_file);
     if log_path.exists() {
         std::fs::remove_file(&log_path).map_err(|e| format!("cannot remove old log {}: {e}", log_path.display()))?;
     }
+    use crate::tools::hint;
     let out = crate::tools::run("ngspice", &["-b", deck_file, "-o", log_file], dir)?;
     if out.code != 0 {
         // The log's tail for the message only; the exit status is the error.
         let text = std::fs::read_to_string(&log_path).unwrap_or_else(|e| format!("(no log: {e})"));
-        return Err(format!(
-            "ngspice exited with {} in {} (log tail: {})",
-            out.code,
-            dir.display(),
-            tail(&format!("{text}{}{}", out.stdout, out.stderr), 8)
+        return Err(hint::cap(
+            &format!(
+                "ngspice exited with {} in {} (executable {}; log tail: {})",
+                out.code,
+                dir.display(),
+                hint::exe("ngspice"),
+                tail(&format!("{text}{}{}", out.stdout, out.stderr), 8)
+            ),
+            hint::MAX_LINE,
         ));
     }
     let deck_path = dir.join(deck_file).display().to_string();
-    let log = read_log(&log_path, &deck_path)?;
-    check_log(&log, deck, &deck_path)?;
+    let log = match std::fs::read_to_string(&log_path) {
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => {
+            let printed = hint::first_lines(&format!("{}\n{}", out.stdout, out.stderr), 3);
+            return Err(hint::not_the_tool(
+                "ngspice",
+                &hint::exe("ngspice"),
+                &format!("exited 0 but wrote no ngspice log {}", log_path.display()),
+                &format!("It printed: {printed}"),
+            ));
+        }
+        _ => read_log(&log_path, &deck_path)?,
+    };
+    if !is_ngspice_log(&log) {
+        return Err(hint::not_the_tool(
+            "ngspice",
+            &hint::exe("ngspice"),
+            &format!("wrote a log {} with no line of ngspice's own in it (no 'Circuit:' line, no 'ngspice-NN done' line)", log_path.display()),
+            &format!("Its log begins: {}", hint::first_lines(&log, 3)),
+        ));
+    }
+    check_log(&log, deck, &deck_path).map_err(|e| hint::cap(&e, hint::MAX_LINE))?;
     Ok(log)
+}
+
+/// True when `log` holds a line only ngspice writes into a batch log: the
+/// circuit's title line (`Circuit: ...`) or the closing `ngspice-NN done`.
+pub fn is_ngspice_log(log: &str) -> bool {
+    log.lines().map(str::trim).any(|l| {
+        l.starts_with("Circuit:")
+            || l.strip_prefix("ngspice-").and_then(|r| r.strip_suffix(" done")).is_some_and(|v| !v.is_empty() && v.chars().all(|c| c.is_ascii_digit() || c == '.'))
+    })
 }
 
 /// The results file a deck named `name` writes into `dir`.
@@ -373,9 +409,11 @@ pub fn results_path(dir: &Path, name: &str) -> PathBuf {
     dir.join(format!("{name}.res"))
 }
 
+/// The last `n` non-blank lines of `s`, each cut to
+/// [`crate::tools::hint::LINE_CHARS`], joined by " | ".
 fn tail(s: &str, n: usize) -> String {
     let lines: Vec<&str> = s.lines().filter(|l| !l.trim().is_empty()).collect();
-    lines[lines.len().saturating_sub(n)..].join(" | ")
+    lines[lines.len().saturating_sub(n)..].iter().map(|l| crate::tools::hint::cap(l, crate::tools::hint::LINE_CHARS)).collect::<Vec<_>>().join(" | ")
 }
 
 /// Formats a number for a deck (SPICE accepts plain exponent notation).

@@ -2,8 +2,10 @@
 //! first (by each task's expected length, ties in task order; see
 //! [`start_order`]); worker k runs every task it takes in the folder
 //! `root/w{k}`. Results come back in task order; every failed task is
-//! reported, not only the first. Limits are by count (workers, tasks); there
-//! are no timers.
+//! counted: the error gives one in full, the count of the others that failed
+//! the same way and a few that failed another way (see
+//! [`crate::tools::hint::pool_summary`]). Limits are by count (workers,
+//! tasks); there are no timers.
 //!
 //! Each task carries a label and an expected length (its cost, in a unit the
 //! tasks of one pool share: the run's ngspice sessions use simulated time
@@ -249,20 +251,33 @@ pub fn run_tasks_timed<T: Send>(stage: &str, workers: usize, root: &Path, tasks:
         }
     });
     let mut out = Vec::with_capacity(n);
-    let mut errors = Vec::new();
+    let mut failed = Vec::new();
     for (i, slot) in slots.into_iter().enumerate() {
-        let label = &tasks[i].label;
+        let label = tasks[i].label.clone();
         match slot.into_inner().unwrap() {
             Some((Ok(r), secs)) => out.push((r, secs)),
-            Some((Err(e), _)) => errors.push(format!("job {i} ({label}): {e}")),
-            None => errors.push(format!("job {i} ({label}): never ran")),
+            Some((Err(message), _)) => failed.push(crate::tools::hint::Failed { index: i, label, message }),
+            None => failed.push(crate::tools::hint::Failed { index: i, label, message: "never ran".into() }),
         }
     }
-    if errors.is_empty() {
+    if failed.is_empty() {
         Ok(out)
     } else {
-        Err(format!("{} of {n} jobs failed: {}", errors.len(), errors.join("; ")))
+        Err(failure_summary(stage, n, &failed, root, workers))
     }
+}
+
+/// The error of a pool whose `failed` jobs (in task order) failed among `n`:
+/// one job's message, the count of the others that failed the same way, a few
+/// that failed otherwise (see [`crate::tools::hint::pool_summary`]), and the
+/// worker folders their files and logs are in.
+fn failure_summary(stage: &str, n: usize, failed: &[crate::tools::hint::Failed], root: &Path, workers: usize) -> String {
+    let logs = if workers <= 1 {
+        format!("{}/", worker_dir(root, 0).display())
+    } else {
+        format!("{}/ .. {}/", worker_dir(root, 0).display(), worker_dir(root, workers - 1).display())
+    };
+    crate::tools::hint::pool_summary(stage, n, failed, &logs)
 }
 
 #[cfg(test)]

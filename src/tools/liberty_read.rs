@@ -5,6 +5,7 @@
 
 use crate::template;
 use crate::tools;
+use crate::tools::hint;
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -32,13 +33,17 @@ pub fn sta_reads(liberty: &Path, library: &str, dir: &Path) -> Result<usize, Str
     let sp = dir.join("read_liberty.tcl");
     std::fs::write(&sp, script).map_err(|e| format!("cannot write {}: {e}", sp.display()))?;
     let out = tools::run("sta", &["-no_init", "-exit", "read_liberty.tcl"], dir)?;
+    let own = |l: &str| l.starts_with("ECLAT_LIB_CELLS ") || l.starts_with("Warning") || l.starts_with("Error");
+    if let Some(e) = hint::unless_own("sta", &out.stdout, &out.stderr, "no line of the script it ran (no 'ECLAT_LIB_CELLS' line) and no OpenSTA message", own) {
+        return Err(format!("sta reading {}: {e}", liberty.display()));
+    }
     let all = format!("{}\n{}", out.stdout, out.stderr);
     let bad = bad_lines(&all);
     if !bad.is_empty() {
         return Err(format!(
             "sta reading {}: {}",
             liberty.display(),
-            bad.join(" | ")
+            hint::cap(&bad.join(" | "), hint::EXCERPT_CHARS)
         ));
     }
     if out.code != 0 {
@@ -46,7 +51,7 @@ pub fn sta_reads(liberty: &Path, library: &str, dir: &Path) -> Result<usize, Str
             "sta reading {} exited with {}: {}",
             liberty.display(),
             out.code,
-            all.trim()
+            hint::first_lines(&all, 5)
         ));
     }
     let n = all
@@ -56,7 +61,7 @@ pub fn sta_reads(liberty: &Path, library: &str, dir: &Path) -> Result<usize, Str
             format!(
                 "sta reading {}: no ECLAT_LIB_CELLS line in: {}",
                 liberty.display(),
-                all.trim()
+                hint::first_lines(&all, 5)
             )
         })?;
     n.trim()
@@ -71,13 +76,16 @@ pub fn yosys_reads(liberty: &Path, dir: &Path) -> Result<usize, String> {
     let lib = std::fs::canonicalize(liberty).map_err(|e| format!("{}: {e}", liberty.display()))?;
     let cmd = format!("read_liberty -lib {}", lib.display());
     let out = tools::run("yosys", &["-p", &cmd], dir)?;
+    if let Some(e) = hint::unless_own("yosys", &out.stdout, &out.stderr, "no Yosys banner ('Yosys Open SYnthesis Suite')", |l| l.contains("Yosys Open SYnthesis Suite")) {
+        return Err(format!("yosys reading {}: {e}", liberty.display()));
+    }
     let all = format!("{}\n{}", out.stdout, out.stderr);
     let bad = bad_lines(&all);
     if !bad.is_empty() {
         return Err(format!(
             "yosys reading {}: {}",
             liberty.display(),
-            bad.join(" | ")
+            hint::cap(&bad.join(" | "), hint::EXCERPT_CHARS)
         ));
     }
     if out.code != 0 {
@@ -85,7 +93,7 @@ pub fn yosys_reads(liberty: &Path, dir: &Path) -> Result<usize, String> {
             "yosys reading {} exited with {}: {}",
             liberty.display(),
             out.code,
-            all.trim()
+            hint::first_lines(&all, 5)
         ));
     }
     let n = all
@@ -99,7 +107,7 @@ pub fn yosys_reads(liberty: &Path, dir: &Path) -> Result<usize, String> {
             format!(
                 "yosys reading {}: no 'Imported N cell types' line in: {}",
                 liberty.display(),
-                all.trim()
+                hint::first_lines(&all, 5)
             )
         })?;
     n.trim()

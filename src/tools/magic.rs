@@ -37,6 +37,10 @@ pub fn extract_cell(spec: &Spec, cell: &str, dir: &Path) -> Result<PathBuf, Stri
     let res = tools::run("magic", &["-dnull", "-noconsole", "-rcfile", &rc, "extract.tcl"], dir).map_err(err)?;
     let log = format!("{}{}", res.stdout, res.stderr);
     std::fs::write(dir.join("magic.log"), &log).map_err(|e| err(format!("cannot write magic.log: {e}")))?;
+    let banner = |l: &str| l.trim_start().starts_with("Magic ") && l.contains(" revision ");
+    if let Some(e) = tools::hint::unless_own("magic", &res.stdout, &res.stderr, "no Magic banner ('Magic N.N revision ...')", banner) {
+        return Err(err(e));
+    }
     if res.code != 0 {
         return Err(err(format!("magic exited with code {} (log {})", res.code, dir.join("magic.log").display())));
     }

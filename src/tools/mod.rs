@@ -2,6 +2,7 @@
 //! netgen), and what Eclat does with each but ngspice (whose decks live in
 //! [`crate::sim`]). A missing tool is an error, never a skip.
 
+pub mod hint;
 pub mod liberty_read;
 pub mod magic;
 pub mod netgen;

@@ -212,9 +212,12 @@ pub fn lvs(spec: &Spec, cell: &str, extracted: &Path, reference: &Path, dir: &Pa
     let log = format!("{}{}", res.stdout, res.stderr);
     let log_path = dir.join("netgen.log");
     std::fs::write(&log_path, &log).map_err(|e| err(format!("cannot write netgen.log: {e}")))?;
+    if let Some(e) = tools::hint::unless_own("netgen", &res.stdout, &res.stderr, "no Netgen banner ('Netgen N.N ...')", |l| l.trim_start().starts_with("Netgen ")) {
+        return Err(err(e));
+    }
     let last = |n: usize| -> String {
         let l: Vec<&str> = log.lines().filter(|l| !l.starts_with("No property")).collect();
-        l[l.len().saturating_sub(n)..].join(" | ")
+        tools::hint::cap(&l[l.len().saturating_sub(n)..].join(" | "), tools::hint::EXCERPT_CHARS)
     };
     if res.code != 0 {
         return Err(err(format!("netgen exited with code {}: {}", res.code, last(3))));

@@ -287,7 +287,10 @@ pub fn map_check(
             log_path.display()
         )
     };
-    let notes = check_yosys_log(&log).map_err(ctx)?;
+    if let Some(e) = crate::tools::hint::unless_own("yosys", &out.stdout, &out.stderr, "no Yosys banner ('Yosys Open SYnthesis Suite')", |l| l.contains("Yosys Open SYnthesis Suite")) {
+        return Err(ctx(e));
+    }
+    let notes = check_yosys_log(&log).map_err(|e| ctx(crate::tools::hint::cap(&e, crate::tools::hint::JOB_CHARS)))?;
     if out.code != 0 {
         return Err(ctx(format!("exit code {}", out.code)));
     }

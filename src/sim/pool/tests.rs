@@ -29,7 +29,18 @@ fn all_errors_reported() {
     let r = root("err");
     let e = run_jobs("test", 2, &r, labeled(vec![1, 2, 3, 4]), |j, _| if j % 2 == 0 { Err(format!("bad {j}")) } else { Ok(*j) })
         .unwrap_err();
-    assert!(e.contains("2 of 4") && e.contains("bad 2") && e.contains("bad 4"), "{e}");
+    // One job in full and the other counted: they failed the same way.
+    assert!(e.contains("2 of 4 test jobs failed; job 1 (item 1): bad 2; and 1 other job failed the same way"), "{e}");
+    // Failing another way, each is named.
+    let r = root("err2");
+    let e = run_jobs("test", 2, &r, labeled(vec![1, 2, 3, 4]), |j, _| match j {
+        2 => Err("bad".to_string()),
+        4 => Err("worse".to_string()),
+        _ => Ok(*j),
+    })
+    .unwrap_err();
+    assert!(e.contains("job 1 (item 1): bad; job 3 (item 3) failed another way: worse"), "{e}");
+    assert!(e.contains(&format!("their files and logs are in {}/ .. {}/", worker_dir(&r, 0).display(), worker_dir(&r, 1).display())), "{e}");
 }
 
 #[test]

@@ -50,16 +50,24 @@ pub fn run_script(dir: &Path, name: &str, script: &str) -> Result<String, String
         format!("{}\n--- stderr ---\n{}", out.stdout, out.stderr),
     )
     .map_err(|e| format!("writing {}: {e}", log.display()))?;
-    let ctx = |e: String| format!("sta {name} ({}): {e}", log.display());
+    let hint = crate::tools::hint::MAX_LINE;
+    let ctx = |e: String| crate::tools::hint::cap(&format!("sta {name} ({}): {e}", log.display()), hint);
     if out.code != 0 {
         let tail: Vec<&str> = out.stdout.lines().rev().take(5).collect();
         let tail: Vec<&str> = tail.into_iter().rev().collect();
         return Err(ctx(format!(
-            "exit code {}; last lines: {} {}",
+            "exit code {} (executable {}); last lines: {} {}",
             out.code,
+            crate::tools::hint::exe("sta"),
             tail.join(" | "),
-            out.stderr.trim()
+            crate::tools::hint::first_lines(&out.stderr, 3)
         )));
+    }
+    // Every script here prints ECLAT marker lines: none at all, and no
+    // message of OpenSTA's own (Warning, Error), is another program.
+    let own = |l: &str| l.starts_with("ECLAT ") || l.starts_with("Warning") || l.starts_with("Error");
+    if let Some(e) = crate::tools::hint::unless_own("sta", &out.stdout, &out.stderr, "no line of the script it ran (no 'ECLAT' marker line) and no OpenSTA message", own) {
+        return Err(ctx(e));
     }
     super::check_messages(&out.stderr).map_err(|e| ctx(format!("stderr: {e}")))?;
     super::check_messages(&out.stdout).map_err(ctx)?;

@@ -1,0 +1,144 @@
+//! Short messages about a tool whose output is not what it should be: the tool
+//! and its executable named with a hint ("is it ngspice?"), the first lines of
+//! what it wrote, every piece cut to a stated length, and the summary of a
+//! pool's failed jobs (one job in full, the count of those that failed the
+//! same way, a few that failed otherwise, where the logs are). Pure functions
+//! over text but [`exe`], which looks the executable up.
+
+/// The longest excerpt of a tool's output a message quotes, characters.
+pub const EXCERPT_CHARS: usize = 400;
+
+/// The longest line a quoted excerpt keeps, characters.
+pub const LINE_CHARS: usize = 160;
+
+/// The longest one job's message in a pool's summary, characters.
+pub const JOB_CHARS: usize = 500;
+
+/// The longest error line Eclat prints for a failed pool or tool, characters.
+pub const MAX_LINE: usize = 2000;
+
+/// `s` cut to at most `n` characters (on a character boundary), with the
+/// count of characters left out when it was cut.
+pub fn cap(s: &str, n: usize) -> String {
+    let count = s.chars().count();
+    if count <= n {
+        return s.to_string();
+    }
+    // The note's length with as many digits as the whole count: at least its own.
+    let note_len = " ... ( more characters)".len() + count.to_string().len();
+    let keep = n.saturating_sub(note_len);
+    let head: String = s.chars().take(keep).collect();
+    format!("{head} ... ({} more characters)", count - keep)
+}
+
+/// The first `lines` non-blank lines of `text`, each cut to [`LINE_CHARS`],
+/// joined by " | " and cut to [`EXCERPT_CHARS`]; "(nothing)" for a text with
+/// no such line.
+pub fn first_lines(text: &str, lines: usize) -> String {
+    let v: Vec<String> = text.lines().map(str::trim).filter(|l| !l.is_empty()).take(lines).map(|l| cap(l, LINE_CHARS)).collect();
+    if v.is_empty() {
+        return "(nothing)".into();
+    }
+    cap(&v.join(" | "), EXCERPT_CHARS)
+}
+
+/// The executable a tool runs from, as a message names it: the file
+/// ECLAT_<TOOL> names or the one found on PATH, or the tool's name when it
+/// cannot be found.
+pub fn exe(tool: &str) -> String {
+    crate::tools::find(tool).map(|p| p.display().to_string()).unwrap_or_else(|_| tool.to_string())
+}
+
+/// The message for a tool whose output is not its own: `<tool> (<exe>)
+/// <what>: is it <tool>? <shown>` (what it wrote, as the caller gives it).
+pub fn not_the_tool(tool: &str, exe: &str, what: &str, shown: &str) -> String {
+    cap(&format!("{tool} ({exe}) {what}: is it {tool}? {shown}"), MAX_LINE)
+}
+
+/// The words that give a failure its shape: from the first tool name in
+/// `msg` (a word of [`crate::tools::TOOLS`]; the start when there is none),
+/// the words made of letters only. Numbers, paths, file names and the job's
+/// own label before the tool's name drop out, so that jobs whose tool failed
+/// alike share a shape.
+pub fn failure_shape(msg: &str) -> String {
+    let is_word_char = |c: char| c.is_ascii_alphanumeric() || c == '_';
+    let mut start = msg.len();
+    for t in crate::tools::TOOLS {
+        let mut from = 0;
+        while let Some(i) = msg[from..].find(t) {
+            let at = from + i;
+            let before_ok = msg[..at].chars().next_back().is_none_or(|c| !is_word_char(c));
+            let after_ok = msg[at + t.len()..].chars().next().is_none_or(|c| !is_word_char(c));
+            if before_ok && after_ok {
+                start = start.min(at);
+                break;
+            }
+            from = at + t.len();
+        }
+    }
+    if start == msg.len() {
+        start = 0;
+    }
+    msg[start..]
+        .split(|c: char| c.is_whitespace() || matches!(c, ':' | ';' | ',' | '(' | ')' | '[' | ']' | '\'' | '"' | '|' | '?' | '!' | '=' | '{' | '}'))
+        .filter(|w| !w.is_empty() && w.chars().all(|c| c.is_ascii_alphabetic()))
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+/// One failed job of a pool: its index in task order, its label and its
+/// message.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Failed {
+    /// Index in task order.
+    pub index: usize,
+    /// The task's label.
+    pub label: String,
+    /// Its error.
+    pub message: String,
+}
+
+/// The most jobs that failed another way a summary names.
+pub const OTHER_WAYS_NAMED: usize = 3;
+
+/// One line for a pool under `stage` whose `failed` jobs (in task order)
+/// failed among `n`: the first failed job with its message cut to
+/// [`JOB_CHARS`], the count of the other jobs that failed the same way (the
+/// same [`failure_shape`]), up to [`OTHER_WAYS_NAMED`] jobs that failed
+/// another way (each cut shorter) and the count of the rest, and where the
+/// jobs' files are (`logs`); the whole cut to [`MAX_LINE`].
+pub fn pool_summary(stage: &str, n: usize, failed: &[Failed], logs: &str) -> String {
+    let Some(first) = failed.first() else {
+        return format!("[{stage}] no job failed");
+    };
+    let shape = failure_shape(&first.message);
+    let mut s = format!("{} of {n} {stage} jobs failed; job {} ({}): {}", failed.len(), first.index, first.label, cap(&first.message, JOB_CHARS));
+    let (same, other): (Vec<&Failed>, Vec<&Failed>) = failed[1..].iter().partition(|f| failure_shape(&f.message) == shape);
+    if !same.is_empty() {
+        s.push_str(&format!("; and {} other job{} failed the same way", same.len(), if same.len() == 1 { "" } else { "s" }));
+    }
+    for f in other.iter().take(OTHER_WAYS_NAMED) {
+        s.push_str(&format!("; job {} ({}) failed another way: {}", f.index, f.label, cap(&f.message, JOB_CHARS / 2)));
+    }
+    if other.len() > OTHER_WAYS_NAMED {
+        s.push_str(&format!("; and {} more jobs failed in other ways", other.len() - OTHER_WAYS_NAMED));
+    }
+    let tail = format!("; their files and logs are in {logs}");
+    format!("{}{tail}", cap(&s, MAX_LINE.saturating_sub(tail.chars().count())))
+}
+
+/// The error for a tool run whose output (`stdout` and `stderr`) holds no
+/// line that `own` says is the tool's own (its banner, or a marker line of
+/// the script it ran): the tool and its executable with the hint, `missing`
+/// naming what was looked for, and the first lines it printed. None when a
+/// line is its own.
+pub fn unless_own(tool: &str, stdout: &str, stderr: &str, missing: &str, own: impl Fn(&str) -> bool) -> Option<String> {
+    let all = format!("{stdout}\n{stderr}");
+    if all.lines().any(|l| own(l)) {
+        return None;
+    }
+    Some(not_the_tool(tool, &exe(tool), &format!("printed {missing}"), &format!("It printed: {}", first_lines(&all, 3))))
+}
+
+#[cfg(test)]
+mod tests;
