@@ -11,8 +11,9 @@ pub const EXCERPT_CHARS: usize = 400;
 /// The longest line a quoted excerpt keeps, characters.
 pub const LINE_CHARS: usize = 160;
 
-/// The longest one job's message in a pool's summary, characters.
-pub const JOB_CHARS: usize = 500;
+/// The longest one job's message in a pool's summary, characters (its
+/// middle is left out: see [`cap_middle`]).
+pub const JOB_CHARS: usize = 700;
 
 /// The longest error line Eclat prints for a failed pool or tool, characters.
 pub const MAX_LINE: usize = 2000;
@@ -29,6 +30,22 @@ pub fn cap(s: &str, n: usize) -> String {
     let keep = n.saturating_sub(note_len);
     let head: String = s.chars().take(keep).collect();
     format!("{head} ... ({} more characters)", count - keep)
+}
+
+/// `s` cut to at most `n` characters by leaving out its middle (a message's
+/// head names the job and the tool, its end the last lines of a log), with
+/// the count of characters left out.
+pub fn cap_middle(s: &str, n: usize) -> String {
+    let count = s.chars().count();
+    if count <= n {
+        return s.to_string();
+    }
+    let note_len = " ... ( characters left out) ... ".len() + count.to_string().len();
+    let keep = n.saturating_sub(note_len);
+    let (head, tail) = (keep / 2, keep - keep / 2);
+    let h: String = s.chars().take(head).collect();
+    let t: String = s.chars().skip(count - tail).collect();
+    format!("{h} ... ({} characters left out) ... {t}", count - head - tail)
 }
 
 /// The first `lines` non-blank lines of `text`, each cut to [`LINE_CHARS`],
@@ -103,7 +120,7 @@ pub const OTHER_WAYS_NAMED: usize = 3;
 
 /// One line for a pool under `stage` whose `failed` jobs (in task order)
 /// failed among `n`: the first failed job with its message cut to
-/// [`JOB_CHARS`], the count of the other jobs that failed the same way (the
+/// [`JOB_CHARS`] (its middle left out), the count of the other jobs that failed the same way (the
 /// same [`failure_shape`]), up to [`OTHER_WAYS_NAMED`] jobs that failed
 /// another way (each cut shorter) and the count of the rest, and where the
 /// jobs' files are (`logs`); the whole cut to [`MAX_LINE`].
@@ -112,13 +129,13 @@ pub fn pool_summary(stage: &str, n: usize, failed: &[Failed], logs: &str) -> Str
         return format!("[{stage}] no job failed");
     };
     let shape = failure_shape(&first.message);
-    let mut s = format!("{} of {n} {stage} jobs failed; job {} ({}): {}", failed.len(), first.index, first.label, cap(&first.message, JOB_CHARS));
+    let mut s = format!("{} of {n} {stage} jobs failed; job {} ({}): {}", failed.len(), first.index, first.label, cap_middle(&first.message, JOB_CHARS));
     let (same, other): (Vec<&Failed>, Vec<&Failed>) = failed[1..].iter().partition(|f| failure_shape(&f.message) == shape);
     if !same.is_empty() {
         s.push_str(&format!("; and {} other job{} failed the same way", same.len(), if same.len() == 1 { "" } else { "s" }));
     }
     for f in other.iter().take(OTHER_WAYS_NAMED) {
-        s.push_str(&format!("; job {} ({}) failed another way: {}", f.index, f.label, cap(&f.message, JOB_CHARS / 2)));
+        s.push_str(&format!("; job {} ({}) failed another way: {}", f.index, f.label, cap_middle(&f.message, JOB_CHARS / 2)));
     }
     if other.len() > OTHER_WAYS_NAMED {
         s.push_str(&format!("; and {} more jobs failed in other ways", other.len() - OTHER_WAYS_NAMED));

@@ -19,6 +19,18 @@ fn cap_keeps_short_text_and_cuts_long_text_saying_how_much() {
 }
 
 #[test]
+fn cap_middle_keeps_the_head_and_the_end() {
+    assert_eq!(cap_middle("abc", 3), "abc");
+    let s = format!("HEAD{}END", "m".repeat(1000));
+    let c = cap_middle(&s, 100);
+    assert!(c.chars().count() <= 100 && c.starts_with("HEAD") && c.ends_with("END"), "{c}");
+    let at = c.find(" ... (").unwrap();
+    let left: usize = c[at + 6..].split(' ').next().unwrap().parse().unwrap();
+    assert_eq!(c.chars().count() - format!(" ... ({left} characters left out) ... ").len() + left, s.len(), "{c}");
+    assert_ne!(cap_middle("abcd", 3), "abcd");
+}
+
+#[test]
 fn first_lines_skip_blanks_and_cut_each_line() {
     assert_eq!(first_lines("\n\n one \n\ntwo\nthree\n", 2), "one | two");
     assert_eq!(first_lines("  \n", 3), "(nothing)");
