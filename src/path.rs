@@ -208,7 +208,7 @@ impl Path {
                     }
                     port_on_net = Some(l.pin.clone());
                 }
-                if !(l.length_um > 0.0) {
+                if !(l.length_um.is_finite() && l.length_um > 0.0) {
                     return Err(format!("path: net {} load {}: length {} um", n.name, l.pin, l.length_um));
                 }
                 let (r, c) = wire_rc(layer, l.length_um);

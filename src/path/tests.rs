@@ -109,6 +109,13 @@ fn bad_specs_fail() {
     assert!(bad("layer = \"met1\"", "layer = \"met9\"").contains("met9"));
     assert!(bad("pin = \"clk_root/A\"", "pin = \"nobody/A\"").contains("nobody"));
     assert!(bad("name = \"dout\"\ndriver", "name = \"qout\"\ndriver").contains("port"));
-    assert!(bad("length_um = 20.0", "length_um = 0.0").contains("length"));
+    // The spec check refuses a wire length that is not a positive finite
+    // number (spec::tests); the path refuses it too in a spec made in code.
+    assert!(Spec::parse(&crate::spec::DEFAULT_SPEC.replace("length_um = 20.0", "length_um = 0.0")).is_err());
+    for x in [0.0, -1.0, f64::NAN, f64::INFINITY] {
+        let mut s = Spec::default_spec();
+        s.path.nets[0].loads[0].length_um = x;
+        assert!(Path::from_spec(&s, &tech, 0).unwrap_err().contains("length"), "{x}");
+    }
     assert!(Path::from_spec(&s, &tech, 3).is_err());
 }
