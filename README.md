@@ -56,7 +56,22 @@ Partial runs: `--cells`, `--kinds`, `--no-path`, `--no-step-check` and
 Such a run says which in its console verdict (a PARTIAL line), at the top of its
 report and in unmet.json, and `--publish` refuses it. A `--cells` or `--kinds`
 choice that drops what the path stages need is refused unless `--no-path` is
-given.
+given. A netlist kind whose every cell the select step leaves out (plain
+clkbuf_4 alone, say: its A capacitance is a known miss) writes no Liberty and
+says so, not as a tool error: a line at the top of the report and in the
+console verdict, and a `no library` row on the list of unmet figures
+(unmet.json, `eclat unmet --run`); the run ends with its gates' exit code.
+Every written library that cannot time the spine (a path of the spine needs an
+arc it lacks) says so at the top of the report and in the console verdict
+(`plain library ...: cannot time the spine: the launch clock path ... needs
+...`).
+
+A tool whose output is not its own (an ECLAT_<TOOL> that names another
+program, say) is named with its executable and a hint, with the first lines it
+printed: `ngspice (/path/x) exited 0 but wrote no ngspice log ...: is it
+ngspice?`; a pool whose jobs failed gives one job's message, the count of the
+others that failed the same way, a few that failed another way and the folders
+their logs are in. Error lines are cut to 2000 characters.
 
 The run folder: a run first writes RUN-INCOMPLETE (command, commit, start time,
 process) into its folder and removes the previous run's outputs; each output is
