@@ -39,18 +39,41 @@ written Liberty that can time the spine to samples/ (a library that cannot is
 left out, and samples/README.md says why). `eclat unmet --run DIR` prints the
 list of unmet figures with what that run left out or did not run.
 
-Exit codes: 0 every gate that ran met, 1 a stage could not run (or publishing
-was refused), 2 a wrong command line, 3 a gate on the written files missed, or
-a select-stage miss is not on the file of known misses, or a known miss now
-passes (see Known misses below); 130 or 143 (128 + the signal's number) a run
-stopped by SIGINT or SIGTERM (see Signals and children below).
+Exit codes: 0 every gate that ran met, 1 a stage could not run (or the spec or
+the file of known misses could not be read or is wrong, or publishing was
+refused), 2 a wrong command line (an unknown option, a bad value, or a
+`--cells` or `--kinds` choice the spec cannot run: an unknown cell or kind, an
+empty list, or one that drops what the path stages need without `--no-path`;
+these are checked once the spec is read, before anything runs), 3 a gate on the
+written files missed, or a select-stage miss is not on the file of known
+misses, or a known miss now passes (see Known misses below), 130 or 143 (128 +
+the signal's number) a run stopped by SIGINT or SIGTERM (see Signals and
+children below). A spec error
+begins with the field it is about (`sample.workers: invalid type: ...`,
+`path.nets[1].loads[0].length_um = -60 ...`); a spec file that is not TOML
+names the line and column instead.
 
 Partial runs: `--cells`, `--kinds`, `--no-path`, `--no-step-check` and
 `--no-comparisons` leave stages and gates out.
 Such a run says which in its console verdict (a PARTIAL line), at the top of its
 report and in unmet.json, and `--publish` refuses it. A `--cells` or `--kinds`
 choice that drops what the path stages need is refused unless `--no-path` is
-given.
+given. A netlist kind whose every cell the select step leaves out (plain
+clkbuf_4 alone, say: its A capacitance is a known miss) writes no Liberty and
+says so, not as a tool error: a line at the top of the report and in the
+console verdict, and a `no library` row on the list of unmet figures
+(unmet.json, `eclat unmet --run`); the run ends with its gates' exit code.
+Every written library that cannot time the spine (a path of the spine needs an
+arc it lacks) says so at the top of the report and in the console verdict
+(`plain library ...: cannot time the spine: the launch clock path ... needs
+...`).
+
+A tool whose output is not its own (an ECLAT_<TOOL> that names another
+program, say) is named with its executable and a hint, with the first lines it
+printed: `ngspice (/path/x) exited 0 but wrote no ngspice log ...: is it
+ngspice?`; a pool whose jobs failed gives one job's message, the count of the
+others that failed the same way, a few that failed another way and the folders
+their logs are in. Error lines are cut to 2000 characters.
 
 The run folder: a run first writes RUN-INCOMPLETE (command, commit, start time,
 process) into its folder and removes the previous run's outputs; each output is
