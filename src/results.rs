@@ -299,6 +299,37 @@ pub struct PathResult {
     pub compares: Vec<PathCompare>,
     /// Files written.
     pub files: Vec<PathBuf>,
+    /// How the path run drove each switching input port (the clock and the
+    /// data ports): the tuning of the capacitor on its net and the slew
+    /// measured in the path run, a row per port and edge.
+    #[serde(default)]
+    pub port_drive: Vec<PortDrive>,
+}
+
+/// One switching input port of the path run and one of its edges: the port
+/// is driven through the spec's pre-driver chain with a capacitor on its net,
+/// tuned in the path's ngspice session so that the port's slew on one edge
+/// (`tuned`) is the SDC input_transition; the other edge runs with the same
+/// capacitor and is measured and reported only.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PortDrive {
+    /// The port.
+    pub port: String,
+    /// The port's edge.
+    pub edge: Edge,
+    /// True for the edge the capacitor was tuned to (its slew must lie within
+    /// sample.input.slew_tolerance of the target); false for the other edge.
+    pub tuned: bool,
+    /// The SDC input_transition, ns.
+    pub target_ns: f64,
+    /// The tuned capacitor on the port's net, pF.
+    pub cx_pf: f64,
+    /// The port's slew (the Liberty header's slew thresholds) measured in the
+    /// path run, ns: of the port's edges of this direction there, the one
+    /// farthest from the target.
+    pub slew_ns: f64,
+    /// `slew_ns / target_ns - 1`.
+    pub miss: f64,
 }
 
 /// The written-stage misses (a written arc, pin or the path missing its

@@ -309,6 +309,11 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
     let fine = spec_w.divided_steps();
     let comp_inputs: Vec<library::KindInputs> =
         comps.iter().map(|c| library::KindInputs { spec: &c.spec, kit: &kit, cells: &cells, needs: &needs, out }).collect();
+    // The path's ports are driven through the spec's pre-driver, of the default kind's netlists.
+    let path_drive = match (&spine, default_netlists(spec, &kinds, &nets)) {
+        (Some(_), Some(dn)) => Some(library::predriver(&inp, dn)?),
+        _ => None,
+    };
     let mut tasks: Vec<crate::sim::pool::Task<SimResult>> = Vec::new();
     for (k, n) in nets.iter().enumerate() {
         tasks.extend(library::sim_tasks(&inp, n, &models.path)?.into_iter().map(|t| t.map(move |o| SimResult::Kind(k, o))));
@@ -324,8 +329,8 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
         }
     }
     let default_nets = default_netlists(spec, &kinds, &nets);
-    if let (Some(sp), Some(dn)) = (&spine, default_nets) {
-        tasks.push(path_stage::sim_task(&spec_w, sp, &kit.header, dn, &models.path)?.map(SimResult::Path));
+    if let (Some(sp), Some(dn), Some(pd)) = (&spine, default_nets, &path_drive) {
+        tasks.push(path_stage::sim_task(&spec_w, sp, &kit.header, dn, &models.path, pd)?.map(SimResult::Path));
     }
     let outs = crate::sim::pool::run_tasks_timed("ngspice", workers, &out.join("sim"), tasks)?;
     t.end(res);

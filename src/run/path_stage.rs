@@ -119,15 +119,17 @@ pub fn write_spine(spec: &Spec, out: &Path, res: &mut RunResult) -> Result<Spine
 
 /// The path run of the spine as a pool task (the run's one pool runs it beside
 /// the cells' sessions), with the default kind's netlists, the kit Liberty's
-/// header and the model include `models`.
+/// header, the model include `models` and the pre-driver chain `predriver`
+/// (of the default kind's netlists) that drives the switching ports.
 pub fn sim_task<'a>(
     spec: &'a Spec,
     spine: &'a Spine,
     header: &'a crate::model::LibHeader,
     netlists: &'a crate::run::library::Netlists,
     models: &'a Path,
+    predriver: &'a crate::sim::predriver::Predriver,
 ) -> Result<crate::sim::pool::Task<'a, PathRun>, String> {
-    let inp = PathSimInput { spec, path: &spine.path, header, netlists, models, max_step_ns: spec.sample.path_max_step_ns };
+    let inp = PathSimInput { spec, path: &spine.path, header, netlists, models, max_step_ns: spec.sample.path_max_step_ns, predriver };
     let cost = pathsim::expected_length(&inp)?;
     Ok(crate::sim::pool::Task::new(format!("path {} (ngspice)", spine.path.module), cost, move |dir: &Path| pathsim::run_path(&inp, dir)))
 }
@@ -216,6 +218,7 @@ pub fn time_spine(
         sdf_arrival: sdf_list,
         compares,
         files: vec![v, spef, sdc, sdf],
+        port_drive: run.ports.clone(),
     })
 }
 

@@ -184,12 +184,31 @@ fn path_summary(spec: &Spec, p: &PathResult) -> String {
     for c in &p.compares {
         let _ = writeln!(s, "| {} | {} | {} | {:.4} | {:.4} | {} |", c.library, c.path_delay, c.end_edge.word(), c.sta_arrival, c.spice_arrival, pct((c.sta_arrival - c.spice_arrival) / c.spice_arrival));
     }
+    s.push_str(&port_drive_table(spec, p));
     let _ = writeln!(s, "\n{SDF_ROUND_TRIP}\n");
     let _ = writeln!(s, "| SDF | path_delay | edge at D | OpenSTA arrival ns | ngspice ns | difference |");
     let _ = writeln!(s, "|---|---|---|---|---|---|");
     for (e, a) in &p.sdf_arrival {
         let sp = p.spice_arrival.iter().find(|x| x.0 == *e).map(|x| x.1).unwrap_or(f64::NAN);
         let _ = writeln!(s, "| Eclat SDF | max | {} | {:.5} | {:.5} | {:.3} ps |", e.word(), a, sp, 1000.0 * (a - sp));
+    }
+    s
+}
+
+/// The ports of the path run: for each switching port and edge, the tuned
+/// capacitor, the target (the SDC input_transition), the slew measured in the
+/// path run and its miss; the tuned edge is held to
+/// sample.input.slew_tolerance, the other is reported only.
+fn port_drive_table(spec: &Spec, p: &PathResult) -> String {
+    let mut s = String::new();
+    if p.port_drive.is_empty() {
+        return s;
+    }
+    let _ = writeln!(s, "\nThe switching ports (clock and data) are driven in ngspice through the pre-driver {} with a capacitor on each port's net, tuned in the path's session (bisection) so that the port's slew on the tuned edge is the SDC input_transition, as OpenSTA reads it; the measured slew of a tuned edge must lie within {}% of it (sample.input.slew_tolerance). The other edge runs with the same capacitor and is reported only.\n", spec.sample.input.predriver.join(" -> "), 100.0 * spec.sample.input.slew_tolerance);
+    let _ = writeln!(s, "| port | edge | tuned | target ns | capacitor pF | ngspice slew ns | miss |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|");
+    for r in &p.port_drive {
+        let _ = writeln!(s, "| {} | {} | {} | {:.4} | {:.5} | {:.5} | {:+.3}% |", r.port, r.edge.word(), if r.tuned { "yes" } else { "no" }, r.target_ns, r.cx_pf, r.slew_ns, 100.0 * r.miss);
     }
     s
 }

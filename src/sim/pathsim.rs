@@ -1,19 +1,48 @@
 //! The spine path simulated in ngspice: one deck (templates/spice/path.sp) with
-//! every cell's netlist included, the path's RC elements, supplies, a clock ramp
-//! at the clock port with the SDC input transition, a data input that makes the
-//! launch flop's Q rise after one clock edge and fall after the next, DC sources
-//! on the case inputs and the output load. Measured at every pin of the clock
-//! paths, the data path, the data input and the capture flop's output: the
-//! delay-threshold crossing relative to the clock port's crossing of the same
-//! clock edge, and the slew-threshold transition.
+//! every cell's netlist included, the path's RC elements, supplies, the clock
+//! and data ports each driven through the spec's pre-driver chain (spec
+//! `sample.input.predriver`, the netlists of the run's default kind) with a
+//! capacitor on the port's net, DC sources on the case inputs and the output
+//! load. A launch flop's Q rises after one clock edge and falls after the
+//! next. Measured at every pin of the clock paths, the data path, the data
+//! input and the capture flop's output: the delay-threshold crossing relative
+//! to the clock port's crossing of the same clock edge, and the
+//! slew-threshold transition.
 //!
-//! Clock edges, with P the SDC period and t0 = 0.5 ns the first ramp's start:
-//! E0 rises at t0 (sets both flops; not measured), E1 at t0+P (launch Q rises),
-//! the clock falls at t0+1.5P (F1), E2 at t0+2P (launch Q falls, capture Q falls),
-//! E3 at t0+3P (capture Q rises). The data input ramps 0.4P before E1 (up) and E2 (down).
+//! The ports' drive: OpenSTA reads the SDC's set_input_transition as the slew
+//! a gate made at the port, and the written tables are gate-driven, so a port
+//! is not driven by an ideal ramp. Each switching port's capacitor is tuned in
+//! the same ngspice session, before the path transient, by bisection (both
+//! bracket ends run first, then sample.input.tune_halvings halvings in log
+//! scale of [tune_cap_min_pf, tune_cap_max_pf]) until the port's slew on one
+//! edge is the SDC input_transition: the clock port's rise (the edge both
+//! flops launch and capture on, which OpenSTA times the clock paths from),
+//! and the data port's rise (its edges are timed by no gate, they set the
+//! launch flop's D 0.4 P ahead of the clock edge; the rise is its first edge,
+//! so its tuning runs stop earliest). One capacitor serves both edges of a
+//! port: the other edge is measured and reported. The path run measures every
+//! port edge again; a tuned edge more than sample.input.slew_tolerance off
+//! the target is an error naming the port and the edge.
+//!
+//! Clock edges, with P the SDC period and t0 = 0.5 ns the first source edge:
+//! E0 rises at t0 (sets both flops; not measured; the clock's tuning runs time
+//! it), E1 at t0+P (launch Q rises), the clock falls at t0+1.5P (F1), E2 at
+//! t0+2P (launch Q falls, capture Q falls), E3 at t0+3P (capture Q rises). The
+//! data input's source moves 0.4P before E1 (the port rises) and E2 (falls).
+//! The times are the sources'; the ports move a chain delay later.
+//!
+//! Crossing times: ngspice keeps a `meas` result to seven significant digits
+//! (10 fs near 10 ns) and echoes six. Each first crossing is echoed as the
+//! seven-digit time, in whole picoseconds and the fraction left
+//! (`Record::fine`), and the rest, measured by a TRIG AT that time TARG the
+//! same crossing (below 1e-19 s): the crossings resolve far below 1 fs at any
+//! time of the run.
 
 use crate::model::{Edge, LibHeader};
 use crate::path::{split_pin, Path};
+use crate::results::PortDrive;
+use crate::sim::ngspice::{self, Record};
+use crate::sim::predriver::Predriver;
 use crate::spec::Spec;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
@@ -50,6 +79,8 @@ pub struct PathRun {
     pub events: Vec<PathEvent>,
     /// Maximum time step used, ns.
     pub max_step_ns: f64,
+    /// How each switching input port was driven: a row per port and edge.
+    pub ports: Vec<PortDrive>,
 }
 
 /// A wire (driver to load) or a cell (input to output) stage.
@@ -188,17 +219,47 @@ pub struct PathSimInput<'a> {
     pub netlists: &'a BTreeMap<String, PathBuf>,
     /// The model include the deck reads (section of the spec's corner).
     pub models: &'a std::path::Path,
-    /// Maximum time step, ns.
+    /// Maximum time step, ns (of the path transient and of the ports'
+    /// tuning runs).
     pub max_step_ns: f64,
+    /// The pre-driver chain of the ports (spec `sample.input.predriver`, with
+    /// the netlists of the run's default kind).
+    pub predriver: &'a Predriver,
 }
 
 /// The timing plan of the stimulus.
 struct Plan {
     t0: f64,
     period: f64,
+    /// The full ramp of a linear edge of the SDC slew (slew over the header's
+    /// slew span), ns: the scale of the tuning runs' windows.
     ramp: f64,
+    /// 0-100% length of the source ramp into the chain, ns.
+    src_ramp: f64,
     stop: f64,
 }
+
+/// A switching input port of the deck, driven through the pre-driver chain
+/// with a capacitor on its net.
+#[derive(Debug, Clone, PartialEq)]
+struct PortPlan {
+    /// The port.
+    port: String,
+    /// The edge its capacitor is tuned to.
+    edge: Edge,
+    /// Start (ns) of the source edge that makes the port's first edge of
+    /// direction `edge`, which the tuning runs time.
+    src_at: f64,
+}
+
+/// The largest rest (s) a first crossing's TRIG/TARG measurement may give:
+/// ngspice keeps the `when` result to seven significant digits, half a unit
+/// of the seventh digit of a time below 100 ns is at most 5e-15 s; ten times
+/// that is allowed, more is a garbled line.
+const MAX_REST_S: f64 = 5e-14;
+
+/// The results file of the ports' tuning (beside the path's).
+const TUNE_FILE: &str = "path_tune.txt";
 
 fn plan(inp: &PathSimInput) -> Result<Plan, String> {
     let h = inp.header;
@@ -217,12 +278,140 @@ fn plan(inp: &PathSimInput) -> Result<Plan, String> {
     if !(period > 4.0 * ramp) {
         return Err(format!("path sim: period {period} ns too short for a {ramp} ns ramp"));
     }
+    let src_ramp = inp.spec.sample.input.source_ramp_ns;
+    if !(src_ramp > 0.0 && src_ramp < 0.1 * period) {
+        return Err(format!("path sim: source ramp {src_ramp} ns (positive, below a tenth of the {period} ns period)"));
+    }
     let t0 = 0.5;
-    Ok(Plan { t0, period, ramp, stop: t0 + 3.5 * period })
+    Ok(Plan { t0, period, ramp, src_ramp, stop: t0 + 3.5 * period })
 }
 
-fn probes(path: &Path, pl: &Plan) -> Result<(Vec<(Edge, Option<Edge>)>, Vec<Probe>, String), String> {
-    let p = pl.period;
+/// The ports the deck drives, in order: the clock port, tuned on its rise
+/// (E0's at t0), and the data input `din`, tuned on its rise (its source edge
+/// 0.4 P before E1). See the module's text for why.
+fn port_plans(path: &Path, pl: &Plan, din: &str) -> Vec<PortPlan> {
+    vec![
+        PortPlan { port: path.clock_port.clone(), edge: Edge::Rise, src_at: pl.t0 },
+        PortPlan { port: din.to_string(), edge: Edge::Rise, src_at: pl.t0 + 0.6 * pl.period },
+    ]
+}
+
+/// Stop time (ns) of a port's tuning runs: 0.2 ns + the source ramp + 1.25
+/// full ramps of the target slew after its source edge starts (the port passes
+/// its lower slew threshold within the chain's delay, and its upper one a
+/// slew, 0.6 ramps, later at a slew up to the target's; an edge not past its
+/// upper threshold by then counts as slower than the target), as in the
+/// characterization's tuning (src/sim/characterize/gate.rs).
+fn tune_window(pp: &PortPlan, pl: &Plan) -> f64 {
+    pp.src_at + 0.2 + pl.src_ramp + 1.25 * pl.ramp
+}
+
+/// The slew thresholds (fractions) an edge crosses first and last.
+fn slew_pair(lv: &Levels, e: Edge) -> (f64, f64) {
+    match e {
+        Edge::Rise => (lv.lo_r, lv.hi_r),
+        Edge::Fall => (lv.hi_f, lv.lo_f),
+    }
+}
+
+/// The `.control` lines that tune port `k`'s capacitor `cxp{k}` (the port's
+/// node `node`) so that its edge `pp.edge` takes the SDC input_transition
+/// between the slew thresholds. Each run is a transient of the whole deck from
+/// 0 to the window ([`tune_window`]) at the path's maximum step, which holds
+/// the port's first edge of that direction; a run whose port has not passed
+/// the edge's last threshold 10 ps before the window's end counts as 1 s
+/// (slower than any target). Both ends of the bracket (tune_cap_min_pf,
+/// tune_cap_max_pf) run first and are written (`RES port=k stage=0 tgt= slo=
+/// shi=`); the session stops there unless the lower end is faster than the
+/// target and the upper end slower. Then tune_halvings halvings of the bracket
+/// in log scale, and the capacitor is left at the last bracket's geometric
+/// middle and written (`RES port=k stage=1 cx=`).
+fn tune_block(k: usize, pp: &PortPlan, node: &str, lv: &Levels, vdd: f64, spec: &Spec, pl: &Plan, step_ns: f64, file: &str) -> String {
+    let i = &spec.sample.input;
+    let tg = ngspice::num(spec.sdc.input_transition_ns * 1e-9);
+    let (a, b) = slew_pair(lv, pp.edge);
+    let w = pp.edge.word();
+    let tw = tune_window(pp, pl);
+    let past = match pp.edge {
+        Edge::Rise => format!("vend gt {}", b * vdd),
+        Edge::Fall => format!("vend lt {}", b * vdd),
+    };
+    let run = |cap: &str, ind: &str| -> String {
+        [
+            format!("alter cxp{k} = {cap}"),
+            format!("tran {step_ns}n {tw}n 0 {step_ns}n"),
+            format!("meas tran vend find v({node}) at={}n", tw - 0.01),
+            "let sl = 1".to_string(),
+            format!("if {past}"),
+            format!("  meas tran t1 when v({node})={} {w}=1 td={}n", a * vdd, pp.src_at),
+            format!("  meas tran t2 when v({node})={} {w}=1 td={}n", b * vdd, pp.src_at),
+            "  let sl = t2 - t1".to_string(),
+            "end".to_string(),
+        ]
+        .iter()
+        .map(|l| format!("{ind}{l}\n"))
+        .collect()
+    };
+    let halvings: Vec<String> = (1..=i.tune_halvings).map(|h| h.to_string()).collect();
+    let mut t = String::new();
+    t.push_str(&format!(
+        "* Port {} (node {node}): cxp{k} tuned so that its {w} edge takes {tg} s between the slew thresholds ({} and {} V); runs stop at {tw} ns.\n",
+        pp.port,
+        a * vdd,
+        b * vdd
+    ));
+    t.push_str(&format!("set lo = {}\nset hi = {}\n", ngspice::num(i.tune_cap_min_pf * 1e-12), ngspice::num(i.tune_cap_max_pf * 1e-12)));
+    t.push_str(&run("$lo", ""));
+    t.push_str("set slo = \"$&sl\"\ndestroy all\n");
+    t.push_str(&run("$hi", ""));
+    t.push_str("set shi = \"$&sl\"\ndestroy all\n");
+    t.push_str(&format!("echo \"RES port={k} stage=0 tgt={tg} slo=$slo shi=$shi\" >> {file}\n"));
+    t.push_str(&format!("set bad = 0\nif $slo ge {tg}\n  set bad = 1\nend\nif $shi le {tg}\n  set bad = 1\nend\nif $bad > 0\n  quit\nend\n"));
+    t.push_str(&format!("foreach h {}\n", halvings.join(" ")));
+    t.push_str("  let mid = sqrt($lo * $hi)\n  set cm = \"$&mid\"\n");
+    t.push_str(&run("$cm", "  "));
+    t.push_str(&format!("  if sl lt {tg}\n    set lo = $cm\n  else\n    set hi = $cm\n  end\n  destroy all\nend\n"));
+    t.push_str(&format!("let mid = sqrt($lo * $hi)\nset cm = \"$&mid\"\nalter cxp{k} = $cm\necho \"RES port={k} stage=1 cx=$cm\" >> {file}\n"));
+    t
+}
+
+/// The instance lines of port `k`'s chain: stage 0 fed from node `sp{k}`,
+/// stage i into node `pd{k}_{i+1}`, the last into `node`; ground and p-well
+/// on node 0, supply and n-well on vpwr. A port of a stage that is none of its
+/// input, output and the four rails is an error naming the cell.
+fn chain_lines(drive: &Predriver, k: usize, node: &str) -> Result<(String, Vec<String>), String> {
+    if drive.stages.is_empty() {
+        return Err("path sim: the pre-driver chain has no stage".into());
+    }
+    let n = drive.stages.len();
+    let mut lines = String::new();
+    let mut made = vec![format!("sp{k}")];
+    for (i, s) in drive.stages.iter().enumerate() {
+        let a = if i == 0 { format!("sp{k}") } else { format!("pd{k}_{i}") };
+        let y = if i + 1 == n { node.to_string() } else { format!("pd{k}_{}", i + 1) };
+        if i + 1 < n {
+            made.push(y.clone());
+        }
+        let mut l = format!("Xpd{k}_{i}");
+        for p in &s.ports {
+            let x = match p.as_str() {
+                "VGND" | "VNB" => "0".to_string(),
+                "VPWR" | "VPB" => "vpwr".to_string(),
+                x if x == s.input => a.clone(),
+                x if x == s.output => y.clone(),
+                x => return Err(format!("path sim: pre-driver cell {}: port {x} is neither its input, its output nor a rail", s.cell)),
+            };
+            l.push(' ');
+            l.push_str(&x);
+        }
+        lines.push_str(&format!("{l} {}\n", s.cell));
+    }
+    Ok((lines, made))
+}
+
+/// The pins of both clock paths (the launch's first) and the launch flop's
+/// data pin with the input port that drives it.
+fn clock_and_data_port(path: &Path) -> Result<(Vec<String>, String, String), String> {
     let clk_l = path.clock_pins_to(&path.launch)?;
     let clk_c = path.clock_pins_to(&path.capture)?;
     let mut clock: Vec<String> = clk_l.clone();
@@ -231,7 +420,6 @@ fn probes(path: &Path, pl: &Plan) -> Result<(Vec<(Edge, Option<Edge>)>, Vec<Prob
             clock.push(c);
         }
     }
-    let data = path.data_pins()?;
     let launch_d = path
         .input_pins(&path.launch)
         .into_iter()
@@ -245,6 +433,13 @@ fn probes(path: &Path, pl: &Plan) -> Result<(Vec<(Edge, Option<Edge>)>, Vec<Prob
     if split_pin(&din).is_some() {
         return Err(format!("path sim: {launch_d} is driven by {din}, not an input port"));
     }
+    Ok((clock, launch_d, din))
+}
+
+fn probes(path: &Path, pl: &Plan) -> Result<(Vec<(Edge, Option<Edge>)>, Vec<Probe>, String), String> {
+    let p = pl.period;
+    let (clock, launch_d, din) = clock_and_data_port(path)?;
+    let data = path.data_pins()?;
     let cap_q = path.output_pins(&path.capture);
     if cap_q.len() != 1 {
         return Err(format!("path sim: capture flop {} has {} outputs on nets", path.capture, cap_q.len()));
@@ -282,8 +477,8 @@ fn probes(path: &Path, pl: &Plan) -> Result<(Vec<(Edge, Option<Edge>)>, Vec<Prob
     Ok((ev, pr, din))
 }
 
-/// Writes the deck text and returns it with its probes.
-fn deck(inp: &PathSimInput, res_file: &str) -> Result<(String, Vec<(Edge, Option<Edge>)>, Vec<Probe>), String> {
+/// Writes the deck text and returns it with its probes and ports.
+fn deck(inp: &PathSimInput, res_file: &str) -> Result<Deck, String> {
     let spec = inp.spec;
     let path = inp.path;
     let pl = plan(inp)?;
@@ -307,6 +502,21 @@ fn deck(inp: &PathSimInput, res_file: &str) -> Result<(String, Vec<(Edge, Option
     for c in &cells {
         let f = inp.netlists.get(*c).ok_or_else(|| format!("path sim: no netlist given for cell {c}"))?;
         includes.push_str(&format!(".include {}\n", f.display()));
+    }
+    for st in &inp.predriver.stages {
+        match inp.netlists.get(&st.cell) {
+            Some(f) if cells.contains(&&st.cell) => {
+                if *f != st.netlist {
+                    return Err(format!("path sim: pre-driver cell {} has netlist {}, the path's instances {}", st.cell, st.netlist.display(), f.display()));
+                }
+            }
+            _ => {
+                let line = format!(".include {}\n", st.netlist.display());
+                if !includes.contains(&line) {
+                    includes.push_str(&line);
+                }
+            }
+        }
     }
     let mut insts = String::new();
     for i in &path.instances {
@@ -342,21 +552,32 @@ fn deck(inp: &PathSimInput, res_file: &str) -> Result<(String, Vec<(Edge, Option
             rc.push_str(&format!("R{}_{} {} {} {}\n", n.name, k + 1, node(&r.a)?, node(&r.b)?, r.r_ohm));
         }
     }
+    let plans = port_plans(path, &pl, &din);
+    let inv = inp.predriver.inverting();
+    // Source levels that put the port low and high (the chain may invert).
+    let (s_lo, s_hi) = if inv { (vdd, 0.0) } else { (0.0, vdd) };
+    let (t0, p, sr) = (pl.t0, pl.period, pl.src_ramp);
     let mut src = String::new();
-    let (t0, p, tr) = (pl.t0, pl.period, pl.ramp);
-    src.push_str(&format!(
-        "Vclk {} 0 PULSE(0 {vdd} {t0}n {tr}n {tr}n {}n {p}n)\n",
-        node(&path.clock_port)?,
-        0.5 * p - tr
-    ));
-    let up = t0 + p - 0.4 * p;
-    let down = t0 + 2.0 * p - 0.4 * p;
-    src.push_str(&format!(
-        "Vdin {} 0 PWL(0 0 {up}n 0 {}n {vdd} {down}n {vdd} {}n 0)\n",
-        node(&din)?,
-        up + tr,
-        down + tr
-    ));
+    let mut chain_nodes: Vec<(String, String)> = Vec::new();
+    for (k, pp) in plans.iter().enumerate() {
+        let n = node(&pp.port)?;
+        src.push_str(&format!("* Port {}: pre-driver chain {}, tuned capacitor cxp{k} on its net.\n", pp.port, chain_names(inp.predriver)));
+        if k == 0 {
+            src.push_str(&format!("Vsrc{k} sp{k} 0 PULSE({s_lo} {s_hi} {t0}n {sr}n {sr}n {}n {p}n)\n", 0.5 * p - sr));
+        } else {
+            let up = t0 + p - 0.4 * p;
+            let down = t0 + 2.0 * p - 0.4 * p;
+            src.push_str(&format!(
+                "Vsrc{k} sp{k} 0 PWL(0 {s_lo} {up}n {s_lo} {}n {s_hi} {down}n {s_hi} {}n {s_lo})\n",
+                up + sr,
+                down + sr
+            ));
+        }
+        let (lines, made) = chain_lines(inp.predriver, k, &n)?;
+        src.push_str(&lines);
+        src.push_str(&format!("Cxp{k} {n} 0 1f\n"));
+        chain_nodes.extend(made.into_iter().map(|m| (m, pp.port.clone())));
+    }
     for (port, v) in &path.case {
         src.push_str(&format!("V{port} {} 0 {}\n", node(port)?, if *v == 1 { vdd } else { 0.0 }));
     }
@@ -368,21 +589,50 @@ fn deck(inp: &PathSimInput, res_file: &str) -> Result<(String, Vec<(Edge, Option
             return Err(format!("path sim: input port {i} has no source (neither clock, data nor case)"));
         }
     }
+    let mut tuning = String::new();
+    for (k, pp) in plans.iter().enumerate() {
+        tuning.push_str(&tune_block(k, pp, &node(&pp.port)?, &lv, vdd, spec, &pl, inp.max_step_ns, TUNE_FILE));
+    }
     let mut levels_all: Vec<f64> = vec![lv.mid_r, lv.mid_f, lv.lo_r, lv.hi_r, lv.lo_f, lv.hi_f];
     levels_all.sort_by(|a, b| a.partial_cmp(b).unwrap());
     levels_all.dedup();
     let mut meas = String::new();
-    let mut emit = |key: String, what: String| {
-        meas.push_str(&format!("meas tran {key} {what}\necho \"RES {key} $&{key}\" >> {res_file}\n"));
+    // A voltage is echoed as it is (six digits). A crossing time: ngspice
+    // keeps a meas result to seven significant digits only (10 fs near
+    // 10 ns, whatever numdgt says), and echoes six. So the first crossing is
+    // measured twice: `when` gives the time to seven digits, echoed exactly as
+    // whole picoseconds and the fraction left, and a TRIG AT that very value
+    // TARG the same crossing gives the rest (a few fs at most, itself to seven
+    // digits, echoed to six: below 1e-19 s). The last crossing, which only
+    // tells a pin that crosses a level twice, is kept to seven digits.
+    let mut volt = |key: String, what: String| {
+        meas.push_str(&format!("meas tran {key} {what}\necho \"RES {key}=$&{key}\" >> {res_file}\n"));
     };
+    let mut cross: Vec<(String, String, Option<String>)> = Vec::new();
     for (k, pb) in probes.iter().enumerate() {
         let v = format!("v({})", node(&pb.pin)?);
-        emit(format!("p{k}_va"), format!("find {v} at={}n", pb.from));
-        emit(format!("p{k}_vb"), format!("find {v} at={}n", pb.to));
+        volt(format!("p{k}_va"), format!("find {v} at={}n", pb.from));
+        volt(format!("p{k}_vb"), format!("find {v} at={}n", pb.to));
         for (j, l) in levels_all.iter().enumerate() {
             let w = format!("from={}n to={}n", pb.from, pb.to);
-            emit(format!("p{k}_l{j}"), format!("when {v}={} cross=1 {w}", l * vdd));
-            emit(format!("p{k}_z{j}"), format!("when {v}={} cross=last {w}", l * vdd));
+            let key = format!("p{k}_l{j}");
+            let rest = format!("targ {v} val={} cross=1 td={}n", l * vdd, pb.from);
+            cross.push((key, format!("when {v}={} cross=1 {w}", l * vdd), Some(rest)));
+            cross.push((format!("p{k}_z{j}"), format!("when {v}={} cross=last {w}", l * vdd), None));
+        }
+    }
+    for (key, what, rest) in cross {
+        meas.push_str(&format!("meas tran {key} {what}\n"));
+        let mut echo = format!("RES {key}_wps=$&{key}_w {key}_fps=$&{key}_f");
+        if let Some(targ) = rest {
+            meas.push_str(&format!("meas tran {key}_r trig at={key} {targ}\n"));
+            echo.push_str(&format!(" {key}_rs=$&{key}_r"));
+        }
+        meas.push_str(&format!("let {key}_w = floor({key}*1e12)\nlet {key}_f = {key}*1e12 - {key}_w\necho \"{echo}\" >> {res_file}\n"));
+    }
+    for (m, port) in &chain_nodes {
+        if let Some(prev) = nodes.get(m) {
+            return Err(format!("path sim: node {m} of the pre-driver of port {port} is also the node of {prev}"));
         }
     }
     let mut f: BTreeMap<&str, String> = BTreeMap::new();
@@ -398,16 +648,32 @@ fn deck(inp: &PathSimInput, res_file: &str) -> Result<(String, Vec<(Edge, Option
     f.insert("RC", rc);
     f.insert("SOURCES", src);
     f.insert("SEED", format!("{}", spec.seed));
+    f.insert("TUNING", tuning);
     f.insert("TSTEP", format!("{}n", inp.max_step_ns));
     f.insert("TSTOP", format!("{}n", pl.stop));
     f.insert("TMAX", format!("{}n", inp.max_step_ns));
     f.insert("MEASURES", meas);
     let text = crate::template::render("spice/path.sp", &f)?;
-    Ok((text, events, probes))
+    Ok(Deck { text, events, probes, ports: plans })
+}
+
+/// The pre-driver's cells, first first, for comments and messages.
+fn chain_names(drive: &Predriver) -> String {
+    drive.stages.iter().map(|s| s.cell.as_str()).collect::<Vec<_>>().join(" -> ")
+}
+
+/// A written deck with what its measurements mean.
+struct Deck {
+    text: String,
+    events: Vec<(Edge, Option<Edge>)>,
+    probes: Vec<Probe>,
+    ports: Vec<PortPlan>,
 }
 
 /// Expected length of the path run: the devices of every instance's netlist
-/// times the run's time points (stop time over maximum step).
+/// and of the ports' pre-driver chains times the run's time points (the
+/// path transient's stop time over the maximum step, and each port's tuning
+/// runs: the bracket's two ends and the halvings).
 pub fn expected_length(inp: &PathSimInput) -> Result<f64, String> {
     let pl = plan(inp)?;
     let mut devices = 0;
@@ -415,13 +681,26 @@ pub fn expected_length(inp: &PathSimInput) -> Result<f64, String> {
         let nl = inp.netlists.get(&i.cell).ok_or_else(|| format!("path sim: no netlist for {}", i.cell))?;
         devices += crate::sim::cost::netlist_devices(nl)?;
     }
-    Ok(crate::sim::cost::session(devices, &[(pl.stop, inp.max_step_ns)]))
+    let din = clock_and_data_port(inp.path)?.2;
+    let plans = port_plans(inp.path, &pl, &din);
+    for s in &inp.predriver.stages {
+        devices += plans.len() * crate::sim::cost::netlist_devices(&s.netlist)?;
+    }
+    let mut runs = vec![(pl.stop, inp.max_step_ns)];
+    for pp in &plans {
+        runs.extend(std::iter::repeat((tune_window(pp, &pl), inp.max_step_ns)).take(2 + inp.spec.sample.input.tune_halvings as usize));
+    }
+    Ok(crate::sim::cost::session(devices, &runs))
 }
 
 /// Writes the deck into `run_dir` (with .spiceinit: the kit's spinit and one
-/// thread), runs ngspice there, and reads the measurements. Every expected
-/// measurement missing is an error naming the pin; the maximum time step must be
-/// at most spec.sample.max_step_fraction of the fastest transition measured.
+/// thread), runs ngspice there, and reads the ports' tuning and the
+/// measurements. A tuning target the chain cannot reach is an error naming the
+/// port and the edge; every expected measurement missing is an error naming
+/// the pin; the maximum time step must be at most
+/// spec.sample.max_step_fraction of the fastest transition measured; each
+/// port's tuned edge must lie within sample.input.slew_tolerance of the SDC
+/// input_transition in the path run.
 pub fn run_path(inp: &PathSimInput, run_dir: &std::path::Path) -> Result<PathRun, String> {
     std::fs::create_dir_all(run_dir).map_err(|e| format!("cannot make {}: {e}", run_dir.display()))?;
     let spinit = inp.spec.kit_file(&inp.spec.kit.spiceinit).map_err(|e| e.to_string())?;
@@ -430,24 +709,114 @@ pub fn run_path(inp: &PathSimInput, run_dir: &std::path::Path) -> Result<PathRun
         .map_err(|e| format!("cannot write .spiceinit: {e}"))?;
     let res_file = "path_res.txt";
     let res_path = run_dir.join(res_file);
-    let _ = std::fs::remove_file(&res_path);
-    let (text, events, probes) = deck(inp, res_file)?;
-    std::fs::write(run_dir.join("path.sp"), &text).map_err(|e| format!("cannot write deck: {e}"))?;
-    crate::sim::ngspice::run_session(run_dir, "path.sp", "path.log", &text).map_err(|e| format!("path sim: {e}"))?;
+    let tune_path = run_dir.join(TUNE_FILE);
+    for f in [&res_path, &tune_path] {
+        if f.exists() {
+            std::fs::remove_file(f).map_err(|e| format!("path sim: cannot remove old results {}: {e}", f.display()))?;
+        }
+    }
+    let d = deck(inp, res_file)?;
+    std::fs::write(run_dir.join("path.sp"), &d.text).map_err(|e| format!("cannot write deck: {e}"))?;
+    crate::sim::ngspice::run_session(run_dir, "path.sp", "path.log", &d.text).map_err(|e| format!("path sim: {e}"))?;
+    let tune = std::fs::read_to_string(&tune_path)
+        .map_err(|e| format!("path sim: no tuning results {} ({e}); see {}/path.log", tune_path.display(), run_dir.display()))?;
+    let cx = read_tuning(&tune, inp, &d.ports)?;
     let res = std::fs::read_to_string(&res_path)
         .map_err(|e| format!("path sim: no results {} ({e}); see {}/path.log", res_path.display(), run_dir.display()))?;
-    parse_results(&res, inp, &events, &probes)
+    let mut run = parse_results(&res, inp, &d.events, &d.probes)?;
+    run.ports = port_drives(&run.events, &d.ports, &cx, inp.spec.sdc.input_transition_ns, inp.spec.sample.input.slew_tolerance)?;
+    Ok(run)
+}
+
+/// Reads the ports' tuning records (see [`tune_block`]) and returns each
+/// port's tuned capacitor, pF. For each port: the bracket record must be there
+/// with the SDC target, the lower end's slew below it and the upper end's
+/// above it (otherwise the target is out of the chain's reach: an error
+/// naming the port, the edge and both ends), then the record of the tuned
+/// capacitor, positive and inside the bracket.
+fn read_tuning(text: &str, inp: &PathSimInput, plans: &[PortPlan]) -> Result<Vec<f64>, String> {
+    let recs = ngspice::parse_results(text, "path sim: ports' tuning")?;
+    let i = &inp.spec.sample.input;
+    let tgt_ns = inp.spec.sdc.input_transition_ns;
+    let find = |k: usize, stage: f64| -> Option<&Record> {
+        recs.iter().find(|r| r.values.get("port") == Some(&Some(k as f64)) && r.values.get("stage") == Some(&Some(stage)))
+    };
+    let mut out = Vec::new();
+    for (k, pp) in plans.iter().enumerate() {
+        let what = format!("path sim: port {}, {} edge tuned to {tgt_ns} ns", pp.port, pp.edge.word());
+        let r0 = find(k, 0.0).ok_or_else(|| format!("{what}: no record of the bracket's ends"))?;
+        let tgt = r0.get("tgt", &what)?;
+        if (tgt * 1e9 / tgt_ns - 1.0).abs() > 1e-5 {
+            return Err(format!("{what}: the record's target is {tgt} s"));
+        }
+        let (slo, shi) = (r0.get("slo", &what)?, r0.get("shi", &what)?);
+        let show = |x: f64| if x >= 1.0 { "not past its last slew threshold by the run's end".to_string() } else { format!("{} ns", x * 1e9) };
+        if !(slo < tgt && shi > tgt) {
+            return Err(format!(
+                "{what}: the target is out of the pre-driver's reach ({}): with tune_cap_min_pf = {} pF the port's slew is {}, with tune_cap_max_pf = {} pF {} (the target must lie between)",
+                chain_names(inp.predriver),
+                i.tune_cap_min_pf,
+                show(slo),
+                i.tune_cap_max_pf,
+                show(shi)
+            ));
+        }
+        let r1 = find(k, 1.0).ok_or_else(|| format!("{what}: no record of the tuned capacitor"))?;
+        let cx = r1.get("cx", &what)? * 1e12;
+        if !(cx > 0.0 && cx >= i.tune_cap_min_pf * (1.0 - 1e-5) && cx <= i.tune_cap_max_pf * (1.0 + 1e-5)) {
+            return Err(format!("{what}: tuned capacitor {cx} pF outside the bracket"));
+        }
+        out.push(cx);
+    }
+    Ok(out)
+}
+
+/// The rows of the ports' drive from the path run's `events`: for each port
+/// of `plans` (with its tuned capacitor `cx_pf`), its tuned edge, then the
+/// other; each row's slew is the one of the port's edges of that direction in
+/// the events farthest from `target_ns`. A port edge not measured is an error;
+/// so is a tuned edge whose slew misses the target by more than `tol` (a
+/// fraction), naming the port and the edge.
+fn port_drives(events: &[PathEvent], plans: &[PortPlan], cx_pf: &[f64], target_ns: f64, tol: f64) -> Result<Vec<PortDrive>, String> {
+    let mut out = Vec::new();
+    for (pp, cx) in plans.iter().zip(cx_pf) {
+        for (edge, tuned) in [(pp.edge, true), (pp.edge.flip(), false)] {
+            let miss = |s: f64| s / target_ns - 1.0;
+            let worst = events
+                .iter()
+                .flat_map(|e| e.points.iter())
+                .filter(|x| x.pin == pp.port && x.edge == edge)
+                .map(|x| x.slew_ns)
+                .fold(None, |w: Option<f64>, s| match w {
+                    Some(b) if miss(b).abs() >= miss(s).abs() => Some(b),
+                    _ => Some(s),
+                })
+                .ok_or_else(|| format!("path sim: port {}: no {} edge measured in the path run", pp.port, edge.word()))?;
+            let m = miss(worst);
+            if tuned && !(m.abs() <= tol) {
+                return Err(format!(
+                    "path sim: port {}, {} edge: slew {worst} ns in the path run misses the SDC input_transition {target_ns} ns by {:+.3}% (limit {}%, tuned capacitor {cx} pF)",
+                    pp.port,
+                    edge.word(),
+                    100.0 * m,
+                    100.0 * tol
+                ));
+            }
+            out.push(PortDrive { port: pp.port.clone(), edge, tuned, target_ns, cx_pf: *cx, slew_ns: worst, miss: m });
+        }
+    }
+    Ok(out)
 }
 
 fn parse_results(res: &str, inp: &PathSimInput, events: &[(Edge, Option<Edge>)], probes: &[Probe]) -> Result<PathRun, String> {
     let lv = levels(inp.header)?;
     let vdd = inp.spec.corner.supply_v;
-    let mut vals: BTreeMap<String, f64> = BTreeMap::new();
-    for l in res.lines() {
-        let w: Vec<&str> = l.split_whitespace().collect();
-        if w.len() == 3 && w[0] == "RES" {
-            if let Ok(v) = w[2].parse::<f64>() {
-                vals.insert(w[1].to_string(), v);
+    let recs = ngspice::parse_results(res, "path sim")?;
+    let mut by_key: BTreeMap<&str, &Record> = BTreeMap::new();
+    for r in &recs {
+        for k in r.values.keys() {
+            if by_key.insert(k.as_str(), r).is_some() {
+                return Err(format!("path sim: results line {}: key {k} given twice in the results", r.line));
             }
         }
     }
@@ -458,15 +827,28 @@ fn parse_results(res: &str, inp: &PathSimInput, events: &[(Edge, Option<Edge>)],
     let mut raw: Vec<Vec<(String, Edge, f64, f64)>> = vec![Vec::new(); events.len()];
     for (k, pb) in probes.iter().enumerate() {
         let (ce, _) = events[pb.event];
-        let what = format!("pin {} at clock {} edge {} (window {}..{} ns)", pb.pin, ce.word(), pb.event, pb.from, pb.to);
-        let get = |key: String| vals.get(&key).copied().ok_or_else(|| format!("path sim: measurement {key} missing: {what}"));
-        let (va, vb) = (get(format!("p{k}_va"))?, get(format!("p{k}_vb"))?);
+        let what = format!("path sim: pin {} at clock {} edge {} (window {}..{} ns)", pb.pin, ce.word(), pb.event, pb.from, pb.to);
+        let rec = |key: &str| by_key.get(key).copied().ok_or_else(|| format!("{what}: measurement {key} missing from the results"));
+        let volts = |key: String| rec(&key)?.get(&key, &what);
+        // A crossing time, s: seven digits (whole and fraction of a ps).
+        let time = |key: String| rec(&format!("{key}_wps"))?.fine(&key, &what);
+        // The first crossing, to below 1e-19 s: the seven digits and the rest.
+        let first = |key: String| -> Result<f64, String> {
+            let r = rec(&format!("{key}_wps"))?;
+            let t7 = r.fine(&key, &what)?;
+            let rest = r.get(&format!("{key}_rs"), &what)?;
+            if !(rest.abs() <= MAX_REST_S) {
+                return Err(format!("{what}: {key}_rs = {rest} s is not the rest of a time kept to seven digits"));
+            }
+            Ok(t7 + rest)
+        };
+        let (va, vb) = (volts(format!("p{k}_va"))?, volts(format!("p{k}_vb"))?);
         let edge = if va < lv.lo_r.min(lv.lo_f) * vdd && vb > lv.hi_r.max(lv.hi_f) * vdd {
             Edge::Rise
         } else if va > lv.hi_r.max(lv.hi_f) * vdd && vb < lv.lo_r.min(lv.lo_f) * vdd {
             Edge::Fall
         } else {
-            return Err(format!("path sim: {what} does not switch fully ({va} V to {vb} V)"));
+            return Err(format!("{what} does not switch fully ({va} V to {vb} V)"));
         };
         let (mid, lo, hi) = match edge {
             Edge::Rise => (lv.mid_r, lv.lo_r, lv.hi_r),
@@ -474,10 +856,10 @@ fn parse_results(res: &str, inp: &PathSimInput, events: &[(Edge, Option<Edge>)],
         };
         let t = |x: f64| -> Result<f64, String> {
             let j = lvl(x);
-            let first = get(format!("p{k}_l{j}"))?;
-            let last = get(format!("p{k}_z{j}"))?;
+            let first = first(format!("p{k}_l{j}"))?;
+            let last = time(format!("p{k}_z{j}"))?;
             if (last - first).abs() > 1e-12 {
-                return Err(format!("path sim: {what} crosses {x} of the supply more than once ({first} s, {last} s)"));
+                return Err(format!("{what} crosses {x} of the supply more than once ({first} s, {last} s)"));
             }
             Ok(first * 1e9)
         };
@@ -521,7 +903,7 @@ fn parse_results(res: &str, inp: &PathSimInput, events: &[(Edge, Option<Edge>)],
             inp.max_step_ns
         ));
     }
-    Ok(PathRun { events: out, max_step_ns: inp.max_step_ns })
+    Ok(PathRun { events: out, max_step_ns: inp.max_step_ns, ports: Vec::new() })
 }
 
 #[cfg(test)]

@@ -13,15 +13,22 @@ Vpwr vpwr 0 {{VDD}}
 * Wires: pi sections of the path's RC.
 {{RC}}
 
-* Clock ramp, data input, case values, output load.
+* Switching ports (each through the pre-driver chain from a source ramp, with a
+* capacitor on its net tuned below), case values, output load.
 {{SOURCES}}
 
 .control
 set num_threads=1
 set rndseed={{SEED}}
-option numdgt=7
+* The ports' capacitors, tuned one port after the other (a port's tuning runs
+* hold the ports tuned before it at their tuned values). One record a line:
+* RES port=K stage=0 (the bracket's ends) and stage=1 (the tuned capacitor).
+{{TUNING}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
-* One measurement a line: RES <key> <value>; a failed meas leaves no value.
+* One measurement a line: RES key=value, a voltage as echoed (six digits), a
+* crossing time as key_wps=whole picoseconds key_fps=the fraction left (so it
+* resolves to 1e-18 s at any time of the run); a failed meas leaves the
+* values empty.
 {{MEASURES}}
 quit
 .endc

@@ -22,23 +22,37 @@ pub fn spine() -> (Spec, Path) {
     (s, p)
 }
 
-/// The kit's plain netlists of the sample's cells, written into `dir`.
+/// The kit's plain netlists of the sample's cells and of the pre-driver's,
+/// written into `dir`.
 pub fn kit_netlists(spec: &Spec, dir: &std::path::Path) -> BTreeMap<String, PathBuf> {
-    let cells: Vec<String> = spec.sample.cells.iter().map(|c| c.name.clone()).collect();
+    let mut cells: Vec<String> = spec.sample.cells.iter().map(|c| c.name.clone()).collect();
+    cells.extend(spec.sample.input.predriver.iter().cloned());
     let nets = eclat::sim::netlists::prepare(spec, eclat::formats::netlist::NetlistKind::Plain, &cells, dir).unwrap();
     eclat::sim::netlists::paths_by_cell(&nets)
 }
 
+/// The spec's pre-driver chain with the netlists `nl` (ports read from each)
+/// and the kit Liberty's pins and functions.
+pub fn predriver(spec: &Spec, nl: &BTreeMap<String, PathBuf>) -> eclat::sim::predriver::Predriver {
+    let kit = eclat::formats::liberty::read_file(&spec.kit_file(&spec.corner.liberty).unwrap()).unwrap();
+    let cells = &spec.sample.input.predriver;
+    let ports: BTreeMap<String, Vec<String>> =
+        cells.iter().map(|c| (c.clone(), eclat::formats::netlist::file_ports(&nl[c], c).unwrap())).collect();
+    eclat::sim::predriver::build(cells, &kit, nl, &ports).unwrap()
+}
+
 /// Runs the spine path with the kit's plain netlists (written into the run
-/// folder runs/tests/`dir_name`, emptied first) and returns it with that folder.
+/// folder runs/tests/`dir_name`, emptied first), its ports driven through the
+/// spec's pre-driver, and returns it with that folder.
 pub fn run_spine(dir_name: &str) -> (Spec, Path, PathRun, PathBuf) {
     let (s, p) = spine();
     let h = common::kit_header();
     let dir = common::run_dir(dir_name);
     let nl = kit_netlists(&s, &dir);
+    let pd = predriver(&s, &nl);
     let files: Vec<PathBuf> = nl.values().cloned().collect();
     let models = common::models(&s, &files, &dir);
-    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, models: &models, max_step_ns: s.sample.path_max_step_ns };
+    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, models: &models, max_step_ns: s.sample.path_max_step_ns, predriver: &pd };
     let run = run_path(&inp, &dir).unwrap();
     (s.clone(), p.clone(), run, dir)
 }

@@ -44,6 +44,7 @@ fn synthetic_run(p: &Path) -> PathRun {
             ev(Edge::Rise, None, 3.0),
         ],
         max_step_ns: 0.001,
+        ports: vec![],
     }
 }
 

@@ -103,11 +103,41 @@ fn abc_warnings_are_printed() {
 fn the_sdf_check_is_called_a_round_trip() {
     let spec = Spec::default_spec();
     let res = RunResult {
-        path: Some(PathResult { crpr_common_point: "clk_root/X".into(), spice_arrival: vec![], sdf_arrival: vec![], compares: vec![], files: vec![] }),
+        path: Some(PathResult { crpr_common_point: "clk_root/X".into(), spice_arrival: vec![], sdf_arrival: vec![], compares: vec![], files: vec![], port_drive: vec![] }),
         ..RunResult::default()
     };
     let text = markdown(&spec, &res);
     assert!(text.contains("round trip") && text.contains("not the models"), "{text}");
+}
+
+/// The path section gives each port's tuning and its miss, a row per port
+/// and edge, with the target, the tuned capacitor and the measured slew; a
+/// path result without rows (an older result) prints no table.
+#[test]
+fn path_section_gives_the_ports_tuning_and_miss() {
+    use crate::model::Edge;
+    use crate::results::PortDrive;
+    let spec = Spec::default_spec();
+    let row = |port: &str, edge, tuned, slew_ns: f64| PortDrive { port: port.into(), edge, tuned, target_ns: 0.1, cx_pf: 0.0504312, slew_ns, miss: slew_ns / 0.1 - 1.0 };
+    let p = PathResult {
+        crpr_common_point: "clk_root/X".into(),
+        spice_arrival: vec![],
+        sdf_arrival: vec![],
+        compares: vec![],
+        files: vec![],
+        port_drive: vec![row("clk", Edge::Rise, true, 0.100034), row("clk", Edge::Fall, false, 0.1213), row("din", Edge::Rise, true, 0.09987)],
+    };
+    let res = RunResult { path: Some(p.clone()), ..RunResult::default() };
+    let text = markdown(&spec, &res);
+    assert!(text.contains("| port | edge | tuned | target ns | capacitor pF | ngspice slew ns | miss |"), "{text}");
+    assert!(text.contains("| clk | rise | yes | 0.1000 | 0.05043 | 0.10003 | +0.034% |"), "{text}");
+    assert!(text.contains("| clk | fall | no | 0.1000 | 0.05043 | 0.12130 | +21.300% |"), "{text}");
+    assert!(text.contains("| din | rise | yes | 0.1000 | 0.05043 | 0.09987 | -0.130% |"), "{text}");
+    assert!(text.contains("pre-driver sky130_fd_sc_hd__inv_6") && text.contains("within 1% of it"), "{text}");
+    // The table sits in the path section, before the SDF round trip.
+    assert!(text.find("## Spine path").unwrap() < text.find("| port | edge").unwrap() && text.find("| port | edge").unwrap() < text.find("round trip").unwrap());
+    let none = RunResult { path: Some(PathResult { port_drive: vec![], ..p }), ..RunResult::default() };
+    assert!(!markdown(&spec, &none).contains("| port | edge"));
 }
 
 fn library(missing: &[&str]) -> LibraryResult {

@@ -78,6 +78,7 @@ fn path_side_by_side_gives_each_librarys_own_errors() {
         sdf_arrival: vec![],
         compares: vec![pc("kit", 1.5), pc("eclat", 1.01), pc("eclat extracted, ramp input", 0.97)],
         files: vec![],
+        port_drive: vec![],
     };
     let text = path_side_by_side(&p);
     assert!(text.contains("| eclat (gated) error ps | eclat extracted, ramp input error ps |"), "{text}");

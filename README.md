@@ -257,6 +257,20 @@ judges it.
   the data input din (spec [sdc]: the min covers the clock insertion delay to
   ff_launch/CLK plus the flop's hold requirement with margin), none on the
   clock port or on the set_case_analysis inputs; derates 1.0.
+- ngspice drives the switching ports (clk and din; the set_case_analysis
+  inputs are DC sources) as the tables and OpenSTA assume, not with an ideal
+  ramp: each through the spec's pre-driver (`sample.input.predriver`, inv_6,
+  of the default kind's netlists) from a source ramp, with a capacitor on the
+  port's net tuned in the path's own ngspice session before the path
+  transient (both ends of the bracket first, then `tune_halvings` halvings in
+  log scale) so that the port's 20-80% slew is the SDC input_transition on
+  its tuned edge: the rise for clk (the edge both flops launch and capture
+  on) and for din (its edges are timed by no gate; the rise is its first
+  edge, so its tuning runs are the shortest). The other edge runs with the
+  same capacitor (a gate's fall is faster) and is reported. The path run
+  measures every port edge again; a tuned edge more than `slew_tolerance`
+  (1%) off, or a target the chain cannot reach, is an error naming the port
+  and edge. The report's path section gives each port's tuning and miss.
 - The CRPR common point (clk_root/X) is found from the built clock paths and
   checked against the last pin the launch and capture clock paths OpenSTA
   reports share.
@@ -280,9 +294,9 @@ judges it.
   code (tests/common/literal.rs: a combinational cell, a flop, pin capacitance
   by charge and by RC time; the whole spine's deck in tests/pathsim.rs),
   tightly enough that a factor of 2 or rise and fall swapped fail (each test
-  says its tolerance), but for the spine's wire stages after Q falls (0.05 to
-  0.31 ps), which the path deck's crossing times, printed to six significant
-  digits near 10.5 ns (0.1 ps), cannot resolve; the OpenSTA
+  says its tolerance), the spine's wire stages too (0.04 to 0.34 ps, within
+  0.01 ps at both events: the path deck's crossing times resolve below
+  1e-19 s, see src/sim/pathsim.rs); the OpenSTA
   tests compare the parsed report with OpenSTA's own arrival query. The
   golden-file checks of the written Verilog, SPEF, SDC and SDF
   (`regression_check_case`) compare with files an earlier version wrote: they
