@@ -200,3 +200,20 @@ fn spine_simulation_arrivals_and_stages() {
         }
     }
 }
+
+/// A slew target the pre-driver cannot reach stops the path session after the
+/// bracket's two ends of the first port (the clock's): with tune_cap_max_pf
+/// at 5 fF the clock port's rise stays faster than 0.1 ns at both ends, and
+/// the run fails naming the port, the edge and both ends' slews; the path
+/// transient never runs.
+#[test]
+fn unreachable_port_slew_names_the_port_and_edge() {
+    let (mut s, p) = spine_run::spine();
+    s.sample.input.tune_cap_max_pf = 0.005;
+    let (r, dir) = spine_run::run_spine_with("test_path_unreachable", &s, &p);
+    let e = r.unwrap_err();
+    assert!(e.contains("port clk, rise edge tuned to 0.1 ns") && e.contains("out of the pre-driver's reach") && e.contains("tune_cap_max_pf = 0.005 pF"), "{e}");
+    let tune = std::fs::read_to_string(dir.join("path_tune.txt")).unwrap();
+    assert_eq!(tune.lines().count(), 1, "{tune}");
+    assert!(!dir.join("path_res.txt").exists(), "the path transient ran");
+}

@@ -46,13 +46,19 @@ pub fn predriver(spec: &Spec, nl: &BTreeMap<String, PathBuf>) -> eclat::sim::pre
 /// spec's pre-driver, and returns it with that folder.
 pub fn run_spine(dir_name: &str) -> (Spec, Path, PathRun, PathBuf) {
     let (s, p) = spine();
+    let (run, dir) = run_spine_with(dir_name, &s, &p);
+    (s, p, run.unwrap(), dir)
+}
+
+/// [`run_spine`] with the spec `s` and its path `p`: the path run's result
+/// (an error as the product gives it) and the run folder.
+pub fn run_spine_with(dir_name: &str, s: &Spec, p: &Path) -> (Result<PathRun, String>, PathBuf) {
     let h = common::kit_header();
     let dir = common::run_dir(dir_name);
-    let nl = kit_netlists(&s, &dir);
-    let pd = predriver(&s, &nl);
+    let nl = kit_netlists(s, &dir);
+    let pd = predriver(s, &nl);
     let files: Vec<PathBuf> = nl.values().cloned().collect();
-    let models = common::models(&s, &files, &dir);
-    let inp = PathSimInput { spec: &s, path: &p, header: &h, netlists: &nl, models: &models, max_step_ns: s.sample.path_max_step_ns, predriver: &pd };
-    let run = run_path(&inp, &dir).unwrap();
-    (s.clone(), p.clone(), run, dir)
+    let models = common::models(s, &files, &dir);
+    let inp = PathSimInput { spec: s, path: p, header: &h, netlists: &nl, models: &models, max_step_ns: s.sample.path_max_step_ns, predriver: &pd };
+    (run_path(&inp, &dir), dir)
 }
