@@ -145,13 +145,15 @@ fn literal_spine(dir: &std::path::Path) -> (Vec<Vec<f64>>, [f64; 2]) {
 /// step 1 ps, both drive the ports through an inv_6 with a capacitor tuned to
 /// a 100 ps rise): every stage delay (nine: five on the clock path, four on the
 /// data path, four of them wires) and the arrival at ff_capture/D within 0.1%
-/// or 0.01 ps of the literal deck's. The product's crossing times resolve
+/// or 3 fs of the literal deck's. The product's crossing times resolve
 /// below 1e-19 s (the seven digits ngspice keeps of a meas result, and the
 /// rest measured from them), the literal deck's differences to the clock
-/// port's crossing are echoed to six digits (1 fs at 0.66 ns), so 0.01 ps is
-/// ten times what either resolves, at both events. A factor of 2 on any stage fails at both
-/// events (each stage, the shortest a wire of 0.04 ps, is asserted longer than
-/// twice the allowance). Q rise and Q fall swapped fail: the literal arrivals
+/// port's crossing are echoed to six digits (1 fs at 0.66 ns, so a stage of
+/// two of them is within 1 fs), so 3 fs is three times what the literal deck
+/// resolves, at both events; crossings kept to seven digits only (10 fs near
+/// 10.6 ns) do not hold it. A factor of 2 on any stage fails at both events
+/// (each stage, the shortest a wire of 0.047 ps, is asserted longer than twice
+/// the allowance). Q rise and Q fall swapped fail: the literal arrivals
 /// for the two edges lie more than twice the allowance apart (asserted), as do
 /// the flop's and a2bb2o_1's delays. The stage delays add up to the arrival.
 /// The ports' capacitors: the product's (a bisection of 12 halvings of
@@ -164,7 +166,7 @@ fn spine_simulation_arrivals_and_stages() {
     let (_, p, run, dir) = spine_run::run_spine("test_path_sim");
     let (lit, caps) = literal_spine(&dir);
     let rel = 0.001;
-    let abs = 0.00001;
+    let abs = 0.000003;
     for (e, q) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
         let allow = |b: f64| (rel * b.abs()).max(abs);
         let arr = run.arrival(&p, q).unwrap();
@@ -175,7 +177,7 @@ fn spine_simulation_arrivals_and_stages() {
         let sum: f64 = st.iter().map(|x| x.delay_ns).sum();
         for (k, x) in st.iter().enumerate() {
             let want = lit[e][k + 1] - lit[e][k];
-            eprintln!("{:>5} {:?} {} -> {} {:.6} ns, literal {:.6} ns", q.word(), x.kind, x.from, x.to, x.delay_ns, want);
+            eprintln!("{:>5} {:?} {} -> {} {:.7} ns, literal {:.7} ns ({:+.2} fs)", q.word(), x.kind, x.from, x.to, x.delay_ns, want, 1e6 * (x.delay_ns - want));
             assert!((x.delay_ns - want).abs() <= allow(want), "Q {}: stage {} -> {}: {} ns, literal deck {want} ns", q.word(), x.from, x.to, x.delay_ns);
             assert!(want > 2.0 * allow(want), "stage {} -> {}: {want} ns too short for a factor of 2 to fail", x.from, x.to);
         }

@@ -294,9 +294,10 @@ judges it.
   code (tests/common/literal.rs: a combinational cell, a flop, pin capacitance
   by charge and by RC time; the whole spine's deck in tests/pathsim.rs),
   tightly enough that a factor of 2 or rise and fall swapped fail (each test
-  says its tolerance), the spine's wire stages too (0.04 to 0.34 ps, within
-  0.01 ps at both events: the path deck's crossing times resolve below
-  1e-19 s, see src/sim/pathsim.rs); the OpenSTA
+  says its tolerance), the spine's wire stages too (0.047 to 0.34 ps, held
+  to 3 fs at both events: the path deck's crossing times resolve below
+  1e-19 s, see src/sim/pathsim.rs; crossings kept to the seven digits ngspice
+  keeps of a meas result, 10 fs near 10.6 ns, fail it); the OpenSTA
   tests compare the parsed report with OpenSTA's own arrival query. The
   golden-file checks of the written Verilog, SPEF, SDC and SDF
   (`regression_check_case`) compare with files an earlier version wrote: they
