@@ -254,7 +254,9 @@ pub struct InputSpec {
     /// The direct runs' tuning runs: the same for their own tuning.
     pub direct_tune_step_fraction: f64,
     /// The measured 20-80% slew at the cell's input pin may differ from the
-    /// table's index_1 value by at most this fraction of it.
+    /// table's index_1 value by at most this fraction of it; the spine path
+    /// run's ports (driven by the same pre-driver) hold their tuned edge to
+    /// it against the SDC input_transition.
     pub slew_tolerance: f64,
     /// The normalized voltage levels (fractions of the supply; for a
     /// falling edge, 1 minus the voltage over the supply) at which the pin's
