@@ -50,7 +50,11 @@ impl Record {
     /// six-digit `echo` prints exactly), and `{key}_fps`, the fraction of a
     /// picosecond left (in [0, 1), printed to six digits: 1e-18 s). ngspice's
     /// `echo` gives six significant digits only, so an absolute crossing time
-    /// near 10 ns echoed whole would be quantized at 10 fs. A whole part that
+    /// near 10 ns echoed whole would be quantized at 10 fs. The split keeps
+    /// what the vector holds; a `meas` result is itself stored to seven
+    /// significant digits, so a crossing must be measured with
+    /// [`fine_crossing`] (a second `meas` for the rest) to resolve below
+    /// 1 fs. A whole part that
     /// is not an integer or too large, or a fraction outside [0, 1], is an
     /// error naming `what`; a failed measurement as in [`Record::get`].
     pub fn fine(&self, key: &str, what: &str) -> Result<f64, String> {
