@@ -59,8 +59,8 @@ fn an_ngspice_that_writes_no_log_is_named_with_a_hint_once() {
     let n: usize = e["eclat run: ERROR: ".len()..].split(' ').next().unwrap().parse().unwrap_or_else(|_| panic!("{e}"));
     assert!(n >= 2, "{e}");
     assert!(e.contains(&format!("{n} of {n} ngspice jobs failed; job 0 (")), "{e}");
-    assert!(e.contains(&format!("ngspice ({}) exited 0 but wrote no ngspice log ", fake.display())), "{e}");
-    assert!(e.contains("is it ngspice? It printed: garbage -b ") && e.contains("| more garbage"), "{e}");
+    assert!(e.contains(&format!("ngspice ({}): is it ngspice? It exited 0 but wrote no ngspice log ", fake.display())), "{e}");
+    assert!(e.contains(". It printed: garbage -b ") && e.contains("| more garbage"), "{e}");
     assert!(e.contains(&format!("; and {} other jobs failed the same way; their files and logs are in ", n - 1)), "{e}");
     assert!(e.contains("/sim/w0/ .. ") && e.contains("/sim/w1/"), "{e}");
     // The hint once, not once a job.
@@ -77,8 +77,11 @@ fn an_ngspice_that_writes_a_log_of_garbage_is_named_with_a_hint() {
     assert_eq!(code, Some(1), "{err}");
     let lines = error_lines(&err);
     let e = lines.iter().find(|l| l.starts_with("eclat run: ERROR: ")).unwrap_or_else(|| panic!("{err}"));
-    assert!(e.contains(&format!("ngspice ({}) wrote a log ", fake.display())), "{e}");
-    assert!(e.contains("with no line of ngspice's own in it (no 'Circuit:' line, no 'ngspice-NN done' line): is it ngspice? Its log begins: garbage line 0 x"), "{e}");
+    assert!(e.contains(&format!("ngspice ({}): is it ngspice? It wrote a log ", fake.display())), "{e}");
+    // The pool's summary may leave out the middle of the job's message (the
+    // hint stays at its head); the log's first lines stay at its end.
+    assert!(e.contains("with no line of ngspice's own in it (no 'Circuit:' line"), "{e}");
+    assert!(e.contains("| garbage line 1 x"), "{e}");
     assert!(e.contains("other jobs failed the same way"), "{e}");
 }
 
@@ -90,7 +93,7 @@ fn a_magic_that_prints_garbage_is_named_with_a_hint() {
     assert_eq!(code, Some(1), "{err}");
     let lines = error_lines(&err);
     let e = lines.iter().find(|l| l.starts_with("eclat run: ERROR: ")).unwrap_or_else(|| panic!("{err}"));
-    assert!(e.contains(&format!("magic ({}) printed no Magic banner ('Magic N.N revision ...'): is it magic? It printed: garbage yyy", fake.display())), "{e}");
+    assert!(e.contains(&format!("magic ({}): is it magic? It printed no Magic banner ('Magic N.N revision ...'). It printed: garbage yyy", fake.display())), "{e}");
 }
 
 #[test]
@@ -118,7 +121,7 @@ fn an_opensta_or_yosys_that_prints_garbage_is_named_with_a_hint() {
         ("yosys read", yosys, "yosys", "printed no Yosys banner ('Yosys Open SYnthesis Suite')"),
     ] {
         let e = r.expect_err(what);
-        assert!(e.contains(&format!("{tool} ({}) {banner}: is it {tool}? It printed: garbage zzz", fake.display())), "{what}: {e}");
+        assert!(e.contains(&format!("{tool} ({}): is it {tool}? It {banner}. It printed: garbage zzz", fake.display())), "{what}: {e}");
         assert!(e.chars().count() <= LONGEST, "{what}: {} characters", e.chars().count());
     }
 }

@@ -66,10 +66,12 @@ pub fn exe(tool: &str) -> String {
     crate::tools::find(tool).map(|p| p.display().to_string()).unwrap_or_else(|_| tool.to_string())
 }
 
-/// The message for a tool whose output is not its own: `<tool> (<exe>)
-/// <what>: is it <tool>? <shown>` (what it wrote, as the caller gives it).
+/// The message for a tool whose output is not its own: `<tool> (<exe>): is
+/// it <tool>? It <what>. <shown>` (what it wrote, as the caller gives it).
+/// The hint comes right after the executable, so that a summary that leaves
+/// out the middle of a long message keeps it.
 pub fn not_the_tool(tool: &str, exe: &str, what: &str, shown: &str) -> String {
-    cap(&format!("{tool} ({exe}) {what}: is it {tool}? {shown}"), MAX_LINE)
+    cap(&format!("{tool} ({exe}): is it {tool}? It {what}. {shown}"), MAX_LINE)
 }
 
 /// The words that give a failure its shape: from the first tool name in

@@ -104,6 +104,6 @@ fn a_pool_summary_is_capped_but_keeps_where_the_logs_are() {
 #[test]
 fn not_the_tool_names_the_tool_its_executable_and_the_hint() {
     let m = not_the_tool("ngspice", "/x/fake", "wrote no log run.log", "It printed: hello");
-    assert_eq!(m, "ngspice (/x/fake) wrote no log run.log: is it ngspice? It printed: hello");
+    assert_eq!(m, "ngspice (/x/fake): is it ngspice? It wrote no log run.log. It printed: hello");
     assert!(not_the_tool("sta", "/x", "w", &"y".repeat(10_000)).chars().count() <= MAX_LINE);
 }
