@@ -147,6 +147,52 @@ pub struct RunResult {
     /// when the run stopped before its gates.
     #[serde(default)]
     pub known: Option<crate::judge::known::KnownVerdict>,
+    /// The ngspice pool's progress lines (the estimate of the time left each
+    /// gave) and its sessions' measured and expected lengths by class; None
+    /// when the pool did not start.
+    #[serde(default)]
+    pub pool_progress: Option<PoolProgress>,
+}
+
+/// What a pool's progress lines said and what its sessions took: for the
+/// report's table of the estimate's error.
+#[derive(Debug, Clone, Default, PartialEq, Serialize, Deserialize)]
+pub struct PoolProgress {
+    /// Sessions in the pool.
+    pub sessions: usize,
+    /// Workers.
+    pub workers: usize,
+    /// Wall time from the pool's start to its last session's end, s (0 while
+    /// it runs).
+    pub wall_s: f64,
+    /// Every line that gave an estimate of the time left, in the order
+    /// printed.
+    pub estimates: Vec<EtaLine>,
+    /// The ended sessions by class: count, wall time and expected length.
+    pub classes: Vec<ClassTime>,
+}
+
+/// One progress line's estimate.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Serialize, Deserialize)]
+pub struct EtaLine {
+    /// Wall time since the pool's start when the line was printed, s.
+    pub elapsed_s: f64,
+    /// The time left it gave, s.
+    pub left_s: f64,
+}
+
+/// The ended sessions of one class of a pool (see
+/// [`crate::sim::pool::Task::class`]).
+#[derive(Debug, Clone, Default, PartialEq, Serialize, Deserialize)]
+pub struct ClassTime {
+    /// The class.
+    pub class: String,
+    /// Sessions ended.
+    pub sessions: usize,
+    /// Their wall times summed, s.
+    pub seconds: f64,
+    /// Their expected lengths summed (the unit of [`crate::sim::cost`]).
+    pub cost: f64,
 }
 
 /// Points and transient runs of one session kind of a netlist kind's

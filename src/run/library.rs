@@ -237,6 +237,7 @@ pub fn check_tasks<'a>(inp: &KindInputs<'a>, fine: &'a Spec, nets: &Netlists, mo
     }
     for t in tasks.iter_mut() {
         t.label = format!("step check: {}", t.label);
+        t.class = format!("step check: {}", t.class);
     }
     Ok(tasks)
 }

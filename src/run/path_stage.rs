@@ -129,7 +129,7 @@ pub fn sim_task<'a>(
 ) -> Result<crate::sim::pool::Task<'a, PathRun>, String> {
     let inp = PathSimInput { spec, path: &spine.path, header, netlists, models, max_step_ns: spec.sample.path_max_step_ns };
     let cost = pathsim::expected_length(&inp)?;
-    Ok(crate::sim::pool::Task::new(format!("path {} (ngspice)", spine.path.module), cost, move |dir: &Path| pathsim::run_path(&inp, dir)))
+    Ok(crate::sim::pool::Task::new(format!("path {} (ngspice)", spine.path.module), cost, move |dir: &Path| pathsim::run_path(&inp, dir)).in_class("path"))
 }
 
 /// The path stages after the path run: the SDF written from `run`, OpenSTA with

@@ -6,6 +6,7 @@
 //! ABC's warnings, what was left out, and the stage times.
 
 mod accuracy;
+mod progress;
 
 use crate::judge::gate::Gate;
 use crate::judge::step::{self, EntryChange, GroupChange};
@@ -451,6 +452,7 @@ pub fn markdown(spec: &Spec, res: &RunResult) -> String {
     for c in &res.checks {
         let _ = writeln!(s, "- {c}");
     }
+    s.push_str(&progress::progress_section(res));
     let _ = writeln!(s, "\n## Stage wall and CPU times\n");
     let _ = writeln!(s, "CPU: this process and the tools it ran (ngspice, OpenSTA, Magic, Netgen, Yosys), from /proc/self/stat.\n");
     for (i, (n, t)) in res.stage_seconds.iter().enumerate() {

@@ -561,6 +561,13 @@ fn to_tasks<'a>(spec: &'a Spec, header: &LibHeader, jobs: Vec<Job<'a>>) -> Resul
             }
         }
         let cost = job_cost(spec, &th, &lj.job, n)?;
+        let class = match (&lj.job.kind, lj.job.drive.is_some()) {
+            (Kind::Caps, _) => "characterize capacitance",
+            (Kind::Flop { .. }, true) => "characterize flop gate",
+            (Kind::Flop { .. }, false) => "characterize flop ramp",
+            (Kind::Comb { .. }, true) => "characterize comb gate",
+            (Kind::Comb { .. }, false) => "characterize comb ramp",
+        };
         let job = lj.job;
         out.push(Task::new(lj.label, cost, move |dir: &Path| {
             ngspice::prepare_dir(spec, dir)?;
@@ -571,7 +578,7 @@ fn to_tasks<'a>(spec: &'a Spec, header: &LibHeader, jobs: Vec<Job<'a>>) -> Resul
                 (Kind::Flop { .. }, Some(d)) => gate::flop_job(spec, &th, &job, d, dir).map(|(r, a, g)| JobOut::Run(r, SESSION_KINDS[1], a, g)),
                 (Kind::Caps, _) => cap_job(spec, &th, &job, dir).map(|(c, a)| JobOut::Caps(c, a)),
             }
-        }));
+        }).in_class(class));
     }
     Ok(out)
 }

@@ -5,18 +5,24 @@
 //! reported, not only the first. Limits are by count (workers, tasks); there
 //! are no timers.
 //!
-//! Each task carries a label and an expected length (its cost, in a unit the
+//! Each task carries a label, an expected length (its cost, in a unit the
 //! tasks of one pool share: the run's ngspice sessions use simulated time
-//! points times devices, see [`crate::sim::cost`]). When a task ends, the worker
-//! that ran it prints one progress line to stderr (see [`progress_line`]): the
-//! task's place among the tasks ended so far, its label, the wall time since the
-//! pool started and an estimate of the time left (see [`eta_seconds`]). The
-//! pool reads the clock when a task starts and ends; it starts no thread of its
-//! own beyond the workers.
+//! points times devices, see [`crate::sim::cost`]) and a class (what kind of
+//! session it is). The pool prints a line when it starts (tasks, workers),
+//! one as each task starts (see [`start_line`]) and one as each ends (see
+//! [`progress_line`]): the task's place among the tasks ended so far, its
+//! label, the wall time since the pool started and an estimate of the time
+//! left (see [`eta`]: the rest of the schedule played out with the lengths
+//! scaled by measured over expected of the tasks ended, by class). The lines
+//! go to a [`Watch`], which also records each estimate. The pool reads the
+//! clock when a task starts and ends; it starts no thread of its own beyond
+//! the workers.
+
+pub mod eta;
 
 use std::path::{Path, PathBuf};
+use crate::results::{EtaLine, PoolProgress};
 use std::sync::Mutex;
-use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
 
 /// A job and the label its progress line and error name it by (the cell, the
@@ -40,6 +46,10 @@ pub struct Task<'a, T> {
     /// Expected length, in a unit shared by the tasks of one pool; only the
     /// order matters for the start order, the ratios for the estimate left.
     pub cost: f64,
+    /// What kind of session it is (the estimate of the time left scales the
+    /// expected lengths of each class by its own ended tasks; see
+    /// [`eta::Rates`]); empty unless set with [`Task::in_class`].
+    pub class: String,
     /// The work.
     pub run: TaskFn<'a, T>,
 }
@@ -47,14 +57,20 @@ pub struct Task<'a, T> {
 impl<'a, T: 'a> Task<'a, T> {
     /// A task from its parts.
     pub fn new(label: String, cost: f64, run: impl Fn(&Path) -> Result<T, String> + Send + Sync + 'a) -> Task<'a, T> {
-        Task { label, cost, run: Box::new(run) }
+        Task { label, cost, class: String::new(), run: Box::new(run) }
+    }
+
+    /// The same task in the class `class` (see [`Task::class`]).
+    pub fn in_class(mut self, class: impl Into<String>) -> Task<'a, T> {
+        self.class = class.into();
+        self
     }
 
     /// The same task with its result passed through `f` (to gather tasks of
     /// several kinds into one pool).
     pub fn map<U: 'a>(self, f: impl Fn(T) -> U + Send + Sync + 'a) -> Task<'a, U> {
         let run = self.run;
-        Task { label: self.label, cost: self.cost, run: Box::new(move |d: &Path| run(d).map(&f)) }
+        Task { label: self.label, cost: self.cost, class: self.class, run: Box::new(move |d: &Path| run(d).map(&f)) }
     }
 }
 
@@ -91,86 +107,129 @@ pub fn number_chunks(keys: &[String]) -> Vec<String> {
         .collect()
 }
 
-/// Estimated seconds left: the wall time per unit of expected length of the
-/// tasks ended so far times the length left, shared among the workers (a
-/// worker count of 0 counts as 1). 0 when nothing is left. With every task of
-/// length 1 this is the mean task time times the tasks left.
-pub fn eta_seconds(s_per_unit: f64, units_left: f64, workers: usize) -> f64 {
-    if units_left <= 0.0 {
-        return 0.0;
-    }
-    s_per_unit * units_left / workers.max(1) as f64
+/// The line a pool prints as it starts, before any task runs:
+/// `[<stage>] <n> jobs on <workers> workers, longest first; a line as each
+/// starts and as each ends, the time left from the first end on`.
+pub fn pool_line(stage: &str, n: usize, workers: usize) -> String {
+    let w = if workers == 1 { "worker" } else { "workers" };
+    format!("[{stage}] {n} jobs on {workers} {w}, longest first; a line as each starts and as each ends, the time left from the first end on")
+}
+
+/// The line of the k-th task to start of n, on worker `w`:
+/// `[<stage>] start k/n on w<w>: <label>`.
+pub fn start_line(stage: &str, k: usize, n: usize, worker: usize, label: &str) -> String {
+    format!("[{stage}] start {k}/{n} on w{worker}: {label}")
 }
 
 /// The progress line of the k-th job to end of n:
-/// `[<stage>] job k/n done: <label>; <elapsed> s elapsed, about <eta> s left`
-/// ("failed" in place of "done" for a job that failed). Elapsed is given to a
-/// tenth of a second, the estimate to the second.
-pub fn progress_line(stage: &str, k: usize, n: usize, label: &str, ok: bool, job_s: f64, elapsed_s: f64, eta_s: f64) -> String {
+/// `[<stage>] job k/n done in <job> s: <label>; <elapsed> s elapsed, about <eta> s left`
+/// ("failed" in place of "done" for a job that failed; "time left not known
+/// yet" while no ended job gives a rate, see [`eta::left_s`]). Times are given
+/// to a tenth of a second, the estimate to the second.
+#[allow(clippy::too_many_arguments)]
+pub fn progress_line(stage: &str, k: usize, n: usize, label: &str, ok: bool, job_s: f64, elapsed_s: f64, eta_s: Option<f64>) -> String {
     let how = if ok { "done" } else { "failed" };
-    format!("[{stage}] job {k}/{n} {how} in {job_s:.1} s: {label}; {elapsed_s:.1} s elapsed, about {eta_s:.0} s left")
+    let left = match eta_s {
+        Some(e) => format!("about {e:.0} s left"),
+        None => "time left not known yet".to_string(),
+    };
+    format!("[{stage}] job {k}/{n} {how} in {job_s:.1} s: {label}; {elapsed_s:.1} s elapsed, {left}")
 }
 
-/// Tasks ended so far, the sum of their wall times and of their expected
-/// lengths.
-#[derive(Debug, Clone, Copy, Default, PartialEq)]
-pub struct Tally {
+/// Where a pool's lines go, and what it records of them: each estimate of
+/// the time left, the pool's wall time and its ended tasks by class.
+pub struct Watch<'s> {
+    /// Prints one line.
+    pub print: &'s (dyn Fn(&str) + Sync),
+    /// The record, filled in as the pool runs.
+    pub record: PoolProgress,
+}
+
+impl Watch<'static> {
+    /// Lines to standard error (best effort, see [`crate::console::err`]).
+    pub fn console() -> Watch<'static> {
+        Watch { print: &crate::console::err, record: PoolProgress::default() }
+    }
+}
+
+/// What the workers share under one lock: the next place in the start
+/// order, the task each worker runs and since when, and what has ended.
+struct State {
+    /// Place in the start order of the next task to start.
+    next: usize,
+    /// Per worker: the task it runs and when it started.
+    running: Vec<Option<(usize, Instant)>>,
     /// Tasks ended.
-    pub ended: usize,
-    /// Sum of their wall times, s.
-    pub busy_s: f64,
-    /// Sum of their expected lengths.
-    pub cost_done: f64,
+    ended: usize,
+    /// Seconds per unit of the ended tasks, by class.
+    rates: eta::Rates,
+    /// Every estimate given.
+    estimates: Vec<EtaLine>,
 }
 
-impl Tally {
-    /// Counts one more ended task of `job_s` seconds and expected length
-    /// `cost`; returns its place k (1-based).
-    pub fn add(&mut self, job_s: f64, cost: f64) -> usize {
-        self.ended += 1;
-        self.busy_s += job_s;
-        self.cost_done += cost;
-        self.ended
-    }
-
-    /// Mean wall time of the ended tasks, s (0 before any has ended).
-    pub fn mean_s(&self) -> f64 {
-        if self.ended == 0 { 0.0 } else { self.busy_s / self.ended as f64 }
-    }
-
-    /// Wall time per unit of expected length of the ended tasks (their mean
-    /// time when no length is known yet).
-    pub fn s_per_unit(&self) -> f64 {
-        if self.cost_done > 0.0 { self.busy_s / self.cost_done } else { self.mean_s() }
-    }
-}
-
-/// What the workers share to print progress.
-struct Progress<'a> {
-    stage: &'a str,
-    n: usize,
-    /// Sum of every task's expected length.
-    total_cost: f64,
+/// The pool's schedule and the lines it prints.
+struct Progress<'p, 'a, T> {
+    stage: &'p str,
+    tasks: &'p [Task<'a, T>],
+    order: &'p [usize],
     workers: usize,
     t0: Instant,
-    tally: Mutex<Tally>,
+    print: &'p (dyn Fn(&str) + Sync),
+    state: Mutex<State>,
 }
 
-impl Progress<'_> {
-    /// Counts an ended task and prints its line (under the lock, so the lines
-    /// come out in the order of k).
-    fn ended(&self, label: &str, ok: bool, job_s: f64, cost: f64) {
-        let mut t = self.tally.lock().unwrap_or_else(|e| e.into_inner());
-        crate::console::err(&self.count(&mut t, label, ok, job_s, cost, self.t0.elapsed().as_secs_f64()));
+impl<T> Progress<'_, '_, T> {
+    fn lock(&self) -> std::sync::MutexGuard<'_, State> {
+        self.state.lock().unwrap_or_else(|e| e.into_inner())
     }
 
-    /// Counts an ended task of `job_s` seconds and expected length `cost` in
-    /// `t` and gives its line, with `elapsed_s` since the pool started.
-    fn count(&self, t: &mut Tally, label: &str, ok: bool, job_s: f64, cost: f64, elapsed_s: f64) -> String {
-        let k = t.add(job_s, cost);
-        let left = if k >= self.n { 0.0 } else { (self.total_cost - t.cost_done).max(0.0) };
-        let eta = eta_seconds(t.s_per_unit(), left, self.workers);
-        progress_line(self.stage, k, self.n, label, ok, job_s, elapsed_s, eta)
+    /// The next task for worker `k` in the start order, marked running, and
+    /// its start line printed; None when every task has started.
+    fn take(&self, k: usize) -> Option<usize> {
+        let mut st = self.lock();
+        let pos = st.next;
+        let &i = self.order.get(pos)?;
+        st.next += 1;
+        st.running[k] = Some((i, Instant::now()));
+        (self.print)(&start_line(self.stage, pos + 1, self.order.len(), k, &self.tasks[i].label));
+        Some(i)
+    }
+
+    /// Counts task `i`, run by worker `k` for `job_s` seconds, as ended and
+    /// prints its line with the estimate of the time left (under the lock, so
+    /// the lines come out in the order of the count).
+    fn ended(&self, k: usize, i: usize, ok: bool, job_s: f64) {
+        let mut st = self.lock();
+        st.running[k] = None;
+        st.ended += 1;
+        let t = &self.tasks[i];
+        st.rates.add(&t.class, job_s, t.cost);
+        let now = Instant::now();
+        let elapsed_s = now.duration_since(self.t0).as_secs_f64();
+        let left = self.left_s(&st, now);
+        if let Some(l) = left {
+            st.estimates.push(EtaLine { elapsed_s, left_s: l });
+        }
+        (self.print)(&progress_line(self.stage, st.ended, self.order.len(), &t.label, ok, job_s, elapsed_s, left));
+    }
+
+    /// The time left at `now` (see [`eta::left_s`]): the running tasks with
+    /// the time each has run, then the tasks not started in start order; 0
+    /// when every task has ended.
+    fn left_s(&self, st: &State, now: Instant) -> Option<f64> {
+        if st.ended >= self.order.len() {
+            return Some(0.0);
+        }
+        let mut open = Vec::new();
+        for &(i, since) in st.running.iter().flatten() {
+            let t = &self.tasks[i];
+            open.push(eta::Open { class: &t.class, cost: t.cost, ran_s: Some(now.saturating_duration_since(since).as_secs_f64()) });
+        }
+        for &i in &self.order[st.next.min(self.order.len())..] {
+            let t = &self.tasks[i];
+            open.push(eta::Open { class: &t.class, cost: t.cost, ran_s: None });
+        }
+        eta::left_s(&st.rates, &open, self.workers)
     }
 }
 
@@ -200,12 +259,13 @@ where
 /// `stage` as each ends. Returns the results in task order, or one error
 /// listing every task that failed (by task index, label and message).
 pub fn run_tasks<T: Send>(stage: &str, workers: usize, root: &Path, tasks: Vec<Task<T>>) -> Result<Vec<T>, String> {
-    Ok(run_tasks_timed(stage, workers, root, tasks)?.into_iter().map(|(r, _)| r).collect())
+    Ok(run_tasks_timed(stage, workers, root, tasks, &mut Watch::console())?.into_iter().map(|(r, _)| r).collect())
 }
 
 /// [`run_tasks`], each result with the wall time (s) its task took, the one
-/// its progress line counted.
-pub fn run_tasks_timed<T: Send>(stage: &str, workers: usize, root: &Path, tasks: Vec<Task<T>>) -> Result<Vec<(T, f64)>, String> {
+/// its progress line counted; the lines go to `watch`, whose record holds
+/// the pool's estimates when it returns (whether or not a task failed).
+pub fn run_tasks_timed<T: Send>(stage: &str, workers: usize, root: &Path, tasks: Vec<Task<T>>, watch: &mut Watch) -> Result<Vec<(T, f64)>, String> {
     let n = tasks.len();
     if n == 0 {
         return Ok(Vec::new());
@@ -213,7 +273,6 @@ pub fn run_tasks_timed<T: Send>(stage: &str, workers: usize, root: &Path, tasks:
     let workers = workers.max(1).min(n);
     let costs: Vec<f64> = tasks.iter().map(|t| t.cost).collect();
     let order = start_order(&costs);
-    let next = AtomicUsize::new(0);
     let slots: Vec<Mutex<Option<(Result<T, String>, f64)>>> = (0..n).map(|_| Mutex::new(None)).collect();
     let mut setup_errors = Vec::new();
     for k in 0..workers {
@@ -225,29 +284,28 @@ pub fn run_tasks_timed<T: Send>(stage: &str, workers: usize, root: &Path, tasks:
     if !setup_errors.is_empty() {
         return Err(setup_errors.join("; "));
     }
-    let total_cost = costs.iter().filter(|c| c.is_finite()).sum();
-    let progress = Progress { stage, n, total_cost, workers, t0: Instant::now(), tally: Mutex::new(Tally::default()) };
+    (watch.print)(&pool_line(stage, n, workers));
+    let state = State { next: 0, running: vec![None; workers], ended: 0, rates: eta::Rates::default(), estimates: Vec::new() };
+    let progress = Progress { stage, tasks: &tasks, order: &order, workers, t0: Instant::now(), print: watch.print, state: Mutex::new(state) };
     std::thread::scope(|s| {
         for k in 0..workers {
             let d = worker_dir(root, k);
-            let (next, slots, tasks, order, progress) = (&next, &slots, &tasks, &order, &progress);
+            let (slots, tasks, progress) = (&slots, &tasks, &progress);
             s.spawn(move || {
-                loop {
-                    let pos = next.fetch_add(1, Ordering::SeqCst);
-                    if pos >= n {
-                        break;
-                    }
-                    let i = order[pos];
+                while let Some(i) = progress.take(k) {
                     let t = Instant::now();
                     let r = std::panic::catch_unwind(std::panic::AssertUnwindSafe(|| (tasks[i].run)(&d)))
                         .unwrap_or_else(|_| Err(format!("job {i} panicked")));
                     let secs = t.elapsed().as_secs_f64();
-                    progress.ended(&tasks[i].label, r.is_ok(), secs, tasks[i].cost);
+                    progress.ended(k, i, r.is_ok(), secs);
                     *slots[i].lock().unwrap() = Some((r, secs));
                 }
             });
         }
     });
+    let wall_s = progress.t0.elapsed().as_secs_f64();
+    let st = progress.state.into_inner().unwrap_or_else(|e| e.into_inner());
+    watch.record = PoolProgress { sessions: n, workers, wall_s, estimates: st.estimates, classes: st.rates.classes() };
     let mut out = Vec::with_capacity(n);
     let mut errors = Vec::new();
     for (i, slot) in slots.into_iter().enumerate() {

@@ -588,6 +588,7 @@ pub fn point_tasks<'a>(
             Some(g) if flop => gate_columns_cost(&gate_flop_columns(spec, &lv, g, points), devices, 1, &[1], g.count),
             Some(g) => gate_columns_cost(&gate_comb_columns(spec, &lv, g, cell, &job, points)?.0, devices, 2, &[1, 2], g.count),
         };
+        let class = format!("direct {} {}", if flop { "flop" } else { "comb" }, if gate.is_some() { "gate" } else { "ramp" });
         let (lv, netlist, models, gate) = (lv, netlist.to_path_buf(), models.to_path_buf(), gate.clone());
         tasks.push(Task::new(label, cost, move |dir: &Path| {
             ngspice::prepare_dir(spec, dir)?;
@@ -597,7 +598,7 @@ pub fn point_tasks<'a>(
                 (Some(g), true) => gate_flop_rows(spec, &lv, g, cell, &netlist, &models, &job, points, dir),
                 (Some(g), false) => gate_comb_rows(spec, &lv, g, cell, &netlist, &models, &job, points, dir),
             }
-        }));
+        }).in_class(class));
     }
     Ok(tasks)
 }
@@ -1460,7 +1461,8 @@ pub fn cap_task<'a>(spec: &'a Spec, header: &LibHeader, models: &Path, cell: &'a
     Ok(Task::new(format!("{} input capacitance (verify)", cell.name), cost, move |dir: &Path| {
         ngspice::prepare_dir(spec, dir)?;
         cap_rows(spec, cell, &netlist, &models, dir)
-    }))
+    })
+    .in_class("independent capacitance"))
 }
 
 /// Stop time (s) of the capacitance run.

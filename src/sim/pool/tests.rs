@@ -48,48 +48,6 @@ fn a_panic_is_an_error() {
 }
 
 #[test]
-fn eta_is_time_per_unit_times_units_left_over_workers() {
-    // 2 s a unit, 6 units left, 3 workers: two rounds of 2 s.
-    assert_eq!(eta_seconds(2.0, 6.0, 3), 4.0);
-    // Unequal counts in both roles: 10 left on 4 workers, 4 left on 10.
-    assert_eq!(eta_seconds(1.5, 10.0, 4), 3.75);
-    assert_eq!(eta_seconds(1.5, 4.0, 10), 0.6);
-    assert_eq!(eta_seconds(3.0, 1.0, 1), 3.0);
-}
-
-#[test]
-fn eta_is_zero_with_nothing_left_and_counts_zero_workers_as_one() {
-    assert_eq!(eta_seconds(5.0, 0.0, 4), 0.0);
-    assert_eq!(eta_seconds(5.0, -1.0, 4), 0.0);
-    assert_eq!(eta_seconds(5.0, 2.0, 0), 10.0);
-}
-
-#[test]
-fn tally_mean_is_over_ended_jobs_in_either_order() {
-    for order in [[1.0, 3.0, 8.0], [3.0, 1.0, 8.0]] {
-        let mut t = Tally::default();
-        assert_eq!(t.mean_s(), 0.0);
-        assert_eq!(t.add(order[0], 1.0), 1);
-        assert_eq!(t.mean_s(), order[0]);
-        assert_eq!(t.add(order[1], 1.0), 2);
-        assert_eq!(t.mean_s(), 2.0);
-        assert_eq!(t.add(order[2], 1.0), 3);
-        assert_eq!(t.mean_s(), 4.0);
-    }
-}
-
-#[test]
-fn time_per_unit_is_over_the_lengths_ended() {
-    let mut t = Tally::default();
-    assert_eq!(t.s_per_unit(), 0.0);
-    // A task of length 4 took 2 s, one of length 1 took 3 s: 5 s over 5 units.
-    t.add(2.0, 4.0);
-    assert_eq!(t.s_per_unit(), 0.5);
-    t.add(3.0, 1.0);
-    assert_eq!(t.s_per_unit(), 1.0);
-}
-
-#[test]
 fn start_order_is_longest_first_ties_in_task_order() {
     assert_eq!(start_order(&[1.0, 5.0, 3.0, 5.0, 0.5]), vec![1, 3, 2, 0, 4]);
     // The same lengths given in the other order start in the other order.
@@ -134,13 +92,17 @@ fn a_mapped_task_keeps_label_and_length() {
 #[test]
 fn progress_line_format() {
     assert_eq!(
-        progress_line("characterize", 3, 40, "sky130_fd_sc_hd__dfxtp_1 CLK->Q, chunk 2/4, 13 points", true, 4.56, 12.345, 149.6),
+        progress_line("characterize", 3, 40, "sky130_fd_sc_hd__dfxtp_1 CLK->Q, chunk 2/4, 13 points", true, 4.56, 12.345, Some(149.6)),
         "[characterize] job 3/40 done in 4.6 s: sky130_fd_sc_hd__dfxtp_1 CLK->Q, chunk 2/4, 13 points; 12.3 s elapsed, about 150 s left"
     );
     assert_eq!(
-        progress_line("verify", 1, 2, "a B1->X", false, 0.04, 0.04, 0.0),
+        progress_line("verify", 1, 2, "a B1->X", false, 0.04, 0.04, Some(0.0)),
         "[verify] job 1/2 failed in 0.0 s: a B1->X; 0.0 s elapsed, about 0 s left"
     );
+    assert_eq!(progress_line("s", 1, 2, "a", true, 1.0, 1.0, None), "[s] job 1/2 done in 1.0 s: a; 1.0 s elapsed, time left not known yet");
+    assert_eq!(start_line("ngspice", 2, 9, 1, "cell A->X"), "[ngspice] start 2/9 on w1: cell A->X");
+    assert_eq!(pool_line("ngspice", 9, 2), "[ngspice] 9 jobs on 2 workers, longest first; a line as each starts and as each ends, the time left from the first end on");
+    assert!(pool_line("s", 1, 1).contains("1 jobs on 1 worker,"));
 }
 
 #[test]
@@ -151,27 +113,6 @@ fn chunks_numbered_per_key_in_order() {
         vec!["a, chunk 1/3", "b, chunk 1/2", "a, chunk 2/3", "c", "a, chunk 3/3", "b, chunk 2/2"]
     );
     assert!(number_chunks(&[]).is_empty());
-}
-
-#[test]
-fn each_ended_job_gives_its_line_with_the_jobs_left() {
-    let p = Progress { stage: "characterize", n: 4, total_cost: 4.0, workers: 2, t0: Instant::now(), tally: Mutex::new(Tally::default()) };
-    let mut t = Tally::default();
-    // 2 s: mean 2 s, 3 jobs left on 2 workers.
-    assert_eq!(p.count(&mut t, "a", true, 2.0, 1.0, 2.0), "[characterize] job 1/4 done in 2.0 s: a; 2.0 s elapsed, about 3 s left");
-    // 6 s: mean 4 s, 2 left on 2 workers.
-    assert_eq!(p.count(&mut t, "b", false, 6.0, 1.0, 6.5), "[characterize] job 2/4 failed in 6.0 s: b; 6.5 s elapsed, about 4 s left");
-    assert_eq!(p.count(&mut t, "c", true, 1.0, 1.0, 7.0), "[characterize] job 3/4 done in 1.0 s: c; 7.0 s elapsed, about 2 s left");
-    assert_eq!(p.count(&mut t, "d", true, 1.0, 1.0, 8.0), "[characterize] job 4/4 done in 1.0 s: d; 8.0 s elapsed, about 0 s left");
-}
-
-#[test]
-fn the_estimate_left_weighs_the_lengths_left() {
-    // Lengths 6, 1, 1 (total 8): the long task ends first in 6 s (1 s a unit),
-    // 2 units are left on 1 worker: about 2 s.
-    let p = Progress { stage: "s", n: 3, total_cost: 8.0, workers: 1, t0: Instant::now(), tally: Mutex::new(Tally::default()) };
-    let mut t = Tally::default();
-    assert_eq!(p.count(&mut t, "long", true, 6.0, 6.0, 6.0), "[s] job 1/3 done in 6.0 s: long; 6.0 s elapsed, about 2 s left");
 }
 
 /// Each task sleeps a known time and measures its own wall time inside the
@@ -199,7 +140,7 @@ fn timed_results_come_back_in_task_order_with_a_time_each() {
             })
         })
         .collect();
-    let out = run_tasks_timed("test", 2, &r, tasks).unwrap();
+    let out = run_tasks_timed("test", 2, &r, tasks, &mut Watch::console()).unwrap();
     assert_eq!(out.iter().map(|((i, _), _)| *i).collect::<Vec<_>>(), vec![0, 1, 2]);
     for (k, ((i, own), pool)) in out.iter().enumerate() {
         let slept = sleeps_ms[k] as f64 / 1000.0;
@@ -207,5 +148,129 @@ fn timed_results_come_back_in_task_order_with_a_time_each() {
         assert!(pool.is_finite() && *pool >= *own, "task {i}: pool time {pool} s, less than its own time {own} s");
     }
     let bad: Vec<Task<usize>> = vec![Task::new("b".into(), 1.0, |_d: &Path| Err("no".into()))];
-    assert!(run_tasks_timed("test", 1, &r, bad).unwrap_err().contains("job 0 (b): no"));
+    assert!(run_tasks_timed("test", 1, &r, bad, &mut Watch::console()).unwrap_err().contains("job 0 (b): no"));
+}
+
+/// A sink that keeps the lines printed, in order.
+struct Lines(Mutex<Vec<String>>);
+
+impl Lines {
+    fn new() -> Lines {
+        Lines(Mutex::new(Vec::new()))
+    }
+    fn push(&self, l: &str) {
+        self.0.lock().unwrap().push(l.to_string());
+    }
+    fn take(&self) -> Vec<String> {
+        std::mem::take(&mut *self.0.lock().unwrap())
+    }
+}
+
+/// The longest task (it starts first) sleeps; a short one follows. The pool's
+/// own line and the long task's start line come before its end line, so a
+/// reader sees a line at once however long the first task runs. Checked by
+/// the order of the lines, not by a clock.
+#[test]
+fn a_line_comes_before_the_first_task_ends() {
+    let r = root("first_line");
+    let lines = Lines::new();
+    let print = |l: &str| lines.push(l);
+    let mut watch = Watch { print: &print, record: PoolProgress::default() };
+    let tasks: Vec<Task<u8>> = vec![
+        Task::new("short".into(), 1.0, |_d: &Path| Ok(1)),
+        Task::new("long".into(), 5.0, |_d: &Path| {
+            std::thread::sleep(std::time::Duration::from_millis(50));
+            Ok(2)
+        }),
+    ];
+    run_tasks_timed("t", 1, &r, tasks, &mut watch).unwrap();
+    let got = lines.take();
+    assert_eq!(got.len(), 5, "{got:?}");
+    assert_eq!(got[0], pool_line("t", 2, 1));
+    assert_eq!(got[1], "[t] start 1/2 on w0: long");
+    assert!(got[2].starts_with("[t] job 1/2 done in ") && got[2].contains(": long;"), "{got:?}");
+    assert_eq!(got[3], "[t] start 2/2 on w0: short");
+    assert!(got[4].starts_with("[t] job 2/2 done in ") && got[4].ends_with("about 0 s left"), "{got:?}");
+}
+
+/// On two workers, both start lines come before any end line.
+#[test]
+fn every_worker_prints_its_start_line() {
+    let r = root("starts");
+    let lines = Lines::new();
+    let print = |l: &str| lines.push(l);
+    let mut watch = Watch { print: &print, record: PoolProgress::default() };
+    let gate = std::sync::Barrier::new(2);
+    let tasks: Vec<Task<u8>> = (0..2u8)
+        .map(|i| {
+            let gate = &gate;
+            Task::new(format!("t{i}"), 1.0, move |_d: &Path| {
+                // Neither task ends before both have started.
+                gate.wait();
+                Ok(i)
+            })
+        })
+        .collect();
+    run_tasks_timed("t", 2, &r, tasks, &mut watch).unwrap();
+    let got = lines.take();
+    assert_eq!(got.len(), 5, "{got:?}");
+    assert!(got[1].starts_with("[t] start 1/2 on w") && got[2].starts_with("[t] start 2/2 on w"), "{got:?}");
+    assert!(got[3].starts_with("[t] job 1/2 ") && got[4].starts_with("[t] job 2/2 "), "{got:?}");
+}
+
+/// The pool's record: one estimate a task, the last 0, in the order
+/// printed; its sessions by class; its wall time at least each task's.
+#[test]
+fn the_pool_records_its_estimates_and_classes() {
+    let r = root("record");
+    let lines = Lines::new();
+    let print = |l: &str| lines.push(l);
+    let mut watch = Watch { print: &print, record: PoolProgress::default() };
+    let tasks: Vec<Task<u8>> = vec![
+        Task::new("a".into(), 2.0, |_d: &Path| Ok(1)).in_class("x"),
+        Task::new("b".into(), 3.0, |_d: &Path| Ok(2)).in_class("y"),
+        Task::new("c".into(), 1.0, |_d: &Path| Ok(3)).in_class("x"),
+    ];
+    let out = run_tasks_timed("t", 1, &r, tasks, &mut watch).unwrap();
+    let rec = &watch.record;
+    assert_eq!((rec.sessions, rec.workers), (3, 1));
+    assert_eq!(rec.estimates.len(), 3);
+    assert_eq!(rec.estimates[2].left_s, 0.0);
+    assert!(rec.estimates.windows(2).all(|w| w[0].elapsed_s <= w[1].elapsed_s));
+    assert!(out.iter().all(|(_, s)| *s <= rec.wall_s));
+    let classes: Vec<(&str, usize, f64)> = rec.classes.iter().map(|c| (c.class.as_str(), c.sessions, c.cost)).collect();
+    assert_eq!(classes, vec![("x", 2, 3.0), ("y", 1, 3.0)]);
+    // A failed pool keeps its record too.
+    let mut watch = Watch { print: &print, record: PoolProgress::default() };
+    let bad: Vec<Task<u8>> = vec![Task::new("b".into(), 1.0, |_d: &Path| Err("no".into()))];
+    assert!(run_tasks_timed("t", 1, &r, bad, &mut watch).is_err());
+    assert_eq!(watch.record.estimates.len(), 1);
+}
+
+/// The estimate the pool gives mid-run, from a state set by hand: a long
+/// running task nearly done, one just started, and the queue in start order.
+#[test]
+fn the_pool_estimate_plays_the_queue_after_the_running_tasks() {
+    let tasks: Vec<Task<u8>> = [("l", 10.0, "x"), ("m", 4.0, "x"), ("q1", 3.0, "y"), ("q2", 3.0, "x"), ("q3", 1.0, "x")]
+        .into_iter()
+        .map(|(l, c, k)| Task::new(l.into(), c, |_d: &Path| Ok(0)).in_class(k))
+        .collect();
+    let order = start_order(&tasks.iter().map(|t| t.cost).collect::<Vec<_>>());
+    assert_eq!(order, vec![0, 1, 2, 3, 4]);
+    let now = Instant::now();
+    let ago = |s: u64| now - std::time::Duration::from_secs(s);
+    let mut rates = eta::Rates::default();
+    rates.add("x", 20.0, 10.0); // 2 s a unit
+    rates.add("y", 3.0, 3.0); // 1 s a unit
+    // Worker 0 runs l (20 s expected) for 18 s: 2 s left; worker 1 runs m
+    // (8 s) for 1 s: 7 s left. Queued: q1 (3 s), q2 (6 s), q3 (2 s).
+    let st = State { next: 2, running: vec![Some((0, ago(18))), Some((1, ago(1)))], ended: 1, rates, estimates: Vec::new() };
+    let print = |_: &str| {};
+    let p = Progress { stage: "t", tasks: &tasks, order: &order, workers: 2, t0: ago(30), print: &print, state: Mutex::new(State { next: 0, running: vec![], ended: 0, rates: eta::Rates::default(), estimates: vec![] }) };
+    // w0: 2 + 3 (q1) = 5, + 6 (q2) = 11; w1: 7 + 2 (q3) = 9. Done at 11 s.
+    let left = p.left_s(&st, now).unwrap();
+    assert!((left - 11.0).abs() < 1e-9, "{left}");
+    // Every task ended: 0.
+    let done = State { next: 5, running: vec![None, None], ended: 5, rates: eta::Rates::default(), estimates: Vec::new() };
+    assert_eq!(p.left_s(&done, now), Some(0.0));
 }
