@@ -64,8 +64,15 @@ kind, the direct runs behind the unseen-points and pin-capacitance gates (which
 need nothing from characterization) and the spine's path run. The pool starts
 the longest sessions first, by an expected length counted from the decks' own
 numbers (devices of the netlist times stop time over maximum step, summed over
-the session's runs), and prints a line as each session ends: job k of n, the
-cell and arc (or pin), the elapsed time and an estimate of the time left. Every
+the session's runs). It prints a line as it starts (sessions, workers), one as
+each session starts and one as each ends: job k of n, the cell and arc (or
+pin), the elapsed time and an estimate of the time left. The estimate plays the
+rest of the schedule out (the running sessions' expected lengths less the time
+each has run, then the queue in start order onto the first free worker), each
+expected length scaled by measured over expected of the ended sessions of its
+class (characterization, direct runs, capacitance, path; gate or ramp; the step
+check's apart), of every ended session while its class has none; the report's
+section "Progress estimate" tables its error over the run. Every
 deck reads a model include written into the run folder (`models/`) that holds
 only the device subcircuits the run's netlists name, cut from the kit's model
 library where it lies; a device the library lacks is an error that names it.
