@@ -3,8 +3,10 @@
 //! Each session has an expected length in the abstract unit of
 //! [`crate::sim::cost`] and a class (what kind of session it is; see
 //! [`super::Task::class`]). The sessions ended so far give seconds per unit:
-//! within each class, and over every class as the fallback for a class none
-//! of whose sessions has ended yet ([`Rates`]). The time left is then the
+//! within each class; for a class none of whose sessions has ended yet,
+//! within its family (the classes of the same first word, the step check's
+//! and the run's own together: characterization, direct runs, ...; see
+//! [`family`]); else over every class ([`Rates`]). The time left is then the
 //! rest of the pool's schedule played out with those lengths ([`left_s`]):
 //! each running session's expected length less the time it has run, then the
 //! queue in start order, each session onto the first worker to come free
@@ -19,8 +21,9 @@ use std::collections::BTreeMap;
 /// class.
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Rates {
-    /// Class -> (sessions, seconds, expected length).
-    by_class: BTreeMap<String, (usize, f64, f64)>,
+    /// Class -> (sessions, seconds, expected length, seconds of the
+    /// sessions with a length).
+    by_class: BTreeMap<String, (usize, f64, f64, f64)>,
 }
 
 /// A length that is a finite positive number, else 0.
@@ -36,20 +39,22 @@ impl Rates {
         e.0 += 1;
         e.1 += secs;
         e.2 += units(cost);
+        if units(cost) > 0.0 {
+            e.3 += secs;
+        }
     }
 
     /// Seconds per unit for a session of class `class`: its class's measured
     /// over expected when a session of the class with a length has ended,
-    /// else the same ratio over every ended session; None when no ended
-    /// session has a length.
+    /// else the same ratio over the ended sessions of its [`family`], else
+    /// over every ended session; None when no ended session has a length.
     pub fn s_per_unit(&self, class: &str) -> Option<f64> {
-        if let Some(&(_, s, c)) = self.by_class.get(class) {
-            if c > 0.0 {
-                return Some(s / c);
-            }
-        }
-        let (s, c) = self.by_class.values().fold((0.0, 0.0), |(s, c), &(_, s1, c1)| if c1 > 0.0 { (s + s1, c + c1) } else { (s, c) });
-        if c > 0.0 { Some(s / c) } else { None }
+        let ratio = |keep: &dyn Fn(&str) -> bool| {
+            let (s, c) = self.by_class.iter().filter(|(k, _)| keep(k)).fold((0.0, 0.0), |(s, c), (_, &(_, _, c1, s1))| (s + s1, c + c1));
+            if c > 0.0 { Some(s / c) } else { None }
+        };
+        let fam = family(class);
+        ratio(&|k| k == class).or_else(|| ratio(&|k| family(k) == fam)).or_else(|| ratio(&|_| true))
     }
 
     /// Expected seconds of a session of class `class` and length `cost`
@@ -60,8 +65,15 @@ impl Rates {
 
     /// The ended sessions by class, in class order.
     pub fn classes(&self) -> Vec<ClassTime> {
-        self.by_class.iter().map(|(k, &(n, s, c))| ClassTime { class: k.clone(), sessions: n, seconds: s, cost: c }).collect()
+        self.by_class.iter().map(|(k, &(n, s, c, _))| ClassTime { class: k.clone(), sessions: n, seconds: s, cost: c }).collect()
     }
+}
+
+/// The family of a session class: its first word, the step check's prefix
+/// `step check: ` set aside ("step check: direct comb gate" and "direct flop
+/// ramp" are both "direct").
+pub fn family(class: &str) -> &str {
+    class.strip_prefix("step check: ").unwrap_or(class).split_whitespace().next().unwrap_or("")
 }
 
 /// The time until the last of `workers` workers is done (at least one

@@ -145,3 +145,32 @@ fn largest_ratios_each_way_over_lines_with_time_left() {
     assert_eq!(largest_ratios(&[line(95.0, 1.0)], 100.0, 0.1), None);
     assert_eq!(largest_ratios(&[], 100.0, 0.1), None);
 }
+
+#[test]
+fn a_class_not_seen_takes_its_familys_ratio_before_the_overall_one() {
+    assert_eq!(family("step check: direct comb gate"), "direct");
+    assert_eq!(family("direct flop ramp"), "direct");
+    assert_eq!(family("characterize comb gate"), "characterize");
+    assert_eq!(family("path"), "path");
+    assert_eq!(family(""), "");
+    // Characterization at 15 s a unit, direct runs at 3 (the step check's at
+    // 2, the run's own at 4); overall (30 + 6 + 8) / (2 + 3 + 2) s a unit.
+    let adds = [("characterize comb gate", 30.0, 2.0), ("step check: direct comb gate", 6.0, 3.0), ("direct flop gate", 8.0, 2.0)];
+    for rev in [false, true] {
+        let mut r = Rates::default();
+        let mut a = adds.to_vec();
+        if rev {
+            a.reverse();
+        }
+        for (c, s, u) in a {
+            r.add(c, s, u);
+        }
+        // A class seen: its own.
+        assert_eq!(r.s_per_unit("direct flop gate"), Some(4.0));
+        // Not seen, its family seen: the family's (14 s over 5 units).
+        assert_eq!(r.s_per_unit("direct comb gate"), Some(14.0 / 5.0));
+        assert_eq!(r.s_per_unit("step check: characterize flop gate"), Some(15.0));
+        // Neither: every session's.
+        assert_eq!(r.s_per_unit("path"), Some(44.0 / 7.0));
+    }
+}
