@@ -328,7 +328,7 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
         tasks.push(path_stage::sim_task(&spec_w, sp, &kit.header, dn, &models.path)?.map(SimResult::Path));
     }
     let mut watch = crate::sim::pool::Watch::console();
-    let outs = crate::sim::pool::run_tasks_timed("ngspice", workers, &out.join("sim"), tasks, &mut watch);
+    let outs = crate::sim::pool::run_tasks_watched("ngspice", workers, &out.join("sim"), tasks, &mut watch);
     res.pool_progress = Some(watch.record);
     let outs = outs?;
     t.end(res);

@@ -259,13 +259,18 @@ where
 /// `stage` as each ends. Returns the results in task order, or one error
 /// listing every task that failed (by task index, label and message).
 pub fn run_tasks<T: Send>(stage: &str, workers: usize, root: &Path, tasks: Vec<Task<T>>) -> Result<Vec<T>, String> {
-    Ok(run_tasks_timed(stage, workers, root, tasks, &mut Watch::console())?.into_iter().map(|(r, _)| r).collect())
+    Ok(run_tasks_timed(stage, workers, root, tasks)?.into_iter().map(|(r, _)| r).collect())
 }
 
 /// [`run_tasks`], each result with the wall time (s) its task took, the one
-/// its progress line counted; the lines go to `watch`, whose record holds
+/// its progress line counted.
+pub fn run_tasks_timed<T: Send>(stage: &str, workers: usize, root: &Path, tasks: Vec<Task<T>>) -> Result<Vec<(T, f64)>, String> {
+    run_tasks_watched(stage, workers, root, tasks, &mut Watch::console())
+}
+
+/// [`run_tasks_timed`] with the lines going to `watch`, whose record holds
 /// the pool's estimates when it returns (whether or not a task failed).
-pub fn run_tasks_timed<T: Send>(stage: &str, workers: usize, root: &Path, tasks: Vec<Task<T>>, watch: &mut Watch) -> Result<Vec<(T, f64)>, String> {
+pub fn run_tasks_watched<T: Send>(stage: &str, workers: usize, root: &Path, tasks: Vec<Task<T>>, watch: &mut Watch) -> Result<Vec<(T, f64)>, String> {
     let n = tasks.len();
     if n == 0 {
         return Ok(Vec::new());

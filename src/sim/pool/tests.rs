@@ -140,7 +140,7 @@ fn timed_results_come_back_in_task_order_with_a_time_each() {
             })
         })
         .collect();
-    let out = run_tasks_timed("test", 2, &r, tasks, &mut Watch::console()).unwrap();
+    let out = run_tasks_timed("test", 2, &r, tasks).unwrap();
     assert_eq!(out.iter().map(|((i, _), _)| *i).collect::<Vec<_>>(), vec![0, 1, 2]);
     for (k, ((i, own), pool)) in out.iter().enumerate() {
         let slept = sleeps_ms[k] as f64 / 1000.0;
@@ -148,7 +148,7 @@ fn timed_results_come_back_in_task_order_with_a_time_each() {
         assert!(pool.is_finite() && *pool >= *own, "task {i}: pool time {pool} s, less than its own time {own} s");
     }
     let bad: Vec<Task<usize>> = vec![Task::new("b".into(), 1.0, |_d: &Path| Err("no".into()))];
-    assert!(run_tasks_timed("test", 1, &r, bad, &mut Watch::console()).unwrap_err().contains("job 0 (b): no"));
+    assert!(run_tasks_timed("test", 1, &r, bad).unwrap_err().contains("job 0 (b): no"));
 }
 
 /// A sink that keeps the lines printed, in order.
@@ -183,7 +183,7 @@ fn a_line_comes_before_the_first_task_ends() {
             Ok(2)
         }),
     ];
-    run_tasks_timed("t", 1, &r, tasks, &mut watch).unwrap();
+    run_tasks_watched("t", 1, &r, tasks, &mut watch).unwrap();
     let got = lines.take();
     assert_eq!(got.len(), 5, "{got:?}");
     assert_eq!(got[0], pool_line("t", 2, 1));
@@ -211,7 +211,7 @@ fn every_worker_prints_its_start_line() {
             })
         })
         .collect();
-    run_tasks_timed("t", 2, &r, tasks, &mut watch).unwrap();
+    run_tasks_watched("t", 2, &r, tasks, &mut watch).unwrap();
     let got = lines.take();
     assert_eq!(got.len(), 5, "{got:?}");
     assert!(got[1].starts_with("[t] start 1/2 on w") && got[2].starts_with("[t] start 2/2 on w"), "{got:?}");
@@ -231,7 +231,7 @@ fn the_pool_records_its_estimates_and_classes() {
         Task::new("b".into(), 3.0, |_d: &Path| Ok(2)).in_class("y"),
         Task::new("c".into(), 1.0, |_d: &Path| Ok(3)).in_class("x"),
     ];
-    let out = run_tasks_timed("t", 1, &r, tasks, &mut watch).unwrap();
+    let out = run_tasks_watched("t", 1, &r, tasks, &mut watch).unwrap();
     let rec = &watch.record;
     assert_eq!((rec.sessions, rec.workers), (3, 1));
     assert_eq!(rec.estimates.len(), 3);
@@ -243,7 +243,7 @@ fn the_pool_records_its_estimates_and_classes() {
     // A failed pool keeps its record too.
     let mut watch = Watch { print: &print, record: PoolProgress::default() };
     let bad: Vec<Task<u8>> = vec![Task::new("b".into(), 1.0, |_d: &Path| Err("no".into()))];
-    assert!(run_tasks_timed("t", 1, &r, bad, &mut watch).is_err());
+    assert!(run_tasks_watched("t", 1, &r, bad, &mut watch).is_err());
     assert_eq!(watch.record.estimates.len(), 1);
 }
 
