@@ -141,7 +141,7 @@ pub fn progress_line(stage: &str, k: usize, n: usize, label: &str, ok: bool, job
 pub struct Watch<'s> {
     /// Prints one line.
     pub print: &'s (dyn Fn(&str) + Sync),
-    /// The record, filled in as the pool runs.
+    /// The record, set when the pool returns.
     pub record: PoolProgress,
 }
 
