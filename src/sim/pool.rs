@@ -290,7 +290,7 @@ pub fn run_tasks_watched<T: Send>(stage: &str, workers: usize, root: &Path, task
         return Err(setup_errors.join("; "));
     }
     (watch.print)(&pool_line(stage, n, workers));
-    let state = State { next: 0, running: vec![None; workers], ended: 0, rates: eta::Rates::default(), estimates: Vec::new() };
+    let state = State { next: 0, running: vec![None; workers], ended: 0, rates: eta::Rates::with_weights(crate::sim::cost::class_weight), estimates: Vec::new() };
     let progress = Progress { stage, tasks: &tasks, order: &order, workers, t0: Instant::now(), print: watch.print, state: Mutex::new(state) };
     std::thread::scope(|s| {
         for k in 0..workers {

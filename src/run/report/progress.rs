@@ -29,7 +29,7 @@ pub fn progress_section(res: &RunResult) -> String {
     };
     let _ = writeln!(
         s,
-        "The pool ran {} sessions on {} workers in {:.1} s wall. Each session's end printed an estimate of the time left: the rest of the schedule played out (the running sessions' expected lengths less the time each had run, then the queue in start order onto the first worker free), each expected length scaled by measured over expected of the ended sessions of its class (while its class had none, of its family: the classes of the same first word; else of every ended session). {} lines gave one.\n",
+        "The pool ran {} sessions on {} workers in {:.1} s wall. Each session's end printed an estimate of the time left: the rest of the schedule played out (the running sessions' expected lengths less the time each had run, then the queue in start order onto the first worker free), each expected length scaled by measured over expected of the ended sessions of its class (while its class had none, of its family, the classes of the same first word, else of every ended session, in units weighted by each class's prior weight, src/sim/cost.rs CLASS_WEIGHTS, times its own). {} lines gave one.\n",
         p.sessions,
         p.workers,
         p.wall_s,

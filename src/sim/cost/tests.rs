@@ -42,3 +42,15 @@ fn a_tuning_counts_its_bracket_halvings_and_final_run() {
     assert!(session(10, &tuning_runs(14, 2.0, 5.0, 0.5)) > session(10, &runs));
     assert!(session(10 + 8, &runs) > session(10, &runs));
 }
+
+#[test]
+fn class_weights_are_named_once_each_and_positive() {
+    let mut names: Vec<&str> = CLASS_WEIGHTS.iter().map(|(c, _)| *c).collect();
+    names.sort();
+    names.dedup();
+    assert_eq!(names.len(), CLASS_WEIGHTS.len());
+    assert!(CLASS_WEIGHTS.iter().all(|(_, w)| w.is_finite() && *w > 0.0));
+    assert_eq!(class_weight("characterize comb gate"), 1.0);
+    assert_eq!(class_weight("step check: direct comb gate"), 0.26);
+    assert_eq!(class_weight("no such class"), 1.0);
+}

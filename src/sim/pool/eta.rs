@@ -19,11 +19,14 @@ use std::collections::BTreeMap;
 
 /// Seconds per unit of expected length, from the sessions ended so far, by
 /// class.
-#[derive(Debug, Clone, Default, PartialEq)]
+#[derive(Debug, Clone, Default)]
 pub struct Rates {
     /// Class -> (sessions, seconds, expected length, seconds of the
     /// sessions with a length).
     by_class: BTreeMap<String, (usize, f64, f64, f64)>,
+    /// Each class's prior seconds per unit against the others' (see
+    /// [`crate::sim::cost::class_weight`]); None: all alike.
+    weights: Option<fn(&str) -> f64>,
 }
 
 /// A length that is a finite positive number, else 0.
@@ -32,6 +35,20 @@ fn units(cost: f64) -> f64 {
 }
 
 impl Rates {
+    /// No session ended; a class not seen takes the ratio of the classes
+    /// seen (its family's, else every one's) in units weighted by `weight`,
+    /// times its own weight.
+    pub fn with_weights(weight: fn(&str) -> f64) -> Rates {
+        Rates { weights: Some(weight), ..Rates::default() }
+    }
+
+    /// The prior weight of a class (1 without weights; a weight that is not
+    /// a finite positive number counts as 1).
+    fn weight(&self, class: &str) -> f64 {
+        let w = self.weights.map_or(1.0, |f| f(class));
+        if w.is_finite() && w > 0.0 { w } else { 1.0 }
+    }
+
     /// Counts an ended session of class `class` that took `secs` seconds and
     /// was expected at `cost` units.
     pub fn add(&mut self, class: &str, secs: f64, cost: f64) {
@@ -47,14 +64,18 @@ impl Rates {
     /// Seconds per unit for a session of class `class`: its class's measured
     /// over expected when a session of the class with a length has ended,
     /// else the same ratio over the ended sessions of its [`family`], else
-    /// over every ended session; None when no ended session has a length.
+    /// over every ended session, these two in units weighted by each
+    /// class's weight and times the class's own (see [`Rates::with_weights`]);
+    /// None when no ended session has a length.
     pub fn s_per_unit(&self, class: &str) -> Option<f64> {
         let ratio = |keep: &dyn Fn(&str) -> bool| {
-            let (s, c) = self.by_class.iter().filter(|(k, _)| keep(k)).fold((0.0, 0.0), |(s, c), (_, &(_, _, c1, s1))| (s + s1, c + c1));
+            let (s, c) = self.by_class.iter().filter(|(k, _)| keep(k)).fold((0.0, 0.0), |(s, c), (k, &(_, _, c1, s1))| (s + s1, c + c1 * self.weight(k)));
             if c > 0.0 { Some(s / c) } else { None }
         };
+        let own = self.by_class.get(class).filter(|e| e.2 > 0.0).map(|e| e.3 / e.2);
         let fam = family(class);
-        ratio(&|k| k == class).or_else(|| ratio(&|k| family(k) == fam)).or_else(|| ratio(&|_| true))
+        let w = self.weight(class);
+        own.or_else(|| ratio(&|k| family(k) == fam).map(|r| r * w)).or_else(|| ratio(&|_| true).map(|r| r * w))
     }
 
     /// Expected seconds of a session of class `class` and length `cost`

@@ -174,3 +174,44 @@ fn a_class_not_seen_takes_its_familys_ratio_before_the_overall_one() {
         assert_eq!(r.s_per_unit("path"), Some(44.0 / 7.0));
     }
 }
+
+fn w(class: &str) -> f64 {
+    match class {
+        "characterize comb gate" => 1.0,
+        "direct comb gate" => 0.5,
+        "step check: direct comb gate" => 0.25,
+        "bad" => f64::NAN,
+        _ => 1.0,
+    }
+}
+
+#[test]
+fn with_weights_a_class_not_seen_takes_the_weighted_ratio_times_its_weight() {
+    // The step check's direct runs: 10 s over 20 units at weight 0.25, so 2 s
+    // a weighted unit.
+    let mut r = Rates::with_weights(w);
+    r.add("step check: direct comb gate", 10.0, 20.0);
+    // Seen: its own 0.5 s a unit, no weight.
+    assert_eq!(r.s_per_unit("step check: direct comb gate"), Some(0.5));
+    // Same family: 2 s a weighted unit times 0.5.
+    assert_eq!(r.s_per_unit("direct comb gate"), Some(1.0));
+    // Another family: every class's, 2 s times 1.
+    assert_eq!(r.s_per_unit("characterize comb gate"), Some(2.0));
+    // A weight that is not a finite positive number counts as 1.
+    assert_eq!(r.s_per_unit("bad"), Some(2.0));
+    // Without weights, the plain ratio.
+    let mut plain = Rates::default();
+    plain.add("step check: direct comb gate", 10.0, 20.0);
+    assert_eq!(plain.s_per_unit("characterize comb gate"), Some(0.5));
+    // Two classes seen, in both orders: 10 s over 20 units at 0.25 and 6 s
+    // over 6 units at 1: 16 s over 11 weighted units.
+    for rev in [false, true] {
+        let mut r = Rates::with_weights(w);
+        let adds = if rev { [("characterize comb gate", 6.0, 6.0), ("step check: direct comb gate", 10.0, 20.0)] } else { [("step check: direct comb gate", 10.0, 20.0), ("characterize comb gate", 6.0, 6.0)] };
+        for (c, s, u) in adds {
+            r.add(c, s, u);
+        }
+        assert_eq!(r.s_per_unit("path"), Some(16.0 / 11.0));
+        assert_eq!(r.s_per_unit("direct comb gate"), Some(2.0 * 0.5));
+    }
+}

@@ -71,8 +71,9 @@ rest of the schedule out (the running sessions' expected lengths less the time
 each has run, then the queue in start order onto the first free worker), each
 expected length scaled by measured over expected of the ended sessions of its
 class (characterization, direct runs, capacitance, path; gate or ramp; the step
-check's apart), of its family (characterization, direct runs, ...) while its
-class has none, else of every ended session; the report's
+check's apart); while a class has none, of its family (characterization,
+direct runs, ...), else of every ended session, weighted by each class's prior
+seconds per unit measured on two CI runs (src/sim/cost.rs); the report's
 section "Progress estimate" tables its error over the run. Every
 deck reads a model include written into the run folder (`models/`) that holds
 only the device subcircuits the run's netlists name, cut from the kit's model
