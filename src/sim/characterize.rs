@@ -669,17 +669,23 @@ fn kind_name(k: &Kind) -> String {
     }
 }
 
-/// Per-point timing vectors of a two-edge stimulus (all in seconds, for the
-/// deck), with the points in the order run: `newcol` marks the first point of
-/// each load column (see [`new_columns`]), `step0` is the formula's first step
-/// (the deck uses it for the session's first point only).
+/// Per-point timing vectors of a stimulus (all in seconds, for the deck),
+/// with the points in the order run: `newcol` marks the first point of each
+/// load column (see [`new_columns`]), `step0` is the formula's first step
+/// (the deck uses it for the session's first point only). A combinational
+/// point (char_comb.sp): the input sits high at DC, falls at 0.2 ns (the
+/// history edge, ramp `rf`, ending at `th1`), rises at `trise` (ramp `rr`,
+/// ending at `trise1`) and falls at `tfall` (ramp `rf`, ending at `tfall1`),
+/// each edge `pw` (the settle time, [`settle_ns`] of the slower ramp and the
+/// load) after the end of the one before; the window ends at `tend`, a settle
+/// time after the last edge, and the run at `tstop`.
 fn point_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], flop: bool) -> (Vec<String>, Vec<Vec<f64>>) {
     let frac = spec.sample.max_step_fraction;
     let min_step = spec.sample.min_max_step_ns;
     let names: Vec<&str> = if flop {
         vec!["slew", "load", "newcol", "rr", "rf", "pw", "per", "dper", "td", "e2", "e3", "tend", "tstop", "step0"]
     } else {
-        vec!["slew", "load", "newcol", "rr", "rf", "pw", "tfall", "tend", "tstop", "step0"]
+        vec!["slew", "load", "newcol", "rr", "rf", "pw", "th1", "trise", "trise1", "tfall", "tfall1", "tend", "tstop", "step0"]
     };
     let newcol = new_columns(points);
     let mut cols: Vec<Vec<f64>> = vec![Vec::new(); names.len()];
@@ -696,9 +702,14 @@ fn point_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], flop: bool
             let tend = e3 + r1 + set;
             vec![s, l, nc, r1, r2, set, per, 2.0 * per, td, e2, e3, tend, tend + 0.05, step]
         } else {
-            let tfall = 0.2 + r1 + set;
+            // History: the input falls at 0.2 ns from its DC high (ramp r2);
+            // then the measured rise and the measured fall, each after the
+            // settle time.
+            let th1 = 0.2 + r2;
+            let trise = th1 + set;
+            let tfall = trise + r1 + set;
             let tend = tfall + r2 + set;
-            vec![s, l, nc, r1, r2, set, tfall, tend, tend + 0.05, step]
+            vec![s, l, nc, r1, r2, set, th1, trise, trise + r1, tfall, tfall + r2, tend, tend + 0.05, step]
         };
         for (c, x) in cols.iter_mut().zip(row) {
             c.push(x);
@@ -781,11 +792,52 @@ pub(crate) fn check_step(r: &Record, spec: &Spec, _th: &Thresholds, what: &str) 
 pub(crate) fn check_step_edge(r: &Record, spec: &Spec, edge: f64, what: &str) -> Result<(), String> {
     let step = r.get("step", what)? * 1e9;
     let mut fast = (r.get("rr", what)?.min(r.get("rf", what)?) * 1e9).min(edge);
-    fast = fast.min(r.get("sa", what)?.abs() * 1e9);
-    fast = fast.min(r.get("sb", what)?.abs() * 1e9);
+    fast = fast.min(time_of(r, "sa", what)?.abs() * 1e9);
+    fast = fast.min(time_of(r, "sb", what)?.abs() * 1e9);
     let allowed = (spec.sample.max_step_fraction * fast).max(spec.sample.min_max_step_ns);
     if step > allowed * 1.0101 {
         return Err(format!("{what}, {}: max step {step} ns exceeds {allowed} ns after the last attempt", r.point()));
+    }
+    Ok(())
+}
+
+/// A time a deck printed (s): at fine resolution (`{key}_wps`, `{key}_fps`,
+/// read by [`Record::fine`]) when the record carries those fields, else the
+/// plain value. The step check reads the records of the combinational decks,
+/// which print their times fine, and of the flop decks, which print them
+/// plainly.
+fn time_of(r: &Record, key: &str, what: &str) -> Result<f64, String> {
+    if r.values.contains_key(&format!("{key}_wps")) {
+        r.fine(key, what)
+    } else {
+        r.get(key, what)
+    }
+}
+
+/// The settle time before a measured edge, counted in output transitions:
+/// a combinational point's settle time (from the end of one input edge to
+/// the start of the next, [`settle_ns`] of its ramps and load) must be at
+/// least this many times the slower of the output's times between the slew
+/// thresholds measured at the point. An output that moves like an RC step
+/// is within 0.5 x 4^-n of the swing n of its 20-80% times after its 50%
+/// crossing (3.1% at n = 2, 0.8% at n = 3); the decks also read the output
+/// at each measured edge's start and require it within 5% of its rail.
+pub const SETTLE_COUNT: f64 = 3.0;
+
+/// Checks a combinational point's settle time (`settle`, s) against the output
+/// transitions it measured (`sa`, `sb`, s, printed fine): at least
+/// [`SETTLE_COUNT`] times the slower. A shorter settle time is an error
+/// naming the point, both values and the count.
+pub(crate) fn check_settle(r: &Record, what: &str) -> Result<(), String> {
+    let settle = r.get("settle", what)?;
+    let slow = r.fine("sa", what)?.abs().max(r.fine("sb", what)?.abs());
+    if !(settle >= SETTLE_COUNT * slow) {
+        return Err(format!(
+            "{what}, {}: settle time {:.4} ns before a measured edge is below {SETTLE_COUNT} times the slower output transition measured ({:.4} ns)",
+            r.point(),
+            settle * 1e9,
+            slow * 1e9
+        ));
     }
     Ok(())
 }
@@ -796,15 +848,16 @@ pub(crate) fn at_rail(v: f64, high: bool, vdd: f64) -> bool {
 }
 
 /// A combinational point from its record: the delays da and db and the times
-/// between the slew thresholds sa and sb of the output edges that followed
+/// between the slew thresholds sa and sb (each printed at fine resolution,
+/// read by [`Record::fine`]) of the output edges that followed
 /// the input's rise (`a`) and fall, put into cell_rise/cell_fall and
 /// rise/fall_transition by the output edge; a transition that is not
 /// positive is an error naming the point.
 pub(crate) fn comb_point(r: &Record, th: &Thresholds, (s, l): (f64, f64), a: Edge, what: &str) -> Result<ArcPoint, String> {
-    let da = r.get("da", what)? * 1e9;
-    let db = r.get("db", what)? * 1e9;
-    let ta = th.transition(r.get("sa", what)? * 1e9);
-    let tb = th.transition(r.get("sb", what)? * 1e9);
+    let da = r.fine("da", what)? * 1e9;
+    let db = r.fine("db", what)? * 1e9;
+    let ta = th.transition(r.fine("sa", what)? * 1e9);
+    let tb = th.transition(r.fine("sb", what)? * 1e9);
     if !(ta > 0.0 && tb > 0.0) {
         return Err(format!("{what}, {}: non-positive transition ({ta}, {tb})", r.point()));
     }
@@ -830,15 +883,16 @@ pub(crate) fn output_edge_fields(f: &mut BTreeMap<&'static str, String>, th: &Th
     }
 }
 
-fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcRun, Attempts), String> {
-    let Kind::Comb { input, output, side, expect } = &job.kind else { unreachable!() };
+/// The filled char_comb.sp of a ramp-driven combinational job (results file
+/// `results`), the points in the order run and that order.
+fn comb_deck(spec: &Spec, th: &Thresholds, job: &Job, results: &str) -> Result<(String, Vec<(f64, f64)>, Vec<usize>), String> {
+    let Kind::Comb { input, output, side, expect } = &job.kind else { return Err(format!("{}: not a combinational arc", job.cell.name)) };
     let cell = job.cell;
     let deck = CellDeck::new(cell, &job.netlist)?;
     let what = format!("{} {input}->{output} side {}", cell.name, side_text(side));
     let a = expect.output_edge(Edge::Rise).ok_or_else(|| format!("{what}: non_unate combinational arcs are not built"))?;
     let b = a.flip();
-    let name = "char";
-    let mut f = base_fields(spec, &deck, &job.models, &format!("{name}.res"))?;
+    let mut f = base_fields(spec, &deck, &job.models, results)?;
     f.insert("INPUT", input.clone());
     f.insert("OUTPUT", output.clone());
     f.insert("SIDE", side_text(side));
@@ -859,7 +913,16 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
     f.insert("IN_RISE", v(th.in_rise));
     f.insert("IN_FALL", v(th.in_fall));
     output_edge_fields(&mut f, th, a, b);
-    let text = template::render("spice/char_comb.sp", &f)?;
+    Ok((template::render("spice/char_comb.sp", &f)?, run_points, order))
+}
+
+fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcRun, Attempts), String> {
+    let Kind::Comb { input, output, side, expect } = &job.kind else { unreachable!() };
+    let cell = job.cell;
+    let what = format!("{} {input}->{output} side {}", cell.name, side_text(side));
+    let name = "char";
+    let a = expect.output_edge(Edge::Rise).ok_or_else(|| format!("{what}: non_unate combinational arcs are not built"))?;
+    let (text, run_points, order) = comb_deck(spec, th, job, &format!("{name}.res"))?;
     let all = ngspice::run_deck(dir, name, &text, &what)?;
     let recs = last_records(&all, job.points.len(), &what)?;
     let mut points = Vec::new();
@@ -876,6 +939,11 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
         if !at_rail(v0, !high_after_rise, th.vdd) || !at_rail(vl, !high_after_rise, th.vdd) {
             return Err(format!("{what}, {}: output did not start/end at the other rail ({v0} V, {vl} V)", r.point()));
         }
+        // The DC state has the input high: the output at the level its rise leaves.
+        let vd = r.get("vd", &what)?;
+        if !at_rail(vd, high_after_rise, th.vdd) {
+            return Err(format!("{what}, {}: output at {vd} V at the DC state (input high), not at the level after the input's rise", r.point()));
+        }
         let measured = if high_after_rise { TimingSense::PositiveUnate } else { TimingSense::NegativeUnate };
         if measured != *expect {
             return Err(format!(
@@ -887,11 +955,12 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
         }
         sense = Some(measured);
         check_step(r, spec, th, &what)?;
+        check_settle(r, &what)?;
         let (s, l) = run_points[k];
         check_record_point(r, (s, l), &what)?;
         // The input's crossings must be in the record (a deck that lost them is an error).
-        r.get("tinr", &what)?;
-        r.get("tinf", &what)?;
+        r.fine("tinr", &what)?;
+        r.fine("tinf", &what)?;
         points.push(comb_point(r, th, (s, l), a, &what)?);
     }
     let run = ArcRun {
@@ -996,44 +1065,51 @@ pub fn cap_load(cell: &CellSpec) -> f64 {
     s[1.min(s.len() - 1)]
 }
 
-/// The times (ns) of a capacitance run: the rising ramp starts at t1, the
-/// falling one at t2, the run stops at tstop, with maximum step `step`.
+/// The times (ns) of a capacitance run: the pin sits high at DC, its
+/// history ramp falls at t0 (not measured), the measured rising ramp starts
+/// at t1, the measured falling one at t2, the run stops at tstop, with
+/// maximum step `step`.
 struct CapWindow {
+    t0: f64,
     t1: f64,
     t2: f64,
     tstop: f64,
     step: f64,
 }
 
-/// The capacitance run's window for `cell` (see [`cap_slew`], [`cap_load`]).
+/// The capacitance run's window for `cell` (see [`cap_slew`], [`cap_load`]):
+/// each ramp starts the settle time ([`settle_ns`] of the slower ramp and the
+/// load) after the end of the one before, so that each measured ramp follows
+/// a real opposite ramp of the pin, never the DC state.
 fn cap_window(spec: &Spec, th: &Thresholds, cell: &CellSpec) -> CapWindow {
     let s = cap_slew(cell);
     let l = cap_load(cell);
     let (r1, r2) = (th.ramp_rise(s), th.ramp_fall(s));
     let set = settle_ns(r1.max(r2), l);
-    let t1 = 0.2;
+    let t0 = 0.2;
+    let t1 = t0 + r2 + set;
     let t2 = t1 + r1 + set;
     let tstop = t2 + r2 + set + 0.05;
     let step = (spec.sample.cap_step_fraction * r1.min(r2)).max(spec.sample.min_max_step_ns);
-    CapWindow { t1, t2, tstop, step }
+    CapWindow { t0, t1, t2, tstop, step }
 }
 
-/// Input capacitance by charge: the pin's source ramps 0 -> supply and back
-/// with the slew of [`cap_slew`] while the output drives the load of
+/// Input capacitance by charge: the pin's source, high at DC, ramps down
+/// (the history ramp), 0 -> supply and back with the slew of [`cap_slew`]
+/// (see [`cap_window`]) while the output drives the load of
 /// [`cap_load`] and the other inputs sit at [`cap_side`]; rise_capacitance is
 /// the charge the source delivers over the rising ramp divided by the supply,
 /// fall_capacitance the charge it takes back over the falling ramp divided by
 /// the supply. One session loops over the cell's input pins.
-fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(Vec<PinCap>, Attempts), String> {
+/// The filled char_cap.sp of a cell's capacitance job (results file `results`).
+fn cap_deck(spec: &Spec, th: &Thresholds, job: &Job, results: &str) -> Result<String, String> {
     let cell = job.cell;
     let deck = CellDeck::new(cell, &job.netlist)?;
-    let what = format!("{} input capacitance", cell.name);
-    let name = "cap";
     let vdd = spec.corner.supply_v;
     let s = cap_slew(cell);
     let (r1, r2) = (th.ramp_rise(s), th.ramp_fall(s));
     let l = cap_load(cell);
-    let CapWindow { t1, t2, tstop, step } = cap_window(spec, th, cell);
+    let CapWindow { t0, t1, t2, tstop, step } = cap_window(spec, th, cell);
     let pins = &cell.inputs;
     let out = cell.outputs.first().ok_or_else(|| format!("{}: no output", cell.name))?;
     // a_j[k], b_j[k]: levels of source j before/after its ramps in row k.
@@ -1050,7 +1126,9 @@ fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(Vec<P
         sources.push(format!("vp{j} {} 0 0", side_node(pj)));
         alters.push(format!("  let x = a{j}[$k]\n  set a{j} = \"$&x\"\n  let x = b{j}[$k]\n  set b{j} = \"$&x\""));
         alters.push(format!(
-            "  alter @vp{j}[pwl] = [ 0 $a{j} {} $a{j} {} $b{j} {} $b{j} {} $a{j} ]",
+            "  alter @vp{j}[pwl] = [ 0 $b{j} {} $b{j} {} $a{j} {} $a{j} {} $b{j} {} $b{j} {} $a{j} ]",
+            ngspice::num(t0 * 1e-9),
+            ngspice::num((t0 + r2) * 1e-9),
             ngspice::num(t1 * 1e-9),
             ngspice::num((t1 + r1) * 1e-9),
             ngspice::num(t2 * 1e-9),
@@ -1060,7 +1138,7 @@ fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(Vec<P
         meas.push(format!("  meas tran qf{j} integ i(vp{j}) from={} to={}", ngspice::num(t2 * 1e-9), ngspice::num((t2 + r2) * 1e-9)));
         echo.push(format!("qr{j}=$&qr{j} qf{j}=$&qf{j}"));
     }
-    let mut f = base_fields(spec, &deck, &job.models, &format!("{name}.res"))?;
+    let mut f = base_fields(spec, &deck, &job.models, results)?;
     f.insert("SOURCES", sources.join("\n"));
     f.insert("PORTS", deck.port_nodes(|p| if p == out { "out".into() } else { side_node(p) }));
     f.insert("LOAD", format!("{:e}", l * 1e-12));
@@ -1071,7 +1149,16 @@ fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(Vec<P
     f.insert("TSTOP", format!("{:e}", tstop * 1e-9));
     f.insert("MEASURES", meas.join("\n"));
     f.insert("ECHO", echo.join(" "));
-    let text = template::render("spice/char_cap.sp", &f)?;
+    template::render("spice/char_cap.sp", &f)
+}
+
+fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(Vec<PinCap>, Attempts), String> {
+    let cell = job.cell;
+    let what = format!("{} input capacitance", cell.name);
+    let name = "cap";
+    let vdd = spec.corner.supply_v;
+    let pins = &cell.inputs;
+    let text = cap_deck(spec, th, job, &format!("{name}.res"))?;
     let recs = ngspice::run_deck(dir, name, &text, &what)?;
     let mut caps = Vec::new();
     for (k, pin) in pins.iter().enumerate() {

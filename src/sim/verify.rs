@@ -351,8 +351,10 @@ pub struct VerifyPoint {
     /// from `t_in`, transition between the slew thresholds divided by
     /// slew_derate), ns. `None` when the output does not cross in that
     /// direction before the end of the window; the window holds the input's
-    /// return (a combinational input rises, falls and rises again; a flop sees
-    /// four clock rises with D alternating), so for a unate arc the direction
+    /// return (a combinational input falls from its DC high, a history edge
+    /// not measured, then rises, falls and rises again, the rise and the fall
+    /// measured; a flop sees four clock rises with D alternating, the second
+    /// and third measured), so for a unate arc the direction
     /// that does not follow this edge is met at the next edge, far away, and
     /// `None` is left only where no later edge drives it.
     pub out: BTreeMap<Edge, Option<(f64, f64)>>,
@@ -417,6 +419,92 @@ fn edge_measures(lv: &Levels, n: usize, st: &str) -> (Vec<String>, Vec<String>) 
     (m, e)
 }
 
+/// [`edge_measures`] at fine resolution, for the combinational decks:
+/// measurement lines and echo tokens of window `n` starting at the set
+/// variable `st`, whose input edge is `input` at node `node`. For each output
+/// direction: the first crossing of the output delay threshold after `st`
+/// (`o{n}{c}`, absolute), the delay from the input's crossing of its delay
+/// threshold (`d{n}{c}`) and the time between the slew thresholds
+/// (`s{n}{c}`), the last two measured as differences inside ngspice
+/// (trig/targ: a measurement keeps seven significant digits, so a difference
+/// of two absolute times would be quantized at 1 fs below 10 ns and 10 fs
+/// above); each printed as whole picoseconds (`_wps`) and the fraction left
+/// (`_fps`). A direction the output does not cross leaves its measurements
+/// failed (empty fields).
+fn edge_measures_fine(lv: &Levels, n: usize, st: &str, node: &str, input: Edge) -> (Vec<String>, Vec<String>) {
+    let mut m = Vec::new();
+    let mut e = Vec::new();
+    let tin = match input {
+        Edge::Rise => lv.in_rise,
+        Edge::Fall => lv.in_fall,
+    };
+    let iw = input.word();
+    for d in [Edge::Rise, Edge::Fall] {
+        let c = &d.word()[..1];
+        let (o, a, b) = match d {
+            Edge::Rise => (lv.out_rise, lv.rise_lo, lv.rise_hi),
+            Edge::Fall => (lv.out_fall, lv.fall_hi, lv.fall_lo),
+        };
+        let w = d.word();
+        m.push(format!("  meas tran o{n}{c} when v(out)={} {w}=1 td={st}", v(o)));
+        m.push(format!("  meas tran dl{n}{c} trig v({node}) val={} {iw}=1 td={st} targ v(out) val={} {w}=1 td={st}", v(tin), v(o)));
+        m.push(format!("  meas tran sl{n}{c} trig v(out) val={} {w}=1 td={st} targ v(out) val={} {w}=1 td={st}", v(a), v(b)));
+        let mut tok = Vec::new();
+        for (vec, key) in [(format!("o{n}{c}"), format!("o{n}{c}")), (format!("dl{n}{c}"), format!("d{n}{c}")), (format!("sl{n}{c}"), format!("s{n}{c}"))] {
+            m.push(format!("  let {vec}_w = floor({vec}*1e12)"));
+            m.push(format!("  let {vec}_f = {vec}*1e12 - {vec}_w"));
+            tok.push(format!("{key}_wps=$&{vec}_w {key}_fps=$&{vec}_f"));
+        }
+        e.push(tok.join(" "));
+    }
+    (m, e)
+}
+
+/// A time a direct-run record carries (s): at fine resolution when the
+/// record has `{key}_wps` and `{key}_fps` (the combinational decks), else the
+/// plain value (the flop decks, which print their times plainly).
+fn time_of(r: &Record, key: &str, what: &str) -> Result<f64, String> {
+    if r.values.contains_key(&format!("{key}_wps")) {
+        r.fine(key, what)
+    } else {
+        r.get(key, what)
+    }
+}
+
+/// [`time_of`] of a measurement that may have failed: `None` when it did.
+fn opt_time_of(r: &Record, key: &str, what: &str) -> Result<Option<f64>, String> {
+    let w = format!("{key}_wps");
+    if r.values.contains_key(&w) {
+        match r.opt(&w, what)? {
+            None => Ok(None),
+            Some(_) => r.fine(key, what).map(Some),
+        }
+    } else {
+        r.opt(key, what)
+    }
+}
+
+/// The settle time of a direct run before each measured edge, counted in
+/// output transitions: a combinational row's time from the end of one input
+/// edge to the start of the next must be at least this many times the slowest
+/// output transition (time between the slew thresholds) the row measured.
+/// An RC-like output is within 0.5 x 4^-n of the swing n of its 20-80% times
+/// after its 50% crossing (3.1% at n = 2, 0.8% at n = 3).
+pub(crate) const HOLD_COUNT: f64 = 3.0;
+
+/// Checks a combinational row's settle time `hold` (ns) against the times
+/// between the slew thresholds (ns, measured, before the derate) of its
+/// records: at least [`HOLD_COUNT`] times the slowest. An error names the
+/// row and both values.
+pub(crate) fn check_hold(hold: f64, slowest: f64, what: &str, point: &str) -> Result<(), String> {
+    if !(hold >= HOLD_COUNT * slowest) {
+        return Err(format!(
+            "{what}, {point}: settle time {hold:.4} ns before a measured edge is below {HOLD_COUNT} times the slowest output transition measured ({slowest:.4} ns)"
+        ));
+    }
+    Ok(())
+}
+
 /// The fixed maximum step (ns) of a verification row: direct_step_fraction of
 /// the faster of the input ramps and 10 ps, floored at min_max_step_ns.
 /// Checked against the output transitions measured (see [`check_fixed_step`]).
@@ -471,16 +559,16 @@ fn row_points(
     let mut fastest = f64::INFINITY;
     for (i, edge) in edges.iter().enumerate() {
         let n = i + 1;
-        let t_in = r.get(&format!("tin{n}"), what)? * 1e9;
+        let t_in = time_of(r, &format!("tin{n}"), what)? * 1e9;
         let mut m = BTreeMap::new();
         for dir in [Edge::Rise, Edge::Fall] {
             let c = &dir.word()[..1];
-            let o = r.opt(&format!("o{n}{c}"), what)?;
+            let o = opt_time_of(r, &format!("o{n}{c}"), what)?;
             let val = match o {
                 None => None,
                 Some(_) => {
-                    let d = r.get(&format!("d{n}{c}"), what)? * 1e9;
-                    let sab = r.get(&format!("s{n}{c}"), what)? * 1e9;
+                    let d = time_of(r, &format!("d{n}{c}"), what)? * 1e9;
+                    let sab = time_of(r, &format!("s{n}{c}"), what)? * 1e9;
                     let tr = lv.transition_ns(sab);
                     if tr <= 0.0 {
                         return Err(format!("{what}, {}: non-positive {} transition after edge {n}", r.point(), dir.word()));
@@ -622,18 +710,24 @@ fn comb_columns(spec: &Spec, lv: &Levels, cell: &CellSpec, job: &VJob, points: &
             let (s, l) = (p[0], p[1]);
             let (r1, r2) = (lv.ramp_ns(s, Edge::Rise), lv.ramp_ns(s, Edge::Fall));
             let set = settle_ns(r1.max(r2), l);
+            // The input sits high at DC and falls at t1 (history), rises at
+            // t2 and falls at t3 (measured), rises at t4 (the far crossings).
             let t1 = 0.3;
-            let t2 = t1 + r1 + set;
-            let t3 = t2 + r2 + set;
-            let tnd = t3 + r1 + set;
+            let t2 = t1 + r2 + set;
+            let t3 = t2 + r1 + set;
+            let t4 = t3 + r2 + set;
+            let tnd = t4 + r1 + set;
             let st = fixed_step(spec, r1, r2);
             let mut put = |k: &str, x: f64| cols.entry(k.to_string()).or_default().push(x);
             put("t1", seconds(t1));
-            put("t1r", seconds(t1 + r1));
+            put("t1f", seconds(t1 + r2));
             put("t2", seconds(t2));
-            put("t2f", seconds(t2 + r2));
+            put("t2r", seconds(t2 + r1));
             put("t3", seconds(t3));
-            put("t3r", seconds(t3 + r1));
+            put("t3f", seconds(t3 + r2));
+            put("t4", seconds(t4));
+            put("t4r", seconds(t4 + r1));
+            put("hold", seconds(set));
             put("tnd", seconds(tnd));
             put("tst", seconds(tnd + 0.05));
             put("st", seconds(st));
@@ -669,9 +763,10 @@ fn comb_deck(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
     f.insert("INDICES", (0..rows.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "));
     f.insert("IN_RISE", v(lv.in_rise));
     f.insert("IN_FALL", v(lv.in_fall));
-    let (m, e) = crossing_measures(lv, ["$t1", "$t2"]);
-    f.insert("MEASURES", m);
-    f.insert("ECHO", e);
+    let (m1, e1) = edge_measures_fine(lv, 1, "$t2", "in", Edge::Rise);
+    let (m2, e2) = edge_measures_fine(lv, 2, "$t3", "in", Edge::Fall);
+    f.insert("MEASURES", [m1, m2].concat().join("\n"));
+    f.insert("ECHO", [e1, e2].concat().join(" "));
     Ok((template::render("spice/verify_arc.sp", &f)?, rows))
 }
 
@@ -699,9 +794,30 @@ fn comb_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
         if before[0] == before[1] {
             return Err(format!("{w}: output did not follow the input (level {} before both edges)", before[0]));
         }
+        check_history(lv, r, &pts, &w)?;
         out.extend(pts);
     }
     Ok(out)
+}
+
+/// Checks the history of a combinational row (records `pts`: the input's
+/// rise, then its fall): the output at the DC state (`vd`, the input high)
+/// sits at the rail it holds after the input's rise, that is the level before
+/// the fall; and the row's settle time (`settle`, s) holds [`HOLD_COUNT`]
+/// times the slowest output transition it measured (see [`check_hold`]).
+fn check_history(lv: &Levels, r: &Record, pts: &[VerifyPoint], what: &str) -> Result<(), String> {
+    let vd = r.get("vd", what)?;
+    let after_rise = pts.get(1).map(|p| p.out_before == 1).ok_or_else(|| format!("{what}: no record of the input's fall"))?;
+    if !at_rail(vd, after_rise, lv.vdd) {
+        return Err(format!("{what}, {}: output at {vd} V at the DC state (input high), not at the level the input's rise leaves", r.point()));
+    }
+    let slowest = pts
+        .iter()
+        .flat_map(|p| p.out.values())
+        .flatten()
+        .map(|(_, tr)| tr * lv.derate)
+        .fold(0.0, f64::max);
+    check_hold(r.get("settle", what)? * 1e9, slowest, what, &r.point())
 }
 
 /// The flop's data edges (ns), one a clock period `per` apart from `d1`: D
@@ -1039,12 +1155,29 @@ fn pin_slew_lines(lv: &Levels, n: usize, edge: Edge, node: &str, occurrence: usi
     (m, format!("ps{n}=$&ps{n}"))
 }
 
+/// Control lines that measure the pin's (node `node`) time between the slew
+/// thresholds at its first edge in direction `edge` after the set variable
+/// `st` into `ps{n}`, as a difference inside ngspice (trig/targ), and the
+/// echo tokens at fine resolution (`ps{n}_wps`, `ps{n}_fps`).
+fn pin_slew_fine(lv: &Levels, n: usize, edge: Edge, node: &str, st: &str) -> (String, String) {
+    let (a, b) = slew_levels(lv, edge);
+    let w = edge.word();
+    let m = [
+        format!("  meas tran ps{n} trig v({node}) val={} {w}=1 td={st} targ v({node}) val={} {w}=1 td={st}", v(a), v(b)),
+        format!("  let ps{n}_w = floor(ps{n}*1e12)"),
+        format!("  let ps{n}_f = ps{n}*1e12 - ps{n}_w"),
+    ]
+    .join("\n");
+    (m, format!("ps{n}_wps=$&ps{n}_w ps{n}_fps=$&ps{n}_f"))
+}
+
 /// The source's PWL over `edges` (set variables naming each source edge's
-/// start and end, and whether the pin is high after it), the pin low first.
-fn source_pwl(g: &GateDrive, edges: &[(&str, &str, bool)]) -> String {
+/// start and end, and whether the pin is high after it), the pin high at
+/// first when `start_high`, else low.
+fn source_pwl(g: &GateDrive, start_high: bool, edges: &[(&str, &str, bool)]) -> String {
     let level = |high: bool| v(if high { g.src_high } else { g.src_low });
-    let mut s = format!("[ 0 {}", level(false));
-    let mut high = false;
+    let mut s = format!("[ 0 {}", level(start_high));
+    let mut high = start_high;
     for (a, b, after) in edges {
         s.push_str(&format!(" ${a} {} ${b} {}", level(high), level(*after)));
         high = *after;
@@ -1110,10 +1243,15 @@ fn gate_comb_columns(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, j
             let (r1, r2) = (lv.ramp_ns(s, Edge::Rise), lv.ramp_ns(s, Edge::Fall));
             let (e1, e2) = (gate_edge_ns(g, r1), gate_edge_ns(g, r2));
             let set = settle_ns(2.0 * r1.max(r2), l);
+            // The pin sits high at DC and falls at t1 (history), rises at t2
+            // and falls at t3 (measured), rises at t4 (the far crossings);
+            // each source edge starts its pin edge's time and the settle time
+            // after the one before.
             let t1 = 0.3;
-            let t2 = t1 + e1 + set;
-            let t3 = t2 + e2 + set;
-            let tnd = t3 + e1 + set;
+            let t2 = t1 + e2 + set;
+            let t3 = t2 + e1 + set;
+            let t4 = t3 + e2 + set;
+            let tnd = t4 + e1 + set;
             let st = gate_step(spec, r1, r2, g.src_ramp_ns);
             let src = g.src_ramp_ns;
             {
@@ -1124,6 +1262,9 @@ fn gate_comb_columns(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, j
                 put("t2s", seconds(t2 + src));
                 put("t3", seconds(t3));
                 put("t3s", seconds(t3 + src));
+                put("t4", seconds(t4));
+                put("t4s", seconds(t4 + src));
+                put("hold", seconds(set));
                 put("tnd", seconds(tnd));
                 put("tst", seconds(tnd + 0.05));
                 put("st", seconds(st));
@@ -1295,7 +1436,7 @@ pub(crate) fn gate_pin_slews(r: &Record, lv: &Levels, g: &GateDrive, pin: &str, 
         let hi = lv.transition_ns(r.get(&format!("hi{t}"), &w)? * 1e9);
         check_reach(lo, hi, slew, g, &w)?;
         let cx = r.get(&format!("cx{t}"), &w)? / farads(1.0);
-        let ps = lv.transition_ns(r.get(&format!("ps{n}"), &w)? * 1e9);
+        let ps = lv.transition_ns(time_of(r, &format!("ps{n}"), &w)? * 1e9);
         check_pin_slew(ps, slew, g.tol, &format!("{w} (Cx {cx} pF after {} tuning runs)", r.get(&format!("nt{t}"), &w)?))?;
         out[i] = (ps, Some(cx));
     }
@@ -1326,13 +1467,13 @@ fn gate_comb_deck(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
     f.insert("IN_FALL", v(lv.in_fall));
     f.insert("TUNE_1", tune_lines(lv, g, 1, Edge::Rise, "in"));
     f.insert("TUNE_2", tune_lines(lv, g, 2, Edge::Fall, "in"));
-    f.insert("SRC_PWL", source_pwl(g, &[("t1", "t1s", true), ("t2", "t2s", false), ("t3", "t3s", true)]));
-    let (p1, e1) = pin_slew_lines(lv, 1, Edge::Rise, "in", 1);
-    let (p2, e2) = pin_slew_lines(lv, 2, Edge::Fall, "in", 1);
+    f.insert("SRC_PWL", source_pwl(g, true, &[("t1", "t1s", false), ("t2", "t2s", true), ("t3", "t3s", false), ("t4", "t4s", true)]));
+    let (p1, e1) = pin_slew_fine(lv, 1, Edge::Rise, "in", "$t2");
+    let (p2, e2) = pin_slew_fine(lv, 2, Edge::Fall, "in", "$t3");
     f.insert("PIN_1", p1);
     f.insert("PIN_2", p2);
-    let (m1, x1) = edge_measures(lv, 1, "$t1");
-    let (m2, x2) = edge_measures(lv, 2, "$t2");
+    let (m1, x1) = edge_measures_fine(lv, 1, "$t2", "in", Edge::Rise);
+    let (m2, x2) = edge_measures_fine(lv, 2, "$t3", "in", Edge::Fall);
     f.insert("MEASURES_1", m1.join("\n"));
     f.insert("MEASURES_2", m2.join("\n"));
     f.insert("ECHO_1", format!("{e1} {}", x1.join(" ")));
@@ -1365,6 +1506,7 @@ fn gate_comb_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
         if before[0] == before[1] {
             return Err(format!("{w}: output did not follow the input (level {} before both edges)", before[0]));
         }
+        check_history(lv, &r, &pts, &w)?;
         out.extend(pts);
     }
     Ok(out)
@@ -1397,7 +1539,7 @@ fn gate_flop_deck(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
             edges.push((e[2].as_str(), e[3].as_str(), false));
         }
     }
-    f.insert("SRC_PWL", source_pwl(g, &edges));
+    f.insert("SRC_PWL", source_pwl(g, false, &edges));
     let (p1, e1) = pin_slew_lines(lv, 1, Edge::Rise, "clk", 2);
     let (p2, e2) = pin_slew_lines(lv, 2, Edge::Rise, "clk", 3);
     f.insert("PIN_1", p1);
@@ -1438,7 +1580,9 @@ pub const CAP_R_OHM: f64 = 50e3;
 /// characterization's charge integral: the pin is driven from an ideal step
 /// (1 ps) through [`CAP_R_OHM`], and C = (t50 - t_step) / (R ln 2), where t50
 /// is the pin's crossing of half the supply and t_step the step's middle; rise
-/// from a rising step, fall from a falling one. The other inputs sit at
+/// from a rising step, fall from a falling one, each after a real opposite
+/// step of the pin (the source sits high at DC and steps down first, a
+/// history step not measured), never from the DC state. The other inputs sit at
 /// [`cap_side`] and the first output drives [`cap_load_pf`]: the same condition
 /// as characterization's capacitance runs, chosen by this module's own code, so
 /// that the two methods measure one thing. One session loops over the pins.
@@ -1464,16 +1608,16 @@ pub fn cap_task<'a>(spec: &'a Spec, header: &LibHeader, models: &Path, cell: &'a
 }
 
 /// Stop time (s) of the capacitance run.
-const CAP_TEND_S: f64 = 4.2e-9;
+const CAP_TEND_S: f64 = 6.2e-9;
 /// Maximum step (s) of the capacitance run.
 const CAP_STEP_S: f64 = 0.5e-12;
 
-/// Runs the capacitance session in `dir` (made by [`ngspice::prepare_dir`]).
-fn cap_rows(spec: &Spec, cell: &CellSpec, netlist: &Path, models: &Path, dir: &Path) -> Result<Vec<PinCap>, String> {
+/// The capacitance session's deck (results file `vcap.res`).
+fn cap_deck(spec: &Spec, cell: &CellSpec, netlist: &Path, models: &Path) -> Result<String, String> {
     let bench = Bench::new(cell, netlist)?;
     let vdd = spec.corner.supply_v;
-    let what = format!("{} input capacitance (verify)", cell.name);
-    let (t1, t2, tend, edge, step) = (0.2e-9, 2.2e-9, CAP_TEND_S, 1e-12, CAP_STEP_S);
+    // History step down at t0, measured steps up at t1 and down at t2.
+    let (t0, t1, t2, tend, edge, step) = (0.2e-9, 2.2e-9, 4.2e-9, CAP_TEND_S, 1e-12, CAP_STEP_S);
     let out = cell.outputs.first().ok_or_else(|| format!("{}: no output", cell.name))?;
     let pins = &cell.inputs;
     let (mut vecs, mut alters, mut meas, mut echo, mut sources) = (Vec::new(), Vec::new(), Vec::new(), Vec::new(), Vec::new());
@@ -1485,15 +1629,26 @@ fn cap_rows(spec: &Spec, cell: &CellSpec, netlist: &Path, models: &Path, dir: &P
         sources.push(format!("vs{j} m{j} 0 0\nrs{j} m{j} {} {CAP_R_OHM}", pin_node(pj)));
         alters.push(format!("  let x = a{j}[$k]\n  set a{j} = \"$&x\"\n  let x = b{j}[$k]\n  set b{j} = \"$&x\""));
         alters.push(format!(
-            "  alter @vs{j}[pwl] = [ 0 $a{j} {} $a{j} {} $b{j} {} $b{j} {} $a{j} ]",
+            "  alter @vs{j}[pwl] = [ 0 $b{j} {} $b{j} {} $a{j} {} $a{j} {} $b{j} {} $b{j} {} $a{j} ]",
+            ngspice::num(t0),
+            ngspice::num(t0 + edge),
             ngspice::num(t1),
             ngspice::num(t1 + edge),
             ngspice::num(t2),
             ngspice::num(t2 + edge)
         ));
-        meas.push(format!("  meas tran c{j}r when v({})={} rise=1", pin_node(pj), v(vdd / 2.0)));
-        meas.push(format!("  meas tran c{j}f when v({})={} fall=1", pin_node(pj), v(vdd / 2.0)));
-        echo.push(format!("c{j}r=$&c{j}r c{j}f=$&c{j}f"));
+        for (c, w, at) in [("r", "rise", t1), ("f", "fall", t2)] {
+            meas.push(format!(
+                "  meas tran c{j}{c} trig at={} targ v({}) val={} {w}=1 td={}",
+                ngspice::num(at + edge / 2.0),
+                pin_node(pj),
+                v(vdd / 2.0),
+                ngspice::num(at)
+            ));
+            meas.push(format!("  let c{j}{c}_w = floor(c{j}{c}*1e12)"));
+            meas.push(format!("  let c{j}{c}_f = c{j}{c}*1e12 - c{j}{c}_w"));
+            echo.push(format!("c{j}{c}_wps=$&c{j}{c}_w c{j}{c}_fps=$&c{j}{c}_f"));
+        }
     }
     let name = "vcap";
     let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
@@ -1508,8 +1663,15 @@ fn cap_rows(spec: &Spec, cell: &CellSpec, netlist: &Path, models: &Path, dir: &P
     f.insert("TSTOP", format!("{tend:e}"));
     f.insert("MEASURES", meas.join("\n"));
     f.insert("ECHO", echo.join(" "));
-    let text = template::render("spice/verify_cap.sp", &f)?;
-    let recs = ngspice::run_deck(dir, name, &text, &what)?;
+    template::render("spice/verify_cap.sp", &f)
+}
+
+/// Runs the capacitance session in `dir` (made by [`ngspice::prepare_dir`]).
+fn cap_rows(spec: &Spec, cell: &CellSpec, netlist: &Path, models: &Path, dir: &Path) -> Result<Vec<PinCap>, String> {
+    let what = format!("{} input capacitance (verify)", cell.name);
+    let pins = &cell.inputs;
+    let text = cap_deck(spec, cell, netlist, models)?;
+    let recs = ngspice::run_deck(dir, "vcap", &text, &what)?;
     if recs.len() != pins.len() {
         return Err(format!("{what}: {} result lines for {} pins", recs.len(), pins.len()));
     }
@@ -1518,8 +1680,9 @@ fn cap_rows(spec: &Spec, cell: &CellSpec, netlist: &Path, models: &Path, dir: &P
     for (k, pin) in pins.iter().enumerate() {
         let r = &recs[k];
         let w = format!("{what}, pin {pin}");
-        let tr = r.get(&format!("c{k}r"), &w)? - (t1 + edge / 2.0);
-        let tf = r.get(&format!("c{k}f"), &w)? - (t2 + edge / 2.0);
+        // Each is the half-supply crossing's time from the step's middle.
+        let tr = r.fine(&format!("c{k}r"), &w)?;
+        let tf = r.fine(&format!("c{k}f"), &w)?;
         let rise = tr / (CAP_R_OHM * ln2) / farads(1.0);
         let fall = tf / (CAP_R_OHM * ln2) / farads(1.0);
         if !(rise > 0.0 && fall > 0.0) {

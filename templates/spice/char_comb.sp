@@ -1,23 +1,33 @@
 * Eclat characterization: combinational arc {{CELL}} {{INPUT}} -> {{OUTPUT}}, side inputs {{SIDE}}
-* One session loops over the points. A point: the input rises (full ramp RR),
-* stays high until the output has settled, falls (full ramp RF) and stays low
-* until it has settled again; the load capacitor is altered a point. The
-* points come in load columns (loads ascending, slews ascending within a
-* load). A point's first maximum step is {{AHEAD}} x {{FRAC}} of the fastest of
-* its input ramps, {{EDGE}} s (a stand-in for the cell's internal edges) and
-* the fastest output transition measured at the point before it (at the first
-* point of the previous column, for the first point of a column; the session's
-* first point takes STEP0), floored at {{MIN_STEP}} s. The run of a point is
-* repeated with a smaller maximum step while that step exceeds {{FRAC}} of the
-* fastest edge counted (input ramp, output transition or {{EDGE}} s), a bounded
-* count of times. Times printed are absolute (s); da, db (delays) and sa, sb (times between the
-* slew thresholds) are differences taken inside ngspice at full precision.
+* One session loops over the points. A point is one transient whose two
+* measured edges each follow a real opposite edge of the input, never the DC
+* state: the operating point has the input high (the measured rise's end
+* level); at 0.2 ns the input falls (the history edge, full ramp RF) and
+* stays low for the settle time; it rises (full ramp RR, measured: edge A),
+* stays high for the settle time, falls (full ramp RF, measured: edge B) and
+* stays low for the settle time again. The settle time is printed (settle);
+* the caller checks it against the output transitions measured. The load
+* capacitor is altered a point. The points come in load columns (loads
+* ascending, slews ascending within a load). A point's first maximum step is
+* {{AHEAD}} x {{FRAC}} of the fastest of its input ramps, {{EDGE}} s (a
+* stand-in for the cell's internal edges) and the fastest output transition
+* measured at the point before it (at the first point of the previous column,
+* for the first point of a column; the session's first point takes STEP0),
+* floored at {{MIN_STEP}} s. The run of a point is repeated with a smaller
+* maximum step while that step exceeds {{FRAC}} of the fastest edge counted
+* (input ramp, output transition or {{EDGE}} s), a bounded count of times.
+* The delays (da, db) and the times between the slew thresholds (sa, sb) are
+* measured as differences inside ngspice (trig/targ: a measurement keeps seven
+* significant digits, so a difference of two absolute times would be
+* quantized at 1 fs below 10 ns and 10 fs above); they and the input's
+* crossings (tinr, tinf) are printed at fine resolution: NAME_wps the whole
+* picoseconds, NAME_fps the fraction left (echo prints six digits).
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
 vpwr vpwr 0 {{SUPPLY}}
 vgnd vgnd 0 0
-vin in 0 pulse(0 {{SUPPLY}} 0.2n 10p 10p 1n 3n)
+vin in 0 pwl(0 {{SUPPLY}} 1n {{SUPPLY}})
 {{SIDE_SOURCES}}
 xdut {{PORTS}} {{CELL}}
 cl out 0 1f
@@ -39,8 +49,16 @@ foreach k {{INDICES}}
   set r2 = "$&x"
   let x = pw[$k]
   set ppw = "$&x"
+  let x = th1[$k]
+  set th1 = "$&x"
+  let x = trise[$k]
+  set tr0 = "$&x"
+  let x = trise1[$k]
+  set tr1 = "$&x"
   let x = tfall[$k]
   set tf0 = "$&x"
+  let x = tfall1[$k]
+  set tf1 = "$&x"
   let x = tend[$k]
   set tnd = "$&x"
   let x = tstop[$k]
@@ -74,25 +92,32 @@ foreach k {{INDICES}}
   set done = 0
   foreach att 1 2 3 4 5 6
     if $done = 0
-      alter @vin[pulse] = [ 0 {{SUPPLY}} 0.2n $r1 $r2 $ppw 1 ]
+      alter @vin[pwl] = [ 0 {{SUPPLY}} 0.2n {{SUPPLY}} $th1 0 $tr0 0 $tr1 {{SUPPLY}} $tf0 {{SUPPLY}} $tf1 0 ]
       alter cl = $pload
       tran $st $tst 0 $st
-      meas tran tinr when v(in)={{IN_RISE}} rise=1
-      meas tran tinf when v(in)={{IN_FALL}} fall=1
-      meas tran v0 find v(out) at=0.2n
+      meas tran tinr when v(in)={{IN_RISE}} rise=1 td=$tr0
+      meas tran tinf when v(in)={{IN_FALL}} fall=1 td=$tf0
+      meas tran vd find v(out) at=0.2n
+      meas tran v0 find v(out) at=$tr0
       meas tran vh find v(out) at=$tf0
       meas tran vl find v(out) at=$tnd
-      meas tran toa when v(out)={{OUT_A}} {{DIR_A}}=1 td=0.2n
-      meas tran ta1 when v(out)={{LO_A}} {{DIR_A}}=1 td=0.2n
-      meas tran ta2 when v(out)={{HI_A}} {{DIR_A}}=1 td=0.2n
-      meas tran tob when v(out)={{OUT_B}} {{DIR_B}}=1 td=$tf0
-      meas tran tb1 when v(out)={{LO_B}} {{DIR_B}}=1 td=$tf0
-      meas tran tb2 when v(out)={{HI_B}} {{DIR_B}}=1 td=$tf0
-      let da = toa - tinr
-      let db = tob - tinf
-      let sa = ta2 - ta1
-      let sb = tb2 - tb1
-      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 tinr=$&tinr tinf=$&tinf v0=$&v0 vh=$&vh vl=$&vl toa=$&toa ta1=$&ta1 ta2=$&ta2 tob=$&tob tb1=$&tb1 tb2=$&tb2 da=$&da db=$&db sa=$&sa sb=$&sb" >> {{RESULTS}}
+      meas tran da trig v(in) val={{IN_RISE}} rise=1 td=$tr0 targ v(out) val={{OUT_A}} {{DIR_A}}=1 td=$tr0
+      meas tran db trig v(in) val={{IN_FALL}} fall=1 td=$tf0 targ v(out) val={{OUT_B}} {{DIR_B}}=1 td=$tf0
+      meas tran sa trig v(out) val={{LO_A}} {{DIR_A}}=1 td=$tr0 targ v(out) val={{HI_A}} {{DIR_A}}=1 td=$tr0
+      meas tran sb trig v(out) val={{LO_B}} {{DIR_B}}=1 td=$tf0 targ v(out) val={{HI_B}} {{DIR_B}}=1 td=$tf0
+      let tinr_w = floor(tinr*1e12)
+      let tinr_f = tinr*1e12 - tinr_w
+      let tinf_w = floor(tinf*1e12)
+      let tinf_f = tinf*1e12 - tinf_w
+      let da_w = floor(da*1e12)
+      let da_f = da*1e12 - da_w
+      let db_w = floor(db*1e12)
+      let db_f = db*1e12 - db_w
+      let sa_w = floor(sa*1e12)
+      let sa_f = sa*1e12 - sa_w
+      let sb_w = floor(sb*1e12)
+      let sb_f = sb*1e12 - sb_w
+      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 settle=$ppw vd=$&vd v0=$&v0 vh=$&vh vl=$&vl tinr_wps=$&tinr_w tinr_fps=$&tinr_f tinf_wps=$&tinf_w tinf_fps=$&tinf_f da_wps=$&da_w da_fps=$&da_f db_wps=$&db_w db_fps=$&db_f sa_wps=$&sa_w sa_fps=$&sa_f sb_wps=$&sb_w sb_fps=$&sb_f" >> {{RESULTS}}
       let fast = {{EDGE}}
       if $r1 < fast
         let fast = $r1

@@ -12,11 +12,29 @@
 * crossings of the waveform levels (w0, w1, ...). Rows of the pin's rise:
 * {{TUNE_RISE}}; of its fall: {{TUNE_FALL}}.
 * Points: one session loops over them, in load columns (loads ascending,
-* slews ascending within a load). An attempt of a point runs two transients:
-* the pin rises (source {{SRC_RISE}}) with the rise row's cx, then falls
-* (source {{SRC_FALL}}) with the fall row's cx; each starts from the DC state
-* before its edge. The pin's 20-80% times (pr, pf) are measured again; delays
-* run from the pin's crossing. A point's first maximum step is {{AHEAD}} x
+* slews ascending within a load). An attempt of a point runs two transients,
+* each measuring one edge of the pin after a real opposite edge of it, never
+* from the DC state: the first with the rise row's cx, its operating point
+* with the pin high (source at the second level of {{SRC_RISE}}), the pin
+* falling at 0.2 ns (the history edge), held low for hw and rising (the
+* measured edge, source {{SRC_RISE}}) at tm; the second with the fall row's
+* cx, the pin low at DC, rising at 0.2 ns, held high for hw and falling
+* (source {{SRC_FALL}}) at tm. The history edge is driven through the
+* measured edge's cx: its slew is what that capacitor gives, not an index_1
+* value. hw holds the pin's edge (twice the ramp of the slew, and the source
+* ramp) and the settle time, printed (settle) for the caller's check against
+* the output transitions. The tunings above run the measured edge alone from
+* DC; the pin's 20-80% times at the measured edges (pr, pf) are measured
+* again at every point and checked against index_1. Delays run from the
+* pin's crossing. The pin's crossings (tinr, tinf), the delays (da, db), the
+* output's times between the slew thresholds (sa, sb) and the pin's (pr, pf),
+* and the tuning's time (ts) and level crossings (w0, ...) are printed at fine
+* resolution: NAME_wps the whole picoseconds, NAME_fps the fraction left;
+* each time printed but the pin's crossings is measured as a difference
+* inside ngspice (trig/targ: a measurement keeps seven significant digits,
+* so a difference of two absolute times would be quantized at 1 fs below
+* 10 ns and 10 fs above).
+* A point's first maximum step is {{AHEAD}} x
 * {{FRAC}} of the fastest of its pin's edges as linear ramps, {{EDGE}} s (the
 * faster of the internal edge and the source ramp) and the fastest output
 * transition measured at the point before it (at the first point of the
@@ -121,11 +139,11 @@ foreach j {{TUNE_RISE}}
   set cm = "$&mid"
   alter cx = $cm
   tran $ts $twwf 0 $ts
-  meas tran t1 when v(in)={{LO_RISE}} rise=1
-  meas tran t2 when v(in)={{HI_RISE}} rise=1
-  let sl = t2 - t1
+  meas tran sl trig v(in) val={{LO_RISE}} rise=1 targ v(in) val={{HI_RISE}} rise=1
+  let sl_w = floor(sl*1e12)
+  let sl_f = sl*1e12 - sl_w
 {{WAVE_MEAS_RISE}}
-  echo "RES tune=$j stage=1 cx=$cm ts=$&sl {{WAVE_ECHO}}" >> {{TUNE_RESULTS}}
+  echo "RES tune=$j stage=1 cx=$cm ts_wps=$&sl_w ts_fps=$&sl_f {{WAVE_ECHO}}" >> {{TUNE_RESULTS}}
   setplot const
   let cxt[$j] = $cm
   destroy all
@@ -211,11 +229,11 @@ foreach j {{TUNE_FALL}}
   set cm = "$&mid"
   alter cx = $cm
   tran $ts $twwf 0 $ts
-  meas tran t1 when v(in)={{HI_FALL}} fall=1
-  meas tran t2 when v(in)={{LO_FALL}} fall=1
-  let sl = t2 - t1
+  meas tran sl trig v(in) val={{HI_FALL}} fall=1 targ v(in) val={{LO_FALL}} fall=1
+  let sl_w = floor(sl*1e12)
+  let sl_f = sl*1e12 - sl_w
 {{WAVE_MEAS_FALL}}
-  echo "RES tune=$j stage=1 cx=$cm ts=$&sl {{WAVE_ECHO}}" >> {{TUNE_RESULTS}}
+  echo "RES tune=$j stage=1 cx=$cm ts_wps=$&sl_w ts_fps=$&sl_f {{WAVE_ECHO}}" >> {{TUNE_RESULTS}}
   setplot const
   let cxt[$j] = $cm
   destroy all
@@ -232,6 +250,12 @@ foreach k {{INDICES}}
   set r1 = "$&x"
   let x = rf[$k]
   set r2 = "$&x"
+  let x = hw[$k]
+  set phw = "$&x"
+  let x = hset[$k]
+  set hst = "$&x"
+  let x = tm[$k]
+  set tmm = "$&x"
   let x = tend[$k]
   set tnd = "$&x"
   let x = tstop[$k]
@@ -271,41 +295,55 @@ foreach k {{INDICES}}
     if $done = 0
       alter cl = $pload
       alter cx = $cr
-      alter @vsrc[pulse] = [ {{SRC_RISE}} 0.2n {{SRC_RAMP}} {{SRC_RAMP}} 1 2 ]
+      alter @vsrc[pulse] = [ {{SRC_FALL}} 0.2n {{SRC_RAMP}} {{SRC_RAMP}} $phw 1 ]
       tran $st $tst 0 $st
-      meas tran v0 find v(out) at=0.2n
+      meas tran vd find v(out) at=0.2n
+      meas tran v0 find v(out) at=$tmm
       meas tran vh find v(out) at=$tnd
-      meas tran tinr when v(in)={{IN_RISE}} rise=1
-      meas tran pr1 when v(in)={{LO_RISE}} rise=1
-      meas tran pr2 when v(in)={{HI_RISE}} rise=1
-      meas tran toa when v(out)={{OUT_A}} {{DIR_A}}=1 td=0.2n
-      meas tran ta1 when v(out)={{LO_A}} {{DIR_A}}=1 td=0.2n
-      meas tran ta2 when v(out)={{HI_A}} {{DIR_A}}=1 td=0.2n
-      let da = toa - tinr
-      let sa = ta2 - ta1
-      let pr = pr2 - pr1
+      meas tran tinr when v(in)={{IN_RISE}} rise=1 td=$tmm
+      meas tran pr trig v(in) val={{LO_RISE}} rise=1 td=$tmm targ v(in) val={{HI_RISE}} rise=1 td=$tmm
+      meas tran da trig v(in) val={{IN_RISE}} rise=1 td=$tmm targ v(out) val={{OUT_A}} {{DIR_A}}=1 td=$tmm
+      meas tran sa trig v(out) val={{LO_A}} {{DIR_A}}=1 td=$tmm targ v(out) val={{HI_A}} {{DIR_A}}=1 td=$tmm
+      let tinr_w = floor(tinr*1e12)
+      let tinr_f = tinr*1e12 - tinr_w
+      let da_w = floor(da*1e12)
+      let da_f = da*1e12 - da_w
+      let sa_w = floor(sa*1e12)
+      let sa_f = sa*1e12 - sa_w
+      let pr_w = floor(pr*1e12)
+      let pr_f = pr*1e12 - pr_w
+      set xvd = "$&vd"
       set xv0 = "$&v0"
       set xvh = "$&vh"
-      set xtinr = "$&tinr"
-      set xda = "$&da"
       set xsa = "$&sa"
-      set xpr = "$&pr"
+      set xtinr_w = "$&tinr_w"
+      set xtinr_f = "$&tinr_f"
+      set xda_w = "$&da_w"
+      set xda_f = "$&da_f"
+      set xsa_w = "$&sa_w"
+      set xsa_f = "$&sa_f"
+      set xpr_w = "$&pr_w"
+      set xpr_f = "$&pr_f"
       destroy all
       alter cx = $cf
-      alter @vsrc[pulse] = [ {{SRC_FALL}} 0.2n {{SRC_RAMP}} {{SRC_RAMP}} 1 2 ]
+      alter @vsrc[pulse] = [ {{SRC_RISE}} 0.2n {{SRC_RAMP}} {{SRC_RAMP}} $phw 1 ]
       tran $st $tst 0 $st
-      meas tran vb find v(out) at=0.2n
+      meas tran vu find v(out) at=0.2n
+      meas tran vb find v(out) at=$tmm
       meas tran vl find v(out) at=$tnd
-      meas tran tinf when v(in)={{IN_FALL}} fall=1
-      meas tran pf1 when v(in)={{HI_FALL}} fall=1
-      meas tran pf2 when v(in)={{LO_FALL}} fall=1
-      meas tran tob when v(out)={{OUT_B}} {{DIR_B}}=1 td=0.2n
-      meas tran tb1 when v(out)={{LO_B}} {{DIR_B}}=1 td=0.2n
-      meas tran tb2 when v(out)={{HI_B}} {{DIR_B}}=1 td=0.2n
-      let db = tob - tinf
-      let sb = tb2 - tb1
-      let pf = pf2 - pf1
-      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 cxr=$cr cxf=$cf v0=$xv0 vh=$xvh vb=$&vb vl=$&vl tinr=$xtinr tinf=$&tinf da=$xda db=$&db sa=$xsa sb=$&sb pr=$xpr pf=$&pf" >> {{RESULTS}}
+      meas tran tinf when v(in)={{IN_FALL}} fall=1 td=$tmm
+      meas tran pf trig v(in) val={{HI_FALL}} fall=1 td=$tmm targ v(in) val={{LO_FALL}} fall=1 td=$tmm
+      meas tran db trig v(in) val={{IN_FALL}} fall=1 td=$tmm targ v(out) val={{OUT_B}} {{DIR_B}}=1 td=$tmm
+      meas tran sb trig v(out) val={{LO_B}} {{DIR_B}}=1 td=$tmm targ v(out) val={{HI_B}} {{DIR_B}}=1 td=$tmm
+      let tinf_w = floor(tinf*1e12)
+      let tinf_f = tinf*1e12 - tinf_w
+      let db_w = floor(db*1e12)
+      let db_f = db*1e12 - db_w
+      let sb_w = floor(sb*1e12)
+      let sb_f = sb*1e12 - sb_w
+      let pf_w = floor(pf*1e12)
+      let pf_f = pf*1e12 - pf_w
+      echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 cxr=$cr cxf=$cf settle=$hst vd=$xvd v0=$xv0 vh=$xvh vu=$&vu vb=$&vb vl=$&vl tinr_wps=$xtinr_w tinr_fps=$xtinr_f da_wps=$xda_w da_fps=$xda_f sa_wps=$xsa_w sa_fps=$xsa_f pr_wps=$xpr_w pr_fps=$xpr_f tinf_wps=$&tinf_w tinf_fps=$&tinf_f db_wps=$&db_w db_fps=$&db_f sb_wps=$&sb_w sb_fps=$&sb_f pf_wps=$&pf_w pf_fps=$&pf_f" >> {{RESULTS}}
       let fast = {{EDGE}}
       if $r1 < fast
         let fast = $r1

@@ -1,9 +1,15 @@
 * Eclat verification: combinational arc {{CELL}} {{INPUT}} -> {{OUTPUT}}
-* Independent of the characterization decks: a PWL input (rise at T1, fall at
-* T2, rise again at T3), side inputs altered as DC levels, a fixed maximum
-* step, and every output crossing measured as an absolute time after the start
-* of each input edge, in both output directions. One session loops over the
-* rows (point x side state).
+* Independent of the characterization decks: a PWL input that sits high at
+* DC and falls at T1 (the history edge, not measured), rises at T2, falls at
+* T3 and rises again at T4, so that each measured edge (T2, T3) follows a
+* real opposite edge of the input, never the DC state; side inputs altered as
+* DC levels, a fixed maximum step, and every output crossing measured after
+* the start of each measured edge, in both output directions (the far one met
+* at the next edge). Delays and times between the slew thresholds are
+* measured as differences inside ngspice (trig/targ: a measurement keeps
+* seven significant digits) and printed, with the absolute crossing times, at
+* fine resolution (NAME_wps whole picoseconds, NAME_fps the fraction left).
+* One session loops over the rows (point x side state).
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
@@ -20,18 +26,23 @@ setplot const
 foreach k {{INDICES}}
   setplot const
 {{LOADS}}
-  alter @vin[pwl] = [ 0 0 $t1 0 $t1r {{SUPPLY}} $t2 {{SUPPLY}} $t2f 0 $t3 0 $t3r {{SUPPLY}} ]
+  alter @vin[pwl] = [ 0 {{SUPPLY}} $t1 {{SUPPLY}} $t1f 0 $t2 0 $t2r {{SUPPLY}} $t3 {{SUPPLY}} $t3f 0 $t4 0 $t4r {{SUPPLY}} ]
 {{SIDE_ALTERS}}
   alter cl = $cload
   tran $st $tst 0 $st
-  meas tran tin1 when v(in)={{IN_RISE}} rise=1
-  meas tran tin2 when v(in)={{IN_FALL}} fall=1
-  meas tran v1 find v(out) at=$t1
-  meas tran v2 find v(out) at=$t2
-  meas tran v3 find v(out) at=$t3
+  meas tran tin1 when v(in)={{IN_RISE}} rise=1 td=$t2
+  meas tran tin2 when v(in)={{IN_FALL}} fall=1 td=$t3
+  let tin1_w = floor(tin1*1e12)
+  let tin1_f = tin1*1e12 - tin1_w
+  let tin2_w = floor(tin2*1e12)
+  let tin2_f = tin2*1e12 - tin2_w
+  meas tran vd find v(out) at=$t1
+  meas tran v1 find v(out) at=$t2
+  meas tran v2 find v(out) at=$t3
+  meas tran v3 find v(out) at=$t4
   meas tran v4 find v(out) at=$tnd
 {{MEASURES}}
-  echo "RES pt=$k step=$st tin1=$&tin1 tin2=$&tin2 v1=$&v1 v2=$&v2 v3=$&v3 v4=$&v4 {{ECHO}}" >> {{RESULTS}}
+  echo "RES pt=$k step=$st settle=$hold tin1_wps=$&tin1_w tin1_fps=$&tin1_f tin2_wps=$&tin2_w tin2_fps=$&tin2_f vd=$&vd v1=$&v1 v2=$&v2 v3=$&v3 v4=$&v4 {{ECHO}}" >> {{RESULTS}}
   destroy all
 end
 quit

@@ -9,11 +9,22 @@
 * lies within {{AIM}} of its target. The record gives both ends' pin slews, the
 * runs taken and the tuned cx; the caller checks the reach and the pin slew
 * measured in the row's own run against the tolerance.
-* Each row then runs twice over the same source pulse (pin rise at T1, fall at
-* T2, rise again at T3): with the rise's cx (line half=1: the rise's values)
-* and with the fall's cx (half=2: the fall's values). Delays are from the
-* pin's crossing of its delay threshold; every output crossing is measured in
-* both directions after the start of each edge. Side inputs are DC levels.
+* Each row then runs twice over the same source waveform, the pin high at DC
+* and falling at T1 (the history edge, not measured), rising at T2, falling
+* at T3 and rising again at T4, so that each measured edge follows a real
+* opposite edge of the pin, never the DC state: with the rise's cx (line
+* half=1: the rise at T2) and with the fall's cx (half=2: the fall at T3).
+* The edges before a measured one are driven through that run's cx, so their
+* slews are what that capacitor gives; the tunings run the edge alone from
+* DC, and the pin's slew at the measured edge (ps1, ps2) is measured in the
+* row's own run and checked against the tolerance. Delays are from the pin's
+* crossing of its delay threshold; every output crossing is measured in both
+* directions after the start of each measured edge (the far one met at the
+* next edge). Delays and times between the slew thresholds are measured as
+* differences inside ngspice (trig/targ: a measurement keeps seven
+* significant digits) and printed, with the absolute crossing times, at fine
+* resolution (NAME_wps whole picoseconds, NAME_fps the fraction left). Side
+* inputs are DC levels.
 * Step: one fixed maximum step a row, direct_step_fraction of the fastest of
 * the input edges and 10 ps: the input edges are the pin's two tuned edges
 * (each counted as the ramp of its target slew) and the source ramp; the
@@ -45,22 +56,27 @@ foreach k {{INDICES}}
   alter @vsrc[pwl] = {{SRC_PWL}}
   alter cx = $cx1
   tran $st $tst 0 $st
-  meas tran tin1 when v(in)={{IN_RISE}} rise=1
-  meas tran v1 find v(out) at=$t1
+  meas tran tin1 when v(in)={{IN_RISE}} rise=1 td=$t2
+  let tin1_w = floor(tin1*1e12)
+  let tin1_f = tin1*1e12 - tin1_w
+  meas tran vd find v(out) at=$t1
+  meas tran v1 find v(out) at=$t2
 {{PIN_1}}
 {{MEASURES_1}}
-  echo "RES pt=$k half=1 step=$st cx1=$cx1 lo1=$lo1 hi1=$hi1 nt1=$nt1 tin1=$&tin1 v1=$&v1 {{ECHO_1}}" >> {{RESULTS}}
+  echo "RES pt=$k half=1 step=$st settle=$hold cx1=$cx1 lo1=$lo1 hi1=$hi1 nt1=$nt1 tin1_wps=$&tin1_w tin1_fps=$&tin1_f vd=$&vd v1=$&v1 {{ECHO_1}}" >> {{RESULTS}}
   destroy all
   setplot const
   alter cx = $cx2
   tran $st $tst 0 $st
-  meas tran tin2 when v(in)={{IN_FALL}} fall=1
-  meas tran v2 find v(out) at=$t2
-  meas tran v3 find v(out) at=$t3
+  meas tran tin2 when v(in)={{IN_FALL}} fall=1 td=$t3
+  let tin2_w = floor(tin2*1e12)
+  let tin2_f = tin2*1e12 - tin2_w
+  meas tran v2 find v(out) at=$t3
+  meas tran v3 find v(out) at=$t4
   meas tran v4 find v(out) at=$tnd
 {{PIN_2}}
 {{MEASURES_2}}
-  echo "RES pt=$k half=2 step=$st cx2=$cx2 lo2=$lo2 hi2=$hi2 nt2=$nt2 tin2=$&tin2 v2=$&v2 v3=$&v3 v4=$&v4 {{ECHO_2}}" >> {{RESULTS}}
+  echo "RES pt=$k half=2 step=$st cx2=$cx2 lo2=$lo2 hi2=$hi2 nt2=$nt2 tin2_wps=$&tin2_w tin2_fps=$&tin2_f v2=$&v2 v3=$&v3 v4=$&v4 {{ECHO_2}}" >> {{RESULTS}}
   destroy all
 end
 quit

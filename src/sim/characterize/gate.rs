@@ -17,9 +17,14 @@
 //! crossing, not the source's.
 //!
 //! A combinational point runs two transients (the pin rising with its Cx,
-//! then falling with its own); a flop point runs one (three clock rises at
-//! the pin with the rising edge's Cx; only rising edges are timed, D keeps
-//! its ramp drive).
+//! then falling with its own), each measuring its edge after a real opposite
+//! edge of the pin (the history edge, driven through the same Cx, so its
+//! slew is what that Cx gives), never from the DC state (see
+//! [`comb_vectors`]); a flop point runs one (three clock rises at the pin
+//! with the rising edge's Cx, the second and third timed, each after a real
+//! clock fall; D keeps its ramp drive). The tunings run the measured edge
+//! alone from the DC state; every point measures its pin's slew again at the
+//! measured edges, after the history, and checks it against index_1.
 
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -286,16 +291,29 @@ fn rows_of_edge(rows: &[TuneRow], e: Edge) -> String {
     rows.iter().enumerate().filter(|(_, r)| r.edge == e).map(|(j, _)| j.to_string()).collect::<Vec<_>>().join(" ")
 }
 
-/// The final tuning run's level measurements (`w0`, `w1`, ... at the pin
-/// node `pin`) for an edge and their echo fields.
+/// The final tuning run's level measurements at the pin node `pin` for an
+/// edge and their echo fields: `w0`, the absolute time of the first level's
+/// crossing, and `w1`, `w2`, ..., each later level's crossing from the
+/// first's, measured as a difference inside ngspice (trig/targ: a
+/// measurement keeps seven significant digits, so a difference of two
+/// absolute times would be quantized at 1 fs); each printed at fine
+/// resolution (`w0_wps`, `w0_fps`, ...; see [`Record::fine`]).
 pub fn wave_lines(e: Edge, levels: &[f64], vdd: f64, pin: &str) -> (String, String) {
+    let w = e.word();
     let meas = levels
         .iter()
         .enumerate()
-        .map(|(i, x)| format!("    meas tran w{i} when v({pin})={} {}=1", v(level_volts(e, *x, vdd)), e.word()))
+        .map(|(i, x)| {
+            let m = if i == 0 {
+                format!("    meas tran w0 when v({pin})={} {w}=1", v(level_volts(e, *x, vdd)))
+            } else {
+                format!("    meas tran w{i} trig v({pin}) val={} {w}=1 targ v({pin}) val={} {w}=1", v(level_volts(e, levels[0], vdd)), v(level_volts(e, *x, vdd)))
+            };
+            format!("{m}\n    let w{i}_w = floor(w{i}*1e12)\n    let w{i}_f = w{i}*1e12 - w{i}_w")
+        })
         .collect::<Vec<_>>()
         .join("\n");
-    let echo = (0..levels.len()).map(|i| format!("w{i}=$&w{i}")).collect::<Vec<_>>().join(" ");
+    let echo = (0..levels.len()).map(|i| format!("w{i}_wps=$&w{i}_w w{i}_fps=$&w{i}_f")).collect::<Vec<_>>().join(" ");
     (meas, echo)
 }
 
@@ -369,8 +387,10 @@ pub fn check_slew(measured: f64, target: f64, tol: f64, what: &str) -> Result<f6
 
 /// Reads the tuning records of a session (`recs`, the tuning results file):
 /// the bracket record (stage 0) of every row checked first (in row order),
-/// then each row's final record (stage 1): its Cx (F), measured time (s) and
-/// level crossings `w0..` (s). A missing record, or level times that do not
+/// then each row's final record (stage 1): its Cx (F), measured time (s,
+/// `ts`, printed fine where the deck does so: the combinational deck) and
+/// level crossings (s, printed fine: `w0` the first's, `w1..` each later
+/// one's from it; see [`wave_lines`]). A missing record, or level times that do not
 /// increase, is an error naming the row.
 #[allow(clippy::too_many_arguments)]
 pub fn read_tunings(recs: &[Record], rows: &[TuneRow], spec: &Spec, th: &Thresholds, cell: &str, pin: &str, output: &str, side: &SideState) -> Result<(Vec<Tuning>, Vec<WaveRow>), String> {
@@ -389,10 +409,14 @@ pub fn read_tunings(recs: &[Record], rows: &[TuneRow], spec: &Spec, th: &Thresho
         let what = format!("{who}: tuning of the {} edge to {} ns", row.edge.word(), row.slew);
         let r = find(j, 1.0).ok_or_else(|| format!("{what}: no final record"))?;
         let cx = r.get("cx", &what)? * 1e12;
-        let slew = th.transition(r.get("ts", &what)? * 1e9);
-        let w: Vec<f64> = (0..levels.len()).map(|i| r.get(&format!("w{i}"), &what).map(|t| t * 1e9)).collect::<Result<_, _>>()?;
+        let slew = th.transition(super::time_of(r, "ts", &what)? * 1e9);
+        // w0 is the first level's crossing, w1.. each later level's from it.
+        let mut w: Vec<f64> = (0..levels.len()).map(|i| r.fine(&format!("w{i}"), &what).map(|t| t * 1e9)).collect::<Result<_, _>>()?;
+        if let Some(first) = w.first_mut() {
+            *first = 0.0;
+        }
         if w.windows(2).any(|p| !(p[1] > p[0])) {
-            return Err(format!("{what}: the level crossings {w:?} ns do not increase"));
+            return Err(format!("{what}: the level crossings {w:?} ns (from the first's) do not increase"));
         }
         tunings.push(Tuning {
             cell: cell.into(),
@@ -405,7 +429,7 @@ pub fn read_tunings(recs: &[Record], rows: &[TuneRow], spec: &Spec, th: &Thresho
             slew_ns: slew,
             max_miss: 0.0,
         });
-        let times_ns = w.iter().map(|t| t - w[0]).collect();
+        let times_ns = w.clone();
         waves.push(WaveRow { cell: cell.into(), pin: pin.into(), edge: row.edge, target_ns: row.slew, slew_ns: slew, levels: levels.clone(), times_ns });
     }
     Ok((tunings, waves))
@@ -508,25 +532,37 @@ fn note_miss(tunings: &mut [Tuning], j: usize, miss: f64) {
 
 /// The gate comb deck's per-point vectors (seconds, farads), points in the
 /// order run: slew, load, newcol, rr, rf (the pin's edges as linear ramps
-/// of the slew, for the step rule), tend, tstop, step0, and jr/jf, the tuning
-/// rows of the pin's rise and fall. Returns the lines and the (tstop, step0)
-/// of each point in ns.
+/// of the slew, for the step rule), hw, hset, tm, tend, tstop, step0, and
+/// jr/jf, the tuning rows of the pin's rise and fall. Each of a point's two
+/// transients moves the source at 0.2 ns (the pin's history edge), holds it
+/// for `hw` after its ramp and moves it back at `tm` (the measured edge):
+/// with `r` the slower of the two ramps, `hset` the settle time
+/// ([`settle_ns`] of `r` and the load) and the pin's edge given the source
+/// ramp and 2 r (a gate's edge has a longer tail than a ramp of its slew),
+/// hw = 2 r + hset, tm = 0.2 + source ramp + hw, and the window ends
+/// (`tend`) the same source ramp + 2 r + hset after tm. Returns the lines and
+/// the (tstop, step0) of each point in ns.
 pub fn comb_vectors(spec: &Spec, th: &Thresholds, points: &[(f64, f64)], rows: &[TuneRow]) -> Result<PointVectors, String> {
     let frac = spec.sample.max_step_fraction;
     let min_step = spec.sample.min_max_step_ns;
     let src = spec.sample.input.source_ramp_ns;
     let edge = gate_edge_ns(spec);
     let newcol = super::new_columns(points);
-    let names = ["slew", "load", "newcol", "rr", "rf", "tend", "tstop", "step0", "jr", "jf"];
+    let names = ["slew", "load", "newcol", "rr", "rf", "hw", "hset", "tm", "tend", "tstop", "step0", "jr", "jf"];
     let mut cols: Vec<Vec<f64>> = vec![Vec::new(); names.len()];
     let mut runs = Vec::new();
     for (&(s, l), nc) in points.iter().zip(newcol) {
         let (r1, r2) = (th.ramp_rise(s), th.ramp_fall(s));
-        let tend = 0.2 + src + 2.0 * r1.max(r2) + settle_ns(r1.max(r2), l);
+        let r = r1.max(r2);
+        let hset = settle_ns(r, l);
+        let hw = 2.0 * r + hset;
+        let tm = 0.2 + src + hw;
+        let tend = tm + src + 2.0 * r + hset;
         let step = first_step_ns(frac, min_step, &[r1, r2, edge], l);
         let (jr, jf) = (row_of(rows, s, Edge::Rise)?, row_of(rows, s, Edge::Fall)?);
         runs.push((tend + 0.05, step));
-        let row = [s * 1e-9, l * 1e-12, nc, r1 * 1e-9, r2 * 1e-9, tend * 1e-9, (tend + 0.05) * 1e-9, step * 1e-9, jr as f64, jf as f64];
+        let ns = |x: f64| x * 1e-9;
+        let row = [ns(s), l * 1e-12, nc, ns(r1), ns(r2), ns(hw), ns(hset), ns(tm), ns(tend), ns(tend + 0.05), ns(step), jr as f64, jf as f64];
         for (c, x) in cols.iter_mut().zip(row) {
             c.push(x);
         }
@@ -683,6 +719,7 @@ pub(super) fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predrive
     let mut sense = None;
     for (k, r) in recs.iter().enumerate() {
         let (v0, vh, vb, vl) = (r.get("v0", &what)?, r.get("vh", &what)?, r.get("vb", &what)?, r.get("vl", &what)?);
+        let (vd, vu) = (r.get("vd", &what)?, r.get("vu", &what)?);
         let high_after_rise = if at_rail(vh, true, vdd) {
             true
         } else if at_rail(vh, false, vdd) {
@@ -693,17 +730,28 @@ pub(super) fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predrive
         if !at_rail(v0, !high_after_rise, vdd) || !at_rail(vb, high_after_rise, vdd) || !at_rail(vl, !high_after_rise, vdd) {
             return Err(format!("{what}, {}: output not at the expected rails (before the rise {v0} V, before the fall {vb} V, after it {vl} V)", r.point()));
         }
+        // Each transient's DC state has the pin at its measured edge's end
+        // level, the output at the level that edge leaves.
+        if !at_rail(vd, high_after_rise, vdd) || !at_rail(vu, !high_after_rise, vdd) {
+            return Err(format!(
+                "{what}, {}: output not at the expected rails at the DC states (pin high {vd} V, pin low {vu} V)",
+                r.point()
+            ));
+        }
         let measured = if high_after_rise { TimingSense::PositiveUnate } else { TimingSense::NegativeUnate };
         if measured != *expect {
             return Err(format!("{what}, {}: simulated sense {} disagrees with the function's {}", r.point(), measured.liberty_name(), expect.liberty_name()));
         }
         sense = Some(measured);
         super::check_step_edge(r, spec, gate_edge_ns(spec), &what)?;
+        super::check_settle(r, &what)?;
         let (s, l) = run_points[k];
         check_record_point(r, (s, l), &what)?;
+        r.fine("tinr", &what)?;
+        r.fine("tinf", &what)?;
         for (key, e) in [("pr", Edge::Rise), ("pf", Edge::Fall)] {
             let at = format!("{what}, pin {input} {} edge, point ({s} ns, {l} pF)", e.word());
-            let m = check_slew(th.transition(r.get(key, &what)? * 1e9), s, tol, &at)?;
+            let m = check_slew(th.transition(r.fine(key, &what)? * 1e9), s, tol, &at)?;
             note_miss(&mut tunings, row_of(&rows, s, e)?, m);
         }
         points.push(super::comb_point(r, th, (s, l), a, &what)?);

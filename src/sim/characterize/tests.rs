@@ -75,19 +75,75 @@ fn thresholds_and_ramps() {
 fn comb_point_takes_each_edge_and_the_derate() {
     // da, db: delays after the input's rise and fall; sa, sb: times between the
     // slew thresholds (s).
-    let r = crate::sim::ngspice::parse_results("RES pt=0 da=1e-10 db=2e-10 sa=3e-11 sb=6e-11", "t").unwrap().remove(0);
+    // Printed at fine resolution: whole picoseconds and the fraction left
+    // (100.25 ps, 200.5 ps, 30.125 ps, 60.0625 ps).
+    let line = "RES pt=0 da_wps=100 da_fps=0.25 db_wps=200 db_fps=0.5 sa_wps=30 sa_fps=0.125 sb_wps=60 sb_fps=0.0625";
+    let r = crate::sim::ngspice::parse_results(line, "t").unwrap().remove(0);
     let near = |a: f64, b: f64| (a - b).abs() < 1e-12;
+    let (da, db, sa, sb) = (0.10025, 0.2005, 0.030125, 0.0600625);
     for (h, d) in [(kit_header(), 1.0), (asym_header(), 0.6)] {
         let th = Thresholds::new(&h, 1.8).unwrap();
         // A positive-unate arc: the input's rise gives the output's rise.
         let p = comb_point(&r, &th, (0.1, 0.01), Edge::Rise, "t").unwrap();
-        assert!(near(p.cell_rise, 0.1) && near(p.cell_fall, 0.2), "{p:?}");
-        assert!(near(p.rise_transition, 0.03 / d) && near(p.fall_transition, 0.06 / d), "{p:?}");
+        assert!(near(p.cell_rise, da) && near(p.cell_fall, db), "{p:?}");
+        assert!(near(p.rise_transition, sa / d) && near(p.fall_transition, sb / d), "{p:?}");
         // A negative-unate arc: the input's rise gives the output's fall.
         let p = comb_point(&r, &th, (0.1, 0.01), Edge::Fall, "t").unwrap();
-        assert!(near(p.cell_rise, 0.2) && near(p.cell_fall, 0.1), "{p:?}");
-        assert!(near(p.rise_transition, 0.06 / d) && near(p.fall_transition, 0.03 / d), "{p:?}");
+        assert!(near(p.cell_rise, db) && near(p.cell_fall, da), "{p:?}");
+        assert!(near(p.rise_transition, sb / d) && near(p.fall_transition, sa / d), "{p:?}");
     }
+    // The plain six-digit fields the decks printed before are not read, and a
+    // failed measurement (an empty field) is an error naming it.
+    let th = Thresholds::new(&kit_header(), 1.8).unwrap();
+    let plain = crate::sim::ngspice::parse_results("RES pt=0 da=1e-10 db=2e-10 sa=3e-11 sb=6e-11", "t").unwrap().remove(0);
+    assert!(comb_point(&plain, &th, (0.1, 0.01), Edge::Rise, "t").unwrap_err().contains("da_wps missing"));
+    let failed = crate::sim::ngspice::parse_results(&line.replace("db_fps=0.5", "db_fps="), "t").unwrap().remove(0);
+    assert!(comb_point(&failed, &th, (0.1, 0.01), Edge::Rise, "t").unwrap_err().contains("db_fps failed"));
+}
+
+fn settle_rec(settle: f64, sa_ps: f64, sb_ps: f64) -> Record {
+    let f = |x: f64| format!("{} {}", x.floor(), x - x.floor());
+    let (a, b) = (f(sa_ps), f(sb_ps));
+    let (a, b): (Vec<&str>, Vec<&str>) = (a.split(' ').collect(), b.split(' ').collect());
+    let line = format!("RES pt=0 settle={settle:e} sa_wps={} sa_fps={} sb_wps={} sb_fps={}", a[0], a[1], b[0], b[1]);
+    crate::sim::ngspice::parse_results(&line, "t").unwrap().remove(0)
+}
+
+#[test]
+fn settle_rule_limits_both_orders() {
+    // SETTLE_COUNT (3) times the slower output transition: 3 x 400.5 ps =
+    // 1.2015 ns; the slower one first or second.
+    assert_eq!(SETTLE_COUNT, 3.0);
+    for (sa, sb) in [(400.5, 100.25), (100.25, 400.5)] {
+        assert!(check_settle(&settle_rec(1.2015e-9, sa, sb), "t").is_ok(), "{sa} {sb}");
+        assert!(check_settle(&settle_rec(1.2015e-9 * (1.0 + 1e-9), sa, sb), "t").is_ok());
+        let e = check_settle(&settle_rec(1.2015e-9 * (1.0 - 1e-6), sa, sb), "t").unwrap_err();
+        assert!(e.contains("settle time") && e.contains("0.4005 ns"), "{e}");
+    }
+    // A falling output's transition printed as a negative time counts by its size.
+    assert!(check_settle(&settle_rec(1.2e-9, 100.0, -401.0), "t").is_err());
+    // The settle time or a transition missing or failed is an error.
+    let r = crate::sim::ngspice::parse_results("RES pt=0 sa_wps=1 sa_fps=0 sb_wps=1 sb_fps=0", "t").unwrap().remove(0);
+    assert!(check_settle(&r, "t").unwrap_err().contains("settle missing"));
+    let r = crate::sim::ngspice::parse_results("RES pt=0 settle=1e-9 sa_wps= sa_fps= sb_wps=1 sb_fps=0", "t").unwrap().remove(0);
+    assert!(check_settle(&r, "t").unwrap_err().contains("sa_wps failed"));
+}
+
+#[test]
+fn step_rule_reads_fine_and_plain_transitions() {
+    // The combinational decks print sa/sb fine, the flop decks plainly: both
+    // count. Fastest output 20.5 ps (fine): f x 20.5 ps allowed.
+    let spec = Spec::default_spec();
+    let th = Thresholds::new(&kit_header(), 1.8).unwrap();
+    let f = spec.sample.max_step_fraction;
+    let fine = |step: f64| {
+        let line = format!("RES pt=0 step={step:e} rr=1e-10 rf=1e-10 sa_wps=20 sa_fps=0.5 sb_wps=50 sb_fps=0");
+        check_step(&crate::sim::ngspice::parse_results(&line, "t").unwrap().remove(0), &spec, &th, "t").is_ok()
+    };
+    assert!(fine(f * 20.5e-12 * 1.01) && !fine(f * 20.5e-12 * 1.0102));
+    // A fine field whose fraction is missing is an error, not the plain value.
+    let line = format!("RES pt=0 step={:e} rr=1e-10 rf=1e-10 sa_wps=20 sa=2.05e-11 sb=5e-11", f * 20.5e-12);
+    assert!(check_step(&crate::sim::ngspice::parse_results(&line, "t").unwrap().remove(0), &spec, &th, "t").unwrap_err().contains("sa_fps missing"));
 }
 
 #[test]
@@ -186,9 +242,10 @@ fn cap_runs_take_their_own_fraction_of_the_faster_ramp() {
     assert!(half < w.step && (half - (0.5 * spec.sample.cap_step_fraction * r).max(spec.sample.min_max_step_ns)).abs() < 1e-15);
     // Rise and fall ramps that differ (header_ps_ff), on a cell whose least
     // slew is 0.04 ns and second-least load 0.005 pF: ramps 0.03 ns (rise) and
-    // 0.06 ns (fall); settle 1 + 2 * 0.06 + 30 * 0.005 = 1.27 ns; the fall
-    // starts at 0.2 + 0.03 + 1.27 = 1.5 ns, the run stops at 1.5 + 0.06 + 1.27
-    // + 0.05 = 2.88 ns; the step is 0.01 of the faster ramp, 0.3 ps.
+    // 0.06 ns (fall); settle 1 + 2 * 0.06 + 30 * 0.005 = 1.27 ns; the history
+    // fall at 0.2 ns, the measured rise at 0.2 + 0.06 + 1.27 = 1.53 ns, the
+    // measured fall at 1.53 + 0.03 + 1.27 = 2.83 ns, the run stops at 2.83 +
+    // 0.06 + 1.27 + 0.05 = 4.21 ns; the step is 0.01 of the faster ramp, 0.3 ps.
     let mut s = spec.clone();
     s.sample.cap_step_fraction = 0.01;
     s.sample.min_max_step_ns = 0.00025;
@@ -197,7 +254,7 @@ fn cap_runs_take_their_own_fraction_of_the_faster_ramp() {
     c.loads_pf = vec![0.01, 0.001, 0.005];
     let w = cap_window(&s, &Thresholds::new(&asym_header(), 1.8).unwrap(), &c);
     let near = |a: f64, b: f64| (a - b).abs() < 1e-12;
-    assert!(near(w.t1, 0.2) && near(w.t2, 1.5) && near(w.tstop, 2.88) && near(w.step, 0.0003), "{} {} {} {}", w.t1, w.t2, w.tstop, w.step);
+    assert!(near(w.t0, 0.2) && near(w.t1, 1.53) && near(w.t2, 2.83) && near(w.tstop, 4.21) && near(w.step, 0.0003), "{} {} {} {} {}", w.t0, w.t1, w.t2, w.tstop, w.step);
 }
 
 #[test]
@@ -271,11 +328,13 @@ fn point_vectors_time_each_edge_by_its_own_ramp() {
     let th = Thresholds::new(&asym_header(), 1.8).unwrap();
     let near = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() < 1e-12);
     // header_ps_ff, (0.2 ns, 0.01 pF): rise ramp 0.15 ns, fall 0.3 ns; settle 1
-    // + 2 * 0.3 + 0.3 = 1.9 ns; the fall at 0.2 + 0.15 + 1.9 = 2.25 ns, the end
-    // at 2.25 + 0.3 + 1.9 = 4.45 ns; first step 0.075 x the internal edge
-    // 0.05 ns (faster than the ramps and 0.02 + 5 x 0.01 ns).
+    // + 2 * 0.3 + 0.3 = 1.9 ns; first step 0.075 x the internal edge 0.05 ns
+    // (faster than the ramps and 0.02 + 5 x 0.01 ns).
+    // With the history edge first: the input falls at 0.2 (ramp 0.3 ns, to
+    // 0.5 ns), rises at 0.5 + 1.9 = 2.4 (to 2.55), falls at 2.55 + 1.9 = 4.45
+    // (to 4.75); the end at 4.75 + 1.9 = 6.65, the stop 0.05 ns later.
     let (_, c) = point_vectors(&spec, &th, &[(0.2, 0.01)], false);
-    let want = [0.2, 0.01, 1.0, 0.15, 0.3, 1.9, 2.25, 4.45, 4.5, 0.00375];
+    let want = [0.2, 0.01, 1.0, 0.15, 0.3, 1.9, 0.5, 2.4, 2.55, 4.45, 4.75, 6.65, 6.7, 0.00375];
     assert!(near(&c.iter().map(|x| x[0]).collect::<Vec<_>>(), &want), "{c:?}");
     // A flop at (0.2 ns, 0.01 pF): settle max(1.9, 4) = 4 ns, period 0.15 + 4
     // + 0.3 + 4 = 8.45 ns, data at 0.2 + 0.15 + 4 + 0.3 + 0.2 = 4.85 ns; at
@@ -378,4 +437,139 @@ fn missing_side_level_is_an_error_naming_cell_arc_and_pin() {
     assert!(e.contains("and3_t") && e.contains("B->X") && e.contains("pin C"), "{e}");
     // One side state short of the pins is an error too.
     assert!(levels_at_sides(&cell, &[full("A"), full("B")], 1.8).is_err());
+}
+
+/// A one-cell netlist file for the deck builders (they read its ports).
+fn unit_netlist(tag: &str, cell: &str, ports: &str) -> std::path::PathBuf {
+    let d = std::env::temp_dir().join(format!("eclat_char_unit_{tag}_{}", std::process::id()));
+    std::fs::create_dir_all(&d).unwrap();
+    let p = d.join(format!("{cell}.spice"));
+    std::fs::write(&p, format!(".subckt {cell} {ports}\n.ends\n")).unwrap();
+    p
+}
+
+/// The vectors of a deck's `compose NAME values ...` lines.
+fn deck_vectors(deck: &str) -> BTreeMap<String, Vec<f64>> {
+    deck.lines()
+        .filter_map(|l| l.trim().strip_prefix("compose "))
+        .map(|rest| {
+            let mut w = rest.split_whitespace();
+            let name = w.next().unwrap().to_string();
+            assert_eq!(w.next(), Some("values"));
+            (name, w.map(|x| x.parse::<f64>().unwrap()).collect())
+        })
+        .collect()
+}
+
+/// The (s, V) points of the first `alter @{src}[pwl] = [ ... ]` line of
+/// `deck` for point `k`: a token `$name` is the set variable the loop loads
+/// from the vector `vec` of `names` (pairs of set variable and vector), an
+/// `n` suffix is ns.
+fn deck_pwl(deck: &str, src: &str, k: usize, names: &[(&str, &str)]) -> Vec<(f64, f64)> {
+    let vecs = deck_vectors(deck);
+    let head = format!("alter @{src}[pwl] = [");
+    let line = deck.lines().find(|l| l.trim().starts_with(&head)).unwrap_or_else(|| panic!("no PWL of {src}"));
+    let inner = line.split_once("= [").unwrap().1.trim().strip_suffix(']').unwrap();
+    let val = |t: &str| match t.strip_prefix('$') {
+        Some(n) => vecs[names.iter().find(|(s, _)| *s == n).unwrap_or_else(|| panic!("set variable {n}")).1][k],
+        None => match t.strip_suffix('n') {
+            Some(x) => x.parse::<f64>().unwrap() * 1e-9,
+            None => t.parse::<f64>().unwrap(),
+        },
+    };
+    let toks: Vec<f64> = inner.split_whitespace().map(val).collect();
+    toks.chunks(2).map(|c| (c[0], c[1])).collect()
+}
+
+#[test]
+fn ramp_comb_deck_measures_each_edge_after_a_real_opposite_edge() {
+    // The input sits high at DC (the measured rise's end level), falls at
+    // 0.2 ns (the history edge), rises a settle time after that edge's end
+    // and falls a settle time after the rise's end; every measurement of the
+    // rise starts at its start (tr0), of the fall at its start (tf0).
+    let mut spec = Spec::default_spec();
+    spec.sample.max_step_fraction = 0.075;
+    spec.sample.internal_edge_ns = 0.05;
+    let th = Thresholds::new(&asym_header(), 1.8).unwrap();
+    let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap().clone();
+    let net = unit_netlist("ramp_comb", &cell.name, "A VGND VNB VPB VPWR X");
+    let job = Job {
+        cell: &cell,
+        netlist: net,
+        models: std::path::PathBuf::from("/m/models.spice"),
+        kind: Kind::Comb { input: "A".into(), output: "X".into(), side: SideState::new(), expect: TimingSense::PositiveUnate },
+        points: vec![(0.2, 0.01)],
+        drive: None,
+    };
+    let (d, run_points, order) = comb_deck(&spec, &th, &job, "char.res").unwrap();
+    assert_eq!((run_points, order), (vec![(0.2, 0.01)], vec![0]));
+    assert!(d.contains("vin in 0 pwl(0 1.8 1n 1.8)") && !d.contains("{{"));
+    let names = [("th1", "th1"), ("tr0", "trise"), ("tr1", "trise1"), ("tf0", "tfall"), ("tf1", "tfall1")];
+    // header_ps_ff at 0.2 ns: rise ramp 0.15 ns, fall 0.3 ns, settle 1.9 ns
+    // (see point_vectors_time_each_edge_by_its_own_ramp).
+    let p = deck_pwl(&d, "vin", 0, &names);
+    let want = [(0.0, 1.8), (0.2, 1.8), (0.5, 0.0), (2.4, 0.0), (2.55, 1.8), (4.45, 1.8), (4.75, 0.0)];
+    assert_eq!(p.len(), want.len(), "{p:?}");
+    for (g, w) in p.iter().zip(want) {
+        assert!((g.0 - w.0 * 1e-9).abs() < 1e-15 && g.1 == w.1, "{p:?}");
+    }
+    for want in [
+        "meas tran tinr when v(in)=0.810000 rise=1 td=$tr0",
+        "meas tran tinf when v(in)=0.990000 fall=1 td=$tf0",
+        "meas tran vd find v(out) at=0.2n",
+        "meas tran v0 find v(out) at=$tr0",
+        "meas tran vh find v(out) at=$tf0",
+        "meas tran da trig v(in) val=0.810000 rise=1 td=$tr0 targ v(out) val=0.864000 rise=1 td=$tr0",
+        "meas tran db trig v(in) val=0.990000 fall=1 td=$tf0 targ v(out) val=0.936000 fall=1 td=$tf0",
+        "meas tran sa trig v(out) val=0.180000 rise=1 td=$tr0 targ v(out) val=1.620000 rise=1 td=$tr0",
+        "meas tran sb trig v(out) val=1.260000 fall=1 td=$tf0 targ v(out) val=0.540000 fall=1 td=$tf0",
+        "settle=$ppw",
+        "da_wps=$&da_w da_fps=$&da_f",
+        "sb_wps=$&sb_w sb_fps=$&sb_f",
+        "let da_f = da*1e12 - da_w",
+    ] {
+        assert!(d.contains(want), "{want:?} not in the deck");
+    }
+    // No time printed at six digits.
+    for plain in [" da=$&", " db=$&", " sa=$&", " sb=$&", " tinr=$&", " tinf=$&"] {
+        assert!(!d.contains(plain), "{plain:?} in the deck");
+    }
+    // A flop job is not a combinational deck.
+    let flop = Job { kind: Kind::Flop { clock: "CLK".into(), output: "Q".into() }, ..job };
+    assert!(comb_deck(&spec, &th, &flop, "r").is_err());
+}
+
+#[test]
+fn cap_deck_measures_each_ramp_after_a_real_opposite_ramp() {
+    // Each pin's source sits at its level after the measured rise at DC
+    // (the supply for the pin measured, the side level for the others),
+    // ramps down at t0 (history), up at t1 and down at t2; the charges are
+    // taken over the measured ramps only.
+    let spec = Spec::default_spec();
+    let th = Thresholds::new(&kit_header(), 1.8).unwrap();
+    let cell = and3();
+    let net = unit_netlist("cap", &cell.name, "A B C VGND VNB VPB VPWR X");
+    let job = Job { cell: &cell, netlist: net, models: std::path::PathBuf::from("/m"), kind: Kind::Caps, points: vec![], drive: None };
+    let d = cap_deck(&spec, &th, &job, "cap.res").unwrap();
+    let w = cap_window(&spec, &th, &cell);
+    let s = cap_slew(&cell);
+    let (r1, r2) = (th.ramp_rise(s), th.ramp_fall(s));
+    let n = |x: f64| crate::sim::ngspice::num(x * 1e-9);
+    let want = format!(
+        "alter @vp0[pwl] = [ 0 $b0 {} $b0 {} $a0 {} $a0 {} $b0 {} $b0 {} $a0 ]",
+        n(w.t0),
+        n(w.t0 + r2),
+        n(w.t1),
+        n(w.t1 + r1),
+        n(w.t2),
+        n(w.t2 + r2)
+    );
+    assert!(d.contains(&want), "{want} not in:\n{d}");
+    assert!(w.t0 < w.t0 + r2 && w.t0 + r2 < w.t1 && w.t1 + r1 < w.t2 && w.t2 + r2 < w.tstop);
+    // Row 0 ramps A: a0 = 0, b0 = the supply; B and C stay at their side levels.
+    let v = deck_vectors(&d);
+    assert_eq!((v["a0"][0], v["b0"][0]), (0.0, 1.8));
+    assert_eq!(v["a1"][0], v["b1"][0]);
+    assert!(d.contains(&format!("meas tran qr0 integ i(vp0) from={} to={}", n(w.t1), n(w.t1 + r1))));
+    assert!(d.contains(&format!("meas tran qf0 integ i(vp0) from={} to={}", n(w.t2), n(w.t2 + r2))));
 }

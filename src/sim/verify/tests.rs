@@ -600,7 +600,7 @@ fn tune_lines_use_the_edges_thresholds_bracket_count_and_polarity() {
 fn source_pwl_and_pin_slew_lines() {
     let g = gdrive("source_pwl_a");
     assert_eq!(
-        source_pwl(&g, &[("t1", "t1s", true), ("t2", "t2s", false)]),
+        source_pwl(&g, false, &[("t1", "t1s", true), ("t2", "t2s", false)]),
         "[ 0 0.000000 $t1 0.000000 $t1s 1.800000 $t2 1.800000 $t2s 0.000000 ]"
     );
     let lv = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
@@ -639,11 +639,17 @@ fn gate_columns_windows_targets_and_cost() {
     let qw = 0.3 + spec.sample.input.source_ramp_ns + 1.0 + 3.0 * lv.ramp_ns(0.19, Edge::Fall);
     assert!(close(cols["qw2"][0], qw * 1e-9) && close(cols["qe2"][0], (qw + 0.01) * 1e-9));
     // Windows in order, each edge given the source ramp and two target ramps.
-    let t: Vec<f64> = ["t1", "t1s", "t2", "t2s", "t3", "t3s", "tnd", "tst"].iter().map(|k| cols[*k][0]).collect();
+    let t: Vec<f64> = ["t1", "t1s", "t2", "t2s", "t3", "t3s", "t4", "t4s", "tnd", "tst"].iter().map(|k| cols[*k][0]).collect();
     assert!(t.windows(2).all(|w| w[0] < w[1]), "{t:?}");
     let (r1, r2) = (lv.ramp_ns(0.19, Edge::Rise), lv.ramp_ns(0.19, Edge::Fall));
     let set = settle_ns(2.0 * r1.max(r2), 0.015);
-    assert!(close(cols["t2"][0], (0.3 + spec.sample.input.source_ramp_ns + 2.0 * r1 + set) * 1e-9));
+    // The history edge at t1 is a fall (given its own ramp), the measured
+    // rise at t2, the measured fall at t3, the return at t4.
+    let src = spec.sample.input.source_ramp_ns;
+    assert!(close(cols["t2"][0], (0.3 + src + 2.0 * r2 + set) * 1e-9));
+    assert!(close(cols["t3"][0], (0.3 + 2.0 * src + 2.0 * (r1 + r2) + 2.0 * set) * 1e-9));
+    assert!(close(cols["t4"][0], (0.3 + 3.0 * src + 2.0 * (r1 + 2.0 * r2) + 3.0 * set) * 1e-9));
+    assert!(close(cols["hold"][0], set * 1e-9));
     assert!(close(cols["st"][0], gate_step(&spec, r1, r2, 0.05) * 1e-9));
     // Side levels for each row's side state.
     assert_eq!(cols["s_b2"], vec![1.8, 1.8, 1.8]);
@@ -763,19 +769,22 @@ fn gate_decks_fill_every_field() {
         "vsrc src 0 pwl(0 0.000000 1n 0.000000)",
         "* tuning 1: pin rise",
         "* tuning 2: pin fall",
-        "alter @vsrc[pwl] = [ 0 0.000000 $t1 0.000000 $t1s 1.800000 $t2 1.800000 $t2s 0.000000 $t3 0.000000 $t3s 1.800000 ]",
+        "alter @vsrc[pwl] = [ 0 1.800000 $t1 1.800000 $t1s 0.000000 $t2 0.000000 $t2s 1.800000 $t3 1.800000 $t3s 0.000000 $t4 0.000000 $t4s 1.800000 ]",
         "alter cx = $cx1",
         "alter cx = $cx2",
-        "meas tran tin1 when v(in)=0.900000 rise=1",
-        "meas tran tin2 when v(in)=0.900000 fall=1",
-        "meas tran pa1 when v(in)=0.360000 rise=1",
-        "meas tran pa2 when v(in)=1.440000 fall=1",
-        "meas tran o1r when v(out)=0.900000 rise=1 td=$t1",
-        "meas tran o2f when v(out)=0.900000 fall=1 td=$t2",
+        "meas tran tin1 when v(in)=0.900000 rise=1 td=$t2",
+        "meas tran tin2 when v(in)=0.900000 fall=1 td=$t3",
+        "meas tran ps1 trig v(in) val=0.360000 rise=1 td=$t2 targ v(in) val=1.440000 rise=1 td=$t2",
+        "meas tran ps2 trig v(in) val=1.440000 fall=1 td=$t3 targ v(in) val=0.360000 fall=1 td=$t3",
+        "meas tran o1r when v(out)=0.900000 rise=1 td=$t2",
+        "meas tran o2f when v(out)=0.900000 fall=1 td=$t3",
+        "meas tran dl1r trig v(in) val=0.900000 rise=1 td=$t2 targ v(out) val=0.900000 rise=1 td=$t2",
+        "meas tran vd find v(out) at=$t1",
         "half=1",
         "half=2",
-        "ps1=$&ps1",
-        "ps2=$&ps2",
+        "settle=$hold",
+        "ps1_wps=$&ps1_w ps1_fps=$&ps1_f",
+        "ps2_wps=$&ps2_w ps2_fps=$&ps2_f",
         "inv_8 -> sky130_fd_sc_hd__inv_16",
         "compose g1 values 3.500000e-11 8.000000e-11",
     ] {
@@ -783,7 +792,16 @@ fn gate_decks_fill_every_field() {
     }
     // Only the edge-1 values in the first half, the edge-2 values in the second.
     let (h1, h2) = d.split_at(d.find("alter cx = $cx2").unwrap());
-    assert!(h1.contains("o1r=$&o1r") && !h1.contains("meas tran o2r") && h2.contains("o2f=$&o2f") && !h2.contains("meas tran o1r"));
+    assert!(h1.contains("o1r_wps=$&o1r_w") && !h1.contains("meas tran o2r") && h2.contains("o2f_wps=$&o2f_w") && !h2.contains("meas tran o1r"));
+    // The source's waveform in row 0: the pin high at DC, the history fall
+    // first, then the measured rise (half 1) and fall (half 2), the return.
+    // (deck_pwl reads the first PWL line of a source: the row's, with the
+    // tunings' lines taken out.)
+    let rows_only: String = d.lines().filter(|l| !l.contains("alter @vsrc[pwl]") || l.contains("$t1")).collect::<Vec<_>>().join("\n");
+    let p = deck_pwl(&rows_only, "vsrc", 0);
+    assert_increasing(&p, "vsrc");
+    let levels: Vec<f64> = p.iter().map(|x| x.1).collect();
+    assert_eq!(levels, [1.8, 1.8, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8]);
     let dff = spec.cell("sky130_fd_sc_hd__dfxtp_1").unwrap();
     let fnet = netlist("dff_gate_decks_f.spice", ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\n.ends\n");
     let job = VJob { input: "CLK".into(), output: "Q".into(), sides: vec![SideState::new()] };
@@ -809,14 +827,12 @@ fn gate_decks_fill_every_field() {
     let job = VJob { input: "A".into(), output: "X".into(), sides: vec![SideState::new()] };
     let (d, _) = gate_comb_deck(&spec, &o, &g, cell, &net, models, &job, &[[0.035, 0.0031], [0.08, 0.3]]).unwrap();
     for want in [
-        "meas tran tin1 when v(in)=0.810000 rise=1",
-        "meas tran tin2 when v(in)=0.990000 fall=1",
-        "meas tran pa1 when v(in)=0.180000 rise=1",
-        "meas tran pb1 when v(in)=1.620000 rise=1",
-        "meas tran pa2 when v(in)=1.260000 fall=1",
-        "meas tran pb2 when v(in)=0.540000 fall=1",
-        "meas tran o1r when v(out)=0.864000 rise=1 td=$t1",
-        "meas tran o2f when v(out)=0.936000 fall=1 td=$t2",
+        "meas tran tin1 when v(in)=0.810000 rise=1 td=$t2",
+        "meas tran tin2 when v(in)=0.990000 fall=1 td=$t3",
+        "meas tran ps1 trig v(in) val=0.180000 rise=1 td=$t2 targ v(in) val=1.620000 rise=1 td=$t2",
+        "meas tran ps2 trig v(in) val=1.260000 fall=1 td=$t3 targ v(in) val=0.540000 fall=1 td=$t3",
+        "meas tran o1r when v(out)=0.864000 rise=1 td=$t2",
+        "meas tran o2f when v(out)=0.936000 fall=1 td=$t3",
         "compose g1 values 2.100000e-11 4.800000e-11",
         "compose g2 values 2.100000e-11 4.800000e-11",
     ] {
@@ -898,28 +914,53 @@ fn ramp_comb_deck_times_each_edge_by_its_own_ramp() {
     // header_ps_ff: rise slew 10/90 (span 0.8), fall 30/70 (span 0.4), derate
     // 0.6. At 0.2 ns the rising ramp lasts 0.2 * 0.6 / 0.8 = 0.15 ns, the
     // falling one 0.2 * 0.6 / 0.4 = 0.3 ns; at 0.01 pF each window settles for
-    // 1 + 2 * 0.3 (the slower ramp) + 30 * 0.01 = 1.9 ns. Rise at 0.3, fall at
-    // 0.3 + 0.15 + 1.9 = 2.35, rise again at 2.65 + 1.9 = 4.55 ns.
+    // 1 + 2 * 0.3 (the slower ramp) + 30 * 0.01 = 1.9 ns. The input sits high
+    // at DC and falls at 0.3 (history, to 0.6), rises at 0.6 + 1.9 = 2.5 (to
+    // 2.65), falls at 4.55 (to 4.85), rises again at 6.75 (to 6.9); the end
+    // 1.9 ns later, 8.8 ns.
     let lv = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
     let (d, rows) = comb_deck(&spec, &lv, &cell, &net, models, &job, &[[0.2, 0.01]]).unwrap();
     assert_eq!(rows, vec![(0.2, 0.01, 0)]);
     let p = deck_pwl(&d, "vin", 0);
     assert_increasing(&p, "vin, asymmetric header");
-    assert_pwl(&p, &[(0.0, 0.0), (0.3, 0.0), (0.45, 1.8), (2.35, 1.8), (2.65, 0.0), (4.55, 0.0), (4.7, 1.8)], "vin, asymmetric header");
+    assert_pwl(&p, &[(0.0, 1.8), (0.3, 1.8), (0.6, 0.0), (2.5, 0.0), (2.65, 1.8), (4.55, 1.8), (4.85, 0.0), (6.75, 0.0), (6.9, 1.8)], "vin, asymmetric header");
     let vecs = deck_vectors(&d);
-    assert!(near(vecs["tnd"][0], 6.6e-9) && near(vecs["tst"][0], 6.65e-9), "{:?} {:?}", vecs["tnd"], vecs["tst"]);
+    assert!(near(vecs["tnd"][0], 8.8e-9) && near(vecs["tst"][0], 8.85e-9), "{:?} {:?}", vecs["tnd"], vecs["tst"]);
+    assert!(near(vecs["hold"][0], 1.9e-9), "{:?}", vecs["hold"]);
     // The fixed step: 0.3 of the faster ramp (0.15 ns) and 10 ps: 3 ps.
     assert!(near(vecs["st"][0], 3e-12), "{:?}", vecs["st"]);
+    // The measured edges are the rise at t2 and the fall at t3, each after a
+    // real opposite edge: every measurement of a record starts at its edge.
     // Delay and slew thresholds of each edge: input 45% rising, 55% falling.
-    assert!(d.contains("meas tran tin1 when v(in)=0.810000 rise=1") && d.contains("meas tran tin2 when v(in)=0.990000 fall=1"), "{d}");
+    for want in [
+        "meas tran tin1 when v(in)=0.810000 rise=1 td=$t2",
+        "meas tran tin2 when v(in)=0.990000 fall=1 td=$t3",
+        "meas tran vd find v(out) at=$t1",
+        "meas tran v1 find v(out) at=$t2",
+        "meas tran v2 find v(out) at=$t3",
+        "meas tran v3 find v(out) at=$t4",
+        "meas tran dl1r trig v(in) val=0.810000 rise=1 td=$t2 targ v(out) val=0.864000 rise=1 td=$t2",
+        "meas tran dl2f trig v(in) val=0.990000 fall=1 td=$t3 targ v(out) val=0.936000 fall=1 td=$t3",
+        "meas tran sl1r trig v(out) val=0.180000 rise=1 td=$t2 targ v(out) val=1.620000 rise=1 td=$t2",
+        "meas tran sl2f trig v(out) val=1.260000 fall=1 td=$t3 targ v(out) val=0.540000 fall=1 td=$t3",
+        "meas tran o1f when v(out)=0.936000 fall=1 td=$t2",
+        "d1r_wps=$&dl1r_w d1r_fps=$&dl1r_f",
+        "s2f_wps=$&sl2f_w s2f_fps=$&sl2f_f",
+        "o2r_wps=$&o2r_w o2r_fps=$&o2r_f",
+        "tin1_wps=$&tin1_w tin1_fps=$&tin1_f",
+        "settle=$hold",
+    ] {
+        assert!(d.contains(want), "{want:?} not in the deck:\n{d}");
+    }
+    assert!(!d.contains("tin1=$&tin1") && !d.contains("d1r=$&"), "a time printed at six digits");
     // The kit's header (20/80, derate 1): both ramps 0.2 / 0.6 ns, settle 1 + 2 * 0.2 / 0.6 + 0.3.
     let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
     let (d, _) = comb_deck(&spec, &lv, &cell, &net, models, &job, &[[0.2, 0.01]]).unwrap();
     let (r, set) = (0.2 / 0.6, 1.3 + 0.4 / 0.6);
     let p = deck_pwl(&d, "vin", 0);
     assert_increasing(&p, "vin, kit header");
-    let (t2, t3) = (0.3 + r + set, 0.3 + 2.0 * (r + set));
-    assert_pwl(&p, &[(0.0, 0.0), (0.3, 0.0), (0.3 + r, 1.8), (t2, 1.8), (t2 + r, 0.0), (t3, 0.0), (t3 + r, 1.8)], "vin, kit header");
+    let (t2, t3, t4) = (0.3 + r + set, 0.3 + 2.0 * (r + set), 0.3 + 3.0 * (r + set));
+    assert_pwl(&p, &[(0.0, 1.8), (0.3, 1.8), (0.3 + r, 0.0), (t2, 0.0), (t2 + r, 1.8), (t3, 1.8), (t3 + r, 0.0), (t4, 0.0), (t4 + r, 1.8)], "vin, kit header");
 }
 
 #[test]
@@ -1051,4 +1092,117 @@ fn no_deck_makes_a_vector_named_like_its_columns() {
     // The check finds such a name: the flop deck's measured delay once was `d1r`.
     let planted = "compose d1r values 1e-9 2e-9\nforeach k 0 1\n  let x = d1r[$k]\n  meas tran o1r when v(out)=0.9 rise=1\n  let d1r = o1r - tin1\nend\n";
     assert_eq!(let_names_on_compose_vectors(planted), vec!["d1r".to_string()]);
+}
+
+/// A time of `ps` picoseconds as the combinational decks print it.
+fn fine(name: &str, ps: f64) -> String {
+    format!("{name}_wps={} {name}_fps={}", ps.floor(), ps - ps.floor())
+}
+
+/// A combinational row at fine resolution (positive unate): the rise record's
+/// output rises (100.25 ps, 30.5 ps), the fall record's falls (200.125 ps,
+/// 40.75 ps); the far crossings failed; `settle` (s) and `vd` (V) as given.
+fn fine_row(settle: f64, vd: f64) -> String {
+    let failed = |k: &str| format!("{k}_wps= {k}_fps=");
+    format!(
+        "RES pt=0 step=1e-12 settle={settle:e} vd={vd} v1=0 v2=1.8 v3=0 v4=1.8 {} {} {} {} {} {} {} {} {} {} {} {} {} {}",
+        fine("tin1", 1000.0),
+        fine("tin2", 3000.0),
+        fine("o1r", 1100.25),
+        fine("d1r", 100.25),
+        fine("s1r", 30.5),
+        failed("o1f"),
+        failed("d1f"),
+        failed("s1f"),
+        failed("o2r"),
+        failed("d2r"),
+        failed("s2r"),
+        fine("o2f", 3200.125),
+        fine("d2f", 200.125),
+        fine("s2f", 40.75),
+    )
+}
+
+#[test]
+fn row_points_read_fine_lines() {
+    let spec = Spec::default_spec();
+    let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
+    let arc = ArcId { cell: "c".into(), related_pin: "A".into(), pin: "X".into() };
+    let read = |line: &str| row_points(&spec, &lv, &rec(line), "t", &arc, &SideState::new(), 0.1, 0.01, [Edge::Rise, Edge::Fall], [(0.1, None), (0.1, None)], None);
+    let p = read(&fine_row(1e-9, 1.8)).unwrap();
+    let (d, t) = p[0].out[&Edge::Rise].unwrap();
+    assert!((d - 0.10025).abs() < 1e-12 && (t - 0.0305).abs() < 1e-12, "{d} {t}");
+    assert!(p[0].out[&Edge::Fall].is_none() && p[1].out[&Edge::Rise].is_none());
+    let (d, t) = p[1].out[&Edge::Fall].unwrap();
+    assert!((d - 0.200125).abs() < 1e-12 && (t - 0.04075).abs() < 1e-12, "{d} {t}");
+    assert!((p[1].t_in - 3.0).abs() < 1e-12);
+    // A crossing whose delay failed while its time did not, a fraction
+    // missing, and a whole part without a fraction are errors.
+    let row = fine_row(1e-9, 1.8);
+    assert!(read(&row.replace("d1r_fps=0.25", "d1r_fps=")).unwrap_err().contains("d1r_fps failed"));
+    assert!(read(&row.replace(" s2f_fps=0.75", "")).unwrap_err().contains("s2f_fps missing"));
+    assert!(read(&row.replace(" tin1_fps=0", "")).unwrap_err().contains("tin1_fps missing"));
+}
+
+#[test]
+fn history_checks_the_dc_level_and_the_settle_time() {
+    let spec = Spec::default_spec();
+    let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
+    let arc = ArcId { cell: "c".into(), related_pin: "A".into(), pin: "X".into() };
+    let check = |line: &str| {
+        let r = rec(line);
+        let p = row_points(&spec, &lv, &r, "t", &arc, &SideState::new(), 0.1, 0.01, [Edge::Rise, Edge::Fall], [(0.1, None), (0.1, None)], None).unwrap();
+        check_history(&lv, &r, &p, "t")
+    };
+    // The slowest output transition is 40.75 ps: HOLD_COUNT (3) times it is
+    // 122.25 ps.
+    assert_eq!(HOLD_COUNT, 3.0);
+    assert!(check(&fine_row(122.25e-12, 1.8)).is_ok());
+    let e = check(&fine_row(122.25e-12 * (1.0 - 1e-6), 1.8)).unwrap_err();
+    assert!(e.contains("settle time") && e.contains("0.0408 ns"), "{e}");
+    // At the DC state the input is high: a positive-unate output high there
+    // (the level before the fall record); low, or between the rails, fails.
+    assert!(check(&fine_row(1e-9, 0.0)).unwrap_err().contains("DC state"));
+    assert!(check(&fine_row(1e-9, 0.9)).unwrap_err().contains("DC state"));
+    // A negative-unate row: low before the fall record, so low at DC.
+    let neg = fine_row(1e-9, 0.0).replace("v1=0 v2=1.8 v3=0 v4=1.8", "v1=1.8 v2=0 v3=1.8 v4=0");
+    let neg = neg.replace("o1r_", "o1x_").replace("d1r_", "d1x_").replace("s1r_", "s1x_");
+    let neg = neg.replace("o1f_wps= o1f_fps=", &fine("o1f", 1100.25)).replace("d1f_wps= d1f_fps=", &fine("d1f", 100.25)).replace("s1f_wps= s1f_fps=", &fine("s1f", 30.5));
+    let neg = neg.replace("o1x_", "o1r_").replace("d1x_", "d1r_").replace("s1x_", "s1r_");
+    let neg = neg.replace(&fine("o1r", 1100.25), "o1r_wps= o1r_fps=").replace(&fine("d1r", 100.25), "d1r_wps= d1r_fps=").replace(&fine("s1r", 30.5), "s1r_wps= s1r_fps=");
+    assert!(check(&neg).is_ok(), "{neg}");
+    assert!(check(&neg.replace("vd=0 ", "vd=1.8 ")).unwrap_err().contains("DC state"));
+    // The settle time or the DC level missing is an error.
+    assert!(check(&fine_row(1e-9, 1.8).replace(" vd=1.8", "")).unwrap_err().contains("vd missing"));
+    assert!(check(&fine_row(1e-9, 1.8).replace(" settle=1e-9", "")).unwrap_err().contains("settle missing"));
+}
+
+#[test]
+fn cap_deck_steps_each_pin_after_a_real_opposite_step() {
+    let spec = Spec::default_spec();
+    let cell = spec.cell("sky130_fd_sc_hd__a2bb2o_1").unwrap();
+    let net = netlist("a2_cap_deck.spice", ".subckt sky130_fd_sc_hd__a2bb2o_1 A1_N A2_N B1 B2 VGND VNB VPB VPWR X\n.ends\n");
+    let d = cap_deck(&spec, cell, &net, std::path::Path::new("/models.spice")).unwrap();
+    assert!(!d.contains("{{"));
+    // Row 0 steps A1_N: its source at the supply at DC, down at 0.2 ns
+    // (history), up at 2.2 ns, down at 4.2 ns, each 1 ps long.
+    let want = "alter @vs0[pwl] = [ 0 $b0 2.000000e-10 $b0 2.010000e-10 $a0 2.200000e-9 $a0 2.201000e-9 $b0 4.200000e-9 $b0 4.201000e-9 $a0 ]";
+    assert!(d.contains(want), "{d}");
+    let v = deck_vectors(&d);
+    assert_eq!((v["a0"][0], v["b0"][0]), (0.0, 1.8));
+    // Each time from the measured step's middle to the pin's half-supply
+    // crossing, as a difference, printed fine.
+    assert!(d.contains("meas tran c0r trig at=2.200500e-9 targ v(n_a1_n) val=0.900000 rise=1 td=2.200000e-9"), "{d}");
+    assert!(d.contains("meas tran c0f trig at=4.200500e-9 targ v(n_a1_n) val=0.900000 fall=1 td=4.200000e-9"), "{d}");
+    assert!(d.contains("c3f_wps=$&c3f_w c3f_fps=$&c3f_f") && !d.contains("c0r=$&c0r"));
+    assert!(d.contains("tran 5e-13 6.2e-9 0 5e-13"), "{d}");
+}
+
+#[test]
+fn source_pwl_starts_at_either_level() {
+    let g = gdrive("source_pwl_b");
+    assert_eq!(
+        source_pwl(&g, true, &[("t1", "t1s", false), ("t2", "t2s", true)]),
+        "[ 0 1.800000 $t1 1.800000 $t1s 0.000000 $t2 0.000000 $t2s 1.800000 ]"
+    );
 }

@@ -159,9 +159,15 @@ fn tune_vectors_take_the_derate_and_each_edges_window() {
 fn levels_map_to_volts_by_edge() {
     assert!((level_volts(Edge::Rise, 0.2, 1.8) - 0.36).abs() < 1e-12);
     assert!((level_volts(Edge::Fall, 0.2, 1.8) - 1.44).abs() < 1e-12);
+    // The first level's crossing absolute, each later one's from it (trig
+    // at the first level, targ at its own), each printed fine.
     let (m, e) = wave_lines(Edge::Fall, &[0.1, 0.9], 1.8, "in");
-    assert_eq!(m, "    meas tran w0 when v(in)=1.620000 fall=1\n    meas tran w1 when v(in)=0.180000 fall=1");
-    assert_eq!(e, "w0=$&w0 w1=$&w1");
+    assert_eq!(
+        m,
+        "    meas tran w0 when v(in)=1.620000 fall=1\n    let w0_w = floor(w0*1e12)\n    let w0_f = w0*1e12 - w0_w\n\
+         \x20   meas tran w1 trig v(in) val=1.620000 fall=1 targ v(in) val=0.180000 fall=1\n    let w1_w = floor(w1*1e12)\n    let w1_f = w1*1e12 - w1_w"
+    );
+    assert_eq!(e, "w0_wps=$&w0_w w0_fps=$&w0_f w1_wps=$&w1_w w1_fps=$&w1_f");
 }
 
 #[test]
@@ -213,11 +219,28 @@ fn point_slews_must_lie_within_the_tolerance() {
     assert!((m - 0.005).abs() < 1e-12);
 }
 
-/// Tuning records of two rows (0.1 ns rise and fall), levels 0.2/0.5/0.8.
+/// A time of `ps` picoseconds as the decks print it at fine resolution.
+fn fine(name: &str, ps: f64) -> String {
+    format!("{name}_wps={} {name}_fps={}", ps.floor(), ps - ps.floor())
+}
+
+/// Level crossings as the tuning prints them: the first absolute (ps), the
+/// others from it (ps).
+fn waves(first: f64, later: &[f64]) -> String {
+    let mut s = vec![fine("w0", first)];
+    s.extend(later.iter().enumerate().map(|(i, x)| fine(&format!("w{}", i + 1), *x)));
+    s.join(" ")
+}
+
+/// Tuning records of two rows (0.1 ns rise and fall), levels 0.2/0.5/0.8:
+/// the rise's time printed plainly (as the flop deck prints it), the fall's
+/// at fine resolution (as the combinational deck does).
 fn tune_text(fall_times: &str) -> String {
     format!(
-        "RES tune=0 stage=0 tgt=1e-10 slo=2e-11 shi=1\nRES tune=0 stage=1 cx=1e-13 ts=1.001e-10 w0=1e-9 w1=1.05e-9 w2=1.1001e-9\n\
-         RES tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=4e-10\nRES tune=1 stage=1 cx=2e-13 ts=0.999e-10 {fall_times}\n"
+        "RES tune=0 stage=0 tgt=1e-10 slo=2e-11 shi=1\nRES tune=0 stage=1 cx=1e-13 ts=1.001e-10 {}\n\
+         RES tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=4e-10\nRES tune=1 stage=1 cx=2e-13 {} {fall_times}\n",
+        waves(1000.0, &[50.0, 100.1]),
+        fine("ts", 99.9)
     )
 }
 
@@ -231,7 +254,7 @@ fn levels_spec() -> Spec {
 fn tunings_read_back_with_their_waveforms() {
     let spec = levels_spec();
     let rows = tune_rows(&[(0.1, 0.01)], &[Edge::Rise, Edge::Fall]);
-    let recs = ngspice::parse_results(&tune_text("w0=2e-9 w1=2.04e-9 w2=2.0999e-9"), "t").unwrap();
+    let recs = ngspice::parse_results(&tune_text(&waves(2000.0, &[40.0, 99.9])), "t").unwrap();
     let side: SideState = [("B".to_string(), 1u8)].into_iter().collect();
     let (t, w) = read_tunings(&recs, &rows, &spec, &th(), "c", "A", "X", &side).unwrap();
     assert_eq!(t.len(), 2);
@@ -239,10 +262,11 @@ fn tunings_read_back_with_their_waveforms() {
     assert!((t[0].cx_pf - 0.1).abs() < 1e-12 && (t[1].cx_pf - 0.2).abs() < 1e-12);
     assert!((t[0].slew_ns - 0.1001).abs() < 1e-12);
     assert_eq!(t[0].side, side);
-    assert!((w[1].times_ns[1] - 0.04).abs() < 1e-9 && w[1].times_ns[0] == 0.0);
+    assert!((w[1].times_ns[1] - 0.04).abs() < 1e-9 && (w[1].times_ns[2] - 0.0999).abs() < 1e-9 && w[1].times_ns[0] == 0.0, "{:?}", w[1].times_ns);
+    assert!((t[1].slew_ns - 0.0999).abs() < 1e-12, "{}", t[1].slew_ns);
     assert_eq!(w[0].levels, vec![0.2, 0.5, 0.8]);
     // Derate 0.6 (header_ps_ff): the measured 60.06 ps is a slew of 100.1 ps.
-    let recs = ngspice::parse_results(&tune_text("w0=2e-9 w1=2.04e-9 w2=2.0999e-9").replace("ts=1.001e-10", "ts=6.006e-11"), "t").unwrap();
+    let recs = ngspice::parse_results(&tune_text(&waves(2000.0, &[40.0, 99.9])).replace("ts=1.001e-10", "ts=6.006e-11"), "t").unwrap();
     let (t, w) = read_tunings(&recs, &rows, &spec, &th_asym(), "c", "A", "X", &side).unwrap();
     assert!(near(t[0].slew_ns, 0.1001) && near(w[0].slew_ns, 0.1001), "{} {}", t[0].slew_ns, w[0].slew_ns);
     assert!(near(t[1].slew_ns, 0.0999 / 0.6), "{}", t[1].slew_ns);
@@ -256,16 +280,20 @@ fn tuning_records_missing_or_garbled_are_errors() {
         let recs = ngspice::parse_results(text, "t").unwrap();
         read_tunings(&recs, &rows, &spec, &th(), "c", "A", "X", &SideState::new())
     };
-    let good = tune_text("w0=2e-9 w1=2.04e-9 w2=2.0999e-9");
+    let good = tune_text(&waves(2000.0, &[40.0, 99.9]));
     // No final record of row 1, no bracket record of row 1.
     let e = read(&good.lines().take(3).collect::<Vec<_>>().join("\n")).unwrap_err();
     assert!(e.contains("fall edge to 0.1 ns: no final record"), "{e}");
     let e = read(&good.lines().take(2).collect::<Vec<_>>().join("\n")).unwrap_err();
     assert!(e.contains("no bracket record of the tuning of the fall edge"), "{e}");
     // Level crossings that do not increase, a failed crossing, a level missing.
-    assert!(read(&tune_text("w0=2e-9 w1=2.04e-9 w2=2.04e-9")).unwrap_err().contains("do not increase"));
-    assert!(read(&tune_text("w0=2e-9 w1= w2=2.0999e-9")).unwrap_err().contains("measurement w1 failed"));
-    assert!(read(&tune_text("w0=2e-9 w1=2.04e-9")).unwrap_err().contains("w2 missing"));
+    assert!(read(&tune_text(&waves(2000.0, &[40.0, 40.0]))).unwrap_err().contains("do not increase"));
+    assert!(read(&tune_text(&waves(2000.0, &[0.0, 40.0]))).unwrap_err().contains("do not increase"));
+    assert!(read(&tune_text(&waves(2000.0, &[40.0, 99.9]).replace("w1_fps=0", "w1_fps="))).unwrap_err().contains("measurement w1_fps failed"));
+    assert!(read(&tune_text(&waves(2000.0, &[40.0]))).unwrap_err().contains("w2_wps missing"));
+    // The fine time's whole part without its fraction is an error.
+    let e = read(&good.replace(" ts_fps=0.9000000000000057", "")).unwrap_err();
+    assert!(e.contains("ts_fps missing"), "{e}");
     // A bracket miss of a later row is reported before any final record is read.
     let bad = good.replace("tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=4e-10", "tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=0.9e-10");
     let bad: String = bad.lines().take(3).collect::<Vec<_>>().join("\n");
@@ -314,9 +342,10 @@ fn point_vectors_name_each_points_tunings() {
     let jf = lines.iter().find(|l| l.starts_with("compose jf ")).unwrap();
     assert_eq!(jr, &ngspice::compose("jr", &[0.0, 2.0, 0.0]));
     assert_eq!(jf, &ngspice::compose("jf", &[1.0, 3.0, 1.0]));
-    // The window holds the pin's edge and the settle time.
+    // The window holds two of the pin's edges (the history edge and the
+    // measured one), each with the settle time after it.
     let r = t.ramp_rise(0.3);
-    assert!((runs[1].0 - (0.2 + spec.sample.input.source_ramp_ns + 2.0 * r + settle_ns(r, 0.01) + 0.05)).abs() < 1e-12);
+    assert!((runs[1].0 - (0.2 + 2.0 * (spec.sample.input.source_ramp_ns + 2.0 * r + settle_ns(r, 0.01)) + 0.05)).abs() < 1e-12);
     // A point with no tuning row is an error.
     assert!(comb_vectors(&spec, &t, &[(0.5, 0.01)], &rows).is_err());
     let frows = tune_rows(&pts, &edges_needed(true));
@@ -331,12 +360,22 @@ fn point_vectors_time_each_edge_by_its_own_ramp() {
     let pts = [(0.3, 0.01), (1.0, 0.05)];
     let rows = tune_rows(&pts, &edges_needed(false));
     // header_ps_ff at (0.3 ns, 0.01 pF): ramps 0.225 ns (rise) and 0.45 ns
-    // (fall); the window 0.2 + 0.02 + 2 x 0.45 + (1 + 2 x 0.45 + 0.3) = 3.32 ns;
-    // first step 0.075 x 0.05 ns. At (1.0 ns, 0.05 pF): ramps 0.75 and 1.5 ns,
-    // 0.22 + 3 + (1 + 3 + 1.5) = 8.72 ns.
+    // (fall); settle 1 + 2 x 0.45 + 0.3 = 2.2 ns; the source held 2 x 0.45 +
+    // 2.2 = 3.1 ns after its history step, the measured step at 0.2 + 0.02 +
+    // 3.1 = 3.32 ns, the window's end 0.02 + 0.9 + 2.2 later, 6.44 ns; first
+    // step 0.075 x 0.05 ns. At (1.0 ns, 0.05 pF): ramps 0.75 and 1.5 ns,
+    // settle 5.5 ns, held 8.5 ns, measured step at 8.72 ns, end at 17.24 ns.
     let (lines, runs) = comb_vectors(&spec, &t, &pts, &rows).unwrap();
     assert!(lines.contains(&ngspice::compose("rr", &[0.225e-9, 0.75e-9])) && lines.contains(&ngspice::compose("rf", &[0.45e-9, 1.5e-9])), "{lines:?}");
-    assert!(near(runs[0].0, 3.37) && near(runs[0].1, 0.00375) && near(runs[1].0, 8.77), "{runs:?}");
+    for want in [
+        ngspice::compose("hw", &[3.1e-9, 8.5e-9]),
+        ngspice::compose("hset", &[2.2e-9, 5.5e-9]),
+        ngspice::compose("tm", &[3.32e-9, 8.72e-9]),
+        ngspice::compose("tend", &[6.44e-9, 17.24e-9]),
+    ] {
+        assert!(lines.contains(&want), "{want} not in {lines:?}");
+    }
+    assert!(near(runs[0].0, 6.49) && near(runs[0].1, 0.00375) && near(runs[1].0, 17.29), "{runs:?}");
     // A flop at (0.3 ns, 0.01 pF): settle max(2.2, 4) = 4 ns; clock high 0.02 +
     // 0.225 + 4 = 4.245 ns, low 0.02 + 0.9 + 4 = 4.92 ns, period 9.165 ns; D at
     // 0.2 + 4.245 + 0.02 + 0.9 + 0.2 = 5.565 ns; end 0.2 + 2 x 9.165 + 4.245. At
@@ -403,6 +442,12 @@ fn comb_and_flop_decks_fill_their_templates() {
     // The chain of two inverters does not invert: the source rises with the pin.
     assert!(g.text.contains("vsrc src 0 pulse(0.000000 1.800000 0.2n"));
     assert!(!g.text.contains("{{"));
+    // Each point's two transients, each measuring its edge after a real
+    // opposite edge (see comb_edges_follow_a_real_opposite_edge).
+    let rise_run = "alter cx = $cr\n      alter @vsrc[pulse] = [ 1.800000 0.000000 0.2n 2.000000e-11 2.000000e-11 $phw 1 ]";
+    let fall_run = "alter cx = $cf\n      alter @vsrc[pulse] = [ 0.000000 1.800000 0.2n 2.000000e-11 2.000000e-11 $phw 1 ]";
+    assert!(g.text.contains(rise_run) && g.text.contains(fall_run), "{}", g.text);
+    assert!(g.text.find(rise_run) < g.text.find(fall_run));
     let flop = spec.cell("sky130_fd_sc_hd__dfxtp_1").unwrap();
     let fnet = netlist("flop", &flop.name, "CLK D VGND VNB VPB VPWR Q");
     let one = Predriver { stages: vec![stage("inv_a", true, &PORTS)] };
@@ -427,13 +472,19 @@ fn comb_and_flop_decks_fill_their_templates() {
         "let pass = 0.540000 - vend",
         "meas tran t1 when v(in)=1.260000 fall=1",
         "meas tran t2 when v(in)=0.540000 fall=1",
-        "meas tran tinr when v(in)=0.810000 rise=1",
-        "meas tran tinf when v(in)=0.990000 fall=1",
+        "meas tran tinr when v(in)=0.810000 rise=1 td=$tmm",
+        "meas tran tinf when v(in)=0.990000 fall=1 td=$tmm",
+        "meas tran pr trig v(in) val=0.180000 rise=1 td=$tmm targ v(in) val=1.620000 rise=1 td=$tmm",
+        "meas tran pf trig v(in) val=1.260000 fall=1 td=$tmm targ v(in) val=0.540000 fall=1 td=$tmm",
         // clkbuf_4 is positive unate: the output rises after the input's rise.
-        "meas tran toa when v(out)=0.864000 rise=1",
-        "meas tran ta1 when v(out)=0.180000 rise=1",
-        "meas tran tob when v(out)=0.936000 fall=1",
-        "meas tran tb1 when v(out)=1.260000 fall=1",
+        "meas tran da trig v(in) val=0.810000 rise=1 td=$tmm targ v(out) val=0.864000 rise=1 td=$tmm",
+        "meas tran sa trig v(out) val=0.180000 rise=1 td=$tmm targ v(out) val=1.620000 rise=1 td=$tmm",
+        "meas tran db trig v(in) val=0.990000 fall=1 td=$tmm targ v(out) val=0.936000 fall=1 td=$tmm",
+        "meas tran sb trig v(out) val=1.260000 fall=1 td=$tmm targ v(out) val=0.540000 fall=1 td=$tmm",
+        // The tuning's final time as a difference, printed fine.
+        "meas tran sl trig v(in) val=0.180000 rise=1 targ v(in) val=1.620000 rise=1",
+        "meas tran sl trig v(in) val=1.260000 fall=1 targ v(in) val=0.540000 fall=1",
+        "ts_wps=$&sl_w ts_fps=$&sl_f",
     ] {
         assert!(g.text.contains(want), "{want:?} not in the deck");
     }
@@ -452,4 +503,94 @@ fn comb_and_flop_decks_fill_their_templates() {
     // A netlist without the cell's pin is an error naming it.
     let bad = Job { netlist: netlist("bad", &cell.name, "B VGND VNB VPB VPWR X"), ..job };
     assert!(comb_deck(&spec, &t, &bad, &d, "r").unwrap_err().contains("no port A"));
+}
+
+/// The level (V) of a PULSE source `[ v1 v2 td tr tf pw per ]` at time `t`
+/// (s), over its first period.
+fn pulse_at(p: &[f64; 7], t: f64) -> f64 {
+    let [v1, v2, td, tr, tf, pw, _] = *p;
+    if t <= td {
+        v1
+    } else if t <= td + tr {
+        v1 + (v2 - v1) * (t - td) / tr
+    } else if t <= td + tr + pw {
+        v2
+    } else if t <= td + tr + pw + tf {
+        v2 + (v1 - v2) * (t - td - tr - pw) / tf
+    } else {
+        v1
+    }
+}
+
+/// The pulse lines of a gate comb deck's two transients (the rise's, then
+/// the fall's), each with `$phw` read from the deck's `hw` vector at point `k`.
+fn deck_pulses(text: &str, k: usize) -> Vec<[f64; 7]> {
+    let hw: Vec<f64> = text
+        .lines()
+        .find_map(|l| l.trim().strip_prefix("compose hw values "))
+        .unwrap()
+        .split_whitespace()
+        .map(|x| x.parse().unwrap())
+        .collect();
+    text.lines()
+        .filter_map(|l| l.trim().strip_prefix("alter @vsrc[pulse] = [ "))
+        .filter(|l| l.contains("$phw"))
+        .map(|l| {
+            let v: Vec<f64> = l
+                .trim_end_matches(" ]")
+                .split_whitespace()
+                .map(|x| if x == "$phw" { hw[k] } else if x == "0.2n" { 0.2e-9 } else { x.parse().unwrap() })
+                .collect();
+            [v[0], v[1], v[2], v[3], v[4], v[5], v[6]]
+        })
+        .collect()
+}
+
+#[test]
+fn comb_edges_follow_a_real_opposite_edge() {
+    // Each transient of a gate comb point: the source's level at DC puts the
+    // pin at the measured edge's end level; at 0.2 ns it moves the pin to the
+    // start level (the history edge), holds it for hw (the pin's edge and the
+    // settle time) and moves it back (the measured edge) at tm, the time the
+    // measurements start from. One inverter (the source moves against the
+    // pin) and two (with it).
+    let spec = Spec::default_spec();
+    let t = th();
+    let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap();
+    let net = netlist("hist", &cell.name, "A VGND VNB VPB VPWR X");
+    let src = spec.sample.input.source_ramp_ns;
+    for (drive, inverting) in [(chain2(), false), (Predriver { stages: vec![stage("inv_a", true, &PORTS)] }, true)] {
+        let job = Job {
+            cell,
+            netlist: net.clone(),
+            models: PathBuf::from("/m/models.spice"),
+            kind: Kind::Comb { input: "A".into(), output: "X".into(), side: SideState::new(), expect: TimingSense::PositiveUnate },
+            points: vec![(0.3, 0.01)],
+            drive: Some(drive.clone()),
+        };
+        let g = comb_deck(&spec, &t, &job, &drive, "char.res").unwrap();
+        let pulses = deck_pulses(&g.text, 0);
+        assert_eq!(pulses.len(), 2, "two transients a point");
+        // Pin level from the source level.
+        let pin_high = |v: f64| (v > 0.9) != inverting;
+        let r = t.ramp_rise(0.3);
+        let hset = settle_ns(r, 0.01);
+        let tm = (0.2 + src + 2.0 * r + hset) * 1e-9;
+        for (p, measured_rise) in pulses.iter().zip([true, false]) {
+            let end_high = measured_rise;
+            // DC: the measured edge's end level; just after the history edge
+            // and until tm: its start level; after the measured edge: the end level.
+            assert_eq!(pin_high(pulse_at(p, 0.0)), end_high, "{p:?}");
+            assert_eq!(pin_high(pulse_at(p, 0.2e-9 + 2.0 * src * 1e-9)), !end_high, "{p:?}");
+            assert_eq!(pin_high(pulse_at(p, tm - 1e-13)), !end_high, "{p:?}");
+            assert_eq!(pin_high(pulse_at(p, tm + 2.0 * src * 1e-9)), end_high, "{p:?}");
+            // The measured edge starts at tm (within the seven digits printed).
+            assert!(((p[2] + p[3] + p[5]) / tm - 1.0).abs() < 1e-6, "{p:?} tm {tm}");
+            // The hold covers the pin's edge (2 ramps) and the settle time.
+            assert!((p[5] / ((2.0 * r + hset) * 1e-9) - 1.0).abs() < 1e-6);
+        }
+        // The measurements start at tm; the settle time is printed.
+        assert!(g.text.contains("let x = tm[$k]\n  set tmm = \"$&x\"") && g.text.contains("settle=$hst"));
+        assert_eq!(g.text.matches("td=$tmm").count(), 14, "every crossing measured from tm");
+    }
 }
