@@ -184,7 +184,7 @@ fn first_steps_follow_the_point_before() {
     for (a, b) in order.iter().zip([pts[0], pts[2], pts[1], pts[3]]) {
         assert!((a.0 - b.0).abs() < 1e-6 && (a.1 - b.1).abs() < 1e-9, "{order:?}");
     }
-    let fast = |r: &eclat::sim::ngspice::Record| get(r, "sa").abs().min(get(r, "sb").abs()) * 1e9;
+    let fast = |r: &eclat::sim::ngspice::Record| r.fine("sa", "clkbuf_4").unwrap().abs().min(r.fine("sb", "clkbuf_4").unwrap().abs()) * 1e9;
     let (frac, floor) = (spec.sample.max_step_fraction, spec.sample.min_max_step_ns);
     // Point 1 follows point 0 (same load); point 2 starts a column: point 0's
     // estimate; point 3 follows point 2.

@@ -44,7 +44,9 @@ fn pin_slews(dir: &Path, keys: &[&str], th: &Thresholds) -> Vec<(f64, f64)> {
         }
         for r in last.values() {
             for k in keys {
-                out.push((r.get("slew", "gate").unwrap() * 1e9, th.transition(r.get(k, "gate").unwrap() * 1e9)));
+                // The combinational deck prints the pin slews fine, the flop deck plainly.
+                let x = if r.values.contains_key(&format!("{k}_wps")) { r.fine(k, "gate") } else { r.get(k, "gate") };
+                out.push((r.get("slew", "gate").unwrap() * 1e9, th.transition(x.unwrap() * 1e9)));
             }
         }
     }

@@ -99,14 +99,16 @@ fn get(r: &eclat::sim::ngspice::Record, k: &str, what: &str) -> f64 {
 /// A combinational cell: `nodes` is the instance's node list in the
 /// subcircuit's port order, with `in` on the switched input, `out` on the
 /// output and `vgnd`/`vpwr` on the supplies; `sides` gives each other node a DC
-/// level (V). At each point the input rises at 0.3 ns from a DC state, stays
-/// high until the output has settled, and falls; `inverting` says the output
-/// falls after the input's rise. Maximum step 0.5 ps.
+/// level (V). At each point the input sits high at DC and falls at 0.3 ns (a
+/// history edge, not measured), so that each measured edge follows a real
+/// opposite edge of the input: it rises once the output has settled, stays
+/// high until the output has settled again, and falls; `inverting` says the
+/// output falls after the input's rise. Maximum step 0.5 ps.
 #[allow(clippy::too_many_arguments)]
 pub fn comb(spinit: &Path, models: &Path, netlist: &Path, cell: &str, nodes: &str, sides: &[(&str, f64)], inverting: bool, points: &[(f64, f64)], dir: &Path) -> Vec<Edges> {
     let what = format!("{cell} {nodes}");
     let mut d = header(&what, models, &[netlist]);
-    d.push_str("vin in 0 pwl(0 0 1n 0)\n");
+    d.push_str("vin in 0 pwl(0 1.8 1n 1.8)\n");
     for (n, v) in sides {
         d.push_str(&format!("v_{n} {n} 0 {v}\n"));
     }
@@ -115,20 +117,23 @@ pub fn comb(spinit: &Path, models: &Path, netlist: &Path, cell: &str, nodes: &st
     for (k, &(s, l)) in points.iter().enumerate() {
         let r = ramp(s);
         let settle = 2.0 + 2.0 * r + 40.0 * l;
-        let t1 = 0.3;
+        let t0 = 0.3;
+        let t1 = t0 + r + settle;
         let t2 = t1 + r + settle;
         let stop = t2 + r + settle;
         d.push_str(&format!(
-            "alter @vin[pwl] = [ 0 0 {t1}n 0 {}n 1.8 {t2}n 1.8 {}n 0 ]\nalter cl = {l}p\ntran 0.5p {stop}n 0 0.5p\n",
+            "alter @vin[pwl] = [ 0 1.8 {t0}n 1.8 {}n 0 {t1}n 0 {}n 1.8 {t2}n 1.8 {}n 0 ]\nalter cl = {l}p\ntran 0.5p {stop}n 0 0.5p\n",
+            t0 + r,
             t1 + r,
             t2 + r
         ));
         d.push_str(&format!(
-            "meas tran ti1 when v(in)=0.9 rise=1\nmeas tran ti2 when v(in)=0.9 fall=1\n\
+            "meas tran vh find v(out) at={t0}n\nmeas tran vl find v(out) at={t1}n\n\
+meas tran ti1 when v(in)=0.9 rise=1\nmeas tran ti2 when v(in)=0.9 fall=2\n\
 meas tran to1 when v(out)=0.9 {d1}=1 td={t1}n\nmeas tran tl1 when v(out)=0.36 {d1}=1 td={t1}n\nmeas tran th1 when v(out)=1.44 {d1}=1 td={t1}n\n\
 meas tran to2 when v(out)=0.9 {d2}=1 td={t2}n\nmeas tran tl2 when v(out)=0.36 {d2}=1 td={t2}n\nmeas tran th2 when v(out)=1.44 {d2}=1 td={t2}n\n\
 let dl1 = to1 - ti1\nlet dl2 = to2 - ti2\nlet tr1 = abs(th1 - tl1)\nlet tr2 = abs(th2 - tl2)\n\
-echo \"RES pt={k} dl1=$&dl1 tr1=$&tr1 dl2=$&dl2 tr2=$&tr2\" >> lit.res\ndestroy all\n"
+echo \"RES pt={k} vh=$&vh vl=$&vl dl1=$&dl1 tr1=$&tr1 dl2=$&dl2 tr2=$&tr2\" >> lit.res\ndestroy all\n"
         ));
     }
     d.push_str("quit\n.endc\n.end\n");
@@ -136,6 +141,11 @@ echo \"RES pt={k} dl1=$&dl1 tr1=$&tr1 dl2=$&dl2 tr2=$&tr2\" >> lit.res\ndestroy 
     assert_eq!(recs.len(), points.len(), "literal deck {what}: {} records", recs.len());
     recs.iter()
         .map(|r| {
+            // The history edge moved the output: at the DC state (input high)
+            // it sits where the input's rise leaves it, before the rise at the other rail.
+            let (vh, vl) = (r.get("vh", &what).unwrap(), r.get("vl", &what).unwrap());
+            let (dc_high, before_high) = (vh > 0.9, vl > 0.9);
+            assert!(dc_high == !inverting && before_high == inverting, "literal deck {what}: output {vh} V at DC, {vl} V before the rise");
             let (dl1, tr1, dl2, tr2) = (get(r, "dl1", &what), get(r, "tr1", &what), get(r, "dl2", &what), get(r, "tr2", &what));
             if inverting {
                 Edges { cell_rise: dl2, cell_fall: dl1, rise_transition: tr2, fall_transition: tr1 }
@@ -234,9 +244,11 @@ pub fn assert_caps(got: &[(String, f64, f64)], lit: &[Cap], rel: f64, what: &str
 
 /// Input capacitance by charge, pin by pin (`rows`: the node of the pin
 /// measured and the DC level of every other input node, V): the pin's source
-/// ramps 0 -> 1.8 V at 0.2 ns over ramp(`slew`) and back after the output has
-/// settled; the capacitance is the charge the source gives over the rising ramp
-/// (takes back over the falling one) over 1.8 V. `nodes` as in [`comb`], with
+/// sits at 1.8 V at DC and ramps down at 0.2 ns (a history ramp, not
+/// measured), then 0 -> 1.8 V over ramp(`slew`) once the output has settled
+/// and back after it has settled again; the capacitance is the charge the
+/// source gives over the rising ramp (takes back over the falling one) over
+/// 1.8 V. `nodes` as in [`comb`], with
 /// the input nodes named as in `rows` and `out` loaded by `load` pF. Maximum
 /// step 0.2 ps.
 #[allow(clippy::too_many_arguments)]
@@ -249,14 +261,15 @@ pub fn cap_by_charge(spinit: &Path, models: &Path, netlist: &Path, cell: &str, n
     }
     d.push_str(&format!("x1 {nodes} {cell}\ncl out 0 {load}p\n.control\nset num_threads=1\n"));
     let r = ramp(slew);
-    let t1 = 0.2;
     let settle = 2.0 + 2.0 * r + 40.0 * load;
+    let t0 = 0.2;
+    let t1 = t0 + r + settle;
     let t2 = t1 + r + settle;
     let stop = t2 + r + settle;
     for (k, (pin, sides)) in rows.iter().enumerate() {
         for p in &inputs {
             if p == pin {
-                d.push_str(&format!("alter @vs_{p}[pwl] = [ 0 0 {t1}n 0 {}n 1.8 {t2}n 1.8 {}n 0 ]\n", t1 + r, t2 + r));
+                d.push_str(&format!("alter @vs_{p}[pwl] = [ 0 1.8 {t0}n 1.8 {}n 0 {t1}n 0 {}n 1.8 {t2}n 1.8 {}n 0 ]\n", t0 + r, t1 + r, t2 + r));
             } else {
                 let v = sides.iter().find(|(n, _)| n == p).unwrap_or_else(|| panic!("row {pin}: no level for {p}")).1;
                 d.push_str(&format!("alter @vs_{p}[pwl] = [ 0 {v} 1n {v} ]\n"));
@@ -281,9 +294,11 @@ echo \"RES pt={k} qr=$&qr qf=$&qf\" >> lit.res\ndestroy all\n",
 }
 
 /// Input capacitance by RC time, pin by pin (`rows` as in [`cap_by_charge`]):
-/// the pin is driven from a 1 ps step (0 -> 1.8 V at 0.2 ns, back at 2.2 ns)
-/// through 50 kohm; C = (t50 - step midpoint) / (50 kohm ln 2). Maximum step
-/// 0.25 ps, stop at 4.2 ns.
+/// the pin is driven through 50 kohm from a source at 1.8 V at DC that steps
+/// down at 0.2 ns (a history step, not measured), up at 2.2 ns and down again
+/// at 4.2 ns, each step 1 ps long; C = (t50 - step midpoint) / (50 kohm ln 2)
+/// for the steps at 2.2 ns (rise) and 4.2 ns (fall). Maximum step 0.25 ps,
+/// stop at 6.2 ns.
 #[allow(clippy::too_many_arguments)]
 pub fn cap_by_rc(spinit: &Path, models: &Path, netlist: &Path, cell: &str, nodes: &str, rows: &[(&str, Vec<(&str, f64)>)], load: f64, dir: &Path) -> Vec<Cap> {
     let what = format!("{cell} input capacitance by RC time");
@@ -296,14 +311,14 @@ pub fn cap_by_rc(spinit: &Path, models: &Path, netlist: &Path, cell: &str, nodes
     for (k, (pin, sides)) in rows.iter().enumerate() {
         for p in &inputs {
             if p == pin {
-                d.push_str(&format!("alter @vs_{p}[pwl] = [ 0 0 0.2n 0 0.201n 1.8 2.2n 1.8 2.201n 0 ]\n"));
+                d.push_str(&format!("alter @vs_{p}[pwl] = [ 0 1.8 0.2n 1.8 0.201n 0 2.2n 0 2.201n 1.8 4.2n 1.8 4.201n 0 ]\n"));
             } else {
                 let v = sides.iter().find(|(n, _)| n == p).unwrap_or_else(|| panic!("row {pin}: no level for {p}")).1;
                 d.push_str(&format!("alter @vs_{p}[pwl] = [ 0 {v} 1n {v} ]\n"));
             }
         }
         d.push_str(&format!(
-            "tran 0.25p 4.2n 0 0.25p\nmeas tran cr when v({pin})=0.9 rise=1\nmeas tran cf when v({pin})=0.9 fall=1\n\
+            "tran 0.25p 6.2n 0 0.25p\nmeas tran cr when v({pin})=0.9 rise=1\nmeas tran cf when v({pin})=0.9 fall=2\n\
 echo \"RES pt={k} cr=$&cr cf=$&cf\" >> lit.res\ndestroy all\n"
         ));
     }
@@ -314,7 +329,70 @@ echo \"RES pt={k} cr=$&cr cf=$&cf\" >> lit.res\ndestroy all\n"
     recs.iter()
         .map(|r| {
             let t = |k: &str| r.get(k, &what).unwrap_or_else(|e| panic!("literal deck: {e}"));
-            Cap { rise: (t("cr") - 0.2005e-9) / rc * 1e12, fall: (t("cf") - 2.2005e-9) / rc * 1e12 }
+            Cap { rise: (t("cr") - 2.2005e-9) / rc * 1e12, fall: (t("cf") - 4.2005e-9) / rc * 1e12 }
         })
         .collect()
+}
+
+/// One measured edge of a combinational cell's input pin (node `p`) driven
+/// through the kit's inv_6 (one stage, inverting, fed by a 20 ps source
+/// ramp) with `cx_pf` on the pin's net: `nodes` is the cell's node list with
+/// `p` on the pin, `out` on the output; `sides` gives each other node a DC
+/// level (V). `pin_rise` says the measured pin edge rises, `out_rise` that the
+/// output rises after it. With `history` (ns), the deck starts with the pin at
+/// the measured edge's end level, moves it to the start level at 0.2 ns (the
+/// source's 20 ps step) and makes the measured edge `history` ns later; with
+/// `None` the pin sits at the start level from the DC state on and the
+/// measured edge comes at the same time. Values (ns): the delay from the pin's
+/// 0.9 V crossing to the output's, the output's 20-80% time and the pin's.
+/// Maximum step 0.5 ps; the window ends 2 + 3 x `ramp` + 40 ns/pF x the load
+/// after the measured edge's source step.
+#[allow(clippy::too_many_arguments)]
+pub fn gate_edge(
+    spinit: &Path,
+    models: &Path,
+    netlists: &[&Path],
+    cell: &str,
+    nodes: &str,
+    sides: &[(&str, f64)],
+    pin_rise: bool,
+    out_rise: bool,
+    cx_pf: f64,
+    load: f64,
+    ramp_ns: f64,
+    history: Option<f64>,
+    dir: &Path,
+) -> (f64, f64, f64) {
+    let what = format!("{cell} {nodes} gate-driven");
+    let mut d = header(&what, models, netlists);
+    // inv_6 inverts: the source ends low for a pin that ends high.
+    let (s_end, s_start) = if pin_rise { (0.0, 1.8) } else { (1.8, 0.0) };
+    let t_m = 0.2 + history.unwrap_or(0.0);
+    let src = match history {
+        Some(_) => format!("0 {s_end} 0.2n {s_end} 0.22n {s_start} {t_m}n {s_start} {}n {s_end}", t_m + 0.02),
+        None => format!("0 {s_start} {t_m}n {s_start} {}n {s_end}", t_m + 0.02),
+    };
+    d.push_str(&format!("vs s 0 pwl({src})\nx0 s vgnd vgnd vpwr vpwr p sky130_fd_sc_hd__inv_6\ncx p 0 {cx_pf}p\n"));
+    for (n, v) in sides {
+        d.push_str(&format!("v_{n} {n} 0 {v}\n"));
+    }
+    let stop = t_m + 2.0 + 3.0 * ramp_ns + 40.0 * load;
+    let (pw, ow) = (if pin_rise { "rise" } else { "fall" }, if out_rise { "rise" } else { "fall" });
+    let (p1, p2) = if pin_rise { (LO, HI) } else { (HI, LO) };
+    let (o1, o2) = if out_rise { (LO, HI) } else { (HI, LO) };
+    d.push_str(&format!(
+        "x1 {nodes} {cell}\ncl out 0 {load}p\n.control\nset num_threads=1\ntran 0.5p {stop}n 0 0.5p\n\
+meas tran dl trig v(p) val={MID} {pw}=1 td={t_m}n targ v(out) val={MID} {ow}=1 td={t_m}n\n\
+meas tran tr trig v(out) val={o1} {ow}=1 td={t_m}n targ v(out) val={o2} {ow}=1 td={t_m}n\n\
+meas tran ps trig v(p) val={p1} {pw}=1 td={t_m}n targ v(p) val={p2} {pw}=1 td={t_m}n\n\
+meas tran v0 find v(out) at={t_m}n\n\
+echo \"RES v0=$&v0 dl=$&dl tr=$&tr ps=$&ps\" >> lit.res\nquit\n.endc\n.end\n"
+    ));
+    let recs = run(dir, &d, &what, spinit);
+    assert_eq!(recs.len(), 1, "literal deck {what}");
+    let r = &recs[0];
+    let v0 = r.get("v0", &what).unwrap_or_else(|e| panic!("literal deck: {e}"));
+    let start_high = !out_rise;
+    assert!(if start_high { v0 > 1.71 } else { v0 < 0.09 }, "literal deck {what}: output at {v0} V before the measured edge");
+    (get(r, "dl", &what), get(r, "tr", &what), get(r, "ps", &what))
 }
