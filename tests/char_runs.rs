@@ -63,6 +63,47 @@ fn a2bb2o_a1n_2x2_all_side_states() {
     }
 }
 
+/// a2bb2o_1 B1->X (positive unate) at two points and its three side states
+/// (B2 high, A1_N and A2_N not both low), ramp-driven, each against the
+/// literal deck (tests/common/literal.rs), which measures each edge after a
+/// real opposite edge of the input: every delay and transition within 0.5%
+/// or 0.3 ps of it. With B1 low at DC a node inside the stack floats at its
+/// leakage level: a rise measured from that DC state (as the deck did before
+/// its history edge) comes about 0.5 ps later at the light load, past the
+/// allowance.
+#[test]
+fn a2bb2o_b1_all_side_states_after_a_real_opposite_edge() {
+    let common::PlainCell { spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__a2bb2o_1", "a2bb2o_b1");
+    let spec = common::ramp(spec);
+    let pts = [(0.0230506, 0.00130547), (0.282311, 0.0232356)];
+    let runs = characterize_points(&spec, &h, &models, &cell, &net, &["B1"], &pts, None, &dir).unwrap();
+    let mut seen: Vec<(u8, u8, u8)> = runs.iter().map(|r| (r.side["A1_N"], r.side["A2_N"], r.side["B2"])).collect();
+    seen.sort();
+    assert_eq!(seen, [(0, 1, 1), (1, 0, 1), (1, 1, 1)], "side states of B1");
+    for r in &runs {
+        assert_eq!(r.sense, TimingSense::PositiveUnate);
+        let (a1n, a2n, b2) = (r.side["A1_N"], r.side["A2_N"], r.side["B2"]);
+        let lv = |b: u8| if b == 1 { 1.8 } else { 0.0 };
+        let lit = literal::comb(
+            &common::spinit(&spec),
+            &models,
+            &net,
+            "sky130_fd_sc_hd__a2bb2o_1",
+            "a1n a2n in b2 vgnd vgnd vpwr vpwr out",
+            &[("a1n", lv(a1n)), ("a2n", lv(a2n)), ("b2", lv(b2))],
+            false,
+            &pts,
+            &dir.join(format!("literal_{a1n}{a2n}{b2}")),
+        );
+        for (p, l) in r.points.iter().zip(&lit) {
+            eprintln!("{:?} {:?}\n  literal {:?}", r.side, p, l);
+            let what = format!("B1 side {:?} ({} ns, {} pF)", r.side, p.slew, p.load);
+            literal::assert_edges(&edges(p), l, REL, ABS_NS, &what);
+        }
+        literal::assert_swaps_caught(&lit, REL, ABS_NS, &format!("B1 side {:?}", r.side));
+    }
+}
+
 /// a2bb2o_1's four pin capacitances against a literal deck of the same method
 /// (the charge a ramp of the grid's fastest slew, 0.0230506 ns, gives the pin
 /// over its rise and takes back over its fall, the output on the second load,

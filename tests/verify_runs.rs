@@ -78,6 +78,55 @@ fn a2bb2o_verify_one_unseen_point() {
     assert_eq!(states, [(0, 0, 0), (0, 0, 1), (0, 1, 0)], "side states of A1_N");
 }
 
+/// a2bb2o_1 B1->X (positive unate) at the grid's first point and at one
+/// unseen point, ramp-driven, in B1's three side states: each record's near
+/// crossing (the rise after B1's rise, the fall after its fall) against the
+/// literal deck, which measures each edge after a real opposite edge of the
+/// input, within 0.5% or 0.3 ps. With B1 low at DC a node inside the stack
+/// floats at its leakage level: a rise measured from that DC state (as the
+/// direct runs did before their history edge) comes about 0.5 ps later at the
+/// light load, past the allowance.
+#[test]
+fn a2bb2o_b1_verify_after_a_real_opposite_edge() {
+    let common::PlainCell { mut spec, h, cell, dir, net, models } = common::plain_cell(1, "sky130_fd_sc_hd__a2bb2o_1", "verify_a2bb2o_b1");
+    spec.sample.input.mode = InputMode::Ramp;
+    let pts = [[0.0230506, 0.00130547], cell.unseen[1]];
+    let v = verify_points(&spec, &h, &models, &cell, &net, None, &pts, &dir).unwrap();
+    let b1: Vec<&VerifyPoint> = v.iter().filter(|p| p.arc.related_pin == "B1").collect();
+    assert_eq!(b1.len(), 2 * 3 * 2, "points x side states x edges");
+    let lv = |b: u8| if b == 1 { 1.8 } else { 0.0 };
+    let mut states = Vec::new();
+    for r in b1.iter().filter(|p| p.input_edge == Edge::Rise && p.slew == pts[0][0]) {
+        let (a1n, a2n, b2) = (r.side["A1_N"], r.side["A2_N"], r.side["B2"]);
+        states.push((a1n, a2n, b2));
+        let lit = literal::comb(
+            &common::spinit(&spec),
+            &models,
+            &net,
+            "sky130_fd_sc_hd__a2bb2o_1",
+            "a1n a2n in b2 vgnd vgnd vpwr vpwr out",
+            &[("a1n", lv(a1n)), ("a2n", lv(a2n)), ("b2", lv(b2))],
+            false,
+            &[(pts[0][0], pts[0][1]), (pts[1][0], pts[1][1])],
+            &dir.join(format!("literal_{a1n}{a2n}{b2}")),
+        );
+        for (k, pt) in pts.iter().enumerate() {
+            let rec = |e: Edge| *b1.iter().find(|p| p.input_edge == e && p.side == r.side && p.slew == pt[0]).unwrap();
+            let (rise, fall) = (rec(Edge::Rise), rec(Edge::Fall));
+            // Positive unate: low before the rise, high before the fall.
+            assert_eq!((rise.out_before, fall.out_before), (0, 1));
+            let (dr, tr) = rise.out[&Edge::Rise].unwrap();
+            let (df, tf) = fall.out[&Edge::Fall].unwrap();
+            let got = literal::Edges { cell_rise: dr, cell_fall: df, rise_transition: tr, fall_transition: tf };
+            eprintln!("B1 side {:?} {pt:?}: {got:?}\n  literal {:?}", r.side, lit[k]);
+            literal::assert_edges(&got, &lit[k], REL, ABS_NS, &format!("a2bb2o_1 B1 side {:?} {pt:?} (verify)", r.side));
+        }
+        literal::assert_swaps_caught(&lit, REL, ABS_NS, &format!("a2bb2o_1 B1 side {:?} (verify)", r.side));
+    }
+    states.sort();
+    assert_eq!(states, [(0, 1, 1), (1, 0, 1), (1, 1, 1)], "side states of B1");
+}
+
 /// dfxtp_1 CLK->Q at one unseen point: the clock rise after which Q rises and
 /// the one after which it falls, each against a literal deck of the flop (its
 /// own clock and data sequence): delay and transition within 0.5% or 0.3 ps of

@@ -101,9 +101,14 @@ fn get(r: &eclat::sim::ngspice::Record, k: &str, what: &str) -> f64 {
 /// output and `vgnd`/`vpwr` on the supplies; `sides` gives each other node a DC
 /// level (V). At each point the input sits high at DC and falls at 0.3 ns (a
 /// history edge, not measured), so that each measured edge follows a real
-/// opposite edge of the input: it rises once the output has settled, stays
-/// high until the output has settled again, and falls; `inverting` says the
-/// output falls after the input's rise. Maximum step 0.5 ps.
+/// opposite edge of the input: it rises 1 + 2 ramps + 30 ns/pF x the load
+/// after the end of that edge, stays high as long, and falls; `inverting`
+/// says the output falls after the input's rise. Maximum step 0.5 ps. The
+/// wait between edges is the one the tables state (characterization's
+/// settle time), not one of this module's own: a node that floats inside a
+/// stack drifts back toward its DC level after an edge, so a delay measured
+/// after a real opposite edge moves with the wait (a2bb2o_1 B1->X cell_fall
+/// at 0.023 ns, 1.3 fF: 0.35 ps later after a 2.1 ns wait than after 1.1 ns).
 #[allow(clippy::too_many_arguments)]
 pub fn comb(spinit: &Path, models: &Path, netlist: &Path, cell: &str, nodes: &str, sides: &[(&str, f64)], inverting: bool, points: &[(f64, f64)], dir: &Path) -> Vec<Edges> {
     let what = format!("{cell} {nodes}");
@@ -116,7 +121,7 @@ pub fn comb(spinit: &Path, models: &Path, netlist: &Path, cell: &str, nodes: &st
     let (d1, d2) = if inverting { ("fall", "rise") } else { ("rise", "fall") };
     for (k, &(s, l)) in points.iter().enumerate() {
         let r = ramp(s);
-        let settle = 2.0 + 2.0 * r + 40.0 * l;
+        let settle = 1.0 + 2.0 * r + 30.0 * l;
         let t0 = 0.3;
         let t1 = t0 + r + settle;
         let t2 = t1 + r + settle;
