@@ -278,12 +278,18 @@ judges it.
   tests are under tests/. The characterization, direct-run and path tests
   compare the product's figures with literal ngspice decks written in the test
   code (tests/common/literal.rs: a combinational cell, a flop, pin capacitance
-  by charge and by RC time; the whole spine's deck in tests/pathsim.rs),
-  tightly enough that a factor of 2 or rise and fall swapped fail (each test
-  says its tolerance), but for the spine's wire stages after Q falls (0.05 to
+  by charge and by RC time, each measuring every edge after a real opposite
+  edge of the pin, never from the DC state; the whole spine's deck in
+  tests/pathsim.rs), tightly enough that a factor of 2 or rise and fall
+  swapped fail (each test says its tolerance), but for the spine's wire
+  stages after Q falls (0.05 to
   0.31 ps), which the path deck's crossing times, printed to six significant
   digits near 10.5 ns (0.1 ps), cannot resolve; the OpenSTA
-  tests compare the parsed report with OpenSTA's own arrival query. The
+  tests compare the parsed report with OpenSTA's own arrival query.
+  tests/edges.rs holds the planted case of issue 20: a2bb2o_1 B1->X
+  gate-driven, whose tables and direct runs must agree within 0.2 ps or 0.2%
+  with a literal deck measuring after a real opposite edge of B1, and lie more
+  than twice that from the same deck started from the DC state. The
   golden-file checks of the written Verilog, SPEF, SDC and SDF
   (`regression_check_case`) compare with files an earlier version wrote: they
   are regression checks, not checks of correctness.
