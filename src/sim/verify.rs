@@ -505,6 +505,18 @@ pub(crate) fn check_hold(hold: f64, slowest: f64, what: &str, point: &str) -> Re
     Ok(())
 }
 
+/// The stop time (ns) of a combinational row whose window needs `end` ns and
+/// whose fixed maximum step is `step` ns: the first time at or after `end`
+/// that lies half a step off the step's grid ((k + 1/2) steps). ngspice-45
+/// stops such a row with `Timestep too small ... trouble with node
+/// "vsrc#branch"` at the stop time when the stop time is a whole count of
+/// maximum steps (measured on a gate-driven clkbuf_4 row at 0.004 ns with a
+/// 2 ps step: stops at 4.962, 4.964, 4.966, 4.97, 4.98 and 5 ns aborted, at
+/// 4.961, 4.9625 and 4.9631 ns ran).
+fn stop_off_grid(end: f64, step: f64) -> f64 {
+    ((end / step - 0.5).ceil() + 0.5) * step
+}
+
 /// The fixed maximum step (ns) of a verification row: direct_step_fraction of
 /// the faster of the input ramps and 10 ps, floored at min_max_step_ns.
 /// Checked against the output transitions measured (see [`check_fixed_step`]).
@@ -729,7 +741,7 @@ fn comb_columns(spec: &Spec, lv: &Levels, cell: &CellSpec, job: &VJob, points: &
             put("t4r", seconds(t4 + r1));
             put("hold", seconds(set));
             put("tnd", seconds(tnd));
-            put("tst", seconds(tnd + 0.05));
+            put("tst", seconds(stop_off_grid(tnd + 0.05, st)));
             put("st", seconds(st));
             put("cload", farads(l));
             for o in &others {
@@ -1266,7 +1278,7 @@ fn gate_comb_columns(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, j
                 put("t4s", seconds(t4 + src));
                 put("hold", seconds(set));
                 put("tnd", seconds(tnd));
-                put("tst", seconds(tnd + 0.05));
+                put("tst", seconds(stop_off_grid(tnd + 0.05, st)));
                 put("st", seconds(st));
                 put("sq", seconds(tune_step(spec, r1, r2)));
                 put("cload", farads(l));

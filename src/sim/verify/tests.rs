@@ -925,7 +925,8 @@ fn ramp_comb_deck_times_each_edge_by_its_own_ramp() {
     assert_increasing(&p, "vin, asymmetric header");
     assert_pwl(&p, &[(0.0, 1.8), (0.3, 1.8), (0.6, 0.0), (2.5, 0.0), (2.65, 1.8), (4.55, 1.8), (4.85, 0.0), (6.75, 0.0), (6.9, 1.8)], "vin, asymmetric header");
     let vecs = deck_vectors(&d);
-    assert!(near(vecs["tnd"][0], 8.8e-9) && near(vecs["tst"][0], 8.85e-9), "{:?} {:?}", vecs["tnd"], vecs["tst"]);
+    // The stop: 8.85 ns moved half a step (3 ps) off the step's grid, to 8.8515 ns.
+    assert!(near(vecs["tnd"][0], 8.8e-9) && near(vecs["tst"][0], 8.8515e-9), "{:?} {:?}", vecs["tnd"], vecs["tst"]);
     assert!(near(vecs["hold"][0], 1.9e-9), "{:?}", vecs["hold"]);
     // The fixed step: 0.3 of the faster ramp (0.15 ns) and 10 ps: 3 ps.
     assert!(near(vecs["st"][0], 3e-12), "{:?}", vecs["st"]);
@@ -1205,4 +1206,33 @@ fn source_pwl_starts_at_either_level() {
         source_pwl(&g, true, &[("t1", "t1s", false), ("t2", "t2s", true)]),
         "[ 0 1.800000 $t1 1.800000 $t1s 0.000000 $t2 0.000000 $t2s 1.800000 ]"
     );
+}
+
+#[test]
+fn stop_lies_half_a_step_off_the_grid() {
+    // At or after the window's end, (k + 1/2) steps: a whole count of steps
+    // moves up by half a step, a time just past k + 1/2 steps to k + 3/2.
+    let near = |a: f64, b: f64| (a - b).abs() < 1e-12;
+    assert!(near(stop_off_grid(4.962, 0.002), 4.963));
+    assert!(near(stop_off_grid(4.963, 0.002), 4.963));
+    assert!(near(stop_off_grid(4.9631, 0.002), 4.965));
+    assert!(near(stop_off_grid(8.85, 0.003), 8.8515));
+    for (end, step) in [(4.962, 0.002), (1.0, 0.003), (7.77, 0.0007)] {
+        let s = stop_off_grid(end, step);
+        let k = s / step - 0.5;
+        assert!(s >= end - 1e-12 && s < end + step && (k - k.round()).abs() < 1e-6, "{end} {step}: {s}");
+    }
+    // Both combinational decks' rows stop so.
+    let spec = Spec::default_spec();
+    let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
+    let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap();
+    let job = VJob { input: "A".into(), output: "X".into(), sides: vec![SideState::new()] };
+    let g = gdrive("stop_grid");
+    let pts = [[0.004, 0.0031], [0.19, 0.015]];
+    for cols in [comb_columns(&spec, &lv, cell, &job, &pts).unwrap().0, gate_comb_columns(&spec, &lv, &g, cell, &job, &pts).unwrap().0] {
+        for i in 0..pts.len() {
+            let k = cols["tst"][i] / cols["st"][i] - 0.5;
+            assert!((k - k.round()).abs() < 1e-3 && cols["tst"][i] >= cols["tnd"][i] + 0.05e-9 - 1e-18, "row {i}: {} {}", cols["tst"][i], cols["st"][i]);
+        }
+    }
 }
