@@ -199,6 +199,28 @@ fn clkbuf4_two_points() {
         literal::assert_edges(&edges(p), l, REL, ABS_NS, &what);
     }
     literal::assert_swaps_caught(&lit, REL, ABS_NS, "clkbuf_4 A->X");
+    past_a_nanosecond_off_the_femtosecond_grid(&runs[0].points[1], "clkbuf_4 A->X");
+}
+
+/// The values past 1 ns of a point (slowest slew, heaviest load), of which
+/// there must be some, resolve below 1 fs: at least one lies more than
+/// 0.001 fs off the 1 fs grid. A delay or transition measured as one `meas`
+/// over the difference keeps seven significant digits, so past 1 ns every
+/// such value was a whole count of femtoseconds; measured as differences of
+/// crossings each resolved to a few attoseconds, each value lands within
+/// 0.001 fs of the grid with a chance of 2 in 1000.
+fn past_a_nanosecond_off_the_femtosecond_grid(p: &eclat::model::ArcPoint, what: &str) {
+    let values = [("cell_rise", p.cell_rise), ("cell_fall", p.cell_fall), ("rise_transition", p.rise_transition), ("fall_transition", p.fall_transition)];
+    let long: Vec<(&str, f64)> = values.iter().copied().filter(|(_, x)| *x > 1.0).collect();
+    assert!(long.len() >= 2, "{what} at ({} ns, {} pF): fewer than two values past 1 ns ({values:?})", p.slew, p.load);
+    let off = |x: f64| (x * 1e6 - (x * 1e6).round()).abs();
+    eprintln!("{what} past 1 ns, fs off the 1 fs grid: {:?}", long.iter().map(|(n, x)| (*n, off(*x))).collect::<Vec<_>>());
+    assert!(
+        long.iter().any(|(_, x)| off(*x) > 1e-3),
+        "{what} at ({} ns, {} pF): every value past 1 ns lies on the 1 fs grid ({long:?}): measured with seven significant digits",
+        p.slew,
+        p.load
+    );
 }
 
 #[test]

@@ -886,22 +886,47 @@ pub(crate) fn comb_point(r: &Record, th: &Thresholds, (s, l): (f64, f64), a: Edg
     Ok(ArcPoint { slew: s, load: l, cell_rise: cr, cell_fall: cf, rise_transition: rt, fall_transition: ft })
 }
 
-/// The output-edge fields of a combinational deck: for the output edges `a`
-/// (after the input's rise) and `b` (after its fall), the delay threshold
-/// (OUT_), the first and second slew-threshold crossings (LO_, HI_) and the
-/// direction word (DIR_).
-pub(crate) fn output_edge_fields(f: &mut BTreeMap<&'static str, String>, th: &Thresholds, a: Edge, b: Edge) {
+/// The measurement lines of one measured input edge of a combinational deck
+/// (`input`, the input's rise or fall, after which the output makes edge
+/// `out`), every crossing the first after the set variable `td` and measured
+/// at full precision ([`ngspice::fine_crossing`]): the input's crossing of
+/// its delay threshold (`tinr`, `tinf`), the output's of its delay threshold
+/// (`toa`, `tob`) and of its first and second slew thresholds (`ta1`, `ta2`
+/// after the rise, `tb1`, `tb2` after the fall); with `pin`, also the input
+/// pin's own slew-threshold crossings (`tpa1`, `tpa2`, `tpb1`, `tpb2`). The
+/// delay (`da`, `db`), the output's time between the slew thresholds (`sa`,
+/// `sb`) and the pin's (`pr`, `pf`) are differences of those crossings; each
+/// value the record prints (the input's crossing, the delay, the times) is
+/// split for the fine echo ([`ngspice::fine_echo`]: `NAME_w`, `NAME_f`), which
+/// the template's echo line prints. A crossing that does not happen leaves
+/// the values made from it unset, a failed measurement of that key.
+pub(crate) fn comb_edge_measures(th: &Thresholds, input: Edge, out: Edge, td: &str, pin: bool) -> String {
+    let ind = "      ";
+    let (x, tin, delay, slew, pslew, in_level) = match input {
+        Edge::Rise => ("a", "tinr", "da", "sa", "pr", th.in_rise),
+        Edge::Fall => ("b", "tinf", "db", "sb", "pf", th.in_fall),
+    };
     let edge_th = |e: Edge| match e {
         Edge::Rise => (th.out_rise, th.rise_lo, th.rise_hi),
         Edge::Fall => (th.out_fall, th.fall_hi, th.fall_lo),
     };
-    for (e, out, lo, hi, dir) in [(a, "OUT_A", "LO_A", "HI_A", "DIR_A"), (b, "OUT_B", "LO_B", "HI_B", "DIR_B")] {
-        let (o, l, h) = edge_th(e);
-        f.insert(out, v(o));
-        f.insert(lo, v(l));
-        f.insert(hi, v(h));
-        f.insert(dir, e.word().into());
+    let (o, lo, hi) = edge_th(out);
+    let (_, plo, phi) = edge_th(input);
+    let (to, t1, t2, tp1, tp2) = (format!("to{x}"), format!("t{x}1"), format!("t{x}2"), format!("tp{x}1"), format!("tp{x}2"));
+    let mut c: Vec<(&str, &str, f64, Edge)> = vec![(tin, "v(in)", in_level, input), (&to, "v(out)", o, out), (&t1, "v(out)", lo, out), (&t2, "v(out)", hi, out)];
+    if pin {
+        c.extend([(tp1.as_str(), "v(in)", plo, input), (tp2.as_str(), "v(in)", phi, input)]);
     }
+    let mut m: Vec<String> = c.iter().map(|(name, node, level, e)| ngspice::fine_crossing(name, node, &v(*level), e.word(), 1, Some(td), ind)).collect();
+    m.push(format!("{ind}let {delay} = {to} - {tin}"));
+    m.push(format!("{ind}let {slew} = {t2} - {t1}"));
+    let mut split = vec![tin, delay, slew];
+    if pin {
+        m.push(format!("{ind}let {pslew} = {tp2} - {tp1}"));
+        split.push(pslew);
+    }
+    m.extend(split.iter().map(|n| ngspice::fine_echo(n, n, ind).0));
+    m.join("\n")
 }
 
 /// The filled char_comb.sp of a ramp-driven combinational job (results file
@@ -931,9 +956,7 @@ fn comb_deck(spec: &Spec, th: &Thresholds, job: &Job, results: &str) -> Result<(
     f.insert("VECTORS", vecs.join("\n"));
     f.insert("AHEAD", format!("{AHEAD_SHARE}"));
     f.insert("INDICES", indices(job.points.len()));
-    f.insert("IN_RISE", v(th.in_rise));
-    f.insert("IN_FALL", v(th.in_fall));
-    output_edge_fields(&mut f, th, a, b);
+    f.insert("MEASURES", [comb_edge_measures(th, Edge::Rise, a, "$tr0", false), comb_edge_measures(th, Edge::Fall, b, "$tf0", false)].join("\n"));
     Ok((template::render("spice/char_comb.sp", &f)?, run_points, order))
 }
 

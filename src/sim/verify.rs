@@ -423,26 +423,33 @@ fn flop_measures(lv: &Levels, starts: [&str; 2]) -> (String, String) {
     (m.join("\n"), e.join(" "))
 }
 
-/// The output measurements at fine resolution, for the combinational decks:
+/// The measurements at fine resolution, for the combinational decks:
 /// measurement lines and echo tokens of window `n` starting at the set
-/// variable `st`, whose input edge is `input` at node `node`. For each output
-/// direction: the first crossing of the output delay threshold after `st`
-/// (`o{n}{c}`, absolute), the delay from the input's crossing of its delay
-/// threshold (`d{n}{c}`) and the time between the slew thresholds
-/// (`s{n}{c}`), the last two measured as differences inside ngspice
-/// (trig/targ: a measurement keeps seven significant digits, so a difference
-/// of two absolute times would be quantized at 1 fs below 10 ns and 10 fs
-/// above); each printed as whole picoseconds (`_wps`) and the fraction left
-/// (`_fps`). A direction the output does not cross leaves its measurements
-/// failed (empty fields).
+/// variable `st`, whose input edge is `input` at node `node`. The input's
+/// first crossing of its delay threshold after `st` (`tin{n}`, absolute);
+/// for each output direction, the first crossing of the output delay
+/// threshold after `st` (`o{n}{c}`, absolute), the delay from `tin{n}`
+/// (`d{n}{c}`) and the time between the slew thresholds (`s{n}{c}`). Every
+/// crossing is measured at full precision ([`ngspice::fine_crossing`]: a
+/// `meas` result keeps seven significant digits, 1 fs from 1 ns and 10 fs
+/// from 10 ns, so neither an absolute time nor a difference measured as one
+/// `meas` would resolve below 1 fs), the delay and the time are differences
+/// of those crossings, and each is printed as whole picoseconds (`_wps`) and
+/// the fraction left (`_fps`, [`ngspice::fine_echo`]). A direction the
+/// output does not cross leaves its measurements failed (empty fields).
 fn edge_measures_fine(lv: &Levels, n: usize, st: &str, node: &str, input: Edge) -> (Vec<String>, Vec<String>) {
+    let ind = "  ";
     let mut m = Vec::new();
     let mut e = Vec::new();
-    let tin = match input {
+    let tin_level = match input {
         Edge::Rise => lv.in_rise,
         Edge::Fall => lv.in_fall,
     };
-    let iw = input.word();
+    let tin = format!("tin{n}");
+    m.push(ngspice::fine_crossing(&tin, &format!("v({node})"), &v(tin_level), input.word(), 1, Some(st), ind));
+    let (l, t) = ngspice::fine_echo(&tin, &tin, ind);
+    m.push(l);
+    e.push(t);
     for d in [Edge::Rise, Edge::Fall] {
         let c = &d.word()[..1];
         let (o, a, b) = match d {
@@ -450,29 +457,20 @@ fn edge_measures_fine(lv: &Levels, n: usize, st: &str, node: &str, input: Edge) 
             Edge::Fall => (lv.out_fall, lv.fall_hi, lv.fall_lo),
         };
         let w = d.word();
-        m.push(format!("  meas tran o{n}{c} when v(out)={} {w}=1 td={st}", v(o)));
-        m.push(format!("  meas tran dl{n}{c} trig v({node}) val={} {iw}=1 td={st} targ v(out) val={} {w}=1 td={st}", v(tin), v(o)));
-        m.push(format!("  meas tran sl{n}{c} trig v(out) val={} {w}=1 td={st} targ v(out) val={} {w}=1 td={st}", v(a), v(b)));
+        for (x, level) in [("o", o), ("a", a), ("b", b)] {
+            m.push(ngspice::fine_crossing(&format!("{x}{n}{c}"), "v(out)", &v(level), w, 1, Some(st), ind));
+        }
+        m.push(format!("{ind}let dl{n}{c} = o{n}{c} - {tin}"));
+        m.push(format!("{ind}let sl{n}{c} = b{n}{c} - a{n}{c}"));
         let mut tok = Vec::new();
         for (vec, key) in [(format!("o{n}{c}"), format!("o{n}{c}")), (format!("dl{n}{c}"), format!("d{n}{c}")), (format!("sl{n}{c}"), format!("s{n}{c}"))] {
-            m.push(format!("  let {vec}_w = floor({vec}*1e12)"));
-            m.push(format!("  let {vec}_f = {vec}*1e12 - {vec}_w"));
-            tok.push(format!("{key}_wps=$&{vec}_w {key}_fps=$&{vec}_f"));
+            let (l, t) = ngspice::fine_echo(&vec, &key, ind);
+            m.push(l);
+            tok.push(t);
         }
         e.push(tok.join(" "));
     }
     (m, e)
-}
-
-/// A time a direct-run record carries (s): at fine resolution when the
-/// record has `{key}_wps` and `{key}_fps` (the combinational decks), else the
-/// plain value (the flop decks, which print their times plainly).
-fn time_of(r: &Record, key: &str, what: &str) -> Result<f64, String> {
-    if r.values.contains_key(&format!("{key}_wps")) {
-        r.fine(key, what)
-    } else {
-        r.get(key, what)
-    }
 }
 
 /// The settle time of a direct run before each measured edge, counted in
@@ -765,8 +763,6 @@ fn comb_deck(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
     f.insert("VECTORS", vecs.join("\n"));
     f.insert("LOADS", load_lines(&names));
     f.insert("INDICES", (0..rows.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "));
-    f.insert("IN_RISE", v(lv.in_rise));
-    f.insert("IN_FALL", v(lv.in_fall));
     let (m1, e1) = edge_measures_fine(lv, 1, "$t2", "in", Edge::Rise);
     let (m2, e2) = edge_measures_fine(lv, 2, "$t3", "in", Edge::Fall);
     f.insert("MEASURES", [m1, m2].concat().join("\n"));
@@ -1144,34 +1140,25 @@ pub(crate) fn tune_lines(lv: &Levels, g: &GateDrive, n: usize, edge: Edge, node:
 }
 
 /// Control lines that measure the pin's (node `node`) time between the slew
-/// thresholds at its `occurrence`-th edge in direction `edge` into `ps{n}`,
-/// and the echo token.
-fn pin_slew_lines(lv: &Levels, n: usize, edge: Edge, node: &str, occurrence: usize) -> (String, String) {
+/// thresholds at its `count`-th edge in direction `edge` (counted after the
+/// set variable `st` when given, else from the start) into `ps{n}`, and the
+/// echo tokens at fine resolution (`ps{n}_wps`, `ps{n}_fps`): each threshold's
+/// crossing (`pa{n}`, `pb{n}`) is measured at full precision
+/// ([`ngspice::fine_crossing`]) and `ps{n}` is their difference.
+fn pin_slew_fine(lv: &Levels, n: usize, edge: Edge, node: &str, count: usize, st: Option<&str>) -> (String, String) {
+    let ind = "  ";
     let (a, b) = slew_levels(lv, edge);
     let w = edge.word();
+    let node = format!("v({node})");
+    let (l, t) = ngspice::fine_echo(&format!("ps{n}"), &format!("ps{n}"), ind);
     let m = [
-        format!("  meas tran pa{n} when v({node})={} {w}={occurrence}", v(a)),
-        format!("  meas tran pb{n} when v({node})={} {w}={occurrence}", v(b)),
-        format!("  let ps{n} = pb{n} - pa{n}"),
+        ngspice::fine_crossing(&format!("pa{n}"), &node, &v(a), w, count, st, ind),
+        ngspice::fine_crossing(&format!("pb{n}"), &node, &v(b), w, count, st, ind),
+        format!("{ind}let ps{n} = pb{n} - pa{n}"),
+        l,
     ]
     .join("\n");
-    (m, format!("ps{n}=$&ps{n}"))
-}
-
-/// Control lines that measure the pin's (node `node`) time between the slew
-/// thresholds at its first edge in direction `edge` after the set variable
-/// `st` into `ps{n}`, as a difference inside ngspice (trig/targ), and the
-/// echo tokens at fine resolution (`ps{n}_wps`, `ps{n}_fps`).
-fn pin_slew_fine(lv: &Levels, n: usize, edge: Edge, node: &str, st: &str) -> (String, String) {
-    let (a, b) = slew_levels(lv, edge);
-    let w = edge.word();
-    let m = [
-        format!("  meas tran ps{n} trig v({node}) val={} {w}=1 td={st} targ v({node}) val={} {w}=1 td={st}", v(a), v(b)),
-        format!("  let ps{n}_w = floor(ps{n}*1e12)"),
-        format!("  let ps{n}_f = ps{n}*1e12 - ps{n}_w"),
-    ]
-    .join("\n");
-    (m, format!("ps{n}_wps=$&ps{n}_w ps{n}_fps=$&ps{n}_f"))
+    (m, t)
 }
 
 /// The source's PWL over `edges` (set variables naming each source edge's
@@ -1439,7 +1426,7 @@ pub(crate) fn gate_pin_slews(r: &Record, lv: &Levels, g: &GateDrive, pin: &str, 
         let hi = lv.transition_ns(r.get(&format!("hi{t}"), &w)? * 1e9);
         check_reach(lo, hi, slew, g, &w)?;
         let cx = r.get(&format!("cx{t}"), &w)? / farads(1.0);
-        let ps = lv.transition_ns(time_of(r, &format!("ps{n}"), &w)? * 1e9);
+        let ps = lv.transition_ns(r.fine(&format!("ps{n}"), &w)? * 1e9);
         check_pin_slew(ps, slew, g.tol, &format!("{w} (Cx {cx} pF after {} tuning runs)", r.get(&format!("nt{t}"), &w)?))?;
         out[i] = (ps, Some(cx));
     }
@@ -1466,13 +1453,11 @@ fn gate_comb_deck(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
     f.insert("VECTORS", vecs.join("\n"));
     f.insert("LOADS", load_lines(&names));
     f.insert("INDICES", (0..rows.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "));
-    f.insert("IN_RISE", v(lv.in_rise));
-    f.insert("IN_FALL", v(lv.in_fall));
     f.insert("TUNE_1", tune_lines(lv, g, 1, Edge::Rise, "in"));
     f.insert("TUNE_2", tune_lines(lv, g, 2, Edge::Fall, "in"));
     f.insert("SRC_PWL", source_pwl(g, true, &[("t1", "t1s", false), ("t2", "t2s", true), ("t3", "t3s", false), ("t4", "t4s", true)]));
-    let (p1, e1) = pin_slew_fine(lv, 1, Edge::Rise, "in", "$t2");
-    let (p2, e2) = pin_slew_fine(lv, 2, Edge::Fall, "in", "$t3");
+    let (p1, e1) = pin_slew_fine(lv, 1, Edge::Rise, "in", 1, Some("$t2"));
+    let (p2, e2) = pin_slew_fine(lv, 2, Edge::Fall, "in", 1, Some("$t3"));
     f.insert("PIN_1", p1);
     f.insert("PIN_2", p2);
     let (m1, x1) = edge_measures_fine(lv, 1, "$t2", "in", Edge::Rise);
@@ -1542,8 +1527,8 @@ fn gate_flop_deck(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
         }
     }
     f.insert("SRC_PWL", source_pwl(g, false, &edges));
-    let (p1, e1) = pin_slew_lines(lv, 1, Edge::Rise, "clk", 2);
-    let (p2, e2) = pin_slew_lines(lv, 2, Edge::Rise, "clk", 3);
+    let (p1, e1) = pin_slew_fine(lv, 1, Edge::Rise, "clk", 2, None);
+    let (p2, e2) = pin_slew_fine(lv, 2, Edge::Rise, "clk", 3, None);
     f.insert("PIN_1", p1);
     f.insert("PIN_2", p2);
     let (m, e) = flop_measures(lv, ["$e2", "$e3"]);
@@ -1641,16 +1626,13 @@ fn cap_deck(spec: &Spec, cell: &CellSpec, netlist: &Path, models: &Path) -> Resu
             ngspice::num(t2 + edge)
         ));
         for (c, w, at) in [("r", "rise", t1), ("f", "fall", t2)] {
-            meas.push(format!(
-                "  meas tran c{j}{c} trig at={} targ v({}) val={} {w}=1 td={}",
-                ngspice::num(at + edge / 2.0),
-                pin_node(pj),
-                v(vdd / 2.0),
-                ngspice::num(at)
-            ));
-            meas.push(format!("  let c{j}{c}_w = floor(c{j}{c}*1e12)"));
-            meas.push(format!("  let c{j}{c}_f = c{j}{c}*1e12 - c{j}{c}_w"));
-            echo.push(format!("c{j}{c}_wps=$&c{j}{c}_w c{j}{c}_fps=$&c{j}{c}_f"));
+            // The pin's half-supply crossing at full precision, less the step's middle.
+            let x = format!("x{j}{c}");
+            meas.push(ngspice::fine_crossing(&x, &format!("v({})", pin_node(pj)), &v(vdd / 2.0), w, 1, Some(&ngspice::num(at)), "  "));
+            meas.push(format!("  let c{j}{c} = {x} - {}", ngspice::num(at + edge / 2.0)));
+            let (l, t) = ngspice::fine_echo(&format!("c{j}{c}"), &format!("c{j}{c}"), "  ");
+            meas.push(l);
+            echo.push(t);
         }
     }
     let name = "vcap";

@@ -16,11 +16,14 @@
 * floored at {{MIN_STEP}} s. The run of a point is repeated with a smaller
 * maximum step while that step exceeds {{FRAC}} of the fastest edge counted
 * (input ramp, output transition or {{EDGE}} s), a bounded count of times.
-* The delays (da, db) and the times between the slew thresholds (sa, sb) are
-* measured as differences inside ngspice (trig/targ: a measurement keeps seven
-* significant digits, so a difference of two absolute times would be
-* quantized at 1 fs below 10 ns and 10 fs above); they and the input's
-* crossings (tinr, tinf) are printed at fine resolution: NAME_wps the whole
+* Every crossing (MEASURES: the input's delay-threshold crossings tinr, tinf;
+* the output's delay- and slew-threshold crossings after each) is measured
+* with `when`, then again as the offset from that time echoed to six digits
+* (trig at= / targ), and the two summed: a meas result keeps seven
+* significant digits only (1 fs from 1 ns, 10 fs from 10 ns), the sum well
+* below 1 fs at any time. The delays (da, db) and the times between the slew
+* thresholds (sa, sb) are differences of those crossings; they and the
+* input's crossings are printed at fine resolution: NAME_wps the whole
 * picoseconds, NAME_fps the fraction left (echo prints six digits).
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
@@ -95,28 +98,11 @@ foreach k {{INDICES}}
       alter @vin[pwl] = [ 0 {{SUPPLY}} 0.2n {{SUPPLY}} $th1 0 $tr0 0 $tr1 {{SUPPLY}} $tf0 {{SUPPLY}} $tf1 0 ]
       alter cl = $pload
       tran $st $tst 0 $st
-      meas tran tinr when v(in)={{IN_RISE}} rise=1 td=$tr0
-      meas tran tinf when v(in)={{IN_FALL}} fall=1 td=$tf0
       meas tran vd find v(out) at=0.2n
       meas tran v0 find v(out) at=$tr0
       meas tran vh find v(out) at=$tf0
       meas tran vl find v(out) at=$tnd
-      meas tran da trig v(in) val={{IN_RISE}} rise=1 td=$tr0 targ v(out) val={{OUT_A}} {{DIR_A}}=1 td=$tr0
-      meas tran db trig v(in) val={{IN_FALL}} fall=1 td=$tf0 targ v(out) val={{OUT_B}} {{DIR_B}}=1 td=$tf0
-      meas tran sa trig v(out) val={{LO_A}} {{DIR_A}}=1 td=$tr0 targ v(out) val={{HI_A}} {{DIR_A}}=1 td=$tr0
-      meas tran sb trig v(out) val={{LO_B}} {{DIR_B}}=1 td=$tf0 targ v(out) val={{HI_B}} {{DIR_B}}=1 td=$tf0
-      let tinr_w = floor(tinr*1e12)
-      let tinr_f = tinr*1e12 - tinr_w
-      let tinf_w = floor(tinf*1e12)
-      let tinf_f = tinf*1e12 - tinf_w
-      let da_w = floor(da*1e12)
-      let da_f = da*1e12 - da_w
-      let db_w = floor(db*1e12)
-      let db_f = db*1e12 - db_w
-      let sa_w = floor(sa*1e12)
-      let sa_f = sa*1e12 - sa_w
-      let sb_w = floor(sb*1e12)
-      let sb_f = sb*1e12 - sb_w
+{{MEASURES}}
       echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 settle=$ppw vd=$&vd v0=$&v0 vh=$&vh vl=$&vl tinr_wps=$&tinr_w tinr_fps=$&tinr_f tinf_wps=$&tinf_w tinf_fps=$&tinf_f da_wps=$&da_w da_fps=$&da_f db_wps=$&db_w db_fps=$&db_f sa_wps=$&sa_w sa_fps=$&sa_f sb_wps=$&sb_w sb_fps=$&sb_f" >> {{RESULTS}}
       let fast = {{EDGE}}
       if $r1 < fast

@@ -29,11 +29,13 @@
 * pin's crossing. The pin's crossings (tinr, tinf), the delays (da, db), the
 * output's times between the slew thresholds (sa, sb) and the pin's (pr, pf),
 * and the tuning's time (ts) and level crossings (w0, ...) are printed at fine
-* resolution: NAME_wps the whole picoseconds, NAME_fps the fraction left;
-* each time printed but the pin's crossings is measured as a difference
-* inside ngspice (trig/targ: a measurement keeps seven significant digits,
-* so a difference of two absolute times would be quantized at 1 fs below
-* 10 ns and 10 fs above).
+* resolution: NAME_wps the whole picoseconds, NAME_fps the fraction left.
+* Every crossing (MEASURE_A, MEASURE_B, TS_MEAS_*, WAVE_MEAS_*) is measured
+* with `when`, then again as the offset from that time echoed to six digits
+* (trig at= / targ), and the two summed: a meas result keeps seven
+* significant digits only (1 fs from 1 ns, 10 fs from 10 ns), the sum well
+* below 1 fs at any time; each delay and time between thresholds is a
+* difference of two such crossings.
 * A point's first maximum step is {{AHEAD}} x
 * {{FRAC}} of the fastest of its pin's edges as linear ramps, {{EDGE}} s (the
 * faster of the internal edge and the source ramp) and the fastest output
@@ -139,7 +141,7 @@ foreach j {{TUNE_RISE}}
   set cm = "$&mid"
   alter cx = $cm
   tran $ts $twwf 0 $ts
-  meas tran sl trig v(in) val={{LO_RISE}} rise=1 targ v(in) val={{HI_RISE}} rise=1
+{{TS_MEAS_RISE}}
   let sl_w = floor(sl*1e12)
   let sl_f = sl*1e12 - sl_w
 {{WAVE_MEAS_RISE}}
@@ -229,7 +231,7 @@ foreach j {{TUNE_FALL}}
   set cm = "$&mid"
   alter cx = $cm
   tran $ts $twwf 0 $ts
-  meas tran sl trig v(in) val={{HI_FALL}} fall=1 targ v(in) val={{LO_FALL}} fall=1
+{{TS_MEAS_FALL}}
   let sl_w = floor(sl*1e12)
   let sl_f = sl*1e12 - sl_w
 {{WAVE_MEAS_FALL}}
@@ -300,18 +302,7 @@ foreach k {{INDICES}}
       meas tran vd find v(out) at=0.2n
       meas tran v0 find v(out) at=$tmm
       meas tran vh find v(out) at=$tnd
-      meas tran tinr when v(in)={{IN_RISE}} rise=1 td=$tmm
-      meas tran pr trig v(in) val={{LO_RISE}} rise=1 td=$tmm targ v(in) val={{HI_RISE}} rise=1 td=$tmm
-      meas tran da trig v(in) val={{IN_RISE}} rise=1 td=$tmm targ v(out) val={{OUT_A}} {{DIR_A}}=1 td=$tmm
-      meas tran sa trig v(out) val={{LO_A}} {{DIR_A}}=1 td=$tmm targ v(out) val={{HI_A}} {{DIR_A}}=1 td=$tmm
-      let tinr_w = floor(tinr*1e12)
-      let tinr_f = tinr*1e12 - tinr_w
-      let da_w = floor(da*1e12)
-      let da_f = da*1e12 - da_w
-      let sa_w = floor(sa*1e12)
-      let sa_f = sa*1e12 - sa_w
-      let pr_w = floor(pr*1e12)
-      let pr_f = pr*1e12 - pr_w
+{{MEASURE_A}}
       set xvd = "$&vd"
       set xv0 = "$&v0"
       set xvh = "$&vh"
@@ -331,18 +322,7 @@ foreach k {{INDICES}}
       meas tran vu find v(out) at=0.2n
       meas tran vb find v(out) at=$tmm
       meas tran vl find v(out) at=$tnd
-      meas tran tinf when v(in)={{IN_FALL}} fall=1 td=$tmm
-      meas tran pf trig v(in) val={{HI_FALL}} fall=1 td=$tmm targ v(in) val={{LO_FALL}} fall=1 td=$tmm
-      meas tran db trig v(in) val={{IN_FALL}} fall=1 td=$tmm targ v(out) val={{OUT_B}} {{DIR_B}}=1 td=$tmm
-      meas tran sb trig v(out) val={{LO_B}} {{DIR_B}}=1 td=$tmm targ v(out) val={{HI_B}} {{DIR_B}}=1 td=$tmm
-      let tinf_w = floor(tinf*1e12)
-      let tinf_f = tinf*1e12 - tinf_w
-      let db_w = floor(db*1e12)
-      let db_f = db*1e12 - db_w
-      let sb_w = floor(sb*1e12)
-      let sb_f = sb*1e12 - sb_w
-      let pf_w = floor(pf*1e12)
-      let pf_f = pf*1e12 - pf_w
+{{MEASURE_B}}
       echo "RES pt=$k att=$att step=$st slew=$pslew load=$pload rr=$r1 rf=$r2 cxr=$cr cxf=$cf settle=$hst vd=$xvd v0=$xv0 vh=$xvh vu=$&vu vb=$&vb vl=$&vl tinr_wps=$xtinr_w tinr_fps=$xtinr_f da_wps=$xda_w da_fps=$xda_f sa_wps=$xsa_w sa_fps=$xsa_f pr_wps=$xpr_w pr_fps=$xpr_f tinf_wps=$&tinf_w tinf_fps=$&tinf_f db_wps=$&db_w db_fps=$&db_f sb_wps=$&sb_w sb_fps=$&sb_f pf_wps=$&pf_w pf_fps=$&pf_f" >> {{RESULTS}}
       let fast = {{EDGE}}
       if $r1 < fast

@@ -11,8 +11,10 @@
 * above it; an edge that has not passed its upper threshold by the window's
 * end counts as 1 s); the bracket record is written and the session stops at
 * a miss. Then the bracket is halved in log scale ({{HALVINGS}}), and a final
-* run at its geometric middle gives the tuned cx, its measured time and the
-* pin's crossings of the waveform levels (w0, w1, ...).
+* run at its geometric middle gives the tuned cx, its measured time (ts, the
+* difference of two crossings TS_MEAS_RISE measured as below, echoed as
+* whole picoseconds and the fraction left) and the pin's crossings of the
+* waveform levels (w0, w1, ...).
 * Points: three clock rises at the pin a point (source high for its ramp + PWC,
 * period PER). The first, with D low, sets Q low (known state); D then rises
 * (at TD) before the second rise (Q rises) and falls before the third (Q
@@ -130,11 +132,11 @@ foreach j {{TUNE_RISE}}
   set cm = "$&mid"
   alter cx = $cm
   tran $ts $twwf 0 $ts
-  meas tran t1 when v(clk)={{LO_RISE}} rise=1
-  meas tran t2 when v(clk)={{HI_RISE}} rise=1
-  let sl = t2 - t1
+{{TS_MEAS_RISE}}
+  let sl_w = floor(sl*1e12)
+  let sl_f = sl*1e12 - sl_w
 {{WAVE_MEAS_RISE}}
-  echo "RES tune=$j stage=1 cx=$cm ts=$&sl {{WAVE_ECHO}}" >> {{TUNE_RESULTS}}
+  echo "RES tune=$j stage=1 cx=$cm ts_wps=$&sl_w ts_fps=$&sl_f {{WAVE_ECHO}}" >> {{TUNE_RESULTS}}
   setplot const
   let cxt[$j] = $cm
   destroy all

@@ -5,10 +5,13 @@
 * real opposite edge of the input, never the DC state; side inputs altered as
 * DC levels, a fixed maximum step, and every output crossing measured after
 * the start of each measured edge, in both output directions (the far one met
-* at the next edge). Delays and times between the slew thresholds are
-* measured as differences inside ngspice (trig/targ: a measurement keeps
-* seven significant digits) and printed, with the absolute crossing times, at
-* fine resolution (NAME_wps whole picoseconds, NAME_fps the fraction left).
+* at the next edge). Every crossing (MEASURES: the input's, tin1 and tin2,
+* and the output's) is measured with `when`, then again as the offset from
+* that time echoed to six digits (trig at= / targ), and the two summed (a
+* meas result keeps seven significant digits only: 1 fs from 1 ns, 10 fs
+* from 10 ns); delays and times between the slew thresholds are differences
+* of those crossings, printed with the absolute crossing times at fine
+* resolution (NAME_wps whole picoseconds, NAME_fps the fraction left).
 * One session loops over the rows (point x side state).
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
@@ -30,19 +33,13 @@ foreach k {{INDICES}}
 {{SIDE_ALTERS}}
   alter cl = $cload
   tran $st $tst 0 $st
-  meas tran tin1 when v(in)={{IN_RISE}} rise=1 td=$t2
-  meas tran tin2 when v(in)={{IN_FALL}} fall=1 td=$t3
-  let tin1_w = floor(tin1*1e12)
-  let tin1_f = tin1*1e12 - tin1_w
-  let tin2_w = floor(tin2*1e12)
-  let tin2_f = tin2*1e12 - tin2_w
   meas tran vd find v(out) at=$t1
   meas tran v1 find v(out) at=$t2
   meas tran v2 find v(out) at=$t3
   meas tran v3 find v(out) at=$t4
   meas tran v4 find v(out) at=$tnd
 {{MEASURES}}
-  echo "RES pt=$k step=$st settle=$hold tin1_wps=$&tin1_w tin1_fps=$&tin1_f tin2_wps=$&tin2_w tin2_fps=$&tin2_f vd=$&vd v1=$&v1 v2=$&v2 v3=$&v3 v4=$&v4 {{ECHO}}" >> {{RESULTS}}
+  echo "RES pt=$k step=$st settle=$hold vd=$&vd v1=$&v1 v2=$&v2 v3=$&v3 v4=$&v4 {{ECHO}}" >> {{RESULTS}}
   destroy all
 end
 quit

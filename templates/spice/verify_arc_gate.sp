@@ -20,11 +20,14 @@
 * row's own run and checked against the tolerance. Delays are from the pin's
 * crossing of its delay threshold; every output crossing is measured in both
 * directions after the start of each measured edge (the far one met at the
-* next edge). Delays and times between the slew thresholds are measured as
-* differences inside ngspice (trig/targ: a measurement keeps seven
-* significant digits) and printed, with the absolute crossing times, at fine
-* resolution (NAME_wps whole picoseconds, NAME_fps the fraction left). Side
-* inputs are DC levels.
+* next edge). Every crossing (PIN_n: the pin's slew thresholds; MEASURES_n:
+* the pin's delay threshold, tin1 and tin2, and the output's) is measured
+* with `when`, then again as the offset from that time echoed to six digits
+* (trig at= / targ), and the two summed (a meas result keeps seven
+* significant digits only: 1 fs from 1 ns, 10 fs from 10 ns); delays and
+* times between thresholds are differences of those crossings, printed with
+* the absolute crossing times at fine resolution (NAME_wps whole
+* picoseconds, NAME_fps the fraction left). Side inputs are DC levels.
 * Step: one fixed maximum step a row, direct_step_fraction of the fastest of
 * the input edges and 10 ps: the input edges are the pin's two tuned edges
 * (each counted as the ramp of its target slew) and the source ramp; the
@@ -56,27 +59,21 @@ foreach k {{INDICES}}
   alter @vsrc[pwl] = {{SRC_PWL}}
   alter cx = $cx1
   tran $st $tst 0 $st
-  meas tran tin1 when v(in)={{IN_RISE}} rise=1 td=$t2
-  let tin1_w = floor(tin1*1e12)
-  let tin1_f = tin1*1e12 - tin1_w
   meas tran vd find v(out) at=$t1
   meas tran v1 find v(out) at=$t2
 {{PIN_1}}
 {{MEASURES_1}}
-  echo "RES pt=$k half=1 step=$st settle=$hold cx1=$cx1 lo1=$lo1 hi1=$hi1 nt1=$nt1 tin1_wps=$&tin1_w tin1_fps=$&tin1_f vd=$&vd v1=$&v1 {{ECHO_1}}" >> {{RESULTS}}
+  echo "RES pt=$k half=1 step=$st settle=$hold cx1=$cx1 lo1=$lo1 hi1=$hi1 nt1=$nt1 vd=$&vd v1=$&v1 {{ECHO_1}}" >> {{RESULTS}}
   destroy all
   setplot const
   alter cx = $cx2
   tran $st $tst 0 $st
-  meas tran tin2 when v(in)={{IN_FALL}} fall=1 td=$t3
-  let tin2_w = floor(tin2*1e12)
-  let tin2_f = tin2*1e12 - tin2_w
   meas tran v2 find v(out) at=$t3
   meas tran v3 find v(out) at=$t4
   meas tran v4 find v(out) at=$tnd
 {{PIN_2}}
 {{MEASURES_2}}
-  echo "RES pt=$k half=2 step=$st cx2=$cx2 lo2=$lo2 hi2=$hi2 nt2=$nt2 tin2_wps=$&tin2_w tin2_fps=$&tin2_f v2=$&v2 v3=$&v3 v4=$&v4 {{ECHO_2}}" >> {{RESULTS}}
+  echo "RES pt=$k half=2 step=$st cx2=$cx2 lo2=$lo2 hi2=$hi2 nt2=$nt2 v2=$&v2 v3=$&v3 v4=$&v4 {{ECHO_2}}" >> {{RESULTS}}
   destroy all
 end
 quit

@@ -312,6 +312,26 @@ pub fn wave_lines(e: Edge, levels: &[f64], vdd: f64, pin: &str) -> (String, Stri
     (meas, echo)
 }
 
+/// The final tuning run's time between the pin's (node `pin`) slew
+/// thresholds for an edge, into the vector `sl`: the first crossing of each
+/// threshold (`ts1`, `ts2`) measured at full precision
+/// ([`ngspice::fine_crossing`]) and `sl` their difference, which the
+/// template splits for its fine echo (`ts`).
+pub fn tune_slew_lines(th: &Thresholds, e: Edge, pin: &str) -> String {
+    let ind = "  ";
+    let (lo, hi) = match e {
+        Edge::Rise => (th.rise_lo, th.rise_hi),
+        Edge::Fall => (th.fall_hi, th.fall_lo),
+    };
+    let node = format!("v({pin})");
+    [
+        ngspice::fine_crossing("ts1", &node, &v(lo), e.word(), 1, None, ind),
+        ngspice::fine_crossing("ts2", &node, &v(hi), e.word(), 1, None, ind),
+        format!("{ind}let sl = ts2 - ts1"),
+    ]
+    .join("\n")
+}
+
 /// Fields of the tuning part of both gate templates.
 fn tune_fields(spec: &Spec, th: &Thresholds, drive: &Predriver, rows: &[TuneRow], pin: &str, f: &mut BTreeMap<&'static str, String>) {
     let i = &spec.sample.input;
@@ -325,6 +345,7 @@ fn tune_fields(spec: &Spec, th: &Thresholds, drive: &Predriver, rows: &[TuneRow]
     let (m, e) = wave_lines(Edge::Rise, &i.waveform_levels, spec.corner.supply_v, pin);
     f.insert("WAVE_MEAS_RISE", m);
     f.insert("WAVE_ECHO", e);
+    f.insert("TS_MEAS_RISE", tune_slew_lines(th, Edge::Rise, pin));
     f.insert("LO_RISE", v(th.rise_lo));
     f.insert("HI_RISE", v(th.rise_hi));
 }
@@ -404,7 +425,7 @@ pub fn read_tunings(recs: &[Record], rows: &[TuneRow], spec: &Spec, th: &Thresho
         let what = format!("{who}: tuning of the {} edge to {} ns", row.edge.word(), row.slew);
         let r = find(j, 1.0).ok_or_else(|| format!("{what}: no final record"))?;
         let cx = r.get("cx", &what)? * 1e12;
-        let slew = th.transition(super::time_of(r, "ts", &what)? * 1e9);
+        let slew = th.transition(r.fine("ts", &what)? * 1e9);
         let w: Vec<f64> = (0..levels.len()).map(|i| r.fine(&format!("w{i}"), &what).map(|t| t * 1e9)).collect::<Result<_, _>>()?;
         if w.windows(2).any(|p| !(p[1] > p[0])) {
             return Err(format!("{what}: the level crossings {w:?} ns do not increase"));
@@ -678,18 +699,18 @@ pub(super) fn comb_deck(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predriv
     f.insert("TUNE_FALL", rows_of_edge(&rows, Edge::Fall));
     let (m, _) = wave_lines(Edge::Fall, &spec.sample.input.waveform_levels, vdd, "in");
     f.insert("WAVE_MEAS_FALL", m);
+    f.insert("TS_MEAS_FALL", tune_slew_lines(th, Edge::Fall, "in"));
     f.insert("LO_FALL", v(th.fall_lo));
     f.insert("HI_FALL", v(th.fall_hi));
     let (vecs, _) = comb_vectors(spec, th, &run_points, &rows)?;
     f.insert("VECTORS", vecs.join("\n"));
     f.insert("AHEAD", format!("{AHEAD_SHARE}"));
     f.insert("INDICES", indices(job.points.len()));
-    f.insert("IN_RISE", v(th.in_rise));
-    f.insert("IN_FALL", v(th.in_fall));
     let (r0, r1) = source_levels(drive.inverting(), Edge::Rise, vdd);
     f.insert("SRC_RISE", format!("{} {}", v(r0), v(r1)));
     f.insert("SRC_FALL", format!("{} {}", v(r1), v(r0)));
-    super::output_edge_fields(&mut f, th, a, b);
+    f.insert("MEASURE_A", super::comb_edge_measures(th, Edge::Rise, a, "$tmm", true));
+    f.insert("MEASURE_B", super::comb_edge_measures(th, Edge::Fall, b, "$tmm", true));
     let text = template::render("spice/char_comb_gate.sp", &f)?;
     Ok(GateDeck { text, rows, run_points, order })
 }

@@ -227,23 +227,71 @@ fn flop_crossings_measure_each_crossing_twice() {
     assert!(flop_fine_echo(true).1.contains("pr3_wps=$&pr3_w pr3_fps=$&pr3_f"));
 }
 
+/// Asserts that every `trig` of a deck `d` is the second half of a crossing
+/// measured at full precision (`meas tran NAME_o trig at=$NAME_r targ ...`
+/// after `meas tran NAME_c when ...`), never a delay or a time measured as one
+/// `meas` over a difference (seven significant digits of it: 1 fs steps from
+/// 1 ns).
+pub(super) fn assert_no_bare_trig(d: &str, what: &str) {
+    for l in d.lines().filter(|l| l.contains(" trig ")) {
+        let name = l.split_whitespace().nth(2).unwrap_or("");
+        let base = name.strip_suffix("_o").unwrap_or_else(|| panic!("{what}: a trig/targ measurement that is not a crossing's offset: {l:?}"));
+        assert!(l.contains(&format!(" trig at=${base}_r targ ")), "{what}: {l:?}");
+        assert!(d.contains(&format!("meas tran {base}_c when ")), "{what}: no crossing {base}_c before {l:?}");
+    }
+}
+
 #[test]
-fn output_edge_fields_take_each_edges_thresholds() {
+fn comb_edge_measures_difference_fine_crossings_at_each_edges_thresholds() {
     let th = Thresholds::new(&asym_header(), 1.8).unwrap();
-    let mut f = BTreeMap::new();
-    output_edge_fields(&mut f, &th, Edge::Rise, Edge::Fall);
-    let got: Vec<(&str, &str)> = f.iter().map(|(k, v)| (*k, v.as_str())).collect();
-    // Rise: 48%, then 10% and 90%; fall: 52%, then 70% and 30%.
-    assert_eq!(
-        got,
-        vec![
-            ("DIR_A", "rise"), ("DIR_B", "fall"), ("HI_A", "1.620000"), ("HI_B", "0.540000"),
-            ("LO_A", "0.180000"), ("LO_B", "1.260000"), ("OUT_A", "0.864000"), ("OUT_B", "0.936000"),
-        ]
-    );
-    output_edge_fields(&mut f, &th, Edge::Fall, Edge::Rise);
-    assert_eq!((f["OUT_A"].as_str(), f["LO_A"].as_str(), f["HI_A"].as_str()), ("0.936000", "1.260000", "0.540000"));
-    assert_eq!((f["OUT_B"].as_str(), f["LO_B"].as_str(), f["HI_B"].as_str()), ("0.864000", "0.180000", "1.620000"));
+    let ind = "      ";
+    let fc = |n: &str, node: &str, lv: &str, w: &str, td: &str| crate::sim::ngspice::fine_crossing(n, node, lv, w, 1, Some(td), ind);
+    // The input's rise (45%), the output rising after it: 48%, then 10% and 90%.
+    let a = comb_edge_measures(&th, Edge::Rise, Edge::Rise, "$tr0", false);
+    for want in [
+        fc("tinr", "v(in)", "0.810000", "rise", "$tr0"),
+        fc("toa", "v(out)", "0.864000", "rise", "$tr0"),
+        fc("ta1", "v(out)", "0.180000", "rise", "$tr0"),
+        fc("ta2", "v(out)", "1.620000", "rise", "$tr0"),
+        format!("{ind}let da = toa - tinr\n{ind}let sa = ta2 - ta1\n"),
+        format!("{ind}let tinr_w = floor(tinr*1e12)\n{ind}let tinr_f = tinr*1e12 - tinr_w"),
+        format!("{ind}let da_w = floor(da*1e12)\n{ind}let da_f = da*1e12 - da_w"),
+        format!("{ind}let sa_w = floor(sa*1e12)\n{ind}let sa_f = sa*1e12 - sa_w"),
+    ] {
+        assert!(a.contains(&want), "{want:?} not in\n{a}");
+    }
+    assert!(!a.contains("tpa") && !a.contains("let pr"), "{a}");
+    assert_no_bare_trig(&a, "input rise");
+    // The input's fall (55%), the output falling: 52%, then 70% and 30%; with
+    // the pin's own crossings (70%, 30%) and their difference pf.
+    let b = comb_edge_measures(&th, Edge::Fall, Edge::Fall, "$tmm", true);
+    for want in [
+        fc("tinf", "v(in)", "0.990000", "fall", "$tmm"),
+        fc("tob", "v(out)", "0.936000", "fall", "$tmm"),
+        fc("tb1", "v(out)", "1.260000", "fall", "$tmm"),
+        fc("tb2", "v(out)", "0.540000", "fall", "$tmm"),
+        fc("tpb1", "v(in)", "1.260000", "fall", "$tmm"),
+        fc("tpb2", "v(in)", "0.540000", "fall", "$tmm"),
+        format!("{ind}let db = tob - tinf\n{ind}let sb = tb2 - tb1\n{ind}let pf = tpb2 - tpb1\n"),
+        format!("{ind}let pf_w = floor(pf*1e12)\n{ind}let pf_f = pf*1e12 - pf_w"),
+    ] {
+        assert!(b.contains(&want), "{want:?} not in\n{b}");
+    }
+    assert_no_bare_trig(&b, "input fall");
+    // An inverting arc: after the input's rise the output falls (its own
+    // thresholds), the pin's crossings are the rise's (10%, 90%).
+    let c = comb_edge_measures(&th, Edge::Rise, Edge::Fall, "$tmm", true);
+    for want in [
+        fc("tinr", "v(in)", "0.810000", "rise", "$tmm"),
+        fc("toa", "v(out)", "0.936000", "fall", "$tmm"),
+        fc("ta1", "v(out)", "1.260000", "fall", "$tmm"),
+        fc("ta2", "v(out)", "0.540000", "fall", "$tmm"),
+        fc("tpa1", "v(in)", "0.180000", "rise", "$tmm"),
+        fc("tpa2", "v(in)", "1.620000", "rise", "$tmm"),
+        format!("{ind}let pr = tpa2 - tpa1\n"),
+    ] {
+        assert!(c.contains(&want), "{want:?} not in\n{c}");
+    }
 }
 
 fn rec(step: f64, sa: f64) -> Record {
@@ -595,15 +643,19 @@ fn ramp_comb_deck_measures_each_edge_after_a_real_opposite_edge() {
         assert!((g.0 - w.0 * 1e-9).abs() < 1e-15 && g.1 == w.1, "{p:?}");
     }
     for want in [
-        "meas tran tinr when v(in)=0.810000 rise=1 td=$tr0",
-        "meas tran tinf when v(in)=0.990000 fall=1 td=$tf0",
+        "meas tran tinr_c when v(in)=0.810000 rise=1 td=$tr0",
+        "meas tran tinf_c when v(in)=0.990000 fall=1 td=$tf0",
         "meas tran vd find v(out) at=0.2n",
         "meas tran v0 find v(out) at=$tr0",
         "meas tran vh find v(out) at=$tf0",
-        "meas tran da trig v(in) val=0.810000 rise=1 td=$tr0 targ v(out) val=0.864000 rise=1 td=$tr0",
-        "meas tran db trig v(in) val=0.990000 fall=1 td=$tf0 targ v(out) val=0.936000 fall=1 td=$tf0",
-        "meas tran sa trig v(out) val=0.180000 rise=1 td=$tr0 targ v(out) val=1.620000 rise=1 td=$tr0",
-        "meas tran sb trig v(out) val=1.260000 fall=1 td=$tf0 targ v(out) val=0.540000 fall=1 td=$tf0",
+        "meas tran toa_c when v(out)=0.864000 rise=1 td=$tr0",
+        "meas tran tob_o trig at=$tob_r targ v(out) val=0.936000 fall=1 td=$tf0",
+        "meas tran ta2_c when v(out)=1.620000 rise=1 td=$tr0",
+        "meas tran tb1_c when v(out)=1.260000 fall=1 td=$tf0",
+        "let da = toa - tinr",
+        "let db = tob - tinf",
+        "let sa = ta2 - ta1",
+        "let sb = tb2 - tb1",
         "settle=$ppw",
         "da_wps=$&da_w da_fps=$&da_f",
         "sb_wps=$&sb_w sb_fps=$&sb_f",
@@ -615,6 +667,7 @@ fn ramp_comb_deck_measures_each_edge_after_a_real_opposite_edge() {
     for plain in [" da=$&", " db=$&", " sa=$&", " sb=$&", " tinr=$&", " tinf=$&"] {
         assert!(!d.contains(plain), "{plain:?} in the deck");
     }
+    assert_no_bare_trig(&d, "ramp comb deck");
     // A flop job is not a combinational deck.
     let flop = Job { kind: Kind::Flop { clock: "CLK".into(), output: "Q".into() }, ..job };
     assert!(comb_deck(&spec, &th, &flop, "r").is_err());

@@ -708,12 +708,30 @@ fn source_pwl_and_pin_slew_lines() {
         "[ 0 0.000000 $t1 0.000000 $t1s 1.800000 $t2 1.800000 $t2s 0.000000 ]"
     );
     let lv = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
-    let (m, e) = pin_slew_lines(&lv, 2, Edge::Fall, "in", 1);
-    // Fall: 70% then 30% of the supply.
-    assert!(m.contains("meas tran pa2 when v(in)=1.260000 fall=1") && m.contains("meas tran pb2 when v(in)=0.540000 fall=1"), "{m}");
-    assert!(m.contains("let ps2 = pb2 - pa2") && e == "ps2=$&ps2", "{m} {e}");
-    let (m, _) = pin_slew_lines(&lv, 1, Edge::Rise, "clk", 3);
-    assert!(m.contains("meas tran pa1 when v(clk)=0.180000 rise=3"), "{m}");
+    let (m, e) = pin_slew_fine(&lv, 2, Edge::Fall, "in", 1, Some("$t3"));
+    // Fall: 70% then 30% of the supply, each crossing at full precision, the
+    // time their difference, printed fine.
+    assert!(m.contains(&ngspice::fine_crossing("pa2", "v(in)", "1.260000", "fall", 1, Some("$t3"), "  ")), "{m}");
+    assert!(m.contains(&ngspice::fine_crossing("pb2", "v(in)", "0.540000", "fall", 1, Some("$t3"), "  ")), "{m}");
+    assert!(m.contains("  let ps2 = pb2 - pa2\n  let ps2_w = floor(ps2*1e12)") && e == "ps2_wps=$&ps2_w ps2_fps=$&ps2_f", "{m} {e}");
+    assert_no_bare_trig(&m, "pin slew");
+    let (m, _) = pin_slew_fine(&lv, 1, Edge::Rise, "clk", 3, None);
+    assert!(m.contains("meas tran pa1_c when v(clk)=0.180000 rise=3\n") && m.contains("meas tran pb1_o trig at=$pb1_r targ v(clk) val=1.620000 rise=3\n"), "{m}");
+    assert!(!m.contains("td="), "{m}");
+}
+
+/// Asserts that every `trig` of a deck `d` is the second half of a crossing
+/// measured at full precision (`meas tran NAME_o trig at=$NAME_r targ ...`
+/// after `meas tran NAME_c when ...`), never a delay or a time measured as one
+/// `meas` over a difference (seven significant digits of it: 1 fs steps from
+/// 1 ns).
+fn assert_no_bare_trig(d: &str, what: &str) {
+    for l in d.lines().filter(|l| l.contains(" trig ")) {
+        let name = l.split_whitespace().nth(2).unwrap_or("");
+        let base = name.strip_suffix("_o").unwrap_or_else(|| panic!("{what}: a trig/targ measurement that is not a crossing's offset: {l:?}"));
+        assert!(l.contains(&format!(" trig at=${base}_r targ ")), "{what}: {l:?}");
+        assert!(d.contains(&format!("meas tran {base}_c when ")), "{what}: no crossing {base}_c before {l:?}");
+    }
 }
 
 #[test]
@@ -818,11 +836,13 @@ fn pin_slew_tolerance_just_inside_and_just_past_each_side() {
     assert!(check_pin_slew(f64::NAN, t, 0.01, "w").is_err());
 }
 
-/// A gate-driven record: tuning n's ends, Cx and count, and pin slews ps1, ps2
-/// (seconds, farads).
+/// A gate-driven record: tuning n's ends, Cx and count (seconds, farads), and
+/// pin slews ps1, ps2 (seconds, printed at fine resolution).
 fn gate_rec(ps1: f64, ps2: f64) -> Record {
     rec(&format!(
-        "RES pt=0 cx1=4e-14 lo1=1e-11 hi1=1.5e-9 nt1=3 cx2=9e-14 lo2=1.1e-11 hi2=1.5e-9 nt2=4 ps1={ps1} ps2={ps2}"
+        "RES pt=0 cx1=4e-14 lo1=1e-11 hi1=1.5e-9 nt1=3 cx2=9e-14 lo2=1.1e-11 hi2=1.5e-9 nt2=4 {} {}",
+        fine("ps1", ps1 * 1e12),
+        fine("ps2", ps2 * 1e12)
     ))
 }
 
@@ -847,10 +867,13 @@ fn gate_pin_slews_read_units_derate_and_checks() {
     let e = gate_pin_slews(&gate_rec(35e-12, 35e-12), &lv, &g, "A", 0.009, 0.01, [Edge::Rise, Edge::Fall], [1, 2], "c").unwrap_err();
     assert!(e.contains("pin A rise edge at (0.009 ns, 0.01 pF)") && e.contains("reach"), "{e}");
     // A missing or failed key.
-    let r = rec("RES pt=0 cx1=4e-14 lo1=1e-11 hi1=1.5e-9 nt1=3 ps1=35e-12 ps2=35e-12");
+    let r = rec("RES pt=0 cx1=4e-14 lo1=1e-11 hi1=1.5e-9 nt1=3 ps1_wps=35 ps1_fps=0 ps2_wps=35 ps2_fps=0");
     assert!(gate_pin_slews(&r, &lv, &g, "A", 0.035, 0.01, [Edge::Rise, Edge::Fall], [1, 2], "c").unwrap_err().contains("lo2"));
-    let r = rec("RES pt=0 cx1=4e-14 lo1=1e-11 hi1=1.5e-9 nt1=3 cx2=9e-14 lo2=1.1e-11 hi2=1.5e-9 nt2=4 ps1=35e-12 ps2=");
-    assert!(gate_pin_slews(&r, &lv, &g, "A", 0.035, 0.01, [Edge::Rise, Edge::Fall], [1, 2], "c").unwrap_err().contains("ps2 failed"));
+    let r = rec("RES pt=0 cx1=4e-14 lo1=1e-11 hi1=1.5e-9 nt1=3 cx2=9e-14 lo2=1.1e-11 hi2=1.5e-9 nt2=4 ps1_wps=35 ps1_fps=0 ps2_wps= ps2_fps=");
+    assert!(gate_pin_slews(&r, &lv, &g, "A", 0.035, 0.01, [Edge::Rise, Edge::Fall], [1, 2], "c").unwrap_err().contains("ps2_wps failed"));
+    // A pin slew echoed whole (six digits) is not read.
+    let r = rec("RES pt=0 cx1=4e-14 lo1=1e-11 hi1=1.5e-9 nt1=3 cx2=9e-14 lo2=1.1e-11 hi2=1.5e-9 nt2=4 ps1_wps=35 ps1_fps=0 ps2=35e-12");
+    assert!(gate_pin_slews(&r, &lv, &g, "A", 0.035, 0.01, [Edge::Rise, Edge::Fall], [1, 2], "c").unwrap_err().contains("ps2_wps missing"));
 }
 
 #[test]
@@ -876,13 +899,20 @@ fn gate_decks_fill_every_field() {
         "alter @vsrc[pwl] = [ 0 1.800000 $t1 1.800000 $t1s 0.000000 $t2 0.000000 $t2s 1.800000 $t3 1.800000 $t3s 0.000000 $t4 0.000000 $t4s 1.800000 ]",
         "alter cx = $cx1",
         "alter cx = $cx2",
-        "meas tran tin1 when v(in)=0.900000 rise=1 td=$t2",
-        "meas tran tin2 when v(in)=0.900000 fall=1 td=$t3",
-        "meas tran ps1 trig v(in) val=0.360000 rise=1 td=$t2 targ v(in) val=1.440000 rise=1 td=$t2",
-        "meas tran ps2 trig v(in) val=1.440000 fall=1 td=$t3 targ v(in) val=0.360000 fall=1 td=$t3",
-        "meas tran o1r when v(out)=0.900000 rise=1 td=$t2",
-        "meas tran o2f when v(out)=0.900000 fall=1 td=$t3",
-        "meas tran dl1r trig v(in) val=0.900000 rise=1 td=$t2 targ v(out) val=0.900000 rise=1 td=$t2",
+        "meas tran tin1_c when v(in)=0.900000 rise=1 td=$t2",
+        "meas tran tin2_c when v(in)=0.900000 fall=1 td=$t3",
+        "meas tran pa1_c when v(in)=0.360000 rise=1 td=$t2",
+        "meas tran pb1_c when v(in)=1.440000 rise=1 td=$t2",
+        "let ps1 = pb1 - pa1",
+        "meas tran pa2_c when v(in)=1.440000 fall=1 td=$t3",
+        "meas tran pb2_c when v(in)=0.360000 fall=1 td=$t3",
+        "let ps2 = pb2 - pa2",
+        "meas tran o1r_c when v(out)=0.900000 rise=1 td=$t2",
+        "meas tran o2f_c when v(out)=0.900000 fall=1 td=$t3",
+        "let dl1r = o1r - tin1",
+        "let sl2f = b2f - a2f",
+        "tin1_wps=$&tin1_w tin1_fps=$&tin1_f",
+        "tin2_wps=$&tin2_w tin2_fps=$&tin2_f",
         "meas tran vd find v(out) at=$t1",
         "half=1",
         "half=2",
@@ -896,7 +926,9 @@ fn gate_decks_fill_every_field() {
     }
     // Only the edge-1 values in the first half, the edge-2 values in the second.
     let (h1, h2) = d.split_at(d.find("alter cx = $cx2").unwrap());
-    assert!(h1.contains("o1r_wps=$&o1r_w") && !h1.contains("meas tran o2r") && h2.contains("o2f_wps=$&o2f_w") && !h2.contains("meas tran o1r"));
+    assert!(h1.contains("o1r_wps=$&o1r_w") && !h1.contains("meas tran o2r_c") && h2.contains("o2f_wps=$&o2f_w") && !h2.contains("meas tran o1r_c"));
+    assert!(h1.contains("meas tran tin1_c") && !h1.contains("meas tran tin2_c") && h2.contains("meas tran tin2_c") && !h2.contains("meas tran tin1_c"));
+    assert_no_bare_trig(&d, "gate comb deck");
     // The source's waveform in row 0: the pin high at DC, the history fall
     // first, then the measured rise (half 1) and fall (half 2), the return.
     // (deck_pwl reads the first PWL line of a source: the row's, with the
@@ -918,11 +950,15 @@ fn gate_decks_fill_every_field() {
         "* tuning 1: pin rise",
         "$e1 0.000000 $e1s 1.800000 $e1h 1.800000 $e1hs 0.000000 $e2 0.000000",
         "$e4 0.000000 $e4s 1.800000 ]",
-        "meas tran pa1 when v(clk)=0.360000 rise=2",
-        "meas tran pa2 when v(clk)=0.360000 rise=3",
+        "meas tran pa1_c when v(clk)=0.360000 rise=2",
+        "meas tran pa2_c when v(clk)=0.360000 rise=3",
+        "let ps2 = pb2 - pa2",
+        "ps1_wps=$&ps1_w ps1_fps=$&ps1_f",
     ] {
         assert!(d.contains(want), "{want:?} not in the deck:\n{d}");
     }
+    assert!(!d.contains("ps1=$&"), "a pin slew printed at six digits");
+    assert_no_bare_trig(&d, "gate flop deck");
     assert!(!d.contains("tuning 2"));
     // Rise and fall thresholds that differ (header_ps_ff: input 45/55%, output
     // 48/52%, rise 10/90, fall 30/70, derate 0.6): each edge's own levels,
@@ -931,12 +967,14 @@ fn gate_decks_fill_every_field() {
     let job = VJob { input: "A".into(), output: "X".into(), sides: vec![SideState::new()] };
     let (d, _) = gate_comb_deck(&spec, &o, &g, cell, &net, models, &job, &[[0.035, 0.0031], [0.08, 0.3]]).unwrap();
     for want in [
-        "meas tran tin1 when v(in)=0.810000 rise=1 td=$t2",
-        "meas tran tin2 when v(in)=0.990000 fall=1 td=$t3",
-        "meas tran ps1 trig v(in) val=0.180000 rise=1 td=$t2 targ v(in) val=1.620000 rise=1 td=$t2",
-        "meas tran ps2 trig v(in) val=1.260000 fall=1 td=$t3 targ v(in) val=0.540000 fall=1 td=$t3",
-        "meas tran o1r when v(out)=0.864000 rise=1 td=$t2",
-        "meas tran o2f when v(out)=0.936000 fall=1 td=$t3",
+        "meas tran tin1_c when v(in)=0.810000 rise=1 td=$t2",
+        "meas tran tin2_c when v(in)=0.990000 fall=1 td=$t3",
+        "meas tran pa1_c when v(in)=0.180000 rise=1 td=$t2",
+        "meas tran pb1_c when v(in)=1.620000 rise=1 td=$t2",
+        "meas tran pa2_c when v(in)=1.260000 fall=1 td=$t3",
+        "meas tran pb2_o trig at=$pb2_r targ v(in) val=0.540000 fall=1 td=$t3",
+        "meas tran o1r_c when v(out)=0.864000 rise=1 td=$t2",
+        "meas tran o2f_c when v(out)=0.936000 fall=1 td=$t3",
         "compose g1 values 2.100000e-11 4.800000e-11",
         "compose g2 values 2.100000e-11 4.800000e-11",
     ] {
@@ -944,7 +982,7 @@ fn gate_decks_fill_every_field() {
     }
     let job = VJob { input: "CLK".into(), output: "Q".into(), sides: vec![SideState::new()] };
     let d = gate_flop_deck(&spec, &o, &g, dff, &fnet, models, &job, &[[0.19, 0.015]]).unwrap();
-    for want in ["meas tran pa1 when v(clk)=0.180000 rise=2", "meas tran pb2 when v(clk)=1.620000 rise=3", "meas tran tin1_c when v(clk)=0.810000 rise=2"] {
+    for want in ["meas tran pa1_c when v(clk)=0.180000 rise=2", "meas tran pb2_c when v(clk)=1.620000 rise=3", "meas tran tin1_c when v(clk)=0.810000 rise=2"] {
         assert!(d.contains(want), "{want:?} not in the deck:\n{d}");
     }
 }
@@ -1038,17 +1076,25 @@ fn ramp_comb_deck_times_each_edge_by_its_own_ramp() {
     // real opposite edge: every measurement of a record starts at its edge.
     // Delay and slew thresholds of each edge: input 45% rising, 55% falling.
     for want in [
-        "meas tran tin1 when v(in)=0.810000 rise=1 td=$t2",
-        "meas tran tin2 when v(in)=0.990000 fall=1 td=$t3",
+        "  meas tran tin1_c when v(in)=0.810000 rise=1 td=$t2\n  set tin1_r = \"$&tin1_c\"\n  meas tran tin1_o trig at=$tin1_r targ v(in) val=0.810000 rise=1 td=$t2\n  let tin1 = $tin1_r + tin1_o",
+        "meas tran tin2_c when v(in)=0.990000 fall=1 td=$t3",
         "meas tran vd find v(out) at=$t1",
         "meas tran v1 find v(out) at=$t2",
         "meas tran v2 find v(out) at=$t3",
         "meas tran v3 find v(out) at=$t4",
-        "meas tran dl1r trig v(in) val=0.810000 rise=1 td=$t2 targ v(out) val=0.864000 rise=1 td=$t2",
-        "meas tran dl2f trig v(in) val=0.990000 fall=1 td=$t3 targ v(out) val=0.936000 fall=1 td=$t3",
-        "meas tran sl1r trig v(out) val=0.180000 rise=1 td=$t2 targ v(out) val=1.620000 rise=1 td=$t2",
-        "meas tran sl2f trig v(out) val=1.260000 fall=1 td=$t3 targ v(out) val=0.540000 fall=1 td=$t3",
-        "meas tran o1f when v(out)=0.936000 fall=1 td=$t2",
+        // Each delay and time a difference of crossings measured fine, each
+        // crossing of the edge's own thresholds after the edge's start.
+        "meas tran o1r_c when v(out)=0.864000 rise=1 td=$t2",
+        "meas tran a1r_c when v(out)=0.180000 rise=1 td=$t2",
+        "meas tran b1r_o trig at=$b1r_r targ v(out) val=1.620000 rise=1 td=$t2",
+        "meas tran o2f_c when v(out)=0.936000 fall=1 td=$t3",
+        "meas tran a2f_c when v(out)=1.260000 fall=1 td=$t3",
+        "meas tran b2f_c when v(out)=0.540000 fall=1 td=$t3",
+        "let dl1r = o1r - tin1",
+        "let dl2f = o2f - tin2",
+        "let sl1r = b1r - a1r",
+        "let sl2f = b2f - a2f",
+        "meas tran o1f_c when v(out)=0.936000 fall=1 td=$t2",
         "d1r_wps=$&dl1r_w d1r_fps=$&dl1r_f",
         "s2f_wps=$&sl2f_w s2f_fps=$&sl2f_f",
         "o2r_wps=$&o2r_w o2r_fps=$&o2r_f",
@@ -1058,6 +1104,7 @@ fn ramp_comb_deck_times_each_edge_by_its_own_ramp() {
         assert!(d.contains(want), "{want:?} not in the deck:\n{d}");
     }
     assert!(!d.contains("tin1=$&tin1") && !d.contains("d1r=$&"), "a time printed at six digits");
+    assert_no_bare_trig(&d, "ramp comb deck");
     // The kit's header (20/80, derate 1): both ramps 0.2 / 0.6 ns, settle 1 + 2 * 0.2 / 0.6 + 0.3.
     let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
     let (d, _) = comb_deck(&spec, &lv, &cell, &net, models, &job, &[[0.2, 0.01]]).unwrap();
@@ -1192,6 +1239,7 @@ fn no_deck_makes_a_vector_named_like_its_columns() {
         for (what, d) in decks {
             assert!(d.contains("compose "), "{what}: no compose line");
             assert_eq!(let_names_on_compose_vectors(&d), Vec::<String>::new(), "{what}");
+            assert_no_bare_trig(&d, what);
         }
     }
     // The check finds such a name: the flop deck's measured delay once was `d1r`.
@@ -1296,9 +1344,12 @@ fn cap_deck_steps_each_pin_after_a_real_opposite_step() {
     let v = deck_vectors(&d);
     assert_eq!((v["a0"][0], v["b0"][0]), (0.0, 1.8));
     // Each time from the measured step's middle to the pin's half-supply
-    // crossing, as a difference, printed fine.
-    assert!(d.contains("meas tran c0r trig at=2.200500e-9 targ v(n_a1_n) val=0.900000 rise=1 td=2.200000e-9"), "{d}");
-    assert!(d.contains("meas tran c0f trig at=4.200500e-9 targ v(n_a1_n) val=0.900000 fall=1 td=4.200000e-9"), "{d}");
+    // crossing (measured at full precision), printed fine.
+    assert!(d.contains(&ngspice::fine_crossing("x0r", "v(n_a1_n)", "0.900000", "rise", 1, Some("2.200000e-9"), "  ")), "{d}");
+    assert!(d.contains("  let c0r = x0r - 2.200500e-9\n  let c0r_w = floor(c0r*1e12)"), "{d}");
+    assert!(d.contains(&ngspice::fine_crossing("x0f", "v(n_a1_n)", "0.900000", "fall", 1, Some("4.200000e-9"), "  ")), "{d}");
+    assert!(d.contains("  let c0f = x0f - 4.200500e-9"), "{d}");
+    assert_no_bare_trig(&d, "capacitance deck");
     assert!(d.contains("c3f_wps=$&c3f_w c3f_fps=$&c3f_f") && !d.contains("c0r=$&c0r"));
     assert!(d.contains("tran 5e-13 6.2e-9 0 5e-13"), "{d}");
 }

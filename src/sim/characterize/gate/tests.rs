@@ -263,14 +263,16 @@ fn waves(first: f64, later: &[f64]) -> String {
     s.join(" ")
 }
 
-/// Tuning records of two rows (0.1 ns rise and fall), levels 0.2/0.5/0.8:
-/// the rise's time printed plainly (as the flop deck prints it), the fall's
-/// at fine resolution (as the combinational deck does).
+/// Tuning records of two rows (0.1 ns rise and fall), levels 0.2/0.5/0.8,
+/// the times (ts: 100.1 ps and 99.9 ps) at fine resolution, as both decks
+/// print them.
 fn tune_text(fall_times: &str) -> String {
     format!(
-        "RES tune=0 stage=0 tgt=1e-10 slo=2e-11 shi=1\nRES tune=0 stage=1 cx=1e-13 ts=1.001e-10 {}\n\
-         RES tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=4e-10\nRES tune=1 stage=1 cx=2e-13 ts=0.999e-10 {fall_times}\n",
-        wf(&[Some(1e-9), Some(1.05e-9), Some(1.1001e-9)])
+        "RES tune=0 stage=0 tgt=1e-10 slo=2e-11 shi=1\nRES tune=0 stage=1 cx=1e-13 {} {}\n\
+         RES tune=1 stage=0 tgt=1e-10 slo=3e-11 shi=4e-10\nRES tune=1 stage=1 cx=2e-13 {} {fall_times}\n",
+        fine("ts", 100.1),
+        wf(&[Some(1e-9), Some(1.05e-9), Some(1.1001e-9)]),
+        fine("ts", 99.9)
     )
 }
 
@@ -296,7 +298,7 @@ fn tunings_read_back_with_their_waveforms() {
     assert!((t[1].slew_ns - 0.0999).abs() < 1e-12, "{}", t[1].slew_ns);
     assert_eq!(w[0].levels, vec![0.2, 0.5, 0.8]);
     // Derate 0.6 (header_ps_ff): the measured 60.06 ps is a slew of 100.1 ps.
-    let recs = ngspice::parse_results(&tune_text(&wf3()).replace("ts=1.001e-10", "ts=6.006e-11"), "t").unwrap();
+    let recs = ngspice::parse_results(&tune_text(&wf3()).replacen(&fine("ts", 100.1), &fine("ts", 60.06), 1), "t").unwrap();
     let (t, w) = read_tunings(&recs, &rows, &spec, &th_asym(), "c", "A", "X", &side).unwrap();
     assert!(near(t[0].slew_ns, 0.1001) && near(w[0].slew_ns, 0.1001), "{} {}", t[0].slew_ns, w[0].slew_ns);
     assert!(near(t[1].slew_ns, 0.0999 / 0.6), "{}", t[1].slew_ns);
@@ -320,6 +322,10 @@ fn tuning_records_missing_or_garbled_are_errors() {
     assert!(read(&tune_text(&wf(&[Some(2e-9), Some(2.04e-9), Some(2.04e-9)]))).unwrap_err().contains("do not increase"));
     assert!(read(&tune_text(&wf(&[Some(2e-9), None, Some(2.0999e-9)]))).unwrap_err().contains("measurement w1_wps failed"));
     assert!(read(&tune_text(&wf(&[Some(2e-9), Some(2.04e-9)]))).unwrap_err().contains("w2_wps missing"));
+    // A tuning's time echoed whole (six digits) is not read.
+    let plain = good.replacen(&fine("ts", 100.1), "ts=1.001e-10", 1);
+    assert_ne!(plain, good);
+    assert!(read(&plain).unwrap_err().contains("ts_wps missing"));
     // A level crossing echoed whole (six digits) is not read.
     assert!(read(&tune_text("w0=2e-9 w1=2.04e-9 w2=2.0999e-9")).unwrap_err().contains("w0_wps missing"));
     // A bracket miss of a later row is reported before any final record is read.
@@ -500,22 +506,43 @@ fn comb_and_flop_decks_fill_their_templates() {
         "let pass = 0.540000 - vend",
         "meas tran t1 when v(in)=1.260000 fall=1",
         "meas tran t2 when v(in)=0.540000 fall=1",
-        "meas tran tinr when v(in)=0.810000 rise=1 td=$tmm",
-        "meas tran tinf when v(in)=0.990000 fall=1 td=$tmm",
-        "meas tran pr trig v(in) val=0.180000 rise=1 td=$tmm targ v(in) val=1.620000 rise=1 td=$tmm",
-        "meas tran pf trig v(in) val=1.260000 fall=1 td=$tmm targ v(in) val=0.540000 fall=1 td=$tmm",
+        // Every crossing at full precision, each delay and time a
+        // difference of crossings.
+        "meas tran tinr_c when v(in)=0.810000 rise=1 td=$tmm",
+        "meas tran tinf_c when v(in)=0.990000 fall=1 td=$tmm",
+        "meas tran tpa1_c when v(in)=0.180000 rise=1 td=$tmm",
+        "meas tran tpa2_o trig at=$tpa2_r targ v(in) val=1.620000 rise=1 td=$tmm",
+        "meas tran tpb1_c when v(in)=1.260000 fall=1 td=$tmm",
+        "meas tran tpb2_c when v(in)=0.540000 fall=1 td=$tmm",
+        "let pr = tpa2 - tpa1",
+        "let pf = tpb2 - tpb1",
         // clkbuf_4 is positive unate: the output rises after the input's rise.
-        "meas tran da trig v(in) val=0.810000 rise=1 td=$tmm targ v(out) val=0.864000 rise=1 td=$tmm",
-        "meas tran sa trig v(out) val=0.180000 rise=1 td=$tmm targ v(out) val=1.620000 rise=1 td=$tmm",
-        "meas tran db trig v(in) val=0.990000 fall=1 td=$tmm targ v(out) val=0.936000 fall=1 td=$tmm",
-        "meas tran sb trig v(out) val=1.260000 fall=1 td=$tmm targ v(out) val=0.540000 fall=1 td=$tmm",
-        // The tuning's final time as a difference, printed fine.
-        "meas tran sl trig v(in) val=0.180000 rise=1 targ v(in) val=1.620000 rise=1",
-        "meas tran sl trig v(in) val=1.260000 fall=1 targ v(in) val=0.540000 fall=1",
+        "meas tran toa_c when v(out)=0.864000 rise=1 td=$tmm",
+        "meas tran ta1_c when v(out)=0.180000 rise=1 td=$tmm",
+        "meas tran ta2_c when v(out)=1.620000 rise=1 td=$tmm",
+        "meas tran tob_c when v(out)=0.936000 fall=1 td=$tmm",
+        "meas tran tb1_c when v(out)=1.260000 fall=1 td=$tmm",
+        "meas tran tb2_c when v(out)=0.540000 fall=1 td=$tmm",
+        "let da = toa - tinr",
+        "let sa = ta2 - ta1",
+        "let db = tob - tinf",
+        "let sb = tb2 - tb1",
+        // The tuning's final time a difference of two crossings, printed fine.
+        "  meas tran ts1_c when v(in)=0.180000 rise=1\n",
+        "  meas tran ts2_o trig at=$ts2_r targ v(in) val=1.620000 rise=1\n",
+        "  meas tran ts1_c when v(in)=1.260000 fall=1\n",
+        "  meas tran ts2_c when v(in)=0.540000 fall=1\n",
+        "  let sl = ts2 - ts1\n  let sl_w = floor(sl*1e12)",
         "ts_wps=$&sl_w ts_fps=$&sl_f",
     ] {
         assert!(g.text.contains(want), "{want:?} not in the deck");
     }
+    // The first transient's crossings before its values are kept and the
+    // plot destroyed; the second's after.
+    let (h1, h2) = g.text.split_at(g.text.find("alter cx = $cf").unwrap());
+    assert!(h1.contains("meas tran toa_c") && !h1.contains("meas tran tob_c") && h2.contains("meas tran tob_c") && !h2.contains("meas tran toa_c"));
+    assert!(h1.find("let da_w = floor").unwrap() < h1.find("set xda_w").unwrap());
+    crate::sim::characterize::tests::assert_no_bare_trig(&g.text, "gate comb deck");
     let g = flop_deck(&spec, &ta, &fjob, &one, "char.res").unwrap();
     for want in [
         "meas tran tc2_c when v(clk)=0.810000 rise=2",
@@ -537,9 +564,16 @@ fn comb_and_flop_decks_fill_their_templates() {
         "da_wps=$&da_w da_fps=$&da_f",
         "sb_wps=$&sb_w sb_fps=$&sb_f",
         "pr2_wps=$&pr2_w pr2_fps=$&pr2_f",
+        // The tuning's final time, as in the combinational deck.
+        "  meas tran ts1_c when v(clk)=0.180000 rise=1\n",
+        "  meas tran ts2_c when v(clk)=1.620000 rise=1\n",
+        "  let sl = ts2 - ts1\n  let sl_w = floor(sl*1e12)",
+        "ts_wps=$&sl_w ts_fps=$&sl_f",
     ] {
         assert!(g.text.contains(want), "{want:?} not in the deck");
     }
+    assert!(!g.text.contains("ts=$&"), "the tuning's time printed at six digits");
+    crate::sim::characterize::tests::assert_no_bare_trig(&g.text, "gate flop deck");
     // A netlist without the cell's pin is an error naming it.
     let bad = Job { netlist: netlist("bad", &cell.name, "B VGND VNB VPB VPWR X"), ..job };
     assert!(comb_deck(&spec, &t, &bad, &d, "r").unwrap_err().contains("no port A"));
@@ -631,6 +665,11 @@ fn comb_edges_follow_a_real_opposite_edge() {
         }
         // The measurements start at tm; the settle time is printed.
         assert!(g.text.contains("let x = tm[$k]\n  set tmm = \"$&x\"") && g.text.contains("settle=$hst"));
-        assert_eq!(g.text.matches("td=$tmm").count(), 14, "every crossing measured from tm");
+        // Every crossing measured from tm: per transient the input's delay
+        // threshold, the pin's two slew thresholds, the output's three
+        // thresholds, each twice (when, then the offset).
+        assert_eq!(g.text.matches("td=$tmm").count(), 2 * 2 * 6, "every crossing measured from tm");
+        let points = &g.text[g.text.find("foreach k").unwrap()..];
+        assert!(points.lines().filter(|l| l.contains(" td=")).all(|l| l.contains(" td=$tmm")), "{points}");
     }
 }
