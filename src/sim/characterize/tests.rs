@@ -294,6 +294,77 @@ fn comb_edge_measures_difference_fine_crossings_at_each_edges_thresholds() {
     }
 }
 
+/// An output that never crosses after the input's rise: the log lines of the
+/// failed crossings and of the differences and splits made from them (as
+/// ngspice-45 printed them for these lines on a small RC deck whose output
+/// never fell) pass the log check, a real error beside them does not, and the
+/// point reader reports the delay as a failed measurement naming it.
+#[test]
+fn a_failed_output_crossing_is_a_failed_delay_naming_it() {
+    use crate::sim::ngspice::{check_log, parse_results};
+    let th = Thresholds::new(&kit_header(), 1.8).unwrap();
+    let deck = format!("* t\n.control\n{}\n.endc\n", comb_edge_measures(&th, Edge::Rise, Edge::Fall, "$tr0", false));
+    let log = "Circuit: * t\n\
+No. of Data Rows : 3014\n\
+tinr_c              =  1.050000e-09\n\
+tinr_o              =  0.000000e+00 targ=  1.050000e-09 trig=  1.050000e-09\n\
+Error: measure  toa_c  when(WHEN) : out of interval\n\
+ meas tran toa_c when v(out)=0.900000 fall=1 td=5E-10 failed!\n\
+Error: &toa_c: no such variable.\n\
+Error: measure  toa_o  trig(TRIG) : bad syntax. equal sign missing ?\n\
+ meas tran toa_o trig at= targ v(out) val=0.900000 fall=1 td=5E-10 failed!\n\
+PPerror: syntax error in line segment\n\
+    + toa_o\n\
+near\n\
+      toa_o\n\
+Error: RHS \" + toa_o\" invalid\n\
+Error: measure  ta1_c  when(WHEN) : out of interval\n\
+ meas tran ta1_c when v(out)=1.440000 fall=1 td=5E-10 failed!\n\
+Error: &ta1_c: no such variable.\n\
+Error: measure  ta1_o  trig(TRIG) : bad syntax. equal sign missing ?\n\
+ meas tran ta1_o trig at= targ v(out) val=1.440000 fall=1 td=5E-10 failed!\n\
+PPerror: syntax error in line segment\n\
+    + ta1_o\n\
+near\n\
+      ta1_o\n\
+Error: RHS \" + ta1_o\" invalid\n\
+Error: measure  ta2_c  when(WHEN) : out of interval\n\
+ meas tran ta2_c when v(out)=0.360000 fall=1 td=5E-10 failed!\n\
+Error: &ta2_c: no such variable.\n\
+Error: measure  ta2_o  trig(TRIG) : bad syntax. equal sign missing ?\n\
+ meas tran ta2_o trig at= targ v(out) val=0.360000 fall=1 td=5E-10 failed!\n\
+PPerror: syntax error in line segment\n\
+    + ta2_o\n\
+near\n\
+      ta2_o\n\
+Error: RHS \" + ta2_o\" invalid\n\
+Warning from checkvalid: vector toa is not available or has zero length.\n\
+Error: RHS \"toa - tinr\" invalid\n\
+Warning from checkvalid: vector ta2 is not available or has zero length.\n\
+Error: RHS \"ta2 - ta1\" invalid\n\
+Warning from checkvalid: vector da is not available or has zero length.\n\
+Error: RHS \"floor(da*1e12)\" invalid\n\
+Warning from checkvalid: vector da is not available or has zero length.\n\
+Error: RHS \"da*1e12 - da_w\" invalid\n\
+Warning from checkvalid: vector sa is not available or has zero length.\n\
+Error: RHS \"floor(sa*1e12)\" invalid\n\
+Warning from checkvalid: vector sa is not available or has zero length.\n\
+Error: RHS \"sa*1e12 - sa_w\" invalid\n\
+Error: &da_w: no such variable.\n\
+Error: &da_f: no such variable.\n\
+Error: &sa_w: no such variable.\n\
+Error: &sa_f: no such variable.\n\
+ngspice-45 done\n\
+";
+    check_log(log, &deck, "d.sp").unwrap();
+    let e = check_log(&log.replace("ngspice-45 done", "Error: no such vector tinr\nngspice-45 done"), &deck, "d.sp").unwrap_err();
+    assert!(e.contains("no such vector tinr"), "{e}");
+    // The results line it wrote, with the fall's values beside it.
+    let r = parse_results("RES pt=0 tinr_wps=1050 tinr_fps=0 da_wps= da_fps= sa_wps= sa_fps= db_wps=20 db_fps=0.5 sb_wps=30 sb_fps=0.25", "t").unwrap().remove(0);
+    let e = comb_point(&r, &th, (0.1, 0.01), Edge::Fall, "c A->X").unwrap_err();
+    assert!(e.contains("c A->X") && e.contains("measurement da_wps failed"), "{e}");
+}
+
 fn rec(step: f64, sa: f64) -> Record {
     // Times in s, as the decks print them.
     let line = format!("RES pt=0 step={step} rr=1e-10 rf=1e-10 sa={sa} sb=5e-11");
