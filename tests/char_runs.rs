@@ -163,12 +163,12 @@ fn dfxtp_clk_q_two_points() {
 }
 
 /// Every delay and transition of every point lies off the 1 fs grid (by more
-/// than 0.1 fs), so none was printed with too few digits: before the decks
+/// than 0.0001 fs), so none was printed with too few digits: before the decks
 /// printed times at fine resolution, dfxtp_1's cell_fall and fall_transition
 /// were multiples of 10 fs at every point (the third clock rise comes after
 /// 10 ns, where a meas result keeps 10 fs) and the others multiples of 1 fs or
-/// 10 fs. A value measured to the attosecond lands within 0.1 fs of a 1 fs step
-/// with a chance of 2 in 10000.
+/// 10 fs. A value resolved below 0.0001 fs lands within 0.0001 fs of a 1 fs
+/// step with a chance of 2 in 10000.
 fn off_the_femtosecond_grid(points: &[eclat::model::ArcPoint], what: &str) {
     for p in points {
         for (name, x) in [("cell_rise", p.cell_rise), ("cell_fall", p.cell_fall), ("rise_transition", p.rise_transition), ("fall_transition", p.fall_transition)] {

@@ -342,22 +342,30 @@ judges it.
   before, carried the noise of averages and unit conversions
   (0.28707000000000005).
 - Decks: ngspice's `echo` prints six significant digits, and a `meas` result
-  itself keeps seven (its `%e` text: 10 fs for a crossing after 10 ns). The
-  flip-flop decks (templates/spice/char_flop*.sp, verify_flop*.sp) therefore
-  measure each crossing twice: with `when`, then as the offset from that time
-  echoed to six digits (`trig at=` it, `targ` the same crossing), and sum the
-  two; every crossing time, delay and transition of a point's record, and
-  the gate decks' driver waveform crossings, is echoed as whole picoseconds
-  and the fraction left (`NAME_wps`, `NAME_fps`, read by `Record::fine`).
-  Before, every dfxtp_1 CLK->Q cell_fall and fall_transition entry was a
-  multiple of 10 fs (the third clock rise comes after 10 ns); now the dfxtp_1
-  tables of the tool tests moved by at most 10 fs. Still echoed whole (six
-  digits): the tuned pin slew of a gate deck's tuning record (`ts`, shared
-  with the combinational gate deck) and the direct runs' pin slews (`ps1`,
-  `ps2`, shared with the combinational direct runs), which are checked against
-  a tolerance and looked up at, not written as delays.
-  templates/spice/netlist_check.sp measures its delays with trig/targ (seven
-  digits of the delay: 0.1 fs below 1 ns) and echoes them the same way.
+  itself keeps seven (its `%e` text: 10 fs for a crossing after 10 ns, 1 fs
+  for a delay or transition of 1 to 10 ns measured as one `trig`/`targ`).
+  The flip-flop decks (templates/spice/char_flop*.sp, verify_flop*.sp), the
+  combinational decks (char_comb*.sp, verify_arc*.sp) and the direct runs'
+  capacitance deck (verify_cap.sp) therefore measure each crossing twice:
+  with `when`, then as the offset from that time echoed to six digits
+  (`trig at=` it, `targ` the same crossing), and sum the two
+  (`ngspice::fine_crossing`); every delay and transition is a difference of
+  two such crossings, none a single `trig`/`targ` over the difference. Every
+  crossing time, delay and transition of a point's record, the gate decks'
+  tuned pin slew (`ts`) and driver waveform crossings, and the direct runs'
+  pin slews (`ps1`, `ps2`), is echoed as whole picoseconds and the fraction
+  left (`NAME_wps`, `NAME_fps`, read by `Record::fine`). Before, every
+  dfxtp_1 CLK->Q cell_fall and fall_transition entry was a multiple of 10 fs
+  (the third clock rise comes after 10 ns; the dfxtp_1 tables of the tool
+  tests moved by at most 10 fs), and the combinational values past 1 ns
+  multiples of 1 fs; clkbuf_4 A->X at (1.5 ns, 0.909128 pF) moved by
+  0.07 to 0.49 fs (tests/char_runs.rs `clkbuf4_two_points` checks its values
+  past 1 ns lie off the 1 fs grid). templates/spice/netlist_check.sp
+  measures its delays with trig/targ (seven digits of the delay: 0.1 fs
+  below 1 ns) and echoes them the same way; the capacitance deck of the
+  characterization (char_cap.sp) prints charges, not times. The tunings'
+  bracket runs (`slo`, `shi`, `lo1`, `hi1`) are compared with their target
+  only and keep six digits.
 - Report: a point (slew, load) is printed at the precision of its table's
   axes (src/judge/axis.rs): with the sample's grids of six significant
   digits, a pin slew measured at 0.900125 ns prints as 0.900125, not
