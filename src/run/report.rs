@@ -206,6 +206,7 @@ fn path_summary(spec: &Spec, p: &PathResult) -> String {
         let sp = p.spice_arrival.iter().find(|x| x.0 == *e).map(|x| x.1).unwrap_or(f64::NAN);
         let _ = writeln!(s, "| Eclat SDF | max | {} | {:.5} | {:.5} | {:.3} ps |", e.word(), a, sp, 1000.0 * (a - sp));
     }
+    s.push('\n');
     s
 }
 

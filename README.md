@@ -115,7 +115,15 @@ class (characterization, direct runs, capacitance, path; gate or ramp; the step
 check's apart); while a class has none, of its family (characterization,
 direct runs, ...), else of every ended session, weighted by each class's prior
 seconds per unit measured on two CI runs (src/sim/cost.rs); the report's
-section "Progress estimate" tables its error over the run. Every
+section "Progress estimate" tables its error over the run. Over the published
+run (`target/release/eclat run --publish --workers 6 --out runs/publish` at
+ff02f8f, pool 1516.5 s on 6 workers) the estimate said 0.77 of the time
+actually left at a quarter of the pool's wall time, 0.79 at half, 0.82 at
+three quarters and 0.95 at 90%; over every line printed while at least 10%
+of the time was left it was at most 1.37 times too high and 1.33 times too
+low. The first session ended after 10% of the pool's time, so no estimate
+stood then; the pool's own line and the sessions' start lines came at its
+start. Every
 deck reads a model include written into the run folder (`models/`) that holds
 only the device subcircuits the run's netlists name, cut from the kit's model
 library where it lies; a device the library lacks is an error that names it.
@@ -267,8 +275,34 @@ pins' `driver_waveform_rise`/`_fall` (OpenSTA 3.1.0 and Yosys read them with
 no warning). Pin capacitances stay ramp-driven (they are the load a driver
 sees). The grids start at the kit's second slew point, 0.0230506 ns: no kit
 gate drives a pin at 0.01 ns (the fastest chain tried reached 10 ps on plain
-netlists into 2.5 fF, before any parasitics). `mode = "ramp"` gives the ramp
-characterization of before (same decks and numbers).
+netlists into 2.5 fF, before any parasitics). `mode = "ramp"` drives the pin
+with a source ramp of the index's slew instead (the comparison
+characterizations use it).
+
+Edge history: every delay and transition table, every direct run and every
+pin capacitance run measures each edge after a real opposite edge of the pin,
+as a path shows the cell, never from the DC state. A transient starts at DC
+with the pin at the measured edge's end level, makes the opposite edge (the
+history edge; on a gate-driven pin through the capacitor tuned for the
+measured edge, so its slew is whatever that capacitor gives), waits the settle
+time (1 ns + 2 ramps + 30 ns/pF, checked at each point to be at least 3 times
+the slower output transition measured there, else an error) and then makes the
+measured edge. The flip-flop decks already timed the second and third clock
+rises, each after a real clock fall. With a2bb2o_1's side pins set so that B1
+switches X, a node inside the transistor stack is left floating: from DC it
+sits at its leakage level, and the edge measured from there was slower.
+reports/edge-history-change.md gives the change per arc and table between the
+published runs before and after (528a41d and ff02f8f): extracted a2bb2o_1 B1->X
+cell_fall moved by a median -7.1 ps (-1.53%, largest -9.1 ps), cell_rise by
+-0.87 ps; clkbuf_4 and dfxtp_1 by at most 0.02 ps (the printing). The gap
+between the history edge and the measured edge matters a little on such a
+node (plain a2bb2o_1 B1->X at 0.023 ns and 1.3 fF: cell_fall 191.19 ps after
+1.08 ns, 191.86 ps after 4.3 ns, 193.35 ps from DC); the tables use the settle
+time above, and a path whose clock period is longer sees up to about 0.7 ps
+more on this arc. tests/edges.rs holds the case against a literal deck.
+A history edge costs each point's transient its length again: a gate-driven
+clkbuf_4 session took 62.8 s against 36.7 s before, a2bb2o_1 B1->X's three
+196.1 s against 110.9 s (one run each, one worker, at f53875d).
 
 Comparison characterizations (spec `sample.comparisons`): extracted_nostress,
 extracted_cdl, extracted and plain, each with ramp input, run in the same pool
@@ -469,7 +503,7 @@ where other jobs ran beside.
 | per-point cost over the bare transient time (`per-point --reps 3`, in-session) | +7.9 % (clkbuf_4), +1.2 % (dfxtp_1) at 03082c3 | +1.5 %, +0.4 % at 30f80dc | at most 25 % (aim 5 %): met |
 | one process a point over one session (`session-vs-process`) | 35.2 (clkbuf_4), 5.95 (dfxtp_1) at 03082c3 | 1.66, 1.42 at 30f80dc | at least 10: not met (see below) |
 | transient runs that are repeats (main job, both kinds) | 420 of 1792 (23 %) at e418ae2 | 12 of 1384 (0.9 %) at c95ec88 | the exception |
-| main job on 8 workers, wall / CPU | 108 s / 465 s at 96dbaa3 (`time target/release/eclat run`) | 191 s / 1505 s at a850bdd (`scaling`, below): the converged step and the step check cost more than the cut and the pool saved; with the accuracy method (gate-driven input, four comparison characterizations, three extracted kinds): 865 s / 5976 s of ngspice pool at e700ced (`eclat run --workers 8`), and 419 s / 3327 s on the CI spec at ff8495b (with 9 step-check points; 6 since) | |
+| main job on 8 workers, wall / CPU | 108 s / 465 s at 96dbaa3 (`time target/release/eclat run`) | 191 s / 1505 s at a850bdd (`scaling`, below): the converged step and the step check cost more than the cut and the pool saved; with the accuracy method (gate-driven input, four comparison characterizations, three extracted kinds): 865 s / 5976 s of ngspice pool at e700ced (`eclat run --workers 8`), and 419 s / 3327 s on the CI spec at ff8495b (with 9 step-check points; 6 since); with edges after a real opposite edge, fine printing and pre-driven path ports (issue 20): 1523 s wall / 9012 s CPU for the whole published run at ff02f8f (`time taskset -c 2-7 target/release/eclat run --publish --workers 6`, beside a CI run pinned to the other two cores), and 773 s / 4440 s on the CI spec at 270c094 (`--workers 6`, beside the mutants for its first 3 minutes); on the CI spec the sessions took 4599 s against 3521 s at ab6cdf0, the step check's 2660 s of them | |
 | parallel efficiency at 8 workers (`cargo bench --bench perf -- scaling --workers-list 1,2,4,8`, the machine otherwise idle) | 0.52 (the issue's measurement) | 0.90 at a850bdd: T(1) 1369 s, T(2) 740 s (0.92), T(4) 364 s (0.94), T(8) 191 s | at least 0.8: met |
 | CI (`.ci/run` on a fresh clone, env -i, empty HOME) | 892 s at 96dbaa3 (8 cores) | 654 s at a5dde4a (8 cores); 1755 s at fe812ec (pinned to 2 cores with taskset -c 0,1); with the accuracy method and the CI spec: 800 s on 8 cores at 28a8246; at a68fc04 1271 s pinned to 6 cores (taskset -c 2-7) and 2463 s pinned to 2 cores (taskset -c 0,1), the two run side by side for the 6-core run's 21 minutes; with the gates that bite (known misses, 27 mutants, tool tests against literal decks): 1495 s pinned to 6 cores (taskset -c 2-7) at efbd869 beside a 2-core run, and 2746 s pinned to 2 cores (taskset -c 0,1) at e00322a with nothing else running (build 64 s, tests 443 s, mutants 116 s, planted faults 678 s, main job 1445 s); 1181 s on 8 cores at ec5ef78 | at most 15 min here: not met since this work (19.7 min on 8 cores; 13.3 min before it); 60 min on 2 cores: met where pinned to 2 cores (45.8 min), not measured on a 2-core machine |
 

@@ -1,6 +1,8 @@
 # Eclat run report: sky130_fd_sc_hd at tt_025C_1v80
 
-Made by `target/release/eclat run --publish --workers 6 --out runs/publish` at commit 528a41d03c70, started 2026-12-18 04:20:59 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
+**plain library eclat_hd_plain_tt_025C_1v80: cannot time the spine: the launch clock path clk -> ff_launch/CLK needs sky130_fd_sc_hd__clkbuf_4 A->X (combinational); the data path ff_launch/CLK -> ff_capture/D needs sky130_fd_sc_hd__dfxtp_1 CLK->Q (rising_edge); the capture clock path clk -> ff_capture/CLK needs sky130_fd_sc_hd__clkbuf_4 A->X (combinational).**
+
+Made by `target/release/eclat run --publish --workers 6 --out runs/publish` at commit ff02f8fd0d8a, started 2026-12-18 09:58:21 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
 
 Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
 
@@ -23,13 +25,8 @@ Goals (spec `[goals]`, tighter than the limits; they gate nothing): kit median o
 
 Not met in this run (each also on the list of unmet figures):
 
-- kit median of extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X (gate input), goal 5%: not met: 5.5% (signed +5.5%) in this run
-- kit median of extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X (gate input), goal 5%: not met: 6.9% (signed +6.9%) in this run
-- kit median of extracted sky130_fd_sc_hd__a2bb2o_1 B2->X (gate input), goal 5%: not met: 5.2% (signed +5.2%) in this run
-- spine path with Eclat's Liberty, max rise at D, goal 1%: not met: +1.34% (OpenSTA 0.8090 ns, ngspice 0.7983 ns) in this run
-- spine path with Eclat's Liberty, max fall at D, goal 1%: not met: +1.70% (OpenSTA 0.9412 ns, ngspice 0.9255 ns) in this run
-- spine path with Eclat's Liberty, min rise at D, goal 1%: not met: +1.34% (OpenSTA 0.8090 ns, ngspice 0.7983 ns) in this run
-- spine path with Eclat's Liberty, min fall at D, goal 1%: not met: +1.70% (OpenSTA 0.9412 ns, ngspice 0.9255 ns) in this run
+- kit median of extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X (gate input), goal 5%: not met: 5.0% (signed +5.0%) in this run
+- kit median of extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X (gate input), goal 5%: not met: 6.5% (signed +6.5%) in this run
 
 ## extracted netlists: library eclat_hd_extracted_tt_025C_1v80
 
@@ -37,12 +34,12 @@ Kit median: each of the arc's tables (cell_rise, cell_fall, rise_transition, fal
 
 | arc | kit median (worst table) | per table, all entries | unseen worst | at | written |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 7.6% pass | cell_rise 5.7% (signed +5.7%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%); all entries 5.5% (signed +5.5%) | 1.54% pass | worst cell_fall at (0.90001 ns, 0.0052 pF): model 0.39015 ns, ngspice 0.39625 ns, error -1.54% (-6.10 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 9.2% pass | cell_rise 8.1% (signed +8.1%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%); all entries 6.9% (signed +6.9%) | 1.44% pass | worst cell_fall at (0.90011 ns, 0.0052 pF): model 0.37427 ns, ngspice 0.37976 ns, error -1.44% (-5.49 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | 7.6% pass | cell_rise 0.9% (signed +0.9%), cell_fall 7.6% (signed +7.6%), rise_transition 1.6% (signed +1.6%), fall_transition 5.5% (signed +5.5%); all entries 4.2% (signed +4.2%) | 2.52% pass | worst cell_rise at (0.900039 ns, 0.0052 pF): model 0.27712 ns, ngspice 0.28428 ns, error -2.52% (-7.15 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | 8.4% pass | cell_rise 4.6% (signed +4.6%), cell_fall 8.4% (signed +8.4%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%); all entries 5.2% (signed +5.2%) | 2.63% pass | worst cell_rise at (0.9001250000000001 ns, 0.0052 pF): model 0.27604 ns, ngspice 0.28351 ns, error -2.63% (-7.47 ps) | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | 7.7% pass | cell_rise 3.4% (signed -2.6%), cell_fall 2.6% (signed +2.4%), rise_transition 7.7% (signed -5.6%), fall_transition 5.9% (signed +0.8%); all entries 4.7% (signed -0.7%) | 2.86% pass | worst cell_rise at (0.9002129999999999 ns, 0.009 pF): model 0.30245 ns, ngspice 0.31137 ns, error -2.86% (-8.92 ps) | yes |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 5.7% pass | cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.8% (signed +0.2%); all entries 4.6% (signed +4.6%) | 1.40% pass | worst cell_fall at (0.9001899999999999 ns, 0.0052 pF): model 0.48045 ns, ngspice 0.48726 ns, error -1.40% (-6.81 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 7.6% pass | cell_rise 4.9% (signed +4.9%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%); all entries 5.0% (signed +5.0%) | 1.54% pass | worst cell_fall at (0.90001 ns, 0.0052 pF): model 0.39015 ns, ngspice 0.39625 ns, error -1.54% (-6.10 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 9.2% pass | cell_rise 8.0% (signed +8.0%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%); all entries 6.5% (signed +6.5%) | 1.44% pass | worst cell_fall at (0.90011 ns, 0.0052 pF): model 0.37427 ns, ngspice 0.37976 ns, error -1.44% (-5.49 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | 5.8% pass | cell_rise 0.7% (signed +0.7%), cell_fall 5.8% (signed +5.8%), rise_transition 1.7% (signed +1.7%), fall_transition 5.5% (signed +5.5%); all entries 3.7% (signed +3.7%) | 2.54% pass | worst cell_rise at (0.900011 ns, 0.0052 pF): model 0.27601 ns, ngspice 0.28321 ns, error -2.54% (-7.20 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | 7.5% pass | cell_rise 4.6% (signed +4.6%), cell_fall 7.3% (signed +7.3%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%); all entries 4.9% (signed +4.9%) | 2.63% pass | worst cell_rise at (0.900125 ns, 0.0052 pF): model 0.27604 ns, ngspice 0.28351 ns, error -2.63% (-7.47 ps) | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | 7.7% pass | cell_rise 3.4% (signed -2.6%), cell_fall 2.6% (signed +2.4%), rise_transition 7.7% (signed -5.6%), fall_transition 5.9% (signed +0.8%); all entries 4.7% (signed -0.7%) | 2.86% pass | worst cell_rise at (0.900213 ns, 0.009 pF): model 0.30245 ns, ngspice 0.31136 ns, error -2.86% (-8.92 ps) | yes |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 5.7% pass | cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.9% (signed +0.2%); all entries 4.6% (signed +4.6%) | 1.40% pass | worst cell_fall at (0.900188 ns, 0.0052 pF): model 0.48045 ns, ngspice 0.48726 ns, error -1.40% (-6.81 ps) | yes |
 
 Pin capacitance: the written entries read back against an independent ngspice run (another deck and method than characterization; gated): rise_capacitance and fall_capacitance (the `capacitance` rows), and the `capacitance` attribute against the mean of the run's rise and fall (the `capacitance attribute` rows); and against the kit's (reported, not gated: no timing table).
 
@@ -56,8 +53,8 @@ Pin capacitance: the written entries read back against an independent ngspice ru
 | sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance attribute | 0.3% pass | capacitance 0.001321 pF vs 0.001325 (mean of the run's rise and fall), -0.3% | - | - |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance | 5.5% pass | rise_capacitance 0.001366 pF vs 0.001299 (+5.1%), fall_capacitance 0.001215 vs 0.001286 (-5.5%) | -10.7% | -9.7% |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance attribute | 0.2% pass | capacitance 0.001290 pF vs 0.001292 (mean of the run's rise and fall), -0.2% | - | - |
-| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 1.9% pass | rise_capacitance 0.001518 pF vs 0.001490 (+1.9%), fall_capacitance 0.001445 vs 0.001443 (+0.2%) | -0.9% | -0.3% |
-| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute | 1.0% pass | capacitance 0.001482 pF vs 0.001466 (mean of the run's rise and fall), +1.0% | - | - |
+| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 1.3% pass | rise_capacitance 0.001503 pF vs 0.001484 (+1.3%), fall_capacitance 0.001445 vs 0.001443 (+0.2%) | -1.9% | -0.3% |
+| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute | 0.8% pass | capacitance 0.001474 pF vs 0.001463 (mean of the run's rise and fall), +0.8% | - | - |
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 3.8% pass | rise_capacitance 0.001441 pF vs 0.001498 (-3.8%), fall_capacitance 0.001480 vs 0.001473 (+0.5%) | -9.8% | -3.5% |
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance attribute | 1.6% pass | capacitance 0.001461 pF vs 0.001485 (mean of the run's rise and fall), -1.6% | - | - |
 | sky130_fd_sc_hd__clkbuf_4 A capacitance | 8.2% pass | rise_capacitance 0.001929 pF vs 0.002100 (-8.2%), fall_capacitance 0.001838 vs 0.001748 (+5.2%) | -13.4% | -7.3% |
@@ -67,27 +64,27 @@ Tightness of the comparisons with direct runs: the written model of each arc cha
 
 | arc | change | worst error | caught |
 |---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 2 | 101.0% | yes |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 2 | 100.9% | yes |
 | sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 1/2 | 50.7% | yes |
 | sky130_fd_sc_hd__dfxtp_1 CLK->Q | rise and fall swapped | 118.2% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 2 | 102.3% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 2 | 101.6% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 1/2 | 50.8% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | rise and fall swapped | 108.3% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | timing_sense flipped | 96.6% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | least side state written for the worst (side states' direct runs differ by up to 27.1%) | 27.4% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 2 | 101.9% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 2 | 101.8% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 1/2 | 50.7% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X | rise and fall swapped | 108.1% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X | timing_sense flipped | 96.7% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X | least side state written for the worst (side states' direct runs differ by up to 27.5%) | 27.8% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 2 | 103.7% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 2 | 101.6% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 1/2 | 51.3% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | rise and fall swapped | 139.8% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | rise and fall swapped | 136.4% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B1->X | timing_sense flipped | 97.6% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.5% | NO |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 2 | 104.3% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.6% | NO |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 2 | 102.0% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 1/2 | 51.3% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | rise and fall swapped | 120.3% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | rise and fall swapped | 115.1% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | timing_sense flipped | 97.6% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.6% | NO |
 | sky130_fd_sc_hd__clkbuf_4 A->X | factor 2 | 102.1% | yes |
@@ -113,27 +110,27 @@ Kit median: each of the arc's tables (cell_rise, cell_fall, rise_transition, fal
 
 | arc | kit median (worst table) | per table, all entries | unseen worst | at | written |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 20.5% pass | cell_rise 15.5% (signed -15.5%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%); all entries 17.4% (signed -17.4%) | 1.82% pass | worst cell_fall at (0.900046 ns, 0.0052 pF): model 0.27159 ns, ngspice 0.27663 ns, error -1.82% (-5.04 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 21.2% pass | cell_rise 13.3% (signed -13.3%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%); all entries 15.9% (signed -15.9%) | 1.79% pass | worst cell_fall at (0.9000429999999999 ns, 0.0052 pF): model 0.25036 ns, ngspice 0.25493 ns, error -1.79% (-4.56 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | 15.7% pass | cell_rise 15.7% (signed -15.7%), cell_fall 12.4% (signed -12.4%), rise_transition 10.5% (signed +2.1%), fall_transition 13.8% (signed -13.8%); all entries 12.1% (signed -12.1%) | 2.87% pass | worst cell_rise at (0.900023 ns, 0.0052 pF): model 0.21026 ns, ngspice 0.21649 ns, error -2.87% (-6.22 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | 15.0% pass | cell_rise 13.5% (signed -13.5%), cell_fall 15.0% (signed -15.0%), rise_transition 10.6% (signed +2.0%), fall_transition 13.3% (signed -13.3%); all entries 13.5% (signed -13.5%) | 2.83% pass | worst cell_rise at (0.900066 ns, 0.0052 pF): model 0.20950 ns, ngspice 0.21561 ns, error -2.83% (-6.11 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 20.5% pass | cell_rise 16.2% (signed -16.2%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%); all entries 17.6% (signed -17.6%) | 1.82% pass | worst cell_fall at (0.900046 ns, 0.0052 pF): model 0.27159 ns, ngspice 0.27663 ns, error -1.82% (-5.04 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 21.2% pass | cell_rise 13.4% (signed -13.4%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%); all entries 16.0% (signed -16.0%) | 1.79% pass | worst cell_fall at (0.900043 ns, 0.0052 pF): model 0.25036 ns, ngspice 0.25493 ns, error -1.79% (-4.56 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | 16.0% pass | cell_rise 16.0% (signed -16.0%), cell_fall 13.0% (signed -13.0%), rise_transition 10.5% (signed +2.1%), fall_transition 13.6% (signed -13.6%); all entries 12.5% (signed -12.5%) | 2.90% pass | worst cell_rise at (0.899996 ns, 0.0052 pF): model 0.20943 ns, ngspice 0.21569 ns, error -2.90% (-6.26 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | 15.7% pass | cell_rise 13.5% (signed -13.5%), cell_fall 15.7% (signed -15.7%), rise_transition 10.6% (signed +2.0%), fall_transition 13.0% (signed -13.0%); all entries 13.6% (signed -13.6%) | 2.83% pass | worst cell_rise at (0.900066 ns, 0.0052 pF): model 0.20950 ns, ngspice 0.21561 ns, error -2.83% (-6.11 ps) | yes |
 | sky130_fd_sc_hd__clkbuf_4 A->X | 16.7% pass | cell_rise 16.7% (signed -16.7%), cell_fall 4.6% (signed -4.6%), rise_transition 15.2% (signed -15.2%), fall_transition 11.0% (signed -11.0%); all entries 11.5% (signed -11.5%) | 3.40% pass | worst cell_rise at (0.900086 ns, 0.009 pF): model 0.24361 ns, ngspice 0.25219 ns, error -3.40% (-8.58 ps) | left out |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 36.9% MISS | past the limit: cell_rise, cell_fall; cell_rise 29.5% (signed -29.5%), cell_fall 36.9% (signed -36.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%); all entries 24.7% (signed -24.7%) | 1.90% pass | worst cell_fall at (0.9000900000000001 ns, 0.0052 pF): model 0.26739 ns, ngspice 0.27257 ns, error -1.90% (-5.18 ps) | left out |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 36.9% MISS | past the limit: cell_rise, cell_fall; cell_rise 29.5% (signed -29.5%), cell_fall 36.9% (signed -36.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%); all entries 24.7% (signed -24.7%) | 1.90% pass | worst cell_fall at (0.900086 ns, 0.0052 pF): model 0.26739 ns, ngspice 0.27257 ns, error -1.90% (-5.18 ps) | left out |
 
 Pin capacitance: the written entries read back against an independent ngspice run (another deck and method than characterization; gated): rise_capacitance and fall_capacitance (the `capacitance` rows), and the `capacitance` attribute against the mean of the run's rise and fall (the `capacitance attribute` rows); and against the kit's (reported, not gated: no timing table).
 
 | pin | independent run | detail | rise vs kit | fall vs kit |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 CLK capacitance | 4.5% pass | rise_capacitance 0.001172 pF vs 0.001227 (-4.5%), fall_capacitance 0.001101 vs 0.001073 (+2.6%) | -37.5% | -35.7% |
-| sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute | 1.2% pass | capacitance 0.001137 pF vs 0.001150 (mean of the run's rise and fall), -1.2% | - | - |
+| sky130_fd_sc_hd__dfxtp_1 CLK capacitance | 4.8% pass | rise_capacitance 0.001168 pF vs 0.001227 (-4.8%), fall_capacitance 0.001101 vs 0.001073 (+2.6%) | -37.8% | -35.7% |
+| sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute | 1.4% pass | capacitance 0.001135 pF vs 0.001150 (mean of the run's rise and fall), -1.4% | - | - |
 | sky130_fd_sc_hd__dfxtp_1 D capacitance | 2.9% pass | rise_capacitance 0.000998 pF vs 0.000970 (+2.9%), fall_capacitance 0.000902 vs 0.000914 (-1.3%) | -40.4% | -46.4% |
-| sky130_fd_sc_hd__dfxtp_1 D capacitance attribute | 0.9% pass | capacitance 0.000950 pF vs 0.000942 (mean of the run's rise and fall), +0.9% | - | - |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance | 1.5% pass | rise_capacitance 0.000952 pF vs 0.000937 (+1.5%), fall_capacitance 0.000897 vs 0.000905 (-1.0%) | -32.9% | -33.5% |
+| sky130_fd_sc_hd__dfxtp_1 D capacitance attribute | 0.8% pass | capacitance 0.000950 pF vs 0.000942 (mean of the run's rise and fall), +0.8% | - | - |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance | 1.5% pass | rise_capacitance 0.000952 pF vs 0.000937 (+1.5%), fall_capacitance 0.000897 vs 0.000906 (-1.0%) | -32.9% | -33.5% |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance attribute | 0.3% pass | capacitance 0.000924 pF vs 0.000921 (mean of the run's rise and fall), +0.3% | - | - |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance | 7.0% pass | rise_capacitance 0.000975 pF vs 0.000919 (+6.1%), fall_capacitance 0.000835 vs 0.000898 (-7.0%) | -36.3% | -38.0% |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance attribute | 0.4% pass | capacitance 0.000905 pF vs 0.000908 (mean of the run's rise and fall), -0.4% | - | - |
-| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 2.2% pass | rise_capacitance 0.000976 pF vs 0.000955 (+2.2%), fall_capacitance 0.000901 vs 0.000909 (-1.0%) | -36.3% | -37.9% |
-| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute | 0.7% pass | capacitance 0.000938 pF vs 0.000932 (mean of the run's rise and fall), +0.7% | - | - |
+| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 1.4% pass | rise_capacitance 0.000962 pF vs 0.000949 (+1.4%), fall_capacitance 0.000901 vs 0.000910 (-1.0%) | -37.2% | -37.9% |
+| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute | 0.3% pass | capacitance 0.000931 pF vs 0.000929 (mean of the run's rise and fall), +0.3% | - | - |
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 7.1% pass | rise_capacitance 0.000856 pF vs 0.000921 (-7.1%), fall_capacitance 0.000896 vs 0.000900 (-0.4%) | -46.4% | -41.6% |
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance attribute | 3.8% pass | capacitance 0.000876 pF vs 0.000911 (mean of the run's rise and fall), -3.8% | - | - |
 
@@ -141,7 +138,7 @@ Tightness of the comparisons with direct runs: the written model of each arc cha
 
 | arc | change | worst error | caught |
 |---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 2 | 102.1% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 2 | 101.4% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 1/2 | 50.9% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | rise and fall swapped | 144.5% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | timing_sense flipped | 97.6% | yes |
@@ -152,11 +149,11 @@ Tightness of the comparisons with direct runs: the written model of each arc cha
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X | timing_sense flipped | 97.8% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X | least side state written for the worst (side states' direct runs differ by up to 30.6%) | 31.0% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 2 | 102.5% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 1/2 | 51.4% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 1/2 | 51.5% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B1->X | rise and fall swapped | 144.2% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B1->X | timing_sense flipped | 98.1% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B1->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.9% | NO |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 2 | 103.2% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 2 | 103.1% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 1/2 | 51.4% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | rise and fall swapped | 144.6% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | timing_sense flipped | 98.1% | yes |
@@ -238,8 +235,8 @@ Mode gate: every delay and transition table's related pin, and every direct run'
 
 | kind | tunings | Cx pF (least .. greatest) | largest tuning-run miss | largest point miss | direct runs | largest direct-run miss |
 |---|---|---|---|---|---|---|
-| extracted | 165 | 0.00516 .. 2.0977 | 0.127% | 0.418% | 140 | 0.249% |
-| plain | 165 | 0.00816 .. 2.1250 | 0.124% | 0.407% | 140 | 0.205% |
+| extracted | 165 | 0.00516 .. 2.0977 | 0.127% | 0.515% | 140 | 0.276% |
+| plain | 165 | 0.00816 .. 2.1250 | 0.124% | 0.415% | 140 | 0.253% |
 
 ## Kit medians by netlist kind and input drive
 
@@ -247,33 +244,33 @@ Each entry is the median |error| against the kit's tables at the grid points, wi
 
 | arc | extracted_nostress ramp | extracted_cdl ramp | extracted ramp | extracted gate (gated) | plain ramp | plain gate (gated) | stress effect | input effect |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 10.2% (+10.2%) | 4.0% (+3.6%) | 4.6% (+4.6%) | 5.5% (+5.5%) | 17.8% (-17.8%) | 17.4% (-17.4%) | -5.6 pp | +1.0 pp |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 11.8% (+11.8%) | 4.4% (+4.4%) | 6.1% (+6.1%) | 6.9% (+6.9%) | 16.8% (-16.8%) | 15.9% (-15.9%) | -5.7 pp | +0.8 pp |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | 7.5% (+7.5%) | 2.4% (+2.3%) | 2.7% (+2.7%) | 4.2% (+4.2%) | 13.3% (-13.3%) | 12.1% (-12.1%) | -4.9 pp | +1.5 pp |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | 8.3% (+8.3%) | 3.5% (+3.3%) | 3.4% (+3.4%) | 5.2% (+5.2%) | 14.5% (-14.5%) | 13.5% (-13.5%) | -4.8 pp | +1.7 pp |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 10.2% (+10.2%) | 4.0% (+3.6%) | 4.6% (+4.6%) | 5.0% (+5.0%) | 17.8% (-17.8%) | 17.6% (-17.6%) | -5.6 pp | +0.5 pp |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 11.8% (+11.8%) | 4.3% (+4.3%) | 6.1% (+6.1%) | 6.5% (+6.5%) | 16.8% (-16.8%) | 16.0% (-16.0%) | -5.7 pp | +0.5 pp |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | 7.5% (+7.5%) | 2.4% (+2.2%) | 2.5% (+2.5%) | 3.7% (+3.7%) | 13.3% (-13.3%) | 12.5% (-12.5%) | -5.0 pp | +1.2 pp |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | 8.3% (+8.3%) | 3.5% (+3.3%) | 3.4% (+3.4%) | 4.9% (+4.9%) | 14.5% (-14.5%) | 13.6% (-13.6%) | -4.8 pp | +1.5 pp |
 | sky130_fd_sc_hd__clkbuf_4 A->X | 5.5% (-3.7%) | 2.9% (-2.2%) | 3.5% (-2.7%) | 4.7% (-0.7%) | 13.1% (-13.1%) | 11.5% (-11.5%) | +1.0 pp | +2.0 pp |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 5.0% (+4.8%) | 1.5% (+1.2%) | 3.3% (+3.3%) | 4.6% (+4.6%) | 24.8% (-24.8%) | 24.7% (-24.7%) | -1.4 pp | +1.3 pp |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 5.0% (+4.8%) | 1.5% (+1.2%) | 3.3% (+3.3%) | 4.6% (+4.6%) | 24.8% (-24.8%) | 24.7% (-24.7%) | -1.5 pp | +1.3 pp |
 
 Table by table:
 
 | arc | table | extracted_nostress ramp | extracted_cdl ramp | extracted ramp | extracted gate (gated) | plain ramp | plain gate (gated) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | cell_rise | 10.6% (+10.6%) | 2.4% (-0.2%) | 3.8% (+3.8%) | 5.7% (+5.7%) | 16.5% (-16.5%) | 15.5% (-15.5%) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | cell_rise | 10.6% (+10.6%) | 2.4% (-0.2%) | 3.8% (+3.8%) | 4.9% (+4.9%) | 16.5% (-16.5%) | 16.2% (-16.2%) |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | cell_fall | 9.4% (+9.4%) | 6.0% (+6.0%) | 7.2% (+7.2%) | 7.6% (+7.6%) | 20.9% (-20.9%) | 20.5% (-20.5%) |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | rise_transition | 11.7% (+11.7%) | 2.3% (-1.5%) | 0.8% (+0.8%) | 0.8% (+0.8%) | 10.6% (+2.0%) | 10.6% (+2.0%) |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | fall_transition | 5.0% (+5.0%) | 4.2% (+4.2%) | 5.2% (+5.2%) | 5.2% (+5.2%) | 18.0% (-18.0%) | 17.9% (-17.9%) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | cell_rise | 12.8% (+12.8%) | 3.2% (+3.2%) | 7.0% (+7.0%) | 8.1% (+8.1%) | 13.8% (-13.8%) | 13.3% (-13.3%) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | cell_rise | 12.8% (+12.8%) | 3.2% (+3.2%) | 7.0% (+7.0%) | 8.0% (+8.0%) | 13.8% (-13.8%) | 13.4% (-13.4%) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X | cell_fall | 11.1% (+11.1%) | 7.3% (+7.3%) | 8.8% (+8.8%) | 9.2% (+9.2%) | 21.5% (-21.5%) | 21.2% (-21.2%) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X | rise_transition | 11.8% (+11.8%) | 2.3% (-1.3%) | 0.9% (+0.9%) | 1.0% (+1.0%) | 10.5% (+2.1%) | 10.5% (+2.1%) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X | fall_transition | 5.7% (+5.7%) | 4.8% (+4.8%) | 5.9% (+5.9%) | 5.9% (+5.9%) | 17.6% (-17.6%) | 17.6% (-17.6%) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | cell_rise | 5.4% (+5.4%) | 3.0% (+3.0%) | 0.5% (+0.5%) | 0.9% (+0.9%) | 16.5% (-16.5%) | 15.7% (-15.7%) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | cell_fall | 7.3% (+7.3%) | 1.5% (+1.4%) | 4.2% (+4.2%) | 7.6% (+7.6%) | 14.8% (-14.8%) | 12.4% (-12.4%) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | rise_transition | 12.0% (+12.0%) | 2.3% (-0.3%) | 1.3% (+1.3%) | 1.6% (+1.6%) | 10.5% (+2.0%) | 10.5% (+2.1%) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | fall_transition | 5.3% (+5.3%) | 4.4% (+4.4%) | 5.4% (+5.4%) | 5.5% (+5.5%) | 15.4% (-15.4%) | 13.8% (-13.8%) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | cell_rise | 4.9% (+4.9%) | 2.7% (+2.4%) | 0.3% (+0.0%) | 0.7% (+0.7%) | 16.7% (-16.7%) | 16.0% (-16.0%) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | cell_fall | 7.3% (+7.3%) | 1.5% (+1.4%) | 4.2% (+4.2%) | 5.8% (+5.8%) | 14.8% (-14.8%) | 13.0% (-13.0%) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | rise_transition | 12.0% (+12.0%) | 2.3% (-0.3%) | 1.4% (+1.4%) | 1.7% (+1.7%) | 10.5% (+2.1%) | 10.5% (+2.1%) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | fall_transition | 5.3% (+5.3%) | 4.4% (+4.4%) | 5.4% (+5.4%) | 5.5% (+5.5%) | 15.4% (-15.4%) | 13.6% (-13.6%) |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | cell_rise | 8.1% (+8.1%) | 5.6% (+5.6%) | 2.8% (+2.8%) | 4.6% (+4.6%) | 13.9% (-13.9%) | 13.5% (-13.5%) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | cell_fall | 5.6% (+5.6%) | 3.3% (+2.2%) | 4.8% (+4.8%) | 8.4% (+8.4%) | 16.8% (-16.8%) | 15.0% (-15.0%) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | cell_fall | 5.6% (+5.6%) | 3.3% (+2.2%) | 4.8% (+4.8%) | 7.3% (+7.3%) | 16.8% (-16.8%) | 15.7% (-15.7%) |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | rise_transition | 11.9% (+11.9%) | 2.4% (-0.3%) | 1.7% (+1.7%) | 1.8% (+1.8%) | 10.5% (+2.0%) | 10.6% (+2.0%) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | fall_transition | 5.6% (+5.6%) | 5.8% (+5.8%) | 6.7% (+6.7%) | 7.5% (+7.5%) | 14.6% (-14.6%) | 13.3% (-13.3%) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | fall_transition | 5.6% (+5.6%) | 5.8% (+5.8%) | 6.7% (+6.7%) | 7.5% (+7.5%) | 14.6% (-14.6%) | 13.0% (-13.0%) |
 | sky130_fd_sc_hd__clkbuf_4 A->X | cell_rise | 5.9% (-5.9%) | 5.0% (-5.0%) | 4.1% (-4.1%) | 3.4% (-2.6%) | 19.1% (-19.1%) | 16.7% (-16.7%) |
 | sky130_fd_sc_hd__clkbuf_4 A->X | cell_fall | 4.6% (+4.6%) | 1.6% (-1.6%) | 1.5% (+0.8%) | 2.6% (+2.4%) | 7.2% (-7.2%) | 4.6% (-4.6%) |
 | sky130_fd_sc_hd__clkbuf_4 A->X | rise_transition | 6.8% (-6.8%) | 14.0% (-14.0%) | 7.5% (-7.5%) | 7.7% (-5.6%) | 15.9% (-15.9%) | 15.2% (-15.2%) |
@@ -281,7 +278,7 @@ Table by table:
 | sky130_fd_sc_hd__dfxtp_1 CLK->Q | cell_rise | 3.2% (+1.8%) | 1.0% (-1.0%) | 3.1% (+3.1%) | 4.7% (+4.7%) | 29.9% (-29.9%) | 29.5% (-29.5%) |
 | sky130_fd_sc_hd__dfxtp_1 CLK->Q | cell_fall | 3.2% (+3.2%) | 3.3% (+3.3%) | 2.8% (+2.8%) | 4.0% (+4.0%) | 37.8% (-37.8%) | 36.9% (-36.9%) |
 | sky130_fd_sc_hd__dfxtp_1 CLK->Q | rise_transition | 14.6% (+14.6%) | 0.9% (+0.9%) | 5.7% (+5.7%) | 5.7% (+5.7%) | 13.6% (+5.1%) | 13.6% (+5.1%) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | fall_transition | 4.3% (-1.5%) | 1.4% (+1.4%) | 0.9% (+0.1%) | 0.8% (+0.2%) | 15.3% (-15.3%) | 15.3% (-15.3%) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | fall_transition | 4.3% (-1.5%) | 1.4% (+1.4%) | 0.9% (+0.1%) | 0.9% (+0.2%) | 15.3% (-15.3%) | 15.3% (-15.3%) |
 
 ## Spine path
 
@@ -289,25 +286,34 @@ ngspice simulates the path with the extracted netlists and the same R and C elem
 
 | library | path_delay | edge at D | OpenSTA arrival ns | ngspice ns | error |
 |---|---|---|---|---|---|
-| kit | max | rise | 0.7841 | 0.7983 | -1.8% |
-| kit | max | fall | 0.8962 | 0.9255 | -3.2% |
-| kit | min | rise | 0.7841 | 0.7983 | -1.8% |
-| kit | min | fall | 0.8962 | 0.9255 | -3.2% |
-| eclat | max | rise | 0.8090 | 0.7983 | +1.3% |
-| eclat | max | fall | 0.9412 | 0.9255 | +1.7% |
-| eclat | min | rise | 0.8090 | 0.7983 | +1.3% |
-| eclat | min | fall | 0.9412 | 0.9255 | +1.7% |
-| eclat extracted, ramp input | max | rise | 0.7808 | 0.7983 | -2.2% |
-| eclat extracted, ramp input | max | fall | 0.9068 | 0.9255 | -2.0% |
-| eclat extracted, ramp input | min | rise | 0.7808 | 0.7983 | -2.2% |
-| eclat extracted, ramp input | min | fall | 0.9068 | 0.9255 | -2.0% |
+| kit | max | rise | 0.7841 | 0.8103 | -3.2% |
+| kit | max | fall | 0.8962 | 0.9362 | -4.3% |
+| kit | min | rise | 0.7841 | 0.8103 | -3.2% |
+| kit | min | fall | 0.8962 | 0.9362 | -4.3% |
+| eclat | max | rise | 0.8080 | 0.8103 | -0.3% |
+| eclat | max | fall | 0.9350 | 0.9362 | -0.1% |
+| eclat | min | rise | 0.8080 | 0.8103 | -0.3% |
+| eclat | min | fall | 0.9350 | 0.9362 | -0.1% |
+| eclat extracted, ramp input | max | rise | 0.7799 | 0.8103 | -3.7% |
+| eclat extracted, ramp input | max | fall | 0.9068 | 0.9362 | -3.1% |
+| eclat extracted, ramp input | min | rise | 0.7799 | 0.8103 | -3.7% |
+| eclat extracted, ramp input | min | fall | 0.9068 | 0.9362 | -3.1% |
+
+The switching ports (clock and data) are driven in ngspice through the pre-driver sky130_fd_sc_hd__inv_6 with a capacitor on each port's net, tuned in the path's session (bisection) so that the port's slew on the tuned edge is the SDC input_transition, as OpenSTA reads it; the measured slew of a tuned edge must lie within 1% of it (sample.input.slew_tolerance). The other edge runs with the same capacitor and is reported only.
+
+| port | edge | tuned | target ns | capacitor pF | ngspice slew ns | miss |
+|---|---|---|---|---|---|---|
+| clk | rise | yes | 0.1000 | 0.04776 | 0.09999 | -0.015% |
+| clk | fall | no | 0.1000 | 0.04776 | 0.04085 | -59.151% |
+| din | rise | yes | 0.1000 | 0.04889 | 0.10009 | +0.093% |
+| din | fall | no | 0.1000 | 0.04889 | 0.04076 | -59.237% |
 
 The SDF arrival check (gate sdf_arrival) compares OpenSTA, reading an SDF written from this same ngspice run, with that run: it checks the SDF's writing and reading (a round trip), not the models.
 
 | SDF | path_delay | edge at D | OpenSTA arrival ns | ngspice ns | difference |
 |---|---|---|---|---|---|
-| Eclat SDF | max | rise | 0.79829 | 0.79829 | 0.000 ps |
-| Eclat SDF | max | fall | 0.92548 | 0.92550 | -0.020 ps |
+| Eclat SDF | max | rise | 0.81026 | 0.81026 | -0.001 ps |
+| Eclat SDF | max | fall | 0.93623 | 0.93621 | 0.014 ps |
 ## Spine path: Eclat's libraries side by side
 
 ### max path, rise at D
@@ -315,40 +321,40 @@ The SDF arrival check (gate sdf_arrival) compares OpenSTA, reading an SDF writte
 | from | to | stage | ngspice delay ns | eclat (gated) error ps | eclat extracted, ramp input error ps |
 |---|---|---|---|---|---|
 | clk | clk_root/A rise | net | 0.0001 | -0.0 | -0.0 |
-| clk_root/A | clk_root/X rise | cell | 0.1615 | +9.4 | -0.5 |
+| clk_root/A | clk_root/X rise | cell | 0.1722 | -1.3 | -11.2 |
 | clk_root/X | clk_br_launch/A rise | net | 0.0003 | -0.0 | -0.0 |
-| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1258 | +0.2 | -8.4 |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1259 | +0.1 | -8.5 |
 | clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | -0.0 | -0.0 |
-| ff_launch/CLK | ff_launch/Q rise | cell | 0.3454 | +1.8 | -3.8 |
+| ff_launch/CLK | ff_launch/Q rise | cell | 0.3458 | +1.4 | -4.2 |
 | ff_launch/Q | u_logic/B1 rise | net | 0.0004 | -0.0 | -0.0 |
-| u_logic/B1 | u_logic/X rise | cell | 0.1646 | -0.7 | -4.7 |
+| u_logic/B1 | u_logic/X rise | cell | 0.1654 | -2.4 | -6.4 |
 | u_logic/X | ff_capture/D rise | net | 0.0002 | -0.0 | -0.0 |
 | clk_root/X | clk_br_capture/A rise | net | 0.0005 | -0.0 | -0.0 |
-| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1291 | +0.3 | -8.4 |
-| clk_br_capture/X | ff_capture/CLK rise | net | 0.0002 | -0.0 | -0.0 |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1293 | +0.2 | -8.5 |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | -0.0 | -0.0 |
 
-Whole path at D against ngspice (0.7983 ns): eclat (gated) +1.34%, eclat extracted, ramp input -2.19%.
-Capture clock from the common point against ngspice: eclat (gated) +0.21%, eclat extracted, ramp input -6.48%.
+Whole path at D against ngspice (0.8103 ns): eclat (gated) -0.28%, eclat extracted, ramp input -3.75%.
+Capture clock from the common point against ngspice: eclat (gated) +0.11%, eclat extracted, ramp input -6.57%.
 
 ### max path, fall at D
 
 | from | to | stage | ngspice delay ns | eclat (gated) error ps | eclat extracted, ramp input error ps |
 |---|---|---|---|---|---|
-| clk | clk_root/A rise | net | 0.0001 | -0.1 | -0.1 |
-| clk_root/A | clk_root/X rise | cell | 0.1615 | +9.4 | -0.5 |
-| clk_root/X | clk_br_launch/A rise | net | 0.0002 | +0.0 | +0.0 |
-| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1258 | +0.2 | -8.4 |
+| clk | clk_root/A rise | net | 0.0001 | -0.0 | -0.0 |
+| clk_root/A | clk_root/X rise | cell | 0.1722 | -1.3 | -11.2 |
+| clk_root/X | clk_br_launch/A rise | net | 0.0003 | -0.0 | -0.0 |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1259 | +0.1 | -8.5 |
 | clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | -0.0 | -0.0 |
 | ff_launch/CLK | ff_launch/Q fall | cell | 0.3256 | +1.0 | -4.5 |
-| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | +0.0 | +0.0 |
-| u_logic/B1 | u_logic/X fall | cell | 0.3117 | +5.1 | -5.2 |
+| ff_launch/Q | u_logic/B1 fall | net | 0.0004 | -0.0 | -0.0 |
+| u_logic/B1 | u_logic/X fall | cell | 0.3116 | -1.0 | -5.2 |
 | u_logic/X | ff_capture/D fall | net | 0.0002 | -0.0 | -0.0 |
 | clk_root/X | clk_br_capture/A rise | net | 0.0005 | -0.0 | -0.0 |
-| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1291 | +0.3 | -8.3 |
-| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | +0.0 | +0.0 |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1293 | +0.2 | -8.5 |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | -0.0 | -0.0 |
 
-Whole path at D against ngspice (0.9255 ns): eclat (gated) +1.70%, eclat extracted, ramp input -2.02%.
-Capture clock from the common point against ngspice: eclat (gated) +0.26%, eclat extracted, ramp input -6.43%.
+Whole path at D against ngspice (0.9362 ns): eclat (gated) -0.13%, eclat extracted, ramp input -3.14%.
+Capture clock from the common point against ngspice: eclat (gated) +0.11%, eclat extracted, ramp input -6.57%.
 
 
 ### kit Liberty, max path, rise at D: stage by stage
@@ -356,114 +362,114 @@ Capture clock from the common point against ngspice: eclat (gated) +0.26%, eclat
 | from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |
 |---|---|---|---|---|---|---|---|---|
 | clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.0 | 0.1001 | 0.1000 | +0.1% |
-| clk_root/A | clk_root/X rise | cell | 0.1699 | 0.1615 | +8.4 | 0.0653 | 0.0614 | +6.5% |
-| clk_root/X | clk_br_launch/A rise | net | 0.0003 | 0.0003 | +0.0 | 0.0653 | 0.0614 | +6.5% |
-| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1251 | 0.1258 | -0.7 | 0.0326 | 0.0320 | +1.9% |
-| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | +0.0 | 0.0326 | 0.0320 | +1.9% |
-| ff_launch/CLK | ff_launch/Q rise | cell | 0.3315 | 0.3454 | -13.9 | 0.0880 | 0.0962 | -8.5% |
-| ff_launch/Q | u_logic/B1 rise | net | 0.0004 | 0.0004 | -0.0 | 0.0880 | 0.0963 | -8.6% |
-| u_logic/B1 | u_logic/X rise | cell | 0.1567 | 0.1646 | -7.9 | 0.0710 | 0.0795 | -10.7% |
+| clk_root/A | clk_root/X rise | cell | 0.1699 | 0.1722 | -2.3 | 0.0653 | 0.0623 | +4.9% |
+| clk_root/X | clk_br_launch/A rise | net | 0.0003 | 0.0003 | +0.0 | 0.0653 | 0.0623 | +4.9% |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1251 | 0.1259 | -0.8 | 0.0326 | 0.0320 | +1.9% |
+| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | +0.0 | 0.0326 | 0.0320 | +1.8% |
+| ff_launch/CLK | ff_launch/Q rise | cell | 0.3315 | 0.3458 | -14.3 | 0.0880 | 0.0964 | -8.7% |
+| ff_launch/Q | u_logic/B1 rise | net | 0.0004 | 0.0004 | -0.0 | 0.0880 | 0.0965 | -8.7% |
+| u_logic/B1 | u_logic/X rise | cell | 0.1567 | 0.1654 | -8.7 | 0.0710 | 0.0795 | -10.7% |
 | u_logic/X | ff_capture/D rise | net | 0.0002 | 0.0002 | -0.0 | 0.0710 | 0.0796 | -10.7% |
-| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | +0.0 | 0.0654 | 0.0614 | +6.5% |
-| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1287 | 0.1291 | -0.4 | 0.0361 | 0.0351 | +2.7% |
-| clk_br_capture/X | ff_capture/CLK rise | net | 0.0002 | 0.0002 | +0.0 | 0.0361 | 0.0351 | +2.7% |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | +0.0 | 0.0654 | 0.0623 | +4.9% |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1287 | 0.1293 | -0.5 | 0.0361 | 0.0351 | +2.7% |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0002 | 0.0001 | +0.0 | 0.0361 | 0.0351 | +2.7% |
 
-Capture clock from the common point: OpenSTA 0.1294 ns, ngspice 0.1298 ns.
+Capture clock from the common point: OpenSTA 0.1294 ns, ngspice 0.1299 ns.
 
 ### kit Liberty, max path, fall at D: stage by stage
 
 | from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |
 |---|---|---|---|---|---|---|---|---|
-| clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.1 | 0.1001 | 0.1000 | +0.1% |
-| clk_root/A | clk_root/X rise | cell | 0.1699 | 0.1615 | +8.4 | 0.0653 | 0.0614 | +6.4% |
-| clk_root/X | clk_br_launch/A rise | net | 0.0003 | 0.0002 | +0.1 | 0.0653 | 0.0614 | +6.4% |
-| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1251 | 0.1258 | -0.7 | 0.0326 | 0.0321 | +1.7% |
-| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0326 | 0.0321 | +1.7% |
-| ff_launch/CLK | ff_launch/Q fall | cell | 0.3090 | 0.3256 | -16.6 | 0.0493 | 0.0505 | -2.4% |
-| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | 0.0003 | +0.0 | 0.0493 | 0.0504 | -2.2% |
-| u_logic/B1 | u_logic/X fall | cell | 0.2914 | 0.3117 | -20.3 | 0.0651 | 0.0717 | -9.1% |
-| u_logic/X | ff_capture/D fall | net | 0.0002 | 0.0002 | -0.0 | 0.0651 | 0.0716 | -9.0% |
-| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0654 | 0.0613 | +6.6% |
-| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1287 | 0.1291 | -0.4 | 0.0361 | 0.0351 | +2.8% |
-| clk_br_capture/X | ff_capture/CLK rise | net | 0.0002 | 0.0001 | +0.1 | 0.0361 | 0.0351 | +2.8% |
+| clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.0 | 0.1001 | 0.1000 | +0.1% |
+| clk_root/A | clk_root/X rise | cell | 0.1699 | 0.1722 | -2.3 | 0.0653 | 0.0623 | +4.9% |
+| clk_root/X | clk_br_launch/A rise | net | 0.0003 | 0.0003 | +0.0 | 0.0653 | 0.0623 | +4.9% |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1251 | 0.1259 | -0.8 | 0.0326 | 0.0321 | +1.8% |
+| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | +0.0 | 0.0326 | 0.0321 | +1.8% |
+| ff_launch/CLK | ff_launch/Q fall | cell | 0.3090 | 0.3256 | -16.6 | 0.0493 | 0.0505 | -2.3% |
+| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | 0.0004 | -0.0 | 0.0493 | 0.0505 | -2.3% |
+| u_logic/B1 | u_logic/X fall | cell | 0.2914 | 0.3116 | -20.3 | 0.0651 | 0.0717 | -9.1% |
+| u_logic/X | ff_capture/D fall | net | 0.0002 | 0.0002 | +0.0 | 0.0651 | 0.0717 | -9.1% |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | +0.0 | 0.0654 | 0.0623 | +4.9% |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1287 | 0.1293 | -0.5 | 0.0361 | 0.0351 | +2.8% |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0002 | 0.0001 | +0.0 | 0.0361 | 0.0351 | +2.7% |
 
-Capture clock from the common point: OpenSTA 0.1294 ns, ngspice 0.1297 ns.
+Capture clock from the common point: OpenSTA 0.1294 ns, ngspice 0.1299 ns.
 
 ### eclat Liberty, max path, rise at D: stage by stage
 
 | from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |
 |---|---|---|---|---|---|---|---|---|
 | clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.0 | 0.1001 | 0.1000 | +0.1% |
-| clk_root/A | clk_root/X rise | cell | 0.1709 | 0.1615 | +9.4 | 0.0595 | 0.0614 | -3.0% |
-| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0003 | -0.0 | 0.0595 | 0.0614 | -3.0% |
-| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1260 | 0.1258 | +0.2 | 0.0311 | 0.0320 | -3.0% |
+| clk_root/A | clk_root/X rise | cell | 0.1709 | 0.1722 | -1.3 | 0.0595 | 0.0623 | -4.4% |
+| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0003 | -0.0 | 0.0595 | 0.0623 | -4.4% |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1260 | 0.1259 | +0.1 | 0.0311 | 0.0320 | -3.0% |
 | clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0311 | 0.0320 | -3.0% |
-| ff_launch/CLK | ff_launch/Q rise | cell | 0.3473 | 0.3454 | +1.8 | 0.0929 | 0.0962 | -3.4% |
-| ff_launch/Q | u_logic/B1 rise | net | 0.0004 | 0.0004 | -0.0 | 0.0929 | 0.0963 | -3.5% |
-| u_logic/B1 | u_logic/X rise | cell | 0.1640 | 0.1646 | -0.7 | 0.0727 | 0.0795 | -8.5% |
+| ff_launch/CLK | ff_launch/Q rise | cell | 0.3472 | 0.3458 | +1.4 | 0.0928 | 0.0964 | -3.8% |
+| ff_launch/Q | u_logic/B1 rise | net | 0.0003 | 0.0004 | -0.0 | 0.0928 | 0.0965 | -3.8% |
+| u_logic/B1 | u_logic/X rise | cell | 0.1631 | 0.1654 | -2.4 | 0.0727 | 0.0795 | -8.5% |
 | u_logic/X | ff_capture/D rise | net | 0.0002 | 0.0002 | -0.0 | 0.0727 | 0.0796 | -8.6% |
-| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0595 | 0.0614 | -3.0% |
-| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1294 | 0.1291 | +0.3 | 0.0341 | 0.0351 | -2.8% |
-| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0002 | -0.0 | 0.0341 | 0.0351 | -2.8% |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0595 | 0.0623 | -4.4% |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1294 | 0.1293 | +0.2 | 0.0341 | 0.0351 | -2.8% |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0341 | 0.0351 | -2.8% |
 
-Capture clock from the common point: OpenSTA 0.1300 ns, ngspice 0.1298 ns.
+Capture clock from the common point: OpenSTA 0.1300 ns, ngspice 0.1299 ns.
 
 ### eclat Liberty, max path, fall at D: stage by stage
 
 | from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |
 |---|---|---|---|---|---|---|---|---|
-| clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.1 | 0.1001 | 0.1000 | +0.1% |
-| clk_root/A | clk_root/X rise | cell | 0.1709 | 0.1615 | +9.4 | 0.0595 | 0.0614 | -3.0% |
-| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0002 | +0.0 | 0.0595 | 0.0614 | -3.0% |
-| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1260 | 0.1258 | +0.2 | 0.0311 | 0.0321 | -3.2% |
-| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0311 | 0.0321 | -3.2% |
-| ff_launch/CLK | ff_launch/Q fall | cell | 0.3266 | 0.3256 | +1.0 | 0.0494 | 0.0505 | -2.2% |
-| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | 0.0003 | +0.0 | 0.0495 | 0.0504 | -1.8% |
-| u_logic/B1 | u_logic/X fall | cell | 0.3168 | 0.3117 | +5.1 | 0.0681 | 0.0717 | -5.0% |
-| u_logic/X | ff_capture/D fall | net | 0.0002 | 0.0002 | -0.0 | 0.0681 | 0.0716 | -4.8% |
-| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0595 | 0.0613 | -2.9% |
-| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1294 | 0.1291 | +0.3 | 0.0341 | 0.0351 | -2.8% |
-| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0001 | +0.0 | 0.0341 | 0.0351 | -2.8% |
+| clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.0 | 0.1001 | 0.1000 | +0.1% |
+| clk_root/A | clk_root/X rise | cell | 0.1709 | 0.1722 | -1.3 | 0.0595 | 0.0623 | -4.4% |
+| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0003 | -0.0 | 0.0595 | 0.0623 | -4.4% |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1260 | 0.1259 | +0.1 | 0.0311 | 0.0321 | -3.1% |
+| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0311 | 0.0321 | -3.1% |
+| ff_launch/CLK | ff_launch/Q fall | cell | 0.3266 | 0.3256 | +1.0 | 0.0494 | 0.0505 | -2.1% |
+| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | 0.0004 | -0.0 | 0.0495 | 0.0505 | -2.0% |
+| u_logic/B1 | u_logic/X fall | cell | 0.3106 | 0.3116 | -1.0 | 0.0682 | 0.0717 | -4.9% |
+| u_logic/X | ff_capture/D fall | net | 0.0002 | 0.0002 | -0.0 | 0.0682 | 0.0717 | -4.9% |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0595 | 0.0623 | -4.4% |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1294 | 0.1293 | +0.2 | 0.0341 | 0.0351 | -2.8% |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0341 | 0.0351 | -2.8% |
 
-Capture clock from the common point: OpenSTA 0.1300 ns, ngspice 0.1297 ns.
+Capture clock from the common point: OpenSTA 0.1300 ns, ngspice 0.1299 ns.
 
 ### eclat extracted, ramp input Liberty, max path, rise at D: stage by stage
 
 | from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |
 |---|---|---|---|---|---|---|---|---|
 | clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.0 | 0.1001 | 0.1000 | +0.1% |
-| clk_root/A | clk_root/X rise | cell | 0.1610 | 0.1615 | -0.5 | 0.0586 | 0.0614 | -4.5% |
-| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0003 | -0.0 | 0.0586 | 0.0614 | -4.5% |
-| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1174 | 0.1258 | -8.4 | 0.0305 | 0.0320 | -4.8% |
+| clk_root/A | clk_root/X rise | cell | 0.1610 | 0.1722 | -11.2 | 0.0586 | 0.0623 | -5.9% |
+| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0003 | -0.0 | 0.0586 | 0.0623 | -5.9% |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1174 | 0.1259 | -8.5 | 0.0305 | 0.0320 | -4.8% |
 | clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0305 | 0.0320 | -4.8% |
-| ff_launch/CLK | ff_launch/Q rise | cell | 0.3417 | 0.3454 | -3.8 | 0.0929 | 0.0962 | -3.4% |
-| ff_launch/Q | u_logic/B1 rise | net | 0.0003 | 0.0004 | -0.0 | 0.0929 | 0.0963 | -3.5% |
-| u_logic/B1 | u_logic/X rise | cell | 0.1599 | 0.1646 | -4.7 | 0.0722 | 0.0795 | -9.1% |
+| ff_launch/CLK | ff_launch/Q rise | cell | 0.3416 | 0.3458 | -4.2 | 0.0928 | 0.0964 | -3.8% |
+| ff_launch/Q | u_logic/B1 rise | net | 0.0003 | 0.0004 | -0.0 | 0.0928 | 0.0965 | -3.8% |
+| u_logic/B1 | u_logic/X rise | cell | 0.1591 | 0.1654 | -6.4 | 0.0722 | 0.0795 | -9.1% |
 | u_logic/X | ff_capture/D rise | net | 0.0002 | 0.0002 | -0.0 | 0.0722 | 0.0796 | -9.2% |
-| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0586 | 0.0614 | -4.5% |
-| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1208 | 0.1291 | -8.4 | 0.0336 | 0.0351 | -4.4% |
-| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0002 | -0.0 | 0.0336 | 0.0351 | -4.4% |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0586 | 0.0623 | -5.9% |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1208 | 0.1293 | -8.5 | 0.0336 | 0.0351 | -4.4% |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0336 | 0.0351 | -4.4% |
 
-Capture clock from the common point: OpenSTA 0.1214 ns, ngspice 0.1298 ns.
+Capture clock from the common point: OpenSTA 0.1214 ns, ngspice 0.1299 ns.
 
 ### eclat extracted, ramp input Liberty, max path, fall at D: stage by stage
 
 | from | to | stage | OpenSTA delay | ngspice delay | error ps | OpenSTA slew | ngspice slew | slew error |
 |---|---|---|---|---|---|---|---|---|
-| clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.1 | 0.1001 | 0.1000 | +0.1% |
-| clk_root/A | clk_root/X rise | cell | 0.1610 | 0.1615 | -0.5 | 0.0586 | 0.0614 | -4.6% |
-| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0002 | +0.0 | 0.0586 | 0.0614 | -4.6% |
-| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1174 | 0.1258 | -8.4 | 0.0305 | 0.0321 | -5.0% |
-| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0305 | 0.0321 | -5.0% |
-| ff_launch/CLK | ff_launch/Q fall | cell | 0.3211 | 0.3256 | -4.5 | 0.0495 | 0.0505 | -2.1% |
-| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | 0.0003 | +0.0 | 0.0495 | 0.0504 | -1.9% |
-| u_logic/B1 | u_logic/X fall | cell | 0.3065 | 0.3117 | -5.2 | 0.0681 | 0.0717 | -5.0% |
-| u_logic/X | ff_capture/D fall | net | 0.0002 | 0.0002 | -0.0 | 0.0681 | 0.0716 | -4.8% |
-| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0586 | 0.0613 | -4.4% |
-| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1208 | 0.1291 | -8.3 | 0.0336 | 0.0351 | -4.4% |
-| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0001 | +0.0 | 0.0336 | 0.0351 | -4.4% |
+| clk | clk_root/A rise | net | 0.0000 | 0.0001 | -0.0 | 0.1001 | 0.1000 | +0.1% |
+| clk_root/A | clk_root/X rise | cell | 0.1610 | 0.1722 | -11.2 | 0.0586 | 0.0623 | -5.9% |
+| clk_root/X | clk_br_launch/A rise | net | 0.0002 | 0.0003 | -0.0 | 0.0586 | 0.0623 | -5.9% |
+| clk_br_launch/A | clk_br_launch/X rise | cell | 0.1174 | 0.1259 | -8.5 | 0.0305 | 0.0321 | -4.9% |
+| clk_br_launch/X | ff_launch/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0305 | 0.0321 | -4.9% |
+| ff_launch/CLK | ff_launch/Q fall | cell | 0.3211 | 0.3256 | -4.5 | 0.0495 | 0.0505 | -2.0% |
+| ff_launch/Q | u_logic/B1 fall | net | 0.0003 | 0.0004 | -0.0 | 0.0495 | 0.0505 | -2.0% |
+| u_logic/B1 | u_logic/X fall | cell | 0.3065 | 0.3116 | -5.2 | 0.0681 | 0.0717 | -4.9% |
+| u_logic/X | ff_capture/D fall | net | 0.0002 | 0.0002 | -0.0 | 0.0681 | 0.0717 | -4.9% |
+| clk_root/X | clk_br_capture/A rise | net | 0.0005 | 0.0005 | -0.0 | 0.0586 | 0.0623 | -5.9% |
+| clk_br_capture/A | clk_br_capture/X rise | cell | 0.1208 | 0.1293 | -8.5 | 0.0336 | 0.0351 | -4.4% |
+| clk_br_capture/X | ff_capture/CLK rise | net | 0.0001 | 0.0001 | -0.0 | 0.0336 | 0.0351 | -4.4% |
 
-Capture clock from the common point: OpenSTA 0.1214 ns, ngspice 0.1297 ns.
+Capture clock from the common point: OpenSTA 0.1214 ns, ngspice 0.1299 ns.
 
 ## Step check
 
@@ -471,11 +477,11 @@ The step rule (spec [sample]): characterization's maximum step is at most 0.075 
 
 Step-convergence figures of this run (every netlist kind):
 
-- tables: 0 of 1792 values past the bound; largest change +0.188 ps (+0.036%) at sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (1.5 ns, 0.0005 pF); largest relative change -0.049 ps (-0.283%) at sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0005 pF); nearest the bound 0.28 of it at sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.122474 ns, 0.0005 pF).
-- pin capacitances: 0 of 28 values past the bound; largest change +0.0006 fF (+0.029%) at sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance; largest relative change +0.0005 fF (+0.045%) at sky130_fd_sc_hd__dfxtp_1 CLK capacitance rise_capacitance; nearest the bound 0.23 of it at sky130_fd_sc_hd__dfxtp_1 CLK capacitance rise_capacitance.
-- direct runs at unseen points: 0 of 1120 values past the bound; largest change -0.184 ps (-0.845%) at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition; largest relative change -0.170 ps (-0.945%) at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition; nearest the bound 0.18 of it at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition.
+- tables: 0 of 1792 values past the bound; largest change +0.184 ps (+0.035%) at sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (1.5 ns, 0.0005 pF); largest relative change -0.049 ps (-0.283%) at sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0005 pF); nearest the bound 0.28 of it at sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.122474 ns, 0.0005 pF).
+- pin capacitances: 0 of 28 values past the bound; largest change +0.0005 fF (+0.033%) at sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance; largest relative change +0.0004 fF (+0.041%) at sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance; nearest the bound 0.20 of it at sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance.
+- direct runs at unseen points: 0 of 1120 values past the bound; largest change -0.184 ps (-0.844%) at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition; largest relative change -0.171 ps (-0.953%) at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition; nearest the bound 0.18 of it at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition.
 
-Cost: the run's own ngspice sessions (139) took 3281.0 s of session time, the step check's (48) 3913.0 s, 1.19 times as much (session wall times summed over the pool's workers).
+Cost: the run's own ngspice sessions (139) took 4234.2 s of session time, the step check's (48) 4862.8 s, 1.15 times as much (session wall times summed over the pool's workers).
 
 ### extracted netlists
 
@@ -491,86 +497,86 @@ Largest change per table kind (over every arc and side state), when the step is 
 
 | table | groups | values | past the bound | largest change | at | largest relative change | at | nearest the bound |
 |---|---|---|---|---|---|---|---|---|
-| cell_rise | 14 | 224 | 0 | -0.140 ps (-0.011%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.517283 pF) | -0.077 ps (-0.024%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.0005 pF) | 0.12 |
-| cell_fall | 14 | 224 | 0 | +0.188 ps (+0.036%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (1.5 ns, 0.0005 pF) | +0.139 ps (+0.083%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.122474 ns, 0.0005 pF) | 0.28 |
-| rise_transition | 14 | 224 | 0 | -0.081 ps (-0.132%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0160823 pF) | -0.067 ps (-0.247%) | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} rise_transition (0.122474 ns, 0.0005 pF) | 0.16 |
-| fall_transition | 14 | 224 | 0 | -0.063 ps (-0.126%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition (0.122474 ns, 0.0160823 pF) | -0.030 ps (-0.168%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition (0.0230506 ns, 0.0005 pF) | 0.13 |
-| capacitance | 7 | 14 | 0 | +0.0006 fF (+0.029%) | sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance | +0.0005 fF (+0.037%) | sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance fall_capacitance | 0.19 |
-| direct runs | 6 | 560 | 0 | -0.153 ps (-0.512%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | -0.153 ps (-0.512%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | 0.15 |
+| cell_rise | 14 | 224 | 0 | -0.134 ps (-0.010%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.517283 pF) | -0.077 ps (-0.024%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.0005 pF) | 0.12 |
+| cell_fall | 14 | 224 | 0 | +0.184 ps (+0.035%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (1.5 ns, 0.0005 pF) | +0.138 ps (+0.083%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.122474 ns, 0.0005 pF) | 0.28 |
+| rise_transition | 14 | 224 | 0 | -0.081 ps (-0.132%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0160823 pF) | -0.061 ps (-0.226%) | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition (0.122474 ns, 0.0005 pF) | 0.16 |
+| fall_transition | 14 | 224 | 0 | -0.063 ps (-0.125%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition (0.122474 ns, 0.0160823 pF) | -0.029 ps (-0.163%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition (0.0230506 ns, 0.0005 pF) | 0.13 |
+| capacitance | 7 | 14 | 0 | +0.0005 fF (+0.033%) | sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance | +0.0005 fF (+0.037%) | sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance fall_capacitance | 0.19 |
+| direct runs | 6 | 560 | 0 | -0.153 ps (-0.511%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | -0.153 ps (-0.511%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | 0.15 |
 
 Every group (nearest the bound: the value's |change| over its bound, past above 1):
 
 | group | values | past | largest change | at | nearest the bound | at |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_rise | 16 | 0 | +0.051 ps (+0.013%) | (0.122474 ns, 0.00900162 pF) | 0.07 | (0.122474 ns, 0.00900162 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_fall | 16 | 0 | -0.040 ps (-0.004%) | (0.650743 ns, 0.162058 pF) | 0.04 | (1.5 ns, 0.00900162 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} rise_transition | 16 | 0 | -0.022 ps (-0.089%) | (0.122474 ns, 0.0005 pF) | 0.04 | (0.122474 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition | 16 | 0 | -0.040 ps (-0.075%) | (0.0230506 ns, 0.00900162 pF) | 0.08 | (0.0230506 ns, 0.00900162 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_fall | 16 | 0 | -0.041 ps (-0.004%) | (0.650743 ns, 0.162058 pF) | 0.03 | (0.650743 ns, 0.0618331 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} rise_transition | 16 | 0 | -0.022 ps (-0.087%) | (0.650743 ns, 0.0005 pF) | 0.04 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition | 16 | 0 | -0.036 ps (-0.068%) | (1.5 ns, 0.00900162 pF) | 0.07 | (1.5 ns, 0.00900162 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_rise | 16 | 0 | -0.025 ps (-0.007%) | (0.122474 ns, 0.00889933 pF) | 0.04 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_fall | 16 | 0 | -0.016 ps (-0.003%) | (0.122474 ns, 0.0606665 pF) | 0.02 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.052 ps (-0.181%) | (1.5 ns, 0.0005 pF) | 0.10 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.054 ps (-0.075%) | (0.650743 ns, 0.00889933 pF) | 0.11 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_fall | 16 | 0 | -0.016 ps (-0.003%) | (0.122474 ns, 0.0606665 pF) | 0.02 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.053 ps (-0.184%) | (1.5 ns, 0.0005 pF) | 0.11 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.054 ps (-0.074%) | (0.650743 ns, 0.00889933 pF) | 0.11 | (0.650743 ns, 0.00889933 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.023 ps (-0.007%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_fall | 16 | 0 | +0.020 ps (+0.006%) | (1.5 ns, 0.0005 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.067 ps (-0.247%) | (0.122474 ns, 0.0005 pF) | 0.13 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_fall | 16 | 0 | +0.021 ps (+0.006%) | (1.5 ns, 0.0005 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.061 ps (-0.224%) | (0.122474 ns, 0.0005 pF) | 0.12 | (0.122474 ns, 0.0005 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} fall_transition | 16 | 0 | -0.041 ps (-0.048%) | (0.122474 ns, 0.00889933 pF) | 0.08 | (0.122474 ns, 0.00889933 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.025 ps (-0.007%) | (0.122474 ns, 0.00889933 pF) | 0.04 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_fall | 16 | 0 | -0.016 ps (-0.004%) | (1.5 ns, 0.00889933 pF) | 0.02 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.050 ps (-0.193%) | (0.650743 ns, 0.0005 pF) | 0.10 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.042 ps (-0.050%) | (0.650743 ns, 0.00889933 pF) | 0.08 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_fall | 16 | 0 | -0.016 ps (-0.004%) | (1.5 ns, 0.00889933 pF) | 0.02 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.042 ps (-0.170%) | (0.122474 ns, 0.0005 pF) | 0.08 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.043 ps (-0.051%) | (0.650743 ns, 0.00889933 pF) | 0.09 | (0.650743 ns, 0.00889933 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_rise | 16 | 0 | -0.024 ps (-0.007%) | (0.122474 ns, 0.00889933 pF) | 0.04 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_fall | 16 | 0 | +0.029 ps (+0.011%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.053 ps (-0.176%) | (1.5 ns, 0.0005 pF) | 0.11 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_fall | 16 | 0 | +0.026 ps (+0.010%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.051 ps (-0.193%) | (0.650743 ns, 0.0005 pF) | 0.10 | (0.650743 ns, 0.0005 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.054 ps (-0.075%) | (0.122474 ns, 0.00889933 pF) | 0.11 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.020 ps (-0.002%) | (0.122474 ns, 0.158396 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_fall | 16 | 0 | +0.031 ps (+0.009%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.069 ps (-0.204%) | (1.5 ns, 0.0005 pF) | 0.14 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.022 ps (-0.006%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_fall | 16 | 0 | +0.031 ps (+0.009%) | (1.5 ns, 0.0005 pF) | 0.05 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.064 ps (-0.217%) | (0.650743 ns, 0.0005 pF) | 0.13 | (0.650743 ns, 0.0005 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} fall_transition | 16 | 0 | -0.046 ps (-0.054%) | (0.650743 ns, 0.00889933 pF) | 0.09 | (0.650743 ns, 0.00889933 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.023 ps (-0.007%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_fall | 16 | 0 | +0.032 ps (+0.011%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.042 ps (-0.159%) | (0.650743 ns, 0.0005 pF) | 0.08 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.052 ps (-0.062%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.016 ps (-0.008%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.022 ps (+0.003%) | (1.5 ns, 0.0005 pF) | 0.02 | (0.122474 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.062 ps (-0.172%) | (0.650743 ns, 0.0005 pF) | 0.12 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.039 ps (-0.046%) | (0.122474 ns, 0.00889933 pF) | 0.08 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_rise | 16 | 0 | -0.015 ps (-0.008%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_fall | 16 | 0 | +0.026 ps (+0.004%) | (1.5 ns, 0.0005 pF) | 0.02 | (0.122474 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} rise_transition | 16 | 0 | -0.062 ps (-0.171%) | (0.650743 ns, 0.0005 pF) | 0.12 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} fall_transition | 16 | 0 | -0.039 ps (-0.046%) | (0.122474 ns, 0.00889933 pF) | 0.08 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.015 ps (-0.008%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.026 ps (+0.004%) | (1.5 ns, 0.0005 pF) | 0.02 | (0.122474 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.062 ps (-0.128%) | (1.5 ns, 0.0005 pF) | 0.12 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.040 ps (-0.038%) | (1.5 ns, 0.00889933 pF) | 0.08 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_rise | 16 | 0 | +0.020 ps (+0.002%) | (0.0230506 ns, 0.158396 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_fall | 16 | 0 | -0.010 ps (-0.001%) | (1.5 ns, 0.158396 pF) | 0.01 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_fall | 16 | 0 | +0.030 ps (+0.010%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.056 ps (-0.184%) | (1.5 ns, 0.0005 pF) | 0.11 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.053 ps (-0.063%) | (1.5 ns, 0.00889933 pF) | 0.11 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.017 ps (-0.009%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.025 ps (+0.004%) | (1.5 ns, 0.0005 pF) | 0.02 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.063 ps (-0.174%) | (0.650743 ns, 0.0005 pF) | 0.13 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.041 ps (-0.038%) | (1.5 ns, 0.00889933 pF) | 0.08 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_rise | 16 | 0 | -0.017 ps (-0.009%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_fall | 16 | 0 | +0.027 ps (+0.004%) | (1.5 ns, 0.0005 pF) | 0.02 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} rise_transition | 16 | 0 | -0.063 ps (-0.174%) | (0.650743 ns, 0.0005 pF) | 0.13 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} fall_transition | 16 | 0 | -0.041 ps (-0.039%) | (1.5 ns, 0.00889933 pF) | 0.08 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.017 ps (-0.009%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.025 ps (+0.004%) | (1.5 ns, 0.0005 pF) | 0.02 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.062 ps (-0.170%) | (0.650743 ns, 0.0005 pF) | 0.12 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.042 ps (-0.040%) | (1.5 ns, 0.00889933 pF) | 0.08 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_rise | 16 | 0 | +0.017 ps (+0.006%) | (1.5 ns, 0.0005 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_fall | 16 | 0 | +0.007 ps (+0.001%) | (1.5 ns, 0.0005 pF) | 0.01 | (0.0230506 ns, 0.00889933 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.052 ps (-0.134%) | (0.650743 ns, 0.0005 pF) | 0.10 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.046 ps (-0.050%) | (0.650743 ns, 0.00889933 pF) | 0.09 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_rise | 16 | 0 | +0.020 ps (+0.002%) | (0.0230506 ns, 0.158396 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_fall | 16 | 0 | +0.014 ps (+0.002%) | (1.5 ns, 0.0005 pF) | 0.01 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} rise_transition | 16 | 0 | -0.052 ps (-0.134%) | (0.650743 ns, 0.0005 pF) | 0.10 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} fall_transition | 16 | 0 | -0.045 ps (-0.049%) | (0.650743 ns, 0.00889933 pF) | 0.09 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_rise | 16 | 0 | +0.020 ps (+0.002%) | (0.0230506 ns, 0.158396 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_fall | 16 | 0 | -0.010 ps (-0.001%) | (1.5 ns, 0.158396 pF) | 0.01 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.042 ps (-0.046%) | (0.650743 ns, 0.00889933 pF) | 0.08 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_rise | 16 | 0 | +0.018 ps (+0.007%) | (1.5 ns, 0.0005 pF) | 0.04 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_fall | 16 | 0 | -0.012 ps (-0.001%) | (1.5 ns, 0.0606665 pF) | 0.01 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} rise_transition | 16 | 0 | -0.052 ps (-0.133%) | (0.650743 ns, 0.0005 pF) | 0.10 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} fall_transition | 16 | 0 | -0.042 ps (-0.046%) | (0.650743 ns, 0.00889933 pF) | 0.08 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_rise | 16 | 0 | +0.014 ps (+0.001%) | (0.0230506 ns, 0.158396 pF) | 0.03 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_fall | 16 | 0 | +0.011 ps (+0.002%) | (1.5 ns, 0.0005 pF) | 0.01 | (1.5 ns, 0.0005 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.055 ps (-0.193%) | (0.122474 ns, 0.0005 pF) | 0.11 | (0.122474 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.048 ps (-0.052%) | (0.650743 ns, 0.00889933 pF) | 0.10 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise | 16 | 0 | -0.140 ps (-0.011%) | (1.5 ns, 0.517283 pF) | 0.12 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall | 16 | 0 | +0.188 ps (+0.036%) | (1.5 ns, 0.0005 pF) | 0.28 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.045 ps (-0.049%) | (0.650743 ns, 0.00889933 pF) | 0.09 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise | 16 | 0 | -0.134 ps (-0.010%) | (1.5 ns, 0.517283 pF) | 0.12 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall | 16 | 0 | +0.184 ps (+0.035%) | (1.5 ns, 0.0005 pF) | 0.28 | (0.122474 ns, 0.0005 pF) |
 | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition | 16 | 0 | -0.081 ps (-0.132%) | (0.122474 ns, 0.0160823 pF) | 0.16 | (0.122474 ns, 0.0160823 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition | 16 | 0 | -0.063 ps (-0.126%) | (0.122474 ns, 0.0160823 pF) | 0.13 | (0.122474 ns, 0.0160823 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition | 16 | 0 | -0.063 ps (-0.125%) | (0.122474 ns, 0.0160823 pF) | 0.13 | (0.122474 ns, 0.0160823 pF) |
 | sky130_fd_sc_hd__dfxtp_1 CLK capacitance | 2 | 0 | +0.0005 fF (+0.029%) | fall_capacitance | 0.14 | fall_capacitance |
-| sky130_fd_sc_hd__dfxtp_1 D capacitance | 2 | 0 | +0.0005 fF (+0.034%) | rise_capacitance | 0.17 | rise_capacitance |
+| sky130_fd_sc_hd__dfxtp_1 D capacitance | 2 | 0 | +0.0005 fF (+0.033%) | rise_capacitance | 0.17 | rise_capacitance |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance | 2 | 0 | +0.0004 fF (+0.031%) | fall_capacitance | 0.16 | fall_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance | 2 | 0 | +0.0005 fF (+0.035%) | rise_capacitance | 0.19 | fall_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 2 | 0 | +0.0004 fF (+0.030%) | fall_capacitance | 0.15 | fall_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 2 | 0 | +0.0005 fF (+0.032%) | rise_capacitance | 0.16 | rise_capacitance |
-| sky130_fd_sc_hd__clkbuf_4 A capacitance | 2 | 0 | +0.0006 fF (+0.029%) | rise_capacitance | 0.14 | rise_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 120 | 0 | -0.102 ps (-0.256%) | side {A2_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition | 0.10 | side {A2_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 120 | 0 | -0.100 ps (-0.001%) | side {A1_N=0,B1=0,B2=1} (1.1 ns, 0.12 pF) input rise from output 1: output rise delay | 0.10 | side {A1_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 120 | 0 | +0.100 ps (+0.001%) | side {A1_N=0,A2_N=1,B2=1} (0.9 ns, 0.0052 pF) input fall from output 1: output rise delay | 0.09 | side {A1_N=0,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 120 | 0 | +0.100 ps (+0.001%) | side {A1_N=0,A2_N=1,B1=1} (0.9 ns, 0.0052 pF) input fall from output 1: output rise delay | 0.06 | side {A1_N=1,A2_N=1,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 40 | 0 | -0.153 ps (-0.512%) | side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | 0.15 | side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 40 | 0 | -0.120 ps (-0.477%) | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.12 | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance | 2 | 0 | +0.0005 fF (+0.034%) | rise_capacitance | 0.19 | fall_capacitance |
+| sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 2 | 0 | +0.0004 fF (+0.029%) | rise_capacitance | 0.15 | fall_capacitance |
+| sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 2 | 0 | +0.0005 fF (+0.031%) | fall_capacitance | 0.16 | rise_capacitance |
+| sky130_fd_sc_hd__clkbuf_4 A capacitance | 2 | 0 | +0.0005 fF (+0.028%) | rise_capacitance | 0.14 | rise_capacitance |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 120 | 0 | -0.102 ps (-0.255%) | side {A2_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition | 0.10 | side {A2_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 120 | 0 | -0.095 ps (-0.239%) | side {A1_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition | 0.10 | side {A1_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 120 | 0 | -0.086 ps (-0.206%) | side {A1_N=1,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition | 0.09 | side {A1_N=1,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 120 | 0 | -0.060 ps (-0.143%) | side {A1_N=1,A2_N=1,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition | 0.06 | side {A1_N=1,A2_N=1,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 40 | 0 | -0.153 ps (-0.511%) | side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | 0.15 | side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 40 | 0 | -0.116 ps (-0.462%) | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.12 | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition |
 
 ### plain netlists
 
@@ -586,148 +592,148 @@ Largest change per table kind (over every arc and side state), when the step is 
 
 | table | groups | values | past the bound | largest change | at | largest relative change | at | nearest the bound |
 |---|---|---|---|---|---|---|---|---|
-| cell_rise | 14 | 224 | 0 | -0.160 ps (-0.013%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.517283 pF) | -0.110 ps (-0.036%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.0160823 pF) | 0.18 |
-| cell_fall | 14 | 224 | 0 | +0.120 ps (+0.010%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (1.5 ns, 0.517283 pF) | +0.071 ps (+0.049%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.122474 ns, 0.0005 pF) | 0.14 |
+| cell_rise | 14 | 224 | 0 | -0.158 ps (-0.013%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.517283 pF) | -0.110 ps (-0.036%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise (1.5 ns, 0.0160823 pF) | 0.18 |
+| cell_fall | 14 | 224 | 0 | +0.112 ps (+0.009%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (1.5 ns, 0.517283 pF) | +0.070 ps (+0.048%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.122474 ns, 0.0005 pF) | 0.14 |
 | rise_transition | 14 | 224 | 0 | -0.077 ps (-0.141%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0160823 pF) | -0.049 ps (-0.283%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0005 pF) | 0.15 |
-| fall_transition | 14 | 224 | 0 | -0.085 ps (-0.149%) | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} fall_transition (0.122474 ns, 0.00889933 pF) | -0.020 ps (-0.185%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition (0.122474 ns, 0.0005 pF) | 0.17 |
-| capacitance | 7 | 14 | 0 | +0.0005 fF (+0.036%) | sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance | +0.0005 fF (+0.045%) | sky130_fd_sc_hd__dfxtp_1 CLK capacitance rise_capacitance | 0.23 |
-| direct runs | 6 | 560 | 0 | -0.184 ps (-0.845%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition | -0.170 ps (-0.945%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.18 |
+| fall_transition | 14 | 224 | 0 | -0.085 ps (-0.149%) | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} fall_transition (0.122474 ns, 0.00889933 pF) | -0.078 ps (-0.180%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition (0.122474 ns, 0.0160823 pF) | 0.17 |
+| capacitance | 7 | 14 | 0 | +0.0005 fF (+0.035%) | sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance | +0.0004 fF (+0.041%) | sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance | 0.20 |
+| direct runs | 6 | 560 | 0 | -0.184 ps (-0.844%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition | -0.171 ps (-0.953%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.18 |
 
 Every group (nearest the bound: the value's |change| over its bound, past above 1):
 
 | group | values | past | largest change | at | nearest the bound | at |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_rise | 16 | 0 | -0.050 ps (-0.004%) | (0.122474 ns, 0.162058 pF) | 0.04 | (1.5 ns, 0.00900162 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_fall | 16 | 0 | -0.060 ps (-0.008%) | (0.122474 ns, 0.162058 pF) | 0.08 | (0.122474 ns, 0.0618331 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} rise_transition | 16 | 0 | -0.016 ps (-0.109%) | (0.122474 ns, 0.0005 pF) | 0.03 | (0.122474 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition | 16 | 0 | -0.080 ps (-0.177%) | (1.5 ns, 0.00900162 pF) | 0.16 | (1.5 ns, 0.00900162 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_rise | 16 | 0 | -0.033 ps (-0.013%) | (0.122474 ns, 0.00889933 pF) | 0.06 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_rise | 16 | 0 | -0.040 ps (-0.006%) | (0.122474 ns, 0.0618331 pF) | 0.04 | (1.5 ns, 0.00900162 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} cell_fall | 16 | 0 | -0.063 ps (-0.016%) | (0.122474 ns, 0.0618331 pF) | 0.08 | (0.122474 ns, 0.0618331 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} rise_transition | 16 | 0 | -0.016 ps (-0.016%) | (1.5 ns, 0.00900162 pF) | 0.03 | (1.5 ns, 0.00900162 pF) |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition | 16 | 0 | -0.065 ps (-0.143%) | (1.5 ns, 0.00900162 pF) | 0.13 | (1.5 ns, 0.00900162 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_rise | 16 | 0 | -0.025 ps (-0.006%) | (0.650743 ns, 0.00889933 pF) | 0.05 | (0.122474 ns, 0.00889933 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} cell_fall | 16 | 0 | +0.024 ps (+0.014%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.032 ps (-0.177%) | (1.5 ns, 0.0005 pF) | 0.06 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.033 ps (-0.180%) | (1.5 ns, 0.0005 pF) | 0.07 | (1.5 ns, 0.0005 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.085 ps (-0.149%) | (0.122474 ns, 0.00889933 pF) | 0.17 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.028 ps (-0.010%) | (0.122474 ns, 0.00889933 pF) | 0.05 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.026 ps (-0.010%) | (0.122474 ns, 0.00889933 pF) | 0.05 | (0.122474 ns, 0.00889933 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} cell_fall | 16 | 0 | +0.033 ps (+0.014%) | (0.650743 ns, 0.0005 pF) | 0.07 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.045 ps (-0.216%) | (1.5 ns, 0.0005 pF) | 0.09 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.043 ps (-0.208%) | (1.5 ns, 0.0005 pF) | 0.09 | (1.5 ns, 0.0005 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=1} fall_transition | 16 | 0 | -0.074 ps (-0.111%) | (1.5 ns, 0.00889933 pF) | 0.15 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.031 ps (-0.012%) | (0.122474 ns, 0.00889933 pF) | 0.06 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_fall | 16 | 0 | +0.023 ps (+0.012%) | (1.5 ns, 0.0005 pF) | 0.05 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.030 ps (-0.188%) | (0.650743 ns, 0.0005 pF) | 0.06 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.025 ps (-0.006%) | (0.650743 ns, 0.00889933 pF) | 0.05 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} cell_fall | 16 | 0 | +0.022 ps (+0.011%) | (1.5 ns, 0.0005 pF) | 0.04 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.023 ps (-0.146%) | (0.650743 ns, 0.0005 pF) | 0.05 | (0.650743 ns, 0.0005 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.064 ps (-0.098%) | (1.5 ns, 0.00889933 pF) | 0.13 | (1.5 ns, 0.00889933 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_rise | 16 | 0 | -0.033 ps (-0.013%) | (0.122474 ns, 0.00889933 pF) | 0.06 | (0.122474 ns, 0.00889933 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} cell_fall | 16 | 0 | -0.017 ps (-0.009%) | (0.122474 ns, 0.00889933 pF) | 0.03 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.033 ps (-0.203%) | (0.650743 ns, 0.0005 pF) | 0.07 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} rise_transition | 16 | 0 | -0.035 ps (-0.187%) | (1.5 ns, 0.0005 pF) | 0.07 | (1.5 ns, 0.0005 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=0} fall_transition | 16 | 0 | -0.084 ps (-0.147%) | (0.122474 ns, 0.00889933 pF) | 0.17 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.028 ps (-0.011%) | (0.122474 ns, 0.00889933 pF) | 0.05 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_fall | 16 | 0 | -0.014 ps (-0.003%) | (0.0230506 ns, 0.0606665 pF) | 0.02 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.041 ps (-0.190%) | (1.5 ns, 0.0005 pF) | 0.08 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_rise | 16 | 0 | -0.026 ps (-0.010%) | (0.122474 ns, 0.00889933 pF) | 0.05 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} cell_fall | 16 | 0 | -0.014 ps (-0.003%) | (0.122474 ns, 0.0606665 pF) | 0.02 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition | 16 | 0 | -0.039 ps (-0.210%) | (0.650743 ns, 0.0005 pF) | 0.08 | (0.650743 ns, 0.0005 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} fall_transition | 16 | 0 | -0.067 ps (-0.101%) | (0.650743 ns, 0.00889933 pF) | 0.13 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.033 ps (-0.013%) | (0.122474 ns, 0.00889933 pF) | 0.06 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_rise | 16 | 0 | -0.032 ps (-0.013%) | (0.122474 ns, 0.00889933 pF) | 0.06 | (0.122474 ns, 0.00889933 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} cell_fall | 16 | 0 | -0.012 ps (-0.006%) | (0.0230506 ns, 0.00889933 pF) | 0.02 | (0.0230506 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.030 ps (-0.201%) | (0.122474 ns, 0.0005 pF) | 0.06 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} rise_transition | 16 | 0 | -0.031 ps (-0.164%) | (1.5 ns, 0.0005 pF) | 0.06 | (1.5 ns, 0.0005 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=1,B2=0} fall_transition | 16 | 0 | -0.061 ps (-0.093%) | (0.650743 ns, 0.00889933 pF) | 0.12 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.019 ps (-0.014%) | (0.0230506 ns, 0.00889933 pF) | 0.04 | (0.0230506 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.009 ps (+0.002%) | (0.650743 ns, 0.0005 pF) | 0.01 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.049 ps (-0.044%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.047 ps (-0.054%) | (1.5 ns, 0.00889933 pF) | 0.09 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_rise | 16 | 0 | -0.019 ps (-0.014%) | (0.0230506 ns, 0.00889933 pF) | 0.04 | (0.0230506 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_fall | 16 | 0 | +0.009 ps (+0.002%) | (0.650743 ns, 0.0005 pF) | 0.01 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} rise_transition | 16 | 0 | -0.049 ps (-0.044%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} fall_transition | 16 | 0 | -0.047 ps (-0.054%) | (1.5 ns, 0.00889933 pF) | 0.09 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.019 ps (-0.014%) | (0.0230506 ns, 0.00889933 pF) | 0.04 | (0.0230506 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.007 ps (+0.002%) | (0.650743 ns, 0.0005 pF) | 0.01 | (0.650743 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.048 ps (-0.043%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.048 ps (-0.055%) | (1.5 ns, 0.00889933 pF) | 0.10 | (1.5 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_rise | 16 | 0 | -0.015 ps (-0.006%) | (0.650743 ns, 0.00889933 pF) | 0.03 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_fall | 16 | 0 | -0.010 ps (-0.001%) | (1.5 ns, 0.158396 pF) | 0.02 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.017 ps (-0.012%) | (0.0230506 ns, 0.00889933 pF) | 0.03 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.010 ps (+0.002%) | (0.650743 ns, 0.0005 pF) | 0.01 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.040 ps (-0.036%) | (1.5 ns, 0.00889933 pF) | 0.08 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=0,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.063 ps (-0.094%) | (0.122474 ns, 0.00889933 pF) | 0.13 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_rise | 16 | 0 | -0.017 ps (-0.012%) | (0.0230506 ns, 0.00889933 pF) | 0.03 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} cell_fall | 16 | 0 | +0.010 ps (+0.003%) | (0.650743 ns, 0.0005 pF) | 0.01 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} rise_transition | 16 | 0 | -0.040 ps (-0.036%) | (1.5 ns, 0.00889933 pF) | 0.08 | (1.5 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=0,B2=1} fall_transition | 16 | 0 | -0.063 ps (-0.094%) | (0.122474 ns, 0.00889933 pF) | 0.13 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_rise | 16 | 0 | -0.017 ps (-0.012%) | (0.0230506 ns, 0.00889933 pF) | 0.03 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} cell_fall | 16 | 0 | +0.008 ps (+0.001%) | (1.5 ns, 0.00889933 pF) | 0.01 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} rise_transition | 16 | 0 | -0.042 ps (-0.162%) | (0.650743 ns, 0.0005 pF) | 0.08 | (0.650743 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X side {A1_N=1,A2_N=1,B2=1} fall_transition | 16 | 0 | -0.056 ps (-0.084%) | (0.122474 ns, 0.00889933 pF) | 0.11 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_rise | 16 | 0 | -0.014 ps (-0.006%) | (0.650743 ns, 0.00889933 pF) | 0.03 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} cell_fall | 16 | 0 | -0.009 ps (-0.002%) | (0.0230506 ns, 0.0606665 pF) | 0.01 | (0.0230506 ns, 0.0606665 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.038 ps (-0.097%) | (1.5 ns, 0.0005 pF) | 0.08 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.068 ps (-0.104%) | (0.122474 ns, 0.00889933 pF) | 0.14 | (0.122474 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_rise | 16 | 0 | -0.015 ps (-0.006%) | (0.650743 ns, 0.00889933 pF) | 0.03 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_fall | 16 | 0 | -0.010 ps (-0.001%) | (1.5 ns, 0.158396 pF) | 0.02 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=0,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.067 ps (-0.090%) | (0.650743 ns, 0.00889933 pF) | 0.13 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_rise | 16 | 0 | -0.014 ps (-0.006%) | (0.650743 ns, 0.00889933 pF) | 0.03 | (0.650743 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} cell_fall | 16 | 0 | -0.008 ps (-0.002%) | (0.0230506 ns, 0.0606665 pF) | 0.01 | (0.0230506 ns, 0.0606665 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} rise_transition | 16 | 0 | -0.038 ps (-0.097%) | (1.5 ns, 0.0005 pF) | 0.08 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} fall_transition | 16 | 0 | -0.068 ps (-0.104%) | (0.122474 ns, 0.00889933 pF) | 0.14 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=0,B1=1} fall_transition | 16 | 0 | -0.067 ps (-0.090%) | (0.650743 ns, 0.00889933 pF) | 0.13 | (0.650743 ns, 0.00889933 pF) |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_rise | 16 | 0 | -0.015 ps (-0.006%) | (0.650743 ns, 0.00889933 pF) | 0.03 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_fall | 16 | 0 | -0.010 ps (-0.005%) | (0.0230506 ns, 0.00889933 pF) | 0.02 | (0.0230506 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.037 ps (-0.095%) | (1.5 ns, 0.0005 pF) | 0.07 | (1.5 ns, 0.0005 pF) |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.065 ps (-0.088%) | (0.650743 ns, 0.00889933 pF) | 0.13 | (0.650743 ns, 0.00889933 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise | 16 | 0 | -0.160 ps (-0.013%) | (1.5 ns, 0.517283 pF) | 0.18 | (1.5 ns, 0.0160823 pF) |
-| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall | 16 | 0 | +0.120 ps (+0.010%) | (1.5 ns, 0.517283 pF) | 0.14 | (0.122474 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} cell_fall | 16 | 0 | -0.008 ps (-0.002%) | (0.0230506 ns, 0.0606665 pF) | 0.01 | (0.0230506 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} rise_transition | 16 | 0 | -0.036 ps (-0.092%) | (1.5 ns, 0.0005 pF) | 0.07 | (1.5 ns, 0.0005 pF) |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X side {A1_N=1,A2_N=1,B1=1} fall_transition | 16 | 0 | -0.067 ps (-0.103%) | (0.122474 ns, 0.00889933 pF) | 0.13 | (0.122474 ns, 0.00889933 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_rise | 16 | 0 | -0.158 ps (-0.013%) | (1.5 ns, 0.517283 pF) | 0.18 | (1.5 ns, 0.0160823 pF) |
+| sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall | 16 | 0 | +0.112 ps (+0.009%) | (1.5 ns, 0.517283 pF) | 0.14 | (0.122474 ns, 0.0005 pF) |
 | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition | 16 | 0 | -0.077 ps (-0.141%) | (0.122474 ns, 0.0160823 pF) | 0.15 | (0.122474 ns, 0.0160823 pF) |
 | sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition | 16 | 0 | -0.078 ps (-0.180%) | (0.122474 ns, 0.0160823 pF) | 0.16 | (0.122474 ns, 0.0160823 pF) |
-| sky130_fd_sc_hd__dfxtp_1 CLK capacitance | 2 | 0 | +0.0005 fF (+0.045%) | rise_capacitance | 0.23 | rise_capacitance |
+| sky130_fd_sc_hd__dfxtp_1 CLK capacitance | 2 | 0 | +0.0004 fF (+0.038%) | rise_capacitance | 0.19 | rise_capacitance |
 | sky130_fd_sc_hd__dfxtp_1 D capacitance | 2 | 0 | +0.0004 fF (+0.041%) | rise_capacitance | 0.20 | rise_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance | 2 | 0 | +0.0002 fF (+0.025%) | fall_capacitance | 0.12 | fall_capacitance |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance | 2 | 0 | +0.0002 fF (+0.023%) | rise_capacitance | 0.12 | fall_capacitance |
 | sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance | 2 | 0 | +0.0002 fF (+0.028%) | fall_capacitance | 0.14 | fall_capacitance |
 | sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 2 | 0 | +0.0002 fF (+0.025%) | fall_capacitance | 0.12 | fall_capacitance |
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 2 | 0 | +0.0002 fF (+0.027%) | fall_capacitance | 0.14 | fall_capacitance |
-| sky130_fd_sc_hd__clkbuf_4 A capacitance | 2 | 0 | +0.0005 fF (+0.036%) | rise_capacitance | 0.18 | rise_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 120 | 0 | -0.100 ps (-0.001%) | side {A2_N=0,B1=0,B2=0} (1.1 ns, 0.12 pF) input rise from output 1: output rise delay | 0.09 | side {A2_N=0,B1=1,B2=0} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 120 | 0 | -0.100 ps (-0.001%) | side {A1_N=0,B1=1,B2=0} (1.1 ns, 0.12 pF) input rise from output 1: output rise delay | 0.09 | side {A1_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition |
+| sky130_fd_sc_hd__clkbuf_4 A capacitance | 2 | 0 | +0.0005 fF (+0.035%) | rise_capacitance | 0.17 | rise_capacitance |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 120 | 0 | -0.090 ps (-0.296%) | side {A2_N=0,B1=1,B2=0} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition | 0.09 | side {A2_N=0,B1=1,B2=0} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 120 | 0 | -0.093 ps (-0.293%) | side {A1_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition | 0.09 | side {A1_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition |
 | sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 120 | 0 | -0.093 ps (-0.277%) | side {A1_N=0,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition | 0.09 | side {A1_N=0,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 120 | 0 | -0.100 ps (-0.001%) | side {A1_N=1,A2_N=1,B1=1} (0.9 ns, 0.0052 pF) input rise from output 0: output fall delay | 0.09 | side {A1_N=0,A2_N=1,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 40 | 0 | -0.184 ps (-0.845%) | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition | 0.18 | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 40 | 0 | -0.170 ps (-0.945%) | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.17 | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 120 | 0 | -0.088 ps (-0.262%) | side {A1_N=1,A2_N=0,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition | 0.09 | side {A1_N=1,A2_N=0,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 40 | 0 | -0.184 ps (-0.844%) | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition | 0.18 | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 40 | 0 | -0.171 ps (-0.953%) | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.17 | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition |
 
 ## Yosys mapping check: ABC's warnings
 
 Kept from the mapping log (yosys_map/map.log) as printed, with the machine's folders written as $TMPDIR, $PDK_ROOT or relative to the repository; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):
 
-- Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_7cfa7885.scl.2636.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_7cfa7885.scl, falling back to liberty format
+- Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_7cfa7885.scl.17491.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_7cfa7885.scl, falling back to liberty format
 - Warning: ABC: Merged scl conversion failed, using liberty format
 
 ## Gate rows on the written files (tightness rows are in the tables above; step_convergence rows that pass are in the step check's tables)
 
-- PASS kit_median extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0573 (limit 0.1) cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.8% (signed +0.2%); all entries 4.6% (signed +4.6%)
-- PASS unseen_points extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0140 (limit 0.05) worst cell_fall at (0.9001899999999999 ns, 0.0052 pF): model 0.48045 ns, ngspice 0.48726 ns, error -1.40% (-6.81 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0759 (limit 0.1) cell_rise 5.7% (signed +5.7%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%); all entries 5.5% (signed +5.5%)
+- PASS kit_median extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0574 (limit 0.1) cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.9% (signed +0.2%); all entries 4.6% (signed +4.6%)
+- PASS unseen_points extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0140 (limit 0.05) worst cell_fall at (0.900188 ns, 0.0052 pF): model 0.48045 ns, ngspice 0.48726 ns, error -1.40% (-6.81 ps); allowed max(5%, 2 ps)
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0759 (limit 0.1) cell_rise 4.9% (signed +4.9%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%); all entries 5.0% (signed +5.0%)
 - PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0154 (limit 0.05) worst cell_fall at (0.90001 ns, 0.0052 pF): model 0.39015 ns, ngspice 0.39625 ns, error -1.54% (-6.10 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0918 (limit 0.1) cell_rise 8.1% (signed +8.1%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%); all entries 6.9% (signed +6.9%)
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0918 (limit 0.1) cell_rise 8.0% (signed +8.0%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%); all entries 6.5% (signed +6.5%)
 - PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0144 (limit 0.05) worst cell_fall at (0.90011 ns, 0.0052 pF): model 0.37427 ns, ngspice 0.37976 ns, error -1.44% (-5.49 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0760 (limit 0.1) cell_rise 0.9% (signed +0.9%), cell_fall 7.6% (signed +7.6%), rise_transition 1.6% (signed +1.6%), fall_transition 5.5% (signed +5.5%); all entries 4.2% (signed +4.2%)
-- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0252 (limit 0.05) worst cell_rise at (0.900039 ns, 0.0052 pF): model 0.27712 ns, ngspice 0.28428 ns, error -2.52% (-7.15 ps); allowed max(5%, 2 ps)
-- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0844 (limit 0.1) cell_rise 4.6% (signed +4.6%), cell_fall 8.4% (signed +8.4%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%); all entries 5.2% (signed +5.2%)
-- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0263 (limit 0.05) worst cell_rise at (0.9001250000000001 ns, 0.0052 pF): model 0.27604 ns, ngspice 0.28351 ns, error -2.63% (-7.47 ps); allowed max(5%, 2 ps)
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0582 (limit 0.1) cell_rise 0.7% (signed +0.7%), cell_fall 5.8% (signed +5.8%), rise_transition 1.7% (signed +1.7%), fall_transition 5.5% (signed +5.5%); all entries 3.7% (signed +3.7%)
+- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0254 (limit 0.05) worst cell_rise at (0.900011 ns, 0.0052 pF): model 0.27601 ns, ngspice 0.28321 ns, error -2.54% (-7.20 ps); allowed max(5%, 2 ps)
+- PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0752 (limit 0.1) cell_rise 4.6% (signed +4.6%), cell_fall 7.3% (signed +7.3%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%); all entries 4.9% (signed +4.9%)
+- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0263 (limit 0.05) worst cell_rise at (0.900125 ns, 0.0052 pF): model 0.27604 ns, ngspice 0.28351 ns, error -2.63% (-7.47 ps); allowed max(5%, 2 ps)
 - PASS kit_median extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0768 (limit 0.1) cell_rise 3.4% (signed -2.6%), cell_fall 2.6% (signed +2.4%), rise_transition 7.7% (signed -5.6%), fall_transition 5.9% (signed +0.8%); all entries 4.7% (signed -0.7%)
-- PASS unseen_points extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0286 (limit 0.05) worst cell_rise at (0.9002129999999999 ns, 0.009 pF): model 0.30245 ns, ngspice 0.31137 ns, error -2.86% (-8.92 ps); allowed max(5%, 2 ps)
+- PASS unseen_points extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0286 (limit 0.05) worst cell_rise at (0.900213 ns, 0.009 pF): model 0.30245 ns, ngspice 0.31136 ns, error -2.86% (-8.92 ps); allowed max(5%, 2 ps)
 - PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 CLK capacitance: 0.0305 (limit 0.1) rise_capacitance 0.001659 pF vs 0.001711 (-3.1%), fall_capacitance 0.001590 vs 0.001576 (+0.9%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute: 0.0117 (limit 0.1) capacitance 0.001624 pF vs 0.001643 (mean of the run's rise and fall), -1.2%
+- PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute: 0.0116 (limit 0.1) capacitance 0.001624 pF vs 0.001643 (mean of the run's rise and fall), -1.2%
 - PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 D capacitance: 0.0184 (limit 0.1) rise_capacitance 0.001625 pF vs 0.001596 (+1.8%), fall_capacitance 0.001523 vs 0.001545 (-1.4%)
 - PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 D capacitance attribute: 0.0025 (limit 0.1) capacitance 0.001574 pF vs 0.001570 (mean of the run's rise and fall), +0.3%
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance: 0.0049 (limit 0.1) rise_capacitance 0.001344 pF vs 0.001345 (-0.0%), fall_capacitance 0.001298 vs 0.001304 (-0.5%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance attribute: 0.0026 (limit 0.1) capacitance 0.001321 pF vs 0.001325 (mean of the run's rise and fall), -0.3%
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance: 0.0048 (limit 0.1) rise_capacitance 0.001344 pF vs 0.001345 (-0.0%), fall_capacitance 0.001298 vs 0.001304 (-0.5%)
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance attribute: 0.0025 (limit 0.1) capacitance 0.001321 pF vs 0.001325 (mean of the run's rise and fall), -0.3%
 - PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance: 0.0551 (limit 0.1) rise_capacitance 0.001366 pF vs 0.001299 (+5.1%), fall_capacitance 0.001215 vs 0.001286 (-5.5%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance attribute: 0.0016 (limit 0.1) capacitance 0.001290 pF vs 0.001292 (mean of the run's rise and fall), -0.2%
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B1 capacitance: 0.0186 (limit 0.1) rise_capacitance 0.001518 pF vs 0.001490 (+1.9%), fall_capacitance 0.001445 vs 0.001443 (+0.2%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute: 0.0104 (limit 0.1) capacitance 0.001482 pF vs 0.001466 (mean of the run's rise and fall), +1.0%
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance attribute: 0.0017 (limit 0.1) capacitance 0.001290 pF vs 0.001292 (mean of the run's rise and fall), -0.2%
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B1 capacitance: 0.0133 (limit 0.1) rise_capacitance 0.001503 pF vs 0.001484 (+1.3%), fall_capacitance 0.001445 vs 0.001443 (+0.2%)
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute: 0.0076 (limit 0.1) capacitance 0.001474 pF vs 0.001463 (mean of the run's rise and fall), +0.8%
 - PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B2 capacitance: 0.0377 (limit 0.1) rise_capacitance 0.001441 pF vs 0.001498 (-3.8%), fall_capacitance 0.001480 vs 0.001473 (+0.5%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B2 capacitance attribute: 0.0165 (limit 0.1) capacitance 0.001461 pF vs 0.001485 (mean of the run's rise and fall), -1.6%
+- PASS independent_capacitance extracted sky130_fd_sc_hd__a2bb2o_1 B2 capacitance attribute: 0.0164 (limit 0.1) capacitance 0.001461 pF vs 0.001485 (mean of the run's rise and fall), -1.6%
 - PASS independent_capacitance extracted sky130_fd_sc_hd__clkbuf_4 A capacitance: 0.0816 (limit 0.1) rise_capacitance 0.001929 pF vs 0.002100 (-8.2%), fall_capacitance 0.001838 vs 0.001748 (+5.2%)
-- PASS independent_capacitance extracted sky130_fd_sc_hd__clkbuf_4 A capacitance attribute: 0.0211 (limit 0.1) capacitance 0.001884 pF vs 0.001924 (mean of the run's rise and fall), -2.1%
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.2047 (limit 0.25) cell_rise 15.5% (signed -15.5%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%); all entries 17.4% (signed -17.4%)
+- PASS independent_capacitance extracted sky130_fd_sc_hd__clkbuf_4 A capacitance attribute: 0.0210 (limit 0.1) capacitance 0.001884 pF vs 0.001924 (mean of the run's rise and fall), -2.1%
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.2047 (limit 0.25) cell_rise 16.2% (signed -16.2%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%); all entries 17.6% (signed -17.6%)
 - PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0182 (limit 0.05) worst cell_fall at (0.900046 ns, 0.0052 pF): model 0.27159 ns, ngspice 0.27663 ns, error -1.82% (-5.04 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.2123 (limit 0.25) cell_rise 13.3% (signed -13.3%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%); all entries 15.9% (signed -15.9%)
-- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0179 (limit 0.05) worst cell_fall at (0.9000429999999999 ns, 0.0052 pF): model 0.25036 ns, ngspice 0.25493 ns, error -1.79% (-4.56 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.1569 (limit 0.25) cell_rise 15.7% (signed -15.7%), cell_fall 12.4% (signed -12.4%), rise_transition 10.5% (signed +2.1%), fall_transition 13.8% (signed -13.8%); all entries 12.1% (signed -12.1%)
-- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0287 (limit 0.05) worst cell_rise at (0.900023 ns, 0.0052 pF): model 0.21026 ns, ngspice 0.21649 ns, error -2.87% (-6.22 ps); allowed max(5%, 2 ps)
-- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.1503 (limit 0.25) cell_rise 13.5% (signed -13.5%), cell_fall 15.0% (signed -15.0%), rise_transition 10.6% (signed +2.0%), fall_transition 13.3% (signed -13.3%); all entries 13.5% (signed -13.5%)
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.2123 (limit 0.25) cell_rise 13.4% (signed -13.4%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%); all entries 16.0% (signed -16.0%)
+- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0179 (limit 0.05) worst cell_fall at (0.900043 ns, 0.0052 pF): model 0.25036 ns, ngspice 0.25493 ns, error -1.79% (-4.56 ps); allowed max(5%, 2 ps)
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.1604 (limit 0.25) cell_rise 16.0% (signed -16.0%), cell_fall 13.0% (signed -13.0%), rise_transition 10.5% (signed +2.1%), fall_transition 13.6% (signed -13.6%); all entries 12.5% (signed -12.5%)
+- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0290 (limit 0.05) worst cell_rise at (0.899996 ns, 0.0052 pF): model 0.20943 ns, ngspice 0.21569 ns, error -2.90% (-6.26 ps); allowed max(5%, 2 ps)
+- PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.1566 (limit 0.25) cell_rise 13.5% (signed -13.5%), cell_fall 15.7% (signed -15.7%), rise_transition 10.6% (signed +2.0%), fall_transition 13.0% (signed -13.0%); all entries 13.6% (signed -13.6%)
 - PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0283 (limit 0.05) worst cell_rise at (0.900066 ns, 0.0052 pF): model 0.20950 ns, ngspice 0.21561 ns, error -2.83% (-6.11 ps); allowed max(5%, 2 ps)
-- PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 CLK capacitance: 0.0446 (limit 0.1) rise_capacitance 0.001172 pF vs 0.001227 (-4.5%), fall_capacitance 0.001101 vs 0.001073 (+2.6%)
-- PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute: 0.0116 (limit 0.1) capacitance 0.001137 pF vs 0.001150 (mean of the run's rise and fall), -1.2%
-- PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 D capacitance: 0.0291 (limit 0.1) rise_capacitance 0.000998 pF vs 0.000970 (+2.9%), fall_capacitance 0.000902 vs 0.000914 (-1.3%)
-- PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 D capacitance attribute: 0.0086 (limit 0.1) capacitance 0.000950 pF vs 0.000942 (mean of the run's rise and fall), +0.9%
-- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance: 0.0155 (limit 0.1) rise_capacitance 0.000952 pF vs 0.000937 (+1.5%), fall_capacitance 0.000897 vs 0.000905 (-1.0%)
-- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance attribute: 0.0032 (limit 0.1) capacitance 0.000924 pF vs 0.000921 (mean of the run's rise and fall), +0.3%
-- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance: 0.0703 (limit 0.1) rise_capacitance 0.000975 pF vs 0.000919 (+6.1%), fall_capacitance 0.000835 vs 0.000898 (-7.0%)
-- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance attribute: 0.0037 (limit 0.1) capacitance 0.000905 pF vs 0.000908 (mean of the run's rise and fall), -0.4%
-- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 B1 capacitance: 0.0223 (limit 0.1) rise_capacitance 0.000976 pF vs 0.000955 (+2.2%), fall_capacitance 0.000901 vs 0.000909 (-1.0%)
-- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute: 0.0068 (limit 0.1) capacitance 0.000938 pF vs 0.000932 (mean of the run's rise and fall), +0.7%
-- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 B2 capacitance: 0.0708 (limit 0.1) rise_capacitance 0.000856 pF vs 0.000921 (-7.1%), fall_capacitance 0.000896 vs 0.000900 (-0.4%)
-- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 B2 capacitance attribute: 0.0376 (limit 0.1) capacitance 0.000876 pF vs 0.000911 (mean of the run's rise and fall), -3.8%
-- PASS timed_path path max rise at ff_capture/D: 0.0134 (limit 0.1) OpenSTA 0.8090 ns, ngspice 0.7983 ns, error +1.34%
-- PASS timed_path path max fall at ff_capture/D: 0.0170 (limit 0.1) OpenSTA 0.9412 ns, ngspice 0.9255 ns, error +1.70%
-- PASS timed_path path min rise at ff_capture/D: 0.0134 (limit 0.1) OpenSTA 0.8090 ns, ngspice 0.7983 ns, error +1.34%
-- PASS timed_path path min fall at ff_capture/D: 0.0170 (limit 0.1) OpenSTA 0.9412 ns, ngspice 0.9255 ns, error +1.70%
-- PASS sdf_arrival path rise at ff_capture/D: 0.0000 (limit 0.001) OpenSTA 0.79829 ns, ngspice 0.79829 ns, difference 0.000 ps
-- PASS sdf_arrival path fall at ff_capture/D: 0.0000 (limit 0.001) OpenSTA 0.92548 ns, ngspice 0.92550 ns, difference 0.020 ps
+- PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 CLK capacitance: 0.0482 (limit 0.1) rise_capacitance 0.001168 pF vs 0.001227 (-4.8%), fall_capacitance 0.001101 vs 0.001073 (+2.6%)
+- PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute: 0.0135 (limit 0.1) capacitance 0.001135 pF vs 0.001150 (mean of the run's rise and fall), -1.4%
+- PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 D capacitance: 0.0287 (limit 0.1) rise_capacitance 0.000998 pF vs 0.000970 (+2.9%), fall_capacitance 0.000902 vs 0.000914 (-1.3%)
+- PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 D capacitance attribute: 0.0084 (limit 0.1) capacitance 0.000950 pF vs 0.000942 (mean of the run's rise and fall), +0.8%
+- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance: 0.0155 (limit 0.1) rise_capacitance 0.000952 pF vs 0.000937 (+1.5%), fall_capacitance 0.000897 vs 0.000906 (-1.0%)
+- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 A1_N capacitance attribute: 0.0031 (limit 0.1) capacitance 0.000924 pF vs 0.000921 (mean of the run's rise and fall), +0.3%
+- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance: 0.0702 (limit 0.1) rise_capacitance 0.000975 pF vs 0.000919 (+6.1%), fall_capacitance 0.000835 vs 0.000898 (-7.0%)
+- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance attribute: 0.0036 (limit 0.1) capacitance 0.000905 pF vs 0.000908 (mean of the run's rise and fall), -0.4%
+- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 B1 capacitance: 0.0143 (limit 0.1) rise_capacitance 0.000962 pF vs 0.000949 (+1.4%), fall_capacitance 0.000901 vs 0.000910 (-1.0%)
+- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 B1 capacitance attribute: 0.0026 (limit 0.1) capacitance 0.000931 pF vs 0.000929 (mean of the run's rise and fall), +0.3%
+- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 B2 capacitance: 0.0707 (limit 0.1) rise_capacitance 0.000856 pF vs 0.000921 (-7.1%), fall_capacitance 0.000896 vs 0.000900 (-0.4%)
+- PASS independent_capacitance plain sky130_fd_sc_hd__a2bb2o_1 B2 capacitance attribute: 0.0377 (limit 0.1) capacitance 0.000876 pF vs 0.000911 (mean of the run's rise and fall), -3.8%
+- PASS timed_path path max rise at ff_capture/D: 0.0028 (limit 0.1) OpenSTA 0.8080 ns, ngspice 0.8103 ns, error -0.28%
+- PASS timed_path path max fall at ff_capture/D: 0.0013 (limit 0.1) OpenSTA 0.9350 ns, ngspice 0.9362 ns, error -0.13%
+- PASS timed_path path min rise at ff_capture/D: 0.0028 (limit 0.1) OpenSTA 0.8080 ns, ngspice 0.8103 ns, error -0.28%
+- PASS timed_path path min fall at ff_capture/D: 0.0013 (limit 0.1) OpenSTA 0.9350 ns, ngspice 0.9362 ns, error -0.13%
+- PASS sdf_arrival path rise at ff_capture/D: 0.0000 (limit 0.001) OpenSTA 0.81026 ns, ngspice 0.81026 ns, difference 0.001 ps
+- PASS sdf_arrival path fall at ff_capture/D: 0.0000 (limit 0.001) OpenSTA 0.93623 ns, ngspice 0.93621 ns, difference 0.014 ps
 
 ## Other checks that ran and passed
 
@@ -763,24 +769,61 @@ Kept from the mapping log (yosys_map/map.log) as printed, with the machine's fol
 - OpenSTA reads eclat_hd_extracted_tt_025C_1v80 with the path's Verilog, SPEF, SDC and SDF, no warning
 - CRPR common point clk_root/X: found from the built clock paths, equal to the last pin the launch and capture clock paths OpenSTA reports share
 
+## Progress estimate (the ngspice pool's time left)
+
+The pool ran 187 sessions on 6 workers in 1516.5 s wall. Each session's end printed an estimate of the time left: the rest of the schedule played out (the running sessions' expected lengths less the time each had run, then the queue in start order onto the first worker free), each expected length scaled by measured over expected of the ended sessions of its class (while its class had none, of its family, the classes of the same first word, else of every ended session, in units weighted by each class's prior weight, src/sim/cost.rs CLASS_WEIGHTS, times its own). 187 lines gave one.
+
+The estimate against the time actually left (the last line printed at or before each share of the wall time):
+
+| share of wall time | line at | said left | actually left | said / actual |
+|---|---|---|---|---|
+| 10% | no line yet | | | |
+| 25% | 373.4 s | 884 s | 1143 s | 0.77 |
+| 50% | 746.5 s | 608 s | 770 s | 0.79 |
+| 75% | 1133.2 s | 314 s | 383 s | 0.82 |
+| 90% | 1363.6 s | 145 s | 153 s | 0.95 |
+
+Largest ratio over the lines printed while at least 10% of the wall time was left: 1.37 times too high (at 249.1 s), 1.33 times too low (at 1263.4 s); a ratio below 1 is no error that way.
+
+Sessions by class: measured wall time over expected length (devices times time points at the maximum step, src/sim/cost.rs), against the ratio over every session:
+
+| class | sessions | wall s | expected (1e6 units) | s per 1e6 units | against all |
+|---|---|---|---|---|---|
+| characterize capacitance | 18 | 43.3 | 6.15 | 7.03 | 1.41 |
+| characterize comb gate | 26 | 1717.7 | 235.31 | 7.30 | 1.46 |
+| characterize comb ramp | 52 | 909.3 | 119.26 | 7.63 | 1.52 |
+| characterize flop gate | 8 | 401.9 | 36.46 | 11.02 | 2.20 |
+| characterize flop ramp | 16 | 444.7 | 40.65 | 10.94 | 2.19 |
+| direct comb gate | 10 | 561.1 | 166.68 | 3.37 | 0.67 |
+| direct flop gate | 2 | 62.0 | 12.82 | 4.84 | 0.97 |
+| independent capacitance | 6 | 16.1 | 2.63 | 6.11 | 1.22 |
+| path | 1 | 78.2 | 9.80 | 7.98 | 1.60 |
+| step check: characterize capacitance | 6 | 57.3 | 8.20 | 6.99 | 1.40 |
+| step check: characterize comb gate | 26 | 2597.4 | 404.22 | 6.43 | 1.28 |
+| step check: characterize flop gate | 4 | 521.3 | 58.62 | 8.89 | 1.78 |
+| step check: direct comb gate | 10 | 1533.0 | 666.70 | 2.30 | 0.46 |
+| step check: direct flop gate | 2 | 153.9 | 51.28 | 3.00 | 0.60 |
+| every class | 187 | 9097.1 | 1818.79 | 5.00 | 1.00 |
+
+
 ## Stage wall and CPU times
 
 CPU: this process and the tools it ran (ngspice, OpenSTA, Magic, Netgen, Yosys), from /proc/self/stat.
 
 - tools: 0.0 s wall, 0.0 s CPU
 - read kit Liberty: 0.2 s wall, 0.2 s CPU
-- extracted: netlists (extract, LVS): 1.8 s wall, 1.7 s CPU
+- extracted: netlists (extract, LVS): 1.7 s wall, 1.7 s CPU
 - plain: netlists (extract, LVS): 0.0 s wall, 0.0 s CPU
-- extracted_nostress: netlists (extract, LVS): 1.8 s wall, 1.8 s CPU
-- extracted_cdl: netlists (extract, LVS): 1.8 s wall, 1.8 s CPU
+- extracted_nostress: netlists (extract, LVS): 1.6 s wall, 1.6 s CPU
+- extracted_cdl: netlists (extract, LVS): 1.6 s wall, 1.6 s CPU
 - path: build, RC, write Verilog/SPEF/SDC: 0.0 s wall, 0.0 s CPU
 - models: cut the model library to the netlists' devices: 0.1 s wall, 0.1 s CPU
-- ngspice: every session of the run in one pool (with the step check's and the comparisons'): 1199.5 s wall, 7186.2 s CPU
+- ngspice: every session of the run in one pool (with the step check's and the comparisons'): 1516.5 s wall, 9089.2 s CPU
 - extracted: step check (compare): 0.0 s wall, 0.0 s CPU
-- extracted: select, write, gate: 0.1 s wall, 0.1 s CPU
+- extracted: select, write, gate: 0.1 s wall, 0.0 s CPU
 - extracted: OpenSTA and Yosys read the Liberty: 0.1 s wall, 0.1 s CPU
 - plain: step check (compare): 0.0 s wall, 0.0 s CPU
-- plain: select, write, gate: 0.0 s wall, 0.0 s CPU
+- plain: select, write, gate: 0.0 s wall, 0.1 s CPU
 - plain: OpenSTA and Yosys read the Liberty: 0.1 s wall, 0.1 s CPU
 - comparison extracted_nostress, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
 - comparison extracted_cdl, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
@@ -788,5 +831,5 @@ CPU: this process and the tools it ran (ngspice, OpenSTA, Magic, Netgen, Yosys),
 - comparison plain, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
 - Yosys maps a small design with Eclat's Liberty: 0.1 s wall, 0.1 s CPU
 - path: SDF: 0.0 s wall, 0.0 s CPU
-- path: OpenSTA: 0.8 s wall, 0.8 s CPU
+- path: OpenSTA: 0.9 s wall, 0.9 s CPU
 - path: correlate and gate: 0.0 s wall, 0.0 s CPU
