@@ -402,25 +402,43 @@ fn flop_measures(lv: &Levels, starts: [&str; 2]) -> (String, String) {
     }
     for (i, st) in starts.iter().enumerate() {
         let n = i + 1;
-        for d in [Edge::Rise, Edge::Fall] {
-            let c = &d.word()[..1];
-            let (o, a, b) = match d {
-                Edge::Rise => (lv.out_rise, lv.rise_lo, lv.rise_hi),
-                Edge::Fall => (lv.out_fall, lv.fall_hi, lv.fall_lo),
-            };
-            let w = d.word();
-            for (x, level) in [("o", o), ("a", a), ("b", b)] {
-                m.push(ngspice::fine_crossing(&format!("{x}{n}{c}"), "v(out)", &v(level), w, 1, Some(st), ind));
-            }
-            // Vectors named dl/sl, not d/s (see edge_measures_fine).
-            m.push(format!("{ind}let dl{n}{c} = o{n}{c} - tin{n}"));
-            m.push(format!("{ind}let sl{n}{c} = b{n}{c} - a{n}{c}"));
-            echo(&mut m, &format!("o{n}{c}"), &format!("o{n}{c}"));
-            echo(&mut m, &format!("dl{n}{c}"), &format!("d{n}{c}"));
-            echo(&mut m, &format!("sl{n}{c}"), &format!("s{n}{c}"));
-        }
+        let (lines, tokens) = output_measures(lv, n, st, &format!("tin{n}"), ind);
+        m.extend(lines);
+        e.extend(tokens);
     }
     (m.join("\n"), e.join(" "))
+}
+
+/// The output's measurement lines and echo tokens of window `n` starting at
+/// the set variable `st`, for each output direction (rise, then fall): the
+/// first crossing of the output delay threshold after `st` (`o{n}{c}`), its
+/// delay from the input crossing held in the vector `tin` (`d{n}{c}`) and the
+/// time between the slew thresholds (`s{n}{c}`), every crossing measured at
+/// full precision ([`ngspice::fine_crossing`]) and each value echoed fine
+/// ([`ngspice::fine_echo`]). The vectors are named dl/sl, not d/s: a `let d`
+/// in the loop would overwrite a const vector of the same name.
+fn output_measures(lv: &Levels, n: usize, st: &str, tin: &str, ind: &str) -> (Vec<String>, Vec<String>) {
+    let mut m = Vec::new();
+    let mut e = Vec::new();
+    for d in [Edge::Rise, Edge::Fall] {
+        let c = &d.word()[..1];
+        let (o, a, b) = match d {
+            Edge::Rise => (lv.out_rise, lv.rise_lo, lv.rise_hi),
+            Edge::Fall => (lv.out_fall, lv.fall_hi, lv.fall_lo),
+        };
+        let w = d.word();
+        for (x, level) in [("o", o), ("a", a), ("b", b)] {
+            m.push(ngspice::fine_crossing(&format!("{x}{n}{c}"), "v(out)", &v(level), w, 1, Some(st), ind));
+        }
+        m.push(format!("{ind}let dl{n}{c} = o{n}{c} - {tin}"));
+        m.push(format!("{ind}let sl{n}{c} = b{n}{c} - a{n}{c}"));
+        for (vec, key) in [(format!("o{n}{c}"), format!("o{n}{c}")), (format!("dl{n}{c}"), format!("d{n}{c}")), (format!("sl{n}{c}"), format!("s{n}{c}"))] {
+            let (l, t) = ngspice::fine_echo(&vec, &key, ind);
+            m.push(l);
+            e.push(t);
+        }
+    }
+    (m, e)
 }
 
 /// The measurements at fine resolution, for the combinational decks:
@@ -450,26 +468,9 @@ fn edge_measures_fine(lv: &Levels, n: usize, st: &str, node: &str, input: Edge) 
     let (l, t) = ngspice::fine_echo(&tin, &tin, ind);
     m.push(l);
     e.push(t);
-    for d in [Edge::Rise, Edge::Fall] {
-        let c = &d.word()[..1];
-        let (o, a, b) = match d {
-            Edge::Rise => (lv.out_rise, lv.rise_lo, lv.rise_hi),
-            Edge::Fall => (lv.out_fall, lv.fall_hi, lv.fall_lo),
-        };
-        let w = d.word();
-        for (x, level) in [("o", o), ("a", a), ("b", b)] {
-            m.push(ngspice::fine_crossing(&format!("{x}{n}{c}"), "v(out)", &v(level), w, 1, Some(st), ind));
-        }
-        m.push(format!("{ind}let dl{n}{c} = o{n}{c} - {tin}"));
-        m.push(format!("{ind}let sl{n}{c} = b{n}{c} - a{n}{c}"));
-        let mut tok = Vec::new();
-        for (vec, key) in [(format!("o{n}{c}"), format!("o{n}{c}")), (format!("dl{n}{c}"), format!("d{n}{c}")), (format!("sl{n}{c}"), format!("s{n}{c}"))] {
-            let (l, t) = ngspice::fine_echo(&vec, &key, ind);
-            m.push(l);
-            tok.push(t);
-        }
-        e.push(tok.join(" "));
-    }
+    let (lines, tokens) = output_measures(lv, n, st, &tin, ind);
+    m.extend(lines);
+    e.extend(tokens);
     (m, e)
 }
 

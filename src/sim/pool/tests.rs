@@ -258,7 +258,7 @@ fn the_pool_records_its_estimates_and_classes() {
     assert_eq!(watch.record.estimates.len(), 1);
 }
 
-/// The estimate the pool gives mid-run, from a state set by hand: a long
+/// The estimate the pool gives mid-run, from a state the test sets: a long
 /// running task nearly done, one just started, and the queue in start order.
 #[test]
 fn the_pool_estimate_plays_the_queue_after_the_running_tasks() {

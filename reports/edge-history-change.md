@@ -1,6 +1,6 @@
 # Characterization tables before and after edges measured after a real opposite edge (issue 20)
 
-Made by `python3 scripts/compare-characterized.py /work/old-publish-528a41d runs/publish extracted plain` on the characterized.json of two whole main-job runs of the default spec (`eclat`):
+Made by `python3 scripts/compare-characterized.py OLD runs/publish extracted plain` (OLD: a copy of the run folder of the run at 528a41d) on the characterized.json of two whole main-job runs of the default spec (`eclat`):
 
 - OLD: `target/release/eclat run --publish --workers 6 --out runs/publish` at 528a41d: every combinational table, direct run and pin capacitance run measured its edge from the DC state before it (each transient started at DC with the pin at the edge's start level).
 - NEW: `target/release/eclat run --publish --workers 6 --out runs/publish` at ff02f8f, the run behind reports/spine-report.md: each measured edge follows a real opposite edge of the pin (a history edge from a DC state at the measured edge's end level, then the settle time, 1 ns + 2 ramps + 30 ns/pF, checked to be at least 3 output transitions), and every crossing is measured below 1 fs.
