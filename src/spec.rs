@@ -781,8 +781,8 @@ fn check_cell(i: usize, c: &CellSpec) -> Result<(), SpecError> {
     for (k, p) in c.unseen.iter().enumerate() {
         check_unseen_point(&format!("{at}.unseen[{k}]{who}"), c, p)?;
     }
-    check_last_interval(&format!("{at}.unseen{who}"), "slew", "slews_ns", "ns", &c.slews_ns, c.unseen.iter().map(|p| p[0]))?;
-    check_last_interval(&format!("{at}.unseen{who}"), "load", "loads_pf", "pF", &c.loads_pf, c.unseen.iter().map(|p| p[1]))
+    check_every_interval(&format!("{at}.unseen{who}"), "slew", "slews_ns", "ns", &c.slews_ns, c.unseen.iter().map(|p| p[0]))?;
+    check_every_interval(&format!("{at}.unseen{who}"), "load", "loads_pf", "pF", &c.loads_pf, c.unseen.iter().map(|p| p[1]))
 }
 
 /// The spine's wires: every load's length a positive finite number of um
@@ -847,16 +847,39 @@ fn check_unseen_point(at: &str, c: &CellSpec, p: &[f64; 2]) -> Result<(), SpecEr
     Ok(())
 }
 
-/// At least one of `xs` lies strictly inside the last interval of the axis
-/// `v` (at least two points).
-fn check_last_interval(at: &str, what: &str, key: &str, unit: &str, v: &[f64], mut xs: impl Iterator<Item = f64>) -> Result<(), SpecError> {
-    let (lo, hi) = (v[v.len() - 2], v[v.len() - 1]);
-    if xs.any(|x| x > lo && x < hi) {
-        return Ok(());
+/// Where a point must lie in a grid interval to count as looking inside it:
+/// its position in the interval on a log scale (0 at the lower grid value, 1
+/// at the upper) within these bounds, the middle half. Linear interpolation
+/// between two grid points errs most away from both of them; a point near a
+/// grid value would judge the table almost at that value.
+pub const INTERVAL_MIDDLE: (f64, f64) = (0.25, 0.75);
+
+/// Every interval of the axis `v` (at least two points), the last one among
+/// them, holds at least one of `xs` in its middle half on a log scale
+/// ([`INTERVAL_MIDDLE`]), so that the unseen-points gate looks inside each
+/// interval of each axis, where interpolation errs most, not only near the
+/// grid or in a few intervals.
+fn check_every_interval(at: &str, what: &str, key: &str, unit: &str, v: &[f64], xs: impl Iterator<Item = f64>) -> Result<(), SpecError> {
+    let xs: Vec<f64> = xs.collect();
+    for k in 1..v.len() {
+        let (lo, hi) = (v[k - 1], v[k]);
+        let (a, b) = (lo * (hi / lo).powf(INTERVAL_MIDDLE.0), lo * (hi / lo).powf(INTERVAL_MIDDLE.1));
+        if xs.iter().any(|&x| x >= a && x <= b) {
+            continue;
+        }
+        let which = if k == v.len() - 1 { "the last interval".to_string() } else { format!("interval {k}") };
+        return Err(SpecError(format!(
+            "{at}: no point has a {what} in the middle of {which} of {key} ({lo} {unit} .. {hi} {unit}; its middle half on a log scale is {} {unit} .. {} {unit}); the unseen points must look inside every interval of each axis",
+            fmt_bound(a),
+            fmt_bound(b)
+        )));
     }
-    Err(SpecError(format!(
-        "{at}: no point has a {what} in the last interval of {key} ({lo} {unit} .. {hi} {unit}); the unseen points must include one"
-    )))
+    Ok(())
+}
+
+/// A bound of an interval's middle printed to 6 significant digits.
+fn fmt_bound(x: f64) -> String {
+    format!("{}", format!("{x:.5e}").parse::<f64>().unwrap_or(x))
 }
 
 #[cfg(test)]

@@ -16,7 +16,8 @@ const CELL: &str = "sky130_fd_sc_hd__clkbuf_4";
 const ARC: &str = "sky130_fd_sc_hd__clkbuf_4 A->X";
 
 /// spec/ci.toml named `tight-test`, with clkbuf_4's grid cut to its corner
-/// points and one unseen point, and the given kit-median and unseen-points
+/// points and one unseen point (in the middle half of both axes, as the spec
+/// check asks), and the given kit-median and unseen-points
 /// limits.
 fn spec_text(kit_median: f64, unseen_rel: f64, unseen_abs_ns: f64) -> String {
     let mut v: toml::Value = toml::from_str(&std::fs::read_to_string(top().join("spec/ci.toml")).unwrap()).unwrap();
@@ -42,7 +43,7 @@ fn spec_text(kit_median: f64, unseen_rel: f64, unseen_abs_ns: f64) -> String {
         let (slews, loads) = (ends("slews_ns"), ends("loads_pf"));
         c.insert("slews_ns".into(), slews);
         c.insert("loads_pf".into(), loads);
-        c.insert("unseen".into(), toml::Value::Array(vec![toml::Value::Array(vec![0.08.into(), 0.3.into()])]));
+        c.insert("unseen".into(), toml::Value::Array(vec![toml::Value::Array(vec![0.08.into(), 0.08.into()])]));
     }
     toml::to_string(&v).unwrap()
 }

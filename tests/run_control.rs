@@ -28,7 +28,8 @@ fn one_run() -> std::sync::MutexGuard<'static, ()> {
 }
 
 /// spec/ci.toml named `run-control-test`, with clkbuf_4's grid cut to its
-/// corner points and one unseen point.
+/// corner points and one unseen point (in the middle half of both axes, as
+/// the spec check asks).
 fn spec_text() -> String {
     let mut v: toml::Value = toml::from_str(&std::fs::read_to_string(top().join("spec/ci.toml")).unwrap()).unwrap();
     let t = v.as_table_mut().unwrap();
@@ -49,7 +50,7 @@ fn spec_text() -> String {
         let (slews, loads) = (ends("slews_ns"), ends("loads_pf"));
         c.insert("slews_ns".into(), slews);
         c.insert("loads_pf".into(), loads);
-        c.insert("unseen".into(), toml::Value::Array(vec![toml::Value::Array(vec![0.08.into(), 0.3.into()])]));
+        c.insert("unseen".into(), toml::Value::Array(vec![toml::Value::Array(vec![0.08.into(), 0.08.into()])]));
     }
     toml::to_string(&v).unwrap()
 }

@@ -297,3 +297,6 @@ pub fn file_rows(file: &KnownFile) -> Vec<Unmet> {
 
 #[cfg(test)]
 mod tests;
+
+#[cfg(test)]
+mod ci_kinds_tests;

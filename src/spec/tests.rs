@@ -75,8 +75,12 @@ fn grid_slew_zero_or_negative_is_rejected() {
         let e = rejected(&s);
         assert!(e.contains("sample.cells[1].slews_ns[0] (sky130_fd_sc_hd__a2bb2o_1):") && e.contains("not a positive number"), "{e}");
     }
+    // A tiny positive first slew passes, with the unseen point of the first
+    // interval moved into its new middle.
     let mut s = base();
-    a2bb2o(&mut s).slews_ns[0] = 1e-6;
+    let c = a2bb2o(&mut s);
+    c.slews_ns[0] = 1e-6;
+    c.unseen[0][0] = (1e-6f64 * c.slews_ns[1]).sqrt();
     s.check().unwrap();
 }
 
@@ -88,8 +92,12 @@ fn grid_load_zero_or_negative_is_rejected() {
         let e = rejected(&s);
         assert!(e.contains("sample.cells[1].loads_pf[0] (sky130_fd_sc_hd__a2bb2o_1):") && e.contains("not a positive number"), "{e}");
     }
+    // A tiny positive first load passes, with the unseen point of the first
+    // interval (unseen[6]) moved into its new middle.
     let mut s = base();
-    a2bb2o(&mut s).loads_pf[0] = 1e-9;
+    let c = a2bb2o(&mut s);
+    c.loads_pf[0] = 1e-9;
+    c.unseen[6][1] = (1e-9f64 * c.loads_pf[1]).sqrt();
     s.check().unwrap();
 }
 
@@ -167,6 +175,99 @@ fn unseen_load_on_the_grid_is_rejected() {
     s.check().unwrap();
 }
 
+/// An axis of four points whose intervals differ in width (factors 2, 3 and
+/// 5), and one point in the middle of each interval on a log scale.
+fn axis_and_middles() -> (Vec<f64>, Vec<f64>) {
+    let v: Vec<f64> = vec![0.01, 0.02, 0.06, 0.3];
+    let mids = v.windows(2).map(|w| (w[0] * w[1]).sqrt()).collect();
+    (v, mids)
+}
+
+#[test]
+fn unseen_in_the_middle_of_every_interval_passes() {
+    let (v, mids) = axis_and_middles();
+    check_every_interval("c.unseen", "slew", "slews_ns", "ns", &v, mids.into_iter()).unwrap();
+}
+
+#[test]
+fn an_interval_without_a_point_in_its_middle_is_rejected_by_name() {
+    let (v, mids) = axis_and_middles();
+    for k in 0..mids.len() {
+        let mut xs = mids.clone();
+        xs.remove(k);
+        let e = check_every_interval("c.unseen", "load", "loads_pf", "pF", &v, xs.into_iter()).unwrap_err().to_string();
+        let which = if k == mids.len() - 1 { "the last interval".to_string() } else { format!("interval {}", k + 1) };
+        let want = format!("c.unseen: no point has a load in the middle of {which} of loads_pf ({} pF .. {} pF;", v[k], v[k + 1]);
+        assert!(e.contains(&want), "{e}\nwant: {want}");
+    }
+}
+
+#[test]
+fn the_middle_half_ends_are_just_inside_and_just_outside() {
+    // Each interval's point moved to just inside and just outside each end of
+    // its middle half (a quarter and three quarters of the way on a log
+    // scale); the other intervals keep their middles.
+    let (v, mids) = axis_and_middles();
+    for k in 0..mids.len() {
+        let (lo, hi) = (v[k], v[k + 1]);
+        for q in [INTERVAL_MIDDLE.0, INTERVAL_MIDDLE.1] {
+            let edge = lo * (hi / lo).powf(q);
+            let inward = if q < 0.5 { 1.0 + 1e-9 } else { 1.0 - 1e-9 };
+            let outward = if q < 0.5 { 1.0 - 1e-9 } else { 1.0 + 1e-9 };
+            let mut xs = mids.clone();
+            xs[k] = edge * inward;
+            check_every_interval("c.unseen", "slew", "slews_ns", "ns", &v, xs.clone().into_iter()).unwrap();
+            xs[k] = edge * outward;
+            let e = check_every_interval("c.unseen", "slew", "slews_ns", "ns", &v, xs.into_iter()).unwrap_err().to_string();
+            assert!(e.contains(&format!("({lo} ns .. {hi} ns;")), "{e}");
+        }
+    }
+    // A point near a grid value, or past the last one, looks inside no
+    // interval's middle.
+    let mut xs = mids.clone();
+    xs[2] = 0.29;
+    assert!(check_every_interval("c", "slew", "slews_ns", "ns", &v, xs.clone().into_iter()).is_err());
+    xs[2] = 0.4;
+    assert!(check_every_interval("c", "slew", "slews_ns", "ns", &v, xs.into_iter()).is_err());
+}
+
+#[test]
+fn unseen_without_a_point_inside_one_slew_interval_of_one_cell_is_rejected() {
+    // clkbuf_4's points in slews_ns interval 4 (0.282311 .. 0.650743) are
+    // unseen[5] and unseen[6] (0.43); at 0.3 they lie near the grid value
+    // 0.282311. The other cells keep theirs, and the spec is rejected naming
+    // clkbuf_4.
+    let mut s = base();
+    let c = &mut s.sample.cells[2];
+    assert_eq!(c.name, "sky130_fd_sc_hd__clkbuf_4");
+    c.unseen[5][0] = 0.3;
+    c.unseen[6][0] = 0.3;
+    let e = rejected(&s);
+    assert!(
+        e.contains("sample.cells[2].unseen (sky130_fd_sc_hd__clkbuf_4): no point has a slew in the middle of interval 4 of slews_ns (0.282311 ns .. 0.650743 ns;"),
+        "{e}"
+    );
+    // One of the two at 0.35, a little past a quarter of the way, passes.
+    let mut s = base();
+    s.sample.cells[2].unseen[5][0] = 0.35;
+    s.sample.cells[2].unseen[6][0] = 0.3;
+    s.check().unwrap();
+}
+
+#[test]
+fn unseen_without_a_point_inside_one_load_interval_is_rejected() {
+    // a2bb2o_1's one point in loads_pf interval 1 (0.0005 .. 0.00130547) is
+    // unseen[6] (0.0008); moved past the grid's first value it looks inside
+    // no interval.
+    let mut s = base();
+    a2bb2o(&mut s).unseen[6][1] = 0.0004;
+    let e = rejected(&s);
+    assert!(
+        e.contains("sample.cells[1].unseen (sky130_fd_sc_hd__a2bb2o_1): no point has a load in the middle of interval 1 of loads_pf (0.0005 pF .. 0.00130547 pF;"),
+        "{e}"
+    );
+}
+
 #[test]
 fn unseen_without_a_point_in_the_last_slew_interval_is_rejected() {
     // a2bb2o_1's points in the last slew interval (0.650743 .. 1.5) are
@@ -176,43 +277,27 @@ fn unseen_without_a_point_in_the_last_slew_interval_is_rejected() {
     c.unseen[2][0] = 0.6;
     c.unseen[4][0] = 0.5;
     let e = rejected(&s);
-    assert!(e.contains("sample.cells[1].unseen (sky130_fd_sc_hd__a2bb2o_1): no point has a slew in the last interval of slews_ns"), "{e}");
-    // One point left there, just inside the interval, passes.
-    let mut s = base();
-    let c = a2bb2o(&mut s);
-    c.unseen[2][0] = 0.6;
-    c.unseen[4][0] = 1.5 * (1.0 - 1e-9);
-    s.check().unwrap();
+    assert!(e.contains("sample.cells[1].unseen (sky130_fd_sc_hd__a2bb2o_1): no point has a slew in the middle of the last interval of slews_ns"), "{e}");
     // A point past the last grid value is not in the last interval.
     let mut s = base();
     let c = a2bb2o(&mut s);
     c.unseen[2][0] = 0.6;
     c.unseen[4][0] = 1.6;
-    assert!(rejected(&s).contains("last interval of slews_ns"));
+    assert!(rejected(&s).contains("the last interval of slews_ns"));
 }
 
 #[test]
-fn unseen_without_a_point_in_the_last_load_interval_is_rejected() {
-    // a2bb2o_1's points in the last load interval (0.0606665 .. 0.158396) are
-    // unseen[3] (0.11) and unseen[4] (0.12).
-    let mut s = base();
-    let c = a2bb2o(&mut s);
-    c.unseen[3][1] = 0.05;
-    c.unseen[4][1] = 0.0606665 * (1.0 - 1e-9);
-    let e = rejected(&s);
-    assert!(e.contains("sample.cells[1].unseen (sky130_fd_sc_hd__a2bb2o_1): no point has a load in the last interval of loads_pf"), "{e}");
-    let mut s = base();
-    let c = a2bb2o(&mut s);
-    c.unseen[3][1] = 0.05;
-    c.unseen[4][1] = 0.0606665 * (1.0 + 1e-9);
-    s.check().unwrap();
+fn both_spec_files_look_inside_every_interval() {
+    Spec::default_spec().check().unwrap();
+    let ci: Spec = toml::from_str(include_str!("../../spec/ci.toml")).unwrap();
+    ci.check().unwrap();
 }
 
 #[test]
 fn no_unseen_points_is_rejected() {
     let mut s = base();
     a2bb2o(&mut s).unseen.clear();
-    assert!(rejected(&s).contains("unseen (sky130_fd_sc_hd__a2bb2o_1): no point has a slew in the last interval"));
+    assert!(rejected(&s).contains("unseen (sky130_fd_sc_hd__a2bb2o_1): no point has a slew in the middle of interval 1"));
 }
 
 #[test]

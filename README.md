@@ -22,14 +22,23 @@ Run the tests (what CI runs):
     bash .ci/run
 
 CI runs the main job on spec/ci.toml: the embedded spec with a smaller fixed
-sample (4 x 4 grids, 3 unseen points a cell, 6 step-check points), the same
-gates and limits, and its own name (`ci`); a unit test fails on any other
-difference between the two. The planted faults run on it too. The published
-report is a full run of the embedded spec (`eclat`). The CI spec's coarser
-grids interpolate less closely: the plain a2bb2o_1 arcs miss the unseen points
-at 0.035 ns (6.1 to 6.7% against 5%) and plain clkbuf_4 A->X at 0.9 ns (7.2%),
-where the full run meets them; spec/known-misses.toml lists these misses for
-the `ci` spec, so CI fails on any other.
+sample (6 x 5 grids: the full spec's 6 slews and 5 of its 7 loads; 5 unseen
+points a cell, one in the middle of each interval of each axis; 6 step-check
+points), the same gates and limits, and its own name (`ci`); a unit test fails
+on any other difference between the two. The planted faults run on it too.
+The published report is a full run of the embedded spec (`eclat`). The CI
+spec had 4 x 4 grids and 3 unseen points a cell until issue 25: its gate never
+looked inside the slew interval 0.122 to 0.651 ns, where extracted clkbuf_4
+A->X and a2bb2o_1 B2->X interpolated 6.0% and 5.6% off direct runs at 0.2 ns
+and were written all the same. Every spec must now place an unseen point in
+the middle of every interval of each axis (see Gates and limits). On the 6 x 5
+grids every extracted and plain timing arc of CI's sample meets the unseen
+points at those points (largest 2.9% extracted, 3.4% plain), so CI judges and
+writes plain a2bb2o_1's four arcs; its plain misses are dfxtp_1 CLK->Q (kit
+median) and clkbuf_4's A capacitance, which spec/known-misses.toml lists for
+the `ci` spec, so CI fails on any other (run: `eclat run --spec spec/ci.toml
+--kinds extracted,plain --no-path --no-step-check --no-comparisons`, the
+binary of 72fb968 with this spec).
 
 `eclat --help`, `eclat run --help` and `eclat unmet --help` list the options,
 one line each; `eclat --version` prints the version and the commit it was built
@@ -165,8 +174,12 @@ The limits are the specification's (spec/eclat.toml, `[limits]`):
   (not gated; it is the figure the goals judge);
 - unseen points: per arc, worst |error| of the written model against direct
   ngspice runs (their own decks, templates/spice/verify_*.sp) at points the fit
-  never saw, off the grid on both axes and in the last interval of each, at most
-  max(5%, 2 ps). A unate arc is judged by the output crossing its timing_sense
+  never saw, off the grid on both axes, at most max(5%, 2 ps). The spec check
+  requires, for every interval of each axis of a cell's grid (the last one
+  among them), at least one unseen point in its middle half on a log scale,
+  where interpolation errs most (src/spec.rs, `INTERVAL_MIDDLE`): the gate
+  looks inside every interval, not only near the grid. It judges the points it
+  runs; between them a table can still err more. A unate arc is judged by the output crossing its timing_sense
   predicts, so a wrong sense meets a crossing far away;
 - timed path: whole-path arrival at capture D in OpenSTA with Eclat's Liberty
   against ngspice, at most 10%, for max and min and both edges;
