@@ -15,7 +15,7 @@ const EXE: &str = env!("CARGO_BIN_EXE_eclat");
 const CELL: &str = "sky130_fd_sc_hd__clkbuf_4";
 const ARC: &str = "sky130_fd_sc_hd__clkbuf_4 A->X";
 
-/// spec/ci.toml named `tight-test`, with clkbuf_4's grid cut to its corner
+/// spec/ci.toml named `tight-test`, with clkbuf_4's grid cut to 2 x 2
 /// points and one unseen point (in the middle half of both axes, as the spec
 /// check asks), and the given kit-median and unseen-points
 /// limits.
@@ -36,14 +36,17 @@ fn spec_text(kit_median: f64, unseen_rel: f64, unseen_abs_ns: f64) -> String {
         if c["name"].as_str() != Some(CELL) {
             continue;
         }
-        let ends = |k: &str| {
-            let a = c[k].as_array().unwrap();
-            toml::Value::Array(vec![a[0].clone(), a[a.len() - 1].clone()])
-        };
-        let (slews, loads) = (ends("slews_ns"), ends("loads_pf"));
+        // A grid of 2 x 2 points from the CI spec's: its slews 0 and 2
+        // (0.0230506 .. 0.122474 ns) and loads 0 and 2 (0.0005 .. 0.0160823
+        // pF), and one unseen point in the middle of both intervals, as the
+        // spec check asks. Across whole axes such a point interpolated 13 to
+        // 14% off (cell_fall at (0.08 ns, 0.08 pF), cell_rise at (0.08 ns,
+        // 0.005 pF)): the sample must meet the spec's own limits.
+        let first_and_third = |k: &str| toml::Value::Array(c[k].as_array().unwrap()[..3].iter().step_by(2).cloned().collect());
+        let (slews, loads) = (first_and_third("slews_ns"), first_and_third("loads_pf"));
         c.insert("slews_ns".into(), slews);
         c.insert("loads_pf".into(), loads);
-        c.insert("unseen".into(), toml::Value::Array(vec![toml::Value::Array(vec![0.08.into(), 0.08.into()])]));
+        c.insert("unseen".into(), toml::Value::Array(vec![toml::Value::Array(vec![0.05.into(), 0.005.into()])]));
     }
     toml::to_string(&v).unwrap()
 }
