@@ -422,7 +422,8 @@ pub fn misses(res: &RunResult) -> Vec<&GateRow> {
 
 /// Every reason the run fails on its gates, one line each: each written-stage
 /// miss, then the file of known misses' failures (a select-stage miss not on
-/// it, a known miss that now passes, a row a whole run did not judge). A run
+/// it, a known miss that now passes or whose figure moved past the tolerance,
+/// a row a whole run did not judge). A run
 /// that reached its gates without a verdict of the file is a failure too.
 pub fn failures(res: &RunResult) -> Vec<String> {
     let mut v: Vec<String> = misses(res).iter().map(|r| r.line()).collect();

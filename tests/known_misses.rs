@@ -1,7 +1,8 @@
 //! The file of known misses on real runs (ngspice, Magic, Netgen): a
 //! select-stage miss that is not on the file fails the run (exit 3), a listed
-//! one does not, and a listed item that now passes fails the run until it is
-//! removed. Each run characterizes clkbuf_4 on its extracted netlist alone,
+//! one does not, a listed one whose recorded figure lies just past the
+//! tolerance from the run's does, and a listed item that now passes fails the
+//! run until it is removed. Each run characterizes clkbuf_4 on its extracted netlist alone,
 //! on a 2 x 2 grid with one unseen point (a spec written here from
 //! spec/ci.toml), without the path, the step check or the comparisons.
 
@@ -66,21 +67,29 @@ fn run(dir: &Path, spec: &str, known: &str, tag: &str) -> (Output, Vec<serde_jso
     (o, serde_json::from_str(&gates).unwrap())
 }
 
-fn known_rows(rows: &[&serde_json::Value]) -> String {
+/// The file of known misses listing `rows`, each with the figure `error`
+/// gives for it (its index and its figure in the run).
+fn known_rows_at(rows: &[&serde_json::Value], error: impl Fn(usize, f64) -> f64) -> String {
     rows.iter()
-        .map(|r| {
+        .enumerate()
+        .map(|(i, r)| {
             format!(
                 "[[miss]]\nspec = \"tight-test\"\nkind = \"extracted\"\nitem = \"{}\"\ngate = \"{}\"\nerror = {}\nrun = \"tests/known_misses.rs\"\nreason = \"limits of the test's spec\"\n\n",
                 r["item"].as_str().unwrap(),
                 r["gate"].as_str().unwrap(),
-                r["value"].as_f64().unwrap()
+                error(i, r["value"].as_f64().unwrap())
             )
         })
         .collect()
 }
 
+/// The file of known misses listing `rows` with their figures in the run.
+fn known_rows(rows: &[&serde_json::Value]) -> String {
+    known_rows_at(rows, |_, v| v)
+}
+
 #[test]
-fn new_misses_fail_the_run_listed_ones_do_not_and_passing_ones_must_leave() {
+fn new_misses_fail_the_run_listed_ones_do_not_moved_and_passing_ones_must_leave() {
     let dir = run_dir("known_misses");
     let text = |b: &[u8]| String::from_utf8_lossy(b).into_owned();
     // 1. Limits far below what any model meets (kit median 1%, unseen points
@@ -103,6 +112,20 @@ fn new_misses_fail_the_run_listed_ones_do_not_and_passing_ones_must_leave() {
     assert_eq!(o.status.code(), Some(0), "{}{}", text(&o.stdout), text(&o.stderr));
     let unmet = std::fs::read_to_string(dir.join("tight-listed/unmet.json")).unwrap();
     assert!(unmet.contains("\"known miss\"") && unmet.contains(ARC), "{unmet}");
+    // 2b. The same run with the kit-median miss recorded just past the
+    // tolerance below its figure (the miss got worse), the others as
+    // measured: exit 3 on that row alone, naming the item and both figures.
+    let km = missed.iter().position(|r| r["gate"] == "kit_median").unwrap();
+    let tol = eclat::judge::known::FIGURE_TOLERANCE;
+    let moved = known_rows_at(&missed, |i, v| if i == km { v - 1.01 * tol } else { v });
+    let (o, gates) = run(&dir, &tight, &moved, "tight-moved");
+    let err = text(&o.stderr);
+    assert_eq!(o.status.code(), Some(3), "{}{err}", text(&o.stdout));
+    let value = gates.iter().find(|r| r["judged"] == "select" && r["item"] == ARC && r["gate"] == "kit_median").unwrap()["value"].as_f64().unwrap();
+    let recorded = missed[km]["value"].as_f64().unwrap() - 1.01 * tol;
+    let (recorded, value) = (format!("{recorded:.6}"), format!("{value:.6}"));
+    assert!(err.lines().any(|l| l.contains(ARC) && l.contains("kit_median") && l.contains(&recorded) && l.contains(&value)), "{recorded} {value}: {err}");
+    assert!(err.lines().any(|l| l.starts_with("eclat run: 1 gate failures")), "{err}");
     // 3. The spec's own limits with the same file: the arc passes, and each
     // listed row fails the run until it is removed.
     let ci: toml::Value = toml::from_str(&std::fs::read_to_string(top().join("spec/ci.toml")).unwrap()).unwrap();

@@ -7,8 +7,11 @@
 //! (an arc, or a pin's capacitance row), the gate, the measured figure, the run
 //! that measured it and the reason. A run fails (exit code 3) when a gate row
 //! judged on the models in memory (the select step's rows) misses and is not on
-//! the file, and when an item on the file for the run's spec now passes (it
-//! must then leave the file). A whole run also fails when a row of its spec
+//! the file, when an item on the file for the run's spec now passes (it must
+//! then leave the file), and when it misses again with a figure more than
+//! [`FIGURE_TOLERANCE`] away from the recorded one, either way (it is not the
+//! measured miss any more: the row must be updated with the new run). A whole
+//! run also fails when a row of its spec
 //! names an item it did not judge (a row that no longer names anything). The
 //! file also lists the tests' listed misses (a planted fault not caught, a test
 //! case that fails), which are printed with the list of unmet figures and never
@@ -22,6 +25,22 @@ use std::collections::BTreeSet;
 
 /// The file of known misses as the binary embeds it.
 pub const KNOWN_MISSES: &str = include_str!("../../spec/known-misses.toml");
+
+/// How far a known miss's figure in a run may lie from the figure its row
+/// records (absolute, in the gate's measure: a fraction for kit median,
+/// unseen points and independent capacitance), either way, before the run
+/// fails on it: the run-to-run spread measured, 0.00019, plus the rounding of
+/// the recorded figures (written to 4 decimals: at most 0.00005), 0.00024,
+/// rounded up. The spread: `eclat run --spec spec/ci.toml --cells C --kinds
+/// plain --no-path --no-step-check --no-comparisons` with `--workers 1` and
+/// with `--workers 2` at 72fb968, for C each of clkbuf_4, a2bb2o_1 and
+/// dfxtp_1, gave the same figures to the last bit where the points fell into
+/// the same ngspice sessions, and 0.071881 against 0.072071 for clkbuf_4
+/// A->X's unseen points, where two workers cut its one arc's points into two
+/// sessions (README, Known misses). It is not there to absorb a code change: a
+/// change that moves a known miss's figure must update its row with the new
+/// run.
+pub const FIGURE_TOLERANCE: f64 = 0.00025;
 
 /// One item the select step leaves out, known and accepted until it passes.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -122,8 +141,20 @@ impl KnownFile {
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(rename_all = "snake_case", tag = "status")]
 pub enum Outcome {
-    /// It missed again: this run's figure and detail.
+    /// It missed again with the recorded figure (within
+    /// [`FIGURE_TOLERANCE`]): this run's figure and detail.
     Missed {
+        /// This run's figure.
+        value: f64,
+        /// This run's limit.
+        limit: f64,
+        /// This run's detail.
+        detail: String,
+    },
+    /// It missed again, but with a figure more than [`FIGURE_TOLERANCE`]
+    /// away from the recorded one (worse or better): it is not the measured
+    /// miss any more (fails the run until its row is updated).
+    Moved {
         /// This run's figure.
         value: f64,
         /// This run's limit.
@@ -168,7 +199,9 @@ pub struct KnownVerdict {
 
 impl KnownVerdict {
     /// The reasons the run fails, one line each: new misses, known misses
-    /// that now pass, and (in a whole run) rows that name nothing judged.
+    /// that now pass, known misses whose figure moved past
+    /// [`FIGURE_TOLERANCE`], and (in a whole run) rows that name nothing
+    /// judged.
     /// Empty when the file and the run agree.
     pub fn failures(&self) -> Vec<String> {
         let mut v: Vec<String> = self
@@ -180,6 +213,15 @@ impl KnownVerdict {
             let k = &l.known;
             match &l.outcome {
                 Outcome::Missed { .. } => {}
+                Outcome::Moved { value, limit, .. } => v.push(format!(
+                    "KNOWN MISS MOVED (misses again, {} than recorded by more than the tolerance {FIGURE_TOLERANCE}: update its row in spec/known-misses.toml with this run): {} {} {} {}: recorded {:.6}, this run {value:.6} (limit {limit})",
+                    if *value > k.error { "worse" } else { "better" },
+                    k.gate.name(),
+                    k.kind,
+                    k.item,
+                    k.spec,
+                    k.error
+                )),
                 Outcome::NowPasses { value, limit } => v.push(format!(
                     "KNOWN MISS NOW PASSES (remove it from spec/known-misses.toml): {} {} {} {}: {value:.4} (limit {limit})",
                     k.gate.name(),
@@ -203,8 +245,9 @@ impl KnownVerdict {
 
 /// The file's verdict on a run of spec `spec` whose gate rows are `rows`:
 /// each select-step row that misses must be on the file (same spec, kind,
-/// gate and item), and each row of the file for this spec must miss again.
-/// `partial` says whether the run left out cells or kinds.
+/// gate and item), and each row of the file for this spec must miss again
+/// with its recorded figure, within [`FIGURE_TOLERANCE`] either way. `partial`
+/// says whether the run left out cells or kinds.
 pub fn judge(file: &KnownFile, spec: &str, rows: &[JudgedRow], partial: bool) -> KnownVerdict {
     let select: Vec<&GateRow> = rows.iter().filter(|r| r.judged == Judged::Select && leaves_out(r.row.gate)).map(|r| &r.row).collect();
     let mine: Vec<&KnownMiss> = file.miss.iter().filter(|m| m.spec == spec).collect();
@@ -216,6 +259,7 @@ pub fn judge(file: &KnownFile, spec: &str, rows: &[JudgedRow], partial: bool) ->
             let outcome = match select.iter().find(|r| same(m, r)) {
                 None => Outcome::NotJudged,
                 Some(r) if r.pass => Outcome::NowPasses { value: r.value, limit: r.limit },
+                Some(r) if (r.value - m.error).abs() > FIGURE_TOLERANCE => Outcome::Moved { value: r.value, limit: r.limit, detail: r.detail.clone() },
                 Some(r) => Outcome::Missed { value: r.value, limit: r.limit, detail: r.detail.clone() },
             };
             Listed { known: (*m).clone(), outcome }
@@ -236,8 +280,8 @@ fn recorded(k: &KnownMiss) -> String {
 }
 
 /// Rows for the list of unmet figures: each known miss of the run's spec with
-/// this run's figure beside the file's, each new miss, and each of the tests'
-/// listed misses.
+/// this run's figure beside the file's (a moved one says so), each new miss,
+/// and each of the tests' listed misses.
 pub fn unmet_rows(v: &KnownVerdict, file: &KnownFile) -> Vec<Unmet> {
     let mut out = Vec::new();
     for l in &v.listed {
@@ -248,6 +292,13 @@ pub fn unmet_rows(v: &KnownVerdict, file: &KnownFile) -> Vec<Unmet> {
             Outcome::Missed { value, limit, detail } => {
                 ("known miss", format!("this run {value:.4} > limit {limit} ({detail}); {rec}"))
             }
+            Outcome::Moved { value, limit, detail } => (
+                "known miss moved",
+                format!(
+                    "this run {value:.4} > limit {limit} ({detail}), {:+.4} from the recorded figure, past the tolerance {FIGURE_TOLERANCE}: update its row in spec/known-misses.toml (the run fails until then); {rec}",
+                    value - k.error
+                ),
+            ),
             Outcome::NowPasses { value, limit } => (
                 "known miss now passes",
                 format!("this run {value:.4} <= limit {limit}: remove it from spec/known-misses.toml (the run fails until then); {rec}"),

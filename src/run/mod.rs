@@ -472,7 +472,7 @@ pub struct Verdict {
     /// of known misses agrees with the run (a partial run says PARTIAL), 1 a
     /// stage could not run or publishing failed, 3 a gate on the written files
     /// missed, a select-stage miss is not a known miss, or a known miss now
-    /// passes.
+    /// passes or moved past the tolerance.
     pub code: i32,
 }
 

@@ -392,8 +392,9 @@ fn step_section(spec: &Spec, res: &RunResult) -> String {
 }
 
 /// The file of known misses against this run: each known miss of the run's
-/// spec with this run's figure beside the recorded one, each new miss, and
-/// each known miss that now passes (both fail the run).
+/// spec with this run's figure beside the recorded one, each new miss, each
+/// known miss that now passes and each whose figure moved past the tolerance
+/// (all three fail the run).
 fn known_section(res: &RunResult) -> String {
     use crate::judge::known::Outcome;
     let mut s = String::from("## Known misses (spec/known-misses.toml)\n\n");
@@ -403,8 +404,9 @@ fn known_section(res: &RunResult) -> String {
     };
     let _ = writeln!(
         s,
-        "Every select-stage miss must be on the file for spec `{}`, and every row of the file for that spec must miss again; a new miss or a known miss that passes fails the run (exit 3). {} rows of the file for this spec, {} new misses.\n",
+        "Every select-stage miss must be on the file for spec `{}`, and every row of the file for that spec must miss again with its recorded figure, within {} either way; a new miss, a known miss that passes or one whose figure moved past that tolerance fails the run (exit 3). {} rows of the file for this spec, {} new misses.\n",
         k.spec,
+        crate::judge::known::FIGURE_TOLERANCE,
         k.listed.len(),
         k.new_misses.len()
     );
@@ -416,6 +418,11 @@ fn known_section(res: &RunResult) -> String {
         let m = &l.known;
         let (this, limit, verdict) = match &l.outcome {
             Outcome::Missed { value, limit, .. } => (format!("{value:.4}"), format!("{limit}"), "known miss".to_string()),
+            Outcome::Moved { value, limit, .. } => (
+                format!("{value:.4}"),
+                format!("{limit}"),
+                format!("MOVED {:+.4} from the recorded figure, past the tolerance {}: update its row (fails the run)", value - m.error, crate::judge::known::FIGURE_TOLERANCE),
+            ),
             Outcome::NowPasses { value, limit } => (format!("{value:.4}"), format!("{limit}"), "NOW PASSES: remove it from the file (fails the run)".to_string()),
             Outcome::NotJudged => ("not judged".into(), "".into(), if k.partial { "not judged (partial run)".into() } else { "NOT JUDGED by a whole run (fails the run)".into() }),
         };
@@ -447,7 +454,7 @@ pub fn markdown(spec: &Spec, res: &RunResult) -> String {
         res.left_out.len(),
         match known_fail {
             None => "not judged".to_string(),
-            Some(0) => "every select-stage miss is known and every known miss missed again".to_string(),
+            Some(0) => "every select-stage miss is known and every known miss missed again with its recorded figure".to_string(),
             Some(n) => format!("{n} failures (see Known misses)"),
         }
     );

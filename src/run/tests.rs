@@ -85,8 +85,14 @@ fn met(partial: bool, pass: bool) -> Result<RunResult, String> {
 }
 
 /// A run whose written rows pass, with one select-stage row of `item` that
-/// passes or misses, judged against a file that lists `listed` items.
+/// passes or misses (at 0.06), judged against a file that lists `listed`
+/// items at 0.06.
 fn with_select(partial: bool, pass: bool, listed: &[&str]) -> Result<RunResult, String> {
+    with_select_at(partial, pass, listed, 0.06)
+}
+
+/// [`with_select`] with the file recording `error` for each listed item.
+fn with_select_at(partial: bool, pass: bool, listed: &[&str], error: f64) -> Result<RunResult, String> {
     use crate::judge::known::{judge, KnownFile, KnownMiss};
     let mut r = met(partial, true).unwrap();
     let mut sel = row(pass);
@@ -95,7 +101,7 @@ fn with_select(partial: bool, pass: bool, listed: &[&str]) -> Result<RunResult, 
     let file = KnownFile {
         miss: listed
             .iter()
-            .map(|i| KnownMiss { spec: "eclat".into(), kind: "extracted".into(), item: i.to_string(), gate: Gate::Unseen, error: 0.06, run: "r".into(), reason: "x".into() })
+            .map(|i| KnownMiss { spec: "eclat".into(), kind: "extracted".into(), item: i.to_string(), gate: Gate::Unseen, error, run: "r".into(), reason: "x".into() })
             .collect(),
         test_miss: vec![],
     };
@@ -120,6 +126,10 @@ fn select_stage_misses_are_judged_against_the_known_misses() {
         assert_eq!(v.code, 3, "partial {p}");
         assert!(v.stderr.iter().any(|l| l.contains("NOW PASSES") && l.contains(&item)), "{:?}", v.stderr);
         assert_eq!(finish_to(&with_select(p, true, &[]), out, None).code, 0);
+        // A listed miss whose figure moved past the tolerance fails.
+        let v = finish_to(&with_select_at(p, false, &[&item], 0.06 - 2.0 * crate::judge::known::FIGURE_TOLERANCE), out, None);
+        assert_eq!(v.code, 3, "partial {p}");
+        assert!(v.stderr.iter().any(|l| l.contains("KNOWN MISS MOVED") && l.contains(&item)), "{:?}", v.stderr);
     }
     // A run that reached its gates but was never judged against the file fails.
     let mut r = met(false, true).unwrap();

@@ -10,8 +10,14 @@ fn sel(r: GateRow) -> JudgedRow {
     JudgedRow { judged: Judged::Select, row: r }
 }
 
+/// A row of the file recording `error` (the figure of arc A's kit-median
+/// miss in [`run_rows`] unless changed).
+fn known_at(spec: &str, kind: &str, gate: Gate, item: &str, error: f64) -> KnownMiss {
+    KnownMiss { spec: spec.into(), kind: kind.into(), item: item.into(), gate, error, run: "eclat run at abc".into(), reason: "why".into() }
+}
+
 fn known(spec: &str, kind: &str, gate: Gate, item: &str) -> KnownMiss {
-    KnownMiss { spec: spec.into(), kind: kind.into(), item: item.into(), gate, error: 0.12, run: "eclat run at abc".into(), reason: "why".into() }
+    known_at(spec, kind, gate, item, 0.1001)
 }
 
 const A: &str = "cell_a A->X";
@@ -107,7 +113,7 @@ fn a_pin_capacitance_miss_is_judged_like_an_arc() {
     let item = "cell_b A capacitance";
     let rows = vec![sel(row(Gate::IndependentCap, "plain", item, 0.111, 0.10))];
     assert_eq!(judge(&KnownFile::default(), "eclat", &rows, false).new_misses.len(), 1);
-    let f = KnownFile { miss: vec![known("eclat", "plain", Gate::IndependentCap, item)], test_miss: vec![] };
+    let f = KnownFile { miss: vec![known_at("eclat", "plain", Gate::IndependentCap, item, 0.111)], test_miss: vec![] };
     assert!(judge(&f, "eclat", &rows, false).failures().is_empty());
 }
 
@@ -121,7 +127,7 @@ fn the_list_gives_this_runs_figure_beside_the_files() {
     let rows = unmet_rows(&v, &f);
     assert_eq!(rows.len(), 3);
     assert_eq!(rows[0].what, "known miss");
-    assert!(rows[0].why.contains("this run 0.1001") && rows[0].why.contains("recorded 0.1200"), "{:?}", rows[0]);
+    assert!(rows[0].why.contains("this run 0.1001") && rows[0].why.contains("recorded 0.1001"), "{:?}", rows[0]);
     assert_eq!(rows[1].what, "known miss now passes");
     assert!(rows[1].why.contains("this run 0.0999"), "{:?}", rows[1]);
     assert_eq!(rows[2].what, "listed test miss");
@@ -130,6 +136,68 @@ fn the_list_gives_this_runs_figure_beside_the_files() {
     assert_eq!(rows.len(), 1);
     assert_eq!(rows[0].what, "new miss");
     assert!(rows[0].why.contains("0.1001"));
+}
+
+/// Each gate the file holds, with a run figure past its limit: a recorded
+/// figure just inside the tolerance, on either side, is the known miss; one
+/// just past it, worse or better, fails the run naming the item, the gate,
+/// both figures and the tolerance.
+#[test]
+fn a_known_miss_whose_figure_moved_past_the_tolerance_fails_either_way() {
+    let item = "cell_a A->X";
+    for (gate, value, limit) in [(Gate::KitMedian, 0.3694, 0.25), (Gate::Unseen, 0.0618, 0.05), (Gate::IndependentCap, 0.1106, 0.10)] {
+        let rows = vec![sel(row(gate, "plain", item, value, limit))];
+        let at = |error: f64| judge(&KnownFile { miss: vec![known_at("ci", "plain", gate, item, error)], test_miss: vec![] }, "ci", &rows, false);
+        let (inside, past) = (0.999 * FIGURE_TOLERANCE, 1.001 * FIGURE_TOLERANCE);
+        for error in [value - inside, value + inside, value] {
+            let v = at(error);
+            assert!(v.failures().is_empty(), "{gate:?} recorded {error}: {:?}", v.failures());
+            assert!(matches!(v.listed[0].outcome, Outcome::Missed { .. }), "{gate:?} recorded {error}");
+        }
+        // Recorded below this run's figure: the miss got worse; above it:
+        // better, but still a miss.
+        for (error, way) in [(value - past, "worse"), (value + past, "better")] {
+            let v = at(error);
+            assert!(matches!(v.listed[0].outcome, Outcome::Moved { .. }), "{gate:?} recorded {error}");
+            let fl = v.failures();
+            assert_eq!(fl.len(), 1, "{gate:?} recorded {error}: {fl:?}");
+            let l = &fl[0];
+            for want in ["KNOWN MISS MOVED", way, gate.name(), item, &format!("recorded {error:.6}"), &format!("this run {value:.6}"), &format!("tolerance {FIGURE_TOLERANCE}")] {
+                assert!(l.contains(want), "{gate:?} recorded {error}: want {want}: {l}");
+            }
+            assert!(v.new_misses.is_empty());
+        }
+    }
+}
+
+/// One listed item whose figure moved among several that stay put: the one
+/// fails, the rest are known misses.
+#[test]
+fn one_moved_known_miss_among_several_fails_alone() {
+    let items = ["cell_a A->X", "cell_a B->X", "cell_b A->X", "cell_c C->X"];
+    let rows: Vec<JudgedRow> = items.iter().enumerate().map(|(i, it)| sel(row(Gate::Unseen, "plain", it, 0.06 + 0.001 * i as f64, 0.05))).collect();
+    let file = |moved: usize| KnownFile {
+        miss: items
+            .iter()
+            .enumerate()
+            .map(|(i, it)| known_at("ci", "plain", Gate::Unseen, it, 0.06 + 0.001 * i as f64 - if i == moved { 2.0 * FIGURE_TOLERANCE } else { 0.0 }))
+            .collect(),
+        test_miss: vec![],
+    };
+    for moved in 0..items.len() {
+        let v = judge(&file(moved), "ci", &rows, false);
+        let fl = v.failures();
+        assert_eq!(fl.len(), 1, "{fl:?}");
+        assert!(fl[0].contains("KNOWN MISS MOVED") && fl[0].contains(&format!("{} ci:", items[moved])), "{fl:?}");
+        for (i, l) in v.listed.iter().enumerate() {
+            assert_eq!(matches!(l.outcome, Outcome::Moved { .. }), i == moved, "{i}: {:?}", l.outcome);
+        }
+        let un = unmet_rows(&v, &file(moved));
+        assert_eq!(un.iter().filter(|u| u.what == "known miss moved").count(), 1, "{un:?}");
+        assert!(un[moved].what == "known miss moved" && un[moved].why.contains("past the tolerance"), "{:?}", un[moved]);
+        assert_eq!(un.iter().filter(|u| u.what == "known miss").count(), items.len() - 1);
+    }
+    assert!(judge(&file(usize::MAX), "ci", &rows, false).failures().is_empty());
 }
 
 const GOOD: &str = r#"

@@ -265,8 +265,8 @@ fn step_check_not_run_says_so() {
 }
 
 /// The known-misses section gives each known miss with this run's figure
-/// beside the recorded one, marks a known miss that passes and a new miss,
-/// and says when the file was not judged.
+/// beside the recorded one, marks a known miss that passes, one whose figure
+/// moved and a new miss, and says when the file was not judged.
 #[test]
 fn known_misses_section_gives_each_row_with_its_verdict() {
     use crate::judge::gate::Gate;
@@ -276,14 +276,17 @@ fn known_misses_section_gives_each_row_with_its_verdict() {
         row: GateRow { gate: Gate::KitMedian, kind: "extracted".into(), item: item.into(), value, limit: 0.1, pass: value <= 0.1, detail: String::new() },
     };
     let k = |item: &str| KnownMiss { spec: "eclat".into(), kind: "extracted".into(), item: item.into(), gate: Gate::KitMedian, error: 0.125, run: "eclat run at abc".into(), reason: "x".into() };
-    let mut res = RunResult { gates: vec![r("cell_a A->X", 0.13), r("cell_b B->X", 0.05), r("cell_c C->X", 0.11)], ..RunResult::default() };
-    res.known = Some(judge(&KnownFile { miss: vec![k("cell_a A->X"), k("cell_b B->X")], test_miss: vec![] }, "eclat", &res.gates, false));
+    let gates = vec![r("cell_a A->X", 0.125), r("cell_b B->X", 0.05), r("cell_c C->X", 0.11), r("cell_d D->X", 0.13)];
+    let mut res = RunResult { gates, ..RunResult::default() };
+    res.known = Some(judge(&KnownFile { miss: vec![k("cell_a A->X"), k("cell_b B->X"), k("cell_d D->X")], test_miss: vec![] }, "eclat", &res.gates, false));
     let text = markdown(&Spec::default_spec(), &res);
     let line = |item: &str| text.lines().find(|l| l.starts_with(&format!("| {item} |"))).unwrap_or_else(|| panic!("{item}: {text}")).to_string();
-    assert!(line("cell_a A->X").contains("| 0.1300 |") && line("cell_a A->X").contains("0.1250 (eclat run at abc)") && line("cell_a A->X").ends_with("| known miss |"));
+    assert!(line("cell_a A->X").contains("| 0.1250 |") && line("cell_a A->X").contains("0.1250 (eclat run at abc)") && line("cell_a A->X").ends_with("| known miss |"));
     assert!(line("cell_b B->X").contains("| 0.0500 |") && line("cell_b B->X").contains("NOW PASSES"));
     assert!(line("cell_c C->X").contains("| 0.1100 |") && line("cell_c C->X").contains("NEW MISS"));
-    assert!(text.contains("against the file of known misses: 2 failures"), "{text}");
+    let d = line("cell_d D->X");
+    assert!(d.contains("| 0.1300 |") && d.contains("0.1250 (eclat run at abc)") && d.contains("MOVED +0.0050") && d.contains("fails the run"), "{d}");
+    assert!(text.contains("against the file of known misses: 3 failures"), "{text}");
     let none = markdown(&Spec::default_spec(), &RunResult::default());
     assert!(none.contains("## Known misses") && none.contains("Not judged: the run stopped before its gates"));
 }
