@@ -46,7 +46,8 @@ refused), 2 a wrong command line (an unknown option, a bad value, or a
 empty list, or one that drops what the path stages need without `--no-path`;
 these are checked once the spec is read, before anything runs), 3 a gate on the
 written files missed, or a select-stage miss is not on the file of known
-misses, or a known miss now passes (see Known misses below), 130 or 143 (128 +
+misses, or a known miss now passes or moved past its tolerance (see Known
+misses below), 130 or 143 (128 +
 the signal's number) a run stopped by SIGINT or SIGTERM (see Signals and
 children below). A spec error
 begins with the field it is about (`sample.workers: invalid type: ...`,
@@ -207,15 +208,27 @@ pin's capacitance row), the netlist kind, the gate, the spec it was found with
 (each spec has a `name`: `eclat` for spec/eclat.toml, `ci` for spec/ci.toml),
 the figure, the run that measured it (command and commit) and the reason. A
 row of the run's spec whose item now passes fails the run until it is
-removed; a whole run also fails on a row of its spec that names no item it
-judged. The binary embeds the file (`--known-misses FILE` reads another). The
-report's Known misses section and `eclat unmet --run DIR` give every row with
-the run's figure beside the recorded one; `eclat unmet` alone gives the file's
-rows. The file also holds the tests' listed misses (a planted fault that no
+removed; one whose item misses again with a figure more than 0.00025 away
+from the recorded one, worse or better, fails it too (the item no longer
+misses as measured: its row must be updated with the new run, as after any
+change that moves its figure); a whole run also fails on a row of its spec
+that names no item it judged. The tolerance (`FIGURE_TOLERANCE`,
+src/judge/known.rs) is the run-to-run spread measured plus the rounding of
+the recorded figures to 4 decimals (0.00005): `eclat run --spec spec/ci.toml
+--cells C --kinds plain --no-path --no-step-check --no-comparisons` with
+`--workers 1` and with `--workers 2` at 72fb968, C each of clkbuf_4, a2bb2o_1
+and dfxtp_1, gave every gate figure the same to the last bit where the points
+fell into the same ngspice sessions, and 0.071881 against 0.072071 (0.00019)
+for clkbuf_4 A->X's unseen points, whose one arc two workers cut into two
+sessions; 0.00019 + 0.00005, rounded up. The binary embeds the file
+(`--known-misses FILE` reads another). The report's Known misses section and
+`eclat unmet --run DIR` give every row with the run's figure beside the
+recorded one, and mark a row whose figure moved; `eclat unmet` alone gives the
+file's rows. The file also holds the tests' listed misses (a planted fault that no
 gate catches, a test case that fails), which do not fail CI and stand on the
 list of unmet figures with their figures and runs; tests/known_misses.rs runs
-the three cases (new miss, listed miss, listed item that passes) on
-clkbuf_4.
+the four cases (new miss, listed miss, listed miss recorded just past the
+tolerance, listed item that passes) on clkbuf_4.
 
 Every run also prints a tightness table: each written arc's model changed as a
 planted fault would change it (times 2, times 1/2, rise and fall swapped,
@@ -468,13 +481,23 @@ judges it.
   M29 -> judge::coverage::tests::a_clock_path_that_passes_no_cell_arc_is_an_error.
 - The planted faults (tests/planted_faults.rs) apply each patch in tests/faults/
   to a copy of the tree, build it and run it on the CI spec's sample (gate
-  input, measured stress parameters); the named gate must miss on the named
-  arc through a value past its limit. Fault d, the specification's fault
+  input, measured stress parameters) in the netlist kind it names; the named
+  gate must miss on the named arc through a value past its limit, and the run
+  must fail on it (exit 3): a miss on the written files, or a select-stage
+  miss that the file of known misses fails (a new miss, or a known miss whose
+  figure moved past the tolerance; a known miss that misses as recorded is no
+  catch). Fault d, the specification's fault
   (one transistor's length doubled: dfxtp_1's Q pull-down), moves only the
   fall tables; the kit median judged table by table catches it on CLK->Q
   (fall_transition 35.1% and cell_fall 13.9% against 10% in CI's
   planted-fault stage, `.ci/run` on a fresh clone at efbd869; the median over
-  all four tables, which the gate judged before, was 7.4%). Fault e doubles both of Q's drivers. Every fault must
+  all four tables, which the gate judged before, was 7.4%). Fault e doubles both of Q's drivers. Fault f,
+  issue 26's case, makes the plain kind's cell_rise and cell_fall tables of
+  a2bb2o_1 12% slow after characterization; its four arcs are known misses of
+  the CI spec on the unseen points, and its run fails on them as moved known
+  misses (by hand, the harness's command with `--workers 2` on a copy of the
+  tree at 971ecb1 with the patch applied: exit 3, 0.1185 to 0.1200 against
+  the recorded 0.0607 to 0.0674). Every fault must
   be caught. A fault listed as a miss (none now) would stand in
   spec/known-misses.toml and print its figures; its test still fails when the
   patch does not apply or build, or its run ends without the gate rows it
