@@ -5,6 +5,8 @@ use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+pub mod figures;
+
 /// The default specification, embedded in the binary.
 pub const DEFAULT_SPEC: &str = include_str!("../spec/eclat.toml");
 
@@ -126,7 +128,8 @@ pub struct Derates {
     pub late: f64,
 }
 
-/// The specification's limits.
+/// The specification's limits, each fixed to its figure
+/// ([`figures::FIGURES`]: the spec reader rejects any other value).
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Limits {
@@ -434,6 +437,7 @@ impl Spec {
             return Err(SpecError(format!("name = {:?}: give the spec a name of one word", self.name)));
         }
         check_wider(&self.limits)?;
+        figures::check_figures(self)?;
         check_fraction("goals.kit_median_extracted", self.goals.kit_median_extracted)?;
         check_fraction("goals.path_edge", self.goals.path_edge)?;
         check_fraction("goals.capture_clock", self.goals.capture_clock)?;
@@ -450,7 +454,7 @@ impl Spec {
         check_input(&self.sample.input)?;
         check_comparisons(&self.sample)?;
         check_steps(&self.sample)?;
-        check_step_check(&self.sample.step_check, &self.limits)?;
+        check_step_check(&self.sample.step_check)?;
         check_step_check_points(&self.sample.step_check, &self.sample.cells)?;
         check_workers("sample.workers", self.sample.workers)
     }
@@ -667,29 +671,13 @@ fn check_step_check_points(c: &StepCheckSpec, cells: &[CellSpec]) -> Result<(), 
     Ok(())
 }
 
-/// The step check: a divisor of at least 2, relative parts in (0, 1],
-/// positive absolute parts (checked first: finite numbers), and a direct-run
-/// bound below the unseen-points tolerance in both parts (a looser one could
-/// hide a step error as large as the gate's own tolerance).
-fn check_step_check(c: &StepCheckSpec, limits: &Limits) -> Result<(), SpecError> {
+/// The step check: a divisor of at least 2. Its bounds are fixed to their
+/// figures ([`figures::check_figures`]), which put the direct runs' bound
+/// below the unseen-points tolerance in both parts (a looser one could hide a
+/// step error as large as the gate's own tolerance).
+fn check_step_check(c: &StepCheckSpec) -> Result<(), SpecError> {
     if c.divide < 2 {
         return Err(SpecError(format!("sample.step_check.divide = {}: must be at least 2 (the check runs a finer step)", c.divide)));
-    }
-    check_fraction("sample.step_check.table_rel", c.table_rel)?;
-    check_fraction("sample.step_check.direct_rel", c.direct_rel)?;
-    check_positive("sample.step_check.table_abs_ns", c.table_abs_ns, "ns")?;
-    check_positive("sample.step_check.direct_abs_ns", c.direct_abs_ns, "ns")?;
-    if c.direct_rel >= limits.unseen_rel {
-        return Err(SpecError(format!(
-            "sample.step_check.direct_rel = {}: must be below limits.unseen_rel = {}",
-            c.direct_rel, limits.unseen_rel
-        )));
-    }
-    if c.direct_abs_ns >= limits.unseen_abs_ns {
-        return Err(SpecError(format!(
-            "sample.step_check.direct_abs_ns = {}: must be below limits.unseen_abs_ns = {}",
-            c.direct_abs_ns, limits.unseen_abs_ns
-        )));
     }
     Ok(())
 }
@@ -698,8 +686,9 @@ fn check_step_check(c: &StepCheckSpec, limits: &Limits) -> Result<(), SpecError>
 pub const COMPARISON_KINDS: [&str; 4] = ["extracted", "extracted_cdl", "extracted_nostress", "plain"];
 
 /// The input drive: a non-empty pre-driver, a positive source ramp, a
-/// bracket 0 < min < max, at least one halving, a tolerance in (0, 1] and
-/// waveform levels (see [`check_levels`]).
+/// bracket 0 < min < max, at least one halving and waveform levels (see
+/// [`check_levels`]); the slew tolerance is fixed to its figure
+/// ([`figures::check_figures`]).
 fn check_input(i: &InputSpec) -> Result<(), SpecError> {
     if i.predriver.is_empty() {
         return Err(SpecError("sample.input.predriver: empty (the gate mode needs at least one kit cell)".into()));
@@ -718,7 +707,6 @@ fn check_input(i: &InputSpec) -> Result<(), SpecError> {
     if i.tune_halvings == 0 {
         return Err(SpecError("sample.input.tune_halvings = 0: the tuning needs at least one halving".into()));
     }
-    check_fraction("sample.input.slew_tolerance", i.slew_tolerance)?;
     check_levels("sample.input.waveform_levels", &i.waveform_levels)
 }
 

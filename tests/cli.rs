@@ -185,6 +185,9 @@ fn a_spec_error_names_the_field_before_anything_runs() {
             "sample.cells[1].unseen[2] (sky130_fd_sc_hd__a2bb2o_1): slew 0.0531329 ns is on the grid (slews_ns[1])",
         ),
         ("wider = []", "wider = [{ limit = \"timed_path\" }]", "limits.wider holds 1 entry: no wider bound is implemented"),
+        // A limit loosened past its figure (issue 28) and one tightened.
+        ("timed_path = 0.10", "timed_path = 0.20", "eclat run: spec: limits.timed_path = 0.2: wider than the specification's figure 0.1 (timed path 10%)"),
+        ("sdf_arrival_ns = 0.001", "sdf_arrival_ns = 0.0005", "eclat run: spec: limits.sdf_arrival_ns = 0.0005: tighter than the README's figure 0.001 (SDF arrival 1 ps)"),
         // A TOML type error and a wire length: each message begins with the field.
         ("workers = 8", "workers = \"8\"", "eclat run: spec: sample.workers: invalid type: string \"8\", expected usize"),
         ("length_um = 60.0", "length_um = -60.0", "eclat run: spec: path.nets[1].loads[0].length_um = -60 (net clk_trunk, load clk_br_launch/A)"),

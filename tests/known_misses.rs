@@ -3,7 +3,10 @@
 //! one does not, and a listed item that now passes fails the run until it is
 //! removed. Each run characterizes clkbuf_4 on its extracted netlist alone,
 //! on a 2 x 2 grid with one unseen point (a spec written here from
-//! spec/ci.toml), without the path, the step check or the comparisons.
+//! spec/ci.toml), without the path, the step check or the comparisons. The
+//! limits stay the CI spec's (the spec reader accepts no other value): the
+//! misses are planted by characterizing at a lower supply than the kit's
+//! Liberty was made at.
 
 mod common;
 
@@ -15,17 +18,18 @@ const EXE: &str = env!("CARGO_BIN_EXE_eclat");
 const CELL: &str = "sky130_fd_sc_hd__clkbuf_4";
 const ARC: &str = "sky130_fd_sc_hd__clkbuf_4 A->X";
 
-/// spec/ci.toml named `tight-test`, with clkbuf_4's grid cut to its corner
-/// points and one unseen point, and the given kit-median and unseen-points
-/// limits.
-fn spec_text(kit_median: f64, unseen_rel: f64, unseen_abs_ns: f64) -> String {
+/// spec/ci.toml named `planted-test`, with clkbuf_4's grid cut to its corner
+/// points and one unseen point, and its own limits; with `supply_v`, the
+/// corner's supply set to it (the kit's Liberty, which the kit median
+/// compares with, stays the 1.8 V one).
+fn spec_text(supply_v: Option<f64>) -> String {
     let mut v: toml::Value = toml::from_str(&std::fs::read_to_string(top().join("spec/ci.toml")).unwrap()).unwrap();
     let t = v.as_table_mut().unwrap();
-    t.insert("name".into(), "tight-test".into());
-    let lim = t.get_mut("limits").unwrap().as_table_mut().unwrap();
-    lim.insert("kit_median_extracted".into(), kit_median.into());
-    lim.insert("unseen_rel".into(), unseen_rel.into());
-    lim.insert("unseen_abs_ns".into(), unseen_abs_ns.into());
+    t.insert("name".into(), "planted-test".into());
+    if let Some(vdd) = supply_v {
+        let corner = t.get_mut("corner").unwrap().as_table_mut().unwrap();
+        assert_eq!(corner.insert("supply_v".into(), vdd.into()).and_then(|x| x.as_float()), Some(1.8));
+    }
     let sample = t.get_mut("sample").unwrap().as_table_mut().unwrap();
     let sc = sample.get_mut("step_check").unwrap().as_table_mut().unwrap();
     sc.insert("slew_indices".into(), toml::Value::Array(vec![0.into(), 1.into()]));
@@ -70,7 +74,7 @@ fn known_rows(rows: &[&serde_json::Value]) -> String {
     rows.iter()
         .map(|r| {
             format!(
-                "[[miss]]\nspec = \"tight-test\"\nkind = \"extracted\"\nitem = \"{}\"\ngate = \"{}\"\nerror = {}\nrun = \"tests/known_misses.rs\"\nreason = \"limits of the test's spec\"\n\n",
+                "[[miss]]\nspec = \"planted-test\"\nkind = \"extracted\"\nitem = \"{}\"\ngate = \"{}\"\nerror = {}\nrun = \"tests/known_misses.rs\"\nreason = \"planted: characterized at a lower supply than the kit's Liberty\"\n\n",
                 r["item"].as_str().unwrap(),
                 r["gate"].as_str().unwrap(),
                 r["value"].as_f64().unwrap()
@@ -83,11 +87,11 @@ fn known_rows(rows: &[&serde_json::Value]) -> String {
 fn new_misses_fail_the_run_listed_ones_do_not_and_passing_ones_must_leave() {
     let dir = run_dir("known_misses");
     let text = |b: &[u8]| String::from_utf8_lossy(b).into_owned();
-    // 1. Limits far below what any model meets (kit median 1%, unseen points
-    // max(0.6%, 1.1 ps)) and an empty file: the arc is left out and its
-    // misses are new.
-    let tight = spec_text(0.01, 0.006, 0.0011);
-    let (o, gates) = run(&dir, &tight, "", "tight-new");
+    // 1. The arc characterized at 1.5 V against the kit's 1.8 V tables (its
+    // delays slower, past the kit median's 10%) and an empty file: the arc is
+    // left out and its misses are new.
+    let planted = spec_text(Some(1.5));
+    let (o, gates) = run(&dir, &planted, "", "planted-new");
     let err = text(&o.stderr);
     assert_eq!(o.status.code(), Some(3), "{err}");
     let missed: Vec<&serde_json::Value> =
@@ -99,15 +103,13 @@ fn new_misses_fail_the_run_listed_ones_do_not_and_passing_ones_must_leave() {
     }
     // 2. The same run with those misses on the file: exit 0.
     let listed = known_rows(&missed);
-    let (o, _) = run(&dir, &tight, &listed, "tight-listed");
+    let (o, _) = run(&dir, &planted, &listed, "planted-listed");
     assert_eq!(o.status.code(), Some(0), "{}{}", text(&o.stdout), text(&o.stderr));
-    let unmet = std::fs::read_to_string(dir.join("tight-listed/unmet.json")).unwrap();
+    let unmet = std::fs::read_to_string(dir.join("planted-listed/unmet.json")).unwrap();
     assert!(unmet.contains("\"known miss\"") && unmet.contains(ARC), "{unmet}");
-    // 3. The spec's own limits with the same file: the arc passes, and each
+    // 3. The spec's own supply with the same file: the arc passes, and each
     // listed row fails the run until it is removed.
-    let ci: toml::Value = toml::from_str(&std::fs::read_to_string(top().join("spec/ci.toml")).unwrap()).unwrap();
-    let l = &ci["limits"];
-    let normal = spec_text(l["kit_median_extracted"].as_float().unwrap(), l["unseen_rel"].as_float().unwrap(), l["unseen_abs_ns"].as_float().unwrap());
+    let normal = spec_text(None);
     let (o, gates) = run(&dir, &normal, &listed, "normal-listed");
     let err = text(&o.stderr);
     assert!(

@@ -263,12 +263,12 @@ fn sdc_period_transition_and_load_must_be_positive() {
 #[test]
 fn step_fractions_must_lie_in_zero_to_one() {
     type Set = fn(&mut Spec, f64);
-    let fields: [(&str, Set); 5] = [
+    // (The step check's relative bounds are fixed to their figures: see
+    // spec::figures::tests.)
+    let fields: [(&str, Set); 3] = [
         ("sample.max_step_fraction", |s, x| s.sample.max_step_fraction = x),
         ("sample.direct_step_fraction", |s, x| s.sample.direct_step_fraction = x),
         ("sample.cap_step_fraction", |s, x| s.sample.cap_step_fraction = x),
-        ("sample.step_check.table_rel", |s, x| s.sample.step_check.table_rel = x),
-        ("sample.step_check.direct_rel", |s, x| s.sample.step_check.direct_rel = x),
     ];
     for (name, set) in fields {
         // Just past each end, and garbled values: rejected naming the field.
@@ -283,8 +283,7 @@ fn step_fractions_must_lie_in_zero_to_one() {
         set(&mut s, 1e-9);
         s.check().unwrap();
     }
-    // Just inside the high end (the direct bound must also stay below the
-    // unseen tolerance, so only the step fractions go up to 1).
+    // Just inside the high end.
     for set in [|s: &mut Spec| s.sample.max_step_fraction = 1.0, |s: &mut Spec| s.sample.direct_step_fraction = 1.0, |s: &mut Spec| s.sample.cap_step_fraction = 1.0] {
         let mut s = base();
         set(&mut s);
@@ -295,12 +294,12 @@ fn step_fractions_must_lie_in_zero_to_one() {
 #[test]
 fn step_floor_path_step_and_absolute_bounds_must_be_positive() {
     type Set = fn(&mut Spec, f64);
-    let fields: [(&str, Set); 5] = [
+    // (The step check's absolute bounds are fixed to their figures: see
+    // spec::figures::tests.)
+    let fields: [(&str, Set); 3] = [
         ("sample.min_max_step_ns", |s, x| s.sample.min_max_step_ns = x),
         ("sample.internal_edge_ns", |s, x| s.sample.internal_edge_ns = x),
         ("sample.path_max_step_ns", |s, x| s.sample.path_max_step_ns = x),
-        ("sample.step_check.table_abs_ns", |s, x| s.sample.step_check.table_abs_ns = x),
-        ("sample.step_check.direct_abs_ns", |s, x| s.sample.step_check.direct_abs_ns = x),
     ];
     for (name, set) in fields {
         for x in [0.0, -1e-9, f64::NAN] {
@@ -325,24 +324,6 @@ fn step_check_divide_must_be_two_or_more() {
     }
     let mut s = base();
     s.sample.step_check.divide = 2;
-    s.check().unwrap();
-}
-
-#[test]
-fn direct_bound_must_stay_below_the_unseen_tolerance() {
-    let mut s = base();
-    s.sample.step_check.direct_rel = s.limits.unseen_rel;
-    let e = rejected(&s);
-    assert!(e.contains("sample.step_check.direct_rel") && e.contains("limits.unseen_rel"), "{e}");
-    let mut s = base();
-    s.sample.step_check.direct_rel = s.limits.unseen_rel * 0.999;
-    s.check().unwrap();
-    let mut s = base();
-    s.sample.step_check.direct_abs_ns = s.limits.unseen_abs_ns;
-    let e = rejected(&s);
-    assert!(e.contains("sample.step_check.direct_abs_ns") && e.contains("limits.unseen_abs_ns"), "{e}");
-    let mut s = base();
-    s.sample.step_check.direct_abs_ns = s.limits.unseen_abs_ns * 0.999;
     s.check().unwrap();
 }
 

@@ -153,7 +153,13 @@ lists every such override in force and the command as it was run.
 
 ## Gates and limits
 
-The limits are the specification's (spec/eclat.toml, `[limits]`):
+The limits (spec/eclat.toml, `[limits]` and `[sample.step_check]`) are the
+specification's figures for the kit median, unseen points and timed path,
+and the project's own figures given below for the other gates. These and the
+input drive's `slew_tolerance` (1%, see Accuracy method) are each fixed to
+their figure in one table (src/spec/figures.rs): the spec reader rejects a
+spec file whose value differs, wider or tighter, naming the field, the value
+and the figure. The gates:
 
 - kit median: per arc and table, the median |error| over every entry of each
   of the arc's tables (cell_rise, cell_fall, rise_transition, fall_transition)
