@@ -3,7 +3,10 @@
 //! ngspice and Magic stand in through `eclat run` (clkbuf_4 on its extracted
 //! netlist, no path, step check or comparisons; Magic and Netgen run for real
 //! where they are not the stand-in); OpenSTA and Yosys through their runners
-//! in this process. Every error line is capped.
+//! in this process. Every error line is capped; a cut shortens long paths
+//! (the executable's among them) before it cuts text, so the checks below
+//! hold wherever the project lies: the executable is named whole when its
+//! word fits what a cut leaves a path, else by its start and its file name.
 
 mod common;
 
@@ -38,6 +41,20 @@ fn run_with(tool: &str, stand_in: &Path, out: &Path) -> (Option<i32>, String) {
     (o.status.code(), String::from_utf8_lossy(&o.stderr).into_owned())
 }
 
+/// Asserts that `e` names `tool` with its executable `exe` and then `rest`
+/// (the hint and what follows it): the executable whole when its word
+/// "(<exe>):" is no longer than a cut leaves a path
+/// ([`eclat::tools::hint::PATH_CHARS`]), else its start and its file name.
+fn assert_named(e: &str, tool: &str, exe: &Path, rest: &str) {
+    let exe = exe.display().to_string();
+    let file = exe.rsplit('/').next().unwrap();
+    assert!(e.contains(&format!("{tool} ({}", &exe[..20])), "the start of {exe} is not named in: {e}");
+    assert!(e.contains(&format!("{file}): {rest}")), "no '{file}): {rest}' in: {e}");
+    if exe.chars().count() + 3 <= eclat::tools::hint::PATH_CHARS {
+        assert!(e.contains(&format!("{tool} ({exe}): {rest}")), "{e}");
+    }
+}
+
 /// The error lines of a run's stderr (not the progress and stage lines), each
 /// no longer than [`LONGEST`].
 fn error_lines(err: &str) -> Vec<String> {
@@ -59,7 +76,7 @@ fn an_ngspice_that_writes_no_log_is_named_with_a_hint_once() {
     let n: usize = e["eclat run: ERROR: ".len()..].split(' ').next().unwrap().parse().unwrap_or_else(|_| panic!("{e}"));
     assert!(n >= 2, "{e}");
     assert!(e.contains(&format!("{n} of {n} ngspice jobs failed; job 0 (")), "{e}");
-    assert!(e.contains(&format!("ngspice ({}): is it ngspice? It exited 0 but wrote no ngspice log ", fake.display())), "{e}");
+    assert_named(e, "ngspice", &fake, "is it ngspice? It exited 0 but wrote no ngspice log ");
     assert!(e.contains(". It printed: garbage -b ") && e.contains("| more garbage"), "{e}");
     assert!(e.contains(&format!("; and {} other jobs failed the same way; their files and logs are in ", n - 1)), "{e}");
     assert!(e.contains("/sim/w0/ .. ") && e.contains("/sim/w1/"), "{e}");
@@ -77,10 +94,10 @@ fn an_ngspice_that_writes_a_log_of_garbage_is_named_with_a_hint() {
     assert_eq!(code, Some(1), "{err}");
     let lines = error_lines(&err);
     let e = lines.iter().find(|l| l.starts_with("eclat run: ERROR: ")).unwrap_or_else(|| panic!("{err}"));
-    assert!(e.contains(&format!("ngspice ({}): is it ngspice? It wrote a log ", fake.display())), "{e}");
-    // The pool's summary may leave out the middle of the job's message (the
-    // hint stays at its head); the log's first lines stay at its end.
-    assert!(e.contains("with no line of ngspice's own in it (no 'Circuit:' line"), "{e}");
+    // The pool's summary cuts the job's message: its long paths first, then
+    // its end (the last of the log's first lines); the hint stays.
+    assert_named(e, "ngspice", &fake, "is it ngspice? It wrote a log with no line of ngspice's own in it (no 'Circuit:' line, no 'ngspice-NN done' line): ");
+    assert!(e.contains("/sim/w0/char.log. Its log begins: garbage line 0 x") || e.contains("/sim/w1/char.log. Its log begins: garbage line 0 x"), "{e}");
     assert!(e.contains("| garbage line 1 x"), "{e}");
     assert!(e.contains("other jobs failed the same way"), "{e}");
 }
@@ -93,7 +110,7 @@ fn a_magic_that_prints_garbage_is_named_with_a_hint() {
     assert_eq!(code, Some(1), "{err}");
     let lines = error_lines(&err);
     let e = lines.iter().find(|l| l.starts_with("eclat run: ERROR: ")).unwrap_or_else(|| panic!("{err}"));
-    assert!(e.contains(&format!("magic ({}): is it magic? It printed no Magic banner ('Magic N.N revision ...'). It printed: garbage yyy", fake.display())), "{e}");
+    assert_named(e, "magic", &fake, "is it magic? It printed no Magic banner ('Magic N.N revision ...'). It printed: garbage yyy");
 }
 
 #[test]
@@ -121,7 +138,7 @@ fn an_opensta_or_yosys_that_prints_garbage_is_named_with_a_hint() {
         ("yosys read", yosys, "yosys", "printed no Yosys banner ('Yosys Open SYnthesis Suite')"),
     ] {
         let e = r.expect_err(what);
-        assert!(e.contains(&format!("{tool} ({}): is it {tool}? It {banner}. It printed: garbage zzz", fake.display())), "{what}: {e}");
+        assert_named(&e, tool, &fake, &format!("is it {tool}? It {banner}. It printed: garbage zzz"));
         assert!(e.chars().count() <= LONGEST, "{what}: {} characters", e.chars().count());
     }
 }

@@ -362,7 +362,8 @@ fn named_in(line: &str) -> Option<String> {
 /// that [`check_log`] fails are errors. An executable that exits 0 but
 /// writes no log, or a log with no line of ngspice's own ([`is_ngspice_log`]),
 /// is named with its path and a hint ("is it ngspice?") and the first lines
-/// of what it wrote. Every message is cut to [`crate::tools::hint::MAX_LINE`].
+/// of what it wrote. Every message is cut to [`crate::tools::hint::MAX_LINE`]
+/// by [`crate::tools::hint::cap_line`] (long paths shortened first).
 /// Every session of a run, the characterization and direct-run decks
 /// ([`run_deck`]) and the path run, goes through it.
 pub fn run_session(dir: &Path, deck_file: &str, log_file: &str, deck: &str) -> Result<String, String> {
@@ -375,7 +376,7 @@ pub fn run_session(dir: &Path, deck_file: &str, log_file: &str, deck: &str) -> R
     if out.code != 0 {
         // The log's tail for the message only; the exit status is the error.
         let text = std::fs::read_to_string(&log_path).unwrap_or_else(|e| format!("(no log: {e})"));
-        return Err(hint::cap(
+        return Err(hint::cap_line(
             &format!(
                 "ngspice exited with {} in {} (executable {}; log tail: {})",
                 out.code,
@@ -389,26 +390,35 @@ pub fn run_session(dir: &Path, deck_file: &str, log_file: &str, deck: &str) -> R
     let deck_path = dir.join(deck_file).display().to_string();
     let log = match std::fs::read_to_string(&log_path) {
         Err(e) if e.kind() == std::io::ErrorKind::NotFound => {
-            let printed = hint::first_lines(&format!("{}\n{}", out.stdout, out.stderr), 3);
-            return Err(hint::not_the_tool(
-                "ngspice",
-                &hint::exe("ngspice"),
-                &format!("exited 0 but wrote no ngspice log {}", log_path.display()),
-                &format!("It printed: {printed}"),
-            ));
+            return Err(wrote_no_log(&hint::exe("ngspice"), &log_path, &format!("{}\n{}", out.stdout, out.stderr)));
         }
         _ => read_log(&log_path, &deck_path)?,
     };
     if !is_ngspice_log(&log) {
-        return Err(hint::not_the_tool(
-            "ngspice",
-            &hint::exe("ngspice"),
-            &format!("wrote a log {} with no line of ngspice's own in it (no 'Circuit:' line, no 'ngspice-NN done' line)", log_path.display()),
-            &format!("Its log begins: {}", hint::first_lines(&log, 3)),
-        ));
+        return Err(not_its_log(&hint::exe("ngspice"), &log_path, &log));
     }
-    check_log(&log, deck, &deck_path).map_err(|e| hint::cap(&e, hint::MAX_LINE))?;
+    check_log(&log, deck, &deck_path).map_err(|e| hint::cap_line(&e, hint::MAX_LINE))?;
     Ok(log)
+}
+
+/// The error for the executable `exe` that exited 0 but wrote no log
+/// `log_path`, having printed `output` (its standard output and error):
+/// named with the hint, the log's path after the fixed words, then the first
+/// lines it printed.
+fn wrote_no_log(exe: &str, log_path: &Path, output: &str) -> String {
+    use crate::tools::hint;
+    let what = format!("exited 0 but wrote no ngspice log {}", log_path.display());
+    hint::not_the_tool("ngspice", exe, &what, &format!("It printed: {}", hint::first_lines(output, 3)))
+}
+
+/// The error for the executable `exe` whose log `log_path` (text `log`)
+/// holds no line of ngspice's own: named with the hint, what was looked for
+/// before the log's path (so that a long path cannot push it out of a cut),
+/// then the log's first lines.
+fn not_its_log(exe: &str, log_path: &Path, log: &str) -> String {
+    use crate::tools::hint;
+    let what = format!("wrote a log with no line of ngspice's own in it (no 'Circuit:' line, no 'ngspice-NN done' line): {}", log_path.display());
+    hint::not_the_tool("ngspice", exe, &what, &format!("Its log begins: {}", hint::first_lines(log, 3)))
 }
 
 /// True when `log` holds a line only ngspice writes into a batch log: the

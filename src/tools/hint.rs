@@ -2,8 +2,12 @@
 //! and its executable named with a hint ("is it ngspice?"), the first lines of
 //! what it wrote, every piece cut to a stated length, and the summary of a
 //! pool's failed jobs (one job in full, the count of those that failed the
-//! same way, a few that failed otherwise, where the logs are). Pure functions
-//! over text but [`exe`], which looks the executable up.
+//! same way, a few that failed otherwise, where the logs are). A message too
+//! long for its limit loses the middles of its long paths first
+//! ([`shorten_paths`]) and only then text, so that the length of a path (the
+//! executable, a log, the run folder) never pushes the tool's name and its
+//! hint out of the cut ([`cap_line`], [`cap_job`]). Pure functions over text
+//! but [`exe`], which looks the executable up.
 
 /// The longest excerpt of a tool's output a message quotes, characters.
 pub const EXCERPT_CHARS: usize = 400;
@@ -17,6 +21,10 @@ pub const JOB_CHARS: usize = 700;
 
 /// The longest error line Eclat prints for a failed pool or tool, characters.
 pub const MAX_LINE: usize = 2000;
+
+/// The length, characters, a cut shortens each longer path of a message to
+/// (see [`shorten_paths`]).
+pub const PATH_CHARS: usize = 80;
 
 /// `s` cut to at most `n` characters (on a character boundary), with the
 /// count of characters left out when it was cut.
@@ -48,6 +56,82 @@ pub fn cap_middle(s: &str, n: usize) -> String {
     format!("{h} ... ({} characters left out) ... {t}", count - head - tail)
 }
 
+/// `p` (a path) cut to at most `n` characters by leaving out its middle:
+/// its start and its end (the file name) stay, with the count of characters
+/// left out between them. A note longer than `n` leaves only the note.
+pub fn shorten_path(p: &str, n: usize) -> String {
+    let count = p.chars().count();
+    if count <= n {
+        return p.to_string();
+    }
+    let note_len = "...( characters left out)...".len() + count.to_string().len();
+    let keep = n.saturating_sub(note_len);
+    let (head, tail) = (keep / 2, keep - keep / 2);
+    let h: String = p.chars().take(head).collect();
+    let t: String = p.chars().skip(count - tail).collect();
+    format!("{h}...({} characters left out)...{t}", count - head - tail)
+}
+
+/// `s` with each word (a run of non-blank characters) that holds a '/' and
+/// is longer than [`PATH_CHARS`] cut to [`PATH_CHARS`] by [`shorten_path`];
+/// the other words and the blanks between them stay as they are. A path cut
+/// once is not cut again (each word of it is shorter than [`PATH_CHARS`]).
+pub fn shorten_paths(s: &str) -> String {
+    let mut out = String::with_capacity(s.len());
+    let mut word = String::new();
+    let flush = |word: &mut String, out: &mut String| {
+        if word.contains('/') && word.chars().count() > PATH_CHARS {
+            out.push_str(&shorten_path(word, PATH_CHARS));
+        } else {
+            out.push_str(word);
+        }
+        word.clear();
+    };
+    for c in s.chars() {
+        if c.is_whitespace() {
+            flush(&mut word, &mut out);
+            out.push(c);
+        } else {
+            word.push(c);
+        }
+    }
+    flush(&mut word, &mut out);
+    out
+}
+
+/// `s` cut to at most `n` characters, paths first: a text that fits stays
+/// as it is; a longer one has its long paths shortened ([`shorten_paths`])
+/// and then, if it is still too long, its end cut ([`cap`]). What comes
+/// before the paths (the tool's name, its hint) is never what a long path
+/// pushes out.
+pub fn cap_line(s: &str, n: usize) -> String {
+    if s.chars().count() <= n {
+        return s.to_string();
+    }
+    cap(&shorten_paths(s), n)
+}
+
+/// True when `s` holds a tool's hint as [`not_the_tool`] writes it (`is it
+/// <tool>?` for a tool of [`crate::tools::TOOLS`]).
+pub fn holds_hint(s: &str) -> bool {
+    crate::tools::TOOLS.iter().any(|t| s.contains(&format!("is it {t}?")))
+}
+
+/// One job's message `s` cut to at most `n` characters for a pool's summary,
+/// paths first: a message that fits stays as it is; a longer one has its
+/// long paths shortened ([`shorten_paths`]); if it is still too long, one
+/// with a tool's hint ([`holds_hint`]) keeps its head (the job, the tool, the
+/// hint, then the first lines the tool wrote) and loses its end ([`cap`]),
+/// and any other keeps its head and its end (the last lines of a log) and
+/// loses its middle ([`cap_middle`]).
+pub fn cap_job(s: &str, n: usize) -> String {
+    if s.chars().count() <= n {
+        return s.to_string();
+    }
+    let short = shorten_paths(s);
+    if holds_hint(&short) { cap(&short, n) } else { cap_middle(&short, n) }
+}
+
 /// The first `lines` non-blank lines of `text`, each cut to [`LINE_CHARS`],
 /// joined by " | " and cut to [`EXCERPT_CHARS`]; "(nothing)" for a text with
 /// no such line.
@@ -67,11 +151,13 @@ pub fn exe(tool: &str) -> String {
 }
 
 /// The message for a tool whose output is not its own: `<tool> (<exe>): is
-/// it <tool>? It <what>. <shown>` (what it wrote, as the caller gives it).
-/// The hint comes right after the executable, so that a summary that leaves
-/// out the middle of a long message keeps it.
+/// it <tool>? It <what>. <shown>` (what it wrote, as the caller gives it;
+/// `what` gives its fixed words before any path), cut to [`MAX_LINE`] by
+/// [`cap_line`]. The executable is the only path before the hint, and a cut
+/// shortens it before it cuts text, so the hint and the start of what the
+/// tool wrote stay whatever the length of the paths.
 pub fn not_the_tool(tool: &str, exe: &str, what: &str, shown: &str) -> String {
-    cap(&format!("{tool} ({exe}): is it {tool}? It {what}. {shown}"), MAX_LINE)
+    cap_line(&format!("{tool} ({exe}): is it {tool}? It {what}. {shown}"), MAX_LINE)
 }
 
 /// The words that give a failure its shape: from the first tool name in
@@ -122,28 +208,32 @@ pub const OTHER_WAYS_NAMED: usize = 3;
 
 /// One line for a pool under `stage` whose `failed` jobs (in task order)
 /// failed among `n`: the first failed job with its message cut to
-/// [`JOB_CHARS`] (its middle left out), the count of the other jobs that failed the same way (the
-/// same [`failure_shape`]), up to [`OTHER_WAYS_NAMED`] jobs that failed
-/// another way (each cut shorter) and the count of the rest, and where the
-/// jobs' files are (`logs`); the whole cut to [`MAX_LINE`].
+/// [`JOB_CHARS`] by [`cap_job`], the count of the other jobs that failed the
+/// same way (the same [`failure_shape`]), up to [`OTHER_WAYS_NAMED`] jobs that
+/// failed another way (each cut to half as much) and the count of the rest,
+/// and where the jobs' files are (`logs`, its paths shortened when the line
+/// is too long); the whole cut to [`MAX_LINE`] by [`cap_line`].
 pub fn pool_summary(stage: &str, n: usize, failed: &[Failed], logs: &str) -> String {
     let Some(first) = failed.first() else {
         return format!("[{stage}] no job failed");
     };
     let shape = failure_shape(&first.message);
-    let mut s = format!("{} of {n} {stage} jobs failed; job {} ({}): {}", failed.len(), first.index, first.label, cap_middle(&first.message, JOB_CHARS));
+    let mut s = format!("{} of {n} {stage} jobs failed; job {} ({}): {}", failed.len(), first.index, first.label, cap_job(&first.message, JOB_CHARS));
     let (same, other): (Vec<&Failed>, Vec<&Failed>) = failed[1..].iter().partition(|f| failure_shape(&f.message) == shape);
     if !same.is_empty() {
         s.push_str(&format!("; and {} other job{} failed the same way", same.len(), if same.len() == 1 { "" } else { "s" }));
     }
     for f in other.iter().take(OTHER_WAYS_NAMED) {
-        s.push_str(&format!("; job {} ({}) failed another way: {}", f.index, f.label, cap_middle(&f.message, JOB_CHARS / 2)));
+        s.push_str(&format!("; job {} ({}) failed another way: {}", f.index, f.label, cap_job(&f.message, JOB_CHARS / 2)));
     }
     if other.len() > OTHER_WAYS_NAMED {
         s.push_str(&format!("; and {} more jobs failed in other ways", other.len() - OTHER_WAYS_NAMED));
     }
-    let tail = format!("; their files and logs are in {logs}");
-    format!("{}{tail}", cap(&s, MAX_LINE.saturating_sub(tail.chars().count())))
+    let mut tail = format!("; their files and logs are in {logs}");
+    if s.chars().count() + tail.chars().count() > MAX_LINE {
+        tail = shorten_paths(&tail);
+    }
+    format!("{}{tail}", cap_line(&s, MAX_LINE.saturating_sub(tail.chars().count())))
 }
 
 /// The error for a tool run whose output (`stdout` and `stderr`) holds no
@@ -156,8 +246,16 @@ pub fn unless_own(tool: &str, stdout: &str, stderr: &str, missing: &str, own: im
     if all.lines().any(|l| own(l)) {
         return None;
     }
-    Some(not_the_tool(tool, &exe(tool), &format!("printed {missing}"), &format!("It printed: {}", first_lines(&all, 3))))
+    Some(not_own(tool, &exe(tool), &all, missing))
 }
 
+/// The error of [`unless_own`] for `tool` run from `exe` that printed `all`
+/// (its standard output and error) with no line of its own.
+pub(crate) fn not_own(tool: &str, exe: &str, all: &str, missing: &str) -> String {
+    not_the_tool(tool, exe, &format!("printed {missing}"), &format!("It printed: {}", first_lines(all, 3)))
+}
+
+// Its helpers (paths of given lengths, the check that a line keeps a tool's
+// name and hint) serve the unit tests of the modules whose errors carry a hint.
 #[cfg(test)]
-mod tests;
+pub(crate) mod tests;

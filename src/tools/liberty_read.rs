@@ -35,7 +35,7 @@ pub fn sta_reads(liberty: &Path, library: &str, dir: &Path) -> Result<usize, Str
     let out = tools::run("sta", &["-no_init", "-exit", "read_liberty.tcl"], dir)?;
     let own = |l: &str| l.starts_with("ECLAT_LIB_CELLS ") || l.starts_with("Warning") || l.starts_with("Error");
     if let Some(e) = hint::unless_own("sta", &out.stdout, &out.stderr, "no line of the script it ran (no 'ECLAT_LIB_CELLS' line) and no OpenSTA message", own) {
-        return Err(format!("sta reading {}: {e}", liberty.display()));
+        return Err(reading_error("sta", liberty, &e));
     }
     let all = format!("{}\n{}", out.stdout, out.stderr);
     let bad = bad_lines(&all);
@@ -77,7 +77,7 @@ pub fn yosys_reads(liberty: &Path, dir: &Path) -> Result<usize, String> {
     let cmd = format!("read_liberty -lib {}", lib.display());
     let out = tools::run("yosys", &["-p", &cmd], dir)?;
     if let Some(e) = hint::unless_own("yosys", &out.stdout, &out.stderr, "no Yosys banner ('Yosys Open SYnthesis Suite')", |l| l.contains("Yosys Open SYnthesis Suite")) {
-        return Err(format!("yosys reading {}: {e}", liberty.display()));
+        return Err(reading_error("yosys", liberty, &e));
     }
     let all = format!("{}\n{}", out.stdout, out.stderr);
     let bad = bad_lines(&all);
@@ -113,6 +113,13 @@ pub fn yosys_reads(liberty: &Path, dir: &Path) -> Result<usize, String> {
     n.trim()
         .parse::<usize>()
         .map_err(|_| format!("yosys reading {}: bad cell count '{n}'", liberty.display()))
+}
+
+/// The error `e` of `tool` reading `liberty`: `<tool> reading <liberty>: <e>`,
+/// cut to [`hint::MAX_LINE`] by [`hint::cap_line`] (long paths shortened
+/// first, so that the Liberty's path cannot push a hint in `e` out).
+fn reading_error(tool: &str, liberty: &Path, e: &str) -> String {
+    hint::cap_line(&format!("{tool} reading {}: {e}", liberty.display()), hint::MAX_LINE)
 }
 
 #[cfg(test)]

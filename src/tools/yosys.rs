@@ -280,13 +280,7 @@ pub fn map_check(
     let log = format!("{}\n--- stderr ---\n{}", out.stdout, out.stderr);
     let log_path = dir.join("map.log");
     std::fs::write(&log_path, &log).map_err(|e| format!("writing {}: {e}", log_path.display()))?;
-    let ctx = |e: String| {
-        format!(
-            "yosys map {} ({}): {e}",
-            design.display(),
-            log_path.display()
-        )
-    };
+    let ctx = |e: String| map_context(design, &log_path, &e);
     if let Some(e) = crate::tools::hint::unless_own("yosys", &out.stdout, &out.stderr, "no Yosys banner ('Yosys Open SYnthesis Suite')", |l| l.contains("Yosys Open SYnthesis Suite")) {
         return Err(ctx(e));
     }
@@ -319,6 +313,14 @@ pub fn map_check(
         mapped,
         abc_notes: notes,
     })
+}
+
+/// The error `e` of mapping `design` whose log is `log_path`: `yosys map
+/// <design> (<log>): <e>`, cut to [`crate::tools::hint::MAX_LINE`] by
+/// [`crate::tools::hint::cap_line`] (long paths shortened first, so that the
+/// paths cannot push a hint in `e` out).
+fn map_context(design: &Path, log_path: &Path, e: &str) -> String {
+    crate::tools::hint::cap_line(&format!("yosys map {} ({}): {e}", design.display(), log_path.display()), crate::tools::hint::MAX_LINE)
 }
 
 #[cfg(test)]

@@ -283,3 +283,19 @@ Error: &tob_f: no such variable.
     let e = check_log(&log(&format!("{middle}Error: no such device or model name cx\n")), &deck, "d.sp").unwrap_err();
     assert!(e.contains("device cx"), "{e}");
 }
+
+#[test]
+fn ngspice_hints_survive_every_cut_whatever_the_paths() {
+    use crate::tools::hint::tests::{check_every_cut, check_other_way_cut, garbage, path_of, LENGTHS};
+    for n in LENGTHS {
+        let (exe, log, run) = (path_of(n, "fake-ngspice"), path_of(n, "char.log"), path_of(n, "run"));
+        let m = not_its_log(&exe, Path::new(&log), &garbage());
+        let what = "wrote a log with no line of ngspice's own in it (no 'Circuit:' line, no 'ngspice-NN done' line)";
+        check_every_cut(&m, "ngspice", &exe, what, "Its log begins: garbage 0 yyy", &run);
+        check_other_way_cut(&m, "ngspice", &exe, what, &run);
+        let m = wrote_no_log(&exe, Path::new(&log), &garbage());
+        let what = "exited 0 but wrote no ngspice log /tmp/folder-0";
+        check_every_cut(&m, "ngspice", &exe, what, "It printed: garbage 0 yyy", &run);
+        check_other_way_cut(&m, "ngspice", &exe, what, &run);
+    }
+}

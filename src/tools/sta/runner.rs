@@ -50,8 +50,7 @@ pub fn run_script(dir: &Path, name: &str, script: &str) -> Result<String, String
         format!("{}\n--- stderr ---\n{}", out.stdout, out.stderr),
     )
     .map_err(|e| format!("writing {}: {e}", log.display()))?;
-    let hint = crate::tools::hint::MAX_LINE;
-    let ctx = |e: String| crate::tools::hint::cap(&format!("sta {name} ({}): {e}", log.display()), hint);
+    let ctx = |e: String| in_context(name, &log, &e);
     if out.code != 0 {
         let tail: Vec<&str> = out.stdout.lines().rev().take(5).collect();
         let tail: Vec<&str> = tail.into_iter().rev().collect();
@@ -78,6 +77,14 @@ pub fn run_script(dir: &Path, name: &str, script: &str) -> Result<String, String
         )));
     }
     Ok(out.stdout)
+}
+
+/// The error `e` of the script `name` whose log is `log`, as a run prints it:
+/// `sta <name> (<log>): <e>`, cut to [`crate::tools::hint::MAX_LINE`] by
+/// [`crate::tools::hint::cap_line`] (long paths shortened first, so that the
+/// log's path cannot push a hint in `e` out).
+pub fn in_context(name: &str, log: &Path, e: &str) -> String {
+    crate::tools::hint::cap_line(&format!("sta {name} ({}): {e}", log.display()), crate::tools::hint::MAX_LINE)
 }
 
 #[cfg(test)]

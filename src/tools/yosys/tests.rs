@@ -76,3 +76,16 @@ fn map_design_is_found_in_the_template_folder() {
     std::fs::create_dir_all(&empty).unwrap();
     assert!(map_design_in(&empty).is_err(), "a template folder without the design passed");
 }
+
+#[test]
+fn a_maps_hint_survives_the_cut_whatever_the_paths() {
+    use crate::tools::hint::tests::{check_every_cut, garbage, path_of, LENGTHS};
+    let missing = "no Yosys banner ('Yosys Open SYnthesis Suite')";
+    for n in LENGTHS {
+        let exe = path_of(n, "fake-yosys");
+        let e = crate::tools::hint::not_own("yosys", &exe, &garbage(), missing);
+        let m = map_context(Path::new(&path_of(n, "design.v")), Path::new(&path_of(n, "map.log")), &e);
+        assert!(m.starts_with("yosys map /tmp/folder-0"), "{m}");
+        check_every_cut(&m, "yosys", &exe, &format!("printed {missing}"), ". It printed: garbage 0 yyy", &path_of(n, "run"));
+    }
+}

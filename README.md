@@ -68,12 +68,24 @@ arc it lacks) says so at the top of the report and in the console verdict
 (`plain library ...: cannot time the spine: the launch clock path ... needs
 ...`).
 
-A tool whose output is not its own (an ECLAT_<TOOL> that names another
-program, say) is named with its executable and a hint, with the first lines it
-printed: `ngspice (/path/x) exited 0 but wrote no ngspice log ...: is it
-ngspice?`; a pool whose jobs failed gives one job's message, the count of the
-others that failed the same way, a few that failed another way and the folders
-their logs are in. Error lines are cut to 2000 characters.
+A tool whose output is not its own (an ECLAT_<TOOL> that names another program,
+say) is named with its executable and a hint, with the first lines it printed:
+`ngspice (/path/x): is it ngspice? It exited 0 but wrote no ngspice log ...`; a
+pool whose jobs failed gives one job's message (cut to 700 characters), the
+count of the others that failed the same way, a few that failed another way
+(each cut to 350) and the folders their logs are in. Such a message is cut to
+2000 characters, with what the OpenSTA runner, the Liberty reads and the Yosys
+map put before it, and so is a pool's summary (Magic's and Netgen's go into the
+LVS verdict, which gives the reason of each failing cell and is not cut). A cut
+first shortens each path longer than 80 characters (the executable, a log, the
+run folder) to 80 by leaving out its middle, keeping its start and its file
+name, and only then cuts text: the end of a line, and of a pool's job with a
+hint; the middle of any other job. So the tool's name, its hint and the start
+of what it printed stay whatever the length of the paths, in such a message and
+in the first job of a pool's summary; a job that failed another way keeps the
+name and the hint where the line's 2000 characters reach it (unit tests with
+paths of 40, 500 and 3000 characters through each cut, for ngspice, Magic,
+Netgen, OpenSTA and Yosys; issue 29).
 
 The run folder: a run first writes RUN-INCOMPLETE (command, commit, start time,
 process) into its folder and removes the previous run's outputs; each output is
@@ -480,8 +492,15 @@ judges it.
   patch does not apply or build, or its run ends without the gate rows it
   names.
 
-CI runs them as stages of their own (tests, mutants, planted faults, main job,
-list of unmet figures) and prints each stage's wall time.
+- The case of issue 29 (tests/fixtures/c-clone-path, a file from elsewhere):
+  its run.sh clones the committed HEAD into a folder under /tmp whose path is
+  about 60 characters long and runs the tool test
+  `an_ngspice_that_writes_a_log_of_garbage_is_named_with_a_hint` there; it
+  exits 0 only when that test passes.
+
+CI runs them as stages of their own (tests, the clone-path case, mutants,
+planted faults, main job, list of unmet figures) and prints each stage's wall
+time.
 
 ## Results
 
