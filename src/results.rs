@@ -116,9 +116,10 @@ pub struct RunResult {
     /// Stages and gates the run was not asked to run (`--no-path`, `--cells`,
     /// `--kinds`), one line each; a run with any is partial.
     pub not_run: Vec<String>,
-    /// ABC's warnings in the Yosys mapping check, as Yosys printed them;
+    /// ABC's warnings in the Yosys mapping check, as Yosys printed them, for
+    /// each library mapped (library name, warnings; in the order mapped);
     /// None when the check did not run.
-    pub abc_warnings: Option<Vec<String>>,
+    pub abc_warnings: Option<Vec<(String, Vec<String>)>>,
     /// The step check of each netlist kind run.
     #[serde(default)]
     pub step_checks: Vec<StepCheck>,

@@ -55,7 +55,7 @@ pub fn not_built() -> Vec<Unmet> {
             "not met since issue 20 (edges after a real opposite edge double each combinational point's transient; pre-driven path ports; new tool tests): at 270c094 pinned to 2 cores (taskset -c 0,1, beside a 6-worker main job for its first 30 minutes) the stages before the main job took 2187 s (build 64 s, tests 838 s, mutants 168 s, planted faults 1117 s), and the CI spec's main job costs 4440 s of CPU (773 s wall on 6 workers): more than 60 minutes in all. 2746 s at e00322a, before issue 20. Issue 21 (tunings made once, the step check within a 25% budget, 45 minutes on 2 cores) is the work that meets it",
         ),
         row("model", "playback in ngspice of any model that neither OpenSTA nor Yosys reads", nb),
-        row("check", "Yosys (ABC) mapping of logic written as expressions onto Eclat's library", "not built: ABC refuses a library with fewer than three combinational cell classes and the sample has two (a2bb2o_1, clkbuf_4); the Yosys check maps the registers of templates/yosys/small_cells.v with dfflibmap and a design that instantiates a2bb2o_1 and clkbuf_4"),
+        row("check", "Yosys (ABC) mapping of logic written as expressions onto Eclat's library", "not built: ABC refuses a library with fewer than three combinational cell classes and the sample has two (a2bb2o_1, clkbuf_4); the Yosys check maps onto each Liberty the run writes a design written from that library's cells (src/tools/yosys/design.rs): registers for dfflibmap and its combinational cells instantiated"),
     ]
 }
 

@@ -85,8 +85,8 @@ pub fn kit_compare(inp: &KindInputs, kind: &str, input: InputMode, gated: bool, 
 /// Finishes one comparison from its sessions' results: characterized.json and
 /// the kit comparison in its folder, and, when it times the spine, its Liberty
 /// (every arc, unjudged; checked and read back by the writer's checks). Gives
-/// the Liberty's path when written.
-pub fn finish(inp: &KindInputs, c: &Comparison, ch: &Characterized, write_lib: bool, res: &mut RunResult) -> Result<Option<PathBuf>, String> {
+/// the library's name and the Liberty's path when written.
+pub fn finish(inp: &KindInputs, c: &Comparison, ch: &Characterized, write_lib: bool, res: &mut RunResult) -> Result<Option<(String, PathBuf)>, String> {
     let t = StageTimer::start(&format!("comparison {}: kit medians", c.label()));
     let dir = c.dir(inp.out);
     std::fs::create_dir_all(&dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
@@ -100,7 +100,7 @@ pub fn finish(inp: &KindInputs, c: &Comparison, ch: &Characterized, write_lib: b
             "comparison library {name} ({}): written with every arc, not gated, for the spine's timing beside the gated library",
             c.label()
         ));
-        Some(path)
+        Some((name, path))
     } else {
         None
     };

@@ -385,16 +385,18 @@ fn run_stages(opts: &RunOptions, out: &Path, res: &mut RunResult) -> Result<(), 
         res.libraries.push(lr);
     }
     let mut ramp_lib: Vec<(String, PathBuf)> = Vec::new();
+    let mut comp_libs: Vec<(String, PathBuf)> = Vec::new();
     for ((c, ci), outs) in comps.iter().zip(&comp_inputs).zip(by_comp) {
         let ch = crate::sim::characterize::assemble(outs)?;
-        if let Some(p) = compare::finish(ci, c, &ch, compare::times_spine(spec, c), res)? {
-            ramp_lib.push((format!("eclat {}", c.label()), p));
+        if let Some((name, p)) = compare::finish(ci, c, &ch, compare::times_spine(spec, c), res)? {
+            ramp_lib.push((format!("eclat {}", c.label()), p.clone()));
+            comp_libs.push((name, p));
         }
     }
 
     if let Some(sp) = spine {
         let lib = default_library(spec, res)?;
-        yosys_stage(&lib, out, res)?;
+        yosys_stage(&written_liberties(&res.libraries, &comp_libs), out, res)?;
         let run = path_run.ok_or("the path run did not run")?;
         let pr = path_stage::time_spine(spec, &kit_path, &lib, &ramp_lib, sp, &run, res)?;
         res.path = Some(pr);
@@ -442,22 +444,49 @@ fn default_library(spec: &Spec, res: &RunResult) -> Result<crate::results::Libra
         })
 }
 
-/// Yosys maps the mapping design (templates/yosys/) onto the default kind's
-/// library; ABC's warnings are kept for the report.
-fn yosys_stage(lib: &crate::results::LibraryResult, out: &Path, res: &mut RunResult) -> Result<(), String> {
-    let t = StageTimer::start("Yosys maps a small design with Eclat's Liberty");
-    let design = crate::tools::yosys::map_design()?;
-    let top = crate::tools::yosys::MAP_DESIGN_TOP;
-    let m = crate::tools::yosys::map_check(&lib.liberty, &design, top, &out.join("yosys_map"))?;
-    res.checks.push(format!(
-        "Yosys maps {} (templates/{}) with {} to library cells only: {:?}",
-        top,
-        crate::tools::yosys::MAP_DESIGN,
-        lib.library,
-        m.cells
-    ));
-    res.abc_warnings = Some(m.abc_notes.iter().map(|w| provenance::portable(w)).collect());
+/// Every Liberty the run wrote, as (library name, file): the gated library of
+/// each netlist kind that wrote one (a kind whose every cell was left out
+/// wrote none), then the comparison libraries, in that order.
+fn written_liberties(libraries: &[crate::results::LibraryResult], comparison: &[(String, PathBuf)]) -> Vec<(String, PathBuf)> {
+    let gated = libraries.iter().filter(|l| l.not_written.is_none()).map(|l| (l.library.clone(), l.liberty.clone()));
+    gated.chain(comparison.iter().cloned()).collect()
+}
+
+/// Yosys maps onto each written Liberty (`libraries`, as (library name,
+/// file)) the design written from its cells, in `out/yosys_map/LIBRARY`; ABC's
+/// warnings are kept for the report, by library. Every library is mapped even
+/// when one fails; then the error names each library that failed. An empty
+/// list, or a library name given twice, is an error.
+pub fn yosys_stage(libraries: &[(String, PathBuf)], out: &Path, res: &mut RunResult) -> Result<(), String> {
+    let t = StageTimer::start("Yosys maps a small design with each Liberty the run wrote");
+    if libraries.is_empty() {
+        return Err("Yosys mapping check: the run wrote no Liberty to map".into());
+    }
+    let mut failed = Vec::new();
+    let mut warnings = Vec::new();
+    for (k, (name, liberty)) in libraries.iter().enumerate() {
+        if libraries[..k].iter().any(|(n, _)| n == name) {
+            return Err(format!("Yosys mapping check: library {name} given twice"));
+        }
+        let dir = out.join("yosys_map").join(name);
+        match crate::tools::yosys::map_library(liberty, &dir) {
+            Ok(m) => {
+                res.checks.push(format!(
+                    "Yosys maps {} (yosys_map/{name}/{}.v, written from the library's cells) with {name} to library cells only: {:?}",
+                    crate::tools::yosys::design::TOP,
+                    crate::tools::yosys::design::TOP,
+                    m.cells
+                ));
+                warnings.push((name.clone(), m.abc_notes.iter().map(|w| provenance::portable(w)).collect()));
+            }
+            Err(e) => failed.push(format!("{name}: {e}")),
+        }
+    }
+    res.abc_warnings = Some(warnings);
     t.end(res);
+    if !failed.is_empty() {
+        return Err(format!("Yosys mapping check failed for {} of {} libraries: {}", failed.len(), libraries.len(), failed.join("; ")));
+    }
     Ok(())
 }
 

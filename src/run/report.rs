@@ -80,16 +80,24 @@ fn timing_coverage(lib: &LibraryResult) -> String {
 /// What the SDF arrival check checks.
 pub const SDF_ROUND_TRIP: &str = "The SDF arrival check (gate sdf_arrival) compares OpenSTA, reading an SDF written from this same ngspice run, with that run: it checks the SDF's writing and reading (a round trip), not the models.";
 
-/// ABC's warnings in the Yosys mapping check, or why there are none.
+/// ABC's warnings in the Yosys mapping check of each library mapped, or why
+/// there are none.
 fn abc_warnings(res: &RunResult) -> String {
     let mut s = String::from("## Yosys mapping check: ABC's warnings\n\n");
     match &res.abc_warnings {
         None => s.push_str("The Yosys mapping check did not run in this run.\n\n"),
-        Some(w) if w.is_empty() => s.push_str("The mapping log (yosys_map/map.log) holds no ABC warning.\n\n"),
-        Some(w) => {
-            s.push_str("Kept from the mapping log (yosys_map/map.log) as printed, with the machine's folders written as $TMPDIR, $PDK_ROOT or relative to the repository; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):\n\n");
-            for l in w {
-                let _ = writeln!(s, "- {l}");
+        Some(libs) if libs.is_empty() => s.push_str("The Yosys mapping check mapped no library in this run.\n\n"),
+        Some(libs) => {
+            s.push_str("Kept from each library's mapping log (yosys_map/LIBRARY/map.log) as printed, with the machine's folders written as $TMPDIR, $PDK_ROOT or relative to the repository; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):\n\n");
+            for (lib, w) in libs {
+                if w.is_empty() {
+                    let _ = writeln!(s, "- {lib} (yosys_map/{lib}/map.log): no ABC warning");
+                    continue;
+                }
+                let _ = writeln!(s, "- {lib} (yosys_map/{lib}/map.log):");
+                for l in w {
+                    let _ = writeln!(s, "  - {l}");
+                }
             }
             s.push('\n');
         }

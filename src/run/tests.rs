@@ -348,3 +348,22 @@ fn the_path_stages_refuse_a_default_library_not_written() {
     res.libraries[0].not_written = None;
     assert!(default_library(&spec, &res).is_ok());
 }
+
+#[test]
+fn every_written_liberty_goes_to_the_mapping_stage() {
+    let why = "the select step left out every cell the run characterized";
+    let comp = vec![("eclat_hd_extracted_ramp_tt".to_string(), PathBuf::from("runs/x/comparison/extracted_ramp/eclat_hd_extracted_ramp_tt.lib"))];
+    let names = |libs: Vec<(String, PathBuf)>| libs.into_iter().map(|(n, _)| n).collect::<Vec<_>>();
+    // Both gated libraries, whichever is written first, then the comparison library.
+    let libs = vec![library("extracted", &[], None), library("plain", &[], None)];
+    let got = written_liberties(&libs, &comp);
+    assert_eq!(got[1].1, libs[1].liberty);
+    assert_eq!(names(got), ["eclat_hd_extracted_tt", "eclat_hd_plain_tt", "eclat_hd_extracted_ramp_tt"]);
+    let libs = vec![library("plain", &[], None), library("extracted", &[], None)];
+    assert_eq!(names(written_liberties(&libs, &[])), ["eclat_hd_plain_tt", "eclat_hd_extracted_tt"]);
+    // A kind that wrote no library is not mapped, in either place.
+    let libs = vec![library("extracted", &[], Some(why)), library("plain", &[], None)];
+    assert_eq!(names(written_liberties(&libs, &comp)), ["eclat_hd_plain_tt", "eclat_hd_extracted_ramp_tt"]);
+    let libs = vec![library("extracted", &[], None), library("plain", &[], Some(why))];
+    assert_eq!(names(written_liberties(&libs, &comp)), ["eclat_hd_extracted_tt", "eclat_hd_extracted_ramp_tt"]);
+}

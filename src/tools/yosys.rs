@@ -1,12 +1,16 @@
 //! Yosys mapping check: a design is synthesized, flattened and mapped onto one
 //! Liberty (templates/yosys/map.ys); the check passes only when the mapped
 //! netlist holds at least one cell and only cells of that Liberty.
+//! [`map_library`] maps onto a Liberty the design written from its own cells
+//! ([`design`]).
 //!
 //! Measured with Yosys 0.69 (see the doc of `map_check`): ABC cannot map logic
 //! onto a library whose only combinational cells are a buffer and a2bb2o (ABC
-//! refuses a library with fewer than three cell classes), so with Eclat's
-//! three-cell library a design must instantiate its logic cells; flops written
-//! as `always` blocks are mapped by dfflibmap.
+//! refuses a library with fewer than three cell classes), so the mapping design
+//! instantiates a library's combinational cells; flops written as `always`
+//! blocks are mapped by dfflibmap.
+
+pub mod design;
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
@@ -23,29 +27,6 @@ pub struct MapResult {
     /// Yosys's about ABC ("Warning: ABC: ..." cache fallback lines, accepted
     /// only in an ABC pass that maps nothing); they do not fail the check.
     pub abc_notes: Vec<String>,
-}
-
-/// The design `eclat run` maps onto the default kind's library, under the
-/// template folder: a2bb2o_1 and clkbuf_4 instantiated, registers for dfflibmap.
-pub const MAP_DESIGN: &str = "yosys/small_cells.v";
-
-/// The top module of [`MAP_DESIGN`].
-pub const MAP_DESIGN_TOP: &str = "small_cells";
-
-/// [`MAP_DESIGN`] under the template folder `templates`; a missing file is an
-/// error.
-pub fn map_design_in(templates: &Path) -> Result<PathBuf, String> {
-    let p = templates.join(MAP_DESIGN);
-    if !p.is_file() {
-        return Err(format!("Yosys mapping design {} is missing", p.display()));
-    }
-    Ok(p)
-}
-
-/// [`MAP_DESIGN`] under the template folder in force
-/// ([`crate::template::templates_dir`]: ECLAT_TEMPLATES or templates/).
-pub fn map_design() -> Result<PathBuf, String> {
-    map_design_in(&crate::template::templates_dir())
 }
 
 /// A word for a Yosys script: paths and names with white space, quotes or
@@ -319,6 +300,34 @@ pub fn map_check(
         mapped,
         abc_notes: notes,
     })
+}
+
+/// Maps onto `liberty` the design written from its cells
+/// ([`design::map_design`], saved as `dir/small_cells.v`) with [`map_check`] in
+/// the run folder `dir`. Besides map_check's rules, every cell the design
+/// instantiates must be in the mapped netlist, and when the design holds
+/// registers, the netlist must hold a flop whose ff group gave a register shape. A Liberty the project's
+/// reader cannot read is an error.
+pub fn map_library(liberty: &Path, dir: &Path) -> Result<MapResult, String> {
+    let lib = crate::formats::liberty::read_file(liberty).map_err(|e| e.to_string())?;
+    let d = design::map_design(&lib).map_err(|e| format!("{}: mapping design: {e}", liberty.display()))?;
+    std::fs::create_dir_all(dir).map_err(|e| format!("run folder {}: {e}", dir.display()))?;
+    let design_path = dir.join(format!("{}.v", design::TOP));
+    std::fs::write(&design_path, &d.verilog).map_err(|e| format!("writing {}: {e}", design_path.display()))?;
+    let m = map_check(liberty, &design_path, design::TOP, dir)?;
+    let missing: Vec<&String> = d.instantiated.iter().filter(|c| !m.cells.contains_key(*c)).collect();
+    if !missing.is_empty() {
+        return Err(format!("yosys map {}: cells instantiated but not in the mapped netlist: {missing:?}", design_path.display()));
+    }
+    if !d.shapes.is_empty() && !m.cells.keys().any(|c| d.register_cells.contains(c)) {
+        return Err(format!(
+            "yosys map {}: the registers mapped onto none of the library's flops {:?}: {:?}",
+            design_path.display(),
+            d.register_cells,
+            m.cells
+        ));
+    }
+    Ok(m)
 }
 
 #[cfg(test)]

@@ -90,11 +90,13 @@ fn provenance_names_the_command_commit_and_overrides() {
 #[test]
 fn abc_warnings_are_printed() {
     let spec = Spec::default_spec();
-    let mut res = RunResult { abc_warnings: Some(vec!["ABC: Warning: The network is combinational.".into()]), ..RunResult::default() };
+    let w = vec!["ABC: Warning: The network is combinational.".to_string()];
+    let mut res = RunResult { abc_warnings: Some(vec![("lib_a".into(), w), ("lib_b".into(), vec![])]), ..RunResult::default() };
     let text = markdown(&spec, &res);
-    assert!(text.contains("- ABC: Warning: The network is combinational."), "{text}");
+    assert!(text.contains("- lib_a (yosys_map/lib_a/map.log):\n  - ABC: Warning: The network is combinational.\n"), "{text}");
+    assert!(text.contains("- lib_b (yosys_map/lib_b/map.log): no ABC warning\n"), "{text}");
     res.abc_warnings = Some(vec![]);
-    assert!(markdown(&spec, &res).contains("holds no ABC warning."));
+    assert!(markdown(&spec, &res).contains("The Yosys mapping check mapped no library in this run."));
     res.abc_warnings = None;
     assert!(markdown(&spec, &res).contains("The Yosys mapping check did not run in this run."));
 }

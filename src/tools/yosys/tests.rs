@@ -64,15 +64,3 @@ fn yosys_log_checked() {
     );
     assert!(check_yosys_log(&mapped).is_err());
 }
-
-#[test]
-fn map_design_is_found_in_the_template_folder() {
-    let t = Path::new(env!("CARGO_MANIFEST_DIR")).join("templates");
-    let p = map_design_in(&t).unwrap();
-    assert_eq!(p, t.join("yosys/small_cells.v"));
-    let text = std::fs::read_to_string(&p).unwrap();
-    assert!(text.contains(&format!("module {MAP_DESIGN_TOP} ")), "top module {MAP_DESIGN_TOP} not in {}", p.display());
-    let empty = std::env::temp_dir().join(format!("eclat-yosys-test-{}", std::process::id()));
-    std::fs::create_dir_all(&empty).unwrap();
-    assert!(map_design_in(&empty).is_err(), "a template folder without the design passed");
-}

@@ -68,6 +68,18 @@ arc it lacks) says so at the top of the report and in the console verdict
 (`plain library ...: cannot time the spine: the launch clock path ... needs
 ...`).
 
+Yosys maps a small design onto every Liberty a run writes (each netlist kind's
+gated library and the comparison library that times the spine; not with
+`--no-path`), each in its own folder yosys_map/LIBRARY/: the design is written
+from that library's cells (src/tools/yosys/design.rs), its flops as registers
+for dfflibmap and its other cells instantiated, since Yosys 0.69's ABC refuses
+a library of fewer than three combinational cell classes. An unmapped cell, a
+cell not in the library, a Yosys error or warning (ABC's own warnings, and its
+cache fallback in a pass that maps nothing, are kept in the report instead), or
+a library the design cannot be written from (a cut file, a function that does
+not parse) fails the run, naming each library that failed; the report lists one
+mapping line a library. A kind that wrote no Liberty is not mapped.
+
 A tool whose output is not its own (an ECLAT_<TOOL> that names another
 program, say) is named with its executable and a hint, with the first lines it
 printed: `ngspice (/path/x) exited 0 but wrote no ngspice log ...: is it
@@ -146,7 +158,7 @@ lists every such override in force and the command as it was run.
 | src/spec.rs | the specification, checked on reading (each error names its field) | spec/eclat.toml |
 | src/formats/ | readers and writers side by side | liberty/ (syntax, reader, writer, lookup, units, function strings, round-trip compare), lef, netlist, spef, sdf, sdc, verilog |
 | src/sim/ | everything that writes or runs an ngspice deck | ngspice (runner, result reader, log check: every session's log is read and a warning or error line in it, a timestep failure, an empty or cut log fails the session, naming the deck and the source; a failed measurement goes to the result reader), pool (worker pool, longest first, progress), cost (expected session lengths), models (the run's cut-down model include), netlists (a kind's simulation netlists: extraction and LVS, or the kit subcircuit), characterize (templates/spice/char_*.sp), verify (the independent direct runs, templates/spice/verify_*.sp; it shares no code with characterize), pathsim (templates/spice/path.sp) |
-| src/tools/ | the other tools | magic (extraction, templates/magic/), netgen (LVS and its verdict over cells, templates/netgen/), sta/ (OpenSTA runs, report_checks reader, message check, CRPR, templates/tcl/), yosys (mapping check, templates/yosys/), liberty_read (OpenSTA and Yosys read a Liberty), tool lookup |
+| src/tools/ | the other tools | magic (extraction, templates/magic/), netgen (LVS and its verdict over cells, templates/netgen/), sta/ (OpenSTA runs, report_checks reader, message check, CRPR, templates/tcl/), yosys (mapping check, templates/yosys/; design, the mapping design written from a library's cells), liberty_read (OpenSTA and Yosys read a Liberty), tool lookup |
 | src/judge/ | every comparison and verdict | stats, gate, unseen (direct runs to model predictions, tightness table), select (what is left out), coverage (which paths a library can time), correlate, unmet |
 | src/run/ | the main job | mod (stages in order, the one pool, verdict), cpu (CPU time from /proc), library (one netlist kind, a function a stage), path_stage (the spine), folder (the run folder's mark and atomic writes), provenance, report, publish |
 | src/model.rs, src/path.rs, src/results.rs, src/template.rs | plain data shared by the stages: models, the spine path, what a run found, templates | |

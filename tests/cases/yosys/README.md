@@ -10,8 +10,10 @@ Written by the project for its Yosys and OpenSTA tests.
 - small.v: registers and the a2bb2o-shaped logic written as an expression.
   Yosys 0.69's ABC cannot map it onto eclat_test.lib (ABC refuses a library with
   fewer than three combinational cell classes); it maps onto the kit library.
-- The same design with the a2bb2o and clkbuf_4 cells instantiated is the one
-  the run maps: templates/yosys/small_cells.v (production code reads no file
-  under tests/). It maps onto eclat_test.lib (flops by dfflibmap, ABC has
-  nothing to map).
+- The design the run maps is written from each library's own cells
+  (src/tools/yosys/design.rs; production code reads no file under tests/):
+  for eclat_test.lib, a2bb2o_1 and clkbuf_4 instantiated between registers.
+  It maps onto eclat_test.lib (flops by dfflibmap, ABC has nothing to map).
+  tests/yosys.rs also cuts eclat_test.lib to dfxtp_1 and a2bb2o_1 at test
+  time (the cells of the CI run's plain library).
 - small_xor.v: a registered XOR that eclat_test.lib cannot hold.
