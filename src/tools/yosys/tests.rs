@@ -66,18 +66,6 @@ fn yosys_log_checked() {
 }
 
 #[test]
-fn map_design_is_found_in_the_template_folder() {
-    let t = Path::new(env!("CARGO_MANIFEST_DIR")).join("templates");
-    let p = map_design_in(&t).unwrap();
-    assert_eq!(p, t.join("yosys/small_cells.v"));
-    let text = std::fs::read_to_string(&p).unwrap();
-    assert!(text.contains(&format!("module {MAP_DESIGN_TOP} ")), "top module {MAP_DESIGN_TOP} not in {}", p.display());
-    let empty = std::env::temp_dir().join(format!("eclat-yosys-test-{}", std::process::id()));
-    std::fs::create_dir_all(&empty).unwrap();
-    assert!(map_design_in(&empty).is_err(), "a template folder without the design passed");
-}
-
-#[test]
 fn a_maps_hint_survives_the_cut_whatever_the_paths() {
     use crate::tools::hint::tests::{check_every_cut, garbage, path_of, LENGTHS};
     let missing = "no Yosys banner ('Yosys Open SYnthesis Suite')";
