@@ -277,7 +277,34 @@ pub fn run_counts(kind: &str, ch: &Characterized, fine: &Characterized) -> Resul
     Ok(out)
 }
 
-/// Step check stage of a kind (see [`crate::judge::step`]): the
+/// The step check's comparison of a kind (see [`crate::judge::step`]), on
+/// plain data: the characterization runs and pin capacitances at the rule's
+/// step (`ch`) against those at the finer step (`ch_fine`), and the direct
+/// runs at unseen points at the rule's step (`direct`) against the finer
+/// step's (`direct_fine`), each value held to the bound of `sc`. Returns the
+/// gate rows (step_convergence for each table and pin capacitance, then
+/// step_convergence_direct for each arc's direct runs) and the groups they
+/// judge, in the same order. A run, pin or point on one side only is an error.
+pub fn step_rows(
+    kind: &str,
+    sc: &crate::spec::StepCheckSpec,
+    ch: &Characterized,
+    direct: &DirectRuns,
+    ch_fine: &Characterized,
+    direct_fine: &DirectRuns,
+) -> Result<(Vec<GateRow>, Vec<crate::judge::step::GroupChange>), String> {
+    use crate::judge::step::{self, Bound};
+    let table = Bound { rel: sc.table_rel, abs: sc.table_abs_ns };
+    let mut groups = step::compare_runs(kind, &ch.runs, &ch_fine.runs, table)?;
+    groups.extend(step::compare_caps(kind, &ch.caps, &ch_fine.caps, sc.table_rel)?);
+    let direct_groups = step::compare_direct(kind, &direct.points, &direct_fine.points, Bound { rel: sc.direct_rel, abs: sc.direct_abs_ns })?;
+    let mut rows: Vec<GateRow> = groups.iter().map(|g| step::gate_row(gate::Gate::StepConvergence, g)).collect();
+    rows.extend(direct_groups.iter().map(|g| step::gate_row(gate::Gate::StepConvergenceDirect, g)));
+    groups.extend(direct_groups);
+    Ok((rows, groups))
+}
+
+/// Step check stage of a kind (see [`step_rows`]): the
 /// characterization tables and pin capacitances (`ch`) and the direct runs at
 /// unseen points (`direct`) at the rule's step, against the same sessions at
 /// the finer step (`ch_fine`, `direct_fine`, written to
@@ -286,19 +313,12 @@ pub fn run_counts(kind: &str, ch: &Characterized, fine: &Characterized) -> Resul
 /// written files' rows (a miss fails the run), for every run compared, written
 /// or left out; the groups and run counts go to the report.
 pub fn step_check(inp: &KindInputs, kind: &str, ch: &Characterized, direct: &DirectRuns, ch_fine: &Characterized, direct_fine: &DirectRuns, res: &mut RunResult) -> Result<(), String> {
-    use crate::judge::step::{self, Bound};
     let t = StageTimer::start(&format!("{kind}: step check (compare)"));
     let dir = inp.out.join(kind);
     std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
     super::write_json(&dir.join("characterized_step_check.json"), ch_fine)?;
-    let sc = &inp.spec.sample.step_check;
-    let mut groups = step::compare_runs(kind, &ch.runs, &ch_fine.runs, Bound { rel: sc.table_rel, abs: sc.table_abs_ns })?;
-    groups.extend(step::compare_caps(kind, &ch.caps, &ch_fine.caps, sc.table_rel)?);
-    let direct_groups = step::compare_direct(kind, &direct.points, &direct_fine.points, Bound { rel: sc.direct_rel, abs: sc.direct_abs_ns })?;
-    let mut rows: Vec<GateRow> = groups.iter().map(|g| step::gate_row(gate::Gate::StepConvergence, g)).collect();
-    rows.extend(direct_groups.iter().map(|g| step::gate_row(gate::Gate::StepConvergenceDirect, g)));
+    let (rows, groups) = step_rows(kind, &inp.spec.sample.step_check, ch, direct, ch_fine, direct_fine)?;
     record_rows(res, Judged::Written, rows);
-    groups.extend(direct_groups);
     let counts = run_counts(kind, ch, ch_fine)?;
     res.step_checks.push(crate::results::StepCheck { kind: kind.to_string(), counts, groups });
     t.end(res);

@@ -17,6 +17,39 @@ use std::path::Path;
 
 
 
+/// The library name the comparisons with the kit's Liberty carry.
+pub const KIT: &str = "kit";
+
+/// The library name the comparisons with Eclat's written library of the
+/// run's default kind carry: the one library the timed_path gate judges (the
+/// comparison libraries carry "eclat KIND, MODE input").
+pub const GATED: &str = "eclat";
+
+/// The path delays and edges at capture D the timed_path gate judges, in the
+/// order of its rows.
+const TIMED: [(&str, Edge); 4] = [("max", Edge::Rise), ("max", Edge::Fall), ("min", Edge::Rise), ("min", Edge::Fall)];
+
+/// The timed_path gate rows from the comparisons of every timed library
+/// (`compares`: the kit's, Eclat's written library's and the comparison
+/// libraries'): one row for each of max and min and each edge at capture D
+/// (`d_pin`), made from the comparison of Eclat's written library ([`GATED`])
+/// alone, OpenSTA's arrival against ngspice's, held to `limit`. A path delay
+/// and edge with no comparison of that library, or with more than one, is an
+/// error naming it, never a pass.
+pub fn timed_path_rows(compares: &[PathCompare], d_pin: &str, limit: f64) -> Result<Vec<gate::GateRow>, String> {
+    let mut rows = Vec::new();
+    for (delay, edge) in TIMED {
+        let item = format!("{delay} {} at {d_pin}", edge.word());
+        let mut found = compares.iter().filter(|c| c.library == GATED && c.path_delay == delay && c.end_edge == edge);
+        let c = found.next().ok_or_else(|| format!("timed path {item}: no comparison of Eclat's library ({GATED})"))?;
+        if found.next().is_some() {
+            return Err(format!("timed path {item}: more than one comparison of Eclat's library ({GATED})"));
+        }
+        rows.push(gate::timed_path(&item, c.sta_arrival, c.spice_arrival, limit)?);
+    }
+    Ok(rows)
+}
+
 fn points(p: &[crate::tools::sta::StaPoint]) -> Vec<PathPoint> {
     p.iter().map(|s| PathPoint { pin: s.pin.clone(), edge: s.edge, arrival: s.arrival, slew: s.slew }).collect()
 }
@@ -190,18 +223,15 @@ pub fn time_spine(
 
     let t = StageTimer::start("path: correlate and gate");
     let mut compares = Vec::new();
-    let mut timed: Vec<(&str, &StaTiming)> = vec![("kit", &kit_t), ("eclat", &ecl_t)];
+    let mut timed: Vec<(&str, &StaTiming)> = vec![(KIT, &kit_t), (GATED, &ecl_t)];
     timed.extend(other_t.iter().map(|(n, t)| (*n, t)));
     for (name, timing) in timed {
         for p in &timing.paths {
             compares.push(compare_one(name, p, timing.capture_clock(), run, &d_pin, &common)?);
         }
     }
-    for c in compares.iter().filter(|c| c.library == "eclat") {
-        let item = format!("{} {} at {d_pin}", c.path_delay, c.end_edge.word());
-        let row = gate::timed_path(&item, c.sta_arrival, c.spice_arrival, spec.limits.timed_path)?;
-        res.gates.push(JudgedRow { judged: Judged::Written, row });
-    }
+    let rows = timed_path_rows(&compares, &d_pin, spec.limits.timed_path)?;
+    res.gates.extend(rows.into_iter().map(|row| JudgedRow { judged: Judged::Written, row }));
     let mut spice_arrival = Vec::new();
     let mut sdf_list = Vec::new();
     for e in [Edge::Rise, Edge::Fall] {

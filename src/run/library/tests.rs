@@ -1,6 +1,8 @@
 //! Unit tests of src/run/library.rs: the read-back of written pins with their
-//! gate rows, and the tightness row check. The library is the made-up test
-//! library of src/formats/liberty/test_data.rs, written and read back.
+//! gate rows, the tightness row check, the step check's run counts, and which
+//! results reach the step check's gate rows (a change planted at one step
+//! alone). The library is the made-up test library of
+//! src/formats/liberty/test_data.rs, written and read back.
 
 use super::*;
 use crate::formats::liberty::test_data;
@@ -198,4 +200,209 @@ fn a_kind_whose_every_cell_is_left_out_writes_nothing_and_says_why() {
     // One cell written among cells left out: the library is written.
     assert_eq!(nothing_written(&selection(&["ff"], &[("buf", "buf A capacitance 11.1% > 10%")])), None);
     assert_eq!(nothing_written(&selection(&["ff", "buf"], &[])), None);
+}
+
+// The step check on plain data: which runs reach its gate rows.
+
+use crate::model::{ArcPoint, Edge, SideState, TimingSense};
+use crate::sim::verify::VerifyPoint;
+use crate::spec::StepCheckSpec;
+
+/// The bound the README gives: 0.2% or 0.5 ps, for tables and direct runs.
+fn step_spec() -> StepCheckSpec {
+    StepCheckSpec { divide: 4, table_rel: 0.002, table_abs_ns: 0.0005, direct_rel: 0.002, direct_abs_ns: 0.0005, slew_indices: vec![0, 1], load_indices: vec![0, 1] }
+}
+
+fn arc_id(pin: &str) -> ArcId {
+    ArcId { cell: "c".into(), related_pin: pin.into(), pin: "X".into() }
+}
+
+fn side_of(pin: &str, v: u8) -> SideState {
+    [(pin.to_string(), v)].into_iter().collect()
+}
+
+/// A run of the 2 x 2 grid whose tables hold `v` + 0.1 x table + 0.01 x
+/// point.
+fn step_run(pin: &str, side: SideState, v: f64) -> ArcRun {
+    let points = [(0.1, 0.01), (0.1, 0.02), (0.2, 0.01), (0.2, 0.02)]
+        .iter()
+        .enumerate()
+        .map(|(k, &(slew, load))| {
+            let x = v + 0.01 * k as f64;
+            ArcPoint { slew, load, cell_rise: x, cell_fall: x + 0.1, rise_transition: x + 0.2, fall_transition: x + 0.3 }
+        })
+        .collect();
+    ArcRun { arc: arc_id(pin), side, sense: TimingSense::PositiveUnate, points }
+}
+
+/// A direct-run record of `pin`->X: output rise delay `d` after an input rise,
+/// fall delay `d` after an input fall.
+fn record(pin: &str, input_edge: Edge, d: f64) -> VerifyPoint {
+    let out_dir = input_edge;
+    let out = [(out_dir, Some((d, d + 0.05))), (out_dir.flip(), None)].into_iter().collect();
+    VerifyPoint {
+        arc: arc_id(pin),
+        side: side_of(if pin == "A" { "B" } else { "A" }, 1),
+        slew: 0.15,
+        pin_slew: 0.15,
+        tuned_cap: None,
+        load: 0.015,
+        input_edge,
+        out_before: if input_edge == Edge::Rise { 0 } else { 1 },
+        t_in: 1.0,
+        out,
+    }
+}
+
+/// The rule-step results: three runs (A->X at B=0 and B=1, B->X at A=0) on
+/// the whole grid, pins A and B, two direct-run records of each arc.
+fn rule_step() -> (Characterized, DirectRuns) {
+    let mut ch = characterized(&[("combinational", 12, 12)]);
+    ch.runs = vec![step_run("A", side_of("B", 0), 0.3), step_run("A", side_of("B", 1), 0.4), step_run("B", side_of("A", 0), 0.5)];
+    ch.caps = vec![PinCap { cell: "c".into(), pin: "A".into(), rise: 0.0021, fall: 0.0023 }, PinCap { cell: "c".into(), pin: "B".into(), rise: 0.0025, fall: 0.0027 }];
+    let mut direct = DirectRuns::default();
+    for (pin, d) in [("A", 0.35), ("B", 0.45)] {
+        direct.points.insert(arc_id(pin), vec![record(pin, Edge::Rise, d), record(pin, Edge::Fall, d + 0.02)]);
+    }
+    (ch, direct)
+}
+
+/// The finer-step results of [`rule_step`]: each run at two of its four
+/// points, the first and the last (the check runs a fixed subset of the
+/// grid), every time 0.1 ps later and every capacitance 0.05% larger (all
+/// within the bound).
+fn finer_step(ch: &Characterized, direct: &DirectRuns) -> (Characterized, DirectRuns) {
+    let mut fine = characterized(&[("combinational", 6, 6)]);
+    fine.runs = ch.runs.clone();
+    for r in fine.runs.iter_mut() {
+        r.points = vec![r.points[0].clone(), r.points[3].clone()];
+        for p in r.points.iter_mut() {
+            for v in [&mut p.cell_rise, &mut p.cell_fall, &mut p.rise_transition, &mut p.fall_transition] {
+                *v += 0.0001;
+            }
+        }
+    }
+    fine.caps = ch.caps.iter().map(|p| PinCap { rise: p.rise * 1.0005, fall: p.fall * 1.0005, ..p.clone() }).collect();
+    let mut d = direct.clone();
+    for r in d.points.values_mut().flatten() {
+        for (dl, t) in r.out.values_mut().flatten() {
+            *dl += 0.0001;
+            *t += 0.0001;
+        }
+    }
+    (fine, d)
+}
+
+/// The gate and item of each row that misses.
+fn step_misses(rows: &[GateRow]) -> Vec<(Gate, String)> {
+    rows.iter().filter(|r| !r.pass).map(|r| (r.gate, r.item.clone())).collect()
+}
+
+/// A table entry of one arc's run at a point both steps hold: A->X at B=1,
+/// cell_fall at the first point, 5% larger.
+fn plant_table(ch: &mut Characterized, _: &mut DirectRuns) {
+    ch.runs[1].points[0].cell_fall *= 1.05;
+}
+
+/// One pin capacitance: B's fall, 5% larger.
+fn plant_cap(ch: &mut Characterized, _: &mut DirectRuns) {
+    ch.caps[1].fall *= 1.05;
+}
+
+/// One direct-run value: B->X's output fall delay after the input fall, 5%
+/// larger.
+fn plant_direct(_: &mut Characterized, d: &mut DirectRuns) {
+    let r = &mut d.points.get_mut(&arc_id("B")).unwrap()[1];
+    r.out.get_mut(&Edge::Fall).unwrap().as_mut().unwrap().0 *= 1.05;
+}
+
+/// A change planted in one side's results.
+type Plant = fn(&mut Characterized, &mut DirectRuns);
+
+/// Each planted change, with the gate and item whose row must miss.
+fn plants() -> [(&'static str, Plant, Gate, &'static str); 3] {
+    [
+        ("table entry", plant_table, Gate::StepConvergence, "c A->X side {B=1} cell_fall"),
+        ("pin capacitance", plant_cap, Gate::StepConvergence, "c B capacitance"),
+        ("direct-run value", plant_direct, Gate::StepConvergenceDirect, "c B->X direct runs"),
+    ]
+}
+
+#[test]
+fn step_rows_within_the_bound_all_pass() {
+    let (ch, direct) = rule_step();
+    let (fine, direct_fine) = finer_step(&ch, &direct);
+    let (rows, groups) = step_rows("plain", &step_spec(), &ch, &direct, &fine, &direct_fine).unwrap();
+    // 3 runs x 4 tables and 2 pins, then 2 arcs' direct runs.
+    assert_eq!(rows.len(), 16);
+    assert_eq!(groups.len(), 16);
+    assert_eq!(rows.iter().filter(|r| r.gate == Gate::StepConvergenceDirect).count(), 2);
+    assert!(rows[14..].iter().all(|r| r.gate == Gate::StepConvergenceDirect));
+    assert!(step_misses(&rows).is_empty(), "{rows:?}");
+    // The finer step's values reach the comparison: every group saw a change.
+    assert!(groups.iter().all(|g| g.largest.change() != 0.0), "{groups:?}");
+}
+
+#[test]
+fn step_rows_catch_a_change_in_the_finer_step_alone() {
+    for (what, plant, gate, item) in plants() {
+        let (ch, direct) = rule_step();
+        let (mut fine, mut direct_fine) = finer_step(&ch, &direct);
+        plant(&mut fine, &mut direct_fine);
+        let (rows, _) = step_rows("plain", &step_spec(), &ch, &direct, &fine, &direct_fine).unwrap();
+        assert_eq!(step_misses(&rows), vec![(gate, item.to_string())], "{what} changed at the finer step: {rows:?}");
+    }
+}
+
+#[test]
+fn step_rows_catch_a_change_in_the_rule_step_alone() {
+    for (what, plant, gate, item) in plants() {
+        let (clean, clean_direct) = rule_step();
+        let (fine, direct_fine) = finer_step(&clean, &clean_direct);
+        let (mut ch, mut direct) = (clean, clean_direct);
+        plant(&mut ch, &mut direct);
+        let (rows, _) = step_rows("plain", &step_spec(), &ch, &direct, &fine, &direct_fine).unwrap();
+        assert_eq!(step_misses(&rows), vec![(gate, item.to_string())], "{what} changed at the rule's step: {rows:?}");
+    }
+}
+
+#[test]
+fn step_rows_refuse_the_sides_swapped_or_a_side_missing() {
+    let (ch, direct) = rule_step();
+    let (fine, direct_fine) = finer_step(&ch, &direct);
+    // The finer step holds a subset of the points: the sides swapped is an
+    // error (a point of the rule's grid the finer run lacks), never a pass.
+    assert!(step_rows("plain", &step_spec(), &fine, &direct, &ch, &direct_fine).is_err());
+    // A run, a pin or an arc's direct runs missing at the finer step.
+    let mut f = fine.clone();
+    f.runs.pop();
+    assert!(step_rows("plain", &step_spec(), &ch, &direct, &f, &direct_fine).is_err());
+    let mut f = fine.clone();
+    f.caps.pop();
+    assert!(step_rows("plain", &step_spec(), &ch, &direct, &f, &direct_fine).is_err());
+    let mut d = direct_fine.clone();
+    d.points.remove(&arc_id("B"));
+    assert!(step_rows("plain", &step_spec(), &ch, &direct, &fine, &d).is_err());
+}
+
+#[test]
+fn step_check_stage_records_the_rows_of_the_finer_step() {
+    // The stage itself (the default spec's bound): a change planted in the
+    // finer step's results alone reaches the run's gate rows, judged with the
+    // written files' rows.
+    let spec = crate::spec::Spec::default_spec();
+    let kit = crate::formats::liberty::parse(&crate::formats::liberty::write(&model()), "test").unwrap();
+    let out = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test_step_check_stage");
+    let inp = KindInputs { spec: &spec, kit: &kit, cells: &[], needs: &[], out: &out };
+    for (what, plant, gate, item) in plants() {
+        let (ch, direct) = rule_step();
+        let (mut fine, mut direct_fine) = finer_step(&ch, &direct);
+        plant(&mut fine, &mut direct_fine);
+        let mut res = RunResult::default();
+        step_check(&inp, "plain", &ch, &direct, &fine, &direct_fine, &mut res).unwrap();
+        let misses: Vec<(Gate, String)> = res.gates.iter().filter(|r| !r.row.pass).map(|r| (r.row.gate, r.row.item.clone())).collect();
+        assert_eq!(misses, vec![(gate, item.to_string())], "{what}");
+        assert!(res.gates.iter().all(|r| r.judged == Judged::Written));
+        assert_eq!(res.step_checks.len(), 1);
+    }
 }

@@ -1,4 +1,5 @@
-//! Unit tests of src/run/path_stage.rs.
+//! Unit tests of src/run/path_stage.rs: the written SDC and SPEF against the
+//! spec, and which library's comparisons the timed_path gate rows are made from.
 
 use super::*;
 use std::path::PathBuf;
@@ -106,4 +107,131 @@ fn missing_or_garbled_written_file_fails() {
     let g = dir.join("garbled.spef");
     std::fs::write(&g, std::fs::read_to_string(&spef).unwrap().replace("*DESIGN_FLOW", "*DESIGN_FLOX")).unwrap();
     assert!(check_written_against_spec(&spec, 0, &sdc, &g).is_err());
+}
+
+// The timed_path gate rows from the comparisons of every timed library: which
+// library's arrival reaches the gate.
+
+/// Capture D of the spine.
+const D: &str = "ff_capture/D";
+
+/// The name the run gives a comparison library's comparisons.
+const RAMP: &str = "eclat extracted, ramp input";
+
+/// ngspice's arrival at D of each path delay and edge, unequal (ns).
+fn spice_arrival(delay: &str, edge: Edge) -> f64 {
+    match (delay, edge) {
+        ("max", Edge::Rise) => 0.81,
+        ("max", Edge::Fall) => 0.77,
+        ("min", Edge::Rise) => 0.63,
+        ("min", Edge::Fall) => 0.59,
+        _ => unreachable!(),
+    }
+}
+
+/// One comparison: OpenSTA's arrival with library `lib` is ngspice's times
+/// (1 + `err`).
+fn compare(lib: &str, delay: &str, edge: Edge, err: f64) -> PathCompare {
+    let spice = spice_arrival(delay, edge);
+    PathCompare {
+        library: lib.into(),
+        path_delay: delay.into(),
+        end_edge: edge,
+        sta_arrival: spice * (1.0 + err),
+        spice_arrival: spice,
+        stages: vec![],
+        capture_clock: vec![],
+    }
+}
+
+/// The comparisons of the kit, Eclat's written library and a comparison
+/// library, each library within the limit with its own error (kit -3%, Eclat
+/// +2%, ramp -5%), but `off`: (library, path delay, edge, error) in its place.
+fn compares(off: &[(&str, &str, Edge, f64)]) -> Vec<PathCompare> {
+    let mut out = Vec::new();
+    for (lib, err) in [(KIT, -0.03), (GATED, 0.02), (RAMP, -0.05)] {
+        for (delay, edge) in TIMED {
+            let e = off.iter().find(|o| o.0 == lib && o.1 == delay && o.2 == edge).map_or(err, |o| o.3);
+            out.push(compare(lib, delay, edge, e));
+        }
+    }
+    out
+}
+
+/// The items of the rows that miss.
+fn missing(rows: &[gate::GateRow]) -> Vec<String> {
+    rows.iter().filter(|r| !r.pass).map(|r| r.item.clone()).collect()
+}
+
+#[test]
+fn only_eclat_off_on_one_item_misses_that_row_alone() {
+    // Eclat's arrival 12% above or below ngspice's on one item in turn, every
+    // other arrival of every library within 10%: that row alone misses, with
+    // Eclat's arrival and error.
+    for (delay, edge) in TIMED {
+        for err in [0.12, -0.12] {
+            let rows = timed_path_rows(&compares(&[(GATED, delay, edge, err)]), D, 0.10).unwrap();
+            let item = format!("{delay} {} at {D}", edge.word());
+            assert_eq!(rows.len(), 4);
+            assert_eq!(missing(&rows), vec![item.clone()], "Eclat {err:+} on {item}");
+            let bad = rows.iter().find(|r| !r.pass).unwrap();
+            assert_eq!(bad.gate, gate::Gate::TimedPath);
+            assert!((bad.value - 0.12).abs() < 1e-9, "{bad:?}");
+            let sta = spice_arrival(delay, edge) * (1.0 + err);
+            assert!(bad.detail.contains(&format!("OpenSTA {sta:.4} ns")), "{}", bad.detail);
+            // Every other row judges Eclat's +2%.
+            assert!(rows.iter().filter(|r| r.pass).all(|r| (r.value - 0.02).abs() < 1e-9), "{rows:?}");
+        }
+    }
+}
+
+#[test]
+fn kit_or_comparison_library_off_with_eclat_within_passes() {
+    // The kit's or the comparison library's arrival 15% off ngspice's, on one
+    // item or on all four, Eclat's within: every row passes on Eclat's +2%.
+    for lib in [KIT, RAMP] {
+        for err in [0.15, -0.15] {
+            let mut cases: Vec<Vec<(&str, &str, Edge, f64)>> = TIMED.iter().map(|&(d, e)| vec![(lib, d, e, err)]).collect();
+            cases.push(TIMED.iter().map(|&(d, e)| (lib, d, e, err)).collect());
+            for off in cases {
+                let rows = timed_path_rows(&compares(&off), D, 0.10).unwrap();
+                assert_eq!(rows.len(), 4);
+                assert!(missing(&rows).is_empty(), "{lib} {err:+} on {off:?}: {rows:?}");
+                assert!(rows.iter().all(|r| (r.value - 0.02).abs() < 1e-9), "{rows:?}");
+            }
+        }
+    }
+}
+
+#[test]
+fn rows_keep_their_order_and_items_in_any_order_of_comparisons() {
+    let mut c = compares(&[(GATED, "min", Edge::Fall, 0.12)]);
+    c.reverse();
+    let rows = timed_path_rows(&c, D, 0.10).unwrap();
+    let items: Vec<&str> = rows.iter().map(|r| r.item.as_str()).collect();
+    assert_eq!(items, ["max rise at ff_capture/D", "max fall at ff_capture/D", "min rise at ff_capture/D", "min fall at ff_capture/D"]);
+    assert_eq!(missing(&rows), vec!["min fall at ff_capture/D".to_string()]);
+}
+
+#[test]
+fn a_missing_or_doubled_eclat_comparison_is_an_error() {
+    // Eclat's comparison of one path delay and edge missing (the kit's and
+    // the comparison library's there): an error naming it, never a pass.
+    for (delay, edge) in TIMED {
+        let c: Vec<PathCompare> = compares(&[]).into_iter().filter(|c| !(c.library == GATED && c.path_delay == delay && c.end_edge == edge)).collect();
+        let e = timed_path_rows(&c, D, 0.10).unwrap_err();
+        assert!(e.contains(&format!("{delay} {} at {D}", edge.word())) && e.contains("no comparison"), "{e}");
+    }
+    // No comparison of Eclat's library at all.
+    let c: Vec<PathCompare> = compares(&[]).into_iter().filter(|c| c.library != GATED).collect();
+    assert!(timed_path_rows(&c, D, 0.10).is_err());
+    // Two of Eclat's for one item: an error, not a choice.
+    let mut c = compares(&[]);
+    c.push(compare(GATED, "max", Edge::Fall, 0.0));
+    let e = timed_path_rows(&c, D, 0.10).unwrap_err();
+    assert!(e.contains("max fall") && e.contains("more than one"), "{e}");
+    // A garbled ngspice arrival of Eclat's comparison is an error.
+    let mut c = compares(&[]);
+    c.iter_mut().filter(|c| c.library == GATED).for_each(|c| c.spice_arrival = f64::NAN);
+    assert!(timed_path_rows(&c, D, 0.10).is_err());
 }
