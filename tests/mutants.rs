@@ -1,6 +1,7 @@
-//! The surviving mutants (the review's draw and issue 19), each killed by a
-//! named unit test. Every patch in tests/mutants/ is a deliberate test bug: one
-//! changed line in a copy of the source tree. Its first line says so and names
+//! The surviving mutants (the review's draw, issue 19 and issue 27), each
+//! killed by a named unit test. Every patch in tests/mutants/ is a deliberate
+//! test bug: one changed line in a copy of the source tree (M31: three
+//! arguments of one function, on three lines). Its first line says so and names
 //! the mutant; a line `# killed-by: <test path>` names the unit test that must
 //! fail on it. This test makes one copy of the tree and, for each mutant in
 //! turn, applies its patch to the copy, builds the copy's unit tests (one
@@ -18,12 +19,14 @@ use std::process::Command;
 
 /// The mutants that survived the unit tests, by id: the review's draw (issue
 /// 5, section 3: M1 to M9), issue 19's draws over the judging code (M10 to
-/// M15) and over sim, formats and run (M16 to M23, seed 20261219), and the six
-/// issue 19 found by reading (M24 to M29). Each must have exactly one patch
-/// tests/mutants/<id>-*.patch.
-const MUTANTS: [&str; 27] = [
+/// M15) and over sim, formats and run (M16 to M23, seed 20261219), the six
+/// issue 19 found by reading (M24 to M29), and issue 27's case
+/// c-timed-path-library (M30: the timed_path gate fed the kit's arrivals; M31:
+/// the step check fed the rule-step runs twice). Each must have exactly one
+/// patch tests/mutants/<id>-*.patch.
+const MUTANTS: [&str; 29] = [
     "M1", "M2", "M3", "M5", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14", "M15", "M16", "M17", "M18", "M19", "M20", "M21", "M22",
-    "M23", "M24", "M25", "M26", "M27", "M28", "M29",
+    "M23", "M24", "M25", "M26", "M27", "M28", "M29", "M30", "M31",
 ];
 
 /// One mutant: its patch and the unit test that must fail on it.

@@ -434,10 +434,11 @@ judges it.
   (`regression_check_case`) compare with files an earlier version wrote: they
   are regression checks, not checks of correctness.
 - The mutants (tests/mutants.rs): each patch in tests/mutants/ is one changed
-  line, a mutant that survived the unit tests (the review's mutation draw,
-  M1 to M9; issue 19's draws, M10 to M15 over the judging code and M16 to M23
-  over sim, formats and run; found by reading in issue 19, M24 to M29); the
-  test applies it to a copy of the tree and requires the unit test its header
+  line (M31: three arguments of one function), a mutant that survived the
+  unit tests (the review's mutation draw, M1 to M9; issue 19's draws, M10 to
+  M15 over the judging code and M16 to M23 over sim, formats and run; found by
+  reading in issue 19, M24 to M29; issue 27's case, M30 and M31); the test
+  applies it to a copy of the tree and requires the unit test its header
   names to run and fail.
   M1 -> judge::unseen::tests::worst_side_state_is_the_greatest,
   M2 -> judge::gate::tests::unseen_figure_is_the_worst_relative_error,
@@ -465,7 +466,23 @@ judges it.
   M26 -> judge::step::tests::direct_runs_one_arc_of_several_fails_alone,
   M27 -> judge::goals::tests::a_garbled_kit_figure_is_an_error_never_met,
   M28 -> judge::goals::tests::capture_clock_goal_one_path_of_several_past_it,
-  M29 -> judge::coverage::tests::a_clock_path_that_passes_no_cell_arc_is_an_error.
+  M29 -> judge::coverage::tests::a_clock_path_that_passes_no_cell_arc_is_an_error,
+  M30 (the timed_path gate rows made from the kit Liberty's arrivals) ->
+  run::path_stage::tests::only_eclat_off_on_one_item_misses_that_row_alone,
+  M31 (the step check comparing the rule-step runs with themselves) ->
+  run::library::tests::step_rows_catch_a_change_in_the_finer_step_alone.
+- What ties two gates to their inputs (issue 27), in unit tests without
+  tools: the timed_path rows are made by `timed_path_rows` (src/run/path_stage.rs,
+  which `time_spine` calls) from the comparisons of every timed library, and
+  its tests give the kit, Eclat's written library and a comparison library
+  unequal arrivals: Eclat's alone 12% off on one path delay and edge must miss
+  that row alone, the kit's or the comparison library's 15% off with Eclat's
+  within must pass, and a missing comparison of Eclat's library is an error;
+  the step_convergence and step_convergence_direct rows are made by
+  `step_rows` (src/run/library.rs, which `step_check` calls), and a change
+  planted in the finer step's results alone (one table entry, one pin
+  capacitance, one direct-run value) or in the rule step's alone must miss on
+  that item's row alone.
 - The planted faults (tests/planted_faults.rs) apply each patch in tests/faults/
   to a copy of the tree, build it and run it on the CI spec's sample (gate
   input, measured stress parameters); the named gate must miss on the named

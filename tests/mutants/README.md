@@ -1,10 +1,14 @@
 # Mutants that survived the unit tests
 
 Each `<id>-<name>.patch` is a deliberate test bug: one changed line in a copy of
-the source tree. M1 to M9 come from the review's mutation draw (issue 5,
-section 3); M10 to M15 from issue 19's mutation draws over the judging code;
-M16 to M23 from issue 19's second draw (seed 20261219, over sim, formats and
-run); M24 to M29 were found by reading in issue 19. Its first line says so and
+the source tree (M31: three arguments of one function, on three lines). M1 to
+M9 come from the review's mutation draw (issue 5, section 3); M10 to M15 from
+issue 19's mutation draws over the judging code; M16 to M23 from issue 19's
+second draw (seed 20261219, over sim, formats and run); M24 to M29 were found
+by reading in issue 19; M30 and M31 are issue 27's case c-timed-path-library
+on the refactored code (M30: the timed_path gate rows made from the kit
+Liberty's comparisons; M31: the step check comparing the rule-step runs,
+capacitances and direct runs with themselves). Its first line says so and
 names the mutant; `# killed-by: <test path>` names the unit test (as
 `cargo test --lib -- --exact` takes it) that must fail on it.
 tests/mutants.rs applies each patch to a copy of the tree and runs that test.
