@@ -482,7 +482,16 @@ judges it.
   `step_rows` (src/run/library.rs, which `step_check` calls), and a change
   planted in the finer step's results alone (one table entry, one pin
   capacitance, one direct-run value) or in the rule step's alone must miss on
-  that item's row alone.
+  that item's row alone; a test of `step_check` itself (no tool) requires the
+  same of the rows it records. Not tied by any test: which OpenSTA timing
+  `time_spine` labels as Eclat's (the one read with the run's written
+  library). No tool test has a path run that library can be judged on: the
+  tool tests' spine run (kit plain netlists, tests/spine_run) puts ngspice's
+  arrival at capture D at 0.6043 ns rise and 0.6599 ns fall, and OpenSTA with
+  Eclat's published extracted library (samples/) at 0.8080 and 0.9350 ns
+  (+33.7%, +41.7%; a trial test calling `time_spine` on a82ee36, not kept),
+  so every timed_path row misses before any fault; a path run on extracted
+  netlists in the tests would be a new path simulation, not made.
 - The planted faults (tests/planted_faults.rs) apply each patch in tests/faults/
   to a copy of the tree, build it and run it on the CI spec's sample (gate
   input, measured stress parameters); the named gate must miss on the named
