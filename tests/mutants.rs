@@ -22,11 +22,12 @@ use std::process::Command;
 /// M15) and over sim, formats and run (M16 to M23, seed 20261219), the six
 /// issue 19 found by reading (M24 to M29), and issue 27's case
 /// c-timed-path-library (M30: the timed_path gate fed the kit's arrivals; M31:
-/// the step check fed the rule-step runs twice). Each must have exactly one
-/// patch tests/mutants/<id>-*.patch.
-const MUTANTS: [&str; 29] = [
+/// the step check fed the rule-step runs twice) and M32 (issue 27: Eclat's name
+/// paired with the kit's Liberty in the list of libraries the spine is timed
+/// with). Each must have exactly one patch tests/mutants/<id>-*.patch.
+const MUTANTS: [&str; 30] = [
     "M1", "M2", "M3", "M5", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14", "M15", "M16", "M17", "M18", "M19", "M20", "M21", "M22",
-    "M23", "M24", "M25", "M26", "M27", "M28", "M29", "M30", "M31",
+    "M23", "M24", "M25", "M26", "M27", "M28", "M29", "M30", "M31", "M32",
 ];
 
 /// One mutant: its patch and the unit test that must fail on it.

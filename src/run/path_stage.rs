@@ -50,6 +50,36 @@ pub fn timed_path_rows(compares: &[PathCompare], d_pin: &str, limit: f64) -> Res
     Ok(rows)
 }
 
+/// One library the spine is timed with in OpenSTA: the name its comparisons
+/// carry, its Liberty, and the folder under the path folder its timing runs in.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ToTime<'a> {
+    /// The name the comparisons carry ([`KIT`], [`GATED`] or a comparison
+    /// library's own name).
+    pub name: &'a str,
+    /// The Liberty OpenSTA reads.
+    pub liberty: &'a Path,
+    /// The folder name under the path folder (`sta_kit`, `sta_eclat`,
+    /// `sta_other_K`).
+    pub folder: String,
+}
+
+/// The libraries the spine is timed with, in order: the kit's Liberty
+/// (`kit_liberty`) under [`KIT`] in `sta_kit`, the run's written library of
+/// the default kind (`written`, its `lib.liberty`) under [`GATED`] in
+/// `sta_eclat`, and each comparison library of `others` (name, Liberty) under
+/// its own name in `sta_other_K` (K its index in `others`).
+pub fn libraries_to_time<'a>(kit_liberty: &'a Path, written: &'a Path, others: &'a [(String, std::path::PathBuf)]) -> Vec<ToTime<'a>> {
+    let mut out = vec![
+        ToTime { name: KIT, liberty: kit_liberty, folder: "sta_kit".into() },
+        ToTime { name: GATED, liberty: written, folder: "sta_eclat".into() },
+    ];
+    for (k, (name, liberty)) in others.iter().enumerate() {
+        out.push(ToTime { name: name.as_str(), liberty: liberty.as_path(), folder: format!("sta_other_{k}") });
+    }
+    out
+}
+
 fn points(p: &[crate::tools::sta::StaPoint]) -> Vec<PathPoint> {
     p.iter().map(|s| PathPoint { pin: s.pin.clone(), edge: s.edge, arrival: s.arrival, slew: s.slew }).collect()
 }
@@ -170,7 +200,8 @@ pub fn sim_task<'a>(
 /// The path stages after the path run: the SDF written from `run`, OpenSTA with
 /// the kit Liberty, with the default kind's and with each of `others` (name,
 /// Liberty: comparison libraries, timed and correlated stage by stage beside
-/// it, not gated), the CRPR check, correlation and the gates.
+/// it, not gated), each Liberty timed in its own folder as
+/// [`libraries_to_time`] lists them, the CRPR check, correlation and the gates.
 pub fn time_spine(
     spec: &Spec,
     kit_liberty: &Path,
@@ -204,18 +235,14 @@ pub fn time_spine(
         .flat_map(|n| n.loads.iter().map(|l| l.pin.clone()))
         .find(|p| path.ports.outputs.contains(p))
         .ok_or_else(|| format!("path: capture flop {} drives no output port", path.capture))?;
-    let kit_t: StaTiming = sta::time_path(kit_liberty, &v, &top, &sdc, &spef, None, &d_pin, &cap_out, &dir.join("sta_kit"))?;
-    let ecl_t: StaTiming = sta::time_path(&lib.liberty, &v, &top, &sdc, &spef, None, &d_pin, &cap_out, &dir.join("sta_eclat"))?;
-    let mut other_t: Vec<(&str, StaTiming)> = Vec::new();
-    for (k, (name, liberty)) in others.iter().enumerate() {
-        let t = sta::time_path(liberty, &v, &top, &sdc, &spef, None, &d_pin, &cap_out, &dir.join(format!("sta_other_{k}")))?;
-        other_t.push((name.as_str(), t));
+    let mut timed: Vec<(&str, StaTiming)> = Vec::new();
+    for x in libraries_to_time(kit_liberty, &lib.liberty, others) {
+        let t = sta::time_path(x.liberty, &v, &top, &sdc, &spef, None, &d_pin, &cap_out, &dir.join(&x.folder))?;
+        timed.push((x.name, t));
     }
     let sdf_arr = sta::sdf_arrival(&lib.liberty, &v, &top, &sdc, Some(&spef), &sdf, &d_pin, &dir.join("sta_sdf"))?;
     let common = path.crpr_common_point()?;
-    sta::check_crpr_common(&kit_t, &common)?;
-    sta::check_crpr_common(&ecl_t, &common)?;
-    for (_, t) in &other_t {
+    for (_, t) in &timed {
         sta::check_crpr_common(t, &common)?;
     }
     res.checks.push(format!("CRPR common point {common}: found from the built clock paths, equal to the last pin the launch and capture clock paths OpenSTA reports share"));
@@ -223,9 +250,7 @@ pub fn time_spine(
 
     let t = StageTimer::start("path: correlate and gate");
     let mut compares = Vec::new();
-    let mut timed: Vec<(&str, &StaTiming)> = vec![(KIT, &kit_t), (GATED, &ecl_t)];
-    timed.extend(other_t.iter().map(|(n, t)| (*n, t)));
-    for (name, timing) in timed {
+    for (name, timing) in &timed {
         for p in &timing.paths {
             compares.push(compare_one(name, p, timing.capture_clock(), run, &d_pin, &common)?);
         }

@@ -1,5 +1,6 @@
 //! Unit tests of src/run/path_stage.rs: the written SDC and SPEF against the
-//! spec, and which library's comparisons the timed_path gate rows are made from.
+//! spec, which library's comparisons the timed_path gate rows are made from,
+//! and which Liberty each timed library name is paired with.
 
 use super::*;
 use std::path::PathBuf;
@@ -234,4 +235,50 @@ fn a_missing_or_doubled_eclat_comparison_is_an_error() {
     let mut c = compares(&[]);
     c.iter_mut().filter(|c| c.library == GATED).for_each(|c| c.spice_arrival = f64::NAN);
     assert!(timed_path_rows(&c, D, 0.10).is_err());
+}
+
+// Which Liberty each library name the spine's timings carry is read from.
+
+#[test]
+fn libraries_to_time_pair_each_name_with_its_own_liberty() {
+    // Every path differs: the kit's, the written library's and two comparison
+    // libraries'.
+    let kit = PathBuf::from("/nokit/kit_tt.lib");
+    let written = PathBuf::from("runs/x/lib/extracted/lib.liberty");
+    let others = vec![
+        (RAMP.to_string(), PathBuf::from("runs/x/compare/extracted_ramp/lib.liberty")),
+        ("eclat plain, ramp input".to_string(), PathBuf::from("runs/x/compare/plain_ramp/lib.liberty")),
+    ];
+    let list = libraries_to_time(&kit, &written, &others);
+    assert_eq!(list.len(), 4, "{list:?}");
+    let of = |name: &str| -> Vec<&ToTime> { list.iter().filter(|x| x.name == name).collect() };
+    // GATED with the written library alone, KIT with the kit's alone, each in
+    // its own folder.
+    assert_eq!(of(GATED).len(), 1, "{list:?}");
+    assert_eq!(of(GATED)[0].liberty, written.as_path(), "{list:?}");
+    assert_eq!(of(GATED)[0].folder, "sta_eclat");
+    assert_eq!(of(KIT).len(), 1, "{list:?}");
+    assert_eq!(of(KIT)[0].liberty, kit.as_path(), "{list:?}");
+    assert_eq!(of(KIT)[0].folder, "sta_kit");
+    // Each comparison library under its own name with its own path.
+    for (k, (name, liberty)) in others.iter().enumerate() {
+        assert_eq!(of(name).len(), 1, "{name}: {list:?}");
+        assert_eq!(of(name)[0].liberty, liberty.as_path(), "{name}: {list:?}");
+        assert_eq!(of(name)[0].folder, format!("sta_other_{k}"));
+    }
+    // The names and the folders are unique.
+    for x in &list {
+        assert_eq!(list.iter().filter(|y| y.name == x.name).count(), 1, "{list:?}");
+        assert_eq!(list.iter().filter(|y| y.folder == x.folder).count(), 1, "{list:?}");
+    }
+}
+
+#[test]
+fn libraries_to_time_without_comparison_libraries_is_the_kit_and_the_written_one() {
+    let kit = PathBuf::from("/nokit/kit.lib");
+    let written = PathBuf::from("runs/x/lib.liberty");
+    let list = libraries_to_time(&kit, &written, &[]);
+    let pairs: Vec<(&str, &Path)> = list.iter().map(|x| (x.name, x.liberty)).collect();
+    assert_eq!(pairs, vec![(KIT, kit.as_path()), (GATED, written.as_path())]);
+    assert_ne!(KIT, GATED);
 }

@@ -437,7 +437,8 @@ judges it.
   line (M31: three arguments of one function), a mutant that survived the
   unit tests (the review's mutation draw, M1 to M9; issue 19's draws, M10 to
   M15 over the judging code and M16 to M23 over sim, formats and run; found by
-  reading in issue 19, M24 to M29; issue 27's case, M30 and M31); the test
+  reading in issue 19, M24 to M29; issue 27's case, M30 and M31; issue 27's
+  list of timed libraries, M32); the test
   applies it to a copy of the tree and requires the unit test its header
   names to run and fail.
   M1 -> judge::unseen::tests::worst_side_state_is_the_greatest,
@@ -470,7 +471,10 @@ judges it.
   M30 (the timed_path gate rows made from the kit Liberty's arrivals) ->
   run::path_stage::tests::only_eclat_off_on_one_item_misses_that_row_alone,
   M31 (the step check comparing the rule-step runs with themselves) ->
-  run::library::tests::step_rows_catch_a_change_in_the_finer_step_alone.
+  run::library::tests::step_rows_catch_a_change_in_the_finer_step_alone,
+  M32 (Eclat's name paired with the kit's Liberty in the list of libraries
+  the spine is timed with) ->
+  run::path_stage::tests::libraries_to_time_pair_each_name_with_its_own_liberty.
 - What ties two gates to their inputs (issue 27), in unit tests without
   tools: the timed_path rows are made by `timed_path_rows` (src/run/path_stage.rs,
   which `time_spine` calls) from the comparisons of every timed library, and
@@ -483,9 +487,17 @@ judges it.
   planted in the finer step's results alone (one table entry, one pin
   capacitance, one direct-run value) or in the rule step's alone must miss on
   that item's row alone; a test of `step_check` itself (no tool) requires the
-  same of the rows it records. Not tied by any test: which OpenSTA timing
-  `time_spine` labels as Eclat's (the one read with the run's written
-  library). No tool test has a path run that library can be judged on: the
+  same of the rows it records. The libraries `time_spine` times are listed
+  by `libraries_to_time` (src/run/path_stage.rs), and its tests require
+  Eclat's name ("eclat") paired with the written library's path, "kit" with
+  the kit Liberty's and each comparison library's name with its own path, on
+  paths that all differ, with unique names; `time_spine` times every entry of
+  that list in one loop and labels each timing with that entry's name. Not
+  tied by any test: that loop itself (no test runs `time_spine`, so the loop
+  handing `sta::time_path` another path than the entry's, or a timing another
+  entry's name, would go unnoticed), and that the path `time_spine` passes as
+  the written library is the default kind's `lib.liberty` the run wrote. No
+  tool test has a path run that library can be judged on: the
   tool tests' spine run (kit plain netlists, tests/spine_run) puts ngspice's
   arrival at capture D at 0.6043 ns rise and 0.6599 ns fall, and OpenSTA with
   Eclat's published extracted library (samples/) at 0.8080 and 0.9350 ns

@@ -8,7 +8,9 @@ second draw (seed 20261219, over sim, formats and run); M24 to M29 were found
 by reading in issue 19; M30 and M31 are issue 27's case c-timed-path-library
 on the refactored code (M30: the timed_path gate rows made from the kit
 Liberty's comparisons; M31: the step check comparing the rule-step runs,
-capacitances and direct runs with themselves). Its first line says so and
+capacitances and direct runs with themselves); M32 is issue 27's list of
+libraries the spine is timed with (Eclat's name paired with the kit's
+Liberty). Its first line says so and
 names the mutant; `# killed-by: <test path>` names the unit test (as
 `cargo test --lib -- --exact` takes it) that must fail on it.
 tests/mutants.rs applies each patch to a copy of the tree and runs that test.
