@@ -574,11 +574,14 @@ judges it.
   planted-fault stage, `.ci/run` on a fresh clone at efbd869; the median over
   all four tables, which the gate judged before, was 7.4%). Fault e doubles both of Q's drivers. Fault f,
   issue 26's case, makes the plain kind's cell_rise and cell_fall tables of
-  a2bb2o_1 12% slow after characterization; its four arcs are known misses of
-  the CI spec on the unseen points, and its run fails on them as moved known
-  misses (by hand, the harness's command with `--workers 2` on a copy of the
-  tree at 971ecb1 with the patch applied: exit 3, 0.1185 to 0.1200 against
-  the recorded 0.0607 to 0.0674). Every fault must
+  a2bb2o_1 12% slow after characterization. When it was written, those four
+  arcs were known misses of the CI spec on the unseen points and its run
+  failed on them as moved known misses (by hand, the harness's command with
+  `--workers 2` on a copy of the tree at 971ecb1 with the patch applied: exit
+  3, 0.1185 to 0.1200 against the recorded 0.0607 to 0.0674); on the CI
+  spec's 6 x 5 grids of issue 25 they meet the gates and are written, so the
+  fault must fail the run as new misses (CI's planted-fault stage gives the
+  figures). Every fault must
   be caught. A fault listed as a miss (none now) would stand in
   spec/known-misses.toml and print its figures; its test still fails when the
   patch does not apply or build, or its run ends without the gate rows it
