@@ -2,17 +2,17 @@
 
 **plain library eclat_hd_plain_tt_025C_1v80: cannot time the spine: the launch clock path clk -> ff_launch/CLK needs sky130_fd_sc_hd__clkbuf_4 A->X (combinational); the data path ff_launch/CLK -> ff_capture/D needs sky130_fd_sc_hd__dfxtp_1 CLK->Q (rising_edge); the capture clock path clk -> ff_capture/CLK needs sky130_fd_sc_hd__clkbuf_4 A->X (combinational).**
 
-Made by `target/release/eclat run --publish --workers 6 --out runs/publish` at commit ff02f8fd0d8a, started 2026-12-18 09:58:21 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
+Made by `target/release/eclat run --publish --workers 4 --out runs/publish` at commit 1f78e3f08a5e, started 2026-12-18 17:32:50 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
 
 Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
 
-Verdict: 237 gate rows judged on the written files, 0 missed. 2 items left out of the written libraries (on the list of unmet figures); against the file of known misses: every select-stage miss is known and every known miss missed again.
+Verdict: 237 gate rows judged on the written files, 0 missed. 2 items left out of the written libraries (on the list of unmet figures); against the file of known misses: every select-stage miss is known and every known miss missed again with its recorded figure.
 
 Limits (spec `eclat`): kit median of each table 10% extracted, 25% plain; unseen points max(5%, 2 ps); timed path 10%; SDF arrival 1 ps; written pin capacitance against an independent run 10%; step convergence (step divided by 4) max(0.2%, 0.5 ps) for tables (0.2% for pin capacitances), max(0.5%, 1 ps) for the direct runs.
 
 ## Known misses (spec/known-misses.toml)
 
-Every select-stage miss must be on the file for spec `eclat`, and every row of the file for that spec must miss again; a new miss or a known miss that passes fails the run (exit 3). 2 rows of the file for this spec, 0 new misses.
+Every select-stage miss must be on the file for spec `eclat`, and every row of the file for that spec must miss again with its recorded figure, within 0.00025 either way; a new miss, a known miss that passes or one whose figure moved past that tolerance fails the run (exit 3). 2 rows of the file for this spec, 0 new misses.
 
 | item | kind | gate | this run | limit | recorded | verdict |
 |---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Tightness of the comparisons with direct runs: the written model of each arc cha
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | rise and fall swapped | 115.1% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | timing_sense flipped | 97.6% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.6% | NO |
-| sky130_fd_sc_hd__clkbuf_4 A->X | factor 2 | 102.1% | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | factor 2 | 102.5% | yes |
 | sky130_fd_sc_hd__clkbuf_4 A->X | factor 1/2 | 51.4% | yes |
 | sky130_fd_sc_hd__clkbuf_4 A->X | rise and fall swapped | 51.4% | yes |
 | sky130_fd_sc_hd__clkbuf_4 A->X | timing_sense flipped | 97.4% | yes |
@@ -115,7 +115,7 @@ Kit median: each of the arc's tables (cell_rise, cell_fall, rise_transition, fal
 | sky130_fd_sc_hd__a2bb2o_1 B1->X | 16.0% pass | cell_rise 16.0% (signed -16.0%), cell_fall 13.0% (signed -13.0%), rise_transition 10.5% (signed +2.1%), fall_transition 13.6% (signed -13.6%); all entries 12.5% (signed -12.5%) | 2.90% pass | worst cell_rise at (0.899996 ns, 0.0052 pF): model 0.20943 ns, ngspice 0.21569 ns, error -2.90% (-6.26 ps) | yes |
 | sky130_fd_sc_hd__a2bb2o_1 B2->X | 15.7% pass | cell_rise 13.5% (signed -13.5%), cell_fall 15.7% (signed -15.7%), rise_transition 10.6% (signed +2.0%), fall_transition 13.0% (signed -13.0%); all entries 13.6% (signed -13.6%) | 2.83% pass | worst cell_rise at (0.900066 ns, 0.0052 pF): model 0.20950 ns, ngspice 0.21561 ns, error -2.83% (-6.11 ps) | yes |
 | sky130_fd_sc_hd__clkbuf_4 A->X | 16.7% pass | cell_rise 16.7% (signed -16.7%), cell_fall 4.6% (signed -4.6%), rise_transition 15.2% (signed -15.2%), fall_transition 11.0% (signed -11.0%); all entries 11.5% (signed -11.5%) | 3.40% pass | worst cell_rise at (0.900086 ns, 0.009 pF): model 0.24361 ns, ngspice 0.25219 ns, error -3.40% (-8.58 ps) | left out |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 36.9% MISS | past the limit: cell_rise, cell_fall; cell_rise 29.5% (signed -29.5%), cell_fall 36.9% (signed -36.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%); all entries 24.7% (signed -24.7%) | 1.90% pass | worst cell_fall at (0.900086 ns, 0.0052 pF): model 0.26739 ns, ngspice 0.27257 ns, error -1.90% (-5.18 ps) | left out |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 36.9% MISS | past the limit: cell_rise, cell_fall; cell_rise 29.5% (signed -29.5%), cell_fall 36.9% (signed -36.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%); all entries 24.7% (signed -24.7%) | 2.55% pass | worst cell_fall at (0.900086 ns, 0.0052 pF): model 0.26739 ns, ngspice 0.27257 ns, error -1.90% (-5.18 ps) | left out |
 
 Pin capacitance: the written entries read back against an independent ngspice run (another deck and method than characterization; gated): rise_capacitance and fall_capacitance (the `capacitance` rows), and the `capacitance` attribute against the mean of the run's rise and fall (the `capacitance attribute` rows); and against the kit's (reported, not gated: no timing table).
 
@@ -235,8 +235,8 @@ Mode gate: every delay and transition table's related pin, and every direct run'
 
 | kind | tunings | Cx pF (least .. greatest) | largest tuning-run miss | largest point miss | direct runs | largest direct-run miss |
 |---|---|---|---|---|---|---|
-| extracted | 165 | 0.00516 .. 2.0977 | 0.127% | 0.515% | 140 | 0.276% |
-| plain | 165 | 0.00816 .. 2.1250 | 0.124% | 0.415% | 140 | 0.253% |
+| extracted | 165 | 0.00516 .. 2.0977 | 0.127% | 0.515% | 196 | 0.276% |
+| plain | 165 | 0.00816 .. 2.1250 | 0.124% | 0.415% | 196 | 0.253% |
 
 ## Kit medians by netlist kind and input drive
 
@@ -314,6 +314,7 @@ The SDF arrival check (gate sdf_arrival) compares OpenSTA, reading an SDF writte
 |---|---|---|---|---|---|
 | Eclat SDF | max | rise | 0.81026 | 0.81026 | -0.001 ps |
 | Eclat SDF | max | fall | 0.93623 | 0.93621 | 0.014 ps |
+
 ## Spine path: Eclat's libraries side by side
 
 ### max path, rise at D
@@ -479,9 +480,9 @@ Step-convergence figures of this run (every netlist kind):
 
 - tables: 0 of 1792 values past the bound; largest change +0.184 ps (+0.035%) at sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (1.5 ns, 0.0005 pF); largest relative change -0.049 ps (-0.283%) at sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0005 pF); nearest the bound 0.28 of it at sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.122474 ns, 0.0005 pF).
 - pin capacitances: 0 of 28 values past the bound; largest change +0.0005 fF (+0.033%) at sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance; largest relative change +0.0004 fF (+0.041%) at sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance; nearest the bound 0.20 of it at sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance.
-- direct runs at unseen points: 0 of 1120 values past the bound; largest change -0.184 ps (-0.844%) at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition; largest relative change -0.171 ps (-0.953%) at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition; nearest the bound 0.18 of it at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition.
+- direct runs at unseen points: 0 of 1568 values past the bound; largest change -0.249 ps (-1.993%) at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition; largest relative change -0.249 ps (-1.993%) at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition; nearest the bound 0.25 of it at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition.
 
-Cost: the run's own ngspice sessions (139) took 4234.2 s of session time, the step check's (48) 4862.8 s, 1.15 times as much (session wall times summed over the pool's workers).
+Cost: the run's own ngspice sessions (139) took 4530.4 s of session time, the step check's (48) 5076.7 s, 1.12 times as much (session wall times summed over the pool's workers).
 
 ### extracted netlists
 
@@ -502,7 +503,7 @@ Largest change per table kind (over every arc and side state), when the step is 
 | rise_transition | 14 | 224 | 0 | -0.081 ps (-0.132%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0160823 pF) | -0.061 ps (-0.226%) | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition (0.122474 ns, 0.0005 pF) | 0.16 |
 | fall_transition | 14 | 224 | 0 | -0.063 ps (-0.125%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition (0.122474 ns, 0.0160823 pF) | -0.029 ps (-0.163%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition (0.0230506 ns, 0.0005 pF) | 0.13 |
 | capacitance | 7 | 14 | 0 | +0.0005 fF (+0.033%) | sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance | +0.0005 fF (+0.037%) | sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance fall_capacitance | 0.19 |
-| direct runs | 6 | 560 | 0 | -0.153 ps (-0.511%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | -0.153 ps (-0.511%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | 0.15 |
+| direct runs | 6 | 784 | 0 | -0.160 ps (-0.537%) | sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs side {A1_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition | -0.145 ps (-0.749%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition | 0.16 |
 
 Every group (nearest the bound: the value's |change| over its bound, past above 1):
 
@@ -571,12 +572,12 @@ Every group (nearest the bound: the value's |change| over its bound, past above 
 | sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 2 | 0 | +0.0004 fF (+0.029%) | rise_capacitance | 0.15 | fall_capacitance |
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 2 | 0 | +0.0005 fF (+0.031%) | fall_capacitance | 0.16 | rise_capacitance |
 | sky130_fd_sc_hd__clkbuf_4 A capacitance | 2 | 0 | +0.0005 fF (+0.028%) | rise_capacitance | 0.14 | rise_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 120 | 0 | -0.102 ps (-0.255%) | side {A2_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition | 0.10 | side {A2_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 120 | 0 | -0.095 ps (-0.239%) | side {A1_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition | 0.10 | side {A1_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 120 | 0 | -0.086 ps (-0.206%) | side {A1_N=1,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition | 0.09 | side {A1_N=1,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 120 | 0 | -0.060 ps (-0.143%) | side {A1_N=1,A2_N=1,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition | 0.06 | side {A1_N=1,A2_N=1,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 40 | 0 | -0.153 ps (-0.511%) | side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | 0.15 | side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 40 | 0 | -0.116 ps (-0.462%) | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.12 | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 168 | 0 | -0.142 ps (-0.478%) | side {A2_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition | 0.14 | side {A2_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 168 | 0 | -0.160 ps (-0.537%) | side {A1_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition | 0.16 | side {A1_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 168 | 0 | -0.102 ps (-0.225%) | side {A1_N=1,A2_N=1,B2=1} (0.43 ns, 0.0008 pF) input fall from output 1: output rise transition | 0.10 | side {A1_N=1,A2_N=1,B2=1} (0.43 ns, 0.0008 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 168 | 0 | -0.105 ps (-0.286%) | side {A1_N=1,A2_N=1,B1=1} (0.43 ns, 0.0008 pF) input rise from output 0: output rise transition | 0.11 | side {A1_N=1,A2_N=1,B1=1} (0.43 ns, 0.0008 pF) input rise from output 0: output rise transition |
+| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 56 | 0 | -0.153 ps (-0.511%) | side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | 0.15 | side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 56 | 0 | -0.156 ps (-0.569%) | side {} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition | 0.16 | side {} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition |
 
 ### plain netlists
 
@@ -597,7 +598,7 @@ Largest change per table kind (over every arc and side state), when the step is 
 | rise_transition | 14 | 224 | 0 | -0.077 ps (-0.141%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0160823 pF) | -0.049 ps (-0.283%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0005 pF) | 0.15 |
 | fall_transition | 14 | 224 | 0 | -0.085 ps (-0.149%) | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} fall_transition (0.122474 ns, 0.00889933 pF) | -0.078 ps (-0.180%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition (0.122474 ns, 0.0160823 pF) | 0.17 |
 | capacitance | 7 | 14 | 0 | +0.0005 fF (+0.035%) | sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance | +0.0004 fF (+0.041%) | sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance | 0.20 |
-| direct runs | 6 | 560 | 0 | -0.184 ps (-0.844%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition | -0.171 ps (-0.953%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.18 |
+| direct runs | 6 | 784 | 0 | -0.249 ps (-1.993%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition | -0.249 ps (-1.993%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition | 0.25 |
 
 Every group (nearest the bound: the value's |change| over its bound, past above 1):
 
@@ -666,19 +667,26 @@ Every group (nearest the bound: the value's |change| over its bound, past above 
 | sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 2 | 0 | +0.0002 fF (+0.025%) | fall_capacitance | 0.12 | fall_capacitance |
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 2 | 0 | +0.0002 fF (+0.027%) | fall_capacitance | 0.14 | fall_capacitance |
 | sky130_fd_sc_hd__clkbuf_4 A capacitance | 2 | 0 | +0.0005 fF (+0.035%) | rise_capacitance | 0.17 | rise_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 120 | 0 | -0.090 ps (-0.296%) | side {A2_N=0,B1=1,B2=0} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition | 0.09 | side {A2_N=0,B1=1,B2=0} (0.035 ns, 0.0021 pF) input fall from output 0: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 120 | 0 | -0.093 ps (-0.293%) | side {A1_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition | 0.09 | side {A1_N=0,B1=0,B2=1} (0.035 ns, 0.0021 pF) input rise from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 120 | 0 | -0.093 ps (-0.277%) | side {A1_N=0,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition | 0.09 | side {A1_N=0,A2_N=1,B2=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 120 | 0 | -0.088 ps (-0.262%) | side {A1_N=1,A2_N=0,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition | 0.09 | side {A1_N=1,A2_N=0,B1=1} (0.035 ns, 0.0021 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 40 | 0 | -0.184 ps (-0.844%) | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition | 0.18 | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 40 | 0 | -0.171 ps (-0.953%) | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition | 0.17 | side {} (0.035 ns, 0.0021 pF) input rise from output 0: output fall transition |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 168 | 0 | -0.219 ps (-1.187%) | side {A2_N=0,B1=1,B2=0} (0.43 ns, 0.0008 pF) input fall from output 0: output rise transition | 0.22 | side {A2_N=0,B1=1,B2=0} (0.43 ns, 0.0008 pF) input fall from output 0: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 168 | 0 | -0.228 ps (-1.113%) | side {A1_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input fall from output 0: output rise transition | 0.23 | side {A1_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input fall from output 0: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 168 | 0 | -0.154 ps (-0.602%) | side {A1_N=0,A2_N=1,B2=1} (0.43 ns, 0.0008 pF) input rise from output 0: output rise transition | 0.15 | side {A1_N=0,A2_N=1,B2=1} (0.43 ns, 0.0008 pF) input rise from output 0: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 168 | 0 | -0.127 ps (-0.481%) | side {A1_N=1,A2_N=1,B1=1} (0.43 ns, 0.0008 pF) input rise from output 0: output rise transition | 0.13 | side {A1_N=1,A2_N=1,B1=1} (0.43 ns, 0.0008 pF) input rise from output 0: output rise transition |
+| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 56 | 0 | -0.184 ps (-0.844%) | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition | 0.18 | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 56 | 0 | -0.249 ps (-1.993%) | side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition | 0.25 | side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition |
 
 ## Yosys mapping check: ABC's warnings
 
-Kept from the mapping log (yosys_map/map.log) as printed, with the machine's folders written as $TMPDIR, $PDK_ROOT or relative to the repository; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):
+Kept from each library's mapping log (yosys_map/LIBRARY/map.log) as printed, with the machine's folders written as $TMPDIR, $PDK_ROOT or relative to the repository; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):
 
-- Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_7cfa7885.scl.17491.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_7cfa7885.scl, falling back to liberty format
-- Warning: ABC: Merged scl conversion failed, using liberty format
+- eclat_hd_extracted_tt_025C_1v80 (yosys_map/eclat_hd_extracted_tt_025C_1v80/map.log):
+  - Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_7cfa7885.scl.17255.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_7cfa7885.scl, falling back to liberty format
+  - Warning: ABC: Merged scl conversion failed, using liberty format
+- eclat_hd_plain_tt_025C_1v80 (yosys_map/eclat_hd_plain_tt_025C_1v80/map.log):
+  - Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_f62d3445.scl.17259.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_f62d3445.scl, falling back to liberty format
+  - Warning: ABC: Merged scl conversion failed, using liberty format
+- eclat_hd_extracted_ramp_tt_025C_1v80 (yosys_map/eclat_hd_extracted_ramp_tt_025C_1v80/map.log):
+  - Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_e6b7e749.scl.17263.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_e6b7e749.scl, falling back to liberty format
+  - Warning: ABC: Merged scl conversion failed, using liberty format
 
 ## Gate rows on the written files (tightness rows are in the tables above; step_convergence rows that pass are in the step check's tables)
 
@@ -765,45 +773,47 @@ Kept from the mapping log (yosys_map/map.log) as printed, with the machine's fol
 - OpenSTA reads eclat_hd_plain_tt_025C_1v80 (2 cells) with no warning
 - Yosys reads eclat_hd_plain_tt_025C_1v80 (2 cells) with no warning
 - comparison library eclat_hd_extracted_ramp_tt_025C_1v80 (extracted, ramp input): written with every arc, not gated, for the spine's timing beside the gated library
-- Yosys maps small_cells (templates/yosys/small_cells.v) with eclat_hd_extracted_tt_025C_1v80 to library cells only: {"sky130_fd_sc_hd__a2bb2o_1": 1, "sky130_fd_sc_hd__clkbuf_4": 1, "sky130_fd_sc_hd__dfxtp_1": 5}
+- Yosys maps small_cells (yosys_map/eclat_hd_extracted_tt_025C_1v80/small_cells.v, written from the library's cells) with eclat_hd_extracted_tt_025C_1v80 to library cells only: {"sky130_fd_sc_hd__a2bb2o_1": 1, "sky130_fd_sc_hd__clkbuf_4": 1, "sky130_fd_sc_hd__dfxtp_1": 7}
+- Yosys maps small_cells (yosys_map/eclat_hd_plain_tt_025C_1v80/small_cells.v, written from the library's cells) with eclat_hd_plain_tt_025C_1v80 to library cells only: {"sky130_fd_sc_hd__a2bb2o_1": 1, "sky130_fd_sc_hd__dfxtp_1": 5}
+- Yosys maps small_cells (yosys_map/eclat_hd_extracted_ramp_tt_025C_1v80/small_cells.v, written from the library's cells) with eclat_hd_extracted_ramp_tt_025C_1v80 to library cells only: {"sky130_fd_sc_hd__a2bb2o_1": 1, "sky130_fd_sc_hd__clkbuf_4": 1, "sky130_fd_sc_hd__dfxtp_1": 7}
 - OpenSTA reads eclat_hd_extracted_tt_025C_1v80 with the path's Verilog, SPEF, SDC and SDF, no warning
 - CRPR common point clk_root/X: found from the built clock paths, equal to the last pin the launch and capture clock paths OpenSTA reports share
 
 ## Progress estimate (the ngspice pool's time left)
 
-The pool ran 187 sessions on 6 workers in 1516.5 s wall. Each session's end printed an estimate of the time left: the rest of the schedule played out (the running sessions' expected lengths less the time each had run, then the queue in start order onto the first worker free), each expected length scaled by measured over expected of the ended sessions of its class (while its class had none, of its family, the classes of the same first word, else of every ended session, in units weighted by each class's prior weight, src/sim/cost.rs CLASS_WEIGHTS, times its own). 187 lines gave one.
+The pool ran 187 sessions on 4 workers in 2402.0 s wall. Each session's end printed an estimate of the time left: the rest of the schedule played out (the running sessions' expected lengths less the time each had run, then the queue in start order onto the first worker free), each expected length scaled by measured over expected of the ended sessions of its class (while its class had none, of its family, the classes of the same first word, else of every ended session, in units weighted by each class's prior weight, src/sim/cost.rs CLASS_WEIGHTS, times its own). 187 lines gave one.
 
 The estimate against the time actually left (the last line printed at or before each share of the wall time):
 
 | share of wall time | line at | said left | actually left | said / actual |
 |---|---|---|---|---|
-| 10% | no line yet | | | |
-| 25% | 373.4 s | 884 s | 1143 s | 0.77 |
-| 50% | 746.5 s | 608 s | 770 s | 0.79 |
-| 75% | 1133.2 s | 314 s | 383 s | 0.82 |
-| 90% | 1363.6 s | 145 s | 153 s | 0.95 |
+| 10% | 223.3 s | 2614 s | 2179 s | 1.20 |
+| 25% | 599.3 s | 1737 s | 1803 s | 0.96 |
+| 50% | 1185.6 s | 983 s | 1216 s | 0.81 |
+| 75% | 1796.6 s | 524 s | 605 s | 0.87 |
+| 90% | 2152.9 s | 212 s | 249 s | 0.85 |
 
-Largest ratio over the lines printed while at least 10% of the wall time was left: 1.37 times too high (at 249.1 s), 1.33 times too low (at 1263.4 s); a ratio below 1 is no error that way.
+Largest ratio over the lines printed while at least 10% of the wall time was left: 1.20 times too high (at 223.3 s), 1.59 times too low (at 720.0 s); a ratio below 1 is no error that way.
 
 Sessions by class: measured wall time over expected length (devices times time points at the maximum step, src/sim/cost.rs), against the ratio over every session:
 
 | class | sessions | wall s | expected (1e6 units) | s per 1e6 units | against all |
 |---|---|---|---|---|---|
-| characterize capacitance | 18 | 43.3 | 6.15 | 7.03 | 1.41 |
-| characterize comb gate | 26 | 1717.7 | 235.31 | 7.30 | 1.46 |
-| characterize comb ramp | 52 | 909.3 | 119.26 | 7.63 | 1.52 |
-| characterize flop gate | 8 | 401.9 | 36.46 | 11.02 | 2.20 |
-| characterize flop ramp | 16 | 444.7 | 40.65 | 10.94 | 2.19 |
-| direct comb gate | 10 | 561.1 | 166.68 | 3.37 | 0.67 |
-| direct flop gate | 2 | 62.0 | 12.82 | 4.84 | 0.97 |
-| independent capacitance | 6 | 16.1 | 2.63 | 6.11 | 1.22 |
-| path | 1 | 78.2 | 9.80 | 7.98 | 1.60 |
-| step check: characterize capacitance | 6 | 57.3 | 8.20 | 6.99 | 1.40 |
-| step check: characterize comb gate | 26 | 2597.4 | 404.22 | 6.43 | 1.28 |
-| step check: characterize flop gate | 4 | 521.3 | 58.62 | 8.89 | 1.78 |
-| step check: direct comb gate | 10 | 1533.0 | 666.70 | 2.30 | 0.46 |
-| step check: direct flop gate | 2 | 153.9 | 51.28 | 3.00 | 0.60 |
-| every class | 187 | 9097.1 | 1818.79 | 5.00 | 1.00 |
+| characterize capacitance | 18 | 31.6 | 6.15 | 5.14 | 1.15 |
+| characterize comb gate | 26 | 1971.7 | 235.31 | 8.38 | 1.87 |
+| characterize comb ramp | 52 | 874.2 | 119.26 | 7.33 | 1.63 |
+| characterize flop gate | 8 | 389.4 | 36.46 | 10.68 | 2.38 |
+| characterize flop ramp | 16 | 402.8 | 40.65 | 9.91 | 2.21 |
+| direct comb gate | 10 | 660.8 | 226.94 | 2.91 | 0.65 |
+| direct flop gate | 2 | 102.4 | 17.18 | 5.96 | 1.33 |
+| independent capacitance | 6 | 14.3 | 2.63 | 5.45 | 1.21 |
+| path | 1 | 83.1 | 9.80 | 8.48 | 1.89 |
+| step check: characterize capacitance | 6 | 34.6 | 8.20 | 4.22 | 0.94 |
+| step check: characterize comb gate | 26 | 2664.6 | 404.22 | 6.59 | 1.47 |
+| step check: characterize flop gate | 4 | 522.0 | 58.62 | 8.90 | 1.99 |
+| step check: direct comb gate | 10 | 1693.2 | 907.76 | 1.87 | 0.42 |
+| step check: direct flop gate | 2 | 162.3 | 68.70 | 2.36 | 0.53 |
+| every class | 187 | 9607.1 | 2141.89 | 4.49 | 1.00 |
 
 
 ## Stage wall and CPU times
@@ -812,24 +822,24 @@ CPU: this process and the tools it ran (ngspice, OpenSTA, Magic, Netgen, Yosys),
 
 - tools: 0.0 s wall, 0.0 s CPU
 - read kit Liberty: 0.2 s wall, 0.2 s CPU
-- extracted: netlists (extract, LVS): 1.7 s wall, 1.7 s CPU
+- extracted: netlists (extract, LVS): 1.8 s wall, 1.8 s CPU
 - plain: netlists (extract, LVS): 0.0 s wall, 0.0 s CPU
-- extracted_nostress: netlists (extract, LVS): 1.6 s wall, 1.6 s CPU
-- extracted_cdl: netlists (extract, LVS): 1.6 s wall, 1.6 s CPU
+- extracted_nostress: netlists (extract, LVS): 1.7 s wall, 1.7 s CPU
+- extracted_cdl: netlists (extract, LVS): 1.7 s wall, 1.7 s CPU
 - path: build, RC, write Verilog/SPEF/SDC: 0.0 s wall, 0.0 s CPU
 - models: cut the model library to the netlists' devices: 0.1 s wall, 0.1 s CPU
-- ngspice: every session of the run in one pool (with the step check's and the comparisons'): 1516.5 s wall, 9089.2 s CPU
+- ngspice: every session of the run in one pool (with the step check's and the comparisons'): 2402.0 s wall, 7691.2 s CPU
 - extracted: step check (compare): 0.0 s wall, 0.0 s CPU
-- extracted: select, write, gate: 0.1 s wall, 0.0 s CPU
+- extracted: select, write, gate: 0.0 s wall, 0.0 s CPU
 - extracted: OpenSTA and Yosys read the Liberty: 0.1 s wall, 0.1 s CPU
 - plain: step check (compare): 0.0 s wall, 0.0 s CPU
-- plain: select, write, gate: 0.0 s wall, 0.1 s CPU
+- plain: select, write, gate: 0.0 s wall, 0.0 s CPU
 - plain: OpenSTA and Yosys read the Liberty: 0.1 s wall, 0.1 s CPU
 - comparison extracted_nostress, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
 - comparison extracted_cdl, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
 - comparison extracted, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
 - comparison plain, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
-- Yosys maps a small design with Eclat's Liberty: 0.1 s wall, 0.1 s CPU
+- Yosys maps a small design with each Liberty the run wrote: 0.3 s wall, 0.3 s CPU
 - path: SDF: 0.0 s wall, 0.0 s CPU
-- path: OpenSTA: 0.9 s wall, 0.9 s CPU
+- path: OpenSTA: 0.7 s wall, 0.7 s CPU
 - path: correlate and gate: 0.0 s wall, 0.0 s CPU
