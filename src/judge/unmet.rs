@@ -54,6 +54,11 @@ pub fn not_built() -> Vec<Unmet> {
             "CI (`.ci/run` on a fresh clone) within 60 minutes on a 2-core machine (the mission's limit)",
             "not met since issue 20 (edges after a real opposite edge double each combinational point's transient; pre-driven path ports; new tool tests): at 270c094 pinned to 2 cores (taskset -c 0,1, beside a 6-worker main job for its first 30 minutes) the stages before the main job took 2187 s (build 64 s, tests 838 s, mutants 168 s, planted faults 1117 s), and the CI spec's main job costs 4440 s of CPU (773 s wall on 6 workers): more than 60 minutes in all. 2746 s at e00322a, before issue 20. Issues 25 to 30 added CI work (see the 8-core row); CI was not run on 2 cores since. Issue 21 (tunings made once, the step check within a 25% budget, 45 minutes on 2 cores) ended without being built",
         ),
+        row(
+            "check",
+            "timed_path gate end to end (issue 27): a planted fault that moves Eclat's arrival at capture D past 10% on one edge while the kit's and ngspice's stay put, caught on that edge for max and min and both edges; and a test of time_spine's loop that hands each listed library's Liberty to OpenSTA",
+            "not built: the rows (timed_path_rows) and the list of libraries timed (libraries_to_time) are unit-tested, the loop between them is not; the tests' spine run uses the kit's plain netlists, 34 to 42% from Eclat's extracted library at D, so every row misses before any fault, and a path simulation on extracted netlists in the tests was not made",
+        ),
         row("model", "playback in ngspice of any model that neither OpenSTA nor Yosys reads", nb),
         row("check", "Yosys (ABC) mapping of logic written as expressions onto Eclat's library", "not built: ABC refuses a library with fewer than three combinational cell classes and the sample has two (a2bb2o_1, clkbuf_4); the Yosys check maps onto each Liberty the run writes a design written from that library's cells (src/tools/yosys/design.rs): registers for dfflibmap and its combinational cells instantiated"),
     ]

@@ -44,32 +44,30 @@ pub fn cap(s: &str, n: usize) -> String {
 /// head names the job and the tool, its end the last lines of a log), with
 /// the count of characters left out.
 pub fn cap_middle(s: &str, n: usize) -> String {
-    let count = s.chars().count();
-    if count <= n {
-        return s.to_string();
-    }
-    let note_len = " ... ( characters left out) ... ".len() + count.to_string().len();
-    let keep = n.saturating_sub(note_len);
-    let (head, tail) = (keep / 2, keep - keep / 2);
-    let h: String = s.chars().take(head).collect();
-    let t: String = s.chars().skip(count - tail).collect();
-    format!("{h} ... ({} characters left out) ... {t}", count - head - tail)
+    cut_middle(s, n, " ... ")
 }
 
 /// `p` (a path) cut to at most `n` characters by leaving out its middle:
 /// its start and its end (the file name) stay, with the count of characters
 /// left out between them. A note longer than `n` leaves only the note.
 pub fn shorten_path(p: &str, n: usize) -> String {
-    let count = p.chars().count();
+    cut_middle(p, n, "...")
+}
+
+/// `s` cut to at most `n` characters by leaving out its middle, in its place
+/// `<sep>(N characters left out)<sep>`; the start and the end keep half of
+/// what the note leaves each.
+fn cut_middle(s: &str, n: usize, sep: &str) -> String {
+    let count = s.chars().count();
     if count <= n {
-        return p.to_string();
+        return s.to_string();
     }
-    let note_len = "...( characters left out)...".len() + count.to_string().len();
+    let note_len = 2 * sep.len() + "( characters left out)".len() + count.to_string().len();
     let keep = n.saturating_sub(note_len);
     let (head, tail) = (keep / 2, keep - keep / 2);
-    let h: String = p.chars().take(head).collect();
-    let t: String = p.chars().skip(count - tail).collect();
-    format!("{h}...({} characters left out)...{t}", count - head - tail)
+    let h: String = s.chars().take(head).collect();
+    let t: String = s.chars().skip(count - tail).collect();
+    format!("{h}{sep}({} characters left out){sep}{t}", count - head - tail)
 }
 
 /// `s` with each word (a run of non-blank characters) that holds a '/' and

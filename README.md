@@ -559,7 +559,8 @@ judges it.
   Eclat's published extracted library (samples/) at 0.8080 and 0.9350 ns
   (+33.7%, +41.7%; a trial test calling `time_spine` on a82ee36, not kept),
   so every timed_path row misses before any fault; a path run on extracted
-  netlists in the tests would be a new path simulation, not made.
+  netlists in the tests would be a new path simulation, not made. Both stand
+  on the list of unmet figures.
 - The planted faults (tests/planted_faults.rs) apply each patch in tests/faults/
   to a copy of the tree, build it and run it on the CI spec's sample (gate
   input, measured stress parameters) in the netlist kind it names; the named
@@ -576,8 +577,8 @@ judges it.
   issue 26's case, makes the plain kind's cell_rise and cell_fall tables of
   a2bb2o_1 12% slow after characterization. When it was written, those four
   arcs were known misses of the CI spec on the unseen points and its run
-  failed on them as moved known misses (by hand, the harness's command with
-  `--workers 2` on a copy of the tree at 971ecb1 with the patch applied: exit
+  failed on them as moved known misses (the harness's command run on its own
+  with `--workers 2` on a copy of the tree at 971ecb1 with the patch applied: exit
   3, 0.1185 to 0.1200 against the recorded 0.0607 to 0.0674); on the CI
   spec's 6 x 5 grids of issue 25 they meet the gates and are written, so the
   fault must fail the run as new misses (CI's planted-fault stage gives the
