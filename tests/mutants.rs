@@ -1,7 +1,8 @@
-//! The surviving mutants (the review's draw, issue 19 and issue 27), each
-//! killed by a named unit test. Every patch in tests/mutants/ is a deliberate
-//! test bug: one changed line in a copy of the source tree (M31: three
-//! arguments of one function, on three lines). Its first line says so and names
+//! The surviving mutants (the review's draw, issue 19, issue 27 and issue
+//! 35), each killed by a named unit test. Every patch in tests/mutants/ is a
+//! deliberate test bug: one changed line in a copy of the source tree (M31:
+//! three arguments of one function, on three lines; M33: one line and a
+//! comment line above it). Its first line says so and names
 //! the mutant; a line `# killed-by: <test path>` names the unit test that must
 //! fail on it. This test makes one copy of the tree and, for each mutant in
 //! turn, applies its patch to the copy, builds the copy's unit tests (one
@@ -22,12 +23,14 @@ use std::process::Command;
 /// M15) and over sim, formats and run (M16 to M23, seed 20261219), the six
 /// issue 19 found by reading (M24 to M29), and issue 27's case
 /// c-timed-path-library (M30: the timed_path gate fed the kit's arrivals; M31:
-/// the step check fed the rule-step runs twice) and M32 (issue 27: Eclat's name
+/// the step check fed the rule-step runs twice), M32 (issue 27: Eclat's name
 /// paired with the kit's Liberty in the list of libraries the spine is timed
-/// with). Each must have exactly one patch tests/mutants/<id>-*.patch.
-const MUTANTS: [&str; 30] = [
+/// with) and M33 (issue 35's case c-known-miss-tolerance: the known-miss
+/// tolerance widened from 0.00025 to 0.004). Each must have exactly one patch
+/// tests/mutants/<id>-*.patch.
+const MUTANTS: [&str; 31] = [
     "M1", "M2", "M3", "M5", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14", "M15", "M16", "M17", "M18", "M19", "M20", "M21", "M22",
-    "M23", "M24", "M25", "M26", "M27", "M28", "M29", "M30", "M31", "M32",
+    "M23", "M24", "M25", "M26", "M27", "M28", "M29", "M30", "M31", "M32", "M33",
 ];
 
 /// One mutant: its patch and the unit test that must fail on it.

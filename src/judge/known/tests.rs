@@ -34,6 +34,45 @@ fn run_rows() -> Vec<JudgedRow> {
     ]
 }
 
+/// The known-miss tolerance, written here again from its sources (not from
+/// the constant): README, "Gates and limits", Known misses, and the header of
+/// spec/known-misses.toml each say a known miss fails the run when it misses
+/// again "with a figure more than 0.00025 away" from its recorded one (the
+/// README: the run-to-run spread measured, 0.00019, plus the rounding,
+/// 0.00005, rounded up). Each row: the source, its text, the figure.
+const TOLERANCE_STATED: [(&str, &str, f64); 2] = [
+    ("README.md", include_str!("../../../README.md"), 0.00025),
+    ("spec/known-misses.toml", include_str!("../../../spec/known-misses.toml"), 0.00025),
+];
+
+/// Every figure `text` states as "figure more than X away", as written (the
+/// words of each line, leading comment marks taken off, so a sentence may
+/// run over lines).
+fn stated_tolerances(text: &str) -> Vec<&str> {
+    let words: Vec<&str> = text.lines().flat_map(|l| l.trim_start().trim_start_matches('#').split_whitespace()).collect();
+    words.windows(5).filter(|w| w[..3] == ["figure", "more", "than"] && w[4] == "away").map(|w| w[3]).collect()
+}
+
+#[test]
+fn the_tolerance_is_the_figure_the_readme_and_the_file_state() {
+    for (name, text, want) in TOLERANCE_STATED {
+        let stated = stated_tolerances(text);
+        assert!(!stated.is_empty(), "{name}: states no \"figure more than X away\"");
+        for x in stated {
+            let x: f64 = x.parse().unwrap_or_else(|e| panic!("{name}: \"{x}\" is no figure: {e}"));
+            assert_eq!(x, want, "{name} states {x}, the table {want}");
+        }
+        let how = if FIGURE_TOLERANCE > want {
+            "wider than"
+        } else if FIGURE_TOLERANCE < want {
+            "tighter than"
+        } else {
+            "not a number; it must be"
+        };
+        assert!(FIGURE_TOLERANCE == want, "FIGURE_TOLERANCE = {FIGURE_TOLERANCE}: {how} {name}'s figure {want}");
+    }
+}
+
 #[test]
 fn the_embedded_file_parses() {
     KnownFile::embedded().unwrap();
@@ -139,16 +178,17 @@ fn the_list_gives_this_runs_figure_beside_the_files() {
 }
 
 /// Each gate the file holds, with a run figure past its limit: a recorded
-/// figure just inside the tolerance, on either side, is the known miss; one
-/// just past it, worse or better, fails the run naming the item, the gate,
-/// both figures and the tolerance.
+/// figure just inside the tolerance of 0.00025 (0.00024 away), on either side,
+/// is the known miss; one just past it (0.00026 away), worse or better, fails
+/// the run naming the item, the gate, both figures and the tolerance. The
+/// moves are literal numbers, not computed from [`FIGURE_TOLERANCE`].
 #[test]
 fn a_known_miss_whose_figure_moved_past_the_tolerance_fails_either_way() {
     let item = "cell_a A->X";
     for (gate, value, limit) in [(Gate::KitMedian, 0.3694, 0.25), (Gate::Unseen, 0.0618, 0.05), (Gate::IndependentCap, 0.1106, 0.10)] {
         let rows = vec![sel(row(gate, "plain", item, value, limit))];
         let at = |error: f64| judge(&KnownFile { miss: vec![known_at("ci", "plain", gate, item, error)], test_miss: vec![] }, "ci", &rows, false);
-        let (inside, past) = (0.999 * FIGURE_TOLERANCE, 1.001 * FIGURE_TOLERANCE);
+        let (inside, past) = (0.00024, 0.00026);
         for error in [value - inside, value + inside, value] {
             let v = at(error);
             assert!(v.failures().is_empty(), "{gate:?} recorded {error}: {:?}", v.failures());
@@ -162,7 +202,7 @@ fn a_known_miss_whose_figure_moved_past_the_tolerance_fails_either_way() {
             let fl = v.failures();
             assert_eq!(fl.len(), 1, "{gate:?} recorded {error}: {fl:?}");
             let l = &fl[0];
-            for want in ["KNOWN MISS MOVED", way, gate.name(), item, &format!("recorded {error:.6}"), &format!("this run {value:.6}"), &format!("tolerance {FIGURE_TOLERANCE}")] {
+            for want in ["KNOWN MISS MOVED", way, gate.name(), item, &format!("recorded {error:.6}"), &format!("this run {value:.6}"), "tolerance 0.00025"] {
                 assert!(l.contains(want), "{gate:?} recorded {error}: want {want}: {l}");
             }
             assert!(v.new_misses.is_empty());

@@ -263,7 +263,13 @@ the recorded figures to 4 decimals (0.00005): `eclat run --spec spec/ci.toml
 and dfxtp_1, gave every gate figure the same to the last bit where the points
 fell into the same ngspice sessions, and 0.071881 against 0.072071 (0.00019)
 for clkbuf_4 A->X's unseen points, whose one arc two workers cut into two
-sessions; 0.00019 + 0.00005, rounded up. The binary embeds the file
+sessions; 0.00019 + 0.00005, rounded up. A unit test
+(src/judge/known/tests.rs) holds `FIGURE_TOLERANCE` to 0.00025 written there
+as a literal, and requires this paragraph and spec/known-misses.toml's header,
+which it reads, to state that figure; any other value, wider or tighter,
+fails it. The verdict's test moves a recorded figure by the literal 0.00024
+(a known miss) and 0.00026 (moved, failing the run), worse and better. The
+binary embeds the file
 (`--known-misses FILE` reads another). The report's Known misses section and
 `eclat unmet --run DIR` give every row with the run's figure beside the
 recorded one, and mark a row whose figure moved; `eclat unmet` alone gives the
@@ -490,11 +496,12 @@ judges it.
   (`regression_check_case`) compare with files an earlier version wrote: they
   are regression checks, not checks of correctness.
 - The mutants (tests/mutants.rs): each patch in tests/mutants/ is one changed
-  line (M31: three arguments of one function), a mutant that survived the
+  line (M31: three arguments of one function; M33: one line and a comment
+  line), a mutant that survived the
   unit tests (the review's mutation draw, M1 to M9; issue 19's draws, M10 to
   M15 over the judging code and M16 to M23 over sim, formats and run; found by
   reading in issue 19, M24 to M29; issue 27's case, M30 and M31; issue 27's
-  list of timed libraries, M32); the test
+  list of timed libraries, M32; issue 35's case, M33); the test
   applies it to a copy of the tree and requires the unit test its header
   names to run and fail.
   M1 -> judge::unseen::tests::worst_side_state_is_the_greatest,
@@ -530,7 +537,9 @@ judges it.
   run::library::tests::step_rows_catch_a_change_in_the_finer_step_alone,
   M32 (Eclat's name paired with the kit's Liberty in the list of libraries
   the spine is timed with) ->
-  run::path_stage::tests::libraries_to_time_pair_each_name_with_its_own_liberty.
+  run::path_stage::tests::libraries_to_time_pair_each_name_with_its_own_liberty,
+  M33 (`FIGURE_TOLERANCE` widened from 0.00025 to 0.004) ->
+  judge::known::tests::the_tolerance_is_the_figure_the_readme_and_the_file_state.
 - What ties two gates to their inputs (issue 27), in unit tests without
   tools: the timed_path rows are made by `timed_path_rows` (src/run/path_stage.rs,
   which `time_spine` calls) from the comparisons of every timed library, and
