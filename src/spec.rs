@@ -6,6 +6,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 pub mod figures;
+pub mod unseen;
 
 /// The default specification, embedded in the binary.
 pub const DEFAULT_SPEC: &str = include_str!("../spec/eclat.toml");
@@ -302,6 +303,9 @@ pub struct StepCheckSpec {
     /// The grid loads (indices into each cell's loads_pf) the check runs each
     /// arc at.
     pub load_indices: Vec<usize>,
+    /// The unseen points (indices into each cell's unseen list) whose direct
+    /// runs the check runs again at the finer step.
+    pub unseen_indices: Vec<usize>,
 }
 
 /// One cell of the sample.
@@ -651,10 +655,10 @@ fn check_steps(s: &Sample) -> Result<(), SpecError> {
     check_positive("sample.path_max_step_ns", s.path_max_step_ns, "ns")
 }
 
-/// The step check's grid indices: each list non-empty and strictly
-/// increasing, every index within every cell's axis.
+/// The step check's grid and unseen-point indices: each list non-empty and
+/// strictly increasing, every index within every cell's axis or unseen list.
 fn check_step_check_points(c: &StepCheckSpec, cells: &[CellSpec]) -> Result<(), SpecError> {
-    for (field, idx, axis) in [("slew_indices", &c.slew_indices, "slews_ns"), ("load_indices", &c.load_indices, "loads_pf")] {
+    for (field, idx, axis) in [("slew_indices", &c.slew_indices, "slews_ns"), ("load_indices", &c.load_indices, "loads_pf"), ("unseen_indices", &c.unseen_indices, "unseen points")] {
         if idx.is_empty() {
             return Err(SpecError(format!("sample.step_check.{field}: empty (the check needs at least one point)")));
         }
@@ -662,7 +666,11 @@ fn check_step_check_points(c: &StepCheckSpec, cells: &[CellSpec]) -> Result<(), 
             return Err(SpecError(format!("sample.step_check.{field} = {idx:?}: must be strictly increasing")));
         }
         for cell in cells {
-            let n = if axis == "slews_ns" { cell.slews_ns.len() } else { cell.loads_pf.len() };
+            let n = match axis {
+                "slews_ns" => cell.slews_ns.len(),
+                "loads_pf" => cell.loads_pf.len(),
+                _ => cell.unseen.len(),
+            };
             if let Some(i) = idx.iter().find(|i| **i >= n) {
                 return Err(SpecError(format!("sample.step_check.{field}: index {i} past {}'s {n} {axis}", cell.name)));
             }
@@ -769,8 +777,7 @@ fn check_cell(i: usize, c: &CellSpec) -> Result<(), SpecError> {
     for (k, p) in c.unseen.iter().enumerate() {
         check_unseen_point(&format!("{at}.unseen[{k}]{who}"), c, p)?;
     }
-    check_every_interval(&format!("{at}.unseen{who}"), "slew", "slews_ns", "ns", &c.slews_ns, c.unseen.iter().map(|p| p[0]))?;
-    check_every_interval(&format!("{at}.unseen{who}"), "load", "loads_pf", "pF", &c.loads_pf, c.unseen.iter().map(|p| p[1]))
+    unseen::check_every_grid_cell(&format!("{at}.unseen{who}"), &c.slews_ns, &c.loads_pf, &c.unseen)
 }
 
 /// The spine's wires: every load's length a positive finite number of um
@@ -833,41 +840,6 @@ fn check_unseen_point(at: &str, c: &CellSpec, p: &[f64; 2]) -> Result<(), SpecEr
         return Err(SpecError(format!("{at}: load {} pF is on the grid (loads_pf[{j}])", p[1])));
     }
     Ok(())
-}
-
-/// Where a point must lie in a grid interval to count as looking inside it:
-/// its position in the interval on a log scale (0 at the lower grid value, 1
-/// at the upper) within these bounds, the middle half. Linear interpolation
-/// between two grid points errs most away from both of them; a point near a
-/// grid value would judge the table almost at that value.
-pub const INTERVAL_MIDDLE: (f64, f64) = (0.25, 0.75);
-
-/// Every interval of the axis `v` (at least two points), the last one among
-/// them, holds at least one of `xs` in its middle half on a log scale
-/// ([`INTERVAL_MIDDLE`]), so that the unseen-points gate looks inside each
-/// interval of each axis, where interpolation errs most, not only near the
-/// grid or in a few intervals.
-fn check_every_interval(at: &str, what: &str, key: &str, unit: &str, v: &[f64], xs: impl Iterator<Item = f64>) -> Result<(), SpecError> {
-    let xs: Vec<f64> = xs.collect();
-    for k in 1..v.len() {
-        let (lo, hi) = (v[k - 1], v[k]);
-        let (a, b) = (lo * (hi / lo).powf(INTERVAL_MIDDLE.0), lo * (hi / lo).powf(INTERVAL_MIDDLE.1));
-        if xs.iter().any(|&x| x >= a && x <= b) {
-            continue;
-        }
-        let which = if k == v.len() - 1 { "the last interval".to_string() } else { format!("interval {k}") };
-        return Err(SpecError(format!(
-            "{at}: no point has a {what} in the middle of {which} of {key} ({lo} {unit} .. {hi} {unit}; its middle half on a log scale is {} {unit} .. {} {unit}); the unseen points must look inside every interval of each axis",
-            fmt_bound(a),
-            fmt_bound(b)
-        )));
-    }
-    Ok(())
-}
-
-/// A bound of an interval's middle printed to 6 significant digits.
-fn fmt_bound(x: f64) -> String {
-    format!("{}", format!("{x:.5e}").parse::<f64>().unwrap_or(x))
 }
 
 #[cfg(test)]

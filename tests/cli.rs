@@ -180,8 +180,8 @@ fn a_spec_error_names_the_field_before_anything_runs() {
     let cases = [
         ("workers = 8", "workers = 0", "sample.workers = 0: at least one worker is needed"),
         (
-            "unseen = [[0.035, 0.0021], [0.19, 0.015], [0.9, 0.0052], [0.08, 0.11], [1.1, 0.12], [0.43, 0.038], [0.43, 0.0008]]\n\n[[sample.cells]]\nname = \"sky130_fd_sc_hd__clkbuf_4\"",
-            "unseen = [[0.035, 0.0021], [0.19, 0.015], [0.0531329, 0.0052], [0.08, 0.11], [1.1, 0.12], [0.43, 0.038], [0.43, 0.0008]]\n\n[[sample.cells]]\nname = \"sky130_fd_sc_hd__clkbuf_4\"",
+            "  [0.035, 0.000808], [0.035, 0.00211], [0.035, 0.00551],",
+            "  [0.035, 0.000808], [0.035, 0.00211], [0.0531329, 0.00551],",
             "sample.cells[1].unseen[2] (sky130_fd_sc_hd__a2bb2o_1): slew 0.0531329 ns is on the grid (slews_ns[1])",
         ),
         ("wider = []", "wider = [{ limit = \"timed_path\" }]", "limits.wider holds 1 entry: no wider bound is implemented"),

@@ -229,8 +229,11 @@ fn planted_fault_effects_miss_against_gate_driven_values() {
             .into_iter()
             .filter(|t| t.label.contains(&format!(" {pin}->{out} ")))
             .collect();
-        assert_eq!(tasks.len(), 1);
-        let (v, t) = eclat::sim::pool::run_tasks_timed("faults", 1, &dir.join(c), tasks).unwrap().remove(0);
+        // The arc's points in sessions of at most verify::POINTS_A_SESSION.
+        assert_eq!(tasks.len(), cell.unseen.len().div_ceil(eclat::sim::verify::POINTS_A_SESSION));
+        let runs = eclat::sim::pool::run_tasks_timed("faults", 2, &dir.join(c), tasks).unwrap();
+        let t: f64 = runs.iter().map(|r| r.1).sum();
+        let v: Vec<VerifyPoint> = runs.into_iter().flat_map(|r| r.0).collect();
         let worst = v.iter().map(|p| ((p.pin_slew - p.slew) / p.slew).abs()).fold(0.0, f64::max);
         let cx: Vec<f64> = v.iter().map(|p| p.tuned_cap.unwrap()).collect();
         eprintln!(
@@ -290,7 +293,9 @@ fn ramp_against_gate(spec: &Spec, h: &eclat::model::LibHeader, models: &Path, ce
         .into_iter()
         .filter(|t| t.label.contains(&format!(" {pin}->{out} ")))
         .collect();
-    let (ramp, t) = eclat::sim::pool::run_tasks_timed("ramp", 1, dir, tasks).unwrap().remove(0);
+    let runs = eclat::sim::pool::run_tasks_timed("ramp", 2, dir, tasks).unwrap();
+    let t: f64 = runs.iter().map(|r| r.1).sum();
+    let ramp: Vec<VerifyPoint> = runs.into_iter().flat_map(|r| r.0).collect();
     let mut moves = Vec::new();
     for g in gate {
         let r = ramp.iter().find(|r| r.slew == g.slew && r.load == g.load && r.side == g.side && r.input_edge == g.input_edge && r.out_before == g.out_before).unwrap();

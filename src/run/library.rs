@@ -217,12 +217,13 @@ pub fn char_tasks<'a>(inp: &KindInputs<'a>, nets: &Netlists, models: &Path) -> R
     characterize::tasks(inp.spec, &inp.kit.header, models, &pairs, pd.as_ref())
 }
 
-/// The step check's sessions of a kind: every characterization session and
-/// every direct-run session at unseen points of [`sim_tasks`] again, built by
-/// the same code from `fine` (the spec with its step rules' fractions and
-/// floor divided, [`Spec::divided_steps`]); their labels start "step check".
-/// The independent capacitance runs take a fixed step of their own (no rule)
-/// and are not run again.
+/// The step check's sessions of a kind: every characterization session of
+/// [`sim_tasks`] at the step check's grid points, and the direct runs at the
+/// step check's unseen points ([`check_unseen`]), built by the same code from
+/// `fine` (the spec with its step rules' fractions and floor divided,
+/// [`Spec::divided_steps`]); their labels start "step check". The independent
+/// capacitance runs take a fixed step of their own (no rule) and are not run
+/// again.
 pub fn check_tasks<'a>(inp: &KindInputs<'a>, fine: &'a Spec, nets: &Netlists, models: &Path) -> Result<Vec<Task<'a, SimOut>>, String> {
     let pairs = cell_netlists(fine, inp.cells, nets)?;
     let pd = drive(inp, nets)?;
@@ -231,7 +232,8 @@ pub fn check_tasks<'a>(inp: &KindInputs<'a>, fine: &'a Spec, nets: &Netlists, mo
     let mut tasks: Vec<Task<'a, SimOut>> =
         characterize::tasks_at(fine, &inp.kit.header, models, &pairs, pd.as_ref(), at)?.into_iter().map(|t| t.map(SimOut::Char)).collect();
     for (cs, nl) in &pairs {
-        for t in verify::point_tasks(fine, &inp.kit.header, models, cs, nl, pd.as_ref(), &cs.unseen)? {
+        let points = check_unseen(cs, &sc.unseen_indices)?;
+        for t in verify::point_tasks(fine, &inp.kit.header, models, cs, nl, pd.as_ref(), &points)? {
             tasks.push(t.map(SimOut::Points));
         }
     }
@@ -240,6 +242,30 @@ pub fn check_tasks<'a>(inp: &KindInputs<'a>, fine: &'a Spec, nets: &Netlists, mo
         t.class = format!("step check: {}", t.class);
     }
     Ok(tasks)
+}
+
+/// The unseen points whose direct runs the step check runs again: the cell's
+/// unseen points at `idx` (indices into its unseen list, in the spec's
+/// order); an index past the list is an error naming the cell.
+pub fn check_unseen(cell: &crate::spec::CellSpec, idx: &[usize]) -> Result<Vec<[f64; 2]>, String> {
+    idx.iter()
+        .map(|&i| cell.unseen.get(i).copied().ok_or_else(|| format!("{}: step check unseen index {i} past its {} unseen points", cell.name, cell.unseen.len())))
+        .collect()
+}
+
+/// The direct runs of `direct` that the step check ran again: for each arc,
+/// the records at its cell's step-check unseen points ([`check_unseen`] with
+/// `idx`), matched by the point's slew and load as the spec gives them; the
+/// independent capacitances as they are. An arc whose cell is not among
+/// `cells` is an error.
+pub fn checked_direct(direct: &DirectRuns, cells: &[crate::spec::CellSpec], idx: &[usize]) -> Result<DirectRuns, String> {
+    let mut points = BTreeMap::new();
+    for (arc, vs) in &direct.points {
+        let cell = cells.iter().find(|c| c.name == arc.cell).ok_or_else(|| format!("{arc}: direct runs of a cell the run has not"))?;
+        let at = check_unseen(cell, idx)?;
+        points.insert(arc.clone(), vs.iter().filter(|v| at.iter().any(|p| p[0] == v.slew && p[1] == v.load)).cloned().collect());
+    }
+    Ok(DirectRuns { points, caps: direct.caps.clone() })
 }
 
 /// The grid points the step check runs a cell's arcs at: the slews at
@@ -317,7 +343,9 @@ pub fn step_check(inp: &KindInputs, kind: &str, ch: &Characterized, direct: &Dir
     let dir = inp.out.join(kind);
     std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
     super::write_json(&dir.join("characterized_step_check.json"), ch_fine)?;
-    let (rows, groups) = step_rows(kind, &inp.spec.sample.step_check, ch, direct, ch_fine, direct_fine)?;
+    let sc = &inp.spec.sample.step_check;
+    let direct = checked_direct(direct, &inp.spec.sample.cells, &sc.unseen_indices)?;
+    let (rows, groups) = step_rows(kind, sc, ch, &direct, ch_fine, direct_fine)?;
     record_rows(res, Judged::Written, rows);
     let counts = run_counts(kind, ch, ch_fine)?;
     res.step_checks.push(crate::results::StepCheck { kind: kind.to_string(), counts, groups });

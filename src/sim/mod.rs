@@ -6,6 +6,7 @@
 //! direct runs and the path simulation.
 
 pub mod characterize;
+pub mod corners;
 pub mod cost;
 pub mod models;
 pub mod netlists;

@@ -25,6 +25,7 @@ use std::path::{Path, PathBuf};
 
 use crate::formats::liberty::function::parse as parse_function;
 use crate::model::{ArcId, Edge, LibHeader, PinCap, SideState};
+use crate::sim::corners::{place_row, Kind, Kind::Fixed, Kind::Follow, Kind::Free};
 use crate::sim::ngspice::{self, Record};
 use crate::sim::pool::Task;
 use crate::sim::predriver::Predriver;
@@ -360,14 +361,22 @@ pub struct VerifyPoint {
     pub out: BTreeMap<Edge, Option<(f64, f64)>>,
 }
 
-/// Lines that copy row `$k` of each named const vector into a set variable of
-/// the same name.
+/// The lines that give each column of a session (name, one value a row) as a
+/// list of quoted strings at full precision, `set NAME_l = ( "v0" "v1" ... )`:
+/// a value passed through `$&` keeps six significant digits only, which put
+/// source corners on ngspice's own time points (see [`crate::sim::corners`]).
+fn column_lists(cols: &BTreeMap<String, Vec<f64>>) -> Vec<String> {
+    cols.iter()
+        .map(|(k, c)| format!("set {k}_l = ( {} )", c.iter().map(|x| format!("\"{x:e}\"")).collect::<Vec<_>>().join(" ")))
+        .collect()
+}
+
+/// Lines that copy row `$k` of each named column list ([`column_lists`])
+/// into a set variable of the same name, text for text.
 fn load_lines(names: &[String]) -> String {
-    names
-        .iter()
-        .map(|n| format!("  let x = {n}[$k]\n  set {n} = \"$&x\""))
-        .collect::<Vec<_>>()
-        .join("\n")
+    let mut l = vec!["  let k1 = $k + 1".to_string()];
+    l.extend(names.iter().map(|n| format!("  set {n} = \"${n}_l[$&k1]\"")));
+    l.join("\n")
 }
 
 fn side_text(side: &SideState) -> String {
@@ -495,18 +504,6 @@ pub(crate) fn check_hold(hold: f64, slowest: f64, what: &str, point: &str) -> Re
     Ok(())
 }
 
-/// The stop time (ns) of a combinational row whose window needs `end` ns and
-/// whose fixed maximum step is `step` ns: the first time at or after `end`
-/// that lies half a step off the step's grid ((k + 1/2) steps). ngspice-45
-/// stops such a row with `Timestep too small ... trouble with node
-/// "vsrc#branch"` at the stop time when the stop time is a whole count of
-/// maximum steps (measured on a gate-driven clkbuf_4 row at 0.004 ns with a
-/// 2 ps step: stops at 4.962, 4.964, 4.966, 4.97, 4.98 and 5 ns aborted, at
-/// 4.961, 4.9625 and 4.9631 ns ran).
-fn stop_off_grid(end: f64, step: f64) -> f64 {
-    ((end / step - 0.5).ceil() + 0.5) * step
-}
-
 /// The fixed maximum step (ns) of a verification row: direct_step_fraction of
 /// the faster of the input ramps and 10 ps, floored at min_max_step_ns.
 /// Checked against the output transitions measured (see [`check_fixed_step`]).
@@ -598,6 +595,7 @@ fn row_points(
     Ok(out)
 }
 
+#[derive(Clone)]
 struct VJob {
     input: String,
     output: String,
@@ -642,7 +640,7 @@ pub fn point_tasks<'a>(
     cell: &'a CellSpec,
     netlist: &Path,
     drive: Option<&Predriver>,
-    points: &'a [[f64; 2]],
+    points: &[[f64; 2]],
 ) -> Result<Vec<Task<'a, Vec<VerifyPoint>>>, String> {
     let lv = Levels::from_header(header, spec.corner.supply_v)?;
     let gate = gate_drive(spec, drive)?;
@@ -667,26 +665,37 @@ pub fn point_tasks<'a>(
         }
     }
     let mut tasks = Vec::new();
-    for job in jobs {
-        let label = format!("{} {}->{} (verify), {} points x {} side states", cell.name, job.input, job.output, points.len(), job.sides.len());
+    let n_chunks = points.len().div_ceil(POINTS_A_SESSION);
+    for (job, c) in jobs.iter().flat_map(|j| (0..n_chunks).map(move |c| (j.clone(), c))) {
+        let points: Vec<[f64; 2]> = points[c * POINTS_A_SESSION..((c + 1) * POINTS_A_SESSION).min(points.len())].to_vec();
+        let label = format!(
+            "{} {}->{} (verify), chunk {}/{}, {} points x {} side states",
+            cell.name,
+            job.input,
+            job.output,
+            c + 1,
+            n_chunks,
+            points.len(),
+            job.sides.len()
+        );
         let flop = cell.clock.is_some();
         let cost = match &gate {
             None => {
-                let cols = if flop { flop_columns(spec, &lv, points) } else { comb_columns(spec, &lv, cell, &job, points)?.0 };
+                let cols = if flop { flop_columns(spec, &lv, &points)? } else { comb_columns(spec, &lv, cell, &job, &points)?.0 };
                 columns_cost(&cols, devices)
             }
-            Some(g) if flop => gate_columns_cost(&gate_flop_columns(spec, &lv, g, points), devices, 1, &[1], g.count),
-            Some(g) => gate_columns_cost(&gate_comb_columns(spec, &lv, g, cell, &job, points)?.0, devices, 2, &[1, 2], g.count),
+            Some(g) if flop => gate_columns_cost(&gate_flop_columns(spec, &lv, g, &points)?, devices, 1, &[1], g.count),
+            Some(g) => gate_columns_cost(&gate_comb_columns(spec, &lv, g, cell, &job, &points)?.0, devices, 2, &[1, 2], g.count),
         };
         let class = format!("direct {} {}", if flop { "flop" } else { "comb" }, if gate.is_some() { "gate" } else { "ramp" });
         let (lv, netlist, models, gate) = (lv, netlist.to_path_buf(), models.to_path_buf(), gate.clone());
         tasks.push(Task::new(label, cost, move |dir: &Path| {
             ngspice::prepare_dir(spec, dir)?;
             match (&gate, flop) {
-                (None, true) => flop_rows(spec, &lv, cell, &netlist, &models, &job, points, dir),
-                (None, false) => comb_rows(spec, &lv, cell, &netlist, &models, &job, points, dir),
-                (Some(g), true) => gate_flop_rows(spec, &lv, g, cell, &netlist, &models, &job, points, dir),
-                (Some(g), false) => gate_comb_rows(spec, &lv, g, cell, &netlist, &models, &job, points, dir),
+                (None, true) => flop_rows(spec, &lv, cell, &netlist, &models, &job, &points, dir),
+                (None, false) => comb_rows(spec, &lv, cell, &netlist, &models, &job, &points, dir),
+                (Some(g), true) => gate_flop_rows(spec, &lv, g, cell, &netlist, &models, &job, &points, dir),
+                (Some(g), false) => gate_comb_rows(spec, &lv, g, cell, &netlist, &models, &job, &points, dir),
             }
         }).in_class(class));
     }
@@ -721,18 +730,27 @@ fn comb_columns(spec: &Spec, lv: &Levels, cell: &CellSpec, job: &VJob, points: &
             let t4 = t3 + r2 + set;
             let tnd = t4 + r1 + set;
             let st = fixed_step(spec, r1, r2);
+            let times = place_row(
+                &[
+                    ("t1", t1, Free),
+                    ("t1f", t1 + r2, Fixed),
+                    ("t2", t2, Free),
+                    ("t2r", t2 + r1, Fixed),
+                    ("t3", t3, Free),
+                    ("t3f", t3 + r2, Fixed),
+                    ("t4", t4, Free),
+                    ("t4r", t4 + r1, Fixed),
+                    ("tnd", tnd, Follow),
+                    ("tst", tnd + 0.05, Free),
+                ],
+                st,
+            )
+            .map_err(|e| format!("{} {} ({s} ns, {l} pF): {e}", cell.name, job.input))?;
             let mut put = |k: &str, x: f64| cols.entry(k.to_string()).or_default().push(x);
-            put("t1", seconds(t1));
-            put("t1f", seconds(t1 + r2));
-            put("t2", seconds(t2));
-            put("t2r", seconds(t2 + r1));
-            put("t3", seconds(t3));
-            put("t3f", seconds(t3 + r2));
-            put("t4", seconds(t4));
-            put("t4r", seconds(t4 + r1));
+            for (k, x) in &times {
+                put(k, seconds(*x));
+            }
             put("hold", seconds(set));
-            put("tnd", seconds(tnd));
-            put("tst", seconds(stop_off_grid(tnd + 0.05, st)));
             put("st", seconds(st));
             put("cload", farads(l));
             for o in &others {
@@ -753,7 +771,7 @@ fn comb_deck(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
     let others: Vec<&String> = cell.inputs.iter().filter(|p| **p != job.input).collect();
     let (cols, rows) = comb_columns(spec, lv, cell, job, points)?;
     let names: Vec<String> = cols.keys().cloned().collect();
-    let vecs: Vec<String> = cols.iter().map(|(k, c)| ngspice::compose(k, c)).collect();
+    let vecs = column_lists(&cols);
     let name = "verify";
     let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
     f.insert("INPUT", job.input.clone());
@@ -822,18 +840,54 @@ fn check_history(lv: &Levels, r: &Record, pts: &[VerifyPoint], what: &str) -> Re
 }
 
 /// The flop's data edges (ns), one a clock period `per` apart from `d1`: D
-/// rises at d1 (ramp to d1r), falls at d2 (to d2f), rises at d3 (to d3r).
-fn data_edges(put: &mut impl FnMut(&str, f64), d1: f64, per: f64) {
-    put("d1", d1);
-    put("d1r", d1 + DATA_RAMP_NS);
-    put("d2", d1 + per);
-    put("d2f", d1 + per + DATA_RAMP_NS);
-    put("d3", d1 + 2.0 * per);
-    put("d3r", d1 + 2.0 * per + DATA_RAMP_NS);
+/// rises at d1 (ramp to d1r), falls at d2 (to d2f), rises at d3 (to d3r),
+/// each start placed as an edge's start, each end as its end (see
+/// [`place_row`]).
+fn data_edges(d1: f64, per: f64) -> Vec<(&'static str, f64, Kind)> {
+    vec![
+        ("d1", d1, Free),
+        ("d1r", d1 + DATA_RAMP_NS, Fixed),
+        ("d2", d1 + per, Free),
+        ("d2f", d1 + per + DATA_RAMP_NS, Fixed),
+        ("d3", d1 + 2.0 * per, Free),
+        ("d3r", d1 + 2.0 * per + DATA_RAMP_NS, Fixed),
+    ]
+}
+
+/// The clock edges (ns) of a flop row, one a period `per` apart from `e1`:
+/// rises at e{n} (to e{n}{rise_end}, `rise` ns later) for n = 1..4, falls at
+/// e{n}h (`high` ns after e{n}, to e{n}{fall_end}, `fall` ns later) for n =
+/// 1..3, each start placed as an edge's start, each end as its end.
+fn clock_edges(e1: f64, per: f64, high: f64, rise: (&str, f64), fall: (&str, f64)) -> Vec<(String, f64, Kind)> {
+    let mut out = Vec::new();
+    for n in 1..=4 {
+        let e = e1 + (n - 1) as f64 * per;
+        out.push((format!("e{n}"), e, Free));
+        out.push((format!("e{n}{}", rise.0), e + rise.1, Fixed));
+        if n < 4 {
+            out.push((format!("e{n}h"), e + high, Free));
+            out.push((format!("e{n}{}", fall.0), e + high + fall.1, Fixed));
+        }
+    }
+    out
+}
+
+/// Places a flop row's clock and data edges, its window end `tnd` and its
+/// stop (`tnd` + 0.05 ns) at maximum step `step` ([`place_row`]) and puts
+/// them into `cols` (seconds).
+fn put_flop_times(cols: &mut BTreeMap<String, Vec<f64>>, clock: Vec<(String, f64, Kind)>, data: Vec<(&'static str, f64, Kind)>, tnd: f64, step: f64, point: &str) -> Result<(), String> {
+    let mut times: Vec<(&str, f64, Kind)> = clock.iter().map(|(n, t, k)| (n.as_str(), *t, *k)).collect();
+    times.extend(data);
+    times.push(("tnd", tnd, Follow));
+    times.push(("tst", tnd + 0.05, Free));
+    for (k, x) in place_row(&times, step).map_err(|e| format!("{point}: {e}"))? {
+        cols.entry(k).or_default().push(seconds(x));
+    }
+    Ok(())
 }
 
 /// The per-point vectors of a flop session (seconds, farads).
-fn flop_columns(spec: &Spec, lv: &Levels, points: &[[f64; 2]]) -> BTreeMap<String, Vec<f64>> {
+fn flop_columns(spec: &Spec, lv: &Levels, points: &[[f64; 2]]) -> Result<BTreeMap<String, Vec<f64>>, String> {
     let mut cols: BTreeMap<String, Vec<f64>> = BTreeMap::new();
     for p in points {
         let (s, l) = (p[0], p[1]);
@@ -841,24 +895,14 @@ fn flop_columns(spec: &Spec, lv: &Levels, points: &[[f64; 2]]) -> BTreeMap<Strin
         let set = settle_ns(r1.max(r2), l).max(FLOP_MIN_SETTLE_NS);
         let per = r1 + set + r2 + set;
         let e1 = 0.3;
-        let mut put = |k: &str, x: f64| cols.entry(k.to_string()).or_default().push(seconds(x));
-        for n in 1..=4 {
-            let e = e1 + (n - 1) as f64 * per;
-            put(&format!("e{n}"), e);
-            put(&format!("e{n}r"), e + r1);
-            if n < 4 {
-                put(&format!("e{n}h"), e + r1 + set);
-                put(&format!("e{n}f"), e + r1 + set + r2);
-            }
-        }
-        data_edges(&mut put, e1 + r1 + set + r2 + 0.3, per);
-        let tnd = e1 + 3.0 * per + r1 + set;
-        put("tnd", tnd);
-        put("tst", tnd + 0.05);
-        put("st", fixed_step(spec, r1, r2));
+        let st = fixed_step(spec, r1, r2);
+        let clock = clock_edges(e1, per, r1 + set, ("r", r1), ("f", r2));
+        let data = data_edges(e1 + r1 + set + r2 + 0.3, per);
+        put_flop_times(&mut cols, clock, data, e1 + 3.0 * per + r1 + set, st, &format!("flop ({s} ns, {l} pF)"))?;
+        cols.entry("st".into()).or_default().push(seconds(st));
         cols.entry("cload".into()).or_default().push(farads(l));
     }
-    cols
+    Ok(cols)
 }
 
 /// The deck of a ramp-driven flop session (results file `verify.res`).
@@ -866,9 +910,9 @@ fn flop_columns(spec: &Spec, lv: &Levels, points: &[[f64; 2]]) -> BTreeMap<Strin
 fn flop_deck(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]]) -> Result<String, String> {
     let bench = Bench::new(cell, netlist)?;
     let data = cell.next_state.clone().ok_or_else(|| format!("{}: flop without next_state", cell.name))?;
-    let cols = flop_columns(spec, lv, points);
+    let cols = flop_columns(spec, lv, points)?;
     let names: Vec<String> = cols.keys().cloned().collect();
-    let vecs: Vec<String> = cols.iter().map(|(k, c)| ngspice::compose(k, c)).collect();
+    let vecs = column_lists(&cols);
     let name = "verify";
     let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
     f.insert("CLOCK", job.input.clone());
@@ -901,6 +945,12 @@ fn flop_rows(spec: &Spec, lv: &Levels, cell: &CellSpec, netlist: &Path, models: 
     }
     Ok(out)
 }
+
+/// Most unseen points a direct-run session runs: an arc's points are cut
+/// into sessions of at most this many (each with every side state), so that
+/// the pool spreads a cell's points over its workers (a grid cell's worth of
+/// points a cell, 25 to 30, in one session would outlast the rest of a run).
+pub const POINTS_A_SESSION: usize = 5;
 
 /// Start (ns) of the source edge of a tuning run: the pin sits at its level
 /// before the edge from the run's operating point on.
@@ -1069,8 +1119,9 @@ fn tune_measure(lv: &Levels, n: usize, edge: Edge, node: &str) -> String {
 
 /// Control lines that tune Cx (instance `cx`) for tuning `n` (1 or 2) of row
 /// `$k`: the pin (node `node`) makes edge `edge` alone, the source stepping at
-/// [`TUNE_EDGE_NS`]; the target time between the slew thresholds is the set
-/// variable `g{n}` (s). Both ends of the bracket run first; when the target
+/// `$q0` ([`TUNE_EDGE_NS`] placed clear of the steps, see [`put_tuning`]);
+/// the target time between the slew thresholds is the set variable `g{n}`
+/// (s). Both ends of the bracket run first; when the target
 /// lies between their pin slews, regula falsi (Illinois) on Cx in linear scale
 /// runs at most `count` more runs, stopping once within [`TUNE_AIM`] of the
 /// tolerance. Leaves set variables `cx{n}` (the last Cx run; the lower end when
@@ -1081,13 +1132,7 @@ pub(crate) fn tune_lines(lv: &Levels, g: &GateDrive, n: usize, edge: Edge, node:
         Edge::Rise => (g.src_low, g.src_high),
         Edge::Fall => (g.src_high, g.src_low),
     };
-    let pwl = format!(
-        "[ 0 {b} {t0} {b} {t1} {a} ]",
-        b = v(before),
-        a = v(after),
-        t0 = ngspice::num(seconds(TUNE_EDGE_NS)),
-        t1 = ngspice::num(seconds(TUNE_EDGE_NS + g.src_ramp_ns))
-    );
+    let pwl = format!("[ 0 {b} $q0 {b} $q0s {a} ]", b = v(before), a = v(after));
     let meas = tune_measure(lv, n, edge, node);
     let aim = TUNE_AIM * g.tol;
     let l = vec![
@@ -1211,14 +1256,26 @@ fn tune_window_ns(g: &GateDrive, ramp: f64) -> (f64, f64) {
 }
 
 /// Puts the tuning columns of tuning `n` for a pin edge of slew `s` ns in
-/// direction `edge`: target between the thresholds `g{n}` (s), window `qw{n}`
-/// and run stop `qe{n}` (s).
-fn put_tuning(cols: &mut BTreeMap<String, Vec<f64>>, lv: &Levels, g: &GateDrive, n: usize, s: f64, edge: Edge) {
+/// direction `edge`, run at maximum step `sq` ns: target between the
+/// thresholds `g{n}` (s), window `qw{n}` and run stop `qe{n}` (s). Tuning 1
+/// also puts the source edge's start `q0` and end `q0s` (s), which both
+/// tunings of a row share. The edge's start and the stop are placed clear of
+/// the steps ([`place_row`]).
+fn put_tuning(cols: &mut BTreeMap<String, Vec<f64>>, lv: &Levels, g: &GateDrive, n: usize, s: f64, edge: Edge, sq: f64) -> Result<(), String> {
     let (qw, qe) = tune_window_ns(g, lv.ramp_ns(s, edge));
-    let mut put = |k: String, x: f64| cols.entry(k).or_default().push(x);
-    put(format!("g{n}"), seconds(s * lv.derate));
-    put(format!("qw{n}"), seconds(qw));
-    put(format!("qe{n}"), seconds(qe));
+    let (w, e) = (format!("qw{n}"), format!("qe{n}"));
+    let times = place_row(
+        &[("q0", TUNE_EDGE_NS, Free), ("q0s", TUNE_EDGE_NS + g.src_ramp_ns, Fixed), (w.as_str(), qw, Follow), (e.as_str(), qe, Free)],
+        sq,
+    )
+    .map_err(|e| format!("tuning {n} at {s} ns: {e}"))?;
+    cols.entry(format!("g{n}")).or_default().push(seconds(s * lv.derate));
+    for (k, x) in times {
+        if n == 1 || !k.starts_with("q0") {
+            cols.entry(k).or_default().push(seconds(x));
+        }
+    }
+    Ok(())
 }
 
 /// The per-row vectors of a gate-driven combinational session (seconds,
@@ -1245,19 +1302,28 @@ fn gate_comb_columns(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, j
             let tnd = t4 + e1 + set;
             let st = gate_step(spec, r1, r2, g.src_ramp_ns);
             let src = g.src_ramp_ns;
+            let times = place_row(
+                &[
+                    ("t1", t1, Free),
+                    ("t1s", t1 + src, Fixed),
+                    ("t2", t2, Free),
+                    ("t2s", t2 + src, Fixed),
+                    ("t3", t3, Free),
+                    ("t3s", t3 + src, Fixed),
+                    ("t4", t4, Free),
+                    ("t4s", t4 + src, Fixed),
+                    ("tnd", tnd, Follow),
+                    ("tst", tnd + 0.05, Free),
+                ],
+                st,
+            )
+            .map_err(|e| format!("{} {} ({s} ns, {l} pF): {e}", cell.name, job.input))?;
             {
                 let mut put = |k: &str, x: f64| cols.entry(k.to_string()).or_default().push(x);
-                put("t1", seconds(t1));
-                put("t1s", seconds(t1 + src));
-                put("t2", seconds(t2));
-                put("t2s", seconds(t2 + src));
-                put("t3", seconds(t3));
-                put("t3s", seconds(t3 + src));
-                put("t4", seconds(t4));
-                put("t4s", seconds(t4 + src));
+                for (k, x) in &times {
+                    put(k, seconds(*x));
+                }
                 put("hold", seconds(set));
-                put("tnd", seconds(tnd));
-                put("tst", seconds(stop_off_grid(tnd + 0.05, st)));
                 put("st", seconds(st));
                 put("sq", seconds(tune_step(spec, r1, r2)));
                 put("cload", farads(l));
@@ -1266,8 +1332,8 @@ fn gate_comb_columns(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, j
                     put(&format!("s_{}", o.to_lowercase()), if level != 0 { spec.corner.supply_v } else { 0.0 });
                 }
             }
-            put_tuning(&mut cols, lv, g, 1, s, Edge::Rise);
-            put_tuning(&mut cols, lv, g, 2, s, Edge::Fall);
+            put_tuning(&mut cols, lv, g, 1, s, Edge::Rise, tune_step(spec, r1, r2))?;
+            put_tuning(&mut cols, lv, g, 2, s, Edge::Fall, tune_step(spec, r1, r2))?;
             rows.push((s, l, si));
         }
     }
@@ -1275,7 +1341,7 @@ fn gate_comb_columns(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, j
 }
 
 /// The per-point vectors of a gate-driven flop session (seconds, farads).
-fn gate_flop_columns(spec: &Spec, lv: &Levels, g: &GateDrive, points: &[[f64; 2]]) -> BTreeMap<String, Vec<f64>> {
+fn gate_flop_columns(spec: &Spec, lv: &Levels, g: &GateDrive, points: &[[f64; 2]]) -> Result<BTreeMap<String, Vec<f64>>, String> {
     let mut cols: BTreeMap<String, Vec<f64>> = BTreeMap::new();
     for p in points {
         let (s, l) = (p[0], p[1]);
@@ -1285,28 +1351,16 @@ fn gate_flop_columns(spec: &Spec, lv: &Levels, g: &GateDrive, points: &[[f64; 2]
         let per = g1 + set + g2 + set;
         let e1 = 0.3;
         let src = g.src_ramp_ns;
-        {
-            let mut put = |k: &str, x: f64| cols.entry(k.to_string()).or_default().push(seconds(x));
-            for n in 1..=4 {
-                let e = e1 + (n - 1) as f64 * per;
-                put(&format!("e{n}"), e);
-                put(&format!("e{n}s"), e + src);
-                if n < 4 {
-                    put(&format!("e{n}h"), e + g1 + set);
-                    put(&format!("e{n}hs"), e + g1 + set + src);
-                }
-            }
-            data_edges(&mut put, e1 + g1 + set + g2 + 0.3, per);
-            let tnd = e1 + 3.0 * per + g1 + set;
-            put("tnd", tnd);
-            put("tst", tnd + 0.05);
-            put("st", gate_step(spec, r1, r2, src));
-            put("sq", tune_step(spec, r1, r2));
-        }
+        let st = gate_step(spec, r1, r2, src);
+        let clock = clock_edges(e1, per, g1 + set, ("s", src), ("hs", src));
+        let data = data_edges(e1 + g1 + set + g2 + 0.3, per);
+        put_flop_times(&mut cols, clock, data, e1 + 3.0 * per + g1 + set, st, &format!("flop ({s} ns, {l} pF)"))?;
+        cols.entry("st".into()).or_default().push(seconds(st));
+        cols.entry("sq".into()).or_default().push(seconds(tune_step(spec, r1, r2)));
         cols.entry("cload".into()).or_default().push(farads(l));
-        put_tuning(&mut cols, lv, g, 1, s, Edge::Rise);
+        put_tuning(&mut cols, lv, g, 1, s, Edge::Rise, tune_step(spec, r1, r2))?;
     }
-    cols
+    Ok(cols)
 }
 
 /// Expected length of a gate-driven session from its columns: devices
@@ -1442,7 +1496,7 @@ fn gate_comb_deck(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
     let others: Vec<&String> = cell.inputs.iter().filter(|p| **p != job.input).collect();
     let (cols, rows) = gate_comb_columns(spec, lv, g, cell, job, points)?;
     let names: Vec<String> = cols.keys().cloned().collect();
-    let vecs: Vec<String> = cols.iter().map(|(k, c)| ngspice::compose(k, c)).collect();
+    let vecs = column_lists(&cols);
     let name = "verify";
     let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
     gate_fields(&mut f, g, &cell.name, netlist, "in")?;
@@ -1506,9 +1560,9 @@ fn gate_comb_rows(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netl
 fn gate_flop_deck(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, netlist: &Path, models: &Path, job: &VJob, points: &[[f64; 2]]) -> Result<String, String> {
     let bench = Bench::new(cell, netlist)?;
     let data = cell.next_state.clone().ok_or_else(|| format!("{}: flop without next_state", cell.name))?;
-    let cols = gate_flop_columns(spec, lv, g, points);
+    let cols = gate_flop_columns(spec, lv, g, points)?;
     let names: Vec<String> = cols.keys().cloned().collect();
-    let vecs: Vec<String> = cols.iter().map(|(k, c)| ngspice::compose(k, c)).collect();
+    let vecs = column_lists(&cols);
     let name = "verify";
     let mut f = bench.fields(spec, models, &format!("{name}.res"))?;
     gate_fields(&mut f, g, &cell.name, netlist, "clk")?;

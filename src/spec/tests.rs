@@ -75,12 +75,15 @@ fn grid_slew_zero_or_negative_is_rejected() {
         let e = rejected(&s);
         assert!(e.contains("sample.cells[1].slews_ns[0] (sky130_fd_sc_hd__a2bb2o_1):") && e.contains("not a positive number"), "{e}");
     }
-    // A tiny positive first slew passes, with the unseen point of the first
-    // interval moved into its new middle.
+    // A tiny positive first slew passes, with the unseen points of the first
+    // slew interval moved into its new middle.
     let mut s = base();
     let c = a2bb2o(&mut s);
+    let old = (c.slews_ns[0] * c.slews_ns[1]).sqrt();
     c.slews_ns[0] = 1e-6;
-    c.unseen[0][0] = (1e-6f64 * c.slews_ns[1]).sqrt();
+    let new = (1e-6f64 * c.slews_ns[1]).sqrt();
+    let moved = c.unseen.iter_mut().filter(|p| (p[0] / old - 1.0).abs() < 0.01).map(|p| p[0] = new).count();
+    assert_eq!(moved, 6);
     s.check().unwrap();
 }
 
@@ -92,12 +95,15 @@ fn grid_load_zero_or_negative_is_rejected() {
         let e = rejected(&s);
         assert!(e.contains("sample.cells[1].loads_pf[0] (sky130_fd_sc_hd__a2bb2o_1):") && e.contains("not a positive number"), "{e}");
     }
-    // A tiny positive first load passes, with the unseen point of the first
-    // interval (unseen[6]) moved into its new middle.
+    // A tiny positive first load passes, with the unseen points of the first
+    // load interval moved into its new middle.
     let mut s = base();
     let c = a2bb2o(&mut s);
+    let old = (c.loads_pf[0] * c.loads_pf[1]).sqrt();
     c.loads_pf[0] = 1e-9;
-    c.unseen[6][1] = (1e-9f64 * c.loads_pf[1]).sqrt();
+    let new = (1e-9f64 * c.loads_pf[1]).sqrt();
+    let moved = c.unseen.iter_mut().filter(|p| (p[1] / old - 1.0).abs() < 0.01).map(|p| p[1] = new).count();
+    assert_eq!(moved, 5);
     s.check().unwrap();
 }
 
@@ -153,10 +159,11 @@ fn unseen_slew_on_the_grid_is_rejected() {
         rejected(&s),
         "spec: sample.cells[1].unseen[2] (sky130_fd_sc_hd__a2bb2o_1): slew 0.0531329 ns is on the grid (slews_ns[1])"
     );
-    // Just off the grid passes.
+    // Just off the grid passes (a point added beside the others).
     let mut s = base();
     let c = a2bb2o(&mut s);
-    c.unseen[2][0] = c.slews_ns[2] * (1.0 + 1e-9);
+    let l = c.unseen[2][1];
+    c.unseen.push([c.slews_ns[2] * (1.0 + 1e-9), l]);
     s.check().unwrap();
 }
 
@@ -171,133 +178,67 @@ fn unseen_load_on_the_grid_is_rejected() {
     );
     let mut s = base();
     let c = a2bb2o(&mut s);
-    c.unseen[4][1] = c.loads_pf[6] * (1.0 - 1e-9);
+    let sl = c.unseen[4][0];
+    c.unseen.push([sl, c.loads_pf[6] * (1.0 - 1e-9)]);
     s.check().unwrap();
 }
 
-/// An axis of four points whose intervals differ in width (factors 2, 3 and
-/// 5), and one point in the middle of each interval on a log scale.
-fn axis_and_middles() -> (Vec<f64>, Vec<f64>) {
-    let v: Vec<f64> = vec![0.01, 0.02, 0.06, 0.3];
-    let mids = v.windows(2).map(|w| (w[0] * w[1]).sqrt()).collect();
-    (v, mids)
-}
-
 #[test]
-fn unseen_in_the_middle_of_every_interval_passes() {
-    let (v, mids) = axis_and_middles();
-    check_every_interval("c.unseen", "slew", "slews_ns", "ns", &v, mids.into_iter()).unwrap();
-}
-
-#[test]
-fn an_interval_without_a_point_in_its_middle_is_rejected_by_name() {
-    let (v, mids) = axis_and_middles();
-    for k in 0..mids.len() {
-        let mut xs = mids.clone();
-        xs.remove(k);
-        let e = check_every_interval("c.unseen", "load", "loads_pf", "pF", &v, xs.into_iter()).unwrap_err().to_string();
-        let which = if k == mids.len() - 1 { "the last interval".to_string() } else { format!("interval {}", k + 1) };
-        let want = format!("c.unseen: no point has a load in the middle of {which} of loads_pf ({} pF .. {} pF;", v[k], v[k + 1]);
-        assert!(e.contains(&want), "{e}\nwant: {want}");
-    }
-}
-
-#[test]
-fn the_middle_half_ends_are_just_inside_and_just_outside() {
-    // Each interval's point moved to just inside and just outside each end of
-    // its middle half (a quarter and three quarters of the way on a log
-    // scale); the other intervals keep their middles.
-    let (v, mids) = axis_and_middles();
-    for k in 0..mids.len() {
-        let (lo, hi) = (v[k], v[k + 1]);
-        for q in [INTERVAL_MIDDLE.0, INTERVAL_MIDDLE.1] {
-            let edge = lo * (hi / lo).powf(q);
-            let inward = if q < 0.5 { 1.0 + 1e-9 } else { 1.0 - 1e-9 };
-            let outward = if q < 0.5 { 1.0 - 1e-9 } else { 1.0 + 1e-9 };
-            let mut xs = mids.clone();
-            xs[k] = edge * inward;
-            check_every_interval("c.unseen", "slew", "slews_ns", "ns", &v, xs.clone().into_iter()).unwrap();
-            xs[k] = edge * outward;
-            let e = check_every_interval("c.unseen", "slew", "slews_ns", "ns", &v, xs.into_iter()).unwrap_err().to_string();
-            assert!(e.contains(&format!("({lo} ns .. {hi} ns;")), "{e}");
-        }
-    }
-    // A point near a grid value, or past the last one, looks inside no
-    // interval's middle.
-    let mut xs = mids.clone();
-    xs[2] = 0.29;
-    assert!(check_every_interval("c", "slew", "slews_ns", "ns", &v, xs.clone().into_iter()).is_err());
-    xs[2] = 0.4;
-    assert!(check_every_interval("c", "slew", "slews_ns", "ns", &v, xs.into_iter()).is_err());
-}
-
-#[test]
-fn unseen_without_a_point_inside_one_slew_interval_of_one_cell_is_rejected() {
-    // clkbuf_4's points in slews_ns interval 4 (0.282311 .. 0.650743) are
-    // unseen[5] and unseen[6] (0.43); at 0.3 they lie near the grid value
-    // 0.282311. The other cells keep theirs, and the spec is rejected naming
-    // clkbuf_4.
+fn unseen_without_a_point_in_one_grid_cell_of_one_cell_is_rejected() {
+    // clkbuf_4's point in the middle of its grid cell of the last slew
+    // interval (0.650743 .. 1.5 ns) and load interval 5 (0.0511456 ..
+    // 0.162655 pF) is (0.988, 0.0912); its load moved to 0.06 pF, near the
+    // load interval's start, out of its middle half. The other points and
+    // cells keep theirs, and the spec is rejected naming clkbuf_4 and both
+    // intervals.
     let mut s = base();
     let c = &mut s.sample.cells[2];
     assert_eq!(c.name, "sky130_fd_sc_hd__clkbuf_4");
-    c.unseen[5][0] = 0.3;
-    c.unseen[6][0] = 0.3;
+    let k = c.unseen.iter().position(|p| *p == [0.988, 0.0912]).unwrap();
+    c.unseen[k][1] = 0.06;
     let e = rejected(&s);
     assert!(
-        e.contains("sample.cells[2].unseen (sky130_fd_sc_hd__clkbuf_4): no point has a slew in the middle of interval 4 of slews_ns (0.282311 ns .. 0.650743 ns;"),
+        e.contains("sample.cells[2].unseen (sky130_fd_sc_hd__clkbuf_4): no point lies in the middle of the grid cell of the last interval of slews_ns (0.650743 ns .. 1.5 ns) and interval 5 of loads_pf (0.0511456 pF .. 0.162655 pF)"),
         "{e}"
     );
-    // One of the two at 0.35, a little past a quarter of the way, passes.
+    // Back in that cell's middle, at 0.9 ns and 0.0912 pF, it passes.
     let mut s = base();
-    s.sample.cells[2].unseen[5][0] = 0.35;
-    s.sample.cells[2].unseen[6][0] = 0.3;
+    s.sample.cells[2].unseen[k] = [0.9, 0.0912];
     s.check().unwrap();
 }
 
 #[test]
-fn unseen_without_a_point_inside_one_load_interval_is_rejected() {
-    // a2bb2o_1's one point in loads_pf interval 1 (0.0005 .. 0.00130547) is
-    // unseen[6] (0.0008); moved past the grid's first value it looks inside
-    // no interval.
+fn the_per_axis_points_of_before_issue_33_are_rejected() {
+    // Issue 25's rule put a point in the middle of every interval of each
+    // axis, not of every pairing: CI's five clkbuf_4 points of then leave
+    // most grid cells without one.
     let mut s = base();
-    a2bb2o(&mut s).unseen[6][1] = 0.0004;
+    let c = &mut s.sample.cells[2];
+    c.unseen = vec![[0.035, 0.0031], [0.19, 0.03], [0.9, 0.009], [0.08, 0.3], [1.1, 0.4], [0.43, 0.09], [0.43, 0.0009]];
     let e = rejected(&s);
-    assert!(
-        e.contains("sample.cells[1].unseen (sky130_fd_sc_hd__a2bb2o_1): no point has a load in the middle of interval 1 of loads_pf (0.0005 pF .. 0.00130547 pF;"),
-        "{e}"
-    );
+    assert!(e.contains("sample.cells[2].unseen (sky130_fd_sc_hd__clkbuf_4): no point lies in the middle of the grid cell of interval 1 of slews_ns"), "{e}");
 }
 
 #[test]
-fn unseen_without_a_point_in_the_last_slew_interval_is_rejected() {
-    // a2bb2o_1's points in the last slew interval (0.650743 .. 1.5) are
-    // unseen[2] (0.9) and unseen[4] (1.1); move both to the interval below.
-    let mut s = base();
-    let c = a2bb2o(&mut s);
-    c.unseen[2][0] = 0.6;
-    c.unseen[4][0] = 0.5;
-    let e = rejected(&s);
-    assert!(e.contains("sample.cells[1].unseen (sky130_fd_sc_hd__a2bb2o_1): no point has a slew in the middle of the last interval of slews_ns"), "{e}");
-    // A point past the last grid value is not in the last interval.
-    let mut s = base();
-    let c = a2bb2o(&mut s);
-    c.unseen[2][0] = 0.6;
-    c.unseen[4][0] = 1.6;
-    assert!(rejected(&s).contains("the last interval of slews_ns"));
-}
-
-#[test]
-fn both_spec_files_look_inside_every_interval() {
+fn both_spec_files_look_inside_every_grid_cell() {
     Spec::default_spec().check().unwrap();
     let ci: Spec = toml::from_str(include_str!("../../spec/ci.toml")).unwrap();
     ci.check().unwrap();
+    // One point a grid cell, in its middle: 5 x 6 a cell in the full spec,
+    // 5 x 5 in CI's.
+    for (spec, n) in [(Spec::default_spec(), 30), (ci, 25)] {
+        for c in &spec.sample.cells {
+            assert_eq!(c.unseen.len(), n, "{} {}", spec.name, c.name);
+            assert_eq!(c.unseen.len(), (c.slews_ns.len() - 1) * (c.loads_pf.len() - 1), "{} {}", spec.name, c.name);
+        }
+    }
 }
 
 #[test]
 fn no_unseen_points_is_rejected() {
     let mut s = base();
     a2bb2o(&mut s).unseen.clear();
-    assert!(rejected(&s).contains("unseen (sky130_fd_sc_hd__a2bb2o_1): no point has a slew in the middle of interval 1"));
+    assert!(rejected(&s).contains("unseen (sky130_fd_sc_hd__a2bb2o_1): no point lies in the middle of the grid cell of interval 1 of slews_ns"));
 }
 
 #[test]
@@ -470,6 +411,48 @@ fn step_check_points_are_checked() {
     assert!(Spec::parse(&DEFAULT_SPEC.replace("slew_indices = [0, 2, 4, 5]\n", "")).is_err());
 }
 
+#[test]
+fn step_check_unseen_indices_are_checked() {
+    let from = "unseen_indices = [0, 5, 14, 15, 24, 29]";
+    assert!(DEFAULT_SPEC.contains(from));
+    // Empty, not increasing, just past the last of a cell's 30 points, missing.
+    for (to, want) in [
+        ("unseen_indices = []", "unseen_indices: empty"),
+        ("unseen_indices = [0, 5, 5]", "strictly increasing"),
+        ("unseen_indices = [0, 30]", "index 30 past"),
+    ] {
+        let e = Spec::parse(&DEFAULT_SPEC.replace(from, to)).unwrap_err().to_string();
+        assert!(e.contains(want), "{to}: {e}");
+    }
+    assert!(Spec::parse(&DEFAULT_SPEC.replace(from, "unseen_indices = [29]")).is_ok());
+    assert!(Spec::parse(&DEFAULT_SPEC.replace(&format!("{from}\n"), "")).is_err());
+}
+
+#[test]
+fn the_step_checks_unseen_points_are_the_grids_corner_cells_and_middle() {
+    // Each spec file's list names the middles of the grid's four corner
+    // cells (first and last slew interval with first and last load interval)
+    // and of cells in its middle.
+    let ci: Spec = toml::from_str(include_str!("../../spec/ci.toml")).unwrap();
+    for (spec, middles) in [(Spec::default_spec(), vec![(2, 2), (2, 3)]), (ci, vec![(2, 2)])] {
+        for c in &spec.sample.cells {
+            let (ns, nl) = (c.slews_ns.len() - 1, c.loads_pf.len() - 1);
+            let at = |i: usize, j: usize| -> [f64; 2] {
+                let m = |v: &[f64], k: usize| (v[k] * v[k + 1]).sqrt();
+                [m(&c.slews_ns, i), m(&c.loads_pf, j)]
+            };
+            let mut want: Vec<(usize, usize)> = vec![(0, 0), (0, nl - 1), (ns - 1, 0), (ns - 1, nl - 1)];
+            want.extend(middles.iter().copied());
+            let got: Vec<[f64; 2]> = spec.sample.step_check.unseen_indices.iter().map(|&k| c.unseen[k]).collect();
+            assert_eq!(got.len(), want.len(), "{} {}", spec.name, c.name);
+            for (i, j) in want {
+                let w = at(i, j);
+                assert!(got.iter().any(|p| (p[0] / w[0] - 1.0).abs() < 0.01 && (p[1] / w[1] - 1.0).abs() < 0.01), "{} {}: no point at cell ({i}, {j}) {w:?} in {got:?}", spec.name, c.name);
+            }
+        }
+    }
+}
+
 /// The embedded spec's waveform levels line.
 const LEVELS: &str = "waveform_levels = [0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98]";
 
@@ -548,7 +531,7 @@ fn ci_spec_differs_only_in_the_sample_grids() {
             }
         }
         let sc = sample.get_mut("step_check").unwrap().as_table_mut().unwrap();
-        for k in ["slew_indices", "load_indices"] {
+        for k in ["slew_indices", "load_indices", "unseen_indices"] {
             assert!(sc.remove(k).is_some(), "{k}");
         }
         v

@@ -210,7 +210,7 @@ use crate::spec::StepCheckSpec;
 
 /// The bound the README gives: 0.2% or 0.5 ps, for tables and direct runs.
 fn step_spec() -> StepCheckSpec {
-    StepCheckSpec { divide: 4, table_rel: 0.002, table_abs_ns: 0.0005, direct_rel: 0.002, direct_abs_ns: 0.0005, slew_indices: vec![0, 1], load_indices: vec![0, 1] }
+    StepCheckSpec { divide: 4, table_rel: 0.002, table_abs_ns: 0.0005, direct_rel: 0.002, direct_abs_ns: 0.0005, unseen_indices: vec![0], slew_indices: vec![0, 1], load_indices: vec![0, 1] }
 }
 
 fn arc_id(pin: &str) -> ArcId {
@@ -389,8 +389,14 @@ fn step_rows_refuse_the_sides_swapped_or_a_side_missing() {
 fn step_check_stage_records_the_rows_of_the_finer_step() {
     // The stage itself (the default spec's bound): a change planted in the
     // finer step's results alone reaches the run's gate rows, judged with the
-    // written files' rows.
-    let spec = crate::spec::Spec::default_spec();
+    // written files' rows. The test's cell "c" has one unseen point, the
+    // records' (0.15 ns, 0.015 pF), which the check runs again.
+    let mut spec = crate::spec::Spec::default_spec();
+    let mut c = spec.sample.cells[2].clone();
+    c.name = "c".into();
+    c.unseen = vec![[0.15, 0.015]];
+    spec.sample.cells.push(c);
+    spec.sample.step_check.unseen_indices = vec![0];
     let kit = crate::formats::liberty::parse(&crate::formats::liberty::write(&model()), "test").unwrap();
     let out = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test_step_check_stage");
     let inp = KindInputs { spec: &spec, kit: &kit, cells: &[], needs: &[], out: &out };
@@ -405,4 +411,43 @@ fn step_check_stage_records_the_rows_of_the_finer_step() {
         assert!(res.gates.iter().all(|r| r.judged == Judged::Written));
         assert_eq!(res.step_checks.len(), 1);
     }
+}
+
+#[test]
+fn the_step_check_runs_and_compares_the_unseen_points_at_its_indices_alone() {
+    // A cell with four unseen points, the check's indices 1 and 3: its direct
+    // runs at those two points alone, in the spec's order; an index past the
+    // list is an error naming the cell.
+    let mut c = crate::spec::Spec::default_spec().sample.cells[2].clone();
+    c.name = "c".into();
+    c.unseen = vec![[0.1, 0.01], [0.15, 0.015], [0.2, 0.02], [0.3, 0.03]];
+    assert_eq!(check_unseen(&c, &[1, 3]).unwrap(), vec![[0.15, 0.015], [0.3, 0.03]]);
+    assert_eq!(check_unseen(&c, &[3, 1]).unwrap(), vec![[0.3, 0.03], [0.15, 0.015]]);
+    let e = check_unseen(&c, &[1, 4]).unwrap_err();
+    assert!(e.contains("c: step check unseen index 4 past its 4 unseen points"), "{e}");
+    // The rule's step's records at points 0, 1 and 3: the compared set keeps
+    // those at 1 and 3 alone, for every arc; the capacitances as they are.
+    let (_, direct) = rule_step();
+    let mut all = direct.clone();
+    for vs in all.points.values_mut() {
+        let base = vs.clone();
+        vs.clear();
+        for p in [[0.1, 0.01], [0.15, 0.015], [0.3, 0.03]] {
+            vs.extend(base.iter().cloned().map(|mut v| {
+                v.slew = p[0];
+                v.load = p[1];
+                v
+            }));
+        }
+    }
+    let kept = checked_direct(&all, std::slice::from_ref(&c), &[1, 3]).unwrap();
+    assert_eq!(kept.caps, all.caps);
+    for (arc, vs) in &kept.points {
+        assert_eq!(vs.len(), 2 * direct.points[arc].len(), "{arc}");
+        assert!(vs.iter().all(|v| (v.slew, v.load) == (0.15, 0.015) || (v.slew, v.load) == (0.3, 0.03)), "{arc}");
+    }
+    // A cell the spec lacks is an error, never an empty set.
+    let mut other = c.clone();
+    other.name = "d".into();
+    assert!(checked_direct(&all, &[other], &[1]).is_err());
 }

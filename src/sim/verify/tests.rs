@@ -652,7 +652,7 @@ fn tune_lines_use_the_edges_thresholds_bracket_count_and_polarity() {
     let g = gdrive("tune_lines_u");
     let r = tune_lines(&lv, &g, 1, Edge::Rise, "in");
     for want in [
-        "alter @vsrc[pwl] = [ 0 0.000000 3.000000e-10 0.000000 3.200000e-10 1.800000 ]",
+        "alter @vsrc[pwl] = [ 0 0.000000 $q0 0.000000 $q0s 1.800000 ]",
         "let tcl = 1.000000e-16",
         "let tch = 4.000000e-12",
         "let taim = 2.500000e-3 * $g1",
@@ -676,7 +676,7 @@ fn tune_lines_use_the_edges_thresholds_bracket_count_and_polarity() {
     assert_eq!(r.matches("meas tran qend").count(), 3);
     let f = tune_lines(&lv, &g, 2, Edge::Fall, "clk");
     for want in [
-        "alter @vsrc[pwl] = [ 0 1.800000 3.000000e-10 1.800000 3.200000e-10 0.000000 ]",
+        "alter @vsrc[pwl] = [ 0 1.800000 $q0 1.800000 $q0s 0.000000 ]",
         "if qend lt 0.360000",
         "meas tran qa when v(clk)=1.440000 fall=1",
         "meas tran qb when v(clk)=0.360000 fall=1",
@@ -697,7 +697,7 @@ fn tune_lines_use_the_edges_thresholds_bracket_count_and_polarity() {
     // An inverting chain: the pin's rise needs a falling source.
     let one = Predriver { stages: vec![stage("sky130_fd_sc_hd__inv_8", "inv_8_tune_lines_u.spice", true)] };
     let g1 = gate_drive(&Spec::default_spec(), Some(&one)).unwrap().unwrap();
-    assert!(tune_lines(&lv, &g1, 1, Edge::Rise, "in").contains("[ 0 1.800000 3.000000e-10 1.800000 3.200000e-10 0.000000 ]"));
+    assert!(tune_lines(&lv, &g1, 1, Edge::Rise, "in").contains("[ 0 1.800000 $q0 1.800000 $q0s 0.000000 ]"));
 }
 
 #[test]
@@ -787,7 +787,7 @@ fn gate_columns_windows_targets_and_cost() {
     assert!((got - want_exact).abs() < 1e-6 * want_exact, "{got} {want_exact}");
     assert!(want > 0.0);
     // Flop: one tuning, of the rise.
-    let fc = gate_flop_columns(&spec, &lv, &g, &[[0.19, 0.015], [0.9, 0.005]]);
+    let fc = gate_flop_columns(&spec, &lv, &g, &[[0.19, 0.015], [0.9, 0.005]]).unwrap();
     assert!(fc.contains_key("g1") && !fc.contains_key("g2") && fc["e2"].len() == 2);
     assert!(fc["e1"][0] < fc["e1s"][0] && fc["e1s"][0] < fc["e1h"][0] && fc["e3hs"][0] < fc["e4"][0]);
 }
@@ -920,10 +920,12 @@ fn gate_decks_fill_every_field() {
         "ps1_wps=$&ps1_w ps1_fps=$&ps1_f",
         "ps2_wps=$&ps2_w ps2_fps=$&ps2_f",
         "inv_8 -> sky130_fd_sc_hd__inv_16",
-        "compose g1 values 3.500000e-11 8.000000e-11",
+        "set g1_l = ( ",
     ] {
         assert!(d.contains(want), "{want:?} not in the deck:\n{d}");
     }
+    let vecs = deck_vectors(&d);
+    assert!(near(vecs["g1"][0], 3.5e-11) && near(vecs["g1"][1], 8e-11), "{:?}", vecs["g1"]);
     // Only the edge-1 values in the first half, the edge-2 values in the second.
     let (h1, h2) = d.split_at(d.find("alter cx = $cx2").unwrap());
     assert!(h1.contains("o1r_wps=$&o1r_w") && !h1.contains("meas tran o2r_c") && h2.contains("o2f_wps=$&o2f_w") && !h2.contains("meas tran o1r_c"));
@@ -975,10 +977,12 @@ fn gate_decks_fill_every_field() {
         "meas tran pb2_o trig at=$pb2_r targ v(in) val=0.540000 fall=1 td=$t3",
         "meas tran o1r_c when v(out)=0.864000 rise=1 td=$t2",
         "meas tran o2f_c when v(out)=0.936000 fall=1 td=$t3",
-        "compose g1 values 2.100000e-11 4.800000e-11",
-        "compose g2 values 2.100000e-11 4.800000e-11",
     ] {
         assert!(d.contains(want), "{want:?} not in the deck:\n{d}");
+    }
+    let vecs = deck_vectors(&d);
+    for g in ["g1", "g2"] {
+        assert!(near(vecs[g][0], 2.1e-11) && near(vecs[g][1], 4.8e-11), "{g}: {:?}", vecs[g]);
     }
     let job = VJob { input: "CLK".into(), output: "Q".into(), sides: vec![SideState::new()] };
     let d = gate_flop_deck(&spec, &o, &g, dff, &fnet, models, &job, &[[0.19, 0.015]]).unwrap();
@@ -989,14 +993,16 @@ fn gate_decks_fill_every_field() {
 
 // ---- Ramp decks on a header whose rise and fall values differ ----
 
-/// A value read back from a deck's `compose` line (seven significant digits
-/// are written) against a literal expected value derived in the test's comments
-/// from the header: within one part in a million.
+/// A value read back from a deck's column list (written at full precision)
+/// against a literal expected value derived in the test's comments from the
+/// header: within one part in a million.
 fn near(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-6 * b.abs()
 }
 
-/// The vectors of a deck's `compose NAME values ...` lines.
+/// The columns of a deck's `set NAME_l = ( "v0" "v1" ... )` lines (see
+/// `column_lists`) and its `compose NAME values ...` lines (the capacitance
+/// deck's), by NAME.
 fn deck_vectors(deck: &str) -> BTreeMap<String, Vec<f64>> {
     let mut out = BTreeMap::new();
     for l in deck.lines() {
@@ -1005,22 +1011,28 @@ fn deck_vectors(deck: &str) -> BTreeMap<String, Vec<f64>> {
             let name = w.next().unwrap().to_string();
             assert_eq!(w.next(), Some("values"), "{l}");
             out.insert(name, w.map(|x| x.parse::<f64>().unwrap_or_else(|_| panic!("{l}"))).collect());
+            continue;
         }
+        let Some(rest) = l.trim().strip_prefix("set ") else { continue };
+        let Some((name, list)) = rest.split_once("_l = ( ") else { continue };
+        let list = list.strip_suffix(" )").unwrap_or_else(|| panic!("{l}"));
+        let vals = list.split_whitespace().map(|x| x.trim_matches('"').parse::<f64>().unwrap_or_else(|_| panic!("{l}"))).collect();
+        out.insert(name.to_string(), vals);
     }
     out
 }
 
 /// The points (s, V) of source `src`'s `alter @src[pwl] = [ ... ]` line in
 /// `deck` for row `k` of the session: each `$name` is read from the deck's own
-/// `compose name values ...` line, which the row loop loads into the set
-/// variable of that name.
+/// column list of that name, which the row loop loads into the set variable
+/// of that name.
 fn deck_pwl(deck: &str, src: &str, k: usize) -> Vec<(f64, f64)> {
     let vecs = deck_vectors(deck);
     let head = format!("alter @{src}[pwl] = [");
     let line = deck.lines().find(|l| l.trim().starts_with(&head)).unwrap_or_else(|| panic!("no PWL of {src} in:\n{deck}"));
     let inner = line.split_once("= [").unwrap().1.trim().strip_suffix(']').unwrap();
     let val = |t: &str| match t.strip_prefix('$') {
-        Some(n) => vecs.get(n).unwrap_or_else(|| panic!("no compose line for {n}"))[k],
+        Some(n) => vecs.get(n).unwrap_or_else(|| panic!("no column list for {n}"))[k],
         None => t.parse::<f64>().unwrap_or_else(|_| panic!("{t} in {line}")),
     };
     let toks: Vec<f64> = inner.split_whitespace().map(val).collect();
@@ -1036,11 +1048,24 @@ fn assert_increasing(pwl: &[(f64, f64)], what: &str) {
     }
 }
 
-/// Checks a PWL against literal (ns, V) points.
+/// Most a deck's time (ns) lies after the one worked out in these tests: each
+/// edge start and stop is placed clear of the steps (`corners::place_row`),
+/// up by less than a hundredth of the row's 3 ps step, and moves every later
+/// time with it; a row has at most 11 such corners (the flop's), so 0.33 ps.
+const PLACED_LATE_NS: f64 = 11.0 * 0.003 / 100.0;
+
+/// A deck's time `got` (s) against a time `want` (ns) worked out without the
+/// placement: at or after it, by at most [`PLACED_LATE_NS`].
+fn near_placed(got: f64, want: f64) -> bool {
+    let d = got * 1e9 - want;
+    (-1e-9..=PLACED_LATE_NS + 1e-9).contains(&d)
+}
+
+/// Checks a PWL against literal (ns, V) points, each time as [`near_placed`].
 fn assert_pwl(pwl: &[(f64, f64)], want: &[(f64, f64)], what: &str) {
     assert_eq!(pwl.len(), want.len(), "{what}: {pwl:?}");
     for (g, w) in pwl.iter().zip(want) {
-        assert!(near(g.0, w.0 * 1e-9) && g.1 == w.1, "{what}: {g:?} where ({} s, {}) was worked out, in {pwl:?}", w.0 * 1e-9, w.1);
+        assert!(near_placed(g.0, w.0) && g.1 == w.1, "{what}: {g:?} where ({} s, {}) was worked out, in {pwl:?}", w.0 * 1e-9, w.1);
     }
 }
 
@@ -1067,8 +1092,8 @@ fn ramp_comb_deck_times_each_edge_by_its_own_ramp() {
     assert_increasing(&p, "vin, asymmetric header");
     assert_pwl(&p, &[(0.0, 1.8), (0.3, 1.8), (0.6, 0.0), (2.5, 0.0), (2.65, 1.8), (4.55, 1.8), (4.85, 0.0), (6.75, 0.0), (6.9, 1.8)], "vin, asymmetric header");
     let vecs = deck_vectors(&d);
-    // The stop: 8.85 ns moved half a step (3 ps) off the step's grid, to 8.8515 ns.
-    assert!(near(vecs["tnd"][0], 8.8e-9) && near(vecs["tst"][0], 8.8515e-9), "{:?} {:?}", vecs["tnd"], vecs["tst"]);
+    // The stop: 0.05 ns after the end, placed clear of the steps.
+    assert!(near_placed(vecs["tnd"][0], 8.8) && near_placed(vecs["tst"][0], 8.85), "{:?} {:?}", vecs["tnd"], vecs["tst"]);
     assert!(near(vecs["hold"][0], 1.9e-9), "{:?}", vecs["hold"]);
     // The fixed step: 0.3 of the faster ramp (0.15 ns) and 10 ps: 3 ps.
     assert!(near(vecs["st"][0], 3e-12), "{:?}", vecs["st"]);
@@ -1158,7 +1183,7 @@ fn ramp_flop_deck_data_moves_forward_between_clock_edges() {
             assert!(dat[j].0 > clk[n - 1].0 && dat[j + 1].0 < clk[n].0, "vd row {k}: edge {j} not between clock points {} and {n}", n - 1);
         }
     }
-    assert!(near(vecs["tnd"][0], 29.8e-9) && near(vecs["tnd"][1], 46.3e-9), "{:?}", vecs["tnd"]);
+    assert!(near_placed(vecs["tnd"][0], 29.8) && near_placed(vecs["tnd"][1], 46.3), "{:?}", vecs["tnd"]);
     // The kit's header: ramps 0.2 / 0.6 ns, settle 4 ns, D at 0.3 + 2 ramps + 4 + 0.3.
     let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
     let d = flop_deck(&spec, &lv, &dff, &net, models, &job, &[[0.2, 0.01]]).unwrap();
@@ -1183,23 +1208,26 @@ fn gate_tunings_wait_for_their_own_edges_ramp() {
     // Target: 0.19 * 0.6 = 0.114 ns between the thresholds, both edges.
     let lv = Levels::from_header(&header_ps_ff(), 1.8).unwrap();
     let (c, _) = gate_comb_columns(&spec, &lv, &g, cell, &job, &[[0.19, 0.015]]).unwrap();
-    let want = [("qw1", 1.7475), ("qe1", 1.7575), ("qw2", 2.175), ("qe2", 2.185), ("g1", 0.114), ("g2", 0.114)];
+    let want = [("qw1", 1.7475), ("qe1", 1.7575), ("qw2", 2.175), ("qe2", 2.185)];
     for (k, ns) in want {
-        assert!(near(c[k][0], ns * 1e-9), "{k}: {} s, worked out {ns} ns", c[k][0]);
+        assert!(near_placed(c[k][0], ns), "{k}: {} s, worked out {ns} ns", c[k][0]);
     }
+    assert!(near(c["g1"][0], 0.114e-9) && near(c["g2"][0], 0.114e-9), "{:?} {:?}", c["g1"], c["g2"]);
     // The flop's one tuning is of the clock's rise: 0.9 ns gives a 0.675 ns ramp.
-    let fc = gate_flop_columns(&spec, &lv, &g, &[[0.19, 0.015], [0.9, 0.005]]);
-    assert!(near(fc["qw1"][0], 1.7475e-9) && near(fc["qw1"][1], 3.345e-9), "{:?}", fc["qw1"]);
+    let fc = gate_flop_columns(&spec, &lv, &g, &[[0.19, 0.015], [0.9, 0.005]]).unwrap();
+    assert!(near_placed(fc["qw1"][0], 1.7475) && near_placed(fc["qw1"][1], 3.345), "{:?}", fc["qw1"]);
     // The kit's header: one ramp 0.19 / 0.6 for both edges, 1.32 + 0.95 = 2.27 ns.
     let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
     let (c, _) = gate_comb_columns(&spec, &lv, &g, cell, &job, &[[0.19, 0.015]]).unwrap();
-    assert!(near(c["qw1"][0], 2.27e-9) && near(c["qw2"][0], 2.27e-9) && near(c["g1"][0], 0.19e-9), "{:?} {:?}", c["qw1"], c["qw2"]);
+    assert!(near_placed(c["qw1"][0], 2.27) && near_placed(c["qw2"][0], 2.27) && near(c["g1"][0], 0.19e-9), "{:?} {:?}", c["qw1"], c["qw2"]);
 }
 
 /// Names a deck's control block makes with `let NAME =` or `meas tran NAME`
-/// that are also the names of its `compose` vectors (the loader's `x`
-/// aside). ngspice's `let` of such a name overwrites the const plot's vector,
-/// so the next row loads a stale value from it.
+/// that are also the names of its columns (the loader's `k1` aside). Such a
+/// vector stands beside the column's set variable of the same name, so that
+/// `$NAME` and `$&NAME` would read different values (when the columns were
+/// const vectors, such a `let` overwrote one and the next row loaded a stale
+/// value).
 fn let_names_on_compose_vectors(deck: &str) -> Vec<String> {
     let cols = deck_vectors(deck);
     let mut out = Vec::new();
@@ -1208,7 +1236,7 @@ fn let_names_on_compose_vectors(deck: &str) -> Vec<String> {
         let name = t.strip_prefix("let ").or_else(|| t.strip_prefix("meas tran ")).and_then(|r| r.split_whitespace().next());
         if let Some(n) = name {
             let n = n.split('[').next().unwrap();
-            if n != "x" && cols.contains_key(n) && !out.iter().any(|o| o == n) {
+            if n != "k1" && cols.contains_key(n) && !out.iter().any(|o| o == n) {
                 out.push(n.to_string());
             }
         }
@@ -1237,13 +1265,13 @@ fn no_deck_makes_a_vector_named_like_its_columns() {
             ("gate flop", gate_flop_deck(&spec, &lv, &g, &dff, &fnet, models, &flop, &pts).unwrap()),
         ];
         for (what, d) in decks {
-            assert!(d.contains("compose "), "{what}: no compose line");
+            assert!(d.contains("set cload_l = ( "), "{what}: no column list");
             assert_eq!(let_names_on_compose_vectors(&d), Vec::<String>::new(), "{what}");
             assert_no_bare_trig(&d, what);
         }
     }
     // The check finds such a name: the flop deck's measured delay once was `d1r`.
-    let planted = "compose d1r values 1e-9 2e-9\nforeach k 0 1\n  let x = d1r[$k]\n  meas tran o1r when v(out)=0.9 rise=1\n  let d1r = o1r - tin1\nend\n";
+    let planted = "set d1r_l = ( \"1e-9\" \"2e-9\" )\nforeach k 0 1\n  let k1 = $k + 1\n  set d1r = \"$d1r_l[$&k1]\"\n  meas tran o1r when v(out)=0.9 rise=1\n  let d1r = o1r - tin1\nend\n";
     assert_eq!(let_names_on_compose_vectors(planted), vec!["d1r".to_string()]);
 }
 
@@ -1363,31 +1391,92 @@ fn source_pwl_starts_at_either_level() {
     );
 }
 
-#[test]
-fn stop_lies_half_a_step_off_the_grid() {
-    // At or after the window's end, (k + 1/2) steps: a whole count of steps
-    // moves up by half a step, a time just past k + 1/2 steps to k + 3/2.
-    let near = |a: f64, b: f64| (a - b).abs() < 1e-12;
-    assert!(near(stop_off_grid(4.962, 0.002), 4.963));
-    assert!(near(stop_off_grid(4.963, 0.002), 4.963));
-    assert!(near(stop_off_grid(4.9631, 0.002), 4.965));
-    assert!(near(stop_off_grid(8.85, 0.003), 8.8515));
-    for (end, step) in [(4.962, 0.002), (1.0, 0.003), (7.77, 0.0007)] {
-        let s = stop_off_grid(end, step);
-        let k = s / step - 0.5;
-        assert!(s >= end - 1e-12 && s < end + step && (k - k.round()).abs() < 1e-6, "{end} {step}: {s}");
+/// The breakpoints of each row of `cols` (the names in time order, each with
+/// whether it ends a quiet stretch) follow each other, and each edge start and
+/// stop lies clear of the steps after the breakpoint before it (issue 36).
+fn assert_placed(cols: &BTreeMap<String, Vec<f64>>, names: &[(&str, bool)], rows: usize) {
+    use crate::sim::corners::is_clear;
+    for i in 0..rows {
+        let step = cols["st"][i] * 1e9;
+        let mut last = 0.0;
+        for (n, free) in names {
+            let t = cols[*n][i] * 1e9;
+            assert!(t > last, "row {i} {n}: {t} ns not after {last} ns");
+            if *free {
+                assert!(is_clear(last, t, step), "row {i} {n}: {t} ns on the steps after {last} ns at {step} ns");
+            }
+            last = t;
+        }
+        assert!(cols["tst"][i] >= cols["tnd"][i] + 0.05e-9 - 1e-18, "row {i}: stop before the window's end");
     }
-    // Both combinational decks' rows stop so.
+}
+
+#[test]
+fn every_deck_places_its_edge_starts_and_stop_clear_of_the_steps() {
     let spec = Spec::default_spec();
     let lv = Levels::from_header(&header_ns_pf(), 1.8).unwrap();
     let cell = spec.cell("sky130_fd_sc_hd__clkbuf_4").unwrap();
     let job = VJob { input: "A".into(), output: "X".into(), sides: vec![SideState::new()] };
     let g = gdrive("stop_grid");
-    let pts = [[0.004, 0.0031], [0.19, 0.015]];
-    for cols in [comb_columns(&spec, &lv, cell, &job, &pts).unwrap().0, gate_comb_columns(&spec, &lv, &g, cell, &job, &pts).unwrap().0] {
-        for i in 0..pts.len() {
-            let k = cols["tst"][i] / cols["st"][i] - 0.5;
-            assert!((k - k.round()).abs() < 1e-3 && cols["tst"][i] >= cols["tnd"][i] + 0.05e-9 - 1e-18, "row {i}: {} {}", cols["tst"][i], cols["st"][i]);
+    // Issue 36's point (its fourth edge asked at 31.17162 ns, read as 31.1716
+    // ns: on the 3 ps steps after the third edge's end) and others.
+    let pts = [[0.9, 0.009018], [0.004, 0.0031], [0.19, 0.015], [0.9, 0.0375449]];
+    let comb = |e: [&'static str; 4]| -> Vec<(&'static str, bool)> {
+        vec![("t1", true), (e[0], false), ("t2", true), (e[1], false), ("t3", true), (e[2], false), ("t4", true), (e[3], false), ("tst", true)]
+    };
+    assert_placed(&comb_columns(&spec, &lv, cell, &job, &pts).unwrap().0, &comb(["t1f", "t2r", "t3f", "t4r"]), pts.len());
+    let gc = gate_comb_columns(&spec, &lv, &g, cell, &job, &pts).unwrap().0;
+    assert_placed(&gc, &comb(["t1s", "t2s", "t3s", "t4s"]), pts.len());
+    assert!((gc["t4"][0] * 1e9 - 31.1716).abs() > 1e-7, "issue 36's fourth edge still at 31.1716 ns");
+    let flop = |r: &'static str, f: &'static str| -> Vec<(String, bool)> {
+        let mut v = Vec::new();
+        for n in 1..=3 {
+            v.push((format!("e{n}"), true));
+            v.push((format!("e{n}{r}"), false));
+            v.push((format!("e{n}h"), true));
+            v.push((format!("e{n}{f}"), false));
+            v.push((["d1", "d2", "d3"][n - 1].to_string(), true));
+            v.push((["d1r", "d2f", "d3r"][n - 1].to_string(), false));
+        }
+        v.push(("e4".into(), true));
+        v.push((format!("e4{r}"), false));
+        v.push(("tst".into(), true));
+        v
+    };
+    let names = |v: &Vec<(String, bool)>| -> Vec<(String, bool)> { v.clone() };
+    for (cols, order) in [(flop_columns(&spec, &lv, &pts).unwrap(), flop("r", "f")), (gate_flop_columns(&spec, &lv, &g, &pts).unwrap(), flop("s", "hs"))] {
+        let o = names(&order);
+        let refs: Vec<(&str, bool)> = o.iter().map(|(n, f)| (n.as_str(), *f)).collect();
+        assert_placed(&cols, &refs, pts.len());
+    }
+    // The tunings: the source edge's start and the stop.
+    for i in 0..pts.len() {
+        let sq = gc["sq"][i] * 1e9;
+        let (q0, q0s) = (gc["q0"][i] * 1e9, gc["q0s"][i] * 1e9);
+        assert!(crate::sim::corners::is_clear(0.0, q0, sq), "row {i}: tuning edge at {q0} ns");
+        for n in 1..=2 {
+            let qe = gc[&format!("qe{n}")][i] * 1e9;
+            assert!(crate::sim::corners::is_clear(q0s, qe, sq), "row {i}: tuning {n} stop at {qe} ns");
         }
     }
+}
+
+#[test]
+fn an_arcs_points_are_cut_into_sessions_of_at_most_five() {
+    // a2bb2o_1: 12 points give each of its four arcs three sessions (5, 5 and
+    // 2 points, each with every side state); 5 points one session an arc.
+    // (Ramp input: the sessions are cut alike in either mode.)
+    let mut spec = Spec::default_spec();
+    spec.sample.input.mode = InputMode::Ramp;
+    let cell = spec.cell("sky130_fd_sc_hd__a2bb2o_1").unwrap();
+    let net = netlist("a2_chunks.spice", ".subckt sky130_fd_sc_hd__a2bb2o_1 A1_N A2_N B1 B2 VGND VNB VPB VPWR X\nM1 X A1_N VGND VNB nfet\n.ends\n");
+    let pts: Vec<[f64; 2]> = cell.unseen[..12].to_vec();
+    let tasks = point_tasks(&spec, &header_ns_pf(), std::path::Path::new("/models.spice"), cell, &net, None, &pts).unwrap();
+    let labels: Vec<String> = tasks.iter().map(|t| t.label.clone()).collect();
+    assert_eq!(labels.len(), 4 * 3, "{labels:?}");
+    assert!(labels.contains(&"sky130_fd_sc_hd__a2bb2o_1 A1_N->X (verify), chunk 1/3, 5 points x 3 side states".to_string()), "{labels:?}");
+    assert!(labels.contains(&"sky130_fd_sc_hd__a2bb2o_1 B2->X (verify), chunk 3/3, 2 points x 3 side states".to_string()), "{labels:?}");
+    let five = point_tasks(&spec, &header_ns_pf(), std::path::Path::new("/models.spice"), cell, &net, None, &pts[..5]).unwrap();
+    assert_eq!(five.len(), 4);
+    assert!(five.iter().all(|t| t.label.contains("chunk 1/1, 5 points")));
 }

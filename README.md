@@ -22,23 +22,31 @@ Run the tests (what CI runs):
     bash .ci/run
 
 CI runs the main job on spec/ci.toml: the embedded spec with a smaller fixed
-sample (6 x 5 grids: the full spec's 6 slews and 5 of its 7 loads; 5 unseen
-points a cell, one in the middle of each interval of each axis; 6 step-check
-points), the same gates and limits, and its own name (`ci`); a unit test fails
-on any other difference between the two. The planted faults run on it too.
-The published report is a full run of the embedded spec (`eclat`). The CI
-spec had 4 x 4 grids and 3 unseen points a cell until issue 25: its gate never
-looked inside the slew interval 0.122 to 0.651 ns, where extracted clkbuf_4
-A->X and a2bb2o_1 B2->X interpolated 6.0% and 5.6% off direct runs at 0.2 ns
-and were written all the same. Every spec must now place an unseen point in
-the middle of every interval of each axis (see Gates and limits). On the 6 x 5
-grids every extracted and plain timing arc of CI's sample meets the unseen
-points at those points (largest 2.9% extracted, 3.4% plain), so CI judges and
-writes plain a2bb2o_1's four arcs; its plain misses are dfxtp_1 CLK->Q (kit
-median) and clkbuf_4's A capacitance, which spec/known-misses.toml lists for
-the `ci` spec, so CI fails on any other (run: `eclat run --spec spec/ci.toml
---kinds extracted,plain --no-path --no-step-check --no-comparisons`, the
-binary of 72fb968 with this spec).
+sample (6 x 6 grids: the full spec's 6 slews and 6 of its 7 loads, all but
+the second; 25 unseen points a cell, one in the middle of each grid cell; 6
+step-check grid points and 5 step-check unseen points), the same gates and
+limits, and its own name (`ci`); a unit test fails on any other difference
+between the two. The planted faults run on it too. The published report is a
+full run of the embedded spec (`eclat`). The CI spec had 4 x 4 grids and 3
+unseen points a cell until issue 25: its gate never looked inside the slew
+interval 0.122 to 0.651 ns, where extracted clkbuf_4 A->X and a2bb2o_1 B2->X
+interpolated 6.0% and 5.6% off direct runs at 0.2 ns and were written all the
+same. Issue 25 then asked for a point inside every interval of each axis, and
+CI's 6 x 5 grids with 5 points a cell still wrote clkbuf_4 A->X with a
+rise_transition 6.1% off direct runs at 0.9 ns, 0.0511 pF, a pairing of its
+last slew interval with its widest load interval (0.0160823 to 0.162655 pF)
+that no point looked into (issue 33). Every spec must now place an unseen
+point in the middle of every grid cell (see Gates and limits), and CI's grid
+holds the full spec's 0.0511456 pF (and its 0.0235923 and 0.0232356 pF
+for dfxtp_1 and a2bb2o_1, so that the step check's load indices mean the
+same on every cell). On the 6 x 6 grids every extracted and plain timing arc
+of CI's sample meets the unseen-points limit at its 25 points (largest 3.56%
+extracted, a2bb2o_1 B2->X; 4.85% plain, a2bb2o_1 B2->X, both at 0.988 ns,
+0.00131 pF), so CI judges and writes them; its plain misses are dfxtp_1
+CLK->Q (kit median) and clkbuf_4's A capacitance, which spec/known-misses.toml
+lists for the `ci` spec, so CI fails on any other (run: `eclat run --spec
+spec/ci.toml --workers 6 --no-step-check --no-comparisons`, the binary of the
+working tree of issues 33 and 36 on 9a65b18).
 
 `eclat --help`, `eclat run --help` and `eclat unmet --help` list the options,
 one line each; `eclat --version` prints the version and the commit it was built
@@ -179,7 +187,7 @@ lists every such override in force and the command as it was run.
 |---|---|---|
 | src/spec.rs | the specification, checked on reading (each error names its field) | spec/eclat.toml |
 | src/formats/ | readers and writers side by side | liberty/ (syntax, reader, writer, lookup, units, function strings, round-trip compare), lef, netlist, spef, sdf, sdc, verilog |
-| src/sim/ | everything that writes or runs an ngspice deck | ngspice (runner, result reader, log check: every session's log is read and a warning or error line in it, a timestep failure, an empty or cut log fails the session, naming the deck and the source; a failed measurement goes to the result reader), pool (worker pool, longest first, progress), cost (expected session lengths), models (the run's cut-down model include), netlists (a kind's simulation netlists: extraction and LVS, or the kit subcircuit), characterize (templates/spice/char_*.sp), verify (the independent direct runs, templates/spice/verify_*.sp; it shares no code with characterize), pathsim (templates/spice/path.sp) |
+| src/sim/ | everything that writes or runs an ngspice deck | ngspice (runner, result reader, log check: every session's log is read and a warning or error line in it, a timestep failure, an empty or cut log fails the session, naming the deck and the source; a failed measurement goes to the result reader), pool (worker pool, longest first, progress), cost (expected session lengths), models (the run's cut-down model include), netlists (a kind's simulation netlists: extraction and LVS, or the kit subcircuit), characterize (templates/spice/char_*.sp), verify (the independent direct runs, templates/spice/verify_*.sp, an arc's points in sessions of at most 5; it shares no code with characterize), corners (where the direct runs' source corners and stop times lie: clear of ngspice's own time points), pathsim (templates/spice/path.sp) |
 | src/tools/ | the other tools | magic (extraction, templates/magic/), netgen (LVS and its verdict over cells, templates/netgen/), sta/ (OpenSTA runs, report_checks reader, message check, CRPR, templates/tcl/), yosys (mapping check, templates/yosys/; design, the mapping design written from a library's cells), liberty_read (OpenSTA and Yosys read a Liberty), tool lookup |
 | src/judge/ | every comparison and verdict | stats, gate, unseen (direct runs to model predictions, tightness table), select (what is left out), coverage (which paths a library can time), correlate, unmet |
 | src/run/ | the main job | mod (stages in order, the one pool, verdict), cpu (CPU time from /proc), library (one netlist kind, a function a stage), path_stage (the spine), folder (the run folder's mark and atomic writes), provenance, report, publish |
@@ -206,12 +214,23 @@ and the figure. The gates:
 - unseen points: per arc, worst |error| of the written model against direct
   ngspice runs (their own decks, templates/spice/verify_*.sp) at points the fit
   never saw, off the grid on both axes, at most max(5%, 2 ps). The spec check
-  requires, for every interval of each axis of a cell's grid (the last one
-  among them), at least one unseen point in its middle half on a log scale,
-  where interpolation errs most (src/spec.rs, `INTERVAL_MIDDLE`): the gate
-  looks inside every interval, not only near the grid. It judges the points it
-  runs; between them a table can still err more. A unate arc is judged by the output crossing its timing_sense
-  predicts, so a wrong sense meets a crossing far away;
+  requires, for every cell of a cell's grid (each interval of its slews paired
+  with each interval of its loads, the last ones among them), at least one
+  unseen point whose slew lies in the middle half of that slew interval and
+  whose load in the middle half of that load interval, on a log scale
+  (src/spec/unseen.rs, `INTERVAL_MIDDLE`, `check_every_grid_cell`): a table
+  interpolates inside a grid cell from its four corners and errs most in its
+  middle, so the gate looks inside every grid cell. Both spec files place one
+  point at the middle of each grid cell (the geometric mean of its ends, to 3
+  digits): 30 a cell in the full spec, 25 in CI's. Until issue 33 the check
+  asked for a point inside every interval of each axis alone, and CI's five
+  points a cell left most pairings unjudged: CI wrote clkbuf_4 A->X with a
+  rise_transition 6.1% (extracted) and 6.3% (plain) off direct runs at
+  0.9 ns, 0.0511 pF, between its loads 0.0160823 and 0.162655 pF. The gate
+  judges the points it runs: inside a grid cell a table can err more away
+  from its middle than at it, and no spec check bounds that. A unate arc is
+  judged by the output crossing its timing_sense predicts, so a wrong sense
+  meets a crossing far away;
 - timed path: whole-path arrival at capture D in OpenSTA with Eclat's Liberty
   against ngspice, at most 10%, for max and min and both edges;
 - SDF arrival: OpenSTA with Eclat's SDF against ngspice, within 1 ps. The SDF
@@ -226,9 +245,15 @@ and the figure. The gates:
   characterization session (its arcs at a fixed subset of the grid, the spec's
   `slew_indices` x `load_indices`, 16 of the 49 points: both ends, the middle
   and both ends of the last interval of each axis; its pin capacitances whole)
-  and every direct-run session at unseen points runs again in the same pool
-  with its step rule's fraction and floor divided by 4 (spec
-  `[sample.step_check]`); each table entry checked, of each arc and side
+  and the direct runs at a fixed subset of the unseen points (the spec's
+  `unseen_indices`: 6 of the full spec's 30 a cell, 5 of CI's 25, the
+  middles of the grid's four corner cells and of cells in its middle; every
+  unseen point until issue 33 put one in every grid cell: on the CI spec a
+  session of 5 of a2bb2o_1's points at the finer step then took 240 s on 6
+  workers, and a run has 40 such sessions, against a whole CI main job of
+  523 s before) run
+  again in the same pool with their step rule's fraction and floor divided
+  by 4 (spec `[sample.step_check]`); each table entry checked, of each arc and side
   state, and each pin capacitance, may move by at most max(0.2%, 0.5 ps) (0.2%
   for a capacitance), each delay and transition of the direct runs by at most
   max(0.5%, 1 ps). A check of every grid point is a spec setting (all seven
@@ -462,6 +487,34 @@ judges it.
   characterization (char_cap.sp) prints charges, not times. The tunings'
   bracket runs (`slo`, `shi`, `lo1`, `hi1`) are compared with their target
   only and keep six digits.
+- The direct runs' times (issue 36): a value a deck passes through `$&`
+  keeps six significant digits, and every time of the direct runs' decks
+  (templates/spice/verify_arc*.sp, verify_flop*.sp) once did, so their source
+  corners and stop times were short decimals, 0.1 ps apart past 10 ns. Where
+  the circuit is quiet ngspice-45 steps at the maximum step, restarting after
+  each breakpoint at a tenth of it (a hundredth after time 0) and doubling,
+  so its time points lie on whole hundredths of the step after the last
+  breakpoint; a corner or stop that fell within about 1e-19 s after such a
+  point (but past ngspice's least breakpoint distance) left a step it could
+  not solve: `Timestep too small ... trouble with node "vsrc#branch"` and the
+  session aborted (clkbuf_4 at 0.9 ns, 0.009018 pF: its fourth edge asked at
+  31.17162 ns, read as 31.1716 ns; moved by 1e-17 s or more either way, or
+  given at full precision, it ran). The decks now give every column as a
+  list of quoted strings at full precision (`set NAME_l = ( ... )`, read back
+  text for text), and place each edge start of every source and each stop
+  (the tunings' too) half a hundredth of the row's maximum step after a whole
+  hundredth counted from the breakpoint before it (src/sim/corners.rs:
+  `clear_of_steps`, `place_row`); the times after a placed corner move with
+  it (by less than a hundredth of the step a corner). An edge's end, its
+  start plus its ramp, is not placed: the steps there follow the edge. The
+  characterization decks still pass their times through `$&`; they take
+  each point's step from the transitions measured inside the session, which
+  the deck's writer does not know, and no characterization session has
+  aborted on the spec's grids, but a future grid could meet the same
+  coincidence there. The stop of a combinational direct-run row was moved
+  half a step off the grid counted from time 0 before; that held for the
+  one row it was measured on, not for rows whose last breakpoint restarts
+  the steps elsewhere (a2bb2o_1 at 0.9 ns, 0.0375449 pF aborted at its stop).
 - Report: a point (slew, load) is printed at the precision of its table's
   axes (src/judge/axis.rs): with the sample's grids of six significant
   digits, a pin slew measured at 0.900125 ns prints as 0.900125, not
@@ -589,7 +642,8 @@ judges it.
   failed on them as moved known misses (the harness's command run on its own
   with `--workers 2` on a copy of the tree at 971ecb1 with the patch applied: exit
   3, 0.1185 to 0.1200 against the recorded 0.0607 to 0.0674); on the CI
-  spec's 6 x 5 grids of issue 25 they meet the gates and are written, so the
+  spec's 6 x 5 grids of issue 25 (and its 6 x 6 grids of issue 33) they meet
+  the gates and are written, so the
   fault must fail the run as new misses (CI's planted-fault stage gives the
   figures). Every fault must
   be caught. A fault listed as a miss (none now) would stand in
@@ -603,9 +657,41 @@ judges it.
   `an_ngspice_that_writes_a_log_of_garbage_is_named_with_a_hint` there; it
   exits 0 only when that test passes.
 
-CI runs them as stages of their own (tests, the clone-path case, mutants,
-planted faults, main job, list of unmet figures) and prints each stage's wall
-time.
+- The cases of issues 33 and 36, a stage of `.ci/run` (`cases`), each a
+  partial run of clkbuf_4 on the CI spec with one point added to its unseen
+  points: tests/fixtures/c-ci-unseen-combos (a file from elsewhere; its
+  run.sh adds (0.9 ns, 0.0511 pF) to the checkout's spec/ci.toml and exits 0
+  only when the run does: the library CI writes meets the unseen-points
+  limit there, or leaves the arc out as a known miss) and
+  tests/cases/direct-run-timestep (written here: the case of issue 36,
+  tests/fixtures/c-direct-run-timestep, brought to the CI spec of today,
+  whose check refuses the filed case.toml: it adds (0.9 ns, 0.009018 pF),
+  whose row has the filed case's source edges, and exits 0 only when the run
+  ends with its gates' verdict, exit 0 or 3, never a simulator abort). With
+  the product of 5efea1a (before the mend) the second exits 1 with the abort
+  at 31.17 ns; with the mend both exit 0 (extracted clkbuf_4 A->X worst 3.03% at
+  (0.988 ns, 0.00902 pF), plain 4.00%, in the first).
+- The placement of the direct runs' corners (issue 36): src/sim/corners/tests.rs
+  (the clear band's ends just inside and outside, issue 36's edge moved off
+  the steps at the rule's and the check's step, a row whose later times move
+  with each placed corner, a step or time that is not usable); in
+  src/sim/verify/tests.rs every deck kind's rows (ramp and gate,
+  combinational and flop, at issue 36's points among others) place each edge
+  start, the tunings' edge and every stop clear of the steps after the
+  breakpoint before it, and the sessions are cut into 5 points.
+- The spec check's grid cells (issue 33): src/spec/unseen/tests.rs (a point
+  in the middle of every grid cell passes; each cell without one is rejected
+  naming both intervals; the middle half's ends just inside and just outside
+  on each axis for each cell; the diagonal that issue 25's rule accepted is
+  rejected; points near a grid value or past the grid look inside no cell)
+  and src/spec/tests.rs (one grid cell of clkbuf_4 alone, CI's points of
+  before issue 33 rejected, both spec files passing with one point a grid
+  cell, the step check's unseen indices checked and naming the grid's corner
+  cells and middle).
+
+CI runs them as stages of their own (tests, the clone-path case, the cases of
+issues 33 and 36, mutants, planted faults, main job, list of unmet figures)
+and prints each stage's wall time.
 
 ## Results
 
