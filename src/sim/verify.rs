@@ -710,6 +710,22 @@ fn columns_cost(cols: &BTreeMap<String, Vec<f64>>, devices: usize) -> f64 {
     crate::sim::cost::session(devices, &runs)
 }
 
+/// Places a combinational row's times (ns) at maximum step `step` ns
+/// ([`place_row`]): the source's four edges, t1 .. t4 starting at `starts`,
+/// each ending under its name in `ends` its time after its start, the
+/// window end `tnd` and the stop 0.05 ns after it.
+fn comb_times(starts: [f64; 4], ends: [(&str, f64); 4], tnd: f64, step: f64) -> Result<Vec<(String, f64)>, String> {
+    let names = ["t1", "t2", "t3", "t4"];
+    let mut times: Vec<(&str, f64, Kind)> = Vec::new();
+    for k in 0..4 {
+        times.push((names[k], starts[k], Free));
+        times.push((ends[k].0, starts[k] + ends[k].1, Fixed));
+    }
+    times.push(("tnd", tnd, Follow));
+    times.push(("tst", tnd + 0.05, Free));
+    place_row(&times, step)
+}
+
 /// The per-row vectors of a combinational session (seconds, farads, volts) and
 /// each row's (slew, load, side state index).
 #[allow(clippy::type_complexity)]
@@ -730,22 +746,8 @@ fn comb_columns(spec: &Spec, lv: &Levels, cell: &CellSpec, job: &VJob, points: &
             let t4 = t3 + r2 + set;
             let tnd = t4 + r1 + set;
             let st = fixed_step(spec, r1, r2);
-            let times = place_row(
-                &[
-                    ("t1", t1, Free),
-                    ("t1f", t1 + r2, Fixed),
-                    ("t2", t2, Free),
-                    ("t2r", t2 + r1, Fixed),
-                    ("t3", t3, Free),
-                    ("t3f", t3 + r2, Fixed),
-                    ("t4", t4, Free),
-                    ("t4r", t4 + r1, Fixed),
-                    ("tnd", tnd, Follow),
-                    ("tst", tnd + 0.05, Free),
-                ],
-                st,
-            )
-            .map_err(|e| format!("{} {} ({s} ns, {l} pF): {e}", cell.name, job.input))?;
+            let times = comb_times([t1, t2, t3, t4], [("t1f", r2), ("t2r", r1), ("t3f", r2), ("t4r", r1)], tnd, st)
+                .map_err(|e| format!("{} {} ({s} ns, {l} pF): {e}", cell.name, job.input))?;
             let mut put = |k: &str, x: f64| cols.entry(k.to_string()).or_default().push(x);
             for (k, x) in &times {
                 put(k, seconds(*x));
@@ -1302,22 +1304,8 @@ fn gate_comb_columns(spec: &Spec, lv: &Levels, g: &GateDrive, cell: &CellSpec, j
             let tnd = t4 + e1 + set;
             let st = gate_step(spec, r1, r2, g.src_ramp_ns);
             let src = g.src_ramp_ns;
-            let times = place_row(
-                &[
-                    ("t1", t1, Free),
-                    ("t1s", t1 + src, Fixed),
-                    ("t2", t2, Free),
-                    ("t2s", t2 + src, Fixed),
-                    ("t3", t3, Free),
-                    ("t3s", t3 + src, Fixed),
-                    ("t4", t4, Free),
-                    ("t4s", t4 + src, Fixed),
-                    ("tnd", tnd, Follow),
-                    ("tst", tnd + 0.05, Free),
-                ],
-                st,
-            )
-            .map_err(|e| format!("{} {} ({s} ns, {l} pF): {e}", cell.name, job.input))?;
+            let times = comb_times([t1, t2, t3, t4], [("t1s", src), ("t2s", src), ("t3s", src), ("t4s", src)], tnd, st)
+                .map_err(|e| format!("{} {} ({s} ns, {l} pF): {e}", cell.name, job.input))?;
             {
                 let mut put = |k: &str, x: f64| cols.entry(k.to_string()).or_default().push(x);
                 for (k, x) in &times {
