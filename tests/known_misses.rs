@@ -36,6 +36,7 @@ fn spec_text(supply_v: Option<f64>) -> String {
     let sc = sample.get_mut("step_check").unwrap().as_table_mut().unwrap();
     sc.insert("slew_indices".into(), toml::Value::Array(vec![0.into(), 1.into()]));
     sc.insert("load_indices".into(), toml::Value::Array(vec![0.into(), 1.into()]));
+    sc.insert("unseen_indices".into(), toml::Value::Array(vec![0.into()]));
     for c in sample.get_mut("cells").unwrap().as_array_mut().unwrap() {
         let c = c.as_table_mut().unwrap();
         if c["name"].as_str() != Some(CELL) {

@@ -269,7 +269,7 @@ fn step_rule(spec: &Spec) -> String {
     let sm = &spec.sample;
     let sc = &sm.step_check;
     format!(
-        "The step rule (spec [sample]): characterization's maximum step is at most {} of the fastest edge counted at a point (its input ramps, the output transitions measured there, and {} ps standing in for the cell's internal edges, which the decks do not measure), never below {} ps; each point's first step is chosen up front, {} of the rule's step from the output transition measured at the point before it (the decks run a session's points by load, then slew), and a point is run again with a smaller step only while its step breaks the rule. The pin capacitance runs take a fixed step of {} of the faster of their input ramps, the direct runs at unseen points {} of the faster of their input ramps and 10 ps. The step check runs every characterization session and every direct-run session again with those fractions and the floor divided by {}, and holds each value to max({}%, {} ps) (tables), {}% (pin capacitances: an absolute part in ns does not apply to pF) and max({}%, {} ps) (direct runs: every delay and transition of every output crossing). Every run is compared, written to a library or left out; a value past its bound misses gate step_convergence (tables, pin capacitances) or step_convergence_direct, judged with the written files' rows. The independent capacitance runs take a fixed step of their own (no rule) and are not run again.\n\n",
+        "The step rule (spec [sample]): characterization's maximum step is at most {} of the fastest edge counted at a point (its input ramps, the output transitions measured there, and {} ps standing in for the cell's internal edges, which the decks do not measure), never below {} ps; each point's first step is chosen up front, {} of the rule's step from the output transition measured at the point before it (the decks run a session's points by load, then slew), and a point is run again with a smaller step only while its step breaks the rule. The pin capacitance runs take a fixed step of {} of the faster of their input ramps, the direct runs at unseen points {} of the faster of their input ramps and 10 ps. The step check runs every characterization session again at {grid} grid points a cell (the spec's slew and load indices, crossed), and the direct runs at {unseen} of each cell's unseen points (its unseen indices), with those fractions and the floor divided by {}, and holds each value to max({}%, {} ps) (tables), {}% (pin capacitances: an absolute part in ns does not apply to pF) and max({}%, {} ps) (direct runs: every delay and transition of every output crossing). Every run is compared, written to a library or left out; a value past its bound misses gate step_convergence (tables, pin capacitances) or step_convergence_direct, judged with the written files' rows. The independent capacitance runs take a fixed step of their own (no rule) and are not run again.\n\n",
         sm.max_step_fraction,
         1000.0 * sm.internal_edge_ns,
         1000.0 * sm.min_max_step_ns,
@@ -281,7 +281,9 @@ fn step_rule(spec: &Spec) -> String {
         1000.0 * sc.table_abs_ns,
         100.0 * sc.table_rel,
         100.0 * sc.direct_rel,
-        1000.0 * sc.direct_abs_ns
+        1000.0 * sc.direct_abs_ns,
+        grid = sc.slew_indices.len() * sc.load_indices.len(),
+        unseen = sc.unseen_indices.len()
     )
 }
 

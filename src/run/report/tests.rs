@@ -47,6 +47,9 @@ fn step_rule_figures_equal_the_spec() {
     let text = step_rule(&spec);
     let want = "divided by 4, and holds each value to max(0.3%, 0.7 ps) (tables), 0.3% (pin capacitances: an absolute part in ns does not apply to pF) and max(0.6%, 1.1 ps) (direct runs:";
     assert!(text.contains(want), "{want:?} not in:\n{text}");
+    // What the check runs again: 4 x 4 grid points, 6 unseen points a cell.
+    let want = "runs every characterization session again at 16 grid points a cell (the spec's slew and load indices, crossed), and the direct runs at 6 of each cell's unseen points (its unseen indices)";
+    assert!(text.contains(want), "{want:?} not in:\n{text}");
 }
 
 /// The report's text before its first section.
