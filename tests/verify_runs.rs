@@ -29,8 +29,10 @@ const ABS_NS: f64 = 0.0003;
 fn a2bb2o_verify_one_unseen_point() {
     let common::PlainCell { mut spec, h, cell, dir, net, models } = common::plain_cell(2, "sky130_fd_sc_hd__a2bb2o_1", "verify_a2bb2o");
     spec.sample.input.mode = InputMode::Ramp;
-    let pt = cell.unseen[1];
-    assert_eq!(pt, [0.19, 0.015]);
+    // A point off the grid in both axes (an unseen point of the spec before
+    // issue 33; the test's literal decks are written for it).
+    let pt = [0.19, 0.015];
+    assert!(!cell.slews_ns.contains(&pt[0]) && !cell.loads_pf.contains(&pt[1]));
     let t0 = std::time::Instant::now();
     let v = verify_points(&spec, &h, &models, &cell, &net, None, &[pt], &dir).unwrap();
     eprintln!("verify a2bb2o_1: {} records in {:.1} s", v.len(), t0.elapsed().as_secs_f64());
