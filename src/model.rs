@@ -195,6 +195,24 @@ pub struct ArcRun {
     pub sense: TimingSense,
     /// The points, in the order asked.
     pub points: Vec<ArcPoint>,
+    /// The maximum time step of each point's kept run, as its record gives
+    /// it, with the fastest edge the step rule counted there; in the order of
+    /// `points` (empty where no session made the run, e.g. a test's or a
+    /// file's run).
+    #[serde(default)]
+    pub steps: Vec<StepUsed>,
+}
+
+/// The maximum time step (ns) a characterization point's kept run used, and
+/// the fastest edge (ns) the step rule counted at it (the input ramps, the
+/// output transitions measured and the internal edge): the rule allows
+/// max(fraction x fastest, floor).
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct StepUsed {
+    /// The run's maximum step, ns.
+    pub step_ns: f64,
+    /// The fastest edge counted, ns.
+    pub fastest_ns: f64,
 }
 
 /// A delay arc model, ready for Liberty.

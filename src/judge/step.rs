@@ -6,9 +6,14 @@
 //! points), and each group gives one gate row. Pure functions on plain data: a
 //! value, point, run or pin that the two sides do not both hold, or a value
 //! that is not a number, is an error naming it, never a pass.
+//!
+//! The steps the finer sessions ran at are checked too ([`check_char_steps`],
+//! [`check_cap_steps`], [`check_direct_steps`]), from the steps their records
+//! give, against the run's own step rule divided: a check whose sessions ran
+//! at another step compares nothing the README claims, and is an error.
 
 use crate::judge::gate::{Gate, GateRow};
-use crate::model::{ArcId, ArcRun, Edge, PinCap, SideState, TableKind};
+use crate::model::{ArcId, ArcRun, Edge, PinCap, SideState, StepUsed, TableKind};
 use crate::sim::verify::VerifyPoint;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -318,6 +323,178 @@ pub fn summary<'g>(groups: impl IntoIterator<Item = &'g GroupChange>) -> Option<
         largest_rel: pick(|g| &g.largest_rel, |e| e.rel().abs()),
         worst: pick(|g| &g.worst, |e| e.ratio()),
     })
+}
+
+/// How far above the rule's step a characterization point's kept run may lie:
+/// a deck keeps a run while the rule's step is at least 0.99 of the step it
+/// ran with, and the run's own check allows 1.0101 times the rule's step
+/// (`sim::characterize`, the step rule's check).
+pub const RULE_SLACK: f64 = 1.0101;
+
+/// The least share of the rule's floor a characterization point's step can
+/// take: a deck floors every step it chooses at the floor, and a repeat runs
+/// at 0.9 of the step chosen.
+pub const FLOOR_SHARE: f64 = 0.9;
+
+/// Relative tolerance of a step against the step it must be (the records
+/// print six or seven digits).
+pub const STEP_TOL: f64 = 1e-5;
+
+/// A characterization step rule as the run's own spec gives it, and the step
+/// check's divisor: the finer sessions must run with the fraction and the
+/// floor divided by `divide` (what `Spec::divided_steps` gives them).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct DividedRule {
+    /// The fraction of the fastest edge counted (sample.max_step_fraction).
+    pub fraction: f64,
+    /// The floor, ns (sample.min_max_step_ns).
+    pub floor_ns: f64,
+    /// The divisor (sample.step_check.divide).
+    pub divide: u32,
+}
+
+impl DividedRule {
+    /// The divided rule's step (ns) at a point whose fastest edge counted is
+    /// `fastest` ns: max(fraction x fastest, floor) / divide.
+    pub fn step_at(&self, fastest: f64) -> f64 {
+        (self.fraction * fastest).max(self.floor_ns) / self.divide as f64
+    }
+}
+
+/// What the finer sessions' steps showed (see [`check_char_steps`]).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct CharSteps {
+    /// Characterization points checked.
+    pub points: usize,
+    /// The largest step over the divided rule's step at its point (at most
+    /// [`RULE_SLACK`]).
+    pub worst: f64,
+    /// The least and the largest finer step over the run's own step at the
+    /// same point (reported: a deck chooses its step from the point run before
+    /// it, so that this ratio is not fixed).
+    pub ratio: (f64, f64),
+}
+
+/// A step and its fastest edge must be positive numbers; `at` names the
+/// point and `side` the session.
+fn check_step_value(at: &str, side: &str, s: &StepUsed) -> Result<(), String> {
+    if !(s.step_ns > 0.0 && s.step_ns.is_finite() && s.fastest_ns > 0.0 && s.fastest_ns.is_finite()) {
+        return Err(format!("{at}: step {} ns, fastest edge {} ns {side}: not a positive number", s.step_ns, s.fastest_ns));
+    }
+    Ok(())
+}
+
+/// The step of each point of `run`, one a point: a run that does not give
+/// one for each of its points is an error (`side` names the session).
+fn run_steps<'r>(run: &'r ArcRun, side: &str) -> Result<&'r [StepUsed], String> {
+    if run.steps.len() != run.points.len() {
+        return Err(format!("{} side {}: {} steps for {} points {side}", run.arc, side_text(&run.side), run.steps.len(), run.points.len()));
+    }
+    Ok(&run.steps)
+}
+
+/// The finer step's characterization runs against the run's step rule
+/// divided: the kept run of every point of every run in `fine` must have
+/// taken a maximum step of at most [`RULE_SLACK`] x `rule`'s step at its
+/// fastest edge ([`DividedRule::step_at`]) and at least [`FLOOR_SHARE`] x
+/// the floor over the divisor; the run at the rule's step of the same arc,
+/// side state and point (in `base`) gives the ratio reported. A run or point
+/// on one side only, a step missing, or a step or edge that is not a positive
+/// number is an error, as is a step off those bounds, naming the run and the
+/// point.
+pub fn check_char_steps(base: &[ArcRun], fine: &[ArcRun], rule: DividedRule) -> Result<CharSteps, String> {
+    let d = rule.divide as f64;
+    let mut out = CharSteps { points: 0, worst: 0.0, ratio: (f64::INFINITY, 0.0) };
+    for f in fine {
+        let name = format!("{} side {}", f.arc, side_text(&f.side));
+        let b = only_at(base, |x| x.arc == f.arc && x.side == f.side, &name, "at the rule's step")?;
+        let (fs, bs) = (run_steps(f, "at the finer step")?, run_steps(b, "at the rule's step")?);
+        for (p, s) in f.points.iter().zip(fs) {
+            let at = format!("{name} point ({} ns, {} pF)", p.slew, p.load);
+            let k = b.points.iter().position(|q| q.slew == p.slew && q.load == p.load).ok_or_else(|| format!("{at}: none at the rule's step"))?;
+            check_step_value(&at, "at the finer step", s)?;
+            check_step_value(&at, "at the rule's step", &bs[k])?;
+            let want = rule.step_at(s.fastest_ns);
+            let low = FLOOR_SHARE * rule.floor_ns / d;
+            if s.step_ns > RULE_SLACK * want || s.step_ns < low * (1.0 - STEP_TOL) {
+                let ps = |x: f64| format!("{:.6} ps", x * 1e3);
+                return Err(format!(
+                    "{at}: the step check's run took a maximum step of {}; the run's step rule over {} gives max({} x {}, {}) / {} = {} there (the step must lie from {} to {RULE_SLACK} x that): the check's session did not run at the divided step",
+                    ps(s.step_ns),
+                    rule.divide,
+                    rule.fraction,
+                    ps(s.fastest_ns),
+                    ps(rule.floor_ns),
+                    rule.divide,
+                    ps(want),
+                    ps(low)
+                ));
+            }
+            out.points += 1;
+            out.worst = out.worst.max(s.step_ns / want);
+            let r = s.step_ns / bs[k].step_ns;
+            out.ratio = (out.ratio.0.min(r), out.ratio.1.max(r));
+        }
+    }
+    if out.points == 0 {
+        return Err("the step check's characterization runs hold no point".into());
+    }
+    Ok(out)
+}
+
+/// One fixed step at the finer step (`fine`, ns) against the same session's
+/// at the rule's step (`base`, ns): the finer must be the rule's over
+/// `divide`, within [`STEP_TOL`]. A step that is not a positive number is an
+/// error, as is one off that, naming `what`. Returns fine x divide / base.
+pub fn check_fixed_step(what: &str, base: f64, fine: f64, divide: u32) -> Result<f64, String> {
+    if !(base > 0.0 && base.is_finite() && fine > 0.0 && fine.is_finite()) {
+        return Err(format!("{what}: fixed step {base} ns at the rule's step, {fine} ns at the finer step: not a positive number"));
+    }
+    let ratio = fine * divide as f64 / base;
+    if (ratio - 1.0).abs() > STEP_TOL {
+        return Err(format!(
+            "{what}: the step check's session ran with a fixed step of {:.6} ps, the run's with {:.6} ps: not the run's over {divide} ({:.6} ps): the check's session did not run at the divided step",
+            fine * 1e3,
+            base * 1e3,
+            base / divide as f64 * 1e3
+        ));
+    }
+    Ok(ratio)
+}
+
+/// The capacitance sessions' fixed steps (ns, by cell) at the finer step
+/// against the run's ([`check_fixed_step`]); a cell on one side only is an
+/// error. Returns the sessions checked.
+pub fn check_cap_steps(base: &BTreeMap<String, f64>, fine: &BTreeMap<String, f64>, divide: u32) -> Result<usize, String> {
+    if base.keys().ne(fine.keys()) {
+        return Err(format!("capacitance sessions of {:?} at the rule's step, of {:?} at the finer step", base.keys().collect::<Vec<_>>(), fine.keys().collect::<Vec<_>>()));
+    }
+    for (cell, b) in base {
+        check_fixed_step(&format!("{cell} capacitance session"), *b, fine[cell], divide)?;
+    }
+    Ok(base.len())
+}
+
+/// The direct runs' fixed steps at the finer step against the run's: each
+/// record at the finer step against the record of the same arc, side state,
+/// point, input edge and output level at the rule's step
+/// ([`check_fixed_step`]); a record on one side only is an error. Returns the
+/// records checked.
+pub fn check_direct_steps(base: &BTreeMap<ArcId, Vec<VerifyPoint>>, fine: &BTreeMap<ArcId, Vec<VerifyPoint>>, divide: u32) -> Result<usize, String> {
+    let mut n = 0;
+    for (a, fs) in fine {
+        let bs = base.get(a).ok_or_else(|| format!("{a}: direct runs at the finer step only"))?;
+        for f in fs {
+            let key = direct_key(f);
+            let b = only_at(bs, |x| direct_key(x) == key, &format!("{a} {key}"), "at the rule's step")?;
+            check_fixed_step(&format!("{a} direct run {key}"), b.step, f.step, divide)?;
+            n += 1;
+        }
+    }
+    if n == 0 {
+        return Err("the step check's direct runs hold no record".into());
+    }
+    Ok(n)
 }
 
 #[cfg(test)]

@@ -304,6 +304,28 @@ pub fn step_rows(
     Ok((rows, groups))
 }
 
+/// The steps the step check's sessions of a kind ran at, read from their
+/// records, against the run's own (see [`crate::judge::step`]): every
+/// characterization point's kept run at most the run's step rule (`spec`'s
+/// fraction and floor) over `sample.step_check.divide` at its fastest edge,
+/// every capacitance session's and direct run's fixed step the run's own over
+/// the divisor. Returns the run's check line; a step missing, garbled or off
+/// the divided rule is an error (the check did not run at the divided step).
+pub fn finer_steps(kind: &str, spec: &Spec, ch: &Characterized, direct: &DirectRuns, ch_fine: &Characterized, direct_fine: &DirectRuns) -> Result<String, String> {
+    use crate::judge::step;
+    let sm = &spec.sample;
+    let d = sm.step_check.divide;
+    let rule = step::DividedRule { fraction: sm.max_step_fraction, floor_ns: sm.min_max_step_ns, divide: d };
+    let at = |e: String| format!("{kind}: step check: {e}");
+    let c = step::check_char_steps(&ch.runs, &ch_fine.runs, rule).map_err(at)?;
+    let caps = step::check_cap_steps(&ch.cap_steps, &ch_fine.cap_steps, d).map_err(at)?;
+    let runs = step::check_direct_steps(&direct.points, &direct_fine.points, d).map_err(at)?;
+    Ok(format!(
+        "step check {kind}: the finer sessions ran at the run's step rule over {d}: {} characterization points (step at most {:.4} of the divided rule's, {:.3} to {:.3} of the run's own step at the same point), {caps} capacitance sessions and {runs} direct-run records at the run's fixed step over {d}",
+        c.points, c.worst, c.ratio.0, c.ratio.1
+    ))
+}
+
 /// Step check stage of a kind (see [`step_rows`]): the
 /// characterization tables and pin capacitances (`ch`) and the direct runs at
 /// unseen points (`direct`) at the rule's step, against the same sessions at
@@ -311,12 +333,16 @@ pub fn step_rows(
 /// characterized_step_check.json beside characterized.json). Gate rows step_convergence
 /// (tables, pin capacitances) and step_convergence_direct, judged with the
 /// written files' rows (a miss fails the run), for every run compared, written
-/// or left out; the groups and run counts go to the report.
+/// or left out; the groups and run counts go to the report. The finer
+/// sessions' steps are checked first ([`finer_steps`]: an error when they did
+/// not run at the divided step).
 pub fn step_check(inp: &KindInputs, kind: &str, ch: &Characterized, direct: &DirectRuns, ch_fine: &Characterized, direct_fine: &DirectRuns, res: &mut RunResult) -> Result<(), String> {
     let t = StageTimer::start(&format!("{kind}: step check (compare)"));
     let dir = inp.out.join(kind);
     std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
     super::write_json(&dir.join("characterized_step_check.json"), ch_fine)?;
+    let steps = finer_steps(kind, inp.spec, ch, direct, ch_fine, direct_fine)?;
+    res.checks.push(steps);
     let (rows, groups) = step_rows(kind, &inp.spec.sample.step_check, ch, direct, ch_fine, direct_fine)?;
     record_rows(res, Judged::Written, rows);
     let counts = run_counts(kind, ch, ch_fine)?;

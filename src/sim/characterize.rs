@@ -21,7 +21,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use crate::model::{ArcId, ArcModel, ArcPoint, ArcRun, DriverWaveform, Edge, LibHeader, PinCap, SideState, Table, TableKind, TimingSense, TimingType};
+use crate::model::{ArcId, ArcModel, ArcPoint, ArcRun, DriverWaveform, Edge, LibHeader, PinCap, SideState, StepUsed, Table, TableKind, TimingSense, TimingType};
 use crate::sim::ngspice::{self, Record};
 use crate::sim::pool::Task;
 use crate::sim::predriver::Predriver;
@@ -38,6 +38,10 @@ pub struct Characterized {
     pub runs: Vec<ArcRun>,
     /// Input capacitance of every input pin of every cell.
     pub caps: Vec<PinCap>,
+    /// The fixed maximum step (ns) of each cell's capacitance session, as its
+    /// records give it, by cell.
+    #[serde(default)]
+    pub cap_steps: BTreeMap<String, f64>,
     /// Points and transient runs by session kind ("combinational", "flop",
     /// "capacitance"; see [`Attempts`]).
     #[serde(default)]
@@ -312,8 +316,9 @@ pub enum JobOut {
     /// order), with the session's kind, its points and runs, and (gate input
     /// mode) its tunings and the pin's waveforms.
     Run(ArcRun, &'static str, Attempts, GateOut),
-    /// A cell's input pins, with the session's pins and runs.
-    Caps(Vec<PinCap>, Attempts),
+    /// A cell's input pins, with the session's pins and runs and its fixed
+    /// maximum step (ns, as its records give it).
+    Caps(Vec<PinCap>, Attempts, f64),
 }
 
 fn grid(cell: &CellSpec) -> Vec<(f64, f64)> {
@@ -576,7 +581,7 @@ fn to_tasks<'a>(spec: &'a Spec, header: &LibHeader, jobs: Vec<Job<'a>>) -> Resul
                 (Kind::Flop { .. }, None) => flop_job(spec, &th, &job, dir).map(|(r, a)| JobOut::Run(r, SESSION_KINDS[1], a, GateOut::default())),
                 (Kind::Comb { .. }, Some(d)) => gate::comb_job(spec, &th, &job, d, dir).map(|(r, a, g)| JobOut::Run(r, SESSION_KINDS[0], a, g)),
                 (Kind::Flop { .. }, Some(d)) => gate::flop_job(spec, &th, &job, d, dir).map(|(r, a, g)| JobOut::Run(r, SESSION_KINDS[1], a, g)),
-                (Kind::Caps, _) => cap_job(spec, &th, &job, dir).map(|(c, a)| JobOut::Caps(c, a)),
+                (Kind::Caps, _) => cap_job(spec, &th, &job, dir).map(|(c, a, st)| JobOut::Caps(c, a, st)),
             }
         }).in_class(class));
     }
@@ -623,14 +628,20 @@ fn job_cost(spec: &Spec, th: &Thresholds, job: &Job, devices: usize) -> Result<f
 pub fn assemble(outs: Vec<JobOut>) -> Result<Characterized, String> {
     let mut runs: Vec<ArcRun> = Vec::new();
     let mut caps = Vec::new();
+    let mut cap_steps = BTreeMap::new();
     let mut attempts: BTreeMap<String, Attempts> = BTreeMap::new();
     let mut tunings = Vec::new();
     let mut waves = Vec::new();
     for o in outs {
         match o {
-            JobOut::Caps(c, a) => {
+            JobOut::Caps(c, a, st) => {
                 let e = attempts.entry(SESSION_KINDS[2].to_string()).or_default();
                 *e = e.plus(a);
+                if let Some(p) = c.first() {
+                    if cap_steps.insert(p.cell.clone(), st).is_some() {
+                        return Err(format!("{}: two capacitance sessions", p.cell));
+                    }
+                }
                 caps.extend(c)
             }
             JobOut::Run(r, kind, a, g) => {
@@ -643,6 +654,7 @@ pub fn assemble(outs: Vec<JobOut>) -> Result<Characterized, String> {
                         return Err(format!("{} side {}: chunks measured different senses", r.arc, side_text(&r.side)));
                     }
                     last.points.extend(r.points);
+                    last.steps.extend(r.steps);
                 } else {
                     runs.push(r);
                 }
@@ -650,7 +662,7 @@ pub fn assemble(outs: Vec<JobOut>) -> Result<Characterized, String> {
         }
     }
     let driver_waveforms = gate::driver_waveforms(&waves)?;
-    Ok(Characterized { runs, caps, attempts, tunings, driver_waveforms })
+    Ok(Characterized { runs, caps, cap_steps, attempts, tunings, driver_waveforms })
 }
 
 /// Labels jobs for the pool's progress lines: cell and arc (with its side
@@ -789,27 +801,28 @@ fn attempts_of(points: usize, recs: &[Record]) -> Attempts {
 /// Checks the maximum step of a point's final run against the rule: at most
 /// max_step_fraction of the fastest edge counted (input ramps, output
 /// transitions ta = |ta2-ta1|, tb = |tb2-tb1|, and internal_edge_ns), or the
-/// floor min_max_step_ns.
-pub(crate) fn check_step(r: &Record, spec: &Spec, _th: &Thresholds, what: &str) -> Result<(), String> {
+/// floor min_max_step_ns. Returns the step and the fastest edge counted.
+pub(crate) fn check_step(r: &Record, spec: &Spec, _th: &Thresholds, what: &str) -> Result<StepUsed, String> {
     check_step_edge(r, spec, spec.sample.internal_edge_ns, what)
 }
 
 /// [`check_step`] with `edge` (ns) as the internal edge counted (the gate
 /// decks count the faster of internal_edge_ns and the source ramp).
-pub(crate) fn check_step_edge(r: &Record, spec: &Spec, edge: f64, what: &str) -> Result<(), String> {
+pub(crate) fn check_step_edge(r: &Record, spec: &Spec, edge: f64, what: &str) -> Result<StepUsed, String> {
     check_step_outputs(r, spec, edge, [time_of(r, "sa", what)?, time_of(r, "sb", what)?], what)
 }
 
 /// [`check_step_edge`] on a flop deck's record, whose output transitions sa
 /// and sb are echoed at fine resolution ([`Record::fine`]).
-pub(crate) fn check_step_fine(r: &Record, spec: &Spec, edge: f64, what: &str) -> Result<(), String> {
+pub(crate) fn check_step_fine(r: &Record, spec: &Spec, edge: f64, what: &str) -> Result<StepUsed, String> {
     check_step_outputs(r, spec, edge, [r.fine("sa", what)?, r.fine("sb", what)?], what)
 }
 
 /// The step rule on a record's step, input ramps (rr, rf) and the output
 /// transitions `outs` (s, between the slew thresholds, as the record gives
-/// them), with `edge` (ns) as the internal edge.
-fn check_step_outputs(r: &Record, spec: &Spec, edge: f64, outs: [f64; 2], what: &str) -> Result<(), String> {
+/// them), with `edge` (ns) as the internal edge: the record's step and the
+/// fastest edge counted (ns).
+fn check_step_outputs(r: &Record, spec: &Spec, edge: f64, outs: [f64; 2], what: &str) -> Result<StepUsed, String> {
     let step = r.get("step", what)? * 1e9;
     let mut fast = (r.get("rr", what)?.min(r.get("rf", what)?) * 1e9).min(edge);
     for o in outs {
@@ -819,7 +832,7 @@ fn check_step_outputs(r: &Record, spec: &Spec, edge: f64, outs: [f64; 2], what: 
     if step > allowed * 1.0101 {
         return Err(format!("{what}, {}: max step {step} ns exceeds {allowed} ns after the last attempt", r.point()));
     }
-    Ok(())
+    Ok(StepUsed { step_ns: step, fastest_ns: fast })
 }
 
 /// A time a deck printed (s): at fine resolution (`{key}_wps`, `{key}_fps`,
@@ -970,6 +983,7 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
     let all = ngspice::run_deck(dir, name, &text, &what)?;
     let recs = last_records(&all, job.points.len(), &what)?;
     let mut points = Vec::new();
+    let mut steps = Vec::new();
     let mut sense = None;
     for (k, r) in recs.iter().enumerate() {
         let (v0, vh, vl) = (r.get("v0", &what)?, r.get("vh", &what)?, r.get("vl", &what)?);
@@ -998,7 +1012,7 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
             ));
         }
         sense = Some(measured);
-        check_step(r, spec, th, &what)?;
+        steps.push(check_step(r, spec, th, &what)?);
         check_settle(r, &what)?;
         let (s, l) = run_points[k];
         check_record_point(r, (s, l), &what)?;
@@ -1012,6 +1026,7 @@ fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
         side: side.clone(),
         sense: sense.ok_or_else(|| format!("{what}: no points"))?,
         points: unorder(&order, points).map_err(|e| format!("{what}: {e}"))?,
+        steps: unorder(&order, steps).map_err(|e| format!("{what}: {e}"))?,
     };
     Ok((run, attempts_of(job.points.len(), &all)))
 }
@@ -1116,12 +1131,13 @@ fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
     let all = ngspice::run_deck(dir, name, &text, &what)?;
     let recs = last_records(&all, job.points.len(), &what)?;
     let mut points = Vec::new();
+    let mut steps = Vec::new();
     for (k, r) in recs.iter().enumerate() {
         let (v2, v3, vl) = (r.get("v2", &what)?, r.get("v3", &what)?, r.get("vl", &what)?);
         if !at_rail(v2, false, th.vdd) || !at_rail(v3, true, th.vdd) || !at_rail(vl, false, th.vdd) {
             return Err(format!("{what}, {}: Q not at the expected rails (low {v2} V, high {v3} V, low {vl} V)", r.point()));
         }
-        check_step_fine(r, spec, spec.sample.internal_edge_ns, &what)?;
+        steps.push(check_step_fine(r, spec, spec.sample.internal_edge_ns, &what)?);
         let (s, l) = run_points[k];
         check_record_point(r, (s, l), &what)?;
         points.push(flop_point(r, th, (s, l), &what)?);
@@ -1131,6 +1147,7 @@ fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(ArcR
         side: SideState::new(),
         sense: TimingSense::NonUnate,
         points: unorder(&order, points).map_err(|e| format!("{what}: {e}"))?,
+        steps: unorder(&order, steps).map_err(|e| format!("{what}: {e}"))?,
     };
     Ok((run, attempts_of(job.points.len(), &all)))
 }
@@ -1252,7 +1269,10 @@ fn cap_deck(spec: &Spec, th: &Thresholds, job: &Job, results: &str) -> Result<St
     template::render("spice/char_cap.sp", &f)
 }
 
-fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(Vec<PinCap>, Attempts), String> {
+/// A cell's capacitance session: its pins' capacitances, its pins and runs,
+/// and its fixed maximum step (ns) as every pin's record gives it (records
+/// that give two steps are an error).
+fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(Vec<PinCap>, Attempts, f64), String> {
     let cell = job.cell;
     let what = format!("{} input capacitance", cell.name);
     let name = "cap";
@@ -1261,6 +1281,7 @@ fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(Vec<P
     let text = cap_deck(spec, th, job, &format!("{name}.res"))?;
     let recs = ngspice::run_deck(dir, name, &text, &what)?;
     let mut caps = Vec::new();
+    let mut step: Option<f64> = None;
     for (k, pin) in pins.iter().enumerate() {
         let r = recs
             .iter()
@@ -1268,6 +1289,11 @@ fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(Vec<P
             .find(|r| r.get("pt", &what).ok() == Some(k as f64))
             .ok_or_else(|| format!("{what}: no results for pin {pin}"))?;
         let w = format!("{what}, pin {pin}");
+        let st = r.get("step", &w)? * 1e9;
+        if let Some(s) = step.filter(|s| *s != st) {
+            return Err(format!("{w}: max step {st} ns, another pin's record gives {s} ns"));
+        }
+        step = Some(st);
         let rise = -r.get(&format!("qr{k}"), &w)? / vdd * 1e12;
         let fall = r.get(&format!("qf{k}"), &w)? / vdd * 1e12;
         if !(rise > 0.0 && fall > 0.0) {
@@ -1275,7 +1301,8 @@ fn cap_job(spec: &Spec, th: &Thresholds, job: &Job, dir: &Path) -> Result<(Vec<P
         }
         caps.push(PinCap { cell: cell.name.clone(), pin: pin.clone(), rise, fall });
     }
-    Ok((caps, attempts_of(pins.len(), &recs)))
+    let step = step.ok_or_else(|| format!("{what}: no pin"))?;
+    Ok((caps, attempts_of(pins.len(), &recs), step))
 }
 
 /// The written model of an arc: per table entry the greatest value across the

@@ -346,6 +346,8 @@ pub struct VerifyPoint {
     pub out_before: u8,
     /// Absolute time (ns) of the input edge at its delay threshold.
     pub t_in: f64,
+    /// The row's fixed maximum step (ns), as its record gives it.
+    pub step: f64,
     /// For each output direction: the first crossing of the output delay
     /// threshold in that direction after the start of the input edge, as (delay
     /// from `t_in`, transition between the slew thresholds divided by
@@ -591,6 +593,7 @@ fn row_points(
             input_edge: *edge,
             out_before: bits[i] as u8,
             t_in,
+            step,
             out: m,
         });
     }

@@ -6,7 +6,8 @@
 * ramp RF), each a settle time after the ramp before; the other inputs sit
 * at the side levels of row k. The charge each source delivers over its
 * measured ramps is printed (integral of the source current, C; charges, not
-* times, so six digits suffice); the caller divides by the swing.
+* times, so six digits suffice); the caller divides by the swing. Each
+* record gives the run's fixed maximum step (step, s).
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
@@ -24,7 +25,7 @@ foreach k {{INDICES}}
 {{ALTERS}}
   tran {{STEP}} {{TSTOP}} 0 {{STEP}}
 {{MEASURES}}
-  echo "RES pt=$k {{ECHO}}" >> {{RESULTS}}
+  echo "RES pt=$k step={{STEP}} {{ECHO}}" >> {{RESULTS}}
   destroy all
 end
 quit

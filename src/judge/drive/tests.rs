@@ -30,6 +30,7 @@ fn point(slew: f64, pin_slew: f64) -> VerifyPoint {
         input_edge: Edge::Rise,
         out_before: 0,
         t_in: 1.0,
+        step: 0.003,
         out: BTreeMap::new(),
     }
 }

@@ -2,7 +2,9 @@
 //! bound on each side of it and in each of its parts (relative and absolute),
 //! one table of several past the bound while the rest pass, and missing or
 //! garbled inputs (a value that is not a number, a point, run, pin or crossing
-//! on one side only), which must be errors.
+//! on one side only), which must be errors. The finer sessions' steps: just
+//! inside and just past the divided rule on each side (the rule's part and
+//! its floor), one session of several off it, and a step missing or garbled.
 
 use super::*;
 use crate::model::{ArcPoint, TimingSense};
@@ -24,7 +26,7 @@ fn run(pin: &str, b: u8, v: f64) -> ArcRun {
         .iter()
         .map(|&(slew, load)| ArcPoint { slew, load, cell_rise: v, cell_fall: v + 0.1, rise_transition: v + 0.2, fall_transition: v + 0.3 })
         .collect();
-    ArcRun { arc: arc(pin), side: side(b), sense: TimingSense::PositiveUnate, points }
+    ArcRun { arc: arc(pin), side: side(b), sense: TimingSense::PositiveUnate, points, steps: vec![] }
 }
 
 fn one(groups: &[GroupChange], item_end: &str) -> GroupChange {
@@ -171,7 +173,7 @@ const D: Bound = Bound { rel: 0.005, abs: 0.001 };
 
 fn vp(b: u8, input_edge: Edge, out_before: u8, rise: Option<(f64, f64)>, fall: Option<(f64, f64)>) -> VerifyPoint {
     let out = [(Edge::Rise, rise), (Edge::Fall, fall)].into_iter().collect();
-    VerifyPoint { arc: arc("A"), side: side(b), slew: 0.19, pin_slew: 0.19, tuned_cap: None, load: 0.015, input_edge, out_before, t_in: 1.0, out }
+    VerifyPoint { arc: arc("A"), side: side(b), slew: 0.19, pin_slew: 0.19, tuned_cap: None, load: 0.015, input_edge, out_before, t_in: 1.0, step: 0.003, out }
 }
 
 fn direct(records: Vec<VerifyPoint>) -> BTreeMap<ArcId, Vec<VerifyPoint>> {
@@ -330,4 +332,155 @@ fn direct_runs_one_arc_of_several_fails_alone() {
             assert_eq!(misses, vec![format!("c {bad}->X direct runs").as_str()], "{bad} {sign}");
         }
     }
+}
+
+/// The CI spec's characterization rule over 4: 0.075 of the fastest edge,
+/// floored at 0.25 ps.
+const RULE: DividedRule = DividedRule { fraction: 0.075, floor_ns: 0.00025, divide: 4 };
+
+/// `run` with each point's step: `step` ns at the fastest edge `fastest` ns.
+fn stepped(mut r: ArcRun, step: f64, fastest: f64) -> ArcRun {
+    r.steps = vec![StepUsed { step_ns: step, fastest_ns: fastest }; r.points.len()];
+    r
+}
+
+#[test]
+fn char_steps_just_inside_and_past_the_divided_rule_on_each_side() {
+    let base = vec![stepped(run("A", 0, 1.0), 0.00375, 0.05)];
+    // The rule's part: 0.075 x 0.05 ns / 4 = 0.9375 ps, kept up to 1.0101 x.
+    let want = 0.075 * 0.05 / 4.0;
+    let ok = |step: f64, fastest: f64| check_char_steps(&base, &[stepped(run("A", 0, 1.0), step, fastest)], RULE);
+    let c = ok(want * RULE_SLACK * 0.9999, 0.05).unwrap();
+    assert_eq!(c.points, 4);
+    assert!(c.worst <= RULE_SLACK && c.worst > 1.0, "{c:?}");
+    assert!((c.ratio.0 - 0.25 * RULE_SLACK * 0.9999).abs() < 1e-9 && c.ratio.0 == c.ratio.1, "{c:?}");
+    let e = ok(want * RULE_SLACK * 1.0001, 0.05).unwrap_err();
+    assert!(e.contains("did not run at the divided step") && e.contains("c A->X side {B=0} point (0.1 ns, 0.01 pF)"), "{e}");
+    // The floor: a fastest edge of 2 ps gives 0.15 ps, under the floor of
+    // 0.25 ps; over 4, 62.5 fs, kept up to 1.0101 x.
+    let floor = 0.00025 / 4.0;
+    assert!(ok(floor * RULE_SLACK * 0.9999, 0.002).is_ok());
+    assert!(ok(floor * RULE_SLACK * 1.0001, 0.002).is_err());
+    // Below: a deck takes at least 0.9 of the floor (within the records' digits).
+    assert!(ok(FLOOR_SHARE * floor * (1.0 - 0.9 * STEP_TOL), 0.05).is_ok());
+    assert!(ok(FLOOR_SHARE * floor * (1.0 - 1.1 * STEP_TOL), 0.05).unwrap_err().contains("did not run at the divided step"));
+    // The check run at the rule's own step (case c-step-check-divided), and at
+    // half of it (divided by 2, not 4): errors.
+    assert!(ok(0.00375, 0.05).unwrap_err().contains("did not run at the divided step"));
+    assert!(ok(0.00375 / 2.0, 0.05).is_err());
+}
+
+#[test]
+fn char_steps_one_point_of_one_run_of_several_off_fails() {
+    let pins = [("A", 0), ("A", 1), ("B", 0)];
+    let base: Vec<ArcRun> = pins.iter().map(|&(p, b)| stepped(run(p, b, 1.0), 0.00375, 0.05)).collect();
+    let fine: Vec<ArcRun> = pins.iter().map(|&(p, b)| stepped(run(p, b, 1.0), 0.00375 / 4.0, 0.05)).collect();
+    assert_eq!(check_char_steps(&base, &fine, RULE).unwrap().points, 12);
+    for (i, &(p, b)) in pins.iter().enumerate() {
+        for k in 0..4 {
+            let mut f = fine.clone();
+            f[i].steps[k].step_ns = 0.00375;
+            let e = check_char_steps(&base, &f, RULE).unwrap_err();
+            let q = &f[i].points[k];
+            assert!(e.contains(&format!("c {p}->X side {{B={b}}} point ({} ns, {} pF)", q.slew, q.load)), "{e}");
+        }
+    }
+}
+
+#[test]
+fn char_steps_missing_or_garbled_are_errors() {
+    let base = vec![stepped(run("A", 0, 1.0), 0.00375, 0.05)];
+    let fine = vec![stepped(run("A", 0, 1.0), 0.00375 / 4.0, 0.05)];
+    assert!(check_char_steps(&base, &fine, RULE).is_ok());
+    // No step at the finer step, or at the rule's; one step short.
+    let e = check_char_steps(&base, &[run("A", 0, 1.0)], RULE).unwrap_err();
+    assert!(e.contains("0 steps for 4 points at the finer step"), "{e}");
+    assert!(check_char_steps(&[run("A", 0, 1.0)], &fine, RULE).unwrap_err().contains("at the rule's step"));
+    let mut short = fine.clone();
+    short[0].steps.pop();
+    assert!(check_char_steps(&base, &short, RULE).is_err());
+    // A step or an edge that is not a positive number, on either side.
+    for (step, fastest) in [(f64::NAN, 0.05), (0.0, 0.05), (-0.0009, 0.05), (f64::INFINITY, 0.05), (0.0009, f64::NAN), (0.0009, 0.0)] {
+        let e = check_char_steps(&base, &[stepped(run("A", 0, 1.0), step, fastest)], RULE).unwrap_err();
+        assert!(e.contains("not a positive number"), "{step} {fastest}: {e}");
+        let e = check_char_steps(&[stepped(run("A", 0, 1.0), step, fastest)], &fine, RULE).unwrap_err();
+        assert!(e.contains("not a positive number"), "{step} {fastest}: {e}");
+    }
+    // A run or a point at the finer step only; no run at all.
+    assert!(check_char_steps(&base, &[stepped(run("B", 0, 1.0), 0.0009, 0.05)], RULE).unwrap_err().contains("none at the rule's step"));
+    let mut moved = fine.clone();
+    moved[0].points[0].load = 0.03;
+    assert!(check_char_steps(&base, &moved, RULE).unwrap_err().contains("none at the rule's step"));
+    assert!(check_char_steps(&base, &[], RULE).unwrap_err().contains("no point"));
+}
+
+#[test]
+fn fixed_step_just_inside_and_past_on_each_side() {
+    let base = 0.003;
+    for sign in [1.0, -1.0] {
+        let r = check_fixed_step("s", base, base / 4.0 * (1.0 + sign * 0.9 * STEP_TOL), 4).unwrap();
+        assert!((r - 1.0).abs() < STEP_TOL);
+        let e = check_fixed_step("s", base, base / 4.0 * (1.0 + sign * 1.1 * STEP_TOL), 4).unwrap_err();
+        assert!(e.contains("did not run at the divided step"), "{e}");
+    }
+    // The rule's own step, or divided by 2.
+    assert!(check_fixed_step("s", base, base, 4).is_err());
+    assert!(check_fixed_step("s", base, base / 2.0, 4).is_err());
+    for (b, f) in [(f64::NAN, 0.00075), (0.003, f64::NAN), (0.0, 0.0), (0.003, -0.00075), (f64::INFINITY, f64::INFINITY)] {
+        assert!(check_fixed_step("s", b, f, 4).unwrap_err().contains("not a positive number"), "{b} {f}");
+    }
+}
+
+#[test]
+fn cap_steps_one_cell_of_several_off_fails() {
+    let cells = ["a", "b", "c"];
+    let base: BTreeMap<String, f64> = cells.iter().map(|c| (c.to_string(), 0.000384)).collect();
+    let fine: BTreeMap<String, f64> = cells.iter().map(|c| (c.to_string(), 0.000096)).collect();
+    assert_eq!(check_cap_steps(&base, &fine, 4).unwrap(), 3);
+    for c in cells {
+        let mut f = fine.clone();
+        f.insert(c.to_string(), 0.000384);
+        assert!(check_cap_steps(&base, &f, 4).unwrap_err().starts_with(&format!("{c} capacitance session")));
+        f.insert(c.to_string(), f64::NAN);
+        assert!(check_cap_steps(&base, &f, 4).unwrap_err().contains("not a positive number"));
+        // A cell's session missing at the finer step.
+        f.remove(c);
+        assert!(check_cap_steps(&base, &f, 4).is_err());
+    }
+}
+
+#[test]
+fn direct_steps_one_record_of_several_off_fails() {
+    let recs = |pin: &str, step: f64| -> Vec<VerifyPoint> {
+        [vp(0, Edge::Rise, 0, Some((0.4, 0.1)), None), vp(0, Edge::Fall, 1, None, Some((0.3, 0.1)))]
+            .into_iter()
+            .map(|mut v| {
+                v.arc = arc(pin);
+                v.step = step;
+                v
+            })
+            .collect()
+    };
+    let pins = ["A", "B", "C"];
+    let base: BTreeMap<ArcId, Vec<VerifyPoint>> = pins.iter().map(|p| (arc(p), recs(p, 0.003))).collect();
+    let fine: BTreeMap<ArcId, Vec<VerifyPoint>> = pins.iter().map(|p| (arc(p), recs(p, 0.00075))).collect();
+    assert_eq!(check_direct_steps(&base, &fine, 4).unwrap(), 6);
+    for p in pins {
+        for k in 0..2 {
+            let mut f = fine.clone();
+            f.get_mut(&arc(p)).unwrap()[k].step = 0.003;
+            let e = check_direct_steps(&base, &f, 4).unwrap_err();
+            assert!(e.starts_with(&format!("c {p}->X direct run")) && e.contains("did not run at the divided step"), "{e}");
+            f.get_mut(&arc(p)).unwrap()[k].step = f64::NAN;
+            assert!(check_direct_steps(&base, &f, 4).unwrap_err().contains("not a positive number"));
+        }
+    }
+    // A record or an arc at the finer step only; no record at all.
+    let mut extra = fine.clone();
+    extra.get_mut(&arc("A")).unwrap()[0].side = side(1);
+    assert!(check_direct_steps(&base, &extra, 4).unwrap_err().contains("none at the rule's step"));
+    extra = fine.clone();
+    extra.insert(arc("Z"), recs("Z", 0.00075));
+    assert!(check_direct_steps(&base, &extra, 4).unwrap_err().contains("finer step only"));
+    assert!(check_direct_steps(&base, &BTreeMap::new(), 4).unwrap_err().contains("no record"));
 }

@@ -37,7 +37,7 @@ fn side(b: u8) -> SideState {
 fn vp(side: SideState, slew: f64, load: f64, input_edge: Edge, rise: Option<(f64, f64)>, fall: Option<(f64, f64)>) -> VerifyPoint {
     let arc = ArcId { cell: "c".into(), related_pin: "A".into(), pin: "X".into() };
     let out = [(Edge::Rise, rise), (Edge::Fall, fall)].into_iter().collect();
-    VerifyPoint { arc, side, slew, pin_slew: slew, tuned_cap: None, load, input_edge, out_before: 0, t_in: 1.0, out }
+    VerifyPoint { arc, side, slew, pin_slew: slew, tuned_cap: None, load, input_edge, out_before: 0, t_in: 1.0, step: 0.003, out }
 }
 
 /// A positive-unate run at one side state: the followed crossing (delay d,

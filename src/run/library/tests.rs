@@ -1,7 +1,8 @@
 //! Unit tests of src/run/library.rs: the read-back of written pins with their
 //! gate rows, the tightness row check, the step check's run counts, and which
 //! results reach the step check's gate rows (a change planted at one step
-//! alone). The library is the made-up test library of
+//! alone), and the steps the finer sessions ran at (one session of several at
+//! the rule's own step). The library is the made-up test library of
 //! src/formats/liberty/test_data.rs, written and read back.
 
 use super::*;
@@ -116,6 +117,7 @@ fn characterized(attempts: &[(&str, usize, usize)]) -> Characterized {
     Characterized {
         runs: vec![],
         caps: vec![],
+        cap_steps: BTreeMap::new(),
         attempts: attempts.iter().map(|(k, p, r)| (k.to_string(), characterize::Attempts { points: *p, runs: *r })).collect(),
         tunings: vec![],
         driver_waveforms: vec![],
@@ -204,7 +206,7 @@ fn a_kind_whose_every_cell_is_left_out_writes_nothing_and_says_why() {
 
 // The step check on plain data: which runs reach its gate rows.
 
-use crate::model::{ArcPoint, Edge, SideState, TimingSense};
+use crate::model::{ArcPoint, Edge, SideState, StepUsed, TimingSense};
 use crate::sim::verify::VerifyPoint;
 use crate::spec::StepCheckSpec;
 
@@ -232,7 +234,9 @@ fn step_run(pin: &str, side: SideState, v: f64) -> ArcRun {
             ArcPoint { slew, load, cell_rise: x, cell_fall: x + 0.1, rise_transition: x + 0.2, fall_transition: x + 0.3 }
         })
         .collect();
-    ArcRun { arc: arc_id(pin), side, sense: TimingSense::PositiveUnate, points }
+    // The rule's step at a fastest edge of 0.05 ns: 0.075 x 0.05 ns.
+    let steps = vec![StepUsed { step_ns: 0.00375, fastest_ns: 0.05 }; 4];
+    ArcRun { arc: arc_id(pin), side, sense: TimingSense::PositiveUnate, points, steps }
 }
 
 /// A direct-run record of `pin`->X: output rise delay `d` after an input rise,
@@ -250,6 +254,7 @@ fn record(pin: &str, input_edge: Edge, d: f64) -> VerifyPoint {
         input_edge,
         out_before: if input_edge == Edge::Rise { 0 } else { 1 },
         t_in: 1.0,
+        step: 0.003,
         out,
     }
 }
@@ -260,6 +265,7 @@ fn rule_step() -> (Characterized, DirectRuns) {
     let mut ch = characterized(&[("combinational", 12, 12)]);
     ch.runs = vec![step_run("A", side_of("B", 0), 0.3), step_run("A", side_of("B", 1), 0.4), step_run("B", side_of("A", 0), 0.5)];
     ch.caps = vec![PinCap { cell: "c".into(), pin: "A".into(), rise: 0.0021, fall: 0.0023 }, PinCap { cell: "c".into(), pin: "B".into(), rise: 0.0025, fall: 0.0027 }];
+    ch.cap_steps = [("c".to_string(), 0.000384)].into_iter().collect();
     let mut direct = DirectRuns::default();
     for (pin, d) in [("A", 0.35), ("B", 0.45)] {
         direct.points.insert(arc_id(pin), vec![record(pin, Edge::Rise, d), record(pin, Edge::Fall, d + 0.02)]);
@@ -270,12 +276,13 @@ fn rule_step() -> (Characterized, DirectRuns) {
 /// The finer-step results of [`rule_step`]: each run at two of its four
 /// points, the first and the last (the check runs a fixed subset of the
 /// grid), every time 0.1 ps later and every capacitance 0.05% larger (all
-/// within the bound).
+/// within the bound), every step the rule's over 4.
 fn finer_step(ch: &Characterized, direct: &DirectRuns) -> (Characterized, DirectRuns) {
     let mut fine = characterized(&[("combinational", 6, 6)]);
     fine.runs = ch.runs.clone();
     for r in fine.runs.iter_mut() {
         r.points = vec![r.points[0].clone(), r.points[3].clone()];
+        r.steps = vec![r.steps[0], r.steps[3]].into_iter().map(|s| StepUsed { step_ns: s.step_ns / 4.0, ..s }).collect();
         for p in r.points.iter_mut() {
             for v in [&mut p.cell_rise, &mut p.cell_fall, &mut p.rise_transition, &mut p.fall_transition] {
                 *v += 0.0001;
@@ -283,8 +290,10 @@ fn finer_step(ch: &Characterized, direct: &DirectRuns) -> (Characterized, Direct
         }
     }
     fine.caps = ch.caps.iter().map(|p| PinCap { rise: p.rise * 1.0005, fall: p.fall * 1.0005, ..p.clone() }).collect();
+    fine.cap_steps = ch.cap_steps.iter().map(|(c, s)| (c.clone(), s / 4.0)).collect();
     let mut d = direct.clone();
     for r in d.points.values_mut().flatten() {
+        r.step /= 4.0;
         for (dl, t) in r.out.values_mut().flatten() {
             *dl += 0.0001;
             *t += 0.0001;
@@ -404,5 +413,64 @@ fn step_check_stage_records_the_rows_of_the_finer_step() {
         assert_eq!(misses, vec![(gate, item.to_string())], "{what}");
         assert!(res.gates.iter().all(|r| r.judged == Judged::Written));
         assert_eq!(res.step_checks.len(), 1);
+    }
+}
+
+/// One finer session at the rule's own step (what case c-step-check-divided
+/// plants for all of them): a point of one characterization run, the
+/// capacitance session, or one direct-run record.
+fn undivided() -> [(&'static str, Plant, &'static str); 3] {
+    [
+        ("characterization point", |ch, _| ch.runs[1].steps[1].step_ns *= 4.0, "c A->X side {B=1} point (0.2 ns, 0.02 pF)"),
+        ("capacitance session", |ch, _| *ch.cap_steps.get_mut("c").unwrap() *= 4.0, "c capacitance session"),
+        ("direct-run record", |_, d| d.points.get_mut(&arc_id("B")).unwrap()[1].step *= 4.0, "c B->X direct run"),
+    ]
+}
+
+#[test]
+fn finer_steps_at_the_divided_rule_pass_one_session_at_the_rules_own_fails() {
+    let spec = crate::spec::Spec::default_spec();
+    let (ch, direct) = rule_step();
+    let (fine, direct_fine) = finer_step(&ch, &direct);
+    let line = finer_steps("plain", &spec, &ch, &direct, &fine, &direct_fine).unwrap();
+    assert!(line.contains("6 characterization points") && line.contains("1 capacitance sessions and 4 direct-run records"), "{line}");
+    assert!(line.contains("0.250 to 0.250 of the run's own step"), "{line}");
+    for (what, plant, item) in undivided() {
+        let (mut f, mut d) = (fine.clone(), direct_fine.clone());
+        plant(&mut f, &mut d);
+        let e = finer_steps("plain", &spec, &ch, &direct, &f, &d).unwrap_err();
+        assert!(e.starts_with(&format!("plain: step check: {item}")) && e.contains("did not run at the divided step"), "{what}: {e}");
+    }
+    // Every session at the rule's own step, and steps missing: errors.
+    let (mut f, mut d) = (fine.clone(), direct_fine.clone());
+    for (_, plant, _) in undivided() {
+        plant(&mut f, &mut d);
+    }
+    assert!(finer_steps("plain", &spec, &ch, &direct, &f, &d).is_err());
+    let mut f = fine.clone();
+    f.runs[2].steps.clear();
+    assert!(finer_steps("plain", &spec, &ch, &direct, &f, &direct_fine).unwrap_err().contains("0 steps for 2 points at the finer step"));
+    let mut f = fine.clone();
+    f.cap_steps.clear();
+    assert!(finer_steps("plain", &spec, &ch, &direct, &f, &direct_fine).is_err());
+}
+
+#[test]
+fn step_check_stage_stops_when_a_finer_session_ran_at_the_rules_step() {
+    let spec = crate::spec::Spec::default_spec();
+    let kit = crate::formats::liberty::parse(&crate::formats::liberty::write(&model()), "test").unwrap();
+    let out = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/test_step_check_stage_steps");
+    let inp = KindInputs { spec: &spec, kit: &kit, cells: &[], needs: &[], out: &out };
+    let (ch, direct) = rule_step();
+    let (fine, direct_fine) = finer_step(&ch, &direct);
+    let mut res = RunResult::default();
+    step_check(&inp, "plain", &ch, &direct, &fine, &direct_fine, &mut res).unwrap();
+    assert!(res.checks.iter().any(|c| c.starts_with("step check plain: the finer sessions ran at the run's step rule over 4")), "{:?}", res.checks);
+    for (what, plant, _) in undivided() {
+        let (mut f, mut d) = (fine.clone(), direct_fine.clone());
+        plant(&mut f, &mut d);
+        let mut res = RunResult::default();
+        assert!(step_check(&inp, "plain", &ch, &direct, &f, &d, &mut res).unwrap_err().contains("did not run at the divided step"), "{what}");
+        assert!(res.gates.is_empty(), "{what}: rows recorded from a check that did not run at the divided step");
     }
 }

@@ -728,6 +728,7 @@ pub(super) fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predrive
     let recs = last_records(&all, job.points.len(), &what)?;
     let tol = spec.sample.input.slew_tolerance;
     let mut points = Vec::new();
+    let mut steps = Vec::new();
     let mut sense = None;
     for (k, r) in recs.iter().enumerate() {
         let (v0, vh, vb, vl) = (r.get("v0", &what)?, r.get("vh", &what)?, r.get("vb", &what)?, r.get("vl", &what)?);
@@ -755,7 +756,7 @@ pub(super) fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predrive
             return Err(format!("{what}, {}: simulated sense {} disagrees with the function's {}", r.point(), measured.liberty_name(), expect.liberty_name()));
         }
         sense = Some(measured);
-        super::check_step_edge(r, spec, gate_edge_ns(spec), &what)?;
+        steps.push(super::check_step_edge(r, spec, gate_edge_ns(spec), &what)?);
         super::check_settle(r, &what)?;
         let (s, l) = run_points[k];
         check_record_point(r, (s, l), &what)?;
@@ -773,6 +774,7 @@ pub(super) fn comb_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predrive
         side: side.clone(),
         sense: sense.ok_or_else(|| format!("{what}: no points"))?,
         points: unorder(&order, points).map_err(|e| format!("{what}: {e}"))?,
+        steps: unorder(&order, steps).map_err(|e| format!("{what}: {e}"))?,
     };
     Ok((run, attempts_of(job.points.len(), &all), GateOut { tunings, waves }))
 }
@@ -829,12 +831,13 @@ pub(super) fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predrive
     let recs = last_records(&all, job.points.len(), &what)?;
     let tol = spec.sample.input.slew_tolerance;
     let mut points = Vec::new();
+    let mut steps = Vec::new();
     for (k, r) in recs.iter().enumerate() {
         let (v2, v3, vl) = (r.get("v2", &what)?, r.get("v3", &what)?, r.get("vl", &what)?);
         if !at_rail(v2, false, vdd) || !at_rail(v3, true, vdd) || !at_rail(vl, false, vdd) {
             return Err(format!("{what}, {}: Q not at the expected rails (low {v2} V, high {v3} V, low {vl} V)", r.point()));
         }
-        super::check_step_fine(r, spec, gate_edge_ns(spec), &what)?;
+        steps.push(super::check_step_fine(r, spec, gate_edge_ns(spec), &what)?);
         let (s, l) = run_points[k];
         check_record_point(r, (s, l), &what)?;
         for (key, nth) in [("pr2", "second"), ("pr3", "third")] {
@@ -849,6 +852,7 @@ pub(super) fn flop_job(spec: &Spec, th: &Thresholds, job: &Job, drive: &Predrive
         side: SideState::new(),
         sense: TimingSense::NonUnate,
         points: unorder(&order, points).map_err(|e| format!("{what}: {e}"))?,
+        steps: unorder(&order, steps).map_err(|e| format!("{what}: {e}"))?,
     };
     Ok((run, attempts_of(job.points.len(), &all), GateOut { tunings, waves }))
 }

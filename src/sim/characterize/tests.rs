@@ -10,7 +10,7 @@ fn run(side: u8, vals: [f64; 4], sense: TimingSense) -> ArcRun {
         let x = vals[i];
         points.push(ArcPoint { slew: *sl, load: *ld, cell_rise: x, cell_fall: x + 1.0, rise_transition: x + 2.0, fall_transition: x + 3.0 });
     }
-    ArcRun { arc: ArcId { cell: "c".into(), related_pin: "A".into(), pin: "X".into() }, side: s, sense, points }
+    ArcRun { arc: ArcId { cell: "c".into(), related_pin: "A".into(), pin: "X".into() }, side: s, sense, points, steps: vec![] }
 }
 
 #[test]
@@ -565,7 +565,7 @@ fn assemble_sums_points_and_runs_by_session_kind() {
     let outs = vec![
         JobOut::Run(a, SESSION_KINDS[0], Attempts { points: 4, runs: 5 }, GateOut::default()),
         JobOut::Run(b, SESSION_KINDS[0], Attempts { points: 4, runs: 4 }, GateOut::default()),
-        JobOut::Caps(vec![], Attempts { points: 3, runs: 3 }),
+        JobOut::Caps(vec![], Attempts { points: 3, runs: 3 }, 0.0004),
     ];
     let c = assemble(outs).unwrap();
     let comb = c.attempts[SESSION_KINDS[0]];
