@@ -235,7 +235,26 @@ and the figure. The gates:
   indices on each axis); it was run once (see Performance below). Every run is compared, written or left out, and judged
   once, with the written files' rows (a miss fails the run); the report
   gives per kind and table the largest change, the entries past the bound,
-  the run counts (repeats) and what the check costs.
+  the run counts (repeats) and what the check costs. Before any value is
+  compared, the steps the check's sessions ran at are read from their
+  records (issue 34): each characterization point's kept run must have taken
+  at most 1.0101 times the run's own rule over 4 at the fastest edge that run
+  counted (max(fraction x edge, floor) / 4: the floor over 4 where it binds)
+  and at least 0.9 of the floor over 4 (a deck floors every step it chooses,
+  and a repeat takes 0.9 of it); each capacitance session's and each
+  direct-run record's fixed step must be the run's own at the same session or
+  record over 4 (within 1e-5). A step off that, missing or not a positive
+  number stops the run with an error naming the session: a check whose
+  sessions ran at the rule's own step compares a run with a copy of itself.
+  A characterization point's finer step is held to the rule, not to a share
+  of the run's own step at that point, since each deck chooses a point's
+  first step from the output transition of the point it ran before and the
+  check runs fewer points: on clkbuf_4's plain netlist the finer steps lay
+  at 0.095 to 0.250 of the run's own at the same points, at most 0.90 of the
+  divided rule's (`eclat run --spec spec/ci.toml --cells
+  sky130_fd_sc_hd__clkbuf_4 --kinds plain --no-path --no-comparisons
+  --workers 2`, the binary of 9b8a331); the report's checks give these
+  figures per kind.
 
 Each gate is judged twice: on the models in memory, where an arc that misses
 (or a cell, for a pin capacitance) is left out of the written library and goes
@@ -543,7 +562,28 @@ judges it.
   planted in the finer step's results alone (one table entry, one pin
   capacitance, one direct-run value) or in the rule step's alone must miss on
   that item's row alone; a test of `step_check` itself (no tool) requires the
-  same of the rows it records. The libraries `time_spine` times are listed
+  same of the rows it records. What ties the step check to the divided step
+  (issue 34): `finer_steps` (src/run/library.rs, which `step_check` calls
+  before `step_rows`) reads the steps the finer sessions' records give and
+  holds them to the run's own rule over `divide` (see Gates and limits); its
+  unit tests (judge::step, run::library) put a step just inside and just
+  past the divided rule on each side and at its floor, and each fixed step
+  just inside and just past the run's own over 4 on each side; one point,
+  one capacitance session or one direct-run record of several at the rule's
+  own step must be an error naming it, and a step missing or not a positive
+  number must be an error; a test of `step_check` requires it to stop,
+  recording no row, when one finer session ran at the rule's own step. No
+  test of CI's tests stage runs the step check's ngspice sessions: a build
+  whose check sessions do not run at the divided step (case
+  c-step-check-divided: `Spec::divided_steps` replaced by the run's own spec
+  in `run_stages`) is left to CI's main job, whose step check stops such a
+  run with exit 1 before any step_convergence row is recorded. Shown on one
+  cell and kind, not on a whole `.ci/run`: `eclat run --spec spec/ci.toml
+  --cells sky130_fd_sc_hd__clkbuf_4 --kinds plain --no-path --no-comparisons
+  --workers 2`, the binary of 9b8a331 with the case's patch applied, stopped
+  after its ngspice pool
+  (41 s wall), naming clkbuf_4 A->X at (0.0230506 ns, 0.0005 pF), a step of
+  0.988544 ps where the divided rule gives 0.274027 ps. The libraries `time_spine` times are listed
   by `libraries_to_time` (src/run/path_stage.rs), and its tests require
   Eclat's name ("eclat") paired with the written library's path, "kit" with
   the kit Liberty's and each comparison library's name with its own path, on
