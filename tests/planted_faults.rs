@@ -12,7 +12,10 @@
 //! it) prints its figures and does not fail the test when it is not caught;
 //! it still fails the test when its patch does not apply or build, when its
 //! run ends without a gate verdict or without the gate rows it names, and
-//! when it is caught (it must then leave the list).
+//! when it is caught (it must then leave the list). Beside them, issue 34's
+//! case (tests/fixtures/c-step-check-divided) plants a fault that no gate row
+//! can show, the step check run at the rule's own step: the run must stop
+//! with exit 1 (`the_step_check_at_the_rules_own_step_stops_the_run`).
 
 mod common;
 
@@ -335,4 +338,48 @@ fn planted_faults_are_caught() {
         }
     }
     assert!(errors.is_empty(), "{} of {} planted faults failed:\n{}", errors.len(), FAULTS.len(), errors.join("\n\n"));
+}
+
+/// Issue 34's case (tests/fixtures/c-step-check-divided/break.patch, a
+/// deliberate test bug: the main job builds the step check's sessions from
+/// the run's own spec, not the spec with its steps divided, so that every
+/// checked session runs again at the step it checks). A copy of the tree
+/// with the patch applied, run on one cell and one kind of the CI spec with
+/// the step check on, must stop with exit 1 naming a session that did not
+/// run at the divided step; the same run of the tree as it is must pass
+/// that check (exit 0 or 3, a gate verdict). The copy builds into a target
+/// folder of its own, apart from the planted faults'.
+#[test]
+fn the_step_check_at_the_rules_own_step_stops_the_run() {
+    let work = top().join("target/step-check-divided");
+    let _ = std::fs::remove_dir_all(&work);
+    std::fs::create_dir_all(&work).unwrap();
+    let tree = work.join("tree");
+    copy_tree(&tree);
+    let patch = top().join("tests/fixtures/c-step-check-divided/break.patch");
+    let text = std::fs::read_to_string(&patch).unwrap();
+    assert!(text.lines().next().unwrap_or("").contains("deliberate test bug"), "{}: first line must say it is a deliberate test bug", patch.display());
+    let st = Command::new("git").args(["apply", "--verbose"]).env("GIT_CEILING_DIRECTORIES", &work).arg(&patch).current_dir(&tree).status().unwrap();
+    assert!(st.success(), "{}: patch does not apply", patch.display());
+    let target = top().join("target/step-check-divided-build");
+    let st = Command::new("cargo").args(["build", "--release", "--offline", "--quiet"]).env("CARGO_TARGET_DIR", &target).current_dir(&tree).status().unwrap();
+    assert!(st.success(), "the patched copy does not build");
+    let run = |bin: &Path, templates: &Path, out: &str| {
+        let o = Command::new(bin)
+            .args(["run", "--no-path", "--no-comparisons", "--workers", "2", "--kinds", "plain", "--cells", "sky130_fd_sc_hd__clkbuf_4", "--spec"])
+            .arg(tree.join("spec/ci.toml"))
+            .arg("--out")
+            .arg(work.join(out))
+            .env("ECLAT_TEMPLATES", templates)
+            .output()
+            .unwrap();
+        (o.status.code().unwrap_or(-1), format!("{}{}", String::from_utf8_lossy(&o.stdout), String::from_utf8_lossy(&o.stderr)))
+    };
+    let (code, log) = run(&target.join("release/eclat"), &tree.join("templates"), "run-patched");
+    println!("step check at the rule's own step: exit {code}");
+    assert_eq!(code, 1, "the patched run did not stop with exit 1:\n{log}");
+    assert!(log.contains("did not run at the divided step"), "the patched run stopped, but not on the step check's steps:\n{log}");
+    let (code, log) = run(Path::new(env!("CARGO_BIN_EXE_eclat")), &top().join("templates"), "run-as-is");
+    assert!(code == 0 || code == 3, "the run of the tree as it is ended with exit {code}, not a gate verdict:\n{log}");
+    assert!(!log.contains("did not run at the divided step"), "{log}");
 }

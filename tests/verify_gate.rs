@@ -65,7 +65,11 @@ fn rec(v: &[VerifyPoint], slew: f64, edge: Edge) -> &VerifyPoint {
 #[test]
 fn clkbuf4_gate_two_points_against_ramp_and_a_literal_deck() {
     let GateCell { spec, h, cell, dir, net, models, pd } = gate_cell(1, "sky130_fd_sc_hd__clkbuf_4", "verify_gate_clkbuf4");
-    let pts = [cell.unseen[0], cell.unseen[3]];
+    // Two unseen points of different slews (the records are found by slew):
+    // the middles of the grid cells of the first slew interval with the
+    // first load interval and of the second with the fourth.
+    let pts = [cell.unseen[0], cell.unseen[9]];
+    assert!(pts[0][0] != pts[1][0], "{pts:?}");
     let tasks = point_tasks(&spec, &h, &models, &cell, &net, Some(&pd), &pts).unwrap();
     let (gate, t_gate) = eclat::sim::pool::run_tasks_timed("gate", 1, &dir.join("gate"), tasks).unwrap().remove(0);
     let mut ramp_spec = spec.clone();
