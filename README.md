@@ -227,8 +227,10 @@ and the figure. The gates:
   points a cell left most pairings unjudged: CI wrote clkbuf_4 A->X with a
   rise_transition 6.1% (extracted) and 6.3% (plain) off direct runs at
   0.9 ns, 0.0511 pF, between its loads 0.0160823 and 0.162655 pF. The gate
-  judges the points it runs: inside a grid cell a table can err more away
-  from its middle than at it, and no spec check bounds that. A unate arc is
+  judges the points it runs, the middle of every grid cell, where a table
+  that curves smoothly between its grid points errs most; a table with a
+  kink inside a cell could err more elsewhere in it, and no check looks
+  there. A unate arc is
   judged by the output crossing its timing_sense predicts, so a wrong sense
   meets a crossing far away;
 - timed path: whole-path arrival at capture D in OpenSTA with Eclat's Liberty
