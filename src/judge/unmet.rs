@@ -59,6 +59,11 @@ pub fn not_built() -> Vec<Unmet> {
             "timed_path gate end to end (issue 27): a planted fault that moves Eclat's arrival at capture D past 10% on one edge while the kit's and ngspice's stay put, caught on that edge for max and min and both edges; and a test of time_spine's loop that hands each listed library's Liberty to OpenSTA",
             "not built: the rows (timed_path_rows) and the list of libraries timed (libraries_to_time) are unit-tested, the loop between them is not; the tests' spine run uses the kit's plain netlists, 34 to 42% from Eclat's extracted library at D, so every row misses before any fault, and a path simulation on extracted netlists in the tests was not made",
         ),
+        row(
+            "check",
+            "characterization decks' source corners and stop times clear of ngspice's own time points (issue 36: ngspice-45 aborts a transient whose breakpoint falls within about 1e-19 s after a time point it reached by whole maximum steps)",
+            "not built: the direct runs at unseen points place theirs (src/sim/corners.rs) and no characterization session has aborted on the spec's grids, but the characterization decks still pass their times through `$&` (six digits) and take each point's step from transitions measured inside the session, so a future grid could meet the same abort there",
+        ),
         row("model", "playback in ngspice of any model that neither OpenSTA nor Yosys reads", nb),
         row("check", "Yosys (ABC) mapping of logic written as expressions onto Eclat's library", "not built: ABC refuses a library with fewer than three combinational cell classes and the sample has two (a2bb2o_1, clkbuf_4); the Yosys check maps onto each Liberty the run writes a design written from that library's cells (src/tools/yosys/design.rs): registers for dfflibmap and its combinational cells instantiated"),
     ]

@@ -532,7 +532,7 @@ judges it.
   each point's step from the transitions measured inside the session, which
   the deck's writer does not know, and no characterization session has
   aborted on the spec's grids, but a future grid could meet the same
-  coincidence there. The stop of a combinational direct-run row was moved
+  coincidence there (a row of the list of unmet figures). The stop of a combinational direct-run row was moved
   half a step off the grid counted from time 0 before; that held for the
   one row it was measured on, not for rows whose last breakpoint restarts
   the steps elsewhere (a2bb2o_1 at 0.9 ns, 0.0375449 pF aborted at its stop).
