@@ -2,7 +2,7 @@
 
 **plain library eclat_hd_plain_tt_025C_1v80: cannot time the spine: the launch clock path clk -> ff_launch/CLK needs sky130_fd_sc_hd__clkbuf_4 A->X (combinational); the data path ff_launch/CLK -> ff_capture/D needs sky130_fd_sc_hd__dfxtp_1 CLK->Q (rising_edge); the capture clock path clk -> ff_capture/CLK needs sky130_fd_sc_hd__clkbuf_4 A->X (combinational).**
 
-Made by `target/release/eclat run --publish --workers 4 --out runs/publish` at commit 1f78e3f08a5e, started 2026-12-18 17:32:50 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
+Made by `target/release/eclat run --publish --workers 5 --out runs/publish33` at commit 29223c086b77, started 2026-12-19 00:10:39 UTC. Overrides in force (ECLAT_<TOOL>, ECLAT_TEMPLATES): none (tools found on PATH, templates from the source tree's templates/).
 
 Every number below comes from that run's own ngspice, OpenSTA, Magic, Netgen and Yosys runs; the kit Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is the reference compared with.
 
@@ -34,12 +34,12 @@ Kit median: each of the arc's tables (cell_rise, cell_fall, rise_transition, fal
 
 | arc | kit median (worst table) | per table, all entries | unseen worst | at | written |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 7.6% pass | cell_rise 4.9% (signed +4.9%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%); all entries 5.0% (signed +5.0%) | 1.54% pass | worst cell_fall at (0.90001 ns, 0.0052 pF): model 0.39015 ns, ngspice 0.39625 ns, error -1.54% (-6.10 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 9.2% pass | cell_rise 8.0% (signed +8.0%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%); all entries 6.5% (signed +6.5%) | 1.44% pass | worst cell_fall at (0.90011 ns, 0.0052 pF): model 0.37427 ns, ngspice 0.37976 ns, error -1.44% (-5.49 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | 5.8% pass | cell_rise 0.7% (signed +0.7%), cell_fall 5.8% (signed +5.8%), rise_transition 1.7% (signed +1.7%), fall_transition 5.5% (signed +5.5%); all entries 3.7% (signed +3.7%) | 2.54% pass | worst cell_rise at (0.900011 ns, 0.0052 pF): model 0.27601 ns, ngspice 0.28321 ns, error -2.54% (-7.20 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | 7.5% pass | cell_rise 4.6% (signed +4.6%), cell_fall 7.3% (signed +7.3%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%); all entries 4.9% (signed +4.9%) | 2.63% pass | worst cell_rise at (0.900125 ns, 0.0052 pF): model 0.27604 ns, ngspice 0.28351 ns, error -2.63% (-7.47 ps) | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | 7.7% pass | cell_rise 3.4% (signed -2.6%), cell_fall 2.6% (signed +2.4%), rise_transition 7.7% (signed -5.6%), fall_transition 5.9% (signed +0.8%); all entries 4.7% (signed -0.7%) | 2.86% pass | worst cell_rise at (0.900213 ns, 0.009 pF): model 0.30245 ns, ngspice 0.31136 ns, error -2.86% (-8.92 ps) | yes |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 5.7% pass | cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.9% (signed +0.2%); all entries 4.6% (signed +4.6%) | 1.40% pass | worst cell_fall at (0.900188 ns, 0.0052 pF): model 0.48045 ns, ngspice 0.48726 ns, error -1.40% (-6.81 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 7.6% pass | cell_rise 4.9% (signed +4.9%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%); all entries 5.0% (signed +5.0%) | 1.70% pass | worst cell_fall at (0.988006 ns, 0.0144 pF): model 0.44151 ns, ngspice 0.44914 ns, error -1.70% (-7.63 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 9.2% pass | cell_rise 8.0% (signed +8.0%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%); all entries 6.5% (signed +6.5%) | 1.61% pass | worst cell_fall at (0.988066 ns, 0.0144 pF): model 0.42472 ns, ngspice 0.43168 ns, error -1.61% (-6.96 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | 5.8% pass | cell_rise 0.7% (signed +0.7%), cell_fall 5.8% (signed +5.8%), rise_transition 1.7% (signed +1.7%), fall_transition 5.5% (signed +5.5%); all entries 3.7% (signed +3.7%) | 2.92% pass | worst cell_rise at (0.98799 ns, 0.00211 pF): model 0.25580 ns, ngspice 0.26350 ns, error -2.92% (-7.69 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | 7.5% pass | cell_rise 4.6% (signed +4.6%), cell_fall 7.3% (signed +7.3%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%); all entries 4.9% (signed +4.9%) | 3.07% pass | worst cell_rise at (0.988075 ns, 0.00211 pF): model 0.25445 ns, ngspice 0.26250 ns, error -3.07% (-8.06 ps) | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | 7.7% pass | cell_rise 3.4% (signed -2.6%), cell_fall 2.6% (signed +2.4%), rise_transition 7.7% (signed -5.6%), fall_transition 5.9% (signed +0.8%); all entries 4.7% (signed -0.7%) | 3.03% pass | worst cell_rise at (0.988129 ns, 0.00902 pF): model 0.31099 ns, ngspice 0.32071 ns, error -3.03% (-9.73 ps) | yes |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 5.7% pass | cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.9% (signed +0.2%); all entries 4.6% (signed +4.6%) | 1.51% pass | worst cell_fall at (0.988113 ns, 0.00556 pF): model 0.49030 ns, ngspice 0.49779 ns, error -1.51% (-7.50 ps) | yes |
 
 Pin capacitance: the written entries read back against an independent ngspice run (another deck and method than characterization; gated): rise_capacitance and fall_capacitance (the `capacitance` rows), and the `capacitance` attribute against the mean of the run's rise and fall (the `capacitance attribute` rows); and against the kit's (reported, not gated: no timing table).
 
@@ -64,33 +64,33 @@ Tightness of the comparisons with direct runs: the written model of each arc cha
 
 | arc | change | worst error | caught |
 |---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 2 | 100.9% | yes |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 1/2 | 50.7% | yes |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | rise and fall swapped | 118.2% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 2 | 101.6% | yes |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 2 | 101.0% | yes |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | factor 1/2 | 50.8% | yes |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | rise and fall swapped | 118.1% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 2 | 101.7% | yes |
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 1/2 | 50.8% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | rise and fall swapped | 108.3% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | timing_sense flipped | 96.6% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | least side state written for the worst (side states' direct runs differ by up to 27.1%) | 27.4% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 2 | 101.8% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 1/2 | 50.7% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | rise and fall swapped | 108.1% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | timing_sense flipped | 96.7% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | least side state written for the worst (side states' direct runs differ by up to 27.5%) | 27.8% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 2 | 101.6% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 1/2 | 51.3% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | rise and fall swapped | 136.4% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | timing_sense flipped | 97.6% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.6% | NO |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 2 | 102.0% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 1/2 | 51.3% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | rise and fall swapped | 115.1% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | timing_sense flipped | 97.6% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.6% | NO |
-| sky130_fd_sc_hd__clkbuf_4 A->X | factor 2 | 102.5% | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | factor 1/2 | 51.4% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | rise and fall swapped | 106.1% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | timing_sense flipped | 97.1% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | least side state written for the worst (side states' direct runs differ by up to 27.7%) | 27.9% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 2 | 101.9% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 1/2 | 50.8% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | rise and fall swapped | 105.8% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | timing_sense flipped | 97.2% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | least side state written for the worst (side states' direct runs differ by up to 28.1%) | 28.3% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 2 | 101.9% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 1/2 | 51.5% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | rise and fall swapped | 149.2% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | timing_sense flipped | 98.0% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.9% | NO |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 2 | 102.3% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 1/2 | 51.5% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | rise and fall swapped | 125.8% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | timing_sense flipped | 98.0% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 3.1% | NO |
+| sky130_fd_sc_hd__clkbuf_4 A->X | factor 2 | 103.8% | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | factor 1/2 | 51.5% | yes |
 | sky130_fd_sc_hd__clkbuf_4 A->X | rise and fall swapped | 51.4% | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | timing_sense flipped | 97.4% | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | timing_sense flipped | 97.7% | yes |
 
 Paths eclat_hd_extracted_tt_025C_1v80 can time in OpenSTA, from the arcs it holds (read back): OpenSTA drops a path through a missing arc without a warning ("No paths found").
 
@@ -110,12 +110,12 @@ Kit median: each of the arc's tables (cell_rise, cell_fall, rise_transition, fal
 
 | arc | kit median (worst table) | per table, all entries | unseen worst | at | written |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 20.5% pass | cell_rise 16.2% (signed -16.2%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%); all entries 17.6% (signed -17.6%) | 1.82% pass | worst cell_fall at (0.900046 ns, 0.0052 pF): model 0.27159 ns, ngspice 0.27663 ns, error -1.82% (-5.04 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 21.2% pass | cell_rise 13.4% (signed -13.4%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%); all entries 16.0% (signed -16.0%) | 1.79% pass | worst cell_fall at (0.900043 ns, 0.0052 pF): model 0.25036 ns, ngspice 0.25493 ns, error -1.79% (-4.56 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | 16.0% pass | cell_rise 16.0% (signed -16.0%), cell_fall 13.0% (signed -13.0%), rise_transition 10.5% (signed +2.1%), fall_transition 13.6% (signed -13.6%); all entries 12.5% (signed -12.5%) | 2.90% pass | worst cell_rise at (0.899996 ns, 0.0052 pF): model 0.20943 ns, ngspice 0.21569 ns, error -2.90% (-6.26 ps) | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | 15.7% pass | cell_rise 13.5% (signed -13.5%), cell_fall 15.7% (signed -15.7%), rise_transition 10.6% (signed +2.0%), fall_transition 13.0% (signed -13.0%); all entries 13.6% (signed -13.6%) | 2.83% pass | worst cell_rise at (0.900066 ns, 0.0052 pF): model 0.20950 ns, ngspice 0.21561 ns, error -2.83% (-6.11 ps) | yes |
-| sky130_fd_sc_hd__clkbuf_4 A->X | 16.7% pass | cell_rise 16.7% (signed -16.7%), cell_fall 4.6% (signed -4.6%), rise_transition 15.2% (signed -15.2%), fall_transition 11.0% (signed -11.0%); all entries 11.5% (signed -11.5%) | 3.40% pass | worst cell_rise at (0.900086 ns, 0.009 pF): model 0.24361 ns, ngspice 0.25219 ns, error -3.40% (-8.58 ps) | left out |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 36.9% MISS | past the limit: cell_rise, cell_fall; cell_rise 29.5% (signed -29.5%), cell_fall 36.9% (signed -36.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%); all entries 24.7% (signed -24.7%) | 2.55% pass | worst cell_fall at (0.900086 ns, 0.0052 pF): model 0.26739 ns, ngspice 0.27257 ns, error -1.90% (-5.18 ps) | left out |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | 20.5% pass | cell_rise 16.2% (signed -16.2%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%); all entries 17.6% (signed -17.6%) | 1.98% pass | worst cell_fall at (0.988027 ns, 0.00551 pF): model 0.27205 ns, ngspice 0.27753 ns, error -1.98% (-5.48 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | 21.2% pass | cell_rise 13.4% (signed -13.4%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%); all entries 16.0% (signed -16.0%) | 1.94% pass | worst cell_fall at (0.988034 ns, 0.00551 pF): model 0.24971 ns, ngspice 0.25466 ns, error -1.94% (-4.95 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | 16.0% pass | cell_rise 16.0% (signed -16.0%), cell_fall 13.0% (signed -13.0%), rise_transition 10.5% (signed +2.1%), fall_transition 13.6% (signed -13.6%); all entries 12.5% (signed -12.5%) | 3.74% pass | worst cell_rise at (0.987982 ns, 0.000808 pF): model 0.16762 ns, ngspice 0.17413 ns, error -3.74% (-6.51 ps) | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | 15.7% pass | cell_rise 13.5% (signed -13.5%), cell_fall 15.7% (signed -15.7%), rise_transition 10.6% (signed +2.0%), fall_transition 13.0% (signed -13.0%); all entries 13.6% (signed -13.6%) | 3.70% pass | worst cell_rise at (0.98804 ns, 0.00211 pF): model 0.18353 ns, ngspice 0.19059 ns, error -3.70% (-7.06 ps) | yes |
+| sky130_fd_sc_hd__clkbuf_4 A->X | 16.7% pass | cell_rise 16.7% (signed -16.7%), cell_fall 4.6% (signed -4.6%), rise_transition 15.2% (signed -15.2%), fall_transition 11.0% (signed -11.0%); all entries 11.5% (signed -11.5%) | 3.61% pass | worst cell_rise at (0.988048 ns, 0.00902 pF): model 0.24918 ns, ngspice 0.25851 ns, error -3.61% (-9.34 ps) | left out |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q | 36.9% MISS | past the limit: cell_rise, cell_fall; cell_rise 29.5% (signed -29.5%), cell_fall 36.9% (signed -36.9%), rise_transition 13.6% (signed +5.1%), fall_transition 15.3% (signed -15.3%); all entries 24.7% (signed -24.7%) | 2.43% pass | worst cell_fall at (0.98805 ns, 0.00212 pF): model 0.25579 ns, ngspice 0.26133 ns, error -2.12% (-5.54 ps) | left out |
 
 Pin capacitance: the written entries read back against an independent ngspice run (another deck and method than characterization; gated): rise_capacitance and fall_capacitance (the `capacitance` rows), and the `capacitance` attribute against the mean of the run's rise and fall (the `capacitance attribute` rows); and against the kit's (reported, not gated: no timing table).
 
@@ -139,25 +139,25 @@ Tightness of the comparisons with direct runs: the written model of each arc cha
 | arc | change | worst error | caught |
 |---|---|---|---|
 | sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 2 | 101.4% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 1/2 | 50.9% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | rise and fall swapped | 144.5% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | timing_sense flipped | 97.6% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | least side state written for the worst (side states' direct runs differ by up to 29.9%) | 30.4% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 2 | 101.3% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 1/2 | 50.9% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | rise and fall swapped | 144.5% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | timing_sense flipped | 97.8% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | least side state written for the worst (side states' direct runs differ by up to 30.6%) | 31.0% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 2 | 102.5% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 1/2 | 51.5% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | rise and fall swapped | 144.2% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | timing_sense flipped | 98.1% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.9% | NO |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 2 | 103.1% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 1/2 | 51.4% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | rise and fall swapped | 144.6% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | timing_sense flipped | 98.1% | yes |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 2.8% | NO |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | factor 1/2 | 51.0% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | rise and fall swapped | 143.1% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | timing_sense flipped | 98.0% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X | least side state written for the worst (side states' direct runs differ by up to 30.7%) | 31.1% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 2 | 101.4% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | factor 1/2 | 51.0% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | rise and fall swapped | 143.1% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | timing_sense flipped | 98.2% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X | least side state written for the worst (side states' direct runs differ by up to 31.4%) | 31.7% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 2 | 102.6% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | factor 1/2 | 51.9% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | rise and fall swapped | 177.7% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | timing_sense flipped | 98.6% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 3.7% | NO |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 2 | 103.3% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | factor 1/2 | 51.9% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | rise and fall swapped | 150.1% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | timing_sense flipped | 98.6% | yes |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X | least side state written for the worst (side states' direct runs differ by up to 0.2%) | 3.7% | NO |
 
 Left out of eclat_hd_plain_tt_025C_1v80:
 
@@ -235,8 +235,8 @@ Mode gate: every delay and transition table's related pin, and every direct run'
 
 | kind | tunings | Cx pF (least .. greatest) | largest tuning-run miss | largest point miss | direct runs | largest direct-run miss |
 |---|---|---|---|---|---|---|
-| extracted | 165 | 0.00516 .. 2.0977 | 0.127% | 0.515% | 196 | 0.276% |
-| plain | 165 | 0.00816 .. 2.1250 | 0.124% | 0.415% | 196 | 0.253% |
+| extracted | 165 | 0.00516 .. 2.0977 | 0.127% | 0.515% | 840 | 0.277% |
+| plain | 165 | 0.00816 .. 2.1250 | 0.124% | 0.415% | 840 | 0.253% |
 
 ## Kit medians by netlist kind and input drive
 
@@ -474,15 +474,15 @@ Capture clock from the common point: OpenSTA 0.1214 ns, ngspice 0.1299 ns.
 
 ## Step check
 
-The step rule (spec [sample]): characterization's maximum step is at most 0.075 of the fastest edge counted at a point (its input ramps, the output transitions measured there, and 50 ps standing in for the cell's internal edges, which the decks do not measure), never below 0.25 ps; each point's first step is chosen up front, 0.9 of the rule's step from the output transition measured at the point before it (the decks run a session's points by load, then slew), and a point is run again with a smaller step only while its step breaks the rule. The pin capacitance runs take a fixed step of 0.01 of the faster of their input ramps, the direct runs at unseen points 0.3 of the faster of their input ramps and 10 ps. The step check runs every characterization session and every direct-run session again with those fractions and the floor divided by 4, and holds each value to max(0.2%, 0.5 ps) (tables), 0.2% (pin capacitances: an absolute part in ns does not apply to pF) and max(0.5%, 1 ps) (direct runs: every delay and transition of every output crossing). Every run is compared, written to a library or left out; a value past its bound misses gate step_convergence (tables, pin capacitances) or step_convergence_direct, judged with the written files' rows. The independent capacitance runs take a fixed step of their own (no rule) and are not run again.
+The step rule (spec [sample]): characterization's maximum step is at most 0.075 of the fastest edge counted at a point (its input ramps, the output transitions measured there, and 50 ps standing in for the cell's internal edges, which the decks do not measure), never below 0.25 ps; each point's first step is chosen up front, 0.9 of the rule's step from the output transition measured at the point before it (the decks run a session's points by load, then slew), and a point is run again with a smaller step only while its step breaks the rule. The pin capacitance runs take a fixed step of 0.01 of the faster of their input ramps, the direct runs at unseen points 0.3 of the faster of their input ramps and 10 ps. The step check runs every characterization session again at 16 grid points a cell (the spec's slew and load indices, crossed), and the direct runs at 6 of each cell's unseen points (its unseen indices), with those fractions and the floor divided by 4, and holds each value to max(0.2%, 0.5 ps) (tables), 0.2% (pin capacitances: an absolute part in ns does not apply to pF) and max(0.5%, 1 ps) (direct runs: every delay and transition of every output crossing). Every run is compared, written to a library or left out; a value past its bound misses gate step_convergence (tables, pin capacitances) or step_convergence_direct, judged with the written files' rows. The independent capacitance runs take a fixed step of their own (no rule) and are not run again.
 
 Step-convergence figures of this run (every netlist kind):
 
 - tables: 0 of 1792 values past the bound; largest change +0.184 ps (+0.035%) at sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (1.5 ns, 0.0005 pF); largest relative change -0.049 ps (-0.283%) at sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0005 pF); nearest the bound 0.28 of it at sky130_fd_sc_hd__clkbuf_4 A->X side {} cell_fall (0.122474 ns, 0.0005 pF).
 - pin capacitances: 0 of 28 values past the bound; largest change +0.0005 fF (+0.033%) at sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance; largest relative change +0.0004 fF (+0.041%) at sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance; nearest the bound 0.20 of it at sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance.
-- direct runs at unseen points: 0 of 1568 values past the bound; largest change -0.249 ps (-1.993%) at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition; largest relative change -0.249 ps (-1.993%) at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition; nearest the bound 0.25 of it at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition.
+- direct runs at unseen points: 0 of 1344 values past the bound; largest change -0.255 ps (-1.453%) at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.000892 pF) input fall from output 1: output rise transition; largest relative change -0.231 ps (-1.844%) at sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.000809 pF) input rise from output 0: output fall transition; nearest the bound 0.26 of it at sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.000892 pF) input fall from output 1: output rise transition.
 
-Cost: the run's own ngspice sessions (139) took 4530.4 s of session time, the step check's (48) 5076.7 s, 1.12 times as much (session wall times summed over the pool's workers).
+Cost: the run's own ngspice sessions (199) took 4818.5 s of session time, the step check's (60) 4098.6 s, 0.85 times as much (session wall times summed over the pool's workers).
 
 ### extracted netlists
 
@@ -503,7 +503,7 @@ Largest change per table kind (over every arc and side state), when the step is 
 | rise_transition | 14 | 224 | 0 | -0.081 ps (-0.132%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0160823 pF) | -0.061 ps (-0.226%) | sky130_fd_sc_hd__a2bb2o_1 A2_N->X side {A1_N=0,B1=0,B2=1} rise_transition (0.122474 ns, 0.0005 pF) | 0.16 |
 | fall_transition | 14 | 224 | 0 | -0.063 ps (-0.125%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition (0.122474 ns, 0.0160823 pF) | -0.029 ps (-0.163%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q side {} fall_transition (0.0230506 ns, 0.0005 pF) | 0.13 |
 | capacitance | 7 | 14 | 0 | +0.0005 fF (+0.033%) | sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance | +0.0005 fF (+0.037%) | sky130_fd_sc_hd__a2bb2o_1 A2_N capacitance fall_capacitance | 0.19 |
-| direct runs | 6 | 784 | 0 | -0.160 ps (-0.537%) | sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs side {A1_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition | -0.145 ps (-0.749%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition | 0.16 |
+| direct runs | 6 | 672 | 0 | -0.191 ps (-0.817%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.000892 pF) input rise from output 0: output rise transition | -0.191 ps (-0.817%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.000892 pF) input rise from output 0: output rise transition | 0.19 |
 
 Every group (nearest the bound: the value's |change| over its bound, past above 1):
 
@@ -572,12 +572,12 @@ Every group (nearest the bound: the value's |change| over its bound, past above 
 | sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 2 | 0 | +0.0004 fF (+0.029%) | rise_capacitance | 0.15 | fall_capacitance |
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 2 | 0 | +0.0005 fF (+0.031%) | fall_capacitance | 0.16 | rise_capacitance |
 | sky130_fd_sc_hd__clkbuf_4 A capacitance | 2 | 0 | +0.0005 fF (+0.028%) | rise_capacitance | 0.14 | rise_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 168 | 0 | -0.142 ps (-0.478%) | side {A2_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition | 0.14 | side {A2_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 168 | 0 | -0.160 ps (-0.537%) | side {A1_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition | 0.16 | side {A1_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 168 | 0 | -0.102 ps (-0.225%) | side {A1_N=1,A2_N=1,B2=1} (0.43 ns, 0.0008 pF) input fall from output 1: output rise transition | 0.10 | side {A1_N=1,A2_N=1,B2=1} (0.43 ns, 0.0008 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 168 | 0 | -0.105 ps (-0.286%) | side {A1_N=1,A2_N=1,B1=1} (0.43 ns, 0.0008 pF) input rise from output 0: output rise transition | 0.11 | side {A1_N=1,A2_N=1,B1=1} (0.43 ns, 0.0008 pF) input rise from output 0: output rise transition |
-| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 56 | 0 | -0.153 ps (-0.511%) | side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition | 0.15 | side {} (0.035 ns, 0.0031 pF) input fall from output 1: output rise transition |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 56 | 0 | -0.156 ps (-0.569%) | side {} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition | 0.16 | side {} (0.43 ns, 0.0008 pF) input rise from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 144 | 0 | -0.155 ps (-0.556%) | side {A2_N=0,B1=0,B2=0} (0.988 ns, 0.000808 pF) input rise from output 1: output rise transition | 0.15 | side {A2_N=0,B1=0,B2=0} (0.988 ns, 0.000808 pF) input rise from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 144 | 0 | -0.160 ps (-0.588%) | side {A1_N=0,B1=1,B2=0} (0.035 ns, 0.000808 pF) input fall from output 0: output rise transition | 0.16 | side {A1_N=0,B1=1,B2=0} (0.035 ns, 0.000808 pF) input fall from output 0: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 144 | 0 | -0.127 ps (-0.418%) | side {A1_N=1,A2_N=1,B2=1} (0.035 ns, 0.000808 pF) input fall from output 1: output rise transition | 0.13 | side {A1_N=1,A2_N=1,B2=1} (0.035 ns, 0.000808 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 144 | 0 | -0.094 ps (-0.196%) | side {A1_N=1,A2_N=1,B1=1} (0.988 ns, 0.000808 pF) input rise from output 0: output rise transition | 0.09 | side {A1_N=1,A2_N=1,B1=1} (0.988 ns, 0.000808 pF) input rise from output 0: output rise transition |
+| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 48 | 0 | -0.191 ps (-0.817%) | side {} (0.035 ns, 0.000892 pF) input rise from output 0: output rise transition | 0.19 | side {} (0.035 ns, 0.000892 pF) input rise from output 0: output rise transition |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 48 | 0 | -0.142 ps (-0.518%) | side {} (0.035 ns, 0.000809 pF) input rise from output 1: output rise transition | 0.14 | side {} (0.035 ns, 0.000809 pF) input rise from output 1: output rise transition |
 
 ### plain netlists
 
@@ -598,7 +598,7 @@ Largest change per table kind (over every arc and side state), when the step is 
 | rise_transition | 14 | 224 | 0 | -0.077 ps (-0.141%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0160823 pF) | -0.049 ps (-0.283%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} rise_transition (0.122474 ns, 0.0005 pF) | 0.15 |
 | fall_transition | 14 | 224 | 0 | -0.085 ps (-0.149%) | sky130_fd_sc_hd__a2bb2o_1 A1_N->X side {A2_N=0,B1=0,B2=0} fall_transition (0.122474 ns, 0.00889933 pF) | -0.078 ps (-0.180%) | sky130_fd_sc_hd__clkbuf_4 A->X side {} fall_transition (0.122474 ns, 0.0160823 pF) | 0.17 |
 | capacitance | 7 | 14 | 0 | +0.0005 fF (+0.035%) | sky130_fd_sc_hd__clkbuf_4 A capacitance rise_capacitance | +0.0004 fF (+0.041%) | sky130_fd_sc_hd__dfxtp_1 D capacitance rise_capacitance | 0.20 |
-| direct runs | 6 | 784 | 0 | -0.249 ps (-1.993%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition | -0.249 ps (-1.993%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition | 0.25 |
+| direct runs | 6 | 672 | 0 | -0.255 ps (-1.453%) | sky130_fd_sc_hd__clkbuf_4 A->X direct runs side {} (0.035 ns, 0.000892 pF) input fall from output 1: output rise transition | -0.231 ps (-1.844%) | sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs side {} (0.035 ns, 0.000809 pF) input rise from output 0: output fall transition | 0.26 |
 
 Every group (nearest the bound: the value's |change| over its bound, past above 1):
 
@@ -667,41 +667,41 @@ Every group (nearest the bound: the value's |change| over its bound, past above 
 | sky130_fd_sc_hd__a2bb2o_1 B1 capacitance | 2 | 0 | +0.0002 fF (+0.025%) | fall_capacitance | 0.12 | fall_capacitance |
 | sky130_fd_sc_hd__a2bb2o_1 B2 capacitance | 2 | 0 | +0.0002 fF (+0.027%) | fall_capacitance | 0.14 | fall_capacitance |
 | sky130_fd_sc_hd__clkbuf_4 A capacitance | 2 | 0 | +0.0005 fF (+0.035%) | rise_capacitance | 0.17 | rise_capacitance |
-| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 168 | 0 | -0.219 ps (-1.187%) | side {A2_N=0,B1=1,B2=0} (0.43 ns, 0.0008 pF) input fall from output 0: output rise transition | 0.22 | side {A2_N=0,B1=1,B2=0} (0.43 ns, 0.0008 pF) input fall from output 0: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 168 | 0 | -0.228 ps (-1.113%) | side {A1_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input fall from output 0: output rise transition | 0.23 | side {A1_N=0,B1=0,B2=1} (0.43 ns, 0.0008 pF) input fall from output 0: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 168 | 0 | -0.154 ps (-0.602%) | side {A1_N=0,A2_N=1,B2=1} (0.43 ns, 0.0008 pF) input rise from output 0: output rise transition | 0.15 | side {A1_N=0,A2_N=1,B2=1} (0.43 ns, 0.0008 pF) input rise from output 0: output rise transition |
-| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 168 | 0 | -0.127 ps (-0.481%) | side {A1_N=1,A2_N=1,B1=1} (0.43 ns, 0.0008 pF) input rise from output 0: output rise transition | 0.13 | side {A1_N=1,A2_N=1,B1=1} (0.43 ns, 0.0008 pF) input rise from output 0: output rise transition |
-| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 56 | 0 | -0.184 ps (-0.844%) | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition | 0.18 | side {} (0.035 ns, 0.0031 pF) input rise from output 0: output rise transition |
-| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 56 | 0 | -0.249 ps (-1.993%) | side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition | 0.25 | side {} (0.43 ns, 0.0008 pF) input rise from output 0: output fall transition |
+| sky130_fd_sc_hd__a2bb2o_1 A1_N->X direct runs | 144 | 0 | -0.202 ps (-1.131%) | side {A2_N=0,B1=1,B2=0} (0.035 ns, 0.000808 pF) input fall from output 0: output rise transition | 0.20 | side {A2_N=0,B1=1,B2=0} (0.035 ns, 0.000808 pF) input fall from output 0: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 A2_N->X direct runs | 144 | 0 | -0.208 ps (-1.160%) | side {A1_N=0,B1=1,B2=0} (0.035 ns, 0.000808 pF) input rise from output 1: output rise transition | 0.21 | side {A1_N=0,B1=1,B2=0} (0.035 ns, 0.000808 pF) input rise from output 1: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B1->X direct runs | 144 | 0 | -0.168 ps (-0.826%) | side {A1_N=1,A2_N=0,B2=1} (0.035 ns, 0.000808 pF) input rise from output 0: output rise transition | 0.17 | side {A1_N=1,A2_N=0,B2=1} (0.035 ns, 0.000808 pF) input rise from output 0: output rise transition |
+| sky130_fd_sc_hd__a2bb2o_1 B2->X direct runs | 144 | 0 | -0.179 ps (-0.880%) | side {A1_N=0,A2_N=1,B1=1} (0.035 ns, 0.000808 pF) input rise from output 0: output rise transition | 0.18 | side {A1_N=0,A2_N=1,B1=1} (0.035 ns, 0.000808 pF) input rise from output 0: output rise transition |
+| sky130_fd_sc_hd__clkbuf_4 A->X direct runs | 48 | 0 | -0.255 ps (-1.453%) | side {} (0.035 ns, 0.000892 pF) input fall from output 1: output rise transition | 0.26 | side {} (0.035 ns, 0.000892 pF) input fall from output 1: output rise transition |
+| sky130_fd_sc_hd__dfxtp_1 CLK->Q direct runs | 48 | 0 | -0.231 ps (-1.844%) | side {} (0.035 ns, 0.000809 pF) input rise from output 0: output fall transition | 0.23 | side {} (0.035 ns, 0.000809 pF) input rise from output 0: output fall transition |
 
 ## Yosys mapping check: ABC's warnings
 
 Kept from each library's mapping log (yosys_map/LIBRARY/map.log) as printed, with the machine's folders written as $TMPDIR, $PDK_ROOT or relative to the repository; they do not fail the check (the ABC cache fallback warnings are accepted only in an ABC pass that maps nothing):
 
 - eclat_hd_extracted_tt_025C_1v80 (yosys_map/eclat_hd_extracted_tt_025C_1v80/map.log):
-  - Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_7cfa7885.scl.17255.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_7cfa7885.scl, falling back to liberty format
+  - Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_65a9f3e5.scl.19660.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_65a9f3e5.scl, falling back to liberty format
   - Warning: ABC: Merged scl conversion failed, using liberty format
 - eclat_hd_plain_tt_025C_1v80 (yosys_map/eclat_hd_plain_tt_025C_1v80/map.log):
-  - Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_f62d3445.scl.17259.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_f62d3445.scl, falling back to liberty format
+  - Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_ca3e0fa5.scl.19664.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_ca3e0fa5.scl, falling back to liberty format
   - Warning: ABC: Merged scl conversion failed, using liberty format
 - eclat_hd_extracted_ramp_tt_025C_1v80 (yosys_map/eclat_hd_extracted_ramp_tt_025C_1v80/map.log):
-  - Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_e6b7e749.scl.17263.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_e6b7e749.scl, falling back to liberty format
+  - Warning: ABC: failed to rename $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_443947e9.scl.19668.tmp to $TMPDIR/yosys-liberty-scl-cache-0/yosys_merged_443947e9.scl, falling back to liberty format
   - Warning: ABC: Merged scl conversion failed, using liberty format
 
 ## Gate rows on the written files (tightness rows are in the tables above; step_convergence rows that pass are in the step check's tables)
 
 - PASS kit_median extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0574 (limit 0.1) cell_rise 4.7% (signed +4.7%), cell_fall 4.0% (signed +4.0%), rise_transition 5.7% (signed +5.7%), fall_transition 0.9% (signed +0.2%); all entries 4.6% (signed +4.6%)
-- PASS unseen_points extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0140 (limit 0.05) worst cell_fall at (0.900188 ns, 0.0052 pF): model 0.48045 ns, ngspice 0.48726 ns, error -1.40% (-6.81 ps); allowed max(5%, 2 ps)
+- PASS unseen_points extracted sky130_fd_sc_hd__dfxtp_1 CLK->Q: 0.0151 (limit 0.05) worst cell_fall at (0.988113 ns, 0.00556 pF): model 0.49030 ns, ngspice 0.49779 ns, error -1.51% (-7.50 ps); allowed max(5%, 2 ps)
 - PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0759 (limit 0.1) cell_rise 4.9% (signed +4.9%), cell_fall 7.6% (signed +7.6%), rise_transition 0.8% (signed +0.8%), fall_transition 5.2% (signed +5.2%); all entries 5.0% (signed +5.0%)
-- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0154 (limit 0.05) worst cell_fall at (0.90001 ns, 0.0052 pF): model 0.39015 ns, ngspice 0.39625 ns, error -1.54% (-6.10 ps); allowed max(5%, 2 ps)
+- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0170 (limit 0.05) worst cell_fall at (0.988006 ns, 0.0144 pF): model 0.44151 ns, ngspice 0.44914 ns, error -1.70% (-7.63 ps); allowed max(5%, 2 ps)
 - PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0918 (limit 0.1) cell_rise 8.0% (signed +8.0%), cell_fall 9.2% (signed +9.2%), rise_transition 1.0% (signed +1.0%), fall_transition 5.9% (signed +5.9%); all entries 6.5% (signed +6.5%)
-- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0144 (limit 0.05) worst cell_fall at (0.90011 ns, 0.0052 pF): model 0.37427 ns, ngspice 0.37976 ns, error -1.44% (-5.49 ps); allowed max(5%, 2 ps)
+- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0161 (limit 0.05) worst cell_fall at (0.988066 ns, 0.0144 pF): model 0.42472 ns, ngspice 0.43168 ns, error -1.61% (-6.96 ps); allowed max(5%, 2 ps)
 - PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0582 (limit 0.1) cell_rise 0.7% (signed +0.7%), cell_fall 5.8% (signed +5.8%), rise_transition 1.7% (signed +1.7%), fall_transition 5.5% (signed +5.5%); all entries 3.7% (signed +3.7%)
-- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0254 (limit 0.05) worst cell_rise at (0.900011 ns, 0.0052 pF): model 0.27601 ns, ngspice 0.28321 ns, error -2.54% (-7.20 ps); allowed max(5%, 2 ps)
+- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0292 (limit 0.05) worst cell_rise at (0.98799 ns, 0.00211 pF): model 0.25580 ns, ngspice 0.26350 ns, error -2.92% (-7.69 ps); allowed max(5%, 2 ps)
 - PASS kit_median extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0752 (limit 0.1) cell_rise 4.6% (signed +4.6%), cell_fall 7.3% (signed +7.3%), rise_transition 1.8% (signed +1.8%), fall_transition 7.5% (signed +7.5%); all entries 4.9% (signed +4.9%)
-- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0263 (limit 0.05) worst cell_rise at (0.900125 ns, 0.0052 pF): model 0.27604 ns, ngspice 0.28351 ns, error -2.63% (-7.47 ps); allowed max(5%, 2 ps)
+- PASS unseen_points extracted sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0307 (limit 0.05) worst cell_rise at (0.988075 ns, 0.00211 pF): model 0.25445 ns, ngspice 0.26250 ns, error -3.07% (-8.06 ps); allowed max(5%, 2 ps)
 - PASS kit_median extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0768 (limit 0.1) cell_rise 3.4% (signed -2.6%), cell_fall 2.6% (signed +2.4%), rise_transition 7.7% (signed -5.6%), fall_transition 5.9% (signed +0.8%); all entries 4.7% (signed -0.7%)
-- PASS unseen_points extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0286 (limit 0.05) worst cell_rise at (0.900213 ns, 0.009 pF): model 0.30245 ns, ngspice 0.31136 ns, error -2.86% (-8.92 ps); allowed max(5%, 2 ps)
+- PASS unseen_points extracted sky130_fd_sc_hd__clkbuf_4 A->X: 0.0303 (limit 0.05) worst cell_rise at (0.988129 ns, 0.00902 pF): model 0.31099 ns, ngspice 0.32071 ns, error -3.03% (-9.73 ps); allowed max(5%, 2 ps)
 - PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 CLK capacitance: 0.0305 (limit 0.1) rise_capacitance 0.001659 pF vs 0.001711 (-3.1%), fall_capacitance 0.001590 vs 0.001576 (+0.9%)
 - PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute: 0.0116 (limit 0.1) capacitance 0.001624 pF vs 0.001643 (mean of the run's rise and fall), -1.2%
 - PASS independent_capacitance extracted sky130_fd_sc_hd__dfxtp_1 D capacitance: 0.0184 (limit 0.1) rise_capacitance 0.001625 pF vs 0.001596 (+1.8%), fall_capacitance 0.001523 vs 0.001545 (-1.4%)
@@ -717,13 +717,13 @@ Kept from each library's mapping log (yosys_map/LIBRARY/map.log) as printed, wit
 - PASS independent_capacitance extracted sky130_fd_sc_hd__clkbuf_4 A capacitance: 0.0816 (limit 0.1) rise_capacitance 0.001929 pF vs 0.002100 (-8.2%), fall_capacitance 0.001838 vs 0.001748 (+5.2%)
 - PASS independent_capacitance extracted sky130_fd_sc_hd__clkbuf_4 A capacitance attribute: 0.0210 (limit 0.1) capacitance 0.001884 pF vs 0.001924 (mean of the run's rise and fall), -2.1%
 - PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.2047 (limit 0.25) cell_rise 16.2% (signed -16.2%), cell_fall 20.5% (signed -20.5%), rise_transition 10.6% (signed +2.0%), fall_transition 17.9% (signed -17.9%); all entries 17.6% (signed -17.6%)
-- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0182 (limit 0.05) worst cell_fall at (0.900046 ns, 0.0052 pF): model 0.27159 ns, ngspice 0.27663 ns, error -1.82% (-5.04 ps); allowed max(5%, 2 ps)
+- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A1_N->X: 0.0198 (limit 0.05) worst cell_fall at (0.988027 ns, 0.00551 pF): model 0.27205 ns, ngspice 0.27753 ns, error -1.98% (-5.48 ps); allowed max(5%, 2 ps)
 - PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.2123 (limit 0.25) cell_rise 13.4% (signed -13.4%), cell_fall 21.2% (signed -21.2%), rise_transition 10.5% (signed +2.1%), fall_transition 17.6% (signed -17.6%); all entries 16.0% (signed -16.0%)
-- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0179 (limit 0.05) worst cell_fall at (0.900043 ns, 0.0052 pF): model 0.25036 ns, ngspice 0.25493 ns, error -1.79% (-4.56 ps); allowed max(5%, 2 ps)
+- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 A2_N->X: 0.0194 (limit 0.05) worst cell_fall at (0.988034 ns, 0.00551 pF): model 0.24971 ns, ngspice 0.25466 ns, error -1.94% (-4.95 ps); allowed max(5%, 2 ps)
 - PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.1604 (limit 0.25) cell_rise 16.0% (signed -16.0%), cell_fall 13.0% (signed -13.0%), rise_transition 10.5% (signed +2.1%), fall_transition 13.6% (signed -13.6%); all entries 12.5% (signed -12.5%)
-- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0290 (limit 0.05) worst cell_rise at (0.899996 ns, 0.0052 pF): model 0.20943 ns, ngspice 0.21569 ns, error -2.90% (-6.26 ps); allowed max(5%, 2 ps)
+- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B1->X: 0.0374 (limit 0.05) worst cell_rise at (0.987982 ns, 0.000808 pF): model 0.16762 ns, ngspice 0.17413 ns, error -3.74% (-6.51 ps); allowed max(5%, 2 ps)
 - PASS kit_median plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.1566 (limit 0.25) cell_rise 13.5% (signed -13.5%), cell_fall 15.7% (signed -15.7%), rise_transition 10.6% (signed +2.0%), fall_transition 13.0% (signed -13.0%); all entries 13.6% (signed -13.6%)
-- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0283 (limit 0.05) worst cell_rise at (0.900066 ns, 0.0052 pF): model 0.20950 ns, ngspice 0.21561 ns, error -2.83% (-6.11 ps); allowed max(5%, 2 ps)
+- PASS unseen_points plain sky130_fd_sc_hd__a2bb2o_1 B2->X: 0.0370 (limit 0.05) worst cell_rise at (0.98804 ns, 0.00211 pF): model 0.18353 ns, ngspice 0.19059 ns, error -3.70% (-7.06 ps); allowed max(5%, 2 ps)
 - PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 CLK capacitance: 0.0482 (limit 0.1) rise_capacitance 0.001168 pF vs 0.001227 (-4.8%), fall_capacitance 0.001101 vs 0.001073 (+2.6%)
 - PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 CLK capacitance attribute: 0.0135 (limit 0.1) capacitance 0.001135 pF vs 0.001150 (mean of the run's rise and fall), -1.4%
 - PASS independent_capacitance plain sky130_fd_sc_hd__dfxtp_1 D capacitance: 0.0287 (limit 0.1) rise_capacitance 0.000998 pF vs 0.000970 (+2.9%), fall_capacitance 0.000902 vs 0.000914 (-1.3%)
@@ -767,7 +767,7 @@ Kept from each library's mapping log (yosys_map/LIBRARY/map.log) as printed, wit
 - LVS sky130_fd_sc_hd__clkbuf_4: extracted netlist matches the kit netlist (netgen); the kit CDL's sa, sb, sd on every device
 - LVS sky130_fd_sc_hd__inv_6: extracted netlist matches the kit netlist (netgen); the kit CDL's sa, sb, sd on every device
 - SDC, derates, case values and corner-RC pair written equal the spec's (read back)
-- model include runs/publish/models/models_tt.spice (section tt): 3 device subcircuits, every device the netlists name: sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt, sky130_fd_pr__special_nfet_01v8
+- model include runs/publish33/models/models_tt.spice (section tt): 3 device subcircuits, every device the netlists name: sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt, sky130_fd_pr__special_nfet_01v8
 - OpenSTA reads eclat_hd_extracted_tt_025C_1v80 (3 cells) with no warning
 - Yosys reads eclat_hd_extracted_tt_025C_1v80 (3 cells) with no warning
 - OpenSTA reads eclat_hd_plain_tt_025C_1v80 (2 cells) with no warning
@@ -781,39 +781,39 @@ Kept from each library's mapping log (yosys_map/LIBRARY/map.log) as printed, wit
 
 ## Progress estimate (the ngspice pool's time left)
 
-The pool ran 187 sessions on 4 workers in 2402.0 s wall. Each session's end printed an estimate of the time left: the rest of the schedule played out (the running sessions' expected lengths less the time each had run, then the queue in start order onto the first worker free), each expected length scaled by measured over expected of the ended sessions of its class (while its class had none, of its family, the classes of the same first word, else of every ended session, in units weighted by each class's prior weight, src/sim/cost.rs CLASS_WEIGHTS, times its own). 187 lines gave one.
+The pool ran 259 sessions on 5 workers in 1783.6 s wall. Each session's end printed an estimate of the time left: the rest of the schedule played out (the running sessions' expected lengths less the time each had run, then the queue in start order onto the first worker free), each expected length scaled by measured over expected of the ended sessions of its class (while its class had none, of its family, the classes of the same first word, else of every ended session, in units weighted by each class's prior weight, src/sim/cost.rs CLASS_WEIGHTS, times its own). 259 lines gave one.
 
 The estimate against the time actually left (the last line printed at or before each share of the wall time):
 
 | share of wall time | line at | said left | actually left | said / actual |
 |---|---|---|---|---|
-| 10% | 223.3 s | 2614 s | 2179 s | 1.20 |
-| 25% | 599.3 s | 1737 s | 1803 s | 0.96 |
-| 50% | 1185.6 s | 983 s | 1216 s | 0.81 |
-| 75% | 1796.6 s | 524 s | 605 s | 0.87 |
-| 90% | 2152.9 s | 212 s | 249 s | 0.85 |
+| 10% | 176.8 s | 1785 s | 1607 s | 1.11 |
+| 25% | 404.6 s | 1444 s | 1379 s | 1.05 |
+| 50% | 846.7 s | 861 s | 937 s | 0.92 |
+| 75% | 1328.5 s | 435 s | 455 s | 0.96 |
+| 90% | 1602.8 s | 189 s | 181 s | 1.05 |
 
-Largest ratio over the lines printed while at least 10% of the wall time was left: 1.20 times too high (at 223.3 s), 1.59 times too low (at 720.0 s); a ratio below 1 is no error that way.
+Largest ratio over the lines printed while at least 10% of the wall time was left: 1.30 times too high (at 101.1 s), 1.19 times too low (at 654.6 s); a ratio below 1 is no error that way.
 
 Sessions by class: measured wall time over expected length (devices times time points at the maximum step, src/sim/cost.rs), against the ratio over every session:
 
 | class | sessions | wall s | expected (1e6 units) | s per 1e6 units | against all |
 |---|---|---|---|---|---|
-| characterize capacitance | 18 | 31.6 | 6.15 | 5.14 | 1.15 |
-| characterize comb gate | 26 | 1971.7 | 235.31 | 8.38 | 1.87 |
-| characterize comb ramp | 52 | 874.2 | 119.26 | 7.33 | 1.63 |
-| characterize flop gate | 8 | 389.4 | 36.46 | 10.68 | 2.38 |
-| characterize flop ramp | 16 | 402.8 | 40.65 | 9.91 | 2.21 |
-| direct comb gate | 10 | 660.8 | 226.94 | 2.91 | 0.65 |
-| direct flop gate | 2 | 102.4 | 17.18 | 5.96 | 1.33 |
-| independent capacitance | 6 | 14.3 | 2.63 | 5.45 | 1.21 |
-| path | 1 | 83.1 | 9.80 | 8.48 | 1.89 |
-| step check: characterize capacitance | 6 | 34.6 | 8.20 | 4.22 | 0.94 |
-| step check: characterize comb gate | 26 | 2664.6 | 404.22 | 6.59 | 1.47 |
-| step check: characterize flop gate | 4 | 522.0 | 58.62 | 8.90 | 1.99 |
-| step check: direct comb gate | 10 | 1693.2 | 907.76 | 1.87 | 0.42 |
-| step check: direct flop gate | 2 | 162.3 | 68.70 | 2.36 | 0.53 |
-| every class | 187 | 9607.1 | 2141.89 | 4.49 | 1.00 |
+| characterize capacitance | 18 | 27.5 | 6.15 | 4.47 | 1.28 |
+| characterize comb gate | 26 | 1388.2 | 235.31 | 5.90 | 1.69 |
+| characterize comb ramp | 52 | 556.5 | 119.26 | 4.67 | 1.34 |
+| characterize flop gate | 8 | 264.8 | 36.46 | 7.26 | 2.08 |
+| characterize flop ramp | 16 | 271.6 | 40.65 | 6.68 | 1.91 |
+| direct comb gate | 60 | 2052.4 | 798.61 | 2.57 | 0.74 |
+| direct flop gate | 12 | 190.1 | 62.49 | 3.04 | 0.87 |
+| independent capacitance | 6 | 10.5 | 2.63 | 4.01 | 1.15 |
+| path | 1 | 56.9 | 9.80 | 5.80 | 1.66 |
+| step check: characterize capacitance | 6 | 31.5 | 8.20 | 3.84 | 1.10 |
+| step check: characterize comb gate | 26 | 2285.8 | 404.22 | 5.65 | 1.62 |
+| step check: characterize flop gate | 4 | 401.9 | 58.62 | 6.86 | 1.96 |
+| step check: direct comb gate | 20 | 1218.3 | 717.23 | 1.70 | 0.49 |
+| step check: direct flop gate | 4 | 160.9 | 55.81 | 2.88 | 0.83 |
+| every class | 259 | 8917.1 | 2555.44 | 3.49 | 1.00 |
 
 
 ## Stage wall and CPU times
@@ -822,13 +822,13 @@ CPU: this process and the tools it ran (ngspice, OpenSTA, Magic, Netgen, Yosys),
 
 - tools: 0.0 s wall, 0.0 s CPU
 - read kit Liberty: 0.2 s wall, 0.2 s CPU
-- extracted: netlists (extract, LVS): 1.8 s wall, 1.8 s CPU
+- extracted: netlists (extract, LVS): 1.9 s wall, 1.9 s CPU
 - plain: netlists (extract, LVS): 0.0 s wall, 0.0 s CPU
-- extracted_nostress: netlists (extract, LVS): 1.7 s wall, 1.7 s CPU
-- extracted_cdl: netlists (extract, LVS): 1.7 s wall, 1.7 s CPU
+- extracted_nostress: netlists (extract, LVS): 1.9 s wall, 1.9 s CPU
+- extracted_cdl: netlists (extract, LVS): 1.8 s wall, 1.8 s CPU
 - path: build, RC, write Verilog/SPEF/SDC: 0.0 s wall, 0.0 s CPU
 - models: cut the model library to the netlists' devices: 0.1 s wall, 0.1 s CPU
-- ngspice: every session of the run in one pool (with the step check's and the comparisons'): 2402.0 s wall, 7691.2 s CPU
+- ngspice: every session of the run in one pool (with the step check's and the comparisons'): 1783.6 s wall, 8272.7 s CPU
 - extracted: step check (compare): 0.0 s wall, 0.0 s CPU
 - extracted: select, write, gate: 0.0 s wall, 0.0 s CPU
 - extracted: OpenSTA and Yosys read the Liberty: 0.1 s wall, 0.1 s CPU
@@ -841,5 +841,5 @@ CPU: this process and the tools it ran (ngspice, OpenSTA, Magic, Netgen, Yosys),
 - comparison plain, ramp input: kit medians: 0.0 s wall, 0.0 s CPU
 - Yosys maps a small design with each Liberty the run wrote: 0.3 s wall, 0.3 s CPU
 - path: SDF: 0.0 s wall, 0.0 s CPU
-- path: OpenSTA: 0.7 s wall, 0.7 s CPU
+- path: OpenSTA: 0.7 s wall, 0.6 s CPU
 - path: correlate and gate: 0.0 s wall, 0.0 s CPU
