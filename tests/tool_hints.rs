@@ -11,7 +11,6 @@
 mod common;
 
 use common::run_dir;
-use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -21,11 +20,21 @@ const EXE: &str = env!("CARGO_BIN_EXE_eclat");
 /// and the "eclat run: ERROR: " before it.
 const LONGEST: usize = eclat::tools::hint::MAX_LINE + 40;
 
-/// Writes an executable shell script `name` with `body` into `dir`.
+/// Writes an executable shell script `name` with `body` into `dir`. A shell
+/// of its own writes the file, so that this process never holds it open for
+/// writing: a child another test thread forks while it is open would inherit
+/// the descriptor until its exec, and running the script then fails with
+/// "Text file busy" (seen once in CI's tests stage, in the OpenSTA and Yosys
+/// stand-in's test).
 fn script(dir: &Path, name: &str, body: &str) -> PathBuf {
     let p = dir.join(name);
-    std::fs::write(&p, format!("#!/bin/sh\n{body}\n")).unwrap();
-    std::fs::set_permissions(&p, std::fs::Permissions::from_mode(0o755)).unwrap();
+    let st = std::process::Command::new("sh")
+        .args(["-c", "printf '%s' \"$1\" > \"$2\" && chmod 755 \"$2\"", "sh"])
+        .arg(format!("#!/bin/sh\n{body}\n"))
+        .arg(&p)
+        .status()
+        .unwrap();
+    assert!(st.success(), "cannot write the stand-in {}", p.display());
     p
 }
 
