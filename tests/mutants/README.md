@@ -13,6 +13,10 @@ capacitances and direct runs with themselves); M32 is issue 27's list of
 libraries the spine is timed with (Eclat's name paired with the kit's
 Liberty); M33 is issue 35's case c-known-miss-tolerance (`FIGURE_TOLERANCE`
 widened from 0.00025 to 0.004; the case's own lines kept below the header).
+M17, M21 and M23 were written again, the same change each, where issues 34
+and 36 changed the lines around them (the data edges and tunings of the
+direct runs placed clear of ngspice's time points; the step rule's check
+returning the step it kept).
 Its first line says so and
 names the mutant; `# killed-by: <test path>` names the unit test (as
 `cargo test --lib -- --exact` takes it) that must fail on it.
