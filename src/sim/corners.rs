@@ -3,20 +3,21 @@
 //!
 //! ngspice-45 (built with XSPICE) aborts a transient with `Timestep too small
 //! ... trouble with node ...` when a breakpoint (a PWL corner of a source, or
-//! the stop time) lies within about 1e-19 s after a time point it reached
-//! by its steps but more than its least breakpoint distance (10 times its
-//! least step, 1e-11 of the maximum step): the step left to the breakpoint is
-//! too small to solve. Measured on the case of issue 36 (a gate-driven
-//! clkbuf_4 row at 0.9 ns, 0.009018 pF, maximum step 3 ps): with the fourth
-//! edge at 31.1716 ns the run aborted there, with it 1e-19 s later too, and
-//! with it 1e-17 s, 1e-15 s, 1e-14 s or 4e-14 s later or earlier it ran. Such
-//! near hits are no rare chance: a deck passes each time through `$&`, which
-//! keeps six significant digits, so every corner is a short decimal; where
-//! the circuit is quiet the steps are the maximum step, itself a short
-//! decimal, and after a breakpoint ngspice restarts at a tenth of it (a
-//! hundredth after time 0) and doubles, so its time points lie on whole
-//! hundredths of the maximum step after the last breakpoint (0.03 ps for a 3 ps
-//! step), where a short-decimal corner often falls.
+//! the stop time) lies within about 1e-19 s after a time point it reached by
+//! its steps but more than its least breakpoint distance (10 times its least
+//! step, 1e-11 of the maximum step), so that the step left to the breakpoint
+//! is of that size. Measured on the case of issue 36 (a gate-driven clkbuf_4
+//! row at 0.9 ns, 0.009018 pF, maximum step 3 ps): the last time point before
+//! the abort was 31.17159999999881 ns, 1.2e-20 s before the fourth edge at
+//! 31.1716 ns; with that edge 1e-19 s later the run aborted too, and with it
+//! 1e-17, 1e-15, 1e-14 or 4e-14 s later, or 1e-15 or 4e-14 s earlier, it ran.
+//! Such near hits were no rare chance: the decks passed each time through
+//! `$&`, which keeps six significant digits, so every corner was a short
+//! decimal; where the circuit is quiet the steps are the maximum step, itself
+//! a short decimal, and after a breakpoint ngspice restarts at a tenth of it
+//! (a hundredth after time 0) and doubles, so its time points lie on whole
+//! hundredths of the maximum step after the last breakpoint (0.03 ps for a
+//! 3 ps step), where a short-decimal corner often fell.
 //!
 //! The decks therefore pass every time at full precision (a quoted list a
 //! column, never through `$&`), and each corner that ends a quiet stretch (an
