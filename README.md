@@ -716,7 +716,21 @@ judges it.
   ends with its gates' verdict, exit 0 or 3, never a simulator abort). With
   the product of 5efea1a (before the mend) the second exits 1 with the abort
   at 31.17 ns; with the mend both exit 0 (extracted clkbuf_4 A->X worst 3.03% at
-  (0.988 ns, 0.00902 pF), plain 4.00%, in the first).
+  (0.988 ns, 0.00902 pF), plain 4.00%, in the first). Issue 36's case as filed
+  runs in the same stage, unchanged, through
+  tests/cases/direct-run-timestep/filed.sh, and fails: the spec reader
+  refuses its case.toml before any simulation ("spec:
+  sample.step_check.unseen_indices: missing field"; with those indices added,
+  the spec check refuses its grid cells without an unseen point), so its
+  run.sh exits 1. That failure is a listed miss (the `[[test_miss]]` row of
+  spec/known-misses.toml for its run.sh, on the list of unmet figures); the
+  script fails CI when the case passes (the row must then go), fails another
+  way (a simulator abort among them: the script requires the very refusal
+  the row records as its figure) or its row is gone. tests/filed_case.rs
+  runs the script on copies with a stand-in binary: the recorded refusal
+  passes; a run that ends with exit 0 or 3, issue 36's abort, another
+  refusal, the refusal with text added, the row removed, the file removed,
+  the row's figure garbled (two ways) and the filed run.sh removed each fail.
 - The placement of the direct runs' corners (issue 36): src/sim/corners/tests.rs
   (the clear band's ends just inside and outside, issue 36's edge moved off
   the steps at the rule's and the check's step, a row whose later times move
@@ -761,7 +775,7 @@ where other jobs ran beside.
 | transient runs that are repeats (main job, both kinds) | 420 of 1792 (23 %) at e418ae2 | 12 of 1384 (0.9 %) at c95ec88 | the exception |
 | main job on 8 workers, wall / CPU | 108 s / 465 s at 96dbaa3 (`time target/release/eclat run`) | 191 s / 1505 s at a850bdd (`scaling`, below): the converged step and the step check cost more than the cut and the pool saved; with the accuracy method (gate-driven input, four comparison characterizations, three extracted kinds): 865 s / 5976 s of ngspice pool at e700ced (`eclat run --workers 8`), and 419 s / 3327 s on the CI spec at ff8495b (with 9 step-check points; 6 since); with edges after a real opposite edge, fine printing and pre-driven path ports (issue 20): 1523 s wall / 9012 s CPU for the whole published run at ff02f8f (`time taskset -c 2-7 target/release/eclat run --publish --workers 6`, beside a CI run pinned to the other two cores), and 773 s / 4440 s on the CI spec at 270c094 (`--workers 6`, beside the mutants for its first 3 minutes); on the CI spec the sessions took 4599 s against 3521 s at ab6cdf0, the step check's 2660 s of them; with the unseen points in every interval (issue 25, 7 a cell): the published run's pool 2402 s wall / 7691 s CPU on 4 workers at 1f78e3f (`target/release/eclat run --publish --workers 4`, beside a CI run throughout), and CI's main job 938 s wall on the spec's 8 workers; with a point in every grid cell (issue 33: 30 a cell, 6 of them step-checked) and the direct runs placed clear of ngspice's time points (issue 36): the published run's pool 1784 s wall / 8273 s CPU on 5 workers at 29223c0 (`target/release/eclat run --publish --workers 5`, beside tool tests and, for its last 14 minutes, a CI run), and CI's main job 958 s wall on the spec's 8 workers at c98e329 | |
 | parallel efficiency at 8 workers (`cargo bench --bench perf -- scaling --workers-list 1,2,4,8`, the machine otherwise idle) | 0.52 (the issue's measurement) | 0.90 at a850bdd: T(1) 1369 s, T(2) 740 s (0.92), T(4) 364 s (0.94), T(8) 191 s | at least 0.8: met |
-| CI (`.ci/run` on a fresh clone, env -i, empty HOME) | 892 s at 96dbaa3 (8 cores) | 654 s at a5dde4a (8 cores); 1755 s at fe812ec (pinned to 2 cores with taskset -c 0,1); with the accuracy method and the CI spec: 800 s on 8 cores at 28a8246; at a68fc04 1271 s pinned to 6 cores (taskset -c 2-7) and 2463 s pinned to 2 cores (taskset -c 0,1), the two run side by side for the 6-core run's 21 minutes; with the gates that bite (known misses, 27 mutants, tool tests against literal decks): 1495 s pinned to 6 cores (taskset -c 2-7) at efbd869 beside a 2-core run, and 2746 s pinned to 2 cores (taskset -c 0,1) at e00322a with nothing else running (build 64 s, tests 443 s, mutants 116 s, planted faults 678 s, main job 1445 s); 1181 s on 8 cores at ec5ef78; with issue 20 (edges after a real opposite edge, pre-driven path ports, its tool tests), pinned to 2 cores (taskset -c 0,1) at 270c094 beside a 6-worker main job for its first 30 minutes: build 64 s, tests 838 s, mutants 168 s, planted faults 1117 s before the main job, whose CI-spec run costs 4440 s of CPU (773 s wall on 6 workers); with issues 25 to 30 (the CI spec's 6 x 5 grids and 5 unseen points a cell, fault f, mutants M30 to M32, the clone-path case): 2434 s on 8 cores at 1f78e3f (env -i, empty HOME), beside a 4-worker publish run throughout (build 33 s, tests 604 s, clone-path 37 s, mutants 206 s, planted faults 616 s, main job 938 s); with issues 33 to 36 (a point in every grid cell, 6 x 6 CI grids, the cases stage, issue 34's case in the planted-fault stage, mutant M33): 2810 s on 8 cores at c98e329 (env -i, empty HOME, nothing else running; build 24 s, tests 736 s, clone-path 30 s, cases 58 s, mutants 159 s, planted faults 845 s, main job 958 s) | at most 15 min here: not met since issue 19 (46.8 min on 8 cores at c98e329; 19.7 min at ec5ef78; 13.3 min before issue 19); 60 min on 2 cores: not met since issue 20 (more than 60 min pinned to 2 cores; 45.8 min at e00322a before it; not run on 2 cores since), on the list of unmet figures; issue 21, the cost work, ended without being built |
+| CI (`.ci/run` on a fresh clone, env -i, empty HOME) | 892 s at 96dbaa3 (8 cores) | 654 s at a5dde4a (8 cores); 1755 s at fe812ec (pinned to 2 cores with taskset -c 0,1); with the accuracy method and the CI spec: 800 s on 8 cores at 28a8246; at a68fc04 1271 s pinned to 6 cores (taskset -c 2-7) and 2463 s pinned to 2 cores (taskset -c 0,1), the two run side by side for the 6-core run's 21 minutes; with the gates that bite (known misses, 27 mutants, tool tests against literal decks): 1495 s pinned to 6 cores (taskset -c 2-7) at efbd869 beside a 2-core run, and 2746 s pinned to 2 cores (taskset -c 0,1) at e00322a with nothing else running (build 64 s, tests 443 s, mutants 116 s, planted faults 678 s, main job 1445 s); 1181 s on 8 cores at ec5ef78; with issue 20 (edges after a real opposite edge, pre-driven path ports, its tool tests), pinned to 2 cores (taskset -c 0,1) at 270c094 beside a 6-worker main job for its first 30 minutes: build 64 s, tests 838 s, mutants 168 s, planted faults 1117 s before the main job, whose CI-spec run costs 4440 s of CPU (773 s wall on 6 workers); with issues 25 to 30 (the CI spec's 6 x 5 grids and 5 unseen points a cell, fault f, mutants M30 to M32, the clone-path case): 2434 s on 8 cores at 1f78e3f (env -i, empty HOME), beside a 4-worker publish run throughout (build 33 s, tests 604 s, clone-path 37 s, mutants 206 s, planted faults 616 s, main job 938 s); with issues 33 to 36 (a point in every grid cell, 6 x 6 CI grids, the cases stage, issue 34's case in the planted-fault stage, mutant M33): 2810 s on 8 cores at c98e329 (env -i, empty HOME, nothing else running; build 24 s, tests 736 s, clone-path 30 s, cases 58 s, mutants 159 s, planted faults 845 s, main job 958 s); the same code at 0168b34 on a slower 8-core host (its build 57 s against 24 s): 6367 s (env -i, empty HOME; build 57 s, tests 1596 s, clone-path 64 s, cases 128 s, mutants 412 s, planted faults 2013 s, main job 2097 s; a 2-worker one-cell run beside its planted-fault stage for about 28 minutes) | at most 15 min here: not met since issue 19 (46.8 min on 8 cores at c98e329, 106 min at 0168b34 on a slower host; 19.7 min at ec5ef78; 13.3 min before issue 19); 60 min on 2 cores: not met since issue 20 (more than 60 min pinned to 2 cores; 45.8 min at e00322a before it; not run on 2 cores since), on the list of unmet figures; issue 21, the cost work, ended without being built |
 
 Steps of the change, each a whole main job on 8 workers (`time target/release/eclat
 run --out DIR`; other helpers' runs shared the machine for the last three):
